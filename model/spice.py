@@ -1,0 +1,241 @@
+# ------------------------------------------------------------------------
+# spice.py: ngspice runs, corner headers and printed figures
+# ------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "lane.limits.toml"
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------
+# Corners and headers
+# ------------------------------------------------------------------------
+
+def corners():
+    """The corners of the locked limits, by name."""
+    if not LIMITS.is_file():
+        raise SpiceError(f"no corner table: {LIMITS} is missing")
+    table = tomllib.loads(LIMITS.read_text())
+    return {corner["name"]: corner for corner in table.get("corner", [])}
+
+
+def corner(name):
+    found = corners()
+    if name not in found:
+        raise SpiceError(f"unknown corner '{name}'; the corners are {', '.join(found)}")
+    return found[name]
+
+
+def models_folder():
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise SpiceError("PDK_ROOT is not set")
+    folder = Path(pdk) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    if not folder.is_dir():
+        raise SpiceError(f"the kit's models are not at {folder}")
+    return folder
+
+
+def header(name, seed=None):
+    """Models, temperature and parameters of one corner, as signoff writes them."""
+    point = corner(name)
+    folder = models_folder()
+    process = point["process"]
+    end = "_mismatch" if seed else ""
+    sections = {
+        "MOSlv": f"mos_{process}{end}",
+        "MOShv": f"mos_{process}{end}",
+        "RES":   f"res_{point.get('res', 'typ')}{end}",
+        "CAP":   f"cap_{point.get('cap', 'typ')}{end}",
+        "HBT":   f"hbt_{point.get('hbt', 'typ')}{end}",
+        "DIO":   f"dio_{process if process in ('ss', 'ff') else 'tt'}",
+    }
+    lines = [f".lib {folder}/corner{file}.lib {section}" for file, section in sections.items()]
+    lines += [f".include {folder}/sg13g2_bondpad.lib"]
+    lines += [f".option seed={seed or 1}", f".temp {point['temp']}", f".param vdd={point['vdd']}"]
+    lines += [f".param {key}={value}" for key, value in point.get("params", {}).items()]
+    return "\n".join(lines) + "\n"
+
+
+def esd_include():
+    """The ESD diodes, which the signoff header leaves out."""
+    return f".include {models_folder()}/sg13g2_esd.lib\n"
+
+
+def corner_values(name):
+    """vdd, temp and parameters of a corner, from signoff's variables where it runs us."""
+    if os.environ.get("SIGNOFF_CORNER"):
+        values = {"name": os.environ["SIGNOFF_CORNER"], "vdd": float(os.environ["SIGNOFF_VDD"]),
+                  "temp": float(os.environ["SIGNOFF_TEMP"])}
+        for key in ("vddq", "vref"):
+            if f"SIGNOFF_{key.upper()}" not in os.environ:
+                raise SpiceError(f"SIGNOFF_{key.upper()} is not set for corner {values['name']}")
+            values[key] = float(os.environ[f"SIGNOFF_{key.upper()}"])
+        return values
+    point = corner(name)
+    return {"name": name, "vdd": point["vdd"], "temp": point["temp"], **point.get("params", {})}
+
+
+def spiceinit(folder):
+    """A start-up file with the kit's OSDI models, for runs outside signoff."""
+    osdi = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    files = sorted(osdi.glob("*.osdi"))
+    if not files:
+        raise SpiceError(f"no OSDI models in {osdi}")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {path}" for path in files]
+    Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+# ------------------------------------------------------------------------
+# Cells a deck needs
+# ------------------------------------------------------------------------
+
+KIT_CELLS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos", "rppd", "rhigh", "rsil",
+             "cap_cmim", "cap_rfcmim", "diodevdd_2kv", "diodevss_2kv", "diodevdd_4kv", "diodevss_4kv",
+             "ptap1", "ntap1", "dantenna", "dpantenna"}
+
+
+def instances(text):
+    """Subcircuit names of the X lines in a netlist, continuation lines joined."""
+    text = re.sub(r"\n\+", " ", text)
+    names = []
+    for line in text.split("\n"):
+        words = line.split()
+        if words and words[0][0] in "xX":
+            plain = [word for word in words[1:] if "=" not in word]
+            if plain:
+                names.append(plain[-1].lower())
+    return names
+
+
+def defined(text):
+    return {match.lower() for match in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
+
+
+def cell_files(text, stand_ins=()):
+    """circuits/NAME.sp for every subcircuit the text instantiates, children first; a stand-in comes
+    from benches/behavioural/NAME.sp."""
+    order, seen = [], set()
+
+    def included(body):
+        names = set()
+        for path in re.findall(r"(?im)^\s*\.include\s+\"?([^\s\"]+)", body):
+            if Path(path).is_file():
+                names |= defined(Path(path).read_text())
+        return names
+
+    def visit(body):
+        local = defined(body) | included(body)
+        for name in instances(body):
+            if name in seen or name in KIT_CELLS or name in local:
+                continue
+            seen.add(name)
+            path = (ROOT / "benches" / "behavioural" if name in stand_ins else ROOT / "circuits") / f"{name}.sp"
+            if not path.is_file() and (ROOT / "benches" / "include" / f"{name}.sp").is_file():
+                path = ROOT / "benches" / "include" / f"{name}.sp"
+            if not path.is_file():
+                raise SpiceError(f"no subcircuit {name}: {path} is missing")
+            visit(path.read_text())
+            order.append(path)
+
+    visit(text)
+    return order
+
+
+# ------------------------------------------------------------------------
+# Running a deck
+# ------------------------------------------------------------------------
+
+ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
+                   r"Timestep too small|no such command|is not a valid .* line, ignored|"
+                   r"^Undefined parameter|Unable to open input file|Too (few|many) parameters for subcircuit|"
+                   r"could not find a valid modelname|unknown subckt", re.I)
+FAILED = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!|(\S+)\s*=\s*failed)", re.I)
+VALUE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})(?:\s|$)")
+
+
+def failed_measures(text):
+    return [next(group for group in match.groups() if group) for line in text.split("\n") if (match := FAILED.match(line))]
+
+
+def errors(text):
+    return [line.strip() for line in text.split("\n") if ERROR.search(line) and not FAILED.match(line)]
+
+
+def values(text):
+    """Every 'name = number' line; the last one printed under a name wins."""
+    found = {}
+    for line in text.split("\n"):
+        if match := VALUE.match(line):
+            found[match[1].lower()] = float(match[2])
+    return found
+
+
+def run(deck, folder, name="run"):
+    """Run one deck in folder; raise on any error or failed measure, return the log."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    environment = dict(os.environ, OPENBLAS_NUM_THREADS="1")
+    if not os.environ.get("SPICE_USERINIT_DIR"):
+        spiceinit(folder)
+        environment["SPICE_USERINIT_DIR"] = str(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    text = done.stdout
+    (folder / f"{name}.log").write_text(text)
+    if done.returncode != 0:
+        raise SpiceError(f"ngspice exited with {done.returncode} on {path}; see {name}.log")
+    if found := errors(text):
+        raise SpiceError(f"ngspice: {found[0]} ({path})")
+    if found := failed_measures(text):
+        raise SpiceError(f"measure {', '.join(found)} failed in {path}")
+    return text
+
+
+# ------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------
+
+def main(argv):
+    """spice.py DECK --corner NAME [--dir FOLDER]: the deck with the corner's header, figures printed."""
+    if len(argv) < 1 or argv[0].startswith("-"):
+        raise SpiceError("usage: python3 -m model.spice DECK [--corner tt|slow|fast] [--dir FOLDER] [--stand-in BLOCK,...]")
+    deck_path = Path(argv[0])
+    options = dict(zip(argv[1::2], argv[2::2]))
+    unknown = set(options) - {"--corner", "--dir", "--stand-in"}
+    if unknown or len(argv[1:]) % 2:
+        raise SpiceError(f"unknown or incomplete options: {' '.join(argv[1:])}")
+    if not deck_path.is_file():
+        raise SpiceError(f"no deck at {deck_path}")
+    name = options.get("--corner", "tt")
+    folder = Path(options.get("--dir", ROOT / "build" / "runs" / f"{deck_path.stem}_{name}"))
+    text = deck_path.read_text()
+    lines = text.split("\n")
+    title, body = lines[0], "\n".join(lines[1:])
+    stand_ins = [word for word in options.get("--stand-in", "").split(",") if word]
+    cells = "".join(f".include {path}\n" for path in cell_files(body, stand_ins))
+    deck = f"{title}\n{header(name)}{esd_include()}{cells}{body}"
+    log = run(deck, folder, deck_path.stem)
+    for key, value in values(log).items():
+        print(f"{key} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except SpiceError as error:
+        sys.exit(f"spice: {error}")
