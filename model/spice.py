@@ -68,11 +68,6 @@ def header(name, seed=None):
     return "\n".join(lines) + "\n"
 
 
-def esd_include():
-    """The ESD diodes, which the signoff header leaves out."""
-    return f".include {models_folder()}/sg13g2_esd.lib\n"
-
-
 def corner_values(name):
     """vdd, temp and parameters of a corner, from signoff's variables where it runs us."""
     if os.environ.get("SIGNOFF_CORNER"):
@@ -109,7 +104,7 @@ KIT_CELLS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos", "rp
 
 def instances(text):
     """Subcircuit names of the X lines in a netlist, continuation lines joined."""
-    text = re.sub(r"\n\+", " ", text)
+    text = re.sub(r"\n\s*\+", " ", "\n".join(re.split(r"\s[$;]", line)[0] for line in text.split("\n")))
     names = []
     for line in text.split("\n"):
         words = line.split()
@@ -143,8 +138,9 @@ def cell_files(text, stand_ins=()):
                 continue
             seen.add(name)
             path = (ROOT / "benches" / "behavioural" if name in stand_ins else ROOT / "circuits") / f"{name}.sp"
-            if not path.is_file() and (ROOT / "benches" / "include" / f"{name}.sp").is_file():
-                path = ROOT / "benches" / "include" / f"{name}.sp"
+            for other in (ROOT / "benches" / "include", ROOT / "benches" / "behavioural"):
+                if not path.is_file() and (other / f"{name}.sp").is_file():
+                    path = other / f"{name}.sp"
             if not path.is_file():
                 raise SpiceError(f"no subcircuit {name}: {path} is missing")
             visit(path.read_text())
@@ -163,6 +159,7 @@ ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation
                    r"^Undefined parameter|Unable to open input file|Too (few|many) parameters for subcircuit|"
                    r"could not find a valid modelname|unknown subckt", re.I)
 FAILED = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!|(\S+)\s*=\s*failed)", re.I)
+NGSPICE_STATISTICS = {"stack"}
 VALUE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})(?:\s|$)")
 
 
@@ -178,7 +175,7 @@ def values(text):
     """Every 'name = number' line; the last one printed under a name wins."""
     found = {}
     for line in text.split("\n"):
-        if match := VALUE.match(line):
+        if (match := VALUE.match(line)) and match[1].lower() not in NGSPICE_STATISTICS:
             found[match[1].lower()] = float(match[2])
     return found
 
@@ -228,7 +225,7 @@ def main(argv):
     title, body = lines[0], "\n".join(lines[1:])
     stand_ins = [word for word in options.get("--stand-in", "").split(",") if word]
     cells = "".join(f".include {path}\n" for path in cell_files(body, stand_ins))
-    deck = f"{title}\n{header(name)}{esd_include()}{cells}{body}"
+    deck = f"{title}\n{header(name)}{cells}{body}"
     log = run(deck, folder, deck_path.stem)
     for key, value in values(log).items():
         print(f"{key} = {value:.6g}")

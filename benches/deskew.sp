@@ -1,0 +1,122 @@
+deskew: delay against code at all 64 codes, both edges
+* ------------------------------------------------------------------------
+* deskew.sp: deskew delay, step and range over all codes
+* ------------------------------------------------------------------------
+
+* ------------------------------------------------------------------------
+* Supplies
+* ------------------------------------------------------------------------
+
+.param slot=6n
+vdd   vdd   0 {vdd}
+vdrv  vdrv  0 {vdd}
+vss   vss   0 0
+
+* ------------------------------------------------------------------------
+* Data source
+* ------------------------------------------------------------------------
+
+* Each 6 ns code slot holds two pulses, and the second one is measured
+* because the first edge after a switch opens still moves charge through
+* the floating bottom plate. The code changes at the slot boundary while
+* every stage is idle.
+vdata  dat  0 pwl(0 0 0.4n 0 0.5n {vdd} 1.4n {vdd} 1.5n 0 2.4n 0 2.5n {vdd} 3.4n {vdd} 3.5n 0 6n 0) r=0
+vdatab datb 0 pwl(0 {vdd} 0.4n {vdd} 0.5n 0 1.4n 0 1.5n {vdd} 2.4n {vdd} 2.5n 0 3.4n 0 3.5n {vdd} 6n {vdd}) r=0
+
+* rx_lc output stand-in, kit inverters
+xndr1 in   datb vss  vss  sg13_lv_nmos w=1u l=0.13u
+xpdr1 in   datb vdrv vdrv sg13_lv_pmos w=2u l=0.13u
+xndr2 inb  dat  vss  vss  sg13_lv_nmos w=1u l=0.13u
+xpdr2 inb  dat  vdrv vdrv sg13_lv_pmos w=2u l=0.13u
+
+* ------------------------------------------------------------------------
+* Code counter
+* ------------------------------------------------------------------------
+
+vc0 code0 0 pulse(0 {vdd} {1*slot-50p}  100p 100p {1*slot-100p}  {2*slot})
+vc1 code1 0 pulse(0 {vdd} {2*slot-50p}  100p 100p {2*slot-100p}  {4*slot})
+vc2 code2 0 pulse(0 {vdd} {4*slot-50p}  100p 100p {4*slot-100p}  {8*slot})
+vc3 code3 0 pulse(0 {vdd} {8*slot-50p}  100p 100p {8*slot-100p}  {16*slot})
+vc4 code4 0 pulse(0 {vdd} {16*slot-50p} 100p 100p {16*slot-100p} {32*slot})
+vc5 code5 0 pulse(0 {vdd} {32*slot-50p} 100p 100p {32*slot-100p} {64*slot})
+
+* ------------------------------------------------------------------------
+* Device under test and load
+* ------------------------------------------------------------------------
+
+xdut in inb code5 code4 code3 code2 code1 code0 out outb vdd vss deskew
+
+* Slicer pair estimate, two StrongARM input gates and wire per output
+cload_out  out  vss 15f
+cload_outb outb vss 15f
+
+bdin  din  0 v=v(in)-v(inb)
+bdout dout 0 v=v(out)-v(outb)
+
+* ------------------------------------------------------------------------
+* Run and measures
+* ------------------------------------------------------------------------
+
+.control
+set num_threads=1
+tran 2p 384n 0 10p
+let slot = 6e-9
+let codes = 64
+let rise_ps = vector(codes)
+let fall_ps = vector(codes)
+let failures = 0
+let k = 0
+while k < codes
+  let start = k*slot + 2.2e-9
+  let t_in = -1
+  let t_out = -1
+  meas tran t_in when v(din)=0 rise=1 td=$&start
+  meas tran t_out when v(dout)=0 rise=1 td=$&t_in
+  if t_in < 0 | t_out < 0 | t_out > start + 3.5e-9
+    let failures = failures + 1
+  end
+  let rise_ps[k] = (t_out - t_in)*1e12
+  let start = k*slot + 3.2e-9
+  let t_in = -1
+  let t_out = -1
+  meas tran t_in when v(din)=0 fall=1 td=$&start
+  meas tran t_out when v(dout)=0 fall=1 td=$&t_in
+  if t_in < 0 | t_out < 0 | t_out > start + 2.7e-9
+    let failures = failures + 1
+  end
+  let fall_ps[k] = (t_out - t_in)*1e12
+  let k = k + 1
+end
+
+let step_rise = rise_ps[1,63] - rise_ps[0,62]
+let step_fall = fall_ps[1,63] - fall_ps[0,62]
+let step_max = max(vecmax(step_rise), vecmax(step_fall))
+let step_min = min(vecmin(step_rise), vecmin(step_fall))
+let range_rise = rise_ps[63] - rise_ps[0]
+let range_fall = fall_ps[63] - fall_ps[0]
+let range = min(range_rise, range_fall)
+let dnl_rise = abs(step_rise/(range_rise/63) - 1)
+let dnl_fall = abs(step_fall/(range_fall/63) - 1)
+let dnl_max = max(vecmax(dnl_rise), vecmax(dnl_fall))
+
+let k = 0
+while k < codes
+  let rise_k = rise_ps[k]
+  let fall_k = fall_ps[k]
+  echo "code $&k rise $&rise_k fall $&fall_k"
+  let k = k + 1
+end
+echo "delay0_rise_ps = $&rise_ps[0]"
+echo "delay0_fall_ps = $&fall_ps[0]"
+echo "range_rise_ps = $&range_rise"
+echo "range_fall_ps = $&range_fall"
+echo "step_max_ps = $&step_max"
+echo "range_ps = $&range"
+echo "step_min_ps = $&step_min"
+echo "dnl_max_lsb = $&dnl_max"
+echo "measure_failures = $&failures"
+if failures > 0
+  echo "Error: deskew measure failed on $&failures edges"
+end
+.endc
+.end

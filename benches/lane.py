@@ -1,0 +1,389 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------
+# lane.py: PRBS7 through channel and transistor lane at one corner
+# ------------------------------------------------------------------------
+
+import argparse
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import channel, measure, spice, stimulus  # noqa: E402
+
+UI          = stimulus.UI
+TCK         = stimulus.TCK
+BITS        = 128
+TARGET      = 0.5 * UI
+RAMP_END    = 5e-9
+GATE_OPEN   = 16e-9
+BURST_START = 24e-9
+WINDOW      = 4e-9
+WINDOW_SKIP = 1.5e-9
+CODE_RES    = 1e3
+LOGIC_RES   = 1e3
+VREF_RES    = 100
+
+STARVE_MID  = 8
+DCD_MID     = 4
+
+
+class LaneError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------
+# Deck pieces
+# ------------------------------------------------------------------------
+
+def cells_text(folder, stand_ins):
+    """The blocks: signoff's netlist where it runs us, else circuits/ with any stand-ins."""
+    lane = ROOT / "circuits" / "lane.sp"
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if netlist:
+        if stand_ins:
+            raise LaneError("stand-ins are for runs outside signoff")
+        return f'.include "{netlist}"\n.include "{lane}"\n'
+    files = spice.cell_files(lane.read_text(), stand_ins)
+    return "".join(f'.include "{path}"\n' for path in files) + f'.include "{lane}"\n'
+
+
+def header_text(corner):
+    path = os.environ.get("SIGNOFF_HEADER")
+    text = Path(path).read_text() if path else spice.header(corner)
+    return text
+
+
+def supply(name, vdd):
+    return f"{name} {name} 0 pwl(0 0 {RAMP_END:.4e} {vdd})\n"
+
+
+def logic_level(node, high, vdd, name=None):
+    """A static logic input that follows the supply ramp, through the logic's output impedance."""
+    name = name or node
+    level = vdd if high else 0.0
+    return (f"vsrc_{name} src_{name} 0 pwl(0 0 {RAMP_END:.4e} {level})\n"
+            f"rsrc_{name} src_{name} {node} {CODE_RES}\n")
+
+
+def code_bits(value, width):
+    return [(value >> bit) & 1 for bit in reversed(range(width))]
+
+
+def stepped_code(node, values, vdd, start, window):
+    """A code input that steps once a window, between the bursts of a table run."""
+    points = [(0.0, 0.0), (RAMP_END, vdd * values[0])]
+    for index, value in enumerate(values[1:], 1):
+        time = start + index * window - 0.4e-9
+        previous = vdd * values[index - 1]
+        points += [(time, previous), (time + 100e-12, vdd * value)]
+    return (f"vsrc_{node} src_{node} 0 {stimulus.pwl(points)}\n"
+            f"rsrc_{node} src_{node} {node} {CODE_RES}\n")
+
+
+def fixture(corner_values, channel_path):
+    """Supplies, VREF, the channels, the lane and its power-down input."""
+    vdd = corner_values["vdd"]
+    text = [f'.include "{channel_path}"\n']
+    text += [supply(name, vdd) for name in ("vdd_dq", "vdd_dqs", "vdd_bias", "vdd_load")]
+    text += [f"vvref vref_src 0 {corner_values['vref']}\n",
+             f"rvref vref_src vref {VREF_RES}\n",
+             "cvref vref 0 10p\n",
+             logic_level("pd", False, vdd),
+             "vvddq vddq 0 {vddq}\n"]
+    # DQ with both aggressors, DQS_t and DQS_c on one coupled channel with a quiet third line
+    text += ["xchan_dq tx_dq dq_pad tx_agg1 agg1_far tx_agg2 agg2_far channel\n",
+             "ragg1 agg1_far 0 60\nragg2 agg2_far 0 60\n",
+             "xchan_dqs tx_dqs_t dqs_pad_t tx_dqs_c dqs_pad_c quiet_near quiet_far channel\n",
+             "rquiet_near quiet_near 0 40\nrquiet_far quiet_far 0 40\n"]
+    text += ["xlane dq_pad dqs_pad_t dqs_pad_c vref gate_en starve3 starve2 starve1 starve0 dcd2 dcd1 dcd0\n"
+             "+ code5 code4 code3 code2 code1 code0 pd q7 q6 q5 q4 q3 q2 q1 q0 rck\n"
+             "+ vdd_dq vdd_dqs vdd_bias vdd_load 0 lane\n"]
+    return "".join(text)
+
+
+def driver(name, pad, level, enable):
+    return (f"vlevel_{name} level_{name} 0 {level}\n"
+            f"ven_{name} en_{name} 0 {enable}\n"
+            f"xdrv_{name} {pad} level_{name} en_{name} vddq dram_driver\n")
+
+
+def dram_driver_text():
+    return f'.include "{ROOT / "benches" / "include" / "dram_driver.sp"}"\n'
+
+
+# ------------------------------------------------------------------------
+# Running a deck
+# ------------------------------------------------------------------------
+
+def run_deck(name, body, stop, vectors, folder, corner, stand_ins, step=10e-12):
+    data = folder / f"{name}.data"
+    data.unlink(missing_ok=True)
+    deck = (f"* lane bench: {name}\n{header_text(corner)}{cells_text(folder, stand_ins)}{dram_driver_text()}"
+            f"{body}\n.options method=gear\n"
+            f".control\nset wr_singlescale\noption numdgt=10\n"
+            f"tran {step:.3e} {stop:.4e} 0 {step:.3e}\n"
+            f"wrdata {data.name} {' '.join(vectors)}\n.endc\n.end\n")
+    spice.run(deck, folder, name)
+    if not data.is_file():
+        raise LaneError(f"ngspice wrote no {data.name}; see {name}.log in {folder}")
+    found = measure.read_wrdata(data, vectors, singlescale=True)
+    waves = {name: wave for name, (_, wave) in found.items()}
+    waves["time"] = found[vectors[0]][0]
+    return waves
+
+
+# ------------------------------------------------------------------------
+# Whole-path tables
+# ------------------------------------------------------------------------
+
+def table_plan():
+    """Codes for each window of the table run: (starve, dcd, deskew)."""
+    plan = []
+    for index in range(64):
+        if index < 16:
+            starve, dcd = index, DCD_MID
+        elif index < 24:
+            starve, dcd = STARVE_MID, index - 16
+        elif index < 40:
+            starve, dcd = index - 24, DCD_MID
+        elif index < 48:
+            starve, dcd = STARVE_MID, index - 40
+        else:
+            starve, dcd = index - 48, DCD_MID
+        plan.append((starve, dcd, index))
+    return plan
+
+
+def table_deck(corner_values):
+    """Full lane, DQ as a 4 ns square wave and DQS as a 1 GHz clock, codes stepping once a window."""
+    vdd = corner_values["vdd"]
+    plan = table_plan()
+    start = BURST_START
+    count = len(plan) * int(WINDOW / UI)
+    square = [(index // 4) % 2 for index in range(count)]
+    level, enable = stimulus.dq_pwl(square, start)
+    dqs_t, dqs_c, dqs_en = stimulus.dqs_pwl(count, start)
+    quiet, quiet_en = stimulus.dq_pwl([0] * count, start)
+    text = [driver("dq", "tx_dq", level, enable),
+            driver("agg1", "tx_agg1", quiet, quiet_en),
+            driver("agg2", "tx_agg2", quiet, quiet_en),
+            driver("dqs_t", "tx_dqs_t", dqs_t, dqs_en),
+            driver("dqs_c", "tx_dqs_c", dqs_c, dqs_en)]
+    text.append(logic_level("gate_en", True, vdd))
+    columns = {"starve": [row[0] for row in plan], "dcd": [row[1] for row in plan], "code": [row[2] for row in plan]}
+    widths = {"starve": 4, "dcd": 3, "code": 6}
+    for bus, values in columns.items():
+        for position in range(widths[bus]):
+            bit = widths[bus] - 1 - position
+            text.append(stepped_code(f"{bus}{bit}", [(value >> bit) & 1 for value in values], vdd, start, WINDOW))
+    stop = start + len(plan) * WINDOW + 1e-9
+    return "".join(text), stop, plan
+
+
+def path_tables(waves, plan):
+    """Delay from the pads to the slicer clock pins and to the slicer inputs, per window and edge."""
+    t = waves["time"]
+    pad_dqs = waves["v(dqs_pad_t)"] - waves["v(dqs_pad_c)"]
+    clock = waves["v(xlane.clk)"] - waves["v(xlane.clkb)"]
+    pad_dq = waves["v(dq_pad)"] - waves["v(vref)"]
+    data = waves["v(xlane.dq_d)"] - waves["v(xlane.dq_db)"]
+    strobe = {"rise": {}, "fall": {}}
+    data_delay = {"rise": {}, "fall": {}}
+    for index, (starve, dcd, code) in enumerate(plan):
+        begin = BURST_START + index * WINDOW
+        for edge in ("rise", "fall"):
+            sent = [time for time in measure.differential_crossings(t, pad_dqs, 0 * pad_dqs, edge)
+                    if begin + WINDOW_SKIP <= time < begin + WINDOW - 1.2e-9]
+            seen = measure.differential_crossings(t, clock, 0 * clock, edge)
+            delays = [following(seen, time) - time for time in sent]
+            if not delays:
+                raise LaneError(f"no strobe {edge} edge in table window {index}")
+            strobe[edge].setdefault((starve, dcd), []).extend(delays)
+
+            sent = [time for time in measure.differential_crossings(t, pad_dq, 0 * pad_dq, edge)
+                    if begin <= time < begin + WINDOW]
+            seen = measure.differential_crossings(t, data, 0 * data, edge)
+            delays = [following(seen, time) - time for time in sent]
+            if len(delays) != 1:
+                raise LaneError(f"table window {index} holds {len(delays)} data {edge} edges, not one")
+            data_delay[edge][code] = delays[0]
+    strobe = {edge: {key: float(np.mean(values)) for key, values in table.items()} for edge, table in strobe.items()}
+    return strobe, data_delay
+
+
+def following(times, after):
+    later = [time for time in times if time > after]
+    if not later:
+        raise LaneError(f"no edge follows {after * 1e9:.3f} ns")
+    if later[0] - after > 2.5e-9:
+        raise LaneError(f"the edge after {after * 1e9:.3f} ns comes {1e9 * (later[0] - after):.2f} ns later")
+    return later[0]
+
+
+def pick_codes(strobe, data):
+    """dcd that evens rising and falling strobe delay, then starve and deskew for the 250 ps target."""
+    dcd = min(range(8), key=lambda code: abs(strobe["rise"][(STARVE_MID, code)] - strobe["fall"][(STARVE_MID, code)]))
+    skew = strobe["rise"][(STARVE_MID, dcd)] - strobe["fall"][(STARVE_MID, dcd)]
+    best = None
+    for starve in sorted(range(16), key=lambda code: abs(code - STARVE_MID)):
+        mid = 0.5 * (strobe["rise"][(starve, DCD_MID)] + strobe["fall"][(starve, DCD_MID)])
+        for code in range(64):
+            data_mid = 0.5 * (data["rise"][code] + data["fall"][code])
+            error = abs(mid - data_mid - TARGET)
+            rank = (round(error / 10e-12), abs(starve - STARVE_MID), abs(code - 32))
+            if best is None or rank < best[0]:
+                best = (rank, starve, code, mid - data_mid)
+    _, starve, code, offset = best
+    return {"starve": starve, "dcd": dcd, "deskew": code, "predicted_ps": offset * 1e12, "dcd_skew_ps": skew * 1e12}
+
+
+# ------------------------------------------------------------------------
+# Lane run
+# ------------------------------------------------------------------------
+
+def lane_deck(corner_values, codes):
+    vdd = corner_values["vdd"]
+    bits = stimulus.prbs7(BITS)
+    level, enable = stimulus.dq_pwl(bits, BURST_START)
+    agg1, agg1_en = stimulus.aggressor_pwl(BITS, BURST_START, stimulus.PHASES[0])
+    agg2, agg2_en = stimulus.aggressor_pwl(BITS, BURST_START, stimulus.PHASES[1])
+    dqs_t, dqs_c, dqs_en = stimulus.dqs_pwl(BITS, BURST_START)
+    text = [driver("dq", "tx_dq", level, enable),
+            driver("agg1", "tx_agg1", agg1, agg1_en),
+            driver("agg2", "tx_agg2", agg2, agg2_en),
+            driver("dqs_t", "tx_dqs_t", dqs_t, dqs_en),
+            driver("dqs_c", "tx_dqs_c", dqs_c, dqs_en)]
+    burst_end = BURST_START + (BITS + 2) * UI + TCK / 2
+    gate_close = burst_end + 4e-9
+    points = [(0.0, 0.0), (GATE_OPEN - 50e-12, 0.0), (GATE_OPEN + 50e-12, vdd),
+              (gate_close - 50e-12, vdd), (gate_close + 50e-12, 0.0)]
+    text.append(f"vsrc_gate_en src_gate_en 0 {stimulus.pwl(points)}\nrsrc_gate_en src_gate_en gate_en {LOGIC_RES}\n")
+    for bus, value, width in (("starve", codes["starve"], 4), ("dcd", codes["dcd"], 3), ("code", codes["deskew"], 6)):
+        for position, bit in enumerate(code_bits(value, width)):
+            text.append(logic_level(f"{bus}{width - 1 - position}", bit, vdd))
+    return "".join(text), gate_close + 2e-9, bits
+
+
+# ------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------
+
+SUPPLIES = ("vdd_dq", "vdd_dqs", "vdd_bias")
+WEIGHTS  = {"vdd_dq": 1.0, "vdd_dqs": 1 / 8, "vdd_bias": 1.0}
+
+
+def lane_figures(waves, bits, vdd):
+    t = waves["time"]
+    figures = {}
+
+    qs = [waves[f"v(q{index})"] for index in range(8)]
+    words = measure.sample_words(t, waves["v(rck)"], qs, vdd)
+    errors, compared = measure.compare_bits(words, bits)
+    figures["prbs_errors"] = errors
+    figures["bits_compared"] = compared
+    figures["words_written"] = len(words)
+
+    preamp = waves["v(xlane.dq_pp)"] - waves["v(xlane.dq_pn)"]
+    height, offset = measure.eye_height(t, preamp, bits, UI, BURST_START, 600)
+    figures["preamp_eye_mv"] = height * 1e3
+    figures["preamp_eye_offset_ps"] = offset * 1e12
+
+    start, stop = BURST_START, BURST_START + BITS * UI
+    currents = [-waves[f"i({name})"] for name in SUPPLIES]
+    voltages = [waves[f"v({name})"] for name in SUPPLIES]
+    energy = measure.energy_per_bit(t, currents, voltages, start, stop, BITS, [WEIGHTS[name] for name in SUPPLIES])
+    figures["energy_pj_per_bit"] = energy * 1e12
+    for name, current, voltage in zip(SUPPLIES, currents, voltages):
+        part = measure.energy_per_bit(t, [current], [voltage], start, stop, BITS, [WEIGHTS[name]])
+        figures[f"energy_{name}_pj_per_bit"] = part * 1e12
+
+    clock = waves["v(xlane.clk)"] - waves["v(xlane.clkb)"]
+    for edge in ("rise", "fall"):
+        times = measure.differential_crossings(t, clock, 0 * clock, edge)
+        if len(times) < 8:
+            raise LaneError(f"only {len(times)} strobe {edge} edges reached the slicer clock pins")
+        for index, time in enumerate(times[:4], 1):
+            figures[f"strobe_{edge}_first{index}_ns"] = time * 1e9
+        for index, time in enumerate(times[-4:], 1):
+            figures[f"strobe_{edge}_last{index}_ns"] = time * 1e9
+    high, period = measure.high_times(t, waves["v(xlane.clk)"], waves["v(xlane.clkb)"])
+    figures["strobe_high_first_ps"] = float(high[0]) * 1e12
+    figures["strobe_high_error_ps"] = float(np.max(np.abs(high - TCK / 2))) * 1e12
+    return figures
+
+
+# ------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------
+
+def options(argv):
+    parser = argparse.ArgumentParser(description="PRBS7 through the channel and the transistor lane")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--stand-in", default="", help="blocks taken from benches/behavioural, with commas")
+    parser.add_argument("--codes", help="starve,dcd,deskew; skips the tables")
+    return parser.parse_args(argv)
+
+
+def main(argv):
+    args = options(argv)
+    values = spice.corner_values(args.corner)
+    folder = Path(args.dir or ROOT / "build" / "runs" / f"lane_{args.corner}").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    stand_ins = [name for name in args.stand_in.split(",") if name]
+    channel_path = folder / "channel.sp"
+    channel_path.write_text(channel.ladder(channel.load()))
+    print(f"corner = {args.corner}")
+
+    if args.codes:
+        try:
+            starve, dcd, deskew = (int(word) for word in args.codes.split(","))
+        except ValueError:
+            raise LaneError(f"--codes takes three whole numbers, starve,dcd,deskew, not {args.codes!r}") from None
+        if not (0 <= starve < 16 and 0 <= dcd < 8 and 0 <= deskew < 64):
+            raise LaneError(f"codes out of range: {args.codes}")
+        codes = {"starve": starve, "dcd": dcd, "deskew": deskew, "predicted_ps": float("nan"), "dcd_skew_ps": float("nan")}
+    else:
+        body, stop, plan = table_deck(values)
+        vectors = ["v(dqs_pad_t)", "v(dqs_pad_c)", "v(xlane.clk)", "v(xlane.clkb)", "v(dq_pad)", "v(vref)",
+                   "v(xlane.dq_d)", "v(xlane.dq_db)"]
+        waves = run_deck("tables", fixture(values, channel_path) + body, stop, vectors, folder, args.corner, stand_ins)
+        strobe, data = path_tables(waves, plan)
+        for starve in range(16):
+            for edge in ("rise", "fall"):
+                print(f"table_strobe_{edge}_starve{starve}_ps = {strobe[edge][(starve, DCD_MID)] * 1e12:.2f}")
+        for dcd in range(8):
+            print(f"table_strobe_high_skew_dcd{dcd}_ps = "
+                  f"{(strobe['rise'][(STARVE_MID, dcd)] - strobe['fall'][(STARVE_MID, dcd)]) * 1e12:.2f}")
+        for code in range(64):
+            for edge in ("rise", "fall"):
+                print(f"table_data_{edge}_code{code}_ps = {data[edge][code] * 1e12:.2f}")
+        codes = pick_codes(strobe, data)
+
+    for key in ("starve", "dcd", "deskew"):
+        print(f"code_{key} = {codes[key]}")
+    print(f"strobe_minus_data_predicted_ps = {codes['predicted_ps']:.2f}")
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    body, stop, bits = lane_deck(values, codes)
+    vectors = [f"v(q{index})" for index in range(8)] + ["v(rck)", "v(xlane.dq_pp)", "v(xlane.dq_pn)",
+               "v(xlane.clk)", "v(xlane.clkb)"] + [f"i({name})" for name in SUPPLIES] + [f"v({name})" for name in SUPPLIES]
+    waves = run_deck("lane", fixture(values, channel_path) + body, stop, vectors, folder, args.corner, stand_ins)
+    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    figures = lane_figures(waves, bits, values["vdd"])
+    figures["cpu_seconds_per_bit"] = seconds / (stop / UI)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except (LaneError, spice.SpiceError, measure.MeasureError, channel.ChannelError, stimulus.StimulusError) as error:
+        sys.exit(f"lane: {error}")

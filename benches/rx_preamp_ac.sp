@@ -1,0 +1,45 @@
+rx_preamp_ac: DQ preamp small-signal response at VREF
+* ------------------------------------------------------------------------
+* rx_preamp_ac.sp: DQ preamp small-signal response at VREF
+* ------------------------------------------------------------------------
+
+* supplies
+vsup   vdd   0  {vdd}
+vgnd   vss   0  0
+
+* bias
+* a bench sink stands in for the bias block
+ipre   ib_pre 0 20u
+ilc    ib_lc  0 20u
+
+* driver
+* 40 ohm driver biased so the pad sits at VREF, 1 V of AC at the source
+vdrv   drv   0  dc {vref*100/60} ac 1
+rdrv   drv   dq_pad 40
+
+* reference
+vvref  vref_src 0 {vref}
+rvref  vref_src vref 500
+
+* receiver
+xpad   dq_pad dq_rx vdd vss pad_dq
+xpre   dq_rx vref dq_pp dq_pn ib_pre vdd vss rx_preamp
+xlc    dq_pp dq_pn dq_cm dq_cmb ib_lc vdd vss rx_lc
+cl1    dq_cm  vss 10f
+cl2    dq_cmb vss 10f
+
+.control
+set num_threads=1
+ac dec 40 1e6 2e10
+
+* gain from the receiver pin
+let gain    = abs((v(dq_pp) - v(dq_pn)) / v(dq_rx))
+let gain_db = db(gain)
+meas ac gain_dc   find gain at = 1e6
+meas ac gain_peak max  gain
+let edge = gain_dc / sqrt(2)
+meas ac bw_hz when gain = $&edge fall = last
+let peaking_db = db(gain_peak / gain_dc)
+print peaking_db
+.endc
+.end

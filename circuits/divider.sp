@@ -1,0 +1,165 @@
+* ------------------------------------------------------------------------
+* divider.sp: word-load and rck divider with first-edge mask
+* ------------------------------------------------------------------------
+
+* ------------------------------------------------------------------------
+* Static master-slave flip-flop with reset, rising edge of c
+* ------------------------------------------------------------------------
+
+.subckt divider_flop d c cb rn rst q qb vdd vss
+
+* master, transparent while c is low
+xm1   d     cb    m     vss  sg13_lv_nmos w=0.4u l=0.13u ng=1
+xm2   d     c     m     vdd  sg13_lv_pmos w=0.4u l=0.13u ng=1
+* mb = nand(m, rn), high while reset
+xm3   mb    m     mn    vss  sg13_lv_nmos w=0.8u l=0.13u ng=1
+xm4   mn    rn    vss   vss  sg13_lv_nmos w=0.8u l=0.13u ng=1
+xm5   mb    m     vdd   vdd  sg13_lv_pmos w=0.8u l=0.13u ng=1
+xm6   mb    rn    vdd   vdd  sg13_lv_pmos w=0.8u l=0.13u ng=1
+* keeper
+xm7   mf    mb    vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
+xm8   mf    mb    vdd   vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
+xm9   mf    c     m     vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
+xm10  mf    cb    m     vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
+
+* slave, transparent while c is high
+xm11  mb    c     s     vss  sg13_lv_nmos w=0.4u l=0.13u ng=1
+xm12  mb    cb    s     vdd  sg13_lv_pmos w=0.4u l=0.13u ng=1
+* q = nor(s, rst), low while reset
+xm13  q     s     vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm14  q     rst   vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm15  q     s     qp    vdd  sg13_lv_pmos w=1.6u l=0.13u ng=1
+xm16  qp    rst   vdd   vdd  sg13_lv_pmos w=1.6u l=0.13u ng=1
+* keeper, its output doubles as qb
+xm17  qb    q     vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm18  qb    q     vdd   vdd  sg13_lv_pmos w=1.0u l=0.13u ng=1
+xm19  qb    cb    s     vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
+xm20  qb    c     s     vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
+
+.ends divider_flop
+
+* ------------------------------------------------------------------------
+* Divider
+* ------------------------------------------------------------------------
+
+.subckt divider clk clkb open load rck vdd vss
+
+* local clock and reset buffers
+* five flops on each phase, about 12 fF, sized for the load path
+xm30  cn    clk   vss   vss  sg13_lv_nmos w=1.0u l=0.13u ng=1
+xm31  cn    clk   vdd   vdd  sg13_lv_pmos w=2.0u l=0.13u ng=1
+xm32  cp    clkb  vss   vss  sg13_lv_nmos w=1.0u l=0.13u ng=1
+xm33  cp    clkb  vdd   vdd  sg13_lv_pmos w=2.0u l=0.13u ng=1
+xm34  rst   open  vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm35  rst   open  vdd   vdd  sg13_lv_pmos w=1.0u l=0.13u ng=1
+xm36  rn    rst   vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm37  rn    rst   vdd   vdd  sg13_lv_pmos w=1.0u l=0.13u ng=1
+
+* two-bit Johnson counter on falling edges
+xa    bb    cn  cp  rn  rst  a   ab   vdd vss  divider_flop
+xb    a     cn  cp  rn  rst  b   bb   vdd vss  divider_flop
+
+* first-edge mask
+* mask is set on the fourth falling edge and holds until reset, so the
+* word-load and rck pulses of edge 1 never leave the divider
+xm38  armb  ab    an    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm39  an    b     vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm40  armb  ab    vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1
+xm41  armb  b     vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1
+xm42  mask_d  maskb  mdn  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm43  mdn     armb   vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm44  mask_d  maskb  vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1
+xm45  mask_d  armb   vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1
+xmask mask_d  cn  cp  rn  rst  mask  maskb  vdd vss  divider_flop
+
+* word load, high from falling edge 4k to 4k+1
+* The next state is decoded a half period ahead and registered, so load
+* leaves a flop and one buffer pair after the falling edge. Decoding after
+* the edge was too slow to set up the demux clock gate at slow.
+xm46  ldb_d  mask_d  l1    vss  sg13_lv_nmos w=1.5u l=0.13u ng=1
+xm47  l1     b       l2    vss  sg13_lv_nmos w=1.5u l=0.13u ng=1
+xm48  l2     ab      vss   vss  sg13_lv_nmos w=1.5u l=0.13u ng=1
+xm49  ldb_d  mask_d  vdd   vdd  sg13_lv_pmos w=1.0u l=0.13u ng=1
+xm50  ldb_d  b       vdd   vdd  sg13_lv_pmos w=1.0u l=0.13u ng=1
+xm51  ldb_d  ab      vdd   vdd  sg13_lv_pmos w=1.0u l=0.13u ng=1
+xm60  ld_d   ldb_d   vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm61  ld_d   ldb_d   vdd   vdd  sg13_lv_pmos w=1.0u l=0.13u ng=1
+xload ld_d   cn  cp  rn  rst  ld  ldb  vdd vss  divider_flop
+* buffer pair into eight demux gates and the byte wire, about 80 fF
+xm62  ldn    ld      vss   vss  sg13_lv_nmos w=1.0u l=0.13u ng=1
+xm63  ldn    ld      vdd   vdd  sg13_lv_pmos w=2.0u l=0.13u ng=1
+xm52  load   ldn     vss   vss  sg13_lv_nmos w=3.0u l=0.13u ng=1
+xm53  load   ldn     vdd   vdd  sg13_lv_pmos w=6.0u l=0.13u ng=1
+
+* rck, high from falling edge 4k+1 to 4k+3
+xm54  rkb_d  mask_d  r1    vss  sg13_lv_nmos w=1.0u l=0.13u ng=1
+xm55  r1     bb      vss   vss  sg13_lv_nmos w=1.0u l=0.13u ng=1
+xm56  rkb_d  mask_d  vdd   vdd  sg13_lv_pmos w=1.0u l=0.13u ng=1
+xm57  rkb_d  bb      vdd   vdd  sg13_lv_pmos w=1.0u l=0.13u ng=1
+xm64  rk_d   rkb_d   vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm65  rk_d   rkb_d   vdd   vdd  sg13_lv_pmos w=1.0u l=0.13u ng=1
+xrck  rk_d   cn  cp  rn  rst  rk  rkb  vdd vss  divider_flop
+* buffer pair into the logic clock input and its wire, about 40 fF
+xm66  rkn    rk      vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm67  rkn    rk      vdd   vdd  sg13_lv_pmos w=1.0u l=0.13u ng=1
+xm58  rck    rkn     vss   vss  sg13_lv_nmos w=2.0u l=0.13u ng=1
+xm59  rck    rkn     vdd   vdd  sg13_lv_pmos w=4.0u l=0.13u ng=1
+
+.ends divider_flop
+
+* ------------------------------------------------------------------------
+* Divider
+* ------------------------------------------------------------------------
+
+.subckt divider clk clkb open load rck vdd vss
+
+* local clock and reset buffers
+* five flops on each phase, about 12 fF, sized for the load path
+xm30  cn    clk   vss   vss  sg13_lv_nmos w=1.0u l=0.13u ng=1
+xm31  cn    clk   vdd   vdd  sg13_lv_pmos w=2.0u l=0.13u ng=1
+xm32  cp    clkb  vss   vss  sg13_lv_nmos w=1.0u l=0.13u ng=1
+xm33  cp    clkb  vdd   vdd  sg13_lv_pmos w=2.0u l=0.13u ng=1
+xm34  rst   open  vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm35  rst   open  vdd   vdd  sg13_lv_pmos w=1.0u l=0.13u ng=1
+xm36  rn    rst   vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm37  rn    rst   vdd   vdd  sg13_lv_pmos w=1.0u l=0.13u ng=1
+
+* two-bit Johnson counter on falling edges
+xa    bb    cn  cp  rn  rst  a   ab   vdd vss  divider_flop
+xb    a     cn  cp  rn  rst  b   bb   vdd vss  divider_flop
+
+* first-edge mask
+* mask is set on the fourth falling edge and holds until reset, so the
+* word-load and rck pulses of edge 1 never leave the divider
+xm38  armb  ab    an    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm39  an    b     vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm40  armb  ab    vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1
+xm41  armb  b     vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1
+xm42  mask_d  maskb  mdn  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm43  mdn     armb   vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm44  mask_d  maskb  vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1
+xm45  mask_d  armb   vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1
+xmask mask_d  cn  cp  rn  rst  mask  maskb  vdd vss  divider_flop
+
+* word load, high from falling edge 4k to 4k+1
+* three-input nand of mask, ab and bb
+xm46  loadb  mask  l1    vss  sg13_lv_nmos w=1.5u l=0.13u ng=1
+xm47  l1     ab    l2    vss  sg13_lv_nmos w=1.5u l=0.13u ng=1
+xm48  l2     bb    vss   vss  sg13_lv_nmos w=1.5u l=0.13u ng=1
+xm49  loadb  mask  vdd   vdd  sg13_lv_pmos w=1.0u l=0.13u ng=1
+xm50  loadb  ab    vdd   vdd  sg13_lv_pmos w=1.0u l=0.13u ng=1
+xm51  loadb  bb    vdd   vdd  sg13_lv_pmos w=1.0u l=0.13u ng=1
+* driver for eight demux clock gates and the byte wire, about 80 fF
+xm52  load   loadb  vss  vss  sg13_lv_nmos w=3.0u l=0.13u ng=1
+xm53  load   loadb  vdd  vdd  sg13_lv_pmos w=6.0u l=0.13u ng=1
+
+* rck, high from falling edge 4k+1 to 4k+3
+xm54  rckb  mask  r1    vss  sg13_lv_nmos w=1.0u l=0.13u ng=1
+xm55  r1    a     vss   vss  sg13_lv_nmos w=1.0u l=0.13u ng=1
+xm56  rckb  mask  vdd   vdd  sg13_lv_pmos w=1.0u l=0.13u ng=1
+xm57  rckb  a     vdd   vdd  sg13_lv_pmos w=1.0u l=0.13u ng=1
+* driver for the logic clock input and its wire, about 40 fF
+xm58  rck   rckb  vss   vss  sg13_lv_nmos w=2.0u l=0.13u ng=1
+xm59  rck   rckb  vdd   vdd  sg13_lv_pmos w=4.0u l=0.13u ng=1
+
+.ends divider

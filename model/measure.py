@@ -1,0 +1,299 @@
+# ------------------------------------------------------------------------
+# measure.py: waveform measurements for the lane figures
+# ------------------------------------------------------------------------
+
+from collections.abc import Mapping
+from pathlib import Path
+
+import numpy as np
+
+PS = 1e-12
+EDGES = ("rise", "fall")
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------
+# Input checks
+# ------------------------------------------------------------------------
+
+def _waveform(t, *signals):
+    """Float copies of t and the signals; t strictly increasing, all finite, equal lengths."""
+    t = np.asarray(t, dtype=float)
+    if t.ndim != 1 or t.size < 2:
+        raise MeasureError(f"a waveform needs a 1-D time vector of two points or more, got shape {t.shape}")
+    if not np.all(np.isfinite(t)):
+        raise MeasureError("the time vector holds NaN or infinite values")
+    if np.any(np.diff(t) <= 0):
+        step = int(np.flatnonzero(np.diff(t) <= 0)[0])
+        raise MeasureError(f"time does not increase at sample {step + 1} ({t[step]:.6g} s then {t[step + 1]:.6g} s)")
+    arrays = []
+    for number, signal in enumerate(signals):
+        signal = np.asarray(signal, dtype=float)
+        if signal.shape != t.shape:
+            raise MeasureError(f"signal {number} has shape {signal.shape}, the time vector {t.shape}")
+        if not np.all(np.isfinite(signal)):
+            raise MeasureError(f"signal {number} holds NaN or infinite values")
+        arrays.append(signal)
+    return (t, *arrays)
+
+
+def _bits(bits, what):
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or not np.all((bits == 0) | (bits == 1)):
+        raise MeasureError(f"{what} must be a flat list of 0 and 1")
+    return bits.astype(int)
+
+
+def _number(value, what):
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{what} is not a number: {value!r}") from None
+    if not np.isfinite(value):
+        raise MeasureError(f"{what} is not finite")
+    return value
+
+
+# ------------------------------------------------------------------------
+# ngspice wrdata files
+# ------------------------------------------------------------------------
+
+def read_wrdata(path, names, singlescale=False):
+    """{name: (t, v)} from a wrdata file of the vectors in names, in order.
+
+    Columns are t v1 t v2 ... by default and t v1 v2 ... with singlescale=True.
+    A first line of vector names (set wr_vecnames) is skipped.
+    """
+    path = Path(path)
+    names = list(names)
+    if not names:
+        raise MeasureError("no vector names given")
+    if not path.is_file():
+        raise MeasureError(f"no wrdata file at {path}")
+    columns = 1 + len(names) if singlescale else 2 * len(names)
+
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != columns:
+            raise MeasureError(f"{path}:{number}: {len(words)} columns, expected {columns} for {len(names)} vectors")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            if number == 1 and not any(_numeric(word) for word in words):
+                continue
+            raise MeasureError(f"{path}:{number}: not a row of numbers: {line.strip()[:80]}") from None
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two rows of data")
+
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: NaN or infinite values")
+    if not singlescale and np.any(table[:, 2::2] != table[:, :1]):
+        row = int(np.flatnonzero(np.any(table[:, 2::2] != table[:, :1], axis=1))[0])
+        raise MeasureError(f"{path}: the time columns differ in data row {row + 1}")
+    found = {}
+    for index, name in enumerate(names):
+        t = table[:, 0] if singlescale else table[:, 2 * index]
+        v = table[:, 1 + index] if singlescale else table[:, 2 * index + 1]
+        try:
+            found[name] = _waveform(t, v)
+        except MeasureError as error:
+            raise MeasureError(f"{path}, vector {name}: {error}") from None
+    return found
+
+
+def _numeric(word):
+    try:
+        float(word)
+    except ValueError:
+        return False
+    return True
+
+
+# ------------------------------------------------------------------------
+# Crossings
+# ------------------------------------------------------------------------
+
+def crossings(t, v, level, edge):
+    """Times where v crosses level on the given edge, linearly interpolated.
+
+    A sample exactly at level belongs to neither side, so a touch without a
+    crossing gives no time and a crossing through such a sample gives its time.
+    """
+    if edge not in EDGES:
+        raise MeasureError(f"edge must be 'rise' or 'fall', got {edge!r}")
+    t, v = _waveform(t, v)
+    level = _number(level, "level")
+
+    side = np.sign(v - level)
+    placed = np.flatnonzero(side)
+    change = np.flatnonzero(side[placed][:-1] != side[placed][1:])
+    before = placed[change]
+    wanted = side[before] < 0 if edge == "rise" else side[before] > 0
+    before = before[wanted]
+    after = before + 1
+    return t[before] + (level - v[before]) * (t[after] - t[before]) / (v[after] - v[before])
+
+
+def differential_crossings(t, vp, vn, edge):
+    t, vp, vn = _waveform(t, vp, vn)
+    return crossings(t, vp - vn, 0.0, edge)
+
+
+# ------------------------------------------------------------------------
+# Deserialized words and bit errors
+# ------------------------------------------------------------------------
+
+def sample_words(t, rck, qs, vdd):
+    """[q0, ..., q7] at every rising crossing of rck through vdd/2, each compared with vdd/2."""
+    if len(qs) != 8:
+        raise MeasureError(f"expected 8 outputs q0..q7, got {len(qs)}")
+    t, rck, *qs = _waveform(t, rck, *qs)
+    vdd = _number(vdd, "vdd")
+    if vdd <= 0:
+        raise MeasureError(f"vdd must be positive, got {vdd}")
+
+    edges = crossings(t, rck, vdd / 2, "rise")
+    if edges.size == 0:
+        raise MeasureError("rck never rises through vdd/2, so no word was read")
+    levels = np.array([np.interp(edges, t, q) for q in qs])
+    return (levels > vdd / 2).astype(int).T.tolist()
+
+
+def compare_bits(words, sent_bits):
+    """(errors, bits_compared); word k holds sent bits 8k..8k+7 with q0 first.
+
+    A bit of a word beyond the sent bits counts as an error.
+    """
+    sent = _bits(sent_bits, "sent_bits")
+    if len(words) == 0:
+        return 0, 0
+    if any(np.ndim(word) != 1 or len(word) != 8 for word in words):
+        raise MeasureError("words must be a list of 8-bit lists")
+    received = np.asarray(words)
+    received = _bits(received.ravel(), "every word")
+
+    expected = np.full(received.size, -1)
+    covered = min(sent.size, received.size)
+    expected[:covered] = sent[:covered]
+    return int(np.count_nonzero(received != expected)), int(received.size)
+
+
+# ------------------------------------------------------------------------
+# Eye height
+# ------------------------------------------------------------------------
+
+def eye_height(t, v, bits, ui, first_bit_time, search_ps):
+    """(height in V, sampling offset in s) of the best inner eye of a differential waveform.
+
+    Bit k is sampled at first_bit_time + (k + 0.5) * ui + offset, the offset taken on a
+    1 ps grid over the latency range +-search_ps and a full UI of phase. The inner eye at
+    one offset is the lowest '1' sample minus the highest '0' sample, so inverted data
+    gives a negative height.
+    """
+    t, v = _waveform(t, v)
+    bits = _bits(bits, "bits")
+    ui = _number(ui, "ui")
+    first_bit_time = _number(first_bit_time, "first_bit_time")
+    search_ps = _number(search_ps, "search_ps")
+    if ui <= 0 or search_ps < 0:
+        raise MeasureError(f"ui must be positive and search_ps not negative, got {ui} s and {search_ps} ps")
+    if bits.all() or not bits.any():
+        raise MeasureError("the bits need at least one '1' and one '0' to open an eye")
+
+    reach = int(np.ceil(search_ps + ui / 2 / PS))
+    offsets = np.arange(-reach, reach + 1) * PS
+    centres = first_bit_time + (np.arange(bits.size) + 0.5) * ui
+
+    # Check both ends of the search, because np.interp would quietly hold the end values.
+    early = centres + offsets[0] < t[0]
+    late = centres + offsets[-1] > t[-1]
+    if early.any() or late.any():
+        bit = int(np.flatnonzero(early | late)[0])
+        raise MeasureError(f"bit {bit} at {centres[bit]:.6g} s +- {reach} ps has no sample in the waveform "
+                           f"({t[0]:.6g} s to {t[-1]:.6g} s)")
+
+    samples = np.interp(centres[None, :] + offsets[:, None], t, v)
+    ones = samples[:, bits == 1].min(axis=1)
+    zeros = samples[:, bits == 0].max(axis=1)
+    heights = ones - zeros
+
+    # Take the middle of the equal best heights, because flat tops tie over a wide range.
+    best = np.flatnonzero(heights == heights.max())
+    pick = best[best.size // 2]
+    return float(heights[pick]), float(offsets[pick])
+
+
+# ------------------------------------------------------------------------
+# Energy per bit
+# ------------------------------------------------------------------------
+
+def energy_per_bit(t, currents, voltages, t_start, t_stop, bits, weights):
+    """Weighted sum over supplies of the integral of v * i over the window, per bit, in J.
+
+    currents are drawn from each supply (positive when the supply delivers), voltages are
+    waveforms or constants, and the three collections are lists in one order or mappings
+    with the same keys.
+    """
+    if isinstance(currents, Mapping):
+        if not isinstance(voltages, Mapping) or not isinstance(weights, Mapping) \
+                or set(currents) != set(voltages) or set(currents) != set(weights):
+            raise MeasureError("currents, voltages and weights must name the same supplies")
+        keys = list(currents)
+        currents, voltages, weights = ([table[key] for key in keys] for table in (currents, voltages, weights))
+    if not len(currents) or not len(currents) == len(voltages) == len(weights):
+        raise MeasureError(f"need one voltage and one weight for every current, got "
+                           f"{len(currents)}, {len(voltages)} and {len(weights)}")
+    t_start = _number(t_start, "t_start")
+    t_stop = _number(t_stop, "t_stop")
+    bits = _number(bits, "bits")
+    if t_stop <= t_start:
+        raise MeasureError(f"the window is empty: t_stop {t_stop:.6g} s is not after t_start {t_start:.6g} s")
+    if bits <= 0:
+        raise MeasureError(f"bits must be positive, got {bits}")
+
+    t = np.asarray(t, dtype=float)
+    total = 0.0
+    for number, (current, voltage, weight) in enumerate(zip(currents, voltages, weights)):
+        if np.ndim(voltage) == 0:
+            voltage = np.full(np.shape(t), _number(voltage, f"voltage {number}"))
+        time, current, voltage = _waveform(t, current, voltage)
+        if t_start < time[0] or t_stop > time[-1]:
+            raise MeasureError(f"the window {t_start:.6g} s to {t_stop:.6g} s is not inside the waveform "
+                               f"({time[0]:.6g} s to {time[-1]:.6g} s)")
+        inside = (time > t_start) & (time < t_stop)
+        grid = np.concatenate(([t_start], time[inside], [t_stop]))
+        power = np.interp(grid, time, current) * np.interp(grid, time, voltage)
+        total += _number(weight, f"weight {number}") * float(np.sum(np.diff(grid) * (power[1:] + power[:-1]) / 2))
+
+    if total <= 0:
+        raise MeasureError(f"the supplies delivered {total:.6g} J; currents must be positive when drawn from a supply")
+    return total / bits
+
+
+# ------------------------------------------------------------------------
+# Clock high times
+# ------------------------------------------------------------------------
+
+def high_times(t, vp, vn):
+    """(high, period) of every whole cycle of vp - vn, first cycle first.
+
+    A cycle runs from one rising crossing to the next; its high time ends at the
+    falling crossing between them. The first and last cycles are high[0], period[0]
+    and high[-1], period[-1].
+    """
+    t, vp, vn = _waveform(t, vp, vn)
+    rises = differential_crossings(t, vp, vn, "rise")
+    falls = differential_crossings(t, vp, vn, "fall")
+    if rises.size < 2:
+        raise MeasureError(f"vp - vn rises {rises.size} times, so no whole cycle was seen")
+
+    # Rises and falls alternate, and each cycle holds one fall.
+    ends = falls[np.searchsorted(falls, rises[:-1])]
+    return ends - rises[:-1], np.diff(rises)

@@ -1,0 +1,64 @@
+# ------------------------------------------------------------------------
+# test_circuits.py: circuit files hold kit devices and blocks only
+# ------------------------------------------------------------------------
+
+import re
+from pathlib import Path
+
+import pytest
+
+from model import netlist_rules
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+LEAVES = ["pad_dq", "pad_dqs", "rx_preamp", "rx_lc", "dqs_gate", "dqs_delay", "dqs_tree",
+          "divider", "deskew", "slicer", "demux", "bias"]
+
+
+def contract_ports():
+    """Ports of each block from the interface table of doc/blocks.md."""
+    text = (ROOT / "doc" / "blocks.md").read_text()
+    found = {}
+    for name, ports in re.findall(r"(?m)^\| (\w+) \| ([\w ]+) \|", text):
+        if name in LEAVES:
+            found[name] = ports.split() + ["vdd", "vss"]
+    return found
+
+
+def test_every_leaf_block_is_in_its_own_file():
+    for name in LEAVES:
+        path = ROOT / "circuits" / f"{name}.sp"
+        assert path.is_file(), f"{path} is missing"
+        assert name in netlist_rules.subcircuits(path.read_text())
+
+
+def test_ports_follow_the_interface_table():
+    ports = contract_ports()
+    assert set(ports) == set(LEAVES)
+    for name in LEAVES:
+        found = netlist_rules.subcircuits((ROOT / "circuits" / f"{name}.sp").read_text())[name]
+        assert found == ports[name], f"{name}: {found} against {ports[name]}"
+
+
+def test_circuit_files_hold_no_ideal_element():
+    for name, problems in netlist_rules.check_folder(ROOT / "circuits").items():
+        assert not problems, f"{name}: {problems}"
+
+
+def test_lane_instantiates_every_leaf_block():
+    text = (ROOT / "circuits" / "lane.sp").read_text()
+    used = {line.split()[-1].lower() for _, line in netlist_rules.logical_lines(text) if line.lower().startswith("x")}
+    assert set(LEAVES) <= used
+
+
+def test_planted_ideal_elements_are_each_found():
+    problems = netlist_rules.violations((CASES / "ideal_elements.sp").read_text(), {"broken"})
+    flagged = {re.search(r"line \d+: (\w+)", problem)[1] for problem in problems}
+    assert flagged == {"vshift", "ibias", "bgain", "eamp", "gtrans", "sswitch", "rideal", "tdelay", "cload"}
+
+
+def test_garbled_circuit_fails():
+    with pytest.raises(netlist_rules.RuleError):
+        netlist_rules.logical_lines("+ w=1u\n")
+    with pytest.raises(netlist_rules.RuleError):
+        netlist_rules.check_folder(CASES / "no_such_folder")
