@@ -7,7 +7,7 @@ deskew: delay against code at all 64 codes, both edges
 * Supplies
 * ------------------------------------------------------------------------
 
-.param slot=6n
+.param slot=7n
 vdd   vdd   0 {vdd}
 vdrv  vdrv  0 {vdd}
 vss   vss   0 0
@@ -16,12 +16,12 @@ vss   vss   0 0
 * Data source
 * ------------------------------------------------------------------------
 
-* Each 6 ns code slot holds two pulses, and the second one is measured
+* Each 7 ns code slot holds two pulses, and the second one is measured
 * because the first edge after a switch opens still moves charge through
 * the floating bottom plate. The code changes at the slot boundary while
 * every stage is idle.
-vdata  dat  0 pwl(0 0 0.4n 0 0.5n {vdd} 1.4n {vdd} 1.5n 0 2.4n 0 2.5n {vdd} 3.4n {vdd} 3.5n 0 6n 0) r=0
-vdatab datb 0 pwl(0 {vdd} 0.4n {vdd} 0.5n 0 1.4n 0 1.5n {vdd} 2.4n {vdd} 2.5n 0 3.4n 0 3.5n {vdd} 6n {vdd}) r=0
+vdata  dat  0 pwl(0 0 0.4n 0 0.5n {vdd} 1.4n {vdd} 1.5n 0 2.4n 0 2.5n {vdd} 3.4n {vdd} 3.5n 0 7n 0) r=0
+vdatab datb 0 pwl(0 {vdd} 0.4n {vdd} 0.5n 0 1.4n 0 1.5n {vdd} 2.4n {vdd} 2.5n 0 3.4n 0 3.5n {vdd} 7n {vdd}) r=0
 
 * rx_lc output stand-in, kit inverters
 xndr1 in   datb vss  vss  sg13_lv_nmos w=1u l=0.13u
@@ -46,9 +46,16 @@ vc5 code5 0 pulse(0 {vdd} {32*slot-50p} 100p 100p {32*slot-100p} {64*slot})
 
 xdut in inb code5 code4 code3 code2 code1 code0 out outb vdd vss deskew
 
-* Slicer pair estimate, two StrongARM input gates and wire per output
-cload_out  out  vss 15f
-cload_outb outb vss 15f
+* Slicer pair with its wire. The clocks are held, so one slicer
+* evaluates and the other precharges, and no kickback lands on a
+* measured edge.
+vslc    vslc  0 {vdd}
+vclk    clk   0 {vdd}
+vclkb   clkb  0 0
+xslice_r out outb clk  q_r q_rb vslc vss slicer
+xslice_f out outb clkb q_f q_fb vslc vss slicer
+cw_out  out   vss 4f
+cw_outb outb  vss 4f
 
 bdin  din  0 v=v(in)-v(inb)
 bdout dout 0 v=v(out)-v(outb)
@@ -59,8 +66,8 @@ bdout dout 0 v=v(out)-v(outb)
 
 .control
 set num_threads=1
-tran 2p 384n 0 10p
-let slot = 6e-9
+tran 2p 448n 0 10p
+let slot = 7e-9
 let codes = 64
 let rise_ps = vector(codes)
 let fall_ps = vector(codes)
@@ -81,7 +88,7 @@ while k < codes
   let t_out = -1
   meas tran t_in when v(din)=0 fall=1 td=$&start
   meas tran t_out when v(dout)=0 fall=1 td=$&t_in
-  if t_in < 0 | t_out < 0 | t_out > start + 2.7e-9
+  if t_in < 0 | t_out < 0 | t_out > start + 3.7e-9
     let failures = failures + 1
   end
   let fall_ps[k] = (t_out - t_in)*1e12
@@ -106,8 +113,18 @@ while k < codes
   echo "code $&k rise $&rise_k fall $&fall_k"
   let k = k + 1
 end
-echo "delay0_rise_ps = $&rise_ps[0]"
-echo "delay0_fall_ps = $&fall_ps[0]"
+let delay0_rise = rise_ps[0]
+let delay0_fall = fall_ps[0]
+let delay63_rise = rise_ps[63]
+let delay63_fall = fall_ps[63]
+let delay32_rise = rise_ps[32]
+let delay32_fall = fall_ps[32]
+echo "delay0_rise_ps = $&delay0_rise"
+echo "delay0_fall_ps = $&delay0_fall"
+echo "delay32_rise_ps = $&delay32_rise"
+echo "delay32_fall_ps = $&delay32_fall"
+echo "delay63_rise_ps = $&delay63_rise"
+echo "delay63_fall_ps = $&delay63_fall"
 echo "range_rise_ps = $&range_rise"
 echo "range_fall_ps = $&range_fall"
 echo "step_max_ps = $&step_max"

@@ -4,7 +4,6 @@ dqs_delay bench: starve and dcd codes with the gate ahead and the byte tree behi
 * ------------------------------------------------------------------------
 
 .option method=gear
-.param slicer_vref=0.6
 
 * ------------------------------------------------------------------------
 * Supplies
@@ -14,6 +13,7 @@ vgate  vdd_gate  0 {vdd}
 vdelay vdd_delay 0 {vdd}
 vtree  vdd_tree  0 {vdd}
 vload  vdd_load  0 {vdd}
+vdiv   vdd_div   0 {vdd}
 
 * ------------------------------------------------------------------------
 * Strobe source
@@ -56,8 +56,8 @@ iref   dl_ibias 0 20u
 * ------------------------------------------------------------------------
 * Byte load
 * ------------------------------------------------------------------------
-* Slicers are the real cells. Demux and divider clock pins are estimates
-* until their cells exist (15 fF a pin for a demux, 6 fF for the divider).
+* Every bit of the byte is present as its two slicers and its demux. The
+* slicers see a fixed 100 mV input so that their outputs stay quiet.
 
 vinp   slicer_p 0 0.65
 vinn   slicer_n 0 0.55
@@ -77,10 +77,15 @@ xsf5 slicer_p slicer_n clkb qf5 qfb5 vdd_load 0 slicer
 xsf6 slicer_p slicer_n clkb qf6 qfb6 vdd_load 0 slicer
 xsf7 slicer_p slicer_n clkb qf7 qfb7 vdd_load 0 slicer
 xsf8 slicer_p slicer_n clkb qf8 qfb8 vdd_load 0 slicer
-cdemux    clk  0 120f
-cdemuxb   clkb 0 120f
-cdivider  clk  0 6f
-cdividerb clkb 0 6f
+xdm1 qr1 qf1 clk clkb word_load w1_7 w1_6 w1_5 w1_4 w1_3 w1_2 w1_1 w1_0 vdd_load 0 demux
+xdm2 qr2 qf2 clk clkb word_load w2_7 w2_6 w2_5 w2_4 w2_3 w2_2 w2_1 w2_0 vdd_load 0 demux
+xdm3 qr3 qf3 clk clkb word_load w3_7 w3_6 w3_5 w3_4 w3_3 w3_2 w3_1 w3_0 vdd_load 0 demux
+xdm4 qr4 qf4 clk clkb word_load w4_7 w4_6 w4_5 w4_4 w4_3 w4_2 w4_1 w4_0 vdd_load 0 demux
+xdm5 qr5 qf5 clk clkb word_load w5_7 w5_6 w5_5 w5_4 w5_3 w5_2 w5_1 w5_0 vdd_load 0 demux
+xdm6 qr6 qf6 clk clkb word_load w6_7 w6_6 w6_5 w6_4 w6_3 w6_2 w6_1 w6_0 vdd_load 0 demux
+xdm7 qr7 qf7 clk clkb word_load w7_7 w7_6 w7_5 w7_4 w7_3 w7_2 w7_1 w7_0 vdd_load 0 demux
+xdm8 qr8 qf8 clk clkb word_load w8_7 w8_6 w8_5 w8_4 w8_3 w8_2 w8_1 w8_0 vdd_load 0 demux
+xdiv   clk clkb dqs_open word_load rck vdd_div 0 divider
 
 * ------------------------------------------------------------------------
 * Delay at each starve code
@@ -238,9 +243,10 @@ cdividerb clkb 0 6f
 .meas tran tree_ma  param='-itree*1e3'
 .meas tran path_ma  param='-(igate+idelay+itree)*1e3'
 
+.tran 2p 74n
+
 .control
 set num_threads=1
-tran 2p 74n
 .endc
 
 .end

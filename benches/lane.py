@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------
 
 import argparse
+import concurrent.futures
 import os
 import resource
 import sys
@@ -21,10 +22,15 @@ TCK         = stimulus.TCK
 BITS        = 128
 TARGET      = 0.5 * UI
 RAMP_END    = 5e-9
-GATE_OPEN   = 16e-9
-BURST_START = 24e-9
-WINDOW      = 4e-9
-WINDOW_SKIP = 1.5e-9
+GATE_OPEN   = 36e-9
+BURST_START = 40e-9
+DATA_WINDOW = 4e-9
+DATA_HIGH   = 1e-9
+DQS_WINDOW  = 5e-9
+DQS_EARLY   = 0.5e-9
+DQS_LATE    = 2.4e-9
+SWITCH_LEAD = 0.4e-9
+TABLE_JOBS  = int(os.environ.get("LANE_TABLE_JOBS", "3"))
 CODE_RES    = 1e3
 LOGIC_RES   = 1e3
 VREF_RES    = 100
@@ -79,32 +85,46 @@ def stepped_code(node, values, vdd, start, window):
     """A code input that steps once a window, between the bursts of a table run."""
     points = [(0.0, 0.0), (RAMP_END, vdd * values[0])]
     for index, value in enumerate(values[1:], 1):
-        time = start + index * window - 0.4e-9
+        time = start + index * window - SWITCH_LEAD
         previous = vdd * values[index - 1]
         points += [(time, previous), (time + 100e-12, vdd * value)]
     return (f"vsrc_{node} src_{node} 0 {stimulus.pwl(points)}\n"
             f"rsrc_{node} src_{node} {node} {CODE_RES}\n")
 
 
-def fixture(corner_values, channel_path):
-    """Supplies, VREF, the channels, the lane and its power-down input."""
+def sources(corner_values):
+    """Supplies ramped from zero, VREF through its source resistance, power-down held low."""
     vdd = corner_values["vdd"]
-    text = [f'.include "{channel_path}"\n']
-    text += [supply(name, vdd) for name in ("vdd_dq", "vdd_dqs", "vdd_bias", "vdd_load")]
+    text = [supply(name, vdd) for name in ("vdd_dq", "vdd_dqs", "vdd_bias", "vdd_load")]
     text += [f"vvref vref_src 0 {corner_values['vref']}\n",
              f"rvref vref_src vref {VREF_RES}\n",
              "cvref vref 0 10p\n",
              logic_level("pd", False, vdd),
              "vvddq vddq 0 {vddq}\n"]
-    # DQ with both aggressors, DQS_t and DQS_c on one coupled channel with a quiet third line
-    text += ["xchan_dq tx_dq dq_pad tx_agg1 agg1_far tx_agg2 agg2_far channel\n",
-             "ragg1 agg1_far 0 60\nragg2 agg2_far 0 60\n",
-             "xchan_dqs tx_dqs_t dqs_pad_t tx_dqs_c dqs_pad_c quiet_near quiet_far channel\n",
-             "rquiet_near quiet_near 0 40\nrquiet_far quiet_far 0 40\n"]
-    text += ["xlane dq_pad dqs_pad_t dqs_pad_c vref gate_en starve3 starve2 starve1 starve0 dcd2 dcd1 dcd0\n"
-             "+ code5 code4 code3 code2 code1 code0 pd q7 q6 q5 q4 q3 q2 q1 q0 rck\n"
-             "+ vdd_dq vdd_dqs vdd_bias vdd_load 0 lane\n"]
     return "".join(text)
+
+
+def dq_channel(channel_path):
+    return (f'.include "{channel_path}"\n'
+            "xchan_dq tx_dq dq_pad tx_agg1 agg1_far tx_agg2 agg2_far channel\n"
+            "ragg1 agg1_far 0 60\nragg2 agg2_far 0 60\n")
+
+
+def dqs_channel():
+    """DQS_t and DQS_c on one coupled channel, with a quiet third line."""
+    return ("xchan_dqs tx_dqs_t dqs_pad_t tx_dqs_c dqs_pad_c quiet_near quiet_far channel\n"
+            "rquiet_near quiet_near 0 40\nrquiet_far quiet_far 0 40\n")
+
+
+def fixture(corner_values, channel_path):
+    """Sources, both channels and the whole lane."""
+    return (sources(corner_values) + dq_channel(channel_path) + dqs_channel()
+            + "xlane dq_pad dqs_pad_t dqs_pad_c vref gate_en starve3 starve2 starve1 starve0 dcd2 dcd1 dcd0\n"
+            "+ code5 code4 code3 code2 code1 code0 pd q7 q6 q5 q4 q3 q2 q1 q0 rck\n"
+            "+ vdd_dq vdd_dqs vdd_bias vdd_load 0 lane\n")
+
+
+BIAS = "xbias ib_pre_dq ib_lc_dq ib_pre_dqs ib_lc_dqs ib_delay pd vdd_bias 0 bias\n"
 
 
 def driver(name, pad, level, enable):
@@ -121,13 +141,14 @@ def dram_driver_text():
 # Running a deck
 # ------------------------------------------------------------------------
 
-def run_deck(name, body, stop, vectors, folder, corner, stand_ins, step=10e-12):
+def run_deck(name, body, stop, vectors, folder, corner, stand_ins, step=100e-12):
+    folder.mkdir(parents=True, exist_ok=True)
     data = folder / f"{name}.data"
     data.unlink(missing_ok=True)
     deck = (f"* lane bench: {name}\n{header_text(corner)}{cells_text(folder, stand_ins)}{dram_driver_text()}"
             f"{body}\n.options method=gear\n"
             f".control\nset wr_singlescale\noption numdgt=10\n"
-            f"tran {step:.3e} {stop:.4e} 0 {step:.3e}\n"
+            f"tran {step:.3e} {stop:.4e}\n"
             f"wrdata {data.name} {' '.join(vectors)}\n.endc\n.end\n")
     spice.run(deck, folder, name)
     if not data.is_file():
@@ -142,79 +163,111 @@ def run_deck(name, body, stop, vectors, folder, corner, stand_ins, step=10e-12):
 # Whole-path tables
 # ------------------------------------------------------------------------
 
-def table_plan():
-    """Codes for each window of the table run: (starve, dcd, deskew)."""
-    plan = []
-    for index in range(64):
-        if index < 16:
-            starve, dcd = index, DCD_MID
-        elif index < 24:
-            starve, dcd = STARVE_MID, index - 16
-        elif index < 40:
-            starve, dcd = index - 24, DCD_MID
-        elif index < 48:
-            starve, dcd = STARVE_MID, index - 40
-        else:
-            starve, dcd = index - 48, DCD_MID
-        plan.append((starve, dcd, index))
-    return plan
+def strobe_plan():
+    """(starve, dcd) of each window: every starve code at mid dcd, then every dcd at mid starve."""
+    return [(starve, DCD_MID) for starve in range(16)] + [(STARVE_MID, dcd) for dcd in range(8)]
 
 
-def table_deck(corner_values):
-    """Full lane, DQ as a 4 ns square wave and DQS as a 1 GHz clock, codes stepping once a window."""
-    vdd = corner_values["vdd"]
-    plan = table_plan()
-    start = BURST_START
-    count = len(plan) * int(WINDOW / UI)
-    square = [(index // 4) % 2 for index in range(count)]
-    level, enable = stimulus.dq_pwl(square, start)
-    dqs_t, dqs_c, dqs_en = stimulus.dqs_pwl(count, start)
-    quiet, quiet_en = stimulus.dq_pwl([0] * count, start)
-    text = [driver("dq", "tx_dq", level, enable),
-            driver("agg1", "tx_agg1", quiet, quiet_en),
-            driver("agg2", "tx_agg2", quiet, quiet_en),
-            driver("dqs_t", "tx_dqs_t", dqs_t, dqs_en),
-            driver("dqs_c", "tx_dqs_c", dqs_c, dqs_en)]
-    text.append(logic_level("gate_en", True, vdd))
-    columns = {"starve": [row[0] for row in plan], "dcd": [row[1] for row in plan], "code": [row[2] for row in plan]}
+def code_sources(columns, vdd, window):
+    text = []
     widths = {"starve": 4, "dcd": 3, "code": 6}
     for bus, values in columns.items():
-        for position in range(widths[bus]):
-            bit = widths[bus] - 1 - position
-            text.append(stepped_code(f"{bus}{bit}", [(value >> bit) & 1 for value in values], vdd, start, WINDOW))
-    stop = start + len(plan) * WINDOW + 1e-9
-    return "".join(text), stop, plan
+        for bit in reversed(range(widths[bus])):
+            text.append(stepped_code(f"{bus}{bit}", [(value >> bit) & 1 for value in values], vdd, BURST_START, window))
+    return "".join(text)
 
 
-def path_tables(waves, plan):
-    """Delay from the pads to the slicer clock pins and to the slicer inputs, per window and edge."""
+def strobe_deck(corner_values, channel_path, plan):
+    """The DQS half of the lane with its byte load, a 1 GHz strobe and the codes stepping once a window."""
+    vdd = corner_values["vdd"]
+    count = len(plan) * int(round(DQS_WINDOW / UI))
+    dqs_t, dqs_c, dqs_en = stimulus.dqs_pwl(count, BURST_START)
+    text = [sources(corner_values), f'.include "{channel_path}"\n', dqs_channel(), BIAS,
+            "xdqs dqs_pad_t dqs_pad_c gate_en starve3 starve2 starve1 starve0 dcd2 dcd1 dcd0\n"
+            "+ clk clkb load rck ib_pre_dqs ib_lc_dqs ib_delay vdd_dqs vdd_load 0 lane_dqs\n",
+            driver("dqs_t", "tx_dqs_t", dqs_t, dqs_en), driver("dqs_c", "tx_dqs_c", dqs_c, dqs_en),
+            logic_level("gate_en", True, vdd),
+            code_sources({"starve": [row[0] for row in plan], "dcd": [row[1] for row in plan]}, vdd, DQS_WINDOW)]
+    return "".join(text), BURST_START + len(plan) * DQS_WINDOW
+
+
+def data_deck(corner_values, channel_path, codes):
+    """The DQ half of the lane, a 1 ns pulse once a window, the slicers clocked from the bench."""
+    vdd = corner_values["vdd"]
+    per_window = int(round(DATA_WINDOW / UI))
+    high = int(round(DATA_HIGH / UI))
+    bits = [1 if index % per_window < high else 0 for index in range(len(codes) * per_window)]
+    level, enable = stimulus.dq_pwl(bits, BURST_START)
+    quiet, quiet_en = stimulus.dq_pwl([0] * len(bits), BURST_START)
+    clock = (f"vsrc_clk src_clk 0 pulse(0 {vdd} {BURST_START:.4e} 50p 50p 450p 1n)\n"
+             f"vsrc_clkb src_clkb 0 pulse({vdd} 0 {BURST_START:.4e} 50p 50p 450p 1n)\n"
+             f"rsrc_clk src_clk clk 100\nrsrc_clkb src_clkb clkb 100\n")
+    text = [sources(corner_values), dq_channel(channel_path), BIAS,
+            "xdq dq_pad vref code5 code4 code3 code2 code1 code0 clk clkb load\n"
+            "+ q7 q6 q5 q4 q3 q2 q1 q0 ib_pre_dq ib_lc_dq vdd_dq 0 lane_dq\n",
+            driver("dq", "tx_dq", level, enable), driver("agg1", "tx_agg1", quiet, quiet_en),
+            driver("agg2", "tx_agg2", quiet, quiet_en), clock, logic_level("load", False, vdd),
+            code_sources({"code": list(codes)}, vdd, DATA_WINDOW)]
+    return "".join(text), BURST_START + len(codes) * DATA_WINDOW
+
+
+def window_delays(t, sent, seen, begin, end, edge):
+    """Delay from each sent edge inside [begin, end) to the next seen edge of the same sense."""
+    launched = [time for time in measure.differential_crossings(t, sent, 0 * sent, edge) if begin <= time < end]
+    arrived = measure.differential_crossings(t, seen, 0 * seen, edge)
+    return [following(arrived, time) - time for time in launched]
+
+
+def strobe_table(waves, plan):
     t = waves["time"]
-    pad_dqs = waves["v(dqs_pad_t)"] - waves["v(dqs_pad_c)"]
-    clock = waves["v(xlane.clk)"] - waves["v(xlane.clkb)"]
-    pad_dq = waves["v(dq_pad)"] - waves["v(vref)"]
-    data = waves["v(xlane.dq_d)"] - waves["v(xlane.dq_db)"]
-    strobe = {"rise": {}, "fall": {}}
-    data_delay = {"rise": {}, "fall": {}}
-    for index, (starve, dcd, code) in enumerate(plan):
-        begin = BURST_START + index * WINDOW
+    pad = waves["v(dqs_pad_t)"] - waves["v(dqs_pad_c)"]
+    clock = waves["v(clk)"] - waves["v(clkb)"]
+    table = {"rise": {}, "fall": {}}
+    for index, key in enumerate(plan):
+        begin = BURST_START + index * DQS_WINDOW
         for edge in ("rise", "fall"):
-            sent = [time for time in measure.differential_crossings(t, pad_dqs, 0 * pad_dqs, edge)
-                    if begin + WINDOW_SKIP <= time < begin + WINDOW - 1.2e-9]
-            seen = measure.differential_crossings(t, clock, 0 * clock, edge)
-            delays = [following(seen, time) - time for time in sent]
+            delays = window_delays(t, pad, clock, begin + DQS_EARLY, begin + DQS_LATE, edge)
             if not delays:
-                raise LaneError(f"no strobe {edge} edge in table window {index}")
-            strobe[edge].setdefault((starve, dcd), []).extend(delays)
+                raise LaneError(f"no strobe {edge} edge in table window {index} (starve {key[0]}, dcd {key[1]})")
+            table[edge][key] = float(np.mean(delays))
+    return table
 
-            sent = [time for time in measure.differential_crossings(t, pad_dq, 0 * pad_dq, edge)
-                    if begin <= time < begin + WINDOW]
-            seen = measure.differential_crossings(t, data, 0 * data, edge)
-            delays = [following(seen, time) - time for time in sent]
+
+def data_table(waves, codes):
+    t = waves["time"]
+    pad = waves["v(dq_pad)"] - waves["v(vref)"]
+    data = waves["v(xdq.dq_d)"] - waves["v(xdq.dq_db)"]
+    table = {"rise": {}, "fall": {}}
+    for index, code in enumerate(codes):
+        begin = BURST_START + index * DATA_WINDOW
+        for edge in ("rise", "fall"):
+            delays = window_delays(t, pad, data, begin, begin + DATA_WINDOW - SWITCH_LEAD, edge)
             if len(delays) != 1:
-                raise LaneError(f"table window {index} holds {len(delays)} data {edge} edges, not one")
-            data_delay[edge][code] = delays[0]
-    strobe = {edge: {key: float(np.mean(values)) for key, values in table.items()} for edge, table in strobe.items()}
-    return strobe, data_delay
+                raise LaneError(f"table window {index} (deskew {code}) holds {len(delays)} data {edge} edges, not one")
+            table[edge][code] = delays[0]
+    return table
+
+
+def path_tables(values, channel_path, folder, corner, stand_ins):
+    """Both tables, the data table split over several ngspice runs that go at once."""
+    plan = strobe_plan()
+    chunks = [list(range(64))[index::TABLE_JOBS] for index in range(TABLE_JOBS)]
+    chunks = [sorted(chunk) for chunk in chunks]
+    jobs = [("strobe", strobe_deck(values, channel_path, plan), ["v(dqs_pad_t)", "v(dqs_pad_c)", "v(clk)", "v(clkb)"])]
+    for number, chunk in enumerate(chunks):
+        jobs.append((f"data{number}", data_deck(values, channel_path, chunk),
+                     ["v(dq_pad)", "v(vref)", "v(xdq.dq_d)", "v(xdq.dq_db)"]))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        running = {name: pool.submit(run_deck, name, body, stop, vectors, folder / name, corner, stand_ins)
+                   for name, (body, stop), vectors in jobs}
+        waves = {name: future.result() for name, future in running.items()}
+    strobe = strobe_table(waves["strobe"], plan)
+    data = {"rise": {}, "fall": {}}
+    for number, chunk in enumerate(chunks):
+        part = data_table(waves[f"data{number}"], chunk)
+        for edge in data:
+            data[edge].update(part[edge])
+    return strobe, data
 
 
 def following(times, after):
@@ -247,19 +300,19 @@ def pick_codes(strobe, data):
 # Lane run
 # ------------------------------------------------------------------------
 
-def lane_deck(corner_values, codes):
+def lane_deck(corner_values, codes, count=BITS):
     vdd = corner_values["vdd"]
-    bits = stimulus.prbs7(BITS)
+    bits = stimulus.prbs7(count)
     level, enable = stimulus.dq_pwl(bits, BURST_START)
-    agg1, agg1_en = stimulus.aggressor_pwl(BITS, BURST_START, stimulus.PHASES[0])
-    agg2, agg2_en = stimulus.aggressor_pwl(BITS, BURST_START, stimulus.PHASES[1])
-    dqs_t, dqs_c, dqs_en = stimulus.dqs_pwl(BITS, BURST_START)
+    agg1, agg1_en = stimulus.aggressor_pwl(count, BURST_START, stimulus.PHASES[0])
+    agg2, agg2_en = stimulus.aggressor_pwl(count, BURST_START, stimulus.PHASES[1])
+    dqs_t, dqs_c, dqs_en = stimulus.dqs_pwl(count, BURST_START)
     text = [driver("dq", "tx_dq", level, enable),
             driver("agg1", "tx_agg1", agg1, agg1_en),
             driver("agg2", "tx_agg2", agg2, agg2_en),
             driver("dqs_t", "tx_dqs_t", dqs_t, dqs_en),
             driver("dqs_c", "tx_dqs_c", dqs_c, dqs_en)]
-    burst_end = BURST_START + (BITS + 2) * UI + TCK / 2
+    burst_end = BURST_START + (count + 2) * UI + TCK / 2
     gate_close = burst_end + 4e-9
     points = [(0.0, 0.0), (GATE_OPEN - 50e-12, 0.0), (GATE_OPEN + 50e-12, vdd),
               (gate_close - 50e-12, vdd), (gate_close + 50e-12, 0.0)]
@@ -274,11 +327,17 @@ def lane_deck(corner_values, codes):
 # Figures
 # ------------------------------------------------------------------------
 
+def lane_vectors():
+    return ([f"v(q{index})" for index in range(8)] + ["v(rck)", "v(xlane.xdq.dq_pp)", "v(xlane.xdq.dq_pn)",
+            "v(xlane.clk)", "v(xlane.clkb)"] + [f"i({name})" for name in SUPPLIES] + [f"v({name})" for name in SUPPLIES])
+
+
 SUPPLIES = ("vdd_dq", "vdd_dqs", "vdd_bias")
 WEIGHTS  = {"vdd_dq": 1.0, "vdd_dqs": 1 / 8, "vdd_bias": 1.0}
 
 
 def lane_figures(waves, bits, vdd):
+    count = len(bits)
     t = waves["time"]
     figures = {}
 
@@ -289,18 +348,18 @@ def lane_figures(waves, bits, vdd):
     figures["bits_compared"] = compared
     figures["words_written"] = len(words)
 
-    preamp = waves["v(xlane.dq_pp)"] - waves["v(xlane.dq_pn)"]
+    preamp = waves["v(xlane.xdq.dq_pp)"] - waves["v(xlane.xdq.dq_pn)"]
     height, offset = measure.eye_height(t, preamp, bits, UI, BURST_START, 600)
     figures["preamp_eye_mv"] = height * 1e3
     figures["preamp_eye_offset_ps"] = offset * 1e12
 
-    start, stop = BURST_START, BURST_START + BITS * UI
+    start, stop = BURST_START, BURST_START + count * UI
     currents = [-waves[f"i({name})"] for name in SUPPLIES]
     voltages = [waves[f"v({name})"] for name in SUPPLIES]
-    energy = measure.energy_per_bit(t, currents, voltages, start, stop, BITS, [WEIGHTS[name] for name in SUPPLIES])
+    energy = measure.energy_per_bit(t, currents, voltages, start, stop, count, [WEIGHTS[name] for name in SUPPLIES])
     figures["energy_pj_per_bit"] = energy * 1e12
     for name, current, voltage in zip(SUPPLIES, currents, voltages):
-        part = measure.energy_per_bit(t, [current], [voltage], start, stop, BITS, [WEIGHTS[name]])
+        part = measure.energy_per_bit(t, [current], [voltage], start, stop, count, [WEIGHTS[name]])
         figures[f"energy_{name}_pj_per_bit"] = part * 1e12
 
     clock = waves["v(xlane.clk)"] - waves["v(xlane.clkb)"]
@@ -328,6 +387,8 @@ def options(argv):
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--stand-in", default="", help="blocks taken from benches/behavioural, with commas")
     parser.add_argument("--codes", help="starve,dcd,deskew; skips the tables")
+    parser.add_argument("--bits", type=int, default=BITS, help="burst length, a multiple of 16")
+    parser.add_argument("--tables-only", action="store_true", help="stop after the tables and the code choice")
     return parser.parse_args(argv)
 
 
@@ -350,30 +411,21 @@ def main(argv):
             raise LaneError(f"codes out of range: {args.codes}")
         codes = {"starve": starve, "dcd": dcd, "deskew": deskew, "predicted_ps": float("nan"), "dcd_skew_ps": float("nan")}
     else:
-        body, stop, plan = table_deck(values)
-        vectors = ["v(dqs_pad_t)", "v(dqs_pad_c)", "v(xlane.clk)", "v(xlane.clkb)", "v(dq_pad)", "v(vref)",
-                   "v(xlane.dq_d)", "v(xlane.dq_db)"]
-        waves = run_deck("tables", fixture(values, channel_path) + body, stop, vectors, folder, args.corner, stand_ins)
-        strobe, data = path_tables(waves, plan)
-        for starve in range(16):
-            for edge in ("rise", "fall"):
-                print(f"table_strobe_{edge}_starve{starve}_ps = {strobe[edge][(starve, DCD_MID)] * 1e12:.2f}")
-        for dcd in range(8):
-            print(f"table_strobe_high_skew_dcd{dcd}_ps = "
-                  f"{(strobe['rise'][(STARVE_MID, dcd)] - strobe['fall'][(STARVE_MID, dcd)]) * 1e12:.2f}")
-        for code in range(64):
-            for edge in ("rise", "fall"):
-                print(f"table_data_{edge}_code{code}_ps = {data[edge][code] * 1e12:.2f}")
+        strobe, data = path_tables(values, channel_path, folder, args.corner, stand_ins)
         codes = pick_codes(strobe, data)
 
     for key in ("starve", "dcd", "deskew"):
         print(f"code_{key} = {codes[key]}")
     print(f"strobe_minus_data_predicted_ps = {codes['predicted_ps']:.2f}")
+    print(f"strobe_dcd_skew_ps = {codes['dcd_skew_ps']:.2f}")
+    if args.tables_only:
+        return
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    body, stop, bits = lane_deck(values, codes)
-    vectors = [f"v(q{index})" for index in range(8)] + ["v(rck)", "v(xlane.dq_pp)", "v(xlane.dq_pn)",
-               "v(xlane.clk)", "v(xlane.clkb)"] + [f"i({name})" for name in SUPPLIES] + [f"v({name})" for name in SUPPLIES]
+    if args.bits < 16 or args.bits % 16:
+        raise LaneError(f"--bits must be a multiple of 16, not {args.bits}")
+    body, stop, bits = lane_deck(values, codes, args.bits)
+    vectors = lane_vectors()
     waves = run_deck("lane", fixture(values, channel_path) + body, stop, vectors, folder, args.corner, stand_ins)
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     figures = lane_figures(waves, bits, values["vdd"])

@@ -38,10 +38,10 @@ xm16  sf    c     s     vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
 .ends demux_flop
 
 * ------------------------------------------------------------------------
-* Demux
+* Clock input stage
 * ------------------------------------------------------------------------
 
-.subckt demux d_rise d_fall clk clkb load q7 q6 q5 q4 q3 q2 q1 q0 vdd vss
+.subckt demux_clock clk clkb load cn cp g gb vdd vss
 
 * local clock buffers
 * one inverter on each tree wire keeps clk and clkb loaded alike
@@ -63,6 +63,16 @@ xm28  g     gb    vss   vss  sg13_lv_nmos w=1.0u l=0.13u ng=1
 xm29  g     gb    vdd   vdd  sg13_lv_pmos w=2.0u l=0.13u ng=1
 cwc3  g     vss   4f
 cwc4  gb    vss   4f
+
+.ends demux_clock
+
+* ------------------------------------------------------------------------
+* Demux
+* ------------------------------------------------------------------------
+
+.subckt demux d_rise d_fall clk clkb load q7 q6 q5 q4 q3 q2 q1 q0 vdd vss
+
+xclock clk clkb load cn cp g gb vdd vss demux_clock
 
 * even bits, shifted on falling edges
 xr0   d_rise  cn  cp  r0  vdd vss  demux_flop

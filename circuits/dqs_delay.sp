@@ -9,12 +9,12 @@
 * equal increments. t high starves the cell, tb is its complement.
 
 .subckt dqs_delay_cell a y t tb pbias nbias vdd vss
-xmcn   y     a      sn     vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1  $ 13 ps stage into the next cell when bypassed
+xmcn   y     a      sn     vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1  $ signal inverter, about 37 ps into the next cell
 xmcp   y     a      sp     vdd  sg13_lv_pmos w=1.0u  l=0.13u ng=1  $ twice xmcn for equal edges
-xmbn   sn    tb     vss    vss  sg13_lv_nmos w=1.0u  l=0.13u ng=1  $ bypass, twice xmcn so the stack costs little
-xmbp   sp    t      vdd    vdd  sg13_lv_pmos w=2.0u  l=0.13u ng=1  $ bypass, twice xmcp
-xmsn   sn    nbias  vss    vss  sg13_lv_nmos w=2.5u  l=0.5u  ng=1  $ starve sink, 2.5 times the 20 uA reference
-xmsp   sp    pbias  vdd    vdd  sg13_lv_pmos w=5.0u  l=0.5u  ng=1  $ starve source, 2.5 times the 20 uA reference
+xmbn   sn    tb     vss    vss  sg13_lv_nmos w=1.5u  l=0.13u ng=1  $ bypass, three times xmcn so the stack costs little
+xmbp   sp    t      vdd    vdd  sg13_lv_pmos w=3.0u  l=0.13u ng=2  $ bypass, three times xmcp
+xmsn   sn    nbias  vss    vss  sg13_lv_nmos w=2.0u  l=0.5u  ng=1  $ starve sink, 1.7 times the 20 uA reference
+xmsp   sp    pbias  vdd    vdd  sg13_lv_pmos w=4.1u  l=0.5u  ng=1  $ starve source, 1.7 times the 20 uA reference
 .ends dqs_delay_cell
 
 * ------------------------------------------------------------------------
@@ -57,9 +57,9 @@ xmaop3 y     c      aoib   vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1  $ static code
 .subckt dqs_delay in inb starve3 starve2 starve1 starve0 dcd2 dcd1 dcd0 out outb ibias vdd vss
 
 * starve reference
-xmrp   ibias  ibias  vdd    vdd  sg13_lv_pmos w=2.0u  l=0.5u  ng=1  $ diode for the 20 uA sunk by the bias block
-xmrm   nbias  ibias  vdd    vdd  sg13_lv_pmos w=2.0u  l=0.5u  ng=1  $ copies 20 uA into the NMOS diode
-xmrn   nbias  nbias  vss    vss  sg13_lv_nmos w=1.0u  l=0.5u  ng=1  $ diode setting the starve sink gate
+xmrp   ibias  ibias  vdd    vdd  sg13_lv_pmos w=2.4u  l=0.5u  ng=1  $ diode at gm/ID 6 for the 20 uA sunk by the bias block
+xmrm   nbias  ibias  vdd    vdd  sg13_lv_pmos w=2.4u  l=0.5u  ng=1  $ copies 20 uA into the NMOS diode
+xmrn   nbias  nbias  vss    vss  sg13_lv_nmos w=1.2u  l=0.5u  ng=1  $ diode at gm/ID 8, sets the starve sink gate
 xcbp   ibias  vdd    cap_cmim w=8u l=8u  $ 96 fF, holds pbias against the kick of 30 starve gates
 xcbn   nbias  vss    cap_cmim w=8u l=8u  $ 96 fF, holds nbias against the kick of 30 starve gates
 
@@ -106,78 +106,72 @@ xdc2   dcd2 dcd2b vdd vss dqs_delay_inv
 xdc1   dcd1 dcd1b vdd vss dqs_delay_inv
 xdc0   dcd0 dcd0b vdd vss dqs_delay_inv
 
-* true leg, inb to out through 17 inversions
-xa0    inb a1  t0  tb0  ibias nbias vdd vss dqs_delay_cell
-xa1    a1  a2  t1  tb1  ibias nbias vdd vss dqs_delay_cell
-xa2    a2  a3  t2  tb2  ibias nbias vdd vss dqs_delay_cell
-xa3    a3  a4  or32 no32 ibias nbias vdd vss dqs_delay_cell
-xa4    a4  a5  t4  tb4  ibias nbias vdd vss dqs_delay_cell
-xa5    a5  a6  t5  tb5  ibias nbias vdd vss dqs_delay_cell
-xa6    a6  a7  t6  tb6  ibias nbias vdd vss dqs_delay_cell
-xa7    a7  a8  starve3 s3b ibias nbias vdd vss dqs_delay_cell
-xa8    a8  a9  t8  tb8  ibias nbias vdd vss dqs_delay_cell
-xa9    a9  a10 t9  tb9  ibias nbias vdd vss dqs_delay_cell
-xa10   a10 a11 t10 tb10 ibias nbias vdd vss dqs_delay_cell
-xa11   a11 a12 and32 na32 ibias nbias vdd vss dqs_delay_cell
-xa12   a12 a13 t12 tb12 ibias nbias vdd vss dqs_delay_cell
-xa13   a13 a14 t13 tb13 ibias nbias vdd vss dqs_delay_cell
-xa14   a14 a15 t14 tb14 ibias nbias vdd vss dqs_delay_cell
+* true leg, in to out through 16 inversions
+xa0    in  a1  t0      tb0  ibias nbias vdd vss dqs_delay_cell
+xa1    a1  a2  t1      tb1  ibias nbias vdd vss dqs_delay_cell
+xa2    a2  a3  t2      tb2  ibias nbias vdd vss dqs_delay_cell
+xa3    a3  a4  or32    no32 ibias nbias vdd vss dqs_delay_cell
+xa4    a4  a5  t4      tb4  ibias nbias vdd vss dqs_delay_cell
+xa5    a5  a6  t5      tb5  ibias nbias vdd vss dqs_delay_cell
+xa6    a6  a7  t6      tb6  ibias nbias vdd vss dqs_delay_cell
+xa7    a7  a8  starve3 s3b  ibias nbias vdd vss dqs_delay_cell
+xa8    a8  a9  t8      tb8  ibias nbias vdd vss dqs_delay_cell
+xa9    a9  a10 t9      tb9  ibias nbias vdd vss dqs_delay_cell
+xa10   a10 a11 t10     tb10 ibias nbias vdd vss dqs_delay_cell
+xa11   a11 a12 and32   na32 ibias nbias vdd vss dqs_delay_cell
+xa12   a12 a13 t12     tb12 ibias nbias vdd vss dqs_delay_cell
+xa13   a13 a14 t13     tb13 ibias nbias vdd vss dqs_delay_cell
+xa14   a14 a15 t14     tb14 ibias nbias vdd vss dqs_delay_cell
 
-* complement leg, in to outb
-xb0    in  b1  t0  tb0  ibias nbias vdd vss dqs_delay_cell
-xb1    b1  b2  t1  tb1  ibias nbias vdd vss dqs_delay_cell
-xb2    b2  b3  t2  tb2  ibias nbias vdd vss dqs_delay_cell
-xb3    b3  b4  or32 no32 ibias nbias vdd vss dqs_delay_cell
-xb4    b4  b5  t4  tb4  ibias nbias vdd vss dqs_delay_cell
-xb5    b5  b6  t5  tb5  ibias nbias vdd vss dqs_delay_cell
-xb6    b6  b7  t6  tb6  ibias nbias vdd vss dqs_delay_cell
-xb7    b7  b8  starve3 s3b ibias nbias vdd vss dqs_delay_cell
-xb8    b8  b9  t8  tb8  ibias nbias vdd vss dqs_delay_cell
-xb9    b9  b10 t9  tb9  ibias nbias vdd vss dqs_delay_cell
-xb10   b10 b11 t10 tb10 ibias nbias vdd vss dqs_delay_cell
-xb11   b11 b12 and32 na32 ibias nbias vdd vss dqs_delay_cell
-xb12   b12 b13 t12 tb12 ibias nbias vdd vss dqs_delay_cell
-xb13   b13 b14 t13 tb13 ibias nbias vdd vss dqs_delay_cell
-xb14   b14 b15 t14 tb14 ibias nbias vdd vss dqs_delay_cell
+* complement leg, inb to outb
+xb0    inb b1  t0      tb0  ibias nbias vdd vss dqs_delay_cell
+xb1    b1  b2  t1      tb1  ibias nbias vdd vss dqs_delay_cell
+xb2    b2  b3  t2      tb2  ibias nbias vdd vss dqs_delay_cell
+xb3    b3  b4  or32    no32 ibias nbias vdd vss dqs_delay_cell
+xb4    b4  b5  t4      tb4  ibias nbias vdd vss dqs_delay_cell
+xb5    b5  b6  t5      tb5  ibias nbias vdd vss dqs_delay_cell
+xb6    b6  b7  t6      tb6  ibias nbias vdd vss dqs_delay_cell
+xb7    b7  b8  starve3 s3b  ibias nbias vdd vss dqs_delay_cell
+xb8    b8  b9  t8      tb8  ibias nbias vdd vss dqs_delay_cell
+xb9    b9  b10 t9      tb9  ibias nbias vdd vss dqs_delay_cell
+xb10   b10 b11 t10     tb10 ibias nbias vdd vss dqs_delay_cell
+xb11   b11 b12 and32   na32 ibias nbias vdd vss dqs_delay_cell
+xb12   b12 b13 t12     tb12 ibias nbias vdd vss dqs_delay_cell
+xb13   b13 b14 t13     tb13 ibias nbias vdd vss dqs_delay_cell
+xb14   b14 b15 t14     tb14 ibias nbias vdd vss dqs_delay_cell
 
-* trim stage, true leg
-* Extra legs on the true side speed the falling edge of trima and slow its
-* rising edge as dcd rises, which lengthens the high time of out.
-xmtan  trima  a15    vss    vss  sg13_lv_nmos w=0.4u  l=0.13u ng=1  $ base pull-down, slow enough to trim
-xmtap  trima  a15    vdd    vdd  sg13_lv_pmos w=0.8u  l=0.13u ng=1  $ base pull-up, twice xmtan
-xmtan2 trima  a15    tan2   vss  sg13_lv_nmos w=0.8u  l=0.13u ng=1  $ dcd2 leg, weight 4
-xmtas2 tan2   dcd2   vss    vss  sg13_lv_nmos w=0.8u  l=0.13u ng=1  $ dcd2 switch
-xmtan1 trima  a15    tan1   vss  sg13_lv_nmos w=0.4u  l=0.13u ng=1  $ dcd1 leg, weight 2
-xmtas1 tan1   dcd1   vss    vss  sg13_lv_nmos w=0.4u  l=0.13u ng=1  $ dcd1 switch
-xmtan0 trima  a15    tan0   vss  sg13_lv_nmos w=0.2u  l=0.13u ng=1  $ dcd0 leg, weight 1
-xmtas0 tan0   dcd0   vss    vss  sg13_lv_nmos w=0.2u  l=0.13u ng=1  $ dcd0 switch
-xmtap2 trima  a15    tap2   vdd  sg13_lv_pmos w=1.6u  l=0.13u ng=1  $ dcd2 leg, weight 4
-xmtaq2 tap2   dcd2   vdd    vdd  sg13_lv_pmos w=1.6u  l=0.13u ng=1  $ dcd2 switch, on while dcd2 is low
-xmtap1 trima  a15    tap1   vdd  sg13_lv_pmos w=0.8u  l=0.13u ng=1  $ dcd1 leg, weight 2
-xmtaq1 tap1   dcd1   vdd    vdd  sg13_lv_pmos w=0.8u  l=0.13u ng=1  $ dcd1 switch
-xmtap0 trima  a15    tap0   vdd  sg13_lv_pmos w=0.4u  l=0.13u ng=1  $ dcd0 leg, weight 1
-xmtaq0 tap0   dcd0   vdd    vdd  sg13_lv_pmos w=0.4u  l=0.13u ng=1  $ dcd0 switch
+* output stage and dcd trim, true leg
+* The trim legs strengthen the pull-up and weaken the pull-down of out as
+* dcd rises, which lengthens its high time. Code 3 or 4 is the centre.
+xmtan  out    a15    vss    vss  sg13_lv_nmos w=0.8u  l=0.13u ng=1  $ base pull-down, drives the tree input
+xmtap  out    a15    vdd    vdd  sg13_lv_pmos w=1.6u  l=0.13u ng=1  $ base pull-up, twice xmtan
+xmtan2 out    a15    tan2   vss  sg13_lv_nmos w=0.6u  l=0.13u ng=1  $ dcd2 leg, weight 4
+xmtas2 tan2   dcd2b  vss    vss  sg13_lv_nmos w=0.6u  l=0.13u ng=1  $ on while dcd2 is low
+xmtan1 out    a15    tan1   vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1  $ dcd1 leg, weight 2
+xmtas1 tan1   dcd1b  vss    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1  $ on while dcd1 is low
+xmtan0 out    a15    tan0   vss  sg13_lv_nmos w=0.15u l=0.13u ng=1  $ dcd0 leg, weight 1
+xmtas0 tan0   dcd0b  vss    vss  sg13_lv_nmos w=0.15u l=0.13u ng=1  $ on while dcd0 is low
+xmtap2 out    a15    tap2   vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=1  $ dcd2 leg, weight 4
+xmtaq2 tap2   dcd2b  vdd    vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=1  $ on while dcd2 is high
+xmtap1 out    a15    tap1   vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1  $ dcd1 leg, weight 2
+xmtaq1 tap1   dcd1b  vdd    vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1  $ on while dcd1 is high
+xmtap0 out    a15    tap0   vdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1  $ dcd0 leg, weight 1
+xmtaq0 tap0   dcd0b  vdd    vdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1  $ on while dcd0 is high
 
-* trim stage, complement leg, switched by the complement code
-xmtbn  trimb  b15    vss    vss  sg13_lv_nmos w=0.4u  l=0.13u ng=1  $ matches xmtan
-xmtbp  trimb  b15    vdd    vdd  sg13_lv_pmos w=0.8u  l=0.13u ng=1  $ matches xmtap
-xmtbn2 trimb  b15    tbn2   vss  sg13_lv_nmos w=0.8u  l=0.13u ng=1  $ matches xmtan2
-xmtbs2 tbn2   dcd2b  vss    vss  sg13_lv_nmos w=0.8u  l=0.13u ng=1  $ matches xmtas2
-xmtbn1 trimb  b15    tbn1   vss  sg13_lv_nmos w=0.4u  l=0.13u ng=1  $ matches xmtan1
-xmtbs1 tbn1   dcd1b  vss    vss  sg13_lv_nmos w=0.4u  l=0.13u ng=1  $ matches xmtas1
-xmtbn0 trimb  b15    tbn0   vss  sg13_lv_nmos w=0.2u  l=0.13u ng=1  $ matches xmtan0
-xmtbs0 tbn0   dcd0b  vss    vss  sg13_lv_nmos w=0.2u  l=0.13u ng=1  $ matches xmtas0
-xmtbp2 trimb  b15    tbp2   vdd  sg13_lv_pmos w=1.6u  l=0.13u ng=1  $ matches xmtap2
-xmtbq2 tbp2   dcd2b  vdd    vdd  sg13_lv_pmos w=1.6u  l=0.13u ng=1  $ matches xmtaq2
-xmtbp1 trimb  b15    tbp1   vdd  sg13_lv_pmos w=0.8u  l=0.13u ng=1  $ matches xmtap1
-xmtbq1 tbp1   dcd1b  vdd    vdd  sg13_lv_pmos w=0.8u  l=0.13u ng=1  $ matches xmtaq1
-xmtbp0 trimb  b15    tbp0   vdd  sg13_lv_pmos w=0.4u  l=0.13u ng=1  $ matches xmtap0
-xmtbq0 tbp0   dcd0b  vdd    vdd  sg13_lv_pmos w=0.4u  l=0.13u ng=1  $ matches xmtaq0
-
-* output drivers
-xmoan  out    trima  vss    vss  sg13_lv_nmos w=0.8u  l=0.13u ng=1  $ drives the tree input and wire, about 10 fF
-xmoap  out    trima  vdd    vdd  sg13_lv_pmos w=1.6u  l=0.13u ng=1  $ twice xmoan for equal edges
-xmobn  outb   trimb  vss    vss  sg13_lv_nmos w=0.8u  l=0.13u ng=1  $ matches xmoan
-xmobp  outb   trimb  vdd    vdd  sg13_lv_pmos w=1.6u  l=0.13u ng=1  $ matches xmoap
+* output stage and dcd trim, complement leg switched by the true code
+xmtbn  outb   b15    vss    vss  sg13_lv_nmos w=0.8u  l=0.13u ng=1  $ matches xmtan
+xmtbp  outb   b15    vdd    vdd  sg13_lv_pmos w=1.6u  l=0.13u ng=1  $ matches xmtap
+xmtbn2 outb   b15    tbn2   vss  sg13_lv_nmos w=0.6u  l=0.13u ng=1  $ matches xmtan2
+xmtbs2 tbn2   dcd2   vss    vss  sg13_lv_nmos w=0.6u  l=0.13u ng=1  $ on while dcd2 is high
+xmtbn1 outb   b15    tbn1   vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1  $ matches xmtan1
+xmtbs1 tbn1   dcd1   vss    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1  $ on while dcd1 is high
+xmtbn0 outb   b15    tbn0   vss  sg13_lv_nmos w=0.15u l=0.13u ng=1  $ matches xmtan0
+xmtbs0 tbn0   dcd0   vss    vss  sg13_lv_nmos w=0.15u l=0.13u ng=1  $ on while dcd0 is high
+xmtbp2 outb   b15    tbp2   vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=1  $ matches xmtap2
+xmtbq2 tbp2   dcd2   vdd    vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=1  $ on while dcd2 is low
+xmtbp1 outb   b15    tbp1   vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1  $ matches xmtap1
+xmtbq1 tbp1   dcd1   vdd    vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1  $ on while dcd1 is low
+xmtbp0 outb   b15    tbp0   vdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1  $ matches xmtap0
+xmtbq0 tbp0   dcd0   vdd    vdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1  $ on while dcd0 is low
 
 .ends dqs_delay

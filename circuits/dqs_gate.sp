@@ -5,8 +5,8 @@
 .subckt dqs_gate clk clkb gate_en gclk gclkb open vdd vss
 
 * enable latch, transparent while clk is low
-xmtn   hold   gate_en clkb   vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1  $ passes gate_en within 30 ps
-xmtp   hold   gate_en clk    vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1  $ twice xmtn for a full-swing pass
+xmtn   hold   clkb    gate_en vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1  $ passes gate_en within 30 ps
+xmtp   hold   clk     gate_en vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1  $ twice xmtn for a full-swing pass
 xmln   openb  hold    vss    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1  $ minimum, drives the latch loop only
 xmlp   openb  hold    vdd    vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1  $ twice xmln for a balanced threshold
 xmkp1  keepp  openb   vdd    vdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1  $ weak keeper, overridden by the pass gate
@@ -19,7 +19,7 @@ xmop   open   openb   vdd    vdd  sg13_lv_pmos w=1.0u  l=0.13u ng=1  $ twice xmo
 * true side, gclk = clk and open
 xmna1  nand   clk     nanda  vss  sg13_lv_nmos w=1.2u  l=0.13u ng=1  $ stacked pair, clk next to the output for speed
 xmna2  nanda  open    vss    vss  sg13_lv_nmos w=1.2u  l=0.13u ng=1  $ stacked pair, sized as xmna1
-xmpa1  nand   clk     vdd    vdd  sg13_lv_pmos w=1.0u  l=0.13u ng=1  $ single pull-up, balances the stacked pull-down
+xmpa1  nand   clk     vdd    vdd  sg13_lv_pmos w=1.5u  l=0.13u ng=1  $ single pull-up, balances the stacked pull-down
 xmpa2  nand   open    vdd    vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1  $ holds nand high while closed, not timing
 xmgn   gclk   nand    vss    vss  sg13_lv_nmos w=0.8u  l=0.13u ng=1  $ drives the delay line input, about 6 fF
 xmgp   gclk   nand    vdd    vdd  sg13_lv_pmos w=1.6u  l=0.13u ng=1  $ twice xmgn for equal edges

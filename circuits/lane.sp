@@ -1,20 +1,15 @@
 * ------------------------------------------------------------------------
 * lane.sp: one DQ bit with the byte's strobe path
 * ------------------------------------------------------------------------
-.subckt lane dq_pad dqs_pad_t dqs_pad_c vref gate_en
-+ starve3 starve2 starve1 starve0 dcd2 dcd1 dcd0
-+ code5 code4 code3 code2 code1 code0 pd
-+ q7 q6 q5 q4 q3 q2 q1 q0 rck
-+ vdd_dq vdd_dqs vdd_bias vdd_load vss
-
-* ------------------------------------------------------------------------
-* Bias
-* ------------------------------------------------------------------------
-xbias ib_pre_dq ib_lc_dq ib_pre_dqs ib_lc_dqs ib_delay pd vdd_bias vss bias
+* The lane is split in two halves so that the whole-path tables can run
+* each half alone, with the other half's load in place.
 
 * ------------------------------------------------------------------------
 * DQ bit
 * ------------------------------------------------------------------------
+
+.subckt lane_dq dq_pad vref code5 code4 code3 code2 code1 code0 clk clkb load
++ q7 q6 q5 q4 q3 q2 q1 q0 ib_pre_dq ib_lc_dq vdd_dq vss
 xpad_dq   dq_pad dq_rx vdd_dq vss pad_dq
 xpre_dq   dq_rx vref dq_pp dq_pn ib_pre_dq vdd_dq vss rx_preamp
 xlc_dq    dq_pp dq_pn dq_cm dq_cmb ib_lc_dq vdd_dq vss rx_lc
@@ -28,10 +23,14 @@ cw_dq_rx  dq_rx vss 15f
 * deskew to the slicer pair, 20 um
 cw_dq_d   dq_d vss 4f
 cw_dq_db  dq_db vss 4f
+.ends lane_dq
 
 * ------------------------------------------------------------------------
 * DQS path of the byte
 * ------------------------------------------------------------------------
+
+.subckt lane_dqs dqs_pad_t dqs_pad_c gate_en starve3 starve2 starve1 starve0 dcd2 dcd1 dcd0
++ clk clkb load rck ib_pre_dqs ib_lc_dqs ib_delay vdd_dqs vdd_load vss
 xpad_dqs  dqs_pad_t dqs_pad_c dqs_rx_t dqs_rx_c vdd_dqs vss pad_dqs
 xpre_dqs  dqs_rx_t dqs_rx_c dqs_pp dqs_pn ib_pre_dqs vdd_dqs vss rx_preamp
 xlc_dqs   dqs_pp dqs_pn dqs_cm dqs_cmb ib_lc_dqs vdd_dqs vss rx_lc
@@ -54,25 +53,77 @@ cw_rck    rck vss 20f
 * ------------------------------------------------------------------------
 * Clock loads of the seven other bits
 * ------------------------------------------------------------------------
+* Each bit loads the spine with its slicer pair and its demux clock stage.
+* The demux flops behind that stage are replaced by their clock-pin
+* capacitance (7 flops of 1.4 um of gate on cn and on cp, 8 flops on g and
+* gb, about 1.4 fF/um), because they load nothing that the tree sees and
+* would double the run time.
+
 xload_r1 vdd_load vss clk  load_q1r load_q1rb vdd_load vss slicer
 xload_f1 vdd_load vss clkb load_q1f load_q1fb vdd_load vss slicer
-xload_m1 load_q1r load_q1f clk clkb load load_w17 load_w16 load_w15 load_w14 load_w13 load_w12 load_w11 load_w10 vdd_load vss demux
+xload_m1 clk clkb load load_cn1 load_cp1 load_g1 load_gb1 vdd_load vss demux_clock
+cw_load_cn1 load_cn1 vss 14f
+cw_load_cp1 load_cp1 vss 14f
+cw_load_g1  load_g1 vss 16f
+cw_load_gb1 load_gb1 vss 16f
 xload_r2 vdd_load vss clk  load_q2r load_q2rb vdd_load vss slicer
 xload_f2 vdd_load vss clkb load_q2f load_q2fb vdd_load vss slicer
-xload_m2 load_q2r load_q2f clk clkb load load_w27 load_w26 load_w25 load_w24 load_w23 load_w22 load_w21 load_w20 vdd_load vss demux
+xload_m2 clk clkb load load_cn2 load_cp2 load_g2 load_gb2 vdd_load vss demux_clock
+cw_load_cn2 load_cn2 vss 14f
+cw_load_cp2 load_cp2 vss 14f
+cw_load_g2  load_g2 vss 16f
+cw_load_gb2 load_gb2 vss 16f
 xload_r3 vdd_load vss clk  load_q3r load_q3rb vdd_load vss slicer
 xload_f3 vdd_load vss clkb load_q3f load_q3fb vdd_load vss slicer
-xload_m3 load_q3r load_q3f clk clkb load load_w37 load_w36 load_w35 load_w34 load_w33 load_w32 load_w31 load_w30 vdd_load vss demux
+xload_m3 clk clkb load load_cn3 load_cp3 load_g3 load_gb3 vdd_load vss demux_clock
+cw_load_cn3 load_cn3 vss 14f
+cw_load_cp3 load_cp3 vss 14f
+cw_load_g3  load_g3 vss 16f
+cw_load_gb3 load_gb3 vss 16f
 xload_r4 vdd_load vss clk  load_q4r load_q4rb vdd_load vss slicer
 xload_f4 vdd_load vss clkb load_q4f load_q4fb vdd_load vss slicer
-xload_m4 load_q4r load_q4f clk clkb load load_w47 load_w46 load_w45 load_w44 load_w43 load_w42 load_w41 load_w40 vdd_load vss demux
+xload_m4 clk clkb load load_cn4 load_cp4 load_g4 load_gb4 vdd_load vss demux_clock
+cw_load_cn4 load_cn4 vss 14f
+cw_load_cp4 load_cp4 vss 14f
+cw_load_g4  load_g4 vss 16f
+cw_load_gb4 load_gb4 vss 16f
 xload_r5 vdd_load vss clk  load_q5r load_q5rb vdd_load vss slicer
 xload_f5 vdd_load vss clkb load_q5f load_q5fb vdd_load vss slicer
-xload_m5 load_q5r load_q5f clk clkb load load_w57 load_w56 load_w55 load_w54 load_w53 load_w52 load_w51 load_w50 vdd_load vss demux
+xload_m5 clk clkb load load_cn5 load_cp5 load_g5 load_gb5 vdd_load vss demux_clock
+cw_load_cn5 load_cn5 vss 14f
+cw_load_cp5 load_cp5 vss 14f
+cw_load_g5  load_g5 vss 16f
+cw_load_gb5 load_gb5 vss 16f
 xload_r6 vdd_load vss clk  load_q6r load_q6rb vdd_load vss slicer
 xload_f6 vdd_load vss clkb load_q6f load_q6fb vdd_load vss slicer
-xload_m6 load_q6r load_q6f clk clkb load load_w67 load_w66 load_w65 load_w64 load_w63 load_w62 load_w61 load_w60 vdd_load vss demux
+xload_m6 clk clkb load load_cn6 load_cp6 load_g6 load_gb6 vdd_load vss demux_clock
+cw_load_cn6 load_cn6 vss 14f
+cw_load_cp6 load_cp6 vss 14f
+cw_load_g6  load_g6 vss 16f
+cw_load_gb6 load_gb6 vss 16f
 xload_r7 vdd_load vss clk  load_q7r load_q7rb vdd_load vss slicer
 xload_f7 vdd_load vss clkb load_q7f load_q7fb vdd_load vss slicer
-xload_m7 load_q7r load_q7f clk clkb load load_w77 load_w76 load_w75 load_w74 load_w73 load_w72 load_w71 load_w70 vdd_load vss demux
+xload_m7 clk clkb load load_cn7 load_cp7 load_g7 load_gb7 vdd_load vss demux_clock
+cw_load_cn7 load_cn7 vss 14f
+cw_load_cp7 load_cp7 vss 14f
+cw_load_g7  load_g7 vss 16f
+cw_load_gb7 load_gb7 vss 16f
+.ends lane_dqs
+
+* ------------------------------------------------------------------------
+* Lane
+* ------------------------------------------------------------------------
+
+.subckt lane dq_pad dqs_pad_t dqs_pad_c vref gate_en
++ starve3 starve2 starve1 starve0 dcd2 dcd1 dcd0
++ code5 code4 code3 code2 code1 code0 pd
++ q7 q6 q5 q4 q3 q2 q1 q0 rck
++ vdd_dq vdd_dqs vdd_bias vdd_load vss
+
+xbias ib_pre_dq ib_lc_dq ib_pre_dqs ib_lc_dqs ib_delay pd vdd_bias vss bias
+xdq   dq_pad vref code5 code4 code3 code2 code1 code0 clk clkb load
++     q7 q6 q5 q4 q3 q2 q1 q0 ib_pre_dq ib_lc_dq vdd_dq vss lane_dq
+xdqs  dqs_pad_t dqs_pad_c gate_en starve3 starve2 starve1 starve0 dcd2 dcd1 dcd0
++     clk clkb load rck ib_pre_dqs ib_lc_dqs ib_delay vdd_dqs vdd_load vss lane_dqs
+
 .ends lane

@@ -120,9 +120,10 @@ def defined(text):
 
 
 def cell_files(text, stand_ins=()):
-    """circuits/NAME.sp for every subcircuit the text instantiates, children first; a stand-in comes
-    from benches/behavioural/NAME.sp."""
-    order, seen = [], set()
+    """circuits/NAME.sp for every subcircuit the text instantiates, children first. A stand-in comes
+    from benches/behavioural/NAME.sp, and a name no file is called after must be defined in one
+    of the files taken."""
+    order, seen, unresolved = [], set(), set()
 
     def included(body):
         names = set()
@@ -131,22 +132,31 @@ def cell_files(text, stand_ins=()):
                 names |= defined(Path(path).read_text())
         return names
 
+    def find(name):
+        folders = [ROOT / "benches" / "behavioural"] if name in stand_ins else []
+        folders += [ROOT / "circuits", ROOT / "benches" / "include", ROOT / "benches" / "behavioural"]
+        for folder in folders:
+            if (folder / f"{name}.sp").is_file():
+                return folder / f"{name}.sp"
+        return None
+
     def visit(body):
         local = defined(body) | included(body)
         for name in instances(body):
             if name in seen or name in KIT_CELLS or name in local:
                 continue
             seen.add(name)
-            path = (ROOT / "benches" / "behavioural" if name in stand_ins else ROOT / "circuits") / f"{name}.sp"
-            for other in (ROOT / "benches" / "include", ROOT / "benches" / "behavioural"):
-                if not path.is_file() and (other / f"{name}.sp").is_file():
-                    path = other / f"{name}.sp"
-            if not path.is_file():
-                raise SpiceError(f"no subcircuit {name}: {path} is missing")
+            path = find(name)
+            if path is None:
+                unresolved.add(name)
+                continue
             visit(path.read_text())
             order.append(path)
 
     visit(text)
+    provided = set().union(*(defined(path.read_text()) for path in order)) if order else set()
+    if missing := sorted(unresolved - provided):
+        raise SpiceError(f"no subcircuit {', '.join(missing)}: no file in circuits/ or benches/ defines it")
     return order
 
 

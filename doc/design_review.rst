@@ -1,0 +1,98 @@
+==========================
+Design Review of the Lane
+==========================
+
+1 Findings
+==========
+
+The plan was broken by working concrete cases through it before any design work. Each finding below was shown with its failing case, and the plan carries its fix. The last column names the test or run that covers the finding now, or says plainly that the part which would cover it is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - A plain divide-by-4 writes a stale word on the first strobe edge of every burst (17 writes for 16 words), and the last word of a BL16 burst is complete only after falling edge 8, with no later edge to load it.
+     - Blocks the design
+     - Output registers load on edge 4k+1 with edge 1 masked, rck rises on the following falling edge, the 1.5 tCK postamble is required, and the gate closes between bursts that are not seamless.
+     - ``benches/divider_demux.sp`` at typical (two bursts a word clock apart, two rck edges each, first word bits 0 to 7), and ``words_written`` of the lane run (16 words for 128 bits). The logic-bench case that the gate closes between bursts waits for the logic.
+   * - R2
+     - A binary starve current gives a delay of A/(k+n), so a 500 ps range with steps under 40 ps needs a 2.8 ns code-0 delay that drifts off its range at the corners. The step limit was also set at the wrong corner.
+     - Blocks the design
+     - Thermometer starve cells with equal steps, range of at least 550 ps and steps of at most 60 ps at every corner, step spread of at most 1.6, and code-0 delays matched so that strobe minus data is 250 ± 100 ps at mid codes.
+     - ``benches/dqs_delay.sp`` at typical with the real gate and tree load (delay at all 16 codes, largest and smallest step). The slow and fast runs and the lane with trained codes wait for the model and logic.
+   * - R3
+     - With skews of +150 ps on one bit and -150 ps on seven, centring on the mean leaves 262.5 ps of correction against ±200 ps, a window cut at the deskew range is centred 95 ps off, and a self-synchronizing PRBS check passes a bit trained one UI off.
+     - Costs binding rows
+     - Starve at the midpoint of the earliest and latest bit centres, cut windows placed from the visible edge and the coarse width, and PRBS7 from a known seed compared word by word.
+     - Not built yet: the logic and model training at every corner with the listed skew sets.
+   * - R4
+     - The model placed the sampling instant without the gate and tree (200 to 300 ps), so the lane with the model's codes samples 0.4 to 0.6 UI late, and eye height alone cannot see it.
+     - Costs binding rows
+     - Whole-path tables from block runs with the full byte load, and the locked row model_phase_agreement.
+     - The lane bench measures the whole-path tables (pad to slicer clock pins against starve and dcd, pad to slicer input against deskew) and picks its codes from them. The model's side waits for the model.
+   * - R5
+     - The idle pull-up shifts DQS_c by 19 mV during a burst, the DQS receiver offset adds about 11 ps an edge, and the first edges after the static preamble come 9 to 17 ps late, beyond the 15 ps allotted.
+     - Costs margin
+     - A 3-bit dcd trim in dqs_delay, trained from the even and odd window centres, and a model strobe that includes pull-up and preamble.
+     - The lane prints rise and fall crossing times at the slicer clock pins for the first and last four cycles, and the worst high-time error.
+   * - R6
+     - Code 32 of a binary deskew switches the whole MSB on one node (203 ps at fast, 400 to 490 ps at slow), so a lone PRBS7 bit reaches only 51 to 62% of the swing at slow and is lost.
+     - Costs binding rows at slow
+     - Loads spread over at least 14 stages, at most 70 ps of switched delay per node at slow, thermometer MSB groups, range of at least 440 ps at fast and DNL of at most 0.2 LSB on both edges.
+     - ``benches/deskew_prbs.sp`` at typical with PRBS7 at codes 0, 31, 32 and 63, loaded by the slicer pair, and ``benches/deskew.sp`` (rows deskew_step, deskew_range and deskew_monotonic) at every corner in sign-off.
+   * - R7
+     - The timing budget left out offset, noise, crosstalk and centring error, and the first coupling (Cm/C 0.05, Lm/L 0.10) drove the pad outside the receiver's stated range.
+     - Costs margin
+     - Budget of 212 ps under the specification's assumptions plus 35 ps for a 3σ offset, coupling of Cm/C 0.04 and Lm/L 0.06, and a receiver range of -40 to 420 mV.
+     - ``benches/preamp_dc.sp`` at typical (DC transfer from -40 to 420 mV against VREF, gain, output common mode, saturation margin). The item-by-item margin at slow waits for the model.
+   * - R8
+     - A square-law input pair compresses 11 to 20% at ±180 mV but only 1.5 to 3% at the ±70 mV inner eye, so a pulse response taken at full swing predicts the eye 8 to 17% low.
+     - Costs a binding row
+     - Pulse response at inner-eye amplitude with a static compression curve fitted in the same block run.
+     - ``benches/preamp_pulse.sp`` at typical with pulses at two amplitudes. model_eye_agreement waits for the model.
+   * - R9
+     - The largest of 30 Gaussian samples is about 2.3σ, so all 30 pass with a probability of only 0.69 at σ = 10 mV, and a small rx_lc pair alone gives 7.6 mV at the pin.
+     - Costs margin
+     - Design target σ ≤ 7 mV at the pin, preamp gain of at least 3 and an rx_lc input pair of at least 0.5 µm².
+     - Not built yet: the rx_offset bench with 30 samples. The rx_lc input pair is 0.78 µm².
+
+2 Findings of the Second Review
+===============================
+
+A second review worked four more cases through the plan by reading only. Each one held for the plan. The parts that they concern are listed below with the rule that the part must keep.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Rule for the part
+     - Status
+   * - S1
+     - At fast, with a 550 ps dqs_delay range, a bit 150 ps late with a 370 ps window hides its late edge in the coarse sweep, and a bit 150 ps early pulls starve to one end. Deskew can advance data by only 220 ps, so the late bit is placed from its visible edge and a false width, about 90 ps off centre.
+     - Costs binding rows
+     - The coarse sweep steps deskew towards 63 at starve 0 and towards 0 at starve 15 until both edges of every bit are seen, within the spare word clocks of the training budget.
+     - Not built yet (training sequencer), listed in ``signoff/pending``.
+   * - S2
+     - ``open`` goes straight from the gate to the divider, while the strobe takes 0.7 ns or more through dqs_delay and the tree. If gate_en falls just after the ninth falling edge passes the gate, the divider is reset before the last load edge arrives, the final word is lost and the FIFO stays half a word out.
+     - Blocks the design at some phases
+     - The closing edge of ``open`` at the divider is delayed by more than the slowest gate-to-divider path, and gate_en falls only after the ninth rising edge at any phase. A bench closes the gate at several phases.
+     - Still open, listed in ``signoff/pending``. The lane bench closes the gate 4 ns after the postamble, so it cannot show the case.
+   * - S3
+     - With reads one or two word clocks apart the gate never closes, the divider is not reset, the second burst's first edge counts as edge 10, and both of its words are shifted by two bits with the word count still right.
+     - Costs data silently
+     - Reads that are not seamless need at least three idle word clocks, the logic flags a shorter gap, and minimum-gap pairs are tested over the strobe phase.
+     - Not built yet (logic), listed in ``signoff/pending``.
+   * - S4
+     - Training compares words at a fixed latency across an asynchronous FIFO whose latency moves by a word clock with the strobe phase, so every bit shows a false window edge between starve codes.
+     - Costs binding rows
+     - The nth word read from the FIFO in each burst is compared with the nth word sent, one write pointer serves the byte, and the logic bench sweeps the rck phase.
+     - Not built yet (logic), listed in ``signoff/pending``.

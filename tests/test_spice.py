@@ -1,0 +1,57 @@
+# ------------------------------------------------------------------------
+# test_spice.py: ngspice runner, corner headers and printed figures
+# ------------------------------------------------------------------------
+
+import pytest
+
+from model import spice
+
+
+def test_values_take_the_last_figure_under_a_name():
+    text = "gain = 2.5\n  gain = 3.25 \nv(out) = 4\nstack = 0\nrange_ps = -1.5e+02 at=1e-9\n"
+    assert spice.values(text) == {"gain": 3.25, "range_ps": -150.0}
+
+
+def test_failed_measures_and_errors_are_found(tmp_path):
+    text = open("tests/cases/spice_failed_measure.log").read()
+    assert spice.failed_measures(text) == ["trise", "tfall"]
+    assert spice.errors("Error: unknown subckt foo\nall fine\n") == ["Error: unknown subckt foo"]
+    assert spice.errors("Timestep too small; time = 1e-9\n")
+
+
+def test_header_follows_the_corner_table():
+    slow = spice.header("slow")
+    assert "cornerMOSlv.lib mos_ss" in slow
+    assert "cornerRES.lib res_wcs" in slow
+    assert ".temp 105" in slow and ".param vdd=1.14" in slow and ".param vddq=0.57" in slow
+    fast = spice.header("fast")
+    assert "mos_ff" in fast and "res_bcs" in fast and ".temp -20" in fast
+    assert "mos_tt" in spice.header("tt") and "res_typ" in spice.header("tt")
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(spice.SpiceError, match="unknown corner 'nokit'"):
+        spice.header("nokit")
+
+
+def test_instances_skip_comments_and_join_continuations():
+    text = "x1 a b c sg13_lv_nmos w=1u $ 20 uA\n* xcomment a b foo\nx2 a\n+ b slicer ; note\n"
+    assert spice.instances(text) == ["sg13_lv_nmos", "slicer"]
+
+
+def test_cell_files_reach_every_block_of_the_lane():
+    names = [path.stem for path in spice.cell_files(open("circuits/lane.sp").read())]
+    assert {"bias", "deskew", "slicer", "demux", "dqs_tree", "divider"} <= set(names)
+    with pytest.raises(spice.SpiceError, match="nothere"):
+        spice.cell_files("x1 a b nothere\n")
+
+
+def test_run_prints_figures_and_fails_on_a_failed_measure(tmp_path):
+    deck = ("divider\nv1 in 0 1\nr1 in out 1k\nr2 out 0 3k\n.op\n.control\nrun\n"
+            "let ratio = v(out)/v(in)\necho ratio = $&ratio\n.endc\n.end\n")
+    log = spice.run(deck, tmp_path / "good")
+    assert spice.values(log)["ratio"] == pytest.approx(0.75, rel=1e-6)
+    broken = ("divider\nv1 in 0 pulse(0 1 1n 1n 1n 5n 20n)\nr1 in out 1k\nr2 out 0 3k\n"
+              ".tran 0.1n 10n\n.meas tran trise trig v(out) val=0.9 rise=1 targ v(out) val=0.95 rise=1\n.end\n")
+    with pytest.raises(spice.SpiceError, match="trise"):
+        spice.run(broken, tmp_path / "broken")
