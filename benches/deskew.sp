@@ -73,22 +73,24 @@ let rise_ps = vector(codes)
 let fall_ps = vector(codes)
 let failures = 0
 let k = 0
+* Every slot holds two rising and two falling edges, so the second pair
+* of slot k is crossing 2k+2 of each kind at both ends of the chain. At
+* slow the chain holds more than one edge, so pairing by time would not do.
 while k < codes
-  let start = k*slot + 2.2e-9
+  let number = 2*k + 2
   let t_in = -1
   let t_out = -1
-  meas tran t_in when v(din)=0 rise=1 td=$&start
-  meas tran t_out when v(dout)=0 rise=1 td=$&t_in
-  if t_in < 0 | t_out < 0 | t_out > start + 3.5e-9
+  meas tran t_in when v(din)=0 rise=$&number
+  meas tran t_out when v(dout)=0 rise=$&number
+  if t_in < k*slot | t_in > (k + 1)*slot | t_out < t_in | t_out > t_in + 3.5e-9
     let failures = failures + 1
   end
   let rise_ps[k] = (t_out - t_in)*1e12
-  let start = k*slot + 3.2e-9
   let t_in = -1
   let t_out = -1
-  meas tran t_in when v(din)=0 fall=1 td=$&start
-  meas tran t_out when v(dout)=0 fall=1 td=$&t_in
-  if t_in < 0 | t_out < 0 | t_out > start + 3.7e-9
+  meas tran t_in when v(din)=0 fall=$&number
+  meas tran t_out when v(dout)=0 fall=$&number
+  if t_in < k*slot | t_in > (k + 1)*slot | t_out < t_in | t_out > t_in + 3.5e-9
     let failures = failures + 1
   end
   let fall_ps[k] = (t_out - t_in)*1e12

@@ -260,7 +260,11 @@ while k < count
   end
   let k = k + 1
 end
+let idd_avg = 1
 meas tran idd_avg avg i(vdd0) from=$&window_start to=$&window_stop
+if idd_avg >= 0
+  let failures = failures + 1
+end
 let spread_0 = (late - early)*1e12
 let rise_0 = rise_sum/rises*1e12
 let fall_0 = fall_sum/falls*1e12
@@ -305,7 +309,11 @@ while k < count
   end
   let k = k + 1
 end
+let idd_avg = 1
 meas tran idd_avg avg i(vdd31) from=$&window_start to=$&window_stop
+if idd_avg >= 0
+  let failures = failures + 1
+end
 let spread_31 = (late - early)*1e12
 let rise_31 = rise_sum/rises*1e12
 let fall_31 = fall_sum/falls*1e12
@@ -350,7 +358,11 @@ while k < count
   end
   let k = k + 1
 end
+let idd_avg = 1
 meas tran idd_avg avg i(vdd32) from=$&window_start to=$&window_stop
+if idd_avg >= 0
+  let failures = failures + 1
+end
 let spread_32 = (late - early)*1e12
 let rise_32 = rise_sum/rises*1e12
 let fall_32 = fall_sum/falls*1e12
@@ -395,7 +407,11 @@ while k < count
   end
   let k = k + 1
 end
+let idd_avg = 1
 meas tran idd_avg avg i(vdd63) from=$&window_start to=$&window_stop
+if idd_avg >= 0
+  let failures = failures + 1
+end
 let spread_63 = (late - early)*1e12
 let rise_63 = rise_sum/rises*1e12
 let fall_63 = fall_sum/falls*1e12

@@ -412,6 +412,15 @@ def main(argv):
         codes = {"starve": starve, "dcd": dcd, "deskew": deskew, "predicted_ps": float("nan"), "dcd_skew_ps": float("nan")}
     else:
         strobe, data = path_tables(values, channel_path, folder, args.corner, stand_ins)
+        for starve in range(16):
+            for edge in ("rise", "fall"):
+                print(f"table_strobe_{edge}_starve{starve}_ps = {strobe[edge][(starve, DCD_MID)] * 1e12:.2f}")
+        for dcd in range(8):
+            print(f"table_strobe_high_skew_dcd{dcd}_ps = "
+                  f"{(strobe['rise'][(STARVE_MID, dcd)] - strobe['fall'][(STARVE_MID, dcd)]) * 1e12:.2f}")
+        for code in range(64):
+            for edge in ("rise", "fall"):
+                print(f"table_data_{edge}_code{code}_ps = {data[edge][code] * 1e12:.2f}")
         codes = pick_codes(strobe, data)
 
     for key in ("starve", "dcd", "deskew"):

@@ -114,7 +114,7 @@ xp_s16        s16       s15     vdd     vdd   sg13_lv_pmos  w=0.9u    l=0.13u
 xn_s17        out       s16     vss     vss   sg13_lv_nmos  w=0.9u    l=0.13u
 xp_s17        out       s16     vdd     vdd   sg13_lv_pmos  w=1.8u    l=0.13u
 
-* stage node wire, 0.5 fF estimate for the gate and up to five top plates
+* stage node wire, 0.5 fF estimate for the gate and four top plates
 cw_s1         s1        vss     0.5f
 cw_s2         s2        vss     0.5f
 cw_s3         s3        vss     0.5f
@@ -403,7 +403,7 @@ xp_sb16       sb16      sb15    vdd     vdd   sg13_lv_pmos  w=0.9u    l=0.13u
 xn_sb17       outb      sb16    vss     vss   sg13_lv_nmos  w=0.9u    l=0.13u
 xp_sb17       outb      sb16    vdd     vdd   sg13_lv_pmos  w=1.8u    l=0.13u
 
-* stage node wire, 0.5 fF estimate for the gate and up to five top plates
+* stage node wire, 0.5 fF estimate for the gate and four top plates
 cw_sb1        sb1       vss     0.5f
 cw_sb2        sb2       vss     0.5f
 cw_sb3        sb3       vss     0.5f

@@ -12,8 +12,7 @@ GRID = 0.05
 CODES = 63
 RANGE_FAST_S = 440e-12
 STEP_SLOW_S = 20e-12
-DNL_ALLOWANCE = 0.2
-NODE_LIMIT_SLOW_S = 70e-12
+DNL_SLOW = 0.1
 
 LOADED_NODES = 16
 STAGES = 17
@@ -25,7 +24,7 @@ SWITCH_RC_S = 10e-12
 
 # The table inverter sees a 50 ps input edge. In the chain every stage is
 # driven by a loaded neighbour, so a unit of cap costs more than the table
-# slope. The factor comes from the 64-code run at typical (11.2 ps per
+# slope. The factor comes from the 64-code run at typical (11.1 ps per
 # unit at wn 0.45 um against 7.7 ps from the table).
 CHAIN_FACTOR = 1.46
 
@@ -77,6 +76,18 @@ def stage_width(tables, corner_name="tt"):
     return max(width for width in widths if unit_delay(tables, width) >= target)
 
 
+def slow_figures(wn):
+    """Largest step and the delay switched on the fullest node, at slow."""
+    from sizing.tables import Tables
+
+    slow = Tables.load("slow")
+    unit = unit_delay(slow, wn) * CAP_SPREAD["slow"]
+    fullest = max(len(lines) for lines in loads().values())
+    if unit * (1 + DNL_SLOW) > STEP_SLOW_S:
+        raise ValueError(f"deskew step at slow would be {unit * (1 + DNL_SLOW) * 1e12:.1f} ps")
+    return unit * (1 + DNL_SLOW), unit * fullest
+
+
 def switch_width(tables):
     """Switch whose on-resistance against one unit stays near 10 ps."""
     # A closed switch sits in deep triode, where the channel conductance is
@@ -107,6 +118,7 @@ def decoder_rows():
 
 def sizes(tables):
     wn = stage_width(tables)
+    step_slow, node_slow = slow_figures(wn)
     wp = 2 * wn
     switch = switch_width(tables)
     lsb = unit_delay(tables, wn)
@@ -114,7 +126,9 @@ def sizes(tables):
     rows = decoder_rows()
     for chain in ("s", "sb"):
         for stage in range(1, STAGES):
-            rows.append((f"xn_{chain}{stage}", wn, LENGTH, f"about {lsb * 1e12:.0f} ps per cap_cmim unit, range above 440 ps at fast"))
+            rows.append((f"xn_{chain}{stage}", wn, LENGTH,
+                         f"about {lsb * 1e12:.0f} ps per cap_cmim unit, range above 440 ps at fast, "
+                         f"step {step_slow * 1e12:.0f} ps and {node_slow * 1e12:.0f} ps on a full node at slow"))
             rows.append((f"xp_{chain}{stage}", wp, LENGTH, "twice the NMOS, both edges within 1 ps"))
         rows.append((f"xn_{chain}{STAGES}", 2 * wn, LENGTH, f"drives the slicer pair, about {SLICER_PAIR_F * 1e15:.0f} fF"))
         rows.append((f"xp_{chain}{STAGES}", 2 * wp, LENGTH, "twice the NMOS, both edges within 1 ps"))
