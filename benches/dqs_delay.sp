@@ -51,13 +51,18 @@ vdcd0    dcd0    0 pwl(0 0 53.30n 0 53.35n {vdd} 56.30n {vdd} 56.35n 0 59.30n 0 
 xgate  dqs_cm dqs_cmb gate_en dqs_g dqs_gb dqs_open vdd_gate 0 dqs_gate
 xdelay dqs_g dqs_gb starve3 starve2 starve1 starve0 dcd2 dcd1 dcd0 dqs_dl dqs_dlb dl_ibias vdd_delay 0 dqs_delay
 xtree  dqs_dl dqs_dlb clk clkb vdd_tree 0 dqs_tree
-iref   dl_ibias 0 20u
+vbias  vdd_bias 0 {vdd}
+vpd    pd_src 0 0
+rpd    pd_src pd 1k
+xbias  ib_pre_dq ib_lc_dq ib_pre_dqs ib_lc_dqs dl_ibias pd vdd_bias 0 bias
 
 * ------------------------------------------------------------------------
 * Byte load
 * ------------------------------------------------------------------------
-* Every bit of the byte is present as its two slicers and its demux. The
-* slicers see a fixed 100 mV input so that their outputs stay quiet.
+* Every bit of the byte is present as its two slicers and its demux clock
+* stage. The demux flops behind that stage are their clock-pin capacitance,
+* as in the lane. The slicers see a fixed 100 mV input so that their
+* outputs stay quiet.
 
 vinp   slicer_p 0 0.65
 vinn   slicer_n 0 0.55
@@ -77,14 +82,46 @@ xsf5 slicer_p slicer_n clkb qf5 qfb5 vdd_load 0 slicer
 xsf6 slicer_p slicer_n clkb qf6 qfb6 vdd_load 0 slicer
 xsf7 slicer_p slicer_n clkb qf7 qfb7 vdd_load 0 slicer
 xsf8 slicer_p slicer_n clkb qf8 qfb8 vdd_load 0 slicer
-xdm1 qr1 qf1 clk clkb word_load w1_7 w1_6 w1_5 w1_4 w1_3 w1_2 w1_1 w1_0 vdd_load 0 demux
-xdm2 qr2 qf2 clk clkb word_load w2_7 w2_6 w2_5 w2_4 w2_3 w2_2 w2_1 w2_0 vdd_load 0 demux
-xdm3 qr3 qf3 clk clkb word_load w3_7 w3_6 w3_5 w3_4 w3_3 w3_2 w3_1 w3_0 vdd_load 0 demux
-xdm4 qr4 qf4 clk clkb word_load w4_7 w4_6 w4_5 w4_4 w4_3 w4_2 w4_1 w4_0 vdd_load 0 demux
-xdm5 qr5 qf5 clk clkb word_load w5_7 w5_6 w5_5 w5_4 w5_3 w5_2 w5_1 w5_0 vdd_load 0 demux
-xdm6 qr6 qf6 clk clkb word_load w6_7 w6_6 w6_5 w6_4 w6_3 w6_2 w6_1 w6_0 vdd_load 0 demux
-xdm7 qr7 qf7 clk clkb word_load w7_7 w7_6 w7_5 w7_4 w7_3 w7_2 w7_1 w7_0 vdd_load 0 demux
-xdm8 qr8 qf8 clk clkb word_load w8_7 w8_6 w8_5 w8_4 w8_3 w8_2 w8_1 w8_0 vdd_load 0 demux
+xdm1 clk clkb word_load cn1 cp1 g1 gb1 vdd_load 0 demux_clock
+cdm_cn1 cn1 0 14f
+cdm_cp1 cp1 0 14f
+cdm_g1 g1 0 16f
+cdm_gb1 gb1 0 16f
+xdm2 clk clkb word_load cn2 cp2 g2 gb2 vdd_load 0 demux_clock
+cdm_cn2 cn2 0 14f
+cdm_cp2 cp2 0 14f
+cdm_g2 g2 0 16f
+cdm_gb2 gb2 0 16f
+xdm3 clk clkb word_load cn3 cp3 g3 gb3 vdd_load 0 demux_clock
+cdm_cn3 cn3 0 14f
+cdm_cp3 cp3 0 14f
+cdm_g3 g3 0 16f
+cdm_gb3 gb3 0 16f
+xdm4 clk clkb word_load cn4 cp4 g4 gb4 vdd_load 0 demux_clock
+cdm_cn4 cn4 0 14f
+cdm_cp4 cp4 0 14f
+cdm_g4 g4 0 16f
+cdm_gb4 gb4 0 16f
+xdm5 clk clkb word_load cn5 cp5 g5 gb5 vdd_load 0 demux_clock
+cdm_cn5 cn5 0 14f
+cdm_cp5 cp5 0 14f
+cdm_g5 g5 0 16f
+cdm_gb5 gb5 0 16f
+xdm6 clk clkb word_load cn6 cp6 g6 gb6 vdd_load 0 demux_clock
+cdm_cn6 cn6 0 14f
+cdm_cp6 cp6 0 14f
+cdm_g6 g6 0 16f
+cdm_gb6 gb6 0 16f
+xdm7 clk clkb word_load cn7 cp7 g7 gb7 vdd_load 0 demux_clock
+cdm_cn7 cn7 0 14f
+cdm_cp7 cp7 0 14f
+cdm_g7 g7 0 16f
+cdm_gb7 gb7 0 16f
+xdm8 clk clkb word_load cn8 cp8 g8 gb8 vdd_load 0 demux_clock
+cdm_cn8 cn8 0 14f
+cdm_cp8 cp8 0 14f
+cdm_g8 g8 0 16f
+cdm_gb8 gb8 0 16f
 xdiv   clk clkb dqs_open word_load rck vdd_div 0 divider
 
 * ------------------------------------------------------------------------

@@ -24,11 +24,12 @@ TARGET      = 0.5 * UI
 RAMP_END    = 5e-9
 GATE_OPEN   = 36e-9
 BURST_START = 40e-9
-DATA_WINDOW = 4e-9
+DATA_WINDOW = 6e-9
 DATA_HIGH   = 1e-9
-DQS_WINDOW  = 5e-9
+DQS_WINDOW  = 6e-9
 DQS_EARLY   = 0.5e-9
-DQS_LATE    = 2.4e-9
+DQS_LATE    = 3.0e-9
+LONGEST     = 4.5e-9
 SWITCH_LEAD = 0.4e-9
 TABLE_JOBS  = int(os.environ.get("LANE_TABLE_JOBS", "3"))
 CODE_RES    = 1e3
@@ -219,16 +220,29 @@ def window_delays(t, sent, seen, begin, end, edge):
 
 
 def strobe_table(waves, plan):
+    """Pad to slicer clock pins. The strobe runs without a break, so the delay is ambiguous by whole
+    periods: the nth pad edge of the run is paired with the nth edge at the clock pins."""
     t = waves["time"]
     pad = waves["v(dqs_pad_t)"] - waves["v(dqs_pad_c)"]
     clock = waves["v(clk)"] - waves["v(clkb)"]
     table = {"rise": {}, "fall": {}}
-    for index, key in enumerate(plan):
-        begin = BURST_START + index * DQS_WINDOW
-        for edge in ("rise", "fall"):
-            delays = window_delays(t, pad, clock, begin + DQS_EARLY, begin + DQS_LATE, edge)
-            if not delays:
+    for edge in ("rise", "fall"):
+        launched = measure.differential_crossings(t, pad, 0 * pad, edge)
+        arrived = measure.differential_crossings(t, clock, 0 * clock, edge)
+        launched = launched[launched > BURST_START - TCK]
+        arrived = arrived[arrived > BURST_START - TCK]
+        if len(arrived) > len(launched) or len(launched) - len(arrived) > LONGEST / TCK + 1:
+            raise LaneError(f"{len(launched)} strobe {edge} edges at the pad but {len(arrived)} at the clock pins")
+        for index, key in enumerate(plan):
+            begin = BURST_START + index * DQS_WINDOW
+            chosen = [number for number, time in enumerate(launched)
+                      if begin + DQS_EARLY <= time < begin + DQS_LATE and number < len(arrived)]
+            if not chosen:
                 raise LaneError(f"no strobe {edge} edge in table window {index} (starve {key[0]}, dcd {key[1]})")
+            delays = [arrived[number] - launched[number] for number in chosen]
+            if min(delays) <= 0 or max(delays) > LONGEST or max(delays) - min(delays) > 50e-12:
+                raise LaneError(f"strobe {edge} delays in table window {index} are out of order: "
+                                f"{', '.join(f'{delay * 1e12:.0f}' for delay in delays)} ps")
             table[edge][key] = float(np.mean(delays))
     return table
 
@@ -253,7 +267,9 @@ def path_tables(values, channel_path, folder, corner, stand_ins):
     plan = strobe_plan()
     chunks = [list(range(64))[index::TABLE_JOBS] for index in range(TABLE_JOBS)]
     chunks = [sorted(chunk) for chunk in chunks]
-    jobs = [("strobe", strobe_deck(values, channel_path, plan), ["v(dqs_pad_t)", "v(dqs_pad_c)", "v(clk)", "v(clkb)"])]
+    halves = [plan[:len(plan) // 2], plan[len(plan) // 2:]]
+    jobs = [(f"strobe{number}", strobe_deck(values, channel_path, half), ["v(dqs_pad_t)", "v(dqs_pad_c)", "v(clk)", "v(clkb)"])
+            for number, half in enumerate(halves)]
     for number, chunk in enumerate(chunks):
         jobs.append((f"data{number}", data_deck(values, channel_path, chunk),
                      ["v(dq_pad)", "v(vref)", "v(xdq.dq_d)", "v(xdq.dq_db)"]))
@@ -261,7 +277,11 @@ def path_tables(values, channel_path, folder, corner, stand_ins):
         running = {name: pool.submit(run_deck, name, body, stop, vectors, folder / name, corner, stand_ins)
                    for name, (body, stop), vectors in jobs}
         waves = {name: future.result() for name, future in running.items()}
-    strobe = strobe_table(waves["strobe"], plan)
+    strobe = {"rise": {}, "fall": {}}
+    for number, half in enumerate(halves):
+        part = strobe_table(waves[f"strobe{number}"], half)
+        for edge in strobe:
+            strobe[edge].update(part[edge])
     data = {"rise": {}, "fall": {}}
     for number, chunk in enumerate(chunks):
         part = data_table(waves[f"data{number}"], chunk)
@@ -274,7 +294,7 @@ def following(times, after):
     later = [time for time in times if time > after]
     if not later:
         raise LaneError(f"no edge follows {after * 1e9:.3f} ns")
-    if later[0] - after > 2.5e-9:
+    if later[0] - after > LONGEST:
         raise LaneError(f"the edge after {after * 1e9:.3f} ns comes {1e9 * (later[0] - after):.2f} ns later")
     return later[0]
 
@@ -362,17 +382,21 @@ def lane_figures(waves, bits, vdd):
         part = measure.energy_per_bit(t, [current], [voltage], start, stop, count, [WEIGHTS[name]])
         figures[f"energy_{name}_pj_per_bit"] = part * 1e12
 
-    clock = waves["v(xlane.clk)"] - waves["v(xlane.clkb)"]
+    # strobe at the slicer clock pins, from the preamble to the end of the postamble
+    burst = (t >= BURST_START - 2 * TCK) & (t <= BURST_START + (count + 2) * UI + 3e-9)
+    tb, clk, clkb = t[burst], waves["v(xlane.clk)"][burst], waves["v(xlane.clkb)"][burst]
     for edge in ("rise", "fall"):
-        times = measure.differential_crossings(t, clock, 0 * clock, edge)
+        times = measure.differential_crossings(tb, clk, clkb, edge)
+        figures[f"strobe_{edge}_edges"] = len(times)
         if len(times) < 8:
             raise LaneError(f"only {len(times)} strobe {edge} edges reached the slicer clock pins")
         for index, time in enumerate(times[:4], 1):
             figures[f"strobe_{edge}_first{index}_ns"] = time * 1e9
         for index, time in enumerate(times[-4:], 1):
             figures[f"strobe_{edge}_last{index}_ns"] = time * 1e9
-    high, period = measure.high_times(t, waves["v(xlane.clk)"], waves["v(xlane.clkb)"])
-    figures["strobe_high_first_ps"] = float(high[0]) * 1e12
+    high, period = measure.high_times(tb, clk, clkb)
+    for index, value in enumerate(high[:4], 1):
+        figures[f"strobe_high_first{index}_ps"] = float(value) * 1e12
     figures["strobe_high_error_ps"] = float(np.max(np.abs(high - TCK / 2))) * 1e12
     return figures
 

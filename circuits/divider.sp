@@ -44,16 +44,32 @@ xm20  qb    c     s     vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 .subckt divider clk clkb open load rck vdd vss
 
-* local clock and reset buffers
+* local clock buffers
 * five flops on each phase, about 12 fF, sized for the load path
 xm30  cn    clk   vss   vss  sg13_lv_nmos w=1.0u l=0.13u ng=1
 xm31  cn    clk   vdd   vdd  sg13_lv_pmos w=2.0u l=0.13u ng=1
 xm32  cp    clkb  vss   vss  sg13_lv_nmos w=1.0u l=0.13u ng=1
 xm33  cp    clkb  vdd   vdd  sg13_lv_pmos w=2.0u l=0.13u ng=1
-xm34  rst   open  vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
-xm35  rst   open  vdd   vdd  sg13_lv_pmos w=1.0u l=0.13u ng=1
-xm36  rn    rst   vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
-xm37  rn    rst   vdd   vdd  sg13_lv_pmos w=1.0u l=0.13u ng=1
+
+* late copy of open
+* open reaches the divider at once, while the last strobe edges of a burst
+* still take up to 2.2 ns (starve 15 at slow) to come through the delay
+* line and tree. The reset therefore waits for an RC delay after open
+* falls, and open itself releases it when the gate opens again.
+xm70  charge    open     vdd     vdd  sg13_lv_pmos w=1.0u l=0.13u ng=1       $ about 2 kohm, small beside xr1
+xr1   charge    closing  vss     rppd     w=0.5u l=40u                       $ 20 kohm, with xc1 sets the reset delay
+xc1   closing   vss      cap_cmim w=10u l=10u                                $ 150 fF, RC near 3 ns
+xm71  closing   open     vss     vss  sg13_lv_nmos w=0.5u l=0.13u ng=1       $ empties xc1 within 0.5 ns of open rising
+xm72  open_late closing  vss     vss  sg13_lv_nmos w=0.3u l=0.13u ng=1       $ minimum, limits current on the slow ramp
+xm73  open_late closing  vdd     vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1       $ twice xm72 for a mid-supply threshold
+
+* reset, rst = not (open or open_late)
+xm34  rst   open       vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1         $ releases the reset within 50 ps of open
+xm74  rst   open_late  vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1         $ matches xm34
+xm35  rstp  open       vdd   vdd  sg13_lv_pmos w=1.0u l=0.13u ng=1         $ stacked pull-up, assertion is not timed
+xm75  rst   open_late  rstp  vdd  sg13_lv_pmos w=1.0u l=0.13u ng=1         $ stacked pull-up, late input next to the output
+xm36  rn    rst        vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1         $ reset changes only between bursts
+xm37  rn    rst        vdd   vdd  sg13_lv_pmos w=1.0u l=0.13u ng=1         $ twice xm36
 
 * two-bit Johnson counter on falling edges
 xa    bb    cn  cp  rn  rst  a   ab   vdd vss  divider_flop
@@ -104,62 +120,5 @@ xm66  rkn    rk      vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
 xm67  rkn    rk      vdd   vdd  sg13_lv_pmos w=1.0u l=0.13u ng=1
 xm58  rck    rkn     vss   vss  sg13_lv_nmos w=2.0u l=0.13u ng=1
 xm59  rck    rkn     vdd   vdd  sg13_lv_pmos w=4.0u l=0.13u ng=1
-
-.ends divider_flop
-
-* ------------------------------------------------------------------------
-* Divider
-* ------------------------------------------------------------------------
-
-.subckt divider clk clkb open load rck vdd vss
-
-* local clock and reset buffers
-* five flops on each phase, about 12 fF, sized for the load path
-xm30  cn    clk   vss   vss  sg13_lv_nmos w=1.0u l=0.13u ng=1
-xm31  cn    clk   vdd   vdd  sg13_lv_pmos w=2.0u l=0.13u ng=1
-xm32  cp    clkb  vss   vss  sg13_lv_nmos w=1.0u l=0.13u ng=1
-xm33  cp    clkb  vdd   vdd  sg13_lv_pmos w=2.0u l=0.13u ng=1
-xm34  rst   open  vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
-xm35  rst   open  vdd   vdd  sg13_lv_pmos w=1.0u l=0.13u ng=1
-xm36  rn    rst   vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
-xm37  rn    rst   vdd   vdd  sg13_lv_pmos w=1.0u l=0.13u ng=1
-
-* two-bit Johnson counter on falling edges
-xa    bb    cn  cp  rn  rst  a   ab   vdd vss  divider_flop
-xb    a     cn  cp  rn  rst  b   bb   vdd vss  divider_flop
-
-* first-edge mask
-* mask is set on the fourth falling edge and holds until reset, so the
-* word-load and rck pulses of edge 1 never leave the divider
-xm38  armb  ab    an    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
-xm39  an    b     vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
-xm40  armb  ab    vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1
-xm41  armb  b     vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1
-xm42  mask_d  maskb  mdn  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
-xm43  mdn     armb   vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
-xm44  mask_d  maskb  vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1
-xm45  mask_d  armb   vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1
-xmask mask_d  cn  cp  rn  rst  mask  maskb  vdd vss  divider_flop
-
-* word load, high from falling edge 4k to 4k+1
-* three-input nand of mask, ab and bb
-xm46  loadb  mask  l1    vss  sg13_lv_nmos w=1.5u l=0.13u ng=1
-xm47  l1     ab    l2    vss  sg13_lv_nmos w=1.5u l=0.13u ng=1
-xm48  l2     bb    vss   vss  sg13_lv_nmos w=1.5u l=0.13u ng=1
-xm49  loadb  mask  vdd   vdd  sg13_lv_pmos w=1.0u l=0.13u ng=1
-xm50  loadb  ab    vdd   vdd  sg13_lv_pmos w=1.0u l=0.13u ng=1
-xm51  loadb  bb    vdd   vdd  sg13_lv_pmos w=1.0u l=0.13u ng=1
-* driver for eight demux clock gates and the byte wire, about 80 fF
-xm52  load   loadb  vss  vss  sg13_lv_nmos w=3.0u l=0.13u ng=1
-xm53  load   loadb  vdd  vdd  sg13_lv_pmos w=6.0u l=0.13u ng=1
-
-* rck, high from falling edge 4k+1 to 4k+3
-xm54  rckb  mask  r1    vss  sg13_lv_nmos w=1.0u l=0.13u ng=1
-xm55  r1    a     vss   vss  sg13_lv_nmos w=1.0u l=0.13u ng=1
-xm56  rckb  mask  vdd   vdd  sg13_lv_pmos w=1.0u l=0.13u ng=1
-xm57  rckb  a     vdd   vdd  sg13_lv_pmos w=1.0u l=0.13u ng=1
-* driver for the logic clock input and its wire, about 40 fF
-xm58  rck   rckb  vss   vss  sg13_lv_nmos w=2.0u l=0.13u ng=1
-xm59  rck   rckb  vdd   vdd  sg13_lv_pmos w=4.0u l=0.13u ng=1
 
 .ends divider

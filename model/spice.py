@@ -138,6 +138,9 @@ def cell_files(text, stand_ins=()):
         for folder in folders:
             if (folder / f"{name}.sp").is_file():
                 return folder / f"{name}.sp"
+        for path in sorted((ROOT / "circuits").glob("*.sp")):
+            if name in defined(path.read_text()):
+                return path
         return None
 
     def visit(body):
@@ -149,6 +152,8 @@ def cell_files(text, stand_ins=()):
             path = find(name)
             if path is None:
                 unresolved.add(name)
+                continue
+            if path in order:
                 continue
             visit(path.read_text())
             order.append(path)

@@ -16,6 +16,13 @@ LOCAL_DELAY_S = 45e-12
 DRIVER_DELAY_S = 70e-12
 RCK_DELAY_S = 60e-12
 
+# reset delay
+RPPD_OHM_PER_SQUARE = 260.0
+CMIM_F_PER_UM2 = 1.5e-15
+RESET_RES_WIDTH = 0.5
+RESET_CAP_SIDE = 10.0
+RESET_RC_S = 3.0e-9
+
 
 def smallest(tables, load_f, delay_s):
     """Smallest NMOS width on the grid whose inverter, PMOS twice as wide, meets delay_s."""
@@ -37,6 +44,13 @@ def sizes(tables):
     load_n = smallest(tables, LOAD_WIRE_F, DRIVER_DELAY_S)
     load_pre = smallest(tables, 3 * load_n * GATE_F_PER_UM, LOCAL_DELAY_S)
     rck_n = smallest(tables, RCK_WIRE_F, RCK_DELAY_S)
+
+    # reset delay
+    # The RC must outlast the slowest gate-to-divider strobe path, so its
+    # resistor length follows from the time constant and the cap.
+    reset_cap = CMIM_F_PER_UM2 * RESET_CAP_SIDE ** 2
+    reset_res = RESET_RC_S / reset_cap
+    reset_res_length = round(reset_res / RPPD_OHM_PER_SQUARE * RESET_RES_WIDTH)
 
     rows = [
         # flip-flop with reset
@@ -65,8 +79,17 @@ def sizes(tables):
         ("xm31", 2 * clock_n, "PMOS twice the NMOS"),
         ("xm32", clock_n, "matches xm30 to load clkb as clk"),
         ("xm33", 2 * clock_n, "matches xm31"),
-        ("xm34", GRID, "reset changes only between bursts"),
-        ("xm35", 2 * GRID, "PMOS twice the NMOS"),
+        # reset delay and reset
+        ("xm70", 2 * GRID, "about 2 kohm, small beside the delay resistor"),
+        ("xr1", RESET_RES_WIDTH, f"{reset_res / 1e3:.0f} kohm, with xc1 sets the reset delay", reset_res_length),
+        ("xc1", RESET_CAP_SIDE, f"{reset_cap * 1e15:.0f} fF of cmim", RESET_CAP_SIDE),
+        ("xm71", GRID, "empties xc1 within 0.5 ns of open rising"),
+        ("xm72", 0.3, "minimum, limits current on the slow ramp"),
+        ("xm73", 0.6, "twice xm72 for a mid-supply threshold"),
+        ("xm34", GRID, "releases the reset within 50 ps of open"),
+        ("xm74", GRID, "matches xm34"),
+        ("xm35", 2 * GRID, "stacked pull-up, assertion is not timed"),
+        ("xm75", 2 * GRID, "stacked pull-up"),
         ("xm36", GRID, "reset changes only between bursts"),
         ("xm37", 2 * GRID, "PMOS twice the NMOS"),
         # mask logic
@@ -103,4 +126,5 @@ def sizes(tables):
         ("xm58", rck_n, "60 ps into the 40 fF of the logic input and wire"),
         ("xm59", 2 * rck_n, "PMOS twice the NMOS"),
     ]
-    return [{"instance": name, "w": width, "l": LENGTH, "reason": reason} for name, width, reason in rows]
+    return [{"instance": row[0], "w": row[1], "l": row[3] if len(row) > 3 else LENGTH, "reason": row[2]}
+            for row in rows]
