@@ -2,6 +2,9 @@
 # Makefile: lane, block benches, tests and sign-off
 # ------------------------------------------------------------------------
 
+SHELL   := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 PYTHON  := .venv/bin/python
 CORNER  ?= tt
 RUNS    := build/runs
@@ -24,6 +27,7 @@ $(PYTHON): requirements.txt
 # ------------------------------------------------------------------------
 
 lane: $(PYTHON)
+	mkdir -p $(RUNS)
 	$(PYTHON) benches/lane.py --corner $(CORNER) --dir $(RUNS)/lane_$(CORNER) | tee $(RUNS)/lane_$(CORNER).txt
 
 lane-slow:

@@ -8,11 +8,12 @@ gate close testbench: divider reset against the last strobe edges, starve 15
 * ------------------------------------------------------------------------
 * Supplies
 * ------------------------------------------------------------------------
-* Supplies ramp from zero so that the bias block starts as in the lane.
+* The run starts from the operating point. The bias start-up takes
+* microseconds from a supply ramp, far longer than the bursts.
 
-vdqs   vdd_dqs   0  pwl(0 0 2n {vdd})
-vload  vdd_load  0  pwl(0 0 2n {vdd})
-vbias  vdd_bias  0  pwl(0 0 2n {vdd})
+vdqs   vdd_dqs   0  {vdd}
+vload  vdd_load  0  {vdd}
+vbias  vdd_bias  0  {vdd}
 vddq   vddq      0  {vddq}
 vpd    pd        0  0
 
@@ -21,7 +22,7 @@ vpd    pd        0  0
 * ------------------------------------------------------------------------
 * starve 15 for the longest strobe path, dcd 4 at the centre of its range
 
-vcode_hi  code_hi  0  pwl(0 0 2n {vdd})
+vcode_hi  code_hi  0  {vdd}
 rstarve3  code_hi  starve3  {rlogic}
 rstarve2  code_hi  starve2  {rlogic}
 rstarve1  code_hi  starve1  {rlogic}
@@ -86,14 +87,14 @@ xdrv_c    dqs_pad_c  level_c  en  vddq  dram_driver
 * Gate enable
 * ------------------------------------------------------------------------
 * gate_en rises 1 ns before the first edge and falls 0.1, 0.3, 0.6 and
-* 1.0 ns after the last falling edge reaches dqs_cm, assuming 250 ps from
+* 1.0 ns after the last falling edge reaches dqs_cm, taking 480 ps from
 * pad to dqs_cm. The phase reached is measured and printed.
 
-vgate_en gate_en_src 0 pwl(0 0  3.95n 0  4.05n {vdd}  13.8n {vdd}
-+ 13.9n 0  17.95n 0  18.05n {vdd}  28n {vdd}
-+ 28.1n 0  31.95n 0  32.05n {vdd}  42.3n {vdd}
-+ 42.4n 0  45.95n 0  46.05n {vdd}  56.7n {vdd}
-+ 56.8n 0)
+vgate_en gate_en_src 0 pwl(0 0  3.95n 0  4.05n {vdd}  14.03n {vdd}
++ 14.13n 0  17.95n 0  18.05n {vdd}  28.23n {vdd}
++ 28.33n 0  31.95n 0  32.05n {vdd}  42.53n {vdd}
++ 42.63n 0  45.95n 0  46.05n {vdd}  56.93n {vdd}
++ 57.03n 0)
 rgate_en  gate_en_src  gate_en  {rlogic}
 
 * ------------------------------------------------------------------------
@@ -126,7 +127,7 @@ set num_threads=1
 run
 
 let n = length(time)
-let half = v(vdd_dqs)[n-1] / 2
+let half = v(vdd_dqs)[0] / 2
 let later = time[1,n-1]
 
 * load pulses and rck rising edges in each burst
@@ -155,7 +156,7 @@ foreach burst 1 2 3 4
   meas tran t_en_fall when v(gate_en)=$&half fall=1 td=$&begin
   meas tran t_open_fall when v(xdqs.dqs_open)=$&half fall=1 td=$&begin
   meas tran t_clk_fall when v(clk)=$&half fall=9 td=$&begin
-  meas tran t_rst_rise when v(xdqs.xdivider.rst)=$&half rise=1 td=$&begin
+  meas tran t_rst_rise when v(xdqs.xdivider.rst)=$&half rise=1 td=$&t_open_fall
   let close_phase = t_en_fall - t_cm_fall
   let reset_after_close = t_rst_rise - t_open_fall
   let reset_margin = t_rst_rise - t_clk_fall

@@ -127,6 +127,13 @@ def fixture(corner_values, channel_path):
 
 BIAS = "xbias ib_pre_dq ib_lc_dq ib_pre_dqs ib_lc_dqs ib_delay pd vdd_bias 0 bias\n"
 
+# The DQ half is left out of the strobe table, so its bit loads the spine as the other seven do.
+EIGHTH_BIT = ("xload_r8 vdd_load 0 clk  load_q8r load_q8rb vdd_load 0 slicer\n"
+              "xload_f8 vdd_load 0 clkb load_q8f load_q8fb vdd_load 0 slicer\n"
+              "xload_m8 clk clkb load load_cn8 load_cp8 load_g8 load_gb8 vdd_load 0 demux_clock\n"
+              "cw_load_cn8 load_cn8 0 14f\ncw_load_cp8 load_cp8 0 14f\n"
+              "cw_load_g8 load_g8 0 16f\ncw_load_gb8 load_gb8 0 16f\n")
+
 
 def driver(name, pad, level, enable):
     return (f"vlevel_{name} level_{name} 0 {level}\n"
@@ -186,6 +193,7 @@ def strobe_deck(corner_values, channel_path, plan):
     text = [sources(corner_values), f'.include "{channel_path}"\n', dqs_channel(), BIAS,
             "xdqs dqs_pad_t dqs_pad_c gate_en starve3 starve2 starve1 starve0 dcd2 dcd1 dcd0\n"
             "+ clk clkb load rck ib_pre_dqs ib_lc_dqs ib_delay vdd_dqs vdd_load 0 lane_dqs\n",
+            EIGHTH_BIT,
             driver("dqs_t", "tx_dqs_t", dqs_t, dqs_en), driver("dqs_c", "tx_dqs_c", dqs_c, dqs_en),
             logic_level("gate_en", True, vdd),
             code_sources({"starve": [row[0] for row in plan], "dcd": [row[1] for row in plan]}, vdd, DQS_WINDOW)]
@@ -244,6 +252,10 @@ def strobe_table(waves, plan):
                 raise LaneError(f"strobe {edge} delays in table window {index} are out of order: "
                                 f"{', '.join(f'{delay * 1e12:.0f}' for delay in delays)} ps")
             table[edge][key] = float(np.mean(delays))
+    for key in plan:
+        if abs(table["rise"][key] - table["fall"][key]) > UI / 2:
+            raise LaneError(f"rise and fall strobe delays differ by more than half a UI at starve {key[0]}, dcd {key[1]}: "
+                            "a strobe edge was lost or added on the way")
     return table
 
 

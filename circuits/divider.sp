@@ -53,18 +53,20 @@ xm33  cp    clkb  vdd   vdd  sg13_lv_pmos w=2.0u l=0.13u ng=1
 
 * late copy of open
 * open reaches the divider at once, while the last strobe edges of a burst
-* still take up to 2.2 ns (starve 15 at slow) to come through the delay
+* still take up to 1.8 ns (starve 15 at slow) to come through the delay
 * line and tree. The reset therefore waits for an RC delay after open
-* falls, and open itself releases it when the gate opens again.
-xm70  charge    open     vdd     vdd  sg13_lv_pmos w=1.0u l=0.13u ng=1       $ about 2 kohm, small beside xr1
-xr1   charge    closing  vss     rppd     w=0.5u l=40u                       $ 20 kohm, with xc1 sets the reset delay
-xc1   closing   vss      cap_cmim w=10u l=10u                                $ 150 fF, RC near 3 ns
+* falls (2.2 ns at typical, 2.8 ns at slow), and open itself releases it
+* when the gate opens again. The gate must stay closed for longer than
+* that delay, or the divider is not reset between bursts.
+xm70  charge    open     vdd     vdd  sg13_lv_pmos w=2.0u l=0.13u ng=1       $ about 1 kohm, small beside xr1
+xr1   charge    closing  vss     rppd     w=0.5u l=26u                       $ 14 kohm, with xc1 sets the reset delay
+xc1   closing   vss      cap_cmim w=10u l=10u                                $ 150 fF, RC near 2 ns
 xm71  closing   open     vss     vss  sg13_lv_nmos w=0.5u l=0.13u ng=1       $ empties xc1 within 0.5 ns of open rising
 xm72  open_late closing  vss     vss  sg13_lv_nmos w=0.3u l=0.13u ng=1       $ minimum, limits current on the slow ramp
 xm73  open_late closing  vdd     vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1       $ twice xm72 for a mid-supply threshold
 
 * reset, rst = not (open or open_late)
-xm34  rst   open       vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1         $ releases the reset within 50 ps of open
+xm34  rst   open       vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1         $ releases the reset about 100 ps after open rises
 xm74  rst   open_late  vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1         $ matches xm34
 xm35  rstp  open       vdd   vdd  sg13_lv_pmos w=1.0u l=0.13u ng=1         $ stacked pull-up, assertion is not timed
 xm75  rst   open_late  rstp  vdd  sg13_lv_pmos w=1.0u l=0.13u ng=1         $ stacked pull-up, late input next to the output

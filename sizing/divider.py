@@ -21,7 +21,7 @@ RPPD_OHM_PER_SQUARE = 260.0
 CMIM_F_PER_UM2 = 1.5e-15
 RESET_RES_WIDTH = 0.5
 RESET_CAP_SIDE = 10.0
-RESET_RC_S = 3.0e-9
+RESET_RC_S = 2.03e-9
 
 
 def smallest(tables, load_f, delay_s):
@@ -80,13 +80,13 @@ def sizes(tables):
         ("xm32", clock_n, "matches xm30 to load clkb as clk"),
         ("xm33", 2 * clock_n, "matches xm31"),
         # reset delay and reset
-        ("xm70", 2 * GRID, "about 2 kohm, small beside the delay resistor"),
+        ("xm70", 4 * GRID, "about 1 kohm, small beside the delay resistor"),
         ("xr1", RESET_RES_WIDTH, f"{reset_res / 1e3:.0f} kohm, with xc1 sets the reset delay", reset_res_length),
         ("xc1", RESET_CAP_SIDE, f"{reset_cap * 1e15:.0f} fF of cmim", RESET_CAP_SIDE),
         ("xm71", GRID, "empties xc1 within 0.5 ns of open rising"),
         ("xm72", 0.3, "minimum, limits current on the slow ramp"),
         ("xm73", 0.6, "twice xm72 for a mid-supply threshold"),
-        ("xm34", GRID, "releases the reset within 50 ps of open"),
+        ("xm34", GRID, "releases the reset about 100 ps after open rises"),
         ("xm74", GRID, "matches xm34"),
         ("xm35", 2 * GRID, "stacked pull-up, assertion is not timed"),
         ("xm75", 2 * GRID, "stacked pull-up"),

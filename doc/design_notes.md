@@ -19,7 +19,30 @@ Each entry records a design failure met while building the lane, with its cause 
 | At slow the preamp gives a gain of 2.92 and 1.30 GHz, against 3 and 1.4 GHz, with 5 mV of saturation margin | Pair-to-inductor gm ratio shrinks at slow and the peaking falls to 0.4 dB | Open. A larger gate resistor or input tail at slow, and an input-stage common mode near 0.2 V, are the next attempt |
 | rx_lc takes about 310 ps from the preamp crossing to its output | Two mirror poles and rail-to-rail internal nodes | Open. Data and strobe pass the same converter, so the delay matches out, but a faster converter saves energy and jitter |
 
-## 3 Channel
+## 3 Sampling and Deserializing
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Slicer q fell 202 to 221 ps after clk at tt | The second NAND of the SR latch switched through a heavily loaded q node | Set pull-ups of 2 µm, feedback pull-ups of 0.5 µm and larger input and cross pairs; clk to q is now 174 ps at tt (`benches/slicer.sp`) |
+| A -20 mV input was not resolved after a decision of 1 | The StrongARM outputs drove the top device of the NAND stacks, so their load depended on the latch state (over 20 mV of hysteresis) | The outputs drive the grounded device of each stack |
+| load rose only about 110 ps before rising edge 5 at tt | load was decoded after the falling edge through a flop, a keeper, a 3-input NAND and the 80 fF driver | The next state is decoded half a period earlier into its own flop; setup is 205 ps at tt and 91 ps at slow (`benches/divider_demux.sp`) |
+| At slow the slicer does not resolve ±20 mV and clk to q is 239 ps | Not yet analysed; the input pair sits near threshold at a 0.57 V common mode at ss and 105 °C | Open. Inputs in the lane are at CMOS levels, but the aperture matters at the edge of the eye |
+| `benches/dqs_delay.sp` with eight real demuxes ran for over 40 minutes at tt | Each demux is 250 transistors, while the tree sees only its clock stage | The byte's demuxes are their clock stage (`demux_clock`) with the flops' clock-pin capacitance, in the bench and in the lane |
+
+## 4 Strobe Path and Deskew
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The gate's `open` never rose | The latch pass gate had its gate and source pins swapped | Pins put in d g s b order |
+| Starve steps were only 25 ps with 2.5 times the reference | The first cut from C·V/2I overestimated the current needed | 1.7 times the reference; steps of 41 to 54 ps |
+| gclk rise and fall differed by 11 ps | The NAND's single pull-up was weak | Pull-up widened from 1.0 to 1.5 µm; 67 and 65 ps at tt (`benches/dqs_gate.sp`) |
+| dqs_delay takes 569 ps at code 0 against the 230 ps of the timing plan, and the tree 180 ps against 150 ps | Fifteen starved cells at about 37 ps each set a floor in SG13G2 | Kept. The deskew misses its plan by a similar amount (below), so strobe minus data stays within reach of the codes |
+| The deskew takes 712 ps at code 0 against 300 ps, with 11 ps steps | At least 14 loaded stages at about 28 ps each set a floor, and the step must give 432 ps of range at fast | Kept. The lane tables give 250 ps of strobe minus data near starve 8 and deskew 12 at tt |
+| A binary MSB group put 1.8 LSB on the 31 to 32 step | Delay rises faster than load on one node | One unit of each thermometer group on each of eight adjacent nodes; DNL 0.10 to 0.11 LSB (`benches/deskew.sp`) |
+| The 64-code deskew bench failed at slow | Delays over 2 ns put two edges in the chain at once, so pairing edges by time picked the wrong one | Edges are paired by count, in 7 ns code slots |
+| The first strobe table read 330 ps at starve 0 | The strobe runs without a break, so the delay is ambiguous by whole periods and the next clock edge belonged to an earlier pad edge | The nth pad edge is paired with the nth edge at the clock pins; the table now reads 1308 ps at starve 0 |
+
+## 5 Channel
 
 | Failure | Cause | Fix |
 |---|---|---|
@@ -27,7 +50,7 @@ Each entry records a design failure met while building the lane, with its cause 
 | A ladder 50 ps late still passed the pulse comparison | The rms error over a 10 ns window was diluted by the quiet tail | The rms is taken where the reference exceeds 5% of its peak, plus 0.5 ns each side |
 | Far-end crosstalk is 3.4 mV per aggressor at the receiver pad, not the 8 mV of the plan | The plan's figure holds for a lossless line (9.7 mV); the 5 dB loss shrinks the far-end pulse | Coupling kept at Cm/C 0.04 and Lm/L 0.06 as specified; the figure is recorded, and the margin budget keeps its 25 ps for crosstalk |
 
-## 4 Tools
+## 6 Tools
 
 | Failure | Cause | Fix |
 |---|---|---|
