@@ -22,8 +22,8 @@ TCK         = stimulus.TCK
 BITS        = 128
 TARGET      = 0.5 * UI
 RAMP_END    = 5e-9
-GATE_OPEN   = 36e-9
-BURST_START = 40e-9
+GATE_OPEN   = 56e-9
+BURST_START = 60e-9
 DATA_WINDOW = 6e-9
 DATA_HIGH   = 1e-9
 DQS_WINDOW  = 6e-9
@@ -197,7 +197,7 @@ def strobe_deck(corner_values, channel_path, plan):
             driver("dqs_t", "tx_dqs_t", dqs_t, dqs_en), driver("dqs_c", "tx_dqs_c", dqs_c, dqs_en),
             logic_level("gate_en", True, vdd),
             code_sources({"starve": [row[0] for row in plan], "dcd": [row[1] for row in plan]}, vdd, DQS_WINDOW)]
-    return "".join(text), BURST_START + len(plan) * DQS_WINDOW
+    return "".join(text), BURST_START + len(plan) * DQS_WINDOW + LONGEST
 
 
 def data_deck(corner_values, channel_path, codes):
@@ -229,7 +229,8 @@ def window_delays(t, sent, seen, begin, end, edge):
 
 def strobe_table(waves, plan):
     """Pad to slicer clock pins. The strobe runs without a break, so the delay is ambiguous by whole
-    periods: the nth pad edge of the run is paired with the nth edge at the clock pins."""
+    periods. The run ends with every edge arrived, so edges are paired counting back from the last
+    one: a short first pulse that a starved line swallows after the preamble cannot shift the pairs."""
     t = waves["time"]
     pad = waves["v(dqs_pad_t)"] - waves["v(dqs_pad_c)"]
     clock = waves["v(clk)"] - waves["v(clkb)"]
@@ -239,15 +240,16 @@ def strobe_table(waves, plan):
         arrived = measure.differential_crossings(t, clock, 0 * clock, edge)
         launched = launched[launched > BURST_START - TCK]
         arrived = arrived[arrived > BURST_START - TCK]
-        if len(arrived) > len(launched) or len(launched) - len(arrived) > LONGEST / TCK + 1:
+        lost = len(launched) - len(arrived)
+        if not 0 <= lost <= 2 or not 0 < arrived[-1] - launched[-1] < LONGEST:
             raise LaneError(f"{len(launched)} strobe {edge} edges at the pad but {len(arrived)} at the clock pins")
         for index, key in enumerate(plan):
             begin = BURST_START + index * DQS_WINDOW
             chosen = [number for number, time in enumerate(launched)
-                      if begin + DQS_EARLY <= time < begin + DQS_LATE and number < len(arrived)]
+                      if begin + DQS_EARLY <= time < begin + DQS_LATE and number >= lost]
             if not chosen:
                 raise LaneError(f"no strobe {edge} edge in table window {index} (starve {key[0]}, dcd {key[1]})")
-            delays = [arrived[number] - launched[number] for number in chosen]
+            delays = [arrived[number - lost] - launched[number] for number in chosen]
             if min(delays) <= 0 or max(delays) > LONGEST or max(delays) - min(delays) > 50e-12:
                 raise LaneError(f"strobe {edge} delays in table window {index} are out of order: "
                                 f"{', '.join(f'{delay * 1e12:.0f}' for delay in delays)} ps")

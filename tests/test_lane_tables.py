@@ -30,9 +30,10 @@ def strobe_delay(starve, dcd, edge):
     return 1.3e-9 + 40e-12 * starve + skew
 
 
-def strobe_waves(plan, drop=None):
-    stop = lane.BURST_START + len(plan) * lane.DQS_WINDOW + 3e-9
-    launched = list(np.arange(lane.BURST_START, stop - 3e-9, lane.UI))
+def strobe_waves(plan, drop=None, swallow=0):
+    end = lane.BURST_START + len(plan) * lane.DQS_WINDOW
+    stop = end + lane.LONGEST
+    launched = list(np.arange(lane.BURST_START, end, lane.UI))
     arrived = []
     for number, time in enumerate(launched):
         window = min(int((time - lane.BURST_START) // lane.DQS_WINDOW), len(plan) - 1)
@@ -40,6 +41,7 @@ def strobe_waves(plan, drop=None):
         arrived.append(time + strobe_delay(starve, dcd, "rise" if number % 2 == 0 else "fall"))
     if drop is not None:
         del arrived[drop]
+    arrived = arrived[swallow:]
     t, pad = square(launched, -1.0, stop)
     _, clock = square(arrived, -1.0, stop)
     zero = np.zeros_like(t)
@@ -55,10 +57,17 @@ def test_strobe_table_pairs_edges_across_whole_periods():
     assert table["rise"][(8, 0)] - table["fall"][(8, 0)] == pytest.approx(20e-12, abs=1e-12)
 
 
+def test_strobe_table_survives_a_swallowed_first_pulse():
+    plan = [(12, 4), (8, 4)]
+    table = lane.strobe_table(strobe_waves(plan, swallow=2), plan)
+    assert table["rise"][(8, 4)] == pytest.approx(strobe_delay(8, 4, "rise"), abs=1e-12)
+    assert table["fall"][(12, 4)] == pytest.approx(strobe_delay(12, 4, "fall"), abs=1e-12)
+
+
 def test_strobe_table_fails_on_a_lost_edge():
     plan = [(0, 4), (8, 4)]
     with pytest.raises(lane.LaneError):
-        lane.strobe_table(strobe_waves(plan, drop=3), plan)
+        lane.strobe_table(strobe_waves(plan, drop=20), plan)
 
 
 def data_waves(codes, delay, missing=None):

@@ -40,6 +40,8 @@ Each entry records a design failure met while building the lane, with its cause 
 | The deskew takes 712 ps at code 0 against 300 ps, with 11 ps steps | At least 14 loaded stages at about 28 ps each set a floor, and the step must give 432 ps of range at fast | Kept. The lane tables give 250 ps of strobe minus data near starve 8 and deskew 12 at tt |
 | A binary MSB group put 1.8 LSB on the 31 to 32 step | Delay rises faster than load on one node | One unit of each thermometer group on each of eight adjacent nodes; DNL 0.10 to 0.11 LSB (`benches/deskew.sp`) |
 | The 64-code deskew bench failed at slow | Delays over 2 ns put two edges in the chain at once, so pairing edges by time picked the wrong one | Edges are paired by count, in 7 ns code slots |
+| The last starve step (14 to 15) is 85 ps, against 60 ps, while the others are 38 to 48 ps (`benches/dqs_delay.sp` at tt, delay 568 ps at code 0 and 1207 ps at code 15) | Not yet analysed; the last cell is the only one whose starve device is switched by the decoder's last gate | Open, for the dqs_delay rework with the step spread between corners |
+| In the lane at tt the first strobe high time after the static preamble is 412 ps and it settles over about ten cycles to 487 ps (`make lane`, `strobe_high_first1_ps`) | Not yet analysed; a node of the DQS receiver or the delay line's bias recovers slowly from the static preamble | Open. The data of the first word were sampled correctly at tt, but the 10 ps high-time target of the timing budget is missed |
 | The first strobe table read 330 ps at starve 0 | The strobe runs without a break, so the delay is ambiguous by whole periods and the next clock edge belonged to an earlier pad edge | The nth pad edge is paired with the nth edge at the clock pins; the table now reads 1308 ps at starve 0 |
 
 ## 5 Channel
