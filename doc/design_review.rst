@@ -65,7 +65,7 @@ The plan was broken by working concrete cases through it before any design work.
 2 Findings of the Second Review
 ===============================
 
-A second review worked four more cases through the plan by reading only. Each one held for the plan. The parts that they concern are listed below with the rule that the part must keep.
+A second review worked four more cases through the plan by reading only. Each one held for the plan. The parts that they concern are listed below with the rule that the part must keep. The one case whose part exists was simulated and fixed.
 
 .. list-table::
    :header-rows: 1
@@ -85,7 +85,7 @@ A second review worked four more cases through the plan by reading only. Each on
      - ``open`` goes straight from the gate to the divider, while the strobe takes 0.7 ns or more through dqs_delay and the tree. If gate_en falls just after the ninth falling edge passes the gate, the divider is reset before the last load edge arrives, the final word is lost and the FIFO stays half a word out.
      - Blocks the design at some phases
      - The closing edge of ``open`` at the divider is delayed by more than the slowest gate-to-divider path, and gate_en falls only after the ninth rising edge at any phase. A bench closes the gate at several phases.
-     - Still open, listed in ``signoff/pending``. The lane bench closes the gate 4 ns after the postamble, so it cannot show the case.
+     - Fixed in the divider, whose reset now asserts only after ``open`` has been low for an RC delay of 2.15 ns at tt and 2.78 ns at slow, against a gate-to-divider path of 1.43 ns and 1.75 ns. ``benches/gate_close.sp`` closes the gate at 0.1, 0.3, 0.6 and 1.0 ns after the last falling edge at starve 15: before the fix each burst gave one rck edge, after it two, at tt and slow. The logic must keep the gate closed longer than that delay between bursts.
    * - S3
      - With reads one or two word clocks apart the gate never closes, the divider is not reset, the second burst's first edge counts as edge 10, and both of its words are shifted by two bits with the word count still right.
      - Costs data silently

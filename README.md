@@ -15,7 +15,34 @@ This is the read-path PHY slice of an LPDDR4X-style DRAM interface on IHP SG13G2
 
 The figures below come from the schematic (no block is drawn yet) and name the run that made them. Only SIGNOFF PASS from `signoff run` is signed off; every row that is not met stands in `signoff/pending`.
 
-RESULTS_TABLE
+The lane figures below come from the lane bench (`benches/lane.py`) as `signoff run signoff/lane.toml` ran it, on the all-transistor lane from the schematic with codes picked from its own whole-path tables. Each lane run carries 128 bits of PRBS7 with both aggressors, so it proves no low error rate.
+
+| Figure | tt | fast | slow | Limit |
+|---|---|---|---|---|
+| PRBS7 bit errors, bits compared | 0 of 128 | 0 of 128 | SLOW_BITS | 0 errors, at least 127 bits |
+| Words written | 16 | 16 | SLOW_WORDS | 16 for 128 bits |
+| Codes (starve, dcd, deskew) | 8, 5, 13 | 8, 3, 21 | SLOW_CODES | |
+| Differential eye at the DQ preamp output | 568 mV | 559 mV | SLOW_EYE | at least 120 mV at slow, extracted (pending) |
+| Energy per bit, DQS path at one eighth | 1.01 pJ | 1.19 pJ | SLOW_ENERGY | at most 4 pJ at tt (3 pJ stretch) |
+| Worst strobe high-time error at the slicer clock pins | 88 ps | 65 ps | SLOW_HIGH | design target 10 ps (first cycle after the preamble) |
+| CPU time per simulated bit | 3.1 s | 3.3 s | SLOW_CPU | |
+
+The block benches below ran at the corners named, from the schematic.
+
+| Block bench | Figures | Run |
+|---|---|---|
+| deskew (64 codes, slicer-pair load) | step 11.4 / 18.4 / 7.2 ps, range 697 / 1122 / 433 ps, monotonic, at tt / slow / fast | `signoff run signoff/lane.toml` |
+| dqs_delay (gate ahead, tree and byte load behind) | 568 ps at code 0 to 1207 ps at code 15, steps 38 to 85 ps | `benches/dqs_delay.sp` at tt |
+| rx_preamp DC transfer and AC | gain 3.19, 1.77 GHz, output common mode 0.27 V at tt; gain 2.92, 1.30 GHz at slow | `benches/preamp_dc.sp`, `benches/rx_preamp_ac.sp` |
+| rx_preamp pulses at two amplitudes | 446 mV for ±68 mV, 630 mV for ±178 mV at the pad | `benches/preamp_pulse.sp` at tt |
+| slicer | clk to q 174 ps at tt, 239 ps at slow | `benches/slicer.sp` |
+| divider and demux, two BL16 bursts | two rck edges a burst, first word bits 0 to 7, no word error at tt and slow | `benches/divider_demux.sp` |
+| gate closing at four phases after the postamble | two loads and two rck edges at every phase at tt and slow | `benches/gate_close.sp` |
+| bias | 20.0 µA an output, 120 µA in all at tt; 20.4 and 21.8 µA at slow and fast | `benches/bias.sp` |
+
+The channel has 5.00 dB of insertion loss at 1 GHz in a 40 Ω reference and about 3.4 mV of far-end crosstalk from each aggressor at the receiver pad (channel model, `model/channel.py`). The plots are in `doc/plots/`: channel loss and crosstalk, and the preamp output eye of the typical lane.
+
+Every row of the specification that is not met, and every part not built yet, is listed in `signoff/pending` with its reason, and CI prints that file. The design review with its failing cases is in `doc/design_review.rst`, and each design failure met so far is in `doc/design_notes.md`.
 
 ## 2 Set-up
 
