@@ -9,6 +9,7 @@ Each entry records a design failure met while building the lane, with its cause 
 | Each output gave 21.1 µA where 20 µA was computed | The table estimate of the beta-multiplier resistor ignored the body effect of mn2 and the real drain voltages | The resistor was raised 5% (`RESISTOR_TRIM` in `sizing/bias.py`); `benches/bias.sp` at tt now gives 20.0 µA |
 | An output pin read 0 V inside `.control` | A measure had created a vector with the same name as the node | Measures never reuse node names, and the pin is read on its load node |
 | `tran` in `.control` rejected a `.param` stop time | ngspice does not evaluate parameters there | Stop times are written as numbers |
+| After a 2 ns supply ramp `ib_delay` was still 0.72 V 19 ns later, and in the slow strobe table the delays drifted by 47 ps over the first window | The start-up pull-up draws only about 0.2 µA, so the core and the large mirror gates start slowly | The lane benches settle 55 ns after the ramp before the first strobe edge. A stronger start-up is open |
 
 ## 2 Receivers
 
@@ -26,6 +27,8 @@ Each entry records a design failure met while building the lane, with its cause 
 | Slicer q fell 202 to 221 ps after clk at tt | The second NAND of the SR latch switched through a heavily loaded q node | Set pull-ups of 2 µm, feedback pull-ups of 0.5 µm and larger input and cross pairs; clk to q is now 174 ps at tt (`benches/slicer.sp`) |
 | A -20 mV input was not resolved after a decision of 1 | The StrongARM outputs drove the top device of the NAND stacks, so their load depended on the latch state (over 20 mV of hysteresis) | The outputs drive the grounded device of each stack |
 | load rose only about 110 ps before rising edge 5 at tt | load was decoded after the falling edge through a flop, a keeper, a 3-input NAND and the 80 fF driver | The next state is decoded half a period earlier into its own flop; setup is 205 ps at tt and 91 ps at slow (`benches/divider_demux.sp`) |
+| With the gate closed within 1 ns of the postamble, the divider made one rck edge of two and the burst's last word was lost (`benches/gate_close.sp` at tt, starve 15) | `open` reset the divider at once, while the last strobe edges were still up to 1.43 ns away in the delay line and tree | The reset asserts only after `open` has been low for an RC delay (rppd and cap_cmim), 2.15 ns at tt and 2.78 ns at slow, and releases about 100 ps after `open` rises; two rck edges at every phase at tt and slow |
+| The first reset RC gave 3.16 ns at tt and 4.08 ns at slow, longer than the 3.5 ns gap between the bursts of `benches/divider_demux.sp` | The resistor was sized for margin only | The rppd was shortened from 40 to 26 µm and its charging PMOS widened to 2 µm |
 | At slow the slicer does not resolve ±20 mV and clk to q is 239 ps | Not yet analysed; the input pair sits near threshold at a 0.57 V common mode at ss and 105 °C | Open. Inputs in the lane are at CMOS levels, but the aperture matters at the edge of the eye |
 | `benches/dqs_delay.sp` with eight real demuxes ran for over 40 minutes at tt | Each demux is 250 transistors, while the tree sees only its clock stage | The byte's demuxes are their clock stage (`demux_clock`) with the flops' clock-pin capacitance, in the bench and in the lane |
 
@@ -42,6 +45,7 @@ Each entry records a design failure met while building the lane, with its cause 
 | The 64-code deskew bench failed at slow | Delays over 2 ns put two edges in the chain at once, so pairing edges by time picked the wrong one | Edges are paired by count, in 7 ns code slots |
 | The last starve step (14 to 15) is 85 ps, against 60 ps, while the others are 38 to 48 ps (`benches/dqs_delay.sp` at tt, delay 568 ps at code 0 and 1207 ps at code 15) | Not yet analysed; the last cell is the only one whose starve device is switched by the decoder's last gate | Open, for the dqs_delay rework with the step spread between corners |
 | In the lane at tt the first strobe high time after the static preamble is 412 ps and it settles over about ten cycles to 487 ps (`make lane`, `strobe_high_first1_ps`) | Not yet analysed; a node of the DQS receiver or the delay line's bias recovers slowly from the static preamble | Open. The data of the first word were sampled correctly at tt, but the 10 ps high-time target of the timing budget is missed |
+| The slow lane reads 4 of 128 bits wrong, every one a lone one on an even bit after a run of zeros (bits 6, 18, 20 and 34), with codes 9, 5 and 9 and a 459 mV eye at the preamp (`make lane-slow`) | Not yet analysed. The preamp eye is open, so the pulse is lost after it: in rx_lc, in the deskew at slow, or in the rising-edge slicer, which does not resolve ±20 mV at slow | Open, listed under prbs7_errors in `signoff/pending` |
 | The first strobe table read 330 ps at starve 0 | The strobe runs without a break, so the delay is ambiguous by whole periods and the next clock edge belonged to an earlier pad edge | The nth pad edge is paired with the nth edge at the clock pins; the table now reads 1308 ps at starve 0 |
 
 ## 5 Channel
