@@ -20,11 +20,12 @@ from model import measure  # noqa: E402
 
 
 def main(argv):
-    if len(argv) != 2:
-        sys.exit("usage: plot_eye.py RUN_FOLDER OUT.png")
+    if len(argv) not in (2, 4):
+        sys.exit("usage: plot_eye.py RUN_FOLDER OUT.png [FIGURES RUN_NAME]")
     folder, out = Path(argv[0]), Path(argv[1])
     data = folder / "lane.data"
-    figures = folder.parent / f"{folder.name}.txt"
+    figures = Path(argv[2]) if len(argv) == 4 else folder.parent / f"{folder.name}.txt"
+    run = argv[3] if len(argv) == 4 else None
     if not data.is_file() or not figures.is_file():
         sys.exit(f"plot_eye: no lane run in {folder} (needs lane.data and {figures.name})")
     printed = dict(line.split(" = ", 1) for line in figures.read_text().split("\n") if " = " in line)
@@ -48,7 +49,7 @@ def main(argv):
     axes.set_ylabel("differential preamp output (mV)")
     corner = printed.get("corner", "?").strip()
     axes.set_title(f"DQ preamp output eye, {lane.BITS} bits of PRBS7, inner eye {float(printed['preamp_eye_mv']):.0f} mV")
-    figure.text(0.01, 0.01, f"benches/lane.py --corner {corner}, transistor lane from the schematic", fontsize=8)
+    figure.text(0.01, 0.01, f"{run or f'benches/lane.py --corner {corner}'}, transistor lane from the schematic", fontsize=8)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(out)
 

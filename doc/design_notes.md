@@ -44,7 +44,7 @@ Each entry records a design failure met while building the lane, with its cause 
 | A binary MSB group put 1.8 LSB on the 31 to 32 step | Delay rises faster than load on one node | One unit of each thermometer group on each of eight adjacent nodes; DNL 0.10 to 0.11 LSB (`benches/deskew.sp`) |
 | The 64-code deskew bench failed at slow | Delays over 2 ns put two edges in the chain at once, so pairing edges by time picked the wrong one | Edges are paired by count, in 7 ns code slots |
 | The last starve step (14 to 15) is 85 ps, against 60 ps, while the others are 38 to 48 ps (`benches/dqs_delay.sp` at tt, delay 568 ps at code 0 and 1207 ps at code 15) | Not yet analysed; the last cell is the only one whose starve device is switched by the decoder's last gate | Open, for the dqs_delay rework with the step spread between corners |
-| In the lane at tt the first strobe high time after the static preamble is 412 ps and it settles over about ten cycles to 487 ps (`make lane`, `strobe_high_first1_ps`) | Not yet analysed; a node of the DQS receiver or the delay line's bias recovers slowly from the static preamble | Open. The data of the first word were sampled correctly at tt, but the 10 ps high-time target of the timing budget is missed |
+| In the lane the first strobe high time after the static preamble is 434 ps at tt, 392 ps at slow and 440 ps at fast, and it settles over about ten cycles to about 487 ps (`signoff run signoff/lane.toml`, `strobe_high_first1_ps`) | Not yet analysed; a node of the DQS receiver or the delay line's bias recovers slowly from the static preamble | Open. The data of the first word were sampled correctly at tt, but the 10 ps high-time target of the timing budget is missed |
 | The slow lane reads 4 of 128 bits wrong, every one a lone one on an even bit after a run of zeros (bits 6, 18, 20 and 34), with codes 9, 5 and 9 and a 459 mV eye at the preamp (`make lane-slow`) | Not yet analysed. The preamp eye is open, so the pulse is lost after it: in rx_lc, in the deskew at slow, or in the rising-edge slicer, which does not resolve ±20 mV at slow | Open, listed under prbs7_errors in `signoff/pending` |
 | The first strobe table read 330 ps at starve 0 | The strobe runs without a break, so the delay is ambiguous by whole periods and the next clock edge belonged to an earlier pad edge | The nth pad edge is paired with the nth edge at the clock pins; the table now reads 1308 ps at starve 0 |
 
