@@ -59,69 +59,17 @@ xbias  ib_pre_dq ib_lc_dq ib_pre_dqs ib_lc_dqs dl_ibias pd vdd_bias 0 bias
 * ------------------------------------------------------------------------
 * Byte load
 * ------------------------------------------------------------------------
-* Every bit of the byte is present as its two slicers and its demux clock
-* stage. The demux flops behind that stage are their clock-pin capacitance,
-* as in the lane. The slicers see a fixed 100 mV input so that their
-* outputs stay quiet.
+* Every bit of the byte loads the spine as in the lane: its slicer pair and
+* its demux clock stage (bit_clock_load in circuits/lane.sp).
 
-vinp   slicer_p 0 0.65
-vinn   slicer_n 0 0.55
-xsr1 slicer_p slicer_n clk  qr1 qrb1 vdd_load 0 slicer
-xsr2 slicer_p slicer_n clk  qr2 qrb2 vdd_load 0 slicer
-xsr3 slicer_p slicer_n clk  qr3 qrb3 vdd_load 0 slicer
-xsr4 slicer_p slicer_n clk  qr4 qrb4 vdd_load 0 slicer
-xsr5 slicer_p slicer_n clk  qr5 qrb5 vdd_load 0 slicer
-xsr6 slicer_p slicer_n clk  qr6 qrb6 vdd_load 0 slicer
-xsr7 slicer_p slicer_n clk  qr7 qrb7 vdd_load 0 slicer
-xsr8 slicer_p slicer_n clk  qr8 qrb8 vdd_load 0 slicer
-xsf1 slicer_p slicer_n clkb qf1 qfb1 vdd_load 0 slicer
-xsf2 slicer_p slicer_n clkb qf2 qfb2 vdd_load 0 slicer
-xsf3 slicer_p slicer_n clkb qf3 qfb3 vdd_load 0 slicer
-xsf4 slicer_p slicer_n clkb qf4 qfb4 vdd_load 0 slicer
-xsf5 slicer_p slicer_n clkb qf5 qfb5 vdd_load 0 slicer
-xsf6 slicer_p slicer_n clkb qf6 qfb6 vdd_load 0 slicer
-xsf7 slicer_p slicer_n clkb qf7 qfb7 vdd_load 0 slicer
-xsf8 slicer_p slicer_n clkb qf8 qfb8 vdd_load 0 slicer
-xdm1 clk clkb word_load cn1 cp1 g1 gb1 vdd_load 0 demux_clock
-cdm_cn1 cn1 0 14f
-cdm_cp1 cp1 0 14f
-cdm_g1 g1 0 16f
-cdm_gb1 gb1 0 16f
-xdm2 clk clkb word_load cn2 cp2 g2 gb2 vdd_load 0 demux_clock
-cdm_cn2 cn2 0 14f
-cdm_cp2 cp2 0 14f
-cdm_g2 g2 0 16f
-cdm_gb2 gb2 0 16f
-xdm3 clk clkb word_load cn3 cp3 g3 gb3 vdd_load 0 demux_clock
-cdm_cn3 cn3 0 14f
-cdm_cp3 cp3 0 14f
-cdm_g3 g3 0 16f
-cdm_gb3 gb3 0 16f
-xdm4 clk clkb word_load cn4 cp4 g4 gb4 vdd_load 0 demux_clock
-cdm_cn4 cn4 0 14f
-cdm_cp4 cp4 0 14f
-cdm_g4 g4 0 16f
-cdm_gb4 gb4 0 16f
-xdm5 clk clkb word_load cn5 cp5 g5 gb5 vdd_load 0 demux_clock
-cdm_cn5 cn5 0 14f
-cdm_cp5 cp5 0 14f
-cdm_g5 g5 0 16f
-cdm_gb5 gb5 0 16f
-xdm6 clk clkb word_load cn6 cp6 g6 gb6 vdd_load 0 demux_clock
-cdm_cn6 cn6 0 14f
-cdm_cp6 cp6 0 14f
-cdm_g6 g6 0 16f
-cdm_gb6 gb6 0 16f
-xdm7 clk clkb word_load cn7 cp7 g7 gb7 vdd_load 0 demux_clock
-cdm_cn7 cn7 0 14f
-cdm_cp7 cp7 0 14f
-cdm_g7 g7 0 16f
-cdm_gb7 gb7 0 16f
-xdm8 clk clkb word_load cn8 cp8 g8 gb8 vdd_load 0 demux_clock
-cdm_cn8 cn8 0 14f
-cdm_cp8 cp8 0 14f
-cdm_g8 g8 0 16f
-cdm_gb8 gb8 0 16f
+xbit1 clk clkb word_load vdd_load 0 bit_clock_load
+xbit2 clk clkb word_load vdd_load 0 bit_clock_load
+xbit3 clk clkb word_load vdd_load 0 bit_clock_load
+xbit4 clk clkb word_load vdd_load 0 bit_clock_load
+xbit5 clk clkb word_load vdd_load 0 bit_clock_load
+xbit6 clk clkb word_load vdd_load 0 bit_clock_load
+xbit7 clk clkb word_load vdd_load 0 bit_clock_load
+xbit8 clk clkb word_load vdd_load 0 bit_clock_load
 xdiv   clk clkb dqs_open word_load rck vdd_div 0 divider
 
 * ------------------------------------------------------------------------

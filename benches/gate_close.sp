@@ -108,16 +108,9 @@ xdqs   dqs_pad_t dqs_pad_c gate_en starve3 starve2 starve1 starve0 dcd2 dcd1 dcd
 * ------------------------------------------------------------------------
 * Clock load of the DQ bit
 * ------------------------------------------------------------------------
-* The eighth bit's slicer pair and demux clock stage, as lane_dqs holds
-* for the other seven.
+* The eighth bit loads the spine as lane_dqs does for the other seven.
 
-xload_r0  vdd_load 0 clk  load_q0r load_q0rb vdd_load 0 slicer
-xload_f0  vdd_load 0 clkb load_q0f load_q0fb vdd_load 0 slicer
-xload_m0  clk clkb load load_cn0 load_cp0 load_g0 load_gb0 vdd_load 0 demux_clock
-cw_load_cn0  load_cn0  0  14f
-cw_load_cp0  load_cp0  0  14f
-cw_load_g0   load_g0   0  16f
-cw_load_gb0  load_gb0  0  16f
+xload0 clk clkb load vdd_load 0 bit_clock_load
 
 .option method=gear
 .tran 5p 61n

@@ -128,11 +128,7 @@ def fixture(corner_values, channel_path):
 BIAS = "xbias ib_pre_dq ib_lc_dq ib_pre_dqs ib_lc_dqs ib_delay pd vdd_bias 0 bias\n"
 
 # The DQ half is left out of the strobe table, so its bit loads the spine as the other seven do.
-EIGHTH_BIT = ("xload_r8 vdd_load 0 clk  load_q8r load_q8rb vdd_load 0 slicer\n"
-              "xload_f8 vdd_load 0 clkb load_q8f load_q8fb vdd_load 0 slicer\n"
-              "xload_m8 clk clkb load load_cn8 load_cp8 load_g8 load_gb8 vdd_load 0 demux_clock\n"
-              "cw_load_cn8 load_cn8 0 14f\ncw_load_cp8 load_cp8 0 14f\n"
-              "cw_load_g8 load_g8 0 16f\ncw_load_gb8 load_gb8 0 16f\n")
+EIGHTH_BIT = "xload8 clk clkb load vdd_load 0 bit_clock_load\n"
 
 
 def driver(name, pad, level, enable):
@@ -439,6 +435,7 @@ def main(argv):
     channel_path = folder / "channel.sp"
     channel_path.write_text(channel.ladder(channel.load()))
     print(f"corner = {args.corner}")
+    print(f"stand_in_blocks = {len(stand_ins)}")
 
     if args.codes:
         try:

@@ -5,6 +5,25 @@
 * each half alone, with the other half's load in place.
 
 * ------------------------------------------------------------------------
+* Clock load of one bit
+* ------------------------------------------------------------------------
+* A bit loads the strobe spine with its slicer pair and its demux clock
+* stage. The demux flops behind that stage are replaced by their clock-pin
+* capacitance (7 flops of 1.4 um of gate on cn and on cp, 8 flops on g and
+* gb, about 1.4 fF/um), because they load nothing that the tree sees and
+* would double the run time. The slicer inputs sit at the rails.
+
+.subckt bit_clock_load clk clkb load vdd vss
+xrise  vdd vss clk  qr qrb vdd vss slicer
+xfall  vdd vss clkb qf qfb vdd vss slicer
+xclock clk clkb load cn cp g gb vdd vss demux_clock
+cw_cn  cn vss 14f
+cw_cp  cp vss 14f
+cw_g   g  vss 16f
+cw_gb  gb vss 16f
+.ends bit_clock_load
+
+* ------------------------------------------------------------------------
 * DQ bit
 * ------------------------------------------------------------------------
 
@@ -53,61 +72,14 @@ cw_rck    rck vss 20f
 * ------------------------------------------------------------------------
 * Clock loads of the seven other bits
 * ------------------------------------------------------------------------
-* Each bit loads the spine with its slicer pair and its demux clock stage.
-* The demux flops behind that stage are replaced by their clock-pin
-* capacitance (7 flops of 1.4 um of gate on cn and on cp, 8 flops on g and
-* gb, about 1.4 fF/um), because they load nothing that the tree sees and
-* would double the run time.
 
-xload_r1 vdd_load vss clk  load_q1r load_q1rb vdd_load vss slicer
-xload_f1 vdd_load vss clkb load_q1f load_q1fb vdd_load vss slicer
-xload_m1 clk clkb load load_cn1 load_cp1 load_g1 load_gb1 vdd_load vss demux_clock
-cw_load_cn1 load_cn1 vss 14f
-cw_load_cp1 load_cp1 vss 14f
-cw_load_g1  load_g1 vss 16f
-cw_load_gb1 load_gb1 vss 16f
-xload_r2 vdd_load vss clk  load_q2r load_q2rb vdd_load vss slicer
-xload_f2 vdd_load vss clkb load_q2f load_q2fb vdd_load vss slicer
-xload_m2 clk clkb load load_cn2 load_cp2 load_g2 load_gb2 vdd_load vss demux_clock
-cw_load_cn2 load_cn2 vss 14f
-cw_load_cp2 load_cp2 vss 14f
-cw_load_g2  load_g2 vss 16f
-cw_load_gb2 load_gb2 vss 16f
-xload_r3 vdd_load vss clk  load_q3r load_q3rb vdd_load vss slicer
-xload_f3 vdd_load vss clkb load_q3f load_q3fb vdd_load vss slicer
-xload_m3 clk clkb load load_cn3 load_cp3 load_g3 load_gb3 vdd_load vss demux_clock
-cw_load_cn3 load_cn3 vss 14f
-cw_load_cp3 load_cp3 vss 14f
-cw_load_g3  load_g3 vss 16f
-cw_load_gb3 load_gb3 vss 16f
-xload_r4 vdd_load vss clk  load_q4r load_q4rb vdd_load vss slicer
-xload_f4 vdd_load vss clkb load_q4f load_q4fb vdd_load vss slicer
-xload_m4 clk clkb load load_cn4 load_cp4 load_g4 load_gb4 vdd_load vss demux_clock
-cw_load_cn4 load_cn4 vss 14f
-cw_load_cp4 load_cp4 vss 14f
-cw_load_g4  load_g4 vss 16f
-cw_load_gb4 load_gb4 vss 16f
-xload_r5 vdd_load vss clk  load_q5r load_q5rb vdd_load vss slicer
-xload_f5 vdd_load vss clkb load_q5f load_q5fb vdd_load vss slicer
-xload_m5 clk clkb load load_cn5 load_cp5 load_g5 load_gb5 vdd_load vss demux_clock
-cw_load_cn5 load_cn5 vss 14f
-cw_load_cp5 load_cp5 vss 14f
-cw_load_g5  load_g5 vss 16f
-cw_load_gb5 load_gb5 vss 16f
-xload_r6 vdd_load vss clk  load_q6r load_q6rb vdd_load vss slicer
-xload_f6 vdd_load vss clkb load_q6f load_q6fb vdd_load vss slicer
-xload_m6 clk clkb load load_cn6 load_cp6 load_g6 load_gb6 vdd_load vss demux_clock
-cw_load_cn6 load_cn6 vss 14f
-cw_load_cp6 load_cp6 vss 14f
-cw_load_g6  load_g6 vss 16f
-cw_load_gb6 load_gb6 vss 16f
-xload_r7 vdd_load vss clk  load_q7r load_q7rb vdd_load vss slicer
-xload_f7 vdd_load vss clkb load_q7f load_q7fb vdd_load vss slicer
-xload_m7 clk clkb load load_cn7 load_cp7 load_g7 load_gb7 vdd_load vss demux_clock
-cw_load_cn7 load_cn7 vss 14f
-cw_load_cp7 load_cp7 vss 14f
-cw_load_g7  load_g7 vss 16f
-cw_load_gb7 load_gb7 vss 16f
+xload1 clk clkb load vdd_load vss bit_clock_load
+xload2 clk clkb load vdd_load vss bit_clock_load
+xload3 clk clkb load vdd_load vss bit_clock_load
+xload4 clk clkb load vdd_load vss bit_clock_load
+xload5 clk clkb load vdd_load vss bit_clock_load
+xload6 clk clkb load vdd_load vss bit_clock_load
+xload7 clk clkb load vdd_load vss bit_clock_load
 .ends lane_dqs
 
 * ------------------------------------------------------------------------

@@ -133,8 +133,11 @@ def cell_files(text, stand_ins=()):
         return names
 
     def find(name):
+        # Behavioural parts are reached only when a stand-in was asked for, so a missing block
+        # fails rather than being replaced quietly.
         folders = [ROOT / "benches" / "behavioural"] if name in stand_ins else []
-        folders += [ROOT / "circuits", ROOT / "benches" / "include", ROOT / "benches" / "behavioural"]
+        folders += [ROOT / "circuits", ROOT / "benches" / "include"]
+        folders += [ROOT / "benches" / "behavioural"] if stand_ins else []
         for folder in folders:
             if (folder / f"{name}.sp").is_file():
                 return folder / f"{name}.sp"

@@ -25,12 +25,7 @@ RESET_RC_S = 2.03e-9
 
 
 def smallest(tables, load_f, delay_s):
-    """Smallest NMOS width on the grid whose inverter, PMOS twice as wide, meets delay_s."""
-    for step in range(1, 17):
-        width = GRID * step
-        if tables.inverter_delay(width, 2 * width, load_f) <= delay_s:
-            return width
-    raise ValueError(f"no inverter up to {GRID * 16} um meets {delay_s:g} s into {load_f:g} F")
+    return tables.smallest_inverter(load_f, delay_s, GRID, 1, 16)
 
 
 def sizes(tables):

@@ -12,12 +12,7 @@ OUTPUT_DELAY_S = 34e-12
 
 
 def smallest(tables, load_f, delay_s):
-    """Smallest NMOS width on the grid whose inverter, PMOS twice as wide, meets delay_s."""
-    for step in range(5, 41):
-        width = GRID * step
-        if tables.inverter_delay(width, 2 * width, load_f) <= delay_s:
-            return round(width, 3)
-    raise ValueError(f"no inverter up to {GRID * 40:g} um meets {delay_s:g} s into {load_f:g} F")
+    return tables.smallest_inverter(load_f, delay_s, GRID, 5, 40)
 
 
 def sizes(tables):

@@ -347,6 +347,15 @@ class Tables:
         """Intrinsic gain gm/gds."""
         return self.lookup("gain", device, l_um, gm_id)
 
+    def smallest_inverter(self, load_f, delay_s, grid_um, first, last):
+        """Smallest NMOS width on the grid, from first to last grid steps, whose inverter with a
+        PMOS twice as wide meets delay_s into load_f."""
+        for step in range(first, last + 1):
+            width = round(grid_um * step, 3)
+            if self.inverter_delay(width, 2 * width, load_f) <= delay_s:
+                return width
+        raise ValueError(f"no inverter up to {grid_um * last:g} um meets {delay_s:g} s into {load_f:g} F")
+
     def inverter_delay(self, wn_um, wp_um, load_f):
         """50% delay of an l = 0.13 um inverter, mean of both edges, s."""
         point = []

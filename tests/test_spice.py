@@ -55,3 +55,12 @@ def test_run_prints_figures_and_fails_on_a_failed_measure(tmp_path):
               ".tran 0.1n 10n\n.meas tran trise trig v(out) val=0.9 rise=1 targ v(out) val=0.95 rise=1\n.end\n")
     with pytest.raises(spice.SpiceError, match="trise"):
         spice.run(broken, tmp_path / "broken")
+
+
+def test_a_stand_in_is_taken_only_when_asked_for():
+    with pytest.raises(spice.SpiceError, match="bhv_latch"):
+        spice.cell_files("x1 d en rst q vdd bhv_latch\n")
+    plain = spice.cell_files("x1 a b vdd vss pad_dq\n")
+    assert [path.parent.name for path in plain] == ["circuits"]
+    standing = spice.cell_files("x1 a b vdd vss pad_dq\n", ["pad_dq"])
+    assert [path.parent.name for path in standing] == ["behavioural"]

@@ -27,7 +27,7 @@ The lane figures below come from the lane bench (`benches/lane.py`) on the all-t
 | Worst strobe high-time error at the slicer clock pins | 66 ps | 60 ps | 108 ps | design target 10 ps (first cycle after the preamble) |
 | CPU time per simulated bit | 2.7 s | 3.0 s | 2.6 s | |
 
-The block benches below ran at the corners named, from the schematic.
+The block benches below ran at the corners named, from the schematic. The receiver benches (`preamp_dc`, `rx_preamp_ac`, `preamp_pulse`) feed each ibias pin from a 20 µA bench sink in place of the bias block.
 
 | Block bench | Figures | Run |
 |---|---|---|
@@ -40,7 +40,7 @@ The block benches below ran at the corners named, from the schematic.
 | gate closing at four phases after the postamble | two loads and two rck edges at every phase at tt and slow | `benches/gate_close.sp` |
 | bias | 20.0 µA an output, 120 µA in all at tt; 20.4 and 21.8 µA at slow and fast | `benches/bias.sp` |
 
-The channel has 5.00 dB of insertion loss at 1 GHz in a 40 Ω reference and about 3.4 mV of far-end crosstalk from each aggressor at the receiver pad (channel model, `model/channel.py`). The plots are in `doc/plots/`: channel loss and crosstalk, and the preamp output eye of the typical lane.
+The channel has 5.00 dB of insertion loss at 1 GHz in a 40 Ω reference and 2.85 mV of far-end crosstalk from each aggressor for a 0.36 V step with 40 Ω terminations (channel model, `insertion_loss` and `far_end_crosstalk` in `model/channel.py`). The plots are in `doc/plots/`: channel loss and crosstalk, and the preamp output eye of the typical lane.
 
 Every row of the specification that is not met, and every part not built yet, is listed in `signoff/pending` with its reason, and CI prints that file. The design review with its failing cases is in `doc/design_review.rst`, and each design failure met so far is in `doc/design_notes.md`.
 

@@ -40,7 +40,7 @@ Each entry records a design failure met while building the lane, with its cause 
 | Starve steps were only 25 ps with 2.5 times the reference | The first cut from C·V/2I overestimated the current needed | 1.7 times the reference; steps of 41 to 54 ps |
 | gclk rise and fall differed by 11 ps | The NAND's single pull-up was weak | Pull-up widened from 1.0 to 1.5 µm; 67 and 65 ps at tt (`benches/dqs_gate.sp`) |
 | dqs_delay takes 569 ps at code 0 against the 230 ps of the timing plan, and the tree 180 ps against 150 ps | Fifteen starved cells at about 37 ps each set a floor in SG13G2 | Kept. The deskew misses its plan by a similar amount (below), so strobe minus data stays within reach of the codes |
-| The deskew takes 712 ps at code 0 against 300 ps, with 11 ps steps | At least 14 loaded stages at about 28 ps each set a floor, and the step must give 432 ps of range at fast | Kept. The lane tables give 250 ps of strobe minus data near starve 8 and deskew 12 at tt |
+| The deskew takes 712 ps at code 0 against 300 ps, with 11 ps steps | At least 14 loaded stages at about 28 ps each set a floor, and the step must give 432 ps of range at fast | Kept. The lane tables give 250 ps of strobe minus data at starve 8 and deskew 13 at tt (CI sign-off run) |
 | A binary MSB group put 1.8 LSB on the 31 to 32 step | Delay rises faster than load on one node | One unit of each thermometer group on each of eight adjacent nodes; DNL 0.10 to 0.11 LSB (`benches/deskew.sp`) |
 | The 64-code deskew bench failed at slow | Delays over 2 ns put two edges in the chain at once, so pairing edges by time picked the wrong one | Edges are paired by count, in 7 ns code slots |
 | The last starve step (14 to 15) is 85 ps, against 60 ps, while the others are 38 to 48 ps (`benches/dqs_delay.sp` at tt, delay 568 ps at code 0 and 1207 ps at code 15) | Not yet analysed; the last cell is the only one whose starve device is switched by the decoder's last gate | Open, for the dqs_delay rework with the step spread between corners |
@@ -54,7 +54,7 @@ Each entry records a design failure met while building the lane, with its cause 
 |---|---|---|
 | The R-C dielectric ladder missed C by ±4.5% | A constant loss tangent with a constant C is not causal | A wideband Debye dielectric from 1 kHz to 1 THz; C now fits within 0.2% |
 | A ladder 50 ps late still passed the pulse comparison | The rms error over a 10 ns window was diluted by the quiet tail | The rms is taken where the reference exceeds 5% of its peak, plus 0.5 ns each side |
-| Far-end crosstalk is 3.4 mV per aggressor at the receiver pad, not the 8 mV of the plan | The plan's figure holds for a lossless line (9.7 mV); the 5 dB loss shrinks the far-end pulse | Coupling kept at Cm/C 0.04 and Lm/L 0.06 as specified; the figure is recorded, and the margin budget keeps its 25 ps for crosstalk |
+| Far-end crosstalk is 2.85 mV per aggressor for a 0.36 V step with 40 Ω terminations (`far_end_crosstalk` of the channel model), not the 8 mV of the plan | The plan's figure holds for a lossless line (9.7 mV); the 5 dB loss shrinks the far-end pulse | Coupling kept at Cm/C 0.04 and Lm/L 0.06 as specified; the figure is recorded, and the margin budget keeps its 25 ps for crosstalk |
 
 ## 6 Tools
 
