@@ -15,7 +15,7 @@ This is the read-path PHY slice of an LPDDR4X-style DRAM interface on IHP SG13G2
 
 The figures below come from the schematic (no block is drawn yet) and name the run that made them. Only SIGNOFF PASS from `signoff run` is signed off; every row that is not met stands in `signoff/pending`.
 
-The lane figures below come from the lane bench (`benches/lane.py`) on the all-transistor lane from the schematic, with codes picked from its own whole-path tables, as `signoff run signoff/lane.toml` ran it in CI on a clean clone (28.8 minutes for the whole of `.ci/run`). Each lane run carries 128 bits of PRBS7 with both aggressors, so it proves no low error rate.
+The lane figures below come from the lane bench (`benches/lane.py`) on the all-transistor lane from the schematic, with codes picked from its own whole-path tables, as `signoff run signoff/lane.toml` ran it in CI on a clean clone (26.5 minutes for the whole of `.ci/run`). Each lane run carries 128 bits of PRBS7 with both aggressors, so it proves no low error rate.
 
 | Figure | tt | fast | slow | Limit |
 |---|---|---|---|---|
@@ -25,7 +25,7 @@ The lane figures below come from the lane bench (`benches/lane.py`) on the all-t
 | Differential eye at the DQ preamp output | 571 mV | 559 mV | 459 mV | at least 120 mV at slow, extracted (pending) |
 | Energy per bit, DQS path at one eighth | 1.01 pJ | 1.19 pJ | 0.91 pJ | at most 4 pJ at tt (3 pJ stretch) |
 | Worst strobe high-time error at the slicer clock pins | 66 ps | 60 ps | 108 ps | design target 10 ps (first cycle after the preamble) |
-| CPU time per simulated bit | 2.7 s | 3.0 s | 2.6 s | |
+| CPU time per simulated bit | 2.6 s | 2.7 s | 2.4 s | |
 
 The block benches below ran at the corners named, from the schematic. The receiver benches (`preamp_dc`, `rx_preamp_ac`, `preamp_pulse`) feed each ibias pin from a 20 µA bench sink in place of the bias block.
 
