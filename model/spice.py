@@ -11,6 +11,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "lane.limits.toml"
+CROSSED = ROOT / "benches" / "crossed_corners.toml"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -23,11 +24,20 @@ class SpiceError(RuntimeError):
 # ------------------------------------------------------------------------
 
 def corners():
-    """The corners of the locked limits, by name."""
-    if not LIMITS.is_file():
-        raise SpiceError(f"no corner table: {LIMITS} is missing")
-    table = tomllib.loads(LIMITS.read_text())
-    return {corner["name"]: corner for corner in table.get("corner", [])}
+    """The corners of the locked limits and the crossed corners, by name."""
+    found = {}
+    for path in (LIMITS, CROSSED):
+        if not path.is_file():
+            raise SpiceError(f"no corner table: {path} is missing")
+        try:
+            table = tomllib.loads(path.read_text())
+        except tomllib.TOMLDecodeError as error:
+            raise SpiceError(f"{path}: {error}") from None
+        for point in table.get("corner", []):
+            if point["name"] in found:
+                raise SpiceError(f"{path}: corner {point['name']} is defined twice")
+            found[point["name"]] = point
+    return found
 
 
 def corner(name):

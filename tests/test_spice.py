@@ -64,3 +64,12 @@ def test_a_stand_in_is_taken_only_when_asked_for():
     assert [path.parent.name for path in plain] == ["circuits"]
     standing = spice.cell_files("x1 a b vdd vss pad_dq\n", ["pad_dq"])
     assert [path.parent.name for path in standing] == ["behavioural"]
+
+
+def test_crossed_corners_cross_supply_temperature_and_passives():
+    cold = spice.header("slow_cold")
+    assert "mos_ss" in cold and ".temp -20" in cold and ".param vdd=1.14" in cold
+    hot = spice.header("fast_hot_low")
+    assert "mos_ff" in hot and ".temp 105" in hot and ".param vdd=1.14" in hot
+    assert "res_wcs" in spice.header("ff_wcs") and "mos_ff" in spice.header("ff_wcs")
+    assert "cap_bcs" in spice.header("ss_bcs") and "mos_ss" in spice.header("ss_bcs")
