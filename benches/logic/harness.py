@@ -1,0 +1,91 @@
+# ------------------------------------------------------------------------
+# harness.py: reset, register access and one training run
+# ------------------------------------------------------------------------
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import ClockCycles, ReadOnly, RisingEdge, Timer
+
+from benches.logic.lane_model import LANES, WCLK_PS, LaneModel
+
+ADDR_CTRL        = 0x00
+ADDR_STATUS      = 0x01
+ADDR_TRAINED     = 0x02
+ADDR_ERRORS      = 0x14
+ADDR_WORD_CLOCKS = 0x1C
+CTRL_START       = 0x01
+CTRL_CHECK       = 0x04
+CTRL_CLEAR       = 0x18
+CYCLE_LIMIT      = 4096
+
+
+async def start(dut):
+    """Clock, idle inputs and reset; returns after the reset is released."""
+    cocotb.start_soon(Clock(dut.clk_i, WCLK_PS, unit="ps").start())
+    dut.rst_ni.value = 0
+    dut.rck_i.value = 0
+    dut.q_i.value = 0
+    dut.read_i.value = 0
+    dut.reg_addr_i.value = 0
+    dut.reg_wdata_i.value = 0
+    dut.reg_we_i.value = 0
+    await ClockCycles(dut.clk_i, 4)
+    await Timer(1, unit="ns")
+    dut.rst_ni.value = 1
+    await ClockCycles(dut.clk_i, 2)
+
+
+async def write_register(dut, address, data):
+    await RisingEdge(dut.clk_i)
+    dut.reg_addr_i.value = address
+    dut.reg_wdata_i.value = data
+    dut.reg_we_i.value = 1
+    await RisingEdge(dut.clk_i)
+    dut.reg_we_i.value = 0
+
+
+async def read_register(dut, address):
+    await RisingEdge(dut.clk_i)
+    dut.reg_addr_i.value = address
+    await ReadOnly()
+    value = int(dut.reg_rdata_o.value)
+    await RisingEdge(dut.clk_i)
+    return value
+
+
+async def train(dut, model, limit=CYCLE_LIMIT):
+    """Starts training and waits for done; returns the figures of the run, or None past limit."""
+    await write_register(dut, ADDR_CTRL, CTRL_START)
+    for _ in range(limit):
+        await RisingEdge(dut.clk_i)
+        await ReadOnly()
+        if int(dut.done_o.value):
+            break
+    else:
+        return None
+
+    await RisingEdge(dut.clk_i)
+    status = await read_register(dut, ADDR_STATUS)
+    trained = await read_register(dut, ADDR_TRAINED)
+    clocks = await read_register(dut, ADDR_WORD_CLOCKS)
+    deskew = int(dut.deskew_o.value)
+    return {
+        "done": bool(status & 0x2),
+        "fail": bool(status & 0x4),
+        "error": (status >> 5) & 0xF,
+        "split": bool(status & 0x400),
+        "word_clocks": clocks,
+        "starve": trained & 0xF,
+        "dcd": (trained >> 4) & 0x7,
+        "deskew": [(deskew >> (6 * lane)) & 0x3F for lane in range(LANES)],
+        "gate_slot": (trained >> 8) & 0x1F,
+        "code_changes": model.code_changes,
+    }
+
+
+async def run_case(dut, timing, skews_ps, phase_ps=0.0, strobe=True, limit=CYCLE_LIMIT):
+    await start(dut)
+    model = LaneModel(dut, timing, skews_ps, phase_ps, strobe)
+    cocotb.start_soon(model.run())
+    result = await train(dut, model, limit)
+    return result, model

@@ -1,0 +1,177 @@
+# ------------------------------------------------------------------------
+# lane_model.py: DRAM, strobe path and demux around the RTL
+# ------------------------------------------------------------------------
+
+import bisect
+from collections import deque
+
+import cocotb
+from cocotb.triggers import ReadOnly, RisingEdge, Timer
+from cocotb.simtime import get_sim_time
+
+from model import capture
+from model.stimulus import prbs7
+
+LANES          = 8
+BURST_BITS     = 32
+WCLK_PS        = 8000
+READ_LATENCY   = 16000     # read command to the first DQS edge at the pad, before the phase
+GATE_DELAY_PS  = 250       # pad to the gate input
+RESET_DELAY_PS = 2800      # gate closed this long resets the divider (slow corner)
+DIVIDER_PS     = 60        # falling edge at the clock pins to rck
+RCK_HIGH_PS    = 2000
+
+
+def lane_seed(lane):
+    """PRBS7 state after 16 * lane bits from 0x7F, as the RTL seeds each lane."""
+    state = 0x7F
+    for _ in range(16 * lane):
+        state = ((state << 1) | (((state >> 6) ^ (state >> 5)) & 1)) & 0x7F
+    return state
+
+
+SEEDS = [lane_seed(lane) for lane in range(LANES)]
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+class LaneModel:
+    """Closes the RTL's loops through the capture rule. Each read command becomes a BL32 burst of
+    PRBS7 a lane, with a static preamble and the 1.5 tCK postamble; each strobe edge passes the
+    gate or not, counts in the divider and samples every lane, and each load drives q and rck."""
+
+    def __init__(self, dut, timing, skews_ps, phase_ps=0.0, strobe=True):
+        if len(skews_ps) != LANES:
+            raise ModelError(f"a byte needs {LANES} skews, not {len(skews_ps)}")
+        self.dut = dut
+        self.timing = timing
+        self.skews_ps = [float(skew) for skew in skews_ps]
+        self.phase_ps = float(phase_ps)
+        self.strobe = strobe
+        self.rng = capture.generator()
+        self.bits = [prbs7(BURST_BITS, seed) for seed in SEEDS]
+        self.ui_ps = timing["ui_ps"]
+
+        self.edges = []               # (gate time, burst start, UI index) still to come
+        self.gate_times = []          # cycle starts
+        self.gate_values = []
+        self.closed_since = None
+        self.count = 0
+        self.history = [deque([0] * 8, maxlen=8) for _ in range(LANES)]
+        self.burst_codes = {}
+        self.last_burst_end = None
+        self.pending_rck = False
+
+        self.commands = 0
+        self.loads = 0
+        self.code_changes = 0
+        self.overlaps = 0
+        self.trace = []
+
+    # --------------------------------------------------------------------
+    # Per word clock
+    # --------------------------------------------------------------------
+
+    async def run(self):
+        dut = self.dut
+        previous_command = 0
+        while True:
+            await RisingEdge(dut.clk_i)
+            await ReadOnly()
+            now = int(get_sim_time("ps"))
+            gate = int(dut.gate_en_o.value)
+            codes = self._codes()
+
+            if previous_command:
+                self._schedule(now)
+            previous_command = int(dut.rd_cmd_o.value)
+
+            self.gate_times.append(now)
+            self.gate_values.append(gate)
+            if gate:
+                if self.closed_since is not None and now - self.closed_since >= RESET_DELAY_PS:
+                    self.count = 0
+                self.closed_since = None
+            elif self.closed_since is None:
+                self.closed_since = now
+
+            self.trace.append((now, gate, codes))
+            self._edges(now, gate, codes)
+
+    def _codes(self):
+        dut = self.dut
+        deskew = int(dut.deskew_o.value)
+        return (int(dut.starve_o.value), int(dut.dcd_o.value),
+                tuple((deskew >> (6 * lane)) & 0x3F for lane in range(LANES)))
+
+    def _schedule(self, command_ps):
+        self.commands += 1
+        if not self.strobe:
+            return
+        start = command_ps + READ_LATENCY + self.phase_ps
+        if self.last_burst_end is not None and start - 2 * 2 * self.ui_ps < self.last_burst_end:
+            self.overlaps += 1
+        self.last_burst_end = start + (BURST_BITS + 2) * self.ui_ps
+        for index in range(BURST_BITS + 2):
+            bisect.insort(self.edges, (start + index * self.ui_ps + GATE_DELAY_PS, start, index))
+
+    # --------------------------------------------------------------------
+    # Strobe edges of this word clock
+    # --------------------------------------------------------------------
+
+    def _edges(self, now, gate, codes):
+        while self.edges and self.edges[0][0] < now + WCLK_PS:
+            gate_ps, start, index = self.edges.pop(0)
+            if start not in self.burst_codes:
+                self.burst_codes[start] = codes
+            elif self.burst_codes[start] != codes:
+                self.code_changes += 1
+            if not gate:
+                continue
+
+            starve, dcd, deskew = codes
+            rising = index % 2 == 0
+            edge = "rise" if rising else "fall"
+            pins_ps = start + index * self.ui_ps + self.timing[f"strobe_{edge}_ps"][starve][dcd]
+            if index // 2 < capture.FIRST_EDGES:
+                pins_ps += self.timing["strobe_first_ps"][edge][index // 2]
+
+            if rising:
+                self.count += 1
+                if self.count >= 5 and (self.count - 1) % 4 == 0:
+                    word = 0
+                    for lane in range(LANES):
+                        for position, bit in enumerate(self.history[lane]):
+                            word |= bit << (8 * lane + position)
+                    cocotb.start_soon(self._drive_q(pins_ps, word))
+                    self.pending_rck = True
+            elif self.pending_rck:
+                self.pending_rck = False
+                cocotb.start_soon(self._drive_rck(pins_ps + DIVIDER_PS))
+
+            for lane in range(LANES):
+                self.history[lane].append(self._sample(lane, starve, dcd, deskew[lane], index))
+
+    def _sample(self, lane, starve, dcd, deskew, index):
+        position = capture.sample_position_ps(self.timing, self.skews_ps[lane], starve, dcd, deskew, index)
+        offset = capture.bit_offset(self.timing, position)
+        if offset is not None and 0 <= index + offset < BURST_BITS:
+            return self.bits[lane][index + offset]
+        return self.rng.getrandbits(1)
+
+    # --------------------------------------------------------------------
+    # Demux outputs
+    # --------------------------------------------------------------------
+
+    async def _drive_q(self, at_ps, word):
+        await Timer(max(1, round(at_ps - get_sim_time("ps"))), unit="ps")
+        self.dut.q_i.value = word
+
+    async def _drive_rck(self, at_ps):
+        await Timer(max(1, round(at_ps - get_sim_time("ps"))), unit="ps")
+        self.loads += 1
+        self.dut.rck_i.value = 1
+        await Timer(RCK_HIGH_PS, unit="ps")
+        self.dut.rck_i.value = 0

@@ -1,0 +1,23 @@
+# ------------------------------------------------------------------------
+# train_case.py: one training run under cocotb for the trainer
+# ------------------------------------------------------------------------
+
+import json
+import os
+from pathlib import Path
+
+import cocotb
+
+from benches.logic.harness import CYCLE_LIMIT, run_case
+
+
+@cocotb.test()
+async def train_case(dut):
+    case = json.loads(Path(os.environ["LOGIC_CASE"]).read_text())
+    result, _ = await run_case(dut, case["timing"], case["skews_ps"], case.get("phase_ps", 0.0),
+                               case.get("strobe", True), CYCLE_LIMIT)
+    if result is None:
+        result = {"ended": False, "limit": CYCLE_LIMIT}
+    else:
+        result["ended"] = True
+    Path(os.environ["LOGIC_RESULT"]).write_text(json.dumps(result) + "\n")

@@ -1,0 +1,124 @@
+# ------------------------------------------------------------------------
+# test_capture.py: capture rule and timing file checks
+# ------------------------------------------------------------------------
+
+import copy
+import json
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import capture  # noqa: E402
+from model.stimulus import prbs7  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+BITS  = prbs7(32, 0x0C)
+
+
+def ideal():
+    """Strobe 250 ps after data at every code, an eye open over the whole UI."""
+    return capture.check_timing({
+        "corner": "tt", "source": "ideal lane", "ui_ps": 500.0,
+        "strobe_rise_ps": [[250.0] * 8 for _ in range(16)],
+        "strobe_fall_ps": [[250.0] * 8 for _ in range(16)],
+        "strobe_first_ps": {"rise": [0.0] * 4, "fall": [0.0] * 4},
+        "data_rise_ps": [0.0] * 64, "data_fall_ps": [0.0] * 64,
+        "eye_ps": [0.0, 500.0],
+    })
+
+
+def read(timing, skew_ps, starve=8, dcd=4, deskew=32):
+    return capture.capture(timing, BITS, skew_ps, starve, dcd, deskew, capture.generator())
+
+
+# ------------------------------------------------------------------------
+# Known answers
+# ------------------------------------------------------------------------
+
+def test_ideal_zero_skew_reads_every_bit():
+    timing = ideal()
+    for starve, dcd, deskew in ((0, 0, 0), (8, 4, 32), (15, 7, 63)):
+        assert read(timing, 0.0, starve, dcd, deskew) == BITS
+
+
+def test_one_ui_late_reads_the_bit_before():
+    got = read(ideal(), 500.0)
+    assert got[1:] == BITS[:-1]
+
+
+def test_one_ui_early_reads_the_bit_after():
+    got = read(ideal(), -500.0)
+    assert got[:-1] == BITS[1:]
+
+
+def test_position_from_the_first_lane_table():
+    timing = capture.load_timing(CASES / "timing_first_lane_tt.json")
+    # strobe 1648.8 ps at starve 8, data 1398.8 ps at deskew 13: 250 ps apart
+    assert capture.sample_position_ps(timing, 0.0, 8, 5, 13, 10) == pytest.approx(250.0, abs=0.05)
+    assert capture.sample_position_ps(timing, 30.0, 8, 5, 13, 10) == pytest.approx(220.0, abs=0.05)
+    assert capture.sample_position_ps(timing, 0.0, 8, 5, 14, 10) == pytest.approx(238.94, abs=0.05)
+
+
+def test_bit_offset_both_sides():
+    timing = capture.load_timing(CASES / "timing_first_lane_tt.json")
+    assert capture.bit_offset(timing, 250.0) == 0
+    assert capture.bit_offset(timing, 750.0) == 1
+    assert capture.bit_offset(timing, -250.0) == -1
+    assert capture.bit_offset(timing, 50.0) is None
+    assert capture.bit_offset(timing, 450.0) is None
+
+
+def test_rise_samples_even_bits_and_fall_odd_bits():
+    timing = ideal()
+    for row in timing["strobe_fall_ps"]:
+        row[:] = [450.0 + 100.0] * 8
+    got = read(timing, 0.0)
+    assert got[0::2] == BITS[0::2]
+    assert got[1:-1:2] == BITS[2::2]
+
+
+def test_first_four_edges_only():
+    timing = ideal()
+    timing["strobe_first_ps"]["fall"] = [-400.0, 0.0, 0.0, 0.0]
+    positions = [capture.sample_position_ps(timing, 0.0, 8, 4, 32, bit) for bit in (0, 1, 3, 9)]
+    assert positions == [250.0, -150.0, 250.0, 250.0]
+
+
+# ------------------------------------------------------------------------
+# Bad input
+# ------------------------------------------------------------------------
+
+def test_missing_file():
+    with pytest.raises(capture.TimingError, match="does not exist"):
+        capture.load_timing(CASES / "timing_none.json")
+
+
+def test_garbled_file():
+    with pytest.raises(capture.TimingError, match="not valid JSON"):
+        capture.load_timing(CASES / "timing_garbled.json")
+
+
+def test_short_table():
+    with pytest.raises(capture.TimingError, match="strobe_rise_ps"):
+        capture.load_timing(CASES / "timing_short_table.json")
+
+
+def test_missing_key_and_closed_eye():
+    timing = json.loads((CASES / "timing_first_lane_tt.json").read_text())
+    broken = copy.deepcopy(timing)
+    del broken["eye_ps"]
+    with pytest.raises(capture.TimingError, match="eye_ps"):
+        capture.check_timing(broken)
+    broken = copy.deepcopy(timing)
+    broken["eye_ps"] = [300.0, 200.0]
+    with pytest.raises(capture.TimingError, match="open"):
+        capture.check_timing(broken)
+
+
+def test_code_out_of_range():
+    with pytest.raises(capture.TimingError, match="deskew"):
+        capture.sample_position_ps(ideal(), 0.0, 8, 4, 64, 0)
