@@ -1,0 +1,715 @@
+# ------------------------------------------------------------------------
+# eye.py: statistical eye, preamp model and timing margins
+# ------------------------------------------------------------------------
+
+import contextlib
+import ctypes
+import json
+import math
+from dataclasses import dataclass
+from functools import lru_cache
+from pathlib import Path
+
+import numpy as np
+from scipy.signal import fftconvolve
+from scipy.special import erfc, erfcinv
+
+from model import channel, measure, spice, stimulus
+
+DT_PS          = 2.0
+FFT_POINTS     = 16384
+CUTOFF_HZ      = (15e9, 30e9)
+PULSE_START_PS = 200.0
+LEAD_BITS      = 16
+TAIL_BITS      = 16
+SEARCH_PS      = 600.0
+PRBS_PERIOD    = 127
+STEP_LEAD_PS   = 100.0
+
+DRIVER_OHM     = 40.0
+DRIVER_CAP_F   = 200e-15
+ODT_OHM_TYP    = 60.0
+PAD_CAP_F      = 200e-15
+ESD_CAP_F      = 53e-15
+AGGRESSOR_OHM  = 60.0
+RPPD_SHEET_OHM = {"typ": 260.0, "wcs": 286.0, "bcs": 234.0}
+
+JITTER_PS_RMS  = 3.0
+NOISE_MV_RMS   = 1.0
+BER            = 1e-12
+
+# The block file carries no slicer-input slope. The deskew drives the slicer pair rail to rail,
+# so its offset is converted through an estimated CMOS edge: 2.4 V differential over about 100 ps.
+SLICER_SLOPE_MV_PER_PS = 20.0
+
+STARVE_CODES = 16
+DCD_CODES    = 8
+DESKEW_CODES = 64
+FIRST_EDGES  = 4
+
+
+class BlockFileError(ValueError):
+    pass
+
+
+class EyeError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------
+# Block file
+# ------------------------------------------------------------------------
+
+def _number(where, value, error=None):
+    error = error or BlockFileError
+    if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)):
+        raise error(f"{where} must be a number, not {value!r}")
+    if not math.isfinite(value):
+        raise error(f"{where} must be finite, not {value}")
+    return float(value)
+
+
+def _vector(where, value, length=None, shortest=1):
+    if not isinstance(value, list):
+        raise BlockFileError(f"{where} must be a list of numbers, not {type(value).__name__}")
+    if length is not None and len(value) != length:
+        raise BlockFileError(f"{where} must hold {length} values, not {len(value)}")
+    if len(value) < shortest:
+        raise BlockFileError(f"{where} must hold at least {shortest} values, not {len(value)}")
+    return np.array([_number(f"{where}[{index}]", item) for index, item in enumerate(value)])
+
+
+def _table(where, value):
+    if not isinstance(value, list) or len(value) != STARVE_CODES:
+        count = len(value) if isinstance(value, list) else type(value).__name__
+        raise BlockFileError(f"{where} must be {STARVE_CODES} starve rows of {DCD_CODES} dcd values, not {count}")
+    return np.array([_vector(f"{where}[{row}]", item, DCD_CODES) for row, item in enumerate(value)])
+
+
+def _section(where, value, keys):
+    if not isinstance(value, dict):
+        raise BlockFileError(f"{where} must be an object with keys {', '.join(keys)}")
+    for key in keys:
+        if key not in value:
+            raise BlockFileError(f"{where} has no key {key}")
+    return value
+
+
+def check_blocks(blocks):
+    """The block file as checked NumPy arrays; BlockFileError names the first problem."""
+    keys = ("corner", "source", "ui_ps", "strobe_rise_ps", "strobe_fall_ps", "strobe_first_ps",
+            "strobe_high_pad_first_ps", "strobe_high_pins_first_ps", "data_rise_ps", "data_fall_ps",
+            "preamp", "lone_bit_ps", "slicer")
+    _section("the block file", blocks, keys)
+    for key in ("corner", "source"):
+        if not isinstance(blocks[key], str) or not blocks[key]:
+            raise BlockFileError(f"{key} must be a non-empty string, not {blocks[key]!r}")
+    _corner(blocks["corner"])
+
+    ui_ps = _number("ui_ps", blocks["ui_ps"])
+    samples = ui_ps / DT_PS
+    if ui_ps <= 0 or abs(samples - round(samples)) > 1e-9:
+        raise BlockFileError(f"ui_ps must be a positive multiple of {DT_PS:g} ps, not {ui_ps}")
+
+    first = _section("strobe_first_ps", blocks["strobe_first_ps"], ("rise", "fall"))
+    preamp = _section("preamp", blocks["preamp"], ("dt_ps", "step_mv", "amplitude_mv", "dc_in_mv", "dc_out_mv"))
+    lone = _section("lone_bit_ps", blocks["lone_bit_ps"], ("one", "zero"))
+    slicer = _section("slicer", blocks["slicer"], ("aperture_ps", "offset_mv", "resolve_mv", "clk_to_q_ps"))
+
+    checked = {
+        "corner": blocks["corner"],
+        "ui_ps": ui_ps,
+        "strobe_rise_ps": _table("strobe_rise_ps", blocks["strobe_rise_ps"]),
+        "strobe_fall_ps": _table("strobe_fall_ps", blocks["strobe_fall_ps"]),
+        "first_rise_ps": _vector("strobe_first_ps.rise", first["rise"], FIRST_EDGES),
+        "first_fall_ps": _vector("strobe_first_ps.fall", first["fall"], FIRST_EDGES),
+        "high_pad_first_ps": _vector("strobe_high_pad_first_ps", blocks["strobe_high_pad_first_ps"], FIRST_EDGES),
+        "high_pins_first_ps": _vector("strobe_high_pins_first_ps", blocks["strobe_high_pins_first_ps"], FIRST_EDGES),
+        "data_rise_ps": _vector("data_rise_ps", blocks["data_rise_ps"], DESKEW_CODES),
+        "data_fall_ps": _vector("data_fall_ps", blocks["data_fall_ps"], DESKEW_CODES),
+        "dt_ps": _number("preamp.dt_ps", preamp["dt_ps"]),
+        "step_mv": _vector("preamp.step_mv", preamp["step_mv"], shortest=8),
+        "amplitude_mv": _number("preamp.amplitude_mv", preamp["amplitude_mv"]),
+        "dc_in_mv": _vector("preamp.dc_in_mv", preamp["dc_in_mv"], shortest=3),
+        "dc_out_mv": _vector("preamp.dc_out_mv", preamp["dc_out_mv"], shortest=3),
+        "lone_one_ps": _number("lone_bit_ps.one", lone["one"]),
+        "lone_zero_ps": _number("lone_bit_ps.zero", lone["zero"]),
+        "aperture_ps": _number("slicer.aperture_ps", slicer["aperture_ps"]),
+        "slicer_offset_mv": _number("slicer.offset_mv", slicer["offset_mv"]),
+    }
+    for key in ("resolve_mv", "clk_to_q_ps"):
+        _number(f"slicer.{key}", slicer[key])
+
+    if checked["dt_ps"] <= 0:
+        raise BlockFileError(f"preamp.dt_ps must be positive, not {checked['dt_ps']}")
+    if checked["amplitude_mv"] <= 0:
+        raise BlockFileError(f"preamp.amplitude_mv must be positive, not {checked['amplitude_mv']}")
+    if checked["aperture_ps"] < 0:
+        raise BlockFileError(f"slicer.aperture_ps must not be negative, not {checked['aperture_ps']}")
+    if checked["dc_in_mv"].size != checked["dc_out_mv"].size:
+        raise BlockFileError(f"preamp.dc_in_mv holds {checked['dc_in_mv'].size} values "
+                             f"but preamp.dc_out_mv {checked['dc_out_mv'].size}")
+    if np.any(np.diff(checked["dc_in_mv"]) <= 0):
+        raise BlockFileError("preamp.dc_in_mv must increase from each value to the next")
+    amplitude = checked["amplitude_mv"]
+    if not checked["dc_in_mv"][0] <= -amplitude < amplitude <= checked["dc_in_mv"][-1]:
+        raise BlockFileError(f"the DC sweep ({checked['dc_in_mv'][0]:g} to {checked['dc_in_mv'][-1]:g} mV) "
+                             f"does not cover the step of +-{amplitude:g} mV")
+    if STEP_LEAD_PS / checked["dt_ps"] >= checked["step_mv"].size:
+        raise BlockFileError(f"preamp.step_mv ends before the step, which comes {STEP_LEAD_PS:g} ps after its start")
+    return checked
+
+
+def load_blocks(path):
+    """The block file at path, read and checked."""
+    path = Path(path)
+    if not path.is_file():
+        raise BlockFileError(f"no block file at {path}")
+    try:
+        blocks = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise BlockFileError(f"{path.name} is not valid JSON: {error}") from None
+    check_blocks(blocks)
+    return blocks
+
+
+def _corner(name):
+    try:
+        return spice.corner(name)
+    except spice.SpiceError as error:
+        raise BlockFileError(f"corner: {error}") from None
+
+
+# ------------------------------------------------------------------------
+# Error function terms
+# ------------------------------------------------------------------------
+
+def q_at_ber(ber):
+    """Q = sqrt(2) erfc^-1(2 BER), the one-sided Gaussian tail in sigma."""
+    return math.sqrt(2) * float(erfcinv(2 * ber))
+
+
+def ber_at_q(q):
+    """BER = erfc(Q / sqrt(2)) / 2."""
+    return 0.5 * erfc(np.asarray(q, dtype=float) / math.sqrt(2))
+
+
+Q_BER = q_at_ber(BER)
+
+
+# ------------------------------------------------------------------------
+# Channel with its terminations
+# ------------------------------------------------------------------------
+
+def odt_ohm(corner):
+    """R_odt = 60 ohm * R_sheet(corner) / R_sheet(typ) of the rppd termination."""
+    sheet = _corner(corner).get("res", "typ")
+    return ODT_OHM_TYP * RPPD_SHEET_OHM[sheet] / RPPD_SHEET_OHM["typ"]
+
+
+def vddq_v(corner):
+    return float(_corner(corner)["params"]["vddq"])
+
+
+def vref_mv(corner):
+    return 1e3 * float(_corner(corner)["params"]["vref"])
+
+
+def termination_admittance(f_hz, r_odt_ohm):
+    """Y_term of each port in channel.PORTS order (near ends: driver, victim far end: pad, aggressor far ends: resistor)."""
+    omega = 2 * math.pi * np.asarray(f_hz, dtype=float)
+    driver = 1 / DRIVER_OHM + 1j * omega * DRIVER_CAP_F
+    pad = 1 / r_odt_ohm + 1j * omega * (PAD_CAP_F + ESD_CAP_F)
+    aggressor = np.full_like(omega, 1 / AGGRESSOR_OHM, dtype=complex)
+    return np.stack([driver, pad, driver, aggressor, driver, aggressor], axis=1)
+
+
+def pad_transfer(f_hz, r_odt_ohm):
+    """H(f) = V_pad / V_source for the victim, agg1 and agg2 drivers, from (Y_net + Y_term) V = I."""
+    network = channel.network(channel.load(), f_hz)
+    nodal = network.y + termination_admittance(f_hz, r_odt_ohm)[:, :, None] * np.eye(6)
+    sources = np.zeros((len(f_hz), 6, 3), dtype=complex)
+    for column, port in enumerate(("vic_near", "agg1_near", "agg2_near")):
+        sources[:, channel.PORTS.index(port), column] = 1 / DRIVER_OHM
+    volts = np.linalg.solve(nodal, sources)
+    return volts[:, channel.PORTS.index("vic_far"), :]
+
+
+@contextlib.contextmanager
+def one_blas_thread():
+    """Hold every loaded OpenBLAS at one thread, then restore it. Its threads spin between the
+    thousand 6 by 6 solves of the channel and burn about twenty CPU seconds for one of work."""
+    libraries = []
+    try:
+        maps = Path("/proc/self/maps").read_text()
+    except OSError:
+        maps = ""
+    for path in sorted({line.split()[-1] for line in maps.splitlines() if "openblas" in line.split()[-1]}):
+        library = ctypes.CDLL(path)
+        for suffix in ("64_", ""):
+            get = getattr(library, f"scipy_openblas_get_num_threads{suffix}", None)
+            put = getattr(library, f"scipy_openblas_set_num_threads{suffix}", None)
+            if get is not None and put is not None:
+                libraries.append((put, get()))
+                put(1)
+                break
+    try:
+        yield
+    finally:
+        for put, count in libraries:
+            put(count)
+
+
+def trapezoid_spectrum(f_hz, width_s, ramp_s, start_s):
+    """X(f) of a unit pulse from start to start + width with linear ramps centred on both edges."""
+    return (width_s * np.sinc(f_hz * width_s) * np.sinc(f_hz * ramp_s)
+            * np.exp(-2j * math.pi * f_hz * (start_s + width_s / 2)))
+
+
+@lru_cache(maxsize=8)
+def pad_pulses(r_odt_ohm, vddq, ui_ps):
+    """Pad voltage (mV) for one '1' bit of the victim and of each aggressor driver, on the DT_PS grid.
+    The bit starts at PULSE_START_PS, and the band is tapered off between 15 and 30 GHz."""
+    step_s = DT_PS * 1e-12
+    f_hz = np.fft.rfftfreq(FFT_POINTS, step_s)
+    used = f_hz <= CUTOFF_HZ[1]
+    taper = np.ones(used.sum())
+    band = f_hz[used] > CUTOFF_HZ[0]
+    taper[band] = 0.5 * (1 + np.cos(math.pi * (f_hz[used][band] - CUTOFF_HZ[0]) / (CUTOFF_HZ[1] - CUTOFF_HZ[0])))
+
+    with one_blas_thread():
+        transfer = pad_transfer(f_hz[used], r_odt_ohm)
+    source = trapezoid_spectrum(f_hz[used], ui_ps * 1e-12, stimulus.RAMP, PULSE_START_PS * 1e-12)
+    spectrum = np.zeros((len(f_hz), 3), dtype=complex)
+    spectrum[used] = transfer * (source * taper)[:, None]
+    pulses = np.fft.irfft(spectrum, FFT_POINTS, axis=0) / step_s
+    return 1e3 * vddq * pulses.T
+
+
+# ------------------------------------------------------------------------
+# Pad waveform of a pattern
+# ------------------------------------------------------------------------
+
+def _samples_per_ui(ui_ps):
+    return int(round(ui_ps / DT_PS))
+
+
+def superpose(pulse_mv, bits, ui_ps, periodic):
+    """v(t) = sum_k b_k p(t - k UI), with t = 0 at the start of bit 0. A periodic pattern wraps."""
+    spacing = _samples_per_ui(ui_ps)
+    lead = int(round(PULSE_START_PS / DT_PS))
+    bits = np.asarray(bits, dtype=float)
+    impulses = np.zeros(bits.size * spacing)
+    impulses[::spacing] = bits
+    if periodic:
+        folded = np.zeros(impulses.size)
+        np.add.at(folded, (np.arange(pulse_mv.size) - lead) % impulses.size, pulse_mv)
+        return np.fft.irfft(np.fft.rfft(impulses) * np.fft.rfft(folded), impulses.size)
+    return fftconvolve(impulses, pulse_mv)[lead:lead + impulses.size]
+
+
+def pad_waveform(checked, bits, aggressors, periodic):
+    """Pad voltage (mV) of the victim bits with both aggressors' far-end crosstalk."""
+    pulses = pad_pulses(odt_ohm(checked["corner"]), vddq_v(checked["corner"]), checked["ui_ps"])
+    total = superpose(pulses[0], bits, checked["ui_ps"], periodic)
+    for pulse, pattern in zip(pulses[1:], aggressors):
+        total = total + superpose(pulse, pattern, checked["ui_ps"], periodic)
+    return total
+
+
+# ------------------------------------------------------------------------
+# Preamp, Hammerstein form
+# ------------------------------------------------------------------------
+# A static compression curve ahead of the small-signal impulse response.
+# Both are scaled so that a step of +-A through the model reproduces the
+# measured step response at the same amplitude exactly.
+
+
+def step_gain(checked):
+    """G_A = settled value of the step response normalised to 1 mV, taken over its last 50 ps."""
+    step = checked["step_mv"]
+    tail = max(1, int(round(50.0 / checked["dt_ps"])))
+    return float(np.mean(step[-tail:]))
+
+
+def impulse_response(checked):
+    """h[n] = (s[n] - s[n-1]) / G_A on the DT_PS grid, so that sum h = 1, and its lead in samples."""
+    step = checked["step_mv"]
+    times = np.arange(step.size) * checked["dt_ps"]
+    grid = np.arange(0.0, times[-1] + DT_PS / 2, DT_PS)
+    resampled = np.interp(grid, times, step)
+    gain = step_gain(checked)
+    if gain <= 0:
+        raise EyeError(f"the preamp step response settles at {gain:.3g} mV per mV; the output would be inverted")
+    h = np.diff(resampled, prepend=0.0) / gain
+    return h, int(round(STEP_LEAD_PS / DT_PS))
+
+
+def static_curve(checked, x_mv):
+    """F(x): the DC transfer, extended linearly past the ends of the sweep."""
+    x_in, y_out = checked["dc_in_mv"], checked["dc_out_mv"]
+    y = np.interp(x_mv, x_in, y_out)
+    low, high = x_mv < x_in[0], x_mv > x_in[-1]
+    y[low] = y_out[0] + (x_mv[low] - x_in[0]) * (y_out[1] - y_out[0]) / (x_in[1] - x_in[0])
+    y[high] = y_out[-1] + (x_mv[high] - x_in[-1]) * (y_out[-1] - y_out[-2]) / (x_in[-1] - x_in[-2])
+    return y
+
+
+def compression(checked, x_mv):
+    """u(x) = G_A 2A F(x) / (F(A) - F(-A))."""
+    amplitude = checked["amplitude_mv"]
+    ends = static_curve(checked, np.array([-amplitude, amplitude]))
+    if ends[1] <= ends[0]:
+        raise EyeError(f"the preamp DC transfer does not rise between -{amplitude:g} and +{amplitude:g} mV")
+    return step_gain(checked) * 2 * amplitude * static_curve(checked, np.asarray(x_mv, dtype=float)) / (ends[1] - ends[0])
+
+
+def preamp_output(checked, pad_mv, periodic):
+    """y = h * u(v_pad - VREF), differential output in mV."""
+    u = compression(checked, pad_mv - vref_mv(checked["corner"]))
+    h, lead = impulse_response(checked)
+    if periodic:
+        folded = np.zeros(u.size)
+        np.add.at(folded, (np.arange(h.size) - lead) % u.size, h)
+        return np.fft.irfft(np.fft.rfft(u) * np.fft.rfft(folded), u.size)
+
+    # hold the first input value ahead of the record so that the response starts settled
+    padded = np.concatenate([np.full(h.size, u[0]), u])
+    return fftconvolve(padded, h)[h.size + lead:h.size + lead + u.size]
+
+
+# ------------------------------------------------------------------------
+# Preamp eye of a pattern
+# ------------------------------------------------------------------------
+
+def _pattern(where, bits, length=None):
+    if not isinstance(bits, (list, tuple, np.ndarray)) or len(bits) == 0:
+        raise EyeError(f"{where} must be a non-empty list of 0 and 1")
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or not np.all((bits == 0) | (bits == 1)):
+        raise EyeError(f"{where} must be a flat list of 0 and 1")
+    if length is not None and bits.size != length:
+        raise EyeError(f"{where} holds {bits.size} bits, the victim {length}")
+    return bits.astype(int)
+
+
+def preamp_eye_mv(blocks, bits, aggressors):
+    """Inner eye height (mV) at the preamp output for the burst bits and its two aggressors, no noise.
+    The pad idles at ground ahead of the burst, as with the bench driver in high impedance."""
+    checked = check_blocks(blocks)
+    bits = _pattern("bits", bits)
+    if not isinstance(aggressors, (list, tuple)) or len(aggressors) != 2:
+        raise EyeError("aggressors must be a list of two bit lists")
+    others = [_pattern(f"aggressor {number}", pattern, bits.size) for number, pattern in enumerate(aggressors, 1)]
+
+    zeros = np.zeros(LEAD_BITS, dtype=int)
+    tail = np.zeros(TAIL_BITS, dtype=int)
+    pad = pad_waveform(checked, np.concatenate([zeros, bits, tail]),
+                       [np.concatenate([zeros, other, tail]) for other in others], periodic=False)
+    output = preamp_output(checked, pad, periodic=False)
+    t_s = (np.arange(output.size) * DT_PS - LEAD_BITS * checked["ui_ps"]) * 1e-12
+    try:
+        height, _ = measure.eye_height(t_s, output, bits, checked["ui_ps"] * 1e-12, 0.0, SEARCH_PS)
+    except measure.MeasureError as error:
+        raise EyeError(f"preamp eye: {error}") from None
+    return height
+
+
+# ------------------------------------------------------------------------
+# Crossings of the periodic PRBS7 pattern
+# ------------------------------------------------------------------------
+
+@dataclass
+class Transitions:
+    """Every data transition of one PRBS7 period with both aggressors.
+
+    isi_ps is the preamp-output crossing against that of the data-table pattern for the same
+    edge, placed in the frame of the table pattern's mean pad crossing. slope_mv_per_ps is the
+    input-referred slope at the crossing, pad_to_preamp_ps the table pattern's delay by edge,
+    and opens_lone and closes_lone are +1 or -1 where the transition starts or ends a lone one
+    or zero."""
+    rise: np.ndarray
+    isi_ps: np.ndarray
+    slope_mv_per_ps: np.ndarray
+    opens_lone: np.ndarray
+    closes_lone: np.ndarray
+    pad_to_preamp_ps: dict
+
+
+# Data-table pattern: the whole-path data run sends a 1 ns pulse after a long run of zeros,
+# with both aggressors quiet.
+TABLE_LEAD_BITS  = 12
+TABLE_PULSE_BITS = 2
+
+
+def table_delays_ps(checked):
+    """Pad (VREF) and preamp-output (zero) crossings of the data-table pattern, by edge,
+    against the driver's bit boundary."""
+    ui_ps = checked["ui_ps"]
+    bits = np.zeros(2 * TABLE_LEAD_BITS + TABLE_PULSE_BITS, dtype=int)
+    bits[TABLE_LEAD_BITS:TABLE_LEAD_BITS + TABLE_PULSE_BITS] = 1
+    pad = pad_waveform(checked, bits, [0 * bits, 0 * bits], periodic=False)
+    output = preamp_output(checked, pad, periodic=False)
+    t_s = np.arange(output.size) * DT_PS * 1e-12
+    delays = {}
+    for name, wave, level in (("pad", pad, vref_mv(checked["corner"])), ("preamp", output, 0.0)):
+        for edge, start in (("rise", TABLE_LEAD_BITS), ("fall", TABLE_LEAD_BITS + TABLE_PULSE_BITS)):
+            times = measure.crossings(t_s, wave, level, edge) * 1e12 - start * ui_ps
+            if times.size != 1:
+                raise EyeError(f"the data-table pulse crosses the {name} threshold {times.size} times on its {edge}")
+            delays[(name, edge)] = float(times[0])
+    return delays
+
+
+def _nearest_crossings(t_ps, v, level, edge, targets_ps, period_ps):
+    """Crossing of level nearest each target time in a periodic waveform."""
+    span = np.concatenate([t_ps - period_ps, t_ps, t_ps + period_ps])
+    wave = np.concatenate([v, v, v])
+    found = measure.crossings(span * 1e-12, wave, level, edge) * 1e12
+    if found.size < 2:
+        raise EyeError(f"the waveform crosses {level:g} mV on its {edge} only {found.size} times, so the eye is closed")
+    index = np.clip(np.searchsorted(found, targets_ps), 1, found.size - 1)
+    before, after = found[index - 1], found[index]
+    return np.where(targets_ps - before < after - targets_ps, before, after)
+
+
+def transitions(checked):
+    """ISI crossing spread and slopes at the preamp output for PRBS7 with both aggressors."""
+    ui_ps = checked["ui_ps"]
+    t_ps, pad, output = preamp_period(checked)
+    bits = np.array(stimulus.prbs7(PRBS_PERIOD))
+    period_ps = PRBS_PERIOD * ui_ps
+
+    previous = np.roll(bits, 1)
+    boundary = np.flatnonzero(bits != previous)
+    rise = bits[boundary] == 1
+    edges = (("rise", rise), ("fall", ~rise))
+
+    # the table pattern's crossings pick each transition's own crossing
+    table = table_delays_ps(checked)
+    expected = np.empty(boundary.size)
+    crossing = np.empty(boundary.size)
+    for edge, chosen in edges:
+        expected[chosen] = boundary[chosen] * ui_ps + table[("preamp", edge)]
+        crossing[chosen] = _nearest_crossings(t_ps, output, 0.0, edge, expected[chosen], period_ps)
+    if np.any(np.abs(crossing - expected) >= ui_ps / 2):
+        raise EyeError("the preamp-output eye is closed: a crossing lies half a UI or more from the table pattern's")
+
+    pad_mean = (table[("pad", "rise")] + table[("pad", "fall")]) / 2
+    isi = crossing - expected
+    for edge, chosen in edges:
+        isi[chosen] += table[("pad", edge)] - pad_mean
+    delay = {edge: table[("preamp", edge)] - table[("pad", edge)] for edge, _ in edges}
+
+    slope = np.abs(np.gradient(output, DT_PS))
+    at = np.round(crossing / DT_PS).astype(int) % output.size
+    slope_in = slope[at] / step_gain(checked)
+
+    following = np.roll(bits, -1)
+    lone = (bits != previous) & (bits != following)
+    sign = np.where(bits == 1, 1, -1)
+    opens = np.where(lone[boundary], sign[boundary], 0)
+    closes = np.where(lone[boundary - 1], sign[boundary - 1], 0)
+    return Transitions(rise, isi, slope_in, opens, closes, delay)
+
+
+_TRANSITIONS = {}
+
+
+def cached_transitions(checked):
+    """transitions() once per corner, UI and preamp data, because margins call it for every bit."""
+    key = (checked["corner"], checked["ui_ps"], checked["dt_ps"], checked["amplitude_mv"],
+           checked["step_mv"].tobytes(), checked["dc_in_mv"].tobytes(), checked["dc_out_mv"].tobytes())
+    if key not in _TRANSITIONS:
+        if len(_TRANSITIONS) > 8:
+            _TRANSITIONS.clear()
+        _TRANSITIONS[key] = transitions(checked)
+    return _TRANSITIONS[key]
+
+
+# ------------------------------------------------------------------------
+# Eye at the slicer inputs
+# ------------------------------------------------------------------------
+# Crossings are placed relative to the mean data crossing M = (D_rise +
+# D_fall) / 2 of the deskew code, the reference of the capture rule.
+
+def mean_delay_ps(checked, code):
+    """M(c) = (D_rise(c) + D_fall(c)) / 2, pad to slicer inputs."""
+    return 0.5 * (checked["data_rise_ps"][code] + checked["data_fall_ps"][code])
+
+
+def lone_bit_extra_ps(checked, code, found):
+    """Width a lone one and a lone zero lose after the preamp beyond the settled difference
+    of the data path after the preamp: L - (post_rise - post_fall) for a one, and the mirror for a zero."""
+    post_rise = checked["data_rise_ps"][code] - found.pad_to_preamp_ps["rise"]
+    post_fall = checked["data_fall_ps"][code] - found.pad_to_preamp_ps["fall"]
+    return checked["lone_one_ps"] - (post_rise - post_fall), checked["lone_zero_ps"] - (post_fall - post_rise)
+
+
+def slicer_crossings_ps(checked, code, found):
+    """x_j = D_edge(c) - M(c) + ISI_j + lone-bit shift + slicer offset shift, per transition."""
+    rise = found.rise
+    skew = np.where(rise, checked["data_rise_ps"][code], checked["data_fall_ps"][code]) - mean_delay_ps(checked, code)
+    extra_one, extra_zero = lone_bit_extra_ps(checked, code, found)
+
+    # a lone bit loses half its extra width at each edge
+    extra = {1: extra_one, -1: extra_zero}
+    shift = np.zeros(rise.size)
+    for sign, width in extra.items():
+        shift += np.where(found.opens_lone == sign, width / 2, 0.0)
+        shift -= np.where(found.closes_lone == sign, width / 2, 0.0)
+
+    offset = np.where(rise, 1.0, -1.0) * checked["slicer_offset_mv"] / SLICER_SLOPE_MV_PER_PS
+    return skew + found.isi_ps + shift + offset
+
+
+def crossing_sigma_ps(found):
+    """sigma_j = sqrt(sigma_jitter^2 + (sigma_noise / slope_j)^2), input noise through the input-referred slope."""
+    return np.hypot(JITTER_PS_RMS, NOISE_MV_RMS / found.slope_mv_per_ps)
+
+
+def eye_limits_ps(checked, x_ps, sigma_ps=0.0, q=0.0):
+    """(early, late) = (max(x + Q sigma) + a/2, UI + min(x - Q sigma) - a/2)."""
+    half = checked["aperture_ps"] / 2
+    early = float(np.max(x_ps + q * sigma_ps)) + half
+    late = checked["ui_ps"] + float(np.min(x_ps - q * sigma_ps)) - half
+    return early, late
+
+
+def code_eye_ps(checked, code, with_noise=False):
+    found = cached_transitions(checked)
+    x = slicer_crossings_ps(checked, code, found)
+    if with_noise:
+        return eye_limits_ps(checked, x, crossing_sigma_ps(found), Q_BER)
+    return eye_limits_ps(checked, x)
+
+
+def timing_eye_ps(blocks):
+    """[open_early, open_late] of the capture rule: the eye without noise common to every deskew code."""
+    checked = check_blocks(blocks)
+    limits = np.array([code_eye_ps(checked, code) for code in range(DESKEW_CODES)])
+    return [float(limits[:, 0].max()), float(limits[:, 1].min())]
+
+
+def slicer_eye_width_ps(blocks, deskew_code=32):
+    """Eye width at the slicer inputs without noise or aperture: UI - (max x - min x)."""
+    checked = check_blocks(blocks)
+    code = _code("deskew_code", deskew_code, DESKEW_CODES)
+    x = slicer_crossings_ps(checked, code, cached_transitions(checked))
+    return float(checked["ui_ps"] - (x.max() - x.min()))
+
+
+# ------------------------------------------------------------------------
+# Strobe position and margins
+# ------------------------------------------------------------------------
+
+def _code(name, value, count):
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not 0 <= value < count:
+        raise EyeError(f"{name} must be a whole number from 0 to {count - 1}, not {value!r}")
+    return int(value)
+
+
+def strobe_position_ps(blocks, starve, dcd, deskew_code):
+    """Strobe edges at the slicer pins against the centre of the data eye that each edge samples
+    (bit k for the edge that starts bit k at the pads), positive when the strobe is late, for
+    zero skew: T_strobe - M(c) - (early + late) / 2."""
+    checked = check_blocks(blocks)
+    starve = _code("starve", starve, STARVE_CODES)
+    dcd = _code("dcd", dcd, DCD_CODES)
+    code = _code("deskew_code", deskew_code, DESKEW_CODES)
+    early, late = code_eye_ps(checked, code)
+    centre = mean_delay_ps(checked, code) + (early + late) / 2
+    return {
+        "rise_ps": float(checked["strobe_rise_ps"][starve, dcd] - centre),
+        "fall_ps": float(checked["strobe_fall_ps"][starve, dcd] - centre),
+    }
+
+
+def sampling_margins_ui(position_ps, early_ps, late_ps, ui_ps):
+    """(early, late) margins in UI of a sampling point p: (p - early) / UI and (late - p) / UI.
+    A point in a neighbouring bit's eye counts as a negative margin, because the edge must read its own bit."""
+    return (position_ps - early_ps) / ui_ps, (late_ps - position_ps) / ui_ps
+
+
+def margins(blocks, skews_ps, starve, dcd, deskew_codes):
+    """1e-12 timing margins each side of the sampling point, worst bit of the byte, with the first
+    four strobe edges of a burst apart. Bit b with skew s_b and code c_b samples at
+    p = T_strobe(S, D) - s_b - M(c_b), even bits on the rising edge and odd bits on the falling one."""
+    checked = check_blocks(blocks)
+    starve = _code("starve", starve, STARVE_CODES)
+    dcd = _code("dcd", dcd, DCD_CODES)
+    if not isinstance(skews_ps, (list, tuple, np.ndarray)) or not isinstance(deskew_codes, (list, tuple, np.ndarray)):
+        raise EyeError("skews_ps and deskew_codes must be lists, one value a bit")
+    if len(skews_ps) == 0 or len(skews_ps) != len(deskew_codes):
+        raise EyeError(f"skews_ps holds {len(skews_ps)} values and deskew_codes {len(deskew_codes)}; "
+                       "give one of each for every bit")
+    skews = [_number(f"skews_ps[{bit}]", value, EyeError) for bit, value in enumerate(skews_ps)]
+    codes = [_code(f"deskew_codes[{bit}]", value, DESKEW_CODES) for bit, value in enumerate(deskew_codes)]
+
+    ui_ps = checked["ui_ps"]
+    found = cached_transitions(checked)
+    sigma = crossing_sigma_ps(found)
+    strobe = {"rise": checked["strobe_rise_ps"][starve, dcd], "fall": checked["strobe_fall_ps"][starve, dcd]}
+    first = {"rise": checked["first_rise_ps"], "fall": checked["first_fall_ps"]}
+
+    per_bit = []
+    for bit, (skew, code) in enumerate(zip(skews, codes)):
+        early, late = eye_limits_ps(checked, slicer_crossings_ps(checked, code, found), sigma, Q_BER)
+        reference = skew + mean_delay_ps(checked, code)
+        settled = [sampling_margins_ui(strobe[edge] - reference, early, late, ui_ps) for edge in strobe]
+        opening = [sampling_margins_ui(strobe[edge] + extra - reference, early, late, ui_ps)
+                   for edge in strobe for extra in first[edge]]
+        per_bit.append({
+            "bit": bit, "skew_ps": skew, "deskew": code,
+            "position_rise_ps": float(strobe["rise"] - reference),
+            "position_fall_ps": float(strobe["fall"] - reference),
+            "eye_ps": [early, late],
+            "early_ui": float(min(pair[0] for pair in settled)),
+            "late_ui": float(min(pair[1] for pair in settled)),
+            "first_four_early_ui": float(min(pair[0] for pair in opening)),
+            "first_four_late_ui": float(min(pair[1] for pair in opening)),
+        })
+
+    def worst(key):
+        return min(per_bit, key=lambda row: row[key])
+
+    return {
+        "margin_early_ui": worst("early_ui")["early_ui"],
+        "margin_late_ui": worst("late_ui")["late_ui"],
+        "first_four_early_ui": worst("first_four_early_ui")["first_four_early_ui"],
+        "first_four_late_ui": worst("first_four_late_ui")["first_four_late_ui"],
+        "worst_bit_early": worst("early_ui")["bit"],
+        "worst_bit_late": worst("late_ui")["bit"],
+        "bits": per_bit,
+        "jitter_ps_rms": JITTER_PS_RMS,
+        "noise_mv_rms": NOISE_MV_RMS,
+        "noise_ps_rms": float(np.max(NOISE_MV_RMS / found.slope_mv_per_ps)),
+        "ber": BER,
+        "q": Q_BER,
+    }
+
+
+# ------------------------------------------------------------------------
+# Statistical eye and bathtub
+# ------------------------------------------------------------------------
+
+def bathtub(checked, code, phases_ps):
+    """BER(p) = Q(z_early) + Q(z_late), with z_early = min_j (p - x_j - a/2) / sigma_j and
+    z_late = min_j (UI + x_j - a/2 - p) / sigma_j, p relative to the mean data crossing."""
+    found = cached_transitions(checked)
+    x = slicer_crossings_ps(checked, code, found)
+    sigma = crossing_sigma_ps(found)
+    half = checked["aperture_ps"] / 2
+    phases = np.asarray(phases_ps, dtype=float)[:, None]
+    z_early = np.min((phases - x - half) / sigma, axis=1)
+    z_late = np.min((checked["ui_ps"] + x - half - phases) / sigma, axis=1)
+    return np.minimum(1.0, ber_at_q(z_early) + ber_at_q(z_late))
+
+
+def preamp_period(checked):
+    """(t_ps, pad_mv, output_mv) of one PRBS7 period with both aggressors, periodic."""
+    bits = np.array(stimulus.prbs7(PRBS_PERIOD))
+    aggressors = [np.array(stimulus.aggressor_bits(PRBS_PERIOD, phase)) for phase in stimulus.PHASES]
+    pad = pad_waveform(checked, bits, aggressors, periodic=True)
+    output = preamp_output(checked, pad, periodic=True)
+    return np.arange(output.size) * DT_PS, pad, output

@@ -1,0 +1,242 @@
+# ------------------------------------------------------------------------
+# test_eye.py: known-answer checks of the statistical eye
+# ------------------------------------------------------------------------
+
+import copy
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import eye, stimulus  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+UI_PS = 500.0
+RAMP_PS = 100.0
+SIGMA_PS = eye.JITTER_PS_RMS
+IDEAL_MARGIN = (UI_PS / 2 - eye.Q_BER * SIGMA_PS) / UI_PS
+
+
+# ------------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------------
+
+@pytest.fixture(autouse=True)
+def fresh_cache():
+    eye._TRANSITIONS.clear()
+    yield
+    eye._TRANSITIONS.clear()
+
+
+@pytest.fixture
+def ideal():
+    return json.loads((CASES / "blocks_ideal.json").read_text())
+
+
+def trapezoid(start_ps, height_mv, ramp_ps=RAMP_PS):
+    """One bit on the model grid, with linear ramps centred on both of its edges."""
+    t = np.arange(eye.FFT_POINTS) * eye.DT_PS
+    rise = np.clip((t - start_ps) / ramp_ps + 0.5, 0, 1)
+    fall = np.clip((t - start_ps - UI_PS) / ramp_ps + 0.5, 0, 1)
+    return height_mv * (rise - fall)
+
+
+def fake_pulses(main_mv, post_mv=0.0, ramp_ps=RAMP_PS):
+    """A stand-in for the channel: a main cursor and one post-cursor, quiet aggressors."""
+    start = eye.PULSE_START_PS
+    victim = trapezoid(start, main_mv, ramp_ps) + trapezoid(start + UI_PS, post_mv, ramp_ps)
+    quiet = np.zeros(eye.FFT_POINTS)
+
+    def pulses(r_odt_ohm, vddq, ui_ps):
+        return np.array([victim, quiet, quiet])
+    return pulses
+
+
+def ideal_transitions(checked):
+    """Every crossing on its boundary, and an infinite slope, so only jitter is left."""
+    bits = np.array(stimulus.prbs7(eye.PRBS_PERIOD))
+    boundary = np.flatnonzero(bits != np.roll(bits, 1))
+    count = boundary.size
+    return eye.Transitions(bits[boundary] == 1, np.zeros(count), np.full(count, np.inf),
+                           np.zeros(count, dtype=int), np.zeros(count, dtype=int), {"rise": 0.0, "fall": 0.0})
+
+
+def burst():
+    bits = stimulus.prbs7(128)
+    return bits, [stimulus.aggressor_bits(128, phase) for phase in stimulus.PHASES]
+
+
+# ------------------------------------------------------------------------
+# Gaussian tail
+# ------------------------------------------------------------------------
+
+def test_tail_at_1e12():
+    assert eye.Q_BER == pytest.approx(7.034, abs=1e-3)
+    assert eye.q_at_ber(1e-6) == pytest.approx(4.753, abs=1e-3)
+    assert float(eye.ber_at_q(7.034)) == pytest.approx(1e-12, rel=0.01)
+
+
+# ------------------------------------------------------------------------
+# Known pulse responses
+# ------------------------------------------------------------------------
+
+def test_rectangular_pulse_eye_height(ideal, monkeypatch):
+    # 360 mV at the pad around a 180 mV VREF, times the preamp's gain of 3
+    monkeypatch.setattr(eye, "pad_pulses", fake_pulses(360.0, ramp_ps=2.0))
+    assert eye.preamp_eye_mv(ideal, *burst()) == pytest.approx(1080.0, abs=1.0)
+
+
+def test_two_tap_pulse_eye_height(ideal, monkeypatch):
+    # lowest one 360 - 60, highest zero 0
+    monkeypatch.setattr(eye, "pad_pulses", fake_pulses(360.0, -60.0, ramp_ps=2.0))
+    assert eye.preamp_eye_mv(ideal, *burst()) == pytest.approx(900.0, abs=1.0)
+
+
+def test_clean_pulse_eye_width(ideal, monkeypatch):
+    monkeypatch.setattr(eye, "pad_pulses", fake_pulses(360.0))
+    assert eye.slicer_eye_width_ps(ideal) == pytest.approx(UI_PS, abs=0.5)
+    assert eye.timing_eye_ps(ideal) == pytest.approx([0.0, UI_PS], abs=0.5)
+
+
+def test_two_tap_pulse_eye_width(ideal, monkeypatch):
+    # Levels -60, 0, 300 and 360 mV. A rise from -60 crosses 180 mV late by R * 30/420, and a fall
+    # from 300 early by R * 60/360, so the eye closes by their sum.
+    monkeypatch.setattr(eye, "pad_pulses", fake_pulses(360.0, -60.0))
+    expected = UI_PS - RAMP_PS * (30 / 420 + 60 / 360)
+    assert eye.slicer_eye_width_ps(ideal) == pytest.approx(expected, abs=0.5)
+
+
+def test_lone_bit_loss_narrows_the_eye(ideal, monkeypatch):
+    monkeypatch.setattr(eye, "pad_pulses", fake_pulses(360.0))
+    ideal["lone_bit_ps"]["one"] = 40.0
+    assert eye.slicer_eye_width_ps(ideal) == pytest.approx(UI_PS - 40.0, abs=0.5)
+
+
+def test_aperture_shrinks_timing_eye(ideal, monkeypatch):
+    monkeypatch.setattr(eye, "pad_pulses", fake_pulses(360.0))
+    ideal["slicer"]["aperture_ps"] = 20.0
+    assert eye.timing_eye_ps(ideal) == pytest.approx([10.0, UI_PS - 10.0], abs=0.5)
+    assert eye.slicer_eye_width_ps(ideal) == pytest.approx(UI_PS, abs=0.5)
+
+
+def test_rise_late_data_path_moves_crossings(ideal, monkeypatch):
+    # Rising edges 40 ps later than falling: the mean moves 20 ps and the eye closes by 40 ps.
+    # The same difference narrows every lone one and widens every lone zero.
+    monkeypatch.setattr(eye, "pad_pulses", fake_pulses(360.0))
+    ideal["data_rise_ps"] = [40.0] * 64
+    ideal["lone_bit_ps"] = {"one": 40.0, "zero": -40.0}
+    assert eye.slicer_eye_width_ps(ideal) == pytest.approx(UI_PS - 40.0, abs=0.5)
+    assert eye.timing_eye_ps(ideal) == pytest.approx([20.0, UI_PS - 20.0], abs=0.5)
+
+
+# ------------------------------------------------------------------------
+# Margins
+# ------------------------------------------------------------------------
+
+def test_ideal_lane_margins(ideal, monkeypatch):
+    monkeypatch.setattr(eye, "transitions", ideal_transitions)
+    result = eye.margins(ideal, [0.0] * 8, 8, 4, [32] * 8)
+    for key in ("margin_early_ui", "margin_late_ui", "first_four_early_ui", "first_four_late_ui"):
+        assert result[key] == pytest.approx(IDEAL_MARGIN, abs=1e-4)
+    assert len(result["bits"]) == 8
+    assert (result["jitter_ps_rms"], result["noise_mv_rms"], result["ber"]) == (3.0, 1.0, 1e-12)
+    assert eye.strobe_position_ps(ideal, 8, 4, 32) == pytest.approx({"rise_ps": 0.0, "fall_ps": 0.0}, abs=1e-6)
+
+
+def test_later_strobe_moves_margins(ideal, monkeypatch):
+    monkeypatch.setattr(eye, "transitions", ideal_transitions)
+    ideal["strobe_rise_ps"] = [[300.0] * 8 for _ in range(16)]
+    ideal["strobe_fall_ps"] = [[300.0] * 8 for _ in range(16)]
+    result = eye.margins(ideal, [0.0] * 8, 8, 4, [32] * 8)
+    assert result["margin_late_ui"] == pytest.approx(IDEAL_MARGIN - 0.1, abs=1e-4)
+    assert result["margin_early_ui"] == pytest.approx(IDEAL_MARGIN + 0.1, abs=1e-4)
+    assert eye.strobe_position_ps(ideal, 8, 4, 32)["rise_ps"] == pytest.approx(50.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("skews, early_bit, late_bit", [([30.0, -20.0], 0, 1), ([-20.0, 30.0], 1, 0)])
+def test_worst_bit_in_both_orders(ideal, monkeypatch, skews, early_bit, late_bit):
+    # data 30 ps late puts the sampling point 30 ps early in its eye
+    monkeypatch.setattr(eye, "transitions", ideal_transitions)
+    result = eye.margins(ideal, skews, 8, 4, [32, 32])
+    assert result["margin_early_ui"] == pytest.approx(IDEAL_MARGIN - 30 / UI_PS, abs=1e-4)
+    assert result["margin_late_ui"] == pytest.approx(IDEAL_MARGIN - 20 / UI_PS, abs=1e-4)
+    assert (result["worst_bit_early"], result["worst_bit_late"]) == (early_bit, late_bit)
+
+
+@pytest.mark.parametrize("first", [[-40.0, 0.0, 0.0, 10.0], [10.0, 0.0, 0.0, -40.0]])
+def test_first_edges_apart(ideal, monkeypatch, first):
+    monkeypatch.setattr(eye, "transitions", ideal_transitions)
+    ideal["strobe_first_ps"]["fall"] = first
+    result = eye.margins(ideal, [0.0] * 8, 8, 4, [32] * 8)
+    assert result["margin_early_ui"] == pytest.approx(IDEAL_MARGIN, abs=1e-4)
+    assert result["first_four_early_ui"] == pytest.approx(IDEAL_MARGIN - 40 / UI_PS, abs=1e-4)
+    assert result["first_four_late_ui"] == pytest.approx(IDEAL_MARGIN - 10 / UI_PS, abs=1e-4)
+
+
+def test_margins_bad_arguments(ideal):
+    with pytest.raises(eye.EyeError, match="one of each"):
+        eye.margins(ideal, [0.0] * 8, 8, 4, [32] * 7)
+    with pytest.raises(eye.EyeError, match="starve"):
+        eye.margins(ideal, [0.0] * 8, 16, 4, [32] * 8)
+    with pytest.raises(eye.EyeError, match="skews_ps"):
+        eye.margins(ideal, ["late"] * 8, 8, 4, [32] * 8)
+
+
+# ------------------------------------------------------------------------
+# Channel with terminations
+# ------------------------------------------------------------------------
+
+def test_pad_settles_at_divider_level(ideal):
+    # 0.6 V through 40 ohm and the line's 1.2 ohm of DC resistance into 60 ohm
+    checked = eye.check_blocks(ideal)
+    bits = np.r_[np.zeros(4, dtype=int), np.ones(60, dtype=int)]
+    pad = eye.pad_waveform(checked, bits, [0 * bits, 0 * bits], periodic=False)
+    assert pad[-1] == pytest.approx(600.0 * 60 / (60 + 40 + 1.2), abs=1.5)
+    assert eye.odt_ohm("slow") == pytest.approx(66.0, abs=0.01)
+    assert eye.odt_ohm("fast") == pytest.approx(54.0, abs=0.01)
+
+
+# ------------------------------------------------------------------------
+# Block file
+# ------------------------------------------------------------------------
+
+def test_block_files_load():
+    for name in ("blocks_ideal.json", "blocks_first_lane.json"):
+        eye.check_blocks(eye.load_blocks(CASES / name))
+
+
+def edited(blocks, change):
+    blocks = copy.deepcopy(blocks)
+    change(blocks)
+    return blocks
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda blocks: blocks.pop("lone_bit_ps"), "no key lone_bit_ps"),
+    (lambda blocks: blocks["preamp"].pop("dc_out_mv"), "preamp has no key dc_out_mv"),
+    (lambda blocks: blocks["data_rise_ps"].pop(), "data_rise_ps must hold 64 values, not 63"),
+    (lambda blocks: blocks["strobe_rise_ps"].pop(), "strobe_rise_ps must be 16 starve rows"),
+    (lambda blocks: blocks["strobe_fall_ps"][3].append(250.0), r"strobe_fall_ps\[3\] must hold 8 values"),
+    (lambda blocks: blocks["strobe_first_ps"]["rise"].pop(), "strobe_first_ps.rise must hold 4 values"),
+    (lambda blocks: blocks["strobe_rise_ps"][2].__setitem__(5, "late"), r"strobe_rise_ps\[2\]\[5\] must be a number"),
+    (lambda blocks: blocks["slicer"].__setitem__("aperture_ps", None), "slicer.aperture_ps must be a number"),
+    (lambda blocks: blocks.__setitem__("ui_ps", True), "ui_ps must be a number"),
+    (lambda blocks: blocks["preamp"]["dc_out_mv"].pop(), "dc_in_mv holds 24 values but preamp.dc_out_mv 23"),
+    (lambda blocks: blocks.__setitem__("corner", "nokit"), "unknown corner 'nokit'"),
+])
+def test_garbled_block_file(ideal, change, message):
+    blocks = edited(ideal, change)
+    with pytest.raises(eye.BlockFileError, match=message):
+        eye.check_blocks(blocks)
+
+
+def test_missing_and_garbled_file(tmp_path):
+    with pytest.raises(eye.BlockFileError, match="no block file"):
+        eye.load_blocks(tmp_path / "missing.json")
+    with pytest.raises(eye.BlockFileError, match="not valid JSON"):
+        eye.load_blocks(CASES / "blocks_garbled.json")

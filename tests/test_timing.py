@@ -1,0 +1,87 @@
+# ------------------------------------------------------------------------
+# test_timing.py: timing file from block data
+# ------------------------------------------------------------------------
+
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import eye, timing  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+KEYS = {"corner", "source", "ui_ps", "strobe_rise_ps", "strobe_fall_ps", "strobe_first_ps",
+        "data_rise_ps", "data_fall_ps", "eye_ps"}
+
+
+@pytest.fixture(autouse=True)
+def fresh_cache():
+    eye._TRANSITIONS.clear()
+    yield
+    eye._TRANSITIONS.clear()
+
+
+@pytest.fixture
+def ideal():
+    return json.loads((CASES / "blocks_ideal.json").read_text())
+
+
+def clean_channel(r_odt_ohm, vddq, ui_ps):
+    """360 mV bits with 100 ps linear edges and quiet aggressors, in place of the channel."""
+    t = np.arange(eye.FFT_POINTS) * eye.DT_PS - eye.PULSE_START_PS
+    victim = 360.0 * (np.clip(t / 100.0 + 0.5, 0, 1) - np.clip((t - ui_ps) / 100.0 + 0.5, 0, 1))
+    quiet = np.zeros_like(victim)
+    return np.array([victim, quiet, quiet])
+
+
+def test_ideal_lane_opens_whole_ui(ideal, monkeypatch):
+    monkeypatch.setattr(eye, "pad_pulses", clean_channel)
+    result = timing.from_blocks(ideal)
+    assert set(result) == KEYS
+    assert result["eye_ps"] == pytest.approx([0.0, 500.0], abs=0.5)
+    assert result["strobe_rise_ps"] == ideal["strobe_rise_ps"]
+    assert result["strobe_first_ps"] == ideal["strobe_first_ps"]
+    assert result["data_fall_ps"] == ideal["data_fall_ps"]
+    assert result["corner"] == "tt" and result["ui_ps"] == 500.0
+
+
+def test_aperture_and_rise_fall_difference(ideal, monkeypatch):
+    # 30 ps of aperture, and rising edges 20 ps late on one code only, which moves its crossings
+    # 10 ps either side of their mean. The common eye takes the worst code.
+    monkeypatch.setattr(eye, "pad_pulses", clean_channel)
+    ideal["slicer"]["aperture_ps"] = 30.0
+    ideal["data_rise_ps"][17] = 20.0
+    ideal["lone_bit_ps"] = {"one": 0.0, "zero": 0.0}
+    early, late = timing.from_blocks(ideal)["eye_ps"]
+    assert early == pytest.approx(15.0 + 10.0, abs=0.5)
+    assert late == pytest.approx(500.0 - 15.0 - 10.0, abs=0.5)
+
+
+def test_first_lane_figures():
+    blocks = eye.load_blocks(CASES / "blocks_first_lane.json")
+    result = timing.from_blocks(blocks)
+    early, late = result["eye_ps"]
+    assert 0.0 < early < late < 500.0
+    assert 350.0 < late - early < 500.0
+    assert json.loads(json.dumps(result)) == result
+
+
+def test_missing_key(ideal):
+    del ideal["data_fall_ps"]
+    with pytest.raises(eye.BlockFileError, match="no key data_fall_ps"):
+        timing.from_blocks(ideal)
+
+
+@pytest.mark.parametrize("name, message", [("missing.json", "no block file"), ("blocks_garbled.json", "not valid JSON")])
+def test_command_line_fails_on_bad_input(tmp_path, name, message):
+    run = subprocess.run([sys.executable, str(ROOT / "model" / "timing.py"), "--blocks", str(CASES / name),
+                          "--out", str(tmp_path / "timing.json")], capture_output=True, text=True)
+    assert run.returncode != 0
+    assert message in run.stderr
+    assert not (tmp_path / "timing.json").exists()
