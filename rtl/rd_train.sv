@@ -48,6 +48,7 @@ module rd_train
   localparam int unsigned GateLead    = 4;
   localparam int unsigned VerifyCount = 2;
   localparam int unsigned RunMin      = 4;     // deskew codes before a pass region counts as a run
+  localparam int unsigned ConfirmLen  = 8;     // four edge codes, each probed twice
 
   typedef enum logic [4:0] {
     StIdle, StGateIssue, StGateWait, StGateDrain, StGateRest, StVerifyIssue, StVerifyWait,
@@ -55,8 +56,9 @@ module rd_train
     StPartialLateScan, StPartialEarlyScan, StFinal, StDone, StFail
   } train_state_e;
 
-  typedef enum logic [2:0] {
-    SwCoarse, SwExtLate, SwExtEarly, SwMain, SwLateA, SwLateB, SwEarlyA, SwEarlyB
+  typedef enum logic [3:0] {
+    SwCoarse, SwExtLate, SwExtEarly, SwMain, SwLateA, SwLateB, SwLateConfirm,
+    SwEarlyA, SwEarlyB, SwEarlyConfirm, SwConfirmHi, SwConfirmLo
   } sweep_e;
 
   typedef enum logic [1:0] {
@@ -106,6 +108,7 @@ module rd_train
   logic [Lanes-1:0]         part_error_q, part_error_d;
   logic [Lanes-1:0][5:0]    shift_q, shift_d, found_q, found_d;
   logic [Lanes-1:0]         cut_hi_q, cut_hi_d, cut_lo_q, cut_lo_d;
+  logic [Lanes-1:0][3:0]    confirm_q, confirm_d;
 
   // ----------------------------------------------------------------------
   // Window arithmetic
@@ -136,6 +139,21 @@ module rd_train
       if (pairs[i] && (i == 0 || !pairs[i - 1]) && runs != 2'd3) runs = runs + 2'd1;
     end
     return runs;
+  endfunction
+
+  // A pass at a window edge can be a burst whose only bits outside the eye read right by chance,
+  // so each edge code is probed twice more; the edge moves in past the last code that failed.
+  function automatic logic [5:0] confirm_shrink(input logic [3:0] confirm);
+    logic [5:0] shrink;
+    shrink = '0;
+    for (int j = 0; j < 4; j++) if (!confirm[j]) shrink = 6'(j + 1);
+    return shrink;
+  endfunction
+
+  function automatic logic [5:0] sat_add(input logic [5:0] code, input logic [5:0] step);
+    logic [6:0] sum;
+    sum = 7'(code) + 7'(step);
+    return (sum > 7'd63) ? 6'd63 : sum[5:0];
   endfunction
 
   logic signed [10:0]            centre2 [2*Lanes];
@@ -229,6 +247,10 @@ module rd_train
         SwLateB:    probe_deskew[lane] = sat_code(9'sd63 - index);
         SwEarlyA:   probe_deskew[lane] = sat_code($signed({3'd0, best_hi_q[lane]}) + index);
         SwEarlyB:   probe_deskew[lane] = sat_code(index);
+        SwLateConfirm:  probe_deskew[lane] = sat_code(9'sd63 - $signed({3'd0, found_q[lane]}) - (index & 9'sd3));
+        SwEarlyConfirm: probe_deskew[lane] = sat_code($signed({3'd0, found_q[lane]}) + (index & 9'sd3));
+        SwConfirmHi:    probe_deskew[lane] = sat_code($signed({3'd0, best_hi_q[lane]}) - (index & 9'sd3));
+        SwConfirmLo:    probe_deskew[lane] = sat_code($signed({3'd0, best_lo_q[lane]}) + (index & 9'sd3));
         default:    probe_deskew[lane] = deskew_q[lane];
       endcase
     end
@@ -301,6 +323,7 @@ module rd_train
     found_d         = found_q;
     cut_hi_d        = cut_hi_q;
     cut_lo_d        = cut_lo_q;
+    confirm_d       = confirm_q;
     cmd_o           = 1'b0;
 
     if (state_q != StIdle && state_q != StDone && state_q != StFail) begin
@@ -432,7 +455,7 @@ module rd_train
             SwCoarse:                     begin starve_d = apply_q[3:0];   dcd_d = DcdMid;       end
             SwExtLate:                    begin starve_d = 4'd15;          dcd_d = DcdMid;       end
             SwExtEarly:                   begin starve_d = 4'd0;           dcd_d = DcdMid;       end
-            SwMain:                       begin starve_d = target_starve_q; dcd_d = target_dcd_q; end
+            SwMain, SwConfirmHi, SwConfirmLo: begin starve_d = target_starve_q; dcd_d = target_dcd_q; end
             default:                      begin starve_d = probe_starve_q; dcd_d = target_dcd_q; end
           endcase
         end
@@ -513,6 +536,9 @@ module rd_train
                   if (result_q == '0) part_error_d[lane] = 1'b1;
                 end
               end
+              SwLateConfirm, SwEarlyConfirm, SwConfirmHi, SwConfirmLo: begin
+                if (!pass) confirm_d[lane] = confirm_d[lane] & ~(4'd1 << result_q[1:0]);
+              end
               default: ;
             endcase
           end
@@ -530,7 +556,10 @@ module rd_train
           if ((sweep_q == SwLateA || sweep_q == SwLateB || sweep_q == SwEarlyA || sweep_q == SwEarlyB) &&
               (part_track_d[lane] == TrkWait || part_track_d[lane] == TrkPass)) busy_track = 1'b1;
         end
-        if (sweep_q != SwCoarse && sweep_q != SwMain && !busy_track) stop_d = 1'b1;
+        if (!busy_track && (sweep_q == SwExtLate || sweep_q == SwExtEarly || sweep_q == SwLateA ||
+                            sweep_q == SwLateB || sweep_q == SwEarlyA || sweep_q == SwEarlyB)) begin
+          stop_d = 1'b1;
+        end
 
         if (result_d == issue_d && apply_d == issue_d && (stop_d || issue_d == sweep_len_q) && !cmd_o) begin
           unique case (sweep_q)
@@ -538,8 +567,38 @@ module rd_train
             SwExtLate:  state_d = StLateScan;
             SwExtEarly: state_d = StEarlyScan;
             SwMain:     state_d = StDeskewScan;
-            SwLateB:    state_d = StPartialLateScan;
-            SwEarlyB:   state_d = StPartialEarlyScan;
+            SwLateB, SwEarlyB, SwConfirmHi: begin
+              if (sweep_q == SwLateB)       sweep_d = SwLateConfirm;
+              else if (sweep_q == SwEarlyB) sweep_d = SwEarlyConfirm;
+              else                          sweep_d = SwConfirmLo;
+              for (int lane = 0; lane < Lanes; lane++) begin
+                if (sweep_q == SwConfirmHi && !cut_hi_q[lane]) begin
+                  best_hi_d[lane] = best_hi_q[lane] - confirm_shrink(confirm_q[lane]);
+                end
+              end
+              sweep_len_d = 7'(ConfirmLen);
+              confirm_d   = '1;
+              issue_d     = '0;
+              apply_d     = '0;
+              result_d    = '0;
+              stop_d      = 1'b0;
+            end
+            SwLateConfirm, SwEarlyConfirm: begin
+              for (int lane = 0; lane < Lanes; lane++) begin
+                if ((sweep_q == SwLateConfirm && cut_hi_q[lane]) ||
+                    (sweep_q == SwEarlyConfirm && cut_lo_q[lane])) begin
+                  found_d[lane] = sat_add(found_q[lane], confirm_shrink(confirm_q[lane]));
+                end
+              end
+              if (sweep_q == SwLateConfirm) state_d = StPartialLateScan;
+              else                          state_d = StPartialEarlyScan;
+            end
+            SwConfirmLo: begin
+              for (int lane = 0; lane < Lanes; lane++) begin
+                if (!cut_lo_q[lane]) best_lo_d[lane] = sat_add(best_lo_q[lane], confirm_shrink(confirm_q[lane]));
+              end
+              state_d = StFinal;
+            end
             SwLateA, SwEarlyA: begin
               for (int lane = 0; lane < Lanes; lane++) begin
                 if (part_track_q[lane] != TrkIdle) part_track_d[lane] = TrkWait;
@@ -702,13 +761,21 @@ module rd_train
         stop_d      = 1'b0;
         if (error_d != ErrNone)    state_d = StFail;
         else if (cut_lo_q != '0)   state_d = StSweep;
-        else                       state_d = StFinal;
+        else                       state_d = StPartialEarlyScan;
       end
 
       StPartialEarlyScan: begin
-        state_d = StFinal;
+        sweep_d     = SwConfirmHi;
+        sweep_len_d = 7'(ConfirmLen);
+        confirm_d   = '1;
+        issue_d     = '0;
+        apply_d     = '0;
+        result_d    = '0;
+        timer_d     = '0;
+        stop_d      = 1'b0;
+        state_d     = StSweep;
         for (int lane = 0; lane < Lanes; lane++) begin
-          if (part_error_q[lane] || part_track_q[lane] == TrkWait) begin
+          if (cut_lo_q[lane] && (part_error_q[lane] || part_track_q[lane] == TrkWait)) begin
             error_d = ErrDeskewShift;
             state_d = StFail;
           end
@@ -806,6 +873,7 @@ module rd_train
       found_q         <= '0;
       cut_hi_q        <= '0;
       cut_lo_q        <= '0;
+      confirm_q       <= '0;
     end else begin
       state_q         <= state_d;
       sweep_q         <= sweep_d;
@@ -853,6 +921,7 @@ module rd_train
       found_q         <= found_d;
       cut_hi_q        <= cut_hi_d;
       cut_lo_q        <= cut_lo_d;
+      confirm_q       <= confirm_d;
     end
   end
 

@@ -1,0 +1,151 @@
+# ------------------------------------------------------------------------
+# bench.py: self-checking cases of the read logic
+# ------------------------------------------------------------------------
+
+import json
+import os
+from pathlib import Path
+
+import cocotb
+from cocotb.triggers import ClockCycles, RisingEdge
+
+from benches.logic import checks
+from benches.logic.harness import (ADDR_CTRL, ADDR_ERRORS, ADDR_STATUS, CTRL_CHECK, CTRL_CLEAR,
+                                   read_register, run_case, write_register)
+from model import capture
+
+BUDGET_WCLK   = 2048
+CENTRE_PS     = 10.0      # per lane, beyond half a deskew step
+QUARTER_UI    = 125.0
+ERR_NO_STROBE = 1
+SKEW_SETS = {
+    "zero":        [0] * 8,
+    "late_one":    [150] + [-150] * 7,
+    "early_one":   [-150] + [150] * 7,
+    "four_four":   [150] * 4 + [-150] * 4,
+    "alternating": [150, -150] * 4,
+}
+
+
+def timing():
+    return capture.load_timing(os.environ["LOGIC_TIMING"])
+
+
+def record(name, checks_passed, figures):
+    """One line a case in the report: each named check and the figures behind it."""
+    with open(os.environ["LOGIC_REPORT"], "a") as report:
+        report.write(json.dumps({"case": name, "checks": checks_passed, "figures": figures}) + "\n")
+
+
+def judge_trained(table, skews, result):
+    step = max(abs(b - a) for a, b in zip(table["data_rise_ps"], table["data_rise_ps"][1:]))
+    if result is None:
+        return {"ended": False}, {}
+    errors = checks.centring_errors_ps(table, skews, result["starve"], result["dcd"], result["deskew"])
+    verdict = {
+        "ended": True,
+        "no_fail": not result["fail"] and result["error"] == 0,
+        "budget": result["word_clocks"] <= BUDGET_WCLK,
+        "centred": max(abs(error) for error in errors) <= CENTRE_PS + step / 2,
+        "codes_held": result["code_changes"] == 0,
+    }
+    return verdict, {**result, "centring_errors_ps": [round(error, 1) for error in errors]}
+
+
+async def trained_case(dut, name, skews, phase_ps=0.0):
+    table = timing()
+    result, model = await run_case(dut, table, skews, phase_ps)
+    verdict, figures = judge_trained(table, skews, result)
+    record(name, verdict, figures)
+    return result, model
+
+
+# ------------------------------------------------------------------------
+# Skew sets within 150 ps
+# ------------------------------------------------------------------------
+
+def skew_test(name):
+    @cocotb.test(name=name)
+    async def case(dut):
+        await trained_case(dut, name, SKEW_SETS[name])
+    return case
+
+
+for _name in SKEW_SETS:
+    globals()[f"test_{_name}"] = skew_test(_name)
+
+
+# ------------------------------------------------------------------------
+# Cases that must fail
+# ------------------------------------------------------------------------
+
+async def failing_case(dut, name, skews, strobe=True, error=None):
+    result, _ = await run_case(dut, timing(), skews, 0.0, strobe)
+    verdict = {"ended": result is not None}
+    if result is not None:
+        verdict["fail_flag"] = result["fail"] and result["done"]
+        verdict["error_code"] = result["error"] != 0 if error is None else result["error"] == error
+        verdict["budget"] = result["word_clocks"] <= BUDGET_WCLK
+    record(name, verdict, result or {})
+
+
+@cocotb.test()
+async def beyond_range(dut):
+    await failing_case(dut, "beyond_range", [400, -400, 0, 0, 0, 0, 0, 0])
+
+
+@cocotb.test()
+async def no_strobe(dut):
+    await failing_case(dut, "no_strobe", [0] * 8, strobe=False, error=ERR_NO_STROBE)
+
+
+@cocotb.test()
+async def full_ui_late(dut):
+    await failing_case(dut, "full_ui_late", [500, 0, 0, 0, 0, 0, 0, 0])
+
+
+# ------------------------------------------------------------------------
+# rck phase sweep with read pairs
+# ------------------------------------------------------------------------
+
+async def read_pair(dut, spacing):
+    """Two reads `spacing` word clocks apart, PRBS checked; returns (gap flag, bit errors)."""
+    await write_register(dut, ADDR_CTRL, CTRL_CHECK | CTRL_CLEAR)
+    await RisingEdge(dut.clk_i)
+    dut.read_i.value = 1
+    await RisingEdge(dut.clk_i)
+    dut.read_i.value = 0
+    await ClockCycles(dut.clk_i, spacing - 1)
+    dut.read_i.value = 1
+    await RisingEdge(dut.clk_i)
+    dut.read_i.value = 0
+    await ClockCycles(dut.clk_i, 40)
+    status = await read_register(dut, ADDR_STATUS)
+    errors = 0
+    for lane in range(8):
+        errors += await read_register(dut, ADDR_ERRORS + lane)
+    return bool(status & 0x200), errors
+
+
+def phase_test(phase_ps):
+    name = f"phase_{phase_ps}"
+
+    @cocotb.test(name=name)
+    async def case(dut):
+        table = timing()
+        skews = SKEW_SETS["four_four"] if phase_ps % 2000 else SKEW_SETS["zero"]
+        result, model = await run_case(dut, table, skews, phase_ps)
+        verdict, figures = judge_trained(table, skews, result)
+        if result is not None:
+            gap3_flag, gap3_errors = await read_pair(dut, 2 + 3)
+            gap2_flag, gap2_errors = await read_pair(dut, 2 + 2)
+            verdict.update({"gap3_clear": not gap3_flag, "gap3_clean": gap3_errors == 0,
+                            "gap2_flagged": gap2_flag})
+            figures.update({"gap3_errors": gap3_errors, "gap2_errors": gap2_errors})
+        record(name, verdict, figures)
+    return case
+
+
+PHASES = [0, 1000, 2000, 3000, 4000, 5000, 6000, 7000]
+for _phase in PHASES:
+    globals()[f"test_phase_{_phase}"] = phase_test(_phase)
