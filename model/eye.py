@@ -26,11 +26,16 @@ SEARCH_PS      = 600.0
 PRBS_PERIOD    = 127
 STEP_LEAD_PS   = 100.0
 
+# Pad and terminations
+# ESD_CAP_F is the junction capacitance of diodevdd_2kv and diodevss_2kv at the 180 mV mid level,
+# from the kit's cj0, m and vj. RX_WIRE_CAP_F is the lane's cw_dq_rx behind the 100 ohm input resistor.
+# The lane ends the aggressors' far ends in plain 60 ohm resistors.
 DRIVER_OHM     = 40.0
 DRIVER_CAP_F   = 200e-15
 ODT_OHM_TYP    = 60.0
 PAD_CAP_F      = 200e-15
 ESD_CAP_F      = 53e-15
+RX_WIRE_CAP_F  = 15e-15
 AGGRESSOR_OHM  = 60.0
 RPPD_SHEET_OHM = {"typ": 260.0, "wcs": 286.0, "bcs": 234.0}
 
@@ -219,7 +224,7 @@ def termination_admittance(f_hz, r_odt_ohm):
     """Y_term of each port in channel.PORTS order (near ends: driver, victim far end: pad, aggressor far ends: resistor)."""
     omega = 2 * math.pi * np.asarray(f_hz, dtype=float)
     driver = 1 / DRIVER_OHM + 1j * omega * DRIVER_CAP_F
-    pad = 1 / r_odt_ohm + 1j * omega * (PAD_CAP_F + ESD_CAP_F)
+    pad = 1 / r_odt_ohm + 1j * omega * (PAD_CAP_F + ESD_CAP_F + RX_WIRE_CAP_F)
     aggressor = np.full_like(omega, 1 / AGGRESSOR_OHM, dtype=complex)
     return np.stack([driver, pad, driver, aggressor, driver, aggressor], axis=1)
 

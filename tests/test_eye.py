@@ -240,3 +240,25 @@ def test_missing_and_garbled_file(tmp_path):
         eye.load_blocks(tmp_path / "missing.json")
     with pytest.raises(eye.BlockFileError, match="not valid JSON"):
         eye.load_blocks(CASES / "blocks_garbled.json")
+
+
+# ------------------------------------------------------------------------
+# Transistor eye folding
+# ------------------------------------------------------------------------
+
+@pytest.mark.parametrize("late_ps", [0.0, 137.0])
+def test_fold_phase_of_a_known_waveform(late_ps):
+    # NRZ crossings on the boundaries, every rising edge 20 ps late, all shifted by late_ps
+    from model import plots
+
+    bits = stimulus.prbs7(64)
+    t = np.arange(0.0, 64 * UI_PS, 1.0)
+    changes = [k for k in range(1, 64) if bits[k] != bits[k - 1]]
+    v = np.full(t.size, 2 * bits[0] - 1.0)
+    for k in changes:
+        v = np.where(t >= k * UI_PS + late_ps + (20.0 if bits[k] else 0.0), 2 * bits[k] - 1.0, v)
+    v = np.convolve(v, np.ones(41) / 41, "same")
+    v[:30], v[-30:] = v[30], v[-31]
+    mean, spread = plots.fold_phase_ps(t, v, UI_PS)
+    assert spread == pytest.approx(20.0, abs=1.5)
+    assert mean == pytest.approx(late_ps + 10.0, abs=3.0)
