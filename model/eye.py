@@ -718,3 +718,50 @@ def preamp_period(checked):
     pad = pad_waveform(checked, bits, aggressors, periodic=True)
     output = preamp_output(checked, pad, periodic=True)
     return np.arange(output.size) * DT_PS, pad, output
+
+
+# ------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------
+
+def main(argv=None):
+    import argparse
+    import resource
+
+    parser = argparse.ArgumentParser(description="Model figures of a block file at one set of codes, zero skew.")
+    parser.add_argument("--blocks", type=Path, required=True, help="block file (JSON)")
+    parser.add_argument("--codes", default="8,4,32", help="starve,dcd,deskew")
+    arguments = parser.parse_args(argv)
+    try:
+        starve, dcd, deskew = (int(word) for word in arguments.codes.split(","))
+    except ValueError:
+        raise EyeError(f"--codes takes three whole numbers, starve,dcd,deskew, not {arguments.codes!r}") from None
+
+    blocks = load_blocks(arguments.blocks)
+    bits = stimulus.prbs7(128)
+    aggressors = [stimulus.aggressor_bits(128, phase) for phase in stimulus.PHASES]
+    result = margins(blocks, [0.0] * 8, starve, dcd, [deskew] * 8)
+    position = strobe_position_ps(blocks, starve, dcd, deskew)
+    figures = {
+        "model_preamp_eye_mv": preamp_eye_mv(blocks, bits, aggressors),
+        "model_slicer_eye_width_ps": slicer_eye_width_ps(blocks, deskew),
+        "model_eye_early_ps": timing_eye_ps(blocks)[0],
+        "model_eye_late_ps": timing_eye_ps(blocks)[1],
+        "model_strobe_rise_ps": position["rise_ps"],
+        "model_strobe_fall_ps": position["fall_ps"],
+    }
+    figures.update({key: result[key] for key in ("margin_early_ui", "margin_late_ui", "first_four_early_ui",
+                                                  "first_four_late_ui", "jitter_ps_rms", "noise_mv_rms",
+                                                  "noise_ps_rms", "ber")})
+    figures["model_cpu_seconds"] = resource.getrusage(resource.RUSAGE_SELF).ru_utime
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    import sys
+
+    try:
+        main()
+    except (BlockFileError, EyeError) as error:
+        sys.exit(f"eye: {error}")

@@ -262,3 +262,40 @@ def test_fold_phase_of_a_known_waveform(late_ps):
     mean, spread = plots.fold_phase_ps(t, v, UI_PS)
     assert spread == pytest.approx(20.0, abs=1.5)
     assert mean == pytest.approx(late_ps + 10.0, abs=3.0)
+
+
+# ------------------------------------------------------------------------
+# Preamp model
+# ------------------------------------------------------------------------
+
+def compressive_preamp(blocks):
+    """A first-order step of gain 3 with a 30 ps time constant, and a tanh DC curve."""
+    t = np.arange(150) * 2.0
+    blocks["preamp"]["step_mv"] = [0.0] * 50 + list(3.0 * (1 - np.exp(-t / 30.0)))
+    x = np.arange(-220.0, 241.0, 10.0)
+    blocks["preamp"]["dc_in_mv"] = list(x)
+    blocks["preamp"]["dc_out_mv"] = list(300.0 * np.tanh(x / 100.0) + 5.0)
+    return eye.check_blocks(blocks)
+
+
+def test_step_at_inner_eye_amplitude_is_reproduced(ideal):
+    # a step from VREF - 70 mV to VREF + 70 mV gives 140 times the normalised step response
+    checked = compressive_preamp(ideal)
+    vref = eye.vref_mv("tt")
+    pad = np.full(600, vref - 70.0)
+    pad[300:] = vref + 70.0
+    output = eye.preamp_output(checked, pad, periodic=False)
+    expected = 140.0 * np.array(ideal["preamp"]["step_mv"])
+    assert output[250:450] - output[250] == pytest.approx(expected, abs=0.05)
+
+
+def test_full_swing_is_compressed(ideal):
+    # +-180 mV passes the tanh curve, scaled so that +-70 mV keeps the step's gain of 3
+    checked = compressive_preamp(ideal)
+    vref = eye.vref_mv("tt")
+    pad = np.full(600, vref - 180.0)
+    pad[300:] = vref + 180.0
+    output = eye.preamp_output(checked, pad, periodic=False)
+    expected = 3.0 * 140.0 * np.tanh(1.8) / np.tanh(0.7)
+    assert output[-1] - output[0] == pytest.approx(expected, rel=1e-3)
+    assert output[-1] - output[0] < 3.0 * 360.0 * 0.8
