@@ -11,7 +11,8 @@ RUNS    := build/runs
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS    ?= $(shell nproc)
 
-.PHONY: lane lane-slow lane-fast lane-corners check test pending signoff tables channel benches plots clean
+.PHONY: lane lane-slow lane-fast lane-corners check test pending signoff tables channel benches plots clean \
+        lint synth logic logic-plot
 
 # ------------------------------------------------------------------------
 # Environment
@@ -75,6 +76,30 @@ benches: $(PYTHON)
 
 plots: $(PYTHON)
 	$(PYTHON) benches/plot_eye.py $(RUNS)/lane_tt doc/plots/preamp_eye.png
+
+# ------------------------------------------------------------------------
+# Read logic
+# ------------------------------------------------------------------------
+
+RTL := rtl/rd_pkg.sv rtl/sync_2ff.sv rtl/rd_fifo.sv rtl/rd_burst.sv rtl/rd_train.sv rtl/rd_regs.sv rtl/rd_logic.sv
+
+lint:
+	verilator --lint-only -Wall --top-module rd_logic $(RTL)
+
+# read_slang turns an incomplete always_comb into a logic loop rather than a latch, so the check
+# pass must run as well as the latch select
+synth:
+	mkdir -p build/synth
+	yosys -q -l build/synth/yosys.log -p "read_slang $(RTL) --top rd_logic; synth -top rd_logic; check -assert; \
+	  select -assert-none t:\$$dlatch t:\$$adlatch t:\$$dlatchsr t:\$$_DLATCH*; tee -q -o build/synth/stat.txt stat"
+	@grep -E "^ +[0-9]+ +cells$$" build/synth/stat.txt
+
+logic: $(PYTHON)
+	mkdir -p $(RUNS)
+	$(PYTHON) benches/logic/run.py --dir $(RUNS)/logic/bench | tee $(RUNS)/logic_bench.txt
+
+logic-plot: $(PYTHON)
+	$(PYTHON) benches/logic/plot_trace.py --dir $(RUNS)/logic/trace --out doc/plots/training_trace.png
 
 clean:
 	rm -rf build

@@ -83,9 +83,9 @@ async def train(dut, model, limit=CYCLE_LIMIT):
     }
 
 
-async def run_case(dut, timing, skews_ps, phase_ps=0.0, strobe=True, limit=CYCLE_LIMIT):
+async def run_case(dut, timing, skews_ps, phase_ps=0.0, strobe=True, limit=CYCLE_LIMIT, record=False):
     await start(dut)
-    model = LaneModel(dut, timing, skews_ps, phase_ps, strobe)
+    model = LaneModel(dut, timing, skews_ps, phase_ps, strobe, record)
     cocotb.start_soon(model.run())
     result = await train(dut, model, limit)
     return result, model

@@ -42,7 +42,7 @@ class LaneModel:
     PRBS7 a lane, with a static preamble and the 1.5 tCK postamble; each strobe edge passes the
     gate or not, counts in the divider and samples every lane, and each load drives q and rck."""
 
-    def __init__(self, dut, timing, skews_ps, phase_ps=0.0, strobe=True):
+    def __init__(self, dut, timing, skews_ps, phase_ps=0.0, strobe=True, record=False):
         if len(skews_ps) != LANES:
             raise ModelError(f"a byte needs {LANES} skews, not {len(skews_ps)}")
         self.dut = dut
@@ -50,6 +50,7 @@ class LaneModel:
         self.skews_ps = [float(skew) for skew in skews_ps]
         self.phase_ps = float(phase_ps)
         self.strobe = strobe
+        self.record = record
         self.rng = capture.generator()
         self.bits = [prbs7(BURST_BITS, seed) for seed in SEEDS]
         self.ui_ps = timing["ui_ps"]
@@ -97,8 +98,17 @@ class LaneModel:
             elif self.closed_since is None:
                 self.closed_since = now
 
-            self.trace.append((now, gate, codes))
+            if self.record:
+                self._record(now, codes)
             self._edges(now, gate, codes)
+
+    def _record(self, now, codes):
+        burst = self.dut.u_burst
+        passed = None
+        if int(burst.result_valid_o.value):
+            passed = bin(int(burst.even_pass_o.value) & int(burst.odd_pass_o.value)).count("1")
+        self.trace.append({"wclk": now // WCLK_PS, "step": int(self.dut.u_train.step_q.value),
+                           "starve": codes[0], "dcd": codes[1], "deskew": list(codes[2]), "passed": passed})
 
     def _codes(self):
         dut = self.dut

@@ -14,8 +14,11 @@ from benches.logic.harness import CYCLE_LIMIT, run_case
 @cocotb.test()
 async def train_case(dut):
     case = json.loads(Path(os.environ["LOGIC_CASE"]).read_text())
-    result, _ = await run_case(dut, case["timing"], case["skews_ps"], case.get("phase_ps", 0.0),
-                               case.get("strobe", True), CYCLE_LIMIT)
+    trace = os.environ.get("LOGIC_TRACE")
+    result, model = await run_case(dut, case["timing"], case["skews_ps"], case.get("phase_ps", 0.0),
+                                   case.get("strobe", True), CYCLE_LIMIT, record=bool(trace))
+    if trace:
+        Path(trace).write_text(json.dumps(model.trace) + "\n")
     if result is None:
         result = {"ended": False, "limit": CYCLE_LIMIT}
     else:

@@ -1,0 +1,83 @@
+# ------------------------------------------------------------------------
+# test_logic_train.py: trainer on the first lane's timing file
+# ------------------------------------------------------------------------
+
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches.logic import train  # noqa: E402
+from model import capture  # noqa: E402
+
+CASES  = ROOT / "tests" / "cases"
+TIMING = CASES / "timing_first_lane_tt.json"
+
+
+def command(*arguments, env=None):
+    return subprocess.run([sys.executable, "-m", "benches.logic.train", *arguments], cwd=ROOT,
+                          capture_output=True, text=True, env=env)
+
+
+# ------------------------------------------------------------------------
+# Known answers
+# ------------------------------------------------------------------------
+
+def test_zero_skew_trains_near_mid_code(tmp_path):
+    results = train.train(capture.load_timing(TIMING), [("zero", [0.0] * 8)], tmp_path)
+    case = results["cases"][0]
+    assert case["done"] and not case["fail"] and case["error"] == 0
+    assert case["word_clocks"] <= 2048
+    # windows at starve 13 span deskew 15 to 49 with the first fall 49 ps short
+    assert case["starve"] == 13
+    assert all(29 <= code <= 34 for code in case["deskew"])
+
+
+def test_cli_writes_each_case(tmp_path):
+    out = tmp_path / "result.json"
+    run = command("--timing", str(TIMING), "--case", "late:500,0,0,0,0,0,0,0",
+                  "--case", "skewed:150,-150,-150,-150,-150,-150,-150,-150", "--dir", str(tmp_path), "--out", str(out))
+    assert run.returncode == 0, run.stderr
+    cases = json.loads(out.read_text())["cases"]
+    assert [case["name"] for case in cases] == ["late", "skewed"]
+    assert cases[0]["fail"] and cases[0]["error"] != 0
+    assert not cases[1]["fail"]
+    assert cases[1]["deskew"][0] < cases[1]["deskew"][1]
+
+
+# ------------------------------------------------------------------------
+# Bad input
+# ------------------------------------------------------------------------
+
+def test_missing_timing_file(tmp_path):
+    run = command("--timing", str(CASES / "timing_none.json"), "--case", "zero:0,0,0,0,0,0,0,0",
+                  "--dir", str(tmp_path), "--out", str(tmp_path / "r.json"))
+    assert run.returncode != 0 and "does not exist" in run.stderr
+
+
+def test_garbled_timing_file(tmp_path):
+    run = command("--timing", str(CASES / "timing_garbled.json"), "--case", "zero:0,0,0,0,0,0,0,0",
+                  "--dir", str(tmp_path), "--out", str(tmp_path / "r.json"))
+    assert run.returncode != 0 and "not valid JSON" in run.stderr
+
+
+def test_case_with_seven_skews(tmp_path):
+    run = command("--timing", str(TIMING), "--case", "short:0,0,0,0,0,0,0",
+                  "--dir", str(tmp_path), "--out", str(tmp_path / "r.json"))
+    assert run.returncode != 0 and "8 skews" in run.stderr
+    with pytest.raises(train.TrainError, match="8 skews"):
+        train.train(capture.load_timing(TIMING), [("short", [0.0] * 7)], tmp_path)
+
+
+def test_without_icarus(tmp_path):
+    path = os.pathsep.join(part for part in os.environ["PATH"].split(os.pathsep)
+                           if not (Path(part) / "iverilog").exists())
+    run = command("--timing", str(TIMING), "--case", "zero:0,0,0,0,0,0,0,0",
+                  "--dir", str(tmp_path), "--out", str(tmp_path / "r.json"), env={**os.environ, "PATH": path})
+    assert run.returncode != 0 and "iverilog is not on PATH" in run.stderr
