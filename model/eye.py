@@ -221,7 +221,8 @@ def vref_mv(corner):
 
 
 def termination_admittance(f_hz, r_odt_ohm):
-    """Y_term of each port in channel.PORTS order (near ends: driver, victim far end: pad, aggressor far ends: resistor)."""
+    """Y_term of each port in channel.PORTS order: drivers at the near ends, the pad at the
+    victim's far end and resistors at the aggressors' far ends."""
     omega = 2 * math.pi * np.asarray(f_hz, dtype=float)
     driver = 1 / DRIVER_OHM + 1j * omega * DRIVER_CAP_F
     pad = 1 / r_odt_ohm + 1j * omega * (PAD_CAP_F + ESD_CAP_F + RX_WIRE_CAP_F)
@@ -327,7 +328,9 @@ def pad_waveform(checked, bits, aggressors, periodic):
 # ------------------------------------------------------------------------
 # A static compression curve ahead of the small-signal impulse response.
 # Both are scaled so that a step of +-A through the model reproduces the
-# measured step response at the same amplitude exactly.
+# measured step response at the same amplitude exactly. The step response
+# is taken as the answer to an ideal step, so the block run must drive a
+# step much sharper than the channel's edges, or they are counted twice.
 
 
 def step_gain(checked):
