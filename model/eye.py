@@ -444,28 +444,34 @@ class Transitions:
     pad_to_preamp_ps: dict
 
 
-# Data-table pattern: the whole-path data run sends a 1 ns pulse after a long run of zeros,
-# with both aggressors quiet.
-TABLE_LEAD_BITS  = 12
-TABLE_PULSE_BITS = 2
+# Data-table pattern of the whole-path data run, aggressors quiet. Its delays are the mean of
+# two rises after six zeros (bits 6 and 13) and two falls after six ones (bits 19 and 26).
+TABLE_BITS  = (0,) * 6 + (1,) + (0,) * 6 + (1,) * 6 + (0,) + (1,) * 6 + (0,) * 4
+TABLE_EDGES = {"rise": (6, 13), "fall": (19, 26)}
+TABLE_LEAD  = 8
 
 
 def table_delays_ps(checked):
     """Pad (VREF) and preamp-output (zero) crossings of the data-table pattern, by edge,
     against the driver's bit boundary."""
     ui_ps = checked["ui_ps"]
-    bits = np.zeros(2 * TABLE_LEAD_BITS + TABLE_PULSE_BITS, dtype=int)
-    bits[TABLE_LEAD_BITS:TABLE_LEAD_BITS + TABLE_PULSE_BITS] = 1
+    bits = np.r_[np.zeros(TABLE_LEAD, dtype=int), TABLE_BITS, np.zeros(TABLE_LEAD, dtype=int)]
     pad = pad_waveform(checked, bits, [0 * bits, 0 * bits], periodic=False)
     output = preamp_output(checked, pad, periodic=False)
-    t_s = np.arange(output.size) * DT_PS * 1e-12
+    t_ps = np.arange(output.size) * DT_PS
     delays = {}
     for name, wave, level in (("pad", pad, vref_mv(checked["corner"])), ("preamp", output, 0.0)):
-        for edge, start in (("rise", TABLE_LEAD_BITS), ("fall", TABLE_LEAD_BITS + TABLE_PULSE_BITS)):
-            times = measure.crossings(t_s, wave, level, edge) * 1e12 - start * ui_ps
-            if times.size != 1:
-                raise EyeError(f"the data-table pulse crosses the {name} threshold {times.size} times on its {edge}")
-            delays[(name, edge)] = float(times[0])
+        for edge, boundaries in TABLE_EDGES.items():
+            found = measure.crossings(t_ps, wave, level, edge)
+            late = []
+            for boundary in boundaries:
+                start = (TABLE_LEAD + boundary) * ui_ps
+                later = found[found > start - ui_ps / 2] - start
+                if later.size == 0 or later[0] > 3 * ui_ps:
+                    raise EyeError(f"the data-table pattern does not cross the {name} threshold on its {edge} "
+                                   f"within 3 UI of bit {boundary}")
+                late.append(later[0])
+            delays[(name, edge)] = float(np.mean(late))
     return delays
 
 
