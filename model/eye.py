@@ -47,10 +47,11 @@ BER            = 1e-12
 # so its offset is converted through an estimated CMOS edge: 2.4 V differential over about 100 ps.
 SLICER_SLOPE_MV_PER_PS = 20.0
 
-STARVE_CODES = 16
-DCD_CODES    = 8
-DESKEW_CODES = 64
-FIRST_EDGES  = 4
+STARVE_CODES  = 16
+DCD_CODES     = 8
+DESKEW_CODES  = 64
+FIRST_EDGES   = 4
+LONE_BIT_CODE = 32
 
 
 class BlockFileError(ValueError):
@@ -552,11 +553,12 @@ def mean_delay_ps(checked, code):
     return 0.5 * (checked["data_rise_ps"][code] + checked["data_fall_ps"][code])
 
 
-def lone_bit_extra_ps(checked, code, found):
-    """Width a lone one and a lone zero lose after the preamp beyond the settled difference
-    of the data path after the preamp: L - (post_rise - post_fall) for a one, and the mirror for a zero."""
-    post_rise = checked["data_rise_ps"][code] - found.pad_to_preamp_ps["rise"]
-    post_fall = checked["data_fall_ps"][code] - found.pad_to_preamp_ps["fall"]
+def lone_bit_extra_ps(checked, found):
+    """Width a lone one and a lone zero lose after the preamp beyond the settled difference of the
+    data path there: L - (post_rise - post_fall) for a one and the mirror for a zero, at the code
+    of the lone-bit run. Each code's own difference then comes in through its D_rise and D_fall."""
+    post_rise = checked["data_rise_ps"][LONE_BIT_CODE] - found.pad_to_preamp_ps["rise"]
+    post_fall = checked["data_fall_ps"][LONE_BIT_CODE] - found.pad_to_preamp_ps["fall"]
     return checked["lone_one_ps"] - (post_rise - post_fall), checked["lone_zero_ps"] - (post_fall - post_rise)
 
 
@@ -564,7 +566,7 @@ def slicer_crossings_ps(checked, code, found):
     """x_j = D_edge(c) - M(c) + ISI_j + lone-bit shift + slicer offset shift, per transition."""
     rise = found.rise
     skew = np.where(rise, checked["data_rise_ps"][code], checked["data_fall_ps"][code]) - mean_delay_ps(checked, code)
-    extra_one, extra_zero = lone_bit_extra_ps(checked, code, found)
+    extra_one, extra_zero = lone_bit_extra_ps(checked, found)
 
     # a lone bit loses half its extra width at each edge
     extra = {1: extra_one, -1: extra_zero}
