@@ -29,7 +29,8 @@ STEP_LEAD_PS   = 100.0
 # Pad and terminations
 # ESD_CAP_F is the junction capacitance of diodevdd_2kv and diodevss_2kv at the 180 mV mid level,
 # from the kit's cj0, m and vj. RX_WIRE_CAP_F is the lane's cw_dq_rx behind the 100 ohm input resistor.
-# The lane ends the aggressors' far ends in plain 60 ohm resistors.
+# The lane ends the aggressors' far ends in plain 60 ohm resistors. PULL_UP_OHM is pad_dqs's idle
+# pull-up at typical, which holds an undriven pad_c at 46 mV against the 60 ohm ODT.
 DRIVER_OHM     = 40.0
 DRIVER_CAP_F   = 200e-15
 ODT_OHM_TYP    = 60.0
@@ -37,6 +38,8 @@ PAD_CAP_F      = 200e-15
 ESD_CAP_F      = 53e-15
 RX_WIRE_CAP_F  = 15e-15
 AGGRESSOR_OHM  = 60.0
+QUIET_OHM      = 40.0
+PULL_UP_OHM    = 1505.0
 RPPD_SHEET_OHM = {"typ": 260.0, "wcs": 286.0, "bcs": 234.0}
 
 JITTER_PS_RMS  = 3.0
@@ -221,9 +224,9 @@ def vref_mv(corner):
     return 1e3 * float(_corner(corner)["params"]["vref"])
 
 
-def termination_admittance(f_hz, r_odt_ohm):
-    """Y_term of each port in channel.PORTS order: drivers at the near ends, the pad at the
-    victim's far end and resistors at the aggressors' far ends."""
+def dq_admittance(f_hz, r_odt_ohm):
+    """Y_term of each port of the DQ fixture in channel.PORTS order: drivers at the near ends,
+    the pad at the victim's far end and plain resistors at the aggressors' far ends."""
     omega = 2 * math.pi * np.asarray(f_hz, dtype=float)
     driver = 1 / DRIVER_OHM + 1j * omega * DRIVER_CAP_F
     pad = 1 / r_odt_ohm + 1j * omega * (PAD_CAP_F + ESD_CAP_F + RX_WIRE_CAP_F)
@@ -231,15 +234,37 @@ def termination_admittance(f_hz, r_odt_ohm):
     return np.stack([driver, pad, driver, aggressor, driver, aggressor], axis=1)
 
 
-def pad_transfer(f_hz, r_odt_ohm):
-    """H(f) = V_pad / V_source for the victim, agg1 and agg2 drivers, from (Y_net + Y_term) V = I."""
+def dqs_admittance(f_hz, r_odt_ohm):
+    """Y_term of the DQS fixture: DQS_t on the victim line and DQS_c on agg1, both into a pad leg
+    (pad_c with its idle pull-up), and the quiet third line ended in 40 ohm at both ends."""
+    omega = 2 * math.pi * np.asarray(f_hz, dtype=float)
+    driver = 1 / DRIVER_OHM + 1j * omega * DRIVER_CAP_F
+    pad = 1 / r_odt_ohm + 1j * omega * (PAD_CAP_F + ESD_CAP_F + RX_WIRE_CAP_F)
+    quiet = np.full_like(omega, 1 / QUIET_OHM, dtype=complex)
+    pull_up = 1 / (PULL_UP_OHM * r_odt_ohm / ODT_OHM_TYP)
+    return np.stack([driver, pad, driver, pad + pull_up, quiet, quiet], axis=1)
+
+
+def port_transfer(f_hz, admittance, sources, outputs):
+    """H(f)[output, source] = V_output / V_source from (Y_net + Y_term) V = I, each source a
+    driver's open-circuit voltage behind DRIVER_OHM."""
     network = channel.network(channel.load(), f_hz)
-    nodal = network.y + termination_admittance(f_hz, r_odt_ohm)[:, :, None] * np.eye(6)
-    sources = np.zeros((len(f_hz), 6, 3), dtype=complex)
-    for column, port in enumerate(("vic_near", "agg1_near", "agg2_near")):
-        sources[:, channel.PORTS.index(port), column] = 1 / DRIVER_OHM
-    volts = np.linalg.solve(nodal, sources)
-    return volts[:, channel.PORTS.index("vic_far"), :]
+    nodal = network.y + admittance[:, :, None] * np.eye(len(channel.PORTS))
+    currents = np.zeros((len(f_hz), len(channel.PORTS), len(sources)), dtype=complex)
+    for column, port in enumerate(sources):
+        currents[:, channel.PORTS.index(port), column] = 1 / DRIVER_OHM
+    volts = np.linalg.solve(nodal, currents)
+    return volts[:, [channel.PORTS.index(port) for port in outputs], :]
+
+
+def pull_up_offset_mv(r_odt_ohm, vdd):
+    """DC shift of pad_t and pad_c while both DQS drivers drive, from the pull-up's current vdd / R."""
+    admittance = dqs_admittance([0.0], r_odt_ohm)
+    nodal = channel.network(channel.load(), [0.0]).y[0] + np.diag(admittance[0])
+    current = np.zeros(len(channel.PORTS), dtype=complex)
+    current[channel.PORTS.index("agg1_far")] = vdd / (PULL_UP_OHM * r_odt_ohm / ODT_OHM_TYP)
+    volts = np.linalg.solve(nodal, current).real
+    return 1e3 * volts[channel.PORTS.index("vic_far")], 1e3 * volts[channel.PORTS.index("agg1_far")]
 
 
 @contextlib.contextmanager
@@ -273,10 +298,9 @@ def trapezoid_spectrum(f_hz, width_s, ramp_s, start_s):
             * np.exp(-2j * math.pi * f_hz * (start_s + width_s / 2)))
 
 
-@lru_cache(maxsize=8)
-def pad_pulses(r_odt_ohm, vddq, ui_ps):
-    """Pad voltage (mV) for one '1' bit of the victim and of each aggressor driver, on the DT_PS grid.
-    The bit starts at PULSE_START_PS, and the band is tapered off between 15 and 30 GHz."""
+def _pulses(transfer, vddq, ui_ps):
+    """Pad voltage (mV) for one '1' bit of each source, on the DT_PS grid and starting at
+    PULSE_START_PS, with the band tapered off between 15 and 30 GHz."""
     step_s = DT_PS * 1e-12
     f_hz = np.fft.rfftfreq(FFT_POINTS, step_s)
     used = f_hz <= CUTOFF_HZ[1]
@@ -285,12 +309,27 @@ def pad_pulses(r_odt_ohm, vddq, ui_ps):
     taper[band] = 0.5 * (1 + np.cos(math.pi * (f_hz[used][band] - CUTOFF_HZ[0]) / (CUTOFF_HZ[1] - CUTOFF_HZ[0])))
 
     with one_blas_thread():
-        transfer = pad_transfer(f_hz[used], r_odt_ohm)
-    source = trapezoid_spectrum(f_hz[used], ui_ps * 1e-12, stimulus.RAMP, PULSE_START_PS * 1e-12)
-    spectrum = np.zeros((len(f_hz), 3), dtype=complex)
-    spectrum[used] = transfer * (source * taper)[:, None]
-    pulses = np.fft.irfft(spectrum, FFT_POINTS, axis=0) / step_s
-    return 1e3 * vddq * pulses.T
+        response = transfer(f_hz[used])
+    source = trapezoid_spectrum(f_hz[used], ui_ps * 1e-12, stimulus.RAMP, PULSE_START_PS * 1e-12) * taper
+    spectrum = np.zeros((len(f_hz),) + response.shape[1:], dtype=complex)
+    spectrum[used] = response * source[:, None, None]
+    return 1e3 * vddq * np.moveaxis(np.fft.irfft(spectrum, FFT_POINTS, axis=0) / step_s, 0, -1)
+
+
+@lru_cache(maxsize=8)
+def pad_pulses(r_odt_ohm, vddq, ui_ps):
+    """DQ pad pulses (mV) from the victim, agg1 and agg2 drivers."""
+    def transfer(f_hz):
+        return port_transfer(f_hz, dq_admittance(f_hz, r_odt_ohm), ("vic_near", "agg1_near", "agg2_near"), ("vic_far",))
+    return _pulses(transfer, vddq, ui_ps)[0]
+
+
+@lru_cache(maxsize=8)
+def dqs_pulses(r_odt_ohm, vddq, ui_ps):
+    """DQS pad pulses (mV), [pad][driver] with pad_t and DQS_t first."""
+    def transfer(f_hz):
+        return port_transfer(f_hz, dqs_admittance(f_hz, r_odt_ohm), ("vic_near", "agg1_near"), ("vic_far", "agg1_far"))
+    return _pulses(transfer, vddq, ui_ps)
 
 
 # ------------------------------------------------------------------------
@@ -476,6 +515,78 @@ def table_delays_ps(checked):
     return delays
 
 
+# ------------------------------------------------------------------------
+# Strobe at the pads
+# ------------------------------------------------------------------------
+# The tables run from each path's own pad crossing. The DQS crossing at the
+# pads is placed here against the mean DQ table crossing for drivers that
+# launch together, and the first edges after the static preamble against
+# the settled ones, because the channel's tail moves them at the pads.
+
+STROBE_IDLE_BITS   = 8
+STROBE_TOGGLE_BITS = 48
+STROBE_SETTLED     = (24, 44)
+
+
+@lru_cache(maxsize=8)
+def strobe_pads(r_odt_ohm, vddq, vdd, vref, ui_ps):
+    """(settled, first four) DQS pad crossings by edge against the mean DQ table crossing at the pad.
+    The drivers are taken as driving low before the preamble, where the bench's are in high impedance."""
+    preamble = 2 * stimulus.PREAMBLE
+    true = np.r_[np.zeros(STROBE_IDLE_BITS + preamble), np.tile([1, 0], STROBE_TOGGLE_BITS // 2)]
+    complement = np.r_[np.zeros(STROBE_IDLE_BITS), np.ones(preamble), np.tile([0, 1], STROBE_TOGGLE_BITS // 2)]
+    pulses = dqs_pulses(r_odt_ohm, vddq, ui_ps)
+    offset_t, offset_c = pull_up_offset_mv(r_odt_ohm, vdd)
+    pad_t = superpose(pulses[0, 0], true, ui_ps, False) + superpose(pulses[0, 1], complement, ui_ps, False) + offset_t
+    pad_c = superpose(pulses[1, 0], true, ui_ps, False) + superpose(pulses[1, 1], complement, ui_ps, False) + offset_c
+    t_ps = np.arange(pad_t.size) * DT_PS
+
+    start = STROBE_IDLE_BITS + preamble
+    settled, first = {}, {}
+    for edge, parity in (("rise", 0), ("fall", 1)):
+        found = measure.crossings(t_ps, pad_t - pad_c, 0.0, edge)
+        boundaries = (start + np.arange(parity, STROBE_TOGGLE_BITS, 2)) * ui_ps
+        index = np.searchsorted(found, boundaries - ui_ps / 2)
+        if np.any(index >= found.size) or np.any(found[np.minimum(index, found.size - 1)] - boundaries > ui_ps):
+            raise EyeError(f"a DQS {edge} edge does not cross at the pads within a UI")
+        delays = found[index] - boundaries
+        settled[edge] = float(np.mean(delays[STROBE_SETTLED[0] // 2:STROBE_SETTLED[1] // 2]))
+        first[edge] = delays[:FIRST_EDGES] - settled[edge]
+
+    bits = np.array(TABLE_BITS)
+    pad = superpose(pad_pulses(r_odt_ohm, vddq, ui_ps)[0], bits, ui_ps, False)
+    mean = np.mean([_first_after(np.arange(pad.size) * DT_PS, pad, vref, edge, np.array(boundaries) * ui_ps, ui_ps)
+                    for edge, boundaries in TABLE_EDGES.items()])
+    return ({edge: settled[edge] - mean for edge in settled}, {edge: tuple(first[edge]) for edge in first})
+
+
+def _first_after(t_ps, wave, level, edge, starts_ps, ui_ps):
+    """Mean delay from each start to the wave's next crossing of level on that edge."""
+    found = measure.crossings(t_ps, wave, level, edge)
+    late = []
+    for start in starts_ps:
+        later = found[found > start - ui_ps / 2] - start
+        if later.size == 0 or later[0] > 3 * ui_ps:
+            raise EyeError(f"no {edge} crossing of {level:g} mV within 3 UI of {start:g} ps")
+        late.append(later[0])
+    return float(np.mean(late))
+
+
+def strobe_at_pads(checked):
+    """strobe_pads() at the block file's corner."""
+    corner = checked["corner"]
+    return strobe_pads(odt_ohm(corner), vddq_v(corner), float(_corner(corner)["vdd"]), vref_mv(corner), checked["ui_ps"])
+
+
+def strobe_edges_ps(checked, starve, dcd):
+    """Settled and first-four strobe edges at the slicer pins in the DQ frame, by edge:
+    T = T_table(S, D) + DQS pad offset, and T + first-edge extra at the pins and at the pads."""
+    pad_settled, pad_first = strobe_at_pads(checked)
+    settled = {edge: checked[f"strobe_{edge}_ps"][starve, dcd] + pad_settled[edge] for edge in ("rise", "fall")}
+    first = {edge: settled[edge] + checked[f"first_{edge}_ps"] + np.array(pad_first[edge]) for edge in settled}
+    return settled, first
+
+
 def _nearest_crossings(t_ps, v, level, edge, targets_ps, period_ps):
     """Crossing of level nearest each target time in a periodic waveform."""
     span = np.concatenate([t_ps - period_ps, t_ps, t_ps + period_ps])
@@ -626,19 +737,17 @@ def _code(name, value, count):
 
 
 def strobe_position_ps(blocks, starve, dcd, deskew_code):
-    """Strobe edges at the slicer pins against the centre of the data eye that each edge samples
-    (bit k for the edge that starts bit k at the pads), positive when the strobe is late, for
-    zero skew: T_strobe - M(c) - (early + late) / 2."""
+    """Settled strobe edges at the slicer pins against the centre of the data eye that each edge
+    samples (bit k for the edge that starts bit k at the drivers), positive when the strobe is
+    late, for zero skew: T_strobe - M(c) - (early + late) / 2."""
     checked = check_blocks(blocks)
     starve = _code("starve", starve, STARVE_CODES)
     dcd = _code("dcd", dcd, DCD_CODES)
     code = _code("deskew_code", deskew_code, DESKEW_CODES)
     early, late = code_eye_ps(checked, code)
     centre = mean_delay_ps(checked, code) + (early + late) / 2
-    return {
-        "rise_ps": float(checked["strobe_rise_ps"][starve, dcd] - centre),
-        "fall_ps": float(checked["strobe_fall_ps"][starve, dcd] - centre),
-    }
+    settled, _ = strobe_edges_ps(checked, starve, dcd)
+    return {"rise_ps": float(settled["rise"] - centre), "fall_ps": float(settled["fall"] - centre)}
 
 
 def sampling_margins_ui(position_ps, early_ps, late_ps, ui_ps):
@@ -650,7 +759,8 @@ def sampling_margins_ui(position_ps, early_ps, late_ps, ui_ps):
 def margins(blocks, skews_ps, starve, dcd, deskew_codes):
     """1e-12 timing margins each side of the sampling point, worst bit of the byte, with the first
     four strobe edges of a burst apart. Bit b with skew s_b and code c_b samples at
-    p = T_strobe(S, D) - s_b - M(c_b), even bits on the rising edge and odd bits on the falling one."""
+    p = T_strobe(S, D) - s_b - M(c_b), even bits on the rising edge and odd bits on the falling one,
+    with T_strobe in the DQ frame of strobe_edges_ps()."""
     checked = check_blocks(blocks)
     starve = _code("starve", starve, STARVE_CODES)
     dcd = _code("dcd", dcd, DCD_CODES)
@@ -665,16 +775,15 @@ def margins(blocks, skews_ps, starve, dcd, deskew_codes):
     ui_ps = checked["ui_ps"]
     found = cached_transitions(checked)
     sigma = crossing_sigma_ps(found)
-    strobe = {"rise": checked["strobe_rise_ps"][starve, dcd], "fall": checked["strobe_fall_ps"][starve, dcd]}
-    first = {"rise": checked["first_rise_ps"], "fall": checked["first_fall_ps"]}
+    strobe, first = strobe_edges_ps(checked, starve, dcd)
 
     per_bit = []
     for bit, (skew, code) in enumerate(zip(skews, codes)):
         early, late = eye_limits_ps(checked, slicer_crossings_ps(checked, code, found), sigma, Q_BER)
         reference = skew + mean_delay_ps(checked, code)
         settled = [sampling_margins_ui(strobe[edge] - reference, early, late, ui_ps) for edge in strobe]
-        opening = [sampling_margins_ui(strobe[edge] + extra - reference, early, late, ui_ps)
-                   for edge in strobe for extra in first[edge]]
+        opening = [sampling_margins_ui(time - reference, early, late, ui_ps)
+                   for edge in strobe for time in first[edge]]
         per_bit.append({
             "bit": bit, "skew_ps": skew, "deskew": code,
             "position_rise_ps": float(strobe["rise"] - reference),

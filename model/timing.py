@@ -8,6 +8,8 @@ import json
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
@@ -16,21 +18,31 @@ from model import eye  # noqa: E402
 
 
 def from_blocks(blocks):
-    """The timing file of the capture rule: the block tables as they are, and eye_ps from the
-    model eye without noise, relative to the mean data crossing at the slicer inputs."""
+    """The timing file of the capture rule: eye_ps from the model eye without noise, relative to
+    the mean data crossing at the slicer inputs, and the strobe tables moved into the same frame.
+
+    The capture rule takes DQ and DQS as aligned at the pads, while the block tables start at each
+    path's own pad crossing. Each strobe table therefore gains the model's DQS pad crossing against
+    the mean DQ table crossing, and strobe_first gains the first edges' shift at the pads."""
     checked = eye.check_blocks(blocks)
     early, late = eye.timing_eye_ps(blocks)
     if late <= early:
         raise eye.EyeError(f"the slicer-input eye is closed without noise ({early:.1f} to {late:.1f} ps)")
+    pad_settled, pad_first = eye.strobe_at_pads(checked)
+
+    def rounded(values):
+        return np.round(np.asarray(values, dtype=float), 3).tolist()
+
     return {
         "corner": checked["corner"],
         "source": f"model/timing.py from the block file ({blocks['source']})",
         "ui_ps": checked["ui_ps"],
-        "strobe_rise_ps": checked["strobe_rise_ps"].tolist(),
-        "strobe_fall_ps": checked["strobe_fall_ps"].tolist(),
-        "strobe_first_ps": {"rise": checked["first_rise_ps"].tolist(), "fall": checked["first_fall_ps"].tolist()},
-        "data_rise_ps": checked["data_rise_ps"].tolist(),
-        "data_fall_ps": checked["data_fall_ps"].tolist(),
+        "strobe_rise_ps": rounded(checked["strobe_rise_ps"] + pad_settled["rise"]),
+        "strobe_fall_ps": rounded(checked["strobe_fall_ps"] + pad_settled["fall"]),
+        "strobe_first_ps": {edge: rounded(checked[f"first_{edge}_ps"] + np.array(pad_first[edge]))
+                            for edge in ("rise", "fall")},
+        "data_rise_ps": rounded(checked["data_rise_ps"]),
+        "data_fall_ps": rounded(checked["data_fall_ps"]),
         "eye_ps": [round(early, 3), round(late, 3)],
     }
 

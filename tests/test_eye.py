@@ -66,6 +66,17 @@ def ideal_transitions(checked):
                            np.zeros(count, dtype=int), np.zeros(count, dtype=int), {"rise": 0.0, "fall": 0.0})
 
 
+def aligned_pads(checked):
+    """DQS crossing the pads with the mean DQ crossing, and no first-edge shift there."""
+    return {"rise": 0.0, "fall": 0.0}, {"rise": (0.0,) * 4, "fall": (0.0,) * 4}
+
+
+@pytest.fixture
+def ideal_lane(monkeypatch):
+    monkeypatch.setattr(eye, "transitions", ideal_transitions)
+    monkeypatch.setattr(eye, "strobe_at_pads", aligned_pads)
+
+
 def burst():
     bits = stimulus.prbs7(128)
     return bits, [stimulus.aggressor_bits(128, phase) for phase in stimulus.PHASES]
@@ -138,8 +149,7 @@ def test_rise_late_data_path_moves_crossings(ideal, monkeypatch):
 # Margins
 # ------------------------------------------------------------------------
 
-def test_ideal_lane_margins(ideal, monkeypatch):
-    monkeypatch.setattr(eye, "transitions", ideal_transitions)
+def test_ideal_lane_margins(ideal, ideal_lane):
     result = eye.margins(ideal, [0.0] * 8, 8, 4, [32] * 8)
     for key in ("margin_early_ui", "margin_late_ui", "first_four_early_ui", "first_four_late_ui"):
         assert result[key] == pytest.approx(IDEAL_MARGIN, abs=1e-4)
@@ -148,8 +158,7 @@ def test_ideal_lane_margins(ideal, monkeypatch):
     assert eye.strobe_position_ps(ideal, 8, 4, 32) == pytest.approx({"rise_ps": 0.0, "fall_ps": 0.0}, abs=1e-6)
 
 
-def test_later_strobe_moves_margins(ideal, monkeypatch):
-    monkeypatch.setattr(eye, "transitions", ideal_transitions)
+def test_later_strobe_moves_margins(ideal, ideal_lane):
     ideal["strobe_rise_ps"] = [[300.0] * 8 for _ in range(16)]
     ideal["strobe_fall_ps"] = [[300.0] * 8 for _ in range(16)]
     result = eye.margins(ideal, [0.0] * 8, 8, 4, [32] * 8)
@@ -159,9 +168,8 @@ def test_later_strobe_moves_margins(ideal, monkeypatch):
 
 
 @pytest.mark.parametrize("skews, early_bit, late_bit", [([30.0, -20.0], 0, 1), ([-20.0, 30.0], 1, 0)])
-def test_worst_bit_in_both_orders(ideal, monkeypatch, skews, early_bit, late_bit):
+def test_worst_bit_in_both_orders(ideal, ideal_lane, skews, early_bit, late_bit):
     # data 30 ps late puts the sampling point 30 ps early in its eye
-    monkeypatch.setattr(eye, "transitions", ideal_transitions)
     result = eye.margins(ideal, skews, 8, 4, [32, 32])
     assert result["margin_early_ui"] == pytest.approx(IDEAL_MARGIN - 30 / UI_PS, abs=1e-4)
     assert result["margin_late_ui"] == pytest.approx(IDEAL_MARGIN - 20 / UI_PS, abs=1e-4)
@@ -169,8 +177,7 @@ def test_worst_bit_in_both_orders(ideal, monkeypatch, skews, early_bit, late_bit
 
 
 @pytest.mark.parametrize("first", [[-40.0, 0.0, 0.0, 10.0], [10.0, 0.0, 0.0, -40.0]])
-def test_first_edges_apart(ideal, monkeypatch, first):
-    monkeypatch.setattr(eye, "transitions", ideal_transitions)
+def test_first_edges_apart(ideal, ideal_lane, first):
     ideal["strobe_first_ps"]["fall"] = first
     result = eye.margins(ideal, [0.0] * 8, 8, 4, [32] * 8)
     assert result["margin_early_ui"] == pytest.approx(IDEAL_MARGIN, abs=1e-4)
@@ -299,3 +306,40 @@ def test_full_swing_is_compressed(ideal):
     expected = 3.0 * 140.0 * np.tanh(1.8) / np.tanh(0.7)
     assert output[-1] - output[0] == pytest.approx(expected, rel=1e-3)
     assert output[-1] - output[0] < 3.0 * 360.0 * 0.8
+
+
+# ------------------------------------------------------------------------
+# Strobe at the pads
+# ------------------------------------------------------------------------
+
+def test_pull_up_shift_during_a_burst():
+    # 1.2 V through 1505 ohm into 60 ohm ODT beside the driver's 40 ohm and 1.2 ohm of line
+    shunt = 1 / (1 / 60 + 1 / 41.2 + 1 / 1505)
+    assert eye.pull_up_offset_mv(60.0, 1.2)[1] == pytest.approx(1200 / 1505 * shunt, abs=0.3)
+
+
+def test_pull_up_offset_splits_rise_and_fall(monkeypatch):
+    # Quiet legs of 360 mV with 100 ps edges give a differential slope of 7.2 mV/ps, so the pull-up's
+    # shift of pad_c makes the rising crossing late and the falling one early by the same time.
+    start = eye.PULSE_START_PS
+    own = trapezoid(start, 360.0)
+    quiet = np.zeros(eye.FFT_POINTS)
+    monkeypatch.setattr(eye, "dqs_pulses", lambda *args: np.array([[own, quiet], [quiet, own]]))
+    monkeypatch.setattr(eye, "pad_pulses", lambda *args: np.array([own, quiet, quiet]))
+    eye.strobe_pads.cache_clear()
+    settled, first = eye.strobe_pads(60.0, 0.6, 1.2, 180.0, UI_PS)
+    eye.strobe_pads.cache_clear()
+    offset_t, offset_c = eye.pull_up_offset_mv(60.0, 1.2)
+    shift = (offset_c - offset_t) / 7.2
+    assert settled["rise"] == pytest.approx(shift, abs=0.3)
+    assert settled["fall"] == pytest.approx(-shift, abs=0.3)
+    assert np.abs(first["rise"]).max() < 0.3 and np.abs(first["fall"]).max() < 0.3
+
+
+def test_first_high_times_at_the_pads(ideal):
+    # The first lane's strobe table run at tt, from the schematic, read 449, 470 and 476 ps for the
+    # first high times at the pads against 483 ps once settled.
+    settled, first = eye.strobe_at_pads(eye.check_blocks(ideal))
+    high = UI_PS + settled["fall"] - settled["rise"]
+    assert high == pytest.approx(483.0, abs=3.0)
+    assert high + np.array(first["fall"][:3]) - np.array(first["rise"][:3]) == pytest.approx([449.0, 470.0, 476.0], abs=4.0)

@@ -40,8 +40,13 @@ def clean_channel(r_odt_ohm, vddq, ui_ps):
     return np.array([victim, quiet, quiet])
 
 
+def aligned_pads(checked):
+    return {"rise": 0.0, "fall": 0.0}, {"rise": (0.0,) * 4, "fall": (0.0,) * 4}
+
+
 def test_ideal_lane_opens_whole_ui(ideal, monkeypatch):
     monkeypatch.setattr(eye, "pad_pulses", clean_channel)
+    monkeypatch.setattr(eye, "strobe_at_pads", aligned_pads)
     result = timing.from_blocks(ideal)
     assert set(result) == KEYS
     assert result["eye_ps"] == pytest.approx([0.0, 500.0], abs=0.5)
@@ -70,6 +75,20 @@ def test_first_lane_figures():
     assert 0.0 < early < late < 500.0
     assert 350.0 < late - early < 500.0
     assert json.loads(json.dumps(result)) == result
+
+
+def test_strobe_moved_into_the_dq_frame(ideal, monkeypatch):
+    # DQS rising edges 12 ps early and falling edges 5 ps late at the pads, the first rise 30 ps late
+    def pads(checked):
+        return {"rise": -12.0, "fall": 5.0}, {"rise": (30.0, 0.0, 0.0, 0.0), "fall": (0.0,) * 4}
+
+    monkeypatch.setattr(eye, "pad_pulses", clean_channel)
+    monkeypatch.setattr(eye, "strobe_at_pads", pads)
+    ideal["strobe_first_ps"]["rise"] = [-10.0, 0.0, 0.0, 0.0]
+    result = timing.from_blocks(ideal)
+    assert result["strobe_rise_ps"][8][4] == pytest.approx(250.0 - 12.0)
+    assert result["strobe_fall_ps"][3][7] == pytest.approx(250.0 + 5.0)
+    assert result["strobe_first_ps"]["rise"] == pytest.approx([20.0, 0.0, 0.0, 0.0])
 
 
 def test_missing_key(ideal):
