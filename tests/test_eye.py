@@ -29,8 +29,10 @@ IDEAL_MARGIN = (UI_PS / 2 - eye.Q_BER * SIGMA_PS) / UI_PS
 @pytest.fixture(autouse=True)
 def fresh_cache():
     eye._TRANSITIONS.clear()
+    eye.strobe_pads.cache_clear()
     yield
     eye._TRANSITIONS.clear()
+    eye.strobe_pads.cache_clear()
 
 
 @pytest.fixture

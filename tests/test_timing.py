@@ -23,8 +23,10 @@ KEYS = {"corner", "source", "ui_ps", "strobe_rise_ps", "strobe_fall_ps", "strobe
 @pytest.fixture(autouse=True)
 def fresh_cache():
     eye._TRANSITIONS.clear()
+    eye.strobe_pads.cache_clear()
     yield
     eye._TRANSITIONS.clear()
+    eye.strobe_pads.cache_clear()
 
 
 @pytest.fixture
