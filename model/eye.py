@@ -491,6 +491,18 @@ TABLE_EDGES = {"rise": (6, 13), "fall": (19, 26)}
 TABLE_LEAD  = 8
 
 
+def _first_after(t_ps, wave, level, edge, starts_ps, ui_ps):
+    """Mean delay from each start to the wave's next crossing of level on that edge."""
+    found = measure.crossings(t_ps, wave, level, edge)
+    late = []
+    for start in starts_ps:
+        later = found[found > start - ui_ps / 2] - start
+        if later.size == 0 or later[0] > 3 * ui_ps:
+            raise EyeError(f"no {edge} crossing of {level:g} mV within 3 UI of {start:g} ps")
+        late.append(later[0])
+    return float(np.mean(late))
+
+
 def table_delays_ps(checked):
     """Pad (VREF) and preamp-output (zero) crossings of the data-table pattern, by edge,
     against the driver's bit boundary."""
@@ -502,16 +514,8 @@ def table_delays_ps(checked):
     delays = {}
     for name, wave, level in (("pad", pad, vref_mv(checked["corner"])), ("preamp", output, 0.0)):
         for edge, boundaries in TABLE_EDGES.items():
-            found = measure.crossings(t_ps, wave, level, edge)
-            late = []
-            for boundary in boundaries:
-                start = (TABLE_LEAD + boundary) * ui_ps
-                later = found[found > start - ui_ps / 2] - start
-                if later.size == 0 or later[0] > 3 * ui_ps:
-                    raise EyeError(f"the data-table pattern does not cross the {name} threshold on its {edge} "
-                                   f"within 3 UI of bit {boundary}")
-                late.append(later[0])
-            delays[(name, edge)] = float(np.mean(late))
+            starts = (TABLE_LEAD + np.array(boundaries)) * ui_ps
+            delays[(name, edge)] = _first_after(t_ps, wave, level, edge, starts, ui_ps)
     return delays
 
 
@@ -558,18 +562,6 @@ def strobe_pads(r_odt_ohm, vddq, vdd, vref, ui_ps):
     mean = np.mean([_first_after(np.arange(pad.size) * DT_PS, pad, vref, edge, np.array(boundaries) * ui_ps, ui_ps)
                     for edge, boundaries in TABLE_EDGES.items()])
     return ({edge: settled[edge] - mean for edge in settled}, {edge: tuple(first[edge]) for edge in first})
-
-
-def _first_after(t_ps, wave, level, edge, starts_ps, ui_ps):
-    """Mean delay from each start to the wave's next crossing of level on that edge."""
-    found = measure.crossings(t_ps, wave, level, edge)
-    late = []
-    for start in starts_ps:
-        later = found[found > start - ui_ps / 2] - start
-        if later.size == 0 or later[0] > 3 * ui_ps:
-            raise EyeError(f"no {edge} crossing of {level:g} mV within 3 UI of {start:g} ps")
-        late.append(later[0])
-    return float(np.mean(late))
 
 
 def strobe_at_pads(checked):
