@@ -10,8 +10,8 @@ module rd_train
   parameter int unsigned CoarseBudget  = 880,
   parameter int unsigned DeskewBudget  = 1000,
   parameter int unsigned GateWait      = 40,
-  parameter int unsigned StarveShift   = 4,    // starve codes between the main and the partial sweeps
-  parameter int unsigned PartialLength = 40,
+  parameter int unsigned StarveShift   = 1,    // most starve codes between the main and a partial sweep
+  parameter int unsigned PartialLength = 48,
   parameter int unsigned DcdGain       = 24    // dcd codes per v unit, in 1/16
 ) (
   input  logic                 clk_i,
@@ -105,7 +105,10 @@ module rd_train
   logic [Lanes-1:0][6:0]    best_len_q, best_len_d;
   logic [Lanes-1:0][1:0]    runs_q, runs_d;
   logic [Lanes-1:0][1:0]    part_track_q, part_track_d;
-  logic [Lanes-1:0]         part_error_q, part_error_d;
+  logic [Lanes-1:0]         part_error_q, part_error_d, part_cut_q, part_cut_d, unresolved_q, unresolved_d;
+  logic [2:0]               shift_step_q, shift_step_d;
+  logic [5:0]               delta_late_q, delta_late_d, delta_early_q, delta_early_d;
+  logic                     delta_late_ok_q, delta_late_ok_d, delta_early_ok_q, delta_early_ok_d;
   logic [Lanes-1:0][5:0]    shift_q, shift_d, found_q, found_d;
   logic [Lanes-1:0]         cut_hi_q, cut_hi_d, cut_lo_q, cut_lo_d;
   logic [Lanes-1:0][3:0]    confirm_q, confirm_d;
@@ -148,6 +151,12 @@ module rd_train
     shrink = '0;
     for (int j = 0; j < 4; j++) if (!confirm[j]) shrink = 6'(j + 1);
     return shrink;
+  endfunction
+
+  function automatic logic [6:0] off_centre(input logic signed [8:0] code);
+    logic signed [8:0] diff;
+    diff = code - 9'sd31;
+    return (diff < 0) ? 7'(-diff) : 7'(diff);
   endfunction
 
   function automatic logic [5:0] sat_add(input logic [5:0] code, input logic [5:0] step);
@@ -201,22 +210,39 @@ module rd_train
     dcd_calc    = 10'sd4 - 10'((duty_scaled + 18'sd128) >>> 8);
   end
 
-  // final deskew code of each lane, twice the window centre
+  // final deskew code of each lane, from twice the window centre
   logic signed [8:0] final_code [Lanes];
+  logic              width_found;
 
   always_comb begin
-    logic signed [8:0] twice;
+    logic signed [8:0] low [Lanes];
+    logic signed [8:0] high [Lanes];
+    logic signed [8:0] width, twice;
+    width       = '0;
+    width_found = 1'b0;
     for (int lane = 0; lane < Lanes; lane++) begin
+      low[lane]  = $signed({3'd0, best_lo_q[lane]});
+      high[lane] = $signed({3'd0, best_hi_q[lane]});
+      // hidden edge from the partial sweep: its own edge there, moved by the strobe's shift
       if (cut_hi_q[lane]) begin
-        // early edge beyond 63: the partial sweep's hidden edge plus the strobe's shift
-        twice = $signed({3'd0, best_lo_q[lane]}) + 9'sd63 - $signed({3'd0, found_q[lane]})
-              + $signed({3'd0, shift_q[lane]}) - 9'sd1;
-      end else if (cut_lo_q[lane]) begin
-        twice = $signed({3'd0, found_q[lane]}) - $signed({3'd0, shift_q[lane]}) + 9'sd1
-              + $signed({3'd0, best_hi_q[lane]});
-      end else begin
-        twice = $signed({3'd0, best_lo_q[lane]}) + $signed({3'd0, best_hi_q[lane]});
+        high[lane] = 9'sd62 - $signed({3'd0, found_q[lane]}) + $signed({3'd0, shift_q[lane]});
       end
+      if (cut_lo_q[lane]) begin
+        low[lane] = $signed({3'd0, found_q[lane]}) - $signed({3'd0, shift_q[lane]}) + 9'sd1;
+      end
+    end
+    for (int lane = Lanes - 1; lane >= 0; lane--) begin
+      if (!unresolved_q[lane]) begin
+        width       = high[lane] - low[lane];
+        width_found = 1'b1;
+      end
+    end
+    // Every lane's window has the same width at one strobe setting, so a window still cut after
+    // the partial sweep is placed from its visible edge and a whole window of the same sweep.
+    for (int lane = 0; lane < Lanes; lane++) begin
+      if (unresolved_q[lane] && cut_hi_q[lane])      twice = 9'sd2 * low[lane] + width;
+      else if (unresolved_q[lane])                   twice = 9'sd2 * high[lane] - width;
+      else                                           twice = low[lane] + high[lane];
       final_code[lane] = (twice + 9'sd1) >>> 1;
     end
   end
@@ -319,6 +345,13 @@ module rd_train
     runs_d          = runs_q;
     part_track_d    = part_track_q;
     part_error_d    = part_error_q;
+    part_cut_d      = part_cut_q;
+    unresolved_d    = unresolved_q;
+    shift_step_d    = shift_step_q;
+    delta_late_d    = delta_late_q;
+    delta_early_d   = delta_early_q;
+    delta_late_ok_d = delta_late_ok_q;
+    delta_early_ok_d = delta_early_ok_q;
     shift_d         = shift_q;
     found_d         = found_q;
     cut_hi_d        = cut_hi_q;
@@ -533,7 +566,7 @@ module rd_train
                 if (part_track_q[lane] == TrkWait && pass) begin
                   part_track_d[lane] = TrkDone;
                   found_d[lane]      = result_q[5:0];
-                  if (result_q == '0) part_error_d[lane] = 1'b1;
+                  if (result_q == '0) part_cut_d[lane] = 1'b1;
                 end
               end
               SwLateConfirm, SwEarlyConfirm, SwConfirmHi, SwConfirmLo: begin
@@ -573,7 +606,7 @@ module rd_train
               else                          sweep_d = SwConfirmLo;
               for (int lane = 0; lane < Lanes; lane++) begin
                 if (sweep_q == SwConfirmHi && !cut_hi_q[lane]) begin
-                  best_hi_d[lane] = best_hi_q[lane] - confirm_shrink(confirm_q[lane]);
+                  best_hi_d[lane] = best_hi_q[lane] - confirm_shrink(confirm_d[lane]);
                 end
               end
               sweep_len_d = 7'(ConfirmLen);
@@ -587,7 +620,7 @@ module rd_train
               for (int lane = 0; lane < Lanes; lane++) begin
                 if ((sweep_q == SwLateConfirm && cut_hi_q[lane]) ||
                     (sweep_q == SwEarlyConfirm && cut_lo_q[lane])) begin
-                  found_d[lane] = sat_add(found_q[lane], confirm_shrink(confirm_q[lane]));
+                  found_d[lane] = sat_add(found_q[lane], confirm_shrink(confirm_d[lane]));
                 end
               end
               if (sweep_q == SwLateConfirm) state_d = StPartialLateScan;
@@ -595,14 +628,26 @@ module rd_train
             end
             SwConfirmLo: begin
               for (int lane = 0; lane < Lanes; lane++) begin
-                if (!cut_lo_q[lane]) best_lo_d[lane] = sat_add(best_lo_q[lane], confirm_shrink(confirm_q[lane]));
+                if (!cut_lo_q[lane]) best_lo_d[lane] = sat_add(best_lo_q[lane], confirm_shrink(confirm_d[lane]));
               end
               state_d = StFinal;
             end
             SwLateA, SwEarlyA: begin
+              // strobe shift of one starve code, in deskew codes, from the first lane that saw it
+              for (int lane = Lanes - 1; lane >= 0; lane--) begin
+                if (part_track_d[lane] == TrkDone && !part_error_d[lane] && shift_step_q == 3'd1) begin
+                  if (sweep_q == SwLateA) begin
+                    delta_late_d    = shift_d[lane] - 6'd1;
+                    delta_late_ok_d = 1'b1;
+                  end else begin
+                    delta_early_d    = shift_d[lane] - 6'd1;
+                    delta_early_ok_d = 1'b1;
+                  end
+                end
+              end
               for (int lane = 0; lane < Lanes; lane++) begin
-                if (part_track_q[lane] != TrkIdle) part_track_d[lane] = TrkWait;
-                if (part_track_q[lane] == TrkPass) part_error_d[lane] = 1'b1;
+                if (part_track_d[lane] == TrkPass) part_error_d[lane] = 1'b1;
+                if (part_track_d[lane] != TrkIdle) part_track_d[lane] = TrkWait;
               end
               if (sweep_q == SwLateA) sweep_d = SwLateB;
               else                    sweep_d = SwEarlyB;
@@ -719,6 +764,7 @@ module rd_train
 
       StDeskewScan: begin
         part_error_d = '0;
+        part_cut_d   = '0;
         for (int lane = 0; lane < Lanes; lane++) begin
           cut_lo_d[lane] = best_len_q[lane] != '0 && best_lo_q[lane] == 6'd0;
           cut_hi_d[lane] = best_len_q[lane] != '0 && best_hi_q[lane] == 6'd63;
@@ -731,8 +777,12 @@ module rd_train
         for (int lane = Lanes - 1; lane >= 0; lane--) begin
           if (best_len_q[lane] == '0) error_d = ErrDeskewNone;
         end
-        probe_starve_d = (target_starve_q >= 4'(StarveShift)) ? target_starve_q - 4'(StarveShift) : 4'd0;
-        if (cut_hi_d != '0 && probe_starve_d == target_starve_q) error_d = ErrDeskewShift;
+        shift_step_d     = 3'd1;
+        probe_starve_d   = target_starve_q - 4'd1;
+        unresolved_d     = '0;
+        delta_late_ok_d  = 1'b0;
+        delta_early_ok_d = 1'b0;
+        if (target_starve_q == 4'd0) unresolved_d = cut_hi_d;
         sweep_d     = SwLateA;
         sweep_len_d = 7'(PartialLength);
         issue_d     = '0;
@@ -741,58 +791,113 @@ module rd_train
         timer_d     = '0;
         stop_d      = 1'b0;
         if (error_d != ErrNone)    state_d = StFail;
-        else if (cut_hi_d != '0)   state_d = StSweep;
-        else                       state_d = StPartialLateScan;
+        else if (cut_hi_d != '0 && target_starve_q != 4'd0) state_d = StSweep;
+        else                                                state_d = StPartialLateScan;
       end
 
-      StPartialLateScan: begin
+      // A window still cut at the shifted strobe is tried again one starve code further out, up
+      // to StarveShift codes, and is then left to the window width.
+      StPartialLateScan, StPartialEarlyScan: begin
+        logic [Lanes-1:0] cut_side, open_side;
+        logic             late_side;
+        late_side = (state_q == StPartialLateScan);
+        cut_side  = late_side ? cut_hi_q : cut_lo_q;
+        open_side = '0;
         for (int lane = 0; lane < Lanes; lane++) begin
-          if (part_error_q[lane] || part_track_q[lane] == TrkWait) error_d = ErrDeskewShift;
-          part_track_d[lane] = cut_lo_q[lane] ? TrkPass : TrkIdle;
-        end
-        probe_starve_d = (target_starve_q <= 4'(15 - StarveShift)) ? target_starve_q + 4'(StarveShift) : 4'd15;
-        if (cut_lo_q != '0 && probe_starve_d == target_starve_q) error_d = ErrDeskewShift;
-        sweep_d     = SwEarlyA;
-        sweep_len_d = 7'(PartialLength);
-        issue_d     = '0;
-        apply_d     = '0;
-        result_d    = '0;
-        timer_d     = '0;
-        stop_d      = 1'b0;
-        if (error_d != ErrNone)    state_d = StFail;
-        else if (cut_lo_q != '0)   state_d = StSweep;
-        else                       state_d = StPartialEarlyScan;
-      end
-
-      StPartialEarlyScan: begin
-        sweep_d     = SwConfirmHi;
-        sweep_len_d = 7'(ConfirmLen);
-        confirm_d   = '1;
-        issue_d     = '0;
-        apply_d     = '0;
-        result_d    = '0;
-        timer_d     = '0;
-        stop_d      = 1'b0;
-        state_d     = StSweep;
-        for (int lane = 0; lane < Lanes; lane++) begin
-          if (cut_lo_q[lane] && (part_error_q[lane] || part_track_q[lane] == TrkWait)) begin
-            error_d = ErrDeskewShift;
-            state_d = StFail;
+          if (cut_side[lane] && (part_error_q[lane] || part_track_q[lane] != TrkDone || part_cut_q[lane])) begin
+            open_side[lane] = 1'b1;
           end
         end
+        issue_d  = '0;
+        apply_d  = '0;
+        result_d = '0;
+        timer_d  = '0;
+        stop_d   = 1'b0;
+        if (open_side != '0 && shift_step_q != 3'(StarveShift) &&
+            ((late_side && target_starve_q > 4'(shift_step_q)) ||
+             (!late_side && 5'(target_starve_q) + 5'(shift_step_q) < 5'd15))) begin
+          shift_step_d   = shift_step_q + 3'd1;
+          probe_starve_d = late_side ? target_starve_q - 4'(shift_step_d) : target_starve_q + 4'(shift_step_d);
+          part_cut_d     = '0;
+          part_error_d   = '0;
+          for (int lane = 0; lane < Lanes; lane++) part_track_d[lane] = open_side[lane] ? TrkPass : TrkIdle;
+          if (late_side) sweep_d = SwLateA;
+          else           sweep_d = SwEarlyA;
+          sweep_len_d = 7'(PartialLength);
+          state_d     = StSweep;
+        end else if (late_side) begin
+          unresolved_d   = unresolved_q | open_side;
+          shift_step_d   = 3'd1;
+          probe_starve_d = target_starve_q + 4'd1;
+          part_cut_d     = '0;
+          part_error_d   = '0;
+          for (int lane = 0; lane < Lanes; lane++) part_track_d[lane] = cut_lo_q[lane] ? TrkPass : TrkIdle;
+          sweep_d     = SwEarlyA;
+          sweep_len_d = 7'(PartialLength);
+          if (cut_lo_q != '0 && target_starve_q == 4'd15) begin
+            unresolved_d = unresolved_q | open_side | cut_lo_q;
+            state_d      = StPartialEarlyScan;
+          end else if (cut_lo_q != '0) begin
+            state_d = StSweep;
+          end else begin
+            state_d = StPartialEarlyScan;
+          end
+        end else begin
+          unresolved_d = unresolved_q | open_side;
+          sweep_d      = SwConfirmHi;
+          sweep_len_d  = 7'(ConfirmLen);
+          confirm_d    = '1;
+          state_d      = StSweep;
+        end
       end
 
+      // A byte whose centres do not fit the deskew range at the trained starve code, or sit four
+      // codes further from mid than they would one starve code over, moves that code by the
+      // strobe shift its partial sweep measured there.
       StFinal: begin
-        state_d = StDone;
+        logic signed [8:0] moved;
+        logic              fits, fits_late, fits_early, use_late, use_early;
+        logic [6:0]        spread, spread_late, spread_early;
+        fits         = 1'b1;
+        spread       = '0;
+        fits_late    = delta_late_ok_q && target_starve_q != 4'd0;
+        fits_early   = delta_early_ok_q && target_starve_q != 4'd15;
+        spread_late  = '0;
+        spread_early = '0;
         for (int lane = 0; lane < Lanes; lane++) begin
-          if (final_code[lane] < 0 || final_code[lane] > 63) begin
-            error_d = ErrDeskewRange;
-            state_d = StFail;
-          end
-          deskew_d[lane] = final_code[lane][5:0];
+          if (final_code[lane] < 0 || final_code[lane] > 63) fits = 1'b0;
+          if (off_centre(final_code[lane]) > spread) spread = off_centre(final_code[lane]);
+          moved = final_code[lane] - $signed({3'd0, delta_late_q});
+          if (moved < 0 || moved > 63) fits_late = 1'b0;
+          if (off_centre(moved) > spread_late) spread_late = off_centre(moved);
+          moved = final_code[lane] + $signed({3'd0, delta_early_q});
+          if (moved < 0 || moved > 63) fits_early = 1'b0;
+          if (off_centre(moved) > spread_early) spread_early = off_centre(moved);
         end
         starve_d = target_starve_q;
         dcd_d    = target_dcd_q;
+        for (int lane = 0; lane < Lanes; lane++) deskew_d[lane] = final_code[lane][5:0];
+        use_late  = fits_late && (!fits || spread_late + 7'd4 <= spread) &&
+                    (!fits_early || spread_late <= spread_early);
+        use_early = !use_late && fits_early && (!fits || spread_early + 7'd4 <= spread);
+        state_d = StDone;
+        if (!width_found) begin
+          error_d = ErrDeskewShift;
+          state_d = StFail;
+        end else if (use_late) begin
+          starve_d = target_starve_q - 4'd1;
+          for (int lane = 0; lane < Lanes; lane++) begin
+            deskew_d[lane] = 6'(final_code[lane] - $signed({3'd0, delta_late_q}));
+          end
+        end else if (use_early) begin
+          starve_d = target_starve_q + 4'd1;
+          for (int lane = 0; lane < Lanes; lane++) begin
+            deskew_d[lane] = 6'(final_code[lane] + $signed({3'd0, delta_early_q}));
+          end
+        end else if (!fits) begin
+          error_d = ErrDeskewRange;
+          state_d = StFail;
+        end
         if (state_d == StDone) done_d = 1'b1;
       end
 
@@ -869,6 +974,13 @@ module rd_train
       runs_q          <= '0;
       part_track_q    <= '0;
       part_error_q    <= '0;
+      part_cut_q      <= '0;
+      unresolved_q    <= '0;
+      shift_step_q    <= 3'd1;
+      delta_late_q    <= '0;
+      delta_early_q   <= '0;
+      delta_late_ok_q <= 1'b0;
+      delta_early_ok_q <= 1'b0;
       shift_q         <= '0;
       found_q         <= '0;
       cut_hi_q        <= '0;
@@ -917,6 +1029,13 @@ module rd_train
       runs_q          <= runs_d;
       part_track_q    <= part_track_d;
       part_error_q    <= part_error_d;
+      part_cut_q      <= part_cut_d;
+      unresolved_q    <= unresolved_d;
+      shift_step_q    <= shift_step_d;
+      delta_late_q    <= delta_late_d;
+      delta_early_q   <= delta_early_d;
+      delta_late_ok_q <= delta_late_ok_d;
+      delta_early_ok_q <= delta_early_ok_d;
       shift_q         <= shift_d;
       found_q         <= found_d;
       cut_hi_q        <= cut_hi_d;
