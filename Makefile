@@ -11,7 +11,7 @@ RUNS    := build/runs
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS    ?= $(shell nproc)
 
-.PHONY: lane lane-slow lane-fast lane-corners check test pending signoff tables channel benches plots clean \
+.PHONY: lane lane-slow lane-fast lane-corners model check test pending signoff tables channel benches plots clean \
         lint synth logic logic-plot
 
 # ------------------------------------------------------------------------
@@ -38,6 +38,10 @@ lane-fast:
 	$(MAKE) lane CORNER=fast
 
 lane-corners: lane lane-slow lane-fast
+
+model: $(PYTHON)
+	mkdir -p $(RUNS)
+	$(PYTHON) benches/lane.py --mode model --corner $(CORNER) --dir $(RUNS)/model_$(CORNER) | tee $(RUNS)/model_$(CORNER).txt
 
 # ------------------------------------------------------------------------
 # Tests and sign-off, as CI runs them

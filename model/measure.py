@@ -297,3 +297,166 @@ def high_times(t, vp, vn):
     # Rises and falls alternate, and each cycle holds one fall.
     ends = falls[np.searchsorted(falls, rises[:-1])]
     return ends - rises[:-1], np.diff(rises)
+
+
+# ------------------------------------------------------------------------
+# Pulses, steps and transfer curves
+# ------------------------------------------------------------------------
+
+def pulse_width(t, vp, vn, after, sense):
+    """Width of the first pulse of vp - vn that starts after the given time; a 'one' pulse runs
+    from a rising to a falling zero crossing, a 'zero' pulse the other way."""
+    if sense not in ("one", "zero"):
+        raise MeasureError(f"sense must be 'one' or 'zero', got {sense!r}")
+    t, vp, vn = _waveform(t, vp, vn)
+    after = _number(after, "after")
+    first, second = ("rise", "fall") if sense == "one" else ("fall", "rise")
+    starts = differential_crossings(t, vp, vn, first)
+    starts = starts[starts > after]
+    if starts.size == 0:
+        raise MeasureError(f"no {sense} pulse starts after {after:.6g} s")
+    ends = differential_crossings(t, vp, vn, second)
+    ends = ends[ends > starts[0]]
+    if ends.size == 0:
+        raise MeasureError(f"the {sense} pulse from {starts[0]:.6g} s never ends")
+    return float(ends[0] - starts[0])
+
+
+def step_response(t, x, y, begin, end, before, dt):
+    """(y minus its level before the step, sampled every dt from `before` ahead of the step, and
+    the size of the step in x) for the one step x makes between begin and end. The step time is
+    where x crosses the middle of its levels at begin and end."""
+    t, x, y = _waveform(t, x, y)
+    begin, end = _number(begin, "begin"), _number(end, "end")
+    before, dt = _number(before, "before"), _number(dt, "dt")
+    if not t[0] <= begin < end <= t[-1] or dt <= 0 or before < 0:
+        raise MeasureError(f"step window {begin:.6g} s to {end:.6g} s or its sampling does not fit the waveform")
+    low, high = np.interp([begin, end], t, x)
+    size = high - low
+    if size == 0:
+        raise MeasureError(f"x makes no step between {begin:.6g} s and {end:.6g} s")
+    middle = (low + high) / 2
+    found = crossings(t, x, middle, "rise" if size > 0 else "fall")
+    found = found[(found > begin) & (found < end)]
+    if found.size != 1:
+        raise MeasureError(f"x crosses the middle of its step {found.size} times between {begin:.6g} s and {end:.6g} s")
+    start = found[0] - before
+    if start <= begin:
+        raise MeasureError("the step comes too early in its window for the samples before it")
+    quiet = (t >= begin) & (t <= start)
+    base = float(np.mean(np.interp(np.linspace(begin, start, 50), t, y))) if quiet.any() else float(np.interp(start, t, y))
+    grid = start + np.arange(int(np.floor((end - start) / dt)) + 1) * dt
+    return np.interp(grid, t, y) - base, float(size)
+
+
+def transfer(t, x, y, begin, end, grid):
+    """y at each x of the grid, from the part of the waveform between begin and end, in which x
+    must sweep monotonically over the whole grid."""
+    t, x, y = _waveform(t, x, y)
+    inside = (t >= _number(begin, "begin")) & (t <= _number(end, "end"))
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("fewer than two samples in the sweep window")
+    xs, ys = x[inside], y[inside]
+    steps = np.diff(xs)
+    if not (np.all(steps >= 0) or np.all(steps <= 0)):
+        raise MeasureError("x does not sweep in one direction inside the window")
+    grid = np.asarray(grid, dtype=float)
+    if grid.min() < xs.min() or grid.max() > xs.max():
+        raise MeasureError(f"the sweep covers {xs.min():.6g} to {xs.max():.6g}, not the grid {grid.min():.6g} to {grid.max():.6g}")
+    order = np.argsort(xs, kind="stable")
+    return np.interp(grid, xs[order], ys[order])
+
+
+# ------------------------------------------------------------------------
+# Slicer decisions
+# ------------------------------------------------------------------------
+
+def decisions(t, clocks, on, op, level, limit):
+    """(side, time) of each decision: side 0 when `on` falls through level first after the clock
+    edge, 1 when `op` does, -1 when neither does within limit; time from the clock edge."""
+    t, on, op = _waveform(t, on, op)
+    level, limit = _number(level, "level"), _number(limit, "limit")
+    falls = [crossings(t, node, level, "fall") for node in (on, op)]
+    found = []
+    for clock in np.asarray(clocks, dtype=float):
+        first = [times[(times > clock) & (times <= clock + limit)] for times in falls]
+        times = [values[0] if values.size else np.inf for values in first]
+        side = int(np.argmin(times))
+        found.append((side, float(times[side] - clock)) if np.isfinite(times[side]) else (-1, np.inf))
+    return found
+
+
+def threshold(inputs, sides):
+    """Input where a decision turns from 0 to 1, midway between the neighbours that differ."""
+    inputs = np.asarray(inputs, dtype=float)
+    sides = _bits(sides, "sides")
+    if inputs.shape != sides.shape or inputs.size < 2 or np.any(np.diff(inputs) <= 0):
+        raise MeasureError("inputs must rise and match the sides one for one")
+    if np.any(np.diff(sides) < 0):
+        raise MeasureError(f"the decisions do not turn once from 0 to 1: {sides.tolist()}")
+    if sides.all() or not sides.any():
+        raise MeasureError("the decisions do not turn inside the input range")
+    turn = int(np.flatnonzero(np.diff(sides))[0])
+    return float((inputs[turn] + inputs[turn + 1]) / 2)
+
+
+def aperture(offsets, times, sides, pushout):
+    """(width, centre) of the data-edge offsets at which the decision takes more than pushout times
+    its time far from the edge, and of the offset at which the new value stops being taken. sides
+    are 1 where the new value is decided, and must run 1 then 0 as the offset grows."""
+    offsets = np.asarray(offsets, dtype=float)
+    times = np.asarray(times, dtype=float)
+    sides = _bits(sides, "sides")
+    if not offsets.shape == times.shape == sides.shape or offsets.size < 7 or np.any(np.diff(offsets) <= 0):
+        raise MeasureError("offsets must rise and match times and sides one for one, seven or more")
+    if np.any(np.diff(sides) > 0) or sides.all() or not sides.any():
+        raise MeasureError(f"the decisions do not turn once from new to old: {sides.tolist()}")
+    centre = -threshold(-offsets[::-1], sides[::-1])
+    nominal = float(np.median(np.concatenate([times[:3], times[-3:]])))
+    if not np.isfinite(nominal) or nominal <= 0:
+        raise MeasureError("no decision time far from the data edge")
+    limit = pushout * nominal
+    slow = np.flatnonzero(~(times <= limit))
+    if slow.size == 0:
+        raise MeasureError(f"no decision takes more than {pushout} times {nominal:.3g} s; the grid is too coarse")
+    first, last = slow[0], slow[-1]
+    if first == 0 or last == offsets.size - 1:
+        raise MeasureError("slow decisions reach the end of the offset range")
+
+    def cross(inside, outside):
+        if not np.isfinite(times[inside]):
+            return offsets[inside]
+        share = (times[inside] - limit) / (times[inside] - times[outside])
+        return offsets[inside] + share * (offsets[outside] - offsets[inside])
+    return float(cross(last, last + 1) - cross(first, first - 1)), centre
+
+
+# ------------------------------------------------------------------------
+# Eye at the slicer inputs
+# ------------------------------------------------------------------------
+
+def eye_opening(t, vp, vn, start, stop, ui):
+    """(width, centre) of the eye of vp - vn between start and stop. Crossing times are folded
+    into one UI from start, the widest gap between them is the eye, and its centre is given as
+    a time after start within [0, ui)."""
+    t, vp, vn = _waveform(t, vp, vn)
+    start, stop, ui = _number(start, "start"), _number(stop, "stop"), _number(ui, "ui")
+    if ui <= 0 or stop <= start:
+        raise MeasureError("the eye needs a positive UI and a window")
+    times = np.concatenate([differential_crossings(t, vp, vn, edge) for edge in EDGES])
+    times = times[(times >= start) & (times <= stop)]
+    if times.size < 2:
+        raise MeasureError(f"{times.size} crossings between {start:.6g} s and {stop:.6g} s; an eye needs two")
+    phases = np.sort(np.mod(times - start, ui))
+    gaps = np.diff(np.concatenate([phases, [phases[0] + ui]]))
+    widest = int(np.argmax(gaps))
+    return float(gaps[widest]), float(np.mod(phases[widest] + gaps[widest] / 2, ui))
+
+
+def strobe_position(edges, centre, start, ui):
+    """Each strobe edge against the nearest eye centre (start + centre + k*ui), positive late."""
+    edges = np.asarray(edges, dtype=float)
+    centre, start, ui = _number(centre, "centre"), _number(start, "start"), _number(ui, "ui")
+    if edges.ndim != 1 or edges.size == 0 or not np.all(np.isfinite(edges)):
+        raise MeasureError("strobe edges must be a non-empty list of times")
+    return np.mod(edges - start - centre + ui / 2, ui) - ui / 2

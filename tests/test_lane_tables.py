@@ -1,129 +1,86 @@
 # ------------------------------------------------------------------------
-# test_lane_tables.py: whole-path tables and code choice of the lane bench
+# test_lane_tables.py: training cases and model rows of the lane bench
 # ------------------------------------------------------------------------
 
-import numpy as np
+import json
+from pathlib import Path
+
 import pytest
 
 from benches import lane
+from model import timing
 
-STEP = 1e-12
-RAMP = 50e-12
-
-
-def square(edges, start_level, stop):
-    """A +-1 waveform with linear ramps centred on the given edge times."""
-    times, levels = [0.0], [start_level]
-    level = start_level
-    for edge in edges:
-        times += [edge - RAMP / 2, edge + RAMP / 2]
-        levels += [level, -level]
-        level = -level
-    times.append(stop)
-    levels.append(level)
-    grid = np.arange(0.0, stop, STEP)
-    return grid, np.interp(grid, times, levels)
+CASES = Path(__file__).resolve().parent / "cases"
 
 
-def strobe_delay(starve, dcd, edge):
-    skew = (4 - dcd) * 5e-12 if edge == "rise" else 0.0
-    return 1.3e-9 + 40e-12 * starve + skew
+def ideal():
+    """The ideal block file with a deskew of 1 ps a code, so that training can land anywhere."""
+    blocks = json.loads((CASES / "blocks_ideal.json").read_text())
+    blocks["data_rise_ps"] = [float(code - 32) for code in range(64)]
+    blocks["data_fall_ps"] = [float(code - 32) for code in range(64)]
+    return blocks, timing.from_blocks(blocks)
 
 
-def strobe_waves(plan, drop=None, swallow=0):
-    end = lane.BURST_START + len(plan) * lane.DQS_WINDOW
-    stop = end + lane.LONGEST
-    launched = list(np.arange(lane.BURST_START, end, lane.UI))
-    arrived = []
-    for number, time in enumerate(launched):
-        window = min(int((time - lane.BURST_START) // lane.DQS_WINDOW), len(plan) - 1)
-        starve, dcd = plan[window]
-        arrived.append(time + strobe_delay(starve, dcd, "rise" if number % 2 == 0 else "fall"))
-    if drop is not None:
-        del arrived[drop]
-    arrived = arrived[swallow:]
-    t, pad = square(launched, -1.0, stop)
-    _, clock = square(arrived, -1.0, stop)
-    zero = np.zeros_like(t)
-    return {"time": t, "v(dqs_pad_t)": pad, "v(dqs_pad_c)": zero, "v(clk)": clock, "v(clkb)": zero}
+def trained(timing_file, name, skews, shift=0.0, **flags):
+    """A training result that centres every bit on the timing file's eye, moved by shift."""
+    early, late = timing_file["eye_ps"]
+    codes = []
+    for skew in skews:
+        strobe = (timing_file["strobe_rise_ps"][8][4] + timing_file["strobe_fall_ps"][8][4]) / 2
+        target = strobe - skew - (early + late) / 2 + shift
+        means = [(rise + fall) / 2 for rise, fall in zip(timing_file["data_rise_ps"], timing_file["data_fall_ps"])]
+        codes.append(min(range(64), key=lambda code: abs(means[code] - target)))
+    case = {"name": name, "skews_ps": list(skews), "done": True, "fail": False, "error": 0, "word_clocks": 1500,
+            "starve": 8, "dcd": 4, "deskew": codes, "gate_slot": 5}
+    case.update(flags)
+    return case
 
 
-def test_strobe_table_pairs_edges_across_whole_periods():
-    plan = [(0, 4), (8, 4), (15, 4), (8, 0)]
-    table = lane.strobe_table(strobe_waves(plan), plan)
-    for key in plan:
-        assert table["rise"][key] == pytest.approx(strobe_delay(*key, "rise"), abs=1e-12)
-        assert table["fall"][key] == pytest.approx(strobe_delay(*key, "fall"), abs=1e-12)
-    assert table["rise"][(8, 0)] - table["fall"][(8, 0)] == pytest.approx(20e-12, abs=1e-12)
+def test_skew_cases_hold_the_review_sets_and_fixed_random_ones():
+    cases = lane.skew_cases()
+    names = [name for name, _ in cases]
+    assert names[:5] == ["one_late", "one_early", "four_four", "alternating", "zero"]
+    assert len(cases) == 9
+    assert dict(cases)["one_late"] == [150.0] + [-150.0] * 7
+    assert dict(cases)["one_early"] == [-150.0] + [150.0] * 7
+    for _, skews in cases:
+        assert len(skews) == 8 and all(abs(value) <= 150 for value in skews)
+    assert lane.skew_cases() == cases
 
 
-def test_strobe_table_survives_a_swallowed_first_pulse():
-    plan = [(12, 4), (8, 4)]
-    table = lane.strobe_table(strobe_waves(plan, swallow=2), plan)
-    assert table["rise"][(8, 4)] == pytest.approx(strobe_delay(8, 4, "rise"), abs=1e-12)
-    assert table["fall"][(12, 4)] == pytest.approx(strobe_delay(12, 4, "fall"), abs=1e-12)
+def test_centring_error_is_zero_on_centre_and_signed_either_way():
+    _, timing_file = ideal()
+    # the rising and the falling edge lie half their difference either side of the centre
+    half = abs(timing_file["strobe_rise_ps"][8][4] - timing_file["strobe_fall_ps"][8][4]) / 2
+    for shift in (0.0, 12.0, -12.0):
+        case = trained(timing_file, "zero", [0.0] * 8, shift)
+        errors = lane.centring_errors(timing_file, case)
+        assert max(errors) == pytest.approx(half + abs(shift), abs=0.6)
 
 
-def test_strobe_table_fails_on_a_lost_edge():
-    plan = [(0, 4), (8, 4)]
-    with pytest.raises(lane.LaneError):
-        lane.strobe_table(strobe_waves(plan, drop=20), plan)
+def test_model_rows_count_a_failed_flag_and_an_off_centre_bit():
+    blocks, timing_file = ideal()
+    results = {"cases": [trained(timing_file, "zero", [0.0] * 8),
+                         trained(timing_file, "flagged", [0.0] * 8, fail=True, word_clocks=1900),
+                         trained(timing_file, "off", [0.0] * 8, shift=30.0)]}
+    figures = lane.model_figures(blocks, timing_file, results)
+    assert figures["training_failed_cases"] == 2
+    assert figures["training_word_clocks"] == 1900
+    half = abs(timing_file["strobe_rise_ps"][8][4] - timing_file["strobe_fall_ps"][8][4]) / 2
+    assert figures["training_centring_error_ps"] == pytest.approx(30.0 + half, abs=0.6)
+    assert figures["case_off_margin_early_ui"] < figures["case_zero_margin_early_ui"]
+    assert figures["margin_early_ui"] == pytest.approx(figures["case_off_margin_early_ui"])
+    assert figures["jitter_ps_rms"] == 3 and figures["noise_mv_rms"] == 1
 
 
-def data_waves(codes, delay, missing=None):
-    stop = lane.BURST_START + len(codes) * lane.DATA_WINDOW + 1e-9
-    launched, arrived = [], []
-    for index, code in enumerate(codes):
-        begin = lane.BURST_START + index * lane.DATA_WINDOW + 0.35e-9
-        for offset, edge in ((0.0, "rise"), (lane.DATA_HIGH, "fall")):
-            launched.append(begin + offset)
-            arrived.append(begin + offset + delay(code, edge))
-    if missing is not None:
-        del launched[missing:missing + 2]
-    t, pad = square(launched, -1.0, stop)
-    _, data = square(arrived, -1.0, stop)
-    zero = np.zeros_like(t)
-    return {"time": t, "v(dq_pad)": pad, "v(vref)": zero, "v(xdq.dq_d)": data, "v(xdq.dq_db)": zero}
-
-
-def data_delay(code, edge):
-    return 1.22e-9 + 11e-12 * code + (3e-12 if edge == "fall" else 0.0)
-
-
-def test_data_table_reads_each_code_and_edge():
-    codes = [0, 21, 63]
-    table = lane.data_table(data_waves(codes, data_delay), codes)
-    for code in codes:
-        assert table["rise"][code] == pytest.approx(data_delay(code, "rise"), abs=1e-12)
-        assert table["fall"][code] == pytest.approx(data_delay(code, "fall"), abs=1e-12)
-
-
-def test_data_table_fails_on_a_missing_pulse():
-    with pytest.raises(lane.LaneError):
-        lane.data_table(data_waves([0, 21, 63], data_delay, missing=2), [0, 21, 63])
-
-
-def synthetic_tables(sign=1.0):
-    strobe = {edge: {} for edge in ("rise", "fall")}
-    for starve in range(16):
-        for dcd in range(8):
-            for edge in strobe:
-                strobe[edge][(starve, dcd)] = strobe_delay(starve, dcd, edge)
-    data = {edge: {code: sign * data_delay(code, "rise") for code in range(64)} for edge in ("rise", "fall")}
-    return strobe, data
-
-
-def test_codes_put_the_strobe_half_a_ui_after_the_data():
-    strobe, data = synthetic_tables()
-    codes = lane.pick_codes(strobe, data)
-    assert codes["dcd"] == 4
-    assert (codes["starve"], codes["deskew"]) == (8, 14)
-    assert codes["predicted_ps"] == pytest.approx(250, abs=5)
-
-
-def test_codes_follow_a_later_data_path():
-    strobe, data = synthetic_tables()
-    later = {edge: {code: value + 200e-12 for code, value in table.items()} for edge, table in data.items()}
-    codes = lane.pick_codes(strobe, later)
-    assert codes["predicted_ps"] == pytest.approx(250, abs=5)
-    assert codes["starve"] > 8 or codes["deskew"] < 14
+def test_model_rows_pick_the_worst_case_in_either_order():
+    blocks, timing_file = ideal()
+    # a later data path puts the sampling point earlier in the eye
+    early = trained(timing_file, "early", [0.0] * 8, shift=25.0)
+    late = trained(timing_file, "late", [0.0] * 8, shift=-25.0)
+    first = lane.model_figures(blocks, timing_file, {"cases": [early, late]})
+    second = lane.model_figures(blocks, timing_file, {"cases": [late, early]})
+    for key in ("margin_early_ui", "margin_late_ui"):
+        assert first[key] == second[key]
+    assert first["margin_early_ui"] == pytest.approx(first["case_early_margin_early_ui"])
+    assert first["margin_late_ui"] == pytest.approx(first["case_late_margin_late_ui"])

@@ -418,3 +418,143 @@ def test_high_times_too_short():
         high_times(t, vp, vn)
     with pytest.raises(MeasureError, match="shape"):
         high_times(t, vp, vn[:-1])
+
+
+# ------------------------------------------------------------------------
+# pulse_width, step_response, transfer
+# ------------------------------------------------------------------------
+
+from model.measure import (aperture, decisions, eye_opening, pulse_width, step_response,  # noqa: E402
+                           strobe_position, threshold, transfer)
+
+
+def test_pulse_width_reads_a_lone_one_and_a_lone_zero():
+    t, v = nrz([-1, -1, 1, -1, -1, 1, 1, -1, 1, 1], 500 * PS, 1 * NS, 50 * PS, 1 * NS)
+    zero = np.zeros_like(v)
+    assert pulse_width(t, v, zero, 1 * NS, "one") == pytest.approx(500 * PS, abs=1 * PS)
+    assert pulse_width(t, v, zero, 4.2 * NS, "zero") == pytest.approx(500 * PS, abs=1 * PS)
+    assert pulse_width(t, v, zero, 3 * NS, "one") == pytest.approx(1000 * PS, abs=1 * PS)
+
+
+def test_pulse_width_fails_without_a_pulse():
+    t, v = pwl([(0, -1), (2 * NS, -1)])
+    with pytest.raises(MeasureError):
+        pulse_width(t, v, np.zeros_like(v), 0, "one")
+    with pytest.raises(MeasureError):
+        pulse_width(t, v, np.zeros_like(v), 0, "half")
+
+
+def test_step_response_removes_the_baseline_and_scales_by_the_step():
+    t, x = pwl([(0, 0.1), (1 * NS, 0.1), (1.01 * NS, 0.3), (3 * NS, 0.3)])
+    _, y = pwl([(0, 0.5), (1.005 * NS, 0.5), (1.205 * NS, 1.3), (3 * NS, 1.3)])
+    response, size = step_response(t, x, y, 0.2 * NS, 2.5 * NS, 100 * PS, 2 * PS)
+    assert size == pytest.approx(0.2)
+    assert response[0] == pytest.approx(0.0, abs=1e-9)
+    assert response[50 + 50] == pytest.approx(0.4, abs=0.01)
+    assert response[-1] == pytest.approx(0.8, abs=1e-6)
+
+
+def test_step_response_of_a_falling_step_has_a_negative_size():
+    t, x = pwl([(0, 0.3), (1 * NS, 0.3), (1.01 * NS, 0.1), (3 * NS, 0.1)])
+    _, y = pwl([(0, 0.5), (1.005 * NS, 0.5), (1.205 * NS, -0.3), (3 * NS, -0.3)])
+    response, size = step_response(t, x, y, 0.2 * NS, 2.5 * NS, 100 * PS, 2 * PS)
+    assert size == pytest.approx(-0.2)
+    assert response[-1] / size == pytest.approx(4.0, rel=1e-6)
+
+
+def test_step_response_fails_without_a_step():
+    t, x = pwl([(0, 0.1), (3 * NS, 0.1)])
+    with pytest.raises(MeasureError):
+        step_response(t, x, x, 0.2 * NS, 2.5 * NS, 100 * PS, 2 * PS)
+
+
+def test_transfer_reads_a_ramp_either_way():
+    t, x = pwl([(0, -0.2), (10 * NS, 0.2), (20 * NS, -0.2)])
+    y = 3 * x - 0.1 * x ** 2
+    grid = np.array([-0.2, -0.1, 0.0, 0.15])
+    assert transfer(t, x, y, 0, 10 * NS, grid) == pytest.approx(3 * grid - 0.1 * grid ** 2, abs=1e-6)
+    assert transfer(t, x, y, 10 * NS, 20 * NS, grid) == pytest.approx(3 * grid - 0.1 * grid ** 2, abs=1e-6)
+
+
+def test_transfer_fails_outside_the_sweep_or_on_a_turn():
+    t, x = pwl([(0, -0.2), (10 * NS, 0.2), (20 * NS, -0.2)])
+    with pytest.raises(MeasureError):
+        transfer(t, x, x, 0, 10 * NS, [-0.3, 0.0])
+    with pytest.raises(MeasureError):
+        transfer(t, x, x, 0, 20 * NS, [0.0])
+
+
+# ------------------------------------------------------------------------
+# Slicer decisions, threshold and aperture
+# ------------------------------------------------------------------------
+
+def test_decisions_name_the_node_that_falls_first():
+    t = np.arange(0, 3 * NS, PS)
+    on = np.where((t > 0.2 * NS) & (t < 0.8 * NS), 0.0, 1.2)
+    op = np.where((t > 1.3 * NS) & (t < 1.8 * NS), 0.0, 1.2)
+    found = decisions(t, [0.15 * NS, 1.2 * NS, 2.2 * NS], on, op, 0.6, 0.5 * NS)
+    assert [side for side, _ in found] == [0, 1, -1]
+    assert found[0][1] == pytest.approx(50 * PS, abs=2 * PS)
+    assert found[1][1] == pytest.approx(100 * PS, abs=2 * PS)
+    assert found[2][1] == np.inf
+
+
+def test_threshold_is_midway_and_fails_without_a_turn():
+    assert threshold([-2, -1, 0, 1, 2], [0, 0, 0, 1, 1]) == pytest.approx(0.5)
+    assert threshold([-2, -1, 0, 1, 2], [0, 1, 1, 1, 1]) == pytest.approx(-1.5)
+    with pytest.raises(MeasureError):
+        threshold([-2, -1, 0], [1, 1, 1])
+    with pytest.raises(MeasureError):
+        threshold([-2, -1, 0], [1, 0, 1])
+
+
+def test_aperture_spans_the_slow_decisions():
+    offsets = np.arange(-20, 21) * 2 * PS
+    times = 50 * PS + 20 * PS * np.exp(-((offsets - 10 * PS) / (10 * PS)) ** 2)
+    sides = (offsets < 10 * PS).astype(int)
+    width, centre = aperture(offsets, times, sides, 1.1)
+    # 70 * exp(-u^2) reaches 55 ps at u = sqrt(ln 4)
+    assert width == pytest.approx(2 * 10 * PS * np.sqrt(np.log(4)), abs=1 * PS)
+    assert centre == pytest.approx(9 * PS, abs=0.5 * PS)
+
+
+def test_aperture_fails_when_nothing_is_slow_or_the_sides_are_mixed():
+    offsets = np.arange(-10, 11) * 2 * PS
+    flat = np.full(offsets.shape, 50 * PS)
+    sides = (offsets < 0).astype(int)
+    with pytest.raises(MeasureError):
+        aperture(offsets, flat, sides, 1.1)
+    with pytest.raises(MeasureError):
+        aperture(offsets, flat * (1 + (offsets == 0)), 1 - sides, 1.1)
+
+
+# ------------------------------------------------------------------------
+# Eye at the slicer inputs and strobe position
+# ------------------------------------------------------------------------
+
+def test_eye_opening_finds_width_and_centre():
+    bits = [0, 1, 1, 0, 1, 0, 0, 1, 0, 1, 1, 1, 0, 0, 1, 0]
+    corners = [(0, -1.0)]
+    for k in range(1, len(bits)):
+        if bits[k] != bits[k - 1]:
+            # rising crossings come 40 ps after the boundary, falling ones on it
+            boundary = 1.1 * NS + k * 500 * PS + (40 * PS if bits[k] else 0)
+            corners += [(boundary - 25 * PS, 2 * bits[k - 1] - 1), (boundary + 25 * PS, 2 * bits[k] - 1)]
+    corners.append((10 * NS, 2 * bits[-1] - 1))
+    t, v = pwl(corners)
+    width, centre = eye_opening(t, v, np.zeros_like(v), 1 * NS, 9 * NS, 500 * PS)
+    assert width == pytest.approx(460 * PS, abs=2 * PS)
+    assert centre == pytest.approx((100 + 40 + 230) * PS, abs=2 * PS)
+
+
+def test_eye_opening_fails_without_crossings():
+    t, v = pwl([(0, 1), (5 * NS, 1)])
+    with pytest.raises(MeasureError):
+        eye_opening(t, v, np.zeros_like(v), 0, 5 * NS, 500 * PS)
+
+
+def test_strobe_position_is_signed_against_the_nearest_centre():
+    found = strobe_position([1.37e-9 + 20 * PS, 1.87e-9 - 30 * PS, 5.37e-9], 370 * PS, 1 * NS, 500 * PS)
+    assert found == pytest.approx([20 * PS, -30 * PS, 0.0], abs=1e-3 * PS)
+    with pytest.raises(MeasureError):
+        strobe_position([], 0, 0, 500 * PS)

@@ -1,0 +1,790 @@
+# ------------------------------------------------------------------------
+# blocks.py: block runs that feed the statistical model
+# ------------------------------------------------------------------------
+
+import argparse
+import concurrent.futures
+import json
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from model import channel, measure, spice, stimulus  # noqa: E402
+
+UI  = stimulus.UI
+TCK = stimulus.TCK
+PS  = 1e-12
+MV  = 1e-3
+
+# Supply ramp and bias start-up
+RAMP_END    = 5e-9
+# Latest time at which a bias output was still more than 1% from its final value, over the three
+# corners, in the strobe code run (about 11 ns at slow), with 4 ns to spare.
+BIAS_SETTLE = 30e-9
+
+# Run control
+JOBS        = 3
+CODE_RES    = 1e3
+LOGIC_RES   = 1e3
+VREF_RES    = 100
+DRIVER_RES  = 40
+DRIVER_CAP  = 200e-15
+EDGE        = 60e-12
+LONGEST     = 2.5e-9
+
+STARVE_MID  = 8
+DCD_MID     = 4
+DESKEW_MID  = 32
+
+
+class BlockError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------
+# Deck pieces
+# ------------------------------------------------------------------------
+
+def header_text(corner):
+    path = os.environ.get("SIGNOFF_HEADER")
+    if path:
+        if not Path(path).is_file():
+            raise BlockError(f"SIGNOFF_HEADER names {path}, which does not exist")
+        return Path(path).read_text()
+    return spice.header(corner)
+
+
+def cells_text(stand_ins=()):
+    """Every lane block: signoff's netlist where it runs us, else circuits/ with any stand-ins."""
+    lane = ROOT / "circuits" / "lane.sp"
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if netlist:
+        if stand_ins:
+            raise BlockError("stand-ins are for runs outside signoff")
+        if not Path(netlist).is_file():
+            raise BlockError(f"SIGNOFF_NETLIST names {netlist}, which does not exist")
+        return f'.include "{netlist}"\n.include "{lane}"\n'
+    files = spice.cell_files(lane.read_text(), stand_ins)
+    return "".join(f'.include "{path}"\n' for path in files) + f'.include "{lane}"\n'
+
+
+def dram_driver_text():
+    return f'.include "{ROOT / "benches" / "include" / "dram_driver.sp"}"\n'
+
+
+def supply(name, vdd):
+    return f"v{name} {name} 0 pwl(0 0 {RAMP_END:.4e} {vdd})\n"
+
+
+def logic_level(node, high, vdd, name=None):
+    """A static logic input that follows the supply ramp, through the logic's output impedance."""
+    name = name or node
+    level = vdd if high else 0.0
+    return (f"vsrc_{name} src_{name} 0 pwl(0 0 {RAMP_END:.4e} {level})\n"
+            f"rsrc_{name} src_{name} {node} {CODE_RES}\n")
+
+
+def code_bits(value, width):
+    return [(value >> bit) & 1 for bit in range(width)]
+
+
+def static_code(bus, value, width, vdd):
+    return "".join(logic_level(f"{bus}{bit}", level, vdd) for bit, level in enumerate(code_bits(value, width)))
+
+
+def stepped_code(node, levels, vdd, switches):
+    """A code line that takes levels[k] from switches[k - 1] on, with 100 ps edges."""
+    points = [(0.0, 0.0), (RAMP_END, vdd * levels[0])]
+    for time, previous, level in zip(switches, levels, levels[1:]):
+        points += [(time, vdd * previous), (time + 100e-12, vdd * level)]
+    return (f"vsrc_{node} src_{node} 0 {stimulus.pwl(points)}\n"
+            f"rsrc_{node} src_{node} {node} {CODE_RES}\n")
+
+
+def bias_block(vdd_node="vdd"):
+    """The bias block with the power-down held low. Outputs a deck does not use sink into
+    diode loads, so the reference runs at its lane currents."""
+    return (f"xbias ib_pre_dq ib_lc_dq ib_pre_dqs ib_lc_dqs ib_delay pd {vdd_node} 0 bias\n"
+            f"vsrc_pd src_pd 0 0\nrsrc_pd src_pd pd {LOGIC_RES}\n")
+
+
+BIAS_LOADS = ("ib_pre_dq", "ib_lc_dq", "ib_pre_dqs", "ib_lc_dqs", "ib_delay")
+
+
+def diode_load(node, vdd_node="vdd"):
+    return f"xdiode_{node} {node} {node} {vdd_node} {vdd_node} sg13_lv_pmos w=2u l=0.5u\n"
+
+
+def reference(values):
+    return (f"vvref vref_src 0 {values['vref']}\nrvref vref_src vref {VREF_RES}\ncvref vref 0 10p\n")
+
+
+def rails(values):
+    return supply("vdd", values["vdd"]) + f"vvddq vddq 0 {values['vddq']}\n" + reference(values)
+
+
+def driver(name, pad, level, enable):
+    """The bench DRAM driver on one line of the channel."""
+    return (f"vlevel_{name} level_{name} 0 {level}\n"
+            f"ven_{name} en_{name} 0 {enable}\n"
+            f"xdrv_{name} {pad} level_{name} en_{name} vddq dram_driver\n")
+
+
+def converter_driver(name, node, source, vdd_node="vdd"):
+    """The converter's output inverter (1 um and 2 um), which drives the gate and the deskew."""
+    return (f"xdrvn_{name} {node} {source} 0 0 sg13_lv_nmos w=1u l=0.13u\n"
+            f"xdrvp_{name} {node} {source} {vdd_node} {vdd_node} sg13_lv_pmos w=2u l=0.13u\n")
+
+
+def square(start, count, vdd, invert=False, edge=EDGE, half=UI):
+    """PWL points of count half periods of a square wave from start, low first unless inverted."""
+    low, high = (vdd, 0.0) if invert else (0.0, vdd)
+    points = [(0.0, 0.0), (RAMP_END, low)]
+    level = low
+    for index in range(count):
+        time = start + index * half
+        new = high if level == low else low
+        points += [(time - edge / 2, level), (time + edge / 2, new)]
+        level = new
+    return points
+
+
+# ------------------------------------------------------------------------
+# Running decks
+# ------------------------------------------------------------------------
+
+def run_deck(name, body, stop, vectors, folder, corner, stand_ins=(), step=2e-12, title=None):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    data = folder / f"{name}.data"
+    data.unlink(missing_ok=True)
+    deck = (f"* {title or name} block run\n{header_text(corner)}{cells_text(stand_ins)}{dram_driver_text()}"
+            f"{body}\n.options method=gear\n"
+            f".control\nset wr_singlescale\noption numdgt=10\n"
+            f"tran {step:.3e} {stop:.4e}\n"
+            f"wrdata {data.name} {' '.join(vectors)}\n.endc\n.end\n")
+    spice.run(deck, folder, name)
+    if not data.is_file():
+        raise BlockError(f"ngspice wrote no {data.name}; see {name}.log in {folder}")
+    found = measure.read_wrdata(data, vectors, singlescale=True)
+    waves = {key: wave for key, (_, wave) in found.items()}
+    waves["time"] = found[vectors[0]][0]
+    return waves
+
+
+def run_all(jobs, folder, corner, stand_ins=()):
+    """{name: waves} of every (name, body, stop, vectors, step) job, at most JOBS at once."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
+        running = {job[0]: pool.submit(run_deck, job[0], job[1], job[2], job[3], Path(folder) / job[0],
+                                       corner, stand_ins, job[4]) for job in jobs}
+        return {name: future.result() for name, future in running.items()}
+
+
+# ------------------------------------------------------------------------
+# Edge pairing
+# ------------------------------------------------------------------------
+
+def paired_delays(launched, arrived, expected, what):
+    """Delay from each launched edge to the arrived edge nearest launch + expected. The strobe
+    repeats every tCK, so a guess within half a period picks the right edge."""
+    delays = []
+    for time in launched:
+        if arrived.size == 0:
+            raise BlockError(f"{what}: no edge arrived")
+        nearest = arrived[np.argmin(np.abs(arrived - time - expected))]
+        if abs(nearest - time - expected) > TCK / 4:
+            raise BlockError(f"{what}: no edge within a quarter period of {1e12 * expected:.0f} ps "
+                             f"after the edge at {time * 1e9:.3f} ns")
+        delays.append(nearest - time)
+        expected = nearest - time
+    return delays
+
+
+def bias_settled(t, waves, nodes, after):
+    """Fail if a bias node lies more than 1% from its median over the rest of the run at any
+    time after the given one. The median takes out the ripple of the blocks switching."""
+    for node in nodes:
+        v = waves[f"v({node})"]
+        later = t >= after
+        if not later.any():
+            raise BlockError(f"the run ends before BIAS_SETTLE ({1e9 * after:.0f} ns)")
+        final = float(np.median(v[later]))
+        moved = np.flatnonzero(later & (np.abs(v - final) > 0.01 * abs(final)))
+        if moved.size:
+            raise BlockError(f"bias node {node} is still {1e3 * (v[moved[0]] - final):+.1f} mV from its final "
+                             f"value at {1e9 * t[moved[0]]:.1f} ns, after BIAS_SETTLE ({1e9 * after:.0f} ns)")
+
+
+# ------------------------------------------------------------------------
+# Strobe path: whole path at mid codes, then every code
+# ------------------------------------------------------------------------
+
+BURST_START  = BIAS_SETTLE + 2 * TCK
+WARMUP       = 7e-9
+FIRST        = 4
+# Codes move 0.1 ns ahead of a strobe edge at the pads, which reaches the gate about 0.4 ns
+# later. The window then holds the first edge of each sense after CODE_SETTLE, and both must
+# be through before the codes move again. The delay allowed for is the one at slow, where the
+# path from gate to clock pins is longest.
+CODE_LEAD    = 0.1e-9
+CODE_SETTLE  = 0.3e-9
+SLOW_DELAY   = 1.15e-9
+SLOW_STEP    = 55e-12
+PAD_TO_GATE  = 0.55e-9
+
+
+def strobe_plans():
+    """Two runs, down through dcd and starve and up through them, each ending at mid codes, where
+    the path has run longest and the fixed delay is taken."""
+    middle = (STARVE_MID, DCD_MID)
+    down = [(STARVE_MID, dcd) for dcd in range(DCD_MID - 1, -1, -1)]
+    down += [(starve, DCD_MID) for starve in range(STARVE_MID - 1, -1, -1)]
+    up = [(STARVE_MID, dcd) for dcd in range(DCD_MID + 1, 8)]
+    up += [(starve, DCD_MID) for starve in range(STARVE_MID + 1, 16)]
+    return [down + [middle], up + [middle]]
+
+
+def window_length(starve):
+    need = PAD_TO_GATE - CODE_LEAD + UI + SLOW_DELAY + starve * SLOW_STEP
+    return float(np.ceil(need / UI - 1e-9) * UI)
+
+
+def windows(plan):
+    """Times at which the codes of each window are set, and the end of the last window."""
+    starts = [BURST_START + WARMUP - CODE_LEAD]
+    for starve, _ in plan:
+        starts.append(starts[-1] + window_length(starve))
+    return starts
+
+
+def byte_load():
+    """The eighth bit's clock load, which the lane's DQS half leaves to the DQ half."""
+    return "xload8 clk clkb load vdd 0 bit_clock_load\n"
+
+
+def strobe_deck(values, channel_path, plan):
+    """The lane's DQS half with its eighth bit, through the channel, after the static preamble with
+    the gate already open. The strobe starts at mid codes, the codes step once a window after
+    WARMUP while it keeps running, and it stops with the postamble after the last window."""
+    vdd = values["vdd"]
+    starts = windows(plan)
+    count = int(round((starts[-1] + CODE_LEAD - BURST_START) / UI)) // 2 * 2
+    dqs_t, dqs_c, dqs_en = stimulus.dqs_pwl(count, BURST_START)
+    text = [rails(values), bias_block(), "".join(diode_load(node) for node in ("ib_pre_dq", "ib_lc_dq")),
+            f'.include "{channel_path}"\n',
+            "xchan_dqs tx_dqs_t dqs_pad_t tx_dqs_c dqs_pad_c quiet_near quiet_far channel\n"
+            "rquiet_near quiet_near 0 40\nrquiet_far quiet_far 0 40\n",
+            driver("dqs_t", "tx_dqs_t", dqs_t, dqs_en), driver("dqs_c", "tx_dqs_c", dqs_c, dqs_en),
+            logic_level("gate_en", True, vdd),
+            "xdqs dqs_pad_t dqs_pad_c gate_en starve3 starve2 starve1 starve0 dcd2 dcd1 dcd0\n"
+            "+ clk clkb load rck ib_pre_dqs ib_lc_dqs ib_delay vdd vdd 0 lane_dqs\n", byte_load()]
+    keys = [(STARVE_MID, DCD_MID)] + list(plan)
+    for bus, width, column in (("starve", 4, 0), ("dcd", 3, 1)):
+        for bit in range(width):
+            levels = [(key[column] >> bit) & 1 for key in keys]
+            text.append(stepped_code(f"{bus}{bit}", levels, vdd, starts[:-1]))
+    stop = BURST_START + (count + 2) * UI + LONGEST
+    vectors = ["v(dqs_pad_t)", "v(dqs_pad_c)", "v(xdqs.dqs_cm)", "v(xdqs.dqs_cmb)", "v(clk)", "v(clkb)",
+               "v(ib_pre_dq)"]
+    return "".join(text), stop, vectors
+
+
+def strobe_edges(waves, edge):
+    """(pad, gate, pins) crossing times of one sense in the burst. The first pulses after the
+    preamble can be lost on the way, so edges are paired counting back from the last one, and
+    the number lost is returned too."""
+    t = waves["time"]
+    pad = waves["v(dqs_pad_t)"] - waves["v(dqs_pad_c)"]
+    gate = waves["v(xdqs.dqs_cm)"] - waves["v(xdqs.dqs_cmb)"]
+    pins = waves["v(clk)"] - waves["v(clkb)"]
+    found = []
+    for signal in (pad, gate, pins):
+        times = measure.crossings(t, signal, 0.0, edge)
+        found.append(times[times > BURST_START - UI / 2])
+    pad_times, gate_times, pin_times = found
+    lost = pad_times.size - pin_times.size
+    if not 0 <= lost < FIRST or gate_times.size != pad_times.size or pin_times.size < 2 * FIRST:
+        raise BlockError(f"{pad_times.size} strobe {edge} edges at the pads, {gate_times.size} at the gate "
+                         f"and {pin_times.size} at the clock pins")
+    delays = pin_times - pad_times[lost:]
+    if np.any(delays <= 0) or np.any(delays > LONGEST):
+        raise BlockError(f"strobe {edge} delays out of order: {', '.join(f'{1e12 * d:.0f}' for d in delays)} ps")
+    return pad_times[lost:], gate_times[lost:], pin_times, lost
+
+
+def strobe_run(waves, plan):
+    """Gate-to-pin delays of every window, pad-to-pin delays of the first edges of the burst and of
+    the last window, which is at mid codes, rise and fall apart."""
+    t = waves["time"]
+    bias_settled(t, waves, ["ib_pre_dq"], BIAS_SETTLE)
+    starts = windows(plan)
+    found = {}
+    for edge in measure.EDGES:
+        pad, gate, pins, lost = strobe_edges(waves, edge)
+        if np.count_nonzero(pins < starts[0]) < FIRST:
+            raise BlockError(f"fewer than {FIRST} strobe {edge} edges come through before the codes move")
+        row = {"lost": lost, "first": [float(pins[index] - pad[index]) for index in range(FIRST)], "codes": {}}
+        for index, key in enumerate(plan):
+            begin, end = starts[index], starts[index + 1]
+            chosen = np.flatnonzero((gate >= begin + CODE_SETTLE) & (pins < end))
+            if chosen.size == 0:
+                raise BlockError(f"no strobe {edge} edge at starve {key[0]}, dcd {key[1]} is through the "
+                                 "path before the codes move; lengthen the windows")
+            row["codes"][key] = float(pins[chosen[0]] - gate[chosen[0]])
+            row["settled"] = float(pins[chosen[0]] - pad[chosen[0]])
+        row["first"] = [value - row["settled"] for value in row["first"]]
+        found[edge] = row
+    burst = t >= BURST_START - UI
+    for name, positive, negative in (("high_pad", "v(dqs_pad_t)", "v(dqs_pad_c)"), ("high_pins", "v(clk)", "v(clkb)")):
+        high, _ = measure.high_times(t[burst], waves[positive][burst], waves[negative][burst])
+        found[name] = [float(value) for value in high[:FIRST]]
+    return found
+
+
+# ------------------------------------------------------------------------
+# Deskew codes: one deskew a code, slicer pair load
+# ------------------------------------------------------------------------
+
+DESKEW_START  = 0.3e-9
+DESKEW_HIGH   = 4.0e-9
+DESKEW_SAMPLE = 3.3e-9
+DESKEW_STOP   = DESKEW_START + DESKEW_HIGH + 2.8e-9
+# Each multiple of 8 sets one more thermometer group; codes between take the three binary
+# weights, measured at the bottom and the top group and spread linearly between them.
+DESKEW_GROUPS = [8 * group for group in range(8)]
+DESKEW_LOW    = [1, 2, 4]
+DESKEW_HIGHS  = [57, 58, 60]
+DESKEW_CHECKS = [31, 63]
+DESKEW_CODES  = DESKEW_GROUPS + DESKEW_LOW + DESKEW_HIGHS + DESKEW_CHECKS
+
+
+def deskew_codes_deck(values, codes):
+    """One deskew a code, each driven by its own converter inverter from one pulse and loaded by a
+    slicer pair. The codes are static, so no settling between codes is needed. The rising slicer's
+    clock is high and the falling one's low whenever data crosses, as in the lane, and the rising
+    one decides again while the data is high, so that it holds the bit before each edge."""
+    vdd = values["vdd"]
+    rise, fall = DESKEW_START, DESKEW_START + DESKEW_HIGH
+    pulse = [(0.0, 0.0), (rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd), (fall - EDGE / 2, vdd), (fall + EDGE / 2, 0.0)]
+    text = [f"vvdd vdd 0 {vdd}\nvhi hi 0 {vdd}\nvlo lo 0 0\n",
+            f"vsrc_t src_t 0 {stimulus.pwl([(time, vdd - level) for time, level in pulse])}\n",
+            f"vsrc_c src_c 0 {stimulus.pwl(pulse)}\n",
+            f"vsrc_sample src_sample 0 pwl(0 {vdd} {DESKEW_SAMPLE - 250e-12:.4e} {vdd} {DESKEW_SAMPLE - 200e-12:.4e} 0"
+            f" {DESKEW_SAMPLE - 25e-12:.4e} 0 {DESKEW_SAMPLE + 25e-12:.4e} {vdd})\n",
+            f"rclk_hi src_sample clk_hi {LOGIC_RES}\nrclk_lo lo clk_lo {LOGIC_RES}\n"]
+    vectors = []
+    for code in codes:
+        pins = " ".join("hi" if (code >> bit) & 1 else "lo" for bit in reversed(range(6)))
+        text += [converter_driver(f"t{code}", f"in{code}", "src_t"), converter_driver(f"c{code}", f"inb{code}", "src_c"),
+                 f"xdeskew{code} in{code} inb{code} {pins} d{code} db{code} vdd 0 deskew\n",
+                 f"cw_d{code} d{code} 0 4f\ncw_db{code} db{code} 0 4f\n",
+                 f"xsr{code} d{code} db{code} clk_hi qr{code} qrb{code} vdd 0 slicer\n",
+                 f"xsf{code} d{code} db{code} clk_lo qf{code} qfb{code} vdd 0 slicer\n"]
+        vectors += [f"v(in{code})", f"v(inb{code})", f"v(d{code})", f"v(db{code})"]
+    return "".join(text), DESKEW_STOP, vectors
+
+
+def deskew_delays(waves, codes):
+    """{edge: {code: delay}} from the deskew input pins to its outputs, one edge each way."""
+    t = waves["time"]
+    table = {edge: {} for edge in measure.EDGES}
+    for code in codes:
+        source = waves[f"v(in{code})"] - waves[f"v(inb{code})"]
+        output = waves[f"v(d{code})"] - waves[f"v(db{code})"]
+        for edge in measure.EDGES:
+            launched = measure.crossings(t, source, 0.0, edge)
+            arrived = measure.crossings(t, output, 0.0, edge)
+            if launched.size != 1 or arrived.size != 1 or arrived[0] <= launched[0]:
+                raise BlockError(f"deskew code {code}: {launched.size} {edge} edges in and {arrived.size} out, "
+                                 "not one each in order")
+            table[edge][code] = float(arrived[0] - launched[0])
+        if not table["rise"][code] + DESKEW_START < DESKEW_SAMPLE - 250e-12 < DESKEW_SAMPLE + 100e-12 < \
+                table["fall"][code] + DESKEW_START + DESKEW_HIGH:
+            raise BlockError(f"deskew code {code}: the rising slicer decides again while the data moves")
+    return table
+
+
+def deskew_table(measured):
+    """(all 64 codes, largest error at the check codes) for each edge from the measured codes."""
+    full = {}
+    worst = 0.0
+    for edge, found in measured.items():
+        missing = [code for code in DESKEW_GROUPS + DESKEW_LOW + DESKEW_HIGHS if code not in found]
+        if missing:
+            raise BlockError(f"deskew {edge} table lacks codes {missing}")
+        low = [found[code] - found[0] for code in DESKEW_LOW]
+        high = [found[code] - found[56] for code in DESKEW_HIGHS]
+        values = []
+        for code in range(64):
+            group, rest = divmod(code, 8)
+            share = group / 7
+            value = found[8 * group]
+            for bit, (bottom, top) in enumerate(zip(low, high)):
+                if rest >> bit & 1:
+                    value += (1 - share) * bottom + share * top
+            values.append(found.get(code, value))
+            if code in DESKEW_CHECKS and code in found:
+                worst = max(worst, abs(value - found[code]))
+        full[edge] = values
+    return full, worst
+
+
+# ------------------------------------------------------------------------
+# Whole data path: pad to slicer inputs, lone bits
+# ------------------------------------------------------------------------
+
+# A lone one and a lone zero after six of the other value. The first two rises (bits 6 and 13)
+# follow six zeros, the last two falls (bits 19 and 26) follow six ones.
+LONE_BITS  = [0] * 6 + [1] + [0] * 6 + [1] * 6 + [0] + [1] * 6 + [0] * 4
+RUN_RISES  = (0, 1)
+RUN_FALLS  = (1, 2)
+LONE_ONE   = 6
+LONE_ZERO  = 19
+
+
+def data_path_deck(values, channel_path):
+    vdd = values["vdd"]
+    level, enable = stimulus.dq_pwl(LONE_BITS, BURST_START)
+    quiet, quiet_en = stimulus.dq_pwl([0] * len(LONE_BITS), BURST_START)
+    clock = (f"vsrc_clk src_clk 0 pulse(0 {vdd} {BURST_START:.4e} 50p 50p 450p 1n)\n"
+             f"vsrc_clkb src_clkb 0 pulse({vdd} 0 {BURST_START:.4e} 50p 50p 450p 1n)\n"
+             "rsrc_clk src_clk clk 100\nrsrc_clkb src_clkb clkb 100\n")
+    text = [rails(values), bias_block(), "".join(diode_load(node) for node in BIAS_LOADS[2:]),
+            f'.include "{channel_path}"\n',
+            "xchan_dq tx_dq dq_pad tx_agg1 agg1_far tx_agg2 agg2_far channel\n"
+            "ragg1 agg1_far 0 60\nragg2 agg2_far 0 60\n",
+            driver("dq", "tx_dq", level, enable), driver("agg1", "tx_agg1", quiet, quiet_en),
+            driver("agg2", "tx_agg2", quiet, quiet_en), clock, logic_level("load", False, vdd),
+            static_code("code", DESKEW_MID, 6, vdd),
+            "xdq dq_pad vref code5 code4 code3 code2 code1 code0 clk clkb load\n"
+            "+ q7 q6 q5 q4 q3 q2 q1 q0 ib_pre_dq ib_lc_dq vdd 0 lane_dq\n"]
+    stop = BURST_START + len(LONE_BITS) * UI + 1.5e-9
+    vectors = ["v(dq_pad)", "v(vref)", "v(xdq.dq_pp)", "v(xdq.dq_pn)", "v(xdq.dq_d)", "v(xdq.dq_db)", "v(ib_pre_dqs)"]
+    return "".join(text), stop, vectors
+
+
+def data_path(waves):
+    """Settled pad-to-slicer delays at mid deskew and the width lone bits lose after the preamp."""
+    t = waves["time"]
+    bias_settled(t, waves, ["ib_pre_dqs"], BIAS_SETTLE)
+    pad = waves["v(dq_pad)"] - waves["v(vref)"]
+    preamp = waves["v(xdq.dq_pp)"] - waves["v(xdq.dq_pn)"]
+    slicer = waves["v(xdq.dq_d)"] - waves["v(xdq.dq_db)"]
+    found = {}
+    for edge, chosen in (("rise", RUN_RISES), ("fall", RUN_FALLS)):
+        launched = measure.crossings(t, pad, 0.0, edge)
+        launched = launched[launched > BURST_START]
+        arrived = measure.crossings(t, slicer, 0.0, edge)
+        arrived = arrived[arrived > BURST_START]
+        expected = sum(1 for first, second in zip(LONE_BITS, LONE_BITS[1:]) if second - first == (1 if edge == "rise" else -1))
+        if launched.size != expected or arrived.size != expected:
+            raise BlockError(f"{launched.size} {edge} edges at the pad and {arrived.size} at the slicer inputs, "
+                             f"not {expected} each")
+        delays = arrived - launched
+        if np.any(delays <= 0) or np.any(delays > LONGEST):
+            raise BlockError(f"data {edge} delays out of order: {', '.join(f'{1e12 * d:.0f}' for d in delays)} ps")
+        found[edge] = float(np.mean(delays[list(chosen)]))
+    found["lone_one"] = lone_loss(t, preamp, slicer, BURST_START + LONE_ONE * UI, "one")
+    found["lone_zero"] = lone_loss(t, preamp, slicer, BURST_START + LONE_ZERO * UI, "zero")
+    return found
+
+
+def lone_loss(t, preamp, slicer, after, sense):
+    before = measure.pulse_width(t, preamp, 0 * preamp, after, sense)
+    later = measure.pulse_width(t, slicer, 0 * slicer, after, sense)
+    return before - later
+
+
+# ------------------------------------------------------------------------
+# Preamp: step response and static transfer
+# ------------------------------------------------------------------------
+
+STEP_MV     = 70.0
+STEP_EDGE   = 30e-12
+STEP_HOLD   = 2.0e-9
+STEP_BEFORE = 100e-12
+STEP_DT     = 2e-12
+DC_LOW_MV   = -220.0
+DC_HIGH_MV  = 240.0
+DC_GRID_MV  = 10.0
+DC_SPARE_MV = 20.0
+DC_RAMP     = 8e-9
+PREAMP_EDGE = BIAS_SETTLE + 1e-9
+
+
+def preamp_times():
+    up = PREAMP_EDGE
+    down = up + STEP_HOLD
+    ramp = down + STEP_HOLD
+    return up, down, ramp, ramp + 1e-9 + DC_RAMP, ramp + 1e-9 + 2 * DC_RAMP
+
+
+def preamp_deck(values):
+    """The DQ bit behind a 40 ohm bench source with the driver's 200 fF, a step of +-70 mV around
+    VREF at the pad, then a slow ramp over the pad range up and back down. The slicers are idle."""
+    vdd, vref = values["vdd"], values["vref"]
+    # The 60 ohm ODT divides the 40 ohm source, so the source swings the pad level / 0.6.
+    share = 0.6
+
+    def source(millivolts):
+        return (vref + millivolts * MV) / share
+    up, down, ramp, top, stop = preamp_times()
+    points = [(0.0, 0.0), (RAMP_END, source(-STEP_MV)), (up - STEP_EDGE / 2, source(-STEP_MV)),
+              (up + STEP_EDGE / 2, source(STEP_MV)), (down - STEP_EDGE / 2, source(STEP_MV)),
+              (down + STEP_EDGE / 2, source(-STEP_MV)), (ramp, source(-STEP_MV)), (ramp + 100e-12, source(DC_LOW_MV - DC_SPARE_MV)),
+              (ramp + 1e-9, source(DC_LOW_MV - DC_SPARE_MV)), (top, source(DC_HIGH_MV + DC_SPARE_MV)),
+              (stop, source(DC_LOW_MV - DC_SPARE_MV))]
+    text = [supply("vdd", vdd), reference(values), bias_block(), "".join(diode_load(node) for node in BIAS_LOADS[2:]),
+            f"vsrc_pad src_pad 0 {stimulus.pwl(points)}\nrsrc_pad src_pad dq_pad {DRIVER_RES}\n",
+            f"cdrv_pad dq_pad 0 {DRIVER_CAP:.3e}\n",
+            logic_level("clk", False, vdd), logic_level("clkb", True, vdd), logic_level("load", False, vdd),
+            static_code("code", DESKEW_MID, 6, vdd),
+            "xdq dq_pad vref code5 code4 code3 code2 code1 code0 clk clkb load\n"
+            "+ q7 q6 q5 q4 q3 q2 q1 q0 ib_pre_dq ib_lc_dq vdd 0 lane_dq\n"]
+    vectors = ["v(xdq.dq_rx)", "v(vref)", "v(xdq.dq_pp)", "v(xdq.dq_pn)", "v(ib_pre_dqs)"]
+    return "".join(text), stop, vectors
+
+
+def preamp(waves):
+    t = waves["time"]
+    bias_settled(t, waves, ["ib_pre_dqs"], BIAS_SETTLE)
+    pin = waves["v(xdq.dq_rx)"] - waves["v(vref)"]
+    out = waves["v(xdq.dq_pp)"] - waves["v(xdq.dq_pn)"]
+    up, down, ramp, top, stop = preamp_times()
+    responses = []
+    for time in (up, down):
+        response, size = measure.step_response(t, pin, out, time - STEP_HOLD / 2, time + STEP_HOLD / 2,
+                                               STEP_BEFORE, STEP_DT)
+        responses.append(response / (size / MV))
+    step = (responses[0] + responses[1]) / 2 / MV
+    grid = np.arange(DC_LOW_MV, DC_HIGH_MV + DC_GRID_MV / 2, DC_GRID_MV)
+    rising = measure.transfer(t, pin, out, ramp + 1e-9, top, grid * MV)
+    falling = measure.transfer(t, pin, out, top, stop, grid * MV)
+    return {"dt_ps": STEP_DT / PS, "step_mv": [float(value) for value in step], "amplitude_mv": STEP_MV,
+            "dc_in_mv": [float(value) for value in grid], "dc_out_mv": [float(value) for value in (rising + falling) / 2 / MV]}
+
+
+# ------------------------------------------------------------------------
+# Slicer: aperture, offset, smallest resolved input, clk to q
+# ------------------------------------------------------------------------
+
+SLICER_START  = 0.5e-9
+SLICER_EDGES  = 4
+TEST_EDGE     = 2
+SLICER_SOURCE = 1.5e3
+CLOCK_RES     = 100
+APERTURE_GRID = [step * 2.5e-12 for step in range(-16, 25)]
+OFFSET_GRID   = [-4.0, -2.0, -1.0, -0.5, 0.0, 0.5, 1.0, 2.0, 4.0]
+RESOLVE_GRID  = [1.0, 2.0, 5.0, 10.0, 20.0]
+FULL_SWING    = 600.0
+PUSHOUT       = 1.1
+
+
+def slicer_clock(index):
+    return SLICER_START + index * TCK
+
+
+def slicer_deck(values):
+    """Slicers behind the deskew's output resistance, each loaded by a demux flop, on one 1 GHz
+    clock. One group sees a full-swing data edge at a range of times around the test edge, one a
+    static input near zero, and one an input that flips sign every cycle."""
+    vdd = values["vdd"]
+    middle = vdd / 2
+    clock = (f"vsrc_clk src_clk 0 pulse(0 {vdd} {SLICER_START - 25e-12:.4e} 50p 50p 450p 1n)\n"
+             f"vflop_c flop_c 0 0\nvflop_cb flop_cb 0 {vdd}\n")
+    text = [f"vvdd vdd 0 {vdd}\n", clock]
+    vectors = []
+    names = []
+
+    def instance(name, positive, negative):
+        text.append(f"vsrc_p{name} src_p{name} 0 {positive}\nrsrc_p{name} src_p{name} p{name} {SLICER_SOURCE}\n"
+                    f"vsrc_n{name} src_n{name} 0 {negative}\nrsrc_n{name} src_n{name} n{name} {SLICER_SOURCE}\n"
+                    f"rclk{name} src_clk clk{name} {CLOCK_RES}\n"
+                    f"xs{name} p{name} n{name} clk{name} q{name} qb{name} vdd 0 slicer\n"
+                    f"xflop{name} q{name} flop_c flop_cb m{name} vdd 0 demux_flop\n")
+        vectors.extend([f"v(clk{name})", f"v(xs{name}.on)", f"v(xs{name}.op)", f"v(q{name})"])
+        names.append(name)
+
+    test = slicer_clock(TEST_EDGE)
+    for index, offset in enumerate(APERTURE_GRID):
+        time = test + offset
+        rising = [(0.0, 0.0), (time - EDGE / 2, 0.0), (time + EDGE / 2, vdd)]
+        instance(f"a{index}", stimulus.pwl(rising), stimulus.pwl([(when, vdd - level) for when, level in rising]))
+    for index, millivolts in enumerate(OFFSET_GRID):
+        instance(f"o{index}", f"{middle + millivolts * MV / 2}", f"{middle - millivolts * MV / 2}")
+    for index, millivolts in enumerate(RESOLVE_GRID + [FULL_SWING]):
+        half = min(millivolts * MV / 2, middle)
+        points = [(0.0, middle - half)]
+        for edge in range(SLICER_EDGES):
+            sign = 1 if edge % 2 == 0 else -1
+            change = slicer_clock(edge) - TCK / 4
+            points += [(change - EDGE / 2, middle - sign * half), (change + EDGE / 2, middle + sign * half)]
+        instance(f"r{index}", stimulus.pwl(points), stimulus.pwl([(when, vdd - level) for when, level in points]))
+    stop = slicer_clock(SLICER_EDGES - 1) + TCK / 2
+    return "".join(text), stop, vectors
+
+
+def slicer(waves, vdd):
+    t = waves["time"]
+    half = vdd / 2
+
+    def decisions(name):
+        clock = measure.crossings(t, waves[f"v(clk{name})"], half, "rise")
+        if clock.size != SLICER_EDGES:
+            raise BlockError(f"slicer {name}: {clock.size} clock edges, expected {SLICER_EDGES}")
+        return clock, measure.decisions(t, clock, waves[f"v(xs{name}.on)"], waves[f"v(xs{name}.op)"], half, TCK / 2)
+
+    # aperture
+    offsets, times, sides = [], [], []
+    for index, offset in enumerate(APERTURE_GRID):
+        clock, found = decisions(f"a{index}")
+        old, new = found[TEST_EDGE - 1][0], found[TEST_EDGE + 1][0]
+        if old == new:
+            raise BlockError(f"slicer a{index} decides the same before and after the data edge")
+        side, delay = found[TEST_EDGE]
+        offsets.append(offset + slicer_clock(TEST_EDGE) - clock[TEST_EDGE])
+        times.append(delay)
+        sides.append(1 if side == new else 0)
+    aperture, centre = measure.aperture(offsets, times, sides, PUSHOUT)
+
+    # offset
+    positive = decisions("o" + str(len(OFFSET_GRID) - 1))[1][0][0]
+    sides = [1 if decisions(f"o{index}")[1][-1][0] == positive else 0 for index in range(len(OFFSET_GRID))]
+    offset = measure.threshold(OFFSET_GRID, sides)
+
+    # smallest resolved input and clk to q
+    resolved = []
+    for index, millivolts in enumerate(RESOLVE_GRID + [FULL_SWING]):
+        clock, found = decisions(f"r{index}")
+        sides = [side for side, _ in found]
+        good = all(delay < TCK / 2 for _, delay in found) and all(a != b for a, b in zip(sides, sides[1:]))
+        if good:
+            resolved.append(millivolts)
+    if FULL_SWING not in resolved:
+        raise BlockError("the slicer does not follow a full-swing input that flips every cycle")
+    resolve = min(resolved)
+    name = f"r{len(RESOLVE_GRID)}"
+    clock = measure.crossings(t, waves[f"v(clk{name})"], half, "rise")
+    q = waves[f"v(q{name})"]
+    delays = []
+    for edge in measure.EDGES:
+        for time in measure.crossings(t, q, half, edge):
+            earlier = clock[clock < time]
+            if earlier.size:
+                delays.append(time - earlier[-1])
+    if len(delays) < 2:
+        raise BlockError("the slicer's q did not toggle with a full-swing input")
+    return {"aperture_ps": aperture / PS, "offset_mv": offset, "resolve_mv": resolve,
+            "clk_to_q_ps": float(np.mean(delays)) / PS, "sampling_offset_ps": centre / PS}
+
+
+# ------------------------------------------------------------------------
+# Block file
+# ------------------------------------------------------------------------
+
+STEP = 20e-12
+
+
+def jobs(values, channel_path):
+    plans = strobe_plans()
+    found = [(f"strobe{number}", *strobe_deck(values, channel_path, plan)) for number, plan in enumerate(plans)]
+    for number, codes in enumerate((DESKEW_CODES[0::2], DESKEW_CODES[1::2])):
+        found.append((f"deskew_codes{number}", *deskew_codes_deck(values, codes)))
+    found.append(("data_path", *data_path_deck(values, channel_path)))
+    found.append(("preamp", *preamp_deck(values)))
+    found.append(("slicer", *slicer_deck(values)))
+    return [(name, body, stop, vectors, STEP) for name, body, stop, vectors in found], plans
+
+
+def run(corner, folder, stand_ins=()):
+    """The block file of one corner, from every block run, and the run's own figures."""
+    values = spice.corner_values(corner)
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    channel_path = folder / "channel.sp"
+    channel_path.write_text(channel.ladder(channel.load()))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    work, plans = jobs(values, channel_path)
+    waves = run_all(work, folder, corner, stand_ins)
+    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    blocks, figures = assemble(values, folder, waves, plans)
+    figures["block_cpu_seconds"] = seconds
+    return blocks, figures
+
+
+def assemble(values, folder, waves, plans):
+    strobe = [strobe_run(waves[f"strobe{number}"], plan) for number, plan in enumerate(plans)]
+    measured = {edge: {} for edge in measure.EDGES}
+    for number, chosen in enumerate((DESKEW_CODES[0::2], DESKEW_CODES[1::2])):
+        table = deskew_delays(waves[f"deskew_codes{number}"], chosen)
+        for edge in measure.EDGES:
+            measured[edge].update(table[edge])
+    deskew, deskew_error = deskew_table(measured)
+    data = data_path(waves["data_path"])
+
+    # Code dependence from the code windows, each run against its own mid-code warm-up, and the
+    # fixed delay from the settled pad-to-pin delay at mid codes of the first run.
+    blocks = {"corner": values["name"],
+              "source": f"schematic block runs at {values['name']} (run folder {folder})",
+              "ui_ps": UI / PS}
+    middle = (STARVE_MID, DCD_MID)
+    for edge in measure.EDGES:
+        shift = {}
+        for run in strobe:
+            codes = run[edge]["codes"]
+            shift.update({key: value - codes[middle] for key, value in codes.items()})
+        fixed = strobe[0][edge]["settled"]
+        blocks[f"strobe_{edge}_ps"] = [[(fixed + shift[(starve, DCD_MID)] + shift[(STARVE_MID, dcd)]) / PS
+                                        for dcd in range(8)] for starve in range(16)]
+    blocks["strobe_first_ps"] = {edge: [value / PS for value in strobe[0][edge]["first"]] for edge in measure.EDGES}
+    blocks["strobe_high_pad_first_ps"] = [value / PS for value in strobe[0]["high_pad"]]
+    blocks["strobe_high_pins_first_ps"] = [value / PS for value in strobe[0]["high_pins"]]
+    for edge in measure.EDGES:
+        middle_code = deskew[edge][DESKEW_MID]
+        blocks[f"data_{edge}_ps"] = [(data[edge] + value - middle_code) / PS for value in deskew[edge]]
+    blocks["preamp"] = preamp(waves["preamp"])
+    blocks["lone_bit_ps"] = {"one": data["lone_one"] / PS, "zero": data["lone_zero"] / PS}
+    found = slicer(waves["slicer"], values["vdd"])
+    centre = found.pop("sampling_offset_ps")
+    blocks["slicer"] = found
+
+    figures = {"deskew_superposition_error_ps": deskew_error / PS,
+               "slicer_sampling_offset_ps": centre,
+               "strobe_lost_first_edges": strobe[0]["rise"]["lost"] + strobe[0]["fall"]["lost"],
+               "strobe_settled_rise_ps": strobe[0]["rise"]["settled"] / PS,
+               "strobe_settled_fall_ps": strobe[0]["fall"]["settled"] / PS,
+               "strobe_settled_rise_run2_ps": strobe[1]["rise"]["settled"] / PS,
+               "data_rise_mid_ps": data["rise"] / PS,
+               "data_fall_mid_ps": data["fall"] / PS}
+    return blocks, figures
+
+
+def write(blocks, path):
+    Path(path).write_text(json.dumps(blocks, indent=1) + "\n")
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="block runs of one corner into a block file")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--dir", default=None)
+    parser.add_argument("--out", default=None)
+    args = parser.parse_args(argv)
+    folder = Path(args.dir or ROOT / "build" / "runs" / f"blocks_{args.corner}")
+    blocks, figures = run(args.corner, folder)
+    write(blocks, args.out or folder / "blocks.json")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except (BlockError, spice.SpiceError, measure.MeasureError, channel.ChannelError) as error:
+        sys.exit(f"blocks: {error}")
