@@ -48,7 +48,7 @@ module rd_train
   localparam int unsigned GateLead    = 4;
   localparam int unsigned VerifyCount = 2;
   localparam int unsigned RunMin      = 4;     // deskew codes before a pass region counts as a run
-  localparam int unsigned ConfirmLen  = 8;     // four edge codes, each probed twice
+  localparam int unsigned ConfirmLen  = 12;    // four edge codes, each probed three times
 
   typedef enum logic [4:0] {
     StIdle, StGateIssue, StGateWait, StGateDrain, StGateRest, StVerifyIssue, StVerifyWait,
@@ -145,7 +145,7 @@ module rd_train
   endfunction
 
   // A pass at a window edge can be a burst whose only bits outside the eye read right by chance,
-  // so each edge code is probed twice more; the edge moves in past the last code that failed.
+  // so each edge code is probed three more times; the edge moves in past the last code that failed.
   function automatic logic [5:0] confirm_shrink(input logic [3:0] confirm);
     logic [5:0] shrink;
     shrink = '0;
@@ -630,16 +630,25 @@ module rd_train
               for (int lane = 0; lane < Lanes; lane++) begin
                 if (!cut_lo_q[lane]) best_lo_d[lane] = sat_add(best_lo_q[lane], confirm_shrink(confirm_d[lane]));
               end
-              state_d = StFinal;
+              sweep_d     = SwLateA;
+              sweep_len_d = 7'(PartialLength);
+              issue_d     = '0;
+              apply_d     = '0;
+              result_d    = '0;
+              stop_d      = 1'b0;
+              if (cut_hi_q != '0 && target_starve_q != 4'd0) state_d = StSweep;
+              else                                          state_d = StPartialLateScan;
             end
             SwLateA, SwEarlyA: begin
-              // strobe shift of one starve code, in deskew codes, from the first lane that saw it
-              for (int lane = Lanes - 1; lane >= 0; lane--) begin
+              // Strobe shift of one starve code in deskew codes, the smallest any lane saw, because
+              // chance passes past a ragged edge can only lengthen a lane's count.
+              for (int lane = 0; lane < Lanes; lane++) begin
                 if (part_track_d[lane] == TrkDone && !part_error_d[lane] && shift_step_q == 3'd1) begin
-                  if (sweep_q == SwLateA) begin
+                  if (sweep_q == SwLateA && (!delta_late_ok_d || shift_d[lane] - 6'd1 < delta_late_d)) begin
                     delta_late_d    = shift_d[lane] - 6'd1;
                     delta_late_ok_d = 1'b1;
-                  end else begin
+                  end
+                  if (sweep_q == SwEarlyA && (!delta_early_ok_d || shift_d[lane] - 6'd1 < delta_early_d)) begin
                     delta_early_d    = shift_d[lane] - 6'd1;
                     delta_early_ok_d = 1'b1;
                   end
@@ -783,16 +792,16 @@ module rd_train
         delta_late_ok_d  = 1'b0;
         delta_early_ok_d = 1'b0;
         if (target_starve_q == 4'd0) unresolved_d = cut_hi_d;
-        sweep_d     = SwLateA;
-        sweep_len_d = 7'(PartialLength);
+        sweep_d     = SwConfirmHi;
+        sweep_len_d = 7'(ConfirmLen);
+        confirm_d   = '1;
         issue_d     = '0;
         apply_d     = '0;
         result_d    = '0;
         timer_d     = '0;
         stop_d      = 1'b0;
-        if (error_d != ErrNone)    state_d = StFail;
-        else if (cut_hi_d != '0 && target_starve_q != 4'd0) state_d = StSweep;
-        else                                                state_d = StPartialLateScan;
+        if (error_d != ErrNone) state_d = StFail;
+        else                    state_d = StSweep;
       end
 
       // A window still cut at the shifted strobe is tried again one starve code further out, up
@@ -844,10 +853,7 @@ module rd_train
           end
         end else begin
           unresolved_d = unresolved_q | open_side;
-          sweep_d      = SwConfirmHi;
-          sweep_len_d  = 7'(ConfirmLen);
-          confirm_d    = '1;
-          state_d      = StSweep;
+          state_d      = StFinal;
         end
       end
 
