@@ -81,3 +81,19 @@ def test_without_icarus(tmp_path):
     run = command("--timing", str(TIMING), "--case", "zero:0,0,0,0,0,0,0,0",
                   "--dir", str(tmp_path), "--out", str(tmp_path / "r.json"), env={**os.environ, "PATH": path})
     assert run.returncode != 0 and "iverilog is not on PATH" in run.stderr
+
+
+# ------------------------------------------------------------------------
+# Trial tables with the slow and fast steps
+# ------------------------------------------------------------------------
+
+EXTREMES = [("late_one", [150.0] + [-150.0] * 7), ("early_one", [-150.0] + [150.0] * 7),
+            ("four_four", [150.0] * 4 + [-150.0] * 4), ("alternating", [150.0, -150.0] * 4)]
+
+
+@pytest.mark.parametrize("corner", ["slow", "fast"])
+def test_extreme_skews_train_on_trial_tables(tmp_path, corner):
+    timing = capture.load_timing(CASES / f"timing_trial_{corner}.json")
+    for case in train.train(timing, EXTREMES, tmp_path)["cases"]:
+        assert case["done"] and not case["fail"], case
+        assert case["word_clocks"] <= 2048

@@ -1,0 +1,146 @@
+# Read Logic
+
+## 1 Design
+
+The read logic serves one byte (eight DQ bits and their DQS) on the 125 MHz word clock `wclk`. It takes the demux words on `rck`, widens them to 16 bits a bit in an asynchronous FIFO, checks training bursts against PRBS7, and trains the strobe gate, the strobe delay (starve and dcd) and the eight deskew codes. A small register block holds control, status, trained and override codes, and per-bit error counters. The RTL is synthesisable SystemVerilog in `rtl/`, one module a file, in the lowRISC style.
+
+The modules are listed below.
+
+| Module | Function |
+|---|---|
+| `rd_logic` | Top level of the byte |
+| `rd_fifo` | 8:16 asynchronous FIFO, eight entries of 16 bits a bit, one write pointer for the byte |
+| `sync_2ff` | Two-flop synchroniser, the only clock-domain crossing |
+| `rd_burst` | Read command pipe, `gate_en`, burst windows, PRBS7 checker and read-gap flag |
+| `rd_train` | Training sequencer (gate, coarse centring, per-bit deskew) |
+| `rd_regs` | Register block and error counters |
+| `rd_pkg` | Lane seeds, code defaults, status and error codes, PRBS7 and Gray helpers |
+
+Training bursts are BL32, so each bit delivers two 16-bit words a burst. Every bit sends PRBS7 (x^7 + x^6 + 1) restarted for each burst from its own seed, the register state 16 × bit steps after 7'h7F (7'h7F, 7'h0C, 7'h72, 7'h6A, 7'h0E, 7'h5A, 7'h46, 7'h73). The nth word read in a burst is compared with the nth word sent, so a capture one UI off fails, and a word that moves by a word clock with the strobe phase is still matched.
+
+## 2 Ports
+
+The ports of `rd_logic` are listed below. Buses of the byte hold bit b at `[w*b +: w]`.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| `clk_i` | in | 1 | Word clock, 125 MHz |
+| `rst_ni` | in | 1 | Asynchronous reset, active low |
+| `rck_i` | in | 1 | Demux word strobe, 250 MHz during a burst, idle low between bursts |
+| `q_i` | in | 64 | Demux words, bit b at `[8b +: 8]`, q0 first in time, 0.5 ns setup and 3.5 ns hold to `rck_i` |
+| `read_i` | in | 1 | Read request from the controller, one word clock a burst, ignored while training |
+| `reg_addr_i` | in | 5 | Register address |
+| `reg_wdata_i` | in | 16 | Register write data |
+| `reg_we_i` | in | 1 | Register write enable |
+| `reg_rdata_o` | out | 16 | Register read data, combinational from `reg_addr_i` |
+| `rd_cmd_o` | out | 1 | Read command to the DRAM, sampled on the next rising edge of `clk_i` |
+| `gate_en_o` | out | 1 | Strobe gate enable, registered |
+| `starve_o` | out | 4 | dqs_delay starve code |
+| `dcd_o` | out | 3 | dqs_delay duty-cycle trim |
+| `deskew_o` | out | 48 | Deskew code of each bit, bit b at `[6b +: 6]` |
+| `busy_o`, `done_o`, `fail_o` | out | 1 each | Training in progress, ended, ended with a failure |
+| `error_o` | out | 4 | Error code of a failed training (section 5.4) |
+| `gap_o` | out | 1 | Sticky read-gap flag |
+
+## 3 Registers
+
+The register map is given below. Writes take effect on the next rising edge of `clk_i`.
+
+| Address | Name | Access | Fields |
+|---|---|---|---|
+| 0x00 | CTRL | RW | [0] start training (pulse, reads 0), [1] override, [2] PRBS check of controller reads, [3] clear error counters (pulse), [4] clear gap flag (pulse) |
+| 0x01 | STATUS | RO | [0] busy, [1] done, [2] fail, [4:3] step, [8:5] error code, [9] gap flag, [10] split pass region |
+| 0x02 | TRAINED | RO | [3:0] starve, [6:4] dcd, [12:8] gate slot |
+| 0x03 to 0x0A | DESKEW0 to DESKEW7 | RO | [5:0] trained deskew code of bit 0 to 7 |
+| 0x0B | OVR_STROBE | RW | [3:0] starve, [6:4] dcd, [12:8] gate slot (0 reads as 1) |
+| 0x0C to 0x13 | OVR_DESKEW0 to 7 | RW | [5:0] override deskew code |
+| 0x14 to 0x1B | ERRORS0 to 7 | RO | Bit errors of each bit in checked controller reads, saturating at 65535; a missing word counts 16 |
+| 0x1C | WORD_CLOCKS | RO | [11:0] word clocks of the last training |
+
+The step field is 0 for idle, 1 for gate, 2 for coarse centring and 3 for deskew. While training runs, its own codes drive the outputs; afterwards the override bit selects the override codes in place of the trained ones. A failed training leaves starve 8, dcd 4 and deskew 32.
+
+## 4 Read Bursts
+
+### 4.1 8:16 FIFO
+
+Each rck writes 8 bits of every lane. The write side holds the first word of each pair and writes a 16-bit entry on the second rck, so the first word of a burst always lands in bits 7:0. The pair phase is held in reset while `gate_en_o` is low, as the divider is, because rck stops between bursts and the write side has no clock to realign itself. The Gray write pointer crosses to `wclk` through `sync_2ff`, and the read side pops one entry a word clock. The read side drains at the rate the write side fills, so the FIFO has no full flag.
+
+### 4.2 Gate and Windows
+
+A read command issued in word clock c opens the gate from word clock c + g + 1 for four word clocks (the burst's two data slots, the postamble and one slot of margin), where g is the gate slot. Codes for a training burst change on the same edge that opens its gate, which falls in the idle time between bursts. The burst's entries are expected in word clocks c + g + 3 to c + g + 7. The nth entry read in that window is compared with the nth PRBS word, and a burst whose window closes short of two entries fails. Entries outside every window are dropped.
+
+### 4.3 Read Gap
+
+Reads that are not seamless need at least three idle word clocks between bursts, so that the gate closes for one word clock and the divider resets. A read that follows the previous one by 1, 3 or 4 word clocks sets the gap flag (2 is seamless). Two reads 4 word clocks apart keep the gate open, and the second burst's words shift by two bits.
+
+## 5 Training
+
+### 5.1 Steps and Budgets
+
+The sequencer runs the steps below in order. Each step has its own word-clock time-out, and every loop in it is bounded by a count, so training never hangs. A training burst is issued every five word clocks (the burst and the three-word-clock gap), and results return in order while later bursts are in flight.
+
+| Step | Method | Time-out (wclk) |
+|---|---|---|
+| Gate | One burst with the gate open wide; the first rck is seen two word clocks after its own slot, and the gate is placed to open one slot ahead of that slot; two bursts verify the word count | 160 |
+| Coarse centring | Starve 0 to 15 at dcd 4 and deskew 32, one burst each, even and odd bits recorded apart; window edges beyond the starve range are found by stepping that bit's deskew towards 0 at starve 15 and towards 63 at starve 0, one burst a step; starve is set at the midpoint of the earliest and latest bit centres and dcd from the even and odd centres | 880 |
+| Per-bit deskew | Deskew 0 to 63 on all bits at once; each window edge confirmed; a window cut at code 0 or 63 measured by a partial sweep one starve code away; each bit set at its window centre | 1,000 |
+
+The whole training must end within 2,048 word clocks, which the sum of the time-outs (2,040) guarantees.
+
+### 5.2 Coarse Centring
+
+A bit's window is combined from the sweep and the extension in a coordinate of deskew codes, with one starve code taken as four deskew codes (the ratio of the first lane at typical, 42.6 ps to 11.06 ps). A bit that passes at no starve code is stepped towards 0 at starve 15 first, then towards 63 at starve 0, until both of its edges are seen. dcd moves by 1.5 codes for each deskew-code unit by which the even window centre lies later than the odd one, averaged over the byte, because dcd moves the falling edge about 7 ps a code. A bit whose edge is not found in the extension fails the step.
+
+### 5.3 Per-Bit Deskew
+
+The sweep records the longest pass run of each bit (both even and odd bits passing). Runs shorter than four codes do not count towards the split flag. Each visible edge is then probed three more times at its four innermost codes, and the edge moves in past the last code that failed, because a burst whose only bits outside the eye are the first strobe cycles reads right by chance about half the time.
+
+A window cut at code 63 is swept again at one starve code earlier. The shift of its visible edge gives the strobe shift in deskew codes, and the hidden edge found there, moved back by that shift, completes the window. A window cut at code 0 is treated the same way one starve code later. A window still cut after that is placed from its visible edge and the width of a whole window of the same sweep, since every bit's window has the same width at one strobe setting. When the byte's centres do not all fit codes 0 to 63, or sit four codes further from mid than they would one starve code over, starve moves that code and every deskew code moves by the smallest strobe shift a bit measured there.
+
+### 5.4 Error Codes
+
+The error codes of a failed training are listed below. The fail flag and the code are set together with done.
+
+| Code | Name | Cause |
+|---|---|---|
+| 1 | GateNoStrobe | No rck within 40 word clocks of the read with the gate open wide |
+| 2 | GateSlot | The first rck seen fewer than 5 or more than 28 word clocks after the read |
+| 3 | GateVerify | A verify burst returned fewer than two words |
+| 4 | GateTimeout | Gate step over its time-out |
+| 5 | CoarseEdge | A window edge of a bit not found within the extension |
+| 6 | CoarseTimeout | Coarse step over its time-out |
+| 7 | DeskewNone | A bit passes at no deskew code |
+| 8 | DeskewWide | A window cut at both code 0 and code 63 |
+| 9 | DeskewShift | A cut window that neither the partial sweep nor a whole window can place |
+| 10 | DeskewRange | A window centre outside codes 0 to 63 at every starve code tried |
+| 11 | DeskewTimeout | Deskew step over its time-out |
+
+## 6 Verification
+
+### 6.1 Logic Bench
+
+The logic bench (`benches/logic/run.py`, `make logic`) runs the RTL in Icarus under cocotb 2.1, closing its loops through the capture rule of `model/capture.py` on the timing file `tests/cases/timing_first_lane_tt.json`. That file is written by hand from the first lane's figures at typical, and its eye opening of 390 ps is an assumption. The bench DRAM sends each read 16 ns after the command plus the case's phase, with a static preamble and the 1.5 tCK postamble. The lane model passes each strobe edge through the gate, counts it in the divider (reset after 2.8 ns closed), samples every bit and drives q and rck as the demux does. A trained bit is centred if its data-path delay lies within 10 ps plus half a deskew step of the centre of the window in which every bit of a burst is read right.
+
+The cases and their results are listed below, from the model. Each case also checks that no code changed during a burst and that training ended within 2,048 word clocks.
+
+| Case | Skews (ps, bit 0 first) | Expected | Result |
+|---|---|---|---|
+| zero | all 0 | trains, centred | pass, 665 wclk |
+| late_one | +150, 7 × -150 | trains, centred | pass |
+| early_one | -150, 7 × +150 | trains, centred | pass |
+| four_four | 4 × +150, 4 × -150 | trains, centred | pass |
+| alternating | ±150 | trains, centred | pass |
+| beyond_range | +400, -400, 6 × 0 | fail flag and error code | pass, CoarseEdge |
+| no_strobe | no DQS at all | fail flag, GateNoStrobe | pass |
+| full_ui_late | +500, 7 × 0 | fail flag | pass, CoarseEdge |
+| phase_0 to phase_7000 | rck phase 0 to 7 ns in 1 ns steps, four and four at odd ns | trains, centred; read pairs at 3 idle word clocks unflagged and error-free, at 2 flagged | pass |
+
+The bench ran 16 cases with no failure, a worst training of 896 word clocks and a worst centring error of 14.7 ps. It took 26 CPU seconds.
+
+### 6.2 Reset Test and Checks
+
+The reset test (`benches/logic/tb_reset.sv`) holds reset for four word clocks, releases it, and reads every output and all 32 register addresses during and after reset. It found no unknown output. `make lint` runs `verilator --lint-only -Wall` with no warning. `make synth` reads the RTL with Yosys `read_slang`, synthesises it and fails on any latch or logic loop, since `read_slang` turns an incomplete `always_comb` into a loop. It gives 25,873 generic cells, 1,024 of them the FIFO's storage flops. The trainer (`benches/logic/train.py`) trains a list of skew cases on any timing file, one Icarus run a case, in about 1 CPU second a case.
+
+### 6.3 Limits
+
+The coarse step converts extension steps to starve codes with a fixed ratio of four deskew codes a starve code. Where starve steps are uneven or the deskew step differs (7.2 ps at fast, 18.4 ps at slow), the trained starve code can sit one code off, and the one-code move of section 5.3 corrects it only by a strobe shift measured at a window edge. Two trial timing files in `tests/cases/` carry the first lane's slow and fast deskew steps and strobe-step spreads. They are not corner runs. On them the four skew sets of ±150 ps, all zero and two mixed sets trained without a failure in at most 971 word clocks, with centring errors up to 18.4 ps on the fast file and 23.5 ps on the slow file (from the model). Such errors are one deskew code, a chance pass that outlived its confirmation, and a 10 ps centring limit cannot hold where one deskew step is 18.4 ps.
