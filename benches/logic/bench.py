@@ -4,7 +4,6 @@
 
 import json
 import os
-from pathlib import Path
 
 import cocotb
 from cocotb.triggers import ClockCycles, RisingEdge
@@ -16,7 +15,6 @@ from model import capture
 
 BUDGET_WCLK   = 2048
 CENTRE_PS     = 10.0      # per lane, beyond half a deskew step
-QUARTER_UI    = 125.0
 ERR_NO_STROBE = 1
 SKEW_SETS = {
     "zero":        [0] * 8,
@@ -54,10 +52,9 @@ def judge_trained(table, skews, result):
 
 async def trained_case(dut, name, skews, phase_ps=0.0):
     table = timing()
-    result, model = await run_case(dut, table, skews, phase_ps)
+    result, _ = await run_case(dut, table, skews, phase_ps)
     verdict, figures = judge_trained(table, skews, result)
     record(name, verdict, figures)
-    return result, model
 
 
 # ------------------------------------------------------------------------
@@ -134,7 +131,7 @@ def phase_test(phase_ps):
     async def case(dut):
         table = timing()
         skews = SKEW_SETS["four_four"] if phase_ps % 2000 else SKEW_SETS["zero"]
-        result, model = await run_case(dut, table, skews, phase_ps)
+        result, _ = await run_case(dut, table, skews, phase_ps)
         verdict, figures = judge_trained(table, skews, result)
         if result is not None:
             gap3_flag, gap3_errors = await read_pair(dut, 2 + 3)

@@ -12,14 +12,14 @@ from cocotb.simtime import get_sim_time
 from model import capture
 from model.stimulus import prbs7
 
-LANES          = 8
-BURST_BITS     = 32
-WCLK_PS        = 8000
-READ_LATENCY   = 16000     # read command to the first DQS edge at the pad, before the phase
-GATE_DELAY_PS  = 250       # pad to the gate input
-RESET_DELAY_PS = 2800      # gate closed this long resets the divider (slow corner)
-DIVIDER_PS     = 60        # falling edge at the clock pins to rck
-RCK_HIGH_PS    = 2000
+LANES           = 8
+BURST_BITS      = 32
+WCLK_PS         = 8000
+READ_LATENCY_PS = 16000    # read command to the first DQS edge at the pad, before the phase
+GATE_DELAY_PS   = 250      # pad to the gate input
+RESET_DELAY_PS  = 2800     # gate closed this long resets the divider (slow corner)
+DIVIDER_PS      = 60       # falling edge at the clock pins to rck
+RCK_HIGH_PS     = 2000
 
 
 def lane_seed(lane):
@@ -56,19 +56,12 @@ class LaneModel:
         self.ui_ps = timing["ui_ps"]
 
         self.edges = []               # (gate time, burst start, UI index) still to come
-        self.gate_times = []          # cycle starts
-        self.gate_values = []
         self.closed_since = None
         self.count = 0
         self.history = [deque([0] * 8, maxlen=8) for _ in range(LANES)]
         self.burst_codes = {}
-        self.last_burst_end = None
         self.pending_rck = False
-
-        self.commands = 0
-        self.loads = 0
         self.code_changes = 0
-        self.overlaps = 0
         self.trace = []
 
     # --------------------------------------------------------------------
@@ -89,8 +82,6 @@ class LaneModel:
                 self._schedule(now)
             previous_command = int(dut.rd_cmd_o.value)
 
-            self.gate_times.append(now)
-            self.gate_values.append(gate)
             if gate:
                 if self.closed_since is not None and now - self.closed_since >= RESET_DELAY_PS:
                     self.count = 0
@@ -117,13 +108,9 @@ class LaneModel:
                 tuple((deskew >> (6 * lane)) & 0x3F for lane in range(LANES)))
 
     def _schedule(self, command_ps):
-        self.commands += 1
         if not self.strobe:
             return
-        start = command_ps + READ_LATENCY + self.phase_ps
-        if self.last_burst_end is not None and start - 2 * 2 * self.ui_ps < self.last_burst_end:
-            self.overlaps += 1
-        self.last_burst_end = start + (BURST_BITS + 2) * self.ui_ps
+        start = command_ps + READ_LATENCY_PS + self.phase_ps
         for index in range(BURST_BITS + 2):
             bisect.insort(self.edges, (start + index * self.ui_ps + GATE_DELAY_PS, start, index))
 
@@ -181,7 +168,6 @@ class LaneModel:
 
     async def _drive_rck(self, at_ps):
         await Timer(max(1, round(at_ps - get_sim_time("ps"))), unit="ps")
-        self.loads += 1
         self.dut.rck_i.value = 1
         await Timer(RCK_HIGH_PS, unit="ps")
         self.dut.rck_i.value = 0

@@ -38,10 +38,9 @@ def run_cases(folder, timing_path):
     run_module(simulator, build, "benches.logic.bench", folder, "bench",
                {"LOGIC_TIMING": str(timing_path), "LOGIC_REPORT": str(report)})
 
-    tests = ElementTree.parse(folder / "bench.xml").getroot().iter("testcase")
+    tests = list(ElementTree.parse(folder / "bench.xml").getroot().iter("testcase"))
     names = [test.get("name") for test in tests]
-    crashed = sum(1 for test in ElementTree.parse(folder / "bench.xml").getroot().iter("testcase")
-                  if test.find("failure") is not None or test.find("error") is not None)
+    crashed = sum(1 for test in tests if test.find("failure") is not None or test.find("error") is not None)
     records = [json.loads(line) for line in report.read_text().splitlines()] if report.is_file() else []
     if not names:
         raise BenchError(f"the cocotb run found no case; see {folder / 'bench.log'}")
