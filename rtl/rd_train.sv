@@ -94,9 +94,9 @@ module rd_train
 
   // coarse sweep and extension
   logic [Lanes-1:0][15:0]   even_mask_q, even_mask_d, odd_mask_q, odd_mask_d;
-  logic [2*Lanes-1:0][1:0] late_track_q, late_track_d, early_track_q, early_track_d;
-  logic [2*Lanes-1:0][5:0] late_in_q, late_in_d, late_out_q, late_out_d;
-  logic [2*Lanes-1:0][5:0] early_in_q, early_in_d, early_out_q, early_out_d;
+  logic [2*Lanes-1:0][1:0]  late_track_q, late_track_d, early_track_q, early_track_d;
+  logic [2*Lanes-1:0][5:0]  late_in_q, late_in_d, late_out_q, late_out_d;
+  logic [2*Lanes-1:0][5:0]  early_in_q, early_in_d, early_out_q, early_out_d;
   logic [Lanes-1:0]         extend_q, extend_d;
 
   // deskew sweep and partial sweeps
@@ -117,7 +117,6 @@ module rd_train
   // Window arithmetic
   // ----------------------------------------------------------------------
 
-  // v = 4 * starve + (32 - deskew), in deskew codes; a starve code is taken as four deskew codes
   function automatic logic [4:0] first_set(input logic [15:0] mask);
     logic [4:0] index;
     index = 5'd16;
@@ -165,6 +164,8 @@ module rd_train
     return (sum > 7'd63) ? 6'd63 : sum[5:0];
   endfunction
 
+  // Coarse windows in v = 4 * starve + (32 - deskew), in deskew codes, with a starve code taken
+  // as four deskew codes; centre2 is twice a centre and centre4 four times a bit's centre.
   logic signed [10:0]            centre2 [2*Lanes];
   logic signed [11:0]            centre4 [Lanes];
   logic signed [12:0]            centre_sum, duty_sum;

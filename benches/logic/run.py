@@ -5,6 +5,7 @@
 
 import argparse
 import json
+import os
 import re
 import subprocess
 import sys
@@ -72,7 +73,8 @@ def run_reset(folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the logic bench and the reset test.")
-    parser.add_argument("--dir", type=Path, default=ROOT / "build" / "runs" / "logic" / "bench")
+    default = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "runs" / "logic" / "bench"
+    parser.add_argument("--dir", type=Path, default=default, help="run folder ($SIGNOFF_DIR under signoff)")
     parser.add_argument("--timing", type=Path, default=TIMING)
     arguments = parser.parse_args(argv)
     folder = arguments.dir.resolve()
