@@ -107,3 +107,25 @@ logic-plot: $(PYTHON)
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------
+# Data blocks at the crossed corners
+# ------------------------------------------------------------------------
+# Each data block's shortest bench once at every crossed corner, two runs
+# at a time. A failed run keeps its log and exit status in its result file.
+
+.PHONY: crossed-data
+
+DATA_CORNERS := slow_cold fast_hot_low tt_wcs tt_bcs ss_bcs ff_wcs
+DATA_BENCHES := preamp_dc rx_offset rx_lc_lone slicer deskew
+DATA_CROSSED := $(foreach corner,$(DATA_CORNERS),$(foreach bench,$(DATA_BENCHES),build/crossed_data/$(bench)@$(corner).txt))
+
+crossed-data: $(PYTHON)
+	$(MAKE) -j2 $(DATA_CROSSED)
+	@for file in $(DATA_CROSSED); do echo "--- $$file"; cat $$file; done | tee build/crossed_data/summary.txt
+
+build/crossed_data/%.txt:
+	@mkdir -p build/crossed_data
+	@bench=$$(echo $* | cut -d@ -f1); corner=$$(echo $* | cut -d@ -f2); \
+	  $(PYTHON) -m model.spice benches/$$bench.sp --corner $$corner --dir $(RUNS)/data/crossed/$* > $@.part 2>&1; \
+	  echo "exit_status = $$?" >> $@.part; mv $@.part $@
