@@ -13,10 +13,11 @@ xmn1 ngate ngate vss  vss sg13_lv_nmos w=3.05u  l=1.0u ng=1
 * 4 x mn1 as four mn1 fingers, gm/ID 19
 xmn2 pgate ngate nsrc vss sg13_lv_nmos w=12.2u  l=1.0u ng=4
 
-* gm/ID 10 at 10 uA
-xmp1 ngate pgate vdd  vdd sg13_lv_pmos w=7.13u  l=1.0u ng=1
+* gm/ID 10 at 10 uA. The PMOS are half the NMOS length to keep pgate
+* light, because its pole sets the settling of the core after start-up.
+xmp1 ngate pgate vdd  vdd sg13_lv_pmos w=3.73u  l=0.5u ng=1
 * matches mp1
-xmp2 pgate pgate vdd  vdd sg13_lv_pmos w=7.13u  l=1.0u ng=1
+xmp2 pgate pgate vdd  vdd sg13_lv_pmos w=3.73u  l=0.5u ng=1
 
 * 9.63 kohm sets 10 uA, 5% above the table estimate
 xr1  nsrc  vss   vss  rppd         w=0.5u   l=18.25u
@@ -25,24 +26,47 @@ xr1  nsrc  vss   vss  rppd         w=0.5u   l=18.25u
 * Outputs
 * ------------------------------------------------------------------------
 
-* Each output is two mn1 fingers for 20 uA, so the 2:1 ratio tracks mn1.
-xmo_ib_pre_dq  ib_pre_dq  ngate vss vss sg13_lv_nmos w=6.1u l=1.0u ng=2
-xmo_ib_lc_dq   ib_lc_dq   ngate vss vss sg13_lv_nmos w=6.1u l=1.0u ng=2
-xmo_ib_pre_dqs ib_pre_dqs ngate vss vss sg13_lv_nmos w=6.1u l=1.0u ng=2
-xmo_ib_lc_dqs  ib_lc_dqs  ngate vss vss sg13_lv_nmos w=6.1u l=1.0u ng=2
-xmo_ib_delay   ib_delay   ngate vss vss sg13_lv_nmos w=6.1u l=1.0u ng=2
+* The outputs mirror a diode of their own, fed from pgate, so that their
+* 30 um2 of gate stays out of the core loop. On ngate they slowed its
+* settling to about 40 ns after the ramp.
+* 2 x mp1, drains into a diode as mp1 does
+xmp3 ngout pgate vdd  vdd sg13_lv_pmos w=7.46u  l=0.5u ng=2
+* two mn1 fingers at 20 uA, the gm/ID of mn1
+xmn3 ngout ngout vss  vss sg13_lv_nmos w=6.1u  l=1.0u ng=2
+
+* Each output is two mn1 fingers for 20 uA, so the ratio tracks mn3.
+xmo_ib_pre_dq  ib_pre_dq  ngout vss vss sg13_lv_nmos w=6.1u l=1.0u ng=2
+xmo_ib_lc_dq   ib_lc_dq   ngout vss vss sg13_lv_nmos w=6.1u l=1.0u ng=2
+xmo_ib_pre_dqs ib_pre_dqs ngout vss vss sg13_lv_nmos w=6.1u l=1.0u ng=2
+xmo_ib_lc_dqs  ib_lc_dqs  ngout vss vss sg13_lv_nmos w=6.1u l=1.0u ng=2
+xmo_ib_delay   ib_delay   ngout vss vss sg13_lv_nmos w=6.1u l=1.0u ng=2
 
 * ------------------------------------------------------------------------
 * Start-up
 * ------------------------------------------------------------------------
 
-* The pull-up is long and narrow so that it draws about 0.2 uA while the
-* core runs. Its gate is pd, so it draws nothing in power-down.
-xms_load  kick  pd    vdd   vdd sg13_lv_pmos w=0.3u l=8.0u ng=1
-* pulls kick low once ngate rises
-xms_sense kick  ngate vss   vss sg13_lv_nmos w=1.0u l=0.5u ng=1
+* A latch holds kick high from the supply ramp or the fall of pd until the
+* outputs carry about a third of their current, then turns its own pull-up
+* off, and the latch draws nothing once the core runs.
+xms_arm   kickp pd    vdd   vdd sg13_lv_pmos w=0.3u l=0.13u ng=1  $ off in power-down
+xms_hold  kick  kickb kickp vdd sg13_lv_pmos w=0.3u l=1.0u  ng=1  $ about 6 uA, so xms_sense wins near a third of the output current
+xms_invn  kickb kick  vss   vss sg13_lv_nmos w=0.3u l=0.13u ng=1  $ minimum, drives one gate
+xms_invp  kickb kick  kickq vdd sg13_lv_pmos w=0.3u l=0.13u ng=1  $ minimum, drives one gate
+xms_invq  kickq pd    vdd   vdd sg13_lv_pmos w=0.3u l=0.13u ng=1  $ off in power-down, so xmd_kickb pulls no current
+* as mn3, so it sinks 20 uA once the outputs carry their current
+xms_sense kick  ngout vss   vss sg13_lv_nmos w=6.1u l=1.0u  ng=2
 * injects from pgate into ngate while kick is high
-xms_kick  pgate kick  ngate vss sg13_lv_nmos w=0.5u l=0.5u ng=1
+xms_kick  pgate kick  ngate vss sg13_lv_nmos w=0.5u l=0.5u  ng=1
+
+* The weak pull-up leaves no operating point with the core off, so a run
+* that starts from the operating point finds the core running. It draws
+* about 0.2 uA and nothing in power-down.
+xms_load  kick  pd    vdd   vdd sg13_lv_pmos w=0.3u l=8.0u  ng=1
+
+* The supply ramp lifts kick and holds kickb down through these, so the
+* latch always powers up armed.
+xcs_kick  vdd   kick  cap_cmim w=3u l=3u  $ 13.5 fF, several times the gates on kick
+xcs_kickb kickb vss   cap_cmim w=3u l=3u  $ 13.5 fF, matches xcs_kick
 
 * ------------------------------------------------------------------------
 * Power-down
@@ -56,5 +80,8 @@ xmi_p     pdb   pd    vdd   vdd sg13_lv_pmos w=1.0u l=0.13u ng=1
 xmd_ngate ngate pd    vss   vss sg13_lv_nmos w=1.0u l=0.13u ng=1
 xmd_pgate pgate pdb   vdd   vdd sg13_lv_pmos w=1.0u l=0.13u ng=1
 xmd_kick  kick  pd    vss   vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* arms the latch for the restart when pd falls
+xmd_kickb kickb pd    vss   vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xmd_ngout ngout pd    vss   vss sg13_lv_nmos w=1.0u l=0.13u ng=1
 
 .ends bias

@@ -6,16 +6,50 @@
 * Starve cell
 * ------------------------------------------------------------------------
 * A starved cell adds the same delay to both edges, so the line steps in
-* equal increments. t high starves the cell, tb is its complement.
+* equal increments. t high starves the cell, tb is its complement. The
+* sink and source are sized apart so that a starved rising output and a
+* starved falling output take the same time.
 
 .subckt dqs_delay_cell a y t tb pbias nbias vdd vss
-xmcn   y     a      sn     vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1  $ signal inverter, about 37 ps into the next cell
+xmcn   y     a      sn     vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1  $ signal inverter, about 38 ps into the next cell when bypassed
 xmcp   y     a      sp     vdd  sg13_lv_pmos w=1.0u  l=0.13u ng=1  $ twice xmcn for equal edges
 xmbn   sn    tb     vss    vss  sg13_lv_nmos w=1.5u  l=0.13u ng=1  $ bypass, three times xmcn so the stack costs little
 xmbp   sp    t      vdd    vdd  sg13_lv_pmos w=3.0u  l=0.13u ng=2  $ bypass, three times xmcp
-xmsn   sn    nbias  vss    vss  sg13_lv_nmos w=2.0u  l=0.5u  ng=1  $ starve sink, 1.7 times the 20 uA reference
-xmsp   sp    pbias  vdd    vdd  sg13_lv_pmos w=4.1u  l=0.5u  ng=1  $ starve source, 1.7 times the 20 uA reference
+xmsn   sn    nbias  vss    vss  sg13_lv_nmos w=2.0u  l=0.5u  ng=1  $ starve sink, 0.83 of the 40 uA diode for a 42 ps step
+xmsp   sp    pbias  vdd    vdd  sg13_lv_pmos w=3.5u  l=0.5u  ng=1  $ starve source, 0.24 of the 120 uA diode, matches the sink step
 .ends dqs_delay_cell
+
+* ------------------------------------------------------------------------
+* First starve cell
+* ------------------------------------------------------------------------
+* Every starved cell but the first is driven by a starved cell, whose slow
+* edge narrows the gap between its own starved and bypassed delay. The
+* first step came out about 12 ps above the others, so the first cell has
+* wider starve devices.
+
+.subckt dqs_delay_first a y t tb pbias nbias vdd vss
+xmqn   y     a      sn     vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1  $ as xmcn
+xmqp   y     a      sp     vdd  sg13_lv_pmos w=1.0u  l=0.13u ng=1  $ as xmcp
+xmpn   sn    tb     vss    vss  sg13_lv_nmos w=1.5u  l=0.13u ng=1  $ as xmbn
+xmpp   sp    t      vdd    vdd  sg13_lv_pmos w=3.0u  l=0.13u ng=2  $ as xmbp
+xmtn   sn    nbias  vss    vss  sg13_lv_nmos w=2.3u  l=0.5u  ng=1  $ 1.15 times xmsn
+xmtp   sp    pbias  vdd    vdd  sg13_lv_pmos w=4.0u  l=0.5u  ng=1  $ 1.15 times xmsp
+.ends dqs_delay_first
+
+* ------------------------------------------------------------------------
+* Fixed cell
+* ------------------------------------------------------------------------
+* A starve cell held bypassed, without its starve devices. Four ahead of
+* the starve cells give the first one the input edge of the others, and two
+* behind give the last one the load of the others. Their delay is part of
+* the CMOS delay that the strobe path needs to track the deskew.
+
+.subckt dqs_delay_fixed a y vdd vss
+xmfn   y     a      fn     vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1  $ as xmcn
+xmfp   y     a      fp     vdd  sg13_lv_pmos w=1.0u  l=0.13u ng=1  $ as xmcp
+xmfbn  fn    vdd    vss    vss  sg13_lv_nmos w=1.5u  l=0.13u ng=1  $ as xmbn, always on
+xmfbp  fp    vss    vdd    vdd  sg13_lv_pmos w=3.0u  l=0.13u ng=2  $ as xmbp, always on
+.ends dqs_delay_fixed
 
 * ------------------------------------------------------------------------
 * Decoder gates
@@ -57,10 +91,17 @@ xmaop3 y     c      aoib   vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1  $ static code
 .subckt dqs_delay in inb starve3 starve2 starve1 starve0 dcd2 dcd1 dcd0 out outb ibias vdd vss
 
 * starve reference
+* The 20 uA from the bias block is copied into separate sink and source
+* diodes at 40 uA and 120 uA, so that the 30 starve gates on each node
+* settle within a few ns of the bias after start-up and recover quickly
+* from the kick of the first strobe edges after the preamble. The source
+* diode carries more because the starve PMOS gates are the larger load.
 xmrp   ibias  ibias  vdd    vdd  sg13_lv_pmos w=2.4u  l=0.5u  ng=1  $ diode at gm/ID 6 for the 20 uA sunk by the bias block
-xmrm   nbias  ibias  vdd    vdd  sg13_lv_pmos w=2.4u  l=0.5u  ng=1  $ copies 20 uA into the NMOS diode
-xmrn   nbias  nbias  vss    vss  sg13_lv_nmos w=1.2u  l=0.5u  ng=1  $ diode at gm/ID 8, sets the starve sink gate
-xcbp   ibias  vdd    cap_cmim w=8u l=8u  $ 96 fF, holds pbias against the kick of 30 starve gates
+xmrm   nbias  ibias  vdd    vdd  sg13_lv_pmos w=4.8u  l=0.5u  ng=2  $ twice xmrp, 40 uA into the sink diode
+xmrn   nbias  nbias  vss    vss  sg13_lv_nmos w=2.4u  l=0.5u  ng=1  $ sink diode at gm/ID 8, sets the starve sink gate
+xmrk   pbias  nbias  vss    vss  sg13_lv_nmos w=7.2u  l=0.5u  ng=3  $ three xmrn, 120 uA into the source diode
+xmrq   pbias  pbias  vdd    vdd  sg13_lv_pmos w=14.4u l=0.5u  ng=6  $ source diode, three times xmrm
+xcbp   pbias  vdd    cap_cmim w=8u l=8u  $ 96 fF, holds pbias against the kick of 30 starve gates
 xcbn   nbias  vss    cap_cmim w=8u l=8u  $ 96 fF, holds nbias against the kick of 30 starve gates
 
 * code predecode
@@ -106,72 +147,86 @@ xdc2   dcd2 dcd2b vdd vss dqs_delay_inv
 xdc1   dcd1 dcd1b vdd vss dqs_delay_inv
 xdc0   dcd0 dcd0b vdd vss dqs_delay_inv
 
-* true leg, in to out through 16 inversions
-xa0    in  a1  t0      tb0  ibias nbias vdd vss dqs_delay_cell
-xa1    a1  a2  t1      tb1  ibias nbias vdd vss dqs_delay_cell
-xa2    a2  a3  t2      tb2  ibias nbias vdd vss dqs_delay_cell
-xa3    a3  a4  or32    no32 ibias nbias vdd vss dqs_delay_cell
-xa4    a4  a5  t4      tb4  ibias nbias vdd vss dqs_delay_cell
-xa5    a5  a6  t5      tb5  ibias nbias vdd vss dqs_delay_cell
-xa6    a6  a7  t6      tb6  ibias nbias vdd vss dqs_delay_cell
-xa7    a7  a8  starve3 s3b  ibias nbias vdd vss dqs_delay_cell
-xa8    a8  a9  t8      tb8  ibias nbias vdd vss dqs_delay_cell
-xa9    a9  a10 t9      tb9  ibias nbias vdd vss dqs_delay_cell
-xa10   a10 a11 t10     tb10 ibias nbias vdd vss dqs_delay_cell
-xa11   a11 a12 and32   na32 ibias nbias vdd vss dqs_delay_cell
-xa12   a12 a13 t12     tb12 ibias nbias vdd vss dqs_delay_cell
-xa13   a13 a14 t13     tb13 ibias nbias vdd vss dqs_delay_cell
-xa14   a14 a15 t14     tb14 ibias nbias vdd vss dqs_delay_cell
+* true leg, in to out through 22 inversions
+xfa0   in fa1 vdd vss dqs_delay_fixed
+xfa1   fa1 fa2 vdd vss dqs_delay_fixed
+xfa2   fa2 fa3 vdd vss dqs_delay_fixed
+xfa3   fa3 a0 vdd vss dqs_delay_fixed
+xa0    a0  a1  t0      tb0  pbias nbias vdd vss dqs_delay_first
+xa1    a1  a2  t1      tb1  pbias nbias vdd vss dqs_delay_cell
+xa2    a2  a3  t2      tb2  pbias nbias vdd vss dqs_delay_cell
+xa3    a3  a4  or32    no32 pbias nbias vdd vss dqs_delay_cell
+xa4    a4  a5  t4      tb4  pbias nbias vdd vss dqs_delay_cell
+xa5    a5  a6  t5      tb5  pbias nbias vdd vss dqs_delay_cell
+xa6    a6  a7  t6      tb6  pbias nbias vdd vss dqs_delay_cell
+xa7    a7  a8  starve3 s3b  pbias nbias vdd vss dqs_delay_cell
+xa8    a8  a9  t8      tb8  pbias nbias vdd vss dqs_delay_cell
+xa9    a9  a10 t9      tb9  pbias nbias vdd vss dqs_delay_cell
+xa10   a10 a11 t10     tb10 pbias nbias vdd vss dqs_delay_cell
+xa11   a11 a12 and32   na32 pbias nbias vdd vss dqs_delay_cell
+xa12   a12 a13 t12     tb12 pbias nbias vdd vss dqs_delay_cell
+xa13   a13 a14 t13     tb13 pbias nbias vdd vss dqs_delay_cell
+xa14   a14 a15 t14     tb14 pbias nbias vdd vss dqs_delay_cell
 
 * complement leg, inb to outb
-xb0    inb b1  t0      tb0  ibias nbias vdd vss dqs_delay_cell
-xb1    b1  b2  t1      tb1  ibias nbias vdd vss dqs_delay_cell
-xb2    b2  b3  t2      tb2  ibias nbias vdd vss dqs_delay_cell
-xb3    b3  b4  or32    no32 ibias nbias vdd vss dqs_delay_cell
-xb4    b4  b5  t4      tb4  ibias nbias vdd vss dqs_delay_cell
-xb5    b5  b6  t5      tb5  ibias nbias vdd vss dqs_delay_cell
-xb6    b6  b7  t6      tb6  ibias nbias vdd vss dqs_delay_cell
-xb7    b7  b8  starve3 s3b  ibias nbias vdd vss dqs_delay_cell
-xb8    b8  b9  t8      tb8  ibias nbias vdd vss dqs_delay_cell
-xb9    b9  b10 t9      tb9  ibias nbias vdd vss dqs_delay_cell
-xb10   b10 b11 t10     tb10 ibias nbias vdd vss dqs_delay_cell
-xb11   b11 b12 and32   na32 ibias nbias vdd vss dqs_delay_cell
-xb12   b12 b13 t12     tb12 ibias nbias vdd vss dqs_delay_cell
-xb13   b13 b14 t13     tb13 ibias nbias vdd vss dqs_delay_cell
-xb14   b14 b15 t14     tb14 ibias nbias vdd vss dqs_delay_cell
+xfb0   inb fb1 vdd vss dqs_delay_fixed
+xfb1   fb1 fb2 vdd vss dqs_delay_fixed
+xfb2   fb2 fb3 vdd vss dqs_delay_fixed
+xfb3   fb3 b0 vdd vss dqs_delay_fixed
+xb0    b0  b1  t0      tb0  pbias nbias vdd vss dqs_delay_first
+xb1    b1  b2  t1      tb1  pbias nbias vdd vss dqs_delay_cell
+xb2    b2  b3  t2      tb2  pbias nbias vdd vss dqs_delay_cell
+xb3    b3  b4  or32    no32 pbias nbias vdd vss dqs_delay_cell
+xb4    b4  b5  t4      tb4  pbias nbias vdd vss dqs_delay_cell
+xb5    b5  b6  t5      tb5  pbias nbias vdd vss dqs_delay_cell
+xb6    b6  b7  t6      tb6  pbias nbias vdd vss dqs_delay_cell
+xb7    b7  b8  starve3 s3b  pbias nbias vdd vss dqs_delay_cell
+xb8    b8  b9  t8      tb8  pbias nbias vdd vss dqs_delay_cell
+xb9    b9  b10 t9      tb9  pbias nbias vdd vss dqs_delay_cell
+xb10   b10 b11 t10     tb10 pbias nbias vdd vss dqs_delay_cell
+xb11   b11 b12 and32   na32 pbias nbias vdd vss dqs_delay_cell
+xb12   b12 b13 t12     tb12 pbias nbias vdd vss dqs_delay_cell
+xb13   b13 b14 t13     tb13 pbias nbias vdd vss dqs_delay_cell
+xb14   b14 b15 t14     tb14 pbias nbias vdd vss dqs_delay_cell
+
+* two fixed cells load the last starve cell as the others are loaded
+xea0   a15 ea1 vdd vss dqs_delay_fixed
+xea1   ea1 a16 vdd vss dqs_delay_fixed
+xeb0   b15 eb1 vdd vss dqs_delay_fixed
+xeb1   eb1 b16 vdd vss dqs_delay_fixed
 
 * output stage and dcd trim, true leg
 * The trim legs strengthen the pull-up and weaken the pull-down of out as
 * dcd rises, which lengthens its high time. Code 3 or 4 is the centre.
-xmtan  out    a15    vss    vss  sg13_lv_nmos w=0.8u  l=0.13u ng=1  $ base pull-down, drives the tree input
-xmtap  out    a15    vdd    vdd  sg13_lv_pmos w=1.6u  l=0.13u ng=1  $ base pull-up, twice xmtan
-xmtan2 out    a15    tan2   vss  sg13_lv_nmos w=0.6u  l=0.13u ng=1  $ dcd2 leg, weight 4
+xmtan  out    a16    vss    vss  sg13_lv_nmos w=0.8u  l=0.13u ng=1  $ base pull-down, drives the tree input
+xmtap  out    a16    vdd    vdd  sg13_lv_pmos w=1.6u  l=0.13u ng=1  $ base pull-up, twice xmtan
+xmtan2 out    a16    tan2   vss  sg13_lv_nmos w=0.6u  l=0.13u ng=1  $ dcd2 leg, weight 4
 xmtas2 tan2   dcd2b  vss    vss  sg13_lv_nmos w=0.6u  l=0.13u ng=1  $ on while dcd2 is low
-xmtan1 out    a15    tan1   vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1  $ dcd1 leg, weight 2
+xmtan1 out    a16    tan1   vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1  $ dcd1 leg, weight 2
 xmtas1 tan1   dcd1b  vss    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1  $ on while dcd1 is low
-xmtan0 out    a15    tan0   vss  sg13_lv_nmos w=0.15u l=0.13u ng=1  $ dcd0 leg, weight 1
+xmtan0 out    a16    tan0   vss  sg13_lv_nmos w=0.15u l=0.13u ng=1  $ dcd0 leg, weight 1
 xmtas0 tan0   dcd0b  vss    vss  sg13_lv_nmos w=0.15u l=0.13u ng=1  $ on while dcd0 is low
-xmtap2 out    a15    tap2   vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=1  $ dcd2 leg, weight 4
+xmtap2 out    a16    tap2   vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=1  $ dcd2 leg, weight 4
 xmtaq2 tap2   dcd2b  vdd    vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=1  $ on while dcd2 is high
-xmtap1 out    a15    tap1   vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1  $ dcd1 leg, weight 2
+xmtap1 out    a16    tap1   vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1  $ dcd1 leg, weight 2
 xmtaq1 tap1   dcd1b  vdd    vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1  $ on while dcd1 is high
-xmtap0 out    a15    tap0   vdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1  $ dcd0 leg, weight 1
+xmtap0 out    a16    tap0   vdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1  $ dcd0 leg, weight 1
 xmtaq0 tap0   dcd0b  vdd    vdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1  $ on while dcd0 is high
 
 * output stage and dcd trim, complement leg switched by the true code
-xmtbn  outb   b15    vss    vss  sg13_lv_nmos w=0.8u  l=0.13u ng=1  $ matches xmtan
-xmtbp  outb   b15    vdd    vdd  sg13_lv_pmos w=1.6u  l=0.13u ng=1  $ matches xmtap
-xmtbn2 outb   b15    tbn2   vss  sg13_lv_nmos w=0.6u  l=0.13u ng=1  $ matches xmtan2
+xmtbn  outb   b16    vss    vss  sg13_lv_nmos w=0.8u  l=0.13u ng=1  $ matches xmtan
+xmtbp  outb   b16    vdd    vdd  sg13_lv_pmos w=1.6u  l=0.13u ng=1  $ matches xmtap
+xmtbn2 outb   b16    tbn2   vss  sg13_lv_nmos w=0.6u  l=0.13u ng=1  $ matches xmtan2
 xmtbs2 tbn2   dcd2   vss    vss  sg13_lv_nmos w=0.6u  l=0.13u ng=1  $ on while dcd2 is high
-xmtbn1 outb   b15    tbn1   vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1  $ matches xmtan1
+xmtbn1 outb   b16    tbn1   vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1  $ matches xmtan1
 xmtbs1 tbn1   dcd1   vss    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1  $ on while dcd1 is high
-xmtbn0 outb   b15    tbn0   vss  sg13_lv_nmos w=0.15u l=0.13u ng=1  $ matches xmtan0
+xmtbn0 outb   b16    tbn0   vss  sg13_lv_nmos w=0.15u l=0.13u ng=1  $ matches xmtan0
 xmtbs0 tbn0   dcd0   vss    vss  sg13_lv_nmos w=0.15u l=0.13u ng=1  $ on while dcd0 is high
-xmtbp2 outb   b15    tbp2   vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=1  $ matches xmtap2
+xmtbp2 outb   b16    tbp2   vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=1  $ matches xmtap2
 xmtbq2 tbp2   dcd2   vdd    vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=1  $ on while dcd2 is low
-xmtbp1 outb   b15    tbp1   vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1  $ matches xmtap1
+xmtbp1 outb   b16    tbp1   vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1  $ matches xmtap1
 xmtbq1 tbp1   dcd1   vdd    vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1  $ on while dcd1 is low
-xmtbp0 outb   b15    tbp0   vdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1  $ matches xmtap0
+xmtbp0 outb   b16    tbp0   vdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1  $ matches xmtap0
 xmtbq0 tbp0   dcd0   vdd    vdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1  $ on while dcd0 is low
 
 .ends dqs_delay

@@ -10,7 +10,8 @@ CORE_CURRENT   = 10e-6     # A per core branch
 OUTPUT_CURRENT = 20e-6     # A per ib output
 MIRROR_RATIO   = 2         # output over core branch
 BETA_RATIO     = 4         # mn2 over mn1
-CORE_LENGTH    = 1.0       # um, all mirror devices
+CORE_LENGTH    = 1.0       # um, NMOS mirror devices
+PMOS_LENGTH    = 0.5       # um, keeps pgate light for a fast start-up
 NMOS_GM_ID     = 12.0      # mn1 and the output mirrors
 PMOS_GM_ID     = 10.0      # mp1 and mp2
 
@@ -49,7 +50,7 @@ def core(tables):
     resistance = RESISTOR_TRIM * drop / CORE_CURRENT
     resistor_length = round((resistance - 2 * HEAD_RPPD / RESISTOR_WIDTH) * RESISTOR_WIDTH / SHEET_RPPD, 2)
 
-    pmos = round(CORE_CURRENT / tables.id_per_w("pmos", CORE_LENGTH, PMOS_GM_ID), 2)
+    pmos = round(CORE_CURRENT / tables.id_per_w("pmos", PMOS_LENGTH, PMOS_GM_ID), 2)
     return {"unit": unit, "gm_id_wide": gm_id_wide, "drop": drop, "resistance": resistance,
             "resistor_length": resistor_length, "pmos": pmos}
 
@@ -62,16 +63,24 @@ def sizes(tables):
          "reason": f"gm/ID {NMOS_GM_ID:g} at {CORE_CURRENT * 1e6:g} uA"},
         {"instance": "xmn2", "w": BETA_RATIO * unit, "l": CORE_LENGTH,
          "reason": f"{BETA_RATIO} x mn1, gm/ID {found['gm_id_wide']:.1f}"},
-        {"instance": "xmp1", "w": pmos, "l": CORE_LENGTH,
+        {"instance": "xmp1", "w": pmos, "l": PMOS_LENGTH,
          "reason": f"gm/ID {PMOS_GM_ID:g} at {CORE_CURRENT * 1e6:g} uA"},
-        {"instance": "xmp2", "w": pmos, "l": CORE_LENGTH, "reason": "matches mp1"},
+        {"instance": "xmp2", "w": pmos, "l": PMOS_LENGTH, "reason": "matches mp1"},
         {"instance": "xr1", "w": RESISTOR_WIDTH, "l": found["resistor_length"],
          "reason": f"{found['resistance'] / 1e3:.2f} kohm sets {CORE_CURRENT * 1e6:g} uA "
                    f"from a {found['drop'] * 1e3:.0f} mV drop"},
     ]
+    # The outputs mirror their own diode, fed by a copy of mp1, to keep their
+    # gate area off ngate and the core loop fast at start-up.
+    rows += [
+        {"instance": "xmp3", "w": MIRROR_RATIO * pmos, "l": PMOS_LENGTH,
+         "reason": f"{MIRROR_RATIO} x mp1 into the output diode"},
+        {"instance": "xmn3", "w": MIRROR_RATIO * unit, "l": CORE_LENGTH,
+         "reason": f"{MIRROR_RATIO} x mn1, output diode at {OUTPUT_CURRENT * 1e6:g} uA"},
+    ]
     for name in ("ib_pre_dq", "ib_lc_dq", "ib_pre_dqs", "ib_lc_dqs", "ib_delay"):
         rows.append({"instance": f"xmo_{name}", "w": MIRROR_RATIO * unit, "l": CORE_LENGTH,
-                     "reason": f"{MIRROR_RATIO} x mn1 for {OUTPUT_CURRENT * 1e6:g} uA"})
+                     "reason": f"as mn3 for {OUTPUT_CURRENT * 1e6:g} uA"})
     return rows
 
 

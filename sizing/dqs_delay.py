@@ -11,10 +11,20 @@ REFERENCE_A = 20e-6
 REFERENCE_GM_ID_P = 6.0
 REFERENCE_GM_ID_N = 8.0
 
-# The first cut from C*V/2/I put the starve current at 2.5 references for
-# a 45 ps step. The delay bench measured a larger step than that estimate
-# and the ratio was set from it.
-STARVE_RATIO = 1.7
+# The 20 uA reference is copied into a 40 uA sink diode and a 120 uA source
+# diode. The source diode carries the 30 PMOS starve gates, the larger load,
+# and must settle within 20 ns of the supply ramp at slow.
+SINK_RATIO = 2
+SOURCE_RATIO = 6
+
+# Starve devices as a share of their diode. The shares were set from the
+# delay bench for 42 ps steps with equal rise and fall steps at typical.
+STARVE_N_SHARE = 0.83
+STARVE_P_SHARE = 0.243
+
+# The first starved cell sees a sharp input edge and steps about 12 ps more
+# than the rest, so its starve devices are wider.
+FIRST_CELL_RATIO = 1.15
 
 CELL_N = 0.5
 BYPASS_SHARE = 3
@@ -30,22 +40,30 @@ def sizes(tables):
     # starve reference
     reference_p = on_grid(REFERENCE_A / tables.id_per_w("pmos", LONG, REFERENCE_GM_ID_P))
     reference_n = on_grid(REFERENCE_A / tables.id_per_w("nmos", LONG, REFERENCE_GM_ID_N))
-    starve_p = on_grid(STARVE_RATIO * reference_p)
-    starve_n = on_grid(STARVE_RATIO * reference_n)
+    sink = SINK_RATIO * reference_n
+    source = SOURCE_RATIO * reference_p
+    starve_n = on_grid(STARVE_N_SHARE * sink)
+    starve_p = on_grid(STARVE_P_SHARE * source)
 
     # cell
     stage_ps = tables.inverter_delay(CELL_N, 2 * CELL_N, 3 * CELL_N * 1.5e-15 * 2) * 1e12
 
     rows = [
         ("xmrp", reference_p, LONG, f"diode at gm/ID {REFERENCE_GM_ID_P:g} for the 20 uA reference"),
-        ("xmrm", reference_p, LONG, "copies the reference into the NMOS diode"),
-        ("xmrn", reference_n, LONG, f"diode at gm/ID {REFERENCE_GM_ID_N:g}, sets the starve sink gate"),
+        ("xmrm", SINK_RATIO * reference_p, LONG, "copies twice the reference into the sink diode"),
+        ("xmrn", sink, LONG, f"sink diode at gm/ID {REFERENCE_GM_ID_N:g}"),
+        ("xmrk", 3 * sink, LONG, "three sink diodes, feeds the source diode"),
+        ("xmrq", source, LONG, "source diode, three times xmrm"),
         ("xmcn", CELL_N, SHORT, f"signal inverter, about {stage_ps:.0f} ps into the next cell"),
         ("xmcp", 2 * CELL_N, SHORT, "twice xmcn for equal edges"),
         ("xmbn", BYPASS_SHARE * CELL_N, SHORT, "bypass, three times xmcn so the stack costs little"),
         ("xmbp", BYPASS_SHARE * 2 * CELL_N, SHORT, "bypass, three times xmcp"),
-        ("xmsn", starve_n, LONG, f"starve sink, {STARVE_RATIO:g} references for a 45 ps step"),
-        ("xmsp", starve_p, LONG, f"starve source, {STARVE_RATIO:g} references for a 45 ps step"),
+        ("xmsn", starve_n, LONG, f"starve sink, {STARVE_N_SHARE:g} of the sink diode"),
+        ("xmsp", starve_p, LONG, f"starve source, {STARVE_P_SHARE:g} of the source diode"),
+        ("xmtn", on_grid(FIRST_CELL_RATIO * starve_n), LONG, "first cell starve sink"),
+        ("xmtp", on_grid(FIRST_CELL_RATIO * starve_p), LONG, "first cell starve source"),
+        ("xmfn", CELL_N, SHORT, "fixed cell, as xmcn"),
+        ("xmfp", 2 * CELL_N, SHORT, "fixed cell, as xmcp"),
         ("xmtan", TRIM_BASE_N, SHORT, "output pull-down, drives the tree input"),
         ("xmtap", 2 * TRIM_BASE_N, SHORT, "output pull-up, twice xmtan"),
     ]
