@@ -11,7 +11,7 @@ RUNS    := build/runs
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS    ?= $(shell nproc)
 
-.PHONY: lane lane-slow lane-fast lane-corners model check test pending signoff tables channel benches plots clean \
+.PHONY: lane lane-slow lane-fast lane-corners model slow-eye crossed-strobe check test pending signoff tables channel benches plots clean \
         lint synth logic logic-plot
 
 # ------------------------------------------------------------------------
@@ -42,6 +42,10 @@ lane-corners: lane lane-slow lane-fast
 model: $(PYTHON)
 	mkdir -p $(RUNS)
 	$(PYTHON) benches/lane.py --mode model --corner $(CORNER) --dir $(RUNS)/model_$(CORNER) | tee $(RUNS)/model_$(CORNER).txt
+
+slow-eye: $(PYTHON)
+	mkdir -p $(RUNS) doc/plots
+	$(PYTHON) benches/lane.py --corner slow --dir $(RUNS)/lane_slow --eye-plot doc/plots/slow_eye.png | tee $(RUNS)/lane_slow.txt
 
 # ------------------------------------------------------------------------
 # Tests and sign-off, as CI runs them
@@ -80,6 +84,26 @@ benches: $(PYTHON)
 
 plots: $(PYTHON)
 	$(PYTHON) benches/plot_eye.py $(RUNS)/lane_tt doc/plots/preamp_eye.png
+
+# ------------------------------------------------------------------------
+# Strobe blocks at the crossed corners
+# ------------------------------------------------------------------------
+# Each strobe block's shortest bench once at every crossed corner, two runs
+# at a time. A failed run keeps its log and exit status in its result file.
+
+CROSSED        := slow_cold fast_hot_low tt_wcs tt_bcs ss_bcs ff_wcs
+STROBE_BENCHES := bias dqs_gate divider_demux dqs_delay
+STROBE_CROSSED := $(foreach corner,$(CROSSED),$(foreach bench,$(STROBE_BENCHES),build/crossed/$(bench)@$(corner).txt))
+
+crossed-strobe: $(PYTHON)
+	$(MAKE) -j2 $(STROBE_CROSSED)
+	@for file in $(STROBE_CROSSED); do echo "--- $$file"; cat $$file; done | tee build/crossed/strobe_summary.txt
+
+build/crossed/%.txt:
+	@mkdir -p build/crossed
+	@bench=$$(echo $* | cut -d@ -f1); corner=$$(echo $* | cut -d@ -f2); \
+	  $(PYTHON) -m model.spice benches/$$bench.sp --corner $$corner --dir $(RUNS)/strobe/crossed/$* > $@.part 2>&1; \
+	  echo "exit_status = $$?" >> $@.part; mv $@.part $@
 
 # ------------------------------------------------------------------------
 # Read logic

@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches.logic import train as trainer  # noqa: E402
 from model import blocks as runs  # noqa: E402
-from model import capture, channel, eye, measure, spice, stimulus, timing  # noqa: E402
+from model import capture, channel, eye, measure, plots, spice, stimulus, timing  # noqa: E402
 
 UI          = stimulus.UI
 TCK         = stimulus.TCK
@@ -207,7 +207,7 @@ def lane_figures(waves, bits, vdd):
     pad_high, _ = measure.high_times(tb, pad_t, pad_c)
     for index in range(FIRST):
         figures[f"strobe_high_pad_first{index + 1}_ps"] = float(pad_high[index]) / PS
-        figures[f"strobe_high_pins_first{index + 1}_ps"] = float(high[index]) / PS
+        figures[f"strobe_high_first{index + 1}_ps"] = float(high[index]) / PS
     figures["strobe_high_error_ps"] = float(np.max(np.abs(high - TCK / 2))) / PS
 
     # eye at the slicer inputs and the settled strobe edges against its centre
@@ -253,6 +253,8 @@ def options(argv):
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--stand-in", default="", help="blocks taken from benches/behavioural, with commas")
     parser.add_argument("--bits", type=int, default=BITS, help="burst length, a multiple of 16")
+    parser.add_argument("--eye-plot", help="PNG of the slicer-input eye beside the model's")
+    parser.add_argument("--blocks", help="block file of an earlier run at the same corner, in place of the block runs")
     return parser.parse_args(argv)
 
 
@@ -273,9 +275,17 @@ def main(argv):
     print(f"stand_in_blocks = {len(stand_ins)}")
 
     # block runs and the model's timing
-    blocks, block_figures = runs.run(args.corner, folder / "blocks", stand_ins)
-    runs.write(blocks, folder / "blocks.json")
-    show(block_figures)
+    if args.blocks:
+        if os.environ.get("SIGNOFF_CORNER"):
+            raise LaneError("--blocks is for design work; under signoff the blocks are run at the corner")
+        blocks = eye.load_blocks(args.blocks)
+        if blocks["corner"] != values["name"]:
+            raise LaneError(f"{args.blocks} holds corner {blocks['corner']}, not {values['name']}")
+        print(f"block_file = {args.blocks}")
+    else:
+        blocks, block_figures = runs.run(args.corner, folder / "blocks", stand_ins)
+        runs.write(blocks, folder / "blocks.json")
+        show(block_figures)
     timing_file = timing.from_blocks(blocks)
     (folder / "timing.json").write_text(json.dumps(timing_file, indent=1) + "\n")
     print(f"timing_eye_early_ps = {timing_file['eye_ps'][0]:.6g}")
@@ -304,13 +314,18 @@ def main(argv):
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     body, stop, bits = lane_deck(values, codes, args.bits)
     waves = runs.run_deck("lane", fixture(values, channel_path) + body, stop, lane_vectors(), folder,
-                          args.corner, stand_ins, runs.STEP, "lane bench")
+                          args.corner, stand_ins, runs.STEP, "lane bench", runs.DENSE_TRTOL)
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     figures = lane_figures(waves, bits, values["vdd"])
     figures["cpu_seconds_per_bit"] = seconds / (stop / UI)
     figures["lane_cpu_seconds"] = seconds
     figures.update(comparison(blocks, figures, codes, args.bits))
     show(figures)
+    if args.eye_plot:
+        t = waves["time"]
+        inside = (t >= BURST_START + 2 * TCK) & (t <= BURST_START + args.bits * UI)
+        eye_mv = (waves["v(xlane.xdq.dq_d)"] - waves["v(xlane.xdq.dq_db)"])[inside] * 1e3
+        plots.slow_eye(t[inside] / PS, eye_mv, blocks, args.eye_plot, codes["deskew"])
 
 
 if __name__ == "__main__":

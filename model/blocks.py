@@ -24,12 +24,21 @@ PS  = 1e-12
 MV  = 1e-3
 
 # Supply ramp and bias start-up
+# The bias outputs came within 1% of their final values 15.1 ns after the start of the ramp at
+# typical (bias_settling_ns of the block runs). Every run checks its own bias node against this
+# time and fails if the node still moves after it.
 RAMP_END    = 5e-9
-# Latest time at which a bias output was still more than 1% from its final value, over the three
-# corners, in the strobe code run (about 11 ns at slow), with 4 ns to spare.
-BIAS_SETTLE = 30e-9
+BIAS_SETTLE = 20e-9
 
 # Run control
+# The strobe runs and the whole data path keep ngspice's own truncation-error limit, as the lane
+# run does, so that the fixed delays of both paths carry the same time-step error as the lane.
+# The code and block runs take a tight limit (TRTOL), which keeps their crossing times within a
+# few ps of a 2 ps fixed step and still lets quiet stretches take long steps. With the default
+# limit the deskew delays came out 45 ps long.
+STEP        = 100e-12
+TRTOL       = 1
+DENSE_TRTOL = 7
 JOBS        = 3
 CODE_RES    = 1e3
 LOGIC_RES   = 1e3
@@ -160,13 +169,13 @@ def square(start, count, vdd, invert=False, edge=EDGE, half=UI):
 # Running decks
 # ------------------------------------------------------------------------
 
-def run_deck(name, body, stop, vectors, folder, corner, stand_ins=(), step=2e-12, title=None):
+def run_deck(name, body, stop, vectors, folder, corner, stand_ins=(), step=STEP, title=None, trtol=TRTOL):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     data = folder / f"{name}.data"
     data.unlink(missing_ok=True)
     deck = (f"* {title or name} block run\n{header_text(corner)}{cells_text(stand_ins)}{dram_driver_text()}"
-            f"{body}\n.options method=gear\n"
+            f"{body}\n.options method=gear trtol={trtol}\n"
             f".control\nset wr_singlescale\noption numdgt=10\n"
             f"tran {step:.3e} {stop:.4e}\n"
             f"wrdata {data.name} {' '.join(vectors)}\n.endc\n.end\n")
@@ -180,10 +189,10 @@ def run_deck(name, body, stop, vectors, folder, corner, stand_ins=(), step=2e-12
 
 
 def run_all(jobs, folder, corner, stand_ins=()):
-    """{name: waves} of every (name, body, stop, vectors, step) job, at most JOBS at once."""
+    """{name: waves} of every (name, body, stop, vectors, trtol) job, at most JOBS at once."""
     with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
         running = {job[0]: pool.submit(run_deck, job[0], job[1], job[2], job[3], Path(folder) / job[0],
-                                       corner, stand_ins, job[4]) for job in jobs}
+                                       corner, stand_ins, STEP, None, job[4]) for job in jobs}
         return {name: future.result() for name, future in running.items()}
 
 
@@ -205,6 +214,13 @@ def paired_delays(launched, arrived, expected, what):
         delays.append(nearest - time)
         expected = nearest - time
     return delays
+
+
+def settling_time(t, v):
+    """Last time v lies more than 1% from its median over the second half of the run."""
+    final = float(np.median(v[t >= t[-1] / 2]))
+    outside = np.flatnonzero(np.abs(v - final) > 0.01 * abs(final))
+    return float(t[outside[-1]]) if outside.size else float(t[0])
 
 
 def bias_settled(t, waves, nodes, after):
@@ -352,10 +368,15 @@ def strobe_run(waves, plan):
 # Deskew codes: one deskew a code, slicer pair load
 # ------------------------------------------------------------------------
 
+# Two lone pulses come first, because a switch that is open leaves its plate floating and the
+# first edge after the operating point sees a plate that data would have settled.
 DESKEW_START  = 0.3e-9
-DESKEW_HIGH   = 4.0e-9
-DESKEW_SAMPLE = 3.3e-9
-DESKEW_STOP   = DESKEW_START + DESKEW_HIGH + 2.8e-9
+DESKEW_TOGGLE = 4
+DESKEW_RISE   = DESKEW_START + DESKEW_TOGGLE * UI
+DESKEW_HIGH   = 2.8e-9
+DESKEW_FALL   = DESKEW_RISE + DESKEW_HIGH
+DESKEW_SAMPLE = DESKEW_FALL - 0.25e-9
+DESKEW_STOP   = DESKEW_FALL + 2.4e-9
 # Each multiple of 8 sets one more thermometer group; codes between take the three binary
 # weights, measured at the bottom and the top group and spread linearly between them.
 DESKEW_GROUPS = [8 * group for group in range(8)]
@@ -371,8 +392,11 @@ def deskew_codes_deck(values, codes):
     clock is high and the falling one's low whenever data crosses, as in the lane, and the rising
     one decides again while the data is high, so that it holds the bit before each edge."""
     vdd = values["vdd"]
-    rise, fall = DESKEW_START, DESKEW_START + DESKEW_HIGH
-    pulse = [(0.0, 0.0), (rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd), (fall - EDGE / 2, vdd), (fall + EDGE / 2, 0.0)]
+    times = [DESKEW_START + index * UI for index in range(DESKEW_TOGGLE)] + [DESKEW_RISE, DESKEW_FALL]
+    pulse = [(0.0, 0.0)]
+    for index, time in enumerate(times):
+        before, after = (0.0, vdd) if index % 2 == 0 else (vdd, 0.0)
+        pulse += [(time - EDGE / 2, before), (time + EDGE / 2, after)]
     text = [f"vvdd vdd 0 {vdd}\nvhi hi 0 {vdd}\nvlo lo 0 0\n",
             f"vsrc_t src_t 0 {stimulus.pwl([(time, vdd - level) for time, level in pulse])}\n",
             f"vsrc_c src_c 0 {stimulus.pwl(pulse)}\n",
@@ -392,21 +416,22 @@ def deskew_codes_deck(values, codes):
 
 
 def deskew_delays(waves, codes):
-    """{edge: {code: delay}} from the deskew input pins to its outputs, one edge each way."""
+    """{edge: {code: delay}} from the deskew input pins to its outputs, for the last edge each way."""
     t = waves["time"]
     table = {edge: {} for edge in measure.EDGES}
+    count = DESKEW_TOGGLE // 2 + 1
     for code in codes:
         source = waves[f"v(in{code})"] - waves[f"v(inb{code})"]
         output = waves[f"v(d{code})"] - waves[f"v(db{code})"]
         for edge in measure.EDGES:
             launched = measure.crossings(t, source, 0.0, edge)
             arrived = measure.crossings(t, output, 0.0, edge)
-            if launched.size != 1 or arrived.size != 1 or arrived[0] <= launched[0]:
+            if launched.size != count or arrived.size != count or np.any(arrived <= launched):
                 raise BlockError(f"deskew code {code}: {launched.size} {edge} edges in and {arrived.size} out, "
-                                 "not one each in order")
-            table[edge][code] = float(arrived[0] - launched[0])
-        if not table["rise"][code] + DESKEW_START < DESKEW_SAMPLE - 250e-12 < DESKEW_SAMPLE + 100e-12 < \
-                table["fall"][code] + DESKEW_START + DESKEW_HIGH:
+                                 f"not {count} each in order")
+            table[edge][code] = float(arrived[-1] - launched[-1])
+        if not table["rise"][code] + DESKEW_RISE < DESKEW_SAMPLE - 250e-12 < DESKEW_SAMPLE + 100e-12 < \
+                table["fall"][code] + DESKEW_FALL:
             raise BlockError(f"deskew code {code}: the rising slicer decides again while the data moves")
     return table
 
@@ -580,7 +605,7 @@ SLICER_EDGES  = 4
 TEST_EDGE     = 2
 SLICER_SOURCE = 1.5e3
 CLOCK_RES     = 100
-APERTURE_GRID = [step * 2.5e-12 for step in range(-16, 25)]
+APERTURE_GRID = [step * 4e-12 for step in range(-10, 31)]
 OFFSET_GRID   = [-4.0, -2.0, -1.0, -0.5, 0.0, 0.5, 1.0, 2.0, 4.0]
 RESOLVE_GRID  = [1.0, 2.0, 5.0, 10.0, 20.0]
 FULL_SWING    = 600.0
@@ -654,10 +679,17 @@ def slicer(waves, vdd):
         sides.append(1 if side == new else 0)
     aperture, centre = measure.aperture(offsets, times, sides, PUSHOUT)
 
-    # offset
-    positive = decisions("o" + str(len(OFFSET_GRID) - 1))[1][0][0]
-    sides = [1 if decisions(f"o{index}")[1][-1][0] == positive else 0 for index in range(len(OFFSET_GRID))]
-    offset = measure.threshold(OFFSET_GRID, sides)
+    # offset, from the inputs that resolve within half a clock period
+    positive = decisions("o" + str(len(OFFSET_GRID) - 1))[1][-1][0]
+    if positive < 0:
+        raise BlockError(f"the slicer does not resolve {OFFSET_GRID[-1]} mV within half a clock period")
+    inputs, sides = [], []
+    for index, millivolts in enumerate(OFFSET_GRID):
+        side = decisions(f"o{index}")[1][-1][0]
+        if side >= 0:
+            inputs.append(millivolts)
+            sides.append(1 if side == positive else 0)
+    offset = measure.threshold(inputs, sides)
 
     # smallest resolved input and clk to q
     resolved = []
@@ -689,9 +721,6 @@ def slicer(waves, vdd):
 # Block file
 # ------------------------------------------------------------------------
 
-STEP = 20e-12
-
-
 def jobs(values, channel_path):
     plans = strobe_plans()
     found = [(f"strobe{number}", *strobe_deck(values, channel_path, plan)) for number, plan in enumerate(plans)]
@@ -700,7 +729,8 @@ def jobs(values, channel_path):
     found.append(("data_path", *data_path_deck(values, channel_path)))
     found.append(("preamp", *preamp_deck(values)))
     found.append(("slicer", *slicer_deck(values)))
-    return [(name, body, stop, vectors, STEP) for name, body, stop, vectors in found], plans
+    return [(name, body, stop, vectors, DENSE_TRTOL if name.startswith(("strobe", "data_path")) else TRTOL)
+            for name, body, stop, vectors in found], plans
 
 
 def run(corner, folder, stand_ins=()):
@@ -755,7 +785,10 @@ def assemble(values, folder, waves, plans):
     centre = found.pop("sampling_offset_ps")
     blocks["slicer"] = found
 
-    figures = {"deskew_superposition_error_ps": deskew_error / PS,
+    monitors = {"strobe0": "ib_pre_dq", "strobe1": "ib_pre_dq", "data_path": "ib_pre_dqs", "preamp": "ib_pre_dqs"}
+    settle = max(settling_time(waves[name]["time"], waves[name][f"v({node})"]) for name, node in monitors.items())
+    figures = {"bias_settling_ns": settle * 1e9,
+               "deskew_superposition_error_ps": deskew_error / PS,
                "slicer_sampling_offset_ps": centre,
                "strobe_lost_first_edges": strobe[0]["rise"]["lost"] + strobe[0]["fall"]["lost"],
                "strobe_settled_rise_ps": strobe[0]["rise"]["settled"] / PS,

@@ -351,14 +351,18 @@ def step_response(t, x, y, begin, end, before, dt):
 
 def transfer(t, x, y, begin, end, grid):
     """y at each x of the grid, from the part of the waveform between begin and end, in which x
-    must sweep monotonically over the whole grid."""
+    must sweep over the whole grid in one direction."""
     t, x, y = _waveform(t, x, y)
     inside = (t >= _number(begin, "begin")) & (t <= _number(end, "end"))
     if np.count_nonzero(inside) < 2:
         raise MeasureError("fewer than two samples in the sweep window")
     xs, ys = x[inside], y[inside]
-    steps = np.diff(xs)
-    if not (np.all(steps >= 0) or np.all(steps <= 0)):
+    # Coupling from the circuit under test can put small ripple on a slow sweep, so backward
+    # steps up to 1% of the span are allowed.
+    span = xs.max() - xs.min()
+    rising = xs[-1] >= xs[0]
+    envelope = np.maximum.accumulate(xs) if rising else np.minimum.accumulate(xs)
+    if span <= 0 or np.max(np.abs(envelope - xs)) > 0.01 * span:
         raise MeasureError("x does not sweep in one direction inside the window")
     grid = np.asarray(grid, dtype=float)
     if grid.min() < xs.min() or grid.max() > xs.max():

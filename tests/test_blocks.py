@@ -168,9 +168,11 @@ def test_deskew_table_fails_on_a_missing_code():
         blocks.deskew_table(found)
 
 
-def test_deskew_delays_need_one_edge_each_way():
-    t, source = square([1 * NS, 2.5 * NS], 6 * NS)
-    _, output = square([2.2 * NS, 3.75 * NS], 6 * NS)
+def test_deskew_delays_take_the_last_edge_each_way():
+    inputs = [0.3 * NS, 0.8 * NS, 1.3 * NS, 1.8 * NS, blocks.DESKEW_RISE, blocks.DESKEW_FALL]
+    outputs = [time + 1.0 * NS for time in inputs[:4]] + [blocks.DESKEW_RISE + 1.2 * NS, blocks.DESKEW_FALL + 1.25 * NS]
+    t, source = square(inputs, 9 * NS)
+    _, output = square(outputs, 9 * NS)
     zero = np.zeros_like(t)
     waves = {"time": t, "v(in5)": source, "v(inb5)": zero, "v(d5)": output, "v(db5)": zero}
     table = blocks.deskew_delays(waves, [5])
@@ -193,3 +195,10 @@ def test_decks_carry_their_codes():
     body, stop, vectors = blocks.strobe_deck(values, "channel.sp", [(8, 1), (7, 4)])
     assert body.count("bit_clock_load") == 1 and "lane_dqs" in body
     assert "v(clk)" in vectors
+
+
+def test_settling_time_is_the_last_time_outside_one_percent():
+    t = np.linspace(0, 60 * NS, 6001)
+    v = 0.5 * (1 - np.exp(-t / (4 * NS)))
+    # 0.5 * exp(-t / 4 ns) falls to 5 mV at t = 4 ns * ln(100)
+    assert blocks.settling_time(t, v) == pytest.approx(4 * NS * np.log(100), abs=0.02 * NS)

@@ -558,3 +558,10 @@ def test_strobe_position_is_signed_against_the_nearest_centre():
     assert found == pytest.approx([20 * PS, -30 * PS, 0.0], abs=1e-3 * PS)
     with pytest.raises(MeasureError):
         strobe_position([], 0, 0, 500 * PS)
+
+
+def test_transfer_allows_small_ripple_on_the_sweep():
+    t, x = pwl([(0, -0.2), (10 * NS, 0.2)])
+    ripple = x + 0.5e-3 * np.sin(t / (50 * PS))
+    grid = np.array([-0.15, 0.0, 0.15])
+    assert transfer(t, ripple, 2 * ripple, 0, 10 * NS, grid) == pytest.approx(2 * grid, abs=1e-6)
