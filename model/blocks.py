@@ -247,12 +247,13 @@ WARMUP       = 7e-9
 FIRST        = 4
 # Codes move 0.1 ns ahead of a strobe edge at the pads, which reaches the gate about 0.4 ns
 # later. The window then holds the first edge of each sense after CODE_SETTLE, and both must
-# be through before the codes move again. The delay allowed for is the one at slow, where the
-# path from gate to clock pins is longest.
+# be through before the codes move again. The delay allowed for is the one expected at slow:
+# gate to clock pins took 1085 ps at starve 0 and 42 ps more a code at typical, and the CMOS
+# part of it is taken 1.5 times as long at slow.
 CODE_LEAD    = 0.1e-9
 CODE_SETTLE  = 0.3e-9
-SLOW_DELAY   = 1.15e-9
-SLOW_STEP    = 55e-12
+SLOW_DELAY   = 1.65e-9
+SLOW_STEP    = 47e-12
 PAD_TO_GATE  = 0.55e-9
 
 

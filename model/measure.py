@@ -391,30 +391,28 @@ def decisions(t, clocks, on, op, level, limit):
 
 
 def threshold(inputs, sides):
-    """Input where a decision turns from 0 to 1, midway between the neighbours that differ."""
+    """Input where a decision turns from 0 to 1: midway between the highest input decided 0 and the
+    lowest decided 1. Near the turn a slicer can decide either way, so the two may overlap."""
     inputs = np.asarray(inputs, dtype=float)
     sides = _bits(sides, "sides")
     if inputs.shape != sides.shape or inputs.size < 2 or np.any(np.diff(inputs) <= 0):
         raise MeasureError("inputs must rise and match the sides one for one")
-    if np.any(np.diff(sides) < 0):
-        raise MeasureError(f"the decisions do not turn once from 0 to 1: {sides.tolist()}")
     if sides.all() or not sides.any():
         raise MeasureError("the decisions do not turn inside the input range")
-    turn = int(np.flatnonzero(np.diff(sides))[0])
-    return float((inputs[turn] + inputs[turn + 1]) / 2)
+    return float((inputs[sides == 0].max() + inputs[sides == 1].min()) / 2)
 
 
 def aperture(offsets, times, sides, pushout):
     """(width, centre) of the data-edge offsets at which the decision takes more than pushout times
     its time far from the edge, and of the offset at which the new value stops being taken. sides
-    are 1 where the new value is decided, and must run 1 then 0 as the offset grows."""
+    are 1 where the new value is decided, and must start at 1 and end at 0."""
     offsets = np.asarray(offsets, dtype=float)
     times = np.asarray(times, dtype=float)
     sides = _bits(sides, "sides")
     if not offsets.shape == times.shape == sides.shape or offsets.size < 7 or np.any(np.diff(offsets) <= 0):
         raise MeasureError("offsets must rise and match times and sides one for one, seven or more")
-    if np.any(np.diff(sides) > 0) or sides.all() or not sides.any():
-        raise MeasureError(f"the decisions do not turn once from new to old: {sides.tolist()}")
+    if sides[0] != 1 or sides[-1] != 0:
+        raise MeasureError(f"the decisions do not run from new to old over the offsets: {sides.tolist()}")
     centre = -threshold(-offsets[::-1], sides[::-1])
     nominal = float(np.median(np.concatenate([times[:3], times[-3:]])))
     if not np.isfinite(nominal) or nominal <= 0:

@@ -502,10 +502,12 @@ def test_decisions_name_the_node_that_falls_first():
 def test_threshold_is_midway_and_fails_without_a_turn():
     assert threshold([-2, -1, 0, 1, 2], [0, 0, 0, 1, 1]) == pytest.approx(0.5)
     assert threshold([-2, -1, 0, 1, 2], [0, 1, 1, 1, 1]) == pytest.approx(-1.5)
+    # a band that decides either way is split in the middle
+    assert threshold([-2, -1, 0, 1, 2], [0, 1, 0, 1, 1]) == pytest.approx(-0.5)
     with pytest.raises(MeasureError):
         threshold([-2, -1, 0], [1, 1, 1])
     with pytest.raises(MeasureError):
-        threshold([-2, -1, 0], [1, 0, 1])
+        threshold([0, -1, -2], [0, 1, 1])
 
 
 def test_aperture_spans_the_slow_decisions():
