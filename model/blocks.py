@@ -24,11 +24,12 @@ PS  = 1e-12
 MV  = 1e-3
 
 # Supply ramp and bias start-up
-# The bias outputs came within 1% of their final values 15.1 ns after the start of the ramp at
-# typical (bias_settling_ns of the block runs). Every run checks its own bias node against this
-# time and fails if the node still moves after it.
+# The bias pin of the DQ preamp, behind the preamp's own bias network, came within 1% of its
+# final value 22 ns after the start of the ramp in the typical lane run, later than the bias
+# block's outputs (15 ns). Every run checks the bias pin of a receiver against this time and
+# fails if it still moves after it.
 RAMP_END    = 5e-9
-BIAS_SETTLE = 20e-9
+BIAS_SETTLE = 25e-9
 
 # Run control
 # The strobe runs and the whole data path keep ngspice's own truncation-error limit, as the lane
@@ -309,7 +310,7 @@ def strobe_deck(values, channel_path, plan):
             text.append(stepped_code(f"{bus}{bit}", levels, vdd, starts[:-1]))
     stop = BURST_START + (count + 2) * UI + LONGEST
     vectors = ["v(dqs_pad_t)", "v(dqs_pad_c)", "v(xdqs.dqs_cm)", "v(xdqs.dqs_cmb)", "v(clk)", "v(clkb)",
-               "v(ib_pre_dq)"]
+               "v(ib_pre_dqs)"]
     return "".join(text), stop, vectors
 
 
@@ -340,7 +341,7 @@ def strobe_run(waves, plan):
     """Gate-to-pin delays of every window, pad-to-pin delays of the first edges of the burst and of
     the last window, which is at mid codes, rise and fall apart."""
     t = waves["time"]
-    bias_settled(t, waves, ["ib_pre_dq"], BIAS_SETTLE)
+    bias_settled(t, waves, ["ib_pre_dqs"], BIAS_SETTLE)
     starts = windows(plan)
     found = {}
     for edge in measure.EDGES:
@@ -492,14 +493,14 @@ def data_path_deck(values, channel_path):
             "xdq dq_pad vref code5 code4 code3 code2 code1 code0 clk clkb load\n"
             "+ q7 q6 q5 q4 q3 q2 q1 q0 ib_pre_dq ib_lc_dq vdd 0 lane_dq\n"]
     stop = BURST_START + len(LONE_BITS) * UI + 1.5e-9
-    vectors = ["v(dq_pad)", "v(vref)", "v(xdq.dq_pp)", "v(xdq.dq_pn)", "v(xdq.dq_d)", "v(xdq.dq_db)", "v(ib_pre_dqs)"]
+    vectors = ["v(dq_pad)", "v(vref)", "v(xdq.dq_pp)", "v(xdq.dq_pn)", "v(xdq.dq_d)", "v(xdq.dq_db)", "v(ib_pre_dq)"]
     return "".join(text), stop, vectors
 
 
 def data_path(waves):
     """Settled pad-to-slicer delays at mid deskew and the width lone bits lose after the preamp."""
     t = waves["time"]
-    bias_settled(t, waves, ["ib_pre_dqs"], BIAS_SETTLE)
+    bias_settled(t, waves, ["ib_pre_dq"], BIAS_SETTLE)
     pad = waves["v(dq_pad)"] - waves["v(vref)"]
     preamp = waves["v(xdq.dq_pp)"] - waves["v(xdq.dq_pn)"]
     slicer = waves["v(xdq.dq_d)"] - waves["v(xdq.dq_db)"]
@@ -574,13 +575,13 @@ def preamp_deck(values):
             static_code("code", DESKEW_MID, 6, vdd),
             "xdq dq_pad vref code5 code4 code3 code2 code1 code0 clk clkb load\n"
             "+ q7 q6 q5 q4 q3 q2 q1 q0 ib_pre_dq ib_lc_dq vdd 0 lane_dq\n"]
-    vectors = ["v(xdq.dq_rx)", "v(vref)", "v(xdq.dq_pp)", "v(xdq.dq_pn)", "v(ib_pre_dqs)"]
+    vectors = ["v(xdq.dq_rx)", "v(vref)", "v(xdq.dq_pp)", "v(xdq.dq_pn)", "v(ib_pre_dq)"]
     return "".join(text), stop, vectors
 
 
 def preamp(waves):
     t = waves["time"]
-    bias_settled(t, waves, ["ib_pre_dqs"], BIAS_SETTLE)
+    bias_settled(t, waves, ["ib_pre_dq"], BIAS_SETTLE)
     pin = waves["v(xdq.dq_rx)"] - waves["v(vref)"]
     out = waves["v(xdq.dq_pp)"] - waves["v(xdq.dq_pn)"]
     up, down, ramp, top, stop = preamp_times()
@@ -786,7 +787,7 @@ def assemble(values, folder, waves, plans):
     centre = found.pop("sampling_offset_ps")
     blocks["slicer"] = found
 
-    monitors = {"strobe0": "ib_pre_dq", "strobe1": "ib_pre_dq", "data_path": "ib_pre_dqs", "preamp": "ib_pre_dqs"}
+    monitors = {"strobe0": "ib_pre_dqs", "strobe1": "ib_pre_dqs", "data_path": "ib_pre_dq", "preamp": "ib_pre_dq"}
     settle = max(settling_time(waves[name]["time"], waves[name][f"v({node})"]) for name, node in monitors.items())
     figures = {"bias_settling_ns": settle * 1e9,
                "deskew_superposition_error_ps": deskew_error / PS,

@@ -86,7 +86,7 @@ def strobe_waves(plan, lose=0):
     _, pin_wave = square(sorted(pins), stop)
     zero = np.zeros_like(t)
     return {"time": t, "v(dqs_pad_t)": pad_wave, "v(dqs_pad_c)": zero, "v(xdqs.dqs_cm)": gate_wave,
-            "v(xdqs.dqs_cmb)": zero, "v(clk)": pin_wave, "v(clkb)": zero, "v(ib_pre_dq)": np.full_like(t, 0.5)}
+            "v(xdqs.dqs_cmb)": zero, "v(clk)": pin_wave, "v(clkb)": zero, "v(ib_pre_dqs)": np.full_like(t, 0.5)}
 
 
 def test_strobe_run_reads_mid_codes_first_edges_and_every_window():
