@@ -110,9 +110,10 @@ xn_s15        s15       s14     vss     vss   sg13_lv_nmos  w=0.45u   l=0.13u
 xp_s15        s15       s14     vdd     vdd   sg13_lv_pmos  w=0.9u    l=0.13u
 xn_s16        s16       s15     vss     vss   sg13_lv_nmos  w=0.45u   l=0.13u
 xp_s16        s16       s15     vdd     vdd   sg13_lv_pmos  w=0.9u    l=0.13u
-* output stage at twice the width for the slicer pair and 4 fF of wire
-xn_s17        out       s16     vss     vss   sg13_lv_nmos  w=0.9u    l=0.13u
-xp_s17        out       s16     vdd     vdd   sg13_lv_pmos  w=1.8u    l=0.13u
+* output stage at four times the width for the slicer pair (about 17 fF)
+* and 4 fF of wire, which holds the wider slicer's kickback voltage
+xn_s17        out       s16     vss     vss   sg13_lv_nmos  w=1.8u    l=0.13u
+xp_s17        out       s16     vdd     vdd   sg13_lv_pmos  w=3.6u    l=0.13u
 
 * stage node wire, 0.5 fF estimate for the gate and four top plates
 cw_s1         s1        vss     0.5f
@@ -399,9 +400,10 @@ xn_sb15       sb15      sb14    vss     vss   sg13_lv_nmos  w=0.45u   l=0.13u
 xp_sb15       sb15      sb14    vdd     vdd   sg13_lv_pmos  w=0.9u    l=0.13u
 xn_sb16       sb16      sb15    vss     vss   sg13_lv_nmos  w=0.45u   l=0.13u
 xp_sb16       sb16      sb15    vdd     vdd   sg13_lv_pmos  w=0.9u    l=0.13u
-* output stage at twice the width for the slicer pair and 4 fF of wire
-xn_sb17       outb      sb16    vss     vss   sg13_lv_nmos  w=0.9u    l=0.13u
-xp_sb17       outb      sb16    vdd     vdd   sg13_lv_pmos  w=1.8u    l=0.13u
+* output stage at four times the width for the slicer pair (about 17 fF)
+* and 4 fF of wire, which holds the wider slicer's kickback voltage
+xn_sb17       outb      sb16    vss     vss   sg13_lv_nmos  w=1.8u    l=0.13u
+xp_sb17       outb      sb16    vdd     vdd   sg13_lv_pmos  w=3.6u    l=0.13u
 
 * stage node wire, 0.5 fF estimate for the gate and four top plates
 cw_sb1        sb1       vss     0.5f

@@ -5,16 +5,17 @@
 .subckt slicer inp inn clk q qb vdd vss
 
 * tail and input pair
-* tail passes about 0.6 mA peak so the input side discharges within 40 ps
-xm0   tail  clk   vss   vss  sg13_lv_nmos w=3.0u l=0.13u ng=1
-* input pair keeps the gain near a 0.6 V common mode, about 3 fF a side
-xm1   dn    inp   tail  vss  sg13_lv_nmos w=2.0u l=0.13u ng=1
-xm2   dp    inn   tail  vss  sg13_lv_nmos w=2.0u l=0.13u ng=1
+* tail passes about 1 mA peak, so the pair keeps its current at the
+* 0.57 V common mode of the slow corner
+xm0   tail  clk   vss   vss  sg13_lv_nmos w=6.0u l=0.13u ng=1
+* input pair resolves 20 mV at slow, about 8 fF a side
+xm1   dn    inp   tail  vss  sg13_lv_nmos w=4.0u l=0.13u ng=1
+xm2   dp    inn   tail  vss  sg13_lv_nmos w=4.0u l=0.13u ng=1
 
 * regenerative pair
-* NMOS pair at 0.75 of the input pair regenerates into about 6 fF
-xm3   on    op    dn    vss  sg13_lv_nmos w=1.5u l=0.13u ng=1
-xm4   op    on    dp    vss  sg13_lv_nmos w=1.5u l=0.13u ng=1
+* NMOS pair at 0.75 of the input pair
+xm3   on    op    dn    vss  sg13_lv_nmos w=3.0u l=0.13u ng=1
+xm4   op    on    dp    vss  sg13_lv_nmos w=3.0u l=0.13u ng=1
 * PMOS pair restores the winning side to vdd
 xm5   on    op    vdd   vdd  sg13_lv_pmos w=1.0u l=0.13u ng=1
 xm6   op    on    vdd   vdd  sg13_lv_pmos w=1.0u l=0.13u ng=1

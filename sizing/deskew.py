@@ -19,7 +19,8 @@ STAGES = 17
 CAP_SIDE = 1.14
 CAP_UNIT_F = 2.13e-15
 CAP_SPREAD = {"tt": 1.0, "slow": 1.1, "fast": 0.9}
-SLICER_PAIR_F = 10e-15
+SLICER_PAIR_F = 17e-15
+OUTPUT_RATIO = 4
 SWITCH_RC_S = 10e-12
 
 # The table inverter sees a 50 ps input edge. In the chain every stage is
@@ -130,8 +131,8 @@ def sizes(tables):
                          f"about {lsb * 1e12:.0f} ps per cap_cmim unit, range above 440 ps at fast, "
                          f"step {step_slow * 1e12:.0f} ps and {node_slow * 1e12:.0f} ps on a full node at slow"))
             rows.append((f"xp_{chain}{stage}", wp, LENGTH, "twice the NMOS, both edges within 1 ps"))
-        rows.append((f"xn_{chain}{STAGES}", 2 * wn, LENGTH, f"drives the slicer pair, about {SLICER_PAIR_F * 1e15:.0f} fF"))
-        rows.append((f"xp_{chain}{STAGES}", 2 * wp, LENGTH, "twice the NMOS, both edges within 1 ps"))
+        rows.append((f"xn_{chain}{STAGES}", OUTPUT_RATIO * wn, LENGTH, f"drives the slicer pair, about {SLICER_PAIR_F * 1e15:.0f} fF, and holds its kickback"))
+        rows.append((f"xp_{chain}{STAGES}", OUTPUT_RATIO * wp, LENGTH, "twice the NMOS, both edges within 1 ps"))
         for node, lines in loads().items():
             for line in lines:
                 rows.append((f"xc_{chain}{node}_{line}", CAP_SIDE, CAP_SIDE, "minimum cap_cmim, one LSB"))

@@ -5,7 +5,7 @@
 LENGTH = 0.13
 GRID = 0.5
 
-TAIL_PEAK_A = 0.5e-3
+TAIL_PEAK_A = 1.0e-3
 LATCH_LOAD_F = 10e-15
 LATCH_DELAY_S = 35e-12
 
@@ -27,10 +27,10 @@ def sizes(tables):
                  if tables.inverter_delay(width, width, LATCH_LOAD_F) <= LATCH_DELAY_S)
 
     rows = [
-        ("xm0", tail, "gm/ID 4 for 0.5 mA peak, discharges the input side in 40 ps"),
-        ("xm1", pair, "2/3 of the tail, about 3 fF of input load"),
+        ("xm0", tail, "gm/ID 4 for 1 mA peak, holds the pair current at the slow common mode"),
+        ("xm1", pair, "2/3 of the tail, resolves 20 mV at slow"),
         ("xm2", pair, "matches xm1"),
-        ("xm3", cross_n, "0.75 of the input pair, regenerates into about 6 fF"),
+        ("xm3", cross_n, "0.75 of the input pair"),
         ("xm4", cross_n, "matches xm3"),
         ("xm5", 1.0, "restores the winning side, half the NMOS pair strength"),
         ("xm6", 1.0, "matches xm5"),
