@@ -157,8 +157,8 @@ def fold_phase_ps(t_ps, v, ui_ps):
 
 
 def slow_eye(transistor_t_ps, transistor_mv, blocks, path, code=CODE, label="transistor lane"):
-    """A transistor eye at the slicer inputs (time in ps, differential voltage in mV) beside the
-    model's crossing densities on the same time axis."""
+    """A transistor eye at the slicer inputs (time in ps, differential voltage in mV, the burst
+    alone) beside the model's crossing densities on the same time axis."""
     plt = _pyplot()
     checked = eye.check_blocks(blocks)
     ui_ps = checked["ui_ps"]
