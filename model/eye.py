@@ -862,6 +862,12 @@ def main(argv=None):
         "model_strobe_rise_ps": position["rise_ps"],
         "model_strobe_fall_ps": position["fall_ps"],
     }
+    # first high times at the pads, beside the block file's strobe_high_pad_first_ps
+    pad_settled, pad_first = strobe_at_pads(check_blocks(blocks))
+    settled_high = blocks["ui_ps"] + pad_settled["fall"] - pad_settled["rise"]
+    for index in range(FIRST_EDGES):
+        high = settled_high + pad_first["fall"][index] - pad_first["rise"][index]
+        figures[f"model_strobe_high_pad_first{index + 1}_ps"] = high
     figures.update({key: result[key] for key in ("margin_early_ui", "margin_late_ui", "first_four_early_ui",
                                                   "first_four_late_ui", "jitter_ps_rms", "noise_mv_rms",
                                                   "noise_ps_rms", "ber")})
