@@ -345,3 +345,16 @@ def test_first_high_times_at_the_pads(ideal):
     high = UI_PS + settled["fall"] - settled["rise"]
     assert high == pytest.approx(483.0, abs=3.0)
     assert high + np.array(first["fall"][:3]) - np.array(first["rise"][:3]) == pytest.approx([449.0, 470.0, 476.0], abs=4.0)
+
+
+def test_strobe_late_at_the_pads_moves_margins(ideal, ideal_lane, monkeypatch):
+    # DQS rising edges 20 ps late at the pads against the data, and the first falling edge 30 ps early
+    def pads(checked):
+        return {"rise": 20.0, "fall": 0.0}, {"rise": (0.0,) * 4, "fall": (-30.0, 0.0, 0.0, 0.0)}
+
+    monkeypatch.setattr(eye, "strobe_at_pads", pads)
+    result = eye.margins(ideal, [0.0] * 8, 8, 4, [32] * 8)
+    assert result["margin_late_ui"] == pytest.approx(IDEAL_MARGIN - 20 / UI_PS, abs=1e-4)
+    assert result["margin_early_ui"] == pytest.approx(IDEAL_MARGIN, abs=1e-4)
+    assert result["first_four_early_ui"] == pytest.approx(IDEAL_MARGIN - 30 / UI_PS, abs=1e-4)
+    assert eye.strobe_position_ps(ideal, 8, 4, 32) == pytest.approx({"rise_ps": 20.0, "fall_ps": 0.0}, abs=1e-6)
