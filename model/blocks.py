@@ -47,7 +47,7 @@ VREF_RES    = 100
 DRIVER_RES  = 40
 DRIVER_CAP  = 200e-15
 EDGE        = 60e-12
-LONGEST     = 2.5e-9
+LONGEST     = 3.0e-9
 
 STARVE_MID  = 8
 DCD_MID     = 4
@@ -244,18 +244,18 @@ def bias_settled(t, waves, nodes, after):
 # ------------------------------------------------------------------------
 
 BURST_START  = BIAS_SETTLE + 2 * TCK
-WARMUP       = 7e-9
+WARMUP       = 8e-9
 FIRST        = 4
 # Codes move 0.1 ns ahead of a strobe edge at the pads, which reaches the gate about 0.4 ns
 # later. The window then holds the first edge of each sense after CODE_SETTLE, and both must
-# be through before the codes move again. The delay allowed for is the one expected at slow:
-# gate to clock pins took 1085 ps at starve 0 and 42 ps more a code at typical, and the CMOS
-# part of it is taken 1.5 times as long at slow.
+# be through before the codes move again. The delay allowed for is the one at slow, where the
+# path from gate to clock pins took 2.26 ns at mid codes, against 1.42 ns at typical.
 CODE_LEAD    = 0.1e-9
 CODE_SETTLE  = 0.3e-9
-SLOW_DELAY   = 1.65e-9
-SLOW_STEP    = 47e-12
+SLOW_DELAY   = 1.9e-9
+SLOW_STEP    = 50e-12
 PAD_TO_GATE  = 0.55e-9
+CODE_STEP    = 45e-12
 
 
 def strobe_plans():
@@ -315,9 +315,7 @@ def strobe_deck(values, channel_path, plan):
 
 
 def strobe_edges(waves, edge):
-    """(pad, gate, pins) crossing times of one sense in the burst. The first pulses after the
-    preamble can be lost on the way, so edges are paired counting back from the last one, and
-    the number lost is returned too."""
+    """(pad, gate, pins) crossing times of one sense in the burst."""
     t = waves["time"]
     pad = waves["v(dqs_pad_t)"] - waves["v(dqs_pad_c)"]
     gate = waves["v(xdqs.dqs_cm)"] - waves["v(xdqs.dqs_cmb)"]
@@ -327,37 +325,59 @@ def strobe_edges(waves, edge):
         times = measure.crossings(t, signal, 0.0, edge)
         found.append(times[times > BURST_START - UI / 2])
     pad_times, gate_times, pin_times = found
-    lost = pad_times.size - pin_times.size
-    if not 0 <= lost < FIRST or gate_times.size != pad_times.size or pin_times.size < 2 * FIRST:
+    if gate_times.size != pad_times.size or pin_times.size < 2 * FIRST:
         raise BlockError(f"{pad_times.size} strobe {edge} edges at the pads, {gate_times.size} at the gate "
                          f"and {pin_times.size} at the clock pins")
-    delays = pin_times - pad_times[lost:]
-    if np.any(delays <= 0) or np.any(delays > LONGEST):
-        raise BlockError(f"strobe {edge} delays out of order: {', '.join(f'{1e12 * d:.0f}' for d in delays)} ps")
-    return pad_times[lost:], gate_times[lost:], pin_times, lost
+    return pad_times, gate_times, pin_times
+
+
+def nearest(times, target, reach):
+    """The time nearest target, or None when none lies within reach."""
+    if times.size == 0:
+        return None
+    found = times[np.argmin(np.abs(times - target))]
+    return float(found) if abs(found - target) <= reach else None
 
 
 def strobe_run(waves, plan):
     """Gate-to-pin delays of every window, pad-to-pin delays of the first edges of the burst and of
-    the last window, which is at mid codes, rise and fall apart."""
+    the last window, which is at mid codes, rise and fall apart. A code change can send a runt
+    pulse to the clock pins, and so can the end of the burst, so edges are paired by count only
+    in the warm-up, and each window after it is found from the one before and the starve codes
+    between them."""
     t = waves["time"]
     bias_settled(t, waves, ["ib_pre_dqs"], BIAS_SETTLE)
     starts = windows(plan)
     found = {}
     for edge in measure.EDGES:
-        pad, gate, pins, lost = strobe_edges(waves, edge)
-        if np.count_nonzero(pins < starts[0]) < FIRST:
-            raise BlockError(f"fewer than {FIRST} strobe {edge} edges come through before the codes move")
-        row = {"lost": lost, "first": [float(pins[index] - pad[index]) for index in range(FIRST)], "codes": {}}
+        pad, gate, pins = strobe_edges(waves, edge)
+        warm = np.arange(min(np.count_nonzero(pins < starts[0]), gate.size))
+        if warm.size < FIRST + 1:
+            raise BlockError(f"too few strobe {edge} edges come through in the warm-up")
+        # A lost first pulse would shift these pairs by a whole period, which the bound on the
+        # delay catches only where the period added passes LONGEST.
+        delays = pins[warm] - gate[warm]
+        expected = delays[-1]
+        if not 0 < expected < LONGEST:
+            raise BlockError(f"strobe {edge} edges take {1e12 * expected:.0f} ps from the gate to the pins in the warm-up")
+        if np.any(np.abs(delays - expected) > TCK / 2):
+            raise BlockError(f"the first strobe {edge} edges are lost or late by more than half a period: "
+                             f"{', '.join(f'{1e12 * d:.0f}' for d in delays)} ps from gate to pins")
+        row = {"lost": 0, "codes": {}}
+        previous = STARVE_MID
         for index, key in enumerate(plan):
             begin, end = starts[index], starts[index + 1]
-            chosen = np.flatnonzero((gate >= begin + CODE_SETTLE) & (pins < end))
-            if chosen.size == 0:
+            expected += (key[0] - previous) * CODE_STEP
+            previous = key[0]
+            chosen = np.flatnonzero(gate >= begin + CODE_SETTLE)
+            arrival = nearest(pins, gate[chosen[0]] + expected, TCK / 4) if chosen.size else None
+            if arrival is None or (arrival > end and index < len(plan) - 1):
                 raise BlockError(f"no strobe {edge} edge at starve {key[0]}, dcd {key[1]} is through the "
                                  "path before the codes move; lengthen the windows")
-            row["codes"][key] = float(pins[chosen[0]] - gate[chosen[0]])
-            row["settled"] = float(pins[chosen[0]] - pad[chosen[0]])
-        row["first"] = [value - row["settled"] for value in row["first"]]
+            expected = arrival - gate[chosen[0]]
+            row["codes"][key] = float(expected)
+            row["settled"] = float(arrival - pad[chosen[0]])
+        row["first"] = [float(pins[index] - pad[index] - row["settled"]) for index in range(FIRST)]
         found[edge] = row
     burst = t >= BURST_START - UI
     for name, positive, negative in (("high_pad", "v(dqs_pad_t)", "v(dqs_pad_c)"), ("high_pins", "v(clk)", "v(clkb)")):

@@ -68,7 +68,7 @@ def code_delay(key, edge):
     return 1.1 * NS + 45 * PS * starve + ((dcd - 4) * 6 * PS if edge == "rise" else 0.0)
 
 
-def strobe_waves(plan, lose=0):
+def strobe_waves(plan):
     starts = blocks.windows(plan)
     keys = [(blocks.STARVE_MID, blocks.DCD_MID)] + list(plan)
     stop = starts[-1] + 4 * NS
@@ -80,7 +80,6 @@ def strobe_waves(plan, lose=0):
         edge = "rise" if number % 2 == 0 else "fall"
         extra = EXTRA[edge][number // 2] if number < 8 else 0.0
         pins.append(time + code_delay(keys[window], edge) + extra)
-    pins = pins[2 * lose:]
     t, pad_wave = square(pad, stop)
     _, gate_wave = square(gate, stop)
     _, pin_wave = square(sorted(pins), stop)
@@ -104,11 +103,25 @@ def test_strobe_run_reads_mid_codes_first_edges_and_every_window():
     assert found["high_pins"][1] == pytest.approx(480 * PS, abs=1 * PS)
 
 
-def test_strobe_run_counts_a_lost_first_pulse():
+def test_strobe_run_fails_when_the_path_outlasts_its_bound(monkeypatch):
     plan = [(8, 3), (8, 4)]
-    found = blocks.strobe_run(strobe_waves(plan, lose=1), plan)
-    assert found["rise"]["lost"] == found["fall"]["lost"] == 1
-    assert found["rise"]["first"][0] == pytest.approx(EXTRA["rise"][1], abs=1 * PS)
+    waves = strobe_waves(plan)
+    monkeypatch.setattr(blocks, "LONGEST", 1.0 * NS)
+    with pytest.raises(blocks.BlockError, match="warm-up"):
+        blocks.strobe_run(waves, plan)
+
+
+def test_strobe_run_ignores_a_runt_pulse_after_a_code_change():
+    plan = [(8, 3), (7, 4), (8, 4)]
+    waves = strobe_waves(plan)
+    clean = blocks.strobe_run(waves, plan)
+    t = waves["time"]
+    start = blocks.windows(plan)[1] + 0.2 * NS
+    runt = (t > start) & (t < start + 0.1 * NS)
+    waves["v(clk)"] = np.where(runt, -waves["v(clk)"], waves["v(clk)"])
+    found = blocks.strobe_run(waves, plan)
+    for edge in ("rise", "fall"):
+        assert found[edge]["codes"] == pytest.approx(clean[edge]["codes"], abs=1 * PS)
 
 
 def test_strobe_run_fails_when_a_window_is_too_short(monkeypatch):
