@@ -25,11 +25,11 @@ MV  = 1e-3
 
 # Supply ramp and bias start-up
 # The bias pin of the DQ preamp, behind the preamp's own bias network, came within 1% of its
-# final value 22 ns after the start of the ramp in the typical lane run, later than the bias
-# block's outputs (15 ns). Every run checks the bias pin of a receiver against this time and
-# fails if it still moves after it.
+# final value 22 ns after the start of the ramp at typical and 27 ns at slow, later than the bias
+# block's outputs (15 ns at typical). Every run checks the bias pin of a receiver against this
+# time and fails if it still moves after it.
 RAMP_END    = 5e-9
-BIAS_SETTLE = 25e-9
+BIAS_SETTLE = 30e-9
 
 # Run control
 # The strobe runs and the whole data path keep ngspice's own truncation-error limit, as the lane
