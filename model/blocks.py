@@ -153,19 +153,6 @@ def converter_driver(name, node, source, vdd_node="vdd"):
             f"xdrvp_{name} {node} {source} {vdd_node} {vdd_node} sg13_lv_pmos w=2u l=0.13u\n")
 
 
-def square(start, count, vdd, invert=False, edge=EDGE, half=UI):
-    """PWL points of count half periods of a square wave from start, low first unless inverted."""
-    low, high = (vdd, 0.0) if invert else (0.0, vdd)
-    points = [(0.0, 0.0), (RAMP_END, low)]
-    level = low
-    for index in range(count):
-        time = start + index * half
-        new = high if level == low else low
-        points += [(time - edge / 2, level), (time + edge / 2, new)]
-        level = new
-    return points
-
-
 # ------------------------------------------------------------------------
 # Running decks
 # ------------------------------------------------------------------------
@@ -198,24 +185,8 @@ def run_all(jobs, folder, corner, stand_ins=()):
 
 
 # ------------------------------------------------------------------------
-# Edge pairing
+# Bias check
 # ------------------------------------------------------------------------
-
-def paired_delays(launched, arrived, expected, what):
-    """Delay from each launched edge to the arrived edge nearest launch + expected. The strobe
-    repeats every tCK, so a guess within half a period picks the right edge."""
-    delays = []
-    for time in launched:
-        if arrived.size == 0:
-            raise BlockError(f"{what}: no edge arrived")
-        nearest = arrived[np.argmin(np.abs(arrived - time - expected))]
-        if abs(nearest - time - expected) > TCK / 4:
-            raise BlockError(f"{what}: no edge within a quarter period of {1e12 * expected:.0f} ps "
-                             f"after the edge at {time * 1e9:.3f} ns")
-        delays.append(nearest - time)
-        expected = nearest - time
-    return delays
-
 
 def settling_time(t, v):
     """Last time v lies more than 1% from its median over the second half of the run."""

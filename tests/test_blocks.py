@@ -28,23 +28,8 @@ def square(edges, stop, start_level=-1.0):
 
 
 # ------------------------------------------------------------------------
-# Edge pairing and bias check
+# Bias check
 # ------------------------------------------------------------------------
-
-def test_paired_delays_follow_a_drifting_delay_across_whole_periods():
-    launched = np.arange(10) * NS
-    delays = 1.3 * NS + np.arange(10) * 60 * PS
-    arrived = np.sort(np.concatenate([launched + delays, launched + delays - NS]))
-    found = blocks.paired_delays(launched, arrived, 1.3 * NS, "test")
-    assert found == pytest.approx(delays, abs=1e-3 * PS)
-
-
-def test_paired_delays_fail_when_no_edge_is_near():
-    with pytest.raises(blocks.BlockError):
-        blocks.paired_delays(np.array([0.0]), np.array([0.5 * NS]), 1.0 * NS, "test")
-    with pytest.raises(blocks.BlockError):
-        blocks.paired_delays(np.array([0.0]), np.array([]), 1.0 * NS, "test")
-
 
 def test_bias_check_passes_a_settled_node_and_fails_a_late_one():
     t = np.linspace(0, 40 * NS, 4001)
