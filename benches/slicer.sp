@@ -173,7 +173,8 @@ end
 * ------------------------------------------------------------------------
 
 * For steps of 20 mV and 200 mV in both directions, the latest data edge
-* still caught by the 2 ns clock edge is found by bisection in 9 steps.
+* still caught by the 2 ns clock edge is found by bisection in 10 steps
+* between 1.6 ns and 2.45 ns, the end of the clock's high phase.
 * Times are from the middle of the 20 ps data edge to the clock's 50%
 * crossing at 2.0 ns.
 foreach size 0.02 0.2
@@ -183,8 +184,8 @@ foreach size 0.02 0.2
     alterparam aold = $&old
     alterparam anew = $&new
     set early = 1.6e-9
-    set late = 2.2e-9
-    repeat 9
+    set late = 2.45e-9
+    repeat 10
       let middle = ($early + $late) / 2
       set middle = "$&middle"
       alterparam tedge = $middle
@@ -198,7 +199,7 @@ foreach size 0.02 0.2
         set late = $middle
       end
     end
-    if $early < 1.61e-9 | $late > 2.19e-9
+    if $early < 1.61e-9 | $late > 2.44e-9
       let failures = $search_failures + 1
       set search_failures = "$&failures"
     end
