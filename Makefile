@@ -106,26 +106,6 @@ build/crossed/%.txt:
 	  echo "exit_status = $$?" >> $@.part; mv $@.part $@
 
 # ------------------------------------------------------------------------
-# Strobe blocks at the crossed corners
-# ------------------------------------------------------------------------
-# Each strobe block's shortest bench once at every crossed corner, two runs
-# at a time. A failed run keeps its log and exit status in its result file.
-
-CROSSED        := slow_cold fast_hot_low tt_wcs tt_bcs ss_bcs ff_wcs
-STROBE_BENCHES := bias dqs_gate divider_demux dqs_delay
-STROBE_CROSSED := $(foreach corner,$(CROSSED),$(foreach bench,$(STROBE_BENCHES),build/crossed/$(bench)@$(corner).txt))
-
-crossed-strobe: $(PYTHON)
-	$(MAKE) -j2 $(STROBE_CROSSED)
-	@for file in $(STROBE_CROSSED); do echo "--- $$file"; cat $$file; done | tee build/crossed/strobe_summary.txt
-
-build/crossed/%.txt:
-	@mkdir -p build/crossed
-	@bench=$$(echo $* | cut -d@ -f1); corner=$$(echo $* | cut -d@ -f2); \
-	  $(PYTHON) -m model.spice benches/$$bench.sp --corner $$corner --dir $(RUNS)/strobe/crossed/$* > $@.part 2>&1; \
-	  echo "exit_status = $$?" >> $@.part; mv $@.part $@
-
-# ------------------------------------------------------------------------
 # Read logic
 # ------------------------------------------------------------------------
 
