@@ -5,16 +5,18 @@
 .subckt dqs_gate clk clkb gate_en gclk gclkb open vdd vss
 
 * enable latch, transparent while clk is low
-xmtn   hold   clkb    gate_en vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1  $ passes gate_en within 30 ps
-xmtp   hold   clk     gate_en vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1  $ twice xmtn for a full-swing pass
-xmln   openb  hold    vss    vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1  $ minimum, drives the latch loop only
-xmlp   openb  hold    vdd    vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1  $ twice xmln for a balanced threshold
+* The latch path is sized for a gate_en edge 80 ps ahead of a rising strobe
+* edge at slow_cold, where the first cut let a whole pulse through.
+xmtn   hold   clkb    gate_en vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1  $ passes gate_en within 20 ps
+xmtp   hold   clk     gate_en vdd  sg13_lv_pmos w=1.0u  l=0.13u ng=1  $ twice xmtn for a full-swing pass
+xmln   openb  hold    vss    vss  sg13_lv_nmos w=0.6u  l=0.13u ng=1  $ drives the NOR input and the open inverter
+xmlp   openb  hold    vdd    vdd  sg13_lv_pmos w=1.2u  l=0.13u ng=1  $ twice xmln for a balanced threshold
 xmkp1  keepp  openb   vdd    vdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1  $ weak keeper, overridden by the pass gate
 xmkp2  hold   clkb    keepp  vdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1  $ keeper on while clk is high
 xmkn2  hold   clk     keepn  vss  sg13_lv_nmos w=0.15u l=0.13u ng=1  $ keeper on while clk is high
 xmkn1  keepn  openb   vss    vss  sg13_lv_nmos w=0.15u l=0.13u ng=1  $ weak keeper, overridden by the pass gate
-xmon   open   openb   vss    vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1  $ drives the divider reset and wire
-xmop   open   openb   vdd    vdd  sg13_lv_pmos w=1.0u  l=0.13u ng=1  $ twice xmon for a balanced threshold
+xmon   open   openb   vss    vss  sg13_lv_nmos w=0.8u  l=0.13u ng=1  $ drives the NAND input, the divider reset and wire
+xmop   open   openb   vdd    vdd  sg13_lv_pmos w=1.6u  l=0.13u ng=1  $ twice xmon for a balanced threshold
 
 * true side, gclk = clk and open
 xmna1  nand   clk     nanda  vss  sg13_lv_nmos w=1.2u  l=0.13u ng=1  $ stacked pair, clk next to the output for speed

@@ -27,16 +27,16 @@ def sizes(tables):
     nor_n = round(0.625 * driver, 3)
 
     rows = [
-        ("xmtn", 0.3, "passes gate_en within 30 ps"),
-        ("xmtp", 0.6, "twice xmtn for a full-swing pass"),
-        ("xmln", 0.3, "minimum, drives the latch loop only"),
-        ("xmlp", 0.6, "twice xmln for a balanced threshold"),
+        ("xmtn", 0.5, "passes gate_en within 20 ps"),
+        ("xmtp", 1.0, "twice xmtn for a full-swing pass"),
+        ("xmln", 0.6, "drives the NOR input and the open inverter"),
+        ("xmlp", 1.2, "twice xmln for a balanced threshold"),
         ("xmkp1", 0.3, "weak keeper, overridden by the pass gate"),
         ("xmkp2", 0.3, "keeper on while clk is high"),
         ("xmkn2", 0.15, "keeper on while clk is high"),
         ("xmkn1", 0.15, "weak keeper, overridden by the pass gate"),
-        ("xmon", 0.5, "drives the divider reset and wire"),
-        ("xmop", 1.0, "twice xmon for a balanced threshold"),
+        ("xmon", 0.8, "drives the NAND input, the divider reset and wire"),
+        ("xmop", 1.6, "twice xmon for a balanced threshold"),
         ("xmna1", nand_n, "stacked pair, 1.5 times the driver"),
         ("xmna2", nand_n, "stacked pair, sized as xmna1"),
         ("xmpa1", nand_p, "single pull-up, balances the stacked pull-down"),
