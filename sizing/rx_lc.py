@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------
-# rx_lc.py: sizes of the level converter
+# rx_lc.py: first-cut sizes of the level converter
 # ------------------------------------------------------------------------
 
 GRID = 0.05
@@ -7,16 +7,13 @@ GRID = 0.05
 UNIT_A = 20e-6
 TAIL_UNITS = 5
 MIRROR_LENGTH = 0.5
-MIRROR_GM_ID = 11.5
-SINK_LENGTH = 1.0
-SINK_GM_ID = 8.0
+MIRROR_GM_ID = 8.0
 PAIR_LENGTH = 0.13
 PAIR_AREA_UM2 = 0.78
-LOGIC_LENGTH = 0.13
-INVERTER_WIDTH = 0.7
-LOAD_SWING_V = 0.2
-RESISTOR_WIDTH = 0.5
-RPPD_OHM_PER_SQUARE = 260.0
+DIODE_LENGTH = 0.26
+DIODE_GM_ID = 10.0
+PMOS_DIODE_LENGTH = 0.13
+OUTPUT_RATIO = 2
 OUTPUT_LOAD_F = 10e-15
 
 
@@ -29,33 +26,35 @@ def sizes(tables):
 
     # bias and pair
     unit = on_grid(UNIT_A / tables.id_per_w("pmos", MIRROR_LENGTH, MIRROR_GM_ID))
-    diode = on_grid(UNIT_A / tables.id_per_w("nmos", SINK_LENGTH, SINK_GM_ID))
     pair = on_grid(PAIR_AREA_UM2 / PAIR_LENGTH)
-    sink = on_grid(diode * branch / UNIT_A)
 
-    # loads
-    ohms = LOAD_SWING_V / branch
-    resistor = on_grid(ohms / RPPD_OHM_PER_SQUARE * RESISTOR_WIDTH)
+    # mirrors
+    diode_n = on_grid(branch / tables.id_per_w("nmos", DIODE_LENGTH, DIODE_GM_ID))
+    diode_p = on_grid(branch / tables.id_per_w("pmos", PMOS_DIODE_LENGTH, DIODE_GM_ID))
 
     # output inverters
-    delay_ps = tables.inverter_delay(INVERTER_WIDTH, INVERTER_WIDTH, OUTPUT_LOAD_F) * 1e12
+    inverter_n = 1.0
+    inverter_p = 2.0
+    delay_ps = tables.inverter_delay(inverter_n, inverter_p, OUTPUT_LOAD_F) * 1e12
 
     rows = [
-        ("xmb", unit, MIRROR_LENGTH, f"gm/ID {MIRROR_GM_ID:g} for the 20 uA unit, tail headroom at slow"),
-        ("xmpn", unit, MIRROR_LENGTH, "one unit into the sink diode"),
-        ("xmnd", diode, SINK_LENGTH, "gm/ID 8 at 20 uA"),
-        ("xmt", TAIL_UNITS * unit, MIRROR_LENGTH, "five units, 100 uA"),
-        ("xm1", pair, PAIR_LENGTH, "0.78 um2 for offset"),
+        ("xmb", unit, MIRROR_LENGTH, "gm/ID 8 for the 20 uA unit"),
+        ("xmt", TAIL_UNITS * unit, MIRROR_LENGTH, "100 uA tail"),
+        ("xm1", pair, PAIR_LENGTH, "0.78 um2 for offset, gm/ID near 12"),
         ("xm2", pair, PAIR_LENGTH, "matches xm1"),
-        ("xms1", sink, SINK_LENGTH, "half the tail"),
-        ("xms2", sink, SINK_LENGTH, "matches xms1"),
-        ("xmnr", INVERTER_WIDTH, LOGIC_LENGTH, "replica of the output inverter"),
-        ("xmpr", INVERTER_WIDTH, LOGIC_LENGTH, "replica of the output inverter"),
-        ("xrlp", RESISTOR_WIDTH, resistor, f"{ohms / 1e3:.0f} kohm, {LOAD_SWING_V:g} V at half the tail"),
-        ("xrln", RESISTOR_WIDTH, resistor, "matches xrlp"),
-        ("xmno", INVERTER_WIDTH, LOGIC_LENGTH, f"{delay_ps:.0f} ps into 10 fF from the inverter table"),
-        ("xmpo", INVERTER_WIDTH, LOGIC_LENGTH, "equal to the NMOS, threshold near 0.5 V"),
-        ("xmnob", INVERTER_WIDTH, LOGIC_LENGTH, "matches xmno"),
-        ("xmpob", INVERTER_WIDTH, LOGIC_LENGTH, "matches xmpo"),
+        ("xmn1", diode_n, DIODE_LENGTH, "gm/ID 10 at 50 uA"),
+        ("xmn2", diode_n, DIODE_LENGTH, "matches xmn1"),
+        ("xmn3", OUTPUT_RATIO * diode_n, DIODE_LENGTH, "twice the diode current into p"),
+        ("xmn5", OUTPUT_RATIO * diode_n, DIODE_LENGTH, "matches xmn3"),
+        ("xmn4", diode_n, DIODE_LENGTH, "feeds the PMOS diode"),
+        ("xmn6", diode_n, DIODE_LENGTH, "matches xmn4"),
+        ("xmp4", diode_p, PMOS_DIODE_LENGTH, "gm/ID 10 at 50 uA"),
+        ("xmp6", diode_p, PMOS_DIODE_LENGTH, "matches xmp4"),
+        ("xmp3", OUTPUT_RATIO * diode_p, PMOS_DIODE_LENGTH, "twice the diode current into p"),
+        ("xmp5", OUTPUT_RATIO * diode_p, PMOS_DIODE_LENGTH, "matches xmp3"),
+        ("xmno", inverter_n, 0.13, f"{delay_ps:.0f} ps into 10 fF from the inverter table"),
+        ("xmpo", inverter_p, 0.13, "twice the NMOS for a centred threshold"),
+        ("xmnob", inverter_n, 0.13, "matches xmno"),
+        ("xmpob", inverter_p, 0.13, "matches xmpo"),
     ]
-    return [{"instance": name, "w": width, "l": length, "reason": reason} for name, width, length, reason in rows]
+    return [{"instance": name, "w": on_grid(width), "l": length, "reason": reason} for name, width, length, reason in rows]
