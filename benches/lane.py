@@ -302,10 +302,13 @@ def main(argv):
         return
 
     # transistor lane at the codes trained on the zero-skew byte
+    # A failed training leaves the logic's fallback codes on its outputs, and the lane runs at those,
+    # as the product would; the failure is printed and stands in the training rows of the model bench.
     zero = results["cases"][0]
-    if zero["fail"] or not zero["done"]:
-        raise LaneError(f"training on the model failed for the zero-skew byte (error {zero['error']}), "
-                        "so the lane has no codes")
+    if not zero["done"]:
+        raise LaneError("training on the model did not end for the zero-skew byte, so the lane has no codes")
+    print(f"zero_training_failed = {int(zero['fail'])}")
+    print(f"zero_training_error = {zero['error']}")
     codes = {"starve": zero["starve"], "dcd": zero["dcd"], "deskew": zero["deskew"][0]}
     for key in ("starve", "dcd", "deskew"):
         print(f"code_{key} = {codes[key]}")

@@ -30,7 +30,7 @@ The plan was broken by working concrete cases through it before any design work.
      - With skews of +150 ps on one bit and -150 ps on seven, centring on the mean leaves 262.5 ps of correction against ±200 ps, a window cut at the deskew range is centred 95 ps off, and a self-synchronizing PRBS check passes a bit trained one UI off.
      - Costs binding rows
      - Starve at the midpoint of the earliest and latest bit centres, cut windows placed from the visible edge and the coarse width, and PRBS7 from a known seed compared word by word.
-     - Not built yet: the logic and model training at every corner with the listed skew sets.
+     - The logic bench trains every listed skew set on a timing file written from the first lane's figures, and one bit a full UI late ends with the fail flag (error 5). The model bench (``make model``) trains them on each corner's block runs; it is not in the sign-off run yet because of its CPU cost.
    * - R4
      - The model placed the sampling instant without the gate and tree (200 to 300 ps), so the lane with the model's codes samples 0.4 to 0.6 UI late, and eye height alone cannot see it.
      - Costs binding rows
@@ -80,7 +80,7 @@ A second review worked four more cases through the plan by reading only. Each on
      - At fast, with a 550 ps dqs_delay range, a bit 150 ps late with a 370 ps window hides its late edge in the coarse sweep, and a bit 150 ps early pulls starve to one end. Deskew can advance data by only 220 ps, so the late bit is placed from its visible edge and a false width, about 90 ps off centre.
      - Costs binding rows
      - The coarse sweep steps deskew towards 63 at starve 0 and towards 0 at starve 15 until both edges of every bit are seen, within the spare word clocks of the training budget.
-     - Not built yet (training sequencer), listed in ``signoff/pending``.
+     - Built in ``rtl/rd_train.sv`` with the rule for a bit that passes at no starve code (C2). The logic bench trains {+150, 7 × -150} and its mirror to the end without the fail flag.
    * - S2
      - ``open`` goes straight from the gate to the divider, while the strobe takes 0.7 ns or more through dqs_delay and the tree. If gate_en falls just after the ninth falling edge passes the gate, the divider is reset before the last load edge arrives, the final word is lost and the FIFO stays half a word out.
      - Blocks the design at some phases
@@ -90,9 +90,99 @@ A second review worked four more cases through the plan by reading only. Each on
      - With reads one or two word clocks apart the gate never closes, the divider is not reset, the second burst's first edge counts as edge 10, and both of its words are shifted by two bits with the word count still right.
      - Costs data silently
      - Reads that are not seamless need at least three idle word clocks, the logic flags a shorter gap, and minimum-gap pairs are tested over the strobe phase.
-     - Not built yet (logic), listed in ``signoff/pending``.
+     - Built in ``rtl/rd_burst.sv``. The logic bench reads pairs at two and three idle word clocks over eight rck phases; two are flagged and three are clean.
    * - S4
      - Training compares words at a fixed latency across an asynchronous FIFO whose latency moves by a word clock with the strobe phase, so every bit shows a false window edge between starve codes.
      - Costs binding rows
      - The nth word read from the FIFO in each burst is compared with the nth word sent, one write pointer serves the byte, and the logic bench sweeps the rck phase.
-     - Not built yet (logic), listed in ``signoff/pending``.
+     - Built in ``rtl/rd_burst.sv`` and ``rtl/rd_fifo.sv``. The logic bench sweeps rck over eight phases against the word clock, and the planted fault ``logic_gray_pointer_lag`` is caught by it.
+
+3 Review of the First Lane
+==========================
+
+The first all-transistor lane was read as netlists and waveforms. Each case below was shown with its failing figure. The status names the run that covers it now, and says plainly where the fix is not complete.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Status
+   * - L1
+     - At slow a lone one after six zeros is 428 ps wide at the pad, 396 ps at the preamp output, 307 ps at the rx_lc output and 290 ps at the slicer input, so the rising strobe samples it 67 ps before its fall (4 errors in 128 bits).
+     - Costs a binding row
+     - A converter that keeps a lone bit's width within about 30 ps at slow, balanced deskew edges, and codes from training on a model whose eye holds lone bits.
+     - Open. ``benches/rx_lc_lone.sp`` shows the case. A resistive-load converter kept the lone one at 326 ps at the rx_lc output at slow, but the deskew at code 32 cut it to 130 ps and the converter starved the strobe path at slow, so it was withdrawn (design notes, section 2). The lane's codes now come from the logic trained on the model.
+   * - L2
+     - After the static preamble the first strobe high times are 434 ps at tt and 392 ps at slow at the clock pins, against 483 ps settled at the pad.
+     - Costs margin on the first bits
+     - The model's strobe carries the preamble and pull-up, the block runs see cycles 1 to 4 apart, and the model gives the first four bits' margin apart.
+     - Done at tt. ``benches/strobe_start.py`` traces the shortfall node by node: 34 ps at the pad, about 20 ps through the receiver, 29 ps at the tree, so the channel's tail dominates. The clock pins now see 467 to 491 ps for cycles 1 to 4 against 496 ps settled, and the lane bench prints the first four high times at the pad and the pins.
+   * - L3
+     - dqs_delay steps of 38 to 85 ps in the block bench and 15 to 122 ps in the lane's own tables over corners.
+     - Costs centring error
+     - Equal steps of at most 60 ps, range of at least 550 ps and a spread of at most 1.6 at every corner, in the block bench and the whole-path table.
+     - Met at the three corners in ``benches/dqs_delay.sp`` (steps 32.3 to 47.9 ps, ranges 564 to 679 ps, spread 1.48). Missed at the crossed corner fast_hot_low (range 433 ps).
+   * - L4
+     - Strobe minus data at starve 8 and deskew 32 is 38 ps at tt, -191 ps at slow and +165 ps at fast.
+     - Risks training failures at slow
+     - Fixed delays that track over corners, and the S1 extension for what remains.
+     - Six CMOS cells added to dqs_delay. ``benches/dqs_delay.sp`` gives 297, 194 and 326 ps at tt, slow and fast against the deskew at code 32 in the same deck, inside 250 ± 100 ps.
+   * - L5
+     - The lane costs 3.4 CPU seconds a bit in CI and its whole-path tables about 30 CPU minutes a corner.
+     - Risks CI
+     - Code dependence from block runs, only the fixed delays from one whole-path run, shorter settling.
+     - Open. The block runs cost about 26 CPU minutes a corner and the lane deck 6.3 CPU seconds a simulated bit, so the model bench stays out of the sign-off run.
+   * - L6
+     - The bias start-up pull-up draws 0.2 µA and the lane waits 55 ns after the ramp.
+     - Risks start-up
+     - A start-up that settles within 20 ns at every corner, crossed ones included.
+     - Met at the three corners (18.2, 13.9 and 16.7 ns from the start of a 5 ns ramp, ``benches/bias.sp``). Missed at slow_cold (20.7 ns) and for the delay line's bias at ss_bcs (20.8 ns). The block runs wait 30 ns.
+   * - L7
+     - The slicer does not resolve ±20 mV at slow, and clk to q is 239 ps.
+     - Costs model fidelity
+     - Aperture and offset from the slicer's block run into the model.
+     - Met. The slicer resolves 7.9 mV at slow (``benches/slicer.sp``), and the block runs pass its aperture, offset and clk to q to the model.
+
+4 Review of the Changed Plan
+============================
+
+The changed plan was read against the first lane's tables. Each case held, and the plan carries its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Status
+   * - C1
+     - Whole-path tables in both the model and the lane bench, and a model fault rerun at three corners, add up to about 335 CPU minutes.
+     - Blocks CI
+     - Code dependence from block runs, one whole-path run a corner for the fixed delays, and a CPU budget for every bench.
+     - Open. Block runs still cost about 26 CPU minutes a corner. The model bench and its fault are built but left out of the sign-off run, which holds the lane, deskew, rx_offset and logic benches.
+   * - C2
+     - At slow a bit 150 ps late passes at no starve code, and the S1 extension has no rule for it.
+     - Costs training rows at slow
+     - Tracking paths (L4), and a blind bit stepped towards 0 at starve 15 first, then towards 63 at starve 0.
+     - Built in ``rtl/rd_train.sv``; the model bench runs the mirror set at slow.
+   * - C3
+     - The model took its pulse response at the preamp only, so it missed the 106 ps a lone bit loses after the preamp at slow.
+     - Costs margin and PRBS rows at slow
+     - Converter and deskew modelled from lone-bit runs, and the model's slicer-input eye width compared with the lane's.
+     - Built. The block runs measure the lone-bit loss, and the lane bench prints ``slicer_eye_width_ps`` beside ``model_slicer_eye_width_ps``.
+   * - C4
+     - At fast a coarse-to-deskew ratio over uneven starve steps places cut windows 43 to 68 ps off centre.
+     - Costs margin rows at fast
+     - A second partial sweep about 150 ps away, reading the strobe's shift from the visible edge.
+     - Built in ``rtl/rd_train.sv``, with a one-code starve move by the measured shift.
+   * - C5
+     - The first strobe cycle is 49 ps short at tt and 91 ps at slow after a dcd taken from settled cycles.
+     - Costs margin on the first bits
+     - dcd from the even and odd windows over whole bursts, strobe tables in bursts with the preamble, and the first cycles a measured term of the budget.
+     - Built. The logic takes dcd from whole bursts, and the model prints ``first_four_early_ui`` and ``first_four_late_ui``.

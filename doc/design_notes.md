@@ -9,7 +9,12 @@ Each entry records a design failure met while building the lane, with its cause 
 | Each output gave 21.1 µA where 20 µA was computed | The table estimate of the beta-multiplier resistor ignored the body effect of mn2 and the real drain voltages | The resistor was raised 5% (`RESISTOR_TRIM` in `sizing/bias.py`); `benches/bias.sp` at tt now gives 20.0 µA |
 | An output pin read 0 V inside `.control` | A measure had created a vector with the same name as the node | Measures never reuse node names, and the pin is read on its load node |
 | `tran` in `.control` rejected a `.param` stop time | ngspice does not evaluate parameters there | Stop times are written as numbers |
-| After a 2 ns supply ramp `ib_delay` was still 0.72 V 19 ns later, and in the slow strobe table the delays drifted by 47 ps over the first window | The start-up pull-up draws only about 0.2 µA, so the core and the large mirror gates start slowly | The lane benches settle 55 ns after the ramp before the first strobe edge. A stronger start-up is open |
+| After a 2 ns supply ramp `ib_delay` was still 0.72 V 19 ns later, and in the slow strobe table the delays drifted by 47 ps over the first window | The start-up pull-up draws only about 0.2 µA, so the core and the large mirror gates start slowly | A start-up latch, armed by the supply ramp and by pd falling, injects into the core until the outputs reach about a third of their current and then draws nothing. The five outputs mirror their own diode, so 30 µm² of output gate is off the core loop, and the PMOS mirror is 0.5 µm long. Outputs settle to 1% in 18.2, 13.9 and 16.7 ns from the start of a 5 ns ramp at tt, slow and fast (`benches/bias.sp`) |
+| The bias still took 36 to 40 ns to settle after the first start-up rework | Weak kick, output gate area on ngate and a heavy pgate node | Latch, output diode and shorter PMOS mirror as above |
+| The first start-up latch drew 62 µA in power-down | The kickb clamp fought its own inverter | The inverter's pull-up is gated by pd. The core draws 0.005 µA in power-down |
+| The start-up latch came up disarmed | kickb rose with the supply ramp | 13.5 fF of cap_cmim on kick and kickb |
+| The delay line's starve bias (pbias) settled 62 ns after the ramp | Thirty starve gates (about 0.9 pF) hung on a 20 µA diode | The reference is copied into a 40 µA sink diode and a 120 µA source diode in dqs_delay. pbias settles in 15.6 ns at tt and 21.3 ns at slow from the start of the ramp (16.3 ns after its end) |
+| At slow_cold the bias settles in 20.7 ns, and at ss_bcs the delay line's bias takes 20.8 ns, against 20 ns (`benches/bias.sp`, crossed corners) | The constant-gm core runs at 13.4 µA at slow_cold, so the mirror nodes charge slowly | Open. The block runs check that the receivers' bias pins are still before the first burst (30 ns) |
 
 ## 2 Receivers
 
@@ -19,6 +24,9 @@ Each entry records a design failure met while building the lane, with its cause 
 | The active inductors gave no peaking | The gate zero of 4 kΩ and a small Cgs sat above 10 GHz | Inductor devices lengthened to 1 µm and the gate resistor raised to 8 kΩ; 1.2 dB of peaking and 1.77 GHz at tt (`benches/rx_preamp_ac.sp`) |
 | At slow the preamp gives a gain of 2.92 and 1.30 GHz, against 3 and 1.4 GHz, with 5 mV of saturation margin | Pair-to-inductor gm ratio shrinks at slow and the peaking falls to 0.4 dB | Open. A larger gate resistor or input tail at slow, and an input-stage common mode near 0.2 V, are the next attempt |
 | rx_lc takes about 310 ps from the preamp crossing to its output | Two mirror poles and rail-to-rail internal nodes | Open. Data and strobe pass the same converter, so the delay matches out, but a faster converter saves energy and jitter |
+| At slow a lone one after six zeros is 378 ps wide at the preamp output, 246 ps at the rx_lc output and lost at the slicer input with deskew at code 32, and the path's rise-to-fall skew is 77 ps (`benches/rx_lc_lone.sp` at slow) | rx_lc's rail-to-rail mirror nodes recover slowly from a run, and the deskew's 17 stages then shrink the short pulse further | A converter with resistive loads (4 kΩ rppd) about a replica inverter's threshold was drawn. It kept the lone one at 326 ps at the rx_lc output at slow (146 ps delay and 191 µW at tt, against 295 ps and 335 µW), but the deskew still cut it to 130 ps at the slicer input, the rise-to-fall skew rose to 108 ps, and in the DQS path at slow its output swung only from 0.65 to 0.90 V, so no strobe reached the gate (`benches/gate_close.sp` at slow). The mirror-load converter was put back. Open, with the deskew's own lone-bit loss (about 195 ps of a 326 ps pulse at code 32 at slow) |
+| The first fixed-sink converter failed at slow | Tail current and sinks did not match, and the common mode drifted | Loads tied to the replica node, in the resistive-load attempt above |
+| A cross-coupled output pair in the converter lost every lone bit | Its hysteresis | Removed |
 
 ## 3 Sampling and Deserializing
 
@@ -29,7 +37,7 @@ Each entry records a design failure met while building the lane, with its cause 
 | load rose only about 110 ps before rising edge 5 at tt | load was decoded after the falling edge through a flop, a keeper, a 3-input NAND and the 80 fF driver | The next state is decoded half a period earlier into its own flop; setup is 205 ps at tt and 91 ps at slow (`benches/divider_demux.sp`) |
 | With the gate closed within 1 ns of the postamble, the divider made one rck edge of two and the burst's last word was lost (`benches/gate_close.sp` at tt, starve 15) | `open` reset the divider at once, while the last strobe edges were still up to 1.43 ns away in the delay line and tree | The reset asserts only after `open` has been low for an RC delay (rppd and cap_cmim), 2.15 ns at tt and 2.78 ns at slow, and releases about 100 ps after `open` rises; two rck edges at every phase at tt and slow |
 | The first reset RC gave 3.16 ns at tt and 4.08 ns at slow, longer than the 3.5 ns gap between the bursts of `benches/divider_demux.sp` | The resistor was sized for margin only | The rppd was shortened from 40 to 26 µm and its charging PMOS widened to 2 µm |
-| At slow the slicer does not resolve ±20 mV and clk to q is 239 ps | Not yet analysed; the input pair sits near threshold at a 0.57 V common mode at ss and 105 °C | Open. Inputs in the lane are at CMOS levels, but the aperture matters at the edge of the eye |
+| At slow the slicer does not resolve ±20 mV and clk to q is 239 ps | The input pair's current is too low at a 0.57 V common mode at ss and 105 °C | Wider pair (4 µm), tail (6 µm) and cross pair (3 µm). It now resolves 7.9 mV at slow with 225 ps clk to q and an 18.8 ps aperture, and 0.45 mV at tt with 161 ps (`benches/slicer.sp`). Its clock load rose from about 9 to 15 fF, and its kickback into 500 Ω from 25 to 41 mV at slow. The deskew output stage was doubled to 1.8 and 3.6 µm for that load |
 | `benches/dqs_delay.sp` with eight real demuxes ran for over 40 minutes at tt | Each demux is 250 transistors, while the tree sees only its clock stage | The byte's demuxes are their clock stage (`demux_clock`) with the flops' clock-pin capacitance, in the bench and in the lane |
 
 ## 4 Strobe Path and Deskew
@@ -43,8 +51,14 @@ Each entry records a design failure met while building the lane, with its cause 
 | The deskew takes 712 ps at code 0 against 300 ps, with 11 ps steps | At least 14 loaded stages at about 28 ps each set a floor, and the step must give 432 ps of range at fast | Kept. The lane tables give 250 ps of strobe minus data at starve 8 and deskew 13 at tt (CI sign-off run) |
 | A binary MSB group put 1.8 LSB on the 31 to 32 step | Delay rises faster than load on one node | One unit of each thermometer group on each of eight adjacent nodes; DNL 0.10 to 0.11 LSB (`benches/deskew.sp`) |
 | The 64-code deskew bench failed at slow | Delays over 2 ns put two edges in the chain at once, so pairing edges by time picked the wrong one | Edges are paired by count, in 7 ns code slots |
-| The last starve step (14 to 15) is 85 ps, against 60 ps, while the others are 38 to 48 ps (`benches/dqs_delay.sp` at tt, delay 568 ps at code 0 and 1207 ps at code 15) | Not yet analysed; the last cell is the only one whose starve device is switched by the decoder's last gate | Open, for the dqs_delay rework with the step spread between corners |
-| In the lane the first strobe high time after the static preamble is 434 ps at tt, 392 ps at slow and 440 ps at fast, and it settles over about ten cycles to about 487 ps (`signoff run signoff/lane.toml`, `strobe_high_first1_ps`) | Not yet analysed; a node of the DQS receiver or the delay line's bias recovers slowly from the static preamble | Open. The data of the first word were sampled correctly at tt, but the 10 ps high-time target of the timing budget is missed |
+| The last starve step (14 to 15) is 85 ps, against 60 ps, while the others are 38 to 48 ps (`benches/dqs_delay.sp` at tt, delay 568 ps at code 0 and 1207 ps at code 15) | The last starved cell drove the dcd trim stage directly | Two fixed cells behind the last starved cell, and four ahead of the first, which also add about 190 ps of CMOS delay so that strobe and data track over corners. Steps are 38.1 to 47.1 ps at tt, 41.6 to 47.9 ps at slow and 32.3 to 43.7 ps at fast, range 636, 679 and 564 ps, spread 1.48 between corners (`benches/dqs_delay.sp`) |
+| Starve steps alternated 33 and 43 ps | The NMOS and PMOS starve currents were unequal | Starve devices rebalanced to 2.0 and 3.5 µm, steps within ±2.5 ps at tt |
+| The first starve step was 52 to 56 ps | The first starved cell sees a sharp input edge | Its starve devices are 1.15 times wider |
+| The bench showed odd steps at high codes and a late code-15 falling edge at slow | The code changed while the measured edge was still in the line | 4 ns code segments in `benches/dqs_delay.sp` |
+| At fast_hot_low the dqs_delay range is 433 ps with 24 to 30 ps steps, against 550 ps (`benches/dqs_delay.sp`, crossed corner) | The constant-gm current rises 50% with the low-resistance corner at 105 °C, which shrinks every step | Open. A starve reference that mixes constant-gm and CMOS-tracking current is the next attempt |
+| `benches/dqs_delay.sp` does not start at slow_cold | ngspice finds no operating point at the bench's dqs_cm driver | Open, the bench's driver needs a softer start |
+| At slow_cold the gate passed a whole strobe pulse (941 mV) after gate_en closed 100 ps before a rising edge | The gate latch was too slow for such a late gate_en edge | Pass gate, latch and open inverters widened; the closed peak is now 8.6 mV |
+| In the lane the first strobe high time after the static preamble is 434 ps at tt, 392 ps at slow and 440 ps at fast, and it settles over about ten cycles to about 487 ps (`signoff run signoff/lane.toml`, `strobe_high_first1_ps`) | The channel's tail shortens the first pulse at the pad (34 ps at tt). The receiver narrows the shortfall to about 20 ps, and the old delay line's bias, which moved with the strobe's first edges, added the rest | With the stiffer starve bias the clock pins see 467, 481, 488 and 491 ps against 496 ps settled at tt (`benches/strobe_start.py`); the tree adds about 6 ps of the shortfall, not yet explained. The first cycles are a measured term of the model (`strobe_first_ps`) |
 | The slow lane reads 4 of 128 bits wrong, every one a lone one on an even bit after a run of zeros (bits 6, 18, 20 and 34), with codes 9, 5 and 9 and a 459 mV eye at the preamp (`make lane-slow`) | Not yet analysed. The preamp eye is open, so the pulse is lost after it: in rx_lc, in the deskew at slow, or in the rising-edge slicer, which does not resolve ±20 mV at slow | Open, listed under prbs7_errors in `signoff/pending` |
 | The first strobe table read 330 ps at starve 0 | The strobe runs without a break, so the delay is ambiguous by whole periods and the next clock edge belonged to an earlier pad edge | The nth pad edge is paired with the nth edge at the clock pins; the table now reads 1308 ps at starve 0 |
 
@@ -56,7 +70,30 @@ Each entry records a design failure met while building the lane, with its cause 
 | A ladder 50 ps late still passed the pulse comparison | The rms error over a 10 ns window was diluted by the quiet tail | The rms is taken where the reference exceeds 5% of its peak, plus 0.5 ns each side |
 | Far-end crosstalk is 2.85 mV per aggressor for a 0.36 V step with 40 Ω terminations (`far_end_crosstalk` of the channel model), not the 8 mV of the plan | The plan's figure holds for a lossless line (9.7 mV); the 5 dB loss shrinks the far-end pulse | Coupling kept at Cm/C 0.04 and Lm/L 0.06 as specified; the figure is recorded, and the margin budget keeps its 25 ps for crosstalk |
 
-## 6 Tools
+## 6 Logic
+
+Figures in this section come from the logic bench on the model (`benches/logic/run.py`).
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Gate training failed with "no strobe" (error 1) at rck phases from 2 to 5 ns | A toggling rck flag showed no change after a burst's four rck edges | A sticky "rck seen" flag, reset while the gate is closed |
+| The zero-skew case flagged a split pass region, and centring errors reached 25.8 ps | At edge codes only the early first falling edge lies outside the eye, and the bit reads right by chance | Pass runs shorter than four codes are ignored, and each window edge is probed three more times; worst centring error 14.7 ps |
+| On a fast-like timing file the deskew step ended with error 9 and then timed out at 1,163 word clocks | A starve shift of three or four codes moved the visible edge off code 0 | A one-code partial shift, a fallback to the common window width, and a one-code starve move by the measured shift |
+| On the same file the whole byte ended 30 ps late | Chance passes inflated the measured strobe shift | The smallest shift over the bits is taken, after the edges are confirmed; 18.4 ps worst |
+| An incomplete `always_comb` was not caught by synthesis | `read_slang` builds a logic loop, not a latch cell | `check -assert` in `make synth` |
+
+## 7 Model and Block Runs
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The model's data crossings ignored the rise-to-fall offset at the pad | Crossings were referred to the mean of their own edge kind | Crossings are referred to the data-table pattern (edges after six equal bits, aggressors quiet), as the block runs measure them |
+| The model's strobe sat 20 to 36 ps off in the capture frame | At tt the DQS pad crossing is 19.6 ps (rise) and 36.0 ps (fall) earlier than the DQ table crossing, through the channel and the 19 mV pull-up shift | DQS is modelled through its own channel with the pull-up and the static preamble |
+| The channel solve took 21 to 29 CPU seconds | OpenBLAS threads spun through about 1,000 small solves | One BLAS thread during the solve |
+| The block runs take about 26 CPU minutes a corner, against 6, and the lane bench about 46 CPU minutes a corner, against 20 (`make model CORNER=tt`) | The two strobe runs (23 code windows through the byte load, 75 to 80 ns of simulation) take about 60% of the block cost, and the lane deck costs 6.3 CPU seconds a simulated bit | Open. The model bench and its planted fault stay out of the sign-off run until the strobe runs are cheaper |
+| With the resistive-load converter the slow block runs failed: no strobe at starve 10 and above, and four rising crossings at the slicer inputs for three at the pad | The converter's small swing at slow (section 2) | The mirror-load converter was put back |
+| The planted preamp fault was first aimed at the lane | A fault reruns its row at every corner, and the lane is the longest bench | It is aimed at the model's margin rows, through the block runs |
+
+## 8 Tools
 
 | Failure | Cause | Fix |
 |---|---|---|
