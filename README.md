@@ -11,59 +11,85 @@ This is the read-path PHY slice of an LPDDR4X-style DRAM interface on IHP SG13G2
  bias - tail, converter and starve currents
 ```
 
+The read logic (`rtl/`) trains the byte itself: it places the strobe gate on the preamble, centres the strobe by starve and dcd codes, and finds each bit's deskew code, checking PRBS7 bursts word by word. A statistical-eye model built from block runs at each corner stands in for the lane while the logic trains, and the transistor lane then runs at the codes the logic found.
+
 ## 1 Results
 
-The figures below come from the schematic (no block is drawn yet) and name the run that made them. Only SIGNOFF PASS from `signoff run` is signed off; every row that is not met stands in `signoff/pending`.
+Every figure below comes from the schematic (no block is drawn yet) or from the model, and names the run that made it. Only SIGNOFF PASS from `signoff run` is signed off, and every row that is not met stands in `signoff/pending`.
 
-The lane figures below come from the lane bench (`benches/lane.py`) on the all-transistor lane from the schematic, with codes picked from its own whole-path tables, as `signoff run signoff/lane.toml` ran it in CI on a clean clone (26.5 minutes for the whole of `.ci/run`). Each lane run carries 128 bits of PRBS7 with both aggressors, so it proves no low error rate.
+### 1.1 Lane
 
-| Figure | tt | fast | slow | Limit |
+The lane figures below come from the lane bench (`benches/lane.py`) as `signoff run signoff/lane.toml` ran it in `.ci/run` on a clean clone. At each corner the bench runs the block runs, builds the model's timing file from them, trains the read logic (RTL in Icarus) on that model for a zero-skew byte, and runs the all-transistor lane at the codes the logic found. Each lane run carries 128 bits of PRBS7 with both aggressors, so it proves no low error rate.
+
+| Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| PRBS7 bit errors, bits compared | 0 of 128 | 0 of 128 | 4 of 128 | 0 errors, at least 127 bits |
-| Words written | 16 | 16 | 16 | 16 for 128 bits |
-| Codes (starve, dcd, deskew) | 8, 5, 13 | 8, 3, 21 | 9, 5, 9 | |
-| Differential eye at the DQ preamp output | 571 mV | 559 mV | 459 mV | at least 120 mV at slow, extracted (pending) |
-| Energy per bit, DQS path at one eighth | 1.01 pJ | 1.19 pJ | 0.91 pJ | at most 4 pJ at tt (3 pJ stretch) |
-| Worst strobe high-time error at the slicer clock pins | 66 ps | 60 ps | 108 ps | design target 10 ps (first cycle after the preamble) |
-| CPU time per simulated bit | 2.6 s | 2.7 s | 2.4 s | |
+| PRBS7 bit errors, bits compared (schematic) | 0 of 128 | 7 of 128 | 0 of 128 | 0 errors, at least 127 bits |
+| Codes trained on the model (starve, dcd, deskew) | 8, 7, 32 | 12, 7, 34 | 7, 7, 34 | |
+| Differential eye at the DQ preamp output (schematic) | 579 mV | 461 mV | 567 mV | at least 120 mV at slow, extracted (pending) |
+| Preamp eye, model against schematic | 3.0% | 1.6% | 1.6% | at most 20% |
+| Strobe position at the slicer pins, model against schematic | 48.1 ps | 193.8 ps | 32.6 ps | at most 15 ps (pending) |
+| Eye width at the slicer inputs, schematic and model | 389, 443 ps | 132, 242 ps | 413, 446 ps | |
+| Data path rise and fall delay, pad to slicer inputs at deskew 32 (block runs) | 1595, 1587 ps | 2315, 2211 ps | 1165, 1157 ps | |
+| Strobe minus data at starve 8 and deskew 32 (block runs) | 262 ps | 98 ps | 311 ps | design target 250 ± 100 ps |
+| First four strobe high times at the pads (ps) | 448, 470, 476, 478 | 451, 473, 478, 481 | 445, 466, 473, 476 | |
+| First four strobe high times at the clock pins (ps) | 443, 477, 484, 487 | 376, 464, 478, 485 | 456, 480, 486, 488 | |
+| Energy per bit, DQS path at one eighth (schematic) | 1.12 pJ | 1.00 pJ | 1.30 pJ | at most 4 pJ at tt (3 pJ stretch) |
+| CPU seconds per simulated bit of the lane deck | 5.6 | 5.0 | 6.0 | |
 
-The block benches below ran at the corners named, from the schematic. The receiver benches (`preamp_dc`, `rx_preamp_ac`, `preamp_pulse`) feed each ibias pin from a 20 µA bench sink in place of the bias block.
+The model's 1e-12 timing margins at the zero-skew byte's trained codes, printed by the same runs with 3 ps rms strobe jitter and 1 mV rms input noise, are 0.338 and 0.336 UI at tt, 0.094 and 0.145 UI at slow and 0.325 and 0.328 UI at fast (early and late). The first four bits of a burst have 0.281 and 0.269 UI at tt and 0.004 and 0.036 UI at slow. These are estimates from the model. The margin and training rows belong to the model bench, which is not in the sign-off run yet.
+
+At slow the data path delays rising data 104 ps more than falling data, and a lone bit loses about 205 ps between the preamp output and the slicer inputs (block runs), so the slicer-input eye is 132 ps wide and 7 bits of 128 are read wrong. The model's eye at the slicer inputs is 242 ps wide there, so it misses part of that loss, which is also why its strobe position misses the transistors' by 194 ps.
+
+### 1.2 Model Bench
+
+`make model CORNER=tt` runs the model bench: the block runs, the model, and the RTL trained over nine skew sets (+150 ps on one bit and -150 ps on seven, its mirror, four and four, alternating ±150 ps, all zero, and four fixed-seed random sets within ±150 ps). Its run at tt before the level converter was put back (design notes, section 2) gave margins of 0.326 and 0.316 UI, 806 word clocks in the worst case, and 3 of 9 cases with a bit more than 10 ps off its settled-eye centre (worst 13.8 ps). The block runs cost about 26 CPU minutes a corner, so the bench and its planted fault are left out of the sign-off run (see `signoff/pending`).
+
+### 1.3 Logic
+
+The logic bench (`benches/logic/run.py`, cocotb in Icarus around the capture model, on a timing file written from the first lane's figures) ran 16 cases with no failed check, and the Icarus reset test found no unknown output, in the same CI run. The cases are nominal, both skew extremes, four and four, alternating, skews beyond the deskew range and a lane with no strobe (both end with the fail flag and their error code), one bit a full UI late (fail flag), eight rck phases, and read pairs two and three word clocks apart (two are flagged). The worst training took 896 word clocks and the worst centring error was 14.7 ps. The RTL is lint-clean in Verilator and synthesises in Yosys with no latch. Its ports and registers are in `doc/logic.md`, and the training trace is `doc/plots/training_trace.png`.
+
+### 1.4 Block Benches
+
+The block benches below ran at the corners named, from the schematic.
 
 | Block bench | Figures | Run |
 |---|---|---|
-| deskew (64 codes, slicer-pair load) | step 11.4 / 18.4 / 7.2 ps, range 697 / 1122 / 433 ps, monotonic, at tt / slow / fast | `signoff run signoff/lane.toml` |
-| dqs_delay (gate ahead, tree and byte load behind) | 568 ps at code 0 to 1207 ps at code 15, steps 38 to 85 ps | `benches/dqs_delay.sp` at tt |
-| rx_preamp DC transfer and AC | gain 3.19, 1.77 GHz, output common mode 0.27 V at tt; gain 2.92, 1.30 GHz at slow | `benches/preamp_dc.sp`, `benches/rx_preamp_ac.sp` |
-| rx_preamp pulses at two amplitudes | 446 mV for ±68 mV, 630 mV for ±178 mV at the pad | `benches/preamp_pulse.sp` at tt |
-| slicer | clk to q 174 ps at tt, 239 ps at slow | `benches/slicer.sp` |
-| divider and demux, two BL16 bursts | two rck edges a burst, first word bits 0 to 7, no word error at tt and slow | `benches/divider_demux.sp` |
-| gate closing at four phases after the postamble | two loads and two rck edges at every phase at tt and slow | `benches/gate_close.sp` |
-| bias | 20.0 µA an output, 120 µA in all at tt; 20.4 and 21.8 µA at slow and fast | `benches/bias.sp` |
+| deskew (64 codes, slicer-pair load) | largest step 11.7 / 18.7 / 7.4 ps, range 695 / 1119 / 432 ps, monotonic, at tt / slow / fast | `signoff run signoff/lane.toml` in CI |
+| rx_offset (DQ preamp and rx_lc, untrimmed, 30 mismatch samples at tt) | largest 8.9 mV, σ 3.9 mV | `signoff run signoff/lane.toml` in CI |
+| dqs_delay (gate ahead, tree and byte load behind) | 788 to 1427 ps, steps 38.1 to 47.1 ps at tt; 1097 to 1775 ps, steps 41.6 to 47.9 ps at slow; 581 to 1149 ps, steps 32.3 to 43.7 ps at fast | `benches/dqs_delay.sp` |
+| bias (5 ns supply ramp, real dqs_delay load) | outputs settle to 1% in 18.2, 13.9 and 16.7 ns at tt, slow and fast; the delay line's bias in 15.6 ns at tt and 21.3 ns at slow | `benches/bias.sp` |
+| slicer | clk to q 161 / 225 / 121 ps, smallest resolved input 0.45 / 7.9 / 0.22 mV, aperture 5.9 / 18.8 / 2.4 ps at tt / slow / fast | `benches/slicer.sp` |
+| gate closing at four phases after the postamble | two loads and two rck edges at every phase at tt, slow and fast | `benches/gate_close.sp` |
+| divider and demux, two BL16 bursts | two rck edges a burst, first word bits 0 to 7, no word error at tt, slow and the six crossed corners | `benches/divider_demux.sp` |
+| first strobe cycles, DQS half at tt | clock pins 467, 481, 488 and 491 ps against 496 ps settled | `benches/strobe_start.py` |
 
-The channel has 5.00 dB of insertion loss at 1 GHz in a 40 Ω reference and 2.85 mV of far-end crosstalk from each aggressor for a 0.36 V step with 40 Ω terminations (channel model, `insertion_loss` and `far_end_crosstalk` in `model/channel.py`). The plots are in `doc/plots/`: channel loss and crosstalk, and the preamp output eye of the typical lane.
+The dqs_delay, bias, slicer and first-cycle runs were made while the resistive-load converter was in the lane, and gate_close at slow with the mirror-load converter that is in it now. The lone-bit converter bench (`benches/rx_lc_lone.sp`) and the crossed-corner runs are in `doc/crossed_corners.md`, and each design failure met so far is in `doc/design_notes.md`.
 
-Every row of the specification that is not met, and every part not built yet, is listed in `signoff/pending` with its reason, and CI prints that file. The design review with its failing cases is in `doc/design_review.rst`, and each design failure met so far is in `doc/design_notes.md`.
+The channel has 5.00 dB of insertion loss at 1 GHz in a 40 Ω reference and 2.85 mV of far-end crosstalk from each aggressor for a 0.36 V step with 40 Ω terminations (channel model, `insertion_loss` and `far_end_crosstalk` in `model/channel.py`). The plots in `doc/plots/` are the channel loss and crosstalk, the preamp output eye of the typical lane from the first lane's CI run, the model's eye and bathtub at tt (`model/plots.py` on a tt block file of the model bench) and the training trace of the logic bench.
+
+Every row of the specification that is not met, and every part not built yet, is listed in `signoff/pending` with its reason, and CI prints that file. The design review with its failing cases is in `doc/design_review.rst`.
 
 ## 2 Set-up
 
-Two commands do all the set-up on a fresh machine with the PDK under `$PDK_ROOT`, ngspice and `signoff` on the path.
+Two commands do all the set-up on a fresh machine with the PDK under `$PDK_ROOT`, and ngspice, Icarus Verilog (iverilog and vvp), Verilator, Yosys and `signoff` on the path.
 
 | Command | What it does |
 |---|---|
-| `make lane` | The main job: the whole-path tables, code choice and the PRBS7 transistor lane at typical, printing its figures |
+| `make lane` | The main job: the block runs, the model, the read logic trained on the model, and the PRBS7 transistor lane at typical at the trained codes, printing its figures |
 | `make check` | The tests, the pending list and `signoff run` on every configuration in `signoff/`, as CI runs them |
 
 The project needs `signoff`, the sign-off command installed on this machine, which judges every bench figure against the specification's limits in `signoff/lane.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-Other targets: `make lane-slow` and `make lane-fast` (the lane at the other corners), `make benches CORNER=tt` (every block bench), `make tables` (gm/ID and delay tables and first-cut sizes) and `make channel` (channel network, SPICE ladder and loss plot).
+Other targets: `make lane-slow` and `make lane-fast` (the lane at the other corners), `make model CORNER=tt` (the model bench), `make benches CORNER=tt` (every block bench), `make crossed-strobe` and `make crossed-data` (block benches at the crossed corners), `make lint`, `make synth` and `make logic` (the read logic), `make tables` (gm/ID and delay tables and first-cut sizes) and `make channel` (channel network, SPICE ladder and loss plot).
 
 ## 3 Layout of the Project
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | One hand-written SPICE subcircuit a block, and `lane.sp`, which joins them |
-| `benches/` | Block benches as plain ngspice decks, the lane bench `lane.py`, the bench DRAM driver and behavioural stand-ins |
-| `model/` | Channel model, stimulus, measurements and the ngspice runner, in Python |
+| `benches/` | Block benches as plain ngspice decks, the lane and model bench `lane.py`, the logic bench in `benches/logic/`, the bench DRAM driver and behavioural stand-ins |
+| `rtl/` | The read logic in SystemVerilog, one module a file |
+| `model/` | Channel model, block runs, statistical eye, timing file, capture model, stimulus, measurements and the ngspice runner, in Python |
 | `sizing/` | gm/ID and delay tables swept from ngspice, and the first-cut sizes of each block |
 | `signoff/` | The locked limits, the sign-off configuration and the pending list |
 | `doc/` | Block interfaces, design notes, the design review and plots |
