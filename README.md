@@ -65,7 +65,7 @@ The block benches below ran at the corners named, from the schematic.
 
 The dqs_delay, bias, slicer and first-cycle runs were made while the resistive-load converter was in the lane, and gate_close at slow with the mirror-load converter that is in it now. The lone-bit converter bench (`benches/rx_lc_lone.sp`) and the crossed-corner runs are in `doc/crossed_corners.md`, and each design failure met so far is in `doc/design_notes.md`.
 
-The channel has 5.00 dB of insertion loss at 1 GHz in a 40 Ω reference and 2.85 mV of far-end crosstalk from each aggressor for a 0.36 V step with 40 Ω terminations (channel model, `insertion_loss` and `far_end_crosstalk` in `model/channel.py`). The plots in `doc/plots/` are the channel loss and crosstalk, the preamp output eye of the typical lane from the first lane's CI run, the model's eye and bathtub at tt (`model/plots.py` on a tt block file of the model bench) and the training trace of the logic bench.
+The channel has 5.00 dB of insertion loss at 1 GHz in a 40 Ω reference and 2.85 mV of far-end crosstalk from each aggressor for a 0.36 V step with 40 Ω terminations (channel model, `insertion_loss` and `far_end_crosstalk` in `model/channel.py`). The plots in `doc/plots/` are the channel loss and crosstalk, the preamp output eye of the typical lane from the first lane's CI run, the model's eye and bathtub at tt (`model/plots.py` on a tt block file of the model bench), the training trace of the logic bench, and the slow eye at the slicer inputs beside the model's (`slow_eye.png`, drawn by `slow_eye` in `model/plots.py`, as `make slow-eye` does, from the waveforms and block file of the slow lane in the CI run above). That plot folds the whole burst and reads a 107 ps eye, where the lane bench's own measure gives 132 ps.
 
 Every row of the specification that is not met, and every part not built yet, is listed in `signoff/pending` with its reason, and CI prints that file. The design review with its failing cases is in `doc/design_review.rst`.
 
