@@ -130,7 +130,7 @@ The first all-transistor lane was read as netlists and waveforms. Each case belo
      - Strobe minus data at starve 8 and deskew 32 is 38 ps at tt, -191 ps at slow and +165 ps at fast.
      - Risks training failures at slow
      - Fixed delays that track over corners, and the S1 extension for what remains.
-     - Six CMOS cells added to dqs_delay. ``benches/dqs_delay.sp`` gives 297, 194 and 326 ps at tt, slow and fast against the deskew at code 32 in the same deck, inside 250 ± 100 ps.
+     - Partly met. Six CMOS cells were added to dqs_delay, and ``benches/dqs_delay.sp`` gives 297, 194 and 326 ps at tt, slow and fast against the deskew at code 32 in the same deck. The lane bench's block runs in CI, with receiver, channel and byte load, give 262, 98 and 311 ps, so the whole path at slow is still outside 250 ± 100 ps, because the data path there delays rising data 104 ps more than falling data.
    * - L5
      - The lane costs 3.4 CPU seconds a bit in CI and its whole-path tables about 30 CPU minutes a corner.
      - Risks CI
