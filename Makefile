@@ -11,7 +11,7 @@ RUNS    := build/runs
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS    ?= $(shell nproc)
 
-.PHONY: lane lane-slow lane-fast lane-corners model slow-eye crossed-strobe check test pending signoff tables channel benches plots clean \
+.PHONY: lane lane-slow lane-fast lane-corners model slow-eye crossed-strobe crossed-data check test pending signoff tables channel benches plots clean \
         lint synth logic logic-plot
 
 # ------------------------------------------------------------------------
@@ -86,23 +86,29 @@ plots: $(PYTHON)
 	$(PYTHON) benches/plot_eye.py $(RUNS)/lane_tt doc/plots/preamp_eye.png
 
 # ------------------------------------------------------------------------
-# Strobe blocks at the crossed corners
+# Blocks at the crossed corners
 # ------------------------------------------------------------------------
-# Each strobe block's shortest bench once at every crossed corner, two runs
-# at a time. A failed run keeps its log and exit status in its result file.
+# Each block's shortest bench once at every crossed corner, two runs at a
+# time. A failed run keeps its log and exit status in its result file.
 
 CROSSED        := slow_cold fast_hot_low tt_wcs tt_bcs ss_bcs ff_wcs
 STROBE_BENCHES := bias dqs_gate divider_demux dqs_delay
+DATA_BENCHES   := preamp_dc rx_offset rx_lc_lone slicer deskew
 STROBE_CROSSED := $(foreach bench,$(STROBE_BENCHES),$(foreach corner,$(CROSSED),build/crossed/$(bench)@$(corner).txt))
+DATA_CROSSED   := $(foreach bench,$(DATA_BENCHES),$(foreach corner,$(CROSSED),build/crossed/$(bench)@$(corner).txt))
 
 crossed-strobe: $(PYTHON)
 	$(MAKE) -j2 $(STROBE_CROSSED)
 	@for file in $(STROBE_CROSSED); do echo "--- $$file"; cat $$file; done | tee build/crossed/strobe_summary.txt
 
+crossed-data: $(PYTHON)
+	$(MAKE) -j2 $(DATA_CROSSED)
+	@for file in $(DATA_CROSSED); do echo "--- $$file"; cat $$file; done | tee build/crossed/data_summary.txt
+
 build/crossed/%.txt:
 	@mkdir -p build/crossed
 	@bench=$$(echo $* | cut -d@ -f1); corner=$$(echo $* | cut -d@ -f2); \
-	  $(PYTHON) -m model.spice benches/$$bench.sp --corner $$corner --dir $(RUNS)/strobe/crossed/$* > $@.part 2>&1; \
+	  $(PYTHON) -m model.spice benches/$$bench.sp --corner $$corner --dir $(RUNS)/crossed/$* > $@.part 2>&1; \
 	  echo "exit_status = $$?" >> $@.part; mv $@.part $@
 
 # ------------------------------------------------------------------------
@@ -131,25 +137,3 @@ logic-plot: $(PYTHON)
 
 clean:
 	rm -rf build
-
-# ------------------------------------------------------------------------
-# Data blocks at the crossed corners
-# ------------------------------------------------------------------------
-# Each data block's shortest bench once at every crossed corner, two runs
-# at a time. A failed run keeps its log and exit status in its result file.
-
-.PHONY: crossed-data
-
-DATA_CORNERS := slow_cold fast_hot_low tt_wcs tt_bcs ss_bcs ff_wcs
-DATA_BENCHES := preamp_dc rx_offset rx_lc_lone slicer deskew
-DATA_CROSSED := $(foreach corner,$(DATA_CORNERS),$(foreach bench,$(DATA_BENCHES),build/crossed_data/$(bench)@$(corner).txt))
-
-crossed-data: $(PYTHON)
-	$(MAKE) -j2 $(DATA_CROSSED)
-	@for file in $(DATA_CROSSED); do echo "--- $$file"; cat $$file; done | tee build/crossed_data/summary.txt
-
-build/crossed_data/%.txt:
-	@mkdir -p build/crossed_data
-	@bench=$$(echo $* | cut -d@ -f1); corner=$$(echo $* | cut -d@ -f2); \
-	  $(PYTHON) -m model.spice benches/$$bench.sp --corner $$corner --dir $(RUNS)/data/crossed/$* > $@.part 2>&1; \
-	  echo "exit_status = $$?" >> $@.part; mv $@.part $@

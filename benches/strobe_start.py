@@ -14,16 +14,14 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import channel, measure, spice, stimulus  # noqa: E402
+from model import blocks, channel, measure, spice, stimulus  # noqa: E402
 
 UI          = stimulus.UI
 TCK         = stimulus.TCK
-RAMP_END    = 5e-9
 GATE_OPEN   = 28e-9
 BURST_START = 32e-9
 BITS        = 32
 TAIL        = 4e-9
-CODE_RES    = 1e3
 FIRST       = 4
 SETTLED     = 4
 
@@ -47,31 +45,11 @@ class StrobeError(RuntimeError):
 # Deck
 # ------------------------------------------------------------------------
 
-def header_text(corner):
-    path = os.environ.get("SIGNOFF_HEADER")
-    return Path(path).read_text() if path else spice.header(corner)
-
-
-def cells_text():
-    lane = ROOT / "circuits" / "lane.sp"
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if netlist:
-        return f'.include "{netlist}"\n.include "{lane}"\n'
-    files = spice.cell_files(lane.read_text())
-    return "".join(f'.include "{path}"\n' for path in files) + f'.include "{lane}"\n'
-
-
-def level(node, value, vdd):
-    """A static logic input that follows the supply ramp, through the logic's output impedance."""
-    return (f"vsrc_{node} src_{node} 0 pwl(0 0 {RAMP_END:.4e} {vdd * value:g})\n"
-            f"rsrc_{node} src_{node} {node} {CODE_RES:g}\n")
-
-
 def deck(values, channel_path, starve, dcd, bits=BITS):
     vdd = values["vdd"]
     dqs_t, dqs_c, dqs_en = stimulus.dqs_pwl(bits, BURST_START)
-    text = [f"vdd_{name} vdd_{name} 0 pwl(0 0 {RAMP_END:.4e} {vdd})\n" for name in ("dqs", "bias", "load")]
-    text += ["vvddq vddq 0 {vddq}\n", level("pd", 0, vdd), f'.include "{channel_path}"\n',
+    text = [blocks.supply(f"vdd_{name}", vdd) for name in ("dqs", "bias", "load")]
+    text += ["vvddq vddq 0 {vddq}\n", blocks.logic_level("pd", False, vdd), f'.include "{channel_path}"\n',
              "xchan_dqs tx_dqs_t dqs_pad_t tx_dqs_c dqs_pad_c quiet_near quiet_far channel\n",
              "rquiet_near quiet_near 0 40\nrquiet_far quiet_far 0 40\n",
              "xbias ib_pre_dq ib_lc_dq ib_pre_dqs ib_lc_dqs ib_delay pd vdd_bias 0 bias\n",
@@ -80,20 +58,17 @@ def deck(values, channel_path, starve, dcd, bits=BITS):
              "xload8 clk clkb load vdd_load 0 bit_clock_load\n"]
 
     # DQ bias outputs into their receivers' diodes
-    text += ["xdiode_pre ib_pre_dq ib_pre_dq vdd_bias vdd_bias sg13_lv_pmos w=2u l=0.5u\n",
-             "xdiode_lc ib_lc_dq ib_lc_dq vdd_bias vdd_bias sg13_lv_pmos w=2u l=0.5u\n"]
+    text += [blocks.diode_load("ib_pre_dq", "vdd_bias"), blocks.diode_load("ib_lc_dq", "vdd_bias")]
 
     # bench DRAM driver
     for leg, wave in (("t", dqs_t), ("c", dqs_c)):
-        text.append(f"vlevel_{leg} level_{leg} 0 {wave}\nven_{leg} en_{leg} 0 {dqs_en}\n"
-                    f"xdrv_{leg} tx_dqs_{leg} level_{leg} en_{leg} vddq dram_driver\n")
+        text.append(blocks.driver(leg, f"tx_dqs_{leg}", wave, dqs_en))
 
     # gate and codes
     points = [(0.0, 0.0), (GATE_OPEN - 50e-12, 0.0), (GATE_OPEN + 50e-12, vdd)]
-    text.append(f"vsrc_gate_en src_gate_en 0 {stimulus.pwl(points)}\nrsrc_gate_en src_gate_en gate_en {CODE_RES:g}\n")
+    text.append(f"vsrc_gate_en src_gate_en 0 {stimulus.pwl(points)}\nrsrc_gate_en src_gate_en gate_en {blocks.CODE_RES:g}\n")
     for bus, value, width in (("starve", starve, 4), ("dcd", dcd, 3)):
-        for bit in range(width):
-            text.append(level(f"{bus}{bit}", (value >> bit) & 1, vdd))
+        text.append(blocks.static_code(bus, value, width, vdd))
     stop = BURST_START + (bits + 2) * UI + TAIL
     return "".join(text), stop
 
@@ -152,11 +127,11 @@ def main(argv):
 
     body, stop = deck(values, channel_path, starve, dcd)
     nodes = sorted({node for pair in PROBES.values() for node in pair} | set(BIAS_NODES))
-    vectors = [f"v({node})" for node in nodes] + ["i(vdd_dqs)"]
+    vectors = [f"v({node})" for node in nodes] + ["i(vvdd_dqs)"]
     data = folder / "strobe_start.data"
     data.unlink(missing_ok=True)
-    text = (f"* strobe start bench\n{header_text(args.corner)}{cells_text()}"
-            f'.include "{ROOT / "benches" / "include" / "dram_driver.sp"}"\n{body}\n.options method=gear\n'
+    text = (f"* strobe start bench\n{blocks.header_text(args.corner)}{blocks.cells_text()}"
+            f"{blocks.dram_driver_text()}{body}\n.options method=gear\n"
             f".control\nset wr_singlescale\noption numdgt=10\ntran 20p {stop:.4e}\n"
             f"wrdata {data.name} {' '.join(vectors)}\n.endc\n.end\n")
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
@@ -184,7 +159,7 @@ def main(argv):
         print(f"delay_{label}_shift_mv = {bias_shift(t, wave[f'v({node})'], BURST_START, burst_end) * 1e3:.3f}")
 
     vdd = wave["v(xdqs.dqs_cm)"] * 0 + values["vdd"]
-    energy = measure.energy_per_bit(t, [-wave["i(vdd_dqs)"]], [vdd], BURST_START, burst_end, BITS, [1.0])
+    energy = measure.energy_per_bit(t, [-wave["i(vvdd_dqs)"]], [vdd], BURST_START, burst_end, BITS, [1.0])
     print(f"dqs_supply_energy_pj_per_bit = {energy * 1e12:.4f}")
     print(f"dqs_supply_energy_eighth_pj_per_bit = {energy * 1e12 / 8:.4f}")
     print(f"cpu_seconds = {seconds:.1f}")
