@@ -16,6 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from benches.logic import checks  # noqa: E402
 from benches.logic import train as trainer  # noqa: E402
 from model import blocks as runs  # noqa: E402
 from model import capture, channel, eye, measure, plots, spice, stimulus, timing  # noqa: E402
@@ -61,17 +62,11 @@ def skew_cases():
 
 
 def centring_errors(timing_file, case):
-    """Distance of each bit's trained sampling point from the centre of the eye that training
-    sees (the timing file's eye at the bit's own skew and code), the worse of the rising and the
-    falling strobe edge."""
-    early, late = timing_file["eye_ps"]
-    starve, dcd = case["starve"], case["dcd"]
-    errors = []
-    for skew, code in zip(case["skews_ps"], case["deskew"]):
-        data = (timing_file["data_rise_ps"][code] + timing_file["data_fall_ps"][code]) / 2
-        centre = skew + data + (early + late) / 2
-        errors.append(max(abs(timing_file[f"strobe_{edge}_ps"][starve][dcd] - centre) for edge in measure.EDGES))
-    return errors
+    """Distance of each bit's trained data delay from the centre of its whole-burst window, the
+    span of data delay over which every bit of a burst, first strobe cycles included, lies in the
+    eye. This is the rule the logic centres on and the logic bench judges by."""
+    errors = checks.centring_errors_ps(timing_file, case["skews_ps"], case["starve"], case["dcd"], case["deskew"])
+    return [abs(error) for error in errors]
 
 
 def model_figures(blocks, timing_file, results):

@@ -37,25 +37,39 @@ xdsk   dq_cm dq_cmb vdd vss vss vss vss vss dq_d dq_db vdd vss deskew
 * Sweep and measures
 * ------------------------------------------------------------------------
 
-* The driver sweep moves the pad 90 mV either side of VREF in 0.12 mV
-* steps. The offset is the pad voltage less VREF where the converter's
-* differential output crosses zero.
+* A coarse sweep of the driver in 3 mV steps over 90 mV of pad either side
+* of VREF finds the crossing, and a fine sweep in 0.2 mV steps (0.12 mV at
+* the pad) over two coarse steps either side of it measures it. The offset
+* is the pad voltage less VREF where the converter's differential output
+* crosses zero.
 .control
 set num_threads=1
-dc vdrv 0.15 0.45 0.0002
-let vin = v(dq_pad) - v(vref)
+dc vdrv 0.15 0.45 0.003
 let vout = v(dq_cm) - v(dq_cmb)
 let lowest = vecmin(vout)
 let highest = vecmax(vout)
 if lowest > 0 | highest < 0
   echo "Error: the converter output never crosses zero over the sweep"
+else
+  echo "output_low_v = $&lowest"
+  echo "output_high_v = $&highest"
+  meas dc coarse_v find v(drv) when vout=0 cross=1
+  let fine_low = coarse_v - 0.006
+  let fine_high = coarse_v + 0.006
+  dc vdrv $&fine_low $&fine_high 0.0002
+  let vin = v(dq_pad) - v(vref)
+  let vout = v(dq_cm) - v(dq_cmb)
+  let fine_lowest = vecmin(vout)
+  let fine_highest = vecmax(vout)
+  if fine_lowest > 0 | fine_highest < 0
+    echo "Error: the converter output does not cross zero in the fine sweep"
+  else
+    meas dc offset_v find vin when vout=0 cross=1
+    let offset_signed_mv = 1000 * offset_v
+    let offset_mv = abs(offset_signed_mv)
+    echo "offset_mv = $&offset_mv"
+    echo "offset_signed_mv = $&offset_signed_mv"
+  end
 end
-meas dc offset_v find vin when vout=0 cross=1
-let offset_signed_mv = 1000 * offset_v
-let offset_mv = abs(offset_signed_mv)
-echo "offset_mv = $&offset_mv"
-echo "offset_signed_mv = $&offset_signed_mv"
-echo "output_low_v = $&lowest"
-echo "output_high_v = $&highest"
 .endc
 .end

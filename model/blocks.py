@@ -27,18 +27,25 @@ MV  = 1e-3
 # The bias pin of the DQ preamp, behind the preamp's own bias network, came within 1% of its
 # final value 22 ns after the start of the ramp at typical and 27 ns at slow, later than the bias
 # block's outputs (15 ns at typical). Every run checks the bias pin of a receiver against this
-# time and fails if it still moves after it.
+# time and fails if it still moves after it. A run from the operating point at full supply was
+# tried: its operating point took source stepping and cost more than the quiet ramp, and the
+# floating plates of the deskew's open switches took values that moved the lane's eye by 20 ps
+# between two solvers, so every run starts with the ramp.
 RAMP_END    = 5e-9
 BIAS_SETTLE = 30e-9
 
 # Run control
-# The strobe runs and the whole data path keep ngspice's own truncation-error limit, as the lane
+# The strobe path and the whole data path keep ngspice's own truncation-error limit, as the lane
 # run does, so that the fixed delays of both paths carry the same time-step error as the lane.
 # The code and block runs take a tight limit (TRTOL), which keeps their crossing times within a
 # few ps of a 2 ps fixed step and still lets quiet stretches take long steps. With the default
-# limit the deskew delays came out 45 ps long.
+# limit the deskew delays came out 45 ps long. The strobe code run takes CODE_TRTOL: at typical
+# it moved no code's shift more than 6 ps from TRTOL and cost 35% less, where the default limit
+# moved them up to 23 ps. Every run uses KLU, which left the lane's figures as they were and cut
+# its CPU time by 15%.
 STEP        = 100e-12
 TRTOL       = 1
+CODE_TRTOL  = 3
 DENSE_TRTOL = 7
 JOBS        = 3
 CODE_RES    = 1e3
@@ -109,15 +116,6 @@ def static_code(bus, value, width, vdd):
     return "".join(logic_level(f"{bus}{bit}", level, vdd) for bit, level in enumerate(code_bits(value, width)))
 
 
-def stepped_code(node, levels, vdd, switches):
-    """A code line that takes levels[k] from switches[k - 1] on, with 100 ps edges."""
-    points = [(0.0, 0.0), (RAMP_END, vdd * levels[0])]
-    for time, previous, level in zip(switches, levels, levels[1:]):
-        points += [(time, vdd * previous), (time + 100e-12, vdd * level)]
-    return (f"vsrc_{node} src_{node} 0 {stimulus.pwl(points)}\n"
-            f"rsrc_{node} src_{node} {node} {CODE_RES}\n")
-
-
 def bias_block(vdd_node="vdd"):
     """The bias block with the power-down held low. Outputs a deck does not use sink into
     diode loads, so the reference runs at its lane currents."""
@@ -163,7 +161,7 @@ def run_deck(name, body, stop, vectors, folder, corner, stand_ins=(), step=STEP,
     data = folder / f"{name}.data"
     data.unlink(missing_ok=True)
     deck = (f"* {title or name} block run\n{header_text(corner)}{cells_text(stand_ins)}{dram_driver_text()}"
-            f"{body}\n.options method=gear trtol={trtol}\n"
+            f"{body}\n.options method=gear trtol={trtol} klu\n"
             f".control\nset wr_singlescale\noption numdgt=10\n"
             f"tran {step:.3e} {stop:.4e}\n"
             f"wrdata {data.name} {' '.join(vectors)}\n.endc\n.end\n")
@@ -211,46 +209,19 @@ def bias_settled(t, waves, nodes, after):
 
 
 # ------------------------------------------------------------------------
-# Strobe path: whole path at mid codes, then every code
+# Strobe path: whole path at mid codes, then every code side by side
 # ------------------------------------------------------------------------
 
 BURST_START  = BIAS_SETTLE + 2 * TCK
-WARMUP       = 8e-9
 FIRST        = 4
-# Codes move 0.1 ns ahead of a strobe edge at the pads, which reaches the gate about 0.4 ns
-# later. The window then holds the first edge of each sense after CODE_SETTLE, and both must
-# be through before the codes move again. The delay allowed for is the one at slow, where the
-# path from gate to clock pins took 2.26 ns at mid codes, against 1.42 ns at typical.
-CODE_LEAD    = 0.1e-9
-CODE_SETTLE  = 0.3e-9
-SLOW_DELAY   = 1.9e-9
-SLOW_STEP    = 50e-12
-PAD_TO_GATE  = 0.55e-9
-CODE_STEP    = 45e-12
 
-
-def strobe_plans():
-    """Two runs, down through dcd and starve and up through them, each ending at mid codes, where
-    the path has run longest and the fixed delay is taken."""
-    middle = (STARVE_MID, DCD_MID)
-    down = [(STARVE_MID, dcd) for dcd in range(DCD_MID - 1, -1, -1)]
-    down += [(starve, DCD_MID) for starve in range(STARVE_MID - 1, -1, -1)]
-    up = [(STARVE_MID, dcd) for dcd in range(DCD_MID + 1, 8)]
-    up += [(starve, DCD_MID) for starve in range(STARVE_MID + 1, 16)]
-    return [down + [middle], up + [middle]]
-
-
-def window_length(starve):
-    need = PAD_TO_GATE - CODE_LEAD + UI + SLOW_DELAY + starve * SLOW_STEP
-    return float(np.ceil(need / UI - 1e-9) * UI)
-
-
-def windows(plan):
-    """Times at which the codes of each window are set, and the end of the last window."""
-    starts = [BURST_START + WARMUP - CODE_LEAD]
-    for starve, _ in plan:
-        starts.append(starts[-1] + window_length(starve))
-    return starts
+# The whole DQS half through the channel at mid codes gives the fixed delay and the first edges
+# of a burst. The starve bias is kicked by the first edges of a burst, and the delay at starve 13
+# came within 1 ps of its settled value only after seven cycles at typical, so the settled delay is
+# the mean over cycles 9 to 12 of a 13-cycle burst, whose last edges see the postamble. The spread
+# of those four is printed.
+PATH_BITS    = 26
+SETTLED      = slice(8, 12)
 
 
 def byte_load():
@@ -258,98 +229,54 @@ def byte_load():
     return "xload8 clk clkb load vdd 0 bit_clock_load\n"
 
 
-def strobe_deck(values, channel_path, plan):
-    """The lane's DQS half with its eighth bit, through the channel, after the static preamble with
-    the gate already open. The strobe starts at mid codes, the codes step once a window after
-    WARMUP while it keeps running, and it stops with the postamble after the last window."""
+def strobe_path_deck(values, channel_path):
+    """The lane's DQS half with its eighth bit, through the channel, at mid codes, the gate open
+    from the start, one burst of PATH_BITS after the static preamble."""
     vdd = values["vdd"]
-    starts = windows(plan)
-    count = int(round((starts[-1] + CODE_LEAD - BURST_START) / UI)) // 2 * 2
-    dqs_t, dqs_c, dqs_en = stimulus.dqs_pwl(count, BURST_START)
+    dqs_t, dqs_c, dqs_en = stimulus.dqs_pwl(PATH_BITS, BURST_START)
     text = [rails(values), bias_block(), "".join(diode_load(node) for node in ("ib_pre_dq", "ib_lc_dq")),
             f'.include "{channel_path}"\n',
             "xchan_dqs tx_dqs_t dqs_pad_t tx_dqs_c dqs_pad_c quiet_near quiet_far channel\n"
             "rquiet_near quiet_near 0 40\nrquiet_far quiet_far 0 40\n",
             driver("dqs_t", "tx_dqs_t", dqs_t, dqs_en), driver("dqs_c", "tx_dqs_c", dqs_c, dqs_en),
-            logic_level("gate_en", True, vdd),
+            logic_level("gate_en", True, vdd), static_code("starve", STARVE_MID, 4, vdd),
+            static_code("dcd", DCD_MID, 3, vdd),
             "xdqs dqs_pad_t dqs_pad_c gate_en starve3 starve2 starve1 starve0 dcd2 dcd1 dcd0\n"
             "+ clk clkb load rck ib_pre_dqs ib_lc_dqs ib_delay vdd vdd 0 lane_dqs\n", byte_load()]
-    keys = [(STARVE_MID, DCD_MID)] + list(plan)
-    for bus, width, column in (("starve", 4, 0), ("dcd", 3, 1)):
-        for bit in range(width):
-            levels = [(key[column] >> bit) & 1 for key in keys]
-            text.append(stepped_code(f"{bus}{bit}", levels, vdd, starts[:-1]))
-    stop = BURST_START + (count + 2) * UI + LONGEST
-    vectors = ["v(dqs_pad_t)", "v(dqs_pad_c)", "v(xdqs.dqs_cm)", "v(xdqs.dqs_cmb)", "v(clk)", "v(clkb)",
-               "v(ib_pre_dqs)"]
+    stop = BURST_START + (PATH_BITS + 2) * UI + LONGEST
+    vectors = ["v(dqs_pad_t)", "v(dqs_pad_c)", "v(clk)", "v(clkb)", "v(ib_pre_dqs)"]
     return "".join(text), stop, vectors
 
 
-def strobe_edges(waves, edge):
-    """(pad, gate, pins) crossing times of one sense in the burst."""
-    t = waves["time"]
-    pad = waves["v(dqs_pad_t)"] - waves["v(dqs_pad_c)"]
-    gate = waves["v(xdqs.dqs_cm)"] - waves["v(xdqs.dqs_cmb)"]
-    pins = waves["v(clk)"] - waves["v(clkb)"]
-    found = []
-    for signal in (pad, gate, pins):
-        times = measure.crossings(t, signal, 0.0, edge)
-        found.append(times[times > BURST_START - UI / 2])
-    pad_times, gate_times, pin_times = found
-    if gate_times.size != pad_times.size or pin_times.size < 2 * FIRST:
-        raise BlockError(f"{pad_times.size} strobe {edge} edges at the pads, {gate_times.size} at the gate "
-                         f"and {pin_times.size} at the clock pins")
-    return pad_times, gate_times, pin_times
+def paired(t, source, target, edge, after, count, what):
+    """Delays from the first count crossings of source after a time to the crossings of target
+    that follow them, paired by count. A lost or extra edge fails."""
+    launched = measure.crossings(t, source, 0.0, edge)
+    launched = launched[launched > after][:count]
+    arrived = measure.crossings(t, target, 0.0, edge)
+    arrived = arrived[arrived > launched[0]][:count] if launched.size else arrived[:0]
+    if launched.size != count or arrived.size != count:
+        raise BlockError(f"{what}: {launched.size} strobe {edge} edges in and {arrived.size} out, not {count} each")
+    delays = arrived - launched
+    if np.any(delays <= 0) or np.any(delays > LONGEST) or np.any(np.abs(np.diff(delays)) > TCK / 2):
+        raise BlockError(f"{what}: strobe {edge} edges lost or out of order, delays "
+                         f"{', '.join(f'{1e12 * d:.0f}' for d in delays)} ps")
+    return delays
 
 
-def nearest(times, target, reach):
-    """The time nearest target, or None when none lies within reach."""
-    if times.size == 0:
-        return None
-    found = times[np.argmin(np.abs(times - target))]
-    return float(found) if abs(found - target) <= reach else None
-
-
-def strobe_run(waves, plan):
-    """Gate-to-pin delays of every window, pad-to-pin delays of the first edges of the burst and of
-    the last window, which is at mid codes, rise and fall apart. A code change can send a runt
-    pulse to the clock pins, and so can the end of the burst, so edges are paired by count only
-    in the warm-up, and each window after it is found from the one before and the starve codes
-    between them."""
+def strobe_path(waves):
+    """Settled pad-to-pin delay at mid codes, the first edges' extra delay against it and the
+    first high times at the pads and the pins, rise and fall apart."""
     t = waves["time"]
     bias_settled(t, waves, ["ib_pre_dqs"], BIAS_SETTLE)
-    starts = windows(plan)
+    pad = waves["v(dqs_pad_t)"] - waves["v(dqs_pad_c)"]
+    pins = waves["v(clk)"] - waves["v(clkb)"]
     found = {}
     for edge in measure.EDGES:
-        pad, gate, pins = strobe_edges(waves, edge)
-        warm = np.arange(min(np.count_nonzero(pins < starts[0]), gate.size))
-        if warm.size < FIRST + 1:
-            raise BlockError(f"too few strobe {edge} edges come through in the warm-up")
-        # A lost first pulse would shift these pairs by a whole period, which the bound on the
-        # delay catches only where the period added passes LONGEST.
-        delays = pins[warm] - gate[warm]
-        expected = delays[-1]
-        if not 0 < expected < LONGEST:
-            raise BlockError(f"strobe {edge} edges take {1e12 * expected:.0f} ps from the gate to the pins in the warm-up")
-        if np.any(np.abs(delays - expected) > TCK / 2):
-            raise BlockError(f"the first strobe {edge} edges are lost or late by more than half a period: "
-                             f"{', '.join(f'{1e12 * d:.0f}' for d in delays)} ps from gate to pins")
-        row = {"lost": 0, "codes": {}}
-        previous = STARVE_MID
-        for index, key in enumerate(plan):
-            begin, end = starts[index], starts[index + 1]
-            expected += (key[0] - previous) * CODE_STEP
-            previous = key[0]
-            chosen = np.flatnonzero(gate >= begin + CODE_SETTLE)
-            arrival = nearest(pins, gate[chosen[0]] + expected, TCK / 4) if chosen.size else None
-            if arrival is None or (arrival > end and index < len(plan) - 1):
-                raise BlockError(f"no strobe {edge} edge at starve {key[0]}, dcd {key[1]} is through the "
-                                 "path before the codes move; lengthen the windows")
-            expected = arrival - gate[chosen[0]]
-            row["codes"][key] = float(expected)
-            row["settled"] = float(arrival - pad[chosen[0]])
-        row["first"] = [float(pins[index] - pad[index] - row["settled"]) for index in range(FIRST)]
-        found[edge] = row
+        delays = paired(t, pad, pins, edge, BURST_START - UI / 2, PATH_BITS // 2, "whole strobe path")
+        settled = delays[SETTLED]
+        found[edge] = {"settled": float(np.mean(settled)), "spread": float(np.ptp(settled)),
+                       "first": [float(value - np.mean(settled)) for value in delays[:FIRST]]}
     burst = t >= BURST_START - UI
     for name, positive, negative in (("high_pad", "v(dqs_pad_t)", "v(dqs_pad_c)"), ("high_pins", "v(clk)", "v(clkb)")):
         high, _ = measure.high_times(t[burst], waves[positive][burst], waves[negative][burst])
@@ -357,14 +284,122 @@ def strobe_run(waves, plan):
     return found
 
 
+# Code dependence: the gate, delay line and tree alone, behind a copy of the converter's output
+# inverters, with the strobe running and the codes stepping once a window. The tree drives the
+# byte's clock pins as capacitance: eight bits of 11 um of clocked gate (a slicer's 8 um and its
+# demux inverter's 3 um) at about 1.4 fF/um, and the 300 um spine of lane.sp. The code shift comes
+# from the delay line and the tree's first stage, which this load does not reach; the whole-path
+# run carries the real byte load.
+CODE_WARMUP  = 8e-9
+CODE_WINDOW  = 4e-9
+CODE_SETTLE  = 0.3e-9
+BYTE_PINS    = 125e-15
+SPINE        = 60e-15
+
+
+def code_plan():
+    """Mid codes, then every other starve code at mid dcd and every other dcd at mid starve, each
+    run of codes moving away from mid in steps of one, then mid codes again."""
+    middle = (STARVE_MID, DCD_MID)
+    plan = [middle]
+    plan += [(starve, DCD_MID) for starve in range(STARVE_MID + 1, 16)]
+    plan += [(starve, DCD_MID) for starve in range(STARVE_MID - 1, -1, -1)]
+    plan += [(STARVE_MID, dcd) for dcd in range(DCD_MID + 1, 8)]
+    plan += [(STARVE_MID, dcd) for dcd in range(DCD_MID - 1, -1, -1)]
+    return plan + [middle]
+
+
+def code_windows(plan):
+    """The time each code of the plan is set, and the end of the last window. The codes move half
+    a UI after a strobe edge leaves the converter copy."""
+    first = BIAS_SETTLE + UI / 2
+    starts = [0.0, first + CODE_WARMUP]
+    starts += [starts[-1] + CODE_WINDOW * index for index in range(1, len(plan))]
+    return starts
+
+
+def strobe_codes_deck(values, plan):
+    vdd = values["vdd"]
+    starts = code_windows(plan)
+    stop = starts[-1]
+    count = int((stop - BIAS_SETTLE) / UI) + 1
+    pulse = [(0.0, 0.0)]
+    for index in range(count):
+        time = BIAS_SETTLE + index * UI
+        before, after = (0.0, vdd) if index % 2 == 0 else (vdd, 0.0)
+        pulse += [(time - EDGE / 2, before), (time + EDGE / 2, after)]
+    text = [supply("vdd", vdd), bias_block(), "".join(diode_load(node) for node in BIAS_LOADS[:4]),
+            f"vsrc_t src_t 0 {stimulus.pwl([(time, vdd - level) for time, level in pulse])}\n",
+            f"vsrc_c src_c 0 {stimulus.pwl(pulse)}\n",
+            converter_driver("t", "dqs_cm", "src_t"), converter_driver("c", "dqs_cmb", "src_c"),
+            logic_level("gate_en", True, vdd),
+            "xgate dqs_cm dqs_cmb gate_en dqs_g dqs_gb dqs_open vdd 0 dqs_gate\n"
+            "xdelay dqs_g dqs_gb starve3 starve2 starve1 starve0 dcd2 dcd1 dcd0 dqs_dl dqs_dlb ib_delay vdd 0 dqs_delay\n"
+            "xtree dqs_dl dqs_dlb clk clkb vdd 0 dqs_tree\n",
+            f"cpins clk 0 {BYTE_PINS + SPINE:.3e}\ncpinsb clkb 0 {BYTE_PINS + SPINE:.3e}\n"]
+    for bus, width, column in (("starve", 4, 0), ("dcd", 3, 1)):
+        for bit in range(width):
+            points = [(0.0, 0.0), (RAMP_END, vdd * ((plan[0][column] >> bit) & 1))]
+            for time, before, after in zip(starts[1:], plan, plan[1:]):
+                points += [(time, vdd * ((before[column] >> bit) & 1)), (time + 50e-12, vdd * ((after[column] >> bit) & 1))]
+            text.append(f"vsrc_{bus}{bit} src_{bus}{bit} 0 {stimulus.pwl(points)}\nrsrc_{bus}{bit} src_{bus}{bit} {bus}{bit} {CODE_RES}\n")
+    vectors = ["v(dqs_cm)", "v(dqs_cmb)", "v(clk)", "v(clkb)", "v(ib_delay)"]
+    return "".join(text), stop, vectors
+
+
+def strobe_codes(waves, plan):
+    """{edge: {key: shift}}: in each window, the delay of the last edge of each sense launched after
+    CODE_SETTLE that reaches the pins before the window ends, less that of mid codes at the end of
+    the warm-up. Edges are paired by count, which a lost or extra edge would break."""
+    t = waves["time"]
+    bias_settled(t, waves, ["ib_delay"], BIAS_SETTLE)
+    starts = code_windows(plan)
+    found = {edge: {} for edge in measure.EDGES}
+    source = waves["v(dqs_cm)"] - waves["v(dqs_cmb)"]
+    pins = waves["v(clk)"] - waves["v(clkb)"]
+    for edge in measure.EDGES:
+        launched = measure.crossings(t, source, 0.0, edge)
+        launched = launched[launched > BIAS_SETTLE - UI / 2]
+        arrived = measure.crossings(t, pins, 0.0, edge)
+        arrived = arrived[arrived > launched[0]] if launched.size else arrived
+        count = min(launched.size, arrived.size)
+        delays = arrived[:count] - launched[:count]
+        # A lost or extra edge moves every later pair by a period; no code step moves the
+        # delay by half of one.
+        if count < 2 or np.any(delays <= 0) or np.any(delays > LONGEST) or np.any(np.abs(np.diff(delays)) > TCK / 2):
+            raise BlockError(f"strobe code run: {launched.size} {edge} edges in and {arrived.size} out, "
+                             "and they do not pair in order")
+        for index, key in enumerate(plan):
+            begin, end = starts[index + 1] - (CODE_WARMUP if index == 0 else CODE_WINDOW), starts[index + 1]
+            begin = max(begin, starts[index]) if index else begin
+            chosen = np.flatnonzero((launched[:count] >= begin + CODE_SETTLE) & (arrived[:count] < end))
+            if chosen.size == 0:
+                raise BlockError(f"no strobe {edge} edge at starve {key[0]}, dcd {key[1]} is through the path "
+                                 "before the codes move; lengthen CODE_WINDOW")
+            value = float(delays[chosen[-1]])
+            if index == 0:
+                found[edge]["start"] = value
+            else:
+                found[edge][key] = value
+    middle = (STARVE_MID, DCD_MID)
+    shifts = {}
+    for edge, table in found.items():
+        if abs(table[middle] - table["start"]) > 3e-12:
+            raise BlockError(f"the {edge} delay at mid codes moved {1e12 * (table[middle] - table['start']):+.1f} ps "
+                             "over the code run")
+        shifts[edge] = {key: value - table["start"] for key, value in table.items() if key != "start"}
+    return shifts
+
+
 # ------------------------------------------------------------------------
 # Deskew codes: one deskew a code, slicer pair load
 # ------------------------------------------------------------------------
 
-# Two lone pulses come first, because a switch that is open leaves its plate floating and the
-# first edge after the operating point sees a plate that data would have settled.
+# A lone pulse comes first, because a switch that is open leaves its plate floating and the first
+# edge after the operating point sees a plate that data would have settled. Two pulses moved no
+# delay more than 1.5 ps from one at slow (code 0 rise) and cost 15% more.
 DESKEW_START  = 0.3e-9
-DESKEW_TOGGLE = 4
+DESKEW_TOGGLE = 2
 DESKEW_RISE   = DESKEW_START + DESKEW_TOGGLE * UI
 DESKEW_HIGH   = 2.8e-9
 DESKEW_FALL   = DESKEW_RISE + DESKEW_HIGH
@@ -715,15 +750,15 @@ def slicer(waves, vdd):
 # ------------------------------------------------------------------------
 
 def jobs(values, channel_path):
-    plans = strobe_plans()
-    found = [(f"strobe{number}", *strobe_deck(values, channel_path, plan)) for number, plan in enumerate(plans)]
+    plan = code_plan()
+    found = [("strobe_path", *strobe_path_deck(values, channel_path)), ("strobe_codes", *strobe_codes_deck(values, plan))]
     for number, codes in enumerate((DESKEW_CODES[0::2], DESKEW_CODES[1::2])):
         found.append((f"deskew_codes{number}", *deskew_codes_deck(values, codes)))
     found.append(("data_path", *data_path_deck(values, channel_path)))
     found.append(("preamp", *preamp_deck(values)))
     found.append(("slicer", *slicer_deck(values)))
-    return [(name, body, stop, vectors, DENSE_TRTOL if name.startswith(("strobe", "data_path")) else TRTOL)
-            for name, body, stop, vectors in found], plans
+    limits = {"strobe_path": DENSE_TRTOL, "data_path": DENSE_TRTOL, "strobe_codes": CODE_TRTOL}
+    return [(name, body, stop, vectors, limits.get(name, TRTOL)) for name, body, stop, vectors in found], plan
 
 
 def run(corner, folder, stand_ins=()):
@@ -734,16 +769,17 @@ def run(corner, folder, stand_ins=()):
     channel_path = folder / "channel.sp"
     channel_path.write_text(channel.ladder(channel.load()))
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    work, plans = jobs(values, channel_path)
+    work, plan = jobs(values, channel_path)
     waves = run_all(work, folder, corner, stand_ins)
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    blocks, figures = assemble(values, folder, waves, plans)
+    blocks, figures = assemble(values, folder, waves, plan)
     figures["block_cpu_seconds"] = seconds
     return blocks, figures
 
 
-def assemble(values, folder, waves, plans):
-    strobe = [strobe_run(waves[f"strobe{number}"], plan) for number, plan in enumerate(plans)]
+def assemble(values, folder, waves, plan):
+    path = strobe_path(waves["strobe_path"])
+    shift = strobe_codes(waves["strobe_codes"], plan)
     measured = {edge: {} for edge in measure.EDGES}
     for number, chosen in enumerate((DESKEW_CODES[0::2], DESKEW_CODES[1::2])):
         table = deskew_delays(waves[f"deskew_codes{number}"], chosen)
@@ -752,23 +788,18 @@ def assemble(values, folder, waves, plans):
     deskew, deskew_error = deskew_table(measured)
     data = data_path(waves["data_path"])
 
-    # Code dependence from the code windows, each run against its own mid-code warm-up, and the
-    # fixed delay from the settled pad-to-pin delay at mid codes of the first run.
+    # Code dependence from the code run against mid codes at the end of its warm-up, and the fixed
+    # delay from the settled pad-to-pin delay of the whole path at mid codes.
     blocks = {"corner": values["name"],
               "source": f"schematic block runs at {values['name']} (run folder {folder})",
               "ui_ps": UI / PS}
-    middle = (STARVE_MID, DCD_MID)
     for edge in measure.EDGES:
-        shift = {}
-        for run in strobe:
-            codes = run[edge]["codes"]
-            shift.update({key: value - codes[middle] for key, value in codes.items()})
-        fixed = strobe[0][edge]["settled"]
-        blocks[f"strobe_{edge}_ps"] = [[(fixed + shift[(starve, DCD_MID)] + shift[(STARVE_MID, dcd)]) / PS
+        fixed = path[edge]["settled"]
+        blocks[f"strobe_{edge}_ps"] = [[(fixed + shift[edge][(starve, DCD_MID)] + shift[edge][(STARVE_MID, dcd)]) / PS
                                         for dcd in range(8)] for starve in range(16)]
-    blocks["strobe_first_ps"] = {edge: [value / PS for value in strobe[0][edge]["first"]] for edge in measure.EDGES}
-    blocks["strobe_high_pad_first_ps"] = [value / PS for value in strobe[0]["high_pad"]]
-    blocks["strobe_high_pins_first_ps"] = [value / PS for value in strobe[0]["high_pins"]]
+    blocks["strobe_first_ps"] = {edge: [value / PS for value in path[edge]["first"]] for edge in measure.EDGES}
+    blocks["strobe_high_pad_first_ps"] = [value / PS for value in path["high_pad"]]
+    blocks["strobe_high_pins_first_ps"] = [value / PS for value in path["high_pins"]]
     for edge in measure.EDGES:
         middle_code = deskew[edge][DESKEW_MID]
         blocks[f"data_{edge}_ps"] = [(data[edge] + value - middle_code) / PS for value in deskew[edge]]
@@ -778,15 +809,18 @@ def assemble(values, folder, waves, plans):
     centre = found.pop("sampling_offset_ps")
     blocks["slicer"] = found
 
-    monitors = {"strobe0": "ib_pre_dqs", "strobe1": "ib_pre_dqs", "data_path": "ib_pre_dq", "preamp": "ib_pre_dq"}
+    steps = [shift["rise"][(starve + 1, DCD_MID)] - shift["rise"][(starve, DCD_MID)] for starve in range(15)]
+    monitors = {"strobe_path": "ib_pre_dqs", "strobe_codes": "ib_delay", "data_path": "ib_pre_dq", "preamp": "ib_pre_dq"}
     settle = max(settling_time(waves[name]["time"], waves[name][f"v({node})"]) for name, node in monitors.items())
     figures = {"bias_settling_ns": settle * 1e9,
                "deskew_superposition_error_ps": deskew_error / PS,
                "slicer_sampling_offset_ps": centre,
-               "strobe_lost_first_edges": strobe[0]["rise"]["lost"] + strobe[0]["fall"]["lost"],
-               "strobe_settled_rise_ps": strobe[0]["rise"]["settled"] / PS,
-               "strobe_settled_fall_ps": strobe[0]["fall"]["settled"] / PS,
-               "strobe_settled_rise_run2_ps": strobe[1]["rise"]["settled"] / PS,
+               "strobe_settled_rise_ps": path["rise"]["settled"] / PS,
+               "strobe_settled_fall_ps": path["fall"]["settled"] / PS,
+               "strobe_settled_spread_ps": max(path[edge]["spread"] for edge in measure.EDGES) / PS,
+               "strobe_starve_step_min_ps": min(steps) / PS,
+               "strobe_starve_step_max_ps": max(steps) / PS,
+               "strobe_starve_range_ps": (shift["rise"][(15, DCD_MID)] - shift["rise"][(0, DCD_MID)]) / PS,
                "data_rise_mid_ps": data["rise"] / PS,
                "data_fall_mid_ps": data["fall"] / PS}
     return blocks, figures

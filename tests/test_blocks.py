@@ -41,89 +41,116 @@ def test_bias_check_passes_a_settled_node_and_fails_a_late_one():
 
 
 # ------------------------------------------------------------------------
-# Strobe run
+# Strobe path and strobe codes
 # ------------------------------------------------------------------------
 
-PAD_TO_GATE = 0.4 * NS
 EXTRA = {"rise": [150 * PS, 60 * PS, 25 * PS, 10 * PS], "fall": [100 * PS, 40 * PS, 20 * PS, 5 * PS]}
+PATH_DELAY = {"rise": 1.50 * NS, "fall": 1.46 * NS}
+
+
+def path_waves(lost=None):
+    """Pad edges of one burst and pin edges a fixed delay later, with extra delay on the first
+    four of each sense; lost drops one pin edge."""
+    pad = [blocks.BURST_START + index * blocks.UI for index in range(blocks.PATH_BITS)]
+    pins = []
+    for number, time in enumerate(pad):
+        edge = "rise" if number % 2 == 0 else "fall"
+        extra = EXTRA[edge][number // 2] if number < 8 else 0.0
+        pins.append(time + PATH_DELAY[edge] + extra)
+    if lost is not None:
+        del pins[lost:lost + 2]
+    stop = pad[-1] + 4 * NS
+    t, pad_wave = square(pad, stop)
+    _, pin_wave = square(pins, stop)
+    zero = np.zeros_like(t)
+    return {"time": t, "v(dqs_pad_t)": pad_wave, "v(dqs_pad_c)": zero, "v(clk)": pin_wave, "v(clkb)": zero,
+            "v(ib_pre_dqs)": np.full_like(t, 0.5)}
+
+
+def test_strobe_path_reads_the_settled_delay_and_the_first_edges():
+    found = blocks.strobe_path(path_waves())
+    for edge in ("rise", "fall"):
+        assert found[edge]["settled"] == pytest.approx(PATH_DELAY[edge], abs=1 * PS)
+        assert found[edge]["spread"] == pytest.approx(0.0, abs=1 * PS)
+        assert found[edge]["first"] == pytest.approx(EXTRA[edge], abs=1 * PS)
+    assert found["high_pad"] == pytest.approx([500 * PS] * 4, abs=1 * PS)
+    # falls take 40 ps less than rises; the first rise comes 150 ps late and the first fall
+    # 100 ps late, so the first pulse is 500 - 40 - 50 = 410 ps high and the second 440 ps
+    assert found["high_pins"][0] == pytest.approx(410 * PS, abs=1 * PS)
+    assert found["high_pins"][1] == pytest.approx(440 * PS, abs=1 * PS)
+
+
+def test_strobe_path_fails_on_a_lost_edge_pair():
+    with pytest.raises(blocks.BlockError, match="whole strobe path"):
+        blocks.strobe_path(path_waves(lost=10))
 
 
 def code_delay(key, edge):
     starve, dcd = key
-    return 1.1 * NS + 45 * PS * starve + ((dcd - 4) * 6 * PS if edge == "rise" else 0.0)
+    return 1.1 * NS + 45 * PS * starve + ((dcd - 4) * 6 * PS if edge == "rise" else -(dcd - 4) * 3 * PS)
 
 
-def strobe_waves(plan):
-    starts = blocks.windows(plan)
-    keys = [(blocks.STARVE_MID, blocks.DCD_MID)] + list(plan)
-    stop = starts[-1] + 4 * NS
-    pad = list(np.arange(blocks.BURST_START, starts[-1] + blocks.CODE_LEAD, blocks.UI))
-    gate = [time + PAD_TO_GATE for time in pad]
+def code_waves(plan, drift=0.0, lost=None):
+    """The converter copy toggling from BIAS_SETTLE and the pins a code's delay later, the code
+    being the one set when the edge is launched; drift adds to the last window's delay and lost
+    drops one pin edge pair."""
+    starts = blocks.code_windows(plan)
+    launches = list(np.arange(blocks.BIAS_SETTLE, starts[-1], blocks.UI))
     pins = []
-    for number, time in enumerate(gate):
-        window = 1 + max(index for index, start in enumerate(starts[:-1]) if start <= time) if time >= starts[0] else 0
-        edge = "rise" if number % 2 == 0 else "fall"
-        extra = EXTRA[edge][number // 2] if number < 8 else 0.0
-        pins.append(time + code_delay(keys[window], edge) + extra)
-    t, pad_wave = square(pad, stop)
-    _, gate_wave = square(gate, stop)
-    _, pin_wave = square(sorted(pins), stop)
+    for number, time in enumerate(launches):
+        index = max(index for index, start in enumerate(starts[:-1]) if start <= time)
+        extra = drift if index == len(plan) - 1 else 0.0
+        pins.append(time + code_delay(plan[index], "rise" if number % 2 == 0 else "fall") + extra)
+    if lost is not None:
+        del pins[lost:lost + 2]
+    stop = starts[-1] + 4 * NS
+    t, source = square(launches, stop)
+    _, output = square(pins, stop)
     zero = np.zeros_like(t)
-    return {"time": t, "v(dqs_pad_t)": pad_wave, "v(dqs_pad_c)": zero, "v(xdqs.dqs_cm)": gate_wave,
-            "v(xdqs.dqs_cmb)": zero, "v(clk)": pin_wave, "v(clkb)": zero, "v(ib_pre_dqs)": np.full_like(t, 0.5)}
+    return {"time": t, "v(dqs_cm)": source, "v(dqs_cmb)": zero, "v(clk)": output, "v(clkb)": zero,
+            "v(ib_delay)": np.full_like(t, 0.5)}
 
 
-def test_strobe_run_reads_mid_codes_first_edges_and_every_window():
-    plan = [(8, 3), (7, 4), (6, 4), (8, 4)]
-    found = blocks.strobe_run(strobe_waves(plan), plan)
-    for edge in ("rise", "fall"):
-        row = found[edge]
-        assert row["lost"] == 0
-        assert row["settled"] == pytest.approx(PAD_TO_GATE + code_delay((8, 4), edge), abs=1 * PS)
-        assert row["first"] == pytest.approx(EXTRA[edge], abs=1 * PS)
-        for key in plan:
-            assert row["codes"][key] == pytest.approx(code_delay(key, edge), abs=1 * PS)
-    assert found["high_pad"] == pytest.approx([500 * PS] * 4, abs=1 * PS)
-    assert found["high_pins"][0] == pytest.approx(450 * PS, abs=1 * PS)
-    assert found["high_pins"][1] == pytest.approx(480 * PS, abs=1 * PS)
+def test_strobe_codes_give_each_code_against_mid_codes_with_its_sign():
+    plan = blocks.code_plan()
+    found = blocks.strobe_codes(code_waves(plan), plan)
+    assert found["rise"][(12, 4)] == pytest.approx(180 * PS, abs=1 * PS)
+    assert found["rise"][(3, 4)] == pytest.approx(-225 * PS, abs=1 * PS)
+    assert found["rise"][(8, 7)] == pytest.approx(18 * PS, abs=1 * PS)
+    assert found["fall"][(8, 7)] == pytest.approx(-9 * PS, abs=1 * PS)
+    assert found["fall"][(8, 0)] == pytest.approx(12 * PS, abs=1 * PS)
+    assert found["rise"][(8, 4)] == pytest.approx(0.0, abs=1e-3 * PS)
 
 
-def test_strobe_run_fails_when_the_path_outlasts_its_bound(monkeypatch):
-    plan = [(8, 3), (8, 4)]
-    waves = strobe_waves(plan)
-    monkeypatch.setattr(blocks, "LONGEST", 1.0 * NS)
-    with pytest.raises(blocks.BlockError, match="warm-up"):
-        blocks.strobe_run(waves, plan)
+def test_strobe_codes_fail_when_mid_codes_move_over_the_run():
+    plan = blocks.code_plan()
+    with pytest.raises(blocks.BlockError, match="moved"):
+        blocks.strobe_codes(code_waves(plan, drift=5 * PS), plan)
 
 
-def test_strobe_run_ignores_a_runt_pulse_after_a_code_change():
-    plan = [(8, 3), (7, 4), (8, 4)]
-    waves = strobe_waves(plan)
-    clean = blocks.strobe_run(waves, plan)
-    t = waves["time"]
-    start = blocks.windows(plan)[1] + 0.2 * NS
-    runt = (t > start) & (t < start + 0.1 * NS)
-    waves["v(clk)"] = np.where(runt, -waves["v(clk)"], waves["v(clk)"])
-    found = blocks.strobe_run(waves, plan)
-    for edge in ("rise", "fall"):
-        assert found[edge]["codes"] == pytest.approx(clean[edge]["codes"], abs=1 * PS)
+def test_strobe_codes_fail_on_a_lost_edge_pair():
+    plan = blocks.code_plan()
+    with pytest.raises(blocks.BlockError, match="pair"):
+        blocks.strobe_codes(code_waves(plan, lost=40), plan)
 
 
-def test_strobe_run_fails_when_a_window_is_too_short(monkeypatch):
-    plan = [(8, 3), (7, 4)]
-    waves = strobe_waves(plan)
-    monkeypatch.setattr(blocks, "window_length", lambda starve: 1.0 * NS)
-    with pytest.raises(blocks.BlockError):
-        blocks.strobe_run(waves, plan)
+def test_strobe_codes_fail_when_a_window_is_too_short(monkeypatch):
+    plan = blocks.code_plan()
+    waves = code_waves(plan)
+    monkeypatch.setattr(blocks, "CODE_WINDOW", 1.0 * NS)
+    with pytest.raises(blocks.BlockError, match="CODE_WINDOW"):
+        blocks.strobe_codes(waves, plan)
 
 
-def test_strobe_plans_cover_every_code_in_small_steps():
-    plans = blocks.strobe_plans()
-    keys = [key for plan in plans for key in plan] + [(blocks.STARVE_MID, blocks.DCD_MID)]
-    assert {starve for starve, dcd in keys if dcd == blocks.DCD_MID} == set(range(16))
-    assert {dcd for starve, dcd in keys if starve == blocks.STARVE_MID} == set(range(8))
-    assert len(set(keys)) == 23
-    assert all(plan[-1] == (blocks.STARVE_MID, blocks.DCD_MID) for plan in plans)
+def test_code_plan_covers_every_code_and_ends_at_mid_codes():
+    plan = blocks.code_plan()
+    middle = (blocks.STARVE_MID, blocks.DCD_MID)
+    assert plan[0] == plan[-1] == middle
+    assert len(plan) == len(set(plan)) + 1 == 24
+    assert {starve for starve, dcd in plan if dcd == blocks.DCD_MID} == set(range(16))
+    assert {dcd for starve, dcd in plan if starve == blocks.STARVE_MID} == set(range(8))
+    steps = [abs(b[0] - a[0]) * 45 + abs(b[1] - a[1]) * 6 for a, b in zip(plan, plan[1:])]
+    assert max(steps) < 500
 
 
 # ------------------------------------------------------------------------
@@ -167,8 +194,9 @@ def test_deskew_table_fails_on_a_missing_code():
 
 
 def test_deskew_delays_take_the_last_edge_each_way():
-    inputs = [0.3 * NS, 0.8 * NS, 1.3 * NS, 1.8 * NS, blocks.DESKEW_RISE, blocks.DESKEW_FALL]
-    outputs = [time + 1.0 * NS for time in inputs[:4]] + [blocks.DESKEW_RISE + 1.2 * NS, blocks.DESKEW_FALL + 1.25 * NS]
+    lead = [blocks.DESKEW_START + index * blocks.UI for index in range(blocks.DESKEW_TOGGLE)]
+    inputs = lead + [blocks.DESKEW_RISE, blocks.DESKEW_FALL]
+    outputs = [time + 1.0 * NS for time in lead] + [blocks.DESKEW_RISE + 1.2 * NS, blocks.DESKEW_FALL + 1.25 * NS]
     t, source = square(inputs, 9 * NS)
     _, output = square(outputs, 9 * NS)
     zero = np.zeros_like(t)
@@ -190,8 +218,12 @@ def test_decks_carry_their_codes():
     body, stop, vectors = blocks.deskew_codes_deck(values, [0, 37])
     assert "xdeskew37 in37 inb37 hi lo lo hi lo hi d37 db37" in body
     assert stop > blocks.DESKEW_START + blocks.DESKEW_HIGH
-    body, stop, vectors = blocks.strobe_deck(values, "channel.sp", [(8, 1), (7, 4)])
+    body, stop, vectors = blocks.strobe_path_deck(values, "channel.sp")
     assert body.count("bit_clock_load") == 1 and "lane_dqs" in body
+    assert "v(clk)" in vectors
+    body, stop, vectors = blocks.strobe_codes_deck(values, [(8, 4), (3, 6), (8, 4)])
+    assert "xdelay dqs_g dqs_gb starve3 starve2 starve1 starve0 dcd2 dcd1 dcd0" in body
+    assert stop == pytest.approx(blocks.code_windows([(8, 4), (3, 6), (8, 4)])[-1])
     assert "v(clk)" in vectors
 
 

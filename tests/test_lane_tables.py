@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from benches import lane
+from benches.logic import checks
 from model import timing
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -22,13 +23,13 @@ def ideal():
 
 
 def trained(timing_file, name, skews, shift=0.0, **flags):
-    """A training result that centres every bit on the timing file's eye, moved by shift."""
-    early, late = timing_file["eye_ps"]
+    """A training result that puts every bit's data delay at the centre of its whole-burst window,
+    moved by shift."""
     codes = []
+    means = [checks.data_ps(timing_file, code) for code in range(64)]
     for skew in skews:
-        strobe = (timing_file["strobe_rise_ps"][8][4] + timing_file["strobe_fall_ps"][8][4]) / 2
-        target = strobe - skew - (early + late) / 2 + shift
-        means = [(rise + fall) / 2 for rise, fall in zip(timing_file["data_rise_ps"], timing_file["data_fall_ps"])]
+        low, high = checks.window_ps(timing_file, skew, 8, 4)
+        target = (low + high) / 2 + shift
         codes.append(min(range(64), key=lambda code: abs(means[code] - target)))
     case = {"name": name, "skews_ps": list(skews), "done": True, "fail": False, "error": 0, "word_clocks": 1500,
             "starve": 8, "dcd": 4, "deskew": codes, "gate_slot": 5}
@@ -48,14 +49,12 @@ def test_skew_cases_hold_the_review_sets_and_fixed_random_ones():
     assert lane.skew_cases() == cases
 
 
-def test_centring_error_is_zero_on_centre_and_signed_either_way():
+def test_centring_error_is_zero_on_centre_and_its_size_either_way():
     _, timing_file = ideal()
-    # the rising and the falling edge lie half their difference either side of the centre
-    half = abs(timing_file["strobe_rise_ps"][8][4] - timing_file["strobe_fall_ps"][8][4]) / 2
     for shift in (0.0, 12.0, -12.0):
         case = trained(timing_file, "zero", [0.0] * 8, shift)
         errors = lane.centring_errors(timing_file, case)
-        assert max(errors) == pytest.approx(half + abs(shift), abs=0.6)
+        assert max(errors) == pytest.approx(abs(shift), abs=0.6)
 
 
 def test_model_rows_count_a_failed_flag_and_an_off_centre_bit():
@@ -66,8 +65,7 @@ def test_model_rows_count_a_failed_flag_and_an_off_centre_bit():
     figures = lane.model_figures(blocks, timing_file, results)
     assert figures["training_failed_cases"] == 2
     assert figures["training_word_clocks"] == 1900
-    half = abs(timing_file["strobe_rise_ps"][8][4] - timing_file["strobe_fall_ps"][8][4]) / 2
-    assert figures["training_centring_error_ps"] == pytest.approx(30.0 + half, abs=0.6)
+    assert figures["training_centring_error_ps"] == pytest.approx(30.0, abs=0.6)
     assert figures["case_off_margin_early_ui"] < figures["case_zero_margin_early_ui"]
     assert figures["margin_early_ui"] == pytest.approx(figures["case_off_margin_early_ui"])
     assert figures["jitter_ps_rms"] == 3 and figures["noise_mv_rms"] == 1
