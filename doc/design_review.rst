@@ -80,7 +80,7 @@ A second review worked four more cases through the plan by reading only. Each on
      - At fast, with a 550 ps dqs_delay range, a bit 150 ps late with a 370 ps window hides its late edge in the coarse sweep, and a bit 150 ps early pulls starve to one end. Deskew can advance data by only 220 ps, so the late bit is placed from its visible edge and a false width, about 90 ps off centre.
      - Costs binding rows
      - The coarse sweep steps deskew towards 63 at starve 0 and towards 0 at starve 15 until both edges of every bit are seen, within the spare word clocks of the training budget.
-     - Built in ``rtl/rd_train.sv`` with the rule for a bit that passes at no starve code (C2). The logic bench trains {+150, 7 × -150} and its mirror to the end without the fail flag.
+     - Built in ``rtl/rd_train.sv`` with the rule for a bit that passes at no starve code (C2). The logic bench trains {+150, 7 × -150} and its mirror to the end without the fail flag. Not met at fast on the model: in the model bench of the CI run (commit 398d273) the four ±150 ps sets end about 200 ps off the centre of their whole-burst window without the fail flag, with a 432 ps deskew range at fast.
    * - S2
      - ``open`` goes straight from the gate to the divider, while the strobe takes 0.7 ns or more through dqs_delay and the tree. If gate_en falls just after the ninth falling edge passes the gate, the divider is reset before the last load edge arrives, the final word is lost and the FIFO stays half a word out.
      - Blocks the design at some phases
@@ -125,17 +125,17 @@ The first all-transistor lane was read as netlists and waveforms. Each case belo
      - dqs_delay steps of 38 to 85 ps in the block bench and 15 to 122 ps in the lane's own tables over corners.
      - Costs centring error
      - Equal steps of at most 60 ps, range of at least 550 ps and a spread of at most 1.6 at every corner, in the block bench and the whole-path table.
-     - Met at the three corners in ``benches/dqs_delay.sp`` (steps 32.3 to 47.9 ps, ranges 564 to 679 ps, spread 1.48). Missed at the crossed corner fast_hot_low (range 433 ps).
+     - Met at the three corners in ``benches/dqs_delay.sp`` (steps 32.3 to 47.9 ps, ranges 564 to 679 ps, spread 1.48). Missed at the crossed corner fast_hot_low (range 433 ps). The whole-path table of the CI run (commit 398d273) gives steps of 33.2 to 48.5, 41.3 to 52.1 and 35.4 to 41.6 ps and ranges of 630, 672 and 571 ps at tt, slow and fast, with the line driving the byte as capacitance in its code run.
    * - L4
      - Strobe minus data at starve 8 and deskew 32 is 38 ps at tt, -191 ps at slow and +165 ps at fast.
      - Risks training failures at slow
      - Fixed delays that track over corners, and the S1 extension for what remains.
-     - Partly met. Six CMOS cells were added to dqs_delay, and ``benches/dqs_delay.sp`` gives 297, 194 and 326 ps at tt, slow and fast against the deskew at code 32 in the same deck. The lane bench's block runs in CI, with receiver, channel and byte load, give 262, 98 and 311 ps, so the whole path at slow is still outside 250 ± 100 ps, because the data path there delays rising data 104 ps more than falling data.
+     - Partly met. Six CMOS cells were added to dqs_delay, and ``benches/dqs_delay.sp`` gives 297, 194 and 326 ps at tt, slow and fast against the deskew at code 32 in the same deck. The lane bench's block runs in CI (commit 398d273), with receiver, channel and byte load, give 266, 97 and 314 ps, so the whole path at slow is still outside 250 ± 100 ps, because the data path there delays rising data 104 ps more than falling data.
    * - L5
      - The lane costs 3.4 CPU seconds a bit in CI and its whole-path tables about 30 CPU minutes a corner.
      - Risks CI
      - Code dependence from block runs, only the fixed delays from one whole-path run, shorter settling.
-     - Open. The block runs cost about 26 CPU minutes a corner and the lane deck 6.3 CPU seconds a simulated bit, so the model bench stays out of the sign-off run.
+     - Done for the lane and model benches. The strobe table takes its code dependence from one run of gate, delay line and tree alone with the codes stepping every 4 ns, and its fixed delay and first cycles from one whole-path run at mid codes; every run uses KLU. In CI (commit 398d273) the block runs cost 824, 634 and 770 CPU s at tt, slow and fast and the lane deck 787, 743 and 860 CPU s, and the model bench is in the sign-off run. ``.ci/run`` took 30.6 minutes on eight cores and 152 CPU minutes, tests included. The planted fault on a model row stays out: it would add about 37 CPU minutes, and its rows already fail at slow and fast. Starting every run from the operating point at full supply was tried and cost more (design notes, section 7).
    * - L6
      - The bias start-up pull-up draws 0.2 µA and the lane waits 55 ns after the ramp.
      - Risks start-up

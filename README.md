@@ -17,32 +17,47 @@ The read logic (`rtl/`) trains the byte itself: it places the strobe gate on the
 
 Every figure below comes from the schematic (no block is drawn yet) or from the model, and names the run that made it. Only SIGNOFF PASS from `signoff run` is signed off, and every row that is not met stands in `signoff/pending`.
 
+The CI run that made them (`.ci/run` on a clean clone of commit 398d273, eight cores) took 30.6 minutes and 152 CPU minutes (user 9119 s, system 53 s), the tests included. `signoff run signoff/lane.toml` ended SIGNOFF OPEN: 13 of 24 rows met, every failure on the pending list, and both planted faults caught (`logic_gray_pointer_lag` by the logic bench, `rx_preamp_sink_width_typo`, a typed sink width in the DQ preamp, by rx_offset).
+
 ### 1.1 Lane
 
-The lane figures below come from the lane bench (`benches/lane.py`) as `signoff run signoff/lane.toml` ran it in `.ci/run` on a clean clone. At each corner the bench runs the block runs, builds the model's timing file from them, trains the read logic (RTL in Icarus) on that model for a zero-skew byte, and runs the all-transistor lane at the codes the logic found. Each lane run carries 128 bits of PRBS7 with both aggressors, so it proves no low error rate.
+The lane figures below come from the lane bench (`benches/lane.py`) as `signoff run signoff/lane.toml` ran it in `.ci/run` on a clean clone of commit 398d273. At each corner the bench runs the block runs, builds the model's timing file from them, trains the read logic (RTL in Icarus) on that model for a zero-skew byte, and runs the all-transistor lane at the codes the logic found. Each lane run carries 128 bits of PRBS7 with both aggressors, so it proves no low error rate.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| PRBS7 bit errors, bits compared (schematic) | 0 of 128 | 7 of 128 | 0 of 128 | 0 errors, at least 127 bits |
-| Codes trained on the model (starve, dcd, deskew) | 8, 7, 32 | 12, 7, 34 | 7, 7, 34 | |
-| Differential eye at the DQ preamp output (schematic) | 579 mV | 461 mV | 567 mV | at least 120 mV at slow, extracted (pending) |
+| PRBS7 bit errors, bits compared (schematic) | 0 of 128 | 5 of 128 | 0 of 128 | 0 errors, at least 127 bits |
+| Codes trained on the model (starve, dcd, deskew) | 8, 7, 33 | 11, 7, 32 | 7, 7, 34 | |
+| Differential eye at the DQ preamp output (schematic) | 579 mV | 462 mV | 567 mV | at least 120 mV at slow, extracted (pending) |
 | Preamp eye, model against schematic | 3.0% | 1.6% | 1.6% | at most 20% |
-| Strobe position at the slicer pins, model against schematic | 48.1 ps | 193.8 ps | 32.6 ps | at most 15 ps (pending) |
-| Eye width at the slicer inputs, schematic and model | 389, 443 ps | 132, 242 ps | 413, 446 ps | |
+| Strobe position at the slicer pins, model against schematic | 35.2 ps | 185.7 ps | 20.5 ps | at most 15 ps (pending) |
+| Eye width at the slicer inputs, schematic and model | 390, 443 ps | 135, 242 ps | 413, 446 ps | |
 | Data path rise and fall delay, pad to slicer inputs at deskew 32 (block runs) | 1595, 1587 ps | 2315, 2211 ps | 1165, 1157 ps | |
-| Strobe minus data at starve 8 and deskew 32 (block runs) | 262 ps | 98 ps | 311 ps | design target 250 ± 100 ps |
-| First four strobe high times at the pads (ps) | 448, 470, 476, 478 | 451, 473, 478, 481 | 445, 466, 473, 476 | |
-| First four strobe high times at the clock pins (ps) | 443, 477, 484, 487 | 376, 464, 478, 485 | 456, 480, 486, 488 | |
+| Strobe minus data at starve 8 and deskew 32 (block runs) | 266 ps | 97 ps | 314 ps | design target 250 ± 100 ps |
+| Starve steps and range in the strobe table (block runs) | 33.2 to 48.5 ps, 630 ps | 41.3 to 52.1 ps, 672 ps | 35.4 to 41.6 ps, 571 ps | steps at most 60 ps, range at least 550 ps |
+| First four strobe high times at the pads (ps) | 448, 470, 476, 478 | 451, 473, 478, 480 | 445, 466, 473, 476 | |
+| First four strobe high times at the clock pins (ps) | 443, 477, 484, 487 | 386, 467, 479, 486 | 456, 480, 486, 488 | |
 | Energy per bit, DQS path at one eighth (schematic) | 1.12 pJ | 1.00 pJ | 1.30 pJ | at most 4 pJ at tt (3 pJ stretch) |
-| CPU seconds per simulated bit of the lane deck | 5.6 | 5.0 | 6.0 | |
+| CPU seconds of the block runs and of the lane deck | 824, 787 | 634, 743 | 770, 860 | |
 
-The model's 1e-12 timing margins at the zero-skew byte's trained codes, printed by the same runs with 3 ps rms strobe jitter and 1 mV rms input noise, are 0.338 and 0.336 UI at tt, 0.094 and 0.145 UI at slow and 0.325 and 0.328 UI at fast (early and late). The first four bits of a burst have 0.281 and 0.269 UI at tt and 0.004 and 0.036 UI at slow. These are estimates from the model. The margin and training rows belong to the model bench, which is not in the sign-off run yet.
+The model's 1e-12 timing margins at the zero-skew byte's trained codes, printed by the same runs with 3 ps rms strobe jitter and 1 mV rms input noise, are 0.311 and 0.308 UI at tt, 0.086 and 0.145 UI at slow and 0.350 and 0.323 UI at fast (early and late). The first four bits of a burst have 0.259 and 0.257 UI at tt and 0.004 and 0.036 UI at slow. These are estimates from the model.
 
-At slow the data path delays rising data 104 ps more than falling data, and a lone bit loses about 205 ps between the preamp output and the slicer inputs (block runs), so the slicer-input eye is 132 ps wide and 7 bits of 128 are read wrong. The model's eye at the slicer inputs is 242 ps wide there, so it misses part of that loss, which is also why its strobe position misses the transistors' by 194 ps.
+At slow the data path delays rising data 104 ps more than falling data, and a lone bit loses about 200 ps between the preamp output and the slicer inputs (block runs), so the slicer-input eye is 135 ps wide and 5 bits of 128 are read wrong. The model's eye at the slicer inputs is 242 ps wide there: its data path is a delay table taken from edges after six equal bits, with a lone-bit loss, and it misses the run-length dependence of the converter and the deskew, which is also why its strobe position misses the transistors' by 186 ps.
+
+The block runs take the strobe table from two runs: the whole DQS half through the channel at mid codes (13 strobe cycles, the settled delay over cycles 9 to 12 and the first four apart), and the gate, delay line and tree alone with the codes stepping every 4 ns. The first edges of a burst kick the delay line's starve bias, and the delay settles over about seven strobe cycles (design notes, section 7).
 
 ### 1.2 Model Bench
 
-`make model CORNER=tt` runs the model bench: the block runs, the model, and the RTL trained over nine skew sets (+150 ps on one bit and -150 ps on seven, its mirror, four and four, alternating ±150 ps, all zero, and four fixed-seed random sets within ±150 ps). Its run at tt before the level converter was put back (design notes, section 2) gave margins of 0.326 and 0.316 UI, 806 word clocks in the worst case, and 3 of 9 cases with a bit more than 10 ps off its settled-eye centre (worst 13.8 ps). The block runs cost about 26 CPU minutes a corner, so the bench and its planted fault are left out of the sign-off run (see `signoff/pending`).
+The model bench (`benches/lane.py --mode model`, `make model`) runs the same block runs and the model, and trains the RTL over nine skew sets: +150 ps on one bit and -150 ps on seven, its mirror, four and four, alternating ±150 ps, all zero, and four fixed-seed random sets within ±150 ps. A case fails when the logic raises its fail flag, does not finish, or leaves a bit more than 10 ps from the centre of its whole-burst window (the span of data delay over which every bit of a burst, the first strobe cycles included, lies in the eye), the rule the logic centres on. In the same CI run:
+
+| Figure | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| 1e-12 margin before and after the trained point, worst case (model) | 0.306, 0.308 UI | 0.028, 0.055 UI | 0.130, -0.086 UI | at least 0.25 UI (pending) |
+| The same for the first four bits of a burst (model) | 0.254, 0.257 UI | -0.054, -0.055 UI | 0.088, -0.117 UI | |
+| Training time, worst case | 801 | 640 | 1001 word clocks | at most 2048 |
+| Cases that did not train, worst centring error | 2, 12.2 ps | 8, 37.5 ps | 4, 201 ps | 0 (pending) |
+| CPU seconds of the block runs | 811 | 638 | 718 | |
+
+At fast the four ±150 ps sets end about 200 ps off centre without the fail flag, the case S1 of the design review at the fast corner's 432 ps deskew range. At slow the model's slicer-input eye is 175 ps wide without noise, so the margins there are small for every case. The planted circuit fault that moves a model row (`tests/faults/preamp_replica_resistor.patch`) is written but stays out of the sign-off run (see `signoff/pending`).
 
 ### 1.3 Logic
 
@@ -55,7 +70,7 @@ The block benches below ran at the corners named, from the schematic.
 | Block bench | Figures | Run |
 |---|---|---|
 | deskew (64 codes, slicer-pair load) | largest step 11.7 / 18.7 / 7.4 ps, range 695 / 1119 / 432 ps, monotonic, at tt / slow / fast | `signoff run signoff/lane.toml` in CI |
-| rx_offset (DQ preamp and rx_lc, untrimmed, 30 mismatch samples at tt) | largest 8.9 mV, σ 3.9 mV | `signoff run signoff/lane.toml` in CI |
+| rx_offset (DQ preamp and rx_lc, untrimmed, 30 mismatch samples at tt, two-step DC sweep) | largest 8.9 mV, mean 0.9 mV, σ 3.9 mV of the signed offsets | `signoff run signoff/lane.toml` in CI |
 | dqs_delay (gate ahead, tree and byte load behind) | 788 to 1427 ps, steps 38.1 to 47.1 ps at tt; 1097 to 1775 ps, steps 41.6 to 47.9 ps at slow; 581 to 1149 ps, steps 32.3 to 43.7 ps at fast | `benches/dqs_delay.sp` |
 | bias (5 ns supply ramp, real dqs_delay load) | outputs settle to 1% in 18.2, 13.9 and 16.7 ns at tt, slow and fast; the delay line's bias in 15.6 ns at tt and 21.3 ns at slow | `benches/bias.sp` |
 | slicer | clk to q 161 / 225 / 121 ps, smallest resolved input 0.45 / 7.9 / 0.22 mV, aperture 5.9 / 18.8 / 2.4 ps at tt / slow / fast | `benches/slicer.sp` |
@@ -65,7 +80,7 @@ The block benches below ran at the corners named, from the schematic.
 
 The dqs_delay, bias, slicer and first-cycle runs were made while the resistive-load converter was in the lane, and gate_close at slow with the mirror-load converter that is in it now. The lone-bit converter bench (`benches/rx_lc_lone.sp`) and the crossed-corner runs are in `doc/crossed_corners.md`, and each design failure met so far is in `doc/design_notes.md`.
 
-The channel has 5.00 dB of insertion loss at 1 GHz in a 40 Ω reference and 2.85 mV of far-end crosstalk from each aggressor for a 0.36 V step with 40 Ω terminations (channel model, `insertion_loss` and `far_end_crosstalk` in `model/channel.py`). The plots in `doc/plots/` are the channel loss and crosstalk, the preamp output eye of the typical lane from the first lane's CI run, the model's eye and bathtub at tt (`model/plots.py` on a tt block file of the model bench), the training trace of the logic bench, and the slow eye at the slicer inputs beside the model's (`slow_eye.png`, drawn by `slow_eye` in `model/plots.py`, as `make slow-eye` does, from the waveforms and block file of the slow lane in the CI run above). That plot folds the whole burst and reads a 107 ps eye, where the lane bench's own measure gives 132 ps.
+The channel has 5.00 dB of insertion loss at 1 GHz in a 40 Ω reference and 2.85 mV of far-end crosstalk from each aggressor for a 0.36 V step with 40 Ω terminations (channel model, `insertion_loss` and `far_end_crosstalk` in `model/channel.py`). The plots in `doc/plots/` are the channel loss and crosstalk, the preamp output eye of the typical lane from the first lane's CI run, the model's eye and bathtub at tt (`model/plots.py` on a tt block file of the model bench), the training trace of the logic bench, and the slow eye at the slicer inputs beside the model's (`slow_eye.png`, drawn by `slow_eye` in `model/plots.py`, as `make slow-eye` does, from the waveforms and block file of the slow lane in the earlier CI run of commit 2f75b1e, at codes 12, 7 and 34). That plot folds the whole burst and reads a 107 ps eye, where that run's own measure gave 132 ps.
 
 Every row of the specification that is not met, and every part not built yet, is listed in `signoff/pending` with its reason, and CI prints that file. The design review with its failing cases is in `doc/design_review.rst`.
 

@@ -89,7 +89,7 @@ Figures in this section come from the logic bench on the model (`benches/logic/r
 | The model's data crossings ignored the rise-to-fall offset at the pad | Crossings were referred to the mean of their own edge kind | Crossings are referred to the data-table pattern (edges after six equal bits, aggressors quiet), as the block runs measure them |
 | The model's strobe sat 20 to 36 ps off in the capture frame | At tt the DQS pad crossing is 19.6 ps (rise) and 36.0 ps (fall) earlier than the DQ table crossing, through the channel and the 19 mV pull-up shift | DQS is modelled through its own channel with the pull-up and the static preamble |
 | The channel solve took 21 to 29 CPU seconds | OpenBLAS threads spun through about 1,000 small solves | One BLAS thread during the solve |
-| The block runs took about 26 CPU minutes a corner, against 6, and the lane bench about 46 CPU minutes a corner, against 20 (`make model CORNER=tt`) | The two strobe runs (23 code windows through the whole DQS half and the byte load, 75 to 80 ns of simulation) took about 60% of the block cost. ngspice spends most of its time evaluating the PSP transistors (about 13 µs a transistor an iteration), so the cost follows transistors times time steps | The strobe table now comes from one whole-path run at mid codes (13 strobe cycles through channel, receiver, gate, line, tree and byte load) for the fixed delay and the first cycles, and one code run of gate, delay line and tree alone (about 400 transistors, the byte as 185 fF a wire) for the code dependence. With KLU in every run, the block runs cost 775, 629 and 742 CPU s at tt, slow and fast (one run each on this machine, `benches/lane.py --mode model`), against 1218 s at tt before |
+| The block runs took about 26 CPU minutes a corner, against 6, and the lane bench about 46 CPU minutes a corner, against 20 (`make model CORNER=tt`) | The two strobe runs (23 code windows through the whole DQS half and the byte load, 75 to 80 ns of simulation) took about 60% of the block cost. ngspice spends most of its time evaluating the PSP transistors (about 13 µs a transistor an iteration), so the cost follows transistors times time steps | The strobe table now comes from one whole-path run at mid codes (13 strobe cycles through channel, receiver, gate, line, tree and byte load) for the fixed delay and the first cycles, and one code run of gate, delay line and tree alone (about 400 transistors, the byte as 185 fF a wire) for the code dependence. With KLU in every run, the block runs cost 775, 629 and 742 CPU s at tt, slow and fast (one run each on this machine, `benches/lane.py --mode model`), against 1218 s at tt before, and 824, 634 and 770 CPU s in the lane bench of the CI run of commit 398d273, where the whole `.ci/run` took 152 CPU minutes with the model bench in the sign-off run |
 | Block runs from the operating point at full supply, to save the 30 ns supply ramp, cost more, not less | The operating point took source stepping (about 3,000 iterations of the whole deck), while the quiet ramp costs few time steps. In the lane, the floating plates of the deskew's open switches took values that moved the slicer-input eye from 389 to 369 ps and, with KLU, to 334 ps | Every run starts with the supply ramp again |
 | Twenty-three gate, delay line and tree copies side by side, one a code, cost 1070 CPU s at tt, more than the stepped whole-path runs | Nine thousand transistors switch for 10 ns, and every copy needs about seven strobe cycles before its delay settles (below) | One copy with the codes stepping every 4 ns (280 CPU s at trtol 1, 182 CPU s at trtol 3) |
 | After the static preamble the delay line runs 15 ps fast at starve 13 and 7 ps fast at mid codes, and takes about seven strobe cycles to settle (tt, gate, line and tree alone from the operating point) | The first edges of a burst kick the starve bias (pbias 10 mV low), which recovers in about 5 ns. Four times the hold capacitance only cut the first-cycle error from 15 to 9 ps and slowed the recovery | Kept; the whole-path run takes its settled delay over cycles 9 to 12 (0.7, 1.6 and 0.7 ps spread at tt, slow and fast) and gives the first four cycles apart, as the model needs. A starve reference with a lower impedance is the next attempt |
