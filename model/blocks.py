@@ -490,22 +490,37 @@ def deskew_table(measured):
 
 
 # ------------------------------------------------------------------------
-# Whole data path: pad to slicer inputs, lone bits
+# Whole data path: pad to slicer inputs, runs of every length
 # ------------------------------------------------------------------------
 
-# A lone one and a lone zero after six of the other value. The first two rises (bits 6 and 13)
-# follow six zeros, the last two falls (bits 19 and 26) follow six ones.
-LONE_BITS  = [0] * 6 + [1] + [0] * 6 + [1] * 6 + [0] + [1] * 6 + [0] * 4
-RUN_RISES  = (0, 1)
-RUN_FALLS  = (1, 2)
-LONE_ONE   = 6
-LONE_ZERO  = 19
+# Runs of one to six bits of each value after six zeros, so that a rise follows a run of 6, 1, 2,
+# 3, 4, 5 and 6 zeros and a fall a run of 1 to 6 ones and then of 1 again. The fixed delay of each
+# edge is taken after runs of six (the two rises at bits 6 and 48, the fall at bit 42). At slow a
+# rise after six zeros came 136 ps later than one after five in the lane, so the data path's delay
+# after the preamp is measured against the run ahead of each edge.
+RUN_BITS   = ([0] * 6 + [1] + [0] + [1] * 2 + [0] * 2 + [1] * 3 + [0] * 3 + [1] * 4 + [0] * 4
+              + [1] * 5 + [0] * 5 + [1] * 6 + [0] * 6 + [1] + [0] * 4)
+RUNS       = 6
+
+
+def run_lengths(bits):
+    """{edge: [(bit, run)]}: every transition of a burst that starts low, with the length of the run
+    of equal bits ahead of it."""
+    found = {edge: [] for edge in measure.EDGES}
+    run = 1
+    for index in range(1, len(bits)):
+        if bits[index] != bits[index - 1]:
+            found["rise" if bits[index] else "fall"].append((index, run))
+            run = 1
+        else:
+            run += 1
+    return found
 
 
 def data_path_deck(values, channel_path):
     vdd = values["vdd"]
-    level, enable = stimulus.dq_pwl(LONE_BITS, BURST_START)
-    quiet, quiet_en = stimulus.dq_pwl([0] * len(LONE_BITS), BURST_START)
+    level, enable = stimulus.dq_pwl(RUN_BITS, BURST_START)
+    quiet, quiet_en = stimulus.dq_pwl([0] * len(RUN_BITS), BURST_START)
     clock = (f"vsrc_clk src_clk 0 pulse(0 {vdd} {BURST_START:.4e} 50p 50p 450p 1n)\n"
              f"vsrc_clkb src_clkb 0 pulse({vdd} 0 {BURST_START:.4e} 50p 50p 450p 1n)\n"
              "rsrc_clk src_clk clk 100\nrsrc_clkb src_clkb clkb 100\n")
@@ -518,41 +533,43 @@ def data_path_deck(values, channel_path):
             static_code("code", DESKEW_MID, 6, vdd),
             "xdq dq_pad vref code5 code4 code3 code2 code1 code0 clk clkb load\n"
             "+ q7 q6 q5 q4 q3 q2 q1 q0 ib_pre_dq ib_lc_dq vdd 0 lane_dq\n"]
-    stop = BURST_START + len(LONE_BITS) * UI + 1.5e-9
+    stop = BURST_START + len(RUN_BITS) * UI + LONGEST
     vectors = ["v(dq_pad)", "v(vref)", "v(xdq.dq_pp)", "v(xdq.dq_pn)", "v(xdq.dq_d)", "v(xdq.dq_db)", "v(ib_pre_dq)"]
     return "".join(text), stop, vectors
 
 
 def data_path(waves):
-    """Settled pad-to-slicer delays at mid deskew and the width lone bits lose after the preamp."""
+    """Pad-to-slicer delay of each edge after runs of six at mid deskew, and the delay after the
+    preamp of each edge after a run of 1 to 6 less that after a run of six. Crossings at the pad,
+    the preamp output and the slicer inputs are paired by count, because the path holds several
+    edges at once at slow."""
     t = waves["time"]
     bias_settled(t, waves, ["ib_pre_dq"], BIAS_SETTLE)
     pad = waves["v(dq_pad)"] - waves["v(vref)"]
     preamp = waves["v(xdq.dq_pp)"] - waves["v(xdq.dq_pn)"]
     slicer = waves["v(xdq.dq_d)"] - waves["v(xdq.dq_db)"]
     found = {}
-    for edge, chosen in (("rise", RUN_RISES), ("fall", RUN_FALLS)):
-        launched = measure.crossings(t, pad, 0.0, edge)
-        launched = launched[launched > BURST_START]
-        arrived = measure.crossings(t, slicer, 0.0, edge)
-        arrived = arrived[arrived > BURST_START]
-        expected = sum(1 for first, second in zip(LONE_BITS, LONE_BITS[1:]) if second - first == (1 if edge == "rise" else -1))
-        if launched.size != expected or arrived.size != expected:
-            raise BlockError(f"{launched.size} {edge} edges at the pad and {arrived.size} at the slicer inputs, "
-                             f"not {expected} each")
-        delays = arrived - launched
-        if np.any(delays <= 0) or np.any(delays > LONGEST):
-            raise BlockError(f"data {edge} delays out of order: {', '.join(f'{1e12 * d:.0f}' for d in delays)} ps")
-        found[edge] = float(np.mean(delays[list(chosen)]))
-    found["lone_one"] = lone_loss(t, preamp, slicer, BURST_START + LONE_ONE * UI, "one")
-    found["lone_zero"] = lone_loss(t, preamp, slicer, BURST_START + LONE_ZERO * UI, "zero")
+    for edge, transitions in run_lengths(RUN_BITS).items():
+        crossings = []
+        for name, wave in (("pad", pad), ("preamp output", preamp), ("slicer inputs", slicer)):
+            times = measure.crossings(t, wave, 0.0, edge)
+            times = times[times > BURST_START]
+            if times.size != len(transitions):
+                raise BlockError(f"{times.size} {edge} crossings at the {name}, not {len(transitions)}")
+            crossings.append(times)
+        launched, middle, arrived = crossings
+        if np.any(middle <= launched) or np.any(arrived <= middle) or np.any(arrived - launched > LONGEST):
+            raise BlockError(f"data {edge} crossings out of order: "
+                             f"{', '.join(f'{1e12 * d:.0f}' for d in arrived - launched)} ps from pad to slicer")
+        runs = np.array([run for _, run in transitions])
+        if not set(range(1, RUNS + 1)) <= set(runs.tolist()):
+            raise BlockError(f"the data pattern lacks a {edge} after some run of 1 to {RUNS}")
+        settled = runs >= RUNS
+        found[edge] = float(np.mean((arrived - launched)[settled]))
+        after = arrived - middle
+        reference = float(np.mean(after[settled]))
+        found[f"run_{edge}"] = [float(np.mean(after[runs == run]) - reference) for run in range(1, RUNS + 1)]
     return found
-
-
-def lone_loss(t, preamp, slicer, after, sense):
-    before = measure.pulse_width(t, preamp, 0 * preamp, after, sense)
-    later = measure.pulse_width(t, slicer, 0 * slicer, after, sense)
-    return before - later
 
 
 # ------------------------------------------------------------------------
@@ -804,7 +821,7 @@ def assemble(values, folder, waves, plan):
         middle_code = deskew[edge][DESKEW_MID]
         blocks[f"data_{edge}_ps"] = [(data[edge] + value - middle_code) / PS for value in deskew[edge]]
     blocks["preamp"] = preamp(waves["preamp"])
-    blocks["lone_bit_ps"] = {"one": data["lone_one"] / PS, "zero": data["lone_zero"] / PS}
+    blocks["run_shift_ps"] = {edge: [value / PS for value in data[f"run_{edge}"]] for edge in measure.EDGES}
     found = slicer(waves["slicer"], values["vdd"])
     centre = found.pop("sampling_offset_ps")
     blocks["slicer"] = found
@@ -822,7 +839,11 @@ def assemble(values, folder, waves, plan):
                "strobe_starve_step_max_ps": max(steps) / PS,
                "strobe_starve_range_ps": (shift["rise"][(15, DCD_MID)] - shift["rise"][(0, DCD_MID)]) / PS,
                "data_rise_mid_ps": data["rise"] / PS,
-               "data_fall_mid_ps": data["fall"] / PS}
+               "data_fall_mid_ps": data["fall"] / PS,
+               "run1_rise_shift_ps": data["run_rise"][0] / PS,
+               "run1_fall_shift_ps": data["run_fall"][0] / PS,
+               "run5_rise_shift_ps": data["run_rise"][4] / PS,
+               "run5_fall_shift_ps": data["run_fall"][4] / PS}
     return blocks, figures
 
 

@@ -54,7 +54,7 @@ STARVE_CODES  = 16
 DCD_CODES     = 8
 DESKEW_CODES  = 64
 FIRST_EDGES   = 4
-LONE_BIT_CODE = 32
+RUNS          = 6
 
 
 class BlockFileError(ValueError):
@@ -108,7 +108,7 @@ def check_blocks(blocks):
     """The block file as checked NumPy arrays; BlockFileError names the first problem."""
     keys = ("corner", "source", "ui_ps", "strobe_rise_ps", "strobe_fall_ps", "strobe_first_ps",
             "strobe_high_pad_first_ps", "strobe_high_pins_first_ps", "data_rise_ps", "data_fall_ps",
-            "preamp", "lone_bit_ps", "slicer")
+            "preamp", "run_shift_ps", "slicer")
     _section("the block file", blocks, keys)
     for key in ("corner", "source"):
         if not isinstance(blocks[key], str) or not blocks[key]:
@@ -122,7 +122,7 @@ def check_blocks(blocks):
 
     first = _section("strobe_first_ps", blocks["strobe_first_ps"], ("rise", "fall"))
     preamp = _section("preamp", blocks["preamp"], ("dt_ps", "step_mv", "amplitude_mv", "dc_in_mv", "dc_out_mv"))
-    lone = _section("lone_bit_ps", blocks["lone_bit_ps"], ("one", "zero"))
+    runs = _section("run_shift_ps", blocks["run_shift_ps"], ("rise", "fall"))
     slicer = _section("slicer", blocks["slicer"], ("aperture_ps", "offset_mv", "resolve_mv", "clk_to_q_ps"))
 
     checked = {
@@ -141,8 +141,8 @@ def check_blocks(blocks):
         "amplitude_mv": _number("preamp.amplitude_mv", preamp["amplitude_mv"]),
         "dc_in_mv": _vector("preamp.dc_in_mv", preamp["dc_in_mv"], shortest=3),
         "dc_out_mv": _vector("preamp.dc_out_mv", preamp["dc_out_mv"], shortest=3),
-        "lone_one_ps": _number("lone_bit_ps.one", lone["one"]),
-        "lone_zero_ps": _number("lone_bit_ps.zero", lone["zero"]),
+        "run_rise_ps": _vector("run_shift_ps.rise", runs["rise"], RUNS),
+        "run_fall_ps": _vector("run_shift_ps.fall", runs["fall"], RUNS),
         "aperture_ps": _number("slicer.aperture_ps", slicer["aperture_ps"]),
         "slicer_offset_mv": _number("slicer.offset_mv", slicer["offset_mv"]),
     }
@@ -474,20 +474,20 @@ class Transitions:
     isi_ps is the preamp-output crossing against that of the data-table pattern for the same
     edge, placed in the frame of the table pattern's mean pad crossing. slope_mv_per_ps is the
     input-referred slope at the crossing, pad_to_preamp_ps the table pattern's delay by edge,
-    and opens_lone and closes_lone are +1 or -1 where the transition starts or ends a lone one
-    or zero."""
+    and run the length of the run of equal bits ahead of the transition, at most RUNS."""
     rise: np.ndarray
     isi_ps: np.ndarray
     slope_mv_per_ps: np.ndarray
-    opens_lone: np.ndarray
-    closes_lone: np.ndarray
+    run: np.ndarray
     pad_to_preamp_ps: dict
 
 
-# Data-table pattern of the whole-path data run, aggressors quiet. Its delays are the mean of
-# two rises after six zeros (bits 6 and 13) and two falls after six ones (bits 19 and 26).
-TABLE_BITS  = (0,) * 6 + (1,) + (0,) * 6 + (1,) * 6 + (0,) + (1,) * 6 + (0,) * 4
-TABLE_EDGES = {"rise": (6, 13), "fall": (19, 26)}
+# Data-table pattern of the whole-path data run (RUN_BITS of model/blocks.py), aggressors quiet:
+# runs of one to six bits of each value after six zeros. Its delays are the mean of the two rises
+# after six zeros (bits 6 and 48) and the fall after six ones (bit 42).
+TABLE_BITS  = ((0,) * 6 + (1,) + (0,) + (1,) * 2 + (0,) * 2 + (1,) * 3 + (0,) * 3 + (1,) * 4 + (0,) * 4
+               + (1,) * 5 + (0,) * 5 + (1,) * 6 + (0,) * 6 + (1,) + (0,) * 4)
+TABLE_EDGES = {"rise": (6, 48), "fall": (42,)}
 TABLE_LEAD  = 8
 
 
@@ -623,12 +623,9 @@ def transitions(checked):
     at = np.round(crossing / DT_PS).astype(int) % output.size
     slope_in = slope[at] / step_gain(checked)
 
-    following = np.roll(bits, -1)
-    lone = (bits != previous) & (bits != following)
-    sign = np.where(bits == 1, 1, -1)
-    opens = np.where(lone[boundary], sign[boundary], 0)
-    closes = np.where(lone[boundary - 1], sign[boundary - 1], 0)
-    return Transitions(rise, isi, slope_in, opens, closes, delay)
+    # the run ahead of each transition: the gap back to the transition before it, round the period
+    run = np.minimum(np.diff(np.r_[boundary[-1] - bits.size, boundary]), RUNS)
+    return Transitions(rise, isi, slope_in, run, delay)
 
 
 _TRANSITIONS = {}
@@ -656,30 +653,15 @@ def mean_delay_ps(checked, code):
     return 0.5 * (checked["data_rise_ps"][code] + checked["data_fall_ps"][code])
 
 
-def lone_bit_extra_ps(checked, found):
-    """Width a lone one and a lone zero lose after the preamp beyond the settled difference of the
-    data path there: L - (post_rise - post_fall) for a one and the mirror for a zero, at the code
-    of the lone-bit run. Each code's own difference then comes in through its D_rise and D_fall."""
-    post_rise = checked["data_rise_ps"][LONE_BIT_CODE] - found.pad_to_preamp_ps["rise"]
-    post_fall = checked["data_fall_ps"][LONE_BIT_CODE] - found.pad_to_preamp_ps["fall"]
-    return checked["lone_one_ps"] - (post_rise - post_fall), checked["lone_zero_ps"] - (post_fall - post_rise)
-
-
 def slicer_crossings_ps(checked, code, found):
-    """x_j = D_edge(c) - M(c) + ISI_j + lone-bit shift + slicer offset shift, per transition."""
+    """x_j = D_edge(c) - M(c) + ISI_j + R_edge(run_j) + slicer offset shift, per transition, where
+    R_edge(n) is the data path's delay after the preamp for an edge after a run of n equal bits
+    less that after a run of six, measured at deskew code 32 and taken for every code."""
     rise = found.rise
     skew = np.where(rise, checked["data_rise_ps"][code], checked["data_fall_ps"][code]) - mean_delay_ps(checked, code)
-    extra_one, extra_zero = lone_bit_extra_ps(checked, found)
-
-    # a lone bit loses half its extra width at each edge
-    extra = {1: extra_one, -1: extra_zero}
-    shift = np.zeros(rise.size)
-    for sign, width in extra.items():
-        shift += np.where(found.opens_lone == sign, width / 2, 0.0)
-        shift -= np.where(found.closes_lone == sign, width / 2, 0.0)
-
+    runs = np.where(rise, checked["run_rise_ps"][found.run - 1], checked["run_fall_ps"][found.run - 1])
     offset = np.where(rise, 1.0, -1.0) * checked["slicer_offset_mv"] / SLICER_SLOPE_MV_PER_PS
-    return skew + found.isi_ps + shift + offset
+    return skew + found.isi_ps + runs + offset
 
 
 def crossing_sigma_ps(found):

@@ -232,3 +232,55 @@ def test_settling_time_is_the_last_time_outside_one_percent():
     v = 0.5 * (1 - np.exp(-t / (4 * NS)))
     # 0.5 * exp(-t / 4 ns) falls to 5 mV at t = 4 ns * ln(100)
     assert blocks.settling_time(t, v) == pytest.approx(4 * NS * np.log(100), abs=0.02 * NS)
+
+
+# ------------------------------------------------------------------------
+# Whole data path
+# ------------------------------------------------------------------------
+
+def run_shift(edge, run):
+    """Known delay after the preamp against a run of six: rises 10 ps earlier for each bit short of
+    six, a fall after a lone one 20 ps early."""
+    if edge == "rise":
+        return -10 * PS * (6 - min(run, 6))
+    return -20 * PS if run == 1 else 0.0
+
+
+def data_waves(lose=None):
+    """Pad, preamp and slicer-input waves of the run pattern, 600 ps and then 1900 ps plus the run
+    shift apart; lose drops the preamp crossing of one transition (and its slicer crossing)."""
+    transitions = sorted((bit, edge, run) for edge, found in blocks.run_lengths(blocks.RUN_BITS).items()
+                         for bit, run in found)
+    pad = [blocks.BIAS_SETTLE + 2 * blocks.TCK + bit * blocks.UI for bit, _, _ in transitions]
+    preamp = [time + 600 * PS for time in pad]
+    slicer = [time + 1900 * PS + run_shift(edge, run) for time, (_, edge, run) in zip(preamp, transitions)]
+    if lose is not None:
+        del preamp[lose:lose + 2]
+        del slicer[lose:lose + 2]
+    stop = pad[-1] + 5 * NS
+    t, pad_wave = square(pad, stop)
+    _, preamp_wave = square(preamp, stop)
+    _, slicer_wave = square(slicer, stop)
+    zero = np.zeros_like(t)
+    return {"time": t, "v(dq_pad)": pad_wave, "v(vref)": zero, "v(xdq.dq_pp)": preamp_wave, "v(xdq.dq_pn)": zero,
+            "v(xdq.dq_d)": slicer_wave, "v(xdq.dq_db)": zero, "v(ib_pre_dq)": np.full_like(t, 0.5)}
+
+
+def test_run_pattern_holds_every_run_of_one_to_six_each_way():
+    found = blocks.run_lengths(blocks.RUN_BITS)
+    for edge in ("rise", "fall"):
+        assert {run for _, run in found[edge]} == set(range(1, 7))
+    assert found["rise"][0] == (6, 6) and found["fall"][0] == (7, 1)
+
+
+def test_data_path_gives_the_settled_delays_and_the_run_shifts():
+    found = blocks.data_path(data_waves())
+    assert found["rise"] == pytest.approx(2500 * PS, abs=1 * PS)
+    assert found["fall"] == pytest.approx(2500 * PS, abs=1 * PS)
+    assert found["run_rise"] == pytest.approx([-50 * PS, -40 * PS, -30 * PS, -20 * PS, -10 * PS, 0.0], abs=1 * PS)
+    assert found["run_fall"] == pytest.approx([-20 * PS, 0.0, 0.0, 0.0, 0.0, 0.0], abs=1 * PS)
+
+
+def test_data_path_fails_on_a_lost_transition():
+    with pytest.raises(blocks.BlockError, match="crossings at the preamp output"):
+        blocks.data_path(data_waves(lose=5))

@@ -13,7 +13,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import eye, stimulus  # noqa: E402
+from model import blocks, eye, stimulus  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 UI_PS = 500.0
@@ -65,7 +65,7 @@ def ideal_transitions(checked):
     boundary = np.flatnonzero(bits != np.roll(bits, 1))
     count = boundary.size
     return eye.Transitions(bits[boundary] == 1, np.zeros(count), np.full(count, np.inf),
-                           np.zeros(count, dtype=int), np.zeros(count, dtype=int), {"rise": 0.0, "fall": 0.0})
+                           np.full(count, eye.RUNS), {"rise": 0.0, "fall": 0.0})
 
 
 def aligned_pads(checked):
@@ -124,10 +124,29 @@ def test_two_tap_pulse_eye_width(ideal, monkeypatch):
     assert eye.slicer_eye_width_ps(ideal) == pytest.approx(expected, abs=0.5)
 
 
-def test_lone_bit_loss_narrows_the_eye(ideal, monkeypatch):
+def test_an_early_fall_after_a_lone_one_narrows_the_eye(ideal, monkeypatch):
+    # every fall after a run of one 1 comes 40 ps early, every other edge on time
     monkeypatch.setattr(eye, "pad_pulses", fake_pulses(360.0))
-    ideal["lone_bit_ps"]["one"] = 40.0
+    ideal["run_shift_ps"]["fall"][0] = -40.0
     assert eye.slicer_eye_width_ps(ideal) == pytest.approx(UI_PS - 40.0, abs=0.5)
+    assert eye.timing_eye_ps(ideal) == pytest.approx([0.0, UI_PS - 40.0], abs=0.5)
+
+
+def test_a_late_rise_after_long_runs_narrows_the_eye_from_the_other_side(ideal, monkeypatch):
+    # rises after five zeros 30 ps late against those after six and more, the rest on time
+    monkeypatch.setattr(eye, "pad_pulses", fake_pulses(360.0))
+    ideal["run_shift_ps"]["rise"][4] = 30.0
+    assert eye.slicer_eye_width_ps(ideal) == pytest.approx(UI_PS - 30.0, abs=0.5)
+    assert eye.timing_eye_ps(ideal) == pytest.approx([30.0, UI_PS], abs=0.5)
+
+
+def test_run_lengths_of_the_prbs7_transitions(ideal, monkeypatch):
+    # PRBS7 holds 64 runs a period: 32 of one bit, 16 of two and so on, 2 of six and 1 of seven,
+    # and a run of seven counts as six
+    monkeypatch.setattr(eye, "pad_pulses", fake_pulses(360.0))
+    found = eye.transitions(eye.check_blocks(ideal))
+    counts = [int(np.sum(found.run == run)) for run in range(1, 7)]
+    assert counts == [32, 16, 8, 4, 2, 2]
 
 
 def test_aperture_shrinks_timing_eye(ideal, monkeypatch):
@@ -139,10 +158,8 @@ def test_aperture_shrinks_timing_eye(ideal, monkeypatch):
 
 def test_rise_late_data_path_moves_crossings(ideal, monkeypatch):
     # Rising edges 40 ps later than falling: the mean moves 20 ps and the eye closes by 40 ps.
-    # The same difference narrows every lone one and widens every lone zero.
     monkeypatch.setattr(eye, "pad_pulses", fake_pulses(360.0))
     ideal["data_rise_ps"] = [40.0] * 64
-    ideal["lone_bit_ps"] = {"one": 40.0, "zero": -40.0}
     assert eye.slicer_eye_width_ps(ideal) == pytest.approx(UI_PS - 40.0, abs=0.5)
     assert eye.timing_eye_ps(ideal) == pytest.approx([20.0, UI_PS - 20.0], abs=0.5)
 
@@ -226,7 +243,7 @@ def edited(blocks, change):
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda blocks: blocks.pop("lone_bit_ps"), "no key lone_bit_ps"),
+    (lambda blocks: blocks.pop("run_shift_ps"), "no key run_shift_ps"),
     (lambda blocks: blocks["preamp"].pop("dc_out_mv"), "preamp has no key dc_out_mv"),
     (lambda blocks: blocks["data_rise_ps"].pop(), "data_rise_ps must hold 64 values, not 63"),
     (lambda blocks: blocks["strobe_rise_ps"].pop(), "strobe_rise_ps must be 16 starve rows"),
@@ -358,3 +375,10 @@ def test_strobe_late_at_the_pads_moves_margins(ideal, ideal_lane, monkeypatch):
     assert result["margin_early_ui"] == pytest.approx(IDEAL_MARGIN, abs=1e-4)
     assert result["first_four_early_ui"] == pytest.approx(IDEAL_MARGIN - 30 / UI_PS, abs=1e-4)
     assert eye.strobe_position_ps(ideal, 8, 4, 32) == pytest.approx({"rise_ps": 20.0, "fall_ps": 0.0}, abs=1e-6)
+
+
+def test_table_pattern_is_the_data_path_run_pattern():
+    assert list(eye.TABLE_BITS) == blocks.RUN_BITS
+    found = blocks.run_lengths(blocks.RUN_BITS)
+    for edge, bits in eye.TABLE_EDGES.items():
+        assert tuple(bit for bit, run in found[edge] if run >= eye.RUNS) == bits

@@ -64,7 +64,6 @@ def test_aperture_and_rise_fall_difference(ideal, monkeypatch):
     monkeypatch.setattr(eye, "pad_pulses", clean_channel)
     ideal["slicer"]["aperture_ps"] = 30.0
     ideal["data_rise_ps"][17] = 20.0
-    ideal["lone_bit_ps"] = {"one": 0.0, "zero": 0.0}
     early, late = timing.from_blocks(ideal)["eye_ps"]
     assert early == pytest.approx(15.0 + 10.0, abs=0.5)
     assert late == pytest.approx(500.0 - 15.0 - 10.0, abs=0.5)
