@@ -80,7 +80,7 @@ A second review worked four more cases through the plan by reading only. Each on
      - At fast, with a 550 ps dqs_delay range, a bit 150 ps late with a 370 ps window hides its late edge in the coarse sweep, and a bit 150 ps early pulls starve to one end. Deskew can advance data by only 220 ps, so the late bit is placed from its visible edge and a false width, about 90 ps off centre.
      - Costs binding rows
      - The coarse sweep steps deskew towards 63 at starve 0 and towards 0 at starve 15 until both edges of every bit are seen, within the spare word clocks of the training budget.
-     - Built in ``rtl/rd_train.sv`` with the rule for a bit that passes at no starve code (C2). The logic bench trains {+150, 7 × -150} and its mirror to the end without the fail flag. Not met at fast on the model: in the model bench of the CI run (commit 398d273) the four ±150 ps sets end about 200 ps off the centre of their whole-burst window without the fail flag, with a 432 ps deskew range at fast.
+     - Built in ``rtl/rd_train.sv`` with the rule for a bit that passes at no starve code (C2). The logic bench trains {+150, 7 × -150} and its mirror to the end without the fail flag. Not met at fast on the model: in the model bench of the CI run (commit 2979822) the four ±150 ps sets end about 210 ps off the centre of their whole-burst window without the fail flag, with a 432 ps deskew range at fast.
    * - S2
      - ``open`` goes straight from the gate to the divider, while the strobe takes 0.7 ns or more through dqs_delay and the tree. If gate_en falls just after the ninth falling edge passes the gate, the divider is reset before the last load edge arrives, the final word is lost and the FIFO stays half a word out.
      - Blocks the design at some phases
@@ -115,7 +115,7 @@ The first all-transistor lane was read as netlists and waveforms. Each case belo
      - At slow a lone one after six zeros is 428 ps wide at the pad, 396 ps at the preamp output, 307 ps at the rx_lc output and 290 ps at the slicer input, so the rising strobe samples it 67 ps before its fall (4 errors in 128 bits).
      - Costs a binding row
      - A converter that keeps a lone bit's width within about 30 ps at slow, balanced deskew edges, and codes from training on a model whose eye holds lone bits.
-     - Open. ``benches/rx_lc_lone.sp`` shows the case. A resistive-load converter kept the lone one at 326 ps at the rx_lc output at slow, but the deskew at code 32 cut it to 130 ps and the converter starved the strobe path at slow, so it was withdrawn (design notes, section 2). The lane's codes now come from the logic trained on the model.
+     - Open. ``benches/rx_lc_lone.sp`` shows the case. A resistive-load converter kept the lone one at 326 ps at the rx_lc output at slow, but the deskew at code 32 cut it to 130 ps and the converter starved the strobe path at slow, so it was withdrawn (design notes, section 2). The lane's codes now come from the logic trained on the model. The slow lane's own waves show the delay after the preamp rising with the bits ahead of each edge (a rise after six zeros 134 ps later than one after five, a fall after a lone one up to 100 ps early). The model now takes that delay against the run ahead of each edge from its data run, and the slow lane in CI (commit 2979822) read 2 errors in 128 at codes 10, 7 and 32, against 5 before; the memory is longer than one run, and its cause in rx_lc or the deskew is not found yet.
    * - L2
      - After the static preamble the first strobe high times are 434 ps at tt and 392 ps at slow at the clock pins, against 483 ps settled at the pad.
      - Costs margin on the first bits
@@ -130,12 +130,12 @@ The first all-transistor lane was read as netlists and waveforms. Each case belo
      - Strobe minus data at starve 8 and deskew 32 is 38 ps at tt, -191 ps at slow and +165 ps at fast.
      - Risks training failures at slow
      - Fixed delays that track over corners, and the S1 extension for what remains.
-     - Partly met. Six CMOS cells were added to dqs_delay, and ``benches/dqs_delay.sp`` gives 297, 194 and 326 ps at tt, slow and fast against the deskew at code 32 in the same deck. The lane bench's block runs in CI (commit 398d273), with receiver, channel and byte load, give 266, 97 and 314 ps, so the whole path at slow is still outside 250 ± 100 ps, because the data path there delays rising data 104 ps more than falling data.
+     - Partly met. Six CMOS cells were added to dqs_delay, and ``benches/dqs_delay.sp`` gives 297, 194 and 326 ps at tt, slow and fast against the deskew at code 32 in the same deck. The lane bench's block runs in CI (commit 2979822), with receiver, channel and byte load, give 266, 102 and 315 ps, so the whole path at slow is still outside 250 ± 100 ps. At slow the data table's rise is the rise after six zeros, which comes about 130 ps later than the PRBS7 rises after shorter runs (L1).
    * - L5
      - The lane costs 3.4 CPU seconds a bit in CI and its whole-path tables about 30 CPU minutes a corner.
      - Risks CI
      - Code dependence from block runs, only the fixed delays from one whole-path run, shorter settling.
-     - Done for the lane and model benches. The strobe table takes its code dependence from one run of gate, delay line and tree alone with the codes stepping every 4 ns, and its fixed delay and first cycles from one whole-path run at mid codes; every run uses KLU. In CI (commit 398d273) the block runs cost 824, 634 and 770 CPU s at tt, slow and fast and the lane deck 787, 743 and 860 CPU s, and the model bench is in the sign-off run. ``.ci/run`` took 30.6 minutes on eight cores and 152 CPU minutes, tests included. The planted fault on a model row stays out: it would add about 37 CPU minutes, and its rows already fail at slow and fast. Starting every run from the operating point at full supply was tried and cost more (design notes, section 7).
+     - Done for the lane and model benches. The strobe table takes its code dependence from one run of gate, delay line and tree alone with the codes stepping every 4 ns, and its fixed delay and first cycles from one whole-path run at mid codes; every run uses KLU. In CI (commit 2979822) the block runs cost 794, 592 and 748 CPU s at tt, slow and fast and the lane deck 771, 739 and 820 CPU s, and the model bench is in the sign-off run. ``.ci/run`` took 29.3 minutes on eight cores and 149 CPU minutes, tests included. The planted fault on a model row stays out: it would add about 37 CPU minutes, and its rows already fail at slow and fast. Starting every run from the operating point at full supply was tried and cost more (design notes, section 7).
    * - L6
      - The bias start-up pull-up draws 0.2 µA and the lane waits 55 ns after the ramp.
      - Risks start-up

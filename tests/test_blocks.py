@@ -27,6 +27,21 @@ def square(edges, stop, start_level=-1.0):
     return grid, np.interp(grid, times, levels)
 
 
+def edge_waves(source, output, stop, nodes, lost=None):
+    """A source and an output square wave on their edges, the negative legs at zero and a steady
+    bias node, as a run would give them: nodes names the source pair, the output pair and the bias
+    node. lost drops one output edge pair."""
+    output = list(output)
+    if lost is not None:
+        del output[lost:lost + 2]
+    t, source_wave = square(source, stop)
+    _, output_wave = square(output, stop)
+    zero = np.zeros_like(t)
+    source_p, source_n, output_p, output_n, bias = nodes
+    return {"time": t, f"v({source_p})": source_wave, f"v({source_n})": zero, f"v({output_p})": output_wave,
+            f"v({output_n})": zero, f"v({bias})": np.full_like(t, 0.5)}
+
+
 # ------------------------------------------------------------------------
 # Bias check
 # ------------------------------------------------------------------------
@@ -57,14 +72,7 @@ def path_waves(lost=None):
         edge = "rise" if number % 2 == 0 else "fall"
         extra = EXTRA[edge][number // 2] if number < 8 else 0.0
         pins.append(time + PATH_DELAY[edge] + extra)
-    if lost is not None:
-        del pins[lost:lost + 2]
-    stop = pad[-1] + 4 * NS
-    t, pad_wave = square(pad, stop)
-    _, pin_wave = square(pins, stop)
-    zero = np.zeros_like(t)
-    return {"time": t, "v(dqs_pad_t)": pad_wave, "v(dqs_pad_c)": zero, "v(clk)": pin_wave, "v(clkb)": zero,
-            "v(ib_pre_dqs)": np.full_like(t, 0.5)}
+    return edge_waves(pad, pins, pad[-1] + 4 * NS, ("dqs_pad_t", "dqs_pad_c", "clk", "clkb", "ib_pre_dqs"), lost)
 
 
 def test_strobe_path_reads_the_settled_delay_and_the_first_edges():
@@ -101,14 +109,7 @@ def code_waves(plan, drift=0.0, lost=None):
         index = max(index for index, start in enumerate(starts[:-1]) if start <= time)
         extra = drift if index == len(plan) - 1 else 0.0
         pins.append(time + code_delay(plan[index], "rise" if number % 2 == 0 else "fall") + extra)
-    if lost is not None:
-        del pins[lost:lost + 2]
-    stop = starts[-1] + 4 * NS
-    t, source = square(launches, stop)
-    _, output = square(pins, stop)
-    zero = np.zeros_like(t)
-    return {"time": t, "v(dqs_cm)": source, "v(dqs_cmb)": zero, "v(clk)": output, "v(clkb)": zero,
-            "v(ib_delay)": np.full_like(t, 0.5)}
+    return edge_waves(launches, pins, starts[-1] + 4 * NS, ("dqs_cm", "dqs_cmb", "clk", "clkb", "ib_delay"), lost)
 
 
 def test_strobe_codes_give_each_code_against_mid_codes_with_its_sign():

@@ -17,31 +17,32 @@ The read logic (`rtl/`) trains the byte itself: it places the strobe gate on the
 
 Every figure below comes from the schematic (no block is drawn yet) or from the model, and names the run that made it. Only SIGNOFF PASS from `signoff run` is signed off, and every row that is not met stands in `signoff/pending`.
 
-The CI run that made them (`.ci/run` on a clean clone of commit 398d273, eight cores) took 30.6 minutes and 152 CPU minutes (user 9119 s, system 53 s), the tests included. `signoff run signoff/lane.toml` ended SIGNOFF OPEN: 13 of 24 rows met, every failure on the pending list, and both planted faults caught (`logic_gray_pointer_lag` by the logic bench, `rx_preamp_sink_width_typo`, a typed sink width in the DQ preamp, by rx_offset).
+The CI run that made them (`.ci/run` on a clean clone of commit 2979822, eight cores) took 29.3 minutes and 149 CPU minutes (user 8863 s, system 51 s), the tests included. `signoff run signoff/lane.toml` ended SIGNOFF OPEN: 13 of 24 rows met, every failure on the pending list, and both planted faults caught (`logic_gray_pointer_lag` by the logic bench, `rx_preamp_sink_width_typo`, a typed sink width in the DQ preamp, by rx_offset).
 
 ### 1.1 Lane
 
-The lane figures below come from the lane bench (`benches/lane.py`) as `signoff run signoff/lane.toml` ran it in `.ci/run` on a clean clone of commit 398d273. At each corner the bench runs the block runs, builds the model's timing file from them, trains the read logic (RTL in Icarus) on that model for a zero-skew byte, and runs the all-transistor lane at the codes the logic found. Each lane run carries 128 bits of PRBS7 with both aggressors, so it proves no low error rate.
+The lane figures below come from the lane bench (`benches/lane.py`) as `signoff run signoff/lane.toml` ran it in `.ci/run` on a clean clone of commit 2979822. At each corner the bench runs the block runs, builds the model's timing file from them, trains the read logic (RTL in Icarus) on that model for a zero-skew byte, and runs the all-transistor lane at the codes the logic found. Each lane run carries 128 bits of PRBS7 with both aggressors, so it proves no low error rate.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| PRBS7 bit errors, bits compared (schematic) | 0 of 128 | 5 of 128 | 0 of 128 | 0 errors, at least 127 bits |
-| Codes trained on the model (starve, dcd, deskew) | 8, 7, 33 | 11, 7, 32 | 7, 7, 34 | |
-| Differential eye at the DQ preamp output (schematic) | 579 mV | 462 mV | 567 mV | at least 120 mV at slow, extracted (pending) |
-| Preamp eye, model against schematic | 3.0% | 1.6% | 1.6% | at most 20% |
-| Strobe position at the slicer pins, model against schematic | 35.2 ps | 185.7 ps | 20.5 ps | at most 15 ps (pending) |
-| Eye width at the slicer inputs, schematic and model | 390, 443 ps | 135, 242 ps | 413, 446 ps | |
-| Data path rise and fall delay, pad to slicer inputs at deskew 32 (block runs) | 1595, 1587 ps | 2315, 2211 ps | 1165, 1157 ps | |
-| Strobe minus data at starve 8 and deskew 32 (block runs) | 266 ps | 97 ps | 314 ps | design target 250 ± 100 ps |
+| PRBS7 bit errors, bits compared (schematic) | 0 of 128 | 2 of 128 | 0 of 128 | 0 errors, at least 127 bits |
+| Codes trained on the model (starve, dcd, deskew) | 7, 7, 30 | 10, 7, 32 | 7, 7, 36 | |
+| Differential eye at the DQ preamp output (schematic) | 578 mV | 461 mV | 567 mV | at least 120 mV at slow, extracted (pending) |
+| Preamp eye, model against schematic | 3.2% | 1.7% | 1.6% | at most 20% |
+| Strobe position at the slicer pins, model against schematic | 17.7 ps | 130.7 ps | 10.1 ps | at most 15 ps (pending) |
+| Eye width at the slicer inputs, schematic and model | 392, 418 ps | 133, 288 ps | 413, 448 ps | |
+| Data path rise and fall delay after runs of six, pad to slicer inputs at deskew 32 (block runs) | 1595, 1586 ps | 2290, 2225 ps | 1166, 1154 ps | |
+| Delay after the preamp of a rise and a fall after a run of one, against a run of six (block runs) | -26, -37 ps | -82, -102 ps | -31, -15 ps | |
+| Strobe minus data at starve 8 and deskew 32 (block runs) | 266 ps | 102 ps | 315 ps | design target 250 ± 100 ps |
 | Starve steps and range in the strobe table (block runs) | 33.2 to 48.5 ps, 630 ps | 41.3 to 52.1 ps, 672 ps | 35.4 to 41.6 ps, 571 ps | steps at most 60 ps, range at least 550 ps |
-| First four strobe high times at the pads (ps) | 448, 470, 476, 478 | 451, 473, 478, 480 | 445, 466, 473, 476 | |
-| First four strobe high times at the clock pins (ps) | 443, 477, 484, 487 | 386, 467, 479, 486 | 456, 480, 486, 488 | |
+| First four strobe high times at the pads (ps) | 448, 470, 476, 479 | 451, 473, 477, 480 | 445, 466, 473, 476 | |
+| First four strobe high times at the clock pins (ps) | 442, 479, 486, 488 | 390, 469, 481, 487 | 456, 480, 486, 489 | |
 | Energy per bit, DQS path at one eighth (schematic) | 1.12 pJ | 1.00 pJ | 1.30 pJ | at most 4 pJ at tt (3 pJ stretch) |
-| CPU seconds of the block runs and of the lane deck | 824, 787 | 634, 743 | 770, 860 | |
+| CPU seconds of the block runs and of the lane deck | 794, 771 | 592, 739 | 748, 820 | |
 
-The model's 1e-12 timing margins at the zero-skew byte's trained codes, printed by the same runs with 3 ps rms strobe jitter and 1 mV rms input noise, are 0.311 and 0.308 UI at tt, 0.086 and 0.145 UI at slow and 0.350 and 0.323 UI at fast (early and late). The first four bits of a burst have 0.259 and 0.257 UI at tt and 0.004 and 0.036 UI at slow. These are estimates from the model.
+The model's 1e-12 timing margins at the zero-skew byte's trained codes, printed by the same runs with 3 ps rms strobe jitter and 1 mV rms input noise, are 0.316 and 0.294 UI at tt, 0.125 and 0.166 UI at slow and 0.344 and 0.331 UI at fast (early and late). The first four bits of a burst have 0.264 and 0.243 UI at tt and 0.043 and 0.056 UI at slow. These are estimates from the model.
 
-At slow the data path delays rising data 104 ps more than falling data, and a lone bit loses about 200 ps between the preamp output and the slicer inputs (block runs), so the slicer-input eye is 135 ps wide and 5 bits of 128 are read wrong. The model's eye at the slicer inputs is 242 ps wide there: its data path is a delay table taken from edges after six equal bits, with a lone-bit loss, and it misses the run-length dependence of the converter and the deskew, which is also why its strobe position misses the transistors' by 186 ps.
+At slow the data path's delay after the preamp depends on the bits ahead of each edge: in the slow lane a rise after six zeros comes 134 ps later than one after five, and a fall after a lone one up to 100 ps early, so the slicer-input eye is 133 ps wide and 2 bits of 128 are read wrong. The model takes that delay against the run ahead of each edge from its data run (runs of one to six bits each way), which moved the slow lane from 5 errors to 2 and its phase error from 186 to 131 ps, but its eye at slow is still 288 ps wide: the delay remembers more than the run ahead of the edge (design notes, section 7).
 
 The block runs take the strobe table from two runs: the whole DQS half through the channel at mid codes (13 strobe cycles, the settled delay over cycles 9 to 12 and the first four apart), and the gate, delay line and tree alone with the codes stepping every 4 ns. The first edges of a burst kick the delay line's starve bias, and the delay settles over about seven strobe cycles (design notes, section 7).
 
@@ -51,13 +52,13 @@ The model bench (`benches/lane.py --mode model`, `make model`) runs the same blo
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| 1e-12 margin before and after the trained point, worst case (model) | 0.306, 0.308 UI | 0.028, 0.055 UI | 0.130, -0.086 UI | at least 0.25 UI (pending) |
-| The same for the first four bits of a burst (model) | 0.254, 0.257 UI | -0.054, -0.055 UI | 0.088, -0.117 UI | |
-| Training time, worst case | 801 | 640 | 1001 word clocks | at most 2048 |
-| Cases that did not train, worst centring error | 2, 12.2 ps | 8, 37.5 ps | 4, 201 ps | 0 (pending) |
-| CPU seconds of the block runs | 811 | 638 | 718 | |
+| 1e-12 margin before and after the trained point, worst case (model) | 0.283, 0.292 UI | 0.104, 0.152 UI | 0.151, -0.104 UI | at least 0.25 UI (pending) |
+| The same for the first four bits of a burst (model) | 0.231, 0.241 UI | 0.022, 0.042 UI | 0.109, -0.135 UI | |
+| Training time, worst case | 806 | 630 | 1046 word clocks | at most 2048 |
+| Cases that did not train, worst centring error | 2, 10.7 ps | 7, 21.8 ps | 7, 212 ps | 0 (pending) |
+| CPU seconds of the block runs | 805 | 621 | 789 | |
 
-At fast the four ±150 ps sets end about 200 ps off centre without the fail flag, the case S1 of the design review at the fast corner's 432 ps deskew range. At slow the model's slicer-input eye is 175 ps wide without noise, so the margins there are small for every case. The planted circuit fault that moves a model row (`tests/faults/preamp_replica_resistor.patch`) is written but stays out of the sign-off run (see `signoff/pending`).
+At fast the four ±150 ps sets end about 210 ps off centre without the fail flag, the case S1 of the design review at the fast corner's 432 ps deskew range, and three random sets end 10 to 19 ps off. At slow the model's slicer-input eye is 220 ps wide without noise, so the margins there are small for every case. The planted circuit fault that moves a model row (`tests/faults/preamp_replica_resistor.patch`) is written but stays out of the sign-off run (see `signoff/pending`).
 
 ### 1.3 Logic
 
