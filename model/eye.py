@@ -14,7 +14,7 @@ import numpy as np
 from scipy.signal import fftconvolve
 from scipy.special import erfc, erfcinv
 
-from model import channel, measure, spice, stimulus
+from model import blocks, channel, measure, spice, stimulus
 
 DT_PS          = 2.0
 FFT_POINTS     = 16384
@@ -54,7 +54,7 @@ STARVE_CODES  = 16
 DCD_CODES     = 8
 DESKEW_CODES  = 64
 FIRST_EDGES   = 4
-RUNS          = 6
+RUNS          = blocks.RUNS
 
 
 class BlockFileError(ValueError):
@@ -482,12 +482,11 @@ class Transitions:
     pad_to_preamp_ps: dict
 
 
-# Data-table pattern of the whole-path data run (RUN_BITS of model/blocks.py), aggressors quiet:
-# runs of one to six bits of each value after six zeros. Its delays are the mean of the two rises
-# after six zeros (bits 6 and 48) and the fall after six ones (bit 42).
-TABLE_BITS  = ((0,) * 6 + (1,) + (0,) + (1,) * 2 + (0,) * 2 + (1,) * 3 + (0,) * 3 + (1,) * 4 + (0,) * 4
-               + (1,) * 5 + (0,) * 5 + (1,) * 6 + (0,) * 6 + (1,) + (0,) * 4)
-TABLE_EDGES = {"rise": (6, 48), "fall": (42,)}
+# Data-table pattern of the whole-path data run, aggressors quiet: runs of one to six bits of each
+# value after six zeros. Its delays are the mean over the edges after runs of six.
+TABLE_BITS  = tuple(blocks.RUN_BITS)
+TABLE_EDGES = {edge: tuple(bit for bit, run in found if run >= blocks.RUNS)
+               for edge, found in blocks.run_lengths(blocks.RUN_BITS).items()}
 TABLE_LEAD  = 8
 
 

@@ -377,8 +377,7 @@ def test_strobe_late_at_the_pads_moves_margins(ideal, ideal_lane, monkeypatch):
     assert eye.strobe_position_ps(ideal, 8, 4, 32) == pytest.approx({"rise_ps": 20.0, "fall_ps": 0.0}, abs=1e-6)
 
 
-def test_table_pattern_is_the_data_path_run_pattern():
-    assert list(eye.TABLE_BITS) == blocks.RUN_BITS
-    found = blocks.run_lengths(blocks.RUN_BITS)
-    for edge, bits in eye.TABLE_EDGES.items():
-        assert tuple(bit for bit, run in found[edge] if run >= eye.RUNS) == bits
+def test_table_edges_are_the_edges_after_runs_of_six():
+    # rises at bits 6 and 48 follow six zeros, the fall at bit 42 follows six ones
+    assert eye.TABLE_EDGES == {"rise": (6, 48), "fall": (42,)}
+    assert len(eye.TABLE_BITS) == 53

@@ -34,7 +34,7 @@ The lane figures below come from the lane bench (`benches/lane.py`) as `signoff 
 | Data path rise and fall delay after runs of six, pad to slicer inputs at deskew 32 (block runs) | 1595, 1586 ps | 2290, 2225 ps | 1166, 1154 ps | |
 | Delay after the preamp of a rise and a fall after a run of one, against a run of six (block runs) | -26, -37 ps | -82, -102 ps | -31, -15 ps | |
 | Strobe minus data at starve 8 and deskew 32 (block runs) | 266 ps | 102 ps | 315 ps | design target 250 ± 100 ps |
-| Starve steps and range in the strobe table (block runs) | 33.2 to 48.5 ps, 630 ps | 41.3 to 52.1 ps, 672 ps | 35.4 to 41.6 ps, 571 ps | steps at most 60 ps, range at least 550 ps |
+| Starve steps and range in the strobe table (block runs; the code run drives the byte as 185 fF a wire) | 33.2 to 48.5 ps, 630 ps | 41.3 to 52.1 ps, 672 ps | 35.4 to 41.6 ps, 571 ps | steps at most 60 ps, range at least 550 ps |
 | First four strobe high times at the pads (ps) | 448, 470, 476, 479 | 451, 473, 477, 480 | 445, 466, 473, 476 | |
 | First four strobe high times at the clock pins (ps) | 442, 479, 486, 488 | 390, 469, 481, 487 | 456, 480, 486, 489 | |
 | Energy per bit, DQS path at one eighth (schematic) | 1.12 pJ | 1.00 pJ | 1.30 pJ | at most 4 pJ at tt (3 pJ stretch) |
@@ -42,7 +42,7 @@ The lane figures below come from the lane bench (`benches/lane.py`) as `signoff 
 
 The model's 1e-12 timing margins at the zero-skew byte's trained codes, printed by the same runs with 3 ps rms strobe jitter and 1 mV rms input noise, are 0.316 and 0.294 UI at tt, 0.125 and 0.166 UI at slow and 0.344 and 0.331 UI at fast (early and late). The first four bits of a burst have 0.264 and 0.243 UI at tt and 0.043 and 0.056 UI at slow. These are estimates from the model.
 
-At slow the data path's delay after the preamp depends on the bits ahead of each edge: in the slow lane a rise after six zeros comes 134 ps later than one after five, and a fall after a lone one up to 100 ps early, so the slicer-input eye is 133 ps wide and 2 bits of 128 are read wrong. The model takes that delay against the run ahead of each edge from its data run (runs of one to six bits each way), which moved the slow lane from 5 errors to 2 and its phase error from 186 to 131 ps, but its eye at slow is still 288 ps wide: the delay remembers more than the run ahead of the edge (design notes, section 7).
+At slow the data path's delay after the preamp depends on the bits ahead of each edge. In the slow lane of that CI run (read from its waves) the first rise of the burst, after the idle and six zeros, reaches the slicer inputs 134 ps later than the rise after five zeros with a tenth of its slope, and a fall after a lone one comes up to 100 ps early; the slicer-input eye is 133 ps wide, and bits 6 and 18, both lone ones after zeros, are read wrong. The model takes that delay against the run ahead of each edge from its data run (runs of one to six bits each way), which moved the slow lane from 5 errors (CI run of commit 398d273) to 2 and its phase error from 186 to 131 ps, but its eye at slow is still 288 ps wide: the delay remembers more than the run ahead of the edge (design notes, section 7).
 
 The block runs take the strobe table from two runs: the whole DQS half through the channel at mid codes (13 strobe cycles, the settled delay over cycles 9 to 12 and the first four apart), and the gate, delay line and tree alone with the codes stepping every 4 ns. The first edges of a burst kick the delay line's starve bias, and the delay settles over about seven strobe cycles (design notes, section 7).
 
@@ -62,7 +62,7 @@ At fast the four ±150 ps sets end about 210 ps off centre without the fail flag
 
 ### 1.3 Logic
 
-The logic bench (`benches/logic/run.py`, cocotb in Icarus around the capture model, on a timing file written from the first lane's figures) ran 16 cases with no failed check, and the Icarus reset test found no unknown output, in the same CI run. The cases are nominal, both skew extremes, four and four, alternating, skews beyond the deskew range and a lane with no strobe (both end with the fail flag and their error code), one bit a full UI late (fail flag), eight rck phases, and read pairs two and three word clocks apart (two are flagged). The worst training took 896 word clocks and the worst centring error was 14.7 ps. The RTL is lint-clean in Verilator and synthesises in Yosys with no latch. Its ports and registers are in `doc/logic.md`, and the training trace is `doc/plots/training_trace.png`.
+The logic bench (`benches/logic/run.py`, cocotb in Icarus around the capture model, on a timing file written from the first lane's figures) ran 16 cases with no failed check, and the Icarus reset test found no unknown output, in the CI run of commit d37bc78. The cases are nominal, both skew extremes, four and four, alternating, skews beyond the deskew range and a lane with no strobe (both end with the fail flag and their error code), one bit a full UI late (fail flag), eight rck phases, and read pairs two and three word clocks apart (two are flagged). The worst training took 896 word clocks and the worst centring error was 14.7 ps. The RTL is lint-clean in Verilator and synthesises in Yosys with no latch. Its ports and registers are in `doc/logic.md`, and the training trace is `doc/plots/training_trace.png`.
 
 ### 1.4 Block Benches
 
@@ -70,8 +70,8 @@ The block benches below ran at the corners named, from the schematic.
 
 | Block bench | Figures | Run |
 |---|---|---|
-| deskew (64 codes, slicer-pair load) | largest step 11.7 / 18.7 / 7.4 ps, range 695 / 1119 / 432 ps, monotonic, at tt / slow / fast | `signoff run signoff/lane.toml` in CI |
-| rx_offset (DQ preamp and rx_lc, untrimmed, 30 mismatch samples at tt, two-step DC sweep) | largest 8.9 mV, mean 0.9 mV, σ 3.9 mV of the signed offsets | `signoff run signoff/lane.toml` in CI |
+| deskew (64 codes, slicer-pair load) | largest step 11.7 / 18.7 / 7.4 ps, range 695 / 1119 / 432 ps, monotonic, at tt / slow / fast | `signoff run signoff/lane.toml` in the CI run of commit d37bc78 |
+| rx_offset (DQ preamp and rx_lc, untrimmed, 30 mismatch samples at tt, two-step DC sweep) | largest 8.9 mV, mean 0.9 mV, σ 3.9 mV of the signed offsets (read from the sample logs) | `signoff run signoff/lane.toml` in the CI run of commit d37bc78 |
 | dqs_delay (gate ahead, tree and byte load behind) | 788 to 1427 ps, steps 38.1 to 47.1 ps at tt; 1097 to 1775 ps, steps 41.6 to 47.9 ps at slow; 581 to 1149 ps, steps 32.3 to 43.7 ps at fast | `benches/dqs_delay.sp` |
 | bias (5 ns supply ramp, real dqs_delay load) | outputs settle to 1% in 18.2, 13.9 and 16.7 ns at tt, slow and fast; the delay line's bias in 15.6 ns at tt and 21.3 ns at slow | `benches/bias.sp` |
 | slicer | clk to q 161 / 225 / 121 ps, smallest resolved input 0.45 / 7.9 / 0.22 mV, aperture 5.9 / 18.8 / 2.4 ps at tt / slow / fast | `benches/slicer.sp` |
