@@ -89,6 +89,7 @@ Figures in this section come from the logic bench on the model (`benches/logic/r
 | The model's data crossings ignored the rise-to-fall offset at the pad | Crossings were referred to the mean of their own edge kind | Crossings are referred to the data-table pattern (edges after six equal bits, aggressors quiet), as the block runs measure them |
 | At slow the model put the strobe 9.5 ps before the slicer-input eye centre where the transistor lane put it 168 ps after, and its eye was 242 ps wide against 135 ps (CI run of commit 398d273) | The model took the data path's delay from edges after six equal bits and added only a lone-bit loss. The slow lane's own waves show the delay after the preamp rising with the run ahead of the edge: rises after 1 to 5 zeros 1930 to 1964 ps, after six zeros 2100 ps; falls after one 1 1901 ps, after 2 to 6 ones 1936 to 1959 ps. At tt the same spread is 25 ps. The data table thus held the one late rise of the pattern, and most PRBS edges come 100 to 170 ps earlier | The whole-path data run carries runs of one to six bits of each value, and the block file gives the delay after the preamp of each edge after a run of 1 to 6 against a run of six (`run_shift_ps`); the model adds it to every PRBS7 transition by the run ahead of it, in place of the lone-bit loss. At slow the lane bench then trained to 10, 7 and 32 and read 2 errors in 128 (from 5), and the phase error fell from 186 to 131 ps (`benches/lane.py` at slow). The block run gives -82 and -34 ps for rises after one and five zeros, where the lane's PRBS7 showed -170 and -136 ps, and the model's eye is 288 ps wide against 133 ps, so the delay after the preamp at slow depends on more of the history than the run ahead of the edge. Open: the next attempt takes that delay for every transition of the PRBS7 burst from the block run, and the cause in rx_lc or the deskew is still to be found |
 | At slow the lane reads bits 6 and 18 of 128 wrong, both lone ones after runs of zeros on the rising strobe edge (CI run of commit 88ed12a, codes 10, 7 and 32) | Read from that run's waves: bit 6 is the first one of the burst, after the 30 ns idle and six zeros, and its rise reaches the slicer inputs with a slope of 0.2 mV/ps against 16 to 22 mV/ps for the other rises, 2098 ps after the preamp crossing against 1930 to 1964 ps; the fall after a lone one comes up to 130 ps before the falls after longer runs. So the first rise after an idle is the one late rise of the slow lane, and the model's periodic PRBS7 has no idle in it | Open. The model needs the first data bits after an idle apart, as it has the first strobe cycles, and the slow node behind the late first rise in rx_lc or the deskew is still to be found |
+| The data run's settled rise (the reference of the data table and of every rise's run shift) is the mean of bit 6 and bit 48, and bit 6 is the first rise after the 32 ns idle, the edge that arrives late and slow in the slow lane (found on reading the block-run code, not run) | The run pattern starts straight after the idle, as the lane's burst does | Open. At slow the rise table and the rise run shifts are likely biased late by up to half of that first-rise delay. The next data run leads in with toggling bits before its first run of six, and gives the first bits after an idle apart |
 | The model's strobe sat 20 to 36 ps off in the capture frame | At tt the DQS pad crossing is 19.6 ps (rise) and 36.0 ps (fall) earlier than the DQ table crossing, through the channel and the 19 mV pull-up shift | DQS is modelled through its own channel with the pull-up and the static preamble |
 | The channel solve took 21 to 29 CPU seconds | OpenBLAS threads spun through about 1,000 small solves | One BLAS thread during the solve |
 | The block runs took about 26 CPU minutes a corner, against 6, and the lane bench about 46 CPU minutes a corner, against 20 (`make model CORNER=tt`) | The two strobe runs (23 code windows through the whole DQS half and the byte load, 75 to 80 ns of simulation) took about 60% of the block cost. ngspice spends most of its time evaluating the PSP transistors (about 13 µs a transistor an iteration), so the cost follows transistors times time steps | The strobe table now comes from one whole-path run at mid codes (13 strobe cycles through channel, receiver, gate, line, tree and byte load) for the fixed delay and the first cycles, and one code run of gate, delay line and tree alone (about 400 transistors, the byte as 185 fF a wire) for the code dependence. With KLU in every run, the block runs cost 775, 629 and 742 CPU s at tt, slow and fast (one run each on this machine, `benches/lane.py --mode model`), against 1218 s at tt before, and 824, 634 and 770 CPU s in the lane bench of the CI run of commit 398d273, where the whole `.ci/run` took 152 CPU minutes with the model bench in the sign-off run |
