@@ -7,10 +7,10 @@ module rd_train
   import rd_pkg::*;
 #(
   parameter int unsigned GateBudget    = 160,
-  parameter int unsigned CoarseBudget  = 880,
-  parameter int unsigned DeskewBudget  = 1000,
+  parameter int unsigned CoarseBudget  = 560,
+  parameter int unsigned DeskewBudget  = 1320,
   parameter int unsigned GateWait      = 40,
-  parameter int unsigned StarveShift   = 1,    // most starve codes between the main and a partial sweep
+  parameter int unsigned StarveShift   = 4,    // starve codes of the second partial sweep, about 150 ps at fast
   parameter int unsigned PartialLength = 48,
   parameter int unsigned DcdGain       = 24    // dcd codes per v unit, in 1/16
 ) (
@@ -111,7 +111,7 @@ module rd_train
   logic                     delta_late_ok_q, delta_late_ok_d, delta_early_ok_q, delta_early_ok_d;
   logic [Lanes-1:0][5:0]    shift_q, shift_d, found_q, found_d;
   logic [Lanes-1:0]         cut_hi_q, cut_hi_d, cut_lo_q, cut_lo_d;
-  logic [Lanes-1:0][3:0]    confirm_q, confirm_d;
+  logic [Lanes-1:0][3:0]    confirm_q, confirm_d, vconfirm_q, vconfirm_d;
 
   // ----------------------------------------------------------------------
   // Window arithmetic
@@ -259,10 +259,25 @@ module rd_train
   endfunction
 
   logic [Lanes-1:0][5:0] probe_deskew;
+  logic [5:0]            part_start;
+
+  // A partial sweep StarveShift codes away starts StarveShift - 1 measured strobe shifts in from
+  // the main sweep's edge, so that it does not pay a burst for every code of the shift.
+  always_comb begin
+    logic [8:0] start;
+    start = '0;
+    if (shift_step_q != 3'd1 && sweep_q == SwLateA && delta_late_ok_q) begin
+      start = 9'(delta_late_q) * 9'(shift_step_q - 3'd1);
+    end else if (shift_step_q != 3'd1 && sweep_q == SwEarlyA && delta_early_ok_q) begin
+      start = 9'(delta_early_q) * 9'(shift_step_q - 3'd1);
+    end
+    part_start = (start > 9'd63) ? 6'd63 : start[5:0];
+  end
 
   always_comb begin
-    logic signed [8:0] index;
+    logic signed [8:0] index, start;
     index = $signed({2'd0, apply_q});
+    start = $signed({3'd0, part_start});
     for (int lane = 0; lane < Lanes; lane++) begin
       probe_deskew[lane] = deskew_q[lane];
       unique case (sweep_q)
@@ -270,12 +285,17 @@ module rd_train
         SwExtLate:  probe_deskew[lane] = extend_q[lane] ? sat_code(9'sd31 - index) : DeskewMid;
         SwExtEarly: probe_deskew[lane] = extend_q[lane] ? sat_code(9'sd33 + index) : DeskewMid;
         SwMain:     probe_deskew[lane] = apply_q[5:0];
-        SwLateA:    probe_deskew[lane] = sat_code($signed({3'd0, best_lo_q[lane]}) - index);
+        SwLateA:    probe_deskew[lane] = sat_code($signed({3'd0, best_lo_q[lane]}) - start - index);
         SwLateB:    probe_deskew[lane] = sat_code(9'sd63 - index);
-        SwEarlyA:   probe_deskew[lane] = sat_code($signed({3'd0, best_hi_q[lane]}) + index);
+        SwEarlyA:   probe_deskew[lane] = sat_code($signed({3'd0, best_hi_q[lane]}) + start + index);
         SwEarlyB:   probe_deskew[lane] = sat_code(index);
-        SwLateConfirm:  probe_deskew[lane] = sat_code(9'sd63 - $signed({3'd0, found_q[lane]}) - (index & 9'sd3));
-        SwEarlyConfirm: probe_deskew[lane] = sat_code($signed({3'd0, found_q[lane]}) + (index & 9'sd3));
+        // the hidden edge found at the shifted strobe, then its visible edge there
+        SwLateConfirm:  probe_deskew[lane] = (index < $signed(9'(ConfirmLen)))
+            ? sat_code(9'sd63 - $signed({3'd0, found_q[lane]}) - (index & 9'sd3))
+            : sat_code($signed({3'd0, best_lo_q[lane]}) - $signed({3'd0, shift_q[lane]}) + 9'sd1 + (index & 9'sd3));
+        SwEarlyConfirm: probe_deskew[lane] = (index < $signed(9'(ConfirmLen)))
+            ? sat_code($signed({3'd0, found_q[lane]}) + (index & 9'sd3))
+            : sat_code($signed({3'd0, best_hi_q[lane]}) + $signed({3'd0, shift_q[lane]}) - 9'sd1 - (index & 9'sd3));
         SwConfirmHi:    probe_deskew[lane] = sat_code($signed({3'd0, best_hi_q[lane]}) - (index & 9'sd3));
         SwConfirmLo:    probe_deskew[lane] = sat_code($signed({3'd0, best_lo_q[lane]}) + (index & 9'sd3));
         default:    probe_deskew[lane] = deskew_q[lane];
@@ -299,10 +319,11 @@ module rd_train
   end
 
   always_comb begin
-    logic       pass, p, busy_track;
+    logic       pass, p, busy_track, found_any;
     logic [15:0] mask;
     logic [5:0] k;
     logic [5:0] code;
+    logic [5:0] shift_min;
 
     state_d         = state_q;
     sweep_d         = sweep_q;
@@ -358,7 +379,10 @@ module rd_train
     cut_hi_d        = cut_hi_q;
     cut_lo_d        = cut_lo_q;
     confirm_d       = confirm_q;
+    vconfirm_d      = vconfirm_q;
     cmd_o           = 1'b0;
+    found_any       = 1'b0;
+    shift_min       = 6'd63;
 
     if (state_q != StIdle && state_q != StDone && state_q != StFail) begin
       clocks_d = (clocks_q == 12'hFFF) ? clocks_q : clocks_q + 12'd1;
@@ -553,10 +577,11 @@ module rd_train
                 if (part_track_q[lane] == TrkPass) begin
                   if (!pass) begin
                     part_track_d[lane] = TrkDone;
-                    shift_d[lane]      = result_q[5:0];
+                    shift_d[lane]      = sat_add(result_q[5:0], part_start);
                     if (result_q == '0) part_error_d[lane] = 1'b1;
-                  end else if ((sweep_q == SwLateA && 7'(best_lo_q[lane]) <= result_q) ||
-                               (sweep_q == SwEarlyA && 7'(best_hi_q[lane]) + result_q >= 7'd63)) begin
+                  end else if ((sweep_q == SwLateA && 7'(best_lo_q[lane]) <= result_q + 7'(part_start)) ||
+                               (sweep_q == SwEarlyA &&
+                                7'(best_hi_q[lane]) + result_q + 7'(part_start) >= 7'd63)) begin
                     part_track_d[lane] = TrkDone;
                     part_error_d[lane] = 1'b1;
                   end
@@ -571,7 +596,8 @@ module rd_train
                 end
               end
               SwLateConfirm, SwEarlyConfirm, SwConfirmHi, SwConfirmLo: begin
-                if (!pass) confirm_d[lane] = confirm_d[lane] & ~(4'd1 << result_q[1:0]);
+                if (!pass && result_q >= 7'(ConfirmLen)) vconfirm_d[lane] = vconfirm_d[lane] & ~(4'd1 << result_q[1:0]);
+                else if (!pass)                           confirm_d[lane] = confirm_d[lane] & ~(4'd1 << result_q[1:0]);
               end
               default: ;
             endcase
@@ -602,6 +628,13 @@ module rd_train
             SwExtEarly: state_d = StEarlyScan;
             SwMain:     state_d = StDeskewScan;
             SwLateB, SwEarlyB, SwConfirmHi: begin
+              // a hidden edge found at the shifted strobe is confirmed; with none, there is nothing to confirm
+              found_any = 1'b0;
+              for (int lane = 0; lane < Lanes; lane++) begin
+                if (part_track_d[lane] == TrkDone && !part_cut_d[lane] && !part_error_d[lane]) found_any = 1'b1;
+              end
+              if (sweep_q == SwLateB && !found_any)       state_d = StPartialLateScan;
+              else if (sweep_q == SwEarlyB && !found_any) state_d = StPartialEarlyScan;
               if (sweep_q == SwLateB)       sweep_d = SwLateConfirm;
               else if (sweep_q == SwEarlyB) sweep_d = SwEarlyConfirm;
               else                          sweep_d = SwConfirmLo;
@@ -610,18 +643,33 @@ module rd_train
                   best_hi_d[lane] = best_hi_q[lane] - confirm_shrink(confirm_d[lane]);
                 end
               end
-              sweep_len_d = 7'(ConfirmLen);
+              sweep_len_d = (sweep_q == SwConfirmHi) ? 7'(ConfirmLen) : 7'(2 * ConfirmLen);
               confirm_d   = '1;
+              vconfirm_d  = '1;
               issue_d     = '0;
               apply_d     = '0;
               result_d    = '0;
               stop_d      = 1'b0;
             end
             SwLateConfirm, SwEarlyConfirm: begin
+              // Both edges at the shifted strobe move in past a failed probe; the strobe shift is
+              // again the smallest over the lanes of the sweep.
+              shift_min = 6'd63;
               for (int lane = 0; lane < Lanes; lane++) begin
                 if ((sweep_q == SwLateConfirm && cut_hi_q[lane]) ||
                     (sweep_q == SwEarlyConfirm && cut_lo_q[lane])) begin
                   found_d[lane] = sat_add(found_q[lane], confirm_shrink(confirm_d[lane]));
+                  if (part_track_q[lane] == TrkDone && !part_error_q[lane] && !part_cut_q[lane] &&
+                      shift_q[lane] - confirm_shrink(vconfirm_d[lane]) < shift_min) begin
+                    shift_min = shift_q[lane] - confirm_shrink(vconfirm_d[lane]);
+                  end
+                end
+              end
+              for (int lane = 0; lane < Lanes; lane++) begin
+                if (((sweep_q == SwLateConfirm && cut_hi_q[lane]) ||
+                     (sweep_q == SwEarlyConfirm && cut_lo_q[lane])) &&
+                    part_track_q[lane] == TrkDone && !part_error_q[lane] && !part_cut_q[lane]) begin
+                  shift_d[lane] = shift_min;
                 end
               end
               if (sweep_q == SwLateConfirm) state_d = StPartialLateScan;
@@ -655,7 +703,15 @@ module rd_train
                   end
                 end
               end
+              // Every lane of the sweep sees the same strobe shift, so each takes the smallest.
+              shift_min = 6'd63;
               for (int lane = 0; lane < Lanes; lane++) begin
+                if (part_track_d[lane] == TrkDone && !part_error_d[lane] && shift_d[lane] < shift_min) begin
+                  shift_min = shift_d[lane];
+                end
+              end
+              for (int lane = 0; lane < Lanes; lane++) begin
+                if (part_track_d[lane] == TrkDone && !part_error_d[lane]) shift_d[lane] = shift_min;
                 if (part_track_d[lane] == TrkPass) part_error_d[lane] = 1'b1;
                 if (part_track_d[lane] != TrkIdle) part_track_d[lane] = TrkWait;
               end
@@ -805,11 +861,12 @@ module rd_train
         else                    state_d = StSweep;
       end
 
-      // A window still cut at the shifted strobe is tried again one starve code further out, up
-      // to StarveShift codes, and is then left to the window width.
+      // A window still cut at the strobe one starve code away is left to the width of a whole
+      // window. Only when no window of the byte is whole, as at fast where a window spans most of
+      // the deskew range, is the side swept once more StarveShift codes away.
       StPartialLateScan, StPartialEarlyScan: begin
         logic [Lanes-1:0] cut_side, open_side;
-        logic             late_side;
+        logic             late_side, whole_any;
         late_side = (state_q == StPartialLateScan);
         cut_side  = late_side ? cut_hi_q : cut_lo_q;
         open_side = '0;
@@ -818,15 +875,17 @@ module rd_train
             open_side[lane] = 1'b1;
           end
         end
+        whole_any = ((~cut_hi_q & ~cut_lo_q) != '0) || ((cut_side & ~open_side) != '0) ||
+                    (!late_side && (cut_hi_q & ~unresolved_q) != '0);
         issue_d  = '0;
         apply_d  = '0;
         result_d = '0;
         timer_d  = '0;
         stop_d   = 1'b0;
-        if (open_side != '0 && shift_step_q != 3'(StarveShift) &&
-            ((late_side && target_starve_q > 4'(shift_step_q)) ||
-             (!late_side && 5'(target_starve_q) + 5'(shift_step_q) < 5'd15))) begin
-          shift_step_d   = shift_step_q + 3'd1;
+        if (open_side != '0 && !whole_any && shift_step_q != 3'(StarveShift) &&
+            ((late_side && target_starve_q >= 4'(StarveShift)) ||
+             (!late_side && 5'(target_starve_q) + 5'(StarveShift) <= 5'd15))) begin
+          shift_step_d   = 3'(StarveShift);
           probe_starve_d = late_side ? target_starve_q - 4'(shift_step_d) : target_starve_q + 4'(shift_step_d);
           part_cut_d     = '0;
           part_error_d   = '0;
@@ -993,6 +1052,7 @@ module rd_train
       cut_hi_q        <= '0;
       cut_lo_q        <= '0;
       confirm_q       <= '0;
+      vconfirm_q      <= '0;
     end else begin
       state_q         <= state_d;
       sweep_q         <= sweep_d;
@@ -1048,6 +1108,7 @@ module rd_train
       cut_hi_q        <= cut_hi_d;
       cut_lo_q        <= cut_lo_d;
       confirm_q       <= confirm_d;
+      vconfirm_q      <= vconfirm_d;
     end
   end
 
