@@ -75,7 +75,8 @@ channel: $(PYTHON)
 	mkdir -p build/channel
 	$(PYTHON) model/channel.py --spice build/channel/channel.sp --touchstone build/channel/channel.s6p --plot doc/plots/channel_loss.png
 
-BENCHES := bias preamp_dc preamp_pulse rx_preamp_ac rx_transient slicer dqs_gate dqs_delay deskew deskew_prbs divider_demux gate_close
+BENCHES := bias preamp_dc preamp_pulse rx_preamp_ac rx_transient slicer dqs_gate dqs_delay deskew deskew_prbs data_memory \
+           divider_demux gate_close
 
 benches: $(PYTHON)
 	mkdir -p $(RUNS)

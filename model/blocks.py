@@ -495,9 +495,10 @@ def deskew_table(measured):
 
 # Runs of one to six bits of each value after six zeros, so that a rise follows a run of 6, 1, 2,
 # 3, 4, 5 and 6 zeros and a fall a run of 1 to 6 ones and then of 1 again. The fixed delay of each
-# edge is taken after runs of six (the two rises at bits 6 and 48, the fall at bit 42). At slow a
-# rise after six zeros came 136 ps later than one after five in the lane, so the data path's delay
-# after the preamp is measured against the run ahead of each edge.
+# edge is taken after runs of six within the burst (the rise at bit 48, the fall at bit 42), and
+# the data path's delay after the preamp is measured against the run ahead of each edge. The
+# first rise (bit 6) follows the idle, not a run of six, and comes late at slow because the
+# deskew's open switches leave their plates floating, so it is measured apart.
 RUN_BITS   = ([0] * 6 + [1] + [0] + [1] * 2 + [0] * 2 + [1] * 3 + [0] * 3 + [1] * 4 + [0] * 4
               + [1] * 5 + [0] * 5 + [1] * 6 + [0] * 6 + [1] + [0] * 4)
 RUNS       = 6
@@ -515,6 +516,14 @@ def run_lengths(bits):
         else:
             run += 1
     return found
+
+
+def settled_edges(bits):
+    """{edge: [bit]}: transitions after runs of RUNS or more within a burst that starts low, the
+    first transition, which follows the idle, left out."""
+    found = run_lengths(bits)
+    first = min(bit for edge in found for bit, _ in found[edge])
+    return {edge: [bit for bit, run in found[edge] if run >= RUNS and bit != first] for edge in found}
 
 
 def data_path_deck(values, channel_path):
@@ -539,16 +548,17 @@ def data_path_deck(values, channel_path):
 
 
 def data_path(waves):
-    """Pad-to-slicer delay of each edge after runs of six at mid deskew, and the delay after the
-    preamp of each edge after a run of 1 to 6 less that after a run of six. Crossings at the pad,
-    the preamp output and the slicer inputs are paired by count, because the path holds several
-    edges at once at slow."""
+    """Pad-to-slicer delay of each edge after runs of six at mid deskew, the delay after the
+    preamp of each edge after a run of 1 to 6 less that after a run of six, and that of the first
+    rise after the idle less that after a run of six. Crossings at the pad, the preamp output and
+    the slicer inputs are paired by count, because the path holds several edges at once at slow."""
     t = waves["time"]
     bias_settled(t, waves, ["ib_pre_dq"], BIAS_SETTLE)
     pad = waves["v(dq_pad)"] - waves["v(vref)"]
     preamp = waves["v(xdq.dq_pp)"] - waves["v(xdq.dq_pn)"]
     slicer = waves["v(xdq.dq_d)"] - waves["v(xdq.dq_db)"]
     found = {}
+    settled_bits = settled_edges(RUN_BITS)
     for edge, transitions in run_lengths(RUN_BITS).items():
         crossings = []
         for name, wave in (("pad", pad), ("preamp output", preamp), ("slicer inputs", slicer)):
@@ -562,13 +572,17 @@ def data_path(waves):
             raise BlockError(f"data {edge} crossings out of order: "
                              f"{', '.join(f'{1e12 * d:.0f}' for d in arrived - launched)} ps from pad to slicer")
         runs = np.array([run for _, run in transitions])
-        if not set(range(1, RUNS + 1)) <= set(runs.tolist()):
+        first = np.array([bit == transitions[0][0] and edge == "rise" for bit, _ in transitions])
+        if not set(range(1, RUNS + 1)) <= set(runs[~first].tolist()):
             raise BlockError(f"the data pattern lacks a {edge} after some run of 1 to {RUNS}")
-        settled = runs >= RUNS
+        settled = np.array([bit in settled_bits[edge] for bit, _ in transitions])
         found[edge] = float(np.mean((arrived - launched)[settled]))
         after = arrived - middle
         reference = float(np.mean(after[settled]))
-        found[f"run_{edge}"] = [float(np.mean(after[runs == run]) - reference) for run in range(1, RUNS + 1)]
+        found[f"run_{edge}"] = [float(np.mean(after[(runs == run) & ~first]) - reference)
+                                for run in range(1, RUNS + 1)]
+        if edge == "rise":
+            found["first_rise"] = float(after[first][0] - reference)
     return found
 
 
@@ -822,6 +836,7 @@ def assemble(values, folder, waves, plan):
         blocks[f"data_{edge}_ps"] = [(data[edge] + value - middle_code) / PS for value in deskew[edge]]
     blocks["preamp"] = preamp(waves["preamp"])
     blocks["run_shift_ps"] = {edge: [value / PS for value in data[f"run_{edge}"]] for edge in measure.EDGES}
+    blocks["data_first_rise_ps"] = data["first_rise"] / PS
     found = slicer(waves["slicer"], values["vdd"])
     centre = found.pop("sampling_offset_ps")
     blocks["slicer"] = found
@@ -843,7 +858,8 @@ def assemble(values, folder, waves, plan):
                "run1_rise_shift_ps": data["run_rise"][0] / PS,
                "run1_fall_shift_ps": data["run_fall"][0] / PS,
                "run5_rise_shift_ps": data["run_rise"][4] / PS,
-               "run5_fall_shift_ps": data["run_fall"][4] / PS}
+               "run5_fall_shift_ps": data["run_fall"][4] / PS,
+               "first_rise_shift_ps": data["first_rise"] / PS}
     return blocks, figures
 
 

@@ -108,7 +108,7 @@ def check_blocks(blocks):
     """The block file as checked NumPy arrays; BlockFileError names the first problem."""
     keys = ("corner", "source", "ui_ps", "strobe_rise_ps", "strobe_fall_ps", "strobe_first_ps",
             "strobe_high_pad_first_ps", "strobe_high_pins_first_ps", "data_rise_ps", "data_fall_ps",
-            "preamp", "run_shift_ps", "slicer")
+            "preamp", "run_shift_ps", "data_first_rise_ps", "slicer")
     _section("the block file", blocks, keys)
     for key in ("corner", "source"):
         if not isinstance(blocks[key], str) or not blocks[key]:
@@ -143,6 +143,7 @@ def check_blocks(blocks):
         "dc_out_mv": _vector("preamp.dc_out_mv", preamp["dc_out_mv"], shortest=3),
         "run_rise_ps": _vector("run_shift_ps.rise", runs["rise"], RUNS),
         "run_fall_ps": _vector("run_shift_ps.fall", runs["fall"], RUNS),
+        "data_first_rise_ps": _number("data_first_rise_ps", blocks["data_first_rise_ps"]),
         "aperture_ps": _number("slicer.aperture_ps", slicer["aperture_ps"]),
         "slicer_offset_mv": _number("slicer.offset_mv", slicer["offset_mv"]),
     }
@@ -474,19 +475,20 @@ class Transitions:
     isi_ps is the preamp-output crossing against that of the data-table pattern for the same
     edge, placed in the frame of the table pattern's mean pad crossing. slope_mv_per_ps is the
     input-referred slope at the crossing, pad_to_preamp_ps the table pattern's delay by edge,
-    and run the length of the run of equal bits ahead of the transition, at most RUNS."""
+    and run the length of the run of equal bits ahead of the transition, at most RUNS. The last
+    transition, marked in first, is the first rise of a burst after the idle."""
     rise: np.ndarray
     isi_ps: np.ndarray
     slope_mv_per_ps: np.ndarray
     run: np.ndarray
     pad_to_preamp_ps: dict
+    first: np.ndarray
 
 
 # Data-table pattern of the whole-path data run, aggressors quiet: runs of one to six bits of each
-# value after six zeros. Its delays are the mean over the edges after runs of six.
+# value after six zeros. Its delays are the mean over the edges after runs of six within the burst.
 TABLE_BITS  = tuple(blocks.RUN_BITS)
-TABLE_EDGES = {edge: tuple(bit for bit, run in found if run >= blocks.RUNS)
-               for edge, found in blocks.run_lengths(blocks.RUN_BITS).items()}
+TABLE_EDGES = {edge: tuple(bits) for edge, bits in blocks.settled_edges(blocks.RUN_BITS).items()}
 TABLE_LEAD  = 8
 
 
@@ -624,7 +626,14 @@ def transitions(checked):
 
     # the run ahead of each transition: the gap back to the transition before it, round the period
     run = np.minimum(np.diff(np.r_[boundary[-1] - bits.size, boundary]), RUNS)
-    return Transitions(rise, isi, slope_in, run, delay)
+
+    # The periodic pattern has no idle. The first rise of a burst is taken as the latest rise after
+    # a run of six zeros at the preamp, and carries its own shift after the preamp.
+    latest = np.flatnonzero(rise & (run >= RUNS))
+    latest = latest[np.argmax(isi[latest])]
+    first = np.r_[np.zeros(rise.size, bool), True]
+    return Transitions(np.r_[rise, True], np.r_[isi, isi[latest]], np.r_[slope_in, slope_in[latest]],
+                       np.r_[run, RUNS], delay, first)
 
 
 _TRANSITIONS = {}
@@ -655,10 +664,13 @@ def mean_delay_ps(checked, code):
 def slicer_crossings_ps(checked, code, found):
     """x_j = D_edge(c) - M(c) + ISI_j + R_edge(run_j) + slicer offset shift, per transition, where
     R_edge(n) is the data path's delay after the preamp for an edge after a run of n equal bits
-    less that after a run of six, measured at deskew code 32 and taken for every code."""
+    less that after a run of six, measured at deskew code 32 and taken for every code. The first
+    rise after the idle takes F, its own delay after the preamp less that after a run of six, in
+    place of R."""
     rise = found.rise
     skew = np.where(rise, checked["data_rise_ps"][code], checked["data_fall_ps"][code]) - mean_delay_ps(checked, code)
     runs = np.where(rise, checked["run_rise_ps"][found.run - 1], checked["run_fall_ps"][found.run - 1])
+    runs = np.where(found.first, checked["data_first_rise_ps"], runs)
     offset = np.where(rise, 1.0, -1.0) * checked["slicer_offset_mv"] / SLICER_SLOPE_MV_PER_PS
     return skew + found.isi_ps + runs + offset
 

@@ -239,9 +239,14 @@ def test_settling_time_is_the_last_time_outside_one_percent():
 # Whole data path
 # ------------------------------------------------------------------------
 
-def run_shift(edge, run):
+FIRST_RISE = 70 * PS
+
+
+def run_shift(edge, run, bit=None):
     """Known delay after the preamp against a run of six: rises 10 ps earlier for each bit short of
-    six, a fall after a lone one 20 ps early."""
+    six, a fall after a lone one 20 ps early, and the first rise after the idle 70 ps late."""
+    if edge == "rise" and bit == blocks.run_lengths(blocks.RUN_BITS)["rise"][0][0]:
+        return FIRST_RISE
     if edge == "rise":
         return -10 * PS * (6 - min(run, 6))
     return -20 * PS if run == 1 else 0.0
@@ -254,7 +259,7 @@ def data_waves(lose=None):
                          for bit, run in found)
     pad = [blocks.BIAS_SETTLE + 2 * blocks.TCK + bit * blocks.UI for bit, _, _ in transitions]
     preamp = [time + 600 * PS for time in pad]
-    slicer = [time + 1900 * PS + run_shift(edge, run) for time, (_, edge, run) in zip(preamp, transitions)]
+    slicer = [time + 1900 * PS + run_shift(edge, run, bit) for time, (bit, edge, run) in zip(preamp, transitions)]
     if lose is not None:
         del preamp[lose:lose + 2]
         del slicer[lose:lose + 2]
@@ -272,6 +277,7 @@ def test_run_pattern_holds_every_run_of_one_to_six_each_way():
     for edge in ("rise", "fall"):
         assert {run for _, run in found[edge]} == set(range(1, 7))
     assert found["rise"][0] == (6, 6) and found["fall"][0] == (7, 1)
+    assert blocks.settled_edges(blocks.RUN_BITS) == {"rise": [48], "fall": [42]}
 
 
 def test_data_path_gives_the_settled_delays_and_the_run_shifts():
@@ -280,6 +286,7 @@ def test_data_path_gives_the_settled_delays_and_the_run_shifts():
     assert found["fall"] == pytest.approx(2500 * PS, abs=1 * PS)
     assert found["run_rise"] == pytest.approx([-50 * PS, -40 * PS, -30 * PS, -20 * PS, -10 * PS, 0.0], abs=1 * PS)
     assert found["run_fall"] == pytest.approx([-20 * PS, 0.0, 0.0, 0.0, 0.0, 0.0], abs=1 * PS)
+    assert found["first_rise"] == pytest.approx(FIRST_RISE, abs=1 * PS)
 
 
 def test_data_path_fails_on_a_lost_transition():

@@ -65,7 +65,7 @@ def ideal_transitions(checked):
     boundary = np.flatnonzero(bits != np.roll(bits, 1))
     count = boundary.size
     return eye.Transitions(bits[boundary] == 1, np.zeros(count), np.full(count, np.inf),
-                           np.full(count, eye.RUNS), {"rise": 0.0, "fall": 0.0})
+                           np.full(count, eye.RUNS), {"rise": 0.0, "fall": 0.0}, np.zeros(count, bool))
 
 
 def aligned_pads(checked):
@@ -142,11 +142,27 @@ def test_a_late_rise_after_long_runs_narrows_the_eye_from_the_other_side(ideal, 
 
 def test_run_lengths_of_the_prbs7_transitions(ideal, monkeypatch):
     # PRBS7 holds 64 runs a period: 32 of one bit, 16 of two and so on, 2 of six and 1 of seven,
-    # and a run of seven counts as six
+    # and a run of seven counts as six; the first rise after the idle comes on top
     monkeypatch.setattr(eye, "pad_pulses", fake_pulses(360.0))
     found = eye.transitions(eye.check_blocks(ideal))
-    counts = [int(np.sum(found.run == run)) for run in range(1, 7)]
+    counts = [int(np.sum(found.run[~found.first] == run)) for run in range(1, 7)]
     assert counts == [32, 16, 8, 4, 2, 2]
+    assert found.first.tolist() == [False] * 64 + [True]
+    assert found.rise[-1] and found.run[-1] == eye.RUNS
+
+
+def test_a_late_first_rise_after_the_idle_narrows_the_eye_from_the_early_side(ideal, monkeypatch):
+    monkeypatch.setattr(eye, "pad_pulses", fake_pulses(360.0))
+    ideal["data_first_rise_ps"] = 50.0
+    assert eye.slicer_eye_width_ps(ideal) == pytest.approx(UI_PS - 50.0, abs=0.5)
+    assert eye.timing_eye_ps(ideal) == pytest.approx([50.0, UI_PS], abs=0.5)
+
+
+def test_an_early_first_rise_after_the_idle_narrows_the_eye_from_the_late_side(ideal, monkeypatch):
+    monkeypatch.setattr(eye, "pad_pulses", fake_pulses(360.0))
+    ideal["data_first_rise_ps"] = -30.0
+    assert eye.slicer_eye_width_ps(ideal) == pytest.approx(UI_PS - 30.0, abs=0.5)
+    assert eye.timing_eye_ps(ideal) == pytest.approx([0.0, UI_PS - 30.0], abs=0.5)
 
 
 def test_aperture_shrinks_timing_eye(ideal, monkeypatch):
@@ -244,6 +260,8 @@ def edited(blocks, change):
 
 @pytest.mark.parametrize("change, message", [
     (lambda blocks: blocks.pop("run_shift_ps"), "no key run_shift_ps"),
+    (lambda blocks: blocks.pop("data_first_rise_ps"), "no key data_first_rise_ps"),
+    (lambda blocks: blocks.__setitem__("data_first_rise_ps", "late"), "data_first_rise_ps must be a number"),
     (lambda blocks: blocks["preamp"].pop("dc_out_mv"), "preamp has no key dc_out_mv"),
     (lambda blocks: blocks["data_rise_ps"].pop(), "data_rise_ps must hold 64 values, not 63"),
     (lambda blocks: blocks["strobe_rise_ps"].pop(), "strobe_rise_ps must be 16 starve rows"),
@@ -378,6 +396,6 @@ def test_strobe_late_at_the_pads_moves_margins(ideal, ideal_lane, monkeypatch):
 
 
 def test_table_edges_are_the_edges_after_runs_of_six():
-    # rises at bits 6 and 48 follow six zeros, the fall at bit 42 follows six ones
-    assert eye.TABLE_EDGES == {"rise": (6, 48), "fall": (42,)}
+    # the rise at bit 48 follows six zeros, the fall at bit 42 six ones; bit 6 follows the idle
+    assert eye.TABLE_EDGES == {"rise": (48,), "fall": (42,)}
     assert len(eye.TABLE_BITS) == 53
