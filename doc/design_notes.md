@@ -60,7 +60,10 @@ Each entry records a design failure met while building the lane, with its cause 
 | At slow_cold the gate passed a whole strobe pulse (941 mV) after gate_en closed 100 ps before a rising edge | The gate latch was too slow for such a late gate_en edge | Pass gate, latch and open inverters widened; the closed peak is now 8.6 mV |
 | In the lane the first strobe high time after the static preamble is 434 ps at tt, 392 ps at slow and 440 ps at fast, and it settles over about ten cycles to about 487 ps (`signoff run signoff/lane.toml`, `strobe_high_first1_ps`) | The channel's tail shortens the first pulse at the pad (34 ps at tt). The receiver narrows the shortfall to about 20 ps, and the old delay line's bias, which moved with the strobe's first edges, added the rest | With the stiffer starve bias the clock pins see 467, 481, 488 and 491 ps against 496 ps settled at tt (`benches/strobe_start.py`); the tree adds about 6 ps of the shortfall, not yet explained. The first cycles are a measured term of the model (`strobe_first_ps`) |
 | The slow lane reads 4 of 128 bits wrong, every one a lone one on an even bit after a run of zeros (bits 6, 18, 20 and 34), with codes 9, 5 and 9 and a 459 mV eye at the preamp (`make lane-slow`) | Not yet analysed. The preamp eye is open, so the pulse is lost after it: in rx_lc, in the deskew at slow, or in the rising-edge slicer, which does not resolve ±20 mV at slow | Open, listed under prbs7_errors in `signoff/pending` |
-| At slow the first rise of a burst after the idle reaches the slicer inputs 84 ps later than a rise after six zeros, at deskew code 32, while the converter adds only 0.6 ps to it (`benches/data_memory.sp` at slow). With the deck's code pins tied to 0 the shift was 144 ps, and tied to 63 there was none. This is the late bit 6 of the slow lane | Every open switch leaves its cap_cmim bottom plate floating on the stage node, and the charge of a floating plate depends on how long its node has been still, so the first swing after an idle sees a different load. Closed switches hold their plates, which is why code 63 shows nothing | Open in the circuit. The model takes the first rise after the idle apart (section 7). A deskew whose unit loads cannot float is the next attempt |
+| At slow the first rise of a burst after the idle reaches the slicer inputs 84 ps later than a rise after six zeros, at deskew code 32, while the converter adds only 0.6 ps to it (`benches/data_memory.sp` at slow). With the deck's code pins tied to 0 the shift was 144 ps, and tied to 63 there was none. This is the late bit 6 of the slow lane, and in the lane the falls after lone ones early in the burst also come up to 80 ps earlier than later in it (`benches/lane.py` at slow, commit d95dcbf) | Every open switch leaves its cap_cmim bottom plate floating on the stage node, and the charge of a floating plate depends on how long its node has been still, so the first swings after an idle see a different load. Closed switches hold their plates, which is why code 63 shows nothing | Open in the circuit. The model takes the first rise after the idle apart (section 7). Three deskews without floating plates were tried with `benches/deskew.sp` and `benches/data_memory.sp` at slow (attempt 1 in a longer-pattern version of that deck), attempts 2 and 3 also with `benches/deskew_prbs.sp` at slow and the block bench at tt and fast, and none was kept (below) |
+| Attempt 1 on the floating plates: each unit's bottom plate on vss and its top plate switched to the stage node by a transmission gate (0.3 µm each side), on all 16 nodes | The first-rise shift was gone (0.1 ps), but the largest step at slow was 31.9 ps, the range 1769 ps and the DNL 0.38 LSB, with 374 transistors | Loads on adjacent nodes make the step grow with the code, and the gate's diffusions add to every unit. Dropped |
+| Attempt 2: transmission gates with the loads on the eight odd nodes only (loaded stages at 0.55 µm, double units on 0.6 µm gates, 250 transistors) | It met the block limits with margin (largest step 11.8, 18.0 and 7.9 ps, range 693, 1043 and 471 ps, DNL at most 0.087 LSB at tt, slow and fast) within 55 ps of the present code-32 delay, and the first-rise shift was 0.9 ps. But at slow `benches/deskew_prbs.sp` lost 11 crossings at code 63 and spread 19.6 ps at code 31 against 2.3 ps, and a lone zero and a lone one lost 33 and 55 ps against 25 and 29 ps | At 1.14 V the gate in the plate's path is nearly off around mid-swing, so the plate catches up after the edge, and the doubled load on every other node slows those edges too much for 2 Gb/s at high codes. Dropped |
+| Attempt 3: the bottom-plate NMOS kept, and an open unit's plate shorted to its own node by a minimum gate | The first-rise shift was 0.5 ps and PRBS7 lost nothing at slow, but the fast range fell to 293 ps on all 16 nodes and to 345 ps on the odd nodes, under 400 ps, and a narrower chain that restored it took code 63 past 2.3 ns at slow and lost 64 crossings there | The open units' plate parasitics now hang on the nodes, which raised the slow-to-fast delay ratio from 2.6 to between 2.8 and 2.9, while 63 steps of at most 20 ps at slow and a 400 ps range at fast need a ratio near 2.6. Dropped. The next attempt is a shorted open unit with a much smaller plate parasitic on all 16 nodes |
 | The first strobe table read 330 ps at starve 0 | The strobe runs without a break, so the delay is ambiguous by whole periods and the next clock edge belonged to an earlier pad edge | The nth pad edge is paired with the nth edge at the clock pins; the table now reads 1308 ps at starve 0 |
 
 ## 5 Channel
