@@ -17,32 +17,33 @@ The read logic (`rtl/`) trains the byte itself: it places the strobe gate on the
 
 Every figure below comes from the schematic (no block is drawn yet) or from the model, and names the run that made it. Only SIGNOFF PASS from `signoff run` is signed off, and every row that is not met stands in `signoff/pending`.
 
-The CI run that made them (`.ci/run` on a clean clone of commit 2979822, eight cores) took 29.3 minutes and 149 CPU minutes (user 8863 s, system 51 s), the tests included. `signoff run signoff/lane.toml` ended SIGNOFF OPEN: 13 of 24 rows met, every failure on the pending list, and both planted faults caught (`logic_gray_pointer_lag` by the logic bench, `rx_preamp_sink_width_typo`, a typed sink width in the DQ preamp, by rx_offset).
+The CI run that made them (`.ci/run` on a clean clone of commit 5fdd998, eight cores) took 39.6 minutes and 183 CPU minutes (user 10930 s, system 65 s), the tests (4.4 minutes) included. `signoff run signoff/lane.toml` ended SIGNOFF OPEN: 13 of 24 rows met, every failure on the pending list, and both planted faults caught (`logic_gray_pointer_lag` by the logic bench, `rx_preamp_sink_width_typo`, a typed sink width in the DQ preamp, by rx_offset).
 
 ### 1.1 Lane
 
-The lane figures below come from the lane bench (`benches/lane.py`) as `signoff run signoff/lane.toml` ran it in `.ci/run` on a clean clone of commit 2979822. At each corner the bench runs the block runs, builds the model's timing file from them, trains the read logic (RTL in Icarus) on that model for a zero-skew byte, and runs the all-transistor lane at the codes the logic found. Each lane run carries 128 bits of PRBS7 with both aggressors, so it proves no low error rate.
+The lane figures below come from the lane bench (`benches/lane.py`) as `signoff run signoff/lane.toml` ran it in `.ci/run` on a clean clone of commit 5fdd998. At each corner the bench runs the block runs, builds the model's timing file from them, trains the read logic (RTL in Icarus) on that model for a zero-skew byte, and runs the all-transistor lane at the codes the logic found. Each lane run carries 128 bits of PRBS7 with both aggressors, so it proves no low error rate.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
 | PRBS7 bit errors, bits compared (schematic) | 0 of 128 | 2 of 128 | 0 of 128 | 0 errors, at least 127 bits |
-| Codes trained on the model (starve, dcd, deskew) | 7, 7, 30 | 10, 7, 32 | 7, 7, 36 | |
+| Codes trained on the model (starve, dcd, deskew) | 7, 7, 31 | 10, 7, 31 | 6, 7, 31 | |
 | Differential eye at the DQ preamp output (schematic) | 578 mV | 461 mV | 567 mV | at least 120 mV at slow, extracted (pending) |
 | Preamp eye, model against schematic | 3.2% | 1.7% | 1.6% | at most 20% |
-| Strobe position at the slicer pins, model against schematic | 17.7 ps | 130.7 ps | 10.1 ps | at most 15 ps (pending) |
-| Eye width at the slicer inputs, schematic and model | 392, 418 ps | 133, 288 ps | 413, 448 ps | |
-| Data path rise and fall delay after runs of six, pad to slicer inputs at deskew 32 (block runs) | 1595, 1586 ps | 2290, 2225 ps | 1166, 1154 ps | |
-| Delay after the preamp of a rise and a fall after a run of one, against a run of six (block runs) | -26, -37 ps | -82, -102 ps | -31, -15 ps | |
-| Strobe minus data at starve 8 and deskew 32 (block runs) | 266 ps | 102 ps | 315 ps | design target 250 ± 100 ps |
+| Strobe position at the slicer pins, model against schematic | 17.7 ps | 142.0 ps | 8.6 ps | at most 15 ps (pending) |
+| Eye width at the slicer inputs, schematic and model | 392, 421 ps | 145, 254 ps | 415, 448 ps | |
+| Data path rise and fall delay after runs of six within the burst, pad to slicer inputs at deskew 32 (block runs) | 1594, 1586 ps | 2244, 2225 ps | 1165, 1154 ps | |
+| Delay after the preamp of a rise and a fall after a run of one, against a run of six (block runs) | -29, -37 ps | -43, -102 ps | -34, -15 ps | |
+| Delay after the preamp of the first rise after the idle, against a rise after six zeros (block runs) | -7.4 ps | 77.8 ps | -4.5 ps | |
+| Strobe minus data at starve 8 and deskew 32 (block runs) | 267 ps | 125 ps | 316 ps | design target 250 ± 100 ps |
 | Starve steps and range in the strobe table (block runs; the code run drives the byte as 185 fF a wire) | 33.2 to 48.5 ps, 630 ps | 41.3 to 52.1 ps, 672 ps | 35.4 to 41.6 ps, 571 ps | steps at most 60 ps, range at least 550 ps |
 | First four strobe high times at the pads (ps) | 448, 470, 476, 479 | 451, 473, 477, 480 | 445, 466, 473, 476 | |
 | First four strobe high times at the clock pins (ps) | 442, 479, 486, 488 | 390, 469, 481, 487 | 456, 480, 486, 489 | |
 | Energy per bit, DQS path at one eighth (schematic) | 1.12 pJ | 1.00 pJ | 1.30 pJ | at most 4 pJ at tt (3 pJ stretch) |
-| CPU seconds of the block runs and of the lane deck | 794, 771 | 592, 739 | 748, 820 | |
+| CPU seconds of the block runs and of the lane deck | 963, 990 | 735, 934 | 905, 1125 | |
 
-The model's 1e-12 timing margins at the zero-skew byte's trained codes, printed by the same runs with 3 ps rms strobe jitter and 1 mV rms input noise, are 0.316 and 0.294 UI at tt, 0.125 and 0.166 UI at slow and 0.344 and 0.331 UI at fast (early and late). The first four bits of a burst have 0.264 and 0.243 UI at tt and 0.043 and 0.056 UI at slow. These are estimates from the model.
+The model's 1e-12 timing margins at the zero-skew byte's trained codes, printed by the same runs with 3 ps rms strobe jitter and 1 mV rms input noise, are 0.296 and 0.319 UI at tt, 0.120 and 0.138 UI at slow and 0.333 and 0.318 UI at fast (early and late). The first four bits of a burst have 0.244 and 0.268 UI at tt and 0.038 and 0.028 UI at slow. These are estimates from the model.
 
-At slow the data path's delay after the preamp depends on the bits ahead of each edge. In the slow lane of that CI run (read from its waves) the first rise of the burst, after the idle and six zeros, reaches the slicer inputs 134 ps later than the rise after five zeros with a tenth of its slope, and a fall after a lone one comes up to 100 ps early; the slicer-input eye is 133 ps wide, and bits 6 and 18, both lone ones after zeros, are read wrong. The model takes that delay against the run ahead of each edge from its data run (runs of one to six bits each way), which moved the slow lane from 5 errors (CI run of commit 398d273) to 2 and its phase error from 186 to 131 ps, but its eye at slow is still 288 ps wide: the delay remembers more than the run ahead of the edge (design notes, section 7).
+At slow the slicer-input eye is 145 ps wide in transistors and the lane reads 2 of 128 bits wrong. The cause is the deskew. Its open switches leave their cap_cmim plates floating, and a floating plate's charge depends on how long its node has been still, so the first edges after an idle pass the deskew late or early. In `benches/data_memory.sp` at slow the first rise after the idle passes the deskew 84 ps late at code 32, while rx_lc adds 0.6 ps. In the slow lane of the CI run (read from its waves) the first rise of the burst (bit 6) reaches the slicer inputs 150 ps later than the settled rises after the preamp, and the falls after lone ones come up to 80 ps earlier early in the burst than later in it. The model now takes the first rise after the idle apart (77.8 ps from the data run at slow), but not the slower settling of the burst's first 40 bits, so its eye at slow is 254 ps wide and its strobe position 142 ps off the lane's. Three deskews without floating plates were tried and dropped, because each missed the block limits at fast or slow or lost lone bits at 2 Gb/s at slow (design notes, section 4).
 
 The block runs take the strobe table from two runs: the whole DQS half through the channel at mid codes (13 strobe cycles, the settled delay over cycles 9 to 12 and the first four apart), and the gate, delay line and tree alone with the codes stepping every 4 ns. The first edges of a burst kick the delay line's starve bias, and the delay settles over about seven strobe cycles (design notes, section 7).
 
@@ -52,17 +53,17 @@ The model bench (`benches/lane.py --mode model`, `make model`) runs the same blo
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| 1e-12 margin before and after the trained point, worst case (model) | 0.283, 0.292 UI | 0.104, 0.152 UI | 0.151, -0.104 UI | at least 0.25 UI (pending) |
-| The same for the first four bits of a burst (model) | 0.231, 0.241 UI | 0.022, 0.042 UI | 0.109, -0.135 UI | |
-| Training time, worst case | 806 | 630 | 1046 word clocks | at most 2048 |
-| Cases that did not train, worst centring error | 2, 10.7 ps | 7, 21.8 ps | 7, 212 ps | 0 (pending) |
-| CPU seconds of the block runs | 805 | 621 | 789 | |
+| 1e-12 margin before and after the trained point, worst case (model) | 0.288, 0.284 UI | 0.086, 0.121 UI | 0.327, 0.318 UI | at least 0.25 UI (pending for slow) |
+| The same for the first four bits of a burst (model) | 0.236, 0.233 UI | 0.005, 0.011 UI | 0.285, 0.286 UI | |
+| Training time, worst case | 651 | 630 | 1132 word clocks | at most 2048 |
+| Cases that did not train, worst centring error | 2, 12.0 ps | 4, 13.5 ps | 0, 6.2 ps | 0 (pending for tt and slow) |
+| CPU seconds of the block runs | 959 | 728 | 881 | |
 
-At fast the four ±150 ps sets end about 210 ps off centre without the fail flag, the case S1 of the design review at the fast corner's 432 ps deskew range, and three random sets end 10 to 19 ps off. At slow the model's slicer-input eye is 220 ps wide without noise, so the margins there are small for every case. The planted circuit fault that moves a model row (`tests/faults/preamp_replica_resistor.patch`) is written but stays out of the sign-off run (see `signoff/pending`).
+At fast a window spans about 52 of the 64 deskew codes, so the ±150 ps sets cut every window. They ended with the DeskewShift error until the logic learned to sweep a side again four starve codes away when no window of the byte is whole (`doc/logic.md`, section 5.3); now every case trains at fast. The cases that miss are one or two codes off at tt and slow, where a deskew step is 11.7 and 18.7 ps against the 10 ps rule. At slow the model's slicer-input eye is 186 ps wide without noise (the first rise after the idle included), so the margins there are small for every case. The planted circuit fault that moves a model row (`tests/faults/preamp_replica_resistor.patch`) is written but stays out of the sign-off run (see `signoff/pending`).
 
 ### 1.3 Logic
 
-The logic bench (`benches/logic/run.py`, cocotb in Icarus around the capture model, on a timing file written from the first lane's figures) ran 16 cases with no failed check, and the Icarus reset test found no unknown output, in the CI run of commit d37bc78. The cases are nominal, both skew extremes, four and four, alternating, skews beyond the deskew range and a lane with no strobe (both end with the fail flag and their error code), one bit a full UI late (fail flag), eight rck phases, and read pairs two and three word clocks apart (two are flagged). The worst training took 896 word clocks and the worst centring error was 14.7 ps. The RTL is lint-clean in Verilator and synthesises in Yosys with no latch. Its ports and registers are in `doc/logic.md`, and the training trace is `doc/plots/training_trace.png`.
+The logic bench (`benches/logic/run.py`, cocotb in Icarus around the capture model, on a timing file written from the first lane's figures) ran 16 cases with no failed check, and the Icarus reset test found no unknown output, in the CI run of commit 5fdd998. The cases are nominal, both skew extremes, four and four, alternating, skews beyond the deskew range and a lane with no strobe (both end with the fail flag and their error code), one bit a full UI late (fail flag), eight rck phases, and read pairs two and three word clocks apart (two are flagged). The worst training took 956 word clocks and the worst centring error was 14.7 ps. The RTL is lint-clean in Verilator and synthesises in Yosys with no latch. Its ports and registers are in `doc/logic.md`, and the training trace is `doc/plots/training_trace.png`.
 
 ### 1.4 Block Benches
 
@@ -70,14 +71,15 @@ The block benches below ran at the corners named, from the schematic.
 
 | Block bench | Figures | Run |
 |---|---|---|
-| deskew (64 codes, slicer-pair load) | largest step 11.7 / 18.7 / 7.4 ps, range 695 / 1119 / 432 ps, monotonic, at tt / slow / fast | `signoff run signoff/lane.toml` in the CI run of commit d37bc78 |
-| rx_offset (DQ preamp and rx_lc, untrimmed, 30 mismatch samples at tt, two-step DC sweep) | largest 8.9 mV, mean 0.9 mV, σ 3.9 mV of the signed offsets (read from the sample logs) | `signoff run signoff/lane.toml` in the CI run of commit d37bc78 |
+| deskew (64 codes, slicer-pair load) | largest step 11.7 / 18.7 / 7.4 ps, range 695 / 1119 / 432 ps, monotonic, at tt / slow / fast | `signoff run signoff/lane.toml` in the CI run of commit 5fdd998 |
+| rx_offset (DQ preamp and rx_lc, untrimmed, 30 mismatch samples at tt, two-step DC sweep) | largest 8.9 mV (CI run of commit 5fdd998); mean 0.9 mV and σ 3.9 mV of the signed offsets, read from the sample logs of the CI run of commit d37bc78, which ran the same circuits and seeds | `signoff run signoff/lane.toml` |
 | dqs_delay (gate ahead, tree and byte load behind) | 788 to 1427 ps, steps 38.1 to 47.1 ps at tt; 1097 to 1775 ps, steps 41.6 to 47.9 ps at slow; 581 to 1149 ps, steps 32.3 to 43.7 ps at fast | `benches/dqs_delay.sp` |
 | bias (5 ns supply ramp, real dqs_delay load) | outputs settle to 1% in 18.2, 13.9 and 16.7 ns at tt, slow and fast; the delay line's bias in 15.6 ns at tt and 21.3 ns at slow | `benches/bias.sp` |
 | slicer | clk to q 161 / 225 / 121 ps, smallest resolved input 0.45 / 7.9 / 0.22 mV, aperture 5.9 / 18.8 / 2.4 ps at tt / slow / fast | `benches/slicer.sp` |
 | gate closing at four phases after the postamble | two loads and two rck edges at every phase at tt, slow and fast | `benches/gate_close.sp` |
 | divider and demux, two BL16 bursts | two rck edges a burst, first word bits 0 to 7, no word error at tt, slow and the six crossed corners | `benches/divider_demux.sp` |
 | first strobe cycles, DQS half at tt | clock pins 467, 481, 488 and 491 ps against 496 ps settled | `benches/strobe_start.py` |
+| data-path memory after an idle (preamp, rx_lc, deskew at code 32 and slicers from the operating point) | first rise after the idle 84.2 ps later through the deskew and 0.6 ps through rx_lc than a rise after six zeros; rise after a lone zero 24.7 ps early, fall after a lone one 28.9 ps early, at slow | `benches/data_memory.sp` (commit d95dcbf) |
 
 The dqs_delay, bias, slicer and first-cycle runs were made while the resistive-load converter was in the lane, and gate_close at slow with the mirror-load converter that is in it now. The lone-bit converter bench (`benches/rx_lc_lone.sp`) and the crossed-corner runs are in `doc/crossed_corners.md`, and each design failure met so far is in `doc/design_notes.md`.
 
