@@ -48,7 +48,7 @@ module rd_train
   localparam int unsigned GateLead    = 4;
   localparam int unsigned VerifyCount = 2;
   localparam int unsigned RunMin      = 4;     // deskew codes before a pass region counts as a run
-  localparam int unsigned ConfirmLen  = 12;    // four edge codes, each probed three times
+  localparam int unsigned ConfirmLen  = 20;    // four edge codes, each probed five times
 
   typedef enum logic [4:0] {
     StIdle, StGateIssue, StGateWait, StGateDrain, StGateRest, StVerifyIssue, StVerifyWait,
@@ -144,7 +144,7 @@ module rd_train
   endfunction
 
   // A pass at a window edge can be a burst whose only bits outside the eye read right by chance,
-  // so each edge code is probed three more times; the edge moves in past the last code that failed.
+  // so each edge code is probed five more times; the edge moves in past the last code that failed.
   function automatic logic [5:0] confirm_shrink(input logic [3:0] confirm);
     logic [5:0] shrink;
     shrink = '0;

@@ -93,9 +93,9 @@ A bit's window is combined from the sweep and the extension in a coordinate of d
 
 ### 5.3 Per-Bit Deskew
 
-The sweep records the longest pass run of each bit (both even and odd bits passing). Runs shorter than four codes do not count towards the split flag. Each visible edge is then probed three more times at its four innermost codes, and the edge moves in past the last code that failed, because a burst whose only bits outside the eye are the first strobe cycles reads right by chance about half the time.
+The sweep records the longest pass run of each bit (both even and odd bits passing). Runs shorter than four codes do not count towards the split flag. Each visible edge is then probed five more times at its four innermost codes, and the edge moves in past the last code that failed, because a burst whose only bits outside the eye are the first strobe cycles reads right by chance about half the time.
 
-A window cut at code 63 is swept again at one starve code earlier. The shift of its visible edge gives the strobe shift in deskew codes, and the hidden edge found there, moved back by that shift, completes the window. A window cut at code 0 is treated the same way one starve code later. Every bit of a partial sweep sees the same strobe shift, so each takes the smallest shift any of them measured, since chance passes past a ragged edge only lengthen a count. Both edges found at the shifted strobe are probed three more times at their four innermost codes, as the main sweep's edges are, and the shift is taken again as the smallest over the bits. A hidden edge not found needs no probing, and the sweep goes on at once. A window still cut after that is placed from its visible edge and the width of a whole window of the same sweep, since every bit's window has the same width at one strobe setting. Where no window of the byte is whole, as at fast where a window spans about 52 of the 64 deskew codes and skews of ±150 ps cut every window, the side is swept again four starve codes away (about 150 ps at fast), starting three measured strobe shifts in from the main sweep's edge so that it does not pay a burst for every code of the shift. When the byte's centres do not all fit codes 0 to 63, or sit four codes further from mid than they would one starve code over, starve moves that code and every deskew code moves by the smallest strobe shift a bit measured there.
+A window cut at code 63 is swept again at one starve code earlier. The shift of its visible edge gives the strobe shift in deskew codes, and the hidden edge found there, moved back by that shift, completes the window. A window cut at code 0 is treated the same way one starve code later. Every bit of a partial sweep sees the same strobe shift, so each takes the smallest shift any of them measured, since chance passes past a ragged edge only lengthen a count. Both edges found at the shifted strobe are probed five more times at their four innermost codes, as the main sweep's edges are, and the shift is taken again as the smallest over the bits. A hidden edge not found needs no probing, and the sweep goes on at once. A window still cut after that is placed from its visible edge and the width of a whole window of the same sweep, since every bit's window has the same width at one strobe setting. Where no window of the byte is whole, as at fast where a window spans about 52 of the 64 deskew codes and skews of ±150 ps cut every window, the side is swept again four starve codes away (about 150 ps at fast), starting three measured strobe shifts in from the main sweep's edge so that it does not pay a burst for every code of the shift. When the byte's centres do not all fit codes 0 to 63, or sit four codes further from mid than they would one starve code over, starve moves that code and every deskew code moves by the smallest strobe shift a bit measured there.
 
 ### 5.4 Error Codes
 
@@ -135,7 +135,7 @@ The cases and their results are listed below, from the model. Each case also che
 | full_ui_late | +500, 7 × 0 | fail flag | pass, CoarseEdge |
 | phase_0 to phase_7000 | rck phase 0 to 7 ns in 1 ns steps, four and four at odd ns | trains, centred; read pairs at 3 idle word clocks unflagged and error-free, at 2 flagged | pass |
 
-The bench ran 16 cases with no failure, a worst training of 956 word clocks and a worst centring error of 14.7 ps. It took 23 CPU seconds.
+The bench ran 16 cases with no failure, a worst training of 1,116 word clocks and a worst centring error of 14.7 ps. It took 23 CPU seconds.
 
 ### 6.2 Reset Test and Checks
 
