@@ -86,7 +86,7 @@ Figures in this section come from the logic bench on the model (`benches/logic/r
 | On the same file the whole byte ended 30 ps late | Chance passes inflated the measured strobe shift | The smallest shift over the bits is taken, after the edges are confirmed; 18.4 ps worst |
 | At fast the four ±150 ps skew sets ended with DeskewShift (error 9) and mid codes, and their margins were -0.104 UI late (model bench on the block file of the CI run of commit 622ff3b) | A window spans about 52 of the 64 deskew codes at fast, so every window of those sets is cut at code 0 or 63 and stays cut one starve code away, which left no whole window to take the width from | A side with no whole window is swept again four starve codes away. Sweeping one to four codes in turn ran the deskew step out of its 1,000 word clocks (error 11), so the second partial sweep starts three measured shifts in, a hidden edge not found is not probed, and the time-outs are 560 word clocks for the coarse step (which needs about 430) and 1,320 for the deskew step. The four sets then trained in 1,052 to 1,117 word clocks |
 | After that fix, bits of one skew set with equal skews ended up to three codes apart at fast (18.6 ps off centre) | Each bit took the strobe shift of its own partial sweep, and chance passes past the ragged edge at the shifted strobe lengthen a bit's count | Each bit of a partial sweep takes the smallest shift of the sweep, and both edges at the shifted strobe are probed three more times. Worst centring error at fast 11.5 ps, with two of nine cases over 10 ps, against seven before; margins 0.315 and 0.316 UI (same block file) |
-| Two of nine skew sets at tt ended a bit one deskew code (12.0 and 10.4 ps) from the centre of its whole-burst window (model bench in the CI run of commit 5fdd998) | With three probes of each edge code, a code whose only failing bits are the first strobe cycles still passes all three about one time in eight | Each edge code is probed five times. On the block files of that CI run every set then trained within 8.3 ps at tt and 5.0 ps at fast, in at most 731 and 1,386 word clocks. At slow four sets stay 12.5 to 13.5 ps off, because a starve move shifts every deskew code by a whole number of codes (the smallest shift measured, 2 codes for about 2.6) |
+| Two of nine skew sets at tt ended a bit one deskew code (12.0 and 10.4 ps) from the centre of its whole-burst window (model bench in the CI run of commit 5fdd998) | With three probes of each edge code, a code whose only failing bits are the first strobe cycles still passes all three about one time in eight | Each edge code is probed five times. On the block files of that CI run every set then trained within 8.3 ps at tt and 5.0 ps at fast, in at most 731 and 1,386 word clocks. At slow four sets stay 12.5 to 13.5 ps off, because a starve move shifts every deskew code by a whole number of codes, where a starve step is 41 to 52 ps, or 2.3 to 2.9 deskew codes, at slow |
 | An incomplete `always_comb` was not caught by synthesis | `read_slang` builds a logic loop, not a latch cell | `check -assert` in `make synth` |
 
 ## 7 Model and Block Runs
