@@ -80,7 +80,7 @@ A second review worked four more cases through the plan by reading only. Each on
      - At fast, with a 550 ps dqs_delay range, a bit 150 ps late with a 370 ps window hides its late edge in the coarse sweep, and a bit 150 ps early pulls starve to one end. Deskew can advance data by only 220 ps, so the late bit is placed from its visible edge and a false width, about 90 ps off centre.
      - Costs binding rows
      - The coarse sweep steps deskew towards 63 at starve 0 and towards 0 at starve 15 until both edges of every bit are seen, within the spare word clocks of the training budget.
-     - Built in ``rtl/rd_train.sv`` with the rule for a bit that passes at no starve code (C2). The logic bench trains {+150, 7 × -150} and its mirror to the end without the fail flag. At fast every window of the four ±150 ps sets is cut (a window spans about 52 of 64 deskew codes), and they ended with DeskewShift until the second partial sweep of C4; with it they train on the model at fast, with bits up to 11.5 ps off the centre of their whole-burst window (model bench on the block file of the CI run of commit 622ff3b).
+     - Built in ``rtl/rd_train.sv`` with the rule for a bit that passes at no starve code (C2). The logic bench trains {+150, 7 × -150} and its mirror to the end without the fail flag. At fast every window of the four ±150 ps sets is cut (a window spans about 52 of 64 deskew codes), and they ended with DeskewShift until the second partial sweep of C4; with it they train on the model at fast, and in the model bench of the CI run of commit 52fb520 every one of the nine skew sets trained at fast with every bit within 5.0 ps of the centre of its whole-burst window.
    * - S2
      - ``open`` goes straight from the gate to the divider, while the strobe takes 0.7 ns or more through dqs_delay and the tree. If gate_en falls just after the ninth falling edge passes the gate, the divider is reset before the last load edge arrives, the final word is lost and the FIFO stays half a word out.
      - Blocks the design at some phases

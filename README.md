@@ -17,11 +17,11 @@ The read logic (`rtl/`) trains the byte itself: it places the strobe gate on the
 
 Every figure below comes from the schematic (no block is drawn yet) or from the model, and names the run that made it. Only SIGNOFF PASS from `signoff run` is signed off, and every row that is not met stands in `signoff/pending`.
 
-The CI run that made them (`.ci/run` on a clean clone of commit 5fdd998, eight cores) took 39.6 minutes and 183 CPU minutes (user 10930 s, system 65 s), the tests (4.4 minutes) included. `signoff run signoff/lane.toml` ended SIGNOFF OPEN: 13 of 24 rows met, every failure on the pending list, and both planted faults caught (`logic_gray_pointer_lag` by the logic bench, `rx_preamp_sink_width_typo`, a typed sink width in the DQ preamp, by rx_offset).
+The CI run that made them (`.ci/run` on a clean clone of commit 52fb520, eight cores) took 33.6 minutes and 163 CPU minutes (user 9701 s, system 53 s), the tests (4.4 minutes) included. The run of commit 5fdd998 before it, with three probes of each edge code in training and otherwise the same design, took 39.6 minutes and 183 CPU minutes with the same lane figures, so the CPU time of identical work varies by about a tenth on this machine. `signoff run signoff/lane.toml` ended SIGNOFF OPEN: 13 of 24 rows met, every failure on the pending list, and both planted faults caught (`logic_gray_pointer_lag` by the logic bench, `rx_preamp_sink_width_typo`, a typed sink width in the DQ preamp, by rx_offset).
 
 ### 1.1 Lane
 
-The lane figures below come from the lane bench (`benches/lane.py`) as `signoff run signoff/lane.toml` ran it in `.ci/run` on a clean clone of commit 5fdd998. At each corner the bench runs the block runs, builds the model's timing file from them, trains the read logic (RTL in Icarus) on that model for a zero-skew byte, and runs the all-transistor lane at the codes the logic found. Each lane run carries 128 bits of PRBS7 with both aggressors, so it proves no low error rate.
+The lane figures below come from the lane bench (`benches/lane.py`) as `signoff run signoff/lane.toml` ran it in `.ci/run` on a clean clone of commit 52fb520. At each corner the bench runs the block runs, builds the model's timing file from them, trains the read logic (RTL in Icarus) on that model for a zero-skew byte, and runs the all-transistor lane at the codes the logic found. Each lane run carries 128 bits of PRBS7 with both aggressors, so it proves no low error rate.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
@@ -39,9 +39,9 @@ The lane figures below come from the lane bench (`benches/lane.py`) as `signoff 
 | First four strobe high times at the pads (ps) | 448, 470, 476, 479 | 451, 473, 477, 480 | 445, 466, 473, 476 | |
 | First four strobe high times at the clock pins (ps) | 442, 479, 486, 488 | 390, 469, 481, 487 | 456, 480, 486, 489 | |
 | Energy per bit, DQS path at one eighth (schematic) | 1.12 pJ | 1.00 pJ | 1.30 pJ | at most 4 pJ at tt (3 pJ stretch) |
-| CPU seconds of the block runs and of the lane deck | 963, 990 | 735, 934 | 905, 1125 | |
+| CPU seconds of the block runs and of the lane deck | 858, 899 | 645, 827 | 797, 984 | |
 
-The model's 1e-12 timing margins at the zero-skew byte's trained codes, printed by the same runs with 3 ps rms strobe jitter and 1 mV rms input noise, are 0.296 and 0.319 UI at tt, 0.120 and 0.138 UI at slow and 0.333 and 0.318 UI at fast (early and late). The first four bits of a burst have 0.244 and 0.268 UI at tt and 0.038 and 0.028 UI at slow. These are estimates from the model.
+The model's 1e-12 timing margins at the zero-skew byte's trained codes, printed by the same runs with 3 ps rms strobe jitter and 1 mV rms input noise, are 0.296 and 0.319 UI at tt, 0.120 and 0.138 UI at slow and 0.333 and 0.335 UI at fast (early and late). The first four bits of a burst have 0.244 and 0.268 UI at tt and 0.038 and 0.028 UI at slow. These are estimates from the model.
 
 At slow the slicer-input eye is 145 ps wide in transistors and the lane reads 2 of 128 bits wrong. The cause is the deskew. Its open switches leave their cap_cmim plates floating, and a floating plate's charge depends on how long its node has been still, so the first edges after an idle pass the deskew late or early. In `benches/data_memory.sp` at slow the first rise after the idle passes the deskew 84 ps late at code 32, while rx_lc adds 0.6 ps. In the slow lane of the CI run (read from its waves) the first rise of the burst (bit 6) reaches the slicer inputs 150 ps later than the settled rises after the preamp, and the falls after lone ones come up to 80 ps earlier early in the burst than later in it. The model now takes the first rise after the idle apart (77.8 ps from the data run at slow), but not the slower settling of the burst's first 40 bits, so its eye at slow is 254 ps wide and its strobe position 142 ps off the lane's. Three deskews without floating plates were tried and dropped, because each missed the block limits at fast or slow or lost lone bits at 2 Gb/s at slow (design notes, section 4).
 
@@ -53,17 +53,17 @@ The model bench (`benches/lane.py --mode model`, `make model`) runs the same blo
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| 1e-12 margin before and after the trained point, worst case (model) | 0.288, 0.284 UI | 0.086, 0.121 UI | 0.327, 0.318 UI | at least 0.25 UI (pending for slow) |
-| The same for the first four bits of a burst (model) | 0.236, 0.233 UI | 0.005, 0.011 UI | 0.285, 0.286 UI | |
-| Training time, worst case | 651 | 630 | 1132 word clocks | at most 2048 |
-| Cases that did not train, worst centring error | 2, 12.0 ps | 4, 13.5 ps | 0, 6.2 ps | 0 (pending for tt and slow) |
-| CPU seconds of the block runs | 959 | 728 | 881 | |
+| 1e-12 margin before and after the trained point, worst case (model) | 0.292, 0.295 UI | 0.086, 0.133 UI | 0.327, 0.322 UI | at least 0.25 UI (pending for slow) |
+| The same for the first four bits of a burst (model) | 0.239, 0.244 UI | 0.005, 0.023 UI | 0.285, 0.290 UI | |
+| Training time, worst case | 731 | 710 | 1386 word clocks | at most 2048 |
+| Cases that did not train, worst centring error | 0, 8.3 ps | 4, 13.5 ps | 0, 5.0 ps | 0 (pending for slow) |
+| CPU seconds of the block runs | 850 | 647 | 779 | |
 
-At fast a window spans about 52 of the 64 deskew codes, so the ±150 ps sets cut every window. They ended with the DeskewShift error until the logic learned to sweep a side again four starve codes away when no window of the byte is whole (`doc/logic.md`, section 5.3); now every case trains at fast. The cases that miss are one or two codes off at tt and slow, where a deskew step is 11.7 and 18.7 ps against the 10 ps rule. At slow the model's slicer-input eye is 186 ps wide without noise (the first rise after the idle included), so the margins there are small for every case. The planted circuit fault that moves a model row (`tests/faults/preamp_replica_resistor.patch`) is written but stays out of the sign-off run (see `signoff/pending`).
+At fast a window spans about 52 of the 64 deskew codes, so the ±150 ps sets cut every window. They ended with the DeskewShift error until the logic learned to sweep a side again four starve codes away when no window of the byte is whole (`doc/logic.md`, section 5.3); now every case trains at fast. With each edge code probed five times every case also trains at tt (two were one code off with three probes, CI run of commit 5fdd998). At slow four cases end 12.5 to 13.5 ps off, after a starve move that shifts every deskew code by a whole number of codes where a starve step is 2.3 to 2.9 deskew codes (18.7 ps each). At slow the model's slicer-input eye is 186 ps wide without noise (the first rise after the idle included), so the margins there are small for every case. The planted circuit fault that moves a model row (`tests/faults/preamp_replica_resistor.patch`) is written but stays out of the sign-off run (see `signoff/pending`).
 
 ### 1.3 Logic
 
-The logic bench (`benches/logic/run.py`, cocotb in Icarus around the capture model, on a timing file written from the first lane's figures) ran 16 cases with no failed check, and the Icarus reset test found no unknown output, in the CI run of commit 5fdd998. The cases are nominal, both skew extremes, four and four, alternating, skews beyond the deskew range and a lane with no strobe (both end with the fail flag and their error code), one bit a full UI late (fail flag), eight rck phases, and read pairs two and three word clocks apart (two are flagged). The worst training took 956 word clocks and the worst centring error was 14.7 ps. The RTL is lint-clean in Verilator and synthesises in Yosys with no latch. Its ports and registers are in `doc/logic.md`, and the training trace is `doc/plots/training_trace.png`.
+The logic bench (`benches/logic/run.py`, cocotb in Icarus around the capture model, on a timing file written from the first lane's figures) ran 16 cases with no failed check, and the Icarus reset test found no unknown output, in the CI run of commit 52fb520. The cases are nominal, both skew extremes, four and four, alternating, skews beyond the deskew range and a lane with no strobe (both end with the fail flag and their error code), one bit a full UI late (fail flag), eight rck phases, and read pairs two and three word clocks apart (two are flagged). The worst training took 1,116 word clocks and the worst centring error was 14.7 ps. The RTL is lint-clean in Verilator and synthesises in Yosys with no latch. Its ports and registers are in `doc/logic.md`, and the training trace is `doc/plots/training_trace.png`.
 
 ### 1.4 Block Benches
 
@@ -71,8 +71,8 @@ The block benches below ran at the corners named, from the schematic.
 
 | Block bench | Figures | Run |
 |---|---|---|
-| deskew (64 codes, slicer-pair load) | largest step 11.7 / 18.7 / 7.4 ps, range 695 / 1119 / 432 ps, monotonic, at tt / slow / fast | `signoff run signoff/lane.toml` in the CI run of commit 5fdd998 |
-| rx_offset (DQ preamp and rx_lc, untrimmed, 30 mismatch samples at tt, two-step DC sweep) | largest 8.9 mV (CI run of commit 5fdd998); mean 0.9 mV and σ 3.9 mV of the signed offsets, read from the sample logs of the CI run of commit d37bc78, which ran the same circuits and seeds | `signoff run signoff/lane.toml` |
+| deskew (64 codes, slicer-pair load) | largest step 11.7 / 18.7 / 7.4 ps, range 695 / 1119 / 432 ps, monotonic, at tt / slow / fast | `signoff run signoff/lane.toml` in the CI run of commit 52fb520 |
+| rx_offset (DQ preamp and rx_lc, untrimmed, 30 mismatch samples at tt, two-step DC sweep) | largest 8.9 mV (CI run of commit 52fb520); mean 0.9 mV and σ 3.9 mV of the signed offsets, read from the sample logs of the CI run of commit d37bc78, which ran the same circuits and seeds | `signoff run signoff/lane.toml` |
 | dqs_delay (gate ahead, tree and byte load behind) | 788 to 1427 ps, steps 38.1 to 47.1 ps at tt; 1097 to 1775 ps, steps 41.6 to 47.9 ps at slow; 581 to 1149 ps, steps 32.3 to 43.7 ps at fast | `benches/dqs_delay.sp` |
 | bias (5 ns supply ramp, real dqs_delay load) | outputs settle to 1% in 18.2, 13.9 and 16.7 ns at tt, slow and fast; the delay line's bias in 15.6 ns at tt and 21.3 ns at slow | `benches/bias.sp` |
 | slicer | clk to q 161 / 225 / 121 ps, smallest resolved input 0.45 / 7.9 / 0.22 mV, aperture 5.9 / 18.8 / 2.4 ps at tt / slow / fast | `benches/slicer.sp` |
