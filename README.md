@@ -59,7 +59,7 @@ The model bench (`benches/lane.py --mode model`, `make model`) runs the same blo
 | Cases that did not train, worst centring error | 0, 8.3 ps | 4, 13.5 ps | 0, 5.0 ps | 0 (pending for slow) |
 | CPU seconds of the block runs | 850 | 647 | 779 | |
 
-At fast a window spans about 52 of the 64 deskew codes, so the ±150 ps sets cut every window. They ended with the DeskewShift error until the logic learned to sweep a side again four starve codes away when no window of the byte is whole (`doc/logic.md`, section 5.3); now every case trains at fast. With each edge code probed five times every case also trains at tt (two were one code off with three probes, CI run of commit 5fdd998). At slow four cases end 12.5 to 13.5 ps off, after a starve move that shifts every deskew code by a whole number of codes where a starve step is 2.3 to 2.9 deskew codes (18.7 ps each). At slow the model's slicer-input eye is 186 ps wide without noise (the first rise after the idle included), so the margins there are small for every case. The planted circuit fault that moves a model row (`tests/faults/preamp_replica_resistor.patch`) is written but stays out of the sign-off run (see `signoff/pending`).
+At fast a window spans about 52 of the 64 deskew codes, so the ±150 ps sets cut every window. They ended with the DeskewShift error until the logic was given a second partial sweep, four starve codes away, for a side with no whole window (`doc/logic.md`, section 5.3). Every case now trains at fast. With each edge code probed five times every case also trains at tt (two were one code off with three probes, CI run of commit 5fdd998). At slow four cases end 12.5 to 13.5 ps off, after a starve move that shifts every deskew code by a whole number of codes where a starve step is 2.3 to 2.9 deskew codes (18.7 ps each). At slow the model's slicer-input eye is 186 ps wide without noise (the first rise after the idle included), so the margins there are small for every case. The planted circuit fault that moves a model row (`tests/faults/preamp_replica_resistor.patch`) is written but stays out of the sign-off run (see `signoff/pending`).
 
 ### 1.3 Logic
 
