@@ -84,6 +84,28 @@ meas tran slc_r2 when v_slc=0 rise=2
 meas tran slc_r3 when v_slc=0 rise=3
 meas tran slc_f2 when v_slc=0 fall=2
 meas tran slc_f7 when v_slc=0 fall=7
+
+* Each counted edge must follow its own pad edge (rises at 12.0, 15.5 and
+* 16.5 ns, falls at 16.0 and 29.0 ns), within 1 ns at the preamp and then
+* within 3 ns at the converter and slicer inputs, so that a glitch or a lost
+* edge cannot shift the count.
+let failures = 0
+if pre_r1 < 12.0e-9 | pre_r1 > 13.0e-9 | pre_r2 < 15.5e-9 | pre_r2 > 16.5e-9 | pre_r3 < 16.5e-9 | pre_r3 > 17.5e-9
+  let failures = failures + 1
+end
+if pre_f2 < 16.0e-9 | pre_f2 > 17.0e-9 | pre_f7 < 29.0e-9 | pre_f7 > 30.0e-9
+  let failures = failures + 1
+end
+if lc_r1 < pre_r1 | lc_r1 > pre_r1 + 1e-9 | lc_r2 < pre_r2 | lc_r2 > pre_r2 + 1e-9
+  let failures = failures + 1
+end
+if slc_r1 < lc_r1 | slc_r1 > pre_r1 + 3e-9 | slc_r2 < lc_r2 | slc_r2 > pre_r2 + 3e-9 | slc_r3 < pre_r3 | slc_r3 > pre_r3 + 3e-9
+  let failures = failures + 1
+end
+if slc_f2 < pre_f2 | slc_f2 > pre_f2 + 3e-9 | slc_f7 < pre_f7 | slc_f7 > pre_f7 + 3e-9
+  let failures = failures + 1
+end
+
 let lc_first = 1e12 * ((lc_r1 - pre_r1) - (lc_r2 - pre_r2))
 let deskew_first = 1e12 * ((slc_r1 - lc_r1) - (slc_r2 - lc_r2))
 let path_first = 1e12 * ((slc_r1 - pre_r1) - (slc_r2 - pre_r2))
@@ -98,5 +120,9 @@ echo "first_rise_deskew_ps = $&deskew_first"
 echo "first_rise_path_ps = $&path_first"
 echo "lone_zero_rise_ps = $&lone_rise"
 echo "lone_one_fall_ps = $&lone_fall"
+echo "measure_failures = $&failures"
+if failures > 0
+  echo "Error: data_memory found $&failures edge groups outside their windows"
+end
 .endc
 .end

@@ -115,7 +115,7 @@ The first all-transistor lane was read as netlists and waveforms. Each case belo
      - At slow a lone one after six zeros is 428 ps wide at the pad, 396 ps at the preamp output, 307 ps at the rx_lc output and 290 ps at the slicer input, so the rising strobe samples it 67 ps before its fall (4 errors in 128 bits).
      - Costs a binding row
      - A converter that keeps a lone bit's width within about 30 ps at slow, balanced deskew edges, and codes from training on a model whose eye holds lone bits.
-     - Open. ``benches/rx_lc_lone.sp`` shows the case. A resistive-load converter kept the lone one at 326 ps at the rx_lc output at slow, but the deskew at code 32 cut it to 130 ps and the converter starved the strobe path at slow, so it was withdrawn (design notes, section 2). The lane's codes now come from the logic trained on the model. The slow lane's own waves show the delay after the preamp rising with the bits ahead of each edge (a rise after six zeros 134 ps later than one after five, a fall after a lone one up to 100 ps early). The model now takes that delay against the run ahead of each edge from its data run, and the slow lane in CI (commit 2979822) read 2 errors in 128 at codes 10, 7 and 32, against 5 before. The longer memory was then found in the deskew: its open switches leave their plates floating, so at slow the first rise after an idle passes the deskew 84 ps late at code 32 while rx_lc adds 0.6 ps (``benches/data_memory.sp``), and in the lane the lone-one falls early in a burst come up to 80 ps earlier than later in it. The model takes the first rise after the idle apart. Three deskews without floating plates were tried and dropped, because each lost either the block limits at fast and slow or lone bits at 2 Gb/s at slow (design notes, section 4).
+     - Open. ``benches/rx_lc_lone.sp`` shows the case. A resistive-load converter kept the lone one at 326 ps at the rx_lc output at slow, but the deskew at code 32 cut it to 130 ps and the converter starved the strobe path at slow, so it was withdrawn (design notes, section 2). The lane's codes now come from the logic trained on the model. The slow lane's own waves show the delay after the preamp rising with the bits ahead of each edge (a rise after six zeros 134 ps later than one after five, a fall after a lone one up to 100 ps early). The model now takes that delay against the run ahead of each edge from its data run, and the slow lane in CI (commit 2979822) read 2 errors in 128 at codes 10, 7 and 32, against 5 before. The longer memory was then found in the deskew: its open switches leave their plates floating, so at slow the first rise after an idle passes the deskew 84 ps late at code 32 while rx_lc adds 0.6 ps (``benches/data_memory.sp``), and in the slow lane of the CI run of commit 52fb520 the first rise takes 2095 ps from the preamp output to the slicer inputs against at most 1950 ps for every later rise, and the fall right after it 1817 ps against 1889 to 1907 ps for the falls after lone ones after bit 40. The model takes the first rise after the idle apart. Three deskews without floating plates were tried and dropped, because each lost either the block limits at fast and slow or lone bits at 2 Gb/s at slow (design notes, section 4).
    * - L2
      - After the static preamble the first strobe high times are 434 ps at tt and 392 ps at slow at the clock pins, against 483 ps settled at the pad.
      - Costs margin on the first bits

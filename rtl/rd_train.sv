@@ -152,6 +152,11 @@ module rd_train
     return shrink;
   endfunction
 
+  // a strobe shift count is one more than the shift, so it never falls below 1
+  function automatic logic [5:0] shift_less(input logic [5:0] shift, input logic [5:0] shrink);
+    return (shrink >= shift) ? 6'd1 : shift - shrink;
+  endfunction
+
   function automatic logic [6:0] off_centre(input logic signed [8:0] code);
     logic signed [8:0] diff;
     diff = code - 9'sd31;
@@ -660,8 +665,8 @@ module rd_train
                     (sweep_q == SwEarlyConfirm && cut_lo_q[lane])) begin
                   found_d[lane] = sat_add(found_q[lane], confirm_shrink(confirm_d[lane]));
                   if (part_track_q[lane] == TrkDone && !part_error_q[lane] && !part_cut_q[lane] &&
-                      shift_q[lane] - confirm_shrink(vconfirm_d[lane]) < shift_min) begin
-                    shift_min = shift_q[lane] - confirm_shrink(vconfirm_d[lane]);
+                      shift_less(shift_q[lane], confirm_shrink(vconfirm_d[lane])) < shift_min) begin
+                    shift_min = shift_less(shift_q[lane], confirm_shrink(vconfirm_d[lane]));
                   end
                 end
               end

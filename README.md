@@ -36,14 +36,14 @@ The lane figures below come from the lane bench (`benches/lane.py`) as `signoff 
 | Delay after the preamp of the first rise after the idle, against a rise after six zeros (block runs) | -7.4 ps | 77.8 ps | -4.5 ps | |
 | Strobe minus data at starve 8 and deskew 32 (block runs) | 267 ps | 125 ps | 316 ps | design target 250 ± 100 ps |
 | Starve steps and range in the strobe table (block runs; the code run drives the byte as 185 fF a wire) | 33.2 to 48.5 ps, 630 ps | 41.3 to 52.1 ps, 672 ps | 35.4 to 41.6 ps, 571 ps | steps at most 60 ps, range at least 550 ps |
-| First four strobe high times at the pads (ps) | 448, 470, 476, 479 | 451, 473, 477, 480 | 445, 466, 473, 476 | |
-| First four strobe high times at the clock pins (ps) | 442, 479, 486, 488 | 390, 469, 481, 487 | 456, 480, 486, 489 | |
+| First four strobe high times at the pads (ps) | 449, 470, 476, 479 | 451, 473, 477, 480 | 445, 466, 473, 476 | |
+| First four strobe high times at the clock pins (ps) | 442, 479, 486, 488 | 390, 469, 481, 487 | 458, 481, 486, 488 | |
 | Energy per bit, DQS path at one eighth (schematic) | 1.12 pJ | 1.00 pJ | 1.30 pJ | at most 4 pJ at tt (3 pJ stretch) |
 | CPU seconds of the block runs and of the lane deck | 858, 899 | 645, 827 | 797, 984 | |
 
 The model's 1e-12 timing margins at the zero-skew byte's trained codes, printed by the same runs with 3 ps rms strobe jitter and 1 mV rms input noise, are 0.296 and 0.319 UI at tt, 0.120 and 0.138 UI at slow and 0.333 and 0.335 UI at fast (early and late). The first four bits of a burst have 0.244 and 0.268 UI at tt and 0.038 and 0.028 UI at slow. These are estimates from the model.
 
-At slow the slicer-input eye is 145 ps wide in transistors and the lane reads 2 of 128 bits wrong. The cause is the deskew. Its open switches leave their cap_cmim plates floating, and a floating plate's charge depends on how long its node has been still, so the first edges after an idle pass the deskew late or early. In `benches/data_memory.sp` at slow the first rise after the idle passes the deskew 84 ps late at code 32, while rx_lc adds 0.6 ps. In the slow lane of the CI run (read from its waves) the first rise of the burst (bit 6) reaches the slicer inputs 150 ps later than the settled rises after the preamp, and the falls after lone ones come up to 80 ps earlier early in the burst than later in it. The model now takes the first rise after the idle apart (77.8 ps from the data run at slow), but not the slower settling of the burst's first 40 bits, so its eye at slow is 254 ps wide and its strobe position 142 ps off the lane's. Three deskews without floating plates were tried and dropped, because each missed the block limits at fast or slow or lost lone bits at 2 Gb/s at slow (design notes, section 4).
+At slow the slicer-input eye is 145 ps wide in transistors and the lane reads 2 of 128 bits wrong. The cause is the deskew. Its open switches leave their cap_cmim plates floating, and a floating plate's charge depends on how long its node has been still, so the first edges after an idle pass the deskew late or early. In `benches/data_memory.sp` at slow the first rise after the idle passes the deskew 84 ps late at code 32, while rx_lc adds 0.6 ps. In the slow lane of the CI run (read from its waves) the first rise of the burst (bit 6) takes 2095 ps from the preamp output to the slicer inputs against at most 1950 ps for every later rise. The fall right after it (bit 7) takes 1817 ps, the falls after lone ones at bits 19 to 35 take 1862 to 1894 ps, and those after bit 40 take 1889 to 1907 ps. The model now takes the first rise after the idle apart (77.8 ps from the data run at slow), but not the slower settling of the burst's first bits, so its eye at slow is 254 ps wide and its strobe position 142 ps off the lane's. Three deskews without floating plates were tried and dropped, because each missed the block limits at fast or slow or lost lone bits at 2 Gb/s at slow (design notes, section 4).
 
 The block runs take the strobe table from two runs: the whole DQS half through the channel at mid codes (13 strobe cycles, the settled delay over cycles 9 to 12 and the first four apart), and the gate, delay line and tree alone with the codes stepping every 4 ns. The first edges of a burst kick the delay line's starve bias, and the delay settles over about seven strobe cycles (design notes, section 7).
 
@@ -79,7 +79,7 @@ The block benches below ran at the corners named, from the schematic.
 | gate closing at four phases after the postamble | two loads and two rck edges at every phase at tt, slow and fast | `benches/gate_close.sp` |
 | divider and demux, two BL16 bursts | two rck edges a burst, first word bits 0 to 7, no word error at tt, slow and the six crossed corners | `benches/divider_demux.sp` |
 | first strobe cycles, DQS half at tt | clock pins 467, 481, 488 and 491 ps against 496 ps settled | `benches/strobe_start.py` |
-| data-path memory after an idle (preamp, rx_lc, deskew at code 32 and slicers from the operating point) | first rise after the idle 84.2 ps later through the deskew and 0.6 ps through rx_lc than a rise after six zeros; rise after a lone zero 24.7 ps early, fall after a lone one 28.9 ps early, at slow | `benches/data_memory.sp` (commit d95dcbf) |
+| data-path memory after an idle (preamp, rx_lc, deskew at code 32 and slicers from the operating point) | first rise after the idle 84.2 ps later through the deskew and 0.6 ps through rx_lc than a rise after six zeros; rise after a lone zero 24.7 ps early, fall after a lone one 28.9 ps early, at slow | `benches/data_memory.sp` (commit d95dcbf; the same figures after its edge windows were added) |
 
 The dqs_delay, bias, slicer and first-cycle runs were made while the resistive-load converter was in the lane, and gate_close at slow with the mirror-load converter that is in it now. The lone-bit converter bench (`benches/rx_lc_lone.sp`) and the crossed-corner runs are in `doc/crossed_corners.md`, and each design failure met so far is in `doc/design_notes.md`.
 

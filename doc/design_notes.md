@@ -60,7 +60,7 @@ Each entry records a design failure met while building the lane, with its cause 
 | At slow_cold the gate passed a whole strobe pulse (941 mV) after gate_en closed 100 ps before a rising edge | The gate latch was too slow for such a late gate_en edge | Pass gate, latch and open inverters widened; the closed peak is now 8.6 mV |
 | In the lane the first strobe high time after the static preamble is 434 ps at tt, 392 ps at slow and 440 ps at fast, and it settles over about ten cycles to about 487 ps (`signoff run signoff/lane.toml`, `strobe_high_first1_ps`) | The channel's tail shortens the first pulse at the pad (34 ps at tt). The receiver narrows the shortfall to about 20 ps, and the old delay line's bias, which moved with the strobe's first edges, added the rest | With the stiffer starve bias the clock pins see 467, 481, 488 and 491 ps against 496 ps settled at tt (`benches/strobe_start.py`); the tree adds about 6 ps of the shortfall, not yet explained. The first cycles are a measured term of the model (`strobe_first_ps`) |
 | The slow lane reads 4 of 128 bits wrong, every one a lone one on an even bit after a run of zeros (bits 6, 18, 20 and 34), with codes 9, 5 and 9 and a 459 mV eye at the preamp (`make lane-slow`) | Not yet analysed. The preamp eye is open, so the pulse is lost after it: in rx_lc, in the deskew at slow, or in the rising-edge slicer, which does not resolve ±20 mV at slow | Open, listed under prbs7_errors in `signoff/pending` |
-| At slow the first rise of a burst after the idle reaches the slicer inputs 84 ps later than a rise after six zeros, at deskew code 32, while the converter adds only 0.6 ps to it (`benches/data_memory.sp` at slow). With the deck's code pins tied to 0 the shift was 144 ps, and tied to 63 there was none. This is the late bit 6 of the slow lane, and in the lane the falls after lone ones early in the burst also come up to 80 ps earlier than later in it (`benches/lane.py` at slow, commit d95dcbf) | Every open switch leaves its cap_cmim bottom plate floating on the stage node, and the charge of a floating plate depends on how long its node has been still, so the first swings after an idle see a different load. Closed switches hold their plates, which is why code 63 shows nothing | Open in the circuit. The model takes the first rise after the idle apart (section 7). Three deskews without floating plates were tried with `benches/deskew.sp` and `benches/data_memory.sp` at slow (attempt 1 in a longer-pattern version of that deck), attempts 2 and 3 also with `benches/deskew_prbs.sp` at slow and the block bench at tt and fast, and none was kept (below) |
+| At slow the first rise of a burst after the idle reaches the slicer inputs 84 ps later than a rise after six zeros, at deskew code 32, while the converter adds only 0.6 ps to it (`benches/data_memory.sp` at slow). In a longer-pattern version of that deck the shift was 144 ps with the code pins tied to 0 and none with them tied to 63. This is the late bit 6 of the slow lane, and in the lane the fall right after it takes 1817 ps after the preamp, and the falls after lone ones at bits 19 to 35 take 1862 to 1894 ps, against 1889 to 1907 ps after bit 40 (`benches/lane.py` at slow, commit d95dcbf, and the CI run of commit 52fb520, read from the waves) | Every open switch leaves its cap_cmim bottom plate floating on the stage node, and the charge of a floating plate depends on how long its node has been still, so the first swings after an idle see a different load. Closed switches hold their plates, which is why code 63 shows nothing | Open in the circuit. The model takes the first rise after the idle apart (section 7). Three deskews without floating plates were tried with `benches/deskew.sp` and `benches/data_memory.sp` at slow (attempt 1 in a longer-pattern version of that deck), attempts 2 and 3 also with `benches/deskew_prbs.sp` at slow and the block bench at tt and fast, and none was kept (below) |
 | Attempt 1 on the floating plates: each unit's bottom plate on vss and its top plate switched to the stage node by a transmission gate (0.3 µm each side), on all 16 nodes | The first-rise shift was gone (0.1 ps), but the largest step at slow was 31.9 ps, the range 1769 ps and the DNL 0.38 LSB, with 374 transistors | Loads on adjacent nodes make the step grow with the code, and the gate's diffusions add to every unit. Dropped |
 | Attempt 2: transmission gates with the loads on the eight odd nodes only (loaded stages at 0.55 µm, double units on 0.6 µm gates, 250 transistors) | It met the block limits with margin (largest step 11.8, 18.0 and 7.9 ps, range 693, 1043 and 471 ps, DNL at most 0.087 LSB at tt, slow and fast) within 55 ps of the present code-32 delay, and the first-rise shift was 0.9 ps. But at slow `benches/deskew_prbs.sp` lost 11 crossings at code 63 and spread 19.6 ps at code 31 against 2.3 ps, and a lone zero and a lone one lost 33 and 55 ps against 25 and 29 ps | At 1.14 V the gate in the plate's path is nearly off around mid-swing, so the plate catches up after the edge, and the doubled load on every other node slows those edges too much for 2 Gb/s at high codes. Dropped |
 | Attempt 3: the bottom-plate NMOS kept, and an open unit's plate shorted to its own node by a minimum gate | The first-rise shift was 0.5 ps and PRBS7 lost nothing at slow, but the fast range fell to 293 ps on all 16 nodes and to 345 ps on the odd nodes, under 400 ps, and a narrower chain that restored it took code 63 past 2.3 ns at slow and lost 64 crossings there | The open units' plate parasitics now hang on the nodes, which raised the slow-to-fast delay ratio from 2.6 to between 2.8 and 2.9, while 63 steps of at most 20 ps at slow and a 400 ps range at fast need a ratio near 2.6. Dropped. The next attempt is a shorted open unit with a much smaller plate parasitic on all 16 nodes |
@@ -96,7 +96,7 @@ Figures in this section come from the logic bench on the model (`benches/logic/r
 | The model's data crossings ignored the rise-to-fall offset at the pad | Crossings were referred to the mean of their own edge kind | Crossings are referred to the data-table pattern (edges after six equal bits, aggressors quiet), as the block runs measure them |
 | At slow the model put the strobe 9.5 ps before the slicer-input eye centre where the transistor lane put it 168 ps after, and its eye was 242 ps wide against 135 ps (CI run of commit 398d273) | The model took the data path's delay from edges after six equal bits and added only a lone-bit loss. The slow lane's own waves show the delay after the preamp rising with the run ahead of the edge: rises after 1 to 5 zeros 1930 to 1964 ps, after six zeros 2100 ps; falls after one 1 1901 ps, after 2 to 6 ones 1936 to 1959 ps. At tt the same spread is 25 ps. The data table thus held the one late rise of the pattern, and most PRBS edges come 100 to 170 ps earlier | The whole-path data run carries runs of one to six bits of each value, and the block file gives the delay after the preamp of each edge after a run of 1 to 6 against a run of six (`run_shift_ps`); the model adds it to every PRBS7 transition by the run ahead of it, in place of the lone-bit loss. At slow the lane bench then trained to 10, 7 and 32 and read 2 errors in 128 (from 5), and the phase error fell from 186 to 131 ps (`benches/lane.py` at slow). The block run gives -82 and -34 ps for rises after one and five zeros, where the lane's PRBS7 showed -170 and -136 ps, and the model's eye is 288 ps wide against 133 ps, so the delay after the preamp at slow depends on more of the history than the run ahead of the edge. Open: the next attempt takes that delay for every transition of the PRBS7 burst from the block run, and the cause in rx_lc or the deskew is still to be found |
 | At slow the lane reads bits 6 and 18 of 128 wrong, both lone ones after runs of zeros on the rising strobe edge (CI run of commit 88ed12a, codes 10, 7 and 32) | Read from that run's waves: bit 6 is the first one of the burst, after the 30 ns idle and six zeros, and its rise reaches the slicer inputs with a slope of 0.2 mV/ps against 16 to 22 mV/ps for the other rises, 2098 ps after the preamp crossing against 1930 to 1964 ps; the fall after a lone one comes up to 130 ps before the falls after longer runs. So the first rise after an idle is the one late rise of the slow lane, and the model's periodic PRBS7 has no idle in it | Open. The model needs the first data bits after an idle apart, as it has the first strobe cycles, and the slow node behind the late first rise in rx_lc or the deskew is still to be found |
-| The data run's settled rise (the reference of the data table and of every rise's run shift) was the mean of bit 6 and bit 48, and bit 6 is the first rise after the 32 ns idle, the edge that arrives late and slow in the slow lane (found on reading the block-run code) | The run pattern starts straight after the idle, as the lane's burst does | The settled rise is bit 48 alone, bit 6 leaves the run-shift means, and its own delay after the preamp less that of bit 48 goes to the block file as `data_first_rise_ps`. The model adds the first rise of a burst as one more transition, with the preamp crossing of the latest rise after six zeros of the PRBS7 period and that shift, so that the capture rule, the margins and the slicer-input eye all hold it |
+| The data run's settled rise (the reference of the data table and of every rise's run shift) was the mean of bit 6 and bit 48, and bit 6 is the first rise after the 32 ns idle, the edge that arrives late and slow in the slow lane (found on reading the block-run code) | The run pattern starts straight after the idle, as the lane's burst does | The settled rise is bit 48 alone, bit 6 leaves the run-shift means, and its own delay after the preamp less that of bit 48 goes to the block file as `data_first_rise_ps`. The model adds the first rise of a burst as one more transition, with the preamp crossing of the latest rise after six zeros of the PRBS7 period and that shift, so that the capture rule, the margins and the slicer-input eye all hold it. Like the run shifts, the shift is measured at deskew code 32 and taken for every code, although the floating plates make it depend on the code (144 ps at code 0 and none at code 63 in the longer-pattern deck above), and the slower settling of the burst's first bits is not modelled |
 | The model's strobe sat 20 to 36 ps off in the capture frame | At tt the DQS pad crossing is 19.6 ps (rise) and 36.0 ps (fall) earlier than the DQ table crossing, through the channel and the 19 mV pull-up shift | DQS is modelled through its own channel with the pull-up and the static preamble |
 | The channel solve took 21 to 29 CPU seconds | OpenBLAS threads spun through about 1,000 small solves | One BLAS thread during the solve |
 | The block runs took about 26 CPU minutes a corner, against 6, and the lane bench about 46 CPU minutes a corner, against 20 (`make model CORNER=tt`) | The two strobe runs (23 code windows through the whole DQS half and the byte load, 75 to 80 ns of simulation) took about 60% of the block cost. ngspice spends most of its time evaluating the PSP transistors (about 13 µs a transistor an iteration), so the cost follows transistors times time steps | The strobe table now comes from one whole-path run at mid codes (13 strobe cycles through channel, receiver, gate, line, tree and byte load) for the fixed delay and the first cycles, and one code run of gate, delay line and tree alone (about 400 transistors, the byte as 185 fF a wire) for the code dependence. With KLU in every run, the block runs cost 775, 629 and 742 CPU s at tt, slow and fast (one run each on this machine, `benches/lane.py --mode model`), against 1218 s at tt before, and 824, 634 and 770 CPU s in the lane bench of the CI run of commit 398d273, where the whole `.ci/run` took 152 CPU minutes with the model bench in the sign-off run |
