@@ -17,7 +17,7 @@ The read logic (`rtl/`) trains the byte itself: it places the strobe gate on the
 
 Every figure below comes from the schematic (no block is drawn yet) or from the model, and names the run that made it. Only SIGNOFF PASS from `signoff run` is signed off, and every row that is not met stands in `signoff/pending`.
 
-The CI run that made them (`.ci/run` on a clean clone of commit 52fb520, eight cores) took 33.6 minutes and 163 CPU minutes (user 9701 s, system 53 s), the tests (4.4 minutes) included. The run of commit 5fdd998 before it, with three probes of each edge code in training and otherwise the same design, took 39.6 minutes and 183 CPU minutes with the same lane figures, so the CPU time of identical work varies by about a tenth on this machine. `signoff run signoff/lane.toml` ended SIGNOFF OPEN: 13 of 24 rows met, every failure on the pending list, and both planted faults caught (`logic_gray_pointer_lag` by the logic bench, `rx_preamp_sink_width_typo`, a typed sink width in the DQ preamp, by rx_offset).
+The CI run that made them (`.ci/run` on a clean clone of commit 52fb520, eight cores) took 33.6 minutes and 163 CPU minutes (user 9701 s, system 53 s), the tests (4.4 minutes) included. The run of commit 480cd21, which adds edge windows to `benches/data_memory.sp` (not in the sign-off run) and a floor on a confirmed strobe shift in the training logic, printed the same lane, model and logic figures in 30.7 minutes and 149 CPU minutes (user 8884 s, system 56 s). The run of commit 5fdd998 before it, with three probes of each edge code in training and otherwise the same design, took 39.6 minutes and 183 CPU minutes with the same lane figures, so the CPU time of identical work varies by about a tenth on this machine. `signoff run signoff/lane.toml` ended SIGNOFF OPEN: 13 of 24 rows met, every failure on the pending list, and both planted faults caught (`logic_gray_pointer_lag` by the logic bench, `rx_preamp_sink_width_typo`, a typed sink width in the DQ preamp, by rx_offset).
 
 ### 1.1 Lane
 
