@@ -13,7 +13,6 @@ module rd_burst
   input  logic                 cmd_i,
   input  logic [4:0]           gate_slot_i,
   input  logic                 wide_i,
-  input  logic                 settled_i,
   output logic                 gate_en_o,
   output logic                 apply_o,
   output logic                 gap_o,
@@ -180,8 +179,6 @@ module rd_burst
       next = prbs7_word(prbs_q[lane]);
       diff = next[15:0] ^ data_i[lane*16 +: 16];
 
-      // the first four strobe cycles of a burst left out of the check on request
-      if (settled_i && word_index_q == '0) diff[7:0] = '0;
       prbs_d[lane] = prbs_q[lane];
       if (word_here) begin
         prbs_d[lane]   = next[22:16];

@@ -39,7 +39,7 @@ module rd_logic
   // Nets
   // ----------------------------------------------------------------------
 
-  logic                start, override_en, settled, gap_event;
+  logic                start, override_en, gap_event;
   logic [3:0]          ovr_starve, train_starve;
   logic [2:0]          ovr_dcd, train_dcd;
   logic [4:0]          ovr_gate_slot, train_gate_slot, gate_slot;
@@ -94,7 +94,6 @@ module rd_logic
     .cmd_i             (cmd_q),
     .gate_slot_i       (gate_slot),
     .wide_i            (wide),
-    .settled_i         (settled),
     .gate_en_o         (gate_en_o),
     .apply_o           (apply),
     .gap_o             (gap_event),
@@ -144,7 +143,6 @@ module rd_logic
     .rdata_o         (reg_rdata_o),
     .start_o         (start),
     .override_o      (override_en),
-    .settled_o       (settled),
     .ovr_starve_o    (ovr_starve),
     .ovr_dcd_o       (ovr_dcd),
     .ovr_gate_slot_o (ovr_gate_slot),

@@ -39,14 +39,6 @@ def test_zero_skew_trains_near_mid_code(tmp_path):
     assert all(29 <= code <= 34 for code in case["deskew"])
 
 
-def test_settled_check_levels_the_strobe_edges(tmp_path):
-    # without the short first cycle the odd window is the even one, level at dcd 5 in this table
-    results = train.train(capture.load_timing(TIMING), [("zero", [0.0] * 8)], tmp_path, settled=True)
-    case = results["cases"][0]
-    assert not case["fail"] and case["dcd"] == 5 and case["starve"] == 13
-    assert all(31 <= code <= 33 for code in case["deskew"])
-
-
 def test_cli_writes_each_case(tmp_path):
     out = tmp_path / "result.json"
     run = command("--timing", str(TIMING), "--case", "late:500,0,0,0,0,0,0,0",

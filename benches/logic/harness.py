@@ -16,7 +16,6 @@ ADDR_WORD_CLOCKS = 0x1C
 CTRL_START       = 0x01
 CTRL_CHECK       = 0x04
 CTRL_CLEAR       = 0x18
-CTRL_SETTLED     = 0x20
 CYCLE_LIMIT      = 4096
 
 
@@ -54,9 +53,9 @@ async def read_register(dut, address):
     return value
 
 
-async def train(dut, model, limit=CYCLE_LIMIT, settled=False):
+async def train(dut, model, limit=CYCLE_LIMIT):
     """Starts training and waits for done; returns the figures of the run, or None past limit."""
-    await write_register(dut, ADDR_CTRL, CTRL_START | (CTRL_SETTLED if settled else 0))
+    await write_register(dut, ADDR_CTRL, CTRL_START)
     for _ in range(limit):
         await RisingEdge(dut.clk_i)
         await ReadOnly()
@@ -84,10 +83,9 @@ async def train(dut, model, limit=CYCLE_LIMIT, settled=False):
     }
 
 
-async def run_case(dut, timing, skews_ps, phase_ps=0.0, strobe=True, limit=CYCLE_LIMIT, record=False,
-                   settled=False):
+async def run_case(dut, timing, skews_ps, phase_ps=0.0, strobe=True, limit=CYCLE_LIMIT, record=False):
     await start(dut)
     model = LaneModel(dut, timing, skews_ps, phase_ps, strobe, record)
     cocotb.start_soon(model.run())
-    result = await train(dut, model, limit, settled)
+    result = await train(dut, model, limit)
     return result, model

@@ -86,9 +86,8 @@ def _cases(cases):
     return checked
 
 
-def train(timing, cases, folder, settled=False):
-    """Trains the RTL once a case through the capture rule on timing; returns the result file.
-    With settled, the checker leaves out the first four strobe cycles of every burst."""
+def train(timing, cases, folder):
+    """Trains the RTL once a case through the capture rule on timing; returns the result file."""
     try:
         timing = capture.check_timing(timing)
     except capture.TimingError as error:
@@ -103,7 +102,7 @@ def train(timing, cases, folder, settled=False):
         case_file = folder / f"{name}.case.json"
         result_file = folder / f"{name}.result.json"
         result_file.unlink(missing_ok=True)
-        case_file.write_text(json.dumps({"timing": timing, "skews_ps": skews, "settled": settled}) + "\n")
+        case_file.write_text(json.dumps({"timing": timing, "skews_ps": skews}) + "\n")
         log = run_module(simulator, build, "benches.logic.train_case", folder, name,
                          {"LOGIC_CASE": str(case_file), "LOGIC_RESULT": str(result_file)})
         if not result_file.is_file():
@@ -140,13 +139,11 @@ def main(argv=None):
                         help="NAME:s0,...,s7, pad skews in ps with bit 0 first (repeatable)")
     parser.add_argument("--dir", type=Path, required=True, help="run folder")
     parser.add_argument("--out", type=Path, required=True, help="result file (JSON)")
-    parser.add_argument("--settled", action="store_true",
-                        help="leave the first four strobe cycles of each burst out of the check")
     arguments = parser.parse_args(argv)
 
     try:
         timing = capture.load_timing(arguments.timing)
-        results = train(timing, arguments.case, arguments.dir, arguments.settled)
+        results = train(timing, arguments.case, arguments.dir)
     except (capture.TimingError, TrainError) as error:
         sys.exit(f"train: {error}")
     arguments.out.parent.mkdir(parents=True, exist_ok=True)

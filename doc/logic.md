@@ -48,7 +48,7 @@ The register map is given below. Writes take effect on the next rising edge of `
 
 | Address | Name | Access | Fields |
 |---|---|---|---|
-| 0x00 | CTRL | RW | [0] start training (pulse, reads 0), [1] override, [2] PRBS check of controller reads, [3] clear error counters (pulse), [4] clear gap flag (pulse), [5] settled check |
+| 0x00 | CTRL | RW | [0] start training (pulse, reads 0), [1] override, [2] PRBS check of controller reads, [3] clear error counters (pulse), [4] clear gap flag (pulse) |
 | 0x01 | STATUS | RO | [0] busy, [1] done, [2] fail, [4:3] step, [8:5] error code, [9] gap flag, [10] split pass region |
 | 0x02 | TRAINED | RO | [3:0] starve, [6:4] dcd, [12:8] gate slot |
 | 0x03 to 0x0A | DESKEW0 to DESKEW7 | RO | [5:0] trained deskew code of bit 0 to 7 |
@@ -57,7 +57,7 @@ The register map is given below. Writes take effect on the next rising edge of `
 | 0x14 to 0x1B | ERRORS0 to 7 | RO | Bit errors of each bit in checked controller reads, saturating at 65535; a missing word counts 16 |
 | 0x1C | WORD_CLOCKS | RO | [11:0] word clocks of the last training |
 
-The step field is 0 for idle, 1 for gate, 2 for coarse centring and 3 for deskew. The settled check leaves the first 8 bits of every burst (the first four strobe cycles) out of the PRBS comparison, so that training centres the settled eye rather than the whole burst. While training runs, its own codes drive the outputs; afterwards the override bit selects the override codes in place of the trained ones. A failed training leaves starve 8, dcd 4 and deskew 32.
+The step field is 0 for idle, 1 for gate, 2 for coarse centring and 3 for deskew. Every bit of a burst, the first strobe cycles included, is compared, in training and in checked controller reads alike. While training runs, its own codes drive the outputs; afterwards the override bit selects the override codes in place of the trained ones. A failed training leaves starve 8, dcd 4 and deskew 32.
 
 ## 4 Read Bursts
 
@@ -139,10 +139,10 @@ The bench ran 16 cases with no failure, a worst training of 1,116 word clocks an
 
 ### 6.2 Reset Test and Checks
 
-The reset test (`benches/logic/tb_reset.sv`) holds reset for four word clocks, releases it, and reads every output and all 32 register addresses during and after reset. It found no unknown output. `make lint` runs `verilator --lint-only -Wall` with no warning. `make synth` reads the RTL with Yosys `read_slang`, synthesises it and fails on any latch or logic loop, since `read_slang` turns an incomplete `always_comb` into a loop. It gives 26,138 generic cells, 1,024 of them the FIFO's storage flops. The trainer (`benches/logic/train.py`) trains a list of skew cases on any timing file, one Icarus run a case, in about 1 CPU second a case. Its `--settled` option (`settled=True` in Python) sets the settled check.
+The reset test (`benches/logic/tb_reset.sv`) holds reset for four word clocks, releases it, and reads every output and all 32 register addresses during and after reset. It found no unknown output. `make lint` runs `verilator --lint-only -Wall` with no warning. `make synth` reads the RTL with Yosys `read_slang`, synthesises it and fails on any latch or logic loop, since `read_slang` turns an incomplete `always_comb` into a loop. It gives 26,138 generic cells, 1,024 of them the FIFO's storage flops. The trainer (`benches/logic/train.py`) trains a list of skew cases on any timing file, one Icarus run a case, in about 1 CPU second a case.
 
 ### 6.3 Limits
 
 The coarse step converts extension steps to starve codes with a fixed ratio of four deskew codes a starve code. Where starve steps are uneven or the deskew step differs (7.2 ps at fast, 18.4 ps at slow), the trained starve code can sit one code off, and the one-code move of section 5.3 corrects it only by a strobe shift measured at a window edge. Two trial timing files in `tests/cases/` carry the first lane's slow and fast deskew steps and strobe-step spreads. They are not corner runs. On them the four skew sets of ±150 ps, all zero and two mixed sets trained without a failure in at most 971 word clocks, with centring errors up to 18.4 ps on the fast file and 23.5 ps on the slow file (from the model). Such errors are one deskew code, a chance pass that outlived its confirmation, and a 10 ps centring limit cannot hold where one deskew step is 18.4 ps.
 
-Training centres each bit on the window of the whole burst, because the first bits of a burst are data too. The first falling edge of the first lane comes 49 to 53 ps early at typical, so that window, and with it the trained point, lies about 25 ps from the centre of the settled eye. Measured against the settled eye (the worse of the rising and falling edge), the timing file that `model/timing.py` makes from the block test input `tests/cases/blocks_first_lane.json` gave 22 to 30 ps with the whole-burst check and at most 7.3 ps with the settled check over seven skew sets, from the model.
+Training centres each bit on the window of the whole burst, because the first bits of a burst are data too. The first falling edge of the first lane comes 49 to 53 ps early at typical, so that window, and with it the trained point, lies about 25 ps from the centre of the settled eye. Measured against the settled eye (the worse of the rising and falling edge), the timing file that `model/timing.py` makes from the block test input `tests/cases/blocks_first_lane.json` gave 22 to 30 ps over seven skew sets, from the model.
