@@ -324,7 +324,7 @@ module rd_train
   end
 
   always_comb begin
-    logic       pass, p, busy_track, found_any;
+    logic       pass, p, busy_track, found_any, shift_seen;
     logic [15:0] mask;
     logic [5:0] k;
     logic [5:0] code;
@@ -387,6 +387,7 @@ module rd_train
     vconfirm_d      = vconfirm_q;
     cmd_o           = 1'b0;
     found_any       = 1'b0;
+    shift_seen      = 1'b0;
     shift_min       = 6'd63;
 
     if (state_q != StIdle && state_q != StDone && state_q != StFail) begin
@@ -670,12 +671,20 @@ module rd_train
                   end
                 end
               end
+              shift_seen = 1'b0;
               for (int lane = 0; lane < Lanes; lane++) begin
                 if (((sweep_q == SwLateConfirm && cut_hi_q[lane]) ||
                      (sweep_q == SwEarlyConfirm && cut_lo_q[lane])) &&
                     part_track_q[lane] == TrkDone && !part_error_q[lane] && !part_cut_q[lane]) begin
                   shift_d[lane] = shift_min;
+                  shift_seen    = 1'b1;
                 end
+              end
+              // The final starve move adds this side's delta, so the delta follows the confirmed
+              // shift. The first count can run long by chance passes past a ragged edge.
+              if (shift_seen && shift_step_q == 3'd1) begin
+                if (sweep_q == SwLateConfirm) delta_late_d  = shift_min - 6'd1;
+                else                          delta_early_d = shift_min - 6'd1;
               end
               if (sweep_q == SwLateConfirm) state_d = StPartialLateScan;
               else                          state_d = StPartialEarlyScan;
