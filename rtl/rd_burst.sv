@@ -32,7 +32,7 @@ module rd_burst
   output logic [1:0]           missing_o
 );
 
-  localparam int unsigned PipeDepth = 32;
+  localparam int unsigned PipeDepth = 33;
   localparam int unsigned Queue     = 4;
   localparam logic [3:0]  WindowLen = 4'(BurstWords + 3);
   localparam logic [4:0]  GateLen   = 5'(BurstWords + 2);
@@ -50,8 +50,12 @@ module rd_burst
   end
 
   // pipe_q[i] holds the command of i + 1 word clocks ago; gate_slot_i is at least 1
-  assign open_tap   = pipe_q[gate_slot_i - 5'd1];
-  assign window_tap = pipe_q[gate_slot_i + 5'd1];
+  assign open_tap   = pipe_q[6'(gate_slot_i) - 6'd1];
+
+  // The window tap lies two slots past the open tap. Its index is one bit wider than the slot and
+  // the pipe one stage deeper, so that slot 31 does not wrap to 0. This costs one flop and keeps
+  // every value of the 5-bit register field usable.
+  assign window_tap = pipe_q[6'(gate_slot_i) + 6'd1];
   assign apply_o    = open_tap;
 
   // ----------------------------------------------------------------------

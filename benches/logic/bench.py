@@ -6,16 +6,19 @@ import json
 import os
 
 import cocotb
-from cocotb.triggers import ClockCycles, RisingEdge
+from cocotb.triggers import ClockCycles, ReadOnly, RisingEdge
 
 from benches.logic import checks
-from benches.logic.harness import (ADDR_CTRL, ADDR_ERRORS, ADDR_STATUS, CTRL_CHECK, CTRL_CLEAR,
-                                   read_register, run_case, write_register)
+from benches.logic.harness import (ADDR_CTRL, ADDR_ERRORS, ADDR_OVR_DESKEW, ADDR_OVR_STROBE, ADDR_STATUS,
+                                   CTRL_CHECK, CTRL_CLEAR, CTRL_OVERRIDE, read_register, run_case,
+                                   write_register)
+from benches.logic.lane_model import WCLK_PS
 from model import capture
 
 BUDGET_WCLK   = 2048
 CENTRE_PS     = 10.0      # per lane, beyond half a deskew step
 ERR_NO_STROBE = 1
+TOP_SLOT      = 31
 SKEW_SETS = {
     "zero":        [0] * 8,
     "late_one":    [150] + [-150] * 7,
@@ -105,23 +108,30 @@ async def full_ui_late(dut):
 # rck phase sweep with read pairs
 # ------------------------------------------------------------------------
 
-async def read_pair(dut, spacing):
-    """Two reads `spacing` word clocks apart, PRBS checked; returns (gap flag, bit errors)."""
-    await write_register(dut, ADDR_CTRL, CTRL_CHECK | CTRL_CLEAR)
+async def checked_reads(dut, spacing=None, control=0, wait=40):
+    """One read, or two `spacing` word clocks apart, PRBS checked; returns the gap flag, the bit
+    errors and the number of whole bursts the checker compared."""
+    await write_register(dut, ADDR_CTRL, control | CTRL_CHECK | CTRL_CLEAR)
     await RisingEdge(dut.clk_i)
     dut.read_i.value = 1
     await RisingEdge(dut.clk_i)
     dut.read_i.value = 0
-    await ClockCycles(dut.clk_i, spacing - 1)
-    dut.read_i.value = 1
-    await RisingEdge(dut.clk_i)
-    dut.read_i.value = 0
-    await ClockCycles(dut.clk_i, 40)
+    if spacing is not None:
+        await ClockCycles(dut.clk_i, spacing - 1)
+        dut.read_i.value = 1
+        await RisingEdge(dut.clk_i)
+        dut.read_i.value = 0
+
+    bursts = 0
+    for _ in range(wait):
+        await RisingEdge(dut.clk_i)
+        await ReadOnly()
+        bursts += int(dut.u_burst.result_complete_o.value)
     status = await read_register(dut, ADDR_STATUS)
     errors = 0
-    for lane in range(8):
-        errors += await read_register(dut, ADDR_ERRORS + lane)
-    return bool(status & 0x200), errors
+    for bit in range(8):
+        errors += await read_register(dut, ADDR_ERRORS + bit)
+    return bool(status & 0x200), errors, bursts
 
 
 def phase_test(phase_ps):
@@ -134,8 +144,8 @@ def phase_test(phase_ps):
         result, _ = await run_case(dut, table, skews, phase_ps)
         verdict, figures = judge_trained(table, skews, result)
         if result is not None:
-            gap3_flag, gap3_errors = await read_pair(dut, 2 + 3)
-            gap2_flag, gap2_errors = await read_pair(dut, 2 + 2)
+            gap3_flag, gap3_errors, _ = await checked_reads(dut, 2 + 3)
+            gap2_flag, gap2_errors, _ = await checked_reads(dut, 2 + 2)
             verdict.update({"gap3_clear": not gap3_flag, "gap3_clean": gap3_errors == 0,
                             "gap2_flagged": gap2_flag})
             figures.update({"gap3_errors": gap3_errors, "gap2_errors": gap2_errors})
@@ -146,3 +156,24 @@ def phase_test(phase_ps):
 PHASES = [0, 1000, 2000, 3000, 4000, 5000, 6000, 7000]
 for _phase in PHASES:
     globals()[f"test_phase_{_phase}"] = phase_test(_phase)
+
+
+# ------------------------------------------------------------------------
+# Top override gate slot
+# ------------------------------------------------------------------------
+
+@cocotb.test()
+async def top_slot(dut):
+    table = timing()
+    result, model = await run_case(dut, table, SKEW_SETS["zero"])
+    verdict = {"ended": result is not None}
+    figures = {}
+    if result is not None:
+        model.latency_ps += (TOP_SLOT - result["gate_slot"]) * WCLK_PS
+        await write_register(dut, ADDR_OVR_STROBE, result["starve"] | result["dcd"] << 4 | TOP_SLOT << 8)
+        for bit, code in enumerate(result["deskew"]):
+            await write_register(dut, ADDR_OVR_DESKEW + bit, code)
+        _, errors, bursts = await checked_reads(dut, control=CTRL_OVERRIDE, wait=TOP_SLOT + 16)
+        verdict.update({"burst_compared": bursts == 1, "clean": errors == 0})
+        figures = {"gate_slot": TOP_SLOT, "bursts": bursts, "errors": errors}
+    record("top_slot", verdict, figures)

@@ -11,9 +11,12 @@ from benches.logic.lane_model import LANES, WCLK_PS, LaneModel
 ADDR_CTRL        = 0x00
 ADDR_STATUS      = 0x01
 ADDR_TRAINED     = 0x02
+ADDR_OVR_STROBE  = 0x0B
+ADDR_OVR_DESKEW  = 0x0C
 ADDR_ERRORS      = 0x14
 ADDR_WORD_CLOCKS = 0x1C
 CTRL_START       = 0x01
+CTRL_OVERRIDE    = 0x02
 CTRL_CHECK       = 0x04
 CTRL_CLEAR       = 0x18
 CYCLE_LIMIT      = 4096

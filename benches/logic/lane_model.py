@@ -54,6 +54,7 @@ class LaneModel:
         self.rng = capture.generator()
         self.bits = [prbs7(BURST_BITS, seed) for seed in SEEDS]
         self.ui_ps = timing["ui_ps"]
+        self.latency_ps = READ_LATENCY_PS
 
         self.edges = []               # (gate time, burst start, UI index) still to come
         self.closed_since = None
@@ -110,7 +111,7 @@ class LaneModel:
     def _schedule(self, command_ps):
         if not self.strobe:
             return
-        start = command_ps + READ_LATENCY_PS + self.phase_ps
+        start = command_ps + self.latency_ps + self.phase_ps
         for index in range(BURST_BITS + 2):
             bisect.insort(self.edges, (start + index * self.ui_ps + GATE_DELAY_PS, start, index))
 

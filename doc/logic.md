@@ -67,7 +67,7 @@ Each rck writes 8 bits of every lane. The write side holds the first word of eac
 
 ### 4.2 Gate and Windows
 
-A read command issued in word clock c opens the gate from word clock c + g + 1 for four word clocks (the burst's two data slots, the postamble and one slot of margin), where g is the gate slot. Codes for a training burst change on the same edge that opens its gate, which falls in the idle time between bursts. The burst's entries are expected in word clocks c + g + 3 to c + g + 7. The nth entry read in that window is compared with the nth PRBS word, and a burst whose window closes short of two entries fails. Entries outside every window are dropped.
+A read command issued in word clock c opens the gate from word clock c + g + 1 for four word clocks (the burst's two data slots, the postamble and one slot of margin), where g is the gate slot. Training places the gate at slots 1 to 24, and an override can use every slot from 1 to 31. Codes for a training burst change on the same edge that opens its gate, which falls in the idle time between bursts. The burst's entries are expected in word clocks c + g + 3 to c + g + 7. The nth entry read in that window is compared with the nth PRBS word, and a burst whose window closes short of two entries fails. Entries outside every window are dropped.
 
 ### 4.3 Read Gap
 
