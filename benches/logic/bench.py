@@ -16,7 +16,7 @@ from benches.logic.lane_model import WCLK_PS
 from model import capture
 
 BUDGET_WCLK   = 2048
-CENTRE_PS     = 10.0      # per lane, beyond half a deskew step
+CENTRE_PS     = 10.0
 ERR_NO_STROBE = 1
 TOP_SLOT      = 31
 SKEW_SETS = {
@@ -25,7 +25,12 @@ SKEW_SETS = {
     "early_one":   [-150] + [150] * 7,
     "four_four":   [150] * 4 + [-150] * 4,
     "alternating": [150, -150] * 4,
+    "mixed_a":     [-120, 120, -150, -30, 0, -75, -30, 75],
+    "mixed_b":     [30, -75, 75, -150, -120, 150, -120, 30],
 }
+
+# The failing cases, the phase sweep and the top slot need only one timing file.
+FULL = os.environ.get("LOGIC_FULL") == "1"
 
 
 def timing():
@@ -39,7 +44,6 @@ def record(name, checks_passed, figures):
 
 
 def judge_trained(table, skews, result):
-    step = max(abs(b - a) for a, b in zip(table["data_rise_ps"], table["data_rise_ps"][1:]))
     if result is None:
         return {"ended": False}, {}
     errors = checks.centring_errors_ps(table, skews, result["starve"], result["dcd"], result["deskew"])
@@ -47,7 +51,7 @@ def judge_trained(table, skews, result):
         "ended": True,
         "no_fail": not result["fail"] and result["error"] == 0,
         "budget": result["word_clocks"] <= BUDGET_WCLK,
-        "centred": max(abs(error) for error in errors) <= CENTRE_PS + step / 2,
+        "centred": max(abs(error) for error in errors) <= CENTRE_PS,
         "codes_held": result["code_changes"] == 0,
     }
     return verdict, {**result, "centring_errors_ps": [round(error, 1) for error in errors]}
@@ -58,6 +62,32 @@ async def trained_case(dut, name, skews, phase_ps=0.0):
     result, _ = await run_case(dut, table, skews, phase_ps)
     verdict, figures = judge_trained(table, skews, result)
     record(name, verdict, figures)
+
+
+async def checked_reads(dut, spacing=None, control=0, wait=40):
+    """One read, or two `spacing` word clocks apart, PRBS checked; returns the gap flag, the bit
+    errors and the number of whole bursts the checker compared."""
+    await write_register(dut, ADDR_CTRL, control | CTRL_CHECK | CTRL_CLEAR)
+    await RisingEdge(dut.clk_i)
+    dut.read_i.value = 1
+    await RisingEdge(dut.clk_i)
+    dut.read_i.value = 0
+    if spacing is not None:
+        await ClockCycles(dut.clk_i, spacing - 1)
+        dut.read_i.value = 1
+        await RisingEdge(dut.clk_i)
+        dut.read_i.value = 0
+
+    bursts = 0
+    for _ in range(wait):
+        await RisingEdge(dut.clk_i)
+        await ReadOnly()
+        bursts += int(dut.u_burst.result_complete_o.value)
+    status = await read_register(dut, ADDR_STATUS)
+    errors = 0
+    for bit in range(8):
+        errors += await read_register(dut, ADDR_ERRORS + bit)
+    return bool(status & 0x200), errors, bursts
 
 
 # ------------------------------------------------------------------------
@@ -89,17 +119,14 @@ async def failing_case(dut, name, skews, strobe=True, error=None):
     record(name, verdict, result or {})
 
 
-@cocotb.test()
 async def beyond_range(dut):
     await failing_case(dut, "beyond_range", [400, -400, 0, 0, 0, 0, 0, 0])
 
 
-@cocotb.test()
 async def no_strobe(dut):
     await failing_case(dut, "no_strobe", [0] * 8, strobe=False, error=ERR_NO_STROBE)
 
 
-@cocotb.test()
 async def full_ui_late(dut):
     await failing_case(dut, "full_ui_late", [500, 0, 0, 0, 0, 0, 0, 0])
 
@@ -107,32 +134,6 @@ async def full_ui_late(dut):
 # ------------------------------------------------------------------------
 # rck phase sweep with read pairs
 # ------------------------------------------------------------------------
-
-async def checked_reads(dut, spacing=None, control=0, wait=40):
-    """One read, or two `spacing` word clocks apart, PRBS checked; returns the gap flag, the bit
-    errors and the number of whole bursts the checker compared."""
-    await write_register(dut, ADDR_CTRL, control | CTRL_CHECK | CTRL_CLEAR)
-    await RisingEdge(dut.clk_i)
-    dut.read_i.value = 1
-    await RisingEdge(dut.clk_i)
-    dut.read_i.value = 0
-    if spacing is not None:
-        await ClockCycles(dut.clk_i, spacing - 1)
-        dut.read_i.value = 1
-        await RisingEdge(dut.clk_i)
-        dut.read_i.value = 0
-
-    bursts = 0
-    for _ in range(wait):
-        await RisingEdge(dut.clk_i)
-        await ReadOnly()
-        bursts += int(dut.u_burst.result_complete_o.value)
-    status = await read_register(dut, ADDR_STATUS)
-    errors = 0
-    for bit in range(8):
-        errors += await read_register(dut, ADDR_ERRORS + bit)
-    return bool(status & 0x200), errors, bursts
-
 
 def phase_test(phase_ps):
     name = f"phase_{phase_ps}"
@@ -144,25 +145,19 @@ def phase_test(phase_ps):
         result, _ = await run_case(dut, table, skews, phase_ps)
         verdict, figures = judge_trained(table, skews, result)
         if result is not None:
-            gap3_flag, gap3_errors, _ = await checked_reads(dut, 2 + 3)
+            gap3_flag, gap3_errors, gap3_bursts = await checked_reads(dut, 2 + 3)
             gap2_flag, gap2_errors, _ = await checked_reads(dut, 2 + 2)
             verdict.update({"gap3_clear": not gap3_flag, "gap3_clean": gap3_errors == 0,
-                            "gap2_flagged": gap2_flag})
+                            "gap3_whole": gap3_bursts == 2, "gap2_flagged": gap2_flag})
             figures.update({"gap3_errors": gap3_errors, "gap2_errors": gap2_errors})
         record(name, verdict, figures)
     return case
-
-
-PHASES = [0, 1000, 2000, 3000, 4000, 5000, 6000, 7000]
-for _phase in PHASES:
-    globals()[f"test_phase_{_phase}"] = phase_test(_phase)
 
 
 # ------------------------------------------------------------------------
 # Top override gate slot
 # ------------------------------------------------------------------------
 
-@cocotb.test()
 async def top_slot(dut):
     table = timing()
     result, model = await run_case(dut, table, SKEW_SETS["zero"])
@@ -177,3 +172,18 @@ async def top_slot(dut):
         verdict.update({"burst_compared": bursts == 1, "clean": errors == 0})
         figures = {"gate_slot": TOP_SLOT, "bursts": bursts, "errors": errors}
     record("top_slot", verdict, figures)
+
+
+# ------------------------------------------------------------------------
+# Registration
+# ------------------------------------------------------------------------
+
+PHASES = [0, 1000, 2000, 3000, 4000, 5000, 6000, 7000]
+
+if FULL:
+    test_beyond_range = cocotb.test(beyond_range)
+    test_no_strobe = cocotb.test(no_strobe)
+    test_full_ui_late = cocotb.test(full_ui_late)
+    for _phase in PHASES:
+        globals()[f"test_phase_{_phase}"] = phase_test(_phase)
+    test_top_slot = cocotb.test(top_slot)

@@ -7,6 +7,7 @@ import argparse
 import json
 import os
 import re
+import resource
 import subprocess
 import sys
 import xml.etree.ElementTree as ElementTree
@@ -19,7 +20,13 @@ if str(ROOT) not in sys.path:
 from benches.logic.train import SOURCES, TrainError, run_module, runner  # noqa: E402
 from model import capture  # noqa: E402
 
-TIMING  = ROOT / "tests" / "cases" / "timing_first_lane_tt.json"
+CASES   = ROOT / "tests" / "cases"
+TIMINGS = {
+    "tt":         CASES / "timing_first_lane_tt.json",
+    "trial_slow": CASES / "timing_trial_slow.json",
+    "trial_fast": CASES / "timing_trial_fast.json",
+}
+FULL    = "tt"
 UNKNOWN = re.compile(r"^unknown_outputs = (\d+)$", re.MULTILINE)
 
 
@@ -31,20 +38,20 @@ class BenchError(RuntimeError):
 # cocotb cases
 # ------------------------------------------------------------------------
 
-def run_cases(folder, timing_path):
+def run_cases(simulator, build, folder, label, timing_path):
     capture.load_timing(timing_path)
-    report = folder / "report.jsonl"
+    report = folder / f"report_{label}.jsonl"
     report.unlink(missing_ok=True)
-    simulator, build = runner(folder)
-    run_module(simulator, build, "benches.logic.bench", folder, "bench",
-               {"LOGIC_TIMING": str(timing_path), "LOGIC_REPORT": str(report)})
+    environment = {"LOGIC_TIMING": str(timing_path), "LOGIC_REPORT": str(report),
+                   "LOGIC_FULL": "1" if label == FULL else "0"}
+    run_module(simulator, build, "benches.logic.bench", folder, f"bench_{label}", environment)
 
-    tests = list(ElementTree.parse(folder / "bench.xml").getroot().iter("testcase"))
+    tests = list(ElementTree.parse(folder / f"bench_{label}.xml").getroot().iter("testcase"))
     names = [test.get("name") for test in tests]
     crashed = sum(1 for test in tests if test.find("failure") is not None or test.find("error") is not None)
     records = [json.loads(line) for line in report.read_text().splitlines()] if report.is_file() else []
     if not names:
-        raise BenchError(f"the cocotb run found no case; see {folder / 'bench.log'}")
+        raise BenchError(f"the cocotb run on {label} found no case; see {folder / f'bench_{label}.log'}")
     return names, crashed, records
 
 
@@ -71,21 +78,8 @@ def run_reset(folder):
 # Main
 # ------------------------------------------------------------------------
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Run the logic bench and the reset test.")
-    default = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "runs" / "logic" / "bench"
-    parser.add_argument("--dir", type=Path, default=default, help="run folder ($SIGNOFF_DIR under signoff)")
-    parser.add_argument("--timing", type=Path, default=TIMING)
-    arguments = parser.parse_args(argv)
-    folder = arguments.dir.resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-
-    try:
-        names, crashed, records = run_cases(folder, arguments.timing)
-        unknown = run_reset(folder)
-    except (BenchError, TrainError, capture.TimingError) as error:
-        sys.exit(f"logic bench: {error}")
-
+def summary(label, names, crashed, records):
+    """Prints each case and the figures of one timing file; returns its failed checks."""
     failures = crashed
     recorded = {record["case"] for record in records}
     failures += sum(1 for name in names if name not in recorded)
@@ -93,15 +87,51 @@ def main(argv=None):
         failed = [check for check, passed in record["checks"].items() if not passed]
         failures += len(failed)
         figures = record["figures"]
-        print(f"case {record['case']}: {'FAIL ' + ', '.join(failed) if failed else 'pass'}"
+        print(f"case {label}/{record['case']}: {'FAIL ' + ', '.join(failed) if failed else 'pass'}"
               + (f" (error {figures['error']}, {figures['word_clocks']} word clocks)" if "error" in figures else ""))
+
     trained = [record["figures"] for record in records if "centring_errors_ps" in record["figures"]]
+    print(f"{label}_cases = {len(names)}")
+    print(f"{label}_failures = {failures}")
+    if trained:
+        print(f"{label}_worst_word_clocks = {max(figures['word_clocks'] for figures in trained)}")
+        print(f"{label}_worst_centring_ps = "
+              f"{max(abs(error) for figures in trained for error in figures['centring_errors_ps']):.1f}")
+        print(f"{label}_dcd_min = {min(figures['dcd'] for figures in trained)}")
+        print(f"{label}_dcd_max = {max(figures['dcd'] for figures in trained)}")
+    return failures, trained
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Run the logic bench and the reset test.")
+    default = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "runs" / "logic" / "bench"
+    parser.add_argument("--dir", type=Path, default=default, help="run folder ($SIGNOFF_DIR under signoff)")
+    arguments = parser.parse_args(argv)
+    folder = arguments.dir.resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+
+    try:
+        simulator, build = runner(folder)
+        runs = {label: run_cases(simulator, build, folder, label, path) for label, path in TIMINGS.items()}
+        unknown = run_reset(folder)
+    except (BenchError, TrainError, capture.TimingError) as error:
+        sys.exit(f"logic bench: {error}")
+
+    cases, failures, trained = 0, 0, []
+    for label, (names, crashed, records) in runs.items():
+        failed, figures = summary(label, names, crashed, records)
+        cases += len(names)
+        failures += failed
+        trained += figures
     if trained:
         print(f"worst_word_clocks = {max(figures['word_clocks'] for figures in trained)}")
-        print(f"worst_centring_ps = {max(abs(error) for figures in trained for error in figures['centring_errors_ps']):.1f}")
-    print(f"cases = {len(names)}")
+        print(f"worst_centring_ps = "
+              f"{max(abs(error) for figures in trained for error in figures['centring_errors_ps']):.1f}")
+    print(f"cases = {cases}")
     print(f"failures = {failures}")
     print(f"unknown_outputs = {unknown}")
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"logic_cpu_seconds = {own.ru_utime + children.ru_utime:.1f}")
 
 
 if __name__ == "__main__":

@@ -119,23 +119,36 @@ The error codes of a failed training are listed below. The fail flag and the cod
 
 ### 6.1 Logic Bench
 
-The logic bench (`benches/logic/run.py`, `make logic`) runs the RTL in Icarus under cocotb 2.1, closing its loops through the capture rule of `model/capture.py` on the timing file `tests/cases/timing_first_lane_tt.json`. That file is written by hand from the first lane's figures at typical, and its eye opening of 390 ps is an assumption. The bench DRAM sends each read 16 ns after the command plus the case's phase, with a static preamble and the 1.5 tCK postamble. The lane model passes each strobe edge through the gate, counts it in the divider (reset after 2.8 ns closed), samples every bit and drives q and rck as the demux does. A trained bit is centred if its data-path delay lies within 10 ps plus half a deskew step of the centre of the window in which every bit of a burst is read right.
+The logic bench (`benches/logic/run.py`, `make logic`) runs the RTL in Icarus under cocotb 2.1, closing its loops through the capture rule of `model/capture.py`. It trains on three timing files in `tests/cases/`. The tt file, `timing_first_lane_tt.json`, is written by hand from the first lane's figures at typical, and its eye opening of 390 ps is an assumption. The trial files `timing_trial_slow.json` and `timing_trial_fast.json` carry the first lane's slow and fast deskew steps (18.4 and 7.2 ps) and strobe-step spreads. They are not corner runs. The bench DRAM sends each read 16 ns after the command plus the case's phase, with a static preamble and the 1.5 tCK postamble. The lane model passes each strobe edge through the gate, counts it in the divider (reset after 2.8 ns closed), samples every bit and drives q and rck as the demux does.
 
-The cases and their results are listed below, from the model. Each case also checks that no code changed during a burst and that training ended within 2,048 word clocks.
+A trained bit is centred if its data-path delay lies within 10 ps of the centre of its whole-burst window, the span of data delay over which every bit of a burst, the first strobe cycles included, is read right (`benches/logic/checks.py`). Each trained case also checks that no code changed during a burst and that training ended within 2,048 word clocks. The skew sets run on all three timing files, and the other cases on the tt file only. The cases are listed below.
 
-| Case | Skews (ps, bit 0 first) | Expected | Result |
+| Case | Skews (ps, bit 0 first) | Expected |
+|---|---|---|
+| zero | all 0 | trains, centred |
+| late_one | +150, 7 × -150 | trains, centred |
+| early_one | -150, 7 × +150 | trains, centred |
+| four_four | 4 × +150, 4 × -150 | trains, centred |
+| alternating | ±150 | trains, centred |
+| mixed_a | -120, 120, -150, -30, 0, -75, -30, 75 | trains, centred |
+| mixed_b | 30, -75, 75, -150, -120, 150, -120, 30 | trains, centred |
+| beyond_range | +400, -400, 6 × 0 | fail flag and error code |
+| no_strobe | no DQS at all | fail flag, GateNoStrobe |
+| full_ui_late | +500, 7 × 0 | fail flag and error code |
+| phase_0 to phase_7000 | rck phase 0 to 7 ns in 1 ns steps, four and four at odd ns | trains, centred; a read pair at 3 idle word clocks unflagged, error-free and compared whole, at 2 flagged |
+| top_slot | all 0 | after training, one checked read with override gate slot 31 and the DRAM 30 word clocks later compares one whole burst without error |
+
+The bench results are given below, from the model. The whole bench, with the reset test, took 35 CPU seconds (`logic_cpu_seconds`).
+
+| Figure | tt | Slow trial | Fast trial |
 |---|---|---|---|
-| zero | all 0 | trains, centred | pass, 665 wclk |
-| late_one | +150, 7 × -150 | trains, centred | pass |
-| early_one | -150, 7 × +150 | trains, centred | pass |
-| four_four | 4 × +150, 4 × -150 | trains, centred | pass |
-| alternating | ±150 | trains, centred | pass |
-| beyond_range | +400, -400, 6 × 0 | fail flag and error code | pass, CoarseEdge |
-| no_strobe | no DQS at all | fail flag, GateNoStrobe | pass |
-| full_ui_late | +500, 7 × 0 | fail flag | pass, CoarseEdge |
-| phase_0 to phase_7000 | rck phase 0 to 7 ns in 1 ns steps, four and four at odd ns | trains, centred; read pairs at 3 idle word clocks unflagged and error-free, at 2 flagged | pass |
+| Cases | 19 | 7 | 7 |
+| Failed checks | 1 | 1 | 0 |
+| Worst training (word clocks) | 1,116 | 750 | 1,311 |
+| Worst centring error | 14.7 ps | 10.7 ps | 6.0 ps |
+| dcd codes trained | 6 to 7 | 5 to 7 | 6 to 7 |
 
-The bench ran 16 cases with no failure, a worst training of 1,116 word clocks and a worst centring error of 14.7 ps. It took 23 CPU seconds.
+Two cases miss the centring rule and are counted as failures. In phase_6000 on the tt file bit 6 ends at deskew 32, 14.7 ps late, because its window's upper edge was taken at code 47 where the true edge is code 46. At codes 47 and 48 only bit 1 of the burst (the first falling edge) lies outside the eye, so a burst there reads right about half the time, and code 47 passed the sweep and all five confirming probes. In mixed_b on the slow trial file bit 1 ends at deskew 35, 10.7 ps from the centre, where code 34 would have been 7.7 ps from it. Its window spans codes 29 to 40, and the half code of its centre rounds up. With an 18.4 ps deskew step the window edges, and so the centre, are known only to a code, and the 10 ps rule cannot be held by counting codes.
 
 ### 6.2 Reset Test and Checks
 
@@ -143,6 +156,6 @@ The reset test (`benches/logic/tb_reset.sv`) holds reset for four word clocks, r
 
 ### 6.3 Limits
 
-The coarse step converts extension steps to starve codes with a fixed ratio of four deskew codes a starve code. Where starve steps are uneven or the deskew step differs (7.2 ps at fast, 18.4 ps at slow), the trained starve code can sit one code off, and the one-code move of section 5.3 corrects it only by a strobe shift measured at a window edge. Two trial timing files in `tests/cases/` carry the first lane's slow and fast deskew steps and strobe-step spreads. They are not corner runs. On them the four skew sets of ±150 ps, all zero and two mixed sets trained without a failure in at most 971 word clocks, with centring errors up to 18.4 ps on the fast file and 23.5 ps on the slow file (from the model). Such errors are one deskew code, a chance pass that outlived its confirmation, and a 10 ps centring limit cannot hold where one deskew step is 18.4 ps.
+The coarse step converts extension steps to starve codes with a fixed ratio of four deskew codes a starve code. Where starve steps are uneven or the deskew step differs (7.2 ps at fast, 18.4 ps at slow), the trained starve code can sit one code off, and the one-code move of section 5.3 corrects it only by a strobe shift measured at a window edge.
 
 Training centres each bit on the window of the whole burst, because the first bits of a burst are data too. The first falling edge of the first lane comes 49 to 53 ps early at typical, so that window, and with it the trained point, lies about 25 ps from the centre of the settled eye. Measured against the settled eye (the worse of the rising and falling edge), the timing file that `model/timing.py` makes from the block test input `tests/cases/blocks_first_lane.json` gave 22 to 30 ps over seven skew sets, from the model.
