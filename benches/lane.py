@@ -70,10 +70,11 @@ def centring_errors(timing_file, case):
 
 
 def model_figures(blocks, timing_file, results):
-    """Margins at every case's trained codes and the training rows, worst over the cases."""
+    """Margins at every case's trained codes and the training rows, worst over the cases. The
+    margins take every bit of the burst; the settled cycles and the first four come apart too."""
     figures = {}
-    worst = {"margin_early_ui": np.inf, "margin_late_ui": np.inf, "first_four_early_ui": np.inf,
-             "first_four_late_ui": np.inf}
+    worst = {key: np.inf for key in ("margin_early_ui", "margin_late_ui", "settled_early_ui", "settled_late_ui",
+                                     "first_four_early_ui", "first_four_late_ui")}
     failed, clocks, centring = 0, 0, 0.0
     assumptions = {}
     for case in results["cases"]:
@@ -93,11 +94,21 @@ def model_figures(blocks, timing_file, results):
         figures[f"case_{name}_centring_error_ps"] = max(errors)
         figures[f"case_{name}_failed"] = int(bad)
     figures.update(worst)
+    dcd = [case["dcd"] for case in results["cases"]]
+    figures["training_dcd_min"] = min(dcd)
+    figures["training_dcd_max"] = max(dcd)
     figures["training_word_clocks"] = clocks
     figures["training_failed_cases"] = failed
     figures["training_centring_error_ps"] = centring
     figures.update(assumptions)
     return figures
+
+
+def memory_check(spread, measured, code):
+    """The memory terms spread between the block runs' data codes against a data run at the code."""
+    before, after = eye.memory_at(spread, code), eye.memory_at(measured, code)
+    runs_error = max(float(np.max(np.abs(before[index] - after[index]))) for index in (0, 1))
+    return {"data_check_run_error_ps": runs_error, "data_check_first_rise_error_ps": abs(before[2] - after[2])}
 
 
 # ------------------------------------------------------------------------
@@ -183,36 +194,34 @@ def lane_figures(waves, bits, vdd):
         part = measure.energy_per_bit(t, [current], [voltage], start, stop, count, [WEIGHTS[name]])
         figures[f"energy_{name}_pj_per_bit"] = part * 1e12
 
-    # strobe at the slicer clock pins, from the preamble to the end of the postamble
-    burst = (t >= BURST_START - 2 * TCK) & (t <= BURST_START + (count + 2) * UI + 3e-9)
-    tb, clk, clkb = t[burst], waves["v(xlane.clk)"][burst], waves["v(xlane.clkb)"][burst]
-    edges = {}
-    for edge in measure.EDGES:
-        times = measure.differential_crossings(tb, clk, clkb, edge)
-        edges[edge] = times
-        figures[f"strobe_{edge}_edges"] = len(times)
-        if len(times) < 2 * FIRST:
-            raise LaneError(f"only {len(times)} strobe {edge} edges reached the slicer clock pins")
-        for index, time in enumerate(times[:FIRST], 1):
-            figures[f"strobe_{edge}_first{index}_ns"] = time * 1e9
-        for index, time in enumerate(times[-FIRST:], 1):
-            figures[f"strobe_{edge}_last{index}_ns"] = time * 1e9
-    high, _ = measure.high_times(tb, clk, clkb)
-    pad_t, pad_c = waves["v(dqs_pad_t)"][burst], waves["v(dqs_pad_c)"][burst]
-    pad_high, _ = measure.high_times(tb, pad_t, pad_c)
-    for index in range(FIRST):
-        figures[f"strobe_high_pad_first{index + 1}_ps"] = float(pad_high[index]) / PS
-        figures[f"strobe_high_first{index + 1}_ps"] = float(high[index]) / PS
+    # strobe edges at the pads and the clock pins against their driver edges
+    cycles = count // 2
+    strobe = {}
+    for place, positive, negative in (("pads", "v(dqs_pad_t)", "v(dqs_pad_c)"), ("pins", "v(xlane.clk)", "v(xlane.clkb)")):
+        offsets = measure.edge_offsets(t, waves[positive], waves[negative], BURST_START, cycles, UI, runs.LONGEST)
+        high = UI + offsets["fall"] - offsets["rise"]
+        for edge in measure.EDGES:
+            settled = float(np.mean(offsets[edge][FIRST:]))
+            figures[f"strobe_{place}_{edge}_settled_ps"] = settled / PS
+            for index in range(FIRST):
+                figures[f"strobe_{place}_{edge}{index + 1}_shift_ps"] = (offsets[edge][index] - settled) / PS
+        for index in range(FIRST):
+            figures[f"strobe_high_{place}_first{index + 1}_ps"] = float(high[index]) / PS
+        figures[f"strobe_high_{place}_settled_ps"] = float(np.mean(high[FIRST:])) / PS
+        strobe[place] = offsets
+    high = UI + strobe["pins"]["fall"] - strobe["pins"]["rise"]
     figures["strobe_high_error_ps"] = float(np.max(np.abs(high - TCK / 2))) / PS
 
-    # eye at the slicer inputs and the settled strobe edges against its centre
-    window = (BURST_START + 2 * TCK, BURST_START + count * UI)
-    width, centre = measure.eye_opening(t, waves["v(xlane.xdq.dq_d)"], waves["v(xlane.xdq.dq_db)"], *window, UI)
-    figures["slicer_eye_width_ps"] = width / PS
+    # eye at the slicer inputs over the whole burst, and the settled strobe edges against its centre
+    offsets, rise = measure.transition_offsets(t, waves["v(xlane.xdq.dq_d)"], waves["v(xlane.xdq.dq_db)"], bits,
+                                               BURST_START, UI, runs.LONGEST)
+    found = measure.eye_envelope(offsets, UI, first=0)
+    figures["slicer_eye_width_ps"] = found["width"] / PS
+    figures["slicer_eye_centre_ps"] = found["centre"] / PS
+    figures["slicer_eye_width_without_first_ps"] = found["width_without_first"] / PS
+    figures["slicer_first_rise_ps"] = float(offsets[0] - np.mean(offsets[1:][rise[1:]])) / PS
     for edge in measure.EDGES:
-        settled = edges[edge][FIRST:]
-        settled = settled[(settled > window[0]) & (settled < window[1])]
-        position = measure.strobe_position(settled, centre, window[0], UI)
+        position = strobe["pins"][edge][FIRST:] - found["centre"]
         figures[f"strobe_position_{edge}_ps"] = float(np.mean(position)) / PS
     return figures
 
@@ -230,7 +239,9 @@ def comparison(blocks, figures, codes, count):
         found[f"model_strobe_position_{edge}_ps"] = position[f"{edge}_ps"]
         errors.append(abs(position[f"{edge}_ps"] - figures[f"strobe_position_{edge}_ps"]))
     found["model_phase_error_ps"] = max(errors)
-    found["model_slicer_eye_width_ps"] = eye.slicer_eye_width_ps(blocks, codes["deskew"])
+    found["model_slicer_eye_width_ps"] = position["width_ps"]
+    found["model_slicer_eye_width_without_first_ps"] = position["width_without_first_ps"]
+    found["model_slicer_first_rise_ps"] = position["first_rise_ps"]
     middle = [blocks[f"strobe_{edge}_ps"][STARVE_MID][DCD_MID] for edge in measure.EDGES]
     data = [blocks[f"data_{edge}_ps"][DESKEW_MID] for edge in measure.EDGES]
     found["strobe_minus_data_mid_ps"] = float(np.mean(middle) - np.mean(data))
@@ -250,7 +261,15 @@ def options(argv):
     parser.add_argument("--bits", type=int, default=BITS, help="burst length, a multiple of 16")
     parser.add_argument("--eye-plot", help="PNG of the slicer-input eye beside the model's")
     parser.add_argument("--blocks", help="block file of an earlier run at the same corner, in place of the block runs")
+    parser.add_argument("--no-check", action="store_true",
+                        help="leave out the check runs at the trained codes (design work on a block file only)")
     return parser.parse_args(argv)
+
+
+def cpu_seconds():
+    """User and system time of this bench and every run it started."""
+    own, runs_used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + runs_used.ru_utime + runs_used.ru_stime
 
 
 def show(figures):
@@ -270,9 +289,9 @@ def main(argv):
     print(f"stand_in_blocks = {len(stand_ins)}")
 
     # block runs and the model's timing
+    if (args.blocks or args.no_check) and os.environ.get("SIGNOFF_CORNER"):
+        raise LaneError("--blocks and --no-check are for design work; under signoff every run is made at the corner")
     if args.blocks:
-        if os.environ.get("SIGNOFF_CORNER"):
-            raise LaneError("--blocks is for design work; under signoff the blocks are run at the corner")
         blocks = eye.load_blocks(args.blocks)
         if blocks["corner"] != values["name"]:
             raise LaneError(f"{args.blocks} holds corner {blocks['corner']}, not {values['name']}")
@@ -292,16 +311,29 @@ def main(argv):
     results = trainer.train(timing_file, cases, folder / "train")
     (folder / "train.json").write_text(json.dumps(results, indent=1) + "\n")
     print(f"training_cpu_seconds = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before:.6g}")
-    show(model_figures(blocks, timing_file, results))
-    if args.mode == "model":
-        return
 
-    # transistor lane at the codes trained on the zero-skew byte
+    # check runs at the trained codes, folded into the blocks before the margins
     # A failed training leaves the logic's fallback codes on its outputs, and the lane runs at those,
     # as the product would; the failure is printed and stands in the training rows of the model bench.
     zero = results["cases"][0]
     if not zero["done"]:
         raise LaneError("training on the model did not end for the zero-skew byte, so the lane has no codes")
+    pairs = [(case["starve"], case["dcd"]) for case in results["cases"]]
+    deskew_codes = [zero["deskew"][0]] if args.mode == "lane" else []
+    print(f"check_runs = {0 if args.no_check else 1}")
+    if not args.no_check:
+        blocks_before = eye.check_blocks(blocks)
+        figures = runs.run_checks(values, folder / "checks", blocks, pairs, deskew_codes, stand_ins)
+        for code in deskew_codes:
+            figures.update(memory_check(blocks_before, eye.check_blocks(blocks), code))
+        runs.write(blocks, folder / "blocks_checked.json")
+        show(figures)
+    show(model_figures(blocks, timing_file, results))
+    if args.mode == "model":
+        print(f"bench_cpu_seconds = {cpu_seconds():.6g}")
+        return
+
+    # transistor lane at the codes trained on the zero-skew byte
     print(f"zero_training_failed = {int(zero['fail'])}")
     print(f"zero_training_error = {zero['error']}")
     codes = {"starve": zero["starve"], "dcd": zero["dcd"], "deskew": zero["deskew"][0]}
@@ -318,12 +350,16 @@ def main(argv):
     figures["cpu_seconds_per_bit"] = seconds / (stop / UI)
     figures["lane_cpu_seconds"] = seconds
     figures.update(comparison(blocks, figures, codes, args.bits))
+    figures["bench_cpu_seconds"] = cpu_seconds()
     show(figures)
     if args.eye_plot:
+        # every bit of the burst, from the middle of the idle ahead of bit 0 on
         t = waves["time"]
-        inside = (t >= BURST_START + 2 * TCK) & (t <= BURST_START + args.bits * UI)
+        centre = BURST_START + figures["slicer_eye_centre_ps"] * PS
+        inside = (t >= centre - UI) & (t <= centre + (args.bits - 0.5) * UI)
         eye_mv = (waves["v(xlane.xdq.dq_d)"] - waves["v(xlane.xdq.dq_db)"])[inside] * 1e3
-        plots.slow_eye(t[inside] / PS, eye_mv, blocks, args.eye_plot, codes["deskew"])
+        plots.slow_eye(t[inside] / PS, eye_mv, blocks, args.eye_plot, codes["deskew"], centre / PS,
+                       figures["slicer_eye_width_ps"])
 
 
 if __name__ == "__main__":

@@ -503,6 +503,11 @@ RUN_BITS   = ([0] * 6 + [1] + [0] + [1] * 2 + [0] * 2 + [1] * 3 + [0] * 3 + [1] 
               + [1] * 5 + [0] * 5 + [1] * 6 + [0] * 6 + [1] + [0] * 4)
 RUNS       = 6
 
+# The data path's memory depends on the deskew code, because the open units' plates float, so the
+# whole data path runs at both ends of the code range as well as at mid code. Its fixed delay comes
+# from the mid-code run alone.
+DATA_CODES = (0, DESKEW_MID, 63)
+
 
 def run_lengths(bits):
     """{edge: [(bit, run)]}: every transition of a burst that starts low, with the length of the run
@@ -526,7 +531,7 @@ def settled_edges(bits):
     return {edge: [bit for bit, run in found[edge] if run >= RUNS and bit != first] for edge in found}
 
 
-def data_path_deck(values, channel_path):
+def data_path_deck(values, channel_path, code=DESKEW_MID):
     vdd = values["vdd"]
     level, enable = stimulus.dq_pwl(RUN_BITS, BURST_START)
     quiet, quiet_en = stimulus.dq_pwl([0] * len(RUN_BITS), BURST_START)
@@ -539,7 +544,7 @@ def data_path_deck(values, channel_path):
             "ragg1 agg1_far 0 60\nragg2 agg2_far 0 60\n",
             driver("dq", "tx_dq", level, enable), driver("agg1", "tx_agg1", quiet, quiet_en),
             driver("agg2", "tx_agg2", quiet, quiet_en), clock, logic_level("load", False, vdd),
-            static_code("code", DESKEW_MID, 6, vdd),
+            static_code("code", code, 6, vdd),
             "xdq dq_pad vref code5 code4 code3 code2 code1 code0 clk clkb load\n"
             "+ q7 q6 q5 q4 q3 q2 q1 q0 ib_pre_dq ib_lc_dq vdd 0 lane_dq\n"]
     stop = BURST_START + len(RUN_BITS) * UI + LONGEST
@@ -548,16 +553,18 @@ def data_path_deck(values, channel_path):
 
 
 def data_path(waves):
-    """Pad-to-slicer delay of each edge after runs of six at mid deskew, the delay after the
-    preamp of each edge after a run of 1 to 6 less that after a run of six, and that of the first
-    rise after the idle less that after a run of six. Crossings at the pad, the preamp output and
-    the slicer inputs are paired by count, because the path holds several edges at once at slow."""
+    """Pad-to-slicer delay of each edge after runs of six at the run's deskew code, the delay after
+    the preamp of each edge after a run of 1 to 6 less that after a run of six, that of the first
+    rise after the idle less that after a run of six, and the differential slope at the slicer
+    inputs where they cross after runs of six. Crossings at the pad, the preamp output and the
+    slicer inputs are paired by count, because the path holds several edges at once at slow."""
     t = waves["time"]
     bias_settled(t, waves, ["ib_pre_dq"], BIAS_SETTLE)
     pad = waves["v(dq_pad)"] - waves["v(vref)"]
     preamp = waves["v(xdq.dq_pp)"] - waves["v(xdq.dq_pn)"]
     slicer = waves["v(xdq.dq_d)"] - waves["v(xdq.dq_db)"]
     found = {}
+    slopes = []
     settled_bits = settled_edges(RUN_BITS)
     for edge, transitions in run_lengths(RUN_BITS).items():
         crossings = []
@@ -577,13 +584,21 @@ def data_path(waves):
             raise BlockError(f"the data pattern lacks a {edge} after some run of 1 to {RUNS}")
         settled = np.array([bit in settled_bits[edge] for bit, _ in transitions])
         found[edge] = float(np.mean((arrived - launched)[settled]))
+        slopes += list(np.abs(np.interp(arrived[settled], t, np.gradient(slicer, t))))
         after = arrived - middle
         reference = float(np.mean(after[settled]))
         found[f"run_{edge}"] = [float(np.mean(after[(runs == run) & ~first]) - reference)
                                 for run in range(1, RUNS + 1)]
         if edge == "rise":
             found["first_rise"] = float(after[first][0] - reference)
+    found["slope"] = float(np.mean(slopes))
     return found
+
+
+def memory_terms(data, code):
+    """The data path's memory terms of one data run at its deskew code, in ps, for the block file."""
+    return {"code": code, "run_rise_ps": [value / PS for value in data["run_rise"]],
+            "run_fall_ps": [value / PS for value in data["run_fall"]], "first_rise_ps": data["first_rise"] / PS}
 
 
 # ------------------------------------------------------------------------
@@ -785,11 +800,21 @@ def jobs(values, channel_path):
     found = [("strobe_path", *strobe_path_deck(values, channel_path)), ("strobe_codes", *strobe_codes_deck(values, plan))]
     for number, codes in enumerate((DESKEW_CODES[0::2], DESKEW_CODES[1::2])):
         found.append((f"deskew_codes{number}", *deskew_codes_deck(values, codes)))
-    found.append(("data_path", *data_path_deck(values, channel_path)))
+    for code in DATA_CODES:
+        found.append((data_run(code), *data_path_deck(values, channel_path, code)))
     found.append(("preamp", *preamp_deck(values)))
     found.append(("slicer", *slicer_deck(values)))
-    limits = {"strobe_path": DENSE_TRTOL, "data_path": DENSE_TRTOL, "strobe_codes": CODE_TRTOL}
-    return [(name, body, stop, vectors, limits.get(name, TRTOL)) for name, body, stop, vectors in found], plan
+    return [(name, body, stop, vectors, trtol(name)) for name, body, stop, vectors in found], plan
+
+
+def data_run(code):
+    return f"data_path{code}"
+
+
+def trtol(name):
+    if name == "strobe_path" or name.startswith("data_path"):
+        return DENSE_TRTOL
+    return CODE_TRTOL if name.startswith("strobe_codes") else TRTOL
 
 
 def run(corner, folder, stand_ins=()):
@@ -808,6 +833,60 @@ def run(corner, folder, stand_ins=()):
     return blocks, figures
 
 
+# ------------------------------------------------------------------------
+# Check runs at the trained codes
+# ------------------------------------------------------------------------
+# The strobe table adds a starve shift taken at mid dcd to a dcd shift taken
+# at mid starve. A check run steps the same gate, line and tree through the
+# trained starve and dcd pairs, and a data run at a trained deskew code gives
+# the memory terms there in place of those spread between DATA_CODES.
+
+def check_plan(pairs):
+    middle = (STARVE_MID, DCD_MID)
+    return [middle] + sorted({tuple(pair) for pair in pairs} - {middle}) + [middle]
+
+
+def check_jobs(values, channel_path, pairs, deskew_codes):
+    plan = check_plan(pairs)
+    found = [("strobe_check", *strobe_codes_deck(values, plan), CODE_TRTOL)]
+    for code in sorted(set(deskew_codes) - set(DATA_CODES)):
+        found.append((data_run(code), *data_path_deck(values, channel_path, code), DENSE_TRTOL))
+    return found, plan
+
+
+def check(blocks, waves, plan, deskew_codes):
+    """Strobe table entries and data memory terms at the trained codes from the check runs, in place
+    in the block file, and the separable table's and the spread terms' errors there."""
+    shifts = strobe_codes(waves["strobe_check"], plan)
+    worst = 0.0
+    for edge in measure.EDGES:
+        table = blocks[f"strobe_{edge}_ps"]
+        for starve, dcd in plan:
+            measured = blocks["strobe_mid_ps"][edge] + shifts[edge][(starve, dcd)] / PS
+            worst = max(worst, abs(measured - table[starve][dcd]))
+            table[starve][dcd] = measured
+    figures = {"strobe_check_error_ps": worst, "strobe_check_pairs": len(plan) - 2}
+    for code in sorted(set(deskew_codes) - set(DATA_CODES)):
+        figures[f"data_check_code{code}"] = code
+        blocks["data_memory"].append(memory_terms(data_path(waves[data_run(code)]), code))
+    blocks["data_memory"].sort(key=lambda entry: entry["code"])
+    return figures
+
+
+def run_checks(values, folder, blocks, pairs, deskew_codes, stand_ins=()):
+    """The check runs of one corner, folded into the block file; returns their figures."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    channel_path = folder / "channel.sp"
+    channel_path.write_text(channel.ladder(channel.load()))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    work, plan = check_jobs(values, channel_path, pairs, deskew_codes)
+    waves = run_all(work, folder, values["name"], stand_ins)
+    figures = check(blocks, waves, plan, deskew_codes)
+    figures["check_cpu_seconds"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    return figures
+
+
 def assemble(values, folder, waves, plan):
     path = strobe_path(waves["strobe_path"])
     shift = strobe_codes(waves["strobe_codes"], plan)
@@ -817,7 +896,8 @@ def assemble(values, folder, waves, plan):
         for edge in measure.EDGES:
             measured[edge].update(table[edge])
     deskew, deskew_error = deskew_table(measured)
-    data = data_path(waves["data_path"])
+    data = {code: data_path(waves[data_run(code)]) for code in DATA_CODES}
+    middle = data[DESKEW_MID]
 
     # Code dependence from the code run against mid codes at the end of its warm-up, and the fixed
     # delay from the settled pad-to-pin delay of the whole path at mid codes.
@@ -828,38 +908,39 @@ def assemble(values, folder, waves, plan):
         fixed = path[edge]["settled"]
         blocks[f"strobe_{edge}_ps"] = [[(fixed + shift[edge][(starve, DCD_MID)] + shift[edge][(STARVE_MID, dcd)]) / PS
                                         for dcd in range(8)] for starve in range(16)]
+    blocks["strobe_mid_ps"] = {edge: path[edge]["settled"] / PS for edge in measure.EDGES}
     blocks["strobe_first_ps"] = {edge: [value / PS for value in path[edge]["first"]] for edge in measure.EDGES}
     blocks["strobe_high_pad_first_ps"] = [value / PS for value in path["high_pad"]]
     blocks["strobe_high_pins_first_ps"] = [value / PS for value in path["high_pins"]]
     for edge in measure.EDGES:
         middle_code = deskew[edge][DESKEW_MID]
-        blocks[f"data_{edge}_ps"] = [(data[edge] + value - middle_code) / PS for value in deskew[edge]]
+        blocks[f"data_{edge}_ps"] = [(middle[edge] + value - middle_code) / PS for value in deskew[edge]]
     blocks["preamp"] = preamp(waves["preamp"])
-    blocks["run_shift_ps"] = {edge: [value / PS for value in data[f"run_{edge}"]] for edge in measure.EDGES}
-    blocks["data_first_rise_ps"] = data["first_rise"] / PS
+    blocks["data_memory"] = [memory_terms(data[code], code) for code in DATA_CODES]
     found = slicer(waves["slicer"], values["vdd"])
-    centre = found.pop("sampling_offset_ps")
+    found["input_slope_mv_per_ps"] = middle["slope"] / MV * PS
     blocks["slicer"] = found
 
     steps = [shift["rise"][(starve + 1, DCD_MID)] - shift["rise"][(starve, DCD_MID)] for starve in range(15)]
-    monitors = {"strobe_path": "ib_pre_dqs", "strobe_codes": "ib_delay", "data_path": "ib_pre_dq", "preamp": "ib_pre_dq"}
+    monitors = {"strobe_path": "ib_pre_dqs", "strobe_codes": "ib_delay", data_run(DESKEW_MID): "ib_pre_dq",
+                "preamp": "ib_pre_dq"}
     settle = max(settling_time(waves[name]["time"], waves[name][f"v({node})"]) for name, node in monitors.items())
     figures = {"bias_settling_ns": settle * 1e9,
                "deskew_superposition_error_ps": deskew_error / PS,
-               "slicer_sampling_offset_ps": centre,
+               "slicer_sampling_offset_ps": found["sampling_offset_ps"],
+               "slicer_input_slope_mv_per_ps": found["input_slope_mv_per_ps"],
                "strobe_settled_rise_ps": path["rise"]["settled"] / PS,
                "strobe_settled_fall_ps": path["fall"]["settled"] / PS,
                "strobe_settled_spread_ps": max(path[edge]["spread"] for edge in measure.EDGES) / PS,
                "strobe_starve_step_min_ps": min(steps) / PS,
                "strobe_starve_step_max_ps": max(steps) / PS,
                "strobe_starve_range_ps": (shift["rise"][(15, DCD_MID)] - shift["rise"][(0, DCD_MID)]) / PS,
-               "data_rise_mid_ps": data["rise"] / PS,
-               "data_fall_mid_ps": data["fall"] / PS,
-               "run1_rise_shift_ps": data["run_rise"][0] / PS,
-               "run1_fall_shift_ps": data["run_fall"][0] / PS,
-               "run5_rise_shift_ps": data["run_rise"][4] / PS,
-               "run5_fall_shift_ps": data["run_fall"][4] / PS,
-               "first_rise_shift_ps": data["first_rise"] / PS}
+               "data_rise_mid_ps": middle["rise"] / PS,
+               "data_fall_mid_ps": middle["fall"] / PS}
+    for code in DATA_CODES:
+        figures.update({f"run1_rise_shift_code{code}_ps": data[code]["run_rise"][0] / PS,
+                        f"run1_fall_shift_code{code}_ps": data[code]["run_fall"][0] / PS,
+                        f"first_rise_shift_code{code}_ps": data[code]["first_rise"] / PS})
     return blocks, figures
 
 

@@ -46,9 +46,9 @@ JITTER_PS_RMS  = 3.0
 NOISE_MV_RMS   = 1.0
 BER            = 1e-12
 
-# The block file carries no slicer-input slope. The deskew drives the slicer pair rail to rail,
-# so its offset is converted through an estimated CMOS edge: 2.4 V differential over about 100 ps.
-SLICER_SLOPE_MV_PER_PS = 20.0
+# Aggressor alignments: the lane's fixed PRBS7 phases, or the worst over the PRBS7 period
+LANE  = "lane"
+WORST = "worst"
 
 STARVE_CODES  = 16
 DCD_CODES     = 8
@@ -108,7 +108,7 @@ def check_blocks(blocks):
     """The block file as checked NumPy arrays; BlockFileError names the first problem."""
     keys = ("corner", "source", "ui_ps", "strobe_rise_ps", "strobe_fall_ps", "strobe_first_ps",
             "strobe_high_pad_first_ps", "strobe_high_pins_first_ps", "data_rise_ps", "data_fall_ps",
-            "preamp", "run_shift_ps", "data_first_rise_ps", "slicer")
+            "preamp", "data_memory", "slicer")
     _section("the block file", blocks, keys)
     for key in ("corner", "source"):
         if not isinstance(blocks[key], str) or not blocks[key]:
@@ -122,8 +122,9 @@ def check_blocks(blocks):
 
     first = _section("strobe_first_ps", blocks["strobe_first_ps"], ("rise", "fall"))
     preamp = _section("preamp", blocks["preamp"], ("dt_ps", "step_mv", "amplitude_mv", "dc_in_mv", "dc_out_mv"))
-    runs = _section("run_shift_ps", blocks["run_shift_ps"], ("rise", "fall"))
-    slicer = _section("slicer", blocks["slicer"], ("aperture_ps", "offset_mv", "resolve_mv", "clk_to_q_ps"))
+    slicer = _section("slicer", blocks["slicer"], ("aperture_ps", "offset_mv", "resolve_mv", "clk_to_q_ps",
+                                                   "sampling_offset_ps", "input_slope_mv_per_ps"))
+    memory = _memory(blocks["data_memory"])
 
     checked = {
         "corner": blocks["corner"],
@@ -141,11 +142,11 @@ def check_blocks(blocks):
         "amplitude_mv": _number("preamp.amplitude_mv", preamp["amplitude_mv"]),
         "dc_in_mv": _vector("preamp.dc_in_mv", preamp["dc_in_mv"], shortest=3),
         "dc_out_mv": _vector("preamp.dc_out_mv", preamp["dc_out_mv"], shortest=3),
-        "run_rise_ps": _vector("run_shift_ps.rise", runs["rise"], RUNS),
-        "run_fall_ps": _vector("run_shift_ps.fall", runs["fall"], RUNS),
-        "data_first_rise_ps": _number("data_first_rise_ps", blocks["data_first_rise_ps"]),
+        **memory,
         "aperture_ps": _number("slicer.aperture_ps", slicer["aperture_ps"]),
         "slicer_offset_mv": _number("slicer.offset_mv", slicer["offset_mv"]),
+        "sampling_offset_ps": _number("slicer.sampling_offset_ps", slicer["sampling_offset_ps"]),
+        "slope_mv_per_ps": _number("slicer.input_slope_mv_per_ps", slicer["input_slope_mv_per_ps"]),
     }
     for key in ("resolve_mv", "clk_to_q_ps"):
         _number(f"slicer.{key}", slicer[key])
@@ -156,6 +157,8 @@ def check_blocks(blocks):
         raise BlockFileError(f"preamp.amplitude_mv must be positive, not {checked['amplitude_mv']}")
     if checked["aperture_ps"] < 0:
         raise BlockFileError(f"slicer.aperture_ps must not be negative, not {checked['aperture_ps']}")
+    if checked["slope_mv_per_ps"] <= 0:
+        raise BlockFileError(f"slicer.input_slope_mv_per_ps must be positive, not {checked['slope_mv_per_ps']}")
     if checked["dc_in_mv"].size != checked["dc_out_mv"].size:
         raise BlockFileError(f"preamp.dc_in_mv holds {checked['dc_in_mv'].size} values "
                              f"but preamp.dc_out_mv {checked['dc_out_mv'].size}")
@@ -168,6 +171,36 @@ def check_blocks(blocks):
     if STEP_LEAD_PS / checked["dt_ps"] >= checked["step_mv"].size:
         raise BlockFileError(f"preamp.step_mv ends before the step, which comes {STEP_LEAD_PS:g} ps after its start")
     return checked
+
+
+def _memory(entries):
+    """Memory terms by deskew code: runs of each edge and the first rise after the idle."""
+    if not isinstance(entries, list) or not entries:
+        raise BlockFileError("data_memory must be a non-empty list, one entry a deskew code")
+    codes, rises, falls, firsts = [], [], [], []
+    for index, entry in enumerate(entries):
+        where = f"data_memory[{index}]"
+        _section(where, entry, ("code", "run_rise_ps", "run_fall_ps", "first_rise_ps"))
+        code = entry["code"]
+        if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < DESKEW_CODES:
+            raise BlockFileError(f"{where}.code must be a whole number from 0 to {DESKEW_CODES - 1}, not {code!r}")
+        codes.append(code)
+        rises.append(_vector(f"{where}.run_rise_ps", entry["run_rise_ps"], RUNS))
+        falls.append(_vector(f"{where}.run_fall_ps", entry["run_fall_ps"], RUNS))
+        firsts.append(_number(f"{where}.first_rise_ps", entry["first_rise_ps"]))
+    if np.any(np.diff(codes) <= 0):
+        raise BlockFileError(f"data_memory codes must rise from each entry to the next, not {codes}")
+    return {"memory_codes": np.array(codes), "memory_rise_ps": np.array(rises), "memory_fall_ps": np.array(falls),
+            "memory_first_ps": np.array(firsts)}
+
+
+def memory_at(checked, code):
+    """(R_rise, R_fall, F) at a deskew code, linear in code between the measured codes and held
+    at the end values beyond them."""
+    codes = checked["memory_codes"]
+    rise = np.array([np.interp(code, codes, column) for column in checked["memory_rise_ps"].T])
+    fall = np.array([np.interp(code, codes, column) for column in checked["memory_fall_ps"].T])
+    return rise, fall, float(np.interp(code, codes, checked["memory_first_ps"]))
 
 
 def load_blocks(path):
@@ -183,6 +216,7 @@ def load_blocks(path):
     return blocks
 
 
+@lru_cache(maxsize=16)
 def _corner(name):
     try:
         return spice.corner(name)
@@ -413,18 +447,27 @@ def compression(checked, x_mv):
     return step_gain(checked) * 2 * amplitude * static_curve(checked, np.asarray(x_mv, dtype=float)) / (ends[1] - ends[0])
 
 
-def preamp_output(checked, pad_mv, periodic):
-    """y = h * u(v_pad - VREF), differential output in mV."""
+def preamp_output(checked, pad_mv, periodic, kernel=None):
+    """y = h * u(v_pad - VREF), differential output in mV. A periodic record may pass the FFT of
+    h folded onto its length as kernel, from periodic_kernel(), to save folding it again."""
     u = compression(checked, pad_mv - vref_mv(checked["corner"]))
     h, lead = impulse_response(checked)
     if periodic:
-        folded = np.zeros(u.size)
-        np.add.at(folded, (np.arange(h.size) - lead) % u.size, h)
-        return np.fft.irfft(np.fft.rfft(u) * np.fft.rfft(folded), u.size)
+        if kernel is None:
+            kernel = periodic_kernel(checked, u.size)
+        return np.fft.irfft(np.fft.rfft(u) * kernel, u.size)
 
     # hold the first input value ahead of the record so that the response starts settled
     padded = np.concatenate([np.full(h.size, u[0]), u])
     return fftconvolve(padded, h)[h.size + lead:h.size + lead + u.size]
+
+
+def periodic_kernel(checked, size):
+    """FFT of the impulse response folded onto a periodic record of size samples."""
+    h, lead = impulse_response(checked)
+    folded = np.zeros(size)
+    np.add.at(folded, (np.arange(h.size) - lead) % size, h)
+    return np.fft.rfft(folded)
 
 
 # ------------------------------------------------------------------------
@@ -472,17 +515,27 @@ def preamp_eye_mv(blocks, bits, aggressors):
 class Transitions:
     """Every data transition of one PRBS7 period with both aggressors.
 
-    isi_ps is the preamp-output crossing against that of the data-table pattern for the same
-    edge, placed in the frame of the table pattern's mean pad crossing. slope_mv_per_ps is the
-    input-referred slope at the crossing, pad_to_preamp_ps the table pattern's delay by edge,
-    and run the length of the run of equal bits ahead of the transition, at most RUNS. The last
-    transition, marked in first, is the first rise of a burst after the idle."""
+    isi_ps is the preamp-output crossing of the victim alone against that of the data-table
+    pattern for the same edge, placed in the frame of the table pattern's mean pad crossing.
+    slope_mv_per_ps is the input-referred slope at the crossing, pad_to_preamp_ps the table
+    pattern's delay by edge, and run the length of the run of equal bits ahead of the transition,
+    at most RUNS. The last transition, marked in first, is the first rise of a burst after the
+    idle. The crosstalk terms are the time shifts that both aggressors give each crossing: at the
+    lane's fixed phases, and the largest and smallest over every alignment in the PRBS7 period."""
     rise: np.ndarray
     isi_ps: np.ndarray
     slope_mv_per_ps: np.ndarray
     run: np.ndarray
     pad_to_preamp_ps: dict
     first: np.ndarray
+    xtalk_lane_ps: np.ndarray = None
+    xtalk_late_ps: np.ndarray = None
+    xtalk_early_ps: np.ndarray = None
+
+    def __post_init__(self):
+        for name in ("xtalk_lane_ps", "xtalk_late_ps", "xtalk_early_ps"):
+            if getattr(self, name) is None:
+                setattr(self, name, np.zeros(self.rise.size))
 
 
 # Data-table pattern of the whole-path data run, aggressors quiet: runs of one to six bits of each
@@ -571,11 +624,14 @@ def strobe_at_pads(checked):
     return strobe_pads(odt_ohm(corner), vddq_v(corner), float(_corner(corner)["vdd"]), vref_mv(corner), checked["ui_ps"])
 
 
-def strobe_edges_ps(checked, starve, dcd):
+def strobe_edges_ps(checked, starve, dcd, sampling=False):
     """Settled and first-four strobe edges at the slicer pins in the DQ frame, by edge:
-    T = T_table(S, D) + DQS pad offset, and T + first-edge extra at the pins and at the pads."""
+    T = T_table(S, D) + DQS pad offset, and T + first-edge extra at the pins and at the pads.
+    With sampling, each edge moves on by the slicer's sampling offset, the delay from its clock
+    crossing to the instant at which it takes the data."""
     pad_settled, pad_first = strobe_at_pads(checked)
-    settled = {edge: checked[f"strobe_{edge}_ps"][starve, dcd] + pad_settled[edge] for edge in ("rise", "fall")}
+    extra = checked["sampling_offset_ps"] if sampling else 0.0
+    settled = {edge: checked[f"strobe_{edge}_ps"][starve, dcd] + pad_settled[edge] + extra for edge in ("rise", "fall")}
     first = {edge: settled[edge] + checked[f"first_{edge}_ps"] + np.array(pad_first[edge]) for edge in settled}
     return settled, first
 
@@ -593,7 +649,7 @@ def _nearest_crossings(t_ps, v, level, edge, targets_ps, period_ps):
 
 
 def transitions(checked):
-    """ISI crossing spread and slopes at the preamp output for PRBS7 with both aggressors."""
+    """ISI crossing spread, slopes and crosstalk shifts at the preamp output for PRBS7."""
     ui_ps = checked["ui_ps"]
     t_ps, pad, output = preamp_period(checked)
     bits = np.array(stimulus.prbs7(PRBS_PERIOD))
@@ -620,9 +676,21 @@ def transitions(checked):
         isi[chosen] += table[("pad", edge)] - pad_mean
     delay = {edge: table[("preamp", edge)] - table[("pad", edge)] for edge, _ in edges}
 
-    slope = np.abs(np.gradient(output, DT_PS))
+    gradient = np.gradient(output, DT_PS)
     at = np.round(crossing / DT_PS).astype(int) % output.size
-    slope_in = slope[at] / step_gain(checked)
+    slope_in = np.abs(gradient[at]) / step_gain(checked)
+
+    # each aggressor at every alignment, and both at the lane's phases
+    waves = aggressor_pads(checked)
+    spacing = _samples_per_ui(ui_ps)
+    kernel = periodic_kernel(checked, pad.size)
+
+    def moves(total):
+        return crossing_moves(preamp_output(checked, total, True, kernel), crossing)
+    shifts = np.array([[moves(pad + np.roll(wave, shift * spacing)) for shift in range(PRBS_PERIOD)] for wave in waves])
+    xtalk_lane = moves(pad + sum(np.roll(wave, -phase * spacing) for wave, phase in zip(waves, stimulus.PHASES)))
+    xtalk_late = shifts.max(axis=1).sum(axis=0)
+    xtalk_early = shifts.min(axis=1).sum(axis=0)
 
     # the run ahead of each transition: the gap back to the transition before it, round the period
     run = np.minimum(np.diff(np.r_[boundary[-1] - bits.size, boundary]), RUNS)
@@ -632,8 +700,35 @@ def transitions(checked):
     latest = np.flatnonzero(rise & (run >= RUNS))
     latest = latest[np.argmax(isi[latest])]
     first = np.r_[np.zeros(rise.size, bool), True]
-    return Transitions(np.r_[rise, True], np.r_[isi, isi[latest]], np.r_[slope_in, slope_in[latest]],
-                       np.r_[run, RUNS], delay, first)
+
+    def more(values):
+        return np.r_[values, values[latest]]
+    return Transitions(np.r_[rise, True], more(isi), more(slope_in), np.r_[run, RUNS], delay, first,
+                       more(xtalk_lane), more(xtalk_late), more(xtalk_early))
+
+
+def aggressor_pads(checked):
+    """Each aggressor's far-end crosstalk at the DQ pad (mV), the aggressor carrying the victim's
+    PRBS7 in step with it, periodic. Rolled by p UI it carries the pattern p bits later."""
+    bits = np.array(stimulus.prbs7(PRBS_PERIOD))
+    pulses = pad_pulses(odt_ohm(checked["corner"]), vddq_v(checked["corner"]), checked["ui_ps"])
+    return [superpose(pulse, bits, checked["ui_ps"], True) for pulse in pulses[1:]]
+
+
+def crossing_moves(output, crossing_ps, steps=4):
+    """dt_j of each crossing t_j of the victim alone to the nearby zero of another periodic output,
+    by Newton steps from t_j."""
+    slope = np.gradient(output, DT_PS)
+    shift = np.zeros(np.size(crossing_ps))
+    for _ in range(steps):
+        place = (crossing_ps + shift) / DT_PS
+        below = np.floor(place).astype(int)
+        share = place - below
+        below %= output.size
+        above = (below + 1) % output.size
+        value = output[below] * (1 - share) + output[above] * share
+        shift = shift - value / (slope[below] * (1 - share) + slope[above] * share)
+    return shift
 
 
 _TRANSITIONS = {}
@@ -654,7 +749,8 @@ def cached_transitions(checked):
 # Eye at the slicer inputs
 # ------------------------------------------------------------------------
 # Crossings are placed relative to the mean data crossing M = (D_rise +
-# D_fall) / 2 of the deskew code, the reference of the capture rule.
+# D_fall) / 2 of the deskew code, the reference of the capture rule, and the
+# eye is measure.eye_envelope() of them, the function the lane uses.
 
 def mean_delay_ps(checked, code):
     """M(c) = (D_rise(c) + D_fall(c)) / 2, pad to slicer inputs."""
@@ -662,16 +758,18 @@ def mean_delay_ps(checked, code):
 
 
 def slicer_crossings_ps(checked, code, found):
-    """x_j = D_edge(c) - M(c) + ISI_j + R_edge(run_j) + slicer offset shift, per transition, where
-    R_edge(n) is the data path's delay after the preamp for an edge after a run of n equal bits
-    less that after a run of six, measured at deskew code 32 and taken for every code. The first
-    rise after the idle takes F, its own delay after the preamp less that after a run of six, in
-    place of R."""
+    """x_j = D_edge(c) - M(c) + ISI_j + R_edge(run_j, c) + s_edge V_os / S, per transition, where
+    R_edge(n, c) is the data path's delay after the preamp for an edge after a run of n equal bits
+    less that after a run of six, at deskew code c. The first rise after the idle takes F(c), its
+    own delay after the preamp less that after a run of six, in place of R. V_os is the slicer's
+    input offset and S the slope at the slicer inputs, with s_edge +1 for a rise and -1 for a fall.
+    Crosstalk is left out here and taken by alignment in slicer_eye()."""
     rise = found.rise
     skew = np.where(rise, checked["data_rise_ps"][code], checked["data_fall_ps"][code]) - mean_delay_ps(checked, code)
-    runs = np.where(rise, checked["run_rise_ps"][found.run - 1], checked["run_fall_ps"][found.run - 1])
-    runs = np.where(found.first, checked["data_first_rise_ps"], runs)
-    offset = np.where(rise, 1.0, -1.0) * checked["slicer_offset_mv"] / SLICER_SLOPE_MV_PER_PS
+    run_rise, run_fall, first = memory_at(checked, code)
+    runs = np.where(rise, run_rise[found.run - 1], run_fall[found.run - 1])
+    runs = np.where(found.first, first, runs)
+    offset = np.where(rise, 1.0, -1.0) * checked["slicer_offset_mv"] / checked["slope_mv_per_ps"]
     return skew + found.isi_ps + runs + offset
 
 
@@ -680,20 +778,35 @@ def crossing_sigma_ps(found):
     return np.hypot(JITTER_PS_RMS, NOISE_MV_RMS / found.slope_mv_per_ps)
 
 
-def eye_limits_ps(checked, x_ps, sigma_ps=0.0, q=0.0):
-    """(early, late) = (max(x + Q sigma) + a/2, UI + min(x - Q sigma) - a/2)."""
-    half = checked["aperture_ps"] / 2
-    early = float(np.max(x_ps + q * sigma_ps)) + half
-    late = checked["ui_ps"] + float(np.min(x_ps - q * sigma_ps)) - half
-    return early, late
+def crosstalk_ps(found, alignment):
+    """(late, early) shift of each crossing by crosstalk: the lane's own, or the largest and the
+    smallest over every alignment, since the aggressors carry any data in use."""
+    if alignment == LANE:
+        return found.xtalk_lane_ps, found.xtalk_lane_ps
+    if alignment == WORST:
+        return found.xtalk_late_ps, found.xtalk_early_ps
+    raise EyeError(f"alignment must be {LANE!r} or {WORST!r}, not {alignment!r}")
+
+
+def slicer_eye(checked, code, alignment=WORST, with_noise=False, with_aperture=True):
+    """measure.eye_envelope() of the crossings at a deskew code, relative to M(c): early edge
+    max(x + xt_late + Q sigma) + a/2, late edge UI + min(x + xt_early - Q sigma) - a/2."""
+    found = cached_transitions(checked)
+    x = slicer_crossings_ps(checked, code, found)
+    late, early = crosstalk_ps(found, alignment)
+    spread = Q_BER * crossing_sigma_ps(found) if with_noise else 0.0
+    half = checked["aperture_ps"] / 2 if with_aperture else 0.0
+    try:
+        return measure.eye_envelope(x, checked["ui_ps"], spread + half + late, spread + half - early,
+                                    first=int(np.flatnonzero(found.first)[0]))
+    except measure.MeasureError as error:
+        raise EyeError(f"slicer-input eye: {error}") from None
 
 
 def code_eye_ps(checked, code, with_noise=False):
-    found = cached_transitions(checked)
-    x = slicer_crossings_ps(checked, code, found)
-    if with_noise:
-        return eye_limits_ps(checked, x, crossing_sigma_ps(found), Q_BER)
-    return eye_limits_ps(checked, x)
+    """(early, late) of the capture rule at a deskew code: worst crosstalk alignment, aperture."""
+    found = slicer_eye(checked, code, WORST, with_noise)
+    return found["early"], found["late"]
 
 
 def timing_eye_ps(blocks):
@@ -703,12 +816,11 @@ def timing_eye_ps(blocks):
     return [float(limits[:, 0].max()), float(limits[:, 1].min())]
 
 
-def slicer_eye_width_ps(blocks, deskew_code=32):
+def slicer_eye_width_ps(blocks, deskew_code=32, alignment=LANE):
     """Eye width at the slicer inputs without noise or aperture: UI - (max x - min x)."""
     checked = check_blocks(blocks)
     code = _code("deskew_code", deskew_code, DESKEW_CODES)
-    x = slicer_crossings_ps(checked, code, cached_transitions(checked))
-    return float(checked["ui_ps"] - (x.max() - x.min()))
+    return slicer_eye(checked, code, alignment, with_aperture=False)["width"]
 
 
 # ------------------------------------------------------------------------
@@ -724,15 +836,22 @@ def _code(name, value, count):
 def strobe_position_ps(blocks, starve, dcd, deskew_code):
     """Settled strobe edges at the slicer pins against the centre of the data eye that each edge
     samples (bit k for the edge that starts bit k at the drivers), positive when the strobe is
-    late, for zero skew: T_strobe - M(c) - (early + late) / 2."""
+    late, for zero skew and the lane's aggressor phases: T_strobe - M(c) - centre. The eye is the
+    envelope of every crossing of the burst, the first rise after the idle included, as in the
+    lane; that crossing against the mean of the other rises and the width without it come apart."""
     checked = check_blocks(blocks)
     starve = _code("starve", starve, STARVE_CODES)
     dcd = _code("dcd", dcd, DCD_CODES)
     code = _code("deskew_code", deskew_code, DESKEW_CODES)
-    early, late = code_eye_ps(checked, code)
-    centre = mean_delay_ps(checked, code) + (early + late) / 2
+    found = slicer_eye(checked, code, LANE, with_aperture=False)
+    transitions = cached_transitions(checked)
+    x = slicer_crossings_ps(checked, code, transitions) + transitions.xtalk_lane_ps
+    others = transitions.rise & ~transitions.first
+    centre = mean_delay_ps(checked, code) + found["centre"]
     settled, _ = strobe_edges_ps(checked, starve, dcd)
-    return {"rise_ps": float(settled["rise"] - centre), "fall_ps": float(settled["fall"] - centre)}
+    return {"rise_ps": float(settled["rise"] - centre), "fall_ps": float(settled["fall"] - centre),
+            "width_ps": found["width"], "width_without_first_ps": found["width_without_first"],
+            "first_rise_ps": float(x[transitions.first][0] - np.mean(x[others]))}
 
 
 def sampling_margins_ui(position_ps, early_ps, late_ps, ui_ps):
@@ -742,10 +861,11 @@ def sampling_margins_ui(position_ps, early_ps, late_ps, ui_ps):
 
 
 def margins(blocks, skews_ps, starve, dcd, deskew_codes):
-    """1e-12 timing margins each side of the sampling point, worst bit of the byte, with the first
-    four strobe edges of a burst apart. Bit b with skew s_b and code c_b samples at
-    p = T_strobe(S, D) - s_b - M(c_b), even bits on the rising edge and odd bits on the falling one,
-    with T_strobe in the DQ frame of strobe_edges_ps()."""
+    """1e-12 timing margins each side of the sampling point, worst bit of the byte over every bit
+    of the burst, the first four strobe edges included, and the first four apart. Bit b with skew
+    s_b and code c_b samples at p = T_strobe(S, D) + t_s - s_b - M(c_b), even bits on the rising
+    edge and odd bits on the falling one, with T_strobe in the DQ frame of strobe_edges_ps() and
+    t_s the slicer's sampling offset. The eye takes the worst crosstalk alignment."""
     checked = check_blocks(blocks)
     starve = _code("starve", starve, STARVE_CODES)
     dcd = _code("dcd", dcd, DCD_CODES)
@@ -759,12 +879,11 @@ def margins(blocks, skews_ps, starve, dcd, deskew_codes):
 
     ui_ps = checked["ui_ps"]
     found = cached_transitions(checked)
-    sigma = crossing_sigma_ps(found)
-    strobe, first = strobe_edges_ps(checked, starve, dcd)
+    strobe, first = strobe_edges_ps(checked, starve, dcd, sampling=True)
 
     per_bit = []
     for bit, (skew, code) in enumerate(zip(skews, codes)):
-        early, late = eye_limits_ps(checked, slicer_crossings_ps(checked, code, found), sigma, Q_BER)
+        early, late = code_eye_ps(checked, code, with_noise=True)
         reference = skew + mean_delay_ps(checked, code)
         settled = [sampling_margins_ui(strobe[edge] - reference, early, late, ui_ps) for edge in strobe]
         opening = [sampling_margins_ui(time - reference, early, late, ui_ps)
@@ -774,8 +893,10 @@ def margins(blocks, skews_ps, starve, dcd, deskew_codes):
             "position_rise_ps": float(strobe["rise"] - reference),
             "position_fall_ps": float(strobe["fall"] - reference),
             "eye_ps": [early, late],
-            "early_ui": float(min(pair[0] for pair in settled)),
-            "late_ui": float(min(pair[1] for pair in settled)),
+            "early_ui": float(min(pair[0] for pair in settled + opening)),
+            "late_ui": float(min(pair[1] for pair in settled + opening)),
+            "settled_early_ui": float(min(pair[0] for pair in settled)),
+            "settled_late_ui": float(min(pair[1] for pair in settled)),
             "first_four_early_ui": float(min(pair[0] for pair in opening)),
             "first_four_late_ui": float(min(pair[1] for pair in opening)),
         })
@@ -786,6 +907,8 @@ def margins(blocks, skews_ps, starve, dcd, deskew_codes):
     return {
         "margin_early_ui": worst("early_ui")["early_ui"],
         "margin_late_ui": worst("late_ui")["late_ui"],
+        "settled_early_ui": worst("settled_early_ui")["settled_early_ui"],
+        "settled_late_ui": worst("settled_late_ui")["settled_late_ui"],
         "first_four_early_ui": worst("first_four_early_ui")["first_four_early_ui"],
         "first_four_late_ui": worst("first_four_late_ui")["first_four_late_ui"],
         "worst_bit_early": worst("early_ui")["bit"],
@@ -804,23 +927,24 @@ def margins(blocks, skews_ps, starve, dcd, deskew_codes):
 # ------------------------------------------------------------------------
 
 def bathtub(checked, code, phases_ps):
-    """BER(p) = Q(z_early) + Q(z_late), with z_early = min_j (p - x_j - a/2) / sigma_j and
-    z_late = min_j (UI + x_j - a/2 - p) / sigma_j, p relative to the mean data crossing."""
+    """BER(p) = Q(z_early) + Q(z_late), with z_early = min_j (p - x_j - xt_late_j - a/2) / sigma_j
+    and z_late = min_j (UI + x_j + xt_early_j - a/2 - p) / sigma_j, p relative to the mean data
+    crossing, at the worst crosstalk alignment."""
     found = cached_transitions(checked)
     x = slicer_crossings_ps(checked, code, found)
+    late, early = crosstalk_ps(found, WORST)
     sigma = crossing_sigma_ps(found)
     half = checked["aperture_ps"] / 2
     phases = np.asarray(phases_ps, dtype=float)[:, None]
-    z_early = np.min((phases - x - half) / sigma, axis=1)
-    z_late = np.min((checked["ui_ps"] + x - half - phases) / sigma, axis=1)
+    z_early = np.min((phases - x - late - half) / sigma, axis=1)
+    z_late = np.min((checked["ui_ps"] + x + early - half - phases) / sigma, axis=1)
     return np.minimum(1.0, ber_at_q(z_early) + ber_at_q(z_late))
 
 
 def preamp_period(checked):
-    """(t_ps, pad_mv, output_mv) of one PRBS7 period with both aggressors, periodic."""
+    """(t_ps, pad_mv, output_mv) of one PRBS7 period of the victim with quiet aggressors, periodic."""
     bits = np.array(stimulus.prbs7(PRBS_PERIOD))
-    aggressors = [np.array(stimulus.aggressor_bits(PRBS_PERIOD, phase)) for phase in stimulus.PHASES]
-    pad = pad_waveform(checked, bits, aggressors, periodic=True)
+    pad = pad_waveform(checked, bits, [0 * bits, 0 * bits], periodic=True)
     output = preamp_output(checked, pad, periodic=True)
     return np.arange(output.size) * DT_PS, pad, output
 

@@ -436,29 +436,92 @@ def aperture(offsets, times, sides, pushout):
 # ------------------------------------------------------------------------
 # Eye at the slicer inputs
 # ------------------------------------------------------------------------
+# The lane and the model find the eye with the functions below. Each
+# crossing is tied to the transition the driver sent, the eye is the
+# envelope of those crossings over the burst, and the first rise after the
+# idle is reported apart as well as counted.
 
-def eye_opening(t, vp, vn, start, stop, ui):
-    """(width, centre) of the eye of vp - vn between start and stop. Crossing times are folded
-    into one UI from start, the widest gap between them is the eye, and its centre is given as
-    a time after start within [0, ui)."""
+def sent_transitions(bits, idle=0):
+    """(bit, rise) arrays of every transition of a burst that follows an idle at `idle`: bit k
+    differs from the bit before it, bit 0 from the idle level."""
+    bits = _bits(bits, "bits")
+    if idle not in (0, 1):
+        raise MeasureError(f"idle must be 0 or 1, not {idle!r}")
+    before = np.r_[idle, bits[:-1]]
+    index = np.flatnonzero(bits != before)
+    return index, bits[index] == 1
+
+
+def paired_offsets(times, boundaries, longest, ui, what):
+    """Each boundary's crossing less the boundary, pairing the crossings after the first boundary
+    with the boundaries in order. Crossings beyond the last pair are left, so a return to the idle
+    after the burst does not count. A lost or extra crossing inside the burst shifts every later
+    pair and fails here, because no delay may be negative, beyond longest or a UI from the next."""
+    times = np.sort(np.asarray(times, dtype=float))
+    boundaries = np.asarray(boundaries, dtype=float)
+    if boundaries.ndim != 1 or boundaries.size == 0 or np.any(np.diff(boundaries) <= 0):
+        raise MeasureError(f"{what}: the boundaries must be a rising list of times")
+    found = times[times > boundaries[0]]
+    if found.size < boundaries.size:
+        raise MeasureError(f"{what}: {found.size} crossings for {boundaries.size} sent edges")
+    offsets = found[:boundaries.size] - boundaries
+    if np.any(offsets <= 0) or np.any(offsets > longest) or np.any(np.abs(np.diff(offsets)) >= ui):
+        bad = int(np.flatnonzero((offsets <= 0) | (offsets > longest))[0]) if np.any((offsets <= 0) | (offsets > longest)) \
+            else int(np.flatnonzero(np.abs(np.diff(offsets)) >= ui)[0]) + 1
+        raise MeasureError(f"{what}: crossing {bad} lies {offsets[bad] / PS:.0f} ps from its sent edge, so a "
+                           "crossing was lost or added")
+    return offsets
+
+
+def transition_offsets(t, vp, vn, bits, first_bit_time, ui, longest, idle=0):
+    """(offsets, rise) of every sent transition of the burst in order: the crossing of vp - vn
+    that the transition makes, less its boundary at the driver (first_bit_time + bit * ui).
+    Element 0 is the first transition after the idle."""
     t, vp, vn = _waveform(t, vp, vn)
-    start, stop, ui = _number(start, "start"), _number(stop, "stop"), _number(ui, "ui")
-    if ui <= 0 or stop <= start:
-        raise MeasureError("the eye needs a positive UI and a window")
-    times = np.concatenate([differential_crossings(t, vp, vn, edge) for edge in EDGES])
-    times = times[(times >= start) & (times <= stop)]
-    if times.size < 2:
-        raise MeasureError(f"{times.size} crossings between {start:.6g} s and {stop:.6g} s; an eye needs two")
-    phases = np.sort(np.mod(times - start, ui))
-    gaps = np.diff(np.concatenate([phases, [phases[0] + ui]]))
-    widest = int(np.argmax(gaps))
-    return float(gaps[widest]), float(np.mod(phases[widest] + gaps[widest] / 2, ui))
+    ui, longest = _number(ui, "ui"), _number(longest, "longest")
+    first_bit_time = _number(first_bit_time, "first_bit_time")
+    index, rise = sent_transitions(bits, idle)
+    if index.size == 0:
+        raise MeasureError("the burst makes no transition")
+    boundaries = first_bit_time + index * ui
+    offsets = np.empty(index.size)
+    for edge, chosen in (("rise", rise), ("fall", ~rise)):
+        if chosen.any():
+            offsets[chosen] = paired_offsets(differential_crossings(t, vp, vn, edge), boundaries[chosen],
+                                             longest, ui, f"{edge} crossings")
+    return offsets, rise
 
 
-def strobe_position(edges, centre, start, ui):
-    """Each strobe edge against the nearest eye centre (start + centre + k*ui), positive late."""
-    edges = np.asarray(edges, dtype=float)
-    centre, start, ui = _number(centre, "centre"), _number(start, "start"), _number(ui, "ui")
-    if edges.ndim != 1 or edges.size == 0 or not np.all(np.isfinite(edges)):
-        raise MeasureError("strobe edges must be a non-empty list of times")
-    return np.mod(edges - start - centre + ui / 2, ui) - ui / 2
+def eye_envelope(offsets, ui, early_guard=0.0, late_guard=0.0, first=None):
+    """The eye of crossings tied to their transitions, in the frame of the offsets:
+    early = max(x + g_early), late = ui + min(x - g_late), centre (early + late) / 2 and
+    width late - early. With `first`, the index of the first rise after the idle, it also gives
+    that crossing against the mean of the other rises and the width without it."""
+    x = np.asarray(offsets, dtype=float)
+    if x.ndim != 1 or x.size < 2 or not np.all(np.isfinite(x)):
+        raise MeasureError("an eye needs two or more finite crossing offsets")
+    ui = _number(ui, "ui")
+    early_guard = np.broadcast_to(np.asarray(early_guard, dtype=float), x.shape)
+    late_guard = np.broadcast_to(np.asarray(late_guard, dtype=float), x.shape)
+    early = float(np.max(x + early_guard))
+    late = ui + float(np.min(x - late_guard))
+    found = {"early": early, "late": late, "centre": (early + late) / 2, "width": late - early}
+    if first is not None:
+        mask = np.zeros(x.size, bool)
+        mask[first] = True
+        rest = ~mask
+        found["first_offset"] = float(x[first])
+        found["width_without_first"] = ui + float(np.min(x[rest] - late_guard[rest])) - float(np.max(x[rest] + early_guard[rest]))
+    return found
+
+
+def edge_offsets(t, vp, vn, first_edge_time, count, ui, longest):
+    """{edge: offsets} of the first count rising and falling crossings of a forwarded strobe
+    against their driver edges: rise k at first_edge_time + 2k ui, fall k one ui later."""
+    t, vp, vn = _waveform(t, vp, vn)
+    found = {}
+    for edge, parity in (("rise", 0), ("fall", 1)):
+        boundaries = first_edge_time + (2 * np.arange(count) + parity) * ui
+        found[edge] = paired_offsets(differential_crossings(t, vp, vn, edge), boundaries, longest, ui,
+                                     f"strobe {edge} edges")
+    return found

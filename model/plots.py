@@ -145,20 +145,11 @@ def bathtub(blocks, path, code=CODE):
     plt.close(figure)
 
 
-def fold_phase_ps(t_ps, v, ui_ps):
-    """Phase of the mean zero crossing of a waveform within the UI, and the crossings' spread."""
-    crossings = np.concatenate([measure.crossings(t_ps, v, 0.0, edge) for edge in ("rise", "fall")])
-    if crossings.size < 2:
-        raise eye.EyeError("the transistor waveform crosses zero fewer than twice")
-    angle = 2 * np.pi * crossings / ui_ps
-    mean = ui_ps * (np.angle(np.mean(np.exp(1j * angle))) / (2 * np.pi)) % ui_ps
-    offsets = (crossings - mean + ui_ps / 2) % ui_ps - ui_ps / 2
-    return mean, float(offsets.max() - offsets.min())
-
-
-def slow_eye(transistor_t_ps, transistor_mv, blocks, path, code=CODE, label="transistor lane"):
+def slow_eye(transistor_t_ps, transistor_mv, blocks, path, code, centre_ps, width_ps, label="transistor lane"):
     """A transistor eye at the slicer inputs (time in ps, differential voltage in mV, the burst
-    alone) beside the model's crossing densities on the same time axis."""
+    alone) folded on its own eye centre, beside the model's crossing densities about the model's
+    centre. centre_ps is the lane's eye centre of bit 0 and width_ps its width, both from
+    measure.eye_envelope() of the crossings tied to their sent transitions."""
     plt = _pyplot()
     checked = eye.check_blocks(blocks)
     ui_ps = checked["ui_ps"]
@@ -166,30 +157,31 @@ def slow_eye(transistor_t_ps, transistor_mv, blocks, path, code=CODE, label="tra
     v = np.asarray(transistor_mv, dtype=float)
     if t.ndim != 1 or t.shape != v.shape or t.size < 2:
         raise eye.EyeError("the transistor eye needs time and voltage arrays of one equal length")
-    mean, spread = fold_phase_ps(t, v, ui_ps)
 
     figure, (left, right) = plt.subplots(1, 2, figsize=SIDE_SIZE, dpi=DPI, sharex=True)
-    phase = (t - mean + ui_ps / 2) % (2 * ui_ps) - ui_ps / 2
+    phase = (t - centre_ps + ui_ps) % (2 * ui_ps) - ui_ps
     breaks = np.flatnonzero(np.diff(phase) < 0) + 1
     for piece_t, piece_v in zip(np.split(phase, breaks), np.split(v, breaks)):
         left.plot(piece_t, piece_v, color="tab:blue", linewidth=0.3, alpha=0.5, rasterized=True)
-    left.set_title(f"{label}: eye width {ui_ps - spread:.0f} ps", fontsize=8)
-    left.set_xlabel("Time from the mean crossing (ps)")
+    left.set_title(f"{label}: eye width {width_ps:.0f} ps", fontsize=8)
+    left.set_xlabel("Time from the eye centre (ps)")
     left.set_ylabel("Slicer input, differential (mV)")
     left.grid(True, linewidth=0.3)
 
-    t_ps = np.arange(-ui_ps / 2, 3 * ui_ps / 2, 2.0)
+    found = eye.slicer_eye(checked, code, eye.LANE, with_aperture=False)
+    t_ps = np.arange(found["centre"] - ui_ps, found["centre"] + ui_ps, 2.0)
     density = crossing_density(checked, code, t_ps)
     for edge, colour in (("rise", "tab:blue"), ("fall", "tab:red")):
-        right.semilogy(t_ps, np.maximum(density[edge], 1e-16), color=colour, linewidth=0.8, label=f"{edge} crossings")
+        right.semilogy(t_ps - found["centre"], np.maximum(density[edge], 1e-16), color=colour, linewidth=0.8,
+                       label=f"{edge} crossings")
     for limits, style, name in ((eye.code_eye_ps(checked, code), "--", "without noise"),
                                 (eye.code_eye_ps(checked, code, with_noise=True), "-", "at 1e-12")):
         for number, limit in enumerate(limits):
-            right.axvline(limit, color="black", linestyle=style, linewidth=0.7, label=name if number == 0 else None)
+            right.axvline(limit - found["centre"], color="black", linestyle=style, linewidth=0.7,
+                          label=name if number == 0 else None)
     right.set_ylim(1e-14, 1)
-    right.set_title(f"model at {checked['corner']}: eye width {eye.slicer_eye_width_ps(blocks, code):.0f} ps",
-                    fontsize=8)
-    right.set_xlabel("Time from the mean crossing (ps)")
+    right.set_title(f"model at {checked['corner']}: eye width {found['width']:.0f} ps", fontsize=8)
+    right.set_xlabel("Time from the eye centre (ps)")
     right.set_ylabel("Crossing density (1/ps)")
     right.legend(fontsize=6, loc="upper center", ncol=2)
     right.grid(True, linewidth=0.3)

@@ -23,7 +23,9 @@ def from_blocks(blocks):
 
     The capture rule takes DQ and DQS as aligned at the pads, while the block tables start at each
     path's own pad crossing. Each strobe table therefore gains the model's DQS pad crossing against
-    the mean DQ table crossing, and strobe_first gains the first edges' shift at the pads."""
+    the mean DQ table crossing, and strobe_first gains the first edges' shift at the pads. The
+    strobe tables also gain the slicer's sampling offset, because the capture rule places the
+    instant at which the slicer takes the data, not the clock crossing."""
     checked = eye.check_blocks(blocks)
     early, late = eye.timing_eye_ps(blocks)
     if late <= early:
@@ -37,8 +39,8 @@ def from_blocks(blocks):
         "corner": checked["corner"],
         "source": f"model/timing.py from the block file ({blocks['source']})",
         "ui_ps": checked["ui_ps"],
-        "strobe_rise_ps": rounded(checked["strobe_rise_ps"] + pad_settled["rise"]),
-        "strobe_fall_ps": rounded(checked["strobe_fall_ps"] + pad_settled["fall"]),
+        "strobe_rise_ps": rounded(checked["strobe_rise_ps"] + pad_settled["rise"] + checked["sampling_offset_ps"]),
+        "strobe_fall_ps": rounded(checked["strobe_fall_ps"] + pad_settled["fall"] + checked["sampling_offset_ps"]),
         "strobe_first_ps": {edge: rounded(checked[f"first_{edge}_ps"] + np.array(pad_first[edge]))
                             for edge in ("rise", "fall")},
         "data_rise_ps": rounded(checked["data_rise_ps"]),

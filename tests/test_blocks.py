@@ -98,7 +98,7 @@ def code_delay(key, edge):
     return 1.1 * NS + 45 * PS * starve + ((dcd - 4) * 6 * PS if edge == "rise" else -(dcd - 4) * 3 * PS)
 
 
-def code_waves(plan, drift=0.0, lost=None):
+def code_waves(plan, drift=0.0, lost=None, delay=code_delay):
     """The converter copy toggling from BIAS_SETTLE and the pins a code's delay later, the code
     being the one set when the edge is launched; drift adds to the last window's delay and lost
     drops one pin edge pair."""
@@ -108,7 +108,7 @@ def code_waves(plan, drift=0.0, lost=None):
     for number, time in enumerate(launches):
         index = max(index for index, start in enumerate(starts[:-1]) if start <= time)
         extra = drift if index == len(plan) - 1 else 0.0
-        pins.append(time + code_delay(plan[index], "rise" if number % 2 == 0 else "fall") + extra)
+        pins.append(time + delay(plan[index], "rise" if number % 2 == 0 else "fall") + extra)
     return edge_waves(launches, pins, starts[-1] + 4 * NS, ("dqs_cm", "dqs_cmb", "clk", "clkb", "ib_delay"), lost)
 
 
@@ -289,6 +289,62 @@ def test_data_path_gives_the_settled_delays_and_the_run_shifts():
     assert found["first_rise"] == pytest.approx(FIRST_RISE, abs=1 * PS)
 
 
+def test_data_path_gives_the_slope_at_the_slicer_inputs():
+    # a swing of 2 over each 50 ps ramp
+    assert blocks.data_path(data_waves())["slope"] == pytest.approx(2 / RAMP, rel=0.01)
+
+
 def test_data_path_fails_on_a_lost_transition():
     with pytest.raises(blocks.BlockError, match="crossings at the preamp output"):
         blocks.data_path(data_waves(lose=5))
+
+
+# ------------------------------------------------------------------------
+# Check runs at the trained codes
+# ------------------------------------------------------------------------
+
+def crossed_delay(key, edge):
+    """code_delay with a starve-dcd cross term, which a separable table cannot hold."""
+    starve, dcd = key
+    return code_delay(key, edge) + 2 * PS * (starve - 8) * (dcd - 4)
+
+
+def separable_blocks(fixed_ps=1400.0):
+    """Strobe tables of the separable sum fixed + shift(S, 4) + shift(8, D) of code_delay, in ps."""
+    table = {edge: [[fixed_ps + (code_delay((starve, 4), edge) + code_delay((8, dcd), edge) - 2 * code_delay((8, 4), edge)) / PS
+                     for dcd in range(8)] for starve in range(16)] for edge in ("rise", "fall")}
+    quiet = [0.0] * 6
+    return {"strobe_rise_ps": table["rise"], "strobe_fall_ps": table["fall"],
+            "strobe_mid_ps": {"rise": fixed_ps, "fall": fixed_ps},
+            "data_memory": [{"code": code, "run_rise_ps": quiet, "run_fall_ps": quiet, "first_rise_ps": 0.0}
+                            for code in blocks.DATA_CODES]}
+
+
+def test_check_plan_runs_each_pair_once_between_mid_codes():
+    assert blocks.check_plan([(12, 6), (8, 4), (12, 6), (3, 1)]) == [(8, 4), (3, 1), (12, 6), (8, 4)]
+
+
+@pytest.mark.parametrize("pairs, error_ps", [([(12, 6)], 16.0), ([(3, 1), (12, 6)], 30.0)])
+def test_check_replaces_the_separable_entries_at_the_trained_codes(pairs, error_ps):
+    # the cross term is 2 ps x (S - 8) x (D - 4): 16 ps at (12, 6) and 30 ps at (3, 1)
+    plan = blocks.check_plan(pairs)
+    found = separable_blocks()
+    figures = blocks.check(found, {"strobe_check": code_waves(plan, delay=crossed_delay)}, plan, [])
+    assert figures["strobe_check_error_ps"] == pytest.approx(error_ps, abs=1.0)
+    assert figures["strobe_check_pairs"] == len(pairs)
+    for starve, dcd in pairs:
+        for edge in ("rise", "fall"):
+            shift = (crossed_delay((starve, dcd), edge) - crossed_delay((8, 4), edge)) / PS
+            assert found[f"strobe_{edge}_ps"][starve][dcd] == pytest.approx(1400.0 + shift, abs=1.0)
+    assert found["strobe_rise_ps"][5][2] == separable_blocks()["strobe_rise_ps"][5][2]
+
+
+def test_check_adds_the_memory_terms_at_a_trained_code_in_order():
+    plan = blocks.check_plan([(8, 4)])
+    found = separable_blocks()
+    waves = {"strobe_check": code_waves(plan), blocks.data_run(17): data_waves()}
+    figures = blocks.check(found, waves, plan, [17, 32])
+    assert [entry["code"] for entry in found["data_memory"]] == [0, 17, 32, 63]
+    assert found["data_memory"][1]["first_rise_ps"] == pytest.approx(FIRST_RISE / PS, abs=1.0)
+    assert found["data_memory"][1]["run_fall_ps"][0] == pytest.approx(-20.0, abs=1.0)
+    assert figures["data_check_code17"] == 17

@@ -63,9 +63,9 @@ def ideal_transitions(checked):
     """Every crossing on its boundary, and an infinite slope, so only jitter is left."""
     bits = np.array(stimulus.prbs7(eye.PRBS_PERIOD))
     boundary = np.flatnonzero(bits != np.roll(bits, 1))
-    count = boundary.size
-    return eye.Transitions(bits[boundary] == 1, np.zeros(count), np.full(count, np.inf),
-                           np.full(count, eye.RUNS), {"rise": 0.0, "fall": 0.0}, np.zeros(count, bool))
+    count = boundary.size + 1
+    return eye.Transitions(np.r_[bits[boundary] == 1, True], np.zeros(count), np.full(count, np.inf),
+                           np.full(count, eye.RUNS), {"rise": 0.0, "fall": 0.0}, np.arange(count) == count - 1)
 
 
 def aligned_pads(checked):
@@ -127,7 +127,7 @@ def test_two_tap_pulse_eye_width(ideal, monkeypatch):
 def test_an_early_fall_after_a_lone_one_narrows_the_eye(ideal, monkeypatch):
     # every fall after a run of one 1 comes 40 ps early, every other edge on time
     monkeypatch.setattr(eye, "pad_pulses", fake_pulses(360.0))
-    ideal["run_shift_ps"]["fall"][0] = -40.0
+    ideal["data_memory"][0]["run_fall_ps"][0] = -40.0
     assert eye.slicer_eye_width_ps(ideal) == pytest.approx(UI_PS - 40.0, abs=0.5)
     assert eye.timing_eye_ps(ideal) == pytest.approx([0.0, UI_PS - 40.0], abs=0.5)
 
@@ -135,7 +135,7 @@ def test_an_early_fall_after_a_lone_one_narrows_the_eye(ideal, monkeypatch):
 def test_a_late_rise_after_long_runs_narrows_the_eye_from_the_other_side(ideal, monkeypatch):
     # rises after five zeros 30 ps late against those after six and more, the rest on time
     monkeypatch.setattr(eye, "pad_pulses", fake_pulses(360.0))
-    ideal["run_shift_ps"]["rise"][4] = 30.0
+    ideal["data_memory"][0]["run_rise_ps"][4] = 30.0
     assert eye.slicer_eye_width_ps(ideal) == pytest.approx(UI_PS - 30.0, abs=0.5)
     assert eye.timing_eye_ps(ideal) == pytest.approx([30.0, UI_PS], abs=0.5)
 
@@ -153,14 +153,14 @@ def test_run_lengths_of_the_prbs7_transitions(ideal, monkeypatch):
 
 def test_a_late_first_rise_after_the_idle_narrows_the_eye_from_the_early_side(ideal, monkeypatch):
     monkeypatch.setattr(eye, "pad_pulses", fake_pulses(360.0))
-    ideal["data_first_rise_ps"] = 50.0
+    ideal["data_memory"][0]["first_rise_ps"] = 50.0
     assert eye.slicer_eye_width_ps(ideal) == pytest.approx(UI_PS - 50.0, abs=0.5)
     assert eye.timing_eye_ps(ideal) == pytest.approx([50.0, UI_PS], abs=0.5)
 
 
 def test_an_early_first_rise_after_the_idle_narrows_the_eye_from_the_late_side(ideal, monkeypatch):
     monkeypatch.setattr(eye, "pad_pulses", fake_pulses(360.0))
-    ideal["data_first_rise_ps"] = -30.0
+    ideal["data_memory"][0]["first_rise_ps"] = -30.0
     assert eye.slicer_eye_width_ps(ideal) == pytest.approx(UI_PS - 30.0, abs=0.5)
     assert eye.timing_eye_ps(ideal) == pytest.approx([0.0, UI_PS - 30.0], abs=0.5)
 
@@ -190,7 +190,8 @@ def test_ideal_lane_margins(ideal, ideal_lane):
         assert result[key] == pytest.approx(IDEAL_MARGIN, abs=1e-4)
     assert len(result["bits"]) == 8
     assert (result["jitter_ps_rms"], result["noise_mv_rms"], result["ber"]) == (3.0, 1.0, 1e-12)
-    assert eye.strobe_position_ps(ideal, 8, 4, 32) == pytest.approx({"rise_ps": 0.0, "fall_ps": 0.0}, abs=1e-6)
+    position = eye.strobe_position_ps(ideal, 8, 4, 32)
+    assert (position["rise_ps"], position["fall_ps"]) == pytest.approx((0.0, 0.0), abs=1e-6)
 
 
 def test_later_strobe_moves_margins(ideal, ideal_lane):
@@ -212,12 +213,25 @@ def test_worst_bit_in_both_orders(ideal, ideal_lane, skews, early_bit, late_bit)
 
 
 @pytest.mark.parametrize("first", [[-40.0, 0.0, 0.0, 10.0], [10.0, 0.0, 0.0, -40.0]])
-def test_first_edges_apart(ideal, ideal_lane, first):
+def test_first_edges_count_in_the_margins(ideal, ideal_lane, first):
+    # the rows take every bit of the burst, so the first edges' worst sets them
     ideal["strobe_first_ps"]["fall"] = first
     result = eye.margins(ideal, [0.0] * 8, 8, 4, [32] * 8)
-    assert result["margin_early_ui"] == pytest.approx(IDEAL_MARGIN, abs=1e-4)
+    assert result["settled_early_ui"] == pytest.approx(IDEAL_MARGIN, abs=1e-4)
+    assert result["margin_early_ui"] == pytest.approx(IDEAL_MARGIN - 40 / UI_PS, abs=1e-4)
+    assert result["margin_late_ui"] == pytest.approx(IDEAL_MARGIN - 10 / UI_PS, abs=1e-4)
     assert result["first_four_early_ui"] == pytest.approx(IDEAL_MARGIN - 40 / UI_PS, abs=1e-4)
     assert result["first_four_late_ui"] == pytest.approx(IDEAL_MARGIN - 10 / UI_PS, abs=1e-4)
+
+
+@pytest.mark.parametrize("offset_ps", [25.0, -40.0])
+def test_sampling_offset_moves_the_sampling_point_not_the_clock(ideal, ideal_lane, offset_ps):
+    ideal["slicer"]["sampling_offset_ps"] = offset_ps
+    result = eye.margins(ideal, [0.0] * 8, 8, 4, [32] * 8)
+    assert result["margin_early_ui"] == pytest.approx(IDEAL_MARGIN + offset_ps / UI_PS, abs=1e-4)
+    assert result["margin_late_ui"] == pytest.approx(IDEAL_MARGIN - offset_ps / UI_PS, abs=1e-4)
+    position = eye.strobe_position_ps(ideal, 8, 4, 32)
+    assert (position["rise_ps"], position["fall_ps"]) == pytest.approx((0.0, 0.0), abs=1e-6)
 
 
 def test_margins_bad_arguments(ideal):
@@ -259,9 +273,15 @@ def edited(blocks, change):
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda blocks: blocks.pop("run_shift_ps"), "no key run_shift_ps"),
-    (lambda blocks: blocks.pop("data_first_rise_ps"), "no key data_first_rise_ps"),
-    (lambda blocks: blocks.__setitem__("data_first_rise_ps", "late"), "data_first_rise_ps must be a number"),
+    (lambda blocks: blocks.pop("data_memory"), "no key data_memory"),
+    (lambda blocks: blocks.__setitem__("data_memory", []), "data_memory must be a non-empty list"),
+    (lambda blocks: blocks["data_memory"][0].__setitem__("first_rise_ps", "late"),
+     r"data_memory\[0\].first_rise_ps must be a number"),
+    (lambda blocks: blocks["data_memory"][0]["run_fall_ps"].pop(), r"data_memory\[0\].run_fall_ps must hold 6 values"),
+    (lambda blocks: blocks["data_memory"][0].__setitem__("code", 64), r"data_memory\[0\].code must be a whole number"),
+    (lambda blocks: blocks["data_memory"].append(dict(blocks["data_memory"][0])), "codes must rise"),
+    (lambda blocks: blocks["slicer"].pop("sampling_offset_ps"), "slicer has no key sampling_offset_ps"),
+    (lambda blocks: blocks["slicer"].__setitem__("input_slope_mv_per_ps", 0.0), "input_slope_mv_per_ps must be positive"),
     (lambda blocks: blocks["preamp"].pop("dc_out_mv"), "preamp has no key dc_out_mv"),
     (lambda blocks: blocks["data_rise_ps"].pop(), "data_rise_ps must hold 64 values, not 63"),
     (lambda blocks: blocks["strobe_rise_ps"].pop(), "strobe_rise_ps must be 16 starve rows"),
@@ -284,28 +304,6 @@ def test_missing_and_garbled_file(tmp_path):
         eye.load_blocks(tmp_path / "missing.json")
     with pytest.raises(eye.BlockFileError, match="not valid JSON"):
         eye.load_blocks(CASES / "blocks_garbled.json")
-
-
-# ------------------------------------------------------------------------
-# Transistor eye folding
-# ------------------------------------------------------------------------
-
-@pytest.mark.parametrize("late_ps", [0.0, 137.0])
-def test_fold_phase_of_a_known_waveform(late_ps):
-    # NRZ crossings on the boundaries, every rising edge 20 ps late, all shifted by late_ps
-    from model import plots
-
-    bits = stimulus.prbs7(64)
-    t = np.arange(0.0, 64 * UI_PS, 1.0)
-    changes = [k for k in range(1, 64) if bits[k] != bits[k - 1]]
-    v = np.full(t.size, 2 * bits[0] - 1.0)
-    for k in changes:
-        v = np.where(t >= k * UI_PS + late_ps + (20.0 if bits[k] else 0.0), 2 * bits[k] - 1.0, v)
-    v = np.convolve(v, np.ones(41) / 41, "same")
-    v[:30], v[-30:] = v[30], v[-31]
-    mean, spread = plots.fold_phase_ps(t, v, UI_PS)
-    assert spread == pytest.approx(20.0, abs=1.5)
-    assert mean == pytest.approx(late_ps + 10.0, abs=3.0)
 
 
 # ------------------------------------------------------------------------
@@ -390,12 +388,115 @@ def test_strobe_late_at_the_pads_moves_margins(ideal, ideal_lane, monkeypatch):
     monkeypatch.setattr(eye, "strobe_at_pads", pads)
     result = eye.margins(ideal, [0.0] * 8, 8, 4, [32] * 8)
     assert result["margin_late_ui"] == pytest.approx(IDEAL_MARGIN - 20 / UI_PS, abs=1e-4)
-    assert result["margin_early_ui"] == pytest.approx(IDEAL_MARGIN, abs=1e-4)
+    assert result["settled_early_ui"] == pytest.approx(IDEAL_MARGIN, abs=1e-4)
+    assert result["margin_early_ui"] == pytest.approx(IDEAL_MARGIN - 30 / UI_PS, abs=1e-4)
     assert result["first_four_early_ui"] == pytest.approx(IDEAL_MARGIN - 30 / UI_PS, abs=1e-4)
-    assert eye.strobe_position_ps(ideal, 8, 4, 32) == pytest.approx({"rise_ps": 20.0, "fall_ps": 0.0}, abs=1e-6)
+    position = eye.strobe_position_ps(ideal, 8, 4, 32)
+    assert (position["rise_ps"], position["fall_ps"]) == pytest.approx((20.0, 0.0), abs=1e-6)
 
 
 def test_table_edges_are_the_edges_after_runs_of_six():
     # the rise at bit 48 follows six zeros, the fall at bit 42 six ones; bit 6 follows the idle
     assert eye.TABLE_EDGES == {"rise": (48,), "fall": (42,)}
     assert len(eye.TABLE_BITS) == 53
+
+
+# ------------------------------------------------------------------------
+# Terms at the operating point
+# ------------------------------------------------------------------------
+
+@pytest.mark.parametrize("code, late_ps", [(0, 60.0), (21, 40.0), (63, 0.0)])
+def test_memory_terms_at_the_trained_code(ideal, monkeypatch, code, late_ps):
+    # first rise 60 ps late at code 0 and on time at code 63, linear between
+    monkeypatch.setattr(eye, "pad_pulses", fake_pulses(360.0))
+    quiet = [0.0] * 6
+    ideal["data_memory"] = [{"code": 0, "run_rise_ps": quiet, "run_fall_ps": quiet, "first_rise_ps": 60.0},
+                            {"code": 63, "run_rise_ps": quiet, "run_fall_ps": quiet, "first_rise_ps": 0.0}]
+    assert eye.slicer_eye_width_ps(ideal, code) == pytest.approx(UI_PS - late_ps, abs=0.5)
+
+
+def test_memory_terms_held_beyond_the_measured_codes(ideal):
+    quiet = [0.0] * 6
+    ideal["data_memory"] = [{"code": 16, "run_rise_ps": quiet, "run_fall_ps": [-20.0] + quiet[1:], "first_rise_ps": 8.0},
+                            {"code": 48, "run_rise_ps": quiet, "run_fall_ps": [-40.0] + quiet[1:], "first_rise_ps": 4.0}]
+    checked = eye.check_blocks(ideal)
+    assert eye.memory_at(checked, 0)[1][0] == pytest.approx(-20.0)
+    assert eye.memory_at(checked, 32)[1][0] == pytest.approx(-30.0)
+    assert eye.memory_at(checked, 63)[2] == pytest.approx(4.0)
+
+
+@pytest.mark.parametrize("slope, shift_ps", [(2.0, 5.0), (4.0, 2.5)])
+def test_slicer_offset_through_the_measured_slope(ideal, monkeypatch, slope, shift_ps):
+    # +10 mV of offset makes every rise late and every fall early by 10 mV over the slope
+    monkeypatch.setattr(eye, "pad_pulses", fake_pulses(360.0))
+    ideal["slicer"]["offset_mv"] = 10.0
+    ideal["slicer"]["input_slope_mv_per_ps"] = slope
+    assert eye.slicer_eye_width_ps(ideal) == pytest.approx(UI_PS - 2 * shift_ps, abs=0.5)
+    assert eye.timing_eye_ps(ideal) == pytest.approx([shift_ps, UI_PS - shift_ps], abs=0.5)
+
+
+def quiet_victim_with_aggressors(height_mv):
+    """The clean victim of fake_pulses and two aggressors whose far-end crosstalk is a bit-long
+    trapezoid of height_mv, aligned with the victim's bits."""
+    start = eye.PULSE_START_PS
+    victim = trapezoid(start, 360.0)
+    other = trapezoid(start, height_mv)
+
+    def pulses(r_odt_ohm, vddq, ui_ps):
+        return np.array([victim, other, other])
+    return pulses
+
+
+@pytest.mark.parametrize("height_mv, shrink_ps", [(3.6, 4.0), (7.2, 8.0)])
+def test_worst_aggressor_alignment_closes_the_eye(ideal, monkeypatch, height_mv, shrink_ps):
+    # At a crossing the victim's output slews 3 x 360 mV / 100 ps = 10.8 mV/ps. An aggressor in a
+    # run of ones adds 3 x height there and in a run of zeros nothing, so the worst alignment moves
+    # a crossing by up to 3 x height / 10.8 ps each way, for each aggressor.
+    monkeypatch.setattr(eye, "pad_pulses", quiet_victim_with_aggressors(height_mv))
+    found = eye.transitions(eye.check_blocks(ideal))
+    each = 3 * height_mv / 10.8
+    assert found.xtalk_late_ps.max() == pytest.approx(2 * each, abs=0.1)
+    assert found.xtalk_early_ps.min() == pytest.approx(-2 * each, abs=0.1)
+    assert np.all(found.xtalk_lane_ps <= found.xtalk_late_ps + 1e-9)
+    assert np.all(found.xtalk_lane_ps >= found.xtalk_early_ps - 1e-9)
+    assert eye.slicer_eye_width_ps(ideal, 32, eye.WORST) == pytest.approx(UI_PS - shrink_ps, abs=0.3)
+    assert eye.timing_eye_ps(ideal) == pytest.approx([shrink_ps / 2, UI_PS - shrink_ps / 2], abs=0.3)
+
+
+def test_a_rise_into_a_rising_aggressor_comes_early(ideal, monkeypatch):
+    # Aggressors in step with the victim lift the pad as it rises and lower it as it falls, so at
+    # each crossing, where the aggressor is at mid-ramp, both add 1.5 x 3.6 mV at the output.
+    monkeypatch.setattr(eye, "pad_pulses", quiet_victim_with_aggressors(3.6))
+    checked = eye.check_blocks(ideal)
+    t_ps, pad, output = eye.preamp_period(checked)
+    both = pad + sum(eye.aggressor_pads(checked))
+    bits = np.array(stimulus.prbs7(eye.PRBS_PERIOD))
+    boundary = np.flatnonzero(bits != np.roll(bits, 1))
+    crossing = boundary * UI_PS + eye.table_delays_ps(checked)[("preamp", "rise")]
+    moved = eye.crossing_moves(eye.preamp_output(checked, both, True), crossing)
+    expected = np.where(bits[boundary] == 1, -1.0, 1.0) * 2 * 1.5 * 3.6 / 10.8
+    assert moved == pytest.approx(expected, abs=0.05)
+
+
+def test_two_aggressors_add(ideal):
+    # The worst alignment adds each aggressor's extremes, which holds while their shifts superpose:
+    # at the lane's phases on the first lane's blocks and the real channel, both together against
+    # the sum of each alone.
+    blocks = json.loads((CASES / "blocks_first_lane.json").read_text())
+    checked = eye.check_blocks(blocks)
+    found = eye.transitions(checked)
+    _, pad, output = eye.preamp_period(checked)
+    waves = eye.aggressor_pads(checked)
+    crossing = np.flatnonzero(found.rise[:-1] | True)
+    bits = np.array(stimulus.prbs7(eye.PRBS_PERIOD))
+    boundary = np.flatnonzero(bits != np.roll(bits, 1))
+    delays = eye.table_delays_ps(checked)
+    crossing = boundary * UI_PS + np.where(bits[boundary] == 1, delays[("preamp", "rise")], delays[("preamp", "fall")])
+    crossing = crossing + eye.crossing_moves(output, crossing)
+    spacing = eye._samples_per_ui(UI_PS)
+    alone = [eye.crossing_moves(eye.preamp_output(checked, pad + np.roll(wave, -phase * spacing), True), crossing)
+             for wave, phase in zip(waves, stimulus.PHASES)]
+    assert np.abs(found.xtalk_lane_ps).max() > 1.0
+    assert found.xtalk_lane_ps[:-1] == pytest.approx(alone[0] + alone[1], abs=0.3)
+    assert np.all(found.xtalk_late_ps >= found.xtalk_lane_ps - 1e-9)
+    assert np.all(found.xtalk_early_ps <= found.xtalk_lane_ps + 1e-9)

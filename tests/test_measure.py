@@ -424,8 +424,9 @@ def test_high_times_too_short():
 # pulse_width, step_response, transfer
 # ------------------------------------------------------------------------
 
-from model.measure import (aperture, decisions, eye_opening, pulse_width, step_response,  # noqa: E402
-                           strobe_position, threshold, transfer)
+from model.measure import (aperture, decisions, edge_offsets, eye_envelope, paired_offsets,  # noqa: E402
+                           pulse_width, sent_transitions, step_response, threshold, transfer,
+                           transition_offsets)
 
 
 def test_pulse_width_reads_a_lone_one_and_a_lone_zero():
@@ -534,32 +535,98 @@ def test_aperture_fails_when_nothing_is_slow_or_the_sides_are_mixed():
 # Eye at the slicer inputs and strobe position
 # ------------------------------------------------------------------------
 
-def test_eye_opening_finds_width_and_centre():
-    bits = [0, 1, 1, 0, 1, 0, 0, 1, 0, 1, 1, 1, 0, 0, 1, 0]
+def burst_wave(bits, first_bit, delay, extra):
+    """Slicer inputs of a burst after an idle low: each transition crosses delay plus its own extra
+    after its boundary, with 50 ps ramps."""
+    index, rise = sent_transitions(bits)
     corners = [(0, -1.0)]
-    for k in range(1, len(bits)):
-        if bits[k] != bits[k - 1]:
-            # rising crossings come 40 ps after the boundary, falling ones on it
-            boundary = 1.1 * NS + k * 500 * PS + (40 * PS if bits[k] else 0)
-            corners += [(boundary - 25 * PS, 2 * bits[k - 1] - 1), (boundary + 25 * PS, 2 * bits[k] - 1)]
-    corners.append((10 * NS, 2 * bits[-1] - 1))
+    for number, (bit, rising) in enumerate(zip(index, rise)):
+        time = first_bit + bit * 500 * PS + delay + extra[number]
+        corners += [(time - 25 * PS, -1.0 if rising else 1.0), (time + 25 * PS, 1.0 if rising else -1.0)]
+    corners.append((corners[-1][0] + 5 * NS, corners[-1][1]))
+    return pwl(corners)
+
+
+def test_sent_transitions_start_from_the_idle():
+    index, rise = sent_transitions([0, 1, 1, 0, 0, 1])
+    assert index.tolist() == [1, 3, 5] and rise.tolist() == [True, False, True]
+    index, rise = sent_transitions([1, 1, 0], idle=0)
+    assert index.tolist() == [0, 2] and rise.tolist() == [True, False]
+    with pytest.raises(MeasureError):
+        sent_transitions([0, 2, 1])
+
+
+@pytest.mark.parametrize("late", [1, 4])
+def test_a_late_crossing_sets_the_same_centre_through_lane_and_model(late):
+    # Every crossing 1600 ps after its boundary and one 60 ps later. The lane's path reads the
+    # waveform, the model's takes the offsets; both give early 1660, late 2100 and centre 1880 ps.
+    bits = [0, 1, 1, 0, 1, 0, 0, 1, 0, 1, 1, 1, 0, 0, 1, 0]
+    index, rise = sent_transitions(bits)
+    extra = np.zeros(index.size)
+    extra[late] = 60 * PS
+    t, v = burst_wave(bits, 1 * NS, 1600 * PS, extra)
+    offsets, found_rise = transition_offsets(t, v, np.zeros_like(v), bits, 1 * NS, 500 * PS, 3 * NS)
+    assert found_rise.tolist() == rise.tolist()
+    assert offsets == pytest.approx(1600 * PS + extra, abs=0.1 * PS)
+    lane = eye_envelope(offsets, 500 * PS, first=0)
+    model = eye_envelope(1600 * PS + extra, 500 * PS, first=0)
+    for found in (lane, model):
+        assert found["early"] == pytest.approx(1660 * PS, abs=0.1 * PS)
+        assert found["late"] == pytest.approx(2100 * PS, abs=0.1 * PS)
+        assert found["centre"] == pytest.approx(1880 * PS, abs=0.1 * PS)
+        assert found["width"] == pytest.approx(440 * PS, abs=0.1 * PS)
+    # the old fold of every crossing into one UI read the widest gap, not this centre
+    assert lane["centre"] == pytest.approx(model["centre"], abs=0.1 * PS)
+
+
+def test_the_first_rise_after_the_idle_is_reported_apart():
+    # the first rise 145 ps late and an early fall 20 ps early: the eye without the first rise
+    # keeps the fall's 20 ps, and the first rise stands 145 ps after the other rises
+    bits = [0, 1, 0, 1, 1, 0, 0, 1, 0, 0]
+    index, rise = sent_transitions(bits)
+    extra = np.zeros(index.size)
+    extra[0], extra[1] = 145 * PS, -20 * PS
+    found = eye_envelope(1500 * PS + extra, 500 * PS, first=0)
+    assert found["width"] == pytest.approx((500 - 165) * PS, abs=0.01 * PS)
+    assert found["width_without_first"] == pytest.approx(480 * PS, abs=0.01 * PS)
+    assert found["first_offset"] == pytest.approx(1645 * PS, abs=0.01 * PS)
+
+
+def test_eye_envelope_guards_both_sides():
+    found = eye_envelope([0.0, 10.0, -5.0], 500.0, early_guard=[1.0, 2.0, 3.0], late_guard=[4.0, 5.0, 6.0])
+    assert (found["early"], found["late"]) == pytest.approx((12.0, 489.0))
+    swapped = eye_envelope([0.0, 10.0, -5.0], 500.0, early_guard=[4.0, 5.0, 6.0], late_guard=[1.0, 2.0, 3.0])
+    assert (swapped["early"], swapped["late"]) == pytest.approx((15.0, 492.0))
+    with pytest.raises(MeasureError):
+        eye_envelope([1.0], 500.0)
+    with pytest.raises(MeasureError):
+        eye_envelope([1.0, float("nan")], 500.0)
+
+
+def test_a_lost_crossing_fails_the_pairing():
+    bits = [0, 1, 1, 0, 1, 0, 0, 1, 0, 1, 1, 1, 0, 0, 1, 0]
+    t, v = burst_wave(bits, 1 * NS, 1600 * PS, np.zeros(sent_transitions(bits)[0].size))
+    with pytest.raises(MeasureError, match="crossings for"):
+        transition_offsets(t, v, np.zeros_like(v), bits + [1, 0, 1], 1 * NS, 500 * PS, 3 * NS)
+    with pytest.raises(MeasureError, match="lost or added"):
+        paired_offsets([1.6 * NS, 2.8 * NS, 2.9 * NS], [0.0, 0.5 * NS, 1.0 * NS], 3 * NS, 500 * PS, "test")
+    with pytest.raises(MeasureError):
+        transition_offsets(t, v, np.zeros_like(v)[:-1], bits, 1 * NS, 500 * PS, 3 * NS)
+
+
+@pytest.mark.parametrize("first_late", [30.0, -30.0])
+def test_strobe_edges_against_their_driver_edges(first_late):
+    # a clock 1300 ps behind its driver edges, the first rise late or early by first_late
+    corners = [(0, -1.0)]
+    for cycle in range(8):
+        rise = 1 * NS + cycle * 1 * NS + 1300 * PS + (first_late * PS if cycle == 0 else 0.0)
+        fall = 1 * NS + cycle * 1 * NS + 500 * PS + 1300 * PS
+        corners += [(rise - 25 * PS, -1.0), (rise + 25 * PS, 1.0), (fall - 25 * PS, 1.0), (fall + 25 * PS, -1.0)]
+    corners.append((20 * NS, -1.0))
     t, v = pwl(corners)
-    width, centre = eye_opening(t, v, np.zeros_like(v), 1 * NS, 9 * NS, 500 * PS)
-    assert width == pytest.approx(460 * PS, abs=2 * PS)
-    assert centre == pytest.approx((100 + 40 + 230) * PS, abs=2 * PS)
-
-
-def test_eye_opening_fails_without_crossings():
-    t, v = pwl([(0, 1), (5 * NS, 1)])
-    with pytest.raises(MeasureError):
-        eye_opening(t, v, np.zeros_like(v), 0, 5 * NS, 500 * PS)
-
-
-def test_strobe_position_is_signed_against_the_nearest_centre():
-    found = strobe_position([1.37e-9 + 20 * PS, 1.87e-9 - 30 * PS, 5.37e-9], 370 * PS, 1 * NS, 500 * PS)
-    assert found == pytest.approx([20 * PS, -30 * PS, 0.0], abs=1e-3 * PS)
-    with pytest.raises(MeasureError):
-        strobe_position([], 0, 0, 500 * PS)
+    found = edge_offsets(t, v, np.zeros_like(v), 1 * NS, 8, 500 * PS, 3 * NS)
+    assert found["rise"] == pytest.approx([1300 * PS + first_late * PS] + [1300 * PS] * 7, abs=0.1 * PS)
+    assert found["fall"] == pytest.approx([1300 * PS] * 8, abs=0.1 * PS)
 
 
 def test_transfer_allows_small_ripple_on_the_sweep():
