@@ -19,16 +19,16 @@ module rd_burst
 
   // FIFO
   input  logic                 valid_i,
-  input  logic [Lanes*16-1:0]  data_i,
+  input  logic [Bits*16-1:0]   data_i,
   output logic                 pop_o,
 
   // results
   output logic                 result_valid_o,
   output logic                 result_complete_o,
-  output logic [Lanes-1:0]     even_pass_o,
-  output logic [Lanes-1:0]     odd_pass_o,
+  output logic [Bits-1:0]      even_pass_o,
+  output logic [Bits-1:0]      odd_pass_o,
   output logic                 word_valid_o,
-  output logic [Lanes*5-1:0]   word_errors_o,
+  output logic [Bits*5-1:0]    word_errors_o,
   output logic [1:0]           missing_o
 );
 
@@ -167,11 +167,11 @@ module rd_burst
   // PRBS7 check
   // ----------------------------------------------------------------------
 
-  logic [6:0]         prbs_q [Lanes];
-  logic [6:0]         prbs_d [Lanes];
-  logic [Lanes-1:0]   even_err_q, even_err_d, odd_err_q, odd_err_d;
-  logic [Lanes-1:0]   even_acc, odd_acc;
-  logic [Lanes*5-1:0] word_errors;
+  logic [6:0]         prbs_q [Bits];
+  logic [6:0]         prbs_d [Bits];
+  logic [Bits-1:0]    even_err_q, even_err_d, odd_err_q, odd_err_d;
+  logic [Bits-1:0]    even_acc, odd_acc;
+  logic [Bits*5-1:0]  word_errors;
 
   always_comb begin
     logic [22:0] next;
@@ -179,18 +179,18 @@ module rd_burst
     even_acc    = even_err_q;
     odd_acc     = odd_err_q;
     word_errors = '0;
-    for (int lane = 0; lane < Lanes; lane++) begin
-      next = prbs7_word(prbs_q[lane]);
-      diff = next[15:0] ^ data_i[lane*16 +: 16];
+    for (int b = 0; b < Bits; b++) begin
+      next = prbs7_word(prbs_q[b]);
+      diff = next[15:0] ^ data_i[b*16 +: 16];
 
-      prbs_d[lane] = prbs_q[lane];
+      prbs_d[b] = prbs_q[b];
       if (word_here) begin
-        prbs_d[lane]   = next[22:16];
-        even_acc[lane] = even_err_q[lane] | (|(diff & 16'h5555));
-        odd_acc[lane]  = odd_err_q[lane]  | (|(diff & 16'hAAAA));
-        word_errors[lane*5 +: 5] = 5'($countones(diff));
+        prbs_d[b]   = next[22:16];
+        even_acc[b] = even_err_q[b] | (|(diff & 16'h5555));
+        odd_acc[b]  = odd_err_q[b]  | (|(diff & 16'hAAAA));
+        word_errors[b*5 +: 5] = 5'($countones(diff));
       end
-      if (burst_done || burst_timeout) prbs_d[lane] = lane_seed(lane);
+      if (burst_done || burst_timeout) prbs_d[b] = bit_seed(b);
     end
     even_err_d = (burst_done || burst_timeout) ? '0 : even_acc;
     odd_err_d  = (burst_done || burst_timeout) ? '0 : odd_acc;
@@ -200,11 +200,11 @@ module rd_burst
     if (!rst_ni) begin
       even_err_q <= '0;
       odd_err_q  <= '0;
-      for (int lane = 0; lane < Lanes; lane++) prbs_q[lane] <= lane_seed(lane);
+      for (int b = 0; b < Bits; b++) prbs_q[b] <= bit_seed(b);
     end else begin
       even_err_q <= even_err_d;
       odd_err_q  <= odd_err_d;
-      for (int lane = 0; lane < Lanes; lane++) prbs_q[lane] <= prbs_d[lane];
+      for (int b = 0; b < Bits; b++) prbs_q[b] <= prbs_d[b];
     end
   end
 

@@ -8,7 +8,7 @@ module rd_fifo
 (
   // rck side
   input  logic                 rck_i,
-  input  logic [Lanes*8-1:0]   q_i,
+  input  logic [Bits*8-1:0]    q_i,
   input  logic                 gate_en_i,
 
   // wclk side
@@ -16,13 +16,13 @@ module rd_fifo
   input  logic                 rst_ni,
   input  logic                 pop_i,
   output logic                 valid_o,
-  output logic [Lanes*16-1:0]  data_o,
+  output logic [Bits*16-1:0]   data_o,
   output logic                 seen_o
 );
 
   localparam int unsigned Depth = 8;
 
-  logic [Lanes*16-1:0] mem_q [Depth];
+  logic [Bits*16-1:0]  mem_q [Depth];
 
   // ----------------------------------------------------------------------
   // Write side
@@ -30,8 +30,8 @@ module rd_fifo
 
   logic                wr_rst_n;
   logic                half_q;
-  logic [Lanes*8-1:0]  first_q;
-  logic [Lanes*16-1:0] pair;
+  logic [Bits*8-1:0]   first_q;
+  logic [Bits*16-1:0]  pair;
   logic [3:0]          wr_ptr_q, wr_gray_q;
   logic                seen_q;
 
@@ -55,8 +55,8 @@ module rd_fifo
   end
 
   always_comb begin
-    for (int lane = 0; lane < Lanes; lane++) begin
-      pair[lane*16 +: 16] = {q_i[lane*8 +: 8], first_q[lane*8 +: 8]};
+    for (int b = 0; b < Bits; b++) begin
+      pair[b*16 +: 16] = {q_i[b*8 +: 8], first_q[b*8 +: 8]};
     end
   end
 

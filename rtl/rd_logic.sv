@@ -11,7 +11,7 @@ module rd_logic
 
   // demux words
   input  logic                 rck_i,
-  input  logic [Lanes*8-1:0]   q_i,
+  input  logic [Bits*8-1:0]    q_i,
 
   // controller reads and registers
   input  logic                 read_i,
@@ -25,7 +25,7 @@ module rd_logic
   output logic                 gate_en_o,
   output logic [3:0]           starve_o,
   output logic [2:0]           dcd_o,
-  output logic [Lanes*6-1:0]   deskew_o,
+  output logic [Bits*6-1:0]    deskew_o,
 
   // status
   output logic                 busy_o,
@@ -43,18 +43,18 @@ module rd_logic
   logic [3:0]          ovr_starve, train_starve;
   logic [2:0]          ovr_dcd, train_dcd;
   logic [4:0]          ovr_gate_slot, train_gate_slot, gate_slot;
-  logic [Lanes*6-1:0]  ovr_deskew, train_deskew;
+  logic [Bits*6-1:0]   ovr_deskew, train_deskew;
   logic                train_cmd, wide, apply, busy, split;
   logic [1:0]          step;
   logic [11:0]         word_clocks;
   logic                cmd_q;
 
   logic                fifo_valid, fifo_pop, rck_seen;
-  logic [Lanes*16-1:0] fifo_data;
+  logic [Bits*16-1:0]  fifo_data;
 
   logic                result_valid, result_complete, word_valid;
-  logic [Lanes-1:0]    even_pass, odd_pass;
-  logic [Lanes*5-1:0]  word_errors;
+  logic [Bits-1:0]     even_pass, odd_pass;
+  logic [Bits*5-1:0]   word_errors;
   logic [1:0]          missing;
 
   // ----------------------------------------------------------------------

@@ -9,13 +9,13 @@ package rd_pkg;
   // Byte and burst
   // ----------------------------------------------------------------------
 
-  localparam int unsigned Lanes       = 8;
-  localparam int unsigned BurstWords  = 2;     // 16-bit words a lane a burst (BL32)
+  localparam int unsigned Bits        = 8;
+  localparam int unsigned BurstWords  = 2;     // 16-bit words a bit a burst (BL32)
   localparam int unsigned GapMin      = 3;     // idle word clocks between reads that are not seamless
 
-  // PRBS7 seed of each lane, the state after 16 * lane bits from 7'h7F
-  function automatic logic [6:0] lane_seed(input int lane);
-    unique case (lane)
+  // PRBS7 seed of bit b, the state after 16 * b steps from 7'h7F
+  function automatic logic [6:0] bit_seed(input int b);
+    unique case (b)
       0:       return 7'h7F;
       1:       return 7'h0C;
       2:       return 7'h72;

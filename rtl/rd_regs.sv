@@ -21,7 +21,7 @@ module rd_regs
   output logic [3:0]           ovr_starve_o,
   output logic [2:0]           ovr_dcd_o,
   output logic [4:0]           ovr_gate_slot_o,
-  output logic [Lanes*6-1:0]   ovr_deskew_o,
+  output logic [Bits*6-1:0]    ovr_deskew_o,
   output logic                 gap_flag_o,
 
   // status and trained codes
@@ -35,12 +35,12 @@ module rd_regs
   input  logic [3:0]           starve_i,
   input  logic [2:0]           dcd_i,
   input  logic [4:0]           gate_slot_i,
-  input  logic [Lanes*6-1:0]   deskew_i,
+  input  logic [Bits*6-1:0]    deskew_i,
 
   // checker
   input  logic                 gap_i,
   input  logic                 word_valid_i,
-  input  logic [Lanes*5-1:0]   word_errors_i,
+  input  logic [Bits*5-1:0]    word_errors_i,
   input  logic                 result_valid_i,
   input  logic [1:0]           missing_i
 );
@@ -66,8 +66,8 @@ module rd_regs
   logic [3:0]             ovr_starve_q;
   logic [2:0]             ovr_dcd_q;
   logic [4:0]             ovr_gate_slot_q;
-  logic [Lanes-1:0][5:0]  ovr_deskew_q;
-  logic [Lanes-1:0][15:0] errors_q;
+  logic [Bits-1:0][5:0]   ovr_deskew_q;
+  logic [Bits-1:0][15:0]  errors_q;
   logic                   clear_errors, clear_gap;
 
   assign clear_errors = we_i && addr_i == AddrCtrl && wdata_i[3];
@@ -81,7 +81,7 @@ module rd_regs
       ovr_starve_q    <= StarveMid;
       ovr_dcd_q       <= DcdMid;
       ovr_gate_slot_q <= 5'd1;
-      ovr_deskew_q    <= {Lanes{DeskewMid}};
+      ovr_deskew_q    <= {Bits{DeskewMid}};
     end else begin
       start_q <= we_i && addr_i == AddrCtrl && wdata_i[0];
       if (we_i && addr_i == AddrCtrl) begin
@@ -93,8 +93,8 @@ module rd_regs
         ovr_dcd_q       <= wdata_i[6:4];
         ovr_gate_slot_q <= (wdata_i[12:8] == '0) ? 5'd1 : wdata_i[12:8];
       end
-      for (int lane = 0; lane < Lanes; lane++) begin
-        if (we_i && addr_i == AddrOvrDeskew + 5'(lane)) ovr_deskew_q[lane] <= wdata_i[5:0];
+      for (int b = 0; b < Bits; b++) begin
+        if (we_i && addr_i == AddrOvrDeskew + 5'(b)) ovr_deskew_q[b] <= wdata_i[5:0];
       end
     end
   end
@@ -111,14 +111,14 @@ module rd_regs
       if (clear_gap)  gap_flag_q <= 1'b0;
       else if (gap_i) gap_flag_q <= 1'b1;
 
-      for (int lane = 0; lane < Lanes; lane++) begin
+      for (int b = 0; b < Bits; b++) begin
         logic [16:0] sum;
-        sum = {1'b0, errors_q[lane]};
-        if (check_q && !busy_i && word_valid_i)   sum = sum + 17'(word_errors_i[lane*5 +: 5]);
+        sum = {1'b0, errors_q[b]};
+        if (check_q && !busy_i && word_valid_i)   sum = sum + 17'(word_errors_i[b*5 +: 5]);
         if (check_q && !busy_i && result_valid_i) sum = sum + {11'd0, missing_i, 4'd0};
-        if (clear_errors)    errors_q[lane] <= '0;
-        else if (sum[16])    errors_q[lane] <= 16'hFFFF;
-        else                 errors_q[lane] <= sum[15:0];
+        if (clear_errors)    errors_q[b] <= '0;
+        else if (sum[16])    errors_q[b] <= 16'hFFFF;
+        else                 errors_q[b] <= sum[15:0];
       end
     end
   end
@@ -136,10 +136,10 @@ module rd_regs
       AddrOvrStrobe:  rdata_o = {3'd0, ovr_gate_slot_q, 1'b0, ovr_dcd_q, ovr_starve_q};
       AddrWordClocks: rdata_o = {4'd0, word_clocks_i};
       default: begin
-        for (int lane = 0; lane < Lanes; lane++) begin
-          if (addr_i == AddrDeskew + 5'(lane))    rdata_o = {10'd0, deskew_i[lane*6 +: 6]};
-          if (addr_i == AddrOvrDeskew + 5'(lane)) rdata_o = {10'd0, ovr_deskew_q[lane]};
-          if (addr_i == AddrErrors + 5'(lane))    rdata_o = errors_q[lane];
+        for (int b = 0; b < Bits; b++) begin
+          if (addr_i == AddrDeskew + 5'(b))    rdata_o = {10'd0, deskew_i[b*6 +: 6]};
+          if (addr_i == AddrOvrDeskew + 5'(b)) rdata_o = {10'd0, ovr_deskew_q[b]};
+          if (addr_i == AddrErrors + 5'(b))    rdata_o = errors_q[b];
         end
       end
     endcase

@@ -26,13 +26,13 @@ module rd_train
   input  logic                 seen_i,
   input  logic                 result_valid_i,
   input  logic                 result_complete_i,
-  input  logic [Lanes-1:0]     even_pass_i,
-  input  logic [Lanes-1:0]     odd_pass_i,
+  input  logic [Bits-1:0]      even_pass_i,
+  input  logic [Bits-1:0]      odd_pass_i,
 
   // codes
   output logic [3:0]           starve_o,
   output logic [2:0]           dcd_o,
-  output logic [Lanes*6-1:0]   deskew_o,
+  output logic [Bits*6-1:0]    deskew_o,
 
   // status
   output logic                 busy_o,
@@ -44,7 +44,6 @@ module rd_train
   output logic [11:0]          word_clocks_o
 );
 
-  localparam int unsigned BurstPeriod = BurstWords + GapMin;
   localparam int unsigned GateLead    = 4;
   localparam int unsigned VerifyCount = 2;
   localparam int unsigned RunMin      = 4;     // deskew codes before a pass region counts as a run
@@ -72,46 +71,97 @@ module rd_train
   // State
   // ----------------------------------------------------------------------
 
-  train_state_e state_q, state_d;
-  sweep_e       sweep_q, sweep_d;
-  train_step_e  step_q, step_d;
-  train_error_e error_q, error_d;
+  typedef struct packed {
+    train_state_e  state;
+    sweep_e        sweep;
+    train_step_e   step;
+    train_error_e  error;
+    logic [5:0]    count;
+    logic [10:0]   step_cycles;
+    logic [11:0]   clocks;
+    logic [4:0]    gate_slot;
+    logic [1:0]    verify;
+    logic          done;
+    logic          fail;
+    logic          split;
+    logic          wide;
+    logic [3:0]    starve;
+    logic [3:0]    target_starve;
+    logic [3:0]    probe_starve;
+    logic [2:0]    dcd;
+    logic [2:0]    target_dcd;
+    logic [2:0]    shift_step;
+    logic [5:0]    delta_late;
+    logic [5:0]    delta_early;
+    logic          delta_late_ok;
+    logic          delta_early_ok;
+  } train_regs_t;
 
-  logic [6:0]  sweep_len_q, sweep_len_d;
-  logic [6:0]  issue_q, issue_d, apply_q, apply_d, result_q, result_d;
-  logic [2:0]  timer_q, timer_d;
-  logic        stop_q, stop_d;
-  logic [5:0]  count_q, count_d;
-  logic [10:0] step_cycles_q, step_cycles_d;
-  logic [11:0] clocks_q, clocks_d;
-  logic [4:0]  gate_slot_q, gate_slot_d;
-  logic [1:0]  verify_q, verify_d;
-  logic        done_q, done_d, fail_q, fail_d, split_q, split_d, wide_q, wide_d;
+  function automatic train_regs_t regs_reset();
+    train_regs_t regs;
+    regs               = '0;
+    regs.state         = StIdle;
+    regs.sweep         = SwCoarse;
+    regs.step          = StepIdle;
+    regs.error         = ErrNone;
+    regs.gate_slot     = 5'd1;
+    regs.starve        = StarveMid;
+    regs.target_starve = StarveMid;
+    regs.probe_starve  = StarveMid;
+    regs.dcd           = DcdMid;
+    regs.target_dcd    = DcdMid;
+    regs.shift_step    = 3'd1;
+    return regs;
+  endfunction
 
-  logic [3:0]               starve_q, starve_d, target_starve_q, target_starve_d, probe_starve_q, probe_starve_d;
-  logic [2:0]               dcd_q, dcd_d, target_dcd_q, target_dcd_d;
-  logic [Lanes-1:0][5:0]    deskew_q, deskew_d;
+  train_regs_t q, d;
+
+  // The per-bit arrays stay out of the struct, because Icarus 13 rejects a variable index into a
+  // struct member and the bench runs in Icarus.
+  logic [Bits-1:0][5:0]    deskew_q, deskew_d;
 
   // coarse sweep and extension
-  logic [Lanes-1:0][15:0]   even_mask_q, even_mask_d, odd_mask_q, odd_mask_d;
-  logic [2*Lanes-1:0][1:0]  late_track_q, late_track_d, early_track_q, early_track_d;
-  logic [2*Lanes-1:0][5:0]  late_in_q, late_in_d, late_out_q, late_out_d;
-  logic [2*Lanes-1:0][5:0]  early_in_q, early_in_d, early_out_q, early_out_d;
-  logic [Lanes-1:0]         extend_q, extend_d;
+  logic [Bits-1:0][15:0]   even_mask_q, even_mask_d, odd_mask_q, odd_mask_d;
+  logic [2*Bits-1:0][1:0]  late_track_q, late_track_d, early_track_q, early_track_d;
+  logic [2*Bits-1:0][5:0]  late_in_q, late_in_d, late_out_q, late_out_d;
+  logic [2*Bits-1:0][5:0]  early_in_q, early_in_d, early_out_q, early_out_d;
+  logic [Bits-1:0]         extend_q, extend_d;
 
   // deskew sweep and partial sweeps
-  logic [Lanes-1:0]         run_on_q, run_on_d;
-  logic [Lanes-1:0][5:0]    run_lo_q, run_lo_d, best_lo_q, best_lo_d, best_hi_q, best_hi_d;
-  logic [Lanes-1:0][6:0]    best_len_q, best_len_d;
-  logic [Lanes-1:0][1:0]    runs_q, runs_d;
-  logic [Lanes-1:0][1:0]    part_track_q, part_track_d;
-  logic [Lanes-1:0]         part_error_q, part_error_d, part_cut_q, part_cut_d, unresolved_q, unresolved_d;
-  logic [2:0]               shift_step_q, shift_step_d;
-  logic [5:0]               delta_late_q, delta_late_d, delta_early_q, delta_early_d;
-  logic                     delta_late_ok_q, delta_late_ok_d, delta_early_ok_q, delta_early_ok_d;
-  logic [Lanes-1:0][5:0]    shift_q, shift_d, found_q, found_d;
-  logic [Lanes-1:0]         cut_hi_q, cut_hi_d, cut_lo_q, cut_lo_d;
-  logic [Lanes-1:0][3:0]    confirm_q, confirm_d, vconfirm_q, vconfirm_d;
+  logic [Bits-1:0]         run_on_q, run_on_d;
+  logic [Bits-1:0][5:0]    run_lo_q, run_lo_d, best_lo_q, best_lo_d, best_hi_q, best_hi_d;
+  logic [Bits-1:0][6:0]    best_len_q, best_len_d;
+  logic [Bits-1:0][1:0]    runs_q, runs_d;
+  logic [Bits-1:0][1:0]    part_track_q, part_track_d;
+  logic [Bits-1:0]         part_error_q, part_error_d, part_cut_q, part_cut_d, unresolved_q, unresolved_d;
+  logic [Bits-1:0][5:0]    shift_q, shift_d, found_q, found_d;
+  logic [Bits-1:0]         cut_hi_q, cut_hi_d, cut_lo_q, cut_lo_d;
+  logic [Bits-1:0][3:0]    confirm_q, confirm_d, vconfirm_q, vconfirm_d;
+
+  // ----------------------------------------------------------------------
+  // Burst pacing
+  // ----------------------------------------------------------------------
+
+  logic       gate_cmd, sweep_cmd, sweep_start, stop_request, sweep_drained, sweep_finished;
+  logic [6:0] sweep_length, apply_index, result_index;
+
+  rd_sweep u_sweep (
+    .clk_i          (clk_i),
+    .rst_ni         (rst_ni),
+    .run_i          (q.state == StSweep),
+    .start_i        (sweep_start),
+    .length_i       (sweep_length),
+    .stop_i         (stop_request),
+    .apply_i        (apply_i),
+    .result_valid_i (result_valid_i),
+    .cmd_o          (sweep_cmd),
+    .apply_index_o  (apply_index),
+    .result_index_o (result_index),
+    .drained_o      (sweep_drained),
+    .finished_o     (sweep_finished)
+  );
+
+  assign cmd_o = gate_cmd | sweep_cmd;
 
   // ----------------------------------------------------------------------
   // Window arithmetic
@@ -171,13 +221,13 @@ module rd_train
 
   // Coarse windows in v = 4 * starve + (32 - deskew), in deskew codes, with a starve code taken
   // as four deskew codes; centre2 is twice a centre and centre4 four times a bit's centre.
-  logic signed [10:0]            centre2 [2*Lanes];
-  logic signed [11:0]            centre4 [Lanes];
-  logic signed [12:0]            centre_sum, duty_sum;
-  logic signed [11:0]            centre_min, centre_max;
-  logic signed [17:0]            duty_scaled;
-  logic signed [12:0]            starve_calc;
-  logic signed [9:0]             dcd_calc;
+  logic signed [10:0]  centre2 [2*Bits];
+  logic signed [11:0]  centre4 [Bits];
+  logic signed [12:0]  centre_sum, duty_sum;
+  logic signed [11:0]  centre_min, centre_max;
+  logic signed [17:0]  duty_scaled;
+  logic signed [12:0]  starve_calc;
+  logic signed [9:0]   dcd_calc;
 
   always_comb begin
     logic [15:0]       mask;
@@ -186,29 +236,29 @@ module rd_train
     centre_min = 12'sd2047;
     centre_max = -12'sd2048;
     duty_sum   = '0;
-    for (int lane = 0; lane < Lanes; lane++) begin
+    for (int b = 0; b < Bits; b++) begin
       for (int parity = 0; parity < 2; parity++) begin
-        mask = (parity != 0) ? odd_mask_q[lane] : even_mask_q[lane];
+        mask = (parity != 0) ? odd_mask_q[b] : even_mask_q[b];
         lo   = first_set(mask);
         hi   = last_set(mask);
         if (mask != '0) begin
-          v_lo = mask[0]  ? 10'sd1 - $signed({4'd0, early_out_q[2*lane+parity]})
+          v_lo = mask[0]  ? 10'sd1 - $signed({4'd0, early_out_q[2*b+parity]})
                           : $signed({3'd0, lo, 2'd0});
-          v_hi = mask[15] ? 10'sd59 + $signed({4'd0, late_out_q[2*lane+parity]})
+          v_hi = mask[15] ? 10'sd59 + $signed({4'd0, late_out_q[2*b+parity]})
                           : $signed({3'd0, hi, 2'd0});
-        end else if (late_track_q[2*lane+parity] == TrkDone) begin
-          v_lo = 10'sd60 + $signed({4'd0, late_in_q[2*lane+parity]});
-          v_hi = 10'sd59 + $signed({4'd0, late_out_q[2*lane+parity]});
+        end else if (late_track_q[2*b+parity] == TrkDone) begin
+          v_lo = 10'sd60 + $signed({4'd0, late_in_q[2*b+parity]});
+          v_hi = 10'sd59 + $signed({4'd0, late_out_q[2*b+parity]});
         end else begin
-          v_lo = 10'sd1 - $signed({4'd0, early_out_q[2*lane+parity]});
-          v_hi = -$signed({4'd0, early_in_q[2*lane+parity]});
+          v_lo = 10'sd1 - $signed({4'd0, early_out_q[2*b+parity]});
+          v_hi = -$signed({4'd0, early_in_q[2*b+parity]});
         end
-        centre2[2*lane+parity] = 11'(v_lo) + 11'(v_hi);
+        centre2[2*b+parity] = 11'(v_lo) + 11'(v_hi);
       end
-      centre4[lane] = 12'(centre2[2*lane]) + 12'(centre2[2*lane+1]);
-      if (centre4[lane] < centre_min) centre_min = centre4[lane];
-      if (centre4[lane] > centre_max) centre_max = centre4[lane];
-      duty_sum = duty_sum + 13'(centre2[2*lane]) - 13'(centre2[2*lane+1]);
+      centre4[b] = 12'(centre2[2*b]) + 12'(centre2[2*b+1]);
+      if (centre4[b] < centre_min) centre_min = centre4[b];
+      if (centre4[b] > centre_max) centre_max = centre4[b];
+      duty_sum = duty_sum + 13'(centre2[2*b]) - 13'(centre2[2*b+1]);
     end
     centre_sum  = 13'(centre_min) + 13'(centre_max);
     starve_calc = (centre_sum + 13'sd16) >>> 5;
@@ -216,40 +266,40 @@ module rd_train
     dcd_calc    = 10'sd4 - 10'((duty_scaled + 18'sd128) >>> 8);
   end
 
-  // final deskew code of each lane, from twice the window centre
-  logic signed [8:0] final_code [Lanes];
+  // final deskew code of each bit, from twice the window centre
+  logic signed [8:0] final_code [Bits];
   logic              width_found;
 
   always_comb begin
-    logic signed [8:0] low [Lanes];
-    logic signed [8:0] high [Lanes];
+    logic signed [8:0] low [Bits];
+    logic signed [8:0] high [Bits];
     logic signed [8:0] width, twice;
     width       = '0;
     width_found = 1'b0;
-    for (int lane = 0; lane < Lanes; lane++) begin
-      low[lane]  = $signed({3'd0, best_lo_q[lane]});
-      high[lane] = $signed({3'd0, best_hi_q[lane]});
+    for (int b = 0; b < Bits; b++) begin
+      low[b]  = $signed({3'd0, best_lo_q[b]});
+      high[b] = $signed({3'd0, best_hi_q[b]});
       // hidden edge from the partial sweep: its own edge there, moved by the strobe's shift
-      if (cut_hi_q[lane]) begin
-        high[lane] = 9'sd62 - $signed({3'd0, found_q[lane]}) + $signed({3'd0, shift_q[lane]});
+      if (cut_hi_q[b]) begin
+        high[b] = 9'sd62 - $signed({3'd0, found_q[b]}) + $signed({3'd0, shift_q[b]});
       end
-      if (cut_lo_q[lane]) begin
-        low[lane] = $signed({3'd0, found_q[lane]}) - $signed({3'd0, shift_q[lane]}) + 9'sd1;
+      if (cut_lo_q[b]) begin
+        low[b] = $signed({3'd0, found_q[b]}) - $signed({3'd0, shift_q[b]}) + 9'sd1;
       end
     end
-    for (int lane = Lanes - 1; lane >= 0; lane--) begin
-      if (!unresolved_q[lane]) begin
-        width       = high[lane] - low[lane];
+    for (int b = Bits - 1; b >= 0; b--) begin
+      if (!unresolved_q[b]) begin
+        width       = high[b] - low[b];
         width_found = 1'b1;
       end
     end
-    // Every lane's window has the same width at one strobe setting, so a window still cut after
+    // Every bit's window has the same width at one strobe setting, so a window still cut after
     // the partial sweep is placed from its visible edge and a whole window of the same sweep.
-    for (int lane = 0; lane < Lanes; lane++) begin
-      if (unresolved_q[lane] && cut_hi_q[lane])      twice = 9'sd2 * low[lane] + width;
-      else if (unresolved_q[lane])                   twice = 9'sd2 * high[lane] - width;
-      else                                           twice = low[lane] + high[lane];
-      final_code[lane] = (twice + 9'sd1) >>> 1;
+    for (int b = 0; b < Bits; b++) begin
+      if (unresolved_q[b] && cut_hi_q[b])  twice = 9'sd2 * low[b] + width;
+      else if (unresolved_q[b])            twice = 9'sd2 * high[b] - width;
+      else                                 twice = low[b] + high[b];
+      final_code[b] = (twice + 9'sd1) >>> 1;
     end
   end
 
@@ -263,7 +313,7 @@ module rd_train
     else                 return code[5:0];
   endfunction
 
-  logic [Lanes-1:0][5:0] probe_deskew;
+  logic [Bits-1:0][5:0]  probe_deskew;
   logic [5:0]            part_start;
 
   // A partial sweep StarveShift codes away starts StarveShift - 1 measured strobe shifts in from
@@ -271,39 +321,39 @@ module rd_train
   always_comb begin
     logic [8:0] start;
     start = '0;
-    if (shift_step_q != 3'd1 && sweep_q == SwLateA && delta_late_ok_q) begin
-      start = 9'(delta_late_q) * 9'(shift_step_q - 3'd1);
-    end else if (shift_step_q != 3'd1 && sweep_q == SwEarlyA && delta_early_ok_q) begin
-      start = 9'(delta_early_q) * 9'(shift_step_q - 3'd1);
+    if (q.shift_step != 3'd1 && q.sweep == SwLateA && q.delta_late_ok) begin
+      start = 9'(q.delta_late) * 9'(q.shift_step - 3'd1);
+    end else if (q.shift_step != 3'd1 && q.sweep == SwEarlyA && q.delta_early_ok) begin
+      start = 9'(q.delta_early) * 9'(q.shift_step - 3'd1);
     end
     part_start = (start > 9'd63) ? 6'd63 : start[5:0];
   end
 
   always_comb begin
     logic signed [8:0] index, start;
-    index = $signed({2'd0, apply_q});
+    index = $signed({2'd0, apply_index});
     start = $signed({3'd0, part_start});
-    for (int lane = 0; lane < Lanes; lane++) begin
-      probe_deskew[lane] = deskew_q[lane];
-      unique case (sweep_q)
-        SwCoarse:   probe_deskew[lane] = DeskewMid;
-        SwExtLate:  probe_deskew[lane] = extend_q[lane] ? sat_code(9'sd31 - index) : DeskewMid;
-        SwExtEarly: probe_deskew[lane] = extend_q[lane] ? sat_code(9'sd33 + index) : DeskewMid;
-        SwMain:     probe_deskew[lane] = apply_q[5:0];
-        SwLateA:    probe_deskew[lane] = sat_code($signed({3'd0, best_lo_q[lane]}) - start - index);
-        SwLateB:    probe_deskew[lane] = sat_code(9'sd63 - index);
-        SwEarlyA:   probe_deskew[lane] = sat_code($signed({3'd0, best_hi_q[lane]}) + start + index);
-        SwEarlyB:   probe_deskew[lane] = sat_code(index);
+    for (int b = 0; b < Bits; b++) begin
+      probe_deskew[b] = deskew_q[b];
+      unique case (q.sweep)
+        SwCoarse:   probe_deskew[b] = DeskewMid;
+        SwExtLate:  probe_deskew[b] = extend_q[b] ? sat_code(9'sd31 - index) : DeskewMid;
+        SwExtEarly: probe_deskew[b] = extend_q[b] ? sat_code(9'sd33 + index) : DeskewMid;
+        SwMain:     probe_deskew[b] = apply_index[5:0];
+        SwLateA:    probe_deskew[b] = sat_code($signed({3'd0, best_lo_q[b]}) - start - index);
+        SwLateB:    probe_deskew[b] = sat_code(9'sd63 - index);
+        SwEarlyA:   probe_deskew[b] = sat_code($signed({3'd0, best_hi_q[b]}) + start + index);
+        SwEarlyB:   probe_deskew[b] = sat_code(index);
         // the hidden edge found at the shifted strobe, then its visible edge there
-        SwLateConfirm:  probe_deskew[lane] = (index < $signed(9'(ConfirmLen)))
-            ? sat_code(9'sd63 - $signed({3'd0, found_q[lane]}) - (index & 9'sd3))
-            : sat_code($signed({3'd0, best_lo_q[lane]}) - $signed({3'd0, shift_q[lane]}) + 9'sd1 + (index & 9'sd3));
-        SwEarlyConfirm: probe_deskew[lane] = (index < $signed(9'(ConfirmLen)))
-            ? sat_code($signed({3'd0, found_q[lane]}) + (index & 9'sd3))
-            : sat_code($signed({3'd0, best_hi_q[lane]}) + $signed({3'd0, shift_q[lane]}) - 9'sd1 - (index & 9'sd3));
-        SwConfirmHi:    probe_deskew[lane] = sat_code($signed({3'd0, best_hi_q[lane]}) - (index & 9'sd3));
-        SwConfirmLo:    probe_deskew[lane] = sat_code($signed({3'd0, best_lo_q[lane]}) + (index & 9'sd3));
-        default:    probe_deskew[lane] = deskew_q[lane];
+        SwLateConfirm:  probe_deskew[b] = (index < $signed(9'(ConfirmLen)))
+            ? sat_code(9'sd63 - $signed({3'd0, found_q[b]}) - (index & 9'sd3))
+            : sat_code($signed({3'd0, best_lo_q[b]}) - $signed({3'd0, shift_q[b]}) + 9'sd1 + (index & 9'sd3));
+        SwEarlyConfirm: probe_deskew[b] = (index < $signed(9'(ConfirmLen)))
+            ? sat_code($signed({3'd0, found_q[b]}) + (index & 9'sd3))
+            : sat_code($signed({3'd0, best_hi_q[b]}) + $signed({3'd0, shift_q[b]}) - 9'sd1 - (index & 9'sd3));
+        SwConfirmHi:    probe_deskew[b] = sat_code($signed({3'd0, best_hi_q[b]}) - (index & 9'sd3));
+        SwConfirmLo:    probe_deskew[b] = sat_code($signed({3'd0, best_lo_q[b]}) + (index & 9'sd3));
+        default:    probe_deskew[b] = deskew_q[b];
       endcase
     end
   end
@@ -315,86 +365,61 @@ module rd_train
   logic step_over;
 
   always_comb begin
-    unique case (step_q)
-      StepGate:   step_over = step_cycles_q >= 11'(GateBudget);
-      StepCoarse: step_over = step_cycles_q >= 11'(CoarseBudget);
-      StepDeskew: step_over = step_cycles_q >= 11'(DeskewBudget);
+    unique case (q.step)
+      StepGate:   step_over = q.step_cycles >= 11'(GateBudget);
+      StepCoarse: step_over = q.step_cycles >= 11'(CoarseBudget);
+      StepDeskew: step_over = q.step_cycles >= 11'(DeskewBudget);
       default:    step_over = 1'b0;
     endcase
   end
 
   always_comb begin
-    logic       pass, p, busy_track, found_any, shift_seen;
+    logic        pass, p, busy_track, found_any, shift_seen;
     logic [15:0] mask;
-    logic [5:0] k;
-    logic [5:0] code;
-    logic [5:0] shift_min;
+    logic [5:0]  k, code, shift_min;
 
-    state_d         = state_q;
-    sweep_d         = sweep_q;
-    step_d          = step_q;
-    error_d         = error_q;
-    sweep_len_d     = sweep_len_q;
-    issue_d         = issue_q;
-    apply_d         = apply_q;
-    result_d        = result_q;
-    timer_d         = timer_q;
-    stop_d          = stop_q;
-    count_d         = count_q;
-    step_cycles_d   = (step_cycles_q == 11'h7FF) ? step_cycles_q : step_cycles_q + 11'd1;
-    clocks_d        = clocks_q;
-    gate_slot_d     = gate_slot_q;
-    verify_d        = verify_q;
-    done_d          = done_q;
-    fail_d          = fail_q;
-    split_d         = split_q;
-    wide_d          = wide_q;
-    starve_d        = starve_q;
-    target_starve_d = target_starve_q;
-    probe_starve_d  = probe_starve_q;
-    dcd_d           = dcd_q;
-    target_dcd_d    = target_dcd_q;
-    deskew_d        = deskew_q;
-    even_mask_d     = even_mask_q;
-    odd_mask_d      = odd_mask_q;
-    late_track_d    = late_track_q;
-    early_track_d   = early_track_q;
-    late_in_d       = late_in_q;
-    late_out_d      = late_out_q;
-    early_in_d      = early_in_q;
-    early_out_d     = early_out_q;
-    extend_d        = extend_q;
-    run_on_d        = run_on_q;
-    run_lo_d        = run_lo_q;
-    best_lo_d       = best_lo_q;
-    best_hi_d       = best_hi_q;
-    best_len_d      = best_len_q;
-    runs_d          = runs_q;
-    part_track_d    = part_track_q;
-    part_error_d    = part_error_q;
-    part_cut_d      = part_cut_q;
-    unresolved_d    = unresolved_q;
-    shift_step_d    = shift_step_q;
-    delta_late_d    = delta_late_q;
-    delta_early_d   = delta_early_q;
-    delta_late_ok_d = delta_late_ok_q;
-    delta_early_ok_d = delta_early_ok_q;
-    shift_d         = shift_q;
-    found_d         = found_q;
-    cut_hi_d        = cut_hi_q;
-    cut_lo_d        = cut_lo_q;
-    confirm_d       = confirm_q;
-    vconfirm_d      = vconfirm_q;
-    cmd_o           = 1'b0;
-    found_any       = 1'b0;
-    shift_seen      = 1'b0;
-    shift_min       = 6'd63;
+    d             = q;
+    d.step_cycles = (q.step_cycles == 11'h7FF) ? q.step_cycles : q.step_cycles + 11'd1;
+    deskew_d      = deskew_q;
+    even_mask_d   = even_mask_q;
+    odd_mask_d    = odd_mask_q;
+    late_track_d  = late_track_q;
+    early_track_d = early_track_q;
+    late_in_d     = late_in_q;
+    late_out_d    = late_out_q;
+    early_in_d    = early_in_q;
+    early_out_d   = early_out_q;
+    extend_d      = extend_q;
+    run_on_d      = run_on_q;
+    run_lo_d      = run_lo_q;
+    best_lo_d     = best_lo_q;
+    best_hi_d     = best_hi_q;
+    best_len_d    = best_len_q;
+    runs_d        = runs_q;
+    part_track_d  = part_track_q;
+    part_error_d  = part_error_q;
+    part_cut_d    = part_cut_q;
+    unresolved_d  = unresolved_q;
+    shift_d       = shift_q;
+    found_d       = found_q;
+    cut_hi_d      = cut_hi_q;
+    cut_lo_d      = cut_lo_q;
+    confirm_d     = confirm_q;
+    vconfirm_d    = vconfirm_q;
 
-    if (state_q != StIdle && state_q != StDone && state_q != StFail) begin
-      clocks_d = (clocks_q == 12'hFFF) ? clocks_q : clocks_q + 12'd1;
+    gate_cmd     = 1'b0;
+    sweep_start  = 1'b0;
+    sweep_length = '0;
+    stop_request = 1'b0;
+    found_any    = 1'b0;
+    shift_seen   = 1'b0;
+    shift_min    = 6'd63;
+
+    if (q.state != StIdle && q.state != StDone && q.state != StFail) begin
+      d.clocks = (q.clocks == 12'hFFF) ? q.clocks : q.clocks + 12'd1;
     end
 
-    unique case (state_q)
+    unique case (q.state)
 
       // ------------------------------------------------------------------
       // Start
@@ -402,18 +427,18 @@ module rd_train
 
       StIdle, StDone, StFail: begin
         if (start_i) begin
-          state_d       = StGateIssue;
-          step_d        = StepGate;
-          step_cycles_d = '0;
-          error_d       = ErrNone;
-          done_d        = 1'b0;
-          fail_d        = 1'b0;
-          split_d       = 1'b0;
-          clocks_d      = '0;
-          gate_slot_d   = 5'd1;
-          starve_d      = StarveMid;
-          dcd_d         = DcdMid;
-          deskew_d      = {Lanes{DeskewMid}};
+          d.state       = StGateIssue;
+          d.step        = StepGate;
+          d.step_cycles = '0;
+          d.error       = ErrNone;
+          d.done        = 1'b0;
+          d.fail        = 1'b0;
+          d.split       = 1'b0;
+          d.clocks      = '0;
+          d.gate_slot   = 5'd1;
+          d.starve      = StarveMid;
+          d.dcd         = DcdMid;
+          deskew_d      = {Bits{DeskewMid}};
         end
       end
 
@@ -422,188 +447,174 @@ module rd_train
       // ------------------------------------------------------------------
 
       StGateIssue: begin
-        cmd_o        = 1'b1;
-        wide_d       = 1'b1;
-        count_d      = '0;
-        state_d      = StGateWait;
+        gate_cmd = 1'b1;
+        d.wide   = 1'b1;
+        d.count  = '0;
+        d.state  = StGateWait;
       end
 
       StGateWait: begin
-        count_d = count_q + 6'd1;
+        d.count = q.count + 6'd1;
         if (seen_i) begin
           // The first rck is seen two slots after its own slot, and the gate enable is registered
           // once more, so the gate opens one slot ahead of that rck's slot.
-          if (count_q < 6'(GateLead + 1) || count_q > 6'(GateLead + 24)) begin
-            error_d = ErrGateSlot;
-            state_d = StFail;
+          if (q.count < 6'(GateLead + 1) || q.count > 6'(GateLead + 24)) begin
+            d.error = ErrGateSlot;
+            d.state = StFail;
           end else begin
-            gate_slot_d = 5'(count_q - 6'(GateLead));
-            count_d     = '0;
-            state_d     = StGateDrain;
+            d.gate_slot = 5'(q.count - 6'(GateLead));
+            d.count     = '0;
+            d.state     = StGateDrain;
           end
-        end else if (count_q == 6'(GateWait)) begin
-          error_d = ErrGateNoStrobe;
-          state_d = StFail;
+        end else if (q.count == 6'(GateWait)) begin
+          d.error = ErrGateNoStrobe;
+          d.state = StFail;
         end
       end
 
       // hold the gate open over the rest of the burst, then idle
       StGateDrain: begin
-        count_d = count_q + 6'd1;
-        if (count_q == 6'd8) begin
-          wide_d  = 1'b0;
-          count_d = '0;
-          state_d = StGateRest;
+        d.count = q.count + 6'd1;
+        if (q.count == 6'd8) begin
+          d.wide  = 1'b0;
+          d.count = '0;
+          d.state = StGateRest;
         end
       end
 
       StGateRest: begin
-        count_d = count_q + 6'd1;
-        if (count_q == 6'd16) begin
-          verify_d = '0;
-          state_d  = StVerifyIssue;
+        d.count = q.count + 6'd1;
+        if (q.count == 6'd16) begin
+          d.verify = '0;
+          d.state  = StVerifyIssue;
         end
       end
 
       StVerifyIssue: begin
-        cmd_o   = 1'b1;
-        count_d = '0;
-        state_d = StVerifyWait;
+        gate_cmd = 1'b1;
+        d.count  = '0;
+        d.state  = StVerifyWait;
       end
 
       StVerifyWait: begin
-        count_d = count_q + 6'd1;
+        d.count = q.count + 6'd1;
         if (result_valid_i) begin
           if (!result_complete_i) begin
-            error_d = ErrGateVerify;
-            state_d = StFail;
-          end else if (verify_q == 2'(VerifyCount - 1)) begin
-            step_d        = StepCoarse;
-            step_cycles_d = '0;
-            sweep_d       = SwCoarse;
-            sweep_len_d   = 7'd16;
-            issue_d       = '0;
-            apply_d       = '0;
-            result_d      = '0;
-            timer_d       = '0;
-            stop_d        = 1'b0;
-            state_d       = StSweep;
+            d.error = ErrGateVerify;
+            d.state = StFail;
+          end else if (q.verify == 2'(VerifyCount - 1)) begin
+            d.step        = StepCoarse;
+            d.step_cycles = '0;
+            d.sweep       = SwCoarse;
+            d.state       = StSweep;
+            sweep_start   = 1'b1;
+            sweep_length  = 7'd16;
           end else begin
-            verify_d = verify_q + 2'd1;
-            state_d  = StVerifyIssue;
+            d.verify = q.verify + 2'd1;
+            d.state  = StVerifyIssue;
           end
-        end else if (count_q == 6'd63) begin
-          error_d = ErrGateVerify;
-          state_d = StFail;
+        end else if (q.count == 6'd63) begin
+          d.error = ErrGateVerify;
+          d.state = StFail;
         end
       end
 
       // ------------------------------------------------------------------
-      // Pipelined sweep: one burst every BurstPeriod word clocks
+      // Sweep: probe codes, results and the next sweep
       // ------------------------------------------------------------------
 
       StSweep: begin
-        if (!stop_q && issue_q < sweep_len_q && timer_q == '0) begin
-          cmd_o   = 1'b1;
-          issue_d = issue_q + 7'd1;
-          timer_d = 3'(BurstPeriod - 1);
-        end else if (timer_q != '0) begin
-          timer_d = timer_q - 3'd1;
-        end
-
         // codes change as the gate opens for the probe
         if (apply_i) begin
-          apply_d  = apply_q + 7'd1;
           deskew_d = probe_deskew;
-          unique case (sweep_q)
-            SwCoarse:                     begin starve_d = apply_q[3:0];   dcd_d = DcdMid;       end
-            SwExtLate:                    begin starve_d = 4'd15;          dcd_d = DcdMid;       end
-            SwExtEarly:                   begin starve_d = 4'd0;           dcd_d = DcdMid;       end
-            SwMain, SwConfirmHi, SwConfirmLo: begin starve_d = target_starve_q; dcd_d = target_dcd_q; end
-            default:                      begin starve_d = probe_starve_q; dcd_d = target_dcd_q; end
+          unique case (q.sweep)
+            SwCoarse:                         begin d.starve = apply_index[3:0]; d.dcd = DcdMid;       end
+            SwExtLate:                        begin d.starve = 4'd15;            d.dcd = DcdMid;       end
+            SwExtEarly:                       begin d.starve = 4'd0;             d.dcd = DcdMid;       end
+            SwMain, SwConfirmHi, SwConfirmLo: begin d.starve = q.target_starve;  d.dcd = q.target_dcd; end
+            default:                          begin d.starve = q.probe_starve;   d.dcd = q.target_dcd; end
           endcase
         end
 
         if (result_valid_i) begin
-          result_d = result_q + 7'd1;
-          k        = 6'(result_q) + 6'd1;
-          for (int lane = 0; lane < Lanes; lane++) begin
-            pass = even_pass_i[lane] && odd_pass_i[lane];
-            unique case (sweep_q)
+          k = 6'(result_index) + 6'd1;
+          for (int b = 0; b < Bits; b++) begin
+            pass = even_pass_i[b] && odd_pass_i[b];
+            unique case (q.sweep)
               SwCoarse: begin
-                mask = even_mask_q[lane];
-                mask[result_q[3:0]] = even_pass_i[lane];
-                even_mask_d[lane] = mask;
-                mask = odd_mask_q[lane];
-                mask[result_q[3:0]] = odd_pass_i[lane];
-                odd_mask_d[lane] = mask;
+                mask = even_mask_q[b];
+                mask[result_index[3:0]] = even_pass_i[b];
+                even_mask_d[b] = mask;
+                mask = odd_mask_q[b];
+                mask[result_index[3:0]] = odd_pass_i[b];
+                odd_mask_d[b] = mask;
               end
               SwExtLate, SwExtEarly: begin
                 for (int parity = 0; parity < 2; parity++) begin
-                  p = (parity != 0) ? odd_pass_i[lane] : even_pass_i[lane];
-                  if (sweep_q == SwExtLate) begin
-                    if (late_track_q[2*lane+parity] == TrkWait && p) begin
-                      late_track_d[2*lane+parity] = TrkPass;
-                      late_in_d[2*lane+parity]    = k;
-                    end else if (late_track_q[2*lane+parity] == TrkPass && !p) begin
-                      late_track_d[2*lane+parity] = TrkDone;
-                      late_out_d[2*lane+parity]   = k;
+                  p = (parity != 0) ? odd_pass_i[b] : even_pass_i[b];
+                  if (q.sweep == SwExtLate) begin
+                    if (late_track_q[2*b+parity] == TrkWait && p) begin
+                      late_track_d[2*b+parity] = TrkPass;
+                      late_in_d[2*b+parity]    = k;
+                    end else if (late_track_q[2*b+parity] == TrkPass && !p) begin
+                      late_track_d[2*b+parity] = TrkDone;
+                      late_out_d[2*b+parity]   = k;
                     end
                   end else begin
-                    if (early_track_q[2*lane+parity] == TrkWait && p) begin
-                      early_track_d[2*lane+parity] = TrkPass;
-                      early_in_d[2*lane+parity]    = k;
-                    end else if (early_track_q[2*lane+parity] == TrkPass && !p) begin
-                      early_track_d[2*lane+parity] = TrkDone;
-                      early_out_d[2*lane+parity]   = k;
+                    if (early_track_q[2*b+parity] == TrkWait && p) begin
+                      early_track_d[2*b+parity] = TrkPass;
+                      early_in_d[2*b+parity]    = k;
+                    end else if (early_track_q[2*b+parity] == TrkPass && !p) begin
+                      early_track_d[2*b+parity] = TrkDone;
+                      early_out_d[2*b+parity]   = k;
                     end
                   end
                 end
               end
               SwMain: begin
-                code = result_q[5:0];
+                code = result_index[5:0];
                 if (pass) begin
-                  run_on_d[lane] = 1'b1;
-                  if (!run_on_q[lane]) run_lo_d[lane] = code;
-                  if (7'(code) - 7'(run_on_q[lane] ? run_lo_q[lane] : code) + 7'd1 == 7'(RunMin) &&
-                      runs_q[lane] != 2'd3) begin
-                    runs_d[lane] = runs_q[lane] + 2'd1;
+                  run_on_d[b] = 1'b1;
+                  if (!run_on_q[b]) run_lo_d[b] = code;
+                  if (7'(code) - 7'(run_on_q[b] ? run_lo_q[b] : code) + 7'd1 == 7'(RunMin) &&
+                      runs_q[b] != 2'd3) begin
+                    runs_d[b] = runs_q[b] + 2'd1;
                   end
-                  if (7'(code) - 7'(run_on_q[lane] ? run_lo_q[lane] : code) + 7'd1 > best_len_q[lane]) begin
-                    best_len_d[lane] = 7'(code) - 7'(run_on_q[lane] ? run_lo_q[lane] : code) + 7'd1;
-                    best_lo_d[lane]  = run_on_q[lane] ? run_lo_q[lane] : code;
-                    best_hi_d[lane]  = code;
+                  if (7'(code) - 7'(run_on_q[b] ? run_lo_q[b] : code) + 7'd1 > best_len_q[b]) begin
+                    best_len_d[b] = 7'(code) - 7'(run_on_q[b] ? run_lo_q[b] : code) + 7'd1;
+                    best_lo_d[b]  = run_on_q[b] ? run_lo_q[b] : code;
+                    best_hi_d[b]  = code;
                   end
                 end else begin
-                  run_on_d[lane] = 1'b0;
+                  run_on_d[b] = 1'b0;
                 end
               end
               SwLateA, SwEarlyA: begin
                 // visible edge at the shifted strobe: first failing step
-                if (part_track_q[lane] == TrkPass) begin
+                if (part_track_q[b] == TrkPass) begin
                   if (!pass) begin
-                    part_track_d[lane] = TrkDone;
-                    shift_d[lane]      = sat_add(result_q[5:0], part_start);
-                    if (result_q == '0) part_error_d[lane] = 1'b1;
-                  end else if ((sweep_q == SwLateA && 7'(best_lo_q[lane]) <= result_q + 7'(part_start)) ||
-                               (sweep_q == SwEarlyA &&
-                                7'(best_hi_q[lane]) + result_q + 7'(part_start) >= 7'd63)) begin
-                    part_track_d[lane] = TrkDone;
-                    part_error_d[lane] = 1'b1;
+                    part_track_d[b] = TrkDone;
+                    shift_d[b]      = sat_add(result_index[5:0], part_start);
+                    if (result_index == '0) part_error_d[b] = 1'b1;
+                  end else if ((q.sweep == SwLateA && 7'(best_lo_q[b]) <= result_index + 7'(part_start)) ||
+                               (q.sweep == SwEarlyA &&
+                                7'(best_hi_q[b]) + result_index + 7'(part_start) >= 7'd63)) begin
+                    part_track_d[b] = TrkDone;
+                    part_error_d[b] = 1'b1;
                   end
                 end
               end
               SwLateB, SwEarlyB: begin
                 // hidden edge at the shifted strobe: first passing step
-                if (part_track_q[lane] == TrkWait && pass) begin
-                  part_track_d[lane] = TrkDone;
-                  found_d[lane]      = result_q[5:0];
-                  if (result_q == '0) part_cut_d[lane] = 1'b1;
+                if (part_track_q[b] == TrkWait && pass) begin
+                  part_track_d[b] = TrkDone;
+                  found_d[b]      = result_index[5:0];
+                  if (result_index == '0) part_cut_d[b] = 1'b1;
                 end
               end
               SwLateConfirm, SwEarlyConfirm, SwConfirmHi, SwConfirmLo: begin
-                if (!pass && result_q >= 7'(ConfirmLen)) vconfirm_d[lane] = vconfirm_d[lane] & ~(4'd1 << result_q[1:0]);
-                else if (!pass)                           confirm_d[lane] = confirm_d[lane] & ~(4'd1 << result_q[1:0]);
+                if (!pass && result_index >= 7'(ConfirmLen)) vconfirm_d[b] = vconfirm_d[b] & ~(4'd1 << result_index[1:0]);
+                else if (!pass)                              confirm_d[b]  = confirm_d[b] & ~(4'd1 << result_index[1:0]);
               end
               default: ;
             endcase
@@ -612,131 +623,117 @@ module rd_train
 
         // an adaptive sweep stops once every tracked edge is found
         busy_track = 1'b0;
-        for (int lane = 0; lane < Lanes; lane++) begin
+        for (int b = 0; b < Bits; b++) begin
           for (int parity = 0; parity < 2; parity++) begin
-            if (sweep_q == SwExtLate && (late_track_d[2*lane+parity] == TrkWait ||
-                                         late_track_d[2*lane+parity] == TrkPass)) busy_track = 1'b1;
-            if (sweep_q == SwExtEarly && (early_track_d[2*lane+parity] == TrkWait ||
-                                          early_track_d[2*lane+parity] == TrkPass)) busy_track = 1'b1;
+            if (q.sweep == SwExtLate && (late_track_d[2*b+parity] == TrkWait ||
+                                         late_track_d[2*b+parity] == TrkPass)) busy_track = 1'b1;
+            if (q.sweep == SwExtEarly && (early_track_d[2*b+parity] == TrkWait ||
+                                          early_track_d[2*b+parity] == TrkPass)) busy_track = 1'b1;
           end
-          if ((sweep_q == SwLateA || sweep_q == SwLateB || sweep_q == SwEarlyA || sweep_q == SwEarlyB) &&
-              (part_track_d[lane] == TrkWait || part_track_d[lane] == TrkPass)) busy_track = 1'b1;
+          if ((q.sweep == SwLateA || q.sweep == SwLateB || q.sweep == SwEarlyA || q.sweep == SwEarlyB) &&
+              (part_track_d[b] == TrkWait || part_track_d[b] == TrkPass)) busy_track = 1'b1;
         end
-        if (!busy_track && (sweep_q == SwExtLate || sweep_q == SwExtEarly || sweep_q == SwLateA ||
-                            sweep_q == SwLateB || sweep_q == SwEarlyA || sweep_q == SwEarlyB)) begin
-          stop_d = 1'b1;
-        end
+        stop_request = !busy_track && (q.sweep == SwExtLate || q.sweep == SwExtEarly || q.sweep == SwLateA ||
+                                       q.sweep == SwLateB || q.sweep == SwEarlyA || q.sweep == SwEarlyB);
 
-        if (result_d == issue_d && apply_d == issue_d && (stop_d || issue_d == sweep_len_q) && !cmd_o) begin
-          unique case (sweep_q)
-            SwCoarse:   state_d = StCoarseScan;
-            SwExtLate:  state_d = StLateScan;
-            SwExtEarly: state_d = StEarlyScan;
-            SwMain:     state_d = StDeskewScan;
+        if (sweep_finished || (sweep_drained && stop_request)) begin
+          unique case (q.sweep)
+            SwCoarse:   d.state = StCoarseScan;
+            SwExtLate:  d.state = StLateScan;
+            SwExtEarly: d.state = StEarlyScan;
+            SwMain:     d.state = StDeskewScan;
             SwLateB, SwEarlyB, SwConfirmHi: begin
               // a hidden edge found at the shifted strobe is confirmed; with none, there is nothing to confirm
-              found_any = 1'b0;
-              for (int lane = 0; lane < Lanes; lane++) begin
-                if (part_track_d[lane] == TrkDone && !part_cut_d[lane] && !part_error_d[lane]) found_any = 1'b1;
+              for (int b = 0; b < Bits; b++) begin
+                if (part_track_d[b] == TrkDone && !part_cut_d[b] && !part_error_d[b]) found_any = 1'b1;
               end
-              if (sweep_q == SwLateB && !found_any)       state_d = StPartialLateScan;
-              else if (sweep_q == SwEarlyB && !found_any) state_d = StPartialEarlyScan;
-              if (sweep_q == SwLateB)       sweep_d = SwLateConfirm;
-              else if (sweep_q == SwEarlyB) sweep_d = SwEarlyConfirm;
-              else                          sweep_d = SwConfirmLo;
-              for (int lane = 0; lane < Lanes; lane++) begin
-                if (sweep_q == SwConfirmHi && !cut_hi_q[lane]) begin
-                  best_hi_d[lane] = best_hi_q[lane] - confirm_shrink(confirm_d[lane]);
+              if (q.sweep == SwLateB && !found_any)       d.state = StPartialLateScan;
+              else if (q.sweep == SwEarlyB && !found_any) d.state = StPartialEarlyScan;
+              if (q.sweep == SwLateB)       d.sweep = SwLateConfirm;
+              else if (q.sweep == SwEarlyB) d.sweep = SwEarlyConfirm;
+              else                          d.sweep = SwConfirmLo;
+              for (int b = 0; b < Bits; b++) begin
+                if (q.sweep == SwConfirmHi && !cut_hi_q[b]) begin
+                  best_hi_d[b] = best_hi_q[b] - confirm_shrink(confirm_d[b]);
                 end
               end
-              sweep_len_d = (sweep_q == SwConfirmHi) ? 7'(ConfirmLen) : 7'(2 * ConfirmLen);
-              confirm_d   = '1;
-              vconfirm_d  = '1;
-              issue_d     = '0;
-              apply_d     = '0;
-              result_d    = '0;
-              stop_d      = 1'b0;
+              confirm_d    = '1;
+              vconfirm_d   = '1;
+              sweep_start  = 1'b1;
+              sweep_length = (q.sweep == SwConfirmHi) ? 7'(ConfirmLen) : 7'(2 * ConfirmLen);
             end
             SwLateConfirm, SwEarlyConfirm: begin
               // Both edges at the shifted strobe move in past a failed probe; the strobe shift is
-              // again the smallest over the lanes of the sweep.
-              shift_min = 6'd63;
-              for (int lane = 0; lane < Lanes; lane++) begin
-                if ((sweep_q == SwLateConfirm && cut_hi_q[lane]) ||
-                    (sweep_q == SwEarlyConfirm && cut_lo_q[lane])) begin
-                  found_d[lane] = sat_add(found_q[lane], confirm_shrink(confirm_d[lane]));
-                  if (part_track_q[lane] == TrkDone && !part_error_q[lane] && !part_cut_q[lane] &&
-                      shift_less(shift_q[lane], confirm_shrink(vconfirm_d[lane])) < shift_min) begin
-                    shift_min = shift_less(shift_q[lane], confirm_shrink(vconfirm_d[lane]));
+              // again the smallest over the bits of the sweep.
+              for (int b = 0; b < Bits; b++) begin
+                if ((q.sweep == SwLateConfirm && cut_hi_q[b]) ||
+                    (q.sweep == SwEarlyConfirm && cut_lo_q[b])) begin
+                  found_d[b] = sat_add(found_q[b], confirm_shrink(confirm_d[b]));
+                  if (part_track_q[b] == TrkDone && !part_error_q[b] && !part_cut_q[b] &&
+                      shift_less(shift_q[b], confirm_shrink(vconfirm_d[b])) < shift_min) begin
+                    shift_min = shift_less(shift_q[b], confirm_shrink(vconfirm_d[b]));
                   end
                 end
               end
-              shift_seen = 1'b0;
-              for (int lane = 0; lane < Lanes; lane++) begin
-                if (((sweep_q == SwLateConfirm && cut_hi_q[lane]) ||
-                     (sweep_q == SwEarlyConfirm && cut_lo_q[lane])) &&
-                    part_track_q[lane] == TrkDone && !part_error_q[lane] && !part_cut_q[lane]) begin
-                  shift_d[lane] = shift_min;
-                  shift_seen    = 1'b1;
+              for (int b = 0; b < Bits; b++) begin
+                if (((q.sweep == SwLateConfirm && cut_hi_q[b]) ||
+                     (q.sweep == SwEarlyConfirm && cut_lo_q[b])) &&
+                    part_track_q[b] == TrkDone && !part_error_q[b] && !part_cut_q[b]) begin
+                  shift_d[b] = shift_min;
+                  shift_seen = 1'b1;
                 end
               end
               // The final starve move adds this side's delta, so the delta follows the confirmed
               // shift. The first count can run long by chance passes past a ragged edge.
-              if (shift_seen && shift_step_q == 3'd1) begin
-                if (sweep_q == SwLateConfirm) delta_late_d  = shift_min - 6'd1;
-                else                          delta_early_d = shift_min - 6'd1;
+              if (shift_seen && q.shift_step == 3'd1) begin
+                if (q.sweep == SwLateConfirm) d.delta_late  = shift_min - 6'd1;
+                else                          d.delta_early = shift_min - 6'd1;
               end
-              if (sweep_q == SwLateConfirm) state_d = StPartialLateScan;
-              else                          state_d = StPartialEarlyScan;
+              if (q.sweep == SwLateConfirm) d.state = StPartialLateScan;
+              else                          d.state = StPartialEarlyScan;
             end
             SwConfirmLo: begin
-              for (int lane = 0; lane < Lanes; lane++) begin
-                if (!cut_lo_q[lane]) best_lo_d[lane] = sat_add(best_lo_q[lane], confirm_shrink(confirm_d[lane]));
+              for (int b = 0; b < Bits; b++) begin
+                if (!cut_lo_q[b]) best_lo_d[b] = sat_add(best_lo_q[b], confirm_shrink(confirm_d[b]));
               end
-              sweep_d     = SwLateA;
-              sweep_len_d = 7'(PartialLength);
-              issue_d     = '0;
-              apply_d     = '0;
-              result_d    = '0;
-              stop_d      = 1'b0;
-              if (cut_hi_q != '0 && target_starve_q != 4'd0) state_d = StSweep;
-              else                                          state_d = StPartialLateScan;
+              d.sweep      = SwLateA;
+              sweep_start  = 1'b1;
+              sweep_length = 7'(PartialLength);
+              if (cut_hi_q != '0 && q.target_starve != 4'd0) d.state = StSweep;
+              else                                           d.state = StPartialLateScan;
             end
             SwLateA, SwEarlyA: begin
-              // Strobe shift of one starve code in deskew codes, the smallest any lane saw, because
-              // chance passes past a ragged edge can only lengthen a lane's count.
-              for (int lane = 0; lane < Lanes; lane++) begin
-                if (part_track_d[lane] == TrkDone && !part_error_d[lane] && shift_step_q == 3'd1) begin
-                  if (sweep_q == SwLateA && (!delta_late_ok_d || shift_d[lane] - 6'd1 < delta_late_d)) begin
-                    delta_late_d    = shift_d[lane] - 6'd1;
-                    delta_late_ok_d = 1'b1;
+              // Strobe shift of one starve code in deskew codes, the smallest any bit saw, because
+              // chance passes past a ragged edge can only lengthen a bit's count.
+              for (int b = 0; b < Bits; b++) begin
+                if (part_track_d[b] == TrkDone && !part_error_d[b] && q.shift_step == 3'd1) begin
+                  if (q.sweep == SwLateA && (!d.delta_late_ok || shift_d[b] - 6'd1 < d.delta_late)) begin
+                    d.delta_late    = shift_d[b] - 6'd1;
+                    d.delta_late_ok = 1'b1;
                   end
-                  if (sweep_q == SwEarlyA && (!delta_early_ok_d || shift_d[lane] - 6'd1 < delta_early_d)) begin
-                    delta_early_d    = shift_d[lane] - 6'd1;
-                    delta_early_ok_d = 1'b1;
+                  if (q.sweep == SwEarlyA && (!d.delta_early_ok || shift_d[b] - 6'd1 < d.delta_early)) begin
+                    d.delta_early    = shift_d[b] - 6'd1;
+                    d.delta_early_ok = 1'b1;
                   end
                 end
               end
-              // Every lane of the sweep sees the same strobe shift, so each takes the smallest.
-              shift_min = 6'd63;
-              for (int lane = 0; lane < Lanes; lane++) begin
-                if (part_track_d[lane] == TrkDone && !part_error_d[lane] && shift_d[lane] < shift_min) begin
-                  shift_min = shift_d[lane];
+              // Every bit of the sweep sees the same strobe shift, so each takes the smallest.
+              for (int b = 0; b < Bits; b++) begin
+                if (part_track_d[b] == TrkDone && !part_error_d[b] && shift_d[b] < shift_min) begin
+                  shift_min = shift_d[b];
                 end
               end
-              for (int lane = 0; lane < Lanes; lane++) begin
-                if (part_track_d[lane] == TrkDone && !part_error_d[lane]) shift_d[lane] = shift_min;
-                if (part_track_d[lane] == TrkPass) part_error_d[lane] = 1'b1;
-                if (part_track_d[lane] != TrkIdle) part_track_d[lane] = TrkWait;
+              for (int b = 0; b < Bits; b++) begin
+                if (part_track_d[b] == TrkDone && !part_error_d[b]) shift_d[b] = shift_min;
+                if (part_track_d[b] == TrkPass) part_error_d[b] = 1'b1;
+                if (part_track_d[b] != TrkIdle) part_track_d[b] = TrkWait;
               end
-              if (sweep_q == SwLateA) sweep_d = SwLateB;
-              else                    sweep_d = SwEarlyB;
-              issue_d  = '0;
-              apply_d  = '0;
-              result_d = '0;
-              stop_d   = 1'b0;
+              if (q.sweep == SwLateA) d.sweep = SwLateB;
+              else                    d.sweep = SwEarlyB;
+              sweep_start  = 1'b1;
+              sweep_length = 7'(PartialLength);
             end
-            default:    state_d = StFail;
+            default:    d.state = StFail;
           endcase
         end
       end
@@ -747,95 +744,83 @@ module rd_train
 
       StCoarseScan: begin
         extend_d = '0;
-        for (int lane = 0; lane < Lanes; lane++) begin
-          if (mask_runs(even_mask_q[lane]) > 2'd1 || mask_runs(odd_mask_q[lane]) > 2'd1) split_d = 1'b1;
+        for (int b = 0; b < Bits; b++) begin
+          if (mask_runs(even_mask_q[b]) > 2'd1 || mask_runs(odd_mask_q[b]) > 2'd1) d.split = 1'b1;
           for (int parity = 0; parity < 2; parity++) begin
-            late_in_d[2*lane+parity]  = '0;
-            late_out_d[2*lane+parity] = '0;
-            mask = (parity != 0) ? odd_mask_q[lane] : even_mask_q[lane];
+            late_in_d[2*b+parity]  = '0;
+            late_out_d[2*b+parity] = '0;
+            mask = (parity != 0) ? odd_mask_q[b] : even_mask_q[b];
             if (mask[15]) begin
-              late_track_d[2*lane+parity] = TrkPass;
-            end else if (even_mask_q[lane] == '0 && odd_mask_q[lane] == '0) begin
-              late_track_d[2*lane+parity] = TrkWait;
+              late_track_d[2*b+parity] = TrkPass;
+            end else if (even_mask_q[b] == '0 && odd_mask_q[b] == '0) begin
+              late_track_d[2*b+parity] = TrkWait;
             end else begin
-              late_track_d[2*lane+parity] = TrkIdle;
+              late_track_d[2*b+parity] = TrkIdle;
             end
-            if (late_track_d[2*lane+parity] != TrkIdle) extend_d[lane] = 1'b1;
+            if (late_track_d[2*b+parity] != TrkIdle) extend_d[b] = 1'b1;
           end
         end
-        sweep_d     = SwExtLate;
-        sweep_len_d = 7'd32;
-        issue_d     = '0;
-        apply_d     = '0;
-        result_d    = '0;
-        timer_d     = '0;
-        stop_d      = 1'b0;
-        if (extend_d != '0) state_d = StSweep;
-        else                state_d = StLateScan;
+        d.sweep      = SwExtLate;
+        sweep_start  = 1'b1;
+        sweep_length = 7'd32;
+        if (extend_d != '0) d.state = StSweep;
+        else                d.state = StLateScan;
       end
 
       StLateScan: begin
         extend_d = '0;
-        for (int lane = 0; lane < Lanes; lane++) begin
+        for (int b = 0; b < Bits; b++) begin
           for (int parity = 0; parity < 2; parity++) begin
-            early_in_d[2*lane+parity]  = '0;
-            early_out_d[2*lane+parity] = '0;
-            if (late_track_q[2*lane+parity] == TrkPass) begin
-              error_d = ErrCoarseEdge;
-              state_d = StFail;
+            early_in_d[2*b+parity]  = '0;
+            early_out_d[2*b+parity] = '0;
+            if (late_track_q[2*b+parity] == TrkPass) begin
+              d.error = ErrCoarseEdge;
+              d.state = StFail;
             end
-            mask = (parity != 0) ? odd_mask_q[lane] : even_mask_q[lane];
+            mask = (parity != 0) ? odd_mask_q[b] : even_mask_q[b];
             if (mask[0]) begin
-              early_track_d[2*lane+parity] = TrkPass;
-            end else if (late_track_q[2*lane+parity] == TrkWait) begin
-              early_track_d[2*lane+parity] = TrkWait;
+              early_track_d[2*b+parity] = TrkPass;
+            end else if (late_track_q[2*b+parity] == TrkWait) begin
+              early_track_d[2*b+parity] = TrkWait;
             end else begin
-              early_track_d[2*lane+parity] = TrkIdle;
+              early_track_d[2*b+parity] = TrkIdle;
             end
-            if (early_track_d[2*lane+parity] != TrkIdle) extend_d[lane] = 1'b1;
+            if (early_track_d[2*b+parity] != TrkIdle) extend_d[b] = 1'b1;
           end
         end
-        sweep_d     = SwExtEarly;
-        sweep_len_d = 7'd31;
-        issue_d     = '0;
-        apply_d     = '0;
-        result_d    = '0;
-        timer_d     = '0;
-        stop_d      = 1'b0;
-        if (error_d == ErrNone && extend_d != '0) state_d = StSweep;
-        else if (error_d == ErrNone)              state_d = StCoarseSet;
+        d.sweep      = SwExtEarly;
+        sweep_start  = 1'b1;
+        sweep_length = 7'd31;
+        if (d.error == ErrNone && extend_d != '0) d.state = StSweep;
+        else if (d.error == ErrNone)              d.state = StCoarseSet;
       end
 
       StEarlyScan: begin
-        state_d = StCoarseSet;
-        for (int lane = 0; lane < Lanes; lane++) begin
+        d.state = StCoarseSet;
+        for (int b = 0; b < Bits; b++) begin
           for (int parity = 0; parity < 2; parity++) begin
-            if (early_track_q[2*lane+parity] == TrkWait || early_track_q[2*lane+parity] == TrkPass) begin
-              error_d = ErrCoarseEdge;
-              state_d = StFail;
+            if (early_track_q[2*b+parity] == TrkWait || early_track_q[2*b+parity] == TrkPass) begin
+              d.error = ErrCoarseEdge;
+              d.state = StFail;
             end
           end
         end
       end
 
       StCoarseSet: begin
-        target_starve_d = (starve_calc < 0) ? 4'd0 : (starve_calc > 15) ? 4'd15 : starve_calc[3:0];
-        target_dcd_d    = (dcd_calc < 0) ? 3'd0 : (dcd_calc > 7) ? 3'd7 : dcd_calc[2:0];
+        d.target_starve = (starve_calc < 0) ? 4'd0 : (starve_calc > 15) ? 4'd15 : starve_calc[3:0];
+        d.target_dcd    = (dcd_calc < 0) ? 3'd0 : (dcd_calc > 7) ? 3'd7 : dcd_calc[2:0];
         run_on_d        = '0;
         runs_d          = '0;
         best_len_d      = '0;
         best_lo_d       = '0;
         best_hi_d       = '0;
-        step_d          = StepDeskew;
-        step_cycles_d   = '0;
-        sweep_d         = SwMain;
-        sweep_len_d     = 7'd64;
-        issue_d         = '0;
-        apply_d         = '0;
-        result_d        = '0;
-        timer_d         = '0;
-        stop_d          = 1'b0;
-        state_d         = StSweep;
+        d.step          = StepDeskew;
+        d.step_cycles   = '0;
+        d.sweep         = SwMain;
+        sweep_start     = 1'b1;
+        sweep_length    = 7'd64;
+        d.state         = StSweep;
       end
 
       // ------------------------------------------------------------------
@@ -845,89 +830,83 @@ module rd_train
       StDeskewScan: begin
         part_error_d = '0;
         part_cut_d   = '0;
-        for (int lane = 0; lane < Lanes; lane++) begin
-          cut_lo_d[lane] = best_len_q[lane] != '0 && best_lo_q[lane] == 6'd0;
-          cut_hi_d[lane] = best_len_q[lane] != '0 && best_hi_q[lane] == 6'd63;
-          part_track_d[lane] = cut_hi_d[lane] ? TrkPass : TrkIdle;
-          if (runs_q[lane] > 2'd1) split_d = 1'b1;
+        for (int b = 0; b < Bits; b++) begin
+          cut_lo_d[b]     = best_len_q[b] != '0 && best_lo_q[b] == 6'd0;
+          cut_hi_d[b]     = best_len_q[b] != '0 && best_hi_q[b] == 6'd63;
+          part_track_d[b] = cut_hi_d[b] ? TrkPass : TrkIdle;
+          if (runs_q[b] > 2'd1) d.split = 1'b1;
         end
-        for (int lane = Lanes - 1; lane >= 0; lane--) begin
-          if (cut_lo_d[lane] && cut_hi_d[lane]) error_d = ErrDeskewWide;
+        for (int b = Bits - 1; b >= 0; b--) begin
+          if (cut_lo_d[b] && cut_hi_d[b]) d.error = ErrDeskewWide;
         end
-        for (int lane = Lanes - 1; lane >= 0; lane--) begin
-          if (best_len_q[lane] == '0) error_d = ErrDeskewNone;
+        for (int b = Bits - 1; b >= 0; b--) begin
+          if (best_len_q[b] == '0) d.error = ErrDeskewNone;
         end
-        shift_step_d     = 3'd1;
-        probe_starve_d   = target_starve_q - 4'd1;
+        d.shift_step     = 3'd1;
+        d.probe_starve   = q.target_starve - 4'd1;
         unresolved_d     = '0;
-        delta_late_ok_d  = 1'b0;
-        delta_early_ok_d = 1'b0;
-        if (target_starve_q == 4'd0) unresolved_d = cut_hi_d;
-        sweep_d     = SwConfirmHi;
-        sweep_len_d = 7'(ConfirmLen);
-        confirm_d   = '1;
-        issue_d     = '0;
-        apply_d     = '0;
-        result_d    = '0;
-        timer_d     = '0;
-        stop_d      = 1'b0;
-        if (error_d != ErrNone) state_d = StFail;
-        else                    state_d = StSweep;
+        d.delta_late_ok  = 1'b0;
+        d.delta_early_ok = 1'b0;
+        if (q.target_starve == 4'd0) unresolved_d = cut_hi_d;
+
+        d.sweep      = SwConfirmHi;
+        confirm_d    = '1;
+        sweep_start  = 1'b1;
+        sweep_length = 7'(ConfirmLen);
+        if (d.error != ErrNone) d.state = StFail;
+        else                    d.state = StSweep;
       end
 
       // A window still cut at the strobe one starve code away is left to the width of a whole
       // window. Only when no window of the byte is whole, as at fast where a window spans most of
       // the deskew range, is the side swept once more StarveShift codes away.
       StPartialLateScan, StPartialEarlyScan: begin
-        logic [Lanes-1:0] cut_side, open_side;
-        logic             late_side, whole_any;
-        late_side = (state_q == StPartialLateScan);
+        logic [Bits-1:0] cut_side, open_side;
+        logic            late_side, whole_any;
+        late_side = (q.state == StPartialLateScan);
         cut_side  = late_side ? cut_hi_q : cut_lo_q;
         open_side = '0;
-        for (int lane = 0; lane < Lanes; lane++) begin
-          if (cut_side[lane] && (part_error_q[lane] || part_track_q[lane] != TrkDone || part_cut_q[lane])) begin
-            open_side[lane] = 1'b1;
+        for (int b = 0; b < Bits; b++) begin
+          if (cut_side[b] && (part_error_q[b] || part_track_q[b] != TrkDone || part_cut_q[b])) begin
+            open_side[b] = 1'b1;
           end
         end
         whole_any = ((~cut_hi_q & ~cut_lo_q) != '0) || ((cut_side & ~open_side) != '0) ||
                     (!late_side && (cut_hi_q & ~unresolved_q) != '0);
-        issue_d  = '0;
-        apply_d  = '0;
-        result_d = '0;
-        timer_d  = '0;
-        stop_d   = 1'b0;
-        if (open_side != '0 && !whole_any && shift_step_q != 3'(StarveShift) &&
-            ((late_side && target_starve_q >= 4'(StarveShift)) ||
-             (!late_side && 5'(target_starve_q) + 5'(StarveShift) <= 5'd15))) begin
-          shift_step_d   = 3'(StarveShift);
-          probe_starve_d = late_side ? target_starve_q - 4'(shift_step_d) : target_starve_q + 4'(shift_step_d);
+
+        sweep_start = 1'b1;
+        if (open_side != '0 && !whole_any && q.shift_step != 3'(StarveShift) &&
+            ((late_side && q.target_starve >= 4'(StarveShift)) ||
+             (!late_side && 5'(q.target_starve) + 5'(StarveShift) <= 5'd15))) begin
+          d.shift_step   = 3'(StarveShift);
+          d.probe_starve = late_side ? q.target_starve - 4'(d.shift_step) : q.target_starve + 4'(d.shift_step);
           part_cut_d     = '0;
           part_error_d   = '0;
-          for (int lane = 0; lane < Lanes; lane++) part_track_d[lane] = open_side[lane] ? TrkPass : TrkIdle;
-          if (late_side) sweep_d = SwLateA;
-          else           sweep_d = SwEarlyA;
-          sweep_len_d = 7'(PartialLength);
-          state_d     = StSweep;
+          for (int b = 0; b < Bits; b++) part_track_d[b] = open_side[b] ? TrkPass : TrkIdle;
+          if (late_side) d.sweep = SwLateA;
+          else           d.sweep = SwEarlyA;
+          sweep_length = 7'(PartialLength);
+          d.state      = StSweep;
         end else if (late_side) begin
           unresolved_d   = unresolved_q | open_side;
-          shift_step_d   = 3'd1;
-          probe_starve_d = target_starve_q + 4'd1;
+          d.shift_step   = 3'd1;
+          d.probe_starve = q.target_starve + 4'd1;
           part_cut_d     = '0;
           part_error_d   = '0;
-          for (int lane = 0; lane < Lanes; lane++) part_track_d[lane] = cut_lo_q[lane] ? TrkPass : TrkIdle;
-          sweep_d     = SwEarlyA;
-          sweep_len_d = 7'(PartialLength);
-          if (cut_lo_q != '0 && target_starve_q == 4'd15) begin
+          for (int b = 0; b < Bits; b++) part_track_d[b] = cut_lo_q[b] ? TrkPass : TrkIdle;
+          d.sweep      = SwEarlyA;
+          sweep_length = 7'(PartialLength);
+          if (cut_lo_q != '0 && q.target_starve == 4'd15) begin
             unresolved_d = unresolved_q | open_side | cut_lo_q;
-            state_d      = StPartialEarlyScan;
+            d.state      = StPartialEarlyScan;
           end else if (cut_lo_q != '0) begin
-            state_d = StSweep;
+            d.state = StSweep;
           end else begin
-            state_d = StPartialEarlyScan;
+            d.state = StPartialEarlyScan;
           end
         end else begin
           unresolved_d = unresolved_q | open_side;
-          state_d      = StFinal;
+          d.state      = StFinal;
         end
       end
 
@@ -940,69 +919,70 @@ module rd_train
         logic [6:0]        spread, spread_late, spread_early;
         fits         = 1'b1;
         spread       = '0;
-        fits_late    = delta_late_ok_q && target_starve_q != 4'd0;
-        fits_early   = delta_early_ok_q && target_starve_q != 4'd15;
+        fits_late    = q.delta_late_ok && q.target_starve != 4'd0;
+        fits_early   = q.delta_early_ok && q.target_starve != 4'd15;
         spread_late  = '0;
         spread_early = '0;
-        for (int lane = 0; lane < Lanes; lane++) begin
-          if (final_code[lane] < 0 || final_code[lane] > 63) fits = 1'b0;
-          if (off_centre(final_code[lane]) > spread) spread = off_centre(final_code[lane]);
-          moved = final_code[lane] - $signed({3'd0, delta_late_q});
+        for (int b = 0; b < Bits; b++) begin
+          if (final_code[b] < 0 || final_code[b] > 63) fits = 1'b0;
+          if (off_centre(final_code[b]) > spread) spread = off_centre(final_code[b]);
+          moved = final_code[b] - $signed({3'd0, q.delta_late});
           if (moved < 0 || moved > 63) fits_late = 1'b0;
           if (off_centre(moved) > spread_late) spread_late = off_centre(moved);
-          moved = final_code[lane] + $signed({3'd0, delta_early_q});
+          moved = final_code[b] + $signed({3'd0, q.delta_early});
           if (moved < 0 || moved > 63) fits_early = 1'b0;
           if (off_centre(moved) > spread_early) spread_early = off_centre(moved);
         end
-        starve_d = target_starve_q;
-        dcd_d    = target_dcd_q;
-        for (int lane = 0; lane < Lanes; lane++) deskew_d[lane] = final_code[lane][5:0];
+        d.starve = q.target_starve;
+        d.dcd    = q.target_dcd;
+        for (int b = 0; b < Bits; b++) deskew_d[b] = final_code[b][5:0];
         use_late  = fits_late && (!fits || spread_late + 7'd4 <= spread) &&
                     (!fits_early || spread_late <= spread_early);
         use_early = !use_late && fits_early && (!fits || spread_early + 7'd4 <= spread);
-        state_d = StDone;
+
+        d.state = StDone;
         if (!width_found) begin
-          error_d = ErrDeskewShift;
-          state_d = StFail;
+          d.error = ErrDeskewShift;
+          d.state = StFail;
         end else if (use_late) begin
-          starve_d = target_starve_q - 4'd1;
-          for (int lane = 0; lane < Lanes; lane++) begin
-            deskew_d[lane] = 6'(final_code[lane] - $signed({3'd0, delta_late_q}));
+          d.starve = q.target_starve - 4'd1;
+          for (int b = 0; b < Bits; b++) begin
+            deskew_d[b] = 6'(final_code[b] - $signed({3'd0, q.delta_late}));
           end
         end else if (use_early) begin
-          starve_d = target_starve_q + 4'd1;
-          for (int lane = 0; lane < Lanes; lane++) begin
-            deskew_d[lane] = 6'(final_code[lane] + $signed({3'd0, delta_early_q}));
+          d.starve = q.target_starve + 4'd1;
+          for (int b = 0; b < Bits; b++) begin
+            deskew_d[b] = 6'(final_code[b] + $signed({3'd0, q.delta_early}));
           end
         end else if (!fits) begin
-          error_d = ErrDeskewRange;
-          state_d = StFail;
+          d.error = ErrDeskewRange;
+          d.state = StFail;
         end
-        if (state_d == StDone) done_d = 1'b1;
+        if (d.state == StDone) d.done = 1'b1;
       end
 
-      default: state_d = StFail;
+      default: d.state = StFail;
     endcase
 
     // time-out of the step in progress
-    if (step_over && state_d != StDone && state_d != StFail && state_q != StIdle &&
-        state_q != StDone && state_q != StFail) begin
-      unique case (step_q)
-        StepGate:   error_d = ErrGateTimeout;
-        StepCoarse: error_d = ErrCoarseTimeout;
-        default:    error_d = ErrDeskewTimeout;
+    if (step_over && d.state != StDone && d.state != StFail && q.state != StIdle &&
+        q.state != StDone && q.state != StFail) begin
+      unique case (q.step)
+        StepGate:   d.error = ErrGateTimeout;
+        StepCoarse: d.error = ErrCoarseTimeout;
+        default:    d.error = ErrDeskewTimeout;
       endcase
-      state_d = StFail;
+      d.state = StFail;
     end
 
     // failure leaves the byte at mid codes with the gate closed
-    if (state_d == StFail && state_q != StFail) begin
-      done_d   = 1'b1;
-      fail_d   = 1'b1;
-      wide_d   = 1'b0;
-      starve_d = StarveMid;
-      dcd_d    = DcdMid;
-      deskew_d = {Lanes{DeskewMid}};
+    if (d.state == StFail && q.state != StFail) begin
+      d.done   = 1'b1;
+      d.fail   = 1'b1;
+      d.wide   = 1'b0;
+      d.starve = StarveMid;
+      d.dcd    = DcdMid;
+      deskew_d = {Bits{DeskewMid}};
     end
   end
 
@@ -1012,117 +992,61 @@ module rd_train
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      state_q         <= StIdle;
-      sweep_q         <= SwCoarse;
-      step_q          <= StepIdle;
-      error_q         <= ErrNone;
-      sweep_len_q     <= '0;
-      issue_q         <= '0;
-      apply_q         <= '0;
-      result_q        <= '0;
-      timer_q         <= '0;
-      stop_q          <= 1'b0;
-      count_q         <= '0;
-      step_cycles_q   <= '0;
-      clocks_q        <= '0;
-      gate_slot_q     <= 5'd1;
-      verify_q        <= '0;
-      done_q          <= 1'b0;
-      fail_q          <= 1'b0;
-      split_q         <= 1'b0;
-      wide_q          <= 1'b0;
-      starve_q        <= StarveMid;
-      target_starve_q <= StarveMid;
-      probe_starve_q  <= StarveMid;
-      dcd_q           <= DcdMid;
-      target_dcd_q    <= DcdMid;
-      deskew_q        <= {Lanes{DeskewMid}};
-      even_mask_q     <= '0;
-      odd_mask_q      <= '0;
-      late_track_q    <= '0;
-      early_track_q   <= '0;
-      late_in_q       <= '0;
-      late_out_q      <= '0;
-      early_in_q      <= '0;
-      early_out_q     <= '0;
-      extend_q        <= '0;
-      run_on_q        <= '0;
-      run_lo_q        <= '0;
-      best_lo_q       <= '0;
-      best_hi_q       <= '0;
-      best_len_q      <= '0;
-      runs_q          <= '0;
-      part_track_q    <= '0;
-      part_error_q    <= '0;
-      part_cut_q      <= '0;
-      unresolved_q    <= '0;
-      shift_step_q    <= 3'd1;
-      delta_late_q    <= '0;
-      delta_early_q   <= '0;
-      delta_late_ok_q <= 1'b0;
-      delta_early_ok_q <= 1'b0;
-      shift_q         <= '0;
-      found_q         <= '0;
-      cut_hi_q        <= '0;
-      cut_lo_q        <= '0;
-      confirm_q       <= '0;
-      vconfirm_q      <= '0;
+      q             <= regs_reset();
+      deskew_q      <= {Bits{DeskewMid}};
+      even_mask_q   <= '0;
+      odd_mask_q    <= '0;
+      late_track_q  <= '0;
+      early_track_q <= '0;
+      late_in_q     <= '0;
+      late_out_q    <= '0;
+      early_in_q    <= '0;
+      early_out_q   <= '0;
+      extend_q      <= '0;
+      run_on_q      <= '0;
+      run_lo_q      <= '0;
+      best_lo_q     <= '0;
+      best_hi_q     <= '0;
+      best_len_q    <= '0;
+      runs_q        <= '0;
+      part_track_q  <= '0;
+      part_error_q  <= '0;
+      part_cut_q    <= '0;
+      unresolved_q  <= '0;
+      shift_q       <= '0;
+      found_q       <= '0;
+      cut_hi_q      <= '0;
+      cut_lo_q      <= '0;
+      confirm_q     <= '0;
+      vconfirm_q    <= '0;
     end else begin
-      state_q         <= state_d;
-      sweep_q         <= sweep_d;
-      step_q          <= step_d;
-      error_q         <= error_d;
-      sweep_len_q     <= sweep_len_d;
-      issue_q         <= issue_d;
-      apply_q         <= apply_d;
-      result_q        <= result_d;
-      timer_q         <= timer_d;
-      stop_q          <= stop_d;
-      count_q         <= count_d;
-      step_cycles_q   <= step_cycles_d;
-      clocks_q        <= clocks_d;
-      gate_slot_q     <= gate_slot_d;
-      verify_q        <= verify_d;
-      done_q          <= done_d;
-      fail_q          <= fail_d;
-      split_q         <= split_d;
-      wide_q          <= wide_d;
-      starve_q        <= starve_d;
-      target_starve_q <= target_starve_d;
-      probe_starve_q  <= probe_starve_d;
-      dcd_q           <= dcd_d;
-      target_dcd_q    <= target_dcd_d;
-      deskew_q        <= deskew_d;
-      even_mask_q     <= even_mask_d;
-      odd_mask_q      <= odd_mask_d;
-      late_track_q    <= late_track_d;
-      early_track_q   <= early_track_d;
-      late_in_q       <= late_in_d;
-      late_out_q      <= late_out_d;
-      early_in_q      <= early_in_d;
-      early_out_q     <= early_out_d;
-      extend_q        <= extend_d;
-      run_on_q        <= run_on_d;
-      run_lo_q        <= run_lo_d;
-      best_lo_q       <= best_lo_d;
-      best_hi_q       <= best_hi_d;
-      best_len_q      <= best_len_d;
-      runs_q          <= runs_d;
-      part_track_q    <= part_track_d;
-      part_error_q    <= part_error_d;
-      part_cut_q      <= part_cut_d;
-      unresolved_q    <= unresolved_d;
-      shift_step_q    <= shift_step_d;
-      delta_late_q    <= delta_late_d;
-      delta_early_q   <= delta_early_d;
-      delta_late_ok_q <= delta_late_ok_d;
-      delta_early_ok_q <= delta_early_ok_d;
-      shift_q         <= shift_d;
-      found_q         <= found_d;
-      cut_hi_q        <= cut_hi_d;
-      cut_lo_q        <= cut_lo_d;
-      confirm_q       <= confirm_d;
-      vconfirm_q      <= vconfirm_d;
+      q             <= d;
+      deskew_q      <= deskew_d;
+      even_mask_q   <= even_mask_d;
+      odd_mask_q    <= odd_mask_d;
+      late_track_q  <= late_track_d;
+      early_track_q <= early_track_d;
+      late_in_q     <= late_in_d;
+      late_out_q    <= late_out_d;
+      early_in_q    <= early_in_d;
+      early_out_q   <= early_out_d;
+      extend_q      <= extend_d;
+      run_on_q      <= run_on_d;
+      run_lo_q      <= run_lo_d;
+      best_lo_q     <= best_lo_d;
+      best_hi_q     <= best_hi_d;
+      best_len_q    <= best_len_d;
+      runs_q        <= runs_d;
+      part_track_q  <= part_track_d;
+      part_error_q  <= part_error_d;
+      part_cut_q    <= part_cut_d;
+      unresolved_q  <= unresolved_d;
+      shift_q       <= shift_d;
+      found_q       <= found_d;
+      cut_hi_q      <= cut_hi_d;
+      cut_lo_q      <= cut_lo_d;
+      confirm_q     <= confirm_d;
+      vconfirm_q    <= vconfirm_d;
     end
   end
 
@@ -1130,17 +1054,17 @@ module rd_train
   // Outputs
   // ----------------------------------------------------------------------
 
-  assign wide_o        = wide_q;
-  assign gate_slot_o   = gate_slot_q;
-  assign starve_o      = starve_q;
-  assign dcd_o         = dcd_q;
+  assign wide_o        = q.wide;
+  assign gate_slot_o   = q.gate_slot;
+  assign starve_o      = q.starve;
+  assign dcd_o         = q.dcd;
   assign deskew_o      = deskew_q;
-  assign busy_o        = (state_q != StIdle) && (state_q != StDone) && (state_q != StFail);
-  assign done_o        = done_q;
-  assign fail_o        = fail_q;
-  assign step_o        = step_q;
-  assign error_o       = error_q;
-  assign split_o       = split_q;
-  assign word_clocks_o = clocks_q;
+  assign busy_o        = (q.state != StIdle) && (q.state != StDone) && (q.state != StFail);
+  assign done_o        = q.done;
+  assign fail_o        = q.fail;
+  assign step_o        = q.step;
+  assign error_o       = q.error;
+  assign split_o       = q.split;
+  assign word_clocks_o = q.clocks;
 
 endmodule

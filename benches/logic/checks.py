@@ -8,7 +8,7 @@ BURST_BITS = 32
 
 
 def window_ps(timing, skew_ps, starve, dcd):
-    """Data-path delay span over which every bit of a burst lies in the eye, for one lane."""
+    """Data-path delay span over which every bit of a burst lies in the eye, for one bit."""
     early, late = timing["eye_ps"]
     strobe = [capture.sample_position_ps(timing, 0.0, starve, dcd, 0, bit) + data_ps(timing, 0)
               for bit in range(BURST_BITS)]
@@ -20,7 +20,7 @@ def data_ps(timing, code):
 
 
 def centring_errors_ps(timing, skews_ps, starve, dcd, deskew):
-    """Trained data delay of each lane less the centre of its whole-burst window."""
+    """Trained data delay of each bit less the centre of its whole-burst window."""
     errors = []
     for skew, code in zip(skews_ps, deskew):
         low, high = window_ps(timing, skew, starve, dcd)

@@ -6,7 +6,7 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, ReadOnly, RisingEdge, Timer
 
-from benches.logic.lane_model import LANES, WCLK_PS, LaneModel
+from benches.logic.lane_model import BITS, WCLK_PS, LaneModel
 
 ADDR_CTRL        = 0x00
 ADDR_STATUS      = 0x01
@@ -80,7 +80,7 @@ async def train(dut, model, limit=CYCLE_LIMIT):
         "word_clocks": clocks,
         "starve": trained & 0xF,
         "dcd": (trained >> 4) & 0x7,
-        "deskew": [(deskew >> (6 * lane)) & 0x3F for lane in range(LANES)],
+        "deskew": [(deskew >> (6 * bit)) & 0x3F for bit in range(BITS)],
         "gate_slot": (trained >> 8) & 0x1F,
         "code_changes": model.code_changes,
     }

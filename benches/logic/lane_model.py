@@ -12,7 +12,7 @@ from cocotb.simtime import get_sim_time
 from model import capture
 from model.stimulus import prbs7
 
-LANES           = 8
+BITS            = 8
 BURST_BITS      = 32
 WCLK_PS         = 8000
 READ_LATENCY_PS = 16000    # read command to the first DQS edge at the pad, before the phase
@@ -22,15 +22,15 @@ DIVIDER_PS      = 60       # falling edge at the clock pins to rck
 RCK_HIGH_PS     = 2000
 
 
-def lane_seed(lane):
-    """PRBS7 state after 16 * lane bits from 0x7F, as the RTL seeds each lane."""
+def bit_seed(bit):
+    """PRBS7 state after 16 * bit steps from 0x7F, as the RTL seeds each bit."""
     state = 0x7F
-    for _ in range(16 * lane):
+    for _ in range(16 * bit):
         state = ((state << 1) | (((state >> 6) ^ (state >> 5)) & 1)) & 0x7F
     return state
 
 
-SEEDS = [lane_seed(lane) for lane in range(LANES)]
+SEEDS = [bit_seed(bit) for bit in range(BITS)]
 
 
 class ModelError(RuntimeError):
@@ -39,12 +39,12 @@ class ModelError(RuntimeError):
 
 class LaneModel:
     """Closes the RTL's loops through the capture rule. Each read command becomes a BL32 burst of
-    PRBS7 a lane, with a static preamble and the 1.5 tCK postamble; each strobe edge passes the
-    gate or not, counts in the divider and samples every lane, and each load drives q and rck."""
+    PRBS7 a bit, with a static preamble and the 1.5 tCK postamble; each strobe edge passes the
+    gate or not, counts in the divider and samples every bit, and each load drives q and rck."""
 
     def __init__(self, dut, timing, skews_ps, phase_ps=0.0, strobe=True, record=False):
-        if len(skews_ps) != LANES:
-            raise ModelError(f"a byte needs {LANES} skews, not {len(skews_ps)}")
+        if len(skews_ps) != BITS:
+            raise ModelError(f"a byte needs {BITS} skews, not {len(skews_ps)}")
         self.dut = dut
         self.timing = timing
         self.skews_ps = [float(skew) for skew in skews_ps]
@@ -59,7 +59,7 @@ class LaneModel:
         self.edges = []               # (gate time, burst start, UI index) still to come
         self.closed_since = None
         self.count = 0
-        self.history = [deque([0] * 8, maxlen=8) for _ in range(LANES)]
+        self.history = [deque([0] * 8, maxlen=8) for _ in range(BITS)]
         self.burst_codes = {}
         self.pending_rck = False
         self.code_changes = 0
@@ -99,14 +99,14 @@ class LaneModel:
         passed = None
         if int(burst.result_valid_o.value):
             passed = bin(int(burst.even_pass_o.value) & int(burst.odd_pass_o.value)).count("1")
-        self.trace.append({"wclk": now // WCLK_PS, "step": int(self.dut.u_train.step_q.value),
+        self.trace.append({"wclk": now // WCLK_PS, "step": int(self.dut.u_train.step_o.value),
                            "starve": codes[0], "dcd": codes[1], "deskew": list(codes[2]), "passed": passed})
 
     def _codes(self):
         dut = self.dut
         deskew = int(dut.deskew_o.value)
         return (int(dut.starve_o.value), int(dut.dcd_o.value),
-                tuple((deskew >> (6 * lane)) & 0x3F for lane in range(LANES)))
+                tuple((deskew >> (6 * bit)) & 0x3F for bit in range(BITS)))
 
     def _schedule(self, command_ps):
         if not self.strobe:
@@ -140,23 +140,23 @@ class LaneModel:
                 self.count += 1
                 if self.count >= 5 and (self.count - 1) % 4 == 0:
                     word = 0
-                    for lane in range(LANES):
-                        for position, bit in enumerate(self.history[lane]):
-                            word |= bit << (8 * lane + position)
+                    for bit in range(BITS):
+                        for position, value in enumerate(self.history[bit]):
+                            word |= value << (8 * bit + position)
                     cocotb.start_soon(self._drive_q(pins_ps, word))
                     self.pending_rck = True
             elif self.pending_rck:
                 self.pending_rck = False
                 cocotb.start_soon(self._drive_rck(pins_ps + DIVIDER_PS))
 
-            for lane in range(LANES):
-                self.history[lane].append(self._sample(lane, starve, dcd, deskew[lane], index))
+            for bit in range(BITS):
+                self.history[bit].append(self._sample(bit, starve, dcd, deskew[bit], index))
 
-    def _sample(self, lane, starve, dcd, deskew, index):
-        position = capture.sample_position_ps(self.timing, self.skews_ps[lane], starve, dcd, deskew, index)
+    def _sample(self, bit, starve, dcd, deskew, index):
+        position = capture.sample_position_ps(self.timing, self.skews_ps[bit], starve, dcd, deskew, index)
         offset = capture.bit_offset(self.timing, position)
         if offset is not None and 0 <= index + offset < BURST_BITS:
-            return self.bits[lane][index + offset]
+            return self.bits[bit][index + offset]
         return self.rng.getrandbits(1)
 
     # --------------------------------------------------------------------

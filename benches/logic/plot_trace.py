@@ -45,8 +45,8 @@ def plot(trace, result, path):
     codes.step(clocks, [row["dcd"] for row in rows], where="post", label="dcd")
     codes.set_ylabel("strobe code")
     codes.legend(loc="center right", fontsize=8)
-    for lane in range(8):
-        deskew.step(clocks, [row["deskew"][lane] for row in rows], where="post", linewidth=0.8)
+    for bit in range(8):
+        deskew.step(clocks, [row["deskew"][bit] for row in rows], where="post", linewidth=0.8)
     deskew.set_ylabel("deskew code")
     results = [(clock, row["passed"]) for clock, row in zip(clocks, rows) if row["passed"] is not None]
     passed.plot([clock for clock, _ in results], [count for _, count in results], ".", markersize=3)

@@ -16,9 +16,9 @@ if str(ROOT) not in sys.path:
 
 from model import capture  # noqa: E402
 
-SOURCES  = ["rd_pkg.sv", "sync_2ff.sv", "rd_fifo.sv", "rd_burst.sv", "rd_train.sv", "rd_regs.sv", "rd_logic.sv"]
+SOURCES  = ["rd_pkg.sv", "sync_2ff.sv", "rd_fifo.sv", "rd_burst.sv", "rd_sweep.sv", "rd_train.sv", "rd_regs.sv", "rd_logic.sv"]
 TOPLEVEL = "rd_logic"
-LANES    = 8
+BITS     = 8
 NAME     = re.compile(r"^[A-Za-z0-9_.+-]+$")
 
 
@@ -74,8 +74,8 @@ def _cases(cases):
         name, skews = entry
         if not isinstance(name, str) or not NAME.match(name):
             raise TrainError(f"case name {name!r} must be letters, digits and _.+- only")
-        if not isinstance(skews, (list, tuple)) or len(skews) != LANES:
-            raise TrainError(f"case {name} needs {LANES} skews, bit 0 first")
+        if not isinstance(skews, (list, tuple)) or len(skews) != BITS:
+            raise TrainError(f"case {name} needs {BITS} skews, bit 0 first")
         for skew in skews:
             if isinstance(skew, bool) or not isinstance(skew, (int, float)) or skew != skew:
                 raise TrainError(f"case {name} has a skew that is not a number: {skew!r}")
@@ -128,8 +128,8 @@ def parse_case(text):
         skews = [float(value) for value in values.split(",")]
     except ValueError:
         raise argparse.ArgumentTypeError(f"case {text!r} is not NAME:s0,...,s7 in ps") from None
-    if not name or len(skews) != LANES:
-        raise argparse.ArgumentTypeError(f"case {text!r} is not NAME:s0,...,s7 with {LANES} skews")
+    if not name or len(skews) != BITS:
+        raise argparse.ArgumentTypeError(f"case {text!r} is not NAME:s0,...,s7 with {BITS} skews")
     return name, skews
 
 

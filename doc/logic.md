@@ -12,9 +12,10 @@ The modules are listed below.
 | `rd_fifo` | 8:16 asynchronous FIFO, eight entries of 16 bits a bit, one write pointer for the byte |
 | `sync_2ff` | Two-flop synchroniser, the only clock-domain crossing |
 | `rd_burst` | Read command pipe, `gate_en`, burst windows, PRBS7 checker and read-gap flag |
-| `rd_train` | Training sequencer (gate, coarse centring, per-bit deskew) |
+| `rd_train` | Training sequencer (gate, coarse centring, per-bit deskew), probe codes and results of each sweep |
+| `rd_sweep` | Burst pacing of a training sweep: one burst every five word clocks, probe and result counts, end of sweep |
 | `rd_regs` | Register block and error counters |
-| `rd_pkg` | Lane seeds, code defaults, status and error codes, PRBS7 and Gray helpers |
+| `rd_pkg` | Byte width, PRBS7 seed of each bit, code defaults, status and error codes, PRBS7 and Gray helpers |
 
 Training bursts are BL32, so each bit delivers two 16-bit words a burst. Every bit sends PRBS7 (x^7 + x^6 + 1) restarted for each burst from its own seed, the register state 16 × bit steps after 7'h7F (7'h7F, 7'h0C, 7'h72, 7'h6A, 7'h0E, 7'h5A, 7'h46, 7'h73). The nth word read in a burst is compared with the nth word sent, so a capture one UI off fails, and a word that moves by a word clock with the strobe phase is still matched.
 
@@ -52,7 +53,7 @@ The register map is given below. Writes take effect on the next rising edge of `
 | 0x01 | STATUS | RO | [0] busy, [1] done, [2] fail, [4:3] step, [8:5] error code, [9] gap flag, [10] split pass region |
 | 0x02 | TRAINED | RO | [3:0] starve, [6:4] dcd, [12:8] gate slot |
 | 0x03 to 0x0A | DESKEW0 to DESKEW7 | RO | [5:0] trained deskew code of bit 0 to 7 |
-| 0x0B | OVR_STROBE | RW | [3:0] starve, [6:4] dcd, [12:8] gate slot (0 reads as 1) |
+| 0x0B | OVR_STROBE | RW | [3:0] starve, [6:4] dcd, [12:8] gate slot 1 to 31 (0 reads as 1) |
 | 0x0C to 0x13 | OVR_DESKEW0 to 7 | RW | [5:0] override deskew code |
 | 0x14 to 0x1B | ERRORS0 to 7 | RO | Bit errors of each bit in checked controller reads, saturating at 65535; a missing word counts 16 |
 | 0x1C | WORD_CLOCKS | RO | [11:0] word clocks of the last training |
@@ -63,7 +64,7 @@ The step field is 0 for idle, 1 for gate, 2 for coarse centring and 3 for deskew
 
 ### 4.1 8:16 FIFO
 
-Each rck writes 8 bits of every lane. The write side holds the first word of each pair and writes a 16-bit entry on the second rck, so the first word of a burst always lands in bits 7:0. The pair phase is held in reset while `gate_en_o` is low, as the divider is, because rck stops between bursts and the write side has no clock to realign itself. The Gray write pointer crosses to `wclk` through `sync_2ff`, and the read side pops one entry a word clock. The read side drains at the rate the write side fills, so the FIFO has no full flag.
+Each rck writes the 8-bit demux word of every bit. The write side holds the first word of each pair and writes a 16-bit entry on the second rck, so the first word of a burst always lands in bits 7:0. The pair phase is held in reset while `gate_en_o` is low, as the divider is, because rck stops between bursts and the write side has no clock to realign itself. The Gray write pointer crosses to `wclk` through `sync_2ff`, and the read side pops one entry a word clock. The read side drains at the rate the write side fills, so the FIFO has no full flag.
 
 ### 4.2 Gate and Windows
 
@@ -77,7 +78,7 @@ Reads that are not seamless need at least three idle word clocks between bursts,
 
 ### 5.1 Steps and Budgets
 
-The sequencer runs the steps below in order. Each step has its own word-clock time-out, and every loop in it is bounded by a count, so training never hangs. A training burst is issued every five word clocks (the burst and the three-word-clock gap), and results return in order while later bursts are in flight.
+The sequencer runs the steps below in order. Each step has its own word-clock time-out, and every loop in it is bounded by a count, so training never hangs. Within a sweep, `rd_sweep` issues a training burst every five word clocks (the burst and the three-word-clock gap), and results return in order while later bursts are in flight. A sweep ends on the word clock that returns the last burst it issued.
 
 | Step | Method | Time-out (wclk) |
 |---|---|---|
@@ -152,7 +153,9 @@ Two cases miss the centring rule and are counted as failures. In phase_6000 on t
 
 ### 6.2 Reset Test and Checks
 
-The reset test (`benches/logic/tb_reset.sv`) holds reset for four word clocks, releases it, and reads every output and all 32 register addresses during and after reset. It found no unknown output. `make lint` runs `verilator --lint-only -Wall` with no warning. `make synth` reads the RTL with Yosys `read_slang`, synthesises it and fails on any latch or logic loop, since `read_slang` turns an incomplete `always_comb` into a loop. It gives 26,138 generic cells, 1,024 of them the FIFO's storage flops. The trainer (`benches/logic/train.py`) trains a list of skew cases on any timing file, one Icarus run a case, in about 1 CPU second a case.
+The reset test (`benches/logic/tb_reset.sv`) holds reset for four word clocks, releases it, and reads every output and all 32 register addresses during and after reset. It found no unknown output.
+
+The checks in `tests/test_logic_rtl.py` run on the module list of `benches/logic/train.py`, which must name every file in `rtl/`. Verilator (`verilator --lint-only -Wall`) reports no warning. Yosys reads the RTL with `read_slang`, synthesises it and fails on any latch or logic loop, since `read_slang` turns an incomplete `always_comb` into a loop. It gives 29,521 generic cells, 1,024 of them the FIFO's storage flops. The trainer (`benches/logic/train.py`) trains a list of skew cases on any timing file, one Icarus run a case, in about 1 CPU second a case.
 
 ### 6.3 Limits
 
