@@ -13,11 +13,12 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.logic import train  # noqa: E402
+from benches.logic import checks, run, train  # noqa: E402
 from model import capture  # noqa: E402
 
 CASES  = ROOT / "tests" / "cases"
 TIMING = CASES / "timing_first_lane_tt.json"
+FAST   = CASES / "timing_trial_fast.json"
 
 
 def command(*arguments, env=None):
@@ -37,6 +38,29 @@ def test_zero_skew_trains_near_mid_code(tmp_path):
     # windows at starve 13 span deskew 15 to 49 with the first fall 49 ps short
     assert case["starve"] == 13
     assert all(29 <= code <= 34 for code in case["deskew"])
+
+
+def test_mixed_sets_train_within_10_ps_on_fast_trial(tmp_path):
+    # ended 20.4 and 18.8 ps off when the final starve move took the delta of the unconfirmed shift
+    timing = capture.load_timing(FAST)
+    cases = [("mixed_a", [-120.0, 120.0, -150.0, -30.0, 0.0, -75.0, -30.0, 75.0]),
+             ("mixed_b", [30.0, -75.0, 75.0, -150.0, -120.0, 150.0, -120.0, 30.0])]
+    for case in train.train(timing, cases, tmp_path)["cases"]:
+        assert case["done"] and not case["fail"], case
+        errors = checks.centring_errors_ps(timing, case["skews_ps"], case["starve"], case["dcd"], case["deskew"])
+        assert max(abs(error) for error in errors) <= 10.0, (case["name"], errors)
+
+
+def test_top_override_slot_reads_cleanly(tmp_path):
+    simulator, build = train.runner(tmp_path)
+    report = tmp_path / "report.jsonl"
+    train.run_module(simulator, build, "benches.logic.bench", tmp_path, "top_slot",
+                     {"LOGIC_TIMING": str(TIMING), "LOGIC_REPORT": str(report), "LOGIC_FULL": "1"},
+                     testcase="top_slot")
+    records = [json.loads(line) for line in report.read_text().splitlines()]
+    assert [record["case"] for record in records] == ["top_slot"]
+    assert all(records[0]["checks"].values()), records[0]
+    assert records[0]["figures"]["bursts"] == 1 and records[0]["figures"]["errors"] == 0
 
 
 def test_cli_writes_each_case(tmp_path):
@@ -75,6 +99,12 @@ def test_case_with_seven_skews(tmp_path):
         train.train(capture.load_timing(TIMING), [("short", [0.0] * 7)], tmp_path)
 
 
+def test_settled_option_is_gone(tmp_path):
+    run = command("--timing", str(TIMING), "--case", "zero:0,0,0,0,0,0,0,0", "--settled",
+                  "--dir", str(tmp_path), "--out", str(tmp_path / "r.json"))
+    assert run.returncode != 0 and "unrecognized arguments: --settled" in run.stderr
+
+
 def test_without_icarus(tmp_path):
     path = os.pathsep.join(part for part in os.environ["PATH"].split(os.pathsep)
                            if not (Path(part) / "iverilog").exists())
@@ -97,3 +127,20 @@ def test_extreme_skews_train_on_trial_tables(tmp_path, corner):
     for case in train.train(timing, EXTREMES, tmp_path)["cases"]:
         assert case["done"] and not case["fail"], case
         assert case["word_clocks"] <= 2048
+
+
+# ------------------------------------------------------------------------
+# Bench figures
+# ------------------------------------------------------------------------
+
+def test_summary_counts_failed_checks_and_missing_records(capsys):
+    records = [{"case": "zero", "checks": {"ended": True, "centred": False},
+                "figures": {"error": 0, "word_clocks": 700, "dcd": 6, "centring_errors_ps": [12.5, -3.0]}},
+               {"case": "no_strobe", "checks": {"ended": True, "fail_flag": True},
+                "figures": {"error": 1, "word_clocks": 42}}]
+    failures, trained = run.summary("tt", ["zero", "no_strobe", "lost"], 0, records)
+    printed = capsys.readouterr().out
+    assert failures == 2 and len(trained) == 1
+    for line in ("tt_cases = 3", "tt_failures = 2", "tt_worst_word_clocks = 700", "tt_worst_centring_ps = 12.5",
+                 "tt_dcd_min = 6", "tt_dcd_max = 6"):
+        assert line in printed.splitlines()

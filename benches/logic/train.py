@@ -51,12 +51,12 @@ def runner(folder):
     return simulator, build
 
 
-def run_module(simulator, build, module, folder, name, environment):
+def run_module(simulator, build, module, folder, name, environment, testcase=None):
     log = Path(folder) / f"{name}.log"
     try:
         simulator.test(test_module=module, hdl_toplevel=TOPLEVEL, build_dir=build, test_dir=folder,
-                       seed=capture.SEED, extra_env=environment, results_xml=str(Path(folder) / f"{name}.xml"),
-                       log_file=log)
+                       testcase=testcase, seed=capture.SEED, extra_env=environment,
+                       results_xml=str(Path(folder) / f"{name}.xml"), log_file=log)
     except Exception as error:
         raise TrainError(f"the cocotb run {name} failed ({error}); see {log}") from None
     return log
