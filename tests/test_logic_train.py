@@ -135,7 +135,8 @@ def test_extreme_skews_train_on_trial_tables(tmp_path, corner):
 
 def test_summary_counts_failed_checks_and_missing_records(capsys):
     records = [{"case": "zero", "checks": {"ended": True, "centred": False},
-                "figures": {"error": 0, "word_clocks": 700, "dcd": 6, "centring_errors_ps": [12.5, -3.0]}},
+                "figures": {"error": 0, "fail": False, "word_clocks": 700, "dcd": 6,
+                            "centring_errors_ps": [12.5, -3.0]}},
                {"case": "no_strobe", "checks": {"ended": True, "fail_flag": True},
                 "figures": {"error": 1, "word_clocks": 42}}]
     failures, trained = run.summary("tt", ["zero", "no_strobe", "lost"], 0, records)

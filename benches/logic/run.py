@@ -26,7 +26,7 @@ TIMINGS = {
     "trial_slow": CASES / "timing_trial_slow.json",
     "trial_fast": CASES / "timing_trial_fast.json",
 }
-FULL    = "tt"
+FULL    = "tt"     # also runs the failing cases, the phase sweep and the top slot
 UNKNOWN = re.compile(r"^unknown_outputs = (\d+)$", re.MULTILINE)
 
 
@@ -97,8 +97,10 @@ def summary(label, names, crashed, records):
         print(f"{label}_worst_word_clocks = {max(figures['word_clocks'] for figures in trained)}")
         print(f"{label}_worst_centring_ps = "
               f"{max(abs(error) for figures in trained for error in figures['centring_errors_ps']):.1f}")
-        print(f"{label}_dcd_min = {min(figures['dcd'] for figures in trained)}")
-        print(f"{label}_dcd_max = {max(figures['dcd'] for figures in trained)}")
+    dcd = [figures["dcd"] for figures in trained if not figures["fail"]]
+    if dcd:
+        print(f"{label}_dcd_min = {min(dcd)}")
+        print(f"{label}_dcd_max = {max(dcd)}")
     return failures, trained
 
 

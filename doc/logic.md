@@ -139,7 +139,7 @@ A trained bit is centred if its data-path delay lies within 10 ps of the centre 
 | phase_0 to phase_7000 | rck phase 0 to 7 ns in 1 ns steps, four and four at odd ns | trains, centred; a read pair at 3 idle word clocks unflagged, error-free and compared whole, at 2 flagged |
 | top_slot | all 0 | after training, one checked read with override gate slot 31 and the DRAM 30 word clocks later compares one whole burst without error |
 
-The bench results are given below, from the model. The whole bench, with the reset test, took 35 CPU seconds (`logic_cpu_seconds`).
+The bench results are given below, from the model. The whole bench, with the reset test, took 25 to 39 CPU seconds (`logic_cpu_seconds`) in five runs on an eight-core machine shared with other work. The dcd range covers the trainings that ended without the fail flag.
 
 | Figure | tt | Slow trial | Fast trial |
 |---|---|---|---|
