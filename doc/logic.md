@@ -96,7 +96,7 @@ A bit's window is combined from the sweep and the extension in a coordinate of d
 
 The sweep records the longest pass run of each bit (both even and odd bits passing). Runs shorter than four codes do not count towards the split flag. Each visible edge is then probed five more times at its four innermost codes, and the edge moves in past the last code that failed, because a burst whose only bits outside the eye are the first strobe cycles reads right by chance about half the time.
 
-A window cut at code 63 is swept again at one starve code earlier. The shift of its visible edge gives the strobe shift in deskew codes, and the hidden edge found there, moved back by that shift, completes the window. A window cut at code 0 is treated the same way one starve code later. Every bit of a partial sweep sees the same strobe shift, so each takes the smallest shift any of them measured, since chance passes past a ragged edge only lengthen a count. Both edges found at the shifted strobe are probed five more times at their four innermost codes, as the main sweep's edges are, and the shift is taken again as the smallest over the bits. A hidden edge not found needs no probing, and the sweep goes on at once. A window still cut after that is placed from its visible edge and the width of a whole window of the same sweep, since every bit's window has the same width at one strobe setting. Where no window of the byte is whole, as at fast where a window spans about 52 of the 64 deskew codes and skews of ±150 ps cut every window, the side is swept again four starve codes away (about 150 ps at fast), starting three measured strobe shifts in from the main sweep's edge so that it does not pay a burst for every code of the shift. When the byte's centres do not all fit codes 0 to 63, or sit four codes further from mid than they would one starve code over, starve moves that code and every deskew code moves by the smallest strobe shift a bit measured there.
+A window cut at code 63 is swept again at one starve code earlier. The shift of its visible edge gives the strobe shift in deskew codes, and the hidden edge found there, moved back by that shift, completes the window. A window cut at code 0 is treated the same way one starve code later. Every bit of a partial sweep sees the same strobe shift, so each takes the smallest shift any of them measured, since chance passes past a ragged edge only lengthen a count. Both edges found at the shifted strobe are probed five more times at their four innermost codes, as the main sweep's edges are, and the shift is taken again as the smallest over the bits. A hidden edge not found needs no probing, and the sweep goes on at once. A window still cut after that is placed from its visible edge and the width of a whole window of the same sweep, since every bit's window has the same width at one strobe setting. Where no window of the byte is whole, as at fast where a window spans about 52 of the 64 deskew codes and skews of ±150 ps cut every window, the side is swept again four starve codes away (about 150 ps at fast), starting three measured strobe shifts in from the main sweep's edge so that it does not pay a burst for every code of the shift. When the byte's centres do not all fit codes 0 to 63, or sit four codes further from mid than they would one starve code over, starve moves that code and every deskew code moves by that side's strobe shift as the confirming probes left it.
 
 ### 5.4 Error Codes
 
@@ -155,10 +155,10 @@ Two cases miss the centring rule and are counted as failures. In phase_6000 on t
 
 The reset test (`benches/logic/tb_reset.sv`) holds reset for four word clocks, releases it, and reads every output and all 32 register addresses during and after reset. It found no unknown output.
 
-The checks in `tests/test_logic_rtl.py` run on the module list of `benches/logic/train.py`, which must name every file in `rtl/`. Verilator (`verilator --lint-only -Wall`) reports no warning. Yosys reads the RTL with `read_slang`, synthesises it and fails on any latch or logic loop, since `read_slang` turns an incomplete `always_comb` into a loop. It gives 29,521 generic cells, 1,024 of them the FIFO's storage flops. The trainer (`benches/logic/train.py`) trains a list of skew cases on any timing file, one Icarus run a case, in about 1 CPU second a case.
+The checks in `tests/test_logic_rtl.py` run on the module list of `benches/logic/train.py`, which must name every file in `rtl/`. Verilator (`verilator --lint-only -Wall`) reports no warning. Yosys reads the RTL with `read_slang`, synthesises it and fails on any latch or logic loop, since `read_slang` turns an incomplete `always_comb` into a loop. It gives 29,521 generic cells, 1,024 of them the FIFO's storage flops. The trainer (`benches/logic/train.py`) trains a list of skew cases on any timing file, one Icarus run a case, in 1 to 2 CPU seconds a case.
 
 ### 6.3 Limits
 
 The coarse step converts extension steps to starve codes with a fixed ratio of four deskew codes a starve code. Where starve steps are uneven or the deskew step differs (7.2 ps at fast, 18.4 ps at slow), the trained starve code can sit one code off, and the one-code move of section 5.3 corrects it only by a strobe shift measured at a window edge.
 
-Training centres each bit on the window of the whole burst, because the first bits of a burst are data too. The first falling edge of the first lane comes 49 to 53 ps early at typical, so that window, and with it the trained point, lies about 25 ps from the centre of the settled eye. Measured against the settled eye (the worse of the rising and falling edge), the timing file that `model/timing.py` makes from the block test input `tests/cases/blocks_first_lane.json` gave 22 to 30 ps over seven skew sets, from the model.
+Training centres each bit on the window of the whole burst, because the first bits of a burst are data too. The first falling edge of the first lane comes 49 to 53 ps early at typical, so that window, and with it the trained point, lies about 25 ps from the centre of the settled eye. Measured against the settled eye (the worse of the rising and falling edge), the timing file that `model/timing.py` makes from the block test input `tests/cases/blocks_first_lane.json` gave 22 to 30 ps over seven skew sets, from the model, in a run made before the final starve move took the confirmed strobe shift.
