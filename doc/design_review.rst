@@ -2,14 +2,14 @@
 Design Review of the Lane
 ==========================
 
-1 Findings
-==========
+1 Findings on the Plan
+======================
 
-The plan was broken by working concrete cases through it before any design work. Each finding below was shown with its failing case, and the plan carries its fix. The last column names the test or run that covers the finding now, or says plainly that the part which would cover it is not built yet.
+The plan was broken by working concrete cases through it before any design work. Each finding below was shown with its failing case, and the plan carries its fix. The last column names the bench, test or row that covers the finding, and says plainly where the part is not built or the figure is missed.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 30 10 25 30
+   :widths: 5 35 10 25 25
 
    * - No.
      - Failing case
@@ -20,87 +20,52 @@ The plan was broken by working concrete cases through it before any design work.
      - A plain divide-by-4 writes a stale word on the first strobe edge of every burst (17 writes for 16 words), and the last word of a BL16 burst is complete only after falling edge 8, with no later edge to load it.
      - Blocks the design
      - Output registers load on edge 4k+1 with edge 1 masked, rck rises on the following falling edge, the 1.5 tCK postamble is required, and the gate closes between bursts that are not seamless.
-     - ``benches/divider_demux.sp`` at typical (two bursts a word clock apart, two rck edges each, first word bits 0 to 7), and ``words_written`` of the lane run (16 words for 128 bits). The logic-bench case that the gate closes between bursts waits for the logic.
+     - ``benches/divider_demux.sp`` (two bursts, two rck edges each, first word bits 0 to 7), and ``words_written`` of the lane bench.
    * - R2
      - A binary starve current gives a delay of A/(k+n), so a 500 ps range with steps under 40 ps needs a 2.8 ns code-0 delay that drifts off its range at the corners. The step limit was also set at the wrong corner.
      - Blocks the design
      - Thermometer starve cells with equal steps, range of at least 550 ps and steps of at most 60 ps at every corner, step spread of at most 1.6, and code-0 delays matched so that strobe minus data is 250 ± 100 ps at mid codes.
-     - ``benches/dqs_delay.sp`` at typical with the real gate and tree load (delay at all 16 codes, largest and smallest step). The slow and fast runs and the lane with trained codes wait for the model and logic.
+     - ``benches/dqs_delay.sp`` at three corners, and ``strobe_starve_step_min_ps``, ``strobe_starve_step_max_ps`` and ``strobe_starve_range_ps`` of the block runs.
    * - R3
      - With skews of +150 ps on one bit and -150 ps on seven, centring on the mean leaves 262.5 ps of correction against ±200 ps, a window cut at the deskew range is centred 95 ps off, and a self-synchronizing PRBS check passes a bit trained one UI off.
      - Costs binding rows
-     - Starve at the midpoint of the earliest and latest bit centres, cut windows placed from the visible edge and the coarse width, and PRBS7 from a known seed compared word by word.
-     - The logic bench trains every listed skew set on a timing file written from the first lane's figures, and one bit a full UI late ends with the fail flag (error 5). The model bench (``make model``) trains them on each corner's block runs; it is not in the sign-off run yet because of its CPU cost.
+     - Starve at the midpoint of the earliest and latest bit centres, cut windows placed from the visible edge and a second partial sweep, and PRBS7 from a known seed compared word by word.
+     - Row training_failures (model bench, nine skew sets at three corners), and the logic bench's ``full_ui_late`` case.
    * - R4
      - The model placed the sampling instant without the gate and tree (200 to 300 ps), so the lane with the model's codes samples 0.4 to 0.6 UI late, and eye height alone cannot see it.
      - Costs binding rows
      - Whole-path tables from block runs with the full byte load, and the locked row model_phase_agreement.
-     - The lane bench measures the whole-path tables (pad to slicer clock pins against starve and dcd, pad to slicer input against deskew) and picks its codes from them. The model's side waits for the model.
+     - Row model_phase_agreement (lane bench).
    * - R5
      - The idle pull-up shifts DQS_c by 19 mV during a burst, the DQS receiver offset adds about 11 ps an edge, and the first edges after the static preamble come 9 to 17 ps late, beyond the 15 ps allotted.
      - Costs margin
-     - A 3-bit dcd trim in dqs_delay, trained from the even and odd window centres, and a model strobe that includes pull-up and preamble.
-     - The lane prints rise and fall crossing times at the slicer clock pins for the first and last four cycles, and the worst high-time error.
+     - A 3-bit dcd trim in dqs_delay, trained from the even and odd windows, and a model strobe that includes pull-up and preamble.
+     - Lane bench figures ``strobe_high_error_ps``, ``strobe_pins_rise1_shift_ps`` to ``strobe_pins_fall4_shift_ps`` and the same at the pads.
    * - R6
      - Code 32 of a binary deskew switches the whole MSB on one node (203 ps at fast, 400 to 490 ps at slow), so a lone PRBS7 bit reaches only 51 to 62% of the swing at slow and is lost.
      - Costs binding rows at slow
      - Loads spread over at least 14 stages, at most 70 ps of switched delay per node at slow, thermometer MSB groups, range of at least 440 ps at fast and DNL of at most 0.2 LSB on both edges.
-     - ``benches/deskew_prbs.sp`` at typical with PRBS7 at codes 0, 31, 32 and 63, loaded by the slicer pair, and ``benches/deskew.sp`` (rows deskew_step, deskew_range and deskew_monotonic) at every corner in sign-off.
+     - Rows deskew_step, deskew_range and deskew_monotonic (``benches/deskew.sp``), and ``benches/deskew_prbs.sp``.
    * - R7
      - The timing budget left out offset, noise, crosstalk and centring error, and the first coupling (Cm/C 0.05, Lm/L 0.10) drove the pad outside the receiver's stated range.
      - Costs margin
      - Budget of 212 ps under the specification's assumptions plus 35 ps for a 3σ offset, coupling of Cm/C 0.04 and Lm/L 0.06, and a receiver range of -40 to 420 mV.
-     - ``benches/preamp_dc.sp`` at typical (DC transfer from -40 to 420 mV against VREF, gain, output common mode, saturation margin). The item-by-item margin at slow waits for the model.
+     - Rows margin_early and margin_late with their assumptions printed, and ``benches/preamp_dc.sp``. The item-by-item budget is not written yet (``datasheet`` in ``signoff/pending``).
    * - R8
      - A square-law input pair compresses 11 to 20% at ±180 mV but only 1.5 to 3% at the ±70 mV inner eye, so a pulse response taken at full swing predicts the eye 8 to 17% low.
      - Costs a binding row
      - Pulse response at inner-eye amplitude with a static compression curve fitted in the same block run.
-     - ``benches/preamp_pulse.sp`` at typical with pulses at two amplitudes. model_eye_agreement waits for the model.
+     - Row model_eye_agreement (lane bench).
    * - R9
      - The largest of 30 Gaussian samples is about 2.3σ, so all 30 pass with a probability of only 0.69 at σ = 10 mV, and a small rx_lc pair alone gives 7.6 mV at the pin.
      - Costs margin
      - Design target σ ≤ 7 mV at the pin, preamp gain of at least 3 and an rx_lc input pair of at least 0.5 µm².
-     - Not built yet: the rx_offset bench with 30 samples. The rx_lc input pair is 0.78 µm².
+     - Row rx_offset (``benches/rx_offset.sp``, 30 samples); σ is read from its sample logs.
 
-2 Findings of the Second Review
-===============================
+2 Second Review of the Plan
+===========================
 
-A second review worked four more cases through the plan by reading only. Each one held for the plan. The parts that they concern are listed below with the rule that the part must keep. The one case whose part exists was simulated and fixed.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 5 35 10 25 25
-
-   * - No.
-     - Failing case
-     - Severity
-     - Rule for the part
-     - Status
-   * - S1
-     - At fast, with a 550 ps dqs_delay range, a bit 150 ps late with a 370 ps window hides its late edge in the coarse sweep, and a bit 150 ps early pulls starve to one end. Deskew can advance data by only 220 ps, so the late bit is placed from its visible edge and a false width, about 90 ps off centre.
-     - Costs binding rows
-     - The coarse sweep steps deskew towards 63 at starve 0 and towards 0 at starve 15 until both edges of every bit are seen, within the spare word clocks of the training budget.
-     - Built in ``rtl/rd_train.sv`` with the rule for a bit that passes at no starve code (C2). The logic bench trains {+150, 7 × -150} and its mirror to the end without the fail flag. At fast every window of the four ±150 ps sets is cut (a window spans about 52 of 64 deskew codes), and they ended with DeskewShift until the second partial sweep of C4; with it they train on the model at fast, and in the model bench of the CI run of commit 52fb520 every one of the nine skew sets trained at fast with every bit within 5.0 ps of the centre of its whole-burst window.
-   * - S2
-     - ``open`` goes straight from the gate to the divider, while the strobe takes 0.7 ns or more through dqs_delay and the tree. If gate_en falls just after the ninth falling edge passes the gate, the divider is reset before the last load edge arrives, the final word is lost and the FIFO stays half a word out.
-     - Blocks the design at some phases
-     - The closing edge of ``open`` at the divider is delayed by more than the slowest gate-to-divider path, and gate_en falls only after the ninth rising edge at any phase. A bench closes the gate at several phases.
-     - Fixed in the divider, whose reset now asserts only after ``open`` has been low for an RC delay of 2.15 ns at tt and 2.78 ns at slow, against a gate-to-divider path of 1.43 ns and 1.75 ns. ``benches/gate_close.sp`` closes the gate at 0.1, 0.3, 0.6 and 1.0 ns after the last falling edge at starve 15: before the fix each burst gave one rck edge, after it two, at tt and slow. The logic must keep the gate closed longer than that delay between bursts.
-   * - S3
-     - With reads one or two word clocks apart the gate never closes, the divider is not reset, the second burst's first edge counts as edge 10, and both of its words are shifted by two bits with the word count still right.
-     - Costs data silently
-     - Reads that are not seamless need at least three idle word clocks, the logic flags a shorter gap, and minimum-gap pairs are tested over the strobe phase.
-     - Built in ``rtl/rd_burst.sv``. The logic bench reads pairs at two and three idle word clocks over eight rck phases; two are flagged and three are clean.
-   * - S4
-     - Training compares words at a fixed latency across an asynchronous FIFO whose latency moves by a word clock with the strobe phase, so every bit shows a false window edge between starve codes.
-     - Costs binding rows
-     - The nth word read from the FIFO in each burst is compared with the nth word sent, one write pointer serves the byte, and the logic bench sweeps the rck phase.
-     - Built in ``rtl/rd_burst.sv`` and ``rtl/rd_fifo.sv``. The logic bench sweeps rck over eight phases against the word clock, and the planted fault ``logic_gray_pointer_lag`` is caught by it.
-
-3 Review of the First Lane
-==========================
-
-The first all-transistor lane was read as netlists and waveforms. Each case below was shown with its failing figure. The status names the run that covers it now, and says plainly where the fix is not complete.
+A second review worked four more cases through the plan by reading only. Each one held, and the plan carries its fix.
 
 .. list-table::
    :header-rows: 1
@@ -110,42 +75,77 @@ The first all-transistor lane was read as netlists and waveforms. Each case belo
      - Failing case
      - Severity
      - Fix
-     - Status
+     - Test or run
+   * - S1
+     - At fast, with a 550 ps dqs_delay range, a bit 150 ps late with a 370 ps window hides its late edge in the coarse sweep, and a bit 150 ps early pulls starve to one end, so the late bit is placed from a false width about 90 ps off centre.
+     - Costs binding rows
+     - The coarse sweep steps deskew towards 63 at starve 0 and towards 0 at starve 15 until both edges of every bit are seen.
+     - Row training_failures (model bench), and the logic bench's ``late_one`` and ``early_one`` cases on three timing files.
+   * - S2
+     - ``open`` goes straight from the gate to the divider, so a gate closing just after the ninth falling edge resets the divider before the last load edge arrives.
+     - Blocks the design at some phases
+     - The divider's reset asserts only after ``open`` has been low for an RC delay longer than the slowest gate-to-divider path.
+     - ``benches/gate_close.sp`` at four closing phases.
+   * - S3
+     - With reads one or two word clocks apart the gate never closes, and the second burst's words shift by two bits with the word count still right.
+     - Costs data silently
+     - At least three idle word clocks between reads that are not seamless, and the logic flags a shorter gap.
+     - Logic bench read pairs at two and three idle word clocks over eight rck phases.
+   * - S4
+     - Training compares words at a fixed latency across an asynchronous FIFO whose latency moves by a word clock with the strobe phase.
+     - Costs binding rows
+     - The nth word read in each burst is compared with the nth word sent, and one write pointer serves the byte.
+     - Logic bench rck sweep over eight phases, and the planted fault ``logic_gray_pointer_lag``.
+
+3 Review of the First Lane
+==========================
+
+The first all-transistor lane was read as netlists and waveforms. Each case below was shown with its failing figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
    * - L1
-     - At slow a lone one after six zeros is 428 ps wide at the pad, 396 ps at the preamp output, 307 ps at the rx_lc output and 290 ps at the slicer input, so the rising strobe samples it 67 ps before its fall (4 errors in 128 bits).
+     - At slow a lone one after six zeros is 428 ps wide at the pad and 290 ps at the slicer input, so the rising strobe samples it 67 ps before its fall (4 errors in 128 bits).
      - Costs a binding row
-     - A converter that keeps a lone bit's width within about 30 ps at slow, balanced deskew edges, and codes from training on a model whose eye holds lone bits.
-     - Open. ``benches/rx_lc_lone.sp`` shows the case. A resistive-load converter kept the lone one at 326 ps at the rx_lc output at slow, but the deskew at code 32 cut it to 130 ps and the converter starved the strobe path at slow, so it was withdrawn (design notes, section 2). The lane's codes now come from the logic trained on the model. The slow lane's own waves show the delay after the preamp rising with the bits ahead of each edge (a rise after six zeros 134 ps later than one after five, a fall after a lone one up to 100 ps early). The model now takes that delay against the run ahead of each edge from its data run, and the slow lane in CI (commit 2979822) read 2 errors in 128 at codes 10, 7 and 32, against 5 before. The longer memory was then found in the deskew: its open switches leave their plates floating, so at slow the first rise after an idle passes the deskew 84 ps late at code 32 while rx_lc adds 0.6 ps (``benches/data_memory.sp``), and in the slow lane of the CI run of commit 52fb520 the first rise takes 2095 ps from the preamp output to the slicer inputs against at most 1950 ps for every later rise, and the fall right after it 1817 ps against 1889 to 1907 ps for the falls after lone ones after bit 40. The model takes the first rise after the idle apart. Three deskews without floating plates were tried and dropped, because each lost either the block limits at fast and slow or lone bits at 2 Gb/s at slow (design notes, section 4).
+     - A converter and deskew that keep a lone bit's width, and codes from training on a model whose eye holds lone bits.
+     - Open. Row prbs7_errors at slow (``signoff/pending``), ``benches/rx_lc_lone.sp`` and ``benches/data_memory.sp``.
    * - L2
      - After the static preamble the first strobe high times are 434 ps at tt and 392 ps at slow at the clock pins, against 483 ps settled at the pad.
      - Costs margin on the first bits
-     - The model's strobe carries the preamble and pull-up, the block runs see cycles 1 to 4 apart, and the model gives the first four bits' margin apart.
-     - Done at tt. ``benches/strobe_start.py`` traces the shortfall node by node: 34 ps at the pad, about 20 ps through the receiver, 29 ps at the tree, so the channel's tail dominates. The clock pins now see 467 to 491 ps for cycles 1 to 4 against 496 ps settled, and the lane bench prints the first four high times at the pad and the pins.
+     - The model's strobe carries the preamble and pull-up, the block runs see cycles 1 to 4 apart, and the margins count the first bits.
+     - Lane bench first-four edge shifts and high times at pads and pins, and the margin rows over every bit. The cause is not closed (T3).
    * - L3
      - dqs_delay steps of 38 to 85 ps in the block bench and 15 to 122 ps in the lane's own tables over corners.
      - Costs centring error
-     - Equal steps of at most 60 ps, range of at least 550 ps and a spread of at most 1.6 at every corner, in the block bench and the whole-path table.
-     - Met at the three corners in ``benches/dqs_delay.sp`` (steps 32.3 to 47.9 ps, ranges 564 to 679 ps, spread 1.48). Missed at the crossed corner fast_hot_low (range 433 ps). The whole-path table of the CI run (commit 398d273) gives steps of 33.2 to 48.5, 41.3 to 52.1 and 35.4 to 41.6 ps and ranges of 630, 672 and 571 ps at tt, slow and fast, with the line driving the byte as capacitance in its code run.
+     - Equal steps of at most 60 ps, range of at least 550 ps and a spread of at most 1.6 at every corner.
+     - ``benches/dqs_delay.sp`` at three corners and the block runs' starve steps. Missed at the crossed corner fast_hot_low (``crossed_corners`` in ``signoff/pending``).
    * - L4
      - Strobe minus data at starve 8 and deskew 32 is 38 ps at tt, -191 ps at slow and +165 ps at fast.
      - Risks training failures at slow
      - Fixed delays that track over corners, and the S1 extension for what remains.
-     - Partly met. Six CMOS cells were added to dqs_delay, and ``benches/dqs_delay.sp`` gives 297, 194 and 326 ps at tt, slow and fast against the deskew at code 32 in the same deck. The lane bench's block runs in CI (commit 2979822), with receiver, channel and byte load, give 266, 102 and 315 ps, so the whole path at slow is still outside 250 ± 100 ps. At slow the data table's rise is the rise after six zeros, which comes about 130 ps later than the PRBS7 rises after shorter runs (L1).
+     - Lane bench figure ``strobe_minus_data_mid_ps`` at three corners.
    * - L5
      - The lane costs 3.4 CPU seconds a bit in CI and its whole-path tables about 30 CPU minutes a corner.
      - Risks CI
      - Code dependence from block runs, only the fixed delays from one whole-path run, shorter settling.
-     - Done for the lane and model benches. The strobe table takes its code dependence from one run of gate, delay line and tree alone with the codes stepping every 4 ns, and its fixed delay and first cycles from one whole-path run at mid codes; every run uses KLU. In CI (commit 2979822) the block runs cost 794, 592 and 748 CPU s at tt, slow and fast and the lane deck 771, 739 and 820 CPU s, and the model bench is in the sign-off run. ``.ci/run`` took 29.3 minutes on eight cores and 149 CPU minutes, tests included. The planted fault on a model row stays out: it would add about 37 CPU minutes, and its rows already fail at slow and fast. Starting every run from the operating point at full supply was tried and cost more (design notes, section 7).
+     - ``bench_cpu_seconds``, ``block_cpu_seconds``, ``check_cpu_seconds`` and ``lane_cpu_seconds`` of the lane and model benches.
    * - L6
      - The bias start-up pull-up draws 0.2 µA and the lane waits 55 ns after the ramp.
      - Risks start-up
      - A start-up that settles within 20 ns at every corner, crossed ones included.
-     - Met at the three corners (18.2, 13.9 and 16.7 ns from the start of a 5 ns ramp, ``benches/bias.sp``). Missed at slow_cold (20.7 ns) and for the delay line's bias at ss_bcs (20.8 ns). The block runs wait 30 ns.
+     - ``benches/bias.sp``. Missed at slow_cold and for the delay line's bias at ss_bcs (``crossed_corners`` in ``signoff/pending``).
    * - L7
      - The slicer does not resolve ±20 mV at slow, and clk to q is 239 ps.
      - Costs model fidelity
-     - Aperture and offset from the slicer's block run into the model.
-     - Met. The slicer resolves 7.9 mV at slow (``benches/slicer.sp``), and the block runs pass its aperture, offset and clk to q to the model.
+     - Aperture, offset and sampling offset from the slicer's block run into the model.
+     - ``benches/slicer.sp`` and the block runs' ``slicer`` entry of the block file.
 
 4 Review of the Changed Plan
 ============================
@@ -160,29 +160,124 @@ The changed plan was read against the first lane's tables. Each case held, and t
      - Failing case
      - Severity
      - Fix
-     - Status
+     - Test or run
    * - C1
      - Whole-path tables in both the model and the lane bench, and a model fault rerun at three corners, add up to about 335 CPU minutes.
      - Blocks CI
      - Code dependence from block runs, one whole-path run a corner for the fixed delays, and a CPU budget for every bench.
-     - Open. Block runs still cost about 26 CPU minutes a corner. The model bench and its fault are built but left out of the sign-off run, which holds the lane, deskew, rx_offset and logic benches.
+     - Open for the fault: ``fault_circuit_model_row`` in ``signoff/pending``. CPU figures as for L5.
    * - C2
      - At slow a bit 150 ps late passes at no starve code, and the S1 extension has no rule for it.
      - Costs training rows at slow
      - Tracking paths (L4), and a blind bit stepped towards 0 at starve 15 first, then towards 63 at starve 0.
-     - Built in ``rtl/rd_train.sv``; the model bench runs the mirror set at slow.
+     - Row training_failures at slow (model bench, mirror set ``one_early``).
    * - C3
      - The model took its pulse response at the preamp only, so it missed the 106 ps a lone bit loses after the preamp at slow.
      - Costs margin and PRBS rows at slow
-     - Converter and deskew modelled from lone-bit runs, and the model's slicer-input eye width compared with the lane's.
-     - Built. The block runs measure the lone-bit loss, and the lane bench prints ``slicer_eye_width_ps`` beside ``model_slicer_eye_width_ps``.
+     - Data-path memory terms from block runs, and the model's slicer-input eye width compared with the lane's.
+     - Lane bench ``slicer_eye_width_ps`` beside ``model_slicer_eye_width_ps``.
    * - C4
      - At fast a coarse-to-deskew ratio over uneven starve steps places cut windows 43 to 68 ps off centre.
      - Costs margin rows at fast
      - A second partial sweep about 150 ps away, reading the strobe's shift from the visible edge.
-     - Built in ``rtl/rd_train.sv``: a window still cut one starve code away is swept again four starve codes away when no window of the byte is whole, each bit takes the smallest strobe shift of its sweep, and both edges at the shifted strobe are confirmed; a one-code starve move by the measured shift remains. The model bench runs the R3 sets at fast.
+     - Row training_failures at fast, and the logic bench on the fast trial timing file.
    * - C5
      - The first strobe cycle is 49 ps short at tt and 91 ps at slow after a dcd taken from settled cycles.
      - Costs margin on the first bits
-     - dcd from the even and odd windows over whole bursts, strobe tables in bursts with the preamble, and the first cycles a measured term of the budget.
-     - Built. The logic takes dcd from whole bursts, and the model prints ``first_four_early_ui`` and ``first_four_late_ui``.
+     - dcd from the even and odd windows over whole bursts, and the first cycles a measured term of the model.
+     - Model bench ``first_four_early_ui`` and ``first_four_late_ui``, and ``training_dcd_min`` and ``training_dcd_max``.
+
+5 Review of the Trained Lane
+============================
+
+The lane after training, corners and model was read as netlists, logic and waveforms. Each case below was shown by a run or by working the code through with its numbers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - At slow an open deskew unit on a node that idles high holds its plate at 0 V through the idle, and the node's first fall drives the plate to -0.60 V, so the first rise after the idle passes the deskew 84 ps late at code 32.
+     - Costs binding rows at slow
+     - No open unit's plate is driven past a rail by its node's swing from the idle level.
+     - Open. ``benches/data_memory.sp``; the deskew without floating plates is not built.
+   * - T2
+     - At slow the run shifts after the preamp reach -102 ps and the slow lane's slicer-input eye is 145 ps against 392 ps at tt.
+     - Costs the margin rows at slow
+     - An eye of at least 360 ps at the slicer inputs at every corner, with run shifts after the preamp within ±30 ps.
+     - Open. Block-run figures ``run1_rise_shift_code32_ps`` and the like, and lane bench ``slicer_eye_width_ps``.
+   * - T3
+     - The margin rows took the settled strobe cycles only, and the burst checker could leave bits 0 to 7 out.
+     - Costs the margin rows at tt and slow
+     - The rows take the worst bit of the whole burst and every check counts every bit. The first cycles are closed at their cause by a toggling read preamble.
+     - Rows margin_early and margin_late over every bit, with ``settled_*_ui`` and ``first_four_*_ui`` beside them. The checker's option is gone (logic bench). The toggling preamble is not built.
+   * - T4
+     - The lane folded every crossing into one UI and took the widest gap, so at slow its 145 ps eye was the lateness of the first rise after the idle, and its centre lay across the eye from the model's.
+     - Costs model_phase_agreement
+     - Lane and model tie each crossing to its sent transition and take the eye as the envelope with one function, ``measure.eye_envelope``, and report the first rise after the idle apart.
+     - ``test_a_late_crossing_sets_the_same_centre_through_lane_and_model`` in ``tests/test_measure.py``, and row model_phase_agreement.
+   * - T5
+     - The slicer's sampling offset was dropped and its slope typed in, the strobe table added shifts taken at other codes, data-path terms came from deskew 32, and the aggressors sat at two fixed phases.
+     - Costs margin and model_phase_agreement
+     - Sampling offset and slope from the block runs, a check run at the trained starve and dcd codes, data-path terms at the trained deskew code, and the worst aggressor alignment.
+     - Block-run figures ``slicer_sampling_offset_ps`` and ``slicer_input_slope_mv_per_ps``, check-run figures ``strobe_check_error_ps`` and ``data_check_*``, and the tests of ``tests/test_eye.py`` and ``tests/test_blocks.py`` under Terms at the operating point and Check runs.
+   * - T6
+     - In the deskew step the confirm pass updated the strobe shift but not the delta of the final starve move, so on the fast trial file one set trained every bit two codes late and ended done.
+     - Costs margin at fast
+     - The confirm pass sets its side's delta from its final shift, and the logic bench trains on the slow and fast files too.
+     - Logic bench cases ``mixed_a`` and ``mixed_b`` on the tt, slow trial and fast trial files under the 10 ps rule, and ``tests/test_logic_train.py``.
+   * - T7
+     - The whole sign-off run took 149 to 183 CPU minutes with the model-row fault left out, and the lane deck costs 3.2 to 3.9 CPU seconds a simulated bit.
+     - Blocks CI on a two-core machine
+     - A CPU budget for every bench, identical loads as one instance with a multiplier, and block runs of at most 5 CPU minutes a corner.
+     - Open. The seven other bits' clock loads are one instance with m=7. CPU figures as for L5.
+   * - T8
+     - An override gate slot of 31 wrapped the checker's 5-bit window index to 0, so every checked read timed out.
+     - Minor
+     - The window index is one bit wider.
+     - Logic bench case ``top_slot``.
+
+6 Review of the Plan after the Trained Lane
+===========================================
+
+One reviewer read the plan with T1 to T8 and the measured figures. Each case held, and the plan carries its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - In power-down a deskew chain can sit at its non-idle level, and its open plates leak to their rail.
+     - Costs margin on the first bursts after power-down
+     - The deskew inputs are held at their idle level while pd is asserted.
+     - Open. Not built.
+   * - D2
+     - With NMOS and PMOS switches on alternate nodes, a closed unit's switch conducts in reverse on one kind of edge, which can skew rise against fall.
+     - Costs margin, possibly deskew_range
+     - The deskew bench prints rise minus fall at every code.
+     - Open. Not built.
+   * - D3
+     - The 320 ps eye target of T2 left out the slicer's aperture, crosstalk at its worst alignment and the first cycles.
+     - Costs the margin rows
+     - An eye of at least 360 ps at the slicer inputs, and the first four strobe edges within 15 ps of their settled positions.
+     - Open. Lane bench ``slicer_eye_width_ps`` and ``strobe_pins_*_shift_ps`` print the targets' figures.
+   * - D4
+     - With a toggling preamble a divider loading on rising edge 4k+1 loads four preamble samples with bits 0 to 3.
+     - Blocks that mode
+     - In the toggling mode the divider loads on rising edge 4k+3.
+     - Open. The toggling mode is not built.
+   * - D5
+     - The CPU table counted the block runs once a corner, where the benches make them three times.
+     - Blocks CI on a two-core machine
+     - Block runs of at most 5 CPU minutes a corner and a lane deck of at most 10.
+     - Open. CPU figures as for L5.

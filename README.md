@@ -111,6 +111,6 @@ Other targets: `make lane-slow` and `make lane-fast` (the lane at the other corn
 | `sizing/` | gm/ID and delay tables swept from ngspice, and the first-cut sizes of each block |
 | `signoff/` | The locked limits, the sign-off configuration and the pending list |
 | `doc/` | Block interfaces, design notes, the design review and plots |
-| `tests/` | pytest tests, with inputs written here in `tests/cases/` and outside files in `tests/fixtures/` |
+| `tests/` | pytest tests, with the inputs written for them in `tests/cases/` and the planted faults in `tests/faults/` |
 
 The Python packages are pinned in `requirements.txt` and installed into `.venv` inside the clone.

@@ -88,6 +88,10 @@ Figures in this section come from the logic bench on the model (`benches/logic/r
 | After that fix, bits of one skew set with equal skews ended up to three codes apart at fast (18.6 ps off centre) | Each bit took the strobe shift of its own partial sweep, and chance passes past the ragged edge at the shifted strobe lengthen a bit's count | Each bit of a partial sweep takes the smallest shift of the sweep, and both edges at the shifted strobe are probed three more times. Worst centring error at fast 11.5 ps, with two of nine cases over 10 ps, against seven before; margins 0.315 and 0.316 UI (same block file) |
 | Two of nine skew sets at tt ended a bit one deskew code (12.0 and 10.4 ps) from the centre of its whole-burst window (model bench in the CI run of commit 5fdd998) | With three probes of each edge code, a code whose only failing bits are the first strobe cycles still passes all three about one time in eight | Each edge code is probed five times. On the block files of that CI run every set then trained within 8.3 ps at tt and 5.0 ps at fast, in at most 731 and 1,386 word clocks. At slow four sets stay 12.5 to 13.5 ps off, because a starve move shifts every deskew code by a whole number of codes, where a starve step is 41 to 52 ps, or 2.3 to 2.9 deskew codes, at slow |
 | An incomplete `always_comb` was not caught by synthesis | `read_slang` builds a logic loop, not a latch cell | `check -assert` in `make synth` |
+| The logic bench judged centring by 10 ps plus half a deskew step, so a bit 14.7 ps off passed at tt | The allowance was added for the step size of the tt timing file | The rule is exactly 10 ps. Two cases still miss: at tt `phase_6000` ends bit 6 at deskew 32 (14.7 ps off), because at codes 47 and 48 only bit 1 of the burst, the first falling edge, lies outside the eye, so a burst there reads right about half the time and code 47 passed the sweep and all five probes; on the slow trial file `mixed_b` ends 10.7 ps off, because an 18.4 ps deskew step cannot place a bit within 10 ps of every window centre. Both stay in the bench as counted failures |
+| On the fast trial file the skew set {-120, 120, -150, -30, 0, -75, -30, 75} trained every bit two codes late (20.4 ps) and ended done, and {30, -75, 75, -150, -120, 150, -120, 30} ended 18.8 ps off | The confirm pass of a partial sweep updated the strobe shift but not the delta that the final starve move adds | The confirm pass sets its side's delta from its final shift; 6.0 and 4.4 ps |
+| An override gate slot of 31 made every checked read time out with 32 errors a bit | The checker's 5-bit window index wrapped to 0 | The index is one bit wider |
+| The sequencer's per-bit registers could not go into the packed register struct | Icarus 13 rejects a variable index into a member of a packed struct ("Array/part index expressions must be constant here", or an assertion abort) | The 23 scalar registers sit in the struct, and the 26 per-bit arrays keep their own defaults, reset and update |
 
 ## 7 Model and Block Runs
 
@@ -108,6 +112,9 @@ Figures in this section come from the logic bench on the model (`benches/logic/r
 | The deskew bench costs 437 CPU s a corner at tt, so its planted fault (three more runs) left no room in the CPU budget for the model bench | 448 ns of simulation at a 10 ps largest step | The circuit fault that a short block bench catches is now a typed sink width in the DQ preamp, caught by rx_offset (30 samples at tt, 4 CPU s each); the deskew code-swap patch was dropped |
 | With the resistive-load converter the slow block runs failed: no strobe at starve 10 and above, and four rising crossings at the slicer inputs for three at the pad | The converter's small swing at slow (section 2) | The mirror-load converter was put back |
 | The planted preamp fault was first aimed at the lane | A fault reruns its row at every corner, and the lane is the longest bench | It is aimed at the model's margin rows, through the block runs |
+| At slow the lane's slicer-input eye was 145 ps wide and its strobe position 134 ps from the centre, against 254 ps and 0.2 ps in the model (CI run of commit 52fb520) | The lane folded every crossing into one UI and took the widest gap, so its eye was the gap beside the first rise after the idle, which comes 207 ps after the mean of the other rises, and its centre lay across the eye from the model's | The lane and the model take the eye with `measure.eye_envelope()`, each crossing tied to its sent transition. Measured again that way, the waves of the slow lane of commit e69fe49 give a 118 ps eye (263 ps without the first rise) and a strobe position of 2.6 ps, 10.8 ps from the model's |
+| The slicer's sampling offset, 44.8 ps at slow (block runs of commit e69fe49), was measured and dropped, and the offset voltage was turned into time through a typed slope of 20 mV/ps | The block file had no key for either | The timing file and the margins place the slicer's sampling instant, and the slope at the slicer inputs comes from the data run (18.4 mV/ps at slow) |
+| Crosstalk shifts taken through the preamp's small-signal gain at VREF were about 1 ps off the whole model for shifts of up to 8 ps (first lane's block test input) | Over the impulse response the victim's pad swings through the compressive part of the DC curve, where the gain is lower | Each alignment of each aggressor runs through the whole preamp model |
 
 ## 8 Tools
 
