@@ -319,7 +319,7 @@ def main(argv):
     if not zero["done"]:
         raise LaneError("training on the model did not end for the zero-skew byte, so the lane has no codes")
     pairs = [(case["starve"], case["dcd"]) for case in results["cases"]]
-    deskew_codes = [zero["deskew"][0]] if args.mode == "lane" else []
+    deskew_codes = [zero["deskew"][0]]
     print(f"check_runs = {0 if args.no_check else 1}")
     if not args.no_check:
         blocks_before = eye.check_blocks(blocks)

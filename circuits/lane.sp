@@ -73,8 +73,13 @@ cw_rck    rck vss 20f
 * Clock loads of the seven other bits
 * ------------------------------------------------------------------------
 
-* one instance for seven identical loads on the same nets, so they cost one evaluation
-xload  clk clkb load vdd_load vss bit_clock_load m=7
+xload1 clk clkb load vdd_load vss bit_clock_load
+xload2 clk clkb load vdd_load vss bit_clock_load
+xload3 clk clkb load vdd_load vss bit_clock_load
+xload4 clk clkb load vdd_load vss bit_clock_load
+xload5 clk clkb load vdd_load vss bit_clock_load
+xload6 clk clkb load vdd_load vss bit_clock_load
+xload7 clk clkb load vdd_load vss bit_clock_load
 .ends lane_dqs
 
 * ------------------------------------------------------------------------

@@ -235,7 +235,7 @@ The lane after training, corners and model was read as netlists, logic and wavef
      - The whole sign-off run took 149 to 183 CPU minutes with the model-row fault left out, and the lane deck costs 3.2 to 3.9 CPU seconds a simulated bit.
      - Blocks CI on a two-core machine
      - A CPU budget for every bench, identical loads as one instance with a multiplier, and block runs of at most 5 CPU minutes a corner.
-     - Open. The seven other bits' clock loads are one instance with m=7. CPU figures as for L5.
+     - Open. One instance with m=7 for the seven other bits' clock loads does not run in ngspice 45 (design notes, section 8). CPU figures as for L5.
    * - T8
      - An override gate slot of 31 wrapped the checker's 5-bit window index to 0, so every checked read timed out.
      - Minor

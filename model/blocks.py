@@ -503,10 +503,10 @@ RUN_BITS   = ([0] * 6 + [1] + [0] + [1] * 2 + [0] * 2 + [1] * 3 + [0] * 3 + [1] 
               + [1] * 5 + [0] * 5 + [1] * 6 + [0] * 6 + [1] + [0] * 4)
 RUNS       = 6
 
-# The data path's memory depends on the deskew code, because the open units' plates float, so the
-# whole data path runs at both ends of the code range as well as at mid code. Its fixed delay comes
-# from the mid-code run alone.
-DATA_CODES = (0, DESKEW_MID, 63)
+# The data path's memory depends on the deskew code, because the open units' plates float. The
+# block runs take it at mid code, with the fixed delay, and a check run after training takes it
+# again at the trained code.
+DATA_CODES = (DESKEW_MID,)
 
 
 def run_lengths(bits):

@@ -344,7 +344,7 @@ def test_check_adds_the_memory_terms_at_a_trained_code_in_order():
     found = separable_blocks()
     waves = {"strobe_check": code_waves(plan), blocks.data_run(17): data_waves()}
     figures = blocks.check(found, waves, plan, [17, 32])
-    assert [entry["code"] for entry in found["data_memory"]] == [0, 17, 32, 63]
-    assert found["data_memory"][1]["first_rise_ps"] == pytest.approx(FIRST_RISE / PS, abs=1.0)
-    assert found["data_memory"][1]["run_fall_ps"][0] == pytest.approx(-20.0, abs=1.0)
+    assert [entry["code"] for entry in found["data_memory"]] == [17, 32]
+    assert found["data_memory"][0]["first_rise_ps"] == pytest.approx(FIRST_RISE / PS, abs=1.0)
+    assert found["data_memory"][0]["run_fall_ps"][0] == pytest.approx(-20.0, abs=1.0)
     assert figures["data_check_code17"] == 17

@@ -121,5 +121,6 @@ Figures in this section come from the logic bench on the model (`benches/logic/r
 | Failure | Cause | Fix |
 |---|---|---|
 | A device line with an inline `$` comment was read as an instance of a subcircuit named after the last word of the comment | The runner's instance parser did not strip inline comments | `model/spice.py` strips `$` and `;` comments before reading instances |
+| The lane's seven other clock loads as one `bit_clock_load` instance with m=7 stopped ngspice with "Mismatch: 0 formal but 1 actual params" | In ngspice 45 the multiplier of a subcircuit instance reaches only the devices directly inside it. It is passed to a nested subcircuit (the slicer, the demux clock stage) as a parameter, which a subcircuit without parameters refuses, and one with parameters takes without multiplying its devices (a two-level test deck drew the current of one copy) | The seven instances stay. The kit's devices take m because they are subcircuits that use it |
 | Every run warned of redefined ESD diodes | The kit's diode corner section already includes `sg13g2_esd.lib` | The runner no longer includes it a second time |
 | The behavioural lane carried 65 strobe edges to the slicer clock pins, but the stand-in divider never raised rck above 0.3 V | The stand-in T flip-flops race, because both smooth latch enables overlap around each clock edge | Left as found. The stand-ins served to close the bench around the lane, and the transistor divider replaced the stand-in |
