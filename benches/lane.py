@@ -324,7 +324,9 @@ def main(argv):
     if not args.no_check:
         blocks_before = eye.check_blocks(blocks)
         figures = runs.run_checks(values, folder / "checks", blocks, pairs, deskew_codes, stand_ins)
-        for code in deskew_codes:
+        measured = [code for code in deskew_codes if code not in runs.DATA_CODES]
+        figures["data_check_runs"] = len(measured)
+        for code in measured:
             figures.update(memory_check(blocks_before, eye.check_blocks(blocks), code))
         runs.write(blocks, folder / "blocks_checked.json")
         show(figures)
