@@ -116,27 +116,83 @@ module rd_train
 
   train_regs_t q, d;
 
-  // The per-bit arrays stay out of the struct, because Icarus 13 rejects a variable index into a
-  // struct member and the bench runs in Icarus.
-  logic [Bits-1:0][5:0]    deskew_q, deskew_d;
+  // ----------------------------------------------------------------------
+  // Per-bit state
+  // ----------------------------------------------------------------------
 
-  // coarse sweep and extension
-  logic [Bits-1:0][15:0]   even_mask_q, even_mask_d, odd_mask_q, odd_mask_d;
-  logic [2*Bits-1:0][1:0]  late_track_q, late_track_d, early_track_q, early_track_d;
-  logic [2*Bits-1:0][5:0]  late_in_q, late_in_d, late_out_q, late_out_d;
-  logic [2*Bits-1:0][5:0]  early_in_q, early_in_d, early_out_q, early_out_d;
-  logic [Bits-1:0]         extend_q, extend_d;
+  // edge search of the coarse extension, one for each parity of a bit
+  typedef struct packed {
+    logic [1:0]  late_track;
+    logic [5:0]  late_in;
+    logic [5:0]  late_out;
+    logic [1:0]  early_track;
+    logic [5:0]  early_in;
+    logic [5:0]  early_out;
+  } edge_regs_t;
 
-  // deskew sweep and partial sweeps
-  logic [Bits-1:0]         run_on_q, run_on_d;
-  logic [Bits-1:0][5:0]    run_lo_q, run_lo_d, best_lo_q, best_lo_d, best_hi_q, best_hi_d;
-  logic [Bits-1:0][6:0]    best_len_q, best_len_d;
-  logic [Bits-1:0][1:0]    runs_q, runs_d;
-  logic [Bits-1:0][1:0]    part_track_q, part_track_d;
-  logic [Bits-1:0]         part_error_q, part_error_d, part_cut_q, part_cut_d, unresolved_q, unresolved_d;
-  logic [Bits-1:0][5:0]    shift_q, shift_d, found_q, found_d;
-  logic [Bits-1:0]         cut_hi_q, cut_hi_d, cut_lo_q, cut_lo_d;
-  logic [Bits-1:0][3:0]    confirm_q, confirm_d, vconfirm_q, vconfirm_d;
+  typedef struct packed {
+    logic [5:0]  deskew;
+    // coarse sweep and extension
+    logic [15:0] even_mask;
+    logic [15:0] odd_mask;
+    edge_regs_t  even_edges;
+    edge_regs_t  odd_edges;
+    logic        extend;
+    // deskew sweep and partial sweeps
+    logic        run_on;
+    logic [5:0]  run_lo;
+    logic [5:0]  best_lo;
+    logic [5:0]  best_hi;
+    logic [6:0]  best_len;
+    logic [1:0]  runs;
+    logic [1:0]  part_track;
+    logic        part_error;
+    logic        part_cut;
+    logic        unresolved;
+    logic [5:0]  shift;
+    logic [5:0]  found;
+    logic        cut_hi;
+    logic        cut_lo;
+    logic [3:0]  confirm;
+    logic [3:0]  vconfirm;
+  } bit_regs_t;
+
+  localparam int unsigned BitWidth = $bits(bit_regs_t);
+
+  function automatic bit_regs_t bit_reset();
+    bit_regs_t regs;
+    regs        = '0;
+    regs.deskew = DeskewMid;
+    return regs;
+  endfunction
+
+  // Icarus 13 rejects a variable index into a struct member or into an array of structs, so all
+  // bits share one flat vector and each loop copies bit b out of [b*BitWidth +: BitWidth] into a
+  // local struct and back. Where a block reads only some fields of its copy, the copy is exempt
+  // from the unused-signal lint.
+  logic [Bits*BitWidth-1:0]  bits_q, bits_d;
+
+  /* verilator lint_off UNUSEDSIGNAL */
+  function automatic edge_regs_t edge_of(input bit_regs_t regs, input int parity);
+    return (parity != 0) ? regs.odd_edges : regs.even_edges;
+  endfunction
+  /* verilator lint_on UNUSEDSIGNAL */
+
+  logic [Bits-1:0][5:0]      deskew_codes;
+  logic [Bits-1:0]           cut_hi_bits, cut_lo_bits, unresolved_bits;
+
+  always_comb begin
+    /* verilator lint_off UNUSEDSIGNAL */
+    bit_regs_t bit_q;
+    /* verilator lint_on UNUSEDSIGNAL */
+    for (int b = 0; b < Bits; b++) begin
+      bit_q              = bits_q[b*BitWidth +: BitWidth];
+      deskew_codes[b]    = bit_q.deskew;
+      cut_hi_bits[b]     = bit_q.cut_hi;
+      cut_lo_bits[b]     = bit_q.cut_lo;
+      unresolved_bits[b] = bit_q.unresolved;
+    end
+  end
 
   // ----------------------------------------------------------------------
   // Burst pacing
@@ -230,6 +286,10 @@ module rd_train
   logic signed [9:0]   dcd_calc;
 
   always_comb begin
+    bit_regs_t         bit_q;
+    /* verilator lint_off UNUSEDSIGNAL */
+    edge_regs_t        edge_q;
+    /* verilator lint_on UNUSEDSIGNAL */
     logic [15:0]       mask;
     logic [4:0]        lo, hi;
     logic signed [9:0] v_lo, v_hi;
@@ -237,21 +297,23 @@ module rd_train
     centre_max = -12'sd2048;
     duty_sum   = '0;
     for (int b = 0; b < Bits; b++) begin
+      bit_q = bits_q[b*BitWidth +: BitWidth];
       for (int parity = 0; parity < 2; parity++) begin
-        mask = (parity != 0) ? odd_mask_q[b] : even_mask_q[b];
-        lo   = first_set(mask);
-        hi   = last_set(mask);
+        mask   = (parity != 0) ? bit_q.odd_mask : bit_q.even_mask;
+        edge_q = edge_of(bit_q, parity);
+        lo     = first_set(mask);
+        hi     = last_set(mask);
         if (mask != '0) begin
-          v_lo = mask[0]  ? 10'sd1 - $signed({4'd0, early_out_q[2*b+parity]})
+          v_lo = mask[0]  ? 10'sd1 - $signed({4'd0, edge_q.early_out})
                           : $signed({3'd0, lo, 2'd0});
-          v_hi = mask[15] ? 10'sd59 + $signed({4'd0, late_out_q[2*b+parity]})
+          v_hi = mask[15] ? 10'sd59 + $signed({4'd0, edge_q.late_out})
                           : $signed({3'd0, hi, 2'd0});
-        end else if (late_track_q[2*b+parity] == TrkDone) begin
-          v_lo = 10'sd60 + $signed({4'd0, late_in_q[2*b+parity]});
-          v_hi = 10'sd59 + $signed({4'd0, late_out_q[2*b+parity]});
+        end else if (edge_q.late_track == TrkDone) begin
+          v_lo = 10'sd60 + $signed({4'd0, edge_q.late_in});
+          v_hi = 10'sd59 + $signed({4'd0, edge_q.late_out});
         end else begin
-          v_lo = 10'sd1 - $signed({4'd0, early_out_q[2*b+parity]});
-          v_hi = -$signed({4'd0, early_in_q[2*b+parity]});
+          v_lo = 10'sd1 - $signed({4'd0, edge_q.early_out});
+          v_hi = -$signed({4'd0, edge_q.early_in});
         end
         centre2[2*b+parity] = 11'(v_lo) + 11'(v_hi);
       end
@@ -271,24 +333,28 @@ module rd_train
   logic              width_found;
 
   always_comb begin
+    /* verilator lint_off UNUSEDSIGNAL */
+    bit_regs_t         bit_q;
+    /* verilator lint_on UNUSEDSIGNAL */
     logic signed [8:0] low [Bits];
     logic signed [8:0] high [Bits];
     logic signed [8:0] width, twice;
     width       = '0;
     width_found = 1'b0;
     for (int b = 0; b < Bits; b++) begin
-      low[b]  = $signed({3'd0, best_lo_q[b]});
-      high[b] = $signed({3'd0, best_hi_q[b]});
+      bit_q   = bits_q[b*BitWidth +: BitWidth];
+      low[b]  = $signed({3'd0, bit_q.best_lo});
+      high[b] = $signed({3'd0, bit_q.best_hi});
       // hidden edge from the partial sweep: its own edge there, moved by the strobe's shift
-      if (cut_hi_q[b]) begin
-        high[b] = 9'sd62 - $signed({3'd0, found_q[b]}) + $signed({3'd0, shift_q[b]});
+      if (bit_q.cut_hi) begin
+        high[b] = 9'sd62 - $signed({3'd0, bit_q.found}) + $signed({3'd0, bit_q.shift});
       end
-      if (cut_lo_q[b]) begin
-        low[b] = $signed({3'd0, found_q[b]}) - $signed({3'd0, shift_q[b]}) + 9'sd1;
+      if (bit_q.cut_lo) begin
+        low[b] = $signed({3'd0, bit_q.found}) - $signed({3'd0, bit_q.shift}) + 9'sd1;
       end
     end
     for (int b = Bits - 1; b >= 0; b--) begin
-      if (!unresolved_q[b]) begin
+      if (!unresolved_bits[b]) begin
         width       = high[b] - low[b];
         width_found = 1'b1;
       end
@@ -296,9 +362,9 @@ module rd_train
     // Every bit's window has the same width at one strobe setting, so a window still cut after
     // the partial sweep is placed from its visible edge and a whole window of the same sweep.
     for (int b = 0; b < Bits; b++) begin
-      if (unresolved_q[b] && cut_hi_q[b])  twice = 9'sd2 * low[b] + width;
-      else if (unresolved_q[b])            twice = 9'sd2 * high[b] - width;
-      else                                 twice = low[b] + high[b];
+      if (unresolved_bits[b] && cut_hi_bits[b])  twice = 9'sd2 * low[b] + width;
+      else if (unresolved_bits[b])               twice = 9'sd2 * high[b] - width;
+      else                                       twice = low[b] + high[b];
       final_code[b] = (twice + 9'sd1) >>> 1;
     end
   end
@@ -330,30 +396,38 @@ module rd_train
   end
 
   always_comb begin
-    logic signed [8:0] index, start;
+    /* verilator lint_off UNUSEDSIGNAL */
+    bit_regs_t         bit_q;
+    /* verilator lint_on UNUSEDSIGNAL */
+    logic signed [8:0] index, start, best_lo, best_hi, found, shift;
     index = $signed({2'd0, apply_index});
     start = $signed({3'd0, part_start});
     for (int b = 0; b < Bits; b++) begin
-      probe_deskew[b] = deskew_q[b];
+      bit_q   = bits_q[b*BitWidth +: BitWidth];
+      best_lo = $signed({3'd0, bit_q.best_lo});
+      best_hi = $signed({3'd0, bit_q.best_hi});
+      found   = $signed({3'd0, bit_q.found});
+      shift   = $signed({3'd0, bit_q.shift});
+      probe_deskew[b] = bit_q.deskew;
       unique case (q.sweep)
         SwCoarse:   probe_deskew[b] = DeskewMid;
-        SwExtLate:  probe_deskew[b] = extend_q[b] ? sat_code(9'sd31 - index) : DeskewMid;
-        SwExtEarly: probe_deskew[b] = extend_q[b] ? sat_code(9'sd33 + index) : DeskewMid;
+        SwExtLate:  probe_deskew[b] = bit_q.extend ? sat_code(9'sd31 - index) : DeskewMid;
+        SwExtEarly: probe_deskew[b] = bit_q.extend ? sat_code(9'sd33 + index) : DeskewMid;
         SwMain:     probe_deskew[b] = apply_index[5:0];
-        SwLateA:    probe_deskew[b] = sat_code($signed({3'd0, best_lo_q[b]}) - start - index);
+        SwLateA:    probe_deskew[b] = sat_code(best_lo - start - index);
         SwLateB:    probe_deskew[b] = sat_code(9'sd63 - index);
-        SwEarlyA:   probe_deskew[b] = sat_code($signed({3'd0, best_hi_q[b]}) + start + index);
+        SwEarlyA:   probe_deskew[b] = sat_code(best_hi + start + index);
         SwEarlyB:   probe_deskew[b] = sat_code(index);
         // the hidden edge found at the shifted strobe, then its visible edge there
         SwLateConfirm:  probe_deskew[b] = (index < $signed(9'(ConfirmLen)))
-            ? sat_code(9'sd63 - $signed({3'd0, found_q[b]}) - (index & 9'sd3))
-            : sat_code($signed({3'd0, best_lo_q[b]}) - $signed({3'd0, shift_q[b]}) + 9'sd1 + (index & 9'sd3));
+            ? sat_code(9'sd63 - found - (index & 9'sd3))
+            : sat_code(best_lo - shift + 9'sd1 + (index & 9'sd3));
         SwEarlyConfirm: probe_deskew[b] = (index < $signed(9'(ConfirmLen)))
-            ? sat_code($signed({3'd0, found_q[b]}) + (index & 9'sd3))
-            : sat_code($signed({3'd0, best_hi_q[b]}) + $signed({3'd0, shift_q[b]}) - 9'sd1 - (index & 9'sd3));
-        SwConfirmHi:    probe_deskew[b] = sat_code($signed({3'd0, best_hi_q[b]}) - (index & 9'sd3));
-        SwConfirmLo:    probe_deskew[b] = sat_code($signed({3'd0, best_lo_q[b]}) + (index & 9'sd3));
-        default:    probe_deskew[b] = deskew_q[b];
+            ? sat_code(found + (index & 9'sd3))
+            : sat_code(best_hi + shift - 9'sd1 - (index & 9'sd3));
+        SwConfirmHi:    probe_deskew[b] = sat_code(best_hi - (index & 9'sd3));
+        SwConfirmLo:    probe_deskew[b] = sat_code(best_lo + (index & 9'sd3));
+        default:    probe_deskew[b] = bit_q.deskew;
       endcase
     end
   end
@@ -374,38 +448,18 @@ module rd_train
   end
 
   always_comb begin
-    logic        pass, p, busy_track, found_any, shift_seen;
+    bit_regs_t   bit_q, bit_d;
+    /* verilator lint_off UNUSEDSIGNAL */
+    edge_regs_t  edge_q;
+    /* verilator lint_on UNUSEDSIGNAL */
+    edge_regs_t  edge_d;
+    logic        pass, p, busy_track, found_any, shift_seen, extend_any, wide_any, none_any;
     logic [15:0] mask;
     logic [5:0]  k, code, shift_min;
 
     d             = q;
     d.step_cycles = (q.step_cycles == 11'h7FF) ? q.step_cycles : q.step_cycles + 11'd1;
-    deskew_d      = deskew_q;
-    even_mask_d   = even_mask_q;
-    odd_mask_d    = odd_mask_q;
-    late_track_d  = late_track_q;
-    early_track_d = early_track_q;
-    late_in_d     = late_in_q;
-    late_out_d    = late_out_q;
-    early_in_d    = early_in_q;
-    early_out_d   = early_out_q;
-    extend_d      = extend_q;
-    run_on_d      = run_on_q;
-    run_lo_d      = run_lo_q;
-    best_lo_d     = best_lo_q;
-    best_hi_d     = best_hi_q;
-    best_len_d    = best_len_q;
-    runs_d        = runs_q;
-    part_track_d  = part_track_q;
-    part_error_d  = part_error_q;
-    part_cut_d    = part_cut_q;
-    unresolved_d  = unresolved_q;
-    shift_d       = shift_q;
-    found_d       = found_q;
-    cut_hi_d      = cut_hi_q;
-    cut_lo_d      = cut_lo_q;
-    confirm_d     = confirm_q;
-    vconfirm_d    = vconfirm_q;
+    bits_d        = bits_q;
 
     gate_cmd     = 1'b0;
     sweep_start  = 1'b0;
@@ -413,6 +467,9 @@ module rd_train
     stop_request = 1'b0;
     found_any    = 1'b0;
     shift_seen   = 1'b0;
+    extend_any   = 1'b0;
+    wide_any     = 1'b0;
+    none_any     = 1'b0;
     shift_min    = 6'd63;
 
     if (q.state != StIdle && q.state != StDone && q.state != StFail) begin
@@ -438,7 +495,11 @@ module rd_train
           d.gate_slot   = 5'd1;
           d.starve      = StarveMid;
           d.dcd         = DcdMid;
-          deskew_d      = {Bits{DeskewMid}};
+          for (int b = 0; b < Bits; b++) begin
+            bit_d        = bits_d[b*BitWidth +: BitWidth];
+            bit_d.deskew = DeskewMid;
+            bits_d[b*BitWidth +: BitWidth] = bit_d;
+          end
         end
       end
 
@@ -526,7 +587,11 @@ module rd_train
       StSweep: begin
         // codes change as the gate opens for the probe
         if (apply_i) begin
-          deskew_d = probe_deskew;
+          for (int b = 0; b < Bits; b++) begin
+            bit_d        = bits_d[b*BitWidth +: BitWidth];
+            bit_d.deskew = probe_deskew[b];
+            bits_d[b*BitWidth +: BitWidth] = bit_d;
+          end
           unique case (q.sweep)
             SwCoarse:                         begin d.starve = apply_index[3:0]; d.dcd = DcdMid;       end
             SwExtLate:                        begin d.starve = 4'd15;            d.dcd = DcdMid;       end
@@ -539,99 +604,108 @@ module rd_train
         if (result_valid_i) begin
           k = 6'(result_index) + 6'd1;
           for (int b = 0; b < Bits; b++) begin
-            pass = even_pass_i[b] && odd_pass_i[b];
+            bit_q = bits_q[b*BitWidth +: BitWidth];
+            bit_d = bits_d[b*BitWidth +: BitWidth];
+            pass  = even_pass_i[b] && odd_pass_i[b];
             unique case (q.sweep)
               SwCoarse: begin
-                mask = even_mask_q[b];
+                mask = bit_q.even_mask;
                 mask[result_index[3:0]] = even_pass_i[b];
-                even_mask_d[b] = mask;
-                mask = odd_mask_q[b];
+                bit_d.even_mask = mask;
+                mask = bit_q.odd_mask;
                 mask[result_index[3:0]] = odd_pass_i[b];
-                odd_mask_d[b] = mask;
+                bit_d.odd_mask = mask;
               end
               SwExtLate, SwExtEarly: begin
                 for (int parity = 0; parity < 2; parity++) begin
-                  p = (parity != 0) ? odd_pass_i[b] : even_pass_i[b];
+                  p      = (parity != 0) ? odd_pass_i[b] : even_pass_i[b];
+                  edge_q = edge_of(bit_q, parity);
+                  edge_d = edge_of(bit_d, parity);
                   if (q.sweep == SwExtLate) begin
-                    if (late_track_q[2*b+parity] == TrkWait && p) begin
-                      late_track_d[2*b+parity] = TrkPass;
-                      late_in_d[2*b+parity]    = k;
-                    end else if (late_track_q[2*b+parity] == TrkPass && !p) begin
-                      late_track_d[2*b+parity] = TrkDone;
-                      late_out_d[2*b+parity]   = k;
+                    if (edge_q.late_track == TrkWait && p) begin
+                      edge_d.late_track = TrkPass;
+                      edge_d.late_in    = k;
+                    end else if (edge_q.late_track == TrkPass && !p) begin
+                      edge_d.late_track = TrkDone;
+                      edge_d.late_out   = k;
                     end
                   end else begin
-                    if (early_track_q[2*b+parity] == TrkWait && p) begin
-                      early_track_d[2*b+parity] = TrkPass;
-                      early_in_d[2*b+parity]    = k;
-                    end else if (early_track_q[2*b+parity] == TrkPass && !p) begin
-                      early_track_d[2*b+parity] = TrkDone;
-                      early_out_d[2*b+parity]   = k;
+                    if (edge_q.early_track == TrkWait && p) begin
+                      edge_d.early_track = TrkPass;
+                      edge_d.early_in    = k;
+                    end else if (edge_q.early_track == TrkPass && !p) begin
+                      edge_d.early_track = TrkDone;
+                      edge_d.early_out   = k;
                     end
                   end
+                  if (parity != 0) bit_d.odd_edges  = edge_d;
+                  else             bit_d.even_edges = edge_d;
                 end
               end
               SwMain: begin
                 code = result_index[5:0];
                 if (pass) begin
-                  run_on_d[b] = 1'b1;
-                  if (!run_on_q[b]) run_lo_d[b] = code;
-                  if (7'(code) - 7'(run_on_q[b] ? run_lo_q[b] : code) + 7'd1 == 7'(RunMin) &&
-                      runs_q[b] != 2'd3) begin
-                    runs_d[b] = runs_q[b] + 2'd1;
+                  bit_d.run_on = 1'b1;
+                  if (!bit_q.run_on) bit_d.run_lo = code;
+                  if (7'(code) - 7'(bit_q.run_on ? bit_q.run_lo : code) + 7'd1 == 7'(RunMin) &&
+                      bit_q.runs != 2'd3) begin
+                    bit_d.runs = bit_q.runs + 2'd1;
                   end
-                  if (7'(code) - 7'(run_on_q[b] ? run_lo_q[b] : code) + 7'd1 > best_len_q[b]) begin
-                    best_len_d[b] = 7'(code) - 7'(run_on_q[b] ? run_lo_q[b] : code) + 7'd1;
-                    best_lo_d[b]  = run_on_q[b] ? run_lo_q[b] : code;
-                    best_hi_d[b]  = code;
+                  if (7'(code) - 7'(bit_q.run_on ? bit_q.run_lo : code) + 7'd1 > bit_q.best_len) begin
+                    bit_d.best_len = 7'(code) - 7'(bit_q.run_on ? bit_q.run_lo : code) + 7'd1;
+                    bit_d.best_lo  = bit_q.run_on ? bit_q.run_lo : code;
+                    bit_d.best_hi  = code;
                   end
                 end else begin
-                  run_on_d[b] = 1'b0;
+                  bit_d.run_on = 1'b0;
                 end
               end
               SwLateA, SwEarlyA: begin
                 // visible edge at the shifted strobe: first failing step
-                if (part_track_q[b] == TrkPass) begin
+                if (bit_q.part_track == TrkPass) begin
                   if (!pass) begin
-                    part_track_d[b] = TrkDone;
-                    shift_d[b]      = sat_add(result_index[5:0], part_start);
-                    if (result_index == '0) part_error_d[b] = 1'b1;
-                  end else if ((q.sweep == SwLateA && 7'(best_lo_q[b]) <= result_index + 7'(part_start)) ||
+                    bit_d.part_track = TrkDone;
+                    bit_d.shift      = sat_add(result_index[5:0], part_start);
+                    if (result_index == '0) bit_d.part_error = 1'b1;
+                  end else if ((q.sweep == SwLateA && 7'(bit_q.best_lo) <= result_index + 7'(part_start)) ||
                                (q.sweep == SwEarlyA &&
-                                7'(best_hi_q[b]) + result_index + 7'(part_start) >= 7'd63)) begin
-                    part_track_d[b] = TrkDone;
-                    part_error_d[b] = 1'b1;
+                                7'(bit_q.best_hi) + result_index + 7'(part_start) >= 7'd63)) begin
+                    bit_d.part_track = TrkDone;
+                    bit_d.part_error = 1'b1;
                   end
                 end
               end
               SwLateB, SwEarlyB: begin
                 // hidden edge at the shifted strobe: first passing step
-                if (part_track_q[b] == TrkWait && pass) begin
-                  part_track_d[b] = TrkDone;
-                  found_d[b]      = result_index[5:0];
-                  if (result_index == '0) part_cut_d[b] = 1'b1;
+                if (bit_q.part_track == TrkWait && pass) begin
+                  bit_d.part_track = TrkDone;
+                  bit_d.found      = result_index[5:0];
+                  if (result_index == '0) bit_d.part_cut = 1'b1;
                 end
               end
               SwLateConfirm, SwEarlyConfirm, SwConfirmHi, SwConfirmLo: begin
-                if (!pass && result_index >= 7'(ConfirmLen)) vconfirm_d[b] = vconfirm_d[b] & ~(4'd1 << result_index[1:0]);
-                else if (!pass)                              confirm_d[b]  = confirm_d[b] & ~(4'd1 << result_index[1:0]);
+                if (!pass && result_index >= 7'(ConfirmLen)) bit_d.vconfirm = bit_d.vconfirm & ~(4'd1 << result_index[1:0]);
+                else if (!pass)                              bit_d.confirm  = bit_d.confirm & ~(4'd1 << result_index[1:0]);
               end
               default: ;
             endcase
+            bits_d[b*BitWidth +: BitWidth] = bit_d;
           end
         end
 
         // an adaptive sweep stops once every tracked edge is found
         busy_track = 1'b0;
         for (int b = 0; b < Bits; b++) begin
+          bit_d = bits_d[b*BitWidth +: BitWidth];
           for (int parity = 0; parity < 2; parity++) begin
-            if (q.sweep == SwExtLate && (late_track_d[2*b+parity] == TrkWait ||
-                                         late_track_d[2*b+parity] == TrkPass)) busy_track = 1'b1;
-            if (q.sweep == SwExtEarly && (early_track_d[2*b+parity] == TrkWait ||
-                                          early_track_d[2*b+parity] == TrkPass)) busy_track = 1'b1;
+            edge_d = edge_of(bit_d, parity);
+            if (q.sweep == SwExtLate && (edge_d.late_track == TrkWait ||
+                                         edge_d.late_track == TrkPass)) busy_track = 1'b1;
+            if (q.sweep == SwExtEarly && (edge_d.early_track == TrkWait ||
+                                          edge_d.early_track == TrkPass)) busy_track = 1'b1;
           end
           if ((q.sweep == SwLateA || q.sweep == SwLateB || q.sweep == SwEarlyA || q.sweep == SwEarlyB) &&
-              (part_track_d[b] == TrkWait || part_track_d[b] == TrkPass)) busy_track = 1'b1;
+              (bit_d.part_track == TrkWait || bit_d.part_track == TrkPass)) busy_track = 1'b1;
         end
         stop_request = !busy_track && (q.sweep == SwExtLate || q.sweep == SwExtEarly || q.sweep == SwLateA ||
                                        q.sweep == SwLateB || q.sweep == SwEarlyA || q.sweep == SwEarlyB);
@@ -645,20 +719,21 @@ module rd_train
             SwLateB, SwEarlyB, SwConfirmHi: begin
               // a hidden edge found at the shifted strobe is confirmed; with none, there is nothing to confirm
               for (int b = 0; b < Bits; b++) begin
-                if (part_track_d[b] == TrkDone && !part_cut_d[b] && !part_error_d[b]) found_any = 1'b1;
+                bit_q = bits_q[b*BitWidth +: BitWidth];
+                bit_d = bits_d[b*BitWidth +: BitWidth];
+                if (bit_d.part_track == TrkDone && !bit_d.part_cut && !bit_d.part_error) found_any = 1'b1;
+                if (q.sweep == SwConfirmHi && !bit_q.cut_hi) begin
+                  bit_d.best_hi = bit_q.best_hi - confirm_shrink(bit_d.confirm);
+                end
+                bit_d.confirm  = '1;
+                bit_d.vconfirm = '1;
+                bits_d[b*BitWidth +: BitWidth] = bit_d;
               end
               if (q.sweep == SwLateB && !found_any)       d.state = StPartialLateScan;
               else if (q.sweep == SwEarlyB && !found_any) d.state = StPartialEarlyScan;
               if (q.sweep == SwLateB)       d.sweep = SwLateConfirm;
               else if (q.sweep == SwEarlyB) d.sweep = SwEarlyConfirm;
               else                          d.sweep = SwConfirmLo;
-              for (int b = 0; b < Bits; b++) begin
-                if (q.sweep == SwConfirmHi && !cut_hi_q[b]) begin
-                  best_hi_d[b] = best_hi_q[b] - confirm_shrink(confirm_d[b]);
-                end
-              end
-              confirm_d    = '1;
-              vconfirm_d   = '1;
               sweep_start  = 1'b1;
               sweep_length = (q.sweep == SwConfirmHi) ? 7'(ConfirmLen) : 7'(2 * ConfirmLen);
             end
@@ -666,22 +741,28 @@ module rd_train
               // Both edges at the shifted strobe move in past a failed probe; the strobe shift is
               // again the smallest over the bits of the sweep.
               for (int b = 0; b < Bits; b++) begin
-                if ((q.sweep == SwLateConfirm && cut_hi_q[b]) ||
-                    (q.sweep == SwEarlyConfirm && cut_lo_q[b])) begin
-                  found_d[b] = sat_add(found_q[b], confirm_shrink(confirm_d[b]));
-                  if (part_track_q[b] == TrkDone && !part_error_q[b] && !part_cut_q[b] &&
-                      shift_less(shift_q[b], confirm_shrink(vconfirm_d[b])) < shift_min) begin
-                    shift_min = shift_less(shift_q[b], confirm_shrink(vconfirm_d[b]));
+                bit_q = bits_q[b*BitWidth +: BitWidth];
+                bit_d = bits_d[b*BitWidth +: BitWidth];
+                if ((q.sweep == SwLateConfirm && bit_q.cut_hi) ||
+                    (q.sweep == SwEarlyConfirm && bit_q.cut_lo)) begin
+                  bit_d.found = sat_add(bit_q.found, confirm_shrink(bit_d.confirm));
+                  if (bit_q.part_track == TrkDone && !bit_q.part_error && !bit_q.part_cut &&
+                      shift_less(bit_q.shift, confirm_shrink(bit_d.vconfirm)) < shift_min) begin
+                    shift_min = shift_less(bit_q.shift, confirm_shrink(bit_d.vconfirm));
                   end
                 end
+                bits_d[b*BitWidth +: BitWidth] = bit_d;
               end
               for (int b = 0; b < Bits; b++) begin
-                if (((q.sweep == SwLateConfirm && cut_hi_q[b]) ||
-                     (q.sweep == SwEarlyConfirm && cut_lo_q[b])) &&
-                    part_track_q[b] == TrkDone && !part_error_q[b] && !part_cut_q[b]) begin
-                  shift_d[b] = shift_min;
-                  shift_seen = 1'b1;
+                bit_q = bits_q[b*BitWidth +: BitWidth];
+                bit_d = bits_d[b*BitWidth +: BitWidth];
+                if (((q.sweep == SwLateConfirm && bit_q.cut_hi) ||
+                     (q.sweep == SwEarlyConfirm && bit_q.cut_lo)) &&
+                    bit_q.part_track == TrkDone && !bit_q.part_error && !bit_q.part_cut) begin
+                  bit_d.shift = shift_min;
+                  shift_seen  = 1'b1;
                 end
+                bits_d[b*BitWidth +: BitWidth] = bit_d;
               end
               // The final starve move adds this side's delta, so the delta follows the confirmed
               // shift. The first count can run long by chance passes past a ragged edge.
@@ -694,39 +775,46 @@ module rd_train
             end
             SwConfirmLo: begin
               for (int b = 0; b < Bits; b++) begin
-                if (!cut_lo_q[b]) best_lo_d[b] = sat_add(best_lo_q[b], confirm_shrink(confirm_d[b]));
+                bit_q = bits_q[b*BitWidth +: BitWidth];
+                bit_d = bits_d[b*BitWidth +: BitWidth];
+                if (!bit_q.cut_lo) bit_d.best_lo = sat_add(bit_q.best_lo, confirm_shrink(bit_d.confirm));
+                bits_d[b*BitWidth +: BitWidth] = bit_d;
               end
               d.sweep      = SwLateA;
               sweep_start  = 1'b1;
               sweep_length = 7'(PartialLength);
-              if (cut_hi_q != '0 && q.target_starve != 4'd0) d.state = StSweep;
-              else                                           d.state = StPartialLateScan;
+              if (cut_hi_bits != '0 && q.target_starve != 4'd0) d.state = StSweep;
+              else                                              d.state = StPartialLateScan;
             end
             SwLateA, SwEarlyA: begin
               // Strobe shift of one starve code in deskew codes, the smallest any bit saw, because
               // chance passes past a ragged edge can only lengthen a bit's count.
               for (int b = 0; b < Bits; b++) begin
-                if (part_track_d[b] == TrkDone && !part_error_d[b] && q.shift_step == 3'd1) begin
-                  if (q.sweep == SwLateA && (!d.delta_late_ok || shift_d[b] - 6'd1 < d.delta_late)) begin
-                    d.delta_late    = shift_d[b] - 6'd1;
+                bit_d = bits_d[b*BitWidth +: BitWidth];
+                if (bit_d.part_track == TrkDone && !bit_d.part_error && q.shift_step == 3'd1) begin
+                  if (q.sweep == SwLateA && (!d.delta_late_ok || bit_d.shift - 6'd1 < d.delta_late)) begin
+                    d.delta_late    = bit_d.shift - 6'd1;
                     d.delta_late_ok = 1'b1;
                   end
-                  if (q.sweep == SwEarlyA && (!d.delta_early_ok || shift_d[b] - 6'd1 < d.delta_early)) begin
-                    d.delta_early    = shift_d[b] - 6'd1;
+                  if (q.sweep == SwEarlyA && (!d.delta_early_ok || bit_d.shift - 6'd1 < d.delta_early)) begin
+                    d.delta_early    = bit_d.shift - 6'd1;
                     d.delta_early_ok = 1'b1;
                   end
                 end
               end
               // Every bit of the sweep sees the same strobe shift, so each takes the smallest.
               for (int b = 0; b < Bits; b++) begin
-                if (part_track_d[b] == TrkDone && !part_error_d[b] && shift_d[b] < shift_min) begin
-                  shift_min = shift_d[b];
+                bit_d = bits_d[b*BitWidth +: BitWidth];
+                if (bit_d.part_track == TrkDone && !bit_d.part_error && bit_d.shift < shift_min) begin
+                  shift_min = bit_d.shift;
                 end
               end
               for (int b = 0; b < Bits; b++) begin
-                if (part_track_d[b] == TrkDone && !part_error_d[b]) shift_d[b] = shift_min;
-                if (part_track_d[b] == TrkPass) part_error_d[b] = 1'b1;
-                if (part_track_d[b] != TrkIdle) part_track_d[b] = TrkWait;
+                bit_d = bits_d[b*BitWidth +: BitWidth];
+                if (bit_d.part_track == TrkDone && !bit_d.part_error) bit_d.shift = shift_min;
+                if (bit_d.part_track == TrkPass) bit_d.part_error = 1'b1;
+                if (bit_d.part_track != TrkIdle) bit_d.part_track = TrkWait;
+                bits_d[b*BitWidth +: BitWidth] = bit_d;
               end
               if (q.sweep == SwLateA) d.sweep = SwLateB;
               else                    d.sweep = SwEarlyB;
@@ -743,63 +831,80 @@ module rd_train
       // ------------------------------------------------------------------
 
       StCoarseScan: begin
-        extend_d = '0;
         for (int b = 0; b < Bits; b++) begin
-          if (mask_runs(even_mask_q[b]) > 2'd1 || mask_runs(odd_mask_q[b]) > 2'd1) d.split = 1'b1;
+          bit_q        = bits_q[b*BitWidth +: BitWidth];
+          bit_d        = bits_d[b*BitWidth +: BitWidth];
+          bit_d.extend = 1'b0;
+          if (mask_runs(bit_q.even_mask) > 2'd1 || mask_runs(bit_q.odd_mask) > 2'd1) d.split = 1'b1;
           for (int parity = 0; parity < 2; parity++) begin
-            late_in_d[2*b+parity]  = '0;
-            late_out_d[2*b+parity] = '0;
-            mask = (parity != 0) ? odd_mask_q[b] : even_mask_q[b];
+            edge_d          = edge_of(bit_d, parity);
+            edge_d.late_in  = '0;
+            edge_d.late_out = '0;
+            mask = (parity != 0) ? bit_q.odd_mask : bit_q.even_mask;
             if (mask[15]) begin
-              late_track_d[2*b+parity] = TrkPass;
-            end else if (even_mask_q[b] == '0 && odd_mask_q[b] == '0) begin
-              late_track_d[2*b+parity] = TrkWait;
+              edge_d.late_track = TrkPass;
+            end else if (bit_q.even_mask == '0 && bit_q.odd_mask == '0) begin
+              edge_d.late_track = TrkWait;
             end else begin
-              late_track_d[2*b+parity] = TrkIdle;
+              edge_d.late_track = TrkIdle;
             end
-            if (late_track_d[2*b+parity] != TrkIdle) extend_d[b] = 1'b1;
+            if (edge_d.late_track != TrkIdle) bit_d.extend = 1'b1;
+            if (parity != 0) bit_d.odd_edges  = edge_d;
+            else             bit_d.even_edges = edge_d;
           end
+          if (bit_d.extend) extend_any = 1'b1;
+          bits_d[b*BitWidth +: BitWidth] = bit_d;
         end
         d.sweep      = SwExtLate;
         sweep_start  = 1'b1;
         sweep_length = 7'd32;
-        if (extend_d != '0) d.state = StSweep;
-        else                d.state = StLateScan;
+        if (extend_any) d.state = StSweep;
+        else            d.state = StLateScan;
       end
 
       StLateScan: begin
-        extend_d = '0;
         for (int b = 0; b < Bits; b++) begin
+          bit_q        = bits_q[b*BitWidth +: BitWidth];
+          bit_d        = bits_d[b*BitWidth +: BitWidth];
+          bit_d.extend = 1'b0;
           for (int parity = 0; parity < 2; parity++) begin
-            early_in_d[2*b+parity]  = '0;
-            early_out_d[2*b+parity] = '0;
-            if (late_track_q[2*b+parity] == TrkPass) begin
+            edge_q           = edge_of(bit_q, parity);
+            edge_d           = edge_of(bit_d, parity);
+            edge_d.early_in  = '0;
+            edge_d.early_out = '0;
+            if (edge_q.late_track == TrkPass) begin
               d.error = ErrCoarseEdge;
               d.state = StFail;
             end
-            mask = (parity != 0) ? odd_mask_q[b] : even_mask_q[b];
+            mask = (parity != 0) ? bit_q.odd_mask : bit_q.even_mask;
             if (mask[0]) begin
-              early_track_d[2*b+parity] = TrkPass;
-            end else if (late_track_q[2*b+parity] == TrkWait) begin
-              early_track_d[2*b+parity] = TrkWait;
+              edge_d.early_track = TrkPass;
+            end else if (edge_q.late_track == TrkWait) begin
+              edge_d.early_track = TrkWait;
             end else begin
-              early_track_d[2*b+parity] = TrkIdle;
+              edge_d.early_track = TrkIdle;
             end
-            if (early_track_d[2*b+parity] != TrkIdle) extend_d[b] = 1'b1;
+            if (edge_d.early_track != TrkIdle) bit_d.extend = 1'b1;
+            if (parity != 0) bit_d.odd_edges  = edge_d;
+            else             bit_d.even_edges = edge_d;
           end
+          if (bit_d.extend) extend_any = 1'b1;
+          bits_d[b*BitWidth +: BitWidth] = bit_d;
         end
         d.sweep      = SwExtEarly;
         sweep_start  = 1'b1;
         sweep_length = 7'd31;
-        if (d.error == ErrNone && extend_d != '0) d.state = StSweep;
-        else if (d.error == ErrNone)              d.state = StCoarseSet;
+        if (d.error == ErrNone && extend_any) d.state = StSweep;
+        else if (d.error == ErrNone)          d.state = StCoarseSet;
       end
 
       StEarlyScan: begin
         d.state = StCoarseSet;
         for (int b = 0; b < Bits; b++) begin
+          bit_q = bits_q[b*BitWidth +: BitWidth];
           for (int parity = 0; parity < 2; parity++) begin
-            if (early_track_q[2*b+parity] == TrkWait || early_track_q[2*b+parity] == TrkPass) begin
+            edge_q = edge_of(bit_q, parity);
+            if (edge_q.early_track == TrkWait || edge_q.early_track == TrkPass) begin
               d.error = ErrCoarseEdge;
               d.state = StFail;
             end
@@ -810,11 +915,15 @@ module rd_train
       StCoarseSet: begin
         d.target_starve = (starve_calc < 0) ? 4'd0 : (starve_calc > 15) ? 4'd15 : starve_calc[3:0];
         d.target_dcd    = (dcd_calc < 0) ? 3'd0 : (dcd_calc > 7) ? 3'd7 : dcd_calc[2:0];
-        run_on_d        = '0;
-        runs_d          = '0;
-        best_len_d      = '0;
-        best_lo_d       = '0;
-        best_hi_d       = '0;
+        for (int b = 0; b < Bits; b++) begin
+          bit_d          = bits_d[b*BitWidth +: BitWidth];
+          bit_d.run_on   = 1'b0;
+          bit_d.runs     = '0;
+          bit_d.best_len = '0;
+          bit_d.best_lo  = '0;
+          bit_d.best_hi  = '0;
+          bits_d[b*BitWidth +: BitWidth] = bit_d;
+        end
         d.step          = StepDeskew;
         d.step_cycles   = '0;
         d.sweep         = SwMain;
@@ -828,29 +937,29 @@ module rd_train
       // ------------------------------------------------------------------
 
       StDeskewScan: begin
-        part_error_d = '0;
-        part_cut_d   = '0;
         for (int b = 0; b < Bits; b++) begin
-          cut_lo_d[b]     = best_len_q[b] != '0 && best_lo_q[b] == 6'd0;
-          cut_hi_d[b]     = best_len_q[b] != '0 && best_hi_q[b] == 6'd63;
-          part_track_d[b] = cut_hi_d[b] ? TrkPass : TrkIdle;
-          if (runs_q[b] > 2'd1) d.split = 1'b1;
+          bit_q            = bits_q[b*BitWidth +: BitWidth];
+          bit_d            = bits_d[b*BitWidth +: BitWidth];
+          bit_d.part_error = 1'b0;
+          bit_d.part_cut   = 1'b0;
+          bit_d.cut_lo     = bit_q.best_len != '0 && bit_q.best_lo == 6'd0;
+          bit_d.cut_hi     = bit_q.best_len != '0 && bit_q.best_hi == 6'd63;
+          bit_d.part_track = bit_d.cut_hi ? TrkPass : TrkIdle;
+          bit_d.unresolved = (q.target_starve == 4'd0) && bit_d.cut_hi;
+          bit_d.confirm    = '1;
+          if (bit_q.runs > 2'd1)              d.split  = 1'b1;
+          if (bit_d.cut_lo && bit_d.cut_hi)   wide_any = 1'b1;
+          if (bit_q.best_len == '0)           none_any = 1'b1;
+          bits_d[b*BitWidth +: BitWidth] = bit_d;
         end
-        for (int b = Bits - 1; b >= 0; b--) begin
-          if (cut_lo_d[b] && cut_hi_d[b]) d.error = ErrDeskewWide;
-        end
-        for (int b = Bits - 1; b >= 0; b--) begin
-          if (best_len_q[b] == '0) d.error = ErrDeskewNone;
-        end
+        if (wide_any) d.error = ErrDeskewWide;
+        if (none_any) d.error = ErrDeskewNone;
         d.shift_step     = 3'd1;
         d.probe_starve   = q.target_starve - 4'd1;
-        unresolved_d     = '0;
         d.delta_late_ok  = 1'b0;
         d.delta_early_ok = 1'b0;
-        if (q.target_starve == 4'd0) unresolved_d = cut_hi_d;
 
         d.sweep      = SwConfirmHi;
-        confirm_d    = '1;
         sweep_start  = 1'b1;
         sweep_length = 7'(ConfirmLen);
         if (d.error != ErrNone) d.state = StFail;
@@ -864,15 +973,16 @@ module rd_train
         logic [Bits-1:0] cut_side, open_side;
         logic            late_side, whole_any;
         late_side = (q.state == StPartialLateScan);
-        cut_side  = late_side ? cut_hi_q : cut_lo_q;
+        cut_side  = late_side ? cut_hi_bits : cut_lo_bits;
         open_side = '0;
         for (int b = 0; b < Bits; b++) begin
-          if (cut_side[b] && (part_error_q[b] || part_track_q[b] != TrkDone || part_cut_q[b])) begin
+          bit_q = bits_q[b*BitWidth +: BitWidth];
+          if (cut_side[b] && (bit_q.part_error || bit_q.part_track != TrkDone || bit_q.part_cut)) begin
             open_side[b] = 1'b1;
           end
         end
-        whole_any = ((~cut_hi_q & ~cut_lo_q) != '0) || ((cut_side & ~open_side) != '0) ||
-                    (!late_side && (cut_hi_q & ~unresolved_q) != '0);
+        whole_any = ((~cut_hi_bits & ~cut_lo_bits) != '0) || ((cut_side & ~open_side) != '0) ||
+                    (!late_side && (cut_hi_bits & ~unresolved_bits) != '0);
 
         sweep_start = 1'b1;
         if (open_side != '0 && !whole_any && q.shift_step != 3'(StarveShift) &&
@@ -880,33 +990,40 @@ module rd_train
              (!late_side && 5'(q.target_starve) + 5'(StarveShift) <= 5'd15))) begin
           d.shift_step   = 3'(StarveShift);
           d.probe_starve = late_side ? q.target_starve - 4'(d.shift_step) : q.target_starve + 4'(d.shift_step);
-          part_cut_d     = '0;
-          part_error_d   = '0;
-          for (int b = 0; b < Bits; b++) part_track_d[b] = open_side[b] ? TrkPass : TrkIdle;
+          for (int b = 0; b < Bits; b++) begin
+            bit_d            = bits_d[b*BitWidth +: BitWidth];
+            bit_d.part_cut   = 1'b0;
+            bit_d.part_error = 1'b0;
+            bit_d.part_track = open_side[b] ? TrkPass : TrkIdle;
+            bits_d[b*BitWidth +: BitWidth] = bit_d;
+          end
           if (late_side) d.sweep = SwLateA;
           else           d.sweep = SwEarlyA;
           sweep_length = 7'(PartialLength);
           d.state      = StSweep;
         end else if (late_side) begin
-          unresolved_d   = unresolved_q | open_side;
           d.shift_step   = 3'd1;
           d.probe_starve = q.target_starve + 4'd1;
-          part_cut_d     = '0;
-          part_error_d   = '0;
-          for (int b = 0; b < Bits; b++) part_track_d[b] = cut_lo_q[b] ? TrkPass : TrkIdle;
+          for (int b = 0; b < Bits; b++) begin
+            bit_d            = bits_d[b*BitWidth +: BitWidth];
+            bit_d.unresolved = unresolved_bits[b] | open_side[b] | (cut_lo_bits[b] && q.target_starve == 4'd15);
+            bit_d.part_cut   = 1'b0;
+            bit_d.part_error = 1'b0;
+            bit_d.part_track = cut_lo_bits[b] ? TrkPass : TrkIdle;
+            bits_d[b*BitWidth +: BitWidth] = bit_d;
+          end
           d.sweep      = SwEarlyA;
           sweep_length = 7'(PartialLength);
-          if (cut_lo_q != '0 && q.target_starve == 4'd15) begin
-            unresolved_d = unresolved_q | open_side | cut_lo_q;
-            d.state      = StPartialEarlyScan;
-          end else if (cut_lo_q != '0) begin
-            d.state = StSweep;
-          end else begin
-            d.state = StPartialEarlyScan;
-          end
+          if (cut_lo_bits != '0 && q.target_starve == 4'd15) d.state = StPartialEarlyScan;
+          else if (cut_lo_bits != '0)                        d.state = StSweep;
+          else                                               d.state = StPartialEarlyScan;
         end else begin
-          unresolved_d = unresolved_q | open_side;
-          d.state      = StFinal;
+          for (int b = 0; b < Bits; b++) begin
+            bit_d            = bits_d[b*BitWidth +: BitWidth];
+            bit_d.unresolved = unresolved_bits[b] | open_side[b];
+            bits_d[b*BitWidth +: BitWidth] = bit_d;
+          end
+          d.state = StFinal;
         end
       end
 
@@ -935,7 +1052,6 @@ module rd_train
         end
         d.starve = q.target_starve;
         d.dcd    = q.target_dcd;
-        for (int b = 0; b < Bits; b++) deskew_d[b] = final_code[b][5:0];
         use_late  = fits_late && (!fits || spread_late + 7'd4 <= spread) &&
                     (!fits_early || spread_late <= spread_early);
         use_early = !use_late && fits_early && (!fits || spread_early + 7'd4 <= spread);
@@ -946,17 +1062,18 @@ module rd_train
           d.state = StFail;
         end else if (use_late) begin
           d.starve = q.target_starve - 4'd1;
-          for (int b = 0; b < Bits; b++) begin
-            deskew_d[b] = 6'(final_code[b] - $signed({3'd0, q.delta_late}));
-          end
         end else if (use_early) begin
           d.starve = q.target_starve + 4'd1;
-          for (int b = 0; b < Bits; b++) begin
-            deskew_d[b] = 6'(final_code[b] + $signed({3'd0, q.delta_early}));
-          end
         end else if (!fits) begin
           d.error = ErrDeskewRange;
           d.state = StFail;
+        end
+        for (int b = 0; b < Bits; b++) begin
+          bit_d = bits_d[b*BitWidth +: BitWidth];
+          if (width_found && use_late)       bit_d.deskew = 6'(final_code[b] - $signed({3'd0, q.delta_late}));
+          else if (width_found && use_early) bit_d.deskew = 6'(final_code[b] + $signed({3'd0, q.delta_early}));
+          else                               bit_d.deskew = final_code[b][5:0];
+          bits_d[b*BitWidth +: BitWidth] = bit_d;
         end
         if (d.state == StDone) d.done = 1'b1;
       end
@@ -982,7 +1099,11 @@ module rd_train
       d.wide   = 1'b0;
       d.starve = StarveMid;
       d.dcd    = DcdMid;
-      deskew_d = {Bits{DeskewMid}};
+      for (int b = 0; b < Bits; b++) begin
+        bit_d        = bits_d[b*BitWidth +: BitWidth];
+        bit_d.deskew = DeskewMid;
+        bits_d[b*BitWidth +: BitWidth] = bit_d;
+      end
     end
   end
 
@@ -992,61 +1113,11 @@ module rd_train
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      q             <= regs_reset();
-      deskew_q      <= {Bits{DeskewMid}};
-      even_mask_q   <= '0;
-      odd_mask_q    <= '0;
-      late_track_q  <= '0;
-      early_track_q <= '0;
-      late_in_q     <= '0;
-      late_out_q    <= '0;
-      early_in_q    <= '0;
-      early_out_q   <= '0;
-      extend_q      <= '0;
-      run_on_q      <= '0;
-      run_lo_q      <= '0;
-      best_lo_q     <= '0;
-      best_hi_q     <= '0;
-      best_len_q    <= '0;
-      runs_q        <= '0;
-      part_track_q  <= '0;
-      part_error_q  <= '0;
-      part_cut_q    <= '0;
-      unresolved_q  <= '0;
-      shift_q       <= '0;
-      found_q       <= '0;
-      cut_hi_q      <= '0;
-      cut_lo_q      <= '0;
-      confirm_q     <= '0;
-      vconfirm_q    <= '0;
+      q      <= regs_reset();
+      bits_q <= {Bits{bit_reset()}};
     end else begin
-      q             <= d;
-      deskew_q      <= deskew_d;
-      even_mask_q   <= even_mask_d;
-      odd_mask_q    <= odd_mask_d;
-      late_track_q  <= late_track_d;
-      early_track_q <= early_track_d;
-      late_in_q     <= late_in_d;
-      late_out_q    <= late_out_d;
-      early_in_q    <= early_in_d;
-      early_out_q   <= early_out_d;
-      extend_q      <= extend_d;
-      run_on_q      <= run_on_d;
-      run_lo_q      <= run_lo_d;
-      best_lo_q     <= best_lo_d;
-      best_hi_q     <= best_hi_d;
-      best_len_q    <= best_len_d;
-      runs_q        <= runs_d;
-      part_track_q  <= part_track_d;
-      part_error_q  <= part_error_d;
-      part_cut_q    <= part_cut_d;
-      unresolved_q  <= unresolved_d;
-      shift_q       <= shift_d;
-      found_q       <= found_d;
-      cut_hi_q      <= cut_hi_d;
-      cut_lo_q      <= cut_lo_d;
-      confirm_q     <= confirm_d;
-      vconfirm_q    <= vconfirm_d;
+      q      <= d;
+      bits_q <= bits_d;
     end
   end
 
@@ -1058,7 +1129,7 @@ module rd_train
   assign gate_slot_o   = q.gate_slot;
   assign starve_o      = q.starve;
   assign dcd_o         = q.dcd;
-  assign deskew_o      = deskew_q;
+  assign deskew_o      = deskew_codes;
   assign busy_o        = (q.state != StIdle) && (q.state != StDone) && (q.state != StFail);
   assign done_o        = q.done;
   assign fail_o        = q.fail;
