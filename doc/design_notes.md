@@ -91,7 +91,7 @@ Figures in this section come from the logic bench on the model (`benches/logic/r
 | The logic bench judged centring by 10 ps plus half a deskew step, so a bit 14.7 ps off passed at tt | The allowance was added for the step size of the tt timing file | The rule is exactly 10 ps. Two cases still miss: at tt `phase_6000` ends bit 6 at deskew 32 (14.7 ps off), because at codes 47 and 48 only bit 1 of the burst, the first falling edge, lies outside the eye, so a burst there reads right about half the time and code 47 passed the sweep and all five probes; on the slow trial file `mixed_b` ends 10.7 ps off, because an 18.4 ps deskew step cannot place a bit within 10 ps of every window centre. Both stay in the bench as counted failures |
 | On the fast trial file the skew set {-120, 120, -150, -30, 0, -75, -30, 75} trained every bit two codes late (20.4 ps) and ended done, and {30, -75, 75, -150, -120, 150, -120, 30} ended 18.8 ps off | The confirm pass of a partial sweep updated the strobe shift but not the delta that the final starve move adds | The confirm pass sets its side's delta from its final shift; 6.0 and 4.4 ps |
 | An override gate slot of 31 made every checked read time out with 32 errors a bit | The checker's 5-bit window index wrapped to 0 | The index is one bit wider |
-| The sequencer's per-bit registers could not go into the packed register struct | Icarus 13 rejects a variable index into a member of a packed struct ("Array/part index expressions must be constant here", or an assertion abort) | The 23 scalar registers sit in the struct, and the 26 per-bit arrays keep their own defaults, reset and update |
+| The sequencer's per-bit registers could not go into the packed register struct as arrays | Icarus 13 rejects a variable index into a member of a packed struct or into an array of structs ("Array/part index expressions must be constant here", or an assertion abort) | Each bit's registers are a packed struct in one flat vector, read and written through an indexed part-select into a local copy. The trained codes, word clocks and centring of all 33 logic-bench cases are unchanged, and Yosys gives 30,512 cells against 29,521, the extra ones wide multiplexers over the flat vector |
 
 ## 7 Model and Block Runs
 
