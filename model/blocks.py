@@ -857,6 +857,9 @@ def check_jobs(values, channel_path, pairs, deskew_codes):
 def check(blocks, waves, plan, deskew_codes):
     """Strobe table entries and data memory terms at the trained codes from the check runs, in place
     in the block file, and the separable table's and the spread terms' errors there."""
+    for key in ("strobe_mid_ps", "data_memory"):
+        if key not in blocks:
+            raise BlockError(f"the block file has no {key}, which the check runs need; run the blocks again")
     shifts = strobe_codes(waves["strobe_check"], plan)
     worst = 0.0
     for edge in measure.EDGES:

@@ -6,6 +6,7 @@ import contextlib
 import ctypes
 import json
 import math
+import sys
 from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
@@ -14,7 +15,11 @@ import numpy as np
 from scipy.signal import fftconvolve
 from scipy.special import erfc, erfcinv
 
-from model import blocks, channel, measure, spice, stimulus
+ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from model import blocks, channel, measure, spice, stimulus  # noqa: E402
 
 DT_PS          = 2.0
 FFT_POINTS     = 16384
@@ -994,8 +999,6 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    import sys
-
     try:
         main()
     except (BlockFileError, EyeError) as error:

@@ -348,3 +348,11 @@ def test_check_adds_the_memory_terms_at_a_trained_code_in_order():
     assert found["data_memory"][0]["first_rise_ps"] == pytest.approx(FIRST_RISE / PS, abs=1.0)
     assert found["data_memory"][0]["run_fall_ps"][0] == pytest.approx(-20.0, abs=1.0)
     assert figures["data_check_code17"] == 17
+
+
+def test_check_fails_clearly_on_an_old_block_file():
+    plan = blocks.check_plan([(8, 4)])
+    old = separable_blocks()
+    old.pop("strobe_mid_ps")
+    with pytest.raises(blocks.BlockError, match="no strobe_mid_ps"):
+        blocks.check(old, {"strobe_check": code_waves(plan)}, plan, [])

@@ -68,7 +68,7 @@ The model bench (`benches/lane.py --mode model`, `make model`) runs the same blo
 | dcd codes trained (smallest, largest) | 7, 7 | 7, 7 | 7, 7 | |
 | CPU seconds of the block runs, the check runs and the whole bench | 586, 97, 702 | 456, 81, 556 | 512, 117, 657 | |
 
-The first four strobe cycles set the margins at every corner, because the first edges at the clock pins come early and late after the static preamble. At slow the model's whole-burst eye is 174 ps wide without noise in the capture frame, so the margins and the centring fail for most sets. dcd ends at its top code in every case, because whole-burst windows fold the early first falling edges into the dcd estimate. The 3 bits are therefore not enough while the first cycles are this short, and more range would move the settled falling edges late to serve the first ones, so the first cycles are to be closed at their cause. The planted circuit fault that moves a model row (`tests/faults/preamp_replica_resistor.patch`) is written but stays out of the sign-off run (see `signoff/pending`).
+The data check run is made at the zero-skew byte's trained deskew code, so the memory terms of bits trained at other codes are spread linearly between that code and code 32, and held at the nearer one beyond them. The first four strobe cycles set the margins at every corner, because the first edges at the clock pins come early and late after the static preamble. At slow the model's whole-burst eye is 174 ps wide without noise in the capture frame, so the margins and the centring fail for most sets. dcd ends at its top code in every case, because whole-burst windows fold the early first falling edges into the dcd estimate. The 3 bits are therefore not enough while the first cycles are this short, and more range would move the settled falling edges late to serve the first ones, so the first cycles are to be closed at their cause. The planted circuit fault that moves a model row (`tests/faults/preamp_replica_resistor.patch`) is written but stays out of the sign-off run (see `signoff/pending`).
 
 ### 1.3 Logic
 

@@ -139,7 +139,7 @@ A trained bit is centred if its data-path delay lies within 10 ps of the centre 
 | phase_0 to phase_7000 | rck phase 0 to 7 ns in 1 ns steps, four and four at odd ns | trains, centred; a read pair at 3 idle word clocks unflagged, error-free and compared whole, at 2 flagged |
 | top_slot | all 0 | after training, one checked read with override gate slot 31 and the DRAM 30 word clocks later compares one whole burst without error |
 
-The bench results are given below, from the model. The whole bench, with the reset test, took 25 to 39 CPU seconds (`logic_cpu_seconds`) in five runs on an eight-core machine shared with other work. The dcd range covers the trainings that ended without the fail flag.
+The bench results below come from the logic bench in the CI run of commit 50facd0, on the capture model. The whole bench, with the reset test, took 41.6 CPU seconds there (`logic_cpu_seconds`). The dcd range covers the trainings that ended without the fail flag.
 
 | Figure | tt | Slow trial | Fast trial |
 |---|---|---|---|
@@ -155,7 +155,7 @@ Two cases miss the centring rule and are counted as failures. In phase_6000 on t
 
 The reset test (`benches/logic/tb_reset.sv`) holds reset for four word clocks, releases it, and reads every output and all 32 register addresses during and after reset. It found no unknown output.
 
-The checks in `tests/test_logic_rtl.py` run on the module list of `benches/logic/train.py`, which must name every file in `rtl/`. Verilator (`verilator --lint-only -Wall`) reports no warning. Yosys reads the RTL with `read_slang`, synthesises it and fails on any latch or logic loop, since `read_slang` turns an incomplete `always_comb` into a loop. It gives 29,521 generic cells, 1,024 of them the FIFO's storage flops. The trainer (`benches/logic/train.py`) trains a list of skew cases on any timing file, one Icarus run a case, in 1 to 2 CPU seconds a case.
+The checks in `tests/test_logic_rtl.py` run on the module list of `benches/logic/train.py`, which must name every file in `rtl/`. Verilator (`verilator --lint-only -Wall`) reports no warning. Yosys reads the RTL with `read_slang`, synthesises it and fails on any latch or logic loop, since `read_slang` turns an incomplete `always_comb` into a loop. It gives 30,512 generic cells, 1,024 of them the FIFO's storage flops. Each bit's training registers sit in one flat vector read through indexed part-selects, because Icarus cannot index into an array of structs, and the wide multiplexers over that vector cost about 990 cells against separate arrays. The trainer (`benches/logic/train.py`) trains a list of skew cases on any timing file, one Icarus run a case, in 1 to 2 CPU seconds a case.
 
 ### 6.3 Limits
 
