@@ -45,7 +45,7 @@ cdrv   dq_pad 0 2p
 xpad   dq_pad dq_rx vdd_pre vss pad_dq
 cw_rx  dq_rx vss 15f
 xpre   dq_rx vref dq_pp dq_pn ib_pre vdd_pre vss rx_preamp
-xlc    dq_pp dq_pn dq_cm dq_cmb ib_lc vdd_lc vss rx_lc
+xlc    dq_pp dq_pn dq_cm dq_cmb ib_lc vss vdd_lc vss rx_lc
 xdsk   dq_cm dq_cmb vdd vss vss vss vss vss dq_d dq_db vdd vss deskew
 
 * Slicer pair with its wire. The clocks are held, so one slicer

@@ -103,7 +103,7 @@ rgate_en  gate_en_src  gate_en  {rlogic}
 
 xbias  ib_pre_dq ib_lc_dq ib_pre_dqs ib_lc_dqs ib_delay pd vdd_bias 0 bias
 xdqs   dqs_pad_t dqs_pad_c gate_en starve3 starve2 starve1 starve0 dcd2 dcd1 dcd0
-+      clk clkb load rck ib_pre_dqs ib_lc_dqs ib_delay vdd_dqs vdd_load 0 lane_dqs
++      clk clkb load rck ib_pre_dqs ib_lc_dqs ib_delay pd vdd_dqs vdd_load 0 lane_dqs
 
 * ------------------------------------------------------------------------
 * Clock load of the DQ bit

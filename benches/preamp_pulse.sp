@@ -30,7 +30,7 @@ vdrv1  drv1  0  pwl(0 {(vref-inner)/gain_odt} {start} {(vref-inner)/gain_odt}
 rdrv1  drv1  pad1 40
 xpad1  pad1  rx1  vdd vss pad_dq
 xpre1  rx1   vref pp1 pn1 ib_pre1 vdd vss rx_preamp
-xlc1   pp1   pn1  cm1 cmb1 ib_lc1 vdd vss rx_lc
+xlc1   pp1   pn1  cm1 cmb1 ib_lc1 vss vdd vss rx_lc
 cl11   cm1   vss  10f
 cl12   cmb1  vss  10f
 
@@ -41,7 +41,7 @@ vdrv2  drv2  0  pwl(0 {(vref-full)/gain_odt} {start} {(vref-full)/gain_odt}
 rdrv2  drv2  pad2 40
 xpad2  pad2  rx2  vdd vss pad_dq
 xpre2  rx2   vref pp2 pn2 ib_pre2 vdd vss rx_preamp
-xlc2   pp2   pn2  cm2 cmb2 ib_lc2 vdd vss rx_lc
+xlc2   pp2   pn2  cm2 cmb2 ib_lc2 vss vdd vss rx_lc
 cl21   cm2   vss  10f
 cl22   cmb2  vss  10f
 

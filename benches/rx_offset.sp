@@ -28,7 +28,7 @@ rdrv   drv dq_pad 40
 xpad   dq_pad dq_rx vdd vss pad_dq
 cw_rx  dq_rx vss 15f
 xpre   dq_rx vref dq_pp dq_pn ib_pre vdd vss rx_preamp
-xlc    dq_pp dq_pn dq_cm dq_cmb ib_lc vdd vss rx_lc
+xlc    dq_pp dq_pn dq_cm dq_cmb ib_lc vss vdd vss rx_lc
 
 * deskew at code 32 as the converter's load
 xdsk   dq_cm dq_cmb vdd vss vss vss vss vss dq_d dq_db vdd vss deskew

@@ -24,7 +24,7 @@ rvref  vref_src vref 500
 * receiver
 xpad   dq_pad dq_rx vdd vss pad_dq
 xpre   dq_rx vref dq_pp dq_pn ib_pre vdd vss rx_preamp
-xlc    dq_pp dq_pn dq_cm dq_cmb ib_lc vdd vss rx_lc
+xlc    dq_pp dq_pn dq_cm dq_cmb ib_lc vss vdd vss rx_lc
 cl1    dq_cm  vss 10f
 cl2    dq_cmb vss 10f
 

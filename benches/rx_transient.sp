@@ -32,7 +32,7 @@ vdrv   drv 0 pwl(0 0 2n 0 2.1n {drive} 2.5n {drive} 2.6n 0 3n 0 3.1n {drive} 3.5
 rdrv   drv dq_pad 40
 xpad   dq_pad dq_rx vdd_dq vss pad_dq
 xpre   dq_rx vref dq_pp dq_pn ib_pre vdd_dq vss rx_preamp
-xlc    dq_pp dq_pn dq_cm dq_cmb ib_lc vdd_dq vss rx_lc
+xlc    dq_pp dq_pn dq_cm dq_cmb ib_lc vss vdd_dq vss rx_lc
 cl1    dq_cm  vss 10f
 cl2    dq_cmb vss 10f
 
@@ -54,7 +54,7 @@ st     drv_t dqs_t en 0 drvsw
 sc     drv_c dqs_c en 0 drvsw
 xpads  dqs_t dqs_c dqs_rx_t dqs_rx_c vdd_dqs vss pad_dqs
 xpres  dqs_rx_t dqs_rx_c dqs_pp dqs_pn ib_prs vdd_dqs vss rx_preamp
-xlcs   dqs_pp dqs_pn dqs_cm dqs_cmb ib_lcs vdd_dqs vss rx_lc
+xlcs   dqs_pp dqs_pn dqs_cm dqs_cmb ib_lcs vss vdd_dqs vss rx_lc
 cl3    dqs_cm  vss 10f
 cl4    dqs_cmb vss 10f
 

@@ -28,10 +28,10 @@ cw_gb  gb vss 16f
 * ------------------------------------------------------------------------
 
 .subckt lane_dq dq_pad vref code5 code4 code3 code2 code1 code0 clk clkb load
-+ q7 q6 q5 q4 q3 q2 q1 q0 ib_pre_dq ib_lc_dq vdd_dq vss
++ q7 q6 q5 q4 q3 q2 q1 q0 ib_pre_dq ib_lc_dq pd vdd_dq vss
 xpad_dq   dq_pad dq_rx vdd_dq vss pad_dq
 xpre_dq   dq_rx vref dq_pp dq_pn ib_pre_dq vdd_dq vss rx_preamp
-xlc_dq    dq_pp dq_pn dq_cm dq_cmb ib_lc_dq vdd_dq vss rx_lc
+xlc_dq    dq_pp dq_pn dq_cm dq_cmb ib_lc_dq pd vdd_dq vss rx_lc
 xdeskew   dq_cm dq_cmb code5 code4 code3 code2 code1 code0 dq_d dq_db vdd_dq vss deskew
 xslice_r  dq_d dq_db clk dq_qr dq_qrb vdd_dq vss slicer
 xslice_f  dq_d dq_db clkb dq_qf dq_qfb vdd_dq vss slicer
@@ -49,10 +49,10 @@ cw_dq_db  dq_db vss 4f
 * ------------------------------------------------------------------------
 
 .subckt lane_dqs dqs_pad_t dqs_pad_c gate_en starve3 starve2 starve1 starve0 dcd2 dcd1 dcd0
-+ clk clkb load rck ib_pre_dqs ib_lc_dqs ib_delay vdd_dqs vdd_load vss
++ clk clkb load rck ib_pre_dqs ib_lc_dqs ib_delay pd vdd_dqs vdd_load vss
 xpad_dqs  dqs_pad_t dqs_pad_c dqs_rx_t dqs_rx_c vdd_dqs vss pad_dqs
 xpre_dqs  dqs_rx_t dqs_rx_c dqs_pp dqs_pn ib_pre_dqs vdd_dqs vss rx_preamp
-xlc_dqs   dqs_pp dqs_pn dqs_cm dqs_cmb ib_lc_dqs vdd_dqs vss rx_lc
+xlc_dqs   dqs_pp dqs_pn dqs_cm dqs_cmb ib_lc_dqs pd vdd_dqs vss rx_lc
 xgate     dqs_cm dqs_cmb gate_en dqs_g dqs_gb dqs_open vdd_dqs vss dqs_gate
 xdelay    dqs_g dqs_gb starve3 starve2 starve1 starve0 dcd2 dcd1 dcd0 dqs_dl dqs_dlb ib_delay vdd_dqs vss dqs_delay
 xtree     dqs_dl dqs_dlb clk clkb vdd_dqs vss dqs_tree
@@ -94,8 +94,8 @@ xload7 clk clkb load vdd_load vss bit_clock_load
 
 xbias ib_pre_dq ib_lc_dq ib_pre_dqs ib_lc_dqs ib_delay pd vdd_bias vss bias
 xdq   dq_pad vref code5 code4 code3 code2 code1 code0 clk clkb load
-+     q7 q6 q5 q4 q3 q2 q1 q0 ib_pre_dq ib_lc_dq vdd_dq vss lane_dq
++     q7 q6 q5 q4 q3 q2 q1 q0 ib_pre_dq ib_lc_dq pd vdd_dq vss lane_dq
 xdqs  dqs_pad_t dqs_pad_c gate_en starve3 starve2 starve1 starve0 dcd2 dcd1 dcd0
-+     clk clkb load rck ib_pre_dqs ib_lc_dqs ib_delay vdd_dqs vdd_load vss lane_dqs
++     clk clkb load rck ib_pre_dqs ib_lc_dqs ib_delay pd vdd_dqs vdd_load vss lane_dqs
 
 .ends lane

@@ -2,7 +2,7 @@
 * rx_lc.sp: small-swing to CMOS level converter
 * ------------------------------------------------------------------------
 
-.subckt rx_lc inp inn out outb ibias vdd vss
+.subckt rx_lc inp inn out outb ibias pd vdd vss
 
 * ------------------------------------------------------------------------
 * Bias and input pair
@@ -48,5 +48,20 @@ xmno   out   n     vss vss sg13_lv_nmos w=1e-6 l=0.13e-6 ng=1
 xmpo   out   n     vdd vdd sg13_lv_pmos w=2e-6 l=0.13e-6 ng=1
 xmnob  outb  p     vss vss sg13_lv_nmos w=1e-6 l=0.13e-6 ng=1
 xmpob  outb  p     vdd vdd sg13_lv_pmos w=2e-6 l=0.13e-6 ng=1
+
+* ------------------------------------------------------------------------
+* Power-down hold
+* ------------------------------------------------------------------------
+
+* With the bias off, n and p float and the outputs with them. The line
+* idles low, so out idles low and outb high; pd holds them there, so the
+* deskew's open units keep their idle charge through a power-down and
+* the output inverters draw no crossover current.
+* minimum inverter, drives only the hold gate
+xmpdn  pdb   pd    vss vss sg13_lv_nmos w=0.3e-6 l=0.13e-6 ng=1
+xmpdp  pdb   pd    vdd vdd sg13_lv_pmos w=0.6e-6 l=0.13e-6 ng=1
+* minimum, 0.3 fF of drain on n and p; the mirrors are off in power-down
+xmhn   n     pdb   vdd vdd sg13_lv_pmos w=0.3e-6 l=0.13e-6 ng=1
+xmhp   p     pd    vss vss sg13_lv_nmos w=0.3e-6 l=0.13e-6 ng=1
 
 .ends rx_lc

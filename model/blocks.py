@@ -242,7 +242,7 @@ def strobe_path_deck(values, channel_path):
             logic_level("gate_en", True, vdd), static_code("starve", STARVE_MID, 4, vdd),
             static_code("dcd", DCD_MID, 3, vdd),
             "xdqs dqs_pad_t dqs_pad_c gate_en starve3 starve2 starve1 starve0 dcd2 dcd1 dcd0\n"
-            "+ clk clkb load rck ib_pre_dqs ib_lc_dqs ib_delay vdd vdd 0 lane_dqs\n", byte_load()]
+            "+ clk clkb load rck ib_pre_dqs ib_lc_dqs ib_delay pd vdd vdd 0 lane_dqs\n", byte_load()]
     stop = BURST_START + (PATH_BITS + 2) * UI + LONGEST
     vectors = ["v(dqs_pad_t)", "v(dqs_pad_c)", "v(clk)", "v(clkb)", "v(ib_pre_dqs)"]
     return "".join(text), stop, vectors
@@ -546,7 +546,7 @@ def data_path_deck(values, channel_path, code=DESKEW_MID):
             driver("agg2", "tx_agg2", quiet, quiet_en), clock, logic_level("load", False, vdd),
             static_code("code", code, 6, vdd),
             "xdq dq_pad vref code5 code4 code3 code2 code1 code0 clk clkb load\n"
-            "+ q7 q6 q5 q4 q3 q2 q1 q0 ib_pre_dq ib_lc_dq vdd 0 lane_dq\n"]
+            "+ q7 q6 q5 q4 q3 q2 q1 q0 ib_pre_dq ib_lc_dq pd vdd 0 lane_dq\n"]
     stop = BURST_START + len(RUN_BITS) * UI + LONGEST
     vectors = ["v(dq_pad)", "v(vref)", "v(xdq.dq_pp)", "v(xdq.dq_pn)", "v(xdq.dq_d)", "v(xdq.dq_db)", "v(ib_pre_dq)"]
     return "".join(text), stop, vectors
@@ -646,7 +646,7 @@ def preamp_deck(values):
             logic_level("clk", False, vdd), logic_level("clkb", True, vdd), logic_level("load", False, vdd),
             static_code("code", DESKEW_MID, 6, vdd),
             "xdq dq_pad vref code5 code4 code3 code2 code1 code0 clk clkb load\n"
-            "+ q7 q6 q5 q4 q3 q2 q1 q0 ib_pre_dq ib_lc_dq vdd 0 lane_dq\n"]
+            "+ q7 q6 q5 q4 q3 q2 q1 q0 ib_pre_dq ib_lc_dq pd vdd 0 lane_dq\n"]
     vectors = ["v(xdq.dq_rx)", "v(vref)", "v(xdq.dq_pp)", "v(xdq.dq_pn)", "v(ib_pre_dq)"]
     return "".join(text), stop, vectors
 

@@ -56,5 +56,9 @@ def sizes(tables):
         ("xmpo", inverter_p, 0.13, "twice the NMOS for a centred threshold"),
         ("xmnob", inverter_n, 0.13, "matches xmno"),
         ("xmpob", inverter_p, 0.13, "matches xmpo"),
+        ("xmpdn", 0.3, 0.13, "pd inverter, drives only the hold gate"),
+        ("xmpdp", 0.6, 0.13, "twice the NMOS"),
+        ("xmhn", 0.3, 0.13, "holds n high in power-down, minimum for the least drain load"),
+        ("xmhp", 0.3, 0.13, "holds p low in power-down, minimum for the least drain load"),
     ]
     return [{"instance": name, "w": on_grid(width), "l": length, "reason": reason} for name, width, length, reason in rows]

@@ -17,7 +17,7 @@ The signal ports of each block are listed below.
 | pad_dq | pad out | pad capacitance estimate, ESD diodes to vdd and vss, 60 Ω rppd ODT from pad to vss |
 | pad_dqs | pad_t pad_c out_t out_c | pad_dq for each leg, about 1.5 kΩ rppd idle pull-up from vdd to pad_c |
 | rx_preamp | inp inn outp outn ibias | PMOS-input preamp, folded active-inductor loads, active negative feedback; outp rises when inp rises above inn |
-| rx_lc | inp inn out outb ibias | small swing to CMOS; out is high when inp is above inn |
+| rx_lc | inp inn out outb ibias pd | small swing to CMOS; out is high when inp is above inn; pd high holds out low and outb high, the line's idle levels |
 | dqs_gate | clk clkb gate_en gclk gclkb open | open follows gate_en while clk is low and holds while clk is high; gclk = clk and open; gclkb = clkb or not open |
 | dqs_delay | in inb starve3 starve2 starve1 starve0 dcd2 dcd1 dcd0 out outb ibias | delay rises with starve in equal steps; dcd trims the high time of out |
 | dqs_tree | in inb clk clkb | strobe buffers for 16 slicers, 8 demuxes and the divider |
