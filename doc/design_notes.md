@@ -27,6 +27,7 @@ Each entry records a design failure met while building the lane, with its cause 
 | At slow a lone one after six zeros is 378 ps wide at the preamp output, 246 ps at the rx_lc output and lost at the slicer input with deskew at code 32, and the path's rise-to-fall skew is 77 ps (`benches/rx_lc_lone.sp` at slow) | rx_lc's rail-to-rail mirror nodes recover slowly from a run, and the deskew's 17 stages then shrink the short pulse further | A converter with resistive loads (4 kΩ rppd) about a replica inverter's threshold was drawn. It kept the lone one at 326 ps at the rx_lc output at slow (146 ps delay and 191 µW at tt, against 295 ps and 335 µW), but the deskew still cut it to 130 ps at the slicer input, the rise-to-fall skew rose to 108 ps, and in the DQS path at slow its output swung only from 0.65 to 0.90 V, so no strobe reached the gate (`benches/gate_close.sp` at slow). The mirror-load converter was put back. Open, with the deskew's own lone-bit loss (about 195 ps of a 326 ps pulse at code 32 at slow) |
 | The first fixed-sink converter failed at slow | Tail current and sinks did not match, and the common mode drifted | Loads tied to the replica node, in the resistive-load attempt above |
 | A cross-coupled output pair in the converter lost every lone bit | Its hysteresis | Removed |
+| In power-down the converter's outputs floated with its mirrors, so a deskew chain could sit at its non-idle level and its open plates drift to a rail before the first edges after wake-up | pd stopped the bias but nothing held n and p | A minimum PMOS holds n high and a minimum NMOS holds p low while pd is asserted, so out sits low and outb high, the levels of the idle line; `benches/data_memory.sp` at slow with code 32 gave the same first-rise figures as before (84.2 ps through the deskew of that time), so the hold adds nothing measurable to the data path |
 
 ## 3 Sampling and Deserializing
 
