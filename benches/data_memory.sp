@@ -1,23 +1,21 @@
-data_memory: delay after the preamp against the bits ahead, from idle
+data_memory: delay after the preamp against the bits ahead, from idle, at four deskew codes and after a power-down
 * ------------------------------------------------------------------------
 * data_memory.sp: data-path delay memory after an idle
 * ------------------------------------------------------------------------
 
 * ------------------------------------------------------------------------
-* Supplies and bias
+* Supplies
 * ------------------------------------------------------------------------
 
-vpre   vdd_pre 0 {vdd}
-vlc    vdd_lc  0 {vdd}
-vdsk   vdd     0 {vdd}
-vgnd   vss     0 0
-
-* bench sinks stand in for the bias block
-ipre   ib_pre  0 20u
-ilc    ib_lc   0 20u
-
+vpre   vdd_pre  0 {vdd}
+vlc    vdd_lc   0 {vdd}
+vdsk   vdd      0 {vdd}
+vgnd   vss      0 0
 vvref  vref_src 0 {vref}
-rvref  vref_src vref 500
+
+* pd is asserted at the operating point and released 10 ns before the
+* first edge
+vpd    pd_wake  0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
 
 * ------------------------------------------------------------------------
 * Pad stimulus
@@ -35,27 +33,45 @@ vdrv   drv 0 pwl(
 + 20500p {vddq*0} 20650p {vddq*1} 22000p {vddq*1} 22150p {vddq*0}
 + 22500p {vddq*0} 22650p {vddq*1} 23000p {vddq*1} 23150p {vddq*0}
 + 26000p {vddq*0} 26150p {vddq*1} 29000p {vddq*1} 29150p {vddq*0})
+
+* ------------------------------------------------------------------------
+* Data path from pad to slicer inputs
+* ------------------------------------------------------------------------
+
+* Each copy has its own driver impedance, VREF resistor and bench sinks
+* in place of the bias block, so the copies do not load each other.
+.subckt data_path drv vref_src pd code5 code4 code3 code2 code1 code0 vdd_pre vdd_lc vdd vss
 rdrv   drv dq_pad 40
 cdrv   dq_pad 0 2p
-
-* ------------------------------------------------------------------------
-* Receiver, converter and deskew at code 32
-* ------------------------------------------------------------------------
-
+rvref  vref_src vref 500
+ipre   ib_pre 0 20u
+ilc    ib_lc  0 20u
 xpad   dq_pad dq_rx vdd_pre vss pad_dq
 cw_rx  dq_rx vss 15f
 xpre   dq_rx vref dq_pp dq_pn ib_pre vdd_pre vss rx_preamp
-xlc    dq_pp dq_pn dq_cm dq_cmb ib_lc vss vdd_lc vss rx_lc
-xdsk   dq_cm dq_cmb vdd vss vss vss vss vss dq_d dq_db vdd vss deskew
+xlc    dq_pp dq_pn dq_cm dq_cmb ib_lc pd vdd_lc vss rx_lc
+xdsk   dq_cm dq_cmb code5 code4 code3 code2 code1 code0 dq_d dq_db vdd vss deskew
 
 * Slicer pair with its wire. The clocks are held, so one slicer
 * evaluates and the other precharges.
-vclk   clk  0 {vdd}
-vclkb  clkb 0 0
-xsl_r  dq_d dq_db clk  q_r q_rb vdd vss slicer
-xsl_f  dq_d dq_db clkb q_f q_fb vdd vss slicer
+xsl_r  dq_d dq_db vdd q_r q_rb vdd vss slicer
+xsl_f  dq_d dq_db vss q_f q_fb vdd vss slicer
 cw_d   dq_d  vss 4f
 cw_db  dq_db vss 4f
+.ends data_path
+
+* ------------------------------------------------------------------------
+* Cases
+* ------------------------------------------------------------------------
+
+* deskew codes 0, 31, 32 and 63 from idle
+xc0    drv vref_src vss     vss vss vss vss vss vss vdd_pre vdd_lc vdd vss data_path
+xc31   drv vref_src vss     vss vdd vdd vdd vdd vdd vdd_pre vdd_lc vdd vss data_path
+xc32   drv vref_src vss     vdd vss vss vss vss vss vdd_pre vdd_lc vdd vss data_path
+xc63   drv vref_src vss     vdd vdd vdd vdd vdd vdd vdd_pre vdd_lc vdd vss data_path
+
+* Power-down start at code 0, where every deskew unit is open
+xpd    drv vref_src pd_wake vss vss vss vss vss vss vdd_pre vdd_lc vdd vss data_path
 
 .options klu
 
@@ -63,52 +79,92 @@ cw_db  dq_db vss 4f
 * Run and measures
 * ------------------------------------------------------------------------
 
-* Edges by count: rise 1 is the first one after the idle, rise 2 the one
-* after six zeros and rise 3 the one after a lone zero; fall 2 follows a
-* lone one and fall 7 six ones.
+* Edges by count: rise 1 and fall 1 are the first ones after the idle,
+* rise 2 the one after six zeros, rise 3 the one after a lone zero, fall
+* 2 the one after a lone one and fall 7 the one after six ones. The first
+* fall is compared with fall 2, which also ends a lone one.
 .control
 set num_threads=1
 tran 2p 32000p
-let v_pre = v(dq_pp) - v(dq_pn)
-let v_lc  = v(dq_cm) - v(dq_cmb)
-let v_slc = v(dq_d) - v(dq_db)
-meas tran pre_r1 when v_pre=0 rise=1
-meas tran pre_r2 when v_pre=0 rise=2
-meas tran pre_r3 when v_pre=0 rise=3
-meas tran pre_f2 when v_pre=0 fall=2
-meas tran pre_f7 when v_pre=0 fall=7
-meas tran lc_r1 when v_lc=0 rise=1
-meas tran lc_r2 when v_lc=0 rise=2
-meas tran slc_r1 when v_slc=0 rise=1
-meas tran slc_r2 when v_slc=0 rise=2
-meas tran slc_r3 when v_slc=0 rise=3
-meas tran slc_f2 when v_slc=0 fall=2
-meas tran slc_f7 when v_slc=0 fall=7
-
-* Each counted edge must follow its own pad edge (rises at 12.0, 15.5 and
-* 16.5 ns, falls at 16.0 and 29.0 ns), within 1 ns at the preamp and then
-* within 3 ns at the converter and slicer inputs, so that a glitch or a lost
-* edge cannot shift the count.
 let failures = 0
-if pre_r1 < 12.0e-9 | pre_r1 > 13.0e-9 | pre_r2 < 15.5e-9 | pre_r2 > 16.5e-9 | pre_r3 < 16.5e-9 | pre_r3 > 17.5e-9
-  let failures = failures + 1
-end
-if pre_f2 < 16.0e-9 | pre_f2 > 17.0e-9 | pre_f7 < 29.0e-9 | pre_f7 > 30.0e-9
-  let failures = failures + 1
-end
-if lc_r1 < pre_r1 | lc_r1 > pre_r1 + 1e-9 | lc_r2 < pre_r2 | lc_r2 > pre_r2 + 1e-9
-  let failures = failures + 1
-end
-if slc_r1 < lc_r1 | slc_r1 > pre_r1 + 3e-9 | slc_r2 < lc_r2 | slc_r2 > pre_r2 + 3e-9 | slc_r3 < pre_r3 | slc_r3 > pre_r3 + 3e-9
-  let failures = failures + 1
-end
-if slc_f2 < pre_f2 | slc_f2 > pre_f2 + 3e-9 | slc_f7 < pre_f7 | slc_f7 > pre_f7 + 3e-9
-  let failures = failures + 1
+let shift_max = 0
+
+* c32 comes last, so its measures are still set for the figures below
+foreach case c0 c31 c63 pd c32
+  let v_pre = v(x{$case}.dq_pp) - v(x{$case}.dq_pn)
+  let v_lc  = v(x{$case}.dq_cm) - v(x{$case}.dq_cmb)
+  let v_slc = v(x{$case}.dq_d) - v(x{$case}.dq_db)
+  let pre_r1 = -1
+  let pre_r2 = -1
+  let pre_r3 = -1
+  let pre_f1 = -1
+  let pre_f2 = -1
+  let pre_f7 = -1
+  let lc_r1 = -1
+  let lc_r2 = -1
+  let lc_f1 = -1
+  let lc_f2 = -1
+  let slc_r1 = -1
+  let slc_r2 = -1
+  let slc_r3 = -1
+  let slc_f1 = -1
+  let slc_f2 = -1
+  let slc_f7 = -1
+  meas tran pre_r1 when v_pre=0 rise=1
+  meas tran pre_r2 when v_pre=0 rise=2
+  meas tran pre_r3 when v_pre=0 rise=3
+  meas tran pre_f1 when v_pre=0 fall=1
+  meas tran pre_f2 when v_pre=0 fall=2
+  meas tran pre_f7 when v_pre=0 fall=7
+  meas tran lc_r1 when v_lc=0 rise=1
+  meas tran lc_r2 when v_lc=0 rise=2
+  meas tran lc_f1 when v_lc=0 fall=1
+  meas tran lc_f2 when v_lc=0 fall=2
+  meas tran slc_r1 when v_slc=0 rise=1
+  meas tran slc_r2 when v_slc=0 rise=2
+  meas tran slc_r3 when v_slc=0 rise=3
+  meas tran slc_f1 when v_slc=0 fall=1
+  meas tran slc_f2 when v_slc=0 fall=2
+  meas tran slc_f7 when v_slc=0 fall=7
+
+* Each counted edge must follow its own pad edge (rises at 12.0, 15.5
+* and 16.5 ns, falls at 12.5, 16.0 and 29.0 ns), within 1 ns at the
+* preamp and then within 3 ns at the converter and slicer inputs, so
+* that a glitch or a lost edge cannot shift the count.
+  if pre_r1 < 12.0e-9 | pre_r1 > 13.0e-9 | pre_r2 < 15.5e-9 | pre_r2 > 16.5e-9 | pre_r3 < 16.5e-9 | pre_r3 > 17.5e-9
+    let failures = failures + 1
+  end
+  if pre_f1 < 12.5e-9 | pre_f1 > 13.5e-9 | pre_f2 < 16.0e-9 | pre_f2 > 17.0e-9 | pre_f7 < 29.0e-9 | pre_f7 > 30.0e-9
+    let failures = failures + 1
+  end
+  if lc_r1 < pre_r1 | lc_r1 > pre_r1 + 1e-9 | lc_r2 < pre_r2 | lc_r2 > pre_r2 + 1e-9
+    let failures = failures + 1
+  end
+  if lc_f1 < pre_f1 | lc_f1 > pre_f1 + 1e-9 | lc_f2 < pre_f2 | lc_f2 > pre_f2 + 1e-9
+    let failures = failures + 1
+  end
+  if slc_r1 < lc_r1 | slc_r1 > pre_r1 + 3e-9 | slc_r2 < lc_r2 | slc_r2 > pre_r2 + 3e-9 | slc_r3 < pre_r3 | slc_r3 > pre_r3 + 3e-9
+    let failures = failures + 1
+  end
+  if slc_f1 < lc_f1 | slc_f1 > pre_f1 + 3e-9 | slc_f2 < lc_f2 | slc_f2 > pre_f2 + 3e-9 | slc_f7 < pre_f7 | slc_f7 > pre_f7 + 3e-9
+    let failures = failures + 1
+  end
+
+* first edges against the settled ones, after the preamp and after the
+* converter
+  let rise_path = 1e12 * ((slc_r1 - pre_r1) - (slc_r2 - pre_r2))
+  let fall_path = 1e12 * ((slc_f1 - pre_f1) - (slc_f2 - pre_f2))
+  let rise_deskew = 1e12 * ((slc_r1 - lc_r1) - (slc_r2 - lc_r2))
+  let fall_deskew = 1e12 * ((slc_f1 - lc_f1) - (slc_f2 - lc_f2))
+  echo "first_rise_{$case}_ps = $&rise_path"
+  echo "first_fall_{$case}_ps = $&fall_path"
+  echo "first_rise_deskew_{$case}_ps = $&rise_deskew"
+  echo "first_fall_deskew_{$case}_ps = $&fall_deskew"
+  let shift_max = max(shift_max, max(abs(rise_path), abs(fall_path)))
 end
 
+* code 32 figures of the model's data path
 let lc_first = 1e12 * ((lc_r1 - pre_r1) - (lc_r2 - pre_r2))
-let deskew_first = 1e12 * ((slc_r1 - lc_r1) - (slc_r2 - lc_r2))
-let path_first = 1e12 * ((slc_r1 - pre_r1) - (slc_r2 - pre_r2))
 let rise_delay = 1e12 * (slc_r2 - pre_r2)
 let lone_rise = 1e12 * (slc_r3 - pre_r3) - rise_delay
 let fall_delay = 1e12 * (slc_f7 - pre_f7)
@@ -116,10 +172,11 @@ let lone_fall = 1e12 * (slc_f2 - pre_f2) - fall_delay
 echo "rise_delay_ps = $&rise_delay"
 echo "fall_delay_ps = $&fall_delay"
 echo "first_rise_lc_ps = $&lc_first"
-echo "first_rise_deskew_ps = $&deskew_first"
-echo "first_rise_path_ps = $&path_first"
+echo "first_rise_deskew_ps = $&rise_deskew"
+echo "first_rise_path_ps = $&rise_path"
 echo "lone_zero_rise_ps = $&lone_rise"
 echo "lone_one_fall_ps = $&lone_fall"
+echo "first_edge_shift_max_ps = $&shift_max"
 echo "measure_failures = $&failures"
 if failures > 0
   echo "Error: data_memory found $&failures edge groups outside their windows"

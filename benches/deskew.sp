@@ -1,13 +1,13 @@
 deskew: delay against code at all 64 codes, both edges
 * ------------------------------------------------------------------------
-* deskew.sp: deskew delay, step and range over all codes
+* deskew.sp: deskew delay, step, range and edge skew over all codes
 * ------------------------------------------------------------------------
 
 * ------------------------------------------------------------------------
 * Supplies
 * ------------------------------------------------------------------------
 
-.param slot=7n
+.param slot=4n
 vdd   vdd   0 {vdd}
 vdrv  vdrv  0 {vdd}
 vss   vss   0 0
@@ -16,12 +16,14 @@ vss   vss   0 0
 * Data source
 * ------------------------------------------------------------------------
 
-* Each 7 ns code slot holds two pulses, and the second one is measured
-* because the first edge after a switch opens still moves charge through
-* the floating bottom plate. The code changes at the slot boundary while
-* every stage is idle.
-vdata  dat  0 pwl(0 0 0.4n 0 0.5n {vdd} 1.4n {vdd} 1.5n 0 2.4n 0 2.5n {vdd} 3.4n {vdd} 3.5n 0 7n 0) r=0
-vdatab datb 0 pwl(0 {vdd} 0.4n {vdd} 0.5n 0 1.4n 0 1.5n {vdd} 2.4n {vdd} 2.5n 0 3.4n 0 3.5n {vdd} 7n {vdd}) r=0
+* One pulse a code slot, 800 ps wide. The first edges after a code
+* change are the ones measured, since an open unit's plate already rests
+* at its idle level. The pulse starts 500 ps after the change, once the
+* decoder lines have settled; at 300 ps the first rise after the change
+* from code 63 to 0 came 5.5 ps late at slow. The slot leaves 370 ps
+* after the latest output edge (code 63 at slow) before the next change.
+vdata  dat  0 pulse(0 {vdd} 0.5n 100p 100p 0.7n {slot})
+vdatab datb 0 pulse({vdd} 0 0.5n 100p 100p 0.7n {slot})
 
 * rx_lc output stand-in, kit inverters
 xndr1 in   datb vss  vss  sg13_lv_nmos w=1u l=0.13u
@@ -60,43 +62,57 @@ cw_outb outb  vss 4f
 bdin  din  0 v=v(in)-v(inb)
 bdout dout 0 v=v(out)-v(outb)
 
+* KLU gave the same delays to the last printed digit at 5% less CPU time
+.options klu
+
 * ------------------------------------------------------------------------
 * Run and measures
 * ------------------------------------------------------------------------
 
+* At slow the 10 ps step limit keeps every delay within 1.4 ps, and the
+* steps within 0.1 ps, of a 2 ps limit. A 15 ps limit moved the range by
+* 1 ps, and a 12 ps limit, within 0.4 ps, stopped with a time step too
+* small at the change from code 30 to 31 at slow and fast.
 .control
 set num_threads=1
-tran 2p 448n 0 10p
-let slot = 7e-9
+tran 2p 256n 0 10p
+let slot = 4e-9
 let codes = 64
 let rise_ps = vector(codes)
 let fall_ps = vector(codes)
 let failures = 0
 let k = 0
-* Every slot holds two rising and two falling edges, so the second pair
-* of slot k is crossing 2k+2 of each kind at both ends of the chain. At
-* slow the chain holds more than one edge, so pairing by time would not do.
+
+* Slot k holds crossing k+1 of each kind at both ends of the chain. At
+* slow the chain holds more than one edge, so pairing by time would not
+* do. The delay comes from trig and targ, because a measured time keeps
+* only seven digits (0.1 ps late in the run).
 while k < codes
-  let number = 2*k + 2
+  let number = k + 1
   let t_in = -1
   let t_out = -1
+  let delay = -1
   meas tran t_in when v(din)=0 rise=$&number
   meas tran t_out when v(dout)=0 rise=$&number
-  if t_in < k*slot | t_in > (k + 1)*slot | t_out < t_in | t_out > t_in + 3.5e-9
+  meas tran delay trig v(din) val=0 rise=$&number targ v(dout) val=0 rise=$&number
+  if t_in < k*slot | t_in > k*slot + 1e-9 | t_out < t_in | t_out > (k + 1)*slot - 100e-12 | abs(t_out - t_in - delay) > 1e-12
     let failures = failures + 1
   end
-  let rise_ps[k] = (t_out - t_in)*1e12
+  let rise_ps[k] = delay*1e12
   let t_in = -1
   let t_out = -1
+  let delay = -1
   meas tran t_in when v(din)=0 fall=$&number
   meas tran t_out when v(dout)=0 fall=$&number
-  if t_in < k*slot | t_in > (k + 1)*slot | t_out < t_in | t_out > t_in + 3.5e-9
+  meas tran delay trig v(din) val=0 fall=$&number targ v(dout) val=0 fall=$&number
+  if t_in < k*slot + 1e-9 | t_in > k*slot + 2e-9 | t_out < t_in | t_out > (k + 1)*slot - 100e-12 | abs(t_out - t_in - delay) > 1e-12
     let failures = failures + 1
   end
-  let fall_ps[k] = (t_out - t_in)*1e12
+  let fall_ps[k] = delay*1e12
   let k = k + 1
 end
 
+* steps, range, DNL and rise minus fall
 let step_rise = rise_ps[1,63] - rise_ps[0,62]
 let step_fall = fall_ps[1,63] - fall_ps[0,62]
 let step_max = max(vecmax(step_rise), vecmax(step_fall))
@@ -107,12 +123,15 @@ let range = min(range_rise, range_fall)
 let dnl_rise = abs(step_rise/(range_rise/63) - 1)
 let dnl_fall = abs(step_fall/(range_fall/63) - 1)
 let dnl_max = max(vecmax(dnl_rise), vecmax(dnl_fall))
+let skew_ps = rise_ps - fall_ps
+let rise_fall_max = vecmax(abs(skew_ps))
 
 let k = 0
 while k < codes
   let rise_k = rise_ps[k]
   let fall_k = fall_ps[k]
-  echo "code $&k rise $&rise_k fall $&fall_k"
+  let skew_k = skew_ps[k]
+  echo "code $&k rise $&rise_k fall $&fall_k rise_fall $&skew_k"
   let k = k + 1
 end
 let delay0_rise = rise_ps[0]
@@ -133,6 +152,7 @@ echo "step_max_ps = $&step_max"
 echo "range_ps = $&range"
 echo "step_min_ps = $&step_min"
 echo "dnl_max_lsb = $&dnl_max"
+echo "rise_fall_max_ps = $&rise_fall_max"
 echo "measure_failures = $&failures"
 if failures > 0
   echo "Error: deskew measure failed on $&failures edges"

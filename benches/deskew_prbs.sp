@@ -24,8 +24,8 @@ xpckb clkb  ckbin vdrv vdrv sg13_lv_pmos w=8u l=0.13u
 * PRBS7 source, x^7 + x^6 + 1 from seed 1111111
 * ------------------------------------------------------------------------
 
-* 4 zeros and the last 24 bits of the period settle the floating
-* plates of the open switches, and the full period after them is measured
+* 4 zeros and the last 24 bits of the period lead into the measured
+* period, so each measured bit has the history it has in a repeating PRBS7
 vdata dat 0 pwl(
 + 0p 0 2000p 0 2100p {vdd} 2500p {vdd} 2600p 0 3000p 0
 + 3100p {vdd} 4500p {vdd} 4600p 0 5500p 0 5600p {vdd} 6500p {vdd}

@@ -29,6 +29,18 @@ SWITCH_RC_S = 10e-12
 # unit at wn 0.45 um against 7.7 ps from the table).
 CHAIN_FACTOR = 1.46
 
+# The PMOS switch takes the NMOS switch's width times the table's NMOS to
+# PMOS current ratio at gm/ID 4, and a measured factor. In deep triode the
+# PMOS loses less than the ratio says, and 0.8 of it (0.6 um as two fingers
+# on one drain) gave the smallest rise minus fall in the deskew bench at
+# slow: 3.9 ps, against 4.8 ps at 0.7 um and 6.1 ps at 0.5 um.
+PMOS_SWITCH_FACTOR = 0.8
+
+# A unit on the last loaded node is worth 0.82 of a step at every corner in
+# the 64-code runs, because the wide output stage hides part of its slope,
+# so its area grows by the inverse.
+LAST_NODE_WORTH = 0.82
+
 LOGIC_N = 0.3
 LOGIC_P = 0.6
 
@@ -54,6 +66,11 @@ def loads():
         table[node].append("code1")
     table[15].append("code0")
     return table
+
+
+def idles_high(chain, node):
+    """True for a node that idles high: the true chain starts from inb, which idles high."""
+    return node % 2 == 0 if chain == "s" else node % 2 == 1
 
 
 # ------------------------------------------------------------------------
@@ -99,6 +116,16 @@ def switch_width(tables):
     return max(0.15, round(round(width / GRID) * GRID, 2))
 
 
+def pmos_switch_width(tables, nmos_width):
+    """PMOS switch of the NMOS switch's on-resistance, two fingers on one drain."""
+    ratio = tables.id_per_w("nmos", LENGTH, 4.0) / tables.id_per_w("pmos", LENGTH, 4.0)
+    return round(round(nmos_width * ratio * PMOS_SWITCH_FACTOR / GRID) * GRID, 2)
+
+
+def last_node_side():
+    return round(CAP_SIDE / LAST_NODE_WORTH ** 0.5, 2)
+
+
 def decoder_rows():
     names = {
         "th1": ["xn_th1a", "xn_th1b", "xn_th1c", "xp_th1a", "xp_th1b", "xp_th1c"],
@@ -114,6 +141,9 @@ def decoder_rows():
         for name in devices + [f"xn_{line}", f"xp_{line}"]:
             width = LOGIC_N if name.startswith("xn") else LOGIC_P
             rows.append((name, width, LENGTH, "static decoder gate on static codes, minimum size"))
+    for bit in (2, 1, 0):
+        for name, width in ((f"xn_code{bit}b", LOGIC_N), (f"xp_code{bit}b", LOGIC_P)):
+            rows.append((name, width, LENGTH, "static complement of a binary code bit for the PMOS switches, minimum size"))
     return rows
 
 
@@ -122,6 +152,8 @@ def sizes(tables):
     step_slow, node_slow = slow_figures(wn)
     wp = 2 * wn
     switch = switch_width(tables)
+    pswitch = pmos_switch_width(tables, switch)
+    side = last_node_side()
     lsb = unit_delay(tables, wn)
 
     rows = decoder_rows()
@@ -135,6 +167,14 @@ def sizes(tables):
         rows.append((f"xp_{chain}{STAGES}", OUTPUT_RATIO * wp, LENGTH, "twice the NMOS, both edges within 1 ps"))
         for node, lines in loads().items():
             for line in lines:
-                rows.append((f"xc_{chain}{node}_{line}", CAP_SIDE, CAP_SIDE, "minimum cap_cmim, one LSB"))
-                rows.append((f"xs_{chain}{node}_{line}", switch, LENGTH, f"on-resistance times one unit near {SWITCH_RC_S * 1e12:.0f} ps"))
+                if node == LOADED_NODES:
+                    rows.append((f"xc_{chain}{node}_{line}", side, side,
+                                 f"one LSB on the node before the output stage, area 1/{LAST_NODE_WORTH} of the minimum unit"))
+                else:
+                    rows.append((f"xc_{chain}{node}_{line}", CAP_SIDE, CAP_SIDE, "minimum cap_cmim, one LSB"))
+                if idles_high(chain, node):
+                    rows.append((f"xs_{chain}{node}_{line}", pswitch, LENGTH,
+                                 f"to vdd on a node idling high, two fingers, on-resistance of the {switch} um NMOS"))
+                else:
+                    rows.append((f"xs_{chain}{node}_{line}", switch, LENGTH, f"on-resistance times one unit near {SWITCH_RC_S * 1e12:.0f} ps"))
     return [{"instance": name, "w": width, "l": length, "reason": reason} for name, width, length, reason in rows]

@@ -15,7 +15,7 @@ Each block's shortest bench was run once, outside CI, at the corners below, whic
 
 ## 2 Results
 
-The results are listed below against the limit or design target named in the last column. Every failure is also listed in `signoff/pending` under `crossed_corners`. Note that the receiver rows (rx_preamp, rx_lc, slicer, rx_offset) were run with the resistive-load converter that was later withdrawn (design notes, section 2), so the converter's own figures must be run again with the mirror-load converter now in the lane.
+The results are listed below against the limit or design target named in the last column. Every failure is also listed in `signoff/pending` under `crossed_corners`. The data-path rows (rx_preamp, rx_lc, deskew, slicer, rx_offset) come from one `make crossed-data` run with the mirror-load converter and its power-down hold, and with the deskew whose units switch their bottom plates to the rail that their node idles at. The strobe-path rows come from the earlier `make crossed-strobe` run.
 
 | Block | Bench | Corners passed | Failures | Against |
 |---|---|---|---|---|
@@ -23,10 +23,12 @@ The results are listed below against the limit or design target named in the las
 | dqs_gate | `benches/dqs_gate.sp` | slow_cold, fast_hot_low, ff_wcs (closed peak at most 8.6 mV) | none; at slow_cold the first pulse after a late opening is 424 ps | no pulse passes a closed gate |
 | divider and demux | `benches/divider_demux.sp` | all six, no word error | none | two rck edges a burst, first word bits 0 to 7 |
 | dqs_delay | `benches/dqs_delay.sp` | ff_wcs (steps 39 to 55 ps, range 687 ps, strobe minus data 338 ps) | fast_hot_low range 433 ps with 24 to 30 ps steps; slow_cold finds no operating point | range at least 550 ps, steps at most 60 ps |
-| deskew | `benches/deskew.sp` | all six (largest step 18.2 ps at slow_cold, smallest range 536 ps at ff_wcs) | none | the locked deskew rows |
-| rx_preamp | `benches/preamp_dc.sp` | slow_cold (gain 3.41), tt_wcs, tt_bcs, ff_wcs | fast_hot_low gain 2.64 with the input device 93 mV out of saturation; ss_bcs gain 2.69 | gain of at least 3 |
-| rx_lc and deskew | `benches/rx_lc_lone.sp` | tt_wcs (lone one 376 ps at the slicer input), ff_wcs (424 ps) | lone one 237, 70, 95 and 120 ps at slow_cold, fast_hot_low, tt_bcs and ss_bcs | about 30 ps of width lost |
-| slicer | `benches/slicer.sp` | ±20 mV resolved at all six | at slow_cold the aperture search ended at its limit (a 20 mV step 459 ps after the clock still flips the decision) | ±20 mV resolved |
+| deskew | `benches/deskew.sp` | all six (largest step 18.5 ps at slow_cold, smallest range 534 ps at ff_wcs, DNL at most 0.13 LSB at fast_hot_low, rise minus fall at most 3.8 ps at slow_cold) | none | the locked deskew rows, DNL 0.2 LSB and rise minus fall 10 ps |
+| rx_preamp | `benches/preamp_dc.sp` | slow_cold (gain 3.41), tt_wcs (3.24), tt_bcs (3.09), ff_wcs (3.01) | fast_hot_low gain 2.64 with the input device 93 mV out of saturation; ss_bcs gain 2.69 | gain of at least 3 |
+| rx_lc and deskew | `benches/rx_lc_lone.sp` | ff_wcs (lone one 452 ps at the slicer input, 28 ps lost after the preamp), tt_wcs (408 ps, 39 ps lost) | slow_cold 44 ps lost (388 ps), tt_bcs 80 ps lost (310 ps); at fast_hot_low and ss_bcs the lone one (322 and 309 ps at the preamp output) is lost in the converter | about 30 ps of width lost |
+| slicer | `benches/slicer.sp` | ±20 mV resolved at fast_hot_low, tt_wcs, tt_bcs, ss_bcs and ff_wcs (smallest input 7.9 mV and aperture 18.3 ps at ss_bcs) | at slow_cold the run stops because a search ended at its limit | ±20 mV resolved |
 | rx_preamp and rx_lc | `benches/rx_offset.sp` without mismatch | all six, offset 0 mV | none | 25 mV |
+
+The deskew changes a lone bit's width by at most 8 ps between the converter output and the slicer input at every corner where the bit reaches it, so the losses above are almost all the converter's.
 
 Not run: dqs_delay and dqs_gate at tt_wcs, tt_bcs and ss_bcs, and pad_dqs alone at any crossed corner.
