@@ -61,10 +61,15 @@ Each entry records a design failure met while building the lane, with its cause 
 | At slow_cold the gate passed a whole strobe pulse (941 mV) after gate_en closed 100 ps before a rising edge | The gate latch was too slow for such a late gate_en edge | Pass gate, latch and open inverters widened; the closed peak is now 8.6 mV |
 | In the lane the first strobe high time after the static preamble is 434 ps at tt, 392 ps at slow and 440 ps at fast, and it settles over about ten cycles to about 487 ps (`signoff run signoff/lane.toml`, `strobe_high_first1_ps`) | The channel's tail shortens the first pulse at the pad (34 ps at tt). The receiver narrows the shortfall to about 20 ps, and the old delay line's bias, which moved with the strobe's first edges, added the rest | With the stiffer starve bias the clock pins see 467, 481, 488 and 491 ps against 496 ps settled at tt (`benches/strobe_start.py`); the tree adds about 6 ps of the shortfall, not yet explained. The first cycles are a measured term of the model (`strobe_first_ps`) |
 | The slow lane reads 4 of 128 bits wrong, every one a lone one on an even bit after a run of zeros (bits 6, 18, 20 and 34), with codes 9, 5 and 9 and a 459 mV eye at the preamp (`make lane-slow`) | Not yet analysed. The preamp eye is open, so the pulse is lost after it: in rx_lc, in the deskew at slow, or in the rising-edge slicer, which does not resolve ±20 mV at slow | Open, listed under prbs7_errors in `signoff/pending` |
-| At slow the first rise of a burst after the idle reaches the slicer inputs 84 ps later than a rise after six zeros, at deskew code 32, while the converter adds only 0.6 ps to it (`benches/data_memory.sp` at slow). In a longer-pattern version of that deck the shift was 144 ps with the code pins tied to 0 and none with them tied to 63. This is the late bit 6 of the slow lane, and in the lane the fall right after it takes 1817 ps after the preamp, and the falls after lone ones at bits 19 to 35 take 1862 to 1894 ps, against 1889 to 1907 ps after bit 40 (`benches/lane.py` at slow, commit d95dcbf, and the CI run of commit 52fb520, read from the waves) | Every open switch leaves its cap_cmim bottom plate floating on the stage node, and the charge of a floating plate depends on how long its node has been still, so the first swings after an idle see a different load. Closed switches hold their plates, which is why code 63 shows nothing | Open in the circuit. The model takes the first rise after the idle apart (section 7). Three deskews without floating plates were tried with `benches/deskew.sp` and `benches/data_memory.sp` at slow (attempt 1 in a longer-pattern version of that deck), attempts 2 and 3 also with `benches/deskew_prbs.sp` at slow and the block bench at tt and fast, and none was kept (below) |
+| At slow the first rise of a burst after the idle reaches the slicer inputs 84 ps later than a rise after six zeros, at deskew code 32, while the converter adds only 0.6 ps to it (`benches/data_memory.sp` at slow). In a longer-pattern version of that deck the shift was 144 ps with the code pins tied to 0 and none with them tied to 63. This is the late bit 6 of the slow lane, and in the lane the fall right after it takes 1817 ps after the preamp, and the falls after lone ones at bits 19 to 35 take 1862 to 1894 ps, against 1889 to 1907 ps after bit 40 (`benches/lane.py` at slow, commit d95dcbf, and the CI run of commit 52fb520, read from the waves) | Every open switch leaves its cap_cmim bottom plate floating on the stage node, and the charge of a floating plate depends on how long its node has been still, so the first swings after an idle see a different load. Closed switches hold their plates, which is why code 63 shows nothing | Three deskews without floating plates were tried and dropped (attempts 1 to 3 below). The fourth was kept: an open unit's switch goes to the rail its node idles at (attempt 4 below) |
 | Attempt 1 on the floating plates: each unit's bottom plate on vss and its top plate switched to the stage node by a transmission gate (0.3 µm each side), on all 16 nodes | The first-rise shift was gone (0.1 ps), but the largest step at slow was 31.9 ps, the range 1769 ps and the DNL 0.38 LSB, with 374 transistors | Loads on adjacent nodes make the step grow with the code, and the gate's diffusions add to every unit. Dropped |
 | Attempt 2: transmission gates with the loads on the eight odd nodes only (loaded stages at 0.55 µm, double units on 0.6 µm gates, 250 transistors) | It met the block limits with margin (largest step 11.8, 18.0 and 7.9 ps, range 693, 1043 and 471 ps, DNL at most 0.087 LSB at tt, slow and fast) within 55 ps of the present code-32 delay, and the first-rise shift was 0.9 ps. But at slow `benches/deskew_prbs.sp` lost 11 crossings at code 63 and spread 19.6 ps at code 31 against 2.3 ps, and a lone zero and a lone one lost 33 and 55 ps against 25 and 29 ps | At 1.14 V the gate in the plate's path is nearly off around mid-swing, so the plate catches up after the edge, and the doubled load on every other node slows those edges too much for 2 Gb/s at high codes. Dropped |
 | Attempt 3: the bottom-plate NMOS kept, and an open unit's plate shorted to its own node by a minimum gate | The first-rise shift was 0.5 ps and PRBS7 lost nothing at slow, but the fast range fell to 293 ps on all 16 nodes and to 345 ps on the odd nodes, under 400 ps, and a narrower chain that restored it took code 63 past 2.3 ns at slow and lost 64 crossings there | The open units' plate parasitics now hang on the nodes, which raised the slow-to-fast delay ratio from 2.6 to between 2.8 and 2.9, while 63 steps of at most 20 ps at slow and a 400 ps range at fast need a ratio near 2.6. Dropped. The next attempt is a shorted open unit with a much smaller plate parasitic on all 16 nodes |
+| Attempt 4: an NMOS switch to vss on nodes that idle low (s1, s3 and sb2, sb4 and so on) and a PMOS switch to vdd on nodes that idle high, so an open unit's plate rests at the rail its node idles at and the node's first swing takes it toward the other rail, never past its own. With a single-finger 0.6 µm PMOS, rise minus fall was +6.1 and -4.7 ps at slow, the fast range 415 ps and code 0 33 ps slower (`benches/deskew.sp`) | The single-finger PMOS put 0.55 fF of junction on the plates of the high-idle nodes against 0.33 fF for the NMOS, so the two kinds of node were loaded unequally and rise and fall saw different loads | The PMOS is two 0.3 µm fingers on one drain, 3.8 kΩ and 0.40 fF against the NMOS's 3.6 kΩ and 0.33 fF at slow. Rise minus fall is at most 2.5, 3.9 and 2.0 ps at tt, slow and fast, range 692, 1117 and 430 ps, largest step 11.6, 18.6 and 7.3 ps (`benches/deskew.sp`), and the first rise and first fall after the idle pass within 0.6 ps of the settled ones at codes 0, 31, 32 and 63 and after a start in power-down (`benches/data_memory.sp` at slow, against 145, 86 and 85 ps at codes 0, 31 and 32 with the floating plates) |
+| The steps into codes 16, 32 and 48 were 0.82 of a step, DNL 0.19 LSB at every corner | The units on s16 and sb16 sit before the wide output stage, which hides part of their load | Units of 1.26 µm square on s16 and sb16; DNL 0.096, 0.086 and 0.115 LSB at tt, slow and fast. Moving code0 to s16 instead raised the largest slow step to 19.6 ps and was dropped |
+| Rise minus fall drifts by -7.5 ps from code 0 to code 63 at slow | A closed switch conducts in reverse on one kind of edge of its node. With the switch kinds swapped, code 63 gives +3.1 ps in place of -3.9 ps, and 25% stronger switches moved it by 0.3 ps | Kept, within the 10 ps target at every code and corner |
+| Opening a switch kicks its plate about 0.1 V past its rail (-0.37 V at slow), and a probe deck stepping codes 0, 32, 63 and 0 saw the first rise after the change from 63 to 0 come 7.4 ps late at slow | The gate's falling edge couples into the floating plate through the overlap capacitance | Open, within the 10 ps target. Codes change only between bursts, and the deskew bench, which counts up, sees at most 0.3 ps of it |
+| The fast range is 430 ps against the 440 ps design target (432 ps before), and a full node switches about 71 ps at slow against 70 ps | Slow steps are 2.6 times the fast ones, so 440 ps at fast needs about 19.4 ps steps at slow, within 0.6 ps of the 20 ps row | Kept. deskew_range holds at least 400 ps at every corner |
 | The first strobe table read 330 ps at starve 0 | The strobe runs without a break, so the delay is ambiguous by whole periods and the next clock edge belonged to an earlier pad edge | The nth pad edge is paired with the nth edge at the clock pins; the table now reads 1308 ps at starve 0 |
 
 ## 5 Channel
