@@ -6,9 +6,10 @@ import argparse
 import concurrent.futures
 import json
 import os
-import resource
+import re
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -24,37 +25,30 @@ PS  = 1e-12
 MV  = 1e-3
 
 # Supply ramp and bias start-up
-# The bias pin of the DQ preamp, behind the preamp's own bias network, came within 1% of its
-# final value 22 ns after the start of the ramp at typical and 27 ns at slow, later than the bias
-# block's outputs (15 ns at typical). Every run checks the bias pin of a receiver against this
-# time and fails if it still moves after it. A run from the operating point at full supply was
-# tried: its operating point took source stepping and cost more than the quiet ramp, and the
-# floating plates of the deskew's open switches took values that moved the lane's eye by 20 ps
-# between two solvers, so every run starts with the ramp.
+# The receivers' bias pins came within 1% of their final values 21 ns after the start of the ramp
+# at typical, 25 ns at slow and 18 ns at fast (bias_settling_ns of the schematic block runs). Every
+# run with the bias block checks a bias pin against BIAS_SETTLE and fails if it still moves after
+# it. BIAS_SETTLE at 27 ns saved no measurable CPU time in the strobe code run at typical, because
+# the quiet start takes long steps, and moved its table by up to 1.9 ps through time-step noise
+# alone. A run from the operating point at full supply was tried: its operating point took source
+# stepping and cost more than the quiet ramp, and the floating plates of the deskew's open switches
+# took values that moved the lane's eye by 20 ps between two solvers, so every run with the bias
+# block starts with the ramp.
 RAMP_END    = 5e-9
 BIAS_SETTLE = 30e-9
 
 # Run control
-# The strobe path and the whole data path keep ngspice's own truncation-error limit, as the lane
-# run does, so that the fixed delays of both paths carry the same time-step error as the lane.
-# The code and block runs take a tight limit (TRTOL), which keeps their crossing times within a
-# few ps of a 2 ps fixed step and still lets quiet stretches take long steps. With the default
-# limit the deskew delays came out 45 ps long. The strobe code run takes CODE_TRTOL: at typical
-# it moved no code's shift more than 6 ps from TRTOL and cost 35% less, where the default limit
-# moved them up to 23 ps. Every run uses KLU, which left the lane's figures as they were and cut
-# its CPU time by 15%.
+# The run control of every block run, its truncation limit included, is in its deck. TRTOL and
+# DENSE_TRTOL serve the lane deck that benches/lane.py writes through run_deck.
 STEP        = 100e-12
 TRTOL       = 1
-CODE_TRTOL  = 3
 DENSE_TRTOL = 7
 JOBS        = 3
 CODE_RES    = 1e3
-LOGIC_RES   = 1e3
 VREF_RES    = 100
-DRIVER_RES  = 40
-DRIVER_CAP  = 200e-15
 EDGE        = 60e-12
 LONGEST     = 3.0e-9
+BENCHES     = ROOT / "benches"
 
 STARVE_MID  = 8
 DCD_MID     = 4
@@ -79,7 +73,8 @@ def header_text(corner):
 
 
 def cells_text(stand_ins=()):
-    """Every lane block: signoff's netlist where it runs us, else circuits/ with any stand-ins."""
+    """Every lane block: signoff's netlist where it runs us, else circuits/ with any stand-ins. The
+    lane netlist is added unless signoff's netlist already defines its subcircuits."""
     lane = ROOT / "circuits" / "lane.sp"
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if netlist:
@@ -87,6 +82,8 @@ def cells_text(stand_ins=()):
             raise BlockError("stand-ins are for runs outside signoff")
         if not Path(netlist).is_file():
             raise BlockError(f"SIGNOFF_NETLIST names {netlist}, which does not exist")
+        if spice.defined(lane.read_text()) <= spice.defined(Path(netlist).read_text()):
+            return f'.include "{netlist}"\n'
         return f'.include "{netlist}"\n.include "{lane}"\n'
     files = spice.cell_files(lane.read_text(), stand_ins)
     return "".join(f'.include "{path}"\n' for path in files) + f'.include "{lane}"\n'
@@ -116,26 +113,12 @@ def static_code(bus, value, width, vdd):
     return "".join(logic_level(f"{bus}{bit}", level, vdd) for bit, level in enumerate(code_bits(value, width)))
 
 
-def bias_block(vdd_node="vdd"):
-    """The bias block with the power-down held low. Outputs a deck does not use sink into
-    diode loads, so the reference runs at its lane currents."""
-    return (f"xbias ib_pre_dq ib_lc_dq ib_pre_dqs ib_lc_dqs ib_delay pd {vdd_node} 0 bias\n"
-            f"vsrc_pd src_pd 0 0\nrsrc_pd src_pd pd {LOGIC_RES}\n")
-
-
-BIAS_LOADS = ("ib_pre_dq", "ib_lc_dq", "ib_pre_dqs", "ib_lc_dqs", "ib_delay")
-
-
 def diode_load(node, vdd_node="vdd"):
     return f"xdiode_{node} {node} {node} {vdd_node} {vdd_node} sg13_lv_pmos w=2u l=0.5u\n"
 
 
 def reference(values):
     return (f"vvref vref_src 0 {values['vref']}\nrvref vref_src vref {VREF_RES}\ncvref vref 0 10p\n")
-
-
-def rails(values):
-    return supply("vdd", values["vdd"]) + f"vvddq vddq 0 {values['vddq']}\n" + reference(values)
 
 
 def driver(name, pad, level, enable):
@@ -145,17 +128,21 @@ def driver(name, pad, level, enable):
             f"xdrv_{name} {pad} level_{name} en_{name} vddq dram_driver\n")
 
 
-def converter_driver(name, node, source, vdd_node="vdd"):
-    """The converter's output inverter (1 um and 2 um), which drives the gate and the deskew."""
-    return (f"xdrvn_{name} {node} {source} 0 0 sg13_lv_nmos w=1u l=0.13u\n"
-            f"xdrvp_{name} {node} {source} {vdd_node} {vdd_node} sg13_lv_pmos w=2u l=0.13u\n")
-
-
 # ------------------------------------------------------------------------
 # Running decks
 # ------------------------------------------------------------------------
 
+def read_waves(data, vectors, name, folder):
+    if not data.is_file():
+        raise BlockError(f"ngspice wrote no {data.name}; see {name}.log in {folder}")
+    found = measure.read_wrdata(data, vectors, singlescale=True)
+    waves = {key: wave for key, (_, wave) in found.items()}
+    waves["time"] = found[vectors[0]][0]
+    return waves
+
+
 def run_deck(name, body, stop, vectors, folder, corner, stand_ins=(), step=STEP, title=None, trtol=TRTOL):
+    """Waves of a deck body written in Python, such as the lane's."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     data = folder / f"{name}.data"
@@ -166,20 +153,76 @@ def run_deck(name, body, stop, vectors, folder, corner, stand_ins=(), step=STEP,
             f"tran {step:.3e} {stop:.4e}\n"
             f"wrdata {data.name} {' '.join(vectors)}\n.endc\n.end\n")
     spice.run(deck, folder, name)
-    if not data.is_file():
-        raise BlockError(f"ngspice wrote no {data.name}; see {name}.log in {folder}")
-    found = measure.read_wrdata(data, vectors, singlescale=True)
-    waves = {key: wave for key, (_, wave) in found.items()}
-    waves["time"] = found[vectors[0]][0]
-    return waves
+    return read_waves(data, vectors, name, folder)
 
 
-def run_all(jobs, folder, corner, stand_ins=()):
-    """{name: waves} of every (name, body, stop, vectors, trtol) job, at most JOBS at once."""
+class Bench(NamedTuple):
+    """One block run: its name, the deck in benches/ it runs, the .param values of its settings.sp
+    and the generated sources of any other file it includes from its run folder, by file name."""
+    name: str
+    deck: str
+    settings: dict
+    sources: dict = {}
+
+
+def deck_parts(path):
+    """(title, body, data file, vectors) of a block deck, from its one wrdata line."""
+    path = Path(path)
+    if not path.is_file():
+        raise BlockError(f"no block deck at {path}")
+    title, _, body = path.read_text().partition("\n")
+    joined = re.sub(r"\n[ \t]*\+", " ", body)
+    found = re.findall(r"(?im)^[ \t]*wrdata[ \t]+(\S+)[ \t]+(.+)$", joined)
+    if len(found) != 1 or not found[0][1].split():
+        raise BlockError(f"{path.name} must hold exactly one wrdata line with its vectors")
+    return title, body, found[0][0], found[0][1].split()
+
+
+def run_files(body):
+    """Files a deck includes from its run folder, by a plain name."""
+    return re.findall(r"(?im)^[ \t]*\.include[ \t]+\"?([\w.]+)\"?[ \t]*$", body)
+
+
+def settings_text(settings):
+    width = max(len(key) for key in settings)
+    return "".join(f".param {key:<{width}} = {value!r}\n" for key, value in settings.items())
+
+
+def run_bench(bench, folder, corner, stand_ins=(), channel_text=None):
+    """(waves, CPU seconds) of one block run. The corner's header and the lane netlist go after the
+    deck's title line, and its settings, stimulus and channel into its run folder."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    title, body, data_name, vectors = deck_parts(BENCHES / bench.deck)
+    files = {"settings.sp": settings_text(bench.settings), **bench.sources}
+    if channel_text and "channel.sp" in run_files(body):
+        files["channel.sp"] = channel_text
+    if sorted(run_files(body)) != sorted(files):
+        raise BlockError(f"{bench.name}: {bench.deck} includes {', '.join(sorted(run_files(body)))}, "
+                         f"and the run writes {', '.join(sorted(files))}")
+    for file, text in files.items():
+        (folder / file).write_text(text)
+    data = folder / data_name
+    data.unlink(missing_ok=True)
+    deck = f"{title}\n{header_text(corner)}{cells_text(stand_ins)}{dram_driver_text()}{body}"
+    _, seconds = spice.execute(deck, folder, bench.name)
+    return read_waves(data, vectors, bench.name, folder), seconds
+
+
+def run_all(benches, folder, corner, stand_ins=(), channel_text=None):
+    """({name: waves}, {name: CPU seconds}) of every block run, at most JOBS at once."""
     with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
-        running = {job[0]: pool.submit(run_deck, job[0], job[1], job[2], job[3], Path(folder) / job[0],
-                                       corner, stand_ins, STEP, None, job[4]) for job in jobs}
-        return {name: future.result() for name, future in running.items()}
+        running = {bench.name: pool.submit(run_bench, bench, Path(folder) / bench.name, corner, stand_ins,
+                                           channel_text) for bench in benches}
+        found = {name: future.result() for name, future in running.items()}
+    return {name: waves for name, (waves, _) in found.items()}, {name: seconds for name, (_, seconds) in found.items()}
+
+
+def need(waves, names, what):
+    """Fail on a run whose waves lack a vector the measurement reads."""
+    missing = [name for name in ["time", *names] if name not in waves]
+    if missing:
+        raise BlockError(f"{what}: the run wrote no {', '.join(missing)}")
 
 
 # ------------------------------------------------------------------------
@@ -224,28 +267,16 @@ PATH_BITS    = 26
 SETTLED      = slice(8, 12)
 
 
-def byte_load():
-    """The eighth bit's clock load, which the lane's DQS half leaves to the DQ half."""
-    return "xload8 clk clkb load vdd 0 bit_clock_load\n"
-
-
-def strobe_path_deck(values, channel_path):
-    """The lane's DQS half with its eighth bit, through the channel, at mid codes, the gate open
-    from the start, one burst of PATH_BITS after the static preamble."""
-    vdd = values["vdd"]
+def strobe_path_bench():
+    """The lane's DQS half with its eighth bit's load, through the channel, at mid codes, the gate
+    open from the start, one burst of PATH_BITS after the static preamble. The run ends once the
+    last measured edge can have reached the pins from the pad."""
     dqs_t, dqs_c, dqs_en = stimulus.dqs_pwl(PATH_BITS, BURST_START)
-    text = [rails(values), bias_block(), "".join(diode_load(node) for node in ("ib_pre_dq", "ib_lc_dq")),
-            f'.include "{channel_path}"\n',
-            "xchan_dqs tx_dqs_t dqs_pad_t tx_dqs_c dqs_pad_c quiet_near quiet_far channel\n"
-            "rquiet_near quiet_near 0 40\nrquiet_far quiet_far 0 40\n",
-            driver("dqs_t", "tx_dqs_t", dqs_t, dqs_en), driver("dqs_c", "tx_dqs_c", dqs_c, dqs_en),
-            logic_level("gate_en", True, vdd), static_code("starve", STARVE_MID, 4, vdd),
-            static_code("dcd", DCD_MID, 3, vdd),
-            "xdqs dqs_pad_t dqs_pad_c gate_en starve3 starve2 starve1 starve0 dcd2 dcd1 dcd0\n"
-            "+ clk clkb load rck ib_pre_dqs ib_lc_dqs ib_delay pd vdd vdd 0 lane_dqs\n", byte_load()]
-    stop = BURST_START + (PATH_BITS + 2) * UI + LONGEST
-    vectors = ["v(dqs_pad_t)", "v(dqs_pad_c)", "v(clk)", "v(clkb)", "v(ib_pre_dqs)"]
-    return "".join(text), stop, vectors
+    sources = (f"vlevel_dqs_t level_dqs_t 0 {dqs_t}\nvlevel_dqs_c level_dqs_c 0 {dqs_c}\n"
+               f"ven_dqs en_dqs 0 {dqs_en}\n")
+    settings = {"ramp_end": RAMP_END, "starve": STARVE_MID, "dcd": DCD_MID,
+                "tstop": BURST_START + PATH_BITS * UI + LONGEST}
+    return Bench("strobe_path", "block_strobe_path.sp", settings, {"stimulus.sp": sources})
 
 
 def paired(t, source, target, edge, after, count, what):
@@ -267,6 +298,7 @@ def paired(t, source, target, edge, after, count, what):
 def strobe_path(waves):
     """Settled pad-to-pin delay at mid codes, the first edges' extra delay against it and the
     first high times at the pads and the pins, rise and fall apart."""
+    need(waves, ["v(dqs_pad_t)", "v(dqs_pad_c)", "v(clk)", "v(clkb)", "v(ib_pre_dqs)"], "strobe path run")
     t = waves["time"]
     bias_settled(t, waves, ["ib_pre_dqs"], BIAS_SETTLE)
     pad = waves["v(dqs_pad_t)"] - waves["v(dqs_pad_c)"]
@@ -286,15 +318,11 @@ def strobe_path(waves):
 
 # Code dependence: the gate, delay line and tree alone, behind a copy of the converter's output
 # inverters, with the strobe running and the codes stepping once a window. The tree drives the
-# byte's clock pins as capacitance: eight bits of 11 um of clocked gate (a slicer's 8 um and its
-# demux inverter's 3 um) at about 1.4 fF/um, and the 300 um spine of lane.sp. The code shift comes
-# from the delay line and the tree's first stage, which this load does not reach; the whole-path
-# run carries the real byte load.
+# byte's clock pins as capacitance (block_strobe_codes.sp), and the whole-path run carries the
+# real byte load.
 CODE_WARMUP  = 8e-9
 CODE_WINDOW  = 4e-9
 CODE_SETTLE  = 0.3e-9
-BYTE_PINS    = 125e-15
-SPINE        = 60e-15
 
 
 def code_plan():
@@ -318,39 +346,28 @@ def code_windows(plan):
     return starts
 
 
-def strobe_codes_deck(values, plan):
+def strobe_codes_bench(values, plan, name="strobe_codes"):
+    """The code run of a plan: each bit of the codes stepping at the window starts in 50 ps, and
+    the strobe from BIAS_SETTLE to the end of the last window."""
     vdd = values["vdd"]
     starts = code_windows(plan)
-    stop = starts[-1]
-    count = int((stop - BIAS_SETTLE) / UI) + 1
-    pulse = [(0.0, 0.0)]
-    for index in range(count):
-        time = BIAS_SETTLE + index * UI
-        before, after = (0.0, vdd) if index % 2 == 0 else (vdd, 0.0)
-        pulse += [(time - EDGE / 2, before), (time + EDGE / 2, after)]
-    text = [supply("vdd", vdd), bias_block(), "".join(diode_load(node) for node in BIAS_LOADS[:4]),
-            f"vsrc_t src_t 0 {stimulus.pwl([(time, vdd - level) for time, level in pulse])}\n",
-            f"vsrc_c src_c 0 {stimulus.pwl(pulse)}\n",
-            converter_driver("t", "dqs_cm", "src_t"), converter_driver("c", "dqs_cmb", "src_c"),
-            logic_level("gate_en", True, vdd),
-            "xgate dqs_cm dqs_cmb gate_en dqs_g dqs_gb dqs_open vdd 0 dqs_gate\n"
-            "xdelay dqs_g dqs_gb starve3 starve2 starve1 starve0 dcd2 dcd1 dcd0 dqs_dl dqs_dlb ib_delay vdd 0 dqs_delay\n"
-            "xtree dqs_dl dqs_dlb clk clkb vdd 0 dqs_tree\n",
-            f"cpins clk 0 {BYTE_PINS + SPINE:.3e}\ncpinsb clkb 0 {BYTE_PINS + SPINE:.3e}\n"]
+    sources = []
     for bus, width, column in (("starve", 4, 0), ("dcd", 3, 1)):
         for bit in range(width):
             points = [(0.0, 0.0), (RAMP_END, vdd * ((plan[0][column] >> bit) & 1))]
             for time, before, after in zip(starts[1:], plan, plan[1:]):
                 points += [(time, vdd * ((before[column] >> bit) & 1)), (time + 50e-12, vdd * ((after[column] >> bit) & 1))]
-            text.append(f"vsrc_{bus}{bit} src_{bus}{bit} 0 {stimulus.pwl(points)}\nrsrc_{bus}{bit} src_{bus}{bit} {bus}{bit} {CODE_RES}\n")
-    vectors = ["v(dqs_cm)", "v(dqs_cmb)", "v(clk)", "v(clkb)", "v(ib_delay)"]
-    return "".join(text), stop, vectors
+            sources.append(f"vsrc_{bus}{bit} src_{bus}{bit} 0 {stimulus.pwl(points)}\n")
+    settings = {"ramp_end": RAMP_END, "strobe_start": BIAS_SETTLE, "ui": UI, "tck": TCK, "edge": EDGE,
+                "tstop": starts[-1]}
+    return Bench(name, "block_strobe_codes.sp", settings, {"stimulus.sp": "".join(sources)})
 
 
 def strobe_codes(waves, plan):
     """{edge: {key: shift}}: in each window, the delay of the last edge of each sense launched after
     CODE_SETTLE that reaches the pins before the window ends, less that of mid codes at the end of
     the warm-up. Edges are paired by count, which a lost or extra edge would break."""
+    need(waves, ["v(dqs_cm)", "v(dqs_cmb)", "v(clk)", "v(clkb)", "v(ib_delay)"], "strobe code run")
     t = waves["time"]
     bias_settled(t, waves, ["ib_delay"], BIAS_SETTLE)
     starts = code_windows(plan)
@@ -395,11 +412,13 @@ def strobe_codes(waves, plan):
 # Deskew codes: one deskew a code, slicer pair load
 # ------------------------------------------------------------------------
 
-# A lone pulse comes first, because a switch that is open leaves its plate floating and the first
-# edge after the operating point sees a plate that data would have settled. Two pulses moved no
-# delay more than 1.5 ps from one at slow (code 0 rise) and cost 15% more.
+# The deck sends a lone pulse first (DESKEW_TOGGLE edges), so that the measured edges follow data
+# rather than the operating point. With the earlier deskew, whose open switches left their plates
+# floating, two pulses moved no delay more than 1.5 ps from one at slow (code 0 rise) and cost 15%
+# more. Every deck holds DESKEW_SLOTS deskews.
 DESKEW_START  = 0.3e-9
 DESKEW_TOGGLE = 2
+DESKEW_SLOTS  = 8
 DESKEW_RISE   = DESKEW_START + DESKEW_TOGGLE * UI
 DESKEW_HIGH   = 2.8e-9
 DESKEW_FALL   = DESKEW_RISE + DESKEW_HIGH
@@ -414,43 +433,33 @@ DESKEW_CHECKS = [31, 63]
 DESKEW_CODES  = DESKEW_GROUPS + DESKEW_LOW + DESKEW_HIGHS + DESKEW_CHECKS
 
 
-def deskew_codes_deck(values, codes):
-    """One deskew a code, each driven by its own converter inverter from one pulse and loaded by a
-    slicer pair. The codes are static, so no settling between codes is needed. The rising slicer's
-    clock is high and the falling one's low whenever data crosses, as in the lane, and the rising
-    one decides again while the data is high, so that it holds the bit before each edge."""
-    vdd = values["vdd"]
-    times = [DESKEW_START + index * UI for index in range(DESKEW_TOGGLE)] + [DESKEW_RISE, DESKEW_FALL]
-    pulse = [(0.0, 0.0)]
-    for index, time in enumerate(times):
-        before, after = (0.0, vdd) if index % 2 == 0 else (vdd, 0.0)
-        pulse += [(time - EDGE / 2, before), (time + EDGE / 2, after)]
-    text = [f"vvdd vdd 0 {vdd}\nvhi hi 0 {vdd}\nvlo lo 0 0\n",
-            f"vsrc_t src_t 0 {stimulus.pwl([(time, vdd - level) for time, level in pulse])}\n",
-            f"vsrc_c src_c 0 {stimulus.pwl(pulse)}\n",
-            f"vsrc_sample src_sample 0 pwl(0 {vdd} {DESKEW_SAMPLE - 250e-12:.4e} {vdd} {DESKEW_SAMPLE - 200e-12:.4e} 0"
-            f" {DESKEW_SAMPLE - 25e-12:.4e} 0 {DESKEW_SAMPLE + 25e-12:.4e} {vdd})\n",
-            f"rclk_hi src_sample clk_hi {LOGIC_RES}\nrclk_lo lo clk_lo {LOGIC_RES}\n"]
-    vectors = []
-    for code in codes:
-        pins = " ".join("hi" if (code >> bit) & 1 else "lo" for bit in reversed(range(6)))
-        text += [converter_driver(f"t{code}", f"in{code}", "src_t"), converter_driver(f"c{code}", f"inb{code}", "src_c"),
-                 f"xdeskew{code} in{code} inb{code} {pins} d{code} db{code} vdd 0 deskew\n",
-                 f"cw_d{code} d{code} 0 4f\ncw_db{code} db{code} 0 4f\n",
-                 f"xsr{code} d{code} db{code} clk_hi qr{code} qrb{code} vdd 0 slicer\n",
-                 f"xsf{code} d{code} db{code} clk_lo qf{code} qfb{code} vdd 0 slicer\n"]
-        vectors += [f"v(in{code})", f"v(inb{code})", f"v(d{code})", f"v(db{code})"]
-    return "".join(text), DESKEW_STOP, vectors
+def deskew_runs():
+    """The measured codes, split into runs of DESKEW_SLOTS, every other code to each."""
+    count = -(-len(DESKEW_CODES) // DESKEW_SLOTS)
+    return [DESKEW_CODES[number::count] for number in range(count)]
+
+
+def deskew_codes_bench(codes, name):
+    """One deskew a code at static codes, so no settling between codes is needed."""
+    if len(codes) != DESKEW_SLOTS:
+        raise BlockError(f"{name}: {len(codes)} deskew codes for the deck's {DESKEW_SLOTS} slots")
+    settings = {f"code{slot}": code for slot, code in enumerate(codes)}
+    settings.update({"deskew_lead": DESKEW_START, "deskew_rise": DESKEW_RISE, "deskew_fall": DESKEW_FALL,
+                     "deskew_sample": DESKEW_SAMPLE, "ui": UI, "edge": EDGE, "tstop": DESKEW_STOP})
+    return Bench(name, "block_deskew_codes.sp", settings)
 
 
 def deskew_delays(waves, codes):
-    """{edge: {code: delay}} from the deskew input pins to its outputs, for the last edge each way."""
+    """{edge: {code: delay}} from the deskew input pins to its outputs, for the last edge each way.
+    The codes are those of the run's slots in order."""
+    need(waves, [f"v({node}{slot})" for slot in range(len(codes)) for node in ("in", "inb", "d", "db")],
+         "deskew code run")
     t = waves["time"]
     table = {edge: {} for edge in measure.EDGES}
     count = DESKEW_TOGGLE // 2 + 1
-    for code in codes:
-        source = waves[f"v(in{code})"] - waves[f"v(inb{code})"]
-        output = waves[f"v(d{code})"] - waves[f"v(db{code})"]
+    for slot, code in enumerate(codes):
+        source = waves[f"v(in{slot})"] - waves[f"v(inb{slot})"]
+        output = waves[f"v(d{slot})"] - waves[f"v(db{slot})"]
         for edge in measure.EDGES:
             launched = measure.crossings(t, source, 0.0, edge)
             arrived = measure.crossings(t, output, 0.0, edge)
@@ -497,15 +506,14 @@ def deskew_table(measured):
 # 3, 4, 5 and 6 zeros and a fall a run of 1 to 6 ones and then of 1 again. The fixed delay of each
 # edge is taken after runs of six within the burst (the rise at bit 48, the fall at bit 42), and
 # the data path's delay after the preamp is measured against the run ahead of each edge. The
-# first rise (bit 6) follows the idle, not a run of six, and comes late at slow because the
-# deskew's open switches leave their plates floating, so it is measured apart.
+# first rise (bit 6) follows the idle, not a run of six, and came late at slow with the earlier
+# deskew, whose open switches left their plates floating, so it is measured apart.
 RUN_BITS   = ([0] * 6 + [1] + [0] + [1] * 2 + [0] * 2 + [1] * 3 + [0] * 3 + [1] * 4 + [0] * 4
               + [1] * 5 + [0] * 5 + [1] * 6 + [0] * 6 + [1] + [0] * 4)
 RUNS       = 6
 
-# The data path's memory depends on the deskew code, because the open units' plates float. The
-# block runs take it at mid code, with the fixed delay, and a check run after training takes it
-# again at the trained code.
+# The data path's memory depends on the deskew code. The block runs take it at mid code, with the
+# fixed delay, and a check run after training takes it again at the trained code.
 DATA_CODES = (DESKEW_MID,)
 
 
@@ -531,25 +539,15 @@ def settled_edges(bits):
     return {edge: [bit for bit, run in found[edge] if run >= RUNS and bit != first] for edge in found}
 
 
-def data_path_deck(values, channel_path, code=DESKEW_MID):
-    vdd = values["vdd"]
-    level, enable = stimulus.dq_pwl(RUN_BITS, BURST_START)
-    quiet, quiet_en = stimulus.dq_pwl([0] * len(RUN_BITS), BURST_START)
-    clock = (f"vsrc_clk src_clk 0 pulse(0 {vdd} {BURST_START:.4e} 50p 50p 450p 1n)\n"
-             f"vsrc_clkb src_clkb 0 pulse({vdd} 0 {BURST_START:.4e} 50p 50p 450p 1n)\n"
-             "rsrc_clk src_clk clk 100\nrsrc_clkb src_clkb clkb 100\n")
-    text = [rails(values), bias_block(), "".join(diode_load(node) for node in BIAS_LOADS[2:]),
-            f'.include "{channel_path}"\n',
-            "xchan_dq tx_dq dq_pad tx_agg1 agg1_far tx_agg2 agg2_far channel\n"
-            "ragg1 agg1_far 0 60\nragg2 agg2_far 0 60\n",
-            driver("dq", "tx_dq", level, enable), driver("agg1", "tx_agg1", quiet, quiet_en),
-            driver("agg2", "tx_agg2", quiet, quiet_en), clock, logic_level("load", False, vdd),
-            static_code("code", code, 6, vdd),
-            "xdq dq_pad vref code5 code4 code3 code2 code1 code0 clk clkb load\n"
-            "+ q7 q6 q5 q4 q3 q2 q1 q0 ib_pre_dq ib_lc_dq pd vdd 0 lane_dq\n"]
-    stop = BURST_START + len(RUN_BITS) * UI + LONGEST
-    vectors = ["v(dq_pad)", "v(vref)", "v(xdq.dq_pp)", "v(xdq.dq_pn)", "v(xdq.dq_d)", "v(xdq.dq_db)", "v(ib_pre_dq)"]
-    return "".join(text), stop, vectors
+def data_path_bench(code):
+    """The DQ bit through the channel at one deskew code, both aggressors low, with the run
+    pattern. The run ends once the last transition can have reached the slicer inputs, a UI after
+    it leaves the driver."""
+    level, _ = stimulus.dq_pwl(RUN_BITS, BURST_START)
+    last = max(bit for found in run_lengths(RUN_BITS).values() for bit, _ in found)
+    settings = {"ramp_end": RAMP_END, "burst_start": BURST_START, "burst_end": BURST_START + len(RUN_BITS) * UI,
+                "dq_ramp": stimulus.RAMP, "code": code, "tstop": BURST_START + (last + 1) * UI + LONGEST}
+    return Bench(data_run(code), "block_data_path.sp", settings, {"stimulus.sp": f"vlevel_dq level_dq 0 {level}\n"})
 
 
 def data_path(waves):
@@ -558,6 +556,8 @@ def data_path(waves):
     rise after the idle less that after a run of six, and the differential slope at the slicer
     inputs where they cross after runs of six. Crossings at the pad, the preamp output and the
     slicer inputs are paired by count, because the path holds several edges at once at slow."""
+    need(waves, ["v(dq_pad)", "v(vref)", "v(xdq.dq_pp)", "v(xdq.dq_pn)", "v(xdq.dq_d)", "v(xdq.dq_db)",
+                 "v(ib_pre_dq)"], "data path run")
     t = waves["time"]
     bias_settled(t, waves, ["ib_pre_dq"], BIAS_SETTLE)
     pad = waves["v(dq_pad)"] - waves["v(vref)"]
@@ -625,33 +625,19 @@ def preamp_times():
     return up, down, ramp, ramp + 1e-9 + DC_RAMP, ramp + 1e-9 + 2 * DC_RAMP
 
 
-def preamp_deck(values):
-    """The DQ bit behind a 40 ohm bench source with the driver's 200 fF, a step of +-70 mV around
-    VREF at the pad, then a slow ramp over the pad range up and back down. The slicers are idle."""
-    vdd, vref = values["vdd"], values["vref"]
-    # The 60 ohm ODT divides the 40 ohm source, so the source swings the pad level / 0.6.
-    share = 0.6
-
-    def source(millivolts):
-        return (vref + millivolts * MV) / share
+def preamp_bench():
+    """The DQ bit at mid code behind a 40 ohm bench source with the driver's 200 fF, a step of
+    +-STEP_MV around VREF at the pad, then a slow ramp over the pad range up and back down. The
+    slicers are idle."""
     up, down, ramp, top, stop = preamp_times()
-    points = [(0.0, 0.0), (RAMP_END, source(-STEP_MV)), (up - STEP_EDGE / 2, source(-STEP_MV)),
-              (up + STEP_EDGE / 2, source(STEP_MV)), (down - STEP_EDGE / 2, source(STEP_MV)),
-              (down + STEP_EDGE / 2, source(-STEP_MV)), (ramp, source(-STEP_MV)), (ramp + 100e-12, source(DC_LOW_MV - DC_SPARE_MV)),
-              (ramp + 1e-9, source(DC_LOW_MV - DC_SPARE_MV)), (top, source(DC_HIGH_MV + DC_SPARE_MV)),
-              (stop, source(DC_LOW_MV - DC_SPARE_MV))]
-    text = [supply("vdd", vdd), reference(values), bias_block(), "".join(diode_load(node) for node in BIAS_LOADS[2:]),
-            f"vsrc_pad src_pad 0 {stimulus.pwl(points)}\nrsrc_pad src_pad dq_pad {DRIVER_RES}\n",
-            f"cdrv_pad dq_pad 0 {DRIVER_CAP:.3e}\n",
-            logic_level("clk", False, vdd), logic_level("clkb", True, vdd), logic_level("load", False, vdd),
-            static_code("code", DESKEW_MID, 6, vdd),
-            "xdq dq_pad vref code5 code4 code3 code2 code1 code0 clk clkb load\n"
-            "+ q7 q6 q5 q4 q3 q2 q1 q0 ib_pre_dq ib_lc_dq pd vdd 0 lane_dq\n"]
-    vectors = ["v(xdq.dq_rx)", "v(vref)", "v(xdq.dq_pp)", "v(xdq.dq_pn)", "v(ib_pre_dq)"]
-    return "".join(text), stop, vectors
+    settings = {"ramp_end": RAMP_END, "step_up": up, "step_down": down, "step_mv": STEP_MV, "step_edge": STEP_EDGE,
+                "dc_start": ramp, "dc_top": top, "dc_low_mv": DC_LOW_MV - DC_SPARE_MV,
+                "dc_high_mv": DC_HIGH_MV + DC_SPARE_MV, "code": DESKEW_MID, "tstop": stop}
+    return Bench("preamp", "block_preamp.sp", settings)
 
 
 def preamp(waves):
+    need(waves, ["v(xdq.dq_rx)", "v(vref)", "v(xdq.dq_pp)", "v(xdq.dq_pn)", "v(ib_pre_dq)"], "preamp run")
     t = waves["time"]
     bias_settled(t, waves, ["ib_pre_dq"], BIAS_SETTLE)
     pin = waves["v(xdq.dq_rx)"] - waves["v(vref)"]
@@ -677,8 +663,6 @@ def preamp(waves):
 SLICER_START  = 0.5e-9
 SLICER_EDGES  = 4
 TEST_EDGE     = 2
-SLICER_SOURCE = 1.5e3
-CLOCK_RES     = 100
 APERTURE_GRID = [step * 4e-12 for step in range(-10, 31)]
 OFFSET_GRID   = [-4.0, -2.0, -1.0, -0.5, 0.0, 0.5, 1.0, 2.0, 4.0]
 RESOLVE_GRID  = [1.0, 2.0, 5.0, 10.0, 20.0]
@@ -690,55 +674,39 @@ def slicer_clock(index):
     return SLICER_START + index * TCK
 
 
-def slicer_deck(values):
+def slicer_bench():
     """Slicers behind the deskew's output resistance, each loaded by a demux flop, on one 1 GHz
     clock. One group sees a full-swing data edge at a range of times around the test edge, one a
     static input near zero, and one an input that flips sign every cycle."""
-    vdd = values["vdd"]
-    middle = vdd / 2
-    clock = (f"vsrc_clk src_clk 0 pulse(0 {vdd} {SLICER_START - 25e-12:.4e} 50p 50p 450p 1n)\n"
-             f"vflop_c flop_c 0 0\nvflop_cb flop_cb 0 {vdd}\n")
-    text = [f"vvdd vdd 0 {vdd}\n", clock]
-    vectors = []
-    names = []
-
-    def instance(name, positive, negative):
-        text.append(f"vsrc_p{name} src_p{name} 0 {positive}\nrsrc_p{name} src_p{name} p{name} {SLICER_SOURCE}\n"
-                    f"vsrc_n{name} src_n{name} 0 {negative}\nrsrc_n{name} src_n{name} n{name} {SLICER_SOURCE}\n"
-                    f"rclk{name} src_clk clk{name} {CLOCK_RES}\n"
-                    f"xs{name} p{name} n{name} clk{name} q{name} qb{name} vdd 0 slicer\n"
-                    f"xflop{name} q{name} flop_c flop_cb m{name} vdd 0 demux_flop\n")
-        vectors.extend([f"v(clk{name})", f"v(xs{name}.on)", f"v(xs{name}.op)", f"v(q{name})"])
-        names.append(name)
-
     test = slicer_clock(TEST_EDGE)
-    for index, offset in enumerate(APERTURE_GRID):
-        time = test + offset
-        rising = [(0.0, 0.0), (time - EDGE / 2, 0.0), (time + EDGE / 2, vdd)]
-        instance(f"a{index}", stimulus.pwl(rising), stimulus.pwl([(when, vdd - level) for when, level in rising]))
-    for index, millivolts in enumerate(OFFSET_GRID):
-        instance(f"o{index}", f"{middle + millivolts * MV / 2}", f"{middle - millivolts * MV / 2}")
-    for index, millivolts in enumerate(RESOLVE_GRID + [FULL_SWING]):
-        half = min(millivolts * MV / 2, middle)
-        points = [(0.0, middle - half)]
-        for edge in range(SLICER_EDGES):
-            sign = 1 if edge % 2 == 0 else -1
-            change = slicer_clock(edge) - TCK / 4
-            points += [(change - EDGE / 2, middle - sign * half), (change + EDGE / 2, middle + sign * half)]
-        instance(f"r{index}", stimulus.pwl(points), stimulus.pwl([(when, vdd - level) for when, level in points]))
-    stop = slicer_clock(SLICER_EDGES - 1) + TCK / 2
-    return "".join(text), stop, vectors
+    settings = {"slicer_start": SLICER_START, "edge": EDGE}
+    settings.update({f"aperture{index}": test + offset for index, offset in enumerate(APERTURE_GRID)})
+    settings.update({f"offset{index}": millivolts for index, millivolts in enumerate(OFFSET_GRID)})
+    settings.update({f"resolve{index}": millivolts for index, millivolts in enumerate(RESOLVE_GRID + [FULL_SWING])})
+    settings.update({f"flip{edge}": slicer_clock(edge) - TCK / 4 for edge in range(SLICER_EDGES)})
+    settings["tstop"] = slicer_clock(SLICER_EDGES - 1) + TCK / 2
+    return Bench("slicer", "block_slicer.sp", settings)
+
+
+def slot_vectors(name):
+    """Clock pin, latch nodes and output of slot name (a0, o3, r5) of the slicer run."""
+    return f"v(clk_{name})", f"v(x{name}.xs.on)", f"v(x{name}.xs.op)", f"v(q_{name})"
 
 
 def slicer(waves, vdd):
+    names = ([f"a{index}" for index in range(len(APERTURE_GRID))] + [f"o{index}" for index in range(len(OFFSET_GRID))]
+             + [f"r{index}" for index in range(len(RESOLVE_GRID) + 1)])
+    need(waves, [vector for name in names for vector in slot_vectors(name)[:3]]
+         + [slot_vectors(f"r{len(RESOLVE_GRID)}")[3]], "slicer run")
     t = waves["time"]
     half = vdd / 2
 
     def decisions(name):
-        clock = measure.crossings(t, waves[f"v(clk{name})"], half, "rise")
+        clock_pin, on, op, _ = slot_vectors(name)
+        clock = measure.crossings(t, waves[clock_pin], half, "rise")
         if clock.size != SLICER_EDGES:
             raise BlockError(f"slicer {name}: {clock.size} clock edges, expected {SLICER_EDGES}")
-        return clock, measure.decisions(t, clock, waves[f"v(xs{name}.on)"], waves[f"v(xs{name}.op)"], half, TCK / 2)
+        return clock, measure.decisions(t, clock, waves[on], waves[op], half, TCK / 2)
 
     # aperture
     offsets, times, sides = [], [], []
@@ -776,9 +744,9 @@ def slicer(waves, vdd):
     if FULL_SWING not in resolved:
         raise BlockError("the slicer does not follow a full-swing input that flips every cycle")
     resolve = min(resolved)
-    name = f"r{len(RESOLVE_GRID)}"
-    clock = measure.crossings(t, waves[f"v(clk{name})"], half, "rise")
-    q = waves[f"v(q{name})"]
+    clock_pin, _, _, output = slot_vectors(f"r{len(RESOLVE_GRID)}")
+    clock = measure.crossings(t, waves[clock_pin], half, "rise")
+    q = waves[output]
     delays = []
     for edge in measure.EDGES:
         for time in measure.crossings(t, q, half, edge):
@@ -795,26 +763,25 @@ def slicer(waves, vdd):
 # Block file
 # ------------------------------------------------------------------------
 
-def jobs(values, channel_path):
+def benches(values):
+    """Every block run of a corner, and the strobe code plan."""
     plan = code_plan()
-    found = [("strobe_path", *strobe_path_deck(values, channel_path)), ("strobe_codes", *strobe_codes_deck(values, plan))]
-    for number, codes in enumerate((DESKEW_CODES[0::2], DESKEW_CODES[1::2])):
-        found.append((f"deskew_codes{number}", *deskew_codes_deck(values, codes)))
-    for code in DATA_CODES:
-        found.append((data_run(code), *data_path_deck(values, channel_path, code)))
-    found.append(("preamp", *preamp_deck(values)))
-    found.append(("slicer", *slicer_deck(values)))
-    return [(name, body, stop, vectors, trtol(name)) for name, body, stop, vectors in found], plan
+    found = [strobe_path_bench(), strobe_codes_bench(values, plan)]
+    found += [deskew_codes_bench(codes, f"deskew_codes{number}") for number, codes in enumerate(deskew_runs())]
+    found += [data_path_bench(code) for code in DATA_CODES]
+    found += [preamp_bench(), slicer_bench()]
+    return found, plan
 
 
 def data_run(code):
     return f"data_path{code}"
 
 
-def trtol(name):
-    if name == "strobe_path" or name.startswith("data_path"):
-        return DENSE_TRTOL
-    return CODE_TRTOL if name.startswith("strobe_codes") else TRTOL
+def cpu_figures(seconds, total):
+    """Each run's CPU seconds, and their sum under total."""
+    figures = {f"{name}_cpu_seconds": value for name, value in seconds.items()}
+    figures[total] = float(sum(seconds.values()))
+    return figures
 
 
 def run(corner, folder, stand_ins=()):
@@ -822,14 +789,10 @@ def run(corner, folder, stand_ins=()):
     values = spice.corner_values(corner)
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    channel_path = folder / "channel.sp"
-    channel_path.write_text(channel.ladder(channel.load()))
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    work, plan = jobs(values, channel_path)
-    waves = run_all(work, folder, corner, stand_ins)
-    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    work, plan = benches(values)
+    waves, seconds = run_all(work, folder, corner, stand_ins, channel.ladder(channel.load()))
     blocks, figures = assemble(values, folder, waves, plan)
-    figures["block_cpu_seconds"] = seconds
+    figures.update(cpu_figures(seconds, "block_cpu_seconds"))
     return blocks, figures
 
 
@@ -846,11 +809,10 @@ def check_plan(pairs):
     return [middle] + sorted({tuple(pair) for pair in pairs} - {middle}) + [middle]
 
 
-def check_jobs(values, channel_path, pairs, deskew_codes):
+def check_benches(values, pairs, deskew_codes):
     plan = check_plan(pairs)
-    found = [("strobe_check", *strobe_codes_deck(values, plan), CODE_TRTOL)]
-    for code in sorted(set(deskew_codes) - set(DATA_CODES)):
-        found.append((data_run(code), *data_path_deck(values, channel_path, code), DENSE_TRTOL))
+    found = [strobe_codes_bench(values, plan, "strobe_check")]
+    found += [data_path_bench(code) for code in sorted(set(deskew_codes) - set(DATA_CODES))]
     return found, plan
 
 
@@ -880,13 +842,10 @@ def run_checks(values, folder, blocks, pairs, deskew_codes, stand_ins=()):
     """The check runs of one corner, folded into the block file; returns their figures."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    channel_path = folder / "channel.sp"
-    channel_path.write_text(channel.ladder(channel.load()))
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    work, plan = check_jobs(values, channel_path, pairs, deskew_codes)
-    waves = run_all(work, folder, values["name"], stand_ins)
+    work, plan = check_benches(values, pairs, deskew_codes)
+    waves, seconds = run_all(work, folder, values["name"], stand_ins, channel.ladder(channel.load()))
     figures = check(blocks, waves, plan, deskew_codes)
-    figures["check_cpu_seconds"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    figures.update(cpu_figures(seconds, "check_cpu_seconds"))
     return figures
 
 
@@ -894,7 +853,7 @@ def assemble(values, folder, waves, plan):
     path = strobe_path(waves["strobe_path"])
     shift = strobe_codes(waves["strobe_codes"], plan)
     measured = {edge: {} for edge in measure.EDGES}
-    for number, chosen in enumerate((DESKEW_CODES[0::2], DESKEW_CODES[1::2])):
+    for number, chosen in enumerate(deskew_runs()):
         table = deskew_delays(waves[f"deskew_codes{number}"], chosen)
         for edge in measure.EDGES:
             measured[edge].update(table[edge])

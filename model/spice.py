@@ -210,6 +210,11 @@ def values(text):
 
 def run(deck, folder, name="run"):
     """Run one deck in folder; raise on any error or failed measure, return the log."""
+    return execute(deck, folder, name)[0]
+
+
+def execute(deck, folder, name="run"):
+    """As run, and the CPU seconds (user) of this ngspice run alone."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     environment = dict(os.environ, OPENBLAS_NUM_THREADS="1")
@@ -218,17 +223,22 @@ def run(deck, folder, name="run"):
         environment["SPICE_USERINIT_DIR"] = str(folder)
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    text = done.stdout
+
+    # The child is reaped with wait4 here, so that its own rusage is read even while other
+    # threads run decks at the same time.
+    with subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, env=environment,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True) as process:
+        text = process.stdout.read()
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
     (folder / f"{name}.log").write_text(text)
-    if done.returncode != 0:
-        raise SpiceError(f"ngspice exited with {done.returncode} on {path}; see {name}.log")
+    if process.returncode != 0:
+        raise SpiceError(f"ngspice exited with {process.returncode} on {path}; see {name}.log")
     if found := errors(text):
         raise SpiceError(f"ngspice: {found[0]} ({path})")
     if found := failed_measures(text):
         raise SpiceError(f"measure {', '.join(found)} failed in {path}")
-    return text
+    return text, usage.ru_utime
 
 
 # ------------------------------------------------------------------------

@@ -2,10 +2,12 @@
 # test_blocks.py: tables and checks of the block runs
 # ------------------------------------------------------------------------
 
+import re
+
 import numpy as np
 import pytest
 
-from model import blocks
+from model import blocks, spice
 
 PS = 1e-12
 NS = 1e-9
@@ -201,31 +203,128 @@ def test_deskew_delays_take_the_last_edge_each_way():
     t, source = square(inputs, 9 * NS)
     _, output = square(outputs, 9 * NS)
     zero = np.zeros_like(t)
-    waves = {"time": t, "v(in5)": source, "v(inb5)": zero, "v(d5)": output, "v(db5)": zero}
-    table = blocks.deskew_delays(waves, [5])
+    # slot 1 holds code 5, and slot 0 a code 0.1 ns faster each way
+    _, quick = square([time - 0.1 * NS for time in outputs], 9 * NS)
+    waves = {"time": t, "v(in0)": source, "v(inb0)": zero, "v(d0)": quick, "v(db0)": zero,
+             "v(in1)": source, "v(inb1)": zero, "v(d1)": output, "v(db1)": zero}
+    table = blocks.deskew_delays(waves, [0, 5])
     assert table["rise"][5] == pytest.approx(1.2 * NS, abs=1 * PS)
     assert table["fall"][5] == pytest.approx(1.25 * NS, abs=1 * PS)
-    waves["v(d5)"] = zero - 1
-    with pytest.raises(blocks.BlockError):
-        blocks.deskew_delays(waves, [5])
+    assert table["rise"][0] == pytest.approx(1.1 * NS, abs=1 * PS)
+    waves["v(d1)"] = zero - 1
+    with pytest.raises(blocks.BlockError, match="code 5"):
+        blocks.deskew_delays(waves, [0, 5])
+    del waves["v(db1)"]
+    with pytest.raises(blocks.BlockError, match=r"no v\(db1\)"):
+        blocks.deskew_delays(waves, [0, 5])
+
+
+def test_deskew_runs_fill_every_slot_and_cover_every_code():
+    runs = blocks.deskew_runs()
+    assert all(len(codes) == blocks.DESKEW_SLOTS for codes in runs)
+    assert sorted(code for codes in runs for code in codes) == sorted(blocks.DESKEW_CODES)
+    with pytest.raises(blocks.BlockError, match="7 deskew codes"):
+        blocks.deskew_codes_bench(runs[0][:7], "short")
 
 
 # ------------------------------------------------------------------------
 # Plans and decks
 # ------------------------------------------------------------------------
 
-def test_decks_carry_their_codes():
-    values = {"name": "tt", "vdd": 1.2, "vddq": 0.6, "vref": 0.18}
-    body, stop, vectors = blocks.deskew_codes_deck(values, [0, 37])
-    assert "xdeskew37 in37 inb37 hi lo lo hi lo hi d37 db37" in body
-    assert stop > blocks.DESKEW_START + blocks.DESKEW_HIGH
-    body, stop, vectors = blocks.strobe_path_deck(values, "channel.sp")
-    assert body.count("bit_clock_load") == 1 and "lane_dqs" in body
-    assert "v(clk)" in vectors
-    body, stop, vectors = blocks.strobe_codes_deck(values, [(8, 4), (3, 6), (8, 4)])
-    assert "xdelay dqs_g dqs_gb starve3 starve2 starve1 starve0 dcd2 dcd1 dcd0" in body
-    assert stop == pytest.approx(blocks.code_windows([(8, 4), (3, 6), (8, 4)])[-1])
-    assert "v(clk)" in vectors
+VALUES = {"name": "tt", "vdd": 1.2, "vddq": 0.6, "vref": 0.18}
+
+
+def test_benches_carry_their_codes_and_run_ends():
+    bench = blocks.deskew_codes_bench([0, 37, 1, 2, 4, 8, 16, 63], "deskew_codes0")
+    assert bench.settings["code1"] == 37 and bench.settings["code7"] == 63
+    assert bench.settings["tstop"] == pytest.approx(blocks.DESKEW_STOP)
+    path = blocks.strobe_path_bench()
+    assert (path.settings["starve"], path.settings["dcd"]) == (blocks.STARVE_MID, blocks.DCD_MID)
+    assert "ven_dqs en_dqs" in path.sources["stimulus.sp"] and "vlevel_dqs_c" in path.sources["stimulus.sp"]
+    # the last measured fall leaves the driver 25 UI into the burst, a UI of flight and LONGEST after
+    assert path.settings["tstop"] == pytest.approx(blocks.BURST_START + 26 * blocks.UI + blocks.LONGEST)
+    data = blocks.data_path_bench(17)
+    assert data.name == "data_path17" and data.settings["code"] == 17
+    # the last transition of the run pattern is the fall at bit 49
+    assert data.settings["tstop"] == pytest.approx(blocks.BURST_START + 50 * blocks.UI + blocks.LONGEST)
+
+
+def test_strobe_code_stimulus_steps_each_bit_at_the_window_starts():
+    plan = [(8, 4), (3, 6), (8, 4)]
+    bench = blocks.strobe_codes_bench(VALUES, plan, "strobe_check")
+    starts = blocks.code_windows(plan)
+    assert bench.name == "strobe_check" and bench.settings["tstop"] == pytest.approx(starts[-1])
+    assert bench.settings["strobe_start"] == blocks.BIAS_SETTLE
+    lines = {line.split()[0]: line for line in bench.sources["stimulus.sp"].replace("\n+", " ").splitlines()}
+    assert set(lines) == {f"vsrc_starve{bit}" for bit in range(4)} | {f"vsrc_dcd{bit}" for bit in range(3)}
+    # starve bit 0 is low at 8 and high at 3; dcd bit 1 is low at 4 and high at 6
+    for name, levels, times in (("vsrc_starve0", [0.0, 1.2, 0.0], starts[1:]), ("vsrc_dcd1", [0.0, 1.2, 0.0], starts[1:])):
+        values = [float(word) for word in lines[name].split("pwl(")[1].rstrip(")").split()]
+        for time, before, after in zip(times, levels, levels[1:]):
+            assert np.interp(time - 31e-12, values[0::2], values[1::2]) == pytest.approx(before)
+            assert np.interp(time + 51e-12, values[0::2], values[1::2]) == pytest.approx(after)
+
+
+def test_deck_parts_read_the_one_wrdata_line_and_its_continuations(tmp_path):
+    deck = tmp_path / "block_test.sp"
+    deck.write_text("test deck\nr1 a 0 1k\n.control\ntran 1n 2n\nwrdata test.data v(a)\n+ v(b)\n.endc\n.end\n")
+    title, body, data, vectors = blocks.deck_parts(deck)
+    assert title == "test deck" and data == "test.data" and vectors == ["v(a)", "v(b)"]
+    deck.write_text("test deck\nr1 a 0 1k\n.control\ntran 1n 2n\n.endc\n.end\n")
+    with pytest.raises(blocks.BlockError, match="one wrdata line"):
+        blocks.deck_parts(deck)
+    with pytest.raises(blocks.BlockError, match="no block deck"):
+        blocks.deck_parts(tmp_path / "nodeck.sp")
+
+
+@pytest.mark.parametrize("bench", blocks.benches(VALUES)[0], ids=lambda bench: bench.name)
+def test_every_block_deck_takes_what_its_run_writes(bench):
+    _, body, _, vectors = blocks.deck_parts(blocks.BENCHES / bench.deck)
+    assert set(blocks.run_files(body)) - {"channel.sp"} == {"settings.sp"} | set(bench.sources)
+    assert len(vectors) == len(set(vectors)) >= 5
+    words = set(re.findall(r"\{([^}]*)\}", body))
+    used = {name for name in bench.settings if any(re.search(rf"\b{name}\b", word) for word in words)}
+    assert used == set(bench.settings)
+
+
+def test_a_run_fails_when_its_deck_and_its_files_disagree(tmp_path, monkeypatch):
+    monkeypatch.setattr(blocks, "BENCHES", tmp_path)
+    (tmp_path / "block_test.sp").write_text("test deck\n.include settings.sp\n.control\nwrdata t.data v(a)\n.endc\n.end\n")
+    bench = blocks.Bench("test", "block_test.sp", {"tstop": 1e-9}, {"stimulus.sp": "vsrc a 0 1\n"})
+    with pytest.raises(blocks.BlockError, match="includes settings.sp, and the run writes settings.sp, stimulus.sp"):
+        blocks.run_bench(bench, tmp_path / "run", "tt")
+    (tmp_path / "block_test.sp").write_text("test deck\n.include settings.sp\n.include channel.sp\n"
+                                            ".control\nwrdata t.data v(a)\n.endc\n.end\n")
+    with pytest.raises(blocks.BlockError, match="includes channel.sp, settings.sp, and the run writes settings.sp$"):
+        blocks.run_bench(blocks.Bench("test", "block_test.sp", {"tstop": 1e-9}), tmp_path / "run", "tt")
+
+
+def test_settings_are_written_as_exact_parameters():
+    text = blocks.settings_text({"tstop": 3.1e-08, "code": 32, "edge": 0.1 + 0.2})
+    assert ".param tstop = 3.1e-08\n" in text and ".param code  = 32\n" in text
+    assert float(text.split("edge  = ")[1]) == 0.1 + 0.2
+
+
+def test_cpu_figures_name_each_run_and_sum_them():
+    figures = blocks.cpu_figures({"preamp": 12.5, "slicer": 30.0}, "block_cpu_seconds")
+    assert figures == {"preamp_cpu_seconds": 12.5, "slicer_cpu_seconds": 30.0, "block_cpu_seconds": 42.5}
+
+
+def test_a_netlist_with_the_lane_in_it_is_taken_alone(tmp_path, monkeypatch):
+    lane = (blocks.ROOT / "circuits" / "lane.sp").read_text()
+    whole = tmp_path / "whole.sp"
+    whole.write_text(".subckt slicer inp inn clk q qb vdd vss\n.ends\n" + lane)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(whole))
+    assert blocks.cells_text() == f'.include "{whole}"\n'
+    leaves = tmp_path / "leaves.sp"
+    leaves.write_text(".subckt slicer inp inn clk q qb vdd vss\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(leaves))
+    assert blocks.cells_text().count(".include") == 2 and "circuits/lane.sp" in blocks.cells_text()
+
+
+def test_a_missing_vector_fails_by_name():
+    with pytest.raises(blocks.BlockError, match=r"preamp run: the run wrote no v\(vref\)"):
+        blocks.preamp({"time": np.arange(3.0), "v(xdq.dq_rx)": np.zeros(3)})
 
 
 def test_settling_time_is_the_last_time_outside_one_percent():
@@ -356,3 +455,16 @@ def test_check_fails_clearly_on_an_old_block_file():
     old.pop("strobe_mid_ps")
     with pytest.raises(blocks.BlockError, match="no strobe_mid_ps"):
         blocks.check(old, {"strobe_check": code_waves(plan)}, plan, [])
+
+
+# ------------------------------------------------------------------------
+# CPU time of a run
+# ------------------------------------------------------------------------
+
+def test_execute_gives_the_log_and_the_cpu_time_of_its_own_run(tmp_path):
+    deck = ("ladder\nv1 in 0 pulse(0 1 1n 1n 1n 5n 20n)\nr1 in a 1k\nc1 a 0 1p\nr2 a b 1k\nc2 b 0 1p\n"
+            ".control\ntran 1p 400n\nmeas tran top max v(b)\n.endc\n.end\n")
+    short = deck.replace("tran 1p 400n", "tran 1p 20n")
+    log, seconds = spice.execute(deck, tmp_path / "long")
+    _, quick = spice.execute(short, tmp_path / "short")
+    assert "top" in log and 0 < quick < seconds < 60

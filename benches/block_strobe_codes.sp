@@ -1,0 +1,104 @@
+strobe code block run: gate, delay line and tree with the codes stepping
+* ------------------------------------------------------------------------
+* block_strobe_codes.sp: strobe delay against starve and dcd
+* ------------------------------------------------------------------------
+* The runner puts the corner's models and the lane netlist after the title
+* line, and writes settings.sp and stimulus.sp (the code steps) into the
+* run folder.
+
+* ------------------------------------------------------------------------
+* Run settings
+* ------------------------------------------------------------------------
+* ramp_end      end of the supply ramp
+* strobe_start  first strobe edge, once the bias has settled
+* ui, tck, edge strobe timing
+* tstop         end of the run
+
+.include settings.sp
+
+* ------------------------------------------------------------------------
+* Supply and bias
+* ------------------------------------------------------------------------
+
+vvdd   vdd  0  pwl(0 0 {ramp_end} {vdd})
+
+xbias  ib_pre_dq ib_lc_dq ib_pre_dqs ib_lc_dqs ib_delay pd vdd 0 bias
+vsrc_pd  src_pd  0  0
+rsrc_pd  src_pd  pd  1k
+
+* outputs other than ib_delay sink into diodes, so the reference runs at
+* lane currents
+xdiode_ib_pre_dq   ib_pre_dq   ib_pre_dq   vdd vdd sg13_lv_pmos w=2u l=0.5u
+xdiode_ib_lc_dq    ib_lc_dq    ib_lc_dq    vdd vdd sg13_lv_pmos w=2u l=0.5u
+xdiode_ib_pre_dqs  ib_pre_dqs  ib_pre_dqs  vdd vdd sg13_lv_pmos w=2u l=0.5u
+xdiode_ib_lc_dqs   ib_lc_dqs   ib_lc_dqs   vdd vdd sg13_lv_pmos w=2u l=0.5u
+
+* ------------------------------------------------------------------------
+* Strobe
+* ------------------------------------------------------------------------
+* A 1 GHz strobe from strobe_start to the end of the run, through a copy of
+* the converter's output inverters (1 um and 2 um).
+
+vsrc_t  src_t  0  pulse({vdd} 0 {strobe_start-edge/2} {edge} {edge} {ui-edge} {tck})
+vsrc_c  src_c  0  pulse(0 {vdd} {strobe_start-edge/2} {edge} {edge} {ui-edge} {tck})
+
+xdrvn_t  dqs_cm   src_t  0    0    sg13_lv_nmos w=1u l=0.13u
+xdrvp_t  dqs_cm   src_t  vdd  vdd  sg13_lv_pmos w=2u l=0.13u
+xdrvn_c  dqs_cmb  src_c  0    0    sg13_lv_nmos w=1u l=0.13u
+xdrvp_c  dqs_cmb  src_c  vdd  vdd  sg13_lv_pmos w=2u l=0.13u
+
+vsrc_gate_en  src_gate_en  0  pwl(0 0 {ramp_end} {vdd})
+rsrc_gate_en  src_gate_en  gate_en  1k
+
+* ------------------------------------------------------------------------
+* Device under test
+* ------------------------------------------------------------------------
+
+xgate   dqs_cm dqs_cmb gate_en dqs_g dqs_gb dqs_open vdd 0 dqs_gate
+xdelay  dqs_g dqs_gb starve3 starve2 starve1 starve0 dcd2 dcd1 dcd0 dqs_dl dqs_dlb ib_delay vdd 0 dqs_delay
+xtree   dqs_dl dqs_dlb clk clkb vdd 0 dqs_tree
+
+* Byte clock pins as capacitance: eight bits of 11 um of clocked gate (a
+* slicer's 8 um and its demux inverter's 3 um) at about 1.4 fF/um, 125 fF,
+* and the 300 um spine of lane.sp, 60 fF. The code shift comes from the
+* delay line and the tree's first stage, which this load does not reach.
+cpins   clk   0  185f
+cpinsb  clkb  0  185f
+
+* ------------------------------------------------------------------------
+* Codes
+* ------------------------------------------------------------------------
+* stimulus.sp steps the codes once a window (vsrc_starve0 to vsrc_starve3,
+* vsrc_dcd0 to vsrc_dcd2), each through the logic's 1 kohm.
+
+.include stimulus.sp
+rsrc_starve0  src_starve0  starve0  1k
+rsrc_starve1  src_starve1  starve1  1k
+rsrc_starve2  src_starve2  starve2  1k
+rsrc_starve3  src_starve3  starve3  1k
+rsrc_dcd0     src_dcd0     dcd0     1k
+rsrc_dcd1     src_dcd1     dcd1     1k
+rsrc_dcd2     src_dcd2     dcd2     1k
+
+* ------------------------------------------------------------------------
+* Run control
+* ------------------------------------------------------------------------
+* In this run at typical (schematic), trtol=3 moved no code's shift more
+* than 6 ps from trtol=1 and cost 35% less, and trtol=5 moved the shift of
+* starve 15 by 11 ps from trtol=3. At trtol=3 the shifts carry up to 3 ps
+* of time-step noise. The same circuit written another way (a PWL strobe in
+* place of the pulse, values passed as parameters, a start 3 ns earlier)
+* moved single shifts by 1.6 to 3.2 ps at typical and fast.
+
+.options method=gear trtol=3 klu
+.csparam tstop={tstop}
+
+.control
+set num_threads=1
+set wr_singlescale
+option numdgt=10
+tran 100p $&tstop
+wrdata strobe_codes.data v(dqs_cm) v(dqs_cmb) v(clk) v(clkb) v(ib_delay)
+.endc
+
+.end
