@@ -204,8 +204,8 @@ The lane after training, corners and model was read as netlists, logic and wavef
    * - T1
      - At slow an open deskew unit on a node that idles high holds its plate at 0 V through the idle, and the node's first fall drives the plate to -0.60 V, so the first rise after the idle passes the deskew 84 ps late at code 32.
      - Costs binding rows at slow
-     - No open unit's plate is driven past a rail by its node's swing from the idle level.
-     - Open. ``benches/data_memory.sp``; the deskew without floating plates is not built.
+     - No open unit's plate is driven past a rail by its node's swing from the idle level. Units on nodes that idle low switch their plates to vss through an NMOS, units on nodes that idle high to vdd through a PMOS of equal on-resistance and plate junction.
+     - ``benches/data_memory.sp`` at slow: first rise and first fall after the idle within 0.6 ps of the settled ones at codes 0, 31, 32 and 63 (schematic). ``benches/deskew.sp`` rows at three corners, ``benches/deskew_prbs.sp`` at slow with no crossing lost. The slow lane's first rise after the idle is still late (``slicer_first_rise_ps``), from the path ahead of the deskew, which the block runs' ``first_rise_shift_code32_ps`` shows at 84 ps with the new deskew.
    * - T2
      - At slow the run shifts after the preamp reach -102 ps and the slow lane's slicer-input eye is 145 ps against 392 ps at tt.
      - Costs the margin rows at slow
@@ -235,7 +235,7 @@ The lane after training, corners and model was read as netlists, logic and wavef
      - The whole sign-off run took 149 to 183 CPU minutes with the model-row fault left out, and the lane deck costs 3.2 to 3.9 CPU seconds a simulated bit.
      - Blocks CI on a two-core machine
      - A CPU budget for every bench, identical loads as one instance with a multiplier, and block runs of at most 5 CPU minutes a corner.
-     - Open. One instance with m=7 for the seven other bits' clock loads does not run in ngspice 45 (design notes, section 8). CPU figures as for L5.
+     - The seven other bits' clock loads are one instance with m=7, handed on by hand to its nested instances (design notes, section 8). Each block run, check run and lane deck prints its own CPU seconds (``*_cpu_seconds``). The block runs stay over their 5 CPU minutes a corner (README, section 1).
    * - T8
      - An override gate slot of 31 wrapped the checker's 5-bit window index to 0, so every checked read timed out.
      - Minor
@@ -260,12 +260,12 @@ One reviewer read the plan with T1 to T8 and the measured figures. Each case hel
      - In power-down a deskew chain can sit at its non-idle level, and its open plates leak to their rail.
      - Costs margin on the first bursts after power-down
      - The deskew inputs are held at their idle level while pd is asserted.
-     - Open. Not built.
+     - rx_lc holds out low and outb high while pd is asserted. ``benches/data_memory.sp`` at slow starts one copy of the path in power-down and releases pd: first rise and first fall within 0.6 ps of the settled ones (schematic).
    * - D2
      - With NMOS and PMOS switches on alternate nodes, a closed unit's switch conducts in reverse on one kind of edge, which can skew rise against fall.
      - Costs margin, possibly deskew_range
      - The deskew bench prints rise minus fall at every code.
-     - Open. Not built.
+     - ``benches/deskew.sp`` prints ``rise_fall_max_ps``: 2.5, 3.9 and 2.0 ps at tt, slow and fast against the 10 ps target, with the fast range at 430 ps against the 440 ps design target (schematic).
    * - D3
      - The 320 ps eye target of T2 left out the slicer's aperture, crosstalk at its worst alignment and the first cycles.
      - Costs the margin rows
@@ -280,4 +280,4 @@ One reviewer read the plan with T1 to T8 and the measured figures. Each case hel
      - The CPU table counted the block runs once a corner, where the benches make them three times.
      - Blocks CI on a two-core machine
      - Block runs of at most 5 CPU minutes a corner and a lane deck of at most 10.
-     - Open. CPU figures as for L5.
+     - CPU seconds of every block run, check run and lane deck printed by the lane and model benches, and the totals in the README. The block runs stay over 5 CPU minutes a corner.

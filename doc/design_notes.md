@@ -121,12 +121,15 @@ Figures in this section come from the logic bench on the model (`benches/logic/r
 | At slow the lane's slicer-input eye was 145 ps wide and its strobe position 134 ps from the centre, against 254 ps and 0.2 ps in the model (CI run of commit 52fb520) | The lane folded every crossing into one UI and took the widest gap, so its eye was the gap beside the first rise after the idle, which comes 207 ps after the mean of the other rises, and its centre lay across the eye from the model's | The lane and the model take the eye with `measure.eye_envelope()`, each crossing tied to its sent transition. Measured again that way, the waves of the slow lane of commit e69fe49 give a 118 ps eye (263 ps without the first rise) and a strobe position of 2.6 ps, 10.8 ps from the model's |
 | The slicer's sampling offset, 44.8 ps at slow (block runs of commit e69fe49), was measured and dropped, and the offset voltage was turned into time through a typed slope of 20 mV/ps | The block file had no key for either | The timing file and the margins place the slicer's sampling instant, and the slope at the slicer inputs comes from the data run (18.4 mV/ps at slow) |
 | Crosstalk shifts taken through the preamp's small-signal gain at VREF were about 1 ps off the whole model for shifts of up to 8 ps (first lane's block test input) | Over the impulse response the victim's pad swings through the compressive part of the DC curve, where the gain is lower | Each alignment of each aggressor runs through the whole preamp model |
+| The block runs cost 399 to 532 CPU s a corner against the plan's 300 s, and the check runs 71 to 91 s (block decks run side by side with the earlier f-string decks on a frozen netlist, tt, slow and fast) | The strobe code run (123 to 166 s) steps 24 code windows of 4 ns through the gate, delay line and tree, and each deskew code run spent 44 to 65 s of its 85 to 96 s at tt finding its operating point after direct iteration and both kinds of gmin stepping failed | The deskew code runs go straight to source stepping, 12 to 15 s and the same point within 0.012 ps, the strobe path and data path stop once their last edge is through, and the slicer runs at trtol 3 (clk-to-q within 1.4 ps). Block runs 416, 384 and 432 CPU s, still over 300 s |
+| Shorter code windows, a looser truncation limit or fewer codes in the strobe code run | Windows of 3 ns left the jump from starve 0 to 8 unsettled (7.4 ps at tt), 3.5 ns moved an entry 2.1 ps, trtol 5 moved starve 15 by 11 ps, and interpolating every other starve code erred by at least 4.6 ps because starve steps vary from 33 to 48 ps | Kept at 4 ns and trtol 3. The same deck written differently (a pulse for the PWL strobe, the same values as parameters) moves table entries by 1.6 to 3.2 ps, so the run carries about 3 ps of time-step noise, and no saving was judged below it |
+| Deskew code runs at trtol 2, and from a supply ramp in place of the operating point | trtol 2 moved delays 13.7 ps; the ramp start was half the CPU but 2.5 ps off at code 55 with the floating plates of that time | Dropped |
 
 ## 8 Tools
 
 | Failure | Cause | Fix |
 |---|---|---|
 | A device line with an inline `$` comment was read as an instance of a subcircuit named after the last word of the comment | The runner's instance parser did not strip inline comments | `model/spice.py` strips `$` and `;` comments before reading instances |
-| The lane's seven other clock loads as one `bit_clock_load` instance with m=7 stopped ngspice with "Mismatch: 0 formal but 1 actual params" | In ngspice 45 the multiplier of a subcircuit instance reaches only the devices directly inside it. It is passed to a nested subcircuit (the slicer, the demux clock stage) as a parameter, which a subcircuit without parameters refuses, and one with parameters takes without multiplying its devices (a two-level test deck drew the current of one copy) | The seven instances stay. The kit's devices take m because they are subcircuits that use it |
+| The lane's seven other clock loads as one `bit_clock_load` instance with m=7 stopped ngspice with "Mismatch: 0 formal but 1 actual params" | In ngspice 45 the multiplier of a subcircuit instance reaches only the devices directly inside it. It is passed to a nested subcircuit (the slicer, the demux clock stage) as a parameter, which a subcircuit without parameters refuses, and one with parameters takes without multiplying its devices (a two-level test deck drew the current of one copy) | bit_clock_load takes m as a parameter and hands it on to each nested instance and wire capacitor (m={m}), which ngspice 45 multiplies, since a nested instance with its own m takes it. One instance with m=7 stands for the seven other bits. At the lane's old truncation limit its strobe edges at the clock pins came 2.5 ps earlier than with seven instances, and at trtol 1 the two agree within 0.6 ps, so the lane deck runs at a truncation limit that gives the multiplied load the time steps of the seven instances |
 | Every run warned of redefined ESD diodes | The kit's diode corner section already includes `sg13g2_esd.lib` | The runner no longer includes it a second time |
 | The behavioural lane carried 65 strobe edges to the slicer clock pins, but the stand-in divider never raised rck above 0.3 V | The stand-in T flip-flops race, because both smooth latch enables overlap around each clock edge | Left as found. The stand-ins served to close the bench around the lane, and the transistor divider replaced the stand-in |
