@@ -115,6 +115,16 @@ def memory_check(spread, measured, code):
 # Transistor lane
 # ------------------------------------------------------------------------
 
+# Run control
+# The seven other bits' clock loads are one instance with m=7. At the default truncation limit
+# (trtol 7) that lane took 10% more Newton iterations than seven instances and put the strobe
+# edges at the clock pins 2.5 ps earlier, though at trtol 1 the two netlists agree within 0.6 ps
+# (lane bench at typical, schematic). At LANE_TRTOL the iterations come within 2% of the seven
+# instances' at the default limit, and the settled strobe edges, eye centre and strobe positions
+# within 1.5 ps of theirs at every corner.
+LANE_TRTOL  = 9
+
+
 def sources(values):
     """Supplies ramped from zero, VREF through its source resistance, power-down held low."""
     vdd = values["vdd"]
@@ -346,7 +356,7 @@ def main(argv):
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     body, stop, bits = lane_deck(values, codes, args.bits)
     waves = runs.run_deck("lane", fixture(values, channel_path) + body, stop, lane_vectors(), folder,
-                          args.corner, stand_ins, runs.STEP, "lane bench", runs.DENSE_TRTOL)
+                          args.corner, stand_ins, runs.STEP, "lane bench", LANE_TRTOL)
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     figures = lane_figures(waves, bits, values["vdd"])
     figures["cpu_seconds_per_bit"] = seconds / (stop / UI)

@@ -12,15 +12,21 @@
 * capacitance (7 flops of 1.4 um of gate on cn and on cp, 8 flops on g and
 * gb, about 1.4 fF/um), because they load nothing that the tree sees and
 * would double the run time. The slicer inputs sit at the rails.
+*
+* m stands for that many identical bits on the same nets. It is declared
+* and written on every line by hand, because ngspice 45 multiplies only the
+* elements directly inside an instance given m, and stops on a nested
+* instance whose subcircuit no line gives an m ("Mismatch: 0 formal but 1
+* actual params").
 
-.subckt bit_clock_load clk clkb load vdd vss
-xrise  vdd vss clk  qr qrb vdd vss slicer
-xfall  vdd vss clkb qf qfb vdd vss slicer
-xclock clk clkb load cn cp g gb vdd vss demux_clock
-cw_cn  cn vss 14f
-cw_cp  cp vss 14f
-cw_g   g  vss 16f
-cw_gb  gb vss 16f
+.subckt bit_clock_load clk clkb load vdd vss m=1
+xrise  vdd vss clk  qr qrb vdd vss           slicer      m={m}
+xfall  vdd vss clkb qf qfb vdd vss           slicer      m={m}
+xclock clk clkb load cn cp g gb vdd vss      demux_clock m={m}
+cw_cn  cn vss 14f                                        m={m}
+cw_cp  cp vss 14f                                        m={m}
+cw_g   g  vss 16f                                        m={m}
+cw_gb  gb vss 16f                                        m={m}
 .ends bit_clock_load
 
 * ------------------------------------------------------------------------
@@ -72,14 +78,10 @@ cw_rck    rck vss 20f
 * ------------------------------------------------------------------------
 * Clock loads of the seven other bits
 * ------------------------------------------------------------------------
+* One instance stands for the seven, so they cost one evaluation. vdd_load
+* draws the current of all seven.
 
-xload1 clk clkb load vdd_load vss bit_clock_load
-xload2 clk clkb load vdd_load vss bit_clock_load
-xload3 clk clkb load vdd_load vss bit_clock_load
-xload4 clk clkb load vdd_load vss bit_clock_load
-xload5 clk clkb load vdd_load vss bit_clock_load
-xload6 clk clkb load vdd_load vss bit_clock_load
-xload7 clk clkb load vdd_load vss bit_clock_load
+xload clk clkb load vdd_load vss bit_clock_load m=7
 .ends lane_dqs
 
 * ------------------------------------------------------------------------
