@@ -96,10 +96,10 @@ xdq dq_pad vref code5 code4 code3 code2 code1 code0 clk clkb load
 * ------------------------------------------------------------------------
 * Run control
 * ------------------------------------------------------------------------
-* ngspice's own truncation limit, as in the lane run, so that the fixed
-* delay carries the lane's time-step error.
+* The lane run's truncation limit, so that the fixed delay carries the
+* lane's time-step error.
 
-.options method=gear trtol=7 klu
+.options method=gear trtol=9 klu
 .csparam tstop={tstop}
 
 .control

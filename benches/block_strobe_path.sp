@@ -90,10 +90,10 @@ xload8 clk clkb load vdd 0 bit_clock_load
 * ------------------------------------------------------------------------
 * Run control
 * ------------------------------------------------------------------------
-* ngspice's own truncation limit, as in the lane run, so that the fixed
-* delay carries the lane's time-step error.
+* The lane run's truncation limit, so that the fixed delay carries the
+* lane's time-step error.
 
-.options method=gear trtol=7 klu
+.options method=gear trtol=9 klu
 .csparam tstop={tstop}
 
 .control

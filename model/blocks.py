@@ -38,11 +38,10 @@ RAMP_END    = 5e-9
 BIAS_SETTLE = 30e-9
 
 # Run control
-# The run control of every block run, its truncation limit included, is in its deck. TRTOL and
-# DENSE_TRTOL serve the lane deck that benches/lane.py writes through run_deck.
+# The run control of every block run, its truncation limit included, is in its deck. The strobe
+# path and data path decks take the lane deck's limit (LANE_TRTOL in benches/lane.py).
 STEP        = 100e-12
 TRTOL       = 1
-DENSE_TRTOL = 7
 JOBS        = 3
 CODE_RES    = 1e3
 VREF_RES    = 100
