@@ -131,5 +131,6 @@ Figures in this section come from the logic bench on the model (`benches/logic/r
 |---|---|---|
 | A device line with an inline `$` comment was read as an instance of a subcircuit named after the last word of the comment | The runner's instance parser did not strip inline comments | `model/spice.py` strips `$` and `;` comments before reading instances |
 | The lane's seven other clock loads as one `bit_clock_load` instance with m=7 stopped ngspice with "Mismatch: 0 formal but 1 actual params" | In ngspice 45 the multiplier of a subcircuit instance reaches only the devices directly inside it. It is passed to a nested subcircuit (the slicer, the demux clock stage) as a parameter, which a subcircuit without parameters refuses, and one with parameters takes without multiplying its devices (a two-level test deck drew the current of one copy) | bit_clock_load takes m as a parameter and hands it on to each nested instance and wire capacitor (m={m}), which ngspice 45 multiplies, since a nested instance with its own m takes it. One instance with m=7 stands for the seven other bits. At the lane's old truncation limit its strobe edges at the clock pins came 2.5 ps earlier than with seven instances, and at trtol 1 the two agree within 0.6 ps, so the lane deck runs at a truncation limit that gives the multiplied load the time steps of the seven instances |
+| A looser lane deck (trtol 14, or reltol 2e-3) moved the settled strobe edges at the clock pins by about 7 ps and the eye centre by 3.5 ps, and a 500 ps largest step stopped with a time step too small on the delay line's bias at 2.8 ns (lane bench at tt, schematic) | Time-step error grows with the limit, and the bias start-up does not converge at the long step | Not used. The lane deck stays at trtol 9 and a 100 ps largest step, and costs 449, 394 and 570 CPU s at tt, slow and fast against 524, 480 and 670 s before the load multiplier (lane bench with the block files of the CI run of commit 50facd0) |
 | Every run warned of redefined ESD diodes | The kit's diode corner section already includes `sg13g2_esd.lib` | The runner no longer includes it a second time |
 | The behavioural lane carried 65 strobe edges to the slicer clock pins, but the stand-in divider never raised rck above 0.3 V | The stand-in T flip-flops race, because both smooth latch enables overlap around each clock edge | Left as found. The stand-ins served to close the bench around the lane, and the transistor divider replaced the stand-in |
