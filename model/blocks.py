@@ -505,8 +505,8 @@ def deskew_table(measured):
 # 3, 4, 5 and 6 zeros and a fall a run of 1 to 6 ones and then of 1 again. The fixed delay of each
 # edge is taken after runs of six within the burst (the rise at bit 48, the fall at bit 42), and
 # the data path's delay after the preamp is measured against the run ahead of each edge. The
-# first rise (bit 6) follows the idle, not a run of six, and came late at slow with the earlier
-# deskew, whose open switches left their plates floating, so it is measured apart.
+# first rise (bit 6) follows the idle, not a run of six, and comes late at slow from the channel's
+# and the preamp's recovery after the idle, so it is measured apart.
 RUN_BITS   = ([0] * 6 + [1] + [0] + [1] * 2 + [0] * 2 + [1] * 3 + [0] * 3 + [1] * 4 + [0] * 4
               + [1] * 5 + [0] * 5 + [1] * 6 + [0] * 6 + [1] + [0] * 4)
 RUNS       = 6
