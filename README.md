@@ -17,7 +17,7 @@ The read logic (`rtl/`) trains the byte itself: it places the strobe gate on the
 
 Every figure below comes from the schematic (no block is drawn yet) or from the model, and names the run that made it. Only SIGNOFF PASS from `signoff run` is signed off, and every row that is not met stands in `signoff/pending`.
 
-The figures of sections 1.1 and 1.2 come from `.ci/run` on a clean clone of commit 1607fe5, on eight cores: 25.3 minutes of wall time and 106 CPU minutes (user 6318 s, system 47 s), the tests (319 passed) included. The lane benches took 53 CPU minutes at the three corners and the model benches 27, against the plan's 48 and 21, and the tests, the deskew and rx_offset benches, the logic bench and the two faults the rest. The plan's budget of 180 CPU minutes for the whole run holds, but the block runs cost 378 to 506 CPU s a corner against 300 s, and the fast lane deck 627 s against 600 s. Each block run, check run and lane deck prints its own CPU seconds. The deskew bench cannot, because this ngspice build reports wall time for `rusage`, and it took 185 to 188 CPU s a corner under `/usr/bin/time` (commit dee8487). `signoff run signoff/lane.toml` ended SIGNOFF OPEN: 12 of 24 rows met, every failure on the pending list, and both planted faults caught (`logic_gray_pointer_lag` by the nominal training test, `rx_preamp_sink_width_typo` by rx_offset).
+The figures of sections 1.1 to 1.3 come from `.ci/run` on a clean clone of commit 1607fe5, on eight cores: 25.3 minutes of wall time and 106 CPU minutes (user 6318 s, system 47 s), the tests (319 passed) included. The lane benches took 53 CPU minutes at the three corners and the model benches 27, against the plan's 48 and 21, and the tests, the deskew and rx_offset benches, the logic bench and the two faults the rest. The plan's budget of 180 CPU minutes for the whole run holds, but the block runs cost 378 to 506 CPU s a corner against 300 s, and the fast lane deck 627 s against 600 s. Each block run, check run and lane deck prints its own CPU seconds. The deskew bench cannot, because this ngspice build reports wall time for `rusage`, and it took 185 to 188 CPU s a corner under `/usr/bin/time` (commit dee8487). `signoff run signoff/lane.toml` ended SIGNOFF OPEN: 12 of 24 rows met, every failure on the pending list, and both planted faults caught (`logic_gray_pointer_lag` by the nominal training test, `rx_preamp_sink_width_typo` by rx_offset).
 
 The lane and the model find the slicer-input eye with one function, `measure.eye_envelope()`. Each crossing is tied to the transition the driver sent, the eye is the envelope of those crossings over the whole burst, and the first rise after the idle is printed apart. Every margin is the worst over every bit of the burst, the first strobe cycles included, with the settled cycles and the first four printed beside it.
 
