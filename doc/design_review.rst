@@ -205,7 +205,7 @@ The lane after training, corners and model was read as netlists, logic and wavef
      - At slow an open deskew unit on a node that idles high holds its plate at 0 V through the idle, and the node's first fall drives the plate to -0.60 V, so the first rise after the idle passes the deskew 84 ps late at code 32.
      - Costs binding rows at slow
      - No open unit's plate is driven past a rail by its node's swing from the idle level. Units on nodes that idle low switch their plates to vss through an NMOS, units on nodes that idle high to vdd through a PMOS of equal on-resistance and plate junction.
-     - ``benches/data_memory.sp`` at slow: first rise and first fall after the idle within 0.6 ps of the settled ones at codes 0, 31, 32 and 63 (schematic). ``benches/deskew.sp`` rows at three corners, ``benches/deskew_prbs.sp`` at slow with no crossing lost. The slow lane's first rise after the idle is still late (``slicer_first_rise_ps``), from the path ahead of the deskew, which the block runs' ``first_rise_shift_code32_ps`` shows at 84 ps with the new deskew.
+     - ``benches/data_memory.sp`` at slow: first rise and first fall after the idle within 0.6 ps of the settled ones at codes 0, 31, 32 and 63 (schematic). ``benches/deskew.sp`` rows at three corners, ``benches/deskew_prbs.sp`` at slow with no crossing lost. The slow lane's first rise after the idle is still late (``slicer_first_rise_ps``), from the path ahead of the deskew, which the block runs' ``first_rise_shift_code32_ps`` puts at 82 ps at slow with the new deskew (CI run of commit 1607fe5).
    * - T2
      - At slow the run shifts after the preamp reach -102 ps and the slow lane's slicer-input eye is 145 ps against 392 ps at tt.
      - Costs the margin rows at slow
