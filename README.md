@@ -96,7 +96,7 @@ The block benches below ran at the corners named, from the schematic.
 | gate closing at four phases after the postamble | two loads and two rck edges at every phase at tt, slow and fast | `benches/gate_close.sp` |
 | divider and demux, two BL16 bursts | two rck edges a burst, first word bits 0 to 7, no word error at tt, slow and the six crossed corners | `benches/divider_demux.sp` |
 | first strobe cycles, DQS half at tt | clock pins 467, 481, 488 and 491 ps against 496 ps settled | `benches/strobe_start.py` |
-| data-path memory after an idle (preamp, rx_lc, deskew and slicers from the operating point, five copies of the path) | first rise and first fall after the idle within 0.6 ps of a rise and a fall after six zeros, from the preamp output to the slicer inputs, at codes 0, 31, 32 and 63 and after a start in power-down (145, 86 and 85 ps late at codes 0, 31 and 32 with the floating plates of the earlier deskew); at code 32 a rise after a lone zero 23.8 ps early and a fall after a lone one 28.0 ps early, at slow | `benches/data_memory.sp` (commit dee8487) |
+| data-path memory after an idle (preamp, rx_lc, deskew and slicers from the operating point, five copies of the path) | first rise after the idle within 0.6 ps of the rise after six zeros, and the first fall (ending a lone one) within 0.3 ps of the next fall after a lone one, from the preamp output to the slicer inputs, at codes 0, 31, 32 and 63 and after a start in power-down (145, 86 and 85 ps late at codes 0, 31 and 32 with the floating plates of the earlier deskew); at code 32 a rise after a lone zero 23.8 ps early and a fall after a lone one 28.0 ps early, at slow | `benches/data_memory.sp` (commit dee8487) |
 | deskew under PRBS7 at codes 0, 31, 32 and 63 | no crossing lost; spread of the crossings 5.9, 3.5, 4.1 and 12.7 ps at slow | `benches/deskew_prbs.sp` (commit dee8487) |
 
 The dqs_delay, bias, slicer and first-cycle runs were made while the resistive-load converter was in the lane, and gate_close at slow with the mirror-load converter that is in it now. The lone-bit converter bench (`benches/rx_lc_lone.sp`) and the crossed-corner runs are in `doc/crossed_corners.md`, and each design failure met so far is in `doc/design_notes.md`.
