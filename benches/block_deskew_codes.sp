@@ -90,9 +90,13 @@ xslot7  src_t src_c clk_hi clk_lo in7 inb7 d7 db7 vdd deskew_slot code={code7}
 * ------------------------------------------------------------------------
 * Run control
 * ------------------------------------------------------------------------
-* A tight truncation limit, because the default limit made the delays
-* 45 ps long, and trtol=2 moved them up to 14 ps at typical (earlier
-* deskew).
+* A 10 ps largest step sets the accuracy. Against a run at a 2 ps largest
+* step and trtol=1 (fast, schematic, this deck at its two code sets), the
+* truncation limit alone (trtol=1, no largest step) left the delays 14 ps
+* long, the delays against code 32 up to 6.5 ps off and rise minus fall
+* 4.8 ps off; a 10 ps largest step at trtol=5 left 10, 3.3 and 0.2 ps, for
+* the same CPU (57 and 50 s against 55 and 50 s). A 5 ps step came within
+* 0.9 ps against code 32 and cost 85 to 89 s.
 *
 * The operating point goes straight to source stepping. In the first of
 * the two runs at typical (schematic), direct iteration failed and gmin
@@ -102,14 +106,14 @@ xslot7  src_t src_c clk_hi clk_lo in7 inb7 d7 db7 vdd deskew_slot code={code7}
 * point at every corner and cut the two runs at typical from 85 and 94 CPU
 * seconds to 41 and 48.
 
-.options method=gear trtol=1 klu noopiter gminsteps=0
+.options method=gear trtol=5 klu noopiter gminsteps=0
 .csparam tstop={tstop}
 
 .control
 set num_threads=1
 set wr_singlescale
 option numdgt=10
-tran 100p $&tstop
+tran 100p $&tstop 0 10p
 wrdata deskew_codes.data
 + v(in0) v(inb0) v(d0) v(db0) v(in1) v(inb1) v(d1) v(db1)
 + v(in2) v(inb2) v(d2) v(db2) v(in3) v(inb3) v(d3) v(db3)
