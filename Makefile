@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS    ?= $(shell nproc)
 
 .PHONY: lane lane-slow lane-fast lane-corners model slow-eye crossed-strobe crossed-data check test pending signoff tables channel benches plots clean \
-        lint synth logic logic-plot
+        lint synth logic logic-plot layout
 
 # ------------------------------------------------------------------------
 # Environment
@@ -60,7 +60,7 @@ pending:
 	@echo "--- signoff/pending"
 	@cat signoff/pending
 
-signoff: $(PYTHON)
+signoff: $(PYTHON) layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for config in $(CONFIGS); do echo "--- signoff run $$config"; signoff run -j $(JOBS) $$config || exit 1; done
 
@@ -74,6 +74,11 @@ tables: $(PYTHON)
 channel: $(PYTHON)
 	mkdir -p build/channel
 	$(PYTHON) model/channel.py --spice build/channel/channel.sp --touchstone build/channel/channel.s6p --plot doc/plots/channel_loss.png
+
+layout: build/gds/rx_preamp.gds
+
+build/gds/rx_preamp.gds: layout/rx_preamp.py $(PYTHON)
+	$(PYTHON) layout/rx_preamp.py
 
 BENCHES := bias preamp_dc preamp_pulse rx_preamp_ac rx_transient slicer dqs_gate dqs_delay deskew deskew_prbs data_memory \
            divider_demux gate_close
