@@ -135,3 +135,19 @@ Figures in this section come from the logic bench on the model (`benches/logic/r
 | A looser lane deck (trtol 14, or reltol 2e-3) moved the settled strobe edges at the clock pins by about 7 ps and the eye centre by 3.5 ps, and a 500 ps largest step stopped with a time step too small on the delay line's bias at 2.8 ns (lane bench at tt, schematic) | Time-step error grows with the limit, and the bias start-up does not converge at the long step | Not used. The lane deck stays at trtol 9 and a 100 ps largest step, and costs 449, 394 and 570 CPU s at tt, slow and fast against 524, 480 and 670 s before the load multiplier (lane bench with the block files of the CI run of commit 50facd0) |
 | Every run warned of redefined ESD diodes | The kit's diode corner section already includes `sg13g2_esd.lib` | The runner no longer includes it a second time |
 | The behavioural lane carried 65 strobe edges to the slicer clock pins, but the stand-in divider never raised rck above 0.3 V | The stand-in T flip-flops race, because both smooth latch enables overlap around each clock edge | Left as found. The stand-ins served to close the bench around the lane, and the transistor divider replaced the stand-in |
+
+## 9 Layout
+
+The DQ preamp is drawn by `layout/rx_preamp.py` from the kit's device cells, placed and wired in gdstk. The failures below were met on the way to a clean DRC and LVS.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| pSD.b at 14 places between PMOS islands 0.5 µm apart | Each device cell brings its own pSD box, and the boxes left notches under 0.31 µm | One pSD box over each whole PMOS row |
+| M2.d (minimum area 0.144 µm²) on lone Via1 and Via2 stacks | 0.30 µm Metal2 landings, 0.09 µm² | Intermediate landings of every stack 0.40 µm square |
+| M1.b at 7 places | 0.40 µm Metal1 landings on 0.30 µm gate buses came within 0.14 µm of contact columns | End landings 0.30 µm |
+| pSD.b at 16 places after the resistor bank was moved down | The rppd pSD came within 0.29 µm of the ptap ring's pSD | Bank raised by 0.1 µm |
+| M2.d on the feedback tail | A single-column Metal2 strap | Dropped onto its trunk with a full stack |
+| With the schematic's total widths in more, narrower fingers (sinks of 2.2 µm fingers, the output pair in 8 fingers), LVS passed but the extracted preamp drew 5% less current, its inner nodes and outputs sat about 20 mV higher, and its DC gain at tt read 3.59 against 3.19 | The PSP model sees the finger width, and the LVS compares merged widths only | Every device is drawn with the schematic's finger count, widths rounded to the 5 nm grid (within 0.05% of the schematic) |
+| The first extraction had 10% more wiring on xp than on xn and 9% more on outp than on outn | inn ran over the pair, the feedback tail's strap crossed only the right-hand trunks, gate buses of stacked pairs faced each other, and one hold capacitor sat beside outp | Inputs leave to the side edges, the tail on the centre line, vdd shields between the n-well rows, both feedback gates on top, capacitors side by side. xn and xp now carry 14.48 and 14.65 fF, outn and outp 11.45 and 11.06 fF |
+
+The rppd resistors are drawn as bars in series (gate resistors 2 × 7.55 µm, xrcma 3 × 7.1 µm, xrcmb 5 × 5.72 µm). Each bar brings its own contact heads, so at tt the extracted gate resistors read 1.8% above the schematic, xrcma 2.6% and xrcmb 3.8% (operating-point runs of the extracted netlist), and the output common mode sits about 7 mV higher. The summed lengths equal the schematic's, and the LVS does not compare resistor bodies. The lengths were not trimmed, so the extracted figures carry this shift.
