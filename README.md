@@ -105,9 +105,25 @@ The channel has 5.00 dB of insertion loss at 1 GHz in a 40 Ω reference and 2.85
 
 Every row of the specification that is not met, and every part not built yet, is listed in `signoff/pending` with its reason, and CI prints that file. The design review with its failing cases is in `doc/design_review.rst`.
 
+### 1.5 Drawn DQ Preamp
+
+The DQ preamp is drawn by `layout/rx_preamp.py`, which takes the kit's device cells and places, wires and labels them in gdstk (`make layout`, 1.7 CPU s). The input pair and the output pair are interdigitated in common centroid with dummies at both ends, the active inductors and their rppd gate resistors are mirrored about the centre line, the mirrors carry dummies, ptap and ntap guard rings surround the NMOS and the n-well, and the two bias hold capacitors are 8 µm cap_cmim squares over the resistor bank. Every device keeps the schematic's finger count. `signoff run signoff/rx_preamp.toml` passes DRC, LVS (32 devices, 7 ports), extraction and its one row at three corners, and catches its layout fault by LVS (SIGNOFF PASS, 57 s of wall time and 2.7 CPU minutes on eight cores, before commit 5723e51). The cell is 1313.3 µm² and carries 134.4 fF of wiring, 14.5 and 14.7 fF of it on xn and xp and 11.5 and 11.1 fF on outn and outp. The lane configuration simulates the extracted netlist in every bench.
+
+The table below sets the extracted preamp beside its schematic. Gain, bandwidth and peaking come from `benches/rx_preamp_ac.sp` (receiver pin to differential output, 10 fF loads), the extracted ones from a copy of that deck that includes `build/extracted/rx_preamp.spice`. The eye is the preamp block bench (`benches/preamp_block.py`, PRBS7 of 128 bits through the channel with both aggressors, fed from pad_dq and loaded by rx_lc), and the offset is the rx_offset bench's largest magnitude over its 30 mismatch samples at tt.
+
+| Figure | tt schematic | tt extracted | slow schematic | slow extracted | fast schematic | fast extracted |
+|---|---|---|---|---|---|---|
+| DC gain | 3.19 | 3.21 | 2.92 | 2.95 | 2.99 | 3.00 |
+| −3 dB bandwidth | 1.77 GHz | 1.56 GHz | 1.30 GHz | 1.16 GHz | 2.04 GHz | 1.82 GHz |
+| Peaking | 1.23 dB | 1.15 dB | 0.44 dB | 0.35 dB | 1.57 dB | 1.52 dB |
+| Eye height at the output | 579.0 mV | 545.0 mV | 461.0 mV | 412.2 mV | 567.1 mV | 565.3 mV |
+| Offset, 30 samples | 8.9 mV | 9.1 mV | | | | |
+
+The wiring costs 11 to 12% of the bandwidth and at slow 49 mV of eye height, against a row of 120 mV. The resistors are drawn as bars in series, whose contact heads put the extracted rppd values 1.8 to 3.8% above the schematic's and the output common mode about 7 mV higher. The schematic offset is from the CI run of commit 1607fe5 and the extracted one from `signoff run signoff/lane.toml` on this layout. In the lane on the extracted preamp the slow corner reads 3 errors in 128 bits where the schematic preamp gave 1, with a slicer-input eye of 116 ps over the whole burst and 200 ps without the first rise after the idle; tt and fast read none.
+
 ## 2 Set-up
 
-Two commands do all the set-up on a fresh machine with the PDK under `$PDK_ROOT`, and ngspice, Icarus Verilog (iverilog and vvp), Verilator, Yosys and `signoff` on the path.
+Two commands do all the set-up on a fresh machine with the PDK under `$PDK_ROOT`, ngspice, Icarus Verilog (iverilog and vvp), Verilator, Yosys, Magic, netgen, KLayout and `signoff` on the path, and `$PYTHON_EXE` naming a Python with the klayout module (the preamp layout's device cells).
 
 | Command | What it does |
 |---|---|
@@ -116,7 +132,7 @@ Two commands do all the set-up on a fresh machine with the PDK under `$PDK_ROOT`
 
 The project needs `signoff`, the sign-off command installed on this machine, which judges every bench figure against the specification's limits in `signoff/lane.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-Other targets: `make lane-slow` and `make lane-fast` (the lane at the other corners), `make model CORNER=tt` (the model bench), `make benches CORNER=tt` (every block bench), `make crossed-strobe` and `make crossed-data` (block benches at the crossed corners), `make lint`, `make synth` and `make logic` (the read logic), `make tables` (gm/ID and delay tables and first-cut sizes) and `make channel` (channel network, SPICE ladder and loss plot).
+Other targets: `make lane-slow` and `make lane-fast` (the lane at the other corners), `make model CORNER=tt` (the model bench), `make benches CORNER=tt` (every block bench), `make crossed-strobe` and `make crossed-data` (block benches at the crossed corners), `make lint`, `make synth` and `make logic` (the read logic), `make tables` (gm/ID and delay tables and first-cut sizes), `make layout` (the drawn DQ preamp) and `make channel` (channel network, SPICE ladder and loss plot).
 
 ## 3 Layout of the Project
 
@@ -126,6 +142,7 @@ Other targets: `make lane-slow` and `make lane-fast` (the lane at the other corn
 | `benches/` | Block benches as plain ngspice decks, the lane and model bench `lane.py`, the logic bench in `benches/logic/`, the bench DRAM driver and behavioural stand-ins |
 | `rtl/` | The read logic in SystemVerilog, one module a file |
 | `model/` | Channel model, block runs, statistical eye, timing file, capture model, stimulus, measurements and the ngspice runner, in Python |
+| `layout/` | The DQ preamp's layout script, which builds `build/gds/rx_preamp.gds` |
 | `sizing/` | gm/ID and delay tables swept from ngspice, and the first-cut sizes of each block |
 | `signoff/` | The locked limits, the sign-off configuration and the pending list |
 | `doc/` | Block interfaces, design notes, the design review and plots |

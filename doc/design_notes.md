@@ -125,6 +125,7 @@ Figures in this section come from the logic bench on the model (`benches/logic/r
 | Shorter code windows, a looser truncation limit or fewer codes in the strobe code run | Windows of 3 ns left the jump from starve 0 to 8 unsettled (7.4 ps at tt), 3.5 ns moved an entry 2.1 ps, trtol 5 moved starve 15 by 11 ps, and interpolating every other starve code erred by at least 4.6 ps because starve steps vary from 33 to 48 ps | Kept at 4 ns and trtol 3. The same deck written differently (a pulse for the PWL strobe, the same values as parameters) moves table entries by 1.6 to 3.2 ps, so the run carries about 3 ps of time-step noise, and no saving was judged below it |
 | Deskew code runs at trtol 2, and from a supply ramp in place of the operating point | trtol 2 moved delays 13.7 ps; the ramp start was half the CPU but 2.5 ps off at code 55 with the floating plates of that time | Dropped |
 | The block runs cost 469 CPU s at fast against the plan's 300 s (strobe path 83, strobe code run 174, deskew code runs 55 and 50, data path 44, preamp 24, slicer 39; `python -m model.blocks --corner fast`, schematic), and no truncation limit made them cheaper without moving the tables | Against a reference at a 5 ps largest step and trtol 1 (the same decks, fast), the strobe code run at its trtol 3 is already 7.5 ps off in its shifts; trtol 9 cut its CPU to 126 s and put it 11.8 ps off, a 20 ps largest step 150 s and 6.5 ps, a 10 ps largest step 205 s and 2.6 ps, and trapezoidal integration let the mid-code delay drift 7 ps over the run. Against a 2 ps largest step, the deskew code runs at trtol 1 were 14 ps long, up to 6.5 ps off against code 32 and 4.8 ps off in rise minus fall, and trtol 2 and 3 made each of these worse, to 9 and 12 ps in rise minus fall. ngspice's truncation control leaves errors of about one percent of a long delay | The deskew code runs take a 10 ps largest step at trtol 5: the same CPU, 3.3 ps against code 32 and 0.2 ps in rise minus fall from the reference. The strobe code run stays at trtol 3. The block runs stay over 300 CPU s a corner, and the shorter windows and coarser plans of the row above were tried before |
+| With the lane configuration on the extracted DQ preamp, the planted sink-width slip in the preamp's schematic was no longer caught: no item of rx_offset went from pass to fail (`signoff run signoff/lane.toml --only faults`, this layout) | Every bench now simulates the extracted preamp, which a schematic slip does not reach | The circuit fault caught by rx_offset is a misplaced decimal point in rx_lc, the n-side mirror pull-up typed 0.97 µm for 9.7 µm: 43.9 mV at tt on the extracted preamp, nominal devices (`signoff sim signoff/lane.toml rx_offset --corner tt --samples 0` on a patched copy), against 9.1 mV, the largest of the 30 samples without it. The layout fault of the preamp is caught by LVS in its analog configuration |
 
 ## 8 Tools
 
