@@ -25,10 +25,10 @@ The results are listed below against the limit or design target named in the las
 | dqs_delay | `benches/dqs_delay.sp` | ff_wcs (steps 39 to 55 ps, range 687 ps, strobe minus data 338 ps) | fast_hot_low range 433 ps with 24 to 30 ps steps; slow_cold finds no operating point | range at least 550 ps, steps at most 60 ps |
 | deskew | `benches/deskew.sp` | all six (largest step 18.5 ps at slow_cold, smallest range 534 ps at ff_wcs, DNL at most 0.13 LSB at fast_hot_low, rise minus fall at most 3.8 ps at slow_cold) | none | the locked deskew rows, DNL 0.2 LSB and rise minus fall 10 ps |
 | rx_preamp | `benches/preamp_dc.sp` | slow_cold (gain 3.41), tt_wcs (3.24), tt_bcs (3.09), ff_wcs (3.01) | fast_hot_low gain 2.64 with the input device 93 mV out of saturation; ss_bcs gain 2.69 | gain of at least 3 |
-| rx_lc and deskew | `benches/rx_lc_lone.sp` | ff_wcs (lone one 452 ps at the slicer input, 28 ps lost after the preamp), tt_wcs (408 ps, 39 ps lost) | slow_cold 44 ps lost (388 ps), tt_bcs 80 ps lost (310 ps); at fast_hot_low and ss_bcs the lone one (322 and 309 ps at the preamp output) is lost in the converter | about 30 ps of width lost |
+| rx_lc and deskew | `benches/rx_lc_lone.sp` | ff_wcs (lone one 474 ps at the slicer input, 2 ps lost after the preamp), tt_wcs (6 ps lost), slow_cold (8 ps), tt_bcs (12 ps), fast_hot_low (294 ps, 28 ps lost) | ss_bcs: the lone one leaves the preamp 312 ps wide, the converter takes it to 264 ps and the deskew, which drops pulses under about 300 ps at slow, loses it | about 30 ps of width lost |
 | slicer | `benches/slicer.sp` | ±20 mV resolved at fast_hot_low, tt_wcs, tt_bcs, ss_bcs and ff_wcs (smallest input 7.9 mV and aperture 18.3 ps at ss_bcs) | at slow_cold the run stops because a search ended at its limit | ±20 mV resolved |
 | rx_preamp and rx_lc | `benches/rx_offset.sp` without mismatch | all six, offset 0 mV | none | 25 mV |
 
-The deskew changes a lone bit's width by at most 8 ps between the converter output and the slicer input at every corner where the bit reaches it, so the losses above are almost all the converter's.
+The rx_lc and deskew row is from the converter with transimpedance inverters on its mirror nodes (commit 7c47551), run once at each crossed corner on the schematic preamp; the earlier converter lost 28 to 80 ps at the four corners where the bit reached the slicer and lost the bit at fast_hot_low and ss_bcs. The other rows are from the earlier converter. With full-swing edges the deskew adds under 1 ps of run memory at slow, but it drops pulses shorter than about 300 ps.
 
 Not run: dqs_delay and dqs_gate at tt_wcs, tt_bcs and ss_bcs, and pad_dqs alone at any crossed corner.

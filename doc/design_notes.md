@@ -23,11 +23,17 @@ Each entry records a design failure met while building the lane, with its cause 
 | First preamp gain was 0.99 | The sinks sat at a 0.2 V drain, in triode, and the active-inductor gm was too high | Input pair at gm/ID 18, the output stage's common mode moved to 0.3 V by its own replica, feedback tail cut from 40 to 10 µA; gain 3.19 at tt (`benches/preamp_dc.sp`) |
 | The active inductors gave no peaking | The gate zero of 4 kΩ and a small Cgs sat above 10 GHz | Inductor devices lengthened to 1 µm and the gate resistor raised to 8 kΩ; 1.2 dB of peaking and 1.77 GHz at tt (`benches/rx_preamp_ac.sp`) |
 | At slow the preamp gives a gain of 2.92 and 1.30 GHz, against 3 and 1.4 GHz, with 5 mV of saturation margin | Pair-to-inductor gm ratio shrinks at slow and the peaking falls to 0.4 dB | Open. A larger gate resistor or input tail at slow, and an input-stage common mode near 0.2 V, are the next attempt |
-| rx_lc takes about 310 ps from the preamp crossing to its output | Two mirror poles and rail-to-rail internal nodes | Open. Data and strobe pass the same converter, so the delay matches out, but a faster converter saves energy and jitter |
-| At slow a lone one after six zeros is 378 ps wide at the preamp output, 246 ps at the rx_lc output and lost at the slicer input with deskew at code 32, and the path's rise-to-fall skew is 77 ps (`benches/rx_lc_lone.sp` at slow) | rx_lc's rail-to-rail mirror nodes recover slowly from a run, and the deskew's 17 stages then shrink the short pulse further | A converter with resistive loads (4 kΩ rppd) about a replica inverter's threshold was drawn. It kept the lone one at 326 ps at the rx_lc output at slow (146 ps delay and 191 µW at tt, against 295 ps and 335 µW), but the deskew still cut it to 130 ps at the slicer input, the rise-to-fall skew rose to 108 ps, and in the DQS path at slow its output swung only from 0.65 to 0.90 V, so no strobe reached the gate (`benches/gate_close.sp` at slow). The mirror-load converter was put back. Open, with the deskew's own lone-bit loss (about 195 ps of a 326 ps pulse at code 32 at slow) |
+| rx_lc took about 310 ps from the preamp crossing to its output (354 ps at slow) | Two mirror poles and rail-to-rail internal nodes | Transimpedance inverters on the mirror nodes and 1:1 mirrors (below): 212, 282 and 172 ps at tt, slow and fast (`benches/rx_lc_lone.sp`, schematic preamp) |
+| At slow a lone one after six zeros is 378 ps wide at the preamp output, 246 ps at the rx_lc output and lost at the slicer input with deskew at code 32, and the path's rise-to-fall skew is 77 ps (`benches/rx_lc_lone.sp` at slow) | rx_lc's rail-to-rail mirror nodes recover slowly from a run, and the deskew's 17 stages then shrink the short pulse further | Converter rebuilt (rows below): at slow the lone one is 358 ps wide at the slicer input for 380 ps at the preamp output, and the bench loses 5.8, 32 and 4.3 ps at tt, slow and fast against 50, 312 and 38 ps (`benches/rx_lc_lone.sp`, schematic preamp). The deskew had lost the rest only because one converter output dipped to 0.2 V for the lone one; driven by full-swing edges it adds under 1 ps of run memory at slow, but drops pulses under about 300 ps |
 | The first fixed-sink converter failed at slow | Tail current and sinks did not match, and the common mode drifted | Loads tied to the replica node, in the resistive-load attempt above |
 | A cross-coupled output pair in the converter lost every lone bit | Its hysteresis | Removed |
 | In power-down the converter's outputs floated with its mirrors, so a deskew chain could sit at its non-idle level and its open plates drift to a rail before the first edges after wake-up | pd stopped the bias but nothing held n and p | A minimum PMOS holds n high and a minimum NMOS holds p low while pd is asserted, so out sits low and outb high, the levels of the idle line; `benches/data_memory.sp` at slow with code 32 gave the same first-rise figures as before (84.2 ps through the deskew of that time), so the hold adds nothing measurable to the data path |
+| Self-biased inverter loads on p and n, the old mirrors kept: the lone one 292 ps at the rx_lc output and 104 ps at the slicer input at slow | The fully steered pair left the off-side NMOS diode at 0.27 V in weak inversion, recovering over 1 to 2 ns | A 20 µA unit into each diode keeps the off side conducting (+37 ps at the converter output) |
+| With the diodes kept on, the converter still took 350 ps at slow | 0.26 µm NMOS diodes in 1:2 mirrors (a pole near fT/4), and p and n slewing ±0.37 V | 1:1 mirrors and lower-impedance loads |
+| Self-biased loads with short mirrors: 250 ps from the p−n crossing to the output, the lone one 278 to 336 ps at the rx_lc output | The loads, with their power-down header and footer, did not share the output inverter's threshold, and p moved at 1 V/ns | Each mirror node drives an inverter with its own 8.3 kΩ rppd feedback resistor, whose threshold is its own, so the output inverters switch on the differential crossing |
+| Transimpedance inverters at a 1:2 mirror ratio: the lone one 134 ps at the slicer input at slow | The inverter outputs left their linear range (0.30 and 0.88 V) and recovered slowly | 1:1 mirrors |
+| Transmission gates in series with the feedback resistors for power-down | At mid-rail they measured 5.2 kΩ against a 4.2 kΩ resistor at slow, so the feedback followed the corner | Power-down switches at the rails as header and footer of the inverters, and the rppd alone |
+| Mirrors at 0.13 µm: offset σ 8.5 mV and largest 23.2 mV over 30 samples at tt, against 4.0 and 8.9 mV before | Mirror mismatch, about 4.5 mV of the σ (mismatch turned off group by group) | NMOS mirrors at 0.26 µm and PMOS at 0.18 µm: σ 5.3 and largest 12.8 mV over the bench's own 30 samples, for 47 ps more delay and 10 ps less lone-one width at slow. The converter draws 521 µA at tt against 279 µA before |
 
 ## 3 Sampling and Deserializing
 
@@ -125,7 +131,8 @@ Figures in this section come from the logic bench on the model (`benches/logic/r
 | Shorter code windows, a looser truncation limit or fewer codes in the strobe code run | Windows of 3 ns left the jump from starve 0 to 8 unsettled (7.4 ps at tt), 3.5 ns moved an entry 2.1 ps, trtol 5 moved starve 15 by 11 ps, and interpolating every other starve code erred by at least 4.6 ps because starve steps vary from 33 to 48 ps | Kept at 4 ns and trtol 3. The same deck written differently (a pulse for the PWL strobe, the same values as parameters) moves table entries by 1.6 to 3.2 ps, so the run carries about 3 ps of time-step noise, and no saving was judged below it |
 | Deskew code runs at trtol 2, and from a supply ramp in place of the operating point | trtol 2 moved delays 13.7 ps; the ramp start was half the CPU but 2.5 ps off at code 55 with the floating plates of that time | Dropped |
 | The block runs cost 469 CPU s at fast against the plan's 300 s (strobe path 83, strobe code run 174, deskew code runs 55 and 50, data path 44, preamp 24, slicer 39; `python -m model.blocks --corner fast`, schematic), and no truncation limit made them cheaper without moving the tables | Against a reference at a 5 ps largest step and trtol 1 (the same decks, fast), the strobe code run at its trtol 3 is already 7.5 ps off in its shifts; trtol 9 cut its CPU to 126 s and put it 11.8 ps off, a 20 ps largest step 150 s and 6.5 ps, a 10 ps largest step 205 s and 2.6 ps, and trapezoidal integration let the mid-code delay drift 7 ps over the run. Against a 2 ps largest step, the deskew code runs at trtol 1 were 14 ps long, up to 6.5 ps off against code 32 and 4.8 ps off in rise minus fall, and trtol 2 and 3 made each of these worse, to 9 and 12 ps in rise minus fall. ngspice's truncation control leaves errors of about one percent of a long delay | The deskew code runs take a 10 ps largest step at trtol 5: the same CPU, 3.3 ps against code 32 and 0.2 ps in rise minus fall from the reference. The strobe code run stays at trtol 3. The block runs stay over 300 CPU s a corner, and the shorter windows and coarser plans of the row above were tried before |
-| With the lane configuration on the extracted DQ preamp, the planted sink-width slip in the preamp's schematic was no longer caught: no item of rx_offset went from pass to fail (`signoff run signoff/lane.toml --only faults`, this layout) | Every bench now simulates the extracted preamp, which a schematic slip does not reach | The circuit fault caught by rx_offset is a misplaced decimal point in rx_lc, the n-side mirror pull-up typed 0.97 µm for 9.7 µm: 43.9 mV at tt on the extracted preamp, nominal devices (`signoff sim signoff/lane.toml rx_offset --corner tt --samples 0` on a patched copy), against 9.1 mV, the largest of the 30 samples without it. The layout fault of the preamp is caught by LVS in its analog configuration |
+| The data path block run at trtol 9 with no largest step reads the fall after a run of 2 to 4 ones 16 to 43 ps early at slow, where a 10 ps largest step reads 1.5 to 11 ps, with either converter and either preamp | Most of the error sits on the one reference fall after six ones, so it moves the whole row of run shifts; the deskew alone, driven by 60 ps edges at slow, shows -13 to +16 ps of false run shifts and a fixed delay 59 ps long | Open. A 10 ps largest step agrees with a 5 ps step within 0.5 ps and costs 2.3 times the CPU (130 to 145 s a data path run against 55 s). The lane deck takes the same run control, so its slow figures may carry the same error |
+| With the lane configuration on the extracted DQ preamp, the planted sink-width slip in the preamp's schematic was no longer caught: no item of rx_offset went from pass to fail (`signoff run signoff/lane.toml --only faults`, this layout) | Every bench now simulates the extracted preamp, which a schematic slip does not reach | The circuit fault caught by rx_offset is a misplaced decimal point in rx_lc, the n-side mirror pull-up typed at a tenth of its width: 43.9 mV at tt on the extracted preamp with the earlier converter (`signoff sim signoff/lane.toml rx_offset --corner tt --samples 0` on a patched copy), and 29.7 mV with the present one (0.61 µm for 6.1 µm), nominal devices, against the row's 25 mV. The layout fault of the preamp is caught by LVS in its analog configuration |
 
 ## 8 Tools
 
