@@ -17,7 +17,7 @@ The read logic (`rtl/`) trains the byte itself: it places the strobe gate on the
 
 Every figure below comes from the schematic, from the extracted DQ preamp (the one drawn block) in the schematic lane, or from the model, and names the run that made it. Only SIGNOFF PASS from `signoff run` is signed off, and every row that is not met stands in `signoff/pending`.
 
-The figures of sections 1.1 to 1.3 come from `.ci/run` on a clean clone of commit 914f470, on eight cores: 31.9 minutes of wall time and 131 CPU minutes (user 7787 s, system 60 s), the tests included, while other simulations shared the machine. Every bench of `signoff/lane.toml` simulates the extracted DQ preamp there, and the other blocks from their schematics. The lane benches took 61.7 CPU minutes at the three corners and the model benches 32.9, against the plan's 48 and 21, and the tests, the deskew and rx_offset benches, the logic bench, the two faults and the preamp's analog configuration the rest. The whole run holds the plan's 180 CPU minutes, with the flow and the fault that moves a model row still to come, but the block runs cost 460 to 547 CPU s a corner against 300 s, and the fast lane deck 671 s against 600 s. Each block run, check run and lane deck prints its own CPU seconds. The deskew bench cannot, because this ngspice build reports wall time for `rusage`, and it took 185 to 188 CPU s a corner under `/usr/bin/time` (commit dee8487). `signoff run signoff/lane.toml` ended SIGNOFF OPEN: 12 of 24 rows met, every failure on the pending list, and both planted faults caught (`logic_gray_pointer_lag` by the nominal training test, `rx_lc_mirror_width_decimal` by rx_offset). `signoff run signoff/rx_preamp.toml` ended SIGNOFF PASS, its layout fault caught by LVS.
+The figures of sections 1.1 to 1.3 come from `.ci/run` on a clean clone of commit 7c47551, on eight cores: 25.9 minutes of wall time and 123 CPU minutes (user 7336 s, system 57 s), the tests included. Every bench of `signoff/lane.toml` simulates the extracted DQ preamp there, and the other blocks from their schematics, with the converter that carries transimpedance inverters on its mirror nodes. The lane benches took 63.7 CPU minutes at the three corners and the model benches 33.4, against the plan's 48 and 21, and the tests, the deskew and rx_offset benches, the logic bench, the two faults and the preamp's analog configuration the rest. The whole run holds the plan's 180 CPU minutes, with the flow and the fault that moves a model row still to come, but the block runs cost 485 to 637 CPU s a corner against 300 s, and the fast lane deck 632 s against 600 s. Each block run, check run and lane deck prints its own CPU seconds. The deskew bench cannot, because this ngspice build reports wall time for `rusage`, and it took 185 to 188 CPU s a corner under `/usr/bin/time` (commit dee8487). That run ended SIGNOFF FAIL only because the pending list still held prbs7_errors, which the lane now meets at every corner; with the row removed (commit 880cfe2) every failure is on the pending list. Both planted faults were caught (`logic_gray_pointer_lag` by the nominal training test, `rx_lc_mirror_width_decimal` by rx_offset), and `signoff run signoff/rx_preamp.toml` ended SIGNOFF PASS, its layout fault caught by LVS.
 
 The lane and the model find the slicer-input eye with one function, `measure.eye_envelope()`. Each crossing is tied to the transition the driver sent, the eye is the envelope of those crossings over the whole burst, and the first rise after the idle is printed apart. Every margin is the worst over every bit of the burst, the first strobe cycles included, with the settled cycles and the first four printed beside it.
 
@@ -27,32 +27,32 @@ The lane bench (`benches/lane.py`) runs the block runs at each corner, builds th
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| PRBS7 bit errors, bits compared (extracted preamp) | 0 of 128 | 3 of 128 | 0 of 128 | 0 errors, at least 127 bits |
-| Codes trained on the model (starve, dcd, deskew) | 7, 7, 34 | 10, 7, 33 | 6, 7, 35 | |
-| Differential eye at the DQ preamp output (extracted preamp) | 545 mV | 413 mV | 566 mV | at least 120 mV at slow, extracted |
-| Preamp eye, model against transistors | 1.6% | 0.7% | 2.3% | at most 20% |
-| Rising-edge strobe position against the slicer-input eye centre, transistors and model | -21.5, -43.4 ps | 17.5, -34.5 ps | -20.7, -22.7 ps | |
-| Strobe position, model against transistors (worse edge) | 25.2 ps | 59.4 ps | 4.7 ps | at most 15 ps (pending) |
-| Slicer-input eye width over the whole burst, transistors and model | 386, 425 ps | 116, 195 ps | 410, 448 ps | |
-| The same without the first rise after the idle, transistors and model | 387, 425 ps | 200, 261 ps | 410, 448 ps | |
-| First rise after the idle against the mean of the other rises, transistors and model | 48, 31 ps | 148, 137 ps | 41, 28 ps | |
-| First four rising edges at the clock pins against the settled ones | 28.1, 7.7, 5.5, 4.6 ps | 59.4, 9.5, 6.2, 5.1 ps | 13.4, 2.6, 2.0, 2.3 ps | design target within 15 ps |
-| First four falling edges at the clock pins against the settled ones | -27.4, -12.9, -7.2, -5.0 ps | -65.7, -23.7, -14.6, -9.0 ps | -20.0, -11.3, -7.4, -5.6 ps | design target within 15 ps |
-| First four rising and falling edges at the pads against the settled ones | 25.4, 9.2, 4.6, 3.2 and -10.2, -5.1, -3.2, -2.4 ps | 24.2, 7.9, 4.8, 2.5 and -10.6, -6.1, -3.9, -2.9 ps | 26.8, 10.5, 5.1, 3.3 and -10.3, -7.1, -4.8, -3.3 ps | |
-| First four strobe high times at the pads, and settled | 449, 470, 477, 479 and 484 ps | 452, 473, 478, 481 and 486 ps | 446, 465, 473, 476 and 483 ps | |
-| First four strobe high times at the clock pins, and settled | 437, 472, 480, 483 and 493 ps | 372, 464, 476, 483 and 497 ps | 460, 480, 484, 486 and 494 ps | |
-| Slicer sampling offset and input slope (block runs) | 40.7 ps, 24.3 mV/ps | 44.8 ps, 16.5 mV/ps | 32.5 ps, 32.7 mV/ps | |
-| Separable strobe table against the check run at the trained codes | 5.4 ps | 0.9 ps | 3.3 ps | |
-| Data memory terms spread from code 32 against a run at the trained code (run shifts, first rise) | 21.0, 3.9 ps | 12.1, 3.7 ps | 6.6, 0.9 ps | |
-| Data path rise and fall delay after runs of six, pad to slicer inputs at deskew 32 (block runs) | 1632, 1621 ps | 2292, 2283 ps | 1185, 1162 ps | |
-| Delay after the preamp of a rise and a fall after a run of one, against a run of six (block runs, deskew 32) | -35, -40 ps | -42, -142 ps | -31, -2 ps | |
-| Strobe minus data at starve 8 and deskew 32 (block runs) | 251 ps | 97 ps | 318 ps | design target 250 ± 100 ps |
+| PRBS7 bit errors, bits compared (extracted preamp) | 0 of 128 | 0 of 128 | 0 of 128 | 0 errors, at least 127 bits |
+| Codes trained on the model (starve, dcd, deskew) | 7, 7, 34 | 9, 7, 31 | 6, 5, 35 | |
+| Differential eye at the DQ preamp output (extracted preamp) | 544 mV | 413 mV | 566 mV | at least 120 mV at slow, extracted |
+| Preamp eye, model against transistors | 1.2% | 1.2% | 2.4% | at most 20% |
+| Rising-edge strobe position against the slicer-input eye centre, transistors and model | -17.8, -35.9 ps | -10.9, -48.2 ps | -14.2, -22.3 ps | |
+| Strobe position, model against transistors (worse edge) | 24.9 ps | 46.1 ps | 10.0 ps | at most 15 ps (pending) |
+| Slicer-input eye width over the whole burst, transistors and model | 422, 427 ps | 364, 373 ps | 433, 459 ps | design target at least 360 ps |
+| The same without the first rise after the idle, transistors and model | 422, 427 ps | 367, 373 ps | 433, 459 ps | |
+| First rise after the idle against the mean of the other rises, transistors and model | 28, 16 ps | 51, 18 ps | 30, 9 ps | |
+| First four rising edges at the clock pins against the settled ones | 5.1, 4.0, 3.5, 3.9 ps | 37.6, 9.3, 6.1, 4.0 ps | 4.7, 5.2, 3.4, 3.3 ps | design target within 15 ps |
+| First four falling edges at the clock pins against the settled ones | -20.7, -12.4, -6.9, -3.4 ps | -32.3, -18.7, -10.9, -6.6 ps | -14.8, -8.9, -5.2, -3.6 ps | design target within 15 ps |
+| First four rising and falling edges at the pads against the settled ones | 24.1, 7.8, 4.5, 3.0 and -11.6, -6.5, -3.6, -2.5 ps | 25.0, 8.7, 5.6, 3.2 and -9.5, -5.0, -3.5, -2.6 ps | 26.5, 10.2, 5.5, 3.7 and -10.1, -6.6, -4.2, -3.0 ps | |
+| First four strobe high times at the pads, and settled | 449, 470, 476, 479 and 484 ps | 452, 473, 477, 480 and 486 ps | 446, 465, 473, 476 and 482 ps | |
+| First four strobe high times at the clock pins, and settled | 475, 484, 490, 494 and 501 ps | 438, 480, 491, 497 and 508 ps | 470, 475, 481, 482 and 489 ps | |
+| Slicer sampling offset and input slope (block runs) | 40.7 ps, 25.5 mV/ps | 44.8 ps, 17.0 mV/ps | 32.5 ps, 35.1 mV/ps | |
+| Separable strobe table against the check run at the trained codes | 5.4 ps | 1.6 ps | 4.9 ps | |
+| Data memory terms spread from code 32 against a run at the trained code (run shifts, first rise) | 12.8, 2.1 ps | 3.7, 0.3 ps | 20.9, 4.2 ps | |
+| Data path rise and fall delay after runs of six, pad to slicer inputs at deskew 32 (block runs) | 1559, 1558 ps | 2236, 2239 ps | 1110, 1109 ps | |
+| Delay after the preamp of a rise and a fall after a run of one, against a run of six (block runs, deskew 32) | -26, -8 ps | -24, -45 ps | -11, -5 ps | design target within ±30 ps |
+| Strobe minus data at starve 8 and deskew 32 (block runs) | 268 ps | 123 ps | 318 ps | design target 250 ± 100 ps |
 | Starve steps and range in the strobe table (block runs; the code run drives the byte as 185 fF a wire) | 33.7 to 48.1 ps, 630 ps | 41.6 to 50.5 ps, 671 ps | 35.0 to 41.4 ps, 570 ps | steps at most 60 ps, range at least 550 ps |
-| 1e-12 margins of the zero-skew byte, early and late, every bit (model) | 0.220, 0.257 UI | -0.108, -0.128 UI | 0.295, 0.290 UI | |
-| Energy per bit, DQS path at one eighth (extracted preamp) | 1.12 pJ | 1.00 pJ | 1.31 pJ | at most 4 pJ at tt (3 pJ stretch) |
-| CPU seconds of the block runs, the check runs, the lane deck and the whole bench | 507, 107, 611, 1235 | 460, 97, 567, 1135 | 535, 116, 671, 1332 | block runs 300, lane deck 600 |
+| 1e-12 margins of the zero-skew byte, early and late, every bit (model) | 0.267, 0.286 UI | 0.192, 0.176 UI | 0.303, 0.315 UI | |
+| Energy per bit, DQS path at one eighth (extracted preamp) | 1.26 pJ | 1.11 pJ | 1.50 pJ | at most 4 pJ at tt (3 pJ stretch) |
+| CPU seconds of the block runs, the check runs, the lane deck and the whole bench | 602, 111, 523, 1247 | 558, 100, 509, 1180 | 637, 115, 632, 1396 | block runs 300, lane deck 600 |
 
-The strobe positions are negative because training centres the slicer's sampling instant, which comes 32 to 45 ps after the clock crossing. At slow the whole-burst eye at the slicer inputs is 116 ps wide in the lane and the lane reads 3 of 128 bits wrong, against 114 ps and 1 error with the schematic preamp (CI run of commit 1607fe5). The extracted preamp has 11 to 12% less bandwidth than its schematic (section 1.5), and after it the converter and deskew narrow a lone one by 142 ps at slow, where the design target is 30 ps. The first rise after the idle comes 148 ps after the mean of the other rises at slow. The deskew does not add to it (`benches/data_memory.sp` puts the first edges after the idle within 0.6 ps of the settled ones from the preamp output to the slicer inputs), and the data run through the channel shows it 83 ps late at the slicer inputs at deskew 32 (`first_rise_shift_code32_ps`), from the channel's and the preamp's recovery from the long idle. The model's strobe position is 59.4 ps off the lane's at slow and 25.2 ps at tt. The first edges at the clock pins come up to 66 ps from their settled positions at slow, against the 15 ps design target.
+The strobe positions are negative because training centres the slicer's sampling instant, which comes 32 to 45 ps after the clock crossing. The converter now holds a transimpedance inverter on each mirror node, so its outputs switch on the differential crossing and never start from a rail, and a lone bit keeps its width at slow. The lane reads no error at any corner, and the slow slicer-input eye is 364 ps over the whole burst, against 116 ps with the earlier converter (CI run of commit 914f470) and the 360 ps design target. The first rise after the idle now comes 51 ps after the mean of the other rises at slow. The model's strobe position is 46.1 ps off the lane's at slow and 24.9 ps at tt. The data path block run and the lane deck take trtol 9 with no largest step, which puts 14 to 35 ps of time-step error into the run shifts at slow (design notes, section 7). The first rising edge at the clock pins comes 37.6 ps from its settled position at slow, against the 15 ps design target.
 
 ### 1.2 Model Bench
 
@@ -60,15 +60,15 @@ The model bench (`benches/lane.py --mode model`, `make model`) runs the same blo
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| 1e-12 margin before and after the trained point, every bit of the burst (model) | 0.194, 0.231 UI | -0.112, -0.149 UI | 0.283, 0.288 UI | at least 0.25 UI (pending for tt and slow) |
-| The same over the settled cycles (model) | 0.250, 0.289 UI | -0.013, -0.022 UI | 0.322, 0.317 UI | |
-| The same over the first four cycles (model) | 0.194, 0.231 UI | -0.112, -0.149 UI | 0.283, 0.288 UI | |
-| Training time, worst case | 716 | 680 | 1391 word clocks | at most 2048 |
-| Cases that did not train, worst centring error | 1, 14.1 ps | 9, 54.8 ps | 0, 7.7 ps | 0 (pending) |
-| dcd codes trained (smallest, largest) | 7, 7 | 7, 7 | 7, 7 | |
-| CPU seconds of the block runs, the check runs and the whole bench | 547, 108, 679 | 489, 102, 614 | 537, 116, 681 | block runs 300 |
+| 1e-12 margin before and after the trained point, every bit of the burst (model) | 0.2499, 0.286 UI | 0.167, 0.172 UI | 0.287, 0.290 UI | at least 0.25 UI (pending for tt and slow) |
+| The same over the settled cycles (model) | 0.293, 0.302 UI | 0.215, 0.247 UI | 0.317, 0.301 UI | |
+| The same over the first four cycles (model) | 0.2499, 0.286 UI | 0.167, 0.172 UI | 0.287, 0.290 UI | |
+| Training time, worst case | 1021 | 710 | 1381 word clocks | at most 2048 |
+| Cases that did not train, worst centring error | 1, 13.3 ps | 1, 10.1 ps | 0, 6.2 ps | 0 (pending) |
+| dcd codes trained (smallest, largest) | 7, 7 | 7, 7 | 4, 7 | |
+| CPU seconds of the block runs, the check runs and the whole bench | 594, 107, 727 | 553, 104, 681 | 485, 82, 594 | block runs 300 |
 
-The data check run is made at the zero-skew byte's trained deskew code, so the memory terms of bits trained at other codes are spread linearly between that code and code 32, and held at the nearer one beyond them. The first four strobe cycles set the margins at tt and fast, because the first edges at the clock pins come early and late after the static preamble. At slow even the settled cycles miss, with the narrow eye after the converter and deskew, so every set misses its centre there (9 of 9). At tt one set (random0) ends 14.1 ps from its window centre, and at fast every set trains. dcd ends at its top code in every case, because whole-burst windows fold the early first falling edges into the dcd estimate. The 3 bits are therefore not enough while the first cycles are this short, and more range would move the settled falling edges late to serve the first ones, so the first cycles are to be closed at their cause. No planted circuit fault moves a model row yet, because of the model bench's rows only training_time passes at every corner (see `signoff/pending`).
+The data check run is made at the zero-skew byte's trained deskew code, so the memory terms of bits trained at other codes are spread linearly between that code and code 32, and held at the nearer one beyond them. The first four strobe cycles set the margins at every corner, because the first edges at the clock pins come early and late after the static preamble. At tt the early margin misses 0.25 UI by 0.0001 UI, and at slow the settled cycles miss as well (0.215 and 0.247 UI). One set at tt (alternating) and one at slow (random1) end 13.3 and 10.1 ps from their window centres. dcd ends at its top code in every case but one at fast, because whole-burst windows fold the early first falling edges into the dcd estimate. The 3 bits are therefore not enough while the first cycles are this short, and more range would move the settled falling edges late to serve the first ones, so the first cycles are to be closed at their cause. No planted circuit fault moves a model row yet, because of the model bench's rows only training_time passes at every corner (see `signoff/pending`).
 
 ### 1.3 Logic
 
@@ -89,7 +89,7 @@ The block benches below ran at the corners named, from the schematic, except whe
 | Block bench | Figures | Run |
 |---|---|---|
 | deskew (64 codes, slicer-pair load) | largest step 11.6 / 18.6 / 7.3 ps, range 692 / 1117 / 430 ps, monotonic, DNL 0.096 / 0.086 / 0.115 LSB, rise minus fall at most 2.5 / 3.9 / 2.0 ps, at tt / slow / fast | `signoff run signoff/lane.toml` in the CI run of commit 1607fe5 |
-| rx_offset (DQ preamp and rx_lc, untrimmed, 30 mismatch samples at tt, two-step DC sweep) | largest 9.1 mV on the extracted preamp (CI run of commit 914f470) and 8.9 mV on its schematic (CI run of commit 1607fe5); mean 0.9 mV and σ 3.9 mV of the signed offsets, read from the sample logs of the CI run of commit d37bc78, which ran the same circuits and seeds | `signoff run signoff/lane.toml` |
+| rx_offset (DQ preamp and rx_lc, untrimmed, 30 mismatch samples at tt, two-step DC sweep) | largest 8.0 mV on the extracted preamp with the present converter (CI run of commit 7c47551), 9.1 mV with the earlier converter (CI run of commit 914f470) and 8.9 mV on the preamp's schematic (CI run of commit 1607fe5); mean 0.9 mV and σ 3.9 mV of the signed offsets, read from the sample logs of the CI run of commit d37bc78, which ran the same circuits and seeds | `signoff run signoff/lane.toml` |
 | dqs_delay (gate ahead, tree and byte load behind) | 788 to 1427 ps, steps 38.1 to 47.1 ps at tt; 1097 to 1775 ps, steps 41.6 to 47.9 ps at slow; 581 to 1149 ps, steps 32.3 to 43.7 ps at fast | `benches/dqs_delay.sp` |
 | bias (5 ns supply ramp, real dqs_delay load) | outputs settle to 1% in 18.2, 13.9 and 16.7 ns at tt, slow and fast; the delay line's bias in 15.6 ns at tt and 21.3 ns at slow | `benches/bias.sp` |
 | slicer | clk to q 161 / 225 / 121 ps, smallest resolved input 0.45 / 7.9 / 0.22 mV, aperture 5.9 / 18.8 / 2.4 ps at tt / slow / fast | `benches/slicer.sp` |
@@ -119,7 +119,7 @@ The table below sets the extracted preamp beside its schematic. Gain, bandwidth 
 | Eye height at the output | 579.0 mV | 545.0 mV | 461.0 mV | 412.2 mV | 567.1 mV | 565.3 mV |
 | Offset, 30 samples | 8.9 mV | 9.1 mV | | | | |
 
-The wiring costs 11 to 12% of the bandwidth and at slow 49 mV of eye height, against a row of 120 mV. The resistors are drawn as bars in series, whose contact heads put the extracted rppd values 1.8 to 3.8% above the schematic's and the output common mode about 7 mV higher. The schematic offset is from the CI run of commit 1607fe5 and the extracted one from the CI run of commit 914f470. In the lane on the extracted preamp the slow corner reads 3 errors in 128 bits where the schematic preamp gave 1, with a slicer-input eye of 116 ps over the whole burst and 200 ps without the first rise after the idle; tt and fast read none.
+The wiring costs 11 to 12% of the bandwidth and at slow 49 mV of eye height, against a row of 120 mV. The resistors are drawn as bars in series, whose contact heads put the extracted rppd values 1.8 to 3.8% above the schematic's and the output common mode about 7 mV higher. The schematic offset is from the CI run of commit 1607fe5 and the extracted one from the CI run of commit 914f470. With the earlier converter the lane on the extracted preamp read 3 errors in 128 bits at slow (CI run of commit 914f470), where the schematic preamp gave 1. With the present converter it reads none at any corner (CI run of commit 7c47551), and rx_offset on the extracted preamp gives 8.0 mV at most over its 30 samples.
 
 ## 2 Set-up
 
