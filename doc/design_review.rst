@@ -210,7 +210,7 @@ The lane after training, corners and model was read as netlists, logic and wavef
      - At slow the run shifts after the preamp reach -102 ps and the slow lane's slicer-input eye is 145 ps against 392 ps at tt.
      - Costs the margin rows at slow
      - An eye of at least 360 ps at the slicer inputs at every corner, with run shifts after the preamp within ±30 ps.
-     - Open. Block-run figures ``run1_rise_shift_code32_ps`` and the like, and lane bench ``slicer_eye_width_ps``.
+     - Converter with transimpedance inverters on its mirror nodes. Lane bench ``slicer_eye_width_ps`` 422, 364 and 433 ps at tt, slow and fast, and no error at any corner (CI run of commit 7c47551, extracted preamp). Block-run ``run1_fall_shift_code32_ps`` still reads -45 ps at slow, at a run control that carries 14 to 35 ps of time-step error there, so the run-shift target stays open.
    * - T3
      - The margin rows took the settled strobe cycles only, and the burst checker could leave bits 0 to 7 out.
      - Costs the margin rows at tt and slow
@@ -270,7 +270,7 @@ One reviewer read the plan with T1 to T8 and the measured figures. Each case hel
      - The 320 ps eye target of T2 left out the slicer's aperture, crosstalk at its worst alignment and the first cycles.
      - Costs the margin rows
      - An eye of at least 360 ps at the slicer inputs, and the first four strobe edges within 15 ps of their settled positions.
-     - Open. Lane bench ``slicer_eye_width_ps`` and ``strobe_pins_*_shift_ps`` print the targets' figures.
+     - Open. Lane bench ``slicer_eye_width_ps`` meets 360 ps at three corners (422, 364 and 433 ps, CI run of commit 7c47551), and ``strobe_pins_*_shift_ps`` puts the first rising edge 37.6 ps and the first falling edge 32.3 ps from their settled positions at slow, against 15 ps.
    * - D4
      - With a toggling preamble a divider loading on rising edge 4k+1 loads four preamble samples with bits 0 to 3.
      - Blocks that mode
