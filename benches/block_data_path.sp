@@ -99,15 +99,16 @@ xdq dq_pad vref code5 code4 code3 code2 code1 code0 clk clkb load
 * The lane run's truncation limit, so that the fixed delay carries the
 * lane's time-step error.
 
-.options method=gear trtol=9 klu
+.options method=gear trtol=1 klu
 .csparam tstop={tstop}
 
 .control
 set num_threads=1
 set wr_singlescale
 option numdgt=10
-tran 100p $&tstop
-wrdata data_path.data v(dq_pad) v(vref) v(xdq.dq_pp) v(xdq.dq_pn) v(xdq.dq_d) v(xdq.dq_db) v(ib_pre_dq)
+tran 100p $&tstop 0 20p
+wrdata data_path.data v(dq_pad) v(vref) v(xdq.dq_pp) v(xdq.dq_pn) v(xdq.dq_cm) v(xdq.dq_cmb)
++ v(xdq.dq_d) v(xdq.dq_db) v(ib_pre_dq)
 .endc
 
 .end

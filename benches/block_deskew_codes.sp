@@ -106,7 +106,7 @@ xslot7  src_t src_c clk_hi clk_lo in7 inb7 d7 db7 vdd deskew_slot code={code7}
 * point at every corner and cut the two runs at typical from 85 and 94 CPU
 * seconds to 41 and 48.
 
-.options method=gear trtol=5 klu noopiter gminsteps=0
+.options method=gear trtol=1 klu noopiter gminsteps=0
 .csparam tstop={tstop}
 
 .control

@@ -99,7 +99,7 @@ xdq dq_pad vref code5 code4 code3 code2 code1 code0 clk clkb load
 set num_threads=1
 set wr_singlescale
 option numdgt=10
-tran 100p $&tstop
+tran 100p $&tstop 0 20p
 wrdata preamp.data v(xdq.dq_rx) v(vref) v(xdq.dq_pp) v(xdq.dq_pn) v(ib_pre_dq)
 .endc
 

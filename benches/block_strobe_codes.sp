@@ -90,14 +90,14 @@ rsrc_dcd2     src_dcd2     dcd2     1k
 * place of the pulse, values passed as parameters, a start 3 ns earlier)
 * moved single shifts by 1.6 to 3.2 ps at typical and fast.
 
-.options method=gear trtol=3 klu
+.options method=gear trtol=1 klu
 .csparam tstop={tstop}
 
 .control
 set num_threads=1
 set wr_singlescale
 option numdgt=10
-tran 100p $&tstop
+tran 100p $&tstop 0 20p
 wrdata strobe_codes.data v(dqs_cm) v(dqs_cmb) v(clk) v(clkb) v(ib_delay)
 .endc
 

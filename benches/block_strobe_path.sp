@@ -93,15 +93,16 @@ xload8 clk clkb load vdd 0 bit_clock_load
 * The lane run's truncation limit, so that the fixed delay carries the
 * lane's time-step error.
 
-.options method=gear trtol=9 klu
+.options method=gear trtol=1 klu
 .csparam tstop={tstop}
 
 .control
 set num_threads=1
 set wr_singlescale
 option numdgt=10
-tran 100p $&tstop
-wrdata strobe_path.data v(dqs_pad_t) v(dqs_pad_c) v(clk) v(clkb) v(ib_pre_dqs)
+tran 100p $&tstop 0 20p
+wrdata strobe_path.data v(dqs_pad_t) v(dqs_pad_c) v(xdqs.dqs_pp) v(xdqs.dqs_pn) v(xdqs.dqs_cm) v(xdqs.dqs_cmb)
++ v(clk) v(clkb) v(ib_pre_dqs)
 .endc
 
 .end

@@ -13,8 +13,10 @@ vdsk   vdd      0 {vdd}
 vgnd   vss      0 0
 vvref  vref_src 0 {vref}
 
-* pd is asserted at the operating point and released 10 ns before the
-* first edge
+* pd is asserted at the operating point and released 22 ns before the
+* first edge, which the bias block's restart (at most 20 ns) must meet.
+.param lead = 12n
+.csparam lead = {lead}
 vpd    pd_wake  0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
 
 * ------------------------------------------------------------------------
@@ -22,30 +24,28 @@ vpd    pd_wake  0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
 * ------------------------------------------------------------------------
 
 * The run starts from the operating point with the line low, as after a
-* long idle. Twenty zeros, then a lone one, six zeros, a one, a zero, a
+* long idle. Forty-four zeros, then a lone one, six zeros, a one, a zero, a
 * one, two zeros, two ones, three zeros, three ones, a zero, a one, six
 * zeros, six ones and a zero at 2 Gb/s, 150 ps ramps into 2 pF and 40 ohm.
 vdrv   drv 0 pwl(
-+ 0p {vddq*0} 12000p {vddq*0} 12150p {vddq*1} 12500p {vddq*1} 12650p {vddq*0}
-+ 15500p {vddq*0} 15650p {vddq*1} 16000p {vddq*1} 16150p {vddq*0}
-+ 16500p {vddq*0} 16650p {vddq*1} 17000p {vddq*1} 17150p {vddq*0}
-+ 18000p {vddq*0} 18150p {vddq*1} 19000p {vddq*1} 19150p {vddq*0}
-+ 20500p {vddq*0} 20650p {vddq*1} 22000p {vddq*1} 22150p {vddq*0}
-+ 22500p {vddq*0} 22650p {vddq*1} 23000p {vddq*1} 23150p {vddq*0}
-+ 26000p {vddq*0} 26150p {vddq*1} 29000p {vddq*1} 29150p {vddq*0})
++ 0p {vddq*0} {lead+12000p} {vddq*0} {lead+12150p} {vddq*1} {lead+12500p} {vddq*1} {lead+12650p} {vddq*0}
++ {lead+15500p} {vddq*0} {lead+15650p} {vddq*1} {lead+16000p} {vddq*1} {lead+16150p} {vddq*0}
++ {lead+16500p} {vddq*0} {lead+16650p} {vddq*1} {lead+17000p} {vddq*1} {lead+17150p} {vddq*0}
++ {lead+18000p} {vddq*0} {lead+18150p} {vddq*1} {lead+19000p} {vddq*1} {lead+19150p} {vddq*0}
++ {lead+20500p} {vddq*0} {lead+20650p} {vddq*1} {lead+22000p} {vddq*1} {lead+22150p} {vddq*0}
++ {lead+22500p} {vddq*0} {lead+22650p} {vddq*1} {lead+23000p} {vddq*1} {lead+23150p} {vddq*0}
++ {lead+26000p} {vddq*0} {lead+26150p} {vddq*1} {lead+29000p} {vddq*1} {lead+29150p} {vddq*0})
 
 * ------------------------------------------------------------------------
 * Data path from pad to slicer inputs
 * ------------------------------------------------------------------------
 
-* Each copy has its own driver impedance, VREF resistor and bench sinks
-* in place of the bias block, so the copies do not load each other.
-.subckt data_path drv vref_src pd code5 code4 code3 code2 code1 code0 vdd_pre vdd_lc vdd vss
+* Each copy has its own driver impedance and VREF resistor, so the copies
+* do not load each other.
+.subckt data_path drv vref_src pd code5 code4 code3 code2 code1 code0 ib_pre ib_lc vdd_pre vdd_lc vdd vss
 rdrv   drv dq_pad 40
 cdrv   dq_pad 0 2p
 rvref  vref_src vref 500
-ipre   ib_pre 0 20u
-ilc    ib_lc  0 20u
 xpad   dq_pad dq_rx vdd_pre vss pad_dq
 cw_rx  dq_rx vss 15f
 xpre   dq_rx vref dq_pp dq_pn ib_pre vdd_pre vss rx_preamp
@@ -64,16 +64,30 @@ cw_db  dq_db vss 4f
 * Cases
 * ------------------------------------------------------------------------
 
-* deskew codes 0, 31, 32 and 63 from idle
-xc0    drv vref_src vss     vss vss vss vss vss vss vdd_pre vdd_lc vdd vss data_path
-xc31   drv vref_src vss     vss vdd vdd vdd vdd vdd vdd_pre vdd_lc vdd vss data_path
-xc32   drv vref_src vss     vdd vss vss vss vss vss vdd_pre vdd_lc vdd vss data_path
-xc63   drv vref_src vss     vdd vdd vdd vdd vdd vdd vdd_pre vdd_lc vdd vss data_path
+* deskew codes 0, 31, 32 and 63 from idle, on bench sinks of the bias
+* block's current
+xc0    drv vref_src vss     vss vss vss vss vss vss ib_pre0  ib_lc0  vdd_pre vdd_lc vdd vss data_path
+xc31   drv vref_src vss     vss vdd vdd vdd vdd vdd ib_pre31 ib_lc31 vdd_pre vdd_lc vdd vss data_path
+xc32   drv vref_src vss     vdd vss vss vss vss vss ib_pre32 ib_lc32 vdd_pre vdd_lc vdd vss data_path
+xc63   drv vref_src vss     vdd vdd vdd vdd vdd vdd ib_pre63 ib_lc63 vdd_pre vdd_lc vdd vss data_path
+ipre0  ib_pre0  0 20u
+ilc0   ib_lc0   0 20u
+ipre31 ib_pre31 0 20u
+ilc31  ib_lc31  0 20u
+ipre32 ib_pre32 0 20u
+ilc32  ib_lc32  0 20u
+ipre63 ib_pre63 0 20u
+ilc63  ib_lc63  0 20u
 
-* Power-down start at code 0, where every deskew unit is open
-xpd    drv vref_src pd_wake vss vss vss vss vss vss vdd_pre vdd_lc vdd vss data_path
+* Power-down start at code 0, where every deskew unit is open, with the
+* bias block restarting from pd. Its DQS outputs sink into diodes.
+xpd    drv vref_src pd_wake vss vss vss vss vss vss ib_pre_pd ib_lc_pd vdd_pre vdd_lc vdd vss data_path
+xbias  ib_pre_pd ib_lc_pd ib_pre_dqs ib_lc_dqs ib_delay pd_wake vdd vss bias
+xdiode_ib_pre_dqs  ib_pre_dqs  ib_pre_dqs  vdd vdd sg13_lv_pmos w=2u l=0.5u
+xdiode_ib_lc_dqs   ib_lc_dqs   ib_lc_dqs   vdd vdd sg13_lv_pmos w=2u l=0.5u
+xdiode_ib_delay    ib_delay    ib_delay    vdd vdd sg13_lv_pmos w=2u l=0.5u
 
-.options klu
+.options klu trtol=1
 
 * ------------------------------------------------------------------------
 * Run and measures
@@ -85,7 +99,7 @@ xpd    drv vref_src pd_wake vss vss vss vss vss vss vdd_pre vdd_lc vdd vss data_
 * fall is compared with fall 2, which also ends a lone one.
 .control
 set num_threads=1
-tran 2p 32000p
+tran 2p 44000p 0 10p
 let failures = 0
 let shift_max = 0
 
@@ -128,13 +142,19 @@ foreach case c0 c31 c63 pd c32
   meas tran slc_f7 when v_slc=0 fall=7
 
 * Each counted edge must follow its own pad edge (rises at 12.0, 15.5
-* and 16.5 ns, falls at 12.5, 16.0 and 29.0 ns), within 1 ns at the
-* preamp and then within 3 ns at the converter and slicer inputs, so
-* that a glitch or a lost edge cannot shift the count.
-  if pre_r1 < 12.0e-9 | pre_r1 > 13.0e-9 | pre_r2 < 15.5e-9 | pre_r2 > 16.5e-9 | pre_r3 < 16.5e-9 | pre_r3 > 17.5e-9
+* and 16.5 ns after lead, falls at 12.5, 16.0 and 29.0 ns), within 1 ns
+* at the preamp and then within 3 ns at the converter and slicer inputs,
+* so that a glitch or a lost edge cannot shift the count.
+  if pre_r1 < lead + 12.0e-9 | pre_r1 > lead + 13.0e-9 | pre_r2 < lead + 15.5e-9 | pre_r2 > lead + 16.5e-9
     let failures = failures + 1
   end
-  if pre_f1 < 12.5e-9 | pre_f1 > 13.5e-9 | pre_f2 < 16.0e-9 | pre_f2 > 17.0e-9 | pre_f7 < 29.0e-9 | pre_f7 > 30.0e-9
+  if pre_r3 < lead + 16.5e-9 | pre_r3 > lead + 17.5e-9
+    let failures = failures + 1
+  end
+  if pre_f1 < lead + 12.5e-9 | pre_f1 > lead + 13.5e-9 | pre_f2 < lead + 16.0e-9 | pre_f2 > lead + 17.0e-9
+    let failures = failures + 1
+  end
+  if pre_f7 < lead + 29.0e-9 | pre_f7 > lead + 30.0e-9
     let failures = failures + 1
   end
   if lc_r1 < pre_r1 | lc_r1 > pre_r1 + 1e-9 | lc_r2 < pre_r2 | lc_r2 > pre_r2 + 1e-9

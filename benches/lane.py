@@ -116,13 +116,10 @@ def memory_check(spread, measured, code):
 # ------------------------------------------------------------------------
 
 # Run control
-# The seven other bits' clock loads are one instance with m=7. At the default truncation limit
-# (trtol 7) that lane took 10% more Newton iterations than seven instances and put the strobe
-# edges at the clock pins 2.5 ps earlier, though at trtol 1 the two netlists agree within 0.6 ps
-# (lane bench at typical, schematic). At LANE_TRTOL the iterations come within 2% of the seven
-# instances' at the default limit, and the settled strobe edges, eye centre and strobe positions
-# within 1.5 ps of theirs at every corner.
-LANE_TRTOL  = 9
+# The seven other bits' clock loads are one instance with m=7, which at trtol 1 agrees with seven
+# instances within 0.6 ps (lane bench at typical, schematic). make converge shows the control
+# converged at slow against the reference of half the largest step, trtol 1 and reltol 1e-4.
+LANE_CONTROL = (1, 20e-12)
 
 
 def sources(values):
@@ -170,11 +167,49 @@ SUPPLIES = ("vdd_dq", "vdd_dqs", "vdd_bias")
 WEIGHTS  = {"vdd_dq": 1.0, "vdd_dqs": 1 / 8, "vdd_bias": 1.0}
 
 
+# Nodes of each path whose crossings the lane and the block runs both print, in path order
+DATA_NODES   = {"pad": ("v(dq_pad)", "v(vref)"), "preamp": ("v(xlane.xdq.dq_pp)", "v(xlane.xdq.dq_pn)"),
+                "converter": ("v(xlane.xdq.dq_cm)", "v(xlane.xdq.dq_cmb)"),
+                "slicer": ("v(xlane.xdq.dq_d)", "v(xlane.xdq.dq_db)")}
+STROBE_NODES = {"pad": ("v(dqs_pad_t)", "v(dqs_pad_c)"), "preamp": ("v(xlane.xdqs.dqs_pp)", "v(xlane.xdqs.dqs_pn)"),
+                "converter": ("v(xlane.xdqs.dqs_cm)", "v(xlane.xdqs.dqs_cmb)"), "pins": ("v(xlane.clk)", "v(xlane.clkb)")}
+SETTLED_RUN  = 6
+
+
 def lane_vectors():
-    return ([f"v(q{index})" for index in range(8)]
-            + ["v(rck)", "v(xlane.xdq.dq_pp)", "v(xlane.xdq.dq_pn)", "v(xlane.xdq.dq_d)", "v(xlane.xdq.dq_db)",
-               "v(xlane.clk)", "v(xlane.clkb)", "v(dqs_pad_t)", "v(dqs_pad_c)", "v(xlane.ib_pre_dq)"]
+    nodes = [name for table in (DATA_NODES, STROBE_NODES) for pair in table.values() for name in pair]
+    return ([f"v(q{index})" for index in range(8)] + ["v(rck)", "v(xlane.ib_pre_dq)"]
+            + list(dict.fromkeys(nodes))
             + [f"i(v{name})" for name in SUPPLIES] + [f"v({name})" for name in SUPPLIES])
+
+
+def settled_transitions(bits):
+    """Transitions of the burst after a run of SETTLED_RUN or more equal bits, the first one after
+    the idle left out, by edge, as indices into measure.sent_transitions()."""
+    index, rise = measure.sent_transitions(bits)
+    run = np.diff(np.r_[0, index])
+    chosen = (run >= SETTLED_RUN) & (np.arange(index.size) > 0)
+    return {"rise": np.flatnonzero(chosen & rise), "fall": np.flatnonzero(chosen & ~rise)}
+
+
+def node_figures(t, waves, bits):
+    """Mean crossing of each node against the driver edge, for data edges after runs of six and
+    for the settled strobe cycles, rise and fall apart."""
+    figures = {}
+    chosen = settled_transitions(bits)
+    for node, (positive, negative) in DATA_NODES.items():
+        offsets, _ = measure.transition_offsets(t, waves[positive], waves[negative], bits, BURST_START, UI,
+                                                runs.LONGEST)
+        for edge in measure.EDGES:
+            if chosen[edge].size == 0:
+                raise LaneError(f"the burst has no {edge} after a run of {SETTLED_RUN}")
+            figures[f"data_{node}_{edge}_ps"] = float(np.mean(offsets[chosen[edge]])) / PS
+    cycles = len(bits) // 2
+    for node, (positive, negative) in STROBE_NODES.items():
+        offsets = measure.edge_offsets(t, waves[positive], waves[negative], BURST_START, cycles, UI, runs.LONGEST)
+        for edge in measure.EDGES:
+            figures[f"strobe_{node}_{edge}_ps"] = float(np.mean(offsets[edge][FIRST:])) / PS
+    return figures
 
 
 def lane_figures(waves, bits, vdd):
@@ -221,6 +256,10 @@ def lane_figures(waves, bits, vdd):
         strobe[place] = offsets
     high = UI + strobe["pins"]["fall"] - strobe["pins"]["rise"]
     figures["strobe_high_error_ps"] = float(np.max(np.abs(high - TCK / 2))) / PS
+    for edge in measure.EDGES:
+        times = measure.transition_times(t, waves["v(xlane.clk)"], 0.2 * vdd, 0.8 * vdd, edge, BURST_START)
+        figures[f"clock_pin_{edge}_20_80_ps"] = float(np.mean(times[FIRST:])) / PS
+    figures.update(node_figures(t, waves, bits))
 
     # eye at the slicer inputs over the whole burst, and the settled strobe edges against its centre
     offsets, rise = measure.transition_offsets(t, waves["v(xlane.xdq.dq_d)"], waves["v(xlane.xdq.dq_db)"], bits,
@@ -252,9 +291,37 @@ def comparison(blocks, figures, codes, count):
     found["model_slicer_eye_width_ps"] = position["width_ps"]
     found["model_slicer_eye_width_without_first_ps"] = position["width_without_first_ps"]
     found["model_slicer_first_rise_ps"] = position["first_rise_ps"]
+    found.update(node_comparison(blocks, figures, codes))
     middle = [blocks[f"strobe_{edge}_ps"][STARVE_MID][DCD_MID] for edge in measure.EDGES]
     data = [blocks[f"data_{edge}_ps"][DESKEW_MID] for edge in measure.EDGES]
     found["strobe_minus_data_mid_ps"] = float(np.mean(middle) - np.mean(data))
+    return found
+
+
+def node_comparison(blocks, figures, codes):
+    """The block runs' crossing at each node beside the lane's, taken to the lane's codes: the
+    slicer inputs by the deskew table's move from mid code, the clock pins by the strobe table's
+    move from mid codes. Each path's difference is printed node by node, and between nodes."""
+    found = {}
+    for edge in measure.EDGES:
+        slicer = blocks[f"data_{edge}_ps"][codes["deskew"]] - blocks[f"data_{edge}_ps"][DESKEW_MID]
+        pins = blocks[f"strobe_{edge}_ps"][codes["starve"]][codes["dcd"]] - blocks["strobe_mid_ps"][edge]
+        for path, nodes, move in (("data", list(DATA_NODES), slicer), ("strobe", list(STROBE_NODES), pins)):
+            model = list(blocks[f"{path}_nodes_ps"][edge])
+            model[-1] += move
+            before = 0.0
+            for node, value in zip(nodes, model):
+                lane = figures[f"{path}_{node}_{edge}_ps"]
+                found[f"model_{path}_{node}_{edge}_ps"] = value
+                found[f"{path}_{node}_{edge}_error_ps"] = value - lane
+                found[f"{path}_{node}_{edge}_step_error_ps"] = value - lane - before
+                before = value - lane
+    slicer = blocks["slicer"]
+    for edge in measure.EDGES:
+        block = slicer[f"clock_{edge}_20_80_ps"]
+        found[f"model_clock_pin_{edge}_20_80_ps"] = block
+        found[f"clock_pin_{edge}_20_80_error_pct"] = 100 * (block - figures[f"clock_pin_{edge}_20_80_ps"]) \
+            / figures[f"clock_pin_{edge}_20_80_ps"]
     return found
 
 
@@ -273,6 +340,9 @@ def options(argv):
     parser.add_argument("--blocks", help="block file of an earlier run at the same corner, in place of the block runs")
     parser.add_argument("--no-check", action="store_true",
                         help="leave out the check runs at the trained codes (design work on a block file only)")
+    parser.add_argument("--extracted", help="extracted preamp netlist (make extract), for runs outside signoff")
+    parser.add_argument("--codes", help="starve,dcd,deskew for the lane deck in place of training (design work "
+                        "on a block file only)")
     return parser.parse_args(argv)
 
 
@@ -295,12 +365,21 @@ def main(argv):
     folder = Path(args.dir or ROOT / "build" / "runs" / f"{args.mode}_{args.corner}").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     stand_ins = [name for name in args.stand_in.split(",") if name]
+    if args.extracted:
+        runs.use_extracted(args.extracted)
     print(f"corner = {values['name']}")
     print(f"stand_in_blocks = {len(stand_ins)}")
+    print(f"preamp_netlist = {runs.preamp_netlist()}")
 
     # block runs and the model's timing
-    if (args.blocks or args.no_check) and os.environ.get("SIGNOFF_CORNER"):
-        raise LaneError("--blocks and --no-check are for design work; under signoff every run is made at the corner")
+    if (args.blocks or args.no_check or args.codes) and os.environ.get("SIGNOFF_CORNER"):
+        raise LaneError("--blocks, --no-check and --codes are for design work; under signoff every run is made at the corner")
+    if args.codes and args.mode != "lane":
+        raise LaneError("--codes runs the lane deck alone, in the lane mode")
+    given = parse_codes(args.codes) if args.codes else None
+    if given and not args.blocks:
+        run_lane(args, values, folder, None, given, stand_ins)
+        return
     if args.blocks:
         blocks = eye.load_blocks(args.blocks)
         if blocks["corner"] != values["name"]:
@@ -314,6 +393,10 @@ def main(argv):
     (folder / "timing.json").write_text(json.dumps(timing_file, indent=1) + "\n")
     print(f"timing_eye_early_ps = {timing_file['eye_ps'][0]:.6g}")
     print(f"timing_eye_late_ps = {timing_file['eye_ps'][1]:.6g}")
+
+    if given:
+        run_lane(args, values, folder, blocks, given, stand_ins)
+        return
 
     # training on the model
     cases = skew_cases() if args.mode == "model" else [("zero", [0.0] * 8)]
@@ -349,6 +432,23 @@ def main(argv):
     print(f"zero_training_failed = {int(zero['fail'])}")
     print(f"zero_training_error = {zero['error']}")
     codes = {"starve": zero["starve"], "dcd": zero["dcd"], "deskew": zero["deskew"][0]}
+    run_lane(args, values, folder, blocks, codes, stand_ins)
+
+
+def parse_codes(text):
+    """{starve, dcd, deskew} from 'starve,dcd,deskew', each within its code range."""
+    words = text.split(",")
+    if len(words) != 3 or not all(word.strip().isdigit() for word in words):
+        raise LaneError(f"--codes takes starve,dcd,deskew as three whole numbers, not '{text}'")
+    codes = dict(zip(("starve", "dcd", "deskew"), (int(word) for word in words)))
+    for key, top in (("starve", 15), ("dcd", 7), ("deskew", 63)):
+        if codes[key] > top:
+            raise LaneError(f"{key} code {codes[key]} is beyond {top}")
+    return codes
+
+
+def run_lane(args, values, folder, blocks, codes, stand_ins):
+    """The transistor lane at the codes, its figures and the model's beside them."""
     for key in ("starve", "dcd", "deskew"):
         print(f"code_{key} = {codes[key]}")
     channel_path = folder / "channel.sp"
@@ -356,15 +456,16 @@ def main(argv):
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     body, stop, bits = lane_deck(values, codes, args.bits)
     waves = runs.run_deck("lane", fixture(values, channel_path) + body, stop, lane_vectors(), folder,
-                          args.corner, stand_ins, runs.STEP, "lane bench", LANE_TRTOL)
+                          args.corner, LANE_CONTROL, stand_ins, "lane bench")
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     figures = lane_figures(waves, bits, values["vdd"])
     figures["cpu_seconds_per_bit"] = seconds / (stop / UI)
     figures["lane_cpu_seconds"] = seconds
-    figures.update(comparison(blocks, figures, codes, args.bits))
+    if blocks:
+        figures.update(comparison(blocks, figures, codes, args.bits))
     figures["bench_cpu_seconds"] = cpu_seconds()
     show(figures)
-    if args.eye_plot:
+    if args.eye_plot and blocks:
         # every bit of the burst, from the middle of the idle ahead of bit 0 on
         t = waves["time"]
         centre = BURST_START + figures["slicer_eye_centre_ps"] * PS

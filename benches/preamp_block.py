@@ -28,10 +28,9 @@ SCHEMATIC   = ROOT / "circuits" / f"{CELL}.sp"
 VECTORS     = ["v(dq_pp)", "v(dq_pn)", "v(ib_pre_dq)"]
 
 # Run control
-# The block runs' truncation limit, not the lane deck's. At the lane's trtol 9 this smaller deck
-# took longer steps and read the tt eye 5.7 mV low (573.3 against 579.0 mV, schematic), and at
-# trtol 1 a 100 ps step limit and a 20 ps one agree within 0.01 mV.
-TRTOL       = runs.TRTOL
+# At trtol 9 this deck took longer steps and read the tt eye 5.7 mV low (573.3 against 579.0 mV,
+# schematic), and at trtol 1 a 100 ps step limit and a 20 ps one agree within 0.01 mV.
+TRTOL       = 1
 STEP        = runs.STEP
 
 # Loads as the lane places them

@@ -58,6 +58,21 @@ xms_sense kick  ngout vss   vss sg13_lv_nmos w=6.1u l=1.0u  ng=2
 * injects from pgate into ngate while kick is high
 xms_kick  pgate kick  ngate vss sg13_lv_nmos w=0.5u l=0.5u  ng=1
 
+* Restart after power-down. pd falling turns the inverter on as soon as it
+* releases kick, so the latch used to land disarmed. For about a
+* nanosecond after pd falls, two series PMOS pull kick up hard (pd low and
+* pdd still high), which arms the latch and swamps pd's edge coupled onto
+* kick. pdd follows pd down through a slow pull-up on pds.
+xms_shot1 kickr pd    vdd   vdd sg13_lv_pmos w=1.0u l=0.13u ng=1  $ kick to 1 V in about 0.3 ns against xms_sense off
+xms_shot2 kick  pddb  kickr vdd sg13_lv_pmos w=1.0u l=0.13u ng=1  $ matches xms_shot1
+xmw_slowp pds   pd    vdd   vdd sg13_lv_pmos w=0.3u l=2.0u  ng=1  $ slow rise sets the window
+xmw_slown pds   pd    vss   vss sg13_lv_nmos w=0.5u l=0.13u ng=1  $ fast fall, window shut in power-down
+xcw_pds   pds   vss   cap_cmim w=3u l=3u                          $ 13.5 fF, window of about 1 ns
+xmw_dn    pdd   pds   vss   vss sg13_lv_nmos w=0.3u l=0.13u ng=1  $ minimum inverter
+xmw_dp    pdd   pds   vdd   vdd sg13_lv_pmos w=0.6u l=0.13u ng=1  $ twice xmw_dn
+xmw_bn    pddb  pdd   vss   vss sg13_lv_nmos w=0.3u l=0.13u ng=1  $ minimum inverter
+xmw_bp    pddb  pdd   vdd   vdd sg13_lv_pmos w=0.6u l=0.13u ng=1  $ twice xmw_bn
+
 * The weak pull-up leaves no operating point with the core off, so a run
 * that starts from the operating point finds the core running. It draws
 * about 0.2 uA and nothing in power-down.

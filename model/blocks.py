@@ -38,10 +38,8 @@ RAMP_END    = 5e-9
 BIAS_SETTLE = 30e-9
 
 # Run control
-# The run control of every block run, its truncation limit included, is in its deck. The strobe
-# path and data path decks take the lane deck's limit (LANE_TRTOL in benches/lane.py).
+# The run control of every block run is in its deck, and make converge shows each one converged.
 STEP        = 100e-12
-TRTOL       = 1
 JOBS        = 3
 CODE_RES    = 1e3
 VREF_RES    = 100
@@ -71,9 +69,34 @@ def header_text(corner):
     return spice.header(corner)
 
 
+# An extracted preamp for runs outside signoff (use_extracted)
+EXTRACTED = {"rx_preamp": None}
+
+
+def use_extracted(path):
+    """Simulate the preamp from an extracted netlist (signoff extract) in runs outside signoff."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        raise BlockError("under signoff the netlist is signoff's own")
+    path = Path(path)
+    if not path.is_file():
+        raise BlockError(f"no extracted preamp at {path}; make extract writes it")
+    if "rx_preamp" not in spice.defined(path.read_text()):
+        raise BlockError(f"{path} defines no rx_preamp")
+    EXTRACTED["rx_preamp"] = path.resolve()
+
+
+def preamp_netlist():
+    """Which preamp the runs of this process simulate."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        return "extracted" if re.search(r"(?im)^\*.*rx_preamp.*extracted", text) else "schematic"
+    return "extracted" if EXTRACTED["rx_preamp"] else "schematic"
+
+
 def cells_text(stand_ins=()):
-    """Every lane block: signoff's netlist where it runs us, else circuits/ with any stand-ins. The
-    lane netlist is added unless signoff's netlist already defines its subcircuits."""
+    """Every lane block: signoff's netlist where it runs us, else circuits/ with any stand-ins and
+    the extracted preamp if one was chosen. The lane netlist is added unless signoff's netlist
+    already defines its subcircuits."""
     lane = ROOT / "circuits" / "lane.sp"
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if netlist:
@@ -85,6 +108,9 @@ def cells_text(stand_ins=()):
             return f'.include "{netlist}"\n'
         return f'.include "{netlist}"\n.include "{lane}"\n'
     files = spice.cell_files(lane.read_text(), stand_ins)
+    extracted = EXTRACTED["rx_preamp"]
+    if extracted and "rx_preamp" not in stand_ins:
+        files = [extracted if path.stem == "rx_preamp" else path for path in files]
     return "".join(f'.include "{path}"\n' for path in files) + f'.include "{lane}"\n'
 
 
@@ -140,16 +166,18 @@ def read_waves(data, vectors, name, folder):
     return waves
 
 
-def run_deck(name, body, stop, vectors, folder, corner, stand_ins=(), step=STEP, title=None, trtol=TRTOL):
-    """Waves of a deck body written in Python, such as the lane's."""
+def run_deck(name, body, stop, vectors, folder, corner, control, stand_ins=(), title=None):
+    """Waves of a deck body written in Python, such as the lane's, at control (truncation limit,
+    largest step)."""
+    trtol, largest = control
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     data = folder / f"{name}.data"
     data.unlink(missing_ok=True)
     deck = (f"* {title or name} block run\n{header_text(corner)}{cells_text(stand_ins)}{dram_driver_text()}"
             f"{body}\n.options method=gear trtol={trtol} klu\n"
-            f".control\nset wr_singlescale\noption numdgt=10\n"
-            f"tran {step:.3e} {stop:.4e}\n"
+            f".control\nset num_threads=1\nset wr_singlescale\noption numdgt=10\n"
+            f"tran {STEP:.3e} {stop:.4e} 0 {largest:.4e}\n"
             f"wrdata {data.name} {' '.join(vectors)}\n.endc\n.end\n")
     spice.run(deck, folder, name)
     return read_waves(data, vectors, name, folder)
@@ -297,12 +325,14 @@ def paired(t, source, target, edge, after, count, what):
 def strobe_path(waves):
     """Settled pad-to-pin delay at mid codes, the first edges' extra delay against it and the
     first high times at the pads and the pins, rise and fall apart."""
-    need(waves, ["v(dqs_pad_t)", "v(dqs_pad_c)", "v(clk)", "v(clkb)", "v(ib_pre_dqs)"], "strobe path run")
+    nodes = [("v(dqs_pad_t)", "v(dqs_pad_c)"), ("v(xdqs.dqs_pp)", "v(xdqs.dqs_pn)"),
+             ("v(xdqs.dqs_cm)", "v(xdqs.dqs_cmb)"), ("v(clk)", "v(clkb)")]
+    need(waves, [name for pair in nodes for name in pair] + ["v(ib_pre_dqs)"], "strobe path run")
     t = waves["time"]
     bias_settled(t, waves, ["ib_pre_dqs"], BIAS_SETTLE)
     pad = waves["v(dqs_pad_t)"] - waves["v(dqs_pad_c)"]
     pins = waves["v(clk)"] - waves["v(clkb)"]
-    found = {}
+    found = {"nodes": {edge: [] for edge in measure.EDGES}}
     for edge in measure.EDGES:
         delays = paired(t, pad, pins, edge, BURST_START - UI / 2, PATH_BITS // 2, "whole strobe path")
         settled = delays[SETTLED]
@@ -312,6 +342,10 @@ def strobe_path(waves):
     for name, positive, negative in (("high_pad", "v(dqs_pad_t)", "v(dqs_pad_c)"), ("high_pins", "v(clk)", "v(clkb)")):
         high, _ = measure.high_times(t[burst], waves[positive][burst], waves[negative][burst])
         found[name] = [float(value) for value in high[:FIRST]]
+    for positive, negative in nodes:
+        offsets = measure.edge_offsets(t, waves[positive], waves[negative], BURST_START, PATH_BITS // 2, UI, LONGEST)
+        for edge in measure.EDGES:
+            found["nodes"][edge].append(float(np.mean(offsets[edge][SETTLED])))
     return found
 
 
@@ -555,25 +589,27 @@ def data_path(waves):
     rise after the idle less that after a run of six, and the differential slope at the slicer
     inputs where they cross after runs of six. Crossings at the pad, the preamp output and the
     slicer inputs are paired by count, because the path holds several edges at once at slow."""
-    need(waves, ["v(dq_pad)", "v(vref)", "v(xdq.dq_pp)", "v(xdq.dq_pn)", "v(xdq.dq_d)", "v(xdq.dq_db)",
-                 "v(ib_pre_dq)"], "data path run")
+    need(waves, ["v(dq_pad)", "v(vref)", "v(xdq.dq_pp)", "v(xdq.dq_pn)", "v(xdq.dq_cm)", "v(xdq.dq_cmb)",
+                 "v(xdq.dq_d)", "v(xdq.dq_db)", "v(ib_pre_dq)"], "data path run")
     t = waves["time"]
     bias_settled(t, waves, ["ib_pre_dq"], BIAS_SETTLE)
     pad = waves["v(dq_pad)"] - waves["v(vref)"]
     preamp = waves["v(xdq.dq_pp)"] - waves["v(xdq.dq_pn)"]
+    converter = waves["v(xdq.dq_cm)"] - waves["v(xdq.dq_cmb)"]
     slicer = waves["v(xdq.dq_d)"] - waves["v(xdq.dq_db)"]
-    found = {}
+    found = {"nodes": {}}
     slopes = []
     settled_bits = settled_edges(RUN_BITS)
     for edge, transitions in run_lengths(RUN_BITS).items():
         crossings = []
-        for name, wave in (("pad", pad), ("preamp output", preamp), ("slicer inputs", slicer)):
+        for name, wave in (("pad", pad), ("preamp output", preamp), ("converter output", converter),
+                           ("slicer inputs", slicer)):
             times = measure.crossings(t, wave, 0.0, edge)
             times = times[times > BURST_START]
             if times.size != len(transitions):
                 raise BlockError(f"{times.size} {edge} crossings at the {name}, not {len(transitions)}")
             crossings.append(times)
-        launched, middle, arrived = crossings
+        launched, middle, _, arrived = crossings
         if np.any(middle <= launched) or np.any(arrived <= middle) or np.any(arrived - launched > LONGEST):
             raise BlockError(f"data {edge} crossings out of order: "
                              f"{', '.join(f'{1e12 * d:.0f}' for d in arrived - launched)} ps from pad to slicer")
@@ -583,6 +619,8 @@ def data_path(waves):
             raise BlockError(f"the data pattern lacks a {edge} after some run of 1 to {RUNS}")
         settled = np.array([bit in settled_bits[edge] for bit, _ in transitions])
         found[edge] = float(np.mean((arrived - launched)[settled]))
+        sent = BURST_START + np.array([bit for bit, _ in transitions]) * UI
+        found["nodes"][edge] = [float(np.mean((times - sent)[settled])) for times in crossings]
         slopes += list(np.abs(np.interp(arrived[settled], t, np.gradient(slicer, t))))
         after = arrived - middle
         reference = float(np.mean(after[settled]))
@@ -660,9 +698,10 @@ def preamp(waves):
 # ------------------------------------------------------------------------
 
 SLICER_START  = 0.5e-9
+TREE_LEAD     = 200e-12
 SLICER_EDGES  = 4
 TEST_EDGE     = 2
-APERTURE_GRID = [step * 4e-12 for step in range(-10, 31)]
+APERTURE_GRID = [step * 5e-12 for step in range(-20, 31)]
 OFFSET_GRID   = [-4.0, -2.0, -1.0, -0.5, 0.0, 0.5, 1.0, 2.0, 4.0]
 RESOLVE_GRID  = [1.0, 2.0, 5.0, 10.0, 20.0]
 FULL_SWING    = 600.0
@@ -678,7 +717,7 @@ def slicer_bench():
     clock. One group sees a full-swing data edge at a range of times around the test edge, one a
     static input near zero, and one an input that flips sign every cycle."""
     test = slicer_clock(TEST_EDGE)
-    settings = {"slicer_start": SLICER_START, "edge": EDGE}
+    settings = {"slicer_start": SLICER_START, "tree_lead": TREE_LEAD, "edge": EDGE}
     settings.update({f"aperture{index}": test + offset for index, offset in enumerate(APERTURE_GRID)})
     settings.update({f"offset{index}": millivolts for index, millivolts in enumerate(OFFSET_GRID)})
     settings.update({f"resolve{index}": millivolts for index, millivolts in enumerate(RESOLVE_GRID + [FULL_SWING])})
@@ -696,7 +735,7 @@ def slicer(waves, vdd):
     names = ([f"a{index}" for index in range(len(APERTURE_GRID))] + [f"o{index}" for index in range(len(OFFSET_GRID))]
              + [f"r{index}" for index in range(len(RESOLVE_GRID) + 1)])
     need(waves, [vector for name in names for vector in slot_vectors(name)[:3]]
-         + [slot_vectors(f"r{len(RESOLVE_GRID)}")[3]], "slicer run")
+         + [slot_vectors(f"r{len(RESOLVE_GRID)}")[3], "v(clk_tree)", "v(clkb_tree)"], "slicer run")
     t = waves["time"]
     half = vdd / 2
 
@@ -754,8 +793,20 @@ def slicer(waves, vdd):
                 delays.append(time - earlier[-1])
     if len(delays) < 2:
         raise BlockError("the slicer's q did not toggle with a full-swing input")
+
+    # The sampling instant is referred to the differential crossing of the tree's legs, as the
+    # lane and the strobe tables take the clock-pin edge.
+    single = measure.crossings(t, waves["v(clk_tree)"], half, "rise")
+    crossing = measure.differential_crossings(t, waves["v(clk_tree)"], waves["v(clkb_tree)"], "rise")
+    if single.size != SLICER_EDGES or crossing.size != SLICER_EDGES:
+        raise BlockError(f"the tree copy gave {single.size} clock edges and {crossing.size} crossings, "
+                         f"not {SLICER_EDGES}")
+    centre += single[TEST_EDGE] - crossing[TEST_EDGE]
+    edges = {edge: float(np.mean(measure.transition_times(t, waves["v(clk_tree)"], 0.2 * vdd, 0.8 * vdd, edge)))
+             for edge in measure.EDGES}
     return {"aperture_ps": aperture / PS, "offset_mv": offset, "resolve_mv": resolve,
-            "clk_to_q_ps": float(np.mean(delays)) / PS, "sampling_offset_ps": centre / PS}
+            "clk_to_q_ps": float(np.mean(delays)) / PS, "sampling_offset_ps": centre / PS,
+            "clock_rise_20_80_ps": edges["rise"] / PS, "clock_fall_20_80_ps": edges["fall"] / PS}
 
 
 # ------------------------------------------------------------------------
@@ -870,6 +921,8 @@ def assemble(values, folder, waves, plan):
         blocks[f"strobe_{edge}_ps"] = [[(fixed + shift[edge][(starve, DCD_MID)] + shift[edge][(STARVE_MID, dcd)]) / PS
                                         for dcd in range(8)] for starve in range(16)]
     blocks["strobe_mid_ps"] = {edge: path[edge]["settled"] / PS for edge in measure.EDGES}
+    blocks["strobe_nodes_ps"] = {edge: [value / PS for value in path["nodes"][edge]] for edge in measure.EDGES}
+    blocks["data_nodes_ps"] = {edge: [value / PS for value in middle["nodes"][edge]] for edge in measure.EDGES}
     blocks["strobe_first_ps"] = {edge: [value / PS for value in path[edge]["first"]] for edge in measure.EDGES}
     blocks["strobe_high_pad_first_ps"] = [value / PS for value in path["high_pad"]]
     blocks["strobe_high_pins_first_ps"] = [value / PS for value in path["high_pins"]]
@@ -889,6 +942,9 @@ def assemble(values, folder, waves, plan):
     figures = {"bias_settling_ns": settle * 1e9,
                "deskew_superposition_error_ps": deskew_error / PS,
                "slicer_sampling_offset_ps": found["sampling_offset_ps"],
+               "slicer_aperture_ps": found["aperture_ps"],
+               "slicer_clock_rise_20_80_ps": found["clock_rise_20_80_ps"],
+               "slicer_clock_fall_20_80_ps": found["clock_fall_20_80_ps"],
                "slicer_input_slope_mv_per_ps": found["input_slope_mv_per_ps"],
                "strobe_settled_rise_ps": path["rise"]["settled"] / PS,
                "strobe_settled_fall_ps": path["fall"]["settled"] / PS,
@@ -914,7 +970,11 @@ def main(argv):
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--dir", default=None)
     parser.add_argument("--out", default=None)
+    parser.add_argument("--extracted", help="extracted preamp netlist, for runs outside signoff")
     args = parser.parse_args(argv)
+    if args.extracted:
+        use_extracted(args.extracted)
+    print(f"preamp_netlist = {preamp_netlist()}")
     folder = Path(args.dir or ROOT / "build" / "runs" / f"blocks_{args.corner}")
     blocks, figures = run(args.corner, folder)
     write(blocks, args.out or folder / "blocks.json")

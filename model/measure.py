@@ -150,6 +150,27 @@ def differential_crossings(t, vp, vn, edge):
 # Deserialized words and bit errors
 # ------------------------------------------------------------------------
 
+def transition_times(t, v, low, high, edge, after=None):
+    """Time from low to high (a rise) or high to low (a fall) of each full edge of v, each pair
+    taken from the last crossing of the first level ahead of the crossing of the second. Edges
+    before after are left out."""
+    if not high > low:
+        raise MeasureError(f"transition levels must rise from low to high, got {low} and {high}")
+    first, second = (low, high) if edge == "rise" else (high, low)
+    starts = crossings(t, v, first, edge)
+    ends = crossings(t, v, second, edge)
+    if after is not None:
+        ends = ends[ends > after]
+    found = []
+    for end in ends:
+        earlier = starts[starts < end]
+        if earlier.size:
+            found.append(end - earlier[-1])
+    if not found:
+        raise MeasureError(f"no full {edge} from {low:g} to {high:g}")
+    return np.array(found)
+
+
 def sample_words(t, rck, qs, vdd):
     """[q0, ..., q7] at every rising crossing of rck through vdd/2, each compared with vdd/2."""
     if len(qs) != 8:

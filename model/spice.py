@@ -208,6 +208,66 @@ def values(text):
     return found
 
 
+# Run control
+# RUN_CONTROL=reference runs a deck at the reference of the convergence study (make converge): the
+# same deck with its largest step halved, trtol 1 and reltol 1e-4. Every deck states its largest
+# step on its tran line, so that the halving is exact.
+REFERENCE_TRTOL  = 1
+REFERENCE_RELTOL = 1e-4
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+TRAN = re.compile(r"(?im)^([ \t]*\.?tran)[ \t]+(.*)$")
+OPTIONS = re.compile(r"(?im)^[ \t]*\.?options?\b.*$")
+
+
+def seconds(text):
+    """A SPICE time such as 10p or 2.5e-11, in seconds."""
+    match = re.fullmatch(rf"({NUMBER})([fpnum]?)s?", text.strip().lower())
+    if not match:
+        raise SpiceError(f"'{text}' is not a time")
+    return float(match[1]) * SCALE.get(match[2], 1.0)
+
+
+def largest_step(deck):
+    """The largest step a deck's one tran line states."""
+    found = TRAN.findall(deck)
+    if len(found) != 1:
+        raise SpiceError(f"a deck under a run-control study needs exactly one tran line, not {len(found)}")
+    words = found[0][1].split()
+    if len(words) < 4:
+        raise SpiceError(f"the tran line '{' '.join(found[0])}' states no largest step")
+    return seconds(words[3])
+
+
+def reference_control(deck):
+    """The deck at the reference control: largest step halved, trtol 1, reltol 1e-4."""
+    step = largest_step(deck)
+
+    def halved(match):
+        words = match[2].split()
+        words[3] = f"{step / 2 / 1e-12:.6g}p"
+        return f"{match[1]} {' '.join(words)}"
+
+    deck = TRAN.sub(halved, deck)
+    deck = OPTIONS.sub(lambda match: re.sub(r"(?i)\s(trtol|reltol)\s*=\s*\S+", "", match[0]), deck)
+    options = f".options trtol={REFERENCE_TRTOL} reltol={REFERENCE_RELTOL:g}\n"
+    found = [match.start() for match in re.finditer(r"(?im)^[ \t]*\.(control|end)\b", deck)]
+    if not found:
+        raise SpiceError("the deck has neither .control nor .end to put the reference options ahead of")
+    return deck[:found[0]] + options + deck[found[0]:]
+
+
+def run_control(deck):
+    """The deck as RUN_CONTROL asks: unchanged, or at the reference control."""
+    control = os.environ.get("RUN_CONTROL", "own")
+    if control == "own":
+        return deck
+    if control != "reference":
+        raise SpiceError(f"RUN_CONTROL is '{control}', not own or reference")
+    if os.environ.get("SIGNOFF_CORNER"):
+        raise SpiceError("RUN_CONTROL=reference is for the convergence study; under signoff every deck runs at its own control")
+    return reference_control(deck)
+
+
 def run(deck, folder, name="run"):
     """Run one deck in folder; raise on any error or failed measure, return the log."""
     return execute(deck, folder, name)[0]
@@ -222,7 +282,7 @@ def execute(deck, folder, name="run"):
         spiceinit(folder)
         environment["SPICE_USERINIT_DIR"] = str(folder)
     path = folder / f"{name}.sp"
-    path.write_text(deck)
+    path.write_text(run_control(deck))
 
     # The child is reaped with wait4 here, so that its own rusage is read even while other
     # threads run decks at the same time.

@@ -63,18 +63,26 @@ def test_bias_check_passes_a_settled_node_and_fails_a_late_one():
 
 EXTRA = {"rise": [150 * PS, 60 * PS, 25 * PS, 10 * PS], "fall": [100 * PS, 40 * PS, 20 * PS, 5 * PS]}
 PATH_DELAY = {"rise": 1.50 * NS, "fall": 1.46 * NS}
+NODE_DELAY = {"preamp": 180 * PS, "converter": 420 * PS}
+PAD_DELAY  = 40 * PS
 
 
 def path_waves(lost=None):
     """Pad edges of one burst and pin edges a fixed delay later, with extra delay on the first
     four of each sense; lost drops one pin edge."""
-    pad = [blocks.BURST_START + index * blocks.UI for index in range(blocks.PATH_BITS)]
+    pad = [blocks.BURST_START + PAD_DELAY + index * blocks.UI for index in range(blocks.PATH_BITS)]
     pins = []
     for number, time in enumerate(pad):
         edge = "rise" if number % 2 == 0 else "fall"
         extra = EXTRA[edge][number // 2] if number < 8 else 0.0
         pins.append(time + PATH_DELAY[edge] + extra)
-    return edge_waves(pad, pins, pad[-1] + 4 * NS, ("dqs_pad_t", "dqs_pad_c", "clk", "clkb", "ib_pre_dqs"), lost)
+    waves = edge_waves(pad, pins, pad[-1] + 4 * NS, ("dqs_pad_t", "dqs_pad_c", "clk", "clkb", "ib_pre_dqs"), lost)
+    for positive, negative, delay in (("dqs_pp", "dqs_pn", NODE_DELAY["preamp"]),
+                                      ("dqs_cm", "dqs_cmb", NODE_DELAY["converter"])):
+        t, wave = square([time + delay for time in pad], pad[-1] + 4 * NS)
+        waves[f"v(xdqs.{positive})"] = wave
+        waves[f"v(xdqs.{negative})"] = np.zeros_like(t)
+    return waves
 
 
 def test_strobe_path_reads_the_settled_delay_and_the_first_edges():
@@ -88,6 +96,10 @@ def test_strobe_path_reads_the_settled_delay_and_the_first_edges():
     # 100 ps late, so the first pulse is 500 - 40 - 50 = 410 ps high and the second 440 ps
     assert found["high_pins"][0] == pytest.approx(410 * PS, abs=1 * PS)
     assert found["high_pins"][1] == pytest.approx(440 * PS, abs=1 * PS)
+    for edge in ("rise", "fall"):
+        assert found["nodes"][edge] == pytest.approx([PAD_DELAY, PAD_DELAY + NODE_DELAY["preamp"],
+                                                      PAD_DELAY + NODE_DELAY["converter"], PAD_DELAY + PATH_DELAY[edge]],
+                                                     abs=1 * PS)
 
 
 def test_strobe_path_fails_on_a_lost_edge_pair():
@@ -366,8 +378,10 @@ def data_waves(lose=None):
     t, pad_wave = square(pad, stop)
     _, preamp_wave = square(preamp, stop)
     _, slicer_wave = square(slicer, stop)
+    _, converter_wave = square([time + 300 * PS for time in preamp], stop)
     zero = np.zeros_like(t)
     return {"time": t, "v(dq_pad)": pad_wave, "v(vref)": zero, "v(xdq.dq_pp)": preamp_wave, "v(xdq.dq_pn)": zero,
+            "v(xdq.dq_cm)": converter_wave, "v(xdq.dq_cmb)": zero,
             "v(xdq.dq_d)": slicer_wave, "v(xdq.dq_db)": zero, "v(ib_pre_dq)": np.full_like(t, 0.5)}
 
 
@@ -386,6 +400,8 @@ def test_data_path_gives_the_settled_delays_and_the_run_shifts():
     assert found["run_rise"] == pytest.approx([-50 * PS, -40 * PS, -30 * PS, -20 * PS, -10 * PS, 0.0], abs=1 * PS)
     assert found["run_fall"] == pytest.approx([-20 * PS, 0.0, 0.0, 0.0, 0.0, 0.0], abs=1 * PS)
     assert found["first_rise"] == pytest.approx(FIRST_RISE, abs=1 * PS)
+    for edge in ("rise", "fall"):
+        assert found["nodes"][edge] == pytest.approx([0.0, 600 * PS, 900 * PS, 2500 * PS], abs=1 * PS)
 
 
 def test_data_path_gives_the_slope_at_the_slicer_inputs():

@@ -5,11 +5,12 @@
 import json
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from benches import lane
 from benches.logic import checks
-from model import timing
+from model import measure, timing
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -82,3 +83,85 @@ def test_model_rows_pick_the_worst_case_in_either_order():
         assert first[key] == second[key]
     assert first["margin_early_ui"] == pytest.approx(first["case_early_margin_early_ui"])
     assert first["margin_late_ui"] == pytest.approx(first["case_late_margin_late_ui"])
+
+
+# ------------------------------------------------------------------------
+# Crossings node by node
+# ------------------------------------------------------------------------
+
+STEP_S = 1e-12
+
+
+def ramp_wave(t, times, start_level):
+    """+-1 with 20 ps ramps centred on the given times."""
+    points_t, points_v, level = [0.0], [start_level], start_level
+    for time in times:
+        points_t += [time - 10e-12, time + 10e-12]
+        points_v += [level, -level]
+        level = -level
+    points_t.append(t[-1])
+    points_v.append(level)
+    return np.interp(t, points_t, points_v)
+
+
+def lane_node_waves(bits, delays_ps, strobe_ps):
+    """DQ nodes crossing a known delay after each sent transition, rises 8 ps later than falls,
+    and strobe nodes a known delay after each driver edge."""
+    index, rise = measure.sent_transitions(bits)
+    stop = lane.BURST_START + (len(bits) + 8) * lane.UI
+    t = np.arange(0.0, stop, STEP_S)
+    waves = {"time": t}
+    for (node, (positive, negative)), delay in zip(lane.DATA_NODES.items(), delays_ps):
+        times = lane.BURST_START + index * lane.UI + (delay + np.where(rise, 8.0, 0.0)) * 1e-12
+        waves[positive], waves[negative] = ramp_wave(t, times, -1.0), np.zeros_like(t)
+    edges = lane.BURST_START + np.arange(len(bits)) * lane.UI
+    for (node, (positive, negative)), delay in zip(lane.STROBE_NODES.items(), strobe_ps):
+        waves[positive], waves[negative] = ramp_wave(t, edges + delay * 1e-12, -1.0), np.zeros_like(t)
+    return waves
+
+
+def test_node_figures_give_each_node_its_delay_and_the_rise_apart():
+    bits = [0] * 3 + [1] * 7 + [0] * 6 + [1, 0, 1, 1] + [0] * 12
+    waves = lane_node_waves(bits, [30.0, 250.0, 520.0, 1900.0], [20.0, 240.0, 500.0, 2600.0])
+    found = lane.node_figures(waves["time"], waves, bits)
+    assert found["data_pad_rise_ps"] == pytest.approx(38.0, abs=0.5)
+    assert found["data_pad_fall_ps"] == pytest.approx(30.0, abs=0.5)
+    assert found["data_slicer_rise_ps"] == pytest.approx(1908.0, abs=0.5)
+    assert found["data_converter_fall_ps"] == pytest.approx(520.0, abs=0.5)
+    assert found["strobe_pins_rise_ps"] == pytest.approx(2600.0, abs=0.5)
+    assert found["strobe_preamp_fall_ps"] == pytest.approx(240.0, abs=0.5)
+
+
+def test_settled_transitions_leave_out_the_first_and_short_runs():
+    bits = [0] * 3 + [1] * 7 + [0] * 6 + [1, 0, 1, 1] + [0] * 12
+    chosen = lane.settled_transitions(bits)
+    index, _ = measure.sent_transitions(bits)
+    assert index[chosen["fall"]].tolist() == [10]
+    assert index[chosen["rise"]].tolist() == [16]
+    with pytest.raises(lane.LaneError, match="no rise after a run of 6"):
+        lane.node_figures(*(lambda w: (w["time"], w))(lane_node_waves([0, 1, 0, 1] * 4, [30.0] * 4, [20.0] * 4)),
+                          [0, 1, 0, 1] * 4)
+
+
+def test_node_comparison_moves_the_last_nodes_to_the_lane_codes_with_the_right_sign():
+    blocks, _ = ideal()
+    blocks["data_nodes_ps"] = {"rise": [30.0, 250.0, 520.0, 1900.0], "fall": [30.0, 250.0, 520.0, 1900.0]}
+    blocks["strobe_nodes_ps"] = {"rise": [20.0, 240.0, 500.0, 2600.0], "fall": [20.0, 240.0, 500.0, 2600.0]}
+    blocks["strobe_mid_ps"] = {"rise": 2580.0, "fall": 2580.0}
+    blocks["strobe_rise_ps"] = [[2580.0 + 40.0 * (starve - 8) for _ in range(8)] for starve in range(16)]
+    blocks["strobe_fall_ps"] = blocks["strobe_rise_ps"]
+    blocks["slicer"].update({"clock_rise_20_80_ps": 80.0, "clock_fall_20_80_ps": 60.0})
+    figures = {f"data_{node}_{edge}_ps": value for edge in ("rise", "fall")
+               for node, value in zip(lane.DATA_NODES, [30.0, 250.0, 525.0, 1900.0])}
+    figures.update({f"strobe_{node}_{edge}_ps": value for edge in ("rise", "fall")
+                    for node, value in zip(lane.STROBE_NODES, [20.0, 240.0, 500.0, 2680.0])})
+    figures.update({"clock_pin_rise_20_80_ps": 100.0, "clock_pin_fall_20_80_ps": 60.0})
+    found = lane.node_comparison(blocks, figures, {"starve": 10, "dcd": 4, "deskew": 34})
+    # deskew 34 is 2 ps after code 32 in the ideal table, starve 10 is 80 ps after starve 8
+    assert found["model_data_slicer_rise_ps"] == pytest.approx(1902.0)
+    assert found["model_strobe_pins_fall_ps"] == pytest.approx(2680.0)
+    assert found["data_converter_rise_error_ps"] == pytest.approx(-5.0)
+    assert found["data_slicer_rise_step_error_ps"] == pytest.approx(7.0)
+    assert found["strobe_pins_rise_error_ps"] == pytest.approx(0.0)
+    assert found["clock_pin_rise_20_80_error_pct"] == pytest.approx(-20.0)
+    assert found["clock_pin_fall_20_80_error_pct"] == pytest.approx(0.0)

@@ -634,3 +634,27 @@ def test_transfer_allows_small_ripple_on_the_sweep():
     ripple = x + 0.5e-3 * np.sin(t / (50 * PS))
     grid = np.array([-0.15, 0.0, 0.15])
     assert transfer(t, ripple, 2 * ripple, 0, 10 * NS, grid) == pytest.approx(2 * grid, abs=1e-6)
+
+
+from model import measure  # noqa: E402
+
+
+def test_transition_times_of_known_ramps():
+    t = np.linspace(0, 4e-9, 4001)
+    # rise 0 to 1 V over 100 ps at 1 ns, fall over 200 ps at 3 ns
+    v = np.interp(t, [0, 1e-9, 1.1e-9, 3e-9, 3.2e-9, 4e-9], [0, 0, 1, 1, 0, 0])
+    rise = measure.transition_times(t, v, 0.2, 0.8, "rise")
+    fall = measure.transition_times(t, v, 0.2, 0.8, "fall")
+    assert rise == pytest.approx([60e-12], abs=0.1e-12)
+    assert fall == pytest.approx([120e-12], abs=0.1e-12)
+    with pytest.raises(measure.MeasureError, match="no full rise"):
+        measure.transition_times(t, v, 0.2, 0.8, "rise", after=2e-9)
+
+
+def test_transition_times_refuse_swapped_levels_and_a_missing_edge():
+    t = np.linspace(0, 1e-9, 101)
+    v = np.interp(t, [0, 0.5e-9, 0.6e-9], [0, 0, 0.5])
+    with pytest.raises(measure.MeasureError, match="rise from low to high"):
+        measure.transition_times(t, v, 0.8, 0.2, "rise")
+    with pytest.raises(measure.MeasureError, match="no full rise"):
+        measure.transition_times(t, v, 0.2, 0.8, "rise")

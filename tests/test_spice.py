@@ -73,3 +73,50 @@ def test_crossed_corners_cross_supply_temperature_and_passives():
     assert "mos_ff" in hot and ".temp 105" in hot and ".param vdd=1.14" in hot
     assert "res_wcs" in spice.header("ff_wcs") and "mos_ff" in spice.header("ff_wcs")
     assert "cap_bcs" in spice.header("ss_bcs") and "mos_ss" in spice.header("ss_bcs")
+
+
+# ------------------------------------------------------------------------
+# Reference run control
+# ------------------------------------------------------------------------
+
+DECK = ("title\nr1 a 0 1k\n.options method=gear trtol=9 klu\n.control\nset num_threads=1\n"
+        "tran 100p $&tstop 0 20p\nwrdata out.data v(a)\n.endc\n.end\n")
+
+
+def test_reference_control_halves_the_largest_step_and_tightens_the_limits():
+    deck = spice.reference_control(DECK)
+    assert "tran 100p $&tstop 0 10p\n" in deck
+    assert ".options method=gear klu\n" in deck
+    assert deck.index(".options trtol=1 reltol=0.0001\n") < deck.index(".control")
+    assert spice.largest_step(deck) == pytest.approx(10e-12)
+    assert spice.largest_step(DECK.replace("20p", "2.5e-11")) == pytest.approx(25e-12)
+
+
+def test_reference_control_refuses_a_deck_it_cannot_halve():
+    with pytest.raises(spice.SpiceError, match="states no largest step"):
+        spice.reference_control(DECK.replace(" 0 20p", ""))
+    with pytest.raises(spice.SpiceError, match="exactly one tran line"):
+        spice.reference_control(DECK.replace("wrdata", "tran 1p 2n 0 1p\nwrdata"))
+    with pytest.raises(spice.SpiceError, match="not a time"):
+        spice.reference_control(DECK.replace("0 20p", "0 twenty"))
+
+
+def test_run_control_follows_the_environment(monkeypatch):
+    monkeypatch.delenv("RUN_CONTROL", raising=False)
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    assert spice.run_control(DECK) == DECK
+    monkeypatch.setenv("RUN_CONTROL", "reference")
+    assert "0 10p" in spice.run_control(DECK)
+    monkeypatch.setenv("SIGNOFF_CORNER", "slow")
+    with pytest.raises(spice.SpiceError, match="under signoff"):
+        spice.run_control(DECK)
+    monkeypatch.delenv("SIGNOFF_CORNER")
+    monkeypatch.setenv("RUN_CONTROL", "loose")
+    with pytest.raises(spice.SpiceError, match="not own or reference"):
+        spice.run_control(DECK)
+
+
+def test_every_timing_deck_states_its_largest_step():
+    for name in ("block_strobe_path", "block_strobe_codes", "block_deskew_codes", "block_data_path",
+                 "block_preamp", "block_slicer", "deskew", "data_memory"):
+        assert spice.largest_step(open(f"benches/{name}.sp").read()) <= 20e-12

@@ -1,0 +1,263 @@
+# ------------------------------------------------------------------------
+# converge.py: run-control study of the timing decks
+# ------------------------------------------------------------------------
+
+import argparse
+import concurrent.futures
+import json
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from model import eye, spice  # noqa: E402
+
+PS        = 1e-12
+CONTROLS  = ("own", "reference")
+RELATIVE  = 1e-3
+FLOOR_PS  = 1.0
+COMPOSED  = 2.0
+FIFTH     = 0.2
+
+# Rows of the specification that a deck's figure is judged against, by (deck, figure)
+LIMITS = {("deskew", "step_max_ps"): ("max", 20.0), ("deskew", "range_ps"): ("min", 400.0),
+          ("deskew", "step_min_ps"): ("min", 0.0)}
+
+
+class ConvergeError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------
+
+def commands(corner, codes, extracted):
+    """{deck: argument list} of every timing deck's run at a corner, by deck."""
+    python = sys.executable
+    preamp = ["--extracted", str(extracted)] if extracted else []
+    return {"blocks": [python, "-m", "model.blocks", "--corner", corner, *preamp],
+            "lane": [python, "benches/lane.py", "--corner", corner, "--codes", codes, *preamp],
+            "deskew": [python, "-m", "model.spice", "benches/deskew.sp", "--corner", corner],
+            "data_memory": [python, "-m", "model.spice", "benches/data_memory.sp", "--corner", corner]}
+
+
+def run_one(deck, command, control, folder):
+    """One deck at one control; its printed figures go to DECK_CONTROL.txt beside its run folder."""
+    where = folder / f"{deck}_{control}"
+    environment = dict(os.environ, RUN_CONTROL=control)
+    environment.pop("SIGNOFF_CORNER", None)
+    with open(folder / f"{deck}_{control}.txt", "w") as out:
+        status = subprocess.run([*command, "--dir", str(where)], cwd=ROOT, env=environment, stdout=out,
+                                stderr=subprocess.STDOUT).returncode
+    return deck, control, status
+
+
+def run_all(corner, codes, extracted, folder, decks, jobs):
+    folder.mkdir(parents=True, exist_ok=True)
+    found = commands(corner, codes, extracted)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        running = [pool.submit(run_one, deck, found[deck], control, folder) for deck in decks for control in CONTROLS]
+        results = [future.result() for future in running]
+    failed = [f"{deck} at {control} control (exit {status})" for deck, control, status in results if status]
+    if failed:
+        raise ConvergeError(f"runs failed: {', '.join(failed)}; see their .txt files in {folder}")
+
+
+# ------------------------------------------------------------------------
+# Figures of each deck
+# ------------------------------------------------------------------------
+
+def printed(path):
+    """Every 'name = number' line a run printed."""
+    if not path.is_file():
+        raise ConvergeError(f"no output at {path}")
+    return spice.values(path.read_text())
+
+
+def deskew_codes(log):
+    """{code: (rise, fall)} from the deskew bench's 'code k rise r fall f' lines."""
+    found = {int(match[1]): (float(match[2]), float(match[3]))
+             for match in re.finditer(rf"code ({spice.NUMBER}) rise ({spice.NUMBER}) fall ({spice.NUMBER})", log)}
+    if len(found) != 64:
+        raise ConvergeError(f"the deskew log holds {len(found)} codes, not 64")
+    return found
+
+
+def block_figures(blocks):
+    """(name, value, absolute) of every timing figure of a block file, in ps. Absolute figures
+    are delays from an edge, so their tolerance scales with them; the rest are differences."""
+    found = []
+    for edge in ("rise", "fall"):
+        middle = blocks["strobe_mid_ps"][edge]
+        found.append((f"strobe_mid_{edge}", middle, True))
+        table = np.array(blocks[f"strobe_{edge}_ps"])
+        for starve in range(table.shape[0]):
+            for dcd in range(table.shape[1]):
+                found.append((f"strobe_{edge}_s{starve}_d{dcd}_shift", table[starve, dcd] - middle, False))
+        for index, value in enumerate(blocks["strobe_first_ps"][edge]):
+            found.append((f"strobe_first{index + 1}_{edge}", value, False))
+        for index, value in enumerate(blocks["strobe_nodes_ps"][edge]):
+            found.append((f"strobe_node{index}_{edge}", value, True))
+        data = np.array(blocks[f"data_{edge}_ps"])
+        found.append((f"data_{edge}_c32", data[32], True))
+        found += [(f"data_{edge}_c{code}_shift", data[code] - data[32], False) for code in range(64)]
+        for index, value in enumerate(blocks["data_nodes_ps"][edge]):
+            found.append((f"data_node{index}_{edge}", value, True))
+    for place in ("pad", "pins"):
+        for index, value in enumerate(blocks[f"strobe_high_{place}_first_ps"]):
+            found.append((f"strobe_high_{place}_first{index + 1}", value, True))
+    for entry in blocks["data_memory"]:
+        for edge in ("rise", "fall"):
+            found += [(f"run{run + 1}_{edge}_c{entry['code']}", value, False)
+                      for run, value in enumerate(entry[f"run_{edge}_ps"])]
+        found.append((f"first_rise_c{entry['code']}", entry["first_rise_ps"], False))
+    for key in ("sampling_offset_ps", "aperture_ps", "clk_to_q_ps", "clock_rise_20_80_ps", "clock_fall_20_80_ps"):
+        found.append((f"slicer_{key}", blocks["slicer"][key], True))
+    return found
+
+
+def composed(blocks, codes):
+    """The model's strobe position, eye width and margins at the codes, in ps."""
+    starve, dcd, deskew = codes
+    position = eye.strobe_position_ps(blocks, starve, dcd, deskew)
+    margins = eye.margins(blocks, [0.0] * 8, starve, dcd, [deskew] * 8)
+    ui = blocks["ui_ps"]
+    return [("model_strobe_rise", position["rise_ps"]), ("model_strobe_fall", position["fall_ps"]),
+            ("model_eye_width", position["width_ps"]),
+            ("model_margin_early", margins["margin_early_ui"] * ui), ("model_margin_late", margins["margin_late_ui"] * ui)]
+
+
+LANE_TIMING = re.compile(r"^(strobe_(pads|pins)_.*_ps|slicer_eye_.*_ps|slicer_first_rise_ps|strobe_high_.*_ps|"
+                         r"clock_pin_.*_ps|data_.*_(rise|fall)_ps|strobe_(pad|preamp|converter|pins)_(rise|fall)_ps)$")
+LANE_ABSOLUTE = re.compile(r"^(.*_settled_ps|slicer_eye_centre_ps|strobe_high_.*_ps|"
+                           r"data_(pad|preamp|converter|slicer)_(rise|fall)_ps|"
+                           r"strobe_(pad|preamp|converter|pins)_(rise|fall)_ps)$")
+LANE_COMPOSED = ("strobe_position_rise_ps", "strobe_position_fall_ps")
+
+
+# ------------------------------------------------------------------------
+# Judging
+# ------------------------------------------------------------------------
+
+def tolerance(reference, absolute, limit=None):
+    """Allowed difference of a timing figure from its reference: 1 ps or 0.1% of an absolute
+    delay, whichever is larger, and no more than a fifth of the reference's distance to its limit."""
+    allowed = max(FLOOR_PS, RELATIVE * abs(reference)) if absolute else FLOOR_PS
+    if limit:
+        allowed = min(allowed, FIFTH * abs(reference - limit[1]))
+    return allowed
+
+
+def judge(rows):
+    """rows of (deck, name, own, reference, allowed): each with its difference, and the worst
+    row of each deck by its share of the allowance."""
+    judged = []
+    for deck, name, own, reference, allowed in rows:
+        difference = own - reference
+        judged.append({"deck": deck, "figure": name, "own": own, "reference": reference,
+                       "difference": difference, "allowed": allowed, "pass": abs(difference) <= allowed})
+    return judged
+
+
+def compare(folder, codes):
+    """Every timing figure of every deck that ran in folder at both controls."""
+    rows = []
+    blocks = {}
+    for control in CONTROLS:
+        path = folder / f"blocks_{control}" / "blocks.json"
+        if path.is_file():
+            blocks[control] = eye.load_blocks(path)
+    if len(blocks) == 2:
+        own, reference = (dict((name, (value, absolute)) for name, value, absolute in block_figures(blocks[control]))
+                          for control in CONTROLS)
+        for name, (value, absolute) in reference.items():
+            rows.append(("blocks", name, own[name][0], value, tolerance(value, absolute)))
+        own, reference = (dict(composed(blocks[control], codes)) for control in CONTROLS)
+        rows += [("model", name, own[name], value, COMPOSED) for name, value in reference.items()]
+
+    lane = [folder / f"lane_{control}.txt" for control in CONTROLS]
+    if all(path.is_file() for path in lane):
+        own, reference = (printed(path) for path in lane)
+        for name, value in reference.items():
+            if LANE_TIMING.match(name):
+                rows.append(("lane", name, own[name], value, tolerance(value, bool(LANE_ABSOLUTE.match(name)))))
+            elif name in LANE_COMPOSED:
+                rows.append(("lane", name, own[name], value, COMPOSED))
+
+    logs = [folder / f"deskew_{control}" / "deskew.log" for control in CONTROLS]
+    if all(path.is_file() for path in logs):
+        own, reference = (deskew_codes(path.read_text()) for path in logs)
+        for code in range(64):
+            for index, edge in enumerate(("rise", "fall")):
+                rows.append(("deskew", f"code{code}_{edge}", own[code][index], reference[code][index],
+                             tolerance(reference[code][index], True)))
+        own, reference = (printed(folder / f"deskew_{control}.txt") for control in CONTROLS)
+        for name in ("step_max_ps", "step_min_ps", "range_ps", "rise_fall_max_ps"):
+            rows.append(("deskew", name, own[name], reference[name],
+                         tolerance(reference[name], name == "range_ps", LIMITS.get(("deskew", name)))))
+
+    outputs = [folder / f"data_memory_{control}.txt" for control in CONTROLS]
+    if all(path.is_file() for path in outputs):
+        own, reference = (printed(path) for path in outputs)
+        for name, value in reference.items():
+            if name.endswith("_ps"):
+                rows.append(("data_memory", name, own[name], value, tolerance(value, name.endswith("delay_ps"))))
+    if not rows:
+        raise ConvergeError(f"no deck in {folder} ran at both controls")
+    return judge(rows)
+
+
+def report(judged):
+    """Worst figure of each deck, every failing figure, and the verdict."""
+    lines = [f"{'deck':<12} {'figure':<34} {'own':>10} {'reference':>10} {'difference':>10} {'allowed':>8}"]
+    decks = sorted({row["deck"] for row in judged})
+    for deck in decks:
+        rows = [row for row in judged if row["deck"] == deck]
+        worst = max(rows, key=lambda row: abs(row["difference"]) / row["allowed"])
+        shown = [worst] + [row for row in rows if not row["pass"] and row is not worst]
+        for row in shown:
+            lines.append(f"{deck:<12} {row['figure']:<34} {row['own']:>10.2f} {row['reference']:>10.2f} "
+                         f"{row['difference']:>+10.2f} {row['allowed']:>8.2f}{'' if row['pass'] else '  FAIL'}")
+        lines.append(f"{deck:<12} {len(rows)} figures, {sum(not row['pass'] for row in rows)} outside their allowance")
+    return "\n".join(lines)
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="Each timing deck at its own control and at the reference")
+    parser.add_argument("--corner", default="slow")
+    parser.add_argument("--dir", default=str(ROOT / "build" / "converge"))
+    parser.add_argument("--codes", default="9,7,31", help="starve,dcd,deskew of the lane deck and the model figures")
+    parser.add_argument("--extracted", help="extracted preamp netlist")
+    parser.add_argument("--decks", default="blocks,lane,deskew,data_memory")
+    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--compare-only", action="store_true", help="judge the runs already in --dir")
+    args = parser.parse_args(argv)
+    folder = Path(args.dir).resolve()
+    decks = [deck for deck in args.decks.split(",") if deck]
+    unknown = set(decks) - set(commands(args.corner, args.codes, None))
+    if unknown:
+        raise ConvergeError(f"unknown decks {', '.join(sorted(unknown))}")
+    codes = tuple(int(word) for word in args.codes.split(","))
+    if not args.compare_only:
+        run_all(args.corner, args.codes, args.extracted, folder, decks, args.jobs)
+    judged = compare(folder, codes)
+    (folder / "converge.json").write_text(json.dumps(judged, indent=1) + "\n")
+    print(report(judged))
+    failed = sum(not row["pass"] for row in judged)
+    print(f"converged = {int(failed == 0)}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except (ConvergeError, eye.EyeError, eye.BlockFileError, spice.SpiceError) as error:
+        sys.exit(f"converge: {error}")
