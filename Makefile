@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS    ?= $(shell nproc)
 
 .PHONY: lane lane-slow lane-fast lane-corners model slow-eye crossed-strobe crossed-data check test pending signoff tables channel benches plots clean \
-        lint synth logic logic-plot layout
+        lint synth logic logic-plot layout extract converge
 
 # ------------------------------------------------------------------------
 # Environment
@@ -27,9 +27,12 @@ $(PYTHON): requirements.txt
 # Main job
 # ------------------------------------------------------------------------
 
-lane: $(PYTHON)
+# The lane and the model simulate the extracted DQ preamp, as the sign-off run does.
+EXTRACTED := build/extracted/rx_preamp.spice
+
+lane: $(PYTHON) $(EXTRACTED)
 	mkdir -p $(RUNS)
-	$(PYTHON) benches/lane.py --corner $(CORNER) --dir $(RUNS)/lane_$(CORNER) | tee $(RUNS)/lane_$(CORNER).txt
+	$(PYTHON) benches/lane.py --corner $(CORNER) --extracted $(EXTRACTED) --dir $(RUNS)/lane_$(CORNER) | tee $(RUNS)/lane_$(CORNER).txt
 
 lane-slow:
 	$(MAKE) lane CORNER=slow
@@ -39,13 +42,22 @@ lane-fast:
 
 lane-corners: lane lane-slow lane-fast
 
-model: $(PYTHON)
+model: $(PYTHON) $(EXTRACTED)
 	mkdir -p $(RUNS)
-	$(PYTHON) benches/lane.py --mode model --corner $(CORNER) --dir $(RUNS)/model_$(CORNER) | tee $(RUNS)/model_$(CORNER).txt
+	$(PYTHON) benches/lane.py --mode model --corner $(CORNER) --extracted $(EXTRACTED) --dir $(RUNS)/model_$(CORNER) | tee $(RUNS)/model_$(CORNER).txt
 
-slow-eye: $(PYTHON)
+slow-eye: $(PYTHON) $(EXTRACTED)
 	mkdir -p $(RUNS) doc/plots
-	$(PYTHON) benches/lane.py --corner slow --dir $(RUNS)/lane_slow --eye-plot doc/plots/slow_eye.png | tee $(RUNS)/lane_slow.txt
+	$(PYTHON) benches/lane.py --corner slow --extracted $(EXTRACTED) --dir $(RUNS)/lane_slow --eye-plot doc/plots/slow_eye.png | tee $(RUNS)/lane_slow.txt
+
+# Every timing deck at its own run control and at the reference (half the largest step, trtol 1,
+# reltol 1e-4) at slow, at the codes the slow lane trains to
+CONVERGE_CODES ?= 9,7,31
+
+converge: $(PYTHON) $(EXTRACTED)
+	mkdir -p $(RUNS)
+	$(PYTHON) -m model.converge --corner slow --codes $(CONVERGE_CODES) --extracted $(EXTRACTED) --dir $(RUNS)/converge \
+	  --jobs 4 | tee $(RUNS)/converge.txt
 
 # ------------------------------------------------------------------------
 # Tests and sign-off, as CI runs them
@@ -76,6 +88,11 @@ channel: $(PYTHON)
 	$(PYTHON) model/channel.py --spice build/channel/channel.sp --touchstone build/channel/channel.s6p --plot doc/plots/channel_loss.png
 
 layout: build/gds/rx_preamp.gds
+
+extract: $(EXTRACTED)
+
+$(EXTRACTED): build/gds/rx_preamp.gds
+	signoff extract signoff/lane.toml rx_preamp --to build/extracted
 
 build/gds/rx_preamp.gds: layout/rx_preamp.py $(PYTHON)
 	$(PYTHON) layout/rx_preamp.py

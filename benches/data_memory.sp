@@ -103,6 +103,10 @@ tran 2p 44000p 0 10p
 let failures = 0
 let shift_max = 0
 
+* Crossings are counted from 1 ns before the first pad edge, because the
+* power-down case's outputs cross while its bias restarts.
+let counted = lead + 11e-9
+
 * c32 comes last, so its measures are still set for the figures below
 foreach case c0 c31 c63 pd c32
   let v_pre = v(x{$case}.dq_pp) - v(x{$case}.dq_pn)
@@ -124,22 +128,22 @@ foreach case c0 c31 c63 pd c32
   let slc_f1 = -1
   let slc_f2 = -1
   let slc_f7 = -1
-  meas tran pre_r1 when v_pre=0 rise=1
-  meas tran pre_r2 when v_pre=0 rise=2
-  meas tran pre_r3 when v_pre=0 rise=3
-  meas tran pre_f1 when v_pre=0 fall=1
-  meas tran pre_f2 when v_pre=0 fall=2
-  meas tran pre_f7 when v_pre=0 fall=7
-  meas tran lc_r1 when v_lc=0 rise=1
-  meas tran lc_r2 when v_lc=0 rise=2
-  meas tran lc_f1 when v_lc=0 fall=1
-  meas tran lc_f2 when v_lc=0 fall=2
-  meas tran slc_r1 when v_slc=0 rise=1
-  meas tran slc_r2 when v_slc=0 rise=2
-  meas tran slc_r3 when v_slc=0 rise=3
-  meas tran slc_f1 when v_slc=0 fall=1
-  meas tran slc_f2 when v_slc=0 fall=2
-  meas tran slc_f7 when v_slc=0 fall=7
+  meas tran pre_r1 when v_pre=0 rise=1 td=$&counted
+  meas tran pre_r2 when v_pre=0 rise=2 td=$&counted
+  meas tran pre_r3 when v_pre=0 rise=3 td=$&counted
+  meas tran pre_f1 when v_pre=0 fall=1 td=$&counted
+  meas tran pre_f2 when v_pre=0 fall=2 td=$&counted
+  meas tran pre_f7 when v_pre=0 fall=7 td=$&counted
+  meas tran lc_r1 when v_lc=0 rise=1 td=$&counted
+  meas tran lc_r2 when v_lc=0 rise=2 td=$&counted
+  meas tran lc_f1 when v_lc=0 fall=1 td=$&counted
+  meas tran lc_f2 when v_lc=0 fall=2 td=$&counted
+  meas tran slc_r1 when v_slc=0 rise=1 td=$&counted
+  meas tran slc_r2 when v_slc=0 rise=2 td=$&counted
+  meas tran slc_r3 when v_slc=0 rise=3 td=$&counted
+  meas tran slc_f1 when v_slc=0 fall=1 td=$&counted
+  meas tran slc_f2 when v_slc=0 fall=2 td=$&counted
+  meas tran slc_f7 when v_slc=0 fall=7 td=$&counted
 
 * Each counted edge must follow its own pad edge (rises at 12.0, 15.5
 * and 16.5 ns after lead, falls at 12.5, 16.0 and 29.0 ns), within 1 ns

@@ -173,7 +173,7 @@ DATA_NODES   = {"pad": ("v(dq_pad)", "v(vref)"), "preamp": ("v(xlane.xdq.dq_pp)"
                 "slicer": ("v(xlane.xdq.dq_d)", "v(xlane.xdq.dq_db)")}
 STROBE_NODES = {"pad": ("v(dqs_pad_t)", "v(dqs_pad_c)"), "preamp": ("v(xlane.xdqs.dqs_pp)", "v(xlane.xdqs.dqs_pn)"),
                 "converter": ("v(xlane.xdqs.dqs_cm)", "v(xlane.xdqs.dqs_cmb)"), "pins": ("v(xlane.clk)", "v(xlane.clkb)")}
-SETTLED_RUN  = 6
+SETTLED_RUN  = runs.NODE_RUNS
 
 
 def lane_vectors():
@@ -193,8 +193,8 @@ def settled_transitions(bits):
 
 
 def node_figures(t, waves, bits):
-    """Mean crossing of each node against the driver edge, for data edges after runs of six and
-    for the settled strobe cycles, rise and fall apart."""
+    """Mean crossing of each node against the driver edge, for data edges after runs of five or
+    more and for the settled strobe cycles, rise and fall apart."""
     figures = {}
     chosen = settled_transitions(bits)
     for node, (positive, negative) in DATA_NODES.items():

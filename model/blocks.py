@@ -544,6 +544,9 @@ def deskew_table(measured):
 RUN_BITS   = ([0] * 6 + [1] + [0] + [1] * 2 + [0] * 2 + [1] * 3 + [0] * 3 + [1] * 4 + [0] * 4
               + [1] * 5 + [0] * 5 + [1] * 6 + [0] * 6 + [1] + [0] * 4)
 RUNS       = 6
+# The crossings node by node are taken after runs of five or more, because in the lane's PRBS7
+# burst the only rise after six zeros is the first one after the idle.
+NODE_RUNS  = 5
 
 # The data path's memory depends on the deskew code. The block runs take it at mid code, with the
 # fixed delay, and a check run after training takes it again at the trained code.
@@ -620,7 +623,8 @@ def data_path(waves):
         settled = np.array([bit in settled_bits[edge] for bit, _ in transitions])
         found[edge] = float(np.mean((arrived - launched)[settled]))
         sent = BURST_START + np.array([bit for bit, _ in transitions]) * UI
-        found["nodes"][edge] = [float(np.mean((times - sent)[settled])) for times in crossings]
+        long = (runs >= NODE_RUNS) & ~first
+        found["nodes"][edge] = [float(np.mean((times - sent)[long])) for times in crossings]
         slopes += list(np.abs(np.interp(arrived[settled], t, np.gradient(slicer, t))))
         after = arrived - middle
         reference = float(np.mean(after[settled]))

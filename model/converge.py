@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from model import eye, spice  # noqa: E402
+from model import blocks, eye, spice  # noqa: E402
 
 PS        = 1e-12
 CONTROLS  = ("own", "reference")
@@ -91,36 +91,49 @@ def deskew_codes(log):
     return found
 
 
-def block_figures(blocks):
-    """(name, value, absolute) of every timing figure of a block file, in ps. Absolute figures
-    are delays from an edge, so their tolerance scales with them; the rest are differences."""
+def run_waves(folder, bench):
+    """Waves of one block run from its run folder."""
+    _, _, data_name, vectors = blocks.deck_parts(blocks.BENCHES / bench.deck)
+    return blocks.read_waves(Path(folder) / bench.name / data_name, vectors, bench.name, Path(folder) / bench.name)
+
+
+def deck_figures(bench, waves, plan, vdd):
+    """(name, value in ps, absolute) of every timing figure of one block run. Absolute figures are
+    delays from an edge, so their tolerance scales with them; the rest are differences."""
     found = []
-    for edge in ("rise", "fall"):
-        middle = blocks["strobe_mid_ps"][edge]
-        found.append((f"strobe_mid_{edge}", middle, True))
-        table = np.array(blocks[f"strobe_{edge}_ps"])
-        for starve in range(table.shape[0]):
-            for dcd in range(table.shape[1]):
-                found.append((f"strobe_{edge}_s{starve}_d{dcd}_shift", table[starve, dcd] - middle, False))
-        for index, value in enumerate(blocks["strobe_first_ps"][edge]):
-            found.append((f"strobe_first{index + 1}_{edge}", value, False))
-        for index, value in enumerate(blocks["strobe_nodes_ps"][edge]):
-            found.append((f"strobe_node{index}_{edge}", value, True))
-        data = np.array(blocks[f"data_{edge}_ps"])
-        found.append((f"data_{edge}_c32", data[32], True))
-        found += [(f"data_{edge}_c{code}_shift", data[code] - data[32], False) for code in range(64)]
-        for index, value in enumerate(blocks["data_nodes_ps"][edge]):
-            found.append((f"data_node{index}_{edge}", value, True))
-    for place in ("pad", "pins"):
-        for index, value in enumerate(blocks[f"strobe_high_{place}_first_ps"]):
-            found.append((f"strobe_high_{place}_first{index + 1}", value, True))
-    for entry in blocks["data_memory"]:
+    if bench.name == "strobe_path":
+        path = blocks.strobe_path(waves)
         for edge in ("rise", "fall"):
-            found += [(f"run{run + 1}_{edge}_c{entry['code']}", value, False)
-                      for run, value in enumerate(entry[f"run_{edge}_ps"])]
-        found.append((f"first_rise_c{entry['code']}", entry["first_rise_ps"], False))
-    for key in ("sampling_offset_ps", "aperture_ps", "clk_to_q_ps", "clock_rise_20_80_ps", "clock_fall_20_80_ps"):
-        found.append((f"slicer_{key}", blocks["slicer"][key], True))
+            found.append((f"settled_{edge}", path[edge]["settled"] / PS, True))
+            found += [(f"first{index + 1}_{edge}", value / PS, False) for index, value in enumerate(path[edge]["first"])]
+            found += [(f"node{index}_{edge}", value / PS, True) for index, value in enumerate(path["nodes"][edge])]
+        for place in ("high_pad", "high_pins"):
+            found += [(f"{place}{index + 1}", value / PS, True) for index, value in enumerate(path[place])]
+    elif bench.name == "strobe_codes":
+        shifts = blocks.strobe_codes(waves, plan)
+        for edge, table in shifts.items():
+            found += [(f"{edge}_s{starve}_d{dcd}", value / PS, False) for (starve, dcd), value in table.items()]
+    elif bench.name.startswith("deskew_codes"):
+        codes = blocks.deskew_runs()[int(bench.name.removeprefix("deskew_codes"))]
+        for edge, table in blocks.deskew_delays(waves, codes).items():
+            found += [(f"{edge}_c{code}", value / PS, True) for code, value in table.items()]
+    elif bench.name.startswith("data_path"):
+        data = blocks.data_path(waves)
+        for edge in ("rise", "fall"):
+            found.append((edge, data[edge] / PS, True))
+            found += [(f"node{index}_{edge}", value / PS, True) for index, value in enumerate(data["nodes"][edge])]
+            found += [(f"run{run + 1}_{edge}", value / PS, False) for run, value in enumerate(data[f"run_{edge}"])]
+        found.append(("first_rise", data["first_rise"] / PS, False))
+    elif bench.name == "preamp":
+        step = blocks.preamp(waves)["step_mv"]
+        half = np.flatnonzero(np.asarray(step) >= 0.5 * max(step))[0]
+        found.append(("step_half_time", half * blocks.STEP_DT / PS, False))
+    elif bench.name == "slicer":
+        slicer = blocks.slicer(waves, vdd)
+        found += [(key, slicer[key], key != "aperture_ps") for key in
+                  ("sampling_offset_ps", "aperture_ps", "clk_to_q_ps", "clock_rise_20_80_ps", "clock_fall_20_80_ps")]
+    else:
+        raise ConvergeError(f"no figures for block run {bench.name}")
     return found
 
 
@@ -162,25 +175,26 @@ def judge(rows):
     judged = []
     for deck, name, own, reference, allowed in rows:
         difference = own - reference
-        judged.append({"deck": deck, "figure": name, "own": own, "reference": reference,
-                       "difference": difference, "allowed": allowed, "pass": abs(difference) <= allowed})
+        judged.append({"deck": deck, "figure": name, "own": float(own), "reference": float(reference),
+                       "difference": float(difference), "allowed": float(allowed),
+                       "pass": bool(abs(difference) <= allowed)})
     return judged
 
 
-def compare(folder, codes):
+def compare(folder, codes, corner):
     """Every timing figure of every deck that ran in folder at both controls."""
     rows = []
-    blocks = {}
-    for control in CONTROLS:
-        path = folder / f"blocks_{control}" / "blocks.json"
-        if path.is_file():
-            blocks[control] = eye.load_blocks(path)
-    if len(blocks) == 2:
-        own, reference = (dict((name, (value, absolute)) for name, value, absolute in block_figures(blocks[control]))
-                          for control in CONTROLS)
-        for name, (value, absolute) in reference.items():
-            rows.append(("blocks", name, own[name][0], value, tolerance(value, absolute)))
-        own, reference = (dict(composed(blocks[control], codes)) for control in CONTROLS)
+    files = [folder / f"blocks_{control}" / "blocks.json" for control in CONTROLS]
+    if all(path.is_file() for path in files):
+        values = spice.corner_values(corner)
+        benches, plan = blocks.benches(values)
+        for bench in benches:
+            own, reference = (deck_figures(bench, run_waves(folder / f"blocks_{control}", bench), plan, values["vdd"])
+                              for control in CONTROLS)
+            own = {name: value for name, value, _ in own}
+            for name, value, absolute in reference:
+                rows.append((bench.name, name, own[name], value, tolerance(value, absolute)))
+        own, reference = (dict(composed(eye.load_blocks(path), codes)) for path in files)
         rows += [("model", name, own[name], value, COMPOSED) for name, value in reference.items()]
 
     lane = [folder / f"lane_{control}.txt" for control in CONTROLS]
@@ -248,7 +262,7 @@ def main(argv):
     codes = tuple(int(word) for word in args.codes.split(","))
     if not args.compare_only:
         run_all(args.corner, args.codes, args.extracted, folder, decks, args.jobs)
-    judged = compare(folder, codes)
+    judged = compare(folder, codes, args.corner)
     (folder / "converge.json").write_text(json.dumps(judged, indent=1) + "\n")
     print(report(judged))
     failed = sum(not row["pass"] for row in judged)

@@ -238,22 +238,42 @@ def largest_step(deck):
     return seconds(words[3])
 
 
-def reference_control(deck):
-    """The deck at the reference control: largest step halved, trtol 1, reltol 1e-4."""
-    step = largest_step(deck)
+def controlled(deck, trtol, reltol, step, method=None):
+    """The deck at a truncation limit, a relative tolerance and a largest step, and at an
+    integration method if one is given."""
+    largest_step(deck)
 
-    def halved(match):
+    def stepped(match):
         words = match[2].split()
-        words[3] = f"{step / 2 / 1e-12:.6g}p"
+        words[3] = f"{step / 1e-12:.6g}p"
         return f"{match[1]} {' '.join(words)}"
 
-    deck = TRAN.sub(halved, deck)
-    deck = OPTIONS.sub(lambda match: re.sub(r"(?i)\s(trtol|reltol)\s*=\s*\S+", "", match[0]), deck)
-    options = f".options trtol={REFERENCE_TRTOL} reltol={REFERENCE_RELTOL:g}\n"
+    deck = TRAN.sub(stepped, deck)
+    names = "trtol|reltol|method" if method else "trtol|reltol"
+    deck = OPTIONS.sub(lambda match: re.sub(rf"(?i)\s({names})\s*=\s*\S+", "", match[0]), deck)
+    options = f".options trtol={trtol:g} reltol={reltol:g}{f' method={method}' if method else ''}\n"
     found = [match.start() for match in re.finditer(r"(?im)^[ \t]*\.(control|end)\b", deck)]
     if not found:
-        raise SpiceError("the deck has neither .control nor .end to put the reference options ahead of")
+        raise SpiceError("the deck has neither .control nor .end to put the run control ahead of")
     return deck[:found[0]] + options + deck[found[0]:]
+
+
+def reference_control(deck):
+    """The deck at the reference control: largest step halved, trtol 1, reltol 1e-4."""
+    return controlled(deck, REFERENCE_TRTOL, REFERENCE_RELTOL, largest_step(deck) / 2)
+
+
+def trial_control(text):
+    """(trtol, reltol, step, method) of a control written as trtol=1,reltol=1e-4,step=20p with an
+    optional method=gear or method=trap."""
+    try:
+        found = dict(item.split("=") for item in text.split(","))
+        if not {"trtol", "reltol", "step"} <= set(found) <= {"trtol", "reltol", "step", "method"} \
+                or found.get("method", "gear") not in ("gear", "trap"):
+            raise ValueError
+        return float(found["trtol"]), float(found["reltol"]), seconds(found["step"]), found.get("method")
+    except (ValueError, SpiceError):
+        raise SpiceError(f"RUN_CONTROL '{text}' is not own, reference or trtol=T,reltol=R,step=S") from None
 
 
 def run_control(deck):
@@ -261,11 +281,10 @@ def run_control(deck):
     control = os.environ.get("RUN_CONTROL", "own")
     if control == "own":
         return deck
-    if control != "reference":
-        raise SpiceError(f"RUN_CONTROL is '{control}', not own or reference")
+    trial = None if control == "reference" else trial_control(control)
     if os.environ.get("SIGNOFF_CORNER"):
-        raise SpiceError("RUN_CONTROL=reference is for the convergence study; under signoff every deck runs at its own control")
-    return reference_control(deck)
+        raise SpiceError("RUN_CONTROL is for the convergence study; under signoff every deck runs at its own control")
+    return reference_control(deck) if trial is None else controlled(deck, *trial)
 
 
 def run(deck, folder, name="run"):
@@ -324,9 +343,10 @@ def main(argv):
     stand_ins = [word for word in options.get("--stand-in", "").split(",") if word]
     cells = "".join(f".include {path}\n" for path in cell_files(body, stand_ins))
     deck = f"{title}\n{header(name)}{cells}{body}"
-    log = run(deck, folder, deck_path.stem)
+    log, seconds = execute(deck, folder, deck_path.stem)
     for key, value in values(log).items():
         print(f"{key} = {value:.6g}")
+    print(f"ngspice_cpu_seconds = {seconds:.6g}")
 
 
 if __name__ == "__main__":

@@ -400,8 +400,9 @@ def test_data_path_gives_the_settled_delays_and_the_run_shifts():
     assert found["run_rise"] == pytest.approx([-50 * PS, -40 * PS, -30 * PS, -20 * PS, -10 * PS, 0.0], abs=1 * PS)
     assert found["run_fall"] == pytest.approx([-20 * PS, 0.0, 0.0, 0.0, 0.0, 0.0], abs=1 * PS)
     assert found["first_rise"] == pytest.approx(FIRST_RISE, abs=1 * PS)
-    for edge in ("rise", "fall"):
-        assert found["nodes"][edge] == pytest.approx([0.0, 600 * PS, 900 * PS, 2500 * PS], abs=1 * PS)
+    # nodes after runs of five and six: a rise after five zeros comes 10 ps early
+    assert found["nodes"]["rise"] == pytest.approx([0.0, 600 * PS, 900 * PS, 2495 * PS], abs=1 * PS)
+    assert found["nodes"]["fall"] == pytest.approx([0.0, 600 * PS, 900 * PS, 2500 * PS], abs=1 * PS)
 
 
 def test_data_path_gives_the_slope_at_the_slicer_inputs():

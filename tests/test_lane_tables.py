@@ -138,7 +138,7 @@ def test_settled_transitions_leave_out_the_first_and_short_runs():
     index, _ = measure.sent_transitions(bits)
     assert index[chosen["fall"]].tolist() == [10]
     assert index[chosen["rise"]].tolist() == [16]
-    with pytest.raises(lane.LaneError, match="no rise after a run of 6"):
+    with pytest.raises(lane.LaneError, match="no rise after a run of 5"):
         lane.node_figures(*(lambda w: (w["time"], w))(lane_node_waves([0, 1, 0, 1] * 4, [30.0] * 4, [20.0] * 4)),
                           [0, 1, 0, 1] * 4)
 

@@ -111,9 +111,16 @@ def test_run_control_follows_the_environment(monkeypatch):
     with pytest.raises(spice.SpiceError, match="under signoff"):
         spice.run_control(DECK)
     monkeypatch.delenv("SIGNOFF_CORNER")
-    monkeypatch.setenv("RUN_CONTROL", "loose")
-    with pytest.raises(spice.SpiceError, match="not own or reference"):
-        spice.run_control(DECK)
+    monkeypatch.setenv("RUN_CONTROL", "trtol=3,reltol=2e-4,step=40p")
+    deck = spice.run_control(DECK)
+    assert "tran 100p $&tstop 0 40p\n" in deck and ".options trtol=3 reltol=0.0002\n" in deck
+    monkeypatch.setenv("RUN_CONTROL", "trtol=1,reltol=1e-3,step=10p,method=trap")
+    deck = spice.run_control(DECK)
+    assert ".options method=gear" not in deck and ".options trtol=1 reltol=0.001 method=trap\n" in deck
+    for garbled in ("loose", "trtol=3,step=40p", "trtol=3,reltol=x,step=40p", "trtol=1,reltol=1e-3,step=10p,method=euler"):
+        monkeypatch.setenv("RUN_CONTROL", garbled)
+        with pytest.raises(spice.SpiceError, match="not own, reference or"):
+            spice.run_control(DECK)
 
 
 def test_every_timing_deck_states_its_largest_step():

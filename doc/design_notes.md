@@ -15,6 +15,7 @@ Each entry records a design failure met while building the lane, with its cause 
 | The start-up latch came up disarmed | kickb rose with the supply ramp | 13.5 fF of cap_cmim on kick and kickb |
 | The delay line's starve bias (pbias) settled 62 ns after the ramp | Thirty starve gates (about 0.9 pF) hung on a 20 µA diode | The reference is copied into a 40 µA sink diode and a 120 µA source diode in dqs_delay. pbias settles in 15.6 ns at tt and 21.3 ns at slow from the start of the ramp (16.3 ns after its end) |
 | At slow_cold the bias settles in 20.7 ns, and at ss_bcs the delay line's bias takes 20.8 ns, against 20 ns (`benches/bias.sp`, crossed corners) | The constant-gm core runs at 13.4 µA at slow_cold, so the mirror nodes charge slowly | Open. The block runs check that the receivers' bias pins are still before the first burst (30 ns) |
+| After pd was released the outputs took 29.1, 34.6 and 23.0 ns to come within 1% at tt, slow and fast (`benches/bias.sp`, commit a170338) | The latch came out of power-down disarmed. pd falling turned xms_invq on at the same moment as it released kick, so kickb rose and turned xms_hold off before kick was lifted, and the pd edge pulled kick to -0.18 V through the gates on it. The core was restarted only by the 0.2 µA pull-up | For about a nanosecond after pd falls, two series PMOS (gated by pd and by a copy of pd delayed on its fall through a slow inverter and 13.5 fF) pull kick up hard, so the latch is armed and the coupled edge is swamped. Restart 15.2, 17.1 and 13.4 ns at tt, slow and fast. The ramp start at slow went from 13.9 to 20.2 ns, within the 30 ns the block runs allow |
 
 ## 2 Receivers
 
