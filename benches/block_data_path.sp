@@ -96,17 +96,19 @@ xdq dq_pad vref code5 code4 code3 code2 code1 code0 clk clkb load
 * ------------------------------------------------------------------------
 * Run control
 * ------------------------------------------------------------------------
-* The lane run's truncation limit, so that the fixed delay carries the
-* lane's time-step error.
+* Trapezoidal integration at trtol=1 and a 10 ps largest step. At slow
+* (extracted preamp) every figure came within 0.4 ps of gear at a 5 ps
+* step and reltol=1e-4, where gear at a 10 ps step left the delay 2.5 ps
+* long and at a 20 ps step 7.5 ps long, mostly inside the deskew chain.
 
-.options method=gear trtol=1 klu
+.options method=trap trtol=1 klu
 .csparam tstop={tstop}
 
 .control
 set num_threads=1
 set wr_singlescale
 option numdgt=10
-tran 100p $&tstop 0 20p
+tran 100p $&tstop 0 10p
 wrdata data_path.data v(dq_pad) v(vref) v(xdq.dq_pp) v(xdq.dq_pn) v(xdq.dq_cm) v(xdq.dq_cmb)
 + v(xdq.dq_d) v(xdq.dq_db) v(ib_pre_dq)
 .endc

@@ -90,23 +90,17 @@ xslot7  src_t src_c clk_hi clk_lo in7 inb7 d7 db7 vdd deskew_slot code={code7}
 * ------------------------------------------------------------------------
 * Run control
 * ------------------------------------------------------------------------
-* A 10 ps largest step sets the accuracy. Against a run at a 2 ps largest
-* step and trtol=1 (fast, schematic, this deck at its two code sets), the
-* truncation limit alone (trtol=1, no largest step) left the delays 14 ps
-* long, the delays against code 32 up to 6.5 ps off and rise minus fall
-* 4.8 ps off; a 10 ps largest step at trtol=5 left 10, 3.3 and 0.2 ps, for
-* the same CPU (57 and 50 s against 55 and 50 s). A 5 ps step came within
-* 0.9 ps against code 32 and cost 85 to 89 s.
+* Trapezoidal integration at trtol=1 and a 10 ps largest step. At slow
+* every delay came within 0.22 ps of gear at a 5 ps step and reltol=1e-4,
+* where gear at a 10 ps step left the delays 4.7 ps long (3.9 ps with
+* reltol=1e-4) and 1.8 ps off against code 32.
 *
 * The operating point goes straight to source stepping. In the first of
 * the two runs at typical (schematic), direct iteration failed and gmin
 * stepping took 44 CPU seconds, where source stepping alone took 12 and
-* found the same point (every delay within 0.001 ps). With the earlier
-* deskew, whose open units left their plates floating, it found the same
-* point at every corner and cut the two runs at typical from 85 and 94 CPU
-* seconds to 41 and 48.
+* found the same point (every delay within 0.001 ps).
 
-.options method=gear trtol=1 klu noopiter gminsteps=0
+.options method=trap trtol=1 klu noopiter gminsteps=0
 .csparam tstop={tstop}
 
 .control

@@ -91,15 +91,17 @@ xdq dq_pad vref code5 code4 code3 code2 code1 code0 clk clkb load
 * ------------------------------------------------------------------------
 * Run control
 * ------------------------------------------------------------------------
+* Trapezoidal integration at trtol=1 and a 10 ps largest step, as every
+* block run.
 
-.options method=gear trtol=1 klu
+.options method=trap trtol=1 klu
 .csparam tstop={tstop}
 
 .control
 set num_threads=1
 set wr_singlescale
 option numdgt=10
-tran 100p $&tstop 0 20p
+tran 100p $&tstop 0 10p
 wrdata preamp.data v(xdq.dq_rx) v(vref) v(xdq.dq_pp) v(xdq.dq_pn) v(ib_pre_dq)
 .endc
 

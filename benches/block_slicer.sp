@@ -169,10 +169,11 @@ xr5   clk_tree clk_r5   q_r5   flop_c flop_cb vdd resolve_slot  mv={resolve5}
 * ------------------------------------------------------------------------
 * Run control
 * ------------------------------------------------------------------------
-* trtol=3 moved no figure of this run at typical (schematic) more than
-* 1 ps from trtol=1 and cost 10% less.
+* Trapezoidal integration at trtol=1 and a 10 ps largest step. At slow the
+* sampling offset came within 0.12 ps of gear at a 5 ps step and
+* reltol=1e-4, where gear at a 10 ps step left it 4.2 ps early.
 
-.options method=gear trtol=1 klu
+.options method=trap trtol=1 klu
 .csparam tstop={tstop}
 
 .control

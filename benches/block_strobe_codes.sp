@@ -83,21 +83,19 @@ rsrc_dcd2     src_dcd2     dcd2     1k
 * ------------------------------------------------------------------------
 * Run control
 * ------------------------------------------------------------------------
-* In this run at typical (schematic), trtol=3 moved no code's shift more
-* than 6 ps from trtol=1 and cost 35% less, and trtol=5 moved the shift of
-* starve 15 by 11 ps from trtol=3. At trtol=3 the shifts carry up to 3 ps
-* of time-step noise. The same circuit written another way (a PWL strobe in
-* place of the pulse, values passed as parameters, a start 3 ns earlier)
-* moved single shifts by 1.6 to 3.2 ps at typical and fast.
+* Trapezoidal integration at trtol=1 and a 10 ps largest step. At slow
+* every shift came within 0.16 ps of gear at a 5 ps step and
+* reltol=1e-4, where gear at a 10 ps step left starve 15 1.3 ps short and
+* gear at trtol=3 and a 100 ps step up to 6 ps off at typical.
 
-.options method=gear trtol=1 klu
+.options method=trap trtol=1 klu
 .csparam tstop={tstop}
 
 .control
 set num_threads=1
 set wr_singlescale
 option numdgt=10
-tran 100p $&tstop 0 20p
+tran 100p $&tstop 0 10p
 wrdata strobe_codes.data v(dqs_cm) v(dqs_cmb) v(clk) v(clkb) v(ib_delay)
 .endc
 

@@ -90,17 +90,18 @@ xload8 clk clkb load vdd 0 bit_clock_load
 * ------------------------------------------------------------------------
 * Run control
 * ------------------------------------------------------------------------
-* The lane run's truncation limit, so that the fixed delay carries the
-* lane's time-step error.
+* Trapezoidal integration at trtol=1 and a 10 ps largest step. At slow
+* every figure came within 0.23 ps of gear at a 5 ps step and
+* reltol=1e-4, where gear at a 10 ps step left the first rise 2.1 ps late.
 
-.options method=gear trtol=1 klu
+.options method=trap trtol=1 klu
 .csparam tstop={tstop}
 
 .control
 set num_threads=1
 set wr_singlescale
 option numdgt=10
-tran 100p $&tstop 0 20p
+tran 100p $&tstop 0 10p
 wrdata strobe_path.data v(dqs_pad_t) v(dqs_pad_c) v(xdqs.dqs_pp) v(xdqs.dqs_pn) v(xdqs.dqs_cm) v(xdqs.dqs_cmb)
 + v(clk) v(clkb) v(ib_pre_dqs)
 .endc

@@ -87,7 +87,7 @@ xdiode_ib_pre_dqs  ib_pre_dqs  ib_pre_dqs  vdd vdd sg13_lv_pmos w=2u l=0.5u
 xdiode_ib_lc_dqs   ib_lc_dqs   ib_lc_dqs   vdd vdd sg13_lv_pmos w=2u l=0.5u
 xdiode_ib_delay    ib_delay    ib_delay    vdd vdd sg13_lv_pmos w=2u l=0.5u
 
-.options klu trtol=1
+.options method=trap klu trtol=1
 
 * ------------------------------------------------------------------------
 * Run and measures

@@ -63,7 +63,7 @@ bdin  din  0 v=v(in)-v(inb)
 bdout dout 0 v=v(out)-v(outb)
 
 * KLU gave the same delays to the last printed digit at 5% less CPU time
-.options klu trtol=1
+.options method=trap klu trtol=1
 
 * ------------------------------------------------------------------------
 * Run and measures

@@ -116,10 +116,10 @@ def memory_check(spread, measured, code):
 # ------------------------------------------------------------------------
 
 # Run control
+# Trapezoidal integration at trtol 1 and a 10 ps largest step, as the block runs (make converge).
 # The seven other bits' clock loads are one instance with m=7, which at trtol 1 agrees with seven
-# instances within 0.6 ps (lane bench at typical, schematic). make converge shows the control
-# converged at slow against the reference of half the largest step, trtol 1 and reltol 1e-4.
-LANE_CONTROL = (1, 20e-12)
+# instances within 0.6 ps (lane bench at typical, schematic).
+LANE_CONTROL = ("trap", 1, 10e-12)
 
 
 def sources(values):

@@ -167,15 +167,15 @@ def read_waves(data, vectors, name, folder):
 
 
 def run_deck(name, body, stop, vectors, folder, corner, control, stand_ins=(), title=None):
-    """Waves of a deck body written in Python, such as the lane's, at control (truncation limit,
-    largest step)."""
-    trtol, largest = control
+    """Waves of a deck body written in Python, such as the lane's, at control (integration method,
+    truncation limit, largest step)."""
+    method, trtol, largest = control
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     data = folder / f"{name}.data"
     data.unlink(missing_ok=True)
     deck = (f"* {title or name} block run\n{header_text(corner)}{cells_text(stand_ins)}{dram_driver_text()}"
-            f"{body}\n.options method=gear trtol={trtol} klu\n"
+            f"{body}\n.options method={method} trtol={trtol} klu\n"
             f".control\nset num_threads=1\nset wr_singlescale\noption numdgt=10\n"
             f"tran {STEP:.3e} {stop:.4e} 0 {largest:.4e}\n"
             f"wrdata {data.name} {' '.join(vectors)}\n.endc\n.end\n")

@@ -91,6 +91,10 @@ def deskew_codes(log):
     return found
 
 
+def measure_crossings(t, v, level):
+    return blocks.measure.crossings(t, v, level, "rise")
+
+
 def run_waves(folder, bench):
     """Waves of one block run from its run folder."""
     _, _, data_name, vectors = blocks.deck_parts(blocks.BENCHES / bench.deck)
@@ -125,9 +129,13 @@ def deck_figures(bench, waves, plan, vdd):
             found += [(f"run{run + 1}_{edge}", value / PS, False) for run, value in enumerate(data[f"run_{edge}"])]
         found.append(("first_rise", data["first_rise"] / PS, False))
     elif bench.name == "preamp":
-        step = blocks.preamp(waves)["step_mv"]
-        half = np.flatnonzero(np.asarray(step) >= 0.5 * max(step))[0]
-        found.append(("step_half_time", half * blocks.STEP_DT / PS, False))
+        step = np.asarray(blocks.preamp(waves)["step_mv"])
+        t = np.arange(step.size) * blocks.STEP_DT
+        for share in (0.1, 0.5, 0.9):
+            times = np.asarray(measure_crossings(t, step, share * step.max()))
+            if times.size == 0:
+                raise ConvergeError(f"the preamp step never reaches {share:.0%} of its peak")
+            found.append((f"step_{round(100 * share)}_time", times[0] / PS, False))
     elif bench.name == "slicer":
         slicer = blocks.slicer(waves, vdd)
         found += [(key, slicer[key], key != "aperture_ps") for key in
