@@ -90,10 +90,9 @@ xslot7  src_t src_c clk_hi clk_lo in7 inb7 d7 db7 vdd deskew_slot code={code7}
 * ------------------------------------------------------------------------
 * Run control
 * ------------------------------------------------------------------------
-* Trapezoidal integration at trtol=1 and a 10 ps largest step. At slow
-* every delay came within 0.22 ps of gear at a 5 ps step and reltol=1e-4,
-* where gear at a 10 ps step left the delays 4.7 ps long (3.9 ps with
-* reltol=1e-4) and 1.8 ps off against code 32.
+* Trapezoidal integration at trtol=1 and a 7 ps largest step. At slow a
+* 10 ps step left the delays at the low codes 1.16 ps long against a 5 ps
+* step at reltol=1e-4, and gear at a 10 ps step 4.7 ps long.
 *
 * The operating point goes straight to source stepping. In the first of
 * the two runs at typical (schematic), direct iteration failed and gmin
@@ -107,7 +106,7 @@ xslot7  src_t src_c clk_hi clk_lo in7 inb7 d7 db7 vdd deskew_slot code={code7}
 set num_threads=1
 set wr_singlescale
 option numdgt=10
-tran 100p $&tstop 0 10p
+tran 100p $&tstop 0 7p
 wrdata deskew_codes.data
 + v(in0) v(inb0) v(d0) v(db0) v(in1) v(inb1) v(d1) v(db1)
 + v(in2) v(inb2) v(d2) v(db2) v(in3) v(inb3) v(d3) v(db3)

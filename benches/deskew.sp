@@ -69,13 +69,14 @@ bdout dout 0 v=v(out)-v(outb)
 * Run and measures
 * ------------------------------------------------------------------------
 
-* At slow the 10 ps step limit keeps every delay within 1.4 ps, and the
-* steps within 0.1 ps, of a 2 ps limit. A 15 ps limit moved the range by
-* 1 ps, and a 12 ps limit, within 0.4 ps, stopped with a time step too
-* small at the change from code 30 to 31 at slow and fast.
+* Trapezoidal integration at trtol=1 and a 7 ps largest step. At slow a
+* 10 ps step left the code 0 delay 1.07 ps long against a 5 ps step at
+* reltol=1e-4, and 7 ps left it 0.36 ps long. A 12 ps limit at the
+* default truncation stopped with a time step too small at the change
+* from code 30 to 31 at slow and fast.
 .control
 set num_threads=1
-tran 2p 256n 0 10p
+tran 2p 256n 0 7p
 let slot = 4e-9
 let codes = 64
 let rise_ps = vector(codes)

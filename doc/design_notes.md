@@ -47,6 +47,7 @@ Each entry records a design failure met while building the lane, with its cause 
 | The first reset RC gave 3.16 ns at tt and 4.08 ns at slow, longer than the 3.5 ns gap between the bursts of `benches/divider_demux.sp` | The resistor was sized for margin only | The rppd was shortened from 40 to 26 µm and its charging PMOS widened to 2 µm |
 | At slow the slicer does not resolve ±20 mV and clk to q is 239 ps | The input pair's current is too low at a 0.57 V common mode at ss and 105 °C | Wider pair (4 µm), tail (6 µm) and cross pair (3 µm). It now resolves 7.9 mV at slow with 225 ps clk to q and an 18.8 ps aperture, and 0.45 mV at tt with 161 ps (`benches/slicer.sp`). Its clock load rose from about 9 to 15 fF, and its kickback into 500 Ω from 25 to 41 mV at slow. The deskew output stage was doubled to 1.8 and 3.6 µm for that load |
 | `benches/dqs_delay.sp` with eight real demuxes ran for over 40 minutes at tt | Each demux is 250 transistors, while the tree sees only its clock stage | The byte's demuxes are their clock stage (`demux_clock`) with the flops' clock-pin capacitance, in the bench and in the lane |
+| The slicer's sampling offset and aperture were taken with a clock edge about a third as long as the lane's (a 50 ps pulse through 100 Ω) | The slicer block run drove each slicer from an ideal pulse, while the tree's last stage drives about 354 fF of wire, eight slicer pairs and nine clock inverters | The slicer block run clocks every slot through a copy of dqs_tree with the byte's whole clock load (eight bit loads, spine and divider), each slot's clock pin copying the tree's clk through a unity-gain source. The clock pin's 20 to 80% times are 73.5 and 60.2 ps at tt and 99.1 and 83.9 ps at slow, rise and fall (slicer block runs at gear, trtol=1 and a 10 ps step, made outside sign-off on commit 1fd14af), against 100 and 85 ps in the slow lane. The sampling offset moved from 40.7, 44.8 and 32.5 ps to 44.8, 52.8 and 32.1 ps at tt, slow and fast, and the aperture, taken where the decision slows by 10%, from 5.9, 18.8 and 2.4 ps to 59, 95 and 55 ps, because a data edge inside the slow clock edge stretches the decision from 66 to 131 ps at tt while it is still decided right. The tree copy's delay moves the clock pins 135 to 240 ps behind the tree input, so the data grid spans -100 to +150 ps in 5 ps steps around a 200 ps lead. Open: the aperture so taken costs the margins half its width each side, and a sharper clock at the slicer pins is the fix |
 
 ## 4 Strobe Path and Deskew
 
@@ -132,8 +133,12 @@ Figures in this section come from the logic bench on the model (`benches/logic/r
 | Shorter code windows, a looser truncation limit or fewer codes in the strobe code run | Windows of 3 ns left the jump from starve 0 to 8 unsettled (7.4 ps at tt), 3.5 ns moved an entry 2.1 ps, trtol 5 moved starve 15 by 11 ps, and interpolating every other starve code erred by at least 4.6 ps because starve steps vary from 33 to 48 ps | Kept at 4 ns and trtol 3. The same deck written differently (a pulse for the PWL strobe, the same values as parameters) moves table entries by 1.6 to 3.2 ps, so the run carries about 3 ps of time-step noise, and no saving was judged below it |
 | Deskew code runs at trtol 2, and from a supply ramp in place of the operating point | trtol 2 moved delays 13.7 ps; the ramp start was half the CPU but 2.5 ps off at code 55 with the floating plates of that time | Dropped |
 | The block runs cost 469 CPU s at fast against the plan's 300 s (strobe path 83, strobe code run 174, deskew code runs 55 and 50, data path 44, preamp 24, slicer 39; `python -m model.blocks --corner fast`, schematic), and no truncation limit made them cheaper without moving the tables | Against a reference at a 5 ps largest step and trtol 1 (the same decks, fast), the strobe code run at its trtol 3 is already 7.5 ps off in its shifts; trtol 9 cut its CPU to 126 s and put it 11.8 ps off, a 20 ps largest step 150 s and 6.5 ps, a 10 ps largest step 205 s and 2.6 ps, and trapezoidal integration let the mid-code delay drift 7 ps over the run. Against a 2 ps largest step, the deskew code runs at trtol 1 were 14 ps long, up to 6.5 ps off against code 32 and 4.8 ps off in rise minus fall, and trtol 2 and 3 made each of these worse, to 9 and 12 ps in rise minus fall. ngspice's truncation control leaves errors of about one percent of a long delay | The deskew code runs take a 10 ps largest step at trtol 5: the same CPU, 3.3 ps against code 32 and 0.2 ps in rise minus fall from the reference. The strobe code run stays at trtol 3. The block runs stay over 300 CPU s a corner, and the shorter windows and coarser plans of the row above were tried before |
-| The data path block run at trtol 9 with no largest step reads the fall after a run of 2 to 4 ones 16 to 43 ps early at slow, where a 10 ps largest step reads 1.5 to 11 ps, with either converter and either preamp | Most of the error sits on the one reference fall after six ones, so it moves the whole row of run shifts; the deskew alone, driven by 60 ps edges at slow, shows -13 to +16 ps of false run shifts and a fixed delay 59 ps long | Open. A 10 ps largest step agrees with a 5 ps step within 0.5 ps and costs 2.3 times the CPU (130 to 145 s a data path run against 55 s). The lane deck takes the same run control, so its slow figures may carry the same error |
+| The data path block run at trtol 9 with no largest step reads the fall after a run of 2 to 4 ones 16 to 43 ps early at slow, where a 10 ps largest step reads 1.5 to 11 ps, with either converter and either preamp | Most of the error sits on the one reference fall after six ones, so it moves the whole row of run shifts; the deskew alone, driven by 60 ps edges at slow, shows -13 to +16 ps of false run shifts and a fixed delay 59 ps long | A 10 ps largest step agreed with a 5 ps step within 0.5 ps and cost 2.3 times the CPU (130 to 145 s a data path run against 55 s). Closed by the convergence study below, which moved every timing deck to trapezoidal integration at trtol 1 and a 10 ps step |
 | With the lane configuration on the extracted DQ preamp, the planted sink-width slip in the preamp's schematic was no longer caught: no item of rx_offset went from pass to fail (`signoff run signoff/lane.toml --only faults`, this layout) | Every bench now simulates the extracted preamp, which a schematic slip does not reach | The circuit fault caught by rx_offset is a misplaced decimal point in rx_lc, the n-side mirror pull-up typed at a tenth of its width: 43.9 mV at tt on the extracted preamp with the earlier converter (`signoff sim signoff/lane.toml rx_offset --corner tt --samples 0` on a patched copy), and 29.7 mV with the present one (0.61 µm for 6.1 µm), nominal devices, against the row's 25 mV. The layout fault of the preamp is caught by LVS in its analog configuration |
+| Every sign-off transient ran at a control never compared with a tighter one: at slow the lane deck at gear, trtol 9 and a 100 ps step put the settled rising strobe edge 12.5 ps late, and the data path run read run shifts 16 to 43 ps off | The truncation limit, not the largest step, carried the error, and no deck stated its largest step | Every timing deck states its largest step on its tran line, and `make converge` runs it again at half that step, trtol 1 and reltol 1e-4 and judges every timing figure (within 1 ps or 0.1%, whichever is larger, and a fifth of the distance to a row; the model's strobe position, eye width and margins within 2 ps) |
+| Gear at trtol 1 and a 20 ps step, the first candidate, left 217 of 438 block-run figures outside their allowance at slow: the data path's delay 7.5 ps long, the strobe code shifts up to 3.7 ps off, the slicer's sampling offset 4.2 ps early, and the model's strobe position 8.3 ps and early margin 15.5 ps off (`make converge` on commit 1fd14af, extracted preamp) | Gear's truncation error in the long chains of small loaded stages (the deskew and the delay line), which a 20 ps step and reltol 1e-3 leave at a percent of a nanosecond-scale delay | Trial controls on the data path run against gear at a 5 ps step and reltol 1e-4: gear at 10 ps was 2.5 ps off (160 CPU s), gear at 20 or 40 ps with reltol 1e-4 1.6 ps off (246 s), trtol 3 or reltol 3e-4 at 20 ps 6 ps off, and trapezoidal integration at trtol 1 and a 10 ps step 0.37 ps off at 152 s. Every block deck moved to trapezoidal integration at trtol 1 and a 10 ps step (the deskew code runs at 7 ps), within 0.4 ps of the gear references at about the old CPU. The lane deck at the trapezoidal control took 20,828 time points against 22,606 for gear at 20 ps |
+| The deskew bench and the deskew code runs at trapezoidal integration and a 10 ps step left the low codes' delays 1.07 and 1.16 ps long at slow, against an allowance of 1.05 ps (0.1% of 1055 ps) | The error grows with the number of stages switched in, and reltol 1e-4 alone moved it by 0.07 ps | Both decks take a 7 ps largest step (0.36 ps off), at 219 CPU s for the deskew bench at slow |
+| Starting the lane deck from the operating point at full supply in place of the 5 ns ramp and 30 ns of settling saved 6.4% of the time points at slow (21,153 against 22,606, gear at 20 ps) | The quiet ramp takes long steps even at the step limit, and the operating point needs its own solution | The lane deck keeps the supply ramp, so start-up stays in every run |
 
 ## 8 Tools
 
