@@ -689,7 +689,9 @@ def preamp(waves):
         response, size = measure.step_response(t, pin, out, time - STEP_HOLD / 2, time + STEP_HOLD / 2,
                                                STEP_BEFORE, STEP_DT)
         responses.append(response / (size / MV))
-    step = (responses[0] + responses[1]) / 2 / MV
+    # The two windows can hold one sample more or less, by where each step crosses.
+    count = min(response.size for response in responses)
+    step = (responses[0][:count] + responses[1][:count]) / 2 / MV
     grid = np.arange(DC_LOW_MV, DC_HIGH_MV + DC_GRID_MV / 2, DC_GRID_MV)
     rising = measure.transfer(t, pin, out, ramp + 1e-9, top, grid * MV)
     falling = measure.transfer(t, pin, out, top, stop, grid * MV)

@@ -485,3 +485,24 @@ def test_execute_gives_the_log_and_the_cpu_time_of_its_own_run(tmp_path):
     log, seconds = spice.execute(deck, tmp_path / "long")
     _, quick = spice.execute(short, tmp_path / "short")
     assert "top" in log and 0 < quick < seconds < 60
+
+
+def test_preamp_averages_step_windows_of_unequal_length():
+    # a gain of 3 and a 40 ps lag; the fall crosses 0.7 ps later in its window than the rise
+    up, down, ramp, top, stop = blocks.preamp_times()
+    t = np.arange(0.0, stop, 0.5 * PS)
+    step = blocks.STEP_MV * 1e-3
+    pin = np.where((t >= up) & (t < down + 0.7 * PS), step, -step)
+    low, high = (blocks.DC_LOW_MV - blocks.DC_SPARE_MV) * 1e-3, (blocks.DC_HIGH_MV + blocks.DC_SPARE_MV) * 1e-3
+    pin = np.where(t >= ramp, np.interp(t, [ramp, ramp + 1e-9, top, stop], [low, low, high, low]), pin)
+    out = np.empty_like(t)
+    out[0] = 3 * pin[0]
+    decay = np.exp(-0.5 * PS / (40 * PS))
+    for index in range(1, t.size):
+        out[index] = decay * out[index - 1] + (1 - decay) * 3 * pin[index]
+    waves = {"time": t, "v(xdq.dq_rx)": pin, "v(vref)": np.zeros_like(t), "v(xdq.dq_pp)": out,
+             "v(xdq.dq_pn)": np.zeros_like(t), "v(ib_pre_dq)": np.full_like(t, 0.5)}
+    found = blocks.preamp(waves)
+    # the response per mV of input step settles at the gain
+    assert found["step_mv"][-1] == pytest.approx(3.0, rel=0.01)
+    assert found["step_mv"][0] == pytest.approx(0.0, abs=0.05)
