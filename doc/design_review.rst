@@ -281,3 +281,53 @@ One reviewer read the plan with T1 to T8 and the measured figures. Each case hel
      - Blocks CI on a two-core machine
      - Block runs of at most 5 CPU minutes a corner and a lane deck of at most 10.
      - CPU seconds of every block run, check run and lane deck printed by the lane and model benches, and the totals in the README. The block runs stay over 5 CPU minutes a corner.
+
+7 Review after the Drawn Preamp and the Slow Eye
+================================================
+
+The lane with the drawn DQ preamp and the converter with transimpedance inverters was read as netlists, logic and waveforms, with three extra slow lane runs at the same trained codes. Each case below was shown by a run or by working the netlist through with its numbers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - The sign-off transients were not converged. At slow the lane deck at gear, trtol 9 and a 100 ps step put the settled rising strobe edge at the clock pins 12.5 ps later than at trtol 1 and a 10 ps step, and the data path block run read run shifts 16 to 43 ps off.
+     - Costs binding rows
+     - Every timing deck states its largest step, and ``make converge`` runs it again at half that step, trtol 1 and reltol 1e-4. Every block deck, the lane deck and the data memory bench run at trapezoidal integration, trtol 1 and a 10 ps step, and the deskew bench and deskew code runs at 7 ps.
+     - ``make converge`` at slow (README section 1.1).
+   * - V2
+     - The model's strobe position was early against the lane's at every corner, by up to 46 ps at slow.
+     - Costs model_phase_agreement
+     - Converged block runs, and crossing times printed node by node (pad, preamp output, converter output, slicer inputs, clock pins) by the lane and the block runs.
+     - Row model_phase_agreement at three corners, and the node table of the README.
+   * - V3
+     - The slicer's sampling offset was measured with a clock edge about a third as long as the lane's.
+     - Costs margin
+     - The slicer block run clocks its slots through a copy of the tree with the byte's whole clock load.
+     - The lane and the block runs print the clock pin's 20 to 80% times (``clock_pin_*_20_80_error_pct``), and the sampling offset and aperture at three corners are in the README.
+   * - V4
+     - The bias start-up latch came out of power-down disarmed, so the outputs took 29 ns at tt to restart.
+     - Costs margin on the first burst after power-down
+     - A one-shot after pd falls pulls kick up through two series PMOS, which arms the latch and swamps the coupled pd edge.
+     - ``benches/bias.sp``: restart 15.2, 17.1 and 13.4 ns at tt, slow and fast. ``benches/data_memory.sp`` restarts its power-down case on the bias block, 22 ns before the first edge.
+   * - V5
+     - Strobe and data drift apart with temperature after training (89 ps from 27 to 105 °C at tt).
+     - Costs margin after training
+     - A starve reference that tracks the data path's CMOS delay.
+     - Open. The drift run and the tracking reference are not built.
+   * - V10
+     - ``make lane`` simulated the preamp's schematic while the sign-off run simulated the extracted preamp.
+     - Minor
+     - ``make lane`` and ``make model`` take the netlist of ``signoff extract`` (``make extract``), and the lane and block runs print which preamp they ran.
+     - ``preamp_netlist`` of the lane bench.
+   * - V11
+     - The slow eye plot came from an older lane than the README's figures.
+     - Minor
+     - Plots are made from the run whose figures the README gives, and each caption names its run.
+     - README section 1.4.

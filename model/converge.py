@@ -237,18 +237,42 @@ def compare(folder, codes, corner):
     return judge(rows)
 
 
-def report(judged):
-    """Worst figure of each deck, every failing figure, and the verdict."""
-    lines = [f"{'deck':<12} {'figure':<34} {'own':>10} {'reference':>10} {'difference':>10} {'allowed':>8}"]
+def cpu_seconds(folder):
+    """{deck: (own, reference)} CPU seconds of each run, as the runs printed them."""
+    found = {}
+    for control in CONTROLS:
+        for path in folder.glob(f"*_{control}.txt"):
+            deck = path.name.removesuffix(f"_{control}.txt")
+            figures = spice.values(path.read_text())
+            if deck == "blocks":
+                for name, value in figures.items():
+                    if name.endswith("_cpu_seconds") and name != "block_cpu_seconds":
+                        found.setdefault(name.removesuffix("_cpu_seconds"), {})[control] = value
+            else:
+                for key in ("lane_cpu_seconds", "ngspice_cpu_seconds"):
+                    if key in figures:
+                        found.setdefault(deck, {})[control] = figures[key]
+    return found
+
+
+def report(judged, seconds=None):
+    """Worst figure of each deck, every failing figure, each deck's CPU seconds at both controls,
+    and the verdict."""
+    seconds = seconds or {}
+    lines = [f"{'deck':<14} {'figure':<32} {'own':>10} {'reference':>10} {'difference':>10} {'allowed':>8}"]
     decks = sorted({row["deck"] for row in judged})
     for deck in decks:
         rows = [row for row in judged if row["deck"] == deck]
         worst = max(rows, key=lambda row: abs(row["difference"]) / row["allowed"])
         shown = [worst] + [row for row in rows if not row["pass"] and row is not worst]
         for row in shown:
-            lines.append(f"{deck:<12} {row['figure']:<34} {row['own']:>10.2f} {row['reference']:>10.2f} "
+            lines.append(f"{deck:<14} {row['figure']:<32} {row['own']:>10.2f} {row['reference']:>10.2f} "
                          f"{row['difference']:>+10.2f} {row['allowed']:>8.2f}{'' if row['pass'] else '  FAIL'}")
-        lines.append(f"{deck:<12} {len(rows)} figures, {sum(not row['pass'] for row in rows)} outside their allowance")
+        cpu = seconds.get(deck, {})
+        spent = ", CPU s " + " and ".join(f"{cpu[control]:.0f} {control}" for control in CONTROLS if control in cpu) \
+            if cpu else ""
+        lines.append(f"{deck:<14} {len(rows)} figures, {sum(not row['pass'] for row in rows)} outside their allowance"
+                     f"{spent}")
     return "\n".join(lines)
 
 
@@ -272,7 +296,7 @@ def main(argv):
         run_all(args.corner, args.codes, args.extracted, folder, decks, args.jobs)
     judged = compare(folder, codes, args.corner)
     (folder / "converge.json").write_text(json.dumps(judged, indent=1) + "\n")
-    print(report(judged))
+    print(report(judged, cpu_seconds(folder)))
     failed = sum(not row["pass"] for row in judged)
     print(f"converged = {int(failed == 0)}")
     return 1 if failed else 0
