@@ -121,6 +121,25 @@ The table below sets the extracted preamp beside its schematic. Gain, bandwidth 
 
 The wiring costs 11 to 12% of the bandwidth and at slow 49 mV of eye height, against a row of 120 mV. The resistors are drawn as bars in series, whose contact heads put the extracted rppd values 1.8 to 3.8% above the schematic's and the output common mode about 7 mV higher. The schematic offset is from the CI run of commit 1607fe5 and the extracted one from the CI run of commit 914f470. With the earlier converter the lane on the extracted preamp read 3 errors in 128 bits at slow (CI run of commit 914f470), where the schematic preamp gave 1. With the present converter it reads none at any corner (CI run of commit 7c47551), and rx_offset on the extracted preamp gives 8.0 mV at most over its 30 samples.
 
+### 1.6 Run Control
+
+Every transient that gives a timing figure runs at trapezoidal integration with trtol 1 and a 10 ps largest step, except the deskew bench and the deskew code runs, which take 7 ps. `make converge` runs each of these decks at slow at its own control and again at the reference (half its largest step, trtol 1 and reltol 1e-4), and judges every timing figure: within 1 ps or 0.1% of its value, whichever is larger, of the reference and within a fifth of its distance to its row, and the model's strobe position, eye width and margins within 2 ps. The table gives the worst figure of each deck, from the extracted preamp (the data memory bench from the schematic), at codes 9, 7 and 31. The runs were made with the decks of commit fb41ab7 by `make converge` and its parts one deck at a time (the lane deck at its own control given as `RUN_CONTROL=trtol=1,reltol=1e-3,step=10p,method=trap`), and judged together by `python -m model.converge --compare-only`.
+
+| Deck | Figures | Outside | Worst figure, own against reference | CPU s, own and reference |
+|---|---|---|---|---|
+| strobe path block run | 26 | 0 | first-cycle high time at the pads, +0.40 of 1.00 ps | 195, 427 |
+| strobe code run | 46 | 0 | starve 15 shift, -0.37 of 1.00 ps | 197, 350 |
+| deskew code runs (two) | 32 | 0 | code 0 fall, +0.61 of 1.05 ps | 118, 234 |
+| data path block run | 23 | 0 | pad crossing of the settled rise, -0.73 of 1.00 ps | 171, 351 |
+| preamp block run | 3 | 0 | 10% time of the step response, -0.09 of 1.00 ps | 97, 172 |
+| slicer block run | 5 | 0 | aperture, +0.31 of 1.00 ps | 131, 110 |
+| model from the block runs (strobe position, eye width, margins) | 5 | 0 | early margin, -1.36 of 2.00 ps | |
+| lane deck | 55 | 0 | second strobe high time at the pads, +0.34 of 1.00 ps | about 1,130 (20,828 time points), 2,443 (45,250) |
+| deskew bench | 132 | 0 | code 0 fall, +0.56 of 1.05 ps | 254, 483 |
+| data memory bench | 28 | 0 | fall delay after six ones, +0.52 of 1.90 ps | 247, 519 |
+
+The first candidate, gear at trtol 1 and a 20 ps step, left 217 of 438 block-run figures outside, the model's strobe position 8.3 ps and its early margin 15.5 ps from the reference, and gear at trtol 9 and a 100 ps step, the earlier control, was worse again (design notes, section 7). Gear stays accurate only at reltol 1e-4, at about twice the CPU, where trapezoidal integration reaches the same figures at the earlier cost. The lane deck keeps its supply ramp, because a start from the operating point saved only 6.4% of its time points. The lane deck's own CPU was not printed in its study run, so it is given from its time points against the reference's.
+
 ## 2 Set-up
 
 Two commands do all the set-up on a fresh machine with the PDK under `$PDK_ROOT`, ngspice, Icarus Verilog (iverilog and vvp), Verilator, Yosys, Magic, netgen, KLayout and `signoff` on the path, and `$PYTHON_EXE` naming a Python with the klayout module (the preamp layout's device cells).
