@@ -121,7 +121,8 @@ build/crossed/%.txt:
 # Read logic
 # ------------------------------------------------------------------------
 
-RTL := rtl/rd_pkg.sv rtl/sync_2ff.sv rtl/rd_fifo.sv rtl/rd_burst.sv rtl/rd_sweep.sv rtl/rd_train.sv rtl/rd_regs.sv rtl/rd_logic.sv
+RTL := rtl/rd_pkg.sv rtl/sync_2ff.sv rtl/reset_sync.sv rtl/rd_fifo.sv rtl/rd_burst.sv rtl/rd_sweep.sv rtl/rd_train_gate.sv \
+       rtl/rd_train_coarse.sv rtl/rd_train_deskew.sv rtl/rd_train_final.sv rtl/rd_train.sv rtl/rd_regs.sv rtl/rd_logic.sv
 
 lint:
 	verilator --lint-only -Wall --top-module rd_logic $(RTL)

@@ -30,14 +30,14 @@ module rd_fifo
 
   logic                wr_rst_n;
   logic                half_q;
-  logic [Bits*8-1:0]   first_q;
-  logic [Bits*16-1:0]  pair;
   logic [3:0]          wr_ptr_q, wr_gray_q;
   logic                seen_q;
 
   // The pair phase is held in reset while the gate is closed, as the divider is, so every burst
   // starts on an even rck. gate_en_i rises at least one word clock before the first rck of a
-  // burst and falls after its last, so the release never meets an rck edge.
+  // burst and falls after its last, so the release never meets an rck edge. rst_ni comes
+  // synchronised from the word clock and the gate is closed when it releases, so the rck side
+  // needs no synchroniser of its own, which would hold the first burst after reset in reset.
   assign wr_rst_n = rst_ni & gate_en_i;
 
   always_ff @(posedge rck_i or negedge wr_rst_n) begin
@@ -50,18 +50,18 @@ module rd_fifo
     end
   end
 
+  // Each word lands in the upper half of the entry at the write pointer, and the second rck of
+  // the pair moves the first word down. Each q_i bit then drives one register an entry, within
+  // the kit's fanout of eight, where a separate first-word register made nine.
   always_ff @(posedge rck_i) begin
-    if (!half_q) first_q <= q_i;
-  end
-
-  always_comb begin
-    for (int b = 0; b < Bits; b++) begin
-      pair[b*16 +: 16] = {q_i[b*8 +: 8], first_q[b*8 +: 8]};
+    for (int e = 0; e < Depth; e++) begin
+      if (wr_ptr_q[2:0] == 3'(e)) begin
+        for (int b = 0; b < Bits; b++) begin
+          mem_q[e][b*16+8 +: 8] <= q_i[b*8 +: 8];
+          if (half_q) mem_q[e][b*16 +: 8] <= mem_q[e][b*16+8 +: 8];
+        end
+      end
     end
-  end
-
-  always_ff @(posedge rck_i) begin
-    if (half_q) mem_q[wr_ptr_q[2:0]] <= pair;
   end
 
   always_ff @(posedge rck_i or negedge rst_ni) begin

@@ -39,6 +39,7 @@ module rd_logic
   // Nets
   // ----------------------------------------------------------------------
 
+  logic                rst_n;
   logic                start, override_en, gap_event;
   logic [3:0]          ovr_starve, train_starve;
   logic [2:0]          ovr_dcd, train_dcd;
@@ -58,11 +59,21 @@ module rd_logic
   logic [1:0]          missing;
 
   // ----------------------------------------------------------------------
+  // Reset
+  // ----------------------------------------------------------------------
+
+  reset_sync u_reset_sync (
+    .clk_i  (clk_i),
+    .rst_ni (rst_ni),
+    .rst_no (rst_n)
+  );
+
+  // ----------------------------------------------------------------------
   // Read command
   // ----------------------------------------------------------------------
 
-  always_ff @(posedge clk_i or negedge rst_ni) begin
-    if (!rst_ni) cmd_q <= 1'b0;
+  always_ff @(posedge clk_i or negedge rst_n) begin
+    if (!rst_n) cmd_q <= 1'b0;
     else         cmd_q <= busy ? train_cmd : read_i;
   end
 
@@ -81,7 +92,7 @@ module rd_logic
     .q_i       (q_i),
     .gate_en_i (gate_en_o),
     .clk_i     (clk_i),
-    .rst_ni    (rst_ni),
+    .rst_ni    (rst_n),
     .pop_i     (fifo_pop),
     .valid_o   (fifo_valid),
     .data_o    (fifo_data),
@@ -90,7 +101,7 @@ module rd_logic
 
   rd_burst u_burst (
     .clk_i             (clk_i),
-    .rst_ni            (rst_ni),
+    .rst_ni            (rst_n),
     .cmd_i             (cmd_q),
     .gate_slot_i       (gate_slot),
     .wide_i            (wide),
@@ -111,7 +122,7 @@ module rd_logic
 
   rd_train u_train (
     .clk_i             (clk_i),
-    .rst_ni            (rst_ni),
+    .rst_ni            (rst_n),
     .start_i           (start),
     .cmd_o             (train_cmd),
     .wide_o            (wide),
@@ -136,7 +147,7 @@ module rd_logic
 
   rd_regs u_regs (
     .clk_i           (clk_i),
-    .rst_ni          (rst_ni),
+    .rst_ni          (rst_n),
     .addr_i          (reg_addr_i),
     .wdata_i         (reg_wdata_i),
     .we_i            (reg_we_i),

@@ -61,6 +61,14 @@ package rd_pkg;
     ErrDeskewTimeout = 4'd11
   } train_error_e;
 
+  // edge search of one window side over a sweep
+  typedef enum logic [1:0] {
+    TrkIdle = 2'd0,
+    TrkWait = 2'd1,
+    TrkPass = 2'd2,
+    TrkDone = 2'd3
+  } track_e;
+
   // ----------------------------------------------------------------------
   // Helpers
   // ----------------------------------------------------------------------

@@ -37,7 +37,9 @@ module rd_sweep
   // Issue and count
   // ----------------------------------------------------------------------
 
-  assign cmd_o = run_i && !stop_q && issue_q < length_q && timer_q == '0;
+  // The trainer raises stop_i from its registered tracks, a word clock after the result that ended
+  // the search, so stop_i blocks the command at once.
+  assign cmd_o = run_i && !stop_q && !stop_i && issue_q < length_q && timer_q == '0;
 
   always_comb begin
     issue_d  = issue_q + 7'(cmd_o);

@@ -10,9 +10,9 @@ module rd_train
   parameter int unsigned CoarseBudget  = 560,
   parameter int unsigned DeskewBudget  = 1320,
   parameter int unsigned GateWait      = 40,
-  parameter int unsigned StarveShift   = 4,    // starve codes of the second partial sweep, about 150 ps at fast
+  parameter int unsigned StarveShift   = 4,
   parameter int unsigned PartialLength = 48,
-  parameter int unsigned DcdGain       = 24    // dcd codes per v unit, in 1/16
+  parameter int unsigned DcdGain       = 24
 ) (
   input  logic                 clk_i,
   input  logic                 rst_ni,
@@ -44,170 +44,171 @@ module rd_train
   output logic [11:0]          word_clocks_o
 );
 
-  localparam int unsigned GateLead    = 4;
-  localparam int unsigned VerifyCount = 2;
-  localparam int unsigned RunMin      = 4;     // deskew codes before a pass region counts as a run
-  localparam int unsigned ConfirmLen  = 20;    // four edge codes, each probed five times
-
-  typedef enum logic [4:0] {
-    StIdle, StGateIssue, StGateWait, StGateDrain, StGateRest, StVerifyIssue, StVerifyWait,
-    StSweep, StCoarseScan, StLateScan, StEarlyScan, StCoarseSet, StDeskewScan,
-    StPartialLateScan, StPartialEarlyScan, StFinal, StDone, StFail
+  typedef enum logic [2:0] {
+    StIdle, StGate, StCoarse, StDeskew, StFinal, StDone, StFail
   } train_state_e;
 
-  typedef enum logic [3:0] {
-    SwCoarse, SwExtLate, SwExtEarly, SwMain, SwLateA, SwLateB, SwLateConfirm,
-    SwEarlyA, SwEarlyB, SwEarlyConfirm, SwConfirmHi, SwConfirmLo
-  } sweep_e;
-
-  typedef enum logic [1:0] {
-    TrkIdle = 2'd0,
-    TrkWait = 2'd1,
-    TrkPass = 2'd2,
-    TrkDone = 2'd3
-  } track_e;
-
   // ----------------------------------------------------------------------
-  // State
+  // Steps
   // ----------------------------------------------------------------------
 
-  typedef struct packed {
-    train_state_e  state;
-    sweep_e        sweep;
-    train_step_e   step;
-    train_error_e  error;
-    logic [5:0]    count;
-    logic [10:0]   step_cycles;
-    logic [11:0]   clocks;
-    logic [4:0]    gate_slot;
-    logic [1:0]    verify;
-    logic          done;
-    logic          fail;
-    logic          split;
-    logic          wide;
-    logic [3:0]    starve;
-    logic [3:0]    target_starve;
-    logic [3:0]    probe_starve;
-    logic [2:0]    dcd;
-    logic [2:0]    target_dcd;
-    logic [2:0]    shift_step;
-    logic [5:0]    delta_late;
-    logic [5:0]    delta_early;
-    logic          delta_late_ok;
-    logic          delta_early_ok;
-  } train_regs_t;
+  train_state_e  state_q, state_d;
+  logic          busy, abort, fail_request, gate_start, coarse_start, deskew_start, final_start;
 
-  function automatic train_regs_t regs_reset();
-    train_regs_t regs;
-    regs               = '0;
-    regs.state         = StIdle;
-    regs.sweep         = SwCoarse;
-    regs.step          = StepIdle;
-    regs.error         = ErrNone;
-    regs.gate_slot     = 5'd1;
-    regs.starve        = StarveMid;
-    regs.target_starve = StarveMid;
-    regs.probe_starve  = StarveMid;
-    regs.dcd           = DcdMid;
-    regs.target_dcd    = DcdMid;
-    regs.shift_step    = 3'd1;
-    return regs;
-  endfunction
+  logic          gate_cmd, gate_done, gate_fail;
+  train_error_e  gate_error;
 
-  train_regs_t q, d;
+  logic          coarse_sweep_start, coarse_run, coarse_stop, coarse_split, coarse_done, coarse_fail;
+  logic [6:0]    coarse_length;
+  logic [3:0]    coarse_starve, target_starve;
+  logic [2:0]    target_dcd;
+  logic [Bits*6-1:0] coarse_deskew;
+  train_error_e  coarse_error;
 
-  // ----------------------------------------------------------------------
-  // Per-bit state
-  // ----------------------------------------------------------------------
+  logic          deskew_sweep_start, deskew_run, deskew_stop, deskew_split, deskew_done, deskew_fail;
+  logic [6:0]    deskew_length;
+  logic [3:0]    deskew_starve;
+  logic [Bits*6-1:0] deskew_probe, best_lo, best_hi, found, shift;
+  logic [Bits-1:0]   cut_lo, cut_hi, unresolved;
+  logic [5:0]    delta_late, delta_early;
+  logic          delta_late_ok, delta_early_ok;
+  train_error_e  deskew_error;
 
-  // edge search of the coarse extension, one for each parity of a bit
-  typedef struct packed {
-    logic [1:0]  late_track;
-    logic [5:0]  late_in;
-    logic [5:0]  late_out;
-    logic [1:0]  early_track;
-    logic [5:0]  early_in;
-    logic [5:0]  early_out;
-  } edge_regs_t;
+  logic          final_done, final_fail;
+  logic [3:0]    final_starve;
+  logic [Bits*6-1:0] final_deskew;
+  train_error_e  final_error;
 
-  typedef struct packed {
-    logic [5:0]  deskew;
-    // coarse sweep and extension
-    logic [15:0] even_mask;
-    logic [15:0] odd_mask;
-    edge_regs_t  even_edges;
-    edge_regs_t  odd_edges;
-    logic        extend;
-    // deskew sweep and partial sweeps
-    logic        run_on;
-    logic [5:0]  run_lo;
-    logic [5:0]  best_lo;
-    logic [5:0]  best_hi;
-    logic [6:0]  best_len;
-    logic [1:0]  runs;
-    logic [1:0]  part_track;
-    logic        part_error;
-    logic        part_cut;
-    logic        unresolved;
-    logic [5:0]  shift;
-    logic [5:0]  found;
-    logic        cut_hi;
-    logic        cut_lo;
-    logic [3:0]  confirm;
-    logic [3:0]  vconfirm;
-  } bit_regs_t;
+  logic          sweep_cmd, sweep_drained, sweep_finished;
+  logic [6:0]    apply_index, result_index;
 
-  localparam int unsigned BitWidth = $bits(bit_regs_t);
+  assign busy  = state_q == StGate || state_q == StCoarse || state_q == StDeskew || state_q == StFinal;
+  assign abort = state_q == StFail;
 
-  function automatic bit_regs_t bit_reset();
-    bit_regs_t regs;
-    regs        = '0;
-    regs.deskew = DeskewMid;
-    return regs;
-  endfunction
+  rd_train_gate #(
+    .GateWait (GateWait)
+  ) u_gate (
+    .clk_i             (clk_i),
+    .rst_ni            (rst_ni),
+    .start_i           (gate_start),
+    .abort_i           (abort),
+    .cmd_o             (gate_cmd),
+    .wide_o            (wide_o),
+    .gate_slot_o       (gate_slot_o),
+    .seen_i            (seen_i),
+    .result_valid_i    (result_valid_i),
+    .result_complete_i (result_complete_i),
+    .done_o            (gate_done),
+    .fail_o            (gate_fail),
+    .error_o           (gate_error)
+  );
 
-  // Icarus 13 rejects a variable index into a struct member or into an array of structs, so all
-  // bits share one flat vector and each loop copies bit b out of [b*BitWidth +: BitWidth] into a
-  // local struct and back. Where a block reads only some fields of its copy, the copy is exempt
-  // from the unused-signal lint.
-  logic [Bits*BitWidth-1:0]  bits_q, bits_d;
+  rd_train_coarse #(
+    .DcdGain (DcdGain)
+  ) u_coarse (
+    .clk_i           (clk_i),
+    .rst_ni          (rst_ni),
+    .start_i         (coarse_start),
+    .abort_i         (abort),
+    .sweep_start_o   (coarse_sweep_start),
+    .sweep_length_o  (coarse_length),
+    .sweep_run_o     (coarse_run),
+    .sweep_stop_o    (coarse_stop),
+    .apply_index_i   (apply_index),
+    .result_index_i  (result_index),
+    .drained_i       (sweep_drained),
+    .finished_i      (sweep_finished),
+    .result_valid_i  (result_valid_i),
+    .even_pass_i     (even_pass_i),
+    .odd_pass_i      (odd_pass_i),
+    .probe_starve_o  (coarse_starve),
+    .probe_deskew_o  (coarse_deskew),
+    .target_starve_o (target_starve),
+    .target_dcd_o    (target_dcd),
+    .split_o         (coarse_split),
+    .done_o          (coarse_done),
+    .fail_o          (coarse_fail),
+    .error_o         (coarse_error)
+  );
 
-  /* verilator lint_off UNUSEDSIGNAL */
-  function automatic edge_regs_t edge_of(input bit_regs_t regs, input int parity);
-    return (parity != 0) ? regs.odd_edges : regs.even_edges;
-  endfunction
-  /* verilator lint_on UNUSEDSIGNAL */
+  rd_train_deskew #(
+    .StarveShift   (StarveShift),
+    .PartialLength (PartialLength)
+  ) u_deskew (
+    .clk_i            (clk_i),
+    .rst_ni           (rst_ni),
+    .start_i          (deskew_start),
+    .abort_i          (abort),
+    .target_starve_i  (target_starve),
+    .sweep_start_o    (deskew_sweep_start),
+    .sweep_length_o   (deskew_length),
+    .sweep_run_o      (deskew_run),
+    .sweep_stop_o     (deskew_stop),
+    .apply_index_i    (apply_index),
+    .result_index_i   (result_index),
+    .drained_i        (sweep_drained),
+    .finished_i       (sweep_finished),
+    .result_valid_i   (result_valid_i),
+    .even_pass_i      (even_pass_i),
+    .odd_pass_i       (odd_pass_i),
+    .probe_starve_o   (deskew_starve),
+    .probe_deskew_o   (deskew_probe),
+    .best_lo_o        (best_lo),
+    .best_hi_o        (best_hi),
+    .found_o          (found),
+    .shift_o          (shift),
+    .cut_lo_o         (cut_lo),
+    .cut_hi_o         (cut_hi),
+    .unresolved_o     (unresolved),
+    .delta_late_o     (delta_late),
+    .delta_early_o    (delta_early),
+    .delta_late_ok_o  (delta_late_ok),
+    .delta_early_ok_o (delta_early_ok),
+    .split_o          (deskew_split),
+    .done_o           (deskew_done),
+    .fail_o           (deskew_fail),
+    .error_o          (deskew_error)
+  );
 
-  logic [Bits-1:0][5:0]      deskew_codes;
-  logic [Bits-1:0]           cut_hi_bits, cut_lo_bits, unresolved_bits;
-
-  always_comb begin
-    /* verilator lint_off UNUSEDSIGNAL */
-    bit_regs_t bit_q;
-    /* verilator lint_on UNUSEDSIGNAL */
-    for (int b = 0; b < Bits; b++) begin
-      bit_q              = bits_q[b*BitWidth +: BitWidth];
-      deskew_codes[b]    = bit_q.deskew;
-      cut_hi_bits[b]     = bit_q.cut_hi;
-      cut_lo_bits[b]     = bit_q.cut_lo;
-      unresolved_bits[b] = bit_q.unresolved;
-    end
-  end
+  rd_train_final u_final (
+    .clk_i            (clk_i),
+    .rst_ni           (rst_ni),
+    .start_i          (final_start),
+    .abort_i          (abort),
+    .target_starve_i  (target_starve),
+    .best_lo_i        (best_lo),
+    .best_hi_i        (best_hi),
+    .found_i          (found),
+    .shift_i          (shift),
+    .cut_lo_i         (cut_lo),
+    .cut_hi_i         (cut_hi),
+    .unresolved_i     (unresolved),
+    .delta_late_i     (delta_late),
+    .delta_early_i    (delta_early),
+    .delta_late_ok_i  (delta_late_ok),
+    .delta_early_ok_i (delta_early_ok),
+    .starve_o         (final_starve),
+    .deskew_o         (final_deskew),
+    .done_o           (final_done),
+    .fail_o           (final_fail),
+    .error_o          (final_error)
+  );
 
   // ----------------------------------------------------------------------
   // Burst pacing
   // ----------------------------------------------------------------------
 
-  logic       gate_cmd, sweep_cmd, sweep_start, stop_request, sweep_drained, sweep_finished;
-  logic [6:0] sweep_length, apply_index, result_index;
+  logic sweep_run;
+
+  assign sweep_run = (state_q == StCoarse && coarse_run) || (state_q == StDeskew && deskew_run);
 
   rd_sweep u_sweep (
     .clk_i          (clk_i),
     .rst_ni         (rst_ni),
-    .run_i          (q.state == StSweep),
-    .start_i        (sweep_start),
-    .length_i       (sweep_length),
-    .stop_i         (stop_request),
+    .run_i          (sweep_run),
+    .start_i        (coarse_sweep_start | deskew_sweep_start),
+    .length_i       (coarse_sweep_start ? coarse_length : deskew_length),
+    .stop_i         (coarse_stop | deskew_stop),
     .apply_i        (apply_i),
     .result_valid_i (result_valid_i),
     .cmd_o          (sweep_cmd),
@@ -217,907 +218,172 @@ module rd_train
     .finished_o     (sweep_finished)
   );
 
-  assign cmd_o = gate_cmd | sweep_cmd;
+  assign cmd_o = (state_q == StGate && gate_cmd) || sweep_cmd;
 
   // ----------------------------------------------------------------------
-  // Window arithmetic
+  // Sequence
   // ----------------------------------------------------------------------
 
-  function automatic logic [4:0] first_set(input logic [15:0] mask);
-    logic [4:0] index;
-    index = 5'd16;
-    for (int i = 15; i >= 0; i--) if (mask[i]) index = 5'(i);
-    return index;
-  endfunction
-
-  function automatic logic [4:0] last_set(input logic [15:0] mask);
-    logic [4:0] index;
-    index = 5'd16;
-    for (int i = 0; i < 16; i++) if (mask[i]) index = 5'(i);
-    return index;
-  endfunction
-
-  // runs of two codes or more; a lone pass at a window edge is a sample read by chance
-  function automatic logic [1:0] mask_runs(input logic [15:0] mask);
-    logic [14:0] pairs;
-    logic [1:0]  runs;
-    pairs = mask[15:1] & mask[14:0];
-    runs  = '0;
-    for (int i = 0; i < 15; i++) begin
-      if (pairs[i] && (i == 0 || !pairs[i - 1]) && runs != 2'd3) runs = runs + 2'd1;
-    end
-    return runs;
-  endfunction
-
-  // A pass at a window edge can be a burst whose only bits outside the eye read right by chance,
-  // so each edge code is probed five more times; the edge moves in past the last code that failed.
-  function automatic logic [5:0] confirm_shrink(input logic [3:0] confirm);
-    logic [5:0] shrink;
-    shrink = '0;
-    for (int j = 0; j < 4; j++) if (!confirm[j]) shrink = 6'(j + 1);
-    return shrink;
-  endfunction
-
-  // a strobe shift count is one more than the shift, so it never falls below 1
-  function automatic logic [5:0] shift_less(input logic [5:0] shift, input logic [5:0] shrink);
-    return (shrink >= shift) ? 6'd1 : shift - shrink;
-  endfunction
-
-  function automatic logic [6:0] off_centre(input logic signed [8:0] code);
-    logic signed [8:0] diff;
-    diff = code - 9'sd31;
-    return (diff < 0) ? 7'(-diff) : 7'(diff);
-  endfunction
-
-  function automatic logic [5:0] sat_add(input logic [5:0] code, input logic [5:0] step);
-    logic [6:0] sum;
-    sum = 7'(code) + 7'(step);
-    return (sum > 7'd63) ? 6'd63 : sum[5:0];
-  endfunction
-
-  // Coarse windows in v = 4 * starve + (32 - deskew), in deskew codes, with a starve code taken
-  // as four deskew codes; centre2 is twice a centre and centre4 four times a bit's centre.
-  logic signed [10:0]  centre2 [2*Bits];
-  logic signed [11:0]  centre4 [Bits];
-  logic signed [12:0]  centre_sum, duty_sum;
-  logic signed [11:0]  centre_min, centre_max;
-  logic signed [17:0]  duty_scaled;
-  logic signed [12:0]  starve_calc;
-  logic signed [9:0]   dcd_calc;
+  train_step_e   step_q, step_d;
+  train_error_e  error_q, error_d;
+  logic [10:0]   step_cycles_q, step_cycles_d;
+  logic [11:0]   clocks_q, clocks_d;
+  logic          done_q, done_d, fail_q, fail_d, split_q, split_d;
+  logic          step_over;
 
   always_comb begin
-    bit_regs_t         bit_q;
-    /* verilator lint_off UNUSEDSIGNAL */
-    edge_regs_t        edge_q;
-    /* verilator lint_on UNUSEDSIGNAL */
-    logic [15:0]       mask;
-    logic [4:0]        lo, hi;
-    logic signed [9:0] v_lo, v_hi;
-    centre_min = 12'sd2047;
-    centre_max = -12'sd2048;
-    duty_sum   = '0;
-    for (int b = 0; b < Bits; b++) begin
-      bit_q = bits_q[b*BitWidth +: BitWidth];
-      for (int parity = 0; parity < 2; parity++) begin
-        mask   = (parity != 0) ? bit_q.odd_mask : bit_q.even_mask;
-        edge_q = edge_of(bit_q, parity);
-        lo     = first_set(mask);
-        hi     = last_set(mask);
-        if (mask != '0) begin
-          v_lo = mask[0]  ? 10'sd1 - $signed({4'd0, edge_q.early_out})
-                          : $signed({3'd0, lo, 2'd0});
-          v_hi = mask[15] ? 10'sd59 + $signed({4'd0, edge_q.late_out})
-                          : $signed({3'd0, hi, 2'd0});
-        end else if (edge_q.late_track == TrkDone) begin
-          v_lo = 10'sd60 + $signed({4'd0, edge_q.late_in});
-          v_hi = 10'sd59 + $signed({4'd0, edge_q.late_out});
-        end else begin
-          v_lo = 10'sd1 - $signed({4'd0, edge_q.early_out});
-          v_hi = -$signed({4'd0, edge_q.early_in});
-        end
-        centre2[2*b+parity] = 11'(v_lo) + 11'(v_hi);
-      end
-      centre4[b] = 12'(centre2[2*b]) + 12'(centre2[2*b+1]);
-      if (centre4[b] < centre_min) centre_min = centre4[b];
-      if (centre4[b] > centre_max) centre_max = centre4[b];
-      duty_sum = duty_sum + 13'(centre2[2*b]) - 13'(centre2[2*b+1]);
-    end
-    centre_sum  = 13'(centre_min) + 13'(centre_max);
-    starve_calc = (centre_sum + 13'sd16) >>> 5;
-    duty_scaled = 18'(duty_sum) * $signed(18'(DcdGain));
-    dcd_calc    = 10'sd4 - 10'((duty_scaled + 18'sd128) >>> 8);
-  end
-
-  // final deskew code of each bit, from twice the window centre
-  logic signed [8:0] final_code [Bits];
-  logic              width_found;
-
-  always_comb begin
-    /* verilator lint_off UNUSEDSIGNAL */
-    bit_regs_t         bit_q;
-    /* verilator lint_on UNUSEDSIGNAL */
-    logic signed [8:0] low [Bits];
-    logic signed [8:0] high [Bits];
-    logic signed [8:0] width, twice;
-    width       = '0;
-    width_found = 1'b0;
-    for (int b = 0; b < Bits; b++) begin
-      bit_q   = bits_q[b*BitWidth +: BitWidth];
-      low[b]  = $signed({3'd0, bit_q.best_lo});
-      high[b] = $signed({3'd0, bit_q.best_hi});
-      // hidden edge from the partial sweep: its own edge there, moved by the strobe's shift
-      if (bit_q.cut_hi) begin
-        high[b] = 9'sd62 - $signed({3'd0, bit_q.found}) + $signed({3'd0, bit_q.shift});
-      end
-      if (bit_q.cut_lo) begin
-        low[b] = $signed({3'd0, bit_q.found}) - $signed({3'd0, bit_q.shift}) + 9'sd1;
-      end
-    end
-    for (int b = Bits - 1; b >= 0; b--) begin
-      if (!unresolved_bits[b]) begin
-        width       = high[b] - low[b];
-        width_found = 1'b1;
-      end
-    end
-    // Every bit's window has the same width at one strobe setting, so a window still cut after
-    // the partial sweep is placed from its visible edge and a whole window of the same sweep.
-    for (int b = 0; b < Bits; b++) begin
-      if (unresolved_bits[b] && cut_hi_bits[b])  twice = 9'sd2 * low[b] + width;
-      else if (unresolved_bits[b])               twice = 9'sd2 * high[b] - width;
-      else                                       twice = low[b] + high[b];
-      final_code[b] = (twice + 9'sd1) >>> 1;
-    end
-  end
-
-  // ----------------------------------------------------------------------
-  // Probe codes of a sweep
-  // ----------------------------------------------------------------------
-
-  function automatic logic [5:0] sat_code(input logic signed [8:0] code);
-    if (code < 0)        return 6'd0;
-    else if (code > 63)  return 6'd63;
-    else                 return code[5:0];
-  endfunction
-
-  logic [Bits-1:0][5:0]  probe_deskew;
-  logic [5:0]            part_start;
-
-  // A partial sweep StarveShift codes away starts StarveShift - 1 measured strobe shifts in from
-  // the main sweep's edge, so that it does not pay a burst for every code of the shift.
-  always_comb begin
-    logic [8:0] start;
-    start = '0;
-    if (q.shift_step != 3'd1 && q.sweep == SwLateA && q.delta_late_ok) begin
-      start = 9'(q.delta_late) * 9'(q.shift_step - 3'd1);
-    end else if (q.shift_step != 3'd1 && q.sweep == SwEarlyA && q.delta_early_ok) begin
-      start = 9'(q.delta_early) * 9'(q.shift_step - 3'd1);
-    end
-    part_start = (start > 9'd63) ? 6'd63 : start[5:0];
-  end
-
-  always_comb begin
-    /* verilator lint_off UNUSEDSIGNAL */
-    bit_regs_t         bit_q;
-    /* verilator lint_on UNUSEDSIGNAL */
-    logic signed [8:0] index, start, best_lo, best_hi, found, shift;
-    index = $signed({2'd0, apply_index});
-    start = $signed({3'd0, part_start});
-    for (int b = 0; b < Bits; b++) begin
-      bit_q   = bits_q[b*BitWidth +: BitWidth];
-      best_lo = $signed({3'd0, bit_q.best_lo});
-      best_hi = $signed({3'd0, bit_q.best_hi});
-      found   = $signed({3'd0, bit_q.found});
-      shift   = $signed({3'd0, bit_q.shift});
-      probe_deskew[b] = bit_q.deskew;
-      unique case (q.sweep)
-        SwCoarse:   probe_deskew[b] = DeskewMid;
-        SwExtLate:  probe_deskew[b] = bit_q.extend ? sat_code(9'sd31 - index) : DeskewMid;
-        SwExtEarly: probe_deskew[b] = bit_q.extend ? sat_code(9'sd33 + index) : DeskewMid;
-        SwMain:     probe_deskew[b] = apply_index[5:0];
-        SwLateA:    probe_deskew[b] = sat_code(best_lo - start - index);
-        SwLateB:    probe_deskew[b] = sat_code(9'sd63 - index);
-        SwEarlyA:   probe_deskew[b] = sat_code(best_hi + start + index);
-        SwEarlyB:   probe_deskew[b] = sat_code(index);
-        // the hidden edge found at the shifted strobe, then its visible edge there
-        SwLateConfirm:  probe_deskew[b] = (index < $signed(9'(ConfirmLen)))
-            ? sat_code(9'sd63 - found - (index & 9'sd3))
-            : sat_code(best_lo - shift + 9'sd1 + (index & 9'sd3));
-        SwEarlyConfirm: probe_deskew[b] = (index < $signed(9'(ConfirmLen)))
-            ? sat_code(found + (index & 9'sd3))
-            : sat_code(best_hi + shift - 9'sd1 - (index & 9'sd3));
-        SwConfirmHi:    probe_deskew[b] = sat_code(best_hi - (index & 9'sd3));
-        SwConfirmLo:    probe_deskew[b] = sat_code(best_lo + (index & 9'sd3));
-        default:    probe_deskew[b] = bit_q.deskew;
-      endcase
-    end
-  end
-
-  // ----------------------------------------------------------------------
-  // Sequencer
-  // ----------------------------------------------------------------------
-
-  logic step_over;
-
-  always_comb begin
-    unique case (q.step)
-      StepGate:   step_over = q.step_cycles >= 11'(GateBudget);
-      StepCoarse: step_over = q.step_cycles >= 11'(CoarseBudget);
-      StepDeskew: step_over = q.step_cycles >= 11'(DeskewBudget);
+    unique case (step_q)
+      StepGate:   step_over = step_cycles_q >= 11'(GateBudget);
+      StepCoarse: step_over = step_cycles_q >= 11'(CoarseBudget);
+      StepDeskew: step_over = step_cycles_q >= 11'(DeskewBudget);
       default:    step_over = 1'b0;
     endcase
   end
 
+  // A step's failure and the step time-out both come from registers, so the sequencer takes them
+  // a word clock after the step decided, and the mid-code override has no logic in front of it.
   always_comb begin
-    bit_regs_t   bit_q, bit_d;
-    /* verilator lint_off UNUSEDSIGNAL */
-    edge_regs_t  edge_q;
-    /* verilator lint_on UNUSEDSIGNAL */
-    edge_regs_t  edge_d;
-    logic        pass, p, busy_track, found_any, shift_seen, extend_any, wide_any, none_any;
-    logic [15:0] mask;
-    logic [5:0]  k, code, shift_min;
-
-    d             = q;
-    d.step_cycles = (q.step_cycles == 11'h7FF) ? q.step_cycles : q.step_cycles + 11'd1;
-    bits_d        = bits_q;
-
-    gate_cmd     = 1'b0;
-    sweep_start  = 1'b0;
-    sweep_length = '0;
-    stop_request = 1'b0;
-    found_any    = 1'b0;
-    shift_seen   = 1'b0;
-    extend_any   = 1'b0;
-    wide_any     = 1'b0;
-    none_any     = 1'b0;
-    shift_min    = 6'd63;
-
-    if (q.state != StIdle && q.state != StDone && q.state != StFail) begin
-      d.clocks = (q.clocks == 12'hFFF) ? q.clocks : q.clocks + 12'd1;
-    end
-
-    unique case (q.state)
-
-      // ------------------------------------------------------------------
-      // Start
-      // ------------------------------------------------------------------
-
-      StIdle, StDone, StFail: begin
-        if (start_i) begin
-          d.state       = StGateIssue;
-          d.step        = StepGate;
-          d.step_cycles = '0;
-          d.error       = ErrNone;
-          d.done        = 1'b0;
-          d.fail        = 1'b0;
-          d.split       = 1'b0;
-          d.clocks      = '0;
-          d.gate_slot   = 5'd1;
-          d.starve      = StarveMid;
-          d.dcd         = DcdMid;
-          for (int b = 0; b < Bits; b++) begin
-            bit_d        = bits_d[b*BitWidth +: BitWidth];
-            bit_d.deskew = DeskewMid;
-            bits_d[b*BitWidth +: BitWidth] = bit_d;
-          end
-        end
-      end
-
-      // ------------------------------------------------------------------
-      // Gate: first rck with the gate open wide
-      // ------------------------------------------------------------------
-
-      StGateIssue: begin
-        gate_cmd = 1'b1;
-        d.wide   = 1'b1;
-        d.count  = '0;
-        d.state  = StGateWait;
-      end
-
-      StGateWait: begin
-        d.count = q.count + 6'd1;
-        if (seen_i) begin
-          // The first rck is seen two slots after its own slot, and the gate enable is registered
-          // once more, so the gate opens one slot ahead of that rck's slot.
-          if (q.count < 6'(GateLead + 1) || q.count > 6'(GateLead + 24)) begin
-            d.error = ErrGateSlot;
-            d.state = StFail;
-          end else begin
-            d.gate_slot = 5'(q.count - 6'(GateLead));
-            d.count     = '0;
-            d.state     = StGateDrain;
-          end
-        end else if (q.count == 6'(GateWait)) begin
-          d.error = ErrGateNoStrobe;
-          d.state = StFail;
-        end
-      end
-
-      // hold the gate open over the rest of the burst, then idle
-      StGateDrain: begin
-        d.count = q.count + 6'd1;
-        if (q.count == 6'd8) begin
-          d.wide  = 1'b0;
-          d.count = '0;
-          d.state = StGateRest;
-        end
-      end
-
-      StGateRest: begin
-        d.count = q.count + 6'd1;
-        if (q.count == 6'd16) begin
-          d.verify = '0;
-          d.state  = StVerifyIssue;
-        end
-      end
-
-      StVerifyIssue: begin
-        gate_cmd = 1'b1;
-        d.count  = '0;
-        d.state  = StVerifyWait;
-      end
-
-      StVerifyWait: begin
-        d.count = q.count + 6'd1;
-        if (result_valid_i) begin
-          if (!result_complete_i) begin
-            d.error = ErrGateVerify;
-            d.state = StFail;
-          end else if (q.verify == 2'(VerifyCount - 1)) begin
-            d.step        = StepCoarse;
-            d.step_cycles = '0;
-            d.sweep       = SwCoarse;
-            d.state       = StSweep;
-            sweep_start   = 1'b1;
-            sweep_length  = 7'd16;
-          end else begin
-            d.verify = q.verify + 2'd1;
-            d.state  = StVerifyIssue;
-          end
-        end else if (q.count == 6'd63) begin
-          d.error = ErrGateVerify;
-          d.state = StFail;
-        end
-      end
-
-      // ------------------------------------------------------------------
-      // Sweep: probe codes, results and the next sweep
-      // ------------------------------------------------------------------
-
-      StSweep: begin
-        // codes change as the gate opens for the probe
-        if (apply_i) begin
-          for (int b = 0; b < Bits; b++) begin
-            bit_d        = bits_d[b*BitWidth +: BitWidth];
-            bit_d.deskew = probe_deskew[b];
-            bits_d[b*BitWidth +: BitWidth] = bit_d;
-          end
-          unique case (q.sweep)
-            SwCoarse:                         begin d.starve = apply_index[3:0]; d.dcd = DcdMid;       end
-            SwExtLate:                        begin d.starve = 4'd15;            d.dcd = DcdMid;       end
-            SwExtEarly:                       begin d.starve = 4'd0;             d.dcd = DcdMid;       end
-            SwMain, SwConfirmHi, SwConfirmLo: begin d.starve = q.target_starve;  d.dcd = q.target_dcd; end
-            default:                          begin d.starve = q.probe_starve;   d.dcd = q.target_dcd; end
-          endcase
-        end
-
-        if (result_valid_i) begin
-          k = 6'(result_index) + 6'd1;
-          for (int b = 0; b < Bits; b++) begin
-            bit_q = bits_q[b*BitWidth +: BitWidth];
-            bit_d = bits_d[b*BitWidth +: BitWidth];
-            pass  = even_pass_i[b] && odd_pass_i[b];
-            unique case (q.sweep)
-              SwCoarse: begin
-                mask = bit_q.even_mask;
-                mask[result_index[3:0]] = even_pass_i[b];
-                bit_d.even_mask = mask;
-                mask = bit_q.odd_mask;
-                mask[result_index[3:0]] = odd_pass_i[b];
-                bit_d.odd_mask = mask;
-              end
-              SwExtLate, SwExtEarly: begin
-                for (int parity = 0; parity < 2; parity++) begin
-                  p      = (parity != 0) ? odd_pass_i[b] : even_pass_i[b];
-                  edge_q = edge_of(bit_q, parity);
-                  edge_d = edge_of(bit_d, parity);
-                  if (q.sweep == SwExtLate) begin
-                    if (edge_q.late_track == TrkWait && p) begin
-                      edge_d.late_track = TrkPass;
-                      edge_d.late_in    = k;
-                    end else if (edge_q.late_track == TrkPass && !p) begin
-                      edge_d.late_track = TrkDone;
-                      edge_d.late_out   = k;
-                    end
-                  end else begin
-                    if (edge_q.early_track == TrkWait && p) begin
-                      edge_d.early_track = TrkPass;
-                      edge_d.early_in    = k;
-                    end else if (edge_q.early_track == TrkPass && !p) begin
-                      edge_d.early_track = TrkDone;
-                      edge_d.early_out   = k;
-                    end
-                  end
-                  if (parity != 0) bit_d.odd_edges  = edge_d;
-                  else             bit_d.even_edges = edge_d;
-                end
-              end
-              SwMain: begin
-                code = result_index[5:0];
-                if (pass) begin
-                  bit_d.run_on = 1'b1;
-                  if (!bit_q.run_on) bit_d.run_lo = code;
-                  if (7'(code) - 7'(bit_q.run_on ? bit_q.run_lo : code) + 7'd1 == 7'(RunMin) &&
-                      bit_q.runs != 2'd3) begin
-                    bit_d.runs = bit_q.runs + 2'd1;
-                  end
-                  if (7'(code) - 7'(bit_q.run_on ? bit_q.run_lo : code) + 7'd1 > bit_q.best_len) begin
-                    bit_d.best_len = 7'(code) - 7'(bit_q.run_on ? bit_q.run_lo : code) + 7'd1;
-                    bit_d.best_lo  = bit_q.run_on ? bit_q.run_lo : code;
-                    bit_d.best_hi  = code;
-                  end
-                end else begin
-                  bit_d.run_on = 1'b0;
-                end
-              end
-              SwLateA, SwEarlyA: begin
-                // visible edge at the shifted strobe: first failing step
-                if (bit_q.part_track == TrkPass) begin
-                  if (!pass) begin
-                    bit_d.part_track = TrkDone;
-                    bit_d.shift      = sat_add(result_index[5:0], part_start);
-                    if (result_index == '0) bit_d.part_error = 1'b1;
-                  end else if ((q.sweep == SwLateA && 7'(bit_q.best_lo) <= result_index + 7'(part_start)) ||
-                               (q.sweep == SwEarlyA &&
-                                7'(bit_q.best_hi) + result_index + 7'(part_start) >= 7'd63)) begin
-                    bit_d.part_track = TrkDone;
-                    bit_d.part_error = 1'b1;
-                  end
-                end
-              end
-              SwLateB, SwEarlyB: begin
-                // hidden edge at the shifted strobe: first passing step
-                if (bit_q.part_track == TrkWait && pass) begin
-                  bit_d.part_track = TrkDone;
-                  bit_d.found      = result_index[5:0];
-                  if (result_index == '0) bit_d.part_cut = 1'b1;
-                end
-              end
-              SwLateConfirm, SwEarlyConfirm, SwConfirmHi, SwConfirmLo: begin
-                if (!pass && result_index >= 7'(ConfirmLen)) bit_d.vconfirm = bit_d.vconfirm & ~(4'd1 << result_index[1:0]);
-                else if (!pass)                              bit_d.confirm  = bit_d.confirm & ~(4'd1 << result_index[1:0]);
-              end
-              default: ;
-            endcase
-            bits_d[b*BitWidth +: BitWidth] = bit_d;
-          end
-        end
-
-        // an adaptive sweep stops once every tracked edge is found
-        busy_track = 1'b0;
-        for (int b = 0; b < Bits; b++) begin
-          bit_d = bits_d[b*BitWidth +: BitWidth];
-          for (int parity = 0; parity < 2; parity++) begin
-            edge_d = edge_of(bit_d, parity);
-            if (q.sweep == SwExtLate && (edge_d.late_track == TrkWait ||
-                                         edge_d.late_track == TrkPass)) busy_track = 1'b1;
-            if (q.sweep == SwExtEarly && (edge_d.early_track == TrkWait ||
-                                          edge_d.early_track == TrkPass)) busy_track = 1'b1;
-          end
-          if ((q.sweep == SwLateA || q.sweep == SwLateB || q.sweep == SwEarlyA || q.sweep == SwEarlyB) &&
-              (bit_d.part_track == TrkWait || bit_d.part_track == TrkPass)) busy_track = 1'b1;
-        end
-        stop_request = !busy_track && (q.sweep == SwExtLate || q.sweep == SwExtEarly || q.sweep == SwLateA ||
-                                       q.sweep == SwLateB || q.sweep == SwEarlyA || q.sweep == SwEarlyB);
-
-        if (sweep_finished || (sweep_drained && stop_request)) begin
-          unique case (q.sweep)
-            SwCoarse:   d.state = StCoarseScan;
-            SwExtLate:  d.state = StLateScan;
-            SwExtEarly: d.state = StEarlyScan;
-            SwMain:     d.state = StDeskewScan;
-            SwLateB, SwEarlyB, SwConfirmHi: begin
-              // a hidden edge found at the shifted strobe is confirmed; with none, there is nothing to confirm
-              for (int b = 0; b < Bits; b++) begin
-                bit_q = bits_q[b*BitWidth +: BitWidth];
-                bit_d = bits_d[b*BitWidth +: BitWidth];
-                if (bit_d.part_track == TrkDone && !bit_d.part_cut && !bit_d.part_error) found_any = 1'b1;
-                if (q.sweep == SwConfirmHi && !bit_q.cut_hi) begin
-                  bit_d.best_hi = bit_q.best_hi - confirm_shrink(bit_d.confirm);
-                end
-                bit_d.confirm  = '1;
-                bit_d.vconfirm = '1;
-                bits_d[b*BitWidth +: BitWidth] = bit_d;
-              end
-              if (q.sweep == SwLateB && !found_any)       d.state = StPartialLateScan;
-              else if (q.sweep == SwEarlyB && !found_any) d.state = StPartialEarlyScan;
-              if (q.sweep == SwLateB)       d.sweep = SwLateConfirm;
-              else if (q.sweep == SwEarlyB) d.sweep = SwEarlyConfirm;
-              else                          d.sweep = SwConfirmLo;
-              sweep_start  = 1'b1;
-              sweep_length = (q.sweep == SwConfirmHi) ? 7'(ConfirmLen) : 7'(2 * ConfirmLen);
-            end
-            SwLateConfirm, SwEarlyConfirm: begin
-              // Both edges at the shifted strobe move in past a failed probe; the strobe shift is
-              // again the smallest over the bits of the sweep.
-              for (int b = 0; b < Bits; b++) begin
-                bit_q = bits_q[b*BitWidth +: BitWidth];
-                bit_d = bits_d[b*BitWidth +: BitWidth];
-                if ((q.sweep == SwLateConfirm && bit_q.cut_hi) ||
-                    (q.sweep == SwEarlyConfirm && bit_q.cut_lo)) begin
-                  bit_d.found = sat_add(bit_q.found, confirm_shrink(bit_d.confirm));
-                  if (bit_q.part_track == TrkDone && !bit_q.part_error && !bit_q.part_cut &&
-                      shift_less(bit_q.shift, confirm_shrink(bit_d.vconfirm)) < shift_min) begin
-                    shift_min = shift_less(bit_q.shift, confirm_shrink(bit_d.vconfirm));
-                  end
-                end
-                bits_d[b*BitWidth +: BitWidth] = bit_d;
-              end
-              for (int b = 0; b < Bits; b++) begin
-                bit_q = bits_q[b*BitWidth +: BitWidth];
-                bit_d = bits_d[b*BitWidth +: BitWidth];
-                if (((q.sweep == SwLateConfirm && bit_q.cut_hi) ||
-                     (q.sweep == SwEarlyConfirm && bit_q.cut_lo)) &&
-                    bit_q.part_track == TrkDone && !bit_q.part_error && !bit_q.part_cut) begin
-                  bit_d.shift = shift_min;
-                  shift_seen  = 1'b1;
-                end
-                bits_d[b*BitWidth +: BitWidth] = bit_d;
-              end
-              // The final starve move adds this side's delta, so the delta follows the confirmed
-              // shift. The first count can run long by chance passes past a ragged edge.
-              if (shift_seen && q.shift_step == 3'd1) begin
-                if (q.sweep == SwLateConfirm) d.delta_late  = shift_min - 6'd1;
-                else                          d.delta_early = shift_min - 6'd1;
-              end
-              if (q.sweep == SwLateConfirm) d.state = StPartialLateScan;
-              else                          d.state = StPartialEarlyScan;
-            end
-            SwConfirmLo: begin
-              for (int b = 0; b < Bits; b++) begin
-                bit_q = bits_q[b*BitWidth +: BitWidth];
-                bit_d = bits_d[b*BitWidth +: BitWidth];
-                if (!bit_q.cut_lo) bit_d.best_lo = sat_add(bit_q.best_lo, confirm_shrink(bit_d.confirm));
-                bits_d[b*BitWidth +: BitWidth] = bit_d;
-              end
-              d.sweep      = SwLateA;
-              sweep_start  = 1'b1;
-              sweep_length = 7'(PartialLength);
-              if (cut_hi_bits != '0 && q.target_starve != 4'd0) d.state = StSweep;
-              else                                              d.state = StPartialLateScan;
-            end
-            SwLateA, SwEarlyA: begin
-              // Strobe shift of one starve code in deskew codes, the smallest any bit saw, because
-              // chance passes past a ragged edge can only lengthen a bit's count.
-              for (int b = 0; b < Bits; b++) begin
-                bit_d = bits_d[b*BitWidth +: BitWidth];
-                if (bit_d.part_track == TrkDone && !bit_d.part_error && q.shift_step == 3'd1) begin
-                  if (q.sweep == SwLateA && (!d.delta_late_ok || bit_d.shift - 6'd1 < d.delta_late)) begin
-                    d.delta_late    = bit_d.shift - 6'd1;
-                    d.delta_late_ok = 1'b1;
-                  end
-                  if (q.sweep == SwEarlyA && (!d.delta_early_ok || bit_d.shift - 6'd1 < d.delta_early)) begin
-                    d.delta_early    = bit_d.shift - 6'd1;
-                    d.delta_early_ok = 1'b1;
-                  end
-                end
-              end
-              // Every bit of the sweep sees the same strobe shift, so each takes the smallest.
-              for (int b = 0; b < Bits; b++) begin
-                bit_d = bits_d[b*BitWidth +: BitWidth];
-                if (bit_d.part_track == TrkDone && !bit_d.part_error && bit_d.shift < shift_min) begin
-                  shift_min = bit_d.shift;
-                end
-              end
-              for (int b = 0; b < Bits; b++) begin
-                bit_d = bits_d[b*BitWidth +: BitWidth];
-                if (bit_d.part_track == TrkDone && !bit_d.part_error) bit_d.shift = shift_min;
-                if (bit_d.part_track == TrkPass) bit_d.part_error = 1'b1;
-                if (bit_d.part_track != TrkIdle) bit_d.part_track = TrkWait;
-                bits_d[b*BitWidth +: BitWidth] = bit_d;
-              end
-              if (q.sweep == SwLateA) d.sweep = SwLateB;
-              else                    d.sweep = SwEarlyB;
-              sweep_start  = 1'b1;
-              sweep_length = 7'(PartialLength);
-            end
-            default:    d.state = StFail;
-          endcase
-        end
-      end
-
-      // ------------------------------------------------------------------
-      // Coarse centring
-      // ------------------------------------------------------------------
-
-      StCoarseScan: begin
-        for (int b = 0; b < Bits; b++) begin
-          bit_q        = bits_q[b*BitWidth +: BitWidth];
-          bit_d        = bits_d[b*BitWidth +: BitWidth];
-          bit_d.extend = 1'b0;
-          if (mask_runs(bit_q.even_mask) > 2'd1 || mask_runs(bit_q.odd_mask) > 2'd1) d.split = 1'b1;
-          for (int parity = 0; parity < 2; parity++) begin
-            edge_d          = edge_of(bit_d, parity);
-            edge_d.late_in  = '0;
-            edge_d.late_out = '0;
-            mask = (parity != 0) ? bit_q.odd_mask : bit_q.even_mask;
-            if (mask[15]) begin
-              edge_d.late_track = TrkPass;
-            end else if (bit_q.even_mask == '0 && bit_q.odd_mask == '0) begin
-              edge_d.late_track = TrkWait;
-            end else begin
-              edge_d.late_track = TrkIdle;
-            end
-            if (edge_d.late_track != TrkIdle) bit_d.extend = 1'b1;
-            if (parity != 0) bit_d.odd_edges  = edge_d;
-            else             bit_d.even_edges = edge_d;
-          end
-          if (bit_d.extend) extend_any = 1'b1;
-          bits_d[b*BitWidth +: BitWidth] = bit_d;
-        end
-        d.sweep      = SwExtLate;
-        sweep_start  = 1'b1;
-        sweep_length = 7'd32;
-        if (extend_any) d.state = StSweep;
-        else            d.state = StLateScan;
-      end
-
-      StLateScan: begin
-        for (int b = 0; b < Bits; b++) begin
-          bit_q        = bits_q[b*BitWidth +: BitWidth];
-          bit_d        = bits_d[b*BitWidth +: BitWidth];
-          bit_d.extend = 1'b0;
-          for (int parity = 0; parity < 2; parity++) begin
-            edge_q           = edge_of(bit_q, parity);
-            edge_d           = edge_of(bit_d, parity);
-            edge_d.early_in  = '0;
-            edge_d.early_out = '0;
-            if (edge_q.late_track == TrkPass) begin
-              d.error = ErrCoarseEdge;
-              d.state = StFail;
-            end
-            mask = (parity != 0) ? bit_q.odd_mask : bit_q.even_mask;
-            if (mask[0]) begin
-              edge_d.early_track = TrkPass;
-            end else if (edge_q.late_track == TrkWait) begin
-              edge_d.early_track = TrkWait;
-            end else begin
-              edge_d.early_track = TrkIdle;
-            end
-            if (edge_d.early_track != TrkIdle) bit_d.extend = 1'b1;
-            if (parity != 0) bit_d.odd_edges  = edge_d;
-            else             bit_d.even_edges = edge_d;
-          end
-          if (bit_d.extend) extend_any = 1'b1;
-          bits_d[b*BitWidth +: BitWidth] = bit_d;
-        end
-        d.sweep      = SwExtEarly;
-        sweep_start  = 1'b1;
-        sweep_length = 7'd31;
-        if (d.error == ErrNone && extend_any) d.state = StSweep;
-        else if (d.error == ErrNone)          d.state = StCoarseSet;
-      end
-
-      StEarlyScan: begin
-        d.state = StCoarseSet;
-        for (int b = 0; b < Bits; b++) begin
-          bit_q = bits_q[b*BitWidth +: BitWidth];
-          for (int parity = 0; parity < 2; parity++) begin
-            edge_q = edge_of(bit_q, parity);
-            if (edge_q.early_track == TrkWait || edge_q.early_track == TrkPass) begin
-              d.error = ErrCoarseEdge;
-              d.state = StFail;
-            end
-          end
-        end
-      end
-
-      StCoarseSet: begin
-        d.target_starve = (starve_calc < 0) ? 4'd0 : (starve_calc > 15) ? 4'd15 : starve_calc[3:0];
-        d.target_dcd    = (dcd_calc < 0) ? 3'd0 : (dcd_calc > 7) ? 3'd7 : dcd_calc[2:0];
-        for (int b = 0; b < Bits; b++) begin
-          bit_d          = bits_d[b*BitWidth +: BitWidth];
-          bit_d.run_on   = 1'b0;
-          bit_d.runs     = '0;
-          bit_d.best_len = '0;
-          bit_d.best_lo  = '0;
-          bit_d.best_hi  = '0;
-          bits_d[b*BitWidth +: BitWidth] = bit_d;
-        end
-        d.step          = StepDeskew;
-        d.step_cycles   = '0;
-        d.sweep         = SwMain;
-        sweep_start     = 1'b1;
-        sweep_length    = 7'd64;
-        d.state         = StSweep;
-      end
-
-      // ------------------------------------------------------------------
-      // Deskew
-      // ------------------------------------------------------------------
-
-      StDeskewScan: begin
-        for (int b = 0; b < Bits; b++) begin
-          bit_q            = bits_q[b*BitWidth +: BitWidth];
-          bit_d            = bits_d[b*BitWidth +: BitWidth];
-          bit_d.part_error = 1'b0;
-          bit_d.part_cut   = 1'b0;
-          bit_d.cut_lo     = bit_q.best_len != '0 && bit_q.best_lo == 6'd0;
-          bit_d.cut_hi     = bit_q.best_len != '0 && bit_q.best_hi == 6'd63;
-          bit_d.part_track = bit_d.cut_hi ? TrkPass : TrkIdle;
-          bit_d.unresolved = (q.target_starve == 4'd0) && bit_d.cut_hi;
-          bit_d.confirm    = '1;
-          if (bit_q.runs > 2'd1)              d.split  = 1'b1;
-          if (bit_d.cut_lo && bit_d.cut_hi)   wide_any = 1'b1;
-          if (bit_q.best_len == '0)           none_any = 1'b1;
-          bits_d[b*BitWidth +: BitWidth] = bit_d;
-        end
-        if (wide_any) d.error = ErrDeskewWide;
-        if (none_any) d.error = ErrDeskewNone;
-        d.shift_step     = 3'd1;
-        d.probe_starve   = q.target_starve - 4'd1;
-        d.delta_late_ok  = 1'b0;
-        d.delta_early_ok = 1'b0;
-
-        d.sweep      = SwConfirmHi;
-        sweep_start  = 1'b1;
-        sweep_length = 7'(ConfirmLen);
-        if (d.error != ErrNone) d.state = StFail;
-        else                    d.state = StSweep;
-      end
-
-      // A window still cut at the strobe one starve code away is left to the width of a whole
-      // window. Only when no window of the byte is whole, as at fast where a window spans most of
-      // the deskew range, is the side swept once more StarveShift codes away.
-      StPartialLateScan, StPartialEarlyScan: begin
-        logic [Bits-1:0] cut_side, open_side;
-        logic            late_side, whole_any;
-        late_side = (q.state == StPartialLateScan);
-        cut_side  = late_side ? cut_hi_bits : cut_lo_bits;
-        open_side = '0;
-        for (int b = 0; b < Bits; b++) begin
-          bit_q = bits_q[b*BitWidth +: BitWidth];
-          if (cut_side[b] && (bit_q.part_error || bit_q.part_track != TrkDone || bit_q.part_cut)) begin
-            open_side[b] = 1'b1;
-          end
-        end
-        whole_any = ((~cut_hi_bits & ~cut_lo_bits) != '0) || ((cut_side & ~open_side) != '0) ||
-                    (!late_side && (cut_hi_bits & ~unresolved_bits) != '0);
-
-        sweep_start = 1'b1;
-        if (open_side != '0 && !whole_any && q.shift_step != 3'(StarveShift) &&
-            ((late_side && q.target_starve >= 4'(StarveShift)) ||
-             (!late_side && 5'(q.target_starve) + 5'(StarveShift) <= 5'd15))) begin
-          d.shift_step   = 3'(StarveShift);
-          d.probe_starve = late_side ? q.target_starve - 4'(d.shift_step) : q.target_starve + 4'(d.shift_step);
-          for (int b = 0; b < Bits; b++) begin
-            bit_d            = bits_d[b*BitWidth +: BitWidth];
-            bit_d.part_cut   = 1'b0;
-            bit_d.part_error = 1'b0;
-            bit_d.part_track = open_side[b] ? TrkPass : TrkIdle;
-            bits_d[b*BitWidth +: BitWidth] = bit_d;
-          end
-          if (late_side) d.sweep = SwLateA;
-          else           d.sweep = SwEarlyA;
-          sweep_length = 7'(PartialLength);
-          d.state      = StSweep;
-        end else if (late_side) begin
-          d.shift_step   = 3'd1;
-          d.probe_starve = q.target_starve + 4'd1;
-          for (int b = 0; b < Bits; b++) begin
-            bit_d            = bits_d[b*BitWidth +: BitWidth];
-            bit_d.unresolved = unresolved_bits[b] | open_side[b] | (cut_lo_bits[b] && q.target_starve == 4'd15);
-            bit_d.part_cut   = 1'b0;
-            bit_d.part_error = 1'b0;
-            bit_d.part_track = cut_lo_bits[b] ? TrkPass : TrkIdle;
-            bits_d[b*BitWidth +: BitWidth] = bit_d;
-          end
-          d.sweep      = SwEarlyA;
-          sweep_length = 7'(PartialLength);
-          if (cut_lo_bits != '0 && q.target_starve == 4'd15) d.state = StPartialEarlyScan;
-          else if (cut_lo_bits != '0)                        d.state = StSweep;
-          else                                               d.state = StPartialEarlyScan;
-        end else begin
-          for (int b = 0; b < Bits; b++) begin
-            bit_d            = bits_d[b*BitWidth +: BitWidth];
-            bit_d.unresolved = unresolved_bits[b] | open_side[b];
-            bits_d[b*BitWidth +: BitWidth] = bit_d;
-          end
-          d.state = StFinal;
-        end
-      end
-
-      // A byte whose centres do not fit the deskew range at the trained starve code, or sit four
-      // codes further from mid than they would one starve code over, moves that code by the
-      // strobe shift its partial sweep measured there.
-      StFinal: begin
-        logic signed [8:0] moved;
-        logic              fits, fits_late, fits_early, use_late, use_early;
-        logic [6:0]        spread, spread_late, spread_early;
-        fits         = 1'b1;
-        spread       = '0;
-        fits_late    = q.delta_late_ok && q.target_starve != 4'd0;
-        fits_early   = q.delta_early_ok && q.target_starve != 4'd15;
-        spread_late  = '0;
-        spread_early = '0;
-        for (int b = 0; b < Bits; b++) begin
-          if (final_code[b] < 0 || final_code[b] > 63) fits = 1'b0;
-          if (off_centre(final_code[b]) > spread) spread = off_centre(final_code[b]);
-          moved = final_code[b] - $signed({3'd0, q.delta_late});
-          if (moved < 0 || moved > 63) fits_late = 1'b0;
-          if (off_centre(moved) > spread_late) spread_late = off_centre(moved);
-          moved = final_code[b] + $signed({3'd0, q.delta_early});
-          if (moved < 0 || moved > 63) fits_early = 1'b0;
-          if (off_centre(moved) > spread_early) spread_early = off_centre(moved);
-        end
-        d.starve = q.target_starve;
-        d.dcd    = q.target_dcd;
-        use_late  = fits_late && (!fits || spread_late + 7'd4 <= spread) &&
-                    (!fits_early || spread_late <= spread_early);
-        use_early = !use_late && fits_early && (!fits || spread_early + 7'd4 <= spread);
-
-        d.state = StDone;
-        if (!width_found) begin
-          d.error = ErrDeskewShift;
-          d.state = StFail;
-        end else if (use_late) begin
-          d.starve = q.target_starve - 4'd1;
-        end else if (use_early) begin
-          d.starve = q.target_starve + 4'd1;
-        end else if (!fits) begin
-          d.error = ErrDeskewRange;
-          d.state = StFail;
-        end
-        for (int b = 0; b < Bits; b++) begin
-          bit_d = bits_d[b*BitWidth +: BitWidth];
-          if (width_found && use_late)       bit_d.deskew = 6'(final_code[b] - $signed({3'd0, q.delta_late}));
-          else if (width_found && use_early) bit_d.deskew = 6'(final_code[b] + $signed({3'd0, q.delta_early}));
-          else                               bit_d.deskew = final_code[b][5:0];
-          bits_d[b*BitWidth +: BitWidth] = bit_d;
-        end
-        if (d.state == StDone) d.done = 1'b1;
-      end
-
-      default: d.state = StFail;
+    train_error_e step_error;
+    fail_request = 1'b0;
+    step_error   = ErrNone;
+    unique case (state_q)
+      StGate:   begin fail_request = gate_fail;   step_error = gate_error;   end
+      StCoarse: begin fail_request = coarse_fail; step_error = coarse_error; end
+      StDeskew: begin fail_request = deskew_fail; step_error = deskew_error; end
+      StFinal:  begin fail_request = final_fail;  step_error = final_error;  end
+      default: ;
     endcase
 
-    // time-out of the step in progress
-    if (step_over && d.state != StDone && d.state != StFail && q.state != StIdle &&
-        q.state != StDone && q.state != StFail) begin
-      unique case (q.step)
-        StepGate:   d.error = ErrGateTimeout;
-        StepCoarse: d.error = ErrCoarseTimeout;
-        default:    d.error = ErrDeskewTimeout;
+    state_d       = state_q;
+    step_d        = step_q;
+    error_d       = error_q;
+    done_d        = done_q;
+    fail_d        = fail_q;
+    split_d       = split_q | (state_q == StCoarse && coarse_split) | (state_q == StDeskew && deskew_split);
+    step_cycles_d = (step_cycles_q == 11'h7FF) ? step_cycles_q : step_cycles_q + 11'd1;
+    clocks_d      = (busy && clocks_q != 12'hFFF) ? clocks_q + 12'd1 : clocks_q;
+    gate_start    = 1'b0;
+    coarse_start  = 1'b0;
+    deskew_start  = 1'b0;
+    final_start   = 1'b0;
+
+    if (!busy) begin
+      if (start_i) begin
+        state_d       = StGate;
+        step_d        = StepGate;
+        step_cycles_d = '0;
+        error_d       = ErrNone;
+        done_d        = 1'b0;
+        fail_d        = 1'b0;
+        split_d       = 1'b0;
+        clocks_d      = '0;
+        gate_start    = 1'b1;
+      end
+    end else if (fail_request) begin
+      error_d = step_error;
+      state_d = StFail;
+    end else if (step_over && !(state_q == StFinal && final_done)) begin
+      unique case (step_q)
+        StepGate:   error_d = ErrGateTimeout;
+        StepCoarse: error_d = ErrCoarseTimeout;
+        default:    error_d = ErrDeskewTimeout;
       endcase
-      d.state = StFail;
+      state_d = StFail;
+    end else begin
+      unique case (state_q)
+        StGate: if (gate_done) begin
+          state_d       = StCoarse;
+          step_d        = StepCoarse;
+          step_cycles_d = '0;
+          coarse_start  = 1'b1;
+        end
+        StCoarse: if (coarse_done) begin
+          state_d       = StDeskew;
+          step_d        = StepDeskew;
+          step_cycles_d = '0;
+          deskew_start  = 1'b1;
+        end
+        StDeskew: if (deskew_done) begin
+          state_d     = StFinal;
+          final_start = 1'b1;
+        end
+        default: if (final_done) begin
+          state_d = StDone;
+          done_d  = 1'b1;
+        end
+      endcase
     end
 
-    // failure leaves the byte at mid codes with the gate closed
-    if (d.state == StFail && q.state != StFail) begin
-      d.done   = 1'b1;
-      d.fail   = 1'b1;
-      d.wide   = 1'b0;
-      d.starve = StarveMid;
-      d.dcd    = DcdMid;
-      for (int b = 0; b < Bits; b++) begin
-        bit_d        = bits_d[b*BitWidth +: BitWidth];
-        bit_d.deskew = DeskewMid;
-        bits_d[b*BitWidth +: BitWidth] = bit_d;
-      end
+    if (state_d == StFail) begin
+      done_d = 1'b1;
+      fail_d = 1'b1;
+    end
+  end
+
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      state_q       <= StIdle;
+      step_q        <= StepIdle;
+      error_q       <= ErrNone;
+      step_cycles_q <= '0;
+      clocks_q      <= '0;
+      done_q        <= 1'b0;
+      fail_q        <= 1'b0;
+      split_q       <= 1'b0;
+    end else begin
+      state_q       <= state_d;
+      step_q        <= step_d;
+      error_q       <= error_d;
+      step_cycles_q <= step_cycles_d;
+      clocks_q      <= clocks_d;
+      done_q        <= done_d;
+      fail_q        <= fail_d;
+      split_q       <= split_d;
     end
   end
 
   // ----------------------------------------------------------------------
-  // Registers
+  // Codes
   // ----------------------------------------------------------------------
+
+  // Each code register has one writer: mid at the start and on a failure, the probe codes as the
+  // gate opens for a sweep's burst, and the final choice.
+  logic [3:0]            starve_q, starve_d;
+  logic [2:0]            dcd_q, dcd_d;
+  logic [Bits-1:0][5:0]  deskew_q, deskew_d;
+
+  always_comb begin
+    starve_d = starve_q;
+    dcd_d    = dcd_q;
+    deskew_d = deskew_q;
+    if (gate_start || (busy && state_d == StFail)) begin
+      starve_d = StarveMid;
+      dcd_d    = DcdMid;
+      deskew_d = {Bits{DeskewMid}};
+    end else if (apply_i && state_q == StCoarse && coarse_run) begin
+      starve_d = coarse_starve;
+      dcd_d    = DcdMid;
+      deskew_d = coarse_deskew;
+    end else if (apply_i && state_q == StDeskew && deskew_run) begin
+      starve_d = deskew_starve;
+      dcd_d    = target_dcd;
+      deskew_d = deskew_probe;
+    end else if (state_q == StFinal && state_d == StDone) begin
+      starve_d = final_starve;
+      dcd_d    = target_dcd;
+      deskew_d = final_deskew;
+    end
+  end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      q      <= regs_reset();
-      bits_q <= {Bits{bit_reset()}};
+      starve_q <= StarveMid;
+      dcd_q    <= DcdMid;
+      deskew_q <= {Bits{DeskewMid}};
     end else begin
-      q      <= d;
-      bits_q <= bits_d;
+      starve_q <= starve_d;
+      dcd_q    <= dcd_d;
+      deskew_q <= deskew_d;
     end
   end
 
@@ -1125,17 +391,15 @@ module rd_train
   // Outputs
   // ----------------------------------------------------------------------
 
-  assign wide_o        = q.wide;
-  assign gate_slot_o   = q.gate_slot;
-  assign starve_o      = q.starve;
-  assign dcd_o         = q.dcd;
-  assign deskew_o      = deskew_codes;
-  assign busy_o        = (q.state != StIdle) && (q.state != StDone) && (q.state != StFail);
-  assign done_o        = q.done;
-  assign fail_o        = q.fail;
-  assign step_o        = q.step;
-  assign error_o       = q.error;
-  assign split_o       = q.split;
-  assign word_clocks_o = q.clocks;
+  assign starve_o      = starve_q;
+  assign dcd_o         = dcd_q;
+  assign deskew_o      = deskew_q;
+  assign busy_o        = busy;
+  assign done_o        = done_q;
+  assign fail_o        = fail_q;
+  assign step_o        = step_q;
+  assign error_o       = error_q;
+  assign split_o       = split_q;
+  assign word_clocks_o = clocks_q;
 
 endmodule

@@ -16,7 +16,8 @@ if str(ROOT) not in sys.path:
 
 from model import capture  # noqa: E402
 
-SOURCES  = ["rd_pkg.sv", "sync_2ff.sv", "rd_fifo.sv", "rd_burst.sv", "rd_sweep.sv", "rd_train.sv", "rd_regs.sv", "rd_logic.sv"]
+SOURCES  = ["rd_pkg.sv", "sync_2ff.sv", "reset_sync.sv", "rd_fifo.sv", "rd_burst.sv", "rd_sweep.sv", "rd_train_gate.sv",
+            "rd_train_coarse.sv", "rd_train_deskew.sv", "rd_train_final.sv", "rd_train.sv", "rd_regs.sv", "rd_logic.sv"]
 TOPLEVEL = "rd_logic"
 BITS     = 8
 NAME     = re.compile(r"^[A-Za-z0-9_.+-]+$")
