@@ -63,6 +63,19 @@ def test_top_override_slot_reads_cleanly(tmp_path):
     assert records[0]["figures"]["bursts"] == 1 and records[0]["figures"]["errors"] == 0
 
 
+def test_first_burst_after_reset_arrives_whole(tmp_path):
+    # a reset synchroniser on rck would hold both words of this burst in reset
+    simulator, build = train.runner(tmp_path)
+    report = tmp_path / "report.jsonl"
+    train.run_module(simulator, build, "benches.logic.bench", tmp_path, "first_burst",
+                     {"LOGIC_TIMING": str(TIMING), "LOGIC_REPORT": str(report), "LOGIC_FULL": "1"},
+                     testcase="first_burst")
+    records = [json.loads(line) for line in report.read_text().splitlines()]
+    assert [record["case"] for record in records] == ["first_burst"]
+    assert all(records[0]["checks"].values()), records[0]
+    assert records[0]["figures"]["first_words"] == 2
+
+
 def test_cli_writes_each_case(tmp_path):
     out = tmp_path / "result.json"
     run = command("--timing", str(TIMING), "--case", "late:500,0,0,0,0,0,0,0",

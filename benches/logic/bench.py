@@ -10,9 +10,9 @@ from cocotb.triggers import ClockCycles, ReadOnly, RisingEdge
 
 from benches.logic import checks
 from benches.logic.harness import (ADDR_CTRL, ADDR_ERRORS, ADDR_OVR_DESKEW, ADDR_OVR_STROBE, ADDR_STATUS,
-                                   CTRL_CHECK, CTRL_CLEAR, CTRL_OVERRIDE, read_register, run_case,
-                                   write_register)
-from benches.logic.lane_model import WCLK_PS
+                                   CTRL_CHECK, CTRL_CLEAR, CTRL_OVERRIDE, read_register, reset, run_case,
+                                   start, train, write_register)
+from benches.logic.lane_model import WCLK_PS, LaneModel
 from model import capture
 
 BUDGET_WCLK   = 2048
@@ -165,13 +165,54 @@ async def top_slot(dut):
     figures = {}
     if result is not None:
         model.latency_ps += (TOP_SLOT - result["gate_slot"]) * WCLK_PS
-        await write_register(dut, ADDR_OVR_STROBE, result["starve"] | result["dcd"] << 4 | TOP_SLOT << 8)
-        for bit, code in enumerate(result["deskew"]):
-            await write_register(dut, ADDR_OVR_DESKEW + bit, code)
+        await use_codes(dut, {**result, "gate_slot": TOP_SLOT})
         _, errors, bursts = await checked_reads(dut, control=CTRL_OVERRIDE, wait=TOP_SLOT + 16)
         verdict.update({"burst_compared": bursts == 1, "clean": errors == 0})
         figures = {"gate_slot": TOP_SLOT, "bursts": bursts, "errors": errors}
     record("top_slot", verdict, figures)
+
+
+# ------------------------------------------------------------------------
+# First burst after reset
+# ------------------------------------------------------------------------
+
+async def first_words(dut, limit=200):
+    """Words the FIFO delivers before the second read command, which is the gate step's first verify."""
+    words, commands = 0, 0
+    for _ in range(limit):
+        await RisingEdge(dut.clk_i)
+        await ReadOnly()
+        commands += int(dut.rd_cmd_o.value)
+        if commands >= 2:
+            break
+        words += int(dut.u_fifo.valid_o.value)
+    return words
+
+
+async def use_codes(dut, result):
+    await write_register(dut, ADDR_OVR_STROBE, result["starve"] | result["dcd"] << 4 | result["gate_slot"] << 8)
+    for bit, code in enumerate(result["deskew"]):
+        await write_register(dut, ADDR_OVR_DESKEW + bit, code)
+
+
+async def first_burst(dut):
+    """The gate step trains on the first burst after reset, whose two words must both arrive. After a
+    second reset, the first read at the trained codes must be compared whole and without error."""
+    table = timing()
+    await start(dut)
+    model = LaneModel(dut, table, SKEW_SETS["zero"])
+    cocotb.start_soon(model.run())
+    counter = cocotb.start_soon(first_words(dut))
+    result = await train(dut, model)
+    verdict, figures = judge_trained(table, SKEW_SETS["zero"], result)
+    if result is not None:
+        words = await counter
+        await reset(dut)
+        await use_codes(dut, result)
+        _, errors, bursts = await checked_reads(dut, control=CTRL_OVERRIDE)
+        verdict.update({"first_words": words == 2, "reset_read_whole": bursts == 1, "reset_read_clean": errors == 0})
+        figures.update({"first_words": words, "reset_read_bursts": bursts, "reset_read_errors": errors})
+    record("first_burst", verdict, figures)
 
 
 # ------------------------------------------------------------------------
@@ -187,3 +228,4 @@ if FULL:
     for _phase in PHASES:
         globals()[f"test_phase_{_phase}"] = phase_test(_phase)
     test_top_slot = cocotb.test(top_slot)
+    test_first_burst = cocotb.test(first_burst)

@@ -38,6 +38,16 @@ async def start(dut):
     await ClockCycles(dut.clk_i, 2)
 
 
+async def reset(dut):
+    """Asserts rst_ni for four word clocks with the clock running; returns after the release."""
+    await RisingEdge(dut.clk_i)
+    dut.rst_ni.value = 0
+    await ClockCycles(dut.clk_i, 4)
+    await Timer(1, unit="ns")
+    dut.rst_ni.value = 1
+    await ClockCycles(dut.clk_i, 2)
+
+
 async def write_register(dut, address, data):
     await RisingEdge(dut.clk_i)
     dut.reg_addr_i.value = address
