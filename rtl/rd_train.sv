@@ -7,8 +7,8 @@ module rd_train
   import rd_pkg::*;
 #(
   parameter int unsigned GateBudget    = 160,
-  parameter int unsigned CoarseBudget  = 560,
-  parameter int unsigned DeskewBudget  = 1320,
+  parameter int unsigned CoarseBudget  = 520,
+  parameter int unsigned DeskewBudget  = 1360,
   parameter int unsigned GateWait      = 40,
   parameter int unsigned StarveShift   = 4,
   parameter int unsigned PartialLength = 48,
