@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS    ?= $(shell nproc)
 
 .PHONY: lane lane-slow lane-fast lane-corners model slow-eye crossed-strobe crossed-data check test pending signoff tables channel benches plots clean \
-        lint synth logic logic-plot layout
+        lint synth logic logic-plot flow layout
 
 # ------------------------------------------------------------------------
 # Environment
@@ -141,6 +141,11 @@ logic: $(PYTHON)
 
 logic-plot: $(PYTHON)
 	$(PYTHON) benches/logic/plot_trace.py --dir $(RUNS)/logic/trace --out doc/plots/training_trace.png
+
+# stock OpenROAD flow on the kit's cells, slow and fast, with a picture of the routed logic
+flow: $(PYTHON)
+	mkdir -p $(RUNS)
+	$(PYTHON) flow/run.py --dir build/flow --plot doc/plots/flow_layout.png | tee $(RUNS)/flow.txt
 
 clean:
 	rm -rf build
