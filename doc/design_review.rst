@@ -281,3 +281,48 @@ One reviewer read the plan with T1 to T8 and the measured figures. Each case hel
      - Blocks CI on a two-core machine
      - Block runs of at most 5 CPU minutes a corner and a lane deck of at most 10.
      - CPU seconds of every block run, check run and lane deck printed by the lane and model benches, and the totals in the README. The block runs stay over 5 CPU minutes a corner.
+
+7 Review of the Read Logic on the Kit's Cells
+=============================================
+
+The read logic was synthesised on the kit's cells and timed at slow with a 5% derate, and the plan was read again against the findings. The rows below are the logic's share of that review, with the run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V6
+     - The training sequencer does not fit the word clock. Its worst path took 20.7 ns against 8 ns (-12.9 ns, 1,501 failing endpoints), about 70 cells deep, through serial minimum and maximum chains, a multiply and a saturating add at a sweep's end, the final step's priority pick and three maximum chains into starve and all 48 deskew bits, the coarse step's 16-term sum times 24, and the fail override in front of every code register.
+     - Blocks the flow rows
+     - One module a step under a small sequencer. Each reduction has its own state and reads registered values through a tree, the sweep start is registered, and the fail override acts a word clock after its request.
+     - @V6_RUN@
+   * - V7
+     - Without exceptions the timer treats rck and wclk as synchronous, so the FIFO memory into the wclk checker misses with ideal clocks, and hold repair would buffer asynchronous paths.
+     - Costs the flow rows
+     - rck is a clock of its own on its port. Maximum delays with clock latency ignored: one rck period on the Gray pointer into its synchroniser and on the write reset, one wclk period from the FIFO memory to wclk registers; no hold check between the clocks.
+     - @V7_RUN@
+   * - V8
+     - rst_ni reached about 1,735 flops asynchronously and was released asynchronously, with no synchroniser.
+     - Costs the flow's hold rows
+     - rst_ni is synchronised on wclk and joins the gate_en-derived write reset of the rck domain (E3).
+     - @V8_RUN@
+   * - V9
+     - The flow's default front end stops on ``rd_pkg.sv``, the platform takes its synthesis period from the first clock in the constraints, and each q_i bit drove nine loads against the kit's fanout limit of eight.
+     - Costs the flow rows
+     - The slang front end, wclk declared first, and each q_i bit into one register an entry of the FIFO.
+     - @V9_RUN@
+   * - E3
+     - A reset synchroniser in the rck domain would release only on the second rck of the first burst after reset, so both its words would be lost.
+     - Costs data after reset
+     - No synchroniser in the rck domain. The write reset releases only while the gate is closed, when rck cannot tick.
+     - @E3_RUN@
+   * - E5
+     - A state for each reduction lengthens training, against a table that totals 2,040 of 2,048 word clocks.
+     - Minor
+     - The step time-outs are 160, 520 and 1,360 word clocks (``doc/logic.md``, section 5.1), still 2,040 in all.
+     - @E5_RUN@

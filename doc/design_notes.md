@@ -159,3 +159,16 @@ The DQ preamp is drawn by `layout/rx_preamp.py` from the kit's device cells, pla
 | The first extraction had 10% more wiring on xp than on xn and 9% more on outp than on outn | inn ran over the pair, the feedback tail's strap crossed only the right-hand trunks, gate buses of stacked pairs faced each other, and one hold capacitor sat beside outp | Inputs leave to the side edges, the tail on the centre line, vdd shields between the n-well rows, both feedback gates on top, capacitors side by side. xn and xp now carry 14.48 and 14.65 fF, outn and outp 11.45 and 11.06 fF |
 
 The rppd resistors are drawn as bars in series (gate resistors 2 × 7.55 µm, xrcma 3 × 7.1 µm, xrcmb 5 × 5.72 µm). Each bar brings its own contact heads, so at tt the extracted gate resistors read 1.8% above the schematic, xrcma 2.6% and xrcmb 3.8% (operating-point runs of the extracted netlist), and the output common mode sits about 7 mV higher. The summed lengths equal the schematic's, and the LVS does not compare resistor bodies. The lengths were not trimmed, so the extracted figures carry this shift.
+
+## 10 Logic Timing and Flow
+
+The failures below were met taking the read logic through the kit's cells and the stock OpenROAD flow.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The training sequencer's worst path took 17.9 ns against the 8 ns word clock (-10.1 ns, 427 failing endpoints at slow with a 5% derate, ideal clocks, on the stock flow's synthesis), through 110 cells, 60 of them logic | Each sweep end ran serial eight-stage minimum and maximum chains, a saturating add and a multiply in one cycle, the final step chained a priority pick and three maximum chains into starve and all 48 deskew bits, the coarse step summed 16 terms and scaled them by 24, and the fail override sat in front of every code register | One module a step. Each reduction has its own state and reads registered values through a tree, the sweep start and the second partial sweep's start code are registered, and a failure reaches the codes a word clock after the step decided it. The worst word-clock path is then 6.1 ns through 37 cells, 20 of them logic. Every trained code of the 33 bench cases is unchanged, and training takes 1 to 40 word clocks longer |
+| A two-flop reset synchroniser on rck would hold the first burst after reset in reset | rck ticks only during bursts, two rising edges a BL16 burst, so such a synchroniser releases only on the second edge | `rst_ni` is synchronised on `wclk` only and joins the `gate_en`-derived write reset of the rck domain, which releases while the gate is closed. The bench case `first_burst` sees both words of that burst, and it fails with a synchroniser on rck |
+| Each `q_i` bit drove nine loads against the kit's fanout limit of eight | The first word of a pair had its own register beside the eight memory entries | Each word is written into the upper half of its entry, and the second rck of a pair moves the first word down, so each `q_i` bit drives one register an entry |
+| The stock flow's default front end stopped on `rd_pkg.sv` with "syntax error, unexpected TOK_CONSTVAL" | Yosys's own reader does not parse the `unique case` of the package function `bit_seed` | The flow reads the RTL with the slang front end (`SYNTH_HDL_FRONTEND = slang`), as `make synth` does |
+| Icarus 13 stopped on the split sequencer with "Array index expressions must be constant here", "This assignment requires an explicit cast" and "inside expressions not supported yet" | A variable index followed by a second index into a multi-dimensional packed array, a conditional operator between two enum values, and the `inside` operator | Bit and parity share one index (2 * bit + parity), a bit of a packed row is changed through a local copy, enum states are chosen by `if`, and `inside` is spelt out. Verilator and Yosys took every form |
+| Pin access took more than ten CPU minutes before global routing and again before detailed routing, more than the whole flow's budget | At its default the pin access of 33k instances looks for several access points a pin | One access point a pin, through a wrapper around the stock script's `pin_access` and through `DETAILED_ROUTE_ARGS`. Pin access then took about a CPU minute |

@@ -9,13 +9,20 @@ The modules are listed below.
 | Module | Function |
 |---|---|
 | `rd_logic` | Top level of the byte |
+| `reset_sync` | Reset synchroniser on `wclk`, asserted at once and released on the clock |
 | `rd_fifo` | 8:16 asynchronous FIFO, eight entries of 16 bits a bit, one write pointer for the byte |
-| `sync_2ff` | Two-flop synchroniser, the only clock-domain crossing |
+| `sync_2ff` | Two-flop synchroniser of the Gray write pointer |
 | `rd_burst` | Read command pipe, `gate_en`, burst windows, PRBS7 checker and read-gap flag |
-| `rd_train` | Training sequencer (gate, coarse centring, per-bit deskew), probe codes and results of each sweep |
+| `rd_train` | Training sequencer: steps, time-outs, status and the code registers |
+| `rd_train_gate` | Gate step |
+| `rd_train_coarse` | Coarse centring step |
+| `rd_train_deskew` | Per-bit deskew step with its partial sweeps |
+| `rd_train_final` | Final choice of the deskew codes and the starve move |
 | `rd_sweep` | Burst pacing of a training sweep: one burst every five word clocks, probe and result counts, end of sweep |
 | `rd_regs` | Register block and error counters |
-| `rd_pkg` | Byte width, PRBS7 seed of each bit, code defaults, status and error codes, PRBS7 and Gray helpers |
+| `rd_pkg` | Byte width, PRBS7 seed of each bit, code defaults, status, error and track codes, PRBS7 and Gray helpers |
+
+Each step is one state machine in its own module, started by `rd_train` and reporting done or fail with an error code. The code registers (`starve_o`, `dcd_o`, `deskew_o`) have one writer in `rd_train`: mid codes at the start and after a failure, the active step's probe codes as the gate opens for a sweep's burst, and the final choice. Every reduction over the eight bits (the minimum and maximum of the bit centres, the duty sum, the smallest strobe shift, the common window width, the spreads and fits of the final choice) has its own state and reads registered values through a tree of depth three. A sweep's start is registered, so a sweep begins one word clock after its request, and a step's failure reaches the code registers a word clock after the step decided it.
 
 Training bursts are BL32, so each bit delivers two 16-bit words a burst. Every bit sends PRBS7 (x^7 + x^6 + 1) restarted for each burst from its own seed, the register state 16 × bit steps after 7'h7F (7'h7F, 7'h0C, 7'h72, 7'h6A, 7'h0E, 7'h5A, 7'h46, 7'h73). The nth word read in a burst is compared with the nth word sent, so a capture one UI off fails, and a word that moves by a word clock with the strobe phase is still matched.
 
@@ -26,7 +33,7 @@ The ports of `rd_logic` are listed below. Buses of the byte hold bit b at `[w*b 
 | Port | Direction | Width | Function |
 |---|---|---|---|
 | `clk_i` | in | 1 | Word clock, 125 MHz |
-| `rst_ni` | in | 1 | Asynchronous reset, active low |
+| `rst_ni` | in | 1 | Reset, active low, asserted at once and released on the second rising edge of `clk_i` |
 | `rck_i` | in | 1 | Demux word strobe, 250 MHz during a burst, idle low between bursts |
 | `q_i` | in | 64 | Demux words, bit b at `[8b +: 8]`, q0 first in time, 0.5 ns setup and 3.5 ns hold to `rck_i` |
 | `read_i` | in | 1 | Read request from the controller, one word clock a burst, ignored while training |
@@ -64,7 +71,9 @@ The step field is 0 for idle, 1 for gate, 2 for coarse centring and 3 for deskew
 
 ### 4.1 8:16 FIFO
 
-Each rck writes the 8-bit demux word of every bit. The write side holds the first word of each pair and writes a 16-bit entry on the second rck, so the first word of a burst always lands in bits 7:0. The pair phase is held in reset while `gate_en_o` is low, as the divider is, because rck stops between bursts and the write side has no clock to realign itself. The Gray write pointer crosses to `wclk` through `sync_2ff`, and the read side pops one entry a word clock. The read side drains at the rate the write side fills, so the FIFO has no full flag.
+Each rck writes the 8-bit demux word of every bit into the upper half of the entry at the write pointer, and the second rck of a pair moves the first word to the lower half as it writes the second. The first word of a burst therefore always lands in bits 7:0, and each `q_i` bit drives one register an entry, eight loads in all, within the kit's fanout limit of eight. The pair phase is held in reset while `gate_en_o` is low, as the divider is, because rck stops between bursts and the write side has no clock to realign itself. The Gray write pointer crosses to `wclk` through `sync_2ff`, and the read side pops one entry a word clock. The read side drains at the rate the write side fills, so the FIFO has no full flag.
+
+`rst_ni` is synchronised on `wclk` and resets both domains. In the rck domain it joins the `gate_en`-derived write reset. Both release only while the gate is closed, when rck cannot tick, so the rck domain has no synchroniser of its own. One there would release only after the second rck of the first burst after reset, and both words of that burst would be lost.
 
 ### 4.2 Gate and Windows
 
@@ -83,10 +92,10 @@ The sequencer runs the steps below in order. Each step has its own word-clock ti
 | Step | Method | Time-out (wclk) |
 |---|---|---|
 | Gate | One burst with the gate open wide; the first rck is seen two word clocks after its own slot, and the gate is placed to open one slot ahead of that slot; two bursts verify the word count | 160 |
-| Coarse centring | Starve 0 to 15 at dcd 4 and deskew 32, one burst each, even and odd bits recorded apart; window edges beyond the starve range are found by stepping that bit's deskew towards 0 at starve 15 and towards 63 at starve 0, one burst a step; starve is set at the midpoint of the earliest and latest bit centres and dcd from the even and odd centres | 560 |
-| Per-bit deskew | Deskew 0 to 63 on all bits at once; each window edge confirmed; a window cut at code 0 or 63 measured by a partial sweep one starve code away, and four starve codes away when no window of the byte is whole; each bit set at its window centre | 1,320 |
+| Coarse centring | Starve 0 to 15 at dcd 4 and deskew 32, one burst each, even and odd bits recorded apart; window edges beyond the starve range are found by stepping that bit's deskew towards 0 at starve 15 and towards 63 at starve 0, one burst a step; starve is set at the midpoint of the earliest and latest bit centres and dcd from the even and odd centres | 520 |
+| Per-bit deskew | Deskew 0 to 63 on all bits at once; each window edge confirmed; a window cut at code 0 or 63 measured by a partial sweep one starve code away, and four starve codes away when no window of the byte is whole; each bit set at its window centre | 1,360 |
 
-The whole training must end within 2,048 word clocks, which the sum of the time-outs (2,040) guarantees. The coarse step needs at most about 430 word clocks (16 bursts, 32 and 31 extension bursts and the pipeline), so most of the budget goes to the deskew step, whose partial sweeps grow where a window spans most of the deskew range.
+The whole training must end within 2,048 word clocks, which the sum of the time-outs (2,040) guarantees. The coarse step needs at most about 440 word clocks (16 bursts, 32 and 31 extension bursts, the pipeline, and five word clocks for its reductions). The deskew step pays a word clock for each registered sweep start, three for each sweep end that takes the smallest strobe shift, and seven for the final choice, up to about 45 word clocks in all, so 40 word clocks of the coarse step's time-out moved to the deskew step. Most of the budget goes to the deskew step, whose partial sweeps grow where a window spans most of the deskew range.
 
 ### 5.2 Coarse Centring
 
