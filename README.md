@@ -72,15 +72,17 @@ The data check run is made at the zero-skew byte's trained deskew code, so the m
 
 ### 1.3 Logic
 
-The logic bench (`benches/logic/run.py`, cocotb in Icarus around the capture model) trains on three timing files: one written from the first lane's figures at tt, and trial files with the first lane's slow and fast deskew steps and strobe-step spreads. It ran 33 cases with 2 failed checks, and the Icarus reset test found no unknown output. On each file the cases are nominal, both skew extremes, four and four, alternating and two mixed sets. The tt file also runs skews beyond the deskew range and a lane with no strobe (both end with the fail flag and their error code), one bit a full UI late (fail flag), eight rck phases with read pairs two and three word clocks apart (two are flagged), and a checked read at the top override gate slot. The rule is every bit within 10 ps of the centre of its whole-burst window. The table gives the bench's figures by timing file.
+The logic bench (`benches/logic/run.py`, cocotb in Icarus around the capture model) trains on three timing files: one written from the first lane's figures at tt, and trial files with the first lane's slow and fast deskew steps and strobe-step spreads. It ran 34 cases with 2 failed checks, and the Icarus reset test found no unknown output (`make logic` on commit 21b96e3, 38.6 CPU s). On each file the cases are nominal, both skew extremes, four and four, alternating and two mixed sets. The tt file also runs skews beyond the deskew range and a lane with no strobe (both end with the fail flag and their error code), one bit a full UI late (fail flag), eight rck phases with read pairs two and three word clocks apart (two are flagged), a checked read at the top override gate slot, and a training on the first burst after reset whose two words both arrive, followed by a read that is compared whole after a second reset. The rule is every bit within 10 ps of the centre of its whole-burst window. The table gives the bench's figures by timing file.
 
 | Timing file | Cases | Failed checks | Worst training | Worst centring | dcd |
 |---|---|---|---|---|---|
-| tt | 19 | 1 | 1,116 word clocks | 14.7 ps | 6 to 7 |
-| slow trial | 7 | 1 | 750 word clocks | 10.7 ps | 5 to 7 |
-| fast trial | 7 | 0 | 1,311 word clocks | 6.0 ps | 6 to 7 |
+| tt | 20 | 1 | 1,146 word clocks | 14.7 ps | 6 to 7 |
+| slow trial | 7 | 1 | 770 word clocks | 10.7 ps | 5 to 7 |
+| fast trial | 7 | 0 | 1,351 word clocks | 6.0 ps | 6 to 7 |
 
-The two misses stay in the bench and on the pending list. At tt `phase_6000` ends one bit 14.7 ps off, because at its window's edge codes only the first falling edge of the burst lies outside the eye, so such a burst reads right about half the time and an edge code passes every probe. On the slow trial file `mixed_b` ends 10.7 ps off, because an 18.4 ps deskew step cannot place every bit within 10 ps. The RTL is lint-clean in Verilator and synthesises in Yosys with no latch (30,512 cells). Its ports and registers are in `doc/logic.md`, and the training trace is `doc/plots/training_trace.png`.
+The two misses stay in the bench and on the pending list. At tt `phase_6000` ends one bit 14.7 ps off, because at its window's edge codes only the first falling edge of the burst lies outside the eye, so such a burst reads right about half the time and an edge code passes every probe. On the slow trial file `mixed_b` ends 10.7 ps off, because an 18.4 ps deskew step cannot place every bit within 10 ps. The training sequencer is split by step, one state machine a module, and each reduction over the eight bits has its own state, so every code of the earlier 33 cases is unchanged and training takes up to 40 word clocks longer. `rst_ni` is synchronised on the word clock and joins the gate-derived write reset of the rck domain. The RTL is lint-clean in Verilator and synthesises in Yosys with no latch (28,751 cells, 3,699 flops). Its ports, registers and constraints are in `doc/logic.md`, and the training trace is `doc/plots/training_trace.png`.
+
+The stock OpenROAD flow (`flow/run.py`, `make flow`, and the `flow` bench of the sign-off run) takes the logic from the slang front end to detailed routing on the kit's cells, repairing and timing the slow and fast corners with a 5% derate. With two threads (commit 1909889) it met every flow row: setup slack 0.083 ns and hold slack 0.241 ns at slow, 0.371 and 0.105 ns at fast, no routing or antenna violation. The layout holds 36,769 cells (fill excluded) with 0.509 mm² of cell area in a 0.926 mm² core, 55.0% utilisation, and the clock skew is 0.241 ns for setup and 0.363 ns for hold. The run took 59.3 CPU minutes and 32.7 minutes of wall time, 81% of the CPU in detailed routing at about nine CPU minutes an iteration, against the plan's 20 CPU minutes for the flow. The routed logic is `doc/plots/flow_layout.png`.
 
 ### 1.4 Block Benches
 

@@ -147,16 +147,19 @@ A trained bit is centred if its data-path delay lies within 10 ps of the centre 
 | full_ui_late | +500, 7 × 0 | fail flag and error code |
 | phase_0 to phase_7000 | rck phase 0 to 7 ns in 1 ns steps, four and four at odd ns | trains, centred; a read pair at 3 idle word clocks unflagged, error-free and compared whole, at 2 flagged |
 | top_slot | all 0 | after training, one checked read with override gate slot 31 and the DRAM 30 word clocks later compares one whole burst without error |
+| first_burst | all 0 | the gate step's burst, the first after reset, delivers both its words and training ends centred; after a second reset the first read at the trained codes compares one whole burst without error |
 
-The bench results below come from the logic bench in the CI run of commit 50facd0, on the capture model. The whole bench, with the reset test, took 41.6 CPU seconds there (`logic_cpu_seconds`). The dcd range covers the trainings that ended without the fail flag.
+The bench results below come from `make logic` on commit 21b96e3, on the capture model. The whole bench, with the reset test, took 38.6 CPU seconds (`logic_cpu_seconds`). The dcd range covers the trainings that ended without the fail flag.
 
 | Figure | tt | Slow trial | Fast trial |
 |---|---|---|---|
-| Cases | 19 | 7 | 7 |
+| Cases | 20 | 7 | 7 |
 | Failed checks | 1 | 1 | 0 |
-| Worst training (word clocks) | 1,116 | 750 | 1,311 |
+| Worst training (word clocks) | 1,146 | 770 | 1,351 |
 | Worst centring error | 14.7 ps | 10.7 ps | 6.0 ps |
 | dcd codes trained | 6 to 7 | 5 to 7 | 6 to 7 |
+
+Every trained code of the 33 earlier cases equals that of the sequencer before the split (the logic bench in the CI run of commit 50facd0), and training takes 1 to 40 word clocks longer for the added states.
 
 Two cases miss the centring rule and are counted as failures. In phase_6000 on the tt file bit 6 ends at deskew 32, 14.7 ps late, because its window's upper edge was taken at code 47 where the true edge is code 46. At codes 47 and 48 only bit 1 of the burst (the first falling edge) lies outside the eye, so a burst there reads right about half the time, and code 47 passed the sweep and all five confirming probes. In mixed_b on the slow trial file bit 1 ends at deskew 35, 10.7 ps from the centre, where code 34 would have been 7.7 ps from it. Its window spans codes 29 to 40, and the half code of its centre rounds up. With an 18.4 ps deskew step the window edges, and so the centre, are known only to a code, and the 10 ps rule cannot be held by counting codes.
 
@@ -164,10 +167,67 @@ Two cases miss the centring rule and are counted as failures. In phase_6000 on t
 
 The reset test (`benches/logic/tb_reset.sv`) holds reset for four word clocks, releases it, and reads every output and all 32 register addresses during and after reset. It found no unknown output.
 
-The checks in `tests/test_logic_rtl.py` run on the module list of `benches/logic/train.py`, which must name every file in `rtl/`. Verilator (`verilator --lint-only -Wall`) reports no warning. Yosys reads the RTL with `read_slang`, synthesises it and fails on any latch or logic loop, since `read_slang` turns an incomplete `always_comb` into a loop. It gives 30,512 generic cells, 1,024 of them the FIFO's storage flops. Each bit's training registers sit in one flat vector read through indexed part-selects, because Icarus cannot index into an array of structs, and the wide multiplexers over that vector cost about 990 cells against separate arrays. The trainer (`benches/logic/train.py`) trains a list of skew cases on any timing file, one Icarus run a case, in 1 to 2 CPU seconds a case.
+The checks in `tests/test_logic_rtl.py` run on the module list of `benches/logic/train.py`, which must name every file in `rtl/`. Verilator (`verilator --lint-only -Wall`) reports no warning. Yosys reads the RTL with `read_slang`, synthesises it and fails on any latch or logic loop, since `read_slang` turns an incomplete `always_comb` into a loop. It gives 28,751 generic cells and 3,699 flops, 1,024 of them the FIFO's storage (`make synth` on commit 21b96e3). Each step keeps its per-bit registers in packed arrays of its own, and where a row of such an array is changed bit by bit it goes through a local copy, because Icarus 13 takes no second variable index into a packed array. The trainer (`benches/logic/train.py`) trains a list of skew cases on any timing file, one Icarus run a case, in 1 to 2 CPU seconds a case.
 
 ### 6.3 Limits
 
 The coarse step converts extension steps to starve codes with a fixed ratio of four deskew codes a starve code. Where starve steps are uneven or the deskew step differs (7.2 ps at fast, 18.4 ps at slow), the trained starve code can sit one code off, and the one-code move of section 5.3 corrects it only by a strobe shift measured at a window edge.
 
 Training centres each bit on the window of the whole burst, because the first bits of a burst are data too. The first falling edge of the first lane comes 49 to 53 ps early at typical, so that window, and with it the trained point, lies about 25 ps from the centre of the settled eye. Measured against the settled eye (the worse of the rising and falling edge), the timing file that `model/timing.py` makes from the block test input `tests/cases/blocks_first_lane.json` gave 22 to 30 ps over seven skew sets, from the model, in a run made before the final starve move took the confirmed strobe shift.
+
+## 7 Implementation
+
+### 7.1 Constraints
+
+The constraints (`flow/rd_logic.sdc`) are listed below. Both clocks are ideal until the clock tree is built and propagated after it, and every cell and net carries a 5% derate, early and late.
+
+| Item | Constraint | Reason |
+|---|---|---|
+| `wclk` on `clk_i` | 8 ns, declared first | The platform takes its synthesis period from the first clock |
+| `rck` on `rck_i` | 4 ns, a clock of its own | The demux divider that makes it lies outside the logic |
+| `q_i` | 3.5 ns input delay, maximum and minimum, from `rck` at its port | 0.5 ns setup and 3.5 ns hold of the demux words |
+| `read_i`, `reg_*_i` | 2.0 ns maximum and 0.5 ns minimum input delay from `wclk` | Controller side |
+| Outputs | 2.0 ns maximum and 0 ns minimum output delay to `wclk`, 10 fF | Controller and lane side |
+| `rst_ni` | 8 ns maximum delay, clock latency ignored, no hold check | Asserted at once, released through `reset_sync` |
+| Gray write pointer into `sync_2ff` | 4 ns maximum delay from any `rck` register, clock latency ignored | One rck period; the pointer's top bit may merge with the binary count's |
+| FIFO memory to `wclk` registers | 8 ns maximum delay, clock latency ignored | One wclk period; an entry is read two wclk edges after its pointer crossed |
+| `wclk` to `rck` registers | 4 ns maximum delay, clock latency ignored | The write reset and the synchronised reset, released while the gate is closed |
+| Between the clocks | No hold check | Every crossing is bounded by a maximum delay |
+
+### 7.2 Flow
+
+`flow/run.py` (`make flow`, and the `flow` bench of the sign-off run) runs the stock OpenROAD flow under `$FLOW_HOME` on `rd_logic`, from synthesis through floorplan, placement, clock tree, global and detailed routing to the final report, with two threads. It reads the slack of each corner, the routing and antenna violations, and the layout's size from the flow's reports, and fails on any report that is missing or cannot be read. The settings that differ from the platform's are listed below (`flow/config.mk`).
+
+| Setting | Value | Reason |
+|---|---|---|
+| `SYNTH_HDL_FRONTEND` | slang | Yosys's own reader stops on `rd_pkg.sv` |
+| `ABC_AREA` | 1 | Synthesis in half the time, with timing met |
+| `CORE_UTILIZATION`, `PLACE_DENSITY` | 55%, 0.65 | Global routing then fills at most 44% of any layer |
+| `CORNERS` | slow fast | Repair at both corners in one run |
+| `HOLD_SLACK_MARGIN`, `SETUP_SLACK_MARGIN` | 0.05 ns | Repair leaves some slack at both corners |
+| `CTS_CLUSTER_SIZE`, `CTS_BUF_DISTANCE` | 8, 100 µm | The kit's fanout limit of eight binds the clock tree too |
+| `MAKE_TRACKS` | 0.48 µm in x and 0.42 µm in y on Metal1 to Metal5 | The platform's tracks miss the cells' grid |
+| `FASTROUTE_TCL` | layer adjustment 0.3 | With the tracks above, routing took a third of the time |
+| Pin access | one access point a pin, before global and detailed routing | At the default, pin access alone took over ten CPU minutes |
+| `FILL_CELLS` | sg13g2_fill_1 and sg13g2_fill_2 | The kit's decap cells stay out of the fill |
+| `PWR_NETS_VOLTAGES` | none | No IR-drop analysis |
+| `POST_FINAL_REPORT_TCL` | worst slack of each path group at each corner | The flow's own reports give the worst over both corners only |
+
+The flow's results are given below (the flow of commit 1909889 with two threads, run as `flow/run.py` runs it). Slacks are after extraction, with propagated clocks and the 5% derate.
+
+| Figure | Value |
+|---|---|
+| Setup slack, slow | 0.083 ns |
+| Hold slack, slow | 0.241 ns |
+| Setup slack, fast | 0.371 ns |
+| Hold slack, fast | 0.105 ns |
+| Routing violations | 0 |
+| Antenna violations | 0 |
+| Cells, fill excluded | 36,769 |
+| Cell area | 0.509 mm² |
+| Core area | 0.926 mm² |
+| Utilisation | 55.0% |
+| Clock skew, setup and hold | 0.241 and 0.363 ns |
+| CPU | 59.3 CPU minutes, 32.7 minutes of wall time |
+
+Detailed routing takes 81% of the CPU, at about nine CPU minutes an iteration over the 36,769 cells, so the flow costs about three times the 20 CPU minutes of the plan. The routed logic is shown in `doc/plots/flow_layout.png`. The flow's `make lvs` fails as installed and is not used.
