@@ -145,9 +145,9 @@ def plot(work, path):
     if not source.is_file():
         raise FlowError(f"the flow wrote no routing image ({source})")
     image = Image.open(source).convert("RGB")
-    image.thumbnail((800, 800))
+    image.thumbnail((600, 600))
     Path(path).parent.mkdir(parents=True, exist_ok=True)
-    image.save(path, optimize=True)
+    image.quantize(colors=32).save(path, optimize=True)
 
 
 # ------------------------------------------------------------------------
