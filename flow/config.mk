@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------
-# config.mk: stock flow settings for the read logic on IHP SG13G2
+# config.mk: stock flow settings for the read logic
 # ------------------------------------------------------------------------
 
 ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------
-# corners.tcl: worst slack of each path group at each corner
+# corners.tcl: worst slack of each path group per corner
 # ------------------------------------------------------------------------
 
 set report $::env(REPORTS_DIR)/6_corner_slack.rpt

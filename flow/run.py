@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------
-# run.py: stock OpenROAD flow on the read logic, figures for sign-off
+# run.py: stock OpenROAD flow run and its sign-off figures
 # ------------------------------------------------------------------------
 
 import argparse
