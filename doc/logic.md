@@ -11,7 +11,7 @@ The modules are listed below.
 | `rd_logic` | Top level of the byte |
 | `reset_sync` | Reset synchroniser on `wclk`, asserted at once and released on the clock |
 | `rd_fifo` | 8:16 asynchronous FIFO, eight entries of 16 bits a bit, one write pointer for the byte |
-| `sync_2ff` | Two-flop synchroniser of the Gray write pointer |
+| `sync_2ff` | Two-flop synchroniser of the Gray write pointer and the rck-seen flag |
 | `rd_burst` | Read command pipe, `gate_en`, burst windows, PRBS7 checker and read-gap flag |
 | `rd_train` | Training sequencer: steps, time-outs, status and the code registers |
 | `rd_train_gate` | Gate step |
