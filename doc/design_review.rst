@@ -300,22 +300,22 @@ The read logic was synthesised on the kit's cells and timed at slow with a 5% de
      - The training sequencer does not fit the word clock. Its worst path took 20.7 ns against 8 ns (-12.9 ns, 1,501 failing endpoints), about 70 cells deep, through serial minimum and maximum chains, a multiply and a saturating add at a sweep's end, the final step's priority pick and three maximum chains into starve and all 48 deskew bits, the coarse step's 16-term sum times 24, and the fail override in front of every code register.
      - Blocks the flow rows
      - One module a step under a small sequencer. Each reduction has its own state and reads registered values through a tree, the sweep start is registered, and the fail override acts a word clock after its request.
-     - On the stock flow's synthesis at slow with a 5% derate and ideal clocks, the worst path took 17.9 ns through 110 cells, 60 of them logic (-10.1 ns, 427 failing endpoints) before the split, and 6.1 ns through 37 cells, 20 of them logic (+1.7 ns) after it. Flow rows flow_setup_slow and flow_setup_fast met at 0.083 and 0.371 ns (flow of commit 1909889). The logic bench keeps every trained code of its 33 earlier cases (``make logic`` on commit 21b96e3). training_time comes from the model bench and was not run with this change.
+     - On the stock flow's synthesis at slow with a 5% derate and ideal clocks, the worst path took 17.9 ns through 110 cells, 60 of them logic (-10.1 ns, 427 failing endpoints) before the split, and 6.1 ns through 37 cells, 20 of them logic (+1.7 ns) after it. Flow rows flow_setup_slow and flow_setup_fast met at 0.083 and 0.371 ns (flow bench, sign-off run on commit 70060c2). The logic bench keeps every trained code of its 33 earlier cases (``make logic`` on commit 21b96e3). training_time comes from the model bench and was not run with this change.
    * - V7
      - Without exceptions the timer treats rck and wclk as synchronous, so the FIFO memory into the wclk checker misses with ideal clocks, and hold repair would buffer asynchronous paths.
      - Costs the flow rows
      - rck is a clock of its own on its port. Maximum delays with clock latency ignored: one rck period on the Gray pointer into its synchroniser and on the write reset, one wclk period from the FIFO memory to wclk registers; no hold check between the clocks.
-     - The constraints name each crossing (Read Logic, section 7.1), and the flow rows are met (flow of commit 1909889).
+     - The constraints name each crossing (Read Logic, section 7.1), and the flow rows are met (flow bench, sign-off run on commit 70060c2).
    * - V8
      - rst_ni reached about 1,735 flops asynchronously and was released asynchronously, with no synchroniser.
      - Costs the flow's hold rows
      - rst_ni is synchronised on wclk and joins the gate_en-derived write reset of the rck domain (E3).
-     - The Icarus reset test finds no unknown output, and the flow's hold slack is 0.241 ns at slow and 0.105 ns at fast after the clock tree (flow of commit 1909889).
+     - The Icarus reset test finds no unknown output, and the flow's hold slack is 0.241 ns at slow and 0.105 ns at fast after the clock tree (flow bench, sign-off run on commit 70060c2).
    * - V9
      - The flow's default front end stops on ``rd_pkg.sv``, the platform takes its synthesis period from the first clock in the constraints, and each q_i bit drove nine loads against the kit's fanout limit of eight.
      - Costs the flow rows
      - The slang front end, wclk declared first, and each q_i bit into one register an entry of the FIFO.
-     - ``tests/test_flow.py`` checks the module list and that wclk is the first clock; the flow rows are met (flow of commit 1909889).
+     - ``tests/test_flow.py`` checks the module list and that wclk is the first clock; the flow rows are met (flow bench, sign-off run on commit 70060c2).
    * - E3
      - A reset synchroniser in the rck domain would release only on the second rck of the first burst after reset, so both its words would be lost.
      - Costs data after reset

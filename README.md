@@ -82,7 +82,7 @@ The logic bench (`benches/logic/run.py`, cocotb in Icarus around the capture mod
 
 The two misses stay in the bench and on the pending list. At tt `phase_6000` ends one bit 14.7 ps off, because at its window's edge codes only the first falling edge of the burst lies outside the eye, so such a burst reads right about half the time and an edge code passes every probe. On the slow trial file `mixed_b` ends 10.7 ps off, because an 18.4 ps deskew step cannot place every bit within 10 ps. The training sequencer is split by step, one state machine a module, and each reduction over the eight bits has its own state, so every code of the earlier 33 cases is unchanged and training takes up to 40 word clocks longer. `rst_ni` is synchronised on the word clock and joins the gate-derived write reset of the rck domain. The RTL is lint-clean in Verilator and synthesises in Yosys with no latch (28,751 cells, 3,699 flops). Its ports, registers and constraints are in `doc/logic.md`, and the training trace is `doc/plots/training_trace.png`.
 
-The stock OpenROAD flow (`flow/run.py`, `make flow`, and the `flow` bench of the sign-off run) takes the logic from the slang front end to detailed routing on the kit's cells, repairing and timing the slow and fast corners with a 5% derate. With two threads (commit 1909889) it met every flow row: setup slack 0.083 ns and hold slack 0.241 ns at slow, 0.371 and 0.105 ns at fast, no routing or antenna violation. The layout holds 36,769 cells (fill excluded) with 0.509 mm² of cell area in a 0.926 mm² core, 55.0% utilisation, and the clock skew is 0.241 ns for setup and 0.363 ns for hold. The run took 59.3 CPU minutes and 32.7 minutes of wall time, 81% of the CPU in detailed routing at about nine CPU minutes an iteration, against the plan's 20 CPU minutes for the flow. The routed logic is `doc/plots/flow_layout.png`.
+The stock OpenROAD flow (`flow/run.py`, `make flow`, and the `flow` bench of the sign-off run) takes the logic from the slang front end to detailed routing on the kit's cells, repairing and timing the slow and fast corners with a 5% derate. In a sign-off run of the logic and flow benches on commit 70060c2, with two threads, it met every flow row: setup slack 0.083 ns and hold slack 0.241 ns at slow, 0.371 and 0.105 ns at fast, no routing or antenna violation. The layout holds 36,769 cells (fill excluded) with 0.509 mm² of cell area in a 0.926 mm² core, 55.0% utilisation, and the clock skew is 0.241 ns for setup and 0.363 ns for hold. The flow took 62.8 CPU minutes and 34.5 minutes of wall time, about 80% of the CPU in detailed routing at about nine CPU minutes an iteration, against the plan's 20 CPU minutes for the flow. The logic bench's 34 cases kept their two failed checks there, the reset test found no unknown output, and the planted Gray-pointer fault was caught. The routed logic is `doc/plots/flow_layout.png`.
 
 ### 1.4 Block Benches
 

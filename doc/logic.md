@@ -213,7 +213,7 @@ The constraints (`flow/rd_logic.sdc`) are listed below. Both clocks are ideal un
 | `PWR_NETS_VOLTAGES` | none | No IR-drop analysis |
 | `POST_FINAL_REPORT_TCL` | worst slack of each path group at each corner | The flow's own reports give the worst over both corners only |
 
-The flow's results are given below (the flow of commit 1909889 with two threads, run as `flow/run.py` runs it). Slacks are after extraction, with propagated clocks and the 5% derate.
+The flow's results are given below (the flow bench of a sign-off run on commit 70060c2, with two threads). Slacks are after extraction, with propagated clocks and the 5% derate.
 
 | Figure | Value |
 |---|---|
@@ -228,6 +228,6 @@ The flow's results are given below (the flow of commit 1909889 with two threads,
 | Core area | 0.926 mm² |
 | Utilisation | 55.0% |
 | Clock skew, setup and hold | 0.241 and 0.363 ns |
-| CPU | 59.3 CPU minutes, 32.7 minutes of wall time |
+| CPU | 62.8 CPU minutes (`flow_cpu_seconds` 3,767), 34.5 minutes of wall time |
 
-Detailed routing takes 81% of the CPU, at about nine CPU minutes an iteration over the 36,769 cells, so the flow costs about three times the 20 CPU minutes of the plan. The routed logic is shown in `doc/plots/flow_layout.png`. The flow's `make lvs` fails as installed and is not used.
+Detailed routing takes about 80% of the CPU, at about nine CPU minutes an iteration over the 36,769 cells, so the flow costs about three times the 20 CPU minutes of the plan. The routed logic is shown in `doc/plots/flow_layout.png`. The flow's `make lvs` fails as installed and is not used.
