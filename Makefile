@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS    ?= $(shell nproc)
 
 .PHONY: lane lane-slow lane-fast lane-corners model slow-eye crossed-strobe crossed-data check test pending signoff tables channel benches plots clean \
-        lint synth logic logic-plot layout extract converge
+        lint synth logic logic-plot flow layout extract converge
 
 # ------------------------------------------------------------------------
 # Environment
@@ -138,7 +138,8 @@ build/crossed/%.txt:
 # Read logic
 # ------------------------------------------------------------------------
 
-RTL := rtl/rd_pkg.sv rtl/sync_2ff.sv rtl/rd_fifo.sv rtl/rd_burst.sv rtl/rd_sweep.sv rtl/rd_train.sv rtl/rd_regs.sv rtl/rd_logic.sv
+RTL := rtl/rd_pkg.sv rtl/sync_2ff.sv rtl/reset_sync.sv rtl/rd_fifo.sv rtl/rd_burst.sv rtl/rd_sweep.sv rtl/rd_train_gate.sv \
+       rtl/rd_train_coarse.sv rtl/rd_train_deskew.sv rtl/rd_train_final.sv rtl/rd_train.sv rtl/rd_regs.sv rtl/rd_logic.sv
 
 lint:
 	verilator --lint-only -Wall --top-module rd_logic $(RTL)
@@ -157,6 +158,11 @@ logic: $(PYTHON)
 
 logic-plot: $(PYTHON)
 	$(PYTHON) benches/logic/plot_trace.py --dir $(RUNS)/logic/trace --out doc/plots/training_trace.png
+
+# stock OpenROAD flow on the kit's cells, slow and fast, with a picture of the routed logic
+flow: $(PYTHON)
+	mkdir -p $(RUNS)
+	$(PYTHON) flow/run.py --dir build/flow --plot doc/plots/flow_layout.png | tee $(RUNS)/flow.txt
 
 clean:
 	rm -rf build

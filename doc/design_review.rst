@@ -285,7 +285,7 @@ One reviewer read the plan with T1 to T8 and the measured figures. Each case hel
 7 Review after the Drawn Preamp and the Slow Eye
 ================================================
 
-The lane with the drawn DQ preamp and the converter with transimpedance inverters was read as netlists, logic and waveforms, with three extra slow lane runs at the same trained codes. Each case below was shown by a run or by working the netlist through with its numbers.
+The lane with the drawn DQ preamp and the converter with transimpedance inverters was read as netlists, logic and waveforms, with three extra slow lane runs at the same trained codes, and the read logic was synthesised on the kit's cells and timed at slow with a 5% derate. Each case below was shown by a run or by working the netlist or the logic through with its numbers.
 
 .. list-table::
    :header-rows: 1
@@ -300,7 +300,7 @@ The lane with the drawn DQ preamp and the converter with transimpedance inverter
      - The sign-off transients were not converged. At slow the lane deck at gear, trtol 9 and a 100 ps step put the settled rising strobe edge at the clock pins 12.5 ps later than at trtol 1 and a 10 ps step, and the data path block run read run shifts 16 to 43 ps off.
      - Costs binding rows
      - Every timing deck states its largest step, and ``make converge`` runs it again at half that step, trtol 1 and reltol 1e-4. Every block deck, the lane deck and the data memory bench run at trapezoidal integration, trtol 1 and a 10 ps step, and the deskew bench and deskew code runs at 7 ps.
-     - ``make converge`` at slow (README section 1.1).
+     - ``make converge`` at slow (README section 1.6).
    * - V2
      - The model's strobe position was early against the lane's at every corner, by up to 46 ps at slow.
      - Costs model_phase_agreement
@@ -321,6 +321,26 @@ The lane with the drawn DQ preamp and the converter with transimpedance inverter
      - Costs margin after training
      - A starve reference that tracks the data path's CMOS delay.
      - Open. The drift run and the tracking reference are not built.
+   * - V6
+     - The training sequencer does not fit the word clock. Its worst path took 20.7 ns against 8 ns (-12.9 ns, 1,501 failing endpoints), about 70 cells deep, through serial minimum and maximum chains, a multiply and a saturating add at a sweep's end, the final step's priority pick and three maximum chains into starve and all 48 deskew bits, the coarse step's 16-term sum times 24, and the fail override in front of every code register.
+     - Blocks the flow rows
+     - One module a step under a small sequencer. Each reduction has its own state and reads registered values through a tree, the sweep start is registered, and the fail override acts a word clock after its request.
+     - On the stock flow's synthesis at slow with a 5% derate and ideal clocks, the worst path took 17.9 ns through 110 cells, 60 of them logic (-10.1 ns, 427 failing endpoints) before the split, and 6.1 ns through 37 cells, 20 of them logic (+1.7 ns) after it. Flow rows flow_setup_slow and flow_setup_fast met at 0.083 and 0.371 ns (flow bench, sign-off run on commit 70060c2). The logic bench keeps every trained code of its 33 earlier cases (``make logic`` on commit 21b96e3). training_time comes from the model bench and was not run with this change.
+   * - V7
+     - Without exceptions the timer treats rck and wclk as synchronous, so the FIFO memory into the wclk checker misses with ideal clocks, and hold repair would buffer asynchronous paths.
+     - Costs the flow rows
+     - rck is a clock of its own on its port. Maximum delays with clock latency ignored: one rck period on the Gray pointer into its synchroniser and on the write reset, one wclk period from the FIFO memory to wclk registers; no hold check between the clocks.
+     - The constraints name each crossing (Read Logic, section 7.1), and the flow rows are met (flow bench, sign-off run on commit 70060c2).
+   * - V8
+     - rst_ni reached about 1,735 flops asynchronously and was released asynchronously, with no synchroniser.
+     - Costs the flow's hold rows
+     - rst_ni is synchronised on wclk and joins the gate_en-derived write reset of the rck domain (E3).
+     - The Icarus reset test finds no unknown output, and the flow's hold slack is 0.241 ns at slow and 0.105 ns at fast after the clock tree (flow bench, sign-off run on commit 70060c2).
+   * - V9
+     - The flow's default front end stops on ``rd_pkg.sv``, the platform takes its synthesis period from the first clock in the constraints, and each q_i bit drove nine loads against the kit's fanout limit of eight.
+     - Costs the flow rows
+     - The slang front end, wclk declared first, and each q_i bit into one register an entry of the FIFO.
+     - ``tests/test_flow.py`` checks the module list and that wclk is the first clock; the flow rows are met (flow bench, sign-off run on commit 70060c2).
    * - V10
      - ``make lane`` simulated the preamp's schematic while the sign-off run simulated the extracted preamp.
      - Minor
@@ -331,3 +351,43 @@ The lane with the drawn DQ preamp and the converter with transimpedance inverter
      - Minor
      - Plots are made from the run whose figures the README gives, and each caption names its run.
      - README section 1.4.
+
+8 Review of the Plan after V1 to V11
+====================================
+
+One reviewer read the specification and the changed plan. Each case was worked through with the plan's own figures, and the plan carries the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - E1
+     - The converged slow lane deck was expected to cost 1,918 CPU s, and the block runs 8 to 11 CPU minutes a corner, against a table of 240 CPU minutes.
+     - Blocks the CPU table
+     - Every line of the table is priced from a measured converged run, the cheapest converged control is found per deck, and the lane deck's start is chosen by measured CPU.
+     - The run-control study (README section 1.6) and the CPU of every bench in the sign-off run (README section 1.7).
+   * - E2
+     - A 2 ps tolerance on every figure stacks over the decks that make the model's strobe position and exceeds the headroom of the deskew step row at slow.
+     - Costs binding rows
+     - Each timing figure within 1 ps or 0.1%, whichever is larger, of the reference and within a fifth of its distance to its row, and the composed figures within 2 ps.
+     - ``make converge`` judges every figure so (``model/converge.py``, ``tests/test_converge.py``).
+   * - E3
+     - A reset synchroniser in the rck domain would release only on the second rck of the first burst after reset, so both its words would be lost.
+     - Costs data after reset
+     - No synchroniser in the rck domain. The write reset releases only while the gate is closed, when rck cannot tick.
+     - Logic bench case ``first_burst``: both words of the first burst after reset arrive, training ends centred, and after a second reset the first read is compared whole without error. With a reset synchroniser on rck the case fails.
+   * - E4
+     - About 86 ps of drift over 125 °C, 6.9 ps per 10 °C, leaves a byte trained at one temperature its 0.25 UI only within 2 to 28 °C of it.
+     - Costs margin in use
+     - The drift is run at -20, 27 and 105 °C at tt, and a starve reference that tracks the data path's CMOS delay is the design fix.
+     - Open. The drift run and the tracking reference are not built.
+   * - E5
+     - A state for each reduction lengthens training, against a table that totals 2,040 of 2,048 word clocks.
+     - Minor
+     - The step time-outs are 160, 520 and 1,360 word clocks (Read Logic, section 5.1), still 2,040 in all.
+     - The logic bench's worst training takes 1,351 word clocks, on the fast trial file (``make logic`` on commit 21b96e3).
