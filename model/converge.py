@@ -177,6 +177,14 @@ def tolerance(reference, absolute, limit=None):
     return allowed
 
 
+def paired(own, reference, deck):
+    """Each reference figure's own value; a figure the own run did not print fails."""
+    missing = sorted(set(reference) - set(own))
+    if missing:
+        raise ConvergeError(f"{deck}: the run at its own control printed no {', '.join(missing[:5])}")
+    return own
+
+
 def judge(rows):
     """rows of (deck, name, own, reference, allowed): each with its difference, and the worst
     row of each deck by its share of the allowance."""
@@ -199,7 +207,7 @@ def compare(folder, codes, corner):
         for bench in benches:
             own, reference = (deck_figures(bench, run_waves(folder / f"blocks_{control}", bench), plan, values["vdd"])
                               for control in CONTROLS)
-            own = {name: value for name, value, _ in own}
+            own = paired({name: value for name, value, _ in own}, {name for name, _, _ in reference}, bench.name)
             for name, value, absolute in reference:
                 rows.append((bench.name, name, own[name], value, tolerance(value, absolute)))
         own, reference = (dict(composed(eye.load_blocks(path), codes)) for path in files)
@@ -208,6 +216,7 @@ def compare(folder, codes, corner):
     lane = [folder / f"lane_{control}.txt" for control in CONTROLS]
     if all(path.is_file() for path in lane):
         own, reference = (printed(path) for path in lane)
+        own = paired(own, reference, "lane")
         for name, value in reference.items():
             if LANE_TIMING.match(name):
                 rows.append(("lane", name, own[name], value, tolerance(value, bool(LANE_ABSOLUTE.match(name)))))
@@ -222,6 +231,7 @@ def compare(folder, codes, corner):
                 rows.append(("deskew", f"code{code}_{edge}", own[code][index], reference[code][index],
                              tolerance(reference[code][index], True)))
         own, reference = (printed(folder / f"deskew_{control}.txt") for control in CONTROLS)
+        own = paired(own, reference, "deskew")
         for name in ("step_max_ps", "step_min_ps", "range_ps", "rise_fall_max_ps"):
             rows.append(("deskew", name, own[name], reference[name],
                          tolerance(reference[name], name == "range_ps", LIMITS.get(("deskew", name)))))
@@ -229,6 +239,7 @@ def compare(folder, codes, corner):
     outputs = [folder / f"data_memory_{control}.txt" for control in CONTROLS]
     if all(path.is_file() for path in outputs):
         own, reference = (printed(path) for path in outputs)
+        own = paired(own, reference, "data_memory")
         for name, value in reference.items():
             if name.endswith("_ps"):
                 rows.append(("data_memory", name, own[name], value, tolerance(value, name.endswith("delay_ps"))))
