@@ -148,12 +148,12 @@ Two commands do all the set-up on a fresh machine with the PDK under `$PDK_ROOT`
 
 | Command | What it does |
 |---|---|
-| `make lane` | The main job: the block runs, the model, the read logic trained on the model, and the PRBS7 transistor lane at typical at the trained codes, printing its figures |
+| `make lane` | The main job: the block runs, the model, the read logic trained on the model, and the PRBS7 transistor lane at typical at the trained codes, on the extracted DQ preamp, printing its figures and the preamp netlist it ran |
 | `make check` | The tests, the pending list and `signoff run` on every configuration in `signoff/`, as CI runs them |
 
 The project needs `signoff`, the sign-off command installed on this machine, which judges every bench figure against the specification's limits in `signoff/lane.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-Other targets: `make lane-slow` and `make lane-fast` (the lane at the other corners), `make model CORNER=tt` (the model bench), `make benches CORNER=tt` (every block bench), `make crossed-strobe` and `make crossed-data` (block benches at the crossed corners), `make lint`, `make synth` and `make logic` (the read logic), `make tables` (gm/ID and delay tables and first-cut sizes), `make layout` (the drawn DQ preamp) and `make channel` (channel network, SPICE ladder and loss plot).
+Other targets: `make lane-slow` and `make lane-fast` (the lane at the other corners), `make model CORNER=tt` (the model bench), `make converge` (every timing deck at its own run control and at the reference, at slow), `make benches CORNER=tt` (every block bench), `make crossed-strobe` and `make crossed-data` (block benches at the crossed corners), `make lint`, `make synth`, `make logic` and `make flow` (the read logic and its OpenROAD flow), `make tables` (gm/ID and delay tables and first-cut sizes), `make layout` and `make extract` (the drawn DQ preamp and its extracted netlist, which the lane and model targets simulate) and `make channel` (channel network, SPICE ladder and loss plot).
 
 ## 3 Layout of the Project
 
@@ -162,6 +162,7 @@ Other targets: `make lane-slow` and `make lane-fast` (the lane at the other corn
 | `circuits/` | One hand-written SPICE subcircuit a block, and `lane.sp`, which joins them |
 | `benches/` | Block benches as plain ngspice decks, the lane and model bench `lane.py`, the logic bench in `benches/logic/`, the bench DRAM driver and behavioural stand-ins |
 | `rtl/` | The read logic in SystemVerilog, one module a file |
+| `flow/` | The logic's settings, constraints and script for the stock OpenROAD flow |
 | `model/` | Channel model, block runs, statistical eye, timing file, capture model, stimulus, measurements and the ngspice runner, in Python |
 | `layout/` | The DQ preamp's layout script, which builds `build/gds/rx_preamp.gds` |
 | `sizing/` | gm/ID and delay tables swept from ngspice, and the first-cut sizes of each block |
