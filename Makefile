@@ -105,8 +105,13 @@ benches: $(PYTHON)
 	@for bench in $(BENCHES); do echo "--- $$bench at $(CORNER)"; \
 	  $(PYTHON) -m model.spice benches/$$bench.sp --corner $(CORNER) --dir $(RUNS)/$${bench}_$(CORNER) | tee $(RUNS)/$${bench}_$(CORNER).txt || exit 1; done
 
+# Eyes of finished lane runs: LANE_RUN names the run in the captions
+LANE_RUN ?= make lane
+
 plots: $(PYTHON)
-	$(PYTHON) benches/plot_eye.py $(RUNS)/lane_tt doc/plots/preamp_eye.png
+	$(PYTHON) benches/plot_eye.py $(RUNS)/lane_tt doc/plots/preamp_eye.png --run "$(LANE_RUN)"
+	$(PYTHON) benches/plot_eye.py $(RUNS)/lane_slow doc/plots/slow_eye.png --run "$(LANE_RUN)" \
+	  --slicer $(RUNS)/lane_slow/blocks_checked.json
 
 # ------------------------------------------------------------------------
 # Blocks at the crossed corners
