@@ -138,6 +138,7 @@ Figures in this section come from the logic bench on the model (`benches/logic/r
 | Every sign-off transient ran at a control never compared with a tighter one: at slow the lane deck at gear, trtol 9 and a 100 ps step put the settled rising strobe edge 12.5 ps late, and the data path run read run shifts 16 to 43 ps off | The truncation limit, not the largest step, carried the error, and no deck stated its largest step | Every timing deck states its largest step on its tran line, and `make converge` runs it again at half that step, trtol 1 and reltol 1e-4 and judges every timing figure (within 1 ps or 0.1%, whichever is larger, and a fifth of the distance to a row; the model's strobe position, eye width and margins within 2 ps) |
 | Gear at trtol 1 and a 20 ps step, the first candidate, left 217 of 438 block-run figures outside their allowance at slow: the data path's delay 7.5 ps long, the strobe code shifts up to 3.7 ps off, the slicer's sampling offset 4.2 ps early, and the model's strobe position 8.3 ps and early margin 15.5 ps off (`make converge` on commit 1fd14af, extracted preamp) | Gear's truncation error in the long chains of small loaded stages (the deskew and the delay line), which a 20 ps step and reltol 1e-3 leave at a percent of a nanosecond-scale delay | Trial controls on the data path run against gear at a 5 ps step and reltol 1e-4: gear at 10 ps was 2.5 ps off (160 CPU s), gear at 20 or 40 ps with reltol 1e-4 1.6 ps off (246 s), trtol 3 or reltol 3e-4 at 20 ps 6 ps off, and trapezoidal integration at trtol 1 and a 10 ps step 0.37 ps off at 152 s. Every block deck moved to trapezoidal integration at trtol 1 and a 10 ps step (the deskew code runs at 7 ps), within 0.4 ps of the gear references at about the old CPU. The lane deck at the trapezoidal control took 20,828 time points against 22,606 for gear at 20 ps |
 | The deskew bench and the deskew code runs at trapezoidal integration and a 10 ps step left the low codes' delays 1.07 and 1.16 ps long at slow, against an allowance of 1.05 ps (0.1% of 1055 ps) | The error grows with the number of stages switched in, and reltol 1e-4 alone moved it by 0.07 ps | Both decks take a 7 ps largest step (0.36 ps off), at 219 CPU s for the deskew bench at slow |
+| The model's strobe position was early against the lane's by 18, 37 and 8 ps at tt, slow and fast, and model_phase_agreement missed by up to 31 ps (CI run of commit 7c47551) | The block runs and the lane deck ran at unconverged control, and the data path run's deskew chain carried most of the error (its slicer-input crossing 8 to 9 ps late at slow at gear and a 20 ps step, the pad, preamp and converter crossings within 1.6 ps) | With every deck converged the lane runs at their trained codes gave 7.0, 10.8 and 3.4 ps at tt, slow and fast (lane bench outside sign-off, tt and fast on this commit's decks, slow on the study's lane deck at codes 9, 7 and 31). Node by node at slow the strobe path agrees within 1.4 ps at the pad, preamp, converter and clock pins. On the data side the lane's pad crossings after runs of five or more come 24 ps (rise) and 8 ps (fall) later than the block run's, because the lane's few such edges carry the PRBS history and both aggressors, and the segments after the pad agree within 1.3 to 4.7 ps |
 | Starting the lane deck from the operating point at full supply in place of the 5 ns ramp and 30 ns of settling saved 6.4% of the time points at slow (21,153 against 22,606, gear at 20 ps) | The quiet ramp takes long steps even at the step limit, and the operating point needs its own solution | The lane deck keeps the supply ramp, so start-up stays in every run |
 
 ## 8 Tools
