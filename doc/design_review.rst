@@ -305,12 +305,12 @@ The lane with the drawn DQ preamp and the converter with transimpedance inverter
      - The model's strobe position was early against the lane's at every corner, by up to 46 ps at slow.
      - Costs model_phase_agreement
      - Converged block runs, and crossing times printed node by node (pad, preamp output, converter output, slicer inputs, clock pins) by the lane and the block runs.
-     - Row model_phase_agreement at three corners, and the node table of the README.
+     - Row model_phase_agreement met at three corners, 7.0, 9.4 and 3.4 ps at tt, slow and fast (CI run of commit 9ca639a), with the strobe path within 1.1 ps and every data segment after the pad within 4.4 ps node by node (README section 1.7).
    * - V3
      - The slicer's sampling offset was measured with a clock edge about a third as long as the lane's.
      - Costs margin
      - The slicer block run clocks its slots through a copy of the tree with the byte's whole clock load.
-     - The lane and the block runs print the clock pin's 20 to 80% times (``clock_pin_*_20_80_error_pct``), and the sampling offset and aperture at three corners are in the README.
+     - The lane and the block runs print the clock pin's 20 to 80% times, within 0.6% of each other at three corners (``clock_pin_*_20_80_error_pct``). The sampling offset is 44.4, 57.0 and 31.6 ps at tt, slow and fast, and the aperture 59, 94 and 55 ps against 5.9, 18.8 and 2.4 ps with the ideal edge (CI run of commit 9ca639a). Open: the aperture costs the slow margins 47 ps each side, and a sharper clock at the slicer pins is the fix.
    * - V4
      - The bias start-up latch came out of power-down disarmed, so the outputs took 29 ns at tt to restart.
      - Costs margin on the first burst after power-down
