@@ -17,7 +17,7 @@ The read logic (`rtl/`) trains the byte itself: it places the strobe gate on the
 
 Every figure below comes from the schematic, from the extracted DQ preamp (the one drawn block) in the schematic lane, or from the model, and names the run that made it. Only SIGNOFF PASS from `signoff run` is signed off, and every row that is not met stands in `signoff/pending`.
 
-The figures of sections 1.1, 1.2, 1.7 and 1.8 come from `.ci/run` on a clean clone of commit 9ca639a, on eight cores (CI_WALL_CPU). Every bench of `signoff/lane.toml` simulates the extracted DQ preamp there, and the other blocks from their schematics, and every timing deck runs at the converged control of section 1.6. Both planted faults were caught (`logic_gray_pointer_lag` by the nominal training test, `rx_lc_mirror_width_decimal` by rx_offset), and `signoff run signoff/rx_preamp.toml` ended SIGNOFF PASS, its layout fault caught by LVS.
+The figures of sections 1.1, 1.2, 1.7 and 1.8 come from `.ci/run` on a clean clone of commit 9ca639a, on eight cores: 58.4 minutes of wall time and 278 CPU minutes (user 16,550 s, system 156 s), the tests included. The spec check of `signoff run signoff/lane.toml` took 46.2 minutes of that, its faults 45 s and the preamp's analog configuration about a minute. `signoff run signoff/lane.toml` ended SIGNOFF OPEN with 20 of 24 rows met and every failure on the pending list. Every bench of `signoff/lane.toml` simulates the extracted DQ preamp there, and the other blocks from their schematics, and every timing deck runs at the converged control of section 1.6. Both planted faults were caught (`logic_gray_pointer_lag` by the nominal training test, `rx_lc_mirror_width_decimal` by rx_offset), and `signoff run signoff/rx_preamp.toml` ended SIGNOFF PASS, its layout fault caught by LVS.
 
 The lane and the model find the slicer-input eye with one function, `measure.eye_envelope()`. Each crossing is tied to the transition the driver sent, the eye is the envelope of those crossings over the whole burst, and the first rise after the idle is printed apart. Every margin is the worst over every bit of the burst, the first strobe cycles included, with the settled cycles and the first four printed beside it.
 
@@ -162,6 +162,23 @@ The lane bench prints the mean crossing of each node against its driver edge, an
 | Clock pins, fall | 2167.8, 2167.3, +0.3 | 2801.6, 2800.9, +0.2 | 1744.5, 1742.6, -1.1 |
 
 The strobe path agrees within 1.1 ps at every node and corner. Every data segment after the pad agrees within 4.4 ps. The pad crossings differ by 8 to 25 ps because the few lane edges after long runs carry the PRBS history and both aggressors, which the block run's pattern does not, and the model does not take the pad from the block run but from its own channel model with ISI and crosstalk. What remains of the strobe position error (7.0, 9.4 and 3.4 ps) therefore lies in where the envelope of all crossings puts the eye centre, not in a fixed delay of either path.
+
+### 1.8 CPU
+
+The table sets each bench's CPU from the CI run of commit 9ca639a beside the plan's table. The lane and model benches and the flow print their own CPU seconds. The deskew bench is a deck that signoff runs, and this ngspice build reports wall time for `rusage`, so its line is priced from the run-control study (254 CPU s at slow).
+
+| Item | Measured, CPU minutes | Plan |
+|---|---|---|
+| lane, three corners (block runs 16.5 to 17.1, check runs 0.9 to 3.8, training under 0.1, lane deck 18.3 to 19.0 a corner) | 113.1 | 110 (block runs 10, check runs 2, lane deck 25 at slow, a corner) |
+| model, three corners (block runs 15.3 to 16.4, check runs 3.7 to 4.2 a corner) | 60.9 | 42 |
+| model under its circuit fault | not built | 42 |
+| deskew, rx_offset and their fault | about 15 | 20 |
+| logic bench (38 s) and its fault | about 1 | 6 |
+| flow | 58.8 | 20 |
+| tests, the preamp's analog configuration and set-up | about 30 | 16 |
+| Whole `.ci/run` | 278 | 300 |
+
+The whole run keeps to 300 CPU minutes, and the converged slow lane deck to 18.3 CPU minutes against 25, but it took 58.4 minutes of wall time on eight cores against 45. The serial chain of the slow lane bench was about 34 minutes (block runs three at a time, training, the check runs, then the lane deck alone), and the flow's detailed routing on two threads ran last and set the end of the spec check. The block runs cost 15 to 17 CPU minutes a corner against 10, because the slicer run now carries the tree copy and the byte's clock load and every deck runs at its converged control, and the flow costs three times its line. The model under its circuit fault is not built, and its 42 minutes are not spent.
 
 ## 2 Set-up
 
