@@ -172,13 +172,13 @@ The table sets each bench's CPU from the CI run of commit 9ca639a beside the pla
 | lane, three corners (block runs 16.5 to 17.1, check runs 0.9 to 3.8, training under 0.1, lane deck 18.3 to 19.0 a corner) | 113.1 | 110 (block runs 10, check runs 2, lane deck 25 at slow, a corner) |
 | model, three corners (block runs 15.3 to 16.4, check runs 3.7 to 4.2 a corner) | 60.9 | 42 |
 | model under its circuit fault | not built | 42 |
-| deskew, rx_offset and their fault | about 15 | 20 |
+| deskew (priced at about 4 a corner), rx_offset and their fault | about 15 | 20 |
 | logic bench (38 s) and its fault | about 1 | 6 |
 | flow | 58.8 | 20 |
-| tests, the preamp's analog configuration and set-up | about 30 | 16 |
+| tests, the preamp's analog configuration and set-up (the remainder of the whole run) | about 29 | 16 |
 | Whole `.ci/run` | 278 | 300 |
 
-The whole run keeps to 300 CPU minutes, and the converged slow lane deck to 18.3 CPU minutes against 25, but it took 58.4 minutes of wall time on eight cores against 45. The serial chain of the slow lane bench was about 34 minutes (block runs three at a time, training, the check runs, then the lane deck alone), and the flow's detailed routing on two threads ran last and set the end of the spec check. The block runs cost 15 to 17 CPU minutes a corner against 10, because the slicer run now carries the tree copy and the byte's clock load and every deck runs at its converged control, and the flow costs three times its line. The model under its circuit fault is not built, and its 42 minutes are not spent.
+The whole run keeps to 300 CPU minutes, and the converged slow lane deck to 18.3 CPU minutes against 25, but it took 58.4 minutes of wall time on eight cores against 45. The slow lane bench's serial chain (block runs three at a time, training, the check runs, then the lane deck alone) holds 2,185 CPU s, 1,101 s of it in the lane deck, and the flow's detailed routing on two threads was the last run of the spec check to end. The block runs cost 15 to 17 CPU minutes a corner against 10, because the slicer run now carries the tree copy and the byte's clock load and every deck runs at its converged control, and the flow costs three times its line. The model under its circuit fault is not built, and its 42 minutes are not spent.
 
 ## 2 Set-up
 
