@@ -179,3 +179,4 @@ The failures below were met taking the read logic through the kit's cells and th
 | The stock flow's default front end stopped on `rd_pkg.sv` with "syntax error, unexpected TOK_CONSTVAL" | Yosys's own reader does not parse the `unique case` of the package function `bit_seed` | The flow reads the RTL with the slang front end (`SYNTH_HDL_FRONTEND = slang`), as `make synth` does |
 | Icarus 13 stopped on the split sequencer with "Array index expressions must be constant here", "This assignment requires an explicit cast" and "inside expressions not supported yet" | A variable index followed by a second index into a multi-dimensional packed array, a conditional operator between two enum values, and the `inside` operator | Bit and parity share one index (2 * bit + parity), a bit of a packed row is changed through a local copy, enum states are chosen by `if`, and `inside` is spelt out. Verilator and Yosys took every form |
 | Pin access took more than ten CPU minutes before global routing and again before detailed routing, more than the whole flow's budget | At its default the pin access of 33k instances looks for several access points a pin | One access point a pin, through a wrapper around the stock script's `pin_access` and through `DETAILED_ROUTE_ARGS`. Pin access then took about a CPU minute |
+| The flow took 58.8 CPU minutes in the CI run of commit 9ca639a, against 20, and its detailed routing on two threads was the last run of the sign-off spec check to end (46.2 minutes of wall time, against the plan's 45 for the whole run) | About 80% of the CPU is detailed routing of 36.8k cells, at about nine CPU minutes an iteration | Open. Four threads were tried outside sign-off: detailed routing alone took 56 CPU minutes in 15 minutes of wall time and was stopped, more CPU than the whole flow on two threads, so the flow stays on two |
