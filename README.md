@@ -86,8 +86,8 @@ The block benches below ran at the corners named, from the schematic, except whe
 
 | Block bench | Figures | Run |
 |---|---|---|
-| deskew (64 codes, slicer-pair load) | largest step 11.6 / 18.6 / 7.3 ps, range 692 / 1117 / 430 ps, monotonic, DNL 0.096 / 0.086 / 0.115 LSB, rise minus fall at most 2.5 / 3.9 / 2.0 ps, at tt / slow / fast | `signoff run signoff/lane.toml` in the CI run of commit 1607fe5 |
-| rx_offset (DQ preamp and rx_lc, untrimmed, 30 mismatch samples at tt, two-step DC sweep) | largest 8.0 mV on the extracted preamp with the present converter (CI run of commit 7c47551), 9.1 mV with the earlier converter (CI run of commit 914f470) and 8.9 mV on the preamp's schematic (CI run of commit 1607fe5); mean 0.9 mV and σ 3.9 mV of the signed offsets, read from the sample logs of the CI run of commit d37bc78, which ran the same circuits and seeds | `signoff run signoff/lane.toml` |
+| deskew (64 codes, slicer-pair load, 7 ps largest step) | largest step 11.6 / 18.6 / 7.3 ps, range 692 / 1117 / 431 ps, monotonic (smallest step 10.0 / 16.2 / 6.1 ps), DNL 0.091 / 0.084 / 0.104 LSB, rise minus fall at most 2.5 / 3.9 / 1.9 ps, at tt / slow / fast | `signoff run signoff/lane.toml` in the CI run of commit 9ca639a |
+| rx_offset (DQ preamp and rx_lc, untrimmed, 30 mismatch samples at tt, two-step DC sweep) | largest 7.96 mV on the extracted preamp with the present converter (CI run of commit 9ca639a; 8.0 mV in the CI run of commit 7c47551), 9.1 mV with the earlier converter (CI run of commit 914f470) and 8.9 mV on the preamp's schematic (CI run of commit 1607fe5); mean 0.9 mV and σ 3.9 mV of the signed offsets, read from the sample logs of the CI run of commit d37bc78, which ran the same circuits and seeds | `signoff run signoff/lane.toml` |
 | dqs_delay (gate ahead, tree and byte load behind) | 788 to 1427 ps, steps 38.1 to 47.1 ps at tt; 1097 to 1775 ps, steps 41.6 to 47.9 ps at slow; 581 to 1149 ps, steps 32.3 to 43.7 ps at fast | `benches/dqs_delay.sp` |
 | bias (5 ns supply ramp, real dqs_delay load, pd asserted 200 to 300 ns) | outputs settle to 1% in 18.4, 20.2 and 16.6 ns from the start of the ramp, and again 15.2, 17.1 and 13.4 ns after pd falls, at tt, slow and fast (29.1, 34.6 and 23.0 ns after pd before the latch was armed on release) | `benches/bias.sp` on commit 1fd14af |
 | slicer | clk to q 161 / 225 / 121 ps, smallest resolved input 0.45 / 7.9 / 0.22 mV, aperture 5.9 / 18.8 / 2.4 ps at tt / slow / fast | `benches/slicer.sp`, with an ideal clock edge; the block run's figures at the lane's clock edge are in section 1.1 |
