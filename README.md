@@ -97,7 +97,7 @@ The block benches below ran at the corners named, from the schematic, except whe
 | data-path memory after an idle (preamp, rx_lc, deskew and slicers from the operating point, five copies of the path, the power-down case on the bias block released 22 ns before the first edge) | first rise after the idle within 0.7 ps of the rise after six zeros, and the first fall (ending a lone one) within 0.2 ps of the next fall after a lone one, from the preamp output to the slicer inputs, at codes 0, 31, 32 and 63; after the power-down 1.9 ps early and 1.4 ps early, the bias restarting; at code 32 a rise after a lone zero 1.5 ps early and a fall after a lone one 0.3 ps early, at slow (23.8 and 28.0 ps at the earlier run control) | `benches/data_memory.sp` at its converged control, slow, schematic preamp (`make converge` run of commit b47e821) |
 | deskew under PRBS7 at codes 0, 31, 32 and 63 | no crossing lost; spread of the crossings 5.9, 3.5, 4.1 and 12.7 ps at slow | `benches/deskew_prbs.sp` (commit dee8487) |
 
-The dqs_delay, bias, slicer and first-cycle runs were made while the resistive-load converter was in the lane, and gate_close at slow with the mirror-load converter that is in it now. The lone-bit converter bench (`benches/rx_lc_lone.sp`) and the crossed-corner runs are in `doc/crossed_corners.md`, and each design failure met so far is in `doc/design_notes.md`.
+The dqs_delay, slicer, dqs_gate, divider and demux, gate-closing and first-cycle benches were not part of the run-control study, so their timing figures carry the time-step error of their own controls (gear at its default truncation limit). The dqs_delay, bias, slicer and first-cycle runs were made while the resistive-load converter was in the lane, and gate_close at slow with the mirror-load converter that is in it now. The lone-bit converter bench (`benches/rx_lc_lone.sp`) and the crossed-corner runs are in `doc/crossed_corners.md`, and each design failure met so far is in `doc/design_notes.md`.
 
 The channel has 5.00 dB of insertion loss at 1 GHz in a 40 Ω reference and 2.85 mV of far-end crosstalk from each aggressor for a 0.36 V step with 40 Ω terminations (channel model, `insertion_loss` and `far_end_crosstalk` in `model/channel.py`). The plots in `doc/plots/` are the channel loss and crosstalk, the training trace of the logic bench, the drawn preamp and the routed logic, and four made from the CI run of commit 9ca639a, each caption naming its run: the preamp output eye of the tt lane (`benches/plot_eye.py` on the lane bench's run folder), the slicer-input eye of the slow lane beside the model's (`slow_eye.png`, `benches/plot_eye.py --slicer`, codes 8, 7 and 32, folded on the lane's own eye centre from `measure.eye_envelope()`, 360 ps as the lane bench reads it), and the model's eye and bathtub at tt from that run's checked tt block file at deskew 32 (`model/plots.py`).
 
