@@ -178,7 +178,7 @@ The table sets each bench's CPU from the CI run of commit 9ca639a beside the pla
 | tests, the preamp's analog configuration and set-up (the remainder of the whole run) | about 29 | 16 |
 | Whole `.ci/run` | 278 | 300 |
 
-The whole run keeps to 300 CPU minutes, and the converged slow lane deck to 18.3 CPU minutes against 25, but it took 58.4 minutes of wall time on eight cores against 45. The slow lane bench's serial chain (block runs three at a time, training, the check runs, then the lane deck alone) holds 2,185 CPU s, 1,101 s of it in the lane deck, and the flow's detailed routing on two threads was the last run of the spec check to end. The block runs cost 15 to 17 CPU minutes a corner against 10, because the slicer run now carries the tree copy and the byte's clock load and every deck runs at its converged control, and the flow costs three times its line. The model under its circuit fault is not built, and its 42 minutes are not spent.
+The whole run keeps to 300 CPU minutes, and the converged slow lane deck to 18.3 CPU minutes against 25, but it took 58.4 minutes of wall time on eight cores against 45. The slow lane bench's serial chain (block runs three at a time, training, the check runs, then the lane deck alone) holds 2,185 CPU s, 1,101 s of it in the lane deck, and the flow's detailed routing on two threads was the last run of the spec check to end. The block runs cost 15 to 17 CPU minutes a corner against 10, because the slicer run now carries the tree copy and the byte's clock load and every deck runs at its converged control, and the flow costs three times its line. The model under its circuit fault is not built, and its 42 minutes are not spent. A second `.ci/run` on a clean clone of commit 1623f11 gave the same figures but took 68.3 minutes of wall time and 323 CPU minutes (lane decks 1,341 to 1,374 CPU s), so the run's CPU varies by about 15% on this machine and its margin to the 300-minute table is not held.
 
 ## 2 Set-up
 
