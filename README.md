@@ -42,7 +42,7 @@ The lane bench (`benches/lane.py`) runs the block runs at each corner, builds th
 | The same in the slicer block run, against the lane | 73.5, 60.2 ps (+0.6, +0.6%) | 98.9, 83.8 ps (+0.6, +0.5%) | 54.4, 46.6 ps (-0.2, +0.6%) | within 10% |
 | Slicer sampling offset, aperture and input slope (block runs) | 44.4 ps, 59.2 ps, 28.2 mV/ps | 57.0 ps, 93.9 ps, 18.2 mV/ps | 31.6 ps, 55.5 ps, 40.7 mV/ps | |
 | Separable strobe table against the check run at the trained codes | 1.3 ps | 0.7 ps | 1.0 ps | |
-| Data memory terms spread from code 32 against a run at the trained code (run shifts, first rise) | | | 0.7, 1.1 ps | |
+| Data memory terms spread from code 32 against a run at the trained code (run shifts, first rise) | no run, trained at code 32 | no run, trained at code 32 | 0.7, 1.1 ps (code 30) | |
 | Strobe minus data at starve 8 and deskew 32 (block runs) | 300 ps | 174 ps | 333 ps | design target 250 ± 100 ps |
 | Starve steps and range in the strobe table (block runs) | 39.1 to 46.5 ps, 643 ps | 42.1 to 48.3 ps, 681 ps | 36.7 to 40.4 ps, 574 ps | steps at most 60 ps, range at least 550 ps |
 | 1e-12 margins of the zero-skew byte, early and late, every bit (model) | 0.291, 0.313 UI | 0.184, 0.205 UI | 0.324, 0.328 UI | |
