@@ -119,7 +119,7 @@ plots: $(PYTHON)
 # Each block's shortest bench once at every crossed corner, two runs at a
 # time. A failed run keeps its log and exit status in its result file.
 
-CROSSED        := slow_cold fast_hot_low tt_wcs tt_bcs ss_bcs ff_wcs
+CROSSED        := slow_cold fast_hot_low tt_wcs tt_bcs ss_bcs ff_wcs tt_cold tt_hot
 STROBE_BENCHES := bias dqs_gate divider_demux dqs_delay
 DATA_BENCHES   := preamp_dc rx_offset rx_lc_lone slicer deskew
 STROBE_CROSSED := $(foreach bench,$(STROBE_BENCHES),$(foreach corner,$(CROSSED),build/crossed/$(bench)@$(corner).txt))

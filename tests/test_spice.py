@@ -75,6 +75,12 @@ def test_crossed_corners_cross_supply_temperature_and_passives():
     assert "cap_bcs" in spice.header("ss_bcs") and "mos_ss" in spice.header("ss_bcs")
 
 
+def test_drift_corners_are_typical_at_the_ends_of_the_temperature_range():
+    for name, temp in (("tt_cold", -20), ("tt_hot", 105)):
+        text = spice.header(name)
+        assert "mos_tt" in text and "res_typ" in text and f".temp {temp}\n" in text and ".param vdd=1.2\n" in text
+
+
 # ------------------------------------------------------------------------
 # Reference run control
 # ------------------------------------------------------------------------
