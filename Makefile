@@ -11,7 +11,7 @@ RUNS    := build/runs
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS    ?= $(shell nproc)
 
-.PHONY: lane lane-slow lane-fast lane-corners model slow-eye crossed-strobe crossed-data check test pending signoff tables channel benches plots clean \
+.PHONY: lane lane-slow lane-fast lane-corners model slow-eye crossed-strobe crossed-data drift check test pending signoff tables channel benches plots clean \
         lint synth logic logic-plot flow layout extract converge
 
 # ------------------------------------------------------------------------
@@ -112,6 +112,25 @@ plots: $(PYTHON)
 	$(PYTHON) benches/plot_eye.py $(RUNS)/lane_tt doc/plots/preamp_eye.png --run "$(LANE_RUN)"
 	$(PYTHON) benches/plot_eye.py $(RUNS)/lane_slow doc/plots/slow_eye.png --run "$(LANE_RUN)" \
 	  --slicer $(RUNS)/lane_slow/blocks_checked.json
+
+# ------------------------------------------------------------------------
+# Drift after training
+# ------------------------------------------------------------------------
+# Block runs at tt and 1.2 V at -20, 27 and 105 °C, one corner at a time.
+# DRIFT_CODES are the codes the tt lane trains to, and DRIFT_SLACK_PS the
+# tt model margin above 0.25 UI on its tighter side (README, section 1.2).
+
+DRIFT_CORNERS  := tt_cold tt tt_hot
+DRIFT_CODES    ?= 6,6,32
+DRIFT_SLACK_PS ?= 19
+
+drift: $(PYTHON) $(EXTRACTED)
+	mkdir -p $(RUNS)
+	for corner in $(DRIFT_CORNERS); do \
+	  $(PYTHON) -m model.blocks --corner $$corner --extracted $(EXTRACTED) --dir $(RUNS)/drift_$$corner \
+	    > $(RUNS)/drift_$$corner.txt || exit 1; done
+	$(PYTHON) -m model.drift $(foreach corner,$(DRIFT_CORNERS),$(RUNS)/drift_$(corner)/blocks.json) \
+	  --codes $(DRIFT_CODES) --slack-ps $(DRIFT_SLACK_PS) | tee $(RUNS)/drift.txt
 
 # ------------------------------------------------------------------------
 # Blocks at the crossed corners
