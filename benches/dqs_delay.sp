@@ -9,13 +9,16 @@ dqs_delay bench: starve and dcd codes with the gate ahead, the byte tree behind 
 * Supplies
 * ------------------------------------------------------------------------
 
-vgate  vdd_gate  0 {vdd}
-vdelay vdd_delay 0 {vdd}
-vtree  vdd_tree  0 {vdd}
-vload  vdd_load  0 {vdd}
-vdiv   vdd_div   0 {vdd}
-vdata  vdd_data  0 {vdd}
-vbias  vdd_bias  0 {vdd}
+* The supplies ramp over 5 ns as in the lane, and the bias settles for
+* 30 ns before the first strobe edge. Started from the operating point,
+* the divider's rppd drove it to NaN at slow_cold.
+vgate  vdd_gate  0 pwl(0 0 5n {vdd})
+vdelay vdd_delay 0 pwl(0 0 5n {vdd})
+vtree  vdd_tree  0 pwl(0 0 5n {vdd})
+vload  vdd_load  0 pwl(0 0 5n {vdd})
+vdiv   vdd_div   0 pwl(0 0 5n {vdd})
+vdata  vdd_data  0 pwl(0 0 5n {vdd})
+vbias  vdd_bias  0 pwl(0 0 5n {vdd})
 
 * ------------------------------------------------------------------------
 * Strobe and data source
@@ -23,8 +26,8 @@ vbias  vdd_bias  0 {vdd}
 * 1 GHz with 100 ps edges, buffered by kit inverters of the size of the
 * rx_lc output stage. The data path gets its own copy of the same edges.
 
-vst    src_t 0 pulse({vdd} 0 1n 100p 100p 400p 1n)
-vsc    src_c 0 pulse(0 {vdd} 1n 100p 100p 400p 1n)
+vst    src_t 0 pulse({vdd} 0 31n 100p 100p 400p 1n)
+vsc    src_c 0 pulse(0 {vdd} 31n 100p 100p 400p 1n)
 xdtn   dqs_cm  src_t 0        0        sg13_lv_nmos w=1.0u l=0.13u ng=1
 xdtp   dqs_cm  src_t vdd_load vdd_load sg13_lv_pmos w=2.0u l=0.13u ng=1
 xdcn   dqs_cmb src_c 0        0        sg13_lv_nmos w=1.0u l=0.13u ng=1
@@ -38,19 +41,21 @@ xqcp   dq_cmb  src_c vdd_load vdd_load sg13_lv_pmos w=2.0u l=0.13u ng=1
 * Codes
 * ------------------------------------------------------------------------
 * Starve steps 0 to 15 in 4 ns segments from 2 ns, then dcd steps 0 to 7
-* at starve 8 in 3 ns segments from 66 ns. Each code changes 0.1 ns
-* before its segment, and the edge pair launched 1.1 ns into the segment
-* leaves the line before the next change even at starve 15 and slow.
+* at starve 8 in 3 ns segments from 66 ns, both counted from the end of
+* eight strobe cycles that let the starve bias recover from the kick of
+* the first edges (td). Each code changes 0.1 ns before its segment, and
+* the edge pair launched 1.1 ns into the segment leaves the line before
+* the next change even at starve 15 and slow_cold.
 
-vgate_en gate_en_src 0 pwl(0 0 0.3n 0 0.35n {vdd})
+vgate_en gate_en_src 0 pwl(0 0 0.3n 0 0.35n {vdd}) td=30n
 rgate_en gate_en_src gate_en 1k
-vstarve3 starve3 0 pwl(0.00n 0 33.90n 0 33.95n {vdd})
-vstarve2 starve2 0 pwl(0.00n 0 17.90n 0 17.95n {vdd} 33.90n {vdd} 33.95n 0 49.90n 0 49.95n {vdd} 65.90n {vdd} 65.95n 0)
-vstarve1 starve1 0 pwl(0.00n 0 9.90n 0 9.95n {vdd} 17.90n {vdd} 17.95n 0 25.90n 0 25.95n {vdd} 33.90n {vdd} 33.95n 0 41.90n 0 41.95n {vdd} 49.90n {vdd} 49.95n 0 57.90n 0 57.95n {vdd} 65.90n {vdd} 65.95n 0)
-vstarve0 starve0 0 pwl(0.00n 0 5.90n 0 5.95n {vdd} 9.90n {vdd} 9.95n 0 13.90n 0 13.95n {vdd} 17.90n {vdd} 17.95n 0 21.90n 0 21.95n {vdd} 25.90n {vdd} 25.95n 0 29.90n 0 29.95n {vdd} 33.90n {vdd} 33.95n 0 37.90n 0 37.95n {vdd} 41.90n {vdd} 41.95n 0 45.90n 0 45.95n {vdd} 49.90n {vdd} 49.95n 0 53.90n 0 53.95n {vdd} 57.90n {vdd} 57.95n 0 61.90n 0 61.95n {vdd} 65.90n {vdd} 65.95n 0)
-vdcd2    dcd2    0 pwl(0.00n {vdd} 65.90n {vdd} 65.95n 0 77.90n 0 77.95n {vdd})
-vdcd1    dcd1    0 pwl(0.00n 0 71.90n 0 71.95n {vdd} 77.90n {vdd} 77.95n 0 83.90n 0 83.95n {vdd})
-vdcd0    dcd0    0 pwl(0.00n 0 68.90n 0 68.95n {vdd} 71.90n {vdd} 71.95n 0 74.90n 0 74.95n {vdd} 77.90n {vdd} 77.95n 0 80.90n 0 80.95n {vdd} 83.90n {vdd} 83.95n 0 86.90n 0 86.95n {vdd})
+vstarve3 starve3 0 pwl(0.00n 0 33.90n 0 33.95n {vdd}) td=38n
+vstarve2 starve2 0 pwl(0.00n 0 17.90n 0 17.95n {vdd} 33.90n {vdd} 33.95n 0 49.90n 0 49.95n {vdd} 65.90n {vdd} 65.95n 0) td=38n
+vstarve1 starve1 0 pwl(0.00n 0 9.90n 0 9.95n {vdd} 17.90n {vdd} 17.95n 0 25.90n 0 25.95n {vdd} 33.90n {vdd} 33.95n 0 41.90n 0 41.95n {vdd} 49.90n {vdd} 49.95n 0 57.90n 0 57.95n {vdd} 65.90n {vdd} 65.95n 0) td=38n
+vstarve0 starve0 0 pwl(0.00n 0 5.90n 0 5.95n {vdd} 9.90n {vdd} 9.95n 0 13.90n 0 13.95n {vdd} 17.90n {vdd} 17.95n 0 21.90n 0 21.95n {vdd} 25.90n {vdd} 25.95n 0 29.90n 0 29.95n {vdd} 33.90n {vdd} 33.95n 0 37.90n 0 37.95n {vdd} 41.90n {vdd} 41.95n 0 45.90n 0 45.95n {vdd} 49.90n {vdd} 49.95n 0 53.90n 0 53.95n {vdd} 57.90n {vdd} 57.95n 0 61.90n 0 61.95n {vdd} 65.90n {vdd} 65.95n 0) td=38n
+vdcd2    dcd2    0 pwl(0.00n {vdd} 65.90n {vdd} 65.95n 0 77.90n 0 77.95n {vdd}) td=38n
+vdcd1    dcd1    0 pwl(0.00n 0 71.90n 0 71.95n {vdd} 77.90n {vdd} 77.95n 0 83.90n 0 83.95n {vdd}) td=38n
+vdcd0    dcd0    0 pwl(0.00n 0 68.90n 0 68.95n {vdd} 71.90n {vdd} 71.95n 0 74.90n 0 74.95n {vdd} 77.90n {vdd} 77.95n 0 80.90n 0 80.95n {vdd} 83.90n {vdd} 83.95n 0 86.90n 0 86.95n {vdd}) td=38n
 vcode_hi code_hi 0 {vdd}
 rcode5   code_hi code5 1k
 rcode0   0 code0 1k
@@ -105,119 +110,119 @@ cw_dq_db dq_db 0 4f  $ as cw_dq_d
 * ------------------------------------------------------------------------
 * Delay at each starve code
 * ------------------------------------------------------------------------
-* Edges are counted from the start, so that a delay above one period is
-* still paired with its own input edge. Code c is read on rising and
-* falling edge 3 + 4c of the gate output.
+* Edges are counted from the first one, so that a delay above one period
+* is still paired with its own input edge. Code c is read on rising and
+* falling edge 11 + 4c of the gate output, after eight warm-up cycles.
 
-.meas tran gr0  when v(dqs_g)='vdd/2'  rise=3
-.meas tran dr0  when v(dqs_dl)='vdd/2' rise=3
-.meas tran gf0  when v(dqs_g)='vdd/2'  fall=3
-.meas tran df0  when v(dqs_dl)='vdd/2' fall=3
+.meas tran gr0  when v(dqs_g)='vdd/2'  rise=11 td=30n
+.meas tran dr0  when v(dqs_dl)='vdd/2' rise=11 td=30n
+.meas tran gf0  when v(dqs_g)='vdd/2'  fall=11 td=30n
+.meas tran df0  when v(dqs_dl)='vdd/2' fall=11 td=30n
 .meas tran delay_rise_code0 param='(dr0-gr0)*1e12'
 .meas tran delay_fall_code0 param='(df0-gf0)*1e12'
 .meas tran delay_code0 param='(delay_rise_code0+delay_fall_code0)/2'
-.meas tran gr1  when v(dqs_g)='vdd/2'  rise=7
-.meas tran dr1  when v(dqs_dl)='vdd/2' rise=7
-.meas tran gf1  when v(dqs_g)='vdd/2'  fall=7
-.meas tran df1  when v(dqs_dl)='vdd/2' fall=7
+.meas tran gr1  when v(dqs_g)='vdd/2'  rise=15 td=30n
+.meas tran dr1  when v(dqs_dl)='vdd/2' rise=15 td=30n
+.meas tran gf1  when v(dqs_g)='vdd/2'  fall=15 td=30n
+.meas tran df1  when v(dqs_dl)='vdd/2' fall=15 td=30n
 .meas tran delay_rise_code1 param='(dr1-gr1)*1e12'
 .meas tran delay_fall_code1 param='(df1-gf1)*1e12'
 .meas tran delay_code1 param='(delay_rise_code1+delay_fall_code1)/2'
-.meas tran gr2  when v(dqs_g)='vdd/2'  rise=11
-.meas tran dr2  when v(dqs_dl)='vdd/2' rise=11
-.meas tran gf2  when v(dqs_g)='vdd/2'  fall=11
-.meas tran df2  when v(dqs_dl)='vdd/2' fall=11
+.meas tran gr2  when v(dqs_g)='vdd/2'  rise=19 td=30n
+.meas tran dr2  when v(dqs_dl)='vdd/2' rise=19 td=30n
+.meas tran gf2  when v(dqs_g)='vdd/2'  fall=19 td=30n
+.meas tran df2  when v(dqs_dl)='vdd/2' fall=19 td=30n
 .meas tran delay_rise_code2 param='(dr2-gr2)*1e12'
 .meas tran delay_fall_code2 param='(df2-gf2)*1e12'
 .meas tran delay_code2 param='(delay_rise_code2+delay_fall_code2)/2'
-.meas tran gr3  when v(dqs_g)='vdd/2'  rise=15
-.meas tran dr3  when v(dqs_dl)='vdd/2' rise=15
-.meas tran gf3  when v(dqs_g)='vdd/2'  fall=15
-.meas tran df3  when v(dqs_dl)='vdd/2' fall=15
+.meas tran gr3  when v(dqs_g)='vdd/2'  rise=23 td=30n
+.meas tran dr3  when v(dqs_dl)='vdd/2' rise=23 td=30n
+.meas tran gf3  when v(dqs_g)='vdd/2'  fall=23 td=30n
+.meas tran df3  when v(dqs_dl)='vdd/2' fall=23 td=30n
 .meas tran delay_rise_code3 param='(dr3-gr3)*1e12'
 .meas tran delay_fall_code3 param='(df3-gf3)*1e12'
 .meas tran delay_code3 param='(delay_rise_code3+delay_fall_code3)/2'
-.meas tran gr4  when v(dqs_g)='vdd/2'  rise=19
-.meas tran dr4  when v(dqs_dl)='vdd/2' rise=19
-.meas tran gf4  when v(dqs_g)='vdd/2'  fall=19
-.meas tran df4  when v(dqs_dl)='vdd/2' fall=19
+.meas tran gr4  when v(dqs_g)='vdd/2'  rise=27 td=30n
+.meas tran dr4  when v(dqs_dl)='vdd/2' rise=27 td=30n
+.meas tran gf4  when v(dqs_g)='vdd/2'  fall=27 td=30n
+.meas tran df4  when v(dqs_dl)='vdd/2' fall=27 td=30n
 .meas tran delay_rise_code4 param='(dr4-gr4)*1e12'
 .meas tran delay_fall_code4 param='(df4-gf4)*1e12'
 .meas tran delay_code4 param='(delay_rise_code4+delay_fall_code4)/2'
-.meas tran gr5  when v(dqs_g)='vdd/2'  rise=23
-.meas tran dr5  when v(dqs_dl)='vdd/2' rise=23
-.meas tran gf5  when v(dqs_g)='vdd/2'  fall=23
-.meas tran df5  when v(dqs_dl)='vdd/2' fall=23
+.meas tran gr5  when v(dqs_g)='vdd/2'  rise=31 td=30n
+.meas tran dr5  when v(dqs_dl)='vdd/2' rise=31 td=30n
+.meas tran gf5  when v(dqs_g)='vdd/2'  fall=31 td=30n
+.meas tran df5  when v(dqs_dl)='vdd/2' fall=31 td=30n
 .meas tran delay_rise_code5 param='(dr5-gr5)*1e12'
 .meas tran delay_fall_code5 param='(df5-gf5)*1e12'
 .meas tran delay_code5 param='(delay_rise_code5+delay_fall_code5)/2'
-.meas tran gr6  when v(dqs_g)='vdd/2'  rise=27
-.meas tran dr6  when v(dqs_dl)='vdd/2' rise=27
-.meas tran gf6  when v(dqs_g)='vdd/2'  fall=27
-.meas tran df6  when v(dqs_dl)='vdd/2' fall=27
+.meas tran gr6  when v(dqs_g)='vdd/2'  rise=35 td=30n
+.meas tran dr6  when v(dqs_dl)='vdd/2' rise=35 td=30n
+.meas tran gf6  when v(dqs_g)='vdd/2'  fall=35 td=30n
+.meas tran df6  when v(dqs_dl)='vdd/2' fall=35 td=30n
 .meas tran delay_rise_code6 param='(dr6-gr6)*1e12'
 .meas tran delay_fall_code6 param='(df6-gf6)*1e12'
 .meas tran delay_code6 param='(delay_rise_code6+delay_fall_code6)/2'
-.meas tran gr7  when v(dqs_g)='vdd/2'  rise=31
-.meas tran dr7  when v(dqs_dl)='vdd/2' rise=31
-.meas tran gf7  when v(dqs_g)='vdd/2'  fall=31
-.meas tran df7  when v(dqs_dl)='vdd/2' fall=31
+.meas tran gr7  when v(dqs_g)='vdd/2'  rise=39 td=30n
+.meas tran dr7  when v(dqs_dl)='vdd/2' rise=39 td=30n
+.meas tran gf7  when v(dqs_g)='vdd/2'  fall=39 td=30n
+.meas tran df7  when v(dqs_dl)='vdd/2' fall=39 td=30n
 .meas tran delay_rise_code7 param='(dr7-gr7)*1e12'
 .meas tran delay_fall_code7 param='(df7-gf7)*1e12'
 .meas tran delay_code7 param='(delay_rise_code7+delay_fall_code7)/2'
-.meas tran gr8  when v(dqs_g)='vdd/2'  rise=35
-.meas tran dr8  when v(dqs_dl)='vdd/2' rise=35
-.meas tran gf8  when v(dqs_g)='vdd/2'  fall=35
-.meas tran df8  when v(dqs_dl)='vdd/2' fall=35
+.meas tran gr8  when v(dqs_g)='vdd/2'  rise=43 td=30n
+.meas tran dr8  when v(dqs_dl)='vdd/2' rise=43 td=30n
+.meas tran gf8  when v(dqs_g)='vdd/2'  fall=43 td=30n
+.meas tran df8  when v(dqs_dl)='vdd/2' fall=43 td=30n
 .meas tran delay_rise_code8 param='(dr8-gr8)*1e12'
 .meas tran delay_fall_code8 param='(df8-gf8)*1e12'
 .meas tran delay_code8 param='(delay_rise_code8+delay_fall_code8)/2'
-.meas tran gr9  when v(dqs_g)='vdd/2'  rise=39
-.meas tran dr9  when v(dqs_dl)='vdd/2' rise=39
-.meas tran gf9  when v(dqs_g)='vdd/2'  fall=39
-.meas tran df9  when v(dqs_dl)='vdd/2' fall=39
+.meas tran gr9  when v(dqs_g)='vdd/2'  rise=47 td=30n
+.meas tran dr9  when v(dqs_dl)='vdd/2' rise=47 td=30n
+.meas tran gf9  when v(dqs_g)='vdd/2'  fall=47 td=30n
+.meas tran df9  when v(dqs_dl)='vdd/2' fall=47 td=30n
 .meas tran delay_rise_code9 param='(dr9-gr9)*1e12'
 .meas tran delay_fall_code9 param='(df9-gf9)*1e12'
 .meas tran delay_code9 param='(delay_rise_code9+delay_fall_code9)/2'
-.meas tran gr10 when v(dqs_g)='vdd/2'  rise=43
-.meas tran dr10 when v(dqs_dl)='vdd/2' rise=43
-.meas tran gf10 when v(dqs_g)='vdd/2'  fall=43
-.meas tran df10 when v(dqs_dl)='vdd/2' fall=43
+.meas tran gr10 when v(dqs_g)='vdd/2'  rise=51 td=30n
+.meas tran dr10 when v(dqs_dl)='vdd/2' rise=51 td=30n
+.meas tran gf10 when v(dqs_g)='vdd/2'  fall=51 td=30n
+.meas tran df10 when v(dqs_dl)='vdd/2' fall=51 td=30n
 .meas tran delay_rise_code10 param='(dr10-gr10)*1e12'
 .meas tran delay_fall_code10 param='(df10-gf10)*1e12'
 .meas tran delay_code10 param='(delay_rise_code10+delay_fall_code10)/2'
-.meas tran gr11 when v(dqs_g)='vdd/2'  rise=47
-.meas tran dr11 when v(dqs_dl)='vdd/2' rise=47
-.meas tran gf11 when v(dqs_g)='vdd/2'  fall=47
-.meas tran df11 when v(dqs_dl)='vdd/2' fall=47
+.meas tran gr11 when v(dqs_g)='vdd/2'  rise=55 td=30n
+.meas tran dr11 when v(dqs_dl)='vdd/2' rise=55 td=30n
+.meas tran gf11 when v(dqs_g)='vdd/2'  fall=55 td=30n
+.meas tran df11 when v(dqs_dl)='vdd/2' fall=55 td=30n
 .meas tran delay_rise_code11 param='(dr11-gr11)*1e12'
 .meas tran delay_fall_code11 param='(df11-gf11)*1e12'
 .meas tran delay_code11 param='(delay_rise_code11+delay_fall_code11)/2'
-.meas tran gr12 when v(dqs_g)='vdd/2'  rise=51
-.meas tran dr12 when v(dqs_dl)='vdd/2' rise=51
-.meas tran gf12 when v(dqs_g)='vdd/2'  fall=51
-.meas tran df12 when v(dqs_dl)='vdd/2' fall=51
+.meas tran gr12 when v(dqs_g)='vdd/2'  rise=59 td=30n
+.meas tran dr12 when v(dqs_dl)='vdd/2' rise=59 td=30n
+.meas tran gf12 when v(dqs_g)='vdd/2'  fall=59 td=30n
+.meas tran df12 when v(dqs_dl)='vdd/2' fall=59 td=30n
 .meas tran delay_rise_code12 param='(dr12-gr12)*1e12'
 .meas tran delay_fall_code12 param='(df12-gf12)*1e12'
 .meas tran delay_code12 param='(delay_rise_code12+delay_fall_code12)/2'
-.meas tran gr13 when v(dqs_g)='vdd/2'  rise=55
-.meas tran dr13 when v(dqs_dl)='vdd/2' rise=55
-.meas tran gf13 when v(dqs_g)='vdd/2'  fall=55
-.meas tran df13 when v(dqs_dl)='vdd/2' fall=55
+.meas tran gr13 when v(dqs_g)='vdd/2'  rise=63 td=30n
+.meas tran dr13 when v(dqs_dl)='vdd/2' rise=63 td=30n
+.meas tran gf13 when v(dqs_g)='vdd/2'  fall=63 td=30n
+.meas tran df13 when v(dqs_dl)='vdd/2' fall=63 td=30n
 .meas tran delay_rise_code13 param='(dr13-gr13)*1e12'
 .meas tran delay_fall_code13 param='(df13-gf13)*1e12'
 .meas tran delay_code13 param='(delay_rise_code13+delay_fall_code13)/2'
-.meas tran gr14 when v(dqs_g)='vdd/2'  rise=59
-.meas tran dr14 when v(dqs_dl)='vdd/2' rise=59
-.meas tran gf14 when v(dqs_g)='vdd/2'  fall=59
-.meas tran df14 when v(dqs_dl)='vdd/2' fall=59
+.meas tran gr14 when v(dqs_g)='vdd/2'  rise=67 td=30n
+.meas tran dr14 when v(dqs_dl)='vdd/2' rise=67 td=30n
+.meas tran gf14 when v(dqs_g)='vdd/2'  fall=67 td=30n
+.meas tran df14 when v(dqs_dl)='vdd/2' fall=67 td=30n
 .meas tran delay_rise_code14 param='(dr14-gr14)*1e12'
 .meas tran delay_fall_code14 param='(df14-gf14)*1e12'
 .meas tran delay_code14 param='(delay_rise_code14+delay_fall_code14)/2'
-.meas tran gr15 when v(dqs_g)='vdd/2'  rise=63
-.meas tran dr15 when v(dqs_dl)='vdd/2' rise=63
-.meas tran gf15 when v(dqs_g)='vdd/2'  fall=63
-.meas tran df15 when v(dqs_dl)='vdd/2' fall=63
+.meas tran gr15 when v(dqs_g)='vdd/2'  rise=71 td=30n
+.meas tran dr15 when v(dqs_dl)='vdd/2' rise=71 td=30n
+.meas tran gf15 when v(dqs_g)='vdd/2'  fall=71 td=30n
+.meas tran df15 when v(dqs_dl)='vdd/2' fall=71 td=30n
 .meas tran delay_rise_code15 param='(dr15-gr15)*1e12'
 .meas tran delay_fall_code15 param='(df15-gf15)*1e12'
 .meas tran delay_code15 param='(delay_rise_code15+delay_fall_code15)/2'
@@ -263,19 +268,19 @@ cw_dq_db dq_db 0 4f  $ as cw_dq_d
 * Gate, tree and strobe minus data at starve 8
 * ------------------------------------------------------------------------
 
-.meas tran gate_in_r   when v(dqs_cm)='vdd/2' rise=35
-.meas tran gate_in_f   when v(dqs_cm)='vdd/2' fall=35
+.meas tran gate_in_r   when v(dqs_cm)='vdd/2' rise=43 td=30n
+.meas tran gate_in_f   when v(dqs_cm)='vdd/2' fall=43 td=30n
 .meas tran gate_ps     param='(gr8-gate_in_r+gf8-gate_in_f)*0.5e12'
-.meas tran tree_out_r  when v(clk)='vdd/2' rise=35
-.meas tran tree_out_f  when v(clk)='vdd/2' fall=35
+.meas tran tree_out_r  when v(clk)='vdd/2' rise=43 td=30n
+.meas tran tree_out_f  when v(clk)='vdd/2' fall=43 td=30n
 .meas tran tree_ps     param='(tree_out_r-dr8+tree_out_f-df8)*0.5e12'
-.meas tran tree_bar_r  when v(clkb)='vdd/2' rise=35
+.meas tran tree_bar_r  when v(clkb)='vdd/2' rise=43 td=30n
 .meas tran skew_ps     param='(tree_bar_r-tree_out_f)*1e12'
 .meas tran strobe_ps   param='(tree_out_r-gate_in_r+tree_out_f-gate_in_f)*0.5e12'
-.meas tran data_in_r   when v(dq_cm)='vdd/2' rise=35
-.meas tran data_in_f   when v(dq_cm)='vdd/2' fall=35
-.meas tran data_out_r  when v(dq_d)='vdd/2' rise=35
-.meas tran data_out_f  when v(dq_d)='vdd/2' fall=35
+.meas tran data_in_r   when v(dq_cm)='vdd/2' rise=43 td=30n
+.meas tran data_in_f   when v(dq_cm)='vdd/2' fall=43 td=30n
+.meas tran data_out_r  when v(dq_d)='vdd/2' rise=43 td=30n
+.meas tran data_out_f  when v(dq_d)='vdd/2' fall=43 td=30n
 .meas tran data_ps     param='(data_out_r-data_in_r+data_out_f-data_in_f)*0.5e12'
 .meas tran strobe_minus_data_ps param='strobe_ps-data_ps'
 
@@ -283,44 +288,44 @@ cw_dq_db dq_db 0 4f  $ as cw_dq_d
 * High time at the tree output, starve 8
 * ------------------------------------------------------------------------
 
-.meas tran cr0 when v(clk)='vdd/2' rise=66
-.meas tran cf0 when v(clk)='vdd/2' fall=66
+.meas tran cr0 when v(clk)='vdd/2' rise=74 td=30n
+.meas tran cf0 when v(clk)='vdd/2' fall=74 td=30n
 .meas tran high_dcd0 param='(cf0-cr0)*1e12'
-.meas tran cr1 when v(clk)='vdd/2' rise=69
-.meas tran cf1 when v(clk)='vdd/2' fall=69
+.meas tran cr1 when v(clk)='vdd/2' rise=77 td=30n
+.meas tran cf1 when v(clk)='vdd/2' fall=77 td=30n
 .meas tran high_dcd1 param='(cf1-cr1)*1e12'
-.meas tran cr2 when v(clk)='vdd/2' rise=72
-.meas tran cf2 when v(clk)='vdd/2' fall=72
+.meas tran cr2 when v(clk)='vdd/2' rise=80 td=30n
+.meas tran cf2 when v(clk)='vdd/2' fall=80 td=30n
 .meas tran high_dcd2 param='(cf2-cr2)*1e12'
-.meas tran cr3 when v(clk)='vdd/2' rise=75
-.meas tran cf3 when v(clk)='vdd/2' fall=75
+.meas tran cr3 when v(clk)='vdd/2' rise=83 td=30n
+.meas tran cf3 when v(clk)='vdd/2' fall=83 td=30n
 .meas tran high_dcd3 param='(cf3-cr3)*1e12'
-.meas tran cr4 when v(clk)='vdd/2' rise=78
-.meas tran cf4 when v(clk)='vdd/2' fall=78
+.meas tran cr4 when v(clk)='vdd/2' rise=86 td=30n
+.meas tran cf4 when v(clk)='vdd/2' fall=86 td=30n
 .meas tran high_dcd4 param='(cf4-cr4)*1e12'
-.meas tran cr5 when v(clk)='vdd/2' rise=81
-.meas tran cf5 when v(clk)='vdd/2' fall=81
+.meas tran cr5 when v(clk)='vdd/2' rise=89 td=30n
+.meas tran cf5 when v(clk)='vdd/2' fall=89 td=30n
 .meas tran high_dcd5 param='(cf5-cr5)*1e12'
-.meas tran cr6 when v(clk)='vdd/2' rise=84
-.meas tran cf6 when v(clk)='vdd/2' fall=84
+.meas tran cr6 when v(clk)='vdd/2' rise=92 td=30n
+.meas tran cf6 when v(clk)='vdd/2' fall=92 td=30n
 .meas tran high_dcd6 param='(cf6-cr6)*1e12'
-.meas tran cr7 when v(clk)='vdd/2' rise=87
-.meas tran cf7 when v(clk)='vdd/2' fall=87
+.meas tran cr7 when v(clk)='vdd/2' rise=95 td=30n
+.meas tran cf7 when v(clk)='vdd/2' fall=95 td=30n
 .meas tran high_dcd7 param='(cf7-cr7)*1e12'
 
 * ------------------------------------------------------------------------
 * Supply current at starve 8
 * ------------------------------------------------------------------------
 
-.meas tran igate  avg i(vgate)  from=35n to=37n
-.meas tran idelay avg i(vdelay) from=35n to=37n
-.meas tran itree  avg i(vtree)  from=35n to=37n
+.meas tran igate  avg i(vgate)  from=73n to=75n
+.meas tran idelay avg i(vdelay) from=73n to=75n
+.meas tran itree  avg i(vtree)  from=73n to=75n
 .meas tran gate_ma  param='-igate*1e3'
 .meas tran delay_ma param='-idelay*1e3'
 .meas tran tree_ma  param='-itree*1e3'
 .meas tran path_ma  param='-(igate+idelay+itree)*1e3'
 
-.tran 10p 91n
+.tran 10p 129n
 
 .control
 set num_threads=1

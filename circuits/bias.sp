@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------
-* bias.sp: constant-gm current reference with start-up
+* bias.sp: constant-gm reference, starve reference and start-up
 * ------------------------------------------------------------------------
 
 .subckt bias ib_pre_dq ib_lc_dq ib_pre_dqs ib_lc_dqs ib_delay pd vdd vss
@@ -39,7 +39,32 @@ xmo_ib_pre_dq  ib_pre_dq  ngout vss vss sg13_lv_nmos w=6.1u l=1.0u ng=2
 xmo_ib_lc_dq   ib_lc_dq   ngout vss vss sg13_lv_nmos w=6.1u l=1.0u ng=2
 xmo_ib_pre_dqs ib_pre_dqs ngout vss vss sg13_lv_nmos w=6.1u l=1.0u ng=2
 xmo_ib_lc_dqs  ib_lc_dqs  ngout vss vss sg13_lv_nmos w=6.1u l=1.0u ng=2
-xmo_ib_delay   ib_delay   ngout vss vss sg13_lv_nmos w=6.1u l=1.0u ng=2
+
+* ------------------------------------------------------------------------
+* Starve reference
+* ------------------------------------------------------------------------
+
+* A starved cell's delay at constant current falls about 12% from -20 to
+* 105 °C and grows about 15% at ss and 1.14 V, while the constant-gm
+* current rises 48% over temperature. ib_delay is therefore a
+* threshold-referenced current, Vgs of xmt1 across xrt, which falls with
+* temperature and rises with the NMOS threshold.
+xmta   tx    tx    vdd   vdd  sg13_lv_pmos w=3.73u l=0.5u  ng=1  $ diode for the 8 uA of xrt, as mp1
+xmtb   ty    tx    vdd   vdd  sg13_lv_pmos w=3.73u l=0.5u  ng=1  $ matches xmta, so xmt1 carries the xrt current
+xmtf   tx    ty    tz    vss  sg13_lv_nmos w=2.0u  l=0.5u  ng=1  $ follower that closes the loop through xrt
+* wide for weak inversion, where Vgs falls fastest with temperature
+xmt1   ty    tz    vss   vss  sg13_lv_nmos w=6.0u  l=1.0u  ng=1
+* 36 kohm, 8 uA at a Vgs of 0.30 V
+xrt    tz    vss   vss  rppd w=0.5u l=70u
+
+* A trickle from the constant-gm core rules out the loop's zero-current
+* state, so the core's start-up starts this loop too.
+xmti   ty    pgate vdd   vdd  sg13_lv_pmos w=0.3u  l=0.5u  ng=1  $ about 0.8 uA
+
+* output, 19.5 uA at tt
+xmtc   nd    tx    vdd   vdd  sg13_lv_pmos w=3.73u l=0.5u  ng=1  $ copy of the xrt current
+xmtd   nd    nd    vss   vss  sg13_lv_nmos w=3.05u l=1.0u  ng=1  $ diode as mn1
+xmo_ib_delay   ib_delay   nd    vss vss sg13_lv_nmos w=6.33u l=1.0u ng=2  $ 2.08 times xmtd
 
 * ------------------------------------------------------------------------
 * Start-up
@@ -98,5 +123,9 @@ xmd_kick  kick  pd    vss   vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * arms the latch for the restart when pd falls
 xmd_kickb kickb pd    vss   vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xmd_ngout ngout pd    vss   vss sg13_lv_nmos w=1.0u l=0.13u ng=1
+xmd_tz    tz    pd    vss   vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmd_ty    ty    pd    vss   vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmd_tx    tx    pdb   vdd   vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xmd_nd    nd    pd    vss   vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 .ends bias
