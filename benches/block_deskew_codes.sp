@@ -9,6 +9,7 @@ deskew code block run: eight deskews at static codes with their slicer pairs
 * Run settings
 * ------------------------------------------------------------------------
 * code0 to code7    deskew code of each slot
+* ramp_end          end of the supply ramp
 * deskew_lead       rise of the lone lead pulse, one UI long
 * deskew_rise       rise of the measured pulse
 * deskew_fall       fall of the measured pulse
@@ -24,19 +25,19 @@ deskew code block run: eight deskews at static codes with their slicer pairs
 * ------------------------------------------------------------------------
 * Each slot drives its deskew from its own copy of the converter's output
 * inverters (1 um and 2 um) and loads it with a slicer pair and 20 um of
-* wire. The code pins sit at the rails.
+* wire. The code pins follow the supply ramp to their rails.
 
 .subckt deskew_slot src_t src_c clk_hi clk_lo in inb d db vdd code=0
 xdrvn_t  in   src_t  0    0    sg13_lv_nmos w=1u l=0.13u
 xdrvp_t  in   src_t  vdd  vdd  sg13_lv_pmos w=2u l=0.13u
 xdrvn_c  inb  src_c  0    0    sg13_lv_nmos w=1u l=0.13u
 xdrvp_c  inb  src_c  vdd  vdd  sg13_lv_pmos w=2u l=0.13u
-vcode5   code5  0  {vdd*bit(code, 5)}
-vcode4   code4  0  {vdd*bit(code, 4)}
-vcode3   code3  0  {vdd*bit(code, 3)}
-vcode2   code2  0  {vdd*bit(code, 2)}
-vcode1   code1  0  {vdd*bit(code, 1)}
-vcode0   code0  0  {vdd*bit(code, 0)}
+vcode5   code5  0  pwl(0 0 {ramp_end} {vdd*bit(code, 5)})
+vcode4   code4  0  pwl(0 0 {ramp_end} {vdd*bit(code, 4)})
+vcode3   code3  0  pwl(0 0 {ramp_end} {vdd*bit(code, 3)})
+vcode2   code2  0  pwl(0 0 {ramp_end} {vdd*bit(code, 2)})
+vcode1   code1  0  pwl(0 0 {ramp_end} {vdd*bit(code, 1)})
+vcode0   code0  0  pwl(0 0 {ramp_end} {vdd*bit(code, 0)})
 xdeskew  in inb code5 code4 code3 code2 code1 code0 d db vdd 0 deskew
 cw_d     d   0  4f
 cw_db    db  0  4f
@@ -47,11 +48,13 @@ xsf      d db clk_lo qf qfb vdd 0 slicer
 * ------------------------------------------------------------------------
 * Supply and sources
 * ------------------------------------------------------------------------
-* The run starts from the operating point at full supply. A lone pulse
-* comes first, so that the measured edges follow data rather than the
-* operating point.
+* The run starts at zero supply, and every source follows the supply ramp.
+* An operating point at full supply, by source stepping or gmin stepping,
+* was not found at tt_cold, because an open unit's plate is tied to its
+* rail only by the off switch's leakage. A lone pulse comes first, so that
+* the measured edges follow data rather than the start.
 
-vvdd   vdd  0  {vdd}
+vvdd   vdd  0  pwl(0 0 {ramp_end} {vdd})
 vlo    lo   0  0
 
 vsrc_c  src_c  0  pwl(0 0
@@ -59,7 +62,7 @@ vsrc_c  src_c  0  pwl(0 0
 + {deskew_lead+ui-edge/2} {vdd}  {deskew_lead+ui+edge/2} 0
 + {deskew_rise-edge/2}    0      {deskew_rise+edge/2}    {vdd}
 + {deskew_fall-edge/2}    {vdd}  {deskew_fall+edge/2}    0)
-vsrc_t  src_t  0  pwl(0 {vdd}
+vsrc_t  src_t  0  pwl(0 0 {ramp_end} {vdd}
 + {deskew_lead-edge/2}    {vdd}  {deskew_lead+edge/2}    0
 + {deskew_lead+ui-edge/2} 0      {deskew_lead+ui+edge/2} {vdd}
 + {deskew_rise-edge/2}    {vdd}  {deskew_rise+edge/2}    0
@@ -68,7 +71,7 @@ vsrc_t  src_t  0  pwl(0 {vdd}
 * The rising slicer's clock is high and the falling one's low whenever data
 * crosses, as in the lane. The rising one decides again while the data is
 * high, so that it holds the bit before each edge.
-vsrc_sample  src_sample  0  pwl(0 {vdd}
+vsrc_sample  src_sample  0  pwl(0 0 {ramp_end} {vdd}
 + {deskew_sample-250p} {vdd}  {deskew_sample-200p} 0
 + {deskew_sample-25p}  0      {deskew_sample+25p}  {vdd})
 rclk_hi  src_sample  clk_hi  1k
@@ -93,13 +96,8 @@ xslot7  src_t src_c clk_hi clk_lo in7 inb7 d7 db7 vdd deskew_slot code={code7}
 * Trapezoidal integration at trtol=1 and a 7 ps largest step. At slow a
 * 10 ps step left the delays at the low codes 1.16 ps long against a 5 ps
 * step at reltol=1e-4, and gear at a 10 ps step 4.7 ps long.
-*
-* The operating point goes straight to source stepping. In the first of
-* the two runs at typical (schematic), direct iteration failed and gmin
-* stepping took 44 CPU seconds, where source stepping alone took 12 and
-* found the same point (every delay within 0.001 ps).
 
-.options method=trap trtol=1 klu noopiter gminsteps=0
+.options method=trap trtol=1 klu
 .csparam tstop={tstop}
 
 .control

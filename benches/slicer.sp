@@ -68,6 +68,12 @@ xlpsb  lsb   qsb   vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u
 cwqs   qs    vss   5f
 cwqsb  qsb   vss   5f
 
+* The step slicer's latch starts holding the sign of aold. From the
+* operating point it sat near mid-rail, so a slicer that did not decide
+* at 1 ns left q where the solver put it, and a search read that as a
+* decision (slow_cold).
+.ic v(qs)={aold > 0 ? vdd : 0} v(qsb)={aold > 0 ? 0 : vdd}
+
 .option method=gear
 
 .control
@@ -121,9 +127,11 @@ let tcq_ps = max(tcq_fall_ps, tcq_rise_ps)
 * ------------------------------------------------------------------------
 
 * Each run makes a new plot, so the search state is kept in shell
-* variables. Bisection in 9 steps between 0.1 and 60 mV. The input steps
-* well before the clock, against a held decision of the other sign, so
-* hysteresis counts against the slicer.
+* variables. Bisection in 12 steps between 0.1 mV and the full swing. The
+* input steps well before the clock, against a held decision of the other
+* sign, so hysteresis counts against the slicer. At slow_cold the slicer
+* resolves no input under 60 mV within the clock's high phase, so the
+* search reaches up to the full swing to give the figure.
 let vdd_value = v(vdd)[0]
 set vdd_run = "$&vdd_value"
 set report_tcq_fall = "$&tcq_fall_ps"
@@ -139,8 +147,8 @@ set search_failures = 0
 alterparam tedge = 1.3n
 foreach side 1 -1
   set low = 0.1e-3
-  set high = 60e-3
-  repeat 9
+  set high = $vdd_run
+  repeat 12
     let middle = ($low + $high) / 2
     let old = -($side) * middle
     let new = $side * middle
@@ -157,7 +165,7 @@ foreach side 1 -1
       set low = $middle
     end
   end
-  if $high > 59e-3
+  if $high > 0.99 * $vdd_run
     let failures = $search_failures + 1
     set search_failures = "$&failures"
   end
@@ -176,8 +184,20 @@ end
 * still caught by the 2 ns clock edge is found by bisection in 10 steps
 * between 1.6 ns and 2.45 ns, the end of the clock's high phase.
 * Times are from the middle of the 20 ps data edge to the clock's 50%
-* crossing at 2.0 ns.
+* crossing at 2.0 ns. A slicer that does not resolve 20 mV has no 20 mV
+* aperture, so those steps are left out and small_steps_measured is 0.
+let smallest_found = max($rise_threshold, $fall_threshold)
+let small_steps = 1
+if smallest_found > 0.02
+  let small_steps = 0
+end
+set small_steps = "$&small_steps"
 foreach size 0.02 0.2
+ let measured = 1
+ if $size < 0.1 & $small_steps < 0.5
+  let measured = 0
+ end
+ if measured > 0
   foreach sign 1 -1
     let old = -($sign) * $size
     let new = $sign * $size
@@ -217,6 +237,7 @@ foreach size 0.02 0.2
       set flip_large_fall = "$&flip"
     end
   end
+ end
 end
 
 * ------------------------------------------------------------------------
@@ -227,11 +248,17 @@ let rise_threshold_mv = 1000 * $rise_threshold
 let fall_threshold_mv = 1000 * $fall_threshold
 let smallest_input_mv = max(rise_threshold_mv, fall_threshold_mv)
 let offset_mv = (fall_threshold_mv - rise_threshold_mv) / 2
-let flips = vector(4)
-let flips[0] = $flip_small_rise
-let flips[1] = $flip_small_fall
-let flips[2] = $flip_large_rise
-let flips[3] = $flip_large_fall
+if $small_steps > 0
+  let flips = vector(4)
+  let flips[0] = $flip_small_rise
+  let flips[1] = $flip_small_fall
+  let flips[2] = $flip_large_rise
+  let flips[3] = $flip_large_fall
+else
+  let flips = vector(2)
+  let flips[0] = $flip_large_rise
+  let flips[1] = $flip_large_fall
+end
 let aperture_ps = vecmax(flips) - vecmin(flips)
 let sample_point_ps = mean(flips)
 
@@ -248,12 +275,15 @@ echo "rise_threshold_mv = $&rise_threshold_mv"
 echo "fall_threshold_mv = $&fall_threshold_mv"
 echo "smallest_input_mv = $&smallest_input_mv"
 echo "offset_mv = $&offset_mv"
-echo "flip_20mv_rise_ps = $flip_small_rise"
-echo "flip_20mv_fall_ps = $flip_small_fall"
+if $small_steps > 0
+  echo "flip_20mv_rise_ps = $flip_small_rise"
+  echo "flip_20mv_fall_ps = $flip_small_fall"
+end
 echo "flip_200mv_rise_ps = $flip_large_rise"
 echo "flip_200mv_fall_ps = $flip_large_fall"
 echo "aperture_ps = $&aperture_ps"
 echo "sample_point_ps = $&sample_point_ps"
+echo "small_steps_measured = $small_steps"
 echo "search_failures = $search_failures"
 if $search_failures > 0
   echo "Error: a slicer search ended at its limit"

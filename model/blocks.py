@@ -445,11 +445,12 @@ def strobe_codes(waves, plan):
 # Deskew codes: one deskew a code, slicer pair load
 # ------------------------------------------------------------------------
 
-# The deck sends a lone pulse first (DESKEW_TOGGLE edges), so that the measured edges follow data
-# rather than the operating point. With the earlier deskew, whose open switches left their plates
-# floating, two pulses moved no delay more than 1.5 ps from one at slow (code 0 rise) and cost 15%
-# more. Every deck holds DESKEW_SLOTS deskews.
-DESKEW_START  = 0.3e-9
+# The deck starts at zero supply and sends a lone pulse first (DESKEW_TOGGLE edges), so that the
+# measured edges follow data rather than the start. With the earlier deskew, whose open switches
+# left their plates floating, two pulses moved no delay more than 1.5 ps from one at slow (code 0
+# rise) and cost 15% more. Every deck holds DESKEW_SLOTS deskews.
+DESKEW_RAMP   = 0.5e-9
+DESKEW_START  = 1.5e-9
 DESKEW_TOGGLE = 2
 DESKEW_SLOTS  = 8
 DESKEW_RISE   = DESKEW_START + DESKEW_TOGGLE * UI
@@ -477,7 +478,7 @@ def deskew_codes_bench(codes, name):
     if len(codes) != DESKEW_SLOTS:
         raise BlockError(f"{name}: {len(codes)} deskew codes for the deck's {DESKEW_SLOTS} slots")
     settings = {f"code{slot}": code for slot, code in enumerate(codes)}
-    settings.update({"deskew_lead": DESKEW_START, "deskew_rise": DESKEW_RISE, "deskew_fall": DESKEW_FALL,
+    settings.update({"ramp_end": DESKEW_RAMP, "deskew_lead": DESKEW_START, "deskew_rise": DESKEW_RISE, "deskew_fall": DESKEW_FALL,
                      "deskew_sample": DESKEW_SAMPLE, "ui": UI, "edge": EDGE, "tstop": DESKEW_STOP})
     return Bench(name, "block_deskew_codes.sp", settings)
 
@@ -496,6 +497,7 @@ def deskew_delays(waves, codes):
         for edge in measure.EDGES:
             launched = measure.crossings(t, source, 0.0, edge)
             arrived = measure.crossings(t, output, 0.0, edge)
+            launched, arrived = launched[launched > DESKEW_RAMP], arrived[arrived > DESKEW_RAMP]
             if launched.size != count or arrived.size != count or np.any(arrived <= launched):
                 raise BlockError(f"deskew code {code}: {launched.size} {edge} edges in and {arrived.size} out, "
                                  f"not {count} each in order")
