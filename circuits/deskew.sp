@@ -116,8 +116,10 @@ xn_s14        s14       s13     vss     vss   sg13_lv_nmos  w=0.45u   l=0.13u
 xp_s14        s14       s13     vdd     vdd   sg13_lv_pmos  w=0.9u    l=0.13u
 xn_s15        s15       s14     vss     vss   sg13_lv_nmos  w=0.45u   l=0.13u
 xp_s15        s15       s14     vdd     vdd   sg13_lv_pmos  w=0.9u    l=0.13u
-xn_s16        s16       s15     vss     vss   sg13_lv_nmos  w=0.45u   l=0.13u
-xp_s16        s16       s15     vdd     vdd   sg13_lv_pmos  w=0.9u    l=0.13u
+* twice the width for the output stage's gates on s16, which at single
+* width took 40 ps from a lone one at ss_bcs
+xn_s16        s16       s15     vss     vss   sg13_lv_nmos  w=0.9u    l=0.13u
+xp_s16        s16       s15     vdd     vdd   sg13_lv_pmos  w=1.8u    l=0.13u
 * output stage at four times the width for the slicer pair (about 17 fF)
 * and 4 fF of wire, which holds the wider slicer's kickback voltage
 xn_s17        out       s16     vss     vss   sg13_lv_nmos  w=1.8u    l=0.13u
@@ -151,9 +153,9 @@ cw_s16         s16       vss     0.5f
 * NMOS in on-resistance and plate junction, so both edges see the same
 * load. One finger carries 1.6 times the NMOS's junction and gave 6 ps of
 * rise minus fall (benches/deskew.sp at slow, schematic).
-* s16 units are 1.26 um squares, 1.22 times the area. The wide output
-* stage hides part of a unit's slope there, and a minimum unit gave 0.82
-* of a step at every corner (benches/deskew.sp, schematic).
+* s16 units are 1.69 um squares, 2.2 times the area. The wider stage 16
+* and the output stage's gates hide part of a unit's slope there, and a
+* minimum unit gave 0.455 of a step (benches/deskew.sp, schematic).
 * A closed switch conducts in reverse on every data fall, when its plate
 * is pushed past its rail, so rise minus fall moves from +3.6 ps at code
 * 0 to -3.9 ps at code 63 (benches/deskew.sp at slow, schematic).
@@ -373,13 +375,13 @@ xs_s15_code0     b_s15_code0     code0  vss  vss  sg13_lv_nmos  w=0.3u  l=0.13u
 cw_s15_code0     b_s15_code0     vss    0.2f
 
 * s16, idles high: th2 th4 th6
-xc_s16_th2       s16           b_s16_th2       cap_cmim  w=1.26u   l=1.26u
+xc_s16_th2       s16           b_s16_th2       cap_cmim  w=1.69u   l=1.69u
 xs_s16_th2       b_s16_th2       th2b   vdd  vdd  sg13_lv_pmos  w=0.6u  l=0.13u  ng=2
 cw_s16_th2       b_s16_th2       vss    0.2f
-xc_s16_th4       s16           b_s16_th4       cap_cmim  w=1.26u   l=1.26u
+xc_s16_th4       s16           b_s16_th4       cap_cmim  w=1.69u   l=1.69u
 xs_s16_th4       b_s16_th4       th4b   vdd  vdd  sg13_lv_pmos  w=0.6u  l=0.13u  ng=2
 cw_s16_th4       b_s16_th4       vss    0.2f
-xc_s16_th6       s16           b_s16_th6       cap_cmim  w=1.26u   l=1.26u
+xc_s16_th6       s16           b_s16_th6       cap_cmim  w=1.69u   l=1.69u
 xs_s16_th6       b_s16_th6       th6b   vdd  vdd  sg13_lv_pmos  w=0.6u  l=0.13u  ng=2
 cw_s16_th6       b_s16_th6       vss    0.2f
 
@@ -420,8 +422,10 @@ xn_sb14       sb14      sb13    vss     vss   sg13_lv_nmos  w=0.45u   l=0.13u
 xp_sb14       sb14      sb13    vdd     vdd   sg13_lv_pmos  w=0.9u    l=0.13u
 xn_sb15       sb15      sb14    vss     vss   sg13_lv_nmos  w=0.45u   l=0.13u
 xp_sb15       sb15      sb14    vdd     vdd   sg13_lv_pmos  w=0.9u    l=0.13u
-xn_sb16       sb16      sb15    vss     vss   sg13_lv_nmos  w=0.45u   l=0.13u
-xp_sb16       sb16      sb15    vdd     vdd   sg13_lv_pmos  w=0.9u    l=0.13u
+* twice the width for the output stage's gates on sb16, which at single
+* width took 40 ps from a lone one at ss_bcs
+xn_sb16       sb16      sb15    vss     vss   sg13_lv_nmos  w=0.9u    l=0.13u
+xp_sb16       sb16      sb15    vdd     vdd   sg13_lv_pmos  w=1.8u    l=0.13u
 * output stage at four times the width for the slicer pair (about 17 fF)
 * and 4 fF of wire, which holds the wider slicer's kickback voltage
 xn_sb17       outb      sb16    vss     vss   sg13_lv_nmos  w=1.8u    l=0.13u
@@ -659,13 +663,13 @@ xs_sb15_code0    b_sb15_code0    code0b vdd  vdd  sg13_lv_pmos  w=0.6u  l=0.13u 
 cw_sb15_code0    b_sb15_code0    vss    0.2f
 
 * sb16, idles low: th2 th4 th6
-xc_sb16_th2      sb16          b_sb16_th2      cap_cmim  w=1.26u   l=1.26u
+xc_sb16_th2      sb16          b_sb16_th2      cap_cmim  w=1.69u   l=1.69u
 xs_sb16_th2      b_sb16_th2      th2    vss  vss  sg13_lv_nmos  w=0.3u  l=0.13u
 cw_sb16_th2      b_sb16_th2      vss    0.2f
-xc_sb16_th4      sb16          b_sb16_th4      cap_cmim  w=1.26u   l=1.26u
+xc_sb16_th4      sb16          b_sb16_th4      cap_cmim  w=1.69u   l=1.69u
 xs_sb16_th4      b_sb16_th4      th4    vss  vss  sg13_lv_nmos  w=0.3u  l=0.13u
 cw_sb16_th4      b_sb16_th4      vss    0.2f
-xc_sb16_th6      sb16          b_sb16_th6      cap_cmim  w=1.26u   l=1.26u
+xc_sb16_th6      sb16          b_sb16_th6      cap_cmim  w=1.69u   l=1.69u
 xs_sb16_th6      b_sb16_th6      th6    vss  vss  sg13_lv_nmos  w=0.3u  l=0.13u
 cw_sb16_th6      b_sb16_th6      vss    0.2f
 

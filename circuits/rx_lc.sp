@@ -84,8 +84,12 @@ xmspb  thb   pd    vdd vdd sg13_lv_pmos w=16e-6    l=0.13e-6 ng=4
 * ------------------------------------------------------------------------
 
 * 10 fF load each
+* pb reaches its pull-up through two mirror poles and dips less far past
+* the threshold for a one than nb rises, so out's inverter has a 3 um
+* pull-up. With 2 um, out's lone one was 38 ps narrower than outb's at
+* ss_bcs and the deskew chain it drives dropped it.
 xmno   out   pb    vss vss sg13_lv_nmos w=1e-6     l=0.13e-6 ng=1
-xmpo   out   pb    vdd vdd sg13_lv_pmos w=2e-6     l=0.13e-6 ng=1
+xmpo   out   pb    vdd vdd sg13_lv_pmos w=3e-6     l=0.13e-6 ng=1
 xmnob  outb  nb    vss vss sg13_lv_nmos w=1e-6     l=0.13e-6 ng=1
 xmpob  outb  nb    vdd vdd sg13_lv_pmos w=2e-6     l=0.13e-6 ng=1
 

@@ -36,10 +36,14 @@ CHAIN_FACTOR = 1.46
 # slow: 3.9 ps, against 4.8 ps at 0.7 um and 6.1 ps at 0.5 um.
 PMOS_SWITCH_FACTOR = 0.8
 
-# A unit on the last loaded node is worth 0.82 of a step at every corner in
-# the 64-code runs, because the wide output stage hides part of its slope,
-# so its area grows by the inverse.
-LAST_NODE_WORTH = 0.82
+# The last loaded node also carries the output stage's gates, four times a
+# stage's, so the stage driving it is twice as wide. At single width a lone
+# one of 256 ps on sb12 left sb16 216 ps wide at ss_bcs, against 230 ps
+# with the wider stage. A minimum unit there is worth 0.455 of a step in
+# the 64-code runs (0.82 before the wider stage), so its area grows by the
+# inverse.
+LAST_STAGE_RATIO = 2
+LAST_NODE_WORTH = 0.455
 
 LOGIC_N = 0.3
 LOGIC_P = 0.6
@@ -159,6 +163,11 @@ def sizes(tables):
     rows = decoder_rows()
     for chain in ("s", "sb"):
         for stage in range(1, STAGES):
+            if stage == LOADED_NODES:
+                rows.append((f"xn_{chain}{stage}", LAST_STAGE_RATIO * wn, LENGTH,
+                             "drives the last loaded node and the output stage's gates"))
+                rows.append((f"xp_{chain}{stage}", LAST_STAGE_RATIO * wp, LENGTH, "twice the NMOS, both edges within 1 ps"))
+                continue
             rows.append((f"xn_{chain}{stage}", wn, LENGTH,
                          f"about {lsb * 1e12:.0f} ps per cap_cmim unit, range above 440 ps at fast, "
                          f"step {step_slow * 1e12:.0f} ps and {node_slow * 1e12:.0f} ps on a full node at slow"))

@@ -16,6 +16,13 @@ PMOS_DIODE_LENGTH = 0.18
 DIODE_GM_ID = 8.0
 OUTPUT_LOAD_F = 10e-15
 
+# The p side reaches its pull-up through two mirror poles, so pb dips less
+# far past the output threshold for a one than nb rises. out's inverter
+# takes a 3 um pull-up, which moves its threshold up to meet the shallower
+# dip; with the 2 um pull-up out's lone one was 38 ps narrower than outb's
+# at ss_bcs (benches/rx_lc_lone.sp, schematic preamp).
+OUTPUT_PULLUP = 3.0
+
 # feedback resistor
 SHEET_RPPD = 260.0
 FEEDBACK_OHM = 8.3e3
@@ -73,7 +80,7 @@ def sizes(tables):
         ("xmsnb", 4 * 2 * inverter_n, 0.13, "matches xmsn"),
         ("xmspb", 4 * 2 * inverter_p, 0.13, "matches xmsp"),
         ("xmno", inverter_n, 0.13, f"{delay_ps:.0f} ps into 10 fF from the inverter table"),
-        ("xmpo", inverter_p, 0.13, "twice the NMOS for a centred threshold"),
+        ("xmpo", OUTPUT_PULLUP, 0.13, "raised threshold meets pb's shallower dip for a one"),
         ("xmnob", inverter_n, 0.13, "matches xmno"),
         ("xmpob", inverter_p, 0.13, "matches xmpo"),
         ("xmpdn", 0.3, 0.13, "pd inverter, drives the switches and holds"),
