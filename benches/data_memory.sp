@@ -7,24 +7,27 @@ data_memory: delay after the preamp against the bits ahead, from idle, at four d
 * Supplies
 * ------------------------------------------------------------------------
 
-vpre   vdd_pre  0 {vdd}
-vlc    vdd_lc   0 {vdd}
-vdsk   vdd      0 {vdd}
+* Every source follows a 1 ns ramp from zero. At slow no operating point
+* at full supply was found (gmin and source stepping both failed).
+.param ramp = 1n
+vpre   vdd_pre  0 pwl(0 0 {ramp} {vdd})
+vlc    vdd_lc   0 pwl(0 0 {ramp} {vdd})
+vdsk   vdd      0 pwl(0 0 {ramp} {vdd})
 vgnd   vss      0 0
-vvref  vref_src 0 {vref}
+vvref  vref_src 0 pwl(0 0 {ramp} {vref})
 
-* pd is asserted at the operating point and released 22 ns before the
-* first edge, which the bias block's restart (at most 20 ns) must meet.
+* pd is asserted through the ramp and released 22 ns before the first
+* edge, which the bias block's restart (at most 20 ns) must meet.
 .param lead = 12n
 .csparam lead = {lead}
-vpd    pd_wake  0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
+vpd    pd_wake  0 pwl(0 0 {ramp} {vdd} 2n {vdd} 2.1n 0)
 
 * ------------------------------------------------------------------------
 * Pad stimulus
 * ------------------------------------------------------------------------
 
-* The run starts from the operating point with the line low, as after a
-* long idle. Forty-four zeros, then a lone one, six zeros, a one, a zero, a
+* The line is low from the start, and the first edge comes at 24 ns after
+* an idle. Forty-four zeros, then a lone one, six zeros, a one, a zero, a
 * one, two zeros, two ones, three zeros, three ones, a zero, a one, six
 * zeros, six ones and a zero at 2 Gb/s, 150 ps ramps into 2 pF and 40 ohm.
 vdrv   drv 0 pwl(
@@ -70,14 +73,14 @@ xc0    drv vref_src vss     vss vss vss vss vss vss ib_pre0  ib_lc0  vdd_pre vdd
 xc31   drv vref_src vss     vss vdd vdd vdd vdd vdd ib_pre31 ib_lc31 vdd_pre vdd_lc vdd vss data_path
 xc32   drv vref_src vss     vdd vss vss vss vss vss ib_pre32 ib_lc32 vdd_pre vdd_lc vdd vss data_path
 xc63   drv vref_src vss     vdd vdd vdd vdd vdd vdd ib_pre63 ib_lc63 vdd_pre vdd_lc vdd vss data_path
-ipre0  ib_pre0  0 20u
-ilc0   ib_lc0   0 20u
-ipre31 ib_pre31 0 20u
-ilc31  ib_lc31  0 20u
-ipre32 ib_pre32 0 20u
-ilc32  ib_lc32  0 20u
-ipre63 ib_pre63 0 20u
-ilc63  ib_lc63  0 20u
+ipre0  ib_pre0  0 pwl(0 0 {ramp} 20u)
+ilc0   ib_lc0   0 pwl(0 0 {ramp} 20u)
+ipre31 ib_pre31 0 pwl(0 0 {ramp} 20u)
+ilc31  ib_lc31  0 pwl(0 0 {ramp} 20u)
+ipre32 ib_pre32 0 pwl(0 0 {ramp} 20u)
+ilc32  ib_lc32  0 pwl(0 0 {ramp} 20u)
+ipre63 ib_pre63 0 pwl(0 0 {ramp} 20u)
+ilc63  ib_lc63  0 pwl(0 0 {ramp} 20u)
 
 * Power-down start at code 0, where every deskew unit is open, with the
 * bias block restarting from pd. Its DQS outputs sink into diodes.

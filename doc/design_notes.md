@@ -35,6 +35,10 @@ Each entry records a design failure met while building the lane, with its cause 
 | Transimpedance inverters at a 1:2 mirror ratio: the lone one 134 ps at the slicer input at slow | The inverter outputs left their linear range (0.30 and 0.88 V) and recovered slowly | 1:1 mirrors |
 | Transmission gates in series with the feedback resistors for power-down | At mid-rail they measured 5.2 kΩ against a 4.2 kΩ resistor at slow, so the feedback followed the corner | Power-down switches at the rails as header and footer of the inverters, and the rppd alone |
 | Mirrors at 0.13 µm: offset σ 8.5 mV and largest 23.2 mV over 30 samples at tt, against 4.0 and 8.9 mV before | Mirror mismatch, about 4.5 mV of the σ (mismatch turned off group by group) | NMOS mirrors at 0.26 µm and PMOS at 0.18 µm: σ 5.3 and largest 12.8 mV over the bench's own 30 samples, for 47 ps more delay and 10 ps less lone-one width at slow. The converter draws 521 µA at tt against 279 µA before |
+| At ss_bcs the lone one after six zeros leaves the preamp 312 ps wide, the converter takes it to 264 ps and the deskew loses it, and at slow the path loses 32 ps of it (18 in the converter, 14 in the deskew) (`benches/rx_lc_lone.sp`, schematic preamp, commit c7ee060) | Read node by node at ss_bcs: the two converter outputs differ, out's one pulse being 246 ps and outb's 284 ps wide at half supply, because pb reaches its pull-up through two mirror poles and dips only 95 mV past mid-supply for the lone one, and the deskew chain fed by out drops it. The deskew itself drops pulses under about 265 ps at slow, code 32 (an ideal-edge probe through the converter's output inverters: 260 ps lost, 290 ps to 233 ps, 320 ps to 296 ps, 360 ps to 351 ps), because each of its nodes needs about 2.7 stage delays to swing, and the last loaded node, which also carries the output stage's gates, took 40 ps more off a lone one at ss_bcs (256 ps on sb12, 216 ps on sb16) | Three attempts below. The best, attempts 2 and 3 together, is kept: the lone one now reaches the slicer input at ss_bcs, 224 ps wide (87 ps lost), and the bench loses 16, 28 and 10 ps at tt, slow and fast (the lone zero being the narrower now, 441.5 to 425.5, 426 to 398 and 442 to 431.75 ps). Open at ss_bcs: the deskew's floor is set by its stage delay, and a lower one needs more, shorter-loaded stages |
+| Attempt 1: out's inverter pull-up 2 to 3 µm and outb's pull-down 1 to 1.5 µm, so both outputs favour a one | The lone one reached the slicer input at ss_bcs (311.5 ps at the preamp, 313.6 ps at the converter, 264 ps at the slicer input), but the lone zero lost 43.5 ps there, and the bench lost 23.5 ps at tt and 44.5 ps at slow, again on the lone zero | Moving outb's threshold widened its ones as much as its zeros narrowed, where outb already matched the differential width. Dropped |
+| Attempt 2: out's inverter pull-up alone 2 to 3 µm | out and outb within 4 ps of each other at ss_bcs (292 and 288 ps for the lone one, 432 and 430 ps for the lone zero); lone one at ss_bcs 311.5, 288 and 195.75 ps at the preamp, converter and slicer input, so it now arrives; losses 13.75, 28 and 10.25 ps at tt, slow and fast; converter supply 546 µW at ss_bcs against 545 µW | Kept with attempt 3, still short at ss_bcs, where the deskew takes 92 ps off a 288 ps pulse |
+| Attempt 3: attempt 2, with deskew stage 16 at twice the width (0.9 and 1.8 µm) and the s16 and sb16 units at 1.69 µm (a minimum unit there is worth 0.455 of a step against 0.82 before) | Lone one at ss_bcs 224.25 ps at the slicer input (87.25 ps lost); `benches/deskew.sp` largest step 11.8, 19.0 and 7.4 ps, range 689, 1111 and 429 ps, DNL 0.075, 0.074 and 0.081 LSB, rise minus fall at most 3.0, 5.1 and 1.9 ps at tt, slow and fast; `benches/deskew_prbs.sp` at slow loses no crossing, spread 5.7, 4.7, 5.3 and 13.2 ps at codes 0, 31, 32 and 63 (5.9, 3.5, 4.1 and 12.7 ps before) and 3.3 to 4.4% more energy a bit (0.134 against 0.129 pJ at code 32), under 1% of the data path's supply with the preamp and converter; rx_offset over its 30 mismatch samples at tt at most 11.6 mV (12.8 mV before) | Kept, the best of the three. Three attempts failed at ss_bcs, so the work stopped here |
 
 ## 3 Sampling and Deserializing
 
@@ -48,6 +52,7 @@ Each entry records a design failure met while building the lane, with its cause 
 | At slow the slicer does not resolve ±20 mV and clk to q is 239 ps | The input pair's current is too low at a 0.57 V common mode at ss and 105 °C | Wider pair (4 µm), tail (6 µm) and cross pair (3 µm). It now resolves 7.9 mV at slow with 225 ps clk to q and an 18.8 ps aperture, and 0.45 mV at tt with 161 ps (`benches/slicer.sp`). Its clock load rose from about 9 to 15 fF, and its kickback into 500 Ω from 25 to 41 mV at slow. The deskew output stage was doubled to 1.8 and 3.6 µm for that load |
 | `benches/dqs_delay.sp` with eight real demuxes ran for over 40 minutes at tt | Each demux is 250 transistors, while the tree sees only its clock stage | The byte's demuxes are their clock stage (`demux_clock`) with the flops' clock-pin capacitance, in the bench and in the lane |
 | The slicer's sampling offset and aperture were taken with a clock edge about a third as long as the lane's (a 50 ps pulse through 100 Ω) | The slicer block run drove each slicer from an ideal pulse, while the tree's last stage drives about 354 fF of wire, eight slicer pairs and nine clock inverters | The slicer block run clocks every slot through a copy of dqs_tree with the byte's whole clock load (eight bit loads, spine and divider), each slot's clock pin copying the tree's clk through a unity-gain source. The clock pin's 20 to 80% times are 73.5 and 60.2 ps at tt and 99.1 and 83.9 ps at slow, rise and fall (slicer block runs at gear, trtol=1 and a 10 ps step, made outside sign-off on commit 1fd14af), against 100 and 85 ps in the slow lane. The sampling offset moved from 40.7, 44.8 and 32.5 ps to 44.8, 52.8 and 32.1 ps at tt, slow and fast, and the aperture, taken where the decision slows by 10%, from 5.9, 18.8 and 2.4 ps to 59, 95 and 55 ps, because a data edge inside the slow clock edge stretches the decision from 66 to 131 ps at tt while it is still decided right. The tree copy's delay moves the clock pins 135 to 240 ps behind the tree input, so the data grid spans -100 to +150 ps in 5 ps steps around a 200 ps lead. Open: the aperture so taken costs the margins half its width each side, and a sharper clock at the slicer pins is the fix. Open as well: each slot's clock pin is driven by a unity-gain source copying the tree's output, an ideal element between the tree and the slicer that the lane does not have; a copy of the tree's last stage for each slot, under the byte load less one slicer, would remove it at several times the run's CPU |
+| At slow_cold `benches/slicer.sp` stopped because a search ended at its limit | At ss, 1.14 V and -20 °C the slicer does not decide a small input at the 0.57 V common mode within the 450 ps high phase: with a 20 mV step its outputs on and op fall only to 0.79 and 0.69 V by the clock's fall. The step slicer's latch also came out of the operating point near mid-rail, so an undecided slicer left q where the solver put it and a search read that as a decision | The step slicer's latch starts holding the sign of the input before the step (`.ic`), the input search runs by bisection in 12 steps from 0.1 mV to the full swing, and the 20 mV aperture steps are left out where the slicer does not resolve 20 mV (`small_steps_measured = 0`). The bench then runs through at slow_cold and gives 107 mV as the smallest resolved input and 229 ps clk to q. At tt it gives 0.39 mV, 161 ps and a 5.8 ps aperture against 0.45 mV, 161 ps and 5.9 ps before. Open: the slicer does not resolve ±20 mV at slow_cold |
 
 ## 4 Strobe Path and Deskew
 
@@ -78,6 +83,7 @@ Each entry records a design failure met while building the lane, with its cause 
 | Rise minus fall drifts by -7.5 ps from code 0 to code 63 at slow | A closed switch conducts in reverse on one kind of edge of its node. With the switch kinds swapped, code 63 gives +3.1 ps in place of -3.9 ps, and 25% stronger switches moved it by 0.3 ps | Kept, within the 10 ps target at every code and corner |
 | Opening a switch kicks its plate about 0.1 V past its rail (-0.37 V at slow), and a probe deck stepping codes 0, 32, 63 and 0 saw the first rise after the change from 63 to 0 come 7.4 ps late at slow | The gate's falling edge couples into the floating plate through the overlap capacitance | Open, within the 10 ps target. Codes change only between bursts, and the deskew bench, which counts up, sees at most 0.3 ps of it |
 | The fast range is 430 ps against the 440 ps design target (432 ps before), and a full node switches about 71 ps at slow against 70 ps | Slow steps are 2.6 times the fast ones, so 440 ps at fast needs about 19.4 ps steps at slow, within 0.6 ps of the 20 ps row | Kept. deskew_range holds at least 400 ps at every corner |
+| With the converter and deskew of attempt 3 (section 2), `benches/data_memory.sp` found no operating point at slow: gmin stepping and source stepping failed, and the first time step was too small at an ESD diode of the pad. The same deck with the earlier converter and deskew found one | The five copies of the path with their pads, bias block and open deskew plates give a poorly conditioned operating point, and a small change in the circuit decides whether the stepping finds it | Every source of the deck (supplies, VREF, the bench sinks and pd) follows a 1 ns ramp from zero, and the line then idles until its first edge at 24 ns. At slow every first edge lands within 0.7 ps of its settled one at codes 0, 31, 32 and 63, and after the power-down 1.67 and 1.44 ps early (246 CPU s), against 0.67 ps and 1.89 and 1.43 ps early from the operating point with the earlier circuits |
 | The first strobe table read 330 ps at starve 0 | The strobe runs without a break, so the delay is ambiguous by whole periods and the next clock edge belonged to an earlier pad edge | The nth pad edge is paired with the nth edge at the clock pins; the table now reads 1308 ps at starve 0 |
 
 ## 5 Channel
@@ -140,6 +146,7 @@ Figures in this section come from the logic bench on the model (`benches/logic/r
 | The deskew bench and the deskew code runs at trapezoidal integration and a 10 ps step left the low codes' delays 1.07 and 1.16 ps long at slow, against an allowance of 1.05 ps (0.1% of 1055 ps) | The error grows with the number of stages switched in, and reltol 1e-4 alone moved it by 0.07 ps | Both decks take a 7 ps largest step (0.36 ps off), at 219 CPU s for the deskew bench at slow |
 | The model's strobe position was early against the lane's by 18, 37 and 8 ps at tt, slow and fast, and model_phase_agreement missed by up to 31 ps (CI run of commit 7c47551) | The block runs and the lane deck ran at unconverged control, and the data path run's deskew chain carried most of the error (its slicer-input crossing 8 to 9 ps late at slow at gear and a 20 ps step, the pad, preamp and converter crossings within 1.6 ps) | With every deck converged the lane runs at their trained codes gave 7.0, 10.8 and 3.4 ps at tt, slow and fast (lane bench outside sign-off, tt and fast on this commit's decks, slow on the study's lane deck at codes 9, 7 and 31). Node by node at slow the strobe path agrees within 1.4 ps at the pad, preamp, converter and clock pins. On the data side the lane's pad crossings after runs of five or more come 24 ps (rise) and 8 ps (fall) later than the block run's, because the lane's few such edges carry the PRBS history and both aggressors, and the segments after the pad agree within 1.3 to 4.7 ps |
 | Starting the lane deck from the operating point at full supply in place of the 5 ns ramp and 30 ns of settling saved 6.4% of the time points at slow (21,153 against 22,606, gear at 20 ps) | The quiet ramp takes long steps even at the step limit, and the operating point needs its own solution | The lane deck keeps the supply ramp, so start-up stays in every run |
+| At tt_cold the deskew code runs stopped at their first point with a time step too small (node clk_hi), after neither source stepping nor gmin stepping found an operating point at full supply (`model.blocks` run deskew_codes0 at tt_cold, schematic) | An open unit's plate is tied to its rail only through the leakage of its off switch, which at -20 °C leaves those nodes nearly floating | The deck starts at zero supply, and every source (supply, code pins, data and clock) follows a 0.5 ns ramp. The lead pulse moves from 0.3 to 1.5 ns. At tt the delays of run deskew_codes1 agree with the operating-point start within 0.9 ps (largest at the low codes), at 73 CPU s against 79 s. At tt_cold the two runs take 89 and 93 CPU s |
 
 ## 8 Tools
 
