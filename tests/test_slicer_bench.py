@@ -39,6 +39,8 @@ def test_a_band_over_60_mv_is_found_and_the_20_mv_steps_are_left_out(tmp_path):
     assert figures["search_failures"] == 0
 
 
-def test_a_slicer_that_resolves_nothing_fails(tmp_path):
+# The full swing at tt is 1.2 V differential, so this stand-in follows the
+# decision pattern but no search step short of the full swing.
+def test_a_slicer_that_resolves_only_the_full_swing_fails(tmp_path):
     with pytest.raises(spice.SpiceError, match="search ended at its limit"):
-        run_bench(tmp_path, 2000.0)
+        run_bench(tmp_path, 1195.0)
