@@ -146,7 +146,7 @@ Figures in this section come from the logic bench on the model (`benches/logic/r
 | The deskew bench and the deskew code runs at trapezoidal integration and a 10 ps step left the low codes' delays 1.07 and 1.16 ps long at slow, against an allowance of 1.05 ps (0.1% of 1055 ps) | The error grows with the number of stages switched in, and reltol 1e-4 alone moved it by 0.07 ps | Both decks take a 7 ps largest step (0.36 ps off), at 219 CPU s for the deskew bench at slow |
 | The model's strobe position was early against the lane's by 18, 37 and 8 ps at tt, slow and fast, and model_phase_agreement missed by up to 31 ps (CI run of commit 7c47551) | The block runs and the lane deck ran at unconverged control, and the data path run's deskew chain carried most of the error (its slicer-input crossing 8 to 9 ps late at slow at gear and a 20 ps step, the pad, preamp and converter crossings within 1.6 ps) | With every deck converged the lane runs at their trained codes gave 7.0, 10.8 and 3.4 ps at tt, slow and fast (lane bench outside sign-off, tt and fast on this commit's decks, slow on the study's lane deck at codes 9, 7 and 31). Node by node at slow the strobe path agrees within 1.4 ps at the pad, preamp, converter and clock pins. On the data side the lane's pad crossings after runs of five or more come 24 ps (rise) and 8 ps (fall) later than the block run's, because the lane's few such edges carry the PRBS history and both aggressors, and the segments after the pad agree within 1.3 to 4.7 ps |
 | Starting the lane deck from the operating point at full supply in place of the 5 ns ramp and 30 ns of settling saved 6.4% of the time points at slow (21,153 against 22,606, gear at 20 ps) | The quiet ramp takes long steps even at the step limit, and the operating point needs its own solution | The lane deck keeps the supply ramp, so start-up stays in every run |
-| At tt_cold the deskew code runs stopped at their first point with a time step too small (node clk_hi), after neither source stepping nor gmin stepping found an operating point at full supply (`model.blocks` run deskew_codes0 at tt_cold, schematic) | An open unit's plate is tied to its rail only through the leakage of its off switch, which at -20 °C leaves those nodes nearly floating | The deck starts at zero supply, and every source (supply, code pins, data and clock) follows a 0.5 ns ramp. The lead pulse moves from 0.3 to 1.5 ns. At tt the delays of run deskew_codes1 agree with the operating-point start within 0.9 ps (largest at the low codes), at 73 CPU s against 79 s. At tt_cold the two runs take 89 and 93 CPU s |
+| At tt_cold the deskew code runs stopped at their first point with a time step too small (node clk_hi), after neither source stepping nor gmin stepping found an operating point at full supply (`model.blocks` run deskew_codes0 at tt_cold, schematic) | An open unit's plate is tied to its rail only through the leakage of its off switch, which at -20 °C leaves those nodes nearly floating | The deck starts at zero supply, and every source (supply, code pins, data and clock) follows a 0.5 ns ramp. The lead pulse moves from 0.3 to 1.5 ns. At tt the delays of run deskew_codes1 agree with the operating-point start within 0.9 ps (largest at the low codes), at 73 CPU s against 79 s. At tt_cold, with the converter and deskew of section 2's attempt 3, the two runs take 69 and 60 CPU s, and the data path, preamp and slicer runs 130, 67 and 55 CPU s, every one measured in full. Each data-side block run also passed its operating point and first nanoseconds at the other crossed corners |
 
 ## 8 Tools
 
