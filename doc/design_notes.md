@@ -35,9 +35,9 @@ Each entry records a design failure met while building the lane, with its cause 
 | Transimpedance inverters at a 1:2 mirror ratio: the lone one 134 ps at the slicer input at slow | The inverter outputs left their linear range (0.30 and 0.88 V) and recovered slowly | 1:1 mirrors |
 | Transmission gates in series with the feedback resistors for power-down | At mid-rail they measured 5.2 kΩ against a 4.2 kΩ resistor at slow, so the feedback followed the corner | Power-down switches at the rails as header and footer of the inverters, and the rppd alone |
 | Mirrors at 0.13 µm: offset σ 8.5 mV and largest 23.2 mV over 30 samples at tt, against 4.0 and 8.9 mV before | Mirror mismatch, about 4.5 mV of the σ (mismatch turned off group by group) | NMOS mirrors at 0.26 µm and PMOS at 0.18 µm: σ 5.3 and largest 12.8 mV over the bench's own 30 samples, for 47 ps more delay and 10 ps less lone-one width at slow. The converter draws 521 µA at tt against 279 µA before |
-| At ss_bcs the lone one after six zeros leaves the preamp 312 ps wide, the converter takes it to 264 ps and the deskew loses it, and at slow the path loses 32 ps of it (18 in the converter, 14 in the deskew) (`benches/rx_lc_lone.sp`, schematic preamp, commit c7ee060) | Read node by node at ss_bcs: the two converter outputs differ, out's one pulse being 246 ps and outb's 284 ps wide at half supply, because pb reaches its pull-up through two mirror poles and dips only 95 mV past mid-supply for the lone one, and the deskew chain fed by out drops it. The deskew itself drops pulses under about 265 ps at slow, code 32 (an ideal-edge probe through the converter's output inverters: 260 ps lost, 290 ps to 233 ps, 320 ps to 296 ps, 360 ps to 351 ps), because each of its nodes needs about 2.7 stage delays to swing, and the last loaded node, which also carries the output stage's gates, took 40 ps more off a lone one at ss_bcs (256 ps on sb12, 216 ps on sb16) | Three attempts below. The best, attempts 2 and 3 together, is kept: the lone one now reaches the slicer input at ss_bcs, 224 ps wide (87 ps lost), and the bench loses 16, 28 and 10 ps at tt, slow and fast (the lone zero being the narrower now, 441.5 to 425.5, 426 to 398 and 442 to 431.75 ps). Open at ss_bcs: the deskew's floor is set by its stage delay, and a lower one needs more, shorter-loaded stages |
+| At ss_bcs the lone one after six zeros leaves the preamp 312 ps wide, the converter takes it to 264 ps and the deskew loses it, and at slow the path loses 32 ps of it (18 in the converter, 14 in the deskew) (`benches/rx_lc_lone.sp`, schematic preamp, commit c7ee060) | Read node by node at ss_bcs: the two converter outputs differ, out's one pulse being 246 ps and outb's 284 ps wide at half supply, because pb reaches its pull-up through two mirror poles and dips only 95 mV past mid-supply for the lone one, and the deskew chain fed by out drops it. The deskew itself drops pulses under about 265 ps at slow, code 32 (an ideal-edge probe through the converter's output inverters: 260 ps lost, 290 ps to 233 ps, 320 ps to 296 ps, 360 ps to 351 ps), because each of its nodes needs about 2.7 stage delays to swing, and the last loaded node, which also carries the output stage's gates, took 40 ps more off a lone one at ss_bcs (256 ps on sb12, 216 ps on sb16) | Three attempts below. The best, attempts 2 and 3 together, is kept: the lone one now reaches the slicer input at ss_bcs, 224 ps wide (87 ps lost), and the bench loses 16, 28 and 10 ps at tt, slow and fast, now on the lone zero (441.5 to 425.5, 426 to 398 and 442 to 431.75 ps; `benches/rx_lc_lone.sp`, schematic preamp, commit e259aac). Open at ss_bcs: the deskew's floor is set by its stage delay, and a lower one needs more, shorter-loaded stages |
 | Attempt 1: out's inverter pull-up 2 to 3 µm and outb's pull-down 1 to 1.5 µm, so both outputs favour a one | The lone one reached the slicer input at ss_bcs (311.5 ps at the preamp, 313.6 ps at the converter, 264 ps at the slicer input), but the lone zero lost 43.5 ps there, and the bench lost 23.5 ps at tt and 44.5 ps at slow, again on the lone zero | Moving outb's threshold widened its ones as much as its zeros narrowed, where outb already matched the differential width. Dropped |
-| Attempt 2: out's inverter pull-up alone 2 to 3 µm | out and outb within 4 ps of each other at ss_bcs (292 and 288 ps for the lone one, 432 and 430 ps for the lone zero); lone one at ss_bcs 311.5, 288 and 195.75 ps at the preamp, converter and slicer input, so it now arrives; losses 13.75, 28 and 10.25 ps at tt, slow and fast; converter supply 546 µW at ss_bcs against 545 µW | Kept with attempt 3, still short at ss_bcs, where the deskew takes 92 ps off a 288 ps pulse |
+| Attempt 2: out's inverter pull-up alone 2 to 3 µm | out and outb within 4 ps of each other at ss_bcs (292 and 288 ps for the lone one, 432 and 430 ps for the lone zero); lone one at ss_bcs 311.5, 288 and 195.75 ps at the preamp, converter and slicer input, so it now arrives; losses 13.75, 28 and 10.25 ps at tt, slow and fast; converter supply 546 µW at ss_bcs against 545 µW. The raised threshold puts a systematic 1.2 mV into `benches/rx_offset.sp` at tt without mismatch (0.8 to 2.4 mV at the crossed corners), where it read 0 mV before | Kept with attempt 3, still short at ss_bcs, where the deskew takes 92 ps off a 288 ps pulse |
 | Attempt 3: attempt 2, with deskew stage 16 at twice the width (0.9 and 1.8 µm) and the s16 and sb16 units at 1.69 µm (a minimum unit there is worth 0.455 of a step against 0.82 before) | Lone one at ss_bcs 224.25 ps at the slicer input (87.25 ps lost); `benches/deskew.sp` largest step 11.8, 19.0 and 7.4 ps, range 689, 1111 and 429 ps, DNL 0.075, 0.074 and 0.081 LSB, rise minus fall at most 3.0, 5.1 and 1.9 ps at tt, slow and fast; `benches/deskew_prbs.sp` at slow loses no crossing, spread 5.7, 4.7, 5.3 and 13.2 ps at codes 0, 31, 32 and 63 (5.9, 3.5, 4.1 and 12.7 ps before) and 3.3 to 4.4% more energy a bit (0.134 against 0.129 pJ at code 32), under 1% of the data path's supply with the preamp and converter; rx_offset over its 30 mismatch samples at tt at most 11.6 mV (12.8 mV before) | Kept, the best of the three. Three attempts failed at ss_bcs, so the work stopped here |
 
 ## 3 Sampling and Deserializing
