@@ -11,7 +11,7 @@ RUNS    := build/runs
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS    ?= $(shell nproc)
 
-.PHONY: lane lane-slow lane-fast lane-corners model slow-eye crossed-strobe crossed-data drift check test pending signoff tables channel benches plots clean \
+.PHONY: lane lane-slow lane-fast lane-corners model slow-eye crossed-strobe crossed-data crossed-starts drift check test pending signoff tables channel benches plots clean \
         lint synth logic logic-plot flow layout extract converge
 
 # ------------------------------------------------------------------------
@@ -151,6 +151,17 @@ crossed-strobe: $(PYTHON)
 crossed-data: $(PYTHON)
 	$(MAKE) -j2 $(DATA_CROSSED)
 	@for file in $(DATA_CROSSED); do echo "--- $$file"; cat $$file; done | tee build/crossed/data_summary.txt
+
+# Every block run to 40 ns (supply ramp, bias settling and the first
+# edges) at each crossed corner, one corner at a time.
+crossed-starts: $(PYTHON) $(EXTRACTED)
+	@mkdir -p build/crossed
+	for corner in $(CROSSED); do \
+	  $(PYTHON) -m model.blocks --corner $$corner --start-check 40 --extracted $(EXTRACTED) \
+	    --dir $(RUNS)/crossed/starts_$$corner > build/crossed/starts@$$corner.txt 2>&1; \
+	  echo "exit_status = $$?" >> build/crossed/starts@$$corner.txt; done
+	@for corner in $(CROSSED); do echo "--- $$corner"; cat build/crossed/starts@$$corner.txt; done \
+	  | tee build/crossed/starts_summary.txt
 
 build/crossed/%.txt:
 	@mkdir -p build/crossed

@@ -842,6 +842,25 @@ def cpu_figures(seconds, total):
     return figures
 
 
+def shortened(bench, stop):
+    """The block run cut off at stop, for a start check."""
+    if stop <= 0:
+        raise BlockError(f"a start check needs a positive stop time, not {stop}")
+    return bench._replace(settings={**bench.settings, "tstop": min(stop, bench.settings["tstop"])})
+
+
+def start_check(corner, folder, stop, stand_ins=()):
+    """CPU seconds of every block run of a corner cut off at stop, each of which must reach it."""
+    values = spice.corner_values(corner)
+    work = [shortened(bench, stop) for bench in benches(values)[0]]
+    waves, seconds = run_all(work, Path(folder).resolve(), corner, stand_ins, channel.ladder(channel.load()))
+    for bench in work:
+        reached = float(waves[bench.name]["time"][-1])
+        if reached < bench.settings["tstop"] * (1 - 1e-6):
+            raise BlockError(f"{bench.name} stopped at {reached:.4g} s of {bench.settings['tstop']:.4g} s at {corner}")
+    return seconds
+
+
 def run(corner, folder, stand_ins=()):
     """The block file of one corner, from every block run, and the run's own figures."""
     values = spice.corner_values(corner)
@@ -979,11 +998,18 @@ def main(argv):
     parser.add_argument("--dir", default=None)
     parser.add_argument("--out", default=None)
     parser.add_argument("--extracted", help="extracted preamp netlist, for runs outside signoff")
+    parser.add_argument("--start-check", type=float, metavar="NS",
+                        help="run every block deck only to NS ns and check that each gets there")
     args = parser.parse_args(argv)
     if args.extracted:
         use_extracted(args.extracted)
     print(f"preamp_netlist = {preamp_netlist()}")
     folder = Path(args.dir or ROOT / "build" / "runs" / f"blocks_{args.corner}")
+    if args.start_check is not None:
+        seconds = start_check(args.corner, folder, args.start_check * 1e-9)
+        for name, value in seconds.items():
+            print(f"{name}_start_cpu_seconds = {value:.6g}")
+        return
     blocks, figures = run(args.corner, folder)
     write(blocks, args.out or folder / "blocks.json")
     for name, value in figures.items():

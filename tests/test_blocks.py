@@ -506,3 +506,14 @@ def test_preamp_averages_step_windows_of_unequal_length():
     # the response per mV of input step settles at the gain
     assert found["step_mv"][-1] == pytest.approx(3.0, rel=0.01)
     assert found["step_mv"][0] == pytest.approx(0.0, abs=0.05)
+
+
+def test_a_start_check_cuts_every_block_run_short_and_no_longer():
+    values = spice.corner_values("tt")
+    for bench in blocks.benches(values)[0]:
+        short = blocks.shortened(bench, 40e-9)
+        assert short.settings["tstop"] == pytest.approx(min(40e-9, bench.settings["tstop"]))
+        assert {key: value for key, value in short.settings.items() if key != "tstop"} == \
+               {key: value for key, value in bench.settings.items() if key != "tstop"}
+    with pytest.raises(blocks.BlockError, match="positive"):
+        blocks.shortened(bench, 0.0)
