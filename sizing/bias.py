@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------
-# bias.py: sizes of the constant-gm bias reference
+# bias.py: sizes of the bias and starve references
 # ------------------------------------------------------------------------
 
 # ------------------------------------------------------------------------
@@ -23,6 +23,17 @@ RESISTOR_WIDTH = 0.5       # um
 # its estimate of R gives 21.1 uA per output in the schematic at tt. R is
 # raised 5% to bring the outputs to 20 uA (benches/bias.sp, tt).
 RESISTOR_TRIM  = 1.05
+
+# Starve reference
+# xmt1 runs in weak inversion, where its Vgs falls fastest with temperature.
+# The schematic's Vgs is about 11 mV under the table's, so xrt is 5% short
+# of the table estimate. The output ratio sets 19.5 uA at tt.
+STARVE_CURRENT = 8e-6      # A through xrt
+SENSE_WIDTH    = 6.0       # um, xmt1
+FOLLOWER_WIDTH = 2.0       # um, xmtf
+TRICKLE_WIDTH  = 0.3       # um, xmti
+STARVE_TRIM    = 0.95
+STARVE_RATIO   = 2.075     # ib_delay over the xrt current
 
 
 def inverse_gm_id(tables, device, length, current_per_um):
@@ -78,10 +89,32 @@ def sizes(tables):
         {"instance": "xmn3", "w": MIRROR_RATIO * unit, "l": CORE_LENGTH,
          "reason": f"{MIRROR_RATIO} x mn1, output diode at {OUTPUT_CURRENT * 1e6:g} uA"},
     ]
-    for name in ("ib_pre_dq", "ib_lc_dq", "ib_pre_dqs", "ib_lc_dqs", "ib_delay"):
+    for name in ("ib_pre_dq", "ib_lc_dq", "ib_pre_dqs", "ib_lc_dqs"):
         rows.append({"instance": f"xmo_{name}", "w": MIRROR_RATIO * unit, "l": CORE_LENGTH,
                      "reason": f"as mn3 for {OUTPUT_CURRENT * 1e6:g} uA"})
-    return rows
+    return rows + starve(tables, unit, pmos)
+
+
+def starve(tables, unit, pmos):
+    """The threshold-referenced starve reference: Vgs of xmt1 across xrt, copied to ib_delay."""
+    gm_id = inverse_gm_id(tables, "nmos", CORE_LENGTH, STARVE_CURRENT / SENSE_WIDTH)
+    vgs = tables.vgs("nmos", CORE_LENGTH, gm_id)
+    resistance = STARVE_TRIM * vgs / STARVE_CURRENT
+    length = round((resistance - 2 * HEAD_RPPD / RESISTOR_WIDTH) * RESISTOR_WIDTH / SHEET_RPPD, 1)
+    return [
+        {"instance": "xmta", "w": pmos, "l": PMOS_LENGTH, "reason": "diode for the xrt current, as mp1"},
+        {"instance": "xmtb", "w": pmos, "l": PMOS_LENGTH, "reason": "matches xmta"},
+        {"instance": "xmtf", "w": FOLLOWER_WIDTH, "l": PMOS_LENGTH, "reason": "follower closing the loop"},
+        {"instance": "xmt1", "w": SENSE_WIDTH, "l": CORE_LENGTH,
+         "reason": f"gm/ID {gm_id:.1f} at {STARVE_CURRENT * 1e6:g} uA"},
+        {"instance": "xrt", "w": RESISTOR_WIDTH, "l": length,
+         "reason": f"{resistance / 1e3:.1f} kohm from a {vgs * 1e3:.0f} mV Vgs"},
+        {"instance": "xmti", "w": TRICKLE_WIDTH, "l": PMOS_LENGTH, "reason": "start-up trickle from pgate"},
+        {"instance": "xmtc", "w": pmos, "l": PMOS_LENGTH, "reason": "copy of the xrt current"},
+        {"instance": "xmtd", "w": unit, "l": CORE_LENGTH, "reason": "diode as mn1"},
+        {"instance": "xmo_ib_delay", "w": round(STARVE_RATIO * unit, 2), "l": CORE_LENGTH,
+         "reason": f"{STARVE_RATIO:g} x xmtd"},
+    ]
 
 
 if __name__ == "__main__":
