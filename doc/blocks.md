@@ -6,7 +6,7 @@ Each leaf block is one subcircuit in `circuits/NAME.sp`, named exactly as the bl
 
 CMOS levels are 0 and vdd (1.2 V at typical, 1.14 V at slow, 1.26 V at fast). Code inputs (starve, dcd, deskew code, gate_en) are CMOS levels from the logic and change only between bursts.
 
-Bias currents are distributed as currents. The bias block sinks 20 µA at typical from each `ibias` port, and the receiving block holds a diode-connected PMOS from vdd to that port and mirrors it.
+Bias currents are distributed as currents. The bias block sinks 20 µA at typical from each receiver's `ibias` port, and 19.4 µA from the delay line's, and the receiving block holds a diode-connected PMOS from vdd to that port and mirrors it. The receivers' currents come from a constant-gm reference. The delay line's is threshold-referenced (a weak-inversion NMOS's Vgs across rppd), because a starved cell's delay at constant current falls about 12% from -20 to 105 °C and grows about 15% at ss and 1.14 V, and this current falls 21% over the temperature range (20.9 to 16.6 µA) and rises with the threshold.
 
 ## 2 Ports
 
@@ -25,7 +25,7 @@ The signal ports of each block are listed below.
 | deskew | in inb code5 code4 code3 code2 code1 code0 out outb | delay rises with code in equal steps |
 | slicer | inp inn clk q qb | StrongARM, evaluates on the rising edge of clk; q is high when inp was above inn and holds until the next evaluation |
 | demux | d_rise d_fall clk clkb load q7 q6 q5 q4 q3 q2 q1 q0 | 2:8 of static latches; q0 is the first bit of the word in time; the register loads on the rising edge of clk while load is high |
-| bias | ib_pre_dq ib_lc_dq ib_pre_dqs ib_lc_dqs ib_delay pd | constant-gm reference with start-up; each ib output sinks 20 µA; pd high turns every output off |
+| bias | ib_pre_dq ib_lc_dq ib_pre_dqs ib_lc_dqs ib_delay pd | constant-gm reference with start-up for the receivers (20 µA each), threshold-referenced starve reference for ib_delay (19.4 µA at tt); pd high turns every output off |
 
 ## 3 Lane Connections
 

@@ -15,6 +15,7 @@ Each entry records a design failure met while building the lane, with its cause 
 | The start-up latch came up disarmed | kickb rose with the supply ramp | 13.5 fF of cap_cmim on kick and kickb |
 | The delay line's starve bias (pbias) settled 62 ns after the ramp | Thirty starve gates (about 0.9 pF) hung on a 20 µA diode | The reference is copied into a 40 µA sink diode and a 120 µA source diode in dqs_delay. pbias settles in 15.6 ns at tt and 21.3 ns at slow from the start of the ramp (16.3 ns after its end) |
 | At slow_cold the bias settles in 20.7 ns, and at ss_bcs the delay line's bias takes 20.8 ns, against 20 ns (`benches/bias.sp`, crossed corners) | The constant-gm core runs at 13.4 µA at slow_cold, so the mirror nodes charge slowly | Open. The block runs check that the receivers' bias pins are still before the first burst (30 ns) |
+| The starve reference follows the constant-gm core, which rises 48% from -20 to 105 °C, while a starved cell's delay at constant current falls about 12% (section 4) | A constant-gm copy tracks neither the CMOS data path nor the starved cells | ib_delay is a threshold-referenced current, the Vgs of a weak-inversion NMOS (xmt1, gm/ID 16) across 36.5 kΩ of rppd with a follower closing the loop, and a trickle from pgate rules out its zero-current state. It gives 20.9, 19.4 and 16.6 µA at -20, 27 and 105 °C at tt, and 15.9 to 22.2 µA over the other corners (operating point) and settles in 8.8 to 12.4 ns at the crossed corners, inside the time of the constant-gm outputs (`benches/bias.sp`) |
 | After pd was released the outputs took 29.1, 34.6 and 23.0 ns to come within 1% at tt, slow and fast (`benches/bias.sp`, commit a170338) | The latch came out of power-down disarmed. pd falling turned xms_invq on at the same moment as it released kick, so kickb rose and turned xms_hold off before kick was lifted, and the pd edge pulled kick to -0.18 V through the gates on it. The core was restarted only by the 0.2 µA pull-up | For about a nanosecond after pd falls, two series PMOS (gated by pd and by a copy of pd delayed on its fall through a slow inverter and 13.5 fF) pull kick up hard, so the latch is armed and the coupled edge is swamped. Restart 15.2, 17.1 and 13.4 ns at tt, slow and fast. The ramp start at slow went from 13.9 to 20.2 ns, within the 30 ns the block runs allow |
 
 ## 2 Receivers
@@ -69,8 +70,12 @@ Each entry records a design failure met while building the lane, with its cause 
 | Starve steps alternated 33 and 43 ps | The NMOS and PMOS starve currents were unequal | Starve devices rebalanced to 2.0 and 3.5 µm, steps within ±2.5 ps at tt |
 | The first starve step was 52 to 56 ps | The first starved cell sees a sharp input edge | Its starve devices are 1.15 times wider |
 | The bench showed odd steps at high codes and a late code-15 falling edge at slow | The code changed while the measured edge was still in the line | 4 ns code segments in `benches/dqs_delay.sp` |
-| At fast_hot_low the dqs_delay range is 433 ps with 24 to 30 ps steps, against 550 ps (`benches/dqs_delay.sp`, crossed corner) | The constant-gm current rises 50% with the low-resistance corner at 105 °C, which shrinks every step | Open. A starve reference that mixes constant-gm and CMOS-tracking current is the next attempt |
-| `benches/dqs_delay.sp` does not start at slow_cold | ngspice finds no operating point at the bench's dqs_cm driver | Open, the bench's driver needs a softer start |
+| At fast_hot_low the dqs_delay range is 433 ps with 24 to 30 ps steps, against 550 ps (`benches/dqs_delay.sp`, crossed corner) | The constant-gm current rises 50% with the low-resistance corner at 105 °C, which shrinks every step | Closed by the threshold-referenced starve reference below (figures in `doc/crossed_corners.md`) |
+| Strobe minus data at starve 8 and deskew 32 fell from 363 to 291 and 214 ps at -20, 27 and 105 °C at tt, 149 ps over the range, with the range falling from 763 to 501 ps (`benches/dqs_delay.sp` at tt_cold, tt and tt_hot, constant-gm starve current) | The starve current copied the constant-gm reference, which rises from 17.5 to 25.9 µA over the range, while the data path is CMOS and slows by 41 ps | Three attempts below, the third kept |
+| Attempt 1: an ideal 20 µA starve current at every corner (the same bench with a current source in place of the bias block) | Strobe minus data 320, 299 and 275 ps at -20, 27 and 105 °C, 45 ps of drift, with the range falling from 686 to 607 ps. At constant current a starved cell's delay falls about 12% over the range, while the CMOS parts of both paths slow alike (38 and 41 ps). Over the corners the range is 698 ps at slow, 632 ps at fast and 580 ps at fast_hot_low, so the delay at constant current grows about 15% at ss and 1.14 V | The current must fall about 12% from -20 to 105 °C and rise at ss. Taken as the design target |
+| Attempt 2: a threshold-referenced current (Vgs of a weak-inversion NMOS across 36 kΩ of rppd, which falls 21% over the range and rises with the threshold) with 15% of the constant-gm current added | Drift 14 ps (320, 311 and 306 ps), range 577 ps at fast, but the largest step at slow_cold 62.9 ps against 60 ps. The constant-gm share is smallest at slow_cold (wcs, cold) and largest at fast (bcs), which spreads the current over the corners by 1.22 | Dropped |
+| Attempt 3: the threshold-referenced current alone, 19.4 µA at tt | Drift +20 ps (306, 309 and 326 ps at -20, 27 and 105 °C), largest step 58.4 ps at slow_cold and 58.1 ps at slow, range 574 ps at fast (`benches/dqs_delay.sp`, schematic, commit 3344294's circuits before the deskew's stage 16 was widened). Eight strobe cycles of warm-up before the first code moved no step by more than 0.05 ps, so the 62.9 ps step of attempt 2 was the circuit's own | Kept. The drift run with block runs is in the README |
+| `benches/dqs_delay.sp` does not start at slow_cold | Every node went to NaN while the operating point was sought, with or without the bias block, with gmin or source stepping and under KLU. With an ideal resistor in place of the divider's rppd it converged, and the divider alone starts | The bench ramps its supplies over 5 ns as the lane does and starts the strobe after 30 ns of bias settling |
 | At slow_cold the gate passed a whole strobe pulse (941 mV) after gate_en closed 100 ps before a rising edge | The gate latch was too slow for such a late gate_en edge | Pass gate, latch and open inverters widened; the closed peak is now 8.6 mV |
 | In the lane the first strobe high time after the static preamble is 434 ps at tt, 392 ps at slow and 440 ps at fast, and it settles over about ten cycles to about 487 ps (`signoff run signoff/lane.toml`, `strobe_high_first1_ps`) | The channel's tail shortens the first pulse at the pad (34 ps at tt). The receiver narrows the shortfall to about 20 ps, and the old delay line's bias, which moved with the strobe's first edges, added the rest | With the stiffer starve bias the clock pins see 467, 481, 488 and 491 ps against 496 ps settled at tt (`benches/strobe_start.py`); the tree adds about 6 ps of the shortfall, not yet explained. The first cycles are a measured term of the model (`strobe_first_ps`) |
 | The slow lane reads 4 of 128 bits wrong, every one a lone one on an even bit after a run of zeros (bits 6, 18, 20 and 34), with codes 9, 5 and 9 and a 459 mV eye at the preamp (`make lane-slow`) | Not yet analysed. The preamp eye is open, so the pulse is lost after it: in rx_lc, in the deskew at slow, or in the rising-edge slicer, which does not resolve ±20 mV at slow | Open, listed under prbs7_errors in `signoff/pending` |
