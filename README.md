@@ -180,6 +180,17 @@ The table sets each bench's CPU from the CI run of commit 9ca639a beside the pla
 
 The whole run keeps to 300 CPU minutes, and the converged slow lane deck to 18.3 CPU minutes against 25, but it took 58.4 minutes of wall time on eight cores against 45. The slow lane bench's serial chain (block runs three at a time, training, the check runs, then the lane deck alone) holds 2,185 CPU s, 1,101 s of it in the lane deck, and the flow's detailed routing on two threads was the last run of the spec check to end. The block runs cost 15 to 17 CPU minutes a corner against 10, because the slicer run now carries the tree copy and the byte's clock load and every deck runs at its converged control, and the flow costs three times its line. The model under its circuit fault is not built, and its 42 minutes are not spent. A second `.ci/run` on a clean clone of commit 1623f11 gave the same figures but took 68.3 minutes of wall time and 323 CPU minutes (lane decks 1,341 to 1,374 CPU s), so the run's CPU varies by about 15% on this machine and its margin to the 300-minute table is not held.
 
+### 1.9 Drift after Training
+
+The delay line's starve current is threshold-referenced, so that strobe minus data holds over temperature. `make drift` runs the block runs at tt and 1.2 V at -20, 27 and 105 °C (corners tt_cold, tt and tt_hot) and reads strobe minus data from their block files at the mid codes and at given codes (`model/drift.py`), here those the tt lane trained to in the CI run of commit 9ca639a. The table gives the figures of the `make drift` run on commit 36449c9 (extracted preamp, schematic otherwise), which took 1,584 CPU s of block runs.
+
+| Codes (starve, dcd, deskew) | -20 °C | 27 °C | 105 °C | Drift | Steepest |
+|---|---|---|---|---|---|
+| 8, 4, 32 | 338.7 ps | 336.1 ps | 340.2 ps | 1.4 ps | 0.057 ps/°C |
+| 6, 6, 32 | 250.9 ps | 247.4 ps | 247.0 ps | -3.9 ps | 0.074 ps/°C |
+
+At the steepest slope the strobe moves by the 19 ps that the tt margin holds above 0.25 UI (model bench, section 1.2) only over 257 °C, so a byte trained at any temperature of the range keeps its margin over the whole range, and drift alone never calls for training again. With the constant-gm starve current the same block runs gave 270 ps at 27 °C and 181 ps at 105 °C (89 ps), and `benches/dqs_delay.sp` 363, 291 and 214 ps at the three temperatures (design notes, section 4).
+
 ## 2 Set-up
 
 Two commands do all the set-up on a fresh machine with the PDK under `$PDK_ROOT`, ngspice, Icarus Verilog (iverilog and vvp), Verilator, Yosys, Magic, netgen, KLayout and `signoff` on the path, and `$PYTHON_EXE` naming a Python with the klayout module (the preamp layout's device cells).
