@@ -319,8 +319,8 @@ The lane with the drawn DQ preamp and the converter with transimpedance inverter
    * - V5
      - Strobe and data drift apart with temperature after training (89 ps from 27 to 105 °C at tt).
      - Costs margin after training
-     - A starve reference that tracks the data path's CMOS delay.
-     - Open. The drift run and the tracking reference are not built.
+     - A threshold-referenced starve current (the Vgs of a weak-inversion NMOS across rppd), which falls 21% from -20 to 105 °C and rises with the threshold, in place of the constant-gm copy. At constant current a starved cell's delay falls about 12% over that range and grows about 15% at ss and 1.14 V.
+     - ``make drift`` on commit 36449c9 (block runs at tt and 1.2 V, extracted preamp): strobe minus data at starve 8 and deskew 32 is 338.7, 336.1 and 340.2 ps at -20, 27 and 105 °C, and at codes 6, 6 and 32 it is 250.9, 247.4 and 247.0 ps. ``benches/dqs_delay.sp`` at every locked and crossed corner for the range and steps (Crossed Corners, section 2).
    * - V6
      - The training sequencer does not fit the word clock. Its worst path took 20.7 ns against 8 ns (-12.9 ns, 1,501 failing endpoints), about 70 cells deep, through serial minimum and maximum chains, a multiply and a saturating add at a sweep's end, the final step's priority pick and three maximum chains into starve and all 48 deskew bits, the coarse step's 16-term sum times 24, and the fail override in front of every code register.
      - Blocks the flow rows
@@ -384,8 +384,8 @@ One reviewer read the specification and the changed plan. Each case was worked t
    * - E4
      - About 86 ps of drift over 125 °C, 6.9 ps per 10 °C, leaves a byte trained at one temperature its 0.25 UI only within 2 to 28 °C of it.
      - Costs margin in use
-     - The drift is run at -20, 27 and 105 °C at tt, and a starve reference that tracks the data path's CMOS delay is the design fix.
-     - Open. The drift run and the tracking reference are not built.
+     - The drift is run at -20, 27 and 105 °C at tt, and a starve reference that tracks the starved cells' delay is the design fix (V5).
+     - ``make drift`` on commit 36449c9: at most 4.1 ps between any two of the three temperatures at either set of codes, 0.074 ps/°C at the steepest, so the 19 ps of tt margin above 0.25 UI lasts over 257 °C and drift alone never calls for training again within the range (README, section 1.9).
    * - E5
      - A state for each reduction lengthens training, against a table that totals 2,040 of 2,048 word clocks.
      - Minor
