@@ -45,6 +45,7 @@ export CTS_BUF_DISTANCE   = 100
 export FASTROUTE_TCL      = $(ROOT)/flow/fastroute.tcl
 export PRE_GLOBAL_ROUTE_TCL = $(ROOT)/flow/pin_access.tcl
 export DETAILED_ROUTE_ARGS  = -min_access_points 1 -drc_report_iter_step 5 -verbose 1
+export PRE_DETAIL_ROUTE_TCL = $(ROOT)/flow/detail_route.tcl
 
 # no decap cells among the fillers
 export FILL_CELLS         = sg13g2_fill_1 sg13g2_fill_2
