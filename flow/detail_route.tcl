@@ -7,7 +7,7 @@
 # passes go to those regions at once, in shrinking and shifted windows, and the router's own
 # check must still find no violation at the end.
 #   size offset maze_iterations drc_cost marker_cost fixed_shape_cost marker_decay ripup follow_guide
-set route_passes {
+set ::route_passes {
   {7  0  3   8   0   8 0.95 1 1}
   {5 -5  3   8   8   8 0.95 0 1}
   {5 -2  4   8   8   8 0.95 0 1}
@@ -16,12 +16,13 @@ set route_passes {
   {7 -5  8  32  64  32 0.99 2 0}
 }
 
-# stock repair rows for what is left
+# stock repair rows for what is left. The flow sources this file inside a procedure, so the list
+# is global.
 foreach offset {0 -1 -2 -3 -4 -5 -6} {
-  lappend route_passes [list 7 $offset 8 8 32 16 0.95 0 0]
+  lappend ::route_passes [list 7 $offset 8 8 32 16 0.95 0 0]
 }
 foreach offset {0 -1 -2 -3 -4 -5 -6} {
-  lappend route_passes [list 7 $offset 16 16 64 32 0.95 2 0]
+  lappend ::route_passes [list 7 $offset 16 16 64 32 0.95 2 0]
 }
 
 rename detailed_route stock_detailed_route
