@@ -127,3 +127,22 @@ def test_wclk_is_the_first_clock():
     clocks = re.findall(r"^create_clock -name (\S+) -period (\S+) ", (ROOT / "flow" / "rd_logic.sdc").read_text(),
                         re.MULTILINE)
     assert clocks[0] == ("wclk", "8.0") and ("rck", "4.0") in clocks
+
+
+def test_every_flow_hook_exists():
+    text = (ROOT / "flow" / "config.mk").read_text()
+    hooks = re.findall(r"^export (\w+_TCL|MAKE_TRACKS)\s*=\s*\$\(ROOT\)/(\S+)$", text, re.MULTILINE)
+    names = [name for name, _ in hooks]
+    assert {"PRE_GLOBAL_ROUTE_TCL", "PRE_DETAIL_ROUTE_TCL", "FASTROUTE_TCL"} <= set(names)
+    for _, path in hooks:
+        assert (ROOT / path).is_file(), path
+
+
+def test_routing_passes_start_with_one_full_pass():
+    # pass fields: size offset maze_iterations drc_cost marker_cost fixed_shape_cost decay ripup follow_guide
+    text = (ROOT / "flow" / "detail_route.tcl").read_text()
+    passes = [row.split() for row in re.search(r"set ::route_passes \{(.*?)\n\}", text, re.DOTALL).group(1)
+              .replace("{", "").split("}") if row.split()]
+    assert [row[7] for row in passes] == ["1", "0", "0", "0", "0", "2"]
+    assert all(len(row) == 9 for row in passes)
+
