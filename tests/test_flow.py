@@ -145,4 +145,6 @@ def test_routing_passes_start_with_one_full_pass():
               .replace("{", "").split("}") if row.split()]
     assert [row[7] for row in passes] == ["1", "0", "0", "0", "0", "2"]
     assert all(len(row) == 9 for row in passes)
+    rerun = re.search(r"set ::route_rerun_pass \{(.*?)\}", text).group(1).split()
+    assert len(rerun) == 9 and rerun[7] == "3"
 

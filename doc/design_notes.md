@@ -179,4 +179,36 @@ The failures below were met taking the read logic through the kit's cells and th
 | The stock flow's default front end stopped on `rd_pkg.sv` with "syntax error, unexpected TOK_CONSTVAL" | Yosys's own reader does not parse the `unique case` of the package function `bit_seed` | The flow reads the RTL with the slang front end (`SYNTH_HDL_FRONTEND = slang`), as `make synth` does |
 | Icarus 13 stopped on the split sequencer with "Array index expressions must be constant here", "This assignment requires an explicit cast" and "inside expressions not supported yet" | A variable index followed by a second index into a multi-dimensional packed array, a conditional operator between two enum values, and the `inside` operator | Bit and parity share one index (2 * bit + parity), a bit of a packed row is changed through a local copy, enum states are chosen by `if`, and `inside` is spelt out. Verilator and Yosys took every form |
 | Pin access took more than ten CPU minutes before global routing and again before detailed routing, more than the whole flow's budget | At its default the pin access of 33k instances looks for several access points a pin | One access point a pin, through a wrapper around the stock script's `pin_access` and through `DETAILED_ROUTE_ARGS`. Pin access then took about a CPU minute |
-| The flow took 58.8 CPU minutes in the CI run of commit 9ca639a, against 20, and its detailed routing on two threads was the last run of the sign-off spec check to end (46.2 minutes of wall time, against the plan's 45 for the whole run) | About 80% of the CPU is detailed routing of 36.8k cells, at about nine CPU minutes an iteration | Open. Four threads were tried outside sign-off: detailed routing alone took 56 CPU minutes in 15 minutes of wall time and was stopped, more CPU than the whole flow on two threads, so the flow stays on two |
+| The flow took 58.8 CPU minutes in the CI run of commit 9ca639a, against 20, and its detailed routing on two threads was the last run of the sign-off spec check to end (46.2 minutes of wall time, against the plan's 45 for the whole run) | 80% of the CPU was detailed routing (3,218 of 4,014 CPU s in the flow bench of the sign-off run on commit 1623f11). Its first pass left 15,347 violations, most of them Metal2 shorts and spacing at the pins, and the stock schedule then rips up and reroutes every net twice more whatever the count, at about ten CPU minutes a pass, before it repairs only the regions that hold violations. Pin access ran twice, before global and before detailed routing, and an antenna repair after routing added a second routing run of eight CPU minutes | Global routing leaves Metal2 mostly to pin access (adjustment 0.9, 0.5, 0 and 0 on Metal2 to Metal5). Detailed routing runs in targeted passes (`flow/detail_route.tcl`): the stock first pass, then repair passes in 5 by 5 windows over the regions with violations only, then the stock repair rows, stopping at no violation. It reuses the access points of global routing, and a rerun after an antenna repair starts with an incremental pass. The trials are listed in section 10.1. Four threads were tried before: detailed routing alone took 56 CPU minutes in 15 minutes of wall time and was stopped, and one thread saved nothing on a first pass (303 against 283 CPU s), so the flow stays on two |
+
+### 10.1 Flow CPU Trials
+
+The first trials routed the placed and globally routed logic of the flow bench of the sign-off run on commit 1623f11 again, detailed routing only, with two threads, each once on this machine while other runs shared it. The global routing adjustment is given for Metal2, Metal3, Metal4 and Metal5.
+
+| Trial | Settings | Detailed routing | Violations after each pass |
+|---|---|---|---|
+| R0 | stock, adjustment 0.3 on every layer | first pass 577 CPU s, 4.9 min | 15,347 |
+| R1 | adjustment 0.6, 0.4, 0.3, 0.3 | first pass 391 CPU s | 8,626 |
+| R2 | stock, cells padded by one site each side and legalised again | stopped at 80% of the first pass, no gain | 7,935 at 80% (8,930 in R0) |
+| R3 | adjustment 0.8, 0.6, 0.4, 0.3 | first pass 283 CPU s, stock second pass (full rip-up) 339 CPU s | 6,345, 383 |
+| R4 | R3 on one thread | first pass 303 CPU s | 6,345 |
+| R5 | R3 with the targeted passes | passes of 294, 225, 20 and 0 CPU s, 633 CPU s for the whole run with global routing and pin access | 6,345, 126, 4, 0 |
+| R6 | adjustment 0.9, 0.5, 0, 0 with the targeted passes | passes of 218, 164 and 7 CPU s, then four violations held through five passes of under a second and went in one of 97 CPU s, 560 CPU s for the whole run | 5,814, 99, 5, 4, 0 |
+| R7 | R6 reusing the access points of global routing (`-no_pin_access`) | the same passes, 494 CPU s for the whole run | the same |
+| R8 | R5's routed logic after an antenna repair (11 diodes), rerun from an incremental pass | 144 and 10 CPU s; with the access points reused, the router stopped on an assertion, because the diodes have none | 70, 0 |
+
+The global routes alone were timed at slow with the platform's layer estimates (`estimate_parasitics -global_routing`, worst setup slack with the 5% derate). The stock adjustment gave +0.046 ns, R1's -0.025 ns and R3's -0.174 ns, because with Metal2 and Metal4 both cut the vertical routes took long detours. With Metal4 at its whole capacity, 0.7, 0.3, 0, 0 gave +0.040 ns, 0.8, 0.5, 0, 0 gave +0.043 ns and R6's 0.9, 0.5, 0, 0 gave +0.055 ns.
+
+The whole flow was then run from the RTL with `flow/run.py`. The table gives the flow trials, with the CPU of every step (user and system) and the wall time.
+
+| Trial | Commit | Settings | CPU | Wall | Setup slow | Hold slow | Setup fast | Hold fast | Route | Antenna |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Before | 70060c2 | stock schedule, adjustment 0.3 | 62.8 min | 34.5 min | 0.083 ns | 0.241 ns | 0.371 ns | 0.105 ns | 0 | 0 |
+| F1 | 4b4b702 | R5, antenna repair with a 20% margin | stopped at detailed routing | | | | | | | |
+| F1 continued | 2fb394e | as F1 | 23.6 min | 14.7 min | -0.258 ns | 0.251 ns | 0.410 ns | 0.102 ns | 0 | 0 |
+| F2 | d63e407 | targeted passes, adjustment 0.3, antenna margin | stopped in its third routing run | | | | | | | |
+| F3 | a8eba20 | R7, incremental rerun | TRIAL3_CPU | TRIAL3_WALL | TRIAL3_SS | TRIAL3_HS | TRIAL3_SF | TRIAL3_HF | TRIAL3_R | TRIAL3_A |
+
+F1 stopped with "can't read ::route_passes", because the flow sources its hooks inside a procedure and the pass list was local to it. With the list made global it was continued from detailed routing in the same run folder, so its CPU is the sum of the step logs, without the 88 CPU s of the stopped routing step. Its detailed routing took 789 CPU s (pin access 60, track assignment 33, passes of 349, 243, 23 and 0 s), and no antenna violation was left. It failed setup at slow. The worst path runs from `u_train.u_sweep.apply_index_o[5]` to `u_train.deskew_o[44]` through two nets of 112 and 96 fF (1.67 ns in a nand4_1 and 1.07 ns in a nor2_1) that were 43 and 36 fF before. The global route of the first leaves its column on Metal4 and runs about 700 µm through Metal5, Metal4 and Metal3 for a 257 µm span, because Metal2 and Metal4 were both cut.
+
+F2 took the targeted passes with the stock adjustment. Its first routing run took passes of 392, 266, 116 and 32 CPU s (15,347, 1,695, 173, 2 and 0 violations), and then two nets broke the antenna rule. The stock flow repairs them and routes again, and the full first pass over the routed logic left 28,929 violations. The second run ended clean after 14 minutes of CPU, one more net broke the rule, and the third run was stopped. The 20% antenna margin of F1 and F2 changed nothing either: the repair after global routing found the same violations with a margin of 0, 20 or 50%, so it was dropped. A rerun now starts with an incremental pass (R8).
