@@ -78,7 +78,7 @@ The logic bench (`benches/logic/run.py`, cocotb in Icarus around the capture mod
 
 The two misses stay in the bench and on the pending list. At tt `phase_6000` ends one bit 14.7 ps off, because at its window's edge codes only the first falling edge of the burst lies outside the eye, so such a burst reads right about half the time and an edge code passes every probe. On the slow trial file `mixed_b` ends 10.7 ps off, because an 18.4 ps deskew step cannot place every bit within 10 ps. The training sequencer is split by step, one state machine a module, and each reduction over the eight bits has its own state, so every code of the earlier 33 cases is unchanged and training takes up to 40 word clocks longer. `rst_ni` is synchronised on the word clock and joins the gate-derived write reset of the rck domain. The RTL is lint-clean in Verilator and synthesises in Yosys with no latch (28,751 cells, 3,699 flops). Its ports, registers and constraints are in `doc/logic.md`, and the training trace is `doc/plots/training_trace.png`.
 
-The stock OpenROAD flow (`flow/run.py`, `make flow`, and the `flow` bench of the sign-off run) takes the logic from the slang front end to detailed routing on the kit's cells, repairing and timing the slow and fast corners with a 5% derate. In a sign-off run of the logic and flow benches on commit 70060c2, with two threads, it met every flow row: setup slack 0.083 ns and hold slack 0.241 ns at slow, 0.371 and 0.105 ns at fast, no routing or antenna violation. The layout holds 36,769 cells (fill excluded) with 0.509 mm² of cell area in a 0.926 mm² core, 55.0% utilisation, and the clock skew is 0.241 ns for setup and 0.363 ns for hold. The flow took 62.8 CPU minutes and 34.5 minutes of wall time, about 80% of the CPU in detailed routing at about nine CPU minutes an iteration, against the plan's 20 CPU minutes for the flow. The logic bench's 34 cases kept their two failed checks there, the reset test found no unknown output, and the planted Gray-pointer fault was caught. The routed logic is `doc/plots/flow_layout.png`.
+The stock OpenROAD flow (`flow/run.py`, `make flow`, and the `flow` bench of the sign-off run) takes the logic from the slang front end to detailed routing on the kit's cells, repairing and timing the slow and fast corners with a 5% derate. Global routing leaves Metal2 mostly to pin access, and detailed routing runs the stock first pass and then repair passes over the regions with violations only, in place of the stock schedule's two further passes over every net. Run with `.venv/bin/python flow/run.py --dir build/flow --plot doc/plots/flow_layout.png` (the command of `make flow`) on commit 3a2853f, with two threads and outside sign-off, it met every flow row: setup slack 0.139 ns and hold slack 0.243 ns at slow, 0.394 and 0.100 ns at fast, no routing or antenna violation. The layout holds 36,771 cells (fill excluded) with 0.509 mm² of cell area in a 0.926 mm² core, 55.0% utilisation, and the clock skew is 0.245 ns for setup and 0.360 ns for hold. The flow took 14.9 CPU minutes (`flow_cpu_seconds` 896) and 8.9 minutes of wall time, about half of the CPU in detailed routing, against the plan's 20 CPU minutes and 62.8 before (the flow bench of a sign-off run on commit 70060c2). A second run of the same settings on commit a8eba20 gave the same figures in 908 CPU s. The CPU of the same steps varies with the machine's load (up to 1.5 times in the trials), and the flow has not yet been timed inside a whole sign-off run. In that sign-off run on commit 70060c2 the logic bench's 34 cases kept their two failed checks, the reset test found no unknown output, and the planted Gray-pointer fault was caught. The routed logic is `doc/plots/flow_layout.png`, from the run above.
 
 ### 1.4 Block Benches
 
@@ -174,11 +174,11 @@ The table sets each bench's CPU from the CI run of commit 9ca639a beside the pla
 | model under its circuit fault | not built | 42 |
 | deskew (priced at about 4 a corner), rx_offset and their fault | about 15 | 20 |
 | logic bench (38 s) and its fault | about 1 | 6 |
-| flow | 58.8 | 20 |
+| flow (14.9 in `.venv/bin/python flow/run.py` on commit 3a2853f, outside CI) | 58.8 | 20 |
 | tests, the preamp's analog configuration and set-up (the remainder of the whole run) | about 29 | 16 |
 | Whole `.ci/run` | 278 | 300 |
 
-The whole run keeps to 300 CPU minutes, and the converged slow lane deck to 18.3 CPU minutes against 25, but it took 58.4 minutes of wall time on eight cores against 45. The slow lane bench's serial chain (block runs three at a time, training, the check runs, then the lane deck alone) holds 2,185 CPU s, 1,101 s of it in the lane deck, and the flow's detailed routing on two threads was the last run of the spec check to end. The block runs cost 15 to 17 CPU minutes a corner against 10, because the slicer run now carries the tree copy and the byte's clock load and every deck runs at its converged control, and the flow costs three times its line. The model under its circuit fault is not built, and its 42 minutes are not spent. A second `.ci/run` on a clean clone of commit 1623f11 gave the same figures but took 68.3 minutes of wall time and 323 CPU minutes (lane decks 1,341 to 1,374 CPU s), so the run's CPU varies by about 15% on this machine and its margin to the 300-minute table is not held.
+The whole run keeps to 300 CPU minutes, and the converged slow lane deck to 18.3 CPU minutes against 25, but it took 58.4 minutes of wall time on eight cores against 45. The slow lane bench's serial chain (block runs three at a time, training, the check runs, then the lane deck alone) holds 2,185 CPU s, 1,101 s of it in the lane deck, and the flow's detailed routing on two threads was the last run of the spec check to end. The block runs cost 15 to 17 CPU minutes a corner against 10, because the slicer run now carries the tree copy and the byte's clock load and every deck runs at its converged control, and the flow cost three times its line. With its new routing settings the flow took 14.9 CPU minutes outside CI (section 1.3), which would take about 44 CPU minutes off the whole run. The model under its circuit fault is not built, and its 42 minutes are not spent. A second `.ci/run` on a clean clone of commit 1623f11 gave the same figures but took 68.3 minutes of wall time and 323 CPU minutes (lane decks 1,341 to 1,374 CPU s), so the run's CPU varies by about 15% on this machine and its margin to the 300-minute table is not held.
 
 ## 2 Set-up
 

@@ -196,10 +196,11 @@ The first trials routed the placed and globally routed logic of the flow bench o
 | R6 | adjustment 0.9, 0.5, 0, 0 with the targeted passes | passes of 218, 164 and 7 CPU s, then four violations held through five passes of under a second and went in one of 97 CPU s, 560 CPU s for the whole run | 5,814, 99, 5, 4, 0 |
 | R7 | R6 reusing the access points of global routing (`-no_pin_access`) | the same passes, 494 CPU s for the whole run | the same |
 | R8 | R5's routed logic after an antenna repair (11 diodes), rerun from an incremental pass | 144 and 10 CPU s; with the access points reused, the router stopped on an assertion, because the diodes have none | 70, 0 |
+| R9 | the globally routed logic of F3's repeat, first pass with two maze iterations in place of three | passes of 195, 143, 15, 0 and 0 CPU s against 197, 144, 15, 0 and 0, so not taken | 5,950, 106, 3, 1, 0 |
 
 The global routes alone were timed at slow with the platform's layer estimates (`estimate_parasitics -global_routing`, worst setup slack with the 5% derate). The stock adjustment gave +0.046 ns, R1's -0.025 ns and R3's -0.174 ns, because with Metal2 and Metal4 both cut the vertical routes took long detours. With Metal4 at its whole capacity, 0.7, 0.3, 0, 0 gave +0.040 ns, 0.8, 0.5, 0, 0 gave +0.043 ns and R6's 0.9, 0.5, 0, 0 gave +0.055 ns.
 
-The whole flow was then run from the RTL with `flow/run.py`. The table gives the flow trials, with the CPU of every step (user and system) and the wall time.
+The whole flow was then run from the RTL with `flow/run.py`, outside sign-off. The table gives the flow trials with their CPU (`flow_cpu_seconds`, or the sum of the step logs where a run was continued) and wall time.
 
 | Trial | Commit | Settings | CPU | Wall | Setup slow | Hold slow | Setup fast | Hold fast | Route | Antenna |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -207,8 +208,11 @@ The whole flow was then run from the RTL with `flow/run.py`. The table gives the
 | F1 | 4b4b702 | R5, antenna repair with a 20% margin | stopped at detailed routing | | | | | | | |
 | F1 continued | 2fb394e | as F1 | 23.6 min | 14.7 min | -0.258 ns | 0.251 ns | 0.410 ns | 0.102 ns | 0 | 0 |
 | F2 | d63e407 | targeted passes, adjustment 0.3, antenna margin | stopped in its third routing run | | | | | | | |
-| F3 | a8eba20 | R7, incremental rerun | TRIAL3_CPU | TRIAL3_WALL | TRIAL3_SS | TRIAL3_HS | TRIAL3_SF | TRIAL3_HF | TRIAL3_R | TRIAL3_A |
+| F3 | a8eba20 | R7, incremental rerun | 15.1 min | 9.1 min | 0.139 ns | 0.243 ns | 0.394 ns | 0.100 ns | 0 | 0 |
+| F3 again | 3a2853f | as F3, `make flow`'s command | 14.9 min | 8.9 min | 0.139 ns | 0.243 ns | 0.394 ns | 0.100 ns | 0 | 0 |
 
 F1 stopped with "can't read ::route_passes", because the flow sources its hooks inside a procedure and the pass list was local to it. With the list made global it was continued from detailed routing in the same run folder, so its CPU is the sum of the step logs, without the 88 CPU s of the stopped routing step. Its detailed routing took 789 CPU s (pin access 60, track assignment 33, passes of 349, 243, 23 and 0 s), and no antenna violation was left. It failed setup at slow. The worst path runs from `u_train.u_sweep.apply_index_o[5]` to `u_train.deskew_o[44]` through two nets of 112 and 96 fF (1.67 ns in a nand4_1 and 1.07 ns in a nor2_1) that were 43 and 36 fF before. The global route of the first leaves its column on Metal4 and runs about 700 µm through Metal5, Metal4 and Metal3 for a 257 µm span, because Metal2 and Metal4 were both cut.
 
-F2 took the targeted passes with the stock adjustment. Its first routing run took passes of 392, 266, 116 and 32 CPU s (15,347, 1,695, 173, 2 and 0 violations), and then two nets broke the antenna rule. The stock flow repairs them and routes again, and the full first pass over the routed logic left 28,929 violations. The second run ended clean after 14 minutes of CPU, one more net broke the rule, and the third run was stopped. The 20% antenna margin of F1 and F2 changed nothing either: the repair after global routing found the same violations with a margin of 0, 20 or 50%, so it was dropped. A rerun now starts with an incremental pass (R8).
+F2 took the targeted passes with the stock adjustment. Its first routing run took passes of 392, 266, 116 and 32 CPU s (15,347, 1,695, 173, 2 and 0 violations), and then two nets broke the antenna rule. The stock flow repairs them and routes again, and the full first pass over the routed logic left 28,929 violations. The second run ended clean after 14 minutes of CPU, one more net broke the rule, and the third run was stopped. The 20% antenna margin of F1 and F2 had no effect, since the repair after global routing found the same violations with a margin of 0, 20 or 50%, so it was dropped. A rerun now starts with an incremental pass (R8).
+
+F3 and its repeat print their CPU as `flow_cpu_seconds` (908 and 896 s). Their detailed routing took 437 and 425 CPU s: track assignment 20 s and passes of 203, 147, 16, 0 and 0 s in F3 (5,821, 109, 3, 1 and 0 violations), with the access points of global routing reused and no antenna violation after routing. The steps before routing took 1.1 to 1.5 times as long in F1 as in F3 (synthesis 53 against 35 CPU s, global placement 136 against 95), because F1 shared the machine with more runs, so a whole sign-off run may measure the flow above these figures.

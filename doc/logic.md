@@ -202,32 +202,33 @@ The constraints (`flow/rd_logic.sdc`) are listed below. Both clocks are ideal un
 |---|---|---|
 | `SYNTH_HDL_FRONTEND` | slang | Yosys's own reader stops on `rd_pkg.sv` |
 | `ABC_AREA` | 1 | Synthesis in half the time, with timing met |
-| `CORE_UTILIZATION`, `PLACE_DENSITY` | 55%, 0.65 | Global routing then fills at most 44% of any layer |
+| `CORE_UTILIZATION`, `PLACE_DENSITY` | 55%, 0.65 | Global routing then leaves every layer without overflow |
 | `CORNERS` | slow fast | Repair at both corners in one run |
 | `HOLD_SLACK_MARGIN`, `SETUP_SLACK_MARGIN` | 0.05 ns | Repair leaves some slack at both corners |
 | `CTS_CLUSTER_SIZE`, `CTS_BUF_DISTANCE` | 8, 100 µm | The kit's fanout limit of eight binds the clock tree too |
 | `MAKE_TRACKS` | 0.48 µm in x and 0.42 µm in y on Metal1 to Metal5 | The platform's tracks miss the cells' grid |
-| `FASTROUTE_TCL` | layer adjustment 0.3 | With the tracks above, routing took a third of the time |
-| Pin access | one access point a pin, before global and detailed routing | At the default, pin access alone took over ten CPU minutes |
+| `FASTROUTE_TCL` | layer adjustment 0.9, 0.5, 0 and 0 on Metal2 to Metal5 | Metal2 is left to pin access, so the first detailed routing pass leaves about 5,800 violations against 15,300, and Metal4 keeps its whole capacity for the vertical routes, which took long detours and failed setup when it was cut too |
+| Pin access | one access point a pin, before global routing, reused by detailed routing | At the default, pin access alone took over ten CPU minutes |
+| `PRE_DETAIL_ROUTE_TCL` | the stock first pass, then repair passes over the regions with violations only, to no violation | The stock schedule rips up and reroutes every net three times, about ten CPU minutes a pass at the stock adjustment |
 | `FILL_CELLS` | sg13g2_fill_1 and sg13g2_fill_2 | The kit's decap cells stay out of the fill |
 | `PWR_NETS_VOLTAGES` | none | No IR-drop analysis |
 | `POST_FINAL_REPORT_TCL` | worst slack of each path group at each corner | The flow's own reports give the worst over both corners only |
 
-The flow's results are given below (the flow bench of a sign-off run on commit 70060c2, with two threads). Slacks are after extraction, with propagated clocks and the 5% derate.
+The flow's results are given below, from `.venv/bin/python flow/run.py --dir build/flow --plot doc/plots/flow_layout.png` (the command of `make flow`) on commit 3a2853f, with two threads, outside sign-off. Slacks are after extraction, with propagated clocks and the 5% derate.
 
 | Figure | Value |
 |---|---|
-| Setup slack, slow | 0.083 ns |
-| Hold slack, slow | 0.241 ns |
-| Setup slack, fast | 0.371 ns |
-| Hold slack, fast | 0.105 ns |
+| Setup slack, slow | 0.139 ns |
+| Hold slack, slow | 0.243 ns |
+| Setup slack, fast | 0.394 ns |
+| Hold slack, fast | 0.100 ns |
 | Routing violations | 0 |
 | Antenna violations | 0 |
-| Cells, fill excluded | 36,769 |
+| Cells, fill excluded | 36,771 |
 | Cell area | 0.509 mm² |
 | Core area | 0.926 mm² |
 | Utilisation | 55.0% |
-| Clock skew, setup and hold | 0.241 and 0.363 ns |
-| CPU | 62.8 CPU minutes (`flow_cpu_seconds` 3,767), 34.5 minutes of wall time |
+| Clock skew, setup and hold | 0.245 and 0.360 ns |
+| CPU | 14.9 CPU minutes (`flow_cpu_seconds` 896), 8.9 minutes of wall time |
 
-Detailed routing takes about 80% of the CPU, at about nine CPU minutes an iteration over the 36,769 cells, so the flow costs about three times the 20 CPU minutes of the plan. The routed logic is shown in `doc/plots/flow_layout.png`. The flow's `make lvs` fails as installed and is not used.
+Detailed routing takes about half of the CPU. Its first pass leaves 5,821 violations, and repair passes over those regions remove them in four more passes. A run of the same settings on commit a8eba20 gave the same figures in 908 CPU s. Before these settings the flow took 62.8 CPU minutes (the flow bench of a sign-off run on commit 70060c2), against the plan's 20. The routed logic is shown in `doc/plots/flow_layout.png`. The flow's `make lvs` fails as installed and is not used.
