@@ -88,8 +88,8 @@ The block benches below ran at the corners named, from the schematic, except whe
 |---|---|---|
 | deskew (64 codes, slicer-pair load, 7 ps largest step) | largest step 11.6 / 18.6 / 7.3 ps, range 692 / 1117 / 431 ps, monotonic (smallest step 10.0 / 16.2 / 6.1 ps), DNL 0.091 / 0.084 / 0.104 LSB, rise minus fall at most 2.5 / 3.9 / 1.9 ps, at tt / slow / fast | `signoff run signoff/lane.toml` in the CI run of commit 9ca639a |
 | rx_offset (DQ preamp and rx_lc, untrimmed, 30 mismatch samples at tt, two-step DC sweep) | largest 7.96 mV on the extracted preamp with the present converter (CI run of commit 9ca639a; 8.0 mV in the CI run of commit 7c47551), 9.1 mV with the earlier converter (CI run of commit 914f470) and 8.9 mV on the preamp's schematic (CI run of commit 1607fe5); mean 0.9 mV and σ 3.9 mV of the signed offsets, read from the sample logs of the CI run of commit d37bc78, which ran the same circuits and seeds | `signoff run signoff/lane.toml` |
-| dqs_delay (gate ahead, tree and byte load behind) | 788 to 1427 ps, steps 38.1 to 47.1 ps at tt; 1097 to 1775 ps, steps 41.6 to 47.9 ps at slow; 581 to 1149 ps, steps 32.3 to 43.7 ps at fast | `benches/dqs_delay.sp` |
-| bias (5 ns supply ramp, real dqs_delay load, pd asserted 200 to 300 ns) | outputs settle to 1% in 18.4, 20.2 and 16.6 ns from the start of the ramp, and again 15.2, 17.1 and 13.4 ns after pd falls, at tt, slow and fast (29.1, 34.6 and 23.0 ns after pd before the latch was armed on release) | `benches/bias.sp` on commit 1fd14af |
+| dqs_delay (gate ahead, tree and byte load behind, threshold-referenced starve current, 5 ns supply ramp) | 788 to 1460 ps, steps 40.5 to 48.9 ps at tt; 1099 to 1901 ps, steps 50.0 to 58.1 ps at slow; 581 to 1159 ps, steps 32.8 to 44.6 ps at fast; strobe minus data at starve 8 and deskew 32 327, 281 and 339 ps | `benches/dqs_delay.sp` on commit d28e8fe |
+| bias (5 ns supply ramp, real dqs_delay load, pd asserted 200 to 300 ns) | receiver outputs settle to 1% in 18.1, 19.8 and 16.2 ns from the start of the ramp, the delay line's starve bias in 18.3, 22.8 and 15.0 ns, and the outputs again 14.8, 16.6 and 13.0 ns after pd falls, at tt, slow and fast; ib_delay 19.4, 16.2 and 22.2 µA | `benches/bias.sp` on commit d28e8fe |
 | slicer | clk to q 161 / 225 / 121 ps, smallest resolved input 0.45 / 7.9 / 0.22 mV, aperture 5.9 / 18.8 / 2.4 ps at tt / slow / fast | `benches/slicer.sp`, with an ideal clock edge; the block run's figures at the lane's clock edge are in section 1.1 |
 | gate closing at four phases after the postamble | two loads and two rck edges at every phase at tt, slow and fast | `benches/gate_close.sp` |
 | divider and demux, two BL16 bursts | two rck edges a burst, first word bits 0 to 7, no word error at tt, slow and the six crossed corners | `benches/divider_demux.sp` |
@@ -97,7 +97,7 @@ The block benches below ran at the corners named, from the schematic, except whe
 | data-path memory after an idle (preamp, rx_lc, deskew and slicers from the operating point, five copies of the path, the power-down case on the bias block released 22 ns before the first edge) | first rise after the idle within 0.7 ps of the rise after six zeros, and the first fall (ending a lone one) within 0.2 ps of the next fall after a lone one, from the preamp output to the slicer inputs, at codes 0, 31, 32 and 63; after the power-down 1.9 ps early and 1.4 ps early, the bias restarting; at code 32 a rise after a lone zero 1.5 ps early and a fall after a lone one 0.3 ps early, at slow (23.8 and 28.0 ps at the earlier run control) | `benches/data_memory.sp` at its converged control, slow, schematic preamp (`make converge` run of commit b47e821) |
 | deskew under PRBS7 at codes 0, 31, 32 and 63 | no crossing lost; spread of the crossings 5.9, 3.5, 4.1 and 12.7 ps at slow | `benches/deskew_prbs.sp` (commit dee8487) |
 
-The dqs_delay, slicer, dqs_gate, divider and demux, gate-closing and first-cycle benches were not part of the run-control study, so their timing figures carry the time-step error of their own controls (gear at its default truncation limit). The dqs_delay, bias, slicer and first-cycle runs were made while the resistive-load converter was in the lane, and gate_close at slow with the mirror-load converter that is in it now. The lone-bit converter bench (`benches/rx_lc_lone.sp`) and the crossed-corner runs are in `doc/crossed_corners.md`, and each design failure met so far is in `doc/design_notes.md`.
+The dqs_delay, slicer, dqs_gate, divider and demux, gate-closing and first-cycle benches were not part of the run-control study, so their timing figures carry the time-step error of their own controls (gear at its default truncation limit). The slicer and first-cycle runs were made while the resistive-load converter was in the lane, and gate_close at slow with the mirror-load converter that is in it now. The lone-bit converter bench (`benches/rx_lc_lone.sp`) and the crossed-corner runs are in `doc/crossed_corners.md`, and each design failure met so far is in `doc/design_notes.md`.
 
 The channel has 5.00 dB of insertion loss at 1 GHz in a 40 Ω reference and 2.85 mV of far-end crosstalk from each aggressor for a 0.36 V step with 40 Ω terminations (channel model, `insertion_loss` and `far_end_crosstalk` in `model/channel.py`). The plots in `doc/plots/` are the channel loss and crosstalk, the training trace of the logic bench, the drawn preamp and the routed logic, and four made from the CI run of commit 9ca639a, each caption naming its run: the preamp output eye of the tt lane (`benches/plot_eye.py` on the lane bench's run folder), the slicer-input eye of the slow lane beside the model's (`slow_eye.png`, `benches/plot_eye.py --slicer`, codes 8, 7 and 32, folded on the lane's own eye centre from `measure.eye_envelope()`, 360 ps as the lane bench reads it), and the model's eye and bathtub at tt from that run's checked tt block file at deskew 32 (`model/plots.py`).
 
