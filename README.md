@@ -94,8 +94,8 @@ The block benches below ran at the corners named, from the schematic, except whe
 | gate closing at four phases after the postamble | two loads and two rck edges at every phase at tt, slow and fast | `benches/gate_close.sp` |
 | divider and demux, two BL16 bursts | two rck edges a burst, first word bits 0 to 7, no word error at tt, slow and the six crossed corners | `benches/divider_demux.sp` |
 | first strobe cycles, DQS half at tt | clock pins 467, 481, 488 and 491 ps against 496 ps settled | `benches/strobe_start.py` |
-| data-path memory after an idle (preamp, rx_lc, deskew and slicers from the operating point, five copies of the path, the power-down case on the bias block released 22 ns before the first edge) | first rise after the idle within 0.7 ps of the rise after six zeros, and the first fall (ending a lone one) within 0.2 ps of the next fall after a lone one, from the preamp output to the slicer inputs, at codes 0, 31, 32 and 63; after the power-down 1.9 ps early and 1.4 ps early, the bias restarting; at code 32 a rise after a lone zero 1.5 ps early and a fall after a lone one 0.3 ps early, at slow (23.8 and 28.0 ps at the earlier run control) | `benches/data_memory.sp` at its converged control, slow, schematic preamp (`make converge` run of commit b47e821) |
-| deskew under PRBS7 at codes 0, 31, 32 and 63 | no crossing lost; spread of the crossings 5.9, 3.5, 4.1 and 12.7 ps at slow | `benches/deskew_prbs.sp` (commit dee8487) |
+| data-path memory after an idle (preamp, rx_lc, deskew and slicers, five copies of the path, every source ramped over 1 ns, the power-down case on the bias block released before the first edge) | every first edge after the idle within 0.7 ps of its settled one at codes 0, 31, 32 and 63; after the power-down 1.67 and 1.44 ps early, the bias restarting, at slow (246 CPU s). Before the converter's pull-up and the deskew's stage 16 were widened, the same figures from the operating point were within 0.7 ps and 1.9 and 1.4 ps early (`make converge` run of commit b47e821) | `benches/data_memory.sp` at its converged control, slow, schematic preamp, commit 60f0ec7 |
+| deskew under PRBS7 at codes 0, 31, 32 and 63 | no crossing lost; spread of the crossings 5.7, 4.7, 5.3 and 13.2 ps at slow (5.9, 3.5, 4.1 and 12.7 ps before stage 16 was widened, commit dee8487) | `benches/deskew_prbs.sp`, circuits of commit e259aac |
 
 The dqs_delay, slicer, dqs_gate, divider and demux, gate-closing and first-cycle benches were not part of the run-control study, so their timing figures carry the time-step error of their own controls (gear at its default truncation limit). The slicer and first-cycle runs were made while the resistive-load converter was in the lane, and gate_close at slow with the mirror-load converter that is in it now. The lone-bit converter bench (`benches/rx_lc_lone.sp`) and the crossed-corner runs are in `doc/crossed_corners.md`, and each design failure met so far is in `doc/design_notes.md`.
 
