@@ -17,14 +17,14 @@ Each block's shortest bench was run once, outside CI, at the corners below, whic
 
 ## 2 Results
 
-The results are listed below against the limit or design target named in the last column. Every failure is also listed in `signoff/pending` under `crossed_corners`. The data-path rows (rx_preamp, rx_lc, deskew, slicer, rx_offset) come from one `make crossed-data` run on commit 921a543 at all eight corners, schematic preamp. That commit has the converter with a 3 µm pull-up on out's inverter and the deskew whose stage 16 is twice as wide, and its slicer bench searches up to the full swing. The strobe-path rows come from the earlier `make crossed-strobe` run at the first six corners.
+The results are listed below against the limit or design target named in the last column. Every failure is also listed in `signoff/pending` under `crossed_corners`. The data-path rows (rx_preamp, rx_lc, deskew, slicer, rx_offset) come from one `make crossed-data` run on commit 921a543 at all eight corners, schematic preamp. That commit has the converter with a 3 µm pull-up on out's inverter and the deskew whose stage 16 is twice as wide, and its slicer bench searches up to the full swing. The strobe-path rows come from one `make crossed-strobe` run at all eight corners on commit 36449c9 (the dqs_delay runs on commit 2db4aa5, whose circuits are the same), with the threshold-referenced starve current and the dqs_delay bench started from a supply ramp.
 
 | Block | Bench | Corners passed | Failures | Against |
 |---|---|---|---|---|
-| bias | `benches/bias.sp` | fast_hot_low 14.3 ns, tt_wcs 18.9 ns, tt_bcs 17.2 ns, ff_wcs 18.1 ns | slow_cold 20.7 ns at 13.4 µA; ss_bcs outputs 16.6 ns but the delay line's bias 20.8 ns | settling within 20 ns of the ramp |
-| dqs_gate | `benches/dqs_gate.sp` | slow_cold, fast_hot_low, ff_wcs (closed peak at most 8.6 mV) | none; at slow_cold the first pulse after a late opening is 424 ps | no pulse passes a closed gate |
-| divider and demux | `benches/divider_demux.sp` | all six, no word error | none | two rck edges a burst, first word bits 0 to 7 |
-| dqs_delay | `benches/dqs_delay.sp` | ff_wcs (steps 39 to 55 ps, range 687 ps, strobe minus data 338 ps) | fast_hot_low range 433 ps with 24 to 30 ps steps; slow_cold finds no operating point | range at least 550 ps, steps at most 60 ps |
+| bias | `benches/bias.sp` | receiver outputs within 20 ns at all eight (19.6 ns at slow_cold); the delay line's starve bias at fast_hot_low 18.5 ns, tt_wcs 19.1 ns, tt_bcs 17.5 ns, ff_wcs 16.4 ns, tt_cold 17.7 ns and tt_hot 19.7 ns; ib_delay 15.9 to 21.7 µA | the delay line's starve bias settles in 21.5 ns at slow_cold and 20.7 ns at ss_bcs (and 22.8 ns at the locked slow corner) | settling within 20 ns of the ramp |
+| dqs_gate | `benches/dqs_gate.sp` | all eight (closed peak at most 15.0 mV at ss_bcs); the first pulse after a late opening is 421 ps at ss_bcs and 424 ps at slow_cold | none | no pulse passes a closed gate |
+| divider and demux | `benches/divider_demux.sp` | all eight, no word error | none | two rck edges a burst, first word bits 0 to 7 |
+| dqs_delay | `benches/dqs_delay.sp` | all eight: slow_cold steps 50.0 to 58.4 ps and range 803 ps, fast_hot_low 37.1 to 53.7 ps and 690 ps, tt_wcs 44.3 to 53.3 ps and 723 ps, tt_bcs 36.4 to 45.0 ps and 611 ps, ss_bcs 42.6 to 48.8 ps and 691 ps, ff_wcs 39.1 to 55.1 ps and 691 ps, tt_cold 41.4 to 47.9 ps and 660 ps, tt_hot 38.7 to 53.5 ps and 697 ps; strobe minus data at starve 8 and deskew 32 from 284 ps (slow_cold) to 400 ps (fast_hot_low) | none | range at least 550 ps, steps at most 60 ps |
 | deskew | `benches/deskew.sp` | all eight (largest step 18.6 ps at slow_cold, smallest range 533 ps at ff_wcs, DNL at most 0.091 LSB at ff_wcs, rise minus fall at most 4.9 ps at slow_cold) | none | the locked deskew rows, DNL 0.2 LSB and rise minus fall 10 ps |
 | rx_preamp | `benches/preamp_dc.sp` | slow_cold (gain 3.41), tt_wcs (3.24), tt_bcs (3.09), ff_wcs (3.01), tt_cold (3.19) | fast_hot_low gain 2.64 with the input device 93 mV out of saturation; ss_bcs gain 2.69; tt_hot gain 2.97 with the input device 54 mV out of saturation | gain of at least 3 |
 | rx_lc and deskew | `benches/rx_lc_lone.sp` | ff_wcs (8 ps lost after the preamp), tt_cold (13 ps), tt_wcs (14 ps), slow_cold (17 ps), tt_bcs (17 ps), fast_hot_low (18 ps), tt_hot (24 ps) | ss_bcs: the lone one leaves the preamp 312 ps wide, the converter takes it to 288 ps and the deskew to 224 ps at the slicer input (87 ps lost) | about 30 ps of width lost |
@@ -33,4 +33,8 @@ The results are listed below against the limit or design target named in the las
 
 The lone width is lost at ss_bcs in the deskew, which drops pulses under about 265 ps at slow and code 32, and the lone one at ss_bcs reaches it only 288 ps wide. Where the lone one passes, the lone zero now loses more width than the lone one. The raised threshold of out's inverter puts 0.8 to 2.4 mV of systematic offset into the rx_offset row, which read 0 mV with the earlier converter. The design notes (Receivers) give the attempts and their figures.
 
-Not run: dqs_delay and dqs_gate at tt_wcs, tt_bcs and ss_bcs, and pad_dqs alone at any crossed corner.
+With the constant-gm starve current the dqs_delay range was 433 ps at fast_hot_low, and the bench found no operating point at slow_cold (design notes, section 4). The threshold-referenced current spreads by 1.40 over the locked and crossed corners (15.9 µA at fast_hot_low to 22.2 µA at fast), where the constant-gm one spread by 2.2 (13.4 µA at slow_cold to 29.8 µA at fast_hot_low).
+
+Every block run of the model (strobe path, strobe codes, both deskew code runs, data path, preamp and slicer) starts at all eight corners: `make crossed-starts` runs each to 40 ns, through the supply ramp, the bias settling and the first edges, and each got there (commit 36449c9). The block runs at tt_cold ran whole in the drift run (README, section 1.9).
+
+Not run: pad_dqs alone at any crossed corner.

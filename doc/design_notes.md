@@ -14,7 +14,7 @@ Each entry records a design failure met while building the lane, with its cause 
 | The first start-up latch drew 62 µA in power-down | The kickb clamp fought its own inverter | The inverter's pull-up is gated by pd. The core draws 0.005 µA in power-down |
 | The start-up latch came up disarmed | kickb rose with the supply ramp | 13.5 fF of cap_cmim on kick and kickb |
 | The delay line's starve bias (pbias) settled 62 ns after the ramp | Thirty starve gates (about 0.9 pF) hung on a 20 µA diode | The reference is copied into a 40 µA sink diode and a 120 µA source diode in dqs_delay. pbias settles in 15.6 ns at tt and 21.3 ns at slow from the start of the ramp (16.3 ns after its end) |
-| At slow_cold the bias settles in 20.7 ns, and at ss_bcs the delay line's bias takes 20.8 ns, against 20 ns (`benches/bias.sp`, crossed corners) | The constant-gm core runs at 13.4 µA at slow_cold, so the mirror nodes charge slowly | Open. The block runs check that the receivers' bias pins are still before the first burst (30 ns) |
+| At slow_cold the bias settles in 20.7 ns, and at ss_bcs the delay line's bias takes 20.8 ns, against 20 ns (`benches/bias.sp`, crossed corners) | The constant-gm core runs at 13.4 µA at slow_cold, so the mirror nodes charge slowly | Open. The block runs check that the receivers' bias pins are still before the first burst (30 ns). With the threshold-referenced starve current the receivers' outputs settle in 19.6 ns at slow_cold, but the delay line's starve bias takes 21.5 ns there, 20.7 ns at ss_bcs and 22.8 ns at slow, because its current is lowest at slow (16.2 µA) and its diodes charge 96 fF each (`benches/bias.sp`, commits 36449c9 and d28e8fe). Still open |
 | The starve reference follows the constant-gm core, which rises 48% from -20 to 105 °C, while a starved cell's delay at constant current falls about 12% (section 4) | A constant-gm copy tracks neither the CMOS data path nor the starved cells | ib_delay is a threshold-referenced current, the Vgs of a weak-inversion NMOS (xmt1, gm/ID 16) across 36.5 kΩ of rppd with a follower closing the loop, and a trickle from pgate rules out its zero-current state. It gives 20.9, 19.4 and 16.6 µA at -20, 27 and 105 °C at tt, and 15.9 to 22.2 µA over the other corners (operating point) and settles in 8.8 to 12.4 ns at the crossed corners, inside the time of the constant-gm outputs (`benches/bias.sp`) |
 | After pd was released the outputs took 29.1, 34.6 and 23.0 ns to come within 1% at tt, slow and fast (`benches/bias.sp`, commit a170338) | The latch came out of power-down disarmed. pd falling turned xms_invq on at the same moment as it released kick, so kickb rose and turned xms_hold off before kick was lifted, and the pd edge pulled kick to -0.18 V through the gates on it. The core was restarted only by the 0.2 µA pull-up | For about a nanosecond after pd falls, two series PMOS (gated by pd and by a copy of pd delayed on its fall through a slow inverter and 13.5 fF) pull kick up hard, so the latch is armed and the coupled edge is swamped. Restart 15.2, 17.1 and 13.4 ns at tt, slow and fast. The ramp start at slow went from 13.9 to 20.2 ns, within the 30 ns the block runs allow |
 
