@@ -22,6 +22,7 @@ def shifted(shift_v):
 
 
 def figures(tmp_path, text, capsys):
+    tmp_path.mkdir(parents=True, exist_ok=True)
     deck = tmp_path / "rx_offset.sp"
     deck.write_text(text)
     spice.main([str(deck), "--corner", "tt", "--dir", str(tmp_path / "run")])
@@ -31,9 +32,12 @@ def figures(tmp_path, text, capsys):
 
 @pytest.mark.parametrize("shift_mv", [10, -6])
 def test_a_known_shift_reads_as_offset_with_its_sign(tmp_path, capsys, shift_mv):
-    found = figures(tmp_path, shifted(shift_mv / 1000), capsys)
-    assert found["offset_signed_mv"] == pytest.approx(-shift_mv, abs=0.5)
-    assert found["offset_mv"] == pytest.approx(abs(shift_mv), abs=0.5)
+    # The converter's own offset at tt (about 1 mV) is read first and taken off.
+    own = figures(tmp_path / "own", shifted(0.0), capsys)["offset_signed_mv"]
+    found = figures(tmp_path / "shifted", shifted(shift_mv / 1000), capsys)
+    assert abs(own) < 3.0
+    assert found["offset_signed_mv"] - own == pytest.approx(-shift_mv, abs=0.5)
+    assert found["offset_mv"] == pytest.approx(abs(found["offset_signed_mv"]), abs=1e-6)
 
 
 def test_an_output_that_never_crosses_fails(tmp_path, capsys):
