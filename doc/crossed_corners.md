@@ -35,6 +35,6 @@ The lone width is lost at ss_bcs in the deskew, which drops pulses under about 2
 
 With the constant-gm starve current the dqs_delay range was 433 ps at fast_hot_low, and the bench found no operating point at slow_cold (design notes, section 4). The threshold-referenced current spreads by 1.40 over the locked and crossed corners (15.9 µA at fast_hot_low to 22.2 µA at fast), where the constant-gm one spread by 2.2 (13.4 µA at slow_cold to 29.8 µA at fast_hot_low).
 
-Every block run of the model (strobe path, strobe codes, both deskew code runs, data path, preamp and slicer) starts at all eight corners: `make crossed-starts` runs each to 40 ns, through the supply ramp, the bias settling and the first edges, and each got there (commit 36449c9). The block runs at tt_cold ran whole in the drift run (README, section 1.9).
+Every block run of the model (strobe path, strobe codes, both deskew code runs, data path, preamp and slicer) starts at all eight corners: `make crossed-starts` runs each to 40 ns, through the supply ramp, the bias settling and the first edges, and each got there (commit 211c31a, 335 to 393 CPU s a corner). The block runs at tt_cold ran whole in the drift run (README, section 1.9).
 
 Not run: pad_dqs alone at any crossed corner.
