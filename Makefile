@@ -121,8 +121,8 @@ plots: $(PYTHON)
 # tt model margin above 0.25 UI on its tighter side (README, section 1.2).
 
 DRIFT_CORNERS  := tt_cold tt tt_hot
-DRIFT_CODES    ?= 6,6,32
-DRIFT_SLACK_PS ?= 19
+DRIFT_CODES    ?= 5,7,31
+DRIFT_SLACK_PS ?= 22.5
 
 drift: $(PYTHON) $(EXTRACTED)
 	mkdir -p $(RUNS)

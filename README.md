@@ -17,7 +17,7 @@ The read logic (`rtl/`) trains the byte itself: it places the strobe gate on the
 
 Every figure below comes from the schematic, from the extracted DQ preamp (the one drawn block) in the schematic lane, or from the model, and names the run that made it. Only SIGNOFF PASS from `signoff run` is signed off, and every row that is not met stands in `signoff/pending`.
 
-The figures of sections 1.1, 1.2, 1.7 and 1.8 come from `.ci/run` on a clean clone of commit 9ca639a, on eight cores: 58.4 minutes of wall time and 278 CPU minutes (user 16,550 s, system 156 s), the tests included. The spec check of `signoff run signoff/lane.toml` took 46.2 minutes of that, its faults 45 s and the preamp's analog configuration about a minute. `signoff run signoff/lane.toml` ended SIGNOFF OPEN with 20 of 24 rows met and every failure on the pending list. Every bench of `signoff/lane.toml` simulates the extracted DQ preamp there, and the other blocks from their schematics, and every timing deck runs at the converged control of section 1.6. Both planted faults were caught (`logic_gray_pointer_lag` by the nominal training test, `rx_lc_mirror_width_decimal` by rx_offset), and `signoff run signoff/rx_preamp.toml` ended SIGNOFF PASS, its layout fault caught by LVS.
+The figures of sections 1.1 and 1.2 come from `.ci/run` on a clean clone of commit e48d3a0, on eight cores: 30.1 minutes of wall time, the tests included (the run's total CPU was not recorded; its benches print their own, below). The spec check of `signoff run signoff/lane.toml` took 22.3 minutes of that and its faults 31 s. `signoff run signoff/lane.toml` ended SIGNOFF OPEN with 20 of 24 rows met and every failure on the pending list. Every bench of `signoff/lane.toml` simulates the extracted DQ preamp there, and the other blocks from their schematics, and every timing deck runs at the converged control of section 1.6. Both planted faults were caught (`logic_gray_pointer_lag` by the nominal training test, `rx_lc_mirror_width_decimal` by rx_offset), and `signoff run signoff/rx_preamp.toml` ended SIGNOFF PASS, its layout fault caught by LVS. Sections 1.7 and 1.8 and the rows that name it come from the earlier CI run of commit 9ca639a, made with the constant-gm starve current.
 
 The lane and the model find the slicer-input eye with one function, `measure.eye_envelope()`. Each crossing is tied to the transition the driver sent, the eye is the envelope of those crossings over the whole burst, and the first rise after the idle is printed apart. Every margin is the worst over every bit of the burst, the first strobe cycles included, with the settled cycles and the first four printed beside it.
 
@@ -28,28 +28,28 @@ The lane bench (`benches/lane.py`) runs the block runs at each corner, builds th
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
 | PRBS7 bit errors, bits compared (extracted preamp) | 0 of 128 | 0 of 128 | 0 of 128 | 0 errors, at least 127 bits |
-| Codes trained on the model (starve, dcd, deskew) | 6, 6, 32 | 8, 7, 32 | 5, 7, 30 | |
+| Codes trained on the model (starve, dcd, deskew) | 5, 7, 31 | 7, 7, 35 | 5, 7, 31 | |
 | Differential eye at the DQ preamp output (extracted preamp) | 545.7 mV | 412.3 mV | 566.9 mV | at least 120 mV at slow, extracted |
-| Preamp eye, model against transistors | 0.1% | 3.3% | 1.8% | at most 20% |
-| Rising-edge strobe position against the slicer-input eye centre, transistors and model | -46.4, -39.4 ps | -78.6, -69.2 ps | -28.6, -25.2 ps | |
-| Falling-edge strobe position, transistors and model | -53.0, -47.6 ps | -70.9, -63.2 ps | -31.1, -29.4 ps | |
-| Strobe position, model against transistors (worse edge) | 7.0 ps | 9.4 ps | 3.4 ps | at most 15 ps |
-| Slicer-input eye width over the whole burst, transistors and model | 418, 449 ps | 360, 397 ps | 431, 464 ps | design target at least 360 ps |
-| First rise after the idle against the mean of the other rises, transistors and model | 32, 11 ps | 50, 27 ps | 31, 6 ps | |
-| First four rising edges at the clock pins against the settled ones | 9.5, 7.1, 4.7, 3.6 ps | 33.4, 8.5, 5.6, 4.0 ps | 5.7, 7.3, 4.8, 3.5 ps | design target within 15 ps |
-| First four falling edges at the clock pins against the settled ones | -17.6, -10.1, -5.8, -3.7 ps | -26.9, -15.5, -9.3, -6.2 ps | -16.8, -8.6, -4.4, -2.9 ps | design target within 15 ps |
-| Clock-pin 20 to 80% time, rise and fall, lane | 73.0, 59.8 ps | 98.4, 83.4 ps | 54.5, 46.4 ps | |
-| The same in the slicer block run, against the lane | 73.5, 60.2 ps (+0.6, +0.6%) | 98.9, 83.8 ps (+0.6, +0.5%) | 54.4, 46.6 ps (-0.2, +0.6%) | within 10% |
-| Slicer sampling offset, aperture and input slope (block runs) | 44.4 ps, 59.2 ps, 28.2 mV/ps | 57.0 ps, 93.9 ps, 18.2 mV/ps | 31.6 ps, 55.5 ps, 40.7 mV/ps | |
-| Separable strobe table against the check run at the trained codes | 1.3 ps | 0.7 ps | 1.0 ps | |
-| Data memory terms spread from code 32 against a run at the trained code (run shifts, first rise) | no run, trained at code 32 | no run, trained at code 32 | 0.7, 1.1 ps (code 30) | |
-| Strobe minus data at starve 8 and deskew 32 (block runs) | 300 ps | 174 ps | 333 ps | design target 250 ± 100 ps |
-| Starve steps and range in the strobe table (block runs) | 39.1 to 46.5 ps, 643 ps | 42.1 to 48.3 ps, 681 ps | 36.7 to 40.4 ps, 574 ps | steps at most 60 ps, range at least 550 ps |
-| 1e-12 margins of the zero-skew byte, early and late, every bit (model) | 0.291, 0.313 UI | 0.184, 0.205 UI | 0.324, 0.328 UI | |
-| Energy per bit, DQS path at one eighth (extracted preamp) | 1.26 pJ | 1.11 pJ | 1.49 pJ | at most 4 pJ at tt (3 pJ stretch) |
-| CPU seconds of the block runs, the check runs, the lane deck and the whole bench | 992, 53, 1136, 2195 | 1016, 55, 1101, 2185 | 1028, 225, 1138, 2405 | |
+| Preamp eye, model against transistors | 0.1% | 3.4% | 1.8% | at most 20% |
+| Rising-edge strobe position against the slicer-input eye centre, transistors and model | -57.6, -50.3 ps | -99.5, -84.9 ps | -24.9, -21.9 ps | |
+| Falling-edge strobe position, transistors and model | -44.9, -39.4 ps | -74.7, -62.6 ps | -20.0, -18.2 ps | |
+| Strobe position, model against transistors (worse edge) | 7.3 ps | 14.6 ps | 2.9 ps | at most 15 ps |
+| Slicer-input eye width over the whole burst, transistors and model | 427, 457 ps | 379, 412 ps | 437, 468 ps | design target at least 360 ps |
+| First rise after the idle against the mean of the other rises, transistors and model | 32, 11 ps | 50, 25 ps | 30, 6 ps | |
+| First four rising edges at the clock pins against the settled ones (CI run of commit 9ca639a) | 9.5, 7.1, 4.7, 3.6 ps | 33.4, 8.5, 5.6, 4.0 ps | 5.7, 7.3, 4.8, 3.5 ps | design target within 15 ps |
+| First four falling edges at the clock pins against the settled ones (CI run of commit 9ca639a) | -17.6, -10.1, -5.8, -3.7 ps | -26.9, -15.5, -9.3, -6.2 ps | -16.8, -8.6, -4.4, -2.9 ps | design target within 15 ps |
+| Clock-pin 20 to 80% time, rise and fall, lane (CI run of commit 9ca639a) | 73.0, 59.8 ps | 98.4, 83.4 ps | 54.5, 46.4 ps | |
+| The same in the slicer block run | 73.5, 60.2 ps | 98.9, 83.8 ps | 54.4, 46.6 ps | within 10% of the lane's |
+| Slicer sampling offset, aperture and input slope (block runs) | 44.4 ps, 59.2 ps, 34.7 mV/ps | 57.0 ps, 93.9 ps, 21.6 mV/ps | 31.6 ps, 55.5 ps, 50.9 mV/ps | |
+| Separable strobe table against the check run at the trained codes | 2.0 ps | 7.1 ps | 1.1 ps | |
+| Data memory terms spread from code 32 against a run at the trained code (run shifts, first rise) | 0.1, 0.04 ps (code 31) | 7.4, 2.7 ps (code 35) | 0.7, 0.5 ps (code 31) | |
+| Strobe minus data at starve 8 and deskew 32 (block runs) | 334 ps | 271 ps | 349 ps | design target 250 ± 100 ps |
+| Starve steps and range in the strobe table (block runs) | 40.7 to 48.3 ps, 675 ps | 47.9 to 57.6 ps, 804 ps | 37.4 to 41.0 ps, 584 ps | steps at most 60 ps, range at least 550 ps |
+| 1e-12 margins of the zero-skew byte, early and late, every bit (model) | 0.309, 0.332 UI | 0.178, 0.230 UI | 0.338, 0.329 UI | |
+| Energy per bit, DQS path at one eighth (extracted preamp) | 1.28 pJ | 1.14 pJ | 1.52 pJ | at most 4 pJ at tt (3 pJ stretch) |
+| CPU seconds of the block runs, the check runs, the lane deck and the whole bench | 578, 144, 677, 1410 | 589, 138, 688, 1426 | 589, 143, 722, 1464 | |
 
-The strobe positions are negative because training centres the slicer's sampling instant, which now comes 32 to 57 ps after the clock crossing. The slicer block run clocks its slicers through a copy of the tree with the byte's clock load, and its clock-pin edge agrees with the lane's within 0.6%. That edge is two to three times as long as the ideal edge of the earlier slicer run, so the sampling offset grew by up to 12 ps at slow and the aperture, taken where a data edge stretches the decision by 10%, from 5.9, 18.8 and 2.4 ps to 59, 94 and 55 ps. The first rising edge at the clock pins still comes 33 ps from its settled position at slow, against the 15 ps design target, and strobe minus data at slow is 174 ps, 24 ps inside the lower edge of its 250 ± 100 ps design target.
+The strobe positions are negative because training centres the slicer's sampling instant, which comes 32 to 57 ps after the clock crossing. The slicer block run clocks its slicers through a copy of the tree with the byte's clock load, and its clock-pin edge agreed with the lane's within 0.6% in the CI run of commit 9ca639a. At slow that edge makes the aperture 94 ps, which costs the margins about 47 ps each side. With the threshold-referenced starve current strobe minus data at mid codes is 334, 271 and 349 ps, inside its 250 ± 100 ps design target at every corner (174 ps at slow with the constant-gm current), and the model's strobe position at slow is 14.6 ps from the lane's, against its 15 ps limit.
 
 ### 1.2 Model Bench
 
@@ -57,14 +57,13 @@ The model bench (`benches/lane.py --mode model`, `make model`) runs the same blo
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| 1e-12 margin before and after the trained point, every bit of the burst (model) | 0.288, 0.310 UI | 0.164, 0.188 UI | 0.311, 0.317 UI | at least 0.25 UI (pending for slow) |
-| The same over the settled cycles (model) | 0.328, 0.319 UI | 0.202, 0.237 UI | 0.351, 0.324 UI | |
-| Training time, worst case | 756 | 699 | 1,416 word clocks | at most 2,048 |
-| Cases that did not train, worst centring error | 2, 10.5 ps | 7, 15.0 ps | 0, 7.1 ps | 0 (pending) |
-| dcd codes trained (smallest, largest) | 6, 7 | 7, 7 | 7, 7 | |
-| CPU seconds of the block runs, the check runs and the whole bench | 968, 239, 1227 | 985, 223, 1229 | 920, 252, 1200 | |
+| 1e-12 margin before and after the trained point, every bit of the burst (model) | 0.295, 0.307 UI | 0.169, 0.189 UI | 0.236, -0.198 UI | at least 0.25 UI (pending) |
+| Training time, worst case | 1,061 | 699 | 1,441 word clocks | at most 2,048 |
+| Cases that did not train, worst centring error | 1, 11.9 ps | 6, 13.6 ps | 1, 260 ps (fail flag) | 0 (pending) |
+| dcd codes trained (smallest, largest) | 5, 7 | 5, 7 | 4, 7 | |
+| CPU seconds of the block runs, the check runs and the whole bench | 576, 148, 740 | 591, 143, 749 | 568, 42, 625 | |
 
-The margins now meet 0.25 UI at tt and fast, and miss at slow on the settled cycles as well as the first four. At slow the aperture costs 47 ps each side, and the first cycles after the static preamble 0.04 UI more. At slow the deskew step is 18.6 ps, so a bit can end up to 9.3 ps from its window centre on quantization alone, and seven of the nine sets end 11.6 to 15.0 ps off.
+The margins meet 0.25 UI at tt and miss at slow, and at fast one of the nine sets fails. At slow the aperture costs 47 ps each side and the first cycles after the static preamble about 0.04 UI more, and with a 19.0 ps deskew step six of the nine sets end 10.5 to 13.6 ps from their window centres (one_early, zero and the four random sets); at tt one_early ends 11.9 ps off. At fast the set with one bit 150 ps late and seven 150 ps early ends with the fail flag and error 9 (DeskewShift), so its codes stay at mid and its late margin is -0.198 UI; the other eight sets give 0.323 to 0.337 UI early and 0.317 to 0.333 UI late. Every window of that set is cut at the deskew's ends at the trained starve code, because at fast the eye is 398 ps wide against 430 ps of deskew range, and the early bits show both edges only at starve 1 and the late bit only at starve 9, where the partial sweeps do not look (design notes, section 6). The same set trained at fast in the CI run of commit 9ca639a, when strobe minus data at fast was 16 ps smaller.
 
 ### 1.3 Logic
 
@@ -182,14 +181,15 @@ The whole run keeps to 300 CPU minutes, and the converged slow lane deck to 18.3
 
 ### 1.9 Drift after Training
 
-The delay line's starve current is threshold-referenced, so that strobe minus data holds over temperature. `make drift` runs the block runs at tt and 1.2 V at -20, 27 and 105 °C (corners tt_cold, tt and tt_hot) and reads strobe minus data from their block files at the mid codes and at given codes (`model/drift.py`), here those the tt lane trained to in the CI run of commit 9ca639a. The table gives the figures of the `make drift` run on commit 36449c9 (extracted preamp, schematic otherwise), which took 1,584 CPU s of block runs.
+The delay line's starve current is threshold-referenced, so that strobe minus data holds over temperature. `make drift` runs the block runs at tt and 1.2 V at -20, 27 and 105 °C (corners tt_cold, tt and tt_hot) and reads strobe minus data from their block files at the mid codes and at given codes (`model/drift.py`), those the tt lane trains to. The table gives the figures of the `make drift` run on commit 36449c9 (extracted preamp, schematic otherwise), which took 1,584 CPU s of block runs. Its codes 6, 6 and 32 are those of the CI run of commit 9ca639a, and the row at 5, 7 and 31, the codes of the CI run of commit e48d3a0, was read from the same block files by `python -m model.drift`.
 
 | Codes (starve, dcd, deskew) | -20 °C | 27 °C | 105 °C | Drift | Steepest |
 |---|---|---|---|---|---|
 | 8, 4, 32 | 338.7 ps | 336.1 ps | 340.2 ps | 1.4 ps | 0.057 ps/°C |
 | 6, 6, 32 | 250.9 ps | 247.4 ps | 247.0 ps | -3.9 ps | 0.074 ps/°C |
+| 5, 7, 31 | 218.9 ps | 214.7 ps | 212.3 ps | -6.6 ps | 0.090 ps/°C |
 
-At the steepest slope the strobe moves by the 19 ps that the tt margin holds above 0.25 UI (model bench, section 1.2) only over 257 °C, so a byte trained at any temperature of the range keeps its margin over the whole range, and drift alone never calls for training again. With the constant-gm starve current the same block runs gave 270 ps at 27 °C and 181 ps at 105 °C (89 ps), and `benches/dqs_delay.sp` 363, 291 and 214 ps at the three temperatures (design notes, section 4).
+At the steepest slope the strobe moves by the 22.5 ps that the tt margin holds above 0.25 UI (0.295 UI, model bench, section 1.2) only over 250 °C, so a byte trained at any temperature of the range keeps its margin over the whole range, and drift alone never calls for training again. With the constant-gm starve current the same block runs gave 270 ps at 27 °C and 181 ps at 105 °C (89 ps), and `benches/dqs_delay.sp` 363, 291 and 214 ps at the three temperatures (design notes, section 4).
 
 ## 2 Set-up
 
