@@ -77,7 +77,7 @@ The logic bench (`benches/logic/run.py`, cocotb in Icarus around the capture mod
 
 The two misses stay in the bench and on the pending list. At tt `phase_6000` ends one bit 14.7 ps off, because at its window's edge codes only the first falling edge of the burst lies outside the eye, so such a burst reads right about half the time and an edge code passes every probe. On the slow trial file `mixed_b` ends 10.7 ps off, because an 18.4 ps deskew step cannot place every bit within 10 ps. The training sequencer is split by step, one state machine a module, and each reduction over the eight bits has its own state, so every code of the earlier 33 cases is unchanged and training takes up to 40 word clocks longer. `rst_ni` is synchronised on the word clock and joins the gate-derived write reset of the rck domain. The RTL is lint-clean in Verilator and synthesises in Yosys with no latch (28,751 cells, 3,699 flops). Its ports, registers and constraints are in `doc/logic.md`, and the training trace is `doc/plots/training_trace.png`.
 
-The stock OpenROAD flow (`flow/run.py`, `make flow`, and the `flow` bench of the sign-off run) takes the logic from the slang front end to detailed routing on the kit's cells, repairing and timing the slow and fast corners with a 5% derate. Global routing leaves Metal2 mostly to pin access, and detailed routing runs the stock first pass and then repair passes over the regions with violations only, in place of the stock schedule's two further passes over every net. Run with `.venv/bin/python flow/run.py --dir build/flow --plot doc/plots/flow_layout.png` (the command of `make flow`) on commit 3a2853f, with two threads and outside sign-off, it met every flow row: setup slack 0.139 ns and hold slack 0.243 ns at slow, 0.394 and 0.100 ns at fast, no routing or antenna violation. The layout holds 36,771 cells (fill excluded) with 0.509 mm² of cell area in a 0.926 mm² core, 55.0% utilisation, and the clock skew is 0.245 ns for setup and 0.360 ns for hold. The flow took 14.9 CPU minutes (`flow_cpu_seconds` 896) and 8.9 minutes of wall time, about half of the CPU in detailed routing, against the plan's 20 CPU minutes and 62.8 before (the flow bench of a sign-off run on commit 70060c2). A second run of the same settings on commit a8eba20 gave the same figures in 908 CPU s. The CPU of the same steps varies with the machine's load (up to 1.5 times in the trials), and the flow has not yet been timed inside a whole sign-off run. In that sign-off run on commit 70060c2 the logic bench's 34 cases kept their two failed checks, the reset test found no unknown output, and the planted Gray-pointer fault was caught. The routed logic is `doc/plots/flow_layout.png`, from the run above.
+The stock OpenROAD flow (`flow/run.py`, `make flow`, and the `flow` bench of the sign-off run) takes the logic from the slang front end to detailed routing on the kit's cells, repairing and timing the slow and fast corners with a 5% derate. Global routing leaves Metal2 mostly to pin access, and detailed routing runs the stock first pass and then repair passes over the regions with violations only, in place of the stock schedule's two further passes over every net. Run with `.venv/bin/python flow/run.py --dir build/flow --plot doc/plots/flow_layout.png` (the command of `make flow`) on commit 3a2853f, with two threads and outside sign-off, it met every flow row: setup slack 0.139 ns and hold slack 0.243 ns at slow, 0.394 and 0.100 ns at fast, no routing or antenna violation. The layout holds 36,771 cells (fill excluded) with 0.509 mm² of cell area in a 0.926 mm² core, 55.0% utilisation, and the clock skew is 0.245 ns for setup and 0.360 ns for hold. The flow took 14.9 CPU minutes (`flow_cpu_seconds` 896) and 8.9 minutes of wall time, about half of the CPU in detailed routing, against the plan's 20 CPU minutes and 62.8 before (the flow bench of a sign-off run on commit 70060c2). A second run of the same settings on commit a8eba20 gave the same figures in 908 CPU s. The CPU of the same steps varies with the machine's load (up to 1.5 times in the trials). Inside the sign-off run of the CI run of commit e48d3a0 the flow bench took 911 CPU s (15.2 minutes) and gave the same six figures. In that sign-off run on commit 70060c2 the logic bench's 34 cases kept their two failed checks, the reset test found no unknown output, and the planted Gray-pointer fault was caught. The routed logic is `doc/plots/flow_layout.png`, from the run above.
 
 ### 1.4 Block Benches
 
