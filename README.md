@@ -17,7 +17,7 @@ The read logic (`rtl/`) trains the byte itself: it places the strobe gate on the
 
 Every figure below comes from the schematic, from the extracted DQ preamp (the one drawn block) in the schematic lane, or from the model, and names the run that made it. Only SIGNOFF PASS from `signoff run` is signed off, and every row that is not met stands in `signoff/pending`.
 
-The figures of sections 1.1 and 1.2 come from `.ci/run` on a clean clone of commit e48d3a0, on eight cores: 30.1 minutes of wall time, the tests included (the run's total CPU was not recorded; its benches print their own, below). The spec check of `signoff run signoff/lane.toml` took 22.3 minutes of that and its faults 31 s. `signoff run signoff/lane.toml` ended SIGNOFF OPEN with 20 of 24 rows met and every failure on the pending list. Every bench of `signoff/lane.toml` simulates the extracted DQ preamp there, and the other blocks from their schematics, and every timing deck runs at the converged control of section 1.6. Both planted faults were caught (`logic_gray_pointer_lag` by the nominal training test, `rx_lc_mirror_width_decimal` by rx_offset), and `signoff run signoff/rx_preamp.toml` ended SIGNOFF PASS, its layout fault caught by LVS. Sections 1.7 and 1.8 and the rows that name it come from the earlier CI run of commit 9ca639a, made with the constant-gm starve current.
+The figures of sections 1.1 and 1.2 come from `.ci/run` on a clean clone of commit e48d3a0, on eight cores: 30.1 minutes of wall time, the tests included (the run's total CPU was not recorded; its benches print their own, below). The spec check of `signoff run signoff/lane.toml` took 22.3 minutes of that and its faults 31 s. `signoff run signoff/lane.toml` ended SIGNOFF OPEN with 20 of 24 rows met and every failure on the pending list. Every bench of `signoff/lane.toml` simulates the extracted DQ preamp there, and the other blocks from their schematics, and every timing deck runs at the converged control of section 1.6. Both planted faults were caught (`logic_gray_pointer_lag` by the nominal training test, `rx_lc_mirror_width_decimal` by rx_offset), and `signoff run signoff/rx_preamp.toml` ended SIGNOFF PASS, its layout fault caught by LVS. Section 1.7 and the rows that name it come from the earlier CI run of commit 9ca639a, made with the constant-gm starve current, and section 1.8 from the CI run of commit 1cb43e8, which gave the same figures as that of commit e48d3a0.
 
 The lane and the model find the slicer-input eye with one function, `measure.eye_envelope()`. Each crossing is tied to the transition the driver sent, the eye is the envelope of those crossings over the whole burst, and the first rise after the idle is printed apart. Every margin is the worst over every bit of the burst, the first strobe cycles included, with the settled cycles and the first four printed beside it.
 
@@ -164,20 +164,20 @@ The strobe path agrees within 1.1 ps at every node and corner. Every data segmen
 
 ### 1.8 CPU
 
-The table sets each bench's CPU from the CI run of commit 9ca639a beside the plan's table. The lane and model benches and the flow print their own CPU seconds. The deskew bench is a deck that signoff runs, and this ngspice build reports wall time for `rusage`, so its line is priced from the run-control study (254 CPU s at slow).
+The table sets each bench's CPU from the CI run of commit 1cb43e8 beside the plan's table. The lane and model benches and the flow print their own CPU seconds, and the whole run was timed with `/usr/bin/time -v` (user 8,924 s and system 104 s, 29.8 minutes of wall time on eight cores). The deskew bench is a deck that signoff runs, and this ngspice build reports wall time for `rusage`, so its line is priced from the run-control study (254 CPU s at slow).
 
 | Item | Measured, CPU minutes | Plan |
 |---|---|---|
-| lane, three corners (block runs 16.5 to 17.1, check runs 0.9 to 3.8, training under 0.1, lane deck 18.3 to 19.0 a corner) | 113.1 | 110 (block runs 10, check runs 2, lane deck 25 at slow, a corner) |
-| model, three corners (block runs 15.3 to 16.4, check runs 3.7 to 4.2 a corner) | 60.9 | 42 |
+| lane, three corners (block runs 10.2 to 10.6, check runs 2.2, training under 0.1, lane deck 11.1 to 11.4 a corner) | 72.5 | 110 (block runs 10, check runs 2, lane deck 25 at slow, a corner) |
+| model, three corners (block runs 9.6 to 10.5, check runs 0.6 to 2.4 a corner) | 36.5 | 42 |
 | model under its circuit fault | not built | 42 |
 | deskew (priced at about 4 a corner), rx_offset and their fault | about 15 | 20 |
-| logic bench (38 s) and its fault | about 1 | 6 |
-| flow (14.9 in `.venv/bin/python flow/run.py` on commit 3a2853f, outside CI) | 58.8 | 20 |
-| tests, the preamp's analog configuration and set-up (the remainder of the whole run) | about 29 | 16 |
-| Whole `.ci/run` | 278 | 300 |
+| logic bench (25 s) and its fault | about 1 | 6 |
+| flow | 15.1 | 20 |
+| tests, the preamp's analog configuration and set-up (the remainder of the whole run) | about 10 | 16 |
+| Whole `.ci/run` | 150.5 | 300 |
 
-The whole run keeps to 300 CPU minutes, and the converged slow lane deck to 18.3 CPU minutes against 25, but it took 58.4 minutes of wall time on eight cores against 45. The slow lane bench's serial chain (block runs three at a time, training, the check runs, then the lane deck alone) holds 2,185 CPU s, 1,101 s of it in the lane deck, and the flow's detailed routing on two threads was the last run of the spec check to end. The block runs cost 15 to 17 CPU minutes a corner against 10, because the slicer run now carries the tree copy and the byte's clock load and every deck runs at its converged control, and the flow cost three times its line. With its new routing settings the flow took 14.9 CPU minutes outside CI (section 1.3), which would take about 44 CPU minutes off the whole run. The model under its circuit fault is not built, and its 42 minutes are not spent. A second `.ci/run` on a clean clone of commit 1623f11 gave the same figures but took 68.3 minutes of wall time and 323 CPU minutes (lane decks 1,341 to 1,374 CPU s), so the run's CPU varies by about 15% on this machine and its margin to the 300-minute table is not held.
+The whole run keeps to 300 CPU minutes and to 45 minutes of wall time on eight cores. The first CI run of the threshold-referenced starve current (commit e48d3a0) took 30.1 minutes of wall time with the same figures. The block runs now cost about 10 CPU minutes a corner, where the CI run of commit 9ca639a measured 15 to 17 on a machine loaded by the flow's 59-minute detailed routing, and the lane deck 11 to 11.4 against 18 to 19; the same decks ran in both apart from the supply ramp of the deskew code runs, and the block runs of the drift run, made alone, took 516 to 547 CPU s a corner, so most of that difference is the machine's load. The model under its circuit fault is not built, and its 42 minutes are not spent.
 
 ### 1.9 Drift after Training
 
