@@ -85,8 +85,8 @@ The block benches below ran at the corners named, from the schematic, except whe
 
 | Block bench | Figures | Run |
 |---|---|---|
-| deskew (64 codes, slicer-pair load, 7 ps largest step) | largest step 11.6 / 18.6 / 7.3 ps, range 692 / 1117 / 431 ps, monotonic (smallest step 10.0 / 16.2 / 6.1 ps), DNL 0.091 / 0.084 / 0.104 LSB, rise minus fall at most 2.5 / 3.9 / 1.9 ps, at tt / slow / fast | `signoff run signoff/lane.toml` in the CI run of commit 9ca639a |
-| rx_offset (DQ preamp and rx_lc, untrimmed, 30 mismatch samples at tt, two-step DC sweep) | largest 7.96 mV on the extracted preamp with the present converter (CI run of commit 9ca639a; 8.0 mV in the CI run of commit 7c47551), 9.1 mV with the earlier converter (CI run of commit 914f470) and 8.9 mV on the preamp's schematic (CI run of commit 1607fe5); mean 0.9 mV and σ 3.9 mV of the signed offsets, read from the sample logs of the CI run of commit d37bc78, which ran the same circuits and seeds | `signoff run signoff/lane.toml` |
+| deskew (64 codes, slicer-pair load, 7 ps largest step) | largest step 11.8 / 19.0 / 7.4 ps, range 689 / 1111 / 429 ps, monotonic (smallest step 10.2 / 16.3 / 6.3 ps), DNL 0.075 / 0.074 / 0.081 LSB, rise minus fall at most 3.0 / 5.1 / 1.9 ps, at tt / slow / fast; the largest step at slow was 18.6 ps before stage 16 was widened | `signoff run signoff/lane.toml` in the CI run of commit 1cb43e8 |
+| rx_offset (DQ preamp and rx_lc, untrimmed, 30 mismatch samples at tt, two-step DC sweep) | largest 9.15 mV on the extracted preamp with the present converter, whose output inverter's 3 µm pull-up adds about 1.2 mV of its own at tt (CI run of commit 1cb43e8; 7.96 mV before that pull-up, CI run of commit 9ca639a), 9.1 mV with the earlier converter (CI run of commit 914f470) and 8.9 mV on the preamp's schematic (CI run of commit 1607fe5); mean 0.9 mV and σ 3.9 mV of the signed offsets, read from the sample logs of the CI run of commit d37bc78, which ran the same circuits and seeds | `signoff run signoff/lane.toml` |
 | dqs_delay (gate ahead, tree and byte load behind, threshold-referenced starve current, 5 ns supply ramp) | 788 to 1460 ps, steps 40.5 to 48.9 ps at tt; 1099 to 1901 ps, steps 50.0 to 58.1 ps at slow; 581 to 1159 ps, steps 32.8 to 44.6 ps at fast; strobe minus data at starve 8 and deskew 32 327, 281 and 339 ps | `benches/dqs_delay.sp` on commit d28e8fe |
 | bias (5 ns supply ramp, real dqs_delay load, pd asserted 200 to 300 ns) | receiver outputs settle to 1% in 18.1, 19.8 and 16.2 ns from the start of the ramp, the delay line's starve bias in 18.3, 22.8 and 15.0 ns, and the outputs again 14.8, 16.6 and 13.0 ns after pd falls, at tt, slow and fast; ib_delay 19.4, 16.2 and 22.2 µA | `benches/bias.sp` on commit d28e8fe |
 | slicer | clk to q 161 / 225 / 121 ps, smallest resolved input 0.45 / 7.9 / 0.22 mV, aperture 5.9 / 18.8 / 2.4 ps at tt / slow / fast | `benches/slicer.sp`, with an ideal clock edge; the block run's figures at the lane's clock edge are in section 1.1 |
