@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT))
 from benches.logic import checks  # noqa: E402
 from benches.logic import train as trainer  # noqa: E402
 from model import blocks as runs  # noqa: E402
-from model import capture, channel, eye, measure, plots, spice, stimulus, timing  # noqa: E402
+from model import capture, channel, drift, eye, measure, plots, spice, stimulus, timing  # noqa: E402
 
 UI          = stimulus.UI
 TCK         = stimulus.TCK
@@ -292,9 +292,7 @@ def comparison(blocks, figures, codes, count):
     found["model_slicer_eye_width_without_first_ps"] = position["width_without_first_ps"]
     found["model_slicer_first_rise_ps"] = position["first_rise_ps"]
     found.update(node_comparison(blocks, figures, codes))
-    middle = [blocks[f"strobe_{edge}_ps"][STARVE_MID][DCD_MID] for edge in measure.EDGES]
-    data = [blocks[f"data_{edge}_ps"][DESKEW_MID] for edge in measure.EDGES]
-    found["strobe_minus_data_mid_ps"] = float(np.mean(middle) - np.mean(data))
+    found["strobe_minus_data_mid_ps"] = float(drift.strobe_minus_data(blocks, STARVE_MID, DCD_MID, DESKEW_MID))
     return found
 
 
