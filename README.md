@@ -189,7 +189,7 @@ The delay line's starve current is threshold-referenced, so that strobe minus da
 | 6, 6, 32 | 250.9 ps | 247.4 ps | 247.0 ps | -3.9 ps | 0.074 ps/°C |
 | 5, 7, 31 | 218.9 ps | 214.7 ps | 212.3 ps | -6.6 ps | 0.090 ps/°C |
 
-At the steepest slope the strobe moves by the 22.5 ps that the tt margin holds above 0.25 UI (0.295 UI, model bench, section 1.2) only over 250 °C, so a byte trained at any temperature of the range keeps its margin over the whole range, and drift alone never calls for training again. With the constant-gm starve current the same block runs gave 270 ps at 27 °C and 181 ps at 105 °C (89 ps), and `benches/dqs_delay.sp` 363, 291 and 214 ps at the three temperatures (design notes, section 4).
+At the steepest slope the strobe moves by the 22.5 ps that the tt margin holds above 0.25 UI (0.295 UI, model bench, section 1.2) only over 250 °C, so a byte trained at any temperature of the range keeps its margin over the whole range, and drift alone never calls for training again. With the constant-gm starve current the block runs gave 270 ps at 27 °C (CI run of commit a170338, extracted preamp) and 181 ps at 105 °C (run outside sign-off, schematic preamp), 89 ps, and `benches/dqs_delay.sp` 363, 291 and 214 ps at the three temperatures (design notes, section 4).
 
 ## 2 Set-up
 
