@@ -74,7 +74,7 @@ Each entry records a design failure met while building the lane, with its cause 
 | Strobe minus data at starve 8 and deskew 32 fell from 363 to 291 and 214 ps at -20, 27 and 105 °C at tt, 149 ps over the range, with the range falling from 763 to 501 ps (`benches/dqs_delay.sp` at tt_cold, tt and tt_hot, constant-gm starve current) | The starve current copied the constant-gm reference, which rises from 17.5 to 25.9 µA over the range, while the data path is CMOS and slows by 41 ps | Three attempts below, the third kept |
 | Attempt 1: an ideal 20 µA starve current at every corner (the same bench with a current source in place of the bias block) | Strobe minus data 320, 299 and 275 ps at -20, 27 and 105 °C, 45 ps of drift, with the range falling from 686 to 607 ps. At constant current a starved cell's delay falls about 12% over the range, while the CMOS parts of both paths slow alike (38 and 41 ps). Over the corners the range is 698 ps at slow, 632 ps at fast and 580 ps at fast_hot_low, so the delay at constant current grows about 15% at ss and 1.14 V | The current must fall about 12% from -20 to 105 °C and rise at ss. Taken as the design target |
 | Attempt 2: a threshold-referenced current (Vgs of a weak-inversion NMOS across 36 kΩ of rppd, which falls 21% over the range and rises with the threshold) with 15% of the constant-gm current added | Drift 14 ps (320, 311 and 306 ps), range 577 ps at fast, but the largest step at slow_cold 62.9 ps against 60 ps. The constant-gm share is smallest at slow_cold (wcs, cold) and largest at fast (bcs), which spreads the current over the corners by 1.22 | Dropped |
-| Attempt 3: the threshold-referenced current alone, 19.4 µA at tt | Drift +20 ps (306, 309 and 326 ps at -20, 27 and 105 °C), largest step 58.4 ps at slow_cold and 58.1 ps at slow, range 574 ps at fast (`benches/dqs_delay.sp`, schematic, commit 3344294's circuits before the deskew's stage 16 was widened). Eight strobe cycles of warm-up before the first code moved no step by more than 0.05 ps, so the 62.9 ps step of attempt 2 was the circuit's own | Kept. The drift run with block runs is in the README |
+| Attempt 3: the threshold-referenced current alone, 19.4 µA at tt | Drift +20 ps (306, 309 and 326 ps at -20, 27 and 105 °C), largest step 58.4 ps at slow_cold and 58.1 ps at slow, range 574 ps at fast (`benches/dqs_delay.sp`, schematic, commit 3344294's circuits before the deskew's stage 16 was widened). Eight strobe cycles of warm-up before the first code moved no step by more than 0.05 ps, so the 62.9 ps step of attempt 2 was the circuit's own | Kept. These bench figures run at gear at its default truncation limit, a control never compared with a reference run; the drift run with block runs is in the README |
 | `benches/dqs_delay.sp` does not start at slow_cold | Every node went to NaN while the operating point was sought, with or without the bias block, with gmin or source stepping and under KLU. With an ideal resistor in place of the divider's rppd it converged, and the divider alone starts | The bench ramps its supplies over 5 ns as the lane does and starts the strobe after 30 ns of bias settling |
 | At slow_cold the gate passed a whole strobe pulse (941 mV) after gate_en closed 100 ps before a rising edge | The gate latch was too slow for such a late gate_en edge | Pass gate, latch and open inverters widened; the closed peak is now 8.6 mV |
 | In the lane the first strobe high time after the static preamble is 434 ps at tt, 392 ps at slow and 440 ps at fast, and it settles over about ten cycles to about 487 ps (`signoff run signoff/lane.toml`, `strobe_high_first1_ps`) | The channel's tail shortens the first pulse at the pad (34 ps at tt). The receiver narrows the shortfall to about 20 ps, and the old delay line's bias, which moved with the strobe's first edges, added the rest | With the stiffer starve bias the clock pins see 467, 481, 488 and 491 ps against 496 ps settled at tt (`benches/strobe_start.py`); the tree adds about 6 ps of the shortfall, not yet explained. The first cycles are a measured term of the model (`strobe_first_ps`) |
