@@ -93,7 +93,7 @@ The block benches below ran at the corners named, from the schematic, except whe
 | gate closing at four phases after the postamble | two loads and two rck edges at every phase at tt, slow and fast | `benches/gate_close.sp` |
 | divider and demux, two BL16 bursts | two rck edges a burst, first word bits 0 to 7, no word error at tt, slow and the six crossed corners | `benches/divider_demux.sp` |
 | first strobe cycles, DQS half at tt | clock pins 467, 481, 488 and 491 ps against 496 ps settled | `benches/strobe_start.py` |
-| data-path memory after an idle (preamp, rx_lc, deskew and slicers, five copies of the path, every source ramped over 1 ns, the power-down case on the bias block released before the first edge) | every first edge after the idle within 0.7 ps of its settled one at codes 0, 31, 32 and 63; after the power-down 1.67 and 1.44 ps early, the bias restarting, at slow (246 CPU s). Before the converter's pull-up and the deskew's stage 16 were widened, the same figures from the operating point were within 0.7 ps and 1.9 and 1.4 ps early (`make converge` run of commit b47e821) | `benches/data_memory.sp` at the control converged on its earlier operating-point start (section 1.6), not run again at the reference with its ramp, slow, schematic preamp, commit 60f0ec7 |
+| data-path memory after an idle (preamp, rx_lc, deskew and slicers, five copies of the path, every source ramped over 1 ns, the power-down case on the bias block released before the first edge) | every first edge after the idle within 0.7 ps of its settled one at codes 0, 31, 32 and 63; after the power-down 1.67 and 1.44 ps early, the bias restarting, at slow (246 CPU s). Before the converter's pull-up and the deskew's stage 16 were widened, the same figures from the operating point were within 0.7 ps and 1.9 and 1.4 ps early (`make converge` run of commit b47e821) | `benches/data_memory.sp` at its own control, shown converged with its ramp and the present circuits at slow (section 1.6), schematic preamp, commit 60f0ec7 |
 | deskew under PRBS7 at codes 0, 31, 32 and 63 | no crossing lost; spread of the crossings 5.7, 4.7, 5.3 and 13.2 ps at slow (5.9, 3.5, 4.1 and 12.7 ps before stage 16 was widened, commit dee8487) | `benches/deskew_prbs.sp`, circuits of commit e259aac |
 
 The dqs_delay, slicer, dqs_gate, divider and demux, gate-closing and first-cycle benches were not part of the run-control study, so their timing figures carry the time-step error of their own controls (gear at its default truncation limit). The slicer and first-cycle runs were made while the resistive-load converter was in the lane, and gate_close at slow with the mirror-load converter that is in it now. The lone-bit converter bench (`benches/rx_lc_lone.sp`) and the crossed-corner runs are in `doc/crossed_corners.md`, and each design failure met so far is in `doc/design_notes.md`.
@@ -120,7 +120,7 @@ The wiring costs 11 to 12% of the bandwidth and at slow 49 mV of eye height, aga
 
 ### 1.6 Run Control
 
-Every transient that gives a timing figure runs at trapezoidal integration with trtol 1 and a 10 ps largest step, except the deskew bench and the deskew code runs, which take 7 ps. `make converge` runs each of these decks at slow at its own control and again at the reference (half its largest step, trtol 1 and reltol 1e-4), and judges every timing figure: within 1 ps or 0.1% of its value, whichever is larger, of the reference and within a fifth of its distance to its row, and the model's strobe position, eye width and margins within 2 ps. The table gives the worst figure of each deck, from the extracted preamp (the data memory bench from the schematic), at codes 9, 7 and 31. The runs were made with the decks of commit fb41ab7 by `make converge` and its parts one deck at a time (the lane deck at its own control given as `RUN_CONTROL=trtol=1,reltol=1e-3,step=10p,method=trap`), and judged together by `python -m model.converge --compare-only`. The study was made before the threshold-referenced starve current, the converter's wider pull-up, the deskew's wider stage 16 and the supply ramps of the deskew code runs and of `benches/data_memory.sp`, and it has not been run again on the present circuits and decks, so the timing figures of sections 1.1, 1.2, 1.4 and 1.9 come from controls shown converged only on the earlier circuits and decks.
+Every transient that gives a timing figure runs at trapezoidal integration with trtol 1 and a 10 ps largest step, except the deskew bench and the deskew code runs, which take 7 ps. `make converge` runs each of these decks at slow at its own control and again at the reference (half its largest step, trtol 1 and reltol 1e-4), and judges every timing figure: within 1 ps or 0.1% of its value, whichever is larger, of the reference and within a fifth of its distance to its row, and the model's strobe position, eye width and margins within 2 ps. The table gives the worst figure of each deck, from the extracted preamp (the data memory bench from the schematic), at codes 9, 7 and 31. The runs were made with the decks of commit fb41ab7 by `make converge` and its parts one deck at a time (the lane deck at its own control given as `RUN_CONTROL=trtol=1,reltol=1e-3,step=10p,method=trap`), and judged together by `python -m model.converge --compare-only`. The study was made before the threshold-referenced starve current, the converter's wider pull-up, the deskew's wider stage 16 and the supply ramps of the deskew code runs and of `benches/data_memory.sp`. On the present circuits and decks `python -m model.converge --corner slow --codes 7,7,35 --decks blocks,deskew,data_memory` (commit d7d753e, extracted preamp) again left no figure outside its allowance: worst strobe path +0.40 of 1.00 ps, strobe code run +0.47 of 1.00 ps, deskew code runs +0.65 of 1.03 ps, data path -0.71 of 1.00 ps, preamp -0.09 of 1.00 ps, slicer +0.31 of 1.00 ps, model early margin -1.06 of 2.00 ps, deskew bench +0.61 of 1.03 ps and data memory bench +0.75 of 1.88 ps, at 781 CPU s own and 1,389 reference. The lane deck was not run again at the reference, so its figures rest on the study of the earlier circuits.
 
 | Deck | Figures | Outside | Worst figure, own against reference | CPU s, own and reference |
 |---|---|---|---|---|
@@ -181,7 +181,7 @@ The whole run keeps to 300 CPU minutes and to 45 minutes of wall time on eight c
 
 ### 1.9 Drift after Training
 
-The delay line's starve current is threshold-referenced, so that strobe minus data holds over temperature. `make drift` runs the block runs at tt and 1.2 V at -20, 27 and 105 °C (corners tt_cold, tt and tt_hot) and reads strobe minus data from their block files at the mid codes and at given codes (`model/drift.py`), those the tt lane trains to. The table gives the figures of the `make drift` run on commit 36449c9 (extracted preamp, schematic otherwise), which took 1,584 CPU s of block runs. The block runs' control was shown converged at slow on the earlier circuits (section 1.6), not at these temperatures or on the present deskew code runs. Its codes 6, 6 and 32 are those of the CI run of commit 9ca639a, and the row at 5, 7 and 31, the codes of the CI run of commit e48d3a0, was read from the same block files by `python -m model.drift`.
+The delay line's starve current is threshold-referenced, so that strobe minus data holds over temperature. `make drift` runs the block runs at tt and 1.2 V at -20, 27 and 105 °C (corners tt_cold, tt and tt_hot) and reads strobe minus data from their block files at the mid codes and at given codes (`model/drift.py`), those the tt lane trains to. The table gives the figures of the `make drift` run on commit 36449c9 (extracted preamp, schematic otherwise), which took 1,584 CPU s of block runs. The block runs' control was shown converged at slow on the present circuits and decks (section 1.6), not at these temperatures. Its codes 6, 6 and 32 are those of the CI run of commit 9ca639a, and the row at 5, 7 and 31, the codes of the CI run of commit e48d3a0, was read from the same block files by `python -m model.drift`.
 
 | Codes (starve, dcd, deskew) | -20 °C | 27 °C | 105 °C | Drift | Steepest |
 |---|---|---|---|---|---|
