@@ -2,12 +2,13 @@
 # stimulus.py: PRBS7 and PWL sources for the bench DRAM driver
 # ------------------------------------------------------------------------
 
-UI       = 500e-12
-TCK      = 1e-9
-RAMP     = 125e-12
-SEED     = 0b1111111
-PREAMBLE = 2
-PHASES   = (42, 85)
+UI        = 500e-12
+TCK       = 1e-9
+RAMP      = 125e-12
+SEED      = 0b1111111
+PREAMBLE  = 2                     # tCK of read preamble
+PREAMBLES = ("static", "toggle")  # read preamble modes, the mode register bit's 0 and 1
+PHASES    = (42, 85)
 
 
 class StimulusError(ValueError):
@@ -95,19 +96,25 @@ def dq_pwl(bits, start, ramp=RAMP, ui=UI):
     return pwl(_levels(level, ramp)), pwl(_levels(enable, ramp))
 
 
-def dqs_pwl(count, start, ramp=RAMP, ui=UI):
+def dqs_pwl(count, start, ramp=RAMP, ui=UI, preamble="static"):
     """(level_t, level_c, en) PWL text for the two DQS drivers of a burst of count bits.
 
-    The drivers turn on 2 tCK ahead of start with DQS_t low. DQS_t rises at start and toggles at
-    every bit boundary. After the last bit it makes one more rising and falling edge, stays low
-    for 0.5 tCK and then both legs go to high impedance."""
+    The drivers turn on 2 tCK ahead of start. In the static preamble DQS_t stays low until it
+    rises at start. In the toggling preamble DQS_t turns on high and toggles at every UI, so it
+    rises at start - 2 tCK and start - 1 tCK and falls half a tCK after each. In both, DQS_t
+    rises at start and toggles at every bit boundary; after the last bit it makes one more rising
+    and falling edge, stays low for 0.5 tCK and then both legs go to high impedance."""
     if isinstance(count, bool) or not isinstance(count, int) or count < 2 or count % 2:
         raise StimulusError(f"a DQS burst needs an even bit count of at least 2, not {count!r}")
+    if preamble not in PREAMBLES:
+        raise StimulusError(f"the read preamble is one of {', '.join(PREAMBLES)}, not {preamble!r}")
     _check(start, ramp, ui)
 
-    on = start - PREAMBLE * 2 * ui
+    lead = PREAMBLE * 2
+    on = start - lead * ui
     off = start + (count + 2) * ui
-    true = [(0.0, 0)] + [(start + index * ui, 1 - index % 2) for index in range(count + 2)]
+    first = -lead if preamble == "toggle" else 0
+    true = [(0.0, 0)] + [(start + index * ui, 1 - index % 2) for index in range(first, count + 2)]
     complement = [(time, 1 - value) for time, value in true]
     enable = [(0.0, 0), (on, 1), (off, 0)]
     return pwl(_levels(true, ramp)), pwl(_levels(complement, ramp)), pwl(_levels(enable, ramp))

@@ -68,18 +68,21 @@ def dq_problems(level, enable, bits, start=START):
     return problems
 
 
-def dqs_problems(true, complement, enable, count, start=START):
+def dqs_problems(true, complement, enable, count, start=START, preamble="static"):
     problems = []
-    expected = [(start + index * UI, 1 if index % 2 == 0 else -1) for index in range(count + 2)]
+    first = -4 if preamble == "toggle" else 0
+    expected = [(start + index * UI, 1 if index % 2 == 0 else -1) for index in range(first, count + 2)]
     if not same(crossings(true), expected):
         problems.append("DQS_t edges")
     if not same(crossings(complement), [(time, -direction) for time, direction in expected]):
         problems.append("DQS_c edges")
     if not same(crossings(enable), [(start - 4 * UI, 1), (start + (count + 2) * UI, -1)]):
         problems.append("enable edges")
-    preamble = start - 2 * UI
-    if value_at(true, preamble) != 0 or value_at(complement, preamble) != 1:
+    low = start - UI / 2
+    if value_at(true, low) != 0 or value_at(complement, low) != 1:
         problems.append("preamble levels")
+    if preamble == "static" and (value_at(true, start - 3 * UI) != 0 or value_at(complement, start - 3 * UI) != 1):
+        problems.append("static preamble levels")
     return problems
 
 
@@ -160,6 +163,28 @@ def test_dqs_check_rejects_wrong_timing():
     assert dqs_problems(*stimulus.dqs_pwl(16, START, ui=2 * UI), 16)
     assert dqs_problems(*stimulus.dqs_pwl(16, START, ui=UI + 2e-12), 16)
     assert dqs_problems(*stimulus.dqs_pwl(14, START), 16)
+
+
+def test_dqs_toggling_preamble():
+    """Two whole strobe cycles ahead of the first data edge: rising at start - 4 UI and - 2 UI."""
+    true, complement, enable = stimulus.dqs_pwl(16, START, preamble="toggle")
+    assert dqs_problems(true, complement, enable, 16, preamble="toggle") == []
+    rising = [time for time, direction in crossings(true) if direction > 0]
+    assert abs(rising[0] - (START - 4 * UI)) <= TOLERANCE and abs(rising[2] - START) <= TOLERANCE
+    assert value_at(true, START - 3.5 * UI) == 1 and value_at(true, START - 2.5 * UI) == 0
+
+
+def test_dqs_modes_differ():
+    static = stimulus.dqs_pwl(16, START)
+    toggle = stimulus.dqs_pwl(16, START, preamble="toggle")
+    assert dqs_problems(*toggle, 16)
+    assert dqs_problems(*static, 16, preamble="toggle")
+
+
+@pytest.mark.parametrize("preamble", ["toggling", "", None, 1])
+def test_dqs_unknown_preamble(preamble):
+    with pytest.raises(stimulus.StimulusError):
+        stimulus.dqs_pwl(16, START, preamble=preamble)
 
 
 @pytest.mark.parametrize("count", [0, 3, -2, 2.0])
