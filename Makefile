@@ -5,11 +5,12 @@
 SHELL   := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-PYTHON  := .venv/bin/python
-CORNER  ?= tt
-RUNS    := build/runs
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-JOBS    ?= $(shell nproc)
+PYTHON   := .venv/bin/python
+CORNER   ?= tt
+PREAMBLE ?= toggle
+RUNS     := build/runs
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+JOBS     ?= $(shell nproc)
 
 .PHONY: lane lane-slow lane-fast lane-corners model slow-eye crossed-strobe crossed-data crossed-starts drift check test pending signoff tables channel benches plots clean \
         lint synth logic logic-plot flow layout extract converge
@@ -32,7 +33,7 @@ EXTRACTED := build/extracted/rx_preamp.spice
 
 lane: $(PYTHON) $(EXTRACTED)
 	mkdir -p $(RUNS)
-	$(PYTHON) benches/lane.py --corner $(CORNER) --extracted $(EXTRACTED) --dir $(RUNS)/lane_$(CORNER) | tee $(RUNS)/lane_$(CORNER).txt
+	$(PYTHON) benches/lane.py --preamble $(PREAMBLE) --corner $(CORNER) --extracted $(EXTRACTED) --dir $(RUNS)/lane_$(CORNER) | tee $(RUNS)/lane_$(CORNER).txt
 
 lane-slow:
 	$(MAKE) lane CORNER=slow
@@ -44,11 +45,11 @@ lane-corners: lane lane-slow lane-fast
 
 model: $(PYTHON) $(EXTRACTED)
 	mkdir -p $(RUNS)
-	$(PYTHON) benches/lane.py --mode model --corner $(CORNER) --extracted $(EXTRACTED) --dir $(RUNS)/model_$(CORNER) | tee $(RUNS)/model_$(CORNER).txt
+	$(PYTHON) benches/lane.py --mode model --preamble $(PREAMBLE) --corner $(CORNER) --extracted $(EXTRACTED) --dir $(RUNS)/model_$(CORNER) | tee $(RUNS)/model_$(CORNER).txt
 
 slow-eye: $(PYTHON) $(EXTRACTED)
 	mkdir -p $(RUNS) doc/plots
-	$(PYTHON) benches/lane.py --corner slow --extracted $(EXTRACTED) --dir $(RUNS)/lane_slow --eye-plot doc/plots/slow_eye.png | tee $(RUNS)/lane_slow.txt
+	$(PYTHON) benches/lane.py --preamble $(PREAMBLE) --corner slow --extracted $(EXTRACTED) --dir $(RUNS)/lane_slow --eye-plot doc/plots/slow_eye.png | tee $(RUNS)/lane_slow.txt
 
 # Every timing deck at its own run control and at the reference (half the largest step, trtol 1,
 # reltol 1e-4) at slow, at the codes the slow lane trains to

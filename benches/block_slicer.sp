@@ -84,7 +84,7 @@ rsrc_in   src_in   tree_in   200
 rsrc_inb  src_inb  tree_inb  200
 xtree     tree_in tree_inb clk_tree clkb_tree vdd 0 dqs_tree
 xbyte     clk_tree clkb_tree load vdd 0 bit_clock_load m=8
-xdivider  clk_tree clkb_tree open load rck vdd 0 divider
+xdivider  clk_tree clkb_tree open 0 load rck vdd 0 divider
 vopen     open     0  {vdd}
 cw_clk    clk_tree   0  60f  $ strobe spine, as in lane_dqs
 cw_clkb   clkb_tree  0  60f

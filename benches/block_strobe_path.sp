@@ -48,7 +48,7 @@ xchan_dqs    tx_dqs_t dqs_pad_t tx_dqs_c dqs_pad_c quiet_near quiet_far channel
 rquiet_near  quiet_near  0  40
 rquiet_far   quiet_far   0  40
 
-* vlevel_dqs_t, vlevel_dqs_c and ven_dqs: static preamble, then the burst
+* vlevel_dqs_t, vlevel_dqs_c and ven_dqs: the preamble, then the burst
 .include stimulus.sp
 xdrv_dqs_t  tx_dqs_t  level_dqs_t  en_dqs  vddq  dram_driver
 xdrv_dqs_c  tx_dqs_c  level_dqs_c  en_dqs  vddq  dram_driver
@@ -61,6 +61,8 @@ xdrv_dqs_c  tx_dqs_c  level_dqs_c  en_dqs  vddq  dram_driver
 
 vsrc_gate_en  src_gate_en  0  pwl(0 0 {ramp_end} {vdd})
 rsrc_gate_en  src_gate_en  gate_en  1k
+vsrc_tgl      src_tgl      0  pwl(0 0 {ramp_end} {vdd*tgl})
+rsrc_tgl      src_tgl      tgl      1k
 vsrc_starve0  src_starve0  0  pwl(0 0 {ramp_end} {vdd*bit(starve, 0)})
 rsrc_starve0  src_starve0  starve0  1k
 vsrc_starve1  src_starve1  0  pwl(0 0 {ramp_end} {vdd*bit(starve, 1)})
@@ -80,7 +82,7 @@ rsrc_dcd2     src_dcd2     dcd2     1k
 * Device under test
 * ------------------------------------------------------------------------
 
-xdqs dqs_pad_t dqs_pad_c gate_en starve3 starve2 starve1 starve0 dcd2 dcd1 dcd0
+xdqs dqs_pad_t dqs_pad_c gate_en tgl starve3 starve2 starve1 starve0 dcd2 dcd1 dcd0
 + clk clkb load rck ib_pre_dqs ib_lc_dqs ib_delay pd vdd vdd 0 lane_dqs
 
 * The DQS half carries seven bits' clock loads, and the eighth is the DQ

@@ -66,6 +66,9 @@ vckb   ckb_src  0   pwl(0.000n {vdd} 3.225n {vdd} 3.275n 0 3.725n 0 3.775n {vdd}
 + 26.275n 0 26.725n 0 26.775n {vdd} 27.225n {vdd} 27.275n 0 27.725n 0
 + 27.775n {vdd} 30.000n {vdd})
 rck    ck_src   clk     {rclk}
+
+* static preamble mode
+vtgl   tgl      0   0
 rckb   ckb_src  clkb    {rclk}
 
 * gate open around each burst, closed for 3.5 ns between them
@@ -80,7 +83,7 @@ ropen  open_src open    {ropen}
 xsr    dq_d dq_db clk   dq_qr dq_qrb  vdd_dq vss  slicer
 xsf    dq_d dq_db clkb  dq_qf dq_qfb  vdd_dq vss  slicer
 xdmx   dq_qr dq_qf clk clkb load q7 q6 q5 q4 q3 q2 q1 q0  vdd_dq vss  demux
-xdiv   clk clkb open load rck  vdd_dqs vss  divider
+xdiv   clk clkb open tgl load rck  vdd_dqs vss  divider
 
 * ------------------------------------------------------------------------
 * Loads

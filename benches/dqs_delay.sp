@@ -89,7 +89,7 @@ xbit5 clk clkb word_load vdd_load 0 bit_clock_load
 xbit6 clk clkb word_load vdd_load 0 bit_clock_load
 xbit7 clk clkb word_load vdd_load 0 bit_clock_load
 xbit8 clk clkb word_load vdd_load 0 bit_clock_load
-xdiv   clk clkb dqs_open word_load rck vdd_div 0 divider
+xdiv   clk clkb dqs_open 0 word_load rck vdd_div 0 divider
 cw_clk  clk  0 60f  $ spine across the byte, as cw_clk in the lane
 cw_clkb clkb 0 60f  $ as cw_clkb in the lane
 

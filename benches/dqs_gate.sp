@@ -38,7 +38,7 @@ rgate_en gate_en_src gate_en 1k
 xgate  dqs_cm dqs_cmb gate_en dqs_g dqs_gb dqs_open vdd_gate 0 dqs_gate
 xdelay dqs_g dqs_gb 0 0 0 0 0 vdd_bench vdd_bench dqs_dl dqs_dlb dl_ibias vdd_bench 0 dqs_delay
 iref   dl_ibias 0 20u
-xdiv   dqs_g dqs_gb dqs_open word_load rck vdd_bench 0 divider
+xdiv   dqs_g dqs_gb dqs_open 0 word_load rck vdd_bench 0 divider
 
 * ------------------------------------------------------------------------
 * Pulse widths

@@ -97,12 +97,15 @@ vgate_en gate_en_src 0 pwl(0 0  3.95n 0  4.05n {vdd}  14.03n {vdd}
 + 57.03n 0)
 rgate_en  gate_en_src  gate_en  {rlogic}
 
+* static preamble mode
+vtgl      tgl  0  0
+
 * ------------------------------------------------------------------------
 * Strobe path and bias
 * ------------------------------------------------------------------------
 
 xbias  ib_pre_dq ib_lc_dq ib_pre_dqs ib_lc_dqs ib_delay pd vdd_bias 0 bias
-xdqs   dqs_pad_t dqs_pad_c gate_en starve3 starve2 starve1 starve0 dcd2 dcd1 dcd0
+xdqs   dqs_pad_t dqs_pad_c gate_en tgl starve3 starve2 starve1 starve0 dcd2 dcd1 dcd0
 +      clk clkb load rck ib_pre_dqs ib_lc_dqs ib_delay pd vdd_dqs vdd_load 0 lane_dqs
 
 * ------------------------------------------------------------------------

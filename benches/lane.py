@@ -136,18 +136,18 @@ def fixture(values, channel_path):
             "ragg1 agg1_far 0 60\nragg2 agg2_far 0 60\n"
             "xchan_dqs tx_dqs_t dqs_pad_t tx_dqs_c dqs_pad_c quiet_near quiet_far channel\n"
             "rquiet_near quiet_near 0 40\nrquiet_far quiet_far 0 40\n"
-            "xlane dq_pad dqs_pad_t dqs_pad_c vref gate_en starve3 starve2 starve1 starve0 dcd2 dcd1 dcd0\n"
+            "xlane dq_pad dqs_pad_t dqs_pad_c vref gate_en tgl starve3 starve2 starve1 starve0 dcd2 dcd1 dcd0\n"
             "+ code5 code4 code3 code2 code1 code0 pd q7 q6 q5 q4 q3 q2 q1 q0 rck\n"
             "+ vdd_dq vdd_dqs vdd_bias vdd_load 0 lane\n")
 
 
-def lane_deck(values, codes, count=BITS):
+def lane_deck(values, codes, preamble, count=BITS):
     vdd = values["vdd"]
     bits = stimulus.prbs7(count)
     level, enable = stimulus.dq_pwl(bits, BURST_START)
     agg1, agg1_en = stimulus.aggressor_pwl(count, BURST_START, stimulus.PHASES[0])
     agg2, agg2_en = stimulus.aggressor_pwl(count, BURST_START, stimulus.PHASES[1])
-    dqs_t, dqs_c, dqs_en = stimulus.dqs_pwl(count, BURST_START)
+    dqs_t, dqs_c, dqs_en = stimulus.dqs_pwl(count, BURST_START, preamble=preamble)
     text = [runs.driver("dq", "tx_dq", level, enable),
             runs.driver("agg1", "tx_agg1", agg1, agg1_en),
             runs.driver("agg2", "tx_agg2", agg2, agg2_en),
@@ -158,6 +158,7 @@ def lane_deck(values, codes, count=BITS):
     points = [(0.0, 0.0), (GATE_OPEN - 50e-12, 0.0), (GATE_OPEN + 50e-12, vdd),
               (gate_close - 50e-12, vdd), (gate_close + 50e-12, 0.0)]
     text.append(f"vsrc_gate_en src_gate_en 0 {stimulus.pwl(points)}\nrsrc_gate_en src_gate_en gate_en {LOGIC_RES}\n")
+    text.append(runs.logic_level("tgl", preamble == "toggle", vdd))
     text += [runs.static_code("starve", codes["starve"], 4, vdd), runs.static_code("dcd", codes["dcd"], 3, vdd),
              runs.static_code("code", codes["deskew"], 6, vdd)]
     return "".join(text), gate_close + 2e-9, bits
@@ -330,6 +331,8 @@ def node_comparison(blocks, figures, codes):
 def options(argv):
     parser = argparse.ArgumentParser(description="Block runs, model and training, then the transistor lane")
     parser.add_argument("--mode", choices=("model", "lane"), default="lane")
+    parser.add_argument("--preamble", choices=stimulus.PREAMBLES, required=True,
+                        help="read preamble of the DRAM and the divider's mode")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--stand-in", default="", help="blocks taken from benches/behavioural, with commas")
@@ -366,6 +369,7 @@ def main(argv):
     if args.extracted:
         runs.use_extracted(args.extracted)
     print(f"corner = {values['name']}")
+    print(f"preamble = {args.preamble}")
     print(f"stand_in_blocks = {len(stand_ins)}")
     print(f"preamp_netlist = {runs.preamp_netlist()}")
 
@@ -452,7 +456,7 @@ def run_lane(args, values, folder, blocks, codes, stand_ins):
     channel_path = folder / "channel.sp"
     channel_path.write_text(channel.ladder(channel.load()))
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    body, stop, bits = lane_deck(values, codes, args.bits)
+    body, stop, bits = lane_deck(values, codes, args.preamble, args.bits)
     waves = runs.run_deck("lane", fixture(values, channel_path) + body, stop, lane_vectors(), folder,
                           args.corner, LANE_CONTROL, stand_ins, "lane bench")
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before

@@ -53,7 +53,7 @@ def deck(values, channel_path, starve, dcd, bits=BITS):
              "xchan_dqs tx_dqs_t dqs_pad_t tx_dqs_c dqs_pad_c quiet_near quiet_far channel\n",
              "rquiet_near quiet_near 0 40\nrquiet_far quiet_far 0 40\n",
              "xbias ib_pre_dq ib_lc_dq ib_pre_dqs ib_lc_dqs ib_delay pd vdd_bias 0 bias\n",
-             "xdqs dqs_pad_t dqs_pad_c gate_en starve3 starve2 starve1 starve0 dcd2 dcd1 dcd0\n"
+             "xdqs dqs_pad_t dqs_pad_c gate_en tgl starve3 starve2 starve1 starve0 dcd2 dcd1 dcd0\n"
              "+ clk clkb load rck ib_pre_dqs ib_lc_dqs ib_delay pd vdd_dqs vdd_load 0 lane_dqs\n",
              "xload8 clk clkb load vdd_load 0 bit_clock_load\n"]
 

@@ -42,7 +42,7 @@ xm20  qb    c     s     vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
 * Divider
 * ------------------------------------------------------------------------
 
-.subckt divider clk clkb open load rck vdd vss
+.subckt divider clk clkb open tgl load rck vdd vss
 
 * local clock buffers
 * five flops on each phase, about 12 fF, sized for the load path
@@ -90,16 +90,37 @@ xm44  mask_d  maskb  vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1
 xm45  mask_d  armb   vdd  vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1
 xmask mask_d  cn  cp  rn  rst  mask  maskb  vdd vss  divider_flop
 
-* word load, high from falling edge 4k to 4k+1
+* preamble mode
+* tgl is a static register bit, 1 for the toggling read preamble, whose two
+* extra rising edges move every load and rck two strobe edges later. The
+* counter's outputs are swapped into the decoders by transmission gates,
+* so both modes decode from the same counter and mask.
+xm80  tglb   tgl     vss   vss  sg13_lv_nmos w=0.3u l=0.13u ng=1         $ static select, minimum
+xm81  tglb   tgl     vdd   vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1         $ twice xm80
+xm82  sel_a  tglb    ab    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1         $ ab in static mode
+xm83  sel_a  tgl     ab    vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1         $ full-swing pass
+xm84  sel_a  tgl     a     vss  sg13_lv_nmos w=0.5u l=0.13u ng=1         $ a in toggling mode
+xm85  sel_a  tglb    a     vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1         $ full-swing pass
+xm86  sel_b  tglb    b     vss  sg13_lv_nmos w=0.5u l=0.13u ng=1         $ b in static mode
+xm87  sel_b  tgl     b     vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1         $ full-swing pass
+xm88  sel_b  tgl     bb    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1         $ bb in toggling mode
+xm89  sel_b  tglb    bb    vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1         $ full-swing pass
+xm90  sel_r  tglb    bb    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1         $ bb in static mode
+xm91  sel_r  tgl     bb    vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1         $ full-swing pass
+xm92  sel_r  tgl     b     vss  sg13_lv_nmos w=0.5u l=0.13u ng=1         $ b in toggling mode
+xm93  sel_r  tglb    b     vdd  sg13_lv_pmos w=0.5u l=0.13u ng=1         $ full-swing pass
+
+* word load, high from falling edge 4k to 4k+1 (static) or 4k+2 to 4k+3
+* (toggling), k at least 1
 * The next state is decoded a half period ahead and registered, so load
 * leaves a flop and one buffer pair after the falling edge. Decoding after
 * the edge was too slow to set up the demux clock gate at slow.
 xm46  ldb_d  mask_d  l1    vss  sg13_lv_nmos w=1.5u l=0.13u ng=1
-xm47  l1     b       l2    vss  sg13_lv_nmos w=1.5u l=0.13u ng=1
-xm48  l2     ab      vss   vss  sg13_lv_nmos w=1.5u l=0.13u ng=1
+xm47  l1     sel_b   l2    vss  sg13_lv_nmos w=1.5u l=0.13u ng=1
+xm48  l2     sel_a   vss   vss  sg13_lv_nmos w=1.5u l=0.13u ng=1
 xm49  ldb_d  mask_d  vdd   vdd  sg13_lv_pmos w=1.0u l=0.13u ng=1
-xm50  ldb_d  b       vdd   vdd  sg13_lv_pmos w=1.0u l=0.13u ng=1
-xm51  ldb_d  ab      vdd   vdd  sg13_lv_pmos w=1.0u l=0.13u ng=1
+xm50  ldb_d  sel_b   vdd   vdd  sg13_lv_pmos w=1.0u l=0.13u ng=1
+xm51  ldb_d  sel_a   vdd   vdd  sg13_lv_pmos w=1.0u l=0.13u ng=1
 xm60  ld_d   ldb_d   vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
 xm61  ld_d   ldb_d   vdd   vdd  sg13_lv_pmos w=1.0u l=0.13u ng=1
 xload ld_d   cn  cp  rn  rst  ld  ldb  vdd vss  divider_flop
@@ -109,11 +130,14 @@ xm63  ldn    ld      vdd   vdd  sg13_lv_pmos w=2.0u l=0.13u ng=1
 xm52  load   ldn     vss   vss  sg13_lv_nmos w=3.0u l=0.13u ng=1
 xm53  load   ldn     vdd   vdd  sg13_lv_pmos w=6.0u l=0.13u ng=1
 
-* rck, high from falling edge 4k+1 to 4k+3
-xm54  rkb_d  mask_d  r1    vss  sg13_lv_nmos w=1.0u l=0.13u ng=1
-xm55  r1     bb      vss   vss  sg13_lv_nmos w=1.0u l=0.13u ng=1
-xm56  rkb_d  mask_d  vdd   vdd  sg13_lv_pmos w=1.0u l=0.13u ng=1
-xm57  rkb_d  bb      vdd   vdd  sg13_lv_pmos w=1.0u l=0.13u ng=1
+* rck, high from falling edge 4k+1 to 4k+3 (static) or 4k+3 to 4k+5
+* (toggling)
+* The registered mask gates it, because in the toggling mode the counter
+* passes the rck state once before the mask is set.
+xm54  rkb_d  mask    r1    vss  sg13_lv_nmos w=1.0u l=0.13u ng=1
+xm55  r1     sel_r   vss   vss  sg13_lv_nmos w=1.0u l=0.13u ng=1
+xm56  rkb_d  mask    vdd   vdd  sg13_lv_pmos w=1.0u l=0.13u ng=1
+xm57  rkb_d  sel_r   vdd   vdd  sg13_lv_pmos w=1.0u l=0.13u ng=1
 xm64  rk_d   rkb_d   vss   vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
 xm65  rk_d   rkb_d   vdd   vdd  sg13_lv_pmos w=1.0u l=0.13u ng=1
 xrck  rk_d   cn  cp  rn  rst  rk  rkb  vdd vss  divider_flop

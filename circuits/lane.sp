@@ -54,7 +54,7 @@ cw_dq_db  dq_db vss 4f
 * DQS path of the byte
 * ------------------------------------------------------------------------
 
-.subckt lane_dqs dqs_pad_t dqs_pad_c gate_en starve3 starve2 starve1 starve0 dcd2 dcd1 dcd0
+.subckt lane_dqs dqs_pad_t dqs_pad_c gate_en tgl starve3 starve2 starve1 starve0 dcd2 dcd1 dcd0
 + clk clkb load rck ib_pre_dqs ib_lc_dqs ib_delay pd vdd_dqs vdd_load vss
 xpad_dqs  dqs_pad_t dqs_pad_c dqs_rx_t dqs_rx_c vdd_dqs vss pad_dqs
 xpre_dqs  dqs_rx_t dqs_rx_c dqs_pp dqs_pn ib_pre_dqs vdd_dqs vss rx_preamp
@@ -62,7 +62,7 @@ xlc_dqs   dqs_pp dqs_pn dqs_cm dqs_cmb ib_lc_dqs pd vdd_dqs vss rx_lc
 xgate     dqs_cm dqs_cmb gate_en dqs_g dqs_gb dqs_open vdd_dqs vss dqs_gate
 xdelay    dqs_g dqs_gb starve3 starve2 starve1 starve0 dcd2 dcd1 dcd0 dqs_dl dqs_dlb ib_delay vdd_dqs vss dqs_delay
 xtree     dqs_dl dqs_dlb clk clkb vdd_dqs vss dqs_tree
-xdivider  clk clkb dqs_open load rck vdd_dqs vss divider
+xdivider  clk clkb dqs_open tgl load rck vdd_dqs vss divider
 
 * pads to receivers, 100 um of M2
 cw_dqs_rx_t dqs_rx_t vss 15f
@@ -88,7 +88,7 @@ xload clk clkb load vdd_load vss bit_clock_load m=7
 * Lane
 * ------------------------------------------------------------------------
 
-.subckt lane dq_pad dqs_pad_t dqs_pad_c vref gate_en
+.subckt lane dq_pad dqs_pad_t dqs_pad_c vref gate_en tgl
 + starve3 starve2 starve1 starve0 dcd2 dcd1 dcd0
 + code5 code4 code3 code2 code1 code0 pd
 + q7 q6 q5 q4 q3 q2 q1 q0 rck
@@ -97,7 +97,7 @@ xload clk clkb load vdd_load vss bit_clock_load m=7
 xbias ib_pre_dq ib_lc_dq ib_pre_dqs ib_lc_dqs ib_delay pd vdd_bias vss bias
 xdq   dq_pad vref code5 code4 code3 code2 code1 code0 clk clkb load
 +     q7 q6 q5 q4 q3 q2 q1 q0 ib_pre_dq ib_lc_dq pd vdd_dq vss lane_dq
-xdqs  dqs_pad_t dqs_pad_c gate_en starve3 starve2 starve1 starve0 dcd2 dcd1 dcd0
+xdqs  dqs_pad_t dqs_pad_c gate_en tgl starve3 starve2 starve1 starve0 dcd2 dcd1 dcd0
 +     clk clkb load rck ib_pre_dqs ib_lc_dqs ib_delay pd vdd_dqs vdd_load vss lane_dqs
 
 .ends lane

@@ -301,7 +301,7 @@ def strobe_path_bench():
     dqs_t, dqs_c, dqs_en = stimulus.dqs_pwl(PATH_BITS, BURST_START)
     sources = (f"vlevel_dqs_t level_dqs_t 0 {dqs_t}\nvlevel_dqs_c level_dqs_c 0 {dqs_c}\n"
                f"ven_dqs en_dqs 0 {dqs_en}\n")
-    settings = {"ramp_end": RAMP_END, "starve": STARVE_MID, "dcd": DCD_MID,
+    settings = {"ramp_end": RAMP_END, "starve": STARVE_MID, "dcd": DCD_MID, "tgl": 0,
                 "tstop": BURST_START + PATH_BITS * UI + LONGEST}
     return Bench("strobe_path", "block_strobe_path.sp", settings, {"stimulus.sp": sources})
 

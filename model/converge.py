@@ -44,7 +44,7 @@ def commands(corner, codes, extracted):
     python = sys.executable
     preamp = ["--extracted", str(extracted)] if extracted else []
     return {"blocks": [python, "-m", "model.blocks", "--corner", corner, *preamp],
-            "lane": [python, "benches/lane.py", "--corner", corner, "--codes", codes, *preamp],
+            "lane": [python, "benches/lane.py", "--preamble", "toggle", "--corner", corner, "--codes", codes, *preamp],
             "deskew": [python, "-m", "model.spice", "benches/deskew.sp", "--corner", corner],
             "data_memory": [python, "-m", "model.spice", "benches/data_memory.sp", "--corner", corner]}
 

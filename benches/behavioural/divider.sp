@@ -1,7 +1,8 @@
 * ------------------------------------------------------------------------
 * divider.sp: behavioural stand-in, edge counter with first-edge mask
 * ------------------------------------------------------------------------
-.subckt divider clk clkb open load rck vdd vss
+.subckt divider clk clkb open tgl load rck vdd vss
+* tgl is left open: the stand-in counts for the static preamble only
 breset  reset 0 v = v(vdd) - v(open)
 bnota   nota 0 v = v(vdd) - v(a)
 bnotb   notb 0 v = v(vdd) - v(b)

@@ -21,7 +21,7 @@ The signal ports of each block are listed below.
 | dqs_gate | clk clkb gate_en gclk gclkb open | open follows gate_en while clk is low and holds while clk is high; gclk = clk and open; gclkb = clkb or not open |
 | dqs_delay | in inb starve3 starve2 starve1 starve0 dcd2 dcd1 dcd0 out outb ibias | delay rises with starve in equal steps; dcd trims the high time of out |
 | dqs_tree | in inb clk clkb | strobe buffers for 16 slicers, 8 demuxes and the divider |
-| divider | clk clkb open load rck | load enables the output registers for edge 4k+1 after open rises (edge 1 masked); rck rises on the falling edge after each load; reset while open is low |
+| divider | clk clkb open tgl load rck | load enables the output registers for rising edge 4k+1 after open rises with the static preamble (tgl low) and 4k+3 with the toggling preamble (tgl high), k at least 1; rck rises on the falling edge after each load; reset while open is low |
 | deskew | in inb code5 code4 code3 code2 code1 code0 out outb | delay rises with code in equal steps |
 | slicer | inp inn clk q qb | StrongARM, evaluates on the rising edge of clk; q is high when inp was above inn and holds until the next evaluation |
 | demux | d_rise d_fall clk clkb load q7 q6 q5 q4 q3 q2 q1 q0 | 2:8 of static latches; q0 is the first bit of the word in time; the register loads on the rising edge of clk while load is high |
@@ -46,6 +46,7 @@ The lane netlist `circuits/lane.sp` joins the blocks as below. Net names are tho
 | dqs_dl, dqs_dlb | dqs_delay out, outb | dqs_tree in, inb |
 | clk, clkb | dqs_tree clk, clkb | slicers, demux, divider, and seven more bits' slicers and demuxes |
 | load, rck | divider | demux load, logic |
+| tgl | logic (preamble mode bit) | divider tgl |
 
 The supplies are split so that energy can be counted block by block: `vdd_dq` feeds the DQ bit's blocks, `vdd_dqs` the DQS path with its pull-up and the byte's divider, `vdd_bias` the bias block, and `vdd_load` the seven other bits' clock loads, which count toward no figure.
 
