@@ -193,7 +193,7 @@ def settled_transitions(bits):
     return {"rise": np.flatnonzero(chosen & rise), "fall": np.flatnonzero(chosen & ~rise)}
 
 
-def node_figures(t, waves, bits):
+def node_figures(t, waves, bits, lead=0):
     """Mean crossing of each node against the driver edge, for data edges after runs of five or
     more and for the settled strobe cycles, rise and fall apart."""
     figures = {}
@@ -207,13 +207,14 @@ def node_figures(t, waves, bits):
             figures[f"data_{node}_{edge}_ps"] = float(np.mean(offsets[chosen[edge]])) / PS
     cycles = len(bits) // 2
     for node, (positive, negative) in STROBE_NODES.items():
-        offsets = measure.edge_offsets(t, waves[positive], waves[negative], BURST_START, cycles, UI, runs.LONGEST)
+        offsets = measure.edge_offsets(t, waves[positive], waves[negative], BURST_START, cycles, UI, runs.LONGEST,
+                                       lead)
         for edge in measure.EDGES:
             figures[f"strobe_{node}_{edge}_ps"] = float(np.mean(offsets[edge][FIRST:])) / PS
     return figures
 
 
-def lane_figures(waves, bits, vdd):
+def lane_figures(waves, bits, vdd, preamble):
     count = len(bits)
     t = waves["time"]
     runs.bias_settled(t, waves, ["xlane.ib_pre_dq"], runs.BIAS_SETTLE)
@@ -242,9 +243,11 @@ def lane_figures(waves, bits, vdd):
 
     # strobe edges at the pads and the clock pins against their driver edges
     cycles = count // 2
+    lead = stimulus.lead_cycles(preamble)
     strobe = {}
     for place, positive, negative in (("pads", "v(dqs_pad_t)", "v(dqs_pad_c)"), ("pins", "v(xlane.clk)", "v(xlane.clkb)")):
-        offsets = measure.edge_offsets(t, waves[positive], waves[negative], BURST_START, cycles, UI, runs.LONGEST)
+        offsets = measure.edge_offsets(t, waves[positive], waves[negative], BURST_START, cycles, UI, runs.LONGEST,
+                                       lead)
         high = UI + offsets["fall"] - offsets["rise"]
         for edge in measure.EDGES:
             settled = float(np.mean(offsets[edge][FIRST:]))
@@ -260,7 +263,7 @@ def lane_figures(waves, bits, vdd):
     for edge in measure.EDGES:
         times = measure.transition_times(t, waves["v(xlane.clk)"], 0.2 * vdd, 0.8 * vdd, edge, BURST_START)
         figures[f"clock_pin_{edge}_20_80_ps"] = float(np.mean(times[FIRST:])) / PS
-    figures.update(node_figures(t, waves, bits))
+    figures.update(node_figures(t, waves, bits, lead))
 
     # eye at the slicer inputs over the whole burst, and the settled strobe edges against its centre
     offsets, rise = measure.transition_offsets(t, waves["v(xlane.xdq.dq_d)"], waves["v(xlane.xdq.dq_db)"], bits,
@@ -460,7 +463,7 @@ def run_lane(args, values, folder, blocks, codes, stand_ins):
     waves = runs.run_deck("lane", fixture(values, channel_path) + body, stop, lane_vectors(), folder,
                           args.corner, LANE_CONTROL, stand_ins, "lane bench")
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    figures = lane_figures(waves, bits, values["vdd"])
+    figures = lane_figures(waves, bits, values["vdd"], args.preamble)
     figures["cpu_seconds_per_bit"] = seconds / (stop / UI)
     figures["lane_cpu_seconds"] = seconds
     if blocks:

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------
-# strobe_start.py: first strobe cycles after the static preamble
+# strobe_start.py: first strobe cycles after the read preamble
 # ------------------------------------------------------------------------
 
 import argparse
@@ -45,9 +45,9 @@ class StrobeError(RuntimeError):
 # Deck
 # ------------------------------------------------------------------------
 
-def deck(values, channel_path, starve, dcd, bits=BITS):
+def deck(values, channel_path, starve, dcd, preamble, bits=BITS):
     vdd = values["vdd"]
-    dqs_t, dqs_c, dqs_en = stimulus.dqs_pwl(bits, BURST_START)
+    dqs_t, dqs_c, dqs_en = stimulus.dqs_pwl(bits, BURST_START, preamble=preamble)
     text = [blocks.supply(f"vdd_{name}", vdd) for name in ("dqs", "bias", "load")]
     text += ["vvddq vddq 0 {vddq}\n", blocks.logic_level("pd", False, vdd), f'.include "{channel_path}"\n',
              "xchan_dqs tx_dqs_t dqs_pad_t tx_dqs_c dqs_pad_c quiet_near quiet_far channel\n",
@@ -67,6 +67,7 @@ def deck(values, channel_path, starve, dcd, bits=BITS):
     # gate and codes
     points = [(0.0, 0.0), (GATE_OPEN - 50e-12, 0.0), (GATE_OPEN + 50e-12, vdd)]
     text.append(f"vsrc_gate_en src_gate_en 0 {stimulus.pwl(points)}\nrsrc_gate_en src_gate_en gate_en {blocks.CODE_RES:g}\n")
+    text.append(blocks.logic_level("tgl", preamble == "toggle", vdd))
     for bus, value, width in (("starve", starve, 4), ("dcd", dcd, 3)):
         text.append(blocks.static_code(bus, value, width, vdd))
     stop = BURST_START + (bits + 2) * UI + TAIL
@@ -77,12 +78,14 @@ def deck(values, channel_path, starve, dcd, bits=BITS):
 # Figures
 # ------------------------------------------------------------------------
 
-def cycle_figures(t, vp, vn, bits, name):
+def cycle_figures(t, vp, vn, bits, name, lead=0):
     """High times of the first cycles and the mean of the last whole cycles of the burst, in s.
 
     The burst has bits / 2 whole cycles. The postamble's extra cycle and the idle pull-up
-    follow them, so only the first bits / 2 rising edges after the preamble are used."""
+    follow them, so only the first bits / 2 rising edges after the preamble are used. The lead
+    cycles of a toggling preamble come first and are left out."""
     high, period = measure.high_times(t, vp, vn)
+    high = high[lead:]
     cycles = bits // 2
     if high.size < cycles:
         raise StrobeError(f"{name}: {high.size} whole strobe cycles, expected at least {cycles}")
@@ -91,6 +94,14 @@ def cycle_figures(t, vp, vn, bits, name):
     high = high[:cycles]
     return {"first": [float(value) for value in high[:FIRST]],
             "settled": float(np.mean(high[cycles - SETTLED - 1:cycles - 1]))}
+
+
+def edge_shifts(t, vp, vn, bits, lead):
+    """{edge: shifts} of the first FIRST crossings of each sense against the mean of the rest of
+    the burst, each crossing taken against its driver edge, in s."""
+    offsets = measure.edge_offsets(t, vp, vn, BURST_START, bits // 2, UI, blocks.LONGEST, lead)
+    return {edge: [float(value - np.mean(offsets[edge][FIRST:])) for value in offsets[edge][:FIRST]]
+            for edge in measure.EDGES}
 
 
 def bias_shift(t, v, start, stop):
@@ -108,6 +119,7 @@ def options(argv):
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--codes", default="8,4", help="starve,dcd")
+    parser.add_argument("--preamble", choices=stimulus.PREAMBLES, required=True)
     return parser.parse_args(argv)
 
 
@@ -120,19 +132,19 @@ def main(argv):
     if not (0 <= starve < 16 and 0 <= dcd < 8):
         raise StrobeError(f"codes out of range: {args.codes}")
     values = spice.corner_values(args.corner)
-    folder = Path(args.dir or ROOT / "build" / "runs" / "strobe" / f"strobe_start_{args.corner}").resolve()
+    folder = Path(args.dir or ROOT / "build" / "runs" / "strobe" / f"strobe_start_{args.preamble}_{args.corner}").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     channel_path = folder / "channel.sp"
     channel_path.write_text(channel.ladder(channel.load()))
 
-    body, stop = deck(values, channel_path, starve, dcd)
+    body, stop = deck(values, channel_path, starve, dcd, args.preamble)
     nodes = sorted({node for pair in PROBES.values() for node in pair} | set(BIAS_NODES))
     vectors = [f"v({node})" for node in nodes] + ["i(vvdd_dqs)"]
     data = folder / "strobe_start.data"
     data.unlink(missing_ok=True)
     text = (f"* strobe start bench\n{blocks.header_text(args.corner)}{blocks.cells_text()}"
-            f"{blocks.dram_driver_text()}{body}\n.options method=gear\n"
-            f".control\nset wr_singlescale\noption numdgt=10\ntran 20p {stop:.4e}\n"
+            f"{blocks.dram_driver_text()}{body}\n.options method=trap trtol=1 klu\n"
+            f".control\nset wr_singlescale\noption numdgt=10\ntran 100p {stop:.4e} 0 10p\n"
             f"wrdata {data.name} {' '.join(vectors)}\n.endc\n.end\n")
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     spice.run(text, folder, "strobe_start")
@@ -146,13 +158,26 @@ def main(argv):
     print(f"corner = {values['name']}")
     print(f"starve = {starve}")
     print(f"dcd = {dcd}")
+    print(f"preamble = {args.preamble}")
     window = t > GATE_OPEN
     for name, (plus, minus) in PROBES.items():
-        figures = cycle_figures(t[window], wave[f"v({plus})"][window], wave[f"v({minus})"][window], BITS, name)
+        figures = cycle_figures(t[window], wave[f"v({plus})"][window], wave[f"v({minus})"][window], BITS, name,
+                                stimulus.lead_cycles(args.preamble))
         for index, value in enumerate(figures["first"], 1):
             print(f"{name}_high_first{index}_ps = {value * 1e12:.2f}")
         print(f"{name}_high_settled_ps = {figures['settled'] * 1e12:.2f}")
         print(f"{name}_high_first1_short_ps = {(figures['settled'] - figures['first'][0]) * 1e12:.2f}")
+    pad = None
+    for name, (plus, minus) in PROBES.items():
+        shifts = edge_shifts(t[window], wave[f"v({plus})"][window], wave[f"v({minus})"][window], BITS,
+                             stimulus.lead_cycles(args.preamble))
+        pad = pad or shifts
+        for edge in measure.EDGES:
+            for index, value in enumerate(shifts[edge], 1):
+                print(f"{name}_{edge}{index}_shift_ps = {value * 1e12:.2f}")
+            if name != "pad":
+                own = max(abs(value - before) for value, before in zip(shifts[edge], pad[edge]))
+                print(f"{name}_{edge}_receiver_share_ps = {own * 1e12:.2f}")
     burst_end = BURST_START + BITS * UI
     for node in BIAS_NODES:
         label = node.split(".")[-1]

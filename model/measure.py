@@ -536,13 +536,19 @@ def eye_envelope(offsets, ui, early_guard=0.0, late_guard=0.0, first=None):
     return found
 
 
-def edge_offsets(t, vp, vn, first_edge_time, count, ui, longest):
+def edge_offsets(t, vp, vn, first_edge_time, count, ui, longest, lead=0):
     """{edge: offsets} of the first count rising and falling crossings of a forwarded strobe
-    against their driver edges: rise k at first_edge_time + 2k ui, fall k one ui later."""
+    against their driver edges: rise k at first_edge_time + 2k ui, fall k one ui later.
+
+    lead is the number of whole preamble cycles sent ahead of the first edge. Their crossings are
+    paired and dropped, because a preamble edge can reach a late node after the first edge left
+    the driver, and would otherwise pair with it and move every offset by a period."""
+    if isinstance(lead, bool) or not isinstance(lead, int) or lead < 0:
+        raise MeasureError(f"lead must be a whole number of preamble cycles, not {lead!r}")
     t, vp, vn = _waveform(t, vp, vn)
     found = {}
     for edge, parity in (("rise", 0), ("fall", 1)):
-        boundaries = first_edge_time + (2 * np.arange(count) + parity) * ui
+        boundaries = first_edge_time + (2 * np.arange(-lead, count) + parity) * ui
         found[edge] = paired_offsets(differential_crossings(t, vp, vn, edge), boundaries, longest, ui,
-                                     f"strobe {edge} edges")
+                                     f"strobe {edge} edges")[lead:]
     return found

@@ -120,6 +120,13 @@ def dqs_pwl(count, start, ramp=RAMP, ui=UI, preamble="static"):
     return pwl(_levels(true, ramp)), pwl(_levels(complement, ramp)), pwl(_levels(enable, ramp))
 
 
+def lead_cycles(preamble):
+    """Whole strobe cycles the preamble sends ahead of the first data edge."""
+    if preamble not in PREAMBLES:
+        raise StimulusError(f"the read preamble is one of {', '.join(PREAMBLES)}, not {preamble!r}")
+    return PREAMBLE if preamble == "toggle" else 0
+
+
 def aggressor_pwl(count, start, phase, seed=SEED, ramp=RAMP, ui=UI):
     """(level, en) PWL text for an aggressor DQ with the burst timing of the victim."""
     return dq_pwl(aggressor_bits(count, phase, seed), start, ramp, ui)

@@ -629,6 +629,26 @@ def test_strobe_edges_against_their_driver_edges(first_late):
     assert found["fall"] == pytest.approx([1300 * PS] * 8, abs=0.1 * PS)
 
 
+def test_strobe_edges_after_a_toggling_preamble():
+    """Two preamble cycles ahead of the burst, 1300 ps behind the driver, the first data rise
+    40 ps late: the preamble crossings reach the node after the first data edge left the driver,
+    so without lead every offset would move by a period."""
+    corners = [(0, -1.0)]
+    for cycle in range(-2, 8):
+        rise = 3 * NS + cycle * 1 * NS + 1300 * PS + (40 * PS if cycle == 0 else 0.0)
+        fall = 3 * NS + cycle * 1 * NS + 500 * PS + 1300 * PS
+        corners += [(rise - 25 * PS, -1.0), (rise + 25 * PS, 1.0), (fall - 25 * PS, 1.0), (fall + 25 * PS, -1.0)]
+    corners.append((20 * NS, -1.0))
+    t, v = pwl(corners)
+    found = edge_offsets(t, v, np.zeros_like(v), 3 * NS, 8, 500 * PS, 3 * NS, lead=2)
+    assert found["rise"] == pytest.approx([1340 * PS] + [1300 * PS] * 7, abs=0.1 * PS)
+    assert found["fall"] == pytest.approx([1300 * PS] * 8, abs=0.1 * PS)
+    unpaired = edge_offsets(t, v, np.zeros_like(v), 3 * NS, 8, 500 * PS, 3 * NS)
+    assert unpaired["rise"][0] == pytest.approx(300 * PS, abs=0.1 * PS)
+    with pytest.raises(MeasureError):
+        edge_offsets(t, v, np.zeros_like(v), 3 * NS, 8, 500 * PS, 3 * NS, lead=-1)
+
+
 def test_transfer_allows_small_ripple_on_the_sweep():
     t, x = pwl([(0, -0.2), (10 * NS, 0.2)])
     ripple = x + 0.5e-3 * np.sin(t / (50 * PS))

@@ -185,6 +185,16 @@ def test_dqs_modes_differ():
 def test_dqs_unknown_preamble(preamble):
     with pytest.raises(stimulus.StimulusError):
         stimulus.dqs_pwl(16, START, preamble=preamble)
+    with pytest.raises(stimulus.StimulusError):
+        stimulus.lead_cycles(preamble)
+
+
+def test_lead_cycles_count_the_preamble_rises():
+    for preamble in stimulus.PREAMBLES:
+        true, _, _ = stimulus.dqs_pwl(16, START, preamble=preamble)
+        early = [time for time, direction in crossings(true) if direction > 0 and time < START - TOLERANCE]
+        assert len(early) == stimulus.lead_cycles(preamble)
+    assert stimulus.lead_cycles("toggle") == 2
 
 
 @pytest.mark.parametrize("count", [0, 3, -2, 2.0])
