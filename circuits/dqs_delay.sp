@@ -15,8 +15,8 @@ xmcn   y     a      sn     vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1  $ signal inve
 xmcp   y     a      sp     vdd  sg13_lv_pmos w=1.0u  l=0.13u ng=1  $ twice xmcn for equal edges
 xmbn   sn    tb     vss    vss  sg13_lv_nmos w=1.5u  l=0.13u ng=1  $ bypass, three times xmcn so the stack costs little
 xmbp   sp    t      vdd    vdd  sg13_lv_pmos w=3.0u  l=0.13u ng=2  $ bypass, three times xmcp
-xmsn   sn    nbias  vss    vss  sg13_lv_nmos w=2.0u  l=0.5u  ng=1  $ starve sink, 0.83 of the 40 uA diode for a 42 ps step
-xmsp   sp    pbias  vdd    vdd  sg13_lv_pmos w=3.5u  l=0.5u  ng=1  $ starve source, 0.24 of the 120 uA diode, matches the sink step
+xmsn   sn    nbias  vss    vss  sg13_lv_nmos w=2.0u  l=0.5u  ng=1  $ starve sink, 0.83 of a quarter of xmrn for a 42 ps step
+xmsp   sp    pbias  vdd    vdd  sg13_lv_pmos w=3.5u  l=0.5u  ng=1  $ starve source, 0.24 of a quarter of xmrq, matches the sink step
 .ends dqs_delay_cell
 
 * ------------------------------------------------------------------------
@@ -92,15 +92,18 @@ xmaop3 y     c      aoib   vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1  $ static code
 
 * starve reference
 * The 20 uA from the bias block is copied into separate sink and source
-* diodes at 40 uA and 120 uA, so that the 30 starve gates on each node
+* diodes at 160 uA and 480 uA, so that the 30 starve gates on each node
 * settle within a few ns of the bias after start-up and recover quickly
-* from the kick of the first strobe edges after the preamble. The source
+* from the first strobe edges of a burst, whose starved drains leave their
+* idle levels and pull both gates through their overlap. At a quarter of
+* these currents the bias took about 2.5 ns to recover, which moved the
+* first data edges after the toggling preamble by 5 ps at slow. The source
 * diode carries more because the starve PMOS gates are the larger load.
 xmrp   ibias  ibias  vdd    vdd  sg13_lv_pmos w=2.4u  l=0.5u  ng=1  $ diode at gm/ID 6 for the 20 uA sunk by the bias block
-xmrm   nbias  ibias  vdd    vdd  sg13_lv_pmos w=4.8u  l=0.5u  ng=2  $ twice xmrp, 40 uA into the sink diode
-xmrn   nbias  nbias  vss    vss  sg13_lv_nmos w=2.4u  l=0.5u  ng=1  $ sink diode at gm/ID 8, sets the starve sink gate
-xmrk   pbias  nbias  vss    vss  sg13_lv_nmos w=7.2u  l=0.5u  ng=3  $ three xmrn, 120 uA into the source diode
-xmrq   pbias  pbias  vdd    vdd  sg13_lv_pmos w=14.4u l=0.5u  ng=6  $ source diode, three times xmrm
+xmrm   nbias  ibias  vdd    vdd  sg13_lv_pmos w=19.2u l=0.5u  ng=8  $ eight xmrp, 160 uA into the sink diode
+xmrn   nbias  nbias  vss    vss  sg13_lv_nmos w=9.6u  l=0.5u  ng=4  $ sink diode at gm/ID 8, sets the starve sink gate
+xmrk   pbias  nbias  vss    vss  sg13_lv_nmos w=28.8u l=0.5u  ng=12 $ three xmrn, 480 uA into the source diode
+xmrq   pbias  pbias  vdd    vdd  sg13_lv_pmos w=57.6u l=0.5u  ng=24 $ source diode, three times xmrm
 xcbp   pbias  vdd    cap_cmim w=8u l=8u  $ 96 fF, holds pbias against the kick of 30 starve gates
 xcbn   nbias  vss    cap_cmim w=8u l=8u  $ 96 fF, holds nbias against the kick of 30 starve gates
 

@@ -11,11 +11,18 @@ REFERENCE_A = 20e-6
 REFERENCE_GM_ID_P = 6.0
 REFERENCE_GM_ID_N = 8.0
 
-# The 20 uA reference is copied into a 40 uA sink diode and a 120 uA source
+# The starve devices are sized against a 40 uA sink diode and a 120 uA source
 # diode. The source diode carries the 30 PMOS starve gates, the larger load,
 # and must settle within 20 ns of the supply ramp at slow.
 SINK_RATIO = 2
 SOURCE_RATIO = 6
+
+# The diodes themselves carry four times that. The drains of the starved
+# cells leave their idle levels when a burst starts and pull the starve gates
+# through their overlap, and at one times the bias took about 2.5 ns to
+# recover, which moved the first data edges after the toggling preamble by
+# 5 ps at slow. Four times the diode current cut that to under 1 ps.
+RECOVERY = 4
 
 # Starve devices as a share of their diode. The shares were set from the
 # delay bench for 42 ps steps with equal rise and fall steps at typical.
@@ -50,16 +57,16 @@ def sizes(tables):
 
     rows = [
         ("xmrp", reference_p, LONG, f"diode at gm/ID {REFERENCE_GM_ID_P:g} for the 20 uA reference"),
-        ("xmrm", SINK_RATIO * reference_p, LONG, "copies twice the reference into the sink diode"),
-        ("xmrn", sink, LONG, f"sink diode at gm/ID {REFERENCE_GM_ID_N:g}"),
-        ("xmrk", 3 * sink, LONG, "three sink diodes, feeds the source diode"),
-        ("xmrq", source, LONG, "source diode, three times xmrm"),
+        ("xmrm", RECOVERY * SINK_RATIO * reference_p, LONG, "copies eight times the reference into the sink diode"),
+        ("xmrn", RECOVERY * sink, LONG, f"sink diode at gm/ID {REFERENCE_GM_ID_N:g}"),
+        ("xmrk", RECOVERY * 3 * sink, LONG, "three sink diodes, feeds the source diode"),
+        ("xmrq", RECOVERY * source, LONG, "source diode, three times xmrm"),
         ("xmcn", CELL_N, SHORT, f"signal inverter, about {stage_ps:.0f} ps into the next cell"),
         ("xmcp", 2 * CELL_N, SHORT, "twice xmcn for equal edges"),
         ("xmbn", BYPASS_SHARE * CELL_N, SHORT, "bypass, three times xmcn so the stack costs little"),
         ("xmbp", BYPASS_SHARE * 2 * CELL_N, SHORT, "bypass, three times xmcp"),
-        ("xmsn", starve_n, LONG, f"starve sink, {STARVE_N_SHARE:g} of the sink diode"),
-        ("xmsp", starve_p, LONG, f"starve source, {STARVE_P_SHARE:g} of the source diode"),
+        ("xmsn", starve_n, LONG, f"starve sink, {STARVE_N_SHARE:g} of a quarter of the sink diode"),
+        ("xmsp", starve_p, LONG, f"starve source, {STARVE_P_SHARE:g} of a quarter of the source diode"),
         ("xmtn", on_grid(FIRST_CELL_RATIO * starve_n), LONG, "first cell starve sink"),
         ("xmtp", on_grid(FIRST_CELL_RATIO * starve_p), LONG, "first cell starve source"),
         ("xmfn", CELL_N, SHORT, "fixed cell, as xmcn"),
