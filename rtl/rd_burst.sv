@@ -13,7 +13,9 @@ module rd_burst
   input  logic                 cmd_i,
   input  logic [4:0]           gate_slot_i,
   input  logic                 wide_i,
+  input  logic                 toggle_i,
   output logic                 gate_en_o,
+  output logic                 write_en_o,
   output logic                 apply_o,
   output logic                 gap_o,
 
@@ -42,21 +44,27 @@ module rd_burst
   // ----------------------------------------------------------------------
 
   logic [PipeDepth-1:0] pipe_q;
-  logic                 open_tap, window_tap;
+  logic [PipeDepth:0]   taps;
+  logic                 open_tap, early_tap, window_tap;
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) pipe_q <= '0;
     else         pipe_q <= {pipe_q[PipeDepth-2:0], cmd_i};
   end
 
-  // pipe_q[i] holds the command of i + 1 word clocks ago; gate_slot_i is at least 1
-  assign open_tap   = pipe_q[6'(gate_slot_i) - 6'd1];
+  // taps[i] holds the command of i word clocks ago; gate_slot_i is at least 1
+  assign taps       = {pipe_q, cmd_i};
+  assign open_tap   = taps[6'(gate_slot_i)];
+  assign early_tap  = taps[6'(gate_slot_i) - 6'd1];
 
   // The window tap lies two slots past the open tap. Its index is one bit wider than the slot and
   // the pipe one stage deeper, so that slot 31 does not wrap to 0. This costs one flop and keeps
   // every value of the 5-bit register field usable.
-  assign window_tap = pipe_q[6'(gate_slot_i) + 6'd1];
-  assign apply_o    = open_tap;
+  assign window_tap = taps[6'(gate_slot_i) + 6'd2];
+
+  // The toggling preamble's first strobe edge can come before the open tap's edge, so its codes
+  // change one word clock earlier, still after the previous burst's last rck.
+  assign apply_o    = toggle_i ? early_tap : open_tap;
 
   // ----------------------------------------------------------------------
   // Gate enable
@@ -82,7 +90,18 @@ module rd_burst
     end
   end
 
-  assign gate_en_o = gate_en_q;
+  // With the toggling preamble the gate must open before the first preamble edge, half a word
+  // clock ahead of gate_en_q, so this register takes gate_en_d on the falling edge (a half-cycle
+  // path). The FIFO write side keeps gate_en_q, which still spans every rck of the burst.
+  logic gate_early_q;
+
+  always_ff @(negedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) gate_early_q <= 1'b0;
+    else         gate_early_q <= gate_en_d;
+  end
+
+  assign gate_en_o  = toggle_i ? gate_early_q : gate_en_q;
+  assign write_en_o = gate_en_q;
 
   // ----------------------------------------------------------------------
   // Read gap

@@ -23,6 +23,7 @@ module rd_logic
   // lane
   output logic                 rd_cmd_o,
   output logic                 gate_en_o,
+  output logic                 preamble_o,
   output logic [3:0]           starve_o,
   output logic [2:0]           dcd_o,
   output logic [Bits*6-1:0]    deskew_o,
@@ -45,7 +46,7 @@ module rd_logic
   logic [2:0]          ovr_dcd, train_dcd;
   logic [4:0]          ovr_gate_slot, train_gate_slot, gate_slot;
   logic [Bits*6-1:0]   ovr_deskew, train_deskew;
-  logic                train_cmd, wide, apply, busy, split;
+  logic                train_cmd, wide, apply, busy, split, toggle, write_en;
   logic [1:0]          step;
   logic [11:0]         word_clocks;
   logic                cmd_q;
@@ -90,7 +91,7 @@ module rd_logic
   rd_fifo u_fifo (
     .rck_i     (rck_i),
     .q_i       (q_i),
-    .gate_en_i (gate_en_o),
+    .gate_en_i (write_en),
     .clk_i     (clk_i),
     .rst_ni    (rst_n),
     .pop_i     (fifo_pop),
@@ -105,7 +106,9 @@ module rd_logic
     .cmd_i             (cmd_q),
     .gate_slot_i       (gate_slot),
     .wide_i            (wide),
+    .toggle_i          (toggle),
     .gate_en_o         (gate_en_o),
+    .write_en_o        (write_en),
     .apply_o           (apply),
     .gap_o             (gap_event),
     .valid_i           (fifo_valid),
@@ -154,6 +157,7 @@ module rd_logic
     .rdata_o         (reg_rdata_o),
     .start_o         (start),
     .override_o      (override_en),
+    .preamble_o      (toggle),
     .ovr_starve_o    (ovr_starve),
     .ovr_dcd_o       (ovr_dcd),
     .ovr_gate_slot_o (ovr_gate_slot),
@@ -177,6 +181,7 @@ module rd_logic
     .missing_i       (missing)
   );
 
-  assign busy_o = busy;
+  assign busy_o     = busy;
+  assign preamble_o = toggle;
 
 endmodule

@@ -18,6 +18,7 @@ module rd_regs
   // control
   output logic                 start_o,
   output logic                 override_o,
+  output logic                 preamble_o,
   output logic [3:0]           ovr_starve_o,
   output logic [2:0]           ovr_dcd_o,
   output logic [4:0]           ovr_gate_slot_o,
@@ -62,7 +63,7 @@ module rd_regs
   // Writes
   // ----------------------------------------------------------------------
 
-  logic                   start_q, override_q, check_q, gap_flag_q;
+  logic                   start_q, override_q, check_q, preamble_q, gap_flag_q;
   logic [3:0]             ovr_starve_q;
   logic [2:0]             ovr_dcd_q;
   logic [4:0]             ovr_gate_slot_q;
@@ -78,6 +79,7 @@ module rd_regs
       start_q         <= 1'b0;
       override_q      <= 1'b0;
       check_q         <= 1'b0;
+      preamble_q      <= 1'b0;
       ovr_starve_q    <= StarveMid;
       ovr_dcd_q       <= DcdMid;
       ovr_gate_slot_q <= 5'd1;
@@ -87,6 +89,7 @@ module rd_regs
       if (we_i && addr_i == AddrCtrl) begin
         override_q <= wdata_i[1];
         check_q    <= wdata_i[2];
+        preamble_q <= wdata_i[5];
       end
       if (we_i && addr_i == AddrOvrStrobe) begin
         ovr_starve_q    <= wdata_i[3:0];
@@ -130,7 +133,7 @@ module rd_regs
   always_comb begin
     rdata_o = '0;
     unique case (addr_i)
-      AddrCtrl:       rdata_o = {13'd0, check_q, override_q, 1'b0};
+      AddrCtrl:       rdata_o = {10'd0, preamble_q, 2'd0, check_q, override_q, 1'b0};
       AddrStatus:     rdata_o = {5'd0, split_i, gap_flag_q, error_i, step_i, fail_i, done_i, busy_i};
       AddrTrained:    rdata_o = {3'd0, gate_slot_i, 1'b0, dcd_i, starve_i};
       AddrOvrStrobe:  rdata_o = {3'd0, ovr_gate_slot_q, 1'b0, ovr_dcd_q, ovr_starve_q};
@@ -154,6 +157,7 @@ module rd_regs
 
   assign start_o         = start_q;
   assign override_o      = override_q;
+  assign preamble_o      = preamble_q;
   assign ovr_starve_o    = ovr_starve_q;
   assign ovr_dcd_o       = ovr_dcd_q;
   assign ovr_gate_slot_o = ovr_gate_slot_q;

@@ -15,7 +15,7 @@ module tb_reset;
   logic        reg_we = 1'b0;
 
   logic [15:0] reg_rdata;
-  logic        rd_cmd, gate_en, busy, done, fail, gap;
+  logic        rd_cmd, gate_en, preamble, busy, done, fail, gap;
   logic [3:0]  starve, error;
   logic [2:0]  dcd;
   logic [47:0] deskew;
@@ -34,6 +34,7 @@ module tb_reset;
     .reg_rdata_o (reg_rdata),
     .rd_cmd_o    (rd_cmd),
     .gate_en_o   (gate_en),
+    .preamble_o  (preamble),
     .starve_o    (starve),
     .dcd_o       (dcd),
     .deskew_o    (deskew),
@@ -62,6 +63,7 @@ module tb_reset;
   task automatic check_outputs();
     check("rd_cmd_o", {63'd0, rd_cmd}, 1);
     check("gate_en_o", {63'd0, gate_en}, 1);
+    check("preamble_o", {63'd0, preamble}, 1);
     check("starve_o", {60'd0, starve}, 4);
     check("dcd_o", {61'd0, dcd}, 3);
     check("deskew_o", {16'd0, deskew}, 48);
