@@ -12,8 +12,9 @@ DCD_CODES    = 8
 DESKEW_CODES = 64
 FIRST_EDGES  = 4
 SEED         = 20261219
+FIRST_TABLES = {"static": "strobe_first_ps", "toggle": "strobe_first_toggle_ps"}
 KEYS         = ("corner", "source", "ui_ps", "strobe_rise_ps", "strobe_fall_ps", "strobe_first_ps",
-                "data_rise_ps", "data_fall_ps", "eye_ps")
+                "strobe_first_toggle_ps", "data_rise_ps", "data_fall_ps", "eye_ps")
 
 
 class TimingError(ValueError):
@@ -42,6 +43,12 @@ def _table(values, what):
     return [_row(row, DCD_CODES, f"{what}[{index}]") for index, row in enumerate(values)]
 
 
+def _first(values, what):
+    if not isinstance(values, dict) or set(values) != {"rise", "fall"}:
+        raise TimingError(f"{what} must hold exactly rise and fall")
+    return {edge: _row(values[edge], FIRST_EDGES, f"{what}.{edge}") for edge in ("rise", "fall")}
+
+
 def check_timing(timing):
     """A checked copy of a timing file: every key there, every table of the right shape."""
     if not isinstance(timing, dict):
@@ -56,9 +63,6 @@ def check_timing(timing):
     ui_ps = _number(timing["ui_ps"], "ui_ps")
     if ui_ps <= 0:
         raise TimingError(f"ui_ps must be positive, not {ui_ps}")
-    first = timing["strobe_first_ps"]
-    if not isinstance(first, dict) or set(first) != {"rise", "fall"}:
-        raise TimingError("strobe_first_ps must hold exactly rise and fall")
     eye = _row(timing["eye_ps"], 2, "eye_ps")
     if eye[1] <= eye[0]:
         raise TimingError(f"eye_ps must open (early {eye[0]} ps, late {eye[1]} ps)")
@@ -69,8 +73,8 @@ def check_timing(timing):
         "ui_ps": ui_ps,
         "strobe_rise_ps": _table(timing["strobe_rise_ps"], "strobe_rise_ps"),
         "strobe_fall_ps": _table(timing["strobe_fall_ps"], "strobe_fall_ps"),
-        "strobe_first_ps": {edge: _row(first[edge], FIRST_EDGES, f"strobe_first_ps.{edge}")
-                            for edge in ("rise", "fall")},
+        "strobe_first_ps": _first(timing["strobe_first_ps"], "strobe_first_ps"),
+        "strobe_first_toggle_ps": _first(timing["strobe_first_toggle_ps"], "strobe_first_toggle_ps"),
         "data_rise_ps": _row(timing["data_rise_ps"], DESKEW_CODES, "data_rise_ps"),
         "data_fall_ps": _row(timing["data_fall_ps"], DESKEW_CODES, "data_fall_ps"),
         "eye_ps": eye,
@@ -98,17 +102,25 @@ def _code(value, count, what):
     return value
 
 
-def sample_position_ps(timing, skew_ps, starve, dcd, deskew, bit):
+def first_table(preamble):
+    """Key of the first-edge table for a read preamble mode."""
+    if preamble not in FIRST_TABLES:
+        raise TimingError(f"the read preamble is one of {', '.join(FIRST_TABLES)}, not {preamble!r}")
+    return FIRST_TABLES[preamble]
+
+
+def sample_position_ps(timing, skew_ps, starve, dcd, deskew, bit, *, preamble):
     """Position of the strobe edge that samples bit `bit` of a burst, within that bit's own UI.
     Even bits take the rising edge and odd bits the falling edge; the first four of each carry
-    the first-edge offsets."""
+    the first-edge offsets of the preamble mode."""
+    table = first_table(preamble)
     starve = _code(starve, STARVE_CODES, "starve")
     dcd = _code(dcd, DCD_CODES, "dcd")
     deskew = _code(deskew, DESKEW_CODES, "deskew")
     edge = "rise" if bit % 2 == 0 else "fall"
     strobe_ps = timing[f"strobe_{edge}_ps"][starve][dcd]
     if 0 <= bit // 2 < FIRST_EDGES:
-        strobe_ps += timing["strobe_first_ps"][edge][bit // 2]
+        strobe_ps += timing[table][edge][bit // 2]
     data_ps = (timing["data_rise_ps"][deskew] + timing["data_fall_ps"][deskew]) / 2
     return strobe_ps - skew_ps - data_ps
 
@@ -123,12 +135,14 @@ def bit_offset(timing, position_ps):
     return None
 
 
-def capture(timing, sent, skew_ps, starve, dcd, deskew, rng):
+def capture(timing, sent, skew_ps, starve, dcd, deskew, rng, *, preamble):
     """The bits that one lane reads over a burst of `sent`; a sample outside the eye, or one
     that falls on a bit outside the burst, reads from rng."""
+    first_table(preamble)
     read = []
     for bit in range(len(sent)):
-        offset = bit_offset(timing, sample_position_ps(timing, skew_ps, starve, dcd, deskew, bit))
+        position = sample_position_ps(timing, skew_ps, starve, dcd, deskew, bit, preamble=preamble)
+        offset = bit_offset(timing, position)
         if offset is not None and 0 <= bit + offset < len(sent):
             read.append(sent[bit + offset])
         else:
