@@ -192,7 +192,7 @@ logic: $(PYTHON)
 	$(PYTHON) benches/logic/run.py --dir $(RUNS)/logic/bench | tee $(RUNS)/logic_bench.txt
 
 logic-plot: $(PYTHON)
-	$(PYTHON) benches/logic/plot_trace.py --dir $(RUNS)/logic/trace --out doc/plots/training_trace.png
+	$(PYTHON) benches/logic/plot_trace.py --preamble static --dir $(RUNS)/logic/trace --out doc/plots/training_trace.png
 
 # stock OpenROAD flow on the kit's cells, slow and fast, with a picture of the routed logic
 flow: $(PYTHON)

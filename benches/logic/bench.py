@@ -10,8 +10,8 @@ from cocotb.triggers import ClockCycles, ReadOnly, RisingEdge
 
 from benches.logic import checks
 from benches.logic.harness import (ADDR_CTRL, ADDR_ERRORS, ADDR_OVR_DESKEW, ADDR_OVR_STROBE, ADDR_STATUS,
-                                   CTRL_CHECK, CTRL_CLEAR, CTRL_OVERRIDE, read_register, reset, run_case,
-                                   start, train, write_register)
+                                   CTRL_CHECK, CTRL_CLEAR, CTRL_OVERRIDE, preamble_bit, read_register, reset,
+                                   run_case, start, train, write_register)
 from benches.logic.lane_model import WCLK_PS, LaneModel
 from model import capture
 
@@ -37,6 +37,13 @@ def timing():
     return capture.load_timing(os.environ["LOGIC_TIMING"])
 
 
+def preamble():
+    """The DRAM's read preamble mode of this run, which the bench also writes to CTRL."""
+    mode = os.environ.get("LOGIC_PREAMBLE")
+    preamble_bit(mode)
+    return mode
+
+
 def record(name, checks_passed, figures):
     """One line a case in the report: each named check and the figures behind it."""
     with open(os.environ["LOGIC_REPORT"], "a") as report:
@@ -46,9 +53,11 @@ def record(name, checks_passed, figures):
 def judge_trained(table, skews, result):
     if result is None:
         return {"ended": False}, {}
-    errors = checks.centring_errors_ps(table, skews, result["starve"], result["dcd"], result["deskew"])
+    mode = preamble()
+    errors = checks.centring_errors_ps(table, skews, result["starve"], result["dcd"], result["deskew"], mode)
     verdict = {
         "ended": True,
+        "mode_set": result["preamble"] == mode and result["preamble_port"] == (mode == "toggle"),
         "no_fail": not result["fail"] and result["error"] == 0,
         "budget": result["word_clocks"] <= BUDGET_WCLK,
         "centred": max(abs(error) for error in errors) <= CENTRE_PS,
@@ -59,7 +68,7 @@ def judge_trained(table, skews, result):
 
 async def trained_case(dut, name, skews, phase_ps=0.0):
     table = timing()
-    result, _ = await run_case(dut, table, skews, phase_ps)
+    result, _ = await run_case(dut, table, skews, preamble(), phase_ps)
     verdict, figures = judge_trained(table, skews, result)
     record(name, verdict, figures)
 
@@ -67,7 +76,7 @@ async def trained_case(dut, name, skews, phase_ps=0.0):
 async def checked_reads(dut, spacing=None, control=0, wait=40):
     """One read, or two `spacing` word clocks apart, PRBS checked; returns the gap flag, the bit
     errors and the number of whole bursts the checker compared."""
-    await write_register(dut, ADDR_CTRL, control | CTRL_CHECK | CTRL_CLEAR)
+    await write_register(dut, ADDR_CTRL, control | CTRL_CHECK | CTRL_CLEAR | preamble_bit(preamble()))
     await RisingEdge(dut.clk_i)
     dut.read_i.value = 1
     await RisingEdge(dut.clk_i)
@@ -110,7 +119,7 @@ for _name in SKEW_SETS:
 # ------------------------------------------------------------------------
 
 async def failing_case(dut, name, skews, strobe=True, error=None):
-    result, _ = await run_case(dut, timing(), skews, 0.0, strobe)
+    result, _ = await run_case(dut, timing(), skews, preamble(), 0.0, strobe)
     verdict = {"ended": result is not None}
     if result is not None:
         verdict["fail_flag"] = result["fail"] and result["done"]
@@ -142,7 +151,7 @@ def phase_test(phase_ps):
     async def case(dut):
         table = timing()
         skews = SKEW_SETS["four_four"] if phase_ps % 2000 else SKEW_SETS["zero"]
-        result, _ = await run_case(dut, table, skews, phase_ps)
+        result, _ = await run_case(dut, table, skews, preamble(), phase_ps)
         verdict, figures = judge_trained(table, skews, result)
         if result is not None:
             gap3_flag, gap3_errors, gap3_bursts = await checked_reads(dut, 2 + 3)
@@ -160,7 +169,7 @@ def phase_test(phase_ps):
 
 async def top_slot(dut):
     table = timing()
-    result, model = await run_case(dut, table, SKEW_SETS["zero"])
+    result, model = await run_case(dut, table, SKEW_SETS["zero"], preamble())
     verdict = {"ended": result is not None}
     figures = {}
     if result is not None:
@@ -200,7 +209,7 @@ async def first_burst(dut):
     second reset, the first read at the trained codes must be compared whole and without error."""
     table = timing()
     await start(dut)
-    model = LaneModel(dut, table, SKEW_SETS["zero"])
+    model = LaneModel(dut, table, SKEW_SETS["zero"], preamble())
     cocotb.start_soon(model.run())
     counter = cocotb.start_soon(first_words(dut))
     result = await train(dut, model)
@@ -219,7 +228,7 @@ async def first_burst(dut):
 # Registration
 # ------------------------------------------------------------------------
 
-PHASES = [0, 1000, 2000, 3000, 4000, 5000, 6000, 7000]
+PHASES = [0, 1000, 1790, 1810, 2000, 3000, 4000, 5000, 6000, 7000]
 
 if FULL:
     test_beyond_range = cocotb.test(beyond_range)

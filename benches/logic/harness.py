@@ -19,7 +19,16 @@ CTRL_START       = 0x01
 CTRL_OVERRIDE    = 0x02
 CTRL_CHECK       = 0x04
 CTRL_CLEAR       = 0x18
+CTRL_TOGGLE      = 0x20
 CYCLE_LIMIT      = 4096
+PREAMBLE_BITS    = {"static": 0, "toggle": CTRL_TOGGLE}
+
+
+def preamble_bit(preamble):
+    """CTRL bit 5 for a read preamble mode."""
+    if preamble not in PREAMBLE_BITS:
+        raise ValueError(f"the read preamble is one of {', '.join(PREAMBLE_BITS)}, not {preamble!r}")
+    return PREAMBLE_BITS[preamble]
 
 
 async def start(dut):
@@ -67,8 +76,11 @@ async def read_register(dut, address):
 
 
 async def train(dut, model, limit=CYCLE_LIMIT):
-    """Starts training and waits for done; returns the figures of the run, or None past limit."""
-    await write_register(dut, ADDR_CTRL, CTRL_START)
+    """Sets the model's preamble mode, starts training and waits for done; returns the figures of
+    the run, or None past limit."""
+    mode = preamble_bit(model.preamble)
+    await write_register(dut, ADDR_CTRL, mode)
+    await write_register(dut, ADDR_CTRL, mode | CTRL_START)
     for _ in range(limit):
         await RisingEdge(dut.clk_i)
         await ReadOnly()
@@ -81,8 +93,11 @@ async def train(dut, model, limit=CYCLE_LIMIT):
     status = await read_register(dut, ADDR_STATUS)
     trained = await read_register(dut, ADDR_TRAINED)
     clocks = await read_register(dut, ADDR_WORD_CLOCKS)
+    control = await read_register(dut, ADDR_CTRL)
     deskew = int(dut.deskew_o.value)
     return {
+        "preamble": "toggle" if control & CTRL_TOGGLE else "static",
+        "preamble_port": int(dut.preamble_o.value),
         "done": bool(status & 0x2),
         "fail": bool(status & 0x4),
         "error": (status >> 5) & 0xF,
@@ -96,9 +111,9 @@ async def train(dut, model, limit=CYCLE_LIMIT):
     }
 
 
-async def run_case(dut, timing, skews_ps, phase_ps=0.0, strobe=True, limit=CYCLE_LIMIT, record=False):
+async def run_case(dut, timing, skews_ps, preamble, phase_ps=0.0, strobe=True, limit=CYCLE_LIMIT, record=False):
     await start(dut)
-    model = LaneModel(dut, timing, skews_ps, phase_ps, strobe, record)
+    model = LaneModel(dut, timing, skews_ps, preamble, phase_ps, strobe, record)
     cocotb.start_soon(model.run())
     result = await train(dut, model, limit)
     return result, model

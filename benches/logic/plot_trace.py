@@ -23,11 +23,11 @@ from model import capture  # noqa: E402
 STEPS = {1: "gate", 2: "coarse", 3: "deskew"}
 
 
-def record(timing, skews, folder):
+def record(timing, skews, folder, preamble):
     """Runs one training case and returns its per-word-clock trace."""
     simulator, build = runner(folder)
     case_file, result_file, trace_file = folder / "trace.case.json", folder / "trace.result.json", folder / "trace.json"
-    case_file.write_text(json.dumps({"timing": timing, "skews_ps": skews}) + "\n")
+    case_file.write_text(json.dumps({"timing": timing, "skews_ps": skews, "preamble": preamble}) + "\n")
     run_module(simulator, build, "benches.logic.train_case", folder, "trace",
                {"LOGIC_CASE": str(case_file), "LOGIC_RESULT": str(result_file), "LOGIC_TRACE": str(trace_file)})
     if not trace_file.is_file():
@@ -74,13 +74,14 @@ def plot(trace, result, path):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Plot the training trace of the nominal case.")
     parser.add_argument("--timing", type=Path, default=ROOT / "tests" / "cases" / "timing_first_lane_tt.json")
+    parser.add_argument("--preamble", choices=tuple(capture.FIRST_TABLES), required=True, help="read preamble mode")
     parser.add_argument("--dir", type=Path, default=ROOT / "build" / "runs" / "logic" / "trace")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "plots" / "training_trace.png")
     arguments = parser.parse_args(argv)
     folder = arguments.dir.resolve()
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        trace, result = record(capture.load_timing(arguments.timing), [0.0] * 8, folder)
+        trace, result = record(capture.load_timing(arguments.timing), [0.0] * 8, folder, arguments.preamble)
     except (capture.TimingError, TrainError) as error:
         sys.exit(f"plot_trace: {error}")
     plot(trace, result, arguments.out)

@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parents[2]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from benches.logic.train import SOURCES, TrainError, run_module, runner  # noqa: E402
+from benches.logic.train import PREAMBLES, SOURCES, TrainError, run_module, runner  # noqa: E402
 from model import capture  # noqa: E402
 
 CASES   = ROOT / "tests" / "cases"
@@ -38,12 +38,13 @@ class BenchError(RuntimeError):
 # cocotb cases
 # ------------------------------------------------------------------------
 
-def run_cases(simulator, build, folder, label, timing_path):
+def run_cases(simulator, build, folder, name, preamble, timing_path):
     capture.load_timing(timing_path)
+    label = f"{name}_{preamble}"
     report = folder / f"report_{label}.jsonl"
     report.unlink(missing_ok=True)
-    environment = {"LOGIC_TIMING": str(timing_path), "LOGIC_REPORT": str(report),
-                   "LOGIC_FULL": "1" if label == FULL else "0"}
+    environment = {"LOGIC_TIMING": str(timing_path), "LOGIC_REPORT": str(report), "LOGIC_PREAMBLE": preamble,
+                   "LOGIC_FULL": "1" if name == FULL else "0"}
     run_module(simulator, build, "benches.logic.bench", folder, f"bench_{label}", environment)
 
     tests = list(ElementTree.parse(folder / f"bench_{label}.xml").getroot().iter("testcase"))
@@ -114,17 +115,22 @@ def main(argv=None):
 
     try:
         simulator, build = runner(folder)
-        runs = {label: run_cases(simulator, build, folder, label, path) for label, path in TIMINGS.items()}
+        runs = {(name, preamble): run_cases(simulator, build, folder, name, preamble, path)
+                for preamble in PREAMBLES for name, path in TIMINGS.items()}
         unknown = run_reset(folder)
     except (BenchError, TrainError, capture.TimingError) as error:
         sys.exit(f"logic bench: {error}")
 
     cases, failures, trained = 0, 0, []
-    for label, (names, crashed, records) in runs.items():
-        failed, figures = summary(label, names, crashed, records)
+    mode_failures = dict.fromkeys(PREAMBLES, 0)
+    for (name, preamble), (names, crashed, records) in runs.items():
+        failed, figures = summary(f"{name}_{preamble}", names, crashed, records)
         cases += len(names)
         failures += failed
+        mode_failures[preamble] += failed
         trained += figures
+    for preamble, failed in mode_failures.items():
+        print(f"{preamble}_failures = {failed}")
     if trained:
         print(f"worst_word_clocks = {max(figures['word_clocks'] for figures in trained)}")
         print(f"worst_centring_ps = "

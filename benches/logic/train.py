@@ -20,6 +20,7 @@ SOURCES  = ["rd_pkg.sv", "sync_2ff.sv", "reset_sync.sv", "rd_fifo.sv", "rd_burst
             "rd_train_coarse.sv", "rd_train_deskew.sv", "rd_train_final.sv", "rd_train.sv", "rd_regs.sv", "rd_logic.sv"]
 TOPLEVEL = "rd_logic"
 BITS     = 8
+PREAMBLES = tuple(capture.FIRST_TABLES)
 NAME     = re.compile(r"^[A-Za-z0-9_.+-]+$")
 
 
@@ -88,8 +89,11 @@ def _cases(cases):
     return checked
 
 
-def train(timing, cases, folder):
-    """Trains the RTL once a case through the capture rule on timing; returns the result file."""
+def train(timing, cases, folder, preamble):
+    """Trains the RTL once a case through the capture rule on timing, with the DRAM and the logic
+    in the read preamble mode `preamble`; returns the result file."""
+    if preamble not in PREAMBLES:
+        raise TrainError(f"the read preamble is one of {', '.join(PREAMBLES)}, not {preamble!r}")
     try:
         timing = capture.check_timing(timing)
     except capture.TimingError as error:
@@ -104,7 +108,7 @@ def train(timing, cases, folder):
         case_file = folder / f"{name}.case.json"
         result_file = folder / f"{name}.result.json"
         result_file.unlink(missing_ok=True)
-        case_file.write_text(json.dumps({"timing": timing, "skews_ps": skews}) + "\n")
+        case_file.write_text(json.dumps({"timing": timing, "skews_ps": skews, "preamble": preamble}) + "\n")
         log = run_module(simulator, build, "benches.logic.train_case", folder, name,
                          {"LOGIC_CASE": str(case_file), "LOGIC_RESULT": str(result_file)})
         if not result_file.is_file():
@@ -112,11 +116,13 @@ def train(timing, cases, folder):
         result = json.loads(result_file.read_text())
         if not result.get("ended"):
             raise TrainError(f"case {name} did not end within {result.get('limit')} word clocks")
+        if result["preamble"] != preamble:
+            raise TrainError(f"case {name} ended with the logic in the {result['preamble']} preamble mode, not {preamble}")
         results.append({"name": name, "skews_ps": skews, "done": result["done"], "fail": result["fail"],
                         "error": result["error"], "word_clocks": result["word_clocks"],
                         "starve": result["starve"], "dcd": result["dcd"], "deskew": result["deskew"],
                         "gate_slot": result["gate_slot"]})
-    return {"cases": results}
+    return {"preamble": preamble, "cases": results}
 
 
 # ------------------------------------------------------------------------
@@ -139,13 +145,14 @@ def main(argv=None):
     parser.add_argument("--timing", type=Path, required=True, help="timing file (JSON)")
     parser.add_argument("--case", type=parse_case, action="append", required=True,
                         help="NAME:s0,...,s7, pad skews in ps with bit 0 first (repeatable)")
+    parser.add_argument("--preamble", choices=PREAMBLES, required=True, help="read preamble mode of the DRAM and the logic")
     parser.add_argument("--dir", type=Path, required=True, help="run folder")
     parser.add_argument("--out", type=Path, required=True, help="result file (JSON)")
     arguments = parser.parse_args(argv)
 
     try:
         timing = capture.load_timing(arguments.timing)
-        results = train(timing, arguments.case, arguments.dir)
+        results = train(timing, arguments.case, arguments.dir, arguments.preamble)
     except (capture.TimingError, TrainError) as error:
         sys.exit(f"train: {error}")
     arguments.out.parent.mkdir(parents=True, exist_ok=True)

@@ -15,7 +15,7 @@ from benches.logic.harness import CYCLE_LIMIT, run_case
 async def train_case(dut):
     case = json.loads(Path(os.environ["LOGIC_CASE"]).read_text())
     trace = os.environ.get("LOGIC_TRACE")
-    result, model = await run_case(dut, case["timing"], case["skews_ps"], case.get("phase_ps", 0.0),
+    result, model = await run_case(dut, case["timing"], case["skews_ps"], case["preamble"], case.get("phase_ps", 0.0),
                                    case.get("strobe", True), CYCLE_LIMIT, record=bool(trace))
     if trace:
         Path(trace).write_text(json.dumps(model.trace) + "\n")
