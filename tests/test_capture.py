@@ -26,13 +26,18 @@ def ideal():
         "strobe_rise_ps": [[250.0] * 8 for _ in range(16)],
         "strobe_fall_ps": [[250.0] * 8 for _ in range(16)],
         "strobe_first_ps": {"rise": [0.0] * 4, "fall": [0.0] * 4},
+        "strobe_first_toggle_ps": {"rise": [0.0] * 4, "fall": [0.0] * 4},
         "data_rise_ps": [0.0] * 64, "data_fall_ps": [0.0] * 64,
         "eye_ps": [0.0, 500.0],
     })
 
 
-def read(timing, skew_ps, starve=8, dcd=4, deskew=32):
-    return capture.capture(timing, BITS, skew_ps, starve, dcd, deskew, capture.generator())
+def read(timing, skew_ps, starve=8, dcd=4, deskew=32, preamble="static"):
+    return capture.capture(timing, BITS, skew_ps, starve, dcd, deskew, capture.generator(), preamble=preamble)
+
+
+def positions(timing, preamble):
+    return [capture.sample_position_ps(timing, 0.0, 8, 4, 32, bit, preamble=preamble) for bit in range(32)]
 
 
 # ------------------------------------------------------------------------
@@ -58,9 +63,10 @@ def test_one_ui_early_reads_the_bit_after():
 def test_position_from_the_first_lane_table():
     timing = capture.load_timing(CASES / "timing_first_lane_tt.json")
     # strobe 1648.8 ps at starve 8, data 1398.8 ps at deskew 13: 250 ps apart
-    assert capture.sample_position_ps(timing, 0.0, 8, 5, 13, 10) == pytest.approx(250.0, abs=0.05)
-    assert capture.sample_position_ps(timing, 30.0, 8, 5, 13, 10) == pytest.approx(220.0, abs=0.05)
-    assert capture.sample_position_ps(timing, 0.0, 8, 5, 14, 10) == pytest.approx(238.94, abs=0.05)
+    for preamble in ("static", "toggle"):
+        assert capture.sample_position_ps(timing, 0.0, 8, 5, 13, 10, preamble=preamble) == pytest.approx(250.0, abs=0.05)
+        assert capture.sample_position_ps(timing, 30.0, 8, 5, 13, 10, preamble=preamble) == pytest.approx(220.0, abs=0.05)
+        assert capture.sample_position_ps(timing, 0.0, 8, 5, 14, 10, preamble=preamble) == pytest.approx(238.94, abs=0.05)
 
 
 def test_bit_offset_both_sides():
@@ -84,8 +90,35 @@ def test_rise_samples_even_bits_and_fall_odd_bits():
 def test_first_four_edges_only():
     timing = ideal()
     timing["strobe_first_ps"]["fall"] = [-400.0, 0.0, 0.0, 0.0]
-    positions = [capture.sample_position_ps(timing, 0.0, 8, 4, 32, bit) for bit in (0, 1, 3, 9)]
-    assert positions == [250.0, -150.0, 250.0, 250.0]
+    assert [positions(timing, "static")[bit] for bit in (0, 1, 3, 9)] == [250.0, -150.0, 250.0, 250.0]
+
+
+def test_each_preamble_takes_its_own_first_four_cycles():
+    timing = ideal()
+    timing["strobe_first_ps"] = {"rise": [-30.0, -20.0, -10.0, -5.0], "fall": [-49.0, -13.0, -7.0, -1.0]}
+    timing["strobe_first_toggle_ps"] = {"rise": [11.0, 12.0, 13.0, 14.0], "fall": [-21.0, -22.0, -23.0, -24.0]}
+    static = [250.0 + value for pair in zip([-30.0, -20.0, -10.0, -5.0], [-49.0, -13.0, -7.0, -1.0]) for value in pair]
+    toggle = [250.0 + value for pair in zip([11.0, 12.0, 13.0, 14.0], [-21.0, -22.0, -23.0, -24.0]) for value in pair]
+    assert positions(timing, "static") == pytest.approx(static + [250.0] * 24)
+    assert positions(timing, "toggle") == pytest.approx(toggle + [250.0] * 24)
+
+
+def test_capture_reads_the_first_fall_by_the_toggle_table():
+    timing = ideal()
+    timing["strobe_first_toggle_ps"]["fall"] = [-400.0, 0.0, 0.0, 0.0]
+    assert read(timing, 0.0, preamble="static") == BITS
+    got = read(timing, 0.0, preamble="toggle")
+    assert got[1] == BITS[0] and got[0] == BITS[0] and got[2:] == BITS[2:]
+
+
+def test_case_files_take_static_cycles_3_to_6_for_the_toggle_table():
+    for name in ("timing_first_lane_tt", "timing_trial_slow", "timing_trial_fast"):
+        timing = capture.load_timing(CASES / f"{name}.json")
+        for edge in ("rise", "fall"):
+            static = timing["strobe_first_ps"][edge]
+            assert timing["strobe_first_toggle_ps"][edge] == static[2:4] + [0.0, 0.0], (name, edge)
+        assert "strobe_first_toggle_ps" in timing["source"]
+    assert capture.load_timing(CASES / "timing_first_lane_tt.json")["strobe_first_toggle_ps"]["fall"] == [-7.0, 0.0, 0.0, 0.0]
 
 
 # ------------------------------------------------------------------------
@@ -119,6 +152,27 @@ def test_missing_key_and_closed_eye():
         capture.check_timing(broken)
 
 
+def test_missing_or_short_toggle_table():
+    timing = json.loads((CASES / "timing_first_lane_tt.json").read_text())
+    broken = copy.deepcopy(timing)
+    del broken["strobe_first_toggle_ps"]
+    with pytest.raises(capture.TimingError, match="no strobe_first_toggle_ps"):
+        capture.check_timing(broken)
+    broken = copy.deepcopy(timing)
+    broken["strobe_first_toggle_ps"]["rise"].pop()
+    with pytest.raises(capture.TimingError, match="strobe_first_toggle_ps.rise"):
+        capture.check_timing(broken)
+
+
+def test_unknown_preamble():
+    with pytest.raises(capture.TimingError, match="read preamble"):
+        capture.sample_position_ps(ideal(), 0.0, 8, 4, 32, 0, preamble="toggling")
+    with pytest.raises(capture.TimingError, match="read preamble"):
+        capture.capture(ideal(), BITS, 0.0, 8, 4, 32, capture.generator(), preamble=None)
+    with pytest.raises(TypeError):
+        capture.sample_position_ps(ideal(), 0.0, 8, 4, 32, 0)
+
+
 def test_code_out_of_range():
     with pytest.raises(capture.TimingError, match="deskew"):
-        capture.sample_position_ps(ideal(), 0.0, 8, 4, 64, 0)
+        capture.sample_position_ps(ideal(), 0.0, 8, 4, 64, 0, preamble="static")

@@ -31,7 +31,7 @@ def command(*arguments, env=None):
 # ------------------------------------------------------------------------
 
 def test_zero_skew_trains_near_mid_code(tmp_path):
-    results = train.train(capture.load_timing(TIMING), [("zero", [0.0] * 8)], tmp_path)
+    results = train.train(capture.load_timing(TIMING), [("zero", [0.0] * 8)], tmp_path, "static")
     case = results["cases"][0]
     assert case["done"] and not case["fail"] and case["error"] == 0
     assert case["word_clocks"] <= 2048
@@ -45,40 +45,58 @@ def test_mixed_sets_train_within_10_ps_on_fast_trial(tmp_path):
     timing = capture.load_timing(FAST)
     cases = [("mixed_a", [-120.0, 120.0, -150.0, -30.0, 0.0, -75.0, -30.0, 75.0]),
              ("mixed_b", [30.0, -75.0, 75.0, -150.0, -120.0, 150.0, -120.0, 30.0])]
-    for case in train.train(timing, cases, tmp_path)["cases"]:
+    for case in train.train(timing, cases, tmp_path, "static")["cases"]:
         assert case["done"] and not case["fail"], case
-        errors = checks.centring_errors_ps(timing, case["skews_ps"], case["starve"], case["dcd"], case["deskew"])
+        errors = checks.centring_errors_ps(timing, case["skews_ps"], case["starve"], case["dcd"], case["deskew"],
+                                           "static")
         assert max(abs(error) for error in errors) <= 10.0, (case["name"], errors)
 
 
-def test_top_override_slot_reads_cleanly(tmp_path):
+def test_zero_skew_trains_with_the_toggling_preamble(tmp_path):
+    # the toggle table's first fall is 7 ps early against 49 ps, so the whole-burst window moves
+    timing = capture.load_timing(TIMING)
+    results = train.train(timing, [("zero", [0.0] * 8)], tmp_path, "toggle")
+    case = results["cases"][0]
+    assert results["preamble"] == "toggle"
+    assert case["done"] and not case["fail"] and case["error"] == 0
+    errors = checks.centring_errors_ps(timing, case["skews_ps"], case["starve"], case["dcd"], case["deskew"], "toggle")
+    assert max(abs(error) for error in errors) <= 10.0, errors
+
+
+def bench_case(tmp_path, name, preamble):
     simulator, build = train.runner(tmp_path)
     report = tmp_path / "report.jsonl"
-    train.run_module(simulator, build, "benches.logic.bench", tmp_path, "top_slot",
-                     {"LOGIC_TIMING": str(TIMING), "LOGIC_REPORT": str(report), "LOGIC_FULL": "1"},
-                     testcase="top_slot")
+    train.run_module(simulator, build, "benches.logic.bench", tmp_path, name,
+                     {"LOGIC_TIMING": str(TIMING), "LOGIC_REPORT": str(report), "LOGIC_FULL": "1",
+                      "LOGIC_PREAMBLE": preamble}, testcase=name)
     records = [json.loads(line) for line in report.read_text().splitlines()]
-    assert [record["case"] for record in records] == ["top_slot"]
-    assert all(records[0]["checks"].values()), records[0]
-    assert records[0]["figures"]["bursts"] == 1 and records[0]["figures"]["errors"] == 0
+    assert [record["case"] for record in records] == [name]
+    return records[0]
+
+
+def test_top_override_slot_reads_cleanly(tmp_path):
+    record = bench_case(tmp_path, "top_slot", "static")
+    assert all(record["checks"].values()), record
+    assert record["figures"]["bursts"] == 1 and record["figures"]["errors"] == 0
 
 
 def test_first_burst_after_reset_arrives_whole(tmp_path):
     # a reset synchroniser on rck would hold both words of this burst in reset
-    simulator, build = train.runner(tmp_path)
-    report = tmp_path / "report.jsonl"
-    train.run_module(simulator, build, "benches.logic.bench", tmp_path, "first_burst",
-                     {"LOGIC_TIMING": str(TIMING), "LOGIC_REPORT": str(report), "LOGIC_FULL": "1"},
-                     testcase="first_burst")
-    records = [json.loads(line) for line in report.read_text().splitlines()]
-    assert [record["case"] for record in records] == ["first_burst"]
-    assert all(records[0]["checks"].values()), records[0]
-    assert records[0]["figures"]["first_words"] == 2
+    record = bench_case(tmp_path, "first_burst", "static")
+    assert all(record["checks"].values()), record
+    assert record["figures"]["first_words"] == 2
+
+
+@pytest.mark.parametrize("preamble", ["static", "toggle"])
+def test_gate_one_slot_late_reads_errors(tmp_path, preamble):
+    record = bench_case(tmp_path, "late_gate", preamble)
+    assert all(record["checks"].values()), record
+    assert record["figures"]["trained_errors"] == 0 and record["figures"]["late_errors"] > 0
 
 
 def test_cli_writes_each_case(tmp_path):
     out = tmp_path / "result.json"
-    run = command("--timing", str(TIMING), "--case", "late:500,0,0,0,0,0,0,0",
+    run = command("--timing", str(TIMING), "--case", "late:500,0,0,0,0,0,0,0", "--preamble", "static",
                   "--case", "skewed:150,-150,-150,-150,-150,-150,-150,-150", "--dir", str(tmp_path), "--out", str(out))
     assert run.returncode == 0, run.stderr
     cases = json.loads(out.read_text())["cases"]
@@ -92,28 +110,41 @@ def test_cli_writes_each_case(tmp_path):
 # Bad input
 # ------------------------------------------------------------------------
 
+def test_preamble_must_be_given(tmp_path):
+    run = command("--timing", str(TIMING), "--case", "zero:0,0,0,0,0,0,0,0",
+                  "--dir", str(tmp_path), "--out", str(tmp_path / "r.json"))
+    assert run.returncode != 0 and "--preamble" in run.stderr
+    run = command("--timing", str(TIMING), "--case", "zero:0,0,0,0,0,0,0,0", "--preamble", "toggling",
+                  "--dir", str(tmp_path), "--out", str(tmp_path / "r.json"))
+    assert run.returncode != 0 and "invalid choice" in run.stderr
+    with pytest.raises(TypeError):
+        train.train(capture.load_timing(TIMING), [("zero", [0.0] * 8)], tmp_path)
+    with pytest.raises(train.TrainError, match="read preamble"):
+        train.train(capture.load_timing(TIMING), [("zero", [0.0] * 8)], tmp_path, "toggling")
+
+
 def test_missing_timing_file(tmp_path):
-    run = command("--timing", str(CASES / "timing_none.json"), "--case", "zero:0,0,0,0,0,0,0,0",
+    run = command("--timing", str(CASES / "timing_none.json"), "--case", "zero:0,0,0,0,0,0,0,0", "--preamble", "static",
                   "--dir", str(tmp_path), "--out", str(tmp_path / "r.json"))
     assert run.returncode != 0 and "does not exist" in run.stderr
 
 
 def test_garbled_timing_file(tmp_path):
-    run = command("--timing", str(CASES / "timing_garbled.json"), "--case", "zero:0,0,0,0,0,0,0,0",
+    run = command("--timing", str(CASES / "timing_garbled.json"), "--case", "zero:0,0,0,0,0,0,0,0", "--preamble", "static",
                   "--dir", str(tmp_path), "--out", str(tmp_path / "r.json"))
     assert run.returncode != 0 and "not valid JSON" in run.stderr
 
 
 def test_case_with_seven_skews(tmp_path):
-    run = command("--timing", str(TIMING), "--case", "short:0,0,0,0,0,0,0",
+    run = command("--timing", str(TIMING), "--case", "short:0,0,0,0,0,0,0", "--preamble", "static",
                   "--dir", str(tmp_path), "--out", str(tmp_path / "r.json"))
     assert run.returncode != 0 and "8 skews" in run.stderr
     with pytest.raises(train.TrainError, match="8 skews"):
-        train.train(capture.load_timing(TIMING), [("short", [0.0] * 7)], tmp_path)
+        train.train(capture.load_timing(TIMING), [("short", [0.0] * 7)], tmp_path, "static")
 
 
 def test_settled_option_is_gone(tmp_path):
-    run = command("--timing", str(TIMING), "--case", "zero:0,0,0,0,0,0,0,0", "--settled",
+    run = command("--timing", str(TIMING), "--case", "zero:0,0,0,0,0,0,0,0", "--preamble", "static", "--settled",
                   "--dir", str(tmp_path), "--out", str(tmp_path / "r.json"))
     assert run.returncode != 0 and "unrecognized arguments: --settled" in run.stderr
 
@@ -121,7 +152,7 @@ def test_settled_option_is_gone(tmp_path):
 def test_without_icarus(tmp_path):
     path = os.pathsep.join(part for part in os.environ["PATH"].split(os.pathsep)
                            if not (Path(part) / "iverilog").exists())
-    run = command("--timing", str(TIMING), "--case", "zero:0,0,0,0,0,0,0,0",
+    run = command("--timing", str(TIMING), "--case", "zero:0,0,0,0,0,0,0,0", "--preamble", "static",
                   "--dir", str(tmp_path), "--out", str(tmp_path / "r.json"), env={**os.environ, "PATH": path})
     assert run.returncode != 0 and "iverilog is not on PATH" in run.stderr
 
@@ -137,7 +168,7 @@ EXTREMES = [("late_one", [150.0] + [-150.0] * 7), ("early_one", [-150.0] + [150.
 @pytest.mark.parametrize("corner", ["slow", "fast"])
 def test_extreme_skews_train_on_trial_tables(tmp_path, corner):
     timing = capture.load_timing(CASES / f"timing_trial_{corner}.json")
-    for case in train.train(timing, EXTREMES, tmp_path)["cases"]:
+    for case in train.train(timing, EXTREMES, tmp_path, "static")["cases"]:
         assert case["done"] and not case["fail"], case
         assert case["word_clocks"] <= 2048
 

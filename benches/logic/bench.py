@@ -225,10 +225,32 @@ async def first_burst(dut):
 
 
 # ------------------------------------------------------------------------
+# Gate one slot late
+# ------------------------------------------------------------------------
+
+async def late_gate(dut):
+    """With the rck early in its slot, a gate one slot late opens after the first strobe edges,
+    so the divider counts from a later edge and the read must fail, where the trained slot
+    reads clean."""
+    result, _ = await run_case(dut, timing(), SKEW_SETS["zero"], preamble(), LATE_GATE_PHASE_PS)
+    verdict = {"ended": result is not None}
+    figures = {}
+    if result is not None:
+        await use_codes(dut, result)
+        _, trained_errors, trained_bursts = await checked_reads(dut, control=CTRL_OVERRIDE)
+        await use_codes(dut, {**result, "gate_slot": result["gate_slot"] + 1})
+        _, late_errors, _ = await checked_reads(dut, control=CTRL_OVERRIDE)
+        verdict.update({"trained_clean": trained_errors == 0 and trained_bursts == 1, "late_fails": late_errors > 0})
+        figures = {"gate_slot": result["gate_slot"], "trained_errors": trained_errors, "late_errors": late_errors}
+    record("late_gate", verdict, figures)
+
+
+# ------------------------------------------------------------------------
 # Registration
 # ------------------------------------------------------------------------
 
 PHASES = [0, 1000, 1790, 1810, 2000, 3000, 4000, 5000, 6000, 7000]
+LATE_GATE_PHASE_PS = 2000   # first rck 0.2 ns into its slot at tt
 
 if FULL:
     test_beyond_range = cocotb.test(beyond_range)
@@ -237,4 +259,5 @@ if FULL:
     for _phase in PHASES:
         globals()[f"test_phase_{_phase}"] = phase_test(_phase)
     test_top_slot = cocotb.test(top_slot)
+    test_late_gate = cocotb.test(late_gate)
     test_first_burst = cocotb.test(first_burst)
