@@ -39,6 +39,10 @@ set_input_delay  -clock wclk 0.0 [get_ports rst_ni]
 set_max_delay 8.0 -ignore_clock_latency -from [get_ports rst_ni]
 set_false_path -hold -from [get_ports rst_ni]
 
+# The toggling preamble's gate enable (u_burst.gate_early_q) is taken on the falling edge of wclk.
+# Its input paths and the gate_en_o path from it get half a period from the clock edges, with no
+# exception, and the dqs_gate it drives is latched by the strobe, not by wclk.
+
 # ------------------------------------------------------------------------
 # Crossings
 # ------------------------------------------------------------------------
