@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The read logic serves one byte (eight DQ bits and their DQS) on the 125 MHz word clock `wclk`. It takes the demux words on `rck`, widens them to 16 bits a bit in an asynchronous FIFO, checks training bursts against PRBS7, and trains the strobe gate, the strobe delay (starve and dcd) and the eight deskew codes. A small register block holds control, status, trained and override codes, and per-bit error counters. The RTL is synthesisable SystemVerilog in `rtl/`, one module a file, in the lowRISC style.
+The read logic serves one byte (eight DQ bits and their DQS) on the 125 MHz word clock `wclk`. It takes the demux words on `rck`, widens them to 16 bits a bit in an asynchronous FIFO, checks training bursts against PRBS7, and trains the strobe gate, the strobe delay (starve and dcd) and the eight deskew codes. A small register block holds control, status, trained and override codes, and per-bit error counters. Both read preambles of the DRAM, static and toggling, are served, selected by a register bit that also sets the divider's count and the gate timing (section 4.3). The RTL is synthesisable SystemVerilog in `rtl/`, one module a file, in the lowRISC style.
 
 The modules are listed below.
 
@@ -42,7 +42,8 @@ The ports of `rd_logic` are listed below. Buses of the byte hold bit b at `[w*b 
 | `reg_we_i` | in | 1 | Register write enable |
 | `reg_rdata_o` | out | 16 | Register read data, combinational from `reg_addr_i` |
 | `rd_cmd_o` | out | 1 | Read command to the DRAM, sampled on the next rising edge of `clk_i` |
-| `gate_en_o` | out | 1 | Strobe gate enable, registered |
+| `gate_en_o` | out | 1 | Strobe gate enable, registered on the rising edge of `clk_i` in the static mode and on the falling edge in the toggling mode |
+| `preamble_o` | out | 1 | Read preamble mode to the divider's `tgl` input, 1 for the toggling preamble (CTRL[5]) |
 | `starve_o` | out | 4 | dqs_delay starve code |
 | `dcd_o` | out | 3 | dqs_delay duty-cycle trim |
 | `deskew_o` | out | 48 | Deskew code of each bit, bit b at `[6b +: 6]` |
@@ -56,7 +57,7 @@ The register map is given below. Writes take effect on the next rising edge of `
 
 | Address | Name | Access | Fields |
 |---|---|---|---|
-| 0x00 | CTRL | RW | [0] start training (pulse, reads 0), [1] override, [2] PRBS check of controller reads, [3] clear error counters (pulse), [4] clear gap flag (pulse) |
+| 0x00 | CTRL | RW | [0] start training (pulse, reads 0), [1] override, [2] PRBS check of controller reads, [3] clear error counters (pulse), [4] clear gap flag (pulse), [5] read preamble (0 static, 1 toggling), reset 0 |
 | 0x01 | STATUS | RO | [0] busy, [1] done, [2] fail, [4:3] step, [8:5] error code, [9] gap flag, [10] split pass region |
 | 0x02 | TRAINED | RO | [3:0] starve, [6:4] dcd, [12:8] gate slot |
 | 0x03 to 0x0A | DESKEW0 to DESKEW7 | RO | [5:0] trained deskew code of bit 0 to 7 |
@@ -64,6 +65,8 @@ The register map is given below. Writes take effect on the next rising edge of `
 | 0x0C to 0x13 | OVR_DESKEW0 to 7 | RW | [5:0] override deskew code |
 | 0x14 to 0x1B | ERRORS0 to 7 | RO | Bit errors of each bit in checked controller reads, saturating at 65535; a missing word counts 16 |
 | 0x1C | WORD_CLOCKS | RO | [11:0] word clocks of the last training |
+
+The preamble bit must match the DRAM's read preamble and is written only while no read or training runs, because the divider's count and the gate timing change with it. Every write of CTRL sets it, so each later write of CTRL, the one that starts training included, carries the same value.
 
 The step field is 0 for idle, 1 for gate, 2 for coarse centring and 3 for deskew. Every bit of a burst, the first strobe cycles included, is compared, in training and in checked controller reads alike. While training runs, its own codes drive the outputs; afterwards the override bit selects the override codes in place of the trained ones. A failed training leaves starve 8, dcd 4 and deskew 32.
 
@@ -77,11 +80,30 @@ Each rck writes the 8-bit demux word of every bit into the upper half of the ent
 
 ### 4.2 Gate and Windows
 
-A read command issued in word clock c opens the gate from word clock c + g + 1 for four word clocks (the burst's two data slots, the postamble and one slot of margin), where g is the gate slot. Training places the gate at slots 1 to 24, and an override can use every slot from 1 to 31. Codes for a training burst change on the same edge that opens its gate, which falls in the idle time between bursts. The burst's entries are expected in word clocks c + g + 3 to c + g + 7. The nth entry read in that window is compared with the nth PRBS word, and a burst whose window closes short of two entries fails. Entries outside every window are dropped.
+A read command issued in word clock c opens the gate from word clock c + g + 1 for four word clocks (the burst's two data slots, the postamble and one slot of margin), where g is the gate slot. In the toggling mode `gate_en_o` opens and closes half a word clock earlier, and codes change one word clock earlier (section 4.3). Training places the gate at slots 1 to 24, and an override can use every slot from 1 to 31. Codes for a training burst change on the same edge that opens its gate in the static mode, and in both modes they change in the idle time between bursts. The burst's entries are expected in word clocks c + g + 3 to c + g + 7 in both modes. The nth entry read in that window is compared with the nth PRBS word, and a burst whose window closes short of two entries fails. Entries outside every window are dropped.
 
-### 4.3 Read Gap
+### 4.3 Read Preamble Modes
 
-Reads that are not seamless need at least three idle word clocks between bursts, so that the gate closes for one word clock and the divider resets. A read that follows the previous one by 1, 3 or 4 word clocks sets the gap flag (2 is seamless). Two reads 4 word clocks apart keep the gate open, and the second burst's words shift by two bits.
+In the static mode DQS_t is held low for 2 tCK ahead of the first data edge at t_d. The divider loads the demux on rising strobe edge 4k+1 counted from the gate opening (k ≥ 1) and raises rck after falling edge 4k+1. In the toggling mode DQS_t is driven high 2 tCK ahead of t_d and toggles every UI, so four strobe edges come ahead of the first data edge, and the divider (`tgl` high) loads on rising edge 4k+3 and raises rck after falling edge 4k+3. Both rules load on the same strobe edges, so the words, the first rck at t_d + 4.5 ns + d and the burst windows are the same in both modes, and the gate step finds the same slot. Here d is the strobe path from the pad to the clock pins plus the divider, 1.70, 1.95 and 1.30 ns at mid codes in the tt, slow and fast timing files of section 6.1.
+
+The gate (`dqs_gate`) latches `gate_en_o` while the strobe is low. It must therefore be high 80 ps (the latch's sizing) before the first rising edge reaches the gate, 0.25 ns after the pad, and it must stay high until the postamble's rising edge (t_d + 16 ns at the pad) has reached it. The FIFO's write side is held in reset by the word-clock gate enable, which must span every rck of the burst. With the first rck at S + φ, where S is the start of its word clock and φ runs from 0 to 8 ns, t_d = S + φ − 4.5 ns − d. The timing of each mode and its margins are listed below.
+
+| Item | Static | Toggling |
+|---|---|---|
+| First rising edge at the gate | t_d + 0.25 ns | t_d − 1.75 ns |
+| `gate_en_o` high | S − 8 to S + 24 ns (rising edge of `clk_i`) | S − 12 to S + 20 ns (falling edge) |
+| FIFO write enable | S − 8 to S + 24 ns | S − 8 to S + 24 ns |
+| Codes change | S − 8 ns | S − 16 ns |
+| Opening margin | 3.67 ns + φ − d, at least 1.72 ns | 5.67 ns + φ − d, at least 3.72 ns |
+| Closing margin | 12.25 ns + d − φ, over 5.55 ns | 8.25 ns + d − φ, over 1.55 ns |
+
+The worst margins take d at slow for opening and at fast for closing. Whole-slot placement does not hold in the toggling mode. A gate at S − 8 ns leaves 1.67 ns + φ − d, which is negative for an rck less than d − 1.67 ns into its slot, and a gate at S − 16 ns leaves 4.25 ns + d − φ at closing, which is negative for an rck more than 4.25 ns + d into its slot. The falling-edge register takes the next value of the rising-edge gate enable, so the gate length and the slot field are unchanged. The FIFO keeps the rising-edge enable, because a toggling-mode gate that closes at S + 20 ns can meet the last rck (S + φ + 12 ns) when φ is near 8 ns.
+
+The codes change one word clock ahead of the gate opening in the toggling mode, because the first preamble edge reaches the gate up to 8.2 ns ahead of S at slow, before the rising edge at S − 8 ns. The previous burst of a sweep, five word clocks earlier, delivers its last rck more than 3 ns before S − 16 ns, so the change still falls between bursts.
+
+### 4.4 Read Gap
+
+Reads that are not seamless need at least three idle word clocks between bursts, so that the gate closes for one word clock, in both modes, and the divider resets (2.8 ns at slow). A read that follows the previous one by 1, 3 or 4 word clocks sets the gap flag (2 is seamless). Two reads 4 word clocks apart keep the gate open, and the second burst's words shift by two bits.
 
 ## 5 Training
 
@@ -91,7 +113,7 @@ The sequencer runs the steps below in order. Each step has its own word-clock ti
 
 | Step | Method | Time-out (wclk) |
 |---|---|---|
-| Gate | One burst with the gate open wide; the first rck is seen two word clocks after its own slot, and the gate is placed to open one slot ahead of that slot; two bursts verify the word count | 160 |
+| Gate | One burst with the gate open wide; the first rck is seen two word clocks after its own slot, and the gate is placed to open one slot ahead of that slot (12 ns ahead in the toggling mode); two bursts verify the word count | 160 |
 | Coarse centring | Starve 0 to 15 at dcd 4 and deskew 32, one burst each, even and odd bits recorded apart; window edges beyond the starve range are found by stepping that bit's deskew towards 0 at starve 15 and towards 63 at starve 0, one burst a step; starve is set at the midpoint of the earliest and latest bit centres and dcd from the even and odd centres | 520 |
 | Per-bit deskew | Deskew 0 to 63 on all bits at once; each window edge confirmed; a window cut at code 0 or 63 measured by a partial sweep one starve code away, and four starve codes away when no window of the byte is whole; each bit set at its window centre | 1,360 |
 
@@ -129,9 +151,9 @@ The error codes of a failed training are listed below. The fail flag and the cod
 
 ### 6.1 Logic Bench
 
-The logic bench (`benches/logic/run.py`, `make logic`) runs the RTL in Icarus under cocotb 2.1, closing its loops through the capture rule of `model/capture.py`. It trains on three timing files in `tests/cases/`. The tt file, `timing_first_lane_tt.json`, is written by hand from the first lane's figures at typical, and its eye opening of 390 ps is an assumption. The trial files `timing_trial_slow.json` and `timing_trial_fast.json` carry the first lane's slow and fast deskew steps (18.4 and 7.2 ps) and strobe-step spreads. They are not corner runs. The bench DRAM sends each read 16 ns after the command plus the case's phase, with a static preamble and the 1.5 tCK postamble. The lane model passes each strobe edge through the gate, counts it in the divider (reset after 2.8 ns closed), samples every bit and drives q and rck as the demux does.
+The logic bench (`benches/logic/run.py`, `make logic`) runs the RTL in Icarus under cocotb 2.1, closing its loops through the capture rule of `model/capture.py`. It trains on three timing files in `tests/cases/`. The tt file, `timing_first_lane_tt.json`, is written by hand from the first lane's figures at typical, and its eye opening of 390 ps is an assumption. The trial files `timing_trial_slow.json` and `timing_trial_fast.json` carry the first lane's slow and fast deskew steps (18.4 and 7.2 ps) and strobe-step spreads. They are not corner runs. Every case runs in both preamble modes, with CTRL[5] written before training starts. The bench DRAM sends each read 16 ns after the command plus the case's phase, with the mode's preamble and the 1.5 tCK postamble, so a toggling burst carries four strobe edges ahead of its first data edge. The lane model passes a rising strobe edge if `gate_en_o` was high 80 ps before the edge reached the gate, and a falling edge only after a rising edge that passed, as the gate's latch does. It counts the edges in the divider from the gate opening with the load edge that `preamble_o` selects (reset after 2.8 ns closed), samples every bit and drives q and rck as the demux does. A gate opened late therefore loses whole strobe cycles, and the divider loads the wrong bits. The first four data-carrying strobe cycles take the timing file's first-edge table of the mode (`strobe_first_ps` or `strobe_first_toggle_ps`), the toggling preamble's own two cycles take the static table's first two, and preamble edges read random bits, since the DQ line is not driven then. In the three timing files the toggling table is the static table's cycles 3 and 4 followed by two zeros.
 
-A trained bit is centred if its data-path delay lies within 10 ps of the centre of its whole-burst window, the span of data delay over which every bit of a burst, the first strobe cycles included, is read right (`benches/logic/checks.py`). Each trained case also checks that no code changed during a burst and that training ended within 2,048 word clocks. The skew sets run on all three timing files, and the other cases on the tt file only. The cases are listed below.
+A trained bit is centred if its data-path delay lies within 10 ps of the centre of its whole-burst window, the span of data delay over which every bit of a burst, the first strobe cycles included, is read right (`benches/logic/checks.py`). Each trained case also checks that no code changed during a burst, preamble edges included, that CTRL[5] and `preamble_o` read back the mode, and that training ended within 2,048 word clocks. The skew sets run on all three timing files, and the other cases on the tt file only. The cases are listed below.
 
 | Case | Skews (ps, bit 0 first) | Expected |
 |---|---|---|
@@ -145,23 +167,26 @@ A trained bit is centred if its data-path delay lies within 10 ps of the centre 
 | beyond_range | +400, -400, 6 × 0 | fail flag and error code |
 | no_strobe | no DQS at all | fail flag, GateNoStrobe |
 | full_ui_late | +500, 7 × 0 | fail flag and error code |
-| phase_0 to phase_7000 | rck phase 0 to 7 ns in 1 ns steps, four and four at odd ns | trains, centred; a read pair at 3 idle word clocks unflagged, error-free and compared whole, at 2 flagged |
+| phase_0 to phase_7000 | DRAM phase 0 to 7 ns in 1 ns steps, and 1.79 and 1.81 ns, where the first rck at mid codes falls 10 ps before and after a word-clock edge; all 0 at 0, 2, 4 and 6 ns, four_four at the others | trains, centred; a read pair at 3 idle word clocks unflagged, error-free and compared whole, at 2 flagged |
 | top_slot | all 0 | after training, one checked read with override gate slot 31 and the DRAM 30 word clocks later compares one whole burst without error |
+| late_gate | all 0, phase 2 ns (first rck 0.2 ns into its slot) | after training, a checked read at the trained codes is error-free and compares one whole burst, and one with the override gate slot one later reads errors |
 | first_burst | all 0 | the gate step's burst, the first after reset, delivers both its words and training ends centred; after a second reset the first read at the trained codes compares one whole burst without error |
 
-The bench results below come from `make logic` on commit 21b96e3, on the capture model. The whole bench, with the reset test, took 38.6 CPU seconds (`logic_cpu_seconds`). The dcd range covers the trainings that ended without the fail flag.
+The bench results below come from `make logic` on commit fb26faa, on the capture model. The whole bench, with the reset test, took 50.4 CPU seconds (`logic_cpu_seconds`) and ran 74 cases with 8 failed checks (`cases`, `failures`), 2 in the static mode and 6 in the toggling mode. The dcd range covers the trainings that ended without the fail flag.
 
-| Figure | tt | Slow trial | Fast trial |
-|---|---|---|---|
-| Cases | 20 | 7 | 7 |
-| Failed checks | 1 | 1 | 0 |
-| Worst training (word clocks) | 1,146 | 770 | 1,351 |
-| Worst centring error | 14.7 ps | 10.7 ps | 6.0 ps |
-| dcd codes trained | 6 to 7 | 5 to 7 | 6 to 7 |
+| Figure | tt, static | tt, toggling | Slow trial, static | Slow trial, toggling | Fast trial, static | Fast trial, toggling |
+|---|---|---|---|---|---|---|
+| Cases | 23 | 23 | 7 | 7 | 7 | 7 |
+| Failed checks | 1 | 0 | 1 | 6 | 0 | 0 |
+| Worst training (word clocks) | 1,146 | 1,146 | 770 | 770 | 1,351 | 1,386 |
+| Worst centring error | 14.7 ps | 7.4 ps | 10.7 ps | 15.2 ps | 6.0 ps | 6.3 ps |
+| dcd codes trained | 6 to 7 | 5 to 7 | 5 to 7 | 4 to 5 | 6 to 7 | 4 to 6 |
 
-Every trained code of the 33 earlier cases equals that of the sequencer before the split (the logic bench in the CI run of commit 50facd0), and training takes 1 to 40 word clocks longer for the added states.
+In the static mode every case of the bench before the toggling mode (`make logic`'s command on commit 5c982c3, 34 cases) trained to the same codes, gate slot and word clocks, and gave the same figures.
 
-Two cases miss the centring rule and are counted as failures. In phase_6000 on the tt file bit 6 ends at deskew 32, 14.7 ps late, because its window's upper edge was taken at code 47 where the true edge is code 46. At codes 47 and 48 only bit 1 of the burst (the first falling edge) lies outside the eye, so a burst there reads right about half the time, and code 47 passed the sweep and all five confirming probes. In mixed_b on the slow trial file bit 1 ends at deskew 35, 10.7 ps from the centre, where code 34 would have been 7.7 ps from it. Its window spans codes 29 to 40, and the half code of its centre rounds up. With an 18.4 ps deskew step the window edges, and so the centre, are known only to a code, and the 10 ps rule cannot be held by counting codes.
+Eight cases miss the centring rule and are counted as failures. In the static mode, phase_6000 on the tt file ends bit 6 at deskew 32, 14.7 ps late, because its window's upper edge was taken at code 47 where the true edge is code 46. At codes 47 and 48 only bit 1 of the burst (the first falling edge) lies outside the eye, so a burst there reads right about half the time, and code 47 passed the sweep and all five confirming probes. In mixed_b on the slow trial file bit 1 ends at deskew 35, 10.7 ps from the centre, where code 34 would have been 7.7 ps from it. Its window spans codes 29 to 40, and the half code of its centre rounds up. With an 18.4 ps deskew step the window edges, and so the centre, are known only to a code, and the 10 ps rule cannot be held by counting codes.
+
+In the toggling mode the same cause fails six of the seven sets on the slow trial file, 11.2 to 15.2 ps off (all but late_one). The toggling preamble's first cycles lie closer to the settled ones, so the whole-burst window at starve 14 and dcd 4 widens from codes 25 to 35 (202 ps) to codes 25 to 40 (283 ps), worked out from the slow trial file with `benches/logic/checks.py`. Its 16 codes put the centre on a half code, which the final choice rounds up. For the zero set code 33 is 11.9 ps late where code 32 would be 6.5 ps early, and in mixed_a bits 3 and 6 (window 27 to 42) end at code 35, 15.2 ps late, where code 34 would be 3.2 ps early. On the tt and fast files every toggling case passes, phase_6000 included.
 
 ### 6.2 Reset Test and Checks
 
@@ -192,6 +217,7 @@ The constraints (`flow/rd_logic.sdc`) are listed below. Both clocks are ideal un
 | Gray write pointer into `sync_2ff` | 4 ns maximum delay from any `rck` register, clock latency ignored | One rck period; the pointer's top bit may merge with the binary count's |
 | FIFO memory to `wclk` registers | 8 ns maximum delay, clock latency ignored | One wclk period; an entry is read two wclk edges after its pointer crossed |
 | `wclk` to `rck` registers | 4 ns maximum delay, clock latency ignored | The write reset and the synchronised reset, released while the gate is closed |
+| Toggling-mode gate enable (`u_burst.gate_early_q`) | Falling edge of `wclk`, no exception | Its paths are half-cycle paths from the clock edges, and `dqs_gate` latches it on the strobe |
 | Between the clocks | No hold check | Every crossing is bounded by a maximum delay |
 
 ### 7.2 Flow
