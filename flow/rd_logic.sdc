@@ -34,14 +34,24 @@ set_output_delay -clock wclk -max 2.0 [all_outputs]
 set_output_delay -clock wclk -min 0.0 [all_outputs]
 set_load 0.010 [all_outputs]
 
+# gate_en_o is latched by the strobe in dqs_gate, not by wclk, and leaves a falling-edge register in
+# the toggling mode, where the output delay above would leave it 2 ns less the clock latency. Its
+# bound comes from the gate rule instead: 1.0 ns from the clock pins of the two gate-enable
+# registers (the rising-edge one carries the name write_en_o after synthesis), inside the static
+# mode's 1.72 ns opening margin at slow, with the rest left to the wire. The preamble bit's path
+# through the output multiplexer is held to the word-clock period alone, since the bit changes only
+# between reads.
+set_output_delay -clock wclk -max 0.0 [get_ports gate_en_o]
+set_max_delay 1.0 -ignore_clock_latency -from [get_cells {u_burst.write_en_o* u_burst.gate_early_q*}] \
+  -to [get_ports gate_en_o]
+
 # rst_ni is asserted at once and released through the reset synchroniser.
 set_input_delay  -clock wclk 0.0 [get_ports rst_ni]
 set_max_delay 8.0 -ignore_clock_latency -from [get_ports rst_ni]
 set_false_path -hold -from [get_ports rst_ni]
 
-# The toggling preamble's gate enable (u_burst.gate_early_q) is taken on the falling edge of wclk.
-# Its input paths and the gate_en_o path from it get half a period from the clock edges, with no
-# exception, and the dqs_gate it drives is latched by the strobe, not by wclk.
+# The toggling preamble's gate enable (u_burst.gate_early_q) is taken on the falling edge of wclk,
+# so its input paths get half a period from the clock edges, with no exception.
 
 # ------------------------------------------------------------------------
 # Crossings
