@@ -97,7 +97,7 @@ The gate (`dqs_gate`) latches `gate_en_o` while the strobe is low. It must there
 | Opening margin | 3.67 ns + φ − d, at least 1.72 ns | 5.67 ns + φ − d, at least 3.72 ns |
 | Closing margin | 12.25 ns + d − φ, over 5.55 ns | 8.25 ns + d − φ, over 1.55 ns |
 
-The worst margins take d at slow for opening and at fast for closing. Whole-slot placement does not hold in the toggling mode. A gate at S − 8 ns leaves 1.67 ns + φ − d, which is negative for an rck less than d − 1.67 ns into its slot, and a gate at S − 16 ns leaves 4.25 ns + d − φ at closing, which is negative for an rck more than 4.25 ns + d into its slot. The falling-edge register takes the next value of the rising-edge gate enable, so the gate length and the slot field are unchanged. The FIFO keeps the rising-edge enable, because a toggling-mode gate that closes at S + 20 ns can meet the last rck (S + φ + 12 ns) when φ is near 8 ns.
+The worst margins take d at slow for opening and at fast for closing, and `gate_en_o` at the clock edge of its register. Its path to the port is held to 1.0 ns by the constraints (section 7.1), which comes off the opening margins and adds to the closing ones. Whole-slot placement does not hold in the toggling mode. A gate at S − 8 ns leaves 1.67 ns + φ − d, which is negative for an rck less than d − 1.67 ns into its slot, and a gate at S − 16 ns leaves 4.25 ns + d − φ at closing, which is negative for an rck more than 4.25 ns + d into its slot. The falling-edge register takes the next value of the rising-edge gate enable, so the gate length and the slot field are unchanged. The FIFO keeps the rising-edge enable, because a toggling-mode gate that closes at S + 20 ns can meet the last rck (S + φ + 12 ns) when φ is near 8 ns.
 
 The codes change one word clock ahead of the gate opening in the toggling mode, because the first preamble edge reaches the gate up to 8.2 ns ahead of S at slow, before the rising edge at S − 8 ns. The previous burst of a sweep, five word clocks earlier, delivers its last rck more than 3 ns before S − 16 ns, so the change still falls between bursts.
 
@@ -190,9 +190,9 @@ In the toggling mode the same cause fails six of the seven sets on the slow tria
 
 ### 6.2 Reset Test and Checks
 
-The reset test (`benches/logic/tb_reset.sv`) holds reset for four word clocks, releases it, and reads every output and all 32 register addresses during and after reset. It found no unknown output.
+The reset test (`benches/logic/tb_reset.sv`) holds reset for four word clocks, releases it, and reads every output and all 32 register addresses during and after reset. It found no unknown output, `preamble_o` included (`make logic` on commit fb26faa).
 
-The checks in `tests/test_logic_rtl.py` run on the module list of `benches/logic/train.py`, which must name every file in `rtl/`. Verilator (`verilator --lint-only -Wall`) reports no warning. Yosys reads the RTL with `read_slang`, synthesises it and fails on any latch or logic loop, since `read_slang` turns an incomplete `always_comb` into a loop. It gives 28,751 generic cells and 3,699 flops, 1,024 of them the FIFO's storage (`make synth` on commit 21b96e3). Each step keeps its per-bit registers in packed arrays of its own, and where a row of such an array is changed bit by bit it goes through a local copy, because Icarus 13 takes no second variable index into a packed array. The trainer (`benches/logic/train.py`) trains a list of skew cases on any timing file, one Icarus run a case, in 1 to 2 CPU seconds a case.
+The checks in `tests/test_logic_rtl.py` run on the module list of `benches/logic/train.py`, which must name every file in `rtl/`. Verilator (`verilator --lint-only -Wall`) reports no warning. Yosys reads the RTL with `read_slang`, synthesises it and fails on any latch or logic loop, since `read_slang` turns an incomplete `always_comb` into a loop. It gives 28,782 generic cells and 3,701 flops, 1,024 of them the FIFO's storage and one on the falling edge of the word clock (`make synth` on commit 601172a). Each step keeps its per-bit registers in packed arrays of its own, and where a row of such an array is changed bit by bit it goes through a local copy, because Icarus 13 takes no second variable index into a packed array. The trainer (`benches/logic/train.py`) trains a list of skew cases on any timing file, one Icarus run a case, in 1 to 2 CPU seconds a case.
 
 ### 6.3 Limits
 
@@ -212,12 +212,13 @@ The constraints (`flow/rd_logic.sdc`) are listed below. Both clocks are ideal un
 | `rck` on `rck_i` | 4 ns, a clock of its own | The demux divider that makes it lies outside the logic |
 | `q_i` | 3.5 ns input delay, maximum and minimum, from `rck` at its port | 0.5 ns setup and 3.5 ns hold of the demux words |
 | `read_i`, `reg_*_i` | 2.0 ns maximum and 0.5 ns minimum input delay from `wclk` | Controller side |
-| Outputs | 2.0 ns maximum and 0 ns minimum output delay to `wclk`, 10 fF | Controller and lane side |
+| Outputs | 2.0 ns maximum and 0 ns minimum output delay to `wclk`, 10 fF (`gate_en_o` 0 ns) | Controller and lane side |
+| `gate_en_o` from its two registers | 1.0 ns maximum delay from their clock pins, clock latency ignored | The gate latches it on the strobe, so its bound comes from the static mode's 1.72 ns opening margin at slow (section 4.3), and the output delay would leave the falling-edge launch only 2 ns less the clock latency |
 | `rst_ni` | 8 ns maximum delay, clock latency ignored, no hold check | Asserted at once, released through `reset_sync` |
 | Gray write pointer into `sync_2ff` | 4 ns maximum delay from any `rck` register, clock latency ignored | One rck period; the pointer's top bit may merge with the binary count's |
 | FIFO memory to `wclk` registers | 8 ns maximum delay, clock latency ignored | One wclk period; an entry is read two wclk edges after its pointer crossed |
 | `wclk` to `rck` registers | 4 ns maximum delay, clock latency ignored | The write reset and the synchronised reset, released while the gate is closed |
-| Toggling-mode gate enable (`u_burst.gate_early_q`) | Falling edge of `wclk`, no exception | Its paths are half-cycle paths from the clock edges, and `dqs_gate` latches it on the strobe |
+| Toggling-mode gate enable (`u_burst.gate_early_q`) | Falling edge of `wclk`, no exception | Its input paths are half-cycle paths |
 | Between the clocks | No hold check | Every crossing is bounded by a maximum delay |
 
 ### 7.2 Flow
@@ -240,21 +241,21 @@ The constraints (`flow/rd_logic.sdc`) are listed below. Both clocks are ideal un
 | `PWR_NETS_VOLTAGES` | none | No IR-drop analysis |
 | `POST_FINAL_REPORT_TCL` | worst slack of each path group at each corner | The flow's own reports give the worst over both corners only |
 
-The flow's results are given below, from `.venv/bin/python flow/run.py --dir build/flow --plot doc/plots/flow_layout.png` (the command of `make flow`) on commit 3a2853f, with two threads, outside sign-off. Slacks are after extraction, with propagated clocks and the 5% derate.
+The flow's results are given below, from `.venv/bin/python flow/run.py --dir build/flow --plot doc/plots/flow_layout.png` (the command of `make flow`) on commit 601172a, with two threads, outside sign-off. Slacks are after extraction, with propagated clocks and the 5% derate.
 
 | Figure | Value |
 |---|---|
-| Setup slack, slow | 0.139 ns |
-| Hold slack, slow | 0.243 ns |
-| Setup slack, fast | 0.394 ns |
-| Hold slack, fast | 0.100 ns |
+| Setup slack, slow | 0.185 ns (the `gate_en_o` bound; 0.321 ns on the word clock) |
+| Hold slack, slow | 0.259 ns |
+| Setup slack, fast | 0.427 ns |
+| Hold slack, fast | 0.109 ns |
 | Routing violations | 0 |
 | Antenna violations | 0 |
-| Cells, fill excluded | 36,771 |
+| Cells, fill excluded | 36,763 |
 | Cell area | 0.509 mm² |
-| Core area | 0.926 mm² |
+| Core area | 0.924 mm² |
 | Utilisation | 55.0% |
-| Clock skew, setup and hold | 0.245 and 0.360 ns |
-| CPU | 14.9 CPU minutes (`flow_cpu_seconds` 896), 8.9 minutes of wall time |
+| Clock skew, setup and hold | 0.269 and 0.378 ns |
+| CPU | 18.1 CPU minutes (`flow_cpu_seconds` 1085), 10.6 minutes of wall time |
 
-Detailed routing takes about half of the CPU. Its first pass leaves 5,821 violations, and repair passes over those regions remove them in four more passes. A run of the same settings on commit a8eba20 gave the same figures in 908 CPU s. Before these settings the flow took 62.8 CPU minutes (the flow bench of a sign-off run on commit 70060c2), against the plan's 20. The routed logic is shown in `doc/plots/flow_layout.png`. The flow's `make lvs` fails as installed and is not used.
+The first pass of detailed routing leaves 6,016 violations, and repair passes over those regions remove them in seven more passes. Three diodes inserted for antenna violations after routing then cost an incremental routing run, whose first pass leaves 29 violations and whose second none. The same command on commit fb26faa, with the falling-edge gate enable under the generic output delay, missed setup at slow by 0.130 ns on `gate_en_o` (section 7.1). The last run before the toggling mode, on commit 3a2853f, gave 0.139, 0.243, 0.394 and 0.100 ns in 896 CPU s. Before the present settings the flow took 62.8 CPU minutes (the flow bench of a sign-off run on commit 70060c2), against the plan's 20. The routed logic is shown in `doc/plots/flow_layout.png`. The flow's `make lvs` fails as installed and is not used.
