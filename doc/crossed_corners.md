@@ -33,6 +33,8 @@ The results are listed below against the limit or design target named in the las
 
 The lone width is lost at ss_bcs in the deskew, which drops pulses under about 265 ps at slow and code 32, and the lone one at ss_bcs reaches it only 288 ps wide. Where the lone one passes, the lone zero now loses more width than the lone one. The raised threshold of out's inverter puts 0.8 to 2.4 mV of systematic offset into the rx_offset row, which read 0 mV with the earlier converter. The design notes (Receivers) give the attempts and their figures.
 
+The divider and demux bench with two bursts in each preamble mode (deck and circuits of commit 5eac4dd) was run again at slow_cold and fast_hot_low only, by `.venv/bin/python -m model.spice benches/divider_demux.sp --corner slow_cold` and the same at fast_hot_low. Both read every word right with two rck edges a burst in each mode. The worst load setup was 100 ps (static) and 99 ps (toggling) at slow_cold and 233 and 232 ps at fast_hot_low, and the runs took 74 and 76 CPU s. The other six crossed corners were run with the earlier two-burst deck only.
+
 The strobe-side benches run at gear with ngspice's default truncation limit (dqs_delay, dqs_gate and divider and demux with no largest step, bias with 0.1 ns), controls never compared with a reference run, so their timing figures, the 58.4 ps step at slow_cold among them, carry an unmeasured time-step error. With the constant-gm starve current the dqs_delay range was 433 ps at fast_hot_low, and the bench found no operating point at slow_cold (design notes, section 4). The threshold-referenced current spreads by 1.40 over the locked and crossed corners (15.9 µA at fast_hot_low to 22.2 µA at fast), where the constant-gm one spread by 2.2 (13.4 µA at slow_cold to 29.8 µA at fast_hot_low).
 
 Every block run of the model (strobe path, strobe codes, both deskew code runs, data path, preamp and slicer) starts at all eight corners: `make crossed-starts` runs each to 40 ns, through the supply ramp, the bias settling and the first edges, and each got there (commit 211c31a, 335 to 393 CPU s a corner). The block runs at tt_cold ran whole in the drift run (README, section 1.9).
