@@ -78,6 +78,8 @@ Each entry records a design failure met while building the lane, with its cause 
 | `benches/dqs_delay.sp` does not start at slow_cold | Every node went to NaN while the operating point was sought, with or without the bias block, with gmin or source stepping and under KLU. With an ideal resistor in place of the divider's rppd it converged, and the divider alone starts | The bench ramps its supplies over 5 ns as the lane does and starts the strobe after 30 ns of bias settling |
 | At slow_cold the gate passed a whole strobe pulse (941 mV) after gate_en closed 100 ps before a rising edge | The gate latch was too slow for such a late gate_en edge | Pass gate, latch and open inverters widened; the closed peak is now 8.6 mV |
 | In the lane the first strobe high time after the static preamble is 434 ps at tt, 392 ps at slow and 440 ps at fast, and it settles over about ten cycles to about 487 ps (`signoff run signoff/lane.toml`, `strobe_high_first1_ps`) | The channel's tail shortens the first pulse at the pad (34 ps at tt). The receiver narrows the shortfall to about 20 ps, and the old delay line's bias, which moved with the strobe's first edges, added the rest | With the stiffer starve bias the clock pins see 467, 481, 488 and 491 ps against 496 ps settled at tt (`benches/strobe_start.py`); the tree adds about 6 ps of the shortfall, not yet explained. The first cycles are a measured term of the model (`strobe_first_ps`) |
+| After the static preamble the first strobe edges at the clock pins at slow sat +38.0 ps (rise 1) and -34.2 ps (fall 1) from their settled positions, against +26.3 and -8.9 ps at the pad, and after the toggling preamble -5.1 and -4.2 ps (`benches/strobe_start.py` at slow and mid codes, DQS half through the channel, commit 793a0c8, schematic) | Found node by node: the gate output follows the pad within 5 ps, and dqs_delay adds the rest. Two terms. The starved cells carry part of a short high time into the next edges (a gate high-time shortfall of 31 ps on the first cycle left the line as 73 ps, and about 1.45 times on the next cycles) and delay the first rise after an idle. The starve bias moves with the burst: the starved cells' drains leave their idle levels as the strobe starts, and their overlap pulls pbias 7 mV down and nbias 3.7 mV up, which recovered with about 2.5 ns. A probe copy with ideal sources on pbias and nbias still added +21 and -15 ps in the static mode, so the first term is the larger there, while after the toggling preamble, whose two cycles settle the pad and the line's nodes, the bias term was what remained | The toggling preamble takes the first term, and the reference diodes carry four times their current (160 and 480 µA) for the second. After the toggling preamble the first four edges at the clock pins sit within 1.2 ps of their settled positions at tt, slow and fast. After the static preamble they are +11.6/-16.0, +40.7/-29.2 and +8.4/-13.7 ps (rise 1/fall 1) at tt, slow and fast with the pad at +26.5, +26.3 and +26.6 ps on rise 1 (`benches/strobe_start.py`, commit 7a4b063) |
+| Attempt on the static mode's first edges: the four times stiffer starve bias alone | 25.2 ps of the line's own share on fall 1 at slow fell to 20.3 ps, and rise 1 rose from 11.7 to 14.4 ps, because the bias term had partly cancelled the other on the rising edge | Kept for the toggling mode. The static preamble's first edges stay outside the 15 ps target, beginning with the channel's own 26 ps at the pad, which no receiver change removes; the rows are judged with the toggling preamble |
 | The slow lane reads 4 of 128 bits wrong, every one a lone one on an even bit after a run of zeros (bits 6, 18, 20 and 34), with codes 9, 5 and 9 and a 459 mV eye at the preamp (`make lane-slow`) | Not yet analysed. The preamp eye is open, so the pulse is lost after it: in rx_lc, in the deskew at slow, or in the rising-edge slicer, which does not resolve ±20 mV at slow | Open, listed under prbs7_errors in `signoff/pending` |
 | At slow the first rise of a burst after the idle reaches the slicer inputs 84 ps later than a rise after six zeros, at deskew code 32, while the converter adds only 0.6 ps to it (`benches/data_memory.sp` at slow). In a longer-pattern version of that deck the shift was 144 ps with the code pins tied to 0 and none with them tied to 63. This is the late bit 6 of the slow lane, and in the lane the fall right after it takes 1817 ps after the preamp, and the falls after lone ones at bits 19 to 35 take 1862 to 1894 ps, against 1889 to 1907 ps after bit 40 (`benches/lane.py` at slow, commit d95dcbf, and the CI run of commit 52fb520, read from the waves) | Every open switch leaves its cap_cmim bottom plate floating on the stage node, and the charge of a floating plate depends on how long its node has been still, so the first swings after an idle see a different load. Closed switches hold their plates, which is why code 63 shows nothing | Three deskews without floating plates were tried and dropped (attempts 1 to 3 below). The fourth was kept: an open unit's switch goes to the rail its node idles at (attempt 4 below) |
 | Attempt 1 on the floating plates: each unit's bottom plate on vss and its top plate switched to the stage node by a transmission gate (0.3 µm each side), on all 16 nodes | The first-rise shift was gone (0.1 ps), but the largest step at slow was 31.9 ps, the range 1769 ps and the DNL 0.38 LSB, with 374 transistors | Loads on adjacent nodes make the step grow with the code, and the gate's diffusions add to every unit. Dropped |
