@@ -120,7 +120,7 @@ The first all-transistor lane was read as netlists and waveforms. Each case belo
      - After the static preamble the first strobe high times are 434 ps at tt and 392 ps at slow at the clock pins, against 483 ps settled at the pad.
      - Costs margin on the first bits
      - The model's strobe carries the preamble and pull-up, the block runs see cycles 1 to 4 apart, and the margins count the first bits.
-     - Lane bench first-four edge shifts and high times at pads and pins, and the margin rows over every bit. The cause is not closed (T3).
+     - Lane bench first-four edge shifts and high times at pads and pins, and the margin rows over every bit. The cause is closed by the toggling preamble and a stiffer starve bias (T3).
    * - L3
      - dqs_delay steps of 38 to 85 ps in the block bench and 15 to 122 ps in the lane's own tables over corners.
      - Costs centring error
@@ -275,7 +275,7 @@ One reviewer read the plan with T1 to T8 and the measured figures. Each case hel
      - With a toggling preamble a divider loading on rising edge 4k+1 loads four preamble samples with bits 0 to 3.
      - Blocks that mode
      - In the toggling mode the divider loads on rising edge 4k+3.
-     - Open. The toggling mode is not built.
+     - The divider's tgl input, set by CTRL bit 5 through ``preamble_o``, swaps the counter's outputs into its load and rck decoders. ``benches/divider_demux.sp`` runs two static and two toggling bursts: no word error and two rck edges a burst at tt, slow, fast, slow_cold and fast_hot_low, and a copy with tgl tied low reads words 208, 116, 96 and 153 in the toggling bursts, the preamble samples loaded with bits 0 to 3 (schematic, commit 5eac4dd). ``benches/gate_close.sp`` closes four bursts in each mode with no error at three corners. The logic bench runs every case in both modes (``make logic``, commit fb26faa).
    * - D5
      - The CPU table counted the block runs once a corner, where the benches make them three times.
      - Blocks CI on a two-core machine

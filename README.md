@@ -87,16 +87,16 @@ The block benches below ran at the corners named, from the schematic, except whe
 |---|---|---|
 | deskew (64 codes, slicer-pair load, 7 ps largest step) | largest step 11.8 / 19.0 / 7.4 ps, range 689 / 1111 / 429 ps, monotonic (smallest step 10.2 / 16.3 / 6.3 ps), DNL 0.075 / 0.074 / 0.081 LSB, rise minus fall at most 3.0 / 5.1 / 1.9 ps, at tt / slow / fast; the largest step at slow was 18.6 ps before stage 16 was widened | `signoff run signoff/lane.toml` in the CI run of commit 1cb43e8 |
 | rx_offset (DQ preamp and rx_lc, untrimmed, 30 mismatch samples at tt, two-step DC sweep) | largest 9.15 mV on the extracted preamp with the present converter, whose output inverter's 3 µm pull-up adds about 1.2 mV of its own at tt (CI run of commit 1cb43e8; 7.96 mV before that pull-up, CI run of commit 9ca639a), 9.1 mV with the earlier converter (CI run of commit 914f470) and 8.9 mV on the preamp's schematic (CI run of commit 1607fe5); mean 0.9 mV and σ 3.9 mV of the signed offsets, read from the sample logs of the CI run of commit d37bc78, which ran the same circuits and seeds | `signoff run signoff/lane.toml` |
-| dqs_delay (gate ahead, tree and byte load behind, threshold-referenced starve current, 5 ns supply ramp) | 788 to 1460 ps, steps 40.5 to 48.9 ps at tt; 1099 to 1901 ps, steps 50.0 to 58.1 ps at slow; 581 to 1159 ps, steps 32.8 to 44.6 ps at fast; strobe minus data at starve 8 and deskew 32 327, 281 and 339 ps | `benches/dqs_delay.sp` on commit d28e8fe |
-| bias (5 ns supply ramp, real dqs_delay load, pd asserted 200 to 300 ns) | receiver outputs settle to 1% in 18.1, 19.8 and 16.2 ns from the start of the ramp, the delay line's starve bias in 18.3, 22.8 and 15.0 ns, and the outputs again 14.8, 16.6 and 13.0 ns after pd falls, at tt, slow and fast; ib_delay 19.4, 16.2 and 22.2 µA | `benches/bias.sp` on commit d28e8fe |
+| dqs_delay (gate ahead, tree and byte load behind, threshold-referenced starve current, reference diodes at 160 and 480 µA, 5 ns supply ramp) | 788 to 1461 ps, steps 40.6 to 49.0 ps at tt; 1099 to 1902 ps, steps 50.1 to 58.3 ps at slow; 581 to 1160 ps, steps 32.9 to 44.6 ps at fast; strobe minus data at starve 8 and deskew 32 328, 282 and 339 ps; 343 / 325 / 353 CPU s | `benches/dqs_delay.sp` on commit 7a4b063 |
+| bias (5 ns supply ramp, real dqs_delay load, pd asserted 200 to 300 ns) | receiver outputs settle to 1% in 18.0, 19.8 and 16.2 ns from the start of the ramp, the delay line's starve bias in 12.8, 15.5 and 10.7 ns (15.6 ns at slow_cold, 14.6 ns at ss_bcs), and the outputs again 14.7, 16.6 and 12.9 ns after pd falls, at tt, slow and fast; ib_delay 19.4, 16.2 and 22.2 µA | `benches/bias.sp` on commit 7a4b063 |
 | slicer | clk to q 161 / 225 / 121 ps, smallest resolved input 0.45 / 7.9 / 0.22 mV, aperture 5.9 / 18.8 / 2.4 ps at tt / slow / fast | `benches/slicer.sp`, with an ideal clock edge; the block run's figures at the lane's clock edge are in section 1.1 |
 | gate closing at four phases after the postamble, four bursts with the static preamble and four with the toggling one, starve 15 | every strobe edge of every burst passes the gate (9 static, 11 toggling), with two loads and two rck edges a burst; the gate opens 1.27 / 1.34 / 1.23 ns (static) and 1.23 / 1.27 / 1.20 ns (toggling) ahead of the first edge at dqs_cm; close phases 0.17 to 1.07 / 0.06 to 0.96 / 0.24 to 1.14 ns; the reset asserts 2.14 / 2.78 / 1.65 ns after open falls and 0.71 to 1.61 / 0.72 to 1.62 / 0.63 to 1.53 ns after the last falling edge at the divider, both modes within 4 ps of each other; at tt / slow / fast, 334 / 319 / 350 CPU s | `.venv/bin/python -m model.spice benches/gate_close.sp --corner tt` (and slow, fast), deck and circuits of commit 5eac4dd |
 | divider and demux, two BL16 bursts with the static preamble and two with the toggling one | words 77, 71, 150 and 185 in each mode, two rck edges a burst, no word error at tt, slow, fast, slow_cold and fast_hot_low; worst of each mode's four loads, static and toggling: load setup 205, 204 / 91, 90 / 283, 282 ps, load hold 817, 818 / 942, 943 / 732, 733 ps, rck after its falling edge 279, 278 / 389, 388 / 206, 205 ps at tt / slow / fast, and setup 100, 99 ps at slow_cold and 233, 232 ps at fast_hot_low; 79 / 85 / 85 CPU s, 74 and 76 at the crossed corners | `.venv/bin/python -m model.spice benches/divider_demux.sp --corner tt` (and slow, fast, slow_cold, fast_hot_low), deck and circuits of commit 5eac4dd |
-| first strobe cycles, DQS half at tt | clock pins 467, 481, 488 and 491 ps against 496 ps settled | `benches/strobe_start.py` |
+| first strobe cycles, DQS half through the channel at starve 8 and dcd 4, each node against its own settled edges | after the toggling preamble the first four rising and falling edges at the clock pins lie within 1.2 ps of their settled positions at tt, slow and fast (largest 1.04, 0.80 and 1.16 ps); after the static preamble rise 1 and fall 1 sit +11.6 and -16.0, +40.7 and -29.2, +8.4 and -13.7 ps off at tt, slow and fast, with the pad alone at +26.5, +26.3 and +26.6 ps on rise 1; 105 to 119 CPU s a run | `benches/strobe_start.py --preamble toggle` (and static) at each corner, commit 7a4b063, trap at trtol 1 and a 10 ps largest step as the strobe path block run |
 | data-path memory after an idle (preamp, rx_lc, deskew and slicers, five copies of the path, every source ramped over 1 ns, the power-down case on the bias block released before the first edge) | every first edge after the idle within 0.7 ps of its settled one at codes 0, 31, 32 and 63; after the power-down 1.67 and 1.44 ps early, the bias restarting, at slow (246 CPU s). Before the converter's pull-up and the deskew's stage 16 were widened, the same figures from the operating point were within 0.7 ps and 1.9 and 1.4 ps early (`make converge` run of commit b47e821) | `benches/data_memory.sp` at its own control, shown converged with its ramp and the present circuits at slow (section 1.6), schematic preamp, commit 60f0ec7 |
 | deskew under PRBS7 at codes 0, 31, 32 and 63 | no crossing lost; spread of the crossings 5.7, 4.7, 5.3 and 13.2 ps at slow (5.9, 3.5, 4.1 and 12.7 ps before stage 16 was widened, commit dee8487) | `benches/deskew_prbs.sp`, circuits of commit e259aac |
 
-The dqs_delay, slicer, dqs_gate, divider and demux, gate-closing and first-cycle benches were not part of the run-control study, so their timing figures carry the time-step error of their own controls (gear at its default truncation limit). The slicer and first-cycle runs were made while the resistive-load converter was in the lane.
+The dqs_delay, slicer, dqs_gate, divider and demux, gate-closing and first-cycle benches were not part of the run-control study, so their timing figures carry the time-step error of their own controls (gear at its default truncation limit, and for the first-cycle bench the strobe path block run's control, which section 1.6 shows converged for that run but not for this deck). The slicer run was made while the resistive-load converter was in the lane.
 
 Both benches change the divider's preamble mode (tgl) while the gate is closed, 3.5 ns after open falls in the divider and demux bench and 3.5 ns after gate_en falls in the gate-closing bench, where the reset asserts at most 2.78 ns after open falls (slow). The decode check was made at tt on two copies of the divider and demux deck, kept in the run folder and not in the project. With the divider's tgl tied low the toggling bursts read 208, 116, 96 and 153, their four preamble samples loaded with bits 0 to 3 (word_errors 4, 83 CPU s), and with tgl tied high each static burst made one load and one rck edge (word_errors 4, 81 CPU s). The divider and demux deck takes 79 CPU s at tt, more than a unit test may take (about 60 s), so no test runs it. The lone-bit converter bench (`benches/rx_lc_lone.sp`) and the crossed-corner runs are in `doc/crossed_corners.md`, and each design failure met so far is in `doc/design_notes.md`.
 

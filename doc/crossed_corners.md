@@ -21,7 +21,7 @@ The results are listed below against the limit or design target named in the las
 
 | Block | Bench | Corners passed | Failures | Against |
 |---|---|---|---|---|
-| bias | `benches/bias.sp` | receiver outputs within 20 ns at all eight (19.6 ns at slow_cold); the delay line's starve bias at fast_hot_low 18.5 ns, tt_wcs 19.1 ns, tt_bcs 17.5 ns, ff_wcs 16.4 ns, tt_cold 17.7 ns and tt_hot 19.7 ns; ib_delay 15.9 to 21.7 µA | the delay line's starve bias settles in 21.5 ns at slow_cold and 20.7 ns at ss_bcs (and 22.8 ns at the locked slow corner) | settling within 20 ns of the ramp |
+| bias | `benches/bias.sp` | receiver outputs within 20 ns at all eight (19.6 ns at slow_cold); the delay line's starve bias at fast_hot_low 18.5 ns, tt_wcs 19.1 ns, tt_bcs 17.5 ns, ff_wcs 16.4 ns, tt_cold 17.7 ns and tt_hot 19.7 ns; ib_delay 15.9 to 21.7 µA | none since the starve reference's diodes carry four times their current (commit 7a4b063): the delay line's starve bias settles in 15.6 ns at slow_cold and 14.6 ns at ss_bcs, and 12.8, 15.5 and 10.7 ns at tt, slow and fast (`python3 -m model.spice benches/bias.sp` at each corner), against 21.5, 20.7 and 22.8 ns at slow_cold, ss_bcs and slow before. The other six crossed corners were not run again with it | settling within 20 ns of the ramp |
 | dqs_gate | `benches/dqs_gate.sp` | all eight (closed peak at most 15.0 mV at ss_bcs); the first pulse after a late opening is 421 ps at ss_bcs and 424 ps at slow_cold | none | no pulse passes a closed gate |
 | divider and demux | `benches/divider_demux.sp` | all eight, no word error | none | two rck edges a burst, first word bits 0 to 7 |
 | dqs_delay | `benches/dqs_delay.sp` | all eight: slow_cold steps 50.0 to 58.4 ps and range 803 ps, fast_hot_low 37.1 to 53.7 ps and 690 ps, tt_wcs 44.3 to 53.3 ps and 723 ps, tt_bcs 36.4 to 45.0 ps and 611 ps, ss_bcs 42.6 to 48.8 ps and 691 ps, ff_wcs 39.1 to 55.1 ps and 691 ps, tt_cold 41.4 to 47.9 ps and 660 ps, tt_hot 38.7 to 53.5 ps and 697 ps; strobe minus data at starve 8 and deskew 32 from 284 ps (slow_cold) to 400 ps (fast_hot_low) | none | range at least 550 ps, steps at most 60 ps |
