@@ -289,27 +289,55 @@ FIRST        = 4
 # of a burst. The starve bias is kicked by the first edges of a burst, and the delay at starve 13
 # came within 1 ps of its settled value only after seven cycles at typical, so the settled delay is
 # the mean over cycles 9 to 12 of a 13-cycle burst, whose last edges see the postamble. The spread
-# of those four is printed.
+# of those four is printed. Each read preamble gets its own run, because the toggling preamble's
+# two cycles reach the pins ahead of the burst and change how its first edges arrive.
 PATH_BITS    = 26
 SETTLED      = slice(8, 12)
+PATH_RUNS    = {"static": "strobe_path", "toggle": "strobe_path_toggle"}
+STROBE_NODES = [("v(dqs_pad_t)", "v(dqs_pad_c)"), ("v(xdqs.dqs_pp)", "v(xdqs.dqs_pn)"),
+                ("v(xdqs.dqs_cm)", "v(xdqs.dqs_cmb)"), ("v(clk)", "v(clkb)")]
 
 
-def strobe_path_bench():
+def preamble_cycles(preamble):
+    """Strobe cycles the DRAM sends ahead of the first data edge in a read preamble mode."""
+    if preamble not in stimulus.PREAMBLES:
+        raise BlockError(f"the read preamble is one of {', '.join(stimulus.PREAMBLES)}, not {preamble!r}")
+    return stimulus.PREAMBLE if preamble == "toggle" else 0
+
+
+def strobe_offsets(t, vp, vn, first_edge_time, cycles, preamble):
+    """measure.edge_offsets() of a strobe burst with the preamble's cycles paired too and then
+    left out, so that offset k is that of the burst's cycle k in both modes. Paired from the first
+    data edge alone, the toggling preamble's edges would stand in for the burst's wherever the
+    path is longer than the preamble."""
+    lead = preamble_cycles(preamble)
+    found = measure.edge_offsets(t, vp, vn, first_edge_time - lead * TCK, cycles + lead, UI, LONGEST)
+    return {edge: offsets[lead:] for edge, offsets in found.items()}
+
+
+def strobe_path_bench(preamble):
     """The lane's DQS half with its eighth bit's load, through the channel, at mid codes, the gate
-    open from the start, one burst of PATH_BITS after the static preamble. The run ends once the
-    last measured edge can have reached the pins from the pad."""
-    dqs_t, dqs_c, dqs_en = stimulus.dqs_pwl(PATH_BITS, BURST_START)
+    open from the start and the divider in the preamble's mode, one burst of PATH_BITS after that
+    preamble. The run ends once the last measured edge can have reached the pins from the pad."""
+    lead = preamble_cycles(preamble)
+    dqs_t, dqs_c, dqs_en = stimulus.dqs_pwl(PATH_BITS, BURST_START, preamble=preamble)
     sources = (f"vlevel_dqs_t level_dqs_t 0 {dqs_t}\nvlevel_dqs_c level_dqs_c 0 {dqs_c}\n"
                f"ven_dqs en_dqs 0 {dqs_en}\n")
-    settings = {"ramp_end": RAMP_END, "starve": STARVE_MID, "dcd": DCD_MID, "tgl": 0,
+    settings = {"ramp_end": RAMP_END, "starve": STARVE_MID, "dcd": DCD_MID, "tgl": int(lead > 0),
                 "tstop": BURST_START + PATH_BITS * UI + LONGEST}
-    return Bench("strobe_path", "block_strobe_path.sp", settings, {"stimulus.sp": sources})
+    return Bench(PATH_RUNS[preamble], "block_strobe_path.sp", settings, {"stimulus.sp": sources})
 
 
 def paired(t, source, target, edge, after, count, what):
-    """Delays from the first count crossings of source after a time to the crossings of target
-    that follow them, paired by count. A lost or extra edge fails."""
+    """(launched, arrived): the first count crossings of source after a time and the crossings of
+    target that follow them, paired by count. A lost or extra edge fails, and so does a source
+    crossing between the end of the supply ramp and that time, which a preamble of the other mode
+    would leave."""
     launched = measure.crossings(t, source, 0.0, edge)
+    ahead = np.count_nonzero((launched > RAMP_END) & (launched <= after))
+    if ahead:
+        raise BlockError(f"{what}: {ahead} strobe {edge} edges at the pads ahead of the burst and its "
+                         "preamble, so the run and the preamble mode disagree")
     launched = launched[launched > after][:count]
     arrived = measure.crossings(t, target, 0.0, edge)
     arrived = arrived[arrived > launched[0]][:count] if launched.size else arrived[:0]
@@ -319,31 +347,45 @@ def paired(t, source, target, edge, after, count, what):
     if np.any(delays <= 0) or np.any(delays > LONGEST) or np.any(np.abs(np.diff(delays)) > TCK / 2):
         raise BlockError(f"{what}: strobe {edge} edges lost or out of order, delays "
                          f"{', '.join(f'{1e12 * d:.0f}' for d in delays)} ps")
-    return delays
+    return launched, arrived
 
 
-def strobe_path(waves):
-    """Settled pad-to-pin delay at mid codes, the first edges' extra delay against it and the
-    first high times at the pads and the pins, rise and fall apart."""
-    nodes = [("v(dqs_pad_t)", "v(dqs_pad_c)"), ("v(xdqs.dqs_pp)", "v(xdqs.dqs_pn)"),
-             ("v(xdqs.dqs_cm)", "v(xdqs.dqs_cmb)"), ("v(clk)", "v(clkb)")]
-    need(waves, [name for pair in nodes for name in pair] + ["v(ib_pre_dqs)"], "strobe path run")
+def strobe_path(waves, preamble):
+    """Settled pad-to-pin delay at mid codes, the first edges' extra delay against it, the first
+    high times at the pads and the pins, and the first edges' shift against the settled ones at
+    the pads and the pins, each against its driver edge, rise and fall apart. The first edges are
+    the burst's, after the preamble's."""
+    need(waves, [name for pair in STROBE_NODES for name in pair] + ["v(ib_pre_dqs)"], "strobe path run")
     t = waves["time"]
     bias_settled(t, waves, ["ib_pre_dqs"], BIAS_SETTLE)
+    lead = preamble_cycles(preamble)
+    cycles = PATH_BITS // 2
     pad = waves["v(dqs_pad_t)"] - waves["v(dqs_pad_c)"]
     pins = waves["v(clk)"] - waves["v(clkb)"]
+
+    # pad and pin crossings of every cycle, the preamble's left out after pairing
+    crossing = {}
     found = {"nodes": {edge: [] for edge in measure.EDGES}}
     for edge in measure.EDGES:
-        delays = paired(t, pad, pins, edge, BURST_START - UI / 2, PATH_BITS // 2, "whole strobe path")
+        launched, arrived = paired(t, pad, pins, edge, BURST_START - lead * TCK - UI / 2, cycles + lead,
+                                   "whole strobe path")
+        crossing[edge] = (launched[lead:], arrived[lead:])
+        delays = arrived[lead:] - launched[lead:]
         settled = delays[SETTLED]
         found[edge] = {"settled": float(np.mean(settled)), "spread": float(np.ptp(settled)),
                        "first": [float(value - np.mean(settled)) for value in delays[:FIRST]]}
-    burst = t >= BURST_START - UI
-    for name, positive, negative in (("high_pad", "v(dqs_pad_t)", "v(dqs_pad_c)"), ("high_pins", "v(clk)", "v(clkb)")):
-        high, _ = measure.high_times(t[burst], waves[positive][burst], waves[negative][burst])
-        found[name] = [float(value) for value in high[:FIRST]]
-    for positive, negative in nodes:
-        offsets = measure.edge_offsets(t, waves[positive], waves[negative], BURST_START, PATH_BITS // 2, UI, LONGEST)
+
+    # first high times, and the first edges against the driver
+    for place, index in (("pad", 0), ("pins", 1)):
+        high = crossing["fall"][index] - crossing["rise"][index]
+        found[f"high_{place}"] = [float(value) for value in high[:FIRST]]
+        found[f"{place}_shift"] = {}
+        for edge, parity in (("rise", 0), ("fall", 1)):
+            offsets = crossing[edge][index] - (BURST_START + (2 * np.arange(cycles) + parity) * UI)
+            found[f"{place}_shift"][edge] = [float(value - np.mean(offsets[SETTLED])) for value in offsets[:FIRST]]
+
+    for positive, negative in STROBE_NODES:
+        offsets = strobe_offsets(t, waves[positive], waves[negative], BURST_START, cycles, preamble)
         for edge in measure.EDGES:
             found["nodes"][edge].append(float(np.mean(offsets[edge][SETTLED])))
     return found
@@ -824,7 +866,8 @@ def slicer(waves, vdd):
 def benches(values):
     """Every block run of a corner, and the strobe code plan."""
     plan = code_plan()
-    found = [strobe_path_bench(), strobe_codes_bench(values, plan)]
+    found = [strobe_path_bench(preamble) for preamble in stimulus.PREAMBLES]
+    found.append(strobe_codes_bench(values, plan))
     found += [deskew_codes_bench(codes, f"deskew_codes{number}") for number, codes in enumerate(deskew_runs())]
     found += [data_path_bench(code) for code in DATA_CODES]
     found += [preamp_bench(), slicer_bench()]
@@ -927,7 +970,8 @@ def run_checks(values, folder, blocks, pairs, deskew_codes, stand_ins=()):
 
 
 def assemble(values, folder, waves, plan):
-    path = strobe_path(waves["strobe_path"])
+    paths = {preamble: strobe_path(waves[name], preamble) for preamble, name in PATH_RUNS.items()}
+    path = paths["static"]
     shift = strobe_codes(waves["strobe_codes"], plan)
     measured = {edge: {} for edge in measure.EDGES}
     for number, chosen in enumerate(deskew_runs()):
@@ -950,9 +994,11 @@ def assemble(values, folder, waves, plan):
     blocks["strobe_mid_ps"] = {edge: path[edge]["settled"] / PS for edge in measure.EDGES}
     blocks["strobe_nodes_ps"] = {edge: [value / PS for value in path["nodes"][edge]] for edge in measure.EDGES}
     blocks["data_nodes_ps"] = {edge: [value / PS for value in middle["nodes"][edge]] for edge in measure.EDGES}
-    blocks["strobe_first_ps"] = {edge: [value / PS for value in path[edge]["first"]] for edge in measure.EDGES}
-    blocks["strobe_high_pad_first_ps"] = [value / PS for value in path["high_pad"]]
-    blocks["strobe_high_pins_first_ps"] = [value / PS for value in path["high_pins"]]
+    for preamble, found in paths.items():
+        mode = "" if preamble == "static" else f"_{preamble}"
+        blocks[f"strobe_first{mode}_ps"] = {edge: [value / PS for value in found[edge]["first"]] for edge in measure.EDGES}
+        blocks[f"strobe_high_pad_first{mode}_ps"] = [value / PS for value in found["high_pad"]]
+        blocks[f"strobe_high_pins_first{mode}_ps"] = [value / PS for value in found["high_pins"]]
     for edge in measure.EDGES:
         middle_code = deskew[edge][DESKEW_MID]
         blocks[f"data_{edge}_ps"] = [(middle[edge] + value - middle_code) / PS for value in deskew[edge]]
@@ -963,7 +1009,7 @@ def assemble(values, folder, waves, plan):
     blocks["slicer"] = found
 
     steps = [shift["rise"][(starve + 1, DCD_MID)] - shift["rise"][(starve, DCD_MID)] for starve in range(15)]
-    monitors = {"strobe_path": "ib_pre_dqs", "strobe_codes": "ib_delay", data_run(DESKEW_MID): "ib_pre_dq",
+    monitors = {PATH_RUNS["static"]: "ib_pre_dqs", PATH_RUNS["toggle"]: "ib_pre_dqs", "strobe_codes": "ib_delay", data_run(DESKEW_MID): "ib_pre_dq",
                 "preamp": "ib_pre_dq"}
     settle = max(settling_time(waves[name]["time"], waves[name][f"v({node})"]) for name, node in monitors.items())
     figures = {"bias_settling_ns": settle * 1e9,
@@ -981,6 +1027,16 @@ def assemble(values, folder, waves, plan):
                "strobe_starve_range_ps": (shift["rise"][(15, DCD_MID)] - shift["rise"][(0, DCD_MID)]) / PS,
                "data_rise_mid_ps": middle["rise"] / PS,
                "data_fall_mid_ps": middle["fall"] / PS}
+    # first edges of each preamble against their settled ones, as the lane prints them
+    for preamble, found in paths.items():
+        for place, key in (("pads", "pad_shift"), ("pins", "pins_shift")):
+            for edge in measure.EDGES:
+                for index, value in enumerate(found[key][edge]):
+                    figures[f"{preamble}_block_strobe_{place}_{edge}{index + 1}_shift_ps"] = value / PS
+        for index, value in enumerate(found["high_pins"]):
+            figures[f"{preamble}_block_strobe_high_pins_first{index + 1}_ps"] = value / PS
+    for edge in measure.EDGES:
+        figures[f"toggle_strobe_settled_{edge}_ps"] = paths["toggle"][edge]["settled"] / PS
     for code in DATA_CODES:
         figures.update({f"run1_rise_shift_code{code}_ps": data[code]["run_rise"][0] / PS,
                         f"run1_fall_shift_code{code}_ps": data[code]["run_fall"][0] / PS,

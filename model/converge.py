@@ -105,11 +105,14 @@ def deck_figures(bench, waves, plan, vdd):
     """(name, value in ps, absolute) of every timing figure of one block run. Absolute figures are
     delays from an edge, so their tolerance scales with them; the rest are differences."""
     found = []
-    if bench.name == "strobe_path":
-        path = blocks.strobe_path(waves)
+    paths = {name: preamble for preamble, name in blocks.PATH_RUNS.items()}
+    if bench.name in paths:
+        path = blocks.strobe_path(waves, paths[bench.name])
         for edge in ("rise", "fall"):
             found.append((f"settled_{edge}", path[edge]["settled"] / PS, True))
             found += [(f"first{index + 1}_{edge}", value / PS, False) for index, value in enumerate(path[edge]["first"])]
+            found += [(f"pins_first{index + 1}_{edge}", value / PS, False)
+                      for index, value in enumerate(path["pins_shift"][edge])]
             found += [(f"node{index}_{edge}", value / PS, True) for index, value in enumerate(path["nodes"][edge])]
         for place in ("high_pad", "high_pins"):
             found += [(f"{place}{index + 1}", value / PS, True) for index, value in enumerate(path[place])]
@@ -146,14 +149,18 @@ def deck_figures(bench, waves, plan, vdd):
 
 
 def composed(blocks, codes):
-    """The model's strobe position, eye width and margins at the codes, in ps."""
+    """The model's strobe position, eye width and margins in both preamble modes at the codes, in ps."""
     starve, dcd, deskew = codes
-    position = eye.strobe_position_ps(blocks, starve, dcd, deskew)
-    margins = eye.margins(blocks, [0.0] * 8, starve, dcd, [deskew] * 8)
+    position = eye.strobe_position_ps(blocks, starve, dcd, deskew, "static")
     ui = blocks["ui_ps"]
-    return [("model_strobe_rise", position["rise_ps"]), ("model_strobe_fall", position["fall_ps"]),
-            ("model_eye_width", position["width_ps"]),
-            ("model_margin_early", margins["margin_early_ui"] * ui), ("model_margin_late", margins["margin_late_ui"] * ui)]
+    found = [("model_strobe_rise", position["rise_ps"]), ("model_strobe_fall", position["fall_ps"]),
+             ("model_eye_width", position["width_ps"])]
+    for preamble in eye.PREAMBLES:
+        margins = eye.margins(blocks, [0.0] * 8, starve, dcd, [deskew] * 8, preamble)
+        mode = "" if preamble == "static" else f"_{preamble}"
+        found += [(f"model{mode}_margin_early", margins["margin_early_ui"] * ui),
+                  (f"model{mode}_margin_late", margins["margin_late_ui"] * ui)]
+    return found
 
 
 LANE_TIMING = re.compile(r"^(strobe_(pads|pins)_.*_ps|slicer_eye_.*_ps|slicer_first_rise_ps|strobe_high_.*_ps|"

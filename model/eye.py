@@ -61,6 +61,10 @@ DESKEW_CODES  = 64
 FIRST_EDGES   = 4
 RUNS          = blocks.RUNS
 
+# Read preamble modes and the block file's key suffix of each one's first-edge figures
+PREAMBLES     = stimulus.PREAMBLES
+MODE_KEYS     = {"static": "", "toggle": "_toggle"}
+
 
 class BlockFileError(ValueError):
     pass
@@ -111,8 +115,9 @@ def _section(where, value, keys):
 
 def check_blocks(blocks):
     """The block file as checked NumPy arrays; BlockFileError names the first problem."""
-    keys = ("corner", "source", "ui_ps", "strobe_rise_ps", "strobe_fall_ps", "strobe_first_ps",
-            "strobe_high_pad_first_ps", "strobe_high_pins_first_ps", "data_rise_ps", "data_fall_ps",
+    firsts = [f"{name}{MODE_KEYS[preamble]}_ps" for preamble in PREAMBLES
+              for name in ("strobe_first", "strobe_high_pad_first", "strobe_high_pins_first")]
+    keys = ("corner", "source", "ui_ps", "strobe_rise_ps", "strobe_fall_ps", *firsts, "data_rise_ps", "data_fall_ps",
             "preamp", "data_memory", "slicer")
     _section("the block file", blocks, keys)
     for key in ("corner", "source"):
@@ -125,7 +130,14 @@ def check_blocks(blocks):
     if ui_ps <= 0 or abs(samples - round(samples)) > 1e-9:
         raise BlockFileError(f"ui_ps must be a positive multiple of {DT_PS:g} ps, not {ui_ps}")
 
-    first = _section("strobe_first_ps", blocks["strobe_first_ps"], ("rise", "fall"))
+    first, high = {}, {}
+    for preamble, suffix in MODE_KEYS.items():
+        key = f"strobe_first{suffix}_ps"
+        table = _section(key, blocks[key], ("rise", "fall"))
+        first[preamble] = {edge: _vector(f"{key}.{edge}", table[edge], FIRST_EDGES) for edge in ("rise", "fall")}
+        high[preamble] = {place: _vector(f"strobe_high_{place}_first{suffix}_ps",
+                                         blocks[f"strobe_high_{place}_first{suffix}_ps"], FIRST_EDGES)
+                          for place in ("pad", "pins")}
     preamp = _section("preamp", blocks["preamp"], ("dt_ps", "step_mv", "amplitude_mv", "dc_in_mv", "dc_out_mv"))
     slicer = _section("slicer", blocks["slicer"], ("aperture_ps", "offset_mv", "resolve_mv", "clk_to_q_ps",
                                                    "sampling_offset_ps", "input_slope_mv_per_ps"))
@@ -136,10 +148,8 @@ def check_blocks(blocks):
         "ui_ps": ui_ps,
         "strobe_rise_ps": _table("strobe_rise_ps", blocks["strobe_rise_ps"]),
         "strobe_fall_ps": _table("strobe_fall_ps", blocks["strobe_fall_ps"]),
-        "first_rise_ps": _vector("strobe_first_ps.rise", first["rise"], FIRST_EDGES),
-        "first_fall_ps": _vector("strobe_first_ps.fall", first["fall"], FIRST_EDGES),
-        "high_pad_first_ps": _vector("strobe_high_pad_first_ps", blocks["strobe_high_pad_first_ps"], FIRST_EDGES),
-        "high_pins_first_ps": _vector("strobe_high_pins_first_ps", blocks["strobe_high_pins_first_ps"], FIRST_EDGES),
+        "first_ps": first,
+        "high_first_ps": high,
         "data_rise_ps": _vector("data_rise_ps", blocks["data_rise_ps"], DESKEW_CODES),
         "data_fall_ps": _vector("data_fall_ps", blocks["data_fall_ps"], DESKEW_CODES),
         "dt_ps": _number("preamp.dt_ps", preamp["dt_ps"]),
@@ -583,28 +593,37 @@ def table_delays_ps(checked):
 # ------------------------------------------------------------------------
 # The tables run from each path's own pad crossing. The DQS crossing at the
 # pads is placed here against the mean DQ table crossing for drivers that
-# launch together, and the first edges after the static preamble against
-# the settled ones, because the channel's tail moves them at the pads.
+# launch together, and the first edges after each read preamble against the
+# settled ones, because the channel's tail moves them at the pads.
 
 STROBE_IDLE_BITS   = 8
 STROBE_TOGGLE_BITS = 48
 STROBE_SETTLED     = (24, 44)
 
 
+def preamble_bits(preamble):
+    """DQS_t over the preamble's UIs: low in the static preamble, toggling from high in the other."""
+    if preamble not in PREAMBLES:
+        raise EyeError(f"the read preamble is one of {', '.join(PREAMBLES)}, not {preamble!r}")
+    length = 2 * stimulus.PREAMBLE
+    return np.tile([1, 0], stimulus.PREAMBLE) if preamble == "toggle" else np.zeros(length, dtype=int)
+
+
 @lru_cache(maxsize=8)
-def strobe_pads(r_odt_ohm, vddq, vdd, vref, ui_ps):
-    """(settled, first four) DQS pad crossings by edge against the mean DQ table crossing at the pad.
-    The drivers are taken as driving low before the preamble, where the bench's are in high impedance."""
-    preamble = 2 * stimulus.PREAMBLE
-    true = np.r_[np.zeros(STROBE_IDLE_BITS + preamble), np.tile([1, 0], STROBE_TOGGLE_BITS // 2)]
-    complement = np.r_[np.zeros(STROBE_IDLE_BITS), np.ones(preamble), np.tile([0, 1], STROBE_TOGGLE_BITS // 2)]
+def strobe_pads(r_odt_ohm, vddq, vdd, vref, ui_ps, preamble):
+    """(settled, first four) DQS pad crossings by edge against the mean DQ table crossing at the pad,
+    the first four being the burst's after the preamble's. The drivers are taken as driving low
+    before the preamble, where the bench's are in high impedance."""
+    lead = preamble_bits(preamble)
+    true = np.r_[np.zeros(STROBE_IDLE_BITS), lead, np.tile([1, 0], STROBE_TOGGLE_BITS // 2)]
+    complement = np.r_[np.zeros(STROBE_IDLE_BITS), 1 - lead, np.tile([0, 1], STROBE_TOGGLE_BITS // 2)]
     pulses = dqs_pulses(r_odt_ohm, vddq, ui_ps)
     offset_t, offset_c = pull_up_offset_mv(r_odt_ohm, vdd)
     pad_t = superpose(pulses[0, 0], true, ui_ps, False) + superpose(pulses[0, 1], complement, ui_ps, False) + offset_t
     pad_c = superpose(pulses[1, 0], true, ui_ps, False) + superpose(pulses[1, 1], complement, ui_ps, False) + offset_c
     t_ps = np.arange(pad_t.size) * DT_PS
 
-    start = STROBE_IDLE_BITS + preamble
+    start = STROBE_IDLE_BITS + lead.size
     settled, first = {}, {}
     for edge, parity in (("rise", 0), ("fall", 1)):
         found = measure.crossings(t_ps, pad_t - pad_c, 0.0, edge)
@@ -623,21 +642,22 @@ def strobe_pads(r_odt_ohm, vddq, vdd, vref, ui_ps):
     return ({edge: settled[edge] - mean for edge in settled}, {edge: tuple(first[edge]) for edge in first})
 
 
-def strobe_at_pads(checked):
-    """strobe_pads() at the block file's corner."""
+def strobe_at_pads(checked, preamble):
+    """strobe_pads() at the block file's corner in a read preamble mode."""
     corner = checked["corner"]
-    return strobe_pads(odt_ohm(corner), vddq_v(corner), float(_corner(corner)["vdd"]), vref_mv(corner), checked["ui_ps"])
+    return strobe_pads(odt_ohm(corner), vddq_v(corner), float(_corner(corner)["vdd"]), vref_mv(corner), checked["ui_ps"],
+                       preamble)
 
 
-def strobe_edges_ps(checked, starve, dcd, sampling=False):
-    """Settled and first-four strobe edges at the slicer pins in the DQ frame, by edge:
-    T = T_table(S, D) + DQS pad offset, and T + first-edge extra at the pins and at the pads.
-    With sampling, each edge moves on by the slicer's sampling offset, the delay from its clock
-    crossing to the instant at which it takes the data."""
-    pad_settled, pad_first = strobe_at_pads(checked)
+def strobe_edges_ps(checked, starve, dcd, preamble, sampling=False):
+    """Settled and first-four strobe edges at the slicer pins in the DQ frame, by edge, after a
+    read preamble: T = T_table(S, D) + DQS pad offset, and T + first-edge extra at the pins and at
+    the pads of that preamble. With sampling, each edge moves on by the slicer's sampling offset,
+    the delay from its clock crossing to the instant at which it takes the data."""
+    pad_settled, pad_first = strobe_at_pads(checked, preamble)
     extra = checked["sampling_offset_ps"] if sampling else 0.0
     settled = {edge: checked[f"strobe_{edge}_ps"][starve, dcd] + pad_settled[edge] + extra for edge in ("rise", "fall")}
-    first = {edge: settled[edge] + checked[f"first_{edge}_ps"] + np.array(pad_first[edge]) for edge in settled}
+    first = {edge: settled[edge] + checked["first_ps"][preamble][edge] + np.array(pad_first[edge]) for edge in settled}
     return settled, first
 
 
@@ -838,13 +858,16 @@ def _code(name, value, count):
     return int(value)
 
 
-def strobe_position_ps(blocks, starve, dcd, deskew_code):
+def strobe_position_ps(blocks, starve, dcd, deskew_code, preamble):
     """Settled strobe edges at the slicer pins against the centre of the data eye that each edge
     samples (bit k for the edge that starts bit k at the drivers), positive when the strobe is
     late, for zero skew and the lane's aggressor phases: T_strobe - M(c) - centre. The eye is the
     envelope of every crossing of the burst, the first rise after the idle included, as in the
-    lane; that crossing against the mean of the other rises and the width without it come apart."""
+    lane; that crossing against the mean of the other rises and the width without it come apart.
+    Only settled edges count, but the channel's tail still carries the read preamble into their
+    pad crossing by about a picosecond."""
     checked = check_blocks(blocks)
+    preamble_bits(preamble)
     starve = _code("starve", starve, STARVE_CODES)
     dcd = _code("dcd", dcd, DCD_CODES)
     code = _code("deskew_code", deskew_code, DESKEW_CODES)
@@ -853,7 +876,7 @@ def strobe_position_ps(blocks, starve, dcd, deskew_code):
     x = slicer_crossings_ps(checked, code, transitions) + transitions.xtalk_lane_ps
     others = transitions.rise & ~transitions.first
     centre = mean_delay_ps(checked, code) + found["centre"]
-    settled, _ = strobe_edges_ps(checked, starve, dcd)
+    settled, _ = strobe_edges_ps(checked, starve, dcd, preamble)
     return {"rise_ps": float(settled["rise"] - centre), "fall_ps": float(settled["fall"] - centre),
             "width_ps": found["width"], "width_without_first_ps": found["width_without_first"],
             "first_rise_ps": float(x[transitions.first][0] - np.mean(x[others]))}
@@ -865,13 +888,15 @@ def sampling_margins_ui(position_ps, early_ps, late_ps, ui_ps):
     return (position_ps - early_ps) / ui_ps, (late_ps - position_ps) / ui_ps
 
 
-def margins(blocks, skews_ps, starve, dcd, deskew_codes):
+def margins(blocks, skews_ps, starve, dcd, deskew_codes, preamble):
     """1e-12 timing margins each side of the sampling point, worst bit of the byte over every bit
-    of the burst, the first four strobe edges included, and the first four apart. Bit b with skew
+    of the burst, the first four strobe edges after the read preamble included, and the first four
+    apart. Bit b with skew
     s_b and code c_b samples at p = T_strobe(S, D) + t_s - s_b - M(c_b), even bits on the rising
     edge and odd bits on the falling one, with T_strobe in the DQ frame of strobe_edges_ps() and
     t_s the slicer's sampling offset. The eye takes the worst crosstalk alignment."""
     checked = check_blocks(blocks)
+    preamble_bits(preamble)
     starve = _code("starve", starve, STARVE_CODES)
     dcd = _code("dcd", dcd, DCD_CODES)
     if not isinstance(skews_ps, (list, tuple, np.ndarray)) or not isinstance(deskew_codes, (list, tuple, np.ndarray)):
@@ -884,7 +909,7 @@ def margins(blocks, skews_ps, starve, dcd, deskew_codes):
 
     ui_ps = checked["ui_ps"]
     found = cached_transitions(checked)
-    strobe, first = strobe_edges_ps(checked, starve, dcd, sampling=True)
+    strobe, first = strobe_edges_ps(checked, starve, dcd, preamble, sampling=True)
 
     per_bit = []
     for bit, (skew, code) in enumerate(zip(skews, codes)):
@@ -919,6 +944,7 @@ def margins(blocks, skews_ps, starve, dcd, deskew_codes):
         "worst_bit_early": worst("early_ui")["bit"],
         "worst_bit_late": worst("late_ui")["bit"],
         "bits": per_bit,
+        "preamble": preamble,
         "jitter_ps_rms": JITTER_PS_RMS,
         "noise_mv_rms": NOISE_MV_RMS,
         "noise_ps_rms": float(np.max(NOISE_MV_RMS / found.slope_mv_per_ps)),
@@ -974,8 +1000,7 @@ def main(argv=None):
     blocks = load_blocks(arguments.blocks)
     bits = stimulus.prbs7(128)
     aggressors = [stimulus.aggressor_bits(128, phase) for phase in stimulus.PHASES]
-    result = margins(blocks, [0.0] * 8, starve, dcd, [deskew] * 8)
-    position = strobe_position_ps(blocks, starve, dcd, deskew)
+    position = strobe_position_ps(blocks, starve, dcd, deskew, "static")
     figures = {
         "model_preamp_eye_mv": preamp_eye_mv(blocks, bits, aggressors),
         "model_slicer_eye_width_ps": slicer_eye_width_ps(blocks, deskew),
@@ -984,15 +1009,17 @@ def main(argv=None):
         "model_strobe_rise_ps": position["rise_ps"],
         "model_strobe_fall_ps": position["fall_ps"],
     }
-    # first high times at the pads, beside the block file's strobe_high_pad_first_ps
-    pad_settled, pad_first = strobe_at_pads(check_blocks(blocks))
-    settled_high = blocks["ui_ps"] + pad_settled["fall"] - pad_settled["rise"]
-    for index in range(FIRST_EDGES):
-        high = settled_high + pad_first["fall"][index] - pad_first["rise"][index]
-        figures[f"model_strobe_high_pad_first{index + 1}_ps"] = high
-    figures.update({key: result[key] for key in ("margin_early_ui", "margin_late_ui", "first_four_early_ui",
-                                                  "first_four_late_ui", "jitter_ps_rms", "noise_mv_rms",
-                                                  "noise_ps_rms", "ber")})
+    # margins and the first high times at the pads of each preamble, beside the block file's
+    for preamble in PREAMBLES:
+        pad_settled, pad_first = strobe_at_pads(check_blocks(blocks), preamble)
+        settled_high = blocks["ui_ps"] + pad_settled["fall"] - pad_settled["rise"]
+        for index in range(FIRST_EDGES):
+            high = settled_high + pad_first["fall"][index] - pad_first["rise"][index]
+            figures[f"{preamble}_model_strobe_high_pad_first{index + 1}_ps"] = high
+        result = margins(blocks, [0.0] * 8, starve, dcd, [deskew] * 8, preamble)
+        figures.update({f"{preamble}_{key}": result[key] for key in ("margin_early_ui", "margin_late_ui",
+                                                                     "first_four_early_ui", "first_four_late_ui")})
+    figures.update({key: result[key] for key in ("jitter_ps_rms", "noise_mv_rms", "noise_ps_rms", "ber")})
     figures["model_cpu_seconds"] = resource.getrusage(resource.RUSAGE_SELF).ru_utime
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -17,23 +17,31 @@ if str(ROOT) not in sys.path:
 from model import eye  # noqa: E402
 
 
+def rounded(values):
+    return np.round(np.asarray(values, dtype=float), 3).tolist()
+
+
+def first_edges(checked, preamble):
+    """First-edge table of a read preamble: the shift at the pins plus that at the pads."""
+    _, pad_first = eye.strobe_at_pads(checked, preamble)
+    return {edge: rounded(checked["first_ps"][preamble][edge] + np.array(pad_first[edge])) for edge in ("rise", "fall")}
+
+
 def from_blocks(blocks):
     """The timing file of the capture rule: eye_ps from the model eye without noise, relative to
     the mean data crossing at the slicer inputs, and the strobe tables moved into the same frame.
 
     The capture rule takes DQ and DQS as aligned at the pads, while the block tables start at each
     path's own pad crossing. Each strobe table therefore gains the model's DQS pad crossing against
-    the mean DQ table crossing, and strobe_first gains the first edges' shift at the pads. The
+    the mean DQ table crossing, and each first-edge table gains the first edges' shift at the pads
+    after its own read preamble. The
     strobe tables also gain the slicer's sampling offset, because the capture rule places the
     instant at which the slicer takes the data, not the clock crossing."""
     checked = eye.check_blocks(blocks)
     early, late = eye.timing_eye_ps(blocks)
     if late <= early:
         raise eye.EyeError(f"the slicer-input eye is closed without noise ({early:.1f} to {late:.1f} ps)")
-    pad_settled, pad_first = eye.strobe_at_pads(checked)
-
-    def rounded(values):
-        return np.round(np.asarray(values, dtype=float), 3).tolist()
+    pad_settled, _ = eye.strobe_at_pads(checked, "static")
 
     return {
         "corner": checked["corner"],
@@ -41,8 +49,7 @@ def from_blocks(blocks):
         "ui_ps": checked["ui_ps"],
         "strobe_rise_ps": rounded(checked["strobe_rise_ps"] + pad_settled["rise"] + checked["sampling_offset_ps"]),
         "strobe_fall_ps": rounded(checked["strobe_fall_ps"] + pad_settled["fall"] + checked["sampling_offset_ps"]),
-        "strobe_first_ps": {edge: rounded(checked[f"first_{edge}_ps"] + np.array(pad_first[edge]))
-                            for edge in ("rise", "fall")},
+        **{f"strobe_first{suffix}_ps": first_edges(checked, preamble) for preamble, suffix in eye.MODE_KEYS.items()},
         "data_rise_ps": rounded(checked["data_rise_ps"]),
         "data_fall_ps": rounded(checked["data_fall_ps"]),
         "eye_ps": [round(early, 3), round(late, 3)],

@@ -65,16 +65,24 @@ EXTRA = {"rise": [150 * PS, 60 * PS, 25 * PS, 10 * PS], "fall": [100 * PS, 40 * 
 PATH_DELAY = {"rise": 1.50 * NS, "fall": 1.46 * NS}
 NODE_DELAY = {"preamp": 180 * PS, "converter": 420 * PS}
 PAD_DELAY  = 40 * PS
+PAD_FIRST  = {"rise": [12 * PS, 0.0, 0.0, 0.0], "fall": [-8 * PS, 0.0, 0.0, 0.0]}
+LEAD_EXTRA = 300 * PS
 
 
-def path_waves(lost=None):
+def path_waves(lost=None, preamble="static"):
     """Pad edges of one burst and pin edges a fixed delay later, with extra delay on the first
-    four of each sense; lost drops one pin edge."""
-    pad = [blocks.BURST_START + PAD_DELAY + index * blocks.UI for index in range(blocks.PATH_BITS)]
-    pins = []
-    for number, time in enumerate(pad):
+    four of each sense and a shift at the pads on the first of each; lost drops one pin edge. The
+    toggling preamble's four edges go ahead of the burst with LEAD_EXTRA more delay to the pins,
+    and the path is longer than the preamble, so those edges reach the pins after the burst starts."""
+    lead = 4 if preamble == "toggle" else 0
+    pad, pins = [], []
+    for number in range(-lead, blocks.PATH_BITS):
         edge = "rise" if number % 2 == 0 else "fall"
-        extra = EXTRA[edge][number // 2] if number < 8 else 0.0
+        time = blocks.BURST_START + PAD_DELAY + number * blocks.UI
+        if 0 <= number < 8:
+            time += PAD_FIRST[edge][number // 2]
+        extra = EXTRA[edge][number // 2] if 0 <= number < 8 else LEAD_EXTRA if number < 0 else 0.0
+        pad.append(time)
         pins.append(time + PATH_DELAY[edge] + extra)
     waves = edge_waves(pad, pins, pad[-1] + 4 * NS, ("dqs_pad_t", "dqs_pad_c", "clk", "clkb", "ib_pre_dqs"), lost)
     for positive, negative, delay in (("dqs_pp", "dqs_pn", NODE_DELAY["preamp"]),
@@ -85,16 +93,21 @@ def path_waves(lost=None):
     return waves
 
 
-def test_strobe_path_reads_the_settled_delay_and_the_first_edges():
-    found = blocks.strobe_path(path_waves())
+@pytest.mark.parametrize("preamble", ["static", "toggle"])
+def test_strobe_path_reads_the_settled_delay_and_the_first_edges(preamble):
+    found = blocks.strobe_path(path_waves(preamble=preamble), preamble)
     for edge in ("rise", "fall"):
         assert found[edge]["settled"] == pytest.approx(PATH_DELAY[edge], abs=1 * PS)
         assert found[edge]["spread"] == pytest.approx(0.0, abs=1 * PS)
         assert found[edge]["first"] == pytest.approx(EXTRA[edge], abs=1 * PS)
-    assert found["high_pad"] == pytest.approx([500 * PS] * 4, abs=1 * PS)
-    # falls take 40 ps less than rises; the first rise comes 150 ps late and the first fall
-    # 100 ps late, so the first pulse is 500 - 40 - 50 = 410 ps high and the second 440 ps
-    assert found["high_pins"][0] == pytest.approx(410 * PS, abs=1 * PS)
+        assert found["pad_shift"][edge] == pytest.approx(PAD_FIRST[edge], abs=1 * PS)
+        moved = [shift + extra for shift, extra in zip(PAD_FIRST[edge], EXTRA[edge])]
+        assert found["pins_shift"][edge] == pytest.approx(moved, abs=1 * PS)
+    # the first pad pulse starts 12 ps late and ends 8 ps early
+    assert found["high_pad"] == pytest.approx([480 * PS] + [500 * PS] * 3, abs=1 * PS)
+    # falls take 40 ps less than rises; the first rise comes 150 + 12 ps late and the first fall
+    # 100 - 8 ps late, so the first pulse is 500 - 40 - 70 = 390 ps high and the second 440 ps
+    assert found["high_pins"][0] == pytest.approx(390 * PS, abs=1 * PS)
     assert found["high_pins"][1] == pytest.approx(440 * PS, abs=1 * PS)
     for edge in ("rise", "fall"):
         assert found["nodes"][edge] == pytest.approx([PAD_DELAY, PAD_DELAY + NODE_DELAY["preamp"],
@@ -104,7 +117,15 @@ def test_strobe_path_reads_the_settled_delay_and_the_first_edges():
 
 def test_strobe_path_fails_on_a_lost_edge_pair():
     with pytest.raises(blocks.BlockError, match="whole strobe path"):
-        blocks.strobe_path(path_waves(lost=10))
+        blocks.strobe_path(path_waves(lost=10), "static")
+
+
+def test_strobe_path_of_the_wrong_mode_fails():
+    # read as static, the toggling run's preamble edges would be taken for the burst's
+    with pytest.raises(blocks.BlockError, match="whole strobe path"):
+        blocks.strobe_path(path_waves(preamble="toggle"), "static")
+    with pytest.raises(blocks.BlockError, match="read preamble"):
+        blocks.strobe_path(path_waves(), "toggling")
 
 
 def code_delay(key, edge):
@@ -250,11 +271,18 @@ def test_benches_carry_their_codes_and_run_ends():
     bench = blocks.deskew_codes_bench([0, 37, 1, 2, 4, 8, 16, 63], "deskew_codes0")
     assert bench.settings["code1"] == 37 and bench.settings["code7"] == 63
     assert bench.settings["tstop"] == pytest.approx(blocks.DESKEW_STOP)
-    path = blocks.strobe_path_bench()
+    path = blocks.strobe_path_bench("static")
     assert (path.settings["starve"], path.settings["dcd"]) == (blocks.STARVE_MID, blocks.DCD_MID)
     assert "ven_dqs en_dqs" in path.sources["stimulus.sp"] and "vlevel_dqs_c" in path.sources["stimulus.sp"]
     # the last measured fall leaves the driver 25 UI into the burst, a UI of flight and LONGEST after
     assert path.settings["tstop"] == pytest.approx(blocks.BURST_START + 26 * blocks.UI + blocks.LONGEST)
+    toggle = blocks.strobe_path_bench("toggle")
+    assert (path.name, path.settings["tgl"]) == ("strobe_path", 0)
+    assert (toggle.name, toggle.settings["tgl"]) == ("strobe_path_toggle", 1)
+    assert toggle.settings["tstop"] == path.settings["tstop"]
+    assert toggle.sources["stimulus.sp"] != path.sources["stimulus.sp"]
+    with pytest.raises(blocks.BlockError, match="read preamble"):
+        blocks.strobe_path_bench("none")
     data = blocks.data_path_bench(17)
     assert data.name == "data_path17" and data.settings["code"] == 17
     # the last transition of the run pattern is the fall at bit 49

@@ -68,7 +68,7 @@ def ideal_transitions(checked):
                            np.full(count, eye.RUNS), {"rise": 0.0, "fall": 0.0}, np.arange(count) == count - 1)
 
 
-def aligned_pads(checked):
+def aligned_pads(checked, preamble):
     """DQS crossing the pads with the mean DQ crossing, and no first-edge shift there."""
     return {"rise": 0.0, "fall": 0.0}, {"rise": (0.0,) * 4, "fall": (0.0,) * 4}
 
@@ -185,28 +185,28 @@ def test_rise_late_data_path_moves_crossings(ideal, monkeypatch):
 # ------------------------------------------------------------------------
 
 def test_ideal_lane_margins(ideal, ideal_lane):
-    result = eye.margins(ideal, [0.0] * 8, 8, 4, [32] * 8)
+    result = eye.margins(ideal, [0.0] * 8, 8, 4, [32] * 8, "static")
     for key in ("margin_early_ui", "margin_late_ui", "first_four_early_ui", "first_four_late_ui"):
         assert result[key] == pytest.approx(IDEAL_MARGIN, abs=1e-4)
     assert len(result["bits"]) == 8
     assert (result["jitter_ps_rms"], result["noise_mv_rms"], result["ber"]) == (3.0, 1.0, 1e-12)
-    position = eye.strobe_position_ps(ideal, 8, 4, 32)
+    position = eye.strobe_position_ps(ideal, 8, 4, 32, "static")
     assert (position["rise_ps"], position["fall_ps"]) == pytest.approx((0.0, 0.0), abs=1e-6)
 
 
 def test_later_strobe_moves_margins(ideal, ideal_lane):
     ideal["strobe_rise_ps"] = [[300.0] * 8 for _ in range(16)]
     ideal["strobe_fall_ps"] = [[300.0] * 8 for _ in range(16)]
-    result = eye.margins(ideal, [0.0] * 8, 8, 4, [32] * 8)
+    result = eye.margins(ideal, [0.0] * 8, 8, 4, [32] * 8, "static")
     assert result["margin_late_ui"] == pytest.approx(IDEAL_MARGIN - 0.1, abs=1e-4)
     assert result["margin_early_ui"] == pytest.approx(IDEAL_MARGIN + 0.1, abs=1e-4)
-    assert eye.strobe_position_ps(ideal, 8, 4, 32)["rise_ps"] == pytest.approx(50.0, abs=1e-6)
+    assert eye.strobe_position_ps(ideal, 8, 4, 32, "static")["rise_ps"] == pytest.approx(50.0, abs=1e-6)
 
 
 @pytest.mark.parametrize("skews, early_bit, late_bit", [([30.0, -20.0], 0, 1), ([-20.0, 30.0], 1, 0)])
 def test_worst_bit_in_both_orders(ideal, ideal_lane, skews, early_bit, late_bit):
     # data 30 ps late puts the sampling point 30 ps early in its eye
-    result = eye.margins(ideal, skews, 8, 4, [32, 32])
+    result = eye.margins(ideal, skews, 8, 4, [32, 32], "static")
     assert result["margin_early_ui"] == pytest.approx(IDEAL_MARGIN - 30 / UI_PS, abs=1e-4)
     assert result["margin_late_ui"] == pytest.approx(IDEAL_MARGIN - 20 / UI_PS, abs=1e-4)
     assert (result["worst_bit_early"], result["worst_bit_late"]) == (early_bit, late_bit)
@@ -216,7 +216,7 @@ def test_worst_bit_in_both_orders(ideal, ideal_lane, skews, early_bit, late_bit)
 def test_first_edges_count_in_the_margins(ideal, ideal_lane, first):
     # the rows take every bit of the burst, so the first edges' worst sets them
     ideal["strobe_first_ps"]["fall"] = first
-    result = eye.margins(ideal, [0.0] * 8, 8, 4, [32] * 8)
+    result = eye.margins(ideal, [0.0] * 8, 8, 4, [32] * 8, "static")
     assert result["settled_early_ui"] == pytest.approx(IDEAL_MARGIN, abs=1e-4)
     assert result["margin_early_ui"] == pytest.approx(IDEAL_MARGIN - 40 / UI_PS, abs=1e-4)
     assert result["margin_late_ui"] == pytest.approx(IDEAL_MARGIN - 10 / UI_PS, abs=1e-4)
@@ -227,20 +227,64 @@ def test_first_edges_count_in_the_margins(ideal, ideal_lane, first):
 @pytest.mark.parametrize("offset_ps", [25.0, -40.0])
 def test_sampling_offset_moves_the_sampling_point_not_the_clock(ideal, ideal_lane, offset_ps):
     ideal["slicer"]["sampling_offset_ps"] = offset_ps
-    result = eye.margins(ideal, [0.0] * 8, 8, 4, [32] * 8)
+    result = eye.margins(ideal, [0.0] * 8, 8, 4, [32] * 8, "static")
     assert result["margin_early_ui"] == pytest.approx(IDEAL_MARGIN + offset_ps / UI_PS, abs=1e-4)
     assert result["margin_late_ui"] == pytest.approx(IDEAL_MARGIN - offset_ps / UI_PS, abs=1e-4)
-    position = eye.strobe_position_ps(ideal, 8, 4, 32)
+    position = eye.strobe_position_ps(ideal, 8, 4, 32, "static")
     assert (position["rise_ps"], position["fall_ps"]) == pytest.approx((0.0, 0.0), abs=1e-6)
+
+
+def test_toggle_table_moves_the_first_edges_of_its_own_mode_only(ideal, ideal_lane):
+    # the toggling preamble's first rise 30 ps early and its third fall 20 ps late at the pins
+    ideal["strobe_first_toggle_ps"]["rise"] = [-30.0, 0.0, 0.0, 0.0]
+    ideal["strobe_first_toggle_ps"]["fall"] = [0.0, 0.0, 20.0, 0.0]
+    static = eye.margins(ideal, [0.0] * 8, 8, 4, [32] * 8, "static")
+    toggle = eye.margins(ideal, [0.0] * 8, 8, 4, [32] * 8, "toggle")
+    for key in ("margin_early_ui", "margin_late_ui", "first_four_early_ui", "first_four_late_ui"):
+        assert static[key] == pytest.approx(IDEAL_MARGIN, abs=1e-4)
+    assert toggle["margin_early_ui"] == pytest.approx(IDEAL_MARGIN - 30 / UI_PS, abs=1e-4)
+    assert toggle["first_four_early_ui"] == pytest.approx(IDEAL_MARGIN - 30 / UI_PS, abs=1e-4)
+    assert toggle["margin_late_ui"] == pytest.approx(IDEAL_MARGIN - 20 / UI_PS, abs=1e-4)
+    assert toggle["first_four_late_ui"] == pytest.approx(IDEAL_MARGIN - 20 / UI_PS, abs=1e-4)
+    assert (toggle["settled_early_ui"], toggle["settled_late_ui"]) == pytest.approx((IDEAL_MARGIN, IDEAL_MARGIN), abs=1e-4)
+    assert toggle["preamble"] == "toggle"
+
+
+def test_static_table_leaves_the_toggle_margins(ideal, ideal_lane):
+    ideal["strobe_first_ps"]["rise"] = [0.0, 25.0, 0.0, 0.0]
+    static = eye.margins(ideal, [0.0] * 8, 8, 4, [32] * 8, "static")
+    toggle = eye.margins(ideal, [0.0] * 8, 8, 4, [32] * 8, "toggle")
+    assert static["margin_late_ui"] == pytest.approx(IDEAL_MARGIN - 25 / UI_PS, abs=1e-4)
+    assert toggle["margin_late_ui"] == pytest.approx(IDEAL_MARGIN, abs=1e-4)
+
+
+def test_pad_shift_of_each_mode_goes_to_its_own_margins(ideal, ideal_lane, monkeypatch):
+    # the pads move the toggling preamble's second fall 40 ps early, and nothing after the static one
+    def pads(checked, preamble):
+        fall = (0.0, -40.0, 0.0, 0.0) if preamble == "toggle" else (0.0,) * 4
+        return {"rise": 0.0, "fall": 0.0}, {"rise": (0.0,) * 4, "fall": fall}
+
+    monkeypatch.setattr(eye, "strobe_at_pads", pads)
+    assert eye.margins(ideal, [0.0] * 8, 8, 4, [32] * 8, "static")["margin_early_ui"] == pytest.approx(IDEAL_MARGIN,
+                                                                                                      abs=1e-4)
+    assert eye.margins(ideal, [0.0] * 8, 8, 4, [32] * 8, "toggle")["margin_early_ui"] == \
+        pytest.approx(IDEAL_MARGIN - 40 / UI_PS, abs=1e-4)
+
+
+def test_margins_need_a_known_read_preamble(ideal):
+    with pytest.raises(eye.EyeError, match="read preamble is one of static, toggle, not 'toggling'"):
+        eye.margins(ideal, [0.0] * 8, 8, 4, [32] * 8, "toggling")
+    with pytest.raises(TypeError):
+        eye.margins(ideal, [0.0] * 8, 8, 4, [32] * 8)
 
 
 def test_margins_bad_arguments(ideal):
     with pytest.raises(eye.EyeError, match="one of each"):
-        eye.margins(ideal, [0.0] * 8, 8, 4, [32] * 7)
+        eye.margins(ideal, [0.0] * 8, 8, 4, [32] * 7, "static")
     with pytest.raises(eye.EyeError, match="starve"):
-        eye.margins(ideal, [0.0] * 8, 16, 4, [32] * 8)
+        eye.margins(ideal, [0.0] * 8, 16, 4, [32] * 8, "static")
     with pytest.raises(eye.EyeError, match="skews_ps"):
-        eye.margins(ideal, ["late"] * 8, 8, 4, [32] * 8)
+        eye.margins(ideal, ["late"] * 8, 8, 4, [32] * 8, "static")
 
 
 # ------------------------------------------------------------------------
@@ -287,6 +331,12 @@ def edited(blocks, change):
     (lambda blocks: blocks["strobe_rise_ps"].pop(), "strobe_rise_ps must be 16 starve rows"),
     (lambda blocks: blocks["strobe_fall_ps"][3].append(250.0), r"strobe_fall_ps\[3\] must hold 8 values"),
     (lambda blocks: blocks["strobe_first_ps"]["rise"].pop(), "strobe_first_ps.rise must hold 4 values"),
+    (lambda blocks: blocks.pop("strobe_first_toggle_ps"), "no key strobe_first_toggle_ps"),
+    (lambda blocks: blocks["strobe_first_toggle_ps"].pop("fall"), "strobe_first_toggle_ps has no key fall"),
+    (lambda blocks: blocks["strobe_first_toggle_ps"]["rise"].append(0.0), "strobe_first_toggle_ps.rise must hold 4 values"),
+    (lambda blocks: blocks["strobe_first_toggle_ps"]["fall"].__setitem__(2, None),
+     r"strobe_first_toggle_ps.fall\[2\] must be a number"),
+    (lambda blocks: blocks.pop("strobe_high_pins_first_toggle_ps"), "no key strobe_high_pins_first_toggle_ps"),
     (lambda blocks: blocks["strobe_rise_ps"][2].__setitem__(5, "late"), r"strobe_rise_ps\[2\]\[5\] must be a number"),
     (lambda blocks: blocks["slicer"].__setitem__("aperture_ps", None), "slicer.aperture_ps must be a number"),
     (lambda blocks: blocks.__setitem__("ui_ps", True), "ui_ps must be a number"),
@@ -353,7 +403,8 @@ def test_pull_up_shift_during_a_burst():
     assert eye.pull_up_offset_mv(60.0, 1.2)[1] == pytest.approx(1200 / 1505 * shunt, abs=0.3)
 
 
-def test_pull_up_offset_splits_rise_and_fall(monkeypatch):
+@pytest.mark.parametrize("preamble", ["static", "toggle"])
+def test_pull_up_offset_splits_rise_and_fall(monkeypatch, preamble):
     # Quiet legs of 360 mV with 100 ps edges give a differential slope of 7.2 mV/ps, so the pull-up's
     # shift of pad_c makes the rising crossing late and the falling one early by the same time.
     start = eye.PULSE_START_PS
@@ -362,7 +413,7 @@ def test_pull_up_offset_splits_rise_and_fall(monkeypatch):
     monkeypatch.setattr(eye, "dqs_pulses", lambda *args: np.array([[own, quiet], [quiet, own]]))
     monkeypatch.setattr(eye, "pad_pulses", lambda *args: np.array([own, quiet, quiet]))
     eye.strobe_pads.cache_clear()
-    settled, first = eye.strobe_pads(60.0, 0.6, 1.2, 180.0, UI_PS)
+    settled, first = eye.strobe_pads(60.0, 0.6, 1.2, 180.0, UI_PS, preamble)
     eye.strobe_pads.cache_clear()
     offset_t, offset_c = eye.pull_up_offset_mv(60.0, 1.2)
     shift = (offset_c - offset_t) / 7.2
@@ -374,24 +425,41 @@ def test_pull_up_offset_splits_rise_and_fall(monkeypatch):
 def test_first_high_times_at_the_pads(ideal):
     # The first lane's strobe table run at tt, from the schematic, read 449, 470 and 476 ps for the
     # first high times at the pads against 483 ps once settled.
-    settled, first = eye.strobe_at_pads(eye.check_blocks(ideal))
+    settled, first = eye.strobe_at_pads(eye.check_blocks(ideal), "static")
     high = UI_PS + settled["fall"] - settled["rise"]
     assert high == pytest.approx(483.0, abs=3.0)
     assert high + np.array(first["fall"][:3]) - np.array(first["rise"][:3]) == pytest.approx([449.0, 470.0, 476.0], abs=4.0)
 
 
+def test_toggling_preamble_leaves_the_first_edges_near_settled_at_the_pads(ideal):
+    # After the static preamble the channel's tail holds the first rise about 25 ps late at tt. The
+    # toggling preamble has already charged the line, so its first edges come within 2 ps, and the
+    # settled crossings of both modes agree within 1 ps.
+    checked = eye.check_blocks(ideal)
+    static_settled, static_first = eye.strobe_at_pads(checked, "static")
+    toggle_settled, toggle_first = eye.strobe_at_pads(checked, "toggle")
+    assert static_first["rise"][0] == pytest.approx(25.0, abs=3.0)
+    assert static_first["fall"][0] == pytest.approx(-9.0, abs=2.0)
+    assert np.abs(toggle_first["rise"]).max() < 2.0 and np.abs(toggle_first["fall"]).max() < 2.0
+    assert toggle_first["rise"][0] < 0 < toggle_first["fall"][0]
+    for edge in ("rise", "fall"):
+        assert toggle_settled[edge] == pytest.approx(static_settled[edge], abs=1.0)
+    with pytest.raises(eye.EyeError, match="read preamble"):
+        eye.strobe_at_pads(checked, "none")
+
+
 def test_strobe_late_at_the_pads_moves_margins(ideal, ideal_lane, monkeypatch):
     # DQS rising edges 20 ps late at the pads against the data, and the first falling edge 30 ps early
-    def pads(checked):
+    def pads(checked, preamble):
         return {"rise": 20.0, "fall": 0.0}, {"rise": (0.0,) * 4, "fall": (-30.0, 0.0, 0.0, 0.0)}
 
     monkeypatch.setattr(eye, "strobe_at_pads", pads)
-    result = eye.margins(ideal, [0.0] * 8, 8, 4, [32] * 8)
+    result = eye.margins(ideal, [0.0] * 8, 8, 4, [32] * 8, "static")
     assert result["margin_late_ui"] == pytest.approx(IDEAL_MARGIN - 20 / UI_PS, abs=1e-4)
     assert result["settled_early_ui"] == pytest.approx(IDEAL_MARGIN, abs=1e-4)
     assert result["margin_early_ui"] == pytest.approx(IDEAL_MARGIN - 30 / UI_PS, abs=1e-4)
     assert result["first_four_early_ui"] == pytest.approx(IDEAL_MARGIN - 30 / UI_PS, abs=1e-4)
-    position = eye.strobe_position_ps(ideal, 8, 4, 32)
+    position = eye.strobe_position_ps(ideal, 8, 4, 32, "static")
     assert (position["rise_ps"], position["fall_ps"]) == pytest.approx((20.0, 0.0), abs=1e-6)
 
 

@@ -17,7 +17,7 @@ from model import eye, timing  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 KEYS = {"corner", "source", "ui_ps", "strobe_rise_ps", "strobe_fall_ps", "strobe_first_ps",
-        "data_rise_ps", "data_fall_ps", "eye_ps"}
+        "strobe_first_toggle_ps", "data_rise_ps", "data_fall_ps", "eye_ps"}
 
 
 @pytest.fixture(autouse=True)
@@ -42,7 +42,7 @@ def clean_channel(r_odt_ohm, vddq, ui_ps):
     return np.array([victim, quiet, quiet])
 
 
-def aligned_pads(checked):
+def aligned_pads(checked, preamble):
     return {"rise": 0.0, "fall": 0.0}, {"rise": (0.0,) * 4, "fall": (0.0,) * 4}
 
 
@@ -54,6 +54,7 @@ def test_ideal_lane_opens_whole_ui(ideal, monkeypatch):
     assert result["eye_ps"] == pytest.approx([0.0, 500.0], abs=0.5)
     assert result["strobe_rise_ps"] == ideal["strobe_rise_ps"]
     assert result["strobe_first_ps"] == ideal["strobe_first_ps"]
+    assert result["strobe_first_toggle_ps"] == ideal["strobe_first_toggle_ps"]
     assert result["data_fall_ps"] == ideal["data_fall_ps"]
     assert result["corner"] == "tt" and result["ui_ps"] == 500.0
 
@@ -80,7 +81,9 @@ def test_first_lane_figures():
 
 def test_strobe_moved_into_the_dq_frame(ideal, monkeypatch):
     # DQS rising edges 12 ps early and falling edges 5 ps late at the pads, the first rise 30 ps late
-    def pads(checked):
+    def pads(checked, preamble):
+        if preamble == "toggle":
+            return {"rise": -13.0, "fall": 6.0}, {"rise": (-2.0, 0.0, 0.0, 0.0), "fall": (0.0, 0.0, 1.5, 0.0)}
         return {"rise": -12.0, "fall": 5.0}, {"rise": (30.0, 0.0, 0.0, 0.0), "fall": (0.0,) * 4}
 
     monkeypatch.setattr(eye, "pad_pulses", clean_channel)
@@ -90,11 +93,33 @@ def test_strobe_moved_into_the_dq_frame(ideal, monkeypatch):
     assert result["strobe_rise_ps"][8][4] == pytest.approx(250.0 - 12.0)
     assert result["strobe_fall_ps"][3][7] == pytest.approx(250.0 + 5.0)
     assert result["strobe_first_ps"]["rise"] == pytest.approx([20.0, 0.0, 0.0, 0.0])
+    assert result["strobe_first_ps"]["fall"] == pytest.approx([0.0] * 4)
 
 
-def test_missing_key(ideal):
-    del ideal["data_fall_ps"]
-    with pytest.raises(eye.BlockFileError, match="no key data_fall_ps"):
+def test_toggle_table_takes_its_own_pad_shift(ideal, monkeypatch):
+    # the toggling preamble's table with its own shift at the pads, the static one with its own,
+    # and the settled tables from the static preamble
+    def pads(checked, preamble):
+        if preamble == "toggle":
+            return {"rise": -13.0, "fall": 6.0}, {"rise": (-2.0, 0.0, 0.0, 0.0), "fall": (0.0, 0.0, 1.5, 0.0)}
+        return {"rise": -12.0, "fall": 5.0}, {"rise": (30.0, 0.0, 0.0, 0.0), "fall": (0.0,) * 4}
+
+    monkeypatch.setattr(eye, "pad_pulses", clean_channel)
+    monkeypatch.setattr(eye, "strobe_at_pads", pads)
+    ideal["strobe_first_toggle_ps"]["rise"] = [4.0, 3.0, 0.0, 0.0]
+    ideal["strobe_first_toggle_ps"]["fall"] = [-6.0, 0.0, 0.0, 0.0]
+    result = timing.from_blocks(ideal)
+    assert result["strobe_first_toggle_ps"]["rise"] == pytest.approx([2.0, 3.0, 0.0, 0.0])
+    assert result["strobe_first_toggle_ps"]["fall"] == pytest.approx([-6.0, 0.0, 1.5, 0.0])
+    assert result["strobe_first_ps"]["rise"] == pytest.approx([30.0, 0.0, 0.0, 0.0])
+    assert result["strobe_first_ps"]["fall"] == pytest.approx([0.0] * 4)
+    assert result["strobe_rise_ps"][8][4] == pytest.approx(250.0 - 12.0)
+
+
+@pytest.mark.parametrize("key", ["data_fall_ps", "strobe_first_toggle_ps"])
+def test_missing_key(ideal, key):
+    del ideal[key]
+    with pytest.raises(eye.BlockFileError, match=f"no key {key}"):
         timing.from_blocks(ideal)
 
 
@@ -104,4 +129,15 @@ def test_command_line_fails_on_bad_input(tmp_path, name, message):
                           "--out", str(tmp_path / "timing.json")], capture_output=True, text=True)
     assert run.returncode != 0
     assert message in run.stderr
+    assert not (tmp_path / "timing.json").exists()
+
+
+def test_command_line_fails_on_a_block_file_without_the_toggle_table(tmp_path, ideal):
+    del ideal["strobe_first_toggle_ps"]
+    path = tmp_path / "blocks.json"
+    path.write_text(json.dumps(ideal))
+    run = subprocess.run([sys.executable, str(ROOT / "model" / "timing.py"), "--blocks", str(path),
+                          "--out", str(tmp_path / "timing.json")], capture_output=True, text=True)
+    assert run.returncode != 0
+    assert "no key strobe_first_toggle_ps" in run.stderr
     assert not (tmp_path / "timing.json").exists()
