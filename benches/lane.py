@@ -33,6 +33,7 @@ SEED        = 7
 RANDOM_SETS = 4
 CENTRE_PS   = 10.0
 FIRST       = 4
+ASSUMPTIONS = ("jitter_ps_rms", "noise_mv_rms", "ber")
 
 STARVE_MID  = runs.STARVE_MID
 DCD_MID     = runs.DCD_MID
@@ -61,17 +62,19 @@ def skew_cases():
     return cases
 
 
-def centring_errors(timing_file, case):
+def centring_errors(timing_file, case, preamble):
     """Distance of each bit's trained data delay from the centre of its whole-burst window, the
     span of data delay over which every bit of a burst, first strobe cycles included, lies in the
     eye. This is the rule the logic centres on and the logic bench judges by."""
-    errors = checks.centring_errors_ps(timing_file, case["skews_ps"], case["starve"], case["dcd"], case["deskew"])
+    errors = checks.centring_errors_ps(timing_file, case["skews_ps"], case["starve"], case["dcd"], case["deskew"],
+                                       preamble)
     return [abs(error) for error in errors]
 
 
-def model_figures(blocks, timing_file, results):
-    """Margins at every case's trained codes and the training rows, worst over the cases. The
-    margins take every bit of the burst; the settled cycles and the first four come apart too."""
+def model_figures(blocks, timing_file, results, preamble):
+    """Margins at every case's trained codes and the training rows in one read preamble mode, worst
+    over the cases. The margins take every bit of the burst; the settled cycles and the first four
+    come apart too."""
     figures = {}
     worst = {key: np.inf for key in ("margin_early_ui", "margin_late_ui", "settled_early_ui", "settled_late_ui",
                                      "first_four_early_ui", "first_four_late_ui")}
@@ -80,14 +83,14 @@ def model_figures(blocks, timing_file, results):
     for case in results["cases"]:
         name = case["name"]
         clocks = max(clocks, case["word_clocks"])
-        errors = centring_errors(timing_file, case)
+        errors = centring_errors(timing_file, case, preamble)
         centring = max(centring, max(errors))
         bad = case["fail"] or not case["done"] or max(errors) > CENTRE_PS
         failed += bad
-        found = eye.margins(blocks, case["skews_ps"], case["starve"], case["dcd"], case["deskew"])
+        found = eye.margins(blocks, case["skews_ps"], case["starve"], case["dcd"], case["deskew"], preamble)
         for key in worst:
             worst[key] = min(worst[key], found[key])
-        assumptions = {key: found[key] for key in ("jitter_ps_rms", "noise_mv_rms", "ber")}
+        assumptions = {key: found[key] for key in ASSUMPTIONS}
         figures[f"case_{name}_margin_early_ui"] = found["margin_early_ui"]
         figures[f"case_{name}_margin_late_ui"] = found["margin_late_ui"]
         figures[f"case_{name}_word_clocks"] = case["word_clocks"]
@@ -193,7 +196,7 @@ def settled_transitions(bits):
     return {"rise": np.flatnonzero(chosen & rise), "fall": np.flatnonzero(chosen & ~rise)}
 
 
-def node_figures(t, waves, bits):
+def node_figures(t, waves, bits, preamble):
     """Mean crossing of each node against the driver edge, for data edges after runs of five or
     more and for the settled strobe cycles, rise and fall apart."""
     figures = {}
@@ -207,13 +210,13 @@ def node_figures(t, waves, bits):
             figures[f"data_{node}_{edge}_ps"] = float(np.mean(offsets[chosen[edge]])) / PS
     cycles = len(bits) // 2
     for node, (positive, negative) in STROBE_NODES.items():
-        offsets = measure.edge_offsets(t, waves[positive], waves[negative], BURST_START, cycles, UI, runs.LONGEST)
+        offsets = runs.strobe_offsets(t, waves[positive], waves[negative], BURST_START, cycles, preamble)
         for edge in measure.EDGES:
             figures[f"strobe_{node}_{edge}_ps"] = float(np.mean(offsets[edge][FIRST:])) / PS
     return figures
 
 
-def lane_figures(waves, bits, vdd):
+def lane_figures(waves, bits, vdd, preamble):
     count = len(bits)
     t = waves["time"]
     runs.bias_settled(t, waves, ["xlane.ib_pre_dq"], runs.BIAS_SETTLE)
@@ -240,11 +243,11 @@ def lane_figures(waves, bits, vdd):
         part = measure.energy_per_bit(t, [current], [voltage], start, stop, count, [WEIGHTS[name]])
         figures[f"energy_{name}_pj_per_bit"] = part * 1e12
 
-    # strobe edges at the pads and the clock pins against their driver edges
+    # strobe edges of the burst at the pads and the clock pins against their driver edges
     cycles = count // 2
     strobe = {}
     for place, positive, negative in (("pads", "v(dqs_pad_t)", "v(dqs_pad_c)"), ("pins", "v(xlane.clk)", "v(xlane.clkb)")):
-        offsets = measure.edge_offsets(t, waves[positive], waves[negative], BURST_START, cycles, UI, runs.LONGEST)
+        offsets = runs.strobe_offsets(t, waves[positive], waves[negative], BURST_START, cycles, preamble)
         high = UI + offsets["fall"] - offsets["rise"]
         for edge in measure.EDGES:
             settled = float(np.mean(offsets[edge][FIRST:]))
@@ -258,9 +261,11 @@ def lane_figures(waves, bits, vdd):
     high = UI + strobe["pins"]["fall"] - strobe["pins"]["rise"]
     figures["strobe_high_error_ps"] = float(np.max(np.abs(high - TCK / 2))) / PS
     for edge in measure.EDGES:
-        times = measure.transition_times(t, waves["v(xlane.clk)"], 0.2 * vdd, 0.8 * vdd, edge, BURST_START)
+        # from the burst's first pin edge on, since the toggling preamble's reach the pins after BURST_START
+        after = BURST_START + strobe["pins"][edge][0] - UI / 4
+        times = measure.transition_times(t, waves["v(xlane.clk)"], 0.2 * vdd, 0.8 * vdd, edge, after)
         figures[f"clock_pin_{edge}_20_80_ps"] = float(np.mean(times[FIRST:])) / PS
-    figures.update(node_figures(t, waves, bits))
+    figures.update(node_figures(t, waves, bits, preamble))
 
     # eye at the slicer inputs over the whole burst, and the settled strobe edges against its centre
     offsets, rise = measure.transition_offsets(t, waves["v(xlane.xdq.dq_d)"], waves["v(xlane.xdq.dq_db)"], bits,
@@ -276,14 +281,14 @@ def lane_figures(waves, bits, vdd):
     return figures
 
 
-def comparison(blocks, figures, codes, count):
+def comparison(blocks, figures, codes, count, preamble):
     found = {}
     bits = stimulus.prbs7(count)
     aggressors = [stimulus.aggressor_bits(count, phase) for phase in stimulus.PHASES]
     model_eye = eye.preamp_eye_mv(blocks, bits, aggressors)
     found["model_preamp_eye_mv"] = model_eye
     found["model_eye_error_pct"] = abs(model_eye - figures["preamp_eye_mv"]) / figures["preamp_eye_mv"] * 100
-    position = eye.strobe_position_ps(blocks, codes["starve"], codes["dcd"], codes["deskew"])
+    position = eye.strobe_position_ps(blocks, codes["starve"], codes["dcd"], codes["deskew"], preamble)
     errors = []
     for edge in measure.EDGES:
         found[f"model_strobe_position_{edge}_ps"] = position[f"{edge}_ps"]
@@ -400,21 +405,27 @@ def main(argv):
         run_lane(args, values, folder, blocks, given, stand_ins)
         return
 
-    # training on the model
+    # training on the model, in both read preamble modes for the model bench
+    # The mode given by --preamble prints under the rows' own names and the other under its name
+    # as a prefix.
     cases = skew_cases() if args.mode == "model" else [("zero", [0.0] * 8)]
+    modes = [args.preamble] + ([mode for mode in stimulus.PREAMBLES if mode != args.preamble] if args.mode == "model" else [])
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    results = trainer.train(timing_file, cases, folder / "train")
-    (folder / "train.json").write_text(json.dumps(results, indent=1) + "\n")
+    trained = {}
+    for mode in modes:
+        trained[mode] = trainer.train(timing_file, cases, folder / f"train_{mode}", mode)
+        (folder / f"train_{mode}.json").write_text(json.dumps(trained[mode], indent=1) + "\n")
     print(f"training_cpu_seconds = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before:.6g}")
 
-    # check runs at the trained codes, folded into the blocks before the margins
+    # check runs at the trained codes of every mode, folded into the blocks before the margins
     # A failed training leaves the logic's fallback codes on its outputs, and the lane runs at those,
     # as the product would; the failure is printed and stands in the training rows of the model bench.
-    zero = results["cases"][0]
+    zero = trained[args.preamble]["cases"][0]
     if not zero["done"]:
         raise LaneError("training on the model did not end for the zero-skew byte, so the lane has no codes")
-    pairs = [(case["starve"], case["dcd"]) for case in results["cases"]]
-    deskew_codes = [zero["deskew"][0]]
+    pairs = [(case["starve"], case["dcd"]) for results in trained.values() for case in results["cases"]]
+    deskew_codes = sorted({results["cases"][0]["deskew"][0] for results in trained.values()
+                           if results["cases"][0]["done"]})
     print(f"check_runs = {0 if args.no_check else 1}")
     if not args.no_check:
         blocks_before = eye.check_blocks(blocks)
@@ -425,7 +436,11 @@ def main(argv):
             figures.update(memory_check(blocks_before, eye.check_blocks(blocks), code))
         runs.write(blocks, folder / "blocks_checked.json")
         show(figures)
-    show(model_figures(blocks, timing_file, results))
+    for mode in modes:
+        found = model_figures(blocks, timing_file, trained[mode], mode)
+        if mode != args.preamble:
+            found = {f"{mode}_{name}": value for name, value in found.items() if name not in ASSUMPTIONS}
+        show(found)
     if args.mode == "model":
         print(f"bench_cpu_seconds = {cpu_seconds():.6g}")
         return
@@ -460,11 +475,11 @@ def run_lane(args, values, folder, blocks, codes, stand_ins):
     waves = runs.run_deck("lane", fixture(values, channel_path) + body, stop, lane_vectors(), folder,
                           args.corner, LANE_CONTROL, stand_ins, "lane bench")
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    figures = lane_figures(waves, bits, values["vdd"])
+    figures = lane_figures(waves, bits, values["vdd"], args.preamble)
     figures["cpu_seconds_per_bit"] = seconds / (stop / UI)
     figures["lane_cpu_seconds"] = seconds
     if blocks:
-        figures.update(comparison(blocks, figures, codes, args.bits))
+        figures.update(comparison(blocks, figures, codes, args.bits, args.preamble))
     figures["bench_cpu_seconds"] = cpu_seconds()
     show(figures)
     if args.eye_plot and blocks:

@@ -10,7 +10,7 @@ import pytest
 
 from benches import lane
 from benches.logic import checks
-from model import measure, timing
+from model import eye, measure, timing
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -23,13 +23,13 @@ def ideal():
     return blocks, timing.from_blocks(blocks)
 
 
-def trained(timing_file, name, skews, shift=0.0, **flags):
-    """A training result that puts every bit's data delay at the centre of its whole-burst window,
-    moved by shift."""
+def trained(timing_file, name, skews, shift=0.0, preamble="static", **flags):
+    """A training result that puts every bit's data delay at the centre of its whole-burst window
+    in a read preamble mode, moved by shift."""
     codes = []
     means = [checks.data_ps(timing_file, code) for code in range(64)]
     for skew in skews:
-        low, high = checks.window_ps(timing_file, skew, 8, 4)
+        low, high = checks.window_ps(timing_file, skew, 8, 4, preamble)
         target = (low + high) / 2 + shift
         codes.append(min(range(64), key=lambda code: abs(means[code] - target)))
     case = {"name": name, "skews_ps": list(skews), "done": True, "fail": False, "error": 0, "word_clocks": 1500,
@@ -54,7 +54,7 @@ def test_centring_error_is_zero_on_centre_and_its_size_either_way():
     _, timing_file = ideal()
     for shift in (0.0, 12.0, -12.0):
         case = trained(timing_file, "zero", [0.0] * 8, shift)
-        errors = lane.centring_errors(timing_file, case)
+        errors = lane.centring_errors(timing_file, case, "static")
         assert max(errors) == pytest.approx(abs(shift), abs=0.6)
 
 
@@ -63,7 +63,7 @@ def test_model_rows_count_a_failed_flag_and_an_off_centre_bit():
     results = {"cases": [trained(timing_file, "zero", [0.0] * 8),
                          trained(timing_file, "flagged", [0.0] * 8, fail=True, word_clocks=1900),
                          trained(timing_file, "off", [0.0] * 8, shift=30.0)]}
-    figures = lane.model_figures(blocks, timing_file, results)
+    figures = lane.model_figures(blocks, timing_file, results, "static")
     assert figures["training_failed_cases"] == 2
     assert figures["training_word_clocks"] == 1900
     assert figures["training_centring_error_ps"] == pytest.approx(30.0, abs=0.6)
@@ -77,12 +77,32 @@ def test_model_rows_pick_the_worst_case_in_either_order():
     # a later data path puts the sampling point earlier in the eye
     early = trained(timing_file, "early", [0.0] * 8, shift=25.0)
     late = trained(timing_file, "late", [0.0] * 8, shift=-25.0)
-    first = lane.model_figures(blocks, timing_file, {"cases": [early, late]})
-    second = lane.model_figures(blocks, timing_file, {"cases": [late, early]})
+    first = lane.model_figures(blocks, timing_file, {"cases": [early, late]}, "static")
+    second = lane.model_figures(blocks, timing_file, {"cases": [late, early]}, "static")
     for key in ("margin_early_ui", "margin_late_ui"):
         assert first[key] == second[key]
     assert first["margin_early_ui"] == pytest.approx(first["case_early_margin_early_ui"])
     assert first["margin_late_ui"] == pytest.approx(first["case_late_margin_late_ui"])
+
+
+def test_model_rows_take_the_first_edges_of_their_own_preamble(monkeypatch):
+    # With the pads aligned, the toggling preamble's first rise 40 ps late moves the centre of that
+    # mode's whole-burst window 20 ps later, and its first rise then samples 20 ps late and its
+    # settled edges 20 ps early. The static mode keeps every edge on the centre.
+    monkeypatch.setattr(eye, "strobe_at_pads", lambda checked, preamble: ({"rise": 0.0, "fall": 0.0},
+                                                                           {"rise": (0.0,) * 4, "fall": (0.0,) * 4}))
+    blocks, _ = ideal()
+    blocks["strobe_first_toggle_ps"]["rise"] = [40.0, 0.0, 0.0, 0.0]
+    timing_file = timing.from_blocks(blocks)
+    static = lane.model_figures(blocks, timing_file, {"cases": [trained(timing_file, "zero", [0.0] * 8)]}, "static")
+    case = trained(timing_file, "zero", [0.0] * 8, preamble="toggle")
+    toggle = lane.model_figures(blocks, timing_file, {"cases": [case]}, "toggle")
+    assert static["first_four_late_ui"] - toggle["first_four_late_ui"] == pytest.approx(20 / 500, abs=2e-3)
+    assert toggle["settled_late_ui"] - toggle["margin_late_ui"] == pytest.approx(40 / 500, abs=2e-3)
+    assert static["settled_late_ui"] == pytest.approx(static["margin_late_ui"], abs=1e-9)
+    assert static["training_centring_error_ps"] == pytest.approx(0.0, abs=0.6)
+    assert toggle["training_centring_error_ps"] == pytest.approx(0.0, abs=0.6)
+    assert max(lane.centring_errors(timing_file, case, "static")) == pytest.approx(20.0, abs=0.6)
 
 
 # ------------------------------------------------------------------------
@@ -104,9 +124,10 @@ def ramp_wave(t, times, start_level):
     return np.interp(t, points_t, points_v)
 
 
-def lane_node_waves(bits, delays_ps, strobe_ps):
+def lane_node_waves(bits, delays_ps, strobe_ps, preamble="static"):
     """DQ nodes crossing a known delay after each sent transition, rises 8 ps later than falls,
-    and strobe nodes a known delay after each driver edge."""
+    and strobe nodes a known delay after each driver edge, the toggling preamble's four edges
+    ahead of the burst 100 ps later still."""
     index, rise = measure.sent_transitions(bits)
     stop = lane.BURST_START + (len(bits) + 8) * lane.UI
     t = np.arange(0.0, stop, STEP_S)
@@ -114,16 +135,20 @@ def lane_node_waves(bits, delays_ps, strobe_ps):
     for (node, (positive, negative)), delay in zip(lane.DATA_NODES.items(), delays_ps):
         times = lane.BURST_START + index * lane.UI + (delay + np.where(rise, 8.0, 0.0)) * 1e-12
         waves[positive], waves[negative] = ramp_wave(t, times, -1.0), np.zeros_like(t)
-    edges = lane.BURST_START + np.arange(len(bits)) * lane.UI
+    lead = 4 if preamble == "toggle" else 0
+    edges = lane.BURST_START + np.arange(-lead, len(bits)) * lane.UI
+    extra = np.where(np.arange(-lead, len(bits)) < 0, 100e-12, 0.0)
     for (node, (positive, negative)), delay in zip(lane.STROBE_NODES.items(), strobe_ps):
-        waves[positive], waves[negative] = ramp_wave(t, edges + delay * 1e-12, -1.0), np.zeros_like(t)
+        waves[positive], waves[negative] = ramp_wave(t, edges + extra + delay * 1e-12, -1.0), np.zeros_like(t)
     return waves
 
 
-def test_node_figures_give_each_node_its_delay_and_the_rise_apart():
+@pytest.mark.parametrize("preamble", ["static", "toggle"])
+def test_node_figures_give_each_node_its_delay_and_the_rise_apart(preamble):
+    # the clock pins 2.6 ns late, so the toggling preamble's edges reach them after the burst starts
     bits = [0] * 3 + [1] * 7 + [0] * 6 + [1, 0, 1, 1] + [0] * 12
-    waves = lane_node_waves(bits, [30.0, 250.0, 520.0, 1900.0], [20.0, 240.0, 500.0, 2600.0])
-    found = lane.node_figures(waves["time"], waves, bits)
+    waves = lane_node_waves(bits, [30.0, 250.0, 520.0, 1900.0], [20.0, 240.0, 500.0, 2600.0], preamble)
+    found = lane.node_figures(waves["time"], waves, bits, preamble)
     assert found["data_pad_rise_ps"] == pytest.approx(38.0, abs=0.5)
     assert found["data_pad_fall_ps"] == pytest.approx(30.0, abs=0.5)
     assert found["data_slicer_rise_ps"] == pytest.approx(1908.0, abs=0.5)
@@ -140,7 +165,7 @@ def test_settled_transitions_leave_out_the_first_and_short_runs():
     assert index[chosen["rise"]].tolist() == [16]
     with pytest.raises(lane.LaneError, match="no rise after a run of 5"):
         lane.node_figures(*(lambda w: (w["time"], w))(lane_node_waves([0, 1, 0, 1] * 4, [30.0] * 4, [20.0] * 4)),
-                          [0, 1, 0, 1] * 4)
+                          [0, 1, 0, 1] * 4, "static")
 
 
 def test_node_comparison_moves_the_last_nodes_to_the_lane_codes_with_the_right_sign():
