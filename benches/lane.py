@@ -196,7 +196,7 @@ def settled_transitions(bits):
     return {"rise": np.flatnonzero(chosen & rise), "fall": np.flatnonzero(chosen & ~rise)}
 
 
-def node_figures(t, waves, bits, preamble):
+def node_figures(t, waves, bits, lead=0):
     """Mean crossing of each node against the driver edge, for data edges after runs of five or
     more and for the settled strobe cycles, rise and fall apart."""
     figures = {}
@@ -210,7 +210,8 @@ def node_figures(t, waves, bits, preamble):
             figures[f"data_{node}_{edge}_ps"] = float(np.mean(offsets[chosen[edge]])) / PS
     cycles = len(bits) // 2
     for node, (positive, negative) in STROBE_NODES.items():
-        offsets = runs.strobe_offsets(t, waves[positive], waves[negative], BURST_START, cycles, preamble)
+        offsets = measure.edge_offsets(t, waves[positive], waves[negative], BURST_START, cycles, UI, runs.LONGEST,
+                                       lead)
         for edge in measure.EDGES:
             figures[f"strobe_{node}_{edge}_ps"] = float(np.mean(offsets[edge][FIRST:])) / PS
     return figures
@@ -245,9 +246,11 @@ def lane_figures(waves, bits, vdd, preamble):
 
     # strobe edges of the burst at the pads and the clock pins against their driver edges
     cycles = count // 2
+    lead = stimulus.lead_cycles(preamble)
     strobe = {}
     for place, positive, negative in (("pads", "v(dqs_pad_t)", "v(dqs_pad_c)"), ("pins", "v(xlane.clk)", "v(xlane.clkb)")):
-        offsets = runs.strobe_offsets(t, waves[positive], waves[negative], BURST_START, cycles, preamble)
+        offsets = measure.edge_offsets(t, waves[positive], waves[negative], BURST_START, cycles, UI, runs.LONGEST,
+                                       lead)
         high = UI + offsets["fall"] - offsets["rise"]
         for edge in measure.EDGES:
             settled = float(np.mean(offsets[edge][FIRST:]))
@@ -265,7 +268,7 @@ def lane_figures(waves, bits, vdd, preamble):
         after = BURST_START + strobe["pins"][edge][0] - UI / 4
         times = measure.transition_times(t, waves["v(xlane.clk)"], 0.2 * vdd, 0.8 * vdd, edge, after)
         figures[f"clock_pin_{edge}_20_80_ps"] = float(np.mean(times[FIRST:])) / PS
-    figures.update(node_figures(t, waves, bits, preamble))
+    figures.update(node_figures(t, waves, bits, lead))
 
     # eye at the slicer inputs over the whole burst, and the settled strobe edges against its centre
     offsets, rise = measure.transition_offsets(t, waves["v(xlane.xdq.dq_d)"], waves["v(xlane.xdq.dq_db)"], bits,

@@ -299,20 +299,11 @@ STROBE_NODES = [("v(dqs_pad_t)", "v(dqs_pad_c)"), ("v(xdqs.dqs_pp)", "v(xdqs.dqs
 
 
 def preamble_cycles(preamble):
-    """Strobe cycles the DRAM sends ahead of the first data edge in a read preamble mode."""
-    if preamble not in stimulus.PREAMBLES:
-        raise BlockError(f"the read preamble is one of {', '.join(stimulus.PREAMBLES)}, not {preamble!r}")
-    return stimulus.PREAMBLE if preamble == "toggle" else 0
-
-
-def strobe_offsets(t, vp, vn, first_edge_time, cycles, preamble):
-    """measure.edge_offsets() of a strobe burst with the preamble's cycles paired too and then
-    left out, so that offset k is that of the burst's cycle k in both modes. Paired from the first
-    data edge alone, the toggling preamble's edges would stand in for the burst's wherever the
-    path is longer than the preamble."""
-    lead = preamble_cycles(preamble)
-    found = measure.edge_offsets(t, vp, vn, first_edge_time - lead * TCK, cycles + lead, UI, LONGEST)
-    return {edge: offsets[lead:] for edge, offsets in found.items()}
+    """stimulus.lead_cycles() with the block runs' own error."""
+    try:
+        return stimulus.lead_cycles(preamble)
+    except stimulus.StimulusError as error:
+        raise BlockError(str(error)) from None
 
 
 def strobe_path_bench(preamble):
@@ -385,7 +376,7 @@ def strobe_path(waves, preamble):
             found[f"{place}_shift"][edge] = [float(value - np.mean(offsets[SETTLED])) for value in offsets[:FIRST]]
 
     for positive, negative in STROBE_NODES:
-        offsets = strobe_offsets(t, waves[positive], waves[negative], BURST_START, cycles, preamble)
+        offsets = measure.edge_offsets(t, waves[positive], waves[negative], BURST_START, cycles, UI, LONGEST, lead)
         for edge in measure.EDGES:
             found["nodes"][edge].append(float(np.mean(offsets[edge][SETTLED])))
     return found

@@ -10,7 +10,7 @@ import pytest
 
 from benches import lane
 from benches.logic import checks
-from model import eye, measure, timing
+from model import eye, measure, stimulus, timing
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -148,7 +148,7 @@ def test_node_figures_give_each_node_its_delay_and_the_rise_apart(preamble):
     # the clock pins 2.6 ns late, so the toggling preamble's edges reach them after the burst starts
     bits = [0] * 3 + [1] * 7 + [0] * 6 + [1, 0, 1, 1] + [0] * 12
     waves = lane_node_waves(bits, [30.0, 250.0, 520.0, 1900.0], [20.0, 240.0, 500.0, 2600.0], preamble)
-    found = lane.node_figures(waves["time"], waves, bits, preamble)
+    found = lane.node_figures(waves["time"], waves, bits, stimulus.lead_cycles(preamble))
     assert found["data_pad_rise_ps"] == pytest.approx(38.0, abs=0.5)
     assert found["data_pad_fall_ps"] == pytest.approx(30.0, abs=0.5)
     assert found["data_slicer_rise_ps"] == pytest.approx(1908.0, abs=0.5)
@@ -165,7 +165,7 @@ def test_settled_transitions_leave_out_the_first_and_short_runs():
     assert index[chosen["rise"]].tolist() == [16]
     with pytest.raises(lane.LaneError, match="no rise after a run of 5"):
         lane.node_figures(*(lambda w: (w["time"], w))(lane_node_waves([0, 1, 0, 1] * 4, [30.0] * 4, [20.0] * 4)),
-                          [0, 1, 0, 1] * 4, "static")
+                          [0, 1, 0, 1] * 4, 0)
 
 
 def test_node_comparison_moves_the_last_nodes_to_the_lane_codes_with_the_right_sign():
