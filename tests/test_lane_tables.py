@@ -94,8 +94,9 @@ def test_model_rows_take_the_first_edges_of_their_own_preamble(monkeypatch):
     blocks, _ = ideal()
     blocks["strobe_first_toggle_ps"]["rise"] = [40.0, 0.0, 0.0, 0.0]
     timing_file = timing.from_blocks(blocks)
-    static = lane.model_figures(blocks, timing_file, {"cases": [trained(timing_file, "zero", [0.0] * 8)]}, "static")
-    case = trained(timing_file, "zero", [0.0] * 8, preamble="toggle")
+    # data 20 ps late keeps both centres inside the deskew table's 1 ps codes
+    static = lane.model_figures(blocks, timing_file, {"cases": [trained(timing_file, "late", [20.0] * 8)]}, "static")
+    case = trained(timing_file, "late", [20.0] * 8, preamble="toggle")
     toggle = lane.model_figures(blocks, timing_file, {"cases": [case]}, "toggle")
     assert static["first_four_late_ui"] - toggle["first_four_late_ui"] == pytest.approx(20 / 500, abs=2e-3)
     assert toggle["settled_late_ui"] - toggle["margin_late_ui"] == pytest.approx(40 / 500, abs=2e-3)
