@@ -4,7 +4,7 @@ strobe path block run: the DQS half through the channel at mid codes
 * ------------------------------------------------------------------------
 * The runner puts the corner's models and the lane netlist after the title
 * line, and writes settings.sp (the .param lines below), stimulus.sp (the
-* DQS burst) and channel.sp into the run folder.
+* DQS burst after either read preamble) and channel.sp into the run folder.
 
 * ------------------------------------------------------------------------
 * Run settings
@@ -12,6 +12,7 @@ strobe path block run: the DQS half through the channel at mid codes
 * ramp_end  end of the supply ramp
 * starve    starve code (4 bits)
 * dcd       dcd code (3 bits)
+* tgl       divider's read preamble mode (1 = toggling)
 * tstop     end of the run
 
 .include settings.sp
