@@ -264,7 +264,8 @@ def lane_figures(waves, bits, vdd, preamble):
     high = UI + strobe["pins"]["fall"] - strobe["pins"]["rise"]
     figures["strobe_high_error_ps"] = float(np.max(np.abs(high - TCK / 2))) / PS
     for edge in measure.EDGES:
-        # from the burst's first pin edge on, since the toggling preamble's reach the pins after BURST_START
+        # Counted from the burst's first pin edge, because the toggling preamble's edges reach the pins
+        # after BURST_START.
         after = BURST_START + strobe["pins"][edge][0] - UI / 4
         times = measure.transition_times(t, waves["v(xlane.clk)"], 0.2 * vdd, 0.8 * vdd, edge, after)
         figures[f"clock_pin_{edge}_20_80_ps"] = float(np.mean(times[FIRST:])) / PS
