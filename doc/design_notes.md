@@ -78,6 +78,8 @@ Each entry records a design failure met while building the lane, with its cause 
 | `benches/dqs_delay.sp` does not start at slow_cold | Every node went to NaN while the operating point was sought, with or without the bias block, with gmin or source stepping and under KLU. With an ideal resistor in place of the divider's rppd it converged, and the divider alone starts | The bench ramps its supplies over 5 ns as the lane does and starts the strobe after 30 ns of bias settling |
 | At slow_cold the gate passed a whole strobe pulse (941 mV) after gate_en closed 100 ps before a rising edge | The gate latch was too slow for such a late gate_en edge | Pass gate, latch and open inverters widened; the closed peak is now 8.6 mV |
 | In the lane the first strobe high time after the static preamble is 434 ps at tt, 392 ps at slow and 440 ps at fast, and it settles over about ten cycles to about 487 ps (`signoff run signoff/lane.toml`, `strobe_high_first1_ps`) | The channel's tail shortens the first pulse at the pad (34 ps at tt). The receiver narrows the shortfall to about 20 ps, and the old delay line's bias, which moved with the strobe's first edges, added the rest | With the stiffer starve bias the clock pins see 467, 481, 488 and 491 ps against 496 ps settled at tt (`benches/strobe_start.py`); the tree adds about 6 ps of the shortfall, not yet explained. The first cycles are a measured term of the model (`strobe_first_ps`) |
+| After the static preamble the first strobe edges at the clock pins at slow sat +38.0 ps (rise 1) and -34.2 ps (fall 1) from their settled positions, against +26.3 and -8.9 ps at the pad, and after the toggling preamble -5.1 and -4.2 ps (`benches/strobe_start.py` at slow and mid codes, DQS half through the channel, commit 793a0c8, schematic) | Found node by node: the gate output follows the pad within 5 ps, and dqs_delay adds the rest. Two terms. The starved cells carry part of a short high time into the next edges (a gate high-time shortfall of 31 ps on the first cycle left the line as 73 ps, and about 1.45 times on the next cycles) and delay the first rise after an idle. The starve bias moves with the burst: the starved cells' drains leave their idle levels as the strobe starts, and their overlap pulls pbias 7 mV down and nbias 3.7 mV up, which recovered with about 2.5 ns. A probe copy with ideal sources on pbias and nbias still added +21 and -15 ps in the static mode, so the first term is the larger there, while after the toggling preamble, whose two cycles settle the pad and the line's nodes, the bias term was what remained | The toggling preamble takes the first term, and the reference diodes carry four times their current (160 and 480 µA) for the second. After the toggling preamble the first four edges at the clock pins sit within 1.2 ps of their settled positions at tt, slow and fast. After the static preamble they are +11.6/-16.0, +40.7/-29.2 and +8.4/-13.7 ps (rise 1/fall 1) at tt, slow and fast with the pad at +26.5, +26.3 and +26.6 ps on rise 1 (`benches/strobe_start.py`, commit 7a4b063) |
+| Attempt on the static mode's first edges: the four times stiffer starve bias alone | 25.2 ps of the line's own share on fall 1 at slow fell to 20.3 ps, and rise 1 rose from 11.7 to 14.4 ps, because the bias term had partly cancelled the other on the rising edge | Kept for the toggling mode. The static preamble's first edges stay outside the 15 ps target, beginning with the channel's own 26 ps at the pad, which no receiver change removes; the rows are judged with the toggling preamble |
 | The slow lane reads 4 of 128 bits wrong, every one a lone one on an even bit after a run of zeros (bits 6, 18, 20 and 34), with codes 9, 5 and 9 and a 459 mV eye at the preamp (`make lane-slow`) | Not yet analysed. The preamp eye is open, so the pulse is lost after it: in rx_lc, in the deskew at slow, or in the rising-edge slicer, which does not resolve ±20 mV at slow | Open, listed under prbs7_errors in `signoff/pending` |
 | At slow the first rise of a burst after the idle reaches the slicer inputs 84 ps later than a rise after six zeros, at deskew code 32, while the converter adds only 0.6 ps to it (`benches/data_memory.sp` at slow). In a longer-pattern version of that deck the shift was 144 ps with the code pins tied to 0 and none with them tied to 63. This is the late bit 6 of the slow lane, and in the lane the fall right after it takes 1817 ps after the preamp, and the falls after lone ones at bits 19 to 35 take 1862 to 1894 ps, against 1889 to 1907 ps after bit 40 (`benches/lane.py` at slow, commit d95dcbf, and the CI run of commit 52fb520, read from the waves) | Every open switch leaves its cap_cmim bottom plate floating on the stage node, and the charge of a floating plate depends on how long its node has been still, so the first swings after an idle see a different load. Closed switches hold their plates, which is why code 63 shows nothing | Three deskews without floating plates were tried and dropped (attempts 1 to 3 below). The fourth was kept: an open unit's switch goes to the rail its node idles at (attempt 4 below) |
 | Attempt 1 on the floating plates: each unit's bottom plate on vss and its top plate switched to the stage node by a transmission gate (0.3 µm each side), on all 16 nodes | The first-rise shift was gone (0.1 ps), but the largest step at slow was 31.9 ps, the range 1769 ps and the DNL 0.38 LSB, with 374 transistors | Loads on adjacent nodes make the step grow with the code, and the gate's diffusions add to every unit. Dropped |
@@ -119,6 +121,8 @@ Figures in this section come from the logic bench on the model (`benches/logic/r
 | On the fast trial file the skew set {-120, 120, -150, -30, 0, -75, -30, 75} trained every bit two codes late (20.4 ps) and ended done, and {30, -75, 75, -150, -120, 150, -120, 30} ended 18.8 ps off | The confirm pass of a partial sweep updated the strobe shift but not the delta that the final starve move adds | The confirm pass sets its side's delta from its final shift; 6.0 and 4.4 ps |
 | An override gate slot of 31 made every checked read time out with 32 errors a bit | The checker's 5-bit window index wrapped to 0 | The index is one bit wider |
 | The sequencer's per-bit registers could not go into the packed register struct as arrays | Icarus 13 rejects a variable index into a member of a packed struct or into an array of structs ("Array/part index expressions must be constant here", or an assertion abort) | Each bit's registers are a packed struct in one flat vector, read and written through an indexed part-select into a local copy. The trained codes, word clocks and centring of all 33 logic-bench cases are unchanged, and Yosys gives 30,512 cells against 29,521, the extra ones wide multiplexers over the flat vector |
+| In the toggling mode the static gate rule, the gate opening one slot ahead of the first rck's slot, lost the first preamble edge in phase_1810 at tt, where the first rck falls 10 ps into its word clock, and the gate step ended with GateVerify (error 3) after 47 word clocks (logic bench, toggling cases, on commit d822778 with `gate_en_o` taken from the rising-edge register for both modes) | The first preamble edge reaches the gate 6.25 ns + d ahead of the first rck, so a gate opened 8 ns before the rck's word clock misses it when the rck is less than d − 1.67 ns into that word clock (0.03 ns at tt). The divider then counted from a later edge, and the verify bursts came back short | In the toggling mode `gate_en_o` comes from a falling-edge register and opens 12 ns ahead of the rck's word clock, and codes change one word clock earlier (Read Logic, section 4.3). Every toggling case on the tt file then passes, phase_1790 and phase_1810 included (logic bench on commit fb26faa) |
+| In the toggling mode six of the seven skew sets on the slow trial file end 11.2 to 15.2 ps from their whole-burst window centres (logic bench on commit fb26faa) | The toggling preamble widens the whole-burst window there to 16 deskew codes, so its centre falls on a half code, which the final choice rounds up. With an 18.4 ps deskew step the edges, and so the centre, are known only to a code, as for mixed_b in the static mode | Open. The sets stay in the bench as counted failures |
 | At fast the model bench's set with one bit 150 ps late and seven 150 ps early ended with the fail flag and error 9 (DeskewShift), codes at mid and a late margin of -0.198 UI, where the same set trained in the CI run of commit 9ca639a (model bench, CI run of commit e48d3a0, threshold-referenced starve current, strobe minus data at fast 349 ps against 333 ps) | Read from the run's timing file with `model/capture.py`: at fast the eye is 398 ps wide against 430 ps of deskew range, so with 300 ps between the late bit and the others every window is cut at code 0 or 63 at the coarse step's starve code 4. The early bits show both edges only at starve 1 (codes 3 to 60) and the late bit only at starve 9 (codes 5 to 61), the partial sweeps run at starve 0, 3, 5 and 8, and the final step finds no resolved bit whose width it could lend to the cut ones | Open, listed under training_failures. A partial sweep placed from the cut amount rather than a fixed 150 ps, or a width taken from the coarse sweep, is the next attempt |
 
 ## 7 Model and Block Runs
@@ -193,6 +197,7 @@ The failures below were met taking the read logic through the kit's cells and th
 | Each `q_i` bit drove nine loads against the kit's fanout limit of eight | The first word of a pair had its own register beside the eight memory entries | Each word is written into the upper half of its entry, and the second rck of a pair moves the first word down, so each `q_i` bit drives one register an entry |
 | The stock flow's default front end stopped on `rd_pkg.sv` with "syntax error, unexpected TOK_CONSTVAL" | Yosys's own reader does not parse the `unique case` of the package function `bit_seed` | The flow reads the RTL with the slang front end (`SYNTH_HDL_FRONTEND = slang`), as `make synth` does |
 | Icarus 13 stopped on the split sequencer with "Array index expressions must be constant here", "This assignment requires an explicit cast" and "inside expressions not supported yet" | A variable index followed by a second index into a multi-dimensional packed array, a conditional operator between two enum values, and the `inside` operator | Bit and parity share one index (2 * bit + parity), a bit of a packed row is changed through a local copy, enum states are chosen by `if`, and `inside` is spelt out. Verilator and Yosys took every form |
+| With the toggling mode's falling-edge gate enable the flow missed setup at slow by 0.130 ns, on the path from that register through the output multiplexer to `gate_en_o` (`make flow`'s command on commit fb26faa, 6_finish.rpt) | The 2.0 ns output delay is taken from the rising edge of `wclk`, so a falling-edge launch had 2 ns, of which the clock tree took 1.45 ns, and the register, multiplexer and output buffer 0.68 ns | `gate_en_o` is latched by the strobe, not by `wclk`, so its bound now comes from the gate rule: 1.0 ns from the clock pins of both gate-enable registers, inside the static mode's 1.72 ns opening margin at slow, with its output delay at 0. This is tighter than before for the rising-edge register, which had the 6 ns left by the output delay. OpenSTA on that run's routed design at the slow library then gave 0.24 ns on the new bound and 0.20 ns worst over the word clock, and the flow on commit 601172a met every figure, with 0.185 ns of setup slack at slow on the new bound |
 | Pin access took more than ten CPU minutes before global routing and again before detailed routing, more than the whole flow's budget | At its default the pin access of 33k instances looks for several access points a pin | One access point a pin, through a wrapper around the stock script's `pin_access` and through `DETAILED_ROUTE_ARGS`. Pin access then took about a CPU minute |
 | The flow took 58.8 CPU minutes in the CI run of commit 9ca639a, against 20, and its detailed routing on two threads was the last run of the sign-off spec check to end (46.2 minutes of wall time, against the plan's 45 for the whole run) | 80% of the CPU was detailed routing (3,218 of 4,014 CPU s in the flow bench of the sign-off run on commit 1623f11). Its first pass left 15,347 violations, most of them Metal2 shorts and spacing at the pins, and the stock schedule then rips up and reroutes every net twice more whatever the count, at about ten CPU minutes a pass, before it repairs only the regions that hold violations. Pin access ran twice, before global and before detailed routing, and an antenna repair after routing added a second routing run of eight CPU minutes | Global routing leaves Metal2 mostly to pin access (adjustment 0.9, 0.5, 0 and 0 on Metal2 to Metal5). Detailed routing runs in targeted passes (`flow/detail_route.tcl`): the stock first pass, then repair passes in 5 by 5 windows over the regions with violations only, then the stock repair rows, stopping at no violation. It reuses the access points of global routing, and a rerun after an antenna repair starts with an incremental pass. The trials are listed in section 10.1. Four threads were tried before: detailed routing alone took 56 CPU minutes in 15 minutes of wall time and was stopped, and one thread saved nothing on a first pass (303 against 283 CPU s), so the flow stays on two |
 
