@@ -92,8 +92,6 @@ Each entry records a design failure met while building the lane, with its cause 
 | The fast range is 430 ps against the 440 ps design target (432 ps before), and a full node switches about 71 ps at slow against 70 ps | Slow steps are 2.6 times the fast ones, so 440 ps at fast needs about 19.4 ps steps at slow, within 0.6 ps of the 20 ps row | Kept. deskew_range holds at least 400 ps at every corner |
 | With the converter and deskew of attempt 3 (section 2), `benches/data_memory.sp` found no operating point at slow: gmin stepping and source stepping failed, and the first time step was too small at an ESD diode of the pad. The same deck with the earlier converter and deskew found one | The five copies of the path with their pads, bias block and open deskew plates give a poorly conditioned operating point, and a small change in the circuit decides whether the stepping finds it | Every source of the deck (supplies, VREF, the bench sinks and pd) follows a 1 ns ramp from zero, and the line then idles until its first edge at 24 ns. At slow every first edge lands within 0.7 ps of its settled one at codes 0, 31, 32 and 63, and after the power-down 1.67 and 1.44 ps early (246 CPU s), against 0.67 ps and 1.89 and 1.43 ps early from the operating point with the earlier circuits |
 | The first strobe table read 330 ps at starve 0 | The strobe runs without a break, so the delay is ambiguous by whole periods and the next clock edge belonged to an earlier pad edge | The nth pad edge is paired with the nth edge at the clock pins; the table now reads 1308 ps at starve 0 |
-| After the static read preamble the first four strobe edges at the clock pins lie 43.2, 6.6, 3.3 and 1.8 ps (rise) and -37.5, -18.7, -11.0 and -6.7 ps (fall) from their settled positions at slow, against the design target of 15 ps (strobe path block run, `python -m model.converge --corner slow --codes 7,7,35 --decks blocks` on commit f287147, extracted preamp) | The channel's tail holds the first rise 26 ps late at the pads, and the first edges kick the starve bias (section 7) | The toggling read preamble sends two strobe cycles ahead of the data, which charge the line and the starve bias. Its first four edges at the clock pins lie within 5.0 ps of settled in the same run (-5.0, -2.7, -1.3 and -0.5 ps rise, -4.2, -2.9, -1.9 and -1.2 ps fall). The static mode stays in the product and keeps the miss |
-| Read from the first data edge, the toggling preamble's edges would pair with the burst's at the clock pins, since the path at slow (2.4 ns) is longer than the preamble (found on reading the block-run code) | The strobe path run paired pad and pin crossings from the burst's first pad edge on | Each run pairs the preamble's cycles too and drops them, and a pad crossing ahead of the burst and its preamble fails the run, so a run read in the wrong mode cannot pass |
 
 ## 5 Channel
 
@@ -159,6 +157,7 @@ Figures in this section come from the logic bench on the model (`benches/logic/r
 | The model's strobe position was early against the lane's by 18, 37 and 8 ps at tt, slow and fast, and model_phase_agreement missed by up to 31 ps (CI run of commit 7c47551) | The block runs and the lane deck ran at unconverged control, and the data path run's deskew chain carried most of the error (its slicer-input crossing 8 to 9 ps late at slow at gear and a 20 ps step, the pad, preamp and converter crossings within 1.6 ps) | With every deck converged the lane runs at their trained codes gave 7.0, 10.8 and 3.4 ps at tt, slow and fast (lane bench outside sign-off, tt and fast on this commit's decks, slow on the study's lane deck at codes 9, 7 and 31). Node by node at slow the strobe path agrees within 1.4 ps at the pad, preamp, converter and clock pins. On the data side the lane's pad crossings after runs of five or more come 24 ps (rise) and 8 ps (fall) later than the block run's, because the lane's few such edges carry the PRBS history and both aggressors, and the segments after the pad agree within 1.3 to 4.7 ps |
 | Starting the lane deck from the operating point at full supply in place of the 5 ns ramp and 30 ns of settling saved 6.4% of the time points at slow (21,153 against 22,606, gear at 20 ps) | The quiet ramp takes long steps even at the step limit, and the operating point needs its own solution | The lane deck keeps the supply ramp, so start-up stays in every run |
 | At tt_cold the deskew code runs stopped at their first point with a time step too small (node clk_hi), after neither source stepping nor gmin stepping found an operating point at full supply (`model.blocks` run deskew_codes0 at tt_cold, schematic) | An open unit's plate is tied to its rail only through the leakage of its off switch, which at -20 °C leaves those nodes nearly floating | The deck starts at zero supply, and every source (supply, code pins, data and clock) follows a 0.5 ns ramp. The lead pulse moves from 0.3 to 1.5 ns. At tt the delays of run deskew_codes1 agree with the operating-point start within 0.9 ps (largest at the low codes), at 73 CPU s against 79 s. At tt_cold, with the converter and deskew of section 2's attempt 3, the two runs take 69 and 60 CPU s, and the data path, preamp and slicer runs 130, 67 and 55 CPU s, every one measured in full. Each data-side block run also passed its operating point and first nanoseconds at the other crossed corners |
+| Read from the first data edge, the toggling preamble's edges would pair with the burst's at the clock pins, since the path at slow (2.4 ns) is longer than the preamble (found on reading the block-run code before commit f287147) | The strobe path run paired pad and pin crossings from the burst's first pad edge on | Each run pairs the preamble's cycles too and drops them, and a pad crossing ahead of the burst and its preamble fails the run, so a run read in the wrong mode cannot pass |
 
 ## 8 Tools
 
