@@ -437,7 +437,8 @@ def main(argv):
         measured = [code for code in deskew_codes if code not in runs.DATA_CODES]
         figures["data_check_runs"] = len(measured)
         for code in measured:
-            figures.update(memory_check(blocks_before, eye.check_blocks(blocks), code))
+            for key, value in memory_check(blocks_before, eye.check_blocks(blocks), code).items():
+                figures[key] = max(figures.get(key, 0.0), value)
         runs.write(blocks, folder / "blocks_checked.json")
         show(figures)
     for mode in modes:
