@@ -601,12 +601,17 @@ STROBE_TOGGLE_BITS = 48
 STROBE_SETTLED     = (24, 44)
 
 
-def preamble_bits(preamble):
-    """DQS_t over the preamble's UIs: low in the static preamble, toggling from high in the other."""
+def _preamble(preamble):
     if preamble not in PREAMBLES:
         raise EyeError(f"the read preamble is one of {', '.join(PREAMBLES)}, not {preamble!r}")
-    length = 2 * stimulus.PREAMBLE
-    return np.tile([1, 0], stimulus.PREAMBLE) if preamble == "toggle" else np.zeros(length, dtype=int)
+    return preamble
+
+
+def preamble_bits(preamble):
+    """DQS_t over the preamble's UIs: low in the static preamble, toggling from high in the other."""
+    if _preamble(preamble) == "toggle":
+        return np.tile([1, 0], stimulus.PREAMBLE)
+    return np.zeros(2 * stimulus.PREAMBLE, dtype=int)
 
 
 @lru_cache(maxsize=8)
@@ -867,7 +872,7 @@ def strobe_position_ps(blocks, starve, dcd, deskew_code, preamble):
     Only settled edges count, but the channel's tail still carries the read preamble into their
     pad crossing by about a picosecond."""
     checked = check_blocks(blocks)
-    preamble_bits(preamble)
+    _preamble(preamble)
     starve = _code("starve", starve, STARVE_CODES)
     dcd = _code("dcd", dcd, DCD_CODES)
     code = _code("deskew_code", deskew_code, DESKEW_CODES)
@@ -896,7 +901,7 @@ def margins(blocks, skews_ps, starve, dcd, deskew_codes, preamble):
     edge and odd bits on the falling one, with T_strobe in the DQ frame of strobe_edges_ps() and
     t_s the slicer's sampling offset. The eye takes the worst crosstalk alignment."""
     checked = check_blocks(blocks)
-    preamble_bits(preamble)
+    _preamble(preamble)
     starve = _code("starve", starve, STARVE_CODES)
     dcd = _code("dcd", dcd, DCD_CODES)
     if not isinstance(skews_ps, (list, tuple, np.ndarray)) or not isinstance(deskew_codes, (list, tuple, np.ndarray)):
