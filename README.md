@@ -127,7 +127,7 @@ Every transient that gives a timing figure runs at trapezoidal integration with 
 | Deck | Figures | Outside | Worst figure, own against reference | CPU s, own and reference |
 |---|---|---|---|---|
 | strobe path block run | 26 | 0 | first-cycle high time at the pads, +0.40 of 1.00 ps | 195, 427 |
-| strobe path block run after the toggling preamble (`python -m model.converge --corner slow --codes 7,7,35 --decks blocks`, extracted preamp, own control on commit f287147 and reference on commit ed97217, whose block decks are the same) | 34 | 0 | DQS pad crossing of the settled falls, +0.25 of 1.00 ps, and the first-edge shifts within 0.10 ps (first fall at the clock pins, -4.15 against -4.05 ps) | 103, 241 |
+| strobe path block run after the toggling preamble (`python -m model.converge --corner slow --codes 7,7,35 --decks blocks`, extracted preamp, own control on commit be4b30c and reference on commit 820e276, whose block decks and circuits are the same) | 34 | 0 | DQS pad crossing of the settled falls, +0.26 of 1.00 ps, and the first-edge shifts within 0.07 ps (first fall at the clock pins, +0.31 against +0.39 ps) | 107, 222 |
 | strobe code run | 46 | 0 | starve 15 shift, -0.37 of 1.00 ps | 197, 350 |
 | deskew code runs (two) | 32 | 0 | code 0 fall, +0.61 of 1.05 ps | 118, 234 |
 | data path block run | 23 | 0 | pad crossing of the settled rise, -0.73 of 1.00 ps | 171, 351 |
