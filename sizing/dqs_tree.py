@@ -17,6 +17,12 @@ FIRST_N = 1.0
 STAGES = 3
 CROSS_SHARE = 1 / 3
 
+# The last two stages are twice the delay-optimal chain's widths. The slicer's
+# aperture at slow follows the clock edge at its pins: 94 ps with 99 ps 20-80%
+# edges from the delay-optimal chain, 72 ps with 61 ps edges at twice the
+# width (slicer block run at slow).
+EDGE_SCALE = 2
+
 
 def on_grid(width):
     return max(GRID, round(width / GRID) * GRID)
@@ -31,7 +37,8 @@ def sizes(tables):
     # fanout of a three-stage chain from the first inverter to the byte load
     first_f = FIRST_N * 3 * GATE_F_PER_UM
     fanout = (leg_load_f() / first_f) ** (1 / STAGES)
-    widths = [on_grid(FIRST_N * fanout ** stage) for stage in range(STAGES)]
+    optimal = [on_grid(FIRST_N * fanout ** stage) for stage in range(STAGES)]
+    widths = optimal[:1] + [EDGE_SCALE * width for width in optimal[1:]]
 
     # edge at the pins, from the inverter table scaled to the last stage
     scale = widths[-1] / 4.0
@@ -39,16 +46,16 @@ def sizes(tables):
 
     rows = []
     reasons = ["first stage, light load on the delay line",
-               f"fanout {fanout:.1f}",
-               f"fanout {fanout:.1f} into {leg_load_f() * 1e15:.0f} fF, about {edge_ps:.0f} ps a stage"]
+               f"twice fanout {fanout:.1f}, for the edge at the pins",
+               f"twice fanout {fanout:.1f} into {leg_load_f() * 1e15:.0f} fF, about {edge_ps:.0f} ps a stage"]
     for stage, (width, reason) in enumerate(zip(widths, reasons), start=1):
         rows.append((f"xm{stage}n", width, reason))
         rows.append((f"xm{stage}p", 2 * width, "PMOS twice the NMOS for equal edges"))
         rows.append((f"xm{stage}nb", width, f"matches xm{stage}n"))
         rows.append((f"xm{stage}pb", 2 * width, f"matches xm{stage}p"))
 
-    cross = on_grid(widths[1] * CROSS_SHARE)
-    rows += [("xmx1n", cross, "a third of the second stage, aligns the crossings"),
+    cross = on_grid(optimal[1] * CROSS_SHARE)
+    rows += [("xmx1n", cross, "a third of the delay-optimal second stage, aligns the crossings"),
              ("xmx1p", 2 * cross, "PMOS twice the NMOS"),
              ("xmx2n", cross, "matches xmx1n"),
              ("xmx2p", 2 * cross, "matches xmx1p")]
