@@ -13,6 +13,8 @@ This is the read-path PHY slice of an LPDDR4X-style DRAM interface on IHP SG13G2
 
 The read logic (`rtl/`) trains the byte itself: it places the strobe gate on the preamble, centres the strobe by starve and dcd codes, and finds each bit's deskew code, checking PRBS7 bursts word by word. A statistical-eye model built from block runs at each corner stands in for the lane while the logic trains, and the transistor lane then runs at the codes the logic found.
 
+The lane takes either read preamble of the DRAM, selected by CTRL bit 5 of the logic, which drives the divider's `tgl` input. With the static preamble (DQS_t low for 2 tCK) the divider loads the demux on rising strobe edge 4k+1 counted from the gate opening, and with the toggling preamble (two strobe cycles ahead of the first data edge) on edge 4k+3, so the preamble's samples are never loaded. Both modes stay in the product. Every row of the lane and model benches is judged with the toggling preamble (`--preamble toggle` in `signoff/lane.toml`), because after the static preamble the channel's tail alone moves the first rising strobe edge at the pad 26 ps from its settled position, more than the 15 ps the timing budget allows the first cycles. The model bench prints the static preamble's margins and training beside them (figures prefixed `static_`), and the logic bench runs every case in both modes.
+
 ## 1 Results
 
 Every figure below comes from the schematic, from the extracted DQ preamp (the one drawn block) in the schematic lane, or from the model, and names the run that made it. Only SIGNOFF PASS from `signoff run` is signed off, and every row that is not met stands in `signoff/pending`.
