@@ -69,17 +69,20 @@ The margins meet 0.25 UI at tt and miss at slow, and at fast one of the nine set
 
 ### 1.3 Logic
 
-The logic bench (`benches/logic/run.py`, cocotb in Icarus around the capture model) trains on three timing files: one written from the first lane's figures at tt, and trial files with the first lane's slow and fast deskew steps and strobe-step spreads. It ran 34 cases with 2 failed checks, and the Icarus reset test found no unknown output (`make logic` on commit 21b96e3, 38.6 CPU s). On each file the cases are nominal, both skew extremes, four and four, alternating and two mixed sets. The tt file also runs skews beyond the deskew range and a lane with no strobe (both end with the fail flag and their error code), one bit a full UI late (fail flag), eight rck phases with read pairs two and three word clocks apart (two are flagged), a checked read at the top override gate slot, and a training on the first burst after reset whose two words both arrive, followed by a read that is compared whole after a second reset. The rule is every bit within 10 ps of the centre of its whole-burst window. The table gives the bench's figures by timing file.
+The logic bench (`benches/logic/run.py`, cocotb in Icarus around the capture model) trains on three timing files: one written from the first lane's figures at tt, and trial files with the first lane's slow and fast deskew steps and strobe-step spreads. Every case runs with each read preamble, CTRL bit 5 written before training. The lane model passes a strobe edge only if the gate was open before it reached the gate, as the gate's latch does, and counts edges in the divider from the gate opening with the load edge of the mode, so a gate that opens on the toggling preamble loads the wrong bits. It ran 74 cases with 8 failed checks, and the Icarus reset test found no unknown output (`make logic` on commit fb26faa, 50.4 CPU s). On each file the cases are nominal, both skew extremes, four and four, alternating and two mixed sets. The tt file also runs skews beyond the deskew range and a lane with no strobe (both end with the fail flag and their error code), one bit a full UI late (fail flag), ten DRAM phases with read pairs two and three word clocks apart (two are flagged), two of them with the first rck 10 ps either side of a word-clock edge, a checked read at the top override gate slot, a read with the gate one slot late (it must read errors), and a training on the first burst after reset whose two words both arrive, followed by a read that is compared whole after a second reset. The rule is every bit within 10 ps of the centre of its whole-burst window. The table gives the bench's figures by timing file and preamble.
 
-| Timing file | Cases | Failed checks | Worst training | Worst centring | dcd |
+| Timing file, preamble | Cases | Failed checks | Worst training | Worst centring | dcd |
 |---|---|---|---|---|---|
-| tt | 20 | 1 | 1,146 word clocks | 14.7 ps | 6 to 7 |
-| slow trial | 7 | 1 | 770 word clocks | 10.7 ps | 5 to 7 |
-| fast trial | 7 | 0 | 1,351 word clocks | 6.0 ps | 6 to 7 |
+| tt, static | 23 | 1 | 1,146 word clocks | 14.7 ps | 6 to 7 |
+| tt, toggling | 23 | 0 | 1,146 word clocks | 7.4 ps | 5 to 7 |
+| slow trial, static | 7 | 1 | 770 word clocks | 10.7 ps | 5 to 7 |
+| slow trial, toggling | 7 | 6 | 770 word clocks | 15.2 ps | 4 to 5 |
+| fast trial, static | 7 | 0 | 1,351 word clocks | 6.0 ps | 6 to 7 |
+| fast trial, toggling | 7 | 0 | 1,386 word clocks | 6.3 ps | 4 to 6 |
 
-The two misses stay in the bench and on the pending list. At tt `phase_6000` ends one bit 14.7 ps off, because at its window's edge codes only the first falling edge of the burst lies outside the eye, so such a burst reads right about half the time and an edge code passes every probe. On the slow trial file `mixed_b` ends 10.7 ps off, because an 18.4 ps deskew step cannot place every bit within 10 ps. The training sequencer is split by step, one state machine a module, and each reduction over the eight bits has its own state, so every code of the earlier 33 cases is unchanged and training takes up to 40 word clocks longer. `rst_ni` is synchronised on the word clock and joins the gate-derived write reset of the rck domain. The RTL is lint-clean in Verilator and synthesises in Yosys with no latch (28,751 cells, 3,699 flops). Its ports, registers and constraints are in `doc/logic.md`, and the training trace is `doc/plots/training_trace.png`.
+The misses stay in the bench and on the pending list. At tt with the static preamble `phase_6000` ends one bit 14.7 ps off, because at its window's edge codes only the first falling edge of the burst lies outside the eye, so such a burst reads right about half the time and an edge code passes every probe. On the slow trial file `mixed_b` ends 10.7 ps off with the static preamble, and six of seven sets end 11.2 to 15.2 ps off with the toggling one, because an 18.4 ps deskew step cannot place every bit within 10 ps: with the toggling preamble the whole-burst window there spans 16 codes, so its centre falls on a half code. With the toggling preamble the gate opens half a word clock earlier, from a register on the falling edge of the word clock, because the first strobe edge comes 2 ns ahead of the first data edge while the first rck comes at the same place as with the static preamble (`doc/logic.md`, section 4.3). `rst_ni` is synchronised on the word clock and joins the gate-derived write reset of the rck domain. The RTL is lint-clean in Verilator and synthesises in Yosys with no latch (28,782 cells, 3,701 flops, one of them on the falling edge, `make synth` on commit 601172a). Its ports, registers and constraints are in `doc/logic.md`, and the training trace is `doc/plots/training_trace.png`.
 
-The stock OpenROAD flow (`flow/run.py`, `make flow`, and the `flow` bench of the sign-off run) takes the logic from the slang front end to detailed routing on the kit's cells, repairing and timing the slow and fast corners with a 5% derate. Global routing leaves Metal2 mostly to pin access, and detailed routing runs the stock first pass and then repair passes over the regions with violations only, in place of the stock schedule's two further passes over every net. Run with `.venv/bin/python flow/run.py --dir build/flow --plot doc/plots/flow_layout.png` (the command of `make flow`) on commit 3a2853f, with two threads and outside sign-off, it met every flow row: setup slack 0.139 ns and hold slack 0.243 ns at slow, 0.394 and 0.100 ns at fast, no routing or antenna violation. The layout holds 36,771 cells (fill excluded) with 0.509 mm² of cell area in a 0.926 mm² core, 55.0% utilisation, and the clock skew is 0.245 ns for setup and 0.360 ns for hold. The flow took 14.9 CPU minutes (`flow_cpu_seconds` 896) and 8.9 minutes of wall time, about half of the CPU in detailed routing, against the plan's 20 CPU minutes and 62.8 before (the flow bench of a sign-off run on commit 70060c2). A second run of the same settings on commit a8eba20 gave the same figures in 908 CPU s. The CPU of the same steps varies with the machine's load (up to 1.5 times in the trials). Inside the sign-off run of the CI run of commit e48d3a0 the flow bench took 911 CPU s (15.2 minutes) and gave the same six figures. In that sign-off run on commit 70060c2 the logic bench's 34 cases kept their two failed checks, the reset test found no unknown output, and the planted Gray-pointer fault was caught. The routed logic is `doc/plots/flow_layout.png`, from the run above.
+The stock OpenROAD flow (`flow/run.py`, `make flow`, and the `flow` bench of the sign-off run) takes the logic from the slang front end to detailed routing on the kit's cells, repairing and timing the slow and fast corners with a 5% derate. Global routing leaves Metal2 mostly to pin access, and detailed routing runs the stock first pass and then repair passes over the regions with violations only, in place of the stock schedule's two further passes over every net. Run with `.venv/bin/python flow/run.py --dir build/flow --plot doc/plots/flow_layout.png` (the command of `make flow`) on commit 601172a, with two threads and outside sign-off, it met every flow row: setup slack 0.185 ns at slow on the `gate_en_o` bound (0.321 ns on the word clock) and hold slack 0.259 ns, 0.427 and 0.109 ns at fast, no routing or antenna violation. `gate_en_o` is bounded at 1.0 ns from the clock pins of its two registers, inside the static preamble's 1.72 ns opening margin at slow, in place of the generic output delay, under which the falling-edge register missed setup by 0.130 ns (commit fb26faa). The layout holds 36,763 cells (fill excluded) with 0.509 mm² of cell area in a 0.924 mm² core, 55.0% utilisation, and the clock skew is 0.269 ns for setup and 0.378 ns for hold. The flow took 18.1 CPU minutes (`flow_cpu_seconds` 1085) and 10.6 minutes of wall time, against the plan's 20 CPU minutes, and 14.9 CPU minutes before the toggling mode (commit 3a2853f). The CPU of the same steps varies with the machine's load (up to 1.5 times in the trials). The routed logic is `doc/plots/flow_layout.png`, from the run above.
 
 ### 1.4 Block Benches
 
