@@ -5,19 +5,20 @@
 .subckt dqs_tree in inb clk clkb vdd vss
 
 * true chain, three inversions from inb
-* The last two stages are twice the delay-optimal widths, because the
-* slicer's aperture at slow follows the clock edge at its pins (94 ps with
-* 99 ps edges, 72 ps with 61 ps edges).
-xm1n   c1     inb    vss    vss  sg13_lv_nmos w=1.0u  l=0.13u ng=1  $ first stage, 4.5 fF on the delay line output
-xm1p   c1     inb    vdd    vdd  sg13_lv_pmos w=2.0u  l=0.13u ng=1  $ twice xm1n for equal edges
-xm2n   c2     c1     vss    vss  sg13_lv_nmos w=7.4u  l=0.13u ng=4  $ twice fanout 3.7, for the edge at the pins
+* Every stage is twice the delay-optimal width, because the slicer's
+* aperture at slow follows the clock edge at its pins (94 ps with 99 ps
+* edges, 71 ps with 58 ps edges). Doubling the last two stages alone gave
+* the same edge but a 17 ps longer strobe path at tt.
+xm1n   c1     inb    vss    vss  sg13_lv_nmos w=2.0u  l=0.13u ng=1  $ first stage, 9 fF on the delay line output
+xm1p   c1     inb    vdd    vdd  sg13_lv_pmos w=4.0u  l=0.13u ng=2  $ twice xm1n for equal edges
+xm2n   c2     c1     vss    vss  sg13_lv_nmos w=7.4u  l=0.13u ng=4  $ fanout 3.7
 xm2p   c2     c1     vdd    vdd  sg13_lv_pmos w=14.8u l=0.13u ng=8  $ twice xm2n
-xm3n   clk    c2     vss    vss  sg13_lv_nmos w=26.8u l=0.13u ng=14 $ twice fanout 3.7 into the byte load
+xm3n   clk    c2     vss    vss  sg13_lv_nmos w=26.8u l=0.13u ng=14 $ fanout 3.7 into the byte load
 xm3p   clk    c2     vdd    vdd  sg13_lv_pmos w=53.6u l=0.13u ng=28 $ twice xm3n
 
 * complement chain, three inversions from in
-xm1nb  c1b    in     vss    vss  sg13_lv_nmos w=1.0u  l=0.13u ng=1  $ matches xm1n
-xm1pb  c1b    in     vdd    vdd  sg13_lv_pmos w=2.0u  l=0.13u ng=1  $ matches xm1p
+xm1nb  c1b    in     vss    vss  sg13_lv_nmos w=2.0u  l=0.13u ng=1  $ matches xm1n
+xm1pb  c1b    in     vdd    vdd  sg13_lv_pmos w=4.0u  l=0.13u ng=2  $ matches xm1p
 xm2nb  c2b    c1b    vss    vss  sg13_lv_nmos w=7.4u  l=0.13u ng=4  $ matches xm2n
 xm2pb  c2b    c1b    vdd    vdd  sg13_lv_pmos w=14.8u l=0.13u ng=8  $ matches xm2p
 xm3nb  clkb   c2b    vss    vss  sg13_lv_nmos w=26.8u l=0.13u ng=14 $ matches xm3n

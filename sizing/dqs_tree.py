@@ -17,10 +17,10 @@ FIRST_N = 1.0
 STAGES = 3
 CROSS_SHARE = 1 / 3
 
-# The last two stages are twice the delay-optimal chain's widths. The slicer's
-# aperture at slow follows the clock edge at its pins: 94 ps with 99 ps 20-80%
-# edges from the delay-optimal chain, 72 ps with 61 ps edges at twice the
-# width (slicer block run at slow).
+# Every stage is twice the delay-optimal chain's width. The slicer's aperture
+# at slow follows the clock edge at its pins: 94 ps with 99 ps 20-80% edges
+# from the delay-optimal chain, 71 ps with 58 ps edges at twice the width
+# (slicer block run at slow).
 EDGE_SCALE = 2
 
 
@@ -38,7 +38,7 @@ def sizes(tables):
     first_f = FIRST_N * 3 * GATE_F_PER_UM
     fanout = (leg_load_f() / first_f) ** (1 / STAGES)
     optimal = [on_grid(FIRST_N * fanout ** stage) for stage in range(STAGES)]
-    widths = optimal[:1] + [EDGE_SCALE * width for width in optimal[1:]]
+    widths = [EDGE_SCALE * width for width in optimal]
 
     # edge at the pins, from the inverter table scaled to the last stage
     scale = widths[-1] / 4.0
@@ -46,8 +46,8 @@ def sizes(tables):
 
     rows = []
     reasons = ["first stage, light load on the delay line",
-               f"twice fanout {fanout:.1f}, for the edge at the pins",
-               f"twice fanout {fanout:.1f} into {leg_load_f() * 1e15:.0f} fF, about {edge_ps:.0f} ps a stage"]
+               f"fanout {fanout:.1f}",
+               f"fanout {fanout:.1f} into {leg_load_f() * 1e15:.0f} fF, about {edge_ps:.0f} ps a stage"]
     for stage, (width, reason) in enumerate(zip(widths, reasons), start=1):
         rows.append((f"xm{stage}n", width, reason))
         rows.append((f"xm{stage}p", 2 * width, "PMOS twice the NMOS for equal edges"))
