@@ -19,7 +19,7 @@ The lane takes either read preamble of the DRAM, selected by CTRL bit 5 of the l
 
 Every figure below comes from the schematic, from the extracted DQ preamp (the one drawn block) in the schematic lane, or from the model, and names the run that made it. Only SIGNOFF PASS from `signoff run` is signed off, and every row that is not met stands in `signoff/pending`.
 
-The figures of sections 1.1 and 1.2 come from `.ci/run` on a clean clone of commit e48d3a0, on eight cores: 30.1 minutes of wall time, the tests included (the run's total CPU was not recorded; its benches print their own, below). The spec check of `signoff run signoff/lane.toml` took 22.3 minutes of that and its faults 31 s. `signoff run signoff/lane.toml` ended SIGNOFF OPEN with 20 of 24 rows met and every failure on the pending list. Every bench of `signoff/lane.toml` simulates the extracted DQ preamp there, and the other blocks from their schematics, and every timing deck runs at the converged control of section 1.6. Both planted faults were caught (`logic_gray_pointer_lag` by the nominal training test, `rx_lc_mirror_width_decimal` by rx_offset), and `signoff run signoff/rx_preamp.toml` ended SIGNOFF PASS, its layout fault caught by LVS. Section 1.7 and the rows that name it come from the earlier CI run of commit 9ca639a, made with the constant-gm starve current, and section 1.8 from the CI run of commit 1cb43e8, which gave the same figures as that of commit e48d3a0.
+The figures of sections 1.1 and 1.2 come from `.ci/run` on a clean clone of commit 1ddb9f3, on eight cores: 30.5 minutes of wall time and 159.4 CPU minutes, the tests included (user 9,472 s and system 94 s, `/usr/bin/time -v`). The spec check of `signoff run signoff/lane.toml` took 22.8 minutes of that and its faults 27 s. `signoff run signoff/lane.toml` ended SIGNOFF OPEN with 22 of 24 rows met and both failures on the pending list (training_failures at slow and logic_failures). Every bench of `signoff/lane.toml` simulates the extracted DQ preamp there, and the other blocks from their schematics, every timing deck runs at the converged control of section 1.6, and the lane and model benches run with the toggling read preamble. Both planted faults were caught (`logic_gray_pointer_lag` by the nominal training test, `rx_lc_mirror_width_decimal` by rx_offset), and `signoff run signoff/rx_preamp.toml` ended SIGNOFF PASS, its layout fault caught by LVS. Section 1.7 and the rows that name it come from the earlier CI run of commit 9ca639a, made with the constant-gm starve current, a delay-optimal clock tree and the static preamble.
 
 The lane and the model find the slicer-input eye with one function, `measure.eye_envelope()`. Each crossing is tied to the transition the driver sent, the eye is the envelope of those crossings over the whole burst, and the first rise after the idle is printed apart. Every margin is the worst over every bit of the burst, the first strobe cycles included, with the settled cycles and the first four printed beside it.
 
@@ -30,42 +30,50 @@ The lane bench (`benches/lane.py`) runs the block runs at each corner, builds th
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
 | PRBS7 bit errors, bits compared (extracted preamp) | 0 of 128 | 0 of 128 | 0 of 128 | 0 errors, at least 127 bits |
-| Codes trained on the model (starve, dcd, deskew) | 5, 7, 31 | 7, 7, 35 | 5, 7, 31 | |
-| Differential eye at the DQ preamp output (extracted preamp) | 545.7 mV | 412.3 mV | 566.9 mV | at least 120 mV at slow, extracted |
+| Codes trained on the model (starve, dcd, deskew) | 6, 7, 34 | 7, 4, 32 | 5, 7, 31 |  |
+| Differential eye at the DQ preamp output (extracted preamp) | 545.7 mV | 412.2 mV | 566.8 mV | at least 120 mV at slow, extracted |
 | Preamp eye, model against transistors | 0.1% | 3.4% | 1.8% | at most 20% |
-| Rising-edge strobe position against the slicer-input eye centre, transistors and model | -57.6, -50.3 ps | -99.5, -84.9 ps | -24.9, -21.9 ps | |
-| Falling-edge strobe position, transistors and model | -44.9, -39.4 ps | -74.7, -62.6 ps | -20.0, -18.2 ps | |
-| Strobe position, model against transistors (worse edge) | 7.3 ps | 14.6 ps | 2.9 ps | at most 15 ps |
-| Slicer-input eye width over the whole burst, transistors and model | 427, 457 ps | 379, 412 ps | 437, 468 ps | design target at least 360 ps |
-| First rise after the idle against the mean of the other rises, transistors and model | 32, 11 ps | 50, 25 ps | 30, 6 ps | |
-| First four rising edges at the clock pins against the settled ones (CI run of commit 9ca639a) | 9.5, 7.1, 4.7, 3.6 ps | 33.4, 8.5, 5.6, 4.0 ps | 5.7, 7.3, 4.8, 3.5 ps | design target within 15 ps |
-| First four falling edges at the clock pins against the settled ones (CI run of commit 9ca639a) | -17.6, -10.1, -5.8, -3.7 ps | -26.9, -15.5, -9.3, -6.2 ps | -16.8, -8.6, -4.4, -2.9 ps | design target within 15 ps |
-| Clock-pin 20 to 80% time, rise and fall, lane (CI run of commit 9ca639a) | 73.0, 59.8 ps | 98.4, 83.4 ps | 54.5, 46.4 ps | |
-| The same in the slicer block run | 73.5, 60.2 ps | 98.9, 83.8 ps | 54.4, 46.6 ps | within 10% of the lane's |
-| Slicer sampling offset, aperture and input slope (block runs) | 44.4 ps, 59.2 ps, 34.7 mV/ps | 57.0 ps, 93.9 ps, 21.6 mV/ps | 31.6 ps, 55.5 ps, 50.9 mV/ps | |
-| Separable strobe table against the check run at the trained codes | 2.0 ps | 7.1 ps | 1.1 ps | |
-| Data memory terms spread from code 32 against a run at the trained code (run shifts, first rise) | 0.1, 0.04 ps (code 31) | 7.4, 2.7 ps (code 35) | 0.7, 0.5 ps (code 31) | |
-| Strobe minus data at starve 8 and deskew 32 (block runs) | 334 ps | 271 ps | 349 ps | design target 250 ± 100 ps |
-| Starve steps and range in the strobe table (block runs) | 40.7 to 48.3 ps, 675 ps | 47.9 to 57.6 ps, 804 ps | 37.4 to 41.0 ps, 584 ps | steps at most 60 ps, range at least 550 ps |
-| 1e-12 margins of the zero-skew byte, early and late, every bit (model) | 0.309, 0.332 UI | 0.178, 0.230 UI | 0.338, 0.329 UI | |
-| Energy per bit, DQS path at one eighth (extracted preamp) | 1.28 pJ | 1.14 pJ | 1.52 pJ | at most 4 pJ at tt (3 pJ stretch) |
-| CPU seconds of the block runs, the check runs, the lane deck and the whole bench | 578, 144, 677, 1410 | 589, 138, 688, 1426 | 589, 143, 722, 1464 | |
+| Rising-edge strobe position against the slicer-input eye centre, transistors and model | -64.5, -58.5 ps | -64.5, -54.1 ps | -38.9, -36.3 ps |  |
+| Falling-edge strobe position, transistors and model | -45.8, -41.0 ps | -63.1, -56.0 ps | -29.1, -27.4 ps |  |
+| Strobe position, model against transistors (worse edge) | 6.0 ps | 10.4 ps | 2.6 ps | at most 15 ps |
+| Slicer-input eye width over the whole burst, transistors and model | 427, 458 ps | 381, 419 ps | 437, 468 ps | design target at least 360 ps |
+| First rise after the idle against the mean of the other rises, transistors and model | 32, 11 ps | 50, 28 ps | 30, 6 ps |  |
+| First four rising edges at the clock pins against the settled ones | 0.8, 1.2, 1.3, 1.3 ps | 1.0, 1.6, 1.7, 1.6 ps | -0.2, 0.5, 0.5, 0.5 ps | design target within 15 ps |
+| First four falling edges at the clock pins against the settled ones | 0.4, 0.2, 0.0, -0.1 ps | -0.1, -0.3, -0.3, -0.4 ps | -0.9, -0.5, -0.3, -0.4 ps | design target within 15 ps |
+| Clock-pin 20 to 80% time, rise and fall, lane | 42.9, 37.6 ps | 57.7, 51.7 ps | 32.8, 28.8 ps |  |
+| The same in the slicer block run | 43.1, 37.8 ps | 58.0, 52.1 ps | 32.6, 29.0 ps | within 10% of the lane's |
+| Slicer sampling offset, aperture and input slope (block runs) | 43.6 ps, 59.7 ps, 34.7 mV/ps | 53.8 ps, 71.3 ps, 21.6 mV/ps | 32.7 ps, 51.7 ps, 50.9 mV/ps |  |
+| Separable strobe table against the check run at the trained codes | 0.4 ps | 1.5 ps | 0.2 ps |  |
+| Data memory terms spread from code 32 against a run at the trained code (run shifts, first rise) | 0.1, 0.1 ps (code 34) | no run, code 32 | 0.7, 0.5 ps (code 31) |  |
+| Strobe minus data at starve 8 and deskew 32 (block runs) | 318 ps | 246 ps | 338 ps | design target 250 ± 100 ps |
+| Starve steps and range in the strobe table (block runs) | 44.0 to 47.3 ps, 677 ps | 52.2 to 57.2 ps, 806 ps | 38.1 to 40.9 ps, 585 ps | steps at most 60 ps, range at least 550 ps |
+| 1e-12 margins of the zero-skew byte, early and late, every bit (model) | 0.311, 0.334 UI | 0.286, 0.286 UI | 0.347, 0.346 UI |  |
+| Energy per bit, DQS path at one eighth (extracted preamp) | 1.35 pJ | 1.19 pJ | 1.60 pJ | at most 4 pJ at tt (3 pJ stretch) |
+| CPU seconds of the block runs, the check runs, the lane deck and the whole bench | 698, 115, 652, 1474 | 674, 30, 626, 1339 | 723, 121, 669, 1522 |  |
 
-The strobe positions are negative because training centres the slicer's sampling instant, which comes 32 to 57 ps after the clock crossing. The slicer block run clocks its slicers through a copy of the tree with the byte's clock load, and its clock-pin edge agreed with the lane's within 0.6% in the CI run of commit 9ca639a. At slow that edge makes the aperture 94 ps, which costs the margins about 47 ps each side. With the threshold-referenced starve current strobe minus data at mid codes is 334, 271 and 349 ps, inside its 250 ± 100 ps design target at every corner (174 ps at slow with the constant-gm current), and the model's strobe position at slow is 14.6 ps from the lane's, against its 15 ps limit.
+The strobe positions are negative because training centres the slicer's sampling instant, which comes 33 to 54 ps after the clock crossing. The slicer block run clocks its slicers through a copy of the tree with the byte's clock load, and its clock-pin edge agrees with the lane's within 0.6%. Every stage of the tree is twice the delay-optimal width, so the clock-pin edge at slow is 58 ps against 98 ps before and the slicer's aperture 71 ps against 94 ps, which gave the slow margins about 11 ps each side (design notes, section 4). With the toggling preamble every one of the first four rising and falling strobe edges at the clock pins lies within 1.7 ps of its settled position at the three corners, against +33.4 and -26.9 ps for the first rise and fall at slow after the static preamble in the CI run of commit 9ca639a. Strobe minus data at mid codes is 318, 246 and 338 ps, inside its 250 ± 100 ps design target, and the model's strobe position is at most 10.4 ps from the lane's, against its 15 ps limit.
 
 ### 1.2 Model Bench
 
-The model bench (`benches/lane.py --mode model`, `make model`) runs the same block runs and the model, trains the RTL over nine skew sets, makes the strobe check run at every trained pair of starve and dcd codes and the data check run at the zero-skew byte's deskew code, and gives the margins at each case's trained codes. The sets are +150 ps on one bit and -150 ps on seven, its mirror, four and four, alternating ±150 ps, all zero, and four fixed-seed random sets within ±150 ps. A case fails when the logic raises its fail flag, does not finish, or leaves a bit more than 10 ps from the centre of its whole-burst window. The margins take crosstalk at the worst alignment of both aggressors over the PRBS7 period, 3 ps rms strobe jitter, 1 mV rms input noise and half the slicer's aperture each side. The table gives the worst case over the nine sets.
+The model bench (`benches/lane.py --mode model --preamble toggle`, `make model`) runs the same block runs, the strobe path once with each preamble, and the model, trains the RTL over nine skew sets with each preamble, makes the strobe check run at every trained pair of starve and dcd codes and the data check run at the zero-skew byte's deskew codes, and gives the margins at each case's trained codes. The sets are +150 ps on one bit and -150 ps on seven, its mirror, four and four, alternating ±150 ps, all zero, and four fixed-seed random sets within ±150 ps. A case fails when the logic raises its fail flag, does not finish, or leaves a bit more than 10 ps from the centre of its whole-burst window. The margins take crosstalk at the worst alignment of both aggressors over the PRBS7 period, 3 ps rms strobe jitter, 1 mV rms input noise and half the slicer's aperture each side. The rows are judged with the toggling preamble, and the static preamble's figures are printed beside them. The table gives the worst case over the nine sets.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| 1e-12 margin before and after the trained point, every bit of the burst (model) | 0.295, 0.307 UI | 0.169, 0.189 UI | 0.236, -0.198 UI | at least 0.25 UI (pending) |
-| Training time, worst case | 1,061 | 699 | 1,441 word clocks | at most 2,048 |
-| Cases that did not train, worst centring error | 1, 11.9 ps | 6, 13.6 ps | 1, 260 ps (fail flag) | 0 (pending) |
-| dcd codes trained (smallest, largest) | 5, 7 | 5, 7 | 4, 7 | |
-| CPU seconds of the block runs, the check runs and the whole bench | 576, 148, 740 | 591, 143, 749 | 568, 42, 625 | |
+| 1e-12 margin before and after the trained point, every bit of the burst, toggling preamble (model) | 0.311, 0.326 UI | 0.259, 0.280 UI | 0.338, 0.344 UI | at least 0.25 UI |
+| The same, settled cycles and first four cycles | 0.312, 0.329; 0.311, 0.326 UI | 0.259, 0.281; 0.260, 0.280 UI | 0.339, 0.347; 0.338, 0.344 UI |  |
+| Training time, worst case | 1,046 word clocks | 699 word clocks | 1,416 word clocks | at most 2,048 |
+| Cases that did not train, worst centring error | 0, 7.6 ps | 3, 13.3 ps | 0, 8.6 ps | 0 |
+| dcd codes trained (smallest, largest) | 4, 7 | 4, 4 | 5, 7 |  |
+| Static preamble: margins, every bit | 0.290, 0.311 UI | 0.208, 0.210 UI | 0.325, 0.328 UI |  |
+| Static preamble: settled cycles | 0.306, 0.322 UI | 0.213, 0.271 UI | 0.337, 0.341 UI |  |
+| Static preamble: training time, cases that did not train, worst centring | 1,056, 2, 15.1 ps | 699, 3, 17.1 ps | 1,426, 0, 8.5 ps |  |
+| First four rising edges at the clock pins, toggling preamble (strobe path block run, mid codes) | 0.6, 1.0, 1.0, 0.9 ps | 0.3, 1.0, 1.1, 1.0 ps | 0.8, 1.2, 0.9, 0.8 ps | design target within 15 ps |
+| First four falling edges, toggling preamble | 0.6, 0.5, 0.3, 0.2 ps | 0.3, 0.1, 0.0, -0.1 ps | 0.4, 0.2, 0.3, 0.1 ps | design target within 15 ps |
+| First four rising edges, static preamble | 11.8, 9.6, 6.1, 3.9 ps | 46.1, 13.4, 8.7, 5.4 ps | 7.2, 9.5, 5.8, 3.6 ps |  |
+| First four falling edges, static preamble | -16.2, -7.1, -3.4, -1.8 ps | -32.1, -12.9, -6.8, -3.9 ps | -14.1, -5.5, -2.7, -1.3 ps |  |
+| CPU seconds of the block runs, the check runs and the whole bench | 687, 141, 850 | 667, 126, 813 | 664, 219, 910 |  |
 
-The margins meet 0.25 UI at tt and miss at slow, and at fast one of the nine sets fails. At slow the aperture costs 47 ps each side and the first cycles after the static preamble about 0.04 UI more, and with a 19.0 ps deskew step six of the nine sets end 10.5 to 13.6 ps from their window centres (one_early, zero and the four random sets); at tt one_early ends 11.9 ps off. At fast the set with one bit 150 ps late and seven 150 ps early ends with the fail flag and error 9 (DeskewShift), so its codes stay at mid and its late margin is -0.198 UI; the other eight sets give 0.323 to 0.337 UI early and 0.317 to 0.333 UI late. Every window of that set is cut at the deskew's ends at the trained starve code, because at fast the eye is 398 ps wide against 430 ps of deskew range, and the early bits show both edges only at starve 1 and the late bit only at starve 9, where the partial sweeps do not look (design notes, section 6). The same set trained at fast in the CI run of commit 9ca639a, when strobe minus data at fast was 16 ps smaller.
+The margins meet 0.25 UI at every corner with the toggling preamble, where the CI run of commit e48d3a0 gave 0.295 and 0.307, 0.169 and 0.189, and 0.236 and -0.198 UI at tt, slow and fast with the static preamble and the delay-optimal tree. The toggling preamble took the first cycles' share (0.04 UI at slow), the sharper clock tree about 0.02 UI of the aperture's at slow, and at fast every set now trains; the set with one bit late and seven early, which ended with error 9 (DeskewShift) before, trains at 0.340 and 0.362 UI. The slicer's aperture still costs 36 ps each side at slow. At slow three of the nine sets (random0, random1 and random3) end 11.9 to 13.3 ps from their window centres with the 19 ps deskew step, so training_failures stays on the pending list. With the static preamble the margins meet 0.25 UI at tt and fast and miss at slow (0.208 and 0.210 UI), where its first cycles lose 0.05 UI against the settled ones, and two sets at tt and three at slow end off centre.
 
 ### 1.3 Logic
 
@@ -82,7 +90,7 @@ The logic bench (`benches/logic/run.py`, cocotb in Icarus around the capture mod
 
 The misses stay in the bench and on the pending list. At tt with the static preamble `phase_6000` ends one bit 14.7 ps off, because at its window's edge codes only the first falling edge of the burst lies outside the eye, so such a burst reads right about half the time and an edge code passes every probe. On the slow trial file `mixed_b` ends 10.7 ps off with the static preamble, and six of seven sets end 11.2 to 15.2 ps off with the toggling one, because an 18.4 ps deskew step cannot place every bit within 10 ps: with the toggling preamble the whole-burst window there spans 16 codes, so its centre falls on a half code. With the toggling preamble the gate opens half a word clock earlier, from a register on the falling edge of the word clock, because the first strobe edge comes 2 ns ahead of the first data edge while the first rck comes at the same place as with the static preamble (`doc/logic.md`, section 4.3). `rst_ni` is synchronised on the word clock and joins the gate-derived write reset of the rck domain. The RTL is lint-clean in Verilator and synthesises in Yosys with no latch (28,782 cells, 3,701 flops, one of them on the falling edge, `make synth` on commit 601172a). Its ports, registers and constraints are in `doc/logic.md`, and the training trace is `doc/plots/training_trace.png`.
 
-The stock OpenROAD flow (`flow/run.py`, `make flow`, and the `flow` bench of the sign-off run) takes the logic from the slang front end to detailed routing on the kit's cells, repairing and timing the slow and fast corners with a 5% derate. Global routing leaves Metal2 mostly to pin access, and detailed routing runs the stock first pass and then repair passes over the regions with violations only, in place of the stock schedule's two further passes over every net. Run with `.venv/bin/python flow/run.py --dir build/flow --plot doc/plots/flow_layout.png` (the command of `make flow`) on commit 601172a, with two threads and outside sign-off, it met every flow row: setup slack 0.185 ns at slow on the `gate_en_o` bound (0.321 ns on the word clock) and hold slack 0.259 ns, 0.427 and 0.109 ns at fast, no routing or antenna violation. `gate_en_o` is bounded at 1.0 ns from the clock pins of its two registers, inside the static preamble's 1.72 ns opening margin at slow, in place of the generic output delay, under which the falling-edge register missed setup by 0.130 ns (commit fb26faa). The layout holds 36,763 cells (fill excluded) with 0.509 mm² of cell area in a 0.924 mm² core, 55.0% utilisation, and the clock skew is 0.269 ns for setup and 0.378 ns for hold. The flow took 18.1 CPU minutes (`flow_cpu_seconds` 1085) and 10.6 minutes of wall time, against the plan's 20 CPU minutes, and 14.9 CPU minutes before the toggling mode (commit 3a2853f). The CPU of the same steps varies with the machine's load (up to 1.5 times in the trials). The routed logic is `doc/plots/flow_layout.png`, from the run above.
+The stock OpenROAD flow (`flow/run.py`, `make flow`, and the `flow` bench of the sign-off run) takes the logic from the slang front end to detailed routing on the kit's cells, repairing and timing the slow and fast corners with a 5% derate. Global routing leaves Metal2 mostly to pin access, and detailed routing runs the stock first pass and then repair passes over the regions with violations only, in place of the stock schedule's two further passes over every net. Run with `.venv/bin/python flow/run.py --dir build/flow --plot doc/plots/flow_layout.png` (the command of `make flow`) on commit 601172a, with two threads and outside sign-off, it met every flow row: setup slack 0.185 ns at slow on the `gate_en_o` bound (0.321 ns on the word clock) and hold slack 0.259 ns, 0.427 and 0.109 ns at fast, no routing or antenna violation. `gate_en_o` is bounded at 1.0 ns from the clock pins of its two registers, inside the static preamble's 1.72 ns opening margin at slow, in place of the generic output delay, under which the falling-edge register missed setup by 0.130 ns (commit fb26faa). The layout holds 36,763 cells (fill excluded) with 0.509 mm² of cell area in a 0.924 mm² core, 55.0% utilisation, and the clock skew is 0.269 ns for setup and 0.378 ns for hold. The flow took 18.1 CPU minutes (`flow_cpu_seconds` 1085) and 10.6 minutes of wall time, against the plan's 20 CPU minutes, and 14.9 CPU minutes before the toggling mode (commit 3a2853f). The CPU of the same steps varies with the machine's load (up to 1.5 times in the trials). Inside the sign-off run of the CI run of commit 1ddb9f3 the flow bench took 1063 CPU s (17.7 minutes) and gave the same six figures and layout, and the logic bench's 74 cases kept their 8 failed checks. The routed logic is `doc/plots/flow_layout.png`, from the run above.
 
 ### 1.4 Block Benches
 
@@ -172,20 +180,20 @@ The strobe path agrees within 1.1 ps at every node and corner. Every data segmen
 
 ### 1.8 CPU
 
-The table sets each bench's CPU from the CI run of commit 1cb43e8 beside the plan's table. The lane and model benches and the flow print their own CPU seconds, and the whole run was timed with `/usr/bin/time -v` (user 8,924 s and system 104 s, 29.8 minutes of wall time on eight cores). The deskew bench is a deck that signoff runs, and this ngspice build reports wall time for `rusage`, so its line is priced from the run-control study (254 CPU s at slow).
+The table sets each bench's CPU from the CI run of commit 1ddb9f3 beside the plan's table. The lane and model benches, the logic bench and the flow print their own CPU seconds, and the whole run was timed with `/usr/bin/time -v` (user 9,472 s and system 94 s, 30.5 minutes of wall time on eight cores). The deskew bench is a deck that signoff runs, and this ngspice build reports wall time for `rusage`, so its line is priced from the run-control study (254 CPU s at slow).
 
 | Item | Measured, CPU minutes | Plan |
 |---|---|---|
-| lane, three corners (block runs 10.2 to 10.6, check runs 2.2, training under 0.1, lane deck 11.1 to 11.4 a corner) | 72.5 | 110 (block runs 10, check runs 2, lane deck 25 at slow, a corner) |
-| model, three corners (block runs 9.6 to 10.5, check runs 0.6 to 2.4 a corner) | 36.5 | 42 |
+| lane, three corners (block runs 11.2 to 12.1, check runs 0.5 to 2.0, training under 0.3, lane deck 10.4 to 11.2 a corner) | 72.3 | 110 (block runs 10, check runs 2, lane deck 25 at slow, a corner) |
+| model, three corners (block runs 11.1 to 11.5, check runs 2.1 to 3.7, training in both preambles under 0.4 a corner) | 42.9 | 42 |
 | model under its circuit fault | not built | 42 |
 | deskew (priced at about 4 a corner), rx_offset and their fault | about 15 | 20 |
-| logic bench (25 s) and its fault | about 1 | 6 |
-| flow | 15.1 | 20 |
+| logic bench, both preambles (56 s), and its fault | about 1 | 6 |
+| flow | 17.7 | 20 |
 | tests, the preamp's analog configuration and set-up (the remainder of the whole run) | about 10 | 16 |
-| Whole `.ci/run` | 150.5 | 300 |
+| Whole `.ci/run` | 159.4 | 300 |
 
-The whole run keeps to 300 CPU minutes and to 45 minutes of wall time on eight cores. The first CI run of the threshold-referenced starve current (commit e48d3a0) took 30.1 minutes of wall time with the same figures. The block runs now cost about 10 CPU minutes a corner, where the CI run of commit 9ca639a measured 15 to 17 on a machine loaded by the flow's 59-minute detailed routing, and the lane deck 11 to 11.4 against 18 to 19; the same decks ran in both apart from the supply ramp of the deskew code runs, and the block runs of the drift run, made alone, took 516 to 547 CPU s a corner, so most of that difference is the machine's load. The model under its circuit fault is not built, and its 42 minutes are not spent.
+The whole run keeps to 300 CPU minutes and to 45 minutes of wall time on eight cores. The strobe path's run with the toggling preamble adds about 1.8 CPU minutes to the block runs of each corner in both benches, and the model bench now trains and checks in both preambles, which puts it 0.9 CPU minutes over its line of the plan. The CI run of commit 61a728b, with the last two tree stages doubled alone, took 30.0 minutes and 157.4 CPU minutes. The model under its circuit fault is not built, and its 42 minutes are not spent.
 
 ### 1.9 Drift after Training
 
