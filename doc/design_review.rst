@@ -215,7 +215,7 @@ The lane after training, corners and model was read as netlists, logic and wavef
      - The margin rows took the settled strobe cycles only, and the burst checker could leave bits 0 to 7 out.
      - Costs the margin rows at tt and slow
      - The rows take the worst bit of the whole burst and every check counts every bit. The first cycles are closed at their cause by a toggling read preamble, and the receiver's own share, found in the delay line's starved cells and starve bias, by a four times stiffer starve reference.
-     - Rows margin_early and margin_late over every bit, judged with the toggling preamble, with ``settled_*_ui`` and ``first_four_*_ui`` beside them and the static preamble's margins printed as ``static_*``. With the sharper clock tree the model bench gives 0.257 and 0.277 UI at slow and 0.327 and 0.342 UI at fast (commit d4a3121), and 0.313 and 0.330 UI at tt before it (CI run of commit 3f7b9de). The checker's option is gone (logic bench).
+     - Rows margin_early and margin_late over every bit, judged with the toggling preamble, with ``settled_*_ui`` and ``first_four_*_ui`` beside them and the static preamble's margins printed as ``static_*``. With the sharper clock tree the model bench gives 0.311 and 0.326, 0.259 and 0.280, and 0.338 and 0.344 UI at tt, slow and fast, and the static preamble 0.290 and 0.311, 0.208 and 0.210, and 0.325 and 0.328 UI (CI run of commit 1ddb9f3). The checker's option is gone (logic bench).
    * - T4
      - The lane folded every crossing into one UI and took the widest gap, so at slow its 145 ps eye was the lateness of the first rise after the idle, and its centre lay across the eye from the model's.
      - Costs model_phase_agreement
@@ -270,7 +270,7 @@ One reviewer read the plan with T1 to T8 and the measured figures. Each case hel
      - The 320 ps eye target of T2 left out the slicer's aperture, crosstalk at its worst alignment and the first cycles.
      - Costs the margin rows
      - An eye of at least 360 ps at the slicer inputs, and the first four strobe edges within 15 ps of their settled positions.
-     - Lane bench with the toggling preamble, CI run of commit 3f7b9de: ``slicer_eye_width_ps`` 427, 380 and 437 ps at tt, slow and fast, and ``strobe_pins_*_shift_ps`` puts every one of the first four rising and falling edges at the clock pins within 1.8 ps of its settled position at the three corners. After the static preamble the first edges stay outside 15 ps (``benches/strobe_start.py``, README section 1.4), from the channel's tail at the pad.
+     - Lane bench with the toggling preamble, CI run of commit 1ddb9f3: ``slicer_eye_width_ps`` 427, 381 and 437 ps at tt, slow and fast, and ``strobe_pins_*_shift_ps`` puts every one of the first four rising and falling edges at the clock pins within 1.7 ps of its settled position at the three corners. After the static preamble the first edges stay outside 15 ps (``benches/strobe_start.py``, README section 1.4), from the channel's tail at the pad.
    * - D4
      - With a toggling preamble a divider loading on rising edge 4k+1 loads four preamble samples with bits 0 to 3.
      - Blocks that mode

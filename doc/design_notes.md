@@ -78,7 +78,7 @@ Each entry records a design failure met while building the lane, with its cause 
 | `benches/dqs_delay.sp` does not start at slow_cold | Every node went to NaN while the operating point was sought, with or without the bias block, with gmin or source stepping and under KLU. With an ideal resistor in place of the divider's rppd it converged, and the divider alone starts | The bench ramps its supplies over 5 ns as the lane does and starts the strobe after 30 ns of bias settling |
 | At slow_cold the gate passed a whole strobe pulse (941 mV) after gate_en closed 100 ps before a rising edge | The gate latch was too slow for such a late gate_en edge | Pass gate, latch and open inverters widened; the closed peak is now 8.6 mV |
 | In the lane the first strobe high time after the static preamble is 434 ps at tt, 392 ps at slow and 440 ps at fast, and it settles over about ten cycles to about 487 ps (`signoff run signoff/lane.toml`, `strobe_high_first1_ps`) | The channel's tail shortens the first pulse at the pad (34 ps at tt). The receiver narrows the shortfall to about 20 ps, and the old delay line's bias, which moved with the strobe's first edges, added the rest | With the stiffer starve bias the clock pins see 467, 481, 488 and 491 ps against 496 ps settled at tt (`benches/strobe_start.py`); the tree adds about 6 ps of the shortfall, not yet explained. The first cycles are a measured term of the model (`strobe_first_ps`) |
-| With the toggling preamble the slow model margins were 0.239 and 0.250 UI (early, late), the settled cycles setting both, and the slicer's aperture with the lane's clock-pin edge was 93.9 ps at slow against 18.8 ps with an ideal edge (model bench at slow, commit ad61a9f, extracted preamp) | The slicer decides over the whole 20-80% clock edge, 99 ps rising at slow. The tree was sized for delay, a fanout of 3.7 into the 220 fF of slicer and demux clock gates and wire that its sizing counts | The last two stages at twice the delay-optimal widths gave 61 ps rising edges, an aperture of 72.1 ps at slow (77.1 ps at 1.5 times, slicer block run at slow) and margins of 0.257 and 0.277 UI at slow with the toggling preamble (model bench and CI run of commit 61a728b), but the first stage then drove twice its load, and strobe minus data at mid codes rose from 334 and 349 ps to 352 and 362 ps at tt and fast, past the 350 ps edge of its design target. Every stage at twice the width (2.0 µm first stage, 9 fF on the delay line) keeps the edge (58 ps, aperture 71.3 ps at slow) and gives 312 and 327 ps of strobe minus data at tt and fast in `benches/dqs_delay.sp` (345 and 351 ps with the last two stages alone, 328 and 339 ps before), with the line's steps and range unchanged. Kept |
+| With the toggling preamble the slow model margins were 0.239 and 0.250 UI (early, late), the settled cycles setting both, and the slicer's aperture with the lane's clock-pin edge was 93.9 ps at slow against 18.8 ps with an ideal edge (model bench at slow, commit ad61a9f, extracted preamp) | The slicer decides over the whole 20-80% clock edge, 99 ps rising at slow. The tree was sized for delay, a fanout of 3.7 into the 220 fF of slicer and demux clock gates and wire that its sizing counts | The last two stages at twice the delay-optimal widths gave 61 ps rising edges, an aperture of 72.1 ps at slow (77.1 ps at 1.5 times, slicer block run at slow) and margins of 0.257 and 0.277 UI at slow with the toggling preamble (model bench and CI run of commit 61a728b), but the first stage then drove twice its load, and strobe minus data at mid codes rose from 334 and 349 ps to 352 and 362 ps at tt and fast, past the 350 ps edge of its design target. Every stage at twice the width (2.0 µm first stage, 9 fF on the delay line) keeps the edge (58 ps, aperture 71.3 ps at slow) and gives 312 and 327 ps of strobe minus data at tt and fast in `benches/dqs_delay.sp` (345 and 351 ps with the last two stages alone, 328 and 339 ps before), with the line's steps and range unchanged. Kept. In the CI run of commit 1ddb9f3 the slow margins are 0.259 and 0.280 UI, the aperture 71.3 ps and strobe minus data 318, 246 and 338 ps at tt, slow and fast (block runs) |
 | After the static preamble the first strobe edges at the clock pins at slow sat +38.0 ps (rise 1) and -34.2 ps (fall 1) from their settled positions, against +26.3 and -8.9 ps at the pad, and after the toggling preamble -5.1 and -4.2 ps (`benches/strobe_start.py` at slow and mid codes, DQS half through the channel, commit 793a0c8, schematic) | Found node by node: the gate output follows the pad within 5 ps, and dqs_delay adds the rest. Two terms. The starved cells carry part of a short high time into the next edges (a gate high-time shortfall of 31 ps on the first cycle left the line as 73 ps, and about 1.45 times on the next cycles) and delay the first rise after an idle. The starve bias moves with the burst: the starved cells' drains leave their idle levels as the strobe starts, and their overlap pulls pbias 7 mV down and nbias 3.7 mV up, which recovered with about 2.5 ns. A probe copy with ideal sources on pbias and nbias still added +21 and -15 ps in the static mode, so the first term is the larger there, while after the toggling preamble, whose two cycles settle the pad and the line's nodes, the bias term was what remained | The toggling preamble takes the first term, and the reference diodes carry four times their current (160 and 480 µA) for the second. After the toggling preamble the first four edges at the clock pins sit within 1.2 ps of their settled positions at tt, slow and fast. After the static preamble they are +11.6/-16.0, +40.7/-29.2 and +8.4/-13.7 ps (rise 1/fall 1) at tt, slow and fast with the pad at +26.5, +26.3 and +26.6 ps on rise 1 (`benches/strobe_start.py`, commit 7a4b063) |
 | Attempt on the static mode's first edges: the four times stiffer starve bias alone | 25.2 ps of the line's own share on fall 1 at slow fell to 20.3 ps, and rise 1 rose from 11.7 to 14.4 ps, because the bias term had partly cancelled the other on the rising edge | Kept for the toggling mode. The static preamble's first edges stay outside the 15 ps target, beginning with the channel's own 26 ps at the pad, which no receiver change removes; the rows are judged with the toggling preamble |
 | The slow lane reads 4 of 128 bits wrong, every one a lone one on an even bit after a run of zeros (bits 6, 18, 20 and 34), with codes 9, 5 and 9 and a 459 mV eye at the preamp (`make lane-slow`) | Not yet analysed. The preamp eye is open, so the pulse is lost after it: in rx_lc, in the deskew at slow, or in the rising-edge slicer, which does not resolve ±20 mV at slow | Open, listed under prbs7_errors in `signoff/pending` |
