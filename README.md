@@ -135,7 +135,7 @@ The wiring costs 11 to 12% of the bandwidth and at slow 49 mV of eye height, aga
 
 ### 1.6 Run Control
 
-Every transient that gives a timing figure runs at trapezoidal integration with trtol 1 and a 10 ps largest step, except the deskew bench and the deskew code runs, which take 7 ps. `make converge` runs each of these decks at slow at its own control and again at the reference (half its largest step, trtol 1 and reltol 1e-4), and judges every timing figure: within 1 ps or 0.1% of its value, whichever is larger, of the reference and within a fifth of its distance to its row, and the model's strobe position, eye width and margins within 2 ps. The table gives the worst figure of each deck, from the extracted preamp (the data memory bench from the schematic), at codes 9, 7 and 31. The runs were made with the decks of commit fb41ab7 by `make converge` and its parts one deck at a time (the lane deck at its own control given as `RUN_CONTROL=trtol=1,reltol=1e-3,step=10p,method=trap`), and judged together by `python -m model.converge --compare-only`. The study was made before the threshold-referenced starve current, the converter's wider pull-up, the deskew's wider stage 16 and the supply ramps of the deskew code runs and of `benches/data_memory.sp`. On the present circuits and decks `python -m model.converge --corner slow --codes 7,7,35 --decks blocks,deskew,data_memory` (commit d7d753e, extracted preamp) again left no figure outside its allowance: worst strobe path +0.40 of 1.00 ps, strobe code run +0.47 of 1.00 ps, deskew code runs +0.65 of 1.03 ps, data path -0.71 of 1.00 ps, preamp -0.09 of 1.00 ps, slicer +0.31 of 1.00 ps, model early margin -1.06 of 2.00 ps, deskew bench +0.61 of 1.03 ps and data memory bench +0.75 of 1.88 ps, at 781 CPU s own and 1,389 reference. The lane deck was not run again at the reference, so its figures rest on the study of the earlier circuits.
+Every transient that gives a timing figure runs at trapezoidal integration with trtol 1 and a 10 ps largest step, except the deskew bench and the deskew code runs, which take 7 ps. `make converge` runs each of these decks at slow at its own control and again at the reference (half its largest step, trtol 1 and reltol 1e-4), and judges every timing figure: within 1 ps or 0.1% of its value, whichever is larger, of the reference and within a fifth of its distance to its row, and the model's strobe position, eye width and margins within 2 ps. The table gives the worst figure of each deck, from the extracted preamp (the data memory bench from the schematic), at codes 9, 7 and 31. The runs were made with the decks of commit fb41ab7 by `make converge` and its parts one deck at a time (the lane deck at its own control given as `RUN_CONTROL=trtol=1,reltol=1e-3,step=10p,method=trap`), and judged together by `python -m model.converge --compare-only`. The study was made before the threshold-referenced starve current, the converter's wider pull-up, the deskew's wider stage 16 and the supply ramps of the deskew code runs and of `benches/data_memory.sp`. On the present circuits and decks `python -m model.converge --corner slow --codes 7,7,35 --decks blocks,deskew,data_memory` (commit d7d753e, extracted preamp) again left no figure outside its allowance: worst strobe path +0.40 of 1.00 ps, strobe code run +0.47 of 1.00 ps, deskew code runs +0.65 of 1.03 ps, data path -0.71 of 1.00 ps, preamp -0.09 of 1.00 ps, slicer +0.31 of 1.00 ps, model early margin -1.06 of 2.00 ps, deskew bench +0.61 of 1.03 ps and data memory bench +0.75 of 1.88 ps, at 781 CPU s own and 1,389 reference. With the toggling preamble's strobe path run, the four times stiffer starve reference and the doubled clock tree, `python -m model.converge --corner slow --codes 7,4,32 --decks blocks,lane --extracted build/extracted/rx_preamp.spice` (circuits and decks of commit 1ddb9f3, the codes of the slow lane in its CI run) left none of 239 figures outside its allowance: worst strobe path +0.40 of 1.00 ps (second pad high time), toggling strobe path +0.25 of 1.00 ps, strobe code run +0.43 of 1.00 ps, deskew code runs +0.65 of 1.03 ps, data path -0.71 of 1.00 ps, preamp -0.09 of 1.00 ps, slicer +0.24 of 1.00 ps, model early margin -0.95 of 2.00 ps and lane deck +0.36 of 1.00 ps (strobe high-time error), at 1,158 CPU s own and 2,385 reference. The deskew and data memory benches, whose circuits these changes do not touch, rest on the run of commit d7d753e.
 
 | Deck | Figures | Outside | Worst figure, own against reference | CPU s, own and reference |
 |---|---|---|---|---|
