@@ -109,7 +109,7 @@ The block benches below ran at the corners named, from the schematic, except whe
 | data-path memory after an idle (preamp, rx_lc, deskew and slicers, five copies of the path, every source ramped over 1 ns, the power-down case on the bias block released before the first edge) | every first edge after the idle within 0.7 ps of its settled one at codes 0, 31, 32 and 63; after the power-down 1.67 and 1.44 ps early, the bias restarting, at slow (246 CPU s). Before the converter's pull-up and the deskew's stage 16 were widened, the same figures from the operating point were within 0.7 ps and 1.9 and 1.4 ps early (`make converge` run of commit b47e821) | `benches/data_memory.sp` at its own control, shown converged with its ramp and the present circuits at slow (section 1.6), schematic preamp, commit 60f0ec7 |
 | deskew under PRBS7 at codes 0, 31, 32 and 63 | no crossing lost; spread of the crossings 5.7, 4.7, 5.3 and 13.2 ps at slow (5.9, 3.5, 4.1 and 12.7 ps before stage 16 was widened, commit dee8487) | `benches/deskew_prbs.sp`, circuits of commit e259aac |
 
-The dqs_delay, slicer, dqs_gate, divider and demux, gate-closing and first-cycle benches were not part of the run-control study, so their timing figures carry the time-step error of their own controls (gear at its default truncation limit, and for the first-cycle bench the strobe path block run's control, which section 1.6 shows converged for that run but not for this deck). The slicer run was made while the resistive-load converter was in the lane.
+The dqs_delay and first-cycle rows were run before every clock-tree stage was doubled (commit 1ddb9f3), with the tree's earlier widths behind the line, and the divider and demux and gate-closing rows also before the starve reference's diodes were quadrupled (commit 7a4b063); none of these decks was run again on the present circuits, whose strobe path figures at the three corners are the block runs' of sections 1.1 and 1.2. The dqs_delay, slicer, dqs_gate, divider and demux, gate-closing and first-cycle benches were not part of the run-control study, so their timing figures carry the time-step error of their own controls (gear at its default truncation limit, and for the first-cycle bench the strobe path block run's control, which section 1.6 shows converged for that run but not for this deck). The slicer run was made while the resistive-load converter was in the lane.
 
 Both benches change the divider's preamble mode (tgl) while the gate is closed, 3.5 ns after open falls in the divider and demux bench and 3.5 ns after gate_en falls in the gate-closing bench, where the reset asserts at most 2.78 ns after open falls (slow). The decode check was made at tt on two copies of the divider and demux deck, kept in the run folder and not in the project. With the divider's tgl tied low the toggling bursts read 208, 116, 96 and 153, their four preamble samples loaded with bits 0 to 3 (word_errors 4, 83 CPU s), and with tgl tied high each static burst made one load and one rck edge (word_errors 4, 81 CPU s). The divider and demux deck takes 79 CPU s at tt, more than a unit test may take (about 60 s), so no test runs it. The lone-bit converter bench (`benches/rx_lc_lone.sp`) and the crossed-corner runs are in `doc/crossed_corners.md`, and each design failure met so far is in `doc/design_notes.md`.
 
