@@ -2,7 +2,6 @@
 # test_capture.py: capture rule and timing file checks
 # ------------------------------------------------------------------------
 
-import copy
 import json
 import sys
 from pathlib import Path
@@ -140,28 +139,22 @@ def test_short_table():
         capture.load_timing(CASES / "timing_short_table.json")
 
 
+def refused(change, match):
+    """The first-lane timing file after change() is refused with a message matching match."""
+    broken = json.loads((CASES / "timing_first_lane_tt.json").read_text())
+    change(broken)
+    with pytest.raises(capture.TimingError, match=match):
+        capture.check_timing(broken)
+
+
 def test_missing_key_and_closed_eye():
-    timing = json.loads((CASES / "timing_first_lane_tt.json").read_text())
-    broken = copy.deepcopy(timing)
-    del broken["eye_ps"]
-    with pytest.raises(capture.TimingError, match="eye_ps"):
-        capture.check_timing(broken)
-    broken = copy.deepcopy(timing)
-    broken["eye_ps"] = [300.0, 200.0]
-    with pytest.raises(capture.TimingError, match="open"):
-        capture.check_timing(broken)
+    refused(lambda timing: timing.pop("eye_ps"), "eye_ps")
+    refused(lambda timing: timing.__setitem__("eye_ps", [300.0, 200.0]), "open")
 
 
 def test_missing_or_short_toggle_table():
-    timing = json.loads((CASES / "timing_first_lane_tt.json").read_text())
-    broken = copy.deepcopy(timing)
-    del broken["strobe_first_toggle_ps"]
-    with pytest.raises(capture.TimingError, match="no strobe_first_toggle_ps"):
-        capture.check_timing(broken)
-    broken = copy.deepcopy(timing)
-    broken["strobe_first_toggle_ps"]["rise"].pop()
-    with pytest.raises(capture.TimingError, match="strobe_first_toggle_ps.rise"):
-        capture.check_timing(broken)
+    refused(lambda timing: timing.pop("strobe_first_toggle_ps"), "no strobe_first_toggle_ps")
+    refused(lambda timing: timing["strobe_first_toggle_ps"]["rise"].pop(), "strobe_first_toggle_ps.rise")
 
 
 def test_unknown_preamble():

@@ -79,15 +79,17 @@ def test_first_lane_figures():
     assert json.loads(json.dumps(result)) == result
 
 
+def mode_pads(checked, preamble):
+    """Settled and first-four DQS pad crossings of each read preamble, each its own."""
+    if preamble == "toggle":
+        return {"rise": -13.0, "fall": 6.0}, {"rise": (-2.0, 0.0, 0.0, 0.0), "fall": (0.0, 0.0, 1.5, 0.0)}
+    return {"rise": -12.0, "fall": 5.0}, {"rise": (30.0, 0.0, 0.0, 0.0), "fall": (0.0,) * 4}
+
+
 def test_strobe_moved_into_the_dq_frame(ideal, monkeypatch):
     # DQS rising edges 12 ps early and falling edges 5 ps late at the pads, the first rise 30 ps late
-    def pads(checked, preamble):
-        if preamble == "toggle":
-            return {"rise": -13.0, "fall": 6.0}, {"rise": (-2.0, 0.0, 0.0, 0.0), "fall": (0.0, 0.0, 1.5, 0.0)}
-        return {"rise": -12.0, "fall": 5.0}, {"rise": (30.0, 0.0, 0.0, 0.0), "fall": (0.0,) * 4}
-
     monkeypatch.setattr(eye, "pad_pulses", clean_channel)
-    monkeypatch.setattr(eye, "strobe_at_pads", pads)
+    monkeypatch.setattr(eye, "strobe_at_pads", mode_pads)
     ideal["strobe_first_ps"]["rise"] = [-10.0, 0.0, 0.0, 0.0]
     result = timing.from_blocks(ideal)
     assert result["strobe_rise_ps"][8][4] == pytest.approx(250.0 - 12.0)
@@ -99,13 +101,8 @@ def test_strobe_moved_into_the_dq_frame(ideal, monkeypatch):
 def test_toggle_table_takes_its_own_pad_shift(ideal, monkeypatch):
     # the toggling preamble's table with its own shift at the pads, the static one with its own,
     # and the settled tables from the static preamble
-    def pads(checked, preamble):
-        if preamble == "toggle":
-            return {"rise": -13.0, "fall": 6.0}, {"rise": (-2.0, 0.0, 0.0, 0.0), "fall": (0.0, 0.0, 1.5, 0.0)}
-        return {"rise": -12.0, "fall": 5.0}, {"rise": (30.0, 0.0, 0.0, 0.0), "fall": (0.0,) * 4}
-
     monkeypatch.setattr(eye, "pad_pulses", clean_channel)
-    monkeypatch.setattr(eye, "strobe_at_pads", pads)
+    monkeypatch.setattr(eye, "strobe_at_pads", mode_pads)
     ideal["strobe_first_toggle_ps"]["rise"] = [4.0, 3.0, 0.0, 0.0]
     ideal["strobe_first_toggle_ps"]["fall"] = [-6.0, 0.0, 0.0, 0.0]
     result = timing.from_blocks(ideal)
