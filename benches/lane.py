@@ -31,6 +31,7 @@ LOGIC_RES   = 1e3
 SKEW_PS     = 150.0
 SEED        = 7
 RANDOM_SETS = 4
+COMMON_PS   = [-24.0 - 3.0 * step for step in range(21)]
 CENTRE_PS   = 10.0
 FIRST       = 4
 ASSUMPTIONS = ("jitter_ps_rms", "noise_mv_rms", "ber")
@@ -50,7 +51,9 @@ class LaneError(RuntimeError):
 
 def skew_cases():
     """The skew sets of the training review: one bit against seven both ways, four and four,
-    alternating, all zero, and fixed-seed random sets within 150 ps."""
+    alternating, all zero, fixed-seed random sets within 150 ps, and bytes with every bit at one
+    common offset in 3 ps steps over 60 ps, more than a starve step at every corner, so that some
+    byte's windows fall at each place within a step against the ends of the deskew range."""
     cases = [("one_late", [SKEW_PS] + [-SKEW_PS] * 7),
              ("one_early", [-SKEW_PS] + [SKEW_PS] * 7),
              ("four_four", [SKEW_PS] * 4 + [-SKEW_PS] * 4),
@@ -59,6 +62,7 @@ def skew_cases():
     generator = random.Random(SEED)
     for number in range(RANDOM_SETS):
         cases.append((f"random{number}", [round(generator.uniform(-SKEW_PS, SKEW_PS), 1) for _ in range(8)]))
+    cases += [(f"common_m{-offset:.0f}", [offset] * 8) for offset in COMMON_PS]
     return cases
 
 

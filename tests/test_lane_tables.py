@@ -42,9 +42,15 @@ def test_skew_cases_hold_the_review_sets_and_fixed_random_ones():
     cases = lane.skew_cases()
     names = [name for name, _ in cases]
     assert names[:5] == ["one_late", "one_early", "four_four", "alternating", "zero"]
-    assert len(cases) == 9
+    assert len(cases) == 30
     assert dict(cases)["one_late"] == [150.0] + [-150.0] * 7
     assert dict(cases)["one_early"] == [-150.0] + [150.0] * 7
+
+    # common offsets in 3 ps steps over more than a starve step, -24 and -63 ps among them
+    common = sorted(skews[0] for name, skews in cases if name.startswith("common_"))
+    assert common[0] == -84.0 and common[-1] == -24.0
+    assert all(later - earlier == pytest.approx(3.0) for earlier, later in zip(common, common[1:]))
+    assert dict(cases)["common_m24"] == [-24.0] * 8 and dict(cases)["common_m63"] == [-63.0] * 8
     for _, skews in cases:
         assert len(skews) == 8 and all(abs(value) <= 150 for value in skews)
     assert lane.skew_cases() == cases
