@@ -6,7 +6,7 @@
 module rd_train_deskew
   import rd_pkg::*;
 #(
-  parameter int unsigned StarveShift   = 4,    // starve codes of the second partial sweep, about 150 ps at fast
+  parameter int unsigned StarveShift   = 4,    // most starve codes of the partial sweep further out
   parameter int unsigned PartialLength = 48
 ) (
   input  logic                 clk_i,
@@ -58,7 +58,8 @@ module rd_train_deskew
   localparam int unsigned ConfirmLen = 20;    // four edge codes, each probed five times
 
   typedef enum logic [3:0] {
-    DsIdle, DsSweep, DsEnd, DsScan, DsLateScan, DsEarlyScan, DsMin, DsShiftSet, DsDone
+    DsIdle, DsSweep, DsEnd, DsScan, DsLateScan, DsEarlyScan, DsMin, DsShiftSet, DsSecond, DsStepTwo,
+    DsDone
   } deskew_state_e;
 
   typedef enum logic [3:0] {
@@ -83,6 +84,8 @@ module rd_train_deskew
   logic           delta_late_ok_q, delta_late_ok_d, delta_early_ok_q, delta_early_ok_d;
   logic [5:0]     shift_min_q, shift_min_d;
   logic           shift_any_q, shift_any_d;
+  logic           second_q, second_d, second_late_q, second_late_d;
+  logic [5:0]     reach_late_q, reach_late_d, reach_early_q, reach_early_d;
 
   // per bit
   logic [Bits-1:0]        run_on_q, run_on_d;
@@ -94,6 +97,8 @@ module rd_train_deskew
   logic [Bits-1:0][5:0]   shift_q, shift_d, found_q, found_d, candidate_q, candidate_d;
   logic [Bits-1:0]        counted_q, counted_d;
   logic [Bits-1:0][3:0]   confirm_q, confirm_d, vconfirm_q, vconfirm_d;
+  logic [Bits-1:0]        two_q, two_d, far_q, far_d;
+  logic [Bits-1:0][5:0]   edge_one_q, edge_one_d;
 
   // ----------------------------------------------------------------------
   // Window arithmetic
@@ -123,6 +128,13 @@ module rd_train_deskew
     if (code < 0)        return 6'd0;
     else if (code > 63)  return 6'd63;
     else                 return code[5:0];
+  endfunction
+
+  // shift count of two starve steps from the shift of one
+  function automatic logic [5:0] double_shift(input logic [5:0] delta);
+    logic [6:0] count;
+    count = {delta, 1'b0} + 7'd1;
+    return (count > 7'd63) ? 6'd63 : count[5:0];
   endfunction
 
   function automatic logic [5:0] smaller(input logic [5:0] a, input logic [5:0] b);
@@ -179,6 +191,25 @@ module rd_train_deskew
   end
 
   // ----------------------------------------------------------------------
+  // Nearest visible edge of the open windows of each side, as a tree
+  // ----------------------------------------------------------------------
+
+  always_comb begin
+    logic [5:0] late [Bits];
+    logic [5:0] early [Bits];
+    logic       open;
+    for (int b = 0; b < Bits; b++) begin
+      open     = part_error_q[b] || part_track_q[b] != TrkDone || part_cut_q[b];
+      late[b]  = (cut_hi_q[b] && open) ? best_lo_q[b] : 6'd63;
+      early[b] = (cut_lo_q[b] && open) ? 6'd63 - best_hi_q[b] : 6'd63;
+    end
+    reach_late_d  = smaller(smaller(smaller(late[0], late[1]), smaller(late[2], late[3])),
+                            smaller(smaller(late[4], late[5]), smaller(late[6], late[7])));
+    reach_early_d = smaller(smaller(smaller(early[0], early[1]), smaller(early[2], early[3])),
+                            smaller(smaller(early[4], early[5]), smaller(early[6], early[7])));
+  end
+
+  // ----------------------------------------------------------------------
   // Sequence
   // ----------------------------------------------------------------------
 
@@ -199,9 +230,12 @@ module rd_train_deskew
   assign sweep_end    = running && (finished_i || (drained_i && sweep_stop_o));
 
   always_comb begin
-    logic            pass, late_side, whole_any, found_any, wide_any, none_any;
-    logic [Bits-1:0] cut_side, open_side;
-    logic [5:0]      code, part_step;
+    logic            pass, late_side, whole_any, found_any, lost_any, uncut_any, wide_any, none_any;
+    logic [Bits-1:0] cut_side, open_side, lost, far;
+    logic [5:0]      code, part_step, delta_side, reach;
+    logic [3:0]      room;
+    logic [2:0]      far_step;
+    logic            delta_ok;
     logic [6:0]      length;
     logic [8:0]      start;
 
@@ -237,25 +271,40 @@ module rd_train_deskew
     counted_d        = counted_q;
     confirm_d        = confirm_q;
     vconfirm_d       = vconfirm_q;
+    second_d         = second_q;
+    second_late_d    = second_late_q;
+    two_d            = two_q;
+    far_d            = far_q;
+    edge_one_d       = edge_one_q;
     pass             = 1'b0;
     code             = '0;
     length           = '0;
     found_any        = 1'b0;
+    lost_any         = 1'b0;
+    uncut_any        = (~cut_hi_q & ~cut_lo_q) != '0;
     wide_any         = 1'b0;
     none_any         = 1'b0;
     late_side        = 1'b0;
     whole_any        = 1'b0;
     cut_side         = '0;
     open_side        = '0;
+    lost             = '0;
+    far              = '0;
 
-    // The second partial sweep starts StarveShift - 1 measured strobe shifts in from the main
-    // sweep's edge, so that it does not pay a burst for every code of the shift.
-    start     = 9'(delta_late_q) * 9'(StarveShift - 1);
-    part_step = (start > 9'd63) ? 6'd63 : start[5:0];
-    if (state_q == DsEarlyScan) begin
-      start     = 9'(delta_early_q) * 9'(StarveShift - 1);
-      part_step = (start > 9'd63) ? 6'd63 : start[5:0];
+    // The partial sweep further out goes as many starve codes out as keep the nearest visible
+    // edge of an open window in range by the measured shift, at most StarveShift, and StarveShift
+    // when no shift was measured. It starts one measured shift short of that edge's new place, so
+    // that it does not pay a burst for every code of the shift.
+    delta_side = (state_q == DsEarlyScan) ? delta_early_q    : delta_late_q;
+    delta_ok   = (state_q == DsEarlyScan) ? delta_early_ok_q : delta_late_ok_q;
+    reach      = (state_q == DsEarlyScan) ? reach_early_q    : reach_late_q;
+    room       = (state_q == DsEarlyScan) ? 4'd15 - target_starve_i : target_starve_i;
+    far_step   = '0;
+    for (int j = 2; j <= StarveShift; j++) begin
+      if (4'(j) <= room && (delta_ok ? 9'(j) * 9'(delta_side) < 9'(reach) : j == StarveShift)) far_step = 3'(j);
     end
+    start     = 9'(delta_side) * 9'(far_step - 3'd1);
+    part_step = (start > 9'd63) ? 6'd63 : start[5:0];
 
     // results
     if (running && result_valid_i) begin
@@ -323,10 +372,14 @@ module rd_train_deskew
 
       DsEnd: begin
         unique case (sweep_q)
-          // a hidden edge found at the shifted strobe is confirmed; with none, there is nothing to confirm
+          // A hidden edge found at the shifted strobe is confirmed; with none, there is nothing to
+          // confirm. Where every bit that found one lost its visible edge there and no window of
+          // the byte is whole, the hidden edges alone are confirmed, for a sweep two codes away,
+          // and so are those that such a sweep finds.
           SwLateB, SwEarlyB, SwConfirmHi: begin
             for (int b = 0; b < Bits; b++) begin
               if (part_track_q[b] == TrkDone && !part_cut_q[b] && !part_error_q[b]) found_any = 1'b1;
+              if (part_track_q[b] == TrkDone && !part_cut_q[b] && part_error_q[b])  lost_any  = 1'b1;
               if (sweep_q == SwConfirmHi && !cut_hi_q[b]) best_hi_d[b] = best_hi_q[b] - confirm_shrink(confirm_q[b]);
               confirm_d[b]  = '1;
               vconfirm_d[b] = '1;
@@ -342,7 +395,15 @@ module rd_train_deskew
               sweep_d  = SwConfirmLo;
               length_d = 7'(ConfirmLen);
             end
-            if (sweep_q == SwLateB && !found_any) begin
+            if (second_q && (found_any || lost_any)) begin
+              length_d = 7'(ConfirmLen);
+            end else if (second_q) begin
+              start_d = 1'b0;
+              state_d = DsStepTwo;
+            end else if (!found_any && lost_any && !uncut_any && shift_step_q == 3'd1 &&
+                         (sweep_q == SwLateB || (cut_hi_q & ~unresolved_q) == '0)) begin
+              length_d = 7'(ConfirmLen);
+            end else if (sweep_q == SwLateB && !found_any) begin
               start_d = 1'b0;
               state_d = DsLateScan;
             end else if (sweep_q == SwEarlyB && !found_any) begin
@@ -356,9 +417,10 @@ module rd_train_deskew
           SwLateConfirm, SwEarlyConfirm: begin
             for (int b = 0; b < Bits; b++) begin
               counted_d[b] = 1'b0;
-              if ((sweep_q == SwLateConfirm && cut_hi_q[b]) || (sweep_q == SwEarlyConfirm && cut_lo_q[b])) begin
+              if (((sweep_q == SwLateConfirm && cut_hi_q[b]) || (sweep_q == SwEarlyConfirm && cut_lo_q[b])) &&
+                  (!second_q || two_q[b])) begin
                 found_d[b]     = sat_add(found_q[b], confirm_shrink(confirm_q[b]));
-                counted_d[b]   = part_track_q[b] == TrkDone && !part_error_q[b] && !part_cut_q[b];
+                counted_d[b]   = !second_q && part_track_q[b] == TrkDone && !part_error_q[b] && !part_cut_q[b];
                 candidate_d[b] = shift_less(shift_q[b], confirm_shrink(vconfirm_q[b]));
               end
             end
@@ -421,13 +483,63 @@ module rd_train_deskew
         end else begin
           // The final starve move adds this side's delta, so the delta follows the confirmed
           // shift. The first count can run long by chance passes past a ragged edge.
-          if (shift_any_q && shift_step_q == 3'd1) begin
+          if (shift_any_q && shift_step_q == 3'd1 && !second_q) begin
             if (sweep_q == SwLateConfirm) delta_late_d  = shift_min_q - 6'd1;
             else                          delta_early_d = shift_min_q - 6'd1;
           end
-          if (sweep_q == SwLateConfirm) state_d = DsLateScan;
-          else                          state_d = DsEarlyScan;
+          if (second_q)                      state_d = DsStepTwo;
+          else if (sweep_q == SwLateConfirm) state_d = DsLateScan;
+          else                               state_d = DsEarlyScan;
         end
+      end
+
+      // ------------------------------------------------------------------
+      // Sweeps two starve codes away, where no window of the byte could be placed
+      // ------------------------------------------------------------------
+
+      // A window that lost its visible edge one starve code away, where its hidden edge showed, and
+      // one still cut there are sought two codes away, the late side first.
+      DsSecond: begin
+        second_late_d  = (two_q & cut_hi_q) != '0 && target_starve_i >= 4'd2;
+        probe_starve_d = second_late_d ? target_starve_i - 4'd2 : target_starve_i + 4'd2;
+        for (int b = 0; b < Bits; b++) begin
+          part_track_d[b] = (two_q[b] && (second_late_d ? cut_hi_q[b] : cut_lo_q[b])) ? TrkWait : TrkIdle;
+          part_cut_d[b]   = 1'b0;
+          part_error_d[b] = 1'b0;
+        end
+        if (second_late_d || ((two_q & cut_lo_q) != '0 && target_starve_i <= 4'd13)) begin
+          second_d = 1'b1;
+          if (second_late_d) sweep_d = SwLateB;
+          else               sweep_d = SwEarlyB;
+          length_d = 7'(PartialLength);
+          start_d  = 1'b1;
+          state_d  = DsSweep;
+        end else begin
+          state_d = DsDone;
+        end
+      end
+
+      // A starve step with no edge visible on both sides takes the strobe shift of the next step
+      // out: the move of the hidden edge from one code away to two, or the shift measured next to
+      // the trained code, twice, for a window still cut one code away.
+      DsStepTwo: begin
+        for (int b = 0; b < Bits; b++) begin
+          if (two_q[b] && (second_late_q ? cut_hi_q[b] : cut_lo_q[b])) begin
+            two_d[b] = 1'b0;
+            if (part_track_q[b] == TrkDone && !part_cut_q[b]) begin
+              if (far_q[b]) begin
+                shift_d[b]      = double_shift(second_late_q ? delta_late_q : delta_early_q);
+                unresolved_d[b] = 1'b0;
+              end else if (found_q[b] > edge_one_q[b]) begin
+                shift_d[b]      = found_q[b] - edge_one_q[b] + 6'd1;
+                found_d[b]      = edge_one_q[b];
+                unresolved_d[b] = 1'b0;
+              end
+            end
+          end
+        end
+        second_d = 1'b0;
+        state_d  = DsSecond;
       end
 
       // ------------------------------------------------------------------
@@ -448,6 +560,9 @@ module rd_train_deskew
           if (best_len_q[b] == '0)          none_any = 1'b1;
         end
         shift_step_d     = 3'd1;
+        second_d         = 1'b0;
+        two_d            = '0;
+        far_d            = '0;
         probe_starve_d   = target_starve_i - 4'd1;
         delta_late_ok_d  = 1'b0;
         delta_early_ok_d = 1'b0;
@@ -467,22 +582,34 @@ module rd_train_deskew
 
       // A window still cut at the strobe one starve code away is left to the width of a whole
       // window. Only when no window of the byte is whole, as at fast where a window spans most of
-      // the deskew range, is the side swept once more StarveShift codes away.
+      // the deskew range, is the side swept once more, further out.
       DsLateScan, DsEarlyScan: begin
         late_side = state_q == DsLateScan;
         cut_side  = late_side ? cut_hi_q : cut_lo_q;
         for (int b = 0; b < Bits; b++) begin
           open_side[b] = cut_side[b] && (part_error_q[b] || part_track_q[b] != TrkDone || part_cut_q[b]);
+          lost[b]      = cut_side[b] && part_error_q[b] && part_track_q[b] == TrkDone && !part_cut_q[b];
+          far[b]       = cut_side[b] && !part_error_q[b] && part_track_q[b] == TrkDone && part_cut_q[b] &&
+                         (late_side ? delta_late_ok_q : delta_early_ok_q);
         end
         whole_any = ((~cut_hi_q & ~cut_lo_q) != '0) || ((cut_side & ~open_side) != '0) ||
                     (!late_side && (cut_hi_q & ~unresolved_q) != '0);
 
-        if (open_side != '0 && !whole_any && shift_step_q != 3'(StarveShift) &&
-            ((late_side && target_starve_i >= 4'(StarveShift)) ||
-             (!late_side && 5'(target_starve_i) + 5'(StarveShift) <= 5'd15))) begin
-          shift_step_d   = 3'(StarveShift);
-          probe_starve_d = late_side ? target_starve_i - 4'(StarveShift) : target_starve_i + 4'(StarveShift);
-          part_start_d   = ((late_side && delta_late_ok_q) || (!late_side && delta_early_ok_q)) ? part_step : '0;
+        // windows that a sweep two codes away may place, as the sweep one code away left them
+        if (shift_step_q == 3'd1) begin
+          for (int b = 0; b < Bits; b++) begin
+            if (cut_side[b]) begin
+              two_d[b]      = lost[b] | far[b];
+              far_d[b]      = far[b];
+              edge_one_d[b] = found_q[b];
+            end
+          end
+        end
+
+        if (open_side != '0 && !whole_any && shift_step_q == 3'd1 && far_step != '0) begin
+          shift_step_d   = far_step;
+          probe_starve_d = late_side ? target_starve_i - 4'(far_step) : target_starve_i + 4'(far_step);
+          part_start_d   = delta_ok ? part_step : '0;
           for (int b = 0; b < Bits; b++) begin
             part_cut_d[b]   = 1'b0;
             part_error_d[b] = 1'b0;
@@ -513,7 +640,8 @@ module rd_train_deskew
           end
         end else begin
           for (int b = 0; b < Bits; b++) unresolved_d[b] = unresolved_q[b] | open_side[b];
-          state_d = DsDone;
+          if (unresolved_d == '1 && two_d != '0) state_d = DsSecond;
+          else                                    state_d = DsDone;
         end
       end
 
@@ -558,6 +686,13 @@ module rd_train_deskew
       delta_early_ok_q <= 1'b0;
       shift_min_q      <= '0;
       shift_any_q      <= 1'b0;
+      second_q         <= 1'b0;
+      second_late_q    <= 1'b0;
+      reach_late_q     <= '0;
+      reach_early_q    <= '0;
+      two_q            <= '0;
+      far_q            <= '0;
+      edge_one_q       <= '0;
       run_on_q         <= '0;
       run_lo_q         <= '0;
       best_lo_q        <= '0;
@@ -593,6 +728,13 @@ module rd_train_deskew
       delta_early_ok_q <= delta_early_ok_d;
       if (state_q == DsMin) shift_min_q <= shift_min_d;
       if (state_q == DsMin) shift_any_q <= shift_any_d;
+      second_q         <= second_d;
+      second_late_q    <= second_late_d;
+      reach_late_q     <= reach_late_d;
+      reach_early_q    <= reach_early_d;
+      two_q            <= two_d;
+      far_q            <= far_d;
+      edge_one_q       <= edge_one_d;
       run_on_q         <= run_on_d;
       run_lo_q         <= run_lo_d;
       best_lo_q        <= best_lo_d;

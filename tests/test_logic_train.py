@@ -19,6 +19,7 @@ from model import capture  # noqa: E402
 CASES  = ROOT / "tests" / "cases"
 TIMING = CASES / "timing_first_lane_tt.json"
 FAST   = CASES / "timing_trial_fast.json"
+BLOCKS = CASES / "timing_fast_blocks.json"
 
 
 def command(*arguments, env=None):
@@ -49,6 +50,27 @@ def test_mixed_sets_train_within_10_ps_on_fast_trial(tmp_path):
         assert case["done"] and not case["fail"], case
         errors = checks.centring_errors_ps(timing, case["skews_ps"], case["starve"], case["dcd"], case["deskew"],
                                            "static")
+        assert max(abs(error) for error in errors) <= 10.0, (case["name"], errors)
+
+
+def test_windows_cut_at_both_ends_train_at_fast(tmp_path):
+    # A 402 ps window over 431 ps of deskew: a common offset of -24 or -63 ps cuts it at code 0
+    # at the trained starve code and at code 63 one code later, and -147 ps trains at starve 0
+    # with the window still cut one code later. All three ended with DeskewShift.
+    timing = capture.load_timing(BLOCKS)
+    cases = [(f"common{skew:+.0f}", [skew] * 8) for skew in (-24.0, -63.0, -147.0)]
+    found = train.train(timing, cases, tmp_path / "common", "toggle")["cases"]
+
+    # The capture window 15 ps later, within the model's phase agreement, cuts both halves of the
+    # four and four set by three starve codes or more, and four codes out loses their visible edges.
+    later = dict(timing, eye_ps=[edge + 15.0 for edge in timing["eye_ps"]])
+    found += train.train(later, [("four_four", [150.0] * 4 + [-150.0] * 4)], tmp_path / "later", "toggle")["cases"]
+
+    for case, used in zip(found, [timing] * 3 + [later]):
+        assert case["done"] and not case["fail"], case
+        assert case["word_clocks"] <= 2048
+        errors = checks.centring_errors_ps(used, case["skews_ps"], case["starve"], case["dcd"], case["deskew"],
+                                           "toggle")
         assert max(abs(error) for error in errors) <= 10.0, (case["name"], errors)
 
 
