@@ -7,12 +7,18 @@ rx_offset: input-referred offset of the DQ preamp and converter
 * Supplies, bias and reference
 * ------------------------------------------------------------------------
 
-vsup   vdd   0 {vdd}
-vgnd   vss   0 0
+vsup   vdd      0 {vdd}
+vbias  vdd_bias 0 {vdd}
+vgnd   vss      0 0
 
-* bench sinks stand in for the bias block
-ipre   ib_pre 0 20u
-ilc    ib_lc  0 20u
+* The bias block's own mirrors vary from sample to sample, so they count in
+* the offset. Its DQS outputs and ib_delay sink into diodes.
+xbias  ib_pre ib_lc ib_pre_dqs ib_lc_dqs ib_delay pd vdd_bias vss bias
+vpd    pd_src 0 0
+rpd    pd_src pd 1k
+xdiode_ib_pre_dqs  ib_pre_dqs  ib_pre_dqs  vdd_bias vdd_bias sg13_lv_pmos w=2u l=0.5u
+xdiode_ib_lc_dqs   ib_lc_dqs   ib_lc_dqs   vdd_bias vdd_bias sg13_lv_pmos w=2u l=0.5u
+xdiode_ib_delay    ib_delay    ib_delay    vdd_bias vdd_bias sg13_lv_pmos w=2u l=0.5u
 
 vvref  vref_src 0 {vref}
 rvref  vref_src vref 500
