@@ -4,13 +4,20 @@ preamp_dc: DQ receiver DC transfer over the pad range
 * ------------------------------------------------------------------------
 
 * supplies
-vsup   vdd   0  {vdd}
-vgnd   vss   0  0
+vsup   vdd      0  {vdd}
+vbias  vdd_bias 0  {vdd}
+vgnd   vss      0  0
 
 * bias
-* a bench sink stands in for the bias block
-ipre   ib_pre 0 20u
-ilc    ib_lc  0 20u
+* The bias block has a supply of its own, as in the lane, so that the
+* supply figure stays the receiver's. Its DQS outputs and ib_delay sink
+* into diodes.
+xbias  ib_pre ib_lc ib_pre_dqs ib_lc_dqs ib_delay pd vdd_bias vss bias
+vpd    pd_src 0 0
+rpd    pd_src pd 1k
+xdiode_ib_pre_dqs  ib_pre_dqs  ib_pre_dqs  vdd_bias vdd_bias sg13_lv_pmos w=2u l=0.5u
+xdiode_ib_lc_dqs   ib_lc_dqs   ib_lc_dqs   vdd_bias vdd_bias sg13_lv_pmos w=2u l=0.5u
+xdiode_ib_delay    ib_delay    ib_delay    vdd_bias vdd_bias sg13_lv_pmos w=2u l=0.5u
 
 * driver
 * 40 ohm DRAM driver against the 60 ohm ODT

@@ -8,15 +8,22 @@ preamp_pulse: DQ receiver pulse response at two amplitudes
 .param inner=0.07 full=0.18
 
 * supplies
-vsup   vdd   0  {vdd}
-vgnd   vss   0  0
+vsup   vdd      0  {vdd}
+vbias  vdd_bias 0  {vdd}
+vgnd   vss      0  0
 
 * bias
-* bench sinks stand in for the bias block
-ipre1  ib_pre1 0 20u
-ilc1   ib_lc1  0 20u
-ipre2  ib_pre2 0 20u
-ilc2   ib_lc2  0 20u
+* a bias block for each copy, its DQS outputs and ib_delay into diodes
+vpd    pd_src 0 0
+rpd    pd_src pd 1k
+xbias1 ib_pre1 ib_lc1 ib_pre_dqs1 ib_lc_dqs1 ib_delay1 pd vdd_bias vss bias
+xdiode_ib_pre_dqs1  ib_pre_dqs1  ib_pre_dqs1  vdd_bias vdd_bias sg13_lv_pmos w=2u l=0.5u
+xdiode_ib_lc_dqs1   ib_lc_dqs1   ib_lc_dqs1   vdd_bias vdd_bias sg13_lv_pmos w=2u l=0.5u
+xdiode_ib_delay1    ib_delay1    ib_delay1    vdd_bias vdd_bias sg13_lv_pmos w=2u l=0.5u
+xbias2 ib_pre2 ib_lc2 ib_pre_dqs2 ib_lc_dqs2 ib_delay2 pd vdd_bias vss bias
+xdiode_ib_pre_dqs2  ib_pre_dqs2  ib_pre_dqs2  vdd_bias vdd_bias sg13_lv_pmos w=2u l=0.5u
+xdiode_ib_lc_dqs2   ib_lc_dqs2   ib_lc_dqs2   vdd_bias vdd_bias sg13_lv_pmos w=2u l=0.5u
+xdiode_ib_delay2    ib_delay2    ib_delay2    vdd_bias vdd_bias sg13_lv_pmos w=2u l=0.5u
 
 * reference
 vvref  vref_src 0 {vref}

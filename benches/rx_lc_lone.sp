@@ -7,14 +7,21 @@ rx_lc_lone: lone one and lone zero from the pad to the slicer input
 * Supplies and bias
 * ------------------------------------------------------------------------
 
-vpre   vdd_pre 0 {vdd}
-vlc    vdd_lc  0 {vdd}
-vdsk   vdd     0 {vdd}
-vgnd   vss     0 0
+vpre   vdd_pre  0 {vdd}
+vlc    vdd_lc   0 {vdd}
+vdsk   vdd      0 {vdd}
+vbias  vdd_bias 0 {vdd}
+vgnd   vss      0 0
 
-* bench sinks stand in for the bias block
-ipre   ib_pre  0 20u
-ilc    ib_lc   0 20u
+* The bias block has a supply of its own, as in the lane, so that the
+* power figures stay the preamp's and the converter's. Its DQS outputs and
+* ib_delay sink into diodes.
+xbias  ib_pre ib_lc ib_pre_dqs ib_lc_dqs ib_delay pd vdd_bias vss bias
+vpd    pd_src 0 0
+rpd    pd_src pd 1k
+xdiode_ib_pre_dqs  ib_pre_dqs  ib_pre_dqs  vdd_bias vdd_bias sg13_lv_pmos w=2u l=0.5u
+xdiode_ib_lc_dqs   ib_lc_dqs   ib_lc_dqs   vdd_bias vdd_bias sg13_lv_pmos w=2u l=0.5u
+xdiode_ib_delay    ib_delay    ib_delay    vdd_bias vdd_bias sg13_lv_pmos w=2u l=0.5u
 
 vvref  vref_src 0 {vref}
 rvref  vref_src vref 500

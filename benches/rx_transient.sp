@@ -7,16 +7,18 @@ rx_transient: DQ receiver at 2 Gb/s and DQS receiver from idle
 .param drive=0.6
 
 * supplies
-vdq    vdd_dq  0  {vdd}
-vdqs   vdd_dqs 0  {vdd}
-vgnd   vss     0  0
+vdq    vdd_dq   0  {vdd}
+vdqs   vdd_dqs  0  {vdd}
+vbias  vdd_bias 0  {vdd}
+vgnd   vss      0  0
 
 * bias
-* bench sinks stand in for the bias block
-ipre   ib_pre  0 20u
-ilc    ib_lc   0 20u
-iprs   ib_prs  0 20u
-ilcs   ib_lcs  0 20u
+* The bias block has a supply of its own, as in the lane, so that the
+* energy figure stays the DQ receiver's. ib_delay sinks into a diode.
+xbias  ib_pre ib_lc ib_prs ib_lcs ib_delay pd vdd_bias vss bias
+vpd    pd_src 0 0
+rpd    pd_src pd 1k
+xdiode_ib_delay    ib_delay    ib_delay    vdd_bias vdd_bias sg13_lv_pmos w=2u l=0.5u
 
 * reference
 vvref  vref_src 0 {vref}
