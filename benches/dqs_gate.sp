@@ -36,9 +36,17 @@ rgate_en gate_en_src gate_en 1k
 * ------------------------------------------------------------------------
 
 xgate  dqs_cm dqs_cmb gate_en dqs_g dqs_gb dqs_open vdd_gate 0 dqs_gate
-xdelay dqs_g dqs_gb 0 0 0 0 0 vdd_bench vdd_bench dqs_dl dqs_dlb dl_ibias vdd_bench 0 dqs_delay
-iref   dl_ibias 0 20u
+xdelay dqs_g dqs_gb 0 0 0 0 0 vdd_bench vdd_bench dqs_dl dqs_dlb ib_delay vdd_bench 0 dqs_delay
 xdiv   dqs_g dqs_gb dqs_open 0 word_load rck vdd_bench 0 divider
+
+* the receivers' outputs sink into diodes
+xbias  ib_pre_dq ib_lc_dq ib_pre_dqs ib_lc_dqs ib_delay pd vdd_bench 0 bias
+vpd    pd_src 0 0
+rpd    pd_src pd 1k
+xdiode_ib_pre_dq   ib_pre_dq   ib_pre_dq   vdd_bench vdd_bench sg13_lv_pmos w=2u l=0.5u
+xdiode_ib_lc_dq    ib_lc_dq    ib_lc_dq    vdd_bench vdd_bench sg13_lv_pmos w=2u l=0.5u
+xdiode_ib_pre_dqs  ib_pre_dqs  ib_pre_dqs  vdd_bench vdd_bench sg13_lv_pmos w=2u l=0.5u
+xdiode_ib_lc_dqs   ib_lc_dqs   ib_lc_dqs   vdd_bench vdd_bench sg13_lv_pmos w=2u l=0.5u
 
 * ------------------------------------------------------------------------
 * Pulse widths
