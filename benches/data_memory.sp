@@ -16,11 +16,16 @@ vdsk   vdd      0 pwl(0 0 {ramp} {vdd})
 vgnd   vss      0 0
 vvref  vref_src 0 pwl(0 0 {ramp} {vref})
 
-* pd is asserted through the ramp and released 22 ns before the first
-* edge, which the bias block's restart (at most 20 ns) must meet.
+* The power-down case's pd is asserted through the ramp and released 22 ns
+* before the first edge, which the bias block's restart (at most 20 ns)
+* must meet.
 .param lead = 12n
 .csparam lead = {lead}
 vpd    pd_wake  0 pwl(0 0 {ramp} {vdd} 2n {vdd} 2.1n 0)
+
+* pd of the other cases
+vlow   pd_src   0 0
+rlow   pd_src   pd_low 1k
 
 * ------------------------------------------------------------------------
 * Pad stimulus
@@ -43,9 +48,10 @@ vdrv   drv 0 pwl(
 * Data path from pad to slicer inputs
 * ------------------------------------------------------------------------
 
-* Each copy has its own driver impedance and VREF resistor, so the copies
-* do not load each other.
-.subckt data_path drv vref_src pd code5 code4 code3 code2 code1 code0 ib_pre ib_lc vdd_pre vdd_lc vdd vss
+* Each copy has its own driver impedance, VREF resistor and bias block, so
+* the copies do not load each other. pd reaches the bias block and the
+* converter, as in the lane.
+.subckt data_path drv vref_src pd code5 code4 code3 code2 code1 code0 vdd_pre vdd_lc vdd vss
 rdrv   drv dq_pad 40
 cdrv   dq_pad 0 2p
 rvref  vref_src vref 500
@@ -61,34 +67,28 @@ xsl_r  dq_d dq_db vdd q_r q_rb vdd vss slicer
 xsl_f  dq_d dq_db vss q_f q_fb vdd vss slicer
 cw_d   dq_d  vss 4f
 cw_db  dq_db vss 4f
+
+* bias, its DQS outputs and ib_delay into diodes
+xbias  ib_pre ib_lc ib_pre_dqs ib_lc_dqs ib_delay pd vdd vss bias
+xdiode_ib_pre_dqs  ib_pre_dqs  ib_pre_dqs  vdd vdd sg13_lv_pmos w=2u l=0.5u
+xdiode_ib_lc_dqs   ib_lc_dqs   ib_lc_dqs   vdd vdd sg13_lv_pmos w=2u l=0.5u
+xdiode_ib_delay    ib_delay    ib_delay    vdd vdd sg13_lv_pmos w=2u l=0.5u
 .ends data_path
 
 * ------------------------------------------------------------------------
 * Cases
 * ------------------------------------------------------------------------
 
-* deskew codes 0, 31, 32 and 63 from idle, on bench sinks of the bias
-* block's current
-xc0    drv vref_src vss     vss vss vss vss vss vss ib_pre0  ib_lc0  vdd_pre vdd_lc vdd vss data_path
-xc31   drv vref_src vss     vss vdd vdd vdd vdd vdd ib_pre31 ib_lc31 vdd_pre vdd_lc vdd vss data_path
-xc32   drv vref_src vss     vdd vss vss vss vss vss ib_pre32 ib_lc32 vdd_pre vdd_lc vdd vss data_path
-xc63   drv vref_src vss     vdd vdd vdd vdd vdd vdd ib_pre63 ib_lc63 vdd_pre vdd_lc vdd vss data_path
-ipre0  ib_pre0  0 pwl(0 0 {ramp} 20u)
-ilc0   ib_lc0   0 pwl(0 0 {ramp} 20u)
-ipre31 ib_pre31 0 pwl(0 0 {ramp} 20u)
-ilc31  ib_lc31  0 pwl(0 0 {ramp} 20u)
-ipre32 ib_pre32 0 pwl(0 0 {ramp} 20u)
-ilc32  ib_lc32  0 pwl(0 0 {ramp} 20u)
-ipre63 ib_pre63 0 pwl(0 0 {ramp} 20u)
-ilc63  ib_lc63  0 pwl(0 0 {ramp} 20u)
+* Deskew codes 0, 31, 32 and 63 from idle. pd is held low, so their bias
+* blocks start with the supply ramp, 24 ns ahead of the first edge.
+xc0    drv vref_src pd_low  vss vss vss vss vss vss vdd_pre vdd_lc vdd vss data_path
+xc31   drv vref_src pd_low  vss vdd vdd vdd vdd vdd vdd_pre vdd_lc vdd vss data_path
+xc32   drv vref_src pd_low  vdd vss vss vss vss vss vdd_pre vdd_lc vdd vss data_path
+xc63   drv vref_src pd_low  vdd vdd vdd vdd vdd vdd vdd_pre vdd_lc vdd vss data_path
 
 * Power-down start at code 0, where every deskew unit is open, with the
-* bias block restarting from pd. Its DQS outputs sink into diodes.
-xpd    drv vref_src pd_wake vss vss vss vss vss vss ib_pre_pd ib_lc_pd vdd_pre vdd_lc vdd vss data_path
-xbias  ib_pre_pd ib_lc_pd ib_pre_dqs ib_lc_dqs ib_delay pd_wake vdd vss bias
-xdiode_ib_pre_dqs  ib_pre_dqs  ib_pre_dqs  vdd vdd sg13_lv_pmos w=2u l=0.5u
-xdiode_ib_lc_dqs   ib_lc_dqs   ib_lc_dqs   vdd vdd sg13_lv_pmos w=2u l=0.5u
-xdiode_ib_delay    ib_delay    ib_delay    vdd vdd sg13_lv_pmos w=2u l=0.5u
+* bias block restarting from pd.
+xpd    drv vref_src pd_wake vss vss vss vss vss vss vdd_pre vdd_lc vdd vss data_path
 
 .options method=trap klu trtol=1
 
