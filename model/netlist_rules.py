@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------
-# netlist_rules.py: what a circuits/ file may hold
+# netlist_rules.py: what circuit files and bench decks may hold
 # ------------------------------------------------------------------------
 
 import re
@@ -87,3 +87,85 @@ def check_folder(folder):
     for path in paths:
         known |= set(subcircuits(path.read_text()))
     return {path.name: violations(path.read_text(), known) for path in paths}
+
+
+# ------------------------------------------------------------------------
+# Bench decks
+# ------------------------------------------------------------------------
+
+BIAS_INPUTS = {"rx_preamp": "ibias", "rx_lc": "ibias", "dqs_delay": "ibias"}
+
+
+def current_source_nodes(line):
+    """The two nodes of an ideal current source (I, G, F, or B with i=), else none."""
+    words = line.split()
+    kind = words[0][0].lower()
+    if kind in "igf" or (kind == "b" and re.search(r"\si\s*=", line, re.I)):
+        return [word.lower() for word in words[1:3]]
+    return []
+
+
+def bias_sources(text, ports):
+    """Ideal current sources on a bias input of rx_preamp, rx_lc or dqs_delay in a bench deck,
+    through the deck's own subcircuits too. ports holds the blocks' ports from circuits/."""
+    body = "\n".join(["*"] + text.split("\n")[1:])
+    scopes, scope, control = {"": []}, "", False
+    for number, line in logical_lines(body):
+        first = line.split()[0].lower()
+        if first in (".control", ".endc"):
+            control = first == ".control"
+        elif control:
+            continue
+        elif first == ".subckt":
+            scope = line.split()[1].lower()
+            scopes[scope] = []
+        elif first == ".ends":
+            scope = ""
+        else:
+            scopes[scope].append((number, line))
+
+    inputs = {}
+    for block, pin in BIAS_INPUTS.items():
+        if pin not in ports.get(block, []):
+            raise RuleError(f"{block} has no port {pin} in the circuit files")
+        inputs[block] = {ports[block].index(pin)}
+
+    def biased(lines):
+        nets = set()
+        for _, line in lines:
+            plain = [word.lower() for word in line.split() if "=" not in word]
+            if plain[0][0] == "x" and len(plain) > 2:
+                nets |= {plain[1:-1][index] for index in inputs.get(plain[-1], ()) if index < len(plain) - 2}
+        return nets
+
+    # a port of the deck's own subcircuit counts once it reaches a bias input inside
+    local = subcircuits(body)
+    while True:
+        grown = False
+        for name, lines in scopes.items():
+            reach = {index for index, port in enumerate(local.get(name, [])) if port in biased(lines)}
+            if name and not reach <= inputs.get(name, set()):
+                inputs[name] = inputs.get(name, set()) | reach
+                grown = True
+        if not grown:
+            break
+
+    found = []
+    for lines in scopes.values():
+        nets = biased(lines)
+        for number, line in lines:
+            for node in current_source_nodes(line):
+                if node in nets:
+                    found.append(f"line {number}: {line.split()[0]} is an ideal current source on bias input {node}")
+    return found
+
+
+def check_benches(folder, circuits):
+    """{deck name: ideal current sources on bias inputs} for every .sp deck in a folder."""
+    decks = sorted(Path(folder).glob("*.sp"))
+    if not decks:
+        raise RuleError(f"no bench decks in {folder}")
+    ports = {}
+    for path in sorted(Path(circuits).glob("*.sp")):
+        ports |= subcircuits(path.read_text())
+    return {path.name: bias_sources(path.read_text(), ports) for path in decks}

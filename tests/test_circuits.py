@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------
-# test_circuits.py: circuit files hold kit devices and blocks only
+# test_circuits.py: netlist rules of circuit files and bench decks
 # ------------------------------------------------------------------------
 
 import re
@@ -55,6 +55,31 @@ def test_planted_ideal_elements_are_each_found():
     problems = netlist_rules.violations((CASES / "ideal_elements.sp").read_text(), {"broken"})
     flagged = {re.search(r"line \d+: (\w+)", problem)[1] for problem in problems}
     assert flagged == {"vshift", "ibias", "bgain", "eamp", "gtrans", "sswitch", "rideal", "tdelay", "cload"}
+
+
+def circuit_ports():
+    ports = {}
+    for path in sorted((ROOT / "circuits").glob("*.sp")):
+        ports |= netlist_rules.subcircuits(path.read_text())
+    return ports
+
+
+def test_bench_decks_take_bias_currents_from_the_bias_block():
+    for name, problems in netlist_rules.check_benches(ROOT / "benches", ROOT / "circuits").items():
+        assert not problems, f"{name}: {problems}"
+
+
+def test_planted_bias_sinks_are_each_found():
+    problems = netlist_rules.bias_sources((CASES / "bias_sinks.sp").read_text(), circuit_ports())
+    flagged = {re.search(r"line \d+: (\w+)", problem)[1] for problem in problems}
+    assert flagged == {"ipre", "glc", "bdl", "icopy"}
+
+
+def test_bias_rule_without_its_inputs_fails():
+    with pytest.raises(netlist_rules.RuleError, match="no port ibias"):
+        netlist_rules.bias_sources("title\n", {"rx_preamp": ["inp", "inn"]})
+    with pytest.raises(netlist_rules.RuleError, match="no bench decks"):
+        netlist_rules.check_benches(CASES / "no_such_folder", ROOT / "circuits")
 
 
 def test_garbled_circuit_fails():
