@@ -99,14 +99,14 @@ The block benches below ran at the corners named, from the schematic, except whe
 | Block bench | Figures | Run |
 |---|---|---|
 | deskew (64 codes, slicer-pair load, 7 ps largest step) | largest step 11.8 / 19.0 / 7.4 ps, range 689 / 1111 / 429 ps, monotonic (smallest step 10.2 / 16.3 / 6.3 ps), DNL 0.075 / 0.074 / 0.081 LSB, rise minus fall at most 3.0 / 5.1 / 1.9 ps, at tt / slow / fast; the largest step at slow was 18.6 ps before stage 16 was widened | `signoff run signoff/lane.toml` in the CI run of commit 1cb43e8 |
-| rx_offset (DQ preamp and rx_lc, untrimmed, 30 mismatch samples at tt, two-step DC sweep) | largest 9.15 mV on the extracted preamp with the present converter, whose output inverter's 3 µm pull-up adds about 1.2 mV of its own at tt (CI run of commit 1cb43e8; 7.96 mV before that pull-up, CI run of commit 9ca639a), 9.1 mV with the earlier converter (CI run of commit 914f470) and 8.9 mV on the preamp's schematic (CI run of commit 1607fe5); mean 0.9 mV and σ 3.9 mV of the signed offsets, read from the sample logs of the CI run of commit d37bc78, which ran the same circuits and seeds | `signoff run signoff/lane.toml` |
+| rx_offset (DQ preamp and rx_lc fed by the bias block, untrimmed, 30 mismatch samples at tt, two-step DC sweep) | largest 9.66 mV on the extracted preamp (sample 29), mean -1.48 mV and σ 5.25 mV of the signed offsets, 237 CPU s with the extraction. On the preamp's schematic the largest is 10.46 mV (sample 11), the mean -3.28 mV and σ 4.47 mV, 205 CPU s. The planted converter fault (`rx_lc_mirror_width_decimal`) reads 39.9 mV on the extracted preamp, 27 of its 30 samples over the row's 25 mV (231 CPU s) | `signoff sim signoff/lane.toml rx_offset --corner tt --samples 30` (and `--schematic`) on commit d05504b, the fault on a copy of that commit with the patch applied. Mean and σ are read from the sample logs |
 | dqs_delay (gate ahead, tree and byte load behind, threshold-referenced starve current, reference diodes at 160 and 480 µA, 5 ns supply ramp) | 788 to 1461 ps, steps 40.6 to 49.0 ps at tt; 1099 to 1902 ps, steps 50.1 to 58.3 ps at slow; 581 to 1160 ps, steps 32.9 to 44.6 ps at fast; strobe minus data at starve 8 and deskew 32 328, 282 and 339 ps; 343 / 325 / 353 CPU s | `benches/dqs_delay.sp` on commit 7a4b063 |
 | bias (5 ns supply ramp, real dqs_delay load, pd asserted 200 to 300 ns) | receiver outputs settle to 1% in 18.0, 19.8 and 16.2 ns from the start of the ramp, the delay line's starve bias in 12.8, 15.5 and 10.7 ns (15.6 ns at slow_cold, 14.6 ns at ss_bcs), and the outputs again 14.7, 16.6 and 12.9 ns after pd falls, at tt, slow and fast; ib_delay 19.4, 16.2 and 22.2 µA | `benches/bias.sp` on commit 7a4b063 |
 | slicer | clk to q 161 / 225 / 121 ps, smallest resolved input 0.45 / 7.9 / 0.22 mV, aperture 5.9 / 18.8 / 2.4 ps at tt / slow / fast | `benches/slicer.sp`, with an ideal clock edge; the block run's figures at the lane's clock edge are in section 1.1 |
 | gate closing at four phases after the postamble, four bursts with the static preamble and four with the toggling one, starve 15 | every strobe edge of every burst passes the gate (9 static, 11 toggling), with two loads and two rck edges a burst; the gate opens 1.27 / 1.34 / 1.23 ns (static) and 1.23 / 1.27 / 1.20 ns (toggling) ahead of the first edge at dqs_cm; close phases 0.17 to 1.07 / 0.06 to 0.96 / 0.24 to 1.14 ns; the reset asserts 2.14 / 2.78 / 1.65 ns after open falls and 0.71 to 1.61 / 0.72 to 1.62 / 0.63 to 1.53 ns after the last falling edge at the divider, both modes within 4 ps of each other; at tt / slow / fast, 334 / 319 / 350 CPU s | `.venv/bin/python -m model.spice benches/gate_close.sp --corner tt` (and slow, fast), deck and circuits of commit 5eac4dd |
 | divider and demux, two BL16 bursts with the static preamble and two with the toggling one | words 77, 71, 150 and 185 in each mode, two rck edges a burst, no word error at tt, slow, fast, slow_cold and fast_hot_low; worst of each mode's four loads, static and toggling: load setup 205, 204 / 91, 90 / 283, 282 ps, load hold 817, 818 / 942, 943 / 732, 733 ps, rck after its falling edge 279, 278 / 389, 388 / 206, 205 ps at tt / slow / fast, and setup 100, 99 ps at slow_cold and 233, 232 ps at fast_hot_low; 79 / 85 / 85 CPU s, 74 and 76 at the crossed corners | `.venv/bin/python -m model.spice benches/divider_demux.sp --corner tt` (and slow, fast, slow_cold, fast_hot_low), deck and circuits of commit 5eac4dd |
 | first strobe cycles, DQS half through the channel at starve 8 and dcd 4, each node against its own settled edges | after the toggling preamble the first four rising and falling edges at the clock pins lie within 1.2 ps of their settled positions at tt, slow and fast (largest 1.04, 0.80 and 1.16 ps); after the static preamble rise 1 and fall 1 sit +11.6 and -16.0, +40.7 and -29.2, +8.4 and -13.7 ps off at tt, slow and fast, with the pad alone at +26.5, +26.3 and +26.6 ps on rise 1; 105 to 119 CPU s a run | `benches/strobe_start.py --preamble toggle` (and static) at each corner, commit 7a4b063, trap at trtol 1 and a 10 ps largest step as the strobe path block run |
-| data-path memory after an idle (preamp, rx_lc, deskew and slicers, five copies of the path, every source ramped over 1 ns, the power-down case on the bias block released before the first edge) | every first edge after the idle within 0.7 ps of its settled one at codes 0, 31, 32 and 63; after the power-down 1.67 and 1.44 ps early, the bias restarting, at slow (246 CPU s). Before the converter's pull-up and the deskew's stage 16 were widened, the same figures from the operating point were within 0.7 ps and 1.9 and 1.4 ps early (`make converge` run of commit b47e821) | `benches/data_memory.sp` at its own control, shown converged with its ramp and the present circuits at slow (section 1.6), schematic preamp, commit 60f0ec7 |
+| data-path memory after an idle (preamp, rx_lc, deskew and slicers, five copies of the path, each with a bias block of its own, every source ramped over 1 ns, the power-down case's bias block released from pd before the first edge) | every first edge after the idle within 0.52 ps of its settled one at codes 0, 31, 32 and 63, and after the power-down 1.31 and 1.20 ps early, the bias restarting, at slow (243 CPU s). At the reference control none of the 28 figures lies outside its allowance, the worst being the fall delay after six ones at +0.77 of 1.88 ps (469 CPU s) | `python -m model.converge --corner slow --decks data_memory` on commit d05504b, schematic preamp, the deck at its own control and at the reference |
 | deskew under PRBS7 at codes 0, 31, 32 and 63 | no crossing lost; spread of the crossings 5.7, 4.7, 5.3 and 13.2 ps at slow (5.9, 3.5, 4.1 and 12.7 ps before stage 16 was widened, commit dee8487) | `benches/deskew_prbs.sp`, circuits of commit e259aac |
 
 The dqs_delay and first-cycle rows were run before every clock-tree stage was doubled (commit 1ddb9f3), with the tree's earlier widths behind the line, and the divider and demux and gate-closing rows also before the starve reference's diodes were quadrupled (commit 7a4b063); none of these decks was run again on the present circuits, whose strobe path figures at the three corners are the block runs' of sections 1.1 and 1.2. The dqs_delay, slicer, dqs_gate, divider and demux, gate-closing and first-cycle benches were not part of the run-control study, so their timing figures carry the time-step error of their own controls (gear at its default truncation limit, and for the first-cycle bench the strobe path block run's control, which section 1.6 shows converged for that run but not for this deck). The slicer run was made while the resistive-load converter was in the lane.
@@ -121,21 +121,21 @@ Every row of the specification that is not met, and every part not built yet, is
 
 The DQ preamp is drawn by `layout/rx_preamp.py`, which takes the kit's device cells and places, wires and labels them in gdstk (`make layout`, 1.7 CPU s). The input pair and the output pair are interdigitated in common centroid with dummies at both ends, the active inductors and their rppd gate resistors are mirrored about the centre line, the mirrors carry dummies, ptap and ntap guard rings surround the NMOS and the n-well, and the two bias hold capacitors are 8 µm cap_cmim squares over the resistor bank. Every device keeps the schematic's finger count. `signoff run signoff/rx_preamp.toml` passes DRC, LVS (32 devices, 7 ports), extraction and its one row at three corners, and catches its layout fault by LVS (SIGNOFF PASS, 57 s of wall time and 2.7 CPU minutes on eight cores, on the tree of commit 5723e51, and SIGNOFF PASS again in the CI run of commit 914f470). The cell is 1313.3 µm² and carries 134.4 fF of wiring, 14.5 and 14.7 fF of it on xn and xp and 11.5 and 11.1 fF on outn and outp. The lane configuration simulates the extracted netlist in every bench.
 
-The table below sets the extracted preamp beside its schematic. Gain, bandwidth and peaking come from `benches/rx_preamp_ac.sp` (receiver pin to differential output, 10 fF loads), the extracted ones from a copy of that deck that includes `build/extracted/rx_preamp.spice`. The eye is the preamp block bench (`benches/preamp_block.py`, PRBS7 of 128 bits through the channel with both aggressors, fed from pad_dq and loaded by rx_lc), and the offset is the rx_offset bench's largest magnitude over its 30 mismatch samples at tt.
+The table below sets the extracted preamp beside its schematic. Gain, bandwidth and peaking come from `benches/rx_preamp_ac.sp` (receiver pin to differential output, 10 fF loads, the preamp fed by the bias block), the extracted ones from a copy of that deck that includes `build/extracted/rx_preamp.spice`, each run by `python -m model.spice` at its corner on commit d05504b in under 2 CPU s. The eye is the preamp block bench (`benches/preamp_block.py`, PRBS7 of 128 bits through the channel with both aggressors, fed from pad_dq and loaded by rx_lc), and the offset is the rx_offset bench's largest magnitude over its 30 mismatch samples at tt (section 1.4).
 
 | Figure | tt schematic | tt extracted | slow schematic | slow extracted | fast schematic | fast extracted |
 |---|---|---|---|---|---|---|
-| DC gain | 3.19 | 3.21 | 2.92 | 2.95 | 2.99 | 3.00 |
-| −3 dB bandwidth | 1.77 GHz | 1.56 GHz | 1.30 GHz | 1.16 GHz | 2.04 GHz | 1.82 GHz |
-| Peaking | 1.23 dB | 1.15 dB | 0.44 dB | 0.35 dB | 1.57 dB | 1.52 dB |
+| DC gain | 3.25 | 3.27 | 2.87 | 2.90 | 3.12 | 3.12 |
+| −3 dB bandwidth | 1.83 GHz | 1.62 GHz | 1.34 GHz | 1.20 GHz | 2.23 GHz | 1.99 GHz |
+| Peaking | 1.37 dB | 1.29 dB | 0.52 dB | 0.42 dB | 1.93 dB | 1.89 dB |
 | Eye height at the output | 579.0 mV | 545.0 mV | 461.0 mV | 412.2 mV | 567.1 mV | 565.3 mV |
-| Offset, 30 samples | 8.9 mV | 9.1 mV | | | | |
+| Offset, 30 samples | 10.46 mV | 9.66 mV | | | | |
 
-The wiring costs 11 to 12% of the bandwidth and at slow 49 mV of eye height, against a row of 120 mV. The resistors are drawn as bars in series, whose contact heads put the extracted rppd values 1.8 to 3.8% above the schematic's and the output common mode about 7 mV higher. The schematic offset is from the CI run of commit 1607fe5 and the extracted one from the CI run of commit 914f470. With the earlier converter the lane on the extracted preamp read 3 errors in 128 bits at slow (CI run of commit 914f470), where the schematic preamp gave 1. With the present converter it reads none at any corner (CI run of commit 7c47551), and rx_offset on the extracted preamp gives 8.0 mV at most over its 30 samples.
+The wiring costs about 11% of the bandwidth and at slow 49 mV of eye height, against a row of 120 mV. The resistors are drawn as bars in series, whose contact heads put the extracted rppd values 1.8 to 3.8% above the schematic's and the output common mode about 7 mV higher. The bias block feeds the preamp 21.3, 21.6 and 23.3 µA at tt, slow and fast, against 20.4, 20.6 and 22.4 µA into the 2 µm diode loads of the benches, because the preamp's 4.45 µm bias diode holds the output's drain higher (0.60 V against 0.49 V at tt, operating point of `benches/preamp_dc.sp` with ammeters added, commit d05504b). With the earlier converter the lane on the extracted preamp read 3 errors in 128 bits at slow (CI run of commit 914f470), where the schematic preamp gave 1. With the present converter it reads none at any corner (CI run of commit 7c47551).
 
 ### 1.6 Run Control
 
-Every transient that gives a timing figure runs at trapezoidal integration with trtol 1 and a 10 ps largest step, except the deskew bench and the deskew code runs, which take 7 ps. `make converge` runs each of these decks at slow at its own control and again at the reference (half its largest step, trtol 1 and reltol 1e-4), and judges every timing figure: within 1 ps or 0.1% of its value, whichever is larger, of the reference and within a fifth of its distance to its row, and the model's strobe position, eye width and margins within 2 ps. The table gives the worst figure of each deck, from the extracted preamp (the data memory bench from the schematic), at codes 9, 7 and 31. The runs were made with the decks of commit fb41ab7 by `make converge` and its parts one deck at a time (the lane deck at its own control given as `RUN_CONTROL=trtol=1,reltol=1e-3,step=10p,method=trap`), and judged together by `python -m model.converge --compare-only`. The study was made before the threshold-referenced starve current, the converter's wider pull-up, the deskew's wider stage 16 and the supply ramps of the deskew code runs and of `benches/data_memory.sp`. On the present circuits and decks `python -m model.converge --corner slow --codes 7,7,35 --decks blocks,deskew,data_memory` (commit d7d753e, extracted preamp) again left no figure outside its allowance: worst strobe path +0.40 of 1.00 ps, strobe code run +0.47 of 1.00 ps, deskew code runs +0.65 of 1.03 ps, data path -0.71 of 1.00 ps, preamp -0.09 of 1.00 ps, slicer +0.31 of 1.00 ps, model early margin -1.06 of 2.00 ps, deskew bench +0.61 of 1.03 ps and data memory bench +0.75 of 1.88 ps, at 781 CPU s own and 1,389 reference. With the toggling preamble's strobe path run, the four times stiffer starve reference and the doubled clock tree, `python -m model.converge --corner slow --codes 7,4,32 --decks blocks,lane --extracted build/extracted/rx_preamp.spice` (circuits and decks of commit 1ddb9f3, the codes of the slow lane in its CI run) left none of 239 figures outside its allowance: worst strobe path +0.40 of 1.00 ps (second pad high time), toggling strobe path +0.25 of 1.00 ps, strobe code run +0.43 of 1.00 ps, deskew code runs +0.65 of 1.03 ps, data path -0.71 of 1.00 ps, preamp -0.09 of 1.00 ps, slicer +0.24 of 1.00 ps, model early margin -0.95 of 2.00 ps and lane deck +0.36 of 1.00 ps (strobe high-time error), at 1,158 CPU s own and 2,385 reference. The deskew and data memory benches, whose circuits these changes do not touch, rest on the run of commit d7d753e.
+Every transient that gives a timing figure runs at trapezoidal integration with trtol 1 and a 10 ps largest step, except the deskew bench and the deskew code runs, which take 7 ps. `make converge` runs each of these decks at slow at its own control and again at the reference (half its largest step, trtol 1 and reltol 1e-4), and judges every timing figure: within 1 ps or 0.1% of its value, whichever is larger, of the reference and within a fifth of its distance to its row, and the model's strobe position, eye width and margins within 2 ps. The table gives the worst figure of each deck, from the extracted preamp (the data memory bench from the schematic), at codes 9, 7 and 31. The runs were made with the decks of commit fb41ab7 by `make converge` and its parts one deck at a time (the lane deck at its own control given as `RUN_CONTROL=trtol=1,reltol=1e-3,step=10p,method=trap`), and judged together by `python -m model.converge --compare-only`. The study was made before the threshold-referenced starve current, the converter's wider pull-up, the deskew's wider stage 16 and the supply ramps of the deskew code runs and of `benches/data_memory.sp`. After those changes `python -m model.converge --corner slow --codes 7,7,35 --decks blocks,deskew,data_memory` (commit d7d753e, extracted preamp) again left no figure outside its allowance: worst strobe path +0.40 of 1.00 ps, strobe code run +0.47 of 1.00 ps, deskew code runs +0.65 of 1.03 ps, data path -0.71 of 1.00 ps, preamp -0.09 of 1.00 ps, slicer +0.31 of 1.00 ps, model early margin -1.06 of 2.00 ps, deskew bench +0.61 of 1.03 ps and data memory bench +0.75 of 1.88 ps, at 781 CPU s own and 1,389 reference. With the toggling preamble's strobe path run, the four times stiffer starve reference and the doubled clock tree, `python -m model.converge --corner slow --codes 7,4,32 --decks blocks,lane --extracted build/extracted/rx_preamp.spice` (circuits and decks of commit 1ddb9f3, the codes of the slow lane in its CI run) left none of 239 figures outside its allowance: worst strobe path +0.40 of 1.00 ps (second pad high time), toggling strobe path +0.25 of 1.00 ps, strobe code run +0.43 of 1.00 ps, deskew code runs +0.65 of 1.03 ps, data path -0.71 of 1.00 ps, preamp -0.09 of 1.00 ps, slicer +0.24 of 1.00 ps, model early margin -0.95 of 2.00 ps and lane deck +0.36 of 1.00 ps (strobe high-time error), at 1,158 CPU s own and 2,385 reference. The deskew bench, whose circuits these changes do not touch, rests on the run of commit d7d753e. The data memory bench, since given a bias block in each copy of the path, was shown converged again on commit d05504b (section 1.4).
 
 | Deck | Figures | Outside | Worst figure, own against reference | CPU s, own and reference |
 |---|---|---|---|---|
