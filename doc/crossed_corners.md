@@ -19,6 +19,8 @@ Each block's shortest bench was run once, outside CI, at the corners below, whic
 
 The results are listed below against the limit or design target named in the last column. Every failure is also listed in `signoff/pending` under `crossed_corners`. The data-path rows (rx_preamp, rx_lc, deskew, slicer, rx_offset) come from one `make crossed-data` run on commit 921a543 at all eight corners, schematic preamp. That commit has the converter with a 3 µm pull-up on out's inverter and the deskew whose stage 16 is twice as wide, and its slicer bench searches up to the full swing. The strobe-path rows come from one `make crossed-strobe` run at all eight corners on commit 36449c9 (the dqs_delay runs on commit 2db4aa5, whose circuits are the same), with the threshold-referenced starve current and the dqs_delay bench started from a supply ramp.
 
+The dqs_gate, rx_preamp, rx_lc and deskew, and rx_offset rows were run with ideal 20 µA sinks in place of the bias block. Their decks take the bias block as of commit d05504b and have not been run again at the crossed corners. The design notes (Bias) give what the change moved at tt and slow.
+
 | Block | Bench | Corners passed | Failures | Against |
 |---|---|---|---|---|
 | bias | `benches/bias.sp` | receiver outputs within 20 ns at all eight (19.6 ns at slow_cold); the delay line's starve bias at fast_hot_low 18.5 ns, tt_wcs 19.1 ns, tt_bcs 17.5 ns, ff_wcs 16.4 ns, tt_cold 17.7 ns and tt_hot 19.7 ns; ib_delay 15.9 to 21.7 µA | none since the starve reference's diodes carry four times their current (commit 7a4b063): the delay line's starve bias settles in 15.6 ns at slow_cold and 14.6 ns at ss_bcs, and 12.8, 15.5 and 10.7 ns at tt, slow and fast (`python3 -m model.spice benches/bias.sp` at each corner), against 21.5, 20.7 and 22.8 ns at slow_cold, ss_bcs and slow before. The other six crossed corners were not run again with it | settling within 20 ns of the ramp |
