@@ -205,7 +205,7 @@ The lane after training, corners and model was read as netlists, logic and wavef
      - At slow an open deskew unit on a node that idles high holds its plate at 0 V through the idle, and the node's first fall drives the plate to -0.60 V, so the first rise after the idle passes the deskew 84 ps late at code 32.
      - Costs binding rows at slow
      - No open unit's plate is driven past a rail by its node's swing from the idle level. Units on nodes that idle low switch their plates to vss through an NMOS, units on nodes that idle high to vdd through a PMOS of equal on-resistance and plate junction.
-     - ``benches/data_memory.sp`` at slow: first rise and first fall after the idle within 0.6 ps of the settled ones at codes 0, 31, 32 and 63 (schematic). ``benches/deskew.sp`` rows at three corners, ``benches/deskew_prbs.sp`` at slow with no crossing lost. The slow lane's first rise after the idle is still late (``slicer_first_rise_ps``), from the path ahead of the deskew, which the block runs' ``first_rise_shift_code32_ps`` puts at 82 ps at slow with the new deskew (CI run of commit 1607fe5).
+     - ``benches/data_memory.sp`` at slow: first rise and first fall after the idle within 0.52 ps of the settled ones at codes 0, 31, 32 and 63 (schematic, each copy of the path with a bias block of its own, commit d05504b). ``benches/deskew.sp`` rows at three corners, ``benches/deskew_prbs.sp`` at slow with no crossing lost. The slow lane's first rise after the idle is still late (``slicer_first_rise_ps``), from the path ahead of the deskew, which the block runs' ``first_rise_shift_code32_ps`` puts at 82 ps at slow with the new deskew (CI run of commit 1607fe5).
    * - T2
      - At slow the run shifts after the preamp reach -102 ps and the slow lane's slicer-input eye is 145 ps against 392 ps at tt.
      - Costs the margin rows at slow
@@ -260,7 +260,7 @@ One reviewer read the plan with T1 to T8 and the measured figures. Each case hel
      - In power-down a deskew chain can sit at its non-idle level, and its open plates leak to their rail.
      - Costs margin on the first bursts after power-down
      - The deskew inputs are held at their idle level while pd is asserted.
-     - rx_lc holds out low and outb high while pd is asserted. ``benches/data_memory.sp`` at slow starts one copy of the path in power-down and releases pd: first rise and first fall within 0.6 ps of the settled ones (schematic).
+     - rx_lc holds out low and outb high while pd is asserted. ``benches/data_memory.sp`` at slow starts one copy of the path in power-down and releases pd: first rise and first fall 1.31 and 1.20 ps early against the settled ones, the bias restarting (schematic, commit d05504b).
    * - D2
      - With NMOS and PMOS switches on alternate nodes, a closed unit's switch conducts in reverse on one kind of edge, which can skew rise against fall.
      - Costs margin, possibly deskew_range
@@ -391,3 +391,23 @@ One reviewer read the specification and the changed plan. Each case was worked t
      - Minor
      - The step time-outs are 160, 520 and 1,360 word clocks (Read Logic, section 5.1), still 2,040 in all.
      - The logic bench's worst training takes 1,351 word clocks, on the fast trial file (``make logic`` on commit 21b96e3).
+
+9 Faults Found in Later Runs
+============================
+
+Each fault below was found by a run after the reviews, and its fix and test are listed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - At fast a common byte offset of -24 ps cuts every window at code 0, and at 63 one starve code later, so training ends with DeskewShift.
+     - Costs training_failures
+     - Hidden edges sought two starve codes away.
+     - Common-offset sets, ``test_windows_cut_at_both_ends_train_at_fast``.

@@ -19,7 +19,7 @@ The lane takes either read preamble of the DRAM, selected by CTRL bit 5 of the l
 
 Every figure below comes from the schematic, from the extracted DQ preamp (the one drawn block) in the schematic lane, or from the model, and names the run that made it. Only SIGNOFF PASS from `signoff run` is signed off, and every row that is not met stands in `signoff/pending`.
 
-The figures of sections 1.1 and 1.2 come from `.ci/run` on a clean clone of commit 1ddb9f3, on eight cores: 30.5 minutes of wall time and 159.4 CPU minutes, the tests included (user 9,472 s and system 94 s, `/usr/bin/time -v`). The spec check of `signoff run signoff/lane.toml` took 22.8 minutes of that and its faults 27 s. `signoff run signoff/lane.toml` ended SIGNOFF OPEN with 22 of 24 rows met and both failures on the pending list (training_failures at slow and logic_failures). Every bench of `signoff/lane.toml` simulates the extracted DQ preamp there, and the other blocks from their schematics, every timing deck runs at the converged control of section 1.6, and the lane and model benches run with the toggling read preamble. Both planted faults were caught (`logic_gray_pointer_lag` by the nominal training test, `rx_lc_mirror_width_decimal` by rx_offset), and `signoff run signoff/rx_preamp.toml` ended SIGNOFF PASS, its layout fault caught by LVS. Section 1.7 and the rows that name it come from the earlier CI run of commit 9ca639a, made with the constant-gm starve current, a delay-optimal clock tree and the static preamble.
+The figures of section 1.1 come from `.ci/run` on a clean clone of commit 1ddb9f3, on eight cores, and section 1.2 names its own runs, made after the model bench gained its common-offset sets. The CI run took 30.5 minutes of wall time and 159.4 CPU minutes, the tests included (user 9,472 s and system 94 s, `/usr/bin/time -v`). The spec check of `signoff run signoff/lane.toml` took 22.8 minutes of that and its faults 27 s. `signoff run signoff/lane.toml` ended SIGNOFF OPEN with 22 of 24 rows met and both failures on the pending list (training_failures at slow and logic_failures). Every bench of `signoff/lane.toml` simulates the extracted DQ preamp there, and the other blocks from their schematics, every timing deck runs at the converged control of section 1.6, and the lane and model benches run with the toggling read preamble. Both planted faults were caught (`logic_gray_pointer_lag` by the nominal training test, `rx_lc_mirror_width_decimal` by rx_offset), and `signoff run signoff/rx_preamp.toml` ended SIGNOFF PASS, its layout fault caught by LVS. Section 1.7 and the rows that name it come from the earlier CI run of commit 9ca639a, made with the constant-gm starve current, a delay-optimal clock tree and the static preamble.
 
 The lane and the model find the slicer-input eye with one function, `measure.eye_envelope()`. Each crossing is tied to the transition the driver sent, the eye is the envelope of those crossings over the whole burst, and the first rise after the idle is printed apart. Every margin is the worst over every bit of the burst, the first strobe cycles included, with the settled cycles and the first four printed beside it.
 
@@ -55,29 +55,31 @@ The strobe positions are negative because training centres the slicer's sampling
 
 ### 1.2 Model Bench
 
-The model bench (`benches/lane.py --mode model --preamble toggle`, `make model`) runs the same block runs, the strobe path once with each preamble, and the model, trains the RTL over nine skew sets with each preamble, makes the strobe check run at every trained pair of starve and dcd codes and the data check run at the zero-skew byte's deskew codes, and gives the margins at each case's trained codes. The sets are +150 ps on one bit and -150 ps on seven, its mirror, four and four, alternating ±150 ps, all zero, and four fixed-seed random sets within ±150 ps. A case fails when the logic raises its fail flag, does not finish, or leaves a bit more than 10 ps from the centre of its whole-burst window. The margins take crosstalk at the worst alignment of both aggressors over the PRBS7 period, 3 ps rms strobe jitter, 1 mV rms input noise and half the slicer's aperture each side. The rows are judged with the toggling preamble, and the static preamble's figures are printed beside them. The table gives the worst case over the nine sets.
+The model bench (`benches/lane.py --mode model --preamble toggle`, `make model`) runs the same block runs, the strobe path once with each preamble, and the model, trains the RTL over 30 skew sets with each preamble, makes the strobe check run at every trained pair of starve and dcd codes and the data check run at the zero-skew byte's deskew codes, and gives the margins at each case's trained codes. The sets are +150 ps on one bit and -150 ps on seven, its mirror, four and four, alternating ±150 ps, all zero, four fixed-seed random sets within ±150 ps, and 21 bytes with every bit at one common offset from -24 to -84 ps in 3 ps steps, which spans more than a starve step at every corner, so that some byte's windows fall at each place within a step against the ends of the deskew range. A case fails when the logic raises its fail flag, does not finish, or leaves a bit more than 10 ps from the centre of its whole-burst window. The margins take crosstalk at the worst alignment of both aggressors over the PRBS7 period, 3 ps rms strobe jitter, 1 mV rms input noise and half the slicer's aperture each side. The rows are judged with the toggling preamble, and the static preamble's figures are printed beside them.
+
+The table gives the worst case over the 30 sets, from `benches/lane.py --mode model --preamble toggle --extracted build/extracted/rx_preamp.spice` at each corner on commit ff07552, outside sign-off. The first-edge rows are those of the CI run of commit 1ddb9f3 to every digit, since the block runs did not change. The CPU figures were taken with the machine loaded by other simulations and run about twice those of a CI run.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| 1e-12 margin before and after the trained point, every bit of the burst, toggling preamble (model) | 0.311, 0.326 UI | 0.259, 0.280 UI | 0.338, 0.344 UI | at least 0.25 UI |
-| The same, settled cycles and first four cycles | 0.312, 0.329; 0.311, 0.326 UI | 0.259, 0.281; 0.260, 0.280 UI | 0.339, 0.347; 0.338, 0.344 UI |  |
+| 1e-12 margin before and after the trained point, every bit of the burst, toggling preamble (model) | 0.306, 0.318 UI | 0.253, 0.259 UI | 0.338, 0.344 UI | at least 0.25 UI |
+| The same, settled cycles and first four cycles | 0.307, 0.321; 0.306, 0.318 UI | 0.255, 0.261; 0.253, 0.259 UI | 0.339, 0.347; 0.338, 0.344 UI |  |
 | Training time, worst case | 1,046 word clocks | 699 word clocks | 1,416 word clocks | at most 2,048 |
-| Cases that did not train, worst centring error | 0, 7.6 ps | 3, 13.3 ps | 0, 8.6 ps | 0 |
-| dcd codes trained (smallest, largest) | 4, 7 | 4, 4 | 5, 7 |  |
-| Static preamble: margins, every bit | 0.290, 0.311 UI | 0.208, 0.210 UI | 0.325, 0.328 UI |  |
-| Static preamble: settled cycles | 0.306, 0.322 UI | 0.213, 0.271 UI | 0.337, 0.341 UI |  |
-| Static preamble: training time, cases that did not train, worst centring | 1,056, 2, 15.1 ps | 699, 3, 17.1 ps | 1,426, 0, 8.5 ps |  |
+| Cases that did not train, worst centring error | 0, 7.6 ps | 7, 13.5 ps | 0, 8.6 ps | 0 |
+| dcd codes trained (smallest, largest) | 4, 7 | 4, 7 | 5, 7 |  |
+| Static preamble: margins, every bit | 0.290, 0.311 UI | 0.184, 0.209 UI | 0.325, 0.324 UI |  |
+| Static preamble: settled cycles | 0.306, 0.322 UI | 0.213, 0.271 UI | 0.337, 0.336 UI |  |
+| Static preamble: training time, cases that did not train, worst centring | 1,056, 2, 15.1 ps | 699, 5, 20.4 ps | 1,426, 0, 8.5 ps |  |
 | First four rising edges at the clock pins, toggling preamble (strobe path block run, mid codes) | 0.6, 1.0, 1.0, 0.9 ps | 0.3, 1.0, 1.1, 1.0 ps | 0.8, 1.2, 0.9, 0.8 ps | design target within 15 ps |
 | First four falling edges, toggling preamble | 0.6, 0.5, 0.3, 0.2 ps | 0.3, 0.1, 0.0, -0.1 ps | 0.4, 0.2, 0.3, 0.1 ps | design target within 15 ps |
 | First four rising edges, static preamble | 11.8, 9.6, 6.1, 3.9 ps | 46.1, 13.4, 8.7, 5.4 ps | 7.2, 9.5, 5.8, 3.6 ps |  |
 | First four falling edges, static preamble | -16.2, -7.1, -3.4, -1.8 ps | -32.1, -12.9, -6.8, -3.9 ps | -14.1, -5.5, -2.7, -1.3 ps |  |
-| CPU seconds of the block runs, the check runs and the whole bench | 687, 141, 850 | 667, 126, 813 | 664, 219, 910 |  |
+| Strobe check pairs, CPU seconds of the training, the check runs and the whole bench (loaded machine) | 11, 109, 366, 1,810 | 9, 83, 275, 1,574 | 9, 106, 482, 1,911 |  |
 
-The margins meet 0.25 UI at every corner with the toggling preamble, where the CI run of commit e48d3a0 gave 0.295 and 0.307, 0.169 and 0.189, and 0.236 and -0.198 UI at tt, slow and fast with the static preamble and the delay-optimal tree. The toggling preamble took the first cycles' share (0.04 UI at slow), the sharper clock tree about 0.02 UI of the aperture's at slow, and at fast every set now trains; the set with one bit late and seven early, which ended with error 9 (DeskewShift) before, trains at 0.340 and 0.362 UI. The slicer's aperture still costs 36 ps each side at slow. At slow three of the nine sets (random0, random1 and random3) end 11.9 to 13.3 ps from their window centres with the 19 ps deskew step, so training_failures stays on the pending list. With the static preamble the margins meet 0.25 UI at tt and fast and miss at slow (0.208 and 0.210 UI), where its first cycles lose 0.05 UI against the settled ones, and two sets at tt and three at slow end off centre.
+The margins meet 0.25 UI at every corner with the toggling preamble, where the CI run of commit e48d3a0 gave 0.295 and 0.307, 0.169 and 0.189, and 0.236 and -0.198 UI at tt, slow and fast with the static preamble and the delay-optimal tree. The toggling preamble took the first cycles' share (0.04 UI at slow) and the sharper clock tree about 0.02 UI of the aperture's at slow. The slicer's aperture still costs 36 ps each side at slow, where the worst set (the common offset -48 ps) keeps 1.7 ps above the row. At fast every set trains, the common offsets included. Before the deskew step sought hidden edges two starve codes away, the common offsets -24, -27, -63 and -66 ps ended there with error 9 (DeskewShift), because a 402 ps window over 431 ps of deskew is cut at code 0 at the trained starve code and at code 63 one code later (design notes, section 6). At slow seven of the 30 sets (random0, random1, random3 and the common offsets -39, -57, -60 and -78 ps) end 10.8 to 13.5 ps from their window centres with the 19 ps deskew step, so training_failures stays on the pending list. With the static preamble the margins meet 0.25 UI at tt and fast and miss at slow (0.184 and 0.209 UI), where its first cycles lose 0.03 to 0.06 UI against the settled ones, and two sets at tt and five at slow end off centre.
 
 ### 1.3 Logic
 
-The logic bench (`benches/logic/run.py`, cocotb in Icarus around the capture model) trains on three timing files: one written from the first lane's figures at tt, and trial files with the first lane's slow and fast deskew steps and strobe-step spreads. Every case runs with each read preamble, CTRL bit 5 written before training. The lane model passes a strobe edge only if the gate was open before it reached the gate, as the gate's latch does, and counts edges in the divider from the gate opening with the load edge of the mode, so a gate that opens on the toggling preamble loads the wrong bits. It ran 74 cases with 8 failed checks, and the Icarus reset test found no unknown output (`make logic` on commit fb26faa, 50.4 CPU s). On each file the cases are nominal, both skew extremes, four and four, alternating and two mixed sets. The tt file also runs skews beyond the deskew range and a lane with no strobe (both end with the fail flag and their error code), one bit a full UI late (fail flag), ten DRAM phases with read pairs two and three word clocks apart (two are flagged), two of them with the first rck 10 ps either side of a word-clock edge, a checked read at the top override gate slot, a read with the gate one slot late (it must read errors), and a training on the first burst after reset whose two words both arrive, followed by a read that is compared whole after a second reset. The rule is every bit within 10 ps of the centre of its whole-burst window. The table gives the bench's figures by timing file and preamble.
+The logic bench (`benches/logic/run.py`, cocotb in Icarus around the capture model) trains on three timing files: one written from the first lane's figures at tt, and trial files with the first lane's slow and fast deskew steps and strobe-step spreads. Every case runs with each read preamble, CTRL bit 5 written before training. The lane model passes a strobe edge only if the gate was open before it reached the gate, as the gate's latch does, and counts edges in the divider from the gate opening with the load edge of the mode, so a gate that opens on the toggling preamble loads the wrong bits. It ran 74 cases with 8 failed checks, and the Icarus reset test found no unknown output (`make logic` on commit fb26faa, 50.4 CPU s). On commit 526cf82, with the deskew step's sweeps two starve codes away, every case trained to the same codes in the same word clocks. On each file the cases are nominal, both skew extremes, four and four, alternating and two mixed sets. The tt file also runs skews beyond the deskew range and a lane with no strobe (both end with the fail flag and their error code), one bit a full UI late (fail flag), ten DRAM phases with read pairs two and three word clocks apart (two are flagged), two of them with the first rck 10 ps either side of a word-clock edge, a checked read at the top override gate slot, a read with the gate one slot late (it must read errors), and a training on the first burst after reset whose two words both arrive, followed by a read that is compared whole after a second reset. The rule is every bit within 10 ps of the centre of its whole-burst window. The table gives the bench's figures by timing file and preamble.
 
 | Timing file, preamble | Cases | Failed checks | Worst training | Worst centring | dcd |
 |---|---|---|---|---|---|
@@ -90,7 +92,7 @@ The logic bench (`benches/logic/run.py`, cocotb in Icarus around the capture mod
 
 The misses stay in the bench and on the pending list. At tt with the static preamble `phase_6000` ends one bit 14.7 ps off, because at its window's edge codes only the first falling edge of the burst lies outside the eye, so such a burst reads right about half the time and an edge code passes every probe. On the slow trial file `mixed_b` ends 10.7 ps off with the static preamble, and six of seven sets end 11.2 to 15.2 ps off with the toggling one, because an 18.4 ps deskew step cannot place every bit within 10 ps: with the toggling preamble the whole-burst window there spans 16 codes, so its centre falls on a half code. With the toggling preamble the gate opens half a word clock earlier, from a register on the falling edge of the word clock, because the first strobe edge comes 2 ns ahead of the first data edge while the first rck comes at the same place as with the static preamble (`doc/logic.md`, section 4.3). `rst_ni` is synchronised on the word clock and joins the gate-derived write reset of the rck domain. The RTL is lint-clean in Verilator and synthesises in Yosys with no latch (28,782 cells, 3,701 flops, one of them on the falling edge, `make synth` on commit 601172a). Its ports, registers and constraints are in `doc/logic.md`, and the training trace is `doc/plots/training_trace.png`.
 
-The stock OpenROAD flow (`flow/run.py`, `make flow`, and the `flow` bench of the sign-off run) takes the logic from the slang front end to detailed routing on the kit's cells, repairing and timing the slow and fast corners with a 5% derate. Global routing leaves Metal2 mostly to pin access, and detailed routing runs the stock first pass and then repair passes over the regions with violations only, in place of the stock schedule's two further passes over every net. Run with `.venv/bin/python flow/run.py --dir build/flow --plot doc/plots/flow_layout.png` (the command of `make flow`) on commit 601172a, with two threads and outside sign-off, it met every flow row: setup slack 0.185 ns at slow on the `gate_en_o` bound (0.321 ns on the word clock) and hold slack 0.259 ns, 0.427 and 0.109 ns at fast, no routing or antenna violation. `gate_en_o` is bounded at 1.0 ns from the clock pins of its two registers, inside the static preamble's 1.72 ns opening margin at slow, in place of the generic output delay, under which the falling-edge register missed setup by 0.130 ns (commit fb26faa). The layout holds 36,763 cells (fill excluded) with 0.509 mm² of cell area in a 0.924 mm² core, 55.0% utilisation, and the clock skew is 0.269 ns for setup and 0.378 ns for hold. The flow took 18.1 CPU minutes (`flow_cpu_seconds` 1085) and 10.6 minutes of wall time, against the plan's 20 CPU minutes, and 14.9 CPU minutes before the toggling mode (commit 3a2853f). The CPU of the same steps varies with the machine's load (up to 1.5 times in the trials). Inside the sign-off run of the CI run of commit 1ddb9f3 the flow bench took 1063 CPU s (17.7 minutes) and gave the same six figures and layout, and the logic bench's 74 cases kept their 8 failed checks. The routed logic is `doc/plots/flow_layout.png`, from the run above.
+The stock OpenROAD flow (`flow/run.py`, `make flow`, and the `flow` bench of the sign-off run) takes the logic from the slang front end to detailed routing on the kit's cells, repairing and timing the slow and fast corners with a 5% derate. Global routing leaves Metal2 mostly to pin access, and detailed routing runs the stock first pass and then repair passes over the regions with violations only, in place of the stock schedule's two further passes over every net. Run with `.venv/bin/python flow/run.py` on commit 526cf82, with two threads and outside sign-off, it met every flow row: setup slack 0.151 ns at slow on the `gate_en_o` bound (0.319 ns on the word clock) and hold slack 0.251 ns, 0.417 and 0.094 ns at fast, no routing or antenna violation. `gate_en_o` is bounded at 1.0 ns from the clock pins of its two registers, inside the static preamble's 1.72 ns opening margin at slow, in place of the generic output delay, under which the falling-edge register missed setup by 0.130 ns (commit fb26faa). The layout holds 39,760 cells (fill excluded) with 0.535 mm² of cell area in a 0.983 mm² core, 54.4% utilisation, and the clock skew is 0.251 ns for setup and 0.454 ns for hold. The flow took 40.2 CPU minutes (`flow_cpu_seconds` 2412) on a machine loaded by other simulations, and 18.1 CPU minutes on commit 601172a, before the deskew step's sweeps two starve codes away, where it gave 0.185, 0.259, 0.427 and 0.109 ns and 36,763 cells. The CPU of the same steps varies with the machine's load (up to 1.5 times in the trials, and more here). Inside the sign-off run of the CI run of commit 1ddb9f3 the flow bench took 1063 CPU s (17.7 minutes). The routed logic in `doc/plots/flow_layout.png` is from the run of commit 601172a (`make flow`).
 
 ### 1.4 Block Benches
 
@@ -193,7 +195,7 @@ The table sets each bench's CPU from the CI run of commit 1ddb9f3 beside the pla
 | tests, the preamp's analog configuration and set-up (the remainder of the whole run) | about 10 | 16 |
 | Whole `.ci/run` | 159.4 | 300 |
 
-The whole run keeps to 300 CPU minutes and to 45 minutes of wall time on eight cores. The strobe path's run with the toggling preamble adds about 1.8 CPU minutes to the block runs of each corner in both benches, and the model bench now trains and checks in both preambles, which puts it 0.9 CPU minutes over its line of the plan. The CI run of commit 61a728b, with the last two tree stages doubled alone, took 30.0 minutes and 157.4 CPU minutes. The model under its circuit fault is not built, and its 42 minutes are not spent.
+Since commit 3874b6c the model bench trains 30 skew sets in place of nine and checks 9 to 11 pairs of starve and dcd codes in place of about five, which no CI run has priced yet. Outside CI, on a machine loaded by other simulations, its training took 83 to 109 CPU s a corner and its check runs 275 to 482 CPU s (section 1.2). The whole run keeps to 300 CPU minutes and to 45 minutes of wall time on eight cores. The strobe path's run with the toggling preamble adds about 1.8 CPU minutes to the block runs of each corner in both benches, and the model bench now trains and checks in both preambles, which puts it 0.9 CPU minutes over its line of the plan. The CI run of commit 61a728b, with the last two tree stages doubled alone, took 30.0 minutes and 157.4 CPU minutes. The model under its circuit fault is not built, and its 42 minutes are not spent.
 
 ### 1.9 Drift after Training
 

@@ -123,7 +123,9 @@ Figures in this section come from the logic bench on the model (`benches/logic/r
 | The sequencer's per-bit registers could not go into the packed register struct as arrays | Icarus 13 rejects a variable index into a member of a packed struct or into an array of structs ("Array/part index expressions must be constant here", or an assertion abort) | Each bit's registers are a packed struct in one flat vector, read and written through an indexed part-select into a local copy. The trained codes, word clocks and centring of all 33 logic-bench cases are unchanged, and Yosys gives 30,512 cells against 29,521, the extra ones wide multiplexers over the flat vector |
 | In the toggling mode the static gate rule, the gate opening one slot ahead of the first rck's slot, lost the first preamble edge in phase_1810 at tt, where the first rck falls 10 ps into its word clock, and the gate step ended with GateVerify (error 3) after 47 word clocks (logic bench, toggling cases, on commit d822778 with `gate_en_o` taken from the rising-edge register for both modes) | The first preamble edge reaches the gate 6.25 ns + d ahead of the first rck, so a gate opened 8 ns before the rck's word clock misses it when the rck is less than d − 1.67 ns into that word clock (0.03 ns at tt). The divider then counted from a later edge, and the verify bursts came back short | In the toggling mode `gate_en_o` comes from a falling-edge register and opens 12 ns ahead of the rck's word clock, and codes change one word clock earlier (Read Logic, section 4.3). Every toggling case on the tt file then passes, phase_1790 and phase_1810 included (logic bench on commit fb26faa) |
 | In the toggling mode six of the seven skew sets on the slow trial file end 11.2 to 15.2 ps from their whole-burst window centres (logic bench on commit fb26faa) | The toggling preamble widens the whole-burst window there to 16 deskew codes, so its centre falls on a half code, which the final choice rounds up. With an 18.4 ps deskew step the edges, and so the centre, are known only to a code, as for mixed_b in the static mode | Open. The sets stay in the bench as counted failures |
-| At fast the model bench's set with one bit 150 ps late and seven 150 ps early ended with the fail flag and error 9 (DeskewShift), codes at mid and a late margin of -0.198 UI, where the same set trained in the CI run of commit 9ca639a (model bench, CI run of commit e48d3a0, threshold-referenced starve current, strobe minus data at fast 349 ps against 333 ps) | Read from the run's timing file with `model/capture.py`: at fast the eye is 398 ps wide against 430 ps of deskew range, so with 300 ps between the late bit and the others every window is cut at code 0 or 63 at the coarse step's starve code 4. The early bits show both edges only at starve 1 (codes 3 to 60) and the late bit only at starve 9 (codes 5 to 61), the partial sweeps run at starve 0, 3, 5 and 8, and the final step finds no resolved bit whose width it could lend to the cut ones | Open, listed under training_failures. A partial sweep placed from the cut amount rather than a fixed 150 ps, or a width taken from the coarse sweep, is the next attempt |
+| At fast the model bench's set with one bit 150 ps late and seven 150 ps early ended with the fail flag and error 9 (DeskewShift), codes at mid and a late margin of -0.198 UI, where the same set trained in the CI run of commit 9ca639a (model bench, CI run of commit e48d3a0, threshold-referenced starve current, strobe minus data at fast 349 ps against 333 ps) | Read from the run's timing file with `model/capture.py`: at fast the eye is 398 ps wide against 430 ps of deskew range, so with 300 ps between the late bit and the others every window is cut at code 0 or 63 at the coarse step's starve code 4. The early bits show both edges only at starve 1 (codes 3 to 60) and the late bit only at starve 9 (codes 5 to 61), the partial sweeps run at starve 0, 3, 5 and 8, and the final step finds no resolved bit whose width it could lend to the cut ones | The set trains at fast since the sharper clock tree (CI run of commit 1ddb9f3), and the partial sweep further out now goes as far as the nearest visible edge allows (next rows) |
+| At fast the model bench's bytes with every bit at one common offset of -24, -27, -63 or -66 ps ended with DeskewShift (error 9) and mid codes, and 9 of 101 common offsets from -150 to +150 ps in 3 ps steps did (`benches/logic/train.py` on the timing file of `benches/lane.py --mode model --preamble toggle --corner fast`, circuits of commit 528ad72, extracted preamp) | A 402 ps window spans 59 of the 64 deskew codes and a starve step about six, so for about 6 ps of offset in every starve step the window is cut at code 0 at the trained starve code and at code 63 one code later (at starve 0, -147 ps, it is still cut one code later). The partial sweep found the hidden edge but lost the visible one, so it measured no strobe shift, and no window of the byte was whole | When no window of the byte can be placed after both sides, the cut windows are swept again two starve codes away. A window that lost its visible edge one code away takes the move of its hidden edge from one code to two as the shift of the first step, and one still cut there takes twice the shift measured one code away (Read Logic, section 5.3). The 101 common offsets then train within 10 ps (commit 526cf82) |
+| After that fix, with the capture window 15 ps later against the same timing file (no more than the phase agreement allows the model), the four and four and alternating sets still ended with DeskewShift | The partial sweep further out always went four starve codes, which put the visible edges of both halves of those sets off the deskew range, where three codes would have shown both edges of one half | That sweep goes as many starve codes as keep the nearest visible edge of an open window in range at the measured one-code shift, at most four. On the fast timing file 140 sets (the 101 common offsets, the nine bench sets and 30 random ones from seed 11) train within 10 ps with the capture window at its place and 7 and 15 ps either way, worst 9.1 ps and 1,513 word clocks, where 8 to 13 failed before. The static preamble keeps its two misses there (random sets, 14.2 ps). At tt (window at its place and 15 ps either way) and slow, and in every case of the logic bench, codes and word clocks are those of commit 528ad72 (commit 526cf82) |
 
 ## 7 Model and Block Runs
 

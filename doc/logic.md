@@ -115,7 +115,7 @@ The sequencer runs the steps below in order. Each step has its own word-clock ti
 |---|---|---|
 | Gate | One burst with the gate open wide; the first rck is seen two word clocks after its own slot, and the gate is placed to open one slot ahead of that slot (12 ns ahead in the toggling mode); two bursts verify the word count | 160 |
 | Coarse centring | Starve 0 to 15 at dcd 4 and deskew 32, one burst each, even and odd bits recorded apart; window edges beyond the starve range are found by stepping that bit's deskew towards 0 at starve 15 and towards 63 at starve 0, one burst a step; starve is set at the midpoint of the earliest and latest bit centres and dcd from the even and odd centres | 520 |
-| Per-bit deskew | Deskew 0 to 63 on all bits at once; each window edge confirmed; a window cut at code 0 or 63 measured by a partial sweep one starve code away, and four starve codes away when no window of the byte is whole; each bit set at its window centre | 1,360 |
+| Per-bit deskew | Deskew 0 to 63 on all bits at once; each window edge confirmed; a window cut at code 0 or 63 measured by a partial sweep one starve code away, further out when no window of the byte is whole, and two codes away when none can be placed; each bit set at its window centre | 1,360 |
 
 The whole training must end within 2,048 word clocks, which the sum of the time-outs (2,040) guarantees. The coarse step needs at most about 440 word clocks (16 bursts, 32 and 31 extension bursts, the pipeline, and five word clocks for its reductions). The deskew step pays a word clock for each registered sweep start, three for each sweep end that takes the smallest strobe shift, and seven for the final choice, up to about 45 word clocks in all, so 40 word clocks of the coarse step's time-out moved to the deskew step. Most of the budget goes to the deskew step, whose partial sweeps grow where a window spans most of the deskew range.
 
@@ -127,7 +127,11 @@ A bit's window is combined from the sweep and the extension in a coordinate of d
 
 The sweep records the longest pass run of each bit (both even and odd bits passing). Runs shorter than four codes do not count towards the split flag. Each visible edge is then probed five more times at its four innermost codes, and the edge moves in past the last code that failed, because a burst whose only bits outside the eye are the first strobe cycles reads right by chance about half the time.
 
-A window cut at code 63 is swept again at one starve code earlier. The shift of its visible edge gives the strobe shift in deskew codes, and the hidden edge found there, moved back by that shift, completes the window. A window cut at code 0 is treated the same way one starve code later. Every bit of a partial sweep sees the same strobe shift, so each takes the smallest shift any of them measured, since chance passes past a ragged edge only lengthen a count. Both edges found at the shifted strobe are probed five more times at their four innermost codes, as the main sweep's edges are, and the shift is taken again as the smallest over the bits. A hidden edge not found needs no probing, and the sweep goes on at once. A window still cut after that is placed from its visible edge and the width of a whole window of the same sweep, since every bit's window has the same width at one strobe setting. Where no window of the byte is whole, as at fast where a window spans about 52 of the 64 deskew codes and skews of ±150 ps cut every window, the side is swept again four starve codes away (about 150 ps at fast), starting three measured strobe shifts in from the main sweep's edge so that it does not pay a burst for every code of the shift. When the byte's centres do not all fit codes 0 to 63, or sit four codes further from mid than they would one starve code over, starve moves that code and every deskew code moves by that side's strobe shift as the confirming probes left it.
+A window cut at code 63 is swept again at one starve code earlier. The shift of its visible edge gives the strobe shift in deskew codes, and the hidden edge found there, moved back by that shift, completes the window. A window cut at code 0 is treated the same way one starve code later. Every bit of a partial sweep sees the same strobe shift, so each takes the smallest shift any of them measured, since chance passes past a ragged edge only lengthen a count. Both edges found at the shifted strobe are probed five more times at their four innermost codes, as the main sweep's edges are, and the shift is taken again as the smallest over the bits. A hidden edge not found needs no probing, and the sweep goes on at once. A window still cut after that is placed from its visible edge and the width of a whole window of the same sweep, since every bit's window has the same width at one strobe setting. Where no window of the byte is whole, as at fast where a window spans about 58 of the 64 deskew codes and skews of ±150 ps cut every window, the side is swept again further out. It goes as many starve codes as keep the nearest visible edge of an open window in range at the measured one-code shift, at most four (about 150 ps at fast), and starts one measured shift short of that edge's new place so that it does not pay a burst for every code of the shift.
+
+A byte whose windows all lie close together can leave no edge visible on both sides of a starve step. At fast a 402 ps window over 431 ps of deskew is cut at code 0 at the trained starve code and at code 63 one code later for about 6 ps of common offset in every starve step, so the partial sweep finds the hidden edge but loses the visible one. When no window of the byte can be placed after both sides, each window that lost its visible edge one starve code away, or was still cut there, is swept again two codes away for its hidden edge, and that edge is confirmed as the others are. A window that lost its visible edge takes the move of its hidden edge from one code away to two as the shift of the first step, and one still cut one code away takes twice the shift measured there. Both rest on neighbouring starve steps being equal, which the fast block runs hold within 3 ps (38.1 to 40.9 ps).
+
+When the byte's centres do not all fit codes 0 to 63, or sit four codes further from mid than they would one starve code over, starve moves that code and every deskew code moves by that side's strobe shift as the confirming probes left it.
 
 ### 5.4 Error Codes
 
@@ -143,7 +147,7 @@ The error codes of a failed training are listed below. The fail flag and the cod
 | 6 | CoarseTimeout | Coarse step over its time-out |
 | 7 | DeskewNone | A bit passes at no deskew code |
 | 8 | DeskewWide | A window cut at both code 0 and code 63 |
-| 9 | DeskewShift | A cut window that neither the partial sweep nor a whole window can place |
+| 9 | DeskewShift | A cut window that no partial sweep and no whole window of the byte can place |
 | 10 | DeskewRange | A window centre outside codes 0 to 63 at every starve code tried |
 | 11 | DeskewTimeout | Deskew step over its time-out |
 
@@ -172,7 +176,7 @@ A trained bit is centred if its data-path delay lies within 10 ps of the centre 
 | late_gate | all 0, phase 2 ns (first rck 0.2 ns into its slot) | after training, a checked read at the trained codes is error-free and compares one whole burst, and one with the override gate slot one later reads errors |
 | first_burst | all 0 | the gate step's burst, the first after reset, delivers both its words and training ends centred; after a second reset the first read at the trained codes compares one whole burst without error |
 
-The bench results below come from `make logic` on commit fb26faa, on the capture model. The whole bench, with the reset test, took 50.4 CPU seconds (`logic_cpu_seconds`) and ran 74 cases with 8 failed checks (`cases`, `failures`), 2 in the static mode and 6 in the toggling mode. The dcd range covers the trainings that ended without the fail flag.
+The bench results below come from `make logic` on commit fb26faa, on the capture model. The whole bench, with the reset test, took 50.4 CPU seconds (`logic_cpu_seconds`) and ran 74 cases with 8 failed checks (`cases`, `failures`), 2 in the static mode and 6 in the toggling mode. The dcd range covers the trainings that ended without the fail flag. On commit 526cf82, with the deskew step's sweeps two starve codes away, every case trained to the same codes in the same word clocks, and `tests/test_logic_train.py` trains the fast block runs' timing file (`tests/cases/timing_fast_blocks.json`) at the common offsets -24, -63 and -147 ps, and the four and four set with the capture window 15 ps later, each within 10 ps.
 
 | Figure | tt, static | tt, toggling | Slow trial, static | Slow trial, toggling | Fast trial, static | Fast trial, toggling |
 |---|---|---|---|---|---|---|
@@ -241,21 +245,21 @@ The constraints (`flow/rd_logic.sdc`) are listed below. Both clocks are ideal un
 | `PWR_NETS_VOLTAGES` | none | No IR-drop analysis |
 | `POST_FINAL_REPORT_TCL` | worst slack of each path group at each corner | The flow's own reports give the worst over both corners only |
 
-The flow's results are given below, from `.venv/bin/python flow/run.py --dir build/flow --plot doc/plots/flow_layout.png` (the command of `make flow`) on commit 601172a, with two threads, outside sign-off. Slacks are after extraction, with propagated clocks and the 5% derate.
+The flow's results are given below, from `.venv/bin/python flow/run.py` on commit 526cf82, with two threads, outside sign-off and without the plot. Slacks are after extraction, with propagated clocks and the 5% derate.
 
 | Figure | Value |
 |---|---|
-| Setup slack, slow | 0.185 ns (the `gate_en_o` bound; 0.321 ns on the word clock) |
-| Hold slack, slow | 0.259 ns |
-| Setup slack, fast | 0.427 ns |
-| Hold slack, fast | 0.109 ns |
+| Setup slack, slow | 0.151 ns (the `gate_en_o` bound; 0.319 ns on the word clock) |
+| Hold slack, slow | 0.251 ns |
+| Setup slack, fast | 0.417 ns |
+| Hold slack, fast | 0.094 ns |
 | Routing violations | 0 |
 | Antenna violations | 0 |
-| Cells, fill excluded | 36,763 |
-| Cell area | 0.509 mm² |
-| Core area | 0.924 mm² |
-| Utilisation | 55.0% |
-| Clock skew, setup and hold | 0.269 and 0.378 ns |
-| CPU | 18.1 CPU minutes (`flow_cpu_seconds` 1085), 10.6 minutes of wall time |
+| Cells, fill excluded | 39,760 |
+| Cell area | 0.535 mm² |
+| Core area | 0.983 mm² |
+| Utilisation | 54.4% |
+| Clock skew, setup and hold | 0.251 and 0.454 ns |
+| CPU | 40.2 CPU minutes (`flow_cpu_seconds` 2412), on a machine loaded by other simulations |
 
-The first pass of detailed routing leaves 6,016 violations, and repair passes over those regions remove them in seven more passes. Three diodes inserted for antenna violations after routing then cost an incremental routing run, whose first pass leaves 29 violations and whose second none. The same command on commit fb26faa, with the falling-edge gate enable under the generic output delay, missed setup at slow by 0.130 ns on `gate_en_o` (section 7.1). The last run before the toggling mode, on commit 3a2853f, gave 0.139, 0.243, 0.394 and 0.100 ns in 896 CPU s. Before the present settings the flow took 62.8 CPU minutes (the flow bench of a sign-off run on commit 70060c2), against the plan's 20. The routed logic is shown in `doc/plots/flow_layout.png`. The flow's `make lvs` fails as installed and is not used.
+The same command on commit 601172a, before the deskew step's sweeps two starve codes away and with `--plot doc/plots/flow_layout.png`, gave 0.185, 0.259, 0.427 and 0.109 ns with 36,763 cells in 18.1 CPU minutes (10.6 minutes of wall time), and its routed logic is the plot. The first pass of detailed routing leaves 6,016 violations, and repair passes over those regions remove them in seven more passes. Three diodes inserted for antenna violations after routing then cost an incremental routing run, whose first pass leaves 29 violations and whose second none. The same command on commit fb26faa, with the falling-edge gate enable under the generic output delay, missed setup at slow by 0.130 ns on `gate_en_o` (section 7.1). The last run before the toggling mode, on commit 3a2853f, gave 0.139, 0.243, 0.394 and 0.100 ns in 896 CPU s. Before the present settings the flow took 62.8 CPU minutes (the flow bench of a sign-off run on commit 70060c2), against the plan's 20. The flow's `make lvs` fails as installed and is not used.
