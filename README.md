@@ -57,7 +57,7 @@ The strobe positions are negative because training centres the slicer's sampling
 
 The model bench (`benches/lane.py --mode model --preamble toggle`, `make model`) runs the same block runs, the strobe path once with each preamble, and the model, trains the RTL over 30 skew sets with each preamble, makes the strobe check run at every trained pair of starve and dcd codes and the data check run at the zero-skew byte's deskew codes, and gives the margins at each case's trained codes. The sets are +150 ps on one bit and -150 ps on seven, its mirror, four and four, alternating ±150 ps, all zero, four fixed-seed random sets within ±150 ps, and 21 bytes with every bit at one common offset from -24 to -84 ps in 3 ps steps, which spans more than a starve step at every corner, so that some byte's windows fall at each place within a step against the ends of the deskew range. A case fails when the logic raises its fail flag, does not finish, or leaves a bit more than 10 ps from the centre of its whole-burst window. The margins take crosstalk at the worst alignment of both aggressors over the PRBS7 period, 3 ps rms strobe jitter, 1 mV rms input noise and half the slicer's aperture each side. The rows are judged with the toggling preamble, and the static preamble's figures are printed beside them.
 
-The table gives the worst case over the 30 sets, from `benches/lane.py --mode model --preamble toggle --extracted build/extracted/rx_preamp.spice` at each corner on commit ff07552, outside sign-off. The first-edge rows are those of the CI run of commit 1ddb9f3 to every digit, since the block runs did not change. The CPU figures were taken with the machine loaded by other simulations and run about twice those of a CI run.
+The table gives the worst case over the 30 sets, from `benches/lane.py --mode model --preamble toggle --extracted build/extracted/rx_preamp.spice` at each corner on commit ff07552, outside sign-off. The first-edge rows are those of the CI run of commit 1ddb9f3 to every digit, since the block runs did not change. Its CPU figures run about twice those of the CI run of commit 1ddb9f3 for the same block runs, because this machine runs ngspice at about half that speed (section 1.8).
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
@@ -73,7 +73,7 @@ The table gives the worst case over the 30 sets, from `benches/lane.py --mode mo
 | First four falling edges, toggling preamble | 0.6, 0.5, 0.3, 0.2 ps | 0.3, 0.1, 0.0, -0.1 ps | 0.4, 0.2, 0.3, 0.1 ps | design target within 15 ps |
 | First four rising edges, static preamble | 11.8, 9.6, 6.1, 3.9 ps | 46.1, 13.4, 8.7, 5.4 ps | 7.2, 9.5, 5.8, 3.6 ps |  |
 | First four falling edges, static preamble | -16.2, -7.1, -3.4, -1.8 ps | -32.1, -12.9, -6.8, -3.9 ps | -14.1, -5.5, -2.7, -1.3 ps |  |
-| Strobe check pairs, CPU seconds of the training, the check runs and the whole bench (loaded machine) | 11, 109, 366, 1,810 | 9, 83, 275, 1,574 | 9, 106, 482, 1,911 |  |
+| Strobe check pairs, CPU seconds of the training, the check runs and the whole bench | 11, 109, 366, 1,810 | 9, 83, 275, 1,574 | 9, 106, 482, 1,911 |  |
 
 The margins meet 0.25 UI at every corner with the toggling preamble, where the CI run of commit e48d3a0 gave 0.295 and 0.307, 0.169 and 0.189, and 0.236 and -0.198 UI at tt, slow and fast with the static preamble and the delay-optimal tree. The toggling preamble took the first cycles' share (0.04 UI at slow) and the sharper clock tree about 0.02 UI of the aperture's at slow. The slicer's aperture still costs 36 ps each side at slow, where the worst set (the common offset -48 ps) keeps 1.7 ps above the row. At fast every set trains, the common offsets included. Before the deskew step sought hidden edges two starve codes away, the common offsets -24, -27, -63 and -66 ps ended there with error 9 (DeskewShift), because a 402 ps window over 431 ps of deskew is cut at code 0 at the trained starve code and at code 63 one code later (design notes, section 6). At slow seven of the 30 sets (random0, random1, random3 and the common offsets -39, -57, -60 and -78 ps) end 10.8 to 13.5 ps from their window centres with the 19 ps deskew step, so training_failures stays on the pending list. With the static preamble the margins meet 0.25 UI at tt and fast and miss at slow (0.184 and 0.209 UI), where its first cycles lose 0.03 to 0.06 UI against the settled ones, and two sets at tt and five at slow end off centre.
 
@@ -195,7 +195,7 @@ The table sets each bench's CPU from the CI run of commit 1ddb9f3 beside the pla
 | tests, the preamp's analog configuration and set-up (the remainder of the whole run) | about 10 | 16 |
 | Whole `.ci/run` | 159.4 | 300 |
 
-Since commit 3874b6c the model bench trains 30 skew sets in place of nine and checks 9 to 11 pairs of starve and dcd codes in place of about five, which no CI run has priced yet. Outside CI, on a machine loaded by other simulations, its training took 83 to 109 CPU s a corner and its check runs 275 to 482 CPU s (section 1.2). The whole run keeps to 300 CPU minutes and to 45 minutes of wall time on eight cores. The strobe path's run with the toggling preamble adds about 1.8 CPU minutes to the block runs of each corner in both benches, and the model bench now trains and checks in both preambles, which puts it 0.9 CPU minutes over its line of the plan. The CI run of commit 61a728b, with the last two tree stages doubled alone, took 30.0 minutes and 157.4 CPU minutes. The model under its circuit fault is not built, and its 42 minutes are not spent.
+Since commit 3874b6c the model bench trains 30 skew sets in place of nine and checks 9 to 11 pairs of starve and dcd codes in place of about five. The CI run of commit 8a53e89 on a clean clone, on eight cores, took 57.5 minutes of wall time and 308.2 CPU minutes (user 18,322 s and system 171 s, `/usr/bin/time -v`), with the spec check at 41.6 minutes, and ended with the same verdicts as the run of commit 1ddb9f3 above. That machine ran the same unchanged decks at about half the speed: the lane deck at tt took 1,143 CPU s against 652, the model bench's block runs 1,234 to 1,251 CPU s a corner against 664 to 687, the flow 2,109 CPU s against 1,063, and `benches/divider_demux.sp` at tt alone on the idle machine 158 CPU s against 79. In that run the model bench trained for 96 CPU s a corner, against under 24 CPU s with nine sets on the faster machine, and its check runs took 270 to 520 CPU s a corner, against 126 to 219 CPU s with about five pairs there. On that machine the run overshoots the plan's 300 CPU minutes by 8 and its 45 minutes of wall time by 12.5, and it keeps to CI's 120 minutes. On the machine of the earlier runs the whole run kept to 300 CPU minutes and to 45 minutes of wall time on eight cores. The strobe path's run with the toggling preamble adds about 1.8 CPU minutes to the block runs of each corner in both benches, and the model bench now trains and checks in both preambles, which puts it 0.9 CPU minutes over its line of the plan. The CI run of commit 61a728b, with the last two tree stages doubled alone, took 30.0 minutes and 157.4 CPU minutes. The model under its circuit fault is not built, and its 42 minutes are not spent.
 
 ### 1.9 Drift after Training
 
