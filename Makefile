@@ -13,7 +13,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS     ?= $(shell nproc)
 
 .PHONY: lane lane-slow lane-fast lane-corners model slow-eye crossed-strobe crossed-data crossed-starts drift check test pending signoff tables channel benches plots clean \
-        lint synth logic logic-plot flow layout extract converge
+        lint synth logic train-sweep logic-plot flow layout extract converge
 
 # ------------------------------------------------------------------------
 # Environment
@@ -191,6 +191,18 @@ synth:
 logic: $(PYTHON)
 	mkdir -p $(RUNS)
 	$(PYTHON) benches/logic/run.py --dir $(RUNS)/logic/bench | tee $(RUNS)/logic_bench.txt
+
+# Training over 140 skew sets on one timing file, with the capture window moved against the strobe
+# tables by each shift. The default file is the fast block runs' of tests/cases; a model bench's
+# run folder holds its own timing.json.
+SWEEP_TIMING ?= tests/cases/timing_fast_blocks.json
+SWEEP_SHIFTS ?= 0 7 -7 15 -15
+
+train-sweep: $(PYTHON)
+	mkdir -p $(RUNS)
+	@for shift in $(SWEEP_SHIFTS); do echo "--- eye shift $$shift ps"; \
+	  $(PYTHON) benches/logic/sweep.py --timing $(SWEEP_TIMING) --preamble $(PREAMBLE) --eye-shift-ps $$shift \
+	    --jobs $(JOBS) --dir $(RUNS)/sweep/shift$$shift | tee $(RUNS)/sweep_shift$$shift.txt || exit 1; done
 
 logic-plot: $(PYTHON)
 	$(PYTHON) benches/logic/plot_trace.py --preamble static --dir $(RUNS)/logic/trace --out doc/plots/training_trace.png

@@ -17,7 +17,7 @@ Each entry records a design failure met while building the lane, with its cause 
 | At slow_cold the bias settles in 20.7 ns, and at ss_bcs the delay line's bias takes 20.8 ns, against 20 ns (`benches/bias.sp`, crossed corners) | The constant-gm core runs at 13.4 µA at slow_cold, so the mirror nodes charge slowly | Open. The block runs check that the receivers' bias pins are still before the first burst (30 ns). With the threshold-referenced starve current the receivers' outputs settle in 19.6 ns at slow_cold, but the delay line's starve bias takes 21.5 ns there, 20.7 ns at ss_bcs and 22.8 ns at slow, because its current is lowest at slow (16.2 µA) and its diodes charge 96 fF each (`benches/bias.sp`, commits 36449c9 and d28e8fe). Still open |
 | The starve reference follows the constant-gm core, which rises 48% from -20 to 105 °C, while a starved cell's delay at constant current falls about 12% (section 4) | A constant-gm copy tracks neither the CMOS data path nor the starved cells | ib_delay is a threshold-referenced current, the Vgs of a weak-inversion NMOS (xmt1, gm/ID 16) across 36.5 kΩ of rppd with a follower closing the loop, and a trickle from pgate rules out its zero-current state. It gives 20.9, 19.4 and 16.6 µA at -20, 27 and 105 °C at tt, and 15.9 to 22.2 µA over the other corners (operating point) and settles in 8.8 to 12.4 ns at the crossed corners, inside the time of the constant-gm outputs (`benches/bias.sp`) |
 | After pd was released the outputs took 29.1, 34.6 and 23.0 ns to come within 1% at tt, slow and fast (`benches/bias.sp`, commit a170338) | The latch came out of power-down disarmed. pd falling turned xms_invq on at the same moment as it released kick, so kickb rose and turned xms_hold off before kick was lifted, and the pd edge pulled kick to -0.18 V through the gates on it. The core was restarted only by the 0.2 µA pull-up | For about a nanosecond after pd falls, two series PMOS (gated by pd and by a copy of pd delayed on its fall through a slow inverter and 13.5 fF) pull kick up hard, so the latch is armed and the coupled edge is swamped. Restart 15.2, 17.1 and 13.4 ns at tt, slow and fast. The ramp start at slow went from 13.9 to 20.2 ns, within the 30 ns the block runs allow |
-| Eight bench decks (rx_offset, rx_preamp_ac, preamp_dc, preamp_pulse, rx_lc_lone, rx_transient, dqs_gate and data_memory) fed rx_preamp, rx_lc or dqs_delay from ideal 20 µA sinks, although no ideal source may stand in for a block of the IP, so rx_offset left out the bias block's own mirror mismatch | The sinks stood in for the bias block. They also missed the block's real current into the receivers' 4.45 µm bias diodes, 21.3, 21.6 and 23.3 µA at tt, slow and fast, where the benches' 2 µm diode loads draw 20.4, 20.6 and 22.4 µA (operating point) | Each deck takes the bias block as the lane wires it: pd held low through 1 kΩ, unused outputs into 2 µm PMOS diodes, one block for each copy of the path, and a supply of its own where the deck measures supply current. A netlist rule fails any ideal current source on a bias input of rx_preamp, rx_lc or dqs_delay in a bench deck. `signoff sim signoff/lane.toml rx_offset --corner tt --samples 30` now gives at most 9.66 mV, mean -1.48 mV and σ 5.25 mV on the extracted preamp, against 9.15, -1.10 and 3.28 mV with the sinks, and with `--schematic` 10.46, -3.28 and 4.47 mV against 11.57, -0.35 and 5.36 mV. The bias block's devices draw their own mismatch ahead of the receiver's, so a seed does not give the same receiver before and after. The planted converter fault still fails the row at 39.9 mV. At tt the schematic preamp's gain went from 3.19 to 3.25 and its bandwidth from 1.76 to 1.83 GHz (`benches/rx_preamp_ac.sp`), the converter's delay in `benches/preamp_pulse.sp` from 414 to 403 ps and the DQ receiver's energy in `benches/rx_transient.sp` from 0.652 to 0.686 pJ a bit. `benches/dqs_gate.sp` did not move in any digit, because the gate drives only the delay line's unstarved input cells. `benches/data_memory.sp` at slow keeps every first edge within 0.52 ps of its settled one (0.70 ps before) and the power-down case 1.31 and 1.20 ps early (1.32 and 1.21 ps). Every figure after the change is from commit d05504b and every one before from commit 528ad72, by the same commands (`python -m model.spice` for the single decks) |
+| Eight bench decks (rx_offset, rx_preamp_ac, preamp_dc, preamp_pulse, rx_lc_lone, rx_transient, dqs_gate and data_memory) fed rx_preamp, rx_lc or dqs_delay from ideal 20 µA sinks, although no ideal source may stand in for a block of the IP, so rx_offset left out the bias block's own mirror mismatch | The sinks stood in for the bias block. They also missed the block's real current into the receivers' 4.45 µm bias diodes, 21.3, 21.6 and 23.3 µA at tt, slow and fast, where the benches' 2 µm diode loads draw 20.4, 20.6 and 22.4 µA (operating point) | Each deck takes the bias block as the lane wires it: pd held low through 1 kΩ, unused outputs into 2 µm PMOS diodes, one block for each copy of the path, and a supply of its own where the deck measures supply current. A netlist rule fails any ideal current source on a bias input of rx_preamp, rx_lc or dqs_delay in a bench deck. `signoff sim signoff/lane.toml rx_offset --corner tt --samples 30` now gives at most 9.66 mV, mean -1.48 mV and σ 5.25 mV on the extracted preamp, against 9.15, -1.10 and 3.28 mV with the sinks, and with `--schematic` 10.46, -3.28 and 4.47 mV against 11.57, -0.35 and 5.36 mV. The bias block's devices draw their own mismatch ahead of the receiver's, so a seed does not give the same receiver before and after. The planted converter fault still fails the row at 39.9 mV. At tt the schematic preamp's gain went from 3.19 to 3.25 and its bandwidth from 1.76 to 1.83 GHz (`benches/rx_preamp_ac.sp`) and the DQ receiver's energy in `benches/rx_transient.sp` from 0.652 to 0.686 pJ a bit. `benches/preamp_pulse.sp`, `benches/rx_lc_lone.sp` and `benches/rx_transient.sp` were run again at tt, but their transients are not shown converged, so their delays are not given here. `benches/dqs_gate.sp` did not move in any digit, because the gate drives only the delay line's unstarved input cells. `benches/data_memory.sp` at slow keeps every first edge within 0.52 ps of its settled one (0.70 ps before) and the power-down case 1.31 and 1.20 ps early (1.32 and 1.21 ps). Every figure after the change is from commit d05504b and every one before from commit 528ad72, by the same commands (`python -m model.spice` for the single decks) |
 
 ## 2 Receivers
 
@@ -124,8 +124,8 @@ Figures in this section come from the logic bench on the model (`benches/logic/r
 | In the toggling mode the static gate rule, the gate opening one slot ahead of the first rck's slot, lost the first preamble edge in phase_1810 at tt, where the first rck falls 10 ps into its word clock, and the gate step ended with GateVerify (error 3) after 47 word clocks (logic bench, toggling cases, on commit d822778 with `gate_en_o` taken from the rising-edge register for both modes) | The first preamble edge reaches the gate 6.25 ns + d ahead of the first rck, so a gate opened 8 ns before the rck's word clock misses it when the rck is less than d − 1.67 ns into that word clock (0.03 ns at tt). The divider then counted from a later edge, and the verify bursts came back short | In the toggling mode `gate_en_o` comes from a falling-edge register and opens 12 ns ahead of the rck's word clock, and codes change one word clock earlier (Read Logic, section 4.3). Every toggling case on the tt file then passes, phase_1790 and phase_1810 included (logic bench on commit fb26faa) |
 | In the toggling mode six of the seven skew sets on the slow trial file end 11.2 to 15.2 ps from their whole-burst window centres (logic bench on commit fb26faa) | The toggling preamble widens the whole-burst window there to 16 deskew codes, so its centre falls on a half code, which the final choice rounds up. With an 18.4 ps deskew step the edges, and so the centre, are known only to a code, as for mixed_b in the static mode | Open. The sets stay in the bench as counted failures |
 | At fast the model bench's set with one bit 150 ps late and seven 150 ps early ended with the fail flag and error 9 (DeskewShift), codes at mid and a late margin of -0.198 UI, where the same set trained in the CI run of commit 9ca639a (model bench, CI run of commit e48d3a0, threshold-referenced starve current, strobe minus data at fast 349 ps against 333 ps) | Read from the run's timing file with `model/capture.py`: at fast the eye is 398 ps wide against 430 ps of deskew range, so with 300 ps between the late bit and the others every window is cut at code 0 or 63 at the coarse step's starve code 4. The early bits show both edges only at starve 1 (codes 3 to 60) and the late bit only at starve 9 (codes 5 to 61), the partial sweeps run at starve 0, 3, 5 and 8, and the final step finds no resolved bit whose width it could lend to the cut ones | The set trains at fast since the sharper clock tree (CI run of commit 1ddb9f3), and the partial sweep further out now goes as far as the nearest visible edge allows (next rows) |
-| At fast the model bench's bytes with every bit at one common offset of -24, -27, -63 or -66 ps ended with DeskewShift (error 9) and mid codes, and 9 of 101 common offsets from -150 to +150 ps in 3 ps steps did (`benches/logic/train.py` on the timing file of `benches/lane.py --mode model --preamble toggle --corner fast`, circuits of commit 528ad72, extracted preamp) | A 402 ps window spans 59 of the 64 deskew codes and a starve step about six, so for about 6 ps of offset in every starve step the window is cut at code 0 at the trained starve code and at code 63 one code later (at starve 0, -147 ps, it is still cut one code later). The partial sweep found the hidden edge but lost the visible one, so it measured no strobe shift, and no window of the byte was whole | When no window of the byte can be placed after both sides, the cut windows are swept again two starve codes away. A window that lost its visible edge one code away takes the move of its hidden edge from one code to two as the shift of the first step, and one still cut there takes twice the shift measured one code away (Read Logic, section 5.3). The 101 common offsets then train within 10 ps (commit 526cf82) |
-| After that fix, with the capture window 15 ps later against the same timing file (no more than the phase agreement allows the model), the four and four and alternating sets still ended with DeskewShift | The partial sweep further out always went four starve codes, which put the visible edges of both halves of those sets off the deskew range, where three codes would have shown both edges of one half | That sweep goes as many starve codes as keep the nearest visible edge of an open window in range at the measured one-code shift, at most four. On the fast timing file 140 sets (the 101 common offsets, the nine bench sets and 30 random ones from seed 11) train within 10 ps with the capture window at its place and 7 and 15 ps either way, worst 9.1 ps and 1,513 word clocks, where 8 to 13 failed before. The static preamble keeps its two misses there (random sets, 14.2 ps). At tt (window at its place and 15 ps either way) and slow, and in every case of the logic bench, codes and word clocks are those of commit 528ad72 (commit 526cf82) |
+| At fast the model bench's bytes with every bit at one common offset of -24, -27, -63 or -66 ps ended with DeskewShift (error 9) and mid codes, and 9 of 101 common offsets from -150 to +150 ps in 3 ps steps did (`make train-sweep` with the deskew step of commit 528ad72 on `tests/cases/timing_fast_blocks.json`, the timing file of `benches/lane.py --mode model --preamble toggle --corner fast` on the circuits of that commit, extracted preamp) | A 402 ps window spans 59 of the 64 deskew codes and a starve step about six, so for about 6 ps of offset in every starve step the window is cut at code 0 at the trained starve code and at code 63 one code later (at starve 0, -147 ps, it is still cut one code later). The partial sweep found the hidden edge but lost the visible one, so it measured no strobe shift, and no window of the byte was whole | When no window of the byte can be placed after both sides, the cut windows are swept again two starve codes away. A window that lost its visible edge one code away takes the move of its hidden edge from one code to two as the shift of the first step, and one still cut there takes twice the shift measured one code away (Read Logic, section 5.3). The 101 common offsets then train within 10 ps (commit 526cf82) |
+| After that fix, with the capture window 15 ps later against the same timing file (no more than the phase agreement allows the model), the four and four and alternating sets still ended with DeskewShift | The partial sweep further out always went four starve codes, which put the visible edges of both halves of those sets off the deskew range, where three codes would have shown both edges of one half | That sweep goes as many starve codes as keep the nearest visible edge of an open window in range at the measured one-code shift, at most four. `make train-sweep JOBS=4` (140 sets: the 101 common offsets, the model bench's nine other sets and 30 drawn ones, on `tests/cases/timing_fast_blocks.json` with the capture window at its place and 7 and 15 ps either way) then finds no miss at any of the five places, worst 9.7 ps and 1,513 word clocks, where the same sweep with the deskew step of commit 528ad72 finds 9, 8, 11, 8 and 13. With the static preamble both keep the same two misses (draw3 and draw28, 14.2 and 10.2 ps). On the model bench's tt timing file (window at its place and 15 ps either way) and its slow one, every set trains to the same codes in the same word clocks with both deskew steps, and so does every case of the logic bench (commit 526cf82) |
 
 ## 7 Model and Block Runs
 

@@ -176,7 +176,7 @@ A trained bit is centred if its data-path delay lies within 10 ps of the centre 
 | late_gate | all 0, phase 2 ns (first rck 0.2 ns into its slot) | after training, a checked read at the trained codes is error-free and compares one whole burst, and one with the override gate slot one later reads errors |
 | first_burst | all 0 | the gate step's burst, the first after reset, delivers both its words and training ends centred; after a second reset the first read at the trained codes compares one whole burst without error |
 
-The bench results below come from `make logic` on commit fb26faa, on the capture model. The whole bench, with the reset test, took 50.4 CPU seconds (`logic_cpu_seconds`) and ran 74 cases with 8 failed checks (`cases`, `failures`), 2 in the static mode and 6 in the toggling mode. The dcd range covers the trainings that ended without the fail flag. On commit 526cf82, with the deskew step's sweeps two starve codes away, every case trained to the same codes in the same word clocks, and `tests/test_logic_train.py` trains the fast block runs' timing file (`tests/cases/timing_fast_blocks.json`) at the common offsets -24, -63 and -147 ps, and the four and four set with the capture window 15 ps later, each within 10 ps.
+The bench results below come from `make logic` on commit fb26faa, on the capture model. The whole bench, with the reset test, took 50.4 CPU seconds (`logic_cpu_seconds`) and ran 74 cases with 8 failed checks (`cases`, `failures`), 2 in the static mode and 6 in the toggling mode. The dcd range covers the trainings that ended without the fail flag. On commit 526cf82, with the deskew step's sweeps two starve codes away, every case trained to the same codes in the same word clocks, and `tests/test_logic_train.py` trains the fast block runs' timing file (`tests/cases/timing_fast_blocks.json`) at the common offsets -24, -63 and -147 ps, and the four and four set with the capture window 15 ps later, each within 10 ps. `make train-sweep` trains 140 sets (every bit at one common offset from -150 to +150 ps in 3 ps steps, the model bench's nine other sets and 30 drawn ones) on a timing file with the capture window at its place and moved 7 and 15 ps either way, `tests/cases/timing_fast_blocks.json` unless `SWEEP_TIMING` names another, and prints the misses, the worst centring and the worst training.
 
 | Figure | tt, static | tt, toggling | Slow trial, static | Slow trial, toggling | Fast trial, static | Fast trial, toggling |
 |---|---|---|---|---|---|---|
