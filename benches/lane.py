@@ -32,6 +32,10 @@ SKEW_PS     = 150.0
 SEED        = 7
 RANDOM_SETS = 4
 COMMON_PS   = [-24.0 - 3.0 * step for step in range(21)]
+# Two sets of an even draw of 30 within 150 ps, which trained to 0.2445 and 0.2496 UI before the
+# trained point at slow with the 19 ps deskew step (model bench on commit 528ad72), bit 0 first
+DRAWN_SETS  = [("drawn_a", [20.7, -101.8, 109.6, -97.4, 8.9, 42.0, 57.9, -125.2]),
+               ("drawn_b", [-4.5, -17.8, 92.9, 67.1, -6.5, -99.9, 33.4, 123.2])]
 CENTRE_PS   = 10.0
 FIRST       = 4
 ASSUMPTIONS = ("jitter_ps_rms", "noise_mv_rms", "ber")
@@ -51,9 +55,10 @@ class LaneError(RuntimeError):
 
 def skew_cases():
     """The skew sets of the training review: one bit against seven both ways, four and four,
-    alternating, all zero, fixed-seed random sets within 150 ps, and bytes with every bit at one
+    alternating, all zero, fixed-seed random sets within 150 ps, bytes with every bit at one
     common offset in 3 ps steps over 60 ps, more than a starve step at every corner, so that some
-    byte's windows fall at each place within a step against the ends of the deskew range."""
+    byte's windows fall at each place within a step against the ends of the deskew range, and two
+    drawn sets whose windows fall badly against the deskew step at slow."""
     cases = [("one_late", [SKEW_PS] + [-SKEW_PS] * 7),
              ("one_early", [-SKEW_PS] + [SKEW_PS] * 7),
              ("four_four", [SKEW_PS] * 4 + [-SKEW_PS] * 4),
@@ -63,6 +68,7 @@ def skew_cases():
     for number in range(RANDOM_SETS):
         cases.append((f"random{number}", [round(generator.uniform(-SKEW_PS, SKEW_PS), 1) for _ in range(8)]))
     cases += [(f"common_m{-offset:.0f}", [offset] * 8) for offset in COMMON_PS]
+    cases += [(name, list(skews)) for name, skews in DRAWN_SETS]
     return cases
 
 

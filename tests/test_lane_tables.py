@@ -42,7 +42,7 @@ def test_skew_cases_hold_the_review_sets_and_fixed_random_ones():
     cases = lane.skew_cases()
     names = [name for name, _ in cases]
     assert names[:5] == ["one_late", "one_early", "four_four", "alternating", "zero"]
-    assert len(cases) == 30
+    assert len(cases) == 32
     assert dict(cases)["one_late"] == [150.0] + [-150.0] * 7
     assert dict(cases)["one_early"] == [-150.0] + [150.0] * 7
 
@@ -51,6 +51,11 @@ def test_skew_cases_hold_the_review_sets_and_fixed_random_ones():
     assert common[0] == -84.0 and common[-1] == -24.0
     assert all(later - earlier == pytest.approx(3.0) for earlier, later in zip(common, common[1:]))
     assert dict(cases)["common_m24"] == [-24.0] * 8 and dict(cases)["common_m63"] == [-63.0] * 8
+
+    # the two drawn sets that train worst against the deskew step at slow, typed in bit 0 first
+    assert names[-2:] == ["drawn_a", "drawn_b"]
+    assert dict(cases)["drawn_a"][0] == 20.7 and dict(cases)["drawn_a"][7] == -125.2
+    assert dict(cases)["drawn_b"][2] == 92.9 and dict(cases)["drawn_b"][7] == 123.2
     for _, skews in cases:
         assert len(skews) == 8 and all(abs(value) <= 150 for value in skews)
     assert lane.skew_cases() == cases
