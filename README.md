@@ -77,6 +77,8 @@ The table gives the worst case over the sets, from `benches/lane.py --mode model
 
 The margins meet 0.25 UI at tt and fast with the toggling preamble, and at slow the late margin does. The early margin at slow is 0.243 UI for drawn_a, whose bit 7 trains 17.1 ps from the centre of its whole-burst window, and 0.250 UI for drawn_b, so margin_early stands on the pending list with training_failures. The centred byte at slow keeps about 18 ps above the row, and pass/fail centring with the 19 ps deskew step can cost up to a step. The CI run of commit e48d3a0 gave 0.295 and 0.307, 0.169 and 0.189, and 0.236 and -0.198 UI at tt, slow and fast with the static preamble and the delay-optimal tree. The toggling preamble took the first cycles' share (0.04 UI at slow) and the sharper clock tree about 0.02 UI of the aperture's at slow. The slicer's aperture still costs 36 ps each side at slow. At fast every set trains, the common offsets included. Before the deskew step sought hidden edges two starve codes away, the common offsets -24, -27, -63 and -66 ps ended there with error 9 (DeskewShift), because a 402 ps window over 431 ps of deskew is cut at code 0 at the trained starve code and at code 63 one code later (design notes, section 6). At slow nine of the 32 sets (drawn_a, drawn_b, random0, random1, random3 and the common offsets -39, -57, -60 and -78 ps) end 10.8 to 17.1 ps from their window centres with the 19 ps deskew step, so training_failures stays on the pending list. With the static preamble the margins meet 0.25 UI at tt and fast and miss at slow (0.184 and 0.209 UI), where its first cycles lose 0.03 to 0.06 UI against the settled ones, and two sets at tt and seven at slow end off centre.
 
+The model's rows are guarded by a planted circuit fault, `rx_lc_out_pullup_width_copied`, which gives the converter's out pull-up the 1 µm of the pull-down beside it in place of 3 µm. The data path's rise then lags its fall, and on a patched copy the model bench at slow gave margins of 0.167 and 0.178 UI with 6 of 32 sets off centre (`benches/lane.py --mode model --preamble toggle --corner slow`, extracted preamp, 1,560 CPU s), so margin_late, which passes at every corner, fails under it. The sign-off run takes it at every corner.
+
 ### 1.3 Logic
 
 The logic bench (`benches/logic/run.py`, cocotb in Icarus around the capture model) trains on three timing files: one written from the first lane's figures at tt, and trial files with the first lane's slow and fast deskew steps and strobe-step spreads. Every case runs with each read preamble, CTRL bit 5 written before training. The lane model passes a strobe edge only if the gate was open before it reached the gate, as the gate's latch does, and counts edges in the divider from the gate opening with the load edge of the mode, so a gate that opens on the toggling preamble loads the wrong bits. It ran 74 cases with 8 failed checks, and the Icarus reset test found no unknown output (`make logic` on commit fb26faa, 50.4 CPU s). On commit 526cf82, with the deskew step's sweeps two starve codes away, every case trained to the same codes in the same word clocks. On each file the cases are nominal, both skew extremes, four and four, alternating and two mixed sets. The tt file also runs skews beyond the deskew range and a lane with no strobe (both end with the fail flag and their error code), one bit a full UI late (fail flag), ten DRAM phases with read pairs two and three word clocks apart (two are flagged), two of them with the first rck 10 ps either side of a word-clock edge, a checked read at the top override gate slot, a read with the gate one slot late (it must read errors), and a training on the first burst after reset whose two words both arrive, followed by a read that is compared whole after a second reset. The rule is every bit within 10 ps of the centre of its whole-burst window. The table gives the bench's figures by timing file and preamble.
@@ -188,14 +190,14 @@ The table sets each bench's CPU from the CI run of commit 1ddb9f3 beside the pla
 |---|---|---|
 | lane, three corners (block runs 11.2 to 12.1, check runs 0.5 to 2.0, training under 0.3, lane deck 10.4 to 11.2 a corner) | 72.3 | 110 (block runs 10, check runs 2, lane deck 25 at slow, a corner) |
 | model, three corners (block runs 11.1 to 11.5, check runs 2.1 to 3.7, training in both preambles under 0.4 a corner) | 42.9 | 42 |
-| model under its circuit fault | not built | 42 |
+| model under its circuit fault (three corners, priced from the slow run of 1,560 CPU s on this machine) | about 78 | 42 |
 | deskew (priced at about 4 a corner), rx_offset and their fault | about 15 | 20 |
 | logic bench, both preambles (56 s), and its fault | about 1 | 6 |
 | flow | 17.7 | 20 |
 | tests, the preamp's analog configuration and set-up (the remainder of the whole run) | about 10 | 16 |
 | Whole `.ci/run` | 159.4 | 300 |
 
-Since commit 3874b6c the model bench trains 30 skew sets in place of nine and checks 9 to 11 pairs of starve and dcd codes in place of about five. The CI run of commit 8a53e89 on a clean clone, on eight cores, took 57.5 minutes of wall time and 308.2 CPU minutes (user 18,322 s and system 171 s, `/usr/bin/time -v`), with the spec check at 41.6 minutes, and ended with the same verdicts as the run of commit 1ddb9f3 above. That machine ran the same unchanged decks at about half the speed: the lane deck at tt took 1,143 CPU s against 652, the model bench's block runs 1,234 to 1,251 CPU s a corner against 664 to 687, the flow 2,109 CPU s against 1,063, and `benches/divider_demux.sp` at tt alone on the idle machine 158 CPU s against 79. In that run the model bench trained for 96 CPU s a corner, against under 24 CPU s with nine sets on the faster machine, and its check runs took 270 to 520 CPU s a corner, against 126 to 219 CPU s with about five pairs there. On that machine the run overshoots the plan's 300 CPU minutes by 8 and its 45 minutes of wall time by 12.5, and it keeps to CI's 120 minutes. On the machine of the earlier runs the whole run kept to 300 CPU minutes and to 45 minutes of wall time on eight cores. The strobe path's run with the toggling preamble adds about 1.8 CPU minutes to the block runs of each corner in both benches, and the model bench now trains and checks in both preambles, which puts it 0.9 CPU minutes over its line of the plan. The CI run of commit 61a728b, with the last two tree stages doubled alone, took 30.0 minutes and 157.4 CPU minutes. The model under its circuit fault is not built, and its 42 minutes are not spent.
+Since commit 3874b6c the model bench trains 30 skew sets in place of nine and checks 9 to 11 pairs of starve and dcd codes in place of about five. The CI run of commit 8a53e89 on a clean clone, on eight cores, took 57.5 minutes of wall time and 308.2 CPU minutes (user 18,322 s and system 171 s, `/usr/bin/time -v`), with the spec check at 41.6 minutes, and ended with the same verdicts as the run of commit 1ddb9f3 above. That machine ran the same unchanged decks at about half the speed: the lane deck at tt took 1,143 CPU s against 652, the model bench's block runs 1,234 to 1,251 CPU s a corner against 664 to 687, the flow 2,109 CPU s against 1,063, and `benches/divider_demux.sp` at tt alone on the idle machine 158 CPU s against 79. In that run the model bench trained for 96 CPU s a corner, against under 24 CPU s with nine sets on the faster machine, and its check runs took 270 to 520 CPU s a corner, against 126 to 219 CPU s with about five pairs there. On that machine the run overshoots the plan's 300 CPU minutes by 8 and its 45 minutes of wall time by 12.5, and it keeps to CI's 120 minutes. On the machine of the earlier runs the whole run kept to 300 CPU minutes and to 45 minutes of wall time on eight cores. The strobe path's run with the toggling preamble adds about 1.8 CPU minutes to the block runs of each corner in both benches, and the model bench now trains and checks in both preambles, which puts it 0.9 CPU minutes over its line of the plan. The CI run of commit 61a728b, with the last two tree stages doubled alone, took 30.0 minutes and 157.4 CPU minutes. The model under its circuit fault runs the model bench again at every corner, about 78 CPU minutes on this machine against the plan's 42.
 
 ### 1.9 Drift after Training
 

@@ -146,6 +146,7 @@ Figures in this section come from the logic bench on the model (`benches/logic/r
 | The deskew bench costs 437 CPU s a corner at tt, so its planted fault (three more runs) left no room in the CPU budget for the model bench | 448 ns of simulation at a 10 ps largest step | The circuit fault that a short block bench catches is now a typed sink width in the DQ preamp, caught by rx_offset (30 samples at tt, 4 CPU s each); the deskew code-swap patch was dropped |
 | With the resistive-load converter the slow block runs failed: no strobe at starve 10 and above, and four rising crossings at the slicer inputs for three at the pad | The converter's small swing at slow (section 2) | The mirror-load converter was put back |
 | The planted preamp fault was first aimed at the lane | A fault reruns its row at every corner, and the lane is the longest bench | It is aimed at the model's margin rows, through the block runs |
+| The first circuit fault written for the model's margin rows, the clock tree's last rising-edge PMOS at 26.8 µm for 53.6 µm, moved margin_late at slow from 0.259 to 0.276 UI, and at 5.36 µm the slicer block run stopped with every decision at 1 (model bench at slow on patched copies of commit fcff56e, extracted preamp) | The slower clk rise cut the slicer's aperture from 71.3 to 66.2 ps, so the slip helped the row it was meant to fail, and a tenth of the width left no slicer deciding, a crash rather than a failed row | The fault is the converter's out pull-up at the 1 µm of the pull-down beside it, which delays the data path's rise against its fall: margins 0.167 and 0.178 UI at slow, the bench running to its end (1,560 CPU s) |
 | At slow the lane's slicer-input eye was 145 ps wide and its strobe position 134 ps from the centre, against 254 ps and 0.2 ps in the model (CI run of commit 52fb520) | The lane folded every crossing into one UI and took the widest gap, so its eye was the gap beside the first rise after the idle, which comes 207 ps after the mean of the other rises, and its centre lay across the eye from the model's | The lane and the model take the eye with `measure.eye_envelope()`, each crossing tied to its sent transition. Measured again that way, the waves of the slow lane of commit e69fe49 give a 118 ps eye (263 ps without the first rise) and a strobe position of 2.6 ps, 10.8 ps from the model's |
 | The slicer's sampling offset, 44.8 ps at slow (block runs of commit e69fe49), was measured and dropped, and the offset voltage was turned into time through a typed slope of 20 mV/ps | The block file had no key for either | The timing file and the margins place the slicer's sampling instant, and the slope at the slicer inputs comes from the data run (18.4 mV/ps at slow) |
 | Crosstalk shifts taken through the preamp's small-signal gain at VREF were about 1 ps off the whole model for shifts of up to 8 ps (first lane's block test input) | Over the impulse response the victim's pad swings through the compressive part of the DC curve, where the gain is lower | Each alignment of each aggressor runs through the whole preamp model |
