@@ -35,12 +35,12 @@ def case(name, fail=False, done=True, centring=0.0, clocks=1000):
 def test_sets_cover_common_offsets_bench_sets_and_a_fixed_draw():
     sets = sweep.skew_sets()
     names = [name for name, _ in sets]
-    assert len(sets) == 140 and len(set(names)) == 140
+    assert len(sets) == 142 and len(set(names)) == 142
     common = [skews[0] for name, skews in sets if name.startswith("common")]
     assert len(common) == 101 and common[0] == -150.0 and common[-1] == 150.0
     assert all(later - earlier == pytest.approx(3.0) for earlier, later in zip(common, common[1:]))
     assert dict(sets)["common-24"] == [-24.0] * 8
-    assert "one_late" in names and "random3" in names and "draw29" in names
+    assert "one_late" in names and "random3" in names and "drawn_a" in names and "draw29" in names
     assert all(len(skews) == 8 and all(abs(value) <= 150.0 for value in skews) for _, skews in sets)
     assert sweep.skew_sets() == sets
 
