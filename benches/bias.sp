@@ -25,10 +25,11 @@ rpd  pds pd 100
 xbias ib_pre_dq ib_lc_dq ib_pre_dqs ib_lc_dqs ib_delay pd vddb 0 bias
 
 * receiver diode loads, each behind an ammeter
-xl1 l1 l1 vdd vdd sg13_lv_pmos w=2u l=0.5u
-xl2 l2 l2 vdd vdd sg13_lv_pmos w=2u l=0.5u
-xl3 l3 l3 vdd vdd sg13_lv_pmos w=2u l=0.5u
-xl4 l4 l4 vdd vdd sg13_lv_pmos w=2u l=0.5u
+* Each is the receivers' input device (xmb), so it draws their current.
+xl1 l1 l1 vdd vdd sg13_lv_pmos w=4.45u l=0.5u
+xl2 l2 l2 vdd vdd sg13_lv_pmos w=4.45u l=0.5u
+xl3 l3 l3 vdd vdd sg13_lv_pmos w=4.45u l=0.5u
+xl4 l4 l4 vdd vdd sg13_lv_pmos w=4.45u l=0.5u
 va1 l1 ib_pre_dq  0
 va2 l2 ib_lc_dq   0
 va3 l3 ib_pre_dqs 0

@@ -3,8 +3,8 @@ data path block run: the DQ bit from pad to slicer inputs with runs of 1 to 6 bi
 * block_data_path.sp: whole data path at one deskew code
 * ------------------------------------------------------------------------
 * The runner puts the corner's models and the lane netlist after the title
-* line, and writes settings.sp, stimulus.sp (the bit pattern) and
-* channel.sp into the run folder.
+* line, and writes settings.sp, stimulus.sp (the bit pattern and the DQS
+* burst) and channel.sp into the run folder.
 
 * ------------------------------------------------------------------------
 * Run settings
@@ -14,6 +14,9 @@ data path block run: the DQ bit from pad to slicer inputs with runs of 1 to 6 bi
 * burst_end    end of the last bit
 * dq_ramp      driver enable ramp
 * code         deskew code (6 bits)
+* starve       starve code (4 bits)
+* dcd          dcd code (3 bits)
+* tgl          divider's read preamble mode (1 = toggling)
 * tstop        end of the run
 
 .include settings.sp
@@ -37,42 +40,56 @@ xbias  ib_pre_dq ib_lc_dq ib_pre_dqs ib_lc_dqs ib_delay pd vdd 0 bias
 vsrc_pd  src_pd  0  0
 rsrc_pd  src_pd  pd  1k
 
-* the DQS outputs sink into diodes, so the reference runs at lane currents
-xdiode_ib_pre_dqs  ib_pre_dqs  ib_pre_dqs  vdd vdd sg13_lv_pmos w=2u l=0.5u
-xdiode_ib_lc_dqs   ib_lc_dqs   ib_lc_dqs   vdd vdd sg13_lv_pmos w=2u l=0.5u
-xdiode_ib_delay    ib_delay    ib_delay    vdd vdd sg13_lv_pmos w=2u l=0.5u
-
 * ------------------------------------------------------------------------
 * Channel and DRAM drivers
 * ------------------------------------------------------------------------
-* Both aggressors are driven low through the burst.
+* Both aggressors are driven low through the burst. DQS comes edge-aligned
+* with the data on a channel of its own, as in the lane.
 
 .include channel.sp
-xchan_dq  tx_dq dq_pad tx_agg1 agg1_far tx_agg2 agg2_far channel
-ragg1     agg1_far  0  60
-ragg2     agg2_far  0  60
+xchan_dq     tx_dq dq_pad tx_agg1 agg1_far tx_agg2 agg2_far channel
+ragg1        agg1_far  0  60
+ragg2        agg2_far  0  60
+xchan_dqs    tx_dqs_t dqs_pad_t tx_dqs_c dqs_pad_c quiet_near quiet_far channel
+rquiet_near  quiet_near  0  40
+rquiet_far   quiet_far   0  40
 
-* vlevel_dq: the run pattern
+* vlevel_dq: the run pattern; vlevel_dqs_t, vlevel_dqs_c and ven_dqs: the
+* DQS burst after its preamble
 .include stimulus.sp
 ven         en_dq       0  pwl(0 0 {burst_start-dq_ramp/2} 0 {burst_start+dq_ramp/2} 1
 +                                  {burst_end-dq_ramp/2} 1 {burst_end+dq_ramp/2} 0)
 vlevel_agg  level_agg   0  0
-xdrv_dq     tx_dq    level_dq   en_dq  vddq  dram_driver
-xdrv_agg1   tx_agg1  level_agg  en_dq  vddq  dram_driver
-xdrv_agg2   tx_agg2  level_agg  en_dq  vddq  dram_driver
+xdrv_dq     tx_dq      level_dq     en_dq   vddq  dram_driver
+xdrv_agg1   tx_agg1    level_agg    en_dq   vddq  dram_driver
+xdrv_agg2   tx_agg2    level_agg    en_dq   vddq  dram_driver
+xdrv_dqs_t  tx_dqs_t   level_dqs_t  en_dqs  vddq  dram_driver
+xdrv_dqs_c  tx_dqs_c   level_dqs_c  en_dqs  vddq  dram_driver
 
 * ------------------------------------------------------------------------
-* Clocks and logic inputs
+* Logic inputs
 * ------------------------------------------------------------------------
+* Static levels follow the supply ramp through the logic's output
+* resistance. The gate is open from the start.
 
-* 1 GHz slicer clocks from the first bit, behind the tree's 100 ohm
-vsrc_clk   src_clk   0  pulse(0 {vdd} {burst_start} 50p 50p 450p 1n)
-vsrc_clkb  src_clkb  0  pulse({vdd} 0 {burst_start} 50p 50p 450p 1n)
-rsrc_clk   src_clk   clk   100
-rsrc_clkb  src_clkb  clkb  100
-
-vsrc_load   src_load   0  pwl(0 0 {ramp_end} 0)
-rsrc_load   src_load   load   1k
+vsrc_gate_en  src_gate_en  0  pwl(0 0 {ramp_end} {vdd})
+rsrc_gate_en  src_gate_en  gate_en  1k
+vsrc_tgl      src_tgl      0  pwl(0 0 {ramp_end} {vdd*tgl})
+rsrc_tgl      src_tgl      tgl      1k
+vsrc_starve0  src_starve0  0  pwl(0 0 {ramp_end} {vdd*bit(starve, 0)})
+rsrc_starve0  src_starve0  starve0  1k
+vsrc_starve1  src_starve1  0  pwl(0 0 {ramp_end} {vdd*bit(starve, 1)})
+rsrc_starve1  src_starve1  starve1  1k
+vsrc_starve2  src_starve2  0  pwl(0 0 {ramp_end} {vdd*bit(starve, 2)})
+rsrc_starve2  src_starve2  starve2  1k
+vsrc_starve3  src_starve3  0  pwl(0 0 {ramp_end} {vdd*bit(starve, 3)})
+rsrc_starve3  src_starve3  starve3  1k
+vsrc_dcd0     src_dcd0     0  pwl(0 0 {ramp_end} {vdd*bit(dcd, 0)})
+rsrc_dcd0     src_dcd0     dcd0     1k
+vsrc_dcd1     src_dcd1     0  pwl(0 0 {ramp_end} {vdd*bit(dcd, 1)})
+rsrc_dcd1     src_dcd1     dcd1     1k
+vsrc_dcd2     src_dcd2     0  pwl(0 0 {ramp_end} {vdd*bit(dcd, 2)})
+rsrc_dcd2     src_dcd2     dcd2     1k
 vsrc_code0  src_code0  0  pwl(0 0 {ramp_end} {vdd*bit(code, 0)})
 rsrc_code0  src_code0  code0  1k
 vsrc_code1  src_code1  0  pwl(0 0 {ramp_end} {vdd*bit(code, 1)})
@@ -92,6 +109,11 @@ rsrc_code5  src_code5  code5  1k
 
 xdq dq_pad vref code5 code4 code3 code2 code1 code0 clk clkb load
 + q7 q6 q5 q4 q3 q2 q1 q0 ib_pre_dq ib_lc_dq pd vdd 0 lane_dq
+
+* The lane's DQS half clocks the slicers through the gate, the delay line
+* at fixed codes and the tree, with the other seven bits' clock loads.
+xdqs dqs_pad_t dqs_pad_c gate_en tgl starve3 starve2 starve1 starve0 dcd2 dcd1 dcd0
++ clk clkb load rck ib_pre_dqs ib_lc_dqs ib_delay pd vdd vdd 0 lane_dqs
 
 * ------------------------------------------------------------------------
 * Run control

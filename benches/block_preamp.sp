@@ -37,10 +37,14 @@ xbias  ib_pre_dq ib_lc_dq ib_pre_dqs ib_lc_dqs ib_delay pd vdd 0 bias
 vsrc_pd  src_pd  0  0
 rsrc_pd  src_pd  pd  1k
 
-* the DQS outputs sink into diodes, so the reference runs at lane currents
-xdiode_ib_pre_dqs  ib_pre_dqs  ib_pre_dqs  vdd vdd sg13_lv_pmos w=2u l=0.5u
-xdiode_ib_lc_dqs   ib_lc_dqs   ib_lc_dqs   vdd vdd sg13_lv_pmos w=2u l=0.5u
-xdiode_ib_delay    ib_delay    ib_delay    vdd vdd sg13_lv_pmos w=2u l=0.5u
+* The DQS outputs sink into diodes of the input device of the block each
+* stands for (4.45 um as the receivers' xmb, 2.4 um as the delay line's
+* xmrp). They draw the blocks' own currents to within 0.0001% at tt, slow and
+* fast (21.25, 21.64 and 23.26 uA into the receivers, 19.40, 16.20 and
+* 22.22 uA into the delay line, benches/bias_loads.sp).
+xdiode_ib_pre_dqs  ib_pre_dqs  ib_pre_dqs  vdd vdd sg13_lv_pmos w=4.45u l=0.5u
+xdiode_ib_lc_dqs   ib_lc_dqs   ib_lc_dqs   vdd vdd sg13_lv_pmos w=4.45u l=0.5u
+xdiode_ib_delay    ib_delay    ib_delay    vdd vdd sg13_lv_pmos w=2.4u  l=0.5u
 
 * ------------------------------------------------------------------------
 * Pad source

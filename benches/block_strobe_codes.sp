@@ -26,12 +26,13 @@ xbias  ib_pre_dq ib_lc_dq ib_pre_dqs ib_lc_dqs ib_delay pd vdd 0 bias
 vsrc_pd  src_pd  0  0
 rsrc_pd  src_pd  pd  1k
 
-* outputs other than ib_delay sink into diodes, so the reference runs at
-* lane currents
-xdiode_ib_pre_dq   ib_pre_dq   ib_pre_dq   vdd vdd sg13_lv_pmos w=2u l=0.5u
-xdiode_ib_lc_dq    ib_lc_dq    ib_lc_dq    vdd vdd sg13_lv_pmos w=2u l=0.5u
-xdiode_ib_pre_dqs  ib_pre_dqs  ib_pre_dqs  vdd vdd sg13_lv_pmos w=2u l=0.5u
-xdiode_ib_lc_dqs   ib_lc_dqs   ib_lc_dqs   vdd vdd sg13_lv_pmos w=2u l=0.5u
+* The receivers' outputs sink into diodes of the receivers' own input
+* device (xmb, 4.45 um), which draw the receivers' current to within 0.0001%
+* at tt, slow and fast (21.25, 21.64 and 23.26 uA, benches/bias_loads.sp).
+xdiode_ib_pre_dq   ib_pre_dq   ib_pre_dq   vdd vdd sg13_lv_pmos w=4.45u l=0.5u
+xdiode_ib_lc_dq    ib_lc_dq    ib_lc_dq    vdd vdd sg13_lv_pmos w=4.45u l=0.5u
+xdiode_ib_pre_dqs  ib_pre_dqs  ib_pre_dqs  vdd vdd sg13_lv_pmos w=4.45u l=0.5u
+xdiode_ib_lc_dqs   ib_lc_dqs   ib_lc_dqs   vdd vdd sg13_lv_pmos w=4.45u l=0.5u
 
 * ------------------------------------------------------------------------
 * Strobe
@@ -49,6 +50,8 @@ xdrvp_c  dqs_cmb  src_c  vdd  vdd  sg13_lv_pmos w=2u l=0.13u
 
 vsrc_gate_en  src_gate_en  0  pwl(0 0 {ramp_end} {vdd})
 rsrc_gate_en  src_gate_en  gate_en  1k
+vsrc_tgl      src_tgl      0  pwl(0 0 {ramp_end} {vdd})
+rsrc_tgl      src_tgl      tgl      1k
 
 * ------------------------------------------------------------------------
 * Device under test
@@ -58,12 +61,20 @@ xgate   dqs_cm dqs_cmb gate_en dqs_g dqs_gb dqs_open vdd 0 dqs_gate
 xdelay  dqs_g dqs_gb starve3 starve2 starve1 starve0 dcd2 dcd1 dcd0 dqs_dl dqs_dlb ib_delay vdd 0 dqs_delay
 xtree   dqs_dl dqs_dlb clk clkb vdd 0 dqs_tree
 
-* Byte clock pins as capacitance: eight bits of 11 um of clocked gate (a
-* slicer's 8 um and its demux inverter's 3 um) at about 1.4 fF/um, 125 fF,
-* and the 300 um spine of lane.sp, 60 fF. The code shift comes from the
-* delay line and the tree's first stage, which this load does not reach.
-cpins   clk   0  185f
-cpinsb  clkb  0  185f
+* ------------------------------------------------------------------------
+* Byte clock load
+* ------------------------------------------------------------------------
+* The tree drives what it drives in lane_dqs: the divider, the spine wires
+* and the eight bits' slicer pairs and demux clock stages, one instance
+* with m=8. The divider runs in the toggling preamble's mode.
+
+xdivider  clk clkb dqs_open tgl load rck vdd 0 divider
+xload8    clk clkb load vdd 0 bit_clock_load m=8
+
+cw_clk    clk   0  60f
+cw_clkb   clkb  0  60f
+cw_load   load  0  60f
+cw_rck    rck   0  20f
 
 * ------------------------------------------------------------------------
 * Codes

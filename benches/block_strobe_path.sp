@@ -36,9 +36,11 @@ xbias  ib_pre_dq ib_lc_dq ib_pre_dqs ib_lc_dqs ib_delay pd vdd 0 bias
 vsrc_pd  src_pd  0  0
 rsrc_pd  src_pd  pd  1k
 
-* the DQ outputs sink into diodes, so the reference runs at lane currents
-xdiode_ib_pre_dq  ib_pre_dq  ib_pre_dq  vdd vdd sg13_lv_pmos w=2u l=0.5u
-xdiode_ib_lc_dq   ib_lc_dq   ib_lc_dq   vdd vdd sg13_lv_pmos w=2u l=0.5u
+* The DQ outputs sink into diodes of the receivers' own input device (xmb,
+* 4.45 um), which draw the receivers' current to within 0.0001% at tt, slow
+* and fast (21.25, 21.64 and 23.26 uA, benches/bias_loads.sp).
+xdiode_ib_pre_dq  ib_pre_dq  ib_pre_dq  vdd vdd sg13_lv_pmos w=4.45u l=0.5u
+xdiode_ib_lc_dq   ib_lc_dq   ib_lc_dq   vdd vdd sg13_lv_pmos w=4.45u l=0.5u
 
 * ------------------------------------------------------------------------
 * Channel and DRAM drivers

@@ -43,10 +43,14 @@ xdiv   dqs_g dqs_gb dqs_open 0 word_load rck vdd_bench 0 divider
 xbias  ib_pre_dq ib_lc_dq ib_pre_dqs ib_lc_dqs ib_delay pd vdd_bench 0 bias
 vpd    pd_src 0 0
 rpd    pd_src pd 1k
-xdiode_ib_pre_dq   ib_pre_dq   ib_pre_dq   vdd_bench vdd_bench sg13_lv_pmos w=2u l=0.5u
-xdiode_ib_lc_dq    ib_lc_dq    ib_lc_dq    vdd_bench vdd_bench sg13_lv_pmos w=2u l=0.5u
-xdiode_ib_pre_dqs  ib_pre_dqs  ib_pre_dqs  vdd_bench vdd_bench sg13_lv_pmos w=2u l=0.5u
-xdiode_ib_lc_dqs   ib_lc_dqs   ib_lc_dqs   vdd_bench vdd_bench sg13_lv_pmos w=2u l=0.5u
+* The diodes are the input devices of the blocks they stand for (xmb of the
+* receivers, 4.45 um, and xmrp of the delay line, 2.4 um), and draw the
+* blocks' own currents to within 0.0001% at tt, slow and fast
+* (benches/bias_loads.sp).
+xdiode_ib_pre_dq   ib_pre_dq   ib_pre_dq   vdd_bench vdd_bench sg13_lv_pmos w=4.45u l=0.5u
+xdiode_ib_lc_dq    ib_lc_dq    ib_lc_dq    vdd_bench vdd_bench sg13_lv_pmos w=4.45u l=0.5u
+xdiode_ib_pre_dqs  ib_pre_dqs  ib_pre_dqs  vdd_bench vdd_bench sg13_lv_pmos w=4.45u l=0.5u
+xdiode_ib_lc_dqs   ib_lc_dqs   ib_lc_dqs   vdd_bench vdd_bench sg13_lv_pmos w=4.45u l=0.5u
 
 * ------------------------------------------------------------------------
 * Pulse widths

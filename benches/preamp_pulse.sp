@@ -17,13 +17,17 @@ vgnd   vss      0  0
 vpd    pd_src 0 0
 rpd    pd_src pd 1k
 xbias1 ib_pre1 ib_lc1 ib_pre_dqs1 ib_lc_dqs1 ib_delay1 pd vdd_bias vss bias
-xdiode_ib_pre_dqs1  ib_pre_dqs1  ib_pre_dqs1  vdd_bias vdd_bias sg13_lv_pmos w=2u l=0.5u
-xdiode_ib_lc_dqs1   ib_lc_dqs1   ib_lc_dqs1   vdd_bias vdd_bias sg13_lv_pmos w=2u l=0.5u
-xdiode_ib_delay1    ib_delay1    ib_delay1    vdd_bias vdd_bias sg13_lv_pmos w=2u l=0.5u
+* The diodes are the input devices of the blocks they stand for (xmb of the
+* receivers, 4.45 um, and xmrp of the delay line, 2.4 um), and draw the
+* blocks' own currents to within 0.0001% at tt, slow and fast
+* (benches/bias_loads.sp).
+xdiode_ib_pre_dqs1  ib_pre_dqs1  ib_pre_dqs1  vdd_bias vdd_bias sg13_lv_pmos w=4.45u l=0.5u
+xdiode_ib_lc_dqs1   ib_lc_dqs1   ib_lc_dqs1   vdd_bias vdd_bias sg13_lv_pmos w=4.45u l=0.5u
+xdiode_ib_delay1    ib_delay1    ib_delay1    vdd_bias vdd_bias sg13_lv_pmos w=2.4u  l=0.5u
 xbias2 ib_pre2 ib_lc2 ib_pre_dqs2 ib_lc_dqs2 ib_delay2 pd vdd_bias vss bias
-xdiode_ib_pre_dqs2  ib_pre_dqs2  ib_pre_dqs2  vdd_bias vdd_bias sg13_lv_pmos w=2u l=0.5u
-xdiode_ib_lc_dqs2   ib_lc_dqs2   ib_lc_dqs2   vdd_bias vdd_bias sg13_lv_pmos w=2u l=0.5u
-xdiode_ib_delay2    ib_delay2    ib_delay2    vdd_bias vdd_bias sg13_lv_pmos w=2u l=0.5u
+xdiode_ib_pre_dqs2  ib_pre_dqs2  ib_pre_dqs2  vdd_bias vdd_bias sg13_lv_pmos w=4.45u l=0.5u
+xdiode_ib_lc_dqs2   ib_lc_dqs2   ib_lc_dqs2   vdd_bias vdd_bias sg13_lv_pmos w=4.45u l=0.5u
+xdiode_ib_delay2    ib_delay2    ib_delay2    vdd_bias vdd_bias sg13_lv_pmos w=2.4u  l=0.5u
 
 * reference
 vvref  vref_src 0 {vref}

@@ -19,9 +19,13 @@ vgnd   vss      0 0
 xbias  ib_pre ib_lc ib_pre_dqs ib_lc_dqs ib_delay pd vdd_bias vss bias
 vpd    pd_src 0 0
 rpd    pd_src pd 1k
-xdiode_ib_pre_dqs  ib_pre_dqs  ib_pre_dqs  vdd_bias vdd_bias sg13_lv_pmos w=2u l=0.5u
-xdiode_ib_lc_dqs   ib_lc_dqs   ib_lc_dqs   vdd_bias vdd_bias sg13_lv_pmos w=2u l=0.5u
-xdiode_ib_delay    ib_delay    ib_delay    vdd_bias vdd_bias sg13_lv_pmos w=2u l=0.5u
+* The diodes are the input devices of the blocks they stand for (xmb of the
+* receivers, 4.45 um, and xmrp of the delay line, 2.4 um), and draw the
+* blocks' own currents to within 0.0001% at tt, slow and fast
+* (benches/bias_loads.sp).
+xdiode_ib_pre_dqs  ib_pre_dqs  ib_pre_dqs  vdd_bias vdd_bias sg13_lv_pmos w=4.45u l=0.5u
+xdiode_ib_lc_dqs   ib_lc_dqs   ib_lc_dqs   vdd_bias vdd_bias sg13_lv_pmos w=4.45u l=0.5u
+xdiode_ib_delay    ib_delay    ib_delay    vdd_bias vdd_bias sg13_lv_pmos w=2.4u  l=0.5u
 
 vvref  vref_src 0 {vref}
 rvref  vref_src vref 500

@@ -18,7 +18,10 @@ vgnd   vss      0  0
 xbias  ib_pre ib_lc ib_prs ib_lcs ib_delay pd vdd_bias vss bias
 vpd    pd_src 0 0
 rpd    pd_src pd 1k
-xdiode_ib_delay    ib_delay    ib_delay    vdd_bias vdd_bias sg13_lv_pmos w=2u l=0.5u
+* The diode is the delay line's input device (xmrp, 2.4 um), and draws the
+* delay line's current to within 0.0001% at tt, slow and fast
+* (benches/bias_loads.sp).
+xdiode_ib_delay    ib_delay    ib_delay    vdd_bias vdd_bias sg13_lv_pmos w=2.4u  l=0.5u
 
 * reference
 vvref  vref_src 0 {vref}

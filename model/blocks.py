@@ -384,8 +384,7 @@ def strobe_path(waves, preamble):
 
 # Code dependence: the gate, delay line and tree alone, behind a copy of the converter's output
 # inverters, with the strobe running and the codes stepping once a window. The tree drives the
-# byte's clock pins as capacitance (block_strobe_codes.sp), and the whole-path run carries the
-# real byte load.
+# byte's clock load as the whole-path run does (block_strobe_codes.sp).
 CODE_WARMUP  = 8e-9
 CODE_WINDOW  = 4e-9
 CODE_SETTLE  = 0.3e-9
@@ -587,6 +586,11 @@ NODE_RUNS  = 5
 # fixed delay, and a check run after training takes it again at the trained code.
 DATA_CODES = (DESKEW_MID,)
 
+# The slicers are clocked through the lane's DQS half at mid codes after the toggling preamble, so
+# their clock edges and kickback fall where the lane's do.
+DATA_PREAMBLE    = "toggle"
+DATA_STROBE_BITS = len(RUN_BITS) + len(RUN_BITS) % 2
+
 
 def run_lengths(bits):
     """{edge: [(bit, run)]}: every transition of a burst that starts low, with the length of the run
@@ -612,13 +616,17 @@ def settled_edges(bits):
 
 def data_path_bench(code):
     """The DQ bit through the channel at one deskew code, both aggressors low, with the run
-    pattern. The run ends once the last transition can have reached the slicer inputs, a UI after
-    it leaves the driver."""
+    pattern, its slicers clocked by the DQS half from an edge-aligned DQS burst. The run ends once
+    the last transition can have reached the slicer inputs, a UI after it leaves the driver."""
     level, _ = stimulus.dq_pwl(RUN_BITS, BURST_START)
+    dqs_t, dqs_c, dqs_en = stimulus.dqs_pwl(DATA_STROBE_BITS, BURST_START, preamble=DATA_PREAMBLE)
+    sources = (f"vlevel_dq level_dq 0 {level}\nvlevel_dqs_t level_dqs_t 0 {dqs_t}\n"
+               f"vlevel_dqs_c level_dqs_c 0 {dqs_c}\nven_dqs en_dqs 0 {dqs_en}\n")
     last = max(bit for found in run_lengths(RUN_BITS).values() for bit, _ in found)
     settings = {"ramp_end": RAMP_END, "burst_start": BURST_START, "burst_end": BURST_START + len(RUN_BITS) * UI,
-                "dq_ramp": stimulus.RAMP, "code": code, "tstop": BURST_START + (last + 1) * UI + LONGEST}
-    return Bench(data_run(code), "block_data_path.sp", settings, {"stimulus.sp": f"vlevel_dq level_dq 0 {level}\n"})
+                "dq_ramp": stimulus.RAMP, "code": code, "starve": STARVE_MID, "dcd": DCD_MID,
+                "tgl": int(preamble_cycles(DATA_PREAMBLE) > 0), "tstop": BURST_START + (last + 1) * UI + LONGEST}
+    return Bench(data_run(code), "block_data_path.sp", settings, {"stimulus.sp": sources})
 
 
 def data_path(waves):
@@ -895,6 +903,16 @@ def start_check(corner, folder, stop, stand_ins=()):
     return seconds
 
 
+def run_only(corner, folder, names, stand_ins=()):
+    """CPU seconds of the named block runs of a corner, whose waves stay in their run folders."""
+    work = benches(spice.corner_values(corner))[0]
+    unknown = set(names) - {bench.name for bench in work}
+    if unknown:
+        raise BlockError(f"no block run named {', '.join(sorted(unknown))}")
+    chosen = [bench for bench in work if bench.name in names]
+    return run_all(chosen, Path(folder).resolve(), corner, stand_ins, channel.ladder(channel.load()))[1]
+
+
 def run(corner, folder, stand_ins=()):
     """The block file of one corner, from every block run, and the run's own figures."""
     values = spice.corner_values(corner)
@@ -1047,6 +1065,8 @@ def main(argv):
     parser.add_argument("--extracted", help="extracted preamp netlist, for runs outside signoff")
     parser.add_argument("--start-check", type=float, metavar="NS",
                         help="run every block deck only to NS ns and check that each gets there")
+    parser.add_argument("--only", help="make only these block runs (names such as strobe_codes,data_path32), "
+                                       "and write no block file")
     args = parser.parse_args(argv)
     if args.extracted:
         use_extracted(args.extracted)
@@ -1056,6 +1076,11 @@ def main(argv):
         seconds = start_check(args.corner, folder, args.start_check * 1e-9)
         for name, value in seconds.items():
             print(f"{name}_start_cpu_seconds = {value:.6g}")
+        return
+    if args.only:
+        seconds = run_only(args.corner, folder, args.only.split(","))
+        for name, value in cpu_figures(seconds, "block_cpu_seconds").items():
+            print(f"{name} = {value:.6g}")
         return
     blocks, figures = run(args.corner, folder)
     write(blocks, args.out or folder / "blocks.json")

@@ -39,11 +39,13 @@ class ConvergeError(RuntimeError):
 # Runs
 # ------------------------------------------------------------------------
 
-def commands(corner, codes, extracted):
-    """{deck: argument list} of every timing deck's run at a corner, by deck."""
+def commands(corner, codes, extracted, only=None):
+    """{deck: argument list} of every timing deck's run at a corner, by deck. only names the block
+    runs to make, where not all of them are wanted."""
     python = sys.executable
     preamp = ["--extracted", str(extracted)] if extracted else []
-    return {"blocks": [python, "-m", "model.blocks", "--corner", corner, *preamp],
+    chosen = ["--only", only] if only else []
+    return {"blocks": [python, "-m", "model.blocks", "--corner", corner, *preamp, *chosen],
             "lane": [python, "benches/lane.py", "--preamble", "toggle", "--corner", corner, "--codes", codes, *preamp],
             "deskew": [python, "-m", "model.spice", "benches/deskew.sp", "--corner", corner],
             "data_memory": [python, "-m", "model.spice", "benches/data_memory.sp", "--corner", corner]}
@@ -60,9 +62,9 @@ def run_one(deck, command, control, folder):
     return deck, control, status
 
 
-def run_all(corner, codes, extracted, folder, decks, jobs):
+def run_all(corner, codes, extracted, folder, decks, jobs, only=None):
     folder.mkdir(parents=True, exist_ok=True)
-    found = commands(corner, codes, extracted)
+    found = commands(corner, codes, extracted, only)
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         running = [pool.submit(run_one, deck, found[deck], control, folder) for deck in decks for control in CONTROLS]
         results = [future.result() for future in running]
@@ -207,16 +209,19 @@ def judge(rows):
 def compare(folder, codes, corner):
     """Every timing figure of every deck that ran in folder at both controls."""
     rows = []
+    values = spice.corner_values(corner)
+    benches, plan = blocks.benches(values)
+    for bench in benches:
+        _, _, data_name, _ = blocks.deck_parts(blocks.BENCHES / bench.deck)
+        if not all((folder / f"blocks_{control}" / bench.name / data_name).is_file() for control in CONTROLS):
+            continue
+        own, reference = (deck_figures(bench, run_waves(folder / f"blocks_{control}", bench), plan, values["vdd"])
+                          for control in CONTROLS)
+        own = paired({name: value for name, value, _ in own}, {name for name, _, _ in reference}, bench.name)
+        for name, value, absolute in reference:
+            rows.append((bench.name, name, own[name], value, tolerance(value, absolute)))
     files = [folder / f"blocks_{control}" / "blocks.json" for control in CONTROLS]
     if all(path.is_file() for path in files):
-        values = spice.corner_values(corner)
-        benches, plan = blocks.benches(values)
-        for bench in benches:
-            own, reference = (deck_figures(bench, run_waves(folder / f"blocks_{control}", bench), plan, values["vdd"])
-                              for control in CONTROLS)
-            own = paired({name: value for name, value, _ in own}, {name for name, _, _ in reference}, bench.name)
-            for name, value, absolute in reference:
-                rows.append((bench.name, name, own[name], value, tolerance(value, absolute)))
         own, reference = (dict(composed(eye.load_blocks(path), codes)) for path in files)
         rows += [("model", name, own[name], value, COMPOSED) for name, value in reference.items()]
 
@@ -302,6 +307,7 @@ def main(argv):
     parser.add_argument("--extracted", help="extracted preamp netlist")
     parser.add_argument("--decks", default="blocks,lane,deskew,data_memory")
     parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--benches", help="block runs to make, by name, in place of all of them")
     parser.add_argument("--compare-only", action="store_true", help="judge the runs already in --dir")
     args = parser.parse_args(argv)
     folder = Path(args.dir).resolve()
@@ -311,7 +317,7 @@ def main(argv):
         raise ConvergeError(f"unknown decks {', '.join(sorted(unknown))}")
     codes = tuple(int(word) for word in args.codes.split(","))
     if not args.compare_only:
-        run_all(args.corner, args.codes, args.extracted, folder, decks, args.jobs)
+        run_all(args.corner, args.codes, args.extracted, folder, decks, args.jobs, args.benches)
     judged = compare(folder, codes, args.corner)
     (folder / "converge.json").write_text(json.dumps(judged, indent=1) + "\n")
     print(report(judged, cpu_seconds(folder)))

@@ -169,3 +169,170 @@ def check_benches(folder, circuits):
     for path in sorted(Path(circuits).glob("*.sp")):
         ports |= subcircuits(path.read_text())
     return {path.name: bias_sources(path.read_text(), ports) for path in decks}
+
+
+# ------------------------------------------------------------------------
+# Stand-ins for blocks in bench decks
+# ------------------------------------------------------------------------
+
+BIAS_OUTPUTS = {"ib_pre_dq": "rx_preamp", "ib_lc_dq": "rx_lc", "ib_pre_dqs": "rx_preamp",
+                "ib_lc_dqs": "rx_lc", "ib_delay": "dqs_delay"}
+CLOCK_PINS   = {"slicer": ["clk"], "lane_dq": ["clk", "clkb"], "bit_clock_load": ["clk", "clkb"]}
+TREE_OUTPUTS = ("clk", "clkb")
+SCALE        = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+WAVEFORM     = re.compile(r"\b(pulse|sin|sffm|am)\s*\(", re.I)
+
+
+def number(text):
+    """A SPICE value such as 4.45u or 4.45e-6, or None."""
+    match = re.fullmatch(r"([-+]?\d*\.?\d+(?:e[-+]?\d+)?)([fpnum]?)", text.strip().lower())
+    return float(match[1]) * SCALE.get(match[2], 1.0) if match else None
+
+
+def device(line):
+    """(name, plain words, parameters) of an element line."""
+    words = line.split()
+    plain = [word.lower() for word in words if "=" not in word]
+    parameters = dict(word.lower().split("=", 1) for word in words if "=" in word)
+    return plain[0], plain, parameters
+
+
+def scoped_lines(text):
+    """{scope: [(number, line)]}: the deck's top level under '' and each of its own subcircuits,
+    control blocks left out."""
+    body = "\n".join(["*"] + text.split("\n")[1:])
+    scopes, scope, control = {"": []}, "", False
+    for number_, line in logical_lines(body):
+        first = line.split()[0].lower()
+        if first in (".control", ".endc"):
+            control = first == ".control"
+        elif control:
+            continue
+        elif first == ".subckt":
+            scope = line.split()[1].lower()
+            scopes[scope] = []
+        elif first == ".ends":
+            scope = ""
+        else:
+            scopes[scope].append((number_, line))
+    return scopes
+
+
+def input_diodes(texts):
+    """{block: (w, l)} of the diode-connected PMOS on the bias input of rx_preamp, rx_lc and
+    dqs_delay, from the circuit files' text."""
+    found = {}
+    for text in texts:
+        scope = None
+        for _, line in logical_lines(text):
+            words = line.split()
+            first = words[0].lower()
+            if first == ".subckt":
+                scope = words[1].lower()
+                ports = [word.lower() for word in words[2:] if "=" not in word]
+                pin = BIAS_INPUTS.get(scope)
+            elif first == ".ends":
+                scope = None
+            elif scope in BIAS_INPUTS and first[0] == "x" and pin in ports:
+                _, plain, parameters = device(line)
+                if plain[-1] == "sg13_lv_pmos" and plain[1] == plain[2] == pin:
+                    found[scope] = (number(parameters.get("w", "")), number(parameters.get("l", "")))
+    missing = sorted(set(BIAS_INPUTS) - set(found))
+    if missing:
+        raise RuleError(f"no diode on the bias input of {', '.join(missing)} in the circuit files")
+    return found
+
+
+def joined(lines):
+    """{net: group}: nets joined by 0 V sources (ammeters) share a group."""
+    group = {}
+
+    def find(net):
+        while group.get(net, net) != net:
+            net = group[net]
+        return net
+
+    for _, line in lines:
+        words = line.split()
+        if words[0][0].lower() == "v" and len(words) == 4 and number(words[3]) == 0.0:
+            group[find(words[1].lower())] = find(words[2].lower())
+    return find
+
+
+def stand_in_diodes(text, ports, diodes):
+    """Diode loads on a bias block output whose device is not the input diode of the block the
+    output feeds in the lane."""
+    if "bias" not in ports:
+        raise RuleError("no bias block in the circuit files")
+    found = []
+    for lines in scoped_lines(text).values():
+        find = joined(lines)
+        outputs = {}
+        for _, line in lines:
+            _, plain, _ = device(line)
+            if plain[0][0] == "x" and plain[-1] == "bias":
+                for port, net in zip(ports["bias"], plain[1:-1]):
+                    if port in BIAS_OUTPUTS:
+                        outputs[find(net)] = BIAS_OUTPUTS[port]
+        for number_, line in lines:
+            name, plain, parameters = device(line)
+            if name[0] != "x" or plain[-1] != "sg13_lv_pmos" or len(plain) < 6 or plain[1] != plain[2]:
+                continue
+            block = outputs.get(find(plain[1]))
+            if block is None:
+                continue
+            size = (number(parameters.get("w", "")), number(parameters.get("l", "")))
+            want = diodes[block]
+            if not all(value and abs(value / goal - 1) < 1e-6 for value, goal in zip(size, want)):
+                found.append(f"line {number_}: {line.split()[0]} stands for the {block} bias input but is "
+                             f"w={parameters.get('w')} l={parameters.get('l')}, not its input diode "
+                             f"w={want[0] * 1e6:g}u l={want[1] * 1e6:g}u")
+    return found
+
+
+def stand_in_clocks(text, ports):
+    """In a block run, capacitors on a clock tree output other than wire estimates, and slicer
+    clock pins driven from a waveform source, directly or through one resistor."""
+    found = []
+    for lines in scoped_lines(text).values():
+        trees, pins, sources = set(), set(), set()
+        for _, line in lines:
+            name, plain, _ = device(line)
+            if name[0] == "x" and plain[-1] == "dqs_tree":
+                trees |= {net for port, net in zip(ports["dqs_tree"], plain[1:-1]) if port in TREE_OUTPUTS}
+            elif name[0] == "x" and plain[-1] in CLOCK_PINS:
+                pins |= {net for port, net in zip(ports[plain[-1]], plain[1:-1]) if port in CLOCK_PINS[plain[-1]]}
+            elif name[0] == "v" and WAVEFORM.search(line):
+                sources |= set(plain[1:3]) - {"0"}
+        driven = set(sources)
+        for _, line in lines:
+            name, plain, _ = device(line)
+            if name[0] == "r" and set(plain[1:3]) & sources:
+                driven |= set(plain[1:3]) - {"0"}
+        for number_, line in lines:
+            name, plain, _ = device(line)
+            if name[0] == "c" and not ESTIMATE.match(name) and set(plain[1:3]) & trees:
+                found.append(f"line {number_}: {line.split()[0]} stands for the clock tree's load")
+            if name[0] in "vr" and set(plain[1:3]) & pins & driven:
+                found.append(f"line {number_}: {line.split()[0]} clocks slicers from a source in place of the tree")
+    return found
+
+
+def check_stand_ins(folder, circuits):
+    """{deck name: stand-ins} for every .sp deck in a folder: diode loads of the wrong size on bias
+    outputs in every deck, and clock stand-ins in the block runs (block_*.sp)."""
+    decks = sorted(Path(folder).glob("*.sp"))
+    if not decks:
+        raise RuleError(f"no bench decks in {folder}")
+    texts = [path.read_text() for path in sorted(Path(circuits).glob("*.sp"))]
+    ports = {}
+    for text in texts:
+        ports |= subcircuits(text)
+    diodes = input_diodes(texts)
+    found = {}
+    for path in decks:
+        text = path.read_text()
+        found[path.name] = stand_in_diodes(text, ports, diodes)
+        if path.name.startswith("block_"):
+            found[path.name] += stand_in_clocks(text, ports)
+    return found

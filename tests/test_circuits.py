@@ -75,6 +75,27 @@ def test_planted_bias_sinks_are_each_found():
     assert flagged == {"ipre", "glc", "bdl", "icopy"}
 
 
+def test_bench_decks_hold_no_stand_in_for_a_block():
+    for name, problems in netlist_rules.check_stand_ins(ROOT / "benches", ROOT / "circuits").items():
+        assert not problems, f"{name}: {problems}"
+
+
+def test_planted_stand_ins_are_each_found():
+    ports = circuit_ports()
+    diodes = netlist_rules.input_diodes(path.read_text() for path in sorted((ROOT / "circuits").glob("*.sp")))
+    text = (CASES / "stand_ins.sp").read_text()
+    problems = netlist_rules.stand_in_diodes(text, ports, diodes) + netlist_rules.stand_in_clocks(text, ports)
+    flagged = {re.search(r"line \d+: (\w+)", problem)[1] for problem in problems}
+    assert flagged == {"xdpre", "xdlc", "xddl", "xda", "cpins", "rsrc_clk", "vsclkb"}
+
+
+def test_stand_in_rule_without_the_input_diodes_fails():
+    with pytest.raises(netlist_rules.RuleError, match="no diode on the bias input"):
+        netlist_rules.input_diodes([".subckt rx_preamp inp inn outp outn ibias vdd vss\n.ends\n"])
+    with pytest.raises(netlist_rules.RuleError, match="no bench decks"):
+        netlist_rules.check_stand_ins(CASES / "no_such_folder", ROOT / "circuits")
+
+
 def test_bias_rule_without_its_inputs_fails():
     with pytest.raises(netlist_rules.RuleError, match="no port ibias"):
         netlist_rules.bias_sources("title\n", {"rx_preamp": ["inp", "inn"]})
