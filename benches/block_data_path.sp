@@ -90,18 +90,18 @@ vsrc_dcd1     src_dcd1     0  pwl(0 0 {ramp_end} {vdd*bit(dcd, 1)})
 rsrc_dcd1     src_dcd1     dcd1     1k
 vsrc_dcd2     src_dcd2     0  pwl(0 0 {ramp_end} {vdd*bit(dcd, 2)})
 rsrc_dcd2     src_dcd2     dcd2     1k
-vsrc_code0  src_code0  0  pwl(0 0 {ramp_end} {vdd*bit(code, 0)})
-rsrc_code0  src_code0  code0  1k
-vsrc_code1  src_code1  0  pwl(0 0 {ramp_end} {vdd*bit(code, 1)})
-rsrc_code1  src_code1  code1  1k
-vsrc_code2  src_code2  0  pwl(0 0 {ramp_end} {vdd*bit(code, 2)})
-rsrc_code2  src_code2  code2  1k
-vsrc_code3  src_code3  0  pwl(0 0 {ramp_end} {vdd*bit(code, 3)})
-rsrc_code3  src_code3  code3  1k
-vsrc_code4  src_code4  0  pwl(0 0 {ramp_end} {vdd*bit(code, 4)})
-rsrc_code4  src_code4  code4  1k
-vsrc_code5  src_code5  0  pwl(0 0 {ramp_end} {vdd*bit(code, 5)})
-rsrc_code5  src_code5  code5  1k
+vsrc_code0    src_code0    0  pwl(0 0 {ramp_end} {vdd*bit(code, 0)})
+rsrc_code0    src_code0    code0    1k
+vsrc_code1    src_code1    0  pwl(0 0 {ramp_end} {vdd*bit(code, 1)})
+rsrc_code1    src_code1    code1    1k
+vsrc_code2    src_code2    0  pwl(0 0 {ramp_end} {vdd*bit(code, 2)})
+rsrc_code2    src_code2    code2    1k
+vsrc_code3    src_code3    0  pwl(0 0 {ramp_end} {vdd*bit(code, 3)})
+rsrc_code3    src_code3    code3    1k
+vsrc_code4    src_code4    0  pwl(0 0 {ramp_end} {vdd*bit(code, 4)})
+rsrc_code4    src_code4    code4    1k
+vsrc_code5    src_code5    0  pwl(0 0 {ramp_end} {vdd*bit(code, 5)})
+rsrc_code5    src_code5    code5    1k
 
 * ------------------------------------------------------------------------
 * Device under test
@@ -118,10 +118,11 @@ xdqs dqs_pad_t dqs_pad_c gate_en tgl starve3 starve2 starve1 starve0 dcd2 dcd1 d
 * ------------------------------------------------------------------------
 * Run control
 * ------------------------------------------------------------------------
-* Trapezoidal integration at trtol=1 and a 10 ps largest step. At slow
-* (extracted preamp) every figure came within 0.4 ps of gear at a 5 ps
-* step and reltol=1e-4, where gear at a 10 ps step left the delay 2.5 ps
-* long and at a 20 ps step 7.5 ps long, mostly inside the deskew chain.
+* Trapezoidal integration at trtol=1 and a 10 ps largest step. Clocked
+* through the DQS half at slow (extracted preamp), every figure came within
+* 0.42 ps of the same deck at a 5 ps step and reltol=1e-4 (583 against
+* 1317 CPU s). Gear at a 10 ps step left the delay 2.5 ps long and at a
+* 20 ps step 7.5 ps long, mostly inside the deskew chain.
 
 .options method=trap trtol=1 klu
 .csparam tstop={tstop}

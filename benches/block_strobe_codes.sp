@@ -94,10 +94,11 @@ rsrc_dcd2     src_dcd2     dcd2     1k
 * ------------------------------------------------------------------------
 * Run control
 * ------------------------------------------------------------------------
-* Trapezoidal integration at trtol=1 and a 10 ps largest step. At slow
-* every shift came within 0.16 ps of gear at a 5 ps step and
-* reltol=1e-4, where gear at a 10 ps step left starve 15 1.3 ps short and
-* gear at trtol=3 and a 100 ps step up to 6 ps off at typical.
+* Trapezoidal integration at trtol=1 and a 10 ps largest step. With the
+* byte's clock load at slow every shift came within 0.53 ps of the same
+* deck at a 5 ps step and reltol=1e-4 (378 against 736 CPU s). Gear at a
+* 10 ps step left starve 15 1.3 ps short, and gear at trtol=3 and a 100 ps
+* step up to 6 ps off at typical.
 
 .options method=trap trtol=1 klu
 .csparam tstop={tstop}

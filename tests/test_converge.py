@@ -88,3 +88,9 @@ def test_the_study_writes_its_judgement(tmp_path):
     status = converge.main(["--compare-only", "--dir", str(tmp_path), "--decks", "lane"])
     assert status == 0
     assert all(row["pass"] for row in json.loads((tmp_path / "converge.json").read_text()))
+
+
+def test_chosen_block_runs_reach_the_block_command():
+    chosen = converge.commands("slow", "9,7,31", None, "strobe_codes,data_path32")["blocks"]
+    assert chosen[-2:] == ["--only", "strobe_codes,data_path32"]
+    assert "--only" not in converge.commands("slow", "9,7,31", None)["blocks"]

@@ -103,7 +103,8 @@ The block benches below ran at the corners named, from the schematic, except whe
 | deskew (64 codes, slicer-pair load, 7 ps largest step) | largest step 11.8 / 19.0 / 7.4 ps, range 689 / 1111 / 429 ps, monotonic (smallest step 10.2 / 16.3 / 6.3 ps), DNL 0.075 / 0.074 / 0.081 LSB, rise minus fall at most 3.0 / 5.1 / 1.9 ps, at tt / slow / fast; the largest step at slow was 18.6 ps before stage 16 was widened | `signoff run signoff/lane.toml` in the CI run of commit 1cb43e8 |
 | rx_offset (DQ preamp and rx_lc fed by the bias block, untrimmed, 30 mismatch samples at tt, two-step DC sweep) | largest 9.66 mV on the extracted preamp (sample 29), mean -1.48 mV and σ 5.25 mV of the signed offsets, 237 CPU s with the extraction. On the preamp's schematic the largest is 10.46 mV (sample 11), the mean -3.28 mV and σ 4.47 mV, 205 CPU s. The planted converter fault (`rx_lc_mirror_width_decimal`) reads 39.9 mV on the extracted preamp, 27 of its 30 samples over the row's 25 mV (231 CPU s) | `signoff sim signoff/lane.toml rx_offset --corner tt --samples 30` (and `--schematic`) on commit d05504b, the fault on a copy of that commit with the patch applied. Mean and σ are read from the sample logs |
 | dqs_delay (gate ahead, tree and byte load behind, threshold-referenced starve current, reference diodes at 160 and 480 µA, 5 ns supply ramp) | 788 to 1461 ps, steps 40.6 to 49.0 ps at tt; 1099 to 1902 ps, steps 50.1 to 58.3 ps at slow; 581 to 1160 ps, steps 32.9 to 44.6 ps at fast; strobe minus data at starve 8 and deskew 32 328, 282 and 339 ps; 343 / 325 / 353 CPU s | `benches/dqs_delay.sp` on commit 7a4b063 |
-| bias (5 ns supply ramp, real dqs_delay load, pd asserted 200 to 300 ns) | receiver outputs settle to 1% in 18.0, 19.8 and 16.2 ns from the start of the ramp, the delay line's starve bias in 12.8, 15.5 and 10.7 ns (15.6 ns at slow_cold, 14.6 ns at ss_bcs), and the outputs again 14.7, 16.6 and 12.9 ns after pd falls, at tt, slow and fast; ib_delay 19.4, 16.2 and 22.2 µA | `benches/bias.sp` on commit 7a4b063 |
+| bias (5 ns supply ramp, real dqs_delay load, each receiver output into a diode of the receivers' own input device, pd asserted 200 to 300 ns) | receiver outputs 21.2, 21.6 and 23.2 µA, settling to 1% in 18.0, 19.7 and 16.2 ns from the start of the ramp, the delay line's starve bias in 12.8, 15.5 and 10.7 ns, and the outputs again 14.6, 16.5 and 12.9 ns after pd falls, at tt, slow and fast; ib_delay 19.4, 16.2 and 22.2 µA; 41, 38 and 42 CPU s. With the earlier 2 µm diodes the settling times were within 0.1 ns of these (commit 7a4b063), and 15.6 ns at slow_cold and 14.6 ns at ss_bcs for the starve bias | `.venv/bin/python -m model.spice benches/bias.sp --corner tt` (and slow, fast) on commit dd2035a |
+| bias loads (operating point, one bias block into the DQ and DQS receivers and the delay line, one into diodes of their input devices) | every diode within 0.0001% of the current of the block it stands for: 21.25, 21.64 and 23.26 µA into the receivers, 19.40, 16.20 and 22.22 µA into the delay line, at tt, slow and fast; the 2 µm diodes of the earlier decks drew 20.4, 20.6 and 22.4 µA | `.venv/bin/python -m model.spice benches/bias_loads.sp --corner tt` (and slow, fast) on commit dd2035a, schematic preamp |
 | slicer | clk to q 161 / 225 / 121 ps, smallest resolved input 0.45 / 7.9 / 0.22 mV, aperture 5.9 / 18.8 / 2.4 ps at tt / slow / fast | `benches/slicer.sp`, with an ideal clock edge; the block run's figures at the lane's clock edge are in section 1.1 |
 | gate closing at four phases after the postamble, four bursts with the static preamble and four with the toggling one, starve 15 | every strobe edge of every burst passes the gate (9 static, 11 toggling), with two loads and two rck edges a burst; the gate opens 1.27 / 1.34 / 1.23 ns (static) and 1.23 / 1.27 / 1.20 ns (toggling) ahead of the first edge at dqs_cm; close phases 0.17 to 1.07 / 0.06 to 0.96 / 0.24 to 1.14 ns; the reset asserts 2.14 / 2.78 / 1.65 ns after open falls and 0.71 to 1.61 / 0.72 to 1.62 / 0.63 to 1.53 ns after the last falling edge at the divider, both modes within 4 ps of each other; at tt / slow / fast, 334 / 319 / 350 CPU s | `.venv/bin/python -m model.spice benches/gate_close.sp --corner tt` (and slow, fast), deck and circuits of commit 5eac4dd |
 | divider and demux, two BL16 bursts with the static preamble and two with the toggling one | words 77, 71, 150 and 185 in each mode, two rck edges a burst, no word error at tt, slow, fast, slow_cold and fast_hot_low; worst of each mode's four loads, static and toggling: load setup 205, 204 / 91, 90 / 283, 282 ps, load hold 817, 818 / 942, 943 / 732, 733 ps, rck after its falling edge 279, 278 / 389, 388 / 206, 205 ps at tt / slow / fast, and setup 100, 99 ps at slow_cold and 233, 232 ps at fast_hot_low; 79 / 85 / 85 CPU s, 74 and 76 at the crossed corners | `.venv/bin/python -m model.spice benches/divider_demux.sp --corner tt` (and slow, fast, slow_cold, fast_hot_low), deck and circuits of commit 5eac4dd |
@@ -143,15 +144,17 @@ Every transient that gives a timing figure runs at trapezoidal integration with 
 |---|---|---|---|---|
 | strobe path block run | 26 | 0 | first-cycle high time at the pads, +0.40 of 1.00 ps | 195, 427 |
 | strobe path block run after the toggling preamble (`python -m model.converge --corner slow --codes 7,7,35 --decks blocks`, extracted preamp, own control on commit be4b30c and reference on commit 820e276, whose block decks and circuits are the same) | 34 | 0 | DQS pad crossing of the settled falls, +0.26 of 1.00 ps, and the first-edge shifts within 0.07 ps (first fall at the clock pins, +0.31 against +0.39 ps) | 107, 222 |
-| strobe code run | 46 | 0 | starve 15 shift, -0.37 of 1.00 ps | 197, 350 |
+| strobe code run with the byte's clock load (commit dd2035a, below) | 46 | 0 | starve 12 rise shift, -0.53 of 1.00 ps | 378, 736 |
 | deskew code runs (two) | 32 | 0 | code 0 fall, +0.61 of 1.05 ps | 118, 234 |
-| data path block run | 23 | 0 | pad crossing of the settled rise, -0.73 of 1.00 ps | 171, 351 |
+| data path block run clocked through the DQS half (commit dd2035a, below) | 23 | 0 | settled rise, +0.42 of 2.16 ps | 583, 1,317 |
 | preamp block run | 3 | 0 | 10% time of the step response, -0.09 of 1.00 ps | 97, 172 |
 | slicer block run | 5 | 0 | aperture, +0.31 of 1.00 ps | 131, 110 |
 | model from the block runs (strobe position, eye width, margins) | 5 | 0 | early margin, -1.36 of 2.00 ps | |
 | lane deck | 55 | 0 | second strobe high time at the pads, +0.34 of 1.00 ps | about 1,130 (20,828 time points), 2,443 (45,250) |
 | deskew bench | 132 | 0 | code 0 fall, +0.56 of 1.05 ps | 254, 483 |
 | data memory bench | 28 | 0 | fall delay after six ones, +0.52 of 1.90 ps | 247, 519 |
+
+The strobe code run and the data path run were shown converged again at slow once they took the IP's own blocks (the byte's clock load in the code run, the lane's DQS half clocking the data path's slicers), on commit dd2035a with the extracted preamp. Their own control ran under `python -m model.converge --corner slow --decks blocks --benches strobe_codes,data_path32,preamp,strobe_path,strobe_path_toggle --jobs 1 --extracted build/extracted/rx_preamp.spice`, the reference as `RUN_CONTROL=reference python -m model.blocks --corner slow --only strobe_codes,data_path32 --extracted build/extracted/rx_preamp.spice`, and both were judged by `python -m model.converge --compare-only`. The strobe path runs and the preamp run changed only in the size of their bias diodes, and at their own control every figure stayed within 0.04 ps of the same runs before the change, so the earlier study stands for them. The other rows of the table are from the earlier runs named above.
 
 The first candidate, gear at trtol 1 and a 20 ps step, left 217 of 438 block-run figures outside, the model's strobe position 8.3 ps and its early margin 15.5 ps from the reference, and gear at trtol 9 and a 100 ps step, the earlier control, was worse again (design notes, section 7). Gear stays accurate only at reltol 1e-4, at about twice the CPU, where trapezoidal integration reaches the same figures at the earlier cost. The lane deck keeps its supply ramp, because a start from the operating point saved only 6.4% of its time points. The lane deck's own CPU was not printed in its study run, so it is given from its time points against the reference's.
 

@@ -18,6 +18,7 @@ Each entry records a design failure met while building the lane, with its cause 
 | The starve reference follows the constant-gm core, which rises 48% from -20 to 105 °C, while a starved cell's delay at constant current falls about 12% (section 4) | A constant-gm copy tracks neither the CMOS data path nor the starved cells | ib_delay is a threshold-referenced current, the Vgs of a weak-inversion NMOS (xmt1, gm/ID 16) across 36.5 kΩ of rppd with a follower closing the loop, and a trickle from pgate rules out its zero-current state. It gives 20.9, 19.4 and 16.6 µA at -20, 27 and 105 °C at tt, and 15.9 to 22.2 µA over the other corners (operating point) and settles in 8.8 to 12.4 ns at the crossed corners, inside the time of the constant-gm outputs (`benches/bias.sp`) |
 | After pd was released the outputs took 29.1, 34.6 and 23.0 ns to come within 1% at tt, slow and fast (`benches/bias.sp`, commit a170338) | The latch came out of power-down disarmed. pd falling turned xms_invq on at the same moment as it released kick, so kickb rose and turned xms_hold off before kick was lifted, and the pd edge pulled kick to -0.18 V through the gates on it. The core was restarted only by the 0.2 µA pull-up | For about a nanosecond after pd falls, two series PMOS (gated by pd and by a copy of pd delayed on its fall through a slow inverter and 13.5 fF) pull kick up hard, so the latch is armed and the coupled edge is swamped. Restart 15.2, 17.1 and 13.4 ns at tt, slow and fast. The ramp start at slow went from 13.9 to 20.2 ns, within the 30 ns the block runs allow |
 | Eight bench decks (rx_offset, rx_preamp_ac, preamp_dc, preamp_pulse, rx_lc_lone, rx_transient, dqs_gate and data_memory) fed rx_preamp, rx_lc or dqs_delay from ideal 20 µA sinks, although no ideal source may stand in for a block of the IP, so rx_offset left out the bias block's own mirror mismatch | The sinks stood in for the bias block. They also missed the block's real current into the receivers' 4.45 µm bias diodes, 21.3, 21.6 and 23.3 µA at tt, slow and fast, where the benches' 2 µm diode loads draw 20.4, 20.6 and 22.4 µA (operating point) | Each deck takes the bias block as the lane wires it: pd held low through 1 kΩ, unused outputs into 2 µm PMOS diodes, one block for each copy of the path, and a supply of its own where the deck measures supply current. A netlist rule fails any ideal current source on a bias input of rx_preamp, rx_lc or dqs_delay in a bench deck. `signoff sim signoff/lane.toml rx_offset --corner tt --samples 30` now gives at most 9.66 mV, mean -1.48 mV and σ 5.25 mV on the extracted preamp, against 9.15, -1.10 and 3.28 mV with the sinks, and with `--schematic` 10.46, -3.28 and 4.47 mV against 11.57, -0.35 and 5.36 mV. The bias block's devices draw their own mismatch ahead of the receiver's, so a seed does not give the same receiver before and after. The planted converter fault still fails the row at 39.9 mV. At tt the schematic preamp's gain went from 3.19 to 3.25 and its bandwidth from 1.76 to 1.83 GHz (`benches/rx_preamp_ac.sp`) and the DQ receiver's energy in `benches/rx_transient.sp` from 0.652 to 0.686 pJ a bit. `benches/preamp_pulse.sp`, `benches/rx_lc_lone.sp` and `benches/rx_transient.sp` were run again at tt, but their transients are not shown converged, so their delays are not given here. `benches/dqs_gate.sp` did not move in any digit, because the gate drives only the delay line's unstarved input cells. `benches/data_memory.sp` at slow keeps every first edge within 0.52 ps of its settled one (0.70 ps before) and the power-down case 1.31 and 1.20 ps early (1.32 and 1.21 ps). Every figure after the change is from commit d05504b and every one before from commit 528ad72, by the same commands (`python -m model.spice` for the single decks) |
+| The bench decks' 2 µm PMOS diodes on the bias block's unused outputs drew 20.4, 20.6 and 22.4 µA at tt, slow and fast, where the receivers draw 21.25, 21.64 and 23.26 µA (operating point) | An output's current follows its drain voltage, which the diode's own gate voltage sets, and the receivers' input device (xmb) is 4.45 µm wide | Every diode on a bias output is the input device of the block it stands for, 4.45 µm for the receivers and 2.4 µm for the delay line (its xmrp), and a netlist rule fails any other size. `benches/bias_loads.sp` puts each within 0.0001% of its block's current at tt, slow and fast. The DQ outputs have mirror branches of their own, so the DQ benches do not move: `benches/rx_preamp_ac.sp` at tt gives gain 3.252, 1.826 GHz and 1.37 dB of peaking with either diode, to every printed digit. The other receiver benches (rx_offset, preamp_dc, preamp_pulse, rx_lc_lone, rx_transient, data_memory, dqs_gate) were not run again. Runs by `python -m model.spice` on commit dd2035a, schematic preamp |
 
 ## 2 Receivers
 
