@@ -432,12 +432,15 @@ def main(argv):
     if not zero["done"]:
         raise LaneError("training on the model did not end for the zero-skew byte, so the lane has no codes")
     pairs = [(case["starve"], case["dcd"]) for results in trained.values() for case in results["cases"]]
-    deskew_codes = sorted({results["cases"][0]["deskew"][0] for results in trained.values()
-                           if results["cases"][0]["done"]})
+    strobes = {}
+    for results in trained.values():
+        if results["cases"][0]["done"]:
+            strobes.setdefault(results["cases"][0]["deskew"][0], (results["cases"][0]["starve"], results["cases"][0]["dcd"]))
+    deskew_codes = sorted(strobes)
     print(f"check_runs = {0 if args.no_check else 1}")
     if not args.no_check:
         blocks_before = eye.check_blocks(blocks)
-        figures = runs.run_checks(values, folder / "checks", blocks, pairs, deskew_codes, stand_ins)
+        figures = runs.run_checks(values, folder / "checks", blocks, pairs, deskew_codes, stand_ins, strobes)
         measured = [code for code in deskew_codes if code not in runs.DATA_CODES]
         figures["data_check_runs"] = len(measured)
         for code in measured:

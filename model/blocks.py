@@ -614,17 +614,18 @@ def settled_edges(bits):
     return {edge: [bit for bit, run in found[edge] if run >= RUNS and bit != first] for edge in found}
 
 
-def data_path_bench(code):
+def data_path_bench(code, starve=STARVE_MID, dcd=DCD_MID):
     """The DQ bit through the channel at one deskew code, both aggressors low, with the run
-    pattern, its slicers clocked by the DQS half from an edge-aligned DQS burst. The run ends once
-    the last transition can have reached the slicer inputs, a UI after it leaves the driver."""
+    pattern, its slicers clocked by the DQS half at the given strobe codes from an edge-aligned
+    DQS burst. The run ends once the last transition can have reached the slicer inputs, a UI
+    after it leaves the driver."""
     level, _ = stimulus.dq_pwl(RUN_BITS, BURST_START)
     dqs_t, dqs_c, dqs_en = stimulus.dqs_pwl(DATA_STROBE_BITS, BURST_START, preamble=DATA_PREAMBLE)
     sources = (f"vlevel_dq level_dq 0 {level}\nvlevel_dqs_t level_dqs_t 0 {dqs_t}\n"
                f"vlevel_dqs_c level_dqs_c 0 {dqs_c}\nven_dqs en_dqs 0 {dqs_en}\n")
     last = max(bit for found in run_lengths(RUN_BITS).values() for bit, _ in found)
     settings = {"ramp_end": RAMP_END, "burst_start": BURST_START, "burst_end": BURST_START + len(RUN_BITS) * UI,
-                "dq_ramp": stimulus.RAMP, "code": code, "starve": STARVE_MID, "dcd": DCD_MID,
+                "dq_ramp": stimulus.RAMP, "code": code, "starve": starve, "dcd": dcd,
                 "tgl": int(preamble_cycles(DATA_PREAMBLE) > 0), "tstop": BURST_START + (last + 1) * UI + LONGEST}
     return Bench(data_run(code), "block_data_path.sp", settings, {"stimulus.sp": sources})
 
@@ -931,17 +932,22 @@ def run(corner, folder, stand_ins=()):
 # The strobe table adds a starve shift taken at mid dcd to a dcd shift taken
 # at mid starve. A check run steps the same gate, line and tree through the
 # trained starve and dcd pairs, and a data run at a trained deskew code gives
-# the memory terms there in place of those spread between DATA_CODES.
+# the memory terms there in place of those spread between DATA_CODES. The
+# slicers' kickback moves those terms with the clock's phase against the
+# data, so the data run takes the strobe codes trained with its deskew code.
 
 def check_plan(pairs):
     middle = (STARVE_MID, DCD_MID)
     return [middle] + sorted({tuple(pair) for pair in pairs} - {middle}) + [middle]
 
 
-def check_benches(values, pairs, deskew_codes):
+def check_benches(values, pairs, deskew_codes, strobes=None):
+    """The check runs; strobes gives the (starve, dcd) trained with each deskew code, mid codes
+    where it has none."""
     plan = check_plan(pairs)
     found = [strobe_codes_bench(values, plan, "strobe_check")]
-    found += [data_path_bench(code) for code in sorted(set(deskew_codes) - set(DATA_CODES))]
+    found += [data_path_bench(code, *(strobes or {}).get(code, (STARVE_MID, DCD_MID)))
+              for code in sorted(set(deskew_codes) - set(DATA_CODES))]
     return found, plan
 
 
@@ -967,11 +973,11 @@ def check(blocks, waves, plan, deskew_codes):
     return figures
 
 
-def run_checks(values, folder, blocks, pairs, deskew_codes, stand_ins=()):
+def run_checks(values, folder, blocks, pairs, deskew_codes, stand_ins=(), strobes=None):
     """The check runs of one corner, folded into the block file; returns their figures."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    work, plan = check_benches(values, pairs, deskew_codes)
+    work, plan = check_benches(values, pairs, deskew_codes, strobes)
     waves, seconds = run_all(work, folder, values["name"], stand_ins, channel.ladder(channel.load()))
     figures = check(blocks, waves, plan, deskew_codes)
     figures.update(cpu_figures(seconds, "check_cpu_seconds"))

@@ -286,6 +286,8 @@ def test_benches_carry_their_codes_and_run_ends():
     data = blocks.data_path_bench(17)
     assert data.name == "data_path17" and data.settings["code"] == 17
     assert (data.settings["starve"], data.settings["dcd"], data.settings["tgl"]) == (blocks.STARVE_MID, blocks.DCD_MID, 1)
+    checked = blocks.check_benches(VALUES, [(8, 4)], [17, 32], {17: (6, 5)})[0]
+    assert [(bench.name, bench.settings["starve"], bench.settings["dcd"]) for bench in checked[1:]] == [("data_path17", 6, 5)]
     names = {line.split()[0] for line in data.sources["stimulus.sp"].replace("\n+", " ").splitlines()}
     assert names == {"vlevel_dq", "vlevel_dqs_t", "vlevel_dqs_c", "ven_dqs"}
     # the last transition of the run pattern is the fall at bit 49
