@@ -77,6 +77,22 @@ The table gives the worst case over the 30 sets, from `benches/lane.py --mode mo
 
 The margins meet 0.25 UI at every corner with the toggling preamble, where the CI run of commit e48d3a0 gave 0.295 and 0.307, 0.169 and 0.189, and 0.236 and -0.198 UI at tt, slow and fast with the static preamble and the delay-optimal tree. The toggling preamble took the first cycles' share (0.04 UI at slow) and the sharper clock tree about 0.02 UI of the aperture's at slow. The slicer's aperture still costs 36 ps each side at slow, where the worst set (the common offset -48 ps) keeps 1.7 ps above the row. At fast every set trains, the common offsets included. Before the deskew step sought hidden edges two starve codes away, the common offsets -24, -27, -63 and -66 ps ended there with error 9 (DeskewShift), because a 402 ps window over 431 ps of deskew is cut at code 0 at the trained starve code and at code 63 one code later (design notes, section 6). At slow seven of the 30 sets (random0, random1, random3 and the common offsets -39, -57, -60 and -78 ps) end 10.8 to 13.5 ps from their window centres with the 19 ps deskew step, so training_failures stays on the pending list. With the static preamble the margins meet 0.25 UI at tt and fast and miss at slow (0.184 and 0.209 UI), where its first cycles lose 0.03 to 0.06 UI against the settled ones, and two sets at tt and five at slow end off centre.
 
+The table below sets the model bench at slow with the block runs' stand-ins (commit 9c196e2) beside the same bench with the IP's own blocks in their place (commit 7721a67): the strobe code and check runs drive the byte's clock load, the data path run is clocked through the lane's DQS half, and every diode on a bias output is the input device of the block it stands for. Both come from `.venv/bin/python benches/lane.py --mode model --preamble toggle --corner slow --extracted build/extracted/rx_preamp.spice` on this machine, outside sign-off. tt and fast were not run again, and the transistor lane was not run.
+
+| Figure, slow | Stand-ins | Own blocks | Limit |
+|---|---|---|---|
+| 1e-12 margin before and after the trained point, every bit, toggling preamble (model) | 0.253, 0.259 UI | 0.240, 0.257 UI | at least 0.25 UI |
+| Zero-skew byte, early and late margin | 0.286, 0.286 UI | 0.282, 0.290 UI |  |
+| Cases that did not train, worst centring error | 7, 13.5 ps | 10, 16.2 ps | 0 |
+| Static preamble: margins, cases that did not train, worst centring | 0.184, 0.209 UI, 5, 20.4 ps | 0.181, 0.206 UI, 11, 22.3 ps |  |
+| Data path at deskew 32, pad to slicer inputs, rise and fall (block run) | 2155.2, 2146.4 ps | 2157.8, 2150.5 ps |  |
+| Run-1 shifts (rise, fall) and first rise after the idle, deskew 32 | -0.9, -3.6, +8.1 ps | -0.5, -5.8, +4.7 ps |  |
+| Starve steps and range (strobe code run) | 52.2 to 57.2 ps, 805.5 ps | 52.2 to 57.0 ps, 805.6 ps | steps at most 60 ps, range at least 550 ps |
+| Separable strobe table against the check run, data memory terms against the check run at deskew 24 | 2.6 ps, 0.7 ps | 2.7 ps, 1.4 ps |  |
+| CPU seconds of the strobe code run, the data path run, all block runs, the check runs and the bench | 212, 152, 1,086, 367, 1,553 | 379, 659, 1,863, 817, 2,788 |  |
+
+The slicers' kickback now arrives at the lane's clock phase, which moves the data path by 3 to 4 ps and costs the zero-skew byte 0.004 UI early. The rest of the early margin's loss is the 19 ps deskew step, which leaves the worst set (common offset -60 ps) 7.9 ps from its window centre, so margin_early misses at slow and stands in `signoff/pending` with training_failures. The CPU of the unchanged runs rose 0 to 47% in the second run against the first, because the machine carried other simulations.
+
 ### 1.3 Logic
 
 The logic bench (`benches/logic/run.py`, cocotb in Icarus around the capture model) trains on three timing files: one written from the first lane's figures at tt, and trial files with the first lane's slow and fast deskew steps and strobe-step spreads. Every case runs with each read preamble, CTRL bit 5 written before training. The lane model passes a strobe edge only if the gate was open before it reached the gate, as the gate's latch does, and counts edges in the divider from the gate opening with the load edge of the mode, so a gate that opens on the toggling preamble loads the wrong bits. It ran 74 cases with 8 failed checks, and the Icarus reset test found no unknown output (`make logic` on commit fb26faa, 50.4 CPU s). On commit 526cf82, with the deskew step's sweeps two starve codes away, every case trained to the same codes in the same word clocks. On each file the cases are nominal, both skew extremes, four and four, alternating and two mixed sets. The tt file also runs skews beyond the deskew range and a lane with no strobe (both end with the fail flag and their error code), one bit a full UI late (fail flag), ten DRAM phases with read pairs two and three word clocks apart (two are flagged), two of them with the first rck 10 ps either side of a word-clock edge, a checked read at the top override gate slot, a read with the gate one slot late (it must read errors), and a training on the first burst after reset whose two words both arrive, followed by a read that is compared whole after a second reset. The rule is every bit within 10 ps of the centre of its whole-burst window. The table gives the bench's figures by timing file and preamble.
@@ -199,6 +215,8 @@ The table sets each bench's CPU from the CI run of commit 1ddb9f3 beside the pla
 | Whole `.ci/run` | 159.4 | 300 |
 
 Since commit 3874b6c the model bench trains 30 skew sets in place of nine and checks 9 to 11 pairs of starve and dcd codes in place of about five. The CI run of commit 8a53e89 on a clean clone, on eight cores, took 57.5 minutes of wall time and 308.2 CPU minutes (user 18,322 s and system 171 s, `/usr/bin/time -v`), with the spec check at 41.6 minutes, and ended with the same verdicts as the run of commit 1ddb9f3 above. That machine ran the same unchanged decks at about half the speed: the lane deck at tt took 1,143 CPU s against 652, the model bench's block runs 1,234 to 1,251 CPU s a corner against 664 to 687, the flow 2,109 CPU s against 1,063, and `benches/divider_demux.sp` at tt alone on the idle machine 158 CPU s against 79. In that run the model bench trained for 96 CPU s a corner, against under 24 CPU s with nine sets on the faster machine, and its check runs took 270 to 520 CPU s a corner, against 126 to 219 CPU s with about five pairs there. On that machine the run overshoots the plan's 300 CPU minutes by 8 and its 45 minutes of wall time by 12.5, and it keeps to CI's 120 minutes. On the machine of the earlier runs the whole run kept to 300 CPU minutes and to 45 minutes of wall time on eight cores. The strobe path's run with the toggling preamble adds about 1.8 CPU minutes to the block runs of each corner in both benches, and the model bench now trains and checks in both preambles, which puts it 0.9 CPU minutes over its line of the plan. The CI run of commit 61a728b, with the last two tree stages doubled alone, took 30.0 minutes and 157.4 CPU minutes. The model under its circuit fault is not built, and its 42 minutes are not spent.
+
+With the IP's own blocks in the strobe code, check and data path runs (commit 7721a67), the model bench's block runs at slow took 1,863 CPU s and its check runs 817 s on this machine, against 1,086 and 367 s with the stand-ins (section 1.2). The data path run alone costs about four times its earlier 152 s, because it now carries the DQS half through channel, receivers, gate, delay line, tree, divider and byte load, and the strobe code run about 1.8 times. Since the model and lane benches each make these runs at three corners, the whole run would grow by roughly 110 CPU minutes on this machine, which takes it further past the plan's 300. The whole run was not made again.
 
 ### 1.9 Drift after Training
 
