@@ -77,7 +77,23 @@ The table gives the worst case over the sets, from `benches/lane.py --mode model
 
 The margins meet 0.25 UI at tt and fast with the toggling preamble, and at slow the late margin does. The early margin at slow is 0.243 UI for drawn_a, whose bit 7 trains 17.1 ps from the centre of its whole-burst window, and 0.250 UI for drawn_b, so margin_early stands on the pending list with training_failures. The centred byte at slow keeps about 18 ps above the row, and pass/fail centring with the 19 ps deskew step can cost up to a step. The CI run of commit e48d3a0 gave 0.295 and 0.307, 0.169 and 0.189, and 0.236 and -0.198 UI at tt, slow and fast with the static preamble and the delay-optimal tree. The toggling preamble took the first cycles' share (0.04 UI at slow) and the sharper clock tree about 0.02 UI of the aperture's at slow. The slicer's aperture still costs 36 ps each side at slow. At fast every set trains, the common offsets included. Before the deskew step sought hidden edges two starve codes away, the common offsets -24, -27, -63 and -66 ps ended there with error 9 (DeskewShift), because a 402 ps window over 431 ps of deskew is cut at code 0 at the trained starve code and at code 63 one code later (design notes, section 6). At slow nine of the 32 sets (drawn_a, drawn_b, random0, random1, random3 and the common offsets -39, -57, -60 and -78 ps) end 10.8 to 17.1 ps from their window centres with the 19 ps deskew step, so training_failures stays on the pending list. With the static preamble the margins meet 0.25 UI at tt and fast and miss at slow (0.184 and 0.209 UI), where its first cycles lose 0.03 to 0.06 UI against the settled ones, and two sets at tt and seven at slow end off centre.
 
-The model's rows are guarded by a planted circuit fault, `rx_lc_out_pullup_width_copied`, which gives the converter's out pull-up the 1 µm of the pull-down beside it in place of 3 µm. The data path's rise then lags its fall, and on a patched copy the model bench at slow gave margins of 0.167 and 0.178 UI with 6 of 32 sets off centre (`benches/lane.py --mode model --preamble toggle --corner slow`, extracted preamp, 1,560 CPU s), so margin_late, which passes at every corner, fails under it. The sign-off run takes it at every corner.
+The model's rows are guarded by a planted circuit fault, `rx_lc_out_pullup_width_copied`, which gives the converter's out pull-up the 1 µm of the pull-down beside it in place of 3 µm. The data path's rise then lags its fall, and on a patched copy the model bench at slow gave margins of 0.167 and 0.178 UI with 6 of 32 sets off centre (`benches/lane.py --mode model --preamble toggle --corner slow`, extracted preamp, 1,560 CPU s), so margin_late, which passes at every corner, fails under it. Only the release run (`signoff run signoff/lane.toml --release`) takes it, at every corner, because it adds about 25 minutes of wall time after the spec check, which CI's 120 minutes cannot hold on this machine; it was not run at tt and fast.
+
+The table below sets the model bench at slow with the block runs' stand-ins (commit 9c196e2) beside the same bench with the IP's own blocks in their place (commit 7721a67): the strobe code and check runs drive the byte's clock load, the data path run is clocked through the lane's DQS half, and every diode on a bias output is the input device of the block it stands for. Both come from `.venv/bin/python benches/lane.py --mode model --preamble toggle --corner slow --extracted build/extracted/rx_preamp.spice` on this machine, outside sign-off. tt and fast were not run again, and the transistor lane was not run.
+
+| Figure, slow | Stand-ins | Own blocks | Limit |
+|---|---|---|---|
+| 1e-12 margin before and after the trained point, every bit, toggling preamble (model) | 0.253, 0.259 UI | 0.240, 0.257 UI | at least 0.25 UI |
+| Zero-skew byte, early and late margin | 0.286, 0.286 UI | 0.282, 0.290 UI |  |
+| Cases that did not train, worst centring error | 7, 13.5 ps | 10, 16.2 ps | 0 |
+| Static preamble: margins, cases that did not train, worst centring | 0.184, 0.209 UI, 5, 20.4 ps | 0.181, 0.206 UI, 11, 22.3 ps |  |
+| Data path at deskew 32, pad to slicer inputs, rise and fall (block run) | 2155.2, 2146.4 ps | 2157.8, 2150.5 ps |  |
+| Run-1 shifts (rise, fall) and first rise after the idle, deskew 32 | -0.9, -3.6, +8.1 ps | -0.5, -5.8, +4.7 ps |  |
+| Starve steps and range (strobe code run) | 52.2 to 57.2 ps, 805.5 ps | 52.2 to 57.0 ps, 805.6 ps | steps at most 60 ps, range at least 550 ps |
+| Separable strobe table against the check run, data memory terms against the check run at deskew 24 | 2.6 ps, 0.7 ps | 2.7 ps, 1.4 ps |  |
+| CPU seconds of the strobe code run, the data path run, all block runs, the check runs and the bench | 212, 152, 1,086, 367, 1,553 | 379, 659, 1,863, 817, 2,788 |  |
+
+The slicers' kickback now arrives at the lane's clock phase, which moves the data path by 3 to 4 ps and costs the zero-skew byte 0.004 UI early. The rest of the early margin's loss is the 19 ps deskew step, which leaves the worst set (common offset -60 ps) 7.9 ps from its window centre, so margin_early misses at slow and stands in `signoff/pending` with training_failures. The CPU of the unchanged runs rose 0 to 47% in the second run against the first, because the machine carried other simulations.
 
 ### 1.3 Logic
 
@@ -105,7 +121,8 @@ The block benches below ran at the corners named, from the schematic, except whe
 | deskew (64 codes, slicer-pair load, 7 ps largest step) | largest step 11.8 / 19.0 / 7.4 ps, range 689 / 1111 / 429 ps, monotonic (smallest step 10.2 / 16.3 / 6.3 ps), DNL 0.075 / 0.074 / 0.081 LSB, rise minus fall at most 3.0 / 5.1 / 1.9 ps, at tt / slow / fast; the largest step at slow was 18.6 ps before stage 16 was widened | `signoff run signoff/lane.toml` in the CI run of commit 1cb43e8 |
 | rx_offset (DQ preamp and rx_lc fed by the bias block, untrimmed, 30 mismatch samples at tt, two-step DC sweep) | largest 9.66 mV on the extracted preamp (sample 29), mean -1.48 mV and σ 5.25 mV of the signed offsets, 237 CPU s with the extraction. On the preamp's schematic the largest is 10.46 mV (sample 11), the mean -3.28 mV and σ 4.47 mV, 205 CPU s. The planted converter fault (`rx_lc_mirror_width_decimal`) reads 39.9 mV on the extracted preamp, 27 of its 30 samples over the row's 25 mV (231 CPU s) | `signoff sim signoff/lane.toml rx_offset --corner tt --samples 30` (and `--schematic`) on commit d05504b, the fault on a copy of that commit with the patch applied. Mean and σ are read from the sample logs |
 | dqs_delay (gate ahead, tree and byte load behind, threshold-referenced starve current, reference diodes at 160 and 480 µA, 5 ns supply ramp) | 788 to 1461 ps, steps 40.6 to 49.0 ps at tt; 1099 to 1902 ps, steps 50.1 to 58.3 ps at slow; 581 to 1160 ps, steps 32.9 to 44.6 ps at fast; strobe minus data at starve 8 and deskew 32 328, 282 and 339 ps; 343 / 325 / 353 CPU s | `benches/dqs_delay.sp` on commit 7a4b063 |
-| bias (5 ns supply ramp, real dqs_delay load, pd asserted 200 to 300 ns) | receiver outputs settle to 1% in 18.0, 19.8 and 16.2 ns from the start of the ramp, the delay line's starve bias in 12.8, 15.5 and 10.7 ns (15.6 ns at slow_cold, 14.6 ns at ss_bcs), and the outputs again 14.7, 16.6 and 12.9 ns after pd falls, at tt, slow and fast; ib_delay 19.4, 16.2 and 22.2 µA | `benches/bias.sp` on commit 7a4b063 |
+| bias (5 ns supply ramp, real dqs_delay load, each receiver output into a diode of the receivers' own input device, pd asserted 200 to 300 ns) | receiver outputs 21.2, 21.6 and 23.2 µA, settling to 1% in 18.0, 19.7 and 16.2 ns from the start of the ramp, the delay line's starve bias in 12.8, 15.5 and 10.7 ns, and the outputs again 14.6, 16.5 and 12.9 ns after pd falls, at tt, slow and fast; ib_delay 19.4, 16.2 and 22.2 µA; 41, 38 and 42 CPU s. With the earlier 2 µm diodes the settling times were within 0.1 ns of these (commit 7a4b063), and 15.6 ns at slow_cold and 14.6 ns at ss_bcs for the starve bias | `.venv/bin/python -m model.spice benches/bias.sp --corner tt` (and slow, fast) on commit dd2035a |
+| bias loads (operating point, one bias block into the DQ and DQS receivers and the delay line, one into diodes of their input devices) | every diode within 0.0001% of the current of the block it stands for: 21.25, 21.64 and 23.26 µA into the receivers, 19.40, 16.20 and 22.22 µA into the delay line, at tt, slow and fast; the 2 µm diodes of the earlier decks drew 20.4, 20.6 and 22.4 µA | `.venv/bin/python -m model.spice benches/bias_loads.sp --corner tt` (and slow, fast) on commit dd2035a, schematic preamp |
 | slicer | clk to q 161 / 225 / 121 ps, smallest resolved input 0.45 / 7.9 / 0.22 mV, aperture 5.9 / 18.8 / 2.4 ps at tt / slow / fast | `benches/slicer.sp`, with an ideal clock edge; the block run's figures at the lane's clock edge are in section 1.1 |
 | gate closing at four phases after the postamble, four bursts with the static preamble and four with the toggling one, starve 15 | every strobe edge of every burst passes the gate (9 static, 11 toggling), with two loads and two rck edges a burst; the gate opens 1.27 / 1.34 / 1.23 ns (static) and 1.23 / 1.27 / 1.20 ns (toggling) ahead of the first edge at dqs_cm; close phases 0.17 to 1.07 / 0.06 to 0.96 / 0.24 to 1.14 ns; the reset asserts 2.14 / 2.78 / 1.65 ns after open falls and 0.71 to 1.61 / 0.72 to 1.62 / 0.63 to 1.53 ns after the last falling edge at the divider, both modes within 4 ps of each other; at tt / slow / fast, 334 / 319 / 350 CPU s | `.venv/bin/python -m model.spice benches/gate_close.sp --corner tt` (and slow, fast), deck and circuits of commit 5eac4dd |
 | divider and demux, two BL16 bursts with the static preamble and two with the toggling one | words 77, 71, 150 and 185 in each mode, two rck edges a burst, no word error at tt, slow, fast, slow_cold and fast_hot_low; worst of each mode's four loads, static and toggling: load setup 205, 204 / 91, 90 / 283, 282 ps, load hold 817, 818 / 942, 943 / 732, 733 ps, rck after its falling edge 279, 278 / 389, 388 / 206, 205 ps at tt / slow / fast, and setup 100, 99 ps at slow_cold and 233, 232 ps at fast_hot_low; 79 / 85 / 85 CPU s, 74 and 76 at the crossed corners | `.venv/bin/python -m model.spice benches/divider_demux.sp --corner tt` (and slow, fast, slow_cold, fast_hot_low), deck and circuits of commit 5eac4dd |
@@ -145,15 +162,17 @@ Every transient that gives a timing figure runs at trapezoidal integration with 
 |---|---|---|---|---|
 | strobe path block run | 26 | 0 | first-cycle high time at the pads, +0.40 of 1.00 ps | 195, 427 |
 | strobe path block run after the toggling preamble (`python -m model.converge --corner slow --codes 7,7,35 --decks blocks`, extracted preamp, own control on commit be4b30c and reference on commit 820e276, whose block decks and circuits are the same) | 34 | 0 | DQS pad crossing of the settled falls, +0.26 of 1.00 ps, and the first-edge shifts within 0.07 ps (first fall at the clock pins, +0.31 against +0.39 ps) | 107, 222 |
-| strobe code run | 46 | 0 | starve 15 shift, -0.37 of 1.00 ps | 197, 350 |
+| strobe code run with the byte's clock load (commit dd2035a, below) | 46 | 0 | starve 12 rise shift, -0.53 of 1.00 ps | 378, 736 |
 | deskew code runs (two) | 32 | 0 | code 0 fall, +0.61 of 1.05 ps | 118, 234 |
-| data path block run | 23 | 0 | pad crossing of the settled rise, -0.73 of 1.00 ps | 171, 351 |
+| data path block run clocked through the DQS half (commit dd2035a, below) | 23 | 0 | settled rise, +0.42 of 2.16 ps | 583, 1,317 |
 | preamp block run | 3 | 0 | 10% time of the step response, -0.09 of 1.00 ps | 97, 172 |
 | slicer block run | 5 | 0 | aperture, +0.31 of 1.00 ps | 131, 110 |
 | model from the block runs (strobe position, eye width, margins) | 5 | 0 | early margin, -1.36 of 2.00 ps | |
 | lane deck | 55 | 0 | second strobe high time at the pads, +0.34 of 1.00 ps | about 1,130 (20,828 time points), 2,443 (45,250) |
 | deskew bench | 132 | 0 | code 0 fall, +0.56 of 1.05 ps | 254, 483 |
 | data memory bench | 28 | 0 | fall delay after six ones, +0.52 of 1.90 ps | 247, 519 |
+
+The strobe code run and the data path run were shown converged again at slow once they took the IP's own blocks (the byte's clock load in the code run, the lane's DQS half clocking the data path's slicers), on commit dd2035a with the extracted preamp. Their own control ran under `python -m model.converge --corner slow --decks blocks --benches strobe_codes,data_path32,preamp,strobe_path,strobe_path_toggle --jobs 1 --extracted build/extracted/rx_preamp.spice`, the reference as `RUN_CONTROL=reference python -m model.blocks --corner slow --only strobe_codes,data_path32 --extracted build/extracted/rx_preamp.spice`, and both were judged by `python -m model.converge --compare-only`. The strobe path runs and the preamp run changed only in the size of their bias diodes, and at their own control every figure stayed within 0.04 ps of the same runs before the change, so the earlier study stands for them. The other rows of the table are from the earlier runs named above.
 
 The first candidate, gear at trtol 1 and a 20 ps step, left 217 of 438 block-run figures outside, the model's strobe position 8.3 ps and its early margin 15.5 ps from the reference, and gear at trtol 9 and a 100 ps step, the earlier control, was worse again (design notes, section 7). Gear stays accurate only at reltol 1e-4, at about twice the CPU, where trapezoidal integration reaches the same figures at the earlier cost. The lane deck keeps its supply ramp, because a start from the operating point saved only 6.4% of its time points. The lane deck's own CPU was not printed in its study run, so it is given from its time points against the reference's.
 
@@ -190,14 +209,16 @@ The table sets each bench's CPU from the CI run of commit 1ddb9f3 beside the pla
 |---|---|---|
 | lane, three corners (block runs 11.2 to 12.1, check runs 0.5 to 2.0, training under 0.3, lane deck 10.4 to 11.2 a corner) | 72.3 | 110 (block runs 10, check runs 2, lane deck 25 at slow, a corner) |
 | model, three corners (block runs 11.1 to 11.5, check runs 2.1 to 3.7, training in both preambles under 0.4 a corner) | 42.9 | 42 |
-| model under its circuit fault (three corners, priced from the slow run of 1,560 CPU s on this machine) | about 78 | 42 |
+| model under its circuit fault, release run only (three corners, priced from the slow run of 1,560 CPU s on this machine with the earlier block runs) | about 78 | 42 |
 | deskew (priced at about 4 a corner), rx_offset and their fault | about 15 | 20 |
 | logic bench, both preambles (56 s), and its fault | about 1 | 6 |
 | flow | 17.7 | 20 |
 | tests, the preamp's analog configuration and set-up (the remainder of the whole run) | about 10 | 16 |
 | Whole `.ci/run` | 159.4 | 300 |
 
-Since commit 3874b6c the model bench trains 30 skew sets in place of nine and checks 9 to 11 pairs of starve and dcd codes in place of about five. The CI run of commit 8a53e89 on a clean clone, on eight cores, took 57.5 minutes of wall time and 308.2 CPU minutes (user 18,322 s and system 171 s, `/usr/bin/time -v`), with the spec check at 41.6 minutes, and ended with the same verdicts as the run of commit 1ddb9f3 above. That machine ran the same unchanged decks at about half the speed: the lane deck at tt took 1,143 CPU s against 652, the model bench's block runs 1,234 to 1,251 CPU s a corner against 664 to 687, the flow 2,109 CPU s against 1,063, and `benches/divider_demux.sp` at tt alone on the idle machine 158 CPU s against 79. In that run the model bench trained for 96 CPU s a corner, against under 24 CPU s with nine sets on the faster machine, and its check runs took 270 to 520 CPU s a corner, against 126 to 219 CPU s with about five pairs there. On that machine the run overshoots the plan's 300 CPU minutes by 8 and its 45 minutes of wall time by 12.5, and it keeps to CI's 120 minutes. On the machine of the earlier runs the whole run kept to 300 CPU minutes and to 45 minutes of wall time on eight cores. The strobe path's run with the toggling preamble adds about 1.8 CPU minutes to the block runs of each corner in both benches, and the model bench now trains and checks in both preambles, which puts it 0.9 CPU minutes over its line of the plan. The CI run of commit 61a728b, with the last two tree stages doubled alone, took 30.0 minutes and 157.4 CPU minutes. The model under its circuit fault runs the model bench again at every corner, about 78 CPU minutes on this machine against the plan's 42.
+Since commit 3874b6c the model bench trains 30 skew sets in place of nine and checks 9 to 11 pairs of starve and dcd codes in place of about five. The CI run of commit 8a53e89 on a clean clone, on eight cores, took 57.5 minutes of wall time and 308.2 CPU minutes (user 18,322 s and system 171 s, `/usr/bin/time -v`), with the spec check at 41.6 minutes, and ended with the same verdicts as the run of commit 1ddb9f3 above. That machine ran the same unchanged decks at about half the speed: the lane deck at tt took 1,143 CPU s against 652, the model bench's block runs 1,234 to 1,251 CPU s a corner against 664 to 687, the flow 2,109 CPU s against 1,063, and `benches/divider_demux.sp` at tt alone on the idle machine 158 CPU s against 79. In that run the model bench trained for 96 CPU s a corner, against under 24 CPU s with nine sets on the faster machine, and its check runs took 270 to 520 CPU s a corner, against 126 to 219 CPU s with about five pairs there. On that machine the run overshoots the plan's 300 CPU minutes by 8 and its 45 minutes of wall time by 12.5, and it keeps to CI's 120 minutes. On the machine of the earlier runs the whole run kept to 300 CPU minutes and to 45 minutes of wall time on eight cores. The strobe path's run with the toggling preamble adds about 1.8 CPU minutes to the block runs of each corner in both benches, and the model bench now trains and checks in both preambles, which puts it 0.9 CPU minutes over its line of the plan. The CI run of commit 61a728b, with the last two tree stages doubled alone, took 30.0 minutes and 157.4 CPU minutes. The model under its circuit fault runs the model bench again at every corner, about 78 CPU minutes on this machine against the plan's 42, and only in the release run.
+
+With the IP's own blocks in the strobe code, check and data path runs (commit 7721a67), the model bench's block runs at slow took 1,863 CPU s and its check runs 817 s on this machine, against 1,086 and 367 s with the stand-ins (section 1.2). The data path run alone costs about four times its earlier 152 s, because it now carries the DQS half through channel, receivers, gate, delay line, tree, divider and byte load, and the strobe code run about 1.8 times. Since the model and lane benches each make these runs at three corners, the whole run would grow by roughly 110 CPU minutes on this machine, which takes it further past the plan's 300. The whole run was not made again.
 
 ### 1.9 Drift after Training
 
