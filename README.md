@@ -57,25 +57,25 @@ The strobe positions are negative because training centres the slicer's sampling
 
 The model bench (`benches/lane.py --mode model --preamble toggle`, `make model`) runs the same block runs, the strobe path once with each preamble, and the model, trains the RTL over 32 skew sets with each preamble, makes the strobe check run at every trained pair of starve and dcd codes and the data check run at the zero-skew byte's deskew codes, and gives the margins at each case's trained codes. The sets are +150 ps on one bit and -150 ps on seven, its mirror, four and four, alternating ±150 ps, all zero, four fixed-seed random sets within ±150 ps, and 21 bytes with every bit at one common offset from -24 to -84 ps in 3 ps steps, which spans more than a starve step at every corner, so that some byte's windows fall at each place within a step against the ends of the deskew range, and two sets of an even draw within ±150 ps (drawn_a and drawn_b) whose windows fall worst against the deskew step at slow. A case fails when the logic raises its fail flag, does not finish, or leaves a bit more than 10 ps from the centre of its whole-burst window. The margins take crosstalk at the worst alignment of both aggressors over the PRBS7 period, 3 ps rms strobe jitter, 1 mV rms input noise and half the slicer's aperture each side. The rows are judged with the toggling preamble, and the static preamble's figures are printed beside them.
 
-The table gives the worst case over the sets, from `benches/lane.py --mode model --preamble toggle --extracted build/extracted/rx_preamp.spice` at each corner outside sign-off: at tt and fast on commit ff07552 over the first 30 sets, at slow over all 32 on the commit that added the drawn sets (1,429 CPU s). The first-edge rows are those of the CI run of commit 1ddb9f3 to every digit, since the block runs did not change. Its CPU figures run about twice those of the CI run of commit 1ddb9f3 for the same block runs, because this machine runs ngspice at about half that speed (section 1.8).
+The table gives the worst case over the 32 sets from the model bench in the sign-off run of the CI run of commit 46e9497 (extracted preamp, block runs with the IP's own blocks). The first-edge rows are those of the CI run of commit 1ddb9f3 to every digit, since the block runs did not change. Its CPU figures run about twice those of the CI run of commit 1ddb9f3 for the same block runs, because this machine runs ngspice at about half that speed (section 1.8).
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| 1e-12 margin before and after the trained point, every bit of the burst, toggling preamble (model) | 0.306, 0.318 UI | 0.243, 0.259 UI | 0.338, 0.344 UI | at least 0.25 UI |
-| The same, settled cycles and first four cycles | 0.307, 0.321; 0.306, 0.318 UI | 0.245, 0.261; 0.243, 0.259 UI | 0.339, 0.347; 0.338, 0.344 UI |  |
+| 1e-12 margin before and after the trained point, every bit of the burst, toggling preamble (model) | 0.305, 0.324 UI | 0.240, 0.257 UI | 0.337, 0.342 UI | at least 0.25 UI |
+| The same, settled cycles and first four cycles | 0.306, 0.327; 0.305, 0.324 UI | 0.242, 0.259; 0.240, 0.257 UI | 0.338, 0.345; 0.337, 0.342 UI |  |
 | Training time, worst case | 1,046 word clocks | 699 word clocks | 1,416 word clocks | at most 2,048 |
-| Cases that did not train, worst centring error | 0, 7.6 ps | 9, 17.1 ps | 0, 8.6 ps | 0 |
+| Cases that did not train, worst centring error | 0, 8.2 ps | 12, 16.2 ps | 0, 7.7 ps | 0 |
 | dcd codes trained (smallest, largest) | 4, 7 | 4, 7 | 5, 7 |  |
-| Static preamble: margins, every bit | 0.290, 0.311 UI | 0.184, 0.209 UI | 0.325, 0.324 UI |  |
-| Static preamble: settled cycles | 0.306, 0.322 UI | 0.213, 0.271 UI | 0.337, 0.336 UI |  |
-| Static preamble: training time, cases that did not train, worst centring | 1,056, 2, 15.1 ps | 699, 7, 20.4 ps | 1,426, 0, 8.5 ps |  |
+| Static preamble: margins, every bit | 0.288, 0.307 UI | 0.181, 0.206 UI | 0.319, 0.322 UI |  |
+| Static preamble: settled cycles | 0.306, 0.322 UI | 0.210, 0.271 UI | 0.337, 0.335 UI |  |
+| Static preamble: training time, cases that did not train, worst centring | 1,051, 2, 15.7 ps | 699, 13, 22.3 ps | 1,426, 0, 8.9 ps |  |
 | First four rising edges at the clock pins, toggling preamble (strobe path block run, mid codes) | 0.6, 1.0, 1.0, 0.9 ps | 0.3, 1.0, 1.1, 1.0 ps | 0.8, 1.2, 0.9, 0.8 ps | design target within 15 ps |
 | First four falling edges, toggling preamble | 0.6, 0.5, 0.3, 0.2 ps | 0.3, 0.1, 0.0, -0.1 ps | 0.4, 0.2, 0.3, 0.1 ps | design target within 15 ps |
 | First four rising edges, static preamble | 11.8, 9.6, 6.1, 3.9 ps | 46.1, 13.4, 8.7, 5.4 ps | 7.2, 9.5, 5.8, 3.6 ps |  |
 | First four falling edges, static preamble | -16.2, -7.1, -3.4, -1.8 ps | -32.1, -12.9, -6.8, -3.9 ps | -14.1, -5.5, -2.7, -1.3 ps |  |
-| Strobe check pairs, CPU seconds of the training, the check runs and the whole bench | 11, 109, 366, 1,810 | 10, 94, 270, 1,429 | 9, 106, 482, 1,911 |  |
+| Strobe check pairs, CPU seconds of the training, the check runs and the whole bench | 11, 140, 1,766, 3,883 | 9, 127, 965, 2,979 | 10, 172, 954, 3,337 |  |
 
-The margins meet 0.25 UI at tt and fast with the toggling preamble, and at slow the late margin does. The early margin at slow is 0.243 UI for drawn_a, whose bit 7 trains 17.1 ps from the centre of its whole-burst window, and 0.250 UI for drawn_b, so margin_early stands on the pending list with training_failures. The centred byte at slow keeps about 18 ps above the row, and pass/fail centring with the 19 ps deskew step can cost up to a step. The CI run of commit e48d3a0 gave 0.295 and 0.307, 0.169 and 0.189, and 0.236 and -0.198 UI at tt, slow and fast with the static preamble and the delay-optimal tree. The toggling preamble took the first cycles' share (0.04 UI at slow) and the sharper clock tree about 0.02 UI of the aperture's at slow. The slicer's aperture still costs 36 ps each side at slow. At fast every set trains, the common offsets included. Before the deskew step sought hidden edges two starve codes away, the common offsets -24, -27, -63 and -66 ps ended there with error 9 (DeskewShift), because a 402 ps window over 431 ps of deskew is cut at code 0 at the trained starve code and at code 63 one code later (design notes, section 6). At slow nine of the 32 sets (drawn_a, drawn_b, random0, random1, random3 and the common offsets -39, -57, -60 and -78 ps) end 10.8 to 17.1 ps from their window centres with the 19 ps deskew step, so training_failures stays on the pending list. With the static preamble the margins meet 0.25 UI at tt and fast and miss at slow (0.184 and 0.209 UI), where its first cycles lose 0.03 to 0.06 UI against the settled ones, and two sets at tt and seven at slow end off centre.
+The margins meet 0.25 UI at tt and fast with the toggling preamble, and at slow the late margin does. The early margin at slow is 0.240 UI for the common offset -60 ps, and drawn_a, whose bit 7 trained 17.1 ps from the centre of its whole-burst window with the earlier stand-ins, gives 0.243 UI, so margin_early stands on the pending list with training_failures. The centred byte at slow keeps about 18 ps above the row, and pass/fail centring with the 19 ps deskew step can cost up to a step. The CI run of commit e48d3a0 gave 0.295 and 0.307, 0.169 and 0.189, and 0.236 and -0.198 UI at tt, slow and fast with the static preamble and the delay-optimal tree. The toggling preamble took the first cycles' share (0.04 UI at slow) and the sharper clock tree about 0.02 UI of the aperture's at slow. The slicer's aperture still costs 36 ps each side at slow. At fast every set trains, the common offsets included. Before the deskew step sought hidden edges two starve codes away, the common offsets -24, -27, -63 and -66 ps ended there with error 9 (DeskewShift), because a 402 ps window over 431 ps of deskew is cut at code 0 at the trained starve code and at code 63 one code later (design notes, section 6). At slow 12 of the 32 sets (one_late, one_early, four_four, alternating, random0 to random3, the common offsets -24 and -42 ps, drawn_a and drawn_b) end 10.0 to 16.2 ps from their window centres with the 19 ps deskew step, so training_failures stays on the pending list. With the static preamble the margins meet 0.25 UI at tt and fast and miss at slow (0.184 and 0.209 UI), where its first cycles lose 0.03 to 0.06 UI against the settled ones, and two sets at tt and 13 at slow end off centre.
 
 The model's rows are guarded by a planted circuit fault, `rx_lc_out_pullup_width_copied`, which gives the converter's out pull-up the 1 µm of the pull-down beside it in place of 3 µm. The data path's rise then lags its fall, and on a patched copy the model bench at slow gave margins of 0.167 and 0.178 UI with 6 of 32 sets off centre (`benches/lane.py --mode model --preamble toggle --corner slow`, extracted preamp, 1,560 CPU s), so margin_late, which passes at every corner, fails under it. Only the release run (`signoff run signoff/lane.toml --release`) takes it, at every corner, because it adds about 25 minutes of wall time after the spec check, which CI's 120 minutes cannot hold on this machine; it was not run at tt and fast.
 
