@@ -32,8 +32,8 @@ SKEW_PS     = 150.0
 SEED        = 7
 RANDOM_SETS = 4
 COMMON_PS   = [-24.0 - 3.0 * step for step in range(21)]
-# Two sets of an even draw of 30 within 150 ps, which trained to 0.2445 and 0.2496 UI before the
-# trained point at slow with the 19 ps deskew step (model bench on commit 528ad72), bit 0 first
+# Two sets of an even draw of 30 within 150 ps, which trained to 0.2434 and 0.2496 UI before the
+# trained point at slow with the 19 ps deskew step (model bench at slow on commit fcff56e), bit 0 first
 DRAWN_SETS  = [("drawn_a", [20.7, -101.8, 109.6, -97.4, 8.9, 42.0, 57.9, -125.2]),
                ("drawn_b", [-4.5, -17.8, 92.9, 67.1, -6.5, -99.9, 33.4, 123.2])]
 CENTRE_PS   = 10.0

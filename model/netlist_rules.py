@@ -108,21 +108,7 @@ def current_source_nodes(line):
 def bias_sources(text, ports):
     """Ideal current sources on a bias input of rx_preamp, rx_lc or dqs_delay in a bench deck,
     through the deck's own subcircuits too. ports holds the blocks' ports from circuits/."""
-    body = "\n".join(["*"] + text.split("\n")[1:])
-    scopes, scope, control = {"": []}, "", False
-    for number, line in logical_lines(body):
-        first = line.split()[0].lower()
-        if first in (".control", ".endc"):
-            control = first == ".control"
-        elif control:
-            continue
-        elif first == ".subckt":
-            scope = line.split()[1].lower()
-            scopes[scope] = []
-        elif first == ".ends":
-            scope = ""
-        else:
-            scopes[scope].append((number, line))
+    scopes = scoped_lines(text)
 
     inputs = {}
     for block, pin in BIAS_INPUTS.items():
@@ -139,7 +125,7 @@ def bias_sources(text, ports):
         return nets
 
     # a port of the deck's own subcircuit counts once it reaches a bias input inside
-    local = subcircuits(body)
+    local = subcircuits("\n".join(["*"] + text.split("\n")[1:]))
     while True:
         grown = False
         for name, lines in scopes.items():
@@ -202,7 +188,7 @@ def scoped_lines(text):
     control blocks left out."""
     body = "\n".join(["*"] + text.split("\n")[1:])
     scopes, scope, control = {"": []}, "", False
-    for number_, line in logical_lines(body):
+    for number, line in logical_lines(body):
         first = line.split()[0].lower()
         if first in (".control", ".endc"):
             control = first == ".control"
@@ -214,7 +200,7 @@ def scoped_lines(text):
         elif first == ".ends":
             scope = ""
         else:
-            scopes[scope].append((number_, line))
+            scopes[scope].append((number, line))
     return scopes
 
 

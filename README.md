@@ -57,7 +57,7 @@ The strobe positions are negative because training centres the slicer's sampling
 
 The model bench (`benches/lane.py --mode model --preamble toggle`, `make model`) runs the same block runs, the strobe path once with each preamble, and the model, trains the RTL over 32 skew sets with each preamble, makes the strobe check run at every trained pair of starve and dcd codes and the data check run at the zero-skew byte's deskew codes, and gives the margins at each case's trained codes. The sets are +150 ps on one bit and -150 ps on seven, its mirror, four and four, alternating ±150 ps, all zero, four fixed-seed random sets within ±150 ps, and 21 bytes with every bit at one common offset from -24 to -84 ps in 3 ps steps, which spans more than a starve step at every corner, so that some byte's windows fall at each place within a step against the ends of the deskew range, and two sets of an even draw within ±150 ps (drawn_a and drawn_b) whose windows fall worst against the deskew step at slow. A case fails when the logic raises its fail flag, does not finish, or leaves a bit more than 10 ps from the centre of its whole-burst window. The margins take crosstalk at the worst alignment of both aggressors over the PRBS7 period, 3 ps rms strobe jitter, 1 mV rms input noise and half the slicer's aperture each side. The rows are judged with the toggling preamble, and the static preamble's figures are printed beside them.
 
-The table gives the worst case over the 32 sets from the model bench in the sign-off run of the CI run of commit 46e9497 (extracted preamp, block runs with the IP's own blocks). The first-edge rows are those of the CI run of commit 1ddb9f3 to every digit, since the block runs did not change. Its CPU figures run about twice those of the CI run of commit 1ddb9f3 for the same block runs, because this machine runs ngspice at about half that speed (section 1.8).
+The table gives the worst case over the 32 sets from the model bench in the sign-off run of the CI run of commit 46e9497 (extracted preamp, block runs with the IP's own blocks). The first-edge rows are those of the CI run of commit 1ddb9f3 and were not read from the CI run of commit 46e9497, whose strobe path run differs only in the size of its bias output diodes, which moved its figures by at most 0.04 ps at slow (block runs on commit 2db0b11). Its CPU figures run about twice those of the CI run of commit 1ddb9f3 for the same block runs, because this machine runs ngspice at about half that speed (section 1.8).
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
