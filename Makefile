@@ -53,7 +53,7 @@ slow-eye: $(PYTHON) $(EXTRACTED)
 
 # Every timing deck at its own run control and at the reference (half the largest step, trtol 1,
 # reltol 1e-4) at slow, at the codes the slow lane trains to
-CONVERGE_CODES ?= 9,7,31
+CONVERGE_CODES ?= 9,7,31,0
 
 converge: $(PYTHON) $(EXTRACTED)
 	mkdir -p $(RUNS)
@@ -122,7 +122,7 @@ plots: $(PYTHON)
 # tt model margin above 0.25 UI on its tighter side (README, section 1.2).
 
 DRIFT_CORNERS  := tt_cold tt tt_hot
-DRIFT_CODES    ?= 5,7,31
+DRIFT_CODES    ?= 5,7,31,3
 DRIFT_SLACK_PS ?= 22.5
 
 drift: $(PYTHON) $(EXTRACTED)

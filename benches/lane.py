@@ -43,6 +43,7 @@ ASSUMPTIONS = ("jitter_ps_rms", "noise_mv_rms", "ber")
 STARVE_MID  = runs.STARVE_MID
 DCD_MID     = runs.DCD_MID
 DESKEW_MID  = runs.DESKEW_MID
+STEP_MID    = runs.STEP_MID
 
 
 class LaneError(RuntimeError):
@@ -97,19 +98,24 @@ def model_figures(blocks, timing_file, results, preamble):
         centring = max(centring, max(errors))
         bad = case["fail"] or not case["done"] or max(errors) > CENTRE_PS
         failed += bad
-        found = eye.margins(blocks, case["skews_ps"], case["starve"], case["dcd"], case["deskew"], preamble)
+        found = eye.margins(blocks, case["skews_ps"], case["starve"], case["dcd"], case["deskew"], preamble,
+                            step=case["step"])
         for key in worst:
             worst[key] = min(worst[key], found[key])
         assumptions = {key: found[key] for key in ASSUMPTIONS}
         figures[f"case_{name}_margin_early_ui"] = found["margin_early_ui"]
         figures[f"case_{name}_margin_late_ui"] = found["margin_late_ui"]
         figures[f"case_{name}_word_clocks"] = case["word_clocks"]
+        figures[f"case_{name}_step"] = case["step"]
         figures[f"case_{name}_centring_error_ps"] = max(errors)
         figures[f"case_{name}_failed"] = int(bad)
     figures.update(worst)
     dcd = [case["dcd"] for case in results["cases"]]
     figures["training_dcd_min"] = min(dcd)
     figures["training_dcd_max"] = max(dcd)
+    steps = [case["step"] for case in results["cases"]]
+    figures["training_step_min"] = min(steps)
+    figures["training_step_max"] = max(steps)
     figures["training_word_clocks"] = clocks
     figures["training_failed_cases"] = failed
     figures["training_centring_error_ps"] = centring
@@ -117,9 +123,9 @@ def model_figures(blocks, timing_file, results, preamble):
     return figures
 
 
-def memory_check(spread, measured, code):
+def memory_check(spread, measured, code, step):
     """The memory terms spread between the block runs' data codes against a data run at the code."""
-    before, after = eye.memory_at(spread, code), eye.memory_at(measured, code)
+    before, after = eye.memory_at(eye.at_step(spread, step), code), eye.memory_at(eye.at_step(measured, step), code)
     runs_error = max(float(np.max(np.abs(before[index] - after[index]))) for index in (0, 1))
     return {"data_check_run_error_ps": runs_error, "data_check_first_rise_error_ps": abs(before[2] - after[2])}
 
@@ -150,7 +156,7 @@ def fixture(values, channel_path):
             "xchan_dqs tx_dqs_t dqs_pad_t tx_dqs_c dqs_pad_c quiet_near quiet_far channel\n"
             "rquiet_near quiet_near 0 40\nrquiet_far quiet_far 0 40\n"
             "xlane dq_pad dqs_pad_t dqs_pad_c vref gate_en tgl starve3 starve2 starve1 starve0 dcd2 dcd1 dcd0\n"
-            "+ code5 code4 code3 code2 code1 code0 pd q7 q6 q5 q4 q3 q2 q1 q0 rck\n"
+            "+ code5 code4 code3 code2 code1 code0 step1 step0 pd q7 q6 q5 q4 q3 q2 q1 q0 rck\n"
             "+ vdd_dq vdd_dqs vdd_bias vdd_load 0 lane\n")
 
 
@@ -173,7 +179,7 @@ def lane_deck(values, codes, preamble, count=BITS):
     text.append(f"vsrc_gate_en src_gate_en 0 {stimulus.pwl(points)}\nrsrc_gate_en src_gate_en gate_en {LOGIC_RES}\n")
     text.append(runs.logic_level("tgl", preamble == "toggle", vdd))
     text += [runs.static_code("starve", codes["starve"], 4, vdd), runs.static_code("dcd", codes["dcd"], 3, vdd),
-             runs.static_code("code", codes["deskew"], 6, vdd)]
+             runs.static_code("code", codes["deskew"], 6, vdd), runs.static_code("step", codes["step"], 2, vdd)]
     return "".join(text), gate_close + 2e-9, bits
 
 
@@ -302,7 +308,8 @@ def comparison(blocks, figures, codes, count, preamble):
     model_eye = eye.preamp_eye_mv(blocks, bits, aggressors)
     found["model_preamp_eye_mv"] = model_eye
     found["model_eye_error_pct"] = abs(model_eye - figures["preamp_eye_mv"]) / figures["preamp_eye_mv"] * 100
-    position = eye.strobe_position_ps(blocks, codes["starve"], codes["dcd"], codes["deskew"], preamble)
+    position = eye.strobe_position_ps(blocks, codes["starve"], codes["dcd"], codes["deskew"], preamble,
+                                      step=codes["step"])
     errors = []
     for edge in measure.EDGES:
         found[f"model_strobe_position_{edge}_ps"] = position[f"{edge}_ps"]
@@ -312,7 +319,7 @@ def comparison(blocks, figures, codes, count, preamble):
     found["model_slicer_eye_width_without_first_ps"] = position["width_without_first_ps"]
     found["model_slicer_first_rise_ps"] = position["first_rise_ps"]
     found.update(node_comparison(blocks, figures, codes))
-    found["strobe_minus_data_mid_ps"] = float(drift.strobe_minus_data(blocks, STARVE_MID, DCD_MID, DESKEW_MID))
+    found["strobe_minus_data_mid_ps"] = float(drift.strobe_minus_data(blocks, STARVE_MID, DCD_MID, DESKEW_MID, STEP_MID))
     return found
 
 
@@ -322,7 +329,8 @@ def node_comparison(blocks, figures, codes):
     move from mid codes. Each path's difference is printed node by node, and between nodes."""
     found = {}
     for edge in measure.EDGES:
-        slicer = blocks[f"data_{edge}_ps"][codes["deskew"]] - blocks[f"data_{edge}_ps"][DESKEW_MID]
+        table = blocks[f"data_{edge}_ps"][codes["step"]]
+        slicer = table[codes["deskew"]] - table[DESKEW_MID]
         pins = blocks[f"strobe_{edge}_ps"][codes["starve"]][codes["dcd"]] - blocks["strobe_mid_ps"][edge]
         for path, nodes, move in (("data", list(DATA_NODES), slicer), ("strobe", list(STROBE_NODES), pins)):
             model = list(blocks[f"{path}_nodes_ps"][edge])
@@ -361,7 +369,7 @@ def options(argv):
     parser.add_argument("--no-check", action="store_true",
                         help="leave out the check runs at the trained codes (design work on a block file only)")
     parser.add_argument("--extracted", help="extracted preamp netlist (make extract), for runs outside signoff")
-    parser.add_argument("--codes", help="starve,dcd,deskew for the lane deck in place of training (design work "
+    parser.add_argument("--codes", help="starve,dcd,deskew,step for the lane deck in place of training (design work "
                         "on a block file only)")
     return parser.parse_args(argv)
 
@@ -440,17 +448,18 @@ def main(argv):
     pairs = [(case["starve"], case["dcd"]) for results in trained.values() for case in results["cases"]]
     strobes = {}
     for results in trained.values():
-        if results["cases"][0]["done"]:
-            strobes.setdefault(results["cases"][0]["deskew"][0], (results["cases"][0]["starve"], results["cases"][0]["dcd"]))
+        first = results["cases"][0]
+        if first["done"]:
+            strobes.setdefault((first["deskew"][0], first["step"]), (first["starve"], first["dcd"]))
     deskew_codes = sorted(strobes)
     print(f"check_runs = {0 if args.no_check else 1}")
     if not args.no_check:
         blocks_before = eye.check_blocks(blocks)
         figures = runs.run_checks(values, folder / "checks", blocks, pairs, deskew_codes, stand_ins, strobes)
-        measured = [code for code in deskew_codes if code not in runs.DATA_CODES]
+        measured = runs.checked_codes(deskew_codes)
         figures["data_check_runs"] = len(measured)
-        for code in measured:
-            for key, value in memory_check(blocks_before, eye.check_blocks(blocks), code).items():
+        for code, step in measured:
+            for key, value in memory_check(blocks_before, eye.check_blocks(blocks), code, step).items():
                 figures[key] = max(figures.get(key, 0.0), value)
         runs.write(blocks, folder / "blocks_checked.json")
         show(figures)
@@ -466,17 +475,17 @@ def main(argv):
     # transistor lane at the codes trained on the zero-skew byte
     print(f"zero_training_failed = {int(zero['fail'])}")
     print(f"zero_training_error = {zero['error']}")
-    codes = {"starve": zero["starve"], "dcd": zero["dcd"], "deskew": zero["deskew"][0]}
+    codes = {"starve": zero["starve"], "dcd": zero["dcd"], "deskew": zero["deskew"][0], "step": zero["step"]}
     run_lane(args, values, folder, blocks, codes, stand_ins)
 
 
 def parse_codes(text):
-    """{starve, dcd, deskew} from 'starve,dcd,deskew', each within its code range."""
+    """{starve, dcd, deskew, step} from 'starve,dcd,deskew,step', each within its code range."""
     words = text.split(",")
-    if len(words) != 3 or not all(word.strip().isdigit() for word in words):
-        raise LaneError(f"--codes takes starve,dcd,deskew as three whole numbers, not '{text}'")
-    codes = dict(zip(("starve", "dcd", "deskew"), (int(word) for word in words)))
-    for key, top in (("starve", 15), ("dcd", 7), ("deskew", 63)):
+    if len(words) != 4 or not all(word.strip().isdigit() for word in words):
+        raise LaneError(f"--codes takes starve,dcd,deskew,step as four whole numbers, not '{text}'")
+    codes = dict(zip(("starve", "dcd", "deskew", "step"), (int(word) for word in words)))
+    for key, top in (("starve", 15), ("dcd", 7), ("deskew", 63), ("step", 3)):
         if codes[key] > top:
             raise LaneError(f"{key} code {codes[key]} is beyond {top}")
     return codes
@@ -484,7 +493,7 @@ def parse_codes(text):
 
 def run_lane(args, values, folder, blocks, codes, stand_ins):
     """The transistor lane at the codes, its figures and the model's beside them."""
-    for key in ("starve", "dcd", "deskew"):
+    for key in ("starve", "dcd", "deskew", "step"):
         print(f"code_{key} = {codes[key]}")
     channel_path = folder / "channel.sp"
     channel_path.write_text(channel.ladder(channel.load()))
@@ -506,7 +515,7 @@ def run_lane(args, values, folder, blocks, codes, stand_ins):
         centre = BURST_START + figures["slicer_eye_centre_ps"] * PS
         inside = (t >= centre - UI) & (t <= centre + (args.bits - 0.5) * UI)
         eye_mv = (waves["v(xlane.xdq.dq_d)"] - waves["v(xlane.xdq.dq_db)"])[inside] * 1e3
-        plots.slow_eye(t[inside] / PS, eye_mv, blocks, args.eye_plot, codes["deskew"], centre / PS,
+        plots.slow_eye(t[inside] / PS, eye_mv, blocks, args.eye_plot, codes["deskew"], codes["step"], centre / PS,
                        figures["slicer_eye_width_ps"])
 
 

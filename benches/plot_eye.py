@@ -75,7 +75,7 @@ def slicer_eye(folder, out, printed, run, blocks_path):
     centre = lane.BURST_START + float(printed["slicer_eye_centre_ps"]) * PS
     inside = (t >= centre - lane.UI) & (t <= centre + (lane.BITS - 0.5) * lane.UI)
     eye_mv = (waves["v(xlane.xdq.dq_d)"] - waves["v(xlane.xdq.dq_db)"])[inside] * 1e3
-    plots.slow_eye(t[inside] / PS, eye_mv, blocks, out, int(printed["code_deskew"]), centre / PS, width,
+    plots.slow_eye(t[inside] / PS, eye_mv, blocks, out, int(printed["code_deskew"]), int(printed["code_step"]), centre / PS, width,
                    label=f"{run}")
 
 

@@ -50,6 +50,10 @@ BENCHES     = ROOT / "benches"
 STARVE_MID  = 8
 DCD_MID     = 4
 DESKEW_MID  = 32
+# deskew step settings, 0 finest; the mid-code data run takes the coarsest, since code 32 sets
+# every part of every unit alike in each setting
+STEP_SETTINGS = 4
+STEP_MID      = 3
 
 
 class BlockError(RuntimeError):
@@ -505,11 +509,18 @@ def deskew_runs():
     return [DESKEW_CODES[number::count] for number in range(count)]
 
 
-def deskew_codes_bench(codes, name):
-    """One deskew a code at static codes, so no settling between codes is needed."""
+def deskew_run(number, step):
+    return f"deskew_codes{number}_step{step}"
+
+
+def deskew_codes_bench(codes, name, step):
+    """One deskew a code at static codes and one step setting, so no settling between codes is needed."""
     if len(codes) != DESKEW_SLOTS:
         raise BlockError(f"{name}: {len(codes)} deskew codes for the deck's {DESKEW_SLOTS} slots")
+    if step not in range(STEP_SETTINGS):
+        raise BlockError(f"{name}: step setting {step!r} is not one of 0 to {STEP_SETTINGS - 1}")
     settings = {f"code{slot}": code for slot, code in enumerate(codes)}
+    settings["setting"] = step
     settings.update({"ramp_end": DESKEW_RAMP, "deskew_lead": DESKEW_START, "deskew_rise": DESKEW_RISE, "deskew_fall": DESKEW_FALL,
                      "deskew_sample": DESKEW_SAMPLE, "ui": UI, "edge": EDGE, "tstop": DESKEW_STOP})
     return Bench(name, "block_deskew_codes.sp", settings)
@@ -614,9 +625,9 @@ def settled_edges(bits):
     return {edge: [bit for bit, run in found[edge] if run >= RUNS and bit != first] for edge in found}
 
 
-def data_path_bench(code, starve=STARVE_MID, dcd=DCD_MID):
+def data_path_bench(code, step, starve=STARVE_MID, dcd=DCD_MID):
     """The DQ bit through the channel at one deskew code, both aggressors low, with the run
-    pattern, its slicers clocked by the DQS half at the given strobe codes from an edge-aligned
+    pattern in one deskew step setting, its slicers clocked by the DQS half at the given strobe codes from an edge-aligned
     DQS burst. The run ends once the last transition can have reached the slicer inputs, a UI
     after it leaves the driver."""
     level, _ = stimulus.dq_pwl(RUN_BITS, BURST_START)
@@ -625,9 +636,9 @@ def data_path_bench(code, starve=STARVE_MID, dcd=DCD_MID):
                f"vlevel_dqs_c level_dqs_c 0 {dqs_c}\nven_dqs en_dqs 0 {dqs_en}\n")
     last = max(bit for found in run_lengths(RUN_BITS).values() for bit, _ in found)
     settings = {"ramp_end": RAMP_END, "burst_start": BURST_START, "burst_end": BURST_START + len(RUN_BITS) * UI,
-                "dq_ramp": stimulus.RAMP, "code": code, "starve": starve, "dcd": dcd,
+                "dq_ramp": stimulus.RAMP, "code": code, "setting": step, "starve": starve, "dcd": dcd,
                 "tgl": int(preamble_cycles(DATA_PREAMBLE) > 0), "tstop": BURST_START + (last + 1) * UI + LONGEST}
-    return Bench(data_run(code), "block_data_path.sp", settings, {"stimulus.sp": sources})
+    return Bench(data_run(code, step), "block_data_path.sp", settings, {"stimulus.sp": sources})
 
 
 def data_path(waves):
@@ -680,9 +691,10 @@ def data_path(waves):
     return found
 
 
-def memory_terms(data, code):
-    """The data path's memory terms of one data run at its deskew code, in ps, for the block file."""
-    return {"code": code, "run_rise_ps": [value / PS for value in data["run_rise"]],
+def memory_terms(data, code, step):
+    """The data path's memory terms of one data run at its deskew code and step setting, in ps, for
+    the block file."""
+    return {"step": step, "code": code, "run_rise_ps": [value / PS for value in data["run_rise"]],
             "run_fall_ps": [value / PS for value in data["run_fall"]], "first_rise_ps": data["first_rise"] / PS}
 
 
@@ -868,14 +880,15 @@ def benches(values):
     plan = code_plan()
     found = [strobe_path_bench(preamble) for preamble in stimulus.PREAMBLES]
     found.append(strobe_codes_bench(values, plan))
-    found += [deskew_codes_bench(codes, f"deskew_codes{number}") for number, codes in enumerate(deskew_runs())]
-    found += [data_path_bench(code) for code in DATA_CODES]
+    found += [deskew_codes_bench(codes, deskew_run(number, step), step)
+              for step in range(STEP_SETTINGS) for number, codes in enumerate(deskew_runs())]
+    found += [data_path_bench(code, STEP_MID) for code in DATA_CODES]
     found += [preamp_bench(), slicer_bench()]
     return found, plan
 
 
-def data_run(code):
-    return f"data_path{code}"
+def data_run(code, step):
+    return f"data_path{code}" if code in DATA_CODES else f"data_path{code}_step{step}"
 
 
 def cpu_figures(seconds, total):
@@ -941,13 +954,19 @@ def check_plan(pairs):
     return [middle] + sorted({tuple(pair) for pair in pairs} - {middle}) + [middle]
 
 
+def checked_codes(deskew_codes):
+    """The (deskew code, step setting) pairs that a data check run measures, in block file order."""
+    return sorted({(code, step) for code, step in deskew_codes if code not in DATA_CODES},
+                  key=lambda pair: (pair[1], pair[0]))
+
+
 def check_benches(values, pairs, deskew_codes, strobes=None):
-    """The check runs; strobes gives the (starve, dcd) trained with each deskew code, mid codes
-    where it has none."""
+    """The check runs; deskew_codes holds (code, step setting) pairs, and strobes gives the
+    (starve, dcd) trained with each such pair, mid codes where it has none."""
     plan = check_plan(pairs)
     found = [strobe_codes_bench(values, plan, "strobe_check")]
-    found += [data_path_bench(code, *(strobes or {}).get(code, (STARVE_MID, DCD_MID)))
-              for code in sorted(set(deskew_codes) - set(DATA_CODES))]
+    found += [data_path_bench(code, step, *(strobes or {}).get((code, step), (STARVE_MID, DCD_MID)))
+              for code, step in checked_codes(deskew_codes)]
     return found, plan
 
 
@@ -966,10 +985,10 @@ def check(blocks, waves, plan, deskew_codes):
             worst = max(worst, abs(measured - table[starve][dcd]))
             table[starve][dcd] = measured
     figures = {"strobe_check_error_ps": worst, "strobe_check_pairs": len(plan) - 2}
-    for code in sorted(set(deskew_codes) - set(DATA_CODES)):
-        figures[f"data_check_code{code}"] = code
-        blocks["data_memory"].append(memory_terms(data_path(waves[data_run(code)]), code))
-    blocks["data_memory"].sort(key=lambda entry: entry["code"])
+    for code, step in checked_codes(deskew_codes):
+        figures[f"data_check_code{code}_step{step}"] = code
+        blocks["data_memory"].append(memory_terms(data_path(waves[data_run(code, step)]), code, step))
+    blocks["data_memory"].sort(key=lambda entry: (entry["step"], entry["code"]))
     return figures
 
 
@@ -988,13 +1007,17 @@ def assemble(values, folder, waves, plan):
     paths = {preamble: strobe_path(waves[name], preamble) for preamble, name in PATH_RUNS.items()}
     path = paths["static"]
     shift = strobe_codes(waves["strobe_codes"], plan)
-    measured = {edge: {} for edge in measure.EDGES}
-    for number, chosen in enumerate(deskew_runs()):
-        table = deskew_delays(waves[f"deskew_codes{number}"], chosen)
-        for edge in measure.EDGES:
-            measured[edge].update(table[edge])
-    deskew, deskew_error = deskew_table(measured)
-    data = {code: data_path(waves[data_run(code)]) for code in DATA_CODES}
+    deskew, deskew_error = [], 0.0
+    for step in range(STEP_SETTINGS):
+        measured = {edge: {} for edge in measure.EDGES}
+        for number, chosen in enumerate(deskew_runs()):
+            table = deskew_delays(waves[deskew_run(number, step)], chosen)
+            for edge in measure.EDGES:
+                measured[edge].update(table[edge])
+        table, error = deskew_table(measured)
+        deskew.append(table)
+        deskew_error = max(deskew_error, error)
+    data = {code: data_path(waves[data_run(code, STEP_MID)]) for code in DATA_CODES}
     middle = data[DESKEW_MID]
 
     # Code dependence from the code run against mid codes at the end of its warm-up, and the fixed
@@ -1014,17 +1037,18 @@ def assemble(values, folder, waves, plan):
         blocks[f"strobe_first{mode}_ps"] = {edge: [value / PS for value in found[edge]["first"]] for edge in measure.EDGES}
         blocks[f"strobe_high_pad_first{mode}_ps"] = [value / PS for value in found["high_pad"]]
         blocks[f"strobe_high_pins_first{mode}_ps"] = [value / PS for value in found["high_pins"]]
+    # each setting's table about its own code 32, where the settings agree
     for edge in measure.EDGES:
-        middle_code = deskew[edge][DESKEW_MID]
-        blocks[f"data_{edge}_ps"] = [(middle[edge] + value - middle_code) / PS for value in deskew[edge]]
+        blocks[f"data_{edge}_ps"] = [[(middle[edge] + value - table[edge][DESKEW_MID]) / PS for value in table[edge]]
+                                     for table in deskew]
     blocks["preamp"] = preamp(waves["preamp"])
-    blocks["data_memory"] = [memory_terms(data[code], code) for code in DATA_CODES]
+    blocks["data_memory"] = [memory_terms(data[code], code, STEP_MID) for code in DATA_CODES]
     found = slicer(waves["slicer"], values["vdd"])
     found["input_slope_mv_per_ps"] = middle["slope"] / MV * PS
     blocks["slicer"] = found
 
     steps = [shift["rise"][(starve + 1, DCD_MID)] - shift["rise"][(starve, DCD_MID)] for starve in range(15)]
-    monitors = {PATH_RUNS["static"]: "ib_pre_dqs", PATH_RUNS["toggle"]: "ib_pre_dqs", "strobe_codes": "ib_delay", data_run(DESKEW_MID): "ib_pre_dq",
+    monitors = {PATH_RUNS["static"]: "ib_pre_dqs", PATH_RUNS["toggle"]: "ib_pre_dqs", "strobe_codes": "ib_delay", data_run(DESKEW_MID, STEP_MID): "ib_pre_dq",
                 "preamp": "ib_pre_dq"}
     settle = max(settling_time(waves[name]["time"], waves[name][f"v({node})"]) for name, node in monitors.items())
     figures = {"bias_settling_ns": settle * 1e9,

@@ -123,7 +123,8 @@ def deck_figures(bench, waves, plan, vdd):
         for edge, table in shifts.items():
             found += [(f"{edge}_s{starve}_d{dcd}", value / PS, False) for (starve, dcd), value in table.items()]
     elif bench.name.startswith("deskew_codes"):
-        codes = blocks.deskew_runs()[int(bench.name.removeprefix("deskew_codes"))]
+        number = int(bench.name.removeprefix("deskew_codes").split("_step")[0])
+        codes = blocks.deskew_runs()[number]
         for edge, table in blocks.deskew_delays(waves, codes).items():
             found += [(f"{edge}_c{code}", value / PS, True) for code, value in table.items()]
     elif bench.name.startswith("data_path"):
@@ -152,13 +153,13 @@ def deck_figures(bench, waves, plan, vdd):
 
 def composed(blocks, codes):
     """The model's strobe position, eye width and margins in both preamble modes at the codes, in ps."""
-    starve, dcd, deskew = codes
-    position = eye.strobe_position_ps(blocks, starve, dcd, deskew, "static")
+    starve, dcd, deskew, step = codes
+    position = eye.strobe_position_ps(blocks, starve, dcd, deskew, "static", step=step)
     ui = blocks["ui_ps"]
     found = [("model_strobe_rise", position["rise_ps"]), ("model_strobe_fall", position["fall_ps"]),
              ("model_eye_width", position["width_ps"])]
     for preamble in eye.PREAMBLES:
-        margins = eye.margins(blocks, [0.0] * 8, starve, dcd, [deskew] * 8, preamble)
+        margins = eye.margins(blocks, [0.0] * 8, starve, dcd, [deskew] * 8, preamble, step=step)
         mode = "" if preamble == "static" else f"_{preamble}"
         found += [(f"model{mode}_margin_early", margins["margin_early_ui"] * ui),
                   (f"model{mode}_margin_late", margins["margin_late_ui"] * ui)]
@@ -303,7 +304,7 @@ def main(argv):
     parser = argparse.ArgumentParser(description="Each timing deck at its own control and at the reference")
     parser.add_argument("--corner", default="slow")
     parser.add_argument("--dir", default=str(ROOT / "build" / "converge"))
-    parser.add_argument("--codes", default="9,7,31", help="starve,dcd,deskew of the lane deck and the model figures")
+    parser.add_argument("--codes", default="9,7,31,0", help="starve,dcd,deskew,step of the lane deck and the model figures")
     parser.add_argument("--extracted", help="extracted preamp netlist")
     parser.add_argument("--decks", default="blocks,lane,deskew,data_memory")
     parser.add_argument("--jobs", type=int, default=4)
@@ -315,7 +316,12 @@ def main(argv):
     unknown = set(decks) - set(commands(args.corner, args.codes, None))
     if unknown:
         raise ConvergeError(f"unknown decks {', '.join(sorted(unknown))}")
-    codes = tuple(int(word) for word in args.codes.split(","))
+    try:
+        codes = tuple(int(word) for word in args.codes.split(","))
+    except ValueError:
+        raise ConvergeError(f"--codes takes whole numbers starve,dcd,deskew,step, not {args.codes!r}") from None
+    if len(codes) != 4:
+        raise ConvergeError(f"--codes takes four numbers starve,dcd,deskew,step, not {args.codes!r}")
     if not args.compare_only:
         run_all(args.corner, args.codes, args.extracted, folder, decks, args.jobs, args.benches)
     judged = compare(folder, codes, args.corner)

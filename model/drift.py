@@ -11,7 +11,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from model import eye, measure, spice  # noqa: E402
-from model.blocks import DCD_MID, DESKEW_MID, STARVE_MID  # noqa: E402
+from model.blocks import DCD_MID, DESKEW_MID, STARVE_MID, STEP_MID  # noqa: E402
 
 UI_PS = 500.0
 
@@ -22,18 +22,18 @@ class DriftError(RuntimeError):
 
 def parse_codes(text):
     try:
-        starve, dcd, deskew = (int(value) for value in text.split(","))
+        starve, dcd, deskew, step = (int(value) for value in text.split(","))
     except ValueError:
-        raise DriftError(f"codes must be three integers STARVE,DCD,DESKEW, not {text!r}") from None
-    if not (0 <= starve <= 15 and 0 <= dcd <= 7 and 0 <= deskew <= 63):
-        raise DriftError(f"codes {text} lie outside starve 0-15, dcd 0-7, deskew 0-63")
-    return starve, dcd, deskew
+        raise DriftError(f"codes must be four integers STARVE,DCD,DESKEW,STEP, not {text!r}") from None
+    if not (0 <= starve <= 15 and 0 <= dcd <= 7 and 0 <= deskew <= 63 and 0 <= step <= 3):
+        raise DriftError(f"codes {text} lie outside starve 0-15, dcd 0-7, deskew 0-63, step 0-3")
+    return starve, dcd, deskew, step
 
 
-def strobe_minus_data(blocks, starve, dcd, deskew):
+def strobe_minus_data(blocks, starve, dcd, deskew, step):
     """Mean strobe delay at the clock pins less mean data delay at the slicer inputs, both edges."""
     strobe = [blocks[f"strobe_{edge}_ps"][starve][dcd] for edge in measure.EDGES]
-    data = [blocks[f"data_{edge}_ps"][deskew] for edge in measure.EDGES]
+    data = [blocks[f"data_{edge}_ps"][step][deskew] for edge in measure.EDGES]
     return sum(strobe) / len(strobe) - sum(data) / len(data)
 
 
@@ -66,11 +66,11 @@ def retrain_step(slope, slack_ps):
 def main(argv):
     parser = argparse.ArgumentParser(description="strobe minus data over temperature from block files")
     parser.add_argument("files", nargs="+", help="block files of one process corner at several temperatures")
-    parser.add_argument("--codes", default=None, help="trained codes STARVE,DCD,DESKEW")
+    parser.add_argument("--codes", default=None, help="trained codes STARVE,DCD,DESKEW,STEP")
     parser.add_argument("--slack-ps", type=float, default=None, help="margin above 0.25 UI at the training")
     args = parser.parse_args(argv)
 
-    sets = [("mid", (STARVE_MID, DCD_MID, DESKEW_MID))]
+    sets = [("mid", (STARVE_MID, DCD_MID, DESKEW_MID, STEP_MID))]
     if args.codes:
         sets.append(("trained", parse_codes(args.codes)))
     for label, codes in sets:

@@ -58,6 +58,8 @@ WORST = "worst"
 STARVE_CODES  = 16
 DCD_CODES     = 8
 DESKEW_CODES  = 64
+STEP_SETTINGS = blocks.STEP_SETTINGS
+DESKEW_MID    = blocks.DESKEW_MID
 FIRST_EDGES   = 4
 RUNS          = blocks.RUNS
 
@@ -150,8 +152,8 @@ def check_blocks(blocks):
         "strobe_fall_ps": _table("strobe_fall_ps", blocks["strobe_fall_ps"]),
         "first_ps": first,
         "high_first_ps": high,
-        "data_rise_ps": _vector("data_rise_ps", blocks["data_rise_ps"], DESKEW_CODES),
-        "data_fall_ps": _vector("data_fall_ps", blocks["data_fall_ps"], DESKEW_CODES),
+        "data_rise_ps": _settings("data_rise_ps", blocks["data_rise_ps"]),
+        "data_fall_ps": _settings("data_fall_ps", blocks["data_fall_ps"]),
         "dt_ps": _number("preamp.dt_ps", preamp["dt_ps"]),
         "step_mv": _vector("preamp.step_mv", preamp["step_mv"], shortest=8),
         "amplitude_mv": _number("preamp.amplitude_mv", preamp["amplitude_mv"]),
@@ -188,30 +190,63 @@ def check_blocks(blocks):
     return checked
 
 
+def _settings(where, value):
+    """One table of DESKEW_CODES delays for each deskew step setting."""
+    if not isinstance(value, list) or len(value) != STEP_SETTINGS or not all(isinstance(row, list) for row in value):
+        raise BlockFileError(f"{where} must be {STEP_SETTINGS} tables of {DESKEW_CODES} delays, one a step setting")
+    tables = np.array([_vector(f"{where}[{step}]", row, DESKEW_CODES) for step, row in enumerate(value)])
+    if np.any(tables[:, DESKEW_MID] != tables[0, DESKEW_MID]):
+        raise BlockFileError(f"{where} must give code {DESKEW_MID} the same delay in every step setting")
+    return tables
+
+
 def _memory(entries):
-    """Memory terms by deskew code: runs of each edge and the first rise after the idle."""
+    """Memory terms by step setting and deskew code: runs of each edge and the first rise after the idle."""
     if not isinstance(entries, list) or not entries:
-        raise BlockFileError("data_memory must be a non-empty list, one entry a deskew code")
-    codes, rises, falls, firsts = [], [], [], []
+        raise BlockFileError("data_memory must be a non-empty list, one entry a deskew code and step setting")
+    steps, codes, rises, falls, firsts = [], [], [], [], []
     for index, entry in enumerate(entries):
         where = f"data_memory[{index}]"
-        _section(where, entry, ("code", "run_rise_ps", "run_fall_ps", "first_rise_ps"))
-        code = entry["code"]
-        if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < DESKEW_CODES:
-            raise BlockFileError(f"{where}.code must be a whole number from 0 to {DESKEW_CODES - 1}, not {code!r}")
-        codes.append(code)
+        _section(where, entry, ("step", "code", "run_rise_ps", "run_fall_ps", "first_rise_ps"))
+        for key, count in (("step", STEP_SETTINGS), ("code", DESKEW_CODES)):
+            value = entry[key]
+            if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value < count:
+                raise BlockFileError(f"{where}.{key} must be a whole number from 0 to {count - 1}, not {value!r}")
+        steps.append(entry["step"])
+        codes.append(entry["code"])
         rises.append(_vector(f"{where}.run_rise_ps", entry["run_rise_ps"], RUNS))
         falls.append(_vector(f"{where}.run_fall_ps", entry["run_fall_ps"], RUNS))
         firsts.append(_number(f"{where}.first_rise_ps", entry["first_rise_ps"]))
-    if np.any(np.diff(codes) <= 0):
-        raise BlockFileError(f"data_memory codes must rise from each entry to the next, not {codes}")
-    return {"memory_codes": np.array(codes), "memory_rise_ps": np.array(rises), "memory_fall_ps": np.array(falls),
-            "memory_first_ps": np.array(firsts)}
+    order = [step * DESKEW_CODES + code for step, code in zip(steps, codes)]
+    if np.any(np.diff(order) <= 0):
+        raise BlockFileError(f"data_memory entries must rise by step setting and then by code, not {list(zip(steps, codes))}")
+    if codes.count(DESKEW_MID) > 1:
+        raise BlockFileError(f"data_memory must hold code {DESKEW_MID} at most once, since it serves every step setting")
+    return {"memory_steps": np.array(steps), "memory_codes": np.array(codes), "memory_rise_ps": np.array(rises),
+            "memory_fall_ps": np.array(falls), "memory_first_ps": np.array(firsts)}
+
+
+def at_step(checked, step):
+    """The checked block file seen in one deskew step setting: its data tables, and the memory terms
+    measured in it with those at code 32, which sets every part of every unit alike in each setting."""
+    step = _code("step", step, STEP_SETTINGS)
+    if checked["data_rise_ps"].ndim == 1:
+        raise EyeError("the block file is already seen in one step setting")
+    chosen = (checked["memory_steps"] == step) | (checked["memory_codes"] == DESKEW_MID)
+    if not np.any(chosen):
+        raise EyeError(f"data_memory holds no entry in step setting {step} and none at code {DESKEW_MID}")
+    seen = {**checked, "step": step, "data_rise_ps": checked["data_rise_ps"][step],
+            "data_fall_ps": checked["data_fall_ps"][step]}
+    for key in ("memory_steps", "memory_codes", "memory_rise_ps", "memory_fall_ps", "memory_first_ps"):
+        seen[key] = checked[key][chosen]
+    return seen
 
 
 def memory_at(checked, code):
-    """(R_rise, R_fall, F) at a deskew code, linear in code between the measured codes and held
-    at the end values beyond them."""
+    """(R_rise, R_fall, F) at a deskew code of one step setting, linear in code between the measured
+    codes and held at the end values beyond them."""
+    if "step" not in checked:
+        raise EyeError("memory terms are read in one step setting; take at_step() of the block file first")
     codes = checked["memory_codes"]
     rise = np.array([np.interp(code, codes, column) for column in checked["memory_rise_ps"].T])
     fall = np.array([np.interp(code, codes, column) for column in checked["memory_fall_ps"].T])
@@ -840,15 +875,17 @@ def code_eye_ps(checked, code, with_noise=False):
 
 
 def timing_eye_ps(blocks):
-    """[open_early, open_late] of the capture rule: the eye without noise common to every deskew code."""
+    """[open_early, open_late] of the capture rule: the eye without noise common to every deskew code
+    of every step setting."""
     checked = check_blocks(blocks)
-    limits = np.array([code_eye_ps(checked, code) for code in range(DESKEW_CODES)])
+    limits = np.array([code_eye_ps(at_step(checked, step), code)
+                       for step in range(STEP_SETTINGS) for code in range(DESKEW_CODES)])
     return [float(limits[:, 0].max()), float(limits[:, 1].min())]
 
 
-def slicer_eye_width_ps(blocks, deskew_code=32, alignment=LANE):
+def slicer_eye_width_ps(blocks, deskew_code=DESKEW_MID, alignment=LANE, *, step):
     """Eye width at the slicer inputs without noise or aperture: UI - (max x - min x)."""
-    checked = check_blocks(blocks)
+    checked = at_step(check_blocks(blocks), step)
     code = _code("deskew_code", deskew_code, DESKEW_CODES)
     return slicer_eye(checked, code, alignment, with_aperture=False)["width"]
 
@@ -863,7 +900,7 @@ def _code(name, value, count):
     return int(value)
 
 
-def strobe_position_ps(blocks, starve, dcd, deskew_code, preamble):
+def strobe_position_ps(blocks, starve, dcd, deskew_code, preamble, *, step):
     """Settled strobe edges at the slicer pins against the centre of the data eye that each edge
     samples (bit k for the edge that starts bit k at the drivers), positive when the strobe is
     late, for zero skew and the lane's aggressor phases: T_strobe - M(c) - centre. The eye is the
@@ -871,7 +908,7 @@ def strobe_position_ps(blocks, starve, dcd, deskew_code, preamble):
     lane; that crossing against the mean of the other rises and the width without it come apart.
     Only settled edges count, but the channel's tail still carries the read preamble into their
     pad crossing by about a picosecond."""
-    checked = check_blocks(blocks)
+    checked = at_step(check_blocks(blocks), step)
     _preamble(preamble)
     starve = _code("starve", starve, STARVE_CODES)
     dcd = _code("dcd", dcd, DCD_CODES)
@@ -893,14 +930,15 @@ def sampling_margins_ui(position_ps, early_ps, late_ps, ui_ps):
     return (position_ps - early_ps) / ui_ps, (late_ps - position_ps) / ui_ps
 
 
-def margins(blocks, skews_ps, starve, dcd, deskew_codes, preamble):
+def margins(blocks, skews_ps, starve, dcd, deskew_codes, preamble, *, step):
     """1e-12 timing margins each side of the sampling point, worst bit of the byte over every bit
     of the burst, the first four strobe edges after the read preamble included, and the first four
     apart. Bit b with skew
     s_b and code c_b samples at p = T_strobe(S, D) + t_s - s_b - M(c_b), even bits on the rising
     edge and odd bits on the falling one, with T_strobe in the DQ frame of strobe_edges_ps() and
-    t_s the slicer's sampling offset. The eye takes the worst crosstalk alignment."""
-    checked = check_blocks(blocks)
+    t_s the slicer's sampling offset. The eye takes the worst crosstalk alignment. Every bit of the
+    byte runs in the one deskew step setting that training chose."""
+    checked = at_step(check_blocks(blocks), step)
     _preamble(preamble)
     starve = _code("starve", starve, STARVE_CODES)
     dcd = _code("dcd", dcd, DCD_CODES)
@@ -950,6 +988,7 @@ def margins(blocks, skews_ps, starve, dcd, deskew_codes, preamble):
         "worst_bit_late": worst("late_ui")["bit"],
         "bits": per_bit,
         "preamble": preamble,
+        "step": checked["step"],
         "jitter_ps_rms": JITTER_PS_RMS,
         "noise_mv_rms": NOISE_MV_RMS,
         "noise_ps_rms": float(np.max(NOISE_MV_RMS / found.slope_mv_per_ps)),
@@ -995,20 +1034,20 @@ def main(argv=None):
 
     parser = argparse.ArgumentParser(description="Model figures of a block file at one set of codes, zero skew.")
     parser.add_argument("--blocks", type=Path, required=True, help="block file (JSON)")
-    parser.add_argument("--codes", default="8,4,32", help="starve,dcd,deskew")
+    parser.add_argument("--codes", default="8,4,32,3", help="starve,dcd,deskew,step")
     arguments = parser.parse_args(argv)
     try:
-        starve, dcd, deskew = (int(word) for word in arguments.codes.split(","))
+        starve, dcd, deskew, step = (int(word) for word in arguments.codes.split(","))
     except ValueError:
-        raise EyeError(f"--codes takes three whole numbers, starve,dcd,deskew, not {arguments.codes!r}") from None
+        raise EyeError(f"--codes takes four whole numbers, starve,dcd,deskew,step, not {arguments.codes!r}") from None
 
     blocks = load_blocks(arguments.blocks)
     bits = stimulus.prbs7(128)
     aggressors = [stimulus.aggressor_bits(128, phase) for phase in stimulus.PHASES]
-    position = strobe_position_ps(blocks, starve, dcd, deskew, "static")
+    position = strobe_position_ps(blocks, starve, dcd, deskew, "static", step=step)
     figures = {
         "model_preamp_eye_mv": preamp_eye_mv(blocks, bits, aggressors),
-        "model_slicer_eye_width_ps": slicer_eye_width_ps(blocks, deskew),
+        "model_slicer_eye_width_ps": slicer_eye_width_ps(blocks, deskew, step=step),
         "model_eye_early_ps": timing_eye_ps(blocks)[0],
         "model_eye_late_ps": timing_eye_ps(blocks)[1],
         "model_strobe_rise_ps": position["rise_ps"],
@@ -1021,7 +1060,7 @@ def main(argv=None):
         for index in range(FIRST_EDGES):
             high = settled_high + pad_first["fall"][index] - pad_first["rise"][index]
             figures[f"{preamble}_model_strobe_high_pad_first{index + 1}_ps"] = high
-        result = margins(blocks, [0.0] * 8, starve, dcd, [deskew] * 8, preamble)
+        result = margins(blocks, [0.0] * 8, starve, dcd, [deskew] * 8, preamble, step=step)
         figures.update({f"{preamble}_{key}": result[key] for key in ("margin_early_ui", "margin_late_ui",
                                                                      "first_four_early_ui", "first_four_late_ui")})
     figures.update({key: result[key] for key in ("jitter_ps_rms", "noise_mv_rms", "noise_ps_rms", "ber")})

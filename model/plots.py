@@ -19,6 +19,7 @@ DPI       = 80
 SIZE      = (6.4, 5.0)
 SIDE_SIZE = (8.0, 3.6)
 CODE      = 32
+STEP      = 3
 LEVELS    = (1e-12, 1e-6)
 
 
@@ -77,10 +78,10 @@ def preamp_eye_image(checked, t_ps, v_mv):
 # Plots
 # ------------------------------------------------------------------------
 
-def model_eye(blocks, path, code=CODE):
+def model_eye(blocks, path, code=CODE, step=STEP):
     """Preamp-output eye and crossing densities at the slicer inputs, one time axis."""
     plt = _pyplot()
-    checked = eye.check_blocks(blocks)
+    checked = eye.at_step(eye.check_blocks(blocks), step)
     ui_ps = checked["ui_ps"]
     t_ps = np.arange(-ui_ps / 2, 3 * ui_ps / 2, 2.0)
     _, _, output = eye.preamp_period(checked)
@@ -92,7 +93,7 @@ def model_eye(blocks, path, code=CODE):
     top.imshow(np.log10(image + 1e-4), origin="lower", aspect="auto", cmap="magma", vmin=-4, vmax=0,
                extent=(t_ps[0], t_ps[-1], v_mv[0], v_mv[-1]))
     top.set_ylabel("Preamp output (mV)")
-    top.set_title(f"Model eye at {checked['corner']}, PRBS7 with both aggressors, deskew code {code}", fontsize=9)
+    top.set_title(f"Model eye at {checked['corner']}, PRBS7 with both aggressors, deskew code {code} in step setting {step}", fontsize=9)
 
     density = crossing_density(checked, code, t_ps)
     for edge, colour in (("rise", "tab:blue"), ("fall", "tab:red")):
@@ -116,10 +117,10 @@ def model_eye(blocks, path, code=CODE):
     plt.close(figure)
 
 
-def bathtub(blocks, path, code=CODE):
+def bathtub(blocks, path, code=CODE, step=STEP):
     """BER against sampling phase, with the openings at 1e-12 and 1e-6 marked."""
     plt = _pyplot()
-    checked = eye.check_blocks(blocks)
+    checked = eye.at_step(eye.check_blocks(blocks), step)
     ui_ps = checked["ui_ps"]
     phases = np.arange(-ui_ps / 4, 5 * ui_ps / 4, 1.0)
     ber = eye.bathtub(checked, code, phases)
@@ -137,7 +138,7 @@ def bathtub(blocks, path, code=CODE):
     axis.set_xlim(phases[0], phases[-1])
     axis.set_xlabel("Sampling phase from the mean data crossing at the slicer inputs (ps)")
     axis.set_ylabel("Bit error ratio")
-    axis.set_title(f"Model bathtub at {checked['corner']}, deskew code {code}, "
+    axis.set_title(f"Model bathtub at {checked['corner']}, deskew code {code} in step setting {step}, "
                    f"{eye.JITTER_PS_RMS:g} ps rms jitter, {eye.NOISE_MV_RMS:g} mV rms input noise", fontsize=8)
     axis.grid(True, linewidth=0.3)
     figure.tight_layout()
@@ -145,13 +146,13 @@ def bathtub(blocks, path, code=CODE):
     plt.close(figure)
 
 
-def slow_eye(transistor_t_ps, transistor_mv, blocks, path, code, centre_ps, width_ps, label="transistor lane"):
+def slow_eye(transistor_t_ps, transistor_mv, blocks, path, code, step, centre_ps, width_ps, label="transistor lane"):
     """A transistor eye at the slicer inputs (time in ps, differential voltage in mV, the burst
     alone) folded on its own eye centre, beside the model's crossing densities about the model's
     centre. centre_ps is the lane's eye centre of bit 0 and width_ps its width, both from
     measure.eye_envelope() of the crossings tied to their sent transitions."""
     plt = _pyplot()
-    checked = eye.check_blocks(blocks)
+    checked = eye.at_step(eye.check_blocks(blocks), step)
     ui_ps = checked["ui_ps"]
     t = np.asarray(transistor_t_ps, dtype=float)
     v = np.asarray(transistor_mv, dtype=float)
@@ -199,12 +200,13 @@ def main(argv=None):
     parser.add_argument("--blocks", type=Path, required=True, help="block file (JSON)")
     parser.add_argument("--out", type=Path, required=True, help="folder for the PNG files")
     parser.add_argument("--code", type=int, default=CODE, help="deskew code of the data path")
+    parser.add_argument("--step", type=int, default=STEP, help="deskew step setting of the data path")
     arguments = parser.parse_args(argv)
 
     blocks = eye.load_blocks(arguments.blocks)
     arguments.out.mkdir(parents=True, exist_ok=True)
-    model_eye(blocks, arguments.out / "model_eye.png", arguments.code)
-    bathtub(blocks, arguments.out / "bathtub.png", arguments.code)
+    model_eye(blocks, arguments.out / "model_eye.png", arguments.code, arguments.step)
+    bathtub(blocks, arguments.out / "bathtub.png", arguments.code, arguments.step)
     for name in ("model_eye.png", "bathtub.png"):
         print(f"wrote {arguments.out / name} ({(arguments.out / name).stat().st_size // 1024} kB)")
 

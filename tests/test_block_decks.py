@@ -35,10 +35,13 @@ def test_the_tables_run_the_right_way(typical):
     for edge in ("rise", "fall"):
         strobe = np.array(found[f"strobe_{edge}_ps"])
         data = np.array(found[f"data_{edge}_ps"])
-        assert strobe.shape == (16, 8) and data.shape == (64,)
+        assert strobe.shape == (16, 8) and data.shape == (4, 64)
         # more starve and more deskew code both mean more delay
         assert np.all(np.diff(strobe[:, blocks.DCD_MID]) > 0)
-        assert np.all(np.diff(data) > 0)
+        assert np.all(np.diff(data, axis=1) > 0)
+        # finer settings span less delay about the same code 32
+        spans = data[:, -1] - data[:, 0]
+        assert np.all(np.diff(spans) > 0) and np.all(data[:, blocks.DESKEW_MID] == data[0, blocks.DESKEW_MID])
         assert strobe[blocks.STARVE_MID][blocks.DCD_MID] == pytest.approx(found["strobe_mid_ps"][edge], abs=10)
     assert 0 < figures["bias_settling_ns"] < blocks.BIAS_SETTLE * 1e9
 

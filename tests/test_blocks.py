@@ -257,7 +257,9 @@ def test_deskew_runs_fill_every_slot_and_cover_every_code():
     assert all(len(codes) == blocks.DESKEW_SLOTS for codes in runs)
     assert sorted(code for codes in runs for code in codes) == sorted(blocks.DESKEW_CODES)
     with pytest.raises(blocks.BlockError, match="7 deskew codes"):
-        blocks.deskew_codes_bench(runs[0][:7], "short")
+        blocks.deskew_codes_bench(runs[0][:7], "short", 3)
+    with pytest.raises(blocks.BlockError, match="step setting 4"):
+        blocks.deskew_codes_bench(runs[0], "coarse", 4)
 
 
 # ------------------------------------------------------------------------
@@ -268,8 +270,8 @@ VALUES = {"name": "tt", "vdd": 1.2, "vddq": 0.6, "vref": 0.18}
 
 
 def test_benches_carry_their_codes_and_run_ends():
-    bench = blocks.deskew_codes_bench([0, 37, 1, 2, 4, 8, 16, 63], "deskew_codes0")
-    assert bench.settings["code1"] == 37 and bench.settings["code7"] == 63
+    bench = blocks.deskew_codes_bench([0, 37, 1, 2, 4, 8, 16, 63], "deskew_codes0_step1", 1)
+    assert bench.settings["code1"] == 37 and bench.settings["code7"] == 63 and bench.settings["setting"] == 1
     assert bench.settings["tstop"] == pytest.approx(blocks.DESKEW_STOP)
     path = blocks.strobe_path_bench("static")
     assert (path.settings["starve"], path.settings["dcd"]) == (blocks.STARVE_MID, blocks.DCD_MID)
@@ -283,11 +285,13 @@ def test_benches_carry_their_codes_and_run_ends():
     assert toggle.sources["stimulus.sp"] != path.sources["stimulus.sp"]
     with pytest.raises(blocks.BlockError, match="read preamble"):
         blocks.strobe_path_bench("none")
-    data = blocks.data_path_bench(17)
-    assert data.name == "data_path17" and data.settings["code"] == 17
+    data = blocks.data_path_bench(17, 2)
+    assert data.name == "data_path17_step2" and data.settings["code"] == 17 and data.settings["setting"] == 2
+    assert blocks.data_path_bench(blocks.DESKEW_MID, blocks.STEP_MID).name == "data_path32"
     assert (data.settings["starve"], data.settings["dcd"], data.settings["tgl"]) == (blocks.STARVE_MID, blocks.DCD_MID, 1)
-    checked = blocks.check_benches(VALUES, [(8, 4)], [17, 32], {17: (6, 5)})[0]
-    assert [(bench.name, bench.settings["starve"], bench.settings["dcd"]) for bench in checked[1:]] == [("data_path17", 6, 5)]
+    checked = blocks.check_benches(VALUES, [(8, 4)], [(17, 2), (32, 3), (17, 0)], {(17, 2): (6, 5)})[0]
+    assert [(bench.name, bench.settings["starve"], bench.settings["dcd"]) for bench in checked[1:]] == \
+           [("data_path17_step0", 8, 4), ("data_path17_step2", 6, 5)]
     names = {line.split()[0] for line in data.sources["stimulus.sp"].replace("\n+", " ").splitlines()}
     assert names == {"vlevel_dq", "vlevel_dqs_t", "vlevel_dqs_c", "ven_dqs"}
     # the last transition of the run pattern is the fall at bit 49
@@ -465,7 +469,7 @@ def separable_blocks(fixed_ps=1400.0):
     quiet = [0.0] * 6
     return {"strobe_rise_ps": table["rise"], "strobe_fall_ps": table["fall"],
             "strobe_mid_ps": {"rise": fixed_ps, "fall": fixed_ps},
-            "data_memory": [{"code": code, "run_rise_ps": quiet, "run_fall_ps": quiet, "first_rise_ps": 0.0}
+            "data_memory": [{"step": blocks.STEP_MID, "code": code, "run_rise_ps": quiet, "run_fall_ps": quiet, "first_rise_ps": 0.0}
                             for code in blocks.DATA_CODES]}
 
 
@@ -491,12 +495,12 @@ def test_check_replaces_the_separable_entries_at_the_trained_codes(pairs, error_
 def test_check_adds_the_memory_terms_at_a_trained_code_in_order():
     plan = blocks.check_plan([(8, 4)])
     found = separable_blocks()
-    waves = {"strobe_check": code_waves(plan), blocks.data_run(17): data_waves()}
-    figures = blocks.check(found, waves, plan, [17, 32])
-    assert [entry["code"] for entry in found["data_memory"]] == [17, 32]
+    waves = {"strobe_check": code_waves(plan), blocks.data_run(17, 0): data_waves()}
+    figures = blocks.check(found, waves, plan, [(17, 0), (32, 3)])
+    assert [(entry["step"], entry["code"]) for entry in found["data_memory"]] == [(0, 17), (3, 32)]
     assert found["data_memory"][0]["first_rise_ps"] == pytest.approx(FIRST_RISE / PS, abs=1.0)
     assert found["data_memory"][0]["run_fall_ps"][0] == pytest.approx(-20.0, abs=1.0)
-    assert figures["data_check_code17"] == 17
+    assert figures["data_check_code17_step0"] == 17
 
 
 def test_check_fails_clearly_on_an_old_block_file():

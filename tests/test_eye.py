@@ -112,7 +112,7 @@ def test_two_tap_pulse_eye_height(ideal, monkeypatch):
 
 def test_clean_pulse_eye_width(ideal, monkeypatch):
     monkeypatch.setattr(eye, "pad_pulses", fake_pulses(360.0))
-    assert eye.slicer_eye_width_ps(ideal) == pytest.approx(UI_PS, abs=0.5)
+    assert eye.slicer_eye_width_ps(ideal, step=3) == pytest.approx(UI_PS, abs=0.5)
     assert eye.timing_eye_ps(ideal) == pytest.approx([0.0, UI_PS], abs=0.5)
 
 
@@ -121,14 +121,14 @@ def test_two_tap_pulse_eye_width(ideal, monkeypatch):
     # from 300 early by R * 60/360, so the eye closes by their sum.
     monkeypatch.setattr(eye, "pad_pulses", fake_pulses(360.0, -60.0))
     expected = UI_PS - RAMP_PS * (30 / 420 + 60 / 360)
-    assert eye.slicer_eye_width_ps(ideal) == pytest.approx(expected, abs=0.5)
+    assert eye.slicer_eye_width_ps(ideal, step=3) == pytest.approx(expected, abs=0.5)
 
 
 def test_an_early_fall_after_a_lone_one_narrows_the_eye(ideal, monkeypatch):
     # every fall after a run of one 1 comes 40 ps early, every other edge on time
     monkeypatch.setattr(eye, "pad_pulses", fake_pulses(360.0))
     ideal["data_memory"][0]["run_fall_ps"][0] = -40.0
-    assert eye.slicer_eye_width_ps(ideal) == pytest.approx(UI_PS - 40.0, abs=0.5)
+    assert eye.slicer_eye_width_ps(ideal, step=3) == pytest.approx(UI_PS - 40.0, abs=0.5)
     assert eye.timing_eye_ps(ideal) == pytest.approx([0.0, UI_PS - 40.0], abs=0.5)
 
 
@@ -136,7 +136,7 @@ def test_a_late_rise_after_long_runs_narrows_the_eye_from_the_other_side(ideal, 
     # rises after five zeros 30 ps late against those after six and more, the rest on time
     monkeypatch.setattr(eye, "pad_pulses", fake_pulses(360.0))
     ideal["data_memory"][0]["run_rise_ps"][4] = 30.0
-    assert eye.slicer_eye_width_ps(ideal) == pytest.approx(UI_PS - 30.0, abs=0.5)
+    assert eye.slicer_eye_width_ps(ideal, step=3) == pytest.approx(UI_PS - 30.0, abs=0.5)
     assert eye.timing_eye_ps(ideal) == pytest.approx([30.0, UI_PS], abs=0.5)
 
 
@@ -154,14 +154,14 @@ def test_run_lengths_of_the_prbs7_transitions(ideal, monkeypatch):
 def test_a_late_first_rise_after_the_idle_narrows_the_eye_from_the_early_side(ideal, monkeypatch):
     monkeypatch.setattr(eye, "pad_pulses", fake_pulses(360.0))
     ideal["data_memory"][0]["first_rise_ps"] = 50.0
-    assert eye.slicer_eye_width_ps(ideal) == pytest.approx(UI_PS - 50.0, abs=0.5)
+    assert eye.slicer_eye_width_ps(ideal, step=3) == pytest.approx(UI_PS - 50.0, abs=0.5)
     assert eye.timing_eye_ps(ideal) == pytest.approx([50.0, UI_PS], abs=0.5)
 
 
 def test_an_early_first_rise_after_the_idle_narrows_the_eye_from_the_late_side(ideal, monkeypatch):
     monkeypatch.setattr(eye, "pad_pulses", fake_pulses(360.0))
     ideal["data_memory"][0]["first_rise_ps"] = -30.0
-    assert eye.slicer_eye_width_ps(ideal) == pytest.approx(UI_PS - 30.0, abs=0.5)
+    assert eye.slicer_eye_width_ps(ideal, step=3) == pytest.approx(UI_PS - 30.0, abs=0.5)
     assert eye.timing_eye_ps(ideal) == pytest.approx([0.0, UI_PS - 30.0], abs=0.5)
 
 
@@ -169,14 +169,14 @@ def test_aperture_shrinks_timing_eye(ideal, monkeypatch):
     monkeypatch.setattr(eye, "pad_pulses", fake_pulses(360.0))
     ideal["slicer"]["aperture_ps"] = 20.0
     assert eye.timing_eye_ps(ideal) == pytest.approx([10.0, UI_PS - 10.0], abs=0.5)
-    assert eye.slicer_eye_width_ps(ideal) == pytest.approx(UI_PS, abs=0.5)
+    assert eye.slicer_eye_width_ps(ideal, step=3) == pytest.approx(UI_PS, abs=0.5)
 
 
 def test_rise_late_data_path_moves_crossings(ideal, monkeypatch):
     # Rising edges 40 ps later than falling: the mean moves 20 ps and the eye closes by 40 ps.
     monkeypatch.setattr(eye, "pad_pulses", fake_pulses(360.0))
-    ideal["data_rise_ps"] = [40.0] * 64
-    assert eye.slicer_eye_width_ps(ideal) == pytest.approx(UI_PS - 40.0, abs=0.5)
+    ideal["data_rise_ps"] = [[40.0] * 64] * 4
+    assert eye.slicer_eye_width_ps(ideal, step=3) == pytest.approx(UI_PS - 40.0, abs=0.5)
     assert eye.timing_eye_ps(ideal) == pytest.approx([20.0, UI_PS - 20.0], abs=0.5)
 
 
@@ -185,28 +185,28 @@ def test_rise_late_data_path_moves_crossings(ideal, monkeypatch):
 # ------------------------------------------------------------------------
 
 def test_ideal_lane_margins(ideal, ideal_lane):
-    result = eye.margins(ideal, [0.0] * 8, 8, 4, [32] * 8, "static")
+    result = eye.margins(ideal, [0.0] * 8, 8, 4, [32] * 8, "static", step=3)
     for key in ("margin_early_ui", "margin_late_ui", "first_four_early_ui", "first_four_late_ui"):
         assert result[key] == pytest.approx(IDEAL_MARGIN, abs=1e-4)
     assert len(result["bits"]) == 8
     assert (result["jitter_ps_rms"], result["noise_mv_rms"], result["ber"]) == (3.0, 1.0, 1e-12)
-    position = eye.strobe_position_ps(ideal, 8, 4, 32, "static")
+    position = eye.strobe_position_ps(ideal, 8, 4, 32, "static", step=3)
     assert (position["rise_ps"], position["fall_ps"]) == pytest.approx((0.0, 0.0), abs=1e-6)
 
 
 def test_later_strobe_moves_margins(ideal, ideal_lane):
     ideal["strobe_rise_ps"] = [[300.0] * 8 for _ in range(16)]
     ideal["strobe_fall_ps"] = [[300.0] * 8 for _ in range(16)]
-    result = eye.margins(ideal, [0.0] * 8, 8, 4, [32] * 8, "static")
+    result = eye.margins(ideal, [0.0] * 8, 8, 4, [32] * 8, "static", step=3)
     assert result["margin_late_ui"] == pytest.approx(IDEAL_MARGIN - 0.1, abs=1e-4)
     assert result["margin_early_ui"] == pytest.approx(IDEAL_MARGIN + 0.1, abs=1e-4)
-    assert eye.strobe_position_ps(ideal, 8, 4, 32, "static")["rise_ps"] == pytest.approx(50.0, abs=1e-6)
+    assert eye.strobe_position_ps(ideal, 8, 4, 32, "static", step=3)["rise_ps"] == pytest.approx(50.0, abs=1e-6)
 
 
 @pytest.mark.parametrize("skews, early_bit, late_bit", [([30.0, -20.0], 0, 1), ([-20.0, 30.0], 1, 0)])
 def test_worst_bit_in_both_orders(ideal, ideal_lane, skews, early_bit, late_bit):
     # data 30 ps late puts the sampling point 30 ps early in its eye
-    result = eye.margins(ideal, skews, 8, 4, [32, 32], "static")
+    result = eye.margins(ideal, skews, 8, 4, [32, 32], "static", step=3)
     assert result["margin_early_ui"] == pytest.approx(IDEAL_MARGIN - 30 / UI_PS, abs=1e-4)
     assert result["margin_late_ui"] == pytest.approx(IDEAL_MARGIN - 20 / UI_PS, abs=1e-4)
     assert (result["worst_bit_early"], result["worst_bit_late"]) == (early_bit, late_bit)
@@ -216,7 +216,7 @@ def test_worst_bit_in_both_orders(ideal, ideal_lane, skews, early_bit, late_bit)
 def test_first_edges_count_in_the_margins(ideal, ideal_lane, first):
     # the rows take every bit of the burst, so the first edges' worst sets them
     ideal["strobe_first_ps"]["fall"] = first
-    result = eye.margins(ideal, [0.0] * 8, 8, 4, [32] * 8, "static")
+    result = eye.margins(ideal, [0.0] * 8, 8, 4, [32] * 8, "static", step=3)
     assert result["settled_early_ui"] == pytest.approx(IDEAL_MARGIN, abs=1e-4)
     assert result["margin_early_ui"] == pytest.approx(IDEAL_MARGIN - 40 / UI_PS, abs=1e-4)
     assert result["margin_late_ui"] == pytest.approx(IDEAL_MARGIN - 10 / UI_PS, abs=1e-4)
@@ -227,10 +227,10 @@ def test_first_edges_count_in_the_margins(ideal, ideal_lane, first):
 @pytest.mark.parametrize("offset_ps", [25.0, -40.0])
 def test_sampling_offset_moves_the_sampling_point_not_the_clock(ideal, ideal_lane, offset_ps):
     ideal["slicer"]["sampling_offset_ps"] = offset_ps
-    result = eye.margins(ideal, [0.0] * 8, 8, 4, [32] * 8, "static")
+    result = eye.margins(ideal, [0.0] * 8, 8, 4, [32] * 8, "static", step=3)
     assert result["margin_early_ui"] == pytest.approx(IDEAL_MARGIN + offset_ps / UI_PS, abs=1e-4)
     assert result["margin_late_ui"] == pytest.approx(IDEAL_MARGIN - offset_ps / UI_PS, abs=1e-4)
-    position = eye.strobe_position_ps(ideal, 8, 4, 32, "static")
+    position = eye.strobe_position_ps(ideal, 8, 4, 32, "static", step=3)
     assert (position["rise_ps"], position["fall_ps"]) == pytest.approx((0.0, 0.0), abs=1e-6)
 
 
@@ -238,8 +238,8 @@ def test_toggle_table_moves_the_first_edges_of_its_own_mode_only(ideal, ideal_la
     # the toggling preamble's first rise 30 ps early and its third fall 20 ps late at the pins
     ideal["strobe_first_toggle_ps"]["rise"] = [-30.0, 0.0, 0.0, 0.0]
     ideal["strobe_first_toggle_ps"]["fall"] = [0.0, 0.0, 20.0, 0.0]
-    static = eye.margins(ideal, [0.0] * 8, 8, 4, [32] * 8, "static")
-    toggle = eye.margins(ideal, [0.0] * 8, 8, 4, [32] * 8, "toggle")
+    static = eye.margins(ideal, [0.0] * 8, 8, 4, [32] * 8, "static", step=3)
+    toggle = eye.margins(ideal, [0.0] * 8, 8, 4, [32] * 8, "toggle", step=3)
     for key in ("margin_early_ui", "margin_late_ui", "first_four_early_ui", "first_four_late_ui"):
         assert static[key] == pytest.approx(IDEAL_MARGIN, abs=1e-4)
     assert toggle["margin_early_ui"] == pytest.approx(IDEAL_MARGIN - 30 / UI_PS, abs=1e-4)
@@ -252,8 +252,8 @@ def test_toggle_table_moves_the_first_edges_of_its_own_mode_only(ideal, ideal_la
 
 def test_static_table_leaves_the_toggle_margins(ideal, ideal_lane):
     ideal["strobe_first_ps"]["rise"] = [0.0, 25.0, 0.0, 0.0]
-    static = eye.margins(ideal, [0.0] * 8, 8, 4, [32] * 8, "static")
-    toggle = eye.margins(ideal, [0.0] * 8, 8, 4, [32] * 8, "toggle")
+    static = eye.margins(ideal, [0.0] * 8, 8, 4, [32] * 8, "static", step=3)
+    toggle = eye.margins(ideal, [0.0] * 8, 8, 4, [32] * 8, "toggle", step=3)
     assert static["margin_late_ui"] == pytest.approx(IDEAL_MARGIN - 25 / UI_PS, abs=1e-4)
     assert toggle["margin_late_ui"] == pytest.approx(IDEAL_MARGIN, abs=1e-4)
 
@@ -265,26 +265,26 @@ def test_pad_shift_of_each_mode_goes_to_its_own_margins(ideal, ideal_lane, monke
         return {"rise": 0.0, "fall": 0.0}, {"rise": (0.0,) * 4, "fall": fall}
 
     monkeypatch.setattr(eye, "strobe_at_pads", pads)
-    assert eye.margins(ideal, [0.0] * 8, 8, 4, [32] * 8, "static")["margin_early_ui"] == pytest.approx(IDEAL_MARGIN,
+    assert eye.margins(ideal, [0.0] * 8, 8, 4, [32] * 8, "static", step=3)["margin_early_ui"] == pytest.approx(IDEAL_MARGIN,
                                                                                                       abs=1e-4)
-    assert eye.margins(ideal, [0.0] * 8, 8, 4, [32] * 8, "toggle")["margin_early_ui"] == \
+    assert eye.margins(ideal, [0.0] * 8, 8, 4, [32] * 8, "toggle", step=3)["margin_early_ui"] == \
         pytest.approx(IDEAL_MARGIN - 40 / UI_PS, abs=1e-4)
 
 
 def test_margins_need_a_known_read_preamble(ideal):
     with pytest.raises(eye.EyeError, match="read preamble is one of static, toggle, not 'toggling'"):
-        eye.margins(ideal, [0.0] * 8, 8, 4, [32] * 8, "toggling")
+        eye.margins(ideal, [0.0] * 8, 8, 4, [32] * 8, "toggling", step=3)
     with pytest.raises(TypeError):
         eye.margins(ideal, [0.0] * 8, 8, 4, [32] * 8)
 
 
 def test_margins_bad_arguments(ideal):
     with pytest.raises(eye.EyeError, match="one of each"):
-        eye.margins(ideal, [0.0] * 8, 8, 4, [32] * 7, "static")
+        eye.margins(ideal, [0.0] * 8, 8, 4, [32] * 7, "static", step=3)
     with pytest.raises(eye.EyeError, match="starve"):
-        eye.margins(ideal, [0.0] * 8, 16, 4, [32] * 8, "static")
+        eye.margins(ideal, [0.0] * 8, 16, 4, [32] * 8, "static", step=3)
     with pytest.raises(eye.EyeError, match="skews_ps"):
-        eye.margins(ideal, ["late"] * 8, 8, 4, [32] * 8, "static")
+        eye.margins(ideal, ["late"] * 8, 8, 4, [32] * 8, "static", step=3)
 
 
 # ------------------------------------------------------------------------
@@ -323,11 +323,18 @@ def edited(blocks, change):
      r"data_memory\[0\].first_rise_ps must be a number"),
     (lambda blocks: blocks["data_memory"][0]["run_fall_ps"].pop(), r"data_memory\[0\].run_fall_ps must hold 6 values"),
     (lambda blocks: blocks["data_memory"][0].__setitem__("code", 64), r"data_memory\[0\].code must be a whole number"),
-    (lambda blocks: blocks["data_memory"].append(dict(blocks["data_memory"][0])), "codes must rise"),
+    (lambda blocks: blocks["data_memory"].append(dict(blocks["data_memory"][0])), "must rise by step setting"),
+    (lambda blocks: blocks["data_memory"].insert(0, {**blocks["data_memory"][0], "step": 0}), "at most once"),
+    (lambda blocks: blocks["data_memory"][0].pop("step"), r"data_memory\[0\] has no key step"),
+    (lambda blocks: blocks["data_memory"][0].__setitem__("step", 4), r"data_memory\[0\].step must be a whole number"),
+    (lambda blocks: blocks["data_memory"].insert(0, {**blocks["data_memory"][0], "code": 40}), "must rise by step setting"),
+    (lambda blocks: blocks["data_rise_ps"][1].__setitem__(32, 251.0), "code 32 the same delay in every step setting"),
+    (lambda blocks: blocks["data_fall_ps"][2].pop(), r"data_fall_ps\[2\] must hold 64 values, not 63"),
     (lambda blocks: blocks["slicer"].pop("sampling_offset_ps"), "slicer has no key sampling_offset_ps"),
     (lambda blocks: blocks["slicer"].__setitem__("input_slope_mv_per_ps", 0.0), "input_slope_mv_per_ps must be positive"),
     (lambda blocks: blocks["preamp"].pop("dc_out_mv"), "preamp has no key dc_out_mv"),
-    (lambda blocks: blocks["data_rise_ps"].pop(), "data_rise_ps must hold 64 values, not 63"),
+    (lambda blocks: blocks["data_rise_ps"].pop(), "data_rise_ps must be 4 tables of 64 delays"),
+    (lambda blocks: blocks.__setitem__("data_fall_ps", [250.0] * 64), "data_fall_ps must be 4 tables of 64 delays"),
     (lambda blocks: blocks["strobe_rise_ps"].pop(), "strobe_rise_ps must be 16 starve rows"),
     (lambda blocks: blocks["strobe_fall_ps"][3].append(250.0), r"strobe_fall_ps\[3\] must hold 8 values"),
     (lambda blocks: blocks["strobe_first_ps"]["rise"].pop(), "strobe_first_ps.rise must hold 4 values"),
@@ -454,12 +461,12 @@ def test_strobe_late_at_the_pads_moves_margins(ideal, ideal_lane, monkeypatch):
         return {"rise": 20.0, "fall": 0.0}, {"rise": (0.0,) * 4, "fall": (-30.0, 0.0, 0.0, 0.0)}
 
     monkeypatch.setattr(eye, "strobe_at_pads", pads)
-    result = eye.margins(ideal, [0.0] * 8, 8, 4, [32] * 8, "static")
+    result = eye.margins(ideal, [0.0] * 8, 8, 4, [32] * 8, "static", step=3)
     assert result["margin_late_ui"] == pytest.approx(IDEAL_MARGIN - 20 / UI_PS, abs=1e-4)
     assert result["settled_early_ui"] == pytest.approx(IDEAL_MARGIN, abs=1e-4)
     assert result["margin_early_ui"] == pytest.approx(IDEAL_MARGIN - 30 / UI_PS, abs=1e-4)
     assert result["first_four_early_ui"] == pytest.approx(IDEAL_MARGIN - 30 / UI_PS, abs=1e-4)
-    position = eye.strobe_position_ps(ideal, 8, 4, 32, "static")
+    position = eye.strobe_position_ps(ideal, 8, 4, 32, "static", step=3)
     assert (position["rise_ps"], position["fall_ps"]) == pytest.approx((20.0, 0.0), abs=1e-6)
 
 
@@ -478,19 +485,42 @@ def test_memory_terms_at_the_trained_code(ideal, monkeypatch, code, late_ps):
     # first rise 60 ps late at code 0 and on time at code 63, linear between
     monkeypatch.setattr(eye, "pad_pulses", fake_pulses(360.0))
     quiet = [0.0] * 6
-    ideal["data_memory"] = [{"code": 0, "run_rise_ps": quiet, "run_fall_ps": quiet, "first_rise_ps": 60.0},
-                            {"code": 63, "run_rise_ps": quiet, "run_fall_ps": quiet, "first_rise_ps": 0.0}]
-    assert eye.slicer_eye_width_ps(ideal, code) == pytest.approx(UI_PS - late_ps, abs=0.5)
+    ideal["data_memory"] = [{"step": 3, "code": 0, "run_rise_ps": quiet, "run_fall_ps": quiet, "first_rise_ps": 60.0},
+                            {"step": 3, "code": 63, "run_rise_ps": quiet, "run_fall_ps": quiet, "first_rise_ps": 0.0}]
+    assert eye.slicer_eye_width_ps(ideal, code, step=3) == pytest.approx(UI_PS - late_ps, abs=0.5)
 
 
 def test_memory_terms_held_beyond_the_measured_codes(ideal):
     quiet = [0.0] * 6
-    ideal["data_memory"] = [{"code": 16, "run_rise_ps": quiet, "run_fall_ps": [-20.0] + quiet[1:], "first_rise_ps": 8.0},
-                            {"code": 48, "run_rise_ps": quiet, "run_fall_ps": [-40.0] + quiet[1:], "first_rise_ps": 4.0}]
-    checked = eye.check_blocks(ideal)
+    ideal["data_memory"] = [{"step": 3, "code": 16, "run_rise_ps": quiet, "run_fall_ps": [-20.0] + quiet[1:], "first_rise_ps": 8.0},
+                            {"step": 3, "code": 48, "run_rise_ps": quiet, "run_fall_ps": [-40.0] + quiet[1:], "first_rise_ps": 4.0}]
+    checked = eye.at_step(eye.check_blocks(ideal), 3)
     assert eye.memory_at(checked, 0)[1][0] == pytest.approx(-20.0)
     assert eye.memory_at(checked, 32)[1][0] == pytest.approx(-30.0)
     assert eye.memory_at(checked, 63)[2] == pytest.approx(4.0)
+
+
+def test_each_step_setting_reads_its_own_memory_terms(ideal, monkeypatch):
+    # the first rise 60 ps late at code 0 in setting 0 alone, on time in setting 3
+    monkeypatch.setattr(eye, "pad_pulses", fake_pulses(360.0))
+    quiet = [0.0] * 6
+    ideal["data_memory"] = [{"step": 0, "code": 0, "run_rise_ps": quiet, "run_fall_ps": quiet, "first_rise_ps": 60.0},
+                            {"step": 3, "code": 32, "run_rise_ps": quiet, "run_fall_ps": quiet, "first_rise_ps": 0.0}]
+    assert eye.slicer_eye_width_ps(ideal, 0, step=0) == pytest.approx(UI_PS - 60.0, abs=0.5)
+    assert eye.slicer_eye_width_ps(ideal, 0, step=3) == pytest.approx(UI_PS, abs=0.5)
+    with pytest.raises(eye.EyeError, match="step"):
+        eye.slicer_eye_width_ps(ideal, 0, step=4)
+
+
+@pytest.mark.parametrize("step, late_ps", [(1, 30.0), (2, 0.0)])
+def test_each_step_setting_reads_its_own_data_table(ideal, step, late_ps):
+    # rises 30 ps late at code 10 in setting 1 alone: the mean crossing moves 15 ps and the rises
+    # another 15 ps against it, so the early margin loses the whole 30 ps
+    ideal["data_rise_ps"][1] = [value + (30.0 if code == 10 else 0.0) for code, value in enumerate(ideal["data_rise_ps"][1])]
+    result = eye.margins(ideal, [0.0] * 8, 8, 4, [10] * 8, "static", step=step)
+    centred = eye.margins(ideal, [0.0] * 8, 8, 4, [10] * 8, "static", step=3)
+    assert result["step"] == step
+    assert (centred["margin_early_ui"] - result["margin_early_ui"]) * UI_PS == pytest.approx(late_ps, abs=0.5)
 
 
 @pytest.mark.parametrize("slope, shift_ps", [(2.0, 5.0), (4.0, 2.5)])
@@ -499,7 +529,7 @@ def test_slicer_offset_through_the_measured_slope(ideal, monkeypatch, slope, shi
     monkeypatch.setattr(eye, "pad_pulses", fake_pulses(360.0))
     ideal["slicer"]["offset_mv"] = 10.0
     ideal["slicer"]["input_slope_mv_per_ps"] = slope
-    assert eye.slicer_eye_width_ps(ideal) == pytest.approx(UI_PS - 2 * shift_ps, abs=0.5)
+    assert eye.slicer_eye_width_ps(ideal, step=3) == pytest.approx(UI_PS - 2 * shift_ps, abs=0.5)
     assert eye.timing_eye_ps(ideal) == pytest.approx([shift_ps, UI_PS - shift_ps], abs=0.5)
 
 
@@ -527,7 +557,7 @@ def test_worst_aggressor_alignment_closes_the_eye(ideal, monkeypatch, height_mv,
     assert found.xtalk_early_ps.min() == pytest.approx(-2 * each, abs=0.1)
     assert np.all(found.xtalk_lane_ps <= found.xtalk_late_ps + 1e-9)
     assert np.all(found.xtalk_lane_ps >= found.xtalk_early_ps - 1e-9)
-    assert eye.slicer_eye_width_ps(ideal, 32, eye.WORST) == pytest.approx(UI_PS - shrink_ps, abs=0.3)
+    assert eye.slicer_eye_width_ps(ideal, 32, eye.WORST, step=3) == pytest.approx(UI_PS - shrink_ps, abs=0.3)
     assert eye.timing_eye_ps(ideal) == pytest.approx([shrink_ps / 2, UI_PS - shrink_ps / 2], abs=0.3)
 
 

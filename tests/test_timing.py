@@ -60,11 +60,12 @@ def test_ideal_lane_opens_whole_ui(ideal, monkeypatch):
 
 
 def test_aperture_and_rise_fall_difference(ideal, monkeypatch):
-    # 30 ps of aperture, and rising edges 20 ps late on one code only, which moves its crossings
-    # 10 ps either side of their mean. The common eye takes the worst code.
+    # 30 ps of aperture, and rising edges 20 ps late on one code of one step setting only, which
+    # moves its crossings 10 ps either side of their mean. The common eye takes the worst code of
+    # every setting.
     monkeypatch.setattr(eye, "pad_pulses", clean_channel)
     ideal["slicer"]["aperture_ps"] = 30.0
-    ideal["data_rise_ps"][17] = 20.0
+    ideal["data_rise_ps"][1][17] = 20.0
     early, late = timing.from_blocks(ideal)["eye_ps"]
     assert early == pytest.approx(15.0 + 10.0, abs=0.5)
     assert late == pytest.approx(500.0 - 15.0 - 10.0, abs=0.5)
