@@ -7,14 +7,15 @@ import math
 import random
 from pathlib import Path
 
-STARVE_CODES = 16
-DCD_CODES    = 8
-DESKEW_CODES = 64
-FIRST_EDGES  = 4
-SEED         = 20261219
-FIRST_TABLES = {"static": "strobe_first_ps", "toggle": "strobe_first_toggle_ps"}
-KEYS         = ("corner", "source", "ui_ps", "strobe_rise_ps", "strobe_fall_ps", "strobe_first_ps",
-                "strobe_first_toggle_ps", "data_rise_ps", "data_fall_ps", "eye_ps")
+STARVE_CODES  = 16
+DCD_CODES     = 8
+DESKEW_CODES  = 64
+STEP_SETTINGS = 4
+FIRST_EDGES   = 4
+SEED          = 20261219
+FIRST_TABLES  = {"static": "strobe_first_ps", "toggle": "strobe_first_toggle_ps"}
+KEYS          = ("corner", "source", "ui_ps", "strobe_rise_ps", "strobe_fall_ps", "strobe_first_ps",
+                 "strobe_first_toggle_ps", "data_rise_ps", "data_fall_ps", "eye_ps")
 
 
 class TimingError(ValueError):
@@ -41,6 +42,16 @@ def _table(values, what):
     if not isinstance(values, list) or len(values) != STARVE_CODES:
         raise TimingError(f"{what} must hold {STARVE_CODES} starve rows of {DCD_CODES} dcd codes")
     return [_row(row, DCD_CODES, f"{what}[{index}]") for index, row in enumerate(values)]
+
+
+def _data(values, what):
+    # a single list of numbers is a table from before the step settings, with no setting to read it at
+    if isinstance(values, list) and len(values) == DESKEW_CODES and not any(isinstance(row, list) for row in values):
+        raise TimingError(f"{what} is one table of {DESKEW_CODES} codes, the format before the deskew step "
+                          f"settings; it must hold {STEP_SETTINGS} tables, one a setting (0 to {STEP_SETTINGS - 1})")
+    if not isinstance(values, list) or len(values) != STEP_SETTINGS:
+        raise TimingError(f"{what} must hold {STEP_SETTINGS} tables of {DESKEW_CODES} deskew codes, one a step setting")
+    return [_row(row, DESKEW_CODES, f"{what}[{index}]") for index, row in enumerate(values)]
 
 
 def _first(values, what):
@@ -75,8 +86,8 @@ def check_timing(timing):
         "strobe_fall_ps": _table(timing["strobe_fall_ps"], "strobe_fall_ps"),
         "strobe_first_ps": _first(timing["strobe_first_ps"], "strobe_first_ps"),
         "strobe_first_toggle_ps": _first(timing["strobe_first_toggle_ps"], "strobe_first_toggle_ps"),
-        "data_rise_ps": _row(timing["data_rise_ps"], DESKEW_CODES, "data_rise_ps"),
-        "data_fall_ps": _row(timing["data_fall_ps"], DESKEW_CODES, "data_fall_ps"),
+        "data_rise_ps": _data(timing["data_rise_ps"], "data_rise_ps"),
+        "data_fall_ps": _data(timing["data_fall_ps"], "data_fall_ps"),
         "eye_ps": eye,
     }
 
@@ -109,20 +120,25 @@ def first_table(preamble):
     return FIRST_TABLES[preamble]
 
 
-def sample_position_ps(timing, skew_ps, starve, dcd, deskew, bit, *, preamble):
+def data_delay_ps(timing, deskew, step):
+    """Mean of the rising and falling data delays at a deskew code in a step setting."""
+    deskew = _code(deskew, DESKEW_CODES, "deskew")
+    step = _code(step, STEP_SETTINGS, "step")
+    return (timing["data_rise_ps"][step][deskew] + timing["data_fall_ps"][step][deskew]) / 2
+
+
+def sample_position_ps(timing, skew_ps, starve, dcd, deskew, step, bit, *, preamble):
     """Position of the strobe edge that samples bit `bit` of a burst, within that bit's own UI.
     Even bits take the rising edge and odd bits the falling edge; the first four of each carry
     the first-edge offsets of the preamble mode."""
     table = first_table(preamble)
     starve = _code(starve, STARVE_CODES, "starve")
     dcd = _code(dcd, DCD_CODES, "dcd")
-    deskew = _code(deskew, DESKEW_CODES, "deskew")
     edge = "rise" if bit % 2 == 0 else "fall"
     strobe_ps = timing[f"strobe_{edge}_ps"][starve][dcd]
     if 0 <= bit // 2 < FIRST_EDGES:
         strobe_ps += timing[table][edge][bit // 2]
-    data_ps = (timing["data_rise_ps"][deskew] + timing["data_fall_ps"][deskew]) / 2
-    return strobe_ps - skew_ps - data_ps
+    return strobe_ps - skew_ps - data_delay_ps(timing, deskew, step)
 
 
 def bit_offset(timing, position_ps):
@@ -135,13 +151,13 @@ def bit_offset(timing, position_ps):
     return None
 
 
-def capture(timing, sent, skew_ps, starve, dcd, deskew, rng, *, preamble):
+def capture(timing, sent, skew_ps, starve, dcd, deskew, step, rng, *, preamble):
     """The bits that one lane reads over a burst of `sent`; a sample outside the eye, or one
     that falls on a bit outside the burst, reads from rng."""
     first_table(preamble)
     read = []
     for bit in range(len(sent)):
-        position = sample_position_ps(timing, skew_ps, starve, dcd, deskew, bit, preamble=preamble)
+        position = sample_position_ps(timing, skew_ps, starve, dcd, deskew, step, bit, preamble=preamble)
         offset = bit_offset(timing, position)
         if offset is not None and 0 <= bit + offset < len(sent):
             read.append(sent[bit + offset])

@@ -27,6 +27,7 @@ module rd_logic
   output logic [3:0]           starve_o,
   output logic [2:0]           dcd_o,
   output logic [Bits*6-1:0]    deskew_o,
+  output logic [1:0]           dsk_step_o,
 
   // status
   output logic                 busy_o,
@@ -46,6 +47,7 @@ module rd_logic
   logic [2:0]          ovr_dcd, train_dcd;
   logic [4:0]          ovr_gate_slot, train_gate_slot, gate_slot;
   logic [Bits*6-1:0]   ovr_deskew, train_deskew;
+  logic [1:0]          ovr_dsk_step, train_dsk_step;
   logic                train_cmd, wide, apply, busy, split, toggle, write_en;
   logic [1:0]          step;
   logic [11:0]         word_clocks;
@@ -83,6 +85,7 @@ module rd_logic
   assign starve_o  = (!busy && override_en) ? ovr_starve    : train_starve;
   assign dcd_o     = (!busy && override_en) ? ovr_dcd       : train_dcd;
   assign deskew_o  = (!busy && override_en) ? ovr_deskew    : train_deskew;
+  assign dsk_step_o = (!busy && override_en) ? ovr_dsk_step  : train_dsk_step;
 
   // ----------------------------------------------------------------------
   // Blocks
@@ -139,6 +142,7 @@ module rd_logic
     .starve_o          (train_starve),
     .dcd_o             (train_dcd),
     .deskew_o          (train_deskew),
+    .dsk_step_o        (train_dsk_step),
     .busy_o            (busy),
     .done_o            (done_o),
     .fail_o            (fail_o),
@@ -162,6 +166,7 @@ module rd_logic
     .ovr_dcd_o       (ovr_dcd),
     .ovr_gate_slot_o (ovr_gate_slot),
     .ovr_deskew_o    (ovr_deskew),
+    .ovr_dsk_step_o  (ovr_dsk_step),
     .gap_flag_o      (gap_o),
     .busy_i          (busy),
     .done_i          (done_o),
@@ -174,6 +179,7 @@ module rd_logic
     .dcd_i           (train_dcd),
     .gate_slot_i     (train_gate_slot),
     .deskew_i        (train_deskew),
+    .dsk_step_i      (train_dsk_step),
     .gap_i           (gap_event),
     .word_valid_i    (word_valid),
     .word_errors_i   (word_errors),

@@ -34,6 +34,25 @@ package rd_pkg;
   localparam logic [3:0] StarveMid  = 4'd8;
   localparam logic [2:0] DcdMid     = 3'd4;
   localparam logic [5:0] DeskewMid  = 6'd32;
+  localparam logic [1:0] DskStepTop = 2'd3;    // the full step, as the coarse step counts in it
+
+  // ----------------------------------------------------------------------
+  // Deskew step setting
+  // ----------------------------------------------------------------------
+
+  // Most width of the narrowest coarse window, in quarter starve codes, for settings 0 to 2;
+  // a wider window takes setting 3. A window seen whole spans a multiple of four, so each limit
+  // sits between two such widths: 16 | 20, 24 | 28 and 32 | 36.
+  localparam int unsigned DskStepWidth0 = 18;
+  localparam int unsigned DskStepWidth1 = 26;
+  localparam int unsigned DskStepWidth2 = 34;
+
+  function automatic logic [1:0] dsk_step_pick(input logic [9:0] width);
+    if (width <= 10'(DskStepWidth0))      return 2'd0;
+    else if (width <= 10'(DskStepWidth1)) return 2'd1;
+    else if (width <= 10'(DskStepWidth2)) return 2'd2;
+    else                                  return 2'd3;
+  endfunction
 
   // ----------------------------------------------------------------------
   // Status

@@ -23,6 +23,7 @@ module rd_regs
   output logic [2:0]           ovr_dcd_o,
   output logic [4:0]           ovr_gate_slot_o,
   output logic [Bits*6-1:0]    ovr_deskew_o,
+  output logic [1:0]           ovr_dsk_step_o,
   output logic                 gap_flag_o,
 
   // status and trained codes
@@ -37,6 +38,7 @@ module rd_regs
   input  logic [2:0]           dcd_i,
   input  logic [4:0]           gate_slot_i,
   input  logic [Bits*6-1:0]    deskew_i,
+  input  logic [1:0]           dsk_step_i,
 
   // checker
   input  logic                 gap_i,
@@ -67,6 +69,7 @@ module rd_regs
   logic [3:0]             ovr_starve_q;
   logic [2:0]             ovr_dcd_q;
   logic [4:0]             ovr_gate_slot_q;
+  logic [1:0]             ovr_dsk_step_q;
   logic [Bits-1:0][5:0]   ovr_deskew_q;
   logic [Bits-1:0][15:0]  errors_q;
   logic                   clear_errors, clear_gap;
@@ -83,6 +86,7 @@ module rd_regs
       ovr_starve_q    <= StarveMid;
       ovr_dcd_q       <= DcdMid;
       ovr_gate_slot_q <= 5'd1;
+      ovr_dsk_step_q  <= DskStepTop;
       ovr_deskew_q    <= {Bits{DeskewMid}};
     end else begin
       start_q <= we_i && addr_i == AddrCtrl && wdata_i[0];
@@ -95,6 +99,7 @@ module rd_regs
         ovr_starve_q    <= wdata_i[3:0];
         ovr_dcd_q       <= wdata_i[6:4];
         ovr_gate_slot_q <= (wdata_i[12:8] == '0) ? 5'd1 : wdata_i[12:8];
+        ovr_dsk_step_q  <= wdata_i[14:13];
       end
       for (int b = 0; b < Bits; b++) begin
         if (we_i && addr_i == AddrOvrDeskew + 5'(b)) ovr_deskew_q[b] <= wdata_i[5:0];
@@ -135,8 +140,8 @@ module rd_regs
     unique case (addr_i)
       AddrCtrl:       rdata_o = {10'd0, preamble_q, 2'd0, check_q, override_q, 1'b0};
       AddrStatus:     rdata_o = {5'd0, split_i, gap_flag_q, error_i, step_i, fail_i, done_i, busy_i};
-      AddrTrained:    rdata_o = {3'd0, gate_slot_i, 1'b0, dcd_i, starve_i};
-      AddrOvrStrobe:  rdata_o = {3'd0, ovr_gate_slot_q, 1'b0, ovr_dcd_q, ovr_starve_q};
+      AddrTrained:    rdata_o = {1'b0, dsk_step_i, gate_slot_i, 1'b0, dcd_i, starve_i};
+      AddrOvrStrobe:  rdata_o = {1'b0, ovr_dsk_step_q, ovr_gate_slot_q, 1'b0, ovr_dcd_q, ovr_starve_q};
       AddrWordClocks: rdata_o = {4'd0, word_clocks_i};
       default: begin
         for (int b = 0; b < Bits; b++) begin
@@ -149,7 +154,7 @@ module rd_regs
   end
 
   logic unused_wdata;
-  assign unused_wdata = ^{wdata_i[15:13], wdata_i[7]};
+  assign unused_wdata = ^{wdata_i[15], wdata_i[7]};
 
   // ----------------------------------------------------------------------
   // Outputs
@@ -162,6 +167,7 @@ module rd_regs
   assign ovr_dcd_o       = ovr_dcd_q;
   assign ovr_gate_slot_o = ovr_gate_slot_q;
   assign ovr_deskew_o    = ovr_deskew_q;
+  assign ovr_dsk_step_o  = ovr_dsk_step_q;
   assign gap_flag_o      = gap_flag_q;
 
 endmodule

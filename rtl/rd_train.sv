@@ -33,6 +33,7 @@ module rd_train
   output logic [3:0]           starve_o,
   output logic [2:0]           dcd_o,
   output logic [Bits*6-1:0]    deskew_o,
+  output logic [1:0]           dsk_step_o,
 
   // status
   output logic                 busy_o,
@@ -62,6 +63,7 @@ module rd_train
   logic [6:0]    coarse_length;
   logic [3:0]    coarse_starve, target_starve;
   logic [2:0]    target_dcd;
+  logic [1:0]    target_dsk_step;
   logic [Bits*6-1:0] coarse_deskew;
   train_error_e  coarse_error;
 
@@ -123,8 +125,9 @@ module rd_train
     .odd_pass_i      (odd_pass_i),
     .probe_starve_o  (coarse_starve),
     .probe_deskew_o  (coarse_deskew),
-    .target_starve_o (target_starve),
-    .target_dcd_o    (target_dcd),
+    .target_starve_o   (target_starve),
+    .target_dcd_o      (target_dcd),
+    .target_dsk_step_o (target_dsk_step),
     .split_o         (coarse_split),
     .done_o          (coarse_done),
     .fail_o          (coarse_fail),
@@ -347,19 +350,26 @@ module rd_train
   // ----------------------------------------------------------------------
 
   // Each code register has one writer: mid at the start and on a failure, the probe codes as the
-  // gate opens for a sweep's burst, and the final choice.
+  // gate opens for a sweep's burst, and the final choice. The step setting stays at the full step
+  // through the coarse step, whose extension counts in its codes, and takes the coarse step's pick
+  // as that step ends, between bursts.
   logic [3:0]            starve_q, starve_d;
   logic [2:0]            dcd_q, dcd_d;
   logic [Bits-1:0][5:0]  deskew_q, deskew_d;
+  logic [1:0]            dsk_step_q, dsk_step_d;
 
   always_comb begin
-    starve_d = starve_q;
-    dcd_d    = dcd_q;
-    deskew_d = deskew_q;
+    starve_d   = starve_q;
+    dcd_d      = dcd_q;
+    deskew_d   = deskew_q;
+    dsk_step_d = dsk_step_q;
     if (gate_start || (busy && state_d == StFail)) begin
-      starve_d = StarveMid;
-      dcd_d    = DcdMid;
-      deskew_d = {Bits{DeskewMid}};
+      starve_d   = StarveMid;
+      dcd_d      = DcdMid;
+      deskew_d   = {Bits{DeskewMid}};
+      dsk_step_d = DskStepTop;
+    end else if (state_q == StCoarse && state_d == StDeskew) begin
+      dsk_step_d = target_dsk_step;
     end else if (apply_i && state_q == StCoarse && coarse_run) begin
       starve_d = coarse_starve;
       dcd_d    = DcdMid;
@@ -377,13 +387,15 @@ module rd_train
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      starve_q <= StarveMid;
-      dcd_q    <= DcdMid;
-      deskew_q <= {Bits{DeskewMid}};
+      starve_q   <= StarveMid;
+      dcd_q      <= DcdMid;
+      deskew_q   <= {Bits{DeskewMid}};
+      dsk_step_q <= DskStepTop;
     end else begin
-      starve_q <= starve_d;
-      dcd_q    <= dcd_d;
-      deskew_q <= deskew_d;
+      starve_q   <= starve_d;
+      dcd_q      <= dcd_d;
+      deskew_q   <= deskew_d;
+      dsk_step_q <= dsk_step_d;
     end
   end
 
@@ -394,6 +406,7 @@ module rd_train
   assign starve_o      = starve_q;
   assign dcd_o         = dcd_q;
   assign deskew_o      = deskew_q;
+  assign dsk_step_o    = dsk_step_q;
   assign busy_o        = busy;
   assign done_o        = done_q;
   assign fail_o        = fail_q;

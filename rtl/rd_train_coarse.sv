@@ -35,6 +35,7 @@ module rd_train_coarse
   // result
   output logic [3:0]           target_starve_o,
   output logic [2:0]           target_dcd_o,
+  output logic [1:0]           target_dsk_step_o,
   output logic                 split_o,
   output logic                 done_o,
   output logic                 fail_o,
@@ -62,6 +63,7 @@ module rd_train_coarse
   logic [6:0]     length_q, length_d;
   logic [3:0]     target_starve_q, target_starve_d;
   logic [2:0]     target_dcd_q, target_dcd_d;
+  logic [1:0]     target_dsk_step_q, target_dsk_step_d;
 
   // per bit, and per bit and parity at 2 * bit + parity (even 0, odd 1)
   logic [Bits-1:0][15:0]      even_mask_q, even_mask_d, odd_mask_q, odd_mask_d;
@@ -77,6 +79,11 @@ module rd_train_coarse
   logic [11:0]                centre_min_q, centre_min_d, centre_max_q, centre_max_d;
   logic [12:0]                duty_sum_q, duty_sum_d, centre_sum_q, centre_sum_d;
   logic [17:0]                duty_scaled_q, duty_scaled_d;
+
+  // window widths in the same units, each parity, each bit's narrower one and the byte's narrowest
+  logic [2*Bits-1:0][9:0]     width2_q, width2_d;
+  logic [Bits-1:0][9:0]       width_bit_q, width_bit_d;
+  logic [9:0]                 width_min_q, width_min_d;
 
   // ----------------------------------------------------------------------
   // Window arithmetic
@@ -122,7 +129,11 @@ module rd_train_coarse
     return (b > a) ? b : a;
   endfunction
 
-  // twice the window centre of one bit and parity
+  function automatic logic [9:0] narrower(input logic [9:0] a, input logic [9:0] b);
+    return (b < a) ? b : a;
+  endfunction
+
+  // twice the window centre and the width of one bit and parity
   always_comb begin
     logic [15:0]       mask;
     logic [4:0]        lo, hi;
@@ -145,6 +156,7 @@ module rd_train_coarse
           v_hi = -$signed({4'd0, early_in_q[2*b+p]});
         end
         centre2_d[2*b+p] = 11'(v_lo) + 11'(v_hi);
+        width2_d[2*b+p]  = (v_hi > v_lo) ? 10'(v_hi - v_lo) : 10'd0;
       end
     end
   end
@@ -154,6 +166,7 @@ module rd_train_coarse
     for (int b = 0; b < Bits; b++) begin
       centre4_d[b] = 12'($signed(centre2_q[2*b])) + 12'($signed(centre2_q[2*b+1]));
       duty_d[b]    = 12'($signed(centre2_q[2*b])) - 12'($signed(centre2_q[2*b+1]));
+      width_bit_d[b] = narrower(width2_q[2*b], width2_q[2*b+1]);
     end
   end
 
@@ -170,6 +183,8 @@ module rd_train_coarse
     centre_min_d = smaller(smaller(min4[0], min4[1]), smaller(min4[2], min4[3]));
     centre_max_d = larger(larger(max4[0], max4[1]), larger(max4[2], max4[3]));
     duty_sum_d   = (sum4[0] + sum4[1]) + (sum4[2] + sum4[3]);
+    width_min_d  = narrower(narrower(narrower(width_bit_q[0], width_bit_q[1]), narrower(width_bit_q[2], width_bit_q[3])),
+                            narrower(narrower(width_bit_q[4], width_bit_q[5]), narrower(width_bit_q[6], width_bit_q[7])));
   end
 
   assign centre_sum_d  = 13'($signed(centre_min_q)) + 13'($signed(centre_max_q));
@@ -232,8 +247,9 @@ module rd_train_coarse
     split_d         = split_q;
     start_d         = 1'b0;
     length_d        = length_q;
-    target_starve_d = target_starve_q;
-    target_dcd_d    = target_dcd_q;
+    target_starve_d   = target_starve_q;
+    target_dcd_d      = target_dcd_q;
+    target_dsk_step_d = target_dsk_step_q;
     even_mask_d     = even_mask_q;
     odd_mask_d      = odd_mask_q;
     late_track_d    = late_track_q;
@@ -381,16 +397,18 @@ module rd_train_coarse
         end
       end
 
-      // starve at the midpoint of the earliest and latest bit centres, dcd from even against odd
+      // starve at the midpoint of the earliest and latest bit centres, dcd from even against odd,
+      // and the deskew step setting from the narrowest window
       CsCentre: state_d = CsSum;
       CsSum:    state_d = CsReduce;
       CsReduce: state_d = CsScale;
       CsScale:  state_d = CsSet;
 
       CsSet: begin
-        target_starve_d = starve_calc;
-        target_dcd_d    = dcd_calc;
-        state_d         = CsDone;
+        target_starve_d   = starve_calc;
+        target_dcd_d      = dcd_calc;
+        target_dsk_step_d = dsk_step_pick(width_min_q);
+        state_d           = CsDone;
       end
 
       default: state_d = CsIdle;
@@ -422,6 +440,7 @@ module rd_train_coarse
       length_q        <= '0;
       target_starve_q <= StarveMid;
       target_dcd_q    <= DcdMid;
+      target_dsk_step_q <= DskStepTop;
       even_mask_q     <= '0;
       odd_mask_q      <= '0;
       late_track_q    <= '0;
@@ -439,6 +458,9 @@ module rd_train_coarse
       duty_sum_q      <= '0;
       centre_sum_q    <= '0;
       duty_scaled_q   <= '0;
+      width2_q        <= '0;
+      width_bit_q     <= '0;
+      width_min_q     <= '0;
     end else begin
       state_q         <= state_d;
       sweep_q         <= sweep_d;
@@ -449,6 +471,7 @@ module rd_train_coarse
       length_q        <= length_d;
       target_starve_q <= target_starve_d;
       target_dcd_q    <= target_dcd_d;
+      target_dsk_step_q <= target_dsk_step_d;
       even_mask_q     <= even_mask_d;
       odd_mask_q      <= odd_mask_d;
       late_track_q    <= late_track_d;
@@ -459,6 +482,9 @@ module rd_train_coarse
       early_out_q     <= early_out_d;
       extend_q        <= extend_d;
       if (state_q == CsCentre) centre2_q     <= centre2_d;
+      if (state_q == CsCentre) width2_q      <= width2_d;
+      if (state_q == CsSum)    width_bit_q   <= width_bit_d;
+      if (state_q == CsReduce) width_min_q   <= width_min_d;
       if (state_q == CsSum)    centre4_q     <= centre4_d;
       if (state_q == CsSum)    duty_q        <= duty_d;
       if (state_q == CsReduce) centre_min_q  <= centre_min_d;
@@ -476,8 +502,9 @@ module rd_train_coarse
   assign sweep_start_o   = start_q;
   assign sweep_length_o  = length_q;
   assign sweep_run_o     = running;
-  assign target_starve_o = target_starve_q;
-  assign target_dcd_o    = target_dcd_q;
+  assign target_starve_o   = target_starve_q;
+  assign target_dcd_o      = target_dcd_q;
+  assign target_dsk_step_o = target_dsk_step_q;
   assign split_o         = split_q;
   assign done_o          = state_q == CsDone;
   assign fail_o          = fail_q;

@@ -41,6 +41,15 @@ def test_zero_skew_trains_near_mid_code(tmp_path):
     assert all(29 <= code <= 34 for code in case["deskew"])
 
 
+def test_step_pick_takes_the_narrowest_window(tmp_path):
+    # even windows span 20 and 36 quarter codes and odd ones 16 and 28, so the widest would pick 1 and 3
+    for width, step in ((16, 0), (28, 2)):
+        timing = capture.load_timing(CASES / f"timing_step_width{width}.json")
+        case = train.train(timing, [("zero", [0.0] * 8)], tmp_path / f"width{width}", "static")["cases"][0]
+        assert case["done"] and not case["fail"], case
+        assert case["narrowest"] == width and case["step"] == step, case
+
+
 def test_mixed_sets_train_within_10_ps_on_fast_trial(tmp_path):
     # ended 20.4 and 18.8 ps off when the final starve move took the delta of the unconfirmed shift
     timing = capture.load_timing(FAST)

@@ -4,14 +4,16 @@
 
 import json
 import os
+from pathlib import Path
 
 import cocotb
 from cocotb.triggers import ClockCycles, ReadOnly, RisingEdge
 
 from benches.logic import checks
 from benches.logic.harness import (ADDR_CTRL, ADDR_ERRORS, ADDR_OVR_DESKEW, ADDR_OVR_STROBE, ADDR_STATUS,
-                                   CTRL_CHECK, CTRL_CLEAR, CTRL_OVERRIDE, preamble_bit, read_register, reset,
-                                   run_case, start, train, write_register)
+                                   ADDR_TRAINED, CTRL_CHECK, CTRL_CLEAR, CTRL_OVERRIDE, preamble_bit, read_register,
+                                   reset, run_case, start, train, write_register)
+from benches.logic.step_tables import THRESHOLD_WIDTHS, threshold_name
 from benches.logic.lane_model import WCLK_PS, LaneModel
 from model import capture
 
@@ -31,6 +33,10 @@ SKEW_SETS = {
 
 # The failing cases, the phase sweep and the top slot need only one timing file.
 FULL = os.environ.get("LOGIC_FULL") == "1"
+
+# Limits of the step pick in quarter starve codes (rtl/rd_pkg.sv), for the threshold cases
+STEP_WIDTHS = (18, 26, 34)
+CASES       = Path(__file__).resolve().parents[2] / "tests" / "cases"
 
 
 def timing():
@@ -54,7 +60,8 @@ def judge_trained(table, skews, result):
     if result is None:
         return {"ended": False}, {}
     mode = preamble()
-    errors = checks.centring_errors_ps(table, skews, result["starve"], result["dcd"], result["deskew"], mode)
+    errors = checks.centring_errors_ps(table, skews, result["starve"], result["dcd"], result["deskew"], result["step"],
+                                       mode)
     verdict = {
         "ended": True,
         "mode_set": result["preamble"] == mode and result["preamble_port"] == (mode == "toggle"),
@@ -62,6 +69,8 @@ def judge_trained(table, skews, result):
         "budget": result["word_clocks"] <= BUDGET_WCLK,
         "centred": max(abs(error) for error in errors) <= CENTRE_PS,
         "codes_held": result["code_changes"] == 0,
+        "step_fits": result["fail"] or (result["step"] == result["step_port"]
+                                        and result["step"] in checks.fitting_steps(table)),
     }
     return verdict, {**result, "centring_errors_ps": [round(error, 1) for error in errors]}
 
@@ -199,7 +208,8 @@ async def first_words(dut, limit=200):
 
 
 async def use_codes(dut, result):
-    await write_register(dut, ADDR_OVR_STROBE, result["starve"] | result["dcd"] << 4 | result["gate_slot"] << 8)
+    await write_register(dut, ADDR_OVR_STROBE, result["starve"] | result["dcd"] << 4 | result["gate_slot"] << 8
+                         | result["step"] << 13)
     for bit, code in enumerate(result["deskew"]):
         await write_register(dut, ADDR_OVR_DESKEW + bit, code)
 
@@ -246,6 +256,56 @@ async def late_gate(dut):
 
 
 # ------------------------------------------------------------------------
+# Step setting
+# ------------------------------------------------------------------------
+
+def expected_step(width):
+    return sum(width > limit for limit in STEP_WIDTHS)
+
+
+def threshold_test(width):
+    """The zero-skew byte on a trial file whose even strobe step gives a narrowest coarse window of
+    `width` quarter starve codes, on one side of a limit of the pick."""
+    name = f"step_width{width}"
+
+    @cocotb.test(name=name)
+    async def case(dut):
+        table = capture.load_timing(CASES / threshold_name(width))
+        result, _ = await run_case(dut, table, SKEW_SETS["zero"], preamble())
+        verdict, figures = judge_trained(table, SKEW_SETS["zero"], result)
+        if result is not None:
+            verdict["narrowest"] = result["narrowest"] == width
+            verdict["step_picked"] = result["step"] == expected_step(width) == result["step_port"]
+        record(name, verdict, figures)
+    return case
+
+
+async def step_override(dut):
+    """The override register's step setting reaches dsk_step_o with the override on and leaves
+    the trained one in TRAINED; a read at the trained codes through the override is clean."""
+    table = timing()
+    result, _ = await run_case(dut, table, SKEW_SETS["zero"], preamble())
+    verdict = {"ended": result is not None}
+    figures = {}
+    if result is not None:
+        other = (result["step"] + 1) % 4
+        await use_codes(dut, {**result, "step": other})
+        await write_register(dut, ADDR_CTRL, CTRL_OVERRIDE | preamble_bit(preamble()))
+        await RisingEdge(dut.clk_i)
+        await ReadOnly()
+        port = int(dut.dsk_step_o.value)
+        await RisingEdge(dut.clk_i)
+        override = (await read_register(dut, ADDR_OVR_STROBE) >> 13) & 0x3
+        trained = (await read_register(dut, ADDR_TRAINED) >> 13) & 0x3
+        await use_codes(dut, result)
+        _, errors, bursts = await checked_reads(dut, control=CTRL_OVERRIDE)
+        verdict.update({"port_follows": port == other, "register_holds": override == other,
+                        "trained_kept": trained == result["step"], "trained_clean": errors == 0 and bursts == 1})
+        figures = {"step": result["step"], "override": other, "port": port, "errors": errors}
+    record("step_override", verdict, figures)
+
+
+# ------------------------------------------------------------------------
 # Registration
 # ------------------------------------------------------------------------
 
@@ -261,3 +321,8 @@ if FULL:
     test_top_slot = cocotb.test(top_slot)
     test_late_gate = cocotb.test(late_gate)
     test_first_burst = cocotb.test(first_burst)
+    test_step_override = cocotb.test(step_override)
+    # the toggling preamble's first edges widen the windows, so the widths hold in the static mode only
+    if os.environ.get("LOGIC_PREAMBLE") == "static":
+        for _width in THRESHOLD_WIDTHS:
+            globals()[f"test_step_width{_width}"] = threshold_test(_width)

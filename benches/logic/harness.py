@@ -106,6 +106,9 @@ async def train(dut, model, limit=CYCLE_LIMIT):
         "starve": trained & 0xF,
         "dcd": (trained >> 4) & 0x7,
         "deskew": [(deskew >> (6 * bit)) & 0x3F for bit in range(BITS)],
+        "step": (trained >> 13) & 0x3,
+        "step_port": int(dut.dsk_step_o.value),
+        "narrowest": int(dut.u_train.u_coarse.width_min_q.value),
         "gate_slot": (trained >> 8) & 0x1F,
         "code_changes": model.code_changes,
     }

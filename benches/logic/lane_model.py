@@ -118,13 +118,14 @@ class LaneModel:
         if int(burst.result_valid_o.value):
             passed = bin(int(burst.even_pass_o.value) & int(burst.odd_pass_o.value)).count("1")
         self.trace.append({"wclk": now // WCLK_PS, "step": int(self.dut.u_train.step_o.value),
-                           "starve": codes[0], "dcd": codes[1], "deskew": list(codes[2]), "passed": passed})
+                           "starve": codes[0], "dcd": codes[1], "deskew": list(codes[2]), "dsk_step": codes[3],
+                           "passed": passed})
 
     def _codes(self):
         dut = self.dut
         deskew = int(dut.deskew_o.value)
         return (int(dut.starve_o.value), int(dut.dcd_o.value),
-                tuple((deskew >> (6 * bit)) & 0x3F for bit in range(BITS)))
+                tuple((deskew >> (6 * bit)) & 0x3F for bit in range(BITS)), int(dut.dsk_step_o.value))
 
     def _schedule(self, command_ps):
         if not self.strobe:
@@ -158,7 +159,7 @@ class LaneModel:
             if not self.open:
                 continue
 
-            starve, dcd, deskew = codes
+            starve, dcd, deskew, step = codes
             edge = "rise" if rising else "fall"
             pins_ps = start + index * self.ui_ps + self.timing[f"strobe_{edge}_ps"][starve][dcd]
             pins_ps += self._first_ps(edge, index)
@@ -178,7 +179,7 @@ class LaneModel:
                 cocotb.start_soon(self._drive_rck(pins_ps + DIVIDER_PS))
 
             for bit in range(BITS):
-                self.history[bit].append(self._sample(bit, starve, dcd, deskew[bit], index))
+                self.history[bit].append(self._sample(bit, starve, dcd, deskew[bit], step, index))
 
     def _first_ps(self, edge, index):
         # The toggling preamble's own cycles leave the idle as a static burst's first cycles do.
@@ -188,11 +189,11 @@ class LaneModel:
             return self.timing[capture.first_table(self.preamble)][edge][index // 2]
         return 0.0
 
-    def _sample(self, bit, starve, dcd, deskew, index):
+    def _sample(self, bit, starve, dcd, deskew, step, index):
         # preamble edges sample whatever the undriven DQ line holds
         if index < 0:
             return self.rng.getrandbits(1)
-        position = capture.sample_position_ps(self.timing, self.skews_ps[bit], starve, dcd, deskew, index,
+        position = capture.sample_position_ps(self.timing, self.skews_ps[bit], starve, dcd, deskew, step, index,
                                               preamble=self.preamble)
         offset = capture.bit_offset(self.timing, position)
         if offset is not None and 0 <= index + offset < BURST_BITS:

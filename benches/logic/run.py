@@ -102,6 +102,10 @@ def summary(label, names, crashed, records):
     if dcd:
         print(f"{label}_dcd_min = {min(dcd)}")
         print(f"{label}_dcd_max = {max(dcd)}")
+    steps = [figures["step"] for figures in trained if not figures["fail"] and "step" in figures]
+    if steps:
+        print(f"{label}_step_min = {min(steps)}")
+        print(f"{label}_step_max = {max(steps)}")
     return failures, trained
 
 

@@ -64,7 +64,7 @@ def judged(timing, case, preamble):
     """The case with its worst centring error and whether it missed: fail flag, not done, or a bit
     more than 10 ps from the centre of its whole-burst window."""
     errors = checks.centring_errors_ps(timing, case["skews_ps"], case["starve"], case["dcd"], case["deskew"],
-                                       preamble)
+                                       case["step"], preamble)
     centring = max(abs(error) for error in errors)
     missed = bool(case["fail"]) or not case["done"] or centring > CENTRE_PS
     return dict(case, centring_ps=centring, missed=missed)
@@ -132,7 +132,7 @@ def main(argv=None):
     for case in cases:
         if case["missed"]:
             print(f"miss {case['name']}: fail {case['fail']}, error {case['error']}, {case['word_clocks']} word clocks, "
-                  f"starve {case['starve']}, dcd {case['dcd']}, centring {case['centring_ps']:.1f} ps")
+                  f"starve {case['starve']}, dcd {case['dcd']}, step {case['step']}, centring {case['centring_ps']:.1f} ps")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 

@@ -121,7 +121,7 @@ def train(timing, cases, folder, preamble):
         results.append({"name": name, "skews_ps": skews, "done": result["done"], "fail": result["fail"],
                         "error": result["error"], "word_clocks": result["word_clocks"],
                         "starve": result["starve"], "dcd": result["dcd"], "deskew": result["deskew"],
-                        "gate_slot": result["gate_slot"]})
+                        "step": result["step"], "narrowest": result["narrowest"], "gate_slot": result["gate_slot"]})
     return {"preamble": preamble, "cases": results}
 
 
@@ -160,7 +160,7 @@ def main(argv=None):
     for case in results["cases"]:
         print(f"{case['name']}: done {case['done']}, fail {case['fail']}, error {case['error']}, "
               f"{case['word_clocks']} word clocks, starve {case['starve']}, dcd {case['dcd']}, "
-              f"deskew {case['deskew']}, gate slot {case['gate_slot']}")
+              f"deskew {case['deskew']}, step {case['step']}, gate slot {case['gate_slot']}")
 
 
 if __name__ == "__main__":
