@@ -26,17 +26,17 @@ def ideal():
         "strobe_fall_ps": [[250.0] * 8 for _ in range(16)],
         "strobe_first_ps": {"rise": [0.0] * 4, "fall": [0.0] * 4},
         "strobe_first_toggle_ps": {"rise": [0.0] * 4, "fall": [0.0] * 4},
-        "data_rise_ps": [0.0] * 64, "data_fall_ps": [0.0] * 64,
+        "data_rise_ps": [[0.0] * 64 for _ in range(4)], "data_fall_ps": [[0.0] * 64 for _ in range(4)],
         "eye_ps": [0.0, 500.0],
     })
 
 
-def read(timing, skew_ps, starve=8, dcd=4, deskew=32, preamble="static"):
-    return capture.capture(timing, BITS, skew_ps, starve, dcd, deskew, capture.generator(), preamble=preamble)
+def read(timing, skew_ps, starve=8, dcd=4, deskew=32, preamble="static", step=3):
+    return capture.capture(timing, BITS, skew_ps, starve, dcd, deskew, step, capture.generator(), preamble=preamble)
 
 
 def positions(timing, preamble):
-    return [capture.sample_position_ps(timing, 0.0, 8, 4, 32, bit, preamble=preamble) for bit in range(32)]
+    return [capture.sample_position_ps(timing, 0.0, 8, 4, 32, 3, bit, preamble=preamble) for bit in range(32)]
 
 
 # ------------------------------------------------------------------------
@@ -63,9 +63,11 @@ def test_position_from_the_first_lane_table():
     timing = capture.load_timing(CASES / "timing_first_lane_tt.json")
     # strobe 1648.8 ps at starve 8, data 1398.8 ps at deskew 13: 250 ps apart
     for preamble in ("static", "toggle"):
-        assert capture.sample_position_ps(timing, 0.0, 8, 5, 13, 10, preamble=preamble) == pytest.approx(250.0, abs=0.05)
-        assert capture.sample_position_ps(timing, 30.0, 8, 5, 13, 10, preamble=preamble) == pytest.approx(220.0, abs=0.05)
-        assert capture.sample_position_ps(timing, 0.0, 8, 5, 14, 10, preamble=preamble) == pytest.approx(238.94, abs=0.05)
+        def position(skew_ps, deskew):
+            return capture.sample_position_ps(timing, skew_ps, 8, 5, deskew, 3, 10, preamble=preamble)
+        assert position(0.0, 13) == pytest.approx(250.0, abs=0.05)
+        assert position(30.0, 13) == pytest.approx(220.0, abs=0.05)
+        assert position(0.0, 14) == pytest.approx(238.94, abs=0.05)
 
 
 def test_bit_offset_both_sides():
@@ -159,13 +161,46 @@ def test_missing_or_short_toggle_table():
 
 def test_unknown_preamble():
     with pytest.raises(capture.TimingError, match="read preamble"):
-        capture.sample_position_ps(ideal(), 0.0, 8, 4, 32, 0, preamble="toggling")
+        capture.sample_position_ps(ideal(), 0.0, 8, 4, 32, 3, 0, preamble="toggling")
     with pytest.raises(capture.TimingError, match="read preamble"):
-        capture.capture(ideal(), BITS, 0.0, 8, 4, 32, capture.generator(), preamble=None)
+        capture.capture(ideal(), BITS, 0.0, 8, 4, 32, 3, capture.generator(), preamble=None)
     with pytest.raises(TypeError):
-        capture.sample_position_ps(ideal(), 0.0, 8, 4, 32, 0)
+        capture.sample_position_ps(ideal(), 0.0, 8, 4, 32, 3, 0)
 
 
 def test_code_out_of_range():
     with pytest.raises(capture.TimingError, match="deskew"):
-        capture.sample_position_ps(ideal(), 0.0, 8, 4, 64, 0, preamble="static")
+        capture.sample_position_ps(ideal(), 0.0, 8, 4, 64, 3, 0, preamble="static")
+    with pytest.raises(capture.TimingError, match="step"):
+        capture.sample_position_ps(ideal(), 0.0, 8, 4, 32, 4, 0, preamble="static")
+
+
+# ------------------------------------------------------------------------
+# Step settings
+# ------------------------------------------------------------------------
+
+def test_data_delay_takes_the_table_of_the_step_setting():
+    timing = capture.load_timing(CASES / "timing_trial_slow.json")
+    full = timing["data_rise_ps"][3]
+    for step, scale in enumerate((0.41, 0.59, 0.77, 1.0)):
+        table = timing["data_rise_ps"][step]
+        assert table[32] == pytest.approx(full[32])
+        assert table[63] - table[32] == pytest.approx(scale * (full[63] - full[32]), abs=0.01)
+    assert capture.sample_position_ps(timing, 0.0, 8, 4, 32, 0, 10, preamble="static") == pytest.approx(
+        capture.sample_position_ps(timing, 0.0, 8, 4, 32, 3, 10, preamble="static"))
+    assert capture.sample_position_ps(timing, 0.0, 8, 4, 40, 0, 10, preamble="static") > \
+        capture.sample_position_ps(timing, 0.0, 8, 4, 40, 3, 10, preamble="static")
+
+
+def test_case_files_say_how_their_step_tables_were_made():
+    for path in sorted(CASES.glob("timing_*.json")):
+        if path.name == "timing_garbled.json":
+            continue
+        assert "benches/logic/step_tables.py" in json.loads(path.read_text())["source"], path.name
+
+
+def test_single_data_table_is_refused():
+    refused(lambda timing: timing.__setitem__("data_rise_ps", timing["data_rise_ps"][3]),
+            "data_rise_ps is one table of 64 codes, the format before the deskew step settings")
+    refused(lambda timing: timing["data_fall_ps"].pop(), "data_fall_ps must hold 4 tables")
+    refused(lambda timing: timing["data_fall_ps"][1].pop(), r"data_fall_ps\[1\]")

@@ -132,7 +132,8 @@ def main(argv=None):
     for case in cases:
         if case["missed"]:
             print(f"miss {case['name']}: fail {case['fail']}, error {case['error']}, {case['word_clocks']} word clocks, "
-                  f"starve {case['starve']}, dcd {case['dcd']}, step {case['step']}, centring {case['centring_ps']:.1f} ps")
+                  f"starve {case['starve']}, dcd {case['dcd']}, step {case['step']}, "
+                  f"centring {case['centring_ps']:.1f} ps")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
