@@ -127,6 +127,10 @@ Figures in this section come from the logic bench on the model (`benches/logic/r
 | At fast the model bench's set with one bit 150 ps late and seven 150 ps early ended with the fail flag and error 9 (DeskewShift), codes at mid and a late margin of -0.198 UI, where the same set trained in the CI run of commit 9ca639a (model bench, CI run of commit e48d3a0, threshold-referenced starve current, strobe minus data at fast 349 ps against 333 ps) | Read from the run's timing file with `model/capture.py`: at fast the eye is 398 ps wide against 430 ps of deskew range, so with 300 ps between the late bit and the others every window is cut at code 0 or 63 at the coarse step's starve code 4. The early bits show both edges only at starve 1 (codes 3 to 60) and the late bit only at starve 9 (codes 5 to 61), the partial sweeps run at starve 0, 3, 5 and 8, and the final step finds no resolved bit whose width it could lend to the cut ones | The set trains at fast since the sharper clock tree (CI run of commit 1ddb9f3), and the partial sweep further out now goes as far as the nearest visible edge allows (next rows) |
 | At fast the model bench's bytes with every bit at one common offset of -24, -27, -63 or -66 ps ended with DeskewShift (error 9) and mid codes, and 9 of 101 common offsets from -150 to +150 ps in 3 ps steps did (`make train-sweep` with the deskew step of commit 528ad72 on `tests/cases/timing_fast_blocks.json`, the timing file of `benches/lane.py --mode model --preamble toggle --corner fast` on the circuits of that commit, extracted preamp) | A 402 ps window spans 59 of the 64 deskew codes and a starve step about six, so for about 6 ps of offset in every starve step the window is cut at code 0 at the trained starve code and at code 63 one code later (at starve 0, -147 ps, it is still cut one code later). The partial sweep found the hidden edge but lost the visible one, so it measured no strobe shift, and no window of the byte was whole | When no window of the byte can be placed after both sides, the cut windows are swept again two starve codes away. A window that lost its visible edge one code away takes the move of its hidden edge from one code to two as the shift of the first step, and one still cut there takes twice the shift measured one code away (Read Logic, section 5.3). The 101 common offsets then train within 10 ps (commit 526cf82) |
 | After that fix, with the capture window 15 ps later against the same timing file (no more than the phase agreement allows the model), the four and four and alternating sets still ended with DeskewShift | The partial sweep further out always went four starve codes, which put the visible edges of both halves of those sets off the deskew range, where three codes would have shown both edges of one half | That sweep goes as many starve codes as keep the nearest visible edge of an open window in range at the measured one-code shift, at most four. `make train-sweep JOBS=4` (140 sets: the 101 common offsets, the model bench's nine other sets and 30 drawn ones, on `tests/cases/timing_fast_blocks.json` with the capture window at its place and 7 and 15 ps either way) then finds no miss at any of the five places, worst 9.7 ps and 1,513 word clocks, where the same sweep with the deskew step of commit 528ad72 finds 9, 8, 11, 8 and 13. With the static preamble both keep the same two misses (draw3 and draw28, 14.2 and 10.2 ps). On the model bench's tt timing file (window at its place and 15 ps either way) and its slow one, every set trains to the same codes in the same word clocks with both deskew steps, and so does every case of the logic bench (commit 526cf82) |
+| With limits of 24, 27 and 33 quarter starve codes for the step pick, no window seen whole could pick setting 1 (worked out from the coarse coordinate) | A window seen whole at both ends of the starve sweep spans a multiple of four quarter codes, so only a window measured in the extension could fall at 25 to 27 | The limits lie midway between whole-window widths, at 18, 26 and 34, and each setting is reached by a whole window. With the tt file's ratio of strobe step to deskew step, the widths where one setting stops holding 10 ps and 440 ps fall at about 18, 24 to 26 and 31 to 34 (Read Logic, section 5.2) |
+| The zero-skew byte on the trial file for a narrowest window of 16 ended with DeskewWide (error 8) after 476 word clocks (logic bench before the trial files were committed) | The trial files kept the tt deskew table whatever their strobe step, so setting 0 gave 4.5 ps steps and 286 ps of range under a 341 ps window | The trial files scale the full deskew step by the same ratio as the strobe step, since both follow the corner. All six then train centred and pick their designed setting (commit f8622dc) |
+| On the fast trial file every case ends with DeskewWide (error 8) and mid codes, 14 failed checks in each preamble mode (logic bench on commit f8622dc) | The file keeps the first lane's fast strobe table, steps of 15 to 122 ps, so the narrowest window spans 12 to 16 quarter starve codes and the pick takes setting 0, 186 ps of range under a 370 ps window. The pick assumes the strobe step follows the corner as the deskew step does, which the fast block runs' even 38 to 41 ps steps do (36, setting 3) | Open. The cases stay in the bench as counted failures, and the two tests on that file are expected failures |
+| On the slow trial file in the static mode six of the seven skew sets end 16.3 to 31.9 ps off in setting 0, where one missed in the full step; in the toggling mode all seven now pass, where six missed (logic bench on commits a344a96 and f8622dc) | In setting 0 a window spans about 28 codes, so ±150 ps of skew cuts every window. The static preamble's first fall, 91 ps early, leaves a ragged edge of about 12 fine codes where a burst reads right about half the time, against four probed codes, and bits with equal skews end 2 and 4 codes apart | Open. The sets stay in the bench as counted failures |
 
 ## 7 Model and Block Runs
 
