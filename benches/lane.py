@@ -77,7 +77,7 @@ def centring_errors(timing_file, case, preamble):
     """Distance of each bit's trained data delay from the centre of its whole-burst window, the
     span of data delay over which every bit of a burst, first strobe cycles included, lies in the
     eye. This is the rule the logic centres on and the logic bench judges by."""
-    errors = checks.centring_errors_ps(timing_file, case["skews_ps"], case["starve"], case["dcd"], case["deskew"],
+    errors = checks.centring_errors_ps(timing_file, case["skews_ps"], case["starve"], case["dcd"], case["deskew"], case["step"],
                                        preamble)
     return [abs(error) for error in errors]
 

@@ -16,24 +16,25 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 
 def ideal():
-    """The ideal block file with a deskew of 1 ps a code, so that training can land anywhere."""
+    """The ideal block file with a deskew of 1 ps a code in setting 3 and 0.5 ps in setting 1, so
+    that training can land anywhere."""
     blocks = json.loads((CASES / "blocks_ideal.json").read_text())
-    blocks["data_rise_ps"] = [float(code - 32) for code in range(64)]
-    blocks["data_fall_ps"] = [float(code - 32) for code in range(64)]
+    for key in ("data_rise_ps", "data_fall_ps"):
+        blocks[key] = [[scale * (code - 32) for code in range(64)] for scale in (0.25, 0.5, 0.75, 1.0)]
     return blocks, timing.from_blocks(blocks)
 
 
-def trained(timing_file, name, skews, shift=0.0, preamble="static", **flags):
+def trained(timing_file, name, skews, shift=0.0, preamble="static", step=3, **flags):
     """A training result that puts every bit's data delay at the centre of its whole-burst window
-    in a read preamble mode, moved by shift."""
+    in a read preamble mode and a step setting, moved by shift."""
     codes = []
-    means = [checks.data_ps(timing_file, code) for code in range(64)]
+    means = [checks.data_ps(timing_file, code, step) for code in range(64)]
     for skew in skews:
         low, high = checks.window_ps(timing_file, skew, 8, 4, preamble)
         target = (low + high) / 2 + shift
         codes.append(min(range(64), key=lambda code: abs(means[code] - target)))
     case = {"name": name, "skews_ps": list(skews), "done": True, "fail": False, "error": 0, "word_clocks": 1500,
-            "starve": 8, "dcd": 4, "deskew": codes, "gate_slot": 5}
+            "starve": 8, "dcd": 4, "deskew": codes, "step": step, "gate_slot": 5}
     case.update(flags)
     return case
 
@@ -61,12 +62,17 @@ def test_skew_cases_hold_the_review_sets_and_fixed_random_ones():
     assert lane.skew_cases() == cases
 
 
-def test_centring_error_is_zero_on_centre_and_its_size_either_way():
+@pytest.mark.parametrize("step", [1, 3])
+def test_centring_error_is_zero_on_centre_and_its_size_either_way(step):
     _, timing_file = ideal()
     for shift in (0.0, 12.0, -12.0):
-        case = trained(timing_file, "zero", [0.0] * 8, shift)
+        case = trained(timing_file, "zero", [0.0] * 8, shift, step=step)
         errors = lane.centring_errors(timing_file, case, "static")
         assert max(errors) == pytest.approx(abs(shift), abs=0.6)
+    # the codes of setting 3 read in setting 1 sit at half the distance from code 32
+    case = trained(timing_file, "zero", [0.0] * 8, 12.0)
+    case["step"] = 1
+    assert max(lane.centring_errors(timing_file, case, "static")) == pytest.approx(6.0, abs=0.6)
 
 
 def test_model_rows_count_a_failed_flag_and_an_off_centre_bit():
@@ -193,8 +199,8 @@ def test_node_comparison_moves_the_last_nodes_to_the_lane_codes_with_the_right_s
     figures.update({f"strobe_{node}_{edge}_ps": value for edge in ("rise", "fall")
                     for node, value in zip(lane.STROBE_NODES, [20.0, 240.0, 500.0, 2680.0])})
     figures.update({"clock_pin_rise_20_80_ps": 100.0, "clock_pin_fall_20_80_ps": 60.0})
-    found = lane.node_comparison(blocks, figures, {"starve": 10, "dcd": 4, "deskew": 34})
-    # deskew 34 is 2 ps after code 32 in the ideal table, starve 10 is 80 ps after starve 8
+    found = lane.node_comparison(blocks, figures, {"starve": 10, "dcd": 4, "deskew": 34, "step": 3})
+    # deskew 34 is 2 ps after code 32 in the ideal table's setting 3, starve 10 is 80 ps after starve 8
     assert found["model_data_slicer_rise_ps"] == pytest.approx(1902.0)
     assert found["model_strobe_pins_fall_ps"] == pytest.approx(2680.0)
     assert found["data_converter_rise_error_ps"] == pytest.approx(-5.0)
@@ -202,3 +208,6 @@ def test_node_comparison_moves_the_last_nodes_to_the_lane_codes_with_the_right_s
     assert found["strobe_pins_rise_error_ps"] == pytest.approx(0.0)
     assert found["clock_pin_rise_20_80_error_pct"] == pytest.approx(-20.0)
     assert found["clock_pin_fall_20_80_error_pct"] == pytest.approx(0.0)
+    # the same code in setting 1 moves half as far
+    found = lane.node_comparison(blocks, figures, {"starve": 10, "dcd": 4, "deskew": 34, "step": 1})
+    assert found["model_data_slicer_rise_ps"] == pytest.approx(1901.0)

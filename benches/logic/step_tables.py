@@ -16,7 +16,7 @@ from model import capture  # noqa: E402
 
 CASES       = ROOT / "tests" / "cases"
 CONVERTED   = ["timing_first_lane_tt.json", "timing_trial_slow.json", "timing_trial_fast.json",
-               "timing_fast_blocks.json", "timing_short_table.json"]
+               "timing_fast_blocks.json", "timing_short_table.json", "blocks_ideal.json", "blocks_first_lane.json"]
 SCALES      = (0.41, 0.59, 0.77, 1.0)
 MID_CODE    = 32
 NOTE        = ("Data tables by deskew step setting written by benches/logic/step_tables.py: setting 3 is the "
@@ -50,11 +50,16 @@ def scaled(table, scale):
 
 
 def convert(timing):
-    """The timing file with four data tables a key, the full step as setting 3."""
+    """The timing or block file with four data tables a key, the full step as setting 3. A block
+    file's memory terms, measured at code 32 only, are marked as taken in setting 3."""
     converted = dict(timing)
     for key in ("data_rise_ps", "data_fall_ps"):
         table = full_step_table(timing[key])
         converted[key] = [scaled(table, scale) for scale in SCALES]
+    if "data_memory" in timing:
+        if any(entry["code"] != MID_CODE for entry in timing["data_memory"]):
+            raise ValueError(f"memory terms away from code {MID_CODE} belong to one setting and cannot be converted")
+        converted["data_memory"] = [{"step": len(SCALES) - 1, **entry} for entry in timing["data_memory"]]
     if NOTE not in timing["source"]:
         converted["source"] = f"{timing['source']}. {NOTE}"
     return converted
