@@ -17,6 +17,7 @@ deskew code block run: eight deskews at static codes with their slicer pairs
 * ui, edge          data timing
 * tstop             end of the run
 
+.param setting = 3
 .include settings.sp
 .func bit(value, index) {floor(value/2**index) - 2*floor(value/2**(index+1))}
 
@@ -38,7 +39,9 @@ vcode3   code3  0  pwl(0 0 {ramp_end} {vdd*bit(code, 3)})
 vcode2   code2  0  pwl(0 0 {ramp_end} {vdd*bit(code, 2)})
 vcode1   code1  0  pwl(0 0 {ramp_end} {vdd*bit(code, 1)})
 vcode0   code0  0  pwl(0 0 {ramp_end} {vdd*bit(code, 0)})
-xdeskew  in inb code5 code4 code3 code2 code1 code0 d db vdd 0 deskew
+vstep1   step1  0  pwl(0 0 {ramp_end} {vdd*bit(setting, 1)})
+vstep0   step0  0  pwl(0 0 {ramp_end} {vdd*bit(setting, 0)})
+xdeskew  in inb code5 code4 code3 code2 code1 code0 step1 step0 d db vdd 0 deskew
 cw_d     d   0  4f
 cw_db    db  0  4f
 xsr      d db clk_hi qr qrb vdd 0 slicer

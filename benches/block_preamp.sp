@@ -15,8 +15,10 @@ preamp block run: DQ receiver step response and static transfer behind a bench s
 * dc_top               top of the slow ramp
 * dc_low_mv, dc_high_mv  ends of the slow ramp at the pad
 * code                 deskew code (6 bits)
+* setting              deskew step setting (2 bits), 3 unless given
 * tstop                end of the run, back at dc_low_mv
 
+.param setting = 3
 .include settings.sp
 .func bit(value, index) {floor(value/2**index) - 2*floor(value/2**(index+1))}
 
@@ -84,12 +86,16 @@ vsrc_code4  src_code4  0  pwl(0 0 {ramp_end} {vdd*bit(code, 4)})
 rsrc_code4  src_code4  code4  1k
 vsrc_code5  src_code5  0  pwl(0 0 {ramp_end} {vdd*bit(code, 5)})
 rsrc_code5  src_code5  code5  1k
+vsrc_step0  src_step0  0  pwl(0 0 {ramp_end} {vdd*bit(setting, 0)})
+rsrc_step0  src_step0  step0  1k
+vsrc_step1  src_step1  0  pwl(0 0 {ramp_end} {vdd*bit(setting, 1)})
+rsrc_step1  src_step1  step1  1k
 
 * ------------------------------------------------------------------------
 * Device under test
 * ------------------------------------------------------------------------
 
-xdq dq_pad vref code5 code4 code3 code2 code1 code0 clk clkb load
+xdq dq_pad vref code5 code4 code3 code2 code1 code0 step1 step0 clk clkb load
 + q7 q6 q5 q4 q3 q2 q1 q0 ib_pre_dq ib_lc_dq pd vdd 0 lane_dq
 
 * ------------------------------------------------------------------------

@@ -16,6 +16,11 @@ vdsk   vdd      0 pwl(0 0 {ramp} {vdd})
 vgnd   vss      0 0
 vvref  vref_src 0 pwl(0 0 {ramp} {vref})
 
+* deskew step setting
+.param setting=3
+vstep1 step1    0 pwl(0 0 {ramp} {vdd*floor(setting/2)})
+vstep0 step0    0 pwl(0 0 {ramp} {vdd*(setting-2*floor(setting/2))})
+
 * The power-down case's pd is asserted through the ramp and released 22 ns
 * before the first edge, which the bias block's restart (at most 20 ns)
 * must meet.
@@ -51,7 +56,7 @@ vdrv   drv 0 pwl(
 * Each copy has its own driver impedance, VREF resistor and bias block, so
 * the copies do not load each other. pd reaches the bias block and the
 * converter, as in the lane.
-.subckt data_path drv vref_src pd code5 code4 code3 code2 code1 code0 vdd_pre vdd_lc vdd vss
+.subckt data_path drv vref_src pd code5 code4 code3 code2 code1 code0 step1 step0 vdd_pre vdd_lc vdd vss
 rdrv   drv dq_pad 40
 cdrv   dq_pad 0 2p
 rvref  vref_src vref 500
@@ -59,7 +64,7 @@ xpad   dq_pad dq_rx vdd_pre vss pad_dq
 cw_rx  dq_rx vss 15f
 xpre   dq_rx vref dq_pp dq_pn ib_pre vdd_pre vss rx_preamp
 xlc    dq_pp dq_pn dq_cm dq_cmb ib_lc pd vdd_lc vss rx_lc
-xdsk   dq_cm dq_cmb code5 code4 code3 code2 code1 code0 dq_d dq_db vdd vss deskew
+xdsk   dq_cm dq_cmb code5 code4 code3 code2 code1 code0 step1 step0 dq_d dq_db vdd vss deskew
 
 * Slicer pair with its wire. The clocks are held, so one slicer
 * evaluates and the other precharges.
@@ -85,14 +90,14 @@ xdiode_ib_delay    ib_delay    ib_delay    vdd vdd sg13_lv_pmos w=2.4u  l=0.5u
 
 * Deskew codes 0, 31, 32 and 63 from idle. pd is held low, so their bias
 * blocks start with the supply ramp, 24 ns ahead of the first edge.
-xc0    drv vref_src pd_low  vss vss vss vss vss vss vdd_pre vdd_lc vdd vss data_path
-xc31   drv vref_src pd_low  vss vdd vdd vdd vdd vdd vdd_pre vdd_lc vdd vss data_path
-xc32   drv vref_src pd_low  vdd vss vss vss vss vss vdd_pre vdd_lc vdd vss data_path
-xc63   drv vref_src pd_low  vdd vdd vdd vdd vdd vdd vdd_pre vdd_lc vdd vss data_path
+xc0    drv vref_src pd_low  vss vss vss vss vss vss step1 step0 vdd_pre vdd_lc vdd vss data_path
+xc31   drv vref_src pd_low  vss vdd vdd vdd vdd vdd step1 step0 vdd_pre vdd_lc vdd vss data_path
+xc32   drv vref_src pd_low  vdd vss vss vss vss vss step1 step0 vdd_pre vdd_lc vdd vss data_path
+xc63   drv vref_src pd_low  vdd vdd vdd vdd vdd vdd step1 step0 vdd_pre vdd_lc vdd vss data_path
 
 * Power-down start at code 0, where every deskew unit is open, with the
 * bias block restarting from pd.
-xpd    drv vref_src pd_wake vss vss vss vss vss vss vdd_pre vdd_lc vdd vss data_path
+xpd    drv vref_src pd_wake vss vss vss vss vss vss step1 step0 vdd_pre vdd_lc vdd vss data_path
 
 .options method=trap klu trtol=1
 

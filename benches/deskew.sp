@@ -8,6 +8,7 @@ deskew: delay against code at all 64 codes, both edges
 * ------------------------------------------------------------------------
 
 .param slot=4n
+.param setting=3
 vdd   vdd   0 {vdd}
 vdrv  vdrv  0 {vdd}
 vss   vss   0 0
@@ -43,10 +44,17 @@ vc4 code4 0 pulse(0 {vdd} {16*slot-50p} 100p 100p {16*slot-100p} {32*slot})
 vc5 code5 0 pulse(0 {vdd} {32*slot-50p} 100p 100p {32*slot-100p} {64*slot})
 
 * ------------------------------------------------------------------------
+* Step setting
+* ------------------------------------------------------------------------
+
+vstep1 step1 0 {vdd*floor(setting/2)}
+vstep0 step0 0 {vdd*(setting-2*floor(setting/2))}
+
+* ------------------------------------------------------------------------
 * Device under test and load
 * ------------------------------------------------------------------------
 
-xdut in inb code5 code4 code3 code2 code1 code0 out outb vdd vss deskew
+xdut in inb code5 code4 code3 code2 code1 code0 step1 step0 out outb vdd vss deskew
 
 * Slicer pair with its wire. The clocks are held, so one slicer
 * evaluates and the other precharges, and no kickback lands on a

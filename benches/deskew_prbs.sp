@@ -12,6 +12,11 @@ vslc  vslc  0 {vdd}
 vss   vss   0 0
 vhigh high  0 {vdd}
 
+* deskew step setting
+.param setting=3
+vstep1 step1 0 {vdd*floor(setting/2)}
+vstep0 step0 0 {vdd*(setting-2*floor(setting/2))}
+
 * 1 GHz strobe for the slicer pairs, 100 ps edges, through kit inverters
 vck   ckin  0 pulse({vdd} 0 250p 100p 100p 900p 2n)
 vckb  ckbin 0 pulse(0 {vdd} 250p 100p 100p 900p 2n)
@@ -93,7 +98,7 @@ xndr0a in0  datb vss  vss  sg13_lv_nmos w=1u l=0.13u
 xpdr0a in0  datb vdrv vdrv sg13_lv_pmos w=2u l=0.13u
 xndr0b inb0 dat  vss  vss  sg13_lv_nmos w=1u l=0.13u
 xpdr0b inb0 dat  vdrv vdrv sg13_lv_pmos w=2u l=0.13u
-xdut0 in0 inb0 vss vss vss vss vss vss out0 outb0 vdd0 vss deskew
+xdut0 in0 inb0 vss vss vss vss vss vss step1 step0 out0 outb0 vdd0 vss deskew
 xslr0 out0 outb0 clk  qr0 qrb0 vslc vss slicer
 xslf0 out0 outb0 clkb qf0 qfb0 vslc vss slicer
 cw_out0  out0  vss 4f
@@ -107,7 +112,7 @@ xndr31a in31  datb vss  vss  sg13_lv_nmos w=1u l=0.13u
 xpdr31a in31  datb vdrv vdrv sg13_lv_pmos w=2u l=0.13u
 xndr31b inb31 dat  vss  vss  sg13_lv_nmos w=1u l=0.13u
 xpdr31b inb31 dat  vdrv vdrv sg13_lv_pmos w=2u l=0.13u
-xdut31 in31 inb31 vss high high high high high out31 outb31 vdd31 vss deskew
+xdut31 in31 inb31 vss high high high high high step1 step0 out31 outb31 vdd31 vss deskew
 xslr31 out31 outb31 clk  qr31 qrb31 vslc vss slicer
 xslf31 out31 outb31 clkb qf31 qfb31 vslc vss slicer
 cw_out31  out31  vss 4f
@@ -121,7 +126,7 @@ xndr32a in32  datb vss  vss  sg13_lv_nmos w=1u l=0.13u
 xpdr32a in32  datb vdrv vdrv sg13_lv_pmos w=2u l=0.13u
 xndr32b inb32 dat  vss  vss  sg13_lv_nmos w=1u l=0.13u
 xpdr32b inb32 dat  vdrv vdrv sg13_lv_pmos w=2u l=0.13u
-xdut32 in32 inb32 high vss vss vss vss vss out32 outb32 vdd32 vss deskew
+xdut32 in32 inb32 high vss vss vss vss vss step1 step0 out32 outb32 vdd32 vss deskew
 xslr32 out32 outb32 clk  qr32 qrb32 vslc vss slicer
 xslf32 out32 outb32 clkb qf32 qfb32 vslc vss slicer
 cw_out32  out32  vss 4f
@@ -135,7 +140,7 @@ xndr63a in63  datb vss  vss  sg13_lv_nmos w=1u l=0.13u
 xpdr63a in63  datb vdrv vdrv sg13_lv_pmos w=2u l=0.13u
 xndr63b inb63 dat  vss  vss  sg13_lv_nmos w=1u l=0.13u
 xpdr63b inb63 dat  vdrv vdrv sg13_lv_pmos w=2u l=0.13u
-xdut63 in63 inb63 high high high high high high out63 outb63 vdd63 vss deskew
+xdut63 in63 inb63 high high high high high high step1 step0 out63 outb63 vdd63 vss deskew
 xslr63 out63 outb63 clk  qr63 qrb63 vslc vss slicer
 xslf63 out63 outb63 clkb qf63 qfb63 vslc vss slicer
 cw_out63  out63  vss 4f

@@ -63,6 +63,9 @@ rcode1   0 code1 1k
 rcode2   0 code2 1k
 rcode3   0 code3 1k
 rcode4   0 code4 1k
+.param setting=3
+vstep1   step1 0 {vdd*floor(setting/2)}
+vstep0   step0 0 {vdd*(setting-2*floor(setting/2))}
 
 * ------------------------------------------------------------------------
 * Strobe path
@@ -99,7 +102,7 @@ cw_clkb clkb 0 60f  $ as cw_clkb in the lane
 * The deskew at its middle code with its slicer pair, as in deskew.sp, so
 * strobe minus data is read from one run at each corner.
 
-xdeskew dq_cm dq_cmb code5 code4 code3 code2 code1 code0 dq_d dq_db vdd_data 0 deskew
+xdeskew dq_cm dq_cmb code5 code4 code3 code2 code1 code0 step1 step0 dq_d dq_db vdd_data 0 deskew
 vslc    vdd_slc 0 {vdd}
 vsclk   sclk    0 {vdd}
 xslice_r dq_d dq_db sclk  q_r q_rb vdd_slc 0 slicer

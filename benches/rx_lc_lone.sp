@@ -74,7 +74,10 @@ xpad   dq_pad dq_rx vdd_pre vss pad_dq
 cw_rx  dq_rx vss 15f
 xpre   dq_rx vref dq_pp dq_pn ib_pre vdd_pre vss rx_preamp
 xlc    dq_pp dq_pn dq_cm dq_cmb ib_lc vss vdd_lc vss rx_lc
-xdsk   dq_cm dq_cmb vdd vss vss vss vss vss dq_d dq_db vdd vss deskew
+.param setting=3
+vstep1 step1 0 {vdd*floor(setting/2)}
+vstep0 step0 0 {vdd*(setting-2*floor(setting/2))}
+xdsk   dq_cm dq_cmb vdd vss vss vss vss vss step1 step0 dq_d dq_db vdd vss deskew
 
 * Slicer pair with its wire. The clocks are held, so one slicer
 * evaluates and the other precharges.

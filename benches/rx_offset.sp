@@ -41,7 +41,10 @@ xpre   dq_rx vref dq_pp dq_pn ib_pre vdd vss rx_preamp
 xlc    dq_pp dq_pn dq_cm dq_cmb ib_lc vss vdd vss rx_lc
 
 * deskew at code 32 as the converter's load
-xdsk   dq_cm dq_cmb vdd vss vss vss vss vss dq_d dq_db vdd vss deskew
+.param setting=3
+vstep1 step1 0 {vdd*floor(setting/2)}
+vstep0 step0 0 {vdd*(setting-2*floor(setting/2))}
+xdsk   dq_cm dq_cmb vdd vss vss vss vss vss step1 step0 dq_d dq_db vdd vss deskew
 
 * ------------------------------------------------------------------------
 * Sweep and measures

@@ -33,12 +33,12 @@ cw_gb  gb vss 16f                                        m={m}
 * DQ bit
 * ------------------------------------------------------------------------
 
-.subckt lane_dq dq_pad vref code5 code4 code3 code2 code1 code0 clk clkb load
+.subckt lane_dq dq_pad vref code5 code4 code3 code2 code1 code0 step1 step0 clk clkb load
 + q7 q6 q5 q4 q3 q2 q1 q0 ib_pre_dq ib_lc_dq pd vdd_dq vss
 xpad_dq   dq_pad dq_rx vdd_dq vss pad_dq
 xpre_dq   dq_rx vref dq_pp dq_pn ib_pre_dq vdd_dq vss rx_preamp
 xlc_dq    dq_pp dq_pn dq_cm dq_cmb ib_lc_dq pd vdd_dq vss rx_lc
-xdeskew   dq_cm dq_cmb code5 code4 code3 code2 code1 code0 dq_d dq_db vdd_dq vss deskew
+xdeskew   dq_cm dq_cmb code5 code4 code3 code2 code1 code0 step1 step0 dq_d dq_db vdd_dq vss deskew
 xslice_r  dq_d dq_db clk dq_qr dq_qrb vdd_dq vss slicer
 xslice_f  dq_d dq_db clkb dq_qf dq_qfb vdd_dq vss slicer
 xdemux    dq_qr dq_qf clk clkb load q7 q6 q5 q4 q3 q2 q1 q0 vdd_dq vss demux
@@ -90,12 +90,12 @@ xload clk clkb load vdd_load vss bit_clock_load m=7
 
 .subckt lane dq_pad dqs_pad_t dqs_pad_c vref gate_en tgl
 + starve3 starve2 starve1 starve0 dcd2 dcd1 dcd0
-+ code5 code4 code3 code2 code1 code0 pd
++ code5 code4 code3 code2 code1 code0 step1 step0 pd
 + q7 q6 q5 q4 q3 q2 q1 q0 rck
 + vdd_dq vdd_dqs vdd_bias vdd_load vss
 
 xbias ib_pre_dq ib_lc_dq ib_pre_dqs ib_lc_dqs ib_delay pd vdd_bias vss bias
-xdq   dq_pad vref code5 code4 code3 code2 code1 code0 clk clkb load
+xdq   dq_pad vref code5 code4 code3 code2 code1 code0 step1 step0 clk clkb load
 +     q7 q6 q5 q4 q3 q2 q1 q0 ib_pre_dq ib_lc_dq pd vdd_dq vss lane_dq
 xdqs  dqs_pad_t dqs_pad_c gate_en tgl starve3 starve2 starve1 starve0 dcd2 dcd1 dcd0
 +     clk clkb load rck ib_pre_dqs ib_lc_dqs ib_delay pd vdd_dqs vdd_load vss lane_dqs

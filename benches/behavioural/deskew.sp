@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------
 * deskew.sp: behavioural stand-in, coded delay of 10 stages
 * ------------------------------------------------------------------------
-.subckt deskew in inb code5 code4 code3 code2 code1 code0 out outb vdd vss
+.subckt deskew in inb code5 code4 code3 code2 code1 code0 step1 step0 out outb vdd vss
 bcode  code 0 v = 32 * (v(code5) > v(vdd) / 2) + 16 * (v(code4) > v(vdd) / 2) + 8 * (v(code3) > v(vdd) / 2)
 +               + 4 * (v(code2) > v(vdd) / 2) + 2 * (v(code1) > v(vdd) / 2) + (v(code0) > v(vdd) / 2)
 bstage stage 0 v = (0.300 + 0.008 * v(code)) / 10

@@ -5,7 +5,7 @@
 * skew_base + skew_slope * code, both in ns. Each stage takes the rise or
 * fall delay from its own input, so edges closer than the whole delay
 * keep their own delays.
-.subckt deskew in inb code5 code4 code3 code2 code1 code0 out outb vdd vss
+.subckt deskew in inb code5 code4 code3 code2 code1 code0 step1 step0 out outb vdd vss
 bcode  code 0 v = 32 * (v(code5) > v(vdd) / 2) + 16 * (v(code4) > v(vdd) / 2) + 8 * (v(code3) > v(vdd) / 2)
 +               + 4 * (v(code2) > v(vdd) / 2) + 2 * (v(code1) > v(vdd) / 2) + (v(code0) > v(vdd) / 2)
 bin    a0 0 v = (v(in) - v(inb) + v(vdd)) / 2

@@ -22,7 +22,7 @@ The signal ports of each block are listed below.
 | dqs_delay | in inb starve3 starve2 starve1 starve0 dcd2 dcd1 dcd0 out outb ibias | delay rises with starve in equal steps; dcd trims the high time of out |
 | dqs_tree | in inb clk clkb | strobe buffers for 16 slicers, 8 demuxes and the divider |
 | divider | clk clkb open tgl load rck | load enables the output registers for rising edge 4k+1 after open rises with the static preamble (tgl low) and 4k+3 with the toggling preamble (tgl high), k at least 1; rck rises on the falling edge after each load; reset while open is low |
-| deskew | in inb code5 code4 code3 code2 code1 code0 out outb | delay rises with code in equal steps |
+| deskew | in inb code5 code4 code3 code2 code1 code0 step1 step0 out outb | delay rises with code in equal steps; step1 and step0 select one of four step sizes, with the same delay at code 32 |
 | slicer | inp inn clk q qb | StrongARM, evaluates on the rising edge of clk; q is high when inp was above inn and holds until the next evaluation |
 | demux | d_rise d_fall clk clkb load q7 q6 q5 q4 q3 q2 q1 q0 | 2:8 of static latches; q0 is the first bit of the word in time; the register loads on the rising edge of clk while load is high |
 | bias | ib_pre_dq ib_lc_dq ib_pre_dqs ib_lc_dqs ib_delay pd | constant-gm reference with start-up for the receivers (20 µA each), threshold-referenced starve reference for ib_delay (19.4 µA at tt); pd high turns every output off |
