@@ -70,6 +70,7 @@ module rd_train
   logic          deskew_sweep_start, deskew_run, deskew_stop, deskew_split, deskew_done, deskew_fail;
   logic [6:0]    deskew_length;
   logic [3:0]    deskew_starve;
+  logic [1:0]    deskew_step;
   logic [Bits*6-1:0] deskew_probe, best_lo, best_hi, found, shift;
   logic [Bits-1:0]   cut_lo, cut_hi, unresolved;
   logic [5:0]    delta_late, delta_early;
@@ -143,6 +144,7 @@ module rd_train
     .start_i          (deskew_start),
     .abort_i          (abort),
     .target_starve_i  (target_starve),
+    .target_step_i    (target_dsk_step),
     .sweep_start_o    (deskew_sweep_start),
     .sweep_length_o   (deskew_length),
     .sweep_run_o      (deskew_run),
@@ -156,6 +158,7 @@ module rd_train
     .odd_pass_i       (odd_pass_i),
     .probe_starve_o   (deskew_starve),
     .probe_deskew_o   (deskew_probe),
+    .probe_step_o     (deskew_step),
     .best_lo_o        (best_lo),
     .best_hi_o        (best_hi),
     .found_o          (found),
@@ -352,7 +355,8 @@ module rd_train
   // Each code register has one writer: mid at the start and on a failure, the probe codes as the
   // gate opens for a sweep's burst, and the final choice. The step setting stays at the full step
   // through the coarse step, whose extension counts in its codes, and takes the coarse step's pick
-  // as that step ends, between bursts.
+  // as that step ends, between bursts. In the deskew step it goes out with the probe codes, because
+  // that step can move the byte to the full step.
   logic [3:0]            starve_q, starve_d;
   logic [2:0]            dcd_q, dcd_d;
   logic [Bits-1:0][5:0]  deskew_q, deskew_d;
@@ -375,9 +379,10 @@ module rd_train
       dcd_d    = DcdMid;
       deskew_d = coarse_deskew;
     end else if (apply_i && state_q == StDeskew && deskew_run) begin
-      starve_d = deskew_starve;
-      dcd_d    = target_dcd;
-      deskew_d = deskew_probe;
+      starve_d   = deskew_starve;
+      dcd_d      = target_dcd;
+      deskew_d   = deskew_probe;
+      dsk_step_d = deskew_step;
     end else if (state_q == StFinal && state_d == StDone) begin
       starve_d = final_starve;
       dcd_d    = target_dcd;

@@ -14,6 +14,7 @@ module rd_train_deskew
   input  logic                 start_i,
   input  logic                 abort_i,
   input  logic [3:0]           target_starve_i,
+  input  logic [1:0]           target_step_i,
 
   // burst pacing
   output logic                 sweep_start_o,
@@ -33,6 +34,7 @@ module rd_train_deskew
   // probe codes
   output logic [3:0]           probe_starve_o,
   output logic [Bits*6-1:0]    probe_deskew_o,
+  output logic [1:0]           probe_step_o,
 
   // windows for the final choice
   output logic [Bits*6-1:0]    best_lo_o,
@@ -56,6 +58,7 @@ module rd_train_deskew
 
   localparam int unsigned RunMin     = 4;     // deskew codes before a pass region counts as a run
   localparam int unsigned ConfirmLen = 20;    // four edge codes, each probed five times
+  localparam int unsigned EndsLen    = 2;     // code 0, then code 63
 
   typedef enum logic [3:0] {
     DsIdle, DsSweep, DsEnd, DsScan, DsLateScan, DsEarlyScan, DsMin, DsShiftSet, DsSecond, DsStepTwo,
@@ -64,7 +67,7 @@ module rd_train_deskew
 
   typedef enum logic [3:0] {
     SwMain, SwLateA, SwLateB, SwLateConfirm, SwEarlyA, SwEarlyB, SwEarlyConfirm, SwConfirmHi,
-    SwConfirmLo
+    SwConfirmLo, SwEnds
   } deskew_sweep_e;
 
   // ----------------------------------------------------------------------
@@ -86,6 +89,8 @@ module rd_train_deskew
   logic           shift_any_q, shift_any_d;
   logic           second_q, second_d, second_late_q, second_late_d;
   logic [5:0]     reach_late_q, reach_late_d, reach_early_q, reach_early_d;
+  logic [1:0]     step_q, step_d;
+  logic           inward_q, inward_d;
 
   // per bit
   logic [Bits-1:0]        run_on_q, run_on_d;
@@ -99,6 +104,7 @@ module rd_train_deskew
   logic [Bits-1:0][3:0]   confirm_q, confirm_d, vconfirm_q, vconfirm_d;
   logic [Bits-1:0]        two_q, two_d, far_q, far_d;
   logic [Bits-1:0][5:0]   edge_one_q, edge_one_d;
+  logic [Bits-1:0]        ends_q, ends_d;
 
   // ----------------------------------------------------------------------
   // Window arithmetic
@@ -146,8 +152,9 @@ module rd_train_deskew
   // ----------------------------------------------------------------------
 
   always_comb begin
-    logic signed [8:0] index, start, best_lo, best_hi, found, shift, low2;
-    index = $signed({2'd0, apply_index_i});
+    logic signed [8:0] index, start, best_lo, best_hi, found, shift, low2, common;
+    index  = $signed({2'd0, apply_index_i});
+    common = $signed({3'd0, shift_min_q});
     start = $signed({3'd0, part_start_q});
     low2  = $signed({7'd0, apply_index_i[1:0]});
     for (int b = 0; b < Bits; b++) begin
@@ -158,9 +165,9 @@ module rd_train_deskew
       unique case (sweep_q)
         SwMain:   probe_deskew_o[b*6 +: 6] = apply_index_i[5:0];
         SwLateA:  probe_deskew_o[b*6 +: 6] = sat_code(best_lo - start - index);
-        SwLateB:  probe_deskew_o[b*6 +: 6] = sat_code(9'sd63 - index);
+        SwLateB:  probe_deskew_o[b*6 +: 6] = inward_q ? sat_code(9'sd64 - common + index) : sat_code(9'sd63 - index);
         SwEarlyA: probe_deskew_o[b*6 +: 6] = sat_code(best_hi + start + index);
-        SwEarlyB: probe_deskew_o[b*6 +: 6] = sat_code(index);
+        SwEarlyB: probe_deskew_o[b*6 +: 6] = inward_q ? sat_code(common - 9'sd1 - index) : sat_code(index);
         // the hidden edge found at the shifted strobe, then its visible edge there
         SwLateConfirm:  probe_deskew_o[b*6 +: 6] = (index < $signed(9'(ConfirmLen)))
             ? sat_code(9'sd63 - found - low2)
@@ -169,11 +176,13 @@ module rd_train_deskew
             ? sat_code(found + low2)
             : sat_code(best_hi + shift - 9'sd1 - low2);
         SwConfirmHi: probe_deskew_o[b*6 +: 6] = sat_code(best_hi - low2);
+        SwEnds:      probe_deskew_o[b*6 +: 6] = apply_index_i[0] ? 6'd63 : 6'd0;
         default:     probe_deskew_o[b*6 +: 6] = sat_code(best_lo + low2);
       endcase
     end
-    probe_starve_o = (sweep_q == SwMain || sweep_q == SwConfirmHi || sweep_q == SwConfirmLo)
-                   ? target_starve_i : probe_starve_q;
+    probe_starve_o = (sweep_q == SwMain || sweep_q == SwConfirmHi || sweep_q == SwConfirmLo ||
+                      sweep_q == SwEnds) ? target_starve_i : probe_starve_q;
+    probe_step_o   = step_q;
   end
 
   // ----------------------------------------------------------------------
@@ -276,6 +285,9 @@ module rd_train_deskew
     two_d            = two_q;
     far_d            = far_q;
     edge_one_d       = edge_one_q;
+    ends_d           = ends_q;
+    step_d           = step_q;
+    inward_d         = inward_q;
     pass             = 1'b0;
     code             = '0;
     length           = '0;
@@ -342,9 +354,22 @@ module rd_train_deskew
               end
             end
           end
+          SwEnds: begin
+            if (!pass) ends_d[b] = 1'b0;
+          end
           SwLateB, SwEarlyB: begin
-            // hidden edge at the shifted strobe: first passing step
-            if (part_track_q[b] == TrkWait && pass) begin
+            // hidden edge at the shifted strobe: first failing step walking out from the code
+            // that code 63 (or 0) was at the trained strobe, or first passing step walking in
+            if (part_track_q[b] == TrkWait && inward_q) begin
+              if (!pass) begin
+                part_track_d[b] = TrkDone;
+                found_d[b]      = shift_min_q - result_index_i[5:0];
+              end else if (result_index_i + 7'd1 >= 7'(shift_min_q)) begin
+                part_track_d[b] = TrkDone;
+                found_d[b]      = '0;
+                part_cut_d[b]   = 1'b1;
+              end
+            end else if (part_track_q[b] == TrkWait && pass) begin
               part_track_d[b] = TrkDone;
               found_d[b]      = result_index_i[5:0];
               if (result_index_i == '0) part_cut_d[b] = 1'b1;
@@ -372,6 +397,17 @@ module rd_train_deskew
 
       DsEnd: begin
         unique case (sweep_q)
+          // A bit that passes at both ends of a finer setting has a window wider than its range.
+          // The pick reads window widths in starve codes, which uneven starve steps distort, so the
+          // byte is then swept in the full step, whose range is sized for the widest eye.
+          SwEnds: begin
+            if (ends_q != '0) step_d = DskStepTop;
+            sweep_d  = SwMain;
+            length_d = 7'd64;
+            start_d  = 1'b1;
+            state_d  = DsSweep;
+          end
+
           // A hidden edge found at the shifted strobe is confirmed; with none, there is nothing to
           // confirm. Where every bit that found one lost its visible edge there and no window of
           // the byte is whole, the hidden edges alone are confirmed, for a sweep two codes away,
@@ -477,6 +513,7 @@ module rd_train_deskew
           end
           if (sweep_q == SwLateA) sweep_d = SwLateB;
           else                    sweep_d = SwEarlyB;
+          inward_d = shift_any_q;
           length_d = 7'(PartialLength);
           start_d  = 1'b1;
           state_d  = DsSweep;
@@ -501,6 +538,7 @@ module rd_train_deskew
       // one still cut there are sought two codes away, the late side first.
       DsSecond: begin
         second_late_d  = (two_q & cut_hi_q) != '0 && target_starve_i >= 4'd2;
+        inward_d       = 1'b0;
         probe_starve_d = second_late_d ? target_starve_i - 4'd2 : target_starve_i + 4'd2;
         for (int b = 0; b < Bits; b++) begin
           part_track_d[b] = (two_q[b] && (second_late_d ? cut_hi_q[b] : cut_lo_q[b])) ? TrkWait : TrkIdle;
@@ -571,6 +609,19 @@ module rd_train_deskew
         if (none_any) begin
           error_d = ErrDeskewNone;
           fail_d  = 1'b1;
+        end else if (wide_any && step_q != DskStepTop) begin
+          // A wide window that both end probes missed by chance also moves the byte to the full
+          // step, at the cost of one more main sweep (about 330 word clocks).
+          step_d     = DskStepTop;
+          sweep_d    = SwMain;
+          length_d   = 7'd64;
+          start_d    = 1'b1;
+          state_d    = DsSweep;
+          run_on_d   = '0;
+          runs_d     = '0;
+          best_len_d = '0;
+          best_lo_d  = '0;
+          best_hi_d  = '0;
         end else if (wide_any) begin
           error_d = ErrDeskewWide;
           fail_d  = 1'b1;
@@ -653,8 +704,12 @@ module rd_train_deskew
     if (start_i) begin
       state_d    = DsSweep;
       sweep_d    = SwMain;
-      length_d   = 7'd64;
+      if (target_step_i != DskStepTop) sweep_d = SwEnds;
+      length_d   = (target_step_i != DskStepTop) ? 7'(EndsLen) : 7'd64;
       start_d    = 1'b1;
+      step_d     = target_step_i;
+      ends_d     = '1;
+      inward_d   = 1'b0;
       error_d    = ErrNone;
       fail_d     = 1'b0;
       split_d    = 1'b0;
@@ -690,9 +745,12 @@ module rd_train_deskew
       second_late_q    <= 1'b0;
       reach_late_q     <= '0;
       reach_early_q    <= '0;
+      step_q           <= DskStepTop;
+      inward_q         <= 1'b0;
       two_q            <= '0;
       far_q            <= '0;
       edge_one_q       <= '0;
+      ends_q           <= '0;
       run_on_q         <= '0;
       run_lo_q         <= '0;
       best_lo_q        <= '0;
@@ -732,9 +790,12 @@ module rd_train_deskew
       second_late_q    <= second_late_d;
       reach_late_q     <= reach_late_d;
       reach_early_q    <= reach_early_d;
+      step_q           <= step_d;
+      inward_q         <= inward_d;
       two_q            <= two_d;
       far_q            <= far_d;
       edge_one_q       <= edge_one_d;
+      ends_q           <= ends_d;
       run_on_q         <= run_on_d;
       run_lo_q         <= run_lo_d;
       best_lo_q        <= best_lo_d;
