@@ -58,7 +58,6 @@ module rd_train_deskew
 
   localparam int unsigned RunMin     = 4;     // deskew codes before a pass region counts as a run
   localparam int unsigned ConfirmLen = 20;    // four edge codes, each probed five times
-  localparam int unsigned EndsLen    = 2;     // code 0, then code 63
 
   typedef enum logic [3:0] {
     DsIdle, DsSweep, DsEnd, DsScan, DsLateScan, DsEarlyScan, DsMin, DsShiftSet, DsSecond, DsStepTwo,
@@ -67,7 +66,7 @@ module rd_train_deskew
 
   typedef enum logic [3:0] {
     SwMain, SwLateA, SwLateB, SwLateConfirm, SwEarlyA, SwEarlyB, SwEarlyConfirm, SwConfirmHi,
-    SwConfirmLo, SwEnds
+    SwConfirmLo
   } deskew_sweep_e;
 
   // ----------------------------------------------------------------------
@@ -90,7 +89,7 @@ module rd_train_deskew
   logic           second_q, second_d, second_late_q, second_late_d;
   logic [5:0]     reach_late_q, reach_late_d, reach_early_q, reach_early_d;
   logic [1:0]     step_q, step_d;
-  logic           inward_q, inward_d;
+  logic           lead_q, lead_d, wide_q, wide_d, inward_q, inward_d;
 
   // per bit
   logic [Bits-1:0]        run_on_q, run_on_d;
@@ -163,7 +162,8 @@ module rd_train_deskew
       found   = $signed({3'd0, found_q[b]});
       shift   = $signed({3'd0, shift_q[b]});
       unique case (sweep_q)
-        SwMain:   probe_deskew_o[b*6 +: 6] = apply_index_i[5:0];
+        SwMain:   probe_deskew_o[b*6 +: 6] = !lead_q ? apply_index_i[5:0]
+                                             : (apply_index_i == '0) ? 6'd63 : 6'(apply_index_i - 7'd1);
         SwLateA:  probe_deskew_o[b*6 +: 6] = sat_code(best_lo - start - index);
         SwLateB:  probe_deskew_o[b*6 +: 6] = inward_q ? sat_code(9'sd64 - common + index) : sat_code(9'sd63 - index);
         SwEarlyA: probe_deskew_o[b*6 +: 6] = sat_code(best_hi + start + index);
@@ -176,12 +176,11 @@ module rd_train_deskew
             ? sat_code(found + low2)
             : sat_code(best_hi + shift - 9'sd1 - low2);
         SwConfirmHi: probe_deskew_o[b*6 +: 6] = sat_code(best_hi - low2);
-        SwEnds:      probe_deskew_o[b*6 +: 6] = apply_index_i[0] ? 6'd63 : 6'd0;
         default:     probe_deskew_o[b*6 +: 6] = sat_code(best_lo + low2);
       endcase
     end
-    probe_starve_o = (sweep_q == SwMain || sweep_q == SwConfirmHi || sweep_q == SwConfirmLo ||
-                      sweep_q == SwEnds) ? target_starve_i : probe_starve_q;
+    probe_starve_o = (sweep_q == SwMain || sweep_q == SwConfirmHi || sweep_q == SwConfirmLo)
+                   ? target_starve_i : probe_starve_q;
     probe_step_o   = step_q;
   end
 
@@ -235,7 +234,7 @@ module rd_train_deskew
     end
   end
 
-  assign sweep_stop_o = running && partial && !tracking;
+  assign sweep_stop_o = running && ((partial && !tracking) || (sweep_q == SwMain && wide_q));
   assign sweep_end    = running && (finished_i || (drained_i && sweep_stop_o));
 
   always_comb begin
@@ -287,6 +286,8 @@ module rd_train_deskew
     edge_one_d       = edge_one_q;
     ends_d           = ends_q;
     step_d           = step_q;
+    lead_d           = lead_q;
+    wide_d           = wide_q;
     inward_d         = inward_q;
     pass             = 1'b0;
     code             = '0;
@@ -324,8 +325,11 @@ module rd_train_deskew
         pass = even_pass_i[b] && odd_pass_i[b];
         unique case (sweep_q)
           SwMain: begin
-            code = result_index_i[5:0];
-            if (pass) begin
+            code = 6'(result_index_i - 7'(lead_q));
+            if (lead_q && result_index_i == '0) begin
+              ends_d[b] = pass;
+            end else if (pass) begin
+              if (lead_q && result_index_i == 7'd1 && ends_q[b]) wide_d = 1'b1;
               run_on_d[b] = 1'b1;
               if (!run_on_q[b]) run_lo_d[b] = code;
               length = 7'(code) - 7'(run_on_q[b] ? run_lo_q[b] : code) + 7'd1;
@@ -354,12 +358,11 @@ module rd_train_deskew
               end
             end
           end
-          SwEnds: begin
-            if (!pass) ends_d[b] = 1'b0;
-          end
           SwLateB, SwEarlyB: begin
-            // hidden edge at the shifted strobe: first failing step walking out from the code
-            // that code 63 (or 0) was at the trained strobe, or first passing step walking in
+            // Hidden edge at the shifted strobe. With a measured shift the search walks out from
+            // where code 63 (or 0) of the trained strobe now lies to the first failing step,
+            // because a search walking in stops at the first chance pass, at the far end of a
+            // ragged edge that spans about 12 codes in setting 0 at slow. Without one it walks in.
             if (part_track_q[b] == TrkWait && inward_q) begin
               if (!pass) begin
                 part_track_d[b] = TrkDone;
@@ -397,17 +400,6 @@ module rd_train_deskew
 
       DsEnd: begin
         unique case (sweep_q)
-          // A bit that passes at both ends of a finer setting has a window wider than its range.
-          // The pick reads window widths in starve codes, which uneven starve steps distort, so the
-          // byte is then swept in the full step, whose range is sized for the widest eye.
-          SwEnds: begin
-            if (ends_q != '0) step_d = DskStepTop;
-            sweep_d  = SwMain;
-            length_d = 7'd64;
-            start_d  = 1'b1;
-            state_d  = DsSweep;
-          end
-
           // A hidden edge found at the shifted strobe is confirmed; with none, there is nothing to
           // confirm. Where every bit that found one lost its visible edge there and no window of
           // the byte is whole, the hidden edges alone are confirmed, for a sweep two codes away,
@@ -606,13 +598,14 @@ module rd_train_deskew
         delta_early_ok_d = 1'b0;
         sweep_d          = SwConfirmHi;
         length_d         = 7'(ConfirmLen);
-        if (none_any) begin
-          error_d = ErrDeskewNone;
-          fail_d  = 1'b1;
-        end else if (wide_any && step_q != DskStepTop) begin
-          // A wide window that both end probes missed by chance also moves the byte to the full
-          // step, at the cost of one more main sweep (about 330 word clocks).
+        // A window that passes at both ends of a finer setting is wider than its range. The pick
+        // reads widths in starve codes, which uneven starve steps distort, so the byte is swept
+        // again in the full step, whose range is sized for the widest eye. The main sweep of a
+        // finer setting leads with code 63, so that it can stop at code 0.
+        if ((wide_q || wide_any) && step_q != DskStepTop) begin
           step_d     = DskStepTop;
+          lead_d     = 1'b0;
+          wide_d     = 1'b0;
           sweep_d    = SwMain;
           length_d   = 7'd64;
           start_d    = 1'b1;
@@ -622,6 +615,9 @@ module rd_train_deskew
           best_len_d = '0;
           best_lo_d  = '0;
           best_hi_d  = '0;
+        end else if (none_any) begin
+          error_d = ErrDeskewNone;
+          fail_d  = 1'b1;
         end else if (wide_any) begin
           error_d = ErrDeskewWide;
           fail_d  = 1'b1;
@@ -704,11 +700,11 @@ module rd_train_deskew
     if (start_i) begin
       state_d    = DsSweep;
       sweep_d    = SwMain;
-      if (target_step_i != DskStepTop) sweep_d = SwEnds;
-      length_d   = (target_step_i != DskStepTop) ? 7'(EndsLen) : 7'd64;
+      length_d   = (target_step_i != DskStepTop) ? 7'd65 : 7'd64;
       start_d    = 1'b1;
       step_d     = target_step_i;
-      ends_d     = '1;
+      lead_d     = target_step_i != DskStepTop;
+      wide_d     = 1'b0;
       inward_d   = 1'b0;
       error_d    = ErrNone;
       fail_d     = 1'b0;
@@ -746,6 +742,8 @@ module rd_train_deskew
       reach_late_q     <= '0;
       reach_early_q    <= '0;
       step_q           <= DskStepTop;
+      lead_q           <= 1'b0;
+      wide_q           <= 1'b0;
       inward_q         <= 1'b0;
       two_q            <= '0;
       far_q            <= '0;
@@ -791,6 +789,8 @@ module rd_train_deskew
       reach_late_q     <= reach_late_d;
       reach_early_q    <= reach_early_d;
       step_q           <= step_d;
+      lead_q           <= lead_d;
+      wide_q           <= wide_d;
       inward_q         <= inward_d;
       two_q            <= two_d;
       far_q            <= far_d;
