@@ -50,13 +50,20 @@ def test_step_pick_takes_the_narrowest_window(tmp_path):
         assert case["narrowest"] == width and case["step"] == step, case
 
 
-# The fast trial file keeps the first lane's strobe table, whose steps grow from 15 to 122 ps, so its
-# narrowest coarse window spans 8 to 16 quarter starve codes and the pick takes setting 0, whose
-# 186 ps of range cannot hold the window (DeskewWide). The fast block runs' even 39 ps steps pick 3.
-FAST_TRIAL_MISS = pytest.mark.xfail(strict=True, reason="the fast trial file's strobe table picks step setting 0")
+def test_window_wider_than_the_picked_range_trains_in_the_full_step(tmp_path):
+    # The fast trial file keeps the first lane's strobe steps of 15 to 122 ps, so the narrowest
+    # coarse window spans 12 to 16 quarter codes and the pick takes setting 0, whose 186 ps of
+    # range a 370 ps window covers from code 0 to 63. That ended with DeskewWide after 476 word clocks.
+    timing = capture.load_timing(FAST)
+    for preamble in ("static", "toggle"):
+        case = train.train(timing, [("zero", [0.0] * 8)], tmp_path / preamble, preamble)["cases"][0]
+        assert case["done"] and not case["fail"], case
+        assert case["narrowest"] <= 18 and case["step"] == 3, case
+        errors = checks.centring_errors_ps(timing, case["skews_ps"], case["starve"], case["dcd"], case["deskew"],
+                                           case["step"], preamble)
+        assert max(abs(error) for error in errors) <= 10.0, errors
 
 
-@FAST_TRIAL_MISS
 def test_mixed_sets_train_within_10_ps_on_fast_trial(tmp_path):
     # ended 20.4 and 18.8 ps off when the final starve move took the delta of the unconfirmed shift
     timing = capture.load_timing(FAST)
@@ -204,12 +211,18 @@ EXTREMES = [("late_one", [150.0] + [-150.0] * 7), ("early_one", [-150.0] + [150.
             ("four_four", [150.0] * 4 + [-150.0] * 4), ("alternating", [150.0, -150.0] * 4)]
 
 
-@pytest.mark.parametrize("corner", ["slow", pytest.param("fast", marks=FAST_TRIAL_MISS)])
+@pytest.mark.parametrize("corner", ["slow", "fast"])
 def test_extreme_skews_train_on_trial_tables(tmp_path, corner):
+    # At slow in setting 0 with the static preamble these ended 16.8 to 31.9 ps off, when the hidden
+    # edge one starve code away was sought walking in from code 63 and stopped at the first chance
+    # pass, at the far end of the ragged edge.
     timing = capture.load_timing(CASES / f"timing_trial_{corner}.json")
     for case in train.train(timing, EXTREMES, tmp_path, "static")["cases"]:
         assert case["done"] and not case["fail"], case
         assert case["word_clocks"] <= 2048
+        errors = checks.centring_errors_ps(timing, case["skews_ps"], case["starve"], case["dcd"], case["deskew"],
+                                           case["step"], "static")
+        assert max(abs(error) for error in errors) <= 10.0, (case["name"], errors)
 
 
 # ------------------------------------------------------------------------
