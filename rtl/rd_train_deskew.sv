@@ -359,10 +359,11 @@ module rd_train_deskew
             end
           end
           SwLateB, SwEarlyB: begin
-            // Hidden edge at the shifted strobe. With a measured shift the search walks out from
-            // where code 63 (or 0) of the trained strobe now lies to the first failing step,
-            // because a search walking in stops at the first chance pass, at the far end of a
-            // ragged edge that spans about 12 codes in setting 0 at slow. Without one it walks in.
+            // Hidden edge at the shifted strobe. In a finer setting with a measured shift the search
+            // walks out from where code 63 (or 0) of the trained strobe now lies to the first
+            // failing step, because a search walking in stops at the first chance pass, at the far
+            // end of a ragged edge that spans about 12 codes in setting 0 at slow. In the full step
+            // it walks in, which costs fewer bursts where a window stays cut.
             if (part_track_q[b] == TrkWait && inward_q) begin
               if (!pass) begin
                 part_track_d[b] = TrkDone;
@@ -505,7 +506,7 @@ module rd_train_deskew
           end
           if (sweep_q == SwLateA) sweep_d = SwLateB;
           else                    sweep_d = SwEarlyB;
-          inward_d = shift_any_q;
+          inward_d = shift_any_q && step_q != DskStepTop;
           length_d = 7'(PartialLength);
           start_d  = 1'b1;
           state_d  = DsSweep;
