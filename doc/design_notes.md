@@ -129,8 +129,8 @@ Figures in this section come from the logic bench on the model (`benches/logic/r
 | After that fix, with the capture window 15 ps later against the same timing file (no more than the phase agreement allows the model), the four and four and alternating sets still ended with DeskewShift | The partial sweep further out always went four starve codes, which put the visible edges of both halves of those sets off the deskew range, where three codes would have shown both edges of one half | That sweep goes as many starve codes as keep the nearest visible edge of an open window in range at the measured one-code shift, at most four. `make train-sweep JOBS=4` (140 sets: the 101 common offsets, the model bench's nine other sets and 30 drawn ones, on `tests/cases/timing_fast_blocks.json` with the capture window at its place and 7 and 15 ps either way) then finds no miss at any of the five places, worst 9.7 ps and 1,513 word clocks, where the same sweep with the deskew step of commit 528ad72 finds 9, 8, 11, 8 and 13. With the static preamble both keep the same two misses (draw3 and draw28, 14.2 and 10.2 ps). On the model bench's tt timing file (window at its place and 15 ps either way) and its slow one, every set trains to the same codes in the same word clocks with both deskew steps, and so does every case of the logic bench (commit 526cf82) |
 | With limits of 24, 27 and 33 quarter starve codes for the step pick, no window seen whole could pick setting 1 (worked out from the coarse coordinate) | A window seen whole at both ends of the starve sweep spans a multiple of four quarter codes, so only a window measured in the extension could fall at 25 to 27 | The limits lie midway between whole-window widths, at 18, 26 and 34, and each setting is reached by a whole window. With the tt file's ratio of strobe step to deskew step, the widths where one setting stops holding 10 ps and 440 ps fall at about 18, 24 to 26 and 31 to 34 (Read Logic, section 5.2) |
 | The zero-skew byte on the trial file for a narrowest window of 16 ended with DeskewWide (error 8) after 476 word clocks (logic bench before the trial files were committed) | The trial files kept the tt deskew table whatever their strobe step, so setting 0 gave 4.5 ps steps and 286 ps of range under a 341 ps window | The trial files scale the full deskew step by the same ratio as the strobe step, since both follow the corner. All six then train centred and pick their designed setting (commit f8622dc) |
-| On the fast trial file every case ends with DeskewWide (error 8) and mid codes, 14 failed checks in each preamble mode (logic bench on commit f8622dc) | The file keeps the first lane's fast strobe table, steps of 15 to 122 ps, so the narrowest window spans 12 to 16 quarter starve codes and the pick takes setting 0, 186 ps of range under a 370 ps window. The pick assumes the strobe step follows the corner as the deskew step does, which the fast block runs' even 38 to 41 ps steps do (36, setting 3) | The main sweep of a finer setting leads with one burst at code 63 and stops when a bit passes there and at code 0, and the byte is swept again in the full step (Read Logic, section 5.3). Finding the wide window at the end of the whole sweep instead cost about 330 word clocks and ran the two mixed sets out of the deskew step's time-out (DeskewTimeout at 1,531 word clocks, on a variant not committed). All 14 cases then train in setting 3 within 6.3 ps in at most 1,398 word clocks (logic bench on commit faed69c) |
-| On the slow trial file in the static mode six of the seven skew sets end 16.3 to 31.9 ps off in setting 0, where one missed in the full step; in the toggling mode all seven now pass, where six missed (logic bench on commits a344a96 and f8622dc) | In setting 0 a window spans about 28 codes, so ±150 ps of skew cuts every window. The static preamble's first fall, 91 ps early, leaves a ragged edge of about 12 fine codes where a burst reads right about half the time, against four probed codes, and bits with equal skews end 2 and 4 codes apart. The hidden edge one starve code away was sought walking in from code 63, so the search stopped at the first chance pass, at the far end of that band, and the probes moved it in by four codes at most | The hidden edge is sought walking out, from where code 63 (or 0) of the trained strobe lies at the shifted strobe to the first failing code, with the shift that the visible edge measured (Read Logic, section 5.3). Probing more codes as the step shrinks, ten in setting 0, was worked out at up to 180 more bursts, about 900 word clocks against the deskew step's 1,360, and not run. All seven sets then train within 2.3 ps in the static mode and 5.8 ps in the toggling mode, in at most 1,480 word clocks (logic bench on commit faed69c) |
+| On the fast trial file every case ends with DeskewWide (error 8) and mid codes, 14 failed checks in each preamble mode (logic bench on commit f8622dc) | The file keeps the first lane's fast strobe table, steps of 15 to 122 ps, so the narrowest window spans 12 to 16 quarter starve codes and the pick takes setting 0, 186 ps of range under a 370 ps window. The pick assumes the strobe step follows the corner as the deskew step does, which the fast block runs' even 38 to 41 ps steps do (36, setting 3) | The main sweep of a finer setting leads with one burst at code 63 and stops when a bit passes there and at code 0, and the byte is swept again in the full step (Read Logic, section 5.3). Finding the wide window at the end of the whole sweep instead cost about 330 word clocks and ran the two mixed sets out of the deskew step's time-out (DeskewTimeout at 1,531 word clocks, on a variant not committed). All 14 cases then train in setting 3 within 6.3 ps in at most 1,393 word clocks (logic bench on commit 790382f) |
+| On the slow trial file in the static mode six of the seven skew sets end 16.3 to 31.9 ps off in setting 0, where one missed in the full step; in the toggling mode all seven now pass, where six missed (logic bench on commits a344a96 and f8622dc) | In setting 0 a window spans about 28 codes, so ±150 ps of skew cuts every window. The static preamble's first fall, 91 ps early, leaves a ragged edge of about 12 fine codes where a burst reads right about half the time, against four probed codes, and bits with equal skews end 2 and 4 codes apart. The hidden edge one starve code away was sought walking in from code 63, so the search stopped at the first chance pass, at the far end of that band, and the probes moved it in by four codes at most | In the finer settings the hidden edge is sought walking out, from where code 63 (or 0) of the trained strobe lies at the shifted strobe to the first failing code, with the shift that the visible edge measured (Read Logic, section 5.3). Probing more codes as the step shrinks, ten in setting 0, was worked out at up to 180 more bursts, about 900 word clocks against the deskew step's 1,360, and not run. Walking out in the full step too cost up to 225 word clocks on the fast block runs' sets, where a window stays cut one starve code away, so the full step walks in as before. All seven sets then train within 2.3 ps in the static mode and 5.8 ps in the toggling mode, in at most 1,480 word clocks (logic bench on commit 790382f) |
 
 ## 7 Model and Block Runs
 

@@ -118,7 +118,7 @@ The sequencer runs the steps below in order. Each step has its own word-clock ti
 | Coarse centring | Starve 0 to 15 at dcd 4 and deskew 32, one burst each, even and odd bits recorded apart; window edges beyond the starve range are found by stepping that bit's deskew towards 0 at starve 15 and towards 63 at starve 0, one burst a step; starve is set at the midpoint of the earliest and latest bit centres, dcd from the even and odd centres, and the deskew step setting from the narrowest window | 520 |
 | Per-bit deskew | In the chosen step setting, deskew 0 to 63 on all bits at once, led by code 63 in a finer setting, and again in the full step when a window spans the finer setting's range; each window edge confirmed; a window cut at code 0 or 63 measured by a partial sweep one starve code away, further out when no window of the byte is whole, and two codes away when none can be placed; each bit set at its window centre | 1,360 |
 
-The whole training must end within 2,048 word clocks, which the sum of the time-outs (2,040) guarantees. The coarse step needs at most about 440 word clocks (16 bursts, 32 and 31 extension bursts, the pipeline, and five word clocks for its reductions). The deskew step pays a word clock for each registered sweep start, three for each sweep end that takes the smallest strobe shift, and seven for the final choice, up to about 45 word clocks in all, so 40 word clocks of the coarse step's time-out moved to the deskew step. Most of the budget goes to the deskew step, whose partial sweeps grow where a window spans most of the deskew range. The step pick is made in the coarse step's existing reduction states and costs no word clock. In a finer setting the main sweep's lead burst at code 63 costs five word clocks, and a move to the full step costs the bursts in flight when the sweep stops, about 20 word clocks, before the main sweep starts again (section 5.3). A move found only at the end of the full sweep costs about 330 word clocks more. On a variant of that kind, which was not committed, the logic bench ended the two mixed skew sets of the fast trial file with DeskewTimeout (error 11) at 1,531 word clocks, so the sweep leads with code 63. The time-outs are unchanged. On the logic bench (section 6.1) the worst training takes 1,480 word clocks and the deskew step at most 1,254 (slow trial file, toggling mode, read with display statements added to the RTL), within the 2,040 of the time-outs and the deskew step's 1,360.
+The whole training must end within 2,048 word clocks, which the sum of the time-outs (2,040) guarantees. The coarse step needs at most about 440 word clocks (16 bursts, 32 and 31 extension bursts, the pipeline, and five word clocks for its reductions). The deskew step pays a word clock for each registered sweep start, three for each sweep end that takes the smallest strobe shift, and seven for the final choice, up to about 45 word clocks in all, so 40 word clocks of the coarse step's time-out moved to the deskew step. Most of the budget goes to the deskew step, whose partial sweeps grow where a window spans most of the deskew range. The step pick is made in the coarse step's existing reduction states and costs no word clock. In a finer setting the main sweep's lead burst at code 63 costs five word clocks, and a move to the full step costs the bursts in flight when the sweep stops, about 20 word clocks, before the main sweep starts again (section 5.3). A move found only at the end of the full sweep costs about 330 word clocks more. On a variant of that kind, which was not committed, the logic bench ended the two mixed skew sets of the fast trial file with DeskewTimeout (error 11) at 1,531 word clocks, so the sweep leads with code 63. The time-outs are unchanged. On the logic bench (section 6.1) the worst training takes 1,480 word clocks and the deskew step at most 1,254 (slow trial file, toggling mode, read with display statements added to the RTL of commit 790382f), within the 2,040 of the time-outs and the deskew step's 1,360.
 
 ### 5.2 Coarse Centring
 
@@ -141,7 +141,7 @@ The sweep records the longest pass run of each bit (both even and odd bits passi
 
 In a setting finer than the full step the sweep is led by one burst at code 63 before codes 0 to 63. A bit that passes at code 63 and then at code 0 has a window wider than the setting's range, so the sweep stops, and the byte is swept again in the full step (setting 3) and trains there. A window found cut at both ends at the end of a finer sweep, where the lead burst missed it by chance, is treated the same way. Setting 3 is taken at once, not the next coarser setting, because the pick's figure has already proved wrong and only the full step's range is sized for the widest eye.
 
-A window cut at code 63 is swept again at one starve code earlier. The shift of its visible edge gives the strobe shift in deskew codes, and the hidden edge found there, moved back by that shift, completes the window. A window cut at code 0 is treated the same way one starve code later. The hidden edge is sought walking out from the code where code 63 (or 0) of the trained strobe now lies (63 less the shift, or the shift) to the first failing code. A search walking in from code 63 stops at the first chance pass, at the far end of the ragged edge, which with the static preamble at slow spans about 12 codes in setting 0, three times the four codes that the probes below correct. Where no bit measured a shift, and in the sweeps two codes away, the search walks in from code 63 (or 0) to the first pass. Every bit of a partial sweep sees the same strobe shift, so each takes the smallest shift any of them measured, since chance passes past a ragged edge only lengthen a count. Both edges found at the shifted strobe are probed five more times at their four innermost codes, as the main sweep's edges are, and the shift is taken again as the smallest over the bits. A hidden edge not found needs no probing, and the sweep goes on at once. A window still cut after that is placed from its visible edge and the width of a whole window of the same sweep, since every bit's window has the same width at one strobe setting. Where no window of the byte is whole, as at fast where a window spans about 58 of the 64 deskew codes and skews of ±150 ps cut every window, the side is swept again further out. It goes as many starve codes as keep the nearest visible edge of an open window in range at the measured one-code shift, at most four (about 150 ps at fast), and starts one measured shift short of that edge's new place so that it does not pay a burst for every code of the shift.
+A window cut at code 63 is swept again at one starve code earlier. The shift of its visible edge gives the strobe shift in deskew codes, and the hidden edge found there, moved back by that shift, completes the window. A window cut at code 0 is treated the same way one starve code later. In a setting finer than the full step the hidden edge is sought walking out from the code where code 63 (or 0) of the trained strobe now lies (63 less the shift, or the shift) to the first failing code. A search walking in from code 63 stops at the first chance pass, at the far end of the ragged edge, which with the static preamble at slow spans about 12 codes in setting 0, three times the four codes that the probes below correct. In the full step, where no bit measured a shift, and in the sweeps two codes away, the search walks in from code 63 (or 0) to the first pass. Walking out pays a burst for every code of the shift where a window stays cut, and in the full step it raised the fast block runs' worst training from 1,498 to 1,598 word clocks, 1,321 of them in the deskew step (`benches/logic/sweep.py --preamble toggle` on `tests/cases/timing_fast_blocks.json`, commit faed69c), while the ragged edge there spans only about two codes. Every bit of a partial sweep sees the same strobe shift, so each takes the smallest shift any of them measured, since chance passes past a ragged edge only lengthen a count. Both edges found at the shifted strobe are probed five more times at their four innermost codes, as the main sweep's edges are, and the shift is taken again as the smallest over the bits. A hidden edge not found needs no probing, and the sweep goes on at once. A window still cut after that is placed from its visible edge and the width of a whole window of the same sweep, since every bit's window has the same width at one strobe setting. Where no window of the byte is whole, as at fast where a window spans about 58 of the 64 deskew codes and skews of ±150 ps cut every window, the side is swept again further out. It goes as many starve codes as keep the nearest visible edge of an open window in range at the measured one-code shift, at most four (about 150 ps at fast), and starts one measured shift short of that edge's new place so that it does not pay a burst for every code of the shift.
 
 A byte whose windows all lie close together can leave no edge visible on both sides of a starve step. At fast a 402 ps window over 431 ps of deskew is cut at code 0 at the trained starve code and at code 63 one code later for about 6 ps of common offset in every starve step, so the partial sweep finds the hidden edge but loses the visible one. When no window of the byte can be placed after both sides, each window that lost its visible edge one starve code away, or was still cut there, is swept again two codes away for its hidden edge, and that edge is confirmed as the others are. A window that lost its visible edge takes the move of its hidden edge from one code away to two as the shift of the first step, and one still cut one code away takes twice the shift measured there. Both rest on neighbouring starve steps being equal, which the fast block runs hold within 3 ps (38.1 to 40.9 ps).
 
@@ -194,7 +194,7 @@ A trained bit is centred if its data-path delay lies within 10 ps of the centre 
 | step_override | all 0 | after training, an override step setting other than the trained one reaches `dsk_step_o` and OVR_STROBE, TRAINED keeps the trained one, and a checked read at the trained codes through the override is error-free |
 | step_width16 to step_width36 | all 0, on the six trial files of the limits, static mode only | trains, centred, narrowest window as designed and setting 0, 1, 1, 2, 2 and 3 picked |
 
-The bench results below come from `benches/logic/run.py --dir` (the command of `make logic`) on commit faed69c, on the capture model. The whole bench, with the reset test, took 62.9 CPU seconds and ran 82 cases with no failed check of 634. On commit f8622dc, with the step pick but before the lead burst and the hidden-edge search of section 5.3, the same command found 34 failed checks of 634 (56.3 CPU seconds), and on its parent a344a96, before the pick, 8 of 506 in 74 cases (48.1 CPU seconds). The dcd and step ranges cover the trainings that ended without the fail flag.
+The bench results below come from `benches/logic/run.py --dir` (the command of `make logic`) on commit 790382f, on the capture model. The whole bench, with the reset test, took 71.3 CPU seconds and ran 82 cases with no failed check of 634. On commit f8622dc, with the step pick but before the lead burst and the hidden-edge search of section 5.3, the same command found 34 failed checks of 634 (56.3 CPU seconds), and on its parent a344a96, before the pick, 8 of 506 in 74 cases (48.1 CPU seconds). The dcd and step ranges cover the trainings that ended without the fail flag.
 
 | Figure | tt, static | tt, toggling | Slow trial, static | Slow trial, toggling | Fast trial, static | Fast trial, toggling |
 |---|---|---|---|---|---|---|
@@ -204,7 +204,7 @@ The bench results below come from `benches/logic/run.py --dir` (the command of `
 | Failed checks before the pick | 1 | 0 | 1 | 6 | 0 | 0 |
 | Narrowest window (quarter starve codes) | 27 to 30 | 31 to 33 | 4 to 8 | 8 to 10 | 12 to 16 | 12 to 16 |
 | Step setting | 2 | 2 | 0 | 0 | 3 (picked 0) | 3 (picked 0) |
-| Worst training (word clocks) | 1,403 | 1,425 | 1,455 | 1,480 | 1,378 | 1,398 |
+| Worst training (word clocks) | 1,403 | 1,425 | 1,455 | 1,480 | 1,393 | 1,388 |
 | Worst centring error | 7.8 ps | 4.0 ps | 2.3 ps | 5.8 ps | 3.2 ps | 6.3 ps |
 | dcd codes trained | 4 to 7 | 5 to 7 | 5 to 7 | 4 to 5 | 6 to 7 | 4 to 6 |
 
@@ -212,13 +212,13 @@ The six cases on the limits each picked their designed setting (widths 16, 20, 2
 
 On the slow trial file every case trains in setting 0 (7.5 ps step, 475 ps range). In the static mode the six skewed sets ended 16.3 to 31.9 ps off on commit f8622dc, with bits of equal skew 2 and 4 codes apart (late_one bits 1 to 7 at codes 49, 51 and 53). Their windows span about 28 fine codes, so with 300 ps of skew every window is cut at code 0 or 63, and the first falling edge, 91 ps early, makes the late edge ragged over about 12 fine codes. With the hidden edge sought walking out (section 5.3), bits of equal skew end on the same code (late_one bits 1 to 7 at 49), and every set is centred within 2.3 ps.
 
-On the fast trial file the pick still takes setting 0 for every case. That file keeps the first lane's fast strobe table, whose steps grow from 15 to 122 ps, so the windows near mid starve span only 12 to 16 quarter starve codes, and a 370 ps window covers setting 0's 186 ps of range. The main sweep's lead burst finds that window at both ends, and every case trains in setting 3, where on commit f8622dc every case ended with DeskewWide (error 8) after 476 to 498 word clocks. The fast block runs' file (`tests/cases/timing_fast_blocks.json`, even 38 to 41 ps strobe steps) gives 36 and picks setting 3 directly. No case of the bench reached the sweeps two starve codes away, whose placement assumes neighbouring starve steps to be equal (read with display statements added to the RTL of commit faed69c, not committed).
+On the fast trial file the pick still takes setting 0 for every case. That file keeps the first lane's fast strobe table, whose steps grow from 15 to 122 ps, so the windows near mid starve span only 12 to 16 quarter starve codes, and a 370 ps window covers setting 0's 186 ps of range. The main sweep's lead burst finds that window at both ends, and every case trains in setting 3, where on commit f8622dc every case ended with DeskewWide (error 8) after 476 to 498 word clocks. The fast block runs' file (`tests/cases/timing_fast_blocks.json`, even 38 to 41 ps strobe steps) gives 36 and picks setting 3 directly. No case of the bench reached the sweeps two starve codes away, whose placement assumes neighbouring starve steps to be equal, and every move to the full step came from the lead burst (read with display statements added to the RTL of commit 790382f, not committed). The fast block runs' 142 sets of `benches/logic/sweep.py` (toggling preamble, capture window at its place) train to the same codes in the same word clocks as on commit 5d56bda, worst 1,498, since a byte in the full step trains as before.
 
 ### 6.2 Reset Test and Checks
 
-The reset test (`benches/logic/tb_reset.sv`) holds reset for four word clocks, releases it, and reads every output and all 32 register addresses during and after reset. It found no unknown output, `preamble_o` and `dsk_step_o` included (logic bench on commit faed69c).
+The reset test (`benches/logic/tb_reset.sv`) holds reset for four word clocks, releases it, and reads every output and all 32 register addresses during and after reset. It found no unknown output, `preamble_o` and `dsk_step_o` included (logic bench on commit 790382f).
 
-The checks in `tests/test_logic_rtl.py` run on the module list of `benches/logic/train.py`, which must name every file in `rtl/`. Verilator (`verilator --lint-only -Wall`) reports no warning. Yosys reads the RTL with `read_slang`, synthesises it and fails on any latch or logic loop, since `read_slang` turns an incomplete `always_comb` into a loop. It gives 33,995 generic cells and 4,003 flops, 1,024 of them the FIFO's storage and one on the falling edge of the word clock, and no latch (`make synth` on commit faed69c, 22 CPU seconds). Commit f8622dc gave 32,598 cells and 3,987 flops, and its parent a344a96 30,883 cells and 3,781 flops. Each step keeps its per-bit registers in packed arrays of its own, and where a row of such an array is changed bit by bit it goes through a local copy, because Icarus 13 takes no second variable index into a packed array. The trainer (`benches/logic/train.py`) trains a list of skew cases on any timing file, one Icarus run a case, in 1 to 2 CPU seconds a case.
+The checks in `tests/test_logic_rtl.py` run on the module list of `benches/logic/train.py`, which must name every file in `rtl/`. Verilator (`verilator --lint-only -Wall`) reports no warning. Yosys reads the RTL with `read_slang`, synthesises it and fails on any latch or logic loop, since `read_slang` turns an incomplete `always_comb` into a loop. It gives 33,766 generic cells and 4,003 flops, 1,024 of them the FIFO's storage and one on the falling edge of the word clock, and no latch (`make synth` on commit 790382f). Commit f8622dc gave 32,598 cells and 3,987 flops, and its parent a344a96 30,883 cells and 3,781 flops. Each step keeps its per-bit registers in packed arrays of its own, and where a row of such an array is changed bit by bit it goes through a local copy, because Icarus 13 takes no second variable index into a packed array. The trainer (`benches/logic/train.py`) trains a list of skew cases on any timing file, one Icarus run a case, in 1 to 2 CPU seconds a case.
 
 ### 6.3 Limits
 
