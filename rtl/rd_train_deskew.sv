@@ -14,6 +14,7 @@ module rd_train_deskew
   input  logic                 start_i,
   input  logic                 abort_i,
   input  logic [3:0]           target_starve_i,
+  input  logic [1:0]           target_step_i,
 
   // burst pacing
   output logic                 sweep_start_o,
@@ -33,6 +34,7 @@ module rd_train_deskew
   // probe codes
   output logic [3:0]           probe_starve_o,
   output logic [Bits*6-1:0]    probe_deskew_o,
+  output logic [1:0]           probe_step_o,
 
   // windows for the final choice
   output logic [Bits*6-1:0]    best_lo_o,
@@ -86,6 +88,8 @@ module rd_train_deskew
   logic           shift_any_q, shift_any_d;
   logic           second_q, second_d, second_late_q, second_late_d;
   logic [5:0]     reach_late_q, reach_late_d, reach_early_q, reach_early_d;
+  logic [1:0]     step_q, step_d;
+  logic           lead_q, lead_d, wide_q, wide_d, inward_q, inward_d;
 
   // per bit
   logic [Bits-1:0]        run_on_q, run_on_d;
@@ -99,6 +103,7 @@ module rd_train_deskew
   logic [Bits-1:0][3:0]   confirm_q, confirm_d, vconfirm_q, vconfirm_d;
   logic [Bits-1:0]        two_q, two_d, far_q, far_d;
   logic [Bits-1:0][5:0]   edge_one_q, edge_one_d;
+  logic [Bits-1:0]        ends_q, ends_d;
 
   // ----------------------------------------------------------------------
   // Window arithmetic
@@ -146,8 +151,9 @@ module rd_train_deskew
   // ----------------------------------------------------------------------
 
   always_comb begin
-    logic signed [8:0] index, start, best_lo, best_hi, found, shift, low2;
-    index = $signed({2'd0, apply_index_i});
+    logic signed [8:0] index, start, best_lo, best_hi, found, shift, low2, common;
+    index  = $signed({2'd0, apply_index_i});
+    common = $signed({3'd0, shift_min_q});
     start = $signed({3'd0, part_start_q});
     low2  = $signed({7'd0, apply_index_i[1:0]});
     for (int b = 0; b < Bits; b++) begin
@@ -156,11 +162,12 @@ module rd_train_deskew
       found   = $signed({3'd0, found_q[b]});
       shift   = $signed({3'd0, shift_q[b]});
       unique case (sweep_q)
-        SwMain:   probe_deskew_o[b*6 +: 6] = apply_index_i[5:0];
+        SwMain:   probe_deskew_o[b*6 +: 6] = !lead_q ? apply_index_i[5:0]
+                                             : (apply_index_i == '0) ? 6'd63 : 6'(apply_index_i - 7'd1);
         SwLateA:  probe_deskew_o[b*6 +: 6] = sat_code(best_lo - start - index);
-        SwLateB:  probe_deskew_o[b*6 +: 6] = sat_code(9'sd63 - index);
+        SwLateB:  probe_deskew_o[b*6 +: 6] = inward_q ? sat_code(9'sd64 - common + index) : sat_code(9'sd63 - index);
         SwEarlyA: probe_deskew_o[b*6 +: 6] = sat_code(best_hi + start + index);
-        SwEarlyB: probe_deskew_o[b*6 +: 6] = sat_code(index);
+        SwEarlyB: probe_deskew_o[b*6 +: 6] = inward_q ? sat_code(common - 9'sd1 - index) : sat_code(index);
         // the hidden edge found at the shifted strobe, then its visible edge there
         SwLateConfirm:  probe_deskew_o[b*6 +: 6] = (index < $signed(9'(ConfirmLen)))
             ? sat_code(9'sd63 - found - low2)
@@ -174,6 +181,7 @@ module rd_train_deskew
     end
     probe_starve_o = (sweep_q == SwMain || sweep_q == SwConfirmHi || sweep_q == SwConfirmLo)
                    ? target_starve_i : probe_starve_q;
+    probe_step_o   = step_q;
   end
 
   // ----------------------------------------------------------------------
@@ -226,7 +234,7 @@ module rd_train_deskew
     end
   end
 
-  assign sweep_stop_o = running && partial && !tracking;
+  assign sweep_stop_o = running && ((partial && !tracking) || (sweep_q == SwMain && wide_q));
   assign sweep_end    = running && (finished_i || (drained_i && sweep_stop_o));
 
   always_comb begin
@@ -276,6 +284,11 @@ module rd_train_deskew
     two_d            = two_q;
     far_d            = far_q;
     edge_one_d       = edge_one_q;
+    ends_d           = ends_q;
+    step_d           = step_q;
+    lead_d           = lead_q;
+    wide_d           = wide_q;
+    inward_d         = inward_q;
     pass             = 1'b0;
     code             = '0;
     length           = '0;
@@ -312,8 +325,11 @@ module rd_train_deskew
         pass = even_pass_i[b] && odd_pass_i[b];
         unique case (sweep_q)
           SwMain: begin
-            code = result_index_i[5:0];
-            if (pass) begin
+            code = 6'(result_index_i - 7'(lead_q));
+            if (lead_q && result_index_i == '0) begin
+              ends_d[b] = pass;
+            end else if (pass) begin
+              if (lead_q && result_index_i == 7'd1 && ends_q[b]) wide_d = 1'b1;
               run_on_d[b] = 1'b1;
               if (!run_on_q[b]) run_lo_d[b] = code;
               length = 7'(code) - 7'(run_on_q[b] ? run_lo_q[b] : code) + 7'd1;
@@ -343,8 +359,21 @@ module rd_train_deskew
             end
           end
           SwLateB, SwEarlyB: begin
-            // hidden edge at the shifted strobe: first passing step
-            if (part_track_q[b] == TrkWait && pass) begin
+            // Hidden edge at the shifted strobe. In a finer setting with a measured shift the search
+            // walks out from where code 63 (or 0) of the trained strobe now lies to the first
+            // failing step, because a search walking in stops at the first chance pass, at the far
+            // end of a ragged edge that spans about 12 codes in setting 0 at slow. In the full step
+            // it walks in, which costs fewer bursts where a window stays cut.
+            if (part_track_q[b] == TrkWait && inward_q) begin
+              if (!pass) begin
+                part_track_d[b] = TrkDone;
+                found_d[b]      = shift_min_q - result_index_i[5:0];
+              end else if (result_index_i + 7'd1 >= 7'(shift_min_q)) begin
+                part_track_d[b] = TrkDone;
+                found_d[b]      = '0;
+                part_cut_d[b]   = 1'b1;
+              end
+            end else if (part_track_q[b] == TrkWait && pass) begin
               part_track_d[b] = TrkDone;
               found_d[b]      = result_index_i[5:0];
               if (result_index_i == '0) part_cut_d[b] = 1'b1;
@@ -477,6 +506,7 @@ module rd_train_deskew
           end
           if (sweep_q == SwLateA) sweep_d = SwLateB;
           else                    sweep_d = SwEarlyB;
+          inward_d = shift_any_q && step_q != DskStepTop;
           length_d = 7'(PartialLength);
           start_d  = 1'b1;
           state_d  = DsSweep;
@@ -501,6 +531,7 @@ module rd_train_deskew
       // one still cut there are sought two codes away, the late side first.
       DsSecond: begin
         second_late_d  = (two_q & cut_hi_q) != '0 && target_starve_i >= 4'd2;
+        inward_d       = 1'b0;
         probe_starve_d = second_late_d ? target_starve_i - 4'd2 : target_starve_i + 4'd2;
         for (int b = 0; b < Bits; b++) begin
           part_track_d[b] = (two_q[b] && (second_late_d ? cut_hi_q[b] : cut_lo_q[b])) ? TrkWait : TrkIdle;
@@ -568,7 +599,24 @@ module rd_train_deskew
         delta_early_ok_d = 1'b0;
         sweep_d          = SwConfirmHi;
         length_d         = 7'(ConfirmLen);
-        if (none_any) begin
+        // A window that passes at both ends of a finer setting is wider than its range. The pick
+        // reads widths in starve codes, which uneven starve steps distort, so the byte is swept
+        // again in the full step, whose range is sized for the widest eye. The main sweep of a
+        // finer setting leads with code 63, so that it can stop at code 0.
+        if ((wide_q || wide_any) && step_q != DskStepTop) begin
+          step_d     = DskStepTop;
+          lead_d     = 1'b0;
+          wide_d     = 1'b0;
+          sweep_d    = SwMain;
+          length_d   = 7'd64;
+          start_d    = 1'b1;
+          state_d    = DsSweep;
+          run_on_d   = '0;
+          runs_d     = '0;
+          best_len_d = '0;
+          best_lo_d  = '0;
+          best_hi_d  = '0;
+        end else if (none_any) begin
           error_d = ErrDeskewNone;
           fail_d  = 1'b1;
         end else if (wide_any) begin
@@ -653,8 +701,12 @@ module rd_train_deskew
     if (start_i) begin
       state_d    = DsSweep;
       sweep_d    = SwMain;
-      length_d   = 7'd64;
+      length_d   = (target_step_i != DskStepTop) ? 7'd65 : 7'd64;
       start_d    = 1'b1;
+      step_d     = target_step_i;
+      lead_d     = target_step_i != DskStepTop;
+      wide_d     = 1'b0;
+      inward_d   = 1'b0;
       error_d    = ErrNone;
       fail_d     = 1'b0;
       split_d    = 1'b0;
@@ -690,9 +742,14 @@ module rd_train_deskew
       second_late_q    <= 1'b0;
       reach_late_q     <= '0;
       reach_early_q    <= '0;
+      step_q           <= DskStepTop;
+      lead_q           <= 1'b0;
+      wide_q           <= 1'b0;
+      inward_q         <= 1'b0;
       two_q            <= '0;
       far_q            <= '0;
       edge_one_q       <= '0;
+      ends_q           <= '0;
       run_on_q         <= '0;
       run_lo_q         <= '0;
       best_lo_q        <= '0;
@@ -732,9 +789,14 @@ module rd_train_deskew
       second_late_q    <= second_late_d;
       reach_late_q     <= reach_late_d;
       reach_early_q    <= reach_early_d;
+      step_q           <= step_d;
+      lead_q           <= lead_d;
+      wide_q           <= wide_d;
+      inward_q         <= inward_d;
       two_q            <= two_d;
       far_q            <= far_d;
       edge_one_q       <= edge_one_d;
+      ends_q           <= ends_d;
       run_on_q         <= run_on_d;
       run_lo_q         <= run_lo_d;
       best_lo_q        <= best_lo_d;
