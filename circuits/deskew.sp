@@ -11,33 +11,38 @@
 * swing from idle drives it towards the other rail.
 * x is the kit's smallest cap_cmim (1.14 um square, 2.13 fF); the sides
 * include the 40 aF/um edge term of the kit's model.
-* NMOS switch 0.3 um, RC near 8 ps against a 2.1 fF part at slow.
-* PMOS switch 0.6 um as two fingers on one drain, which matches the NMOS in
-* on-resistance and plate junction, so both edges see the same load.
+* Switches are sized with their parts, 0.3 um of NMOS for 2.13 fF, so
+* every part has the same RC (near 8 ps at slow). With 0.3 um on every
+* part, the closed switches' reverse conduction on the edges back to the
+* idle level made rise minus fall -17 ps at slow and the s16 units 0.66
+* of a step on the rise (benches/deskew.sp, setting 0 and 2, schematic).
+* PMOS switches at twice the NMOS width as two fingers on one drain,
+* which matches the NMOS in on-resistance and plate junction, so both
+* edges see the same load.
 * cw_ on each bottom plate is a 0.2 fF estimate for Metal5 and the via
 * stack down to the switch, which the kit's cap_cmim model leaves out.
 
-.subckt deskew_unit_low node gx gz gy vss wx=1.14u wz=1.44u wy=1.54u
+.subckt deskew_unit_low node gx gz gy vss wx=1.14u wz=1.44u wy=1.54u nx=0.3u nz=0.47u ny=0.54u
 xc_x   node  bx  cap_cmim      w={wx}  l={wx}
-xs_x   bx    gx    vss  vss  sg13_lv_nmos  w=0.3u  l=0.13u
+xs_x   bx    gx    vss  vss  sg13_lv_nmos  w={nx}  l=0.13u
 cw_x   bx    vss   0.2f
 xc_z   node  bz  cap_cmim      w={wz}  l={wz}
-xs_z   bz    gz    vss  vss  sg13_lv_nmos  w=0.3u  l=0.13u
+xs_z   bz    gz    vss  vss  sg13_lv_nmos  w={nz}  l=0.13u
 cw_z   bz    vss   0.2f
 xc_y   node  by  cap_cmim      w={wy}  l={wy}
-xs_y   by    gy    vss  vss  sg13_lv_nmos  w=0.3u  l=0.13u
+xs_y   by    gy    vss  vss  sg13_lv_nmos  w={ny}  l=0.13u
 cw_y   by    vss   0.2f
 .ends deskew_unit_low
 
-.subckt deskew_unit_high node gxb gzb gyb vdd vss wx=1.14u wz=1.44u wy=1.54u
+.subckt deskew_unit_high node gxb gzb gyb vdd vss wx=1.14u wz=1.44u wy=1.54u nx=0.3u nz=0.47u ny=0.54u
 xc_x   node  bx   cap_cmim      w={wx}  l={wx}
-xs_x   bx    gxb   vdd  vdd  sg13_lv_pmos  w=0.6u  l=0.13u  ng=2
+xs_x   bx    gxb   vdd  vdd  sg13_lv_pmos  w={2*nx}  l=0.13u  ng=2
 cw_x   bx    vss    0.2f
 xc_z   node  bz   cap_cmim      w={wz}  l={wz}
-xs_z   bz    gzb   vdd  vdd  sg13_lv_pmos  w=0.6u  l=0.13u  ng=2
+xs_z   bz    gzb   vdd  vdd  sg13_lv_pmos  w={2*nz}  l=0.13u  ng=2
 cw_z   bz    vss    0.2f
 xc_y   node  by   cap_cmim      w={wy}  l={wy}
-xs_y   by    gyb   vdd  vdd  sg13_lv_pmos  w=0.6u  l=0.13u  ng=2
+xs_y   by    gyb   vdd  vdd  sg13_lv_pmos  w={2*ny}  l=0.13u  ng=2
 cw_y   by    vss    0.2f
 .ends deskew_unit_high
 
@@ -212,13 +217,12 @@ xh_code0_y    code0  yon     code0_y   code0_yb  vdd  vss  deskew_hold_off
 * Chain from inb to out
 * ------------------------------------------------------------------------
 
-* Stages at four times the old width carry units of four times the old
-* capacitance, so that setting 3 keeps the old step. PMOS at twice the
-* width balances both edges. 17 stages invert, so each chain starts
-* from the opposite input.
-* Input stage at the chain's width. At 0.45 um it left the s1 units
-* four times too slow, and th1 on at code 8 took 44 ps at tt
-* (setting 3, schematic).
+* Stages of 1.8 um drive units of 9.3 fF, so that one unit at setting 3
+* gives about 19 ps at slow. PMOS at twice the width balances both
+* edges. 17 stages invert, so each chain starts from the opposite input.
+* Input stage at the chain's width, 5.4 um of gate on rx_lc's output.
+* At 0.45 um the s1 units were four times too slow, and the step into
+* code 8 took 44 ps at tt (setting 3, schematic).
 xn_s1        s1       inb      vss     vss   sg13_lv_nmos  w=1.8u    l=0.13u
 xp_s1        s1       inb      vdd     vdd   sg13_lv_pmos  w=3.6u    l=0.13u
 xn_s2        s2       s1       vss     vss   sg13_lv_nmos  w=1.8u    l=0.13u
@@ -249,35 +253,38 @@ xn_s14       s14      s13      vss     vss   sg13_lv_nmos  w=1.8u    l=0.13u
 xp_s14       s14      s13      vdd     vdd   sg13_lv_pmos  w=3.6u    l=0.13u
 xn_s15       s15      s14      vss     vss   sg13_lv_nmos  w=1.8u    l=0.13u
 xp_s15       s15      s14      vdd     vdd   sg13_lv_pmos  w=3.6u    l=0.13u
-* twice the width to drive the output stage's gates
+* twice the width, for the output stage's gates
 xn_s16       s16      s15      vss     vss   sg13_lv_nmos  w=3.6u    l=0.13u
 xp_s16       s16      s15      vdd     vdd   sg13_lv_pmos  w=7.2u    l=0.13u
-* output stage at twice stage 16, for the slicer pair (about 17 fF)
-* and 4 fF of wire
+* output stage at twice stage 16, for the slicer pair (about 17 fF),
+* 4 fF of wire and the slicer's kickback
 xn_s17       out      s16      vss     vss   sg13_lv_nmos  w=7.2u    l=0.13u
 xp_s17       out      s16      vdd     vdd   sg13_lv_pmos  w=14.4u   l=0.13u
 
-* stage node wire, 1f estimate for the gate and twelve top plates
-cw_s1          s1        vss     1f
-cw_s2          s2        vss     1f
-cw_s3          s3        vss     1f
-cw_s4          s4        vss     1f
-cw_s5          s5        vss     1f
-cw_s6          s6        vss     1f
-cw_s7          s7        vss     1f
-cw_s8          s8        vss     1f
-cw_s9          s9        vss     1f
-cw_s10         s10       vss     1f
-cw_s11         s11       vss     1f
-cw_s12         s12       vss     1f
-cw_s13         s13       vss     1f
-cw_s14         s14       vss     1f
-cw_s15         s15       vss     1f
-cw_s16         s16       vss     1f
+* Stage node wire, an estimate for the gate and a row of twelve top
+* plates, about 25 um at 0.1 fF/um. With 1 fF the code-32 delay fell
+* 71 ps short of the 1591 ps that the strobe path is matched to at
+* slow (benches/deskew.sp).
+cw_s1          s1        vss     2.5f
+cw_s2          s2        vss     2.5f
+cw_s3          s3        vss     2.5f
+cw_s4          s4        vss     2.5f
+cw_s5          s5        vss     2.5f
+cw_s6          s6        vss     2.5f
+cw_s7          s7        vss     2.5f
+cw_s8          s8        vss     2.5f
+cw_s9          s9        vss     2.5f
+cw_s10         s10       vss     2.5f
+cw_s11         s11       vss     2.5f
+cw_s12         s12       vss     2.5f
+cw_s13         s13       vss     2.5f
+cw_s14         s14       vss     2.5f
+cw_s15         s15       vss     2.5f
+cw_s16         s16       vss     2.5f
 
-* Units, each one LSB at setting 3. The s15 units are 1.06 and the s16
-* units 2.7 times the unit, because the wider stage 16 and the output
-* stage's gates hide part of a unit's slope there.
+* Units, one LSB each. The s15 units are 1.03 and the s16 units 2.5
+* times the unit, because the wider stage 16 and the output stage's gates
+* hide part of a unit's load there. The switches scale with them.
 * s1, idles low
 xu_s1_th1       s1    th1_x   th1_z   th1_y   vss       deskew_unit_low
 xu_s1_th3       s1    th3_x   th3_z   th3_y   vss       deskew_unit_low
@@ -363,15 +370,15 @@ xu_s14_th6      s14   th6_xb  th6_zb  th6_yb  vdd  vss  deskew_unit_high
 xu_s14_code2    s14   code2_xb  code2_zb  code2_yb  vdd  vss  deskew_unit_high
 
 * s15, idles low
-xu_s15_th2      s15   th2_x   th2_z   th2_y   vss       deskew_unit_low  wx=1.175u wz=1.485u wy=1.585u
-xu_s15_th4      s15   th4_x   th4_z   th4_y   vss       deskew_unit_low  wx=1.175u wz=1.485u wy=1.585u
-xu_s15_th6      s15   th6_x   th6_z   th6_y   vss       deskew_unit_low  wx=1.175u wz=1.485u wy=1.585u
-xu_s15_code0    s15   code0_x   code0_z   code0_y   vss       deskew_unit_low  wx=1.175u wz=1.485u wy=1.585u
+xu_s15_th2      s15   th2_x   th2_z   th2_y   vss       deskew_unit_low  wx=1.16u wz=1.46u wy=1.565u nx=0.31u nz=0.48u ny=0.55u
+xu_s15_th4      s15   th4_x   th4_z   th4_y   vss       deskew_unit_low  wx=1.16u wz=1.46u wy=1.565u nx=0.31u nz=0.48u ny=0.55u
+xu_s15_th6      s15   th6_x   th6_z   th6_y   vss       deskew_unit_low  wx=1.16u wz=1.46u wy=1.565u nx=0.31u nz=0.48u ny=0.55u
+xu_s15_code0    s15   code0_x   code0_z   code0_y   vss       deskew_unit_low  wx=1.16u wz=1.46u wy=1.565u nx=0.31u nz=0.48u ny=0.55u
 
 * s16, idles high
-xu_s16_th2      s16   th2_xb  th2_zb  th2_yb  vdd  vss  deskew_unit_high  wx=1.905u wz=2.4u wy=2.565u
-xu_s16_th4      s16   th4_xb  th4_zb  th4_yb  vdd  vss  deskew_unit_high  wx=1.905u wz=2.4u wy=2.565u
-xu_s16_th6      s16   th6_xb  th6_zb  th6_yb  vdd  vss  deskew_unit_high  wx=1.905u wz=2.4u wy=2.565u
+xu_s16_th2      s16   th2_xb  th2_zb  th2_yb  vdd  vss  deskew_unit_high  wx=1.83u wz=2.305u wy=2.465u nx=0.75u nz=1.17u ny=1.34u
+xu_s16_th4      s16   th4_xb  th4_zb  th4_yb  vdd  vss  deskew_unit_high  wx=1.83u wz=2.305u wy=2.465u nx=0.75u nz=1.17u ny=1.34u
+xu_s16_th6      s16   th6_xb  th6_zb  th6_yb  vdd  vss  deskew_unit_high  wx=1.83u wz=2.305u wy=2.465u nx=0.75u nz=1.17u ny=1.34u
 
 * ------------------------------------------------------------------------
 * Chain from in to outb
@@ -414,22 +421,22 @@ xn_sb17       outb     sb16     vss     vss   sg13_lv_nmos  w=7.2u    l=0.13u
 xp_sb17       outb     sb16     vdd     vdd   sg13_lv_pmos  w=14.4u   l=0.13u
 
 * stage node wire
-cw_sb1          sb1        vss     1f
-cw_sb2          sb2        vss     1f
-cw_sb3          sb3        vss     1f
-cw_sb4          sb4        vss     1f
-cw_sb5          sb5        vss     1f
-cw_sb6          sb6        vss     1f
-cw_sb7          sb7        vss     1f
-cw_sb8          sb8        vss     1f
-cw_sb9          sb9        vss     1f
-cw_sb10         sb10       vss     1f
-cw_sb11         sb11       vss     1f
-cw_sb12         sb12       vss     1f
-cw_sb13         sb13       vss     1f
-cw_sb14         sb14       vss     1f
-cw_sb15         sb15       vss     1f
-cw_sb16         sb16       vss     1f
+cw_sb1          sb1        vss     2.5f
+cw_sb2          sb2        vss     2.5f
+cw_sb3          sb3        vss     2.5f
+cw_sb4          sb4        vss     2.5f
+cw_sb5          sb5        vss     2.5f
+cw_sb6          sb6        vss     2.5f
+cw_sb7          sb7        vss     2.5f
+cw_sb8          sb8        vss     2.5f
+cw_sb9          sb9        vss     2.5f
+cw_sb10         sb10       vss     2.5f
+cw_sb11         sb11       vss     2.5f
+cw_sb12         sb12       vss     2.5f
+cw_sb13         sb13       vss     2.5f
+cw_sb14         sb14       vss     2.5f
+cw_sb15         sb15       vss     2.5f
+cw_sb16         sb16       vss     2.5f
 
 * sb1, idles high
 xu_sb1_th1      sb1   th1_xb  th1_zb  th1_yb  vdd  vss  deskew_unit_high
@@ -516,14 +523,14 @@ xu_sb14_th6     sb14  th6_x   th6_z   th6_y   vss       deskew_unit_low
 xu_sb14_code2   sb14  code2_x   code2_z   code2_y   vss       deskew_unit_low
 
 * sb15, idles high
-xu_sb15_th2     sb15  th2_xb  th2_zb  th2_yb  vdd  vss  deskew_unit_high  wx=1.175u wz=1.485u wy=1.585u
-xu_sb15_th4     sb15  th4_xb  th4_zb  th4_yb  vdd  vss  deskew_unit_high  wx=1.175u wz=1.485u wy=1.585u
-xu_sb15_th6     sb15  th6_xb  th6_zb  th6_yb  vdd  vss  deskew_unit_high  wx=1.175u wz=1.485u wy=1.585u
-xu_sb15_code0   sb15  code0_xb  code0_zb  code0_yb  vdd  vss  deskew_unit_high  wx=1.175u wz=1.485u wy=1.585u
+xu_sb15_th2     sb15  th2_xb  th2_zb  th2_yb  vdd  vss  deskew_unit_high  wx=1.16u wz=1.46u wy=1.565u nx=0.31u nz=0.48u ny=0.55u
+xu_sb15_th4     sb15  th4_xb  th4_zb  th4_yb  vdd  vss  deskew_unit_high  wx=1.16u wz=1.46u wy=1.565u nx=0.31u nz=0.48u ny=0.55u
+xu_sb15_th6     sb15  th6_xb  th6_zb  th6_yb  vdd  vss  deskew_unit_high  wx=1.16u wz=1.46u wy=1.565u nx=0.31u nz=0.48u ny=0.55u
+xu_sb15_code0   sb15  code0_xb  code0_zb  code0_yb  vdd  vss  deskew_unit_high  wx=1.16u wz=1.46u wy=1.565u nx=0.31u nz=0.48u ny=0.55u
 
 * sb16, idles low
-xu_sb16_th2     sb16  th2_x   th2_z   th2_y   vss       deskew_unit_low  wx=1.905u wz=2.4u wy=2.565u
-xu_sb16_th4     sb16  th4_x   th4_z   th4_y   vss       deskew_unit_low  wx=1.905u wz=2.4u wy=2.565u
-xu_sb16_th6     sb16  th6_x   th6_z   th6_y   vss       deskew_unit_low  wx=1.905u wz=2.4u wy=2.565u
+xu_sb16_th2     sb16  th2_x   th2_z   th2_y   vss       deskew_unit_low  wx=1.83u wz=2.305u wy=2.465u nx=0.75u nz=1.17u ny=1.34u
+xu_sb16_th4     sb16  th4_x   th4_z   th4_y   vss       deskew_unit_low  wx=1.83u wz=2.305u wy=2.465u nx=0.75u nz=1.17u ny=1.34u
+xu_sb16_th6     sb16  th6_x   th6_z   th6_y   vss       deskew_unit_low  wx=1.83u wz=2.305u wy=2.465u nx=0.75u nz=1.17u ny=1.34u
 
 .ends deskew
