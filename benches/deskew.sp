@@ -8,7 +8,10 @@ deskew: delay against code at all 64 codes, both edges
 * ------------------------------------------------------------------------
 
 .param slot=4n
+
+* step setting, 0 to 3
 .param setting=3
+
 vdd   vdd   0 {vdd}
 vdrv  vdrv  0 {vdd}
 vss   vss   0 0
@@ -21,8 +24,9 @@ vss   vss   0 0
 * change are the ones measured, since an open unit's plate already rests
 * at its idle level. The pulse starts 500 ps after the change, once the
 * decoder lines have settled; at 300 ps the first rise after the change
-* from code 63 to 0 came 5.5 ps late at slow. The slot leaves 370 ps
-* after the latest output edge (code 63 at slow) before the next change.
+* from code 63 to 0 came 5.5 ps late at slow. The slot leaves about
+* 490 ps after the latest output edge (setting 3, code 63 at slow) before
+* the next change.
 vdata  dat  0 pulse(0 {vdd} 0.5n 100p 100p 0.7n {slot})
 vdatab datb 0 pulse({vdd} 0 0.5n 100p 100p 0.7n {slot})
 
