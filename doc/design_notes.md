@@ -95,6 +95,45 @@ Each entry records a design failure met while building the lane, with its cause 
 | The fast range is 430 ps against the 440 ps design target (432 ps before), and a full node switches about 71 ps at slow against 70 ps | Slow steps are 2.6 times the fast ones, so 440 ps at fast needs about 19.4 ps steps at slow, within 0.6 ps of the 20 ps row | Kept. deskew_range holds at least 400 ps at every corner |
 | With the converter and deskew of attempt 3 (section 2), `benches/data_memory.sp` found no operating point at slow: gmin stepping and source stepping failed, and the first time step was too small at an ESD diode of the pad. The same deck with the earlier converter and deskew found one | The five copies of the path with their pads, bias block and open deskew plates give a poorly conditioned operating point, and a small change in the circuit decides whether the stepping finds it | Every source of the deck (supplies, VREF, the bench sinks and pd) follows a 1 ns ramp from zero, and the line then idles until its first edge at 24 ns. At slow every first edge lands within 0.7 ps of its settled one at codes 0, 31, 32 and 63, and after the power-down 1.67 and 1.44 ps early (246 CPU s), against 0.67 ps and 1.89 and 1.43 ps early from the operating point with the earlier circuits |
 | The first strobe table read 330 ps at starve 0 | The strobe runs without a break, so the delay is ambiguous by whole periods and the next clock edge belonged to an earlier pad edge | The nth pad edge is paired with the nth edge at the clock pins; the table now reads 1308 ps at starve 0 |
+| With one step size the largest deskew step was 19.0 ps at slow, 11.8 ps at tt and 7.4 ps at fast, and training by pass or fail codes places a bit only to within about a step, so the slow byte missed its 10 ps centring rule and its 0.25 UI early margin | CMOS delay spreads 2.6 times over the corners, so one step cannot stay near 10 ps at slow and still give 440 ps of range at fast | Four step settings, chosen by training (section 4.1) |
+| In the first build of the split unit the step into code 8 took 44 ps at tt against about 11.4 ps for the others (setting 3, codes 0 to 17, a probe copy of `benches/deskew.sp`) | The input stage had kept its 0.45 µm, and the units on s1 are four times the earlier ones, so each of them took four steps there | The input stage is at the chain's 1.8 µm, which puts 5.4 µm of gate on each rx_lc output in place of 1.35 µm |
+| With a 0.3 µm switch on every part, rise minus fall reached -17.0 ps at slow, and the DNL was 0.29 to 0.34 LSB with the step into code 16 at 0.66 of a step on the rise (`benches/deskew.sp` at slow, settings 0 to 2, commit 14e4d0a) | The z and y parts (3.3 and 3.8 fF) put up to 14 ps of RC behind one switch, so their plates swing further during an edge. A closed switch conducts harder once its plate is pushed past its rail, which happens on the edges back to the idle level. The parts held on at code 0 gave -10 and -14 ps there in settings 0 and 1 | Each switch is sized with its part (0.30, 0.47 and 0.54 µm of NMOS, the PMOS at twice that in two fingers), so every part has the x part's RC. Rise minus fall is at most 4.1 ps and the DNL at most 0.047 LSB at slow |
+| With the sized switches the s16 units at 2.7 times the unit gave 1.05 to 1.10 of a step into codes 16, 32 and 48, and the largest step at slow in setting 3 was 20.7 ps against 20 ps (probe copy at slow) | The stronger switches expose more of each s16 unit's load | s16 units at 2.5 times the unit, and s15 units at 1.03 in place of 1.06, since the s15 unit was 2.5% above its neighbours. The largest step at slow in setting 3 is 19.45 ps |
+| The delay at code 32 was 1520 ps at slow and 1021 ps at tt, 71 and 46 ps short of the 1591 and 1067 ps that the strobe path was matched to, so strobe minus data at starve 8 and deskew 32 would have risen by as much | The node wire estimate had stayed at 1 fF while each node grew to twelve top plates and gates four times as wide | 2.5 fF of wire on each node, for a row of twelve plates of about 25 µm at 0.1 fF/µm. Code 32 is now 1573, 1058 and 732 ps at slow, tt and fast, 18 and 9 ps short and 0.6 ps long (section 4.1) |
+| Setting 1 at slow has a 11.35 ps largest step, setting 1 at tt 431 ps of range, and a whole node at slow in setting 3 carries four steps, about 75 ps of switched delay against 70 ps | The settings are 1.44, 1.31 and 1.30 apart, and 0.41 and 0.59 of the unit cannot both lie within 10 ps at slow | Open. At each corner the setting that training picks meets its targets, and the neighbours listed here miss them |
+
+### 4.1 Deskew Step Settings
+
+Each of the 63 units of a chain is three cap_cmim parts, x, z and y, at 0.23, 0.36 and 0.41 of the unit's 9.3 fF, each behind a switch of its own to the rail its node idles at. The step pins select the parts in use, and a part that the setting leaves unused is held at its state at code 32, where th1 to th4 are on and th5 to th7 and the binary lines are off. Each line is copied once for each part in the decoder (`deskew_hold_on`, `deskew_hold_off`), so the delay at code 32 does not depend on the setting. x is the kit's smallest cap_cmim, a 1.14 µm square, so the unit is about four times the earlier 2.1 fF unit. The chain stages are 1.8 and 3.6 µm (NMOS and PMOS), stage 16 is 3.6 and 7.2 µm and the output stage 7.2 and 14.4 µm, so that one unit in setting 3 gives about the earlier step. Training picks setting 0 at slow, 2 at tt and 3 at fast.
+
+The settings select the parts below.
+
+| step1 step0 | Setting | Parts in use | Share of the unit |
+|---|---|---|---|
+| 0 0 | 0 | y | 0.41 |
+| 0 1 | 1 | x, z | 0.59 |
+| 1 0 | 2 | y, z | 0.77 |
+| 1 1 | 3 | x, z, y | 1.00 |
+
+The table gives the deskew bench's figures (schematic). Every run is `python -m model.spice` on `benches/deskew.sp`, or on a copy of it with `setting` changed, with the circuits of commit f2ac034. The sign-off run judges setting 3.
+
+| Corner | Setting | Largest step (ps) | Smallest step (ps) | Range (ps) | DNL (LSB) | Code 32, rise and fall (ps) | Rise minus fall, largest (ps) | CPU s |
+|---|---|---|---|---|---|---|---|---|
+| slow | 0 | 7.99 | 7.43 | 488.7 | 0.042 | 1573.2, 1575.5 | 3.24 | 389 |
+| slow | 1 | 11.35 | 10.58 | 690.2 | 0.035 | 1573.2, 1575.6 | 3.39 | 368 |
+| slow | 2 | 15.07 | 13.93 | 913.1 | 0.039 | 1573.2, 1575.6 | 3.81 | 361 |
+| slow | 3 | 19.45 | 17.74 | 1173.4 | 0.047 | 1573.3, 1575.7 | 4.10 | 366 |
+| tt | 1 | 7.13 | 6.61 | 431.0 | 0.041 | 1058.0, 1059.4 | 2.15 | 359 |
+| tt | 2 | 9.55 | 8.70 | 570.1 | 0.049 | 1058.1, 1059.5 | 2.37 | 362 |
+| fast | 3 | 7.84 | 6.97 | 462.9 | 0.060 | 731.6, 731.6 | 2.09 | 354 |
+
+The delay at code 32 agrees within 0.1 ps between the settings measured at each corner, against the 1591, 1067 and 731 ps of the single-step cell at slow, tt and fast. Every bench is monotonic. At slow in setting 3 a whole node carries four steps, about 75 ps of switched delay, which is inferred from the steps and was not measured node by node.
+
+`python -m model.converge --corner slow --decks deskew` (commit f2ac034, setting 3) left none of the 132 figures outside its allowance. The worst was the rise at code 1, +0.62 of 1.00 ps, at 366 CPU s own and 727 CPU s at the reference.
+
+The wider input stage loads the converter. `benches/rx_lc_lone.sp` at slow (setting 3, schematic preamp, commit cff226f, 115 CPU s) loses 37.9 ps of the lone bits against 30.4 ps with the single-step cell (the deck and circuits of commit a344a96, 43 CPU s). The converter's delay rises from 274.4 and 280.8 ps to 310.0 and 317.7 ps (rise and fall), and pad to slicer input takes 2151.4 and 2158.6 ps against 2129.6 and 2133.6 ps, so strobe minus data at starve 8 and deskew 32 would fall by about 22 ps at slow. Rise minus fall at the slicer input is -7.2 ps against -4.0 ps. These transients are not shown converged.
+
+Not run: settings 0 to 2 at fast, settings 0 and 3 at tt, the crossed corners, `benches/deskew_prbs.sp`, `benches/data_memory.sp`, `benches/rx_lc_lone.sp` at ss_bcs, the block runs at slow and fast, and the lane.
 
 ## 5 Channel
 
