@@ -151,27 +151,25 @@ xp_th7        th7       th7b    vdd     vdd   sg13_lv_pmos  w=0.6u    l=0.13u
 * ------------------------------------------------------------------------
 * Setting 0 uses y, 1 uses x and z, 2 uses y and z, 3 uses all three
 
-* step complements
-xn_step0b     step0b   step0    vss     vss   sg13_lv_nmos  w=0.3u    l=0.13u
-xp_step0b     step0b   step0    vdd     vdd   sg13_lv_pmos  w=0.6u    l=0.13u
-xn_step1b     step1b   step1    vss     vss   sg13_lv_nmos  w=0.3u    l=0.13u
-xp_step1b     step1b   step1    vdd     vdd   sg13_lv_pmos  w=0.6u    l=0.13u
+* step0 complement
+xn_step0b    step0b   step0    vss     vss   sg13_lv_nmos  w=0.3u    l=0.13u
+xp_step0b    step0b   step0    vdd     vdd   sg13_lv_pmos  w=0.6u    l=0.13u
 
 * z unused in setting 0: zoff = !(step1 | step0)
 xn_zoffa     zoff     step1    vss     vss   sg13_lv_nmos  w=0.3u    l=0.13u
 xn_zoffb     zoff     step0    vss     vss   sg13_lv_nmos  w=0.3u    l=0.13u
 xp_zoffa     zoffp    step1    vdd     vdd   sg13_lv_pmos  w=0.6u    l=0.13u
 xp_zoffb     zoff     step0    zoffp   vdd   sg13_lv_pmos  w=0.6u    l=0.13u
-xn_zon        zon      zoff     vss     vss   sg13_lv_nmos  w=0.3u    l=0.13u
-xp_zon        zon      zoff     vdd     vdd   sg13_lv_pmos  w=0.6u    l=0.13u
+xn_zon       zon      zoff     vss     vss   sg13_lv_nmos  w=0.3u    l=0.13u
+xp_zon       zon      zoff     vdd     vdd   sg13_lv_pmos  w=0.6u    l=0.13u
 
 * y unused in setting 1: yoff = !(step1 | step0b)
 xn_yoffa     yoff     step1    vss     vss   sg13_lv_nmos  w=0.3u    l=0.13u
 xn_yoffb     yoff     step0b   vss     vss   sg13_lv_nmos  w=0.3u    l=0.13u
 xp_yoffa     yoffp    step1    vdd     vdd   sg13_lv_pmos  w=0.6u    l=0.13u
 xp_yoffb     yoff     step0b   yoffp   vdd   sg13_lv_pmos  w=0.6u    l=0.13u
-xn_yon        yon      yoff     vss     vss   sg13_lv_nmos  w=0.3u    l=0.13u
-xp_yon        yon      yoff     vdd     vdd   sg13_lv_pmos  w=0.6u    l=0.13u
+xn_yon       yon      yoff     vss     vss   sg13_lv_nmos  w=0.3u    l=0.13u
+xp_yon       yon      yoff     vdd     vdd   sg13_lv_pmos  w=0.6u    l=0.13u
 
 * ------------------------------------------------------------------------
 * Gated lines
