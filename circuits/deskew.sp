@@ -22,29 +22,79 @@
 * cw_ on each bottom plate is a 0.2 fF estimate for Metal5 and the via
 * stack down to the switch, which the kit's cap_cmim model leaves out.
 
-.subckt deskew_unit_low node gx gz gy vss wx=1.14u wz=1.44u wy=1.54u nx=0.3u nz=0.47u ny=0.54u
-xc_x   node  bx  cap_cmim      w={wx}  l={wx}
-xs_x   bx    gx    vss  vss  sg13_lv_nmos  w={nx}  l=0.13u
+.subckt deskew_unit_low node gx gz gy vss
+xc_x   node  bx  cap_cmim      w=1.14u   l=1.14u
+xs_x   bx    gx    vss  vss  sg13_lv_nmos  w=0.3u    l=0.13u
 cw_x   bx    vss   0.2f
-xc_z   node  bz  cap_cmim      w={wz}  l={wz}
-xs_z   bz    gz    vss  vss  sg13_lv_nmos  w={nz}  l=0.13u
+xc_z   node  bz  cap_cmim      w=1.44u   l=1.44u
+xs_z   bz    gz    vss  vss  sg13_lv_nmos  w=0.47u   l=0.13u
 cw_z   bz    vss   0.2f
-xc_y   node  by  cap_cmim      w={wy}  l={wy}
-xs_y   by    gy    vss  vss  sg13_lv_nmos  w={ny}  l=0.13u
+xc_y   node  by  cap_cmim      w=1.54u   l=1.54u
+xs_y   by    gy    vss  vss  sg13_lv_nmos  w=0.54u   l=0.13u
 cw_y   by    vss   0.2f
 .ends deskew_unit_low
 
-.subckt deskew_unit_high node gxb gzb gyb vdd vss wx=1.14u wz=1.44u wy=1.54u nx=0.3u nz=0.47u ny=0.54u
-xc_x   node  bx   cap_cmim      w={wx}  l={wx}
-xs_x   bx    gxb   vdd  vdd  sg13_lv_pmos  w={2*nx}  l=0.13u  ng=2
-cw_x   bx    vss    0.2f
-xc_z   node  bz   cap_cmim      w={wz}  l={wz}
-xs_z   bz    gzb   vdd  vdd  sg13_lv_pmos  w={2*nz}  l=0.13u  ng=2
-cw_z   bz    vss    0.2f
-xc_y   node  by   cap_cmim      w={wy}  l={wy}
-xs_y   by    gyb   vdd  vdd  sg13_lv_pmos  w={2*ny}  l=0.13u  ng=2
-cw_y   by    vss    0.2f
+.subckt deskew_unit_high node gxb gzb gyb vdd vss
+xc_x   node  bx  cap_cmim      w=1.14u   l=1.14u
+xsp_x  bx    gxb   vdd  vdd  sg13_lv_pmos  w=0.6u    l=0.13u  ng=2
+cw_x   bx    vss   0.2f
+xc_z   node  bz  cap_cmim      w=1.44u   l=1.44u
+xsp_z  bz    gzb   vdd  vdd  sg13_lv_pmos  w=0.94u   l=0.13u  ng=2
+cw_z   bz    vss   0.2f
+xc_y   node  by  cap_cmim      w=1.54u   l=1.54u
+xsp_y  by    gyb   vdd  vdd  sg13_lv_pmos  w=1.08u   l=0.13u  ng=2
+cw_y   by    vss   0.2f
 .ends deskew_unit_high
+
+* s15 units, 1.03 times the unit
+.subckt deskew_unit15_low node gx gz gy vss
+xc15_x   node  bx  cap_cmim      w=1.16u   l=1.16u
+xs15_x   bx    gx    vss  vss  sg13_lv_nmos  w=0.31u   l=0.13u
+cw15_x   bx    vss   0.2f
+xc15_z   node  bz  cap_cmim      w=1.46u   l=1.46u
+xs15_z   bz    gz    vss  vss  sg13_lv_nmos  w=0.48u   l=0.13u
+cw15_z   bz    vss   0.2f
+xc15_y   node  by  cap_cmim      w=1.565u  l=1.565u
+xs15_y   by    gy    vss  vss  sg13_lv_nmos  w=0.55u   l=0.13u
+cw15_y   by    vss   0.2f
+.ends deskew_unit15_low
+
+.subckt deskew_unit15_high node gxb gzb gyb vdd vss
+xc15_x   node  bx  cap_cmim      w=1.16u   l=1.16u
+xsp15_x  bx    gxb   vdd  vdd  sg13_lv_pmos  w=0.62u   l=0.13u  ng=2
+cw15_x   bx    vss   0.2f
+xc15_z   node  bz  cap_cmim      w=1.46u   l=1.46u
+xsp15_z  bz    gzb   vdd  vdd  sg13_lv_pmos  w=0.96u   l=0.13u  ng=2
+cw15_z   bz    vss   0.2f
+xc15_y   node  by  cap_cmim      w=1.565u  l=1.565u
+xsp15_y  by    gyb   vdd  vdd  sg13_lv_pmos  w=1.1u    l=0.13u  ng=2
+cw15_y   by    vss   0.2f
+.ends deskew_unit15_high
+
+* s16 units, 2.5 times the unit
+.subckt deskew_unit16_low node gx gz gy vss
+xc16_x   node  bx  cap_cmim      w=1.83u   l=1.83u
+xs16_x   bx    gx    vss  vss  sg13_lv_nmos  w=0.75u   l=0.13u
+cw16_x   bx    vss   0.2f
+xc16_z   node  bz  cap_cmim      w=2.305u  l=2.305u
+xs16_z   bz    gz    vss  vss  sg13_lv_nmos  w=1.17u   l=0.13u
+cw16_z   bz    vss   0.2f
+xc16_y   node  by  cap_cmim      w=2.465u  l=2.465u
+xs16_y   by    gy    vss  vss  sg13_lv_nmos  w=1.34u   l=0.13u
+cw16_y   by    vss   0.2f
+.ends deskew_unit16_low
+
+.subckt deskew_unit16_high node gxb gzb gyb vdd vss
+xc16_x   node  bx  cap_cmim      w=1.83u   l=1.83u
+xsp16_x  bx    gxb   vdd  vdd  sg13_lv_pmos  w=1.5u    l=0.13u  ng=2
+cw16_x   bx    vss   0.2f
+xc16_z   node  bz  cap_cmim      w=2.305u  l=2.305u
+xsp16_z  bz    gzb   vdd  vdd  sg13_lv_pmos  w=2.34u   l=0.13u  ng=2
+cw16_z   bz    vss   0.2f
+xc16_y   node  by  cap_cmim      w=2.465u  l=2.465u
+xsp16_y  by    gyb   vdd  vdd  sg13_lv_pmos  w=2.68u   l=0.13u  ng=2
+cw16_y   by    vss   0.2f
+.ends deskew_unit16_high
 
 * ------------------------------------------------------------------------
 * Hold gates
@@ -368,15 +418,15 @@ xu_s14_th6      s14   th6_xb  th6_zb  th6_yb  vdd  vss  deskew_unit_high
 xu_s14_code2    s14   code2_xb  code2_zb  code2_yb  vdd  vss  deskew_unit_high
 
 * s15, idles low
-xu_s15_th2      s15   th2_x   th2_z   th2_y   vss       deskew_unit_low  wx=1.16u wz=1.46u wy=1.565u nx=0.31u nz=0.48u ny=0.55u
-xu_s15_th4      s15   th4_x   th4_z   th4_y   vss       deskew_unit_low  wx=1.16u wz=1.46u wy=1.565u nx=0.31u nz=0.48u ny=0.55u
-xu_s15_th6      s15   th6_x   th6_z   th6_y   vss       deskew_unit_low  wx=1.16u wz=1.46u wy=1.565u nx=0.31u nz=0.48u ny=0.55u
-xu_s15_code0    s15   code0_x   code0_z   code0_y   vss       deskew_unit_low  wx=1.16u wz=1.46u wy=1.565u nx=0.31u nz=0.48u ny=0.55u
+xu_s15_th2      s15   th2_x   th2_z   th2_y   vss       deskew_unit15_low
+xu_s15_th4      s15   th4_x   th4_z   th4_y   vss       deskew_unit15_low
+xu_s15_th6      s15   th6_x   th6_z   th6_y   vss       deskew_unit15_low
+xu_s15_code0    s15   code0_x   code0_z   code0_y   vss       deskew_unit15_low
 
 * s16, idles high
-xu_s16_th2      s16   th2_xb  th2_zb  th2_yb  vdd  vss  deskew_unit_high  wx=1.83u wz=2.305u wy=2.465u nx=0.75u nz=1.17u ny=1.34u
-xu_s16_th4      s16   th4_xb  th4_zb  th4_yb  vdd  vss  deskew_unit_high  wx=1.83u wz=2.305u wy=2.465u nx=0.75u nz=1.17u ny=1.34u
-xu_s16_th6      s16   th6_xb  th6_zb  th6_yb  vdd  vss  deskew_unit_high  wx=1.83u wz=2.305u wy=2.465u nx=0.75u nz=1.17u ny=1.34u
+xu_s16_th2      s16   th2_xb  th2_zb  th2_yb  vdd  vss  deskew_unit16_high
+xu_s16_th4      s16   th4_xb  th4_zb  th4_yb  vdd  vss  deskew_unit16_high
+xu_s16_th6      s16   th6_xb  th6_zb  th6_yb  vdd  vss  deskew_unit16_high
 
 * ------------------------------------------------------------------------
 * Chain from in to outb
@@ -521,14 +571,14 @@ xu_sb14_th6     sb14  th6_x   th6_z   th6_y   vss       deskew_unit_low
 xu_sb14_code2   sb14  code2_x   code2_z   code2_y   vss       deskew_unit_low
 
 * sb15, idles high
-xu_sb15_th2     sb15  th2_xb  th2_zb  th2_yb  vdd  vss  deskew_unit_high  wx=1.16u wz=1.46u wy=1.565u nx=0.31u nz=0.48u ny=0.55u
-xu_sb15_th4     sb15  th4_xb  th4_zb  th4_yb  vdd  vss  deskew_unit_high  wx=1.16u wz=1.46u wy=1.565u nx=0.31u nz=0.48u ny=0.55u
-xu_sb15_th6     sb15  th6_xb  th6_zb  th6_yb  vdd  vss  deskew_unit_high  wx=1.16u wz=1.46u wy=1.565u nx=0.31u nz=0.48u ny=0.55u
-xu_sb15_code0   sb15  code0_xb  code0_zb  code0_yb  vdd  vss  deskew_unit_high  wx=1.16u wz=1.46u wy=1.565u nx=0.31u nz=0.48u ny=0.55u
+xu_sb15_th2     sb15  th2_xb  th2_zb  th2_yb  vdd  vss  deskew_unit15_high
+xu_sb15_th4     sb15  th4_xb  th4_zb  th4_yb  vdd  vss  deskew_unit15_high
+xu_sb15_th6     sb15  th6_xb  th6_zb  th6_yb  vdd  vss  deskew_unit15_high
+xu_sb15_code0   sb15  code0_xb  code0_zb  code0_yb  vdd  vss  deskew_unit15_high
 
 * sb16, idles low
-xu_sb16_th2     sb16  th2_x   th2_z   th2_y   vss       deskew_unit_low  wx=1.83u wz=2.305u wy=2.465u nx=0.75u nz=1.17u ny=1.34u
-xu_sb16_th4     sb16  th4_x   th4_z   th4_y   vss       deskew_unit_low  wx=1.83u wz=2.305u wy=2.465u nx=0.75u nz=1.17u ny=1.34u
-xu_sb16_th6     sb16  th6_x   th6_z   th6_y   vss       deskew_unit_low  wx=1.83u wz=2.305u wy=2.465u nx=0.75u nz=1.17u ny=1.34u
+xu_sb16_th2     sb16  th2_x   th2_z   th2_y   vss       deskew_unit16_low
+xu_sb16_th4     sb16  th4_x   th4_z   th4_y   vss       deskew_unit16_low
+xu_sb16_th6     sb16  th6_x   th6_z   th6_y   vss       deskew_unit16_low
 
 .ends deskew

@@ -11,8 +11,6 @@ GRID = 0.05
 
 CODES = 63
 RANGE_FAST_S = 440e-12
-STEP_SLOW_S = 20e-12
-DNL_SLOW = 0.1
 
 LOADED_NODES = 16
 STAGES = 17
@@ -39,42 +37,28 @@ PMOS_SWITCH_FACTOR = 0.8
 # The last loaded node also carries the output stage's gates, four times a
 # stage's, so the stage driving it is twice as wide. At single width a lone
 # one of 256 ps on sb12 left sb16 216 ps wide at ss_bcs, against 230 ps
-# with the wider stage. A minimum unit there is worth 0.455 of a step in
-# the 64-code runs (0.82 before the wider stage), so its area grows by the
-# inverse.
+# with the wider stage.
 LAST_STAGE_RATIO = 2
-LAST_NODE_WORTH = 0.455
 
 LOGIC_N = 0.3
 LOGIC_P = 0.6
 
+# Each unit is three parts with a switch of its own, x, z and y, and the
+# step settings use y, x and z, y and z, or all three. x is the minimum
+# cap_cmim, so the unit is 4.35 times the minimum and the stages are four
+# times the width found for a minimum unit. In setting 3 that gave a
+# largest step of 19.45 ps at slow and 463 ps of range at fast in the
+# 64-code runs.
+SHARES = {"x": 0.23, "z": 0.36, "y": 0.41}
+STAGE_RATIO = 4
+CMIM_AREA_F = 1.5e-15
+CMIM_EDGE_F = 0.04e-15
 
-# ------------------------------------------------------------------------
-# Load placement
-# ------------------------------------------------------------------------
-
-def loads():
-    """Control line of every cap_cmim unit on each loaded node.
-
-    Each thermometer group is one unit on each of eight adjacent nodes, so
-    every group delays both edges alike and a group step moves the load of
-    every node by one unit at most.
-    """
-    table = {node: [] for node in range(1, LOADED_NODES + 1)}
-    for group in range(7):
-        for offset in range(8):
-            table[(8 * group + offset) % LOADED_NODES + 1].append(f"th{group + 1}")
-    for node in (9, 10, 13, 14):
-        table[node].append("code2")
-    for node in (11, 12):
-        table[node].append("code1")
-    table[15].append("code0")
-    return table
-
-
-def idles_high(chain, node):
-    """True for a node that idles high: the true chain starts from inb, which idles high."""
-    return node % 2 == 0 if chain == "s" else node % 2 == 1
+# The wider stage 16 and the output stage's gates hide part of a unit's
+# load on the last two nodes. In the 64-code runs the s16 units at 2.5
+# times the unit and the s15 units at 1.03 gave steps within 4% of the
+# others.
+NODE_WORTH = {15: 1.03, 16: 2.5}
 
 
 # ------------------------------------------------------------------------
@@ -98,18 +82,6 @@ def stage_width(tables, corner_name="tt"):
     return max(width for width in widths if unit_delay(tables, width) >= target)
 
 
-def slow_figures(wn):
-    """Largest step and the delay switched on the fullest node, at slow."""
-    from sizing.tables import Tables
-
-    slow = Tables.load("slow")
-    unit = unit_delay(slow, wn) * CAP_SPREAD["slow"]
-    fullest = max(len(lines) for lines in loads().values())
-    if unit * (1 + DNL_SLOW) > STEP_SLOW_S:
-        raise ValueError(f"deskew step at slow would be {unit * (1 + DNL_SLOW) * 1e12:.1f} ps")
-    return unit * (1 + DNL_SLOW), unit * fullest
-
-
 def switch_width(tables):
     """Switch whose on-resistance against one unit stays near 10 ps."""
     # A closed switch sits in deep triode, where the channel conductance is
@@ -126,8 +98,24 @@ def pmos_switch_width(tables, nmos_width):
     return round(round(nmos_width * ratio * PMOS_SWITCH_FACTOR / GRID) * GRID, 2)
 
 
-def last_node_side():
-    return round(CAP_SIDE / LAST_NODE_WORTH ** 0.5, 2)
+def cmim_f(side):
+    return CMIM_AREA_F * side * side + CMIM_EDGE_F * 4 * side
+
+
+def part_sides(scale=1.0):
+    """Sides of the x, z and y squares of a unit of scale times the unit, on a 5 nm grid."""
+    unit = cmim_f(CAP_SIDE) / SHARES["x"] * scale
+    sides = {}
+    for part, share in SHARES.items():
+        target = share * unit
+        side = (-4 * CMIM_EDGE_F + (16 * CMIM_EDGE_F ** 2 + 4 * CMIM_AREA_F * target) ** 0.5) / (2 * CMIM_AREA_F)
+        sides[part] = CAP_SIDE if part == "x" and scale == 1.0 else round(round(side / 0.005) * 0.005, 3)
+    return sides
+
+
+def part_switches(sides, switch):
+    """Switch widths in proportion to each part, so every part has the x part's RC."""
+    return {part: round(switch * cmim_f(side) / cmim_f(CAP_SIDE), 2) for part, side in sides.items()}
 
 
 def decoder_rows():
@@ -145,20 +133,30 @@ def decoder_rows():
         for name in devices + [f"xn_{line}", f"xp_{line}"]:
             width = LOGIC_N if name.startswith("xn") else LOGIC_P
             rows.append((name, width, LENGTH, "static decoder gate on static codes, minimum size"))
-    for bit in (2, 1, 0):
-        for name, width in ((f"xn_code{bit}b", LOGIC_N), (f"xp_code{bit}b", LOGIC_P)):
-            rows.append((name, width, LENGTH, "static complement of a binary code bit for the PMOS switches, minimum size"))
+    setting = ["xn_step0b", "xp_step0b", "xn_zoffa", "xn_zoffb", "xp_zoffa", "xp_zoffb", "xn_zon", "xp_zon",
+               "xn_yoffa", "xn_yoffb", "xp_yoffa", "xp_yoffb", "xn_yon", "xp_yon",
+               "xn_a", "xn_b", "xp_a", "xp_b", "xn_out", "xp_out"]
+    for name in setting:
+        width = LOGIC_N if name.startswith("xn") else LOGIC_P
+        rows.append((name, width, LENGTH, "static step-setting decoder and hold gate, minimum size"))
+    return rows
+
+
+def unit_rows(tag, sides, switches, pmos_ratio):
+    rows = []
+    for part in SHARES:
+        rows.append((f"xc{tag}_{part}", sides[part], sides[part], f"{SHARES[part]} of the unit"))
+        rows.append((f"xs{tag}_{part}", switches[part], LENGTH, "to vss on a node idling low, RC of the x part's switch"))
+        rows.append((f"xsp{tag}_{part}", round(pmos_ratio * switches[part], 2), LENGTH,
+                     "to vdd on a node idling high, two fingers, on-resistance of the NMOS switch"))
     return rows
 
 
 def sizes(tables):
-    wn = stage_width(tables)
-    step_slow, node_slow = slow_figures(wn)
+    wn = STAGE_RATIO * stage_width(tables)
     wp = 2 * wn
     switch = switch_width(tables)
-    pswitch = pmos_switch_width(tables, switch)
-    side = last_node_side()
-    lsb = unit_delay(tables, wn)
+    pmos_ratio = pmos_switch_width(tables, switch) / switch
 
     rows = decoder_rows()
     for chain in ("s", "sb"):
@@ -168,22 +166,13 @@ def sizes(tables):
                              "drives the last loaded node and the output stage's gates"))
                 rows.append((f"xp_{chain}{stage}", LAST_STAGE_RATIO * wp, LENGTH, "twice the NMOS, both edges within 1 ps"))
                 continue
-            rows.append((f"xn_{chain}{stage}", wn, LENGTH,
-                         f"about {lsb * 1e12:.0f} ps per cap_cmim unit, range above 440 ps at fast, "
-                         f"step {step_slow * 1e12:.0f} ps and {node_slow * 1e12:.0f} ps on a full node at slow"))
+            rows.append((f"xn_{chain}{stage}", wn, LENGTH, "four times the first-cut width, for units 4.35 times the minimum"))
             rows.append((f"xp_{chain}{stage}", wp, LENGTH, "twice the NMOS, both edges within 1 ps"))
         rows.append((f"xn_{chain}{STAGES}", OUTPUT_RATIO * wn, LENGTH, f"drives the slicer pair, about {SLICER_PAIR_F * 1e15:.0f} fF, and holds its kickback"))
         rows.append((f"xp_{chain}{STAGES}", OUTPUT_RATIO * wp, LENGTH, "twice the NMOS, both edges within 1 ps"))
-        for node, lines in loads().items():
-            for line in lines:
-                if node == LOADED_NODES:
-                    rows.append((f"xc_{chain}{node}_{line}", side, side,
-                                 f"one LSB on the node before the output stage, area 1/{LAST_NODE_WORTH} of the minimum unit"))
-                else:
-                    rows.append((f"xc_{chain}{node}_{line}", CAP_SIDE, CAP_SIDE, "minimum cap_cmim, one LSB"))
-                if idles_high(chain, node):
-                    rows.append((f"xs_{chain}{node}_{line}", pswitch, LENGTH,
-                                 f"to vdd on a node idling high, two fingers, on-resistance of the {switch} um NMOS"))
-                else:
-                    rows.append((f"xs_{chain}{node}_{line}", switch, LENGTH, f"on-resistance times one unit near {SWITCH_RC_S * 1e12:.0f} ps"))
+    base = part_sides()
+    rows += unit_rows("", base, part_switches(base, switch), pmos_ratio)
+    for node, worth in NODE_WORTH.items():
+        sides = part_sides(worth)
+        rows += unit_rows(str(node), sides, part_switches(sides, switch), pmos_ratio)
     return [{"instance": name, "w": width, "l": length, "reason": reason} for name, width, length, reason in rows]

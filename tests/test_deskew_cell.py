@@ -16,18 +16,16 @@ HELD_ON = {"th1", "th2", "th3", "th4"}
 
 
 def bodies(text):
-    """{subcircuit: (ports, {parameter: value}, instance lines)} of a circuit file."""
+    """{subcircuit: (ports, instance lines)} of a circuit file."""
     found, current = {}, None
     for _, line in netlist_rules.logical_lines(text):
         words = line.split()
         if words[0].lower() == ".subckt":
-            plain = [word.lower() for word in words[2:] if "=" not in word]
-            params = dict(word.lower().split("=") for word in words[2:] if "=" in word)
-            current = found[words[1].lower()] = (plain, params, [])
+            current = found[words[1].lower()] = ([word.lower() for word in words[2:]], [])
         elif words[0].lower() == ".ends":
             current = None
         elif current is not None:
-            current[2].append(words)
+            current[1].append(words)
     return found
 
 
@@ -40,27 +38,34 @@ def cmim_ff(side):
     return 1.5 * side * side + 0.04 * 4 * side
 
 
-def unit_sizes(instance_params, defaults):
-    return {part: microns(instance_params.get(f"w{part}", defaults[f"w{part}"])) for part in SHARES}
+def unit_sizes(lines):
+    """{part: side} of a unit cell's three cap_cmim squares."""
+    sides = {}
+    for words in lines:
+        if "cap_cmim" in (word.lower() for word in words):
+            values = dict(word.lower().split("=") for word in words if "=" in word)
+            assert values["w"] == values["l"]
+            sides[words[0].lower()[-1]] = microns(values["w"])
+    assert sorted(sides) == sorted(SHARES)
+    return sides
 
 
 def flatten(cells):
-    """(transistors as (kind, drain, gate, source), units as (kind, name, ports, parameters))."""
+    """(transistors as (kind, drain, gate, source), units as (cell, name, ports))."""
     transistors, units = [], []
-    for words in cells["deskew"][2]:
+    for words in cells["deskew"][1]:
         plain = [word.lower() for word in words if "=" not in word]
-        params = dict(word.lower().split("=") for word in words if "=" in word)
         model = plain[-1]
         if model in ("sg13_lv_nmos", "sg13_lv_pmos"):
             transistors.append((model[-4:], plain[1], plain[2], plain[3]))
         elif model.startswith("deskew_hold"):
-            ports, _, lines = cells[model]
+            ports, lines = cells[model]
             mapping = dict(zip(ports, plain[1:-1]))
             for inner in lines:
                 net = [mapping.get(word.lower(), f"{plain[0]}.{word.lower()}") for word in inner[1:4]]
                 transistors.append((inner[5].lower()[-4:], *net))
         elif model.startswith("deskew_unit"):
-            units.append((model, plain[0], plain[1:-1], params))
+            units.append((model, plain[0], plain[1:-1]))
     return transistors, units
 
 
@@ -104,22 +109,14 @@ def cells():
 
 
 def test_every_unit_has_three_parts_in_the_shares(cells):
-    for name in ("deskew_unit_low", "deskew_unit_high"):
-        _, defaults, lines = cells[name]
-        assert sum("cap_cmim" in (word.lower() for word in words) for words in lines) == 3
-        sizes = unit_sizes({}, defaults)
+    _, units = flatten(cells)
+    assert len(units) == 2 * 63
+    for model in {model for model, _, _ in units}:
+        sizes = unit_sizes(cells[model][1])
         assert min(sizes.values()) >= 1.14
         total = sum(cmim_ff(side) for side in sizes.values())
         for part, share in SHARES.items():
-            assert cmim_ff(sizes[part]) / total == pytest.approx(share, abs=0.005)
-
-    _, units = flatten(cells)
-    assert len(units) == 2 * 63
-    for model, name, _, params in units:
-        sizes = unit_sizes(params, cells[model][1])
-        total = sum(cmim_ff(side) for side in sizes.values())
-        for part, share in SHARES.items():
-            assert cmim_ff(sizes[part]) / total == pytest.approx(share, abs=0.005), name
+            assert cmim_ff(sizes[part]) / total == pytest.approx(share, abs=0.005), model
 
 
 def test_every_part_switch_follows_its_gated_line_in_every_setting(cells):
@@ -130,11 +127,11 @@ def test_every_part_switch_follows_its_gated_line_in_every_setting(cells):
             inputs.update({"step1": setting >> 1, "step0": setting & 1})
             levels = settle(transistors, inputs)
             wanted, held = lines_at(code), lines_at(32)
-            for model, name, ports, _ in units:
+            for model, name, ports in units:
                 line = re.fullmatch(r"xu_s?b?\d+_(\w+)", name)[1]
                 for part, gate in zip("xzy", ports[1:4]):
                     assert re.fullmatch(rf"{line}_{part}b?", gate), f"{name} part {part} on {gate}"
-                    closed = levels[gate] == (1 if model == "deskew_unit_low" else 0)
+                    closed = levels[gate] == (1 if model.endswith("_low") else 0)
                     expected = wanted[line] if part in used else held[line]
                     assert closed == bool(expected), f"setting {setting} code {code}: {name} part {part}"
 
