@@ -129,11 +129,13 @@ The table gives the deskew bench's figures (schematic). Every run is `python -m 
 
 The delay at code 32 agrees within 0.1 ps between the settings measured at each corner, against the 1591, 1067 and 731 ps of the single-step cell at slow, tt and fast. Every bench is monotonic. At slow in setting 3 a whole node carries four steps, about 75 ps of switched delay, which is inferred from the steps and was not measured node by node.
 
-`python -m model.converge --corner slow --decks deskew` (commit f2ac034, setting 3) left none of the 132 figures outside its allowance. The worst was the rise at code 1, +0.62 of 1.00 ps, at 366 CPU s own and 727 CPU s at the reference.
+`python -m model.converge --corner slow --decks deskew` (commit f2ac034, setting 3) left none of the 132 figures outside its allowance. The worst was the rise at code 1, +0.62 of 1.00 ps, at 366 CPU s own and 727 CPU s at the reference. Setting 0 at slow, a copy of the deck run at its own control and at the reference with `RUN_CONTROL=reference` and judged by `python -m model.converge --compare-only`, also left none of 132 figures outside its allowance. Its worst was the fall at code 1, +0.43 of 1.33 ps, at 389 and 805 CPU s.
+
+The block runs `deskew_codes0` and `data_path32` (`python -m model.blocks --corner tt --only deskew_codes0,data_path32`, setting 3 by the decks' default, commit d6d16da) ran through with the new step pins, at 148 and 503 CPU s. Their figures were not compared.
 
 The wider input stage loads the converter. `benches/rx_lc_lone.sp` at slow (setting 3, schematic preamp, commit cff226f, 115 CPU s) loses 37.9 ps of the lone bits against 30.4 ps with the single-step cell (the deck and circuits of commit a344a96, 43 CPU s). The converter's delay rises from 274.4 and 280.8 ps to 310.0 and 317.7 ps (rise and fall), and pad to slicer input takes 2151.4 and 2158.6 ps against 2129.6 and 2133.6 ps, so strobe minus data at starve 8 and deskew 32 would fall by about 22 ps at slow. Rise minus fall at the slicer input is -7.2 ps against -4.0 ps. These transients are not shown converged.
 
-Not run: settings 0 to 2 at fast, settings 0 and 3 at tt, the crossed corners, `benches/deskew_prbs.sp`, `benches/data_memory.sp`, `benches/rx_lc_lone.sp` at ss_bcs, the block runs at slow and fast, and the lane.
+Not run: settings 0 to 2 at fast, settings 0 and 3 at tt, the crossed corners, `benches/deskew_prbs.sp`, `benches/data_memory.sp`, `benches/rx_lc_lone.sp` at ss_bcs, the other block runs, the block runs at slow and fast, and the lane.
 
 ## 5 Channel
 
