@@ -411,3 +411,8 @@ Each fault below was found by a run after the reviews, and its fix and test are 
      - Costs training_failures
      - Hidden edges sought two starve codes away.
      - Common-offset sets, ``test_windows_cut_at_both_ends_train_at_fast``.
+   * - F2
+     - At slow pass/fail centring with the 19 ps deskew step left bits up to 17 ps off centre and 0.240 UI of early margin.
+     - Costs margin_early and training_failures
+     - Four deskew step settings, picked from the narrowest coarse window.
+     - Model bench sets drawn_a and drawn_b, ``test_step_pick_takes_the_narrowest_window``.

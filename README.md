@@ -11,7 +11,7 @@ This is the read-path PHY slice of an LPDDR4X-style DRAM interface on IHP SG13G2
  bias - tail, converter and starve currents
 ```
 
-The read logic (`rtl/`) trains the byte itself: it places the strobe gate on the preamble, centres the strobe by starve and dcd codes, and finds each bit's deskew code, checking PRBS7 bursts word by word. A statistical-eye model built from block runs at each corner stands in for the lane while the logic trains, and the transistor lane then runs at the codes the logic found.
+The read logic (`rtl/`) trains the byte itself: it places the strobe gate on the preamble, centres the strobe by starve and dcd codes, picks the deskew's step setting from the narrowest window, and finds each bit's deskew code, checking PRBS7 bursts word by word. A statistical-eye model built from block runs at each corner stands in for the lane while the logic trains, and the transistor lane then runs at the codes the logic found.
 
 The lane takes either read preamble of the DRAM, selected by CTRL bit 5 of the logic, which drives the divider's `tgl` input. With the static preamble (DQS_t low for 2 tCK) the divider loads the demux on rising strobe edge 4k+1 counted from the gate opening, and with the toggling preamble (two strobe cycles ahead of the first data edge) on edge 4k+3, so the preamble's samples are never loaded. Both modes stay in the product. Every row of the lane and model benches is judged with the toggling preamble (`--preamble toggle` in `signoff/lane.toml`), because after the static preamble the channel's tail alone moves the first rising strobe edge at the pad 26 ps from its settled position, more than the 15 ps the timing budget allows the first cycles. The model bench prints the static preamble's margins and training beside them (figures prefixed `static_`), and the logic bench runs every case in both modes.
 
@@ -55,6 +55,21 @@ The strobe positions are negative because training centres the slicer's sampling
 
 ### 1.2 Model Bench
 
+The deskew has four step settings, which scale its step and range by 0.41, 0.59, 0.77 and 1.0 and give the same delay at code 32, and the logic picks one at the end of the coarse step, so that a slow corner trains with a step of about 8 to 11 ps where the single step was 19 ps. The block runs measure the deskew codes in every setting, and the model and the check runs take the setting that training picked. The table gives the model bench on the first build of that deskew (commit df0bb2b, `.venv/bin/python benches/lane.py --mode model --preamble toggle --corner C --extracted build/extracted/rx_preamp.spice`, outside sign-off). The sizes of the deskew were trimmed after that build (section 1.4), and the bench was not run again on them.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Step setting picked, toggling and static | 2, 2 | 1, 0 and 1 | 3, 2 and 3 |
+| Narrowest coarse window, toggling (quarter starve codes) | 28 to 33 | 20 to 24 | 36 to 41 |
+| 1e-12 margins early and late, every set (model) | 0.311, 0.309 UI | 0.264, 0.267 UI | 0.319, 0.326 UI |
+| Sets off centre or failed, toggling and static | 0 and 1 | 0 and 2 | 4 and 0 |
+| Worst centring, toggling | 7.4 ps | 6.9 ps | 11.4 ps |
+| Worst training, toggling | 1,468 word clocks | 721 word clocks | 1,406 word clocks |
+| Block runs, check runs and whole bench | 2,265, 975, 3,318 CPU s | 2,068, about 1,000, 3,139 CPU s | 2,380, 990, 3,450 CPU s |
+
+At fast one_late, one_early, four_four and alternating end 11.1 to 11.4 ps from the centre of the window of their +150 ps bits, which is cut at code 63 in setting 3 and placed from the partial sweep one starve code away, so training_failures stays on the pending list. The rest of this section gives the single-step deskew's runs.
+
+
 The model bench (`benches/lane.py --mode model --preamble toggle`, `make model`) runs the same block runs, the strobe path once with each preamble, and the model, trains the RTL over 32 skew sets with each preamble, makes the strobe check run at every trained pair of starve and dcd codes and the data check run at the zero-skew byte's deskew codes, and gives the margins at each case's trained codes. The sets are +150 ps on one bit and -150 ps on seven, its mirror, four and four, alternating ±150 ps, all zero, four fixed-seed random sets within ±150 ps, and 21 bytes with every bit at one common offset from -24 to -84 ps in 3 ps steps, which spans more than a starve step at every corner, so that some byte's windows fall at each place within a step against the ends of the deskew range, and two sets of an even draw within ±150 ps (drawn_a and drawn_b) whose windows fall worst against the deskew step at slow. A case fails when the logic raises its fail flag, does not finish, or leaves a bit more than 10 ps from the centre of its whole-burst window. The margins take crosstalk at the worst alignment of both aggressors over the PRBS7 period, 3 ps rms strobe jitter, 1 mV rms input noise and half the slicer's aperture each side. The rows are judged with the toggling preamble, and the static preamble's figures are printed beside them.
 
 The table gives the worst case over the 32 sets from the model bench in the sign-off run of the CI run of commit 46e9497 (extracted preamp, block runs with the IP's own blocks). The first-edge rows are those of the CI run of commit 1ddb9f3 and were not read from the CI run of commit 46e9497, whose strobe path run differs only in the size of its bias output diodes, which moved its figures by at most 0.04 ps at slow (block runs on commit 2db0b11). Its CPU figures run about twice those of the CI run of commit 1ddb9f3 for the same block runs, because this machine runs ngspice at about half that speed (section 1.8).
@@ -75,7 +90,7 @@ The table gives the worst case over the 32 sets from the model bench in the sign
 | First four falling edges, static preamble | -16.2, -7.1, -3.4, -1.8 ps | -32.1, -12.9, -6.8, -3.9 ps | -14.1, -5.5, -2.7, -1.3 ps |  |
 | Strobe check pairs, CPU seconds of the training, the check runs and the whole bench | 11, 140, 1,766, 3,883 | 9, 127, 965, 2,979 | 10, 172, 954, 3,337 |  |
 
-The margins meet 0.25 UI at tt and fast with the toggling preamble, and at slow the late margin does. The early margin at slow is 0.240 UI for the common offset -60 ps, and drawn_a, whose bit 7 trained 17.1 ps from the centre of its whole-burst window with the earlier stand-ins, gives 0.243 UI, so margin_early stands on the pending list with training_failures. The centred byte at slow keeps about 18 ps above the row, and pass/fail centring with the 19 ps deskew step can cost up to a step. The CI run of commit e48d3a0 gave 0.295 and 0.307, 0.169 and 0.189, and 0.236 and -0.198 UI at tt, slow and fast with the static preamble and the delay-optimal tree. The toggling preamble took the first cycles' share (0.04 UI at slow) and the sharper clock tree about 0.02 UI of the aperture's at slow. The slicer's aperture still costs 36 ps each side at slow. At fast every set trains, the common offsets included. Before the deskew step sought hidden edges two starve codes away, the common offsets -24, -27, -63 and -66 ps ended there with error 9 (DeskewShift), because a 402 ps window over 431 ps of deskew is cut at code 0 at the trained starve code and at code 63 one code later (design notes, section 6). At slow 12 of the 32 sets (one_late, one_early, four_four, alternating, random0 to random3, the common offsets -24 and -42 ps, drawn_a and drawn_b) end 10.0 to 16.2 ps from their window centres with the 19 ps deskew step, so training_failures stays on the pending list. With the static preamble the margins meet 0.25 UI at tt and fast and miss at slow (0.184 and 0.209 UI), where its first cycles lose 0.03 to 0.06 UI against the settled ones, and two sets at tt and 13 at slow end off centre.
+The margins meet 0.25 UI at tt and fast with the toggling preamble, and at slow the late margin does. The early margin at slow is 0.240 UI for the common offset -60 ps, and drawn_a, whose bit 7 trained 17.1 ps from the centre of its whole-burst window with the earlier stand-ins, gives 0.243 UI, so margin_early stands on the pending list with training_failures. The centred byte at slow keeps about 18 ps above the row, and pass/fail centring with the 19 ps deskew step can cost up to a step. The CI run of commit e48d3a0 gave 0.295 and 0.307, 0.169 and 0.189, and 0.236 and -0.198 UI at tt, slow and fast with the static preamble and the delay-optimal tree. The toggling preamble took the first cycles' share (0.04 UI at slow) and the sharper clock tree about 0.02 UI of the aperture's at slow. The slicer's aperture still costs 36 ps each side at slow. With the single-step deskew every set trained at fast, the common offsets included, although two-group byte sets with 286 to 298 ps between the groups end with error 9 (DeskewShift) in a band of common offset a few ps wide, which the bench's sets do not hold. Before the deskew step sought hidden edges two starve codes away, the common offsets -24, -27, -63 and -66 ps ended there with error 9 (DeskewShift), because a 402 ps window over 431 ps of deskew is cut at code 0 at the trained starve code and at code 63 one code later (design notes, section 6). At slow 12 of the 32 sets (one_late, one_early, four_four, alternating, random0 to random3, the common offsets -24 and -42 ps, drawn_a and drawn_b) end 10.0 to 16.2 ps from their window centres with the 19 ps deskew step, so training_failures stays on the pending list. With the static preamble the margins meet 0.25 UI at tt and fast and miss at slow (0.184 and 0.209 UI), where its first cycles lose 0.03 to 0.06 UI against the settled ones, and two sets at tt and 13 at slow end off centre.
 
 The model's rows are guarded by a planted circuit fault, `rx_lc_out_pullup_width_copied`, which gives the converter's out pull-up the 1 µm of the pull-down beside it in place of 3 µm. The data path's rise then lags its fall, and on a patched copy the model bench at slow gave margins of 0.167 and 0.178 UI with 6 of 32 sets off centre (`benches/lane.py --mode model --preamble toggle --corner slow`, extracted preamp, 1,560 CPU s), so margin_late, which passes at every corner, fails under it. Only the release run (`signoff run signoff/lane.toml --release`) takes it, at every corner, because it adds about 25 minutes of wall time after the spec check, which CI's 120 minutes cannot hold on this machine; it was not run at tt and fast.
 
@@ -96,6 +111,8 @@ The table below sets the model bench at slow with the block runs' stand-ins (com
 The slicers' kickback now arrives at the lane's clock phase, which moves the data path by 3 to 4 ps and costs the zero-skew byte 0.004 UI early. The rest of the early margin's loss is the 19 ps deskew step, which leaves the worst set (common offset -60 ps) 7.9 ps from its window centre, so margin_early misses at slow and stands in `signoff/pending` with training_failures. The CPU of the unchanged runs rose 0 to 47% in the second run against the first, because the machine carried other simulations.
 
 ### 1.3 Logic
+
+With the deskew step pick the logic bench runs 82 cases, the pick's own among them (trial files whose narrowest window falls on each side of each limit, and an override), with 0 failed checks of 634, worst training 1,480 word clocks and worst centring 7.8 ps (`benches/logic/run.py` on commit 790382f, 71.3 CPU s). A window wider than the picked setting's range, met on the fast trial file's uneven starve steps, moves the byte to setting 3 after one lead burst, and in the finer settings a hidden edge is sought outward from the old end code, so a chance pass in the ragged band no longer stops the search (`doc/logic.md`, section 5.3). The logic synthesises to 33,766 cells and 4,003 flops with no latch (`make synth` on commit 790382f), and the flow was not run on it. The table and the paragraphs below give the bench before the pick.
 
 The logic bench (`benches/logic/run.py`, cocotb in Icarus around the capture model) trains on three timing files: one written from the first lane's figures at tt, and trial files with the first lane's slow and fast deskew steps and strobe-step spreads. Every case runs with each read preamble, CTRL bit 5 written before training. The lane model passes a strobe edge only if the gate was open before it reached the gate, as the gate's latch does, and counts edges in the divider from the gate opening with the load edge of the mode, so a gate that opens on the toggling preamble loads the wrong bits. It ran 74 cases with 8 failed checks, and the Icarus reset test found no unknown output (`make logic` on commit fb26faa, 50.4 CPU s). On commit 526cf82, with the deskew step's sweeps two starve codes away, every case trained to the same codes in the same word clocks. On each file the cases are nominal, both skew extremes, four and four, alternating and two mixed sets. The tt file also runs skews beyond the deskew range and a lane with no strobe (both end with the fail flag and their error code), one bit a full UI late (fail flag), ten DRAM phases with read pairs two and three word clocks apart (two are flagged), two of them with the first rck 10 ps either side of a word-clock edge, a checked read at the top override gate slot, a read with the gate one slot late (it must read errors), and a training on the first burst after reset whose two words both arrive, followed by a read that is compared whole after a second reset. The rule is every bit within 10 ps of the centre of its whole-burst window. The table gives the bench's figures by timing file and preamble.
 
@@ -118,7 +135,8 @@ The block benches below ran at the corners named, from the schematic, except whe
 
 | Block bench | Figures | Run |
 |---|---|---|
-| deskew (64 codes, slicer-pair load, 7 ps largest step) | largest step 11.8 / 19.0 / 7.4 ps, range 689 / 1111 / 429 ps, monotonic (smallest step 10.2 / 16.3 / 6.3 ps), DNL 0.075 / 0.074 / 0.081 LSB, rise minus fall at most 3.0 / 5.1 / 1.9 ps, at tt / slow / fast; the largest step at slow was 18.6 ps before stage 16 was widened | `signoff run signoff/lane.toml` in the CI run of commit 1cb43e8 |
+| deskew with four step settings (64 codes, slicer-pair load, 7 ps largest step), the setting training picks and its neighbours | largest step 7.99 / 11.35 / 15.07 / 19.45 ps and range 489 / 690 / 913 / 1173 ps in settings 0 to 3 at slow, 7.13 and 9.55 ps with 431 and 570 ps in settings 1 and 2 at tt, 7.84 ps and 463 ps in setting 3 at fast, DNL at most 0.060 LSB, code 32 within 0.1 ps in every setting, monotonic; the sign-off run takes setting 3. Setting 1 misses 10 ps at slow and 440 ps at tt | `.venv/bin/python -m model.spice benches/deskew.sp --corner C` and copies at each setting, commits f2ac034 and cff226f, schematic; shown converged at slow in settings 3 and 0 (worst +0.62 of 1.00 ps) |
+| single-step deskew, before the step settings (64 codes, slicer-pair load, 7 ps largest step) | largest step 11.8 / 19.0 / 7.4 ps, range 689 / 1111 / 429 ps, monotonic (smallest step 10.2 / 16.3 / 6.3 ps), DNL 0.075 / 0.074 / 0.081 LSB, rise minus fall at most 3.0 / 5.1 / 1.9 ps, at tt / slow / fast; the largest step at slow was 18.6 ps before stage 16 was widened | `signoff run signoff/lane.toml` in the CI run of commit 1cb43e8 |
 | rx_offset (DQ preamp and rx_lc fed by the bias block, untrimmed, 30 mismatch samples at tt, two-step DC sweep) | largest 9.66 mV on the extracted preamp (sample 29), mean -1.48 mV and σ 5.25 mV of the signed offsets, 237 CPU s with the extraction. On the preamp's schematic the largest is 10.46 mV (sample 11), the mean -3.28 mV and σ 4.47 mV, 205 CPU s. The planted converter fault (`rx_lc_mirror_width_decimal`) reads 39.9 mV on the extracted preamp, 27 of its 30 samples over the row's 25 mV (231 CPU s) | `signoff sim signoff/lane.toml rx_offset --corner tt --samples 30` (and `--schematic`) on commit d05504b, the fault on a copy of that commit with the patch applied. Mean and σ are read from the sample logs |
 | dqs_delay (gate ahead, tree and byte load behind, threshold-referenced starve current, reference diodes at 160 and 480 µA, 5 ns supply ramp) | 788 to 1461 ps, steps 40.6 to 49.0 ps at tt; 1099 to 1902 ps, steps 50.1 to 58.3 ps at slow; 581 to 1160 ps, steps 32.9 to 44.6 ps at fast; strobe minus data at starve 8 and deskew 32 328, 282 and 339 ps; 343 / 325 / 353 CPU s | `benches/dqs_delay.sp` on commit 7a4b063 |
 | bias (5 ns supply ramp, real dqs_delay load, each receiver output into a diode of the receivers' own input device, pd asserted 200 to 300 ns) | receiver outputs 21.2, 21.6 and 23.2 µA, settling to 1% in 18.0, 19.7 and 16.2 ns from the start of the ramp, the delay line's starve bias in 12.8, 15.5 and 10.7 ns, and the outputs again 14.6, 16.5 and 12.9 ns after pd falls, at tt, slow and fast; ib_delay 19.4, 16.2 and 22.2 µA; 41, 38 and 42 CPU s. With the earlier 2 µm diodes the settling times were within 0.1 ns of these (commit 7a4b063), and 15.6 ns at slow_cold and 14.6 ns at ss_bcs for the starve bias | `.venv/bin/python -m model.spice benches/bias.sp --corner tt` (and slow, fast) on commit dd2035a |
