@@ -44,7 +44,8 @@ module rd_train_final
   logic          fail_q, fail_d;
 
   logic [Bits-1:0][8:0]  low_q, low_d, high_q, high_d, code_q, code_d;
-  logic [8:0]            width_q, width_d;
+  logic [8:0]            width_late_q, width_late_d, width_early_q, width_early_d;
+  logic [8:0]            edge_late_q, edge_late_d, edge_early_q, edge_early_d;
   logic                  width_found_q, width_found_d;
   logic [Bits-1:0][6:0]  off_q, off_d, off_late_q, off_late_d, off_early_q, off_early_d;
   logic [Bits-1:0]       fit_q, fit_d, fit_late_q, fit_late_d, fit_early_q, fit_early_d;
@@ -86,32 +87,84 @@ module rd_train_final
   end
 
   // Every bit's window has the same width at one strobe setting, so a window still cut after the
-  // partial sweep is placed from its visible edge and the whole window of the lowest resolved bit.
+  // partial sweep is placed from its visible edge and the width of a resolved window. The deskew
+  // step grows along the range, so a width in codes holds only near the codes it was measured on.
+  // A window cut at code 63 takes the resolved window with the latest low edge, and one cut at
+  // code 0 the resolved window with the earliest high edge.
+  function automatic logic later(input logic a_ok, input logic signed [8:0] a,
+                                 input logic b_ok, input logic signed [8:0] b);
+    return b_ok && (!a_ok || b > a);
+  endfunction
+
+  function automatic logic earlier(input logic a_ok, input logic signed [8:0] a,
+                                   input logic b_ok, input logic signed [8:0] b);
+    return b_ok && (!a_ok || b < a);
+  endfunction
+
   always_comb begin
-    logic [8:0] width4 [4];
-    logic [8:0] width2 [2];
-    logic [3:0] found4;
-    logic [1:0] found2;
+    logic              ok4 [4], ok2 [2], take;
+    logic signed [8:0] low4 [4], low2 [2], high4 [4], high2 [2];
+    logic [8:0]        late4 [4], late2 [2], early4 [4], early2 [2], width [Bits];
+    for (int b = 0; b < Bits; b++) width[b] = high_q[b] - low_q[b];
+
+    // window cut at code 63
     for (int i = 0; i < 4; i++) begin
-      found4[i] = !unresolved_i[2*i] || !unresolved_i[2*i+1];
-      width4[i] = !unresolved_i[2*i] ? high_q[2*i] - low_q[2*i] : high_q[2*i+1] - low_q[2*i+1];
+      ok4[i]   = !unresolved_i[2*i] || !unresolved_i[2*i+1];
+      take     = later(!unresolved_i[2*i], $signed(low_q[2*i]), !unresolved_i[2*i+1], $signed(low_q[2*i+1]));
+      low4[i]  = take ? $signed(low_q[2*i+1]) : $signed(low_q[2*i]);
+      late4[i] = take ? width[2*i+1] : width[2*i];
     end
     for (int i = 0; i < 2; i++) begin
-      found2[i] = found4[2*i] || found4[2*i+1];
-      width2[i] = found4[2*i] ? width4[2*i] : width4[2*i+1];
+      ok2[i]   = ok4[2*i] || ok4[2*i+1];
+      take     = later(ok4[2*i], low4[2*i], ok4[2*i+1], low4[2*i+1]);
+      low2[i]  = take ? low4[2*i+1] : low4[2*i];
+      late2[i] = take ? late4[2*i+1] : late4[2*i];
     end
-    width_found_d = found2[0] || found2[1];
-    width_d       = found2[0] ? width2[0] : width2[1];
+    take         = later(ok2[0], low2[0], ok2[1], low2[1]);
+    width_late_d = take ? late2[1] : late2[0];
+    edge_late_d  = take ? low2[1] : low2[0];
+
+    // window cut at code 0
+    for (int i = 0; i < 4; i++) begin
+      take      = earlier(!unresolved_i[2*i], $signed(high_q[2*i]), !unresolved_i[2*i+1], $signed(high_q[2*i+1]));
+      high4[i]  = take ? $signed(high_q[2*i+1]) : $signed(high_q[2*i]);
+      early4[i] = take ? width[2*i+1] : width[2*i];
+    end
+    for (int i = 0; i < 2; i++) begin
+      take      = earlier(ok4[2*i], high4[2*i], ok4[2*i+1], high4[2*i+1]);
+      high2[i]  = take ? high4[2*i+1] : high4[2*i];
+      early2[i] = take ? early4[2*i+1] : early4[2*i];
+    end
+    take          = earlier(ok2[0], high2[0], ok2[1], high2[1]);
+    width_early_d = take ? early2[1] : early2[0];
+    edge_early_d  = take ? high2[1] : high2[0];
+
+    width_found_d = ok2[0] || ok2[1];
   end
 
-  // deskew code of each bit, from twice the window centre
+  // Deskew code of each bit, from twice the window centre. With a step that grows along the range,
+  // a whole window's centre in codes lies early by about a quarter of its width times the growth,
+  // while a hidden edge carried N codes by a shift or by another window's width puts the centre
+  // late by about N times that growth, halved. A cut window whose carry exceeds a quarter of its
+  // width therefore rounds a half code down, and every other window rounds it up.
   always_comb begin
-    logic signed [8:0] twice;
+    logic signed [8:0] twice, carry, width;
     for (int b = 0; b < Bits; b++) begin
-      if (unresolved_i[b] && cut_hi_i[b])  twice = 9'sd2 * $signed(low_q[b]) + $signed(width_q);
-      else if (unresolved_i[b])            twice = 9'sd2 * $signed(high_q[b]) - $signed(width_q);
-      else                                 twice = $signed(low_q[b]) + $signed(high_q[b]);
-      code_d[b] = 9'((twice + 9'sd1) >>> 1);
+      if (unresolved_i[b] && cut_hi_i[b]) begin
+        twice = 9'sd2 * $signed(low_q[b]) + $signed(width_late_q);
+        carry = $signed(low_q[b]) - $signed(edge_late_q);
+        width = $signed(width_late_q);
+      end else if (unresolved_i[b]) begin
+        twice = 9'sd2 * $signed(high_q[b]) - $signed(width_early_q);
+        carry = $signed(edge_early_q) - $signed(high_q[b]);
+        width = $signed(width_early_q);
+      end else begin
+        twice = $signed(low_q[b]) + $signed(high_q[b]);
+        carry = $signed({3'd0, shift_i[b*6 +: 6]}) - 9'sd1;
+        width = $signed(high_q[b]) - $signed(low_q[b]);
+      end
+      if ((cut_hi_i[b] || cut_lo_i[b]) && 11'sd4 * 11'(carry) > 11'(width)) code_d[b] = 9'(twice >>> 1);
+      else                                                                code_d[b] = 9'((twice + 9'sd1) >>> 1);
     end
   end
 
@@ -196,7 +249,10 @@ module rd_train_final
       fail_q         <= 1'b0;
       low_q          <= '0;
       high_q         <= '0;
-      width_q        <= '0;
+      width_late_q   <= '0;
+      width_early_q  <= '0;
+      edge_late_q    <= '0;
+      edge_early_q   <= '0;
       width_found_q  <= 1'b0;
       code_q         <= '0;
       off_q          <= '0;
@@ -222,7 +278,10 @@ module rd_train_final
         high_q <= high_d;
       end
       if (state_q == FnWidth) begin
-        width_q       <= width_d;
+        width_late_q  <= width_late_d;
+        width_early_q <= width_early_d;
+        edge_late_q   <= edge_late_d;
+        edge_early_q  <= edge_early_d;
         width_found_q <= width_found_d;
       end
       if (state_q == FnCentre) code_q <= code_d;

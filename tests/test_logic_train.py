@@ -225,6 +225,20 @@ def test_extreme_skews_train_on_trial_tables(tmp_path, corner):
         assert max(abs(error) for error in errors) <= 10.0, (case["name"], errors)
 
 
+def test_cut_windows_train_within_10_ps_on_uneven_steps(tmp_path):
+    # The fast block runs with the stepped deskew grow its step from 7.2 to 7.8 ps along the range.
+    # A hidden edge carried 17 to 22 codes from three or four starve codes away, or from the width
+    # of the lowest bit's window, left these sets 11.1 to 11.4 ps off with the half code rounded up.
+    timing = capture.load_timing(CASES / "timing_fast_steps.json")
+    cases = EXTREMES + [("draw18", [21.7, -110.5, -41.4, 117.3, 144.1, 47.1, 57.4, 25.3])]
+    for case in train.train(timing, cases, tmp_path, "toggle")["cases"]:
+        assert case["done"] and not case["fail"], case
+        assert case["step"] == 3 and case["word_clocks"] <= 2048, case
+        errors = checks.centring_errors_ps(timing, case["skews_ps"], case["starve"], case["dcd"], case["deskew"],
+                                           case["step"], "toggle")
+        assert max(abs(error) for error in errors) <= 10.0, (case["name"], errors)
+
+
 # ------------------------------------------------------------------------
 # Bench figures
 # ------------------------------------------------------------------------
