@@ -142,11 +142,11 @@ module rd_train_final
     width_found_d = ok2[0] || ok2[1];
   end
 
-  // Deskew code of each bit, from twice the window centre. With a step that grows along the range,
-  // a whole window's centre in codes lies early by about a quarter of its width times the growth,
-  // while a hidden edge carried N codes by a shift or by another window's width puts the centre
-  // late by about N times that growth, halved. A cut window whose carry exceeds a quarter of its
-  // width therefore rounds a half code down, and every other window rounds it up.
+  // Deskew code of each bit, from twice the window centre. The step grows along the range, so a
+  // whole window's centre in codes lies early of its centre in time, and a hidden edge carried N
+  // codes by a shift or by another window's width puts the centre late. The two cancel where N is
+  // a quarter of the window's width. A cut window carried further rounds a half code down, and
+  // every other window rounds it up.
   always_comb begin
     logic signed [8:0] twice, carry, width;
     for (int b = 0; b < Bits; b++) begin

@@ -141,11 +141,23 @@ The sweep records the longest pass run of each bit (both even and odd bits passi
 
 In a setting finer than the full step the sweep is led by one burst at code 63 before codes 0 to 63. A bit that passes at code 63 and then at code 0 has a window wider than the setting's range, so the sweep stops, and the byte is swept again in the full step (setting 3) and trains there. A window found cut at both ends at the end of a finer sweep, where the lead burst missed it by chance, is treated the same way. Setting 3 is taken at once, not the next coarser setting, because the pick's figure has already proved wrong and only the full step's range is sized for the widest eye.
 
-A window cut at code 63 is swept again at one starve code earlier. The shift of its visible edge gives the strobe shift in deskew codes, and the hidden edge found there, moved back by that shift, completes the window. A window cut at code 0 is treated the same way one starve code later. In a setting finer than the full step the hidden edge is sought walking out from the code where code 63 (or 0) of the trained strobe now lies (63 less the shift, or the shift) to the first failing code. A search walking in from code 63 stops at the first chance pass, at the far end of the ragged edge, which with the static preamble at slow spans about 12 codes in setting 0, three times the four codes that the probes below correct. In the full step, where no bit measured a shift, and in the sweeps two codes away, the search walks in from code 63 (or 0) to the first pass. Walking out pays a burst for every code of the shift where a window stays cut, and in the full step it raised the fast block runs' worst training from 1,498 to 1,598 word clocks, 1,321 of them in the deskew step (`benches/logic/sweep.py --preamble toggle` on `tests/cases/timing_fast_blocks.json`, commit faed69c), while the ragged edge there spans only about two codes. Every bit of a partial sweep sees the same strobe shift, so each takes the smallest shift any of them measured, since chance passes past a ragged edge only lengthen a count. Both edges found at the shifted strobe are probed five more times at their four innermost codes, as the main sweep's edges are, and the shift is taken again as the smallest over the bits. A hidden edge not found needs no probing, and the sweep goes on at once. A window still cut after that is placed from its visible edge and the width of a whole window of the same sweep, since every bit's window has the same width at one strobe setting. Where no window of the byte is whole, as at fast where a window spans about 58 of the 64 deskew codes and skews of ±150 ps cut every window, the side is swept again further out. It goes as many starve codes as keep the nearest visible edge of an open window in range at the measured one-code shift, at most four (about 150 ps at fast), and starts one measured shift short of that edge's new place so that it does not pay a burst for every code of the shift.
+A window cut at code 63 is swept again at one starve code earlier. The shift of its visible edge gives the strobe shift in deskew codes, and the hidden edge found there, moved back by that shift, completes the window. A window cut at code 0 is treated the same way one starve code later. In a setting finer than the full step the hidden edge is sought walking out from the code where code 63 (or 0) of the trained strobe now lies (63 less the shift, or the shift) to the first failing code. A search walking in from code 63 stops at the first chance pass, at the far end of the ragged edge, which with the static preamble at slow spans about 12 codes in setting 0, three times the four codes that the probes below correct. In the full step, where no bit measured a shift, and in the sweeps two codes away, the search walks in from code 63 (or 0) to the first pass. Walking out pays a burst for every code of the shift where a window stays cut, and in the full step it raised the fast block runs' worst training from 1,498 to 1,598 word clocks, 1,321 of them in the deskew step (`benches/logic/sweep.py --preamble toggle` on `tests/cases/timing_fast_blocks.json`, commit faed69c), while the ragged edge there spans only about two codes. Every bit of a partial sweep sees the same strobe shift, so each takes the smallest shift any of them measured, since chance passes past a ragged edge only lengthen a count. Both edges found at the shifted strobe are probed five more times at their four innermost codes, as the main sweep's edges are, and the shift is taken again as the smallest over the bits. A hidden edge not found needs no probing, and the sweep goes on at once. A window still cut after that is placed from its visible edge and the width of a resolved window, since every bit's window has the same width at one strobe setting. A width in codes holds only near the codes it was measured on, because the step grows along the range (below), so a window cut at code 63 takes the resolved window with the latest low edge, and one cut at code 0 the resolved window with the earliest high edge. Where no window of the byte is whole, as at fast where a window spans about 58 of the 64 deskew codes and skews of ±150 ps cut every window, the side is swept again further out. It goes as many starve codes as keep the nearest visible edge of an open window in range at the measured one-code shift, at most four (about 150 ps at fast), and starts one measured shift short of that edge's new place so that it does not pay a burst for every code of the shift.
 
 A byte whose windows all lie close together can leave no edge visible on both sides of a starve step. At fast a 402 ps window over 431 ps of deskew is cut at code 0 at the trained starve code and at code 63 one code later for about 6 ps of common offset in every starve step, so the partial sweep finds the hidden edge but loses the visible one. When no window of the byte can be placed after both sides, each window that lost its visible edge one starve code away, or was still cut there, is swept again two codes away for its hidden edge, and that edge is confirmed as the others are. A window that lost its visible edge takes the move of its hidden edge from one code away to two as the shift of the first step, and one still cut one code away takes twice the shift measured there. Both rest on neighbouring starve steps being equal, which the fast block runs hold within 3 ps (38.1 to 40.9 ps).
 
 When the byte's centres do not all fit codes 0 to 63, or sit four codes further from mid than they would one starve code over, starve moves that code and every deskew code moves by that side's strobe shift as the confirming probes left it.
+
+Each bit is set at its window centre, taken as twice the centre in codes and halved. The stepped deskew's step grows along the range, from 7.2 ps over codes 0 to 15 to 7.8 ps over codes 48 to 63 in the full step of `tests/cases/timing_fast_steps.json` (schematic block runs at fast, named in the file's `source`). For a window W codes wide on a step s that grows by k a code, the centre in codes of a whole window lies early of its centre in time by about kW²/8s codes. A hidden edge carried N codes, by a strobe shift measured on the visible edge or by the width of a window on other codes, lands on codes whose step differs from the one it was measured on, and puts the centre late by about kWN/2s codes. The two cancel where N is a quarter of W. A cut window whose carry exceeds a quarter of its width therefore rounds a half code down, and every other window rounds it up. The carry is the strobe shift less one for a window resolved by a partial sweep, and the distance between its visible edge and the same edge of the lent window for one placed by width. On an even step (the trial and tt files) the rule makes no difference on average but moves single half codes.
+
+On the fast file with the toggling preamble, the four ±150 ps skew sets carried their hidden edges 17 to 22 codes from three or four starve codes away, and `draw18` took the width of a window whose low edge lay 19 codes lower. With the width of the lowest resolved bit and every half code rounded up, these five sets ended 11.1 to 11.4 ps from their window centres. The table below gives the sweep over the 142 skew sets (`benches/logic/sweep.py --timing tests/cases/timing_fast_steps.json --preamble toggle` or `static`, `--jobs 3`, eye shift 0, capture model) before and after, on commits df0bb2b and 3a55676.
+
+| Figure | Toggling, df0bb2b | Toggling, 3a55676 | Static, df0bb2b | Static, 3a55676 |
+|---|---|---|---|---|
+| Sets more than 10 ps off | 5 | 0 | 3 | 1 |
+| Worst centring error (ps) | 11.36 | 9.90 | 10.78 | 10.38 |
+| Worst training (word clocks) | 1,523 | 1,523 | 1,628 | 1,628 |
+
+The set left in the static mode, `draw2`, ends 10.4 ps off on a window cut at code 0 and placed by width before and after. The same sweep in the toggling mode on the committed fast block file (`timing_fast_blocks.json`, earlier deskew) gives no failed set before or after, and on the fast and slow trial files 13 and 1 failed sets before against 11 and 1 after. The model bench (`benches/lane.py`) was not run again with this rule.
 
 ### 5.4 Error Codes
 
@@ -194,7 +206,7 @@ A trained bit is centred if its data-path delay lies within 10 ps of the centre 
 | step_override | all 0 | after training, an override step setting other than the trained one reaches `dsk_step_o` and OVR_STROBE, TRAINED keeps the trained one, and a checked read at the trained codes through the override is error-free |
 | step_width16 to step_width36 | all 0, on the six trial files of the limits, static mode only | trains, centred, narrowest window as designed and setting 0, 1, 1, 2, 2 and 3 picked |
 
-The bench results below come from `benches/logic/run.py --dir` (the command of `make logic`) on commit 790382f, on the capture model. The whole bench, with the reset test, took 71.3 CPU seconds and ran 82 cases with no failed check of 634. On commit f8622dc, with the step pick but before the lead burst and the hidden-edge search of section 5.3, the same command found 34 failed checks of 634 (56.3 CPU seconds), and on its parent a344a96, before the pick, 8 of 506 in 74 cases (48.1 CPU seconds). The dcd and step ranges cover the trainings that ended without the fail flag.
+The bench results below come from `benches/logic/run.py --dir` (the command of `make logic`) on commit 790382f, on the capture model. The whole bench, with the reset test, took 71.3 CPU seconds and ran 82 cases with no failed check of 634. On commit 3a55676, with the lent width and the centre rounding of section 5.3, the same command again found no failed check of 634 (66.8 CPU seconds), and the worst centring error stayed 7.8 ps. The cut windows of the tt file's ±150 ps sets moved one code, from 2.1 to 2.5 ps late to 6.0 to 6.5 ps early, because that file's step is even. On commit f8622dc, with the step pick but before the lead burst and the hidden-edge search of section 5.3, the same command found 34 failed checks of 634 (56.3 CPU seconds), and on its parent a344a96, before the pick, 8 of 506 in 74 cases (48.1 CPU seconds). The dcd and step ranges cover the trainings that ended without the fail flag.
 
 | Figure | tt, static | tt, toggling | Slow trial, static | Slow trial, toggling | Fast trial, static | Fast trial, toggling |
 |---|---|---|---|---|---|---|
