@@ -196,7 +196,9 @@ def test_case_files_say_how_their_step_tables_were_made():
     for path in sorted(CASES.glob("timing_*.json")):
         if path.name == "timing_garbled.json":
             continue
-        assert "benches/logic/step_tables.py" in json.loads(path.read_text())["source"], path.name
+        source = json.loads(path.read_text())["source"]
+        assert "benches/logic/step_tables.py" in source or "writes the four step-setting data tables itself" in source, \
+            path.name
 
 
 def test_single_data_table_is_refused():
