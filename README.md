@@ -112,7 +112,7 @@ The slicers' kickback now arrives at the lane's clock phase, which moves the dat
 
 ### 1.3 Logic
 
-With the deskew step pick the logic bench runs 82 cases, the pick's own among them (trial files whose narrowest window falls on each side of each limit, and an override), with 0 failed checks of 634, worst training 1,480 word clocks and worst centring 7.8 ps (`benches/logic/run.py` on commit 790382f, 71.3 CPU s). A window wider than the picked setting's range, met on the fast trial file's uneven starve steps, moves the byte to setting 3 after one lead burst, and in the finer settings a hidden edge is sought outward from the old end code, so a chance pass in the ragged band no longer stops the search (`doc/logic.md`, section 5.3). The logic synthesises to 33,766 cells and 4,003 flops with no latch (`make synth` on commit 790382f), and to 36,002 cells with the cut windows' placement of commit 3a55676, whose bench also gives 0 failed checks of 634 (`benches/logic/run.py` on commit a613a65). The flow (`.venv/bin/python flow/run.py` on commit 30bcd61, outside sign-off) met every flow row with 0.124 ns of setup and 0.126 ns of hold slack at slow, 0.399 and 0.111 ns at fast, no routing or antenna violation, 42,298 cells and 53.8% utilisation, in 1,053 CPU s. The table and the paragraphs below give the bench before the pick.
+With the deskew step pick the logic bench runs 82 cases, the pick's own among them (trial files whose narrowest window falls on each side of each limit, and an override), with 0 failed checks of 634, worst training 1,480 word clocks and worst centring 7.8 ps (`benches/logic/run.py` on commit 790382f, 71.3 CPU s). A window wider than the picked setting's range, met on the fast trial file's uneven starve steps, moves the byte to setting 3 after one lead burst, and in the finer settings a hidden edge is sought outward from the old end code, so a chance pass in the ragged band no longer stops the search (`doc/logic.md`, section 5.3). The logic synthesises to 33,766 cells and 4,003 flops with no latch (`make synth` on commit 790382f), and to 36,002 cells with the cut windows' placement of commit 3a55676, whose bench also gives 0 failed checks of 634 (`benches/logic/run.py` on commit a613a65). The flow (`.venv/bin/python flow/run.py` on commit a613a65, outside sign-off) met every flow row with 0.149 ns of setup and 0.200 ns of hold slack at slow, 0.399 and 0.082 ns at fast, no routing or antenna violation and 44,325 cells, in 1,284 CPU s. On commit 30bcd61, before the cut windows' placement, it gave 0.124, 0.126, 0.399 and 0.111 ns and 42,298 cells. The table and the paragraphs below give the bench before the pick.
 
 The logic bench (`benches/logic/run.py`, cocotb in Icarus around the capture model) trains on three timing files: one written from the first lane's figures at tt, and trial files with the first lane's slow and fast deskew steps and strobe-step spreads. Every case runs with each read preamble, CTRL bit 5 written before training. The lane model passes a strobe edge only if the gate was open before it reached the gate, as the gate's latch does, and counts edges in the divider from the gate opening with the load edge of the mode, so a gate that opens on the toggling preamble loads the wrong bits. It ran 74 cases with 8 failed checks, and the Icarus reset test found no unknown output (`make logic` on commit fb26faa, 50.4 CPU s). On commit 526cf82, with the deskew step's sweeps two starve codes away, every case trained to the same codes in the same word clocks. On each file the cases are nominal, both skew extremes, four and four, alternating and two mixed sets. The tt file also runs skews beyond the deskew range and a lane with no strobe (both end with the fail flag and their error code), one bit a full UI late (fail flag), ten DRAM phases with read pairs two and three word clocks apart (two are flagged), two of them with the first rck 10 ps either side of a word-clock edge, a checked read at the top override gate slot, a read with the gate one slot late (it must read errors), and a training on the first burst after reset whose two words both arrive, followed by a read that is compared whole after a second reset. The rule is every bit within 10 ps of the centre of its whole-burst window. The table gives the bench's figures by timing file and preamble.
 
