@@ -65,7 +65,7 @@ The deskew has four step settings, which scale its step and range by 0.41, 0.59,
 | Sets off centre or failed, toggling and static | 0 and 1 | 0 and 2 | 4 and 0 |
 | Worst centring, toggling | 7.4 ps | 6.9 ps | 11.4 ps |
 | Worst training, toggling | 1,468 word clocks | 721 word clocks | 1,406 word clocks |
-| Block runs, check runs and whole bench | 2,265, 975, 3,318 CPU s | 2,068, about 1,000, 3,139 CPU s | 2,380, 990, 3,450 CPU s |
+| Block runs, check runs and whole bench | 2,265, 975, 3,318 CPU s | 2,068, 999, 3,139 CPU s | 2,380, 990, 3,450 CPU s |
 
 At fast one_late, one_early, four_four and alternating end 11.1 to 11.4 ps from the centre of the window of their +150 ps bits, which is cut at code 63 in setting 3 and placed from a partial sweep further out, because the new deskew's step grows from 7.2 to 7.8 ps along its range and a shift counted in codes far from where it was measured carries the hidden edge 1.2 to 1.4 codes too far. The trainer now lends a cut window the width of the whole window nearest its codes and rounds its centre by the carry, and on that run's timing file the four sets end 3.8 to 5.9 ps off (`benches/logic/sweep.py` over 142 sets, 5 failures before and 0 after, commit 3a55676). The model bench was not run again on that logic, so training_failures stays on the pending list. The rest of this section gives the single-step deskew's runs.
 

@@ -211,7 +211,7 @@ Figures in this section come from the logic bench on the model (`benches/logic/r
 | At tt_cold the deskew code runs stopped at their first point with a time step too small (node clk_hi), after neither source stepping nor gmin stepping found an operating point at full supply (`model.blocks` run deskew_codes0 at tt_cold, schematic) | An open unit's plate is tied to its rail only through the leakage of its off switch, which at -20 °C leaves those nodes nearly floating | The deck starts at zero supply, and every source (supply, code pins, data and clock) follows a 0.5 ns ramp. The lead pulse moves from 0.3 to 1.5 ns. At tt the delays of run deskew_codes1 agree with the operating-point start within 0.9 ps (largest at the low codes), at 73 CPU s against 79 s. At tt_cold, with the converter and deskew of section 2's attempt 3, the two runs take 69 and 60 CPU s, and the data path, preamp and slicer runs 130, 67 and 55 CPU s, every one measured in full. Each data-side block run also passed its operating point and first nanoseconds at the other crossed corners |
 | Read from the first data edge, the toggling preamble's edges would pair with the burst's at the clock pins, since the path at slow (2.4 ns) is longer than the preamble (found on reading the block-run code before commit f287147) | The strobe path run paired pad and pin crossings from the burst's first pad edge on | Each run pairs the preamble's cycles too and drops them, and a pad crossing ahead of the burst and its preamble fails the run, so a run read in the wrong mode cannot pass |
 | The strobe code and check runs loaded the tree with 185 fF capacitors for the byte's slicers, demux clock stages and divider, and the data path run clocked its slicers from 50 ps pulses behind 100 Ω, so ideal elements stood for blocks of the IP in the runs that set the trained codes | The code shift was taken to come from the delay line and the tree's first stage alone, and the data path's slicers to be a load only, but the slicers kick back into the deskew output at their clock edges | The code runs drive the divider, the spine wires and the eight bits' clock loads (one bit_clock_load with m=8), and the data path run takes the lane's DQS half from an edge-aligned DQS burst through its own channel, at mid codes after the toggling preamble in the block runs and at the trained starve and dcd codes in the data check run. At slow the strobe code shifts moved by at most 0.25 ps, and the data path's delays to the slicer inputs by +2.6 ps (rise) and +4.1 ps (fall), its fall after a lone one from -3.6 to -5.8 ps and its first rise after the idle from +8.1 to +4.7 ps. With mid codes in the data check run at deskew 24 its memory terms sat 2.4 ps from the spread ones, and 1.4 ps at the trained starve 7. The model's early margin fell from 0.253 to 0.240 UI and 10 of 30 sets failed training, against 7 (model bench at slow, commits 9c196e2 and 7721a67, extracted preamp). Open: margin_early at slow is on the pending list. Both runs were shown converged at slow (worst 0.53 of 1.00 ps and 0.42 of 2.16 ps), at 378 and 583 CPU s against 212 and 152 s |
-| At slow the model bench's early margin was 0.240 UI (common offset -60 ps) and drawn_a trained bit 7 17.1 ps off centre with the single-step deskew (model bench at slow, commits 46e9497 and fcff56e) | Pass/fail centring with a 19 ps step leaves up to a step of error, and the centred byte at slow has only 18 ps above the row | Attempt 1: four deskew step settings picked by training. On the first build of the cell (commit df0bb2b, model bench outside sign-off, extracted preamp) the margins are 0.264 and 0.267 UI at slow with setting 1 and every set within 6.9 ps, 0.311 and 0.309 UI at tt, and 0.319 and 0.326 UI at fast, where four ±150 ps sets end 11.1 to 11.4 ps off in setting 3. The block runs took 2,068 to 2,380 CPU s against about 1,100 to 1,900 with one setting. Not yet run on the final sizes |
+| At slow the model bench's early margin was 0.240 UI (common offset -60 ps) and drawn_a trained bit 7 17.1 ps off centre with the single-step deskew (model bench at slow, commits 46e9497 and fcff56e) | Pass/fail centring with a 19 ps step leaves up to a step of error, and the centred byte at slow has only 18 ps above the row | Attempt 1: four deskew step settings picked by training. On the first build of the cell (commit df0bb2b, model bench outside sign-off, extracted preamp) the margins are 0.264 and 0.267 UI at slow with setting 1 and every set within 6.9 ps, 0.311 and 0.309 UI at tt, and 0.319 and 0.326 UI at fast, where four ±150 ps sets end 11.1 to 11.4 ps off in setting 3. The block runs took 2,068, 2,265 and 2,380 CPU s at slow, tt and fast, against 1,863 CPU s at slow with one setting (commit 7721a67). Not yet run on the final sizes |
 
 ## 8 Tools
 
