@@ -576,6 +576,13 @@ def deskew_table(measured):
     return full, worst
 
 
+def data_tables(middle, tables):
+    """Each setting's deskew table in ps about its own code 32, which takes the mid-code data run's
+    delay. The difference is taken first, so that code 32 comes out bit for bit equal in every
+    setting, as the model demands; (a + b) - b can differ from a in the last bit."""
+    return [[(middle + (value - table[DESKEW_MID])) / PS for value in table] for table in tables]
+
+
 # ------------------------------------------------------------------------
 # Whole data path: pad to slicer inputs, runs of every length
 # ------------------------------------------------------------------------
@@ -1037,10 +1044,8 @@ def assemble(values, folder, waves, plan):
         blocks[f"strobe_first{mode}_ps"] = {edge: [value / PS for value in found[edge]["first"]] for edge in measure.EDGES}
         blocks[f"strobe_high_pad_first{mode}_ps"] = [value / PS for value in found["high_pad"]]
         blocks[f"strobe_high_pins_first{mode}_ps"] = [value / PS for value in found["high_pins"]]
-    # each setting's table about its own code 32, where the settings agree
     for edge in measure.EDGES:
-        blocks[f"data_{edge}_ps"] = [[(middle[edge] + value - table[edge][DESKEW_MID]) / PS for value in table[edge]]
-                                     for table in deskew]
+        blocks[f"data_{edge}_ps"] = data_tables(middle[edge], [table[edge] for table in deskew])
     blocks["preamp"] = preamp(waves["preamp"])
     blocks["data_memory"] = [memory_terms(data[code], code, STEP_MID) for code in DATA_CODES]
     found = slicer(waves["slicer"], values["vdd"])

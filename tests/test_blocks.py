@@ -223,6 +223,18 @@ def test_deskew_table_reports_the_worse_check_code_either_way():
         assert table["rise"][late] == pytest.approx(deskew_delay(late, "rise") + 7 * PS)
 
 
+def test_data_tables_give_code_32_the_mid_run_delay_in_every_setting():
+    # the slow block runs of commit 3bc8027 gave code 32 delays one bit apart with (a + b) - b
+    middle = 2177.391860399553 * PS
+    tables = [[1e-9 * (code + step) / 7 for code in range(64)] for step in range(4)]
+    tables[1][32] = 1.7142857142857146e-09
+    found = blocks.data_tables(middle, tables)
+    assert len(found) == 4 and all(len(row) == 64 for row in found)
+    assert {row[32] for row in found} == {middle / PS}
+    assert found[2][40] - found[2][32] == pytest.approx(8 / 7 * 1e3)
+    assert found[0][0] < found[0][32] < found[0][63]
+
+
 def test_deskew_table_fails_on_a_missing_code():
     found = measured([code for code in blocks.DESKEW_CODES if code != 40])
     with pytest.raises(blocks.BlockError, match="40"):
