@@ -756,8 +756,12 @@ def preamp(waves):
 
 
 # ------------------------------------------------------------------------
-# Slicer: aperture, offset, smallest resolved input, clk to q
+# Slicer: aperture, offset, smallest resolved input, clk to q, per edge
 # ------------------------------------------------------------------------
+# The rising edge is the slicer on clk (xslice_r), the falling edge the
+# slicer on clkb (xslice_f), whose clock pin rises as clk falls. Each slot
+# sits on one leg of a tree copy, eight slots a leg, and the falling slots
+# take the rising slots' stimulus half a period later.
 
 SLICER_START  = 0.5e-9
 TREE_LEAD     = 200e-12
@@ -768,66 +772,108 @@ OFFSET_GRID   = [-4.0, -2.0, -1.0, -0.5, 0.0, 0.5, 1.0, 2.0, 4.0]
 RESOLVE_GRID  = [1.0, 2.0, 5.0, 10.0, 20.0]
 FULL_SWING    = 600.0
 PUSHOUT       = 1.1
+SLOTS_PER_LEG = 8
+SLICER_SIDES  = {"rise": ("", "clk"), "fall": ("f", "clkb")}
 
 
-def slicer_clock(index):
-    return SLICER_START + index * TCK
+def slicer_clock(index, edge="rise"):
+    """Clock-pin edge index of a slot on the rising (clk) or falling (clkb) leg."""
+    return SLICER_START + index * TCK + (TCK / 2 if edge == "fall" else 0.0)
 
 
 def slicer_bench():
-    """Slicers behind the deskew's output resistance, each loaded by a demux flop, on one 1 GHz
-    clock. One group sees a full-swing data edge at a range of times around the test edge, one a
-    static input near zero, and one an input that flips sign every cycle."""
+    """Slicers behind the deskew's output resistance, each loaded by a demux flop, on the legs of
+    tree copies at 1 GHz. On each leg one group sees a full-swing data edge at a range of times
+    around the test edge, one a static input near zero, and one an input that flips sign every
+    cycle."""
     test = slicer_clock(TEST_EDGE)
-    settings = {"slicer_start": SLICER_START, "tree_lead": TREE_LEAD, "edge": EDGE}
+    settings = {"slicer_start": SLICER_START, "tree_lead": TREE_LEAD, "edge": EDGE, "fall_shift": TCK / 2}
     settings.update({f"aperture{index}": test + offset for index, offset in enumerate(APERTURE_GRID)})
     settings.update({f"offset{index}": millivolts for index, millivolts in enumerate(OFFSET_GRID)})
     settings.update({f"resolve{index}": millivolts for index, millivolts in enumerate(RESOLVE_GRID + [FULL_SWING])})
     settings.update({f"flip{edge}": slicer_clock(edge) - TCK / 4 for edge in range(SLICER_EDGES)})
-    settings["tstop"] = slicer_clock(SLICER_EDGES - 1) + TCK / 2
+    settings["tstop"] = slicer_clock(SLICER_EDGES - 1, "fall") + TCK / 2
     return Bench("slicer", "block_slicer.sp", settings)
 
 
+def slot_names(edge="rise"):
+    """Slot names of one edge in deck order (a0, o3, r5 on clk; fa0, fo3, fr5 on clkb)."""
+    prefix = SLICER_SIDES[edge][0]
+    return ([f"{prefix}a{index}" for index in range(len(APERTURE_GRID))]
+            + [f"{prefix}o{index}" for index in range(len(OFFSET_GRID))]
+            + [f"{prefix}r{index}" for index in range(len(RESOLVE_GRID) + 1)])
+
+
+def slicer_copies():
+    return -(-len(slot_names()) // SLOTS_PER_LEG)
+
+
 def slot_vectors(name):
-    """Clock pin, latch nodes and output of slot name (a0, o3, r5) of the slicer run."""
-    return f"v(clk_{name})", f"v(x{name}.xs.on)", f"v(x{name}.xs.op)", f"v(q_{name})"
+    """Clock pin, latch nodes and output of slot name of the slicer run. The clock pin is the leg
+    of tree copy n/8 for the nth slot of its edge."""
+    edge = "fall" if name.startswith("f") else "rise"
+    copy = slot_names(edge).index(name) // SLOTS_PER_LEG
+    return f"v({SLICER_SIDES[edge][1]}{copy})", f"v(x{name}.xs.on)", f"v(x{name}.xs.op)", f"v(q_{name})"
 
 
-def slicer(waves, vdd):
-    names = ([f"a{index}" for index in range(len(APERTURE_GRID))] + [f"o{index}" for index in range(len(OFFSET_GRID))]
-             + [f"r{index}" for index in range(len(RESOLVE_GRID) + 1)])
-    need(waves, [vector for name in names for vector in slot_vectors(name)[:3]]
-         + [slot_vectors(f"r{len(RESOLVE_GRID)}")[3], "v(clk_tree)", "v(clkb_tree)"], "slicer run")
+def leg_crossings(t, waves, copy, edge, vdd):
+    """(clock-pin rises, differential crossings) of the leg that clocks an edge's slicers on one
+    tree copy, inside the run's clock edges. The run's end can come with the next clk rise."""
+    true, complement = f"v(clk{copy})", f"v(clkb{copy})"
+    if edge == "fall":
+        true, complement = complement, true
+    last = slicer_clock(SLICER_EDGES - 1, edge) + TCK / 4
+    pins = measure.crossings(t, waves[true], vdd / 2, "rise")
+    crossing = measure.differential_crossings(t, waves[true], waves[complement], "rise")
+    return pins[pins < last], crossing[crossing < last]
+
+
+def slicer_edge(waves, vdd, edge):
+    """Aperture, sampling offset, input offset, smallest resolved input and clk to q of the
+    slicer on one clock leg. The sampling instant is referred to the differential crossing of the
+    slot's own tree copy, which the lane and the strobe tables take as the clock-pin edge."""
     t = waves["time"]
     half = vdd / 2
+    names = slot_names(edge)
+
+    def copy_of(name):
+        return names.index(name) // SLOTS_PER_LEG
+
+    legs = {}
+    for copy in sorted({copy_of(name) for name in names}):
+        pins, crossing = leg_crossings(t, waves, copy, edge, vdd)
+        if pins.size != SLICER_EDGES or crossing.size != SLICER_EDGES:
+            raise BlockError(f"slicer {edge}: tree copy {copy} gave {pins.size} clock edges and {crossing.size} "
+                             f"crossings, not {SLICER_EDGES}")
+        legs[copy] = (pins, crossing)
 
     def decisions(name):
-        clock_pin, on, op, _ = slot_vectors(name)
-        clock = measure.crossings(t, waves[clock_pin], half, "rise")
-        if clock.size != SLICER_EDGES:
-            raise BlockError(f"slicer {name}: {clock.size} clock edges, expected {SLICER_EDGES}")
-        return clock, measure.decisions(t, clock, waves[on], waves[op], half, TCK / 2)
+        pins, _ = legs[copy_of(name)]
+        _, on, op, _ = slot_vectors(name)
+        return pins, measure.decisions(t, pins, waves[on], waves[op], half, TCK / 2)
 
     # aperture
+    prefix = SLICER_SIDES[edge][0]
     offsets, times, sides = [], [], []
     for index, offset in enumerate(APERTURE_GRID):
-        clock, found = decisions(f"a{index}")
+        name = f"{prefix}a{index}"
+        _, found = decisions(name)
         old, new = found[TEST_EDGE - 1][0], found[TEST_EDGE + 1][0]
         if old == new:
-            raise BlockError(f"slicer a{index} decides the same before and after the data edge")
+            raise BlockError(f"slicer {name} decides the same before and after the data edge")
         side, delay = found[TEST_EDGE]
-        offsets.append(offset + slicer_clock(TEST_EDGE) - clock[TEST_EDGE])
+        offsets.append(offset + slicer_clock(TEST_EDGE, edge) - legs[copy_of(name)][1][TEST_EDGE])
         times.append(delay)
         sides.append(1 if side == new else 0)
     aperture, centre = measure.aperture(offsets, times, sides, PUSHOUT)
 
     # offset, from the inputs that resolve within half a clock period
-    positive = decisions("o" + str(len(OFFSET_GRID) - 1))[1][-1][0]
+    positive = decisions(f"{prefix}o{len(OFFSET_GRID) - 1}")[1][-1][0]
     if positive < 0:
-        raise BlockError(f"the slicer does not resolve {OFFSET_GRID[-1]} mV within half a clock period")
+        raise BlockError(f"the {edge} slicer does not resolve {OFFSET_GRID[-1]} mV within half a clock period")
     inputs, sides = [], []
     for index, millivolts in enumerate(OFFSET_GRID):
-        side = decisions(f"o{index}")[1][-1][0]
+        side = decisions(f"{prefix}o{index}")[1][-1][0]
         if side >= 0:
             inputs.append(millivolts)
             sides.append(1 if side == positive else 0)
@@ -836,39 +882,58 @@ def slicer(waves, vdd):
     # smallest resolved input and clk to q
     resolved = []
     for index, millivolts in enumerate(RESOLVE_GRID + [FULL_SWING]):
-        clock, found = decisions(f"r{index}")
+        _, found = decisions(f"{prefix}r{index}")
         sides = [side for side, _ in found]
         good = all(delay < TCK / 2 for _, delay in found) and all(a != b for a, b in zip(sides, sides[1:]))
         if good:
             resolved.append(millivolts)
     if FULL_SWING not in resolved:
-        raise BlockError("the slicer does not follow a full-swing input that flips every cycle")
-    resolve = min(resolved)
-    clock_pin, _, _, output = slot_vectors(f"r{len(RESOLVE_GRID)}")
-    clock = measure.crossings(t, waves[clock_pin], half, "rise")
-    q = waves[output]
+        raise BlockError(f"the {edge} slicer does not follow a full-swing input that flips every cycle")
+    name = f"{prefix}r{len(RESOLVE_GRID)}"
+    clock = legs[copy_of(name)][0]
+    q = waves[slot_vectors(name)[3]]
     delays = []
-    for edge in measure.EDGES:
-        for time in measure.crossings(t, q, half, edge):
+    for direction in measure.EDGES:
+        for time in measure.crossings(t, q, half, direction):
             earlier = clock[clock < time]
             if earlier.size:
                 delays.append(time - earlier[-1])
     if len(delays) < 2:
-        raise BlockError("the slicer's q did not toggle with a full-swing input")
+        raise BlockError(f"the {edge} slicer's q did not toggle with a full-swing input")
+    return {"aperture_ps": aperture / PS, "sampling_offset_ps": centre / PS, "offset_mv": offset,
+            "resolve_mv": min(resolved), "clk_to_q_ps": float(np.mean(delays)) / PS}
 
-    # The sampling instant is referred to the differential crossing of the tree's legs, as the
-    # lane and the strobe tables take the clock-pin edge.
-    single = measure.crossings(t, waves["v(clk_tree)"], half, "rise")
-    crossing = measure.differential_crossings(t, waves["v(clk_tree)"], waves["v(clkb_tree)"], "rise")
-    if single.size != SLICER_EDGES or crossing.size != SLICER_EDGES:
-        raise BlockError(f"the tree copy gave {single.size} clock edges and {crossing.size} crossings, "
-                         f"not {SLICER_EDGES}")
-    centre += single[TEST_EDGE] - crossing[TEST_EDGE]
-    edges = {edge: float(np.mean(measure.transition_times(t, waves["v(clk_tree)"], 0.2 * vdd, 0.8 * vdd, edge)))
+
+def worse(values, key):
+    """The worse of two edges' values: the larger, or for an offset the larger in size."""
+    if key == "offset_mv":
+        return max(values, key=abs)
+    return max(values)
+
+
+def slicer(waves, vdd):
+    """Each edge's slicer figures, and the worse edge's under the plain keys: aperture_ps,
+    offset_mv, resolve_mv and clk_to_q_ps. The sampling offset has no worse edge, so it is
+    written per edge only."""
+    names = slot_names("rise") + slot_names("fall")
+    copies = slicer_copies()
+    need(waves, [vector for name in names for vector in slot_vectors(name)[1:3]]
+         + [slot_vectors(name)[3] for name in (f"r{len(RESOLVE_GRID)}", f"fr{len(RESOLVE_GRID)}")]
+         + [f"v({leg}{copy})" for copy in range(copies) for leg in ("clk", "clkb")], "slicer run")
+    t = waves["time"]
+    found = {edge: slicer_edge(waves, vdd, edge) for edge in measure.EDGES}
+    result = {}
+    for key in ("aperture_ps", "offset_mv", "resolve_mv", "clk_to_q_ps"):
+        result[key] = worse([found[edge][key] for edge in measure.EDGES], key)
+    for edge in measure.EDGES:
+        for key, value in found[edge].items():
+            name, unit = key.rsplit("_", 1)
+            result[f"{name}_{edge}_{unit}"] = value
+    edges = {edge: float(np.mean(measure.transition_times(t, waves["v(clk0)"], 0.2 * vdd, 0.8 * vdd, edge)))
              for edge in measure.EDGES}
-    return {"aperture_ps": aperture / PS, "offset_mv": offset, "resolve_mv": resolve,
-            "clk_to_q_ps": float(np.mean(delays)) / PS, "sampling_offset_ps": centre / PS,
-            "clock_rise_20_80_ps": edges["rise"] / PS, "clock_fall_20_80_ps": edges["fall"] / PS}
+    result["clock_rise_20_80_ps"] = edges["rise"] / PS
+    result["clock_fall_20_80_ps"] = edges["fall"] / PS
+    return result
 
 
 # ------------------------------------------------------------------------
@@ -918,13 +983,13 @@ def start_check(corner, folder, stop, stand_ins=()):
 
 
 def run_only(corner, folder, names, stand_ins=()):
-    """CPU seconds of the named block runs of a corner, whose waves stay in their run folders."""
+    """(waves, CPU seconds) of the named block runs of a corner, whose waves stay in their run folders."""
     work = benches(spice.corner_values(corner))[0]
     unknown = set(names) - {bench.name for bench in work}
     if unknown:
         raise BlockError(f"no block run named {', '.join(sorted(unknown))}")
     chosen = [bench for bench in work if bench.name in names]
-    return run_all(chosen, Path(folder).resolve(), corner, stand_ins, channel.ladder(channel.load()))[1]
+    return run_all(chosen, Path(folder).resolve(), corner, stand_ins, channel.ladder(channel.load()))
 
 
 def run(corner, folder, stand_ins=()):
@@ -1053,7 +1118,10 @@ def assemble(values, folder, waves, plan):
     settle = max(settling_time(waves[name]["time"], waves[name][f"v({node})"]) for name, node in monitors.items())
     figures = {"bias_settling_ns": settle * 1e9,
                "deskew_superposition_error_ps": deskew_error / PS,
-               "slicer_sampling_offset_ps": found["sampling_offset_ps"],
+               "slicer_sampling_offset_rise_ps": found["sampling_offset_rise_ps"],
+               "slicer_sampling_offset_fall_ps": found["sampling_offset_fall_ps"],
+               "slicer_aperture_rise_ps": found["aperture_rise_ps"],
+               "slicer_aperture_fall_ps": found["aperture_fall_ps"],
                "slicer_aperture_ps": found["aperture_ps"],
                "slicer_clock_rise_20_80_ps": found["clock_rise_20_80_ps"],
                "slicer_clock_fall_20_80_ps": found["clock_fall_20_80_ps"],
@@ -1096,7 +1164,7 @@ def main(argv):
     parser.add_argument("--start-check", type=float, metavar="NS",
                         help="run every block deck only to NS ns and check that each gets there")
     parser.add_argument("--only", help="make only these block runs (names such as strobe_codes,data_path32), "
-                                       "and write no block file")
+                                       "and write no block file; with slicer among them, --out takes its figures")
     args = parser.parse_args(argv)
     if args.extracted:
         use_extracted(args.extracted)
@@ -1108,8 +1176,16 @@ def main(argv):
             print(f"{name}_start_cpu_seconds = {value:.6g}")
         return
     if args.only:
-        seconds = run_only(args.corner, folder, args.only.split(","))
-        for name, value in cpu_figures(seconds, "block_cpu_seconds").items():
+        waves, seconds = run_only(args.corner, folder, args.only.split(","))
+        figures = cpu_figures(seconds, "block_cpu_seconds")
+        # the slicer run needs no other run to be measured
+        if "slicer" in waves:
+            found = slicer(waves["slicer"], spice.corner_values(args.corner)["vdd"])
+            figures.update({f"slicer_{key}": value for key, value in found.items()})
+            if args.out:
+                write({"corner": args.corner, "source": f"slicer block run at {args.corner} (run folder {folder})",
+                       "slicer": found}, args.out)
+        for name, value in figures.items():
             print(f"{name} = {value:.6g}")
         return
     blocks, figures = run(args.corner, folder)

@@ -144,8 +144,9 @@ def deck_figures(bench, waves, plan, vdd):
             found.append((f"step_{round(100 * share)}_time", times[0] / PS, False))
     elif bench.name == "slicer":
         slicer = blocks.slicer(waves, vdd)
-        found += [(key, slicer[key], key != "aperture_ps") for key in
-                  ("sampling_offset_ps", "aperture_ps", "clk_to_q_ps", "clock_rise_20_80_ps", "clock_fall_20_80_ps")]
+        found += [(f"{name}_{edge}_ps", slicer[f"{name}_{edge}_ps"], name != "aperture")
+                  for name in ("sampling_offset", "aperture", "clk_to_q") for edge in ("rise", "fall")]
+        found += [(key, slicer[key], True) for key in ("clock_rise_20_80_ps", "clock_fall_20_80_ps")]
     else:
         raise ConvergeError(f"no figures for block run {bench.name}")
     return found

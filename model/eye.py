@@ -115,6 +115,12 @@ def _section(where, value, keys):
     return value
 
 
+# Slicer figures taken per strobe edge: rise is the slicer on clk, which
+# takes the even bits of the burst, fall the slicer on clkb, which takes
+# the odd ones (lane_dq and demux).
+SLICER_EDGE_KEYS = ("aperture_rise_ps", "aperture_fall_ps", "sampling_offset_rise_ps", "sampling_offset_fall_ps")
+
+
 def check_blocks(blocks):
     """The block file as checked NumPy arrays; BlockFileError names the first problem."""
     firsts = [f"{name}{MODE_KEYS[preamble]}_ps" for preamble in PREAMBLES
@@ -141,8 +147,8 @@ def check_blocks(blocks):
                                          blocks[f"strobe_high_{place}_first{suffix}_ps"], FIRST_EDGES)
                           for place in ("pad", "pins")}
     preamp = _section("preamp", blocks["preamp"], ("dt_ps", "step_mv", "amplitude_mv", "dc_in_mv", "dc_out_mv"))
-    slicer = _section("slicer", blocks["slicer"], ("aperture_ps", "offset_mv", "resolve_mv", "clk_to_q_ps",
-                                                   "sampling_offset_ps", "input_slope_mv_per_ps"))
+    slicer = _section("slicer", blocks["slicer"], (*SLICER_EDGE_KEYS, "offset_mv", "resolve_mv", "clk_to_q_ps",
+                                                   "input_slope_mv_per_ps"))
     memory = _memory(blocks["data_memory"])
 
     checked = {
@@ -160,9 +166,11 @@ def check_blocks(blocks):
         "dc_in_mv": _vector("preamp.dc_in_mv", preamp["dc_in_mv"], shortest=3),
         "dc_out_mv": _vector("preamp.dc_out_mv", preamp["dc_out_mv"], shortest=3),
         **memory,
-        "aperture_ps": _number("slicer.aperture_ps", slicer["aperture_ps"]),
+        "aperture_ps": {edge: _number(f"slicer.aperture_{edge}_ps", slicer[f"aperture_{edge}_ps"])
+                        for edge in ("rise", "fall")},
         "slicer_offset_mv": _number("slicer.offset_mv", slicer["offset_mv"]),
-        "sampling_offset_ps": _number("slicer.sampling_offset_ps", slicer["sampling_offset_ps"]),
+        "sampling_offset_ps": {edge: _number(f"slicer.sampling_offset_{edge}_ps", slicer[f"sampling_offset_{edge}_ps"])
+                               for edge in ("rise", "fall")},
         "slope_mv_per_ps": _number("slicer.input_slope_mv_per_ps", slicer["input_slope_mv_per_ps"]),
     }
     for key in ("resolve_mv", "clk_to_q_ps"):
@@ -172,8 +180,9 @@ def check_blocks(blocks):
         raise BlockFileError(f"preamp.dt_ps must be positive, not {checked['dt_ps']}")
     if checked["amplitude_mv"] <= 0:
         raise BlockFileError(f"preamp.amplitude_mv must be positive, not {checked['amplitude_mv']}")
-    if checked["aperture_ps"] < 0:
-        raise BlockFileError(f"slicer.aperture_ps must not be negative, not {checked['aperture_ps']}")
+    for edge, value in checked["aperture_ps"].items():
+        if value < 0:
+            raise BlockFileError(f"slicer.aperture_{edge}_ps must not be negative, not {value}")
     if checked["slope_mv_per_ps"] <= 0:
         raise BlockFileError(f"slicer.input_slope_mv_per_ps must be positive, not {checked['slope_mv_per_ps']}")
     if checked["dc_in_mv"].size != checked["dc_out_mv"].size:
@@ -692,11 +701,11 @@ def strobe_at_pads(checked, preamble):
 def strobe_edges_ps(checked, starve, dcd, preamble, sampling=False):
     """Settled and first-four strobe edges at the slicer pins in the DQ frame, by edge, after a
     read preamble: T = T_table(S, D) + DQS pad offset, and T + first-edge extra at the pins and at
-    the pads of that preamble. With sampling, each edge moves on by the slicer's sampling offset,
-    the delay from its clock crossing to the instant at which it takes the data."""
+    the pads of that preamble. With sampling, each edge moves on by its own slicer's sampling
+    offset, the delay from its clock crossing to the instant at which it takes the data."""
     pad_settled, pad_first = strobe_at_pads(checked, preamble)
-    extra = checked["sampling_offset_ps"] if sampling else 0.0
-    settled = {edge: checked[f"strobe_{edge}_ps"][starve, dcd] + pad_settled[edge] + extra for edge in ("rise", "fall")}
+    settled = {edge: checked[f"strobe_{edge}_ps"][starve, dcd] + pad_settled[edge]
+               + (checked["sampling_offset_ps"][edge] if sampling else 0.0) for edge in ("rise", "fall")}
     first = {edge: settled[edge] + checked["first_ps"][preamble][edge] + np.array(pad_first[edge]) for edge in settled}
     return settled, first
 
@@ -853,14 +862,27 @@ def crosstalk_ps(found, alignment):
     raise EyeError(f"alignment must be {LANE!r} or {WORST!r}, not {alignment!r}")
 
 
-def slicer_eye(checked, code, alignment=WORST, with_noise=False, with_aperture=True):
+def aperture_ps(checked, edge=None):
+    """The aperture of one strobe edge's slicer, or the wider of the two where the eye must
+    serve both edges."""
+    if edge is None:
+        return max(checked["aperture_ps"].values())
+    if edge not in checked["aperture_ps"]:
+        raise EyeError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    return checked["aperture_ps"][edge]
+
+
+def slicer_eye(checked, code, alignment=WORST, with_noise=False, with_aperture=True, edge=None):
     """measure.eye_envelope() of the crossings at a deskew code, relative to M(c): early edge
-    max(x + xt_late + Q sigma) + a/2, late edge UI + min(x + xt_early - Q sigma) - a/2."""
+    max(x + xt_late + Q sigma) + a/2, late edge UI + min(x + xt_early - Q sigma) - a/2, with a the
+    aperture of the edge's slicer (aperture_ps()). Every crossing bounds bits of both parities,
+    because PRBS7 repeats after an odd number of bits, so the edges share the envelope and differ
+    only in a."""
     found = cached_transitions(checked)
     x = slicer_crossings_ps(checked, code, found)
     late, early = crosstalk_ps(found, alignment)
     spread = Q_BER * crossing_sigma_ps(found) if with_noise else 0.0
-    half = checked["aperture_ps"] / 2 if with_aperture else 0.0
+    half = aperture_ps(checked, edge) / 2 if with_aperture else 0.0
     try:
         return measure.eye_envelope(x, checked["ui_ps"], spread + half + late, spread + half - early,
                                     first=int(np.flatnonzero(found.first)[0]))
@@ -868,15 +890,16 @@ def slicer_eye(checked, code, alignment=WORST, with_noise=False, with_aperture=T
         raise EyeError(f"slicer-input eye: {error}") from None
 
 
-def code_eye_ps(checked, code, with_noise=False):
-    """(early, late) of the capture rule at a deskew code: worst crosstalk alignment, aperture."""
-    found = slicer_eye(checked, code, WORST, with_noise)
+def code_eye_ps(checked, code, with_noise=False, edge=None):
+    """(early, late) of the capture rule at a deskew code: worst crosstalk alignment, aperture of
+    the edge's slicer, the wider one without an edge."""
+    found = slicer_eye(checked, code, WORST, with_noise, edge=edge)
     return found["early"], found["late"]
 
 
 def timing_eye_ps(blocks):
     """[open_early, open_late] of the capture rule: the eye without noise common to every deskew code
-    of every step setting."""
+    of every step setting and to both strobe edges."""
     checked = check_blocks(blocks)
     limits = np.array([code_eye_ps(at_step(checked, step), code)
                        for step in range(STEP_SETTINGS) for code in range(DESKEW_CODES)])
@@ -936,8 +959,9 @@ def margins(blocks, skews_ps, starve, dcd, deskew_codes, preamble, *, step):
     apart. Bit b with skew
     s_b and code c_b samples at p = T_strobe(S, D) + t_s - s_b - M(c_b), even bits on the rising
     edge and odd bits on the falling one, with T_strobe in the DQ frame of strobe_edges_ps() and
-    t_s the slicer's sampling offset. The eye takes the worst crosstalk alignment. Every bit of the
-    byte runs in the one deskew step setting that training chose."""
+    t_s the sampling offset of that edge's slicer. Each edge's eye takes the worst crosstalk
+    alignment and its own slicer's aperture. Every bit of the byte runs in the one deskew step
+    setting that training chose."""
     checked = at_step(check_blocks(blocks), step)
     _preamble(preamble)
     starve = _code("starve", starve, STARVE_CODES)
@@ -956,16 +980,16 @@ def margins(blocks, skews_ps, starve, dcd, deskew_codes, preamble, *, step):
 
     per_bit = []
     for bit, (skew, code) in enumerate(zip(skews, codes)):
-        early, late = code_eye_ps(checked, code, with_noise=True)
+        eyes = {edge: code_eye_ps(checked, code, True, edge) for edge in strobe}
         reference = skew + mean_delay_ps(checked, code)
-        settled = [sampling_margins_ui(strobe[edge] - reference, early, late, ui_ps) for edge in strobe]
-        opening = [sampling_margins_ui(time - reference, early, late, ui_ps)
+        settled = [sampling_margins_ui(strobe[edge] - reference, *eyes[edge], ui_ps) for edge in strobe]
+        opening = [sampling_margins_ui(time - reference, *eyes[edge], ui_ps)
                    for edge in strobe for time in first[edge]]
         per_bit.append({
             "bit": bit, "skew_ps": skew, "deskew": code,
             "position_rise_ps": float(strobe["rise"] - reference),
             "position_fall_ps": float(strobe["fall"] - reference),
-            "eye_ps": [early, late],
+            "eye_ps": {edge: list(eyes[edge]) for edge in eyes},
             "early_ui": float(min(pair[0] for pair in settled + opening)),
             "late_ui": float(min(pair[1] for pair in settled + opening)),
             "settled_early_ui": float(min(pair[0] for pair in settled)),
@@ -1001,15 +1025,15 @@ def margins(blocks, skews_ps, starve, dcd, deskew_codes, preamble, *, step):
 # Statistical eye and bathtub
 # ------------------------------------------------------------------------
 
-def bathtub(checked, code, phases_ps):
+def bathtub(checked, code, phases_ps, edge=None):
     """BER(p) = Q(z_early) + Q(z_late), with z_early = min_j (p - x_j - xt_late_j - a/2) / sigma_j
     and z_late = min_j (UI + x_j + xt_early_j - a/2 - p) / sigma_j, p relative to the mean data
-    crossing, at the worst crosstalk alignment."""
+    crossing, at the worst crosstalk alignment, a the aperture of the edge's slicer."""
     found = cached_transitions(checked)
     x = slicer_crossings_ps(checked, code, found)
     late, early = crosstalk_ps(found, WORST)
     sigma = crossing_sigma_ps(found)
-    half = checked["aperture_ps"] / 2
+    half = aperture_ps(checked, edge) / 2
     phases = np.asarray(phases_ps, dtype=float)[:, None]
     z_early = np.min((phases - x - late - half) / sigma, axis=1)
     z_late = np.min((checked["ui_ps"] + x + early - half - phases) / sigma, axis=1)

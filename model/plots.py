@@ -101,7 +101,7 @@ def model_eye(blocks, path, code=CODE, step=STEP):
                         label=f"{edge} crossings")
     quiet = eye.code_eye_ps(checked, code)
     noisy = eye.code_eye_ps(checked, code, with_noise=True)
-    for limits, style, label in ((quiet, "--", "eye without noise, with aperture"), (noisy, "-", "eye at 1e-12")):
+    for limits, style, label in ((quiet, "--", "eye without noise, wider aperture of the two edges"), (noisy, "-", "eye at 1e-12")):
         for number, limit in enumerate(limits):
             bottom.axvline(limit, color="black", linestyle=style, linewidth=0.7, label=label if number == 0 else None)
     bottom.set_ylim(1e-14, 1)

@@ -35,8 +35,9 @@ def from_blocks(blocks):
     path's own pad crossing. Each strobe table therefore gains the model's DQS pad crossing against
     the mean DQ table crossing, and each first-edge table gains the first edges' shift at the pads
     after its own read preamble. The
-    strobe tables also gain the slicer's sampling offset, because the capture rule places the
-    instant at which the slicer takes the data, not the clock crossing."""
+    strobe tables also gain the sampling offset of their own edge's slicer, because the capture rule
+    places the instant at which the slicer takes the data, not the clock crossing. The one eye
+    serves both edges, so it takes the wider aperture."""
     checked = eye.check_blocks(blocks)
     early, late = eye.timing_eye_ps(blocks)
     if late <= early:
@@ -47,8 +48,8 @@ def from_blocks(blocks):
         "corner": checked["corner"],
         "source": f"model/timing.py from the block file ({blocks['source']})",
         "ui_ps": checked["ui_ps"],
-        "strobe_rise_ps": rounded(checked["strobe_rise_ps"] + pad_settled["rise"] + checked["sampling_offset_ps"]),
-        "strobe_fall_ps": rounded(checked["strobe_fall_ps"] + pad_settled["fall"] + checked["sampling_offset_ps"]),
+        "strobe_rise_ps": rounded(checked["strobe_rise_ps"] + pad_settled["rise"] + checked["sampling_offset_ps"]["rise"]),
+        "strobe_fall_ps": rounded(checked["strobe_fall_ps"] + pad_settled["fall"] + checked["sampling_offset_ps"]["fall"]),
         **{f"strobe_first{suffix}_ps": first_edges(checked, preamble) for preamble, suffix in eye.MODE_KEYS.items()},
         "data_rise_ps": rounded(checked["data_rise_ps"]),
         "data_fall_ps": rounded(checked["data_fall_ps"]),

@@ -53,4 +53,6 @@ def test_the_preamp_and_slicer_figures_are_in_range(typical):
     assert np.all(np.diff(found["preamp"]["dc_out_mv"]) >= 0)
     slicer = found["slicer"]
     assert 0 < slicer["aperture_ps"] < 200 and 0 < slicer["clk_to_q_ps"] < 500
+    assert slicer["aperture_ps"] == max(slicer["aperture_rise_ps"], slicer["aperture_fall_ps"])
+    assert 0 < slicer["sampling_offset_rise_ps"] < 100 and 0 < slicer["sampling_offset_fall_ps"] < 100
     assert slicer["input_slope_mv_per_ps"] > 0

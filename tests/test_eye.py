@@ -167,9 +167,19 @@ def test_an_early_first_rise_after_the_idle_narrows_the_eye_from_the_late_side(i
 
 def test_aperture_shrinks_timing_eye(ideal, monkeypatch):
     monkeypatch.setattr(eye, "pad_pulses", fake_pulses(360.0))
-    ideal["slicer"]["aperture_ps"] = 20.0
+    ideal["slicer"].update(aperture_rise_ps=20.0, aperture_fall_ps=20.0)
     assert eye.timing_eye_ps(ideal) == pytest.approx([10.0, UI_PS - 10.0], abs=0.5)
     assert eye.slicer_eye_width_ps(ideal, step=3) == pytest.approx(UI_PS, abs=0.5)
+
+
+@pytest.mark.parametrize("rise, fall", [(40.0, 10.0), (10.0, 40.0)])
+def test_timing_eye_takes_the_wider_aperture(ideal, monkeypatch, rise, fall):
+    monkeypatch.setattr(eye, "pad_pulses", fake_pulses(360.0))
+    ideal["slicer"].update(aperture_rise_ps=rise, aperture_fall_ps=fall)
+    assert eye.timing_eye_ps(ideal) == pytest.approx([20.0, UI_PS - 20.0], abs=0.5)
+    checked = eye.at_step(eye.check_blocks(ideal), 3)
+    for edge, aperture in (("rise", rise), ("fall", fall)):
+        assert eye.code_eye_ps(checked, 32, edge=edge) == pytest.approx((aperture / 2, UI_PS - aperture / 2), abs=0.5)
 
 
 def test_rise_late_data_path_moves_crossings(ideal, monkeypatch):
@@ -226,12 +236,33 @@ def test_first_edges_count_in_the_margins(ideal, ideal_lane, first):
 
 @pytest.mark.parametrize("offset_ps", [25.0, -40.0])
 def test_sampling_offset_moves_the_sampling_point_not_the_clock(ideal, ideal_lane, offset_ps):
-    ideal["slicer"]["sampling_offset_ps"] = offset_ps
+    ideal["slicer"].update(sampling_offset_rise_ps=offset_ps, sampling_offset_fall_ps=offset_ps)
     result = eye.margins(ideal, [0.0] * 8, 8, 4, [32] * 8, "static", step=3)
     assert result["margin_early_ui"] == pytest.approx(IDEAL_MARGIN + offset_ps / UI_PS, abs=1e-4)
     assert result["margin_late_ui"] == pytest.approx(IDEAL_MARGIN - offset_ps / UI_PS, abs=1e-4)
     position = eye.strobe_position_ps(ideal, 8, 4, 32, "static", step=3)
     assert (position["rise_ps"], position["fall_ps"]) == pytest.approx((0.0, 0.0), abs=1e-6)
+
+
+@pytest.mark.parametrize("rise, fall", [(30.0, -10.0), (-10.0, 30.0)])
+def test_each_edge_samples_at_its_own_offset(ideal, ideal_lane, rise, fall):
+    # the later sampling point sets the late margin, the earlier one the early margin
+    ideal["slicer"].update(sampling_offset_rise_ps=rise, sampling_offset_fall_ps=fall)
+    result = eye.margins(ideal, [0.0] * 8, 8, 4, [32] * 8, "static", step=3)
+    assert result["margin_late_ui"] == pytest.approx(IDEAL_MARGIN - 30 / UI_PS, abs=1e-4)
+    assert result["margin_early_ui"] == pytest.approx(IDEAL_MARGIN - 10 / UI_PS, abs=1e-4)
+    bit = result["bits"][0]
+    assert (bit["position_rise_ps"], bit["position_fall_ps"]) == pytest.approx((UI_PS / 2 + rise, UI_PS / 2 + fall), abs=1e-6)
+
+
+@pytest.mark.parametrize("rise, fall", [(40.0, 0.0), (0.0, 40.0)])
+def test_each_edge_takes_its_own_aperture(ideal, ideal_lane, rise, fall):
+    ideal["slicer"].update(aperture_rise_ps=rise, aperture_fall_ps=fall)
+    result = eye.margins(ideal, [0.0] * 8, 8, 4, [32] * 8, "static", step=3)
+    assert result["margin_early_ui"] == pytest.approx(IDEAL_MARGIN - 20 / UI_PS, abs=1e-4)
+    assert result["margin_late_ui"] == pytest.approx(IDEAL_MARGIN - 20 / UI_PS, abs=1e-4)
+    widths = {edge: late - early for edge, (early, late) in result["bits"][0]["eye_ps"].items()}
+    assert widths["rise"] - widths["fall"] == pytest.approx(fall - rise, abs=0.5)
 
 
 def test_toggle_table_moves_the_first_edges_of_its_own_mode_only(ideal, ideal_lane):
@@ -330,7 +361,11 @@ def edited(blocks, change):
     (lambda blocks: blocks["data_memory"].insert(0, {**blocks["data_memory"][0], "code": 40}), "must rise by step setting"),
     (lambda blocks: blocks["data_rise_ps"][1].__setitem__(32, 251.0), "code 32 the same delay in every step setting"),
     (lambda blocks: blocks["data_fall_ps"][2].pop(), r"data_fall_ps\[2\] must hold 64 values, not 63"),
-    (lambda blocks: blocks["slicer"].pop("sampling_offset_ps"), "slicer has no key sampling_offset_ps"),
+    (lambda blocks: blocks["slicer"].pop("sampling_offset_fall_ps"), "slicer has no key sampling_offset_fall_ps"),
+    (lambda blocks: blocks["slicer"].pop("aperture_rise_ps"), "slicer has no key aperture_rise_ps"),
+    (lambda blocks: blocks["slicer"].__setitem__("aperture_fall_ps", -1.0), "aperture_fall_ps must not be negative"),
+    (lambda blocks: blocks["slicer"].__setitem__("sampling_offset_rise_ps", "early"),
+     "slicer.sampling_offset_rise_ps must be a number"),
     (lambda blocks: blocks["slicer"].__setitem__("input_slope_mv_per_ps", 0.0), "input_slope_mv_per_ps must be positive"),
     (lambda blocks: blocks["preamp"].pop("dc_out_mv"), "preamp has no key dc_out_mv"),
     (lambda blocks: blocks["data_rise_ps"].pop(), "data_rise_ps must be 4 tables of 64 delays"),
@@ -345,7 +380,7 @@ def edited(blocks, change):
      r"strobe_first_toggle_ps.fall\[2\] must be a number"),
     (lambda blocks: blocks.pop("strobe_high_pins_first_toggle_ps"), "no key strobe_high_pins_first_toggle_ps"),
     (lambda blocks: blocks["strobe_rise_ps"][2].__setitem__(5, "late"), r"strobe_rise_ps\[2\]\[5\] must be a number"),
-    (lambda blocks: blocks["slicer"].__setitem__("aperture_ps", None), "slicer.aperture_ps must be a number"),
+    (lambda blocks: blocks["slicer"].__setitem__("aperture_rise_ps", None), "slicer.aperture_rise_ps must be a number"),
     (lambda blocks: blocks.__setitem__("ui_ps", True), "ui_ps must be a number"),
     (lambda blocks: blocks["preamp"]["dc_out_mv"].pop(), "dc_in_mv holds 24 values but preamp.dc_out_mv 23"),
     (lambda blocks: blocks.__setitem__("corner", "nokit"), "unknown corner 'nokit'"),

@@ -60,11 +60,11 @@ def test_ideal_lane_opens_whole_ui(ideal, monkeypatch):
 
 
 def test_aperture_and_rise_fall_difference(ideal, monkeypatch):
-    # 30 ps of aperture, and rising edges 20 ps late on one code of one step setting only, which
+    # 30 ps of aperture on the wider edge, and rising edges 20 ps late on one code of one step setting only, which
     # moves its crossings 10 ps either side of their mean. The common eye takes the worst code of
     # every setting.
     monkeypatch.setattr(eye, "pad_pulses", clean_channel)
-    ideal["slicer"]["aperture_ps"] = 30.0
+    ideal["slicer"].update(aperture_rise_ps=30.0, aperture_fall_ps=10.0)
     ideal["data_rise_ps"][1][17] = 20.0
     early, late = timing.from_blocks(ideal)["eye_ps"]
     assert early == pytest.approx(15.0 + 10.0, abs=0.5)
@@ -112,6 +112,16 @@ def test_toggle_table_takes_its_own_pad_shift(ideal, monkeypatch):
     assert result["strobe_first_ps"]["rise"] == pytest.approx([30.0, 0.0, 0.0, 0.0])
     assert result["strobe_first_ps"]["fall"] == pytest.approx([0.0] * 4)
     assert result["strobe_rise_ps"][8][4] == pytest.approx(250.0 - 12.0)
+
+
+@pytest.mark.parametrize("rise, fall", [(40.0, 25.0), (25.0, 40.0)])
+def test_each_strobe_table_gains_its_own_sampling_offset(ideal, monkeypatch, rise, fall):
+    monkeypatch.setattr(eye, "pad_pulses", clean_channel)
+    monkeypatch.setattr(eye, "strobe_at_pads", mode_pads)
+    ideal["slicer"].update(sampling_offset_rise_ps=rise, sampling_offset_fall_ps=fall)
+    result = timing.from_blocks(ideal)
+    assert result["strobe_rise_ps"][8][4] == pytest.approx(250.0 - 12.0 + rise)
+    assert result["strobe_fall_ps"][3][7] == pytest.approx(250.0 + 5.0 + fall)
 
 
 @pytest.mark.parametrize("key", ["data_fall_ps", "strobe_first_toggle_ps"])
