@@ -554,3 +554,125 @@ def test_a_start_check_cuts_every_block_run_short_and_no_longer():
                {key: value for key, value in bench.settings.items() if key != "tstop"}
     with pytest.raises(blocks.BlockError, match="positive"):
         blocks.shortened(bench, 0.0)
+
+
+# ------------------------------------------------------------------------
+# Slicer run, per edge
+# ------------------------------------------------------------------------
+
+VDD        = 1.2
+NOMINAL    = 100e-12
+CLOCK_RAMP = 50e-12
+
+
+def ramp_wave(t, edges, high_first=False):
+    """0 to VDD square wave with linear ramps centred on the edge times."""
+    level = VDD if high_first else 0.0
+    times, levels = [0.0], [level]
+    for edge in edges:
+        times += [edge - CLOCK_RAMP / 2, edge + CLOCK_RAMP / 2]
+        levels += [level, VDD - level]
+        level = VDD - level
+    times.append(t[-1])
+    levels.append(level)
+    return np.interp(t, times, levels)
+
+
+def latch_nodes(t, clocks, found):
+    """on and op of a slicer deciding (side, delay) at each clock edge; side 0 pulls on low,
+    side 1 op, and both recharge half a period after the edge."""
+    nodes = [np.full_like(t, VDD), np.full_like(t, VDD)]
+    for clock, (side, delay) in zip(clocks, found):
+        if side >= 0:
+            inside = (t > clock + delay - 5 * PS) & (t < clock + blocks.TCK / 2)
+            fall = np.clip((t - clock - delay) / (10 * PS) + 0.5, 0, 1)
+            nodes[side] = np.where(inside, VDD * (1 - fall), nodes[side])
+    return nodes
+
+
+def slicer_waves(edges, skew=0.0):
+    """Waves of a slicer run whose slicers on each edge have the aperture, sampling offset, input
+    offset, smallest resolved input and clk to q given in edges, by edge. clkb comes skew late,
+    which moves the differential crossing by half of it."""
+    stop = blocks.slicer_bench().settings["tstop"]
+    t = np.arange(0.0, stop, STEP)
+    rises = [blocks.slicer_clock(index) for index in range(blocks.SLICER_EDGES + 1)]
+    falls = [time + blocks.TCK / 2 for time in rises]
+    clock = sorted(rises + falls)
+    waves = {"time": t}
+    for copy in range(blocks.slicer_copies()):
+        waves[f"v(clk{copy})"] = ramp_wave(t, clock)
+        waves[f"v(clkb{copy})"] = ramp_wave(t, [time + skew for time in clock], high_first=True)
+    for edge, figures in edges.items():
+        pins = np.array([time + (skew if edge == "fall" else 0.0) for time in (rises if edge == "rise" else falls)])
+        pins = pins[:blocks.SLICER_EDGES]
+        prefix = "f" if edge == "fall" else ""
+        aperture, sampling = figures["aperture"] * PS, figures["sampling"] * PS
+        for index, offset in enumerate(blocks.APERTURE_GRID):
+            data = blocks.slicer_clock(blocks.TEST_EDGE, edge) + offset
+            found = []
+            for pin in pins:
+                distance = data - pin - sampling
+                # the delay passes 1.1 times nominal a quarter of 2 apertures from the instant
+                stretch = 0.2 * max(0.0, 1 - abs(distance) / aperture)
+                found.append((1 if distance < 0 else 0, NOMINAL * (1 + stretch)))
+            waves[f"v(x{prefix}a{index}.xs.on)"], waves[f"v(x{prefix}a{index}.xs.op)"] = latch_nodes(t, pins, found)
+        for index, millivolts in enumerate(blocks.OFFSET_GRID):
+            found = [(1 if millivolts > figures["offset"] else 0, NOMINAL)] * pins.size
+            waves[f"v(x{prefix}o{index}.xs.on)"], waves[f"v(x{prefix}o{index}.xs.op)"] = latch_nodes(t, pins, found)
+        for index, millivolts in enumerate(blocks.RESOLVE_GRID + [blocks.FULL_SWING]):
+            side = millivolts >= figures["resolve"]
+            found = [(number % 2 if side else -1, NOMINAL) for number in range(pins.size)]
+            waves[f"v(x{prefix}r{index}.xs.on)"], waves[f"v(x{prefix}r{index}.xs.op)"] = latch_nodes(t, pins, found)
+        toggles = [pin + figures["clk_to_q"] * PS for pin in pins[1:]]
+        waves[f"v(q_{prefix}r{len(blocks.RESOLVE_GRID)})"] = ramp_wave(t, toggles)
+    return waves
+
+
+RISE = {"aperture": 40.0, "sampling": 32.5, "offset": 0.75, "resolve": 5.0, "clk_to_q": 150.0}
+FALL = {"aperture": 20.0, "sampling": 47.5, "offset": -1.5, "resolve": 2.0, "clk_to_q": 180.0}
+
+
+@pytest.mark.parametrize("rise, fall", [(RISE, FALL), (FALL, RISE)])
+def test_slicer_gives_each_edge_its_own_figures_and_the_worse_one(rise, fall):
+    found = blocks.slicer(slicer_waves({"rise": rise, "fall": fall}), VDD)
+    for edge, figures in (("rise", rise), ("fall", fall)):
+        assert found[f"aperture_{edge}_ps"] == pytest.approx(figures["aperture"], abs=0.05)
+        assert found[f"sampling_offset_{edge}_ps"] == pytest.approx(figures["sampling"], abs=0.05)
+        assert found[f"offset_{edge}_mv"] == pytest.approx(figures["offset"])
+        assert found[f"resolve_{edge}_mv"] == figures["resolve"]
+        assert found[f"clk_to_q_{edge}_ps"] == pytest.approx(figures["clk_to_q"], abs=0.5)
+    assert found["aperture_ps"] == pytest.approx(40.0, abs=0.05)
+    assert found["offset_mv"] == pytest.approx(-1.5)
+    assert found["resolve_mv"] == 5.0
+    assert found["clk_to_q_ps"] == pytest.approx(180.0, abs=0.5)
+    assert found["clock_rise_20_80_ps"] == pytest.approx(0.6 * CLOCK_RAMP / PS, abs=0.1)
+    assert "sampling_offset_ps" not in found
+
+
+def test_slicer_refers_each_edge_to_its_own_differential_crossing():
+    # clkb 10 ps late: the rising crossing comes 5 ps after the clk pin, the falling one 5 ps
+    # before the clkb pin. The centre falls midway between grid points, so a shift of a whole
+    # grid step keeps it exact.
+    found = blocks.slicer(slicer_waves({"rise": RISE, "fall": RISE}, skew=10 * PS), VDD)
+    assert found["sampling_offset_rise_ps"] == pytest.approx(RISE["sampling"] - 5.0, abs=0.05)
+    assert found["sampling_offset_fall_ps"] == pytest.approx(RISE["sampling"] + 5.0, abs=0.05)
+
+
+@pytest.mark.parametrize("name", ["v(clkb3)", "v(xfa7.xs.op)", "v(q_fr5)"])
+def test_slicer_fails_by_name_on_a_missing_vector(name):
+    waves = slicer_waves({"rise": RISE, "fall": FALL})
+    del waves[name]
+    with pytest.raises(blocks.BlockError, match=re.escape(f"slicer run: the run wrote no {name}")):
+        blocks.slicer(waves, VDD)
+
+
+def test_slicer_slots_sit_eight_to_a_leg_of_each_copy():
+    assert blocks.slicer_copies() == 9
+    assert blocks.slot_vectors("a0")[0] == "v(clk0)" and blocks.slot_vectors("fa8")[0] == "v(clkb1)"
+    assert blocks.slot_vectors("r5")[0] == "v(clk8)" and blocks.slot_vectors("fr5")[0] == "v(clkb8)"
+    deck = (blocks.BENCHES / "block_slicer.sp").read_text()
+    for edge in ("rise", "fall"):
+        for name in blocks.slot_names(edge):
+            leg = blocks.slot_vectors(name)[0][2:-1]
+            assert re.search(rf"(?m)^x{name}\s+{leg}\s", deck), name
