@@ -309,7 +309,7 @@ The lane with the drawn DQ preamp and the converter with transimpedance inverter
    * - V3
      - The slicer's sampling offset was measured with a clock edge about a third as long as the lane's.
      - Costs margin
-     - The slicer block run clocks its slots through a copy of the tree with the byte's whole clock load.
+     - The slicer block run clocks its slots from whole copies of the tree, each leg under the lane's leg load, and measures the falling-edge slicer on clkb. The model takes each edge's aperture and sampling offset.
      - The lane and the block runs print the clock pin's 20 to 80% times, within 0.6% of each other at three corners (``clock_pin_*_20_80_error_pct``). The sampling offset is 44.4, 57.0 and 31.6 ps at tt, slow and fast, and the aperture 59, 94 and 55 ps against 5.9, 18.8 and 2.4 ps with the ideal edge (CI run of commit 9ca639a). Open: the aperture costs the slow margins 47 ps each side, and a sharper clock at the slicer pins is the fix.
    * - V4
      - The bias start-up latch came out of power-down disarmed, so the outputs took 29 ns at tt to restart.

@@ -51,7 +51,25 @@ The lane bench (`benches/lane.py`) runs the block runs at each corner, builds th
 | Energy per bit, DQS path at one eighth (extracted preamp) | 1.35 pJ | 1.19 pJ | 1.60 pJ | at most 4 pJ at tt (3 pJ stretch) |
 | CPU seconds of the block runs, the check runs, the lane deck and the whole bench | 698, 115, 652, 1474 | 674, 30, 626, 1339 | 723, 121, 669, 1522 |  |
 
-The strobe positions are negative because training centres the slicer's sampling instant, which comes 33 to 54 ps after the clock crossing. The slicer block run clocks its slicers through a copy of the tree with the byte's clock load, and its clock-pin edge agrees with the lane's within 0.6%. Every stage of the tree is twice the delay-optimal width, so the clock-pin edge at slow is 58 ps against 98 ps before and the slicer's aperture 71 ps against 94 ps, which gave the slow margins about 11 ps each side (design notes, section 4). With the toggling preamble every one of the first four rising and falling strobe edges at the clock pins lies within 1.7 ps of its settled position at the three corners, against +33.4 and -26.9 ps for the first rise and fall at slow after the static preamble in the CI run of commit 9ca639a. Strobe minus data at mid codes is 318, 246 and 338 ps, inside its 250 ± 100 ps design target, and the model's strobe position is at most 10.4 ps from the lane's, against its 15 ps limit.
+The strobe positions are negative because training centres the slicer's sampling instant, which comes 33 to 54 ps after the clock crossing. In that run the slicer block run clocked its slicers through a unity-gain copy of the clk of one tree copy under the byte's clock load, and its clock-pin edge agreed with the lane's within 0.6%. The present slicer block run and its figures for both strobe edges follow the next paragraph. Every stage of the tree is twice the delay-optimal width, so the clock-pin edge at slow is 58 ps against 98 ps before and the slicer's aperture 71 ps against 94 ps, which gave the slow margins about 11 ps each side (design notes, section 4). With the toggling preamble every one of the first four rising and falling strobe edges at the clock pins lies within 1.7 ps of its settled position at the three corners, against +33.4 and -26.9 ps for the first rise and fall at slow after the static preamble in the CI run of commit 9ca639a. Strobe minus data at mid codes is 318, 246 and 338 ps, inside its 250 ± 100 ps design target, and the model's strobe position is at most 10.4 ps from the lane's, against its 15 ps limit.
+
+The slicer block run (`benches/block_slicer.sp`) clocks its slots from nine whole copies of dqs_tree, each fed from the one clock source through its own 200 Ω. Each leg of a copy carries the load of a leg in the lane: eight slicers, eight demux clock stages with the flops' clock-pin wire, the divider and 60 fF of spine. Eight slots sit on each leg, and six bit loads fill the legs of the last copy. No ideal element stands between tree and slicer. Whole copies are used because added last stages on one tree would load its inner nodes. The rising-edge slicer (xslice_r, which takes the even bits of the burst) is measured on clk, and the falling-edge slicer (xslice_f, the odd bits) on clkb, each over the full aperture, offset and resolution grids. Each slot's sampling offset is referred to the differential crossing of its own tree copy. The block file carries the aperture and sampling offset of each edge, the model gives each edge's bits its own, and the timing file's single eye takes the wider aperture (`aperture_ps`).
+
+The table sets the present run (deck and code of commit 3fdd94f, `.venv/bin/python -m model.blocks --corner C --only slicer --extracted build/extracted/rx_preamp.spice --out FILE`, schematic slicer and tree, outside sign-off) beside the earlier deck, which measured the rising edge only and was run the same way on commit 3bc8027.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Aperture, earlier deck | 59.7 ps | 71.3 ps | 51.7 ps |
+| Aperture, rising and falling edge | 60.1, 60.1 ps | 72.5, 72.5 ps | 52.0, 52.0 ps |
+| Sampling offset from the clock crossing, earlier deck | 43.59 ps | 53.76 ps | 32.73 ps |
+| Sampling offset, rising and falling edge | 43.58, 43.59 ps | 53.76, 53.76 ps | 32.71, 32.72 ps |
+| clk to q, earlier deck | 153.7 ps | 204.5 ps | 116.2 ps |
+| clk to q, rising and falling edge | 148.3, 147.3 ps | 204.4, 203.9 ps | 112.1, 116.0 ps |
+| Clock-pin 20 to 80% time, rise and fall, earlier deck | 43.1, 37.8 ps | 58.0, 52.1 ps | 32.6, 29.0 ps |
+| The same, present run | 43.8, 37.8 ps | 58.8, 52.2 ps | 33.1, 29.0 ps |
+| CPU seconds, earlier deck and present run | 69, 346 | 60, 280 | 59, 238 |
+
+The two edges agree within 0.05 ps in aperture and 0.003 ps in sampling offset at every corner, since the tree's two chains and the two legs' loads are matched. Against the earlier deck the wider aperture grew by 0.4, 1.1 and 0.3 ps at tt, slow and fast, and the sampling offset moved by at most 0.02 ps. The clock-pin edge is within 2.1% of the lane's of section 1.1. The model bench was not run again on this deck. By the model's equations each margin loses half the aperture's growth, 0.6 ps (0.001 UI) at slow. The run costs four to five times the earlier CPU, because it simulates 132 slots and nine trees in place of 66 slots and one tree, which adds about 680 CPU s to the block runs of the three corners in each of the model and lane benches.
 
 ### 1.2 Model Bench
 

@@ -54,7 +54,7 @@ Each entry records a design failure met while building the lane, with its cause 
 | The first reset RC gave 3.16 ns at tt and 4.08 ns at slow, longer than the 3.5 ns gap between the bursts of `benches/divider_demux.sp` | The resistor was sized for margin only | The rppd was shortened from 40 to 26 µm and its charging PMOS widened to 2 µm |
 | At slow the slicer does not resolve ±20 mV and clk to q is 239 ps | The input pair's current is too low at a 0.57 V common mode at ss and 105 °C | Wider pair (4 µm), tail (6 µm) and cross pair (3 µm). It now resolves 7.9 mV at slow with 225 ps clk to q and an 18.8 ps aperture, and 0.45 mV at tt with 161 ps (`benches/slicer.sp`). Its clock load rose from about 9 to 15 fF, and its kickback into 500 Ω from 25 to 41 mV at slow. The deskew output stage was doubled to 1.8 and 3.6 µm for that load |
 | `benches/dqs_delay.sp` with eight real demuxes ran for over 40 minutes at tt | Each demux is 250 transistors, while the tree sees only its clock stage | The byte's demuxes are their clock stage (`demux_clock`) with the flops' clock-pin capacitance, in the bench and in the lane |
-| The slicer's sampling offset and aperture were taken with a clock edge about a third as long as the lane's (a 50 ps pulse through 100 Ω) | The slicer block run drove each slicer from an ideal pulse, while the tree's last stage drives about 354 fF of wire, eight slicer pairs and nine clock inverters | The slicer block run clocks every slot through a copy of dqs_tree with the byte's whole clock load (eight bit loads, spine and divider), each slot's clock pin copying the tree's clk through a unity-gain source. The clock pin's 20 to 80% times are 73.5 and 60.2 ps at tt and 99.1 and 83.9 ps at slow, rise and fall (slicer block runs at gear, trtol=1 and a 10 ps step, made outside sign-off on commit 1fd14af), against 100 and 85 ps in the slow lane. The sampling offset moved from 40.7, 44.8 and 32.5 ps to 44.8, 52.8 and 32.1 ps at tt, slow and fast, and the aperture, taken where the decision slows by 10%, from 5.9, 18.8 and 2.4 ps to 59, 95 and 55 ps, because a data edge inside the slow clock edge stretches the decision from 66 to 131 ps at tt while it is still decided right. The tree copy's delay moves the clock pins 135 to 240 ps behind the tree input, so the data grid spans -100 to +150 ps in 5 ps steps around a 200 ps lead. Open: the aperture so taken costs the margins half its width each side, and a sharper clock at the slicer pins is the fix. Open as well: each slot's clock pin is driven by a unity-gain source copying the tree's output, an ideal element between the tree and the slicer that the lane does not have; a copy of the tree's last stage for each slot, under the byte load less one slicer, would remove it at several times the run's CPU |
+| The slicer's sampling offset and aperture were taken with a clock edge about a third as long as the lane's (a 50 ps pulse through 100 Ω) | The slicer block run drove each slicer from an ideal pulse, while the tree's last stage drives about 354 fF of wire, eight slicer pairs and nine clock inverters | The slicer block run clocks every slot through a copy of dqs_tree with the byte's whole clock load (eight bit loads, spine and divider), each slot's clock pin copying the tree's clk through a unity-gain source. The clock pin's 20 to 80% times are 73.5 and 60.2 ps at tt and 99.1 and 83.9 ps at slow, rise and fall (slicer block runs at gear, trtol=1 and a 10 ps step, made outside sign-off on commit 1fd14af), against 100 and 85 ps in the slow lane. The sampling offset moved from 40.7, 44.8 and 32.5 ps to 44.8, 52.8 and 32.1 ps at tt, slow and fast, and the aperture, taken where the decision slows by 10%, from 5.9, 18.8 and 2.4 ps to 59, 95 and 55 ps, because a data edge inside the slow clock edge stretches the decision from 66 to 131 ps at tt while it is still decided right. The tree copy's delay moves the clock pins 135 to 240 ps behind the tree input, so the data grid spans -100 to +150 ps in 5 ps steps around a 200 ps lead. Open: the aperture so taken costs the margins half its width each side, and a sharper clock at the slicer pins is the fix. The unity-gain source was later removed. Since commit 3fdd94f the slots hang on the legs of nine whole tree copies, each leg under the lane's leg load, and the falling-edge slicer is measured on clkb, at four to five times the earlier CPU (README section 1.1) |
 | At slow_cold `benches/slicer.sp` stopped because a search ended at its limit | At ss, 1.14 V and -20 °C the slicer does not decide a small input at the 0.57 V common mode within the 450 ps high phase: with a 20 mV step its outputs on and op fall only to 0.79 and 0.69 V by the clock's fall. The step slicer's latch also came out of the operating point near mid-rail, so an undecided slicer left q where the solver put it and a search read that as a decision | The step slicer's latch starts holding the sign of the input before the step (`.ic`), the input search runs by bisection in 12 steps from 0.1 mV to the full swing, and the 20 mV aperture steps are left out where the slicer does not resolve 20 mV (`small_steps_measured = 0`). The bench then runs through at slow_cold and gives 107 mV as the smallest resolved input and 229 ps clk to q. At tt it gives 0.39 mV, 161 ps and a 5.8 ps aperture against 0.45 mV, 161 ps and 5.9 ps before. Open: the slicer does not resolve ±20 mV at slow_cold |
 
 ## 4 Strobe Path and Deskew
