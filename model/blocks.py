@@ -777,7 +777,7 @@ SLICER_SIDES  = {"rise": ("", "clk"), "fall": ("f", "clkb")}
 
 
 def slicer_clock(index, edge="rise"):
-    """Clock-pin edge index of a slot on the rising (clk) or falling (clkb) leg."""
+    """Time of clock-pin edge index of the slots on the rising (clk) or falling (clkb) leg."""
     return SLICER_START + index * TCK + (TCK / 2 if edge == "fall" else 0.0)
 
 
