@@ -889,19 +889,21 @@ def slicer_edge(waves, vdd, edge):
             resolved.append(millivolts)
     if FULL_SWING not in resolved:
         raise BlockError(f"the {edge} slicer does not follow a full-swing input that flips every cycle")
+    # The latch's state at the start comes from the operating point, so the first decision may
+    # or may not move q. Its transition is left out, and q's rises and falls weigh alike.
     name = f"{prefix}r{len(RESOLVE_GRID)}"
     clock = legs[copy_of(name)][0]
     q = waves[slot_vectors(name)[3]]
-    delays = []
+    delays = {}
     for direction in measure.EDGES:
-        for time in measure.crossings(t, q, half, direction):
-            earlier = clock[clock < time]
-            if earlier.size:
-                delays.append(time - earlier[-1])
-    if len(delays) < 2:
-        raise BlockError(f"the {edge} slicer's q did not toggle with a full-swing input")
+        times = measure.crossings(t, q, half, direction)
+        delays[direction] = [time - clock[clock < time][-1] for time in times[times > clock[1]]]
+        if not delays[direction]:
+            raise BlockError(f"the {edge} slicer's q did not {direction} after its second clock edge "
+                             "with a full-swing input")
+    clk_to_q = np.mean([np.mean(values) for values in delays.values()])
     return {"aperture_ps": aperture / PS, "sampling_offset_ps": centre / PS, "offset_mv": offset,
-            "resolve_mv": min(resolved), "clk_to_q_ps": float(np.mean(delays)) / PS}
+            "resolve_mv": min(resolved), "clk_to_q_ps": float(clk_to_q) / PS}
 
 
 def worse(values, key):

@@ -590,10 +590,12 @@ def latch_nodes(t, clocks, found):
     return nodes
 
 
-def slicer_waves(edges, skew=0.0):
+def slicer_waves(edges, skew=0.0, first_toggles=True):
     """Waves of a slicer run whose slicers on each edge have the aperture, sampling offset, input
     offset, smallest resolved input and clk to q given in edges, by edge. clkb comes skew late,
-    which moves the differential crossing by half of it."""
+    which moves the differential crossing by half of it. Without first_toggles the full-swing
+    slots' latches start in the state of their first decision, so q first moves at the second
+    clock edge."""
     stop = blocks.slicer_bench().settings["tstop"]
     t = np.arange(0.0, stop, STEP)
     rises = [blocks.slicer_clock(index) for index in range(blocks.SLICER_EDGES + 1)]
@@ -624,8 +626,13 @@ def slicer_waves(edges, skew=0.0):
             side = millivolts >= figures["resolve"]
             found = [(number % 2 if side else -1, NOMINAL) for number in range(pins.size)]
             waves[f"v(x{prefix}r{index}.xs.on)"], waves[f"v(x{prefix}r{index}.xs.op)"] = latch_nodes(t, pins, found)
-        toggles = [pin + figures["clk_to_q"] * PS for pin in pins[1:]]
-        waves[f"v(q_{prefix}r{len(blocks.RESOLVE_GRID)})"] = ramp_wave(t, toggles)
+        # q rises 20 ps later than it falls about the nominal clk to q
+        toggles = [pin + (figures["clk_to_q"] + (10 if number % 2 == 0 else -10)) * PS
+                   for number, pin in enumerate(pins)]
+        if first_toggles:
+            waves[f"v(q_{prefix}r{len(blocks.RESOLVE_GRID)})"] = ramp_wave(t, toggles)
+        else:
+            waves[f"v(q_{prefix}r{len(blocks.RESOLVE_GRID)})"] = ramp_wave(t, toggles[1:], high_first=True)
     return waves
 
 
@@ -657,6 +664,13 @@ def test_slicer_refers_each_edge_to_its_own_differential_crossing():
     found = blocks.slicer(slicer_waves({"rise": RISE, "fall": RISE}, skew=10 * PS), VDD)
     assert found["sampling_offset_rise_ps"] == pytest.approx(RISE["sampling"] - 5.0, abs=0.05)
     assert found["sampling_offset_fall_ps"] == pytest.approx(RISE["sampling"] + 5.0, abs=0.05)
+
+
+@pytest.mark.parametrize("first_toggles", [True, False])
+def test_clk_to_q_leaves_out_the_first_decision_and_weighs_rise_and_fall_alike(first_toggles):
+    found = blocks.slicer(slicer_waves({"rise": RISE, "fall": FALL}, first_toggles=first_toggles), VDD)
+    assert found["clk_to_q_rise_ps"] == pytest.approx(RISE["clk_to_q"], abs=0.5)
+    assert found["clk_to_q_fall_ps"] == pytest.approx(FALL["clk_to_q"], abs=0.5)
 
 
 @pytest.mark.parametrize("name", ["v(clkb3)", "v(xfa7.xs.op)", "v(q_fr5)"])
