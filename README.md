@@ -55,7 +55,7 @@ The strobe positions are negative because training centres the slicer's sampling
 
 The slicer block run (`benches/block_slicer.sp`) clocks its slots from nine whole copies of dqs_tree, each fed from the one clock source through its own 200 Ω. Each leg of a copy carries the load of a leg in the lane: eight slicers, eight demux clock stages with the flops' clock-pin wire, the divider and 60 fF of spine. Eight slots sit on each leg, and six bit loads fill the legs of the last copy. No ideal element stands between tree and slicer. Whole copies are used because added last stages on one tree would load its inner nodes. The rising-edge slicer (xslice_r, which takes the even bits of the burst) is measured on clk, and the falling-edge slicer (xslice_f, the odd bits) on clkb, each over the full aperture, offset and resolution grids. Each slot's sampling offset is referred to the differential crossing of its own tree copy. The block file carries the aperture and sampling offset of each edge, the model gives each edge's bits its own, and the timing file's single eye takes the wider aperture (`aperture_ps`).
 
-The table sets the present run (deck and code of commit 3fdd94f, `.venv/bin/python -m model.blocks --corner C --only slicer --extracted build/extracted/rx_preamp.spice --out FILE`, schematic slicer and tree, outside sign-off) beside the earlier deck, which measured the rising edge only and was run the same way on commit 3bc8027.
+The table sets the present run (deck of commit 3fdd94f, measured by the code of commit 03da7ea, `.venv/bin/python -m model.blocks --corner C --only slicer --extracted build/extracted/rx_preamp.spice --out FILE`, schematic slicer and tree, outside sign-off) beside the earlier deck, which measured the rising edge only and was run the same way on commit 3bc8027. clk to q leaves out the first decision, whose move of q depends on the latch's state at the start, and weighs q's rises and falls alike. The earlier deck's clk to q is read by that rule from its waves. Its own code, which counted the first decision, printed 153.7, 204.5 and 116.2 ps (design notes, section 7).
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -63,8 +63,8 @@ The table sets the present run (deck and code of commit 3fdd94f, `.venv/bin/pyth
 | Aperture, rising and falling edge | 60.1, 60.1 ps | 72.5, 72.5 ps | 52.0, 52.0 ps |
 | Sampling offset from the clock crossing, earlier deck | 43.59 ps | 53.76 ps | 32.73 ps |
 | Sampling offset, rising and falling edge | 43.58, 43.59 ps | 53.76, 53.76 ps | 32.71, 32.72 ps |
-| clk to q, earlier deck | 153.7 ps | 204.5 ps | 116.2 ps |
-| clk to q, rising and falling edge | 148.3, 147.3 ps | 204.4, 203.9 ps | 112.1, 116.0 ps |
+| clk to q, earlier deck | 147.4 ps | 204.3 ps | 111.4 ps |
+| clk to q, rising and falling edge | 147.3, 147.3 ps | 204.2, 204.2 ps | 111.3, 111.3 ps |
 | Clock-pin 20 to 80% time, rise and fall, earlier deck | 43.1, 37.8 ps | 58.0, 52.1 ps | 32.6, 29.0 ps |
 | The same, present run | 43.8, 37.8 ps | 58.8, 52.2 ps | 33.1, 29.0 ps |
 | CPU seconds, earlier deck and present run | 69, 346 | 60, 280 | 59, 238 |
@@ -202,13 +202,13 @@ Every transient that gives a timing figure runs at trapezoidal integration with 
 | deskew code runs (two) | 32 | 0 | code 0 fall, +0.61 of 1.05 ps | 118, 234 |
 | data path block run clocked through the DQS half (commit dd2035a, below) | 23 | 0 | settled rise, +0.42 of 2.16 ps | 583, 1,317 |
 | preamp block run | 3 | 0 | 10% time of the step response, -0.09 of 1.00 ps | 97, 172 |
-| slicer block run | 5 | 0 | aperture, +0.31 of 1.00 ps | 131, 110 |
+| slicer block run on whole tree copies, both edges (below) | 8 | 0 | sampling offset of the falling edge, +0.25 of 1.00 ps | 280, 326 |
 | model from the block runs (strobe position, eye width, margins) | 5 | 0 | early margin, -1.36 of 2.00 ps | |
 | lane deck | 55 | 0 | second strobe high time at the pads, +0.34 of 1.00 ps | about 1,130 (20,828 time points), 2,443 (45,250) |
 | deskew bench | 132 | 0 | code 0 fall, +0.56 of 1.05 ps | 254, 483 |
 | data memory bench | 28 | 0 | fall delay after six ones, +0.52 of 1.90 ps | 247, 519 |
 
-The strobe code run and the data path run were shown converged again at slow once they took the IP's own blocks (the byte's clock load in the code run, the lane's DQS half clocking the data path's slicers), on commit dd2035a with the extracted preamp. Their own control ran under `python -m model.converge --corner slow --decks blocks --benches strobe_codes,data_path32,preamp,strobe_path,strobe_path_toggle --jobs 1 --extracted build/extracted/rx_preamp.spice`, the reference as `RUN_CONTROL=reference python -m model.blocks --corner slow --only strobe_codes,data_path32 --extracted build/extracted/rx_preamp.spice`, and both were judged by `python -m model.converge --compare-only`. The strobe path runs and the preamp run changed only in the size of their bias diodes, and at their own control every figure stayed within 0.04 ps of the same runs before the change, so the earlier study stands for them. The other rows of the table are from the earlier runs named above.
+The slicer block run on whole tree copies, with slots on both legs, was shown converged at slow on the deck of commit 3fdd94f with the extracted preamp. Its own control is the run of section 1.1 (`.venv/bin/python -m model.blocks --corner slow --only slicer --extracted build/extracted/rx_preamp.spice`), its reference the same command under `RUN_CONTROL=reference`, and both were judged by `python -m model.converge --corner slow --decks blocks --compare-only` with the measurement code of commit 03da7ea. None of its 8 figures (aperture, sampling offset and clk to q of each edge, clock-pin 20 to 80% times) lies outside its allowance, and the apertures moved by at most 0.06 ps. The run's earlier deck with one edge rested on the study of commit 1ddb9f3 (5 figures, worst aperture +0.31 of 1.00 ps, 131 and 110 CPU s). The strobe code run and the data path run were shown converged again at slow once they took the IP's own blocks (the byte's clock load in the code run, the lane's DQS half clocking the data path's slicers), on commit dd2035a with the extracted preamp. Their own control ran under `python -m model.converge --corner slow --decks blocks --benches strobe_codes,data_path32,preamp,strobe_path,strobe_path_toggle --jobs 1 --extracted build/extracted/rx_preamp.spice`, the reference as `RUN_CONTROL=reference python -m model.blocks --corner slow --only strobe_codes,data_path32 --extracted build/extracted/rx_preamp.spice`, and both were judged by `python -m model.converge --compare-only`. The strobe path runs and the preamp run changed only in the size of their bias diodes, and at their own control every figure stayed within 0.04 ps of the same runs before the change, so the earlier study stands for them. The other rows of the table are from the earlier runs named above.
 
 The first candidate, gear at trtol 1 and a 20 ps step, left 217 of 438 block-run figures outside, the model's strobe position 8.3 ps and its early margin 15.5 ps from the reference, and gear at trtol 9 and a 100 ps step, the earlier control, was worse again (design notes, section 7). Gear stays accurate only at reltol 1e-4, at about twice the CPU, where trapezoidal integration reaches the same figures at the earlier cost. The lane deck keeps its supply ramp, because a start from the operating point saved only 6.4% of its time points. The lane deck's own CPU was not printed in its study run, so it is given from its time points against the reference's.
 
