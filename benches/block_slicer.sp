@@ -280,9 +280,10 @@ xfr5   clkb8  q_fr5   flop_c flop_cb vdd resolve_slot  mv={resolve5} shift={fall
 * ------------------------------------------------------------------------
 * Run control
 * ------------------------------------------------------------------------
-* Trapezoidal integration at trtol=1 and a 10 ps largest step. At slow the
-* sampling offset came within 0.12 ps of gear at a 5 ps step and
-* reltol=1e-4, where gear at a 10 ps step left it 4.2 ps early.
+* Trapezoidal integration at trtol=1 and a 10 ps largest step. At slow
+* every figure of both edges came within 0.25 ps of the same deck at a
+* 5 ps step and reltol=1e-4. Gear at a 10 ps step left the sampling
+* offset 4.2 ps early on the earlier deck.
 
 .options method=trap trtol=1 klu
 .csparam tstop={tstop}
