@@ -63,7 +63,7 @@ The table sets the present run (deck of commit 3fdd94f, measured by the code of 
 | Aperture, rising and falling edge | 60.1, 60.1 ps | 72.5, 72.5 ps | 52.0, 52.0 ps |
 | Sampling offset from the clock crossing, earlier deck | 43.59 ps | 53.76 ps | 32.73 ps |
 | Sampling offset, rising and falling edge | 43.58, 43.59 ps | 53.76, 53.76 ps | 32.71, 32.72 ps |
-| clk to q, earlier deck | 147.4 ps | 204.3 ps | 111.4 ps |
+| clk to q, earlier deck | 147.4 ps | 204.4 ps | 111.4 ps |
 | clk to q, rising and falling edge | 147.3, 147.3 ps | 204.2, 204.2 ps | 111.3, 111.3 ps |
 | Clock-pin 20 to 80% time, rise and fall, earlier deck | 43.1, 37.8 ps | 58.0, 52.1 ps | 32.6, 29.0 ps |
 | The same, present run | 43.8, 37.8 ps | 58.8, 52.2 ps | 33.1, 29.0 ps |
