@@ -1070,6 +1070,13 @@ def run_checks(values, folder, blocks, pairs, deskew_codes, stand_ins=(), strobe
     return figures
 
 
+def about_mid(middle, table):
+    """One step setting's deskew table in ps about its own code 32, which takes the data path's
+    delay there, so that every setting gives code 32 the same delay. Each code's difference from
+    code 32 is taken first, because (a + b) - b need not give a back exactly in floating point."""
+    return [(middle + (value - table[DESKEW_MID])) / PS for value in table]
+
+
 def assemble(values, folder, waves, plan):
     paths = {preamble: strobe_path(waves[name], preamble) for preamble, name in PATH_RUNS.items()}
     path = paths["static"]
@@ -1104,10 +1111,8 @@ def assemble(values, folder, waves, plan):
         blocks[f"strobe_first{mode}_ps"] = {edge: [value / PS for value in found[edge]["first"]] for edge in measure.EDGES}
         blocks[f"strobe_high_pad_first{mode}_ps"] = [value / PS for value in found["high_pad"]]
         blocks[f"strobe_high_pins_first{mode}_ps"] = [value / PS for value in found["high_pins"]]
-    # each setting's table about its own code 32, where the settings agree
     for edge in measure.EDGES:
-        blocks[f"data_{edge}_ps"] = [[(middle[edge] + value - table[edge][DESKEW_MID]) / PS for value in table[edge]]
-                                     for table in deskew]
+        blocks[f"data_{edge}_ps"] = [about_mid(middle[edge], table[edge]) for table in deskew]
     blocks["preamp"] = preamp(waves["preamp"])
     blocks["data_memory"] = [memory_terms(data[code], code, STEP_MID) for code in DATA_CODES]
     found = slicer(waves["slicer"], values["vdd"])

@@ -690,3 +690,14 @@ def test_slicer_slots_sit_eight_to_a_leg_of_each_copy():
         for name in blocks.slot_names(edge):
             leg = blocks.slot_vectors(name)[0][2:-1]
             assert re.search(rf"(?m)^x{name}\s+{leg}\s", deck), name
+
+
+def test_every_setting_gives_code_32_exactly_the_mid_delay():
+    # delays where adding and taking away the code-32 entry again does not give the sum back
+    generator = np.random.default_rng(7)
+    middle = 2177.391860399553 * PS
+    tables = [list(generator.uniform(1500, 2500, 64) * PS) for _ in range(50)]
+    assert any((middle + table[blocks.DESKEW_MID]) - table[blocks.DESKEW_MID] != middle for table in tables)
+    found = [blocks.about_mid(middle, table) for table in tables]
+    assert all(rows[blocks.DESKEW_MID] == middle / PS for rows in found)
+    assert found[0][0] == pytest.approx((middle + tables[0][0] - tables[0][blocks.DESKEW_MID]) / PS, abs=1e-9)
