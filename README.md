@@ -69,7 +69,7 @@ The table sets the present run (deck of commit 3fdd94f, measured by the code of 
 | The same, present run | 43.8, 37.8 ps | 58.8, 52.2 ps | 33.1, 29.0 ps |
 | CPU seconds, earlier deck and present run | 69, 346 | 60, 280 | 59, 238 |
 
-The two edges agree within 0.05 ps in aperture and 0.003 ps in sampling offset at every corner, since the tree's two chains and the two legs' loads are matched. Against the earlier deck the wider aperture grew by 0.4, 1.1 and 0.3 ps at tt, slow and fast, and the sampling offset moved by at most 0.02 ps. The clock-pin edge is within 2.1% of the lane's of section 1.1. The model bench was not run again on this deck. By the model's equations each margin loses half the aperture's growth, 0.6 ps (0.001 UI) at slow. The run costs four to five times the earlier CPU, because it simulates 132 slots and nine trees in place of 66 slots and one tree, which adds about 680 CPU s to the block runs of the three corners in each of the model and lane benches.
+The two edges agree within 0.05 ps in aperture and 0.003 ps in sampling offset at every corner, since the tree's two chains and the two legs' loads are matched. Against the earlier deck the wider aperture grew by 0.4, 1.1 and 0.3 ps at tt, slow and fast, and the sampling offset moved by at most 0.02 ps. The clock-pin edge is within 2.1% of the lane's of section 1.1. The model bench was not run again on this deck. The model on the block file of every block run at slow (`.venv/bin/python -m model.blocks --corner slow --extracted build/extracted/rx_preamp.spice` on commit 03da7ea, 2,618 CPU s, the slicer run 275 s, its block file assembled again from the run folders by the code of commit 9bc9c9c) gives margins of 0.2385 and 0.3343 UI with the toggling preamble at starve 7, dcd 4, deskew 32 in step setting 1 and zero skew, and 0.2397 and 0.3354 UI with the slicer's figures set back to the earlier deck's. Each margin loses 0.0011 UI (0.6 ps), half the aperture's growth. These codes were not trained, so the two margins are not balanced. The run costs four to five times the earlier CPU, because it simulates 132 slots and nine trees in place of 66 slots and one tree, which adds about 680 CPU s to the block runs of the three corners in each of the model and lane benches.
 
 ### 1.2 Model Bench
 
