@@ -54,7 +54,7 @@ Each entry records a design failure met while building the lane, with its cause 
 | The first reset RC gave 3.16 ns at tt and 4.08 ns at slow, longer than the 3.5 ns gap between the bursts of `benches/divider_demux.sp` | The resistor was sized for margin only | The rppd was shortened from 40 to 26 µm and its charging PMOS widened to 2 µm |
 | At slow the slicer does not resolve ±20 mV and clk to q is 239 ps | The input pair's current is too low at a 0.57 V common mode at ss and 105 °C | Wider pair (4 µm), tail (6 µm) and cross pair (3 µm). It now resolves 7.9 mV at slow with 225 ps clk to q and an 18.8 ps aperture, and 0.45 mV at tt with 161 ps (`benches/slicer.sp`). Its clock load rose from about 9 to 15 fF, and its kickback into 500 Ω from 25 to 41 mV at slow. The deskew output stage was doubled to 1.8 and 3.6 µm for that load |
 | `benches/dqs_delay.sp` with eight real demuxes ran for over 40 minutes at tt | Each demux is 250 transistors, while the tree sees only its clock stage | The byte's demuxes are their clock stage (`demux_clock`) with the flops' clock-pin capacitance, in the bench and in the lane |
-| The slicer's sampling offset and aperture were taken with a clock edge about a third as long as the lane's (a 50 ps pulse through 100 Ω) | The slicer block run drove each slicer from an ideal pulse, while the tree's last stage drives about 354 fF of wire, eight slicer pairs and nine clock inverters | The slicer block run clocks every slot through a copy of dqs_tree with the byte's whole clock load (eight bit loads, spine and divider), each slot's clock pin copying the tree's clk through a unity-gain source. The clock pin's 20 to 80% times are 73.5 and 60.2 ps at tt and 99.1 and 83.9 ps at slow, rise and fall (slicer block runs at gear, trtol=1 and a 10 ps step, made outside sign-off on commit 1fd14af), against 100 and 85 ps in the slow lane. The sampling offset moved from 40.7, 44.8 and 32.5 ps to 44.8, 52.8 and 32.1 ps at tt, slow and fast, and the aperture, taken where the decision slows by 10%, from 5.9, 18.8 and 2.4 ps to 59, 95 and 55 ps, because a data edge inside the slow clock edge stretches the decision from 66 to 131 ps at tt while it is still decided right. The tree copy's delay moves the clock pins 135 to 240 ps behind the tree input, so the data grid spans -100 to +150 ps in 5 ps steps around a 200 ps lead. Open: the aperture so taken costs the margins half its width each side, and a sharper clock at the slicer pins is the fix. Open as well: each slot's clock pin is driven by a unity-gain source copying the tree's output, an ideal element between the tree and the slicer that the lane does not have; a copy of the tree's last stage for each slot, under the byte load less one slicer, would remove it at several times the run's CPU |
+| The slicer's sampling offset and aperture were taken with a clock edge about a third as long as the lane's (a 50 ps pulse through 100 Ω) | The slicer block run drove each slicer from an ideal pulse, while the tree's last stage drives about 354 fF of wire, eight slicer pairs and nine clock inverters | The slicer block run clocks every slot through a copy of dqs_tree with the byte's whole clock load (eight bit loads, spine and divider), each slot's clock pin copying the tree's clk through a unity-gain source. The clock pin's 20 to 80% times are 73.5 and 60.2 ps at tt and 99.1 and 83.9 ps at slow, rise and fall (slicer block runs at gear, trtol=1 and a 10 ps step, made outside sign-off on commit 1fd14af), against 100 and 85 ps in the slow lane. The sampling offset moved from 40.7, 44.8 and 32.5 ps to 44.8, 52.8 and 32.1 ps at tt, slow and fast, and the aperture, taken where the decision slows by 10%, from 5.9, 18.8 and 2.4 ps to 59, 95 and 55 ps, because a data edge inside the slow clock edge stretches the decision from 66 to 131 ps at tt while it is still decided right. The tree copy's delay moves the clock pins 135 to 240 ps behind the tree input, so the data grid spans -100 to +150 ps in 5 ps steps around a 200 ps lead. Open: the aperture so taken costs the margins half its width each side, and a sharper clock at the slicer pins is the fix. The unity-gain source was later removed. Since commit 3fdd94f the slots hang on the legs of nine whole tree copies, each leg under the lane's leg load, and the falling-edge slicer is measured on clkb, at four to five times the earlier CPU (README section 1.1) |
 | At slow_cold `benches/slicer.sp` stopped because a search ended at its limit | At ss, 1.14 V and -20 °C the slicer does not decide a small input at the 0.57 V common mode within the 450 ps high phase: with a 20 mV step its outputs on and op fall only to 0.79 and 0.69 V by the clock's fall. The step slicer's latch also came out of the operating point near mid-rail, so an undecided slicer left q where the solver put it and a search read that as a decision | The step slicer's latch starts holding the sign of the input before the step (`.ic`), the input search runs by bisection in 12 steps from 0.1 mV to the full swing, and the 20 mV aperture steps are left out where the slicer does not resolve 20 mV (`small_steps_measured = 0`). The bench then runs through at slow_cold and gives 107 mV as the smallest resolved input and 229 ps clk to q. At tt it gives 0.39 mV, 161 ps and a 5.8 ps aperture against 0.45 mV, 161 ps and 5.9 ps before. Open: the slicer does not resolve ±20 mV at slow_cold |
 
 ## 4 Strobe Path and Deskew
@@ -212,6 +212,8 @@ Figures in this section come from the logic bench on the model (`benches/logic/r
 | Read from the first data edge, the toggling preamble's edges would pair with the burst's at the clock pins, since the path at slow (2.4 ns) is longer than the preamble (found on reading the block-run code before commit f287147) | The strobe path run paired pad and pin crossings from the burst's first pad edge on | Each run pairs the preamble's cycles too and drops them, and a pad crossing ahead of the burst and its preamble fails the run, so a run read in the wrong mode cannot pass |
 | The strobe code and check runs loaded the tree with 185 fF capacitors for the byte's slicers, demux clock stages and divider, and the data path run clocked its slicers from 50 ps pulses behind 100 Ω, so ideal elements stood for blocks of the IP in the runs that set the trained codes | The code shift was taken to come from the delay line and the tree's first stage alone, and the data path's slicers to be a load only, but the slicers kick back into the deskew output at their clock edges | The code runs drive the divider, the spine wires and the eight bits' clock loads (one bit_clock_load with m=8), and the data path run takes the lane's DQS half from an edge-aligned DQS burst through its own channel, at mid codes after the toggling preamble in the block runs and at the trained starve and dcd codes in the data check run. At slow the strobe code shifts moved by at most 0.25 ps, and the data path's delays to the slicer inputs by +2.6 ps (rise) and +4.1 ps (fall), its fall after a lone one from -3.6 to -5.8 ps and its first rise after the idle from +8.1 to +4.7 ps. With mid codes in the data check run at deskew 24 its memory terms sat 2.4 ps from the spread ones, and 1.4 ps at the trained starve 7. The model's early margin fell from 0.253 to 0.240 UI and 10 of 30 sets failed training, against 7 (model bench at slow, commits 9c196e2 and 7721a67, extracted preamp). Open: margin_early at slow is on the pending list. Both runs were shown converged at slow (worst 0.53 of 1.00 ps and 0.42 of 2.16 ps), at 378 and 583 CPU s against 212 and 152 s |
 | At slow the model bench's early margin was 0.240 UI (common offset -60 ps) and drawn_a trained bit 7 17.1 ps off centre with the single-step deskew (model bench at slow, commits 46e9497 and fcff56e) | Pass/fail centring with a 19 ps step leaves up to a step of error, and the centred byte at slow has only 18 ps above the row | Attempt 1: four deskew step settings picked by training. On the first build of the cell (commit df0bb2b, model bench outside sign-off, extracted preamp) the margins are 0.264 and 0.267 UI at slow with setting 1 and every set within 6.9 ps, 0.311 and 0.309 UI at tt, and 0.319 and 0.326 UI at fast, where four ±150 ps sets end 11.1 to 11.4 ps off in setting 3. The block runs took 2,068, 2,265 and 2,380 CPU s at slow, tt and fast, against 1,863 CPU s at slow with one setting (commit 7721a67). Not yet run on the final sizes |
+| The falling-edge slicer's clk to q was 8.9 ps longer at the reference control than at its own (212.8 against 203.9 ps, slicer block run at slow on the deck of commit 3fdd94f), while every timing figure of the run stayed within 0.25 ps | The latch of the full-swing slot starts in whatever state the operating point gives it. In the reference run it started in the state of its first decision, so q made three moves in place of four, and the mean took two falls and one rise, a fall taking about 53 ps longer than a rise. The earlier deck's clk to q (153.7, 204.5 and 116.2 ps at tt, slow and fast) carried the same hazard | clk to q leaves out q's moves before the second clock edge and takes the mean of its rise and fall delays. The run then converged at slow, 8 figures within their allowance, the worst the falling edge's sampling offset at +0.25 of 1.00 ps, and clk to q is 147.3, 204.2 and 111.3 ps on both edges at tt, slow and fast, with the earlier deck at 147.4, 204.4 and 111.4 ps by the same rule (README section 1.1) |
+| The block file of the slow block runs failed the model's own check (`data_rise_ps must give code 32 the same delay in every step setting`, `python -m model.blocks --corner slow` on commit 03da7ea, extracted preamp): step setting 3 gave code 32 a rise of 2177.3918603995526 ps against 2177.391860399553 ps in the others | Each setting's table was placed about its own code 32 as (mid delay + entry - code 32 entry), and in floating point (a + b) - b need not give a back exactly. Whether a corner failed depended on the last bit of its delays | Each entry's difference from code 32 is taken first (`about_mid()` in `model/blocks.py`), so code 32 takes the mid delay exactly in every setting. The same run folders, assembled again, give a block file that the model reads |
 
 ## 8 Tools
 
