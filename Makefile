@@ -192,7 +192,7 @@ logic: $(PYTHON)
 	mkdir -p $(RUNS)
 	$(PYTHON) benches/logic/run.py --dir $(RUNS)/logic/bench | tee $(RUNS)/logic_bench.txt
 
-# Training over 142 skew sets on one timing file, with the capture window moved against the strobe
+# Training over 250 skew sets on one timing file, with the capture window moved against the strobe
 # tables by each shift. The default file is the fast block runs' of tests/cases; a model bench's
 # run folder holds its own timing.json.
 SWEEP_TIMING ?= tests/cases/timing_fast_blocks.json

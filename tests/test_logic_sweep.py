@@ -32,10 +32,10 @@ def case(name, fail=False, done=True, centring=0.0, clocks=1000):
 # Sets and summary
 # ------------------------------------------------------------------------
 
-def test_sets_cover_common_offsets_bench_sets_and_a_fixed_draw():
+def test_sets_cover_common_offsets_bench_sets_a_fixed_draw_and_two_groups():
     sets = sweep.skew_sets()
     names = [name for name, _ in sets]
-    assert len(sets) == 142 and len(set(names)) == 142
+    assert len(sets) == 250 and len(set(names)) == 250
     common = [skews[0] for name, skews in sets if name.startswith("common")]
     assert len(common) == 101 and common[0] == -150.0 and common[-1] == 150.0
     assert all(later - earlier == pytest.approx(3.0) for earlier, later in zip(common, common[1:]))
@@ -43,6 +43,20 @@ def test_sets_cover_common_offsets_bench_sets_and_a_fixed_draw():
     assert "one_late" in names and "random3" in names and "drawn_a" in names and "draw29" in names
     assert all(len(skews) == 8 and all(abs(value) <= 150.0 for value in skews) for _, skews in sets)
     assert sweep.skew_sets() == sets
+
+
+def test_two_group_sets_span_every_common_offset_in_range():
+    sets = dict(sweep.group_sets())
+    assert len(sets) == 108
+    # 15, 9 and 3 common offsets at spreads of 286, 292 and 298 ps, for each of four patterns
+    for spread, count in ((286, 15), (292, 9), (298, 3)):
+        assert sum(name.startswith(f"four_four_{spread}_") for name in sets) == count
+    assert sets["one_late_286_-146"] == [140.0] + [-146.0] * 7
+    assert sets["one_early_298_-148"] == [-148.0] + [150.0] * 7
+    assert sets["four_four_292_-150"] == [142.0] * 4 + [-150.0] * 4
+    assert sets["alternating_286_-136"] == [150.0, -136.0] * 4
+    assert all(max(skews) - min(skews) in (286.0, 292.0, 298.0) for skews in sets.values())
+    assert all(abs(value) <= 150.0 for skews in sets.values() for value in skews)
 
 
 def test_eye_shift_moves_both_edges_later():

@@ -25,6 +25,14 @@ RANDOM_SETS = 30
 SEED        = 11
 CENTRE_PS   = lane.CENTRE_PS
 
+# two groups of bits near the ends of the deskew range, at fast
+GROUP_SPREADS_PS = (286, 292, 298)
+GROUP_STEP_PS    = 1
+GROUP_PATTERNS   = {"one_late":    [1, 0, 0, 0, 0, 0, 0, 0],
+                    "one_early":   [0, 1, 1, 1, 1, 1, 1, 1],
+                    "four_four":   [1, 1, 1, 1, 0, 0, 0, 0],
+                    "alternating": [1, 0, 1, 0, 1, 0, 1, 0]}
+
 
 class SweepError(RuntimeError):
     pass
@@ -34,9 +42,23 @@ class SweepError(RuntimeError):
 # Skew sets
 # ------------------------------------------------------------------------
 
+def group_sets():
+    """Bytes of two groups in the patterns of the model bench's ±150 ps sets, the late group 286,
+    292 or 298 ps after the early one, at every common offset in 1 ps steps that keeps both groups
+    within 150 ps. The name gives the pattern, the spread and the early group's skew."""
+    sets = []
+    for pattern, late in GROUP_PATTERNS.items():
+        for spread in GROUP_SPREADS_PS:
+            for early in range(-int(SKEW_PS), int(SKEW_PS) - spread + 1, GROUP_STEP_PS):
+                skews = [float(early + spread if bit else early) for bit in late]
+                sets.append((f"{pattern}_{spread}_{early:+d}", skews))
+    return sets
+
+
 def skew_sets():
     """Every bit at one common offset from -150 to +150 ps in 3 ps steps, the model bench's sets
-    other than its own common offsets, and fixed-seed random sets within 150 ps."""
+    other than its own common offsets, fixed-seed random sets within 150 ps, and the two-group
+    sets."""
     count = int(round(2 * SKEW_PS / COMMON_STEP)) + 1
     sets = []
     for step in range(count):
@@ -46,7 +68,7 @@ def skew_sets():
     generator = random.Random(SEED)
     for number in range(RANDOM_SETS):
         sets.append((f"draw{number}", [round(generator.uniform(-SKEW_PS, SKEW_PS), 1) for _ in range(8)]))
-    return sets
+    return sets + group_sets()
 
 
 def shifted(timing, shift_ps):
@@ -107,13 +129,14 @@ def main(argv=None):
     parser.add_argument("--preamble", choices=train.PREAMBLES, required=True)
     parser.add_argument("--eye-shift-ps", type=float, default=0.0, help="capture window moved later by this much")
     parser.add_argument("--set", action="append", default=[], help="train only this set (repeatable)")
+    parser.add_argument("--two-groups-only", action="store_true", help="train only the two-group sets")
     parser.add_argument("--jobs", type=int, default=1)
     parser.add_argument("--dir", type=Path, required=True, help="run folder")
     arguments = parser.parse_args(argv)
 
     try:
         timing = shifted(capture.load_timing(arguments.timing), arguments.eye_shift_ps)
-        sets = skew_sets()
+        sets = group_sets() if arguments.two_groups_only else skew_sets()
         if arguments.set:
             unknown = sorted(set(arguments.set) - {name for name, _ in sets})
             if unknown:
