@@ -60,8 +60,7 @@ module rd_train_deskew
   localparam int unsigned ConfirmLen = 20;    // four edge codes, each probed five times
 
   typedef enum logic [3:0] {
-    DsIdle, DsSweep, DsEnd, DsScan, DsLateScan, DsEarlyScan, DsMin, DsShiftSet, DsSecond, DsStepTwo,
-    DsDone
+    DsIdle, DsSweep, DsEnd, DsScan, DsLateScan, DsEarlyScan, DsMin, DsShiftSet, DsDone
   } deskew_state_e;
 
   typedef enum logic [3:0] {
@@ -86,7 +85,6 @@ module rd_train_deskew
   logic           delta_late_ok_q, delta_late_ok_d, delta_early_ok_q, delta_early_ok_d;
   logic [5:0]     shift_min_q, shift_min_d;
   logic           shift_any_q, shift_any_d;
-  logic           second_q, second_d, second_late_q, second_late_d;
   logic [5:0]     reach_late_q, reach_late_d, reach_early_q, reach_early_d;
   logic [1:0]     step_q, step_d;
   logic           lead_q, lead_d, wide_q, wide_d, inward_q, inward_d;
@@ -101,8 +99,8 @@ module rd_train_deskew
   logic [Bits-1:0][5:0]   shift_q, shift_d, found_q, found_d, candidate_q, candidate_d;
   logic [Bits-1:0]        counted_q, counted_d;
   logic [Bits-1:0][3:0]   confirm_q, confirm_d, vconfirm_q, vconfirm_d;
-  logic [Bits-1:0]        two_q, two_d, far_q, far_d;
-  logic [Bits-1:0][5:0]   edge_one_q, edge_one_d;
+  logic [Bits-1:0]        two_q, two_d, other_q, other_d, lent_q, lent_d;
+  logic [Bits-1:0][5:0]   span_q, span_d;
   logic [Bits-1:0]        ends_q, ends_d;
 
   // ----------------------------------------------------------------------
@@ -135,13 +133,6 @@ module rd_train_deskew
     else                 return code[5:0];
   endfunction
 
-  // shift count of two starve steps from the shift of one
-  function automatic logic [5:0] double_shift(input logic [5:0] delta);
-    logic [6:0] count;
-    count = {delta, 1'b0} + 7'd1;
-    return (count > 7'd63) ? 6'd63 : count[5:0];
-  endfunction
-
   function automatic logic [5:0] smaller(input logic [5:0] a, input logic [5:0] b);
     return (b < a) ? b : a;
   endfunction
@@ -164,9 +155,11 @@ module rd_train_deskew
       unique case (sweep_q)
         SwMain:   probe_deskew_o[b*6 +: 6] = !lead_q ? apply_index_i[5:0]
                                              : (apply_index_i == '0) ? 6'd63 : 6'(apply_index_i - 7'd1);
-        SwLateA:  probe_deskew_o[b*6 +: 6] = sat_code(best_lo - start - index);
+        SwLateA:  probe_deskew_o[b*6 +: 6] = other_q[b] ? sat_code(best_hi - start - index)
+                                                        : sat_code(best_lo - start - index);
         SwLateB:  probe_deskew_o[b*6 +: 6] = inward_q ? sat_code(9'sd64 - common + index) : sat_code(9'sd63 - index);
-        SwEarlyA: probe_deskew_o[b*6 +: 6] = sat_code(best_hi + start + index);
+        SwEarlyA: probe_deskew_o[b*6 +: 6] = other_q[b] ? sat_code(best_lo + start + index)
+                                                        : sat_code(best_hi + start + index);
         SwEarlyB: probe_deskew_o[b*6 +: 6] = inward_q ? sat_code(common - 9'sd1 - index) : sat_code(index);
         // the hidden edge found at the shifted strobe, then its visible edge there
         SwLateConfirm:  probe_deskew_o[b*6 +: 6] = (index < $signed(9'(ConfirmLen)))
@@ -199,22 +192,34 @@ module rd_train_deskew
   end
 
   // ----------------------------------------------------------------------
-  // Nearest visible edge of the open windows of each side, as a tree
+  // Nearest visible edge of each side, as a tree
   // ----------------------------------------------------------------------
 
+  function automatic logic [5:0] least(input logic [Bits-1:0][5:0] value);
+    return smaller(smaller(smaller(value[0], value[1]), smaller(value[2], value[3])),
+                   smaller(smaller(value[4], value[5]), smaller(value[6], value[7])));
+  endfunction
+
+  // The strobe shift of a partial sweep is read on the open windows' visible edges, or on the
+  // visible edges of the windows cut at the other end, which move away from their cut. The
+  // further sweep may go as far as either kind stays in range.
   always_comb begin
-    logic [5:0] late [Bits];
-    logic [5:0] early [Bits];
+    logic [Bits-1:0][5:0] late, early, late_other, early_other;
+    logic [5:0] own_late, own_early, far_late, far_early;
     logic       open;
     for (int b = 0; b < Bits; b++) begin
-      open     = part_error_q[b] || part_track_q[b] != TrkDone || part_cut_q[b];
-      late[b]  = (cut_hi_q[b] && open) ? best_lo_q[b] : 6'd63;
-      early[b] = (cut_lo_q[b] && open) ? 6'd63 - best_hi_q[b] : 6'd63;
+      open           = part_error_q[b] || part_track_q[b] != TrkDone || part_cut_q[b];
+      late[b]        = (cut_hi_q[b] && open) ? best_lo_q[b] : 6'd63;
+      early[b]       = (cut_lo_q[b] && open) ? 6'd63 - best_hi_q[b] : 6'd63;
+      late_other[b]  = (cut_lo_q[b] && !cut_hi_q[b]) ? best_hi_q[b] : 6'd63;
+      early_other[b] = (cut_hi_q[b] && !cut_lo_q[b]) ? 6'd63 - best_lo_q[b] : 6'd63;
     end
-    reach_late_d  = smaller(smaller(smaller(late[0], late[1]), smaller(late[2], late[3])),
-                            smaller(smaller(late[4], late[5]), smaller(late[6], late[7])));
-    reach_early_d = smaller(smaller(smaller(early[0], early[1]), smaller(early[2], early[3])),
-                            smaller(smaller(early[4], early[5]), smaller(early[6], early[7])));
+    own_late      = least(late);
+    own_early     = least(early);
+    far_late      = ((cut_lo_q & ~cut_hi_q) != '0) ? least(late_other) : 6'd0;
+    far_early     = ((cut_hi_q & ~cut_lo_q) != '0) ? least(early_other) : 6'd0;
+    reach_late_d  = (far_late > own_late) ? far_late : own_late;
+    reach_early_d = (far_early > own_early) ? far_early : own_early;
   end
 
   // ----------------------------------------------------------------------
@@ -238,8 +243,8 @@ module rd_train_deskew
   assign sweep_end    = running && (finished_i || (drained_i && sweep_stop_o));
 
   always_comb begin
-    logic            pass, late_side, whole_any, found_any, lost_any, uncut_any, wide_any, none_any;
-    logic [Bits-1:0] cut_side, open_side, lost, far;
+    logic            pass, late_side, whole_any, found_any, own_any, wide_any, none_any;
+    logic [Bits-1:0] cut_side, open_side, other_side, lost;
     logic [5:0]      code, part_step, delta_side, reach;
     logic [3:0]      room;
     logic [2:0]      far_step;
@@ -279,11 +284,10 @@ module rd_train_deskew
     counted_d        = counted_q;
     confirm_d        = confirm_q;
     vconfirm_d       = vconfirm_q;
-    second_d         = second_q;
-    second_late_d    = second_late_q;
     two_d            = two_q;
-    far_d            = far_q;
-    edge_one_d       = edge_one_q;
+    other_d          = other_q;
+    lent_d           = lent_q;
+    span_d           = span_q;
     ends_d           = ends_q;
     step_d           = step_q;
     lead_d           = lead_q;
@@ -293,16 +297,15 @@ module rd_train_deskew
     code             = '0;
     length           = '0;
     found_any        = 1'b0;
-    lost_any         = 1'b0;
-    uncut_any        = (~cut_hi_q & ~cut_lo_q) != '0;
+    own_any          = 1'b0;
     wide_any         = 1'b0;
     none_any         = 1'b0;
     late_side        = 1'b0;
     whole_any        = 1'b0;
     cut_side         = '0;
     open_side        = '0;
+    other_side       = '0;
     lost             = '0;
-    far              = '0;
 
     // The partial sweep further out goes as many starve codes out as keep the nearest visible
     // edge of an open window in range by the measured shift, at most StarveShift, and StarveShift
@@ -344,6 +347,20 @@ module rd_train_deskew
             end
           end
           SwLateA, SwEarlyA: begin
+            // A window cut at the other end walks in from outside its visible edge to the first
+            // pass, and its count is one more than the shift, as an open window's is.
+            if (part_track_q[b] == TrkWait && other_q[b]) begin
+              if (pass) begin
+                part_track_d[b] = TrkDone;
+                span_d[b]       = sat_add(sat_add(result_index_i[5:0], part_start_q), 6'd1);
+                if (result_index_i == '0) part_error_d[b] = 1'b1;
+              end else if ((sweep_q == SwLateA && 7'(best_hi_q[b]) <= result_index_i + 7'(part_start_q)) ||
+                           (sweep_q == SwEarlyA &&
+                            7'(best_lo_q[b]) + result_index_i + 7'(part_start_q) >= 7'd63)) begin
+                part_track_d[b] = TrkDone;
+                part_error_d[b] = 1'b1;
+              end
+            end
             // visible edge at the shifted strobe: first failing step
             if (part_track_q[b] == TrkPass) begin
               if (!pass) begin
@@ -402,13 +419,10 @@ module rd_train_deskew
       DsEnd: begin
         unique case (sweep_q)
           // A hidden edge found at the shifted strobe is confirmed; with none, there is nothing to
-          // confirm. Where every bit that found one lost its visible edge there and no window of
-          // the byte is whole, the hidden edges alone are confirmed, for a sweep two codes away,
-          // and so are those that such a sweep finds.
+          // confirm.
           SwLateB, SwEarlyB, SwConfirmHi: begin
             for (int b = 0; b < Bits; b++) begin
               if (part_track_q[b] == TrkDone && !part_cut_q[b] && !part_error_q[b]) found_any = 1'b1;
-              if (part_track_q[b] == TrkDone && !part_cut_q[b] && part_error_q[b])  lost_any  = 1'b1;
               if (sweep_q == SwConfirmHi && !cut_hi_q[b]) best_hi_d[b] = best_hi_q[b] - confirm_shrink(confirm_q[b]);
               confirm_d[b]  = '1;
               vconfirm_d[b] = '1;
@@ -424,15 +438,7 @@ module rd_train_deskew
               sweep_d  = SwConfirmLo;
               length_d = 7'(ConfirmLen);
             end
-            if (second_q && (found_any || lost_any)) begin
-              length_d = 7'(ConfirmLen);
-            end else if (second_q) begin
-              start_d = 1'b0;
-              state_d = DsStepTwo;
-            end else if (!found_any && lost_any && !uncut_any && shift_step_q == 3'd1 &&
-                         (sweep_q == SwLateB || (cut_hi_q & ~unresolved_q) == '0)) begin
-              length_d = 7'(ConfirmLen);
-            end else if (sweep_q == SwLateB && !found_any) begin
+            if (sweep_q == SwLateB && !found_any) begin
               start_d = 1'b0;
               state_d = DsLateScan;
             end else if (sweep_q == SwEarlyB && !found_any) begin
@@ -446,10 +452,9 @@ module rd_train_deskew
           SwLateConfirm, SwEarlyConfirm: begin
             for (int b = 0; b < Bits; b++) begin
               counted_d[b] = 1'b0;
-              if (((sweep_q == SwLateConfirm && cut_hi_q[b]) || (sweep_q == SwEarlyConfirm && cut_lo_q[b])) &&
-                  (!second_q || two_q[b])) begin
+              if ((sweep_q == SwLateConfirm && cut_hi_q[b]) || (sweep_q == SwEarlyConfirm && cut_lo_q[b])) begin
                 found_d[b]     = sat_add(found_q[b], confirm_shrink(confirm_q[b]));
-                counted_d[b]   = !second_q && part_track_q[b] == TrkDone && !part_error_q[b] && !part_cut_q[b];
+                counted_d[b]   = part_track_q[b] == TrkDone && !part_error_q[b] && !part_cut_q[b] && !lent_q[b];
                 candidate_d[b] = shift_less(shift_q[b], confirm_shrink(vconfirm_q[b]));
               end
             end
@@ -471,12 +476,16 @@ module rd_train_deskew
             end
           end
 
-          // Strobe shift of one starve code in deskew codes, the smallest any bit saw, because
-          // chance passes past a ragged edge can only lengthen a bit's count.
+          // Strobe shift in deskew codes, the smallest any open window saw, because chance passes
+          // past a ragged edge can only lengthen a bit's count. Where every open window lost its
+          // visible edge, the windows cut at the other end give it.
           default: begin
             for (int b = 0; b < Bits; b++) begin
-              counted_d[b]   = part_track_q[b] == TrkDone && !part_error_q[b];
-              candidate_d[b] = shift_q[b];
+              if (!other_q[b] && part_track_q[b] == TrkDone && !part_error_q[b]) own_any = 1'b1;
+            end
+            for (int b = 0; b < Bits; b++) begin
+              counted_d[b]   = part_track_q[b] == TrkDone && !part_error_q[b] && (other_q[b] != own_any);
+              candidate_d[b] = other_q[b] ? span_q[b] : shift_q[b];
             end
             state_d = DsMin;
           end
@@ -487,7 +496,7 @@ module rd_train_deskew
 
       DsShiftSet: begin
         for (int b = 0; b < Bits; b++) begin
-          if (counted_q[b]) shift_d[b] = shift_min_q;
+          if (counted_q[b] && !other_q[b]) shift_d[b] = shift_min_q;
         end
         if (sweep_q == SwLateA || sweep_q == SwEarlyA) begin
           if (shift_any_q && shift_step_q == 3'd1) begin
@@ -500,10 +509,18 @@ module rd_train_deskew
               delta_early_ok_d = 1'b1;
             end
           end
+          // An open window that lost its visible edge takes the shift measured at the same strobe
           for (int b = 0; b < Bits; b++) begin
+            lent_d[b] = !other_q[b] && part_track_q[b] == TrkDone && part_error_q[b] && shift_any_q;
+            if (lent_d[b]) begin
+              shift_d[b]      = shift_min_q;
+              part_error_d[b] = 1'b0;
+            end
             if (part_track_q[b] == TrkPass) part_error_d[b] = 1'b1;
-            if (part_track_q[b] != TrkIdle) part_track_d[b] = TrkWait;
+            if (other_q[b])                  part_track_d[b] = TrkIdle;
+            else if (part_track_q[b] != TrkIdle) part_track_d[b] = TrkWait;
           end
+          other_d = '0;
           if (sweep_q == SwLateA) sweep_d = SwLateB;
           else                    sweep_d = SwEarlyB;
           inward_d = shift_any_q && step_q != DskStepTop;
@@ -511,66 +528,18 @@ module rd_train_deskew
           start_d  = 1'b1;
           state_d  = DsSweep;
         end else begin
+          for (int b = 0; b < Bits; b++) begin
+            if (lent_q[b] && shift_any_q) shift_d[b] = shift_min_q;
+          end
           // The final starve move adds this side's delta, so the delta follows the confirmed
           // shift. The first count can run long by chance passes past a ragged edge.
-          if (shift_any_q && shift_step_q == 3'd1 && !second_q) begin
+          if (shift_any_q && shift_step_q == 3'd1) begin
             if (sweep_q == SwLateConfirm) delta_late_d  = shift_min_q - 6'd1;
             else                          delta_early_d = shift_min_q - 6'd1;
           end
-          if (second_q)                      state_d = DsStepTwo;
-          else if (sweep_q == SwLateConfirm) state_d = DsLateScan;
-          else                               state_d = DsEarlyScan;
+          if (sweep_q == SwLateConfirm) state_d = DsLateScan;
+          else                          state_d = DsEarlyScan;
         end
-      end
-
-      // ------------------------------------------------------------------
-      // Sweeps two starve codes away, where no window of the byte could be placed
-      // ------------------------------------------------------------------
-
-      // A window that lost its visible edge one starve code away, where its hidden edge showed, and
-      // one still cut there are sought two codes away, the late side first.
-      DsSecond: begin
-        second_late_d  = (two_q & cut_hi_q) != '0 && target_starve_i >= 4'd2;
-        inward_d       = 1'b0;
-        probe_starve_d = second_late_d ? target_starve_i - 4'd2 : target_starve_i + 4'd2;
-        for (int b = 0; b < Bits; b++) begin
-          part_track_d[b] = (two_q[b] && (second_late_d ? cut_hi_q[b] : cut_lo_q[b])) ? TrkWait : TrkIdle;
-          part_cut_d[b]   = 1'b0;
-          part_error_d[b] = 1'b0;
-        end
-        if (second_late_d || ((two_q & cut_lo_q) != '0 && target_starve_i <= 4'd13)) begin
-          second_d = 1'b1;
-          if (second_late_d) sweep_d = SwLateB;
-          else               sweep_d = SwEarlyB;
-          length_d = 7'(PartialLength);
-          start_d  = 1'b1;
-          state_d  = DsSweep;
-        end else begin
-          state_d = DsDone;
-        end
-      end
-
-      // A starve step with no edge visible on both sides takes the strobe shift of the next step
-      // out: the move of the hidden edge from one code away to two, or the shift measured next to
-      // the trained code, twice, for a window still cut one code away.
-      DsStepTwo: begin
-        for (int b = 0; b < Bits; b++) begin
-          if (two_q[b] && (second_late_q ? cut_hi_q[b] : cut_lo_q[b])) begin
-            two_d[b] = 1'b0;
-            if (part_track_q[b] == TrkDone && !part_cut_q[b]) begin
-              if (far_q[b]) begin
-                shift_d[b]      = double_shift(second_late_q ? delta_late_q : delta_early_q);
-                unresolved_d[b] = 1'b0;
-              end else if (found_q[b] > edge_one_q[b]) begin
-                shift_d[b]      = found_q[b] - edge_one_q[b] + 6'd1;
-                found_d[b]      = edge_one_q[b];
-                unresolved_d[b] = 1'b0;
-              end
-            end
-          end
-        end
-        second_d = 1'b0;
-        state_d  = DsSecond;
       end
 
       // ------------------------------------------------------------------
@@ -583,7 +552,9 @@ module rd_train_deskew
           part_cut_d[b]   = 1'b0;
           cut_lo_d[b]     = best_len_q[b] != '0 && best_lo_q[b] == 6'd0;
           cut_hi_d[b]     = best_len_q[b] != '0 && best_hi_q[b] == 6'd63;
-          part_track_d[b] = cut_hi_d[b] ? TrkPass : TrkIdle;
+          other_d[b]      = cut_lo_d[b] && !cut_hi_d[b];
+          part_track_d[b] = cut_hi_d[b] ? TrkPass : other_d[b] ? TrkWait : TrkIdle;
+          lent_d[b]       = 1'b0;
           unresolved_d[b] = (target_starve_i == 4'd0) && cut_hi_d[b];
           confirm_d[b]    = '1;
           if (runs_q[b] > 2'd1)             split_d  = 1'b1;
@@ -591,9 +562,7 @@ module rd_train_deskew
           if (best_len_q[b] == '0)          none_any = 1'b1;
         end
         shift_step_d     = 3'd1;
-        second_d         = 1'b0;
         two_d            = '0;
-        far_d            = '0;
         probe_starve_d   = target_starve_i - 4'd1;
         delta_late_ok_d  = 1'b0;
         delta_early_ok_d = 1'b0;
@@ -637,20 +606,15 @@ module rd_train_deskew
         for (int b = 0; b < Bits; b++) begin
           open_side[b] = cut_side[b] && (part_error_q[b] || part_track_q[b] != TrkDone || part_cut_q[b]);
           lost[b]      = cut_side[b] && part_error_q[b] && part_track_q[b] == TrkDone && !part_cut_q[b];
-          far[b]       = cut_side[b] && !part_error_q[b] && part_track_q[b] == TrkDone && part_cut_q[b] &&
-                         (late_side ? delta_late_ok_q : delta_early_ok_q);
+          other_side[b] = late_side ? cut_lo_q[b] && !cut_hi_q[b] : cut_hi_q[b] && !cut_lo_q[b];
         end
         whole_any = ((~cut_hi_q & ~cut_lo_q) != '0) || ((cut_side & ~open_side) != '0) ||
                     (!late_side && (cut_hi_q & ~unresolved_q) != '0);
 
-        // windows that a sweep two codes away may place, as the sweep one code away left them
+        // windows that lost their visible edge one code away, with no shift measured there
         if (shift_step_q == 3'd1) begin
           for (int b = 0; b < Bits; b++) begin
-            if (cut_side[b]) begin
-              two_d[b]      = lost[b] | far[b];
-              far_d[b]      = far[b];
-              edge_one_d[b] = found_q[b];
-            end
+            if (cut_side[b]) two_d[b] = lost[b];
           end
         end
 
@@ -661,7 +625,8 @@ module rd_train_deskew
           for (int b = 0; b < Bits; b++) begin
             part_cut_d[b]   = 1'b0;
             part_error_d[b] = 1'b0;
-            part_track_d[b] = open_side[b] ? TrkPass : TrkIdle;
+            other_d[b]      = other_side[b];
+            part_track_d[b] = open_side[b] ? TrkPass : other_side[b] ? TrkWait : TrkIdle;
           end
           if (late_side) sweep_d = SwLateA;
           else           sweep_d = SwEarlyA;
@@ -676,7 +641,8 @@ module rd_train_deskew
             unresolved_d[b] = unresolved_q[b] | open_side[b] | (cut_lo_q[b] && target_starve_i == 4'd15);
             part_cut_d[b]   = 1'b0;
             part_error_d[b] = 1'b0;
-            part_track_d[b] = cut_lo_q[b] ? TrkPass : TrkIdle;
+            other_d[b]      = cut_hi_q[b] && !cut_lo_q[b];
+            part_track_d[b] = cut_lo_q[b] ? TrkPass : other_d[b] ? TrkWait : TrkIdle;
           end
           sweep_d  = SwEarlyA;
           length_d = 7'(PartialLength);
@@ -687,9 +653,22 @@ module rd_train_deskew
             state_d = DsEarlyScan;
           end
         end else begin
+          // Where no window of the byte can be placed, a window that lost its visible edge one
+          // starve code away is cut by at most that step less the range's slack around the
+          // window, a code or two at fast, so it is placed with its cut edge at the range end.
+          // No strobe shift across that step can be measured, since no edge of the byte stays
+          // in range over it.
           for (int b = 0; b < Bits; b++) unresolved_d[b] = unresolved_q[b] | open_side[b];
-          if (unresolved_d == '1 && two_d != '0) state_d = DsSecond;
-          else                                    state_d = DsDone;
+          if (unresolved_d == '1) begin
+            for (int b = 0; b < Bits; b++) begin
+              if (two_d[b]) begin
+                found_d[b]      = '0;
+                shift_d[b]      = 6'd1;
+                unresolved_d[b] = 1'b0;
+              end
+            end
+          end
+          state_d = DsDone;
         end
       end
 
@@ -738,8 +717,6 @@ module rd_train_deskew
       delta_early_ok_q <= 1'b0;
       shift_min_q      <= '0;
       shift_any_q      <= 1'b0;
-      second_q         <= 1'b0;
-      second_late_q    <= 1'b0;
       reach_late_q     <= '0;
       reach_early_q    <= '0;
       step_q           <= DskStepTop;
@@ -747,8 +724,9 @@ module rd_train_deskew
       wide_q           <= 1'b0;
       inward_q         <= 1'b0;
       two_q            <= '0;
-      far_q            <= '0;
-      edge_one_q       <= '0;
+      other_q          <= '0;
+      lent_q           <= '0;
+      span_q           <= '0;
       ends_q           <= '0;
       run_on_q         <= '0;
       run_lo_q         <= '0;
@@ -785,8 +763,6 @@ module rd_train_deskew
       delta_early_ok_q <= delta_early_ok_d;
       if (state_q == DsMin) shift_min_q <= shift_min_d;
       if (state_q == DsMin) shift_any_q <= shift_any_d;
-      second_q         <= second_d;
-      second_late_q    <= second_late_d;
       reach_late_q     <= reach_late_d;
       reach_early_q    <= reach_early_d;
       step_q           <= step_d;
@@ -794,8 +770,9 @@ module rd_train_deskew
       wide_q           <= wide_d;
       inward_q         <= inward_d;
       two_q            <= two_d;
-      far_q            <= far_d;
-      edge_one_q       <= edge_one_d;
+      other_q          <= other_d;
+      lent_q           <= lent_d;
+      span_q           <= span_d;
       ends_q           <= ends_d;
       run_on_q         <= run_on_d;
       run_lo_q         <= run_lo_d;
