@@ -99,7 +99,7 @@ module rd_train_deskew
   logic [Bits-1:0][5:0]   shift_q, shift_d, found_q, found_d, candidate_q, candidate_d;
   logic [Bits-1:0]        counted_q, counted_d;
   logic [Bits-1:0][3:0]   confirm_q, confirm_d, vconfirm_q, vconfirm_d;
-  logic [Bits-1:0]        two_q, two_d, other_q, other_d, lent_q, lent_d;
+  logic [Bits-1:0]        two_q, two_d, far_q, far_d, other_q, other_d, lent_q, lent_d;
   logic [Bits-1:0][5:0]   span_q, span_d;
   logic [Bits-1:0]        ends_q, ends_d;
 
@@ -244,7 +244,7 @@ module rd_train_deskew
 
   always_comb begin
     logic            pass, late_side, whole_any, found_any, own_any, wide_any, none_any;
-    logic [Bits-1:0] cut_side, open_side, other_side, lost;
+    logic [Bits-1:0] cut_side, open_side, other_side, lost, far;
     logic [5:0]      code, part_step, delta_side, reach;
     logic [3:0]      room;
     logic [2:0]      far_step;
@@ -285,6 +285,7 @@ module rd_train_deskew
     confirm_d        = confirm_q;
     vconfirm_d       = vconfirm_q;
     two_d            = two_q;
+    far_d            = far_q;
     other_d          = other_q;
     lent_d           = lent_q;
     span_d           = span_q;
@@ -306,6 +307,7 @@ module rd_train_deskew
     open_side        = '0;
     other_side       = '0;
     lost             = '0;
+    far              = '0;
 
     // The partial sweep further out goes as many starve codes out as keep the nearest visible
     // edge of an open window in range by the measured shift, at most StarveShift, and StarveShift
@@ -319,6 +321,8 @@ module rd_train_deskew
     for (int j = 2; j <= StarveShift; j++) begin
       if (4'(j) <= room && (delta_ok ? 9'(j) * 9'(delta_side) < 9'(reach) : j == StarveShift)) far_step = 3'(j);
     end
+    // two codes out even where the visible edges leave the range, for a window placed at its rim
+    if (far_step == '0 && room >= 4'd2) far_step = 3'd2;
     start     = 9'(delta_side) * 9'(far_step - 3'd1);
     part_step = (start > 9'd63) ? 6'd63 : start[5:0];
 
@@ -563,6 +567,7 @@ module rd_train_deskew
         end
         shift_step_d     = 3'd1;
         two_d            = '0;
+        far_d            = '0;
         probe_starve_d   = target_starve_i - 4'd1;
         delta_late_ok_d  = 1'b0;
         delta_early_ok_d = 1'b0;
@@ -606,15 +611,20 @@ module rd_train_deskew
         for (int b = 0; b < Bits; b++) begin
           open_side[b] = cut_side[b] && (part_error_q[b] || part_track_q[b] != TrkDone || part_cut_q[b]);
           lost[b]      = cut_side[b] && part_error_q[b] && part_track_q[b] == TrkDone && !part_cut_q[b];
+          far[b]       = cut_side[b] && !part_error_q[b] && part_track_q[b] == TrkDone && part_cut_q[b];
           other_side[b] = late_side ? cut_lo_q[b] && !cut_hi_q[b] : cut_hi_q[b] && !cut_lo_q[b];
         end
         whole_any = ((~cut_hi_q & ~cut_lo_q) != '0) || ((cut_side & ~open_side) != '0) ||
                     (!late_side && (cut_hi_q & ~unresolved_q) != '0);
 
-        // windows that lost their visible edge one code away, with no shift measured there
-        if (shift_step_q == 3'd1) begin
-          for (int b = 0; b < Bits; b++) begin
-            if (cut_side[b]) two_d[b] = lost[b];
+        // Windows that lost their visible edge one code out, or two codes out after a cut one
+        // code out, with no shift measured over that last step
+        for (int b = 0; b < Bits; b++) begin
+          if (cut_side[b] && shift_step_q == 3'd1) begin
+            two_d[b] = lost[b];
+            far_d[b] = far[b];
+          end else if (cut_side[b] && shift_step_q == 3'd2) begin
+            two_d[b] = two_q[b] | (far_q[b] & lost[b]);
           end
         end
 
@@ -653,17 +663,18 @@ module rd_train_deskew
             state_d = DsEarlyScan;
           end
         end else begin
-          // Where no window of the byte can be placed, a window that lost its visible edge one
-          // starve code away is cut by at most that step less the range's slack around the
-          // window, a code or two at fast, so it is placed with its cut edge at the range end.
-          // No strobe shift across that step can be measured, since no edge of the byte stays
+          // Where no window of the byte can be placed, a window that lost its visible edge over
+          // one starve step is cut before that step by at most the step less the range's slack
+          // around the window, a code or two at fast, so it is placed with its cut edge at the
+          // range end there: at the trained code, or one code out by the shift measured there.
+          // No strobe shift across the last step can be measured, since no edge of the byte stays
           // in range over it.
           for (int b = 0; b < Bits; b++) unresolved_d[b] = unresolved_q[b] | open_side[b];
           if (unresolved_d == '1) begin
             for (int b = 0; b < Bits; b++) begin
               if (two_d[b]) begin
                 found_d[b]      = '0;
-                shift_d[b]      = 6'd1;
+                shift_d[b]      = !far_d[b] ? 6'd1 : sat_add(cut_hi_q[b] ? delta_late_q : delta_early_q, 6'd1);
                 unresolved_d[b] = 1'b0;
               end
             end
@@ -724,6 +735,7 @@ module rd_train_deskew
       wide_q           <= 1'b0;
       inward_q         <= 1'b0;
       two_q            <= '0;
+      far_q            <= '0;
       other_q          <= '0;
       lent_q           <= '0;
       span_q           <= '0;
@@ -770,6 +782,7 @@ module rd_train_deskew
       wide_q           <= wide_d;
       inward_q         <= inward_d;
       two_q            <= two_d;
+      far_q            <= far_d;
       other_q          <= other_d;
       lent_q           <= lent_d;
       span_q           <= span_d;
