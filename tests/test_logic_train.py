@@ -97,6 +97,18 @@ def test_windows_cut_at_both_ends_train_at_fast(tmp_path):
         assert max(abs(error) for error in errors) <= 10.0, (case["name"], errors)
 
 
+def test_two_group_byte_trains_at_fast(tmp_path):
+    # Bit 0 at +140 ps and the rest at -146 ps: the -146 ps windows are cut at code 63 and lose
+    # their visible edge four starve codes out, where their hidden edge shows, so bit 0's window,
+    # cut at code 0, gives the strobe shift there. That ended with DeskewShift after 1,141 word clocks.
+    timing = capture.load_timing(BLOCKS)
+    case = train.train(timing, [("one_late_286", [140.0] + [-146.0] * 7)], tmp_path, "toggle")["cases"][0]
+    assert case["done"] and not case["fail"], case
+    errors = checks.centring_errors_ps(timing, case["skews_ps"], case["starve"], case["dcd"], case["deskew"],
+                                       case["step"], "toggle")
+    assert max(abs(error) for error in errors) <= 10.0, errors
+
+
 def test_zero_skew_trains_with_the_toggling_preamble(tmp_path):
     # the toggle table's first fall is 7 ps early against 49 ps, so the whole-burst window moves
     timing = capture.load_timing(TIMING)

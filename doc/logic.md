@@ -116,7 +116,7 @@ The sequencer runs the steps below in order. Each step has its own word-clock ti
 |---|---|---|
 | Gate | One burst with the gate open wide; the first rck is seen two word clocks after its own slot, and the gate is placed to open one slot ahead of that slot (12 ns ahead in the toggling mode); two bursts verify the word count | 160 |
 | Coarse centring | Starve 0 to 15 at dcd 4 and deskew 32, one burst each, even and odd bits recorded apart; window edges beyond the starve range are found by stepping that bit's deskew towards 0 at starve 15 and towards 63 at starve 0, one burst a step; starve is set at the midpoint of the earliest and latest bit centres, dcd from the even and odd centres, and the deskew step setting from the narrowest window | 520 |
-| Per-bit deskew | In the chosen step setting, deskew 0 to 63 on all bits at once, led by code 63 in a finer setting, and again in the full step when a window spans the finer setting's range; each window edge confirmed; a window cut at code 0 or 63 measured by a partial sweep one starve code away, further out when no window of the byte is whole, and two codes away when none can be placed; each bit set at its window centre | 1,360 |
+| Per-bit deskew | In the chosen step setting, deskew 0 to 63 on all bits at once, led by code 63 in a finer setting, and again in the full step when a window spans the finer setting's range; each window edge confirmed; a window cut at code 0 or 63 measured by a partial sweep one starve code away, and further out when no window of the byte is whole; a window that no measured shift can place set with its cut edge at the range end; each bit set at its window centre | 1,360 |
 
 The whole training must end within 2,048 word clocks, which the sum of the time-outs (2,040) guarantees. The coarse step needs at most about 440 word clocks (16 bursts, 32 and 31 extension bursts, the pipeline, and five word clocks for its reductions). The deskew step pays a word clock for each registered sweep start, three for each sweep end that takes the smallest strobe shift, and seven for the final choice, up to about 45 word clocks in all, so 40 word clocks of the coarse step's time-out moved to the deskew step. Most of the budget goes to the deskew step, whose partial sweeps grow where a window spans most of the deskew range. The step pick is made in the coarse step's existing reduction states and costs no word clock. In a finer setting the main sweep's lead burst at code 63 costs five word clocks, and a move to the full step costs the bursts in flight when the sweep stops, about 20 word clocks, before the main sweep starts again (section 5.3). A move found only at the end of the full sweep costs about 330 word clocks more. On a variant of that kind, which was not committed, the logic bench ended the two mixed skew sets of the fast trial file with DeskewTimeout (error 11) at 1,531 word clocks, so the sweep leads with code 63. The time-outs are unchanged. On the logic bench (section 6.1) the worst training takes 1,480 word clocks and the deskew step at most 1,254 (slow trial file, toggling mode, read with display statements added to the RTL of commit 790382f), within the 2,040 of the time-outs and the deskew step's 1,360.
 
@@ -141,9 +141,12 @@ The sweep records the longest pass run of each bit (both even and odd bits passi
 
 In a setting finer than the full step the sweep is led by one burst at code 63 before codes 0 to 63. A bit that passes at code 63 and then at code 0 has a window wider than the setting's range, so the sweep stops, and the byte is swept again in the full step (setting 3) and trains there. A window found cut at both ends at the end of a finer sweep, where the lead burst missed it by chance, is treated the same way. Setting 3 is taken at once, not the next coarser setting, because the pick's figure has already proved wrong and only the full step's range is sized for the widest eye.
 
-A window cut at code 63 is swept again at one starve code earlier. The shift of its visible edge gives the strobe shift in deskew codes, and the hidden edge found there, moved back by that shift, completes the window. A window cut at code 0 is treated the same way one starve code later. In a setting finer than the full step the hidden edge is sought walking out from the code where code 63 (or 0) of the trained strobe now lies (63 less the shift, or the shift) to the first failing code. A search walking in from code 63 stops at the first chance pass, at the far end of the ragged edge, which with the static preamble at slow spans about 12 codes in setting 0, three times the four codes that the probes below correct. In the full step, where no bit measured a shift, and in the sweeps two codes away, the search walks in from code 63 (or 0) to the first pass. Walking out pays a burst for every code of the shift where a window stays cut, and in the full step it raised the fast block runs' worst training from 1,498 to 1,598 word clocks, 1,321 of them in the deskew step (`benches/logic/sweep.py --preamble toggle` on `tests/cases/timing_fast_blocks.json`, commit faed69c), while the ragged edge there spans only about two codes. Every bit of a partial sweep sees the same strobe shift, so each takes the smallest shift any of them measured, since chance passes past a ragged edge only lengthen a count. Both edges found at the shifted strobe are probed five more times at their four innermost codes, as the main sweep's edges are, and the shift is taken again as the smallest over the bits. A hidden edge not found needs no probing, and the sweep goes on at once. A window still cut after that is placed from its visible edge and the width of a resolved window, since every bit's window has the same width at one strobe setting. A width in codes holds only near the codes it was measured on, because the step grows along the range (below), so a window cut at code 63 takes the resolved window with the latest low edge, and one cut at code 0 the resolved window with the earliest high edge. Where no window of the byte is whole, as at fast where a window spans about 58 of the 64 deskew codes and skews of ±150 ps cut every window, the side is swept again further out. It goes as many starve codes as keep the nearest visible edge of an open window in range at the measured one-code shift, at most four (about 150 ps at fast), and starts one measured shift short of that edge's new place so that it does not pay a burst for every code of the shift.
+A window cut at code 63 is swept again at one starve code earlier. The shift of its visible edge gives the strobe shift in deskew codes, and the hidden edge found there, moved back by that shift, completes the window. A window cut at code 0 is treated the same way one starve code later. In a setting finer than the full step the hidden edge is sought walking out from the code where code 63 (or 0) of the trained strobe now lies (63 less the shift, or the shift) to the first failing code. A search walking in from code 63 stops at the first chance pass, at the far end of the ragged edge, which with the static preamble at slow spans about 12 codes in setting 0, three times the four codes that the probes below correct. In the full step, and where no bit measured a shift, the search walks in from code 63 (or 0) to the first pass. Walking out pays a burst for every code of the shift where a window stays cut, and in the full step it raised the fast block runs' worst training from 1,498 to 1,598 word clocks, 1,321 of them in the deskew step (`benches/logic/sweep.py --preamble toggle` on `tests/cases/timing_fast_blocks.json`, commit faed69c), while the ragged edge there spans only about two codes. Every bit of a partial sweep sees the same strobe shift, so each takes the smallest shift any of them measured, since chance passes past a ragged edge only lengthen a count. Both edges found at the shifted strobe are probed five more times at their four innermost codes, as the main sweep's edges are, and the shift is taken again as the smallest over the bits. A hidden edge not found needs no probing, and the sweep goes on at once. A window still cut after that is placed from its visible edge and the width of a resolved window, since every bit's window has the same width at one strobe setting. A width in codes holds only near the codes it was measured on, because the step grows along the range (below), so a window cut at code 63 takes the resolved window with the latest low edge, and one cut at code 0 the resolved window with the earliest high edge. Where no window of the byte is whole, as at fast where a window spans about 58 of the 64 deskew codes and skews of ±150 ps cut every window, the side is swept again further out. It goes as many starve codes as keep a visible edge in range at the measured one-code shift, at most four (about 150 ps at fast), and at least two where the starve range allows. It starts one measured shift short of that edge's new place so that it does not pay a burst for every code of the shift.
 
-A byte whose windows all lie close together can leave no edge visible on both sides of a starve step. At fast a 402 ps window over 431 ps of deskew is cut at code 0 at the trained starve code and at code 63 one code later for about 6 ps of common offset in every starve step, so the partial sweep finds the hidden edge but loses the visible one. When no window of the byte can be placed after both sides, each window that lost its visible edge one starve code away, or was still cut there, is swept again two codes away for its hidden edge, and that edge is confirmed as the others are. A window that lost its visible edge takes the move of its hidden edge from one code away to two as the shift of the first step, and one still cut one code away takes twice the shift measured there. Both rest on neighbouring starve steps being equal, which the fast block runs hold within 3 ps (38.1 to 40.9 ps).
+A placement uses only a strobe shift measured between the two starve codes it spans. The shift of a partial sweep is read on the visible edges of the open windows. Where all of them leave the range, it is read on the visible edges of the windows cut at the other end, which move away from their cut (the high edge of a window cut at code 0 on the late side, the low edge of one cut at code 63 on the early side). Such an edge is walked from one measured shift short of its new place, from outside the window, to the first pass. A byte of two groups near the ends of the deskew range needs this. With bit 0 at +140 ps and the other seven at -146 ps on the fast block runs' file, the -146 ps windows are cut at code 63 at starve 5 and show their hidden edge only four codes earlier, where their low edge has left the range, and bit 0's high edge moves 23 codes over those four steps.
+
+A byte whose windows all lie close together can leave no edge in range on both sides of a starve step. At fast a 402 ps window over 431 ps of deskew is cut at code 0 at one starve code and at code 63 at the next for a few ps of common offset in every starve step. No shift across that step can be measured, but the window is cut before the step by at most the step less the slack of the range around the window, a code or two at fast. When no window of the byte can be placed after both sides, such a window is therefore placed with its cut edge at the range end before the step, at the trained code or one code out by the shift measured there.
+
 
 When the byte's centres do not all fit codes 0 to 63, or sit four codes further from mid than they would one starve code over, starve moves that code and every deskew code moves by that side's strobe shift as the confirming probes left it.
 
