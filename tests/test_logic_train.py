@@ -98,9 +98,9 @@ def test_windows_cut_at_both_ends_train_at_fast(tmp_path):
 
 
 def test_two_group_byte_trains_at_fast(tmp_path):
-    # Bit 0 at +140 ps and the rest at -146 ps: the -146 ps windows are cut at code 63 and lose
-    # their visible edge four starve codes out, where their hidden edge shows, so bit 0's window,
-    # cut at code 0, gives the strobe shift there. That ended with DeskewShift after 1,141 word clocks.
+    # Bit 0 at +140 ps and the rest at -146 ps: every window is cut at code 0 or 63, and a further
+    # sweep that keeps the open windows' own visible edges in range stops three starve codes out,
+    # where no hidden edge shows yet. That ended with DeskewShift after 1,141 word clocks.
     timing = capture.load_timing(BLOCKS)
     case = train.train(timing, [("one_late_286", [140.0] + [-146.0] * 7)], tmp_path, "toggle")["cases"][0]
     assert case["done"] and not case["fail"], case
