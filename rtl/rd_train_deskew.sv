@@ -556,8 +556,8 @@ module rd_train_deskew
           part_cut_d[b]   = 1'b0;
           cut_lo_d[b]     = best_len_q[b] != '0 && best_lo_q[b] == 6'd0;
           cut_hi_d[b]     = best_len_q[b] != '0 && best_hi_q[b] == 6'd63;
-          other_d[b]      = cut_lo_d[b] && !cut_hi_d[b];
-          part_track_d[b] = cut_hi_d[b] ? TrkPass : other_d[b] ? TrkWait : TrkIdle;
+          other_d[b]      = 1'b0;
+          part_track_d[b] = cut_hi_d[b] ? TrkPass : TrkIdle;
           lent_d[b]       = 1'b0;
           unresolved_d[b] = (target_starve_i == 4'd0) && cut_hi_d[b];
           confirm_d[b]    = '1;
@@ -651,8 +651,7 @@ module rd_train_deskew
             unresolved_d[b] = unresolved_q[b] | open_side[b] | (cut_lo_q[b] && target_starve_i == 4'd15);
             part_cut_d[b]   = 1'b0;
             part_error_d[b] = 1'b0;
-            other_d[b]      = cut_hi_q[b] && !cut_lo_q[b];
-            part_track_d[b] = cut_lo_q[b] ? TrkPass : other_d[b] ? TrkWait : TrkIdle;
+            part_track_d[b] = cut_lo_q[b] ? TrkPass : TrkIdle;
           end
           sweep_d  = SwEarlyA;
           length_d = 7'(PartialLength);
