@@ -200,9 +200,9 @@ module rd_train_deskew
                    smaller(smaller(value[4], value[5]), smaller(value[6], value[7])));
   endfunction
 
-  // The strobe shift of a partial sweep is read on the open windows' visible edges, or on the
-  // visible edges of the windows cut at the other end, which move away from their cut. The
-  // further sweep may go as far as either kind stays in range.
+  // The sweep further out reads the strobe shift on the open windows' visible edges, or on the
+  // visible edges of the windows cut at the other end, which move away from their cut, so it may
+  // go as far as either kind stays in range.
   always_comb begin
     logic [Bits-1:0][5:0] late, early, late_other, early_other;
     logic [5:0] own_late, own_early, far_late, far_early;
@@ -309,10 +309,10 @@ module rd_train_deskew
     lost             = '0;
     far              = '0;
 
-    // The partial sweep further out goes as many starve codes out as keep the nearest visible
-    // edge of an open window in range by the measured shift, at most StarveShift, and StarveShift
-    // when no shift was measured. It starts one measured shift short of that edge's new place, so
-    // that it does not pay a burst for every code of the shift.
+    // The partial sweep further out goes as many starve codes out as keep a visible edge in range
+    // by the measured shift, at most StarveShift, and StarveShift when no shift was measured. It
+    // starts one measured shift short of that edge's new place, so that it does not pay a burst
+    // for every code of the shift.
     delta_side = (state_q == DsEarlyScan) ? delta_early_q    : delta_late_q;
     delta_ok   = (state_q == DsEarlyScan) ? delta_early_ok_q : delta_late_ok_q;
     reach      = (state_q == DsEarlyScan) ? reach_early_q    : reach_late_q;

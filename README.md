@@ -67,7 +67,7 @@ The deskew has four step settings, which scale its step and range by 0.41, 0.59,
 | Worst training, toggling | 1,468 word clocks | 721 word clocks | 1,406 word clocks |
 | Block runs, check runs and whole bench | 2,265, 975, 3,318 CPU s | 2,068, 999, 3,139 CPU s | 2,380, 990, 3,450 CPU s |
 
-At fast one_late, one_early, four_four and alternating end 11.1 to 11.4 ps from the centre of the window of their +150 ps bits, which is cut at code 63 in setting 3 and placed from a partial sweep further out, because the new deskew's step grows from 7.2 to 7.8 ps along its range and a shift counted in codes far from where it was measured carries the hidden edge 1.2 to 1.4 codes too far. The trainer now lends a cut window the width of the whole window nearest its codes and rounds its centre by the carry, and on that run's timing file the four sets end 3.8 to 5.9 ps off (`benches/logic/sweep.py` over 142 sets, 5 failures before and 0 after, commit 3a55676). The model bench was not run again on that logic, so training_failures stays on the pending list. The rest of this section gives the single-step deskew's runs.
+At fast one_late, one_early, four_four and alternating end 11.1 to 11.4 ps from the centre of the window of their +150 ps bits, which is cut at code 63 in setting 3 and placed from a partial sweep further out, because the new deskew's step grows from 7.2 to 7.8 ps along its range and a shift counted in codes far from where it was measured carries the hidden edge 1.2 to 1.4 codes too far. The trainer now lends a cut window the width of the whole window nearest its codes and rounds its centre by the carry, and on that run's timing file the four sets end 3.8 to 5.9 ps off (`benches/logic/sweep.py` over 142 sets, 5 failures before and 0 after, commit 3a55676). The model bench was not run again on that logic, so training_failures stays on the pending list. The training sweep now also holds 108 bytes of two groups 286 to 298 ps apart, of which 18 ended with DeskewShift on the fast block runs' file on commit 3bc8027. On commit 385ede9 no set of the sweep's 250 ends with the fail flag on the three fast timing files at eye shifts 0, ±7 and ±15 ps, one of them with strobe tables from the slicers' single-ended clock edges, but 7 of 3,750 trainings end 10.1 to 10.8 ps off centre, so at fast not every set trains centred (Read Logic, section 6.1). The model bench was not run on that logic. The rest of this section gives the single-step deskew's runs.
 
 
 The model bench (`benches/lane.py --mode model --preamble toggle`, `make model`) runs the same block runs, the strobe path once with each preamble, and the model, trains the RTL over 32 skew sets with each preamble, makes the strobe check run at every trained pair of starve and dcd codes and the data check run at the zero-skew byte's deskew codes, and gives the margins at each case's trained codes. The sets are +150 ps on one bit and -150 ps on seven, its mirror, four and four, alternating ±150 ps, all zero, four fixed-seed random sets within ±150 ps, and 21 bytes with every bit at one common offset from -24 to -84 ps in 3 ps steps, which spans more than a starve step at every corner, so that some byte's windows fall at each place within a step against the ends of the deskew range, and two sets of an even draw within ±150 ps (drawn_a and drawn_b) whose windows fall worst against the deskew step at slow. A case fails when the logic raises its fail flag, does not finish, or leaves a bit more than 10 ps from the centre of its whole-burst window. The margins take crosstalk at the worst alignment of both aggressors over the PRBS7 period, 3 ps rms strobe jitter, 1 mV rms input noise and half the slicer's aperture each side. The rows are judged with the toggling preamble, and the static preamble's figures are printed beside them.

@@ -209,7 +209,7 @@ A trained bit is centred if its data-path delay lies within 10 ps of the centre 
 | step_override | all 0 | after training, an override step setting other than the trained one reaches `dsk_step_o` and OVR_STROBE, TRAINED keeps the trained one, and a checked read at the trained codes through the override is error-free |
 | step_width16 to step_width36 | all 0, on the six trial files of the limits, static mode only | trains, centred, narrowest window as designed and setting 0, 1, 1, 2, 2 and 3 picked |
 
-The bench results below come from `benches/logic/run.py --dir` (the command of `make logic`) on commit 790382f, on the capture model. The whole bench, with the reset test, took 71.3 CPU seconds and ran 82 cases with no failed check of 634. On commit 3a55676, with the lent width and the centre rounding of section 5.3, the same command again found no failed check of 634 (66.8 CPU seconds), and the worst centring error stayed 7.8 ps. The cut windows of the tt file's ±150 ps sets moved one code, from 2.1 to 2.5 ps late to 6.0 to 6.5 ps early, because that file's step is even. On commit f8622dc, with the step pick but before the lead burst and the hidden-edge search of section 5.3, the same command found 34 failed checks of 634 (56.3 CPU seconds), and on its parent a344a96, before the pick, 8 of 506 in 74 cases (48.1 CPU seconds). The dcd and step ranges cover the trainings that ended without the fail flag.
+The bench results below come from `benches/logic/run.py --dir` (the command of `make logic`) on commit 790382f, on the capture model. The whole bench, with the reset test, took 71.3 CPU seconds and ran 82 cases with no failed check of 634. On commit 3a55676, with the lent width and the centre rounding of section 5.3, the same command again found no failed check of 634 (66.8 CPU seconds), and the worst centring error stayed 7.8 ps. On commit 385ede9, with the deskew step of section 5.3 as it stands, the same command found no failure in 82 cases (74.0 CPU seconds, worst training 1,480 word clocks, worst centring 7.8 ps). The cut windows of the tt file's ±150 ps sets moved one code, from 2.1 to 2.5 ps late to 6.0 to 6.5 ps early, because that file's step is even. On commit f8622dc, with the step pick but before the lead burst and the hidden-edge search of section 5.3, the same command found 34 failed checks of 634 (56.3 CPU seconds), and on its parent a344a96, before the pick, 8 of 506 in 74 cases (48.1 CPU seconds). The dcd and step ranges cover the trainings that ended without the fail flag.
 
 | Figure | tt, static | tt, toggling | Slow trial, static | Slow trial, toggling | Fast trial, static | Fast trial, toggling |
 |---|---|---|---|---|---|---|
@@ -227,13 +227,25 @@ The six cases on the limits each picked their designed setting (widths 16, 20, 2
 
 On the slow trial file every case trains in setting 0 (7.5 ps step, 475 ps range). In the static mode the six skewed sets ended 16.3 to 31.9 ps off on commit f8622dc, with bits of equal skew 2 and 4 codes apart (late_one bits 1 to 7 at codes 49, 51 and 53). Their windows span about 28 fine codes, so with 300 ps of skew every window is cut at code 0 or 63, and the first falling edge, 91 ps early, makes the late edge ragged over about 12 fine codes. With the hidden edge sought walking out (section 5.3), bits of equal skew end on the same code (late_one bits 1 to 7 at 49), and every set is centred within 2.3 ps.
 
-On the fast trial file the pick still takes setting 0 for every case. That file keeps the first lane's fast strobe table, whose steps grow from 15 to 122 ps, so the windows near mid starve span only 12 to 16 quarter starve codes, and a 370 ps window covers setting 0's 186 ps of range. The main sweep's lead burst finds that window at both ends, and every case trains in setting 3, where on commit f8622dc every case ended with DeskewWide (error 8) after 476 to 498 word clocks. The fast block runs' file (`tests/cases/timing_fast_blocks.json`, even 38 to 41 ps strobe steps) gives 36 and picks setting 3 directly. No case of the bench reached the sweeps two starve codes away, whose placement assumes neighbouring starve steps to be equal, and every move to the full step came from the lead burst (read with display statements added to the RTL of commit 790382f, not committed). The fast block runs' 142 sets of `benches/logic/sweep.py` (toggling preamble, capture window at its place) train to the same codes in the same word clocks as on commit 5d56bda, worst 1,498, since a byte in the full step trains as before.
+On the fast trial file the pick still takes setting 0 for every case. That file keeps the first lane's fast strobe table, whose steps grow from 15 to 122 ps, so the windows near mid starve span only 12 to 16 quarter starve codes, and a 370 ps window covers setting 0's 186 ps of range. The main sweep's lead burst finds that window at both ends, and every case trains in setting 3, where on commit f8622dc every case ended with DeskewWide (error 8) after 476 to 498 word clocks. The fast block runs' file (`tests/cases/timing_fast_blocks.json`, even 38 to 41 ps strobe steps) gives 36 and picks setting 3 directly. Every move to the full step came from the lead burst (read with display statements added to the RTL of commit 790382f, not committed).
+
+The training sweep (`benches/logic/sweep.py`, `make train-sweep`) trains 250 skew sets on one timing file with the toggling preamble: every bit at one common offset from -150 to +150 ps in 3 ps steps, the model bench's other sets, 30 fixed-seed random sets, and 108 bytes of two groups. The two-group bytes take the patterns one_late, one_early, four_four and alternating, with 286, 292 and 298 ps between the groups and every common offset in 1 ps steps that keeps both groups within 150 ps. The sweep ran on three fast files. `timing_fast_blocks.json` and `timing_fast_steps.json` are made from model bench block runs. `timing_fast_edges.json` is written by `benches/logic/edge_tables.py` from a strobe code block run at fast (`.venv/bin/python -m model.blocks --corner fast --only strobe_codes --extracted build/extracted/rx_preamp.spice`, extracted preamp). Its strobe tables follow the rising edge of `clk` for the rising strobe edge (`xslice_r`) and of `clkb` for the falling one (`xslice_f`), at half the supply, and keep the blocks file's delay at mid codes and its other tables. Its starve steps at dcd 4 alternate with the code's parity between 34.7 and 43.5 ps, where the crossings of the blocks file step 38.1 to 40.9 ps.
+
+The results on commit 385ede9 are given below (`--jobs 3`, capture model). A set misses if it ends with the fail flag, not done, or more than 10 ps from the centre of its whole-burst window. No set ended with the fail flag, and every training ended within 2,048 word clocks.
+
+| File | Eye shift (ps) | Missed sets of 250 | Worst centring (ps) | Worst training (word clocks) |
+|---|---|---|---|---|
+| `timing_fast_blocks.json` | 0, +7, -7, +15, -15 | 0, 0, 1, 0, 0 | 8.7, 8.4, 10.3, 8.0, 9.6 | 1,523 to 1,558 |
+| `timing_fast_steps.json` | 0, +7, -7, +15, -15 | 2, 0, 4, 0, 0 | 10.1, 9.9, 10.8, 8.3, 9.1 | 1,411 to 1,553 |
+| `timing_fast_edges.json` | 0, +7, -7, +15, -15 | 0, 0, 0, 0, 0 | 8.1, 8.1, 8.1, 8.4, 8.1 | 1,538 to 1,563 |
+
+The seven misses are centring errors of 10.1 to 10.8 ps (`draw19` on the blocks file, four_four and alternating at 286 ps and -150 or -143 ps, `draw7` and `draw20` on the steps file). On commit 3bc8027, before the reach by the other end's edges and the placement at the range end (section 5.3), the 108 two-group sets at eye shift 0 ended with DeskewShift (error 9) in 18 sets on the blocks file, 24 on the edge file and none on the steps file, and the 142 other sets were not run again on that commit.
 
 ### 6.2 Reset Test and Checks
 
 The reset test (`benches/logic/tb_reset.sv`) holds reset for four word clocks, releases it, and reads every output and all 32 register addresses during and after reset. It found no unknown output, `preamble_o` and `dsk_step_o` included (logic bench on commit 790382f).
 
-The checks in `tests/test_logic_rtl.py` run on the module list of `benches/logic/train.py`, which must name every file in `rtl/`. Verilator (`verilator --lint-only -Wall`) reports no warning. Yosys reads the RTL with `read_slang`, synthesises it and fails on any latch or logic loop, since `read_slang` turns an incomplete `always_comb` into a loop. It gives 33,766 generic cells and 4,003 flops, 1,024 of them the FIFO's storage and one on the falling edge of the word clock, and no latch (`make synth` on commit 790382f). Commit f8622dc gave 32,598 cells and 3,987 flops, and its parent a344a96 30,883 cells and 3,781 flops. Each step keeps its per-bit registers in packed arrays of its own, and where a row of such an array is changed bit by bit it goes through a local copy, because Icarus 13 takes no second variable index into a packed array. The trainer (`benches/logic/train.py`) trains a list of skew cases on any timing file, one Icarus run a case, in 1 to 2 CPU seconds a case.
+The checks in `tests/test_logic_rtl.py` run on the module list of `benches/logic/train.py`, which must name every file in `rtl/`. Verilator (`verilator --lint-only -Wall`) reports no warning. Yosys reads the RTL with `read_slang`, synthesises it and fails on any latch or logic loop, since `read_slang` turns an incomplete `always_comb` into a loop. It gives 33,766 generic cells and 4,003 flops, 1,024 of them the FIFO's storage and one on the falling edge of the word clock, and no latch (`make synth` on commit 790382f). On commit 385ede9 `make synth` gives 37,547 generic cells. Commit f8622dc gave 32,598 cells and 3,987 flops, and its parent a344a96 30,883 cells and 3,781 flops. Each step keeps its per-bit registers in packed arrays of its own, and where a row of such an array is changed bit by bit it goes through a local copy, because Icarus 13 takes no second variable index into a packed array. The trainer (`benches/logic/train.py`) trains a list of skew cases on any timing file, one Icarus run a case, in 1 to 2 CPU seconds a case.
 
 ### 6.3 Limits
 
@@ -303,4 +315,4 @@ The flow's results are given below, from `.venv/bin/python flow/run.py` on commi
 | Clock skew, setup and hold | 0.251 and 0.454 ns |
 | CPU | 40.2 CPU minutes (`flow_cpu_seconds` 2412), on a machine loaded by other simulations |
 
-The same command on commit 601172a, before the deskew step's sweeps two starve codes away and with `--plot doc/plots/flow_layout.png`, gave 0.185, 0.259, 0.427 and 0.109 ns with 36,763 cells in 18.1 CPU minutes (10.6 minutes of wall time), and its routed logic is the plot. The first pass of detailed routing leaves 6,016 violations, and repair passes over those regions remove them in seven more passes. Three diodes inserted for antenna violations after routing then cost an incremental routing run, whose first pass leaves 29 violations and whose second none. The same command on commit fb26faa, with the falling-edge gate enable under the generic output delay, missed setup at slow by 0.130 ns on `gate_en_o` (section 7.1). The last run before the toggling mode, on commit 3a2853f, gave 0.139, 0.243, 0.394 and 0.100 ns in 896 CPU s. Before the present settings the flow took 62.8 CPU minutes (the flow bench of a sign-off run on commit 70060c2), against the plan's 20. The flow's `make lvs` fails as installed and is not used.
+The same command on commit 385ede9 (run folder outside the build tree, no plot) gave setup and hold slack of 0.056 and 0.252 ns at slow and 0.425 and 0.100 ns at fast, no routing or antenna violation, and 45,839 cells in 1,508 CPU seconds, with a core of 1.696 mm² at 36.0% utilisation. The same command on commit 601172a, before the deskew step's sweeps two starve codes away and with `--plot doc/plots/flow_layout.png`, gave 0.185, 0.259, 0.427 and 0.109 ns with 36,763 cells in 18.1 CPU minutes (10.6 minutes of wall time), and its routed logic is the plot. The first pass of detailed routing leaves 6,016 violations, and repair passes over those regions remove them in seven more passes. Three diodes inserted for antenna violations after routing then cost an incremental routing run, whose first pass leaves 29 violations and whose second none. The same command on commit fb26faa, with the falling-edge gate enable under the generic output delay, missed setup at slow by 0.130 ns on `gate_en_o` (section 7.1). The last run before the toggling mode, on commit 3a2853f, gave 0.139, 0.243, 0.394 and 0.100 ns in 896 CPU s. Before the present settings the flow took 62.8 CPU minutes (the flow bench of a sign-off run on commit 70060c2), against the plan's 20. The flow's `make lvs` fails as installed and is not used.
