@@ -196,7 +196,12 @@ def test_case_files_say_how_their_step_tables_were_made():
     for path in sorted(CASES.glob("timing_*.json")):
         if path.name == "timing_garbled.json":
             continue
-        source = json.loads(path.read_text())["source"]
+        timing = json.loads(path.read_text())
+        source = timing["source"]
+        if "benches/logic/edge_tables.py" in source:
+            blocks = json.loads((CASES / "timing_fast_blocks.json").read_text())
+            assert all(timing[key] == blocks[key] for key in ("data_rise_ps", "data_fall_ps")), path.name
+            continue
         assert "benches/logic/step_tables.py" in source or "writes the four step-setting data tables itself" in source, \
             path.name
 
