@@ -73,20 +73,19 @@ The two edges agree within 0.05 ps in aperture and 0.003 ps in sampling offset a
 
 ### 1.2 Model Bench
 
-The deskew has four step settings, which scale its step and range by 0.41, 0.59, 0.77 and 1.0 and give the same delay at code 32, and the logic picks one at the end of the coarse step, so that a slow corner trains with a step of about 8 to 11 ps where the single step was 19 ps. The block runs measure the deskew codes in every setting, and the model and the check runs take the setting that training picked. The table gives the model bench on the first build of that deskew (commit df0bb2b, `.venv/bin/python benches/lane.py --mode model --preamble toggle --corner C --extracted build/extracted/rx_preamp.spice`, outside sign-off). The sizes of the deskew were trimmed after that build (section 1.4), and the bench was not run again on them.
+The deskew has four step settings, which scale its step and range by 0.41, 0.59, 0.77 and 1.0 and give the same delay at code 32, and the logic picks one at the end of the coarse step, so that a slow corner trains with a step of about 8 to 11 ps where the single step was 19 ps. The block runs measure the deskew codes in every setting, and the model and the check runs take the setting that training picked. The table gives the model bench on the final deskew sizes, the slicer run on whole tree copies (section 1.1) and the trainer that reads no placement from equal starve steps (commit a90792e, `make model CORNER=C`, that is `.venv/bin/python benches/lane.py --mode model --preamble toggle --corner C --extracted build/extracted/rx_preamp.spice`, outside sign-off, three corners run side by side on eight cores).
 
-| Figure | tt | slow | fast |
-|---|---|---|---|
-| Step setting picked, toggling and static | 2, 2 | 1, 0 and 1 | 3, 2 and 3 |
-| Narrowest coarse window, toggling (quarter starve codes) | 28 to 33 | 20 to 24 | 36 to 41 |
-| 1e-12 margins early and late, every set (model) | 0.311, 0.309 UI | 0.264, 0.267 UI | 0.319, 0.326 UI |
-| Sets off centre or failed, toggling and static | 0 and 1 | 0 and 2 | 4 and 0 |
-| Worst centring, toggling | 7.4 ps | 6.9 ps | 11.4 ps |
-| Worst training, toggling | 1,468 word clocks | 721 word clocks | 1,406 word clocks |
-| Block runs, check runs and whole bench | 2,265, 975, 3,318 CPU s | 2,068, 999, 3,139 CPU s | 2,380, 990, 3,450 CPU s |
+| Figure | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| Step setting picked, toggling | 2 | 1 | 3 |  |
+| 1e-12 margins early and late, every set (model) | 0.314, 0.317 UI | 0.253, 0.255 UI | 0.336, 0.335 UI | at least 0.25 UI |
+| Sets that did not train, toggling | 1 of 32 | 1 of 32 | 0 of 32 | 0 |
+| Worst centring, toggling | 10.2 ps | 10.1 ps | 8.1 ps | 10 ps |
+| Worst training, toggling | 1,341 word clocks | 984 word clocks | 1,381 word clocks | at most 2,048 |
+| Static preamble: margins, sets that did not train | 0.287, 0.300 UI; 2 | 0.203, 0.211 UI; 1 | 0.312, -0.114 UI; 2 |  |
+| Block runs, check runs and whole bench | 3,338, 1,479, 4,915 CPU s | 3,252, 1,416, 4,765 CPU s | 3,363, 1,502, 4,972 CPU s |  |
 
-At fast one_late, one_early, four_four and alternating end 11.1 to 11.4 ps from the centre of the window of their +150 ps bits, which is cut at code 63 in setting 3 and placed from a partial sweep further out, because the new deskew's step grows from 7.2 to 7.8 ps along its range and a shift counted in codes far from where it was measured carries the hidden edge 1.2 to 1.4 codes too far. The trainer now lends a cut window the width of the whole window nearest its codes and rounds its centre by the carry, and on that run's timing file the four sets end 3.8 to 5.9 ps off (`benches/logic/sweep.py` over 142 sets, 5 failures before and 0 after, commit 3a55676). The model bench was not run again on that logic, so training_failures stays on the pending list. The training sweep now also holds 108 bytes of two groups 286 to 298 ps apart, of which 18 ended with DeskewShift on the fast block runs' file on commit 3bc8027. On commit 385ede9 no set of the sweep's 250 ends with the fail flag on the three fast timing files at eye shifts 0, ±7 and ±15 ps, one of them with strobe tables from the slicers' single-ended clock edges, but 7 of 3,750 trainings end 10.1 to 10.8 ps off centre, so at fast not every set trains centred (Read Logic, section 6.1). The model bench was not run on that logic. The rest of this section gives the single-step deskew's runs.
-
+The set that misses at tt and slow is random3, 10.2 ps and 10.1 ps from the centre of its whole-burst window in settings 2 and 1, whose largest steps are 9.6 and 11.4 ps there (section 1.4), so pass/fail placement can still cost a step. training_failures stays on the pending list for it. The sign-off run of the CI run of commit 3bc8027 gave the same miss at tt (random3, 10.19 ps) and none at fast, and its slow benches stopped on the model's check of code 32 (design notes, section 7). At fast the training sweep's 108 bytes of two groups 286 to 298 ps apart, of which 18 ended with DeskewShift on the fast block runs' file on commit 3bc8027, end with no fail flag on commit 385ede9 on the three fast timing files at eye shifts 0, ±7 and ±15 ps, one of them with strobe tables from the slicers' single-ended clock edges, but 7 of the sweep's 3,750 trainings end 10.1 to 10.8 ps off centre (Read Logic, section 6.1). The static preamble is printed, not judged. At fast its late margin of -0.114 UI comes from the sets that did not train, and was not looked into further. The rest of this section gives the single-step deskew's runs.
 
 The model bench (`benches/lane.py --mode model --preamble toggle`, `make model`) runs the same block runs, the strobe path once with each preamble, and the model, trains the RTL over 32 skew sets with each preamble, makes the strobe check run at every trained pair of starve and dcd codes and the data check run at the zero-skew byte's deskew codes, and gives the margins at each case's trained codes. The sets are +150 ps on one bit and -150 ps on seven, its mirror, four and four, alternating ±150 ps, all zero, four fixed-seed random sets within ±150 ps, and 21 bytes with every bit at one common offset from -24 to -84 ps in 3 ps steps, which spans more than a starve step at every corner, so that some byte's windows fall at each place within a step against the ends of the deskew range, and two sets of an even draw within ±150 ps (drawn_a and drawn_b) whose windows fall worst against the deskew step at slow. A case fails when the logic raises its fail flag, does not finish, or leaves a bit more than 10 ps from the centre of its whole-burst window. The margins take crosstalk at the worst alignment of both aggressors over the PRBS7 period, 3 ps rms strobe jitter, 1 mV rms input noise and half the slicer's aperture each side. The rows are judged with the toggling preamble, and the static preamble's figures are printed beside them.
 

@@ -214,7 +214,7 @@ Figures in this section come from the logic bench on the model (`benches/logic/r
 | The strobe code and check runs loaded the tree with 185 fF capacitors for the byte's slicers, demux clock stages and divider, and the data path run clocked its slicers from 50 ps pulses behind 100 Ω, so ideal elements stood for blocks of the IP in the runs that set the trained codes | The code shift was taken to come from the delay line and the tree's first stage alone, and the data path's slicers to be a load only, but the slicers kick back into the deskew output at their clock edges | The code runs drive the divider, the spine wires and the eight bits' clock loads (one bit_clock_load with m=8), and the data path run takes the lane's DQS half from an edge-aligned DQS burst through its own channel, at mid codes after the toggling preamble in the block runs and at the trained starve and dcd codes in the data check run. At slow the strobe code shifts moved by at most 0.25 ps, and the data path's delays to the slicer inputs by +2.6 ps (rise) and +4.1 ps (fall), its fall after a lone one from -3.6 to -5.8 ps and its first rise after the idle from +8.1 to +4.7 ps. With mid codes in the data check run at deskew 24 its memory terms sat 2.4 ps from the spread ones, and 1.4 ps at the trained starve 7. The model's early margin fell from 0.253 to 0.240 UI and 10 of 30 sets failed training, against 7 (model bench at slow, commits 9c196e2 and 7721a67, extracted preamp). Open: margin_early at slow is on the pending list. Both runs were shown converged at slow (worst 0.53 of 1.00 ps and 0.42 of 2.16 ps), at 378 and 583 CPU s against 212 and 152 s |
 | At slow the model bench's early margin was 0.240 UI (common offset -60 ps) and drawn_a trained bit 7 17.1 ps off centre with the single-step deskew (model bench at slow, commits 46e9497 and fcff56e) | Pass/fail centring with a 19 ps step leaves up to a step of error, and the centred byte at slow has only 18 ps above the row | Attempt 1: four deskew step settings picked by training. On the first build of the cell (commit df0bb2b, model bench outside sign-off, extracted preamp) the margins are 0.264 and 0.267 UI at slow with setting 1 and every set within 6.9 ps, 0.311 and 0.309 UI at tt, and 0.319 and 0.326 UI at fast, where four ±150 ps sets end 11.1 to 11.4 ps off in setting 3. The block runs took 2,068, 2,265 and 2,380 CPU s at slow, tt and fast, against 1,863 CPU s at slow with one setting (commit 7721a67). Not yet run on the final sizes |
 | The falling-edge slicer's clk to q was 8.9 ps longer at the reference control than at its own (212.8 against 203.9 ps, slicer block run at slow on the deck of commit 3fdd94f), while every timing figure of the run stayed within 0.25 ps | The latch of the full-swing slot starts in whatever state the operating point gives it. In the reference run it started in the state of its first decision, so q made three moves in place of four, and the mean took two falls and one rise, a fall taking about 53 ps longer than a rise. The earlier deck's clk to q (153.7, 204.5 and 116.2 ps at tt, slow and fast) carried the same hazard | clk to q leaves out q's moves before the second clock edge and takes the mean of its rise and fall delays. The run then converged at slow, 8 figures within their allowance, the worst the falling edge's sampling offset at +0.25 of 1.00 ps, and clk to q is 147.3, 204.2 and 111.3 ps on both edges at tt, slow and fast, with the earlier deck at 147.4, 204.4 and 111.4 ps by the same rule (README section 1.1) |
-| The block file of the slow block runs failed the model's own check (`data_rise_ps must give code 32 the same delay in every step setting`, `python -m model.blocks --corner slow` on commit 03da7ea, extracted preamp): step setting 3 gave code 32 a rise of 2177.3918603995526 ps against 2177.391860399553 ps in the others | Each setting's table was placed about its own code 32 as (mid delay + entry - code 32 entry), and in floating point (a + b) - b need not give a back exactly. Whether a corner failed depended on the last bit of its delays | Each entry's difference from code 32 is taken first (`about_mid()` in `model/blocks.py`), so code 32 takes the mid delay exactly in every setting. The same run folders, assembled again, give a block file that the model reads |
+| The block file of the slow block runs failed the model's own check (`data_rise_ps must give code 32 the same delay in every step setting`, `python -m model.blocks --corner slow` on commit 03da7ea, extracted preamp): step setting 3 gave code 32 a rise of 2177.3918603995526 ps against 2177.391860399553 ps in the others. The same check stopped the slow model and lane benches of the CI run of commit 3bc8027 | Each setting's table was placed about its own code 32 as (mid delay + entry - code 32 entry), and in floating point (a + b) - b need not give a back exactly. Whether a corner failed depended on the last bit of its delays | Each entry's difference from code 32 is taken first (`about_mid()` in `model/blocks.py`), so code 32 takes the mid delay exactly in every setting. The same run folders, assembled again, give a block file that the model reads |
 
 ## 8 Tools
 
