@@ -53,7 +53,7 @@ slow-eye: $(PYTHON) $(EXTRACTED)
 
 # Every timing deck at its own run control and at the reference (half the largest step, trtol 1,
 # reltol 1e-4) at slow, at the codes the slow lane trains to
-CONVERGE_CODES ?= 9,7,31,0
+CONVERGE_CODES ?= 8,4,35,1
 
 converge: $(PYTHON) $(EXTRACTED)
 	mkdir -p $(RUNS)

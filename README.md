@@ -69,11 +69,11 @@ The table sets the present run (deck of commit 3fdd94f, measured by the code of 
 | The same, present run | 43.8, 37.8 ps | 58.8, 52.2 ps | 33.1, 29.0 ps |
 | CPU seconds, earlier deck and present run | 69, 346 | 60, 280 | 59, 238 |
 
-The two edges agree within 0.05 ps in aperture and 0.003 ps in sampling offset at every corner, since the tree's two chains and the two legs' loads are matched. Against the earlier deck the wider aperture grew by 0.4, 1.1 and 0.3 ps at tt, slow and fast, and the sampling offset moved by at most 0.02 ps. The clock-pin edge is within 2.1% of the lane's of section 1.1. The model bench was not run again on this deck. The model on the block file of every block run at slow (`.venv/bin/python -m model.blocks --corner slow --extracted build/extracted/rx_preamp.spice` on commit 03da7ea, 2,618 CPU s, the slicer run 275 s, its block file assembled again from the run folders by the code of commit 9bc9c9c) gives margins of 0.2385 and 0.3343 UI with the toggling preamble at starve 7, dcd 4, deskew 32 in step setting 1 and zero skew, and 0.2397 and 0.3354 UI with the slicer's figures set back to the earlier deck's. Each margin loses 0.0011 UI (0.6 ps), half the aperture's growth. These codes were not trained, so the two margins are not balanced. The run costs four to five times the earlier CPU, because it simulates 132 slots and nine trees in place of 66 slots and one tree, which adds about 680 CPU s to the block runs of the three corners in each of the model and lane benches.
+The two edges agree within 0.05 ps in aperture and 0.003 ps in sampling offset at every corner, since the tree's two chains and the two legs' loads are matched. Against the earlier deck the wider aperture grew by 0.4, 1.1 and 0.3 ps at tt, slow and fast, and the sampling offset moved by at most 0.02 ps. The clock-pin edge is within 2.1% of the lane's of section 1.1. The model bench on this deck, with the trainer of section 1.3, is given in section 1.2. Before that bench was run, the model on the block file of every block run at slow (`.venv/bin/python -m model.blocks --corner slow --extracted build/extracted/rx_preamp.spice` on commit 03da7ea, 2,618 CPU s, the slicer run 275 s, its block file assembled again from the run folders by the code of commit 9bc9c9c) gives margins of 0.2385 and 0.3343 UI with the toggling preamble at starve 7, dcd 4, deskew 32 in step setting 1 and zero skew, and 0.2397 and 0.3354 UI with the slicer's figures set back to the earlier deck's. Each margin loses 0.0011 UI (0.6 ps), half the aperture's growth. These codes were not trained, so the two margins are not balanced. The run costs four to five times the earlier CPU, because it simulates 132 slots and nine trees in place of 66 slots and one tree, which adds about 680 CPU s to the block runs of the three corners in each of the model and lane benches.
 
 ### 1.2 Model Bench
 
-The deskew has four step settings, which scale its step and range by 0.41, 0.59, 0.77 and 1.0 and give the same delay at code 32, and the logic picks one at the end of the coarse step, so that a slow corner trains with a step of about 8 to 11 ps where the single step was 19 ps. The block runs measure the deskew codes in every setting, and the model and the check runs take the setting that training picked. The table gives the model bench on the final deskew sizes, the slicer run on whole tree copies (section 1.1) and the trainer that reads no placement from equal starve steps (commit a90792e, `make model CORNER=C`, that is `.venv/bin/python benches/lane.py --mode model --preamble toggle --corner C --extracted build/extracted/rx_preamp.spice`, outside sign-off, three corners run side by side on eight cores).
+The deskew has four step settings, which scale its step and range by 0.41, 0.59, 0.77 and 1.0 and give the same delay at code 32, and the logic picks one at the end of the coarse step, so that a slow corner trains with a step of about 8 to 11 ps where the single step was 19 ps. The block runs measure the deskew codes in every setting, and the model and the check runs take the setting that training picked. The table gives the model bench on the final deskew sizes, the slicer run on whole tree copies (section 1.1) and the trainer that reads no placement from equal starve steps (commit a90792e, `make model CORNER=C`, that is `.venv/bin/python benches/lane.py --mode model --preamble toggle --corner C --extracted build/extracted/rx_preamp.spice`, outside sign-off, three corners run side by side on eight cores). The model bench of the sign-off run in the CI run of commit 55f7fb5, whose circuits, model and logic are those of commit a90792e, printed the same margins, failed sets, centring and training times at every corner. The CPU figures are those of the runs outside sign-off.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
@@ -85,7 +85,7 @@ The deskew has four step settings, which scale its step and range by 0.41, 0.59,
 | Static preamble: margins, sets that did not train | 0.287, 0.300 UI; 2 | 0.203, 0.211 UI; 1 | 0.312, -0.114 UI; 2 |  |
 | Block runs, check runs and whole bench | 3,338, 1,479, 4,915 CPU s | 3,252, 1,416, 4,765 CPU s | 3,363, 1,502, 4,972 CPU s |  |
 
-The set that misses at tt and slow is random3, 10.2 ps and 10.1 ps from the centre of its whole-burst window in settings 2 and 1, whose largest steps are 9.6 and 11.4 ps there (section 1.4), so pass/fail placement can still cost a step. training_failures stays on the pending list for it. The sign-off run of the CI run of commit 3bc8027 gave the same miss at tt (random3, 10.19 ps) and none at fast, and its slow benches stopped on the model's check of code 32 (design notes, section 7). At fast the training sweep's 108 bytes of two groups 286 to 298 ps apart, of which 18 ended with DeskewShift on the fast block runs' file on commit 3bc8027, end with no fail flag on commit 385ede9 on the three fast timing files at eye shifts 0, ±7 and ±15 ps, one of them with strobe tables from the slicers' single-ended clock edges, but 7 of the sweep's 3,750 trainings end 10.1 to 10.8 ps off centre (Read Logic, section 6.1). The static preamble is printed, not judged. At fast its late margin of -0.114 UI comes from the sets that did not train, and was not looked into further. The rest of this section gives the single-step deskew's runs.
+The set that misses at tt and slow is random3, 10.2 ps and 10.1 ps from the centre of its whole-burst window in settings 2 and 1, whose largest steps are 9.6 and 11.4 ps there (section 1.4), so pass/fail placement can still cost a step. training_failures stays on the pending list for it. On commit 3bc8027, before the slicer run and the trainer changed, `signoff run -j 8 signoff/lane.toml --only spec` on a clean clone gave the same miss at tt (random3, 10.19 ps) and none at fast, and its slow benches stopped on the model's check of code 32 (design notes, section 7). At fast the training sweep's 108 bytes of two groups 286 to 298 ps apart, of which 18 ended with DeskewShift on the fast block runs' file on commit 3bc8027, end with no fail flag on commit 385ede9 on the three fast timing files at eye shifts 0, ±7 and ±15 ps, one of them with strobe tables from the slicers' single-ended clock edges, but 7 of the sweep's 3,750 trainings end 10.1 to 10.8 ps off centre (Read Logic, section 6.1). The static preamble is printed, not judged. At fast its late margin of -0.114 UI comes from the sets that did not train, and was not looked into further. The rest of this section gives the single-step deskew's runs.
 
 The model bench (`benches/lane.py --mode model --preamble toggle`, `make model`) runs the same block runs, the strobe path once with each preamble, and the model, trains the RTL over 32 skew sets with each preamble, makes the strobe check run at every trained pair of starve and dcd codes and the data check run at the zero-skew byte's deskew codes, and gives the margins at each case's trained codes. The sets are +150 ps on one bit and -150 ps on seven, its mirror, four and four, alternating ±150 ps, all zero, four fixed-seed random sets within ±150 ps, and 21 bytes with every bit at one common offset from -24 to -84 ps in 3 ps steps, which spans more than a starve step at every corner, so that some byte's windows fall at each place within a step against the ends of the deskew range, and two sets of an even draw within ±150 ps (drawn_a and drawn_b) whose windows fall worst against the deskew step at slow. A case fails when the logic raises its fail flag, does not finish, or leaves a bit more than 10 ps from the centre of its whole-burst window. The margins take crosstalk at the worst alignment of both aggressors over the PRBS7 period, 3 ps rms strobe jitter, 1 mV rms input noise and half the slicer's aperture each side. The rows are judged with the toggling preamble, and the static preamble's figures are printed beside them.
 
