@@ -2,6 +2,8 @@
 # test_block_decks.py: every block deck run once at typical
 # ------------------------------------------------------------------------
 
+import os
+
 import numpy as np
 import pytest
 
@@ -12,7 +14,12 @@ from model import blocks, eye, spice, timing
 
 @pytest.fixture(scope="module")
 def typical(tmp_path_factory):
-    return blocks.run("tt", tmp_path_factory.mktemp("blocks_tt"))
+    # every core, since the tests run one at a time and these block runs are most of their time
+    jobs, blocks.JOBS = blocks.JOBS, os.cpu_count() or blocks.JOBS
+    try:
+        return blocks.run("tt", tmp_path_factory.mktemp("blocks_tt"))
+    finally:
+        blocks.JOBS = jobs
 
 
 def test_every_deck_runs_and_reports_its_cpu_time(typical):
