@@ -163,7 +163,8 @@ module rd_train_final
         carry = $signed({3'd0, shift_i[b*6 +: 6]}) - 9'sd1;
         width = $signed(high_q[b]) - $signed(low_q[b]);
       end
-      if ((cut_hi_i[b] || cut_lo_i[b]) && 11'sd4 * 11'(carry) > 11'(width)) code_d[b] = 9'(twice >>> 1);
+      if (unresolved_i[b] || ((cut_hi_i[b] || cut_lo_i[b]) && 11'sd4 * 11'(carry) > 11'(width)))
+        code_d[b] = 9'(twice >>> 1);
       else                                                                code_d[b] = 9'((twice + 9'sd1) >>> 1);
     end
   end
@@ -198,9 +199,8 @@ module rd_train_final
   // A byte whose centres do not fit the deskew range at the trained starve code, or sit four
   // codes further from mid than they would one starve code over, moves that code by the strobe
   // shift its partial sweep measured there.
-  assign use_late_d  = fits_late_q && (!fits_q || spread_late_q + 7'd4 <= spread_q) &&
-                       (!fits_early_q || spread_late_q <= spread_early_q);
-  assign use_early_d = !use_late_d && fits_early_q && (!fits_q || spread_early_q + 7'd4 <= spread_q);
+  assign use_late_d  = fits_late_q && !fits_q && (!fits_early_q || spread_late_q <= spread_early_q);
+  assign use_early_d = !use_late_d && fits_early_q && !fits_q;
 
   // ----------------------------------------------------------------------
   // Sequence
