@@ -47,9 +47,9 @@ module rd_train_final
   logic [8:0]            width_late_q, width_late_d, width_early_q, width_early_d;
   logic [8:0]            edge_late_q, edge_late_d, edge_early_q, edge_early_d;
   logic                  width_found_q, width_found_d;
-  logic [Bits-1:0][6:0]  off_q, off_d, off_late_q, off_late_d, off_early_q, off_early_d;
+  logic [Bits-1:0][6:0]  off_late_q, off_late_d, off_early_q, off_early_d;
   logic [Bits-1:0]       fit_q, fit_d, fit_late_q, fit_late_d, fit_early_q, fit_early_d;
-  logic [6:0]            spread_q, spread_d, spread_late_q, spread_late_d, spread_early_q, spread_early_d;
+  logic [6:0]            spread_late_q, spread_late_d, spread_early_q, spread_early_d;
   logic                  fits_q, fits_d, fits_late_q, fits_late_d, fits_early_q, fits_early_d;
   logic                  use_late_q, use_late_d, use_early_q, use_early_d;
 
@@ -144,9 +144,10 @@ module rd_train_final
 
   // Deskew code of each bit, from twice the window centre. The step grows along the range, so a
   // whole window's centre in codes lies early of its centre in time, and a hidden edge carried N
-  // codes by a shift or by another window's width puts the centre late. The two cancel where N is
-  // a quarter of the window's width. A cut window carried further rounds a half code down, and
-  // every other window rounds it up.
+  // codes by a shift puts the centre late. The two cancel where N is a quarter of the window's
+  // width. A cut window carried further rounds a half code down, as does every window placed by
+  // another's width, whose width in codes comes from codes of a smaller step. Every other window
+  // rounds it up.
   always_comb begin
     logic signed [8:0] twice, carry, width;
     for (int b = 0; b < Bits; b++) begin
@@ -173,13 +174,12 @@ module rd_train_final
   // Starve move
   // ----------------------------------------------------------------------
 
-  // Each code's distance from mid and its fit, at the trained starve code and one code either side.
+  // Each code's fit at the trained starve code, and its fit and distance from mid one code either side
   always_comb begin
     logic signed [8:0] code, moved;
     for (int b = 0; b < Bits; b++) begin
       code            = $signed(code_q[b]);
       fit_d[b]        = code >= 0 && code <= 63;
-      off_d[b]        = off_centre(code);
       moved           = code - $signed({3'd0, delta_late_i});
       fit_late_d[b]   = moved >= 0 && moved <= 63;
       off_late_d[b]   = off_centre(moved);
@@ -189,16 +189,15 @@ module rd_train_final
     end
   end
 
-  assign spread_d       = largest(off_q);
   assign spread_late_d  = largest(off_late_q);
   assign spread_early_d = largest(off_early_q);
   assign fits_d         = &fit_q;
   assign fits_late_d    = &fit_late_q && delta_late_ok_i && target_starve_i != 4'd0;
   assign fits_early_d   = &fit_early_q && delta_early_ok_i && target_starve_i != 4'd15;
 
-  // A byte whose centres do not fit the deskew range at the trained starve code, or sit four
-  // codes further from mid than they would one starve code over, moves that code by the strobe
-  // shift its partial sweep measured there.
+  // A byte whose centres do not fit the deskew range at the trained starve code moves that code by
+  // the strobe shift its partial sweep measured there. A byte that fits stays, because the shift is
+  // a whole number of codes and would carry its error into every bit.
   assign use_late_d  = fits_late_q && !fits_q && (!fits_early_q || spread_late_q <= spread_early_q);
   assign use_early_d = !use_late_d && fits_early_q && !fits_q;
 
@@ -255,13 +254,11 @@ module rd_train_final
       edge_early_q   <= '0;
       width_found_q  <= 1'b0;
       code_q         <= '0;
-      off_q          <= '0;
       off_late_q     <= '0;
       off_early_q    <= '0;
       fit_q          <= '0;
       fit_late_q     <= '0;
       fit_early_q    <= '0;
-      spread_q       <= '0;
       spread_late_q  <= '0;
       spread_early_q <= '0;
       fits_q         <= 1'b0;
@@ -286,7 +283,6 @@ module rd_train_final
       end
       if (state_q == FnCentre) code_q <= code_d;
       if (state_q == FnSpread) begin
-        off_q       <= off_d;
         off_late_q  <= off_late_d;
         off_early_q <= off_early_d;
         fit_q       <= fit_d;
@@ -294,7 +290,6 @@ module rd_train_final
         fit_early_q <= fit_early_d;
       end
       if (state_q == FnReduce) begin
-        spread_q       <= spread_d;
         spread_late_q  <= spread_late_d;
         spread_early_q <= spread_early_d;
         fits_q         <= fits_d;
