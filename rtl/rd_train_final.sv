@@ -164,7 +164,7 @@ module rd_train_final
         carry = $signed({3'd0, shift_i[b*6 +: 6]}) - 9'sd1;
         width = $signed(high_q[b]) - $signed(low_q[b]);
       end
-      if (unresolved_i[b] || ((cut_hi_i[b] || cut_lo_i[b]) && 11'sd4 * 11'(carry) > 11'(width)))
+      if (unresolved_i[b] || cut_lo_i[b] || (cut_hi_i[b] && 11'sd4 * 11'(carry) > 11'(width)))
         code_d[b] = 9'(twice >>> 1);
       else                                                                code_d[b] = 9'((twice + 9'sd1) >>> 1);
     end
