@@ -145,9 +145,10 @@ module rd_train_final
   // Deskew code of each bit, from twice the window centre. The step grows along the range, so a
   // whole window's centre in codes lies early of its centre in time, and a hidden edge carried N
   // codes by a shift puts the centre late. The two cancel where N is a quarter of the window's
-  // width. A cut window carried further rounds a half code down, as does every window placed by
-  // another's width, whose width in codes comes from codes of a smaller step. Every other window
-  // rounds it up.
+  // width, so a window cut at code 63 and carried further rounds a half code down. The shift is
+  // the smallest the bits measured, so a low edge carried back by it lies late, and every window
+  // cut at code 0 rounds down too, as does every window placed by another's width, whose width in
+  // codes comes from codes of a smaller step. Every other window rounds a half code up.
   always_comb begin
     logic signed [8:0] twice, carry, width;
     for (int b = 0; b < Bits; b++) begin
