@@ -101,6 +101,11 @@ module rd_train_final
     return b_ok && (!a_ok || b < a);
   endfunction
 
+  // A whole window lends its width in preference to one resolved by a partial sweep, whose carried
+  // edge adds the shift's error to the width.
+  logic [Bits-1:0] lender;
+  assign lender = (~cut_lo_i & ~cut_hi_i) != '0 ? ~cut_lo_i & ~cut_hi_i : ~unresolved_i;
+
   always_comb begin
     logic              ok4 [4], ok2 [2], take;
     logic signed [8:0] low4 [4], low2 [2], high4 [4], high2 [2];
@@ -109,8 +114,8 @@ module rd_train_final
 
     // window cut at code 63
     for (int i = 0; i < 4; i++) begin
-      ok4[i]   = !unresolved_i[2*i] || !unresolved_i[2*i+1];
-      take     = later(!unresolved_i[2*i], $signed(low_q[2*i]), !unresolved_i[2*i+1], $signed(low_q[2*i+1]));
+      ok4[i]   = lender[2*i] || lender[2*i+1];
+      take     = later(lender[2*i], $signed(low_q[2*i]), lender[2*i+1], $signed(low_q[2*i+1]));
       low4[i]  = take ? $signed(low_q[2*i+1]) : $signed(low_q[2*i]);
       late4[i] = take ? width[2*i+1] : width[2*i];
     end
@@ -126,7 +131,7 @@ module rd_train_final
 
     // window cut at code 0
     for (int i = 0; i < 4; i++) begin
-      take      = earlier(!unresolved_i[2*i], $signed(high_q[2*i]), !unresolved_i[2*i+1], $signed(high_q[2*i+1]));
+      take      = earlier(lender[2*i], $signed(high_q[2*i]), lender[2*i+1], $signed(high_q[2*i+1]));
       high4[i]  = take ? $signed(high_q[2*i+1]) : $signed(high_q[2*i]);
       early4[i] = take ? width[2*i+1] : width[2*i];
     end
