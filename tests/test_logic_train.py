@@ -251,6 +251,41 @@ def test_cut_windows_train_within_10_ps_on_uneven_steps(tmp_path):
         assert max(abs(error) for error in errors) <= 10.0, (case["name"], errors)
 
 
+def centring_ps(timing, case, preamble):
+    errors = checks.centring_errors_ps(timing, case["skews_ps"], case["starve"], case["dcd"], case["deskew"],
+                                       case["step"], preamble)
+    return max(abs(error) for error in errors)
+
+
+def test_cut_windows_centre_within_10_ps_at_tt(tmp_path):
+    # Block runs at tt, setting 2 with steps of 8.8 to 9.6 ps. random3 and draw5 carry a window cut
+    # at code 0 back by the smallest shift (4 codes against about 5) and ended 10.2 and 10.4 ps off
+    # with the half code rounded up; random2, with the capture window 15 ps later, placed two cut
+    # windows by the width of a carried one and ended 10.6 ps off.
+    timing = capture.load_timing(CASES / "timing_tt_blocks.json")
+    later = dict(timing, eye_ps=[edge + 15.0 for edge in timing["eye_ps"]])
+    runs = [(timing, ("random3", [-106.7, -114.7, -57.5, 94.8, -95.8, 24.5, 41.7, -38.3])),
+            (timing, ("draw5", [-55.4, -81.1, -63.3, -128.9, 79.9, -29.9, 104.0, -34.0])),
+            (later, ("random2", [38.2, 134.3, 23.1, -31.0, 142.9, -136.0, 107.5, -63.1]))]
+    for index, (used, entry) in enumerate(runs):
+        case = train.train(used, [entry], tmp_path / str(index), "toggle")["cases"][0]
+        assert case["done"] and not case["fail"] and case["step"] == 2, case
+        assert centring_ps(used, case, "toggle") <= 10.0, case
+
+
+def test_byte_that_fits_keeps_its_starve_code(tmp_path):
+    # With the capture window 7 ps earlier every window of draw19 is cut, and the byte fits the
+    # range at starve 4. Moving it one starve code by the whole-code shift of 5 (about 5.7) left
+    # every bit a code early and bit 0 10.3 ps off.
+    timing = capture.load_timing(BLOCKS)
+    earlier = dict(timing, eye_ps=[edge - 7.0 for edge in timing["eye_ps"]])
+    skews = [-107.9, -139.5, -144.6, 123.1, 60.3, 138.8, -143.6, 40.9]
+    case = train.train(earlier, [("draw19", skews)], tmp_path, "toggle")["cases"][0]
+    assert case["done"] and not case["fail"], case
+    assert case["starve"] == 4, case
+    assert centring_ps(earlier, case, "toggle") <= 10.0, case
+
+
 # ------------------------------------------------------------------------
 # Bench figures
 # ------------------------------------------------------------------------
