@@ -409,10 +409,15 @@ Each fault below was found by a run after the reviews, and its fix and test are 
    * - F1
      - At fast a common byte offset of -24 ps cuts every window at code 0, and at 63 one starve code later, so training ends with DeskewShift.
      - Costs training_failures
-     - Hidden edges sought two starve codes away.
+     - A window that no measured shift can place is set with its cut edge at the range end.
      - Common-offset sets, ``test_windows_cut_at_both_ends_train_at_fast``.
    * - F2
      - At slow pass/fail centring with the 19 ps deskew step left bits up to 17 ps off centre and 0.240 UI of early margin.
      - Costs margin_early and training_failures
      - Four deskew step settings, picked from the narrowest coarse window.
      - Model bench sets drawn_a and drawn_b, ``test_step_pick_takes_the_narrowest_window``.
+   * - F3
+     - At tt cut windows ended 10.2 to 10.6 ps off, and at fast two-group bytes ended with DeskewShift.
+     - Costs training_failures
+     - Starve kept for a byte that fits. Carried and lent windows round down, and whole windows lend first.
+     - Training sweep, ``test_cut_windows_centre_within_10_ps_at_tt``.

@@ -85,7 +85,7 @@ The deskew has four step settings, which scale its step and range by 0.41, 0.59,
 | Static preamble: margins, sets that did not train | 0.287, 0.300 UI; 2 | 0.203, 0.211 UI; 1 | 0.312, -0.114 UI; 2 |  |
 | Block runs, check runs and whole bench | 3,338, 1,479, 4,915 CPU s | 3,252, 1,416, 4,765 CPU s | 3,363, 1,502, 4,972 CPU s |  |
 
-The set that misses at tt and slow is random3, 10.2 ps and 10.1 ps from the centre of its whole-burst window in settings 2 and 1, whose largest steps are 9.6 and 11.4 ps there (section 1.4), so pass/fail placement can still cost a step. training_failures stays on the pending list for it. On commit 3bc8027, before the slicer run and the trainer changed, `signoff run -j 8 signoff/lane.toml --only spec` on a clean clone gave the same miss at tt (random3, 10.19 ps) and none at fast, and its slow benches stopped on the model's check of code 32 (design notes, section 7). At fast the training sweep's 108 bytes of two groups 286 to 298 ps apart, of which 18 ended with DeskewShift on the fast block runs' file on commit 3bc8027, end with no fail flag on commit 385ede9 on the three fast timing files at eye shifts 0, ±7 and ±15 ps, one of them with strobe tables from the slicers' single-ended clock edges, but 7 of the sweep's 3,750 trainings end 10.1 to 10.8 ps off centre (Read Logic, section 6.1). The static preamble is printed, not judged. At fast its late margin of -0.114 UI comes from the sets that did not train, and was not looked into further. The rest of this section gives the single-step deskew's runs.
+The set that missed at tt and slow in that table is random3, 10.2 ps and 10.1 ps from the centre of its whole-burst window in settings 2 and 1. With the placement of commit fa71cd6 (Read Logic, section 5.3: no starve move for a byte that fits, carried and lent windows rounded down, whole windows lending first), the model bench on the block files of runs made on the circuits of commit b5b6fc2, without the check runs (`benches/lane.py --mode model --preamble toggle --corner C --blocks RUN/blocks.json --no-check`, extracted preamp, outside sign-off), trains all 32 sets at tt and fast, with worst centring 8.0 and 8.1 ps and worst training 1,341 and 1,381 word clocks, and margins of 0.315 and 0.317 UI at tt and 0.337 and 0.334 UI at fast, within 0.001 UI of those before the change on the same block files. At slow random3 still ends 10.1 ps off, with margins of 0.254 and 0.255 UI, because the step pick takes setting 1, whose largest step there is 11.5 ps, where setting 0 holds 8.0 ps (Read Logic, section 5.2), so training_failures stays on the pending list. The training sweep of 250 sets at eye shifts 0, ±7 and ±15 ps misses no set on the tt and fast block files of those runs and on two of the three committed fast files, misses 15 of 1,250 on the first stepped deskew's fast file, and misses 72 of 1,250 at slow, all 10.0 to 11.4 ps off (Read Logic, section 6.1). On commit 3bc8027, before the slicer run and the trainer changed, `signoff run -j 8 signoff/lane.toml --only spec` on a clean clone gave the same miss at tt (random3, 10.19 ps) and none at fast, and its slow benches stopped on the model's check of code 32 (design notes, section 7). The static preamble is printed, not judged. At fast its late margin of -0.114 UI comes from the sets that did not train, and was not looked into further. The rest of this section gives the single-step deskew's runs.
 
 The model bench (`benches/lane.py --mode model --preamble toggle`, `make model`) runs the same block runs, the strobe path once with each preamble, and the model, trains the RTL over 32 skew sets with each preamble, makes the strobe check run at every trained pair of starve and dcd codes and the data check run at the zero-skew byte's deskew codes, and gives the margins at each case's trained codes. The sets are +150 ps on one bit and -150 ps on seven, its mirror, four and four, alternating ±150 ps, all zero, four fixed-seed random sets within ±150 ps, and 21 bytes with every bit at one common offset from -24 to -84 ps in 3 ps steps, which spans more than a starve step at every corner, so that some byte's windows fall at each place within a step against the ends of the deskew range, and two sets of an even draw within ±150 ps (drawn_a and drawn_b) whose windows fall worst against the deskew step at slow. A case fails when the logic raises its fail flag, does not finish, or leaves a bit more than 10 ps from the centre of its whole-burst window. The margins take crosstalk at the worst alignment of both aggressors over the PRBS7 period, 3 ps rms strobe jitter, 1 mV rms input noise and half the slicer's aperture each side. The rows are judged with the toggling preamble, and the static preamble's figures are printed beside them.
 
@@ -129,7 +129,7 @@ The slicers' kickback now arrives at the lane's clock phase, which moves the dat
 
 ### 1.3 Logic
 
-With the deskew step pick the logic bench runs 82 cases, the pick's own among them (trial files whose narrowest window falls on each side of each limit, and an override), with 0 failed checks of 634, worst training 1,480 word clocks and worst centring 7.8 ps (`benches/logic/run.py` on commit 790382f, 71.3 CPU s). A window wider than the picked setting's range, met on the fast trial file's uneven starve steps, moves the byte to setting 3 after one lead burst, and in the finer settings a hidden edge is sought outward from the old end code, so a chance pass in the ragged band no longer stops the search (`doc/logic.md`, section 5.3). The logic synthesises to 33,766 cells and 4,003 flops with no latch (`make synth` on commit 790382f), and to 36,002 cells with the cut windows' placement of commit 3a55676, whose bench also gives 0 failed checks of 634 (`benches/logic/run.py` on commit a613a65). The flow (`.venv/bin/python flow/run.py` on commit a613a65, outside sign-off) met every flow row with 0.149 ns of setup and 0.200 ns of hold slack at slow, 0.399 and 0.082 ns at fast, no routing or antenna violation and 44,325 cells, in 1,284 CPU s. On commit 30bcd61, before the cut windows' placement, it gave 0.124, 0.126, 0.399 and 0.111 ns and 42,298 cells. The table and the paragraphs below give the bench before the pick.
+With the deskew step pick the logic bench runs 82 cases, the pick's own among them (trial files whose narrowest window falls on each side of each limit, and an override), with 0 failed checks of 634, worst training 1,480 word clocks and worst centring 7.8 ps (`benches/logic/run.py` on commit 790382f, 71.3 CPU s). With the placement of commit fa71cd6 the same command finds no failure in the 82 cases, with worst training 1,480 word clocks and worst centring 8.2 ps (a copy of the RTL of commit fa71cd6 that differs in comments only, 86.6 CPU s). A window wider than the picked setting's range, met on the fast trial file's uneven starve steps, moves the byte to setting 3 after one lead burst, and in the finer settings a hidden edge is sought outward from the old end code, so a chance pass in the ragged band no longer stops the search (`doc/logic.md`, section 5.3). The logic synthesises to 33,766 cells and 4,003 flops with no latch (`make synth` on commit 790382f), and to 36,002 cells with the cut windows' placement of commit 3a55676, whose bench also gives 0 failed checks of 634 (`benches/logic/run.py` on commit a613a65). The flow (`.venv/bin/python flow/run.py` on commit a613a65, outside sign-off) met every flow row with 0.149 ns of setup and 0.200 ns of hold slack at slow, 0.399 and 0.082 ns at fast, no routing or antenna violation and 44,325 cells, in 1,284 CPU s. On commit 30bcd61, before the cut windows' placement, it gave 0.124, 0.126, 0.399 and 0.111 ns and 42,298 cells. The table and the paragraphs below give the bench before the pick.
 
 The logic bench (`benches/logic/run.py`, cocotb in Icarus around the capture model) trains on three timing files: one written from the first lane's figures at tt, and trial files with the first lane's slow and fast deskew steps and strobe-step spreads. Every case runs with each read preamble, CTRL bit 5 written before training. The lane model passes a strobe edge only if the gate was open before it reached the gate, as the gate's latch does, and counts edges in the divider from the gate opening with the load edge of the mode, so a gate that opens on the toggling preamble loads the wrong bits. It ran 74 cases with 8 failed checks, and the Icarus reset test found no unknown output (`make logic` on commit fb26faa, 50.4 CPU s). On commit 526cf82, with the deskew step's sweeps two starve codes away, every case trained to the same codes in the same word clocks. On each file the cases are nominal, both skew extremes, four and four, alternating and two mixed sets. The tt file also runs skews beyond the deskew range and a lane with no strobe (both end with the fail flag and their error code), one bit a full UI late (fail flag), ten DRAM phases with read pairs two and three word clocks apart (two are flagged), two of them with the first rck 10 ps either side of a word-clock edge, a checked read at the top override gate slot, a read with the gate one slot late (it must read errors), and a training on the first burst after reset whose two words both arrive, followed by a read that is compared whole after a second reset. The rule is every bit within 10 ps of the centre of its whole-burst window. The table gives the bench's figures by timing file and preamble.
 

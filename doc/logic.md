@@ -133,7 +133,7 @@ The deskew's step spreads 2.6 times over the corners, and training by pass or fa
 | 27 to 34 | 2 | 0.77 |
 | 35 or more | 3 | 1.0 |
 
-A window seen whole at both ends of the starve sweep spans a multiple of four, so each limit lies midway between two such widths (16 and 20, 24 and 28, 32 and 36), and every setting is reached by a whole window. With the tt file's ratio of strobe step to deskew step (42.6 to 11.06 ps), the widths at which one setting stops holding a largest step of 10 ps and a range of 440 ps fall at about 18, 24 to 26 and 31 to 34. The committed timing files give 4 and 8 at slow (static and toggling preamble, setting 0), 28 and 32 at tt (setting 2) and 36 on the fast block runs' file (setting 3). Where the starve steps are uneven the width in starve codes misleads the pick. The fast trial file's steps grow from 15 to 122 ps, so its windows span only 12 to 16 and the pick takes setting 0, whose range a 370 ps window exceeds. The deskew step then moves the byte to the full step (section 5.3). The limits are constants in `rtl/rd_pkg.sv` (`DskStepWidth0` to `DskStepWidth2`). They have not been checked by block runs at the five corners, since the deskew with step settings is not yet drawn.
+A window seen whole at both ends of the starve sweep spans a multiple of four, so each limit lies midway between two such widths (16 and 20, 24 and 28, 32 and 36), and every setting is reached by a whole window. With the tt file's ratio of strobe step to deskew step (42.6 to 11.06 ps), the widths at which one setting stops holding a largest step of 10 ps and a range of 440 ps fall at about 18, 24 to 26 and 31 to 34. The committed timing files give 4 and 8 at slow (static and toggling preamble, setting 0), 28 and 32 at tt (setting 2) and 36 on the fast block runs' file (setting 3). Where the starve steps are uneven the width in starve codes misleads the pick. The fast trial file's steps grow from 15 to 122 ps, so its windows span only 12 to 16 and the pick takes setting 0, whose range a 370 ps window exceeds. The deskew step then moves the byte to the full step (section 5.3). The limits are constants in `rtl/rd_pkg.sv` (`DskStepWidth0` to `DskStepWidth2`). They assume that the strobe and deskew steps scale together over the corners, which the block runs do not bear out. The ratio of the starve step to the full deskew step is 3.86 at tt, 2.88 at slow and 5.28 at fast (model bench block runs on the circuits of commit b5b6fc2), so at slow the toggling preamble's windows of 20 and 24 quarter starve codes pick setting 1, whose largest step is 11.5 ps there, where setting 0 holds 8.0 ps and 489 ps of range. A second main sweep one setting finer whenever a whole window spans fewer than 36 codes was tried and not kept, because at slow it ran 104 of the training sweep's 250 sets out of the deskew step's time-out (design notes, section 6).
 
 ### 5.3 Per-Bit Deskew
 
@@ -141,16 +141,16 @@ The sweep records the longest pass run of each bit (both even and odd bits passi
 
 In a setting finer than the full step the sweep is led by one burst at code 63 before codes 0 to 63. A bit that passes at code 63 and then at code 0 has a window wider than the setting's range, so the sweep stops, and the byte is swept again in the full step (setting 3) and trains there. A window found cut at both ends at the end of a finer sweep, where the lead burst missed it by chance, is treated the same way. Setting 3 is taken at once, not the next coarser setting, because the pick's figure has already proved wrong and only the full step's range is sized for the widest eye.
 
-A window cut at code 63 is swept again at one starve code earlier. The shift of its visible edge gives the strobe shift in deskew codes, and the hidden edge found there, moved back by that shift, completes the window. A window cut at code 0 is treated the same way one starve code later. In a setting finer than the full step the hidden edge is sought walking out from the code where code 63 (or 0) of the trained strobe now lies (63 less the shift, or the shift) to the first failing code. A search walking in from code 63 stops at the first chance pass, at the far end of the ragged edge, which with the static preamble at slow spans about 12 codes in setting 0, three times the four codes that the probes below correct. In the full step, and where no bit measured a shift, the search walks in from code 63 (or 0) to the first pass. Walking out pays a burst for every code of the shift where a window stays cut, and in the full step it raised the fast block runs' worst training from 1,498 to 1,598 word clocks, 1,321 of them in the deskew step (`benches/logic/sweep.py --preamble toggle` on `tests/cases/timing_fast_blocks.json`, commit faed69c), while the ragged edge there spans only about two codes. Every bit of a partial sweep sees the same strobe shift, so each takes the smallest shift any of them measured, since chance passes past a ragged edge only lengthen a count. Both edges found at the shifted strobe are probed five more times at their four innermost codes, as the main sweep's edges are, and the shift is taken again as the smallest over the bits. A hidden edge not found needs no probing, and the sweep goes on at once. A window still cut after that is placed from its visible edge and the width of a resolved window, since every bit's window has the same width at one strobe setting. A width in codes holds only near the codes it was measured on, because the step grows along the range (below), so a window cut at code 63 takes the resolved window with the latest low edge, and one cut at code 0 the resolved window with the earliest high edge. Where no window of the byte is whole, as at fast where a window spans about 58 of the 64 deskew codes and skews of ±150 ps cut every window, the side is swept again further out. It goes as many starve codes as keep a visible edge in range at the measured one-code shift, at most four (about 150 ps at fast), and at least two where the starve range allows. It starts one measured shift short of that edge's new place so that it does not pay a burst for every code of the shift.
+A window cut at code 63 is swept again at one starve code earlier. The shift of its visible edge gives the strobe shift in deskew codes, and the hidden edge found there, moved back by that shift, completes the window. A window cut at code 0 is treated the same way one starve code later. In a setting finer than the full step the hidden edge is sought walking out from the code where code 63 (or 0) of the trained strobe now lies (63 less the shift, or the shift) to the first failing code. A search walking in from code 63 stops at the first chance pass, at the far end of the ragged edge, which with the static preamble at slow spans about 12 codes in setting 0, three times the four codes that the probes below correct. In the full step, and where no bit measured a shift, the search walks in from code 63 (or 0) to the first pass. Walking out pays a burst for every code of the shift where a window stays cut, and in the full step it raised the fast block runs' worst training from 1,498 to 1,598 word clocks, 1,321 of them in the deskew step (`benches/logic/sweep.py --preamble toggle` on `tests/cases/timing_fast_blocks.json`, commit faed69c), while the ragged edge there spans only about two codes. Every bit of a partial sweep sees the same strobe shift, so each takes the smallest shift any of them measured, since chance passes past a ragged edge only lengthen a count. Both edges found at the shifted strobe are probed five more times at their four innermost codes, as the main sweep's edges are, and the shift is taken again as the smallest over the bits. A hidden edge not found needs no probing, and the sweep goes on at once. A window still cut after that is placed from its visible edge and the width of another window, since every bit's window has the same width at one strobe setting. A whole window lends its width, and a window resolved by a partial sweep only where no window of the byte is whole, because its carried edge adds the error of the shift to the width. A width in codes holds only near the codes it was measured on, because the step grows along the range (below), so a window cut at code 63 takes the lending window with the latest low edge, and one cut at code 0 the lending window with the earliest high edge. Where no window of the byte is whole, as at fast where a window spans about 58 of the 64 deskew codes and skews of ±150 ps cut every window, the side is swept again further out. It goes as many starve codes as keep a visible edge in range at the measured one-code shift, at most four (about 150 ps at fast), and at least two where the starve range allows. It starts one measured shift short of that edge's new place so that it does not pay a burst for every code of the shift.
 
 A placement uses only a strobe shift measured between the two starve codes it spans. The shift of a partial sweep is read on the visible edges of the open windows. Where all of them leave the range, it is read on the visible edges of the windows cut at the other end, which move away from their cut (the high edge of a window cut at code 0 on the late side, the low edge of one cut at code 63 on the early side). Such an edge is walked from one measured shift short of its new place, from outside the window, to the first pass. A byte of two groups near the ends of the deskew range needs this. With bit 0 at +140 ps and the other seven at -146 ps on the fast block runs' file, the -146 ps windows are cut at code 63 at starve 5 and show their hidden edge only four codes earlier, where their low edge has left the range, and bit 0's high edge moves 23 codes over those four steps.
 
 A byte whose windows all lie close together can leave no edge in range on both sides of a starve step. At fast a 402 ps window over 431 ps of deskew is cut at code 0 at one starve code and at code 63 at the next for a few ps of common offset in every starve step. No shift across that step can be measured, but the window is cut before the step by at most the step less the slack of the range around the window, a code or two at fast. When no window of the byte can be placed after both sides, such a window is therefore placed with its cut edge at the range end before the step, at the trained code or one code out by the shift measured there.
 
 
-When the byte's centres do not all fit codes 0 to 63, or sit four codes further from mid than they would one starve code over, starve moves that code and every deskew code moves by that side's strobe shift as the confirming probes left it.
+When the byte's centres do not all fit codes 0 to 63, starve moves one code to the side where they fit, and every deskew code moves by that side's strobe shift as the confirming probes left it. A byte that fits keeps its starve code, because the shift is a whole number of codes and its error reaches every bit. On the fast block runs' file with the capture window 7 ps earlier, `draw19` fitted at starve 4, and the move to starve 5 by a shift of 5 codes, against about 5.7, left every bit a code early and bit 0 10.3 ps off.
 
-Each bit is set at its window centre, taken as twice the centre in codes and halved. The stepped deskew's step grows along the range, from 7.2 ps over codes 0 to 15 to 7.8 ps over codes 48 to 63 in the full step of `tests/cases/timing_fast_steps.json` (schematic block runs at fast, named in the file's `source`). For a window W codes wide on a step s that grows by k a code, the centre in codes of a whole window lies early of its centre in time by about kW²/8s codes. A hidden edge carried N codes, by a strobe shift measured on the visible edge or by the width of a window on other codes, lands on codes whose step differs from the one it was measured on, and puts the centre late by about kWN/2s codes. The two cancel where N is a quarter of W. A cut window whose carry exceeds a quarter of its width therefore rounds a half code down, and every other window rounds it up. The carry is the strobe shift less one for a window resolved by a partial sweep, and the distance between its visible edge and the same edge of the lent window for one placed by width. On an even step (the trial and tt files) the rule makes no difference on average but moves single half codes.
+Each bit is set at its window centre, taken as twice the centre in codes and halved. The stepped deskew's step grows along the range, from 7.2 ps over codes 0 to 15 to 7.8 ps over codes 48 to 63 in the full step of `tests/cases/timing_fast_steps.json` (schematic block runs at fast, named in the file's `source`). For a window W codes wide on a step s that grows by k a code, the centre in codes of a whole window lies early of its centre in time by about kW²/8s codes. A hidden edge carried N codes, by a strobe shift measured on the visible edge or by the width of a window on other codes, lands on codes whose step differs from the one it was measured on, and puts the centre late by about kWN/2s codes. The two cancel where N is a quarter of W, so a window cut at code 63 whose carry, the strobe shift less one, exceeds a quarter of its width rounds a half code down. The strobe shift is the smallest any bit measured, a whole number of codes at or below the true shift, so a low edge carried back by it lies late by up to a code, and every window cut at code 0 rounds a half code down. A window placed by width rounds down too, because its lent width comes from codes of a smaller step, which makes it late on both sides. Every whole window, and a window cut at code 63 and carried less, rounds a half code up. On the tt block runs' file (`tests/cases/timing_tt_blocks.json`, setting 2, steps of 8.8 to 9.6 ps) a window of `random3` cut 0.55 codes below code 0 was carried back by a shift of 4 codes, against about 5, and rounded up, which left it 10.2 ps off.
 
 On the fast file with the toggling preamble, the four ±150 ps skew sets carried their hidden edges 17 to 22 codes from three or four starve codes away, and `draw18` took the width of a window whose low edge lay 19 codes lower. With the width of the lowest resolved bit and every half code rounded up, these five sets ended 11.1 to 11.4 ps from their window centres. The table below gives the sweep over the 142 skew sets (`benches/logic/sweep.py --timing tests/cases/timing_fast_steps.json --preamble toggle` or `static`, `--jobs 3`, eye shift 0, capture model) before and after, on commits df0bb2b and 3a55676.
 
@@ -209,7 +209,7 @@ A trained bit is centred if its data-path delay lies within 10 ps of the centre 
 | step_override | all 0 | after training, an override step setting other than the trained one reaches `dsk_step_o` and OVR_STROBE, TRAINED keeps the trained one, and a checked read at the trained codes through the override is error-free |
 | step_width16 to step_width36 | all 0, on the six trial files of the limits, static mode only | trains, centred, narrowest window as designed and setting 0, 1, 1, 2, 2 and 3 picked |
 
-The bench results below come from `benches/logic/run.py --dir` (the command of `make logic`) on commit 790382f, on the capture model. The whole bench, with the reset test, took 71.3 CPU seconds and ran 82 cases with no failed check of 634. On commit 3a55676, with the lent width and the centre rounding of section 5.3, the same command again found no failed check of 634 (66.8 CPU seconds), and the worst centring error stayed 7.8 ps. On commit 385ede9, with the deskew step of section 5.3 as it stands, the same command found no failure in 82 cases (74.0 CPU seconds, worst training 1,480 word clocks, worst centring 7.8 ps). The cut windows of the tt file's ±150 ps sets moved one code, from 2.1 to 2.5 ps late to 6.0 to 6.5 ps early, because that file's step is even. On commit f8622dc, with the step pick but before the lead burst and the hidden-edge search of section 5.3, the same command found 34 failed checks of 634 (56.3 CPU seconds), and on its parent a344a96, before the pick, 8 of 506 in 74 cases (48.1 CPU seconds). The dcd and step ranges cover the trainings that ended without the fail flag.
+The bench results below come from `benches/logic/run.py --dir` (the command of `make logic`) on commit 790382f, on the capture model. The whole bench, with the reset test, took 71.3 CPU seconds and ran 82 cases with no failed check of 634. On commit 3a55676, with the lent width and the centre rounding of section 5.3, the same command again found no failed check of 634 (66.8 CPU seconds), and the worst centring error stayed 7.8 ps. On commit 385ede9, before the placement changes of commit fa71cd6, the same command found no failure in 82 cases (74.0 CPU seconds, worst training 1,480 word clocks, worst centring 7.8 ps), and with the deskew step of section 5.3 as it stands it again found none (a copy of the RTL of commit fa71cd6 that differs in comments only, 86.6 CPU seconds, worst training 1,480 word clocks, worst centring 8.2 ps). The cut windows of the tt file's ±150 ps sets moved one code, from 2.1 to 2.5 ps late to 6.0 to 6.5 ps early, because that file's step is even. On commit f8622dc, with the step pick but before the lead burst and the hidden-edge search of section 5.3, the same command found 34 failed checks of 634 (56.3 CPU seconds), and on its parent a344a96, before the pick, 8 of 506 in 74 cases (48.1 CPU seconds). The dcd and step ranges cover the trainings that ended without the fail flag.
 
 | Figure | tt, static | tt, toggling | Slow trial, static | Slow trial, toggling | Fast trial, static | Fast trial, toggling |
 |---|---|---|---|---|---|---|
@@ -231,15 +231,18 @@ On the fast trial file the pick still takes setting 0 for every case. That file 
 
 The training sweep (`benches/logic/sweep.py`, `make train-sweep`) trains 250 skew sets on one timing file with the toggling preamble: every bit at one common offset from -150 to +150 ps in 3 ps steps, the model bench's other sets, 30 fixed-seed random sets, and 108 bytes of two groups. The two-group bytes take the patterns one_late, one_early, four_four and alternating, with 286, 292 and 298 ps between the groups and every common offset in 1 ps steps that keeps both groups within 150 ps. The sweep ran on three fast files. `timing_fast_blocks.json` and `timing_fast_steps.json` are made from model bench block runs. `timing_fast_edges.json` is written by `benches/logic/edge_tables.py` from a strobe code block run at fast (`.venv/bin/python -m model.blocks --corner fast --only strobe_codes --extracted build/extracted/rx_preamp.spice`, extracted preamp). Its strobe tables follow the rising edge of `clk` for the rising strobe edge (`xslice_r`) and of `clkb` for the falling one (`xslice_f`), at half the supply, and keep the blocks file's delay at mid codes and its other tables. Its starve steps at dcd 4 alternate with the code's parity between 34.7 and 43.5 ps, where the crossings of the blocks file step 38.1 to 40.9 ps.
 
-The results on commit 385ede9 are given below (`--jobs 3`, capture model). A set misses if it ends with the fail flag, not done, or more than 10 ps from the centre of its whole-burst window. No set ended with the fail flag, and every training ended within 2,048 word clocks.
+The results with the placement of section 5.3 as it stands are given below (commit fa71cd6, run on a copy of its RTL that differs in comments only, `--jobs 1` to `3`, capture model). A set misses if it ends with the fail flag, not done, or more than 10 ps from the centre of its whole-burst window. No set ended with the fail flag, and every training ended within 2,048 word clocks. The tt, slow and fast block files are the timing files of the model bench's block runs on the circuits of commit b5b6fc2 (`benches/lane.py --mode model --preamble toggle --corner C --no-check`, extracted preamp), of which the tt file is committed as `tests/cases/timing_tt_blocks.json`.
 
 | File | Eye shift (ps) | Missed sets of 250 | Worst centring (ps) | Worst training (word clocks) |
 |---|---|---|---|---|
-| `timing_fast_blocks.json` | 0, +7, -7, +15, -15 | 0, 0, 1, 0, 0 | 8.7, 8.4, 10.3, 8.0, 9.6 | 1,523 to 1,558 |
-| `timing_fast_steps.json` | 0, +7, -7, +15, -15 | 2, 0, 4, 0, 0 | 10.1, 9.9, 10.8, 8.3, 9.1 | 1,411 to 1,553 |
-| `timing_fast_edges.json` | 0, +7, -7, +15, -15 | 0, 0, 0, 0, 0 | 8.1, 8.1, 8.1, 8.4, 8.1 | 1,538 to 1,563 |
+| tt block file | 0, +7, -7, +15, -15 | 0, 0, 0, 0, 0 | 9.6, 9.3, 9.5, 9.6, 9.2 | 1,356 to 1,473 |
+| slow block file | 0, +7, -7, +15, -15 | 12, 17, 13, 21, 9 | 10.9, 10.8, 10.9, 10.8, 10.7 | 704 to 984 |
+| fast block file | 0, +7, -7, +15, -15 | 0, 0, 0, 0, 0 | 8.6, 8.8, 8.5, 8.2, 9.0 | 1,401 to 1,518 |
+| `timing_fast_blocks.json` | 0, +7, -7, +15, -15 | 0, 0, 0, 0, 0 | 8.2, 8.4, 8.1, 8.3, 8.2 | 1,523 to 1,558 |
+| `timing_fast_steps.json` | 0, +7, -7, +15, -15 | 2, 4, 3, 6, 0 | 10.1, 11.0, 10.1, 11.4, 10.0 | 1,411 to 1,553 |
+| `timing_fast_edges.json` | 0, +7, -7, +15, -15 | 0, 0, 0, 0, 0 | 8.6, 8.7, 8.5, 8.3, 8.3 | 1,538 to 1,563 |
 
-The seven misses are centring errors of 10.1 to 10.8 ps (`draw19` on the blocks file, four_four and alternating at 286 ps and -150 or -143 ps, `draw7` and `draw20` on the steps file). On commit 3bc8027, before the reach by the other end's edges and the placement at the range end (section 5.3), the 108 two-group sets at eye shift 0 ended with DeskewShift (error 9) in 18 sets on the blocks file, 24 on the edge file and none on the steps file, and the 142 other sets were not run again on that commit.
+Every set at slow trains in setting 1, whose largest step there is 11.5 ps (section 5.2), and its 72 misses end 10.0 to 10.9 ps off. The misses on `timing_fast_steps.json`, the first stepped deskew, whose full step jumps to 8.4 to 9.2 ps at five codes between steps of 7.0 to 8.0 ps, are windows cut at code 0 or 63 whose edges fall a whole code from their quantised codes, 10.0 to 11.4 ps off. The present deskew's fast file steps evenly from 7.0 to 8.1 ps. Before the changes of section 5.3 to the starve move, the rounding of windows cut at code 0 and the lending of widths (commit b5b6fc2), the tt block file missed 2 sets at eye shift 0 (random3 and draw5, 10.2 and 10.4 ps), and the three committed fast files missed 7 of their 3,750 trainings, 10.1 to 10.8 ps off, on commit 385ede9 (`draw19` on the blocks file, four_four and alternating at 286 ps and -150 or -143 ps, `draw7` and `draw20` on the steps file). On commit 3bc8027, before the reach by the other end's edges and the placement at the range end (section 5.3), the 108 two-group sets at eye shift 0 ended with DeskewShift (error 9) in 18 sets on the blocks file, 24 on the edge file and none on the steps file.
 
 ### 6.2 Reset Test and Checks
 
