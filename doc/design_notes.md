@@ -174,7 +174,7 @@ Figures in this section come from the logic bench on the model (`benches/logic/r
 | On the slow trial file in the static mode six of the seven skew sets end 16.3 to 31.9 ps off in setting 0, where one missed in the full step; in the toggling mode all seven now pass, where six missed (logic bench on commits a344a96 and f8622dc) | In setting 0 a window spans about 28 codes, so ±150 ps of skew cuts every window. The static preamble's first fall, 91 ps early, leaves a ragged edge of about 12 fine codes where a burst reads right about half the time, against four probed codes, and bits with equal skews end 2 and 4 codes apart. The hidden edge one starve code away was sought walking in from code 63, so the search stopped at the first chance pass, at the far end of that band, and the probes moved it in by four codes at most | In the finer settings the hidden edge is sought walking out, from where code 63 (or 0) of the trained strobe lies at the shifted strobe to the first failing code, with the shift that the visible edge measured (Read Logic, section 5.3). Probing more codes as the step shrinks, ten in setting 0, was worked out at up to 180 more bursts, about 900 word clocks against the deskew step's 1,360, and not run. Walking out in the full step too cost up to 225 word clocks on the fast block runs' sets, where a window stays cut one starve code away, so the full step walks in as before. All seven sets then train within 2.3 ps in the static mode and 5.8 ps in the toggling mode, in at most 1,480 word clocks (logic bench on commit 790382f) |
 | On the fast timing file of the stepped deskew (`tests/cases/timing_fast_steps.json`) with the toggling preamble, the four ±150 ps skew sets trained their cut windows 11.1 to 11.4 ps late in setting 3, and so did `draw18` of the 142-set sweep (model bench at fast with the RTL of commit 790382f, and `benches/logic/train.py` and `benches/logic/sweep.py --preamble toggle` on commit df0bb2b) | No chance pass was involved. The new deskew's step grows from 7.2 to 7.8 ps along the range, so a width or shift in codes holds only near the codes it was measured on. The -150 ps bits' windows (980 to 1,367 ps of data delay) were cut at code 63 at starve 4 and still cut one code away, so the hidden edge came from three or four starve codes away and was carried 17 to 22 codes by the strobe shift that the visible edge measured between code 2 or 7 and code 24, 1.2 to 1.4 codes too far. `draw18` took the width of bit 0's window, 19 codes lower. Both left the centre a half code or more late, and the half code rounded up | A window placed by width takes the resolved window nearest its own codes (latest low edge for a window cut at code 63, earliest high edge for one cut at 0). A cut window whose hidden edge was carried more than a quarter of its width rounds a half code down, where the carry error outweighs the early bias of a centre in codes (Read Logic, section 5.3). The sweep then fails no set of 142 in the toggling mode (worst 9.9 ps, 1,523 word clocks as before) and one in the static mode, against three. The logic bench finds no failed check of 634 (commit 3a55676) |
 | At fast, bytes of two groups 286 to 298 ps apart within ±150 ps ended with DeskewShift (error 9) at 1,136 to 1,176 word clocks in 18 of 108 sets on `tests/cases/timing_fast_blocks.json`, and in 24 of 108 on `tests/cases/timing_fast_edges.json`, whose strobe tables follow the slicers' single-ended clock edges (34.7 to 43.5 ps steps alternating with the starve code's parity) (`benches/logic/sweep.py --two-groups-only --preamble toggle`, commit 3bc8027) | Every window is cut at code 0 or 63. The further partial sweep went only as far as kept the open windows' own visible edges in range, three starve codes at fast, where the hidden edges had not yet shown, and the sweeps two codes away that followed placed a window by doubling a one-code shift or by the move of its hidden edge, which holds only where neighbouring starve steps are equal | The further sweep may also go as far as the visible edges of the windows cut at the other end stay in range, and where every open window loses its visible edge the strobe shift is read on those edges at the same strobe. The sweeps two codes away are gone. A window that loses its visible edge over a step no edge spans is placed with its cut edge at the range end before that step, which the range's slack around a fast window bounds to a code or two. On commit 385ede9 no set of 250 ends with the fail flag on the three fast files at eye shifts 0, ±7 and ±15 ps, and 7 of 3,750 trainings end 10.1 to 10.8 ps off (Read Logic, section 6.1). The logic bench finds no failure |
-| At tt `random3` of the model bench ended 10.2 ps from its window centre, and the training sweep on the tt block file missed 2 of 250 sets at eye shift 0 (10.2 and 10.4 ps). On the three committed fast files 7 of 3,750 trainings ended 10.1 to 10.8 ps off (model bench block runs on the circuits of commit b5b6fc2, `benches/logic/sweep.py --preamble toggle`, RTL of commit b5b6fc2) | Three placements each added about a code. A byte that fitted the range was moved a starve code by a whole-code shift (5 codes against about 5.7), which moved every bit. A low edge carried back by the smallest shift (4 codes against about 5) lay late and was rounded up. A window placed by width took the width of a window whose own edge had been carried | Starve moves only when the byte does not fit. Windows cut at code 0 and windows placed by width round a half code down. A whole window lends its width before a carried one. With the capture window at its place and 7 and 15 ps either way, the tt and fast block files and `timing_fast_blocks.json` and `timing_fast_edges.json` miss no set of 250, and the model bench trains every set at tt and fast (Read Logic, section 6.1). `timing_fast_steps.json`, the first stepped deskew with 8.4 to 9.2 ps jumps in its step, misses 15 of 1,250, against 6 before, where a rounding down meets a visible edge a whole code inside its true place. At slow 72 of 1,250 sets miss, 12 at eye shift 0 as before, all in setting 1 (next row) |
+| At tt `random3` of the model bench ended 10.2 ps from its window centre, and the training sweep on the tt block file missed 7 of 1,250 trainings at eye shifts 0, ±7 and ±15 ps (10.1 to 10.6 ps). On the three committed fast files 7 of 3,750 trainings ended 10.1 to 10.8 ps off (model bench block runs on the circuits of commit b5b6fc2, `benches/logic/sweep.py --preamble toggle`, RTL of commit b5b6fc2) | Three placements each added about a code. A byte that fitted the range was moved a starve code by a whole-code shift (5 codes against about 5.7), which moved every bit. A low edge carried back by the smallest shift (4 codes against about 5) lay late and was rounded up. A window placed by width took the width of a window whose own edge had been carried | Starve moves only when the byte does not fit. Windows cut at code 0 and windows placed by width round a half code down. A whole window lends its width before a carried one. With the capture window at its place and 7 and 15 ps either way, the tt and fast block files and `timing_fast_blocks.json` and `timing_fast_edges.json` miss no set of 250, and the model bench trains every set at tt and fast (Read Logic, section 6.1). `timing_fast_steps.json`, the first stepped deskew with 8.4 to 9.2 ps jumps in its step, misses 15 of 1,250, against 6 before, where a rounding down meets a visible edge a whole code inside its true place. At slow 72 of 1,250 sets miss, 12 at eye shift 0 as before, all in setting 1 (next row) |
 | At slow every set of the training sweep trains in setting 1, whose largest step is 11.5 ps, and 12 of 250 end 10.0 to 10.9 ps off at eye shift 0 (`benches/logic/sweep.py --preamble toggle` on the timing file of the model bench's block runs at slow on the circuits of commit b5b6fc2, RTL of commit b5b6fc2) | The step pick reads the narrowest window in quarter starve codes with limits set from the tt file, as if the strobe and deskew steps scaled together. The ratio of the starve step to the full deskew step is 3.86 at tt, 2.88 at slow and 5.28 at fast in the block runs, so the windows of 20 and 24 at slow pick setting 1 where setting 0 holds 8.0 ps and 489 ps of range | Tried: a second main sweep one setting finer whenever a whole window spans fewer than 36 codes. At slow it trained random3 in setting 0 within 5.9 ps, but 104 of the 250 sets ended with DeskewTimeout (error 11) at 1,509 word clocks, because the second sweep and setting 0's partial sweeps overran the deskew step's 1,360 word clocks. Not kept, and the misses at slow stay on the pending list |
 
 ## 7 Model and Block Runs
