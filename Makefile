@@ -13,7 +13,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS     ?= $(shell nproc)
 
 .PHONY: lane lane-slow lane-fast lane-corners model slow-eye crossed-strobe crossed-data crossed-starts drift check test pending signoff tables channel benches plots clean \
-        lint synth logic train-sweep logic-plot flow layout extract converge
+        lint synth logic train-sweep logic-plot flow layout extract converge energy
 
 # ------------------------------------------------------------------------
 # Environment
@@ -132,6 +132,19 @@ drift: $(PYTHON) $(EXTRACTED)
 	    > $(RUNS)/drift_$$corner.txt || exit 1; done
 	$(PYTHON) -m model.drift $(foreach corner,$(DRIFT_CORNERS),$(RUNS)/drift_$(corner)/blocks.json) \
 	  --codes $(DRIFT_CODES) --slack-ps $(DRIFT_SLACK_PS) | tee $(RUNS)/drift.txt
+
+# ------------------------------------------------------------------------
+# Energy block by block
+# ------------------------------------------------------------------------
+# The transistor lane at tt with a 0 V source on every block's supply.
+# ENERGY_CODES are the tt lane's codes (starve, dcd, deskew, step setting).
+
+ENERGY_CODES ?= 6,7,34,2
+
+energy: $(PYTHON) $(EXTRACTED)
+	mkdir -p $(RUNS)
+	$(PYTHON) benches/energy.py --corner tt --codes $(ENERGY_CODES) --extracted $(EXTRACTED) --dir $(RUNS)/energy_tt \
+	  | tee $(RUNS)/energy_tt.txt
 
 # ------------------------------------------------------------------------
 # Blocks at the crossed corners
