@@ -8,14 +8,12 @@ import resource
 import sys
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import lane  # noqa: E402
 from model import blocks as runs  # noqa: E402
-from model import channel, measure, spice, stimulus  # noqa: E402
+from model import budget, channel, measure, spice, stimulus  # noqa: E402
 
 LANE_NETLIST = ROOT / "circuits" / "lane.sp"
 
@@ -118,15 +116,6 @@ def breakdown(parts, ammeters, bias):
     return figures
 
 
-def inner_eye(t, v, bits, ui, first_bit_time, search_ps):
-    """(height, middle) in V of the best inner eye of v: the lowest '1' sample less the highest '0'
-    sample, and the level halfway between them, at the sampling offset measure.eye_height() picks."""
-    height, offset = measure.eye_height(t, v, bits, ui, first_bit_time, search_ps)
-    bits = np.asarray(bits)
-    samples = np.interp(first_bit_time + (np.arange(bits.size) + 0.5) * ui + offset, t, v)
-    return height, float((samples[bits == 1].min() + samples[bits == 0].max()) / 2)
-
-
 # ------------------------------------------------------------------------
 # Run
 # ------------------------------------------------------------------------
@@ -175,7 +164,7 @@ def run(args, values, folder):
         found[f"split_residual_{supply}_pj_per_bit"] = value * 1e12
     found["energy_vdd_load_pj_per_bit"] = measure.energy_per_bit(
         t, [-waves["i(vvdd_load)"]], [waves["v(vdd_load)"]], start, end, len(bits), [1.0]) * 1e12
-    height, middle = inner_eye(t, waves["v(dq_pad)"] - waves["v(vref)"], bits, lane.UI, start, 600)
+    height, middle = budget.inner_eye(t, waves["v(dq_pad)"] - waves["v(vref)"], bits, lane.UI, start, 600)
     found["pad_eye_mv"] = height * 1e3
     found["pad_eye_middle_above_vref_mv"] = middle * 1e3
     found["blocks_minus_lane_pj_per_bit"] = found["energy_blocks_total_pj_per_bit"] - found["energy_pj_per_bit"]

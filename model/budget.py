@@ -76,6 +76,35 @@ def terms(blocks, starve, dcd, deskew, step, preamble):
     return figures
 
 
+def inner_eye(t, v, bits, ui, first_bit_time, search_ps):
+    """(height, middle) of the best inner eye of v, in the units of v: the lowest '1' sample less the
+    highest '0' sample, and the level halfway between them, at the offset measure.eye_height() picks."""
+    height, offset = measure.eye_height(t, v, bits, ui, first_bit_time, search_ps)
+    bits = np.asarray(bits)
+    samples = np.interp(first_bit_time + (np.arange(bits.size) + 0.5) * ui + offset, t, v)
+    return height, float((samples[bits == 1].min() + samples[bits == 0].max()) / 2)
+
+
+def pad_dc_middle_mv(corner):
+    """Middle of the settled '1' and '0' levels at the DQ pad above VREF (mV), from the channel model."""
+    pulses = eye.pad_pulses(eye.odt_ohm(corner), eye.vddq_v(corner), stimulus.UI * 1e12)
+    high = float(np.mean(eye.superpose(pulses[0], np.ones(127), stimulus.UI * 1e12, True)))
+    return high / 2 - eye.vref_mv(corner)
+
+
+def pad_eye_mv(corner, count=128):
+    """(height, middle above VREF) in mV of the inner eye at the DQ pad from the channel model, for
+    the lane's PRBS7 burst with both aggressors at the lane's phases, no noise."""
+    bits = np.array(stimulus.prbs7(count))
+    aggressors = [np.array(stimulus.aggressor_bits(count, phase)) for phase in stimulus.PHASES]
+    ui_ps = stimulus.UI * 1e12
+    zeros, tail = np.zeros(eye.LEAD_BITS, dtype=int), np.zeros(eye.TAIL_BITS, dtype=int)
+    pad = eye.pad_waveform({"corner": corner, "ui_ps": ui_ps}, np.concatenate([zeros, bits, tail]),
+                           [np.concatenate([zeros, other, tail]) for other in aggressors], periodic=False)
+    t_s = (np.arange(pad.size) * eye.DT_PS - eye.LEAD_BITS * ui_ps) * 1e-12
+    return inner_eye(t_s, pad - eye.vref_mv(corner), bits, stimulus.UI, 0.0, eye.SEARCH_PS)
+
+
 def _closure(x, ui_ps, first, early_guard, late_guard):
     """UI less the eye width of crossings x with guards on their early and late sides."""
     return ui_ps - measure.eye_envelope(x, ui_ps, early_guard, late_guard, first=first)["width"]
@@ -94,13 +123,27 @@ def parse_codes(text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Closure of the UI term by term from a block file")
-    parser.add_argument("blocks", help="block file (blocks.json of a block or model run)")
-    parser.add_argument("--codes", required=True, help="starve,dcd,deskew,step")
+    parser.add_argument("blocks", nargs="?", help="block file (blocks.json of a block or model run)")
+    parser.add_argument("--codes", help="starve,dcd,deskew,step")
     parser.add_argument("--preamble", choices=stimulus.PREAMBLES, default="toggle")
+    parser.add_argument("--pad", metavar="CORNER", help="print only the model's inner eye at the DQ pad at CORNER")
     args = parser.parse_args(argv)
+    if args.pad:
+        height, middle = pad_eye_mv(args.pad)
+        print(f"corner = {args.pad}")
+        print(f"pad_eye_mv = {height:.6g}")
+        print(f"pad_eye_middle_above_vref_mv = {middle:.6g}")
+        print(f"pad_dc_middle_above_vref_mv = {pad_dc_middle_mv(args.pad):.6g}")
+        return
+    if not args.blocks or not args.codes:
+        raise BudgetError("give a block file and --codes, or --pad CORNER")
     starve, dcd, deskew, step = parse_codes(args.codes)
     blocks = eye.load_blocks(args.blocks)
     figures = terms(blocks, starve, dcd, deskew, step, args.preamble)
+    height, middle = pad_eye_mv(blocks["corner"])
+    figures["pad_eye_mv"] = height
+    figures["pad_eye_middle_above_vref_mv"] = middle
+    figures["pad_dc_middle_above_vref_mv"] = pad_dc_middle_mv(blocks["corner"])
     print(f"corner = {blocks['corner']}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

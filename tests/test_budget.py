@@ -8,6 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from model import budget, eye
@@ -60,7 +61,48 @@ def test_slicer_offset_moves_rises_and_falls_apart(ideal):
     assert 0.0 < found["slicer_offset_ps"] <= 2.0 + 1e-9
 
 
+# ------------------------------------------------------------------------
+# Inner eye at the pad
+# ------------------------------------------------------------------------
+
+UI = 500e-12
+
+
+def test_inner_eye_gives_the_height_and_the_middle_against_the_reference():
+    bits = [0, 1, 1, 0, 1, 0, 0, 1] * 4
+    t = np.arange(0.0, (len(bits) + 4) * UI, 1e-12)
+    index = np.clip(((t - UI) // UI).astype(int), 0, len(bits) - 1)
+    # a '1' at +0.19 V and a '0' at -0.15 V against VREF, the first '1' lower
+    v = np.where(np.asarray(bits)[index] == 1, 0.19, -0.15)
+    v[(index == 1)] = 0.17
+    height, middle = budget.inner_eye(t, v, bits, UI, UI, 50)
+    assert height == pytest.approx(0.32, abs=1e-9)
+    assert middle == pytest.approx(0.01, abs=1e-9)
+    height, middle = budget.inner_eye(t, -v, bits, UI, UI, 50)
+    assert height < 0
+
+
+def test_pad_eye_of_the_channel_model_lies_inside_the_driven_swing():
+    # 0.36 V driven swing at tt; loss, ISI and crosstalk close it, VREF sits near its middle
+    height, middle = budget.pad_eye_mv("tt")
+    assert 100.0 < height < 360.0
+    assert abs(middle) < 30.0
+
+
+def test_pad_levels_follow_the_termination_divider():
+    # 0.6 V x 60 / (60 + 40) = 360 mV, so the middle is at VREF less the channel's own resistance;
+    # at slow the 66 ohm rppd and 0.57 V give 354.9 mV and a middle 2.5 mV below VREF
+    assert -3.0 < budget.pad_dc_middle_mv("tt") <= 0.0
+    assert budget.pad_dc_middle_mv("slow") == pytest.approx(0.57 * 66 / 106 * 500 - 180, abs=3.0)
+    assert budget.pad_dc_middle_mv("slow") < budget.pad_dc_middle_mv("tt")
+
+
+# ------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------
+
 @pytest.mark.parametrize("arguments, message", [
+    ([], "--pad CORNER"),
     ([str(CASES / "blocks_ideal.json"), "--codes", "8,4,32"], "four whole numbers"),
     ([str(CASES / "blocks_garbled.json"), "--codes", "8,4,32,3"], "budget:"),
     ([str(CASES / "no_such_blocks.json"), "--codes", "8,4,32,3"], "budget:"),

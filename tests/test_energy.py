@@ -120,20 +120,3 @@ def test_a_bad_input_stops_with_a_message(tmp_path, arguments, message):
     assert result.returncode != 0
     assert message in result.stderr
 
-
-# ------------------------------------------------------------------------
-# Inner eye at the pad
-# ------------------------------------------------------------------------
-
-def test_inner_eye_gives_the_height_and_the_middle_against_the_reference():
-    bits = [0, 1, 1, 0, 1, 0, 0, 1] * 4
-    t = np.arange(0.0, (len(bits) + 4) * UI, 1e-12)
-    index = np.clip(((t - UI) // UI).astype(int), 0, len(bits) - 1)
-    # a '1' at +0.19 V and a '0' at -0.15 V against VREF, the first '1' lower
-    v = np.where(np.asarray(bits)[index] == 1, 0.19, -0.15)
-    v[(index == 1)] = 0.17
-    height, middle = energy.inner_eye(t, v, bits, UI, UI, 50)
-    assert height == pytest.approx(0.32, abs=1e-9)
-    assert middle == pytest.approx(0.01, abs=1e-9)
-    height, middle = energy.inner_eye(t, -v, bits, UI, UI, 50)
-    assert height < 0
