@@ -156,9 +156,10 @@ def run(args, values, folder):
     start, end = lane.BURST_START, lane.BURST_START + len(bits) * lane.UI
     parts, residual = block_energy(t, waves, ammeters, start, end, len(bits))
     bias = measure.energy_per_bit(t, [-waves["i(vvdd_bias)"]], [waves["v(vdd_bias)"]], start, end, len(bits), [1.0])
-    found = {key: figures[key] for key in ("prbs_errors", "bits_compared", "preamp_eye_mv", "energy_pj_per_bit",
-                                           "energy_vdd_dq_pj_per_bit", "energy_vdd_dqs_pj_per_bit",
-                                           "energy_vdd_bias_pj_per_bit")}
+    kept = ("prbs_errors", "bits_compared", "preamp_eye_mv", "slicer_eye_width_ps", "slicer_first_rise_ps",
+            "strobe_high_error_ps", "energy_pj_per_bit", "energy_vdd_dq_pj_per_bit", "energy_vdd_dqs_pj_per_bit",
+            "energy_vdd_bias_pj_per_bit")
+    found = {key: figures[key] for key in kept}
     found.update(breakdown(parts, ammeters, bias))
     for supply, value in residual.items():
         found[f"split_residual_{supply}_pj_per_bit"] = value * 1e12
