@@ -56,6 +56,7 @@ def terms(blocks, starve, dcd, deskew, step, preamble):
         figures[f"{name}_ps"] = closure - before
         before = closure
     figures["eye_after_aperture_ps"] = ui_ps - before
+    figures["eye_lane_alignment_ps"] = ui_ps - _closure(x, ui_ps, first, found.xtalk_lane_ps, -found.xtalk_lane_ps)
 
     margins = eye.margins(blocks, [0.0] * 8, starve, dcd, [deskew] * 8, preamble, step=step)
     bit = margins["bits"][0]

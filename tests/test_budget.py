@@ -37,6 +37,11 @@ def test_terms_margins_and_placement_add_up_to_the_ui(ideal):
     assert found["eye_after_aperture_ps"] == pytest.approx(late - early, abs=1e-9)
     for name in ("isi", "crosstalk", "jitter_noise", "placement"):
         assert found[f"{name}_ps"] > 0
+    lane = eye.slicer_eye_width_ps(ideal, CODES[2], step=CODES[3])
+    assert found["eye_lane_alignment_ps"] == pytest.approx(lane, abs=1e-9)
+    worst = 500.0 - found["isi_ps"] - found["data_path_ps"] - found["first_rise_ps"] - found["slicer_offset_ps"] \
+        - found["crosstalk_ps"]
+    assert worst < found["eye_lane_alignment_ps"]
 
 
 def test_aperture_term_is_the_wider_edge_aperture(ideal):
