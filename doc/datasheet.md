@@ -24,7 +24,7 @@ The lane is specified over the conditions below. The bench DRAM driver and the c
 | Parameter | Min | Typ | Max | Unit |
 |---|---|---|---|---|
 | Supply (vdd_dq, vdd_dqs, vdd_bias) | 1.14 | 1.20 | 1.26 | V |
-| Junction temperature | -20 | 27 | 105 | °C |
+| Temperature | -20 | 27 | 105 | °C |
 | Data rate per DQ |  | 2.0 |  | Gb/s |
 | DQS frequency |  | 1.0 |  | GHz |
 | Word clock (wclk) |  | 125 |  | MHz |
@@ -83,7 +83,7 @@ The specification's rows are listed below with the figure at each corner and the
 | Differential eye at the DQ preamp output | at least 120 mV at slow | 545.7 mV | 412.2 mV | 566.8 mV | Lane bench, extracted preamp, CI run of commit 1ddb9f3 |
 | Receiver offset, largest of 30 mismatch samples, untrimmed | at most 25 mV | 9.66 mV |  |  | `signoff sim signoff/lane.toml rx_offset --corner tt --samples 30`, extracted preamp, commit d05504b |
 | Deskew largest step and range, step setting 3 | at most 20 ps, at least 400 ps, monotonic | not recorded | 19.45 ps, 1173 ps | 7.84 ps, 463 ps | `python -m model.spice benches/deskew.sp` at each setting, schematic, commits f2ac034 and cff226f |
-| Energy per bit, DQS path at one eighth | at most 4 pJ (3 pJ stretch) at tt | {E_TOTAL} pJ |  |  | Section 7 |
+| Energy per bit, DQS path at one eighth | at most 4 pJ (3 pJ stretch) at tt | 1.771 pJ |  |  | Lane bench, CI run of commit 55f7fb5 |
 | Training time, worst of 32 skew sets | at most 2,048 word clocks | 1,341 | 984 | 1,381 | Model bench (`make model CORNER=C`), extracted preamp, commit a90792e |
 | 1e-12 timing margin before and after the trained point, worst set | at least 0.25 UI each | 0.314, 0.317 UI | 0.253, 0.255 UI | 0.336, 0.335 UI | Model bench, commit a90792e |
 | Skew sets that did not train (not met) | 0 | 1 of 32 | 1 of 32 | 0 of 32 | Model bench, commit a90792e |
@@ -92,7 +92,7 @@ The specification's rows are listed below with the figure at each corner and the
 
 The margins assume 3 ps rms strobe jitter and 1 mV rms input noise, and they are estimates from the model. 128 bits of PRBS7 in transistors prove no low error rate. The model bench of the sign-off run in the CI run of commit 55f7fb5 printed the same margins, failed sets and training times. The set that did not train at tt and slow (random3) ends 10.2 and 10.1 ps from the centre of its window against a 10 ps rule. The logic bench gives 0 failed checks of 634 (`benches/logic/run.py`, commit 790382f), and the routed logic meets setup and hold at slow and fast with 0.149, 0.200, 0.399 and 0.082 ns of slack (`flow/run.py`, commit a613a65).
 
-The deskew bench's figures of setting 3 at tt are not recorded in the project's documents. The deskew code runs of the model bench on commit b5b6fc2, whose tables the model reads, give 13.0 ps and 734 ps there. At slow those code runs give a largest rising step of 21.8 ps in setting 3 against the deskew bench's 19.45 ps, because their tables are composed from two runs (the bench printed a superposition error of 3.6 ps), so the row rests on the deskew bench alone. In the setting that training picks at each corner, the largest step is 9.55 ps at tt (setting 2, 570 ps of range), 11.35 ps at slow (setting 1, 690 ps) and 7.84 ps at fast (setting 3, 463 ps).
+The deskew bench's figures of setting 3 at tt are not recorded in the project's documents. The deskew code runs of the model bench on commit b5b6fc2, whose tables the model reads, give 13.0 ps and 734 ps there. At slow those code runs give a largest rising step of 21.8 ps in setting 3 against the deskew bench's 19.45 ps. Their tables are composed from two runs, whose superposition error that bench printed as 3.6 ps, and the row rests on the deskew bench alone. In the setting that training picks at each corner, the largest step is 9.55 ps at tt (setting 2, 570 ps of range), 11.35 ps at slow (setting 1, 690 ps) and 7.84 ps at fast (setting 3, 463 ps).
 
 ## 5 Timing Budget
 
@@ -158,7 +158,20 @@ The inner eye at the pad is about 60 mV wider than the 140 mV that the design ex
 
 ## 7 Energy
 
-{ENERGY}
+Energy is the supply charge of the lane's blocks over the 128-bit PRBS7 burst at tt, per bit. The strobe path, which serves the eight bits of a byte, counts one eighth, and the bias block counts in full. The VDDQ termination current, the word-clock logic and the clock loads of the seven other bits (vdd_load) are excluded, as the specification's row requires.
+
+The lane bench gives 1.35 pJ per bit at tt with the extracted preamp (CI run of commit 1ddb9f3), and 1.771 pJ per bit in the CI run of commit 55f7fb5, against the specification's 4 pJ and its 3 pJ stretch. Between those commits the deskew gained its four step settings with its chain at four times the width. The design budget is given below beside the figures that block benches have printed.
+
+| Block | Design budget | Measured | Source |
+|---|---|---|---|
+| rx_preamp and rx_lc (DQ) | 1.1 pJ | 0.686 pJ | `benches/rx_transient.sp` at tt, commit d05504b (Design Notes, section 1) |
+| deskew | 0.4 pJ | 0.134 pJ at code 32 | `benches/deskew_prbs.sp` at slow, single-step deskew before the step settings (Design Notes, section 2) |
+| slicer pair and demux | 0.4 pJ | not recorded | |
+| bias | 0.1 pJ | not recorded | |
+| DQS path at one eighth, clock buffers included | 0.5 pJ | not recorded | |
+| Total | 2.5 pJ | 1.771 pJ | Lane bench, CI run of commit 55f7fb5 |
+
+The breakdown block by block is measured by `make energy`, which runs the lane deck at tt with a 0 V source ahead of the supply pin of every block of the DQ bit and of the strobe path. Its run at codes 6, 7, 34 and step setting 2 (commit 7b4b974) had not ended after {E_CPU} CPU minutes when this datasheet was written, so the rows marked not recorded are open.
 
 ## 8 Drift and Retraining
 
