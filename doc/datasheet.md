@@ -127,11 +127,11 @@ The zero-skew byte is centred within a few picoseconds. The skew sets of the mod
 | Largest deskew step in the setting picked | 9.6 ps | 11.5 ps | 7.8 ps | Block files, `model.budget`, and at fast the deskew bench (section 4) |
 | Rising and falling strobe edge against their eye centres, zero-skew byte | -4.1, -10.7 ps | -3.8, -5.6 ps | not run | `model.budget` |
 | Slicer aperture, wider edge | 60.1 ps | 72.5 ps | 52.0 ps | Slicer block run on whole tree copies, deck of commit 3fdd94f (DQ Read Lane for IHP SG13G2, section 1.1) |
-| Strobe high-time error at the clock pins, lane | {L_high} | | | Section 7 run, transistors |
-| Slicer-input eye without noise or aperture, model at the lane's aggressor phases and lane | 461.5, {L_eye} ps | 424.5 ps, not run | not run | `model.budget`, section 7 run |
-| First rise after the idle against the other rises, lane | {L_first} | | | Section 7 run, transistors |
+| Strobe high-time error at the clock pins, lane | run not ended | | | `make energy` run of section 7, transistors |
+| Slicer-input eye without noise or aperture, model at the lane's aggressor phases and lane | 461.5 ps, run not ended | 424.5 ps, not run | not run | `model.budget`, and the `make energy` run of section 7 |
+| First rise after the idle against the other rises, lane | run not ended | | | `make energy` run of section 7, transistors |
 
-The rising and falling edges differ by 6.7 ps at tt and 1.8 ps at slow against their eye centres, which is the duty-cycle error left by the 3-bit trim. Deskew quantization and centring are not separated from each other, since the logic centres by pass and fail codes and the centring error already carries the step. The first four strobe cycles after the toggling preamble cost under 0.5 ps. The drift after training is not part of the model's margins, and section 8 gives it against the margin above the row.
+The rising and falling edges differ by 6.7 ps at tt and 1.8 ps at slow against their eye centres, which is the duty-cycle error left after the 3-bit trim is trained. Deskew quantization and centring are not separated from each other, since the logic centres by pass and fail codes and the centring error already carries the step. The first four strobe cycles after the toggling preamble cost under 0.5 ps. The drift after training is not part of the model's margins, and section 8 gives it against the margin above the row.
 
 ## 6 Voltage Budget
 
@@ -141,10 +141,10 @@ The DQ receiver compares the pad with VREF, and everything behind the level conv
 |---|---|---|---|---|
 | Settled pad levels, '1' and '0' | 355.7, 0 mV | 350.9, 0 mV | 357.4, 0 mV | Channel model |
 | Inner eye at the pad, model | 198.9 mV | 201.0 mV | 194.5 mV | Channel model |
-| Inner eye at the pad, lane | {L_pad} | not run | not run | Section 7 run, transistors |
+| Inner eye at the pad, lane | run not ended | not run | not run | `make energy` run of section 7, transistors |
 | Middle of the settled levels against VREF | -2.1 mV | -4.5 mV | -1.3 mV | Channel model |
 | Middle of the inner eye against VREF, model | -9.7 mV | -11.6 mV | -9.4 mV | Channel model |
-| Middle of the inner eye against VREF, lane | {L_mid} | not run | not run | Section 7 run, transistors |
+| Middle of the inner eye against VREF, lane | run not ended | not run | not run | `make energy` run of section 7, transistors |
 | Receiver offset, largest of 30 samples (mean, σ) | 9.66 mV (-1.48, 5.25 mV) | tt figure taken | tt figure taken | rx_offset bench, extracted preamp, commit d05504b |
 | Smaller half of the inner eye, less VREF error and offset | 80.1 mV | 79.2 mV | 78.2 mV | From the rows above |
 | Preamp DC gain, bandwidth | 3.27, 1.62 GHz | 2.90, 1.20 GHz | 3.12, 1.99 GHz | `benches/rx_preamp_ac.sp`, extracted preamp, commit d05504b |
@@ -171,7 +171,7 @@ The lane bench gives 1.35 pJ per bit at tt with the extracted preamp (CI run of 
 | DQS path at one eighth, clock buffers included | 0.5 pJ | not recorded | |
 | Total | 2.5 pJ | 1.771 pJ | Lane bench, CI run of commit 55f7fb5 |
 
-The breakdown block by block is measured by `make energy`, which runs the lane deck at tt with a 0 V source ahead of the supply pin of every block of the DQ bit and of the strobe path. Its run at codes 6, 7, 34 and step setting 2 (commit 7b4b974) had not ended after {E_CPU} CPU minutes when this datasheet was written, so the rows marked not recorded are open.
+The breakdown block by block is measured by `make energy`, which runs the lane deck at tt with a 0 V source ahead of the supply pin of every block of the DQ bit and of the strobe path. Its run at codes 6, 7, 34 and step setting 2 (commit 7b4b974) had not ended after 100 CPU minutes when this datasheet was written, so the rows marked not recorded are open.
 
 ## 8 Drift and Retraining
 
