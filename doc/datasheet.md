@@ -127,9 +127,9 @@ The zero-skew byte is centred within a few picoseconds. The skew sets of the mod
 | Largest deskew step in the setting picked | 9.6 ps | 11.5 ps | 7.8 ps | Block files, `model.budget`, and at fast the deskew bench (section 4) |
 | Rising and falling strobe edge against their eye centres, zero-skew byte | -4.1, -10.7 ps | -3.8, -5.6 ps | not run | `model.budget` |
 | Slicer aperture, wider edge | 60.1 ps | 72.5 ps | 52.0 ps | Slicer block run on whole tree copies, deck of commit 3fdd94f (DQ Read Lane for IHP SG13G2, section 1.1) |
-| Strobe high-time error at the clock pins, lane | run not ended | | | `make energy` run of section 7, transistors |
-| Slicer-input eye without noise or aperture, model at the lane's aggressor phases and lane | 461.5 ps, run not ended | 424.5 ps, not run | not run | `model.budget`, and the `make energy` run of section 7 |
-| First rise after the idle against the other rises, lane | run not ended | | | `make energy` run of section 7, transistors |
+| Strobe high-time error at the clock pins, lane | run failed | | | `make energy` run of section 7, transistors |
+| Slicer-input eye without noise or aperture, model at the lane's aggressor phases and lane | 461.5 ps, run failed | 424.5 ps, not run | not run | `model.budget`, and the `make energy` run of section 7 |
+| First rise after the idle against the other rises, lane | run failed | | | `make energy` run of section 7, transistors |
 
 The rising and falling edges differ by 6.7 ps at tt and 1.8 ps at slow against their eye centres, which is the duty-cycle error left after the 3-bit trim is trained. Deskew quantization and centring are not separated from each other, since the logic centres by pass and fail codes and the centring error already carries the step. The first four strobe cycles after the toggling preamble cost under 0.5 ps. The drift after training is not part of the model's margins, and section 8 gives it against the margin above the row.
 
@@ -141,10 +141,10 @@ The DQ receiver compares the pad with VREF, and everything behind the level conv
 |---|---|---|---|---|
 | Settled pad levels, '1' and '0' | 355.7, 0 mV | 350.9, 0 mV | 357.4, 0 mV | Channel model |
 | Inner eye at the pad, model | 198.9 mV | 201.0 mV | 194.5 mV | Channel model |
-| Inner eye at the pad, lane | run not ended | not run | not run | `make energy` run of section 7, transistors |
+| Inner eye at the pad, lane | run failed | not run | not run | `make energy` run of section 7, transistors |
 | Middle of the settled levels against VREF | -2.1 mV | -4.5 mV | -1.3 mV | Channel model |
 | Middle of the inner eye against VREF, model | -9.7 mV | -11.6 mV | -9.4 mV | Channel model |
-| Middle of the inner eye against VREF, lane | run not ended | not run | not run | `make energy` run of section 7, transistors |
+| Middle of the inner eye against VREF, lane | run failed | not run | not run | `make energy` run of section 7, transistors |
 | Receiver offset, largest of 30 samples (mean, σ) | 9.66 mV (-1.48, 5.25 mV) | tt figure taken | tt figure taken | rx_offset bench, extracted preamp, commit d05504b |
 | Smaller half of the inner eye, less VREF error and offset | 80.1 mV | 79.2 mV | 78.2 mV | From the rows above |
 | Preamp DC gain, bandwidth | 3.27, 1.62 GHz | 2.90, 1.20 GHz | 3.12, 1.99 GHz | `benches/rx_preamp_ac.sp`, extracted preamp, commit d05504b |
@@ -171,7 +171,7 @@ The lane bench gives 1.35 pJ per bit at tt with the extracted preamp (CI run of 
 | DQS path at one eighth, clock buffers included | 0.5 pJ | not recorded | |
 | Total | 2.5 pJ | 1.771 pJ | Lane bench, CI run of commit 55f7fb5 |
 
-The breakdown block by block is measured by `make energy`, which runs the lane deck at tt with a 0 V source ahead of the supply pin of every block of the DQ bit and of the strobe path. Its run at codes 6, 7, 34 and step setting 2 (commit 7b4b974) had not ended after 100 CPU minutes when this datasheet was written, so the rows marked not recorded are open.
+The breakdown block by block is meant to be measured by `make energy`, which runs the lane deck at tt with a 0 V source ahead of the supply pin of every block of the DQ bit and of the strobe path. Its run at codes 6, 7, 34 and step setting 2 (`benches/energy.py --corner tt --codes 6,7,34,2 --extracted build/extracted/rx_preamp.spice`, commit 7b4b974, 6,291 CPU s and 1 h 45 min of wall time) failed. ngspice stopped at 20.0 ns of the 104.5 ns deck, during the bias settling and before the burst, with a time step too small in the ESD diode (diodevdd_2kv) of the DQ pad, which sat behind its own 0 V source. The lane bench runs the same deck without those sources, so the failure lies with the split, and the run was not repeated. The rows marked not recorded therefore stay open, and the sum of the blocks could not be compared with the lane's total.
 
 ## 8 Drift and Retraining
 
