@@ -282,7 +282,7 @@ Two commands do all the set-up on a fresh machine with the PDK under `$PDK_ROOT`
 
 The project needs `signoff`, the sign-off command installed on this machine, which judges every bench figure against the specification's limits in `signoff/lane.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-Other targets: `make lane-slow` and `make lane-fast` (the lane at the other corners), `make model CORNER=tt` (the model bench), `make converge` (every timing deck at its own run control and at the reference, at slow), `make benches CORNER=tt` (every block bench), `make crossed-strobe`, `make crossed-data` and `make crossed-starts` (block benches at the crossed corners, and every block run to 40 ns there), `make drift` (block runs at tt at -20, 27 and 105 °C, and strobe minus data over temperature), `make energy` (the tt lane with a 0 V source on every block's supply, energy per bit block by block), `make lint`, `make synth`, `make logic` and `make flow` (the read logic and its OpenROAD flow), `make train-sweep` (training over 140 skew sets on one timing file, with the capture window moved either way), `make tables` (gm/ID and delay tables and first-cut sizes), `make layout` and `make extract` (the drawn DQ preamp and its extracted netlist, which the lane and model targets simulate) and `make channel` (channel network, SPICE ladder and loss plot).
+Other targets: `make lane-slow` and `make lane-fast` (the lane at the other corners), `make model CORNER=tt` (the model bench), `make converge` (every timing deck at its own run control and at the reference, at slow), `make benches CORNER=tt` (every block bench), `make crossed-strobe`, `make crossed-data` and `make crossed-starts` (block benches at the crossed corners, and every block run to 40 ns there), `make drift` (block runs at tt at -20, 27 and 105 °C, and strobe minus data over temperature), `make energy` (the tt lane with a 0 V source on every block's supply, energy per bit block by block, whose first run failed as the datasheet's section 7 says), `make lint`, `make synth`, `make logic` and `make flow` (the read logic and its OpenROAD flow), `make train-sweep` (training over 140 skew sets on one timing file, with the capture window moved either way), `make tables` (gm/ID and delay tables and first-cut sizes), `make layout` and `make extract` (the drawn DQ preamp and its extracted netlist, which the lane and model targets simulate) and `make channel` (channel network, SPICE ladder and loss plot).
 
 ## 3 Layout of the Project
 
