@@ -87,7 +87,7 @@ The deskew has four step settings, which scale its step and range by 0.41, 0.59,
 
 The set that missed at tt and slow in that table is random3, 10.2 ps and 10.1 ps from the centre of its whole-burst window in settings 2 and 1. With the placement of commit fa71cd6 (Read Logic, section 5.3: no starve move for a byte that fits, carried and lent windows rounded down, whole windows lending first), the model bench on the block files of runs made on the circuits of commit b5b6fc2, without the check runs (`benches/lane.py --mode model --preamble toggle --corner C --blocks RUN/blocks.json --no-check`, extracted preamp, outside sign-off), trains all 32 sets at tt and fast, with worst centring 8.0 and 8.1 ps and worst training 1,341 and 1,381 word clocks, and margins of 0.315 and 0.317 UI at tt and 0.337 and 0.334 UI at fast, within 0.001 UI of those before the change on the same block files. At slow random3 still ends 10.1 ps off, with margins of 0.254 and 0.255 UI, because the step pick takes setting 1, whose largest step there is 11.5 ps, where setting 0 holds 8.0 ps (Read Logic, section 5.2), so training_failures stays on the pending list. The training sweep of 250 sets at eye shifts 0, ±7 and ±15 ps misses no set on the tt and fast block files of those runs and on two of the three committed fast files, misses 15 of 1,250 on the first stepped deskew's fast file, and misses 72 of 1,250 at slow, all 10.0 to 11.4 ps off (Read Logic, section 6.1). On commit 3bc8027, before the slicer run and the trainer changed, `signoff run -j 8 signoff/lane.toml --only spec` on a clean clone gave the same miss at tt (random3, 10.19 ps) and none at fast, and its slow benches stopped on the model's check of code 32 (design notes, section 7). The static preamble is printed, not judged. At fast its late margin of -0.114 UI comes from the sets that did not train, and was not looked into further. The rest of this section gives the single-step deskew's runs.
 
-The model bench (`benches/lane.py --mode model --preamble toggle`, `make model`) runs the same block runs, the strobe path once with each preamble, and the model, trains the RTL over 32 skew sets with each preamble, makes the strobe check run at every trained pair of starve and dcd codes and the data check run at the zero-skew byte's deskew codes, and gives the margins at each case's trained codes. The sets are +150 ps on one bit and -150 ps on seven, its mirror, four and four, alternating ±150 ps, all zero, four fixed-seed random sets within ±150 ps, and 21 bytes with every bit at one common offset from -24 to -84 ps in 3 ps steps, which spans more than a starve step at every corner, so that some byte's windows fall at each place within a step against the ends of the deskew range, and two sets of an even draw within ±150 ps (drawn_a and drawn_b) whose windows fall worst against the deskew step at slow. A case fails when the logic raises its fail flag, does not finish, or leaves a bit more than 10 ps from the centre of its whole-burst window. The margins take crosstalk at the worst alignment of both aggressors over the PRBS7 period, 3 ps rms strobe jitter, 1 mV rms input noise and half the slicer's aperture each side. The rows are judged with the toggling preamble, and the static preamble's figures are printed beside them.
+The model bench (`benches/lane.py --mode model --preamble toggle`, `make model`) runs the same block runs, the strobe path once with each preamble, and the model, trains the RTL over 32 skew sets with each preamble, makes the strobe check run at every trained pair of starve and dcd codes and the data check run at the deskew code of bit 0 of the first set (one_late) in each preamble mode, which the bench's code names the zero-skew byte, and gives the margins at each case's trained codes. The sets are +150 ps on one bit and -150 ps on seven, its mirror, four and four, alternating ±150 ps, all zero, four fixed-seed random sets within ±150 ps, and 21 bytes with every bit at one common offset from -24 to -84 ps in 3 ps steps, which spans more than a starve step at every corner, so that some byte's windows fall at each place within a step against the ends of the deskew range, and two sets of an even draw within ±150 ps (drawn_a and drawn_b) whose windows fall worst against the deskew step at slow. A case fails when the logic raises its fail flag, does not finish, or leaves a bit more than 10 ps from the centre of its whole-burst window. The margins take crosstalk at the worst alignment of both aggressors over the PRBS7 period, 3 ps rms strobe jitter, 1 mV rms input noise and half the slicer's aperture each side. The rows are judged with the toggling preamble, and the static preamble's figures are printed beside them.
 
 The table gives the worst case over the 32 sets from the model bench in the sign-off run of the CI run of commit 46e9497 (extracted preamp, block runs with the IP's own blocks). The first-edge rows are those of the CI run of commit 1ddb9f3 and were not read from the CI run of commit 46e9497, whose strobe path run differs only in the size of its bias output diodes, which moved its figures by at most 0.04 ps at slow (block runs on commit 2db0b11). Its CPU figures run about twice those of the CI run of commit 1ddb9f3 for the same block runs, because this machine runs ngspice at about half that speed (section 1.8).
 

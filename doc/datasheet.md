@@ -86,11 +86,11 @@ The specification's rows are listed below with the figure at each corner and the
 | Energy per bit, DQS path at one eighth | at most 4 pJ (3 pJ stretch) at tt | 1.771 pJ |  |  | Lane bench, CI run of commit 55f7fb5 |
 | Training time, worst of 32 skew sets | at most 2,048 word clocks | 1,341 | 984 | 1,381 | Model bench (`make model CORNER=C`), extracted preamp, commit a90792e |
 | 1e-12 timing margin before and after the trained point, worst set | at least 0.25 UI each | 0.314, 0.317 UI | 0.253, 0.255 UI | 0.336, 0.335 UI | Model bench, commit a90792e |
-| Skew sets that did not train (not met) | 0 | 1 of 32 | 1 of 32 | 0 of 32 | Model bench, commit a90792e |
+| Skew sets that did not train (not met) | 0 | 0 of 32 | 1 of 32 | 0 of 32 | Model bench without check runs on the block files of commit b5b6fc2's circuits, trainer of commit fa71cd6 |
 | Preamp eye, model against transistors | at most 20% | 0.1% | 3.4% | 1.8% | Lane bench, CI run of commit 1ddb9f3 |
 | Strobe position, model against transistors | at most 15 ps | 6.0 ps | 10.4 ps | 2.6 ps | Lane bench, CI run of commit 1ddb9f3 |
 
-The margins assume 3 ps rms strobe jitter and 1 mV rms input noise, and they are estimates from the model. 128 bits of PRBS7 in transistors prove no low error rate. The model bench of the sign-off run in the CI run of commit 55f7fb5 printed the same margins, failed sets and training times. The set that did not train at tt and slow (random3) ends 10.2 and 10.1 ps from the centre of its window against a 10 ps rule. The logic bench gives 0 failed checks of 634 (`benches/logic/run.py`, commit 790382f), and the routed logic meets setup and hold at slow and fast with 0.149, 0.200, 0.399 and 0.082 ns of slack (`flow/run.py`, commit a613a65).
+The margins assume 3 ps rms strobe jitter and 1 mV rms input noise, and they are estimates from the model. 128 bits of PRBS7 in transistors prove no low error rate. The model bench of the sign-off run in the CI run of commit 55f7fb5 printed the same margins, failed sets and training times. With the trainer of commit a90792e the set random3 ended 10.2 and 10.1 ps from the centre of its window at tt and slow, against a 10 ps rule. With the placement of commit fa71cd6 it trains at tt, and at slow it still ends 10.1 ps off, because the step pick takes setting 1 there (DQ Read Lane for IHP SG13G2, section 1.2). Training takes place before the check runs, so the training rows of a run without them are those of the whole bench on the same block files. The logic bench gives 0 failed checks of 634 (`benches/logic/run.py`, commit 790382f), and the routed logic meets setup and hold at slow and fast with 0.149, 0.200, 0.399 and 0.082 ns of slack (`flow/run.py`, commit a613a65).
 
 The deskew bench's figures of setting 3 at tt are not recorded in the project's documents. The deskew code runs of the model bench on commit b5b6fc2, whose tables the model reads, give 13.0 ps and 734 ps there. At slow those code runs give a largest rising step of 21.8 ps in setting 3 against the deskew bench's 19.45 ps. Their tables are composed from two runs, whose superposition error that bench printed as 3.6 ps, and the row rests on the deskew bench alone. In the setting that training picks at each corner, the largest step is 9.55 ps at tt (setting 2, 570 ps of range), 11.35 ps at slow (setting 1, 690 ps) and 7.84 ps at fast (setting 3, 463 ps).
 
@@ -98,37 +98,37 @@ The deskew bench's figures of setting 3 at tt are not recorded in the project's 
 
 The 500 ps UI is closed by the terms below, taken from the model at the trained codes of the zero-skew byte. Each eye term is what it adds to the closure of the terms above it, so a small term can come out slightly negative where it offsets one above. What is left after the eye terms is shared between the placement of the sampling point and the two 1e-12 margins. The budget column is the closure budget of DQ Read Lane Architecture, section 4, for both sides together.
 
-| Term, both sides | Budget | tt | slow |
-|---|---|---|---|
-| Channel and preamp ISI | 70 ps | 33.2 ps | 59.9 ps |
-| Data path after the preamp (rise against fall, run memory) | | 1.8 ps | 5.9 ps |
-| First rise after the idle | | 0.0 ps | 5.7 ps |
-| Slicer input offset | | 0.0 ps | 0.0 ps |
-| Crosstalk at the worst alignment of both aggressors | 25 ps | 15.0 ps | 16.6 ps |
-| Jitter (3 ps rms) and input noise (1 mV rms) at 1e-12 | 42 ps | 47.9 ps | 50.9 ps |
-| Slicer aperture | 25 ps | 60.1 ps | 72.5 ps |
-| First four strobe cycles | | 0.4 ps | 0.5 ps |
-| Placement of the sampling point | 50 ps | 6.6 ps | 1.8 ps |
-| Reserve | 38 ps | | |
-| Margin before and after the trained point | 250 ps | 160.2, 174.7 ps | 138.6, 147.6 ps |
-| Codes (starve, dcd, deskew, step setting) | | 6, 4, 32, 2 | 8, 4, 35, 1 |
+| Term, both sides | Budget | tt | slow | fast |
+|---|---|---|---|---|
+| Channel and preamp ISI | 70 ps | 33.2 ps | 59.9 ps | 29.2 ps |
+| Data path after the preamp (rise against fall, run memory) | | 1.8 ps | 5.9 ps | 3.5 ps |
+| First rise after the idle | | 0.0 ps | 5.7 ps | 0.0 ps |
+| Slicer input offset | | 0.0 ps | 0.0 ps | 0.0 ps |
+| Crosstalk at the worst alignment of both aggressors | 25 ps | 15.0 ps | 16.6 ps | 14.6 ps |
+| Jitter (3 ps rms) and input noise (1 mV rms) at 1e-12 | 42 ps | 47.9 ps | 50.9 ps | 46.2 ps |
+| Slicer aperture | 25 ps | 60.1 ps | 72.5 ps | 52.0 ps |
+| First four strobe cycles | | 0.4 ps | 0.5 ps | 0.2 ps |
+| Placement of the sampling point | 50 ps | 6.6 ps | 1.8 ps | 8.7 ps |
+| Reserve | 38 ps | | | |
+| Margin before and after the trained point | 250 ps | 160.2, 174.7 ps | 138.6, 147.6 ps | 176.0, 169.6 ps |
+| Codes (starve, dcd, deskew, step setting) | | 6, 4, 32, 2 | 8, 4, 35, 1 | 6, 4, 33, 3 |
 
-The tt and slow columns are read by `.venv/bin/python -m model.budget BLOCKS --codes S,D,C,STEP` (commit 6e1662d) from the block files of the model bench on commit b5b6fc2 (`benches/lane.py --mode model --preamble toggle --corner C --extracted build/extracted/rx_preamp.spice`, outside sign-off), before its check runs, at the codes that the logic trained for the zero-skew byte in that run. No block file was made at fast for this datasheet, so its terms are not separated, and the figures measured at fast are given in the next table. The placement budget holds 10 ps of duty-cycle error, 20 ps of deskew quantization and 20 ps of centring error.
+The columns are read by `.venv/bin/python -m model.budget BLOCKS --codes S,D,C,STEP` (commit 6e1662d) from the block files of the model bench on commit b5b6fc2 (`benches/lane.py --mode model --preamble toggle --corner C --extracted build/extracted/rx_preamp.spice --no-check`, outside sign-off), which makes no check runs, at the codes that the logic trained for the zero-skew byte in that run. The placement budget holds 10 ps of duty-cycle error, 20 ps of deskew quantization and 20 ps of centring error.
 
-The slicer aperture is the term furthest over its budget, by 35 to 48 ps, and the jitter and noise term is 6 to 9 ps over, because the 1 mV of input noise adds 1.6 to 2.0 ps rms through the slope at the receiver input. The channel, the data path and the crosstalk together stay inside their 95 ps. The slicer's sampling offset (43.6, 53.8 and 32.7 ps after the clock crossing at tt, slow and fast) costs no closure, because training centres the sampling instant and not the clock edge.
+The slicer aperture is the term furthest over its budget, by 27 to 48 ps, and the jitter and noise term is 4 to 9 ps over, because the 1 mV of input noise adds 1.6 to 2.0 ps rms at tt and slow through the slope at the receiver input. The channel, the data path and the crosstalk together stay inside their 95 ps. The slicer's sampling offset (43.6, 53.8 and 32.7 ps after the clock crossing at tt, slow and fast) costs no closure, because training centres the sampling instant and not the clock edge.
 
 The zero-skew byte is centred within a few picoseconds. The skew sets of the model bench are placed less well, and the table below sets the worst set's margins beside the zero-skew byte's together with the terms that place the sampling point.
 
 | Figure | tt | slow | fast | Source |
 |---|---|---|---|---|
-| Margins of the zero-skew byte, before and after | 160.2, 174.7 ps | 138.6, 147.6 ps | not run | Table above |
+| Margins of the zero-skew byte, before and after | 160.2, 174.7 ps | 138.6, 147.6 ps | 176.0, 169.6 ps | Table above |
 | Margins of the worst of 32 skew sets | 157.0, 158.5 ps | 126.5, 127.5 ps | 168.0, 167.5 ps | Model bench, commit a90792e (section 4) |
-| Worst centring error over the 32 sets | 10.2 ps | 10.1 ps | 8.1 ps | Model bench, commit a90792e |
+| Worst centring error over the 32 sets | 8.0 ps | 10.1 ps | 8.1 ps | Model bench without check runs, trainer of commit fa71cd6 (section 4) |
 | Largest deskew step in the setting picked | 9.6 ps | 11.5 ps | 7.8 ps | Block files, `model.budget`, and at fast the deskew bench (section 4) |
-| Rising and falling strobe edge against their eye centres, zero-skew byte | -4.1, -10.7 ps | -3.8, -5.6 ps | not run | `model.budget` |
+| Rising and falling strobe edge against their eye centres, zero-skew byte | -4.1, -10.7 ps | -3.8, -5.6 ps | 7.4, -1.3 ps | `model.budget` |
 | Slicer aperture, wider edge | 60.1 ps | 72.5 ps | 52.0 ps | Slicer block run on whole tree copies, deck of commit 3fdd94f (DQ Read Lane for IHP SG13G2, section 1.1) |
 | Strobe high-time error at the clock pins, lane | run failed | | | `make energy` run of section 7, transistors |
-| Slicer-input eye without noise or aperture, model at the lane's aggressor phases and lane | 461.5 ps, run failed | 424.5 ps, not run | not run | `model.budget`, and the `make energy` run of section 7 |
+| Slicer-input eye without noise or aperture, model at the lane's aggressor phases and lane | 461.5 ps, run failed | 424.5 ps, not run | 468.2 ps, not run | `model.budget`, and the `make energy` run of section 7 |
 | First rise after the idle against the other rises, lane | run failed | | | `make energy` run of section 7, transistors |
 
 The rising and falling edges differ by 6.7 ps at tt and 1.8 ps at slow against their eye centres, which is the duty-cycle error left after the 3-bit trim is trained. Deskew quantization and centring are not separated from each other, since the logic centres by pass and fail codes and the centring error already carries the step. The first four strobe cycles after the toggling preamble cost under 0.5 ps. The drift after training is not part of the model's margins, and section 8 gives it against the margin above the row.
@@ -171,7 +171,7 @@ The lane bench gives 1.35 pJ per bit at tt with the extracted preamp (CI run of 
 | DQS path at one eighth, clock buffers included | 0.5 pJ | not recorded | |
 | Total | 2.5 pJ | 1.771 pJ | Lane bench, CI run of commit 55f7fb5 |
 
-The breakdown block by block is meant to be measured by `make energy`, which runs the lane deck at tt with a 0 V source ahead of the supply pin of every block of the DQ bit and of the strobe path. Its run at codes 6, 7, 34 and step setting 2 (`benches/energy.py --corner tt --codes 6,7,34,2 --extracted build/extracted/rx_preamp.spice`, commit 7b4b974, 6,291 CPU s and 1 h 45 min of wall time) failed. ngspice stopped at 20.0 ns of the 104.5 ns deck, during the bias settling and before the burst, with a time step too small in the ESD diode (diodevdd_2kv) of the DQ pad, which sat behind its own 0 V source. The lane bench runs the same deck without those sources, so the failure lies with the split, and the run was not repeated. The rows marked not recorded therefore stay open, and the sum of the blocks could not be compared with the lane's total.
+The breakdown block by block is meant to be measured by `make energy`, which runs the lane deck at tt with a 0 V source ahead of the supply pin of every block of the DQ bit and of the strobe path. Its run at codes 6, 7, 34 and step setting 2 (`benches/energy.py --corner tt --codes 6,7,34,2 --extracted build/extracted/rx_preamp.spice`, commit 7b4b974, 6,291 CPU s and 1 h 45 min of wall time) failed. ngspice stopped at 20.0 ns of the 104.5 ns deck, during the bias settling and before the burst, with a time step too small in the ESD diode (diodevdd_2kv) of the DQ pad, which sat behind its own 0 V source. The lane bench runs the same deck without those sources to its end, so the split is the likely cause. The run was not repeated. The rows marked not recorded therefore stay open, and the sum of the blocks could not be compared with the lane's total.
 
 ## 8 Drift and Retraining
 
@@ -197,11 +197,13 @@ At tt and fast the step is far wider than the 125 °C range, so a byte trained a
 
 The items below are not met or not yet built, and each stands in the pending list of the sign-off configuration with its reason.
 
-- One of 32 skew sets at tt and one at slow ends just over 10 ps from the centre of its window (section 4).
+- One of 32 skew sets at slow ends just over 10 ps from the centre of its window (section 4), because the step pick takes setting 1 there, and the training sweep of 250 sets misses 72 of 1,250 trainings at slow and 15 of 1,250 on the fast file of the first stepped deskew (DQ Read Lane for IHP SG13G2, section 1.2).
+- The energy breakdown block by block is not measured, because its run failed (section 7).
+- Strobe minus data over temperature is run at tt only, so the retraining step at slow rests on the tt slope (section 8).
 - The strobe spine is a lumped 60 fF on each leg, not an RC ladder with a centre tap, so the far bit's clock edge is not in the margins.
 - The phase margin of the threshold-referenced starve loop is not measured.
 - The divider's preamble mode is changed only while the gate is closed, and no bench changes it within a burst.
 - The model's termination, pull-up and pad capacitance are typed-in copies of the circuits, not read from a pads block run.
 - At the crossed corners the preamp gain falls to 2.64 to 2.97, a lone one at ss_bcs loses 87 ps, and at slow_cold the slicer resolves no input under 107 mV within the clock's high phase (Crossed Corners, section 2).
 
-The following were not run for this datasheet. Strobe minus data over temperature was run at tt only. The energy breakdown was run at tt only, as the specification's row requires. The voltage budget takes the receiver offset from its 30-sample run at tt at every corner.
+The following were not run for this datasheet. Strobe minus data over temperature was run at tt only. The energy breakdown was attempted at tt only, as the specification's row requires, and that run failed. The voltage budget takes the receiver offset from its 30-sample run at tt at every corner.
