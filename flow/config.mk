@@ -33,7 +33,7 @@ export MAKE_TRACKS        = $(ROOT)/flow/make_tracks.tcl
 
 export CORNERS            = slow fast
 export HOLD_SLACK_MARGIN  = 0.05
-export SETUP_SLACK_MARGIN = 0.05
+export SETUP_SLACK_MARGIN = 0.15
 
 # ------------------------------------------------------------------------
 # Clock tree and routing

@@ -258,6 +258,7 @@ The failures below were met taking the read logic through the kit's cells and th
 | With the toggling mode's falling-edge gate enable the flow missed setup at slow by 0.130 ns, on the path from that register through the output multiplexer to `gate_en_o` (`make flow`'s command on commit fb26faa, 6_finish.rpt) | The 2.0 ns output delay is taken from the rising edge of `wclk`, so a falling-edge launch had 2 ns, of which the clock tree took 1.45 ns, and the register, multiplexer and output buffer 0.68 ns | `gate_en_o` is latched by the strobe, not by `wclk`, so its bound now comes from the gate rule: 1.0 ns from the clock pins of both gate-enable registers, inside the static mode's 1.72 ns opening margin at slow, with its output delay at 0. This is tighter than before for the rising-edge register, which had the 6 ns left by the output delay. OpenSTA on that run's routed design at the slow library then gave 0.24 ns on the new bound and 0.20 ns worst over the word clock, and the flow on commit 601172a met every figure, with 0.185 ns of setup slack at slow on the new bound |
 | Pin access took more than ten CPU minutes before global routing and again before detailed routing, more than the whole flow's budget | At its default the pin access of 33k instances looks for several access points a pin | One access point a pin, through a wrapper around the stock script's `pin_access` and through `DETAILED_ROUTE_ARGS`. Pin access then took about a CPU minute |
 | The flow took 58.8 CPU minutes in the CI run of commit 9ca639a, against 20, and its detailed routing on two threads was the last run of the sign-off spec check to end (46.2 minutes of wall time, against the plan's 45 for the whole run) | 80% of the CPU was detailed routing (3,218 of 4,014 CPU s in the flow bench of the sign-off run on commit 1623f11). Its first pass left 15,347 violations, most of them Metal2 shorts and spacing at the pins, and the stock schedule then rips up and reroutes every net twice more whatever the count, at about ten CPU minutes a pass, before it repairs only the regions that hold violations. Pin access ran twice, before global and before detailed routing, and an antenna repair after routing added a second routing run of eight CPU minutes | Global routing leaves Metal2 mostly to pin access (adjustment 0.9, 0.5, 0 and 0 on Metal2 to Metal5). Detailed routing runs in targeted passes (`flow/detail_route.tcl`): the stock first pass, then repair passes in 5 by 5 windows over the regions with violations only, then the stock repair rows, stopping at no violation. It reuses the access points of global routing, and a rerun after an antenna repair starts with an incremental pass. The trials are listed in section 10.1. Four threads were tried before: detailed routing alone took 56 CPU minutes in 15 minutes of wall time and was stopped, and one thread saved nothing on a first pass (303 against 283 CPU s), so the flow stays on two |
+| The flow bench of the CI run of commit 25b33ae missed setup at slow by 0.026 ns (SIGNOFF FAIL), where commit 385ede9 had 0.056 ns of slack | The trainer's placement change moved synthesis and placement, and the combinational register read from `reg_addr_i[0]` to `reg_rdata_o[3]` took 4.03 ns against the 4 ns left by its 2 ns input and output delays. Repair aimed only at 0.05 ns of margin | `SETUP_SLACK_MARGIN` is 0.15 ns. `flow/run.py` on commit 25b33ae with it gave 0.199 and 0.226 ns at slow and 0.440 and 0.088 ns at fast, no violation, 45,159 cells, 1,773 CPU s |
 
 ### 10.1 Flow CPU Trials
 

@@ -291,7 +291,8 @@ The constraints (`flow/rd_logic.sdc`) are listed below. Both clocks are ideal un
 | `ABC_AREA` | 1 | Synthesis in half the time, with timing met |
 | `CORE_UTILIZATION`, `PLACE_DENSITY` | 55%, 0.65 | Global routing then leaves every layer without overflow |
 | `CORNERS` | slow fast | Repair at both corners in one run |
-| `HOLD_SLACK_MARGIN`, `SETUP_SLACK_MARGIN` | 0.05 ns | Repair leaves some slack at both corners |
+| `HOLD_SLACK_MARGIN` | 0.05 ns | Repair leaves some hold slack at both corners |
+| `SETUP_SLACK_MARGIN` | 0.15 ns | Repair leaves setup slack on the combinational register read (`reg_addr_i` to `reg_rdata_o`), which missed by 0.026 ns at slow with 0.05 ns |
 | `CTS_CLUSTER_SIZE`, `CTS_BUF_DISTANCE` | 8, 100 µm | The kit's fanout limit of eight binds the clock tree too |
 | `MAKE_TRACKS` | 0.48 µm in x and 0.42 µm in y on Metal1 to Metal5 | The platform's tracks miss the cells' grid |
 | `FASTROUTE_TCL` | layer adjustment 0.9, 0.5, 0 and 0 on Metal2 to Metal5 | Metal2 is left to pin access, so the first detailed routing pass leaves about 5,800 violations against 15,300, and Metal4 keeps its whole capacity for the vertical routes, which took long detours and failed setup when it was cut too |
@@ -318,4 +319,4 @@ The flow's results are given below, from `.venv/bin/python flow/run.py` on commi
 | Clock skew, setup and hold | 0.251 and 0.454 ns |
 | CPU | 40.2 CPU minutes (`flow_cpu_seconds` 2412), on a machine loaded by other simulations |
 
-The same command on commit 385ede9 (run folder outside the build tree, no plot) gave setup and hold slack of 0.056 and 0.252 ns at slow and 0.425 and 0.100 ns at fast, no routing or antenna violation, and 45,839 cells in 1,508 CPU seconds, with a core of 1.696 mm² at 36.0% utilisation. The same command on commit 601172a, before the deskew step's sweeps two starve codes away and with `--plot doc/plots/flow_layout.png`, gave 0.185, 0.259, 0.427 and 0.109 ns with 36,763 cells in 18.1 CPU minutes (10.6 minutes of wall time), and its routed logic is the plot. The first pass of detailed routing leaves 6,016 violations, and repair passes over those regions remove them in seven more passes. Three diodes inserted for antenna violations after routing then cost an incremental routing run, whose first pass leaves 29 violations and whose second none. The same command on commit fb26faa, with the falling-edge gate enable under the generic output delay, missed setup at slow by 0.130 ns on `gate_en_o` (section 7.1). The last run before the toggling mode, on commit 3a2853f, gave 0.139, 0.243, 0.394 and 0.100 ns in 896 CPU s. Before the present settings the flow took 62.8 CPU minutes (the flow bench of a sign-off run on commit 70060c2), against the plan's 20. The flow's `make lvs` fails as installed and is not used.
+The same command on commit 25b33ae with the setup margin of 0.15 ns (run folder outside the build tree, no plot) gave setup and hold slack of 0.199 and 0.226 ns at slow and 0.440 and 0.088 ns at fast, no routing or antenna violation, and 45,159 cells in 1,773 CPU seconds (17 minutes of wall time beside other runs), with a core of 1.139 mm² at 52.5% utilisation. The flow bench of the CI run of commit 25b33ae, with the setup margin of 0.05 ns, missed setup at slow by 0.026 ns on the register read path from `reg_addr_i[0]` to `reg_rdata_o[3]` (4.03 ns against the 4 ns that the 2 ns input and output delays leave). The same command on commit 385ede9 (run folder outside the build tree, no plot) gave setup and hold slack of 0.056 and 0.252 ns at slow and 0.425 and 0.100 ns at fast, no routing or antenna violation, and 45,839 cells in 1,508 CPU seconds, with a core of 1.696 mm² at 36.0% utilisation. The same command on commit 601172a, before the deskew step's sweeps two starve codes away and with `--plot doc/plots/flow_layout.png`, gave 0.185, 0.259, 0.427 and 0.109 ns with 36,763 cells in 18.1 CPU minutes (10.6 minutes of wall time), and its routed logic is the plot. The first pass of detailed routing leaves 6,016 violations, and repair passes over those regions remove them in seven more passes. Three diodes inserted for antenna violations after routing then cost an incremental routing run, whose first pass leaves 29 violations and whose second none. The same command on commit fb26faa, with the falling-edge gate enable under the generic output delay, missed setup at slow by 0.130 ns on `gate_en_o` (section 7.1). The last run before the toggling mode, on commit 3a2853f, gave 0.139, 0.243, 0.394 and 0.100 ns in 896 CPU s. Before the present settings the flow took 62.8 CPU minutes (the flow bench of a sign-off run on commit 70060c2), against the plan's 20. The flow's `make lvs` fails as installed and is not used.
