@@ -259,7 +259,7 @@ With the IP's own blocks in the strobe code, check and data path runs (commit 77
 
 The CI run of commit 46e9497 on a clean clone, with the block runs on the IP's own blocks and the model bench's 32 sets, took 89.4 minutes of wall time and 475 CPU minutes (user 28,273 s and system 234 s, `/usr/bin/time -v`) on this machine, with the spec check at 67.6 minutes, and ended SIGNOFF OPEN with 21 of 24 rows met (margin_early and training_failures at slow and logic_failures, all on the pending list) and SIGNOFF PASS for the preamp. Its lane benches took 4,069, 3,379 and 4,301 CPU s and its model benches 3,883, 2,979 and 3,337 CPU s at tt, slow and fast, where the data check runs now run clocked through the DQS half at each trained deskew code. The model bench at slow gave margins of 0.240 and 0.257 UI with 12 of 32 sets off centre, and the lane's strobe position agreed with the model's within 5.3, 8.0 and 2.9 ps. The whole run is 175 CPU minutes over the plan's 300 and 44 minutes over its 45 minutes of wall time, and keeps to CI's 120 minutes only with the model's circuit fault left to the release run.
 
-The CI run of commit 25b33ae on a clean clone took 89.5 minutes of wall time and 519 CPU minutes (user 30,936 s and system 186 s, `/usr/bin/time -v`), with its 507 tests in 939 s and the spec check in 4,155 s, and ended SIGNOFF FAIL for the lane. Every model row was met at every corner (margins 0.314 and 0.317, 0.253 and 0.255, and 0.337 and 0.335 UI at tt, slow and fast), training_failures missed at slow only (1 set, on the pending list), and flow_setup_slow missed by 0.026 ns. The flow's setup margin was raised to 0.15 ns after that run (Read Logic, section 7.2), and the whole CI run has not been repeated since. The run is 219 CPU minutes over the plan's 300 and 44.5 minutes over its 45 minutes of wall time.
+The CI run of commit 25b33ae on a clean clone took 89.5 minutes of wall time and 519 CPU minutes (user 30,936 s and system 186 s, `/usr/bin/time -v`), with its 507 tests in 939 s and the spec check in 4,155 s, and ended SIGNOFF FAIL for the lane. The margin rows and training_time were met at every corner (margins 0.314 and 0.317, 0.253 and 0.255, and 0.337 and 0.335 UI at tt, slow and fast), training_failures missed at slow only (1 set, on the pending list), and flow_setup_slow missed by 0.026 ns. The flow's setup margin was raised to 0.15 ns after that run (Read Logic, section 7.2). `.ci/run` on commit 421a27f, with that setting, passed in 6,401 s of wall time; its figures were not kept. The run is 219 CPU minutes over the plan's 300 and 44.5 minutes over its 45 minutes of wall time.
 
 ### 1.9 Drift after Training
 

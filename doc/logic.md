@@ -242,7 +242,7 @@ The results with the placement of section 5.3 as it stands are given below (comm
 | `timing_fast_steps.json` | 0, +7, -7, +15, -15 | 2, 4, 3, 6, 0 | 10.1, 11.0, 10.1, 11.4, 10.0 | 1,411 to 1,553 |
 | `timing_fast_edges.json` | 0, +7, -7, +15, -15 | 0, 0, 0, 0, 0 | 8.6, 8.7, 8.5, 8.3, 8.3 | 1,538 to 1,563 |
 
-Every set at slow trains in setting 1, whose largest step there is 11.5 ps (section 5.2), and its 72 misses end 10.0 to 10.9 ps off. The misses on `timing_fast_steps.json`, the first stepped deskew, whose full step jumps to 8.4 to 9.2 ps at five codes between steps of 7.0 to 8.0 ps, are windows cut at code 0 or 63 whose edges fall a whole code from their quantised codes, 10.0 to 11.4 ps off. The present deskew's fast file steps evenly from 7.0 to 8.1 ps. Before the changes of section 5.3 to the starve move, the rounding of windows cut at code 0 and the lending of widths (commit b5b6fc2), the tt block file missed 2, 1, 1, 2 and 1 sets at eye shifts 0, +7, -7, +15 and -15 ps, 7 of 1,250 trainings 10.1 to 10.6 ps off, and the slow block file 12 at eye shift 0, as now, and the three committed fast files missed 7 of their 3,750 trainings, 10.1 to 10.8 ps off, on commit 385ede9 (`draw19` on the blocks file, four_four and alternating at 286 ps and -150 or -143 ps, `draw7` and `draw20` on the steps file). On commit 3bc8027, before the reach by the other end's edges and the placement at the range end (section 5.3), the 108 two-group sets at eye shift 0 ended with DeskewShift (error 9) in 18 sets on the blocks file, 24 on the edge file and none on the steps file.
+Every set at slow trains in setting 1, whose largest step there is 11.5 ps (section 5.2), and its 72 misses end 10.0 to 10.9 ps off. The misses on `timing_fast_steps.json`, the first stepped deskew, whose full step jumps to 8.4 to 9.2 ps at five codes between steps of 7.0 to 8.0 ps, end 10.1 to 11.4 ps off. Of them, `draw23` at +7 ps (read on the RTL before whole windows lent first, which ended it at the same 11.0 ps) and `drawn_a` and `draw19` at +15 ps were read code by code: each is a window cut at code 0 whose visible high edge lies 0.96 to 0.99 codes inside its true place, so that the half code rounded down leaves it more than a code early. The other twelve were not read. The present deskew's fast file steps evenly from 7.0 to 8.1 ps. Before the changes of section 5.3 to the starve move, the rounding of windows cut at code 0 and the lending of widths (commit b5b6fc2), the tt block file missed 2, 1, 1, 2 and 1 sets at eye shifts 0, +7, -7, +15 and -15 ps, 7 of 1,250 trainings 10.1 to 10.6 ps off, and the slow block file 12 at eye shift 0, as now, and the three committed fast files missed 7 of their 3,750 trainings, 10.1 to 10.8 ps off, on commit 385ede9 (`draw19` on the blocks file, four_four and alternating at 286 ps and -150 or -143 ps, `draw7` and `draw20` on the steps file). On commit 3bc8027, before the reach by the other end's edges and the placement at the range end (section 5.3), the 108 two-group sets at eye shift 0 ended with DeskewShift (error 9) in 18 sets on the blocks file, 24 on the edge file and none on the steps file.
 
 ### 6.2 Reset Test and Checks
 
