@@ -385,7 +385,7 @@ One reviewer read the specification and the changed plan. Each case was worked t
      - About 86 ps of drift over 125 °C, 6.9 ps per 10 °C, leaves a byte trained at one temperature its 0.25 UI only within 2 to 28 °C of it.
      - Costs margin in use
      - The drift is run at -20, 27 and 105 °C at tt, and a starve reference that tracks the starved cells' delay is the design fix (V5).
-     - ``make drift`` on commit 36449c9: at most 4.1 ps between any two of the three temperatures at mid codes and at codes 6, 6 and 32, and 6.6 ps at codes 5, 7 and 31 read from the same block files, 0.074 and 0.090 ps/°C at the steepest, so the 19 ps of tt margin above 0.25 UI then held lasts over 257 °C (250 °C for 22.5 ps at codes 5, 7 and 31 in the CI run of commit e48d3a0) and drift alone never calls for training again within the range (README, section 1.9).
+     - ``make drift`` on commit 36449c9: at most 4.1 ps between any two of the three temperatures at mid codes and at codes 6, 6 and 32, and 6.6 ps at codes 5, 7 and 31 read from the same block files, 0.074 and 0.090 ps/°C at the steepest, so the 19 ps of tt margin above 0.25 UI then held lasts over 257 °C (250 °C for 22.5 ps at codes 5, 7 and 31 in the CI run of commit e48d3a0) and at tt drift alone never calls for training again within the range (README, section 1.9).
    * - E5
      - A state for each reduction lengthens training, against a table that totals 2,040 of 2,048 word clocks.
      - Minor
@@ -421,3 +421,8 @@ Each fault below was found by a run after the reviews, and its fix and test are 
      - Costs training_failures
      - Starve kept for a byte that fits. Carried and lent windows round down, and whole windows lend first.
      - Training sweep, ``test_cut_windows_centre_within_10_ps_at_tt``.
+   * - F4
+     - The datasheet's retraining rule took the tt drift slope at slow and fast, where the drift is steeper.
+     - Costs margin in use
+     - Rule narrowed to tt; slow and fast step stated unmeasured.
+     - None; documents only, drift_slow pending.

@@ -263,7 +263,7 @@ The CI run of commit 25b33ae on a clean clone took 89.5 minutes of wall time and
 
 ### 1.9 Drift after Training
 
-The delay line's starve current is threshold-referenced, so that strobe minus data holds over temperature. `make drift` runs the block runs at tt and 1.2 V at -20, 27 and 105 °C (corners tt_cold, tt and tt_hot) and reads strobe minus data from their block files at the mid codes and at given codes (`model/drift.py`), those the tt lane trains to. The table gives the figures of the `make drift` run on commit 36449c9 (extracted preamp, schematic otherwise), which took 1,584 CPU s of block runs. The block runs' control was shown converged at slow on the present circuits and decks (section 1.6), not at these temperatures. Its codes 6, 6 and 32 are those of the CI run of commit 9ca639a, and the row at 5, 7 and 31, the codes of the CI run of commit e48d3a0, was read from the same block files by `python -m model.drift`.
+The delay line's starve current is threshold-referenced, so that strobe minus data holds over temperature at tt. `make drift` runs the block runs at tt and 1.2 V at -20, 27 and 105 °C (corners tt_cold, tt and tt_hot) and reads strobe minus data from their block files at the mid codes and at given codes (`model/drift.py`), those the tt lane trains to. The table gives the figures of the `make drift` run on commit 36449c9 (extracted preamp, schematic otherwise), which took 1,584 CPU s of block runs. The block runs' control was shown converged at slow on the present circuits and decks (section 1.6), not at these temperatures. Its codes 6, 6 and 32 are those of the CI run of commit 9ca639a, and the row at 5, 7 and 31, the codes of the CI run of commit e48d3a0, was read from the same block files by `python -m model.drift`.
 
 | Codes (starve, dcd, deskew) | -20 °C | 27 °C | 105 °C | Drift | Steepest |
 |---|---|---|---|---|---|
@@ -271,7 +271,7 @@ The delay line's starve current is threshold-referenced, so that strobe minus da
 | 6, 6, 32 | 250.9 ps | 247.4 ps | 247.0 ps | -3.9 ps | 0.074 ps/°C |
 | 5, 7, 31 | 218.9 ps | 214.7 ps | 212.3 ps | -6.6 ps | 0.090 ps/°C |
 
-At the steepest slope the strobe moves by the 22.5 ps that the tt margin holds above 0.25 UI (0.295 UI, model bench, section 1.2) only over 250 °C, so a byte trained at any temperature of the range keeps its margin over the whole range, and drift alone never calls for training again. With the constant-gm starve current the block runs gave 270 ps at 27 °C (CI run of commit a170338, extracted preamp) and 181 ps at 105 °C (run outside sign-off, schematic preamp), 89 ps, and `benches/dqs_delay.sp` 363, 291 and 214 ps at the three temperatures (design notes, section 4).
+At the steepest slope the strobe moves by the 22.5 ps that the tt margin holds above 0.25 UI (0.295 UI, model bench, section 1.2) only over 250 °C, so at tt a byte trained at any temperature of the range keeps its margin over the whole range, and drift alone never calls for training again. At slow and fast the drift is steeper than at tt and takes up most of the margin above 0.25 UI (at fast nearly all of it) over the range, so the tt slope does not give the retraining step there, and that step is not measured (drift_slow on the pending list). With the constant-gm starve current the block runs gave 270 ps at 27 °C (CI run of commit a170338, extracted preamp) and 181 ps at 105 °C (run outside sign-off, schematic preamp), 89 ps, and `benches/dqs_delay.sp` 363, 291 and 214 ps at the three temperatures (design notes, section 4).
 
 ## 2 Set-up
 

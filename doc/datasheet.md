@@ -11,7 +11,7 @@ The figures of this datasheet come from the schematic, from the extracted DQ pre
 - 2.0 Gb/s per DQ, half-rate sampling on both edges of a forwarded 1 GHz DQS
 - PMOS-input receivers with folded active-inductor loads and active negative feedback, the same cell on DQ and DQS
 - 60 Ω rppd on-die termination to ground, and an idle pull-up on the DQS complement leg
-- Strobe delay of current-starved inverters with a 4-bit starve code, a 3-bit duty-cycle trim and a threshold-referenced starve current that tracks the data path over temperature
+- Strobe delay of current-starved inverters with a 4-bit starve code, a 3-bit duty-cycle trim and a threshold-referenced starve current that tracks the data path over temperature at tt
 - Per-bit 6-bit deskew of cap_cmim switched loads with four step settings (0.41, 0.59, 0.77 and 1.0 of the full step)
 - StrongARM slicer pair with SR latches and a 2:8 demux of static latches, 8-bit words at 250 MHz
 - Static and toggling read preambles, selected by one register bit
@@ -131,7 +131,7 @@ The zero-skew byte is centred within a few picoseconds. The skew sets of the mod
 | Slicer-input eye without noise or aperture, model at the lane's aggressor phases and lane | 461.5 ps, run failed | 424.5 ps, not run | 468.2 ps, not run | `model.budget`, and the `make energy` run of section 7 |
 | First rise after the idle against the other rises, lane | run failed | | | `make energy` run of section 7, transistors |
 
-The rising and falling edges differ by 6.7 ps at tt and 1.8 ps at slow against their eye centres, which is the duty-cycle error left after the 3-bit trim is trained. Deskew quantization and centring are not separated from each other, since the logic centres by pass and fail codes and the centring error already carries the step. The first four strobe cycles after the toggling preamble cost under 0.5 ps. The drift after training is not part of the model's margins, and section 8 gives it against the margin above the row.
+The rising and falling edges differ by 6.7 ps at tt and 1.8 ps at slow against their eye centres, which is the duty-cycle error left after the 3-bit trim is trained. Deskew quantization and centring are not separated from each other, since the logic centres by pass and fail codes and the centring error already carries the step. The first four strobe cycles after the toggling preamble cost under 0.5 ps. The drift after training is not part of the model's margins, and section 8 gives it at tt against the margin above the row.
 
 ## 6 Voltage Budget
 
@@ -175,7 +175,7 @@ The breakdown block by block is meant to be measured by `make energy`, which run
 
 ## 8 Drift and Retraining
 
-The strobe delay's starve current is threshold-referenced, so that strobe minus data holds over temperature. The drift was measured by block runs at tt and 1.2 V at -20, 27 and 105 °C (`make drift`, commit 36449c9, extracted preamp), and the table gives strobe minus data at three sets of codes.
+The strobe delay's starve current is threshold-referenced, so that strobe minus data holds over temperature at tt. The drift was measured by block runs at tt and 1.2 V at -20, 27 and 105 °C (`make drift`, commit 36449c9, extracted preamp), and the table gives strobe minus data at three sets of codes.
 
 | Codes (starve, dcd, deskew) | -20 °C | 27 °C | 105 °C | Drift | Steepest slope |
 |---|---|---|---|---|---|
@@ -183,15 +183,9 @@ The strobe delay's starve current is threshold-referenced, so that strobe minus 
 | 6, 6, 32 | 250.9 ps | 247.4 ps | 247.0 ps | -3.9 ps | 0.074 ps/°C |
 | 5, 7, 31 | 218.9 ps | 214.7 ps | 212.3 ps | -6.6 ps | 0.090 ps/°C |
 
-The drift is at most 6.6 ps over the whole range, inside the 25 ps that the timing budget allows it. The temperature step after which the byte must be trained again is the margin above 0.25 UI of the worst skew set divided by the steepest slope (0.090 ps/°C). The table gives that step at each corner from the model bench's margins of section 4.
+At tt the drift is at most 6.6 ps over the whole range, inside the 25 ps that the timing budget allows it, and its steepest slope is 0.090 ps/°C. The temperature step after which the byte must be trained again at tt is the margin above 0.25 UI of the worst skew set (0.314 UI, 32.0 ps, model bench of section 4) divided by that slope, 356 °C. It is far wider than the 125 °C range, so at tt a byte trained at any temperature keeps its margins over the whole range.
 
-| Corner | Worst margin | Above 0.25 UI | Temperature step |
-|---|---|---|---|
-| tt | 0.314 UI | 32.0 ps | 356 °C |
-| slow | 0.253 UI | 1.5 ps | about 17 °C |
-| fast | 0.335 UI | 42.5 ps | 472 °C |
-
-At tt and fast the step is far wider than the 125 °C range, so a byte trained at any temperature keeps its margins over the whole range. At slow the worst set holds only 1.5 ps above the row, and the margins are printed to 0.001 UI (0.5 ps), so the step lies between about 14 and 19 °C. The drift was not run at the slow process and supply, and its slope there is taken from tt. Until it is run, the byte must be trained again after a temperature change of 14 °C at the slow corner.
+At slow and fast the drift is steeper than at tt and takes up most of the margin above 0.25 UI (at fast nearly all of it) over the range, so the tt slope does not give the retraining step there, and that step is not measured.
 
 ## 9 Limitations
 
@@ -199,11 +193,11 @@ The items below are not met or not yet built, and each stands in the pending lis
 
 - One of 32 skew sets at slow ends just over 10 ps from the centre of its window (section 4), because the step pick takes setting 1 there, and the training sweep of 250 sets misses 72 of 1,250 trainings at slow and 15 of 1,250 on the fast file of the first stepped deskew (DQ Read Lane for IHP SG13G2, section 1.2).
 - The energy breakdown block by block is not measured, because its run failed (section 7).
-- Strobe minus data over temperature is run at tt only, so the retraining step at slow rests on the tt slope (section 8).
+- At slow and fast the drift is steeper than at tt and takes up most of the margin above 0.25 UI (at fast nearly all of it) over the range, so the tt slope does not give the retraining step there, and that step is not measured (section 8).
 - The strobe spine is a lumped 60 fF on each leg, not an RC ladder with a centre tap, so the far bit's clock edge is not in the margins.
 - The phase margin of the threshold-referenced starve loop is not measured.
 - The divider's preamble mode is changed only while the gate is closed, and no bench changes it within a burst.
 - The model's termination, pull-up and pad capacitance are typed-in copies of the circuits, not read from a pads block run.
 - At the crossed corners the preamp gain falls to 2.64 to 2.97, a lone one at ss_bcs loses 87 ps, and at slow_cold the slicer resolves no input under 107 mV within the clock's high phase (Crossed Corners, section 2).
 
-The following were not run for this datasheet. Strobe minus data over temperature was run at tt only. The energy breakdown was attempted at tt only, as the specification's row requires, and that run failed. The voltage budget takes the receiver offset from its 30-sample run at tt at every corner.
+The following were not run for this datasheet. The energy breakdown was attempted at tt only, as the specification's row requires, and that run failed. The voltage budget takes the receiver offset from its 30-sample run at tt at every corner.
