@@ -12,7 +12,7 @@ RUNS     := build/runs
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS     ?= $(shell nproc)
 
-.PHONY: lane lane-slow lane-fast lane-corners model slow-eye crossed-strobe crossed-data crossed-starts drift check test pending signoff tables channel benches plots clean \
+.PHONY: lane lane-slow lane-fast lane-corners model slow-eye crossed-strobe crossed-data crossed-starts drift drift-slow drift-fast check test pending signoff tables channel benches plots clean \
         lint synth logic train-sweep logic-plot flow layout extract converge energy
 
 # ------------------------------------------------------------------------
@@ -119,11 +119,15 @@ plots: $(PYTHON)
 # ------------------------------------------------------------------------
 # Block runs at tt and 1.2 V at -20, 27 and 105 °C, one corner at a time.
 # DRIFT_CODES are the codes the tt lane trains to, and DRIFT_SLACK_PS the
-# tt model margin above 0.25 UI on its tighter side (README, section 1.2).
+# tt model margin above 0.25 UI on its tighter side (0.314 UI, both from the
+# CI run of commit 044a01d). drift-slow and drift-fast hold the codes that
+# lane trained to at slow (105 °C) and fast (-20 °C) while the temperature
+# moves to the other end of the range, with their margins above 0.25 UI.
 
-DRIFT_CORNERS  := tt_cold tt tt_hot
-DRIFT_CODES    ?= 5,7,31,3
-DRIFT_SLACK_PS ?= 22.5
+DRIFT_CORNERS  ?= tt_cold tt tt_hot
+DRIFT_CODES    ?= 6,4,32,2
+DRIFT_SLACK_PS ?= 31.8
+DRIFT_OUT      ?= drift_at_tt
 
 drift: $(PYTHON) $(EXTRACTED)
 	mkdir -p $(RUNS)
@@ -131,7 +135,13 @@ drift: $(PYTHON) $(EXTRACTED)
 	  $(PYTHON) -m model.blocks --corner $$corner --extracted $(EXTRACTED) --dir $(RUNS)/drift_$$corner \
 	    > $(RUNS)/drift_$$corner.txt || exit 1; done
 	$(PYTHON) -m model.drift $(foreach corner,$(DRIFT_CORNERS),$(RUNS)/drift_$(corner)/blocks.json) \
-	  --codes $(DRIFT_CODES) --slack-ps $(DRIFT_SLACK_PS) | tee $(RUNS)/drift.txt
+	  --codes $(DRIFT_CODES) --slack-ps $(DRIFT_SLACK_PS) | tee $(RUNS)/$(DRIFT_OUT).txt
+
+drift-slow:
+	$(MAKE) drift DRIFT_CORNERS="slow_cold slow" DRIFT_CODES=8,4,35,1 DRIFT_SLACK_PS=1.5 DRIFT_OUT=drift_at_slow
+
+drift-fast:
+	$(MAKE) drift DRIFT_CORNERS="fast fast_hot" DRIFT_CODES=6,4,33,3 DRIFT_SLACK_PS=42.3 DRIFT_OUT=drift_at_fast
 
 # ------------------------------------------------------------------------
 # Energy block by block

@@ -81,6 +81,14 @@ def test_drift_corners_are_typical_at_the_ends_of_the_temperature_range():
         assert "mos_tt" in text and "res_typ" in text and f".temp {temp}\n" in text and ".param vdd=1.2\n" in text
 
 
+def test_slow_and_fast_drift_corners_keep_their_corner_and_move_only_the_temperature():
+    for moved, locked, temps in (("slow_cold", "slow", (-20, 105)), ("fast_hot", "fast", (105, -20))):
+        a, b = spice.corner(moved), spice.corner(locked)
+        assert (a["temp"], b["temp"]) == temps
+        assert {key: value for key, value in a.items() if key not in ("name", "temp")} == \
+               {key: value for key, value in b.items() if key not in ("name", "temp")}
+
+
 # ------------------------------------------------------------------------
 # Reference run control
 # ------------------------------------------------------------------------

@@ -259,19 +259,13 @@ With the IP's own blocks in the strobe code, check and data path runs (commit 77
 
 The CI run of commit 46e9497 on a clean clone, with the block runs on the IP's own blocks and the model bench's 32 sets, took 89.4 minutes of wall time and 475 CPU minutes (user 28,273 s and system 234 s, `/usr/bin/time -v`) on this machine, with the spec check at 67.6 minutes, and ended SIGNOFF OPEN with 21 of 24 rows met (margin_early and training_failures at slow and logic_failures, all on the pending list) and SIGNOFF PASS for the preamp. Its lane benches took 4,069, 3,379 and 4,301 CPU s and its model benches 3,883, 2,979 and 3,337 CPU s at tt, slow and fast, where the data check runs now run clocked through the DQS half at each trained deskew code. The model bench at slow gave margins of 0.240 and 0.257 UI with 12 of 32 sets off centre, and the lane's strobe position agreed with the model's within 5.3, 8.0 and 2.9 ps. The whole run is 175 CPU minutes over the plan's 300 and 44 minutes over its 45 minutes of wall time, and keeps to CI's 120 minutes only with the model's circuit fault left to the release run.
 
-The CI run of commit 25b33ae on a clean clone took 89.5 minutes of wall time and 519 CPU minutes (user 30,936 s and system 186 s, `/usr/bin/time -v`), with its 507 tests in 939 s and the spec check in 4,155 s, and ended SIGNOFF FAIL for the lane. The margin rows and training_time were met at every corner (margins 0.314 and 0.317, 0.253 and 0.255, and 0.337 and 0.335 UI at tt, slow and fast), training_failures missed at slow only (1 set, on the pending list), and flow_setup_slow missed by 0.026 ns. The flow's setup margin was raised to 0.15 ns after that run (Read Logic, section 7.2). `.ci/run` on commit 421a27f, with that setting, passed in 6,401 s of wall time; its figures were not kept. The run is 219 CPU minutes over the plan's 300 and 44.5 minutes over its 45 minutes of wall time.
+The CI run of commit 25b33ae on a clean clone took 89.5 minutes of wall time and 519 CPU minutes (user 30,936 s and system 186 s, `/usr/bin/time -v`), with its 507 tests in 939 s and the spec check in 4,155 s, and ended SIGNOFF FAIL for the lane. The margin rows and training_time were met at every corner (margins 0.314 and 0.317, 0.253 and 0.255, and 0.337 and 0.335 UI at tt, slow and fast), training_failures missed at slow only (1 set, on the pending list), and flow_setup_slow missed by 0.026 ns. The flow's setup margin was raised to 0.15 ns after that run (Read Logic, section 7.2). The run is 219 CPU minutes over the plan's 300 and 44.5 minutes over its 45 minutes of wall time. `.ci/run` on commit 421a27f, with that setting, passed in 6,401 s of wall time, as the CI record of that commit gives it; its figures were not kept.
+
+The CI run of commit 044a01d on a clean clone with an empty HOME took 107.1 minutes of wall time and 627.6 CPU minutes (user 37,413 s and system 241 s, `/usr/bin/time -v`), with its 507 tests in 1,102 s and the spec check in 4,976 s, and ended SIGNOFF OPEN for the lane with 23 of 24 rows met and SIGNOFF PASS for the preamp. training_failures missed at slow only (1 set, on the pending list). The margins were 0.314 and 0.317, 0.253 and 0.255, and 0.337 and 0.335 UI at tt, slow and fast, training_time 1,341, 984 and 1,381 word clocks, flow setup and hold 0.199 and 0.226 ns at slow and 0.440 and 0.088 ns at fast, and the lanes trained to codes 6, 4, 32 and 2, 8, 4, 35 and 1, and 6, 4, 33 and 3 (starve, dcd, deskew, step setting). The run is 328 CPU minutes over the plan's 300 and 62 minutes over its 45 minutes of wall time; why it took 17.6 minutes longer than the run of commit 25b33ae on the same benches was not looked into.
 
 ### 1.9 Drift after Training
 
-The delay line's starve current is threshold-referenced, so that strobe minus data holds over temperature at tt. `make drift` runs the block runs at tt and 1.2 V at -20, 27 and 105 °C (corners tt_cold, tt and tt_hot) and reads strobe minus data from their block files at the mid codes and at given codes (`model/drift.py`), those the tt lane trains to. The table gives the figures of the `make drift` run on commit 36449c9 (extracted preamp, schematic otherwise), which took 1,584 CPU s of block runs. The block runs' control was shown converged at slow on the present circuits and decks (section 1.6), not at these temperatures. Its codes 6, 6 and 32 are those of the CI run of commit 9ca639a, and the row at 5, 7 and 31, the codes of the CI run of commit e48d3a0, was read from the same block files by `python -m model.drift`.
-
-| Codes (starve, dcd, deskew) | -20 °C | 27 °C | 105 °C | Drift | Steepest |
-|---|---|---|---|---|---|
-| 8, 4, 32 | 338.7 ps | 336.1 ps | 340.2 ps | 1.4 ps | 0.057 ps/°C |
-| 6, 6, 32 | 250.9 ps | 247.4 ps | 247.0 ps | -3.9 ps | 0.074 ps/°C |
-| 5, 7, 31 | 218.9 ps | 214.7 ps | 212.3 ps | -6.6 ps | 0.090 ps/°C |
-
-At the steepest slope the strobe moves by the 22.5 ps that the tt margin holds above 0.25 UI (0.295 UI, model bench, section 1.2) only over 250 °C, so at tt a byte trained at any temperature of the range keeps its margin over the whole range, and drift alone never calls for training again. At slow and fast the drift is steeper than at tt and takes up most of the margin above 0.25 UI (at fast nearly all of it) over the range, so the tt slope does not give the retraining step there, and that step is not measured (drift_slow on the pending list). With the constant-gm starve current the block runs gave 270 ps at 27 °C (CI run of commit a170338, extracted preamp) and 181 ps at 105 °C (run outside sign-off, schematic preamp), 89 ps, and `benches/dqs_delay.sp` 363, 291 and 214 ps at the three temperatures (design notes, section 4).
+The delay line's starve current is threshold-referenced, so that strobe minus data holds over temperature at tt. `make drift` runs the block runs at tt and 1.2 V at -20, 27 and 105 °C (corners tt_cold, tt and tt_hot) and reads strobe minus data from their block files at the mid codes and at the codes the tt lane trains to (`model/drift.py`); `make drift-fast` does the same at fast and fast_hot, and `make drift-slow` at slow_cold and slow, each at the codes its corner's lane trains to. On the circuits of commit 044a01d, outside sign-off, the drift at the trained codes is -10.8 ps at tt (0.097 ps/°C at the steepest) and +29.7 ps at fast (0.238 ps/°C), so at both a byte trained at any temperature keeps 0.25 UI over the range; `make drift-slow` stopped at slow_cold, where the slicer block run does not resolve, so the drift at slow is not measured (drift_slow on the pending list). The block runs took 5,675, 5,706, 5,320 and 5,468 CPU s at tt, tt_cold, tt_hot and fast_hot, run together with slow_cold on eight cores, and their control was not shown converged at those temperatures. DQ Read Lane Datasheet, section 8, gives the figures and the retraining step. With the constant-gm starve current the block runs gave 270 ps at 27 °C (CI run of commit a170338, extracted preamp) and 181 ps at 105 °C (run outside sign-off, schematic preamp), 89 ps, and `benches/dqs_delay.sp` 363, 291 and 214 ps at the three temperatures (design notes, section 4).
 
 ## 2 Set-up
 

@@ -131,7 +131,7 @@ The zero-skew byte is centred within a few picoseconds. The skew sets of the mod
 | Slicer-input eye without noise or aperture, model at the lane's aggressor phases and lane | 461.5 ps, run failed | 424.5 ps, not run | 468.2 ps, not run | `model.budget`, and the `make energy` run of section 7 |
 | First rise after the idle against the other rises, lane | run failed | | | `make energy` run of section 7, transistors |
 
-The rising and falling edges differ by 6.7 ps at tt and 1.8 ps at slow against their eye centres, which is the duty-cycle error left after the 3-bit trim is trained. Deskew quantization and centring are not separated from each other, since the logic centres by pass and fail codes and the centring error already carries the step. The first four strobe cycles after the toggling preamble cost under 0.5 ps. The drift after training is not part of the model's margins, and section 8 gives it at tt against the margin above the row.
+The rising and falling edges differ by 6.7 ps at tt and 1.8 ps at slow against their eye centres, which is the duty-cycle error left after the 3-bit trim is trained. Deskew quantization and centring are not separated from each other, since the logic centres by pass and fail codes and the centring error already carries the step. The first four strobe cycles after the toggling preamble cost under 0.5 ps. The drift after training is not part of the model's margins, and section 8 gives it at tt and fast against the margin above the row.
 
 ## 6 Voltage Budget
 
@@ -175,17 +175,18 @@ The breakdown block by block is meant to be measured by `make energy`, which run
 
 ## 8 Drift and Retraining
 
-The strobe delay's starve current is threshold-referenced, so that strobe minus data holds over temperature at tt. The drift was measured by block runs at tt and 1.2 V at -20, 27 and 105 °C (`make drift`, commit 36449c9, extracted preamp), and the table gives strobe minus data at three sets of codes.
+The strobe delay's starve current is threshold-referenced, so that strobe minus data holds over temperature at tt. The drift runs hold a set of codes while block runs move the temperature: `make drift` at tt and 1.2 V at -20, 27 and 105 °C, and `make drift-fast` at the fast process, supply and passives at -20 and 105 °C. The table gives strobe minus data at the mid codes and at the codes the lane trained to in the CI run of commit 044a01d. The block runs at tt_cold, tt_hot and fast_hot were made outside sign-off on the circuits of that commit, and the figures at tt and fast are read from that CI run's model-bench block files, which the tt run outside sign-off gave again to 0.01 ps. The block runs' control was shown converged at slow (DQ Read Lane for IHP SG13G2, section 1.6), not at these temperatures.
 
-| Codes (starve, dcd, deskew) | -20 °C | 27 °C | 105 °C | Drift | Steepest slope |
-|---|---|---|---|---|---|
-| 8, 4, 32 | 338.7 ps | 336.1 ps | 340.2 ps | 1.4 ps | 0.057 ps/°C |
-| 6, 6, 32 | 250.9 ps | 247.4 ps | 247.0 ps | -3.9 ps | 0.074 ps/°C |
-| 5, 7, 31 | 218.9 ps | 214.7 ps | 212.3 ps | -6.6 ps | 0.090 ps/°C |
+| Corner | Codes (starve, dcd, deskew, step setting) | -20 °C | 27 °C | 105 °C | Drift | Steepest slope |
+|---|---|---|---|---|---|---|
+| tt | 8, 4, 32, 3 (mid) | 304.2 ps | 300.5 ps | 299.2 ps | -5.1 ps | 0.079 ps/°C |
+| tt | 6, 4, 32, 2 (trained at tt) | 215.2 ps | 210.6 ps | 204.3 ps | -10.8 ps | 0.097 ps/°C |
+| fast | 8, 4, 32, 3 (mid) | 318.1 ps | | 366.4 ps | +48.2 ps | 0.386 ps/°C |
+| fast | 6, 4, 33, 3 (trained at fast) | 234.0 ps | | 263.7 ps | +29.7 ps | 0.238 ps/°C |
 
-At tt the drift is at most 6.6 ps over the whole range, inside the 25 ps that the timing budget allows it, and its steepest slope is 0.090 ps/°C. The temperature step after which the byte must be trained again at tt is the margin above 0.25 UI of the worst skew set (0.314 UI, 32.0 ps, model bench of section 4) divided by that slope, 356 °C. It is far wider than the 125 °C range, so at tt a byte trained at any temperature keeps its margins over the whole range.
+At tt the drift at the trained codes is 10.8 ps over the whole range, inside the 25 ps that the timing budget allows it at tt. The temperature step after which the byte must be trained again is the margin above 0.25 UI of the worst skew set, on the side that the drift closes, divided by the steepest slope at the trained codes. At tt that is 31.8 ps (0.314 UI, CI run of commit 044a01d) over 0.097 ps/°C, 327 °C. At fast it is 42.3 ps (0.335 UI on the late side, which the strobe closes as it falls behind the data on heating) over 0.238 ps/°C, 178 °C. Both steps are wider than the 125 °C range, so at tt and fast a byte trained at any temperature keeps 0.25 UI over the whole range, at fast with 12.6 ps to spare after the 29.7 ps of drift, 70% of its margin above the row. At fast the drift at the mid codes is 48.2 ps, nearly twice what the budget allows at tt.
 
-At slow and fast the drift is steeper than at tt and takes up most of the margin above 0.25 UI (at fast nearly all of it) over the range, so the tt slope does not give the retraining step there, and that step is not measured.
+At slow the drift is not measured. `make drift-slow` stopped at -20 °C, because the slicer block run at slow_cold does not resolve 4.0 mV within half a clock period (the crossed-corner item of section 9). The worst set at slow holds 1.5 ps above 0.25 UI (0.253 UI), so any drift over 1.5 ps closes it, and the retraining step at slow is not known.
 
 ## 9 Limitations
 
@@ -193,7 +194,7 @@ The items below are not met or not yet built, and each stands in the pending lis
 
 - One of 32 skew sets at slow ends just over 10 ps from the centre of its window (section 4), because the step pick takes setting 1 there, and the training sweep of 250 sets misses 72 of 1,250 trainings at slow and 15 of 1,250 on the fast file of the first stepped deskew (DQ Read Lane for IHP SG13G2, section 1.2).
 - The energy breakdown block by block is not measured, because its run failed (section 7).
-- At slow and fast the drift is steeper than at tt and takes up most of the margin above 0.25 UI (at fast nearly all of it) over the range, so the tt slope does not give the retraining step there, and that step is not measured (section 8).
+- At slow the drift over temperature is not measured, because the slicer block run at slow_cold does not resolve, so the retraining step at slow is not known while the worst set there holds 1.5 ps above 0.25 UI (section 8). The drift runs at tt_cold, tt_hot and fast_hot were not shown converged at those temperatures.
 - The strobe spine is a lumped 60 fF on each leg, not an RC ladder with a centre tap, so the far bit's clock edge is not in the margins.
 - The phase margin of the threshold-referenced starve loop is not measured.
 - The divider's preamble mode is changed only while the gate is closed, and no bench changes it within a burst.

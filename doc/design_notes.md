@@ -217,7 +217,7 @@ Figures in this section come from the logic bench on the model (`benches/logic/r
 | At slow the model bench's early margin was 0.240 UI (common offset -60 ps) and drawn_a trained bit 7 17.1 ps off centre with the single-step deskew (model bench at slow, commits 46e9497 and fcff56e) | Pass/fail centring with a 19 ps step leaves up to a step of error, and the centred byte at slow has only 18 ps above the row | Attempt 1: four deskew step settings picked by training. On the first build of the cell (commit df0bb2b, model bench outside sign-off, extracted preamp) the margins are 0.264 and 0.267 UI at slow with setting 1 and every set within 6.9 ps, 0.311 and 0.309 UI at tt, and 0.319 and 0.326 UI at fast, where four ±150 ps sets end 11.1 to 11.4 ps off in setting 3. The block runs took 2,068, 2,265 and 2,380 CPU s at slow, tt and fast, against 1,863 CPU s at slow with one setting (commit 7721a67). Not yet run on the final sizes |
 | The falling-edge slicer's clk to q was 8.9 ps longer at the reference control than at its own (212.8 against 203.9 ps, slicer block run at slow on the deck of commit 3fdd94f), while every timing figure of the run stayed within 0.25 ps | The latch of the full-swing slot starts in whatever state the operating point gives it. In the reference run it started in the state of its first decision, so q made three moves in place of four, and the mean took two falls and one rise, a fall taking about 53 ps longer than a rise. The earlier deck's clk to q (153.7, 204.5 and 116.2 ps at tt, slow and fast) carried the same hazard | clk to q leaves out q's moves before the second clock edge and takes the mean of its rise and fall delays. The run then converged at slow, 8 figures within their allowance, the worst the falling edge's sampling offset at +0.25 of 1.00 ps, and clk to q is 147.3, 204.2 and 111.3 ps on both edges at tt, slow and fast, with the earlier deck at 147.4, 204.4 and 111.4 ps by the same rule (README section 1.1) |
 | The block file of the slow block runs failed the model's own check (`data_rise_ps must give code 32 the same delay in every step setting`, `python -m model.blocks --corner slow` on commit 03da7ea, extracted preamp): step setting 3 gave code 32 a rise of 2177.3918603995526 ps against 2177.391860399553 ps in the others. The same check stopped the slow model and lane benches of the CI run of commit 3bc8027 | Each setting's table was placed about its own code 32 as (mid delay + entry - code 32 entry), and in floating point (a + b) - b need not give a back exactly. Whether a corner failed depended on the last bit of its delays | Each entry's difference from code 32 is taken first (`about_mid()` in `model/blocks.py`), so code 32 takes the mid delay exactly in every setting. The same run folders, assembled again, give a block file that the model reads |
-| The datasheet's retraining rule divided the margin above 0.25 UI at slow and fast by the drift slope measured at tt, and so kept a byte trained at fast over the whole range and let a byte at slow go 14 °C before training again | `make drift` runs tt only, and no bench of the project held trained codes while the slow or fast process moved in temperature; block runs that did found the drift there steeper than at tt | The rule and its step are given at tt only; at slow and fast the datasheet says the drift is steeper and the step is not measured, and drift_slow stays pending |
+| The datasheet's retraining rule divided the margin above 0.25 UI at slow and fast by the drift slope measured at tt, and so kept a byte trained at fast over the whole range and let a byte at slow go 14 °C before training again | `make drift` runs tt only, and no bench of the project held trained codes while the slow or fast process moved in temperature; block runs that did found the drift there steeper than at tt | `make drift-fast` and `make drift-slow` hold the codes trained at fast and slow while the temperature moves (corners fast_hot and slow_cold). On the circuits of commit 044a01d the drift at the trained codes is -10.8 ps at tt and +29.7 ps at fast, steps of 327 and 178 °C. `make drift-slow` stopped at slow_cold, where the slicer block run does not resolve 4.0 mV within half a clock period, so the step at slow is not measured and drift_slow stays pending |
 
 ## 8 Tools
 
