@@ -958,6 +958,12 @@ def data_run(code, step):
     return f"data_path{code}" if code in DATA_CODES else f"data_path{code}_step{step}"
 
 
+def copied(folder, seconds):
+    """How many of the runs were copied from a run of the same deck elsewhere (model.spice), whose
+    CPU seconds are those of that run."""
+    return sum((Path(folder) / name / f"{name}.shared").is_file() for name in seconds)
+
+
 def cpu_figures(seconds, total):
     """Each run's CPU seconds, and their sum under total."""
     figures = {f"{name}_cpu_seconds": value for name, value in seconds.items()}
@@ -1003,6 +1009,7 @@ def run(corner, folder, stand_ins=()):
     waves, seconds = run_all(work, folder, corner, stand_ins, channel.ladder(channel.load()))
     blocks, figures = assemble(values, folder, waves, plan)
     figures.update(cpu_figures(seconds, "block_cpu_seconds"))
+    figures["block_runs_copied"] = copied(folder, seconds)
     return blocks, figures
 
 
@@ -1067,6 +1074,7 @@ def run_checks(values, folder, blocks, pairs, deskew_codes, stand_ins=(), strobe
     waves, seconds = run_all(work, folder, values["name"], stand_ins, channel.ladder(channel.load()))
     figures = check(blocks, waves, plan, deskew_codes)
     figures.update(cpu_figures(seconds, "check_cpu_seconds"))
+    figures["check_runs_copied"] = copied(folder, seconds)
     return figures
 
 

@@ -2,8 +2,12 @@
 # spice.py: ngspice runs, corner headers and printed figures
 # ------------------------------------------------------------------------
 
+import fcntl
+import hashlib
+import json
 import os
 import re
+import shutil
 import subprocess
 import sys
 import tomllib
@@ -293,7 +297,9 @@ def run(deck, folder, name="run"):
 
 
 def execute(deck, folder, name="run"):
-    """As run, and the CPU seconds (user) of this ngspice run alone."""
+    """As run, and the CPU seconds (user) of this ngspice run alone. A deck that ngspice has run
+    before with every file it reads unchanged is not run again: its log and data are copied from
+    the stored run (see Shared runs below)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     environment = dict(os.environ, OPENBLAS_NUM_THREADS="1")
@@ -302,7 +308,37 @@ def execute(deck, folder, name="run"):
         environment["SPICE_USERINIT_DIR"] = str(folder)
     path = folder / f"{name}.sp"
     path.write_text(run_control(deck))
+    # What this run writes is removed first, so that every file it writes is new in its folder.
+    for output in (f"{name}.log", f"{name}.shared", *re.findall(r"(?im)^[ \t]*(?:wrdata|write)[ \t]+([\w.]+)", deck)):
+        (folder / output).unlink(missing_ok=True)
 
+    key = run_key(path, Path(environment["SPICE_USERINIT_DIR"]))
+    store = store_folder()
+    store.mkdir(parents=True, exist_ok=True)
+    with open(store / f"{key}.lock", "w") as lock:
+        # Held while the run goes on, so that a second bench asking for the same run waits for it
+        # and copies it rather than running it beside the first.
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if (store / key / "run.json").is_file():
+            text, cpu = shared_run(store / key, folder, name)
+            code = 0                             # stored only because it ran clean
+        else:
+            before = listing(folder)
+            text, cpu, code = ngspice(path, folder, environment)
+            (folder / f"{name}.log").write_text(text)
+            if code == 0 and not errors(text) and not failed_measures(text):
+                keep_run(store, key, folder, name, text, cpu, written(folder, before, name))
+    if code != 0:
+        raise SpiceError(f"ngspice exited with {code} on {path}; see {name}.log")
+    if found := errors(text):
+        raise SpiceError(f"ngspice: {found[0]} ({path})")
+    if found := failed_measures(text):
+        raise SpiceError(f"measure {', '.join(found)} failed in {path}")
+    return text, cpu
+
+
+def ngspice(path, folder, environment):
+    """(log, CPU seconds, exit code) of one ngspice run of the deck at path."""
     # The child is reaped with wait4 here, so that its own rusage is read even while other
     # threads run decks at the same time.
     with subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, env=environment,
@@ -310,14 +346,117 @@ def execute(deck, folder, name="run"):
         text = process.stdout.read()
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
+    return text, usage.ru_utime, process.returncode
+
+
+# ------------------------------------------------------------------------
+# Shared runs
+# ------------------------------------------------------------------------
+# The lane and model benches run the same block decks at each corner, in run folders of their own
+# and at the same time. Each clean run is stored under a digest of all that ngspice reads: the deck
+# with every file it includes (.include, .lib) replaced by that file's own digest, the other files
+# of its run folder, the start-up file with its OSDI models, and the ngspice program. A run whose
+# digest is stored is not run again; its log and the files it wrote are copied into the new folder,
+# beside a NAME.shared file that names the folder where it ran. A run that failed is never stored.
+
+INCLUDE = re.compile(r"(?im)^[ \t]*\.(include|inc|lib)[ \t]+(\"[^\"]*\"|'[^']*'|\S+)(?:[ \t]+(\S+))?")
+DIGESTS = {}
+
+
+def store_folder():
+    """Where runs are stored: SPICE_STORE, or build/spice_store in the project."""
+    return Path(os.environ.get("SPICE_STORE") or ROOT / "build" / "spice_store")
+
+
+def text_digest(text, folder, seen=()):
+    """Digest of a netlist's text with each included file's digest in place of its path, so that
+    the same file reached by two paths gives the same digest. In an included file, which has no
+    title line, comment lines are left out (signoff heads each bench's copy of the cells with the
+    bench's name)."""
+    if seen:
+        text = re.sub(r"(?m)^[ \t]*\*.*\n?", "", text)
+    def replace(match):
+        kind, target, section = match[1].lower(), match[2].strip("\"'"), match[3]
+        if kind == "lib" and section is None:
+            return match[0]                      # a section header inside a library file
+        return f".{kind} {file_digest(Path(folder, target), seen)} {section or ''}"
+    return hashlib.sha256(INCLUDE.sub(replace, text).encode()).hexdigest()
+
+
+def file_digest(path, seen=()):
+    path = Path(path).resolve()
+    if not path.is_file() or path in seen:
+        return f"unread:{path}"                  # ngspice meets it and fails; a failed run is not stored
+    stat = path.stat()
+    mark = (str(path), stat.st_mtime_ns, stat.st_size)
+    if mark not in DIGESTS:
+        DIGESTS[mark] = text_digest(path.read_text(errors="replace"), path.parent, (*seen, path))
+    return DIGESTS[mark]
+
+
+def run_key(deck, init_folder):
+    """Digest of all that ngspice reads for the deck at path deck."""
+    program = shutil.which("ngspice")
+    if program is None:
+        raise SpiceError("ngspice is not on PATH")
+    parts = [file_mark(Path(program)), text_digest(deck.read_text(), deck.parent)]
+    outputs = {deck.name, f"{deck.stem}.log", f"{deck.stem}.shared"}
+    for file in sorted(deck.parent.iterdir()):
+        if file.is_file() and file.name not in outputs:
+            parts.append(f"{file.name} {hashlib.sha256(file.read_bytes()).hexdigest()}")
+    init = Path(init_folder, ".spiceinit")
+    if init.is_file():
+        text = init.read_text()
+        parts.append(hashlib.sha256(text.encode()).hexdigest())
+        parts += [file_mark(Path(word)) for word in re.findall(r"(?im)^\s*osdi\s+(\S+)", text)]
+    return hashlib.sha256("\n".join(parts).encode()).hexdigest()[:32]
+
+
+def file_mark(path):
+    """A program or compiled model by content."""
+    if not path.is_file():
+        raise SpiceError(f"{path} does not exist")
+    stat = path.stat()
+    mark = (str(path.resolve()), stat.st_mtime_ns, stat.st_size)
+    if mark not in DIGESTS:
+        DIGESTS[mark] = hashlib.sha256(path.read_bytes()).hexdigest()
+    return DIGESTS[mark]
+
+
+def listing(folder):
+    return {file.name for file in folder.iterdir() if file.is_file()}
+
+
+def written(folder, before, name):
+    """Files the run wrote in its folder: those that were not there when it began (a bench removes
+    its data file before a run; a file that was there already, such as the log signoff keeps of
+    the bench, is not the run's)."""
+    return sorted(file for file in listing(folder) if file not in before and file != f"{name}.log")
+
+
+def keep_run(store, key, folder, name, text, cpu, files):
+    staging = store / f"{key}.{os.getpid()}.part"
+    shutil.rmtree(staging, ignore_errors=True)
+    staging.mkdir()
+    for file in files:
+        shutil.copyfile(folder / file, staging / file)
+    (staging / "log").write_text(text)
+    (staging / "run.json").write_text(json.dumps({"folder": str(folder), "name": name, "cpu_seconds": cpu,
+                                                  "files": files}, indent=1) + "\n")
+    os.rename(staging, store / key)
+
+
+def shared_run(stored, folder, name):
+    """(log, CPU seconds) of a stored run, with its files copied into folder."""
+    record = json.loads((stored / "run.json").read_text())
+    for file in record["files"]:
+        shutil.copyfile(stored / file, folder / file)
+    text = (stored / "log").read_text()
     (folder / f"{name}.log").write_text(text)
-    if process.returncode != 0:
-        raise SpiceError(f"ngspice exited with {process.returncode} on {path}; see {name}.log")
-    if found := errors(text):
-        raise SpiceError(f"ngspice: {found[0]} ({path})")
-    if found := failed_measures(text):
-        raise SpiceError(f"measure {', '.join(found)} failed in {path}")
-    return text, usage.ru_utime
+    (folder / f"{name}.shared").write_text(
+        f"{name}.sp and every file it reads are the same as a run of {record['name']}.sp in {record['folder']},\n"
+        f"which took {record['cpu_seconds']:.6g} CPU s; its log and the files it wrote were copied here, not run again.\n")
+    return text, record["cpu_seconds"]
 
 
 # ------------------------------------------------------------------------

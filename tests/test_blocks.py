@@ -701,3 +701,12 @@ def test_every_setting_gives_code_32_exactly_the_mid_delay():
     found = [blocks.about_mid(middle, table) for table in tables]
     assert all(rows[blocks.DESKEW_MID] == middle / PS for rows in found)
     assert found[0][0] == pytest.approx((middle + tables[0][0] - tables[0][blocks.DESKEW_MID]) / PS, abs=1e-9)
+
+
+def test_copied_runs_are_counted_by_their_shared_note(tmp_path):
+    for name in ("preamp", "slicer", "strobe_path"):
+        (tmp_path / name).mkdir()
+    (tmp_path / "slicer" / "slicer.shared").write_text("copied\n")
+    (tmp_path / "preamp" / "slicer.shared").write_text("a note of another run\n")
+    assert blocks.copied(tmp_path, {"preamp": 1.0, "slicer": 2.0, "strobe_path": 3.0}) == 1
+    assert blocks.copied(tmp_path, {"preamp": 1.0}) == 0

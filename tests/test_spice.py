@@ -141,3 +141,98 @@ def test_every_timing_deck_states_its_largest_step():
     for name in ("block_strobe_path", "block_strobe_codes", "block_deskew_codes", "block_data_path",
                  "block_preamp", "block_slicer", "deskew", "data_memory"):
         assert spice.largest_step(open(f"benches/{name}.sp").read()) <= 20e-12
+
+
+# ------------------------------------------------------------------------
+# Shared runs
+# ------------------------------------------------------------------------
+
+RC_DECK = """* rc step
+.include {include}
+v1 in 0 pulse(0 1 0 10p 10p 1n 2n)
+x1 in out rcx
+.control
+tran 1p 2n
+meas tran vend find v(out) at=1n
+wrdata rc.data v(out)
+.endc
+.end
+"""
+
+
+def rc_cell(folder, ohms):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "rc.sp.inc").write_text(f".subckt rcx in out\nr1 in out {ohms}\nc1 out 0 1p\n.ends\n")
+    return folder
+
+
+def test_a_second_run_of_the_same_deck_is_copied_with_its_data(tmp_path, monkeypatch):
+    monkeypatch.setenv("SPICE_STORE", str(tmp_path / "store"))
+    # The same cell text at two paths, each included by its absolute path.
+    cells = [rc_cell(tmp_path / name, "1k") / "rc.sp.inc" for name in ("cells_a", "cells_b")]
+    first = spice.execute(RC_DECK.format(include=cells[0]), tmp_path / "a", "rc")
+    second = spice.execute(RC_DECK.format(include=cells[1]), tmp_path / "b", "rc")
+    # 1 - exp(-1 ns / 1 ns) at the end of the first high phase
+    assert spice.values(first[0])["vend"] == pytest.approx(0.632, abs=0.01)
+    assert second == first
+    assert not (tmp_path / "a" / "rc.shared").exists()
+    assert "copied here, not run again" in (tmp_path / "b" / "rc.shared").read_text()
+    assert (tmp_path / "b" / "rc.data").read_bytes() == (tmp_path / "a" / "rc.data").read_bytes()
+    assert len([entry for entry in (tmp_path / "store").iterdir() if entry.is_dir()]) == 1
+
+
+def test_a_changed_included_file_runs_again(tmp_path, monkeypatch):
+    monkeypatch.setenv("SPICE_STORE", str(tmp_path / "store"))
+    first = spice.execute(RC_DECK.format(include="rc.sp.inc"), rc_cell(tmp_path / "a", "1k"), "rc")
+    second = spice.execute(RC_DECK.format(include="rc.sp.inc"), rc_cell(tmp_path / "b", "2k"), "rc")
+    assert not (tmp_path / "b" / "rc.shared").exists()
+    # 1 - exp(-1 ns / 2 ns)
+    assert spice.values(second[0])["vend"] == pytest.approx(0.393, abs=0.01)
+    assert spice.values(first[0])["vend"] > spice.values(second[0])["vend"] + 0.2
+
+
+def test_a_failed_run_is_never_stored(tmp_path, monkeypatch):
+    monkeypatch.setenv("SPICE_STORE", str(tmp_path / "store"))
+    deck = RC_DECK.format(include="rc.sp.inc").replace("at=1n", "at=9n")
+    for folder in ("a", "b"):
+        with pytest.raises(spice.SpiceError, match="measure vend"):
+            spice.execute(deck, rc_cell(tmp_path / folder, "1k"), "rc")
+        assert not (tmp_path / folder / "rc.shared").exists()
+    assert not [entry for entry in (tmp_path / "store").iterdir() if entry.is_dir()]
+
+
+def test_two_benches_asking_at_once_run_the_deck_once(tmp_path, monkeypatch):
+    import concurrent.futures
+    monkeypatch.setenv("SPICE_STORE", str(tmp_path / "store"))
+    folders = [rc_cell(tmp_path / name, "1k") for name in ("a", "b")]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        found = list(pool.map(lambda folder: spice.execute(RC_DECK.format(include="rc.sp.inc"), folder, "rc"), folders))
+    assert found[0] == found[1]
+    assert sorted((folder / "rc.shared").exists() for folder in folders) == [False, True]
+
+
+def test_comment_lines_of_an_included_file_do_not_part_two_runs(tmp_path, monkeypatch):
+    monkeypatch.setenv("SPICE_STORE", str(tmp_path / "store"))
+    cells = []
+    for name in ("lane", "model"):
+        cell = rc_cell(tmp_path / f"cells_{name}", "1k") / "rc.sp.inc"
+        cell.write_text(f"* The cells of bench {name}\n{cell.read_text()}")
+        cells.append(cell)
+    first = spice.execute(RC_DECK.format(include=cells[0]), tmp_path / "a", "rc")
+    assert spice.execute(RC_DECK.format(include=cells[1]), tmp_path / "b", "rc") == first
+    assert (tmp_path / "b" / "rc.shared").exists()
+    # A changed title line of the deck itself is a changed run.
+    spice.execute(RC_DECK.format(include=cells[1]).replace("* rc step", "* rc step again"), tmp_path / "c", "rc")
+    assert not (tmp_path / "c" / "rc.shared").exists()
+
+
+def test_a_data_file_left_from_an_earlier_run_is_written_again(tmp_path, monkeypatch):
+    monkeypatch.setenv("SPICE_STORE", str(tmp_path / "store"))
+    for name in ("a", "b"):
+        rc_cell(tmp_path / name, "1k")
+        (tmp_path / name / "rc.data").write_text("left from an earlier run\n")
+    spice.execute(RC_DECK.format(include="rc.sp.inc"), tmp_path / "a", "rc")
+    spice.execute(RC_DECK.format(include="rc.sp.inc"), tmp_path / "b", "rc")
+    assert (tmp_path / "b" / "rc.shared").exists()
+    assert (tmp_path / "b" / "rc.data").read_bytes() == (tmp_path / "a" / "rc.data").read_bytes()
+    assert "earlier" not in (tmp_path / "b" / "rc.data").read_text()
