@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------
 
 import argparse
+import concurrent.futures
 import json
 import os
 import random
@@ -452,6 +453,14 @@ def main(argv):
         if first["done"]:
             strobes.setdefault((first["deskew"][0], first["step"]), (first["starve"], first["dcd"]))
     deskew_codes = sorted(strobes)
+
+    # The lane deck needs only the zero-skew byte's codes, so it runs beside the check runs.
+    lane_run = None
+    if args.mode == "lane":
+        codes = {"starve": zero["starve"], "dcd": zero["dcd"], "deskew": zero["deskew"][0], "step": zero["step"]}
+        lane_run = concurrent.futures.ThreadPoolExecutor(max_workers=1).submit(
+            lane_waves, args, values, folder, codes, stand_ins)
+
     print(f"check_runs = {0 if args.no_check else 1}")
     if not args.no_check:
         blocks_before = eye.check_blocks(blocks)
@@ -475,8 +484,7 @@ def main(argv):
     # transistor lane at the codes trained on the zero-skew byte
     print(f"zero_training_failed = {int(zero['fail'])}")
     print(f"zero_training_error = {zero['error']}")
-    codes = {"starve": zero["starve"], "dcd": zero["dcd"], "deskew": zero["deskew"][0], "step": zero["step"]}
-    run_lane(args, values, folder, blocks, codes, stand_ins)
+    lane_figures_at(args, values, blocks, codes, lane_run.result())
 
 
 def parse_codes(text):
@@ -493,15 +501,24 @@ def parse_codes(text):
 
 def run_lane(args, values, folder, blocks, codes, stand_ins):
     """The transistor lane at the codes, its figures and the model's beside them."""
-    for key in ("starve", "dcd", "deskew", "step"):
-        print(f"code_{key} = {codes[key]}")
+    lane_figures_at(args, values, blocks, codes, lane_waves(args, values, folder, codes, stand_ins))
+
+
+def lane_waves(args, values, folder, codes, stand_ins):
+    """(waves, CPU seconds, stop, bits) of the transistor lane deck at the codes."""
     channel_path = folder / "channel.sp"
     channel_path.write_text(channel.ladder(channel.load()))
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     body, stop, bits = lane_deck(values, codes, args.preamble, args.bits)
-    waves = runs.run_deck("lane", fixture(values, channel_path) + body, stop, lane_vectors(), folder,
-                          args.corner, LANE_CONTROL, stand_ins, "lane bench")
-    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    waves, seconds = runs.run_deck("lane", fixture(values, channel_path) + body, stop, lane_vectors(), folder,
+                                   args.corner, LANE_CONTROL, stand_ins, "lane bench")
+    return waves, seconds, stop, bits
+
+
+def lane_figures_at(args, values, blocks, codes, run):
+    """The lane's figures from its run, and the model's beside them."""
+    waves, seconds, stop, bits = run
+    for key in ("starve", "dcd", "deskew", "step"):
+        print(f"code_{key} = {codes[key]}")
     figures = lane_figures(waves, bits, values["vdd"], args.preamble)
     figures["cpu_seconds_per_bit"] = seconds / (stop / UI)
     figures["lane_cpu_seconds"] = seconds

@@ -171,8 +171,8 @@ def read_waves(data, vectors, name, folder):
 
 
 def run_deck(name, body, stop, vectors, folder, corner, control, stand_ins=(), title=None):
-    """Waves of a deck body written in Python, such as the lane's, at control (integration method,
-    truncation limit, largest step)."""
+    """(waves, CPU seconds) of a deck body written in Python, such as the lane's, at control
+    (integration method, truncation limit, largest step)."""
     method, trtol, largest = control
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -183,8 +183,8 @@ def run_deck(name, body, stop, vectors, folder, corner, control, stand_ins=(), t
             f".control\nset num_threads=1\nset wr_singlescale\noption numdgt=10\n"
             f"tran {STEP:.3e} {stop:.4e} 0 {largest:.4e}\n"
             f"wrdata {data.name} {' '.join(vectors)}\n.endc\n.end\n")
-    spice.run(deck, folder, name)
-    return read_waves(data, vectors, name, folder)
+    _, seconds = spice.execute(deck, folder, name)
+    return read_waves(data, vectors, name, folder), seconds
 
 
 class Bench(NamedTuple):

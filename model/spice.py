@@ -308,8 +308,10 @@ def execute(deck, folder, name="run"):
         environment["SPICE_USERINIT_DIR"] = str(folder)
     path = folder / f"{name}.sp"
     path.write_text(run_control(deck))
-    # What this run writes is removed first, so that every file it writes is new in its folder.
-    for output in (f"{name}.log", f"{name}.shared", *re.findall(r"(?im)^[ \t]*(?:wrdata|write)[ \t]+([\w.]+)", deck)):
+    # What this run writes is removed first, so that a file left by an earlier run is never taken
+    # as its output.
+    outputs = OUTPUT.findall(deck)
+    for output in (f"{name}.log", f"{name}.shared", *outputs):
         (folder / output).unlink(missing_ok=True)
 
     key = run_key(path, Path(environment["SPICE_USERINIT_DIR"]))
@@ -323,11 +325,10 @@ def execute(deck, folder, name="run"):
             text, cpu = shared_run(store / key, folder, name)
             code = 0                             # stored only because it ran clean
         else:
-            before = listing(folder)
             text, cpu, code = ngspice(path, folder, environment)
             (folder / f"{name}.log").write_text(text)
             if code == 0 and not errors(text) and not failed_measures(text):
-                keep_run(store, key, folder, name, text, cpu, written(folder, before, name))
+                keep_run(store, key, folder, name, text, cpu, [file for file in outputs if (folder / file).is_file()])
     if code != 0:
         raise SpiceError(f"ngspice exited with {code} on {path}; see {name}.log")
     if found := errors(text):
@@ -357,8 +358,10 @@ def ngspice(path, folder, environment):
 # with every file it includes (.include, .lib) replaced by that file's own digest, the other files
 # of its run folder, the start-up file with its OSDI models, and the ngspice program. A run whose
 # digest is stored is not run again; its log and the files it wrote are copied into the new folder,
-# beside a NAME.shared file that names the folder where it ran. A run that failed is never stored.
+# beside a NAME.shared file that names the folder where it ran. A run's files are those its wrdata
+# and write lines name. A run that failed is never stored.
 
+OUTPUT  = re.compile(r"(?im)^[ \t]*(?:wrdata|write)[ \t]+([\w.]+)")
 INCLUDE = re.compile(r"(?im)^[ \t]*\.(include|inc|lib)[ \t]+(\"[^\"]*\"|'[^']*'|\S+)(?:[ \t]+(\S+))?")
 DIGESTS = {}
 
@@ -421,17 +424,6 @@ def file_mark(path):
     if mark not in DIGESTS:
         DIGESTS[mark] = hashlib.sha256(path.read_bytes()).hexdigest()
     return DIGESTS[mark]
-
-
-def listing(folder):
-    return {file.name for file in folder.iterdir() if file.is_file()}
-
-
-def written(folder, before, name):
-    """Files the run wrote in its folder: those that were not there when it began (a bench removes
-    its data file before a run; a file that was there already, such as the log signoff keeps of
-    the bench, is not the run's)."""
-    return sorted(file for file in listing(folder) if file not in before and file != f"{name}.log")
 
 
 def keep_run(store, key, folder, name, text, cpu, files):
