@@ -3,7 +3,7 @@ preamp block run: DQ receiver step response and static transfer behind a bench s
 * block_preamp.sp: DQ preamp step and static transfer
 * ------------------------------------------------------------------------
 * The runner puts the corner's models and the lane netlist after the title
-* line, and writes settings.sp into the run folder.
+* line, and writes settings.sp and channel.sp into the run folder.
 
 * ------------------------------------------------------------------------
 * Run settings
@@ -16,6 +16,8 @@ preamp block run: DQ receiver step response and static transfer behind a bench s
 * dc_low_mv, dc_high_mv  ends of the slow ramp at the pad
 * code                 deskew code (6 bits)
 * setting              deskew step setting (2 bits), 3 unless given
+* starve, dcd          strobe codes (4 and 3 bits)
+* tgl                  divider's read preamble mode (1 = toggling)
 * tstop                end of the run, back at dc_low_mv
 
 .param setting = 3
@@ -31,6 +33,7 @@ preamp block run: DQ receiver step response and static transfer behind a bench s
 * ------------------------------------------------------------------------
 
 vvdd   vdd       0  pwl(0 0 {ramp_end} {vdd})
+vvddq  vddq      0  {vddq}
 vvref  vref_src  0  {vref}
 rvref  vref_src  vref  100
 cvref  vref      0  10p
@@ -38,15 +41,6 @@ cvref  vref      0  10p
 xbias  ib_pre_dq ib_lc_dq ib_pre_dqs ib_lc_dqs ib_delay pd vdd 0 bias
 vsrc_pd  src_pd  0  0
 rsrc_pd  src_pd  pd  1k
-
-* The DQS outputs sink into diodes of the input device of the block each
-* stands for (4.45 um as the receivers' xmb, 2.4 um as the delay line's
-* xmrp). They draw the blocks' own currents to within 0.0001% at tt, slow and
-* fast (21.25, 21.64 and 23.26 uA into the receivers, 19.40, 16.20 and
-* 22.22 uA into the delay line, benches/bias_loads.sp).
-xdiode_ib_pre_dqs  ib_pre_dqs  ib_pre_dqs  vdd vdd sg13_lv_pmos w=4.45u l=0.5u
-xdiode_ib_lc_dqs   ib_lc_dqs   ib_lc_dqs   vdd vdd sg13_lv_pmos w=4.45u l=0.5u
-xdiode_ib_delay    ib_delay    ib_delay    vdd vdd sg13_lv_pmos w=2.4u  l=0.5u
 
 * ------------------------------------------------------------------------
 * Pad source
@@ -64,32 +58,61 @@ rsrc_pad  src_pad  dq_pad  40
 cdrv_pad  dq_pad   0       200f
 
 * ------------------------------------------------------------------------
+* Idle strobe
+* ------------------------------------------------------------------------
+* DQS hangs on its own channel with both DRAM drivers off, as in the lane
+* before a read, so the pads sit at the termination and the idle pull-up.
+
+.include channel.sp
+xchan_dqs    tx_dqs_t dqs_pad_t tx_dqs_c dqs_pad_c quiet_near quiet_far channel
+rquiet_near  quiet_near  0  40
+rquiet_far   quiet_far   0  40
+
+vlevel_dqs  level_dqs  0  0
+ven_dqs     en_dqs     0  0
+xdrv_dqs_t  tx_dqs_t   level_dqs  en_dqs  vddq  dram_driver
+xdrv_dqs_c  tx_dqs_c   level_dqs  en_dqs  vddq  dram_driver
+
+* ------------------------------------------------------------------------
 * Logic inputs
 * ------------------------------------------------------------------------
-* The slicers are idle, clock low.
+* The gate stays closed, so the divider is held in reset with load low,
+* and the tree holds clk low and clkb high.
 
-vsrc_clk    src_clk    0  pwl(0 0 {ramp_end} 0)
-rsrc_clk    src_clk    clk    1k
-vsrc_clkb   src_clkb   0  pwl(0 0 {ramp_end} {vdd})
-rsrc_clkb   src_clkb   clkb   1k
-vsrc_load   src_load   0  pwl(0 0 {ramp_end} 0)
-rsrc_load   src_load   load   1k
-vsrc_code0  src_code0  0  pwl(0 0 {ramp_end} {vdd*bit(code, 0)})
-rsrc_code0  src_code0  code0  1k
-vsrc_code1  src_code1  0  pwl(0 0 {ramp_end} {vdd*bit(code, 1)})
-rsrc_code1  src_code1  code1  1k
-vsrc_code2  src_code2  0  pwl(0 0 {ramp_end} {vdd*bit(code, 2)})
-rsrc_code2  src_code2  code2  1k
-vsrc_code3  src_code3  0  pwl(0 0 {ramp_end} {vdd*bit(code, 3)})
-rsrc_code3  src_code3  code3  1k
-vsrc_code4  src_code4  0  pwl(0 0 {ramp_end} {vdd*bit(code, 4)})
-rsrc_code4  src_code4  code4  1k
-vsrc_code5  src_code5  0  pwl(0 0 {ramp_end} {vdd*bit(code, 5)})
-rsrc_code5  src_code5  code5  1k
-vsrc_step0  src_step0  0  pwl(0 0 {ramp_end} {vdd*bit(setting, 0)})
-rsrc_step0  src_step0  step0  1k
-vsrc_step1  src_step1  0  pwl(0 0 {ramp_end} {vdd*bit(setting, 1)})
-rsrc_step1  src_step1  step1  1k
+vsrc_gate_en  src_gate_en  0  pwl(0 0 {ramp_end} 0)
+rsrc_gate_en  src_gate_en  gate_en  1k
+vsrc_tgl      src_tgl      0  pwl(0 0 {ramp_end} {vdd*tgl})
+rsrc_tgl      src_tgl      tgl      1k
+vsrc_starve0  src_starve0  0  pwl(0 0 {ramp_end} {vdd*bit(starve, 0)})
+rsrc_starve0  src_starve0  starve0  1k
+vsrc_starve1  src_starve1  0  pwl(0 0 {ramp_end} {vdd*bit(starve, 1)})
+rsrc_starve1  src_starve1  starve1  1k
+vsrc_starve2  src_starve2  0  pwl(0 0 {ramp_end} {vdd*bit(starve, 2)})
+rsrc_starve2  src_starve2  starve2  1k
+vsrc_starve3  src_starve3  0  pwl(0 0 {ramp_end} {vdd*bit(starve, 3)})
+rsrc_starve3  src_starve3  starve3  1k
+vsrc_dcd0     src_dcd0     0  pwl(0 0 {ramp_end} {vdd*bit(dcd, 0)})
+rsrc_dcd0     src_dcd0     dcd0     1k
+vsrc_dcd1     src_dcd1     0  pwl(0 0 {ramp_end} {vdd*bit(dcd, 1)})
+rsrc_dcd1     src_dcd1     dcd1     1k
+vsrc_dcd2     src_dcd2     0  pwl(0 0 {ramp_end} {vdd*bit(dcd, 2)})
+rsrc_dcd2     src_dcd2     dcd2     1k
+vsrc_code0    src_code0    0  pwl(0 0 {ramp_end} {vdd*bit(code, 0)})
+rsrc_code0    src_code0    code0    1k
+vsrc_code1    src_code1    0  pwl(0 0 {ramp_end} {vdd*bit(code, 1)})
+rsrc_code1    src_code1    code1    1k
+vsrc_code2    src_code2    0  pwl(0 0 {ramp_end} {vdd*bit(code, 2)})
+rsrc_code2    src_code2    code2    1k
+vsrc_code3    src_code3    0  pwl(0 0 {ramp_end} {vdd*bit(code, 3)})
+rsrc_code3    src_code3    code3    1k
+vsrc_code4    src_code4    0  pwl(0 0 {ramp_end} {vdd*bit(code, 4)})
+rsrc_code4    src_code4    code4    1k
+vsrc_code5    src_code5    0  pwl(0 0 {ramp_end} {vdd*bit(code, 5)})
+rsrc_code5    src_code5    code5    1k
+vsrc_step0    src_step0    0  pwl(0 0 {ramp_end} {vdd*bit(setting, 0)})
+rsrc_step0    src_step0    step0    1k
+vsrc_step1    src_step1    0  pwl(0 0 {ramp_end} {vdd*bit(setting, 1)})
+rsrc_step1    src_step1    step1    1k
 
 * ------------------------------------------------------------------------
 * Device under test
@@ -97,6 +120,11 @@ rsrc_step1  src_step1  step1  1k
 
 xdq dq_pad vref code5 code4 code3 code2 code1 code0 step1 step0 clk clkb load
 + q7 q6 q5 q4 q3 q2 q1 q0 ib_pre_dq ib_lc_dq pd vdd 0 lane_dq
+
+* The lane's DQS half holds the slicer clocks and the load line, with the
+* other seven bits' clock loads.
+xdqs dqs_pad_t dqs_pad_c gate_en tgl starve3 starve2 starve1 starve0 dcd2 dcd1 dcd0
++ clk clkb load rck ib_pre_dqs ib_lc_dqs ib_delay pd vdd vdd 0 lane_dqs
 
 * ------------------------------------------------------------------------
 * Run control

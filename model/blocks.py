@@ -725,11 +725,12 @@ def preamp_times():
 def preamp_bench():
     """The DQ bit at mid code behind a 40 ohm bench source with the driver's 200 fF, a step of
     +-STEP_MV around VREF at the pad, then a slow ramp over the pad range up and back down. The
-    slicers are idle."""
+    slicers and the demux sit idle on the lane's DQS half, its gate closed and its strobe undriven."""
     up, down, ramp, top, stop = preamp_times()
     settings = {"ramp_end": RAMP_END, "step_up": up, "step_down": down, "step_mv": STEP_MV, "step_edge": STEP_EDGE,
                 "dc_start": ramp, "dc_top": top, "dc_low_mv": DC_LOW_MV - DC_SPARE_MV,
-                "dc_high_mv": DC_HIGH_MV + DC_SPARE_MV, "code": DESKEW_MID, "tstop": stop}
+                "dc_high_mv": DC_HIGH_MV + DC_SPARE_MV, "code": DESKEW_MID, "starve": STARVE_MID, "dcd": DCD_MID,
+                "tgl": int(preamble_cycles(DATA_PREAMBLE) > 0), "tstop": stop}
     return Bench("preamp", "block_preamp.sp", settings)
 
 

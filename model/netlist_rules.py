@@ -322,3 +322,55 @@ def check_stand_ins(folder, circuits):
         if path.name.startswith("block_"):
             found[path.name] += stand_in_clocks(text, ports)
     return found
+
+
+# ------------------------------------------------------------------------
+# Clock and load pins held by sources in block runs
+# ------------------------------------------------------------------------
+# A static level counts as well as a waveform, because in the lane the tree
+# and the divider hold idle slicers and the load line at rest.
+
+HELD_PINS = {"slicer": ["clk"], "lane_dq": ["clk", "clkb", "load"], "bit_clock_load": ["clk", "clkb", "load"],
+             "demux": ["clk", "clkb", "load"], "demux_clock": ["clk", "clkb", "load"]}
+SOURCES   = "vebhigf"
+
+
+def is_ammeter(line):
+    _, plain, _ = device(line)
+    return plain[0][0] == "v" and len(plain) == 4 and number(plain[3]) == 0.0 and "0" not in plain[1:3]
+
+
+def held_clocks(text, ports):
+    """Ideal sources on a slicer clock pin or a demux load pin, directly, behind ammeters or through
+    one resistor, whatever their waveform."""
+    found = []
+    for lines in scoped_lines(text).values():
+        # A 0 V source to ground holds its node at 0 V, so only one between two nets is an ammeter.
+        ammeters = [(number_, line) for number_, line in lines if is_ammeter(line)]
+        find = joined(ammeters)
+        pins, sources = set(), set()
+        for _, line in lines:
+            name, plain, _ = device(line)
+            if name[0] == "x" and plain[-1] in HELD_PINS:
+                pins |= {find(net) for port, net in zip(ports[plain[-1]], plain[1:-1]) if port in HELD_PINS[plain[-1]]}
+        for _, line in lines:
+            name, plain, _ = device(line)
+            if name[0] in SOURCES and not is_ammeter(line):
+                sources |= {find(net) for net in plain[1:3]} - {"0"}
+        for number_, line in lines:
+            name, plain, _ = device(line)
+            nets = {find(net) for net in plain[1:3]}
+            if (name[0] in SOURCES and nets & pins & sources) or (name[0] == "r" and nets & pins and nets & sources):
+                found.append(f"line {number_}: {line.split()[0]} holds a clock or load pin from a source")
+    return found
+
+
+def check_held_clocks(folder, circuits):
+    """{deck name: held pins} for every block run deck (block_*.sp) in a folder."""
+    decks = sorted(Path(folder).glob("block_*.sp"))
+    if not decks:
+        raise RuleError(f"no block run decks in {folder}")
+    ports = {}
+    for path in sorted(Path(circuits).glob("*.sp")):
+        ports |= subcircuits(path.read_text())
+    return {path.name: held_clocks(path.read_text(), ports) for path in decks}

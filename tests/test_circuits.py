@@ -89,11 +89,26 @@ def test_planted_stand_ins_are_each_found():
     assert flagged == {"xdpre", "xdlc", "xddl", "xda", "cpins", "rsrc_clk", "vsclkb"}
 
 
+def test_block_runs_hold_no_clock_or_load_pin_from_a_source():
+    found = netlist_rules.check_held_clocks(ROOT / "benches", ROOT / "circuits")
+    assert "block_preamp.sp" in found
+    for name, problems in found.items():
+        assert not problems, f"{name}: {problems}"
+
+
+def test_planted_held_clocks_are_each_found():
+    problems = netlist_rules.held_clocks((CASES / "held_clocks.sp").read_text(), circuit_ports())
+    flagged = {re.search(r"line \d+: (\w+)", problem)[1] for problem in problems}
+    assert flagged == {"rsrc_clk", "rsrc_clkb", "rsrc_load", "vstill", "rsrc_bl", "rhold"}
+
+
 def test_stand_in_rule_without_the_input_diodes_fails():
     with pytest.raises(netlist_rules.RuleError, match="no diode on the bias input"):
         netlist_rules.input_diodes([".subckt rx_preamp inp inn outp outn ibias vdd vss\n.ends\n"])
     with pytest.raises(netlist_rules.RuleError, match="no bench decks"):
         netlist_rules.check_stand_ins(CASES / "no_such_folder", ROOT / "circuits")
+    with pytest.raises(netlist_rules.RuleError, match="no block run decks"):
+        netlist_rules.check_held_clocks(CASES / "no_such_folder", ROOT / "circuits")
 
 
 def test_bias_rule_without_its_inputs_fails():
