@@ -200,7 +200,7 @@ Every transient that gives a timing figure runs at trapezoidal integration with 
 | strobe code run with the byte's clock load (commit dd2035a, below) | 46 | 0 | starve 12 rise shift, -0.53 of 1.00 ps | 378, 736 |
 | deskew code runs (two) | 32 | 0 | code 0 fall, +0.61 of 1.05 ps | 118, 234 |
 | data path block run clocked through the DQS half (commit dd2035a, below) | 23 | 0 | settled rise, +0.42 of 2.16 ps | 583, 1,317 |
-| preamp block run | 3 | 0 | 10% time of the step response, -0.09 of 1.00 ps | 97, 172 |
+| preamp block run with the idle slicers and load line on the lane's DQS half (commit 5131c5c, below) | 3 | 0 | 10% time of the step response, -0.10 of 1.00 ps | 247, 546 |
 | slicer block run on whole tree copies, both edges (below) | 8 | 0 | sampling offset of the falling edge, +0.25 of 1.00 ps | 280, 326 |
 | model from the block runs (strobe position, eye width, margins) | 5 | 0 | early margin, -1.36 of 2.00 ps | |
 | lane deck | 55 | 0 | second strobe high time at the pads, +0.34 of 1.00 ps | about 1,130 (20,828 time points), 2,443 (45,250) |
@@ -209,7 +209,7 @@ Every transient that gives a timing figure runs at trapezoidal integration with 
 
 Every block run of the slow corner, with the deskew code runs in all four step settings and the model's figures at the codes the slow lane trains to (starve 8, dcd 4, deskew 35, step setting 1), was shown converged again on commit 55f7fb5, whose circuits, model and logic are those of commit 69e6e4f, with the extracted preamp (`.venv/bin/python -m model.converge --corner slow --codes 8,4,35,1 --decks blocks --jobs 2 --extracted build/extracted/rx_preamp.spice`, 8,753 CPU s, 39.6 minutes of wall time). None of its 283 figures lies outside its allowance. The worst are the deskew code runs' code 0 or 2 delays, +0.34 to +0.55 ps against allowances of 1.00 to 1.34 ps in every setting, the strobe code run's starve 12 rise shift, -0.53 of 1.00 ps, and the model's late margin, -0.81 of 2.00 ps. The lane deck was not run again at those codes, and its row above is that of the earlier codes.
 
-The slicer block run on whole tree copies, with slots on both legs, was shown converged at slow on the deck of commit 3fdd94f with the extracted preamp. Its own control is the run of section 1.1 (`.venv/bin/python -m model.blocks --corner slow --only slicer --extracted build/extracted/rx_preamp.spice`), its reference the same command under `RUN_CONTROL=reference`, and both were judged by `python -m model.converge --corner slow --decks blocks --compare-only` with the measurement code of commit 03da7ea. None of its 8 figures (aperture, sampling offset and clk to q of each edge, clock-pin 20 to 80% times) lies outside its allowance, and the apertures moved by at most 0.06 ps. The earlier deck with one edge rested on the study of commit fb41ab7 (5 figures, worst aperture +0.31 of 1.00 ps, 131 and 110 CPU s) and that of commit 1ddb9f3 (worst +0.24 of 1.00 ps). The strobe code run and the data path run were shown converged again at slow once they took the IP's own blocks (the byte's clock load in the code run, the lane's DQS half clocking the data path's slicers), on commit dd2035a with the extracted preamp. Their own control ran under `python -m model.converge --corner slow --decks blocks --benches strobe_codes,data_path32,preamp,strobe_path,strobe_path_toggle --jobs 1 --extracted build/extracted/rx_preamp.spice`, the reference as `RUN_CONTROL=reference python -m model.blocks --corner slow --only strobe_codes,data_path32 --extracted build/extracted/rx_preamp.spice`, and both were judged by `python -m model.converge --compare-only`. The strobe path runs and the preamp run changed only in the size of their bias diodes, and at their own control every figure stayed within 0.04 ps of the same runs before the change, so the earlier study stands for them. The other rows of the table are from the earlier runs named above.
+The slicer block run on whole tree copies, with slots on both legs, was shown converged at slow on the deck of commit 3fdd94f with the extracted preamp. Its own control is the run of section 1.1 (`.venv/bin/python -m model.blocks --corner slow --only slicer --extracted build/extracted/rx_preamp.spice`), its reference the same command under `RUN_CONTROL=reference`, and both were judged by `python -m model.converge --corner slow --decks blocks --compare-only` with the measurement code of commit 03da7ea. None of its 8 figures (aperture, sampling offset and clk to q of each edge, clock-pin 20 to 80% times) lies outside its allowance, and the apertures moved by at most 0.06 ps. The earlier deck with one edge rested on the study of commit fb41ab7 (5 figures, worst aperture +0.31 of 1.00 ps, 131 and 110 CPU s) and that of commit 1ddb9f3 (worst +0.24 of 1.00 ps). The strobe code run and the data path run were shown converged again at slow once they took the IP's own blocks (the byte's clock load in the code run, the lane's DQS half clocking the data path's slicers), on commit dd2035a with the extracted preamp. Their own control ran under `python -m model.converge --corner slow --decks blocks --benches strobe_codes,data_path32,preamp,strobe_path,strobe_path_toggle --jobs 1 --extracted build/extracted/rx_preamp.spice`, the reference as `RUN_CONTROL=reference python -m model.blocks --corner slow --only strobe_codes,data_path32 --extracted build/extracted/rx_preamp.spice`, and both were judged by `python -m model.converge --compare-only`. The strobe path runs and the preamp run changed only in the size of their bias diodes, and at their own control every figure stayed within 0.04 ps of the same runs before the change, so the earlier study stands for them. The preamp run, once its idle slicers and load line were held by the lane's DQS half in place of logic sources, was shown converged again at slow on commit 5131c5c with the extracted preamp (`python -m model.converge --corner slow --decks blocks --benches preamp --jobs 2 --extracted build/extracted/rx_preamp.spice`), its own control being a copy of the model bench's run of the same deck. The other rows of the table are from the earlier runs named above.
 
 The first candidate, gear at trtol 1 and a 20 ps step, left 217 of 438 block-run figures outside, the model's strobe position 8.3 ps and its early margin 15.5 ps from the reference, and gear at trtol 9 and a 100 ps step, the earlier control, was worse again (design notes, section 7). Gear stays accurate only at reltol 1e-4, at about twice the CPU, where trapezoidal integration reaches the same figures at the earlier cost. The lane deck keeps its supply ramp, because a start from the operating point saved only 6.4% of its time points. The lane deck's own CPU was not printed in its study run, so it is given from its time points against the reference's.
 
