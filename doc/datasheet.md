@@ -171,7 +171,7 @@ The lane bench gives 1.35 pJ per bit at tt with the extracted preamp (CI run of 
 | DQS path at one eighth, clock buffers included | 0.5 pJ | not recorded | |
 | Total | 2.5 pJ | 1.771 pJ | Lane bench, CI run of commit 55f7fb5 |
 
-The breakdown block by block is meant to be measured by `make energy`, which runs the lane deck at tt with a 0 V source ahead of the supply pin of every block of the DQ bit and of the strobe path. Its run at codes 6, 7, 34 and step setting 2 (`benches/energy.py --corner tt --codes 6,7,34,2 --extracted build/extracted/rx_preamp.spice`, commit 7b4b974, 6,291 CPU s and 1 h 45 min of wall time) failed. ngspice stopped at 20.0 ns of the 104.5 ns deck, during the bias settling and before the burst, with a time step too small in the ESD diode (diodevdd_2kv) of the DQ pad, which sat behind its own 0 V source. The lane bench runs the same deck without those sources to its end, so the split is the likely cause. The run was not repeated. The rows marked not recorded therefore stay open, and the sum of the blocks could not be compared with the lane's total.
+The breakdown block by block is meant to be measured by `make energy`, which runs the lane deck at tt with a 0 V source ahead of the supply pin of every block of the DQ bit and of the strobe path. Its run at codes 6, 7, 34 and step setting 2 (`benches/energy.py --corner tt --codes 6,7,34,2 --extracted build/extracted/rx_preamp.spice`, commit 7b4b974, 6,291 CPU s and 1 h 45 min of wall time) failed. ngspice stopped at 20.0 ns of the 104.5 ns deck, during the bias settling and before the burst, with a time step too small in the ESD diode (diodevdd_2kv) of the DQ pad, which sat behind its own 0 V source. The lane bench runs the same deck without those sources to its end, so the split is the likely cause. A second run at the codes the tt lane now trains to (6, 4, 32 and step setting 2, commit 35f2005) was stopped unfinished after 4,526 CPU s, where the lane deck without the 0 V sources takes about 1,600 CPU s. The rows marked not recorded therefore stay open, and the sum of the blocks could not be compared with the lane's total.
 
 ## 8 Drift and Retraining
 

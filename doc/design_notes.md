@@ -228,6 +228,7 @@ Figures in this section come from the logic bench on the model (`benches/logic/r
 | The lane's seven other clock loads as one `bit_clock_load` instance with m=7 stopped ngspice with "Mismatch: 0 formal but 1 actual params" | In ngspice 45 the multiplier of a subcircuit instance reaches only the devices directly inside it. It is passed to a nested subcircuit (the slicer, the demux clock stage) as a parameter, which a subcircuit without parameters refuses, and one with parameters takes without multiplying its devices (a two-level test deck drew the current of one copy) | bit_clock_load takes m as a parameter and hands it on to each nested instance and wire capacitor (m={m}), which ngspice 45 multiplies, since a nested instance with its own m takes it. One instance with m=7 stands for the seven other bits. At the lane's old truncation limit its strobe edges at the clock pins came 2.5 ps earlier than with seven instances, and at trtol 1 the two agree within 0.6 ps, so the lane deck runs at a truncation limit that gives the multiplied load the time steps of the seven instances |
 | A looser lane deck (trtol 14, or reltol 2e-3) moved the settled strobe edges at the clock pins by about 7 ps and the eye centre by 3.5 ps, and a 500 ps largest step stopped with a time step too small on the delay line's bias at 2.8 ns (lane bench at tt, schematic) | Time-step error grows with the limit, and the bias start-up does not converge at the long step | Not used. The lane deck stays at trtol 9 and a 100 ps largest step, and costs 449, 394 and 570 CPU s at tt, slow and fast against 524, 480 and 670 s before the load multiplier (lane bench with the block files of the CI run of commit 50facd0) |
 | Every run warned of redefined ESD diodes | The kit's diode corner section already includes `sg13g2_esd.lib` | The runner no longer includes it a second time |
+| The CI run of commit e46f6cc failed its spec check (SIGNOFF FAIL for the lane, and CI ended with exit code 2 after 6,951 s). Its record keeps only the last lines of the output, so the failing item is not known | In `.ci/run` of the same commit on a clean clone here, the lane bench at fast took 85.6 of its 90 minutes, and a bench past its limit fails the spec check. The model bench made every block run of the lane bench again in a folder of its own, so up to eighteen ngspice runs shared eight cores, and the lane bench ran its check runs and its lane deck one after the other | `model/spice.py` stores each clean run under a digest of all that ngspice reads and copies it into a later run of the same deck, and a lock makes the second bench wait for a run in progress. The lane deck runs beside the check runs. At tt the lane and model benches, started together, ran each of the 14 block runs once and copied the other 7 each, and printed the figures of the sign-off run of that CI run again (model bench 2,969 CPU s against 4,947 and 34.9 minutes, lane bench 3,501 CPU s and 52.7 minutes with the deck after the check runs, commit 35f2005, outside sign-off) |
 | The behavioural lane carried 65 strobe edges to the slicer clock pins, but the stand-in divider never raised rck above 0.3 V | The stand-in T flip-flops race, because both smooth latch enables overlap around each clock edge | Left as found. The stand-ins served to close the bench around the lane, and the transistor divider replaced the stand-in |
 
 ## 9 Layout
