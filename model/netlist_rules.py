@@ -148,13 +148,18 @@ def bias_sources(text, ports):
 
 def check_benches(folder, circuits):
     """{deck name: ideal current sources on bias inputs} for every .sp deck in a folder."""
-    decks = sorted(Path(folder).glob("*.sp"))
+    return check_decks(folder, "*.sp", "bench decks", circuits, bias_sources)
+
+
+def check_decks(folder, pattern, kind, circuits, rule):
+    """{deck name: problems} of a rule over the decks of a folder, given the circuits' ports."""
+    decks = sorted(Path(folder).glob(pattern))
     if not decks:
-        raise RuleError(f"no bench decks in {folder}")
+        raise RuleError(f"no {kind} in {folder}")
     ports = {}
     for path in sorted(Path(circuits).glob("*.sp")):
         ports |= subcircuits(path.read_text())
-    return {path.name: bias_sources(path.read_text(), ports) for path in decks}
+    return {path.name: rule(path.read_text(), ports) for path in decks}
 
 
 # ------------------------------------------------------------------------
@@ -367,10 +372,4 @@ def held_clocks(text, ports):
 
 def check_held_clocks(folder, circuits):
     """{deck name: held pins} for every block run deck (block_*.sp) in a folder."""
-    decks = sorted(Path(folder).glob("block_*.sp"))
-    if not decks:
-        raise RuleError(f"no block run decks in {folder}")
-    ports = {}
-    for path in sorted(Path(circuits).glob("*.sp")):
-        ports |= subcircuits(path.read_text())
-    return {path.name: held_clocks(path.read_text(), ports) for path in decks}
+    return check_decks(folder, "block_*.sp", "block run decks", circuits, held_clocks)

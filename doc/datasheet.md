@@ -79,20 +79,20 @@ The specification's rows are listed below with the figure at each corner and the
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, bits compared | 0 errors, at least 127 bits | 0 of 128 | 0 of 128 | 0 of 128 | Lane bench, extracted preamp, CI run of commit 1ddb9f3 |
-| Differential eye at the DQ preamp output | at least 120 mV at slow | 545.7 mV | 412.2 mV | 566.8 mV | Lane bench, extracted preamp, CI run of commit 1ddb9f3 |
+| PRBS7 bit errors, bits compared | 0 errors, at least 127 bits | 0 of 128 | 0 of 128 | 0 of 128 | Lane bench, extracted preamp, sign-off run in the CI run of commit 20f6128 |
+| Differential eye at the DQ preamp output | at least 120 mV at slow | 545.7 mV | 412.2 mV | 566.8 mV | Lane bench, extracted preamp, sign-off run in the CI run of commit 20f6128 |
 | Receiver offset, largest of 30 mismatch samples, untrimmed | at most 25 mV | 9.66 mV |  |  | `signoff sim signoff/lane.toml rx_offset --corner tt --samples 30`, extracted preamp, commit d05504b |
-| Deskew largest step and range, step setting 3 | at most 20 ps, at least 400 ps, monotonic | not recorded | 19.45 ps, 1173 ps | 7.84 ps, 463 ps | `python -m model.spice benches/deskew.sp` at each setting, schematic, commits f2ac034 and cff226f |
-| Energy per bit, DQS path at one eighth | at most 4 pJ (3 pJ stretch) at tt | 1.771 pJ |  |  | Lane bench, CI run of commit 55f7fb5 |
-| Training time, worst of 32 skew sets | at most 2,048 word clocks | 1,341 | 984 | 1,381 | Model bench (`make model CORNER=C`), extracted preamp, commit a90792e |
-| 1e-12 timing margin before and after the trained point, worst set | at least 0.25 UI each | 0.314, 0.317 UI | 0.253, 0.255 UI | 0.336, 0.335 UI | Model bench, commit a90792e |
-| Skew sets that did not train (not met) | 0 | 0 of 32 | 1 of 32 | 0 of 32 | Model bench without check runs on the block files of commit b5b6fc2's circuits, trainer of commit fa71cd6 |
-| Preamp eye, model against transistors | at most 20% | 0.1% | 3.4% | 1.8% | Lane bench, CI run of commit 1ddb9f3 |
-| Strobe position, model against transistors | at most 15 ps | 6.0 ps | 10.4 ps | 2.6 ps | Lane bench, CI run of commit 1ddb9f3 |
+| Deskew largest step and range, step setting 3 | at most 20 ps, at least 400 ps, monotonic | 12.27 ps, 733 ps | 19.45 ps, 1173 ps | 7.84 ps, 463 ps | Deskew bench (`benches/deskew.sp`), schematic, sign-off run in the CI run of commit 20f6128 |
+| Energy per bit, DQS path at one eighth | at most 4 pJ (3 pJ stretch) at tt | 1.771 pJ |  |  | Lane bench, sign-off run in the CI run of commit 20f6128 |
+| Training time, worst of 32 skew sets | at most 2,048 word clocks | 1,341 | 984 | 1,381 | Model bench, extracted preamp, sign-off run in the CI run of commit 20f6128 |
+| 1e-12 timing margin before and after the trained point, worst set | at least 0.25 UI each | 0.314, 0.317 UI | 0.253, 0.255 UI | 0.337, 0.335 UI | Model bench, sign-off run in the CI run of commit 20f6128 |
+| Skew sets that did not train (not met) | 0 | 0 of 32 | 1 of 32 | 0 of 32 | Model bench, sign-off run in the CI run of commit 20f6128 |
+| Preamp eye, model against transistors | at most 20% | 0.1% | 3.3% | 1.8% | Lane bench, sign-off run in the CI run of commit 20f6128 |
+| Strobe position, model against transistors | at most 15 ps | 7.5 ps | 11.4 ps | 5.0 ps | Lane bench, sign-off run in the CI run of commit 20f6128 |
 
-The margins assume 3 ps rms strobe jitter and 1 mV rms input noise, and they are estimates from the model. 128 bits of PRBS7 in transistors prove no low error rate. The model bench of the sign-off run in the CI run of commit 55f7fb5 printed the same margins, failed sets and training times. With the trainer of commit a90792e the set random3 ended 10.2 and 10.1 ps from the centre of its window at tt and slow, against a 10 ps rule. With the placement of commit fa71cd6 it trains at tt, and at slow it still ends 10.1 ps off, because the step pick takes setting 1 there (DQ Read Lane for IHP SG13G2, section 1.2). Training takes place before the check runs, so the training rows of a run without them are those of the whole bench on the same block files. The logic bench gives 0 failed checks of 634 (`benches/logic/run.py`, commit 790382f), and the routed logic meets setup and hold at slow and fast with 0.149, 0.200, 0.399 and 0.082 ns of slack (`flow/run.py`, commit a613a65).
+The margins assume 3 ps rms strobe jitter and 1 mV rms input noise, and they are estimates from the model. 128 bits of PRBS7 in transistors prove no low error rate. The model bench of that run printed the same margins, failed sets and training times as the model bench of commit a90792e outside sign-off. With the trainer of commit a90792e the set random3 ended 10.2 and 10.1 ps from the centre of its window at tt and slow, against a 10 ps rule. With the placement of commit fa71cd6 it trains at tt, and at slow it still ends 10.1 ps off, because the step pick takes setting 1 there (DQ Read Lane for IHP SG13G2, section 1.2). Training takes place before the check runs, so the training rows of a run without them are those of the whole bench on the same block files. The logic bench gives 0 failed checks of 634 (`benches/logic/run.py`, commit 790382f), and the routed logic meets setup and hold at slow and fast with 0.149, 0.200, 0.399 and 0.082 ns of slack (`flow/run.py`, commit a613a65).
 
-The deskew bench's figures of setting 3 at tt are not recorded in the project's documents. The deskew code runs of the model bench on commit b5b6fc2, whose tables the model reads, give 13.0 ps and 734 ps there. At slow those code runs give a largest rising step of 21.8 ps in setting 3 against the deskew bench's 19.45 ps. Their tables are composed from two runs, whose superposition error that bench printed as 3.6 ps, and the row rests on the deskew bench alone. In the setting that training picks at each corner, the largest step is 9.55 ps at tt (setting 2, 570 ps of range), 11.35 ps at slow (setting 1, 690 ps) and 7.84 ps at fast (setting 3, 463 ps).
+The deskew code runs of the model bench on commit b5b6fc2, whose tables the model reads, give 13.0 ps and 734 ps at tt, against the deskew bench's 12.27 ps and 733 ps. At slow those code runs give a largest rising step of 21.8 ps in setting 3 against the deskew bench's 19.45 ps. Their tables are composed from two runs, whose superposition error that bench printed as 3.6 ps, and the row rests on the deskew bench alone. In the setting that training picks at each corner, the largest step is 9.55 ps at tt (setting 2, 570 ps of range), 11.35 ps at slow (setting 1, 690 ps) and 7.84 ps at fast (setting 3, 463 ps).
 
 ## 5 Timing Budget
 
