@@ -411,7 +411,7 @@ def run_key(deck, init_folder):
     if init.is_file():
         text = init.read_text()
         parts.append(hashlib.sha256(text.encode()).hexdigest())
-        parts += [file_mark(Path(word)) for word in re.findall(r"(?im)^\s*osdi\s+(\S+)", text)]
+        parts += [file_mark(Path(word.strip("'\""))) for word in re.findall(r"(?im)^\s*osdi\s+(\S+)", text)]
     return hashlib.sha256("\n".join(parts).encode()).hexdigest()[:32]
 
 

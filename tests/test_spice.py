@@ -236,3 +236,17 @@ def test_a_data_file_left_from_an_earlier_run_is_written_again(tmp_path, monkeyp
     assert (tmp_path / "b" / "rc.shared").exists()
     assert (tmp_path / "b" / "rc.data").read_bytes() == (tmp_path / "a" / "rc.data").read_bytes()
     assert "earlier" not in (tmp_path / "b" / "rc.data").read_text()
+
+
+def test_a_quoted_osdi_path_of_the_start_up_file_is_read(tmp_path, monkeypatch):
+    monkeypatch.setenv("SPICE_STORE", str(tmp_path / "store"))
+    osdi = tmp_path / "model.osdi"
+    osdi.write_bytes(b"first")
+    init = tmp_path / "init"
+    init.mkdir()
+    (init / ".spiceinit").write_text(f"osdi '{osdi}'\n")
+    deck = rc_cell(tmp_path / "a", "1k") / "rc.sp"
+    deck.write_text(RC_DECK.format(include="rc.sp.inc"))
+    first = spice.run_key(deck, init)
+    osdi.write_bytes(b"second build")
+    assert spice.run_key(deck, init) != first

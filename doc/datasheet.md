@@ -90,7 +90,7 @@ The specification's rows are listed below with the figure at each corner and the
 | Preamp eye, model against transistors | at most 20% | 0.1% | 3.3% | 1.8% | Lane bench, sign-off run in the CI run of commit 20f6128 |
 | Strobe position, model against transistors | at most 15 ps | 7.5 ps | 11.4 ps | 5.0 ps | Lane bench, sign-off run in the CI run of commit 20f6128 |
 
-The margins assume 3 ps rms strobe jitter and 1 mV rms input noise, and they are estimates from the model. 128 bits of PRBS7 in transistors prove no low error rate. The model bench of that run printed the same margins, failed sets and training times as the model bench of commit a90792e outside sign-off. With the trainer of commit a90792e the set random3 ended 10.2 and 10.1 ps from the centre of its window at tt and slow, against a 10 ps rule. With the placement of commit fa71cd6 it trains at tt, and at slow it still ends 10.1 ps off, because the step pick takes setting 1 there (DQ Read Lane for IHP SG13G2, section 1.2). Training takes place before the check runs, so the training rows of a run without them are those of the whole bench on the same block files. The logic bench gives 0 failed checks of 634 (`benches/logic/run.py`, commit 790382f), and the routed logic meets setup and hold at slow and fast with 0.149, 0.200, 0.399 and 0.082 ns of slack (`flow/run.py`, commit a613a65).
+The margins assume 3 ps rms strobe jitter and 1 mV rms input noise, and they are estimates from the model. 128 bits of PRBS7 in transistors prove no low error rate. The run control of the block runs, the deskew bench and the lane deck was shown converged at slow only (DQ Read Lane for IHP SG13G2, section 1.6), so the timing figures at tt and fast come from the same decks at a control not shown converged at those corners. With the trainer of commit a90792e the set random3 ended 10.2 and 10.1 ps from the centre of its window at tt and slow, against a 10 ps rule. With the placement of commit fa71cd6 it trains at tt, and at slow it still ends 10.1 ps off, because the step pick takes setting 1 there (DQ Read Lane for IHP SG13G2, section 1.2). Training takes place before the check runs, so the training rows of a run without them are those of the whole bench on the same block files. The logic bench gives 0 failed checks of 634 (`benches/logic/run.py`, commit 790382f), and the routed logic meets setup and hold at slow and fast with 0.149, 0.200, 0.399 and 0.082 ns of slack (`flow/run.py`, commit a613a65).
 
 The deskew code runs of the model bench on commit b5b6fc2, whose tables the model reads, give 13.0 ps and 734 ps at tt, against the deskew bench's 12.27 ps and 733 ps. At slow those code runs give a largest rising step of 21.8 ps in setting 3 against the deskew bench's 19.45 ps. Their tables are composed from two runs, whose superposition error that bench printed as 3.6 ps, and the row rests on the deskew bench alone. In the setting that training picks at each corner, the largest step is 9.55 ps at tt (setting 2, 570 ps of range), 11.35 ps at slow (setting 1, 690 ps) and 7.84 ps at fast (setting 3, 463 ps).
 
