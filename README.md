@@ -267,7 +267,7 @@ The CI run of commit e46f6cc failed its spec check (CI exit code 2 after 6,951 s
 
 ### 1.9 Drift after Training
 
-The delay line's starve current is threshold-referenced, so that strobe minus data holds over temperature at tt. `make drift` runs the block runs at tt and 1.2 V at -20, 27 and 105 °C (corners tt_cold, tt and tt_hot) and reads strobe minus data from their block files at the mid codes and at the codes the tt lane trains to (`model/drift.py`); `make drift-fast` does the same at fast and fast_hot, and `make drift-slow` at slow_cold and slow, each at the codes its corner's lane trains to. On the circuits of commit 044a01d, outside sign-off, the drift at the trained codes is -10.8 ps at tt (0.097 ps/°C at the steepest) and +29.7 ps at fast (0.238 ps/°C), so at both a byte trained at any temperature keeps 0.25 UI over the range; `make drift-slow` stopped at slow_cold, where the slicer block run does not resolve, so the drift at slow is not measured (drift_slow on the pending list). The block runs took 5,675, 5,706, 5,320 and 5,468 CPU s at tt, tt_cold, tt_hot and fast_hot, run together with slow_cold on eight cores, and their control was not shown converged at those temperatures. DQ Read Lane Datasheet, section 8, gives the figures and the retraining step. With the constant-gm starve current the block runs gave 270 ps at 27 °C (CI run of commit a170338, extracted preamp) and 181 ps at 105 °C (run outside sign-off, schematic preamp), 89 ps, and `benches/dqs_delay.sp` 363, 291 and 214 ps at the three temperatures (design notes, section 4).
+The delay line's starve current is threshold-referenced, so that strobe minus data holds over temperature at tt. `make drift` runs the block runs at tt and 1.2 V at -20, 27 and 105 °C (corners tt_cold, tt and tt_hot) and reads strobe minus data from their block files at the mid codes and at the codes the tt lane trains to (`model/drift.py`); `make drift-fast` does the same at fast and fast_hot, and `make drift-slow` at slow_cold and slow, each at the codes its corner's lane trains to. On the circuits of commit 044a01d, outside sign-off, the drift at the trained codes is -10.8 ps at tt (0.097 ps/°C at the steepest) and +29.7 ps at fast (0.238 ps/°C), 70% of the fast worst set's 42.3 ps above 0.25 UI, so a byte trained at any temperature keeps 0.25 UI over the range at tt, while at fast the retraining step is not measured; `make drift-slow` failed at slow_cold, where the slicer block run does not resolve, so the drift at slow is not measured (drift_slow on the pending list). The block runs took 5,675, 5,706, 5,320 and 5,468 CPU s at tt, tt_cold, tt_hot and fast_hot, run together with slow_cold on eight cores, and their control was not shown converged at those temperatures. DQ Read Lane Datasheet, section 8, gives the figures and the retraining step at tt. With the constant-gm starve current the block runs gave 270 ps at 27 °C (CI run of commit a170338, extracted preamp) and 181 ps at 105 °C (run outside sign-off, schematic preamp), 89 ps, and `benches/dqs_delay.sp` 363, 291 and 214 ps at the three temperatures (design notes, section 4).
 
 ## 2 Set-up
 

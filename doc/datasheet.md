@@ -184,9 +184,9 @@ The strobe delay's starve current is threshold-referenced, so that strobe minus 
 | fast | 8, 4, 32, 3 (mid) | 318.1 ps | | 366.4 ps | +48.2 ps | 0.386 ps/°C |
 | fast | 6, 4, 33, 3 (trained at fast) | 234.0 ps | | 263.7 ps | +29.7 ps | 0.238 ps/°C |
 
-At tt the drift at the trained codes is 10.8 ps over the whole range, inside the 25 ps that the timing budget allows it at tt. The temperature step after which the byte must be trained again is the margin above 0.25 UI of the worst skew set, on the side that the drift closes, divided by the steepest slope at the trained codes. At tt that is 31.8 ps (0.314 UI, CI run of commit 044a01d) over 0.097 ps/°C, 327 °C. At fast it is 42.3 ps (0.335 UI on the late side, which the strobe closes as it falls behind the data on heating) over 0.238 ps/°C, 178 °C. Both steps are wider than the 125 °C range, so at tt and fast a byte trained at any temperature keeps 0.25 UI over the whole range, at fast with 12.6 ps to spare after the 29.7 ps of drift, 70% of its margin above the row. At fast the drift at the mid codes is 48.2 ps, nearly twice what the budget allows at tt.
+At tt the drift at the trained codes is 10.8 ps over the whole range, inside the 25 ps that the timing budget allows it at tt. The temperature step after which the byte must be trained again is the margin above 0.25 UI of the worst skew set, on the side that the drift closes, divided by the steepest slope at the trained codes. At tt that is 31.8 ps (0.314 UI, CI run of commit 044a01d) over 0.097 ps/°C, 327 °C, wider than the 125 °C range, so at tt a byte trained at any temperature keeps 0.25 UI over the whole range. The slope of 0.097 ps/°C and this step were measured at tt and hold at tt only.
 
-At slow the drift is not measured. `make drift-slow` stopped at -20 °C, because the slicer block run at slow_cold does not resolve 4.0 mV within half a clock period (the crossed-corner item of section 9). The worst set at slow holds 1.5 ps above 0.25 UI (0.253 UI), so any drift over 1.5 ps closes it, and the retraining step at slow is not known.
+At fast the drift is steeper than at tt and takes up most of the margin above 0.25 UI over the range, and at slow it is not measured while the margin above 0.25 UI is nearly nil, so the tt slope does not give the retraining step at either corner, and that step is not measured there. At fast, strobe minus data at the trained codes moves by 29.7 ps from -20 to 105 °C (0.238 ps/°C, two and a half times the tt slope), 70% of the 42.3 ps that the worst set holds above 0.25 UI on the late side, which the strobe closes as it falls behind the data on heating, and by 48.2 ps at the mid codes. These figures are strobe minus data from block runs alone: no lane was run at the held codes, and the fast_hot block runs were not shown converged. At slow `make drift-slow` failed at -20 °C, because the slicer block run at slow_cold does not resolve 4.0 mV within half a clock period (the crossed-corner item of section 9), and the worst set there holds only 1.5 ps above 0.25 UI (0.253 UI). The datasheet therefore gives no temperature step within which a byte trained at slow or fast keeps 0.25 UI.
 
 ## 9 Limitations
 
@@ -194,7 +194,7 @@ The items below are not met or not yet built, and each stands in the pending lis
 
 - One of 32 skew sets at slow ends just over 10 ps from the centre of its window (section 4), because the step pick takes setting 1 there, and the training sweep of 250 sets misses 72 of 1,250 trainings at slow and 15 of 1,250 on the fast file of the first stepped deskew (DQ Read Lane for IHP SG13G2, section 1.2).
 - The energy breakdown block by block is not measured, because its run failed (section 7).
-- At slow the drift over temperature is not measured, because the slicer block run at slow_cold does not resolve, so the retraining step at slow is not known while the worst set there holds 1.5 ps above 0.25 UI (section 8). The drift runs at tt_cold, tt_hot and fast_hot were not shown converged at those temperatures.
+- At slow and fast the retraining step is not measured, and the tt slope does not give it. At fast the drift is steeper than at tt and takes up most of the margin above 0.25 UI over the range (29.7 of 42.3 ps at the trained codes, from block runs alone); at slow the drift run failed at slow_cold, where the slicer block run does not resolve, while the worst set holds 1.5 ps above 0.25 UI (section 8). The drift runs at tt_cold, tt_hot and fast_hot were not shown converged at those temperatures.
 - The strobe spine is a lumped 60 fF on each leg, not an RC ladder with a centre tap, so the far bit's clock edge is not in the margins.
 - The phase margin of the threshold-referenced starve loop is not measured.
 - The divider's preamble mode is changed only while the gate is closed, and no bench changes it within a burst.

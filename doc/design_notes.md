@@ -217,7 +217,7 @@ Figures in this section come from the logic bench on the model (`benches/logic/r
 | At slow the model bench's early margin was 0.240 UI (common offset -60 ps) and drawn_a trained bit 7 17.1 ps off centre with the single-step deskew (model bench at slow, commits 46e9497 and fcff56e) | Pass/fail centring with a 19 ps step leaves up to a step of error, and the centred byte at slow has only 18 ps above the row | Attempt 1: four deskew step settings picked by training. On the first build of the cell (commit df0bb2b, model bench outside sign-off, extracted preamp) the margins are 0.264 and 0.267 UI at slow with setting 1 and every set within 6.9 ps, 0.311 and 0.309 UI at tt, and 0.319 and 0.326 UI at fast, where four ±150 ps sets end 11.1 to 11.4 ps off in setting 3. The block runs took 2,068, 2,265 and 2,380 CPU s at slow, tt and fast, against 1,863 CPU s at slow with one setting (commit 7721a67). Not yet run on the final sizes |
 | The falling-edge slicer's clk to q was 8.9 ps longer at the reference control than at its own (212.8 against 203.9 ps, slicer block run at slow on the deck of commit 3fdd94f), while every timing figure of the run stayed within 0.25 ps | The latch of the full-swing slot starts in whatever state the operating point gives it. In the reference run it started in the state of its first decision, so q made three moves in place of four, and the mean took two falls and one rise, a fall taking about 53 ps longer than a rise. The earlier deck's clk to q (153.7, 204.5 and 116.2 ps at tt, slow and fast) carried the same hazard | clk to q leaves out q's moves before the second clock edge and takes the mean of its rise and fall delays. The run then converged at slow, 8 figures within their allowance, the worst the falling edge's sampling offset at +0.25 of 1.00 ps, and clk to q is 147.3, 204.2 and 111.3 ps on both edges at tt, slow and fast, with the earlier deck at 147.4, 204.4 and 111.4 ps by the same rule (README section 1.1) |
 | The block file of the slow block runs failed the model's own check (`data_rise_ps must give code 32 the same delay in every step setting`, `python -m model.blocks --corner slow` on commit 03da7ea, extracted preamp): step setting 3 gave code 32 a rise of 2177.3918603995526 ps against 2177.391860399553 ps in the others. The same check stopped the slow model and lane benches of the CI run of commit 3bc8027 | Each setting's table was placed about its own code 32 as (mid delay + entry - code 32 entry), and in floating point (a + b) - b need not give a back exactly. Whether a corner failed depended on the last bit of its delays | Each entry's difference from code 32 is taken first (`about_mid()` in `model/blocks.py`), so code 32 takes the mid delay exactly in every setting. The same run folders, assembled again, give a block file that the model reads |
-| The datasheet's retraining rule divided the margin above 0.25 UI at slow and fast by the drift slope measured at tt, and so kept a byte trained at fast over the whole range and let a byte at slow go 14 °C before training again | `make drift` runs tt only, and no bench of the project held trained codes while the slow or fast process moved in temperature; block runs that did found the drift there steeper than at tt | `make drift-fast` and `make drift-slow` hold the codes trained at fast and slow while the temperature moves (corners fast_hot and slow_cold). On the circuits of commit 044a01d the drift at the trained codes is -10.8 ps at tt and +29.7 ps at fast, steps of 327 and 178 °C. `make drift-slow` stopped at slow_cold, where the slicer block run does not resolve 4.0 mV within half a clock period, so the step at slow is not measured and drift_slow stays pending |
+| The datasheet's retraining rule divided the margin above 0.25 UI at slow and fast by the drift slope measured at tt, and so kept a byte trained at fast over the whole range and let a byte at slow go 14 °C before training again | `make drift` runs tt only, and no bench of the project held trained codes while the slow or fast process moved in temperature; block runs that did found the drift there steeper than at tt | `make drift-fast` and `make drift-slow` hold the codes trained at fast and slow while the temperature moves (corners fast_hot and slow_cold). On the circuits of commit 044a01d the drift at the trained codes is -10.8 ps at tt, a step of 327 °C, and +29.7 ps at fast, 70% of the 42.3 ps above 0.25 UI. A first mend divided the fast margin by the fast slope (178 °C) and kept the byte over the whole range at fast; that step rests on strobe minus data alone, with no lane run at the held codes and unconverged fast_hot runs, so it was withdrawn and the datasheet gives the step at tt only. `make drift-slow` failed at slow_cold, where the slicer block run does not resolve 4.0 mV within half a clock period, so the step at slow and fast stays pending (drift_slow) |
 | The preamp block run held its idle slicers' clocks and the demux load line from logic sources through 1 kΩ (clk low, clkb high, load low), where the lane holds them with its tree and divider, so ideal elements stood for blocks of the IP in a run that feeds the model. The rule on clock stand-ins passed the deck, because it flags only pulse, sine and modulated sources | The run measures the preamp's step and static transfer, which reach the slicers only through their input capacitance, so the DQS half was left out to save its CPU | The deck carries the lane's DQS half with the other seven bits' clock loads, on its own channel with both DRAM drivers off and the gate closed, at mid strobe codes in the toggling preamble mode, as the data path run wires it. The divider is then held in reset, load and clk stay within 8.3 and 1.3 mV of 0 V after the supply ramp, and clkb is within 1% of the supply from 6.1 ns on (tt, the same deck with the clock nodes written out). A second rule (`held_clocks` in `model/netlist_rules.py`) fails any source on a slicer clock or load pin of a block run deck, static levels included. Every entry of step_mv and dc_out_mv moved by at most 0.004% of its span at tt, slow and fast, and the step's 10, 50 and 90% times at slow by at most 0.011 ps (`run_only(corner, folder, ["preamp"])` of `model/blocks.py` on commits 35f2005 and 5131c5c, extracted preamp). The run now costs 228, 237 and 232 CPU s at tt, slow and fast, against 98, 98 and 96 s. The model bench at slow on commit 5131c5c gave margins of 0.253033 and 0.255126 UI and 1 failed training case, as the CI run of commit e46f6cc did (0.253033 and 0.25512 UI, 1 case). The lane at the zero-skew set's codes (8, 4, 35, 1) against that model bench's checked block file read an eye agreement of 3.35% and a phase agreement of 11.45 ps, against 3.35% and 11.44 ps in the CI run, with the model's preamp eye at 398.401 mV against 398.388 mV (`benches/lane.py --mode lane --preamble toggle --corner slow --blocks` with `--codes 8,4,35,1`, extracted preamp). A first such lane run took the first trained set's codes, which are the one-late set's (deskew 21), and read 3.34% and 12.85 ps, so it compares with no CI figure. At slow the run's three timing figures lie within 0.10 ps of the reference control, against 1.00 ps allowed (`python -m model.converge --corner slow --decks blocks --benches preamp`, 247 and 546 CPU s) |
 
 ## 8 Tools
