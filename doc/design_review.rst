@@ -424,5 +424,5 @@ Each fault below was found by a run after the reviews, and its fix and test are 
    * - F4
      - The datasheet's retraining rule took the tt drift slope at slow and fast, where the drift is steeper.
      - Costs margin in use
-     - Step given at tt only; fast drift from own runs; slow and fast steps unmeasured.
+     - Step at tt only; slow and fast steps unmeasured.
      - ``make drift``, ``make drift-fast``; drift_slow pending.
