@@ -263,7 +263,7 @@ The CI run of commit 25b33ae on a clean clone took 89.5 minutes of wall time and
 
 The CI run of commit 044a01d on a clean clone with an empty HOME took 107.1 minutes of wall time and 627.6 CPU minutes (user 37,413 s and system 241 s, `/usr/bin/time -v`), with its 507 tests in 1,102 s and the spec check in 4,976 s, and ended SIGNOFF OPEN for the lane with 23 of 24 rows met and SIGNOFF PASS for the preamp. training_failures missed at slow only (1 set, on the pending list). The margins were 0.314 and 0.317, 0.253 and 0.255, and 0.337 and 0.335 UI at tt, slow and fast, training_time 1,341, 984 and 1,381 word clocks, flow setup and hold 0.199 and 0.226 ns at slow and 0.440 and 0.088 ns at fast, and the lanes trained to codes 6, 4, 32 and 2, 8, 4, 35 and 1, and 6, 4, 33 and 3 (starve, dcd, deskew, step setting). The run is 328 CPU minutes over the plan's 300 and 62 minutes over its 45 minutes of wall time; why it took 17.6 minutes longer than the run of commit 25b33ae on the same benches was not looked into.
 
-The CI run of commit e46f6cc failed its spec check (CI exit code 2 after 6,951 s), and its record keeps only the last lines of the output, so the failing item is not known. `.ci/run` of the same commit on a clean clone here took 113.7 minutes and 659.5 CPU minutes (user 39,340 s and system 229 s), and there its lane bench at fast took 85.6 of its 90 minutes, so a bench past its limit is the likely cause (design notes, section 8). Since commit 35f2005 a deck that ngspice has already run with every file it reads unchanged is copied from the stored run (`model/spice.py`), so the lane and model benches make each of their 14 block runs once a corner between them, and since commit 07a7cf3 the lane deck runs beside the check runs. The CI run of commit 20f6128 on a clean clone with an empty HOME, which also carries the preamp block run on the lane's DQS half, took 86.5 minutes of wall time and 475.8 CPU minutes (user 28,346 s and system 204 s, `/usr/bin/time -v`), with its 517 tests in 1,192 s and the spec check in 3,506 s. Its lane benches took 56, 56 and 58 minutes and 3,561, 3,738 and 5,371 CPU s at tt, slow and fast, and its model benches 43, 43 and 34 minutes and 2,650, 2,918 and 1,631 CPU s. It ended SIGNOFF OPEN for the lane with 23 of 24 rows met (training_failures, 1 set at slow, on the pending list), every figure as in the run of commit 044a01d, and SIGNOFF PASS for the preamp, with the four faults caught in 406 s. The run is 176 CPU minutes over the plan's 300 and 41.5 minutes over its 45 minutes of wall time. The CI run of commit 0a32c01, whose changes to the run of commit 20f6128 are in documents and in how the run digest reads quoted OSDI paths, took 84.5 minutes of wall time and 475.8 CPU minutes on a clean clone with an empty HOME (user 28,374 s and system 176 s), with its 518 tests in 1,016 s and the spec check in 3,635 s, and ended with the same verdicts: SIGNOFF OPEN for the lane with 23 of 24 rows met (training_failures at slow), SIGNOFF PASS for the preamp, and the four faults caught in 313 s.
+The CI run of commit e46f6cc failed its spec check (CI exit code 2 after 6,951 s), and its record keeps only the last lines of the output, so the failing item is not known. `.ci/run` of the same commit on a clean clone here took 113.7 minutes and 659.5 CPU minutes (user 39,340 s and system 229 s), and there its lane bench at fast took 85.6 of its 90 minutes, so a bench past its limit is the likely cause (design notes, section 8). Since commit 35f2005 a deck that ngspice has already run with every file it reads unchanged is copied from the stored run (`model/spice.py`), so the lane and model benches make each of their 14 block runs once a corner between them, and since commit 07a7cf3 the lane deck runs beside the check runs. The CI run of commit 20f6128 on a clean clone with an empty HOME, which also carries the preamp block run on the lane's DQS half, took 86.5 minutes of wall time and 475.8 CPU minutes (user 28,346 s and system 204 s, `/usr/bin/time -v`), with its 517 tests in 1,192 s and the spec check in 3,506 s. Its lane benches took 56, 56 and 58 minutes and 3,561, 3,738 and 5,371 CPU s at tt, slow and fast, and its model benches 43, 43 and 34 minutes and 2,650, 2,918 and 1,631 CPU s. It ended SIGNOFF OPEN for the lane with 23 of 24 rows met (training_failures, 1 set at slow, on the pending list), every figure as in the run of commit 044a01d, and SIGNOFF PASS for the preamp, with the four faults caught in 406 s. The run is 176 CPU minutes over the plan's 300 and 41.5 minutes over its 45 minutes of wall time. The CI run of commit 0a32c01, whose changes to the run of commit 20f6128 are in documents, in the netlist rules' loop over decks and in how the run digest reads quoted OSDI paths, took 84.5 minutes of wall time and 475.8 CPU minutes on a clean clone with an empty HOME (user 28,374 s and system 176 s), with its 518 tests in 1,016 s and the spec check in 3,635 s, and ended with the same verdicts: SIGNOFF OPEN for the lane with 23 of 24 rows met (training_failures at slow), SIGNOFF PASS for the preamp, and the four faults caught in 313 s.
 
 ### 1.9 Drift after Training
 
