@@ -364,6 +364,7 @@ def ngspice(path, folder, environment):
 OUTPUT  = re.compile(r"(?im)^[ \t]*(?:wrdata|write)[ \t]+([\w.]+)")
 INCLUDE = re.compile(r"(?im)^[ \t]*\.(include|inc|lib)[ \t]+(\"[^\"]*\"|'[^']*'|\S+)(?:[ \t]+(\S+))?")
 DIGESTS = {}
+TEXTS   = {}
 
 
 def store_folder():
@@ -387,14 +388,16 @@ def text_digest(text, folder, seen=()):
 
 
 def file_digest(path, seen=()):
+    """Digest of an included file, taken again at each call, so that a file it includes in turn is
+    read as it stands now; only the text of each file is kept, under its path, time and size."""
     path = Path(path).resolve()
     if not path.is_file() or path in seen:
         return f"unread:{path}"                  # ngspice meets it and fails; a failed run is not stored
     stat = path.stat()
     mark = (str(path), stat.st_mtime_ns, stat.st_size)
-    if mark not in DIGESTS:
-        DIGESTS[mark] = text_digest(path.read_text(errors="replace"), path.parent, (*seen, path))
-    return DIGESTS[mark]
+    if mark not in TEXTS:
+        TEXTS[mark] = path.read_text(errors="replace")
+    return text_digest(TEXTS[mark], path.parent, (*seen, path))
 
 
 def run_key(deck, init_folder):

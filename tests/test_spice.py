@@ -250,3 +250,21 @@ def test_a_quoted_osdi_path_of_the_start_up_file_is_read(tmp_path, monkeypatch):
     first = spice.run_key(deck, init)
     osdi.write_bytes(b"second build")
     assert spice.run_key(deck, init) != first
+
+
+def test_a_change_two_includes_down_gives_a_new_run(tmp_path, monkeypatch):
+    monkeypatch.setenv("SPICE_STORE", str(tmp_path / "store"))
+    # outside the run folder: outer.inc holds only an include of rc.sp.inc
+    cells = rc_cell(tmp_path / "cells", "1k")
+    outer = cells / "outer.inc"
+    outer.write_text(f".include {cells / 'rc.sp.inc'}\n")
+    deck = RC_DECK.format(include=outer)
+    first = spice.execute(deck, tmp_path / "a", "rc")
+    stat = outer.stat()
+    rc_cell(tmp_path / "cells", "2k")            # the inner file changes, the outer one not at all
+    assert outer.stat().st_mtime_ns == stat.st_mtime_ns
+    second = spice.execute(deck, tmp_path / "b", "rc")
+    assert not (tmp_path / "b" / "rc.shared").exists()
+    # 1 - exp(-1 ns / 2 ns) against 1 - exp(-1 ns / 1 ns)
+    assert spice.values(second[0])["vend"] == pytest.approx(0.393, abs=0.01)
+    assert spice.values(first[0])["vend"] == pytest.approx(0.632, abs=0.01)
