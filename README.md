@@ -191,7 +191,7 @@ The wiring costs about 11% of the bandwidth and at slow 49 mV of eye height, aga
 
 ### 1.6 Run Control
 
-Every transient that gives a timing figure runs at trapezoidal integration with trtol 1 and a 10 ps largest step, except the deskew bench and the deskew code runs, which take 7 ps. `make converge` runs each of these decks at slow at its own control and again at the reference (half its largest step, trtol 1 and reltol 1e-4), and judges every timing figure: within 1 ps or 0.1% of its value, whichever is larger, of the reference and within a fifth of its distance to its row, and the model's strobe position, eye width and margins within 2 ps. The table gives the worst figure of each deck, from the extracted preamp (the data memory bench from the schematic), at codes 9, 7 and 31. The runs were made with the decks of commit fb41ab7 by `make converge` and its parts one deck at a time (the lane deck at its own control given as `RUN_CONTROL=trtol=1,reltol=1e-3,step=10p,method=trap`), and judged together by `python -m model.converge --compare-only`. The study was made before the threshold-referenced starve current, the converter's wider pull-up, the deskew's wider stage 16 and the supply ramps of the deskew code runs and of `benches/data_memory.sp`. After those changes `python -m model.converge --corner slow --codes 7,7,35 --decks blocks,deskew,data_memory` (commit d7d753e, extracted preamp) again left no figure outside its allowance: worst strobe path +0.40 of 1.00 ps, strobe code run +0.47 of 1.00 ps, deskew code runs +0.65 of 1.03 ps, data path -0.71 of 1.00 ps, preamp -0.09 of 1.00 ps, slicer +0.31 of 1.00 ps, model early margin -1.06 of 2.00 ps, deskew bench +0.61 of 1.03 ps and data memory bench +0.75 of 1.88 ps, at 781 CPU s own and 1,389 reference. With the toggling preamble's strobe path run, the four times stiffer starve reference and the doubled clock tree, `python -m model.converge --corner slow --codes 7,4,32 --decks blocks,lane --extracted build/extracted/rx_preamp.spice` (circuits and decks of commit 1ddb9f3, the codes of the slow lane in its CI run) left none of 239 figures outside its allowance: worst strobe path +0.40 of 1.00 ps (second pad high time), toggling strobe path +0.25 of 1.00 ps, strobe code run +0.43 of 1.00 ps, deskew code runs +0.65 of 1.03 ps, data path -0.71 of 1.00 ps, preamp -0.09 of 1.00 ps, slicer +0.24 of 1.00 ps, model early margin -0.95 of 2.00 ps and lane deck +0.36 of 1.00 ps (strobe high-time error), at 1,158 CPU s own and 2,385 reference. The deskew bench, whose circuits these changes do not touch, rests on the run of commit d7d753e. The data memory bench, since given a bias block in each copy of the path, was shown converged again on commit d05504b (section 1.4).
+Every transient that gives a timing figure runs at trapezoidal integration with trtol 1 and a 10 ps largest step, except the deskew bench and the deskew code runs, which take 7 ps. `make converge` runs each of these decks at slow at its own control and again at the reference (half its largest step, trtol 1 and reltol 1e-4), and judges every timing figure: within 1 ps or 0.1% of its value, whichever is larger, of the reference and within a fifth of its distance to its row, and the model's strobe position, eye width and margins within 2 ps. The table gives the worst figure of each deck, from the extracted preamp (the data memory bench from the schematic), at codes 9, 7 and 31. The runs were made with the decks of commit fb41ab7 by `make converge` and its parts one deck at a time (the lane deck at its own control given as `RUN_CONTROL=trtol=1,reltol=1e-3,step=10p,method=trap`), and judged together by `python -m model.converge --compare-only`. The study was made before the threshold-referenced starve current, the converter's wider pull-up, the deskew's wider stage 16 and the supply ramps of the deskew code runs and of `benches/data_memory.sp`. After those changes `python -m model.converge --corner slow --codes 7,7,35 --decks blocks,deskew,data_memory` (commit d7d753e, extracted preamp) again left no figure outside its allowance: worst strobe path +0.40 of 1.00 ps, strobe code run +0.47 of 1.00 ps, deskew code runs +0.65 of 1.03 ps, data path -0.71 of 1.00 ps, preamp -0.09 of 1.00 ps, slicer +0.31 of 1.00 ps, model early margin -1.06 of 2.00 ps, deskew bench +0.61 of 1.03 ps and data memory bench +0.75 of 1.88 ps, at 781 CPU s own and 1,389 reference. With the toggling preamble's strobe path run, the four times stiffer starve reference and the doubled clock tree, `python -m model.converge --corner slow --codes 7,4,32 --decks blocks,lane --extracted build/extracted/rx_preamp.spice` (circuits and decks of commit 1ddb9f3, the codes of the slow lane in its CI run) left none of 239 figures outside its allowance: worst strobe path +0.40 of 1.00 ps (second pad high time), toggling strobe path +0.25 of 1.00 ps, strobe code run +0.43 of 1.00 ps, deskew code runs +0.65 of 1.03 ps, data path -0.71 of 1.00 ps, preamp -0.09 of 1.00 ps, slicer +0.24 of 1.00 ps, model early margin -0.95 of 2.00 ps and lane deck +0.36 of 1.00 ps (strobe high-time error), at 1,158 CPU s own and 2,385 reference. The deskew bench, whose circuits these changes do not touch, rests on the run of commit d7d753e. The data memory bench, since given a bias block in each copy of the path, was shown converged again on commit d05504b (section 1.4). At tt, `python -m model.converge --corner tt --codes 6,4,32,2 --extracted build/extracted/rx_preamp.spice --jobs 4` (circuits and decks of commit 7fd5124, the codes of the tt lane, outside sign-off) printed converged = 1 with none of 498 figures outside its allowance: worst strobe path +1.00 of 1.81 ps (settled rise), toggling strobe path +1.02 of 1.81 ps, strobe code run -0.85 of 1.00 ps, deskew code runs +0.90 of 1.00 ps (setting 3), data path +0.51 of 1.51 ps, preamp -0.08 of 1.00 ps, slicer +0.16 of 1.00 ps, lane deck +1.13 of 2.17 ps (settled rise at the clock pins), model late margin -1.11 of 2.00 ps, deskew bench +0.90 of 1.00 ps and data memory bench +1.04 of 1.30 ps, in 60 minutes of wall time and 18,280 CPU s on eight cores. At fast the run control is not shown converged (converge_fast on the pending list).
 
 | Deck | Figures | Outside | Worst figure, own against reference | CPU s, own and reference |
 |---|---|---|---|---|

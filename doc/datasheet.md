@@ -90,7 +90,7 @@ The specification's rows are listed below with the figure at each corner and the
 | Preamp eye, model against transistors | at most 20% | 0.1% | 3.3% | 1.8% | Lane bench, sign-off run in the CI run of commit 20f6128 |
 | Strobe position, model against transistors | at most 15 ps | 7.5 ps | 11.4 ps | 5.0 ps | Lane bench, sign-off run in the CI run of commit 20f6128 |
 
-The margins assume 3 ps rms strobe jitter and 1 mV rms input noise, and they are estimates from the model. 128 bits of PRBS7 in transistors prove no low error rate. The run control of the block runs, the deskew bench and the lane deck was shown converged at slow only (DQ Read Lane for IHP SG13G2, section 1.6), so the timing figures at tt and fast come from the same decks at a control not shown converged at those corners. With the trainer of commit a90792e the set random3 ended 10.2 and 10.1 ps from the centre of its window at tt and slow, against a 10 ps rule. With the placement of commit fa71cd6 it trains at tt, and at slow it still ends 10.1 ps off, because the step pick takes setting 1 there (DQ Read Lane for IHP SG13G2, section 1.2). Training takes place before the check runs, so the training rows of a run without them are those of the whole bench on the same block files. The logic bench runs 82 cases with 0 failures and no unknown output after reset (`benches/logic/run.py`), and the routed logic meets setup and hold at slow with 0.199 and 0.226 ns of slack and at fast with 0.440 and 0.088 ns (`flow/run.py`, setup repair margin 0.15 ns), both in the sign-off run in the CI run of commit 0a32c01.
+The margins assume 3 ps rms strobe jitter and 1 mV rms input noise, and they are estimates from the model. 128 bits of PRBS7 in transistors prove no low error rate. The run control of the block runs, the deskew bench and the lane deck was shown converged at slow and at tt (DQ Read Lane for IHP SG13G2, section 1.6; the tt run on the circuits of commit 7fd5124, outside sign-off), not at fast, so the timing figures at fast come from the same decks at a control not shown converged there. With the trainer of commit a90792e the set random3 ended 10.2 and 10.1 ps from the centre of its window at tt and slow, against a 10 ps rule. With the placement of commit fa71cd6 it trains at tt, and at slow it still ends 10.1 ps off, because the step pick takes setting 1 there (DQ Read Lane for IHP SG13G2, section 1.2). Training takes place before the check runs, so the training rows of a run without them are those of the whole bench on the same block files. The logic bench runs 82 cases with 0 failures and no unknown output after reset (`benches/logic/run.py`), and the routed logic meets setup and hold at slow with 0.199 and 0.226 ns of slack and at fast with 0.440 and 0.088 ns (`flow/run.py`, setup repair margin 0.15 ns), both in the sign-off run in the CI run of commit 0a32c01.
 
 The deskew code runs of the model bench on commit b5b6fc2, whose tables the model reads, give 13.0 ps and 734 ps at tt, against the deskew bench's 12.27 ps and 733 ps. At slow those code runs give a largest rising step of 21.8 ps in setting 3 against the deskew bench's 19.45 ps. Their tables are composed from two runs, whose superposition error that bench printed as 3.6 ps, and the row rests on the deskew bench alone. In the setting that training picks at each corner, the largest step is 9.55 ps at tt (setting 2, 570 ps of range), 11.35 ps at slow (setting 1, 690 ps) and 7.84 ps at fast (setting 3, 463 ps).
 
@@ -175,7 +175,7 @@ The breakdown block by block is meant to be measured by `make energy`, which run
 
 ## 8 Drift and Retraining
 
-The strobe delay's starve current is threshold-referenced, so that strobe minus data holds over temperature at tt. The drift runs hold a set of codes while block runs move the temperature: `make drift` at tt and 1.2 V at -20, 27 and 105 °C, and `make drift-fast` at the fast process, supply and passives at -20 and 105 °C. The table gives strobe minus data at the mid codes and at the codes the lane trained to in the CI run of commit 044a01d. The block runs at tt_cold, tt_hot and fast_hot were made outside sign-off on the circuits of that commit, and the figures at tt and fast are read from that CI run's model-bench block files, which the tt run outside sign-off gave again to 0.01 ps. The block runs' control was shown converged at slow (DQ Read Lane for IHP SG13G2, section 1.6), not at these temperatures.
+The strobe delay's starve current is threshold-referenced, so that strobe minus data holds over temperature at tt. The drift runs hold a set of codes while block runs move the temperature: `make drift` at tt and 1.2 V at -20, 27 and 105 °C, and `make drift-fast` at the fast process, supply and passives at -20 and 105 °C. The table gives strobe minus data at the mid codes and at the codes the lane trained to in the CI run of commit 044a01d. The block runs at tt_cold, tt_hot and fast_hot were made outside sign-off on the circuits of that commit, and the figures at tt and fast are read from that CI run's model-bench block files, which the tt run outside sign-off gave again to 0.01 ps. The block runs' control was shown converged at slow and tt (DQ Read Lane for IHP SG13G2, section 1.6), not at tt_cold, tt_hot, fast and fast_hot.
 
 | Corner | Codes (starve, dcd, deskew, step setting) | -20 °C | 27 °C | 105 °C | Drift | Steepest slope |
 |---|---|---|---|---|---|---|
@@ -184,7 +184,7 @@ The strobe delay's starve current is threshold-referenced, so that strobe minus 
 | fast | 8, 4, 32, 3 (mid) | 318.1 ps | | 366.4 ps | +48.2 ps | 0.386 ps/°C |
 | fast | 6, 4, 33, 3 (trained at fast) | 234.0 ps | | 263.7 ps | +29.7 ps | 0.238 ps/°C |
 
-At tt the drift at the trained codes is 10.8 ps over the whole range, inside the 25 ps that the timing budget allows it at tt. The temperature step after which the byte must be trained again is the margin above 0.25 UI of the worst skew set, on the side that the drift closes, divided by the steepest slope at the trained codes. At tt that is 31.8 ps (0.314 UI, CI run of commit 044a01d) over 0.097 ps/°C, 327 °C, wider than the 125 °C range, so at tt a byte trained at any temperature keeps 0.25 UI over the whole range. The slope of 0.097 ps/°C and this step were measured at tt and hold at tt only, and they rest on block runs whose control was not shown converged at tt_cold, tt and tt_hot (converge_tt_fast on the pending list).
+At tt the drift at the trained codes is 10.8 ps over the whole range, inside the 25 ps that the timing budget allows it at tt. The temperature step after which the byte must be trained again is the margin above 0.25 UI of the worst skew set, on the side that the drift closes, divided by the steepest slope at the trained codes. At tt that is 31.8 ps (0.314 UI, CI run of commit 044a01d) over 0.097 ps/°C, 327 °C, wider than the 125 °C range, so at tt a byte trained at any temperature keeps 0.25 UI over the whole range. The slope of 0.097 ps/°C and this step were measured at tt and hold at tt only, and they rest on block runs whose control was shown converged at tt but not at tt_cold and tt_hot (converge_fast on the pending list).
 
 At fast the drift is steeper than at tt and takes up most of the margin above 0.25 UI over the range, and at slow it is not measured while the margin above 0.25 UI is nearly nil, so the tt slope does not give the retraining step at either corner, and that step is not measured there. At fast, strobe minus data at the trained codes moves by 29.7 ps from -20 to 105 °C (0.238 ps/°C, two and a half times the tt slope), 70% of the 42.3 ps that the worst set holds above 0.25 UI on the late side, which the strobe closes as it falls behind the data on heating, and by 48.2 ps at the mid codes. These figures are strobe minus data from block runs alone: no lane was run at the held codes, and the fast_hot block runs were not shown converged. At slow `make drift-slow` failed at -20 °C, because the slicer block run at slow_cold does not resolve 4.0 mV within half a clock period (the crossed-corner item of section 9), and the worst set there holds only 1.5 ps above 0.25 UI (0.253 UI). The datasheet therefore gives no temperature step within which a byte trained at slow or fast keeps 0.25 UI.
 
